@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Plots fT versus current density from the CSVs written by extract.py (one PNG per device).
+  plot.py RESULTSDIR"""
+import csv
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def load(path):
+    with open(path) as f:
+        return list(csv.DictReader(f))
+
+
+def peaks(outdir):
+    return {(r["device"], r["corner"], r["unit"]): r for r in load(os.path.join(outdir, "peak_ft.csv"))}
+
+
+def main(outdir):
+    pk = peaks(outdir)
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    for corner, style in (("typ", "-"), ("slow", "--")):
+        rows = load(os.path.join(outdir, f"ft_nmos_{corner}.csv"))
+        ax.semilogx([float(r["j_ma_per_um"]) for r in rows], [float(r["ft_ghz"]) for r in rows], style,
+                    label=f"{corner} ({'mos_tt 27 C' if corner == 'typ' else 'mos_ss 85 C'})")
+        p = pk[("sg13_lv_nmos", corner, "mA/um")]
+        ax.plot([float(p["j_peak"])], [float(p["ft_peak_ghz"])], "o", color="k")
+    ax.set_xlabel("drain current density (mA per um of gate width)")
+    ax.set_ylabel("fT (GHz)")
+    ax.set_title("sg13_lv_nmos W=2x1 um L=0.13 um, Vds=Vgs")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend()
+    fig.tight_layout()
+    fig.savefig(os.path.join(outdir, "ft_sg13_lv_nmos.png"), dpi=110)
+
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    for corner, style in (("typ", "-"), ("slow", "--")):
+        for nx in (1, 4):
+            rows = load(os.path.join(outdir, f"ft_npn13G2_nx{nx}_{corner}.csv"))
+            ax.semilogx([float(r["j_ma_per_emitter"]) for r in rows], [float(r["ft_ghz"]) for r in rows], style,
+                        label=f"Nx={nx} {corner} ({'hbt_typ 27 C' if corner == 'typ' else 'hbt_wcs 85 C'})")
+        p = pk[("npn13G2", corner, "mA/emitter")]
+        ax.plot([float(p["j_peak"])], [float(p["ft_peak_ghz"])], "o", color="k")
+    ax.set_xlabel("collector current per emitter (mA; emitter 0.07 x 0.9 um2)")
+    ax.set_ylabel("fT (GHz)")
+    ax.set_title("npn13G2, Vce=Vbe")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(outdir, "ft_npn13G2.png"), dpi=110)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

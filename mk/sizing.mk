@@ -1,0 +1,125 @@
+# Sizing area (issue 3): fT and sheet-resistance benches, `rulegrid size`, headroom budget, stack benches.
+#   make ft          ngspice sweeps -> build/ft/results (CSVs, PNGs, peak_ft.csv ...); corners run in parallel (make -j)
+#   make ft-update   copies the extracted tables into bench/ft/results (committed)
+#   make size        rulegrid size -> build/sizing (sizing.md, headroom.md, sizes.csv) + stack benches
+#   make size-update copies the generated docs into docs/
+# Checks in TEST_TARGETS: ft-check size-check stacks-check and the damaged-input checks (*-damage-check).
+
+FT_SRC      := bench/ft
+FT_BUILD    := $(BUILD)/ft
+FT_RAW      := $(FT_BUILD)/raw
+FT_RESULTS  := $(FT_BUILD)/results
+FT_TABLES   := peak_ft.csv levels.csv tail_dc.csv sheet_res.csv hbt_scaling.csv
+SIZE_BUILD  := $(BUILD)/sizing
+STACK_SRC   := bench/stacks
+NGSPICE     ?= ngspice
+SPICEINIT   := $(KIT)/libs.tech/ngspice/.spiceinit
+PY3         ?= python3
+
+# run name -> template, corner library, temperature, sweep start/stop/step, Nx
+FT_RUNS := nmos_typ nmos_slow hbt1_typ hbt1_slow hbt4_typ hbt4_slow tail_typ tail_slow res_typ
+ft_tpl_nmos := nmos_ft
+ft_tpl_hbt1 := hbt_ft
+ft_tpl_hbt4 := hbt_ft
+ft_tpl_tail := tail_dc
+ft_tpl_res  := res_sheet
+ft_lib_nmos_typ := mos_tt
+ft_lib_nmos_slow := mos_ss
+ft_lib_tail_typ := mos_tt
+ft_lib_tail_slow := mos_ss
+ft_lib_hbt1_typ := hbt_typ
+ft_lib_hbt1_slow := hbt_wcs
+ft_lib_hbt4_typ := hbt_typ
+ft_lib_hbt4_slow := hbt_wcs
+ft_lib_res_typ := res_typ
+ft_temp_typ := 27
+ft_temp_slow := 85
+ft_sweep_nmos := 0.300 1.650 0.005
+ft_sweep_hbt1 := 0.700 1.100 0.002
+ft_sweep_hbt4 := 0.700 1.100 0.002
+ft_nx_hbt1 := 1
+ft_nx_hbt4 := 4
+
+# $(call ft_deck,template,corner-lib,temp,start,stop,step,nx,outfile) -> sed script
+ft_sed = sed -e 's/@CORNER@/$(2)/' -e 's/@TEMP@/$(3)/' -e 's/@VSTART@/$(4)/' -e 's/@VSTOP@/$(5)/' \
+	-e 's/@VSTEP@/$(6)/' -e 's/@NX@/$(7)/' -e 's|@OUT@|$(8)|' $(FT_SRC)/$(1).cir.in
+
+# One ngspice process per run, each in its own folder with the kit's .spiceinit beside the deck.
+define FT_RUN_RULE
+$(FT_RAW)/$(1).dat: $(FT_SRC)/$(ft_tpl_$(word 1,$(subst _, ,$(1)))).cir.in mk/sizing.mk
+	@mkdir -p $(FT_RAW)/$(1)
+	@cp $(SPICEINIT) $(FT_RAW)/$(1)/.spiceinit
+	@$(call ft_sed,$(ft_tpl_$(word 1,$(subst _, ,$(1)))),$(ft_lib_$(1)),$(ft_temp_$(word 2,$(subst _, ,$(1)))),$(word 1,$(ft_sweep_$(word 1,$(subst _, ,$(1))))),$(word 2,$(ft_sweep_$(word 1,$(subst _, ,$(1))))),$(word 3,$(ft_sweep_$(word 1,$(subst _, ,$(1))))),$(ft_nx_$(word 1,$(subst _, ,$(1)))),out.dat) > $(FT_RAW)/$(1)/deck.cir
+	@rm -f $(FT_RAW)/$(1)/out.dat
+	cd $(FT_RAW)/$(1) && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b deck.cir > ngspice.log 2>&1 \
+	  || { tail -20 $(FT_RAW)/$(1)/ngspice.log; exit 1; }
+	@grep -qiE '^(error|fatal)' $(FT_RAW)/$(1)/ngspice.log && { grep -iE '^(error|fatal)' $(FT_RAW)/$(1)/ngspice.log; exit 1; } || true
+	@test -s $(FT_RAW)/$(1)/out.dat || { echo "ft: $(1): ngspice wrote no data"; exit 1; }
+	cp $(FT_RAW)/$(1)/out.dat $$@
+endef
+$(foreach r,$(FT_RUNS),$(eval $(call FT_RUN_RULE,$(r))))
+
+.PHONY: ft ft-update ft-check ft-damage-check size size-update size-check stacks stacks-check stacks-damage-check
+ft: $(FT_RESULTS)/peak_ft.csv $(FT_RESULTS)/ft_sg13_lv_nmos.png
+$(FT_RESULTS)/peak_ft.csv: $(addprefix $(FT_RAW)/,$(addsuffix .dat,$(FT_RUNS))) $(FT_SRC)/extract.py
+	$(PY3) $(FT_SRC)/extract.py $(FT_RAW) $(FT_RESULTS)
+$(FT_RESULTS)/ft_sg13_lv_nmos.png: $(FT_RESULTS)/peak_ft.csv $(FT_SRC)/plot.py | venv
+	$(VENV_PYTHON) $(FT_SRC)/plot.py $(FT_RESULTS)
+
+ft-update: ft
+	cp $(addprefix $(FT_RESULTS)/,$(FT_TABLES)) $(FT_SRC)/results/
+	cp $(FT_RESULTS)/ft_sg13_lv_nmos.png $(FT_RESULTS)/ft_npn13G2.png $(FT_SRC)/results/
+
+# The committed tables equal the regenerated ones.
+ft-check: ft
+	@for t in $(FT_TABLES); do diff -u $(FT_SRC)/results/$$t $(FT_RESULTS)/$$t \
+	  || { echo "ft-check: $(FT_SRC)/results/$$t differs from a fresh 'make ft' (run make ft-update)"; exit 1; }; done
+	@echo "ft-check: committed fT tables equal the regenerated ones"
+TEST_TARGETS += ft-check
+
+# Damaged input: an nMOS sweep stopped at 1.0 V (before the peak) must make the bench fail.
+ft-damage-check:
+	@mkdir -p $(FT_BUILD)/damaged && cp $(SPICEINIT) $(FT_BUILD)/damaged/.spiceinit
+	@$(call ft_sed,nmos_ft,mos_tt,27,0.300,1.000,0.005,1,out.dat) > $(FT_BUILD)/damaged/deck.cir
+	@rm -f $(FT_BUILD)/damaged/out.dat
+	@cd $(FT_BUILD)/damaged && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b deck.cir > ngspice.log 2>&1
+	@if $(PY3) $(FT_SRC)/extract.py --check-sweep $(FT_BUILD)/damaged/out.dat; then \
+	  echo "ft-damage-check: a truncated sweep was NOT caught"; exit 1; \
+	else echo "ft-damage-check: truncated sweep caught (peak at the last point)"; fi
+TEST_TARGETS += ft-damage-check
+
+# ---- sizing: reads the committed bench/ft/results tables ----
+SIZE_INPUTS := $(addprefix $(FT_SRC)/results/,peak_ft.csv levels.csv tail_dc.csv sheet_res.csv)
+size: $(SIZE_BUILD)/sizing.md stacks
+$(SIZE_BUILD)/sizing.md: $(RULEGRID) $(SIZE_INPUTS)
+	$(RULEGRID) size --inputs $(FT_SRC)/results --out $(SIZE_BUILD)
+
+size-update: size
+	cp $(SIZE_BUILD)/sizing.md docs/sizing.md
+	cp $(SIZE_BUILD)/headroom.md docs/headroom.md
+
+size-check: $(SIZE_BUILD)/sizing.md
+	@for t in sizing.md headroom.md; do diff -u docs/$$t $(SIZE_BUILD)/$$t \
+	  || { echo "size-check: docs/$$t differs from a fresh 'make size' (run make size-update)"; exit 1; }; done
+	@echo "size-check: docs/sizing.md and docs/headroom.md equal the regenerated ones"
+TEST_TARGETS += size-check
+
+# ---- stack benches: operating point against the budget, swing = I_tail x R_L ----
+STACK_CORNERS := typ slow fast
+stacks: $(SIZE_BUILD)/stacks/summary.txt
+$(SIZE_BUILD)/stacks/summary.txt: $(SIZE_BUILD)/sizing.md $(wildcard $(STACK_SRC)/*.py)
+	$(PY3) $(STACK_SRC)/stacks.py --sizes $(SIZE_BUILD)/sizes.csv --budget $(SIZE_BUILD)/budget.csv \
+	  --spiceinit $(SPICEINIT) --out $(SIZE_BUILD)/stacks --jobs $(JOBS)
+stacks-check: stacks
+	@cat $(SIZE_BUILD)/stacks/summary.txt
+TEST_TARGETS += stacks-check
+
+# Damaged input: the latch bench with a halved load resistor must fail the swing check.
+stacks-damage-check: $(SIZE_BUILD)/sizing.md
+	@if $(PY3) $(STACK_SRC)/stacks.py --sizes $(SIZE_BUILD)/sizes.csv --budget $(SIZE_BUILD)/budget.csv \
+	  --spiceinit $(SPICEINIT) --out $(SIZE_BUILD)/stacks-damaged --jobs $(JOBS) \
+	  --only latcht --corners typ --damage halve-rl > $(SIZE_BUILD)/stacks-damaged.log 2>&1; then \
+	  cat $(SIZE_BUILD)/stacks-damaged.log; echo "stacks-damage-check: a halved R_L was NOT caught"; exit 1; \
+	else grep -E "FAIL" $(SIZE_BUILD)/stacks-damaged.log | head -3; \
+	  echo "stacks-damage-check: halved R_L caught by the swing check"; fi
+TEST_TARGETS += stacks-damage-check
