@@ -55,8 +55,8 @@ struct ParallelPrbs {
   std::vector<PrbsXor> xors;
   std::vector<int> fanout;        // per DFF: gate inputs it drives (DFF D inputs + XOR inputs)
   int max_fanout = 0;
-  int xor_lower_bound = 0;        // number of maximal runs of phases (each run end needs an XOR)
   std::uint64_t candidates_examined = 0;
+  int fanout_with_one_more_dff = -1;  // best max fanout with one DFF more and no more XORs (-1: none)
 };
 
 // Searches the smallest generator: fewest DFFs, then fewest XORs, then smallest max fanout.

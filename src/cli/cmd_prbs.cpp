@@ -1,0 +1,69 @@
+// rulegrid prbs: parallel PRBS generators from T^q over GF(2) (issue 4).
+//   rulegrid prbs --q N [--q M ...] [--poly x^7+x^6+1] [--out DIR]   netlists into DIR/q<N>/ (default build/prbs)
+//   rulegrid prbs [--q N ...] --report FILE                            the counts report (default q = 2, 4, 8)
+#include <filesystem>
+#include <iostream>
+
+#include "cli/command_registry.hpp"
+#include "prbs/parallel.hpp"
+#include "util/atomic_file.hpp"
+#include "util/errors.hpp"
+
+namespace {
+
+int run_prbs(const std::vector<std::string>& args) {
+  using namespace rulegrid;
+  using namespace rulegrid::prbs;
+  std::vector<int> qs;
+  std::string poly_text = "x^7+x^6+1";
+  int poly_position = 0;
+  std::string out_dir = "build/prbs";
+  std::string report;
+  for (size_t i = 0; i < args.size(); ++i) {
+    const std::string& a = args[i];
+    const int position = static_cast<int>(i) + 2;  // argv index: rulegrid prbs ...
+    auto value = [&]() -> std::string {
+      if (i + 1 >= args.size()) throw InputError("<command line>", position, a + " needs a value");
+      return args[++i];
+    };
+    if (a == "--q") {
+      qs.push_back(parse_q(value(), "<command line> --q", position + 1));
+    } else if (a == "--poly") {
+      poly_text = value();
+      poly_position = position + 1;
+    } else if (a == "--out") {
+      out_dir = value();
+    } else if (a == "--report") {
+      report = value();
+    } else {
+      throw InputError("<command line>", position,
+                       "unknown argument '" + a + "' (usage: rulegrid prbs --q N [--poly P] [--out DIR] [--report FILE])");
+    }
+  }
+  const Polynomial poly = parse_polynomial(poly_text, "<command line> --poly", poly_position);
+  if (qs.empty()) {
+    if (report.empty()) throw InputError("<command line>", 1, "prbs: give --q N (power of two, 2 to 64) or --report FILE");
+    qs = {2, 4, 8};
+  }
+  std::vector<ParallelPrbs> generators;
+  for (int q : qs) generators.push_back(build_parallel_prbs(poly, q));
+  if (!report.empty()) {
+    write_file_atomically(report, emit_report(generators));
+    std::cout << "prbs: wrote " << report << "\n";
+    return 0;
+  }
+  for (const auto& g : generators) {
+    const std::string dir = out_dir + "/q" + std::to_string(g.q);
+    std::filesystem::create_directories(dir);
+    write_file_atomically(dir + "/" + module_name(g) + ".v", emit_verilog(g));
+    write_file_atomically(dir + "/tb_params.vh", emit_tb_params(g));
+    std::cout << "prbs: q=" << g.q << " DFFs=" << g.dffs.size() << " XORs=" << g.xors.size()
+              << " max_fanout=" << g.max_fanout << " -> " << dir << "/" << module_name(g) << ".v\n";
+  }
+  return 0;
+}
+
+const rulegrid::cli::RegisterCommand registration(
+    "prbs", "parallel PRBS generator netlists and report from T^q over GF(2)", run_prbs);
+
+}  // namespace

@@ -1,0 +1,265 @@
+#include "placement/device_access.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+#include "util/errors.hpp"
+
+namespace rulegrid {
+namespace {
+
+using tech::RoutingLayer;
+namespace L = tech::layer;
+
+Coord snap(Coord v) {
+  const Coord g = tech::sg13g2().grid;
+  return static_cast<Coord>(std::llround(static_cast<double>(v) / g)) * g;
+}
+Coord centre(Coord a, Coord b) { return snap((a + b) / 2); }
+Box box_around(Coord x, Coord y, Coord half_w, Coord half_h) { return Box{x - half_w, y - half_h, x + half_w, y + half_h}; }
+Box translated(const Box& b, Coord dx, Coord dy) { return Box{b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy}; }
+Box vertical_span(Coord x0, Coord x1, Coord ya, Coord yb) { return Box{x0, std::min(ya, yb), x1, std::max(ya, yb)}; }
+int row_at_or_above(Coord y) { return static_cast<int>(std::ceil(static_cast<double>(y) / tech::sg13g2().track_pitch)); }
+int row_at_or_below(Coord y) { return static_cast<int>(std::floor(static_cast<double>(y) / tech::sg13g2().track_pitch)); }
+
+struct Context {
+  const SymbolicCell& cell;
+  Placement& placement;
+  const SymbolicDevice& device;
+  Coord ox, oy;
+  const Footprint& fp;
+
+  std::string net_of(const std::string& terminal) const {
+    for (const auto& s : cell.stubs)
+      if (s.device == device.name && s.terminal == terminal) return s.net;
+    return {};
+  }
+  bool is_rail(const std::string& net) const {
+    const SymbolicPin* p = cell.pin(net);
+    return p && (p->kind == PinKind::Power || p->kind == PinKind::Ground);
+  }
+  bool rail_is_top(const std::string& net) const { return cell.pin(net)->kind == PinKind::Power; }
+  [[noreturn]] void fail(const std::string& what) const {
+    throw InputError(cell.file, device.line, device.name + ": " + what);
+  }
+  std::vector<Box> placed(const LayerPurpose& layer) const {
+    std::vector<Box> boxes;
+    for (const auto& b : fp.on(layer)) boxes.push_back(translated(b, ox, oy));
+    return boxes;
+  }
+  void add(const std::string& net, const LayerPurpose& layer, const Box& box) {
+    placement.shapes.push_back(NetShape{net, Shape{layer, box}});
+  }
+  // A Metal1 strap from a terminal shape straight to its rail (VDD above, VSS below).
+  void tie_to_rail(const std::string& net, Coord x0, Coord x1, Coord terminal_y0, Coord terminal_y1) {
+    const Coord half_rail = tech::cml_template().rail_width / 2;
+    const Coord overlap = tech::sg13g2().grid * 2;
+    if (rail_is_top(net))
+      add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, placement.height - half_rail + overlap});
+    else
+      add(net, L::Metal1, Box{x0, half_rail - overlap, x1, terminal_y0 + overlap});
+  }
+  // Via1 on a horizontal Metal1 terminal at (x, y), Metal2 stub to the next grid row up or down.
+  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards) {
+    const auto& t = tech::sg13g2();
+    const Coord x = tech::column_x(column);
+    const Coord half_cut = t.via[0].size / 2;
+    const Coord half_w = tech::metal(RoutingLayer::Metal2).wire_width / 2;
+    const Coord pad = half_cut + t.via[0].endcap;
+    const int row = upwards ? row_at_or_above(y) : row_at_or_below(y);
+    const std::string net = net_of(terminal);
+    add(net, L::Via1, box_around(x, y, half_cut, half_cut));
+    add(net, L::Metal2, box_around(x, y, half_w, pad));
+    add(net, L::Metal2, vertical_span(x - half_w, x + half_w, y, tech::row_y(row)));
+    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, row}}, {}, "Via1", x, y};
+    placement.accesses.push_back(a);
+  }
+};
+
+void place_nmos(Context& c) {
+  const auto& t = tech::sg13g2();
+  auto strips = c.fp.on(L::Metal1);
+  std::sort(strips.begin(), strips.end());
+  if (strips.size() != 3) c.fail("nmos access needs ng=2 (three Metal1 strips); the PCell drew " + std::to_string(strips.size()));
+  c.ox = tech::column_x(c.device.column) - centre(strips[1].x0, strips[1].x1);
+  c.oy = tech::row_y(c.device.row);
+  strips = c.placed(L::Metal1);
+  std::sort(strips.begin(), strips.end());
+  // Each strip leaves the device on the column nearest to it; the offset must keep M1.b to the next strip.
+  const Coord max_offset = (strips[1].x0 - strips[0].x1) - t.metal[0].min_space - (t.metal[0].wire_width - strips[0].width()) / 2;
+  for (int k = 0; k < 3; ++k) {
+    Coord offset = std::llabs(tech::column_x(c.device.column - 1 + k) - centre(strips[k].x0, strips[k].x1));
+    if (offset > max_offset) c.fail("strip " + std::to_string(k) + " sits " + std::to_string(offset) + " nm off its column (limit " + std::to_string(max_offset) + "): change L");
+  }
+  const Box activ = c.fp.bbox(L::Activ);
+  const Coord activ_top = c.oy + activ.y1;
+  auto fingers = c.placed(L::GatPoly);
+  Coord finger_right = fingers.front().x1;
+  for (const auto& f : fingers) finger_right = std::max(finger_right, f.x1);
+
+  // Gate: poly bar over the finger ends, contact on the source-side column, Metal1 pad kept M1.b off the strip.
+  const Coord half_cont = t.cont_size / 2;
+  const Coord pad_half_h = half_cont + t.metal1_endcap_cont;
+  const int gate_row = row_at_or_above(activ_top + t.metal[0].min_space + pad_half_h);
+  const Coord gx = tech::column_x(c.device.column - 1), gy = tech::row_y(gate_row);
+  if (gy - half_cont < activ_top + t.cont_on_poly_to_activ) c.fail("gate contact too close to Activ");
+  const Coord poly_half = half_cont + t.poly_encloses_cont;
+  const std::string gate_net = c.net_of("G");
+  if (c.is_rail(gate_net)) c.fail("a gate tied to a rail is not supported");
+  c.add(gate_net, L::GatPoly, Box{gx - poly_half, activ_top + t.poly_to_activ, finger_right, gy + poly_half});
+  c.add(gate_net, L::Cont, box_around(gx, gy, half_cont, half_cont));
+  c.add(gate_net, L::Metal1, box_around(gx, gy, t.metal[0].wire_width / 2, pad_half_h));
+  c.placement.accesses.push_back(TerminalAccess{c.device.name, "G", gate_net, {GridNode{RoutingLayer::Metal1, c.device.column - 1, gate_row}}, {}, "Cont", gx, gy});
+
+  // Drain: the middle strip goes straight up past the gate row.
+  const std::string drain_net = c.net_of("D");
+  if (c.is_rail(drain_net)) c.fail("a drain tied to a rail is not supported");
+  const int drain_row = gate_row + 1;
+  const Coord dx = tech::column_x(c.device.column);
+  c.add(drain_net, L::Metal1, Box{strips[1].x0, activ_top - t.grid * 2, strips[1].x1, tech::row_y(drain_row)});
+  c.placement.accesses.push_back(TerminalAccess{c.device.name, "D", drain_net, {GridNode{RoutingLayer::Metal1, c.device.column, drain_row}}, {}, "Metal1", dx, tech::row_y(drain_row)});
+
+  // Source: the outer strips go down, to the rail or to a Metal1 bar on the first free row.
+  const std::string source_net = c.net_of("S");
+  const Coord activ_bottom = c.oy + activ.y0;
+  if (c.is_rail(source_net)) {
+    if (c.rail_is_top(source_net)) c.fail("source tied to the upper rail is not supported");
+    for (int k : {0, 2}) c.tie_to_rail(source_net, strips[k].x0, strips[k].x1, activ_bottom, activ_bottom);
+    return;
+  }
+  const int bar_row = row_at_or_below(activ_bottom - t.metal[0].min_space - t.metal[0].wire_width / 2);
+  const Coord by = tech::row_y(bar_row), half_w = t.metal[0].wire_width / 2;
+  c.add(source_net, L::Metal1, Box{std::min(strips[0].x0, tech::column_x(c.device.column - 1) - half_w), by - half_w,
+                                   std::max(strips[2].x1, tech::column_x(c.device.column + 1) + half_w), by + half_w});
+  for (int k : {0, 2}) c.add(source_net, L::Metal1, Box{strips[k].x0, by, strips[k].x1, activ_bottom + t.grid * 2});
+  TerminalAccess s{c.device.name, "S", source_net, {}, {}, "Metal1", tech::column_x(c.device.column), by};
+  for (int k = -1; k <= 1; ++k) s.nodes.push_back(GridNode{RoutingLayer::Metal1, c.device.column + k, bar_row});
+  c.placement.accesses.push_back(s);
+}
+
+void place_npn(Context& c) {
+  const auto& t = tech::sg13g2();
+  c.ox = tech::column_x(c.device.column);
+  c.oy = tech::row_y(c.device.row);
+  auto straps = c.placed(L::Metal1);
+  // Collector strap: the topmost Metal1; base strap: the bottommost; the emitter is the Metal2 plate.
+  auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
+  const Box collector = *std::max_element(straps.begin(), straps.end(), by_bottom);
+  const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
+  c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
+  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false);
+
+  // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
+  const Box plate = translated(c.fp.bbox(L::Metal2), c.ox, c.oy);
+  const Coord inset = t.via[1].size / 2 + t.via[1].endcap;
+  TerminalAccess e{c.device.name, "E", c.net_of("E"), {}, L::Via2, "Via2", 0, 0};
+  for (int col = 0; col < c.cell.width_sites; ++col)
+    for (int row = 0; row <= tech::cml_template().height_tracks; ++row) {
+      const Coord x = tech::column_x(col), y = tech::row_y(row);
+      if (x >= plate.x0 + inset && x <= plate.x1 - inset && y >= plate.y0 + inset && y <= plate.y1 - inset)
+        e.nodes.push_back(GridNode{RoutingLayer::Metal3, col, row});
+    }
+  if (e.nodes.empty()) c.fail("no grid node lies on the emitter plate");
+  c.placement.accesses.push_back(e);
+
+  // Guard ring: the PCell's p+ ring (Activ outside the TRANS box) gets a contact row and a Metal1 band.
+  const std::string ring_net = c.net_of("SUB");
+  if (!c.is_rail(ring_net) || c.rail_is_top(ring_net)) c.fail("the guard ring (SUB) must be tied to the ground rail");
+  auto activs = c.placed(L::Activ);
+  const Box outer = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
+    return a.width() * a.height() < b.width() * b.height();
+  });
+  const Box inner = translated(c.fp.bbox(LayerPurpose{26, 0}), c.ox, c.oy);  // TRANS marks the device proper
+  const Coord xl = centre(outer.x0, inner.x0), xr = centre(outer.x1, inner.x1);
+  const Coord yb = centre(outer.y0, inner.y0), yt = centre(outer.y1, inner.y1);
+  const Coord band_half = std::min({inner.x0 - outer.x0, outer.x1 - inner.x1, inner.y0 - outer.y0, outer.y1 - inner.y1}) / 2 -
+                          t.activ_encloses_cont + t.cont_size / 2 - t.grid * 0;
+  const Coord m1_half = std::min<Coord>(band_half, 180);
+  c.add(ring_net, L::Metal1, Box{xl - m1_half, yb - m1_half, xr + m1_half, yb + m1_half});
+  c.add(ring_net, L::Metal1, Box{xl - m1_half, yt - m1_half, xr + m1_half, yt + m1_half});
+  c.add(ring_net, L::Metal1, Box{xl - m1_half, yb - m1_half, xl + m1_half, yt + m1_half});
+  c.add(ring_net, L::Metal1, Box{xr - m1_half, yb - m1_half, xr + m1_half, yt + m1_half});
+  const Coord pitch = t.cont_size + t.cont_space;
+  auto contact_row = [&](Coord a, Coord b, bool horizontal, Coord at) {
+    const int count = static_cast<int>((b - a) / pitch) + 1;
+    const Coord start = snap(a + ((b - a) - (count - 1) * pitch) / 2);
+    for (int i = 0; i < count; ++i) {
+      const Coord p = start + i * pitch;
+      c.add(ring_net, L::Cont, horizontal ? box_around(p, at, t.cont_size / 2, t.cont_size / 2) : box_around(at, p, t.cont_size / 2, t.cont_size / 2));
+    }
+  };
+  contact_row(xl, xr, true, yb);
+  contact_row(xl, xr, true, yt);
+  contact_row(yb + pitch, yt - pitch, false, xl);
+  contact_row(yb + pitch, yt - pitch, false, xr);
+  c.tie_to_rail(ring_net, xl - m1_half, xl + m1_half, yb, yb);
+}
+
+void place_resistor(Context& c) {
+  const Box body = c.fp.bbox(LayerPurpose{128, 0}).width() > 0 ? c.fp.bbox(LayerPurpose{128, 0}) : c.fp.bbox(L::GatPoly);
+  c.ox = tech::column_x(c.device.column) - centre(body.x0, body.x1);
+  c.oy = tech::row_y(c.device.row) - body.y0;
+  auto pads = c.placed(L::Metal1);
+  auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
+  const Box lower = *std::min_element(pads.begin(), pads.end(), by_bottom);
+  const Box upper = *std::max_element(pads.begin(), pads.end(), by_bottom);
+  for (const auto& [terminal, pad, upwards] : {std::tuple{"A", lower, false}, std::tuple{"B", upper, true}}) {
+    const std::string net = c.net_of(terminal);
+    if (c.is_rail(net)) {
+      if (c.rail_is_top(net) != upwards) c.fail(std::string("terminal ") + terminal + " faces away from its rail " + net);
+      c.tie_to_rail(net, pad.x0, pad.x1, pad.y0, pad.y1);
+    } else {
+      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards);
+    }
+  }
+}
+
+}  // namespace
+
+Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints) {
+  const auto& templ = tech::cml_template();
+  Placement placement;
+  placement.width = cell.width_sites * templ.site_width;
+  placement.height = templ.height;
+  for (const auto& device : cell.devices) {
+    auto found = footprints.find(footprint_key(device));
+    if (found == footprints.end()) throw InputError(cell.file, device.line, device.name + ": no probed footprint for " + footprint_key(device));
+    if (device.mirror_x) throw InputError(cell.file, device.line, device.name + ": MX placement is not supported by device access yet");
+    Context c{cell, placement, device, 0, 0, found->second};
+    if (device.kind == "nmos") place_nmos(c);
+    else if (device.kind == "npn13G2") place_npn(c);
+    else place_resistor(c);
+    placement.devices.push_back(PlacedDevice{&device, &found->second, c.ox, c.oy});
+    for (const auto& s : found->second.shapes)
+      placement.shapes.push_back(NetShape{"", Shape{s.layer, translated(s.box, c.ox, c.oy)}});
+  }
+  // Devices may not overlap: Activ of one against Activ of another (guard rings may abut).
+  for (std::size_t i = 0; i < placement.devices.size(); ++i)
+    for (std::size_t j = i + 1; j < placement.devices.size(); ++j) {
+      const auto& a = placement.devices[i];
+      const auto& b = placement.devices[j];
+      for (const auto& ba : a.footprint->on(L::Activ))
+        for (const auto& bb : b.footprint->on(L::Activ))
+          if (translated(ba, a.origin_x, a.origin_y).overlaps(translated(bb, b.origin_x, b.origin_y)))
+            throw InputError(cell.file, b.device->line, "device '" + b.device->name + "' overlaps device '" + a.device->name + "' (line " + std::to_string(a.device->line) + ")");
+    }
+  // Rails on Metal1 centred on the cell edges, and the bias track on its own Metal2 row.
+  const Coord half_rail = templ.rail_width / 2;
+  for (const auto& pin : cell.pins) {
+    if (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) {
+      const Coord y = pin.kind == PinKind::Power ? placement.height : 0;
+      placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal1, Box{0, y - half_rail, placement.width, y + half_rail}}});
+      const Coord label_y = pin.kind == PinKind::Power ? y - half_rail / 2 : y + half_rail / 2;
+      placement.labels.push_back(Label{tech::layer::Metal1Pin, placement.width / 2, label_y, pin.name});
+    } else if (pin.kind == PinKind::Bias) {
+      const Coord y = tech::row_y(templ.bias_track_row), hw = templ.bias_track_width / 2;
+      placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal2, Box{0, y - hw, placement.width, y + hw}}});
+      placement.labels.push_back(Label{tech::layer::Metal2Pin, placement.width / 2, y, pin.name});
+      auto& nodes = placement.fixed_terminals[pin.name];
+      for (int col = 0; col < cell.width_sites; ++col) nodes.push_back(GridNode{tech::RoutingLayer::Metal2, col, templ.bias_track_row});
+    }
+  }
+  return placement;
+}
+
+}  // namespace rulegrid

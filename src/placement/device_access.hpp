@@ -1,0 +1,64 @@
+#pragma once
+// Placement: puts each device's PCell origin where its grid anchor says, and generates the access
+// geometry that brings every terminal onto the routing grid (stubs, vias, gate contacts, guard-ring
+// contacts, ties to the rails). Anchors per device kind:
+//   nmos (ng=2):  column = the middle (drain) strip, row = bottom of Activ.
+//   npn13G2:      column, row = the emitter centre (PCell origin).
+//   rppd / rsil:  column = centre of the body, row = bottom of the resistor body.
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "placement/footprint.hpp"
+#include "symbolic/symbolic_cell.hpp"
+#include "tech/technology.hpp"
+
+namespace rulegrid {
+
+struct GridNode {
+  tech::RoutingLayer layer = tech::RoutingLayer::Metal1;
+  int column = 0, row = 0;
+  bool operator<(const GridNode& o) const {
+    if (layer != o.layer) return layer < o.layer;
+    if (column != o.column) return column < o.column;
+    return row < o.row;
+  }
+  bool operator==(const GridNode& o) const { return layer == o.layer && column == o.column && row == o.row; }
+};
+
+struct NetShape {
+  std::string net;  // empty: device-internal geometry (belongs to no routed net)
+  Shape shape;
+};
+
+// Where a terminal meets the grid: the router may start from any of `nodes`.
+struct TerminalAccess {
+  std::string device, terminal, net;
+  std::vector<GridNode> nodes;
+  // A cut drawn at every access node the route actually uses (the HBT emitter's Via2 on its Metal2 plate).
+  std::optional<LayerPurpose> cut_at_used_node;
+  // The point the .access sidecar reports (a cut or stub end), and its layer name.
+  std::string mark_layer;
+  Coord mark_x = 0, mark_y = 0;
+};
+
+struct PlacedDevice {
+  const SymbolicDevice* device = nullptr;
+  const Footprint* footprint = nullptr;
+  Coord origin_x = 0, origin_y = 0;
+};
+
+struct Placement {
+  Coord width = 0, height = 0;
+  std::vector<PlacedDevice> devices;
+  std::vector<TerminalAccess> accesses;  // routed terminals only (rail ties need no routing)
+  std::vector<NetShape> shapes;          // device shapes (net ""), access stubs, rails, bias track
+  std::vector<Label> labels;             // rail and bias labels
+  std::map<std::string, std::vector<GridNode>> fixed_terminals;  // net -> pre-drawn grid nodes (bias track)
+};
+
+// Throws InputError (sym file:line) when a device cannot be placed or its access does not fit the grid.
+Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints);
+
+}  // namespace rulegrid

@@ -1,0 +1,56 @@
+#pragma once
+// A symbolic cell: devices placed on the routing grid, net stubs on their terminals, and pins.
+// Read from cells/<cell>/<cell>.sym (format in docs/symbolic-format.md).
+#include <map>
+#include <string>
+#include <vector>
+
+namespace rulegrid {
+
+enum class PinKind { Input, Output, Power, Ground, Bias };
+
+struct SymbolicPin {
+  std::string name;
+  PinKind kind = PinKind::Input;
+  std::string layer;  // Metal2 or Metal3 for signal pins; rails and the bias track are fixed by the template
+  int column = -1, row = -1;
+  int line = 0;
+};
+
+struct SymbolicDevice {
+  std::string name;
+  std::string kind;  // kit device: nmos (model=sg13_lv_nmos), npn13G2, rppd, rsil
+  std::map<std::string, std::string> parameters;  // as the PCell takes them: w=2u, Nx=1, ...
+  int column = 0, row = 0;  // anchor on the routing grid (see placement/device_access.hpp)
+  bool mirror_x = false;
+  int line = 0;
+};
+
+struct NetStub {
+  std::string device;
+  std::string terminal;
+  std::string net;
+  int line = 0;
+};
+
+struct SymbolicCell {
+  std::string file;
+  std::string name;
+  int width_sites = 0;
+  std::vector<SymbolicPin> pins;
+  std::vector<std::string> internal_nets;
+  std::vector<SymbolicDevice> devices;
+  std::vector<NetStub> stubs;
+
+  const SymbolicDevice* device(const std::string& name) const;
+  const SymbolicPin* pin(const std::string& name) const;
+};
+
+// The terminals each supported kit device offers to net stubs.
+const std::vector<std::string>& device_terminals(const std::string& kind);
+
+// Reads and validates a .sym file; throws InputError (file:line: what) on any problem.
+SymbolicCell read_symbolic_cell(const std::string& path);
+SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& file_name);
+
+}  // namespace rulegrid

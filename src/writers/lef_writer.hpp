@@ -1,0 +1,40 @@
+#pragma once
+// Block LEF (5.8) for one cell: MACRO with CLASS CORE, SIZE, SITE, SYMMETRY, PINs with PORT rectangles, OBS.
+// Coordinates are database units (nm) and are written in micrometres with three decimals.
+// Deterministic: pins, ports and obstructions in the given order, ports grouped by layer in the order
+// each layer first appears.
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "tech/geometry.hpp"
+
+namespace rulegrid {
+
+struct LefPin {
+  std::string name;
+  std::string direction;  // INPUT, OUTPUT, INOUT
+  std::string use;        // SIGNAL, POWER, GROUND, ANALOG, CLOCK
+  std::vector<std::pair<std::string, Box>> ports;  // (LEF layer name, e.g. Metal1, rectangle)
+};
+
+struct LefMacro {
+  std::string name;
+  std::string site;
+  Coord width = 0, height = 0;
+  std::vector<LefPin> pins;
+  std::vector<std::pair<std::string, Box>> obstructions;  // (LEF layer name, rectangle)
+};
+
+// "18900" -> "18.900", "-5" -> "-0.005".
+std::string lef_microns(Coord dbu);
+
+// A complete LEF file holding one macro (VERSION, BUSBITCHARS, DIVIDERCHAR, MACRO ... END name, END LIBRARY).
+// Throws std::invalid_argument on an unknown direction/use, an empty name, a pin without ports,
+// a non-positive size or an empty rectangle.
+std::string lef_text(const LefMacro& macro);
+
+// A tech-LEF-like SITE definition (CLASS CORE, SYMMETRY Y, SIZE w BY h).
+std::string lef_site_text(const std::string& name, Coord width, Coord height);
+
+}  // namespace rulegrid
