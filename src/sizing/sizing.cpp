@@ -184,14 +184,17 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
 
   auto nx_for = [&](double i_tail) { return std::max(1, ceil_int(i_tail / (1.5 * jhbt) - 1e-6)); };
   auto stage = [&](const std::string& cell, const std::string& st, double i_tail, double swing, bool mos_pair,
-                   double i_ef, const std::string& note) {
+                   double i_ef, const std::string& note, bool regen = true) {
     Stage s;
     s.cell = cell;
     s.stage = st;
     s.note = note;
     s.i_tail_ma = i_tail;
     if (i_tail > 0) {
-      if (mos_pair) s.mos = make_mos(c.finger_w_um, i_tail / jmos, c.clock_l_um);  // eq. (5)
+      // eq. (5). A pair without regeneration behind it (gates, selectors) must switch fully with the capped
+      // swing: its density is lowered by (swing / wanted swing)^3 (square law would give ^2; the stack bench showed ^2 too little).
+      const double derate = regen ? 1.0 : std::pow(d.swing_mos / d.swing_mos_wanted, 3);
+      if (mos_pair) s.mos = make_mos(c.finger_w_um, i_tail / (jmos * derate), c.clock_l_um);
       s.nx = nx_for(i_tail);                                           // eq. (6)
       s.load = make_resistor(in, c, swing / i_tail * 1e3, i_tail);       // eq. (1)
       s.swing_v = i_tail * s.load.r_drawn_ohm / 1e3;
@@ -224,11 +227,11 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
   v.push_back(stage("rg_dff_1", "master (1x)", i1, d.swing_hbt, true, 0, "drives the slave's HBT data pair"));
   v.push_back(stage("rg_dff_1", "slave (2x)", i2, d.swing_mos, true, 0, "drives MOS inputs through followers"));
   v.push_back(stage("rg_dff_1", "clock followers (shared)", 0, 0, false, i2 / 2, "one pair for both latches"));
-  v.push_back(stage("rg_xor2_1", "xor", i1, d.swing_hbt, true, i1 / 2, "input follower on B (level shift)"));
-  v.push_back(stage("rg_and2_1", "and", i1, d.swing_hbt, true, i1 / 2, "input follower on B (level shift)"));
-  v.push_back(stage("rg_sel2_1", "selector (2x)", i2, d.swing_hbt, true, 0, "drives the output buffer"));
+  v.push_back(stage("rg_xor2_1", "xor", i1, d.swing_hbt, true, i1 / 2, "input follower on B (level shift)", false));
+  v.push_back(stage("rg_and2_1", "and", i1, d.swing_hbt, true, i1 / 2, "input follower on B (level shift)", false));
+  v.push_back(stage("rg_sel2_1", "selector (2x)", i2, d.swing_hbt, true, 0, "drives the output buffer", false));
   v.push_back(stage("rg_mux2_1", "latch", i1, d.swing_mos, true, 0, "swing of the DFF slave (other input)"));
-  v.push_back(stage("rg_mux2_1", "selector (2x)", i2, d.swing_hbt, true, i2 / 2, "clock followers shared"));
+  v.push_back(stage("rg_mux2_1", "selector (2x)", i2, d.swing_hbt, true, i2 / 2, "clock followers shared", false));
   v.push_back(stage("rg_bufclk_1", "clock buffer (2x)", i2, d.swing_mos, false, 0,
                     "HBT pair; drives the DFFs' clock followers"));
   v.push_back(stage("rg_bufdat_1", "data buffer", i1, d.swing_mos, false, i1 / 2, "HBT pair + output followers"));

@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+"""Schematic-level proof of the headroom budget: one ngspice operating-point bench per stack and corner,
+built from the sizes `rulegrid size` wrote (sizes.csv, budget.csv).
+
+Each bench holds the stack with the input fully switched (CML levels from the one supply), its tail biased
+from a copy of rg_bias_1 (reference resistor + diode nMOS), and a reference copy of the load resistor that
+carries a test current (it gives R_L at the corner). Checks, per device:
+  HBT   Vce < vce_limit (BVceo, model vce_max); an HBT that conducts is not saturated (Vbc < 0.6 V)
+  nMOS  Vgs < vgs_limit; an nMOS that conducts (Vgs > Vt) is saturated (Vds >= Vgs - Vt)
+  swing |V(Q) - V(QN)| equals I_tail x R_L(corner) within 10 %
+Exit status 1 if any check fails. Corners run as parallel ngspice processes (--jobs).
+"""
+import argparse
+import concurrent.futures
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+CORNERS = {  # name: (mos, hbt, res, temp, supply factor)
+    "typ": ("mos_tt", "hbt_typ", "res_typ", 27, 1.0),
+    "slow": ("mos_ss", "hbt_wcs", "res_wcs", 85, 0.9),
+    "fast": ("mos_ff", "hbt_bcs", "res_bcs", 27, 1.1),
+}
+STACKS = ["latcht", "latch", "xor", "bufdat", "bufo50"]
+
+
+def load(args):
+    sizes = {(r["cell"], r["stage"]): r for r in csv.DictReader(open(args.sizes))}
+    budget = {r["name"]: float(r["value"]) for r in csv.DictReader(open(args.budget))}
+    return sizes, budget
+
+
+def nmos(name, d, g, s, w, ng, l):
+    return f"X{name} {d} {g} {s} 0 sg13_lv_nmos w={float(w):.3f}u l={float(l):.3f}u ng={int(ng)}"
+
+
+def npn(name, c, b, e, nx):
+    return f"X{name} {c} {b} {e} 0 npn13G2 Nx={int(nx)}"
+
+
+def res(name, a, b, kind, w, l):
+    return f"X{name} {a} {b} 0 {kind} w={float(w):.3f}u l={float(l):.3f}u"
+
+
+def build(stack, corner, sizes, budget, damage):
+    mos, hbt, rlib, temp, fac = CORNERS[corner]
+    vdd = budget["vdd"] * fac
+    dvh, dvm = budget["swing_hbt"], budget["swing_mos"]
+    bias = sizes[("rg_bias_1", "mirror reference")]
+    lines = [f"* stack bench {stack} at {corner}", f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}",
+             f".lib cornerRES.lib {rlib}", f".temp {temp}", f"vdd vdd 0 {vdd:.4f}",
+             res("Rref", "vdd", "vbn", bias["extra_kind"], bias["extra_w_um"], bias["extra_l_um"]),
+             nmos("Mref", "vbn", "vbn", "0", bias["tail_w_um"], bias["tail_ng"], bias["tail_l_um"])]
+    hbts, moss = [], []  # (name, c, b, e) / (name, d, g, s)
+
+    def q(name, c, b, e, nx):
+        hbts.append((name, c, b, e))
+        lines.append(npn(name, c, b, e, nx))
+
+    def m(name, d, g, s, w, ng, l):
+        moss.append((name, d, g, s))
+        lines.append(nmos(name, d, g, s, w, ng, l))
+
+    def loads(row, extra_parallel=None):
+        w, l = row["rl_w_um"], row["rl_l_um"]
+        if damage == "halve-rl":
+            w = f"{2 * float(w):.3f}"  # same length, twice the width: half the resistance
+        lines.append(res("RL1", "vdd", "q", row["rl_kind"], w, l))
+        lines.append(res("RL2", "vdd", "qn", row["rl_kind"], w, l))
+        if extra_parallel:
+            lines.append(f"Rext1 vdd q {extra_parallel}")
+            lines.append(f"Rext2 vdd qn {extra_parallel}")
+        # reference copy of the design resistor (never damaged): R_L at this corner
+        lines.append(f"Iref 0 rref 100u")
+        lines.append(res("Rlref", "rref", "vdd", row["rl_kind"], row["rl_w_um"], row["rl_l_um"]))
+
+    def tail(row, node):
+        lines.append(f"vtail {node} tm 0")
+        m("MT", "tm", "vbn", "0", row["tail_w_um"], row["tail_ng"], row["tail_l_um"])
+
+    def follower(tag, base, out, ef):
+        q("QF" + tag, "vdd", base, out, ef["nx_ef"])
+        m("MF" + tag, out, "vbn", "0", ef["efsrc_w_um"], ef["efsrc_ng"], "0.5")
+
+    expect_rpar = None
+    if stack in ("latcht", "latch"):
+        row = sizes[("rg_latcht_1", "latch")] if stack == "latcht" else sizes[("rg_latch_1", "latch (no tail)")]
+        ef = sizes[("rg_dff_1", "clock followers (shared)")] if stack == "latcht" else row
+        lines += [f"vck ckin 0 {vdd:.4f}", f"vckn ckinn 0 {vdd - dvm:.4f}",
+                  f"vd d 0 {vdd:.4f}", f"vdn dn 0 {vdd - dvh:.4f}"]
+        if stack == "latcht":
+            follower("1", "ckin", "ck", ef)
+            follower("2", "ckinn", "ckn", ef)
+        else:  # follower + level-shift resistor
+            for tag, b, o in (("1", "ckin", "ck"), ("2", "ckinn", "ckn")):
+                q("QF" + tag, "vdd", b, "ce" + tag, ef["nx_ef"])
+                lines.append(res("Rsh" + tag, "ce" + tag, o, row["extra_kind"], row["extra_w_um"], row["extra_l_um"]))
+                m("MF" + tag, o, "vbn", "0", ef["efsrc_w_um"], ef["efsrc_ng"], "0.5")
+        loads(row)
+        q("QD1", "qn", "d", "ed", row["nx"])
+        q("QD2", "q", "dn", "ed", row["nx"])
+        q("QH1", "qn", "q", "eh", row["nx"])
+        q("QH2", "q", "qn", "eh", row["nx"])
+        if stack == "latcht":
+            m("MC1", "ed", "ck", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
+            m("MC2", "eh", "ckn", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
+            tail(row, "t")
+        else:
+            lines.append("vtail t 0 0")
+            m("MC1", "ed", "ck", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
+            m("MC2", "eh", "ckn", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
+    elif stack == "xor":
+        row = sizes[("rg_xor2_1", "xor")]
+        lines += [f"va a 0 {vdd:.4f}", f"van an 0 {vdd - dvm:.4f}", f"vbi bin 0 {vdd:.4f}",
+                  f"vbin binn 0 {vdd - dvm:.4f}"]
+        follower("1", "bin", "b", row)
+        follower("2", "binn", "bn", row)
+        loads(row)
+        q("Q1", "qn", "a", "e1", row["nx"])
+        q("Q2", "q", "an", "e1", row["nx"])
+        q("Q3", "q", "a", "e2", row["nx"])
+        q("Q4", "qn", "an", "e2", row["nx"])
+        m("M1", "e1", "b", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
+        m("M2", "e2", "bn", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
+        tail(row, "t")
+    elif stack == "bufdat":
+        row = sizes[("rg_bufdat_1", "data buffer")]
+        lines += [f"vi in 0 {vdd:.4f}", f"vin inn 0 {vdd - dvm:.4f}"]
+        loads(row)
+        q("QA", "qn", "in", "e", row["nx"])
+        q("QB", "q", "inn", "e", row["nx"])
+        tail(row, "e")
+        follower("1", "q", "o", row)
+        follower("2", "qn", "on", row)
+    elif stack == "bufo50":
+        row = sizes[("rg_bufo50_1", "output buffer")]
+        lines += [f"vi in 0 {vdd:.4f}", f"vin inn 0 {vdd - dvh:.4f}"]
+        loads(row, extra_parallel="50")
+        expect_rpar = 50.0
+        q("QA", "qn", "in", "e", row["nx"])
+        q("QB", "q", "inn", "e", row["nx"])
+        tail(row, "e")
+    lines += [".control", "set noaskquit", "op", "print all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", hbts, moss, expect_rpar
+
+
+def run_one(task):
+    stack, corner, sizes, budget, outdir, spiceinit, damage = task
+    deck, hbts, moss, rpar = build(stack, corner, sizes, budget, damage)
+    d = os.path.join(outdir, f"{stack}_{corner}")
+    os.makedirs(d, exist_ok=True)
+    shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
+    with open(os.path.join(d, "deck.cir"), "w") as f:
+        f.write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, env=env, capture_output=True, text=True)
+    with open(os.path.join(d, "ngspice.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    v = {}
+    for line in p.stdout.splitlines():
+        mm = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if mm:
+            try:
+                v[mm.group(1).lower()] = float(mm.group(2))
+            except ValueError:
+                pass
+    if p.returncode != 0 or "q" not in v:
+        return stack, corner, [f"FAIL ngspice did not converge or failed (see {d}/ngspice.log)"], {}
+    return (stack, corner) + check(stack, corner, v, hbts, moss, rpar, budget)
+
+
+def check(stack, corner, v, hbts, moss, rpar, budget):
+    msgs, info = [], {}
+    V = lambda n: 0.0 if n == "0" else v[n]  # noqa: E731
+    vt = budget["mos_vt"]
+    vce_max = -1
+    for name, c, b, e in hbts:
+        vce, vbe, vbc = V(c) - V(e), V(b) - V(e), V(b) - V(c)
+        if vce > vce_max:
+            vce_max, info["vce_max_dev"] = vce, name
+        if vce >= budget["vce_limit"]:
+            msgs.append(f"FAIL {name}: Vce {vce:.3f} V >= BVceo {budget['vce_limit']:.2f} V")
+        if vbe > 0.7 and vbc > 0.6:
+            msgs.append(f"FAIL {name}: saturated (Vbc {vbc:.3f} V)")
+    info["vce_max"] = vce_max
+    vgs_max = 0
+    for name, d, g, s in moss:
+        vgs, vds = V(g) - V(s), V(d) - V(s)
+        vgs_max = max(vgs_max, vgs)
+        if vgs >= budget["vgs_limit"]:
+            msgs.append(f"FAIL {name}: Vgs {vgs:.3f} V >= {budget['vgs_limit']:.2f} V")
+        if vgs > vt + 0.05 and vds < vgs - vt:
+            msgs.append(f"FAIL {name}: not saturated (Vds {vds:.3f} < Vgs - Vt {vgs - vt:.3f})")
+        if name == "MT":
+            info["tail_vds"] = vds
+    info["vgs_max"] = vgs_max
+    itail = abs(v["vtail#branch"])
+    rl = (V("rref") - V("vdd")) / 100e-6
+    r_eff = rl * rpar / (rl + rpar) if rpar else rl
+    swing = abs(V("q") - V("qn"))
+    want = itail * r_eff
+    info.update(itail_ma=itail * 1e3, rl=r_eff, swing=swing, want=want)
+    if abs(swing - want) > 0.10 * want:
+        msgs.append(f"FAIL swing {swing * 1e3:.0f} mV != I_tail x R_L = {itail * 1e3:.3f} mA x {r_eff:.1f} ohm = "
+                    f"{want * 1e3:.0f} mV (more than 10 % apart)")
+    return msgs, info
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--sizes", required=True)
+    ap.add_argument("--budget", required=True)
+    ap.add_argument("--spiceinit", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--only", nargs="*", default=STACKS)
+    ap.add_argument("--corners", nargs="*", default=list(CORNERS))
+    ap.add_argument("--damage", choices=["halve-rl"], default=None)
+    a = ap.parse_args()
+    sizes, budget = load(a)
+    os.makedirs(a.out, exist_ok=True)
+    tasks = [(s, c, sizes, budget, a.out, a.spiceinit, a.damage) for s in a.only for c in a.corners]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        results = list(ex.map(run_one, tasks))
+    bad = 0
+    out = ["# Stack benches (generated by `make stacks`, bench/stacks/stacks.py; ngspice operating point, input fully"
+           " switched)", "",
+           "| stack | corner | I_tail (mA) | R_L (ohm) | swing (mV) | I_tail x R_L (mV) | tail Vds (V) | max HBT Vce (V) |"
+           " max nMOS Vgs (V) | result |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for stack, corner, msgs, info in results:
+        bad += bool(msgs)
+        if info:
+            out.append(f"| {stack} | {corner} | {info['itail_ma']:.2f} | {info['rl']:.1f} | {info['swing'] * 1e3:.0f} | "
+                       f"{info['want'] * 1e3:.0f} | {info.get('tail_vds', float('nan')):.2f} | "
+                       f"{info['vce_max']:.2f} ({info['vce_max_dev']}) | {info['vgs_max']:.2f} | "
+                       f"{'FAIL' if msgs else 'pass'} |")
+        for msg in msgs:
+            print(f"{stack} {corner}: {msg}")
+    text = "\n".join(out) + "\n"
+    with open(os.path.join(a.out, "summary.md"), "w") as f:
+        f.write(text)
+    print(text)
+    if bad:
+        print(f"stacks: FAIL ({bad} of {len(results)} benches)")
+        sys.exit(1)
+    with open(os.path.join(a.out, "summary.txt"), "w") as f:
+        f.write(text)
+    print(f"stacks: all {len(results)} benches pass")
+
+
+if __name__ == "__main__":
+    main()

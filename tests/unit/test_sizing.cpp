@@ -1,0 +1,78 @@
+// Feeds the sizing code a different peak-fT density and checks the sizes move as the paper's equations say:
+// eq. (5) W = I_tail / J_pfT,MOS; eq. (6) I_tail = 1.5 A_E J_pfT,HBT; eq. (1) swing = I_tail R_L.
+#include <cmath>
+#include <iostream>
+
+#include "sizing/sizing.hpp"
+
+using namespace rulegrid::sizing;
+
+static int failures = 0;
+static void expect(bool ok, const std::string& what) {
+  if (!ok) {
+    std::cerr << "FAIL: " << what << "\n";
+    ++failures;
+  }
+}
+static bool near(double a, double b, double rel) { return std::fabs(a - b) <= rel * std::fabs(b); }
+
+static const Stage& find(const Design& d, const std::string& cell, const std::string& stage) {
+  for (const auto& s : d.stages)
+    if (s.cell == cell && s.stage == stage) return s;
+  throw std::runtime_error("no stage " + cell + " " + stage);
+}
+
+int main() {
+  const Inputs base = load_inputs(std::string(RULEGRID_SOURCE_DIR) + "/bench/ft/results");
+  const Design d0 = size_all(base);
+
+  // Half the nMOS density: the clock pair doubles (I_tail is set by the HBT, eq. 6), nothing else moves.
+  Inputs mos = base;
+  for (auto& [corner, j] : mos.jpk_mos) j /= 2;
+  const Design d1 = size_all(mos);
+  const auto& a0 = find(d0, "rg_latcht_1", "latch");
+  const auto& a1 = find(d1, "rg_latcht_1", "latch");
+  expect(near(a1.i_tail_ma, a0.i_tail_ma, 1e-9), "I_tail does not depend on the nMOS density");
+  expect(near(a1.mos.w_um, 2 * a0.mos.w_um, 0.05), "W doubles when J_pfT,MOS halves (eq. 5): " +
+                                                      std::to_string(a0.mos.w_um) + " -> " + std::to_string(a1.mos.w_um));
+  expect(near(a0.mos.w_um * base.jpk_mos.at("typ"), a0.i_tail_ma, 0.05), "I_tail = W J_pfT,MOS within rounding");
+  const auto& b0 = find(d0, "rg_latch_1", "latch (no tail)");
+  expect(near(b0.mos.w_um, (b0.i_tail_ma / 2) / (0.5 * base.jpk_mos.at("typ")), 0.05),
+         "latch without tail: W = I_branch / (0.5 J_pfT,MOS)");
+
+  // 1.6x the HBT density: the unit tail current grows 1.6x, R_L shrinks so the swing stays, W follows I_tail.
+  Inputs hbt = base;
+  for (auto& [corner, j] : hbt.jpk_hbt_um2) j *= 1.6;
+  for (auto& [corner, j] : hbt.jpk_hbt_em) j *= 1.6;
+  const Design d2 = size_all(hbt);
+  const auto& c2 = find(d2, "rg_latcht_1", "latch");
+  expect(near(d2.i_unit_ma, 1.6 * d0.i_unit_ma, 1e-6), "I_tail = 1.5 A_E J_pfT,HBT (eq. 6)");
+  expect(near(d0.i_unit_ma, 1.5 * 0.063 * base.jpk_hbt_um2.at("typ"), 1e-6), "eq. (6) with the drawn emitter");
+  expect(near(c2.load.r_drawn_ohm, a0.load.r_drawn_ohm / 1.6, 0.03), "R_L = swing / I_tail (eq. 1)");
+  expect(near(c2.swing_v, a0.swing_v, 0.03), "swing kept when the current changes");
+  expect(near(c2.mos.w_um, 1.6 * a0.mos.w_um, 0.06), "W follows I_tail");
+  expect(near(a0.swing_v, a0.i_tail_ma * a0.load.r_drawn_ohm / 1e3, 1e-9), "swing = I_tail x R_L");
+  // 2x stage: twice the current and twice the emitters
+  const auto& s0 = find(d0, "rg_dff_1", "slave (2x)");
+  expect(s0.nx == 2 * find(d0, "rg_dff_1", "master (1x)").nx, "slave has twice the emitters");
+  // resistors on the 0.005 um grid and at least the kit minimum
+  for (const auto& s : d0.stages)
+    for (const Resistor* r : {&s.load, &s.extra})
+      if (r->r_ohm > 0) {
+        expect(std::fabs(r->l_um / 0.005 - std::round(r->l_um / 0.005)) < 1e-6, s.cell + ": l off the 0.005 grid");
+        expect(r->w_um >= 0.5 && r->l_um >= 0.5, s.cell + ": resistor below 0.5 um");
+      }
+  // a damaged input is an error, not a size
+  Inputs bad = base;
+  bad.tail.clear();
+  bool threw = false;
+  try {
+    size_all(bad);
+  } catch (const std::exception&) {
+    threw = true;
+  }
+  expect(threw, "missing tail table is an error");
+  if (failures) return 1;
+  std::cout << "test_sizing: all checks passed\n";
+  return 0;
+}
