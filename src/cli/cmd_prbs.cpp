@@ -23,7 +23,7 @@ int run_prbs(const std::vector<std::string>& args) {
     const std::string& a = args[i];
     const int position = static_cast<int>(i) + 2;  // argv index: rulegrid prbs ...
     auto value = [&]() -> std::string {
-      if (i + 1 >= args.size()) throw InputError("<command line>", position, a + " needs a value");
+      if (i + 1 >= args.size() || args[i + 1].rfind("--", 0) == 0) throw InputError("<command line>", position, a + " needs a value");
       return args[++i];
     };
     if (a == "--q") {

@@ -1,0 +1,88 @@
+# Parallel 2^7-1 PRBS generators from T^q over GF(2) (issue 4).
+#   make prbs             netlists build/prbs/q<N>/rg_prbs7_q<N>.v for q = 2, 4, 8
+#   make prbs-sim         Icarus proof of every netlist against prbs/ref_lfsr.v, and every damaged copy must fail it
+#   make prbs-docs        regenerate docs/prbs.md (commit it)
+#   make prbs-docs-check  committed docs/prbs.md == regenerated; output deterministic
+#   make prbs-cli-check   bad input to `rulegrid prbs` exits non-zero with a clear error
+#   make prbs-check       all of the above checks
+PRBS_QS     := 2 4 8
+PRBS_DIR    := $(BUILD)/prbs
+PRBS_POLY   := x^7+x^6+1
+
+.PHONY: prbs prbs-sim prbs-docs prbs-docs-check prbs-cli-check prbs-check
+prbs: tool
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --out $(PRBS_DIR)
+
+# For each q: the netlist must pass; then damaged copies must fail, each with the check named:
+#   tap K  (every XOR)  -> FAIL mismatch; at least one of them also -> FAIL period
+#   seed0               -> FAIL zero-state
+#   rail 0              -> FAIL rails
+# and a damaged reference (feedback r[7] only: a 7-bit rotation) -> FAIL reference.
+prbs-sim: prbs
+	@set -euo pipefail; dmg=$(PRBS_DIR)/damaged; mkdir -p $$dmg; \
+	expect_fail() { if prbs/run_proof.sh "$$1" "$$2" "$$3" $${5:-}; then \
+	    echo "prbs-sim: damaged copy $$1 PASSED the proof (not caught)"; exit 1; fi; \
+	  grep -q "^FAIL $$4" "$$3" || { echo "prbs-sim: $$1 failed, but not with 'FAIL $$4':"; cat "$$3"; exit 1; }; }; \
+	for q in $(PRBS_QS); do \
+	  dir=$(PRBS_DIR)/q$$q; net=$$dir/rg_prbs7_q$$q.v; \
+	  if ! prbs/run_proof.sh $$net $$dir $$dir/proof.log; then cat $$dir/proof.log; echo "prbs-sim: q=$$q FAILED"; exit 1; fi; \
+	  grep '^PRBS-SIM PASS' $$dir/proof.log; \
+	  nx=$$(grep -c '^  rg_xor2_1 ' $$net); period_caught=0; \
+	  for k in $$(seq 0 $$((nx - 1))); do \
+	    prbs/damage_netlist.sh $$net $$dmg/q$${q}_tap$$k.v tap $$k; \
+	    expect_fail $$dmg/q$${q}_tap$$k.v $$dir $$dmg/q$${q}_tap$$k.log mismatch; \
+	    if grep -q '^FAIL period' $$dmg/q$${q}_tap$$k.log; then period_caught=1; fi; \
+	  done; \
+	  [ $$period_caught = 1 ] || { echo "prbs-sim: q=$$q no tap damage tripped the period check"; exit 1; }; \
+	  prbs/damage_netlist.sh $$net $$dmg/q$${q}_seed0.v seed0; \
+	  expect_fail $$dmg/q$${q}_seed0.v $$dir $$dmg/q$${q}_seed0.log zero-state; \
+	  prbs/damage_netlist.sh $$net $$dmg/q$${q}_rail0.v rail 0; \
+	  expect_fail $$dmg/q$${q}_rail0.v $$dir $$dmg/q$${q}_rail0.log rails; \
+	  echo "prbs-sim: q=$$q: $$nx damaged taps, zero seed and a broken rail all caught"; \
+	done; \
+	sed 's/r\[6\] ^ r\[7\]}/r[7]}/' prbs/ref_lfsr.v > $$dmg/ref_rotate.v; \
+	! cmp -s prbs/ref_lfsr.v $$dmg/ref_rotate.v; \
+	expect_fail $(PRBS_DIR)/q2/rg_prbs7_q2.v $(PRBS_DIR)/q2 $$dmg/ref_rotate.log reference $$dmg/ref_rotate.v; \
+	echo "prbs-sim: damaged reference caught; all PRBS proofs passed"
+TEST_TARGETS += prbs-sim
+
+prbs-docs: tool
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --report docs/prbs.md
+
+# The committed report must equal a fresh one; two runs must give identical netlists and reports.
+# Self-test: a copy of the report with one count changed must be told apart.
+prbs-docs-check: tool
+	@set -euo pipefail; d=$(PRBS_DIR)/docs-check; mkdir -p $$d; \
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --report $$d/prbs.md >/dev/null; \
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --report $$d/prbs.again.md >/dev/null; \
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --out $$d/a >/dev/null; \
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --out $$d/b >/dev/null; \
+	cmp $$d/prbs.md $$d/prbs.again.md; diff -r $$d/a $$d/b; \
+	sed '0,/^| 2 | [0-9]* |/s/^| 2 | \([0-9]*\) |/| 2 | 9\1 |/' $$d/prbs.md > $$d/prbs.damaged.md; \
+	if cmp -s $$d/prbs.md $$d/prbs.damaged.md; then \
+	  echo "prbs-docs-check: self-test: damaged report not told apart"; exit 1; fi; \
+	if ! diff -u docs/prbs.md $$d/prbs.md; then \
+	  echo "prbs-docs-check: docs/prbs.md is stale: run 'make prbs-docs' and commit it"; exit 1; fi; \
+	echo "prbs-docs-check: docs/prbs.md is up to date; output deterministic"
+TEST_TARGETS += prbs-docs-check
+
+# Bad input must exit non-zero with the reason; the good call must succeed (so the check can fail).
+prbs-cli-check: tool
+	@set -uo pipefail; d=$(PRBS_DIR)/cli-check; mkdir -p $$d; fail=0; \
+	bad() { if $(RULEGRID) prbs "$${@:2}" --out $$d >$$d/out 2>$$d/err; then \
+	    echo "prbs-cli-check: 'prbs $${*:2}' exited 0"; fail=1; \
+	  elif ! grep -q "$$1" $$d/err; then echo "prbs-cli-check: 'prbs $${*:2}' error lacks '$$1':"; cat $$d/err; fail=1; \
+	  else echo "prbs-cli-check: ok: $$(cat $$d/err)"; fi; }; \
+	bad 'not a power of two' --q 3; \
+	bad 'out of range' --q 128; \
+	bad 'out of range' --q 1; \
+	bad 'not a whole number' --q four; \
+	bad 'unknown polynomial' --q 4 --poly 'x^7+x^5+1'; \
+	bad 'cannot read term' --q 4 --poly 'x^7+y+1'; \
+	bad 'needs a value' --q; \
+	bad 'unknown argument' --q 4 --frobnicate; \
+	$(RULEGRID) prbs --q 4 --out $$d >/dev/null || { echo "prbs-cli-check: good call 'prbs --q 4' failed"; fail=1; }; \
+	exit $$fail
+TEST_TARGETS += prbs-cli-check
+
+prbs-check: prbs-sim prbs-docs-check prbs-cli-check

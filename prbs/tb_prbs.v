@@ -1,0 +1,94 @@
+// Icarus proof for a generated parallel PRBS netlist (rulegrid prbs --q N).
+// Compile with -I <dir holding tb_params.vh> (defines PRBS_TOP, PRBS_Q, PRBS_NDFF).
+// The q outputs are interleaved as direct multiplexing would (serial bit q*k+i = Y[i] of clock k)
+// and compared bit for bit with the independent serial reference (prbs/ref_lfsr.v) from its reset
+// seed, over 2*127+1 parallel clocks (at least two full periods of serial bits for every q).
+// Checks, each printed as "FAIL <check>" when it fails:
+//   mismatch   an interleaved bit differs from the reference
+//   rails      an output is X/Z or its two rails are not complementary
+//   zero-state the generator's DFF state (dut.s) is all zero at some clock
+//   period     the serial stream's smallest period, or the state's, is not 127
+//   reference  the reference itself is not a period-127 sequence that avoids the zero state
+// The last line is "PRBS-SIM PASS ..." only when every check passed.
+`timescale 1ns / 1ps
+`include "tb_params.vh"
+module tb_prbs;
+  localparam Q = `PRBS_Q;
+  localparam N = `PRBS_NDFF;
+  localparam PERIOD = 127;
+  localparam CLOCKS = 2 * PERIOD + 1;
+  localparam BITS = CLOCKS * Q;
+
+  reg ck = 1'b0;
+  wire ckn = ~ck;
+  wire [Q-1:0] y, yn;
+  `PRBS_TOP dut (.CK(ck), .CKN(ckn), .Y(y), .YN(yn));
+
+  reg rclk = 1'b0, rrst = 1'b1;
+  wire rout;
+  wire [7:1] rstate;
+  ref_lfsr reference (.clk(rclk), .rst(rrst), .out(rout), .state(rstate));
+
+  reg refbits [0:BITS-1];
+  reg got [0:BITS-1];
+  reg [N-1:0] states [0:CLOCKS-1];
+  integer i, k, p, smallest, state_period, shown;
+  integer e_mismatch, e_rails, e_zero, e_period, e_ref;
+  reg periodic;
+
+  initial begin
+    e_mismatch = 0; e_rails = 0; e_zero = 0; e_period = 0; e_ref = 0; shown = 0;
+    // Reference: synchronous reset to the seed, then one serial bit per clock.
+    rrst = 1'b1; #1 rclk = 1'b1; #1 rclk = 1'b0; rrst = 1'b0;
+    for (i = 0; i < BITS; i = i + 1) begin
+      refbits[i] = rout;
+      if (rstate === 7'b0 || ^rstate === 1'bx) e_ref = e_ref + 1;
+      #1 rclk = 1'b1; #1 rclk = 1'b0;
+    end
+    // Generated netlist: sample every output at each parallel clock, starting from the seed.
+    #1;
+    for (k = 0; k < CLOCKS; k = k + 1) begin
+      for (i = 0; i < Q; i = i + 1) begin
+        got[k * Q + i] = y[i];
+        if (!((y[i] === 1'b0 && yn[i] === 1'b1) || (y[i] === 1'b1 && yn[i] === 1'b0))) e_rails = e_rails + 1;
+      end
+      states[k] = dut.s;
+      if (dut.s === {N{1'b0}}) e_zero = e_zero + 1;
+      #5 ck = 1'b1; #5 ck = 1'b0;
+    end
+    for (i = 0; i < BITS; i = i + 1)
+      if (got[i] !== refbits[i]) begin
+        e_mismatch = e_mismatch + 1;
+        if (shown < 5) begin
+          $display("  bit %0d (clock %0d, Y[%0d]): got %b, reference %b", i, i / Q, i % Q, got[i], refbits[i]);
+          shown = shown + 1;
+        end
+      end
+    // Period of the interleaved stream: 127 is prime, so a stream with period 127 that is not
+    // constant has no smaller period (any period p gives period gcd(p, 127) = 1).
+    periodic = 1'b1;
+    for (i = 0; i + PERIOD < BITS; i = i + 1) if (got[i] !== got[i + PERIOD]) periodic = 1'b0;
+    smallest = periodic ? PERIOD : 0;
+    periodic = 1'b1;
+    for (i = 1; i < BITS; i = i + 1) if (got[i] !== got[0]) periodic = 1'b0;
+    if (periodic) smallest = 1;
+    state_period = 0;
+    for (k = 1; k < CLOCKS && state_period == 0; k = k + 1) if (states[k] === states[0]) state_period = k;
+    if (smallest != PERIOD || state_period != PERIOD) e_period = 1;
+    // The reference must itself be a period-127, non-constant stream (so a broken reference cannot pass).
+    periodic = 1'b1;
+    for (i = 1; i < BITS; i = i + 1) if (refbits[i] !== refbits[0]) periodic = 1'b0;
+    if (periodic) e_ref = e_ref + 1;
+    for (i = 0; i + PERIOD < BITS; i = i + 1) if (refbits[i] !== refbits[i + PERIOD]) e_ref = e_ref + 1;
+
+    if (e_mismatch) $display("FAIL mismatch: %0d of %0d bits differ from the reference", e_mismatch, BITS);
+    if (e_rails) $display("FAIL rails: %0d output samples are X/Z or not complementary", e_rails);
+    if (e_zero) $display("FAIL zero-state: the DFF state is all zero at %0d clocks", e_zero);
+    if (e_period) $display("FAIL period: stream period %0s, state period %0d (want %0d)", smallest == PERIOD ? "127" : smallest == 1 ? "1" : "not 127", state_period, PERIOD);
+    if (e_ref) $display("FAIL reference: the reference LFSR is not a period-%0d nonzero sequence", PERIOD);
+    if (e_mismatch + e_rails + e_zero + e_period + e_ref == 0)
+      $display("PRBS-SIM PASS q=%0d dffs=%0d: %0d bits (%0d clocks) equal the reference; period %0d; zero state never entered",
+               Q, N, BITS, CLOCKS, smallest);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,161 @@
+// Unit tests for src/prbs: GF(2) algebra, T^q, the period of T, the parallel construction and the
+// command-line parsers. Every check has a negative case next to it, so each one can fail.
+#include <cstdint>
+#include <iostream>
+#include <string>
+
+#include "prbs/gf2.hpp"
+#include "prbs/paper_table1.hpp"
+#include "prbs/parallel.hpp"
+#include "util/errors.hpp"
+
+using namespace rulegrid;
+using namespace rulegrid::prbs;
+
+static int failures = 0;
+#define CHECK(cond)                                                              \
+  do {                                                                           \
+    if (!(cond)) {                                                               \
+      std::cerr << __FILE__ << ":" << __LINE__ << ": CHECK failed: " #cond "\n"; \
+      ++failures;                                                                \
+    }                                                                            \
+  } while (0)
+
+template <class F>
+static std::string input_error_of(F f) {
+  try {
+    f();
+  } catch (const InputError& e) {
+    return e.what();
+  } catch (const std::exception& e) {
+    return std::string("OTHER: ") + e.what();
+  }
+  return "";
+}
+
+static bool contains(const std::string& s, const std::string& part) { return s.find(part) != std::string::npos; }
+
+int main() {
+  const Polynomial p7 = parse_polynomial("x^7+x^6+1");
+  const Gf2Matrix t = transition_matrix(p7);
+  CHECK(t.rows() == 7 && t.cols() == 7);
+  CHECK(t(0, 5) == 1 && t(0, 6) == 1 && t(0, 0) == 0);  // r1 <= r6 ^ r7
+  for (int i = 1; i < 7; ++i) CHECK(t(i, i - 1) == 1);    // shift
+  CHECK(t.sum() == 8);
+
+  // T^q by square-and-multiply against repeated multiplication, and entries stay in {0,1}.
+  for (std::uint64_t q : {0, 1, 2, 3, 4, 7, 8, 16, 33, 64, 126, 127, 200}) {
+    const Gf2Matrix fast = gf2_power(t, q), slow = gf2_power_naive(t, q);
+    CHECK(fast == slow);
+    CHECK((fast.array() >= 0).all() && (fast.array() <= 1).all());
+  }
+  // Negative: a single flipped entry is noticed by the same comparison.
+  {
+    Gf2Matrix wrong = gf2_power(t, 8);
+    wrong(3, 4) ^= 1;
+    CHECK(!(wrong == gf2_power_naive(t, 8)));
+  }
+  // Period: T^127 = I and no smaller power (by stepping and by the prime-factor method).
+  CHECK(gf2_is_identity(gf2_power(t, 127)));
+  for (std::uint64_t k = 1; k < 127; ++k) CHECK(!gf2_is_identity(gf2_power(t, k)));
+  CHECK(gf2_order_by_stepping(t, 1000) == 127);
+  CHECK(gf2_order_dividing(t, 127) == 127);
+  // Negative: x^7 + 1 (a pure rotation) has period 7, and the checks say so.
+  {
+    Gf2Matrix rot = Gf2Matrix::Zero(7, 7);
+    rot(0, 6) = 1;
+    for (int i = 1; i < 7; ++i) rot(i, i - 1) = 1;
+    CHECK(gf2_order_by_stepping(rot, 1000) == 7);
+    CHECK(!gf2_is_identity(gf2_power(rot, 127)));
+    CHECK(gf2_order_dividing(rot, 127) == 0);
+  }
+  CHECK(prime_factors(32767) == (std::vector<std::uint64_t>{7, 31, 151}));
+
+  // The serial sequence from T agrees with the recurrence s[t] = s[t-6] ^ s[t-7] and is balanced.
+  {
+    int ones = 0;
+    for (int i = 0; i < 127; ++i) ones += sequence_bit(p7, i);
+    CHECK(ones == 64);
+    for (int i = 7; i < 300; ++i)
+      CHECK(sequence_bit(p7, i) == (sequence_bit(p7, i - 6) ^ sequence_bit(p7, i - 7)));
+    for (int i = 0; i < 7; ++i) CHECK(sequence_bit(p7, i) == 1);  // all-ones seed
+  }
+
+  // Parallel generators: every DFF's next value is what its D input computes, for every phase.
+  for (int q : {2, 4, 8, 16}) {
+    const ParallelPrbs g = build_parallel_prbs(p7, q);
+    CHECK(static_cast<int>(g.dffs.size()) >= std::max(7, q));
+    CHECK(g.tq == gf2_power_naive(t, q));
+    for (int i = 0; i < q; ++i) CHECK(g.dffs[i].output == i && g.dffs[i].phase == i);
+    for (int k = 0; k < 140; ++k) {  // parallel clock k
+      for (const PrbsDff& d : g.dffs) {
+        const int next = sequence_bit(p7, static_cast<std::int64_t>(q) * (k + 1) + d.phase);
+        int computed;
+        if (d.wire_from >= 0) {
+          computed = sequence_bit(p7, static_cast<std::int64_t>(q) * k + g.dffs[d.wire_from].phase);
+        } else {
+          const PrbsXor& x = g.xors[d.xor_index];
+          computed = sequence_bit(p7, static_cast<std::int64_t>(q) * k + g.dffs[x.a].phase) ^
+                     sequence_bit(p7, static_cast<std::int64_t>(q) * k + g.dffs[x.b].phase);
+        }
+        CHECK(next == computed);
+      }
+    }
+    // Fanout as reported equals the loads counted from the structure.
+    std::vector<int> loads(g.dffs.size(), 0);
+    for (const auto& d : g.dffs)
+      if (d.wire_from >= 0) ++loads[d.wire_from];
+    for (const auto& x : g.xors) ++loads[x.a], ++loads[x.b];
+    CHECK(loads == g.fanout);
+    int mx = 0;
+    for (int l : loads) mx = std::max(mx, l);
+    CHECK(mx == g.max_fanout);
+    CHECK(static_cast<int>(g.xors.size()) >= q);  // every output phase is its own run, each ends in an XOR
+    // Deterministic: a second build gives the same netlist.
+    CHECK(emit_verilog(g) == emit_verilog(build_parallel_prbs(p7, q)));
+  }
+  // q = 2, 4 match or beat the paper's parallel column (cited values, src/prbs/paper_table1.hpp).
+  for (int q : {2, 4}) {
+    const ParallelPrbs g = build_parallel_prbs(p7, q);
+    const PaperTable1Row* row = paper_table1_row(p7.text, q);
+    CHECK(row != nullptr);
+    if (!row) continue;
+    CHECK(static_cast<int>(g.dffs.size()) <= row->parallel_dffs);
+    CHECK(static_cast<int>(g.xors.size()) <= row->parallel_xors);
+    CHECK(g.max_fanout <= row->parallel_max_fanout);
+  }
+  // The same method on the paper's 2^15-1 rows: DFFs and XORs match the parallel column.
+  {
+    const Polynomial p15 = parse_polynomial("x^15+x^14+1");
+    for (int q : {2, 4, 8, 16}) {
+      const ParallelPrbs g = build_parallel_prbs(p15, q);
+      const PaperTable1Row* row = paper_table1_row(p15.text, q);
+      CHECK(row && static_cast<int>(g.dffs.size()) == row->parallel_dffs);
+      CHECK(row && static_cast<int>(g.xors.size()) == row->parallel_xors);
+    }
+  }
+
+  // Bad input: clear InputErrors naming the argument.
+  CHECK(contains(input_error_of([] { parse_q("3", "--q", 3); }), "--q:3: q = 3 is not a power of two"));
+  CHECK(contains(input_error_of([] { parse_q("128"); }), "out of range"));
+  CHECK(contains(input_error_of([] { parse_q("65"); }), "out of range"));
+  CHECK(contains(input_error_of([] { parse_q("1"); }), "out of range"));
+  CHECK(contains(input_error_of([] { parse_q("-4"); }), "not a whole number"));
+  CHECK(contains(input_error_of([] { parse_q(""); }), "not a whole number"));
+  CHECK(contains(input_error_of([] { parse_polynomial("x^7+x^5+1"); }), "unknown polynomial 'x^7+x^5+1'"));
+  CHECK(contains(input_error_of([] { parse_polynomial("x^7+x^6"); }), "constant term"));
+  CHECK(contains(input_error_of([] { parse_polynomial("x^6+x^7+1"); }), "strictly decrease"));
+  CHECK(contains(input_error_of([] { parse_polynomial("x^7+x^6+1+"); }), "polynomial"));
+  CHECK(contains(input_error_of([] { parse_polynomial("banana"); }), "cannot read term"));
+  // Good input parses (so the error checks above are not vacuous).
+  CHECK(input_error_of([] { parse_q("64"); }).empty());
+  CHECK(input_error_of([] { parse_polynomial(" X^7 + x^6 + 1 "); }).empty());
+  CHECK(parse_q("8") == 8);
+
+  if (failures) {
+    std::cerr << "test_prbs: " << failures << " check(s) failed\n";
+    return 1;
+  }
+  std::cout << "test_prbs: all checks passed\n";
+  return 0;
+}
