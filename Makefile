@@ -15,7 +15,6 @@ RULEGRID    := $(TOOL_BUILD)/rulegrid
 JOBS        ?= $(shell nproc)
 SHARED      ?= ../shared
 
-CELLS       := $(sort $(notdir $(wildcard cells/rg_*)))
 TEST_TARGETS :=
 
 .PHONY: all tool unit-test test reference clean

@@ -1,0 +1,61 @@
+# rg_latcht_1: BiCMOS CML D-latch with tail current source (paper Fig. 2(a)).
+# Devices sit on the routing grid (column, row of 0.42 um tracks); see docs/symbolic-format.md.
+# Rows, bottom up: VSS rail, nMOS row (clock pair and tail), HBT row in contacted ptap rings,
+# load resistors, the VB bias track, VDD rail.
+cell rg_latcht_1
+width 63
+
+pin D   input  Metal2 4 30
+pin DN  input  Metal2 6 30
+pin CK  input  Metal2 20 6
+pin CKN input  Metal2 34 6
+pin Q   output Metal2 56 36
+pin QN  output Metal2 58 36
+pin VB  bias
+pin VDD power
+pin VSS ground
+internal ED EH T
+
+# load resistors
+device RL1 rppd w=1u l=1u at 20 32
+device RL2 rppd w=1u l=1u at 44 32
+net RL1.A Q
+net RL1.B VDD
+net RL2.A QN
+net RL2.B VDD
+
+# data pair (bases D/DN) and cross-coupled hold pair, each in its own ptap ring
+device QD1 npn13G2 Nx=1 le=0.9u we=0.07u at 8 20
+device QD2 npn13G2 Nx=1 le=0.9u we=0.07u at 23 20
+device QH1 npn13G2 Nx=1 le=0.9u we=0.07u at 38 20
+device QH2 npn13G2 Nx=1 le=0.9u we=0.07u at 53 20
+net QD1.C QN
+net QD1.B D
+net QD1.E ED
+net QD1.SUB VSS
+net QD2.C Q
+net QD2.B DN
+net QD2.E ED
+net QD2.SUB VSS
+net QH1.C QN
+net QH1.B Q
+net QH1.E EH
+net QH1.SUB VSS
+net QH2.C Q
+net QH2.B QN
+net QH2.E EH
+net QH2.SUB VSS
+
+# clock pair and tail source
+device MC1 nmos model=sg13_lv_nmos w=2u l=0.13u ng=2 at 12 4
+device MC2 nmos model=sg13_lv_nmos w=2u l=0.13u ng=2 at 42 4
+device MT  nmos model=sg13_lv_nmos w=2u l=0.5u ng=2 at 26 4
+net MC1.D ED
+net MC1.G CK
+net MC1.S T
+net MC2.D EH
+net MC2.G CKN
+net MC2.S T
+net MT.D T
+net MT.G VB
+net MT.S VSS

@@ -1,0 +1,38 @@
+# Cell generation: symbolic source -> PCell probe -> rulegrid (place, route, GDS/LEF) -> PCell placer.
+#   make cells              every cell that has a symbolic source
+#   make cell CELL=x        one cell: build/cells/x/x.gds (+ .lef, .access, .placement)
+LAYOUT_CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
+KLAYOUT      := klayout
+KLAYOUT_ENV   = KLAYOUT_PATH=$(KIT)/libs.tech/klayout
+
+.PHONY: cells cell
+cells: $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
+cell: $(BUILD)/cells/$(CELL)/$(CELL).gds
+
+# Each klayout process gets its own TMPDIR: PCell code races on /tmp otherwise (kit-notes).
+$(BUILD)/cells/%.pcells: $(RULEGRID)
+	@mkdir -p $(dir $@)
+	$(RULEGRID) pcells cells/$(notdir $*)/$(notdir $*).sym $@
+
+$(BUILD)/cells/%.footprints: $(BUILD)/cells/%.pcells scripts/probe_pcells.py
+	@mkdir -p $(dir $@)tmp/probe
+	TMPDIR=$(abspath $(dir $@)tmp/probe) $(KLAYOUT_ENV) $(KLAYOUT) -zz -rd requests=$< -rd out=$@ -r scripts/probe_pcells.py
+
+$(BUILD)/cells/%.routed.gds: $(BUILD)/cells/%.footprints $(RULEGRID)
+	$(RULEGRID) cell cells/$(notdir $*)/$(notdir $*).sym --footprints $< --out $(dir $@)
+
+$(BUILD)/cells/%.gds: $(BUILD)/cells/%.routed.gds scripts/place_pcells.py
+	@mkdir -p $(dir $@)tmp/place
+	TMPDIR=$(abspath $(dir $@)tmp/place) $(KLAYOUT_ENV) $(KLAYOUT) -zz -rd placement=$(BUILD)/cells/$*.placement \
+	  -rd routed=$< -rd cell=$(notdir $*) -rd out=$@ -r scripts/place_pcells.py
+
+$(BUILD)/cells/%.access $(BUILD)/cells/%.lef $(BUILD)/cells/%.placement: $(BUILD)/cells/%.routed.gds ;
+
+# The symbolic source is a prerequisite of its cell's steps.
+define cell_sources
+$(BUILD)/cells/$(1)/$(1).pcells $(BUILD)/cells/$(1)/$(1).routed.gds: cells/$(1)/$(1).sym
+endef
+$(foreach c,$(LAYOUT_CELLS),$(eval $(call cell_sources,$(c))))
+
+# Keep every intermediate of the cell flow (footprints, routed GDS): they are the tool's inputs and results.
+.SECONDARY:

@@ -1,0 +1,313 @@
+#include "routing/grid_router.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <limits>
+
+#include <boost/graph/adjacency_list.hpp>
+#include <boost/graph/dijkstra_shortest_paths.hpp>
+#include <boost/graph/filtered_graph.hpp>
+
+namespace rulegrid {
+namespace {
+
+using tech::RoutingLayer;
+using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::directedS, boost::no_property,
+                                    boost::property<boost::edge_index_t, std::size_t>>;
+using Vertex = boost::graph_traits<Graph>::vertex_descriptor;
+using Edge = boost::graph_traits<Graph>::edge_descriptor;
+
+// Relative costs: one pitch of Metal2/Metal3 is 1; Metal1 is dearer (it is crowded by the devices);
+// a via costs about two pitches.
+constexpr double kLayerCost[tech::kRoutingLayerCount] = {2.0, 1.0, 1.0};
+constexpr double kViaCost = 2.0;
+constexpr int kFree = -1;
+constexpr int kBlockedForAll = -3;
+
+struct Grid {
+  int columns, rows;
+  int node_count() const { return columns * rows * tech::kRoutingLayerCount; }
+  int index(const GridNode& n) const { return (static_cast<int>(n.layer) * rows + n.row) * columns + n.column; }
+  GridNode node(int i) const {
+    GridNode n;
+    n.column = i % columns;
+    n.row = (i / columns) % rows;
+    n.layer = static_cast<RoutingLayer>(i / (columns * rows));
+    return n;
+  }
+  bool inside(int column, int row) const { return column >= 0 && column < columns && row >= 0 && row < rows; }
+  // The two neighbours along the node's track (its layer's only direction).
+  std::vector<int> along_track(int i) const {
+    GridNode n = node(i);
+    std::vector<int> out;
+    const bool horizontal = tech::metal(n.layer).horizontal;
+    for (int d : {-1, 1}) {
+      GridNode m = n;
+      (horizontal ? m.column : m.row) += d;
+      if (inside(m.column, m.row)) out.push_back(index(m));
+    }
+    return out;
+  }
+};
+
+struct EdgeFilter {
+  const std::vector<char>* enabled = nullptr;
+  const boost::property_map<Graph, boost::edge_index_t>::const_type* index = nullptr;
+  bool operator()(const Edge& e) const { return (*enabled)[(*index)[e]] != 0; }
+};
+
+}  // namespace
+
+Box node_reach(const GridNode& node) {
+  const auto& m = tech::metal(node.layer);
+  const Coord x = tech::column_x(node.column), y = tech::row_y(node.row);
+  const Coord along = tech::sg13g2().track_pitch / 2, across = m.wire_width / 2;
+  return m.horizontal ? Box{x - along, y - across, x + along, y + across} : Box{x - across, y - along, x + across, y + along};
+}
+
+RoutingResult route(const RoutingProblem& problem, int max_iterations) {
+  const Grid grid{problem.columns, problem.rows};
+  const int node_count = grid.node_count();
+
+  // Ownership: a terminal node belongs to its net alone.
+  std::vector<int> owner(node_count, kFree);
+  for (int n = 0; n < static_cast<int>(problem.nets.size()); ++n)
+    for (const auto& terminal : problem.nets[n].terminals)
+      for (const auto& node : terminal) {
+        if (!grid.inside(node.column, node.row))
+          throw RoutingError("net " + problem.nets[n].name + ": terminal node outside the grid", {problem.nets[n].name});
+        int& o = owner[grid.index(node)];
+        if (o != kFree && o != n)
+          throw RoutingError("nets " + problem.nets[o].name + " and " + problem.nets[n].name + " claim the same grid node",
+                             {problem.nets[o].name, problem.nets[n].name});
+        o = n;
+      }
+
+  // Blocking: fixed geometry within the wide-metal space of a node's reach; the cell's end columns
+  // on horizontal layers and the boundary rows (abutting cells must never meet there).
+  std::vector<char> blocked(node_count, 0);
+  std::vector<int> reserved(node_count, kFree);
+  for (int i = 0; i < node_count; ++i) {
+    const GridNode n = grid.node(i);
+    const auto& m = tech::metal(n.layer);
+    if (n.row == 0 || n.row == grid.rows - 1) blocked[i] = 1;
+    if (m.horizontal && (n.column == 0 || n.column == grid.columns - 1)) blocked[i] = 1;
+    if (owner[i] != kFree) continue;
+    // Geometry of one routed net only reserves the node for that net (its wire merges with it).
+    const Box keep_out = node_reach(n).inflated(m.wide_space);
+    for (const auto& b : problem.blockers) {
+      if (!(b.shape.layer == m.drawing) || !b.shape.box.overlaps(keep_out)) continue;
+      auto net = std::find_if(problem.nets.begin(), problem.nets.end(), [&](const RouteNet& r) { return r.name == b.net; });
+      const int near = net == problem.nets.end() ? kBlockedForAll : static_cast<int>(net - problem.nets.begin());
+      if (reserved[i] == kFree) reserved[i] = near;
+      else if (reserved[i] != near) reserved[i] = kBlockedForAll;
+    }
+    if (reserved[i] == kBlockedForAll) blocked[i] = 1;
+  }
+  // Nodes next to another net's terminal on the same track are that net's line-end space.
+  std::vector<int> beside_owner(node_count, kFree);
+  for (int i = 0; i < node_count; ++i)
+    if (owner[i] != kFree)
+      for (int j : grid.along_track(i))
+        if (owner[j] == kFree) beside_owner[j] = (beside_owner[j] == kFree || beside_owner[j] == owner[i]) ? owner[i] : -2;
+
+  // RULEGRID_DEBUG_GRID=1 prints the usable-node map per layer (. free, # blocked, letters: owners).
+  if (std::getenv("RULEGRID_DEBUG_GRID")) {
+    for (int l = 0; l < tech::kRoutingLayerCount; ++l) {
+      std::fprintf(stderr, "%s\n", tech::sg13g2().metal[l].name.c_str());
+      for (int r = grid.rows - 1; r >= 0; --r) {
+        std::fprintf(stderr, "%3d ", r);
+        for (int c = 0; c < grid.columns; ++c) {
+          const int i = grid.index(GridNode{static_cast<RoutingLayer>(l), c, r});
+          char ch = blocked[i] ? '#' : '.';
+          if (owner[i] != kFree) ch = static_cast<char>('a' + owner[i] % 26);
+          else if (beside_owner[i] != kFree) ch = '+';
+          std::fputc(ch, stderr);
+        }
+        std::fputc('\n', stderr);
+      }
+    }
+  }
+
+  // The graph: grid nodes, wire edges along each layer's direction, via edges, and a super source
+  // whose edges are switched on for the nodes of the tree grown so far.
+  Graph g(node_count + 1);
+  const Vertex super_source = node_count;
+  std::vector<std::pair<int, int>> edge_ends;
+  auto add_edge = [&](int a, int b) {
+    boost::add_edge(a, b, edge_ends.size(), g);
+    edge_ends.push_back({a, b});
+  };
+  for (int i = 0; i < node_count; ++i) {
+    const GridNode n = grid.node(i);
+    for (int j : grid.along_track(i)) add_edge(i, j);
+    if (static_cast<int>(n.layer) + 1 < tech::kRoutingLayerCount) {
+      GridNode up = n;
+      up.layer = static_cast<RoutingLayer>(static_cast<int>(n.layer) + 1);
+      add_edge(i, grid.index(up));
+      add_edge(grid.index(up), i);
+    }
+  }
+  const std::size_t first_source_edge = edge_ends.size();
+  for (int i = 0; i < node_count; ++i) add_edge(super_source, i);
+  const auto edge_index = boost::get(boost::edge_index, static_cast<const Graph&>(g));
+
+  std::vector<double> history(node_count, 0.0);
+  std::vector<std::vector<int>> users(node_count);  // routed nets per node
+  std::vector<RoutedNet> routed(problem.nets.size());
+  std::vector<std::vector<std::pair<int, int>>> net_edges(problem.nets.size());
+  double present_factor = 0.5;
+
+  auto usable = [&](int i, int net) {
+    if (owner[i] == net) return true;
+    if (owner[i] != kFree || blocked[i]) return false;
+    if (reserved[i] != kFree && reserved[i] != net) return false;
+    return beside_owner[i] == kFree || beside_owner[i] == net;
+  };
+  auto congestion = [&](int i, int net) {
+    int others = 0;
+    for (int u : users[i]) others += (u != net);
+    for (int j : grid.along_track(i))
+      for (int u : users[j]) others += (u != net);
+    return others;
+  };
+
+  std::vector<std::string> open_nets;
+  int iteration = 0;
+  for (; iteration < max_iterations; ++iteration) {
+    open_nets.clear();
+    for (int net = 0; net < static_cast<int>(problem.nets.size()); ++net) {
+      // Rip up.
+      for (auto& u : users) u.erase(std::remove(u.begin(), u.end(), net), u.end());
+      net_edges[net].clear();
+      const auto& terminals = problem.nets[net].terminals;
+      if (terminals.empty()) continue;
+
+      std::vector<double> weight(edge_ends.size(), 0.0);
+      std::vector<char> enabled(edge_ends.size(), 0);
+      for (std::size_t e = 0; e < first_source_edge; ++e) {
+        auto [a, b] = edge_ends[e];
+        if (!usable(a, net) || !usable(b, net)) continue;
+        const GridNode na = grid.node(a), nb = grid.node(b);
+        const double base = na.layer == nb.layer ? kLayerCost[static_cast<int>(na.layer)] : kViaCost;
+        weight[e] = base * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
+        enabled[e] = 1;
+      }
+      std::vector<char> in_tree(node_count, 0);
+      std::vector<int> tree;
+      for (const auto& node : terminals[0]) {
+        in_tree[grid.index(node)] = 1;
+        tree.push_back(grid.index(node));
+      }
+      std::vector<char> connected(terminals.size(), 0);
+      connected[0] = 1;
+      for (std::size_t step = 1; step < terminals.size(); ++step) {
+        for (int i : tree) enabled[first_source_edge + i] = 1;
+        EdgeFilter filter{&enabled, &edge_index};
+        boost::filtered_graph<Graph, EdgeFilter> view(g, filter);
+        std::vector<double> distance(node_count + 1);
+        std::vector<Vertex> predecessor(node_count + 1);
+        auto weights = boost::make_iterator_property_map(weight.begin(), edge_index);
+        boost::dijkstra_shortest_paths(view, super_source,
+                                       boost::weight_map(weights)
+                                           .distance_map(boost::make_iterator_property_map(distance.begin(), boost::get(boost::vertex_index, g)))
+                                           .predecessor_map(boost::make_iterator_property_map(predecessor.begin(), boost::get(boost::vertex_index, g))));
+        // The nearest terminal not yet connected.
+        double best = std::numeric_limits<double>::max();
+        int best_node = -1, best_terminal = -1;
+        for (std::size_t t = 0; t < terminals.size(); ++t) {
+          if (connected[t]) continue;
+          for (const auto& node : terminals[t]) {
+            const int i = grid.index(node);
+            if (distance[i] < best) best = distance[i], best_node = i, best_terminal = static_cast<int>(t);
+          }
+        }
+        if (best_node < 0) {
+          if (std::getenv("RULEGRID_DEBUG_GRID")) {
+            int reached = 0;
+            for (int i = 0; i < node_count; ++i) reached += distance[i] < std::numeric_limits<double>::max();
+            std::fprintf(stderr, "net %s: %d nodes reachable from %zu tree nodes\n", problem.nets[net].name.c_str(), reached, tree.size());
+            for (int l = 0; l < tech::kRoutingLayerCount; ++l) {
+              for (int r = grid.rows - 1; r >= 0; --r) {
+                for (int c = 0; c < grid.columns; ++c)
+                  std::fputc(distance[grid.index(GridNode{static_cast<RoutingLayer>(l), c, r})] < 1e300 ? 'o' : '.', stderr);
+                std::fputc('\n', stderr);
+              }
+              std::fputc('\n', stderr);
+            }
+          }
+          open_nets.push_back(problem.nets[net].name);
+          break;
+        }
+        connected[best_terminal] = 1;
+        for (int v = best_node; !in_tree[v];) {
+          const int p = static_cast<int>(predecessor[v]);
+          net_edges[net].push_back({std::min(p, v), std::max(p, v)});
+          in_tree[v] = 1;
+          tree.push_back(v);
+          v = p;
+        }
+      }
+      // Record usage.
+      std::set<int> nodes;
+      for (auto [a, b] : net_edges[net]) nodes.insert(a), nodes.insert(b);
+      if (nodes.empty())  // a single-terminal net occupies one node of its terminal
+        nodes.insert(grid.index(terminals[0][0]));
+      for (int i : nodes) users[i].push_back(net);
+    }
+    if (!open_nets.empty()) break;
+    // Conflicts: a node used by two nets, or two nets meeting end to end on a track.
+    bool conflict = false;
+    for (int i = 0; i < node_count; ++i) {
+      if (users[i].empty()) continue;
+      bool here = users[i].size() > 1;
+      for (int j : grid.along_track(i))
+        for (int u : users[j])
+          if (u != users[i][0]) here = true;
+      if (here) {
+        conflict = true;
+        history[i] += 1.0;
+      }
+    }
+    if (!conflict) break;
+    present_factor *= 1.6;
+  }
+  if (!open_nets.empty())
+    throw RoutingError("unroutable: no path for net(s) " + [&] {
+      std::string s;
+      for (const auto& n : open_nets) s += (s.empty() ? "" : ", ") + n;
+      return s;
+    }(), open_nets);
+  if (iteration == max_iterations) {
+    std::set<std::string> conflicting;
+    for (int i = 0; i < node_count; ++i) {
+      std::set<int> here(users[i].begin(), users[i].end());
+      for (int j : grid.along_track(i)) here.insert(users[j].begin(), users[j].end());
+      if (here.size() > 1)
+        for (int u : here) conflicting.insert(problem.nets[u].name);
+    }
+    std::vector<std::string> names(conflicting.begin(), conflicting.end());
+    std::string s;
+    for (const auto& n : names) s += (s.empty() ? "" : ", ") + n;
+    throw RoutingError("unroutable: nets still in conflict after " + std::to_string(max_iterations) + " iterations: " + s, names);
+  }
+
+  RoutingResult result;
+  result.iterations = iteration + 1;
+  for (int net = 0; net < static_cast<int>(problem.nets.size()); ++net) {
+    RoutedNet r;
+    r.name = problem.nets[net].name;
+    for (auto [a, b] : net_edges[net]) {
+      GridNode na = grid.node(a), nb = grid.node(b);
+      r.nodes.insert(na);
+      r.nodes.insert(nb);
+      r.edges.insert(na < nb ? GridEdge{na, nb} : GridEdge{nb, na});
+    }
+    if (r.nodes.empty() && !problem.nets[net].terminals.empty()) r.nodes.insert(problem.nets[net].terminals[0][0]);
+    result.nets.push_back(r);
+  }
+  return result;
+}
+
+}  // namespace rulegrid

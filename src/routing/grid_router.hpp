@@ -1,0 +1,60 @@
+#pragma once
+// Grid router on Metal1 (horizontal), Metal2 (vertical) and Metal3 (horizontal), built on Boost Graph:
+// a 3-D grid graph with via edges, nodes blocked near device geometry, costs per layer and via, and
+// negotiated rip-up and re-route (PathFinder) until no node is shared by two nets and no two nets meet
+// end to end on a track. Its rules come from the technology table, so that the geometry drawn from
+// its result (routing/route_geometry.hpp) is DRC-clean by construction.
+#include <map>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "placement/device_access.hpp"
+
+namespace rulegrid {
+
+struct RouteNet {
+  std::string name;
+  // Each terminal is a set of alternative grid nodes; one of them must be reached.
+  std::vector<std::vector<GridNode>> terminals;
+};
+
+struct RoutingProblem {
+  int columns = 0, rows = 0;        // nodes: columns x rows per layer
+  std::vector<NetShape> blockers;   // fixed geometry: device shapes, stubs, rails, tracks
+  std::vector<RouteNet> nets;
+};
+
+using GridEdge = std::pair<GridNode, GridNode>;  // first < second
+
+struct RoutedNet {
+  std::string name;
+  std::set<GridNode> nodes;
+  std::set<GridEdge> edges;  // wire edges (same layer) and via edges (same position, adjacent layers)
+};
+
+struct RoutingResult {
+  std::vector<RoutedNet> nets;
+  int iterations = 0;
+};
+
+class RoutingError : public std::runtime_error {
+ public:
+  RoutingError(const std::string& what, std::vector<std::string> open_nets)
+      : std::runtime_error(what), open_nets_(std::move(open_nets)) {}
+  const std::vector<std::string>& open_nets() const { return open_nets_; }
+
+ private:
+  std::vector<std::string> open_nets_;
+};
+
+// Routes every net; throws RoutingError naming the nets left open or still in conflict.
+RoutingResult route(const RoutingProblem& problem, int max_iterations = 60);
+
+// The box a wire through `node` may occupy on its layer (half a pitch along the track, half a wire
+// across it). Nodes whose box, grown by the layer's wide-metal space, meets fixed geometry are blocked.
+Box node_reach(const GridNode& node);
+
+}  // namespace rulegrid

@@ -1,0 +1,103 @@
+#include "routing/route_geometry.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <set>
+#include <stdexcept>
+
+namespace rulegrid {
+namespace {
+
+using tech::RoutingLayer;
+
+Coord along(const GridNode& n) { return tech::metal(n.layer).horizontal ? tech::column_x(n.column) : tech::row_y(n.row); }
+int track(const GridNode& n) { return tech::metal(n.layer).horizontal ? n.row : n.column; }
+int position(const GridNode& n) { return tech::metal(n.layer).horizontal ? n.column : n.row; }
+
+// A rectangle on `layer` spanning [a0, a1] along the node's track, centred across it.
+Box track_box(const GridNode& n, Coord a0, Coord a1) {
+  const Coord half = tech::metal(n.layer).wire_width / 2;
+  if (tech::metal(n.layer).horizontal) return Box{a0, tech::row_y(n.row) - half, a1, tech::row_y(n.row) + half};
+  return Box{tech::column_x(n.column) - half, a0, tech::column_x(n.column) + half, a1};
+}
+
+Coord round_up_to_grid(double v) {
+  const Coord g = tech::sg13g2().grid;
+  return static_cast<Coord>(std::ceil(v / g)) * g;
+}
+
+}  // namespace
+
+std::vector<NetShape> route_shapes(const RoutingResult& routing, const std::vector<NetShape>& blockers,
+                                   const std::vector<std::pair<std::string, GridNode>>& extra_pads) {
+  const auto& t = tech::sg13g2();
+  std::vector<NetShape> out;
+  // Every node used by any net, to know whether a gap node is free.
+  std::map<GridNode, std::string> used_by;
+  for (const auto& net : routing.nets)
+    for (const auto& n : net.nodes) used_by[n] = net.name;
+
+  for (const auto& net : routing.nets) {
+    std::set<GridNode> via_ends;  // nodes with a cut touching this layer
+    for (const auto& [a, b] : net.edges) {
+      if (a.layer == b.layer) continue;
+      const auto& cut = t.via[static_cast<int>(std::min(a.layer, b.layer))];
+      const Coord x = tech::column_x(a.column), y = tech::row_y(a.row), h = cut.size / 2;
+      out.push_back(NetShape{net.name, Shape{cut.drawing, Box{x - h, y - h, x + h, y + h}}});
+      via_ends.insert(a);
+      via_ends.insert(b);
+    }
+    for (const auto& [pad_net, node] : extra_pads)
+      if (pad_net == net.name) via_ends.insert(node);
+
+    // Runs: maximal pieces along one track joined by wire edges.
+    std::map<std::pair<RoutingLayer, int>, std::vector<GridNode>> by_track;
+    for (const auto& n : net.nodes) by_track[{n.layer, track(n)}].push_back(n);
+    for (auto& [key, nodes] : by_track) {
+      std::sort(nodes.begin(), nodes.end(), [](const GridNode& a, const GridNode& b) { return position(a) < position(b); });
+      const auto& metal = tech::metal(key.first);
+      std::vector<std::pair<GridNode, GridNode>> runs;
+      for (std::size_t i = 0; i < nodes.size(); ++i) {
+        bool joined = false;
+        if (!runs.empty()) {
+          const GridNode& last = runs.back().second;
+          GridEdge e = last < nodes[i] ? GridEdge{last, nodes[i]} : GridEdge{nodes[i], last};
+          joined = position(nodes[i]) == position(last) + 1 && net.edges.count(e);
+          // Two pieces of one net one free node apart would leave a notch: fill the gap.
+          if (!joined && position(nodes[i]) == position(last) + 2) {
+            GridNode gap = last;
+            (metal.horizontal ? gap.column : gap.row) += 1;
+            if (!used_by.count(gap)) joined = true;
+          }
+        }
+        if (joined) runs.back().second = nodes[i];
+        else runs.push_back({nodes[i], nodes[i]});
+      }
+      for (const auto& [first, last] : runs) {
+        const Coord half = metal.wire_width / 2;
+        const Coord pad = t.via[0].size / 2 + t.via[0].endcap;
+        Coord a0 = along(first) - (via_ends.count(first) ? pad : half);
+        Coord a1 = along(last) + (via_ends.count(last) ? pad : half);
+        const double area = static_cast<double>(a1 - a0) * metal.wire_width;
+        if (area < metal.min_area_nm2) {
+          const Coord grow = round_up_to_grid((metal.min_area_nm2 / static_cast<double>(metal.wire_width) - (a1 - a0)) / 2.0);
+          auto clear = [&](Coord lo, Coord hi) {
+            const Box b = track_box(first, lo, hi).inflated(metal.min_space);
+            for (const auto& blk : blockers)
+              if (blk.net != net.name && blk.shape.layer == metal.drawing && blk.shape.box.overlaps(b)) return false;
+            return true;
+          };
+          if (clear(a0 - grow, a0) && clear(a1, a1 + grow)) a0 -= grow, a1 += grow;
+          else if (clear(a0 - 2 * grow, a0)) a0 -= 2 * grow;
+          else if (clear(a1, a1 + 2 * grow)) a1 += 2 * grow;
+          else throw std::runtime_error("net " + net.name + ": short " + metal.name + " piece cannot reach its minimum area");
+        }
+        out.push_back(NetShape{net.name, Shape{metal.drawing, track_box(first, a0, a1)}});
+      }
+    }
+  }
+  return out;
+}
+
+}  // namespace rulegrid
