@@ -1,0 +1,81 @@
+# Checks of built cells with the kit's own DRC and LVS (issue 2, checking half).
+#   make drc CELL=x          kit DRC (all decks, extra rules included, --no_density) on build/cells/x/x.gds
+#   make lvs CELL=x          kit LVS against cells/x/x.cdl, decided on the log
+#   make array CELL=x        3 x 3 abutment array (rows flipped), make drc-array CELL=x runs DRC on it
+#   make template CELL=x     template check (boundary, rails, VB track) against build/cells/x/x.access
+#   make damage-tests CELL=x damaged copies, each must be caught
+#   make check-x             all of the above for cell x
+# The cell build rule (build/cells/x/x.gds and .access) lives in mk/cells.mk.
+# Per-cell overrides: CDL_<cell>, DAMAGE_ARGS_<cell>_<kind>, TEMPLATE_ARGS_<cell>.
+
+CELL        ?= rg_latcht_1
+CHECK_CELLS ?= rg_latcht_1
+KIT_PYTHON  ?= /opt/eda/bin/python
+DRC_MP      ?= 2
+ARRAY_COLS  ?= 3
+ARRAY_ROWS  ?= 3
+LVS_MODE    ?= flat
+DAMAGE_KINDS := spacing contact inputs clockdata xcouple vbtrack
+CHK         := scripts/checks
+CHK_PY      := $(CHK)/cellio.py
+export KIT_PYTHON DRC_MP
+
+# $(call cell_checks,cell)
+define cell_checks
+$(1)_B   := $(BUILD)/cells/$(1)
+$(1)_GDS := $(BUILD)/cells/$(1)/$(1).gds
+$(1)_ACC := $(BUILD)/cells/$(1)/$(1).access
+$(1)_CDL := $$(or $$(CDL_$(1)),cells/$(1)/$(1).cdl)
+
+.PHONY: drc-$(1) lvs-$(1) array-$(1) drc-array-$(1) template-$(1) damage-tests-$(1) check-$(1)
+drc-$(1): $$($(1)_B)/drc.ok
+lvs-$(1): $$($(1)_B)/lvs.ok
+array-$(1): $$($(1)_B)/array/$(1)_array.gds
+drc-array-$(1): $$($(1)_B)/array/drc.ok
+template-$(1): $$($(1)_B)/template.ok
+damage-tests-$(1): $(foreach k,$(DAMAGE_KINDS),$$($(1)_B)/damage/$(k).ok)
+	@echo "damage tests $(1): all $(words $(DAMAGE_KINDS)) damages caught"
+	@cat $(foreach k,$(DAMAGE_KINDS),$$($(1)_B)/damage/$(k).ok)
+check-$(1): drc-$(1) lvs-$(1) drc-array-$(1) template-$(1) damage-tests-$(1)
+	@echo "check-$(1): DRC, array DRC, LVS, template and damage tests passed"
+
+$$($(1)_B)/drc.ok: $$($(1)_GDS) $(CHK)/drc.py
+	@rm -f $$@; mkdir -p $$($(1)_B)/tmp/drc
+	TMPDIR=$$(abspath $$($(1)_B)/tmp/drc) $(CHK)/drc.py --gds $$< --top $(1) --run-dir $$($(1)_B)/drc --mp $(DRC_MP)
+	@cp $$($(1)_B)/drc/summary.txt $$@
+
+$$($(1)_B)/lvs.ok: $$($(1)_GDS) $$($(1)_CDL) $(CHK)/lvs.py
+	@rm -f $$@; mkdir -p $$($(1)_B)/tmp/lvs
+	TMPDIR=$$(abspath $$($(1)_B)/tmp/lvs) $(CHK)/lvs.py --gds $$< --cdl $$($(1)_CDL) --top $(1) --run-dir $$($(1)_B)/lvs --mode $(LVS_MODE)
+	@touch $$@
+
+$$($(1)_B)/array/$(1)_array.gds: $$($(1)_GDS) $(CHK)/array.py
+	$(KIT_PYTHON) $(CHK)/array.py --gds $$< --cell $(1) --out $$@ --cols $(ARRAY_COLS) --rows $(ARRAY_ROWS)
+
+$$($(1)_B)/array/drc.ok: $$($(1)_B)/array/$(1)_array.gds $(CHK)/drc.py
+	@rm -f $$@; mkdir -p $$($(1)_B)/tmp/drc-array
+	TMPDIR=$$(abspath $$($(1)_B)/tmp/drc-array) $(CHK)/drc.py --gds $$< --top $(1)_array --run-dir $$($(1)_B)/array/drc --mp $(DRC_MP)
+	@cp $$($(1)_B)/array/drc/summary.txt $$@
+
+$$($(1)_B)/template.ok: $$($(1)_GDS) $$($(1)_ACC) $(CHK)/check_template.py $(CHK_PY) $$(wildcard tech/template.txt)
+	@rm -f $$@
+	$(KIT_PYTHON) $(CHK)/check_template.py --gds $$< --cell $(1) --access $$($(1)_ACC) $$(TEMPLATE_ARGS_$(1)) > $$($(1)_B)/template.log || { cat $$($(1)_B)/template.log; exit 1; }
+	@tail -1 $$($(1)_B)/template.log; cp $$($(1)_B)/template.log $$@
+
+$$($(1)_B)/damage/%.ok: $$($(1)_GDS) $$($(1)_ACC) $$($(1)_CDL) $(CHK)/damage.py $(CHK)/damage_test.sh $(CHK)/drc.py $(CHK)/lvs.py $(CHK)/check_template.py $(CHK_PY)
+	@rm -f $$@; mkdir -p $$($(1)_B)/damage
+	TEMPLATE_ARGS="$$(TEMPLATE_ARGS_$(1))" $(CHK)/damage_test.sh $$* $(1) $$($(1)_GDS) $$($(1)_CDL) $$($(1)_ACC) $$($(1)_B)/damage/$$* $$(DAMAGE_ARGS_$(1)_$$*) | tee $$($(1)_B)/damage/$$*.log
+	@tail -1 $$($(1)_B)/damage/$$*.log > $$@
+endef
+
+$(foreach c,$(sort $(CHECK_CELLS) $(CELL)),$(eval $(call cell_checks,$(c))))
+
+.PHONY: drc lvs array drc-array template damage-tests
+drc: drc-$(CELL)
+lvs: lvs-$(CELL)
+array: array-$(CELL)
+drc-array: drc-array-$(CELL)
+template: template-$(CELL)
+damage-tests: damage-tests-$(CELL)
+
+TEST_TARGETS += $(foreach c,$(CHECK_CELLS),check-$(c))
