@@ -73,7 +73,8 @@ def spacing(ly, top, lname, gap=0.10, bw=0.30, bl=0.60):
     polys = sorted(reg.each(), key=lambda q: (q.bbox().bottom, q.bbox().left))
     for q in polys:
         bb = q.bbox()
-        cx, cy = bb.center().x, bb.center().y
+        grid = 5   # keep the damage on the 5 nm grid so that only the spacing rule fires
+        cx, cy = bb.center().x // grid * grid, bb.center().y // grid * grid
         for cand in (db.Box(bb.right + g, cy - l // 2, bb.right + g + w, cy + l // 2),
                      db.Box(bb.left - g - w, cy - l // 2, bb.left - g, cy + l // 2),
                      db.Box(cx - l // 2, bb.top + g, cx + l // 2, bb.top + g + w),
