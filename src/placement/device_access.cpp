@@ -16,6 +16,10 @@ Coord snap(Coord v) {
   return static_cast<Coord>(std::llround(static_cast<double>(v) / g)) * g;
 }
 Coord centre(Coord a, Coord b) { return snap((a + b) / 2); }
+int column_nearest(Coord x) {
+  const auto& t = tech::sg13g2();
+  return static_cast<int>(std::llround(static_cast<double>(x - t.column_offset) / t.track_pitch));
+}
 Box box_around(Coord x, Coord y, Coord half_w, Coord half_h) { return Box{x - half_w, y - half_h, x + half_w, y + half_h}; }
 Box translated(const Box& b, Coord dx, Coord dy) { return Box{b.x0 + dx, b.y0 + dy, b.x1 + dx, b.y1 + dy}; }
 Box vertical_span(Coord x0, Coord x1, Coord ya, Coord yb) { return Box{x0, std::min(ya, yb), x1, std::max(ya, yb)}; }
@@ -76,65 +80,82 @@ struct Context {
   }
 };
 
+// nMOS with any even finger count: strips alternate source, drain, source, ... (drain strips inside).
+// Source strips leave downwards (to a Metal1 bar on the first free row, or to the ground rail),
+// drain strips upwards past the gate contact row to a Metal1 bar, and a poly bar over the finger
+// ends carries the gate to a contact on the column left of the first drain strip.
 void place_nmos(Context& c) {
   const auto& t = tech::sg13g2();
+  const auto& m1 = t.metal[0];
+  const Coord half_w = m1.wire_width / 2;
   auto strips = c.fp.on(L::Metal1);
   std::sort(strips.begin(), strips.end());
-  if (strips.size() != 3) c.fail("nmos access needs ng=2 (three Metal1 strips); the PCell drew " + std::to_string(strips.size()));
+  if (strips.size() < 3 || strips.size() % 2 == 0)
+    c.fail("nmos access needs an even finger count (ng=2, 4, ...); the PCell drew " + std::to_string(strips.size()) + " strips");
   c.ox = tech::column_x(c.device.column) - centre(strips[1].x0, strips[1].x1);
   c.oy = tech::row_y(c.device.row);
   strips = c.placed(L::Metal1);
   std::sort(strips.begin(), strips.end());
-  // Each strip leaves the device on the column nearest to it; the offset must keep M1.b to the next strip.
-  const Coord max_offset = (strips[1].x0 - strips[0].x1) - t.metal[0].min_space - (t.metal[0].wire_width - strips[0].width()) / 2;
-  for (int k = 0; k < 3; ++k) {
-    Coord offset = std::llabs(tech::column_x(c.device.column - 1 + k) - centre(strips[k].x0, strips[k].x1));
-    if (offset > max_offset) c.fail("strip " + std::to_string(k) + " sits " + std::to_string(offset) + " nm off its column (limit " + std::to_string(max_offset) + "): change L");
-  }
   const Box activ = c.fp.bbox(L::Activ);
-  const Coord activ_top = c.oy + activ.y1;
+  const Coord activ_top = c.oy + activ.y1, activ_bottom = c.oy + activ.y0;
   auto fingers = c.placed(L::GatPoly);
   Coord finger_right = fingers.front().x1;
   for (const auto& f : fingers) finger_right = std::max(finger_right, f.x1);
+  auto column_left_of = [&](Coord x) {  // the nearest column whose wire ends left of x
+    int col = c.device.column;
+    while (tech::column_x(col) + half_w > x) --col;
+    return col;
+  };
 
-  // Gate: poly bar over the finger ends, contact on the source-side column, Metal1 pad kept M1.b off the strip.
+  // Gate: contact on the first column that keeps M1.b to the first drain strip.
   const Coord half_cont = t.cont_size / 2;
   const Coord pad_half_h = half_cont + t.metal1_endcap_cont;
-  const int gate_row = row_at_or_above(activ_top + t.metal[0].min_space + pad_half_h);
-  const Coord gx = tech::column_x(c.device.column - 1), gy = tech::row_y(gate_row);
+  const int gate_row = row_at_or_above(activ_top + m1.min_space + pad_half_h);
+  const int gate_column = column_left_of(strips[1].x0 - m1.min_space);
+  if (gate_column < 0) c.fail("no column left of the device for the gate contact");
+  const Coord gx = tech::column_x(gate_column), gy = tech::row_y(gate_row);
   if (gy - half_cont < activ_top + t.cont_on_poly_to_activ) c.fail("gate contact too close to Activ");
   const Coord poly_half = half_cont + t.poly_encloses_cont;
   const std::string gate_net = c.net_of("G");
   if (c.is_rail(gate_net)) c.fail("a gate tied to a rail is not supported");
-  c.add(gate_net, L::GatPoly, Box{gx - poly_half, activ_top + t.poly_to_activ, finger_right, gy + poly_half});
+  c.add(gate_net, L::GatPoly, Box{std::min(gx - poly_half, fingers.front().x0), activ_top + t.poly_to_activ, finger_right, gy + poly_half});
   c.add(gate_net, L::Cont, box_around(gx, gy, half_cont, half_cont));
-  c.add(gate_net, L::Metal1, box_around(gx, gy, t.metal[0].wire_width / 2, pad_half_h));
-  c.placement.accesses.push_back(TerminalAccess{c.device.name, "G", gate_net, {GridNode{RoutingLayer::Metal1, c.device.column - 1, gate_row}}, {}, "Cont", gx, gy});
+  c.add(gate_net, L::Metal1, box_around(gx, gy, half_w, pad_half_h));
+  c.placement.accesses.push_back(TerminalAccess{c.device.name, "G", gate_net, {GridNode{RoutingLayer::Metal1, gate_column, gate_row}}, {}, "Cont", gx, gy});
 
-  // Drain: the middle strip goes straight up past the gate row.
+  // A Metal1 bar on `row` joining `selected` strips, reaching out to whole columns; returns its access.
+  auto bar = [&](const std::string& terminal, const std::string& net, int row, const std::vector<Box>& selected) {
+    const Coord y = tech::row_y(row);
+    Coord x0 = selected.front().x0, x1 = selected.back().x1;
+    const int first = column_nearest(centre(selected.front().x0, selected.front().x1));
+    const int last = column_nearest(centre(selected.back().x0, selected.back().x1));
+    x0 = std::min(x0, tech::column_x(first) - half_w);
+    x1 = std::max(x1, tech::column_x(last) + half_w);
+    c.add(net, L::Metal1, Box{x0, y - half_w, x1, y + half_w});
+    TerminalAccess a{c.device.name, terminal, net, {}, {}, "Metal1", tech::column_x(first), y};
+    for (int col = first; col <= last; ++col) a.nodes.push_back(GridNode{RoutingLayer::Metal1, col, row});
+    c.placement.accesses.push_back(a);
+  };
+  std::vector<Box> sources, drains;
+  for (std::size_t k = 0; k < strips.size(); ++k) (k % 2 ? drains : sources).push_back(strips[k]);
+
+  // Drains: up past the gate row.
   const std::string drain_net = c.net_of("D");
   if (c.is_rail(drain_net)) c.fail("a drain tied to a rail is not supported");
   const int drain_row = gate_row + 1;
-  const Coord dx = tech::column_x(c.device.column);
-  c.add(drain_net, L::Metal1, Box{strips[1].x0, activ_top - t.grid * 2, strips[1].x1, tech::row_y(drain_row)});
-  c.placement.accesses.push_back(TerminalAccess{c.device.name, "D", drain_net, {GridNode{RoutingLayer::Metal1, c.device.column, drain_row}}, {}, "Metal1", dx, tech::row_y(drain_row)});
+  for (const auto& d : drains) c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row)});
+  bar("D", drain_net, drain_row, drains);
 
-  // Source: the outer strips go down, to the rail or to a Metal1 bar on the first free row.
+  // Sources: down, to the rail or to a bar.
   const std::string source_net = c.net_of("S");
-  const Coord activ_bottom = c.oy + activ.y0;
   if (c.is_rail(source_net)) {
     if (c.rail_is_top(source_net)) c.fail("source tied to the upper rail is not supported");
-    for (int k : {0, 2}) c.tie_to_rail(source_net, strips[k].x0, strips[k].x1, activ_bottom, activ_bottom);
+    for (const auto& s : sources) c.tie_to_rail(source_net, s.x0, s.x1, activ_bottom, activ_bottom);
     return;
   }
-  const int bar_row = row_at_or_below(activ_bottom - t.metal[0].min_space - t.metal[0].wire_width / 2);
-  const Coord by = tech::row_y(bar_row), half_w = t.metal[0].wire_width / 2;
-  c.add(source_net, L::Metal1, Box{std::min(strips[0].x0, tech::column_x(c.device.column - 1) - half_w), by - half_w,
-                                   std::max(strips[2].x1, tech::column_x(c.device.column + 1) + half_w), by + half_w});
-  for (int k : {0, 2}) c.add(source_net, L::Metal1, Box{strips[k].x0, by, strips[k].x1, activ_bottom + t.grid * 2});
-  TerminalAccess s{c.device.name, "S", source_net, {}, {}, "Metal1", tech::column_x(c.device.column), by};
-  for (int k = -1; k <= 1; ++k) s.nodes.push_back(GridNode{RoutingLayer::Metal1, c.device.column + k, bar_row});
-  c.placement.accesses.push_back(s);
+  const int bar_row = row_at_or_below(activ_bottom - m1.min_space - half_w);
+  for (const auto& s : sources) c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row), s.x1, activ_bottom + t.grid * 2});
+  bar("S", source_net, bar_row, sources);
 }
 
 void place_npn(Context& c) {
@@ -174,7 +195,7 @@ void place_npn(Context& c) {
   const Coord yb = centre(outer.y0, inner.y0), yt = centre(outer.y1, inner.y1);
   const Coord band_half = std::min({inner.x0 - outer.x0, outer.x1 - inner.x1, inner.y0 - outer.y0, outer.y1 - inner.y1}) / 2 -
                           t.activ_encloses_cont + t.cont_size / 2 - t.grid * 0;
-  const Coord m1_half = std::min<Coord>(band_half, 180);
+  const Coord m1_half = std::min<Coord>(band_half, t.guard_ring_metal1_width / 2);
   c.add(ring_net, L::Metal1, Box{xl - m1_half, yb - m1_half, xr + m1_half, yb + m1_half});
   c.add(ring_net, L::Metal1, Box{xl - m1_half, yt - m1_half, xr + m1_half, yt + m1_half});
   c.add(ring_net, L::Metal1, Box{xl - m1_half, yb - m1_half, xl + m1_half, yt + m1_half});
@@ -192,7 +213,27 @@ void place_npn(Context& c) {
   contact_row(xl, xr, true, yt);
   contact_row(yb + pitch, yt - pitch, false, xl);
   contact_row(yb + pitch, yt - pitch, false, xr);
-  c.tie_to_rail(ring_net, xl - m1_half, xl + m1_half, yb, yb);
+  c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer});
+}
+
+// Guard rings whose outlines abut form one row: a Metal1 bridge joins neighbouring bands, and the
+// row is tied to the ground rail at its two ends only (the space under the row stays for devices).
+void tie_guard_rings(Placement& placement, Context& any) {
+  auto& rings = placement.rings;
+  std::sort(rings.begin(), rings.end(), [](const GuardRing& a, const GuardRing& b) { return a.outer.x0 < b.outer.x0; });
+  for (std::size_t i = 0; i < rings.size();) {
+    std::size_t j = i;
+    while (j + 1 < rings.size() && rings[j + 1].outer.x0 == rings[j].outer.x1 && rings[j + 1].outer.y0 == rings[j].outer.y0 &&
+           rings[j + 1].net == rings[j].net) {
+      const GuardRing &a = rings[j], &b = rings[j + 1];
+      placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.bottom - a.half_width, b.left, a.bottom + a.half_width}}});
+      placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.top - a.half_width, b.left, a.top + a.half_width}}});
+      ++j;
+    }
+    any.tie_to_rail(rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
+    any.tie_to_rail(rings[j].net, rings[j].right - rings[j].half_width, rings[j].right + rings[j].half_width, rings[j].bottom, rings[j].bottom);
+    i = j + 1;
+  }
 }
 
 void place_resistor(Context& c) {
@@ -232,6 +273,10 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
     placement.devices.push_back(PlacedDevice{&device, &found->second, c.ox, c.oy});
     for (const auto& s : found->second.shapes)
       placement.shapes.push_back(NetShape{"", Shape{s.layer, translated(s.box, c.ox, c.oy)}});
+  }
+  if (!placement.rings.empty()) {
+    Context c{cell, placement, cell.devices.front(), 0, 0, footprints.begin()->second};
+    tie_guard_rings(placement, c);
   }
   // Devices may not overlap: Activ of one against Activ of another (guard rings may abut).
   for (std::size_t i = 0; i < placement.devices.size(); ++i)

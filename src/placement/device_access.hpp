@@ -49,13 +49,21 @@ struct PlacedDevice {
   Coord origin_x = 0, origin_y = 0;
 };
 
+// The Metal1 band drawn on an HBT's p+ guard ring (centre lines and half width).
+struct GuardRing {
+  std::string device, net;
+  Coord left = 0, right = 0, bottom = 0, top = 0, half_width = 0;
+  Box outer;  // the ring's Activ outline
+};
+
 struct Placement {
   Coord width = 0, height = 0;
   std::vector<PlacedDevice> devices;
   std::vector<TerminalAccess> accesses;  // routed terminals only (rail ties need no routing)
   std::vector<NetShape> shapes;          // device shapes (net ""), access stubs, rails, bias track
   std::vector<Label> labels;             // rail and bias labels
-  std::map<std::string, std::vector<GridNode>> fixed_terminals;  // net -> pre-drawn grid nodes (bias track)
+  std::map<std::string, std::vector<GridNode>> fixed_terminals;
+  std::vector<GuardRing> rings;  // net -> pre-drawn grid nodes (bias track)
 };
 
 // Throws InputError (sym file:line) when a device cannot be placed or its access does not fit the grid.

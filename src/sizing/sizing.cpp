@@ -120,16 +120,20 @@ Mos make_mos(double finger_w_um, double w_um, double l_um) {
   return m;
 }
 
-// Resistor of value r carrying up to i_ma: rppd unless it would be shorter than its minimum length, then rsil.
-// Width from the current (res_j_max), at least the kit's 0.5 um; R = Rs * l / w + Rend(w), Rend * w taken
-// from the measured 1 um row (the heads scale with width); l on the 0.005 um grid.
+// Resistor of value r carrying up to i_ma: rppd wherever it can be drawn, else rsil. Width from the
+// current (res_j_max), at least the kit's 0.5 um, and for rppd wide enough that l reaches its 0.5 um
+// minimum (R = Rs * l / w + Rend / w grows with w at fixed l); Rend * w taken from the measured 1 um row
+// (the heads scale with width); w on a 0.5 um step, l on the 0.005 um grid.
 Resistor make_resistor(const Inputs& in, const DesignChoices& c, double r_ohm, double i_ma) {
-  const double w = std::max(0.5, ceil_to(i_ma / c.res_j_max_ma_um, 0.5));
+  const double w_current = std::max(0.5, ceil_to(i_ma / c.res_j_max_ma_um, 0.5));
   for (const char* kind : {"rppd", "rsil"}) {
     const SheetRow* row = nullptr;
     for (const auto& s : in.sheet)
       if (s.resistor == kind && std::fabs(s.w_um - 1.0) < 1e-9) row = &s;
     if (!row) throw std::runtime_error(std::string("sheet_res.csv has no ") + kind + " row at w = 1 um");
+    const double w_length = ceil_to((0.5 * row->rs_ohm_sq + row->rend_ohm) / r_ohm, 0.5);
+    const double w = std::max(w_current, w_length);
+    if (w > c.res_w_max_um) continue;
     const double rend = row->rend_ohm * 1.0 / w;
     const double l = round_to((r_ohm - rend) * w / row->rs_ohm_sq, 0.005);
     if (l >= 0.5) {
@@ -323,7 +327,8 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     << " V) is within " << fmt("%.2f", c.tail_knee_target) << " V; tail density " << fmt("%.3g", d.j_tail)
     << " mA/um (typ).\n"
     << "- Supply VDD = " << fmt("%.2f", d.vdd) << " V (see docs/headroom.md).\n"
-    << "- Load resistors: rppd unless shorter than 0.5 um, then rsil; width from " << fmt("%.1f", c.res_j_max_ma_um)
+    << "- Load resistors: rppd, widened until l >= 0.5 um (then rsil if wider than " << fmt("%.1f", c.res_w_max_um)
+    << " um); width from " << fmt("%.1f", c.res_j_max_ma_um)
     << " mA/um (at least 0.5 um); l on the 0.005 um grid. Swing below uses the drawn resistor.\n"
     << "- Followers carry I_tail/2 of the stage they drive, at or below peak-fT density; their current sources"
     << " and all tails are the tail device at VB.\n\n";

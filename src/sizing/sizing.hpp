@@ -45,7 +45,8 @@ struct DesignChoices {
   double vce_design_margin = 0.20; // kept below vce_limit by the emitter followers
   double tail_knee_target = 0.40;  // largest tail saturation knee accepted (V, slow corner)
   double supply_tolerance = 0.10;
-  double res_j_max_ma_um = 2.0;    // resistor current per um of width
+  double res_j_max_ma_um = 0.6;    // resistor current per um of width: the rppd PCell's Imax (0.6 mA at w = 1 um)
+  double res_w_max_um = 24.0;      // widest load resistor (drawn across the row, w along x)
   double r_ext_ohm = 50.0;         // output load and termination
   double vgs_limit = 1.65;
 };

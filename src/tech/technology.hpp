@@ -66,6 +66,7 @@ struct Technology {
   Coord poly_space = 180;            // Gat.b
   Coord metal1_encloses_cont = 0;    // M1.c
   Coord metal1_endcap_cont = 50;     // M1.c1
+  Coord guard_ring_metal1_width = 360;  // Metal1 band over the HBT's contacted p+ ring (one Cont row)
 };
 
 // The CML row template (docs/template.md explains each figure).

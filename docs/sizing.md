@@ -32,7 +32,7 @@ I_tail/2, W = I_branch/(0.5 J_pfT,MOS), A_E = I_branch/(0.75 J_pfT,HBT).
 - MOS-input swing: the paper's practice dV ~ V_EFF at half peak-fT density = 0.653 V, capped at vce_max - Vbe(follower) - 0.20 V so that a follower with its base at the low level stays below BVceo: 0.45 V (capped: the clock pair steers less than all of the tail).
 - Tail/mirror gate VB = 0.750 V: the highest Vgs whose slow-corner knee (0.40 V) is within 0.40 V; tail density 0.0625 mA/um (typ).
 - Supply VDD = 3.00 V (see docs/headroom.md).
-- Load resistors: rppd unless shorter than 0.5 um, then rsil; width from 2.0 mA/um (at least 0.5 um); l on the 0.005 um grid. Swing below uses the drawn resistor.
+- Load resistors: rppd, widened until l >= 0.5 um (then rsil if wider than 24.0 um); width from 0.6 mA/um (at least 0.5 um); l on the 0.005 um grid. Swing below uses the drawn resistor.
 - Followers carry I_tail/2 of the stage they drive, at or below peak-fT density; their current sources and all tails are the tail device at VB.
 
 ## Sizes
@@ -41,18 +41,18 @@ W: each switching nMOS (clock / select / lower pair), total (fingers x finger wi
 
 | cell | stage | I_tail (mA) | swing (V) | W (um) | Nx | R_L (ohm) | resistor w/l | tail W (um) | EF (mA, Nx) | note |
 |---|---|---|---|---|---|---|---|---|---|---|
-| rg_latcht_1 | latch | 3.856 | 0.300 | 6.03 (6x1.005) | 1 | 77.8 | rsil 2.000/21.250 | 61.68 (16x3.855) | - | drives an HBT data pair |
-| rg_latch_1 | latch (no tail) | 3.856 | 0.300 | 6.03 (6x1.005) | 1 | 77.8 | rsil 2.000/21.250 | - | 1.928, 1 | two branches of I_tail/2; level-shift resistor 373.1 ohm rppd 1.000/1.180 |
-| rg_dff_1 | master (1x) | 3.856 | 0.300 | 6.03 (6x1.005) | 1 | 77.8 | rsil 2.000/21.250 | 61.68 (16x3.855) | - | drives the slave's HBT data pair |
-| rg_dff_1 | slave (2x) | 7.711 | 0.449 | 12.06 (12x1.005) | 2 | 58.3 | rppd 4.000/0.635 | 123.36 (32x3.855) | - | drives MOS inputs through followers |
+| rg_latcht_1 | latch | 3.856 | 0.300 | 6.03 (6x1.005) | 1 | 77.8 | rppd 6.500/1.695 | 61.68 (16x3.855) | - | drives an HBT data pair |
+| rg_latch_1 | latch (no tail) | 3.856 | 0.300 | 6.03 (6x1.005) | 1 | 77.8 | rppd 6.500/1.695 | - | 1.928, 1 | two branches of I_tail/2; level-shift resistor 373.1 ohm rppd 3.500/4.810 |
+| rg_dff_1 | master (1x) | 3.856 | 0.300 | 6.03 (6x1.005) | 1 | 77.8 | rppd 6.500/1.695 | 61.68 (16x3.855) | - | drives the slave's HBT data pair |
+| rg_dff_1 | slave (2x) | 7.711 | 0.450 | 12.06 (12x1.005) | 2 | 58.3 | rppd 13.000/2.680 | 123.36 (32x3.855) | - | drives MOS inputs through followers |
 | rg_dff_1 | clock followers (shared) | - | - | - | - | - | - | - | 3.856, 2 | one pair for both latches |
-| rg_xor2_1 | xor | 3.856 | 0.300 | 19.00 (20x0.950) | 1 | 77.8 | rsil 2.000/21.250 | 61.68 (16x3.855) | 1.928, 1 | input follower on B (level shift) |
-| rg_and2_1 | and | 3.856 | 0.300 | 19.00 (20x0.950) | 1 | 77.8 | rsil 2.000/21.250 | 61.68 (16x3.855) | 1.928, 1 | input follower on B (level shift) |
-| rg_sel2_1 | selector (2x) | 7.711 | 0.300 | 38.00 (38x1.000) | 2 | 38.9 | rsil 4.000/21.250 | 123.36 (32x3.855) | - | drives the output buffer |
-| rg_mux2_1 | latch | 3.856 | 0.449 | 6.03 (6x1.005) | 1 | 116.6 | rppd 2.000/0.635 | 61.68 (16x3.855) | - | swing of the DFF slave (other input) |
-| rg_mux2_1 | selector (2x) | 7.711 | 0.300 | 38.00 (38x1.000) | 2 | 38.9 | rsil 4.000/21.250 | 123.36 (32x3.855) | 3.856, 2 | clock followers shared |
-| rg_bufclk_1 | clock buffer (2x) | 7.711 | 0.449 | - | 2 | 58.3 | rppd 4.000/0.635 | 123.36 (32x3.855) | - | HBT pair; drives the DFFs' clock followers |
-| rg_bufdat_1 | data buffer | 3.856 | 0.449 | - | 1 | 116.6 | rppd 2.000/0.635 | 61.68 (16x3.855) | 1.928, 1 | HBT pair + output followers |
-| rg_bufo50_1 | output buffer | 12.000 | 0.300 | - | 4 | 50.0 | rppd 6.000/0.895 | 192.00 (48x4.000) | - | R_L = 50 on chip || 50 external |
-| rg_bias_1 | mirror reference | 3.856 | - | - | - | - | - | 61.68 (16x3.855) | - | diode nMOS = 1x tail device, VB on the Metal2 bias track; reference resistor 583.5 ohm rppd 2.000/4.270 |
-| rg_term50_1 | termination | - | - | - | - | 50.0 | rppd 6.000/0.895 | - | - | 50 ohm to VDD |
+| rg_xor2_1 | xor | 3.856 | 0.300 | 19.00 (20x0.950) | 1 | 77.8 | rppd 6.500/1.695 | 61.68 (16x3.855) | 1.928, 1 | input follower on B (level shift) |
+| rg_and2_1 | and | 3.856 | 0.300 | 19.00 (20x0.950) | 1 | 77.8 | rppd 6.500/1.695 | 61.68 (16x3.855) | 1.928, 1 | input follower on B (level shift) |
+| rg_sel2_1 | selector (2x) | 7.711 | 0.300 | 38.00 (38x1.000) | 2 | 38.9 | rppd 13.000/1.695 | 123.36 (32x3.855) | - | drives the output buffer |
+| rg_mux2_1 | latch | 3.856 | 0.450 | 6.03 (6x1.005) | 1 | 116.7 | rppd 6.500/2.680 | 61.68 (16x3.855) | - | swing of the DFF slave (other input) |
+| rg_mux2_1 | selector (2x) | 7.711 | 0.300 | 38.00 (38x1.000) | 2 | 38.9 | rppd 13.000/1.695 | 123.36 (32x3.855) | 3.856, 2 | clock followers shared |
+| rg_bufclk_1 | clock buffer (2x) | 7.711 | 0.450 | - | 2 | 58.3 | rppd 13.000/2.680 | 123.36 (32x3.855) | - | HBT pair; drives the DFFs' clock followers |
+| rg_bufdat_1 | data buffer | 3.856 | 0.450 | - | 1 | 116.7 | rppd 6.500/2.680 | 61.68 (16x3.855) | 1.928, 1 | HBT pair + output followers |
+| rg_bufo50_1 | output buffer | 12.000 | 0.300 | - | 4 | 50.0 | rppd 20.000/3.620 | 192.00 (48x4.000) | - | R_L = 50 on chip || 50 external |
+| rg_bias_1 | mirror reference | 3.856 | - | - | - | - | - | 61.68 (16x3.855) | - | diode nMOS = 1x tail device, VB on the Metal2 bias track; reference resistor 583.7 ohm rppd 6.500/14.495 |
+| rg_term50_1 | termination | - | - | - | - | 50.0 | rppd 20.000/3.620 | - | - | 50 ohm to VDD |
