@@ -17,8 +17,8 @@ pin VSS ground
 internal ED EH T
 
 # load resistors: R_L = 77.8 ohm (docs/sizing.md), rppd 6.5/1.695 for the 3.86 mA branch current
-device RL1 rppd w=6.5u l=1.695u at 20 34
-device RL2 rppd w=6.5u l=1.695u at 44 34
+device RL1 rppd w=6.5u l=1.695u at 20 35
+device RL2 rppd w=6.5u l=1.695u at 44 35
 net RL1.A Q
 net RL1.B VDD
 net RL2.A QN
