@@ -278,15 +278,24 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
     Context c{cell, placement, cell.devices.front(), 0, 0, footprints.begin()->second};
     tie_guard_rings(placement, c);
   }
-  // Devices may not overlap: Activ of one against Activ of another (guard rings may abut).
+  // Devices may not overlap: the outline of what a PCell draws on Activ, GatPoly, Metal1 and Metal2
+  // (implants may overlap; guard rings may abut).
+  auto outline = [](const PlacedDevice& d) {
+    Box b{0, 0, 0, 0};
+    bool first = true;
+    for (const auto& s : d.footprint->shapes) {
+      if (!(s.layer == L::Activ || s.layer == L::GatPoly || s.layer == L::Metal1 || s.layer == L::Metal2)) continue;
+      b = first ? s.box : Box{std::min(b.x0, s.box.x0), std::min(b.y0, s.box.y0), std::max(b.x1, s.box.x1), std::max(b.y1, s.box.y1)};
+      first = false;
+    }
+    return translated(b, d.origin_x, d.origin_y);
+  };
   for (std::size_t i = 0; i < placement.devices.size(); ++i)
     for (std::size_t j = i + 1; j < placement.devices.size(); ++j) {
       const auto& a = placement.devices[i];
       const auto& b = placement.devices[j];
-      for (const auto& ba : a.footprint->on(L::Activ))
-        for (const auto& bb : b.footprint->on(L::Activ))
-          if (translated(ba, a.origin_x, a.origin_y).overlaps(translated(bb, b.origin_x, b.origin_y)))
-            throw InputError(cell.file, b.device->line, "device '" + b.device->name + "' overlaps device '" + a.device->name + "' (line " + std::to_string(a.device->line) + ")");
+      if (outline(a).overlaps(outline(b)))
+        throw InputError(cell.file, b.device->line, "device '" + b.device->name + "' overlaps device '" + a.device->name + "' (line " + std::to_string(a.device->line) + ")");
     }
   // Rails on Metal1 centred on the cell edges, and the bias track on its own Metal2 row.
   const Coord half_rail = templ.rail_width / 2;

@@ -1,0 +1,8 @@
+# a minimal valid cell: one resistor from a pin to VDD
+cell rg_case_good
+width 20
+pin A input Metal2 3 10
+pin VDD power
+device R1 rppd w=1u l=1u at 10 20
+net R1.A A
+net R1.B VDD

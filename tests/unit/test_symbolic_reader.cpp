@@ -1,0 +1,73 @@
+// Symbolic reader: a good file parses; each bad file in tests/cases/sym/ gives an InputError naming
+// the file, the line and what is wrong; the command line exits non-zero with that message.
+#include <cstdlib>
+#include <iostream>
+#include <string>
+
+#include "placement/device_access.hpp"
+#include "symbolic/symbolic_cell.hpp"
+#include "util/errors.hpp"
+
+using namespace rulegrid;
+
+static int failures = 0;
+static const std::string cases = std::string(RULEGRID_SOURCE_DIR) + "/tests/cases/sym/";
+
+static void expect_error(const std::string& file, int line, const std::string& words, bool needs_placement = false) {
+  try {
+    SymbolicCell cell = read_symbolic_cell(cases + file);
+    if (needs_placement) place_cell(cell, read_footprints(cases + "footprints.txt"));
+    std::cerr << file << ": expected an error containing '" << words << "', got none\n";
+    ++failures;
+  } catch (const InputError& e) {
+    const std::string what = e.what();
+    if (e.line() != line || what.find(words) == std::string::npos || what.find(file) == std::string::npos) {
+      std::cerr << file << ": expected line " << line << " and '" << words << "', got: " << what << "\n";
+      ++failures;
+    }
+  }
+}
+
+int main() {
+  try {
+    SymbolicCell cell = read_symbolic_cell(cases + "good.sym");
+    if (cell.name != "rg_case_good" || cell.devices.size() != 1 || cell.devices[0].column != 10 || cell.stubs.size() != 2) {
+      std::cerr << "good.sym parsed wrongly\n";
+      ++failures;
+    }
+    Placement p = place_cell(cell, read_footprints(cases + "footprints.txt"));
+    if (p.accesses.size() != 1 || p.accesses[0].net != "A") {
+      std::cerr << "good.sym: expected one routed access for net A\n";
+      ++failures;
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "good.sym: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
+  expect_error("unknown_device.sym", 4, "unknown device 'rpoly'");
+  expect_error("unknown_net.sym", 5, "unknown net 'NOWHERE'");
+  expect_error("off_grid.sym", 4, "off the routing grid");
+  expect_error("pin_without_net.sym", 3, "pin 'A' has no net");
+  expect_error("unknown_terminal.sym", 5, "has no terminal 'C'");
+  expect_error("outside.sym", 4, "outside the cell");
+  expect_error("bad_pin_layer.sym", 3, "not a pin layer");
+  expect_error("overlap.sym", 6, "overlaps device 'R1'", true);
+
+  // The command line: non-zero exit and the file:line message on standard error.
+  const std::string tool = std::string(RULEGRID_BINARY_DIR) + "/rulegrid";
+  const std::string log = std::string(RULEGRID_BINARY_DIR) + "/test_symbolic_reader.log";
+  const std::string command = tool + " pcells " + cases + "unknown_net.sym " + RULEGRID_BINARY_DIR + "/x.pcells 2> " + log;
+  const int status = std::system(command.c_str());
+  if (status == 0) {
+    std::cerr << "rulegrid pcells accepted a bad file\n";
+    ++failures;
+  }
+  const std::string grep = "grep -q 'unknown_net.sym:5: unknown net' " + log;
+  if (std::system(grep.c_str()) != 0) {
+    std::cerr << "rulegrid pcells did not print file:line of the error\n";
+    ++failures;
+  }
+  if (failures) std::cerr << failures << " check(s) failed\n";
+  else std::cout << "test_symbolic_reader: all checks passed\n";
+  return failures ? 1 : 0;
+}
