@@ -1,0 +1,26 @@
+# Symbolic cell format (`cells/<cell>/<cell>.sym`)
+
+One file per cell; `#` starts a comment. Read by `src/symbolic/symbolic_cell.cpp`; every error names
+the file, the line and what is wrong, and the tool exits non-zero.
+
+```
+cell <name>                                   # the GDS top cell and LEF macro name
+width <sites>                                 # cell width in 0.42 um sites (columns)
+pin <name> input|output <Metal2|Metal3> <column> <row>   # a signal pin at a grid node
+pin <name> power|ground|bias                  # VDD / VSS rail or the VB track (placed by the template)
+internal <net> ...                            # nets inside the cell
+device <name> <kind> <param=value>... at <column> <row>
+net <device>.<terminal> <net>                 # a net stub on a device terminal
+```
+
+Kinds and terminals: `nmos` (needs `model=sg13_lv_nmos`; D, G, S; even `ng`), `npn13G2` (C, B, E, SUB = the
+contacted guard ring, which must be tied to the ground rail), `rppd` / `rsil` (A = lower contact, B = upper).
+Parameters go to the kit's PCell as written (`w=2u`, `Nx=1`).
+
+Anchors (the grid node a device is placed at): `nmos` = column of the first drain strip, row = bottom of
+Activ; `npn13G2` = emitter centre; resistors = centre column of the body, row = bottom of the body.
+
+Checked: unknown device kind, unknown terminal, unknown net, net declared twice, off-grid (non-integer)
+position, device or pin outside the cell, a terminal without a net stub, a pin no terminal connects to,
+a signal pin on a layer other than Metal2/Metal3; after probing the PCells, devices whose drawn outlines
+(Activ, GatPoly, Metal1, Metal2) overlap.
