@@ -1,9 +1,11 @@
 # rulegrid
 
-A generated BiCMOS current-mode-logic (CML) cell kit for the IHP SG13G2 130 nm SiGe BiCMOS open process.
-Cells are written as symbolic layouts (devices on a grid, net stubs); the `rulegrid` tool (C++17, Boost Graph, Eigen)
-places them, routes them on Metal1-Metal3 and writes GDS, LEF, Liberty and Verilog; a thin KLayout script places the
-kit's SG13_dev PCells where the tool says. Every cell is checked with the kit's own DRC and LVS decks.
+A generated BiCMOS current-mode-logic (CML) cell kit for the IHP SG13G2 130 nm SiGe BiCMOS open process
+(MOS-HBT cascode logic: nMOS on the clock pair, HBTs on the data pair). A cell is written once as a
+symbolic layout (devices on a grid, net stubs; `cells/<cell>/<cell>.sym`); the `rulegrid` tool
+(C++17, Boost Graph, Eigen) places it, routes it on Metal1-Metal3 with its own grid router and writes
+GDS (its own stream writer), LEF and sidecars; a thin KLayout script places the kit's SG13_dev PCells
+where the tool says. Every cell is checked with the kit's own DRC and LVS decks.
 
 ## On a fresh machine
 
@@ -14,4 +16,41 @@ make
 make -j2 test
 ```
 
-`make` builds the tool and every cell of the kit under `build/`; `make -j2 test` runs everything CI runs.
+`make` builds the tool and every cell of the kit under `build/`; `make -j2 test` runs everything CI runs
+(unit tests, DRC/LVS of the cells and their abutment arrays, the damaged copies each check must catch,
+the fT/sizing tables, the PRBS proof). Nothing is needed by hand: the Python 3.12 venv for klayout-pex
+and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
+
+## The flow, and where it lives
+
+| step | code | output |
+|---|---|---|
+| technology table (rules, layers, row template) | `src/tech/` (explained in docs/template.md) | |
+| symbolic cell | `src/symbolic/`, format in docs/symbolic-format.md | |
+| PCell probe | `scripts/probe_pcells.py` (KLayout) | `build/cells/x/x.footprints` |
+| placement and device access | `src/placement/` | stubs, gate contacts, guard-ring contacts, rail ties |
+| routing | `src/routing/` (Boost Graph, negotiated rip-up and re-route) | |
+| writers | `src/writers/` (GDSII, LEF, Liberty) | `x.routed.gds`, `x.lef`, `x.access`, `x.placement` |
+| PCell placer | `scripts/place_pcells.py` (`klayout -zz -r`) | `build/cells/x/x.gds` |
+| checks | `scripts/checks/`, `mk/checks.mk` | DRC, LVS, array DRC, template, damaged copies |
+| sizing | `bench/ft/`, `src/sizing/`, `mk/sizing.mk` | docs/sizing.md, docs/headroom.md |
+| PRBS | `src/prbs/`, `prbs/`, `mk/prbs.mk` | docs/prbs.md |
+
+A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet.
+
+Targets: `make cell CELL=x`, `make drc CELL=x`, `make lvs CELL=x`, `make drc-array CELL=x`,
+`make damage-tests CELL=x`, `make ft`, `make size`, `make prbs-sim`, `make pex CELL=x`, `make datasheet CELL=x`.
+
+## Performance (rg_latcht_1)
+
+- `rulegrid cell` alone (place, route, write GDS/LEF): 0.055 s median wall over 10 runs
+  (`farm-bench -n 10 -- build/tool/rulegrid cell cells/rg_latcht_1/rg_latcht_1.sym --footprints ... --out ...`).
+- Full `make cell CELL=rg_latcht_1` with the tool already built (KLayout PCell probe + rulegrid + PCell placer): 5.1 s
+  (`/usr/bin/time make cell CELL=rg_latcht_1`).
+- The kit's DRC on the cell (`run_drc.py --no_density --mp=2`, all decks including the extra rules): about 50 s.
+
+## Tools
+
+KLayout 0.30 (PCells, the kit's DRC and LVS), ngspice 45 with the kit's models, Icarus Verilog 13, Boost 1.83
+(Graph), Eigen 3, CMake, GCC 12 (never `-march=native`); klayout-pex and matplotlib from PyPI into `build/venv`.
+No named package was refused by a registry so far.
