@@ -36,3 +36,14 @@ $(foreach c,$(LAYOUT_CELLS),$(eval $(call cell_sources,$(c))))
 
 # Keep every intermediate of the cell flow (footprints, routed GDS): they are the tool's inputs and results.
 .SECONDARY:
+
+# Deterministic output: two runs of the generator on the same source give the same bytes.
+.PHONY: cell-determinism
+cell-determinism: $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).footprints) $(RULEGRID)
+	@for c in $(LAYOUT_CELLS); do \
+	  for run in 1 2; do mkdir -p $(BUILD)/determinism/$$c/$$run; \
+	    $(RULEGRID) cell cells/$$c/$$c.sym --footprints $(BUILD)/cells/$$c/$$c.footprints --out $(BUILD)/determinism/$$c/$$run 2>/dev/null; done; \
+	  diff -r $(BUILD)/determinism/$$c/1 $(BUILD)/determinism/$$c/2 >/dev/null \
+	    || { echo "cell-determinism: $$c differs between two runs"; exit 1; }; \
+	done; echo "cell-determinism: $(LAYOUT_CELLS) byte-identical over two runs"
+TEST_TARGETS += cell-determinism
