@@ -66,6 +66,10 @@ $$($(1)_B)/damage/%.ok: $$($(1)_GDS) $$($(1)_ACC) $$($(1)_CDL) $(CHK)/damage.py 
 	@rm -f $$@; mkdir -p $$($(1)_B)/damage
 	TEMPLATE_ARGS="$$(TEMPLATE_ARGS_$(1))" $(CHK)/damage_test.sh $$* $(1) $$($(1)_GDS) $$($(1)_CDL) $$($(1)_ACC) $$($(1)_B)/damage/$$* $$(DAMAGE_ARGS_$(1)_$$*) | tee $$($(1)_B)/damage/$$*.log
 	@tail -1 $$($(1)_B)/damage/$$*.log > $$@
+# A damage counts as caught only against a clean baseline: each damage test waits for the clean check.
+$$($(1)_B)/damage/spacing.ok: $$($(1)_B)/drc.ok
+$(foreach k,contact inputs clockdata xcouple,$$($(1)_B)/damage/$(k).ok): $$($(1)_B)/lvs.ok
+$$($(1)_B)/damage/vbtrack.ok: $$($(1)_B)/template.ok $$($(1)_B)/lvs.ok
 endef
 
 $(foreach c,$(sort $(CHECK_CELLS) $(CELL)),$(eval $(call cell_checks,$(c))))
