@@ -20,6 +20,11 @@ CHK         := scripts/checks
 CHK_PY      := $(CHK)/cellio.py
 export KIT_PYTHON DRC_MP
 
+# The template constants come from the generator's technology table, never a second copy.
+TEMPLATE_FILE := $(BUILD)/template.txt
+$(TEMPLATE_FILE): $(RULEGRID)
+	$(RULEGRID) template > $@.tmp && mv $@.tmp $@
+
 # $(call cell_checks,cell)
 define cell_checks
 $(1)_B   := $(BUILD)/cells/$(1)
@@ -57,14 +62,14 @@ $$($(1)_B)/array/drc.ok: $$($(1)_B)/array/$(1)_array.gds $(CHK)/drc.py
 	TMPDIR=$$(abspath $$($(1)_B)/tmp/drc-array) $(CHK)/drc.py --gds $$< --top $(1)_array --run-dir $$($(1)_B)/array/drc --mp $(DRC_MP)
 	@cp $$($(1)_B)/array/drc/summary.txt $$@
 
-$$($(1)_B)/template.ok: $$($(1)_GDS) $$($(1)_ACC) $(CHK)/check_template.py $(CHK_PY) $$(wildcard tech/template.txt)
+$$($(1)_B)/template.ok: $$($(1)_GDS) $$($(1)_ACC) $(CHK)/check_template.py $(CHK_PY) $(TEMPLATE_FILE)
 	@rm -f $$@
-	$(KIT_PYTHON) $(CHK)/check_template.py --gds $$< --cell $(1) --access $$($(1)_ACC) $$(TEMPLATE_ARGS_$(1)) > $$($(1)_B)/template.log || { cat $$($(1)_B)/template.log; exit 1; }
+	$(KIT_PYTHON) $(CHK)/check_template.py --gds $$< --cell $(1) --access $$($(1)_ACC) --template $(TEMPLATE_FILE) $$(TEMPLATE_ARGS_$(1)) > $$($(1)_B)/template.log || { cat $$($(1)_B)/template.log; exit 1; }
 	@tail -1 $$($(1)_B)/template.log; cp $$($(1)_B)/template.log $$@
 
-$$($(1)_B)/damage/%.ok: $$($(1)_GDS) $$($(1)_ACC) $$($(1)_CDL) $(CHK)/damage.py $(CHK)/damage_test.sh $(CHK)/drc.py $(CHK)/lvs.py $(CHK)/check_template.py $(CHK_PY)
+$$($(1)_B)/damage/%.ok: $(TEMPLATE_FILE) $$($(1)_GDS) $$($(1)_ACC) $$($(1)_CDL) $(CHK)/damage.py $(CHK)/damage_test.sh $(CHK)/drc.py $(CHK)/lvs.py $(CHK)/check_template.py $(CHK_PY)
 	@rm -f $$@; mkdir -p $$($(1)_B)/damage
-	TEMPLATE_ARGS="$$(TEMPLATE_ARGS_$(1))" $(CHK)/damage_test.sh $$* $(1) $$($(1)_GDS) $$($(1)_CDL) $$($(1)_ACC) $$($(1)_B)/damage/$$* $$(DAMAGE_ARGS_$(1)_$$*) | tee $$($(1)_B)/damage/$$*.log
+	TEMPLATE_ARGS="--template $(TEMPLATE_FILE) $$(TEMPLATE_ARGS_$(1))" $(CHK)/damage_test.sh $$* $(1) $$($(1)_GDS) $$($(1)_CDL) $$($(1)_ACC) $$($(1)_B)/damage/$$* $$(DAMAGE_ARGS_$(1)_$$*) | tee $$($(1)_B)/damage/$$*.log
 	@tail -1 $$($(1)_B)/damage/$$*.log > $$@
 # A damage counts as caught only against a clean baseline: each damage test waits for the clean check.
 $$($(1)_B)/damage/spacing.ok: $$($(1)_B)/drc.ok

@@ -1,0 +1,27 @@
+// rulegrid template: the row template of the technology table as 'key value' lines (um), for the checks.
+#include <cstdio>
+#include <iostream>
+
+#include "cli/command_registry.hpp"
+#include "tech/technology.hpp"
+
+namespace rulegrid::cli {
+namespace {
+
+int run_template(const std::vector<std::string>& args) {
+  if (!args.empty()) {
+    std::cerr << "usage: rulegrid template\n";
+    return 2;
+  }
+  const auto& t = tech::cml_template();
+  auto um = [](Coord nm) { return static_cast<double>(nm) / 1000.0; };
+  std::printf("# rulegrid row template (src/tech/technology.hpp), um\n");
+  std::printf("site_width %.3f\ncell_height %.3f\nrail_width %.3f\nvb_track_y %.3f\nvb_track_width %.3f\n", um(t.site_width),
+              um(t.height), um(t.rail_width), um(tech::row_y(t.bias_track_row)), um(t.bias_track_width));
+  return 0;
+}
+
+RegisterCommand template_command("template", "print the row template (site, height, rails, VB track) as key value lines", run_template);
+
+}  // namespace
+}  // namespace rulegrid::cli
