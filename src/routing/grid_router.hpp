@@ -3,7 +3,9 @@
 // a 3-D grid graph with via edges, nodes blocked near device geometry, costs per layer and via, and
 // negotiated rip-up and re-route (PathFinder) until no node is shared by two nets and no two nets meet
 // end to end on a track. Its rules come from the technology table, so that the geometry drawn from
-// its result (routing/route_geometry.hpp) is DRC-clean by construction.
+// its result (routing/route_geometry.hpp) is DRC-clean by construction. With one direction per layer,
+// two cuts on neighbouring crossings always share a track on one of their metals, so the end-to-end rule
+// also keeps vias of different nets off neighbouring crossings: no array tighter than V1.b1 / Vn.b1 forms.
 #include <map>
 #include <set>
 #include <stdexcept>

@@ -1,4 +1,5 @@
 // Router on small grids: two nets crossing, a blocked track, an impossible case naming the open net.
+#include <cstdlib>
 #include <iostream>
 #include <string>
 
@@ -78,6 +79,22 @@ int main() {
       CHECK(e.open_nets().size() == 1 && e.open_nets()[0] == "LONELY");
     }
     CHECK(threw);
+  }
+  {  // Vias of different nets never sit on neighbouring crossings (V1.b1 / Vn.b1 array spacing).
+    RoutingProblem p;
+    p.columns = 9;
+    p.rows = 9;
+    p.nets.push_back(RouteNet{"A", {{n(RoutingLayer::Metal2, 3, 2)}, {n(RoutingLayer::Metal3, 1, 5)}}});
+    p.nets.push_back(RouteNet{"B", {{n(RoutingLayer::Metal2, 4, 2)}, {n(RoutingLayer::Metal3, 7, 5)}}});
+    RoutingResult r = route(p);
+    std::vector<std::pair<std::string, GridNode>> vias;
+    for (const auto& net : r.nets)
+      for (const auto& [a, b] : net.edges)
+        if (a.layer != b.layer) vias.push_back({net.name, a});
+    CHECK(!vias.empty());
+    for (const auto& [na, a] : vias)
+      for (const auto& [nb, b] : vias)
+        if (na != nb && a.layer == b.layer) CHECK(std::abs(a.column - b.column) + std::abs(a.row - b.row) > 1);
   }
   if (failures) std::cerr << failures << " check(s) failed\n";
   else std::cout << "test_router: all checks passed\n";
