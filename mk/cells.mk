@@ -47,3 +47,16 @@ cell-determinism: $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).footprint
 	    || { echo "cell-determinism: $$c differs between two runs"; exit 1; }; \
 	done; echo "cell-determinism: $(LAYOUT_CELLS) byte-identical over two runs"
 TEST_TARGETS += cell-determinism
+
+# Small views are committed beside their source: the cell's LEF, and the site LEF of the row template.
+# make views-update copies fresh ones in; views-check (CI) fails when a committed view is stale.
+.PHONY: views-update views-check
+views-update: cells $(RULEGRID)
+	$(RULEGRID) template --lef > lib/rulegrid_site.lef
+	@for c in $(LAYOUT_CELLS); do cp $(BUILD)/cells/$$c/$$c.lef cells/$$c/$$c.lef; done
+views-check: cells $(RULEGRID)
+	@$(RULEGRID) template --lef | diff -q - lib/rulegrid_site.lef >/dev/null || { echo "views-check: lib/rulegrid_site.lef is stale (make views-update)"; exit 1; }
+	@for c in $(LAYOUT_CELLS); do diff -q $(BUILD)/cells/$$c/$$c.lef cells/$$c/$$c.lef >/dev/null \
+	  || { echo "views-check: cells/$$c/$$c.lef differs from the generated one (make views-update)"; exit 1; }; done
+	@echo "views-check: committed LEF views equal the generated ones"
+TEST_TARGETS += views-check

@@ -117,9 +117,15 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     }
     macro.pins.push_back(lef_pin);
   }
-  for (const auto& s : wires)
+  // Obstructions: every routing-metal shape of the cell (devices, access stubs, wires) but the rails and track.
+  auto obstruct = [&](const NetShape& s) {
+    const SymbolicPin* pin = cell.pin(s.net);
+    if (pin && pin->layer.empty()) return;
     for (const auto& m : tech::sg13g2().metal)
       if (s.shape.layer == m.drawing) macro.obstructions.push_back({m.name, s.shape.box});
+  };
+  for (const auto& s : placement.shapes) obstruct(s);
+  for (const auto& s : wires) obstruct(s);
 
   CellOutputs out;
   out.library.name = cell.name;

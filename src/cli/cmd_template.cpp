@@ -4,16 +4,21 @@
 
 #include "cli/command_registry.hpp"
 #include "tech/technology.hpp"
+#include "writers/lef_writer.hpp"
 
 namespace rulegrid::cli {
 namespace {
 
 int run_template(const std::vector<std::string>& args) {
+  const auto& t = tech::cml_template();
+  if (args.size() == 1 && args[0] == "--lef") {  // the SITE every rulegrid macro sits on
+    std::cout << lef_site_text(t.site_name, t.site_width, t.height);
+    return 0;
+  }
   if (!args.empty()) {
-    std::cerr << "usage: rulegrid template\n";
+    std::cerr << "usage: rulegrid template [--lef]\n";
     return 2;
   }
-  const auto& t = tech::cml_template();
   auto um = [](Coord nm) { return static_cast<double>(nm) / 1000.0; };
   std::printf("# rulegrid row template (src/tech/technology.hpp), um\n");
   std::printf("site_width %.3f\ncell_height %.3f\nrail_width %.3f\nvb_track_y %.3f\nvb_track_width %.3f\n", um(t.site_width),
@@ -21,7 +26,7 @@ int run_template(const std::vector<std::string>& args) {
   return 0;
 }
 
-RegisterCommand template_command("template", "print the row template (site, height, rails, VB track) as key value lines", run_template);
+RegisterCommand template_command("template", "print the row template (site, height, rails, VB track) as key value lines, or --lef its SITE", run_template);
 
 }  // namespace
 }  // namespace rulegrid::cli
