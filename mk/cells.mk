@@ -45,6 +45,9 @@ cell-determinism: $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).footprint
 	    $(RULEGRID) cell cells/$$c/$$c.sym --footprints $(BUILD)/cells/$$c/$$c.footprints --out $(BUILD)/determinism/$$c/$$run 2>/dev/null; done; \
 	  diff -r $(BUILD)/determinism/$$c/1 $(BUILD)/determinism/$$c/2 >/dev/null \
 	    || { echo "cell-determinism: $$c differs between two runs"; exit 1; }; \
+	  printf 'x' >> $(BUILD)/determinism/$$c/2/$$c.routed.gds; \
+	  ! diff -r $(BUILD)/determinism/$$c/1 $(BUILD)/determinism/$$c/2 >/dev/null \
+	    || { echo "cell-determinism: a changed byte was not noticed"; exit 1; }; \
 	done; echo "cell-determinism: $(LAYOUT_CELLS) byte-identical over two runs"
 TEST_TARGETS += cell-determinism
 
@@ -58,5 +61,7 @@ views-check: cells $(RULEGRID)
 	@$(RULEGRID) template --lef | diff -q - lib/rulegrid_site.lef >/dev/null || { echo "views-check: lib/rulegrid_site.lef is stale (make views-update)"; exit 1; }
 	@for c in $(LAYOUT_CELLS); do diff -q $(BUILD)/cells/$$c/$$c.lef cells/$$c/$$c.lef >/dev/null \
 	  || { echo "views-check: cells/$$c/$$c.lef differs from the generated one (make views-update)"; exit 1; }; done
-	@echo "views-check: committed LEF views equal the generated ones"
+	@sed 's/SIZE 26.460/SIZE 26.880/' cells/rg_latcht_1/rg_latcht_1.lef > $(BUILD)/damaged.lef; \
+	  if diff -q $(BUILD)/cells/rg_latcht_1/rg_latcht_1.lef $(BUILD)/damaged.lef >/dev/null; then echo "views-check: a damaged LEF was not noticed"; exit 1; fi
+	@echo "views-check: committed LEF views equal the generated ones (a damaged copy is noticed)"
 TEST_TARGETS += views-check
