@@ -10,30 +10,15 @@
 #include <string>
 #include <vector>
 
+#include "unit_check.hpp"
 #include "writers/gds_writer.hpp"
 
 using namespace rulegrid;
+using unit_check::throws;
 
 namespace {
 
-int failures = 0;
-#define CHECK(cond)                                                                   \
-  do {                                                                                \
-    if (!(cond)) {                                                                    \
-      ++failures;                                                                     \
-      std::cerr << __FILE__ << ":" << __LINE__ << ": check failed: " #cond << "\n";   \
-    }                                                                                 \
-  } while (0)
 
-template <class F>
-bool throws(F f) {
-  try {
-    f();
-  } catch (const std::invalid_argument&) {
-    return true;
-  }
-  return false;
-}
 
 void test_real8() {
   // Values with an unambiguous encoding (GDSII Stream Format Manual examples and exact powers).
@@ -325,10 +310,5 @@ int main() {
     std::cerr << "unexpected exception: " << e.what() << "\n";
     return 1;
   }
-  if (failures) {
-    std::cerr << failures << " check(s) failed\n";
-    return 1;
-  }
-  std::cout << "test_gds_writer: all checks passed\n";
-  return 0;
+  return unit_check::finish("test_gds_writer");
 }

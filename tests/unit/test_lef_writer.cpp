@@ -3,29 +3,14 @@
 #include <stdexcept>
 #include <string>
 
+#include "unit_check.hpp"
 #include "writers/lef_writer.hpp"
 
 using namespace rulegrid;
+using unit_check::throws;
 
 namespace {
-int failures = 0;
-#define CHECK(cond)                                                                 \
-  do {                                                                              \
-    if (!(cond)) {                                                                  \
-      ++failures;                                                                   \
-      std::cerr << __FILE__ << ":" << __LINE__ << ": check failed: " #cond << "\n"; \
-    }                                                                               \
-  } while (0)
 
-template <class F>
-bool throws(F f) {
-  try {
-    f();
-  } catch (const std::invalid_argument&) {
-    return true;
-  }
-  return false;
-}
 
 LefMacro small_macro() {
   LefMacro m;
@@ -178,10 +163,5 @@ int main() {
   open.obstructions.clear();
   CHECK(lef_text(open).find("OBS") == std::string::npos);
 
-  if (failures) {
-    std::cerr << failures << " check(s) failed\n";
-    return 1;
-  }
-  std::cout << "test_lef_writer: all checks passed\n";
-  return 0;
+  return unit_check::finish("test_lef_writer");
 }

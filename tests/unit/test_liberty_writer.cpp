@@ -3,29 +3,14 @@
 #include <stdexcept>
 #include <string>
 
+#include "unit_check.hpp"
 #include "writers/liberty_writer.hpp"
 
 using namespace rulegrid;
+using unit_check::throws;
 
 namespace {
-int failures = 0;
-#define CHECK(cond)                                                                 \
-  do {                                                                              \
-    if (!(cond)) {                                                                  \
-      ++failures;                                                                   \
-      std::cerr << __FILE__ << ":" << __LINE__ << ": check failed: " #cond << "\n"; \
-    }                                                                               \
-  } while (0)
 
-template <class F>
-bool throws(F f) {
-  try {
-    f();
-  } catch (const std::invalid_argument&) {
-    return true;
-  }
-  return false;
-}
 
 LibertyLibrary small_library() {
   LibertyLibrary lib;
@@ -164,10 +149,5 @@ int main() {
   bad.cells[0].pins[3].function = "I\"Q";
   CHECK(throws([&] { liberty_text(bad); }));
 
-  if (failures) {
-    std::cerr << failures << " check(s) failed\n";
-    return 1;
-  }
-  std::cout << "test_liberty_writer: all checks passed\n";
-  return 0;
+  return unit_check::finish("test_liberty_writer");
 }

@@ -4,6 +4,7 @@
 #include <iostream>
 #include <string>
 
+#include "unit_check.hpp"
 #include "prbs/gf2.hpp"
 #include "prbs/paper_table1.hpp"
 #include "prbs/parallel.hpp"
@@ -12,14 +13,6 @@
 using namespace rulegrid;
 using namespace rulegrid::prbs;
 
-static int failures = 0;
-#define CHECK(cond)                                                              \
-  do {                                                                           \
-    if (!(cond)) {                                                               \
-      std::cerr << __FILE__ << ":" << __LINE__ << ": CHECK failed: " #cond "\n"; \
-      ++failures;                                                                \
-    }                                                                            \
-  } while (0)
 
 template <class F>
 static std::string input_error_of(F f) {
@@ -152,10 +145,5 @@ int main() {
   CHECK(input_error_of([] { parse_polynomial(" X^7 + x^6 + 1 "); }).empty());
   CHECK(parse_q("8") == 8);
 
-  if (failures) {
-    std::cerr << "test_prbs: " << failures << " check(s) failed\n";
-    return 1;
-  }
-  std::cout << "test_prbs: all checks passed\n";
-  return 0;
+  return unit_check::finish("test_prbs");
 }

@@ -3,20 +3,13 @@
 #include <iostream>
 #include <string>
 
+#include "unit_check.hpp"
 #include "routing/grid_router.hpp"
 #include "routing/route_geometry.hpp"
 
 using namespace rulegrid;
 using tech::RoutingLayer;
 
-static int failures = 0;
-#define CHECK(cond)                                                        \
-  do {                                                                     \
-    if (!(cond)) {                                                         \
-      std::cerr << __FILE__ << ":" << __LINE__ << ": FAILED " #cond "\n"; \
-      ++failures;                                                          \
-    }                                                                      \
-  } while (0)
 
 static GridNode n(RoutingLayer l, int c, int r) { return GridNode{l, c, r}; }
 
@@ -96,7 +89,5 @@ int main() {
       for (const auto& [nb, b] : vias)
         if (na != nb && a.layer == b.layer) CHECK(std::abs(a.column - b.column) + std::abs(a.row - b.row) > 1);
   }
-  if (failures) std::cerr << failures << " check(s) failed\n";
-  else std::cout << "test_router: all checks passed\n";
-  return failures ? 1 : 0;
+  return unit_check::finish("test_router");
 }

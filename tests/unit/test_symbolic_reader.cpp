@@ -5,12 +5,13 @@
 #include <string>
 
 #include "placement/device_access.hpp"
+#include "unit_check.hpp"
 #include "symbolic/symbolic_cell.hpp"
 #include "util/errors.hpp"
 
 using namespace rulegrid;
 
-static int failures = 0;
+using unit_check::failures;
 static const std::string cases = std::string(RULEGRID_SOURCE_DIR) + "/tests/cases/sym/";
 
 static void expect_error(const std::string& file, int line, const std::string& words, bool needs_placement = false) {
@@ -67,7 +68,5 @@ int main() {
     std::cerr << "rulegrid pcells did not print file:line of the error\n";
     ++failures;
   }
-  if (failures) std::cerr << failures << " check(s) failed\n";
-  else std::cout << "test_symbolic_reader: all checks passed\n";
-  return failures ? 1 : 0;
+  return unit_check::finish("test_symbolic_reader");
 }
