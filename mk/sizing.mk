@@ -2,14 +2,14 @@
 #   make ft          ngspice sweeps -> build/ft/results (CSVs, PNGs, peak_ft.csv ...); corners run in parallel (make -j)
 #   make ft-update   copies the extracted tables into bench/ft/results (committed)
 #   make size        rulegrid size -> build/sizing (sizing.md, headroom.md, sizes.csv) + stack benches
-#   make size-update copies the generated docs into docs/
-# Checks in TEST_TARGETS: ft-check size-check and the damaged-input checks (*-damage-check).
+#   make size-update copies the generated docs into docs/ (headroom.md with the stack benches' table)
+# Checks in TEST_TARGETS: ft-check size-check stacks-check and the damaged-input checks (*-damage-check).
 
 FT_SRC      := bench/ft
 FT_BUILD    := $(BUILD)/ft
 FT_RAW      := $(FT_BUILD)/raw
 FT_RESULTS  := $(FT_BUILD)/results
-FT_TABLES   := peak_ft.csv levels.csv tail_dc.csv sheet_res.csv hbt_scaling.csv
+FT_TABLES   := peak_ft.csv levels.csv tail_dc.csv sheet_res.csv hbt_scaling.csv mos_pair.csv
 SIZE_BUILD  := $(BUILD)/sizing
 STACK_SRC   := bench/stacks
 NGSPICE     ?= ngspice
@@ -17,12 +17,13 @@ SPICEINIT   := $(KIT)/libs.tech/ngspice/.spiceinit
 PY3         ?= python3
 
 # run name -> template, corner library, temperature, sweep start/stop/step, Nx
-FT_RUNS := nmos_typ nmos_slow hbt1_typ hbt1_slow hbt4_typ hbt4_slow tail_typ tail_slow res_typ
+FT_RUNS := nmos_typ nmos_slow hbt1_typ hbt1_slow hbt4_typ hbt4_slow tail_typ tail_slow res_typ pair_typ pair_slow pair_fast
 ft_tpl_nmos := nmos_ft
 ft_tpl_hbt1 := hbt_ft
 ft_tpl_hbt4 := hbt_ft
 ft_tpl_tail := tail_dc
 ft_tpl_res  := res_sheet
+ft_tpl_pair := pair_sw
 ft_lib_nmos_typ := mos_tt
 ft_lib_nmos_slow := mos_ss
 ft_lib_tail_typ := mos_tt
@@ -32,11 +33,16 @@ ft_lib_hbt1_slow := hbt_wcs
 ft_lib_hbt4_typ := hbt_typ
 ft_lib_hbt4_slow := hbt_wcs
 ft_lib_res_typ := res_typ
+ft_lib_pair_typ := mos_tt
+ft_lib_pair_slow := mos_ss
+ft_lib_pair_fast := mos_ff
 ft_temp_typ := 27
 ft_temp_slow := 85
+ft_temp_fast := 27
 ft_sweep_nmos := 0.300 1.650 0.005
 ft_sweep_hbt1 := 0.700 1.100 0.002
 ft_sweep_hbt4 := 0.700 1.100 0.002
+ft_sweep_pair := 0.010 0.300 0.010
 ft_nx_hbt1 := 1
 ft_nx_hbt4 := 4
 
@@ -89,18 +95,24 @@ ft-damage-check:
 TEST_TARGETS += ft-damage-check
 
 # ---- sizing: reads the committed bench/ft/results tables ----
-SIZE_INPUTS := $(addprefix $(FT_SRC)/results/,peak_ft.csv levels.csv tail_dc.csv sheet_res.csv)
+SIZE_INPUTS := $(addprefix $(FT_SRC)/results/,peak_ft.csv levels.csv tail_dc.csv sheet_res.csv mos_pair.csv)
 size: $(SIZE_BUILD)/sizing.md
 $(SIZE_BUILD)/sizing.md: $(RULEGRID) $(SIZE_INPUTS)
 	$(RULEGRID) size --inputs $(FT_SRC)/results --out $(SIZE_BUILD)
 
-size-update: size
-	cp $(SIZE_BUILD)/sizing.md docs/sizing.md
-	cp $(SIZE_BUILD)/headroom.md docs/headroom.md
+# docs/headroom.md = the hand budget (rulegrid size) + the simulated per-corner table of the stack benches.
+$(SIZE_BUILD)/headroom-full.md: $(SIZE_BUILD)/stacks/summary.txt
+	cat $(SIZE_BUILD)/headroom.md $(SIZE_BUILD)/stacks/headroom_sim.md > $@
 
-size-check: $(SIZE_BUILD)/sizing.md
-	@for t in sizing.md headroom.md; do diff -u docs/$$t $(SIZE_BUILD)/$$t \
-	  || { echo "size-check: docs/$$t differs from a fresh 'make size' (run make size-update)"; exit 1; }; done
+size-update: size $(SIZE_BUILD)/headroom-full.md
+	cp $(SIZE_BUILD)/sizing.md docs/sizing.md
+	cp $(SIZE_BUILD)/headroom-full.md docs/headroom.md
+
+size-check: $(SIZE_BUILD)/sizing.md $(SIZE_BUILD)/headroom-full.md
+	@diff -u docs/sizing.md $(SIZE_BUILD)/sizing.md \
+	  || { echo "size-check: docs/sizing.md differs from a fresh 'make size' (run make size-update)"; exit 1; }
+	@diff -u docs/headroom.md $(SIZE_BUILD)/headroom-full.md \
+	  || { echo "size-check: docs/headroom.md differs from a fresh 'make size stacks' (run make size-update)"; exit 1; }
 	@echo "size-check: docs/sizing.md and docs/headroom.md equal the regenerated ones"
 TEST_TARGETS += size-check
 
@@ -110,9 +122,11 @@ stacks: $(SIZE_BUILD)/stacks/summary.txt
 $(SIZE_BUILD)/stacks/summary.txt: $(SIZE_BUILD)/sizing.md $(wildcard $(STACK_SRC)/*.py)
 	$(PY3) $(STACK_SRC)/stacks.py --sizes $(SIZE_BUILD)/sizes.csv --budget $(SIZE_BUILD)/budget.csv \
 	  --spiceinit $(SPICEINIT) --out $(SIZE_BUILD)/stacks --jobs $(JOBS)
-# Not yet in TEST_TARGETS: the XOR stack fails its swing check (see bench/stacks/README.md).
+# summary.txt is written only when every bench passes (stacks.py exits 1 otherwise).
 stacks-check: stacks
 	@cat $(SIZE_BUILD)/stacks/summary.txt
+	@echo "stacks-check: all stack benches pass"
+TEST_TARGETS += stacks-check
 
 # Damaged input: the latch bench with a halved load resistor must fail the swing check.
 stacks-damage-check: $(SIZE_BUILD)/sizing.md

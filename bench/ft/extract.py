@@ -138,6 +138,33 @@ def tail_table(path):
     return out
 
 
+def pair_table(path):
+    """nMOS pair (pair_sw.cir.in): per pair density J (tail current / W of one device), the differential gate
+    voltage at which the on device carries 99 % of the tail (linear interpolation between sweep points)."""
+    curves = {}
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            parts = line.split()
+            if len(parts) != 3:
+                raise BenchError(f"{path}:{n}: expected 'vx j frac', got {line.strip()!r}")
+            vx, j, frac = (float(p) for p in parts)
+            curves.setdefault(round(j, 6), []).append((vx, frac))
+    out = []
+    for j in sorted(curves):
+        pts = sorted(curves[j])
+        dv = None
+        for (x0, f0), (x1, f1) in zip(pts, pts[1:]):
+            if f0 < 0.99 <= f1:
+                dv = x0 + (x1 - x0) * (0.99 - f0) / (f1 - f0)
+                break
+        if dv is None:
+            raise BenchError(f"{path}: the pair at J = {j} mA/um does not reach 99 % within the sweep")
+        out.append((j, dv))
+    if len(out) < 5:
+        raise BenchError(f"{path}: only {len(out)} pair densities")
+    return out
+
+
 def sheet_table(path):
     data = {}
     with open(path) as f:
@@ -206,7 +233,11 @@ def main(raw, outdir):
     sheet_rows = ["resistor,w_um,rs_ohm_per_sq,rend_ohm"]
     for kind, w, rs, rend in sheet_table(os.path.join(raw, "res_typ.dat")):
         sheet_rows.append(f"{kind},{w:g},{rs:.1f},{rend:.1f}")
-    for name, rows in (("peak_ft.csv", peak_rows), ("levels.csv", level_rows), ("tail_dc.csv", tail_rows),
+    pair_rows = ["corner,j_ma_per_um,dv99_v"]
+    for corner in ("typ", "slow", "fast"):
+        for j, dv in pair_table(os.path.join(raw, f"pair_{corner}.dat")):
+            pair_rows.append(f"{corner},{fmt_sig(j)},{dv:.3f}")
+    for name, rows in (("mos_pair.csv", pair_rows), ("peak_ft.csv", peak_rows), ("levels.csv", level_rows), ("tail_dc.csv", tail_rows),
                        ("sheet_res.csv", sheet_rows), ("hbt_scaling.csv", scaling_rows)):
         with open(os.path.join(outdir, name), "w") as f:
             f.write("\n".join(rows) + "\n")

@@ -108,7 +108,28 @@ Inputs load_inputs(const std::string& dir) {
   read_csv(sh, "resistor,w_um,rs_ohm_per_sq,rend_ohm", [&](const std::vector<std::string>& f, int n) {
     in.sheet.push_back({f[0], number(sh, n, f[1]), number(sh, n, f[2]), number(sh, n, f[3])});
   });
+  const std::string pr = dir + "/mos_pair.csv";
+  read_csv(pr, "corner,j_ma_per_um,dv99_v", [&](const std::vector<std::string>& f, int n) {
+    const double j = number(pr, n, f[1]), dv = number(pr, n, f[2]);
+    auto& v = in.pair[f[0]];
+    if (j <= 0 || dv <= 0 || (!v.empty() && (j <= v.back().first || dv <= v.back().second)))
+      throw InputError(pr, n, "pair densities and voltages must be positive and rising");
+    v.push_back({j, dv});
+  });
   return in;
+}
+
+double pair_density(const Inputs& in, const std::string& corner, double dv) {
+  auto it = in.pair.find(corner);
+  if (it == in.pair.end() || it->second.size() < 2)
+    throw std::runtime_error("mos_pair.csv has no curve at corner '" + corner + "'");
+  const auto& v = it->second;
+  if (dv < v.front().second) throw std::runtime_error("swing below the smallest pair density's switching voltage");
+  for (size_t k = 1; k < v.size(); ++k)
+    if (dv <= v[k].second)
+      return v[k - 1].first +
+             (v[k].first - v[k - 1].first) * (dv - v[k - 1].second) / (v[k].second - v[k - 1].second);
+  return v.back().first;
 }
 
 Mos make_mos(double finger_w_um, double w_um, double l_um) {
@@ -186,6 +207,16 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
   const double need = d.knee_tail_slow + worst("mos_vgs_half_peak") + worst("hbt_vbe_peak") + d.swing_mos / 2;
   d.vdd = ceil_to(need / (1.0 - c.supply_tolerance), 0.05);
 
+  // Non-regenerative nMOS pair density: the largest J for which J x (corner tail factor) switches 99 % at
+  // swing_mos at every measured corner.
+  d.j_pair = 1e9;
+  for (const auto& [corner, factor] : c.pair_current_factor) {
+    const double j = pair_density(in, corner, d.swing_mos) / factor;
+    if (j < d.j_pair) {
+      d.j_pair = j;
+      d.j_pair_corner = corner;
+    }
+  }
   auto nx_for = [&](double i_tail) { return std::max(1, ceil_int(i_tail / (1.5 * jhbt) - 1e-6)); };
   auto stage = [&](const std::string& cell, const std::string& st, double i_tail, double swing, bool mos_pair,
                    double i_ef, const std::string& note, bool regen = true) {
@@ -195,10 +226,11 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
     s.note = note;
     s.i_tail_ma = i_tail;
     if (i_tail > 0) {
-      // eq. (5). A pair without regeneration behind it (gates, selectors) must switch fully with the capped
-      // swing: its density is lowered by (swing / wanted swing)^3 (square law would give ^2; the stack bench showed ^2 too little).
-      const double derate = regen ? 1.0 : std::pow(d.swing_mos / d.swing_mos_wanted, 3);
-      if (mos_pair) s.mos = make_mos(c.finger_w_um, i_tail / (jmos * derate), c.clock_l_um);
+      // eq. (5) for the clock pair of a latch (regeneration completes a partial steer). A pair without
+      // regeneration behind it (gates, selectors) must switch fully with the capped swing: its density is the
+      // measured one at which the pair steers 99 % of the tail at the MOS-input swing, at every corner with
+      // that corner's tail current (d.j_pair, below).
+      if (mos_pair) s.mos = make_mos(c.finger_w_um, i_tail / (regen ? jmos : d.j_pair), c.clock_l_um);
       s.nx = nx_for(i_tail);                                           // eq. (6)
       s.load = make_resistor(in, c, swing / i_tail * 1e3, i_tail);       // eq. (1)
       s.swing_v = i_tail * s.load.r_drawn_ohm / 1e3;
@@ -323,6 +355,15 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     << " V so that a follower with its base at the low level stays below BVceo: " << fmt("%.2f", d.swing_mos)
     << " V" << (d.swing_mos < d.swing_mos_wanted ? " (capped: the clock pair steers less than all of the tail)" : "")
     << ".\n"
+    << "- Non-regenerative nMOS pairs (XOR/AND lower pair, selectors): a latch's clock pair may steer part of the"
+    << " tail (regeneration completes it), a gate's pair may not: with the capped swing its leak goes straight into"
+    << " the output (twice: it subtracts from one side and adds to the other). Their density comes from the pair"
+    << " bench (bench/ft/pair_sw.cir.in: the pair in the stack, source on an ideal tail, so with body effect):"
+    << " the largest J that steers 99 % of the tail at " << fmt("%.2f", d.swing_mos) << " V with each corner's"
+    << " tail current (x";
+  for (const auto& [corner, f] : c.pair_current_factor) o << " " << fmt("%.2f", f) << " " << corner;
+  o << "; the supply-referenced mirror rises at the fast corner, measured by the stack benches): J = "
+    << fmt("%.4f", d.j_pair) << " mA/um, set by the " << d.j_pair_corner << " corner.\n"
     << "- Tail/mirror gate VB = " << fmt("%.3f", d.vb) << " V: the highest Vgs whose slow-corner knee (" << fmt("%.2f", d.knee_tail_slow)
     << " V) is within " << fmt("%.2f", c.tail_knee_target) << " V; tail density " << fmt("%.3g", d.j_tail)
     << " mA/um (typ).\n"
@@ -471,6 +512,8 @@ std::string budget_csv(const Inputs& in, const Design& d) {
     << "vce_limit," << fmt("%.3f", d.choices.vce_limit) << "\n"
     << "vgs_limit," << fmt("%.3f", d.choices.vgs_limit) << "\n"
     << "mos_vt," << fmt("%.3f", in.level("mos_vt", "typ")) << "\n";
+  for (const auto& [corner, f] : d.choices.pair_current_factor)
+    o << "pair_current_factor_" << corner << "," << fmt("%.3f", f) << "\n";
   return o.str();
 }
 

@@ -29,6 +29,8 @@ struct Inputs {
   std::map<std::string, double> levels;       // "name/corner" -> V
   std::vector<TailRow> tail;
   std::vector<SheetRow> sheet;
+  // nMOS pair in the stack (bench/ft/pair_sw.cir.in): corner -> (pair density mA/um, 99 % switching voltage V)
+  std::map<std::string, std::vector<std::pair<double, double>>> pair;
   double level(const std::string& name, const std::string& corner) const;
 };
 Inputs load_inputs(const std::string& dir);
@@ -49,6 +51,10 @@ struct DesignChoices {
   double res_w_max_um = 24.0;      // widest load resistor (drawn across the row, w along x)
   double r_ext_ohm = 50.0;         // output load and termination
   double vgs_limit = 1.65;
+  // Tail current of a stack at each corner over its design value, for the non-regenerative nMOS pairs (XOR,
+  // AND, selectors): the mirror is referenced to the supply, so VDD + 10 % with ff devices raises it; the
+  // stack benches measure it (and fail if the XOR tail exceeds it).
+  std::map<std::string, double> pair_current_factor = {{"typ", 1.10}, {"slow", 1.0}, {"fast", 1.40}};
 };
 
 struct Resistor {
@@ -79,12 +85,16 @@ struct Design {
   double swing_hbt = 0, swing_mos = 0, swing_mos_wanted = 0, v_eff_half = 0;
   double i_unit_ma = 0;  // 1x tail current: eq. (6) with one emitter
   double vb = 0, j_tail = 0, knee_tail_slow = 0;
+  double j_pair = 0;             // design density of a non-regenerative nMOS pair (mA/um)
+  std::string j_pair_corner;     // corner that sets it
   std::vector<Stage> stages;
 };
 
 Design size_all(const Inputs& in, const DesignChoices& choices = {});
 Resistor make_resistor(const Inputs& in, const DesignChoices& c, double r_ohm, double i_ma);
 Mos make_mos(double finger_w_um, double w_um, double l_um);
+// Largest pair density whose 99 % switching voltage at `corner` is within dv (linear interpolation).
+double pair_density(const Inputs& in, const std::string& corner, double dv);
 
 std::string sizing_markdown(const Inputs& in, const Design& d);
 std::string headroom_markdown(const Inputs& in, const Design& d);

@@ -62,6 +62,17 @@ int main() {
         expect(std::fabs(r->l_um / 0.005 - std::round(r->l_um / 0.005)) < 1e-6, s.cell + ": l off the 0.005 grid");
         expect(r->w_um >= 0.5 && r->l_um >= 0.5, s.cell + ": resistor below 0.5 um");
       }
+  // Non-regenerative pair (XOR lower pair): half the measured pair density at every switching voltage doubles W.
+  Inputs pr = base;
+  for (auto& [corner, v] : pr.pair)
+    for (auto& p : v) p.first /= 2;
+  const Design d3 = size_all(pr);
+  const auto& x0 = find(d0, "rg_xor2_1", "xor");
+  const auto& x3 = find(d3, "rg_xor2_1", "xor");
+  expect(near(x3.mos.w_um, 2 * x0.mos.w_um, 0.05), "XOR pair W doubles when the pair density halves: " +
+                                                      std::to_string(x0.mos.w_um) + " -> " + std::to_string(x3.mos.w_um));
+  expect(near(find(d3, "rg_latcht_1", "latch").mos.w_um, a0.mos.w_um, 1e-9), "latch clock pair ignores the pair table");
+  expect(near(x0.mos.w_um, x0.i_tail_ma / d0.j_pair, 0.03), "XOR pair W = I_tail / J_pair");
   // a damaged input is an error, not a size
   Inputs bad = base;
   bad.tail.clear();

@@ -45,3 +45,24 @@ Margin: tail Vds minus the tail knee (stacks with a tail), or nMOS Vds - (Vgs - 
 
 Levels are referred to VDD, so a supply change moves only the tail Vds; the HBT Vce above do not grow with VDD + 10 %. The largest nMOS Vgs is the tail/mirror VB or the clock gate (0.750 V and 1.111 V at balance) against the 1.65 V rating.
 
+## Simulated operating points (stack benches, `make stacks`)
+
+ngspice operating point of each stack with its input fully switched, tails from a copy of rg_bias_1; corners typ (mos_tt, hbt_typ, res_typ, 27 C, VDD), slow (mos_ss, hbt_wcs, res_wcs, 85 C, VDD - 10 %), fast (mos_ff, hbt_bcs, res_bcs, 27 C, VDD + 10 %). Rounded for a reproducible page: currents to 0.1 mA, voltages to 10 mV, I_tail / design to 0.05. Every bench passes its checks (HBT Vce < BVceo, no saturated HBT, saturated nMOS, swing = I_tail x R_L within 10 %).
+
+| stack | corner | I_tail (mA) | I_tail / design | swing (V) | I_tail x R_L (V) | tail Vds (V) | max HBT Vce (V) | max nMOS Vgs (V) |
+|---|---|---|---|---|---|---|---|---|
+| latch with tail (rg_latcht_1) | typ | 3.9 | 1.00 | 0.30 | 0.30 | 0.69 | 1.37 (QF2) | 1.38 |
+| latch with tail (rg_latcht_1) | slow | 2.8 | 0.75 | 0.24 | 0.24 | 0.47 | 1.33 (QF2) | 1.34 |
+| latch with tail (rg_latcht_1) | fast | 5.0 | 1.30 | 0.36 | 0.36 | 0.95 | 1.36 (QF2) | 1.43 |
+| latch without tail (rg_latch_1) | typ | 4.2 | 1.10 | 0.33 | 0.33 | - | 1.37 (QF2) | 1.29 |
+| latch without tail (rg_latch_1) | slow | 2.2 | 0.55 | 0.18 | 0.18 | - | 1.32 (QF2) | 1.16 |
+| latch without tail (rg_latch_1) | fast | 7.7 | 2.00 | 0.55 | 0.55 | - | 1.36 (QF2) | 1.47 |
+| XOR/AND with input follower | typ | 4.1 | 1.05 | 0.32 | 0.32 | 1.15 | 1.37 (QF2) | 0.91 |
+| XOR/AND with input follower | slow | 3.1 | 0.80 | 0.26 | 0.26 | 0.92 | 1.33 (QF2) | 0.89 |
+| XOR/AND with input follower | fast | 5.3 | 1.40 | 0.37 | 0.38 | 1.45 | 1.36 (QF2) | 0.92 |
+| data buffer with output followers (rg_bufdat_1) | typ | 4.4 | 1.15 | 0.52 | 0.52 | 1.95 | 1.44 (QF2) | 0.72 |
+| data buffer with output followers (rg_bufdat_1) | slow | 3.4 | 0.85 | 0.43 | 0.43 | 1.72 | 1.31 (QF2) | 0.74 |
+| data buffer with output followers (rg_bufdat_1) | fast | 5.6 | 1.45 | 0.60 | 0.60 | 2.24 | 1.51 (QF2) | 0.72 |
+| output buffer into 50 ohm (rg_bufo50_1) | typ | 13.9 | 1.15 | 0.35 | 0.35 | 2.02 | 0.98 (QB) | 0.72 |
+| output buffer into 50 ohm (rg_bufo50_1) | slow | 10.5 | 0.90 | 0.27 | 0.28 | 1.76 | 0.94 (QB) | 0.74 |
+| output buffer into 50 ohm (rg_bufo50_1) | fast | 17.7 | 1.45 | 0.42 | 0.42 | 2.32 | 0.98 (QB) | 0.72 |

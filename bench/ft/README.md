@@ -24,6 +24,10 @@ corner, in parallel under make -j (never `num_threads`), then `extract.py` reads
   dId/dVds is down to 3x its value at Vds = 1 V.
 - **Sheet resistance** (`res_sheet.cir.in`): rppd and rsil, w = 0.5/1/2 um, l = 2-16 um, 10 uA forced;
   R = Rs l / w + Rend fitted per width (fails if not linear within 1 %).
+- **nMOS pair switching** (`pair_sw.cir.in`, runs pair_typ/slow/fast = mos_tt 27 C, mos_ss 85 C, mos_ff 27 C): two
+  devices of 2 x 1 um, L = 0.13 um, drains at 2.1 V, gates at 1.85 V +/- vx/2, common source on an ideal tail
+  current (body effect as in the XOR/AND stack). For pair densities 0.01-0.30 mA/um the 99 % steering voltage
+  goes to `mos_pair.csv`; `rulegrid size` sizes the non-regenerative pairs (XOR/AND, selectors) from it.
 - **Rounding (determinism)**: densities to 3 significant digits, fT to 0.1 GHz, voltages to 1 mV, resistances to
   0.1 ohm; plain Python, no NumPy. Repeated runs on this machine give identical tables.
 

@@ -11,8 +11,19 @@ conducting nMOS saturated, swing = I_tail x R_L(corner) within 10 % (R_L(corner)
 `make stacks-damage-check` (in TEST_TARGETS) halves the latch's load resistor and passes only if the swing
 check catches it.
 
+`make stacks` also writes `headroom_sim.md` (the per-corner table, rounded: currents to 0.1 mA, voltages to
+10 mV, I_tail / design to 0.05), which `make size-update` appends to docs/headroom.md and `size-check` compares.
+The XOR bench also fails if its tail current exceeds the factor its lower pair was sized for
+(`pair_current_factor` in budget.csv: typ 1.10, slow 1.00, fast 1.40).
+
 ## Status
-`make stacks-check` is **not** in TEST_TARGETS yet: 11 of 15 benches pass; the XOR stack's swing is 86-88 % of
-I_tail x R_L (its lower nMOS pair does not switch fully with the BVceo-capped 0.45 V MOS swing) and the data
-buffer at the fast corner saturates its on HBT (Vbc 0.606 V) because the resistor-referenced bias raises the
-current 45 % at ff/bcs/VDD + 10 %.
+`make stacks-check` is in TEST_TARGETS: all 15 benches pass (about 3 s on 2 cores).
+
+- XOR (was 86-88 % of I_tail x R_L): the lower nMOS pair was sized with eq. (5) and a guessed derating, so at
+  0.45 V it left 6-9 % of the tail in the off device (counted twice in the swing). It is now sized from the
+  pair bench (bench/ft/pair_sw.cir.in: the pair as in the stack, with body effect), for 99 % steering at the
+  capped MOS swing with each corner's tail current: W 19 -> 46 um; swing now 96-99 % of I_tail x R_L.
+  The MOS swing stays capped by BVceo (follower Vce 1.37 V simulated).
+- Data buffer at the fast corner: passes, but only just (on-HBT Vbc = swing = 0.597 V against 0.6 V). The
+  supply-referenced mirror gives 1.45 x the design current there (VDD + 10 %, ff, and the tail's output
+  conductance at Vds 2.2 V against the diode's 0.72 V). Not fixed yet, see the report of this change.
