@@ -9,7 +9,9 @@
 # Per-cell overrides: CDL_<cell>, DAMAGE_ARGS_<cell>_<kind>, TEMPLATE_ARGS_<cell>.
 
 CELL        ?= rg_latcht_1
-CHECK_CELLS ?= rg_latcht_1
+CHECK_CELLS ?= $(LAYOUT_CELLS)
+# Damaged copies are made for the cells whose damage kinds are defined (their access points).
+DAMAGE_CELLS ?= rg_latcht_1
 KIT_PYTHON  ?= /opt/eda/bin/python
 DRC_MP      ?= 2
 ARRAY_COLS  ?= 3
@@ -41,8 +43,8 @@ template-$(1): $$($(1)_B)/template.ok
 damage-tests-$(1): $(foreach k,$(DAMAGE_KINDS),$$($(1)_B)/damage/$(k).ok)
 	@echo "damage tests $(1): all $(words $(DAMAGE_KINDS)) damages caught"
 	@cat $(foreach k,$(DAMAGE_KINDS),$$($(1)_B)/damage/$(k).ok)
-check-$(1): drc-$(1) lvs-$(1) drc-array-$(1) template-$(1) damage-tests-$(1)
-	@echo "check-$(1): DRC, array DRC, LVS, template and damage tests passed"
+check-$(1): drc-$(1) lvs-$(1) drc-array-$(1) template-$(1) $(if $(filter $(1),$(DAMAGE_CELLS)),damage-tests-$(1))
+	@echo "check-$(1): DRC, array DRC, LVS, template$(if $(filter $(1),$(DAMAGE_CELLS)), and damage tests) passed"
 
 $$($(1)_B)/drc.ok: $$($(1)_GDS) $(CHK)/drc.py
 	@rm -f $$@; mkdir -p $$($(1)_B)/tmp/drc

@@ -133,6 +133,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   std::ostringstream place;
   place << "# " << cell.name << ": PCell instances for scripts/place_pcells.py (origin in nm, R0)\n";
   for (const auto& d : placement.devices) {
+    if (d.drawn_by_rulegrid) continue;
     place << "instance " << d.device->name << " " << pcell_name(*d.device) << " " << d.origin_x << " " << d.origin_y;
     for (const auto& [k, v] : d.device->parameters) place << " " << k << "=" << v;
     place << "\n";

@@ -255,14 +255,64 @@ void place_resistor(Context& c) {
   }
 }
 
+// Substrate tie (kind ptap, w= l= in um, default 0.78): p+ Activ in pSD with a contact array and a
+// Metal1 cover, tied to the ground rail. Drawn from the technology table; returns its outline footprint.
+Footprint place_ptap(Context& c) {
+  const auto& t = tech::sg13g2();
+  auto size = [&](const char* name) {
+    auto found = c.device.parameters.find(name);
+    if (found == c.device.parameters.end()) return Coord{780};
+    std::string v = found->second;
+    if (!v.empty() && v.back() == 'u') v.pop_back();
+    try {
+      return snap(static_cast<Coord>(std::llround(std::stod(v) * 1000.0)));
+    } catch (...) {
+      c.fail(std::string("ptap parameter ") + name + "='" + found->second + "' is not a length in um");
+    }
+  };
+  const Coord w = size("w"), l = size("l");
+  const Coord min_size = t.cont_size + 2 * t.activ_encloses_cont;
+  if (w < min_size || l < min_size) c.fail("ptap smaller than one contact with its Activ enclosure");
+  const std::string net = c.net_of("SUB");
+  if (!c.is_rail(net) || c.rail_is_top(net)) c.fail("a ptap (SUB) must be tied to the ground rail");
+  const Coord x = tech::column_x(c.device.column), y = tech::row_y(c.device.row);
+  c.ox = snap(x - w / 2);
+  c.oy = snap(y - l / 2);
+  const Box activ{c.ox, c.oy, c.ox + w, c.oy + l};
+  c.add(net, L::Activ, activ);
+  c.add(net, L::pSD, activ.inflated(t.psd_encloses_ptap_activ));
+  const Coord pitch = t.cont_size + t.cont_space;
+  const int nx = static_cast<int>((w - 2 * t.activ_encloses_cont - t.cont_size) / pitch) + 1;
+  const int ny = static_cast<int>((l - 2 * t.activ_encloses_cont - t.cont_size) / pitch) + 1;
+  const Coord x0 = snap(activ.x0 + (w - (nx - 1) * pitch) / 2), y0 = snap(activ.y0 + (l - (ny - 1) * pitch) / 2);
+  const Coord h = t.cont_size / 2;
+  for (int i = 0; i < nx; ++i)
+    for (int j = 0; j < ny; ++j) c.add(net, L::Cont, box_around(x0 + i * pitch, y0 + j * pitch, h, h));
+  const Box cover{x0 - h, y0 - h - t.metal1_endcap_cont, x0 + (nx - 1) * pitch + h, y0 + (ny - 1) * pitch + h + t.metal1_endcap_cont};
+  c.add(net, L::Metal1, cover);
+  c.tie_to_rail(net, cover.x0, cover.x1, cover.y0, cover.y1);
+  Footprint outline;
+  outline.key = footprint_key(c.device);
+  outline.shapes.push_back(Shape{L::Activ, Box{0, 0, w, l}});
+  return outline;
+}
+
 }  // namespace
 
 Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints) {
   const auto& templ = tech::cml_template();
   Placement placement;
+  const Footprint no_footprint;
   placement.width = cell.width_sites * templ.site_width;
   placement.height = templ.height;
   for (const auto& device : cell.devices) {
+    if (drawn_by_rulegrid(device)) {
+      Context c{cell, placement, device, 0, 0, no_footprint};
+      Footprint outline = place_ptap(c);
+      const Footprint* kept = &(placement.drawn_footprints[device.name] = outline);
+      placement.devices.push_back(PlacedDevice{&device, kept, c.ox, c.oy, true});
+      continue;
+    }
     auto found = footprints.find(footprint_key(device));
     if (found == footprints.end()) throw InputError(cell.file, device.line, device.name + ": no probed footprint for " + footprint_key(device));
     if (device.mirror_x) throw InputError(cell.file, device.line, device.name + ": MX placement is not supported by device access yet");
@@ -275,7 +325,7 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
       placement.shapes.push_back(NetShape{"", Shape{s.layer, translated(s.box, c.ox, c.oy)}});
   }
   if (!placement.rings.empty()) {
-    Context c{cell, placement, cell.devices.front(), 0, 0, footprints.begin()->second};
+    Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint};
     tie_guard_rings(placement, c);
   }
   // Devices may not overlap: the outline of what a PCell draws on Activ, GatPoly, Metal1 and Metal2

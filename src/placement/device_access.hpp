@@ -47,6 +47,7 @@ struct PlacedDevice {
   const SymbolicDevice* device = nullptr;
   const Footprint* footprint = nullptr;
   Coord origin_x = 0, origin_y = 0;
+  bool drawn_by_rulegrid = false;  // no PCell: its shapes are in Placement::shapes
 };
 
 // The Metal1 band drawn on an HBT's p+ guard ring (centre lines and half width).
@@ -63,7 +64,8 @@ struct Placement {
   std::vector<NetShape> shapes;          // device shapes (net ""), access stubs, rails, bias track
   std::vector<Label> labels;             // rail and bias labels
   std::map<std::string, std::vector<GridNode>> fixed_terminals;
-  std::vector<GuardRing> rings;  // net -> pre-drawn grid nodes (bias track)
+  std::vector<GuardRing> rings;
+  std::map<std::string, Footprint> drawn_footprints;  // outlines of the devices rulegrid draws itself  // net -> pre-drawn grid nodes (bias track)
 };
 
 // Throws InputError (sym file:line) when a device cannot be placed or its access does not fit the grid.

@@ -27,6 +27,8 @@ Box Footprint::bbox(const LayerPurpose& layer) const {
   return b;
 }
 
+bool drawn_by_rulegrid(const SymbolicDevice& device) { return device.kind == "ptap"; }
+
 std::string pcell_name(const SymbolicDevice& device) { return device.kind; }
 
 std::string footprint_key(const SymbolicDevice& device) {
@@ -38,6 +40,7 @@ std::string footprint_key(const SymbolicDevice& device) {
 std::string pcell_requests(const SymbolicCell& cell) {
   std::set<std::string> lines;
   for (const auto& d : cell.devices) {
+    if (drawn_by_rulegrid(d)) continue;
     std::string line = footprint_key(d) + " " + pcell_name(d);
     for (const auto& [name, value] : d.parameters) line += " " + name + "=" + value;
     lines.insert(line);

@@ -18,6 +18,9 @@ struct Footprint {
   Box bbox(const LayerPurpose& layer) const;  // throws if the layer is empty
 };
 
+// Kinds rulegrid draws itself from the technology table (no kit PCell, nothing to probe).
+bool drawn_by_rulegrid(const SymbolicDevice& device);
+
 // The library cell name (SG13_dev) and the parameter string the PCell is asked with.
 std::string pcell_name(const SymbolicDevice& device);
 // A canonical key for a device's parameter set: kind and sorted parameters.

@@ -28,6 +28,7 @@ const std::vector<std::string>& device_terminals(const std::string& kind) {
       {"npn13G2", {"C", "B", "E", "SUB"}},  // SUB: the contacted ptap guard ring
       {"rppd", {"A", "B"}},                 // A: lower contact, B: upper contact
       {"rsil", {"A", "B"}},
+      {"ptap", {"SUB"}},                    // a substrate tie rulegrid draws itself (no PCell)
   };
   static const std::vector<std::string> none;
   auto found = terminals.find(kind);
@@ -124,7 +125,7 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
       device.kind = w[2];
       device.line = line;
       if (device_terminals(device.kind).empty())
-        throw InputError(file, line, "unknown device '" + device.kind + "' (expected nmos, npn13G2, rppd or rsil)");
+        throw InputError(file, line, "unknown device '" + device.kind + "' (expected nmos, npn13G2, rppd, rsil or ptap)");
       if (cell.device(device.name)) throw InputError(file, line, "device '" + device.name + "' declared twice");
       for (auto p = w.begin() + 3; p != at; ++p) {
         auto eq = p->find('=');
@@ -175,11 +176,16 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
       if (!stubbed) throw InputError(file, d.line, "terminal " + d.name + "." + t + " has no net stub");
     }
   }
+  // Every cell carries the VB track (the row's bias runs through it even where no device uses it).
+  if (std::none_of(cell.pins.begin(), cell.pins.end(), [](const SymbolicPin& p) { return p.kind == PinKind::Bias; })) {
+    if (net_names.count(templ.bias_net)) throw InputError(file, line, "net '" + templ.bias_net + "' is the bias track's: declare it as 'pin " + templ.bias_net + " bias'");
+    cell.pins.push_back(SymbolicPin{templ.bias_net, PinKind::Bias, "", -1, -1, line});
+  }
   for (const auto& p : cell.pins) {
     if (p.column >= cell.width_sites || p.row >= templ.height_tracks)
       throw InputError(file, p.line, "pin '" + p.name + "' lies outside the cell");
     bool used = std::any_of(cell.stubs.begin(), cell.stubs.end(), [&](const NetStub& s) { return s.net == p.name; });
-    if (!used) throw InputError(file, p.line, "pin '" + p.name + "' has no net: no terminal connects to it");
+    if (!used && p.kind != PinKind::Bias) throw InputError(file, p.line, "pin '" + p.name + "' has no net: no terminal connects to it");
   }
   return cell;
 }

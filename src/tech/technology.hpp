@@ -66,6 +66,7 @@ struct Technology {
   Coord poly_space = 180;            // Gat.b
   Coord metal1_encloses_cont = 0;    // M1.c
   Coord metal1_endcap_cont = 50;     // M1.c1
+  Coord psd_encloses_ptap_activ = 30;  // pSD.c1
   Coord guard_ring_metal1_width = 360;  // Metal1 band over the HBT's contacted p+ ring (one Cont row)
 };
 
@@ -79,6 +80,7 @@ struct CellTemplate {
   // Rail sizing: Metal1 DC limit assumed 1.0 mA/um of width (kit process spec, 85 C);
   // a 1.26 um rail carries 1.26 mA per cell side, the rails of abutted cells add up along the row.
   double rail_current_density_ma_per_um = 1.0;
+  std::string bias_net = "VB";
   int bias_track_row = 41;           // VB: its own horizontal Metal2 track, 1.26 um under the VDD rail centre
   Coord bias_track_width = 210;
 };

@@ -14,7 +14,10 @@ net <device>.<terminal> <net>                 # a net stub on a device terminal
 ```
 
 Kinds and terminals: `nmos` (needs `model=sg13_lv_nmos`; D, G, S; even `ng`), `npn13G2` (C, B, E, SUB = the
-contacted guard ring, which must be tied to the ground rail), `rppd` / `rsil` (A = lower contact, B = upper).
+contacted guard ring, which must be tied to the ground rail), `rppd` / `rsil` (A = lower contact, B = upper),
+`ptap` (SUB; a substrate tie rulegrid draws itself from the technology table, `w=`/`l=` default 0.78u, tied to
+the ground rail). Every cell carries the VB track: a cell that declares no `bias` pin gets `pin VB bias` implicitly
+(a feed-through; its CDL lists VB as a pin).
 Parameters go to the kit's PCell as written (`w=2u`, `Nx=1`).
 
 Anchors (the grid node a device is placed at): `nmos` = column of the first drain strip, row = bottom of

@@ -13,7 +13,7 @@ technology table of the generator; this page explains them. Units are um unless 
 | boundary | prBoundary (189/4), 0,0 to width,18.90 | as the kit's cells draw it |
 | VDD rail | Metal1, 1.26 wide, centred on the top edge | shared with the row above when rows are flipped |
 | VSS rail | Metal1, 1.26 wide, centred on the bottom edge | shared with the row below |
-| VB bias track | Metal2, 0.21 wide, full width, centred at row 41 (y = 17.22) | the tail-bias net on its own horizontal track at a fixed height, never on a rail; rg_bias_1 drives it |
+| VB bias track | Metal2, 0.21 wide, full width, centred at row 41 (y = 17.22) | the tail-bias net on its own horizontal track at a fixed height, never on a rail; every cell carries it (a feed-through where unused), rg_bias_1 will drive it |
 | wire widths | Metal1 0.21, Metal2 0.21, Metal3 0.21 | 0.42 + 2 x 0.145 endcap times 0.21 = 0.149 um2 meets Mn.d (0.144); parallel wires keep 0.21 (M1.b 0.18, Mn.b 0.21) |
 | vias | Via1, Via2 0.19, pads 0.05 endcap along the wire (V1.c1, Vn.c1), enclosure 0.01/0.005 across | |
 | keep-out from device and rail shapes | Metal1 0.22 (M1.e), Metal2/3 0.24 (Mn.e) | the wide-metal space, for any wire next to a ring, plate or rail |
