@@ -120,7 +120,7 @@ def write(a):
     # ---- toggle
     L += ["## Maximum toggle rate", "",
           "Two extracted latches as a divide-by-2 (master D = slave QN), clock swept (grid "
-          f"{', '.join(str(f) for f in latch.TOGGLE_GRID)} GHz, then bisection to 1 GHz); a rate passes when, "
+          f"{', '.join(str(f) for f in latch.TOGGLE_GRID)} GHz upwards until a rate fails, then bisection to 1 GHz); a rate passes when, "
           f"over {latch.TOGGLE_MEAS} clock periods after {latch.TOGGLE_WARM} of warm-up, the slave output makes "
           "one transition per clock period, sampled bits alternate and every half-cycle reaches 90 % of the "
           "stated swing. Data rate = clock rate (one bit per clock period).", "",

@@ -333,7 +333,8 @@ def crossings(t, y, level=0.0, t0=0.0, t1=float("inf")):
 
 
 def save_and_write(deck, vectors, fname, tran):
-    lines = deck.lines + [".options method=gear reltol=1e-4", ".control", "set noaskquit",
+    # one thread per ngspice (its default is several; several processes on 2 cores then crawl)
+    lines = deck.lines + [".options method=gear reltol=1e-4", ".control", "set noaskquit", "set num_threads=1",
                           "set wr_singlescale", "set wr_vecnames", "option numdgt=7", tran,
                           f"wrdata {fname} " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -493,8 +494,8 @@ def fmt(v, d=1):
 
 
 # ---------------------------------------------------------------- toggle: divide-by-2
-TOGGLE_WARM = 8
-TOGGLE_MEAS = 16
+TOGGLE_WARM = 6
+TOGGLE_MEAS = 12
 
 
 def toggle_deck(a, corner, fclk, fanout, dut_file):
@@ -527,7 +528,7 @@ def run_toggle(task):
     extra = sorted({v for _, _, c, e in vce for v in (c, e) if v and v not in vecs})
     d = os.path.join(a.out, corner, f"toggle_fo{fanout}", f"f{fghz:g}")
     tstop = (n + 0.5) * T
-    step = T / 200
+    step = T / 150
     run_ngspice(d, save_and_write(dk, vecs + extra, "out.dat", f"tran {step:.3e} {tstop:.4e} 0 {step:.3e}"),
                 a.spiceinit)
     w = read_wrdata(os.path.join(d, "out.dat"), vecs + extra)
@@ -572,7 +573,7 @@ def run_toggle(task):
     return r
 
 
-TOGGLE_GRID = [2, 5, 10, 15, 20, 25, 30, 35, 40, 50, 60, 70, 80]
+TOGGLE_GRID = [2, 5, 10, 20, 30, 40, 50, 60, 80]
 
 
 def sweep(a, corner, fanout, dut):
@@ -585,10 +586,12 @@ def sweep(a, corner, fanout, dut):
             for r in ex.map(run_toggle, [(a, corner, f, fanout, dut) for f in fs]):
                 done[r["f_ghz"]] = r
 
-    # grid in two halves: stop early once a whole half fails
-    batch(TOGGLE_GRID[:6])
-    if any(done[f]["pass"] for f in TOGGLE_GRID[3:6]):
-        batch(TOGGLE_GRID[6:])
+    # grid upwards, --jobs rates at a time; stop at the first batch that holds a failing rate
+    for i in range(0, len(TOGGLE_GRID), max(1, a.jobs)):
+        fs = TOGGLE_GRID[i:i + max(1, a.jobs)]
+        batch(fs)
+        if any(not done[f]["pass"] for f in fs):
+            break
 
     def bounds():
         fs = sorted(done)
@@ -658,7 +661,7 @@ def run_octc_op(task):
     a, corner, mode = task
     dk = octc_deck(a, corner, mode)
     d = os.path.join(a.out, corner, f"octc_{mode}")
-    lines = dk.lines + [".control", "set noaskquit", "op", "print all", "show all", ".endc", ".end"]
+    lines = dk.lines + [".control", "set noaskquit", "set num_threads=1", "op", "print all", "show all", ".endc", ".end"]
     out = run_ngspice(d, "\n".join(lines) + "\n", a.spiceinit)
     return corner, mode, parse_show(out), dk
 

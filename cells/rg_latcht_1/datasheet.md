@@ -76,7 +76,7 @@ Delays: 50 % crossing of the differential input (D-DN or CK-CKN at the cell's pi
 
 ## Maximum toggle rate
 
-Two extracted latches as a divide-by-2 (master D = slave QN), clock swept (grid 2, 5, 10, 15, 20, 25, 30, 35, 40, 50, 60, 70, 80 GHz, then bisection to 1 GHz); a rate passes when, over 16 clock periods after 8 of warm-up, the slave output makes one transition per clock period, sampled bits alternate and every half-cycle reaches 90 % of the stated swing. Data rate = clock rate (one bit per clock period).
+Two extracted latches as a divide-by-2 (master D = slave QN), clock swept (grid 2, 5, 10, 20, 30, 40, 50, 60, 80 GHz upwards until a rate fails, then bisection to 1 GHz); a rate passes when, over 12 clock periods after 6 of warm-up, the slave output makes one transition per clock period, sampled bits alternate and every half-cycle reaches 90 % of the stated swing. Data rate = clock rate (one bit per clock period).
 
 | corner | fanout | highest passing clock | first failing clock | measured by |
 |---|---|---|---|---|
