@@ -16,8 +16,8 @@ QD2 Q DN ED VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QH1 QN Q EH VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QH2 Q QN EH VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 * clock pair
-MC1 ED CK T VSS sg13_lv_nmos W=6.03u L=0.13u ng=6 m=1
-MC2 EH CKN T VSS sg13_lv_nmos W=6.03u L=0.13u ng=6 m=1
+MC1 ED CK T VSS sg13_lv_nmos W=46u L=0.13u ng=46 m=1
+MC2 EH CKN T VSS sg13_lv_nmos W=46u L=0.13u ng=46 m=1
 * tail current source
 MT T VB VSS VSS sg13_lv_nmos W=61.68u L=0.5u ng=16 m=1
 .ENDS rg_latcht_1

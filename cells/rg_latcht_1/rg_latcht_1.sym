@@ -3,32 +3,32 @@
 # Rows, bottom up: VSS rail, nMOS row (clock pair and tail), HBT row in contacted ptap rings,
 # load resistors, the VB bias track, VDD rail.
 cell rg_latcht_1
-width 63
+width 157
 
-pin D   input  Metal2 4 30
-pin DN  input  Metal2 6 30
+pin D   input  Metal2 60 30
+pin DN  input  Metal2 62 30
 pin CK  input  Metal2 20 6
-pin CKN input  Metal2 34 6
-pin Q   output Metal2 56 38
-pin QN  output Metal2 58 38
+pin CKN input  Metal2 120 6
+pin Q   output Metal2 140 38
+pin QN  output Metal2 142 38
 pin VB  bias
 pin VDD power
 pin VSS ground
 internal ED EH T
 
 # load resistors: R_L = 77.8 ohm (docs/sizing.md), rppd 6.5/1.695 for the 3.86 mA branch current
-device RL1 rppd w=6.5u l=1.695u at 20 35
-device RL2 rppd w=6.5u l=1.695u at 44 35
+device RL1 rppd w=6.5u l=1.695u at 80 35
+device RL2 rppd w=6.5u l=1.695u at 110 35
 net RL1.A Q
 net RL1.B VDD
 net RL2.A QN
 net RL2.B VDD
 
 # data pair (bases D/DN) and cross-coupled hold pair, each in its own ptap ring
-device QD1 npn13G2 Nx=1 le=0.9u we=0.07u at 8 23
-device QD2 npn13G2 Nx=1 le=0.9u we=0.07u at 23 23
-device QH1 npn13G2 Nx=1 le=0.9u we=0.07u at 38 23
-device QH2 npn13G2 Nx=1 le=0.9u we=0.07u at 53 23
+device QD1 npn13G2 Nx=1 le=0.9u we=0.07u at 67 23
+device QD2 npn13G2 Nx=1 le=0.9u we=0.07u at 82 23
+device QH1 npn13G2 Nx=1 le=0.9u we=0.07u at 97 23
+device QH2 npn13G2 Nx=1 le=0.9u we=0.07u at 112 23
 net QD1.C QN
 net QD1.B D
 net QD1.E ED
@@ -46,10 +46,11 @@ net QH2.B QN
 net QH2.E EH
 net QH2.SUB VSS
 
-# clock pair (W = 6.03 um, 6 fingers) and tail source (61.68 um, 16 fingers, L = 0.5 um)
-device MC1 nmos model=sg13_lv_nmos w=6.03u l=0.13u ng=6 at 5 4
-device MC2 nmos model=sg13_lv_nmos w=6.03u l=0.13u ng=6 at 50 4
-device MT  nmos model=sg13_lv_nmos w=61.68u l=0.5u ng=16 at 16 4
+# clock pair (W = 46 um, 46 fingers: steers 99 % of the tail at the 0.45 V clock swing, docs/sizing.md)
+# and tail source (61.68 um, 16 fingers, L = 0.5 um); the ring row's VSS tie runs down between MC1 and MT
+device MC1 nmos model=sg13_lv_nmos w=46u l=0.13u ng=46 at 4 4
+device MT  nmos model=sg13_lv_nmos w=61.68u l=0.5u ng=16 at 64 4
+device MC2 nmos model=sg13_lv_nmos w=46u l=0.13u ng=46 at 99 4
 net MC1.D ED
 net MC1.G CK
 net MC1.S T

@@ -217,7 +217,8 @@ void place_npn(Context& c) {
 }
 
 // Guard rings whose outlines abut form one row: a Metal1 bridge joins neighbouring bands, and the
-// row is tied to the ground rail at its two ends only (the space under the row stays for devices).
+// row is tied to the ground rail at its left end only (the space under the row stays for devices;
+// the ring carries no current).
 void tie_guard_rings(Placement& placement, Context& any) {
   auto& rings = placement.rings;
   std::sort(rings.begin(), rings.end(), [](const GuardRing& a, const GuardRing& b) { return a.outer.x0 < b.outer.x0; });
@@ -231,7 +232,6 @@ void tie_guard_rings(Placement& placement, Context& any) {
       ++j;
     }
     any.tie_to_rail(rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
-    any.tie_to_rail(rings[j].net, rings[j].right - rings[j].half_width, rings[j].right + rings[j].half_width, rings[j].bottom, rings[j].bottom);
     i = j + 1;
   }
 }

@@ -207,7 +207,7 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
   const double need = d.knee_tail_slow + worst("mos_vgs_half_peak") + worst("hbt_vbe_peak") + d.swing_mos / 2;
   d.vdd = ceil_to(need / (1.0 - c.supply_tolerance), 0.05);
 
-  // Non-regenerative nMOS pair density: the largest J for which J x (corner tail factor) switches 99 % at
+  // nMOS pair density (every pair with a tail): the largest J for which J x (corner tail factor) switches 99 % at
   // swing_mos at every measured corner.
   d.j_pair = 1e9;
   for (const auto& [corner, factor] : c.pair_current_factor) {
@@ -219,18 +219,18 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
   }
   auto nx_for = [&](double i_tail) { return std::max(1, ceil_int(i_tail / (1.5 * jhbt) - 1e-6)); };
   auto stage = [&](const std::string& cell, const std::string& st, double i_tail, double swing, bool mos_pair,
-                   double i_ef, const std::string& note, bool regen = true) {
+                   double i_ef, const std::string& note) {
     Stage s;
     s.cell = cell;
     s.stage = st;
     s.note = note;
     s.i_tail_ma = i_tail;
     if (i_tail > 0) {
-      // eq. (5) for the clock pair of a latch (regeneration completes a partial steer). A pair without
-      // regeneration behind it (gates, selectors) must switch fully with the capped swing: its density is the
-      // measured one at which the pair steers 99 % of the tail at the MOS-input swing, at every corner with
-      // that corner's tail current (d.j_pair, below).
-      if (mos_pair) s.mos = make_mos(c.finger_w_um, i_tail / (regen ? jmos : d.j_pair), c.clock_l_um);
+      // Every nMOS pair with a tail (latch clock pairs included) must switch fully with the capped swing:
+      // its density is the measured one at which the pair steers 99 % of the tail at the MOS-input swing, at
+      // every corner with that corner's tail current (d.j_pair, below). eq. (5) at J_pfT leaves a latch's clock
+      // pair steering ~77 % at 0.45 V, and the extracted rg_latcht_1 then did not hold (make latch-bits).
+      if (mos_pair) s.mos = make_mos(c.finger_w_um, i_tail / d.j_pair, c.clock_l_um);
       s.nx = nx_for(i_tail);                                           // eq. (6)
       s.load = make_resistor(in, c, swing / i_tail * 1e3, i_tail);       // eq. (1)
       s.swing_v = i_tail * s.load.r_drawn_ohm / 1e3;
@@ -263,11 +263,11 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
   v.push_back(stage("rg_dff_1", "master (1x)", i1, d.swing_hbt, true, 0, "drives the slave's HBT data pair"));
   v.push_back(stage("rg_dff_1", "slave (2x)", i2, d.swing_mos, true, 0, "drives MOS inputs through followers"));
   v.push_back(stage("rg_dff_1", "clock followers (shared)", 0, 0, false, i2 / 2, "one pair for both latches"));
-  v.push_back(stage("rg_xor2_1", "xor", i1, d.swing_hbt, true, i1 / 2, "input follower on B (level shift)", false));
-  v.push_back(stage("rg_and2_1", "and", i1, d.swing_hbt, true, i1 / 2, "input follower on B (level shift)", false));
-  v.push_back(stage("rg_sel2_1", "selector (2x)", i2, d.swing_hbt, true, 0, "drives the output buffer", false));
+  v.push_back(stage("rg_xor2_1", "xor", i1, d.swing_hbt, true, i1 / 2, "input follower on B (level shift)"));
+  v.push_back(stage("rg_and2_1", "and", i1, d.swing_hbt, true, i1 / 2, "input follower on B (level shift)"));
+  v.push_back(stage("rg_sel2_1", "selector (2x)", i2, d.swing_hbt, true, 0, "drives the output buffer"));
   v.push_back(stage("rg_mux2_1", "latch", i1, d.swing_mos, true, 0, "swing of the DFF slave (other input)"));
-  v.push_back(stage("rg_mux2_1", "selector (2x)", i2, d.swing_hbt, true, i2 / 2, "clock followers shared", false));
+  v.push_back(stage("rg_mux2_1", "selector (2x)", i2, d.swing_hbt, true, i2 / 2, "clock followers shared"));
   v.push_back(stage("rg_bufclk_1", "clock buffer (2x)", i2, d.swing_mos, false, 0,
                     "HBT pair; drives the DFFs' clock followers"));
   v.push_back(stage("rg_bufdat_1", "data buffer", i1, d.swing_mos, false, i1 / 2, "HBT pair + output followers"));
@@ -355,9 +355,10 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     << " V so that a follower with its base at the low level stays below BVceo: " << fmt("%.2f", d.swing_mos)
     << " V" << (d.swing_mos < d.swing_mos_wanted ? " (capped: the clock pair steers less than all of the tail)" : "")
     << ".\n"
-    << "- Non-regenerative nMOS pairs (XOR/AND lower pair, selectors): a latch's clock pair may steer part of the"
-    << " tail (regeneration completes it), a gate's pair may not: with the capped swing its leak goes straight into"
-    << " the output (twice: it subtracts from one side and adds to the other). Their density comes from the pair"
+    << "- nMOS pairs with a tail (latch clock pairs, XOR/AND lower pair, selectors) must steer all of the tail with"
+    << " the capped swing: a gate's leak goes straight into the output (twice: it subtracts from one side and adds"
+    << " to the other), and a latch whose clock pair steered ~77 % at eq. (5)'s J_pfT did not hold in the extracted"
+    << " simulation (the leaking data pair overrode the hold pair). Their density comes from the pair"
     << " bench (bench/ft/pair_sw.cir.in: the pair in the stack, source on an ideal tail, so with body effect):"
     << " the largest J that steers 99 % of the tail at " << fmt("%.2f", d.swing_mos) << " V with each corner's"
     << " tail current (x";

@@ -1,5 +1,6 @@
-// Feeds the sizing code a different peak-fT density and checks the sizes move as the paper's equations say:
-// eq. (5) W = I_tail / J_pfT,MOS; eq. (6) I_tail = 1.5 A_E J_pfT,HBT; eq. (1) swing = I_tail R_L.
+// Feeds the sizing code a different density and checks the sizes move as the equations say:
+// eq. (6) I_tail = 1.5 A_E J_pfT,HBT; eq. (1) swing = I_tail R_L; nMOS pairs with a tail W = I_tail / J_pair
+// (the measured density that steers 99 % at the MOS swing); the tailless latch W = I_branch / (0.5 J_pfT,MOS).
 #include <cmath>
 #include <iostream>
 
@@ -26,16 +27,17 @@ int main() {
   const Inputs base = load_inputs(std::string(RULEGRID_SOURCE_DIR) + "/bench/ft/results");
   const Design d0 = size_all(base);
 
-  // Half the nMOS density: the clock pair doubles (I_tail is set by the HBT, eq. 6), nothing else moves.
+  // Half the peak-fT nMOS density: pairs with a tail keep their width (they follow the pair table), the
+  // tailless latch's clock pair doubles, I_tail is set by the HBT (eq. 6).
   Inputs mos = base;
   for (auto& [corner, j] : mos.jpk_mos) j /= 2;
   const Design d1 = size_all(mos);
   const auto& a0 = find(d0, "rg_latcht_1", "latch");
   const auto& a1 = find(d1, "rg_latcht_1", "latch");
   expect(near(a1.i_tail_ma, a0.i_tail_ma, 1e-9), "I_tail does not depend on the nMOS density");
-  expect(near(a1.mos.w_um, 2 * a0.mos.w_um, 0.05), "W doubles when J_pfT,MOS halves (eq. 5): " +
-                                                      std::to_string(a0.mos.w_um) + " -> " + std::to_string(a1.mos.w_um));
-  expect(near(a0.mos.w_um * base.jpk_mos.at("typ"), a0.i_tail_ma, 0.05), "I_tail = W J_pfT,MOS within rounding");
+  expect(near(a1.mos.w_um, a0.mos.w_um, 1e-9), "latch clock pair follows the pair table, not J_pfT,MOS");
+  expect(near(find(d1, "rg_latch_1", "latch (no tail)").mos.w_um, 2 * find(d0, "rg_latch_1", "latch (no tail)").mos.w_um, 0.05),
+         "tailless latch: W doubles when J_pfT,MOS halves");
   const auto& b0 = find(d0, "rg_latch_1", "latch (no tail)");
   expect(near(b0.mos.w_um, (b0.i_tail_ma / 2) / (0.5 * base.jpk_mos.at("typ")), 0.05),
          "latch without tail: W = I_branch / (0.5 J_pfT,MOS)");
@@ -62,7 +64,7 @@ int main() {
         expect(std::fabs(r->l_um / 0.005 - std::round(r->l_um / 0.005)) < 1e-6, s.cell + ": l off the 0.005 grid");
         expect(r->w_um >= 0.5 && r->l_um >= 0.5, s.cell + ": resistor below 0.5 um");
       }
-  // Non-regenerative pair (XOR lower pair): half the measured pair density at every switching voltage doubles W.
+  // Pairs with a tail (XOR lower pair, latch clock pair): half the measured pair density at every switching voltage doubles W.
   Inputs pr = base;
   for (auto& [corner, v] : pr.pair)
     for (auto& p : v) p.first /= 2;
@@ -71,7 +73,8 @@ int main() {
   const auto& x3 = find(d3, "rg_xor2_1", "xor");
   expect(near(x3.mos.w_um, 2 * x0.mos.w_um, 0.05), "XOR pair W doubles when the pair density halves: " +
                                                       std::to_string(x0.mos.w_um) + " -> " + std::to_string(x3.mos.w_um));
-  expect(near(find(d3, "rg_latcht_1", "latch").mos.w_um, a0.mos.w_um, 1e-9), "latch clock pair ignores the pair table");
+  expect(near(find(d3, "rg_latcht_1", "latch").mos.w_um, 2 * a0.mos.w_um, 0.05), "latch clock pair W doubles with the pair table");
+  expect(near(a0.mos.w_um, a0.i_tail_ma / d0.j_pair, 0.03), "latch clock pair W = I_tail / J_pair");
   expect(near(x0.mos.w_um, x0.i_tail_ma / d0.j_pair, 0.03), "XOR pair W = I_tail / J_pair");
   // a damaged input is an error, not a size
   Inputs bad = base;

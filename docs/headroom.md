@@ -51,9 +51,9 @@ ngspice operating point of each stack with its input fully switched, tails from 
 
 | stack | corner | I_tail (mA) | I_tail / design | swing (V) | I_tail x R_L (V) | tail Vds (V) | max HBT Vce (V) | max nMOS Vgs (V) |
 |---|---|---|---|---|---|---|---|---|
-| latch with tail (rg_latcht_1) | typ | 3.9 | 1.00 | 0.30 | 0.30 | 0.69 | 1.37 (QF2) | 1.38 |
-| latch with tail (rg_latcht_1) | slow | 2.8 | 0.75 | 0.24 | 0.24 | 0.47 | 1.33 (QF2) | 1.34 |
-| latch with tail (rg_latcht_1) | fast | 5.0 | 1.30 | 0.36 | 0.36 | 0.95 | 1.36 (QF2) | 1.43 |
+| latch with tail (rg_latcht_1) | typ | 4.1 | 1.05 | 0.32 | 0.32 | 1.15 | 1.37 (QF2) | 0.91 |
+| latch with tail (rg_latcht_1) | slow | 3.1 | 0.80 | 0.26 | 0.26 | 0.92 | 1.33 (QF2) | 0.89 |
+| latch with tail (rg_latcht_1) | fast | 5.3 | 1.40 | 0.38 | 0.38 | 1.45 | 1.36 (QF2) | 0.92 |
 | latch without tail (rg_latch_1) | typ | 4.2 | 1.10 | 0.33 | 0.33 | - | 1.37 (QF2) | 1.29 |
 | latch without tail (rg_latch_1) | slow | 2.2 | 0.55 | 0.18 | 0.18 | - | 1.32 (QF2) | 1.16 |
 | latch without tail (rg_latch_1) | fast | 7.7 | 2.00 | 0.55 | 0.55 | - | 1.36 (QF2) | 1.47 |

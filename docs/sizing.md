@@ -30,7 +30,7 @@ I_tail/2, W = I_branch/(0.5 J_pfT,MOS), A_E = I_branch/(0.75 J_pfT,HBT).
 - Unit (1x) tail current, eq. (6) with one emitter: I = 1.5 x 2.57 mA = 3.856 mA; 2x stages carry twice that.
 - HBT-input swing: 1.25 x the worst-corner 98 % switching swing of an HBT pair at 1.5 J_pfT, rounded up to 10 mV: 0.30 V.
 - MOS-input swing: the paper's practice dV ~ V_EFF at half peak-fT density = 0.653 V, capped at vce_max - Vbe(follower) - 0.20 V so that a follower with its base at the low level stays below BVceo: 0.45 V (capped: the clock pair steers less than all of the tail).
-- Non-regenerative nMOS pairs (XOR/AND lower pair, selectors): a latch's clock pair may steer part of the tail (regeneration completes it), a gate's pair may not: with the capped swing its leak goes straight into the output (twice: it subtracts from one side and adds to the other). Their density comes from the pair bench (bench/ft/pair_sw.cir.in: the pair in the stack, source on an ideal tail, so with body effect): the largest J that steers 99 % of the tail at 0.45 V with each corner's tail current (x 1.40 fast 1.00 slow 1.10 typ; the supply-referenced mirror rises at the fast corner, measured by the stack benches): J = 0.0837 mA/um, set by the fast corner.
+- nMOS pairs with a tail (latch clock pairs, XOR/AND lower pair, selectors) must steer all of the tail with the capped swing: a gate's leak goes straight into the output (twice: it subtracts from one side and adds to the other), and a latch whose clock pair steered ~77 % at eq. (5)'s J_pfT did not hold in the extracted simulation (the leaking data pair overrode the hold pair). Their density comes from the pair bench (bench/ft/pair_sw.cir.in: the pair in the stack, source on an ideal tail, so with body effect): the largest J that steers 99 % of the tail at 0.45 V with each corner's tail current (x 1.40 fast 1.00 slow 1.10 typ; the supply-referenced mirror rises at the fast corner, measured by the stack benches): J = 0.0837 mA/um, set by the fast corner.
 - Tail/mirror gate VB = 0.750 V: the highest Vgs whose slow-corner knee (0.40 V) is within 0.40 V; tail density 0.0625 mA/um (typ).
 - Supply VDD = 3.00 V (see docs/headroom.md).
 - Load resistors: rppd, widened until l >= 0.5 um (then rsil if wider than 24.0 um); width from 0.6 mA/um (at least 0.5 um); l on the 0.005 um grid. Swing below uses the drawn resistor.
@@ -42,15 +42,15 @@ W: each switching nMOS (clock / select / lower pair), total (fingers x finger wi
 
 | cell | stage | I_tail (mA) | swing (V) | W (um) | Nx | R_L (ohm) | resistor w/l | tail W (um) | EF (mA, Nx) | note |
 |---|---|---|---|---|---|---|---|---|---|---|
-| rg_latcht_1 | latch | 3.856 | 0.300 | 6.03 (6x1.005) | 1 | 77.8 | rppd 6.500/1.695 | 61.68 (16x3.855) | - | drives an HBT data pair |
+| rg_latcht_1 | latch | 3.856 | 0.300 | 46.00 (46x1.000) | 1 | 77.8 | rppd 6.500/1.695 | 61.68 (16x3.855) | - | drives an HBT data pair |
 | rg_latch_1 | latch (no tail) | 3.856 | 0.300 | 6.03 (6x1.005) | 1 | 77.8 | rppd 6.500/1.695 | - | 1.928, 1 | two branches of I_tail/2; level-shift resistor 373.1 ohm rppd 3.500/4.810 |
-| rg_dff_1 | master (1x) | 3.856 | 0.300 | 6.03 (6x1.005) | 1 | 77.8 | rppd 6.500/1.695 | 61.68 (16x3.855) | - | drives the slave's HBT data pair |
-| rg_dff_1 | slave (2x) | 7.711 | 0.450 | 12.06 (12x1.005) | 2 | 58.3 | rppd 13.000/2.680 | 123.36 (32x3.855) | - | drives MOS inputs through followers |
+| rg_dff_1 | master (1x) | 3.856 | 0.300 | 46.00 (46x1.000) | 1 | 77.8 | rppd 6.500/1.695 | 61.68 (16x3.855) | - | drives the slave's HBT data pair |
+| rg_dff_1 | slave (2x) | 7.711 | 0.450 | 92.00 (92x1.000) | 2 | 58.3 | rppd 13.000/2.680 | 123.36 (32x3.855) | - | drives MOS inputs through followers |
 | rg_dff_1 | clock followers (shared) | - | - | - | - | - | - | - | 3.856, 2 | one pair for both latches |
 | rg_xor2_1 | xor | 3.856 | 0.300 | 46.00 (46x1.000) | 1 | 77.8 | rppd 6.500/1.695 | 61.68 (16x3.855) | 1.928, 1 | input follower on B (level shift) |
 | rg_and2_1 | and | 3.856 | 0.300 | 46.00 (46x1.000) | 1 | 77.8 | rppd 6.500/1.695 | 61.68 (16x3.855) | 1.928, 1 | input follower on B (level shift) |
 | rg_sel2_1 | selector (2x) | 7.711 | 0.300 | 92.00 (92x1.000) | 2 | 38.9 | rppd 13.000/1.695 | 123.36 (32x3.855) | - | drives the output buffer |
-| rg_mux2_1 | latch | 3.856 | 0.450 | 6.03 (6x1.005) | 1 | 116.7 | rppd 6.500/2.680 | 61.68 (16x3.855) | - | swing of the DFF slave (other input) |
+| rg_mux2_1 | latch | 3.856 | 0.450 | 46.00 (46x1.000) | 1 | 116.7 | rppd 6.500/2.680 | 61.68 (16x3.855) | - | swing of the DFF slave (other input) |
 | rg_mux2_1 | selector (2x) | 7.711 | 0.300 | 92.00 (92x1.000) | 2 | 38.9 | rppd 13.000/1.695 | 123.36 (32x3.855) | 3.856, 2 | clock followers shared |
 | rg_bufclk_1 | clock buffer (2x) | 7.711 | 0.450 | - | 2 | 58.3 | rppd 13.000/2.680 | 123.36 (32x3.855) | - | HBT pair; drives the DFFs' clock followers |
 | rg_bufdat_1 | data buffer | 3.856 | 0.450 | - | 1 | 116.7 | rppd 6.500/2.680 | 61.68 (16x3.855) | 1.928, 1 | HBT pair + output followers |
