@@ -22,7 +22,7 @@ technology table of the generator; this page explains them. Units are um unless 
 
 1. VSS rail (Metal1).
 2. nMOS row (clock pair, tail source): sources leave downwards (to the VSS rail, or to a Metal1 bar on the first free row), drains upwards past the gate-contact row to a Metal1 bar; a poly bar over the finger ends takes the gate to a contact left of the first drain strip.
-3. HBT row: each `npn13G2` in the PCell's p+ ring, which rulegrid contacts (one Cont row, a 0.36 Metal1 band). Rings abut at the 6.30 pitch (15 columns); neighbouring bands are bridged on Metal1 and the row of rings is tied to VSS at its two ends only, so the space under the HBTs stays free for the nMOS row. Collector and base leave through Via1 on their straps and a Metal2 stub (up and down); the emitter plate (Metal2) is reached by Via2 from Metal3.
+3. HBT row: each `npn13G2` in the PCell's p+ ring, which rulegrid contacts (one Cont row, a 0.36 Metal1 band). Rings abut at the 6.30 pitch (15 columns); neighbouring bands are bridged on Metal1 and the row of rings is tied to VSS once, at its left end, so the space under the HBTs stays free for the nMOS row. Collector and base leave through Via1 on their straps and a Metal2 stub (up and down); the emitter plate (Metal2) is reached by Via2 from Metal3.
 4. Load resistors (`rppd`, `rsil`): lower contact through Via1 and a Metal2 stub downwards, upper contact tied straight to VDD on Metal1 (crossing under the VB track).
 5. VB track (Metal2), VDD rail.
 
