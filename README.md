@@ -41,6 +41,17 @@ A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, 
 Targets: `make cell CELL=x`, `make drc CELL=x`, `make lvs CELL=x`, `make drc-array CELL=x`,
 `make damage-tests CELL=x`, `make ft`, `make size`, `make prbs-sim`, `make pex CELL=x`, `make datasheet CELL=x`.
 
+## Parasitic extraction
+
+`make pex CELL=x` runs klayout-pex (kpex, installed into build/venv by `make venv`) in 2.5D, CC mode (coupling
+capacitances, no wire resistance). It writes `build/cells/x/x.pex.spice`, a flat `.SUBCKT` with the kit's devices
+and the extracted capacitors, which ngspice simulates with the kit's corner libraries. **RC mode does not work on
+HBT cells in this kit:** kpex stops on any cell holding an npn13G2 (layer EmWind 33/0 is missing from its
+technology). All CML cells with HBTs use CC mode; RC is for cells without an HBT. kpex's built-in LVS reports a
+mismatch on multi-finger nMOS cells that `make lvs` matches; the project's LVS is the gate. Details in
+docs/extraction.md; the latch benches (`make latch-check-rg_latcht_1`, `make datasheet CELL=rg_latcht_1`) are
+described in bench/latch/README.md.
+
 ## Performance (rg_latcht_1)
 
 - `rulegrid cell` alone (place, route, write GDS/LEF): 0.055 s median wall over 10 runs
