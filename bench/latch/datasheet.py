@@ -113,10 +113,13 @@ def write(a):
     rowf("CK->Q delay (mean)", "ck_q_ps", "ps")
     rowf("rise time 10-90 % (differential)", "rise_ps", "ps")
     rowf("fall time 90-10 % (differential)", "fall_ps", "ps")
-    L.append(f"| stated single-ended swing | " + " | ".join(q(float(row['swing_v']) * 1e3, 'mV')
-                                                         for _ in latch.CORNERS for _ in fo) + " | `make size` |")
+    rowf("stated single-ended swing (typ: design, slow: minimum)", "stated_swing", "mV", 1e3,
+         "`make size` (typ), `make ft` hbt_switch_swing (slow)")
     L += ["", "Delays: 50 % crossing of the differential input (D-DN or CK-CKN at the cell's pins) to the 50 % "
-          "crossing of Q-QN. A '-' means no such event was seen (see Checks).", ""]
+          "crossing of Q-QN. A '-' means no such event was seen (see Checks).",
+          "Stated swing: at typ the design value I_tail x R_L (`make size`); at slow the guaranteed minimum, the swing "
+          "that switches the next HBT pair to 98 % at that corner (hbt_switch_swing, `make ft`): the tail follows the "
+          "supply-referenced bias of rg_bias_1, so the design value is a typical figure.", ""]
     # ---- toggle
     L += ["## Maximum toggle rate", "",
           "Two extracted latches as a divide-by-2 (master D = slave QN), clock swept (grid "

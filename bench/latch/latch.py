@@ -163,6 +163,23 @@ def prep(a):
           f"load resistors {', '.join(info['loads'])}")
 
 
+# ---------------------------------------------------------------- stated swing
+LEVELS_CSV = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ft", "results", "levels.csv")
+
+
+def stated_swing(dk):
+    """The swing the datasheet states for the deck's corner. typ: the design value (I_tail x R_L from make size).
+    Other corners: the guaranteed minimum, the swing that switches the next HBT pair to 98 % at that corner
+    (hbt_switch_swing, measured by make ft): the tail follows the supply-referenced bias, so the design value is
+    a typical figure, not a worst-case one."""
+    if dk.corner == "typ":
+        return float(dk.row["swing_v"])
+    for row in csv.DictReader(open(LEVELS_CSV)):
+        if row["name"] == "hbt_switch_swing" and row["corner"] == dk.corner:
+            return float(row["value"])
+    raise SystemExit(f"{LEVELS_CSV}: no hbt_switch_swing at corner {dk.corner}")
+
+
 # ---------------------------------------------------------------- deck pieces
 class Deck:
     def __init__(self, a, corner, dut_file):
@@ -378,7 +395,7 @@ def analyse_char(a, dk, w, slots, samples, vce):
     q = [x - y for x, y in zip(w["v(q)"], w["v(qn)"])]
     dd = [x - y for x, y in zip(w["v(d)"], w["v(dn)"])]
     ck = [x - y for x, y in zip(w["v(ck)"], w["v(ckn)"])]
-    stated = float(dk.row["swing_v"])
+    stated = stated_swing(dk)
     # settled levels at the sample points
     bits, s_q1, s_q0, s_qn1, s_qn0, dq = [], [], [], [], [], []
     for ts, exp in samples:
@@ -517,6 +534,9 @@ def toggle_deck(a, corner, fclk, fanout, dut_file):
     dk.loads("mq", "mqn", fanout - 1, "m")
     dk.loads("sq", "sqn", fanout - 1, "s")
     dk.lines.append(f".nodeset v(mq)={dk.vdd:.3f} v(mqn)={dk.vdd - dk.dvh:.3f}")
+    # The operating point can still land on the divider's balanced (metastable) solution, which a noiseless
+    # transient never leaves: a short current pulse on mq during the warm-up breaks the symmetry.
+    dk.lines.append(f"ikick mq 0 PULSE(0 {0.25 * float(dk.row['i_tail_ma']) * 1e-3:.4e} {T / 4:.4e} 5e-12 5e-12 {T / 4:.4e} 1)")
     return dk, T, n
 
 
@@ -534,8 +554,9 @@ def run_toggle(task):
     w = read_wrdata(os.path.join(d, "out.dat"), vecs + extra)
     t = w["time"]
     y = [x - z for x, z in zip(w["v(sq)"], w["v(sqn)"])]
-    stated = float(dk.row["swing_v"])
-    t0, t1 = TOGGLE_WARM * T, (n + 0.5) * T
+    stated = stated_swing(dk)
+    t0 = TOGGLE_WARM * T
+    t1 = t0 + TOGGLE_MEAS * T  # exactly TOGGLE_MEAS periods: a divide-by-2 output makes one transition in each
     cx = crossings(t, y, 0.0, t0, t1)
     ok, why = True, []
     if len(cx) != TOGGLE_MEAS:
