@@ -54,7 +54,7 @@ described in bench/latch/README.md.
 
 ## Performance (rg_latcht_1)
 
-- `rulegrid cell` alone (place, route, write GDS/LEF): 0.055 s median wall over 10 runs
+- `rulegrid cell` alone (place, route, write GDS/LEF; 157 x 46 grid, 10 nets): 0.195 s median wall over 10 runs
   (`farm-bench -n 10 -- build/tool/rulegrid cell cells/rg_latcht_1/rg_latcht_1.sym --footprints ... --out ...`).
 - Full `make cell CELL=rg_latcht_1` with the tool already built (KLayout PCell probe + rulegrid + PCell placer): 5.1 s
   (`/usr/bin/time make cell CELL=rg_latcht_1`).
