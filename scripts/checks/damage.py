@@ -5,7 +5,7 @@
 
 kinds (defaults for rg_latcht_1; --cut/--swap replace the defaults):
   spacing    a Metal2 box and a Metal1 box 0.10 um from existing wires (rules M2.b 0.21, M1.b 0.18) -> DRC
-  contact    the only contact of a node removed: delete the cut at one access point (QD1.E)      -> LVS
+  contact    the only contact of a node removed: delete the base via of QD1 (QD1.B, its one cut)   -> LVS
   inputs     two inputs swapped (pin labels D<->DN) and an inner node cut (QH1.E)                -> LVS
   clockdata  clock and data pairs swapped (labels D<->CK, DN<->CKN)                              -> LVS
   xcouple    the cross-coupled pair cut (cuts at QH1.B and QH2.B)                                -> LVS
@@ -19,7 +19,7 @@ from cellio import Sidecar, LAYERS, PIN_TEXT_DT, PRBOUNDARY
 
 DEFAULTS = {
     'spacing': ([], []),
-    'contact': (['QD1.E'], []),
+    'contact': (['QD1.B'], []),
     'inputs': (['QH1.E'], ['D:DN']),
     'clockdata': ([], ['D:CK', 'DN:CKN']),
     'xcouple': (['QH1.B', 'QH2.B'], []),
