@@ -63,5 +63,5 @@ described in bench/latch/README.md.
 ## Tools
 
 KLayout 0.30 (PCells, the kit's DRC and LVS), ngspice 45 with the kit's models, Icarus Verilog 13, Boost 1.83
-(Graph), Eigen 3, CMake, GCC 12 (never `-march=native`); klayout-pex and matplotlib from PyPI into `build/venv`.
+(Graph), Eigen 3, CMake, GCC 12 (portable flags only, no host-specific -march); klayout-pex and matplotlib from PyPI into `build/venv`.
 No named package was refused by a registry so far.
