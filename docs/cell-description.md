@@ -1,0 +1,18 @@
+# Cell description (`cells/<cell>/<cell>.desc`)
+
+One small YAML file next to each cell's symbolic source. It says what the benches need and cannot derive
+from the cell's hand CDL (pins, devices), its Verilog model (function) or its LEF (area). Read by the
+current-budget bench (`bench/budget/`), the characterizer and the damage tests.
+
+| key | meaning |
+|---|---|
+| `cell` | the cell name (= GDS top cell, CDL subcircuit, Verilog module) |
+| `kind` | `latch`, `dff`, `comb`, `buffer`, `bias`, `term` |
+| `clock` | sequential cells: the clock pin (its pair from `pins`) |
+| `pins` | every CDL pin: `dir` (`input`, `output`, `bias`, `power`, `ground`); signal pins name their differential `pair` and `level`: `hbt` (high = VDD, low = VDD - swing) or `follower` (one emitter-follower shift below the hbt level) |
+| `swing_mV` | stated single-ended swing at typ |
+| `fanout` | fanouts characterized |
+| `benches` | which benches apply: `logic`, `toggle`, `dc` |
+| `resistance_ohm`, `tolerance_pct` | `dc` cells: the stated value and its tolerance |
+
+Keys are added here when a bench needs them; a key no bench reads is not written.
