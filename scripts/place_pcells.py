@@ -28,6 +28,25 @@ with open(placement_path) as f:
             raise SystemExit(f"{placement_path}:{number}: PCell {pcell} {params} not found in SG13_dev")
         top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans(pya.Point(x, y))))
 
+# Sub-cells become static cells named <cell>_<pcell>_<n> (n counts from 1 in order of first use), so that
+# merging two rulegrid cells (or a block's GDS) never joins different geometry under one name.
+top_index = top.cell_index()
+for index in list(top.each_child_cell()):
+    child = layout.cell(index)
+    if child.is_proxy():
+        static = layout.convert_cell_to_static(index)
+        for inst in list(top.each_inst()):
+            if inst.cell_index == index:
+                inst.cell_index = static
+        layout.delete_cell(index)
+layout.cleanup()
+counts = {}
+for index in sorted(top.called_cells()):
+    sub = layout.cell(index)
+    base = sub.name.split("$")[0]
+    counts[base] = counts.get(base, 0) + 1
+    sub.name = f"{cell_name}_{base}_{counts[base]}"
+
 tmp = out_path + ".tmp.gds"
 layout.write(tmp)
 os.replace(tmp, out_path)

@@ -1,16 +1,16 @@
 # rg_latcht_1: BiCMOS CML D-latch with tail current source (paper Fig. 2(a)).
-# Devices sit on the routing grid (column, row of 0.42 um tracks); see docs/symbolic-format.md.
+# Devices sit on the routing grid (column, row of 0.42 um tracks); the width is in 0.48 um sites; see docs/symbolic-format.md.
 # Rows, bottom up: VSS rail, nMOS row (clock pair and tail), HBT row in contacted ptap rings,
 # load resistors, the VB bias track, VDD rail.
 cell rg_latcht_1
-width 157
+width 138
 
 pin D   input  Metal2 60 30
 pin DN  input  Metal2 62 30
 pin CK  input  Metal2 20 6
 pin CKN input  Metal2 120 6
-pin Q   output Metal2 140 38
-pin QN  output Metal2 142 38
+pin Q   output Metal2 140 36
+pin QN  output Metal2 142 36
 pin VB  bias
 pin VDD power
 pin VSS ground

@@ -1,7 +1,7 @@
 # rg_term50_1: differential 50-ohm termination to VDD (docs/sizing.md: rppd 20.000/3.620 each),
 # with a substrate tie so the resistors' substrate is VSS.
 cell rg_term50_1
-width 104
+width 91
 pin P   input Metal2 50 6
 pin N   input Metal2 53 6
 pin VDD power

@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 """Check the cell template of a built cell against its .access sidecar and the template constants.
 
-  check_template.py --gds G --cell C --access A [--template tech/template.txt]
-                    [--site 0.42] [--height 18.90] [--rail-width W] [--vb-y Y] [--vb-width W]
+  check_template.py --gds G --cell C --access A --template build/template.txt
+                    [--site 0.48] [--height 18.90] [--vb-y Y] [--vb-width W]
 
 Checks: exactly one top cell, named C; one prBoundary (189/4) rectangle equal to the sidecar's boundary,
-width a multiple of the site width, height = the cell height; VDD on the top edge and VSS on the bottom edge,
-Metal1 rails of the stated width covering the full cell width, each with its pin label; the VB track on Metal2
-at its fixed height with its width, covering the full cell width, not overlapping a rail band, and not connected
-(Metal1..Metal3 and vias) to any VDD/VSS shape.  Values from --template (key value lines: site_width,
-cell_height, rail_width, vb_track_y, vb_track_width) are used where the command line gives none.
+width a multiple of the site width, height = the cell height and a whole number of stdcell rows; VDD on the
+top edge and VSS on the bottom edge: Metal1 bands from rail_outside beyond the edge to rail_inside inside it,
+covering the full cell width, each with its pin label; no Metal1..Metal3 reaches further than rail_outside
+beyond the boundary (top/bottom) or past the left/right edges; no Metal2/Metal3 within power_via_band of the
+top and bottom edges (a block's power via stacks land there); sub-cells named <cell>_...; the VB track on Metal2
+at its fixed height with its width, covering the full cell width, not overlapping a rail band, and not
+connected (Metal1..Metal3 and vias) to any VDD/VSS shape.  The template values come from --template (the
+output of `rulegrid template`); the command line may override site, height and the VB track.
 Run with /opt/eda/bin/python (klayout.db).  Exit 0 if all hold, 1 otherwise (each failure printed).
 """
 import argparse, os, sys
@@ -24,17 +27,19 @@ def main():
     ap.add_argument('--gds', required=True)
     ap.add_argument('--cell', required=True)
     ap.add_argument('--access', required=True)
-    ap.add_argument('--template', default='tech/template.txt')
+    ap.add_argument('--template', required=True)
     ap.add_argument('--site', type=float)
     ap.add_argument('--height', type=float)
-    ap.add_argument('--rail-width', type=float)
     ap.add_argument('--vb-y', type=float)
     ap.add_argument('--vb-width', type=float)
     a = ap.parse_args()
     t = template_constants(a.template)
-    site = a.site or t.get('site_width', 0.42)
-    height = a.height or t.get('cell_height', 18.90)
-    rail_w = a.rail_width or t.get('rail_width')
+    for key in ('site_width', 'cell_height', 'stdcell_row_height', 'rail_outside', 'rail_inside', 'power_via_band'):
+        if key not in t:
+            sys.exit('check_template.py: %s has no %s (run rulegrid template)' % (a.template, key))
+    site = a.site or t['site_width']
+    height = a.height or t['cell_height']
+    rail_out, rail_in, via_band = t['rail_outside'], t['rail_inside'], t['power_via_band']
     vb_y = a.vb_y if a.vb_y is not None else t.get('vb_track_y')
     vb_w = a.vb_width or t.get('vb_track_width')
     fails = []
@@ -72,6 +77,19 @@ def main():
     n = b.width() / site
     check(abs(n - round(n)) * site < EPS and round(n) > 0, 'width %.3f = %.2f sites of %.3f' % (b.width(), n, site))
     check(eq(b.height(), height), 'height %.3f = %.3f' % (b.height(), height))
+    rows = b.height() / t['stdcell_row_height']
+    check(abs(rows - round(rows)) * t['stdcell_row_height'] < EPS, 'height %.3f = %.2f stdcell rows of %.3f' % (b.height(), rows, t['stdcell_row_height']))
+    subs = [c.name for c in ly.each_cell() if c.cell_index() != top.cell_index()]
+    check(all(n.startswith(a.cell + '_') for n in subs), 'sub-cells named %s_... (%s)' % (a.cell, ' '.join(subs) or 'none'))
+    allowed = dbox(b.left, b.bottom - rail_out, b.right, b.top + rail_out)
+    for lname in ('Metal1', 'Metal2', 'Metal3'):
+        out = region(lname) - allowed
+        check(out.is_empty(), '%s within the boundary and at most %.3f beyond its top/bottom edges (%d shape(s) outside)'
+              % (lname, rail_out, out.count()))
+    for lname in ('Metal2', 'Metal3'):
+        bands = dbox(b.left, b.bottom - rail_out, b.right, b.bottom + via_band) + dbox(b.left, b.top - via_band, b.right, b.top + rail_out)
+        inside = region(lname) & bands
+        check(inside.is_empty(), 'no %s within %.3f of the top/bottom edges (power via band; %d shape(s))' % (lname, via_band, inside.count()))
 
     # rails
     for net, edge in (('VDD', b.top), ('VSS', b.bottom)):
@@ -79,9 +97,9 @@ def main():
             continue
         lname, y, w = sc.rails[net]
         check(lname == 'Metal1', '%s rail on Metal1 (%s)' % (net, lname))
-        check(eq(y, edge), '%s rail centred on the %s edge (y %.3f, edge %.3f)' % (net, 'top' if net == 'VDD' else 'bottom', y, edge))
-        if rail_w is not None:
-            check(eq(w, rail_w), '%s rail width %.3f = template %.3f' % (net, w, rail_w))
+        lo, hi = (edge - rail_in, edge + rail_out) if net == 'VDD' else (edge - rail_out, edge + rail_in)
+        check(eq(y - w / 2, lo) and eq(y + w / 2, hi), '%s rail band %.3f..%.3f = template %.3f..%.3f (%s edge %.3f)'
+              % (net, y - w / 2, y + w / 2, lo, hi, 'top' if net == 'VDD' else 'bottom', edge))
         band = dbox(b.left, y - w / 2, b.right, y + w / 2)
         m = region(lname) if lname in LAYERS else db.Region()
         check((band - m).is_empty(), '%s: %s covers the full rail %.3f wide across the cell' % (net, lname, w))

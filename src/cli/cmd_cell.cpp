@@ -1,4 +1,5 @@
 // rulegrid pcells / rulegrid cell: symbolic cell -> placement -> routing -> GDS, LEF and sidecars.
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
 #include <iostream>
@@ -12,6 +13,7 @@
 #include "routing/route_geometry.hpp"
 #include "symbolic/symbolic_cell.hpp"
 #include "util/atomic_file.hpp"
+#include "util/errors.hpp"
 #include "writers/gds_writer.hpp"
 #include "writers/lef_writer.hpp"
 
@@ -39,15 +41,120 @@ struct CellOutputs {
   std::string placement_text, access_text, lef;
 };
 
+// The bar a signal pin is drawn as: pin_bar_nodes grid nodes along its layer from the pin's node,
+// with via endcaps at both ends (tech/technology.hpp, CellTemplate::pin_bar_nodes).
+std::vector<GridNode> pin_bar_nodes(const SymbolicPin& pin) {
+  const auto layer = tech::routing_layer_by_name(pin.layer);
+  std::vector<GridNode> nodes;
+  for (int k = 0; k < tech::cml_template().pin_bar_nodes; ++k) {
+    GridNode n{layer, pin.column, pin.row};
+    (tech::metal(layer).horizontal ? n.column : n.row) += k;
+    nodes.push_back(n);
+  }
+  return nodes;
+}
+Box pin_bar_box(const SymbolicPin& pin) {
+  const auto nodes = pin_bar_nodes(pin);
+  const auto& m = tech::metal(nodes.front().layer);
+  const Coord pad = tech::sg13g2().via[1].size / 2 + tech::sg13g2().via[1].endcap, half = m.wire_width / 2;
+  const Coord x0 = tech::column_x(nodes.front().column), y0 = tech::row_y(nodes.front().row);
+  const Coord x1 = tech::column_x(nodes.back().column), y1 = tech::row_y(nodes.back().row);
+  return m.horizontal ? Box{x0 - pad, y0 - half, x1 + pad, y0 + half} : Box{x0 - half, y0 - pad, x0 + half, y1 + pad};
+}
+
+bool is_cut_layer(const LayerPurpose& l) {
+  const auto& t = tech::sg13g2();
+  return l == tech::layer::Cont || l == t.via[0].drawing || l == t.via[1].drawing;
+}
+std::string lef_layer_name(const LayerPurpose& l) {
+  const auto& t = tech::sg13g2();
+  if (l == tech::layer::Cont) return "Cont";
+  for (const auto& v : t.via)
+    if (l == v.drawing) return v.name;
+  for (const auto& m : t.metal)
+    if (l == m.drawing) return m.name;
+  return {};
+}
+
+// Merges the boxes of one layer for the LEF: boxes inside another box are dropped; cuts closer than
+// their spacing rule are grouped into their bounding box (an obstruction may cover more than the cuts,
+// never less).
+std::vector<std::pair<std::string, Box>> merged_for_lef(std::vector<std::pair<std::string, Box>> rects) {
+  std::map<std::string, std::vector<Box>> by_layer;
+  std::vector<std::string> order;
+  for (const auto& [l, b] : rects) {
+    if (!by_layer.count(l)) order.push_back(l);
+    by_layer[l].push_back(b);
+  }
+  std::vector<std::pair<std::string, Box>> out;
+  const auto& t = tech::sg13g2();
+  for (const auto& l : order) {
+    auto boxes = by_layer[l];
+    const bool cut = l == "Cont" || l == t.via[0].name || l == t.via[1].name;
+    if (cut) {
+      const Coord reach = (l == "Cont" ? t.cont_space : t.via[0].min_space) / 2 + t.grid;
+      bool changed = true;
+      while (changed) {
+        changed = false;
+        for (std::size_t i = 0; i < boxes.size() && !changed; ++i)
+          for (std::size_t j = i + 1; j < boxes.size(); ++j)
+            if (boxes[i].inflated(reach).touches(boxes[j].inflated(reach))) {
+              boxes[i] = Box{std::min(boxes[i].x0, boxes[j].x0), std::min(boxes[i].y0, boxes[j].y0),
+                             std::max(boxes[i].x1, boxes[j].x1), std::max(boxes[i].y1, boxes[j].y1)};
+              boxes.erase(boxes.begin() + static_cast<long>(j));
+              changed = true;
+              break;
+            }
+      }
+    }
+    std::sort(boxes.begin(), boxes.end());
+    boxes.erase(std::unique(boxes.begin(), boxes.end()), boxes.end());
+    for (std::size_t i = 0; i < boxes.size(); ++i) {
+      bool inside = false;
+      for (std::size_t j = 0; j < boxes.size() && !inside; ++j)
+        inside = j != i && boxes[j].x0 <= boxes[i].x0 && boxes[j].y0 <= boxes[i].y0 && boxes[j].x1 >= boxes[i].x1 &&
+                 boxes[j].y1 >= boxes[i].y1 && !(boxes[j] == boxes[i]);
+      if (!inside) out.push_back({l, boxes[i]});
+    }
+  }
+  return out;
+}
+
 CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints) {
   const auto& templ = tech::cml_template();
   Placement placement = place_cell(cell, footprints);
 
+  // Signal pins: a bar of grid nodes on the pin layer, drawn up front as the pin net's geometry.
+  std::map<std::string, Box> pin_bars;
+  for (const auto& pin : cell.pins) {
+    if (pin.layer.empty()) continue;
+    for (const auto& n : pin_bar_nodes(pin))
+      if (n.column >= tech::grid_columns(cell.width_sites) || n.row >= templ.height_tracks)
+        throw InputError(cell.file, pin.line, "pin '" + pin.name + "': its bar of " + std::to_string(templ.pin_bar_nodes) +
+                                                   " nodes leaves the cell");
+    pin_bars[pin.name] = pin_bar_box(pin);
+    placement.shapes.push_back(NetShape{pin.name, Shape{tech::metal(tech::routing_layer_by_name(pin.layer)).drawing, pin_bars[pin.name]}});
+  }
+
   // Nets to route: every signal and internal net with a routed terminal, the bias net with its track.
   RoutingProblem problem;
-  problem.columns = cell.width_sites;
+  problem.columns = tech::grid_columns(cell.width_sites);
   problem.rows = templ.height_tracks + 1;
   problem.blockers = placement.shapes;
+  // Keep-outs that are no geometry of the cell: the layer above each pin bar stays free for a block's via
+  // onto it (no obstruction over a pin's access), and Metal2/Metal3 stay out of the power via band.
+  const std::string keep_out = "#keep-out";
+  for (const auto& pin : cell.pins) {
+    if (pin.layer.empty()) continue;
+    const int above = static_cast<int>(tech::routing_layer_by_name(pin.layer)) + 1;
+    if (above < tech::kRoutingLayerCount)
+      problem.blockers.push_back(NetShape{keep_out, Shape{tech::sg13g2().metal[above].drawing, pin_bars[pin.name]}});
+  }
+  for (int l = 1; l < tech::kRoutingLayerCount; ++l) {
+    const auto& m = tech::sg13g2().metal[l];
+    problem.blockers.push_back(NetShape{keep_out, Shape{m.drawing, Box{0, -templ.rail_outside, placement.width, templ.power_via_band}}});
+    problem.blockers.push_back(NetShape{keep_out, Shape{m.drawing, Box{0, placement.height - templ.power_via_band, placement.width, placement.height + templ.rail_outside}}});
+  }
   std::map<std::string, RouteNet> nets;
   for (const auto& a : placement.accesses) {
     nets[a.net].name = a.net;
@@ -60,7 +167,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   for (const auto& pin : cell.pins) {
     if (pin.layer.empty()) continue;
     nets[pin.name].name = pin.name;
-    nets[pin.name].terminals.push_back({GridNode{tech::routing_layer_by_name(pin.layer), pin.column, pin.row}});
+    nets[pin.name].terminals.push_back(pin_bar_nodes(pin));
   }
   for (auto& [name, net] : nets) problem.nets.push_back(net);
   const RoutingResult routing = route(problem);
@@ -95,6 +202,21 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   for (const auto& s : wires) top.shapes.push_back(s.shape);
   top.shapes.push_back(Shape{tech::layer::prBoundary, Box{0, 0, placement.width, placement.height}});
   top.labels = placement.labels;
+
+  // LEF: every Metal1-Metal3 shape of a pin's net is a port of that pin (rails and the VB track with
+  // everything tied to them, a signal pin's bar with its wires and stubs); every other metal shape and
+  // every cut (Cont, Via1, Via2, the PCells' own included) is an obstruction.
+  std::map<std::string, std::vector<std::pair<std::string, Box>>> pin_metal;
+  std::vector<std::pair<std::string, Box>> obstructions;
+  auto classify = [&](const std::string& net, const Shape& shape) {
+    const std::string layer = lef_layer_name(shape.layer);
+    if (layer.empty()) return;
+    if (!is_cut_layer(shape.layer) && !net.empty() && cell.pin(net)) pin_metal[net].push_back({layer, shape.box});
+    else obstructions.push_back({layer, shape.box});
+  };
+  for (const auto& s : placement.shapes) classify(s.net, s.shape);
+  for (const auto& s : wires) classify(s.net, s.shape);
+
   LefMacro macro{cell.name, templ.site_name, placement.width, placement.height, {}, {}};
   for (const auto& pin : cell.pins) {
     LefPin lef_pin{pin.name, "INPUT", "SIGNAL", {}};
@@ -102,30 +224,27 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     if (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) {
       lef_pin.direction = "INOUT";
       lef_pin.use = pin.kind == PinKind::Power ? "POWER" : "GROUND";
-      const Coord y = pin.kind == PinKind::Power ? placement.height : 0, h = templ.rail_width / 2;
-      lef_pin.ports.push_back({"Metal1", Box{0, y - h, placement.width, y + h}});
     } else if (pin.kind == PinKind::Bias) {
       lef_pin.use = "ANALOG";
-      const Coord y = tech::row_y(templ.bias_track_row), h = templ.bias_track_width / 2;
-      lef_pin.ports.push_back({"Metal2", Box{0, y - h, placement.width, y + h}});
     } else {
       const auto layer = tech::routing_layer_by_name(pin.layer);
-      const GridNode node{layer, pin.column, pin.row};
-      const Coord x = tech::column_x(pin.column), y = tech::row_y(pin.row);
-      top.labels.push_back(Label{tech::metal(layer).pin, x, y, pin.name});
-      lef_pin.ports.push_back({pin.layer, node_reach(node)});
+      const Box bar = pin_bars.at(pin.name);
+      top.labels.push_back(Label{tech::metal(layer).pin, (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2, pin.name});
     }
+    lef_pin.ports = merged_for_lef(pin_metal[pin.name]);
     macro.pins.push_back(lef_pin);
   }
-  // Obstructions: every routing-metal shape of the cell (devices, access stubs, wires) but the rails and track.
-  auto obstruct = [&](const NetShape& s) {
-    const SymbolicPin* pin = cell.pin(s.net);
-    if (pin && pin->layer.empty()) return;
-    for (const auto& m : tech::sg13g2().metal)
-      if (s.shape.layer == m.drawing) macro.obstructions.push_back({m.name, s.shape.box});
-  };
-  for (const auto& s : placement.shapes) obstruct(s);
-  for (const auto& s : wires) obstruct(s);
+  macro.obstructions = merged_for_lef(obstructions);
+  // No obstruction over a pin's access: the bar, its layer and the layer and cut above it.
+  for (const auto& [name, bar] : pin_bars) {
+    const auto* pin = cell.pin(name);
+    const int l = static_cast<int>(tech::routing_layer_by_name(pin->layer));
+    std::set<std::string> access_layers{tech::sg13g2().metal[l].name};
+    if (l + 1 < tech::kRoutingLayerCount) access_layers.insert({tech::sg13g2().metal[l + 1].name, tech::sg13g2().via[l].name});
+    for (const auto& [layer, box] : macro.obstructions)
+      if (access_layers.count(layer) && box.overlaps(bar))
+        throw InputError(cell.file, pin->line, "pin '" + name + "': an obstruction on " + layer + " lies over its bar");
+  }
 
   CellOutputs out;
   out.library.name = cell.name;
@@ -141,8 +260,11 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   out.placement_text = place.str();
   access << "boundary 0.000 0.000 " << microns(placement.width) << " " << microns(placement.height) << "\n";
   for (const auto& pin : cell.pins) {
-    if (pin.kind == PinKind::Power) access << "rail " << pin.name << " Metal1 " << microns(placement.height) << " " << microns(templ.rail_width) << "\n";
-    if (pin.kind == PinKind::Ground) access << "rail " << pin.name << " Metal1 0.000 " << microns(templ.rail_width) << "\n";
+    // rail <net> <layer> <band centre y> <band width>: the rail's full Metal1 band, outside part included
+    if (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) {
+      const Box rail = tech::rail_box(pin.kind == PinKind::Power, placement.width);
+      access << "rail " << pin.name << " Metal1 " << microns((rail.y0 + rail.y1) / 2) << " " << microns(rail.height()) << "\n";
+    }
     if (pin.kind == PinKind::Bias)
       access << "track " << pin.name << " Metal2 " << microns(tech::row_y(templ.bias_track_row)) << " " << microns(templ.bias_track_width) << "\n";
   }

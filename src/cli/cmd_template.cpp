@@ -21,8 +21,21 @@ int run_template(const std::vector<std::string>& args) {
   }
   auto um = [](Coord nm) { return static_cast<double>(nm) / 1000.0; };
   std::printf("# rulegrid row template (src/tech/technology.hpp), um\n");
-  std::printf("site_width %.3f\ncell_height %.3f\nrail_width %.3f\nvb_track_y %.3f\nvb_track_width %.3f\n", um(t.site_width),
-              um(t.height), um(t.rail_width), um(tech::row_y(t.bias_track_row)), um(t.bias_track_width));
+  std::printf("site_width %.3f\ncell_height %.3f\nstdcell_row_height %.3f\n", um(t.site_width), um(t.height), um(t.stdcell_row_height));
+  std::printf("rail_outside %.3f\nrail_inside %.3f\n", um(t.rail_outside), um(t.rail_inside));
+  std::printf("power_via_band %.3f\n", um(t.power_via_band));
+  std::printf("vb_track_y %.3f\nvb_track_width %.3f\n", um(tech::row_y(t.bias_track_row)), um(t.bias_track_width));
+  std::printf("pin_bar_nodes %d\ngrid_pitch %.3f\ncolumn_offset %.3f\n", t.pin_bar_nodes, um(tech::sg13g2().track_pitch),
+              um(tech::sg13g2().column_offset));
+  std::printf("block_metal2_track_pitch %.3f\nblock_metal3_track_pitch %.3f\n", um(t.block_metal2_track_pitch),
+              um(t.block_metal3_track_pitch));
+  for (const auto& m : tech::sg13g2().metal) std::printf("%s_wire_width %.3f\n", m.name.c_str(), um(m.wire_width));
+  const auto& c = tech::current_limits();
+  for (const auto* w : {&c.metal1, &c.metal2, &c.metal3, &c.metal4, &c.metal5, &c.top_metal1, &c.top_metal2})
+    std::printf("em_%s_narrow_ma %.3f\nem_%s_wide_from %.3f\nem_%s_ma_per_um %.3f\n", w->layer.c_str(), w->narrow_ma, w->layer.c_str(),
+                um(w->wide_from_nm), w->layer.c_str(), w->ma_per_um);
+  for (const auto* v : {&c.cont, &c.via1, &c.via2, &c.via3, &c.via4, &c.top_via1, &c.top_via2})
+    std::printf("em_%s_ma_per_cut %.3f\n", v->layer.c_str(), v->ma_per_cut);
   return 0;
 }
 

@@ -56,12 +56,11 @@ struct Context {
   }
   // A Metal1 strap from a terminal shape straight to its rail (VDD above, VSS below).
   void tie_to_rail(const std::string& net, Coord x0, Coord x1, Coord terminal_y0, Coord terminal_y1) {
-    const Coord half_rail = tech::cml_template().rail_width / 2;
     const Coord overlap = tech::sg13g2().grid * 2;
     if (rail_is_top(net))
-      add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, placement.height - half_rail + overlap});
+      add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, tech::rail_box(true, placement.width).y0 + overlap});
     else
-      add(net, L::Metal1, Box{x0, half_rail - overlap, x1, terminal_y0 + overlap});
+      add(net, L::Metal1, Box{x0, tech::rail_box(false, placement.width).y1 - overlap, x1, terminal_y0 + overlap});
   }
   // Via1 on a horizontal Metal1 terminal at (x, y), Metal2 stub to the next grid row up or down.
   void via1_stub(const std::string& terminal, int column, Coord y, bool upwards) {
@@ -174,7 +173,7 @@ void place_npn(Context& c) {
   const Box plate = translated(c.fp.bbox(L::Metal2), c.ox, c.oy);
   const Coord inset = t.via[1].size / 2 + t.via[1].endcap;
   TerminalAccess e{c.device.name, "E", c.net_of("E"), {}, L::Via2, "Via2", 0, 0};
-  for (int col = 0; col < c.cell.width_sites; ++col)
+  for (int col = 0; col < tech::grid_columns(c.cell.width_sites); ++col)
     for (int row = 0; row <= tech::cml_template().height_tracks; ++row) {
       const Coord x = tech::column_x(col), y = tech::row_y(row);
       if (x >= plate.x0 + inset && x <= plate.x1 - inset && y >= plate.y0 + inset && y <= plate.y1 - inset)
@@ -348,19 +347,17 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
         throw InputError(cell.file, b.device->line, "device '" + b.device->name + "' overlaps device '" + a.device->name + "' (line " + std::to_string(a.device->line) + ")");
     }
   // Rails on Metal1 centred on the cell edges, and the bias track on its own Metal2 row.
-  const Coord half_rail = templ.rail_width / 2;
   for (const auto& pin : cell.pins) {
     if (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) {
-      const Coord y = pin.kind == PinKind::Power ? placement.height : 0;
-      placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal1, Box{0, y - half_rail, placement.width, y + half_rail}}});
-      const Coord label_y = pin.kind == PinKind::Power ? y - half_rail / 2 : y + half_rail / 2;
-      placement.labels.push_back(Label{tech::layer::Metal1Pin, placement.width / 2, label_y, pin.name});
+      const Box rail = tech::rail_box(pin.kind == PinKind::Power, placement.width);
+      placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal1, rail}});
+      placement.labels.push_back(Label{tech::layer::Metal1Pin, placement.width / 2, (rail.y0 + rail.y1) / 2, pin.name});
     } else if (pin.kind == PinKind::Bias) {
       const Coord y = tech::row_y(templ.bias_track_row), hw = templ.bias_track_width / 2;
       placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal2, Box{0, y - hw, placement.width, y + hw}}});
       placement.labels.push_back(Label{tech::layer::Metal2Pin, placement.width / 2, y, pin.name});
       auto& nodes = placement.fixed_terminals[pin.name];
-      for (int col = 0; col < cell.width_sites; ++col) nodes.push_back(GridNode{tech::RoutingLayer::Metal2, col, templ.bias_track_row});
+      for (int col = 0; col < tech::grid_columns(cell.width_sites); ++col) nodes.push_back(GridNode{tech::RoutingLayer::Metal2, col, templ.bias_track_row});
     }
   }
   return placement;

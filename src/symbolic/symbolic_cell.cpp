@@ -168,7 +168,7 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
   if (cell.width_sites <= 0) throw InputError(file, line, "missing 'width <sites>'");
   const auto& templ = tech::cml_template();
   for (const auto& d : cell.devices) {
-    if (d.column >= cell.width_sites || d.row >= templ.height_tracks)
+    if (d.column >= tech::grid_columns(cell.width_sites) || d.row >= templ.height_tracks)
       throw InputError(file, d.line, "device '" + d.name + "' lies outside the cell");
     for (const auto& t : device_terminals(d.kind)) {
       bool stubbed = std::any_of(cell.stubs.begin(), cell.stubs.end(),
@@ -182,7 +182,7 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
     cell.pins.push_back(SymbolicPin{templ.bias_net, PinKind::Bias, "", -1, -1, line});
   }
   for (const auto& p : cell.pins) {
-    if (p.column >= cell.width_sites || p.row >= templ.height_tracks)
+    if (p.column >= tech::grid_columns(cell.width_sites) || p.row >= templ.height_tracks)
       throw InputError(file, p.line, "pin '" + p.name + "' lies outside the cell");
     bool used = std::any_of(cell.stubs.begin(), cell.stubs.end(), [&](const NetStub& s) { return s.net == p.name; });
     if (!used && p.kind != PinKind::Bias) throw InputError(file, p.line, "pin '" + p.name + "' has no net: no terminal connects to it");

@@ -25,6 +25,29 @@ const CellTemplate& cml_template() {
   return cell_template;
 }
 
+const CurrentLimits& current_limits() {
+  static const CurrentLimits limits;
+  return limits;
+}
+
+double wire_current_ma(const WireCurrentLimit& limit, Coord width_nm) {
+  if (width_nm > limit.wide_from_nm) return limit.ma_per_um * static_cast<double>(width_nm) / 1000.0;
+  return limit.narrow_ma;
+}
+
+Box rail_box(bool top, Coord width) {
+  const auto& c = cml_template();
+  if (top) return Box{0, c.height - c.rail_inside, width, c.height + c.rail_outside};
+  return Box{0, -c.rail_outside, width, c.rail_inside};
+}
+
+int grid_columns(int sites) {
+  const Coord width = sites * cml_template().site_width;
+  const auto& t = sg13g2();
+  if (width < 2 * t.column_offset) return 0;
+  return static_cast<int>((width - 2 * t.column_offset) / t.track_pitch) + 1;
+}
+
 RoutingLayer routing_layer_by_name(const std::string& name) {
   for (int i = 0; i < kRoutingLayerCount; ++i)
     if (sg13g2().metal[i].name == name) return static_cast<RoutingLayer>(i);

@@ -70,25 +70,79 @@ struct Technology {
   Coord guard_ring_metal1_width = 360;  // Metal1 band over the HBT's contacted p+ ring (one Cont row)
 };
 
+// Current limits (electromigration) stated by the kit: SG13G2_os_process_spec.pdf section 2.15
+// (11 years at 105 C; ../shared/kit-notes.md). A wire of width w (nm) carries
+//   narrow_ma                    if w <= wide_from_nm (and w >= the layer's minimum width),
+//   ma_per_um * w / 1000         above it;
+// a cut carries ma_per_cut.
+struct WireCurrentLimit {
+  std::string layer;
+  double narrow_ma;
+  Coord wide_from_nm;
+  double ma_per_um;
+};
+struct CutCurrentLimit {
+  std::string layer;
+  double ma_per_cut;
+};
+struct CurrentLimits {
+  WireCurrentLimit metal1{"Metal1", 0.36, 360, 1.0};
+  WireCurrentLimit metal2{"Metal2", 0.6, 300, 2.0};
+  WireCurrentLimit metal3{"Metal3", 0.6, 300, 2.0};
+  WireCurrentLimit metal4{"Metal4", 0.6, 300, 2.0};
+  WireCurrentLimit metal5{"Metal5", 0.6, 300, 2.0};
+  WireCurrentLimit top_metal1{"TopMetal1", 0.0, 0, 15.0};
+  WireCurrentLimit top_metal2{"TopMetal2", 0.0, 0, 16.0};
+  CutCurrentLimit cont{"Cont", 0.3};
+  CutCurrentLimit via1{"Via1", 0.4};
+  CutCurrentLimit via2{"Via2", 0.4};
+  CutCurrentLimit via3{"Via3", 0.4};
+  CutCurrentLimit via4{"Via4", 0.4};
+  CutCurrentLimit top_via1{"TopVia1", 1.4};
+  CutCurrentLimit top_via2{"TopVia2", 10.0};
+};
+const CurrentLimits& current_limits();
+// The current (mA) a wire of this width carries on a limit row (0 below the narrow range's width).
+double wire_current_ma(const WireCurrentLimit& limit, Coord width_nm);
+
 // The CML row template (docs/template.md explains each figure).
 struct CellTemplate {
   std::string site_name = "rgCmlSite";
-  Coord site_width = 420;            // one routing column
-  int height_tracks = 45;            // 5 x the kit's 9-track row
-  Coord height = 45 * 420;           // 18.90 um
-  Coord rail_width = 1260;           // VDD/VSS on Metal1, centred on the cell edges
-  // Rail sizing: Metal1 DC limit assumed 1.0 mA/um of width (kit process spec, 85 C);
-  // a 1.26 um rail carries 1.26 mA per cell side, the rails of abutted cells add up along the row.
-  double rail_current_density_ma_per_um = 1.0;
+  Coord site_width = 480;            // = the kit's CoreSite width, so OpenROAD takes it as an additional site
+  int height_tracks = 45;            // internal routing rows (0.42 pitch) between the rails' centre lines
+  Coord height = 45 * 420;           // 18.90 um = 5 x the kit's 3.78 um CoreSite row
+  Coord stdcell_row_height = 3780;   // CoreSite height: the cell height is a whole multiple of it
+  // Rails on Metal1: from rail_outside beyond the cell edge (the kit's cells: 0.22, half their 0.44 rail)
+  // to rail_inside inside it. Width 1.15 um carries 1.15 mA per cell side (Metal1 1 mA/um).
+  Coord rail_outside = 220;
+  Coord rail_inside = 930;
+  // Band within power_via_band of the top and bottom edges: a block's power via stacks (pdngen's Via1..Via3
+  // pads on the 0.44 um Metal1 followpin, centred on the edge) may sit anywhere in it, so the cell draws no
+  // Metal2/Metal3 there and keeps the wide-metal space (0.24) from it.
+  Coord power_via_band = 440;
   std::string bias_net = "VB";
-  int bias_track_row = 41;           // VB: its own horizontal Metal2 track, 1.26 um under the VDD rail centre
+  int bias_track_row = 41;           // VB: its own horizontal Metal2 track at y = 17.22 um
   Coord bias_track_width = 210;
+  // A signal pin is a bar of pin_bar_nodes grid nodes along its layer (Metal2: upwards from the given row,
+  // Metal3: rightwards from the given column), so that it crosses a block track of the layer that reaches it
+  // (ORFS make_tracks.tcl for ihp-sg13g2: Metal3 y pitch 0.48, Metal2 x pitch 0.42, offsets 0) wherever the
+  // cell sits: usable via-centre span (n-1) x 0.42 >= 0.48 needs n = 3.
+  int pin_bar_nodes = 3;
+  Coord block_metal2_track_pitch = 420;  // ORFS ihp-sg13g2 make_tracks.tcl, Metal2 x pitch
+  Coord block_metal3_track_pitch = 480;  // ORFS ihp-sg13g2 make_tracks.tcl, Metal3 y pitch
 };
 
 const Technology& sg13g2();
 const CellTemplate& cml_template();
 
 inline const MetalRules& metal(RoutingLayer l) { return sg13g2().metal[static_cast<int>(l)]; }
+
+// Number of routing columns in a cell `sites` sites wide: column k at column_x(k) keeps a wire's half width
+// plus half the wire spacing from the right edge (x <= width - column_offset).
+int grid_columns(int sites);
+
+// The Metal1 rail of a cell `width` nm wide: VDD (top edge) or VSS (bottom edge).
+Box rail_box(bool top, Coord width);
 
 // Grid node position in nm.
 inline Coord column_x(int column) { return sg13g2().column_offset + column * sg13g2().track_pitch; }

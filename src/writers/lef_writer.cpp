@@ -94,8 +94,8 @@ std::string lef_text(const LefMacro& m) {
 std::string lef_site_text(const std::string& name, Coord width, Coord height) {
   check_name("site", name);
   if (width <= 0 || height <= 0) throw std::invalid_argument("LEF: site " + name + " has no area");
-  return "SITE " + name + "\n" + "  CLASS CORE ;\n" + "  SYMMETRY Y ;\n" + "  SIZE " + lef_microns(width) +
-         " BY " + lef_microns(height) + " ;\n" + "END " + name + "\n";
+  return std::string("VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n") + "SITE " + name + "\n" + "  CLASS CORE ;\n" + "  SYMMETRY Y ;\n" + "  SIZE " + lef_microns(width) +
+         " BY " + lef_microns(height) + " ;\n" + "END " + name + "\n\nEND LIBRARY\n";
 }
 
 }  // namespace rulegrid

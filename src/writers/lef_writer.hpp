@@ -34,7 +34,7 @@ std::string lef_microns(Coord dbu);
 // a non-positive size or an empty rectangle.
 std::string lef_text(const LefMacro& macro);
 
-// A tech-LEF-like SITE definition (CLASS CORE, SYMMETRY Y, SIZE w BY h).
+// A LEF file holding one SITE definition (VERSION line, CLASS CORE, SYMMETRY Y, SIZE w BY h, END LIBRARY).
 std::string lef_site_text(const std::string& name, Coord width, Coord height);
 
 }  // namespace rulegrid

@@ -131,11 +131,17 @@ int main() {
   CHECK(lef_text(moved).find("RECT 0.421 1.260 0.580 2.100 ;") != std::string::npos);
 
   CHECK(lef_site_text("CoreSite", 480, 18900) ==
+        "VERSION 5.8 ;\n"
+        "BUSBITCHARS \"[]\" ;\n"
+        "DIVIDERCHAR \"/\" ;\n"
+        "\n"
         "SITE CoreSite\n"
         "  CLASS CORE ;\n"
         "  SYMMETRY Y ;\n"
         "  SIZE 0.480 BY 18.900 ;\n"
-        "END CoreSite\n");
+        "END CoreSite\n"
+        "\n"
+        "END LIBRARY\n");
 
   // Errors.
   LefMacro bad = m;
