@@ -214,8 +214,27 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     if (!is_cut_layer(shape.layer) && !net.empty() && cell.pin(net)) pin_metal[net].push_back({layer, shape.box});
     else obstructions.push_back({layer, shape.box});
   };
-  for (const auto& s : placement.shapes) classify(s.net, s.shape);
+  // Device metal (a PCell's own shapes, net "") that touches a pin net's metal on its layer is that net:
+  // it joins the pin, so that no obstruction lies on a pin.
+  std::vector<Shape> device_metal;
+  for (const auto& s : placement.shapes)
+    if (s.net.empty() && !is_cut_layer(s.shape.layer) && !lef_layer_name(s.shape.layer).empty()) device_metal.push_back(s.shape);
+    else classify(s.net, s.shape);
   for (const auto& s : wires) classify(s.net, s.shape);
+  for (bool grown = true; grown;) {
+    grown = false;
+    for (auto d = device_metal.begin(); d != device_metal.end() && !grown; ++d)
+      for (auto& [net, rects] : pin_metal) {
+        const std::string layer = lef_layer_name(d->layer);
+        if (std::any_of(rects.begin(), rects.end(), [&](const auto& r) { return r.first == layer && r.second.overlaps(d->box); })) {
+          rects.push_back({layer, d->box});
+          device_metal.erase(d);
+          grown = true;
+          break;
+        }
+      }
+  }
+  for (const auto& d : device_metal) classify("", d);
 
   LefMacro macro{cell.name, templ.site_name, placement.width, placement.height, {}, {}};
   for (const auto& pin : cell.pins) {

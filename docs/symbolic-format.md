@@ -5,13 +5,18 @@ the file, the line and what is wrong, and the tool exits non-zero.
 
 ```
 cell <name>                                   # the GDS top cell and LEF macro name
-width <sites>                                 # cell width in 0.42 um sites (columns)
-pin <name> input|output <Metal2|Metal3> <column> <row>   # a signal pin at a grid node
+width <sites>                                 # cell width in 0.48 um sites (the kit's CoreSite width)
+pin <name> input|output <Metal2|Metal3> <column> <row>   # a signal pin: a bar of 3 grid nodes from here
 pin <name> power|ground|bias                  # VDD / VSS rail or the VB track (placed by the template)
 internal <net> ...                            # nets inside the cell
 device <name> <kind> <param=value>... at <column> <row>
 net <device>.<terminal> <net>                 # a net stub on a device terminal
 ```
+
+Grid: columns x = 0.21 + 0.42 k for every k with x <= width - 0.21 (a cell of n sites has
+floor((0.48 n - 0.42) / 0.42) + 1 columns), rows y = 0.42 k, k = 0..45. A signal pin is drawn as a bar of 3 nodes:
+on Metal2 from `row` up to `row + 2`, on Metal3 from `column` right to `column + 2` (docs/template.md: it crosses a
+block track wherever the cell sits); the bar must lie inside the cell and keep clear of the VB track.
 
 Kinds and terminals: `nmos` (needs `model=sg13_lv_nmos`; D, G, S; even `ng`), `npn13G2` (C, B, E, SUB = the
 contacted guard ring, which must be tied to the ground rail), `rppd` / `rsil` (A = lower contact, B = upper),
