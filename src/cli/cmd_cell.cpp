@@ -1,6 +1,8 @@
 // rulegrid pcells / rulegrid cell: symbolic cell -> placement -> routing -> GDS, LEF and sidecars.
 #include <algorithm>
 #include <chrono>
+#include <cmath>
+#include <fstream>
 #include <cstdio>
 #include <iostream>
 #include <map>
@@ -38,7 +40,7 @@ int run_pcells(const std::vector<std::string>& args) {
 
 struct CellOutputs {
   Library library;
-  std::string placement_text, access_text, lef;
+  std::string placement_text, access_text, lef, current_text;
 };
 
 // The bar a signal pin is drawn as: pin_bar_nodes grid nodes along its layer from the pin's node,
@@ -120,7 +122,43 @@ std::vector<std::pair<std::string, Box>> merged_for_lef(std::vector<std::pair<st
   return out;
 }
 
-CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints) {
+// Current budget: "<net> <mA>" lines, '#' comments (bench/budget/budget.py writes it from simulation).
+std::map<std::string, double> read_budget(const std::string& path, const SymbolicCell& cell) {
+  std::ifstream in(path);
+  if (!in) throw InputError(path, 0, "cannot open current budget file");
+  std::map<std::string, double> budget;
+  std::set<std::string> nets(cell.internal_nets.begin(), cell.internal_nets.end());
+  for (const auto& p : cell.pins) nets.insert(p.name);
+  std::string raw;
+  for (int line = 1; std::getline(in, raw); ++line) {
+    const auto hash = raw.find('#');
+    std::istringstream words(hash == std::string::npos ? raw : raw.substr(0, hash));
+    std::string net, value, extra;
+    if (!(words >> net)) continue;
+    if (!(words >> value) || (words >> extra)) throw InputError(path, line, "expected '<net> <mA>'");
+    double ma = 0;
+    try {
+      std::size_t used = 0;
+      ma = std::stod(value, &used);
+      if (used != value.size()) throw std::invalid_argument(value);
+    } catch (const std::exception&) {
+      throw InputError(path, line, "current '" + value + "' of net " + net + " is not a number (mA)");
+    }
+    if (!(ma >= 0) || ma > 1e6) throw InputError(path, line, "current of net " + net + " must be a finite number >= 0 mA");
+    if (!nets.count(net)) throw InputError(path, line, "net '" + net + "' is not a net of cell " + cell.name);
+    if (!budget.emplace(net, ma).second) throw InputError(path, line, "net '" + net + "' has a budget twice");
+  }
+  return budget;
+}
+
+std::string milliamps(double ma) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.3f", ma);
+  return buffer;
+}
+
+CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
+                     const std::map<std::string, double>& budget, const std::string& budget_file) {
   const auto& templ = tech::cml_template();
   Placement placement = place_cell(cell, footprints);
 
@@ -169,8 +207,27 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     nets[pin.name].name = pin.name;
     nets[pin.name].terminals.push_back(pin_bar_nodes(pin));
   }
+  // Wide nets for the current budget: tracks and layers from the technology table's limits.
+  for (auto& [name, net] : nets) {
+    auto found = budget.find(name);
+    if (found == budget.end() || found->second <= 0) continue;
+    const auto* pin = cell.pin(name);
+    if (pin && pin->layer.empty()) continue;  // rails and the VB track: the template and the power recipe
+    const tech::WideRoute wide = tech::wide_route_for(found->second);
+    if (wide.tracks == 0)
+      throw InputError(budget_file, 0, "net " + name + ": budget " + milliamps(found->second) + " mA needs a wire wider than " +
+                                           std::to_string(tech::kMaxWideTracks) + " tracks: unroutable");
+    net.half_tracks = (wide.tracks - 1) / 2;
+    net.layer_allowed[0] = wide.metal1_ok;
+  }
   for (auto& [name, net] : nets) problem.nets.push_back(net);
-  const RoutingResult routing = route(problem);
+  RoutingResult routing;
+  try {
+    routing = route(problem);
+  } catch (const RoutingError& e) {
+    if (budget.empty()) throw;
+    throw RoutingError(std::string(e.what()) + " (with the current budget " + budget_file + ")", e.open_nets());
+  }
 
   // Cuts drawn at the access nodes a route uses (HBT emitter Via2 on the Metal2 plate).
   std::vector<std::pair<std::string, GridNode>> extra_pads;
@@ -180,19 +237,101 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   for (auto& a : placement.accesses) {
     if (!a.cut_at_used_node) continue;
     const RoutedNet* r = routed.at(a.net);
-    bool used = false;
-    for (const auto& n : a.nodes)
-      if (r->nodes.count(n)) {
-        const auto& cut = tech::sg13g2().via[1];
-        const Coord x = tech::column_x(n.column), y = tech::row_y(n.row), h = cut.size / 2;
-        placement.shapes.push_back(NetShape{a.net, Shape{*a.cut_at_used_node, Box{x - h, y - h, x + h, y + h}}});
-        extra_pads.push_back({a.net, n});
-        if (!used) a.mark_x = x, a.mark_y = y;
-        used = true;
+    // The access nodes that get a cut: those on the route; for a wide net every access node under its
+    // squares whose column + row is even (the checkerboard of wide vias), if there is one.
+    std::vector<GridNode> cut_nodes;
+    if (r->half_tracks > 0)
+      for (const auto& n : a.nodes) {
+        if ((n.column + n.row) % 2 != 0) continue;
+        for (const auto& w : r->wide)
+          if (w.layer == n.layer && std::abs(w.column - n.column) <= r->half_tracks && std::abs(w.row - n.row) <= r->half_tracks) {
+            cut_nodes.push_back(n);
+            break;
+          }
       }
-    if (!used) throw std::runtime_error(a.device + "." + a.terminal + ": the route of " + a.net + " uses no access node");
+    if (cut_nodes.empty())
+      for (const auto& n : a.nodes)
+        if (r->nodes.count(n)) cut_nodes.push_back(n);
+    if (cut_nodes.empty()) throw std::runtime_error(a.device + "." + a.terminal + ": the route of " + a.net + " uses no access node");
+    for (const auto& n : cut_nodes) {
+      const auto& cut = tech::sg13g2().via[1];
+      const Coord x = tech::column_x(n.column), y = tech::row_y(n.row), h = cut.size / 2;
+      placement.shapes.push_back(NetShape{a.net, Shape{*a.cut_at_used_node, Box{x - h, y - h, x + h, y + h}}});
+      extra_pads.push_back({a.net, n});
+    }
+    a.mark_x = tech::column_x(cut_nodes.front().column), a.mark_y = tech::row_y(cut_nodes.front().row);
+    a.capacity_ma = static_cast<double>(cut_nodes.size()) * tech::current_limits().via2.ma_per_cut;
+    a.capacity_of = std::to_string(cut_nodes.size()) + " Via2 cut(s)";
   }
   const std::vector<NetShape> wires = route_shapes(routing, placement.shapes, extra_pads);
+
+  // Current check and report: every terminal and pin of a net with a budget carries it, and so does every
+  // wire and via of its route (by construction: the tracks come from the budget); <cell>.current states it.
+  std::ostringstream current;
+  current << "# " << cell.name << ": current budget per net (mA) against what is drawn (limits: src/tech/technology.hpp)\n";
+  current << "# budget " << (budget.empty() ? "none" : budget_file) << "\n";
+  current << "# net budget_mA tracks metal1 narrowest_wire_um wire_mA fewest_cuts cuts_mA weakest_terminal terminal_mA\n";
+  std::vector<std::string> over;
+  const auto& limits = tech::current_limits();
+  for (const auto& r : routing.nets) {
+    auto found = budget.find(r.name);
+    const double need = found == budget.end() ? 0.0 : found->second;
+    if (found == budget.end()) continue;
+    const int k = 2 * r.half_tracks + 1;
+    // Narrowest wire: a wide node is k tracks wide, any other node one track.
+    double wire_ma = 1e9;
+    Coord narrowest = 0;
+    for (const auto& n : r.nodes) {
+      const bool wide = r.half_tracks > 0 && r.wide.count(n);
+      const Coord w = wide ? tech::wide_wire_width(k, n.layer) : tech::metal(n.layer).wire_width;
+      const tech::WireCurrentLimit& lim = n.layer == tech::RoutingLayer::Metal1 ? limits.metal1
+                                          : n.layer == tech::RoutingLayer::Metal2 ? limits.metal2 : limits.metal3;
+      const double ma = tech::wire_current_ma(lim, w);
+      if (ma < wire_ma) wire_ma = ma, narrowest = w;
+    }
+    int fewest = -1;
+    for (const auto& [a, b] : r.edges) {
+      if (a.layer == b.layer) continue;
+      const int cuts = (r.half_tracks > 0 && r.wide.count(a) && r.wide.count(b)) ? [&] {
+        int c = 0;
+        for (int dc = -r.half_tracks; dc <= r.half_tracks; ++dc)
+          for (int dr = -r.half_tracks; dr <= r.half_tracks; ++dr) c += (a.column + dc + a.row + dr) % 2 == 0;
+        return c;
+      }() : 1;
+      if (fewest < 0 || cuts < fewest) fewest = cuts;
+    }
+    const double cuts_ma = fewest < 0 ? 0 : fewest * std::min(limits.via1.ma_per_cut, limits.via2.ma_per_cut);
+    double terminal_ma = 1e9;
+    std::string weakest = "-";
+    for (const auto& a : placement.accesses) {
+      if (a.net != r.name) continue;
+      if (a.capacity_ma < terminal_ma) terminal_ma = a.capacity_ma, weakest = a.device + "." + a.terminal;
+      if (a.capacity_ma < need)
+        over.push_back("net " + r.name + ": terminal " + a.device + "." + a.terminal + " carries at most " + milliamps(a.capacity_ma) +
+                       " mA (" + a.capacity_of + "), budget " + milliamps(need) + " mA");
+    }
+    if (const auto* pin = cell.pin(r.name); pin && !pin->layer.empty()) {
+      bool wide = r.half_tracks > 0;
+      for (const auto& n : pin_bar_nodes(*pin)) wide = wide && r.wide.count(n);
+      const auto layer = tech::routing_layer_by_name(pin->layer);
+      const Coord w = wide ? tech::wide_wire_width(k, layer) : tech::metal(layer).wire_width;
+      const double ma = tech::wire_current_ma(layer == tech::RoutingLayer::Metal2 ? limits.metal2 : limits.metal3, w);
+      if (ma < terminal_ma) terminal_ma = ma, weakest = "pin:" + pin->name;
+      if (ma < need)
+        over.push_back("net " + r.name + ": pin " + pin->name + " (" + pin->layer + " bar " + microns(w) + " um wide) carries at most " +
+                       milliamps(ma) + " mA, budget " + milliamps(need) + " mA");
+    }
+    if (wire_ma < need) over.push_back("net " + r.name + ": a wire " + microns(narrowest) + " um wide carries " + milliamps(wire_ma) + " mA, budget " + milliamps(need) + " mA");
+    if (fewest >= 0 && cuts_ma < need) over.push_back("net " + r.name + ": a via of " + std::to_string(fewest) + " cut(s) carries " + milliamps(cuts_ma) + " mA, budget " + milliamps(need) + " mA");
+    current << r.name << " " << milliamps(need) << " " << k << " " << (nets.at(r.name).layer_allowed[0] ? "yes" : "no")
+            << " " << microns(narrowest) << " " << milliamps(wire_ma) << " " << fewest << " " << milliamps(cuts_ma) << " " << weakest << " "
+            << milliamps(terminal_ma) << "\n";
+  }
+  if (!over.empty()) {
+    std::string text;
+    for (const auto& o : over) text += "\n  " + o;
+    throw InputError(budget_file, 0, "current budget not met:" + text);
+  }
 
   // The cell's own geometry (PCells come from the placer script).
   Structure top;
@@ -291,13 +430,15 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     access << "access " << a.device << "." << a.terminal << " " << a.net << " " << a.mark_layer << " " << microns(a.mark_x) << " " << microns(a.mark_y) << "\n";
   out.access_text = access.str();
   out.lef = lef_text(macro);
+  out.current_text = current.str();
   return out;
 }
 
 int run_cell(const std::vector<std::string>& args) {
-  std::string sym, footprint_file, out_dir;
+  std::string sym, footprint_file, out_dir, budget_file;
   for (std::size_t i = 0; i < args.size(); ++i) {
     if (args[i] == "--footprints" && i + 1 < args.size()) footprint_file = args[++i];
+    else if (args[i] == "--budget" && i + 1 < args.size()) budget_file = args[++i];
     else if (args[i] == "--out" && i + 1 < args.size()) out_dir = args[++i];
     else if (sym.empty()) sym = args[i];
     else {
@@ -306,24 +447,26 @@ int run_cell(const std::vector<std::string>& args) {
     }
   }
   if (sym.empty() || footprint_file.empty() || out_dir.empty()) {
-    std::cerr << "usage: rulegrid cell <cell.sym> --footprints <file> --out <dir>\n";
+    std::cerr << "usage: rulegrid cell <cell.sym> --footprints <file> --out <dir> [--budget <file>]\n";
     return 2;
   }
   const auto start = std::chrono::steady_clock::now();
   const SymbolicCell cell = read_symbolic_cell(sym);
-  const CellOutputs out = generate(cell, read_footprints(footprint_file));
+  const std::map<std::string, double> budget = budget_file.empty() ? std::map<std::string, double>{} : read_budget(budget_file, cell);
+  const CellOutputs out = generate(cell, read_footprints(footprint_file), budget, budget_file);
   const std::string base = out_dir + "/" + cell.name;
   write_gds(base + ".routed.gds", out.library);
   write_file_atomically(base + ".placement", out.placement_text);
   write_file_atomically(base + ".access", out.access_text);
   write_file_atomically(base + ".lef", out.lef);
+  write_file_atomically(base + ".current", out.current_text);
   const double ms = std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - start).count();
   std::cerr << "rulegrid cell: " << cell.name << " placed, routed and written in " << static_cast<int>(ms) << " ms\n";
   return 0;
 }
 
 RegisterCommand pcells_command("pcells", "list the PCell parameter sets a symbolic cell needs (for scripts/probe_pcells.py)", run_pcells);
-RegisterCommand cell_command("cell", "place, route and write one cell: <cell.sym> --footprints F --out DIR", run_cell);
+RegisterCommand cell_command("cell", "place, route and write one cell: <cell.sym> --footprints F --out DIR [--budget B]", run_cell);
 
 }  // namespace
 }  // namespace rulegrid::cli

@@ -75,6 +75,9 @@ struct Context {
     add(net, L::Metal2, box_around(x, y, half_w, pad));
     add(net, L::Metal2, vertical_span(x - half_w, x + half_w, y, tech::row_y(row)));
     TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, row}}, {}, "Via1", x, y};
+    const auto& limits = tech::current_limits();
+    a.capacity_ma = std::min(limits.via1.ma_per_cut, tech::wire_current_ma(limits.metal2, 2 * half_w));
+    a.capacity_of = "1 Via1 cut and a Metal2 stub " + std::to_string(2 * half_w) + " nm wide";
     placement.accesses.push_back(a);
   }
 };
@@ -120,7 +123,8 @@ void place_nmos(Context& c) {
   c.add(gate_net, L::GatPoly, Box{std::min(gx - poly_half, fingers.front().x0), activ_top + t.poly_to_activ, finger_right, gy + poly_half});
   c.add(gate_net, L::Cont, box_around(gx, gy, half_cont, half_cont));
   c.add(gate_net, L::Metal1, box_around(gx, gy, half_w, pad_half_h));
-  c.placement.accesses.push_back(TerminalAccess{c.device.name, "G", gate_net, {GridNode{RoutingLayer::Metal1, gate_column, gate_row}}, {}, "Cont", gx, gy});
+  c.placement.accesses.push_back(TerminalAccess{c.device.name, "G", gate_net, {GridNode{RoutingLayer::Metal1, gate_column, gate_row}}, {}, "Cont", gx, gy,
+                                                tech::current_limits().cont.ma_per_cut, "1 gate contact"});
 
   // A Metal1 bar on `row` joining `selected` strips, reaching out to whole columns; returns its access.
   auto bar = [&](const std::string& terminal, const std::string& net, int row, const std::vector<Box>& selected) {
@@ -131,7 +135,9 @@ void place_nmos(Context& c) {
     x0 = std::min(x0, tech::column_x(first) - half_w);
     x1 = std::max(x1, tech::column_x(last) + half_w);
     c.add(net, L::Metal1, Box{x0, y - half_w, x1, y + half_w});
-    TerminalAccess a{c.device.name, terminal, net, {}, {}, "Metal1", tech::column_x(first), y};
+    TerminalAccess a{c.device.name, terminal, net, {}, {}, "Metal1", tech::column_x(first), y,
+                     tech::wire_current_ma(tech::current_limits().metal1, 2 * half_w),
+                     "a Metal1 bar " + std::to_string(2 * half_w) + " nm wide"};
     for (int col = first; col <= last; ++col) a.nodes.push_back(GridNode{RoutingLayer::Metal1, col, row});
     c.placement.accesses.push_back(a);
   };

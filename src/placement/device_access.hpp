@@ -41,6 +41,10 @@ struct TerminalAccess {
   // The point the .access sidecar reports (a cut or stub end), and its layer name.
   std::string mark_layer;
   Coord mark_x = 0, mark_y = 0;
+  // The current the access geometry carries (mA, from the technology table's limits) and what limits it;
+  // for cut_at_used_node accesses it is set once the route is known.
+  double capacity_ma = 0;
+  std::string capacity_of;
 };
 
 struct PlacedDevice {

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <cstdlib>
+#include <set>
 #include <limits>
 
 #include <boost/graph/adjacency_list.hpp>
@@ -154,22 +155,117 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
   const auto edge_index = boost::get(boost::edge_index, static_cast<const Graph&>(g));
 
   std::vector<double> history(node_count, 0.0);
-  std::vector<std::vector<int>> users(node_count);  // routed nets per node
+  const int net_count = static_cast<int>(problem.nets.size());
+  // Usage: core[i] = nets whose metal covers node i; halo[i] = nets that need node i free of other nets
+  // (a one-track net: its neighbours along the track, the end-to-end rule; a wide net: the ring around its square).
+  std::vector<std::vector<int>> core(node_count), halo(node_count);
   std::vector<RoutedNet> routed(problem.nets.size());
   std::vector<std::vector<std::pair<int, int>>> net_edges(problem.nets.size());
   double present_factor = 0.5;
 
-  auto usable = [&](int i, int net) {
+  auto thin_usable = [&](int i, int net) {
     if (owner[i] == net) return true;
     if (owner[i] != kFree || blocked[i]) return false;
     if (reserved[i] != kFree && reserved[i] != net) return false;
     return beside_owner[i] == kFree || beside_owner[i] == net;
   };
+  // The nodes of the square of half size h around i on its layer (empty if it leaves the grid).
+  auto square = [&](int i, int h, std::vector<int>& out) {
+    out.clear();
+    const GridNode n = grid.node(i);
+    for (int dc = -h; dc <= h; ++dc)
+      for (int dr = -h; dr <= h; ++dr) {
+        if (!grid.inside(n.column + dc, n.row + dr)) {
+          out.clear();
+          return false;
+        }
+        out.push_back(grid.index(GridNode{n.layer, n.column + dc, n.row + dr}));
+      }
+    return true;
+  };
+  auto ring = [&](int i, int h, std::vector<int>& out) {
+    out.clear();
+    const GridNode n = grid.node(i);
+    for (int dc = -h; dc <= h; ++dc)
+      for (int dr = -h; dr <= h; ++dr)
+        if ((std::abs(dc) == h || std::abs(dr) == h) && grid.inside(n.column + dc, n.row + dr))
+          out.push_back(grid.index(GridNode{n.layer, n.column + dc, n.row + dr}));
+  };
+  // may_use: the node may be on the net's route; draw_wide: its square fits (drawn wide).
+  std::vector<std::vector<char>> may_use(net_count, std::vector<char>(node_count, 0));
+  std::vector<std::vector<char>> draw_wide(net_count, std::vector<char>(node_count, 0));
+  {
+    std::vector<int> sq, rg;
+    for (int net = 0; net < net_count; ++net) {
+      const RouteNet& rn = problem.nets[net];
+      for (int i = 0; i < node_count; ++i) {
+        const bool layer_ok = rn.layer_allowed[static_cast<int>(grid.node(i).layer)];
+        if (rn.half_tracks == 0) {
+          may_use[net][i] = owner[i] == net || (layer_ok && thin_usable(i, net));
+          continue;
+        }
+        bool fits = layer_ok && square(i, rn.half_tracks, sq);
+        for (int j : sq)
+          if (fits && !thin_usable(j, net)) fits = false;
+        if (fits) {
+          ring(i, rn.half_tracks + 1, rg);
+          for (int j : rg)
+            if ((owner[j] != kFree && owner[j] != net) || (reserved[j] != kFree && reserved[j] != net)) fits = false;
+        }
+        draw_wide[net][i] = fits;
+        may_use[net][i] = owner[i] == net || fits;
+      }
+      // Terminal escape: within half_tracks + 1 nodes of one of its terminal nodes (any layer) a wide net may
+      // run one track wide where its square does not fit among the device's shapes; such nodes are drawn one
+      // track wide, and the current check reports them as the net's narrowest wire.
+      if (rn.half_tracks > 0) {
+        const int reach = rn.half_tracks + 1;
+        for (const auto& terminal : rn.terminals)
+          for (const auto& t : terminal)
+            for (int l = 0; l < tech::kRoutingLayerCount; ++l)
+              for (int dc = -reach; dc <= reach; ++dc)
+                for (int dr = -reach; dr <= reach; ++dr) {
+                  if (!grid.inside(t.column + dc, t.row + dr)) continue;
+                  const int j = grid.index(GridNode{static_cast<RoutingLayer>(l), t.column + dc, t.row + dr});
+                  if (!may_use[net][j] && thin_usable(j, net)) may_use[net][j] = 1;
+                }
+      }
+    }
+  }
+  // The core and halo nodes a net's route occupies.
+  auto footprint = [&](int net, const std::set<int>& nodes, std::set<int>& c, std::set<int>& h) {
+    std::vector<int> sq, rg;
+    const int half = problem.nets[net].half_tracks;
+    for (int i : nodes) {
+      if (half > 0 && draw_wide[net][i]) {
+        square(i, half, sq);
+        c.insert(sq.begin(), sq.end());
+        ring(i, half + 1, rg);
+        h.insert(rg.begin(), rg.end());
+      } else {
+        c.insert(i);
+        for (int j : grid.along_track(i)) h.insert(j);
+      }
+    }
+    for (int i : c) h.erase(i);
+  };
   auto congestion = [&](int i, int net) {
     int others = 0;
-    for (int u : users[i]) others += (u != net);
-    for (int j : grid.along_track(i))
-      for (int u : users[j]) others += (u != net);
+    auto count = [&](int j) {
+      for (int u : core[j]) others += (u != net);
+      for (int u : halo[j]) others += (u != net);
+    };
+    const int half = problem.nets[net].half_tracks;
+    if (half > 0 && draw_wide[net][i]) {
+      std::vector<int> sq;
+      square(i, half + 1, sq);
+      if (sq.empty()) count(i);
+      for (int j : sq) count(j);
+    } else {
+      count(i);
+      for (int j : grid.along_track(i))
+        for (int u : core[j]) others += (u != net);
+    }
     return others;
   };
 
@@ -179,7 +275,8 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
     open_nets.clear();
     for (int net = 0; net < static_cast<int>(problem.nets.size()); ++net) {
       // Rip up.
-      for (auto& u : users) u.erase(std::remove(u.begin(), u.end(), net), u.end());
+      for (auto& u : core) u.erase(std::remove(u.begin(), u.end(), net), u.end());
+      for (auto& u : halo) u.erase(std::remove(u.begin(), u.end(), net), u.end());
       net_edges[net].clear();
       const auto& terminals = problem.nets[net].terminals;
       if (terminals.empty()) continue;
@@ -188,7 +285,7 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       std::vector<char> enabled(edge_ends.size(), 0);
       for (std::size_t e = 0; e < first_source_edge; ++e) {
         auto [a, b] = edge_ends[e];
-        if (!usable(a, net) || !usable(b, net)) continue;
+        if (!may_use[net][a] || !may_use[net][b]) continue;
         const GridNode na = grid.node(a), nb = grid.node(b);
         const double base = na.layer == nb.layer ? kLayerCost[static_cast<int>(na.layer)] : kViaCost;
         weight[e] = base * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
@@ -230,8 +327,10 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
             std::fprintf(stderr, "net %s: %d nodes reachable from %zu tree nodes\n", problem.nets[net].name.c_str(), reached, tree.size());
             for (int l = 0; l < tech::kRoutingLayerCount; ++l) {
               for (int r = grid.rows - 1; r >= 0; --r) {
-                for (int c = 0; c < grid.columns; ++c)
-                  std::fputc(distance[grid.index(GridNode{static_cast<RoutingLayer>(l), c, r})] < 1e300 ? 'o' : '.', stderr);
+                for (int c = 0; c < grid.columns; ++c) {
+                  const int i = grid.index(GridNode{static_cast<RoutingLayer>(l), c, r});
+                  std::fputc(owner[i] == net ? 'T' : distance[i] < 1e300 ? 'o' : may_use[net][i] ? ',' : '.', stderr);
+                }
                 std::fputc('\n', stderr);
               }
               std::fputc('\n', stderr);
@@ -254,18 +353,25 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       for (auto [a, b] : net_edges[net]) nodes.insert(a), nodes.insert(b);
       if (nodes.empty())  // a single-terminal net occupies one node of its terminal
         nodes.insert(grid.index(terminals[0][0]));
-      for (int i : nodes) users[i].push_back(net);
+      std::set<int> c, h;
+      footprint(net, nodes, c, h);
+      for (int i : c) core[i].push_back(net);
+      for (int i : h) halo[i].push_back(net);
     }
     if (!open_nets.empty()) break;
-    // Conflicts: a node used by two nets, or two nets meeting end to end on a track.
+    // Conflicts: a node covered by two nets, or covered by one and in another's halo (two nets meeting
+    // end to end on a track, or a net beside a wide net's square).
+    auto conflicting_at = [&](int i) {
+      if (core[i].empty()) return false;
+      for (int u : core[i])
+        if (u != core[i][0]) return true;
+      for (int u : halo[i])
+        if (u != core[i][0]) return true;
+      return false;
+    };
     bool conflict = false;
     for (int i = 0; i < node_count; ++i) {
-      if (users[i].empty()) continue;
-      bool here = users[i].size() > 1;
-      for (int j : grid.along_track(i))
-        for (int u : users[j])
-          if (u != users[i][0]) here = true;
-      if (here) {
+      if (conflicting_at(i)) {
         conflict = true;
         history[i] += 1.0;
       }
@@ -276,14 +382,21 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
   if (!open_nets.empty())
     throw RoutingError("unroutable: no path for net(s) " + [&] {
       std::string s;
-      for (const auto& n : open_nets) s += (s.empty() ? "" : ", ") + n;
+      for (const auto& n : open_nets) {
+        const auto& rn = *std::find_if(problem.nets.begin(), problem.nets.end(), [&](const RouteNet& r) { return r.name == n; });
+        s += (s.empty() ? "" : ", ") + n;
+        if (rn.half_tracks > 0)
+          s += " (current budget: " + std::to_string(2 * rn.half_tracks + 1) + " tracks wide" +
+               (rn.layer_allowed[0] ? "" : ", not on Metal1") + ")";
+      }
       return s;
     }(), open_nets);
   if (iteration == max_iterations) {
     std::set<std::string> conflicting;
     for (int i = 0; i < node_count; ++i) {
-      std::set<int> here(users[i].begin(), users[i].end());
-      for (int j : grid.along_track(i)) here.insert(users[j].begin(), users[j].end());
+      std::set<int> here(core[i].begin(), core[i].end());
+      if (here.empty()) continue;
+      here.insert(halo[i].begin(), halo[i].end());
       if (here.size() > 1)
         for (int u : here) conflicting.insert(problem.nets[u].name);
     }
@@ -298,6 +411,7 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
   for (int net = 0; net < static_cast<int>(problem.nets.size()); ++net) {
     RoutedNet r;
     r.name = problem.nets[net].name;
+    r.half_tracks = problem.nets[net].half_tracks;
     for (auto [a, b] : net_edges[net]) {
       GridNode na = grid.node(a), nb = grid.node(b);
       r.nodes.insert(na);
@@ -305,6 +419,9 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       r.edges.insert(na < nb ? GridEdge{na, nb} : GridEdge{nb, na});
     }
     if (r.nodes.empty() && !problem.nets[net].terminals.empty()) r.nodes.insert(problem.nets[net].terminals[0][0]);
+    if (r.half_tracks > 0)
+      for (const auto& n : r.nodes)
+        if (draw_wide[net][grid.index(n)]) r.wide.insert(n);
     result.nets.push_back(r);
   }
   return result;

@@ -21,6 +21,12 @@ struct RouteNet {
   std::string name;
   // Each terminal is a set of alternative grid nodes; one of them must be reached.
   std::vector<std::vector<GridNode>> terminals;
+  // A wide net (current budget): every node of its route but its own terminal nodes occupies the square of
+  // (2 half_tracks + 1)^2 nodes around it on its layer, with a ring of one free node around that square
+  // (the wide-metal space). 0: an ordinary one-track net.
+  int half_tracks = 0;
+  // Layers the net may run on (terminal nodes are always allowed): a wide net too strong for Metal1 avoids it.
+  bool layer_allowed[tech::kRoutingLayerCount] = {true, true, true};
 };
 
 struct RoutingProblem {
@@ -33,6 +39,8 @@ using GridEdge = std::pair<GridNode, GridNode>;  // first < second
 
 struct RoutedNet {
   std::string name;
+  int half_tracks = 0;
+  std::set<GridNode> wide;   // nodes drawn as the full square (the others, terminal nodes, are drawn one track wide)
   std::set<GridNode> nodes;
   std::set<GridEdge> edges;  // wire edges (same layer) and via edges (same position, adjacent layers)
 };
@@ -52,7 +60,8 @@ class RoutingError : public std::runtime_error {
   std::vector<std::string> open_nets_;
 };
 
-// Routes every net; throws RoutingError naming the nets left open or still in conflict.
+// Routes every net; throws RoutingError naming the nets left open or still in conflict (a wide net that
+// finds no path is named as such: its current budget cannot be routed).
 RoutingResult route(const RoutingProblem& problem, int max_iterations = 60);
 
 // The box a wire through `node` may occupy on its layer (half a pitch along the track, half a wire

@@ -40,13 +40,70 @@ std::vector<NetShape> route_shapes(const RoutingResult& routing, const std::vect
 
   for (const auto& net : routing.nets) {
     std::set<GridNode> via_ends;  // nodes with a cut touching this layer
+    const int half = net.half_tracks;
+    const Coord pitch = t.track_pitch;
     for (const auto& [a, b] : net.edges) {
       if (a.layer == b.layer) continue;
       const auto& cut = t.via[static_cast<int>(std::min(a.layer, b.layer))];
-      const Coord x = tech::column_x(a.column), y = tech::row_y(a.row), h = cut.size / 2;
-      out.push_back(NetShape{net.name, Shape{cut.drawing, Box{x - h, y - h, x + h, y + h}}});
+      const Coord h = cut.size / 2;
+      if (half > 0 && net.wide.count(a) && net.wide.count(b)) {
+        // A wide via: cuts on every crossing of the square whose column + row is even (a checkerboard:
+        // no two cuts on neighbouring crossings, so no array tighter than V1.b1 / Vn.b1 forms).
+        for (int dc = -half; dc <= half; ++dc)
+          for (int dr = -half; dr <= half; ++dr) {
+            if ((a.column + dc + a.row + dr) % 2 != 0) continue;
+            const Coord x = tech::column_x(a.column + dc), y = tech::row_y(a.row + dr);
+            out.push_back(NetShape{net.name, Shape{cut.drawing, Box{x - h, y - h, x + h, y + h}}});
+          }
+      } else {
+        const Coord x = tech::column_x(a.column), y = tech::row_y(a.row);
+        out.push_back(NetShape{net.name, Shape{cut.drawing, Box{x - h, y - h, x + h, y + h}}});
+      }
       via_ends.insert(a);
       via_ends.insert(b);
+    }
+    // Wide nodes: the square around each, one box per run of wide nodes joined along a track; the box
+    // reaches a via endcap beyond the outer crossings, so every cut of a wide via is enclosed.
+    std::vector<NetShape> wide_boxes;
+    if (half > 0) {
+      const Coord reach = half * pitch + t.via[0].size / 2 + t.via[0].endcap;
+      std::set<GridNode> done;
+      for (const auto& n : net.wide) {
+        if (done.count(n)) continue;
+        GridNode first = n, last = n;
+        auto step = [&](GridNode g, int d) {
+          (tech::metal(g.layer).horizontal ? g.column : g.row) += d;
+          return g;
+        };
+        auto joined = [&](const GridNode& p, const GridNode& q) {
+          return net.wide.count(q) && net.edges.count(p < q ? GridEdge{p, q} : GridEdge{q, p});
+        };
+        while (joined(first, step(first, -1))) first = step(first, -1);
+        while (joined(last, step(last, 1))) last = step(last, 1);
+        for (GridNode g = first;; g = step(g, 1)) {
+          done.insert(g);
+          if (g == last) break;
+        }
+        const Box box{tech::column_x(first.column) - reach, tech::row_y(first.row) - reach, tech::column_x(last.column) + reach,
+                      tech::row_y(last.row) + reach};
+        wide_boxes.push_back(NetShape{net.name, Shape{tech::metal(n.layer).drawing, box}});
+      }
+      // Two pieces of one wide net closer than the wide-metal space: bridge the gap (it lies in the net's halo).
+      std::vector<NetShape> bridges;
+      for (std::size_t i = 0; i < wide_boxes.size(); ++i)
+        for (std::size_t j = i + 1; j < wide_boxes.size(); ++j) {
+          const Shape &p = wide_boxes[i].shape, &q = wide_boxes[j].shape;
+          if (!(p.layer == q.layer)) continue;
+          Coord space = 0;
+          for (const auto& m : t.metal)
+            if (m.drawing == p.layer) space = m.wide_space;
+          const Box &a = p.box, &b = q.box;
+          const Coord ox0 = std::max(a.x0, b.x0), ox1 = std::min(a.x1, b.x1), oy0 = std::max(a.y0, b.y0), oy1 = std::min(a.y1, b.y1);
+          if (ox0 < ox1 && oy0 > oy1 && oy0 - oy1 < space) bridges.push_back(NetShape{net.name, Shape{p.layer, Box{ox0, oy1, ox1, oy0}}});
+          if (oy0 < oy1 && ox0 > ox1 && ox0 - ox1 < space) bridges.push_back(NetShape{net.name, Shape{p.layer, Box{ox1, oy0, ox0, oy1}}});
+        }
+      out.insert(out.end(), wide_boxes.begin(), wide_boxes.end());
+      out.insert(out.end(), bridges.begin(), bridges.end());
     }
     for (const auto& [pad_net, node] : extra_pads)
       if (pad_net == net.name) via_ends.insert(node);

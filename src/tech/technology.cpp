@@ -1,5 +1,6 @@
 #include "tech/technology.hpp"
 
+#include <algorithm>
 #include <stdexcept>
 
 namespace rulegrid::tech {
@@ -39,6 +40,23 @@ Box rail_box(bool top, Coord width) {
   const auto& c = cml_template();
   if (top) return Box{0, c.height - c.rail_inside, width, c.height + c.rail_outside};
   return Box{0, -c.rail_outside, width, c.rail_inside};
+}
+
+Coord wide_wire_width(int tracks, RoutingLayer layer) {
+  return (tracks - 1) * sg13g2().track_pitch + metal(layer).wire_width;
+}
+
+int wide_via_cuts(int tracks) { return tracks == 1 ? 1 : tracks * tracks / 2; }
+
+WideRoute wide_route_for(double ma) {
+  const auto& c = current_limits();
+  for (int k = 1; k <= kMaxWideTracks; k += 2) {
+    const double wire = std::min(wire_current_ma(c.metal2, wide_wire_width(k, RoutingLayer::Metal2)),
+                                 wire_current_ma(c.metal3, wide_wire_width(k, RoutingLayer::Metal3)));
+    const double via = wide_via_cuts(k) * std::min(c.via1.ma_per_cut, c.via2.ma_per_cut);
+    if (wire >= ma && via >= ma) return WideRoute{k, wire_current_ma(c.metal1, wide_wire_width(k, RoutingLayer::Metal1)) >= ma};
+  }
+  return WideRoute{0, false};
 }
 
 int grid_columns(int sites) {

@@ -141,6 +141,19 @@ inline const MetalRules& metal(RoutingLayer l) { return sg13g2().metal[static_ca
 // plus half the wire spacing from the right edge (x <= width - column_offset).
 int grid_columns(int sites);
 
+// Wide routing for a current budget (the router's arithmetic, from the limits above): the smallest odd number
+// of tracks k whose merged wire ((k - 1) x pitch + wire width) on Metal2/Metal3 carries `ma` and whose via
+// checkerboard (floor(k^2 / 2) cuts, 1 for k = 1) carries it on Via1 and Via2; 0 if more than max_tracks would
+// be needed. metal1_ok: a wire of k tracks on Metal1 carries it as well.
+struct WideRoute {
+  int tracks = 1;
+  bool metal1_ok = true;
+};
+inline constexpr int kMaxWideTracks = 9;
+Coord wide_wire_width(int tracks, RoutingLayer layer);
+int wide_via_cuts(int tracks);
+WideRoute wide_route_for(double ma);
+
 // The Metal1 rail of a cell `width` nm wide: VDD (top edge) or VSS (bottom edge).
 Box rail_box(bool top, Coord width);
 
