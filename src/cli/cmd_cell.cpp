@@ -2,6 +2,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <cstdio>
 #include <iostream>
@@ -55,10 +56,12 @@ std::vector<GridNode> pin_bar_nodes(const SymbolicPin& pin) {
   }
   return nodes;
 }
-Box pin_bar_box(const SymbolicPin& pin) {
+// `half_tracks` > 0: the bar of a wide net, as wide as its route (2 half_tracks + 1 tracks).
+Box pin_bar_box(const SymbolicPin& pin, int half_tracks = 0) {
   const auto nodes = pin_bar_nodes(pin);
   const auto& m = tech::metal(nodes.front().layer);
-  const Coord pad = tech::sg13g2().via[1].size / 2 + tech::sg13g2().via[1].endcap, half = m.wire_width / 2;
+  const Coord pad = tech::sg13g2().via[1].size / 2 + tech::sg13g2().via[1].endcap;
+  const Coord half = half_tracks > 0 ? half_tracks * tech::sg13g2().track_pitch + pad : m.wire_width / 2;
   const Coord x0 = tech::column_x(nodes.front().column), y0 = tech::row_y(nodes.front().row);
   const Coord x1 = tech::column_x(nodes.back().column), y1 = tech::row_y(nodes.back().row);
   return m.horizontal ? Box{x0 - pad, y0 - half, x1 + pad, y0 + half} : Box{x0 - half, y0 - pad, x0 + half, y1 + pad};
@@ -160,10 +163,10 @@ std::string milliamps(double ma) {
 CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
                      const std::map<std::string, double>& budget, const std::string& budget_file) {
   const auto& templ = tech::cml_template();
-  Placement placement = place_cell(cell, footprints);
+  Placement placement = place_cell(cell, footprints, budget);
 
   // Signal pins: a bar of grid nodes on the pin layer, drawn up front as the pin net's geometry.
-  std::map<std::string, Box> pin_bars;
+  std::map<std::string, Box> pin_bars, drawn_bars;
   for (const auto& pin : cell.pins) {
     if (pin.layer.empty()) continue;
     for (const auto& n : pin_bar_nodes(pin))
@@ -171,7 +174,20 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
         throw InputError(cell.file, pin.line, "pin '" + pin.name + "': its bar of " + std::to_string(templ.pin_bar_nodes) +
                                                    " nodes leaves the cell");
     pin_bars[pin.name] = pin_bar_box(pin);
-    placement.shapes.push_back(NetShape{pin.name, Shape{tech::metal(tech::routing_layer_by_name(pin.layer)).drawing, pin_bars[pin.name]}});
+    int half_tracks = 0;
+    if (auto found = budget.find(pin.name); found != budget.end() && found->second > 0)
+      half_tracks = std::max(0, (tech::wide_route_for(found->second).tracks - 1) / 2);
+    const Box drawn = pin_bar_box(pin, half_tracks);
+    const auto& metal = tech::metal(tech::routing_layer_by_name(pin.layer));
+    for (const auto& other : cell.pins)
+      if (&other != &pin && other.layer == pin.layer && pin_bars.count(other.name)) {
+        const Box& o = drawn_bars.at(other.name);
+        if (o.inflated(metal.wide_space).overlaps(drawn))
+          throw InputError(cell.file, pin.line, "pin '" + pin.name + "' (" + std::to_string(2 * half_tracks + 1) + " tracks wide for its current budget) comes closer than " +
+                                                    microns(metal.wide_space) + " um to pin '" + other.name + "'");
+      }
+    drawn_bars[pin.name] = drawn;
+    placement.shapes.push_back(NetShape{pin.name, Shape{metal.drawing, drawn}});
   }
 
   // Nets to route: every signal and internal net with a routed terminal, the bias net with its track.
@@ -288,6 +304,8 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
                                           : n.layer == tech::RoutingLayer::Metal2 ? limits.metal2 : limits.metal3;
       const double ma = tech::wire_current_ma(lim, w);
       if (ma < wire_ma) wire_ma = ma, narrowest = w;
+      if (!wide && r.half_tracks > 0 && std::getenv("RULEGRID_DEBUG_GRID"))
+        std::fprintf(stderr, "net %s: node %s %d %d drawn one track wide\n", r.name.c_str(), tech::metal(n.layer).name.c_str(), n.column, n.row);
     }
     int fewest = -1;
     for (const auto& [a, b] : r.edges) {
@@ -311,10 +329,9 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
                        " mA (" + a.capacity_of + "), budget " + milliamps(need) + " mA");
     }
     if (const auto* pin = cell.pin(r.name); pin && !pin->layer.empty()) {
-      bool wide = r.half_tracks > 0;
-      for (const auto& n : pin_bar_nodes(*pin)) wide = wide && r.wide.count(n);
       const auto layer = tech::routing_layer_by_name(pin->layer);
-      const Coord w = wide ? tech::wide_wire_width(k, layer) : tech::metal(layer).wire_width;
+      const Box& bar = drawn_bars.at(pin->name);
+      const Coord w = tech::metal(layer).horizontal ? bar.height() : bar.width();
       const double ma = tech::wire_current_ma(layer == tech::RoutingLayer::Metal2 ? limits.metal2 : limits.metal3, w);
       if (ma < terminal_ma) terminal_ma = ma, weakest = "pin:" + pin->name;
       if (ma < need)

@@ -62,22 +62,59 @@ struct Context {
     else
       add(net, L::Metal1, Box{x0, tech::rail_box(false, placement.width).y1 - overlap, x1, terminal_y0 + overlap});
   }
-  // Via1 on a horizontal Metal1 terminal at (x, y), Metal2 stub to the next grid row up or down.
-  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards) {
+  double budget_of(const std::string& net) const {
+    auto found = placement.budget.find(net);
+    return found == placement.budget.end() ? 0.0 : found->second;
+  }
+  // Via1 on a horizontal Metal1 terminal (strap or pad `strap`, cut row at y), Metal2 to the next grid row up
+  // or down. One cut and a one-track stub while the net's budget fits one Via1 cut; above that a row of Via1
+  // cuts along the strap under a Metal2 pad that reaches over a square of k x k grid nodes (k from the budget),
+  // where a wide route lands.
+  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards, const Box& strap) {
     const auto& t = tech::sg13g2();
+    const auto& limits = tech::current_limits();
     const Coord x = tech::column_x(column);
     const Coord half_cut = t.via[0].size / 2;
     const Coord half_w = tech::metal(RoutingLayer::Metal2).wire_width / 2;
     const Coord pad = half_cut + t.via[0].endcap;
     const int row = upwards ? row_at_or_above(y) : row_at_or_below(y);
     const std::string net = net_of(terminal);
-    add(net, L::Via1, box_around(x, y, half_cut, half_cut));
-    add(net, L::Metal2, box_around(x, y, half_w, pad));
-    add(net, L::Metal2, vertical_span(x - half_w, x + half_w, y, tech::row_y(row)));
-    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, row}}, {}, "Via1", x, y};
-    const auto& limits = tech::current_limits();
-    a.capacity_ma = std::min(limits.via1.ma_per_cut, tech::wire_current_ma(limits.metal2, 2 * half_w));
-    a.capacity_of = "1 Via1 cut and a Metal2 stub " + std::to_string(2 * half_w) + " nm wide";
+    const double need = budget_of(net);
+    if (need <= limits.via1.ma_per_cut) {
+      add(net, L::Via1, box_around(x, y, half_cut, half_cut));
+      add(net, L::Metal2, box_around(x, y, half_w, pad));
+      add(net, L::Metal2, vertical_span(x - half_w, x + half_w, y, tech::row_y(row)));
+      TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, row}}, {}, "Via1", x, y};
+      a.capacity_ma = std::min(limits.via1.ma_per_cut, tech::wire_current_ma(limits.metal2, 2 * half_w));
+      a.capacity_of = "1 Via1 cut and a Metal2 stub " + std::to_string(2 * half_w) + " nm wide";
+      placement.accesses.push_back(a);
+      return;
+    }
+    const tech::WideRoute wide = tech::wide_route_for(need);
+    if (wide.tracks == 0) fail("terminal " + terminal + " of net " + net + ": the budget needs a wire wider than the widest route");
+    const int h = (wide.tracks - 1) / 2;
+    // The cut row: 0.19 cuts at cut + space pitch, endcaps inside the strap's ends.
+    const Coord cut_pitch = t.via[0].size + t.via[0].min_space;
+    const Coord span = strap.width() - 2 * pad;
+    if (span < 0 || strap.height() < t.via[0].size + 2 * t.via[0].enclosure_below)
+      fail("terminal " + terminal + ": its strap holds no Via1 cut");
+    const int cuts = static_cast<int>(span / cut_pitch) + 1;
+    const Coord first = snap(strap.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
+    for (int i = 0; i < cuts; ++i) add(net, L::Via1, box_around(first + i * cut_pitch, y, half_cut, half_cut));
+    // The landing square: rows r0 .. r0 + 2h beyond the cut row, columns column - h .. column + h.
+    const int r0 = upwards ? row_at_or_above(y + half_cut + t.via[0].enclosure_below + t.grid) : row_at_or_below(y - half_cut - t.via[0].enclosure_below - t.grid);
+    const int r_far = upwards ? r0 + 2 * h : r0 - 2 * h;
+    const Coord reach = h * t.track_pitch + pad;
+    const Coord px0 = std::min(first - pad, x - reach), px1 = std::max(first + (cuts - 1) * cut_pitch + pad, x + reach);
+    const Coord near_y = upwards ? y - half_cut - t.via[0].enclosure_below : y + half_cut + t.via[0].enclosure_below;
+    const Coord far_y = upwards ? tech::row_y(r_far) + pad : tech::row_y(r_far) - pad;
+    const Box m2{px0, std::min(near_y, far_y), px1, std::max(near_y, far_y)};
+    add(net, L::Metal2, m2);
+    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, upwards ? r0 + h : r0 - h}}, {}, "Via1", first, y};
+    const double cut_ma = cuts * limits.via1.ma_per_cut;
+    const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2.width(), m2.height()));
+    a.capacity_ma = std::min(cut_ma, pad_ma);
+    a.capacity_of = std::to_string(cuts) + " Via1 cuts under a Metal2 pad " + std::to_string(m2.width()) + " x " + std::to_string(m2.height()) + " nm";
     placement.accesses.push_back(a);
   }
 };
@@ -172,8 +209,8 @@ void place_npn(Context& c) {
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box collector = *std::max_element(straps.begin(), straps.end(), by_bottom);
   const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
-  c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
-  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false);
+  c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector);
+  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false, base);
 
   // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
   const Box plate = translated(c.fp.bbox(L::Metal2), c.ox, c.oy);
@@ -255,7 +292,7 @@ void place_resistor(Context& c) {
       if (c.rail_is_top(net) != upwards) c.fail(std::string("terminal ") + terminal + " faces away from its rail " + net);
       c.tie_to_rail(net, pad.x0, pad.x1, pad.y0, pad.y1);
     } else {
-      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards);
+      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad);
     }
   }
 }
@@ -304,9 +341,11 @@ Footprint place_ptap(Context& c) {
 
 }  // namespace
 
-Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints) {
+Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
+                     const std::map<std::string, double>& budget) {
   const auto& templ = tech::cml_template();
   Placement placement;
+  placement.budget = budget;
   const Footprint no_footprint;
   placement.width = cell.width_sites * templ.site_width;
   placement.height = templ.height;

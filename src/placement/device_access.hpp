@@ -69,10 +69,14 @@ struct Placement {
   std::vector<Label> labels;             // rail and bias labels
   std::map<std::string, std::vector<GridNode>> fixed_terminals;
   std::vector<GuardRing> rings;
+  std::map<std::string, double> budget;  // current budget per net (mA): terminals of a net above one cut get pads
   std::map<std::string, Footprint> drawn_footprints;  // outlines of the devices rulegrid draws itself  // net -> pre-drawn grid nodes (bias track)
 };
 
 // Throws InputError (sym file:line) when a device cannot be placed or its access does not fit the grid.
-Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints);
+// `budget` (net -> mA): a terminal reached through Via1 on a strap or pad gets a row of Via1 cuts and a Metal2
+// pad that a wide route lands on (tech::wide_route_for) when its net needs more than one cut.
+Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
+                     const std::map<std::string, double>& budget = {});
 
 }  // namespace rulegrid

@@ -212,6 +212,21 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
           for (int j : rg)
             if ((owner[j] != kFree && owner[j] != net) || (reserved[j] != kFree && reserved[j] != net)) fits = false;
         }
+        if (std::getenv("RULEGRID_DEBUG_NODE") && !fits && layer_ok) {
+          const GridNode n = grid.node(i);
+          if (std::string(std::getenv("RULEGRID_DEBUG_NODE")) == rn.name + ":" + std::to_string(static_cast<int>(n.layer)) + ":" + std::to_string(n.column) + ":" + std::to_string(n.row)) {
+            square(i, rn.half_tracks, sq);
+            for (int j : sq) {
+              const GridNode m = grid.node(j);
+              std::fprintf(stderr, "  square %d %d: owner %d blocked %d reserved %d beside %d\n", m.column, m.row, owner[j], blocked[j], reserved[j], beside_owner[j]);
+            }
+            ring(i, rn.half_tracks + 1, rg);
+            for (int j : rg) {
+              const GridNode m = grid.node(j);
+              std::fprintf(stderr, "  ring %d %d: owner %d reserved %d\n", m.column, m.row, owner[j], reserved[j]);
+            }
+          }
+        }
         draw_wide[net][i] = fits;
         may_use[net][i] = owner[i] == net || fits;
       }
