@@ -165,6 +165,34 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   const auto& templ = tech::cml_template();
   Placement placement = place_cell(cell, footprints, budget);
 
+  // Terminals whose access geometry (fixed by the device: a strap's length, a pad, a plate) cannot carry
+  // their net's budget fail here, before routing, all of them named.
+  {
+    std::vector<std::string> weak;
+    const auto& cut2 = tech::sg13g2().via[1];
+    for (const auto& a : placement.accesses) {
+      auto found = budget.find(a.net);
+      if (found == budget.end()) continue;
+      double most = a.capacity_ma;
+      std::string what = a.capacity_of;
+      if (a.cut_at_used_node) {  // Via2 cuts on a plate: at most the access nodes of one checkerboard colour
+        int even = 0, odd = 0;
+        for (const auto& n : a.nodes) ((n.column + n.row) % 2 ? odd : even) += 1;
+        const int cuts = std::max(1, std::max(even, odd));
+        most = cuts * tech::current_limits().via2.ma_per_cut;
+        what = "at most " + std::to_string(cuts) + " " + cut2.name + " cuts fit its plate";
+      }
+      if (most < found->second)
+        weak.push_back("net " + a.net + ": terminal " + a.device + "." + a.terminal + " carries at most " + milliamps(most) + " mA (" + what +
+                       "), budget " + milliamps(found->second) + " mA");
+    }
+    if (!weak.empty()) {
+      std::string text;
+      for (const auto& w : weak) text += "\n  " + w;
+      throw InputError(budget_file, 0, "current budget not met by the device terminals:" + text);
+    }
+  }
+
   // Signal pins: a bar of grid nodes on the pin layer, drawn up front as the pin net's geometry.
   std::map<std::string, Box> pin_bars, drawn_bars;
   for (const auto& pin : cell.pins) {

@@ -90,9 +90,6 @@ struct Context {
       placement.accesses.push_back(a);
       return;
     }
-    const tech::WideRoute wide = tech::wide_route_for(need);
-    if (wide.tracks == 0) fail("terminal " + terminal + " of net " + net + ": the budget needs a wire wider than the widest route");
-    const int h = (wide.tracks - 1) / 2;
     // The cut row: 0.19 cuts at cut + space pitch, endcaps inside the strap's ends.
     const Coord cut_pitch = t.via[0].size + t.via[0].min_space;
     const Coord span = strap.width() - 2 * pad;
@@ -100,21 +97,45 @@ struct Context {
       fail("terminal " + terminal + ": its strap holds no Via1 cut");
     const int cuts = static_cast<int>(span / cut_pitch) + 1;
     const Coord first = snap(strap.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
-    for (int i = 0; i < cuts; ++i) add(net, L::Via1, box_around(first + i * cut_pitch, y, half_cut, half_cut));
-    // The landing square: rows r0 .. r0 + 2h beyond the cut row, columns column - h .. column + h.
-    const int r0 = upwards ? row_at_or_above(y + half_cut + t.via[0].enclosure_below + t.grid) : row_at_or_below(y - half_cut - t.via[0].enclosure_below - t.grid);
-    const int r_far = upwards ? r0 + 2 * h : r0 - 2 * h;
+    std::vector<Coord> xs;
+    for (int i = 0; i < cuts; ++i) xs.push_back(first + i * cut_pitch);
+    current_pad(terminal, net, xs, y, upwards, column);
+  }
+
+  // A row of Via1 cuts at (xs, y) on this net's Metal1, under a Metal2 pad that reaches `upwards` (or down)
+  // over a square of k x k grid nodes centred on `column` (k = tech::wide_route_for(budget)): the access of
+  // a terminal whose current needs more than one cut. Where the square would leave the routing rows it is
+  // cut short (the route then leaves one track wide and the current check names the terminal).
+  void current_pad(const std::string& terminal, const std::string& net, const std::vector<Coord>& xs, Coord y, bool upwards, int column) {
+    const auto& t = tech::sg13g2();
+    const auto& templ = tech::cml_template();
+    const auto& limits = tech::current_limits();
+    const Coord half_cut = t.via[0].size / 2;
+    const Coord pad = half_cut + t.via[0].endcap;
+    const tech::WideRoute wide = tech::wide_route_for(budget_of(net));
+    if (wide.tracks == 0) fail("terminal " + terminal + " of net " + net + ": the budget needs a wire wider than the widest route");
+    const int h = (wide.tracks - 1) / 2;
+    for (Coord x : xs) add(net, L::Via1, box_around(x, y, half_cut, half_cut));
+    // The landing square: rows r0 .. r0 +- 2h beyond the cut row (within the rows Metal2 may use),
+    // columns column - h .. column + h.
+    const int r0 = upwards ? row_at_or_above(y + half_cut + t.via[0].enclosure_below + t.grid)
+                           : row_at_or_below(y - half_cut - t.via[0].enclosure_below - t.grid);
+    const int lowest = row_at_or_above(templ.power_via_band + tech::metal(RoutingLayer::Metal2).wide_space + tech::metal(RoutingLayer::Metal2).wire_width / 2);
+    const int highest = row_at_or_below(templ.height - templ.power_via_band - tech::metal(RoutingLayer::Metal2).wide_space - tech::metal(RoutingLayer::Metal2).wire_width / 2);
+    const int r_far = upwards ? std::min(r0 + 2 * h, highest) : std::max(r0 - 2 * h, lowest);
+    const int centre_row = upwards ? std::min(r0 + h, r_far) : std::max(r0 - h, r_far);
+    const Coord x = tech::column_x(column);
     const Coord reach = h * t.track_pitch + pad;
-    const Coord px0 = std::min(first - pad, x - reach), px1 = std::max(first + (cuts - 1) * cut_pitch + pad, x + reach);
+    const Coord px0 = std::min(xs.front() - pad, x - reach), px1 = std::max(xs.back() + pad, x + reach);
     const Coord near_y = upwards ? y - half_cut - t.via[0].enclosure_below : y + half_cut + t.via[0].enclosure_below;
-    const Coord far_y = upwards ? tech::row_y(r_far) + pad : tech::row_y(r_far) - pad;
+    const Coord far_y = upwards ? std::max(tech::row_y(r_far) + pad, y + pad) : std::min(tech::row_y(r_far) - pad, y - pad);
     const Box m2{px0, std::min(near_y, far_y), px1, std::max(near_y, far_y)};
     add(net, L::Metal2, m2);
-    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, upwards ? r0 + h : r0 - h}}, {}, "Via1", first, y};
-    const double cut_ma = cuts * limits.via1.ma_per_cut;
+    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, centre_row}}, {}, "Via1", xs.front(), y};
+    const double cut_ma = static_cast<double>(xs.size()) * limits.via1.ma_per_cut;
     const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2.width(), m2.height()));
     a.capacity_ma = std::min(cut_ma, pad_ma);
-    a.capacity_of = std::to_string(cuts) + " Via1 cuts under a Metal2 pad " + std::to_string(m2.width()) + " x " + std::to_string(m2.height()) + " nm";
+    a.capacity_of = std::to_string(xs.size()) + " Via1 cuts under a Metal2 pad " + std::to_string(m2.width()) + " x " + std::to_string(m2.height()) + " nm";
     placement.accesses.push_back(a);
   }
 };
@@ -181,12 +202,30 @@ void place_nmos(Context& c) {
   std::vector<Box> sources, drains;
   for (std::size_t k = 0; k < strips.size(); ++k) (k % 2 ? drains : sources).push_back(strips[k]);
 
+  // A terminal whose budget a Metal1 bar cannot carry: each strip ends in a Via1 cut (the strip widened to
+  // enclose it, from the cut's pad on) under a Metal2 pad over all strips (Context::current_pad).
+  const double bar_ma = tech::wire_current_ma(tech::current_limits().metal1, 2 * half_w);
+  auto pads = [&](const std::string& terminal, const std::string& net, int row, const std::vector<Box>& selected, bool upwards) {
+    const Coord y = tech::row_y(row);
+    const auto& v = t.via[0];
+    const Coord half_enc = v.size / 2 + v.enclosure_below, end = v.size / 2 + v.endcap;
+    std::vector<Coord> xs;
+    for (const auto& strip : selected) {
+      const Coord x = centre(strip.x0, strip.x1);
+      xs.push_back(x);
+      c.add(net, L::Metal1, Box{std::min(strip.x0, x - half_enc), y - end, std::max(strip.x1, x + half_enc), y + end});
+    }
+    const int column = column_nearest(centre(xs.front(), xs.back()));
+    c.current_pad(terminal, net, xs, y, upwards, column);
+  };
+
   // Drains: up past the gate row.
   const std::string drain_net = c.net_of("D");
   if (c.is_rail(drain_net)) c.fail("a drain tied to a rail is not supported");
   const int drain_row = gate_row + 1;
   for (const auto& d : drains) c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row)});
-  bar("D", drain_net, drain_row, drains);
+  if (c.budget_of(drain_net) > bar_ma) pads("D", drain_net, drain_row, drains, true);
+  else bar("D", drain_net, drain_row, drains);
 
   // Sources: down, to the rail or to a bar.
   const std::string source_net = c.net_of("S");
@@ -197,7 +236,8 @@ void place_nmos(Context& c) {
   }
   const int bar_row = row_at_or_below(activ_bottom - m1.min_space - half_w);
   for (const auto& s : sources) c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row), s.x1, activ_bottom + t.grid * 2});
-  bar("S", source_net, bar_row, sources);
+  if (c.budget_of(source_net) > bar_ma) pads("S", source_net, bar_row, sources, false);
+  else bar("S", source_net, bar_row, sources);
 }
 
 void place_npn(Context& c) {
