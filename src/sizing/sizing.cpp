@@ -515,6 +515,14 @@ std::string budget_csv(const Inputs& in, const Design& d) {
     << "mos_vt," << fmt("%.3f", in.level("mos_vt", "typ")) << "\n";
   for (const auto& [corner, f] : d.choices.pair_current_factor)
     o << "pair_current_factor_" << corner << "," << fmt("%.3f", f) << "\n";
+  // The clock emitter follower that drives follower-level inputs (nMOS gates): the current-budget bench
+  // (bench/budget) drives a cell's follower-level pins through one such follower.
+  for (const auto& s : d.stages)
+    if (s.stage.rfind("clock followers", 0) == 0 && s.i_ef_ma > 0) {
+      o << "follower_drive_ma," << fmt("%.4f", s.i_ef_ma) << "\n"
+        << "follower_drive_nx," << s.nx_ef << "\n";
+      break;
+    }
   return o.str();
 }
 

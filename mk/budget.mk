@@ -1,0 +1,43 @@
+# Current budget of each cell from its hand CDL (issue 9, bench/budget/budget.py): fast corner, every static
+# input state, VB from the bias reference; build/cells/<c>/<c>.budget holds `<net> <mA>` for every net.
+#   make budget                      every cell with a cells/<c>/<c>.cdl and .desc
+#   make build/cells/<c>/<c>.budget  one cell
+# Checks in TEST_TARGETS: budget-check (sanity bounds) and budget-damage-check (a halved load is caught).
+BUDGET_SRC    := bench/budget
+BUDGET_CELLS  := $(sort $(foreach c,$(wildcard cells/*/*.cdl),$(if $(wildcard $(c:.cdl=.desc)),$(notdir $(c:.cdl=)))))
+# VB from the rg_bias_1 hand CDL once it exists, else from today's mirror in sizes.csv
+BUDGET_BIAS   := $(wildcard cells/rg_bias_1/rg_bias_1.cdl)
+BUDGET_FILES  := $(foreach c,$(BUDGET_CELLS),$(BUILD)/cells/$(c)/$(c).budget)
+BUDGET_ARGS    = --budget $(BUILD)/sizing/budget.csv --sizes $(BUILD)/sizing/sizes.csv \
+  --levels bench/ft/results/levels.csv --spiceinit $(KIT)/libs.tech/ngspice/.spiceinit \
+  $(if $(BUDGET_BIAS),--bias-cdl $(BUDGET_BIAS))
+
+.PHONY: budget budget-check budget-damage-check
+budget: $(BUDGET_FILES)
+
+# one ngspice process (one thread) per cell; --check: fails on a sanity bound, the file is still written
+$(BUILD)/cells/%.budget: cells/%.cdl cells/%.desc $(BUDGET_SRC)/budget.py $(BUILD)/sizing/sizing.md $(BUDGET_BIAS)
+	@mkdir -p $(@D)
+	$(PY3) $(BUDGET_SRC)/budget.py --cdl $< --desc cells/$*.desc $(BUDGET_ARGS) \
+	  --workdir $(BUILD)/budget/$(notdir $*) --out $@.tmp --check
+	@mv $@.tmp $@
+
+budget-check: $(BUDGET_FILES)
+	@for f in $^; do grep -E '^# (largest HBT|smallest output|pin )' $$f | sed "s|^#|$$(basename $$f):|"; done
+	@echo "budget-check: $(words $^) budgets written, every sanity bound holds"
+TEST_TARGETS += budget-check
+
+# Damaged copy: rg_latcht_1 with both load resistors twice as wide (half the resistance) must fail the swing bound.
+BUDGET_DMG := $(BUILD)/budget/damaged
+budget-damage-check: $(BUILD)/sizing/sizing.md
+	@mkdir -p $(BUDGET_DMG)
+	@$(PY3) -c 'import re,sys; print(re.sub(r"^(RL[12] .* w=)([0-9.]+)u", lambda m: m.group(1) + format(2 * float(m.group(2)), "g") + "u", open(sys.argv[1]).read(), flags=re.M), end="")' \
+	  cells/rg_latcht_1/rg_latcht_1.cdl > $(BUDGET_DMG)/rg_latcht_1.cdl
+	@! cmp -s $(BUDGET_DMG)/rg_latcht_1.cdl cells/rg_latcht_1/rg_latcht_1.cdl || { echo "budget-damage-check: damage not applied"; exit 1; }
+	@if $(PY3) $(BUDGET_SRC)/budget.py --cdl $(BUDGET_DMG)/rg_latcht_1.cdl --desc cells/rg_latcht_1/rg_latcht_1.desc \
+	  $(BUDGET_ARGS) --workdir $(BUDGET_DMG)/run --out $(BUDGET_DMG)/rg_latcht_1.budget --check > $(BUDGET_DMG)/log 2>&1; then \
+	  cat $(BUDGET_DMG)/log; echo "budget-damage-check: a halved load resistor was NOT caught"; exit 1; \
+	elif grep -q "FAIL output" $(BUDGET_DMG)/log; then grep "FAIL" $(BUDGET_DMG)/log; \
+	  echo "budget-damage-check: halved load resistor caught by the swing bound"; \
+	else cat $(BUDGET_DMG)/log; echo "budget-damage-check: failed, but not on the swing bound"; exit 1; fi
+TEST_TARGETS += budget-damage-check

@@ -9,7 +9,7 @@ current-budget bench (`bench/budget/`), the characterizer and the damage tests.
 | `cell` | the cell name (= GDS top cell, CDL subcircuit, Verilog module) |
 | `kind` | `latch`, `dff`, `comb`, `buffer`, `bias`, `term` |
 | `clock` | sequential cells: the clock pin (its pair from `pins`) |
-| `pins` | every CDL pin: `dir` (`input`, `output`, `bias`, `power`, `ground`); signal pins name their differential `pair` and `level`: `hbt` (high = VDD, low = VDD - swing) or `follower` (one emitter-follower shift below the hbt level) |
+| `pins` | every CDL pin: `dir` (`input`, `output`, `bias`, `power`, `ground`); signal pins name their differential `pair` and `level`: `hbt` (high = VDD, low = VDD - swing) or `follower` (one emitter-follower shift below the hbt level); optional `swing_mV` where the pin's driver swings other than the cell's `swing_mV` (clock pins: the MOS-input swing) |
 | `swing_mV` | stated single-ended swing at typ |
 | `fanout` | fanouts characterized |
 | `benches` | which benches apply: `logic`, `toggle`, `dc` |
