@@ -4,7 +4,10 @@
 #   make array CELL=x        3 x 3 abutment array (rows flipped), make drc-array CELL=x runs DRC on it
 #   make template CELL=x     template check (boundary, rails, VB track) against build/cells/x/x.access
 #   make damage-tests CELL=x damaged copies, each must be caught
-#   make check-x             all of the above for cell x
+#   make check-x             all of the above for cell x (developers; one kit DRC run per layout)
+#   make drc-sheet           CI: every cell, its array, stdcell rows, abutment pairs and the DRC-damaged
+#                            copies on ONE sheet, one kit DRC run, markers attributed by position
+#   make ci-check-x          CI: LVS, template and the LVS/template damage tests of cell x (DRC is on the sheet)
 # The cell build rule (build/cells/x/x.gds and .access) lives in mk/cells.mk.
 # Per-cell overrides: CDL_<cell>, DAMAGE_ARGS_<cell>_<kind>, TEMPLATE_ARGS_<cell>.
 
@@ -34,7 +37,7 @@ $(1)_GDS := $(BUILD)/cells/$(1)/$(1).gds
 $(1)_ACC := $(BUILD)/cells/$(1)/$(1).access
 $(1)_CDL := $$(or $$(CDL_$(1)),cells/$(1)/$(1).cdl)
 
-.PHONY: drc-$(1) lvs-$(1) array-$(1) drc-array-$(1) template-$(1) damage-tests-$(1) check-$(1)
+.PHONY: ci-check-$(1) drc-$(1) lvs-$(1) array-$(1) drc-array-$(1) template-$(1) damage-tests-$(1) check-$(1)
 drc-$(1): $$($(1)_B)/drc.ok
 lvs-$(1): $$($(1)_B)/lvs.ok
 array-$(1): $$($(1)_B)/array/$(1)_array.gds
@@ -43,6 +46,8 @@ template-$(1): $$($(1)_B)/template.ok
 damage-tests-$(1): $(foreach k,$(DAMAGE_KINDS),$$($(1)_B)/damage/$(k).ok)
 	@echo "damage tests $(1): all $(words $(DAMAGE_KINDS)) damages caught"
 	@cat $(foreach k,$(DAMAGE_KINDS),$$($(1)_B)/damage/$(k).ok)
+ci-check-$(1): lvs-$(1) template-$(1) $(if $(filter $(1),$(DAMAGE_CELLS)),$(foreach k,$(filter-out $(SHEET_DAMAGE_KINDS),$(DAMAGE_KINDS)),$$($(1)_B)/damage/$(k).ok))
+	@echo "ci-check-$(1): LVS, template$(if $(filter $(1),$(DAMAGE_CELLS)), and damage tests $(filter-out $(SHEET_DAMAGE_KINDS),$(DAMAGE_KINDS))) passed (DRC: drc-sheet)"
 check-$(1): drc-$(1) lvs-$(1) drc-array-$(1) template-$(1) $(if $(filter $(1),$(DAMAGE_CELLS)),damage-tests-$(1))
 	@echo "check-$(1): DRC, array DRC, LVS, template$(if $(filter $(1),$(DAMAGE_CELLS)), and damage tests) passed"
 
@@ -89,4 +94,35 @@ drc-array: drc-array-$(CELL)
 template: template-$(CELL)
 damage-tests: damage-tests-$(CELL)
 
-TEST_TARGETS += $(foreach c,$(CHECK_CELLS),check-$(c))
+# ---- DRC sheet (CI): one kit DRC run for every layout above, results attributed by position.
+# Damage kinds caught by DRC go on the sheet (with the rules that must fire); the others stay per cell.
+SHEET_DAMAGE_KINDS := spacing
+SHEET_RULES_spacing := M1.b,M2.b
+STDCELL_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+SHEET       := $(BUILD)/sheet
+SHEET_DMG   := $(foreach c,$(DAMAGE_CELLS),$(foreach k,$(SHEET_DAMAGE_KINDS),$(SHEET)/damaged/$(c)_$(k).gds))
+
+# $(call sheet_damage,cell,kind)
+define sheet_damage
+$(SHEET)/damaged/$(1)_$(2).gds: $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1).access $(CHK)/damage.py $(CHK_PY)
+	@mkdir -p $$(dir $$@)
+	$(KIT_PYTHON) $(CHK)/damage.py --kind $(2) --gds $(BUILD)/cells/$(1)/$(1).gds --cell $(1) --access $(BUILD)/cells/$(1)/$(1).access --out $$@ $$(DAMAGE_ARGS_$(1)_$(2)) > $$@.log
+endef
+$(foreach c,$(DAMAGE_CELLS),$(foreach k,$(SHEET_DAMAGE_KINDS),$(eval $(call sheet_damage,$(c),$(k)))))
+
+$(SHEET)/sheet.gds $(SHEET)/sheet.items &: $(foreach c,$(CHECK_CELLS),$(BUILD)/cells/$(c)/$(c).gds) $(SHEET_DMG) $(CHK)/drc_sheet.py
+	@mkdir -p $(SHEET)
+	$(KIT_PYTHON) $(CHK)/drc_sheet.py build --out $(SHEET)/sheet.gds --items $(SHEET)/sheet.items --stdcell-gds $(STDCELL_GDS) \
+	  $(foreach c,$(CHECK_CELLS),--cell $(c)=$(BUILD)/cells/$(c)/$(c).gds) \
+	  $(foreach c,$(DAMAGE_CELLS),$(foreach k,$(SHEET_DAMAGE_KINDS),--damaged $(c)_$(k)=$(SHEET)/damaged/$(c)_$(k).gds=$(SHEET_RULES_$(k))))
+
+.PHONY: drc-sheet
+drc-sheet: $(SHEET)/sheet.ok
+$(SHEET)/sheet.ok: $(SHEET)/sheet.gds $(SHEET)/sheet.items $(CHK)/drc.py $(CHK)/drc_sheet.py
+	@rm -f $@; mkdir -p $(SHEET)/tmp
+	rc=0; TMPDIR=$(abspath $(SHEET)/tmp) $(CHK)/drc.py --gds $< --top rg_drc_sheet --run-dir $(SHEET)/drc --mp $(DRC_MP) || rc=$$?; \
+	  test $$rc -le 1   # 1 = markers (the damaged copies must have some); 2 = the run itself failed
+	$(KIT_PYTHON) $(CHK)/drc_sheet.py judge --items $(SHEET)/sheet.items --run-dir $(SHEET)/drc --layout $<
+	@cp $(SHEET)/drc/sheet_report.txt $@
+
+TEST_TARGETS += drc-sheet $(foreach c,$(CHECK_CELLS),ci-check-$(c))

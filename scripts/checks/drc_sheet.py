@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+"""DRC sheet: many layouts in ONE kit DRC run, results attributed by position.
+
+The kit's run_drc.py costs about a minute per run whatever the layout size, so CI puts every
+layout it wants checked on one sheet:
+
+  build   drc_sheet.py build --out S.gds --items S.items --stdcell-gds G
+              --cell NAME=GDS ... [--damaged NAME=GDS=RULE[,RULE..] ...]
+          For every cell: the cell alone, its 3x3 array (every second row flipped, as
+          array.py), a flipped row of sg13g2_stdcell cells directly above and below it
+          (sharing its VDD/VSS rail edges); for every ordered pair of cells a != b: a and b
+          abutting side by side, and b flipped on top of a (sharing the VDD edge); every damaged
+          copy on its own.  Each item is a separate copy of its whole hierarchy (so a marker
+          in any sub-cell belongs to exactly one item), placed with a 10 um gap.
+          S.items lists 'item kind x0 y0 x1 y1 [expected rules]' (um).
+  judge   drc_sheet.py judge --items S.items --run-dir D --layout S.gds
+          Reads D/*.lyrdb; every marker is attributed to the item whose box holds it (a marker
+          in a sub-cell: to the item owning that sub-cell).  PASS only if every clean item has 0
+          markers, every damaged item has >=1 marker inside its box and a marker of each
+          expected rule, and no marker is left unattributed.  Writes D/sheet_report.txt.
+
+Run with /opt/eda/bin/python (klayout.db).
+"""
+import argparse, glob, os, re, sys
+import xml.etree.ElementTree as ET
+import klayout.db as db
+
+PRB = (189, 4)
+GAP_UM = 10.0
+ROW_H = 3.78          # only used to sanity-check the stdcell row height read from the kit GDS
+STD_ROW = ['sg13g2_dfrbp_1', 'sg13g2_inv_1', 'sg13g2_nand2_1', 'sg13g2_buf_1', 'sg13g2_tiehi',
+           'sg13g2_decap_4', 'sg13g2_fill_2']
+STD_FILL = 'sg13g2_fill_1'
+
+
+def boundary(ly, cell):
+    li = ly.find_layer(*PRB)
+    r = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
+    if r.is_empty():
+        sys.exit('drc_sheet.py: cell %s has no prBoundary (189/4)' % cell.name)
+    return r.bbox()
+
+
+class Sheet:
+    def __init__(self):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell('rg_drc_sheet')
+        self.items = []          # (name, kind, box(dbu), rules)
+        self.y = 0
+        self.src = {}            # path -> Layout
+
+    def load(self, path):
+        if path not in self.src:
+            ly = db.Layout()
+            ly.read(path)
+            if abs(ly.dbu - self.ly.dbu) > 1e-12:
+                sys.exit('drc_sheet.py: %s has dbu %g, the sheet uses %g' % (path, ly.dbu, self.ly.dbu))
+            self.src[path] = ly
+        return self.src[path]
+
+    def copy(self, path, name, item):
+        """A fresh copy of cell `name` of `path` (whole hierarchy) for this item."""
+        ly = self.load(path)
+        c = ly.cell(name)
+        if c is None:
+            sys.exit('drc_sheet.py: no cell %s in %s' % (name, path))
+        new = self.ly.create_cell('%s__%s' % (item, name))
+        new.copy_tree(c)
+        return new, boundary(ly, c)
+
+    def add(self, name, kind, parts, rules=''):
+        """parts: list of (cell, Trans); the item is placed at x=0, next free y."""
+        item = self.ly.create_cell('I_' + name)
+        for c, t in parts:
+            item.insert(db.CellInstArray(c.cell_index(), t))
+        bb = item.bbox()
+        dy = self.y - bb.bottom
+        self.top.insert(db.CellInstArray(item.cell_index(), db.Trans(-bb.left, dy)))
+        box = bb.moved(-bb.left, dy)
+        self.items.append((name, kind, box, rules))
+        self.y = box.top + round(GAP_UM / self.ly.dbu)
+
+    def std_row(self, item, std_gds, x0, width):
+        """Parts of one upright sg13g2_stdcell row from x0 over `width` (dbu), bottom edge at 0."""
+        parts, x, k = [], x0, 0
+        cache = {}
+        while True:
+            name = STD_ROW[k % len(STD_ROW)]
+            if name not in cache:
+                cache[name] = self.copy(std_gds, name, item)
+            c, b = cache[name]
+            if x + b.width() > x0 + width:
+                break
+            parts.append((c, db.Trans(0, False, x - b.left, -b.bottom)))
+            x += b.width(); k += 1
+        if STD_FILL not in cache:
+            cache[STD_FILL] = self.copy(std_gds, STD_FILL, item)
+        c, b = cache[STD_FILL]
+        while x + b.width() <= x0 + width:
+            parts.append((c, db.Trans(0, False, x - b.left, -b.bottom)))
+            x += b.width()
+        h = next(iter(cache.values()))[1].height() * self.ly.dbu
+        if abs(h - ROW_H) > 1e-6:
+            sys.exit('drc_sheet.py: sg13g2_stdcell row height %.3f, expected %.2f' % (h, ROW_H))
+        return parts
+
+
+def build(a):
+    sh = Sheet()
+    cells = []
+    for spec in a.cell:
+        name, path = spec.split('=', 1)
+        cells.append((name, path))
+    for name, path in cells:
+        it = 'solo_' + name
+        c, b = sh.copy(path, name, it)
+        sh.add(it, 'clean', [(c, db.Trans(0, False, 0, 0))])
+        it = 'array_' + name
+        c, b = sh.copy(path, name, it)
+        w, h = b.width(), b.height()
+        parts = []
+        for r in range(3):
+            for k in range(3):
+                if r % 2 == 0:
+                    t = db.Trans(0, False, k * w, r * h)
+                else:
+                    t = db.Trans(0, True, k * w, 2 * b.top + (r - 1) * h)
+                parts.append((c, t))
+        sh.add(it, 'clean', parts)
+        it = 'stdrows_' + name
+        c, b = sh.copy(path, name, it)
+        parts = [(c, db.Trans(0, False, 0, 0))]
+        parts += flip_rows(sh, it, a.stdcell_gds, b, b.top, above=True)
+        parts += flip_rows(sh, it, a.stdcell_gds, b, b.bottom, above=False)
+        sh.add(it, 'clean', parts)
+    for na, pa in cells:
+        for nb, pb in cells:
+            if na == nb:
+                continue
+            it = 'pair_%s_%s' % (na, nb)
+            ca, ba = sh.copy(pa, na, it)
+            cb, bb = sh.copy(pb, nb, it)
+            sh.add(it, 'clean', [(ca, db.Trans(0, False, 0, 0)),
+                                 (cb, db.Trans(0, False, ba.right - bb.left, ba.bottom - bb.bottom))])
+            it = 'stack_%s_%s' % (na, nb)
+            ca, ba = sh.copy(pa, na, it)
+            cb, bb = sh.copy(pb, nb, it)
+            # b flipped about x with its top (VDD) edge on a's top edge
+            sh.add(it, 'clean', [(ca, db.Trans(0, False, 0, 0)),
+                                 (cb, db.Trans(0, True, ba.left - bb.left, ba.top + bb.top))])
+    for spec in a.damaged or []:
+        f = spec.split('=')
+        if len(f) != 3:
+            sys.exit('drc_sheet.py: --damaged wants NAME=GDS=RULE[,RULE..], got %r' % spec)
+        name, path, rules = f
+        ly = sh.load(path)
+        tops = [c.name for c in ly.top_cells()]
+        if len(tops) != 1:
+            sys.exit('drc_sheet.py: %s must hold one top cell (has %s)' % (path, tops))
+        it = 'damaged_' + name
+        c, b = sh.copy(path, tops[0], it)
+        sh.add(it, 'damaged', [(c, db.Trans(0, False, 0, 0))], rules)
+    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(sh.top.cell_index())
+    sh.ly.write(a.out, opt)
+    with open(a.items, 'w') as f:
+        f.write('# DRC sheet %s: item kind x0 y0 x1 y1 [expected rules] (um)\n' % a.out)
+        for name, kind, box, rules in sh.items:
+            d = box.to_dtype(sh.ly.dbu)
+            f.write('%s %s %.3f %.3f %.3f %.3f %s\n' % (name, kind, d.left, d.bottom, d.right, d.top, rules))
+    print('drc sheet: %d items (%d damaged) -> %s' % (len(sh.items),
+          sum(1 for i in sh.items if i[1] == 'damaged'), a.out))
+
+
+def flip_rows(sh, it, std_gds, b, y, above):
+    """A row of kit cells flipped about x. above: its bottom edge (the kit's VDD) on y;
+    below: its top edge (the kit's VSS) on y."""
+    parts = []
+    row = sh.std_row(it + ('_up' if above else '_dn'), std_gds, b.left, b.width())
+    h = round(ROW_H / sh.ly.dbu)
+    for c, t in row:
+        # upright placement t puts the row in [0, h]; mirror about x and shift
+        dy = y + h if above else y
+        parts.append((c, db.Trans(0, True, t.disp.x, dy - t.disp.y)))
+    return parts
+
+
+# ----------------------------------------------------------------------------------------- judge
+
+NUM = r'-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?'
+PT = re.compile(r'(%s),(%s)' % (NUM, NUM))
+
+
+def marker_boxes(value_text):
+    pts = [(float(x), float(y)) for x, y in PT.findall(value_text)]
+    if not pts:
+        return None
+    xs, ys = [p[0] for p in pts], [p[1] for p in pts]
+    return db.DBox(min(xs), min(ys), max(xs), max(ys))
+
+
+def judge(a):
+    items = []
+    for n, line in enumerate(open(a.items), 1):
+        if line.startswith('#') or not line.strip():
+            continue
+        f = line.split()
+        if len(f) not in (6, 7):
+            sys.exit('%s:%d: expected item kind x0 y0 x1 y1 [rules]' % (a.items, n))
+        rules = f[6].split(',') if len(f) == 7 else []
+        items.append({'name': f[0], 'kind': f[1], 'box': db.DBox(*map(float, f[2:6])),
+                      'rules': rules, 'markers': {}})
+    by_name = {i['name']: i for i in items}
+    # owner item of every cell of the sheet
+    ly = db.Layout()
+    ly.read(a.layout)
+    owner = {}
+    for it in items:
+        c = ly.cell('I_' + it['name'])
+        if c is None:
+            sys.exit('judge: item cell I_%s missing from %s' % (it['name'], a.layout))
+        owner[c.name] = it['name']
+        for ci in c.called_cells():
+            owner[ly.cell(ci).name] = it['name']
+    dbs = glob.glob(os.path.join(a.run_dir, '*.lyrdb'))
+    if not dbs:
+        print('DRC sheet: ERROR no result database in %s' % a.run_dir)
+        return 2
+    unattributed = []
+    total = 0
+    for path in dbs:
+        root = ET.parse(path).getroot()
+        for m in root.findall('./items/item'):
+            total += 1
+            cat = (m.findtext('category') or '?').strip().strip("'")
+            cell = (m.findtext('cell') or '').strip().strip("'")
+            base = re.sub(r':\d+$', '', cell)
+            boxes = [marker_boxes(v.text or '') for v in m.findall('./values/value')]
+            boxes = [b for b in boxes if b is not None]
+            target = None
+            if base in owner:
+                target = owner[base]
+            else:
+                for it in items:
+                    if boxes and all(it['box'].enlarged(db.DVector(1, 1)).contains(b.p1) and
+                                     it['box'].enlarged(db.DVector(1, 1)).contains(b.p2) for b in boxes):
+                        target = it['name']
+                        break
+            if target is None:
+                unattributed.append('%s in %s at %s' % (cat, cell, boxes[:1]))
+                continue
+            mk = by_name[target]['markers']
+            mk[cat] = mk.get(cat, 0) + 1
+    bad = []
+    lines = []
+    for it in items:
+        n = sum(it['markers'].values())
+        desc = ', '.join('%s=%d' % kv for kv in sorted(it['markers'].items())) or 'none'
+        if it['kind'] == 'clean':
+            ok = n == 0
+            verdict = 'clean' if ok else 'FAIL %d marker(s): %s' % (n, desc)
+        else:
+            missing = [r for r in it['rules'] if r not in it['markers']]
+            ok = n >= 1 and not missing
+            verdict = ('caught (%s)' % desc) if ok else \
+                'NOT CAUGHT (markers: %s; expected rule(s) missing: %s)' % (desc, ','.join(missing) or '-')
+        if not ok:
+            bad.append(it['name'])
+        lines.append('%-7s %-48s %s' % (it['kind'], it['name'], verdict))
+    for u in unattributed:
+        lines.append('UNATTRIBUTED marker: %s' % u)
+    head = 'DRC sheet %s: %d items, %d markers, %d unattributed, %d item(s) failing' % (
+        os.path.relpath(a.layout), len(items), total, len(unattributed), len(bad))
+    report = os.path.join(a.run_dir, 'sheet_report.txt')
+    with open(report, 'w') as f:
+        f.write(head + '\n' + '\n'.join(lines) + '\n')
+    print('\n'.join(lines))
+    if bad or unattributed:
+        print(head + ': FAIL (%s)' % ', '.join(bad + (['unattributed'] if unattributed else [])))
+        return 1
+    print(head + ': PASS')
+    return 0
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    sub = ap.add_subparsers(dest='cmd', required=True)
+    b = sub.add_parser('build')
+    b.add_argument('--out', required=True)
+    b.add_argument('--items', required=True)
+    b.add_argument('--stdcell-gds', required=True)
+    b.add_argument('--cell', action='append', required=True)
+    b.add_argument('--damaged', action='append')
+    j = sub.add_parser('judge')
+    j.add_argument('--items', required=True)
+    j.add_argument('--run-dir', required=True)
+    j.add_argument('--layout', required=True)
+    a = ap.parse_args()
+    sys.exit(build(a) if a.cmd == 'build' else judge(a))
+
+
+if __name__ == '__main__':
+    main()
