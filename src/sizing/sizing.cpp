@@ -512,6 +512,7 @@ std::string budget_csv(const Inputs& in, const Design& d) {
     << "supply_tolerance," << fmt("%.3f", d.choices.supply_tolerance) << "\n"
     << "vce_limit," << fmt("%.3f", d.choices.vce_limit) << "\n"
     << "vgs_limit," << fmt("%.3f", d.choices.vgs_limit) << "\n"
+    << "icmax_ma," << fmt("%.3f", d.choices.icmax_ma) << "\n"
     << "mos_vt," << fmt("%.3f", in.level("mos_vt", "typ")) << "\n";
   for (const auto& [corner, f] : d.choices.pair_current_factor)
     o << "pair_current_factor_" << corner << "," << fmt("%.3f", f) << "\n";

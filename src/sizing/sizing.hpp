@@ -44,6 +44,7 @@ struct DesignChoices {
   double hbt_swing_factor = 1.25;  // swing over the measured 98 % switching swing of an HBT pair
   double vce_limit = 1.6;          // npn13G2 BVceo target (model vce_max)
   double vce_min_rating = 1.4;     // BVceo minimum
+  double icmax_ma = 3.5;           // npn13G2 ICMAX per Nx=1 emitter, 0.07 x 0.9 um2 (SG13G2_os_process_spec 3.1)
   double vce_design_margin = 0.20; // kept below vce_limit by the emitter followers
   double tail_knee_target = 0.40;  // largest tail saturation knee accepted (V, slow corner)
   double supply_tolerance = 0.10;

@@ -76,6 +76,11 @@ int main() {
   expect(near(find(d3, "rg_latcht_1", "latch").mos.w_um, 2 * a0.mos.w_um, 0.05), "latch clock pair W doubles with the pair table");
   expect(near(a0.mos.w_um, a0.i_tail_ma / d0.j_pair, 0.03), "latch clock pair W = I_tail / J_pair");
   expect(near(x0.mos.w_um, x0.i_tail_ma / d0.j_pair, 0.03), "XOR pair W = I_tail / J_pair");
+  // the HBT current rating reaches the benches through budget.csv
+  expect(budget_csv(base, d0).find("\nicmax_ma,3.500\n") != std::string::npos, "budget.csv carries icmax_ma");
+  Design dc = d0;
+  dc.choices.icmax_ma = 2.0;
+  expect(budget_csv(base, dc).find("\nicmax_ma,2.000\n") != std::string::npos, "budget.csv icmax_ma follows the choice");
   // a damaged input is an error, not a size
   Inputs bad = base;
   bad.tail.clear();
