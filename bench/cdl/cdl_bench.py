@@ -1,0 +1,495 @@
+#!/usr/bin/env python3
+"""Schematic-level sanity bench of a cell's hand CDL (issue 11, phase A), driven by the cell description.
+
+Everything is read, nothing typed in: devices from cells/<c>/<c>.cdl, pins, levels, input swings, the clock
+and the stated output swing from cells/<c>/<c>.desc, function from cells/<c>/<c>.v (Icarus), supply, VB
+reference, limits (BVceo vce_limit, ICMAX icmax_ma per emitter) from `make size` (build/sizing/budget.csv,
+sizes.csv), the next stage's switching swing from bench/ft/results/levels.csv.
+
+Deck (one ngspice process per corner, typ / slow / fast):
+  * VDD from the budget (slow x 0.9, fast x 1.1); VB from a copy of rg_bias_1 (reference resistor + diode nMOS,
+    sizes.csv) shared by the cell and its loads;
+  * the cell flattened at top level (its devices as the kit's model subcircuits), a 0 V source in every HBT
+    collector (its current);
+  * inputs: ideal differential CML sources, high VDD, low VDD - swing (pin swing_mV), one Vbe lower for
+    `level: follower`, EDGE ramps; the clock pin a square wave of period T, high in the first half;
+    every other input a fixed pseudo-random bit sequence changing at T/4 and 3T/4;
+  * each output pair loaded by FANOUT 1x HBT pairs (the latch with tail's data pair, its tail at VB, its
+    loads to VDD): the data input of a 1x CML stage.
+Samples: the differential output T/16 before each clock edge (both halves); |V| below 25 % of the stated
+swing counts as 'x'. The same events drive the Verilog model under Icarus; samples after WARMUP periods must
+be equal.
+Checks (FAIL lines, exit 3): bits equal the Verilog model; single-ended swing of every output (mean high minus
+mean low level over the samples) >= 90 % of the stated swing at typ and >= the slow corner's HBT switching
+swing (levels.csv hbt_switch_swing) at slow and fast; every HBT's Vce < vce_limit over the whole transient;
+every HBT's collector current, averaged over each half clock period, <= icmax_ma x Nx.
+Damage (--damage): `swap-clock` exchanges the clock pins of the cell under test (a check must fail);
+`halve-load` halves the resistance of the first load resistor on an output (the swing check must fail).
+  cdl_bench.py --cell rg_dff_1 --out build/cdlbench/rg_dff_1 [--corners typ slow fast] [--jobs 2]
+"""
+import argparse
+import concurrent.futures
+import csv
+import json
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+
+import yaml
+
+CORNERS = {  # name: (mos, hbt, res, temp, supply factor)
+    "typ": ("mos_tt", "hbt_typ", "res_typ", 27, 1.0),
+    "slow": ("mos_ss", "hbt_wcs", "res_wcs", 85, 0.9),
+    "fast": ("mos_ff", "hbt_bcs", "res_bcs", 27, 1.1),
+}
+PERIOD = 200e-12   # clock period T (5 GHz): a function check, not a speed figure
+EDGE = 20e-12      # 0-100 % ramp of the ideal sources
+N_PERIODS = 24
+WARMUP = 2         # periods before the first compared sample
+STEP = 0.5e-12
+SEED = 11
+X_FRACTION = 0.25  # |differential sample| below this fraction of the stated swing is 'x'
+TYP_SWING_FRACTION = 0.90
+
+
+# ------------------------------------------------------------------ inputs
+def logical_lines(path):
+    out = []
+    for raw in open(path):
+        line = raw.rstrip("\n")
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def read_cdl(path, cell):
+    """Pins and devices of .SUBCKT cell: [(name, kind, nodes, params)] with params lower-cased."""
+    pins, devs, inside = None, [], False
+    for n, line in enumerate(logical_lines(path), 1):
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].upper() == ".SUBCKT":
+            inside = t[1] == cell
+            if inside:
+                pins = t[2:]
+            continue
+        if t[0].upper() == ".ENDS":
+            inside = False
+            continue
+        if not inside:
+            continue
+        params = {k.lower(): v for k, v in (x.split("=", 1) for x in t[1:] if "=" in x)}
+        nodes = [x for x in t[1:] if "=" not in x]
+        letter = t[0][0].upper()
+        want = {"M": 5, "Q": 5, "R": 4}.get(letter)
+        if want is None or len(nodes) != want:
+            sys.exit(f"{path}:{n}: device {t[0]}: expected {want} nodes and a model, got {' '.join(nodes)}")
+        devs.append((t[0], nodes[-1], nodes[:-1], params))
+    if pins is None:
+        sys.exit(f"{path}: no .SUBCKT {cell}")
+    return pins, devs
+
+
+def read_desc(path):
+    d = yaml.safe_load(open(path))
+    for key in ("cell", "kind", "pins", "swing_mV"):
+        if key not in d:
+            sys.exit(f"{path}: key '{key}' missing")
+    return d
+
+
+def read_csv_rows(path):
+    return list(csv.DictReader(open(path)))
+
+
+def si(v):
+    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", v)
+    if not m:
+        raise ValueError(v)
+    mult = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(m.group(1)) * mult[m.group(2).lower()]
+
+
+# ------------------------------------------------------------------ deck
+def instance(prefix, name, model, nodes, params, netmap):
+    """One CDL device as the kit's model subcircuit. Returns (lines, hbt record or None)."""
+    nn = [netmap(x) for x in nodes]
+    p = dict(params)
+    m = p.pop("m", "1")
+    mult = "" if float(m) == 1 else f" m={m}"
+    if model == "npn13G2":
+        nx = int(p.get("nx", "1"))
+        cint = f"{nn[0]}_{prefix}{name}_ic"
+        return ([f"V{prefix}{name}_ic {nn[0]} {cint} 0",
+                 f"X{prefix}{name} {cint} {nn[1]} {nn[2]} {nn[3]} npn13G2 Nx={nx}{mult}"],
+                {"name": prefix + name, "c": nn[0], "b": nn[1], "e": nn[2], "nx": nx * int(float(m)),
+                 "isrc": f"V{prefix}{name}_ic"})
+    if model == "sg13_lv_nmos":
+        w, l, ng = p["w"], p["l"], p.get("ng", "1")
+        return [f"X{prefix}{name} {' '.join(nn)} sg13_lv_nmos w={w} l={l} ng={ng}{mult}"], None
+    if model in ("rppd", "rsil", "rhigh"):
+        return [f"X{prefix}{name} {' '.join(nn)} {model} w={p['w']} l={p['l']}{mult}"], None
+    sys.exit(f"cdl_bench: device {name}: model {model} not known to the bench")
+
+
+def pwl(times_vals):
+    pts = []
+    for t, v in times_vals:
+        pts.append(f"{t * 1e12:.3f}p {v:.4f}")
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def stimulus(desc):
+    """Logical events: clock (t, value) list and, per data input, (t, value) list; sample times."""
+    clock = desc.get("clock")
+    rnd = random.Random(SEED)
+    data_pins = [p for p, d in desc["pins"].items() if d["dir"] == "input" and p != clock]
+    events = {p: [] for p in data_pins}
+    for p in data_pins:
+        v = rnd.randint(0, 1)
+        events[p].append((0.0, v))
+        for k in range(N_PERIODS):
+            for frac in (0.25, 0.75):
+                v = rnd.randint(0, 1)
+                events[p].append(((k + frac) * PERIOD, v))
+    ck = []
+    if clock:
+        for k in range(N_PERIODS):
+            ck += [(k * PERIOD, 1), ((k + 0.5) * PERIOD, 0)]
+    samples = []
+    for k in range(N_PERIODS):
+        for frac in (0.5, 1.0):
+            samples.append((k + frac) * PERIOD - PERIOD / 16)
+    return clock, ck, events, samples
+
+
+def source_wave(evs, hi, lo):
+    """PWL of a logical event list (ramps of EDGE centred on each event time after the first)."""
+    pts = [(0.0, hi if evs[0][1] else lo)]
+    cur = evs[0][1]
+    for t, v in evs[1:]:
+        if v == cur:
+            continue
+        t0 = t - EDGE / 2
+        pts += [(t0, hi if cur else lo), (t0 + EDGE, hi if v else lo)]
+        cur = v
+    return pts
+
+
+def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage):
+    mos, hbt, rlib, temp, fac = CORNERS[corner]
+    vdd = budget["vdd"] * fac
+    bias = sizes[("rg_bias_1", "mirror reference")]
+    rx = sizes[("rg_latcht_1", "latch")]  # the 1x HBT input of the load
+    lines = [f"* cdl bench {cell} at {corner}", f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}",
+             f".lib cornerRES.lib {rlib}", f".temp {temp}", f"vsup vddsrc 0 {vdd:.4f}",
+             "vsrc vddsrc vdd 0", "vmeas vdd vdd_dut 0",
+             f"Xref vdd vbn 0 {bias['extra_kind']} w={bias['extra_w_um']}u l={bias['extra_l_um']}u",
+             f"Xmref vbn vbn 0 0 sg13_lv_nmos w={bias['tail_w_um']}u l={bias['tail_l_um']}u ng={bias['tail_ng']}"]
+    clock, ck, events, samples = stimulus(desc)
+    pinmap = {"VDD": "vdd_dut", "VSS": "0", "VB": "vbn"}  # the cell's own VDD pin: its supply current
+    dirs = desc["pins"]
+    pairs = {}
+    for p, d in dirs.items():
+        if d["dir"] in ("input", "output"):
+            if "pair" not in d:
+                sys.exit(f"cdl_bench: pin {p}: no pair in the description")
+            pairs[p] = d["pair"]
+    for pin in pins:
+        if pin not in pinmap:
+            pinmap[pin] = "p_" + pin.lower()
+    named = set(pins)
+    for p, q in pairs.items():
+        if p not in named or q not in named:
+            sys.exit(f"cdl_bench: pin {p}/{q} of the description is not a pin of the CDL")
+    dutmap = dict(pinmap)
+    if damage == "swap-clock":  # the cell's clock pins exchanged: its latches see the other phase
+        c, cn = clock, pairs[clock]
+        dutmap[c], dutmap[cn] = pinmap[cn], pinmap[c]
+    netmap_dut = lambda n: dutmap.get(n, "n_" + n.lower())  # noqa: E731
+    hbts = []
+    damaged_load = None
+    outputs = [p for p, d in dirs.items() if d["dir"] == "output"]
+    for name, model, nodes, params in devs:
+        params = dict(params)
+        if damage == "halve-load" and damaged_load is None and model in ("rppd", "rsil") \
+                and any(n in outputs for n in nodes):
+            params["w"] = f"{2 * si(params['w']) * 1e6:.3f}u"
+            damaged_load = name
+        ls, h = instance("d", name, model, nodes, params, netmap_dut)
+        lines += ls
+        if h:
+            hbts.append(h)
+    if damage == "halve-load" and damaged_load is None:
+        sys.exit("cdl_bench: no load resistor on an output to damage")
+    # inputs
+    for p, d in dirs.items():
+        if d["dir"] != "input":
+            continue
+        sw = float(d.get("swing_mV", desc["swing_mV"])) / 1e3
+        shift = levels[("hbt_vbe_balanced", "typ")] if d.get("level") == "follower" else 0.0
+        hi, lo = vdd - shift, vdd - shift - sw
+        evs = ck if p == clock else events[p]
+        lines.append(f"vin_{p.lower()} {pinmap[p]} 0 {pwl(source_wave(evs, hi, lo))}")
+        inv = [(t, 1 - v) for t, v in evs]
+        q = pairs[p]
+        lines.append(f"vin_{q.lower()} {pinmap[q]} 0 {pwl(source_wave(inv, hi, lo))}")
+    # loads: fanout x 1x HBT pair with its tail and loads
+    for p in outputs:
+        q = pairs[p]
+        for k in range(fanout):
+            tag = f"{p.lower()}{k}"
+            lines += [f"Xl{tag}a l{tag}cn {pinmap[p]} l{tag}e 0 npn13G2 Nx={rx['nx']}",
+                      f"Xl{tag}b l{tag}c {pinmap[q]} l{tag}e 0 npn13G2 Nx={rx['nx']}",
+                      f"Xl{tag}t l{tag}e vbn 0 0 sg13_lv_nmos w={rx['tail_w_um']}u l={rx['tail_l_um']}u ng={rx['tail_ng']}",
+                      f"Xl{tag}r1 vdd l{tag}c 0 {rx['rl_kind']} w={rx['rl_w_um']}u l={rx['rl_l_um']}u",
+                      f"Xl{tag}r2 vdd l{tag}cn 0 {rx['rl_kind']} w={rx['rl_w_um']}u l={rx['rl_l_um']}u"]
+    vecs = ["i(vmeas)"] + [f"v({pinmap[p]})" for p in outputs] + [f"v({pinmap[pairs[p]]})" for p in outputs]
+    vecs += [f"v({pinmap[p]})" for p, d in dirs.items() if d["dir"] == "input"]
+    for h in hbts:
+        vecs += [f"v({h['c']})" if h['c'] != "0" else "0", f"v({h['e']})" if h['e'] != "0" else "0",
+                 f"i({h['isrc']})"]
+    t_end = N_PERIODS * PERIOD
+    lines += [".option method=gear", ".control", "set noaskquit", "set num_threads=1", "set wr_singlescale",
+              f"tran {STEP * 1e12:.3f}p {t_end * 1e12:.1f}p 0 {STEP * 1e12:.3f}p",
+              "wrdata out.dat " + " ".join(vecs), ".endc", ".end"]
+    info = {"vdd": vdd, "outputs": outputs, "pairs": pairs, "pinmap": pinmap, "hbts": hbts, "samples": samples,
+            "clock": clock, "ck": ck, "events": events, "vecs": vecs, "damaged_load": damaged_load}
+    return "\n".join(lines) + "\n", info
+
+
+def run_deck(task):
+    d, deck, spiceinit = task
+    os.makedirs(d, exist_ok=True)
+    shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
+    open(os.path.join(d, "deck.cir"), "w").write(deck)
+    if os.path.exists(os.path.join(d, "out.dat")):
+        os.remove(os.path.join(d, "out.dat"))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, env=env, capture_output=True, text=True)
+    open(os.path.join(d, "ngspice.log"), "w").write(p.stdout + p.stderr)
+    return p.returncode
+
+
+def load_dat(path):
+    rows = []
+    for line in open(path):
+        t = line.split()
+        if not t:
+            continue
+        try:
+            rows.append([float(x) for x in t])
+        except ValueError:
+            continue
+    return rows
+
+
+def interp(ts, ys, t):
+    lo, hi = 0, len(ts) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if ts[mid] <= t:
+            lo = mid
+        else:
+            hi = mid
+    if ts[hi] == ts[lo]:
+        return ys[lo]
+    return ys[lo] + (ys[hi] - ys[lo]) * (t - ts[lo]) / (ts[hi] - ts[lo])
+
+
+# ------------------------------------------------------------------ Verilog reference
+def verilog_bits(cell, model, desc, info, work):
+    """Drive the Verilog model with the same logical events; its first output sampled at the sample times."""
+    os.makedirs(work, exist_ok=True)
+    clock, ck, events = info["clock"], info["ck"], info["events"]
+    pairs, outputs = info["pairs"], info["outputs"]
+    ins = [p for p, d in desc["pins"].items() if d["dir"] == "input"]
+    evs = []
+    for p in ins:
+        src = ck if p == clock else events[p]
+        for t, v in src:
+            evs.append((t, p, v))
+    evs.sort(key=lambda e: (e[0], e[1]))
+    out = outputs[0]
+    tb = ["`timescale 1ps / 1ps", "module tb;"]
+    for p in ins:
+        tb.append(f"  reg r_{p} = 1'b0;")
+    tb.append(f"  wire {', '.join(outputs + [pairs[o] for o in outputs])};")
+    conns = []
+    for p in ins:
+        conns += [f".{p}(r_{p})", f".{pairs[p]}(~r_{p})"]
+    for o in outputs:
+        conns += [f".{o}({o})", f".{pairs[o]}({pairs[o]})"]
+    tb.append(f"  {cell} dut ({', '.join(conns)});")
+    tb.append("  integer f;")
+    tb.append("  initial begin")
+    tb.append('    f = $fopen("vbits.txt", "w");')
+    timeline = [(t, "e", p, v) for t, p, v in evs] + [(t, "s", None, None) for t in info["samples"]]
+    timeline.sort(key=lambda e: (e[0], e[1]))
+    now = 0
+    for t, k, p, v in timeline:
+        tp = int(round(t * 1e12))
+        if tp > now:
+            tb.append(f"    #{tp - now};")
+            now = tp
+        if k == "e":
+            tb.append(f"    r_{p} = 1'b{v};")
+        else:
+            o, on = out, pairs[out]
+            tb.append(f"    #0 $fwrite(f, \"%b\\n\", ({o} === 1'b1 && {on} === 1'b0) ? 1'b1 : "
+                      f"({o} === 1'b0 && {on} === 1'b1) ? 1'b0 : 1'bx);")
+    tb += ["    $fclose(f);", "    $finish;", "  end", "endmodule"]
+    open(os.path.join(work, "tb.v"), "w").write("\n".join(tb) + "\n")
+    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(work, "tb.vvp"), os.path.join(work, "tb.v"),
+                    os.path.abspath(model)], check=True)
+    subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, check=True, capture_output=True)
+    return "".join(ln.strip() for ln in open(os.path.join(work, "vbits.txt")) if ln.strip())
+
+
+# ------------------------------------------------------------------ checks
+def evaluate(cell, desc, corner, info, rows, budget, levels, vbits):
+    msgs, res = [], {"corner": corner}
+    ts = [r[0] for r in rows]
+    col = {v: i + 1 for i, v in enumerate(info["vecs"])}
+    series = lambda v: [r[col[v]] for r in rows] if v in col else [0.0] * len(rows)  # noqa: E731
+    stated = float(desc["swing_mV"]) / 1e3
+    pm = info["pinmap"]
+    res["supply_ma"] = -sum(series("i(vmeas)")) / len(rows) * 1e3 if rows else 0.0
+    res["supply_ma"] = abs(res["supply_ma"])
+    first = WARMUP * 2
+    for o in info["outputs"]:
+        vp, vn = series(f"v({pm[o]})"), series(f"v({pm[info['pairs'][o]]})")
+        bits, hi_p, lo_p, hi_n, lo_n = "", [], [], [], []
+        for t in info["samples"]:
+            a, b = interp(ts, vp, t), interp(ts, vn, t)
+            dv = a - b
+            if abs(dv) < X_FRACTION * stated:
+                bits += "x"
+            elif dv > 0:
+                bits += "1"
+                hi_p.append(a)
+                lo_n.append(b)
+            else:
+                bits += "0"
+                lo_p.append(a)
+                hi_n.append(b)
+        res.setdefault("bits", {})[o] = bits
+        for name, hi, lo in ((o, hi_p, lo_p), (info["pairs"][o], hi_n, lo_n)):
+            sw = (sum(hi) / len(hi) - sum(lo) / len(lo)) if hi and lo else 0.0
+            res.setdefault("swing_mv", {})[name] = round(sw * 1e3, 1)
+            need = TYP_SWING_FRACTION * stated if corner == "typ" else levels[("hbt_switch_swing", "slow")]
+            res.setdefault("swing_need_mv", {})[name] = round(need * 1e3, 1)
+            if sw < need:
+                msgs.append(f"FAIL {cell} {corner}: swing of {name} {sw * 1e3:.0f} mV < {need * 1e3:.0f} mV")
+    o = info["outputs"][0]
+    sb = res["bits"][o]
+    diff = [i for i in range(first, len(sb)) if sb[i] != vbits[i]]
+    res["bits_compared"] = len(sb) - first
+    res["bits_differing"] = len(diff)
+    res["spice_bits"], res["verilog_bits"] = sb, vbits
+    if diff:
+        msgs.append(f"FAIL {cell} {corner}: {len(diff)} of {len(sb) - first} sampled bits differ from the "
+                    f"Verilog model (first at {info['samples'][diff[0]] * 1e12:.0f} ps: spice {sb[diff[0]]}, "
+                    f"verilog {vbits[diff[0]]})")
+    # HBT Vce over the whole run, collector current averaged per half period
+    half = PERIOD / 2
+    worst_vce, worst_i = (0.0, ""), (0.0, "")
+    for h in info["hbts"]:
+        vc = series(f"v({h['c']})") if h["c"] != "0" else [0.0] * len(rows)
+        ve = series(f"v({h['e']})") if h["e"] != "0" else [0.0] * len(rows)
+        ic = series(f"i({h['isrc']})")
+        vce = max(c - e for c, e in zip(vc, ve))
+        if vce > worst_vce[0]:
+            worst_vce = (vce, h["name"])
+        if vce >= budget["vce_limit"]:
+            msgs.append(f"FAIL {cell} {corner}: {h['name']} Vce {vce:.3f} V >= {budget['vce_limit']:.2f} V")
+        best = 0.0
+        k = 0
+        while (k + 1) * half <= ts[-1] + 1e-15:
+            s, e = k * half, (k + 1) * half
+            idx = [i for i, t in enumerate(ts) if s <= t < e]
+            if len(idx) > 1:
+                area = sum((ts[i + 1] - ts[i]) * (ic[i] + ic[i + 1]) / 2 for i in idx[:-1])
+                best = max(best, area / (ts[idx[-1]] - ts[idx[0]]))
+            k += 1
+        lim = budget["icmax_ma"] * h["nx"] / 1e3
+        if best / h["nx"] > worst_i[0]:
+            worst_i = (best / h["nx"], h["name"])
+        if best > lim:
+            msgs.append(f"FAIL {cell} {corner}: {h['name']} collector current {best * 1e3:.2f} mA > ICMAX "
+                        f"{budget['icmax_ma']:.2f} mA x Nx={h['nx']}")
+    res["vce_max"] = {"value": round(worst_vce[0], 3), "device": worst_vce[1]}
+    res["ic_max_per_emitter_ma"] = {"value": round(worst_i[0] * 1e3, 2), "device": worst_i[1]}
+    return msgs, res
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--cells-dir", default="cells")
+    ap.add_argument("--sizing", default="build/sizing")
+    ap.add_argument("--levels", default="bench/ft/results/levels.csv")
+    ap.add_argument("--spiceinit", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                                        "ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--corners", nargs="+", default=list(CORNERS))
+    ap.add_argument("--fanout", type=int, default=1)
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--model", default=None, help="Verilog model (default cells/<c>/<c>.v)")
+    ap.add_argument("--damage", choices=["swap-clock", "halve-load"], default=None)
+    a = ap.parse_args()
+    cdir = os.path.join(a.cells_dir, a.cell)
+    desc = read_desc(os.path.join(cdir, a.cell + ".desc"))
+    pins, devs = read_cdl(os.path.join(cdir, a.cell + ".cdl"), a.cell)
+    sizes = {(r["cell"], r["stage"]): r for r in read_csv_rows(os.path.join(a.sizing, "sizes.csv"))}
+    budget = {r["name"]: float(r["value"]) for r in read_csv_rows(os.path.join(a.sizing, "budget.csv"))}
+    for key in ("vdd", "vce_limit", "icmax_ma"):
+        if key not in budget:
+            sys.exit(f"cdl_bench: {a.sizing}/budget.csv has no {key} (make size)")
+    levels = {(r["name"], r["corner"]): float(r["value"]) for r in read_csv_rows(a.levels)}
+    if a.damage == "swap-clock" and not desc.get("clock"):
+        sys.exit("cdl_bench: swap-clock on a cell without a clock")
+    os.makedirs(a.out, exist_ok=True)
+    tasks, infos = [], {}
+    for c in a.corners:
+        deck, info = build(a.cell, desc, pins, devs, c, sizes, budget, levels, a.fanout, a.damage)
+        d = os.path.join(a.out, c)
+        tasks.append((d, deck, a.spiceinit))
+        infos[c] = (d, info)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        rcs = list(ex.map(run_deck, tasks))
+    any_info = next(iter(infos.values()))[1]
+    vbits = verilog_bits(a.cell, a.model or os.path.join(cdir, a.cell + ".v"), desc, any_info,
+                         os.path.join(a.out, "verilog"))
+    bad, results = 0, []
+    for (c, (d, info)), rc in zip(infos.items(), rcs):
+        dat = os.path.join(d, "out.dat")
+        if rc != 0 or not os.path.exists(dat):
+            print(f"FAIL {a.cell} {c}: ngspice failed (see {d}/ngspice.log)")
+            bad += 1
+            continue
+        msgs, res = evaluate(a.cell, desc, c, info, load_dat(dat), budget, levels, vbits)
+        res["fanout"] = a.fanout
+        results.append(res)
+        sw = ", ".join(f"{k} {v:.0f}" for k, v in res["swing_mv"].items())
+        print(f"{a.cell} {c} FO{a.fanout}: supply {res['supply_ma']:.2f} mA; swing (mV) {sw}; "
+              f"bits {res['bits_compared'] - res['bits_differing']}/{res['bits_compared']} equal; "
+              f"max Vce {res['vce_max']['value']:.3f} V ({res['vce_max']['device']}); "
+              f"max Ic/emitter {res['ic_max_per_emitter_ma']['value']:.2f} mA ({res['ic_max_per_emitter_ma']['device']})")
+        for m in msgs:
+            print(m)
+        bad += bool(msgs)
+    json.dump(results, open(os.path.join(a.out, "result.json"), "w"), indent=1)
+    print(f"cdl bench {a.cell}{' (damage ' + a.damage + ')' if a.damage else ''}: "
+          f"{'FAIL' if bad else 'pass'} ({len(results)} corners simulated)")
+    return 3 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

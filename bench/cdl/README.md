@@ -1,0 +1,21 @@
+# Schematic-level bench of a cell's hand CDL (issue 11, phase A)
+
+`make cdl-bench CELL=x` (after `make size`) simulates `cells/x/x.cdl` in ngspice with the kit's models at
+typ (mos_tt, hbt_typ, res_typ, 27 C, VDD), slow (mos_ss, hbt_wcs, res_wcs, 85 C, VDD - 10 %) and fast
+(mos_ff, hbt_bcs, res_bcs, 27 C, VDD + 10 %), one ngspice process per corner (`CDL_BENCH_JOBS`, default 3).
+It is the same code for every cell: pins, levels, input swings (`swing_mV` of an input pin), the clock and the
+stated output swing come from `cells/x/x.desc`; function from `cells/x/x.v`; supply, VB reference copy,
+`vce_limit` and `icmax_ma` from `build/sizing/budget.csv` / `sizes.csv`; the HBT switching swing from
+`bench/ft/results/levels.csv`. Details and the exact checks are in the docstring of `cdl_bench.py`.
+
+Setting: ideal CML sources with 20 ps ramps, clock period 200 ps (a function check, not a speed figure), data
+changing at T/4 and 3T/4 from a fixed seed, each output loaded by one 1x HBT pair (FO1). Samples T/16 before
+each clock edge; the same events drive the Verilog model under Icarus; samples after 2 periods compared.
+
+Checks (exit 3): sampled bits equal to the Verilog model; single-ended swing >= 90 % of the stated swing at
+typ and >= the slow HBT switching swing at slow and fast; every HBT Vce < vce_limit over the transient; every
+HBT's collector current averaged over each half clock period <= icmax_ma x Nx (the kit's ICMAX per emitter).
+Results: `build/cdlbench/x/result.json`, decks and `out.dat` per corner.
+
+`make cdl-bench-damage CELL=x`: the cell's clock pins swapped (sequential cells) must fail the bit comparison,
+one output load resistor halved must fail the swing check; either damage passing is an error.
