@@ -6,6 +6,9 @@
 *   Loop: VB up -> MR pulls D down -> QX conducts less -> more of RH's current goes into the diode QH ->
 *   its mirror QY (x4) pulls VB down. VB is the only high-impedance node (dominant pole; the tails' gates
 *   load it), so the loop is stable with one cell or many.
+* RS takes a nearly constant current (one Vbe over RS) out of RH's: QX's current then grows faster with VDD
+*   than QO's, so I(MR) falls slightly with VDD (about -1 % for +10 %). This cancels part of the tails' own
+*   rise with VDD (their drain voltage follows VDD: +0.3 V gives about +3 %).
 * Start-up: with VB = 0, MR is off, D rises to V(O), QX takes all of RH's current, QH/QY are off and RJ
 *   pulls VB up: no zero-current state (checked at every corner by bench/bias).
 * Every device sits within one Vbe of VSS: HBT Vce <= 0.8 V, nMOS Vgs = VB < 1 V at any VDD.
@@ -17,7 +20,8 @@ QO O O VSS VSS npn13G2 Nx=8 le=0.9u we=0.07u m=1
 RA O D VSS rppd w=2u l=1.5u m=1
 MR D VB VSS VSS sg13_lv_nmos W=4u L=0.5u ng=2 m=1
 QX H D VSS VSS npn13G2 Nx=10 le=0.9u we=0.07u m=1
-RH VDD H VSS rppd w=0.5u l=15.5u m=1
+RH VDD H VSS rppd w=1u l=19u m=1
+RS H VSS VSS rppd w=0.5u l=10u m=1
 QH H H VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QY VB H VSS VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
 RJ VDD VB VSS rppd w=1u l=16.5u m=1
