@@ -2,8 +2,8 @@
 # with a substrate tie so the resistors' substrate is VSS.
 cell rg_term50_1
 width 91
-pin P   input Metal2 50 6
-pin N   input Metal2 53 6
+pin P   input Metal2 44 6
+pin N   input Metal2 58 6
 pin VDD power
 pin VSS ground
 device RP rppd w=20u l=3.62u at 26 18

@@ -186,6 +186,12 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
         weak.push_back("net " + a.net + ": terminal " + a.device + "." + a.terminal + " carries at most " + milliamps(most) + " mA (" + what +
                        "), budget " + milliamps(found->second) + " mA");
     }
+    for (const auto& t : placement.rail_ties) {
+      auto found = budget.find(t.net);
+      if (found != budget.end() && t.capacity_ma < found->second)
+        weak.push_back("net " + t.net + ": terminal " + t.device + "." + t.terminal + " tied to the rail carries at most " + milliamps(t.capacity_ma) +
+                       " mA (" + t.capacity_of + "), budget " + milliamps(found->second) + " mA");
+    }
     if (!weak.empty()) {
       std::string text;
       for (const auto& w : weak) text += "\n  " + w;
@@ -320,7 +326,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   for (const auto& r : routing.nets) {
     auto found = budget.find(r.name);
     const double need = found == budget.end() ? 0.0 : found->second;
-    if (found == budget.end()) continue;
+    if (found == budget.end() || need <= 0) continue;
     const int k = 2 * r.half_tracks + 1;
     // Narrowest wire: a wide node is k tracks wide, any other node one track.
     double wire_ma = 1e9;

@@ -55,8 +55,18 @@ struct Context {
     placement.shapes.push_back(NetShape{net, Shape{layer, box}});
   }
   // A Metal1 strap from a terminal shape straight to its rail (VDD above, VSS below).
-  void tie_to_rail(const std::string& net, Coord x0, Coord x1, Coord terminal_y0, Coord terminal_y1) {
+  void tie_to_rail(const std::string& device_name, const std::string& terminal, const std::string& net, Coord x0, Coord x1,
+                   Coord terminal_y0, Coord terminal_y1) {
     const Coord overlap = tech::sg13g2().grid * 2;
+    const double ma = tech::wire_current_ma(tech::current_limits().metal1, x1 - x0);
+    auto tie = std::find_if(placement.rail_ties.begin(), placement.rail_ties.end(),
+                            [&](const RailTie& r) { return r.device == device_name && r.terminal == terminal; });
+    if (tie == placement.rail_ties.end()) {
+      placement.rail_ties.push_back(RailTie{device_name, terminal, net, 0, ""});
+      tie = placement.rail_ties.end() - 1;
+    }
+    tie->capacity_ma += ma;
+    tie->capacity_of += (tie->capacity_of.empty() ? "Metal1 tie(s) " : " + ") + std::to_string(x1 - x0) + " nm";
     if (rail_is_top(net))
       add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, tech::rail_box(true, placement.width).y0 + overlap});
     else
@@ -231,7 +241,7 @@ void place_nmos(Context& c) {
   const std::string source_net = c.net_of("S");
   if (c.is_rail(source_net)) {
     if (c.rail_is_top(source_net)) c.fail("source tied to the upper rail is not supported");
-    for (const auto& s : sources) c.tie_to_rail(source_net, s.x0, s.x1, activ_bottom, activ_bottom);
+    for (const auto& s : sources) c.tie_to_rail(c.device.name, "S", source_net, s.x0, s.x1, activ_bottom, activ_bottom);
     return;
   }
   const int bar_row = row_at_or_below(activ_bottom - m1.min_space - half_w);
@@ -313,7 +323,7 @@ void tie_guard_rings(Placement& placement, Context& any) {
       placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.top - a.half_width, b.left, a.top + a.half_width}}});
       ++j;
     }
-    any.tie_to_rail(rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
+    any.tie_to_rail(rings[i].device, "SUB", rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
     i = j + 1;
   }
 }
@@ -330,7 +340,7 @@ void place_resistor(Context& c) {
     const std::string net = c.net_of(terminal);
     if (c.is_rail(net)) {
       if (c.rail_is_top(net) != upwards) c.fail(std::string("terminal ") + terminal + " faces away from its rail " + net);
-      c.tie_to_rail(net, pad.x0, pad.x1, pad.y0, pad.y1);
+      c.tie_to_rail(c.device.name, terminal, net, pad.x0, pad.x1, pad.y0, pad.y1);
     } else {
       c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad);
     }
@@ -372,7 +382,7 @@ Footprint place_ptap(Context& c) {
     for (int j = 0; j < ny; ++j) c.add(net, L::Cont, box_around(x0 + i * pitch, y0 + j * pitch, h, h));
   const Box cover{x0 - h, y0 - h - t.metal1_endcap_cont, x0 + (nx - 1) * pitch + h, y0 + (ny - 1) * pitch + h + t.metal1_endcap_cont};
   c.add(net, L::Metal1, cover);
-  c.tie_to_rail(net, cover.x0, cover.x1, cover.y0, cover.y1);
+  c.tie_to_rail(c.device.name, "SUB", net, cover.x0, cover.x1, cover.y0, cover.y1);
   Footprint outline;
   outline.key = footprint_key(c.device);
   outline.shapes.push_back(Shape{L::Activ, Box{0, 0, w, l}});

@@ -47,6 +47,13 @@ struct TerminalAccess {
   std::string capacity_of;
 };
 
+// A terminal tied straight to a rail on Metal1 (no routing): what the ties carry, summed over its straps.
+struct RailTie {
+  std::string device, terminal, net;
+  double capacity_ma = 0;
+  std::string capacity_of;
+};
+
 struct PlacedDevice {
   const SymbolicDevice* device = nullptr;
   const Footprint* footprint = nullptr;
@@ -69,6 +76,7 @@ struct Placement {
   std::vector<Label> labels;             // rail and bias labels
   std::map<std::string, std::vector<GridNode>> fixed_terminals;
   std::vector<GuardRing> rings;
+  std::vector<RailTie> rail_ties;
   std::map<std::string, double> budget;  // current budget per net (mA): terminals of a net above one cut get pads
   std::map<std::string, Footprint> drawn_footprints;  // outlines of the devices rulegrid draws itself  // net -> pre-drawn grid nodes (bias track)
 };
