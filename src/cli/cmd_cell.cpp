@@ -266,7 +266,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     const tech::WideRoute wide = tech::wide_route_for(found->second);
     if (wide.tracks == 0)
       throw InputError(budget_file, 0, "net " + name + ": budget " + milliamps(found->second) + " mA needs a wire wider than " +
-                                           std::to_string(tech::kMaxWideTracks) + " tracks: unroutable");
+                                           std::to_string(tech::kMaxWideTracks) + " tracks (unroutable)");
     net.half_tracks = (wide.tracks - 1) / 2;
     net.layer_allowed[0] = wide.metal1_ok;
   }

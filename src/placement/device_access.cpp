@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 #include "util/errors.hpp"
 
@@ -123,7 +124,11 @@ struct Context {
     const Coord half_cut = t.via[0].size / 2;
     const Coord pad = half_cut + t.via[0].endcap;
     const tech::WideRoute wide = tech::wide_route_for(budget_of(net));
-    if (wide.tracks == 0) fail("terminal " + terminal + " of net " + net + ": the budget needs a wire wider than the widest route");
+    if (wide.tracks == 0) {
+      char ma[32];
+      std::snprintf(ma, sizeof ma, "%.3f", budget_of(net));
+      fail("net " + net + ": budget " + ma + " mA needs a wire wider than " + std::to_string(tech::kMaxWideTracks) + " tracks (terminal " + terminal + ")");
+    }
     const int h = (wide.tracks - 1) / 2;
     for (Coord x : xs) add(net, L::Via1, box_around(x, y, half_cut, half_cut));
     // The landing square: rows r0 .. r0 +- 2h beyond the cut row (within the rows Metal2 may use),
