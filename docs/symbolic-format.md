@@ -16,7 +16,8 @@ net <device>.<terminal> <net>                 # a net stub on a device terminal
 Grid: columns x = 0.21 + 0.42 k for every k with x <= width - 0.21 (a cell of n sites has
 floor((0.48 n - 0.42) / 0.42) + 1 columns), rows y = 0.42 k, k = 0..45. A signal pin is drawn as a bar of 3 nodes:
 on Metal2 from `row` up to `row + 2`, on Metal3 from `column` right to `column + 2` (docs/template.md: it crosses a
-block track wherever the cell sits); the bar must lie inside the cell and keep clear of the VB track.
+block track wherever the cell sits); the bar must lie inside the cell and keep clear of the VB track. A pin whose net
+has a current budget (`rulegrid cell --budget`) is a bar k tracks wide (docs/template.md): leave room between such pins.
 
 Kinds and terminals: `nmos` (needs `model=sg13_lv_nmos`; D, G, S; even `ng`), `npn13G2` (C, B, E, SUB = the
 contacted guard ring, which must be tied to the ground rail), `rppd` / `rsil` (A = lower contact, B = upper),

@@ -62,7 +62,7 @@ Cells take VDD and VSS only from their Metal1 rails; a block connects the rails 
 1. Metal1 followpins 0.44 wide on every row (ORFS `pdn.tcl`: `add_pdn_stripe -layer Metal1 -width 0.44 -followpins`).
    On a CML row the cell's own rail (1.15 per cell side) lies under it; rows are flipped in pairs, so two CML rows
    share one rail of 2.30.
-2. Vertical TopMetal1 straps, **4.40 wide at a pitch of at most 22.80** (10 TopMetal1 tracks of 2.28), over CML rows,
+2. Vertical TopMetal1 straps, **4.40 wide at a pitch of at most 13.68** (6 TopMetal1 tracks of 2.28), over CML rows,
    with a via stack Metal1 -> TopMetal1 at every strap/rail crossing (`add_pdn_connect -layers {Metal1 TopMetal1}`);
    TopMetal2 straps and the ring as ORFS's `pdn.tcl`.
 3. Why these numbers. A CML row draws j mA per um of row from its VDD rail and returns it to its VSS rail.
@@ -72,14 +72,16 @@ Cells take VDD and VSS only from their Metal1 rails; a block connects the rails 
      5 cuts, 7 mA). A shared rail brings two rows to each crossing: 2 j P <= 4.4 mA.
    - Rail: between two straps a rail carries at most j P / 2 per row; a shared rail (2 x 1.15 wide, two rows):
      j P <= 2.30 mA.
-   - Strap: a 4.40 TopMetal1 strap carries 66 mA; it collects j P per row it crosses.
-   - With P = 22.80 the recipe holds for j <= min(4.4 / (2 x 22.8), 2.3 / 22.8) = **0.096 mA/um**.
-4. The heaviest row built so far: rg_latcht_1 draws 5.3 mA at the fast corner (mos_ff, hbt_bcs, res_bcs, 27 C,
-   VDD + 10 %; `make stacks`, docs/headroom.md) over 66.24 um: j = 0.080 mA/um: crossing 2 x 0.080 x 22.8 =
-   3.65 mA <= 4.4 (9.1 Via1 cuts of 11), rail 1.82 mA <= 2.30, strap 1.8 mA per row. A cell with a larger
-   j needs P <= min(2.2 / j, 2.3 / j) (or wider straps: the crossing grows with W_s, the rail does not).
-   rg_term50_1 draws nothing from its own row: its current comes through its pins from the driver (at most the
-   driver's tail, into VDD); where a term50 sits, the driver's tail current / 43.68 um sets its j.
+   - Strap: a 4.40 TopMetal1 strap carries 66 mA; it collects j P per row it crosses (2.1 mA at j = 0.15).
+   - With P = 13.68 the recipe holds for j <= min(4.4 / (2 x 13.68), 2.3 / 13.68) = **0.161 mA/um**.
+4. The heaviest rows built so far, from the simulated budgets (`make budget`: fast corner mos_ff/hbt_bcs/res_bcs,
+   27 C, VDD + 10 %; `# pin vdd total` of build/cells/<c>/<c>.budget):
+   | cell | VDD current | width | j | crossing 2 j P | rail j P |
+   |---|---|---|---|---|---|
+   | rg_latcht_1 | 4.698 mA | 66.24 | 0.071 mA/um | 1.94 mA <= 4.4 | 0.97 mA <= 2.30 |
+   | rg_term50_1 | 6.546 mA (from the driver, through P/N) | 43.68 | 0.150 mA/um | 4.10 mA <= 4.4 | 2.05 mA <= 2.30 |
+   A cell with a larger j needs P <= min(2.2 / j, 2.3 / j) for 4.40 straps (or wider straps: the crossing grows
+   with W_s, the rail does not). The ORFS default (2.20 straps every 75.6) holds only j <= 0.013 mA/um.
 
 ## Complete LEF
 
@@ -95,6 +97,67 @@ Cells take VDD and VSS only from their Metal1 rails; a block connects the rails 
 Checked on rg_latcht_1 and rg_term50_1: the GDS's Cont, Metal1, Via1, Metal2, Via2 and Metal3 minus the LEF's
 PIN + OBS rectangles is empty, and no pin rectangle overlaps an obstruction (a KLayout comparison; the CI check
 is `make lef-check`, issue 8 checks).
+
+## Currents: routing for a budget (`rulegrid cell ... --budget <file>`)
+
+The budget file (`<net> <mA>` lines, `#` comments) is written by `bench/budget/budget.py` (mk/budget.mk: the hand
+CDL simulated at the fast corner, VDD + 10 %, every static input state; per net the largest average current of any
+of its device terminals). mk/cells.mk builds every cell of `BUDGET_CELLS` with its budget. Every wire, via and
+terminal of a net is sized for the net's budget (the budget is per net, so a base on an output net is sized like
+the collector). The arithmetic is in `src/tech/technology.cpp` (`wide_route_for`), from `CurrentLimits`:
+
+- **Wires:** the smallest odd number of tracks k whose merged wire, (k - 1) x 0.42 + 0.21 wide, carries the budget on
+  Metal2 and Metal3 (2 mA/um above 0.3) and whose via checkerboard (next item) carries it too: k = 1 up to 0.4 mA
+  (one cut), 3 up to 1.6 (4 cuts), 5 up to 3.78 (wire 1.89), 7 up to 5.46 (2.73), 9 up to 7.14 (3.57); more is
+  unroutable: an error naming the net. A net whose k-track wire on Metal1 (1 mA/um) would not carry it
+  does not use Metal1. The router (negotiated, `src/routing/grid_router.cpp`) gives such a net a square of k x k
+  grid nodes at every node of its route and keeps a ring of one free node around it (the wide-metal space M1.e /
+  Mn.e, 0.22 / 0.24, is more than one track gap); the drawn metal covers the squares plus a via endcap.
+- **Vias:** at a layer change of a wide net, a cut on every crossing of the square whose column + row is even
+  (a checkerboard: floor(k^2 / 2) cuts at least, never two on neighbouring crossings, so no array tighter than
+  V1.b1 / Vn.b1). k is also the smallest with floor(k^2 / 2) x 0.4 mA >= budget.
+- **Terminals** (`src/placement/device_access.cpp`): above one cut's 0.4 mA a strap or resistor pad gets a row of
+  Via1 cuts at 0.41 pitch along its length under a Metal2 landing pad that reaches over a k x k square; an nMOS
+  drain or source above a Metal1 bar's 0.36 mA gets a Via1 on every strip under such a pad; the HBT emitter plate gets
+  Via2 on every checkerboard crossing under the route's square; pins of a wide net are bars k tracks wide (two
+  such bars closer than the wide-metal space are an error naming both pins); rail ties are summed per terminal.
+- **Errors, all naming the net:** a budget wider than 9 tracks; a device terminal whose strap, pad or plate cannot
+  hold the cuts (checked before routing, every such terminal listed); a net the router cannot route with its squares;
+  and, after routing, any terminal, pin, wire or via of the net below its budget (near a terminal a wide net may run one
+  track wide where its square does not fit: that shows here as its narrowest wire).
+- **Report:** `build/cells/<c>/<c>.current`: per net the budget, tracks, Metal1 use, narrowest wire and what it
+  carries, fewest cuts at a via and what they carry, the weakest terminal and what it carries.
+- `make budget-route-check` (CI, ~9 s): three damaged budgets derived from the simulated one of rg_term50_1 are each
+  caught with their message (P x 2: wider than 9 tracks; VDD x 4: more than the resistor ties carry; an unknown net).
+
+### Narrowest wire and fewest cuts against the budget
+
+rg_term50_1 (`build/cells/rg_term50_1/rg_term50_1.current`, budget from `make budget`):
+
+| net | budget | tracks | narrowest wire | carries | fewest cuts | carry | weakest terminal | carries |
+|---|---|---|---|---|---|---|---|---|
+| P | 6.546 mA | 9 | 3.57 um (Metal2/3) | 7.14 mA | 40 | 16.0 mA | pin P (bar 3.65 wide) | 7.30 mA |
+| N | 6.546 mA | 9 | 3.57 um | 7.14 mA | 40 | 16.0 mA | pin N | 7.30 mA |
+
+The resistors' own contacts are the kit's PCell (one contact bar along the 20 um head), not counted here.
+
+rg_latcht_1 does **not** meet its budget (Q, QN, ED, EH, T about 4.7 mA): `make cell CELL=rg_latcht_1` stops before
+routing and lists the terminals whose device geometry cannot carry it:
+
+| terminal(s) | carries at most | why |
+|---|---|---|
+| QD1.C, QD2.C, QH1.C, QH2.C (Q, QN) | 1.6 mA | npn13G2 Nx=1 collector strap 1.85 long: 4 Via1 cuts |
+| QH1.B, QH2.B (Q, QN) | 2.0 mA | base strap: 5 Via1 cuts |
+| QD1/2.E, QH1/2.E (ED, EH) | 2.0 mA | Nx=1 emitter plate 1.85 x 1.555: 5 Via2 on the checkerboard (the PCell's own emitter Via1: 8 cuts, 3.2 mA) |
+| MC1.S, MC2.S (T) | 1.34 mA | source pad cut short by the power via band under the nMOS row (0.67 tall) |
+| MT.D (T) | 3.2 mA | 8 drain strips, one Via1 each |
+| MT.S (VSS) | 3.24 mA | 9 source strips of 0.16 tied to VSS (the PCell's strips carry 0.52 mA each, over Metal1's 0.36) |
+| QD1.SUB (VSS) | 0.36 mA | the ring row's one Metal1 tie (the budget is per net) |
+
+What the latch needs (probed with scripts/probe_pcells.py): npn13G2 Nx=3 (collector strap 5.55 long: 13 cuts, 5.2 mA;
+Nx=2: 9 cuts, 3.6 mA; Nx=4: 18 cuts, 7.2 mA), a tail device with at least 14 source strips (4.7 mA / 0.36 mA), and a
+floorplan with k = 7 rows of room below the clock pairs' sources and above the drains (the cell is 66 um wide and
+mostly empty: the devices can sit side by side). The Nx and finger choices are the sizing's (docs/sizing.md).
 
 ## Where devices sit (bottom up)
 
