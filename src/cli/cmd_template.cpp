@@ -23,10 +23,17 @@ int run_template(const std::vector<std::string>& args) {
   std::printf("# rulegrid row template (src/tech/technology.hpp), um\n");
   std::printf("site_width %.3f\ncell_height %.3f\nrail_width %.3f\nvb_track_y %.3f\nvb_track_width %.3f\n", um(t.site_width),
               um(t.height), um(t.rail_width), um(tech::row_y(t.bias_track_row)), um(t.bias_track_width));
+  // Current limits for the em check (scripts/em/em.py): em_<layer>_<field>, mA and um.
+  const auto& cl = tech::current_limits();
+  for (const auto& m : cl.metal)
+    std::printf("em_%s_narrow_ma %.3f\nem_%s_narrow_width %.3f\nem_%s_ma_per_um %.3f\n", m.name.c_str(), m.narrow_ma,
+                m.name.c_str(), um(m.narrow_width), m.name.c_str(), m.ma_per_um);
+  for (const auto& c : cl.cut) std::printf("em_%s_ma_per_cut %.3f\n", c.name.c_str(), c.ma_per_cut);
+  std::printf("em_npn13G2_icmax_ma %.3f\n", cl.npn13g2_icmax_ma_per_emitter);
   return 0;
 }
 
-RegisterCommand template_command("template", "print the row template (site, height, rails, VB track) as key value lines, or --lef its SITE", run_template);
+RegisterCommand template_command("template", "print the row template (site, height, rails, VB track, current limits) as key value lines, or --lef its SITE", run_template);
 
 }  // namespace
 }  // namespace rulegrid::cli

@@ -25,6 +25,11 @@ const CellTemplate& cml_template() {
   return cell_template;
 }
 
+const CurrentLimits& current_limits() {
+  static const CurrentLimits limits;
+  return limits;
+}
+
 RoutingLayer routing_layer_by_name(const std::string& name) {
   for (int i = 0; i < kRoutingLayerCount; ++i)
     if (sg13g2().metal[i].name == name) return static_cast<RoutingLayer>(i);

@@ -85,7 +85,30 @@ struct CellTemplate {
   Coord bias_track_width = 210;
 };
 
+// Current limits (electromigration) stated by the kit: SG13G2_os_process_spec.pdf section 2.15,
+// 11 years at 105 C (see ../shared/kit-notes.md). A metal wire of width w carries
+// max(narrow_ma, w * ma_per_um): narrow_ma up to narrow_width, ma_per_um of width above it.
+struct MetalCurrentLimit {
+  std::string name;
+  double narrow_ma;     // Metal1 0.36 mA (w 0.16-0.36), Metal2/3 0.6 mA (w 0.2-0.3)
+  Coord narrow_width;   // upper end of the narrow range
+  double ma_per_um;     // Metal1 1 mA/um, Metal2/3 2 mA/um above the narrow range
+};
+struct CutCurrentLimit {
+  std::string name;
+  double ma_per_cut;    // Cont 0.3 mA, Via1/Via2 0.4 mA per cut
+};
+struct CurrentLimits {
+  MetalCurrentLimit metal[kRoutingLayerCount] = {
+      {"Metal1", 0.36, 360, 1.0}, {"Metal2", 0.6, 300, 2.0}, {"Metal3", 0.6, 300, 2.0}};
+  CutCurrentLimit cut[3] = {{"Cont", 0.3}, {"Via1", 0.4}, {"Via2", 0.4}};
+  // npn13G2: ICMAX 3.5 mA per emitter (AE 0.07 x 0.9 um2), process spec section 3.1; the HBT PCell's
+  // own straps and contacts are rated with the device.
+  double npn13g2_icmax_ma_per_emitter = 3.5;
+};
+
 const Technology& sg13g2();
+const CurrentLimits& current_limits();
 const CellTemplate& cml_template();
 
 inline const MetalRules& metal(RoutingLayer l) { return sg13g2().metal[static_cast<int>(l)]; }
