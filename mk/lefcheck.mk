@@ -4,12 +4,12 @@
 #   make lef-check-case           hand-made layout tests/cases/lefcheck passes, its damaged LEF fails
 ORFS_PLATFORM ?= $(FLOW_HOME)/platforms/ihp-sg13g2
 LC_DIR   := scripts/lefcheck
-LC_PY    := $(LC_DIR)/lefcheck.py
-LC_DMG   := $(LC_DIR)/lef_damage.py
+LC_PY    ?= $(LC_DIR)/lefcheck.py
+LC_DMG   ?= $(LC_DIR)/lef_damage.py
 LC_KIT    = --site-lef $(ORFS_PLATFORM)/lef/sg13g2_stdcell.lef --tech-lef $(ORFS_PLATFORM)/lef/sg13g2_tech.lef \
             --tracks $(ORFS_PLATFORM)/make_tracks.tcl --stdcell-gds $(STDCELL_GDS)
 # the rulegrid site LEF (the SITE the cells name) comes from the technology table
-LC_SITE  := $(BUILD)/rulegrid_site.lef
+LC_SITE  ?= $(BUILD)/rulegrid_site.lef
 $(LC_SITE): $(RULEGRID)
 	$(RULEGRID) template --lef > $@.tmp && mv $@.tmp $@
 

@@ -160,7 +160,7 @@ def parse_lef(path):
                     k = k2 + 1
                 elif tok == 'PIN':
                     pname = need(k + 1, 'PIN')[0]
-                    pin = {'use': 'SIGNAL', 'shapes': [], 'line': n}
+                    pin = {'use': 'SIGNAL', 'dir': 'INOUT', 'shapes': [], 'line': n, 'order': len(m.pins)}
                     k += 2
                     while True:
                         tok2, n2 = need(k, 'PIN %s' % pname)
@@ -169,6 +169,9 @@ def parse_lef(path):
                             break
                         if tok2 == 'USE':
                             pin['use'] = need(k + 1, 'USE')[0]
+                            k = skip_stmt(k)
+                        elif tok2 == 'DIRECTION':
+                            pin['dir'] = need(k + 1, 'DIRECTION')[0]
                             k = skip_stmt(k)
                         elif tok2 == 'PORT':
                             k = geometry(k + 1, None, pin['shapes'], 'PORT of %s' % pname)
