@@ -53,7 +53,9 @@ $(BUILD)/block/block.ok: $(BLOCK_DEPS) $(LC_PY)
 	@cp $(BUILD)/block/summary.txt $@
 
 # The damaged copy: the first ring cell's LEF with one OBS shape deleted (scripts/lefcheck/lef_damage.py).
-# Caught when lef-check refuses it or the flow's DRC, LVS or merge fails; the summary says which.
+# The block check fails at its first step, lef-check of the block's LEFs; BLOCK_DAMAGE_FULL=1 also runs the
+# whole flow on the damaged LEF and says whether DRC, LVS or the merge catch it on their own (about 5 min more).
+BLOCK_DAMAGE_FULL ?= 0
 block-damage: $(BUILD)/block-damage/block.ok
 $(BUILD)/block-damage/block.ok: $(BLOCK_DEPS) $(LC_DMG) $(BUILD)/block/block.ok
 	@rm -f $@; mkdir -p $(BUILD)/block-damage
@@ -62,10 +64,12 @@ $(BUILD)/block-damage/block.ok: $(BLOCK_DEPS) $(LC_DMG) $(BUILD)/block/block.ok
 	@caught=; \
 	if $(KIT_PYTHON) $(LC_PY) --gds $(BUILD)/cells/$(BLOCK_DAMAGE_CELL)/$(BLOCK_DAMAGE_CELL).gds --cell $(BLOCK_DAMAGE_CELL) \
 	    --lef $(BUILD)/block-damage/lef/$(BLOCK_DAMAGE_CELL).lef --site-lef $(LC_SITE) $(LC_KIT) > $(BUILD)/block-damage/lefcheck.log; \
-	  then :; else caught="lef-check"; fi; \
-	if $(call block_flow,$(BUILD)/block-damage,$(foreach c,$(BLOCK_RG),$(if $(filter $(c),$(BLOCK_DAMAGE_CELL)),$(BUILD)/block-damage/lef/$(c).lef,$(BUILD)/cells/$(c)/$(c).lef))) \
-	    > $(BUILD)/block-damage/flow.log 2>&1; then :; else caught="$$caught flow($$(grep -o 'FAIL.*' $(BUILD)/block-damage/summary.txt | tr '\n' ' '))"; fi; \
-	if [ -n "$$caught" ]; then echo "block-damage: the hidden shape is CAUGHT by: $$caught" | tee $@; \
+	  then :; else caught="lef-check ($$(grep -m1 'FAIL cover' $(BUILD)/block-damage/lefcheck.log | sed 's/^ *//'))"; fi; \
+	if [ -z "$$caught" ] || [ "$(BLOCK_DAMAGE_FULL)" = 1 ]; then \
+	  if $(call block_flow,$(BUILD)/block-damage,$(foreach c,$(BLOCK_RG),$(if $(filter $(c),$(BLOCK_DAMAGE_CELL)),$(BUILD)/block-damage/lef/$(c).lef,$(BUILD)/cells/$(c)/$(c).lef))) \
+	      > $(BUILD)/block-damage/flow.log 2>&1; then :; \
+	  else caught="$$caught; flow: $$(grep FAIL $(BUILD)/block-damage/summary.txt | tr '\n' ' ')"; fi; fi; \
+	if [ -n "$$caught" ]; then echo "block-damage: the hidden shape is CAUGHT by $$caught" | tee $@; \
 	else echo "block-damage: NOT CAUGHT (lef-check and the block flow both passed)"; exit 1; fi
 
 # Expected to pass after template v2 (fails on today's cells: DPL-0051 site widths, issue 8):

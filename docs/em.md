@@ -1,0 +1,63 @@
+# The current (electromigration) check: `make em CELL=x`
+
+`scripts/em/em.py` reads the final GDS (`build/cells/x/x.gds`) with KLayout and checks every wire and
+every contact/via cluster of every net against that net's current budget and the kit's current limits.
+It does not trust the router: it finds the nets, the current paths and the widths from the geometry alone.
+
+## Inputs
+
+| input | from |
+|---|---|
+| geometry | `build/cells/x/x.gds` (whole hierarchy, the kit's PCells included) |
+| net names | pin labels (text, datatype 25) and the `access` lines of `build/cells/x/x.access` (device terminals) |
+| budget | `build/cells/x/x.budget`, lines `<net> <mA>` (bench/budget/budget.py: the largest average terminal current of the net at the fast corner, VDD + 10 %); `EM_BUDGET_x=file` overrides |
+| limits | `rulegrid template` (`em_<layer>_narrow_ma`, `_narrow_width`, `_ma_per_um`, `em_<cut>_ma_per_cut`, `em_npn13G2_icmax_ma`), from `CurrentLimits` in `src/tech/technology.hpp` |
+
+The limits are the kit's (SG13G2_os_process_spec.pdf section 2.15, 11 years at 105 C; ../shared/kit-notes.md):
+Metal1 0.36 mA up to 0.36 um wide, 1 mA/um above; Metal2/Metal3 0.6 mA up to 0.3 um, 2 mA/um above;
+Contact 0.3 mA, Via1/Via2 0.4 mA per cut; npn13G2 ICMAX 3.5 mA per emitter (section 3.1).
+
+## What is checked, and why
+
+1. **Nets from geometry.** Metal1-Metal3 shapes are nodes; shapes touching on one layer, and cuts (Via1,
+   Via2) joining the metal below and above, connect them. Cont reaches no modelled layer below (Activ is
+   not a conductor of one net: a MOSFET's source and drain share it), so nets are metal nets. A net is
+   named by the labels and access points on it; two names on one net is reported as a SHORT; a net
+   without a budget line, or a budget line without a net, fails.
+2. **Current path.** A shape carries DC current only if it lies between two terminals (a label, an access
+   point, a device contact inside a PCell). Dead-end stubs and dead-end blocks (a contacted guard ring
+   hanging off VSS at one point, a ring of metal) are pruned (leaf pruning plus biconnected blocks).
+3. **How much can pass through a shape.** A terminal can supply the whole budget I, except a device strip:
+   the k contact strips (fingers) of one PCell on the net share the device's current, I / k each (a MOS
+   finger, a resistor head). Removing a shape splits the net into sides; at most (sum of the sides'
+   terminal capacities, less the largest) can pass it, capped at I. A shape on a loop gets I.
+   So a finger's stub to a drain bar needs only the finger's share, the bar's end needs all of I.
+4. **Wires.** The path metal of each layer (routed shapes and the MOS/resistor PCell strips) is merged;
+   where a shape may pass current i above the narrow limit, every width there (KLayout width check,
+   projection metrics, both edges on that shape) must be at least i / (mA per um). Parallel strands
+   are not added up: draw one wide wire.
+5. **Cuts.** Routed cuts are grouped into clusters: the cuts of one layer that join the same metal
+   polygon below and the same above (for Cont: the same Metal1 polygon and the same Activ/GatPoly
+   polygon). A cluster passing i needs ceil(i / per-cut limit) cuts. A PCell's contacts are grouped by
+   the PCell's own strips and each strip's contacts must carry its share; a contact bar counts as the
+   number of minimum contacts (0.16, space 0.18) that fit on it.
+6. **HBTs.** The npn13G2 PCell's straps and contacts are the kit's device, rated as a whole: the current
+   that can pass its collector contact must stay within ICMAX x Nx (Nx = emitter windows, layer 33/0).
+   The base strap (its contact does not sit on Activ) is not held to ICMAX.
+
+## Damaged copies (each must make em fail)
+
+`scripts/em/em_damage.py`: `cut` removes cuts from the routed array with the least spare capacity until it is
+one cut short (exactly one cut when the array is exactly as large as its current needs); `wire` narrows the
+routed wire with the largest width requirement to 0.01 um below it. `make em-damage CELL=x` runs both on a
+cell; `make em-case` runs the check and both damages on the hand-made layout `tests/cases/em/` (a 4 mA net
+with exactly 4.0 um of Metal1, exactly 10 Via1 cuts and 2.1 um of Metal2, plus a dead-end stub and a
+dead-end ring that must not be flagged).
+
+## Today's cells (before template v2)
+
+With a trial budget of 3.9 mA on Q, QN, ED, EH, T, VDD, VSS (not the design helper's budget) rg_latcht_1 fails
+with 93 violations: 0.21 um Metal2/Metal3 and single Via1/Via2 cuts on every branch, the 0.21 um Metal1 drain
+bars, the 1.26 um rails, the tail device's 0.16 um source/drain strips (0.43-0.49 mA share each with
+ng=16), and 3.9 mA > ICMAX 3.5 mA through the data and hold HBTs (Nx=1).
+(`EM_BUDGET_rg_latcht_1=<file> make em CELL=rg_latcht_1`.)
