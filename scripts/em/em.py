@@ -5,7 +5,7 @@
 
 Independent of the router's arithmetic: it reads only the GDS (geometry), the .access sidecar and the
 pin labels (to NAME the nets), the budget file (`<net> <mA>` per line) and the kit's current limits
-as `rulegrid template` prints them (em_<layer>_narrow_ma / _narrow_width / _ma_per_um, em_<cut>_ma_per_cut).
+as `rulegrid template` prints them (em_<layer>_narrow_ma / _wide_from / _ma_per_um, em_<cut>_ma_per_cut).
 
 What it checks (docs/em.md explains why):
   * Nets are found from the geometry: Metal1-Metal3 shapes joined by Via1/Via2 cuts (Cont reaches no
@@ -23,7 +23,8 @@ What it checks (docs/em.md explains why):
   * Inside a PCell (the kit's device): the net's current is shared by the device's strips (fingers)
     on that net: k strips each carry I / k, so each strip's contacts x ma_per_cut >= I / k and each
     strip's Metal1 width carries I / k. A contact bar counts as the number of minimum contacts
-    that fit on it at minimum pitch.
+    that fit on it at minimum pitch.  The HBT PCell's straps and contacts are the kit's device,
+    rated as a whole (ICMAX, checked by bench/budget's budget-check), not here.
 Exit 0: every budgeted net holds.  1: a violation (each printed with net, layer, position, numbers).
 2: bad input (file:line named).
 """
@@ -60,8 +61,8 @@ def read_limits(path):
             lim[f[0]] = float(f[1])
         except ValueError:
             die('%s:%d: not a number: %r' % (path, n, f[1]))
-    need = ['em_%s_%s' % (m, k) for m in METALS for k in ('narrow_ma', 'narrow_width', 'ma_per_um')]
-    need += ['em_%s_ma_per_cut' % c for c in CUTS] + ['em_npn13G2_icmax_ma']
+    need = ['em_%s_%s' % (m, k) for m in METALS for k in ('narrow_ma', 'wide_from', 'ma_per_um')]
+    need += ['em_%s_ma_per_cut' % c for c in CUTS]
     miss = [k for k in need if k not in lim]
     if miss:
         die('%s: missing current limit(s) %s (rulegrid template prints them)' % (path, ' '.join(miss)))
@@ -91,12 +92,14 @@ def read_budget(path):
 def required_width_um(lim, layer, ma):
     if ma <= lim['em_%s_narrow_ma' % layer]:
         return 0.0
-    return ma / lim['em_%s_ma_per_um' % layer]
+    return max(ma / lim['em_%s_ma_per_um' % layer], lim['em_%s_wide_from' % layer])
 
 
 def metal_capacity(lim, layer, w_um):
-    return max(lim['em_%s_narrow_ma' % layer], w_um * lim['em_%s_ma_per_um' % layer]) \
-        if w_um > 0 else 0.0
+    # as tech::wire_current_ma: ma_per_um x w above wide_from, narrow_ma below
+    if w_um > lim['em_%s_wide_from' % layer]:
+        return w_um * lim['em_%s_ma_per_um' % layer]
+    return lim['em_%s_narrow_ma' % layer]
 
 
 def cut_equivalents(poly, dbu):
@@ -147,7 +150,6 @@ def build_graph(ly, top):
     cut clusters ('cut' routed, 'devcut' inside a PCell)."""
     g = Graph()
     g.npn = {}                        # instance tag -> Nx (emitter windows) for HBT PCells
-    g.activ = {}
     li = {}
     for name, (l, d) in list(METALS.items()) + [(k, v[0]) for k, v in CUTS.items()]:
         li[name] = ly.find_layer(l, d)
@@ -176,9 +178,6 @@ def build_graph(ly, top):
                 nx = db.Region(inst.cell.begin_shapes_rec(ew)).merged().count()
                 if nx:
                     g.npn[tag] = nx
-                    ai = ly.find_layer(1, 0)      # Activ: the collector contact sits on it, the base contact not
-                    g.activ[tag] = db.Region(inst.cell.begin_shapes_rec(ai)).transformed(t).merged() \
-                        if ai is not None else db.Region()
     for tag, inst, t in insts:
         for m in METALS:
             if li[m] is None:
@@ -505,7 +504,7 @@ def analyze(gds, cell, access, budget_path, template):
         summary = ['%-5s %7.3f mA' % (nm, I)]
         for m in METALS:
             # routed metal, and the device metal of MOS/resistor PCells (a finger strip carries its share);
-            # an HBT's own straps are rated with the device (ICMAX), below
+            # an HBT's own straps are rated with the device (ICMAX)
             wires = [n for n in alive if n.layer == m and (n.kind == 'wire' or (n.kind == 'dev' and n.inst not in g.npn))]
             if not wires:
                 continue
@@ -567,19 +566,8 @@ def analyze(gds, cell, access, budget_path, template):
                                                   bx.center().y, n.ncuts * per, i_n, need))
             if fewest:
                 summary.append('%s fewest %d cut(s) where %d needed (%.3f mA)' % ((cname,) + fewest))
-        icmax = lim['em_npn13G2_icmax_ma']
         for inst, cl in sorted(strips.items()):
-            if inst in g.npn:      # the kit rates the HBT as a device: ICMAX per emitter
-                coll = [n for n in cl if not n.region.interacting(g.activ[inst]).is_empty()]
-                if not coll:
-                    continue           # only the base on this net: the base current is not ICMAX's
-                top_i = max(bound[n.id] for n in coll)
-                summary.append('%s (HBT, Nx=%d) up to %.3f mA, ICMAX %.3f mA' % (inst, g.npn[inst], top_i,
-                                                                                icmax * g.npn[inst]))
-                if top_i > icmax * g.npn[inst] + 1e-9:
-                    bx = cl[0].region.bbox().to_dtype(dbu)
-                    errors.append('DEVICE %s %s: up to %.3f mA through the HBT at (%.3f, %.3f), ICMAX %.3f mA (Nx=%d)'
-                                  % (nm, inst, top_i, bx.center().x, bx.center().y, icmax * g.npn[inst], g.npn[inst]))
+            if inst in g.npn:      # the kit rates the HBT as a device (ICMAX: bench/budget's check)
                 continue
             summary.append('%s %d strip(s) x %.3f mA, fewest contacts %d' % (
                 inst, len(cl), I / len(cl), min(n.ncuts for n in cl)))

@@ -11,11 +11,11 @@ It does not trust the router: it finds the nets, the current paths and the width
 | geometry | `build/cells/x/x.gds` (whole hierarchy, the kit's PCells included) |
 | net names | pin labels (text, datatype 25) and the `access` lines of `build/cells/x/x.access` (device terminals) |
 | budget | `build/cells/x/x.budget`, lines `<net> <mA>` (bench/budget/budget.py: the largest average terminal current of the net at the fast corner, VDD + 10 %); `EM_BUDGET_x=file` overrides |
-| limits | `rulegrid template` (`em_<layer>_narrow_ma`, `_narrow_width`, `_ma_per_um`, `em_<cut>_ma_per_cut`, `em_npn13G2_icmax_ma`), from `CurrentLimits` in `src/tech/technology.hpp` |
+| limits | `rulegrid template` (`em_<layer>_narrow_ma`, `_wide_from`, `_ma_per_um`, `em_<cut>_ma_per_cut`), from `tech::current_limits()` in `src/tech/technology.hpp` (the one table the router also uses) |
 
 The limits are the kit's (SG13G2_os_process_spec.pdf section 2.15, 11 years at 105 C; ../shared/kit-notes.md):
 Metal1 0.36 mA up to 0.36 um wide, 1 mA/um above; Metal2/Metal3 0.6 mA up to 0.3 um, 2 mA/um above;
-Contact 0.3 mA, Via1/Via2 0.4 mA per cut; npn13G2 ICMAX 3.5 mA per emitter (section 3.1).
+Contact 0.3 mA, Via1/Via2 0.4 mA per cut.
 
 ## What is checked, and why
 
@@ -41,9 +41,9 @@ Contact 0.3 mA, Via1/Via2 0.4 mA per cut; npn13G2 ICMAX 3.5 mA per emitter (sect
    polygon). A cluster passing i needs ceil(i / per-cut limit) cuts. A PCell's contacts are grouped by
    the PCell's own strips and each strip's contacts must carry its share; a contact bar counts as the
    number of minimum contacts (0.16, space 0.18) that fit on it.
-6. **HBTs.** The npn13G2 PCell's straps and contacts are the kit's device, rated as a whole: the current
-   that can pass its collector contact must stay within ICMAX x Nx (Nx = emitter windows, layer 33/0).
-   The base strap (its contact does not sit on Activ) is not held to ICMAX.
+6. **HBTs.** The npn13G2 PCell's straps and contacts are the kit's device, rated as a whole by ICMAX
+   (3.5 mA per emitter), which bench/budget's budget-check enforces on the simulated currents; em does
+   not check them (an HBT PCell is recognised by its emitter windows, layer 33/0).
 
 ## Damaged copies (each must make em fail)
 
