@@ -9,7 +9,7 @@ FT_SRC      := bench/ft
 FT_BUILD    := $(BUILD)/ft
 FT_RAW      := $(FT_BUILD)/raw
 FT_RESULTS  := $(FT_BUILD)/results
-FT_TABLES   := peak_ft.csv levels.csv tail_dc.csv sheet_res.csv hbt_scaling.csv mos_pair.csv
+FT_TABLES   := peak_ft.csv levels.csv tail_dc.csv sheet_res.csv hbt_scaling.csv mos_pair.csv gate_cap.csv
 SIZE_BUILD  := $(BUILD)/sizing
 STACK_SRC   := bench/stacks
 NGSPICE     ?= ngspice
@@ -17,19 +17,29 @@ SPICEINIT   := $(KIT)/libs.tech/ngspice/.spiceinit
 PY3         ?= python3
 
 # run name -> template, corner library, temperature, sweep start/stop/step, Nx
-FT_RUNS := nmos_typ nmos_slow hbt1_typ hbt1_slow hbt4_typ hbt4_slow tail_typ tail_slow res_typ pair_typ pair_slow pair_fast
+FT_RUNS := nmos_typ nmos_slow hbt1_typ hbt1_slow hbt4_typ hbt4_slow tail_typ tail_slow res_typ pair_typ pair_slow pair_fast \
+  gcap_typ gcap_slow gcap_fast nmos_fast hbt1_fast tail_fast
 ft_tpl_nmos := nmos_ft
 ft_tpl_hbt1 := hbt_ft
 ft_tpl_hbt4 := hbt_ft
 ft_tpl_tail := tail_dc
 ft_tpl_res  := res_sheet
 ft_tpl_pair := pair_sw
+ft_tpl_gcap := gate_cap
+ft_lib_gcap_typ := mos_tt
+ft_lib_gcap_slow := mos_ss
+ft_lib_gcap_fast := mos_ff
+ft_sweep_gcap := 0 0 0
+ft_nx_gcap := 1
 ft_lib_nmos_typ := mos_tt
 ft_lib_nmos_slow := mos_ss
+ft_lib_nmos_fast := mos_ff
 ft_lib_tail_typ := mos_tt
 ft_lib_tail_slow := mos_ss
+ft_lib_tail_fast := mos_ff
 ft_lib_hbt1_typ := hbt_typ
 ft_lib_hbt1_slow := hbt_wcs
+ft_lib_hbt1_fast := hbt_bcs
 ft_lib_hbt4_typ := hbt_typ
 ft_lib_hbt4_slow := hbt_wcs
 ft_lib_res_typ := res_typ
@@ -65,7 +75,8 @@ $(FT_RAW)/$(1).dat: $(FT_SRC)/$(ft_tpl_$(word 1,$(subst _, ,$(1)))).cir.in mk/si
 endef
 $(foreach r,$(FT_RUNS),$(eval $(call FT_RUN_RULE,$(r))))
 
-.PHONY: ft ft-update ft-check ft-damage-check size size-update size-check stacks stacks-check stacks-damage-check
+.PHONY: ft ft-update ft-check ft-damage-check size size-update size-check stacks stacks-check stacks-damage-check \
+  stacks-bias-damage-check
 ft: $(FT_RESULTS)/peak_ft.csv $(FT_RESULTS)/ft_sg13_lv_nmos.png
 $(FT_RESULTS)/peak_ft.csv: $(addprefix $(FT_RAW)/,$(addsuffix .dat,$(FT_RUNS))) $(FT_SRC)/extract.py
 	$(PY3) $(FT_SRC)/extract.py $(FT_RAW) $(FT_RESULTS)
@@ -95,10 +106,11 @@ ft-damage-check:
 TEST_TARGETS += ft-damage-check
 
 # ---- sizing: reads the committed bench/ft/results tables ----
-SIZE_INPUTS := $(addprefix $(FT_SRC)/results/,peak_ft.csv levels.csv tail_dc.csv sheet_res.csv mos_pair.csv)
+SIZE_INPUTS := $(addprefix $(FT_SRC)/results/,peak_ft.csv levels.csv tail_dc.csv sheet_res.csv mos_pair.csv gate_cap.csv) \
+  bench/bias/results/bias_summary.csv
 size: $(SIZE_BUILD)/sizing.md
-$(SIZE_BUILD)/sizing.md: $(RULEGRID) $(SIZE_INPUTS)
-	$(RULEGRID) size --inputs $(FT_SRC)/results --out $(SIZE_BUILD)
+$(SIZE_BUILD)/sizing.md: $(RULEGRID) $(SIZE_INPUTS) bench/bias/results/bias_tail.csv
+	$(RULEGRID) size --inputs $(FT_SRC)/results --bias bench/bias/results --out $(SIZE_BUILD)
 
 # docs/headroom.md = the hand budget (rulegrid size) + the simulated per-corner table of the stack benches.
 $(SIZE_BUILD)/headroom-full.md: $(SIZE_BUILD)/stacks/summary.txt
@@ -119,7 +131,7 @@ TEST_TARGETS += size-check
 # ---- stack benches: operating point against the budget, swing = I_tail x R_L ----
 STACK_CORNERS := typ slow fast
 stacks: $(SIZE_BUILD)/stacks/summary.txt
-$(SIZE_BUILD)/stacks/summary.txt: $(SIZE_BUILD)/sizing.md $(wildcard $(STACK_SRC)/*.py)
+$(SIZE_BUILD)/stacks/summary.txt: $(SIZE_BUILD)/sizing.md $(wildcard $(STACK_SRC)/*.py) cells/rg_bias_1/rg_bias_1.cdl
 	$(PY3) $(STACK_SRC)/stacks.py --sizes $(SIZE_BUILD)/sizes.csv --budget $(SIZE_BUILD)/budget.csv \
 	  --spiceinit $(SPICEINIT) --out $(SIZE_BUILD)/stacks --jobs $(JOBS)
 # summary.txt is written only when every bench passes (stacks.py exits 1 otherwise).
@@ -132,9 +144,21 @@ TEST_TARGETS += stacks-check
 stacks-damage-check: $(SIZE_BUILD)/sizing.md
 	@if $(PY3) $(STACK_SRC)/stacks.py --sizes $(SIZE_BUILD)/sizes.csv --budget $(SIZE_BUILD)/budget.csv \
 	  --spiceinit $(SPICEINIT) --out $(SIZE_BUILD)/stacks-damaged --jobs $(JOBS) \
-	  --only latcht --corners typ --damage halve-rl > $(SIZE_BUILD)/stacks-damaged.log 2>&1; then \
+	  --only latcht1 --corners typ --damage halve-rl > $(SIZE_BUILD)/stacks-damaged.log 2>&1; then \
 	  cat $(SIZE_BUILD)/stacks-damaged.log; echo "stacks-damage-check: a halved R_L was NOT caught"; exit 1; \
 	elif grep -q "FAIL swing" $(SIZE_BUILD)/stacks-damaged.log; then grep "FAIL swing" $(SIZE_BUILD)/stacks-damaged.log; \
 	  echo "stacks-damage-check: halved R_L caught by the swing check"; \
 	else cat $(SIZE_BUILD)/stacks-damaged.log; echo "stacks-damage-check: failed, but not on the swing"; exit 1; fi
 TEST_TARGETS += stacks-damage-check
+
+# Damaged bias: rg_bias_1 with its reference resistor RA doubled must fail the tail-current check.
+stacks-bias-damage-check: $(SIZE_BUILD)/sizing.md
+	@if $(PY3) $(STACK_SRC)/stacks.py --sizes $(SIZE_BUILD)/sizes.csv --budget $(SIZE_BUILD)/budget.csv \
+	  --spiceinit $(SPICEINIT) --out $(SIZE_BUILD)/stacks-damaged-bias --jobs $(JOBS) \
+	  --only latcht1 latcht2 --corners typ slow fast --damage double-ra > $(SIZE_BUILD)/stacks-damaged-bias.log 2>&1; then \
+	  cat $(SIZE_BUILD)/stacks-damaged-bias.log; echo "stacks-bias-damage-check: a doubled bias resistor was NOT caught"; exit 1; \
+	elif grep -q "FAIL MT: tail current" $(SIZE_BUILD)/stacks-damaged-bias.log; then \
+	  grep "FAIL MT" $(SIZE_BUILD)/stacks-damaged-bias.log; \
+	  echo "stacks-bias-damage-check: doubled bias resistor caught by the tail-current check"; \
+	else cat $(SIZE_BUILD)/stacks-damaged-bias.log; echo "stacks-bias-damage-check: failed, but not on the tail current"; exit 1; fi
+TEST_TARGETS += stacks-bias-damage-check

@@ -29,7 +29,7 @@ import sys
 CORNERS = {"typ": ("mos_tt", "hbt_typ", "res_typ", 27), "slow": ("mos_ss", "hbt_wcs", "res_wcs", 85),
            "fast": ("mos_ff", "hbt_bcs", "res_bcs", 27)}
 VDD_FACTORS = (0.9, 1.0, 1.1)
-VDS = tuple(round(0.4 + 0.1 * k, 1) for k in range(15))  # 0.4 .. 1.8 V
+VDS = tuple(round(0.4 + 0.1 * k, 1) for k in range(23))  # 0.4 .. 2.6 V (buffer tails sit near 2.1 V)
 LOAD_FINGERS = 8          # DC load: one tail copy of this many fingers
 KICK_UA = 100.0
 FREQS = ("1e6", "1e7", "1e8", "1e9", "1e10")
@@ -117,7 +117,7 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--many", type=int, default=64, help="tail copies (16 fingers each) in the large-load start-up")
-    ap.add_argument("--tolerance", type=float, default=0.10)
+    ap.add_argument("--tolerance", type=float, default=None, help="default: tail_tolerance of budget.csv")
     ap.add_argument("--vds-nominal", nargs="+", type=float, default=[0.9, 1.1, 1.3],
                     help="tail drain voltages at nominal VDD the spread check covers; a tail's drain follows VDD "
                          "(cell levels are referred to VDD), so at VDD x f it sits at Vds + (f - 1) VDD")
@@ -125,7 +125,10 @@ def main():
     ap.add_argument("--check", action="store_true")
     a = ap.parse_args()
     try:
-        vdd0 = {r["name"]: float(r["value"]) for r in csv.DictReader(open(a.budget))}["vdd"]
+        bud = {r["name"]: float(r["value"]) for r in csv.DictReader(open(a.budget))}
+        vdd0 = bud["vdd"]
+        if a.tolerance is None:
+            a.tolerance = bud["tail_tolerance"]
         name, pins, sub, (fw, l, mr_line) = subckt(a.bias_cdl, a.damage)
         if [p.upper() for p in pins[:3]] != ["VB", "VDD", "VSS"]:
             raise Fail(f"{a.bias_cdl}: pins must be VB VDD VSS, got {' '.join(pins)}")
@@ -235,6 +238,7 @@ def main():
     for c in CORNERS:
         summ.append(f"factor_max_{c},{max(x[0] for x in spread if x[1] == c) / mid:.3f}")
         summ.append(f"factor_min_{c},{min(x[0] for x in spread if x[1] == c) / mid:.3f}")
+        summ.append(f"vb_{c},{res[f'dc_{c}_1.0']['v(vb)']:.3f}")
     open(os.path.join(a.out, "bias_summary.csv"), "w").write("\n".join(summ) + "\n")
     open(os.path.join(a.out, "bias_tail.csv"), "w").write("\n".join(rows) + "\n")
     open(os.path.join(a.out, "report.md"), "w").write("\n".join(rep) + "\n")

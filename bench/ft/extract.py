@@ -165,6 +165,23 @@ def pair_table(path):
     return out
 
 
+def gate_cap_table(path):
+    """gate_cap.cir.in: rows (Vgs, Cgg of one 1 um finger as its own device, Cgg per finger of an ng = 8 device),
+    capacitances in fF."""
+    out = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            p = line.split()
+            if not p:
+                continue
+            if len(p) != 4:  # the ac scale (frequency) first
+                raise BenchError(f"{path}:{n}: expected 'freq vgs ca cb', got {line.strip()!r}")
+            out.append((float(p[1]), float(p[2]) * 1e15, float(p[3]) * 1e15))
+    if len(out) < 10 or any(c <= 0 for _, a, b in out for c in (a, b)):
+        raise BenchError(f"{path}: gate-capacitance sweep missing or not positive")
+    return out
+
+
 def sheet_table(path):
     data = {}
     with open(path) as f:
@@ -190,7 +207,7 @@ def main(raw, outdir):
     peak_rows = ["device,corner,j_peak,unit,ft_peak_ghz"]
     level_rows = ["name,corner,value,unit"]
     scaling_rows = ["nx,corner,j_peak_ma_per_emitter,ft_peak_ghz"]
-    for corner in ("typ", "slow"):
+    for corner in ("typ", "slow", "fast"):
         # nMOS
         path = os.path.join(raw, f"nmos_{corner}.dat")
         rows = read_sweep(path)
@@ -206,7 +223,7 @@ def main(raw, outdir):
         level_rows.append(f"mos_switch_swing,{corner},"
                           f"{bias_at(rows, 0.98 * ipk_r) - bias_at(rows, 0.02 * ipk_r):.3f},V")
         # HBT, Nx = 1 (the table) and Nx = 4 (scaling)
-        for nx in (1, 4):
+        for nx in ((1, 4) if corner != "fast" else (1,)):
             path = os.path.join(raw, f"hbt{nx}_{corner}.dat")
             rows = read_sweep(path)
             write_sweep_csv(os.path.join(outdir, f"ft_npn13G2_nx{nx}_{corner}.csv"),
@@ -227,7 +244,7 @@ def main(raw, outdir):
             level_rows.append(f"hbt_switch_swing,{corner},"
                               f"{bias_at(rows, 0.98 * 1.5 * ie) - bias_at(rows, 0.02 * 1.5 * ie):.3f},V")
     tail_rows = ["corner,vgs_v,j_ma_per_um,knee_vds_v"]
-    for corner in ("typ", "slow"):
+    for corner in ("typ", "slow", "fast"):
         for vgs, j, knee in tail_table(os.path.join(raw, f"tail_{corner}.dat")):
             tail_rows.append(f"{corner},{vgs:.3f},{fmt_sig(j)},{knee:.3f}")
     sheet_rows = ["resistor,w_um,rs_ohm_per_sq,rend_ohm"]
@@ -237,7 +254,11 @@ def main(raw, outdir):
     for corner in ("typ", "slow", "fast"):
         for j, dv in pair_table(os.path.join(raw, f"pair_{corner}.dat")):
             pair_rows.append(f"{corner},{fmt_sig(j)},{dv:.3f}")
-    for name, rows in (("mos_pair.csv", pair_rows), ("peak_ft.csv", peak_rows), ("levels.csv", level_rows), ("tail_dc.csv", tail_rows),
+    gcap_rows = ["corner,vgs_v,cgg_ff_per_finger,cgg_ff_per_finger_ng8"]
+    for corner in ("typ", "slow", "fast"):
+        for vgs, ca, cb in gate_cap_table(os.path.join(raw, f"gcap_{corner}.dat")):
+            gcap_rows.append(f"{corner},{vgs:.2f},{ca:.3f},{cb:.3f}")
+    for name, rows in (("gate_cap.csv", gcap_rows), ("mos_pair.csv", pair_rows), ("peak_ft.csv", peak_rows), ("levels.csv", level_rows), ("tail_dc.csv", tail_rows),
                        ("sheet_res.csv", sheet_rows), ("hbt_scaling.csv", scaling_rows)):
         with open(os.path.join(outdir, name), "w") as f:
             f.write("\n".join(rows) + "\n")

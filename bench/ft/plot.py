@@ -19,13 +19,17 @@ def peaks(outdir):
     return {(r["device"], r["corner"], r["unit"]): r for r in load(os.path.join(outdir, "peak_ft.csv"))}
 
 
+MOS = {"typ": "mos_tt 27 C", "slow": "mos_ss 85 C", "fast": "mos_ff 27 C"}
+HBT = {"typ": "hbt_typ 27 C", "slow": "hbt_wcs 85 C", "fast": "hbt_bcs 27 C"}
+
+
 def main(outdir):
     pk = peaks(outdir)
     fig, ax = plt.subplots(figsize=(6.4, 4.2))
-    for corner, style in (("typ", "-"), ("slow", "--")):
+    for corner, style in (("typ", "-"), ("slow", "--"), ("fast", ":")):
         rows = load(os.path.join(outdir, f"ft_nmos_{corner}.csv"))
         ax.semilogx([float(r["j_ma_per_um"]) for r in rows], [float(r["ft_ghz"]) for r in rows], style,
-                    label=f"{corner} ({'mos_tt 27 C' if corner == 'typ' else 'mos_ss 85 C'})")
+                    label=f"{corner} ({MOS[corner]})")
         p = pk[("sg13_lv_nmos", corner, "mA/um")]
         ax.plot([float(p["j_peak"])], [float(p["ft_peak_ghz"])], "o", color="k")
     ax.set_xlabel("drain current density (mA per um of gate width)")
@@ -37,11 +41,11 @@ def main(outdir):
     fig.savefig(os.path.join(outdir, "ft_sg13_lv_nmos.png"), dpi=110)
 
     fig, ax = plt.subplots(figsize=(6.4, 4.2))
-    for corner, style in (("typ", "-"), ("slow", "--")):
-        for nx in (1, 4):
+    for corner, style in (("typ", "-"), ("slow", "--"), ("fast", ":")):
+        for nx in ((1, 4) if corner != "fast" else (1,)):
             rows = load(os.path.join(outdir, f"ft_npn13G2_nx{nx}_{corner}.csv"))
             ax.semilogx([float(r["j_ma_per_emitter"]) for r in rows], [float(r["ft_ghz"]) for r in rows], style,
-                        label=f"Nx={nx} {corner} ({'hbt_typ 27 C' if corner == 'typ' else 'hbt_wcs 85 C'})")
+                        label=f"Nx={nx} {corner} ({HBT[corner]})")
         p = pk[("npn13G2", corner, "mA/emitter")]
         ax.plot([float(p["j_peak"])], [float(p["ft_peak_ghz"])], "o", color="k")
     ax.set_xlabel("collector current per emitter (mA; emitter 0.07 x 0.9 um2)")

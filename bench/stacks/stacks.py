@@ -3,10 +3,13 @@
 built from the sizes `rulegrid size` wrote (sizes.csv, budget.csv).
 
 Each bench holds the stack with the input fully switched (CML levels from the one supply), its tail biased
-from a copy of rg_bias_1 (reference resistor + diode nMOS), and a reference copy of the load resistor that
-carries a test current (it gives R_L at the corner). Checks, per device:
-  HBT   Vce < vce_limit (BVceo, model vce_max); an HBT that conducts is not saturated (Vbc < 0.6 V)
+from rg_bias_1's hand CDL (cells/rg_bias_1/rg_bias_1.cdl), and a reference copy of the load resistor that
+carries a test current (it gives R_L at the corner). Multi-finger nMOS are written as one device per finger, as
+the extraction writes them. Checks, per device (each failure names the device):
+  HBT   Vce < vce_limit (BVceo target 1.6 V; the margin to the 1.4 V minimum is reported); collector current
+        <= ICMAX x Nx; an HBT that conducts is not saturated (Vbc < 0.6 V)
   nMOS  Vgs < vgs_limit; an nMOS that conducts (Vgs > Vt) is saturated (Vds >= Vgs - Vt)
+  tail  I_tail within +-tail_tolerance of the design current (rulegrid size) at every corner
   swing |V(Q) - V(QN)| equals I_tail x R_L(corner) within 10 %
 Exit status 1 if any check fails. Corners run as parallel ngspice processes (--jobs).
 """
@@ -24,7 +27,34 @@ CORNERS = {  # name: (mos, hbt, res, temp, supply factor)
     "slow": ("mos_ss", "hbt_wcs", "res_wcs", 85, 0.9),
     "fast": ("mos_ff", "hbt_bcs", "res_bcs", 27, 1.1),
 }
-STACKS = ["latcht", "latch", "xor", "bufdat", "bufo50"]
+STACKS = ["latcht1", "latcht2", "latch", "xor", "bufdat", "bufo50"]
+BIAS_CDL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "cells", "rg_bias_1", "rg_bias_1.cdl")
+
+
+def bias_subckt(path, damage):
+    """rg_bias_1's hand CDL as an ngspice subcircuit (devices as the kit's subcircuits)."""
+    out, name = [], None
+    for n, raw in enumerate(open(path), 1):
+        t = raw.strip()
+        if not t or t.startswith("*"):
+            continue
+        f = t.split()
+        if f[0].upper() == ".SUBCKT":
+            name = f[1]
+            out.append(f".subckt {name} {' '.join(f[2:])}")
+            continue
+        if f[0].upper() == ".ENDS":
+            out.append(".ends")
+            break
+        p = {x.split("=")[0].lower(): x.split("=")[1] for x in f if "=" in x}
+        words = [w for w in f if "=" not in w]
+        if damage == "double-ra" and f[0] == "RA":
+            p["l"] = f"{2 * float(p['l'].rstrip('u'))}u"
+        keep = {"M": ("w", "l", "ng"), "Q": ("nx",), "R": ("w", "l")}.get(f[0][0].upper())
+        if keep is None:
+            raise SystemExit(f"{path}:{n}: unknown device letter '{f[0][0]}'")
+        out.append(f"X{f[0]} {' '.join(words[1:])} " + " ".join(f"{'Nx' if k == 'nx' else k}={p[k]}" for k in keep if k in p))
+    return name, out
 
 
 def load(args):
@@ -34,11 +64,15 @@ def load(args):
 
 
 def nmos(name, d, g, s, w, ng, l):
-    return f"X{name} {d} {g} {s} 0 sg13_lv_nmos w={float(w):.3f}u l={float(l):.3f}u ng={int(ng)}"
+    """One device per finger, as the extraction writes a multi-finger nMOS."""
+    ng = int(ng)
+    wf = float(w) / ng
+    return "\n".join(f"X{name}_f{k} {d} {g} {s} 0 sg13_lv_nmos w={wf:.3f}u l={float(l):.3f}u ng=1" for k in range(ng))
 
 
 def npn(name, c, b, e, nx):
-    return f"X{name} {c} {b} {e} 0 npn13G2 Nx={int(nx)}"
+    """Collector through a 0 V source (its current is checked against ICMAX x Nx)."""
+    return f"vc_{name} {c} c_{name} 0\nX{name} c_{name} {b} {e} 0 npn13G2 Nx={int(nx)}"
 
 
 def res(name, a, b, kind, w, l):
@@ -49,15 +83,14 @@ def build(stack, corner, sizes, budget, damage):
     mos, hbt, rlib, temp, fac = CORNERS[corner]
     vdd = budget["vdd"] * fac
     dvh, dvm = budget["swing_hbt"], budget["swing_mos"]
-    bias = sizes[("rg_bias_1", "mirror reference")]
+    bname, bsub = bias_subckt(BIAS_CDL, damage if damage == "double-ra" else None)
     lines = [f"* stack bench {stack} at {corner}", f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}",
-             f".lib cornerRES.lib {rlib}", f".temp {temp}", f"vdd vdd 0 {vdd:.4f}",
-             res("Rref", "vdd", "vbn", bias["extra_kind"], bias["extra_w_um"], bias["extra_l_um"]),
-             nmos("Mref", "vbn", "vbn", "0", bias["tail_w_um"], bias["tail_ng"], bias["tail_l_um"])]
-    hbts, moss = [], []  # (name, c, b, e) / (name, d, g, s)
+             f".lib cornerRES.lib {rlib}", f".temp {temp}", f"vdd vdd 0 {vdd:.4f}"] + bsub + \
+        [f"Xbias vbn vdd 0 {bname}"]
+    hbts, moss = [], []  # (name, c, b, e, nx) / (name, d, g, s)
 
     def q(name, c, b, e, nx):
-        hbts.append((name, c, b, e))
+        hbts.append((name, c, b, e, int(nx)))
         lines.append(npn(name, c, b, e, nx))
 
     def m(name, d, g, s, w, ng, l):
@@ -80,31 +113,35 @@ def build(stack, corner, sizes, budget, damage):
     def tail(row, node):
         lines.append(f"vtail {node} tm 0")
         m("MT", "tm", "vbn", "0", row["tail_w_um"], row["tail_ng"], row["tail_l_um"])
+        tails.append("vtail")
 
     def follower(tag, base, out, ef):
         q("QF" + tag, "vdd", base, out, ef["nx_ef"])
-        m("MF" + tag, out, "vbn", "0", ef["efsrc_w_um"], ef["efsrc_ng"], "0.5")
+        m("MF" + tag, out, "vbn", "0", ef["efsrc_w_um"], ef["efsrc_ng"], bias_l)
 
     expect_rpar = None
-    if stack in ("latcht", "latch"):
-        row = sizes[("rg_latcht_1", "latch")] if stack == "latcht" else sizes[("rg_latch_1", "latch (no tail)")]
-        ef = sizes[("rg_dff_1", "clock followers (shared)")] if stack == "latcht" else row
+    tails = []
+    bias_l = sizes[("rg_bias_1", "reference")]["tail_l_um"]
+    if stack in ("latcht1", "latcht2", "latch"):
+        dr = stack[-1]
+        row = sizes[(f"rg_latcht_{dr}", "latch")] if stack != "latch" else sizes[("rg_latch_1", "latch (no tail)")]
+        ef = sizes[(f"rg_dff_{dr}", "clock followers (shared)")] if stack != "latch" else row
         lines += [f"vck ckin 0 {vdd:.4f}", f"vckn ckinn 0 {vdd - dvm:.4f}",
                   f"vd d 0 {vdd:.4f}", f"vdn dn 0 {vdd - dvh:.4f}"]
-        if stack == "latcht":
+        if stack != "latch":
             follower("1", "ckin", "ck", ef)
             follower("2", "ckinn", "ckn", ef)
-        else:  # follower + level-shift resistor
+        else:  # follower + level-shift resistor + pull-down resistor (divider)
             for tag, b, o in (("1", "ckin", "ck"), ("2", "ckinn", "ckn")):
                 q("QF" + tag, "vdd", b, "ce" + tag, ef["nx_ef"])
                 lines.append(res("Rsh" + tag, "ce" + tag, o, row["extra_kind"], row["extra_w_um"], row["extra_l_um"]))
-                m("MF" + tag, o, "vbn", "0", ef["efsrc_w_um"], ef["efsrc_ng"], "0.5")
+                lines.append(res("Rpd" + tag, o, "0", row["extra2_kind"], row["extra2_w_um"], row["extra2_l_um"]))
         loads(row)
         q("QD1", "qn", "d", "ed", row["nx"])
         q("QD2", "q", "dn", "ed", row["nx"])
         q("QH1", "qn", "q", "eh", row["nx"])
         q("QH2", "q", "qn", "eh", row["nx"])
-        if stack == "latcht":
+        if stack != "latch":
             m("MC1", "ed", "ck", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
             m("MC2", "eh", "ckn", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
             tail(row, "t")
@@ -143,14 +180,14 @@ def build(stack, corner, sizes, budget, damage):
         q("QA", "qn", "in", "e", row["nx"])
         q("QB", "q", "inn", "e", row["nx"])
         tail(row, "e")
-    lines += [".control", "set noaskquit", "op", "print all", ".endc", ".end"]
+    lines += [".control", "set noaskquit", "set num_threads=1", "op", "print all", ".endc", ".end"]
     design_ma = float(row["i_tail_ma"])
-    return "\n".join(lines) + "\n", hbts, moss, expect_rpar, design_ma
+    return "\n".join(lines) + "\n", hbts, moss, expect_rpar, design_ma, bool(tails)
 
 
 def run_one(task):
     stack, corner, sizes, budget, outdir, spiceinit, damage = task
-    deck, hbts, moss, rpar, design_ma = build(stack, corner, sizes, budget, damage)
+    deck, hbts, moss, rpar, design_ma, has_tail = build(stack, corner, sizes, budget, damage)
     d = os.path.join(outdir, f"{stack}_{corner}")
     os.makedirs(d, exist_ok=True)
     shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
@@ -170,16 +207,23 @@ def run_one(task):
                 pass
     if p.returncode != 0 or "q" not in v:
         return stack, corner, [f"FAIL ngspice did not converge or failed (see {d}/ngspice.log)"], {}
-    return (stack, corner) + check(stack, corner, v, hbts, moss, rpar, budget, design_ma)
+    return (stack, corner) + check(stack, corner, v, hbts, moss, rpar, budget, design_ma, has_tail)
 
 
-def check(stack, corner, v, hbts, moss, rpar, budget, design_ma):
+def check(stack, corner, v, hbts, moss, rpar, budget, design_ma, has_tail):
     msgs, info = [], {}
     V = lambda n: 0.0 if n == "0" else v[n]  # noqa: E731
     vt = budget["mos_vt"]
     vce_max = -1
-    for name, c, b, e in hbts:
+    ic_max = -1
+    for name, c, b, e, nx in hbts:
         vce, vbe, vbc = V(c) - V(e), V(b) - V(e), V(b) - V(c)
+        ic = abs(v.get(f"vc_{name.lower()}#branch", 0.0)) * 1e3
+        if ic / nx > ic_max:
+            ic_max, info["ic_max_dev"] = ic / nx, name
+        if ic > budget["icmax_ma_per_emitter"] * nx:
+            msgs.append(f"FAIL {name}: collector current {ic:.3f} mA > ICMAX {budget['icmax_ma_per_emitter']:.2f} mA x "
+                        f"Nx {nx}")
         if vce > vce_max:
             vce_max, info["vce_max_dev"] = vce, name
         if vce >= budget["vce_limit"]:
@@ -187,6 +231,7 @@ def check(stack, corner, v, hbts, moss, rpar, budget, design_ma):
         if vbe > 0.7 and vbc > 0.6:
             msgs.append(f"FAIL {name}: saturated (Vbc {vbc:.3f} V)")
     info["vce_max"] = vce_max
+    info["ic_max"] = ic_max
     vgs_max = 0
     for name, d, g, s in moss:
         vgs, vds = V(g) - V(s), V(d) - V(s)
@@ -209,13 +254,18 @@ def check(stack, corner, v, hbts, moss, rpar, budget, design_ma):
     if stack == "xor" and factor is not None and itail * 1e3 > factor * design_ma:
         msgs.append(f"FAIL tail current {itail * 1e3:.3f} mA is over {factor:.2f} x the design "
                     f"{design_ma:.3f} mA that the pair was sized for")
+    tol = budget["tail_tolerance"]
+    if has_tail and abs(itail * 1e3 / design_ma - 1) > tol + 1e-9:
+        msgs.append(f"FAIL MT: tail current {itail * 1e3:.3f} mA is {itail * 1e3 / design_ma:.3f} x the design "
+                    f"{design_ma:.3f} mA (allowed +-{tol * 100:.0f} %)")
     if abs(swing - want) > 0.10 * want:
         msgs.append(f"FAIL swing {swing * 1e3:.0f} mV != I_tail x R_L = {itail * 1e3:.3f} mA x {r_eff:.1f} ohm = "
                     f"{want * 1e3:.0f} mV (more than 10 % apart)")
     return msgs, info
 
 
-NAMES = {"latcht": "latch with tail (rg_latcht_1)", "latch": "latch without tail (rg_latch_1)",
+NAMES = {"latcht1": "latch with tail (rg_latcht_1)", "latcht2": "latch with tail (rg_latcht_2)",
+         "latch": "latch without tail (rg_latch_1)",
          "xor": "XOR/AND with input follower", "bufdat": "data buffer with output followers (rg_bufdat_1)",
          "bufo50": "output buffer into 50 ohm (rg_bufo50_1)"}
 
@@ -226,19 +276,23 @@ def headroom_table(results):
     def r(x, step):
         return round(x / step) * step
     out = ["## Simulated operating points (stack benches, `make stacks`)", "",
-           "ngspice operating point of each stack with its input fully switched, tails from a copy of rg_bias_1;"
-           " corners typ (mos_tt, hbt_typ, res_typ, 27 C, VDD), slow (mos_ss, hbt_wcs, res_wcs, 85 C, VDD - 10 %),"
-           " fast (mos_ff, hbt_bcs, res_bcs, 27 C, VDD + 10 %). Rounded for a reproducible page: currents to 0.1 mA,"
-           " voltages to 10 mV, I_tail / design to 0.05. Every bench passes its checks (HBT Vce < BVceo, no"
-           " saturated HBT, saturated nMOS, swing = I_tail x R_L within 10 %).", "",
+           "ngspice operating point of each stack with its input fully switched, tails from rg_bias_1's hand CDL,"
+           " multi-finger nMOS as one device per finger; corners typ (mos_tt, hbt_typ, res_typ, 27 C, VDD), slow"
+           " (mos_ss, hbt_wcs, res_wcs, 85 C, VDD - 10 %), fast (mos_ff, hbt_bcs, res_bcs, 27 C, VDD + 10 %)."
+           " Rounded for a reproducible page: currents to 0.1 mA (per emitter to 0.05 mA), voltages to 10 mV,"
+           " I_tail / design to 0.01. Every bench passes its checks (HBT Vce < BVceo 1.6 V, HBT current <= ICMAX x Nx,"
+           " no saturated HBT, saturated nMOS, nMOS Vgs < 1.65 V, I_tail within +-10 % of design, swing = I_tail x"
+           " R_L within 10 %).", "",
            "| stack | corner | I_tail (mA) | I_tail / design | swing (V) | I_tail x R_L (V) | tail Vds (V) |"
-           " max HBT Vce (V) | max nMOS Vgs (V) |", "|---|---|---|---|---|---|---|---|---|"]
+           " max HBT Vce (V) | margin to 1.4 V | max HBT current (mA/emitter) | max nMOS Vgs (V) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for stack, corner, msgs, info in results:
         tv = info.get("tail_vds")
-        out.append(f"| {NAMES[stack]} | {corner} | {r(info['itail_ma'], 0.1):.1f} | {r(info['ratio'], 0.05):.2f} | "
+        out.append(f"| {NAMES[stack]} | {corner} | {r(info['itail_ma'], 0.1):.1f} | {r(info['ratio'], 0.01):.2f} | "
                    f"{r(info['swing'], 0.01):.2f} | {r(info['want'], 0.01):.2f} | "
                    f"{'-' if tv is None else format(r(tv, 0.01), '.2f')} | "
-                   f"{r(info['vce_max'], 0.01):.2f} ({info['vce_max_dev']}) | {r(info['vgs_max'], 0.01):.2f} |")
+                   f"{r(info['vce_max'], 0.01):.2f} ({info['vce_max_dev']}) | {r(1.4 - info['vce_max'], 0.01):+.2f} | "
+                   f"{r(info['ic_max'], 0.05):.2f} ({info['ic_max_dev']}) | {r(info['vgs_max'], 0.01):.2f} |")
     return "\n".join(out) + "\n"
 
 
@@ -251,7 +305,7 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--only", nargs="*", default=STACKS)
     ap.add_argument("--corners", nargs="*", default=list(CORNERS))
-    ap.add_argument("--damage", choices=["halve-rl"], default=None)
+    ap.add_argument("--damage", choices=["halve-rl", "double-ra"], default=None)
     a = ap.parse_args()
     sizes, budget = load(a)
     os.makedirs(a.out, exist_ok=True)
@@ -265,13 +319,15 @@ def main():
     out = ["# Stack benches (generated by `make stacks`, bench/stacks/stacks.py; ngspice operating point, input fully"
            " switched)", "",
            "| stack | corner | I_tail (mA) | R_L (ohm) | swing (mV) | I_tail x R_L (mV) | tail Vds (V) | max HBT Vce (V) |"
-           " max nMOS Vgs (V) | I_tail / design | result |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+           " max HBT current (mA/emitter) | max nMOS Vgs (V) | I_tail / design | result |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for stack, corner, msgs, info in results:
         bad += bool(msgs)
         if info:
             out.append(f"| {stack} | {corner} | {info['itail_ma']:.2f} | {info['rl']:.1f} | {info['swing'] * 1e3:.0f} | "
                        f"{info['want'] * 1e3:.0f} | {info.get('tail_vds', float('nan')):.2f} | "
-                       f"{info['vce_max']:.2f} ({info['vce_max_dev']}) | {info['vgs_max']:.2f} | "
+                       f"{info['vce_max']:.2f} ({info['vce_max_dev']}) | {info['ic_max']:.2f} ({info['ic_max_dev']}) | "
+                       f"{info['vgs_max']:.2f} | "
                        f"{info['ratio']:.2f} | {'FAIL' if msgs else 'pass'} |")
         for msg in msgs:
             print(f"{stack} {corner}: {msg}")

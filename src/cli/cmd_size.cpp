@@ -1,5 +1,5 @@
 // rulegrid size: sizes every cell from the measured peak-fT densities (issue 3).
-//   rulegrid size --inputs bench/ft/results --out build/sizing
+//   rulegrid size --inputs bench/ft/results --bias bench/bias/results --out build/sizing
 // Writes <out>/sizing.md, headroom.md, sizes.csv (for layout) and budget.csv (for the stack benches).
 #include <iostream>
 #include <stdexcept>
@@ -12,18 +12,18 @@
 namespace {
 
 int run_size(const std::vector<std::string>& args) {
-  std::string inputs = "bench/ft/results", out = "build/sizing";
+  std::string inputs = "bench/ft/results", bias = "bench/bias/results", out = "build/sizing";
   for (size_t i = 0; i < args.size(); ++i) {
-    if ((args[i] == "--inputs" || args[i] == "--out") && i + 1 < args.size()) {
-      (args[i] == "--inputs" ? inputs : out) = args[i + 1];
+    if ((args[i] == "--inputs" || args[i] == "--out" || args[i] == "--bias") && i + 1 < args.size()) {
+      (args[i] == "--inputs" ? inputs : args[i] == "--bias" ? bias : out) = args[i + 1];
       ++i;
     } else {
-      std::cerr << "usage: rulegrid size [--inputs DIR] [--out DIR]\n";
+      std::cerr << "usage: rulegrid size [--inputs DIR] [--bias DIR] [--out DIR]\n";
       return 2;
     }
   }
   using namespace rulegrid::sizing;
-  const Inputs in = load_inputs(inputs);
+  const Inputs in = load_inputs(inputs, bias);
   const Design d = size_all(in);
   ::mkdir(out.c_str(), 0777);
   struct stat st {};
@@ -32,7 +32,8 @@ int run_size(const std::vector<std::string>& args) {
   rulegrid::write_file_atomically(out + "/headroom.md", headroom_markdown(in, d));
   rulegrid::write_file_atomically(out + "/sizes.csv", sizes_csv(d));
   rulegrid::write_file_atomically(out + "/budget.csv", budget_csv(in, d));
-  std::cout << "size: VDD " << d.vdd << " V, unit tail " << d.i_unit_ma << " mA; wrote " << out
+  std::cout << "size: VDD " << d.vdd << " V, tails " << d.i_drive_ma.begin()->second << " / "
+            << d.i_drive_ma.rbegin()->second << " mA (_1 / _2); wrote " << out
             << "/{sizing.md,headroom.md,sizes.csv,budget.csv}\n";
   return 0;
 }

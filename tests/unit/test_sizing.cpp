@@ -1,6 +1,7 @@
-// Feeds the sizing code a different density and checks the sizes move as the equations say:
-// eq. (6) I_tail = 1.5 A_E J_pfT,HBT; eq. (1) swing = I_tail R_L; nMOS pairs with a tail W = I_tail / J_pair
-// (the measured density that steers 99 % at the MOS swing); the tailless latch W = I_branch / (0.5 J_pfT,MOS).
+// Feeds the sizing code different measured inputs and checks the sizes move as the equations say (v2, issue 9):
+// eq. (1) swing = I_tail R_L; nMOS pairs with a tail W = I_tail / J_pair (the measured density that steers 99 % at
+// the MOS swing); the tailless latch W = I_branch / (0.5 J_pfT,MOS); tails are fingers of the bias reference carrying
+// the bias bench's current; Nx from eq. (6) and ICMAX at the fast corner; followers from their load capacitance.
 #include <cmath>
 #include <iostream>
 
@@ -24,7 +25,8 @@ static const Stage& find(const Design& d, const std::string& cell, const std::st
 }
 
 int main() {
-  const Inputs base = load_inputs(std::string(RULEGRID_SOURCE_DIR) + "/bench/ft/results");
+  const Inputs base = load_inputs(std::string(RULEGRID_SOURCE_DIR) + "/bench/ft/results",
+                                  std::string(RULEGRID_SOURCE_DIR) + "/bench/bias/results");
   const Design d0 = size_all(base);
 
   // Half the peak-fT nMOS density: pairs with a tail keep their width (they follow the pair table), the
@@ -42,21 +44,38 @@ int main() {
   expect(near(b0.mos.w_um, (b0.i_tail_ma / 2) / (0.5 * base.jpk_mos.at("typ")), 0.05),
          "latch without tail: W = I_branch / (0.5 J_pfT,MOS)");
 
-  // 1.6x the HBT density: the unit tail current grows 1.6x, R_L shrinks so the swing stays, W follows I_tail.
-  Inputs hbt = base;
-  for (auto& [corner, j] : hbt.jpk_hbt_um2) j *= 1.6;
-  for (auto& [corner, j] : hbt.jpk_hbt_em) j *= 1.6;
-  const Design d2 = size_all(hbt);
+  // Half the bias current per finger: tails get twice the fingers for the same drive current, R_L stays.
+  Inputs bias = base;
+  bias.bias["i_finger_mid_ua"] /= 2;
+  const Design d2 = size_all(bias);
   const auto& c2 = find(d2, "rg_latcht_1", "latch");
-  expect(near(d2.i_unit_ma, 1.6 * d0.i_unit_ma, 1e-6), "I_tail = 1.5 A_E J_pfT,HBT (eq. 6)");
-  expect(near(d0.i_unit_ma, 1.5 * 0.063 * base.jpk_hbt_um2.at("typ"), 1e-6), "eq. (6) with the drawn emitter");
-  expect(near(c2.load.r_drawn_ohm, a0.load.r_drawn_ohm / 1.6, 0.03), "R_L = swing / I_tail (eq. 1)");
-  expect(near(c2.swing_v, a0.swing_v, 0.03), "swing kept when the current changes");
-  expect(near(c2.mos.w_um, 1.6 * a0.mos.w_um, 0.06), "W follows I_tail");
+  expect(near(c2.tail.ng, 2 * a0.tail.ng, 0.15), "tail fingers double when the bias gives half the current per finger");
+  expect(c2.tail.ng % 2 == 0 && a0.tail.ng % 2 == 0, "even finger counts");
+  expect(std::fabs(c2.i_tail_ma - 1.0) <= 2 * bias.bias.at("i_finger_mid_ua") / 1e3 / 2 + 1e-9 &&
+             std::fabs(a0.i_tail_ma - 1.0) <= 2 * base.bias.at("i_finger_mid_ua") / 1e3 / 2 + 1e-9,
+         "the drive current is the target within one finger pair");
   expect(near(a0.swing_v, a0.i_tail_ma * a0.load.r_drawn_ohm / 1e3, 1e-9), "swing = I_tail x R_L");
-  // 2x stage: twice the current and twice the emitters
-  const auto& s0 = find(d0, "rg_dff_1", "slave (2x)");
-  expect(s0.nx == 2 * find(d0, "rg_dff_1", "master (1x)").nx, "slave has twice the emitters");
+  expect(near(a0.i_tail_ma, a0.tail.ng * base.bias.at("i_finger_mid_ua") / 1e3, 1e-9), "I_tail = fingers x bias current");
+  // The fast-corner factor raises Nx when ICMAX would be exceeded (eq. (6) alone says Nx = 1 here).
+  Inputs hot = base;
+  hot.bias["factor_max_fast"] = 2.0;
+  const Design d4 = size_all(hot);
+  const auto& sl4 = find(d4, "rg_dff_2", "slave (2x)");
+  expect(sl4.nx * 3.5 >= sl4.i_tail_ma * 2.0 - 1e-9, "ICMAX x Nx covers the fast-corner current");
+  expect(sl4.nx > find(d0, "rg_dff_2", "slave (2x)").nx, "a larger fast-corner current gets more emitters");
+  for (const auto& s : d0.stages)
+    expect(s.hbt_fast_ma_per_emitter <= 3.5 + 1e-9, s.cell + " " + s.stage + ": over ICMAX at fast");
+  // Drives: _2 carries about twice _1.
+  expect(find(d0, "rg_latcht_2", "latch").i_tail_ma > 1.6 * a0.i_tail_ma, "_2 carries about twice _1");
+  // Followers follow their load: twice the gate capacitance per finger -> at least about twice the current.
+  Inputs cg = base;
+  for (auto& g : cg.gate_cap) g.c_finger_ff *= 2;
+  const Design d5 = size_all(cg);
+  const auto& e0 = find(d0, "rg_dff_2", "clock followers (shared)");
+  const auto& e5 = find(d5, "rg_dff_2", "clock followers (shared)");
+  expect(e5.i_ef_ma > 1.7 * e0.i_ef_ma, "follower current follows its load capacitance: " + std::to_string(e0.i_ef_ma) +
+                                            " -> " + std::to_string(e5.i_ef_ma));
+  expect(e0.ef_slew_ps <= 0.5 * 1e3 / 70.0 + 1e-9, "follower slews within half a period at the _2 rate");
   // resistors on the 0.005 um grid and at least the kit minimum
   for (const auto& s : d0.stages)
     for (const Resistor* r : {&s.load, &s.extra})
