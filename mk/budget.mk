@@ -2,7 +2,8 @@
 # input state, VB from the bias reference; build/cells/<c>/<c>.budget holds `<net> <mA>` for every net.
 #   make budget                      every cell with a cells/<c>/<c>.cdl and .desc
 #   make build/cells/<c>/<c>.budget  one cell
-# Checks in TEST_TARGETS: budget-check (sanity bounds) and budget-damage-check (a halved load is caught).
+# Checks in TEST_TARGETS: budget-check (sanity bounds: output swing, ICMAX at fast), budget-damage-check (a halved
+# load is caught) and budget-icmax-damage-check (a doubled tail is caught by ICMAX).
 BUDGET_SRC    := bench/budget
 BUDGET_CELLS  := $(sort $(foreach c,$(wildcard cells/*/*.cdl),$(if $(wildcard $(c:.cdl=.desc)),$(notdir $(c:.cdl=)))))
 # VB from the rg_bias_1 hand CDL once it exists, else from today's mirror in sizes.csv
@@ -12,7 +13,7 @@ BUDGET_ARGS    = --budget $(BUILD)/sizing/budget.csv --sizes $(BUILD)/sizing/siz
   --levels bench/ft/results/levels.csv --spiceinit $(KIT)/libs.tech/ngspice/.spiceinit \
   $(if $(BUDGET_BIAS),--bias-cdl $(BUDGET_BIAS))
 
-.PHONY: budget budget-check budget-damage-check
+.PHONY: budget budget-check budget-damage-check budget-icmax-damage-check
 budget: $(BUDGET_FILES)
 
 # one ngspice process (one thread) per cell; --check: fails on a sanity bound, the file is still written
@@ -41,3 +42,29 @@ budget-damage-check: $(BUILD)/sizing/sizing.md
 	  echo "budget-damage-check: halved load resistor caught by the swing bound"; \
 	else cat $(BUDGET_DMG)/log; echo "budget-damage-check: failed, but not on the swing bound"; exit 1; fi
 TEST_TARGETS += budget-damage-check
+
+# Damaged copy: rg_latcht_2 with twice the tail fingers must fail the ICMAX bound at the fast corner.
+budget-icmax-damage-check: $(BUILD)/sizing/sizing.md
+	@mkdir -p $(BUDGET_DMG)
+	@$(PY3) -c 'import re,sys; print(re.sub(r"^(MT .* W=)([0-9.]+)u(.* ng=)([0-9]+)", lambda m: m.group(1) + format(2 * float(m.group(2)), "g") + "u" + m.group(3) + str(2 * int(m.group(4))), open(sys.argv[1]).read(), flags=re.M), end="")' \
+	  cells/rg_latcht_2/rg_latcht_2.cdl > $(BUDGET_DMG)/rg_latcht_2.cdl
+	@! cmp -s $(BUDGET_DMG)/rg_latcht_2.cdl cells/rg_latcht_2/rg_latcht_2.cdl || { echo "budget-icmax-damage-check: damage not applied"; exit 1; }
+	@if $(PY3) $(BUDGET_SRC)/budget.py --cdl $(BUDGET_DMG)/rg_latcht_2.cdl --desc cells/rg_latcht_2/rg_latcht_2.desc \
+	  $(BUDGET_ARGS) --workdir $(BUDGET_DMG)/run2 --out $(BUDGET_DMG)/rg_latcht_2.budget --check > $(BUDGET_DMG)/log2 2>&1; then \
+	  cat $(BUDGET_DMG)/log2; echo "budget-icmax-damage-check: a doubled tail was NOT caught"; exit 1; \
+	elif grep -q "over ICMAX" $(BUDGET_DMG)/log2; then grep "over ICMAX" $(BUDGET_DMG)/log2; \
+	  echo "budget-icmax-damage-check: doubled tail caught by the ICMAX bound"; \
+	else cat $(BUDGET_DMG)/log2; echo "budget-icmax-damage-check: failed, but not on ICMAX"; exit 1; fi
+TEST_TARGETS += budget-icmax-damage-check
+
+# The hand CDLs carry the sizes rulegrid size wrote; a copy of rg_latcht_1 with MC1 two fingers short is caught.
+.PHONY: cdl-sizes-check
+cdl-sizes-check: $(BUILD)/sizing/sizing.md
+	@$(PY3) $(BUDGET_SRC)/cdl_sizes.py --sizes $(BUILD)/sizing/sizes.csv $(sort $(wildcard cells/*/*.cdl))
+	@mkdir -p $(BUDGET_DMG)
+	@sed -E '/^MC1 /s/ ng=([0-9]+)/ ng=1\1/' cells/rg_latcht_1/rg_latcht_1.cdl > $(BUDGET_DMG)/mc1.cdl
+	@if $(PY3) $(BUDGET_SRC)/cdl_sizes.py --sizes $(BUILD)/sizing/sizes.csv $(BUDGET_DMG)/mc1.cdl > $(BUDGET_DMG)/mc1.log; then \
+	  cat $(BUDGET_DMG)/mc1.log; echo "cdl-sizes-check: a changed finger count was NOT caught"; exit 1; fi
+	@grep MC1 $(BUDGET_DMG)/mc1.log
+	@echo "cdl-sizes-check: hand CDLs equal sizes.csv; the damaged copy was caught"
+TEST_TARGETS += cdl-sizes-check

@@ -24,7 +24,7 @@ current| of any device terminal on that net over all states.
   every differential output pair swings at least the HBT pair's measured switching swing (levels.csv
   hbt_switch_swing, worst corner) in every state: a CML output must switch the HBT pair it drives
   (a halved load resistor fails this).
-The largest HBT current per emitter against ICMAX is reported in the comments (the sizing v2 check).
+  no HBT carries more than ICMAX per emitter (budget.csv icmax_ma_per_emitter) in any state at the fast corner.
 """
 import argparse
 import csv
@@ -376,6 +376,9 @@ def main():
                 fails.append(f"output {q}/{qn} swings {sw * 1e3:.0f} mV in state '{label}', below the HBT pair's "
                              f"measured switching swing {min_swing * 1e3:.0f} mV (levels.csv hbt_switch_swing)")
     icmax = budget.get("icmax_ma_per_emitter")
+    if icmax and hbt_worst[0] > icmax:
+        fails.append(f"HBT {hbt_worst[1]} carries {hbt_worst[0]:.3f} mA per emitter in state '{hbt_worst[2]}' at the fast "
+                     f"corner, over ICMAX {icmax:.2f} mA")
     head = [f"# current budget of {cell} (bench/budget/budget.py, generated; do not edit)",
             f"# from the hand CDL {a.cdl} and {a.desc}",
             f"# corner: fast = {FAST['mos']}, {FAST['hbt']}, {FAST['res']}, {FAST['temp']} C, "
