@@ -3,7 +3,7 @@
 
 Everything is read, nothing typed in: devices from cells/<c>/<c>.cdl, pins, levels, input swings, the clock
 and the stated output swing from cells/<c>/<c>.desc, function from cells/<c>/<c>.v (Icarus), supply, VB
-reference, limits (BVceo vce_limit, ICMAX icmax_ma per emitter) from `make size` (build/sizing/budget.csv,
+reference, limits (BVceo vce_limit, ICMAX icmax_ma_per_emitter) from `make size` (build/sizing/budget.csv,
 sizes.csv), the next stage's switching swing from bench/ft/results/levels.csv.
 
 Deck (one ngspice process per corner, typ / slow / fast):
@@ -22,7 +22,7 @@ be equal.
 Checks (FAIL lines, exit 3): bits equal the Verilog model; single-ended swing of every output (mean high minus
 mean low level over the samples) >= 90 % of the stated swing at typ and >= the slow corner's HBT switching
 swing (levels.csv hbt_switch_swing) at slow and fast; every HBT's Vce < vce_limit over the whole transient;
-every HBT's collector current, averaged over each half clock period, <= icmax_ma x Nx.
+every HBT's collector current, averaged over each half clock period, <= icmax_ma_per_emitter x Nx.
 Damage (--damage): `swap-clock` exchanges the clock pins of the cell under test (a check must fail);
 `halve-load` halves the resistance of the first load resistor on an output (the swing check must fail).
   cdl_bench.py --cell rg_dff_1 --out build/cdlbench/rg_dff_1 [--corners typ slow fast] [--jobs 2]
@@ -418,12 +418,12 @@ def evaluate(cell, desc, corner, info, rows, budget, levels, vbits):
                 area = sum((ts[i + 1] - ts[i]) * (ic[i] + ic[i + 1]) / 2 for i in idx[:-1])
                 best = max(best, area / (ts[idx[-1]] - ts[idx[0]]))
             k += 1
-        lim = budget["icmax_ma"] * h["nx"] / 1e3
+        lim = budget["icmax_ma_per_emitter"] * h["nx"] / 1e3
         if best / h["nx"] > worst_i[0]:
             worst_i = (best / h["nx"], h["name"])
         if best > lim:
             msgs.append(f"FAIL {cell} {corner}: {h['name']} collector current {best * 1e3:.2f} mA > ICMAX "
-                        f"{budget['icmax_ma']:.2f} mA x Nx={h['nx']}")
+                        f"{budget['icmax_ma_per_emitter']:.2f} mA x Nx={h['nx']}")
     res["vce_max"] = {"value": round(worst_vce[0], 3), "device": worst_vce[1]}
     res["ic_max_per_emitter_ma"] = {"value": round(worst_i[0] * 1e3, 2), "device": worst_i[1]}
     return msgs, res
@@ -449,7 +449,7 @@ def main():
     pins, devs = read_cdl(os.path.join(cdir, a.cell + ".cdl"), a.cell)
     sizes = {(r["cell"], r["stage"]): r for r in read_csv_rows(os.path.join(a.sizing, "sizes.csv"))}
     budget = {r["name"]: float(r["value"]) for r in read_csv_rows(os.path.join(a.sizing, "budget.csv"))}
-    for key in ("vdd", "vce_limit", "icmax_ma"):
+    for key in ("vdd", "vce_limit", "icmax_ma_per_emitter"):
         if key not in budget:
             sys.exit(f"cdl_bench: {a.sizing}/budget.csv has no {key} (make size)")
     levels = {(r["name"], r["corner"]): float(r["value"]) for r in read_csv_rows(a.levels)}
