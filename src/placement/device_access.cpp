@@ -1,3 +1,4 @@
+#include <array>
 #include "placement/device_access.hpp"
 
 #include <algorithm>
@@ -167,7 +168,31 @@ void place_npn(Context& c) {
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box collector = *std::max_element(straps.begin(), straps.end(), by_bottom);
   const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
-  c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
+  const std::string collector_net = c.net_of("C");
+  if (c.is_rail(collector_net)) {
+    // Emitter follower: collector on the supply. The collector strap lies inside the guard ring's Metal1
+    // band, so it leaves on Metal2 (Via1 on the strap) to the first grid row clear of the band, comes back
+    // to Metal1 there (Via1) and runs straight up to the rail (under the VB track, which is Metal2).
+    if (!c.rail_is_top(collector_net)) c.fail("a collector can only be tied to the supply rail (VDD), not to " + collector_net);
+    auto activs = c.placed(L::Activ);
+    const Box ring = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
+      return a.width() * a.height() < b.width() * b.height();
+    });
+    const Coord x = tech::column_x(c.device.column), y = centre(collector.y0, collector.y1);
+    const Coord half_cut = t.via[0].size / 2, pad = half_cut + t.via[0].endcap;
+    const Coord m1_half = t.metal[0].wire_width / 2, m2_half = tech::metal(RoutingLayer::Metal2).wire_width / 2;
+    int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
+    const Coord yv = tech::row_y(row);
+    if (yv + pad >= c.placement.height - tech::cml_template().rail_width / 2)
+      c.fail("no room between the guard ring and the supply rail for the collector tie");
+    c.add(collector_net, L::Via1, box_around(x, y, half_cut, half_cut));
+    c.add(collector_net, L::Metal2, vertical_span(x - m2_half, x + m2_half, y - pad, yv + pad));
+    c.add(collector_net, L::Via1, box_around(x, yv, half_cut, half_cut));
+    c.add(collector_net, L::Metal1, box_around(x, yv, m1_half, pad));
+    c.tie_to_rail(collector_net, x - m1_half, x + m1_half, yv - pad, yv + pad);
+  } else {
+    c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
+  }
   c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false);
 
   // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
@@ -216,19 +241,29 @@ void place_npn(Context& c) {
   c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer});
 }
 
-// Guard rings whose outlines abut form one row: a Metal1 bridge joins neighbouring bands, and the
-// row is tied to the ground rail at its left end only (the space under the row stays for devices;
-// the ring carries no current).
+// Guard rings side by side in one row (same bottom, same net) form one group: a Metal1 bridge joins
+// neighbouring bands, whether the rings abut or leave a gap (rings too wide for the grid pitch, such as
+// Nx=2, cannot abut), as long as no other Metal1 lies where the bridges run. The group is tied to the
+// ground rail at its left end only (the space under the row stays for devices; the ring carries no current).
 void tie_guard_rings(Placement& placement, Context& any) {
   auto& rings = placement.rings;
   std::sort(rings.begin(), rings.end(), [](const GuardRing& a, const GuardRing& b) { return a.outer.x0 < b.outer.x0; });
+  auto bridges = [](const GuardRing& a, const GuardRing& b) {
+    return std::array<Box, 2>{Box{a.right, a.bottom - a.half_width, b.left, a.bottom + a.half_width},
+                              Box{a.right, a.top - a.half_width, b.left, a.top + a.half_width}};
+  };
+  auto free_for = [&](const GuardRing& a, const GuardRing& b) {
+    for (const Box& br : bridges(a, b))
+      for (const auto& s : placement.shapes)
+        if (s.shape.layer == tech::layer::Metal1 && s.net != a.net && s.shape.box.overlaps(br)) return false;
+    return true;
+  };
   for (std::size_t i = 0; i < rings.size();) {
     std::size_t j = i;
-    while (j + 1 < rings.size() && rings[j + 1].outer.x0 == rings[j].outer.x1 && rings[j + 1].outer.y0 == rings[j].outer.y0 &&
-           rings[j + 1].net == rings[j].net) {
-      const GuardRing &a = rings[j], &b = rings[j + 1];
-      placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.bottom - a.half_width, b.left, a.bottom + a.half_width}}});
-      placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.top - a.half_width, b.left, a.top + a.half_width}}});
+    while (j + 1 < rings.size() && rings[j + 1].outer.x0 >= rings[j].outer.x1 && rings[j + 1].outer.y0 == rings[j].outer.y0 &&
+           rings[j + 1].net == rings[j].net && free_for(rings[j], rings[j + 1])) {
+      for (const Box& br : bridges(rings[j], rings[j + 1]))
+        placement.shapes.push_back(NetShape{rings[j].net, Shape{tech::layer::Metal1, br}});
       ++j;
     }
     any.tie_to_rail(rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);

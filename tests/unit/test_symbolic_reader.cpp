@@ -53,6 +53,30 @@ int main() {
   expect_error("outside.sym", 4, "outside the cell");
   expect_error("bad_pin_layer.sym", 3, "not a pin layer");
   expect_error("overlap.sym", 6, "overlaps device 'R1'", true);
+  expect_error("collector_on_vss.sym", 10, "collector can only be tied to the supply rail", true);
+
+  // Guard rings in one row with a gap between them form one group tied to VSS once (bridged on Metal1);
+  // an emitter follower's collector (C on VDD) is tied to the VDD rail and is not a routed terminal.
+  try {
+    SymbolicCell cell = read_symbolic_cell(cases + "rings_gap.sym");
+    Placement p = place_cell(cell, read_footprints(cases + "footprints.txt"));
+    const Coord half_rail = tech::cml_template().rail_width / 2;
+    int vss_ties = 0, vdd_ties = 0, bridges = 0;
+    for (const auto& s : p.shapes) {
+      if (!(s.shape.layer == tech::layer::Metal1) || s.shape.box.width() >= p.width) continue;
+      if (s.net == "VSS" && s.shape.box.y0 < half_rail) ++vss_ties;
+      if (s.net == "VDD" && s.shape.box.y1 > p.height - half_rail) ++vdd_ties;
+      if (s.net == "VSS" && s.shape.box.height() < s.shape.box.width() && s.shape.box.width() > 800) ++bridges;
+    }
+    if (vss_ties != 1) { std::cerr << "rings_gap.sym: " << vss_ties << " guard-ring ties to VSS, expected 1\n"; ++failures; }
+    if (vdd_ties != 1) { std::cerr << "rings_gap.sym: " << vdd_ties << " collector ties to VDD, expected 1\n"; ++failures; }
+    if (bridges < 4) { std::cerr << "rings_gap.sym: " << bridges << " Metal1 bridges over the gaps, expected 4\n"; ++failures; }
+    for (const auto& a : p.accesses)
+      if (a.device == "QF" && a.terminal == "C") { std::cerr << "rings_gap.sym: the follower's collector is routed\n"; ++failures; }
+  } catch (const std::exception& e) {
+    std::cerr << "rings_gap.sym: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
 
   // The command line: non-zero exit and the file:line message on standard error.
   const std::string tool = std::string(RULEGRID_BINARY_DIR) + "/rulegrid";
