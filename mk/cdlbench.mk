@@ -4,14 +4,16 @@
 # Needs build/sizing (make size) for the supply, the bias copy, the limits.
 CDL_BENCH_JOBS ?= 3
 CDL_BENCH_OUT   = $(BUILD)/cdlbench
+# VB from the rg_bias_1 hand CDL once it exists
+CDL_BENCH_BIAS  = $(if $(wildcard cells/rg_bias_1/rg_bias_1.cdl),--bias-cdl cells/rg_bias_1/rg_bias_1.cdl)
 
 .PHONY: cdl-bench cdl-bench-damage
 cdl-bench: $(BUILD)/sizing/sizes.csv
-	python3 bench/cdl/cdl_bench.py --cell $(CELL) --out $(CDL_BENCH_OUT)/$(CELL) --jobs $(CDL_BENCH_JOBS)
+	python3 bench/cdl/cdl_bench.py $(CDL_BENCH_BIAS) --cell $(CELL) --out $(CDL_BENCH_OUT)/$(CELL) --jobs $(CDL_BENCH_JOBS)
 
 cdl-bench-damage: $(BUILD)/sizing/sizes.csv
 	@for d in $(if $(shell grep -q '^clock:' cells/$(CELL)/$(CELL).desc && echo y),swap-clock) halve-load; do \
-	  if python3 bench/cdl/cdl_bench.py --cell $(CELL) --out $(CDL_BENCH_OUT)/$(CELL)-damage-$$d --jobs $(CDL_BENCH_JOBS) \
+	  if python3 bench/cdl/cdl_bench.py $(CDL_BENCH_BIAS) --cell $(CELL) --out $(CDL_BENCH_OUT)/$(CELL)-damage-$$d --jobs $(CDL_BENCH_JOBS) \
 	       --corners typ --damage $$d > $(CDL_BENCH_OUT)/$(CELL)-damage-$$d.log 2>&1; then \
 	    echo "cdl-bench-damage $(CELL): damage $$d was NOT caught"; exit 1; fi; \
 	  grep -E '^FAIL' $(CDL_BENCH_OUT)/$(CELL)-damage-$$d.log | grep -v 'collector current' | head -2 | sed "s/^/caught ($$d): /"; \

@@ -7,8 +7,9 @@ reference, limits (BVceo vce_limit, ICMAX icmax_ma per emitter) from `make size`
 sizes.csv), the next stage's switching swing from bench/ft/results/levels.csv.
 
 Deck (one ngspice process per corner, typ / slow / fast):
-  * VDD from the budget (slow x 0.9, fast x 1.1); VB from a copy of rg_bias_1 (reference resistor + diode nMOS,
-    sizes.csv) shared by the cell and its loads;
+  * VDD from the budget (slow x 0.9, fast x 1.1); VB from the rg_bias_1 hand CDL (--bias-cdl: its operating
+    point at the corner, alone, as an ideal source: VB drives gates only), else from today's mirror in
+    sizes.csv (reference resistor + diode nMOS), shared by the cell and its loads;
   * the cell flattened at top level (its devices as the kit's model subcircuits), a 0 V source in every HBT
     collector (its current);
   * inputs: ideal differential CML sources, high VDD, low VDD - swing (pin swing_mV), one Vbe lower for
@@ -182,16 +183,19 @@ def source_wave(evs, hi, lo):
     return pts
 
 
-def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage):
+def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage, bias_cdl=None, bias_vb=None):
     mos, hbt, rlib, temp, fac = CORNERS[corner]
     vdd = budget["vdd"] * fac
     bias = sizes[("rg_bias_1", "mirror reference")]
     rx = sizes[("rg_latcht_1", "latch")]  # the 1x HBT input of the load
     lines = [f"* cdl bench {cell} at {corner}", f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}",
              f".lib cornerRES.lib {rlib}", f".temp {temp}", f"vsup vddsrc 0 {vdd:.4f}",
-             "vsrc vddsrc vdd 0", "vmeas vdd vdd_dut 0",
-             f"Xref vdd vbn 0 {bias['extra_kind']} w={bias['extra_w_um']}u l={bias['extra_l_um']}u",
-             f"Xmref vbn vbn 0 0 sg13_lv_nmos w={bias['tail_w_um']}u l={bias['tail_l_um']}u ng={bias['tail_ng']}"]
+             "vsrc vddsrc vdd 0", "vmeas vdd vdd_dut 0"]
+    if bias_cdl:  # VB of the rg_bias_1 hand CDL at this corner (its own operating point: VB feeds gates only)
+        lines.append(f"vvb vbn 0 {bias_vb[corner]:.5f}")
+    else:  # today's mirror (sizes.csv): reference resistor from VDD + diode nMOS
+        lines += [f"Xref vdd vbn 0 {bias['extra_kind']} w={bias['extra_w_um']}u l={bias['extra_l_um']}u",
+                  f"Xmref vbn vbn 0 0 sg13_lv_nmos w={bias['tail_w_um']}u l={bias['tail_l_um']}u ng={bias['tail_ng']}"]
     clock, ck, events, samples = stimulus(desc)
     pinmap = {"VDD": "vdd_dut", "VSS": "0", "VB": "vbn"}  # the cell's own VDD pin: its supply current
     dirs = desc["pins"]
@@ -262,6 +266,28 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage)
     info = {"vdd": vdd, "outputs": outputs, "pairs": pairs, "pinmap": pinmap, "hbts": hbts, "samples": samples,
             "clock": clock, "ck": ck, "events": events, "vecs": vecs, "damaged_load": damaged_load}
     return "\n".join(lines) + "\n", info
+
+
+def bias_levels(bias_cdl, corners, budget, out, spiceinit):
+    """VB of the rg_bias_1 hand CDL at each corner: operating point of the bias cell alone (the cells' VB pins
+    are gates: no DC load)."""
+    bpins, bdevs = bias_cdl
+    bmap = {"VB": "vb", "VDD": "vdd", "VSS": "0"}
+    vb = {}
+    for c in corners:
+        mos, hbt, rlib, temp, fac = CORNERS[c]
+        lines = [f"* rg_bias_1 VB at {c}", f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}",
+                 f".lib cornerRES.lib {rlib}", f".temp {temp}", f"vsup vdd 0 {budget['vdd'] * fac:.4f}"]
+        for name, model, nodes, params in bdevs:
+            lines += instance("b", name, model, nodes, params, lambda n: bmap.get(n, "b_" + n.lower()))[0]
+        lines += [".control", "set noaskquit", "set num_threads=1", "op", "print v(vb)", ".endc", ".end"]
+        d = os.path.join(out, "bias_" + c)
+        run_deck((d, "\n".join(lines) + "\n", spiceinit))
+        m = re.search(r"^v\(vb\) = ([-+0-9.eE]+)", open(os.path.join(d, "ngspice.log")).read(), re.M)
+        if not m:
+            sys.exit(f"cdl_bench: no operating point of the bias cell at {c} (see {d}/ngspice.log)")
+        vb[c] = float(m.group(1))
+    return vb
 
 
 def run_deck(task):
@@ -442,6 +468,7 @@ def main():
     ap.add_argument("--fanout", type=int, default=1)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--model", default=None, help="Verilog model (default cells/<c>/<c>.v)")
+    ap.add_argument("--bias-cdl", default=None, help="hand CDL of rg_bias_1 (VB source); else today's mirror")
     ap.add_argument("--damage", choices=["swap-clock", "halve-load"], default=None)
     a = ap.parse_args()
     cdir = os.path.join(a.cells_dir, a.cell)
@@ -455,10 +482,14 @@ def main():
     levels = {(r["name"], r["corner"]): float(r["value"]) for r in read_csv_rows(a.levels)}
     if a.damage == "swap-clock" and not desc.get("clock"):
         sys.exit("cdl_bench: swap-clock on a cell without a clock")
+    bias_cdl = read_cdl(a.bias_cdl, "rg_bias_1") if a.bias_cdl else None
+    if bias_cdl and sorted(bias_cdl[0]) != ["VB", "VDD", "VSS"]:
+        sys.exit(f"cdl_bench: {a.bias_cdl}: pins {bias_cdl[0]}, expected VB VDD VSS")
     os.makedirs(a.out, exist_ok=True)
+    bias_vb = bias_levels(bias_cdl, a.corners, budget, a.out, a.spiceinit) if bias_cdl else None
     tasks, infos = [], {}
     for c in a.corners:
-        deck, info = build(a.cell, desc, pins, devs, c, sizes, budget, levels, a.fanout, a.damage)
+        deck, info = build(a.cell, desc, pins, devs, c, sizes, budget, levels, a.fanout, a.damage, bias_cdl, bias_vb)
         d = os.path.join(a.out, c)
         tasks.append((d, deck, a.spiceinit))
         infos[c] = (d, info)

@@ -188,7 +188,7 @@ void place_npn(Context& c) {
     const Coord m1_half = t.metal[0].wire_width / 2, m2_half = tech::metal(RoutingLayer::Metal2).wire_width / 2;
     int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
     const Coord yv = tech::row_y(row);
-    if (yv + pad >= c.placement.height - tech::cml_template().rail_width / 2)
+    if (yv + pad >= tech::rail_box(true, c.placement.width).y0)
       c.fail("no room between the guard ring and the supply rail for the collector tie");
     c.add(collector_net, L::Via1, box_around(x, y, half_cut, half_cut));
     c.add(collector_net, L::Metal2, vertical_span(x - m2_half, x + m2_half, y - pad, yv + pad));

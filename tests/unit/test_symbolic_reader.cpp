@@ -60,12 +60,12 @@ int main() {
   try {
     SymbolicCell cell = read_symbolic_cell(cases + "rings_gap.sym");
     Placement p = place_cell(cell, read_footprints(cases + "footprints.txt"));
-    const Coord half_rail = tech::cml_template().rail_width / 2;
+    const Coord vss_top = tech::rail_box(false, p.width).y1, vdd_bottom = tech::rail_box(true, p.width).y0;
     int vss_ties = 0, vdd_ties = 0, bridges = 0;
     for (const auto& s : p.shapes) {
       if (!(s.shape.layer == tech::layer::Metal1) || s.shape.box.width() >= p.width) continue;
-      if (s.net == "VSS" && s.shape.box.y0 < half_rail) ++vss_ties;
-      if (s.net == "VDD" && s.shape.box.y1 > p.height - half_rail) ++vdd_ties;
+      if (s.net == "VSS" && s.shape.box.y0 < vss_top) ++vss_ties;
+      if (s.net == "VDD" && s.shape.box.y1 > vdd_bottom) ++vdd_ties;
       if (s.net == "VSS" && s.shape.box.height() < s.shape.box.width() && s.shape.box.width() > 800) ++bridges;
     }
     if (vss_ties != 1) { std::cerr << "rings_gap.sym: " << vss_ties << " guard-ring ties to VSS, expected 1\n"; ++failures; }
