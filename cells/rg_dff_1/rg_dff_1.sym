@@ -2,14 +2,14 @@
 # Rows, bottom up: VSS rail, nMOS row (follower sources, master and slave clock pairs and tails), HBT row in
 # contacted ptap rings (clock followers at the ends, master pairs, slave pairs), load resistors, VB track, VDD.
 cell rg_dff_1
-width 560
+width 490
 
 pin D   input  Metal2 104 30
 pin DN  input  Metal2 106 30
 pin CK  input  Metal2 14 30
 pin CKN input  Metal2 545 30
-pin Q   output Metal2 430 38
-pin QN  output Metal2 432 38
+pin Q   output Metal2 430 36
+pin QN  output Metal2 432 36
 pin VB  bias
 pin VDD power
 pin VSS ground
