@@ -1,34 +1,34 @@
 # rg_latcht_1: BiCMOS CML D-latch with tail current source (paper Fig. 2(a)).
 # Devices sit on the routing grid (column, row of 0.42 um tracks); the width is in 0.48 um sites; see docs/symbolic-format.md.
-# Rows, bottom up: VSS rail, nMOS row (clock pair and tail), HBT row in contacted ptap rings,
-# load resistors, the VB bias track, VDD rail.
+# Rows, bottom up: VSS rail, nMOS row (clock pair and tail, left), HBT row in contacted ptap rings (right),
+# load resistors above the HBTs, the VB bias track, VDD rail. Pins are Metal2 bars (docs/template.md).
 cell rg_latcht_1
-width 138
+width 120
 
 pin D   input  Metal2 60 30
-pin DN  input  Metal2 62 30
-pin CK  input  Metal2 20 6
-pin CKN input  Metal2 120 6
-pin Q   output Metal2 140 36
-pin QN  output Metal2 142 36
+pin DN  input  Metal2 64 30
+pin CK  input  Metal2 1 16
+pin CKN input  Metal2 42 17
+pin Q   output Metal2 124 36
+pin QN  output Metal2 128 36
 pin VB  bias
 pin VDD power
 pin VSS ground
 internal ED EH T
 
-# load resistors: R_L = 77.8 ohm (docs/sizing.md), rppd 6.5/1.695 for the 3.86 mA branch current
-device RL1 rppd w=6.5u l=1.695u at 80 35
-device RL2 rppd w=6.5u l=1.695u at 110 35
+# load resistors: R_L = 275.2 ohm, rppd 2/1.87 (docs/sizing.md, drive _1: 1.09 mA tail)
+device RL1 rppd w=2u l=1.87u at 83 35
+device RL2 rppd w=2u l=1.87u at 113 35
 net RL1.A Q
 net RL1.B VDD
 net RL2.A QN
 net RL2.B VDD
 
 # data pair (bases D/DN) and cross-coupled hold pair, each in its own ptap ring
-device QD1 npn13G2 Nx=1 le=0.9u we=0.07u at 67 23
-device QD2 npn13G2 Nx=1 le=0.9u we=0.07u at 82 23
-device QH1 npn13G2 Nx=1 le=0.9u we=0.07u at 97 23
-device QH2 npn13G2 Nx=1 le=0.9u we=0.07u at 112 23
+device QD1 npn13G2 Nx=1 le=0.9u we=0.07u at 70 23
+device QD2 npn13G2 Nx=1 le=0.9u we=0.07u at 85 23
+device QH1 npn13G2 Nx=1 le=0.9u we=0.07u at 100 23
+device QH2 npn13G2 Nx=1 le=0.9u we=0.07u at 115 23
 net QD1.C QN
 net QD1.B D
 net QD1.E ED
@@ -46,11 +46,13 @@ net QH2.B QN
 net QH2.E EH
 net QH2.SUB VSS
 
-# clock pair (W = 46 um, 46 fingers: steers 99 % of the tail at the 0.45 V clock swing, docs/sizing.md)
-# and tail source (61.68 um, 16 fingers, L = 0.5 um); the ring row's VSS tie runs down between MC1 and MT
-device MC1 nmos model=sg13_lv_nmos w=46u l=0.13u ng=46 at 4 4
-device MT  nmos model=sg13_lv_nmos w=61.68u l=0.5u ng=16 at 64 4
-device MC2 nmos model=sg13_lv_nmos w=46u l=0.13u ng=46 at 99 4
+# clock pair (11.82 um, 12 fingers) and tail source (16 um, 8 fingers of rg_bias_1's reference, L = 0.5 um),
+# side by side left of the HBT rings (docs/sizing.md); with the current budget (about 1.2 mA at the fast corner)
+# their drains and sources reach Metal2 landing pads 3 tracks wide above and below them. The ring row's VSS tie
+# runs down at the left end of the rings, right of MC2.
+device MC1 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 4 6
+device MT  nmos model=sg13_lv_nmos w=16u l=0.5u ng=8 at 24 6
+device MC2 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 44 6
 net MC1.D ED
 net MC1.G CK
 net MC1.S T

@@ -13,24 +13,26 @@ MACRO rg_term50_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
+      LAYER Metal1 ;
+        RECT 1.150 1.300 21.110 7.850 ;
       LAYER Metal2 ;
-        RECT 1.350 3.635 20.910 7.385 ;
-        RECT 9.305 3.635 12.955 8.125 ;
-        RECT 16.865 1.535 20.515 8.125 ;
+        RECT 1.350 4.055 20.910 7.805 ;
+        RECT 16.865 1.535 20.515 7.705 ;
       LAYER Metal3 ;
-        RECT 9.305 4.475 20.515 8.125 ;
+        RECT 9.305 4.055 20.515 7.705 ;
     END
   END P
   PIN N
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
+      LAYER Metal1 ;
+        RECT 22.570 1.300 42.530 7.850 ;
       LAYER Metal2 ;
-        RECT 22.745 1.535 26.395 8.125 ;
-        RECT 22.770 3.635 42.330 7.385 ;
-        RECT 30.725 3.635 34.375 8.125 ;
+        RECT 22.745 1.535 26.395 7.705 ;
+        RECT 22.770 4.055 42.330 7.805 ;
       LAYER Metal3 ;
-        RECT 22.745 4.475 34.375 8.125 ;
+        RECT 22.745 4.055 34.375 7.705 ;
     END
   END N
   PIN VDD
@@ -40,10 +42,10 @@ MACRO rg_term50_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 17.970 43.680 19.120 ;
-        RECT 1.150 11.310 21.110 11.610 ;
-        RECT 1.150 11.600 21.110 17.980 ;
-        RECT 22.570 11.310 42.530 11.610 ;
-        RECT 22.570 11.600 42.530 17.980 ;
+        RECT 1.150 11.730 21.110 12.030 ;
+        RECT 1.150 12.020 21.110 17.980 ;
+        RECT 22.570 11.730 42.530 12.030 ;
+        RECT 22.570 12.020 42.530 17.980 ;
     END
   END VDD
   PIN VSS
@@ -68,22 +70,19 @@ MACRO rg_term50_1
   END VB
   OBS
     LAYER Via1 ;
-      RECT 1.400 7.185 20.860 7.375 ;
-      RECT 22.820 7.185 42.280 7.375 ;
+      RECT 1.400 7.605 20.860 7.795 ;
+      RECT 22.820 7.605 42.280 7.795 ;
     LAYER Cont ;
-      RECT 1.200 7.200 21.060 7.360 ;
-      RECT 1.200 11.380 21.060 11.540 ;
+      RECT 1.200 7.620 21.060 7.780 ;
+      RECT 1.200 11.800 21.060 11.960 ;
       RECT 21.380 1.010 21.880 1.510 ;
-      RECT 22.620 7.200 42.480 7.360 ;
-      RECT 22.620 11.380 42.480 11.540 ;
+      RECT 22.620 7.620 42.480 7.780 ;
+      RECT 22.620 11.800 42.480 11.960 ;
     LAYER Via2 ;
-      RECT 9.355 4.525 12.905 8.075 ;
-      RECT 16.915 4.525 20.465 8.075 ;
-      RECT 22.795 4.525 26.345 8.075 ;
-      RECT 30.775 4.525 34.325 8.075 ;
-    LAYER Metal1 ;
-      RECT 1.150 7.130 21.110 7.430 ;
-      RECT 22.570 7.130 42.530 7.430 ;
+      RECT 9.355 4.105 12.905 7.655 ;
+      RECT 16.915 4.105 20.465 7.655 ;
+      RECT 22.795 4.105 26.345 7.655 ;
+      RECT 30.775 4.105 34.325 7.655 ;
   END
 END rg_term50_1
 

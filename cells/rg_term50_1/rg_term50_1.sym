@@ -6,8 +6,8 @@ pin P   input Metal2 44 6
 pin N   input Metal2 58 6
 pin VDD power
 pin VSS ground
-device RP rppd w=20u l=3.62u at 26 18
-device RN rppd w=20u l=3.62u at 77 18
+device RP rppd w=20u l=3.62u at 26 19
+device RN rppd w=20u l=3.62u at 77 19
 device T1 ptap w=0.78u l=0.78u at 51 3
 net RP.A P
 net RP.B VDD

@@ -61,7 +61,10 @@ Box pin_bar_box(const SymbolicPin& pin, int half_tracks = 0) {
   const auto nodes = pin_bar_nodes(pin);
   const auto& m = tech::metal(nodes.front().layer);
   const Coord pad = tech::sg13g2().via[1].size / 2 + tech::sg13g2().via[1].endcap;
-  const Coord half = half_tracks > 0 ? half_tracks * tech::sg13g2().track_pitch + pad : m.wire_width / 2;
+  // Across its layer the bar always holds a whole block track of that layer (tech::pin_bar_width), so a block
+  // router has an access point on its own tracks in both directions wherever the cell sits.
+  const Coord across = tech::pin_bar_width(nodes.front().layer) / 2;
+  const Coord half = std::max(across, half_tracks > 0 ? half_tracks * tech::sg13g2().track_pitch + pad : m.wire_width / 2);
   const Coord x0 = tech::column_x(nodes.front().column), y0 = tech::row_y(nodes.front().row);
   const Coord x1 = tech::column_x(nodes.back().column), y1 = tech::row_y(nodes.back().row);
   return m.horizontal ? Box{x0 - pad, y0 - half, x1 + pad, y0 + half} : Box{x0 - half, y0 - pad, x0 + half, y1 + pad};
@@ -217,8 +220,9 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
       if (&other != &pin && other.layer == pin.layer && pin_bars.count(other.name)) {
         const Box& o = drawn_bars.at(other.name);
         if (o.inflated(metal.wide_space).overlaps(drawn))
-          throw InputError(cell.file, pin.line, "pin '" + pin.name + "' (" + std::to_string(2 * half_tracks + 1) + " tracks wide for its current budget) comes closer than " +
-                                                    microns(metal.wide_space) + " um to pin '" + other.name + "'");
+          throw InputError(cell.file, pin.line, "pin '" + pin.name + "' (a bar " + microns(std::min(drawn.width(), drawn.height())) +
+                                                    " um wide" + (half_tracks > 0 ? ", " + std::to_string(2 * half_tracks + 1) + " tracks for its current budget" : std::string()) +
+                                                    ") comes closer than " + microns(metal.wide_space) + " um to pin '" + other.name + "'");
       }
     drawn_bars[pin.name] = drawn;
     placement.shapes.push_back(NetShape{pin.name, Shape{metal.drawing, drawn}});

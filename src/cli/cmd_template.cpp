@@ -24,6 +24,7 @@ int run_template(const std::vector<std::string>& args) {
   std::printf("site_width %.3f\ncell_height %.3f\nstdcell_row_height %.3f\n", um(t.site_width), um(t.height), um(t.stdcell_row_height));
   std::printf("rail_outside %.3f\nrail_inside %.3f\n", um(t.rail_outside), um(t.rail_inside));
   std::printf("power_via_band %.3f\n", um(t.power_via_band));
+  std::printf("# power straps on TopMetal1 (docs/template.md)\npower_strap_width %.3f\npower_strap_pitch %.3f\n", um(t.power_strap_width), um(t.power_strap_pitch));
   std::printf("vb_track_y %.3f\nvb_track_width %.3f\n", um(tech::row_y(t.bias_track_row)), um(t.bias_track_width));
   std::printf("pin_bar_nodes %d\ngrid_pitch %.3f\ncolumn_offset %.3f\n", t.pin_bar_nodes, um(tech::sg13g2().track_pitch),
               um(tech::sg13g2().column_offset));

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 
+#include "routing/grid_router.hpp"
 #include "util/errors.hpp"
 
 namespace rulegrid {
@@ -132,26 +133,25 @@ struct Context {
     }
     const int h = (wide.tracks - 1) / 2;
     for (Coord x : xs) add(net, L::Via1, box_around(x, y, half_cut, half_cut));
-    // The landing square: rows r0 .. r0 +- 2h beyond the cut row (within the rows Metal2 may use),
-    // columns column - h .. column + h.
+    // The landing square of k x k nodes: centred h rows beyond the first row past the cut, moved back towards
+    // the cut where it would reach the rows Metal2 may not use (the power via band with its wide-metal space);
+    // the pad covers the cut row and the square (routing/grid_router.hpp wide_square_box).
+    const auto& m2 = tech::metal(RoutingLayer::Metal2);
+    const Coord edge_keep = templ.power_via_band + m2.wide_space + t.track_pitch / 2;
+    const int lowest = row_at_or_above(edge_keep) + h, highest = row_at_or_below(templ.height - edge_keep) - h;
     const int r0 = upwards ? row_at_or_above(y + half_cut + t.via[0].enclosure_below + t.grid)
                            : row_at_or_below(y - half_cut - t.via[0].enclosure_below - t.grid);
-    const int lowest = row_at_or_above(templ.power_via_band + tech::metal(RoutingLayer::Metal2).wide_space + tech::metal(RoutingLayer::Metal2).wire_width / 2);
-    const int highest = row_at_or_below(templ.height - templ.power_via_band - tech::metal(RoutingLayer::Metal2).wide_space - tech::metal(RoutingLayer::Metal2).wire_width / 2);
-    const int r_far = upwards ? std::min(r0 + 2 * h, highest) : std::max(r0 - 2 * h, lowest);
-    const int centre_row = upwards ? std::min(r0 + h, r_far) : std::max(r0 - h, r_far);
-    const Coord x = tech::column_x(column);
-    const Coord reach = h * t.track_pitch + pad;
-    const Coord px0 = std::min(xs.front() - pad, x - reach), px1 = std::max(xs.back() + pad, x + reach);
-    const Coord near_y = upwards ? y - half_cut - t.via[0].enclosure_below : y + half_cut + t.via[0].enclosure_below;
-    const Coord far_y = upwards ? std::max(tech::row_y(r_far) + pad, y + pad) : std::min(tech::row_y(r_far) - pad, y - pad);
-    const Box m2{px0, std::min(near_y, far_y), px1, std::max(near_y, far_y)};
-    add(net, L::Metal2, m2);
-    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, centre_row}}, {}, "Via1", xs.front(), y};
+    const int centre_row = std::clamp(upwards ? r0 + h : r0 - h, lowest, std::max(lowest, highest));
+    const Box square = wide_square_box(GridNode{RoutingLayer::Metal2, column, centre_row}, h);
+    const Box cuts_box{xs.front() - pad, y - half_cut - t.via[0].enclosure_below, xs.back() + pad, y + half_cut + t.via[0].enclosure_below};
+    const Box m2box{std::min(square.x0, cuts_box.x0), std::min(square.y0, cuts_box.y0), std::max(square.x1, cuts_box.x1),
+                    std::max(square.y1, cuts_box.y1)};
+    add(net, L::Metal2, m2box);
+    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, centre_row}}, {}, "Metal2", tech::column_x(column), tech::row_y(centre_row)};
     const double cut_ma = static_cast<double>(xs.size()) * limits.via1.ma_per_cut;
-    const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2.width(), m2.height()));
+    const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2box.width(), m2box.height()));
     a.capacity_ma = std::min(cut_ma, pad_ma);
-    a.capacity_of = std::to_string(xs.size()) + " Via1 cuts under a Metal2 pad " + std::to_string(m2.width()) + " x " + std::to_string(m2.height()) + " nm";
+    a.capacity_of = std::to_string(xs.size()) + " Via1 cuts under a Metal2 pad " + std::to_string(m2box.width()) + " x " + std::to_string(m2box.height()) + " nm";
     placement.accesses.push_back(a);
   }
 };
@@ -239,8 +239,13 @@ void place_nmos(Context& c) {
   const std::string drain_net = c.net_of("D");
   if (c.is_rail(drain_net)) c.fail("a drain tied to a rail is not supported");
   const int drain_row = gate_row + 1;
-  for (const auto& d : drains) c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row)});
-  if (c.budget_of(drain_net) > bar_ma) pads("D", drain_net, drain_row, drains, true);
+  // (with pads, a strip's extension ends just inside the cut's Metal1 box, so that only that box touches
+  // the cut: one path from each strip to its cut)
+  const bool drain_pads = c.budget_of(drain_net) > bar_ma;
+  const Coord cut_box_half = t.via[0].size / 2 + t.via[0].endcap;
+  for (const auto& d : drains)
+    c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row) - (drain_pads ? cut_box_half - t.grid * 2 : 0)});
+  if (drain_pads) pads("D", drain_net, drain_row, drains, true);
   else bar("D", drain_net, drain_row, drains);
 
   // Sources: down, to the rail or to a bar.
@@ -251,8 +256,10 @@ void place_nmos(Context& c) {
     return;
   }
   const int bar_row = row_at_or_below(activ_bottom - m1.min_space - half_w);
-  for (const auto& s : sources) c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row), s.x1, activ_bottom + t.grid * 2});
-  if (c.budget_of(source_net) > bar_ma) pads("S", source_net, bar_row, sources, false);
+  const bool source_pads = c.budget_of(source_net) > bar_ma;
+  for (const auto& s : sources)
+    c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row) + (source_pads ? cut_box_half - t.grid * 2 : 0), s.x1, activ_bottom + t.grid * 2});
+  if (source_pads) pads("S", source_net, bar_row, sources, false);
   else bar("S", source_net, bar_row, sources);
 }
 
@@ -303,6 +310,29 @@ void place_npn(Context& c) {
         e.nodes.push_back(GridNode{RoutingLayer::Metal3, col, row});
     }
   if (e.nodes.empty()) c.fail("no grid node lies on the emitter plate");
+  // A budget above one cut: Via2 on every access node of one checkerboard colour (the colour with more nodes)
+  // under a Metal3 pad over them, where the wide route lands.
+  const auto& via2 = t.via[1];
+  if (c.budget_of(e.net) > tech::current_limits().via2.ma_per_cut) {
+    int even = 0;
+    for (const auto& n : e.nodes) even += (n.column + n.row) % 2 == 0;
+    const int colour = even * 2 >= static_cast<int>(e.nodes.size()) ? 0 : 1;
+    Box cover{0, 0, 0, 0};
+    int cuts = 0;
+    const Coord h = via2.size / 2, pad = h + via2.endcap;
+    for (const auto& n : e.nodes) {
+      const Coord x = tech::column_x(n.column), y = tech::row_y(n.row);
+      const Box b = box_around(x, y, pad, pad);
+      cover = cuts == 0 && cover.x1 == 0 ? b : Box{std::min(cover.x0, b.x0), std::min(cover.y0, b.y0), std::max(cover.x1, b.x1), std::max(cover.y1, b.y1)};
+      if ((n.column + n.row) % 2 != colour) continue;
+      c.add(e.net, via2.drawing, box_around(x, y, h, h));
+      if (cuts++ == 0) e.mark_x = x, e.mark_y = y;
+    }
+    c.add(e.net, L::Metal3, cover);
+    e.cut_at_used_node.reset();
+    e.capacity_ma = cuts * tech::current_limits().via2.ma_per_cut;
+    e.capacity_of = std::to_string(cuts) + " Via2 cuts on the emitter plate under a Metal3 pad";
+  }
   c.placement.accesses.push_back(e);
 
   // Guard ring: the PCell's p+ ring (Activ outside the TRANS box) gets a contact row and a Metal1 band.
@@ -363,7 +393,9 @@ void tie_guard_rings(Placement& placement, Context& any) {
         placement.shapes.push_back(NetShape{rings[j].net, Shape{tech::layer::Metal1, br}});
       ++j;
     }
-    any.tie_to_rail(rings[i].device, "SUB", rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
+    // The tie is as wide as the ring net's current budget needs on Metal1 (at least the band).
+    const Coord half_tie = std::max(rings[i].half_width, tech::metal1_width_for(any.budget_of(rings[i].net)) / 2);
+    any.tie_to_rail(rings[i].device, "SUB", rings[i].net, rings[i].left - half_tie, rings[i].left + half_tie, rings[i].bottom, rings[i].bottom);
     i = j + 1;
   }
 }
@@ -382,6 +414,18 @@ void place_resistor(Context& c) {
       if (c.rail_is_top(net) != upwards) c.fail(std::string("terminal ") + terminal + " faces away from its rail " + net);
       c.tie_to_rail(c.device.name, terminal, net, pad.x0, pad.x1, pad.y0, pad.y1);
     } else {
+      // A head too narrow on Metal1 for the net's budget is widened outwards (away from the body), as far as
+      // the rail's wide-metal space allows: the head's metal then carries the budget along its length.
+      const double need = c.budget_of(net);
+      const auto& m1 = tech::metal(RoutingLayer::Metal1);
+      if (tech::wire_current_ma(tech::current_limits().metal1, pad.height()) < need) {
+        const Coord grow = tech::metal1_width_for(need) - pad.height();
+        const auto& templ = tech::cml_template();
+        if (upwards)
+          c.add(net, L::Metal1, Box{pad.x0, pad.y0, pad.x1, std::min(pad.y1 + grow, templ.height - templ.rail_inside - m1.wide_space)});
+        else
+          c.add(net, L::Metal1, Box{pad.x0, std::max(pad.y0 - grow, templ.rail_inside + m1.wide_space), pad.x1, pad.y1});
+      }
       c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad);
     }
   }

@@ -23,6 +23,7 @@ using Edge = boost::graph_traits<Graph>::edge_descriptor;
 // a via costs about two pitches.
 constexpr double kLayerCost[tech::kRoutingLayerCount] = {2.0, 1.0, 1.0};
 constexpr double kViaCost = 2.0;
+constexpr double kNarrowCost = 20.0;
 constexpr int kFree = -1;
 constexpr int kBlockedForAll = -3;
 
@@ -59,6 +60,13 @@ struct EdgeFilter {
 };
 
 }  // namespace
+
+Box wide_square_box(const GridNode& node, int half_tracks) {
+  const auto& t = tech::sg13g2();
+  const Coord reach = half_tracks * t.track_pitch + t.via[0].size / 2 + t.via[0].endcap;
+  const Coord x = tech::column_x(node.column), y = tech::row_y(node.row);
+  return Box{x - reach, y - reach, x + reach, y + reach};
+}
 
 Box node_reach(const GridNode& node) {
   const auto& m = tech::metal(node.layer);
@@ -207,10 +215,20 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         bool fits = layer_ok && square(i, rn.half_tracks, sq);
         for (int j : sq)
           if (fits && !thin_usable(j, net)) fits = false;
-        if (fits) {
+        if (fits) {  // no other net's terminal node in the ring around the square
           ring(i, rn.half_tracks + 1, rg);
           for (int j : rg)
-            if ((owner[j] != kFree && owner[j] != net) || (reserved[j] != kFree && reserved[j] != net)) fits = false;
+            if (owner[j] != kFree && owner[j] != net) fits = false;
+        }
+        if (fits) {  // the drawn square (wide_square_box) keeps the wide-metal space from all other geometry
+          const auto& m = tech::metal(grid.node(i).layer);
+          const GridNode n = grid.node(i);
+          const Box keep = wide_square_box(n, rn.half_tracks).inflated(m.wide_space);
+          for (const auto& b : problem.blockers)
+            if (b.net != rn.name && b.shape.layer == m.drawing && b.shape.box.overlaps(keep)) {
+              fits = false;
+              break;
+            }
         }
         if (std::getenv("RULEGRID_DEBUG_NODE") && !fits && layer_ok) {
           const GridNode n = grid.node(i);
@@ -238,6 +256,7 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         for (const auto& terminal : rn.terminals)
           for (const auto& t : terminal)
             for (int l = 0; l < tech::kRoutingLayerCount; ++l)
+              if (rn.layer_allowed[l])
               for (int dc = -reach; dc <= reach; ++dc)
                 for (int dr = -reach; dr <= reach; ++dr) {
                   if (!grid.inside(t.column + dc, t.row + dr)) continue;
@@ -303,7 +322,9 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         if (!may_use[net][a] || !may_use[net][b]) continue;
         const GridNode na = grid.node(a), nb = grid.node(b);
         const double base = na.layer == nb.layer ? kLayerCost[static_cast<int>(na.layer)] : kViaCost;
-        weight[e] = base * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
+        // A wide net avoids its one-track escape nodes where a wide path exists (they are its narrowest wire).
+        const double narrow = problem.nets[net].half_tracks > 0 && !draw_wide[net][b] && owner[b] != net ? kNarrowCost : 1.0;
+        weight[e] = base * narrow * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
         enabled[e] = 1;
       }
       std::vector<char> in_tree(node_count, 0);

@@ -68,4 +68,8 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations = 60);
 // across it). Nodes whose box, grown by the layer's wide-metal space, meets fixed geometry are blocked.
 Box node_reach(const GridNode& node);
 
+// The metal a wide net draws around one node of its route: the square of half_tracks tracks each way plus a via
+// endcap (so that every cut of a wide via is enclosed). Shared by the router's fit test and the geometry.
+Box wide_square_box(const GridNode& node, int half_tracks);
+
 }  // namespace rulegrid

@@ -66,7 +66,7 @@ std::vector<NetShape> route_shapes(const RoutingResult& routing, const std::vect
     // reaches a via endcap beyond the outer crossings, so every cut of a wide via is enclosed.
     std::vector<NetShape> wide_boxes;
     if (half > 0) {
-      const Coord reach = half * pitch + t.via[0].size / 2 + t.via[0].endcap;
+      const Coord reach = wide_square_box(GridNode{}, half).width() / 2;  // the square's half size (router and geometry agree)
       std::set<GridNode> done;
       for (const auto& n : net.wide) {
         if (done.count(n)) continue;

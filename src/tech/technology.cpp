@@ -1,6 +1,7 @@
 #include "tech/technology.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <stdexcept>
 
 namespace rulegrid::tech {
@@ -57,6 +58,21 @@ WideRoute wide_route_for(double ma) {
     if (wire >= ma && via >= ma) return WideRoute{k, wire_current_ma(c.metal1, wide_wire_width(k, RoutingLayer::Metal1)) >= ma};
   }
   return WideRoute{0, false};
+}
+
+Coord metal1_width_for(double ma) {
+  const auto& lim = current_limits().metal1;
+  Coord w = metal(RoutingLayer::Metal1).wire_width;
+  if (wire_current_ma(lim, w) >= ma) return w;
+  const Coord g = sg13g2().grid;
+  w = static_cast<Coord>(std::ceil(ma / lim.ma_per_um * 1000.0 / static_cast<double>(g))) * g;
+  return std::max(w, lim.wide_from_nm + g);
+}
+
+Coord pin_bar_width(RoutingLayer layer) {
+  const auto& c = cml_template();
+  const Coord pitch = layer == RoutingLayer::Metal3 ? c.block_metal3_track_pitch : c.block_metal2_track_pitch;
+  return pitch + metal(layer).wire_width;
 }
 
 int grid_columns(int sites) {

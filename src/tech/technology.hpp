@@ -120,6 +120,11 @@ struct CellTemplate {
   // pads on the 0.44 um Metal1 followpin, centred on the edge) may sit anywhere in it, so the cell draws no
   // Metal2/Metal3 there and keeps the wide-metal space (0.24) from it.
   Coord power_via_band = 440;
+  // Power recipe for blocks (docs/template.md): vertical TopMetal1 straps this wide at most this far apart over
+  // CML rows, a Metal1 -> TopMetal1 via stack at every strap/rail crossing. Between two straps a rail carries at
+  // most j x pitch / 2 per row (j: the row's current per um).
+  Coord power_strap_width = 4400;
+  Coord power_strap_pitch = 13680;
   std::string bias_net = "VB";
   int bias_track_row = 41;           // VB: its own horizontal Metal2 track at y = 17.22 um
   Coord bias_track_width = 210;
@@ -130,6 +135,8 @@ struct CellTemplate {
   int pin_bar_nodes = 3;
   Coord block_metal2_track_pitch = 420;  // ORFS ihp-sg13g2 make_tracks.tcl, Metal2 x pitch
   Coord block_metal3_track_pitch = 480;  // ORFS ihp-sg13g2 make_tracks.tcl, Metal3 y pitch
+  // Across its layer a pin bar is one block track pitch of that layer plus a wire width wide (Metal2 0.63,
+  // Metal3 0.69): a whole block track, with a via's enclosure, lies inside it wherever the cell sits.
 };
 
 const Technology& sg13g2();
@@ -153,6 +160,12 @@ inline constexpr int kMaxWideTracks = 9;
 Coord wide_wire_width(int tracks, RoutingLayer layer);
 int wide_via_cuts(int tracks);
 WideRoute wide_route_for(double ma);
+
+// The narrowest Metal1 wire (on the manufacturing grid, at least the routed wire width) that carries `ma`.
+Coord metal1_width_for(double ma);
+
+// Width across its layer of a signal pin bar on `layer` (Metal2 or Metal3): see CellTemplate.
+Coord pin_bar_width(RoutingLayer layer);
 
 // The Metal1 rail of a cell `width` nm wide: VDD (top edge) or VSS (bottom edge).
 Box rail_box(bool top, Coord width);
