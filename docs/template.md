@@ -18,11 +18,18 @@ second copy). Units are um unless stated.
 ## Pins a block router always reaches
 
 A signal pin (`pin <name> input|output Metal2 <column> <row>`) is a bar of `pin_bar_nodes` = 3 grid nodes:
-Metal2 from `row` to `row + 2` (0.21 wide, 0.84 between the end nodes, + 0.145 via endcap at each end:
-1.13 long). A block reaches a Metal2 pin with a Via2 from a Metal3 track (y pitch 0.48): the via centre may lie
-anywhere in the 0.84 between the end nodes, which is more than one Metal3 pitch, so a Metal3 track crosses the
-bar wherever the cell sits (any x on the 0.48 site grid, any row, flipped or not). A Metal3 pin is the same bar
-along x (3 columns), crossed by a Metal2 track (x pitch 0.42) everywhere.
+Metal2 from `row` to `row + 2` (0.84 between the end nodes, + 0.145 via endcap at each end: 1.13 long) and one
+block Metal2 track pitch plus a wire wide across (`tech::pin_bar_width`: 0.42 + 0.21 = 0.63).
+- Along the bar: a block reaches a Metal2 pin with a Via2 from a Metal3 track (y pitch 0.48); the via centre may lie
+  anywhere in the 0.84 between the end nodes, more than one Metal3 pitch, so a Metal3 track crosses the bar wherever
+  the cell sits (any x on the 0.48 site grid, any row, flipped or not).
+- Across: 0.63 holds a whole Metal2 track (x pitch 0.42) with a via's enclosure wherever the cell sits, so the
+  block router also has an access point on its own Metal2 track. With a one-wire-wide bar (0.21) OpenROAD's
+  detailed router (26Q2, ORFS tracks, a two-latch + term50 + dfrbp test block) put the Via2 on the nearest Metal2
+  track and jogged wrong-way on Metal2 to the pin; with the 0.63 bar it drops the Via2 straight onto the pin.
+- A Metal3 pin is the same bar along x (3 columns), 0.48 + 0.21 = 0.69 tall, crossed by a Metal2 track everywhere.
+- Pins of a net with a current budget are k tracks wide (below). Two bars closer than the wide-metal space are an
+  error naming both pins.
 
 No obstruction over that access: the router keeps the layer above the bar (Metal3 over a Metal2 pin) free of
 every net, the pin's own included, within the wide-metal space, so the LEF has no Metal3 and no Via2 over the
@@ -78,10 +85,15 @@ Cells take VDD and VSS only from their Metal1 rails; a block connects the rails 
    27 C, VDD + 10 %; `# pin vdd total` of build/cells/<c>/<c>.budget):
    | cell | VDD current | width | j | crossing 2 j P | rail j P |
    |---|---|---|---|---|---|
-   | rg_latcht_1 | 4.698 mA | 66.24 | 0.071 mA/um | 1.94 mA <= 4.4 | 0.97 mA <= 2.30 |
+   | rg_latcht_1 (drive _1, sizing v2) | 1.170 mA | 57.60 | 0.020 mA/um | 0.56 mA <= 4.4 | 0.28 mA <= 2.30 |
    | rg_term50_1 | 6.546 mA (from the driver, through P/N) | 43.68 | 0.150 mA/um | 4.10 mA <= 4.4 | 2.05 mA <= 2.30 |
    A cell with a larger j needs P <= min(2.2 / j, 2.3 / j) for 4.40 straps (or wider straps: the crossing grows
    with W_s, the rail does not). The ORFS default (2.20 straps every 75.6) holds only j <= 0.013 mA/um.
+   `rulegrid template` prints `power_strap_width` and `power_strap_pitch` (technology table).
+5. A rail inside one cell carries at most j P / 2 per side under this recipe (latch 0.14 mA, term50 1.02 mA), not
+   the cell's whole current. `make em` (scripts/em) checks a lone cell's rail against the cell's whole current
+   (latch 1.169 mA on 1.15 um: 1.7 % short; term50 6.546 mA): those are its only findings on the two cells; a
+   rail check should take the rail current from the recipe (power_strap_pitch), not from a lone cell.
 
 ## Complete LEF
 
@@ -117,10 +129,13 @@ the collector). The arithmetic is in `src/tech/technology.cpp` (`wide_route_for`
   (a checkerboard: floor(k^2 / 2) cuts at least, never two on neighbouring crossings, so no array tighter than
   V1.b1 / Vn.b1). k is also the smallest with floor(k^2 / 2) x 0.4 mA >= budget.
 - **Terminals** (`src/placement/device_access.cpp`): above one cut's 0.4 mA a strap or resistor pad gets a row of
-  Via1 cuts at 0.41 pitch along its length under a Metal2 landing pad that reaches over a k x k square; an nMOS
-  drain or source above a Metal1 bar's 0.36 mA gets a Via1 on every strip under such a pad; the HBT emitter plate gets
-  Via2 on every checkerboard crossing under the route's square; pins of a wide net are bars k tracks wide (two
-  such bars closer than the wide-metal space are an error naming both pins); rail ties are summed per terminal.
+  Via1 cuts at 0.41 pitch along its length under a Metal2 landing pad that reaches over a k x k square (moved
+  back towards the cut where it would reach the power via band); a resistor head too narrow on Metal1 for the
+  budget is widened outwards to the Metal1 width the budget needs; an nMOS drain or source above a Metal1 bar's
+  0.36 mA gets a Via1 on every strip under such a pad; the HBT emitter plate gets Via2 on every node of one
+  checkerboard colour under a Metal3 pad; pins of a wide net are bars k tracks wide; rail ties (the ring row's
+  VSS tie as wide as the budget needs) are summed per terminal. A wide square is tested against the very box it
+  draws (`wide_square_box`) with the wide-metal space to all other geometry.
 - **Errors, all naming the net:** a budget wider than 9 tracks; a device terminal whose strap, pad or plate cannot
   hold the cuts (checked before routing, every such terminal listed); a net the router cannot route with its squares;
   and, after routing, any terminal, pin, wire or via of the net below its budget (near a terminal a wide net may run one
@@ -132,32 +147,27 @@ the collector). The arithmetic is in `src/tech/technology.cpp` (`wide_route_for`
 
 ### Narrowest wire and fewest cuts against the budget
 
-rg_term50_1 (`build/cells/rg_term50_1/rg_term50_1.current`, budget from `make budget`):
+From `build/cells/<c>/<c>.current` (`make cell CELL=<c>`, budgets from `make budget`); "carries" is the kit's limit
+for what is drawn. Via rows count the fewest cuts at any layer change of the route.
 
-| net | budget | tracks | narrowest wire | carries | fewest cuts | carry | weakest terminal | carries |
-|---|---|---|---|---|---|---|---|---|
-| P | 6.546 mA | 9 | 3.57 um (Metal2/3) | 7.14 mA | 40 | 16.0 mA | pin P (bar 3.65 wide) | 7.30 mA |
-| N | 6.546 mA | 9 | 3.57 um | 7.14 mA | 40 | 16.0 mA | pin N | 7.30 mA |
+| cell | net | budget | tracks | narrowest wire | carries | fewest cuts | carry | weakest terminal | carries |
+|---|---|---|---|---|---|---|---|---|---|
+| rg_latcht_1 | Q | 1.169 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD2.C (4 Via1 on the Nx=1 collector strap) | 1.60 mA |
+| rg_latcht_1 | QN | 1.169 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD1.C | 1.60 mA |
+| rg_latcht_1 | ED | 1.162 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD1.E (5 Via2 on the plate) | 2.00 mA |
+| rg_latcht_1 | EH | 1.161 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QH1.E | 2.00 mA |
+| rg_latcht_1 | T | 1.170 mA | 3 | 1.05 um | 2.10 mA | 5 | 2.00 mA | MT.D (4 drain strips, one Via1 each) | 1.60 mA |
+| rg_term50_1 | P | 6.546 mA | 9 | 3.57 um | 7.14 mA | 41 | 16.4 mA | pin P (bar 3.65 wide) | 7.30 mA |
+| rg_term50_1 | N | 6.546 mA | 9 | 3.57 um | 7.14 mA | 40 | 16.0 mA | pin N | 7.30 mA |
 
-The resistors' own contacts are the kit's PCell (one contact bar along the 20 um head), not counted here.
+Nets below 0.36 mA (D, DN, CK, CKN, VB) stay one track wide. The independent check `make em` agrees on every
+signal net of both cells (its only findings are the rails, point 5 of the power recipe); `make lef-check` passes.
 
-rg_latcht_1 does **not** meet its budget (Q, QN, ED, EH, T about 4.7 mA): `make cell CELL=rg_latcht_1` stops before
-routing and lists the terminals whose device geometry cannot carry it:
-
-| terminal(s) | carries at most | why |
-|---|---|---|
-| QD1.C, QD2.C, QH1.C, QH2.C (Q, QN) | 1.6 mA | npn13G2 Nx=1 collector strap 1.85 long: 4 Via1 cuts |
-| QH1.B, QH2.B (Q, QN) | 2.0 mA | base strap: 5 Via1 cuts |
-| QD1/2.E, QH1/2.E (ED, EH) | 2.0 mA | Nx=1 emitter plate 1.85 x 1.555: 5 Via2 on the checkerboard (the PCell's own emitter Via1: 8 cuts, 3.2 mA) |
-| MC1.S, MC2.S (T) | 1.34 mA | source pad cut short by the power via band under the nMOS row (0.67 tall) |
-| MT.D (T) | 3.2 mA | 8 drain strips, one Via1 each |
-| MT.S (VSS) | 3.24 mA | 9 source strips of 0.16 tied to VSS (the PCell's strips carry 0.52 mA each, over Metal1's 0.36) |
-| QD1.SUB (VSS) | 0.36 mA | the ring row's one Metal1 tie (the budget is per net) |
-
-What the latch needs (probed with scripts/probe_pcells.py): npn13G2 Nx=3 (collector strap 5.55 long: 13 cuts, 5.2 mA;
-Nx=2: 9 cuts, 3.6 mA; Nx=4: 18 cuts, 7.2 mA), a tail device with at least 14 source strips (4.7 mA / 0.36 mA), and a
-floorplan with k = 7 rows of room below the clock pairs' sources and above the drains (the cell is 66 um wide and
-mostly empty: the devices can sit side by side). The Nx and finger choices are the sizing's (docs/sizing.md).
+Earlier today (the latch of sizing v1: 4.7 mA tail, Nx=1 HBTs, a 16-finger tail) the same build stopped before
+routing and named every terminal that could not carry 4.7 mA: the HBT collector straps (4 Via1 cuts, 1.6 mA),
+emitter plates (5 Via2, 2.0 mA; the PCell's own emitter Via1: 8 cuts, 3.2 mA), the clock pairs' source pads (no
+room below the nMOS row) and the tail's 0.16 um source strips (0.52 mA each). Nx=2 holds 9 collector cuts (3.6 mA),
+Nx=3 13 (5.2 mA), Nx=4 18 (7.2 mA) (probed with scripts/probe_pcells.py).
 
 ## Where devices sit (bottom up)
 
@@ -173,7 +183,7 @@ N+ Activ keeps 1.21 from any emitter (npnG2.d.N_Activ): the nMOS row sits below 
 
 | cell | v1 (0.42 site) | v2 (0.48 site) |
 |---|---|---|
-| rg_latcht_1 | 65.94 x 18.90 = 1246.3 um2 | 66.24 x 18.90 = 1251.9 um2 |
-| rg_term50_1 | 43.68 x 18.90 = 825.6 um2 | 43.68 x 18.90 = 825.6 um2 |
+| rg_latcht_1 | 65.94 x 18.90 = 1246.3 um2 (sizing v1 devices) | 57.60 x 18.90 = 1088.6 um2 (sizing v2 devices, nMOS beside the HBTs, routed for its budget) |
+| rg_term50_1 | 43.68 x 18.90 = 825.6 um2 | 43.68 x 18.90 = 825.6 um2 (routed for 6.5 mA; resistors one row up for their 6.5 um Metal1 heads) |
 
-(SIZE lines of `cells/<c>/<c>.lef` before and after; the device placement did not move.)
+(SIZE lines of `cells/<c>/<c>.lef` before and after.)
