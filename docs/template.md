@@ -169,15 +169,22 @@ emitter plates (5 Via2, 2.0 mA; the PCell's own emitter Via1: 8 cuts, 3.2 mA), t
 room below the nMOS row) and the tail's 0.16 um source strips (0.52 mA each). Nx=2 holds 9 collector cuts (3.6 mA),
 Nx=3 13 (5.2 mA), Nx=4 18 (7.2 mA) (probed with scripts/probe_pcells.py).
 
-## Where devices sit (bottom up)
+## Where devices sit (rg_latcht_1, bottom up)
 
 1. VSS rail (Metal1).
-2. nMOS row (clock pair, tail source): sources leave downwards (to the VSS rail, or to a Metal1 bar on the first free row), drains upwards past the gate-contact row to a Metal1 bar; a poly bar over the finger ends takes the gate to a contact left of the first drain strip.
-3. HBT row: each `npn13G2` in the PCell's p+ ring, which rulegrid contacts (one Cont row, a 0.36 Metal1 band). Rings abut at the 6.30 pitch (15 columns); neighbouring bands are bridged on Metal1 and the row of rings is tied to VSS once, at its left end, so the space under the HBTs stays free for the nMOS row. Collector and base leave through Via1 on their straps and a Metal2 stub (up and down); the emitter plate (Metal2) is reached by Via2 from Metal3.
-4. Load resistors (`rppd`, `rsil`): lower contact through Via1 and a Metal2 stub downwards, upper contact tied straight to VDD on Metal1 (crossing under the VB track).
+2. nMOS devices (clock pairs MC1, MC2 and the tail MT), side by side at the left, Activ from row 6: sources leave
+   downwards (to the VSS rail, or to a Metal1 bar / a Metal2 landing pad for the budget), drains upwards past the
+   gate-contact row; a poly bar over the finger ends takes the gate to a contact left of the first drain strip.
+3. HBT row at the right: each `npn13G2` in the PCell's p+ ring, which rulegrid contacts (one Cont row, a 0.36 Metal1
+   band). Rings abut at the 6.30 pitch (15 columns); neighbouring bands are bridged on Metal1 and the row of rings is
+   tied to VSS once, at its left end (as wide as VSS's budget needs). Collector and base leave through Via1 on their
+   straps (a row of cuts under a Metal2 landing pad for a budgeted net); the emitter plate (Metal2) is reached by
+   Via2 from Metal3.
+4. Load resistors (`rppd`) above the HBTs: lower head through Via1 to a Metal2 pad downwards, upper head tied
+   straight to VDD on Metal1 (crossing under the VB track).
 5. VB track (Metal2), VDD rail.
 
-N+ Activ keeps 1.21 from any emitter (npnG2.d.N_Activ): the nMOS row sits below the ring row.
+N+ Activ keeps 1.21 from any emitter (npnG2.d.N_Activ).
 
 ## Area, before and after v2
 
