@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 #include "util/errors.hpp"
 
@@ -26,14 +27,22 @@ Box vertical_span(Coord x0, Coord x1, Coord ya, Coord yb) { return Box{x0, std::
 int row_at_or_above(Coord y) { return static_cast<int>(std::ceil(static_cast<double>(y) / tech::sg13g2().track_pitch)); }
 int row_at_or_below(Coord y) { return static_cast<int>(std::floor(static_cast<double>(y) / tech::sg13g2().track_pitch)); }
 
+// (device, terminal) -> net, built once per cell: placement stays linear in the number of devices.
+using StubIndex = std::map<std::pair<std::string, std::string>, std::string>;
+
 struct Context {
   const SymbolicCell& cell;
   Placement& placement;
   const SymbolicDevice& device;
   Coord ox, oy;
   const Footprint& fp;
+  const StubIndex* stubs = nullptr;
 
   std::string net_of(const std::string& terminal) const {
+    if (stubs) {
+      auto found = stubs->find({device.name, terminal});
+      return found == stubs->end() ? std::string() : found->second;
+    }
     for (const auto& s : cell.stubs)
       if (s.device == device.name && s.terminal == terminal) return s.net;
     return {};
@@ -45,6 +54,23 @@ struct Context {
   bool rail_is_top(const std::string& net) const { return cell.pin(net)->kind == PinKind::Power; }
   [[noreturn]] void fail(const std::string& what) const {
     throw InputError(cell.file, device.line, device.name + ": " + what);
+  }
+  // A footprint that lacks what device access needs is a damaged probe output: name both places.
+  [[noreturn]] void fail_footprint(const std::string& what) const {
+    fail("footprint " + fp.key + " (" + fp.where() + ") " + what);
+  }
+  static std::string layer_text(const LayerPurpose& l) { return std::to_string(l.layer) + "/" + std::to_string(l.datatype); }
+  // The footprint's boxes on `layer`, at least `count` of them.
+  std::vector<Box> need(const LayerPurpose& layer, const std::string& name, std::size_t count = 1) const {
+    auto boxes = fp.on(layer);
+    if (boxes.size() < count)
+      fail_footprint("has " + std::to_string(boxes.size()) + " " + name + " (" + layer_text(layer) + ") shape(s); " + device.kind +
+                     " access needs at least " + std::to_string(count));
+    return boxes;
+  }
+  Box need_bbox(const LayerPurpose& layer, const std::string& name) const {
+    need(layer, name);
+    return fp.bbox(layer);
   }
   std::vector<Box> placed(const LayerPurpose& layer) const {
     std::vector<Box> boxes;
@@ -88,8 +114,10 @@ void place_nmos(Context& c) {
   const auto& t = tech::sg13g2();
   const auto& m1 = t.metal[0];
   const Coord half_w = m1.wire_width / 2;
-  auto strips = c.fp.on(L::Metal1);
+  auto strips = c.need(L::Metal1, "Metal1");
   std::sort(strips.begin(), strips.end());
+  c.need(L::GatPoly, "GatPoly");
+  c.need(L::Activ, "Activ");
   if (strips.size() < 3 || strips.size() % 2 == 0)
     c.fail("nmos access needs an even finger count (ng=2, 4, ...); the PCell drew " + std::to_string(strips.size()) + " strips");
   c.ox = tech::column_x(c.device.column) - centre(strips[1].x0, strips[1].x1);
@@ -112,7 +140,7 @@ void place_nmos(Context& c) {
   const Coord pad_half_h = half_cont + t.metal1_endcap_cont;
   const int gate_row = row_at_or_above(activ_top + m1.min_space + pad_half_h);
   const int gate_column = column_left_of(strips[1].x0 - m1.min_space);
-  if (gate_column < 0) c.fail("no column left of the device for the gate contact");
+  if (gate_column < 0) c.fail("lies outside the cell: its gate contact needs a column left of the first drain strip (move it right)");
   const Coord gx = tech::column_x(gate_column), gy = tech::row_y(gate_row);
   if (gy - half_cont < activ_top + t.cont_on_poly_to_activ) c.fail("gate contact too close to Activ");
   const Coord poly_half = half_cont + t.poly_encloses_cont;
@@ -162,11 +190,16 @@ void place_npn(Context& c) {
   const auto& t = tech::sg13g2();
   c.ox = tech::column_x(c.device.column);
   c.oy = tech::row_y(c.device.row);
+  c.need(L::Metal1, "Metal1", 2);
+  c.need(L::Metal2, "Metal2 (emitter plate)");
+  c.need(L::Activ, "Activ (guard ring)");
+  c.need(LayerPurpose{26, 0}, "TRANS");
   auto straps = c.placed(L::Metal1);
   // Collector strap: the topmost Metal1; base strap: the bottommost; the emitter is the Metal2 plate.
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box collector = *std::max_element(straps.begin(), straps.end(), by_bottom);
   const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
+  if (!(base.y1 < collector.y0)) c.fail_footprint("has no separate collector and base Metal1 straps (one above the other)");
   c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
   c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false);
 
@@ -174,8 +207,11 @@ void place_npn(Context& c) {
   const Box plate = translated(c.fp.bbox(L::Metal2), c.ox, c.oy);
   const Coord inset = t.via[1].size / 2 + t.via[1].endcap;
   TerminalAccess e{c.device.name, "E", c.net_of("E"), {}, L::Via2, "Via2", 0, 0};
-  for (int col = 0; col < c.cell.width_sites; ++col)
-    for (int row = 0; row <= tech::cml_template().height_tracks; ++row) {
+  // Only the columns and rows under the plate (not the whole grid: linear in the number of devices).
+  const int col_lo = std::max(0, column_nearest(plate.x0) - 1), col_hi = std::min(c.cell.width_sites - 1, column_nearest(plate.x1) + 1);
+  const int row_lo = std::max(0, row_at_or_below(plate.y0)), row_hi = std::min(tech::cml_template().height_tracks, row_at_or_above(plate.y1));
+  for (int col = col_lo; col <= col_hi; ++col)
+    for (int row = row_lo; row <= row_hi; ++row) {
       const Coord x = tech::column_x(col), y = tech::row_y(row);
       if (x >= plate.x0 + inset && x <= plate.x1 - inset && y >= plate.y0 + inset && y <= plate.y1 - inset)
         e.nodes.push_back(GridNode{RoutingLayer::Metal3, col, row});
@@ -195,6 +231,8 @@ void place_npn(Context& c) {
   const Coord yb = centre(outer.y0, inner.y0), yt = centre(outer.y1, inner.y1);
   const Coord band_half = std::min({inner.x0 - outer.x0, outer.x1 - inner.x1, inner.y0 - outer.y0, outer.y1 - inner.y1}) / 2 -
                           t.activ_encloses_cont + t.cont_size / 2 - t.grid * 0;
+  if (!(outer.x0 < inner.x0 && inner.x1 < outer.x1 && outer.y0 < inner.y0 && inner.y1 < outer.y1) || band_half <= 0)
+    c.fail_footprint("has no guard ring around the device: the largest Activ box does not enclose TRANS (26/0) with room for a contact row");
   const Coord m1_half = std::min<Coord>(band_half, t.guard_ring_metal1_width / 2);
   c.add(ring_net, L::Metal1, Box{xl - m1_half, yb - m1_half, xr + m1_half, yb + m1_half});
   c.add(ring_net, L::Metal1, Box{xl - m1_half, yt - m1_half, xr + m1_half, yt + m1_half});
@@ -237,13 +275,15 @@ void tie_guard_rings(Placement& placement, Context& any) {
 }
 
 void place_resistor(Context& c) {
-  const Box body = c.fp.bbox(LayerPurpose{128, 0}).width() > 0 ? c.fp.bbox(LayerPurpose{128, 0}) : c.fp.bbox(L::GatPoly);
+  const Box body = !c.fp.on(LayerPurpose{128, 0}).empty() ? c.fp.bbox(LayerPurpose{128, 0}) : c.need_bbox(L::GatPoly, "GatPoly (body)");
+  c.need(L::Metal1, "Metal1 (contact heads)", 2);
   c.ox = tech::column_x(c.device.column) - centre(body.x0, body.x1);
   c.oy = tech::row_y(c.device.row) - body.y0;
   auto pads = c.placed(L::Metal1);
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box lower = *std::min_element(pads.begin(), pads.end(), by_bottom);
   const Box upper = *std::max_element(pads.begin(), pads.end(), by_bottom);
+  if (!(lower.y1 < upper.y0)) c.fail_footprint("has no two separate Metal1 contact heads (one below the other)");
   for (const auto& [terminal, pad, upwards] : {std::tuple{"A", lower, false}, std::tuple{"B", upper, true}}) {
     const std::string net = c.net_of(terminal);
     if (c.is_rail(net)) {
@@ -305,10 +345,35 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
   const Footprint no_footprint;
   placement.width = cell.width_sites * templ.site_width;
   placement.height = templ.height;
+  StubIndex stubs;
+  for (const auto& s : cell.stubs) stubs.emplace(std::make_pair(s.device, s.terminal), s.net);
+  // Everything a device draws stays inside the cell: a PCell reaching past the edge would overlap the
+  // neighbouring cell, and the LEF SIZE would lie.
+  auto check_inside = [&](const SymbolicDevice& device, const Footprint& fp, Coord ox, Coord oy) {
+    if (fp.shapes.empty()) return;
+    Box b = translated(fp.shapes.front().box, ox, oy);
+    for (const auto& s : fp.shapes) {
+      const Box t = translated(s.box, ox, oy);
+      b = Box{std::min(b.x0, t.x0), std::min(b.y0, t.y0), std::max(b.x1, t.x1), std::max(b.y1, t.y1)};
+    }
+    const Box cell_box{0, 0, placement.width, placement.height};
+    if (b.x0 < cell_box.x0 || b.y0 < cell_box.y0 || b.x1 > cell_box.x1 || b.y1 > cell_box.y1) {
+      auto um = [](Coord nm) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.3f", static_cast<double>(nm) / 1000.0);
+        return std::string(text);
+      };
+      const Coord beyond = std::max({cell_box.x0 - b.x0, cell_box.y0 - b.y0, b.x1 - cell_box.x1, b.y1 - cell_box.y1});
+      throw InputError(cell.file, device.line, device.name + ": the " + device.kind + " lies outside the cell: it spans (" + um(b.x0) + ", " +
+                                                   um(b.y0) + ") .. (" + um(b.x1) + ", " + um(b.y1) + ") um, " + um(beyond) +
+                                                   " um past the cell edge (cell 0..." + um(cell_box.x1) + " x 0..." + um(cell_box.y1) + " um)");
+    }
+  };
   for (const auto& device : cell.devices) {
     if (drawn_by_rulegrid(device)) {
-      Context c{cell, placement, device, 0, 0, no_footprint};
+      Context c{cell, placement, device, 0, 0, no_footprint, &stubs};
       Footprint outline = place_ptap(c);
+      check_inside(device, outline, c.ox, c.oy);
       const Footprint* kept = &(placement.drawn_footprints[device.name] = outline);
       placement.devices.push_back(PlacedDevice{&device, kept, c.ox, c.oy, true});
       continue;
@@ -316,16 +381,17 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
     auto found = footprints.find(footprint_key(device));
     if (found == footprints.end()) throw InputError(cell.file, device.line, device.name + ": no probed footprint for " + footprint_key(device));
     if (device.mirror_x) throw InputError(cell.file, device.line, device.name + ": MX placement is not supported by device access yet");
-    Context c{cell, placement, device, 0, 0, found->second};
+    Context c{cell, placement, device, 0, 0, found->second, &stubs};
     if (device.kind == "nmos") place_nmos(c);
     else if (device.kind == "npn13G2") place_npn(c);
     else place_resistor(c);
+    check_inside(device, found->second, c.ox, c.oy);
     placement.devices.push_back(PlacedDevice{&device, &found->second, c.ox, c.oy});
     for (const auto& s : found->second.shapes)
       placement.shapes.push_back(NetShape{"", Shape{s.layer, translated(s.box, c.ox, c.oy)}});
   }
   if (!placement.rings.empty()) {
-    Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint};
+    Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint, &stubs};
     tie_guard_rings(placement, c);
   }
   // Devices may not overlap: the outline of what a PCell draws on Activ, GatPoly, Metal1 and Metal2
@@ -340,13 +406,32 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
     }
     return translated(b, d.origin_x, d.origin_y);
   };
-  for (std::size_t i = 0; i < placement.devices.size(); ++i)
-    for (std::size_t j = i + 1; j < placement.devices.size(); ++j) {
-      const auto& a = placement.devices[i];
-      const auto& b = placement.devices[j];
-      if (outline(a).overlaps(outline(b)))
-        throw InputError(cell.file, b.device->line, "device '" + b.device->name + "' overlaps device '" + a.device->name + "' (line " + std::to_string(a.device->line) + ")");
+  // Devices in file order go into buckets of a coarse grid (8 x 8 tracks); each is compared only with
+  // the earlier devices in the buckets it covers. Until the first overlap the devices in one bucket do
+  // not overlap, so a bucket holds few of them: linear in the number of devices. The first device (in
+  // file order) that overlaps an earlier one is reported, with the earliest device it overlaps.
+  const Coord bucket = 8 * tech::sg13g2().track_pitch;
+  auto bucket_of = [&](Coord v) { return static_cast<long long>(std::floor(static_cast<double>(v) / static_cast<double>(bucket))); };
+  std::map<std::pair<long long, long long>, std::vector<std::pair<Box, const PlacedDevice*>>> buckets;
+  std::vector<const PlacedDevice*> in_file_order;
+  for (const auto& d : placement.devices) in_file_order.push_back(&d);
+  std::stable_sort(in_file_order.begin(), in_file_order.end(), [](const PlacedDevice* a, const PlacedDevice* b) { return a->device->line < b->device->line; });
+  const PlacedDevice *first = nullptr, *second = nullptr;
+  for (const PlacedDevice* d : in_file_order) {
+    const Box box = outline(*d);
+    for (long long bx = bucket_of(box.x0); bx <= bucket_of(box.x1); ++bx)
+      for (long long by = bucket_of(box.y0); by <= bucket_of(box.y1); ++by)
+        for (const auto& [other_box, other] : buckets[{bx, by}])
+          if (other_box.overlaps(box) && (!first || other->device->line < first->device->line)) first = other;
+    if (first) {
+      second = d;
+      break;
     }
+    for (long long bx = bucket_of(box.x0); bx <= bucket_of(box.x1); ++bx)
+      for (long long by = bucket_of(box.y0); by <= bucket_of(box.y1); ++by) buckets[{bx, by}].push_back({box, d});
+  }
+  if (second)
+    throw InputError(cell.file, second->device->line, "device '" + second->device->name + "' overlaps device '" + first->device->name + "' (line " + std::to_string(first->device->line) + ")");
   // Rails on Metal1 centred on the cell edges, and the bias track on its own Metal2 row.
   const Coord half_rail = templ.rail_width / 2;
   for (const auto& pin : cell.pins) {

@@ -1,11 +1,14 @@
 #include "placement/footprint.hpp"
 
 #include <algorithm>
+#include <cerrno>
+#include <cstring>
 #include <fstream>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 
+#include "tech/limits.hpp"
 #include "util/errors.hpp"
 
 namespace rulegrid {
@@ -17,11 +20,13 @@ std::vector<Box> Footprint::on(const LayerPurpose& layer) const {
   return boxes;
 }
 
+std::string Footprint::where() const { return file.empty() ? std::string("rulegrid") : file + ":" + std::to_string(line); }
+
 Box Footprint::bbox(const LayerPurpose& layer) const {
   auto boxes = on(layer);
   if (boxes.empty())
-    throw std::runtime_error("footprint " + key + " has no shape on layer " + std::to_string(layer.layer) + "/" +
-                             std::to_string(layer.datatype));
+    throw InputError(file, line, "footprint " + key + " has no shape on layer " + std::to_string(layer.layer) + "/" +
+                                     std::to_string(layer.datatype));
   Box b = boxes.front();
   for (const auto& o : boxes) b = Box{std::min(b.x0, o.x0), std::min(b.y0, o.y0), std::max(b.x1, o.x1), std::max(b.y1, o.y1)};
   return b;
@@ -51,8 +56,9 @@ std::string pcell_requests(const SymbolicCell& cell) {
 }
 
 std::map<std::string, Footprint> read_footprints(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open footprint file");
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw InputError(path, 0, std::string("cannot open footprint file: ") + std::strerror(errno));
+  const Coord limit = tech::input_limits().max_footprint_coordinate;
   std::map<std::string, Footprint> footprints;
   Footprint* current = nullptr;
   std::string raw;
@@ -62,23 +68,38 @@ std::map<std::string, Footprint> read_footprints(const std::string& path) {
     std::istringstream words(raw);
     std::string keyword;
     if (!(words >> keyword) || keyword[0] == '#') continue;
+    std::string extra;
     if (keyword == "footprint") {
+      if (current) throw InputError(path, line, "footprint " + current->key + " (line " + std::to_string(current->line) + ") has no 'end'");
       std::string key;
-      words >> key;
-      current = &footprints[key];
+      if (!(words >> key) || (words >> extra)) throw InputError(path, line, "expected 'footprint <key>'");
+      auto inserted = footprints.emplace(key, Footprint{});
+      if (!inserted.second) throw InputError(path, line, "footprint " + key + " given twice (first on line " + std::to_string(inserted.first->second.line) + ")");
+      current = &inserted.first->second;
       current->key = key;
+      current->file = path;
+      current->line = line;
     } else if (keyword == "shape") {
       if (!current) throw InputError(path, line, "shape before any footprint");
       Shape s;
-      if (!(words >> s.layer.layer >> s.layer.datatype >> s.box.x0 >> s.box.y0 >> s.box.x1 >> s.box.y1))
-        throw InputError(path, line, "expected 'shape <layer> <datatype> x0 y0 x1 y1'");
+      if (!(words >> s.layer.layer >> s.layer.datatype >> s.box.x0 >> s.box.y0 >> s.box.x1 >> s.box.y1) || (words >> extra))
+        throw InputError(path, line, "expected 'shape <layer> <datatype> x0 y0 x1 y1' (whole numbers, nm)");
+      if (s.layer.layer < 0 || s.layer.layer > 32767 || s.layer.datatype < 0 || s.layer.datatype > 32767)
+        throw InputError(path, line, "layer/datatype " + std::to_string(s.layer.layer) + "/" + std::to_string(s.layer.datatype) + " out of range 0..32767");
+      for (Coord v : {s.box.x0, s.box.y0, s.box.x1, s.box.y1})
+        if (v < -limit || v > limit)
+          throw InputError(path, line, "coordinate " + std::to_string(v) + " nm lies further than " + std::to_string(limit) + " nm from the PCell origin");
+      if (!(s.box.x0 < s.box.x1 && s.box.y0 < s.box.y1)) throw InputError(path, line, "empty or inverted box (expected x0 < x1 and y0 < y1)");
       current->shapes.push_back(s);
     } else if (keyword == "end") {
+      if (!current) throw InputError(path, line, "'end' without a footprint");
+      if (current->shapes.empty()) throw InputError(path, current->line, "footprint " + current->key + " has no shapes (did the PCell fail?)");
       current = nullptr;
     } else {
-      throw InputError(path, line, "unknown keyword '" + keyword + "'");
+      throw InputError(path, line, "unknown keyword '" + keyword.substr(0, 40) + "' (expected footprint, shape or end)");
     }
   }
+  if (current) throw InputError(path, current->line, "footprint " + current->key + " has no 'end' (truncated file?)");
   return footprints;
 }
 

@@ -13,6 +13,11 @@ namespace rulegrid {
 struct Footprint {
   std::string key;
   std::vector<Shape> shapes;  // relative to the PCell origin, R0
+  std::string file;           // where it was read (probe output) and the line of its 'footprint' keyword
+  int line = 0;
+
+  // "file:line" of the footprint, for error messages ("" when it was not read from a file).
+  std::string where() const;
 
   std::vector<Box> on(const LayerPurpose& layer) const;
   Box bbox(const LayerPurpose& layer) const;  // throws if the layer is empty

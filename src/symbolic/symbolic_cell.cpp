@@ -1,25 +1,39 @@
 #include "symbolic/symbolic_cell.hpp"
 
 #include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstring>
 #include <fstream>
+#include <tuple>
 #include <set>
 #include <sstream>
 
+#include "tech/limits.hpp"
 #include "tech/technology.hpp"
 #include "util/errors.hpp"
 
 namespace rulegrid {
 
+// Name lookups go through an index (name -> position) kept up to date lazily: a cell with 50,000
+// devices is read in linear time. A cell assembled by hand (tests) is indexed on first use.
 const SymbolicDevice* SymbolicCell::device(const std::string& n) const {
-  for (const auto& d : devices)
-    if (d.name == n) return &d;
-  return nullptr;
+  if (device_index_.size() != devices.size()) {
+    device_index_.clear();
+    for (std::size_t i = 0; i < devices.size(); ++i) device_index_.emplace(devices[i].name, i);
+  }
+  auto found = device_index_.find(n);
+  return found == device_index_.end() ? nullptr : &devices[found->second];
 }
 
 const SymbolicPin* SymbolicCell::pin(const std::string& n) const {
-  for (const auto& p : pins)
-    if (p.name == n) return &p;
-  return nullptr;
+  if (pin_index_.size() != pins.size()) {
+    pin_index_.clear();
+    for (std::size_t i = 0; i < pins.size(); ++i) pin_index_.emplace(pins[i].name, i);
+  }
+  auto found = pin_index_.find(n);
+  return found == pin_index_.end() ? nullptr : &pins[found->second];
 }
 
 const std::vector<std::string>& device_terminals(const std::string& kind) {
@@ -44,19 +58,102 @@ std::vector<std::string> split_words(const std::string& line) {
   return words;
 }
 
-// A grid coordinate must be a whole number of tracks: "3.5" or "x" is off-grid.
-int parse_grid_coordinate(const std::string& word, const std::string& file, int line, const std::string& what) {
-  std::size_t used = 0;
-  int value = 0;
-  try {
-    value = std::stoi(word, &used);
-  } catch (...) {
-    used = 0;
-  }
-  if (used == 0 || used != word.size())
+// A grid coordinate must be a whole number of tracks: "3.5" or "x" is off-grid. Values are bounded
+// by `limit` (inclusive) before any arithmetic, so nothing downstream can overflow.
+int parse_grid_coordinate(const std::string& word, const std::string& file, int line, const std::string& what,
+                          long long limit) {
+  std::size_t digits = word.size() > 0 && (word[0] == '-' || word[0] == '+') ? 1 : 0;
+  const bool negative = !word.empty() && word[0] == '-';
+  if (digits == word.size() || word.find_first_not_of("0123456789", digits) != std::string::npos)
     throw InputError(file, line, what + " '" + word + "' is off the routing grid (expected a whole track number)");
-  if (value < 0) throw InputError(file, line, what + " '" + word + "' is negative");
-  return value;
+  if (negative) throw InputError(file, line, what + " '" + word + "' is negative");
+  long long value = 0;
+  for (std::size_t i = digits; i < word.size(); ++i) {
+    value = value * 10 + (word[i] - '0');
+    if (value > limit) throw InputError(file, line, what + " '" + word + "' is larger than " + std::to_string(limit));
+  }
+  return static_cast<int>(value);
+}
+
+// Names become GDS structure names, LEF macro/pin names and CDL nodes: letters, digits and '_',
+// not starting with a digit, and not longer than the limit of the technology table.
+void check_name(const std::string& name, const std::string& what, const std::string& file, int line) {
+  const auto& limits = tech::input_limits();
+  if (name.size() > limits.max_name_length)
+    throw InputError(file, line, what + " name is longer than " + std::to_string(limits.max_name_length) + " characters");
+  const bool ok = !name.empty() && !std::isdigit(static_cast<unsigned char>(name[0])) &&
+                  std::all_of(name.begin(), name.end(), [](char ch) {
+                    return std::isalnum(static_cast<unsigned char>(ch)) || ch == '_';
+                  });
+  if (!ok) throw InputError(file, line, what + " name '" + name + "' must be letters, digits and '_', not starting with a digit");
+}
+
+// "<number>u" -> nm; false when the word is not a plain decimal number followed by 'u'.
+bool parse_microns(const std::string& word, double& nm) {
+  if (word.size() < 2 || word.back() != 'u') return false;
+  const std::string number = word.substr(0, word.size() - 1);
+  if (number.find_first_not_of("0123456789.") != std::string::npos || std::count(number.begin(), number.end(), '.') > 1 ||
+      number == ".")
+    return false;
+  nm = std::stod(number) * 1000.0;
+  return std::isfinite(nm);
+}
+
+std::string microns_text(double nm) {
+  std::ostringstream s;
+  s << nm / 1000.0 << "u";
+  return s.str();
+}
+
+// Device parameters against the kit PCell's ranges (src/tech/limits.hpp), before anything is probed.
+void check_parameters(const SymbolicDevice& device, const std::string& file) {
+  const tech::DeviceRanges* ranges = tech::device_ranges_for(device.kind);
+  if (!ranges) return;
+  const int line = device.line;
+  const std::string who = device.kind + " '" + device.name + "'";
+  std::map<std::string, double> values;
+  for (const auto& [name, value] : device.parameters) {
+    auto range = std::find_if(ranges->parameters.begin(), ranges->parameters.end(),
+                              [&](const tech::ParameterRange& r) { return r.name == name; });
+    if (range == ranges->parameters.end()) {
+      std::string known;
+      for (const auto& r : ranges->parameters) known += (known.empty() ? "" : ", ") + r.name;
+      throw InputError(file, line, who + ": unknown parameter '" + name + "' (" + device.kind + " takes " + known + ")");
+    }
+    using K = tech::ParameterRange::Kind;
+    if (range->kind == K::Text) {
+      if (value != range->text) throw InputError(file, line, who + ": " + name + "='" + value + "' is not supported (expected " + name + "=" + range->text + ")");
+      continue;
+    }
+    double v = 0;
+    if (range->kind == K::Length) {
+      if (!parse_microns(value, v))
+        throw InputError(file, line, who + ": " + name + "='" + value + "' is not a length (expected a number in um, e.g. " + name + "=2u)");
+      if (v < range->min || v > range->max)
+        throw InputError(file, line, who + ": " + name + "=" + value + " is outside the kit's range " + microns_text(range->min) +
+                                         " .. " + microns_text(range->max) + " (" + range->source + ")");
+    } else {
+      if (value.empty() || value.size() > 9 || value.find_first_not_of("0123456789") != std::string::npos)
+        throw InputError(file, line, who + ": " + name + "='" + value + "' is not a whole number");
+      v = std::stod(value);
+      if (v < range->min || v > range->max)
+        throw InputError(file, line, who + ": " + name + "=" + value + " is outside the kit's range " + std::to_string(static_cast<long long>(range->min)) +
+                                         " .. " + std::to_string(static_cast<long long>(range->max)) + " (" + range->source + ")");
+    }
+    values[name] = v;
+  }
+  for (const auto& r : ranges->parameters)
+    if (r.required && !device.parameters.count(r.name))
+      throw InputError(file, line, who + " needs the parameter " + r.name + (r.kind == tech::ParameterRange::Kind::Text ? "=" + r.text : "="));
+  if (ranges->max_finger_width > 0) {
+    const double finger = values.at("w") / values.at("ng");
+    if (finger < ranges->min_finger_width || finger > ranges->max_finger_width)
+      throw InputError(file, line, who + ": finger width w/ng = " + microns_text(finger) + " is outside the kit's range " +
+                                       microns_text(ranges->min_finger_width) + " .. " + microns_text(ranges->max_finger_width) +
+                                       " (sg13g2_tech.json nmos_minW / nmos_maxW)");
+  }
+  if (ranges->even_fingers && static_cast<long long>(values.at("ng")) % 2 != 0)
+    throw InputError(file, line, who + ": ng=" + device.parameters.at("ng") + " is odd (device access needs an even finger count: ng=2, 4, ...)");
 }
 
 PinKind parse_pin_kind(const std::string& word, const std::string& file, int line) {
@@ -77,7 +174,8 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
   std::istringstream in(text);
   std::string raw;
   int line = 0;
-  std::set<std::string> net_names;
+  std::set<std::string> net_names, used_nets;
+  std::map<std::pair<std::string, std::string>, int> stub_lines;  // (device, terminal) -> line
   while (std::getline(in, raw)) {
     ++line;
     auto w = split_words(raw);
@@ -85,15 +183,22 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
     const std::string& keyword = w[0];
     if (keyword == "cell") {
       if (w.size() != 2) throw InputError(file, line, "expected 'cell <name>'");
+      if (!cell.name.empty()) throw InputError(file, line, "second 'cell' line (the cell is named on line " + std::to_string(cell.line) + ")");
+      check_name(w[1], "cell", file, line);
       cell.name = w[1];
+      cell.line = line;
     } else if (keyword == "width") {
       if (w.size() != 2) throw InputError(file, line, "expected 'width <sites>'");
-      cell.width_sites = parse_grid_coordinate(w[1], file, line, "width");
+      if (cell.width_sites > 0) throw InputError(file, line, "second 'width' line");
+      const int max_width = tech::input_limits().max_width_sites;
+      cell.width_sites = parse_grid_coordinate(w[1], file, line, "width", max_width);
+      cell.width_line = line;
     } else if (keyword == "pin") {
       // pin <name> <kind> [<layer> <column> <row>]
       if (w.size() != 3 && w.size() != 6)
         throw InputError(file, line, "expected 'pin <name> <kind>' or 'pin <name> <kind> <layer> <column> <row>'");
       SymbolicPin pin;
+      check_name(w[1], "pin", file, line);
       pin.name = w[1];
       pin.kind = parse_pin_kind(w[2], file, line);
       pin.line = line;
@@ -105,15 +210,19 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
         if (w[3] != "Metal2" && w[3] != "Metal3")
           throw InputError(file, line, "pin layer '" + w[3] + "' is not a pin layer (Metal2 or Metal3)");
         pin.layer = w[3];
-        pin.column = parse_grid_coordinate(w[4], file, line, "pin column");
-        pin.row = parse_grid_coordinate(w[5], file, line, "pin row");
+        pin.column = parse_grid_coordinate(w[4], file, line, "pin column", tech::input_limits().max_width_sites);
+        pin.row = parse_grid_coordinate(w[5], file, line, "pin row", tech::cml_template().height_tracks);
       }
       if (!net_names.insert(pin.name).second) throw InputError(file, line, "net '" + pin.name + "' declared twice");
+      cell.net_lines[pin.name] = line;
       cell.pins.push_back(pin);
     } else if (keyword == "internal") {
+      if (w.size() < 2) throw InputError(file, line, "expected 'internal <net> ...'");
       for (std::size_t i = 1; i < w.size(); ++i) {
+        check_name(w[i], "net", file, line);
         if (!net_names.insert(w[i]).second) throw InputError(file, line, "net '" + w[i] + "' declared twice");
         cell.internal_nets.push_back(w[i]);
+        cell.net_lines[w[i]] = line;
       }
     } else if (keyword == "device") {
       // device <name> <kind> <param=value>... at <column> <row> [MX]
@@ -121,22 +230,26 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
       if (w.size() < 3 || at == w.end() || std::distance(at, w.end()) < 3)
         throw InputError(file, line, "expected 'device <name> <kind> <param=value>... at <column> <row> [MX]'");
       SymbolicDevice device;
+      check_name(w[1], "device", file, line);
       device.name = w[1];
       device.kind = w[2];
       device.line = line;
       if (device_terminals(device.kind).empty())
         throw InputError(file, line, "unknown device '" + device.kind + "' (expected nmos, npn13G2, rppd, rsil or ptap)");
-      if (cell.device(device.name)) throw InputError(file, line, "device '" + device.name + "' declared twice");
+      if (const SymbolicDevice* earlier = cell.device(device.name))
+        throw InputError(file, line, "device '" + device.name + "' declared twice (first on line " + std::to_string(earlier->line) + ")");
       for (auto p = w.begin() + 3; p != at; ++p) {
         auto eq = p->find('=');
         if (eq == std::string::npos || eq == 0 || eq + 1 == p->size())
           throw InputError(file, line, "parameter '" + *p + "' is not of the form name=value");
-        device.parameters[p->substr(0, eq)] = p->substr(eq + 1);
+        if (!device.parameters.emplace(p->substr(0, eq), p->substr(eq + 1)).second)
+          throw InputError(file, line, "parameter '" + p->substr(0, eq) + "' given twice");
       }
       if (device.kind == "nmos" && device.parameters.count("model") == 0)
         throw InputError(file, line, "nmos '" + device.name + "' needs model=sg13_lv_nmos");
-      device.column = parse_grid_coordinate(*(at + 1), file, line, "device column");
-      device.row = parse_grid_coordinate(*(at + 2), file, line, "device row");
+      check_parameters(device, file);
+      device.column = parse_grid_coordinate(*(at + 1), file, line, "device column", tech::input_limits().max_width_sites);
+      device.row = parse_grid_coordinate(*(at + 2), file, line, "device row", tech::cml_template().height_tracks);
       if (std::distance(at, w.end()) == 4) {
         if (*(at + 3) != "MX") throw InputError(file, line, "unknown orientation '" + *(at + 3) + "' (only MX)");
         device.mirror_x = true;
@@ -156,24 +269,28 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
       if (std::find(terminals.begin(), terminals.end(), stub.terminal) == terminals.end())
         throw InputError(file, line, "device '" + stub.device + "' (" + device->kind + ") has no terminal '" + stub.terminal + "'");
       if (!net_names.count(stub.net)) throw InputError(file, line, "unknown net '" + stub.net + "' (declare it as a pin or internal)");
-      for (const auto& s : cell.stubs)
-        if (s.device == stub.device && s.terminal == stub.terminal)
-          throw InputError(file, line, "terminal " + w[1] + " already has a net stub (line " + std::to_string(s.line) + ")");
+      auto stubbed = stub_lines.emplace(std::make_pair(stub.device, stub.terminal), line);
+      if (!stubbed.second)
+        throw InputError(file, line, "terminal " + w[1] + " already has a net stub (line " + std::to_string(stubbed.first->second) + ")");
+      used_nets.insert(stub.net);
       cell.stubs.push_back(stub);
     } else {
-      throw InputError(file, line, "unknown keyword '" + keyword + "'");
+      std::string shown;
+      for (char ch : keyword.substr(0, 40)) shown += std::isprint(static_cast<unsigned char>(ch)) ? ch : '?';
+      throw InputError(file, line, "unknown keyword '" + shown + (keyword.size() > 40 ? "...'" : "'") +
+                                       " (expected cell, width, pin, internal, device or net)");
     }
   }
   if (cell.name.empty()) throw InputError(file, line, "missing 'cell <name>'");
-  if (cell.width_sites <= 0) throw InputError(file, line, "missing 'width <sites>'");
+  if (cell.width_sites <= 0) throw InputError(file, cell.width_line ? cell.width_line : line, cell.width_line ? "width must be at least 1 site" : "missing 'width <sites>'");
   const auto& templ = tech::cml_template();
   for (const auto& d : cell.devices) {
     if (d.column >= cell.width_sites || d.row >= templ.height_tracks)
-      throw InputError(file, d.line, "device '" + d.name + "' lies outside the cell");
+      throw InputError(file, d.line, "device '" + d.name + "' lies outside the cell (column " + std::to_string(d.column) + ", row " +
+                                         std::to_string(d.row) + "; the cell has columns 0.." + std::to_string(cell.width_sites - 1) +
+                                         ", rows 0.." + std::to_string(templ.height_tracks - 1) + ")");
     for (const auto& t : device_terminals(d.kind)) {
-      bool stubbed = std::any_of(cell.stubs.begin(), cell.stubs.end(),
-                                 [&](const NetStub& s) { return s.device == d.name && s.terminal == t; });
-      if (!stubbed) throw InputError(file, d.line, "terminal " + d.name + "." + t + " has no net stub");
+      if (!stub_lines.count({d.name, t})) throw InputError(file, d.line, "terminal " + d.name + "." + t + " has no net stub");
     }
   }
   // Every cell carries the VB track (the row's bias runs through it even where no device uses it).
@@ -181,18 +298,36 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
     if (net_names.count(templ.bias_net)) throw InputError(file, line, "net '" + templ.bias_net + "' is the bias track's: declare it as 'pin " + templ.bias_net + " bias'");
     cell.pins.push_back(SymbolicPin{templ.bias_net, PinKind::Bias, "", -1, -1, line});
   }
+  // Signal pins: inside the cell, off the boundary rows (a pin there reaches past the cell edge into
+  // the rail of the neighbouring row) and, on horizontal layers, off the end columns (it would meet the
+  // neighbouring cell's pin end to end); two pins never share a grid node.
+  std::map<std::tuple<std::string, int, int>, const SymbolicPin*> pin_nodes;
   for (const auto& p : cell.pins) {
     if (p.column >= cell.width_sites || p.row >= templ.height_tracks)
-      throw InputError(file, p.line, "pin '" + p.name + "' lies outside the cell");
-    bool used = std::any_of(cell.stubs.begin(), cell.stubs.end(), [&](const NetStub& s) { return s.net == p.name; });
+      throw InputError(file, p.line, "pin '" + p.name + "' lies outside the cell (column " + std::to_string(p.column) + ", row " +
+                                         std::to_string(p.row) + "; the cell has columns 0.." + std::to_string(cell.width_sites - 1) +
+                                         ", rows 0.." + std::to_string(templ.height_tracks - 1) + ")");
+    if (!p.layer.empty()) {
+      if (p.row == 0)
+        throw InputError(file, p.line, "pin '" + p.name + "' is on row 0, the VSS edge of the cell: its wire would reach below the cell "
+                                           "(signal pins use rows 1.." + std::to_string(templ.height_tracks - 1) + ")");
+      if (tech::metal(tech::routing_layer_by_name(p.layer)).horizontal && (p.column == 0 || p.column == cell.width_sites - 1))
+        throw InputError(file, p.line, "pin '" + p.name + "' on " + p.layer + " is on the cell's end column " + std::to_string(p.column) +
+                                           ": its wire would reach the cell edge (use columns 1.." + std::to_string(cell.width_sites - 2) + ")");
+      auto placed = pin_nodes.emplace(std::make_tuple(p.layer, p.column, p.row), &p);
+      if (!placed.second)
+        throw InputError(file, p.line, "pin '" + p.name + "' is on the same grid node as pin '" + placed.first->second->name + "' (line " +
+                                           std::to_string(placed.first->second->line) + ")");
+    }
+    bool used = used_nets.count(p.name) != 0;
     if (!used && p.kind != PinKind::Bias) throw InputError(file, p.line, "pin '" + p.name + "' has no net: no terminal connects to it");
   }
   return cell;
 }
 
 SymbolicCell read_symbolic_cell(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open symbolic cell file");
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw InputError(path, 0, std::string("cannot open symbolic cell file: ") + std::strerror(errno));
   std::stringstream text;
   text << in.rdbuf();
   return parse_symbolic_cell(text.str(), path);

@@ -3,6 +3,7 @@
 // Read from cells/<cell>/<cell>.sym (format in docs/symbolic-format.md).
 #include <map>
 #include <string>
+#include <unordered_map>
 #include <vector>
 
 namespace rulegrid {
@@ -37,6 +38,8 @@ struct SymbolicCell {
   std::string file;
   std::string name;
   int width_sites = 0;
+  int line = 0, width_line = 0;          // lines of 'cell' and 'width'
+  std::map<std::string, int> net_lines;  // net -> line that declares it (pin or internal)
   std::vector<SymbolicPin> pins;
   std::vector<std::string> internal_nets;
   std::vector<SymbolicDevice> devices;
@@ -44,6 +47,9 @@ struct SymbolicCell {
 
   const SymbolicDevice* device(const std::string& name) const;
   const SymbolicPin* pin(const std::string& name) const;
+
+ private:
+  mutable std::unordered_map<std::string, std::size_t> device_index_, pin_index_;
 };
 
 // The terminals each supported kit device offers to net stubs.
