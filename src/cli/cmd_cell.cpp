@@ -1,10 +1,13 @@
 // rulegrid pcells / rulegrid cell: symbolic cell -> placement -> routing -> GDS, LEF and sidecars.
+#include <cerrno>
 #include <chrono>
 #include <cstdio>
+#include <cstring>
 #include <iostream>
 #include <map>
 #include <set>
 #include <sstream>
+#include <sys/stat.h>
 
 #include "cli/command_registry.hpp"
 #include "placement/device_access.hpp"
@@ -12,6 +15,7 @@
 #include "routing/route_geometry.hpp"
 #include "symbolic/symbolic_cell.hpp"
 #include "util/atomic_file.hpp"
+#include "util/errors.hpp"
 #include "writers/gds_writer.hpp"
 #include "writers/lef_writer.hpp"
 
@@ -63,7 +67,21 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     nets[pin.name].terminals.push_back({GridNode{tech::routing_layer_by_name(pin.layer), pin.column, pin.row}});
   }
   for (auto& [name, net] : nets) problem.nets.push_back(net);
-  const RoutingResult routing = route(problem);
+  RoutingResult routing;
+  try {
+    routing = route(problem);
+  } catch (const RoutingError& error) {
+    // Name the source lines of the nets involved (their pin or internal declarations).
+    int line = cell.line;
+    std::string where;
+    for (const auto& net : error.open_nets()) {
+      auto found = cell.net_lines.find(net);
+      const int net_line = found == cell.net_lines.end() ? cell.line : found->second;
+      if (where.empty()) line = net_line;
+      where += std::string(where.empty() ? "" : ", ") + net + " on line " + std::to_string(net_line);
+    }
+    throw InputError(cell.file, line, std::string(error.what()) + (where.empty() ? "" : " (declared: " + where + ")"));
+  }
 
   // Cuts drawn at the access nodes a route uses (HBT emitter Via2 on the Metal2 plate).
   std::vector<std::pair<std::string, GridNode>> extra_pads;
@@ -83,7 +101,10 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
         if (!used) a.mark_x = x, a.mark_y = y;
         used = true;
       }
-    if (!used) throw std::runtime_error(a.device + "." + a.terminal + ": the route of " + a.net + " uses no access node");
+    if (!used) {
+      const SymbolicDevice* d = cell.device(a.device);
+      throw InputError(cell.file, d ? d->line : cell.line, a.device + "." + a.terminal + ": the route of " + a.net + " uses no access node");
+    }
   }
   const std::vector<NetShape> wires = route_shapes(routing, placement.shapes, extra_pads);
 
@@ -169,13 +190,28 @@ int run_cell(const std::vector<std::string>& args) {
     return 2;
   }
   const auto start = std::chrono::steady_clock::now();
+  struct stat st;
+  if (::stat(out_dir.c_str(), &st) != 0) throw std::runtime_error("--out " + out_dir + ": " + std::strerror(errno));
+  if (!S_ISDIR(st.st_mode)) throw std::runtime_error("--out " + out_dir + ": not a folder");
   const SymbolicCell cell = read_symbolic_cell(sym);
-  const CellOutputs out = generate(cell, read_footprints(footprint_file));
+  const auto footprints = read_footprints(footprint_file);
+  CellOutputs out;
+  std::string gds;
+  try {
+    out = generate(cell, footprints);
+    gds = gds_stream(out.library);
+  } catch (const InputError&) {
+    throw;
+  } catch (const std::exception& error) {
+    // Geometry and writer errors: the cell's source is where to look.
+    throw InputError(cell.file, cell.line, "cell " + cell.name + ": " + error.what());
+  }
+  // The four outputs are one set: all written to temporaries, then renamed together (or none is).
   const std::string base = out_dir + "/" + cell.name;
-  write_gds(base + ".routed.gds", out.library);
-  write_file_atomically(base + ".placement", out.placement_text);
-  write_file_atomically(base + ".access", out.access_text);
-  write_file_atomically(base + ".lef", out.lef);
+  write_files_together({{base + ".routed.gds", gds},
+                        {base + ".placement", out.placement_text},
+                        {base + ".access", out.access_text},
+                        {base + ".lef", out.lef}});
   const double ms = std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - start).count();
   std::cerr << "rulegrid cell: " << cell.name << " placed, routed and written in " << static_cast<int>(ms) << " ms\n";
   return 0;

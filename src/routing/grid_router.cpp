@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <limits>
+#include <map>
 
 #include <boost/graph/adjacency_list.hpp>
 #include <boost/graph/dijkstra_shortest_paths.hpp>
@@ -88,20 +89,41 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
   // on horizontal layers and the boundary rows (abutting cells must never meet there).
   std::vector<char> blocked(node_count, 0);
   std::vector<int> reserved(node_count, kFree);
+  // Geometry of one routed net only reserves the node for that net (its wire merges with it). Each
+  // blocker visits only the nodes near it (not every node every blocker: linear in the blockers).
+  std::map<std::string, int> net_index;
+  for (int n = 0; n < static_cast<int>(problem.nets.size()); ++n) net_index.emplace(problem.nets[n].name, n);
+  const Coord pitch = tech::sg13g2().track_pitch;
+  for (const auto& b : problem.blockers) {
+    auto net = net_index.find(b.net);
+    const int near = net == net_index.end() ? kBlockedForAll : net->second;
+    for (int l = 0; l < tech::kRoutingLayerCount; ++l) {
+      const auto layer = static_cast<RoutingLayer>(l);
+      const auto& m = tech::metal(layer);
+      if (!(b.shape.layer == m.drawing)) continue;
+      const Coord reach = pitch + m.wide_space;  // more than any node's keep-out half extent
+      const int c0 = std::max<Coord>(0, (b.shape.box.x0 - reach - tech::column_x(0)) / pitch - 1);
+      const int c1 = std::min<Coord>(grid.columns - 1, (b.shape.box.x1 + reach - tech::column_x(0)) / pitch + 1);
+      const int r0 = std::max<Coord>(0, (b.shape.box.y0 - reach) / pitch - 1);
+      const int r1 = std::min<Coord>(grid.rows - 1, (b.shape.box.y1 + reach) / pitch + 1);
+      for (int r = r0; r <= r1; ++r)
+        for (int c = c0; c <= c1; ++c) {
+          const GridNode n{layer, c, r};
+          if (!b.shape.box.overlaps(node_reach(n).inflated(m.wide_space))) continue;
+          int& here = reserved[grid.index(n)];
+          if (here == kFree) here = near;
+          else if (here != near) here = kBlockedForAll;
+        }
+    }
+  }
   for (int i = 0; i < node_count; ++i) {
     const GridNode n = grid.node(i);
     const auto& m = tech::metal(n.layer);
     if (n.row == 0 || n.row == grid.rows - 1) blocked[i] = 1;
     if (m.horizontal && (n.column == 0 || n.column == grid.columns - 1)) blocked[i] = 1;
-    if (owner[i] != kFree) continue;
-    // Geometry of one routed net only reserves the node for that net (its wire merges with it).
-    const Box keep_out = node_reach(n).inflated(m.wide_space);
-    for (const auto& b : problem.blockers) {
-      if (!(b.shape.layer == m.drawing) || !b.shape.box.overlaps(keep_out)) continue;
-      auto net = std::find_if(problem.nets.begin(), problem.nets.end(), [&](const RouteNet& r) { return r.name == b.net; });
-      const int near = net == problem.nets.end() ? kBlockedForAll : static_cast<int>(net - problem.nets.begin());
-      if (reserved[i] == kFree) reserved[i] = near;
-      else if (reserved[i] != near) reserved[i] = kBlockedForAll;
+    if (owner[i] != kFree) {
+      reserved[i] = kFree;  // a terminal node belongs to its net alone
+      continue;
     }
     if (reserved[i] == kBlockedForAll) blocked[i] = 1;
   }
