@@ -66,7 +66,7 @@ except OSError as error:
 with request_file:
     for line_no, line in enumerate(request_file, 1):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("#"):
             continue
         if len(words) < 2:
             fail(line_no, "expected '<key> <pcell> name=value ...'")

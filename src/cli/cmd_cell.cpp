@@ -38,6 +38,36 @@ int run_pcells(const std::vector<std::string>& args) {
   return 0;
 }
 
+// A signal pin's wire may not touch geometry of another net or of a device (the router would accept
+// its node as a terminal and draw a short). Shapes are bucketed by x so the test stays linear.
+void check_pins_clear(const SymbolicCell& cell, const Placement& placement) {
+  const Coord bucket = 8 * tech::sg13g2().track_pitch;
+  std::map<std::pair<int, Coord>, std::vector<const NetShape*>> by_bucket;  // (layer, x bucket) -> shapes
+  for (const auto& pin : cell.pins)
+    if (!pin.layer.empty()) by_bucket[{static_cast<int>(tech::routing_layer_by_name(pin.layer)), -1}];
+  if (by_bucket.empty()) return;
+  for (const auto& s : placement.shapes)
+    for (int l = 0; l < tech::kRoutingLayerCount; ++l)
+      if (s.shape.layer == tech::sg13g2().metal[l].drawing && by_bucket.count({l, -1}))
+        for (Coord b = std::max<Coord>(0, s.shape.box.x0 / bucket); b <= std::max<Coord>(0, s.shape.box.x1 / bucket); ++b) by_bucket[{l, b}].push_back(&s);
+  for (const auto& pin : cell.pins) {
+    if (pin.layer.empty()) continue;
+    const auto layer = tech::routing_layer_by_name(pin.layer);
+    const auto& m = tech::metal(layer);
+    const Box keep_out = node_reach(GridNode{layer, pin.column, pin.row}).inflated(m.wide_space);
+    for (Coord b = std::max<Coord>(0, keep_out.x0 / bucket); b <= std::max<Coord>(0, keep_out.x1 / bucket); ++b) {
+      auto found = by_bucket.find({static_cast<int>(layer), b});
+      if (found == by_bucket.end()) continue;
+      for (const NetShape* s : found->second)
+        if (s->net != pin.name && s->shape.box.overlaps(keep_out))
+          throw InputError(cell.file, pin.line, "pin '" + pin.name + "' on " + pin.layer + " at column " + std::to_string(pin.column) + ", row " +
+                                                    std::to_string(pin.row) + " is within " + microns(m.wide_space) + " um of " +
+                                                    (s->net.empty() ? std::string("a device's own ") + pin.layer : "the " + pin.layer + " of net " + s->net) +
+                                                    ": its wire would short or break the spacing rule; move it to a free node");
+    }
+  }
+}
+
 struct CellOutputs {
   Library library;
   std::string placement_text, access_text, lef;
@@ -67,6 +97,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     nets[pin.name].terminals.push_back({GridNode{tech::routing_layer_by_name(pin.layer), pin.column, pin.row}});
   }
   for (auto& [name, net] : nets) problem.nets.push_back(net);
+  check_pins_clear(cell, placement);
   RoutingResult routing;
   try {
     routing = route(problem);

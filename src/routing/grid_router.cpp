@@ -80,7 +80,8 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
           throw RoutingError("net " + problem.nets[n].name + ": terminal node outside the grid", {problem.nets[n].name});
         int& o = owner[grid.index(node)];
         if (o != kFree && o != n)
-          throw RoutingError("nets " + problem.nets[o].name + " and " + problem.nets[n].name + " claim the same grid node",
+          throw RoutingError("nets " + problem.nets[o].name + " and " + problem.nets[n].name + " claim the same grid node (" +
+                                 tech::metal(node.layer).name + " column " + std::to_string(node.column) + ", row " + std::to_string(node.row) + ")",
                              {problem.nets[o].name, problem.nets[n].name});
         o = n;
       }

@@ -16,22 +16,18 @@
 
 namespace rulegrid {
 
-// Name lookups go through an index (name -> position) kept up to date lazily: a cell with 50,000
-// devices is read in linear time. A cell assembled by hand (tests) is indexed on first use.
+// Name lookups go through an index (name -> position) extended lazily as devices and pins are added
+// (they are only ever appended): a cell with 50,000 devices is read in n log n time.
 const SymbolicDevice* SymbolicCell::device(const std::string& n) const {
-  if (device_index_.size() != devices.size()) {
-    device_index_.clear();
-    for (std::size_t i = 0; i < devices.size(); ++i) device_index_.emplace(devices[i].name, i);
-  }
+  if (devices_indexed_ > devices.size()) device_index_.clear(), devices_indexed_ = 0;
+  for (; devices_indexed_ < devices.size(); ++devices_indexed_) device_index_.emplace(devices[devices_indexed_].name, devices_indexed_);
   auto found = device_index_.find(n);
   return found == device_index_.end() ? nullptr : &devices[found->second];
 }
 
 const SymbolicPin* SymbolicCell::pin(const std::string& n) const {
-  if (pin_index_.size() != pins.size()) {
-    pin_index_.clear();
-    for (std::size_t i = 0; i < pins.size(); ++i) pin_index_.emplace(pins[i].name, i);
-  }
+  if (pins_indexed_ > pins.size()) pin_index_.clear(), pins_indexed_ = 0;
+  for (; pins_indexed_ < pins.size(); ++pins_indexed_) pin_index_.emplace(pins[pins_indexed_].name, pins_indexed_);
   auto found = pin_index_.find(n);
   return found == pin_index_.end() ? nullptr : &pins[found->second];
 }

@@ -50,6 +50,7 @@ struct SymbolicCell {
 
  private:
   mutable std::unordered_map<std::string, std::size_t> device_index_, pin_index_;
+  mutable std::size_t devices_indexed_ = 0, pins_indexed_ = 0;
 };
 
 // The terminals each supported kit device offers to net stubs.

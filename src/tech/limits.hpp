@@ -41,8 +41,9 @@ struct InputLimits {
   // A probed footprint's coordinates must lie within +-2 mm of the PCell origin (the kit's longest
   // resistor, maxL 1m = 1 mm, and its heads); anything beyond is a damaged footprint file.
   Coord max_footprint_coordinate = 2000000;
-  // The longest name (cell, pin, net, device) accepted: GDS/LEF names stay far below record limits.
-  std::size_t max_name_length = 256;
+  // The longest name (cell, pin, net, device) accepted: GDS/LEF names stay far below record limits,
+  // and <cell>.routed.gds stays within a file name (255 bytes).
+  std::size_t max_name_length = 128;
 };
 
 const InputLimits& input_limits();

@@ -1,0 +1,3 @@
+# expect: missing 'cell <name>'
+# where: sym:3
+# A file with comments only.

@@ -1,0 +1,3 @@
+# expect: must be letters, digits and '_'
+# where: sym:3
+cell rg;case

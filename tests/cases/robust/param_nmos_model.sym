@@ -1,0 +1,8 @@
+# expect: model='sg13_hv_nmos' is not supported
+# where: sym:8
+# command: pcells
+# Checked against the kit PCell's range before anything is probed.
+cell rg_case_param
+width 40
+pin VSS ground
+device M1 nmos model=sg13_hv_nmos w=2u l=0.13u ng=2 at 8 3
