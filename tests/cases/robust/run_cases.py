@@ -256,6 +256,19 @@ def self_test(args, cases):
         if not problems:
             print(f"run_cases self-test: {what} was not caught")
             missed += 1
+    # A sanitizer report must fail a case even when the message is right: a stand-in tool that prints
+    # the expected error after a UBSan line.
+    fake = os.path.join(args.work, "fake_sanitized_tool.sh")
+    os.makedirs(args.work, exist_ok=True)
+    with open(fake, "w") as f:
+        f.write("#!/bin/sh\necho 'src/x.cpp:1:1: runtime error: signed integer overflow' >&2\n"
+                f"exec {args.tool} \"$@\"\n")
+    os.chmod(fake, 0o755)
+    fake_args = argparse.Namespace(**{**vars(args), "tool": fake})
+    problems, _ = run_case(fake_args, bad)
+    if not any("sanitizer report" in p for p in problems):
+        print("run_cases self-test: a sanitizer report was not caught")
+        missed += 1
     # A previous output set that changes must be noticed.
     work = os.path.join(args.work, "self_test_set")
     shutil.rmtree(work, ignore_errors=True)
@@ -308,7 +321,7 @@ def main():
         failed += bool(problems)
     if args.self_test:
         missed = self_test(args, cases)
-        print(f"run_cases self-test: {6 - missed} of 6 damaged checks caught")
+        print(f"run_cases self-test: {7 - missed} of 7 damaged checks caught")
         failed += missed
     total = len(cases) + len(probes)
     print(f"run_cases: {total} cases, {failed} failure(s)" + (" (sanitizer build)" if args.sanitizer else ""))
