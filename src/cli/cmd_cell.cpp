@@ -1,6 +1,10 @@
 // rulegrid pcells / rulegrid cell: symbolic cell -> placement -> routing -> GDS, LEF and sidecars.
+#include <algorithm>
 #include <cerrno>
 #include <chrono>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
 #include <cstdio>
 #include <cstring>
 #include <iostream>
@@ -38,6 +42,34 @@ int run_pcells(const std::vector<std::string>& args) {
   return 0;
 }
 
+struct CellOutputs {
+  Library library;
+  std::string placement_text, access_text, lef, current_text;
+};
+
+// The bar a signal pin is drawn as: pin_bar_nodes grid nodes along its layer from the pin's node,
+// with via endcaps at both ends (tech/technology.hpp, CellTemplate::pin_bar_nodes).
+std::vector<GridNode> pin_bar_nodes(const SymbolicPin& pin) {
+  const auto layer = tech::routing_layer_by_name(pin.layer);
+  std::vector<GridNode> nodes;
+  for (int k = 0; k < tech::cml_template().pin_bar_nodes; ++k) {
+    GridNode n{layer, pin.column, pin.row};
+    (tech::metal(layer).horizontal ? n.column : n.row) += k;
+    nodes.push_back(n);
+  }
+  return nodes;
+}
+// `half_tracks` > 0: the bar of a wide net, as wide as its route (2 half_tracks + 1 tracks).
+Box pin_bar_box(const SymbolicPin& pin, int half_tracks = 0) {
+  const auto nodes = pin_bar_nodes(pin);
+  const auto& m = tech::metal(nodes.front().layer);
+  const Coord pad = tech::sg13g2().via[1].size / 2 + tech::sg13g2().via[1].endcap;
+  const Coord half = half_tracks > 0 ? half_tracks * tech::sg13g2().track_pitch + pad : m.wire_width / 2;
+  const Coord x0 = tech::column_x(nodes.front().column), y0 = tech::row_y(nodes.front().row);
+  const Coord x1 = tech::column_x(nodes.back().column), y1 = tech::row_y(nodes.back().row);
+  return m.horizontal ? Box{x0 - pad, y0 - half, x1 + pad, y0 + half} : Box{x0 - half, y0 - pad, x0 + half, y1 + pad};
+}
+
 // A signal pin's wire may not touch geometry of another net or of a device (the router would accept
 // its node as a terminal and draw a short). Shapes are bucketed by x so the test stays linear.
 void check_pins_clear(const SymbolicCell& cell, const Placement& placement) {
@@ -54,34 +86,196 @@ void check_pins_clear(const SymbolicCell& cell, const Placement& placement) {
     if (pin.layer.empty()) continue;
     const auto layer = tech::routing_layer_by_name(pin.layer);
     const auto& m = tech::metal(layer);
-    const Box keep_out = node_reach(GridNode{layer, pin.column, pin.row}).inflated(m.wide_space);
+    const Box keep_out = pin_bar_box(pin).inflated(m.wide_space);
     for (Coord b = std::max<Coord>(0, keep_out.x0 / bucket); b <= std::max<Coord>(0, keep_out.x1 / bucket); ++b) {
       auto found = by_bucket.find({static_cast<int>(layer), b});
       if (found == by_bucket.end()) continue;
       for (const NetShape* s : found->second)
         if (s->net != pin.name && s->shape.box.overlaps(keep_out))
           throw InputError(cell.file, pin.line, "pin '" + pin.name + "' on " + pin.layer + " at column " + std::to_string(pin.column) + ", row " +
-                                                    std::to_string(pin.row) + " is within " + microns(m.wide_space) + " um of " +
+                                                    std::to_string(pin.row) + " (its bar) is within " + microns(m.wide_space) + " um of " +
                                                     (s->net.empty() ? std::string("a device's own ") + pin.layer : "the " + pin.layer + " of net " + s->net) +
                                                     ": its wire would short or break the spacing rule; move it to a free node");
     }
   }
 }
 
-struct CellOutputs {
-  Library library;
-  std::string placement_text, access_text, lef;
-};
+bool is_cut_layer(const LayerPurpose& l) {
+  const auto& t = tech::sg13g2();
+  return l == tech::layer::Cont || l == t.via[0].drawing || l == t.via[1].drawing;
+}
+std::string lef_layer_name(const LayerPurpose& l) {
+  const auto& t = tech::sg13g2();
+  if (l == tech::layer::Cont) return "Cont";
+  for (const auto& v : t.via)
+    if (l == v.drawing) return v.name;
+  for (const auto& m : t.metal)
+    if (l == m.drawing) return m.name;
+  return {};
+}
 
-CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints) {
+// Merges the boxes of one layer for the LEF: boxes inside another box are dropped; cuts closer than
+// their spacing rule are grouped into their bounding box (an obstruction may cover more than the cuts,
+// never less).
+std::vector<std::pair<std::string, Box>> merged_for_lef(std::vector<std::pair<std::string, Box>> rects) {
+  std::map<std::string, std::vector<Box>> by_layer;
+  std::vector<std::string> order;
+  for (const auto& [l, b] : rects) {
+    if (!by_layer.count(l)) order.push_back(l);
+    by_layer[l].push_back(b);
+  }
+  std::vector<std::pair<std::string, Box>> out;
+  const auto& t = tech::sg13g2();
+  for (const auto& l : order) {
+    auto boxes = by_layer[l];
+    const bool cut = l == "Cont" || l == t.via[0].name || l == t.via[1].name;
+    if (cut) {
+      const Coord reach = (l == "Cont" ? t.cont_space : t.via[0].min_space) / 2 + t.grid;
+      bool changed = true;
+      while (changed) {
+        changed = false;
+        for (std::size_t i = 0; i < boxes.size() && !changed; ++i)
+          for (std::size_t j = i + 1; j < boxes.size(); ++j)
+            if (boxes[i].inflated(reach).touches(boxes[j].inflated(reach))) {
+              boxes[i] = Box{std::min(boxes[i].x0, boxes[j].x0), std::min(boxes[i].y0, boxes[j].y0),
+                             std::max(boxes[i].x1, boxes[j].x1), std::max(boxes[i].y1, boxes[j].y1)};
+              boxes.erase(boxes.begin() + static_cast<long>(j));
+              changed = true;
+              break;
+            }
+      }
+    }
+    std::sort(boxes.begin(), boxes.end());
+    boxes.erase(std::unique(boxes.begin(), boxes.end()), boxes.end());
+    for (std::size_t i = 0; i < boxes.size(); ++i) {
+      bool inside = false;
+      for (std::size_t j = 0; j < boxes.size() && !inside; ++j)
+        inside = j != i && boxes[j].x0 <= boxes[i].x0 && boxes[j].y0 <= boxes[i].y0 && boxes[j].x1 >= boxes[i].x1 &&
+                 boxes[j].y1 >= boxes[i].y1 && !(boxes[j] == boxes[i]);
+      if (!inside) out.push_back({l, boxes[i]});
+    }
+  }
+  return out;
+}
+
+// Current budget: "<net> <mA>" lines, '#' comments (bench/budget/budget.py writes it from simulation).
+std::map<std::string, double> read_budget(const std::string& path, const SymbolicCell& cell) {
+  std::ifstream in(path);
+  if (!in) throw InputError(path, 0, "cannot open current budget file");
+  std::map<std::string, double> budget;
+  std::set<std::string> nets(cell.internal_nets.begin(), cell.internal_nets.end());
+  for (const auto& p : cell.pins) nets.insert(p.name);
+  std::string raw;
+  for (int line = 1; std::getline(in, raw); ++line) {
+    const auto hash = raw.find('#');
+    std::istringstream words(hash == std::string::npos ? raw : raw.substr(0, hash));
+    std::string net, value, extra;
+    if (!(words >> net)) continue;
+    if (!(words >> value) || (words >> extra)) throw InputError(path, line, "expected '<net> <mA>'");
+    double ma = 0;
+    try {
+      std::size_t used = 0;
+      ma = std::stod(value, &used);
+      if (used != value.size()) throw std::invalid_argument(value);
+    } catch (const std::exception&) {
+      throw InputError(path, line, "current '" + value + "' of net " + net + " is not a number (mA)");
+    }
+    if (!(ma >= 0) || ma > 1e6) throw InputError(path, line, "current of net " + net + " must be a finite number >= 0 mA");
+    if (!nets.count(net)) throw InputError(path, line, "net '" + net + "' is not a net of cell " + cell.name);
+    if (!budget.emplace(net, ma).second) throw InputError(path, line, "net '" + net + "' has a budget twice");
+  }
+  return budget;
+}
+
+std::string milliamps(double ma) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.3f", ma);
+  return buffer;
+}
+
+CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
+                     const std::map<std::string, double>& budget, const std::string& budget_file) {
   const auto& templ = tech::cml_template();
-  Placement placement = place_cell(cell, footprints);
+  Placement placement = place_cell(cell, footprints, budget);
+
+  // Terminals whose access geometry (fixed by the device: a strap's length, a pad, a plate) cannot carry
+  // their net's budget fail here, before routing, all of them named.
+  {
+    std::vector<std::string> weak;
+    const auto& cut2 = tech::sg13g2().via[1];
+    for (const auto& a : placement.accesses) {
+      auto found = budget.find(a.net);
+      if (found == budget.end()) continue;
+      double most = a.capacity_ma;
+      std::string what = a.capacity_of;
+      if (a.cut_at_used_node) {  // Via2 cuts on a plate: at most the access nodes of one checkerboard colour
+        int even = 0, odd = 0;
+        for (const auto& n : a.nodes) ((n.column + n.row) % 2 ? odd : even) += 1;
+        const int cuts = std::max(1, std::max(even, odd));
+        most = cuts * tech::current_limits().via2.ma_per_cut;
+        what = "at most " + std::to_string(cuts) + " " + cut2.name + " cuts fit its plate";
+      }
+      if (most < found->second)
+        weak.push_back("net " + a.net + ": terminal " + a.device + "." + a.terminal + " carries at most " + milliamps(most) + " mA (" + what +
+                       "), budget " + milliamps(found->second) + " mA");
+    }
+    for (const auto& t : placement.rail_ties) {
+      auto found = budget.find(t.net);
+      if (found != budget.end() && t.capacity_ma < found->second)
+        weak.push_back("net " + t.net + ": terminal " + t.device + "." + t.terminal + " tied to the rail carries at most " + milliamps(t.capacity_ma) +
+                       " mA (" + t.capacity_of + "), budget " + milliamps(found->second) + " mA");
+    }
+    if (!weak.empty()) {
+      std::string text;
+      for (const auto& w : weak) text += "\n  " + w;
+      throw InputError(budget_file, 0, "current budget not met by the device terminals:" + text);
+    }
+  }
+
+  // Signal pins: a bar of grid nodes on the pin layer, drawn up front as the pin net's geometry.
+  std::map<std::string, Box> pin_bars, drawn_bars;
+  for (const auto& pin : cell.pins) {
+    if (pin.layer.empty()) continue;
+    for (const auto& n : pin_bar_nodes(pin))
+      if (n.column >= tech::grid_columns(cell.width_sites) || n.row >= templ.height_tracks)
+        throw InputError(cell.file, pin.line, "pin '" + pin.name + "': its bar of " + std::to_string(templ.pin_bar_nodes) +
+                                                   " nodes leaves the cell");
+    pin_bars[pin.name] = pin_bar_box(pin);
+    int half_tracks = 0;
+    if (auto found = budget.find(pin.name); found != budget.end() && found->second > 0)
+      half_tracks = std::max(0, (tech::wide_route_for(found->second).tracks - 1) / 2);
+    const Box drawn = pin_bar_box(pin, half_tracks);
+    const auto& metal = tech::metal(tech::routing_layer_by_name(pin.layer));
+    for (const auto& other : cell.pins)
+      if (&other != &pin && other.layer == pin.layer && pin_bars.count(other.name)) {
+        const Box& o = drawn_bars.at(other.name);
+        if (o.inflated(metal.wide_space).overlaps(drawn))
+          throw InputError(cell.file, pin.line, "pin '" + pin.name + "' (" + std::to_string(2 * half_tracks + 1) + " tracks wide for its current budget) comes closer than " +
+                                                    microns(metal.wide_space) + " um to pin '" + other.name + "'");
+      }
+    drawn_bars[pin.name] = drawn;
+    placement.shapes.push_back(NetShape{pin.name, Shape{metal.drawing, drawn}});
+  }
 
   // Nets to route: every signal and internal net with a routed terminal, the bias net with its track.
   RoutingProblem problem;
-  problem.columns = cell.width_sites;
+  problem.columns = tech::grid_columns(cell.width_sites);
   problem.rows = templ.height_tracks + 1;
   problem.blockers = placement.shapes;
+  // Keep-outs that are no geometry of the cell: the layer above each pin bar stays free for a block's via
+  // onto it (no obstruction over a pin's access), and Metal2/Metal3 stay out of the power via band.
+  const std::string keep_out = "#keep-out";
+  for (const auto& pin : cell.pins) {
+    if (pin.layer.empty()) continue;
+    const int above = static_cast<int>(tech::routing_layer_by_name(pin.layer)) + 1;
+    if (above < tech::kRoutingLayerCount)
+      problem.blockers.push_back(NetShape{keep_out, Shape{tech::sg13g2().metal[above].drawing, pin_bars[pin.name]}});
+  }
+  for (int l = 1; l < tech::kRoutingLayerCount; ++l) {
+    const auto& m = tech::sg13g2().metal[l];
+    problem.blockers.push_back(NetShape{keep_out, Shape{m.drawing, Box{0, -templ.rail_outside, placement.width, templ.power_via_band}}});
+    problem.blockers.push_back(NetShape{keep_out, Shape{m.drawing, Box{0, placement.height - templ.power_via_band, placement.width, placement.height + templ.rail_outside}}});
+  }
   std::map<std::string, RouteNet> nets;
   for (const auto& a : placement.accesses) {
     nets[a.net].name = a.net;
@@ -94,7 +288,20 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   for (const auto& pin : cell.pins) {
     if (pin.layer.empty()) continue;
     nets[pin.name].name = pin.name;
-    nets[pin.name].terminals.push_back({GridNode{tech::routing_layer_by_name(pin.layer), pin.column, pin.row}});
+    nets[pin.name].terminals.push_back(pin_bar_nodes(pin));
+  }
+  // Wide nets for the current budget: tracks and layers from the technology table's limits.
+  for (auto& [name, net] : nets) {
+    auto found = budget.find(name);
+    if (found == budget.end() || found->second <= 0) continue;
+    const auto* pin = cell.pin(name);
+    if (pin && pin->layer.empty()) continue;  // rails and the VB track: the template and the power recipe
+    const tech::WideRoute wide = tech::wide_route_for(found->second);
+    if (wide.tracks == 0)
+      throw InputError(budget_file, 0, "net " + name + ": budget " + milliamps(found->second) + " mA needs a wire wider than " +
+                                           std::to_string(tech::kMaxWideTracks) + " tracks: unroutable");
+    net.half_tracks = (wide.tracks - 1) / 2;
+    net.layer_allowed[0] = wide.metal1_ok;
   }
   for (auto& [name, net] : nets) problem.nets.push_back(net);
   check_pins_clear(cell, placement);
@@ -111,7 +318,8 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
       if (where.empty()) line = net_line;
       where += std::string(where.empty() ? "" : ", ") + net + " on line " + std::to_string(net_line);
     }
-    throw InputError(cell.file, line, std::string(error.what()) + (where.empty() ? "" : " (declared: " + where + ")"));
+    throw InputError(cell.file, line, std::string(error.what()) + (where.empty() ? "" : " (declared: " + where + ")") +
+                                          (budget.empty() ? "" : " (with the current budget " + budget_file + ")"));
   }
 
   // Cuts drawn at the access nodes a route uses (HBT emitter Via2 on the Metal2 plate).
@@ -122,22 +330,105 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   for (auto& a : placement.accesses) {
     if (!a.cut_at_used_node) continue;
     const RoutedNet* r = routed.at(a.net);
-    bool used = false;
-    for (const auto& n : a.nodes)
-      if (r->nodes.count(n)) {
-        const auto& cut = tech::sg13g2().via[1];
-        const Coord x = tech::column_x(n.column), y = tech::row_y(n.row), h = cut.size / 2;
-        placement.shapes.push_back(NetShape{a.net, Shape{*a.cut_at_used_node, Box{x - h, y - h, x + h, y + h}}});
-        extra_pads.push_back({a.net, n});
-        if (!used) a.mark_x = x, a.mark_y = y;
-        used = true;
+    // The access nodes that get a cut: those on the route; for a wide net every access node under its
+    // squares whose column + row is even (the checkerboard of wide vias), if there is one.
+    std::vector<GridNode> cut_nodes;
+    if (r->half_tracks > 0)
+      for (const auto& n : a.nodes) {
+        if ((n.column + n.row) % 2 != 0) continue;
+        for (const auto& w : r->wide)
+          if (w.layer == n.layer && std::abs(w.column - n.column) <= r->half_tracks && std::abs(w.row - n.row) <= r->half_tracks) {
+            cut_nodes.push_back(n);
+            break;
+          }
       }
-    if (!used) {
+    if (cut_nodes.empty())
+      for (const auto& n : a.nodes)
+        if (r->nodes.count(n)) cut_nodes.push_back(n);
+    if (cut_nodes.empty()) {
       const SymbolicDevice* d = cell.device(a.device);
       throw InputError(cell.file, d ? d->line : cell.line, a.device + "." + a.terminal + ": the route of " + a.net + " uses no access node");
     }
+    for (const auto& n : cut_nodes) {
+      const auto& cut = tech::sg13g2().via[1];
+      const Coord x = tech::column_x(n.column), y = tech::row_y(n.row), h = cut.size / 2;
+      placement.shapes.push_back(NetShape{a.net, Shape{*a.cut_at_used_node, Box{x - h, y - h, x + h, y + h}}});
+      extra_pads.push_back({a.net, n});
+    }
+    a.mark_x = tech::column_x(cut_nodes.front().column), a.mark_y = tech::row_y(cut_nodes.front().row);
+    a.capacity_ma = static_cast<double>(cut_nodes.size()) * tech::current_limits().via2.ma_per_cut;
+    a.capacity_of = std::to_string(cut_nodes.size()) + " Via2 cut(s)";
   }
   const std::vector<NetShape> wires = route_shapes(routing, placement.shapes, extra_pads);
+
+  // Current check and report: every terminal and pin of a net with a budget carries it, and so does every
+  // wire and via of its route (by construction: the tracks come from the budget); <cell>.current states it.
+  std::ostringstream current;
+  current << "# " << cell.name << ": current budget per net (mA) against what is drawn (limits: src/tech/technology.hpp)\n";
+  current << "# budget " << (budget.empty() ? "none" : budget_file) << "\n";
+  current << "# net budget_mA tracks metal1 narrowest_wire_um wire_mA fewest_cuts cuts_mA weakest_terminal terminal_mA\n";
+  std::vector<std::string> over;
+  const auto& limits = tech::current_limits();
+  for (const auto& r : routing.nets) {
+    auto found = budget.find(r.name);
+    const double need = found == budget.end() ? 0.0 : found->second;
+    if (found == budget.end() || need <= 0) continue;
+    const int k = 2 * r.half_tracks + 1;
+    // Narrowest wire: a wide node is k tracks wide, any other node one track.
+    double wire_ma = 1e9;
+    Coord narrowest = 0;
+    for (const auto& n : r.nodes) {
+      const bool wide = r.half_tracks > 0 && r.wide.count(n);
+      const Coord w = wide ? tech::wide_wire_width(k, n.layer) : tech::metal(n.layer).wire_width;
+      const tech::WireCurrentLimit& lim = n.layer == tech::RoutingLayer::Metal1 ? limits.metal1
+                                          : n.layer == tech::RoutingLayer::Metal2 ? limits.metal2 : limits.metal3;
+      const double ma = tech::wire_current_ma(lim, w);
+      if (ma < wire_ma) wire_ma = ma, narrowest = w;
+      if (!wide && r.half_tracks > 0 && std::getenv("RULEGRID_DEBUG_GRID"))
+        std::fprintf(stderr, "net %s: node %s %d %d drawn one track wide\n", r.name.c_str(), tech::metal(n.layer).name.c_str(), n.column, n.row);
+    }
+    int fewest = -1;
+    for (const auto& [a, b] : r.edges) {
+      if (a.layer == b.layer) continue;
+      const int cuts = (r.half_tracks > 0 && r.wide.count(a) && r.wide.count(b)) ? [&] {
+        int c = 0;
+        for (int dc = -r.half_tracks; dc <= r.half_tracks; ++dc)
+          for (int dr = -r.half_tracks; dr <= r.half_tracks; ++dr) c += (a.column + dc + a.row + dr) % 2 == 0;
+        return c;
+      }() : 1;
+      if (fewest < 0 || cuts < fewest) fewest = cuts;
+    }
+    const double cuts_ma = fewest < 0 ? 0 : fewest * std::min(limits.via1.ma_per_cut, limits.via2.ma_per_cut);
+    double terminal_ma = 1e9;
+    std::string weakest = "-";
+    for (const auto& a : placement.accesses) {
+      if (a.net != r.name) continue;
+      if (a.capacity_ma < terminal_ma) terminal_ma = a.capacity_ma, weakest = a.device + "." + a.terminal;
+      if (a.capacity_ma < need)
+        over.push_back("net " + r.name + ": terminal " + a.device + "." + a.terminal + " carries at most " + milliamps(a.capacity_ma) +
+                       " mA (" + a.capacity_of + "), budget " + milliamps(need) + " mA");
+    }
+    if (const auto* pin = cell.pin(r.name); pin && !pin->layer.empty()) {
+      const auto layer = tech::routing_layer_by_name(pin->layer);
+      const Box& bar = drawn_bars.at(pin->name);
+      const Coord w = tech::metal(layer).horizontal ? bar.height() : bar.width();
+      const double ma = tech::wire_current_ma(layer == tech::RoutingLayer::Metal2 ? limits.metal2 : limits.metal3, w);
+      if (ma < terminal_ma) terminal_ma = ma, weakest = "pin:" + pin->name;
+      if (ma < need)
+        over.push_back("net " + r.name + ": pin " + pin->name + " (" + pin->layer + " bar " + microns(w) + " um wide) carries at most " +
+                       milliamps(ma) + " mA, budget " + milliamps(need) + " mA");
+    }
+    if (wire_ma < need) over.push_back("net " + r.name + ": a wire " + microns(narrowest) + " um wide carries " + milliamps(wire_ma) + " mA, budget " + milliamps(need) + " mA");
+    if (fewest >= 0 && cuts_ma < need) over.push_back("net " + r.name + ": a via of " + std::to_string(fewest) + " cut(s) carries " + milliamps(cuts_ma) + " mA, budget " + milliamps(need) + " mA");
+    current << r.name << " " << milliamps(need) << " " << k << " " << (nets.at(r.name).layer_allowed[0] ? "yes" : "no")
+            << " " << microns(narrowest) << " " << milliamps(wire_ma) << " " << fewest << " " << milliamps(cuts_ma) << " " << weakest << " "
+            << milliamps(terminal_ma) << "\n";
+  }
+  if (!over.empty()) {
+    std::string text;
+    for (const auto& o : over) text += "\n  " + o;
+    throw InputError(budget_file, 0, "current budget not met:" + text);
+  }
 
   // The cell's own geometry (PCells come from the placer script).
   Structure top;
@@ -147,6 +438,40 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   for (const auto& s : wires) top.shapes.push_back(s.shape);
   top.shapes.push_back(Shape{tech::layer::prBoundary, Box{0, 0, placement.width, placement.height}});
   top.labels = placement.labels;
+
+  // LEF: every Metal1-Metal3 shape of a pin's net is a port of that pin (rails and the VB track with
+  // everything tied to them, a signal pin's bar with its wires and stubs); every other metal shape and
+  // every cut (Cont, Via1, Via2, the PCells' own included) is an obstruction.
+  std::map<std::string, std::vector<std::pair<std::string, Box>>> pin_metal;
+  std::vector<std::pair<std::string, Box>> obstructions;
+  auto classify = [&](const std::string& net, const Shape& shape) {
+    const std::string layer = lef_layer_name(shape.layer);
+    if (layer.empty()) return;
+    if (!is_cut_layer(shape.layer) && !net.empty() && cell.pin(net)) pin_metal[net].push_back({layer, shape.box});
+    else obstructions.push_back({layer, shape.box});
+  };
+  // Device metal (a PCell's own shapes, net "") that touches a pin net's metal on its layer is that net:
+  // it joins the pin, so that no obstruction lies on a pin.
+  std::vector<Shape> device_metal;
+  for (const auto& s : placement.shapes)
+    if (s.net.empty() && !is_cut_layer(s.shape.layer) && !lef_layer_name(s.shape.layer).empty()) device_metal.push_back(s.shape);
+    else classify(s.net, s.shape);
+  for (const auto& s : wires) classify(s.net, s.shape);
+  for (bool grown = true; grown;) {
+    grown = false;
+    for (auto d = device_metal.begin(); d != device_metal.end() && !grown; ++d)
+      for (auto& [net, rects] : pin_metal) {
+        const std::string layer = lef_layer_name(d->layer);
+        if (std::any_of(rects.begin(), rects.end(), [&](const auto& r) { return r.first == layer && r.second.overlaps(d->box); })) {
+          rects.push_back({layer, d->box});
+          device_metal.erase(d);
+          grown = true;
+          break;
+        }
+      }
+  }
+  for (const auto& d : device_metal) classify("", d);
+
   LefMacro macro{cell.name, templ.site_name, placement.width, placement.height, {}, {}};
   for (const auto& pin : cell.pins) {
     LefPin lef_pin{pin.name, "INPUT", "SIGNAL", {}};
@@ -154,30 +479,27 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     if (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) {
       lef_pin.direction = "INOUT";
       lef_pin.use = pin.kind == PinKind::Power ? "POWER" : "GROUND";
-      const Coord y = pin.kind == PinKind::Power ? placement.height : 0, h = templ.rail_width / 2;
-      lef_pin.ports.push_back({"Metal1", Box{0, y - h, placement.width, y + h}});
     } else if (pin.kind == PinKind::Bias) {
       lef_pin.use = "ANALOG";
-      const Coord y = tech::row_y(templ.bias_track_row), h = templ.bias_track_width / 2;
-      lef_pin.ports.push_back({"Metal2", Box{0, y - h, placement.width, y + h}});
     } else {
       const auto layer = tech::routing_layer_by_name(pin.layer);
-      const GridNode node{layer, pin.column, pin.row};
-      const Coord x = tech::column_x(pin.column), y = tech::row_y(pin.row);
-      top.labels.push_back(Label{tech::metal(layer).pin, x, y, pin.name});
-      lef_pin.ports.push_back({pin.layer, node_reach(node)});
+      const Box bar = pin_bars.at(pin.name);
+      top.labels.push_back(Label{tech::metal(layer).pin, (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2, pin.name});
     }
+    lef_pin.ports = merged_for_lef(pin_metal[pin.name]);
     macro.pins.push_back(lef_pin);
   }
-  // Obstructions: every routing-metal shape of the cell (devices, access stubs, wires) but the rails and track.
-  auto obstruct = [&](const NetShape& s) {
-    const SymbolicPin* pin = cell.pin(s.net);
-    if (pin && pin->layer.empty()) return;
-    for (const auto& m : tech::sg13g2().metal)
-      if (s.shape.layer == m.drawing) macro.obstructions.push_back({m.name, s.shape.box});
-  };
-  for (const auto& s : placement.shapes) obstruct(s);
-  for (const auto& s : wires) obstruct(s);
+  macro.obstructions = merged_for_lef(obstructions);
+  // No obstruction over a pin's access: the bar, its layer and the layer and cut above it.
+  for (const auto& [name, bar] : pin_bars) {
+    const auto* pin = cell.pin(name);
+    const int l = static_cast<int>(tech::routing_layer_by_name(pin->layer));
+    std::set<std::string> access_layers{tech::sg13g2().metal[l].name};
+    if (l + 1 < tech::kRoutingLayerCount) access_layers.insert({tech::sg13g2().metal[l + 1].name, tech::sg13g2().via[l].name});
+    for (const auto& [layer, box] : macro.obstructions)
+      if (access_layers.count(layer) && box.overlaps(bar))
+        throw InputError(cell.file, pin->line, "pin '" + name + "': an obstruction on " + layer + " lies over its bar");
+  }
 
   CellOutputs out;
   out.library.name = cell.name;
@@ -193,8 +515,11 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   out.placement_text = place.str();
   access << "boundary 0.000 0.000 " << microns(placement.width) << " " << microns(placement.height) << "\n";
   for (const auto& pin : cell.pins) {
-    if (pin.kind == PinKind::Power) access << "rail " << pin.name << " Metal1 " << microns(placement.height) << " " << microns(templ.rail_width) << "\n";
-    if (pin.kind == PinKind::Ground) access << "rail " << pin.name << " Metal1 0.000 " << microns(templ.rail_width) << "\n";
+    // rail <net> <layer> <band centre y> <band width>: the rail's full Metal1 band, outside part included
+    if (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) {
+      const Box rail = tech::rail_box(pin.kind == PinKind::Power, placement.width);
+      access << "rail " << pin.name << " Metal1 " << microns((rail.y0 + rail.y1) / 2) << " " << microns(rail.height()) << "\n";
+    }
     if (pin.kind == PinKind::Bias)
       access << "track " << pin.name << " Metal2 " << microns(tech::row_y(templ.bias_track_row)) << " " << microns(templ.bias_track_width) << "\n";
   }
@@ -202,13 +527,15 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     access << "access " << a.device << "." << a.terminal << " " << a.net << " " << a.mark_layer << " " << microns(a.mark_x) << " " << microns(a.mark_y) << "\n";
   out.access_text = access.str();
   out.lef = lef_text(macro);
+  out.current_text = current.str();
   return out;
 }
 
 int run_cell(const std::vector<std::string>& args) {
-  std::string sym, footprint_file, out_dir;
+  std::string sym, footprint_file, out_dir, budget_file;
   for (std::size_t i = 0; i < args.size(); ++i) {
     if (args[i] == "--footprints" && i + 1 < args.size()) footprint_file = args[++i];
+    else if (args[i] == "--budget" && i + 1 < args.size()) budget_file = args[++i];
     else if (args[i] == "--out" && i + 1 < args.size()) out_dir = args[++i];
     else if (sym.empty()) sym = args[i];
     else {
@@ -217,7 +544,7 @@ int run_cell(const std::vector<std::string>& args) {
     }
   }
   if (sym.empty() || footprint_file.empty() || out_dir.empty()) {
-    std::cerr << "usage: rulegrid cell <cell.sym> --footprints <file> --out <dir>\n";
+    std::cerr << "usage: rulegrid cell <cell.sym> --footprints <file> --out <dir> [--budget <file>]\n";
     return 2;
   }
   const auto start = std::chrono::steady_clock::now();
@@ -225,11 +552,12 @@ int run_cell(const std::vector<std::string>& args) {
   if (::stat(out_dir.c_str(), &st) != 0) throw std::runtime_error("--out " + out_dir + ": " + std::strerror(errno));
   if (!S_ISDIR(st.st_mode)) throw std::runtime_error("--out " + out_dir + ": not a folder");
   const SymbolicCell cell = read_symbolic_cell(sym);
+  const std::map<std::string, double> budget = budget_file.empty() ? std::map<std::string, double>{} : read_budget(budget_file, cell);
   const auto footprints = read_footprints(footprint_file);
   CellOutputs out;
   std::string gds;
   try {
-    out = generate(cell, footprints);
+    out = generate(cell, footprints, budget, budget_file);
     gds = gds_stream(out.library);
   } catch (const InputError&) {
     throw;
@@ -237,19 +565,20 @@ int run_cell(const std::vector<std::string>& args) {
     // Geometry and writer errors: the cell's source is where to look.
     throw InputError(cell.file, cell.line, "cell " + cell.name + ": " + error.what());
   }
-  // The four outputs are one set: all written to temporaries, then renamed together (or none is).
+  // The outputs are one set: all written to temporaries, then renamed together (or none is).
   const std::string base = out_dir + "/" + cell.name;
   write_files_together({{base + ".routed.gds", gds},
                         {base + ".placement", out.placement_text},
                         {base + ".access", out.access_text},
-                        {base + ".lef", out.lef}});
+                        {base + ".lef", out.lef},
+                        {base + ".current", out.current_text}});
   const double ms = std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - start).count();
   std::cerr << "rulegrid cell: " << cell.name << " placed, routed and written in " << static_cast<int>(ms) << " ms\n";
   return 0;
 }
 
 RegisterCommand pcells_command("pcells", "list the PCell parameter sets a symbolic cell needs (for scripts/probe_pcells.py)", run_pcells);
-RegisterCommand cell_command("cell", "place, route and write one cell: <cell.sym> --footprints F --out DIR", run_cell);
+RegisterCommand cell_command("cell", "place, route and write one cell: <cell.sym> --footprints F --out DIR [--budget B]", run_cell);
 
 }  // namespace
 }  // namespace rulegrid::cli

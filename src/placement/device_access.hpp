@@ -41,6 +41,17 @@ struct TerminalAccess {
   // The point the .access sidecar reports (a cut or stub end), and its layer name.
   std::string mark_layer;
   Coord mark_x = 0, mark_y = 0;
+  // The current the access geometry carries (mA, from the technology table's limits) and what limits it;
+  // for cut_at_used_node accesses it is set once the route is known.
+  double capacity_ma = 0;
+  std::string capacity_of;
+};
+
+// A terminal tied straight to a rail on Metal1 (no routing): what the ties carry, summed over its straps.
+struct RailTie {
+  std::string device, terminal, net;
+  double capacity_ma = 0;
+  std::string capacity_of;
 };
 
 struct PlacedDevice {
@@ -65,10 +76,15 @@ struct Placement {
   std::vector<Label> labels;             // rail and bias labels
   std::map<std::string, std::vector<GridNode>> fixed_terminals;
   std::vector<GuardRing> rings;
+  std::vector<RailTie> rail_ties;
+  std::map<std::string, double> budget;  // current budget per net (mA): terminals of a net above one cut get pads
   std::map<std::string, Footprint> drawn_footprints;  // outlines of the devices rulegrid draws itself  // net -> pre-drawn grid nodes (bias track)
 };
 
 // Throws InputError (sym file:line) when a device cannot be placed or its access does not fit the grid.
-Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints);
+// `budget` (net -> mA): a terminal reached through Via1 on a strap or pad gets a row of Via1 cuts and a Metal2
+// pad that a wide route lands on (tech::wide_route_for) when its net needs more than one cut.
+Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
+                     const std::map<std::string, double>& budget = {});
 
 }  // namespace rulegrid

@@ -281,9 +281,9 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
   if (cell.width_sites <= 0) throw InputError(file, cell.width_line ? cell.width_line : line, cell.width_line ? "width must be at least 1 site" : "missing 'width <sites>'");
   const auto& templ = tech::cml_template();
   for (const auto& d : cell.devices) {
-    if (d.column >= cell.width_sites || d.row >= templ.height_tracks)
+    if (d.column >= tech::grid_columns(cell.width_sites) || d.row >= templ.height_tracks)
       throw InputError(file, d.line, "device '" + d.name + "' lies outside the cell (column " + std::to_string(d.column) + ", row " +
-                                         std::to_string(d.row) + "; the cell has columns 0.." + std::to_string(cell.width_sites - 1) +
+                                         std::to_string(d.row) + "; the cell has columns 0.." + std::to_string(tech::grid_columns(cell.width_sites) - 1) +
                                          ", rows 0.." + std::to_string(templ.height_tracks - 1) + ")");
     for (const auto& t : device_terminals(d.kind)) {
       if (!stub_lines.count({d.name, t})) throw InputError(file, d.line, "terminal " + d.name + "." + t + " has no net stub");
@@ -294,22 +294,26 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
     if (net_names.count(templ.bias_net)) throw InputError(file, line, "net '" + templ.bias_net + "' is the bias track's: declare it as 'pin " + templ.bias_net + " bias'");
     cell.pins.push_back(SymbolicPin{templ.bias_net, PinKind::Bias, "", -1, -1, line});
   }
-  // Signal pins: inside the cell, off the boundary rows (a pin there reaches past the cell edge into
-  // the rail of the neighbouring row) and, on horizontal layers, off the end columns (it would meet the
-  // neighbouring cell's pin end to end); two pins never share a grid node.
+  // Signal pins (a bar of pin_bar_nodes nodes: Metal2 upwards, Metal3 to the right): inside the cell,
+  // off row 0 (a bar there reaches below the cell edge into the neighbouring row), on horizontal layers
+  // off the end columns (it would meet the neighbouring cell's pin end to end); two pins never start
+  // on the same grid node.
+  const int columns = tech::grid_columns(cell.width_sites);
   std::map<std::tuple<std::string, int, int>, const SymbolicPin*> pin_nodes;
   for (const auto& p : cell.pins) {
-    if (p.column >= cell.width_sites || p.row >= templ.height_tracks)
+    if (p.column >= columns || p.row >= templ.height_tracks)
       throw InputError(file, p.line, "pin '" + p.name + "' lies outside the cell (column " + std::to_string(p.column) + ", row " +
-                                         std::to_string(p.row) + "; the cell has columns 0.." + std::to_string(cell.width_sites - 1) +
+                                         std::to_string(p.row) + "; the cell has columns 0.." + std::to_string(columns - 1) +
                                          ", rows 0.." + std::to_string(templ.height_tracks - 1) + ")");
     if (!p.layer.empty()) {
       if (p.row == 0)
         throw InputError(file, p.line, "pin '" + p.name + "' is on row 0, the VSS edge of the cell: its wire would reach below the cell "
                                            "(signal pins use rows 1.." + std::to_string(templ.height_tracks - 1) + ")");
-      if (tech::metal(tech::routing_layer_by_name(p.layer)).horizontal && (p.column == 0 || p.column == cell.width_sites - 1))
-        throw InputError(file, p.line, "pin '" + p.name + "' on " + p.layer + " is on the cell's end column " + std::to_string(p.column) +
-                                           ": its wire would reach the cell edge (use columns 1.." + std::to_string(cell.width_sites - 2) + ")");
+      const int last_column = p.column + templ.pin_bar_nodes - 1;
+      if (tech::metal(tech::routing_layer_by_name(p.layer)).horizontal && (p.column == 0 || last_column >= columns - 1))
+        throw InputError(file, p.line, "pin '" + p.name + "' on " + p.layer + " reaches the cell's end column (its bar spans columns " +
+                                           std::to_string(p.column) + ".." + std::to_string(last_column) +
+                                           "): its wire would reach the cell edge (bars use columns 1.." + std::to_string(columns - 2) + ")");
       auto placed = pin_nodes.emplace(std::make_tuple(p.layer, p.column, p.row), &p);
       if (!placed.second)
         throw InputError(file, p.line, "pin '" + p.name + "' is on the same grid node as pin '" + placed.first->second->name + "' (line " +
