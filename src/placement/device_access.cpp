@@ -38,6 +38,8 @@ struct Context {
   Coord ox, oy;
   const Footprint& fp;
   const StubIndex* stubs = nullptr;
+  // (device, terminal) -> its entry in placement.rail_ties (linear placement: no search of the list).
+  std::map<std::pair<std::string, std::string>, std::size_t>* tie_index = nullptr;
 
   std::string net_of(const std::string& terminal) const {
     if (stubs) {
@@ -86,8 +88,14 @@ struct Context {
                    Coord terminal_y0, Coord terminal_y1) {
     const Coord overlap = tech::sg13g2().grid * 2;
     const double ma = tech::wire_current_ma(tech::current_limits().metal1, x1 - x0);
-    auto tie = std::find_if(placement.rail_ties.begin(), placement.rail_ties.end(),
-                            [&](const RailTie& r) { return r.device == device_name && r.terminal == terminal; });
+    auto tie = placement.rail_ties.end();
+    if (tie_index) {
+      auto [at, added] = tie_index->emplace(std::make_pair(device_name, terminal), placement.rail_ties.size());
+      if (!added) tie = placement.rail_ties.begin() + static_cast<long>(at->second);
+    } else {
+      tie = std::find_if(placement.rail_ties.begin(), placement.rail_ties.end(),
+                         [&](const RailTie& r) { return r.device == device_name && r.terminal == terminal; });
+    }
     if (tie == placement.rail_ties.end()) {
       placement.rail_ties.push_back(RailTie{device_name, terminal, net, 0, ""});
       tie = placement.rail_ties.end() - 1;
@@ -475,6 +483,7 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
   placement.width = cell.width_sites * templ.site_width;
   placement.height = templ.height;
   StubIndex stubs;
+  std::map<std::pair<std::string, std::string>, std::size_t> tie_index;
   for (const auto& s : cell.stubs) stubs.emplace(std::make_pair(s.device, s.terminal), s.net);
   // Everything a device draws stays inside the cell: a PCell reaching past the edge would overlap the
   // neighbouring cell, and the LEF SIZE would lie.
@@ -500,7 +509,7 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
   };
   for (const auto& device : cell.devices) {
     if (drawn_by_rulegrid(device)) {
-      Context c{cell, placement, device, 0, 0, no_footprint, &stubs};
+      Context c{cell, placement, device, 0, 0, no_footprint, &stubs, &tie_index};
       Footprint outline = place_ptap(c);
       check_inside(device, outline, c.ox, c.oy);
       const Footprint* kept = &(placement.drawn_footprints[device.name] = outline);
@@ -510,7 +519,7 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
     auto found = footprints.find(footprint_key(device));
     if (found == footprints.end()) throw InputError(cell.file, device.line, device.name + ": no probed footprint for " + footprint_key(device));
     if (device.mirror_x) throw InputError(cell.file, device.line, device.name + ": MX placement is not supported by device access yet");
-    Context c{cell, placement, device, 0, 0, found->second, &stubs};
+    Context c{cell, placement, device, 0, 0, found->second, &stubs, &tie_index};
     if (device.kind == "nmos") place_nmos(c);
     else if (device.kind == "npn13G2") place_npn(c);
     else place_resistor(c);
@@ -520,7 +529,7 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
       placement.shapes.push_back(NetShape{"", Shape{s.layer, translated(s.box, c.ox, c.oy)}});
   }
   if (!placement.rings.empty()) {
-    Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint, &stubs};
+    Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint, &stubs, &tie_index};
     tie_guard_rings(placement, c);
   }
   // Devices may not overlap: the outline of what a PCell draws on Activ, GatPoly, Metal1 and Metal2

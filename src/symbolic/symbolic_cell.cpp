@@ -313,7 +313,7 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
       if (tech::metal(tech::routing_layer_by_name(p.layer)).horizontal && (p.column == 0 || last_column >= columns - 1))
         throw InputError(file, p.line, "pin '" + p.name + "' on " + p.layer + " reaches the cell's end column (its bar spans columns " +
                                            std::to_string(p.column) + ".." + std::to_string(last_column) +
-                                           "): its wire would reach the cell edge (bars use columns 1.." + std::to_string(columns - 2) + ")");
+                                           "): its wire would reach the cell edge (a bar starts on columns 1.." + std::to_string(columns - 1 - templ.pin_bar_nodes) + ")");
       auto placed = pin_nodes.emplace(std::make_tuple(p.layer, p.column, p.row), &p);
       if (!placed.second)
         throw InputError(file, p.line, "pin '" + p.name + "' is on the same grid node as pin '" + placed.first->second->name + "' (line " +

@@ -4,7 +4,7 @@ cell rg_case_mixed
 width 40
 pin A input Metal2 5 30
 pin B input Metal2 33 30
-pin Y output Metal2 24 38
+pin Y output Metal2 24 30
 pin VDD power
 pin VSS ground
 internal E

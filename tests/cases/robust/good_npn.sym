@@ -3,7 +3,7 @@
 cell rg_case_npn
 width 40
 pin A input Metal2 5 30
-pin Y output Metal2 24 38
+pin Y output Metal2 24 30
 pin VDD power
 pin VSS ground
 internal E

@@ -4,7 +4,7 @@
 cell rg_case_npn0
 width 40
 pin A input Metal2 25 30
-pin Y output Metal2 24 38
+pin Y output Metal2 24 30
 pin VSS ground
 internal E
 device Q1 npn13G2 Nx=1 le=0.9u we=0.07u at 0 20

@@ -1,4 +1,4 @@
-# expect: is on the cell's end column 19
+# expect: reaches the cell's end column (its bar spans columns 19..21)
 # where: sym:6
 # A Metal3 (horizontal) pin on the last column reaches the cell edge.
 cell rg_case_pinend

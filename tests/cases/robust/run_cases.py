@@ -36,7 +36,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", "..", ".."))
 FIXTURE = os.path.join("tests", "fixtures", "robust", "footprints.txt")
-OUTPUTS = (".routed.gds", ".placement", ".access", ".lef")
+OUTPUTS = (".routed.gds", ".placement", ".access", ".lef", ".current")
 SANITIZER_MARKS = ("runtime error:", "AddressSanitizer", "LeakSanitizer", "UndefinedBehaviorSanitizer")
 
 
