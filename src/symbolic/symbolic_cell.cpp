@@ -206,7 +206,7 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
         if (w[3] != "Metal2" && w[3] != "Metal3")
           throw InputError(file, line, "pin layer '" + w[3] + "' is not a pin layer (Metal2 or Metal3)");
         pin.layer = w[3];
-        pin.column = parse_grid_coordinate(w[4], file, line, "pin column", tech::input_limits().max_width_sites);
+        pin.column = parse_grid_coordinate(w[4], file, line, "pin column", tech::grid_columns(tech::input_limits().max_width_sites));
         pin.row = parse_grid_coordinate(w[5], file, line, "pin row", tech::cml_template().height_tracks);
       }
       if (!net_names.insert(pin.name).second) throw InputError(file, line, "net '" + pin.name + "' declared twice");
@@ -244,7 +244,7 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
       if (device.kind == "nmos" && device.parameters.count("model") == 0)
         throw InputError(file, line, "nmos '" + device.name + "' needs model=sg13_lv_nmos");
       check_parameters(device, file);
-      device.column = parse_grid_coordinate(*(at + 1), file, line, "device column", tech::input_limits().max_width_sites);
+      device.column = parse_grid_coordinate(*(at + 1), file, line, "device column", tech::grid_columns(tech::input_limits().max_width_sites));
       device.row = parse_grid_coordinate(*(at + 2), file, line, "device row", tech::cml_template().height_tracks);
       if (std::distance(at, w.end()) == 4) {
         if (*(at + 3) != "MX") throw InputError(file, line, "unknown orientation '" + *(at + 3) + "' (only MX)");

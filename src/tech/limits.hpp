@@ -35,8 +35,9 @@ const std::vector<DeviceRanges>& device_ranges();
 const DeviceRanges* device_ranges_for(const std::string& kind);
 
 struct InputLimits {
-  // The widest cell accepted: 2048 sites = 860.16 um. The router's grid is then 2048 x 46 x 3 nodes;
-  // every count and coordinate stays far inside int / int64 (grid indices < 2^31, nm < 2^40).
+  // The widest cell accepted: 2048 sites of 0.48 um = 983.04 um (2340 routing columns). The router's grid
+  // is then 2340 x 46 x 3 nodes; every count and coordinate stays far inside int / int64 (grid indices
+  // < 2^31, nm < 2^40). Coordinates are bounded while they are parsed, before any arithmetic.
   int max_width_sites = 2048;
   // A probed footprint's coordinates must lie within +-2 mm of the PCell origin (the kit's longest
   // resistor, maxL 1m = 1 mm, and its heads); anything beyond is a damaged footprint file.

@@ -1,4 +1,4 @@
-# expect: device column '4000000000' is larger than 2048
+# expect: device column '4000000000' is larger than 2340
 # where: sym:7
 # A device column past int range: no arithmetic is done on it.
 cell rg_case

@@ -32,3 +32,35 @@ Checked: unknown device kind, unknown terminal, unknown net, net declared twice,
 position, device or pin outside the cell, a terminal without a net stub, a pin no terminal connects to,
 a signal pin on a layer other than Metal2/Metal3; after probing the PCells, devices whose drawn outlines
 (Activ, GatPoly, Metal1, Metal2) overlap.
+
+## Limits and bad input (issue 14)
+
+Every limit below is a field of the technology table (`src/tech/limits.hpp`, `src/tech/limits.cpp`).
+
+| what | accepted |
+|---|---|
+| cell width | 1 .. 2048 sites (983.04 um, 2340 routing columns); larger widths, columns and rows are refused while they are read, so no grid arithmetic can overflow |
+| names (cell, pin, net, device) | letters, digits and `_`, not starting with a digit, at most 128 characters |
+| signal pins | rows 1 .. 44 (row 0 is the VSS edge); a Metal3 bar keeps off the end columns; no two pins on one node; a pin's bar keeps the wide-metal space from device geometry, the VB track and other nets |
+| `nmos` | `model=sg13_lv_nmos`, `w` 0.15u .. 1000u, `l` 0.13u .. 10u, `ng` 1 .. 100 and even, finger width `w/ng` 0.15u .. 10u |
+| `npn13G2` | `Nx` 1 .. 10, `le=0.9u`, `we=0.07u` (the kit's only emitter) |
+| `rppd`, `rsil` | `w`, `l` 0.5u .. 1000u |
+| `ptap` | `w`, `l` 0.3u .. 1000u (one contact in its Activ), optional |
+| footprint files | coordinates within 2 mm of the PCell origin, non-empty boxes, every footprint closed by `end` |
+
+Lengths are written with the `u` suffix (`w=2u`); counts are whole numbers; unknown or repeated parameters are
+errors. The ranges come from the kit (`sg13g2_tech.json` techParams, the npn13G2 PCell's `RangeConstraint(1, 10)`) and
+are checked by `rulegrid pcells`, before anything is probed. `scripts/probe_pcells.py` checks again against each
+PCell's own declaration (its min/max and its `Wmin`/`Lmin`) and exits 1, naming the request file and line, when a
+parameter is refused or a PCell draws nothing.
+
+Every error names a file and line (the symbolic source; a footprint file and its line; the request file for the
+probe; an output file or folder with the reason from the system), exits 1 and leaves the previous outputs untouched:
+`rulegrid cell` writes its five outputs (`.routed.gds`, `.placement`, `.access`, `.lef`, `.current`) to temporaries
+and renames them into place only when all are written (rolled back if a rename fails). A device whose PCell reaches
+past the cell edge, a footprint that lacks a layer device access needs, an unroutable net and a geometry or writer
+error are all reported this way. Lookups are indexed: 50,000 devices are answered in about 1 s.
+
+The cases live in `tests/cases/robust/` (one file each, with the message it must give in its header) and run in CI:
+`make robust-cases` (release tool, probe cases, the runner's self-test) and `make robust-asan` (the same cases with an
+`-fsanitize=address,undefined` build of the tool in `build/asan`; any sanitizer report fails).
