@@ -13,7 +13,8 @@ Every tests/cases/robust/*.sym is one case; its header comments say what must ha
   # sym: <file>                     run the tool on this file instead of the case (relative to this folder)
   # footprints: <file>              relative to this folder (default tests/fixtures/robust/footprints.txt)
   # damage: <footprint key> <layer>/<datatype>   use a copy of the footprints without that layer in that footprint
-  # out: lef-is-folder | missing    the output folder holds a folder named <cell>.lef / does not exist
+  # out: lef-is-folder | missing | file   the output folder holds a folder named <cell>.lef / does not
+                                    exist / is a file
   # generate: <generator> <count>   the case's body is generated (build/robust/<case>.sym), see GENERATORS
   # within: <seconds>               wall time limit (not checked under --sanitizer)
 For every failing case the output folder holds a previous output set first; after the run it must be
@@ -149,6 +150,10 @@ def run_case(args, case, override=None):
     files = {}
     if keys.get("out") == "missing":
         out_dir = os.path.join(work, "no-such-folder")
+    elif keys.get("out") == "file":
+        out_dir = os.path.join(work, "a-file")
+        with open(out_dir, "w") as f:
+            f.write("not a folder\n")
     else:
         os.makedirs(out_dir)
         if keys.get("out") == "lef-is-folder":
