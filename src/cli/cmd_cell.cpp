@@ -161,7 +161,7 @@ std::vector<std::pair<std::string, Box>> merged_for_lef(std::vector<std::pair<st
 // Current budget: "<net> <mA>" lines, '#' comments (bench/budget/budget.py writes it from simulation).
 std::map<std::string, double> read_budget(const std::string& path, const SymbolicCell& cell) {
   std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open current budget file");
+  if (!in) throw InputError(path, 0, std::string("cannot open current budget file: ") + std::strerror(errno));
   std::map<std::string, double> budget;
   std::set<std::string> nets(cell.internal_nets.begin(), cell.internal_nets.end());
   for (const auto& p : cell.pins) nets.insert(p.name);
