@@ -16,7 +16,7 @@ struct Footprint {
   std::string file;           // where it was read (probe output) and the line of its 'footprint' keyword
   int line = 0;
 
-  // "file:line" of the footprint, for error messages ("" when it was not read from a file).
+  // "file:line" of the footprint, for error messages ("rulegrid" when rulegrid drew it itself).
   std::string where() const;
 
   std::vector<Box> on(const LayerPurpose& layer) const;
