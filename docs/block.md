@@ -1,0 +1,34 @@
+# `make block`: the cells in a block, as a block designer builds it
+
+`block/` holds a plain OpenROAD flow (no ORFS makefiles) that uses ORFS's ihp-sg13g2 platform files where
+they lie (`$FLOW_HOME/platforms/ihp-sg13g2`: tech LEF, stdcell LEF/GDS/CDL, `make_tracks.tcl`, `sg13g2.lyt`,
+`sg13g2.map`) and the rulegrid cells' own views (`build/cells/<c>/<c>.{lef,gds}`, `cells/<c>/<c>.cdl`, the site
+LEF from `rulegrid template --lef`).
+
+| step | code | what |
+|---|---|---|
+| lef-check | `scripts/lefcheck/lefcheck.py` | every rulegrid LEF in the block (docs/lef-check.md); part of the verdict |
+| netlist | `block/make_block.py` | Verilog from lists: a ring of `BLOCK_RING` (default `rg_latcht_1:4`; D/DN from the previous Q/QN, clocks swapped on every second one), one instance of each cell in `BLOCK_CELLS` (default `rg_term50_1`) and of each `BLOCK_STDCELLS` (default `sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_1`); every other pin becomes a port, VB a shared port |
+| floorplan | `block/block.tcl` | `initialize_floorplan -site CoreSite -additional_sites rgCmlSite`; the CoreSite rows in the CML band are removed and CML rows put on the same grid: 2 CoreSite rows, 2 CML rows (the first upright, VSS on the CoreSite row's VSS edge), 2 CoreSite rows (`BLOCK_ROWS`) |
+| place | | `place_pins`, `global_placement` (one thread), `detailed_placement`, `check_placement`; fillers (sg13g2_fill_1/2) in the CoreSite rows only |
+| power | | Metal1 followpins (0.44) on every row of both sites, TopMetal1 straps (2.2 um every 40.32 um), vias Metal1-TopMetal1 (ORFS's ihp recipe without the ring) |
+| route | | `global_route`, `detailed_route` on Metal2-Metal5, ORFS tracks (`make_tracks.tcl`) |
+| merge | `block/merge.py` | DEF + every GDS (KLayout, as ORFS's def2stream); fails when a sub-cell name of one GDS is defined by another (KLayout would join different geometry under one name), on empty or orphan cells |
+| DRC | `scripts/checks/drc.py` | the kit's `run_drc.py --no_density`, all decks: 0 items |
+| LVS | `block/v2cdl.py`, `scripts/checks/lvs.py` | reference netlist from the routed Verilog (`write_verilog`) + the cells' hand CDLs + the platform's stdcell CDL (by `.INCLUDE`, not copied); the kit's `run_lvs.py --run_mode=deep`, decided on its log |
+
+A later cell joins the block by being listed: `make block BLOCK_CELLS="rg_term50_1 rg_xor2_1"` (its LEF, GDS and CDL
+are found by name). `block/run_block.sh` runs the steps and writes `build/block/summary.txt`.
+
+**Damaged copy** (`make block-damage`): the first ring cell's LEF with one OBS shape deleted
+(`scripts/lefcheck/lef_damage.py`). The block check fails at its lef-check step; `BLOCK_DAMAGE_FULL=1` also runs
+the whole flow on the damaged LEF to see whether DRC/LVS/merge catch it on their own.
+
+## Measured
+
+- Template v1 cells (before issue 8): `initialize_floorplan` accepts the 0.42 site, `detailed_placement` stops with
+  DPL-0051 (CoreSite=480 != rgCmlSite=420); lef-check fails on both cells; the merge reports the `rppd` sub-cell
+  defined by both cells' GDS. With the v1 LEFs patched to 0.48 widths (a developer's trial in build/, never used
+  by the target) the flow routed, and the kit DRC found 9 items (M2.a 4, M2.b 5: wrong-way jogs at off-track pins).
+- Template v2 cells (main at 245a59f): `make block` PASS: 0 detailed-route violations, merge ok, kit DRC 0 items,
+  LVS "Netlists match" (build/block/summary.txt). Times: see the report of the checks branch.
