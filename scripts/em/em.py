@@ -389,6 +389,49 @@ def flow_bounds(g, alive, cap, total):
     return out
 
 
+def lateral_bound(g, n, alive, cap):
+    """Current along a PCell strip (device metal): its contacts (below) spread the strip's current over
+    their extent; it leaves where routed metal of the same layer or a routed cut touches the strip.
+    At most share x (longest stretch of the contact extent not over an exit) / (contact extent) flows
+    along the strip past an exit's edge; 0 when exits cover the whole contact row."""
+    ids = set(x.id for x in alive)
+    conts = [g.nodes[j] for j in g.adj[n.id] if j in ids and g.nodes[j].kind == 'devcut']
+    if not conts:
+        return 0.0
+    share = sum(cap.get(c.id, 0.0) for c in conts)
+    cb = db.Box()
+    for c in conts:
+        cb += c.region.bbox()
+    b = n.region.bbox()
+    horiz = b.width() >= b.height()
+    lo, hi = (cb.left, cb.right) if horiz else (cb.bottom, cb.top)
+    if hi <= lo:
+        return share
+    ivs = []
+    for j in g.adj[n.id]:
+        e = g.nodes[j]
+        if j not in ids or e.kind not in ('wire', 'cut', 'rail'):
+            continue
+        eb = (e.region & n.region).bbox() if e.kind != 'cut' else e.region.bbox()
+        if eb.empty():
+            eb = e.region.bbox()
+        ivs.append((eb.left, eb.right) if horiz else (eb.bottom, eb.top))
+    if not ivs:
+        return share
+    ivs.sort()
+    gaps, x = [], lo
+    for a, b2 in ivs:
+        if a > x:
+            gaps.append(min(a, hi) - x)
+        x = max(x, b2)
+        if x >= hi:
+            break
+    if x < hi:
+        gaps.append(hi - x)
+    longest = max([0] + gaps)
+    return share * longest / (hi - lo)
+
+
 def on_shape(edge, region):
     """Most of the edge lies on (the boundary of) the region: the width is this shape's."""
     part = db.Edges(edge).inside_part(region.sized(1))
@@ -467,6 +510,20 @@ def analyze(gds, cell, access, budget_path, template):
                 % (access, term, net, x, y, layer, layer))
         for h in hits:
             name(h, net, 'access %s' % term)
+    # The rails (sidecar 'rail' records): the block's power grid feeds them along their whole length (the
+    # power recipe, docs/template.md), so a rail shape is a supply terminal; its width against a row's
+    # current is the power recipe's check, not this cell's.  Reported, not failed.
+    rails = []
+    if sc.boundary:
+        cw = (sc.boundary[2] - sc.boundary[0]) / dbu
+        for rname, (rlayer, ry, rw) in sc.rails.items():
+            lo, hi = (ry - rw) / dbu, (ry + rw) / dbu
+            for n in g.nodes:
+                b = n.region.bbox()
+                if n.kind == 'wire' and n.layer == rlayer and b.bottom >= lo and b.top <= hi and b.width() >= cw / 2:
+                    n.kind = 'rail'
+                    name(n, rname, 'rail %s' % rname)
+                    rails.append(n)
     netname = {}
     for c, nm in names.items():
         if len(nm) > 1:
@@ -501,7 +558,15 @@ def analyze(gds, cell, access, budget_path, template):
             elif n.terminal:
                 cap[n.id] = I
         bound = flow_bounds(g, alive, cap, I)
+        for n in alive:
+            if n.kind == 'dev' and n.inst not in g.npn:
+                bound[n.id] = min(bound[n.id], lateral_bound(g, n, alive, cap))
         summary = ['%-5s %7.3f mA' % (nm, I)]
+        rl = [n for n in alive if n.kind == 'rail']
+        if rl:
+            w = min(narrowest_um(n.region, dbu) for n in rl)
+            summary.append('rail %.3f um wide (%.3f mA at its limit; the row current is the power recipe\'s)'
+                           % (w, metal_capacity(lim, rl[0].layer, w)))
         for m in METALS:
             # routed metal, and the device metal of MOS/resistor PCells (a finger strip carries its share);
             # an HBT's own straps are rated with the device (ICMAX)
@@ -519,13 +584,15 @@ def analyze(gds, cell, access, budget_path, template):
                 w_req = required_width_um(lim, m, bound[n.id])
                 if w_req <= 0:
                     continue
-                wn = None
+                wn, wep = None, None
                 # the width of the path metal where this shape is: edge pairs with both edges on it
-                for ep in merged.width_check(round(w_req / dbu) + 1, False, db.Metrics.Projection).each():
+                # (looked for up to 1 um above the need, to know the spare width of a shape that holds)
+                for ep in merged.width_check(round((w_req + 1.0) / dbu), False, db.Metrics.Projection).each():
                     if not (on_shape(ep.first, n.region) and on_shape(ep.second, n.region)):
                         continue
                     w = ep.distance() * dbu
-                    wn = w if wn is None else min(wn, w)
+                    if wn is None or w < wn:
+                        wn, wep = w, ep
                     if w + 1e-9 >= w_req or str(ep) in seen:
                         continue
                     seen.add(str(ep))
@@ -538,8 +605,8 @@ def analyze(gds, cell, access, budget_path, template):
                                                                         metal_capacity(lim, m, w), bound[n.id], w_req))
                     if worst is None or w - w_req < worst[0] - worst[1]:
                         worst = (w, w_req, bound[n.id])
-                if n.kind == 'wire':
-                    res.wires.append(((wn if wn is not None else w_req) - w_req, nm, m, n, w_req, bound[n.id]))
+                if n.kind == 'wire' and wep is not None:
+                    res.wires.append((wn - w_req, nm, m, n, w_req, bound[n.id], wep))
             if nviol > 4:
                 errors.append('WIRE %s %s: ... %d narrow spots in all' % (nm, m, nviol))
             summary.append('%s narrowest %.3f' % (m, narrowest_um(merged, dbu)) +

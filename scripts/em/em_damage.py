@@ -5,9 +5,10 @@
 
   cut   the routed cut cluster with the least spare capacity loses cuts until it is one cut short
         (one cut when the array is exactly as large as its current needs)      -> em must FAIL
-  wire  the routed wire with the highest current requirement is narrowed to 0.01 um below what
-        its current needs                                                        -> em must FAIL
-The copy is flattened into one top cell of the same name.  Exit 2 if no such spot exists.
+  wire  the routed wire with the least spare width over its need gets a notch along one edge that
+        leaves it 0.01 um (rounded to the 5 nm grid) narrower than its current needs  -> em must FAIL
+The copy keeps the hierarchy (PCells stay sub-cells).  Cuts under an access point are kept (they name
+the net).  Exit 2 if no such spot exists.
 """
 import argparse, os, sys
 import klayout.db as db
@@ -29,7 +30,12 @@ def main():
         slack, net, layer, node, need, cur = min(cand, key=lambda c: (c[0], -c[5]))
         drop = max(1, slack + 1)
         li = ly.find_layer(*em.CUTS[layer][0])
-        shapes = [s for s in top.shapes(li).each() if not node.region.interacting(db.Region(s.polygon)).is_empty()]
+        sc = em.Sidecar(a.access)
+        keep = [db.Point(round(x / dbu), round(y / dbu)) for (_, l, x, y) in sc.access.values() if l == layer]
+        shapes = [s for s in top.shapes(li).each() if not node.region.interacting(db.Region(s.polygon)).is_empty()
+                  and not any(s.bbox().enlarged(1, 1).contains(p) for p in keep)]
+        if len(shapes) < drop:
+            print('em_damage: CANNOT APPLY: the chosen array has too few removable cuts'); return 2
         shapes.sort(key=lambda s: (s.bbox().left, s.bbox().bottom))
         for s in shapes[:drop]:
             top.shapes(li).erase(s)
@@ -37,31 +43,36 @@ def main():
         print('damage cut on %s: net %s %s array at (%.3f, %.3f): %d -> %d cut(s), %.3f mA needs %d'
               % (a.cell, net, layer, bx.center().x, bx.center().y, node.ncuts, node.ncuts - drop, cur, need))
     elif a.kind == 'wire':
-        cand = [w for w in res.wires if w[4] > 0]
-        if not cand:
+        if not res.wires:
             print('em_damage: CANNOT APPLY: no routed wire needs more than the narrow-wire limit'); return 2
-        slack, net, layer, node, w_req, cur = max(cand, key=lambda w: (w[4], -w[0]))
-        li = ly.find_layer(*em.METALS[layer])
-        hits = [s for s in top.shapes(li).each() if (s.is_box() or s.is_polygon() or s.is_path())
-                and s.bbox() == node.region.bbox() and s.polygon.area() == node.region.area()]
-        if not hits:
-            print('em_damage: CANNOT APPLY: shape of the chosen %s wire not found' % layer); return 2
-        s = hits[0]
-        b = s.bbox()
-        target = int(round((w_req - 0.010) / dbu / 5)) * 5
-        if b.width() >= b.height():      # horizontal wire: narrow in y
-            cy = b.center().y
-            nb = db.Box(b.left, cy - target // 2, b.right, cy - target // 2 + target)
+        # the tightest spot: least spare width over its need; cut a notch along one of its two edges
+        slack, net, layer, node, w_req, cur, ep = min(res.wires, key=lambda w: (w[0], -w[5]))
+        w_now = ep.distance() * dbu
+        delta = int(round((w_now - (w_req - 0.010)) / dbu / 5 + 0.499)) * 5
+        e1, e2 = ep.first, ep.second
+        if e1.p1.y == e1.p2.y:             # horizontal edges: the width is in y
+            sgn = 1 if e2.p1.y > e1.p1.y else -1
+            x0, x1 = sorted((e1.p1.x, e1.p2.x))
+            notch = db.Box(x0, e1.p1.y, x1, e1.p1.y + sgn * delta)
+        elif e1.p1.x == e1.p2.x:
+            sgn = 1 if e2.p1.x > e1.p1.x else -1
+            y0, y1 = sorted((e1.p1.y, e1.p2.y))
+            notch = db.Box(e1.p1.x, y0, e1.p1.x + sgn * delta, y1)
         else:
-            cx = b.center().x
-            nb = db.Box(cx - target // 2, b.bottom, cx - target // 2 + target, b.top)
-        top.shapes(li).erase(s)
-        top.shapes(li).insert(nb)
-        print('damage wire on %s: net %s %s wire %s narrowed to %.3f um (%.3f mA needs %.3f um)'
-              % (a.cell, net, layer, b.to_dtype(dbu), target * dbu, cur, w_req))
+            print('em_damage: CANNOT APPLY: the tightest spot is not axis-parallel'); return 2
+        li = ly.find_layer(*em.METALS[layer])
+        nr = db.Region(notch)
+        hit = [s for s in top.shapes(li).each() if (s.is_box() or s.is_polygon() or s.is_path())
+               and s.bbox().overlaps(notch)]
+        for s in hit:
+            rest = db.Region(s.polygon) - nr
+            top.shapes(li).erase(s)
+            top.shapes(li).insert(rest)
+        bx = notch.to_dtype(dbu)
+        print('damage wire on %s: net %s %s narrowed at %s from %.3f to %.3f um (%.3f mA needs %.3f um)'
+              % (a.cell, net, layer, bx, w_now, w_now - delta * dbu, cur, w_req))
     else:
         sys.exit('em_damage: unknown kind %s' % a.kind)
-    top.flatten(-1, True)
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     opt = db.SaveLayoutOptions(); opt.select_cell(top.cell_index())
     ly.write(a.out, opt)

@@ -32,24 +32,35 @@ Contact 0.3 mA, Via1/Via2 0.4 mA per cut.
    finger, a resistor head). Removing a shape splits the net into sides; at most (sum of the sides'
    terminal capacities, less the largest) can pass it, capped at I. A shape on a loop gets I.
    So a finger's stub to a drain bar needs only the finger's share, the bar's end needs all of I.
-4. **Wires.** The path metal of each layer (routed shapes and the MOS/resistor PCell strips) is merged;
+4. **Rails.** The rail shapes (the sidecar's `rail` records) are fed by the block's power grid along their
+   whole length (docs/template.md, power recipe), so they are supply terminals here; the line reports the
+   rail width and what it carries at the limit, and the row's current against it is the power recipe's check.
+5. **Device strips.** A MOS or resistor PCell strip (its Metal1 over a row of contacts) carries current along
+   itself only up to where routed metal or a routed via takes it off: at most share x (longest stretch of the
+   contact row not under an exit) / (contact row length). A resistor head under a full row of Via1 carries
+   almost nothing along itself; a MOS finger left at its end carries its whole share.
+6. **Wires.** The path metal of each layer (routed shapes and the MOS/resistor PCell strips) is merged;
    where a shape may pass current i above the narrow limit, every width there (KLayout width check,
    projection metrics, both edges on that shape) must be at least i / (mA per um). Parallel strands
    are not added up: draw one wide wire.
-5. **Cuts.** Routed cuts are grouped into clusters: the cuts of one layer that join the same metal
+7. **Cuts.** Routed cuts are grouped into clusters: the cuts of one layer that join the same metal
    polygon below and the same above (for Cont: the same Metal1 polygon and the same Activ/GatPoly
    polygon). A cluster passing i needs ceil(i / per-cut limit) cuts. A PCell's contacts are grouped by
    the PCell's own strips and each strip's contacts must carry its share; a contact bar counts as the
    number of minimum contacts (0.16, space 0.18) that fit on it.
-6. **HBTs.** The npn13G2 PCell's straps and contacts are the kit's device, rated as a whole by ICMAX
+8. **HBTs.** The npn13G2 PCell's straps and contacts are the kit's device, rated as a whole by ICMAX
    (3.5 mA per emitter), which bench/budget's budget-check enforces on the simulated currents; em does
    not check them (an HBT PCell is recognised by its emitter windows, layer 33/0).
 
 ## Damaged copies (each must make em fail)
 
-`scripts/em/em_damage.py`: `cut` removes cuts from the routed array with the least spare capacity until it is
-one cut short (exactly one cut when the array is exactly as large as its current needs); `wire` narrows the
-routed wire with the largest width requirement to 0.01 um below it. `make em-damage CELL=x` runs both on a
+`scripts/em/em_damage.py` (the copy keeps the hierarchy): `cut` removes cuts from the routed array with the
+least spare capacity until it is one cut short (exactly one cut when the array is exactly as large as its
+current needs; an array with spare cuts does not fail on losing one, rightly); `wire` cuts a notch along one
+edge of the routed wire with the least spare width, leaving it about 0.01 um narrower than its current needs.
+On template's budget-routed rg_term50_1 (6.55 mA on P/N, read from its worktree): em passes (Via1 48 cuts
+where 17 are needed, Metal2 3.65 um where 3.27 are needed); `cut` (48 -> 16 Via1) and `wire` (Metal2 3.65 ->
+3.26 um) are both caught. `make em-damage CELL=x` runs both on a
 cell; `make em-case` runs the check and both damages on the hand-made layout `tests/cases/em/` (a 4 mA net
 with exactly 4.0 um of Metal1, exactly 10 Via1 cuts and 2.1 um of Metal2, plus a dead-end stub and a
 dead-end ring that must not be flagged).
