@@ -3,8 +3,8 @@
 
   lef_damage.py --gds G --cell C --lef L --out O
 
-Deletes one OBS RECT of the macro (the largest on a metal layer whose removal leaves GDS metal
-uncovered) and writes the copy; prints which.  Exit 2 if no OBS rect hides anything when removed.
+Deletes one OBS RECT of the macro (the largest on Metal2/Metal3, else on Metal1, whose removal leaves
+GDS metal uncovered) and writes the copy; prints which.  Exit 2 if no OBS rect hides anything when removed.
 """
 import argparse, os, sys, tempfile
 import klayout.db as db
@@ -41,7 +41,8 @@ def main():
         elif in_obs and f[0] == 'RECT' and layer in lc.METALS:
             x0, y0, x1, y1 = map(float, f[1:5])
             cand.append((abs(x1 - x0) * abs(y1 - y0), n, layer))
-    for area, n, layer in sorted(cand, reverse=True):
+    # a block router's layers first (Metal2, Metal3): a hidden shape there is one the router can run over
+    for area, n, layer in sorted(cand, key=lambda c: (c[2] in ('Metal2', 'Metal3'), c[0]), reverse=True):
         text = '\n'.join(lines[:n] + lines[n + 1:])
         with tempfile.NamedTemporaryFile('w', suffix='.lef', delete=False) as f:
             f.write(text)

@@ -13,8 +13,8 @@ stdcell LEF for CoreSite, `make_tracks.tcl`) and the kit's sg13g2_stdcell GDS.
 | overhang | every Metal1-Metal3 shape stays within the boundary enlarged by the kit cells' own overhang, measured on sg13g2_stdcell (Metal1 beyond prBoundary: 0.22 in y, 0.005 in x) | a rail reaching further shorts the neighbouring row's signals; neither DRC nor the router sees it |
 | site | LEF SIZE = GDS prBoundary; width in whole sites; the site as wide as CoreSite; height in whole CoreSite heights | OpenROAD's hybrid rows refuse other site widths (DPL-0051) |
 
-Damaged copy: `scripts/lefcheck/lef_damage.py` deletes one OBS rectangle (the largest on a metal layer whose
-removal leaves GDS metal uncovered). `make lef-check-damage CELL=x` (cells) and `make lef-check-case`
+Damaged copy: `scripts/lefcheck/lef_damage.py` deletes one OBS rectangle (the largest on Metal2/Metal3, the
+block router's layers, else on Metal1, whose removal leaves GDS metal uncovered). `make lef-check-damage CELL=x` (cells) and `make lef-check-case`
 (the hand-made `tests/cases/lefcheck/`: `lc_case.py` draws the GDS, `lc_case.lef` is its hand-written LEF).
 
 Today (before template v2): rg_latcht_1 fails 21 ways (56.6 um2 of Metal1, the VB Metal2 strap and every

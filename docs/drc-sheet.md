@@ -1,0 +1,29 @@
+# The DRC sheet: every layout CI checks, in one kit DRC run
+
+The kit's `run_drc.py` costs about a minute per run whatever the layout's size (about 40 rule tables, each a
+KLayout start-up, plus the one-core extra-rule deck). CI used one run per layout (cell, 3x3 array, the
+spacing damage). `make drc-sheet` (`scripts/checks/drc_sheet.py`, `mk/checks.mk`) puts them all on one sheet:
+
+| item | what |
+|---|---|
+| `solo_<c>` | the cell alone |
+| `array_<c>` | 3 x 3 copies, rows 2 flipped (as `array.py`) |
+| `stdrows_<c>` | the cell with a row of sg13g2_stdcell cells (dfrbp_1, inv_1, nand2_1, buf_1, tiehi, decap_4, fill) flipped about x directly above it (sharing its VDD edge) and below it (sharing its VSS edge), as OpenROAD's hybrid rows put them |
+| `pair_<a>_<b>` | every ordered pair of different cells, abutting side by side |
+| `stack_<a>_<b>` | b flipped on top of a, sharing the VDD edge |
+| `damaged_<c>_<kind>` | each DRC-damaged copy (`damage.py --kind spacing`), with the rules that must fire (M1.b, M2.b) |
+
+Each item is a separate copy of its whole hierarchy, 10 um from the next. The judge reads the result
+databases and gives every marker to the item whose box holds it (a marker in a sub-cell: to the item that owns
+the sub-cell). PASS only if every clean item has 0 markers, every damaged item has at least one marker inside
+its own box and one of each expected rule, and no marker is left unattributed. Report:
+`build/sheet/drc/sheet_report.txt`.
+
+CI (`TEST_TARGETS`) runs `drc-sheet` and `ci-check-<cell>` (LVS, template, the LVS/template damage tests)
+instead of `check-<cell>`; `make drc CELL=x`, `make drc-array CELL=x` and `make check-x` stay for developers.
+
+Measured (`taskset -c 0,1`, the machine shared with other sessions, load average 15-26):
+- template v1 cells: 197 s for the sheet (11 items: stdrows_* FAIL with M1.b/M1.e where the 1.26 um rails
+  reached the stdcell rows' signals; the damaged copy caught); one single-cell run of rg_term50_1 at the
+  same time: 194 s. CI had 5 such runs for the two cells (drc x2, drc-array x2, spacing damage).
+- template v2 cells: 378 s for the sheet at load 26 (every clean item clean, damaged copy caught with M1.b=1, M2.b=1).
