@@ -32,14 +32,18 @@ and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 | routing | `src/routing/` (Boost Graph, negotiated rip-up and re-route) | |
 | writers | `src/writers/` (GDSII, LEF, Liberty) | `x.routed.gds`, `x.lef`, `x.access`, `x.placement` |
 | PCell placer | `scripts/place_pcells.py` (`klayout -zz -r`) | `build/cells/x/x.gds` |
-| checks | `scripts/checks/`, `mk/checks.mk` | DRC, LVS, array DRC, template, damaged copies |
+| checks | `scripts/checks/`, `mk/checks.mk` | DRC, LVS, array DRC, template, damaged copies; CI's DRC sheet (docs/drc-sheet.md) |
+| current check | `scripts/em/`, `mk/em.mk` | `make em CELL=x` against the cell's budget (docs/em.md) |
+| LEF check | `scripts/lefcheck/`, `mk/lefcheck.mk` | `make lef-check CELL=x` (docs/lef-check.md) |
+| block | `block/`, `mk/block.mk` | `make block`: OpenROAD block, merged GDS, kit DRC and LVS (docs/block.md) |
+| kit-copy check | `scripts/copycheck/`, `mk/copycheck.mk` | `make copy-check` |
 | sizing | `bench/ft/`, `src/sizing/`, `mk/sizing.mk` | docs/sizing.md, docs/headroom.md |
 | PRBS | `src/prbs/`, `prbs/`, `mk/prbs.mk` | docs/prbs.md |
 
 A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet.
 
 Targets: `make cell CELL=x`, `make drc CELL=x`, `make lvs CELL=x`, `make drc-array CELL=x`,
-`make damage-tests CELL=x`, `make ft`, `make size`, `make prbs-sim`, `make pex CELL=x`, `make datasheet CELL=x`.
+`make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make pex CELL=x`, `make datasheet CELL=x`.
 
 ## Parasitic extraction
 
