@@ -123,6 +123,7 @@ $(SHEET)/sheet.ok: $(SHEET)/sheet.gds $(SHEET)/sheet.items $(CHK)/drc.py $(CHK)/
 	rc=0; TMPDIR=$(abspath $(SHEET)/tmp) $(CHK)/drc.py --gds $< --top rg_drc_sheet --run-dir $(SHEET)/drc --mp $(DRC_MP) || rc=$$?; \
 	  test $$rc -le 1   # 1 = markers (the damaged copies must have some); 2 = the run itself failed
 	$(KIT_PYTHON) $(CHK)/drc_sheet.py judge --items $(SHEET)/sheet.items --run-dir $(SHEET)/drc --layout $<
+	$(KIT_PYTHON) $(CHK)/drc_sheet.py selftest --items $(SHEET)/sheet.items --run-dir $(SHEET)/drc --layout $<
 	@cp $(SHEET)/drc/sheet_report.txt $@
 
 TEST_TARGETS += drc-sheet $(foreach c,$(CHECK_CELLS),ci-check-$(c))

@@ -18,6 +18,9 @@ layout it wants checked on one sheet:
           in a sub-cell: to the item owning that sub-cell).  PASS only if every clean item has 0
           markers, every damaged item has >=1 marker inside its box and a marker of each
           expected rule, and no marker is left unattributed.  Writes D/sheet_report.txt.
+  selftest drc_sheet.py selftest --items S.items --run-dir D --layout S.gds
+          The judge, given copies of D's databases with one extra marker (in a clean item's box;
+          outside every box), must fail each time.
 
 Run with /opt/eda/bin/python (klayout.db).
 """
@@ -284,6 +287,46 @@ def judge(a):
     return 0
 
 
+def selftest(a):
+    """The judge must fail a marker put into a clean item's box, and a marker outside every box:
+    copies of the real run's databases with one extra marker each, judged again."""
+    import copy, shutil, subprocess, tempfile
+    items = [l.split() for l in open(a.items) if l.strip() and not l.startswith('#')]
+    clean = [f for f in items if f[1] == 'clean']
+    if not clean:
+        print('selftest: no clean item'); return 2
+    f = clean[len(clean) // 2]
+    x0, y0, x1, y1 = map(float, f[2:6])
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    far = max(float(i[4]) for i in items) + 100.0
+    ok = True
+    for what, (px, py), expect in (('in the clean item %s' % f[0], (cx, cy), f[0]),
+                                   ('outside every item', (far, far), 'UNATTRIBUTED')):
+        tmp = tempfile.mkdtemp(prefix='sheet_selftest_', dir=os.path.dirname(os.path.abspath(a.items)))
+        dbs = glob.glob(os.path.join(a.run_dir, '*.lyrdb'))
+        for k, path in enumerate(dbs):
+            tree = ET.parse(path)
+            root = tree.getroot()
+            if k == 0:
+                its = root.find('./items')
+                cell = root.find('./cells/cell/name')
+                it = ET.SubElement(its, 'item')
+                ET.SubElement(it, 'category').text = "'selftest.marker'"
+                ET.SubElement(it, 'cell').text = 'rg_drc_sheet'
+                vals = ET.SubElement(it, 'values')
+                ET.SubElement(vals, 'value').text = 'box: (%.3f,%.3f;%.3f,%.3f)' % (px, py, px + 0.1, py + 0.1)
+            tree.write(os.path.join(tmp, os.path.basename(path)))
+        r = subprocess.run([sys.executable, os.path.abspath(__file__), 'judge', '--items', a.items,
+                            '--run-dir', tmp, '--layout', a.layout], capture_output=True, text=True)
+        out = r.stdout
+        caught = r.returncode == 1 and (('FAIL' in out and expect in out.split('FAIL (')[-1]) if expect != 'UNATTRIBUTED'
+                                        else 'UNATTRIBUTED marker' in out)
+        print('selftest: a marker %s: %s' % (what, 'CAUGHT' if caught else 'NOT CAUGHT (judge exit %d)' % r.returncode))
+        ok = ok and caught
+        shutil.rmtree(tmp, ignore_errors=True)
+    return 0 if ok else 1
+
+
 def main():
     ap = argparse.ArgumentParser()
     sub = ap.add_subparsers(dest='cmd', required=True)
@@ -297,8 +340,12 @@ def main():
     j.add_argument('--items', required=True)
     j.add_argument('--run-dir', required=True)
     j.add_argument('--layout', required=True)
+    t = sub.add_parser('selftest')
+    t.add_argument('--items', required=True)
+    t.add_argument('--run-dir', required=True)
+    t.add_argument('--layout', required=True)
     a = ap.parse_args()
-    sys.exit(build(a) if a.cmd == 'build' else judge(a))
+    sys.exit({'build': build, 'judge': judge, 'selftest': selftest}[a.cmd](a))
 
 
 if __name__ == '__main__':

@@ -16,7 +16,8 @@ spacing damage). `make drc-sheet` (`scripts/checks/drc_sheet.py`, `mk/checks.mk`
 Each item is a separate copy of its whole hierarchy, 10 um from the next. The judge reads the result
 databases and gives every marker to the item whose box holds it (a marker in a sub-cell: to the item that owns
 the sub-cell). PASS only if every clean item has 0 markers, every damaged item has at least one marker inside
-its own box and one of each expected rule, and no marker is left unattributed. Report:
+its own box and one of each expected rule, and no marker is left unattributed; and the judge itself must fail
+copies of the databases with one marker added in a clean item and one outside every item (`selftest`). Report:
 `build/sheet/drc/sheet_report.txt`.
 
 CI (`TEST_TARGETS`) runs `drc-sheet` and `ci-check-<cell>` (LVS, template, the LVS/template damage tests)
