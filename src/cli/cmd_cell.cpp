@@ -1,13 +1,17 @@
 // rulegrid pcells / rulegrid cell: symbolic cell -> placement -> routing -> GDS, LEF and sidecars.
 #include <algorithm>
+#include <cerrno>
 #include <chrono>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <cstdio>
+#include <cstring>
 #include <iostream>
 #include <map>
 #include <set>
 #include <sstream>
+#include <sys/stat.h>
 
 #include "cli/command_registry.hpp"
 #include "placement/device_access.hpp"
@@ -55,13 +59,45 @@ std::vector<GridNode> pin_bar_nodes(const SymbolicPin& pin) {
   }
   return nodes;
 }
-Box pin_bar_box(const SymbolicPin& pin) {
+// `half_tracks` > 0: the bar of a wide net, as wide as its route (2 half_tracks + 1 tracks).
+Box pin_bar_box(const SymbolicPin& pin, int half_tracks = 0) {
   const auto nodes = pin_bar_nodes(pin);
   const auto& m = tech::metal(nodes.front().layer);
-  const Coord pad = tech::sg13g2().via[1].size / 2 + tech::sg13g2().via[1].endcap, half = m.wire_width / 2;
+  const Coord pad = tech::sg13g2().via[1].size / 2 + tech::sg13g2().via[1].endcap;
+  const Coord half = half_tracks > 0 ? half_tracks * tech::sg13g2().track_pitch + pad : m.wire_width / 2;
   const Coord x0 = tech::column_x(nodes.front().column), y0 = tech::row_y(nodes.front().row);
   const Coord x1 = tech::column_x(nodes.back().column), y1 = tech::row_y(nodes.back().row);
   return m.horizontal ? Box{x0 - pad, y0 - half, x1 + pad, y0 + half} : Box{x0 - half, y0 - pad, x0 + half, y1 + pad};
+}
+
+// A signal pin's wire may not touch geometry of another net or of a device (the router would accept
+// its node as a terminal and draw a short). Shapes are bucketed by x so the test stays linear.
+void check_pins_clear(const SymbolicCell& cell, const Placement& placement) {
+  const Coord bucket = 8 * tech::sg13g2().track_pitch;
+  std::map<std::pair<int, Coord>, std::vector<const NetShape*>> by_bucket;  // (layer, x bucket) -> shapes
+  for (const auto& pin : cell.pins)
+    if (!pin.layer.empty()) by_bucket[{static_cast<int>(tech::routing_layer_by_name(pin.layer)), -1}];
+  if (by_bucket.empty()) return;
+  for (const auto& s : placement.shapes)
+    for (int l = 0; l < tech::kRoutingLayerCount; ++l)
+      if (s.shape.layer == tech::sg13g2().metal[l].drawing && by_bucket.count({l, -1}))
+        for (Coord b = std::max<Coord>(0, s.shape.box.x0 / bucket); b <= std::max<Coord>(0, s.shape.box.x1 / bucket); ++b) by_bucket[{l, b}].push_back(&s);
+  for (const auto& pin : cell.pins) {
+    if (pin.layer.empty()) continue;
+    const auto layer = tech::routing_layer_by_name(pin.layer);
+    const auto& m = tech::metal(layer);
+    const Box keep_out = pin_bar_box(pin).inflated(m.wide_space);
+    for (Coord b = std::max<Coord>(0, keep_out.x0 / bucket); b <= std::max<Coord>(0, keep_out.x1 / bucket); ++b) {
+      auto found = by_bucket.find({static_cast<int>(layer), b});
+      if (found == by_bucket.end()) continue;
+      for (const NetShape* s : found->second)
+        if (s->net != pin.name && s->shape.box.overlaps(keep_out))
+          throw InputError(cell.file, pin.line, "pin '" + pin.name + "' on " + pin.layer + " at column " + std::to_string(pin.column) + ", row " +
+                                                    std::to_string(pin.row) + " (its bar) is within " + microns(m.wide_space) + " um of " +
+                                                    (s->net.empty() ? std::string("a device's own ") + pin.layer : "the " + pin.layer + " of net " + s->net) +
+                                                    ": its wire would short or break the spacing rule; move it to a free node");
+    }
+  }
 }
 
 bool is_cut_layer(const LayerPurpose& l) {
@@ -125,7 +161,7 @@ std::vector<std::pair<std::string, Box>> merged_for_lef(std::vector<std::pair<st
 // Current budget: "<net> <mA>" lines, '#' comments (bench/budget/budget.py writes it from simulation).
 std::map<std::string, double> read_budget(const std::string& path, const SymbolicCell& cell) {
   std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open current budget file");
+  if (!in) throw InputError(path, 0, std::string("cannot open current budget file: ") + std::strerror(errno));
   std::map<std::string, double> budget;
   std::set<std::string> nets(cell.internal_nets.begin(), cell.internal_nets.end());
   for (const auto& p : cell.pins) nets.insert(p.name);
@@ -160,10 +196,44 @@ std::string milliamps(double ma) {
 CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
                      const std::map<std::string, double>& budget, const std::string& budget_file) {
   const auto& templ = tech::cml_template();
-  Placement placement = place_cell(cell, footprints);
+  Placement placement = place_cell(cell, footprints, budget);
+
+  // Terminals whose access geometry (fixed by the device: a strap's length, a pad, a plate) cannot carry
+  // their net's budget fail here, before routing, all of them named.
+  {
+    std::vector<std::string> weak;
+    const auto& cut2 = tech::sg13g2().via[1];
+    for (const auto& a : placement.accesses) {
+      auto found = budget.find(a.net);
+      if (found == budget.end()) continue;
+      double most = a.capacity_ma;
+      std::string what = a.capacity_of;
+      if (a.cut_at_used_node) {  // Via2 cuts on a plate: at most the access nodes of one checkerboard colour
+        int even = 0, odd = 0;
+        for (const auto& n : a.nodes) ((n.column + n.row) % 2 ? odd : even) += 1;
+        const int cuts = std::max(1, std::max(even, odd));
+        most = cuts * tech::current_limits().via2.ma_per_cut;
+        what = "at most " + std::to_string(cuts) + " " + cut2.name + " cuts fit its plate";
+      }
+      if (most < found->second)
+        weak.push_back("net " + a.net + ": terminal " + a.device + "." + a.terminal + " carries at most " + milliamps(most) + " mA (" + what +
+                       "), budget " + milliamps(found->second) + " mA");
+    }
+    for (const auto& t : placement.rail_ties) {
+      auto found = budget.find(t.net);
+      if (found != budget.end() && t.capacity_ma < found->second)
+        weak.push_back("net " + t.net + ": terminal " + t.device + "." + t.terminal + " tied to the rail carries at most " + milliamps(t.capacity_ma) +
+                       " mA (" + t.capacity_of + "), budget " + milliamps(found->second) + " mA");
+    }
+    if (!weak.empty()) {
+      std::string text;
+      for (const auto& w : weak) text += "\n  " + w;
+      throw InputError(budget_file, 0, "current budget not met by the device terminals:" + text);
+    }
+  }
 
   // Signal pins: a bar of grid nodes on the pin layer, drawn up front as the pin net's geometry.
-  std::map<std::string, Box> pin_bars;
+  std::map<std::string, Box> pin_bars, drawn_bars;
   for (const auto& pin : cell.pins) {
     if (pin.layer.empty()) continue;
     for (const auto& n : pin_bar_nodes(pin))
@@ -171,7 +241,20 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
         throw InputError(cell.file, pin.line, "pin '" + pin.name + "': its bar of " + std::to_string(templ.pin_bar_nodes) +
                                                    " nodes leaves the cell");
     pin_bars[pin.name] = pin_bar_box(pin);
-    placement.shapes.push_back(NetShape{pin.name, Shape{tech::metal(tech::routing_layer_by_name(pin.layer)).drawing, pin_bars[pin.name]}});
+    int half_tracks = 0;
+    if (auto found = budget.find(pin.name); found != budget.end() && found->second > 0)
+      half_tracks = std::max(0, (tech::wide_route_for(found->second).tracks - 1) / 2);
+    const Box drawn = pin_bar_box(pin, half_tracks);
+    const auto& metal = tech::metal(tech::routing_layer_by_name(pin.layer));
+    for (const auto& other : cell.pins)
+      if (&other != &pin && other.layer == pin.layer && pin_bars.count(other.name)) {
+        const Box& o = drawn_bars.at(other.name);
+        if (o.inflated(metal.wide_space).overlaps(drawn))
+          throw InputError(cell.file, pin.line, "pin '" + pin.name + "' (" + std::to_string(2 * half_tracks + 1) + " tracks wide for its current budget) comes closer than " +
+                                                    microns(metal.wide_space) + " um to pin '" + other.name + "'");
+      }
+    drawn_bars[pin.name] = drawn;
+    placement.shapes.push_back(NetShape{pin.name, Shape{metal.drawing, drawn}});
   }
 
   // Nets to route: every signal and internal net with a routed terminal, the bias net with its track.
@@ -221,12 +304,22 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     net.layer_allowed[0] = wide.metal1_ok;
   }
   for (auto& [name, net] : nets) problem.nets.push_back(net);
+  check_pins_clear(cell, placement);
   RoutingResult routing;
   try {
     routing = route(problem);
-  } catch (const RoutingError& e) {
-    if (budget.empty()) throw;
-    throw RoutingError(std::string(e.what()) + " (with the current budget " + budget_file + ")", e.open_nets());
+  } catch (const RoutingError& error) {
+    // Name the source lines of the nets involved (their pin or internal declarations).
+    int line = cell.line;
+    std::string where;
+    for (const auto& net : error.open_nets()) {
+      auto found = cell.net_lines.find(net);
+      const int net_line = found == cell.net_lines.end() ? cell.line : found->second;
+      if (where.empty()) line = net_line;
+      where += std::string(where.empty() ? "" : ", ") + net + " on line " + std::to_string(net_line);
+    }
+    throw InputError(cell.file, line, std::string(error.what()) + (where.empty() ? "" : " (declared: " + where + ")") +
+                                          (budget.empty() ? "" : " (with the current budget " + budget_file + ")"));
   }
 
   // Cuts drawn at the access nodes a route uses (HBT emitter Via2 on the Metal2 plate).
@@ -252,7 +345,10 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     if (cut_nodes.empty())
       for (const auto& n : a.nodes)
         if (r->nodes.count(n)) cut_nodes.push_back(n);
-    if (cut_nodes.empty()) throw std::runtime_error(a.device + "." + a.terminal + ": the route of " + a.net + " uses no access node");
+    if (cut_nodes.empty()) {
+      const SymbolicDevice* d = cell.device(a.device);
+      throw InputError(cell.file, d ? d->line : cell.line, a.device + "." + a.terminal + ": the route of " + a.net + " uses no access node");
+    }
     for (const auto& n : cut_nodes) {
       const auto& cut = tech::sg13g2().via[1];
       const Coord x = tech::column_x(n.column), y = tech::row_y(n.row), h = cut.size / 2;
@@ -276,7 +372,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   for (const auto& r : routing.nets) {
     auto found = budget.find(r.name);
     const double need = found == budget.end() ? 0.0 : found->second;
-    if (found == budget.end()) continue;
+    if (found == budget.end() || need <= 0) continue;
     const int k = 2 * r.half_tracks + 1;
     // Narrowest wire: a wide node is k tracks wide, any other node one track.
     double wire_ma = 1e9;
@@ -288,6 +384,8 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
                                           : n.layer == tech::RoutingLayer::Metal2 ? limits.metal2 : limits.metal3;
       const double ma = tech::wire_current_ma(lim, w);
       if (ma < wire_ma) wire_ma = ma, narrowest = w;
+      if (!wide && r.half_tracks > 0 && std::getenv("RULEGRID_DEBUG_GRID"))
+        std::fprintf(stderr, "net %s: node %s %d %d drawn one track wide\n", r.name.c_str(), tech::metal(n.layer).name.c_str(), n.column, n.row);
     }
     int fewest = -1;
     for (const auto& [a, b] : r.edges) {
@@ -311,10 +409,9 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
                        " mA (" + a.capacity_of + "), budget " + milliamps(need) + " mA");
     }
     if (const auto* pin = cell.pin(r.name); pin && !pin->layer.empty()) {
-      bool wide = r.half_tracks > 0;
-      for (const auto& n : pin_bar_nodes(*pin)) wide = wide && r.wide.count(n);
       const auto layer = tech::routing_layer_by_name(pin->layer);
-      const Coord w = wide ? tech::wide_wire_width(k, layer) : tech::metal(layer).wire_width;
+      const Box& bar = drawn_bars.at(pin->name);
+      const Coord w = tech::metal(layer).horizontal ? bar.height() : bar.width();
       const double ma = tech::wire_current_ma(layer == tech::RoutingLayer::Metal2 ? limits.metal2 : limits.metal3, w);
       if (ma < terminal_ma) terminal_ma = ma, weakest = "pin:" + pin->name;
       if (ma < need)
@@ -451,15 +548,30 @@ int run_cell(const std::vector<std::string>& args) {
     return 2;
   }
   const auto start = std::chrono::steady_clock::now();
+  struct stat st;
+  if (::stat(out_dir.c_str(), &st) != 0) throw std::runtime_error("--out " + out_dir + ": " + std::strerror(errno));
+  if (!S_ISDIR(st.st_mode)) throw std::runtime_error("--out " + out_dir + ": not a folder");
   const SymbolicCell cell = read_symbolic_cell(sym);
   const std::map<std::string, double> budget = budget_file.empty() ? std::map<std::string, double>{} : read_budget(budget_file, cell);
-  const CellOutputs out = generate(cell, read_footprints(footprint_file), budget, budget_file);
+  const auto footprints = read_footprints(footprint_file);
+  CellOutputs out;
+  std::string gds;
+  try {
+    out = generate(cell, footprints, budget, budget_file);
+    gds = gds_stream(out.library);
+  } catch (const InputError&) {
+    throw;
+  } catch (const std::exception& error) {
+    // Geometry and writer errors: the cell's source is where to look.
+    throw InputError(cell.file, cell.line, "cell " + cell.name + ": " + error.what());
+  }
+  // The outputs are one set: all written to temporaries, then renamed together (or none is).
   const std::string base = out_dir + "/" + cell.name;
-  write_gds(base + ".routed.gds", out.library);
-  write_file_atomically(base + ".placement", out.placement_text);
-  write_file_atomically(base + ".access", out.access_text);
-  write_file_atomically(base + ".lef", out.lef);
-  write_file_atomically(base + ".current", out.current_text);
+  write_files_together({{base + ".routed.gds", gds},
+                        {base + ".placement", out.placement_text},
+                        {base + ".access", out.access_text},
+                        {base + ".lef", out.lef},
+                        {base + ".current", out.current_text}});
   const double ms = std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - start).count();
   std::cerr << "rulegrid cell: " << cell.name << " placed, routed and written in " << static_cast<int>(ms) << " ms\n";
   return 0;

@@ -1,7 +1,9 @@
+#include <array>
 #include "placement/device_access.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 #include "util/errors.hpp"
 
@@ -26,14 +28,24 @@ Box vertical_span(Coord x0, Coord x1, Coord ya, Coord yb) { return Box{x0, std::
 int row_at_or_above(Coord y) { return static_cast<int>(std::ceil(static_cast<double>(y) / tech::sg13g2().track_pitch)); }
 int row_at_or_below(Coord y) { return static_cast<int>(std::floor(static_cast<double>(y) / tech::sg13g2().track_pitch)); }
 
+// (device, terminal) -> net, built once per cell: placement stays linear in the number of devices.
+using StubIndex = std::map<std::pair<std::string, std::string>, std::string>;
+
 struct Context {
   const SymbolicCell& cell;
   Placement& placement;
   const SymbolicDevice& device;
   Coord ox, oy;
   const Footprint& fp;
+  const StubIndex* stubs = nullptr;
+  // (device, terminal) -> its entry in placement.rail_ties (linear placement: no search of the list).
+  std::map<std::pair<std::string, std::string>, std::size_t>* tie_index = nullptr;
 
   std::string net_of(const std::string& terminal) const {
+    if (stubs) {
+      auto found = stubs->find({device.name, terminal});
+      return found == stubs->end() ? std::string() : found->second;
+    }
     for (const auto& s : cell.stubs)
       if (s.device == device.name && s.terminal == terminal) return s.net;
     return {};
@@ -46,6 +58,23 @@ struct Context {
   [[noreturn]] void fail(const std::string& what) const {
     throw InputError(cell.file, device.line, device.name + ": " + what);
   }
+  // A footprint that lacks what device access needs is a damaged probe output: name both places.
+  [[noreturn]] void fail_footprint(const std::string& what) const {
+    fail("footprint " + fp.key + " (" + fp.where() + ") " + what);
+  }
+  static std::string layer_text(const LayerPurpose& l) { return std::to_string(l.layer) + "/" + std::to_string(l.datatype); }
+  // The footprint's boxes on `layer`, at least `count` of them.
+  std::vector<Box> need(const LayerPurpose& layer, const std::string& name, std::size_t count = 1) const {
+    auto boxes = fp.on(layer);
+    if (boxes.size() < count)
+      fail_footprint("has " + std::to_string(boxes.size()) + " " + name + " (" + layer_text(layer) + ") shape(s); " + device.kind +
+                     " access needs at least " + std::to_string(count));
+    return boxes;
+  }
+  Box need_bbox(const LayerPurpose& layer, const std::string& name) const {
+    need(layer, name);
+    return fp.bbox(layer);
+  }
   std::vector<Box> placed(const LayerPurpose& layer) const {
     std::vector<Box> boxes;
     for (const auto& b : fp.on(layer)) boxes.push_back(translated(b, ox, oy));
@@ -55,29 +84,103 @@ struct Context {
     placement.shapes.push_back(NetShape{net, Shape{layer, box}});
   }
   // A Metal1 strap from a terminal shape straight to its rail (VDD above, VSS below).
-  void tie_to_rail(const std::string& net, Coord x0, Coord x1, Coord terminal_y0, Coord terminal_y1) {
+  void tie_to_rail(const std::string& device_name, const std::string& terminal, const std::string& net, Coord x0, Coord x1,
+                   Coord terminal_y0, Coord terminal_y1) {
     const Coord overlap = tech::sg13g2().grid * 2;
+    const double ma = tech::wire_current_ma(tech::current_limits().metal1, x1 - x0);
+    auto tie = placement.rail_ties.end();
+    if (tie_index) {
+      auto [at, added] = tie_index->emplace(std::make_pair(device_name, terminal), placement.rail_ties.size());
+      if (!added) tie = placement.rail_ties.begin() + static_cast<long>(at->second);
+    } else {
+      tie = std::find_if(placement.rail_ties.begin(), placement.rail_ties.end(),
+                         [&](const RailTie& r) { return r.device == device_name && r.terminal == terminal; });
+    }
+    if (tie == placement.rail_ties.end()) {
+      placement.rail_ties.push_back(RailTie{device_name, terminal, net, 0, ""});
+      tie = placement.rail_ties.end() - 1;
+    }
+    tie->capacity_ma += ma;
+    tie->capacity_of += (tie->capacity_of.empty() ? "Metal1 tie(s) " : " + ") + std::to_string(x1 - x0) + " nm";
     if (rail_is_top(net))
       add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, tech::rail_box(true, placement.width).y0 + overlap});
     else
       add(net, L::Metal1, Box{x0, tech::rail_box(false, placement.width).y1 - overlap, x1, terminal_y0 + overlap});
   }
-  // Via1 on a horizontal Metal1 terminal at (x, y), Metal2 stub to the next grid row up or down.
-  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards) {
+  double budget_of(const std::string& net) const {
+    auto found = placement.budget.find(net);
+    return found == placement.budget.end() ? 0.0 : found->second;
+  }
+  // Via1 on a horizontal Metal1 terminal (strap or pad `strap`, cut row at y), Metal2 to the next grid row up
+  // or down. One cut and a one-track stub while the net's budget fits one Via1 cut; above that a row of Via1
+  // cuts along the strap under a Metal2 pad that reaches over a square of k x k grid nodes (k from the budget),
+  // where a wide route lands.
+  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards, const Box& strap) {
     const auto& t = tech::sg13g2();
+    const auto& limits = tech::current_limits();
     const Coord x = tech::column_x(column);
     const Coord half_cut = t.via[0].size / 2;
     const Coord half_w = tech::metal(RoutingLayer::Metal2).wire_width / 2;
     const Coord pad = half_cut + t.via[0].endcap;
     const int row = upwards ? row_at_or_above(y) : row_at_or_below(y);
     const std::string net = net_of(terminal);
-    add(net, L::Via1, box_around(x, y, half_cut, half_cut));
-    add(net, L::Metal2, box_around(x, y, half_w, pad));
-    add(net, L::Metal2, vertical_span(x - half_w, x + half_w, y, tech::row_y(row)));
-    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, row}}, {}, "Via1", x, y};
+    const double need = budget_of(net);
+    if (need <= limits.via1.ma_per_cut) {
+      add(net, L::Via1, box_around(x, y, half_cut, half_cut));
+      add(net, L::Metal2, box_around(x, y, half_w, pad));
+      add(net, L::Metal2, vertical_span(x - half_w, x + half_w, y, tech::row_y(row)));
+      TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, row}}, {}, "Via1", x, y};
+      a.capacity_ma = std::min(limits.via1.ma_per_cut, tech::wire_current_ma(limits.metal2, 2 * half_w));
+      a.capacity_of = "1 Via1 cut and a Metal2 stub " + std::to_string(2 * half_w) + " nm wide";
+      placement.accesses.push_back(a);
+      return;
+    }
+    // The cut row: 0.19 cuts at cut + space pitch, endcaps inside the strap's ends.
+    const Coord cut_pitch = t.via[0].size + t.via[0].min_space;
+    const Coord span = strap.width() - 2 * pad;
+    if (span < 0 || strap.height() < t.via[0].size + 2 * t.via[0].enclosure_below)
+      fail("terminal " + terminal + ": its strap holds no Via1 cut");
+    const int cuts = static_cast<int>(span / cut_pitch) + 1;
+    const Coord first = snap(strap.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
+    std::vector<Coord> xs;
+    for (int i = 0; i < cuts; ++i) xs.push_back(first + i * cut_pitch);
+    current_pad(terminal, net, xs, y, upwards, column);
+  }
+
+  // A row of Via1 cuts at (xs, y) on this net's Metal1, under a Metal2 pad that reaches `upwards` (or down)
+  // over a square of k x k grid nodes centred on `column` (k = tech::wide_route_for(budget)): the access of
+  // a terminal whose current needs more than one cut. Where the square would leave the routing rows it is
+  // cut short (the route then leaves one track wide and the current check names the terminal).
+  void current_pad(const std::string& terminal, const std::string& net, const std::vector<Coord>& xs, Coord y, bool upwards, int column) {
+    const auto& t = tech::sg13g2();
+    const auto& templ = tech::cml_template();
     const auto& limits = tech::current_limits();
-    a.capacity_ma = std::min(limits.via1.ma_per_cut, tech::wire_current_ma(limits.metal2, 2 * half_w));
-    a.capacity_of = "1 Via1 cut and a Metal2 stub " + std::to_string(2 * half_w) + " nm wide";
+    const Coord half_cut = t.via[0].size / 2;
+    const Coord pad = half_cut + t.via[0].endcap;
+    const tech::WideRoute wide = tech::wide_route_for(budget_of(net));
+    if (wide.tracks == 0) fail("terminal " + terminal + " of net " + net + ": the budget needs a wire wider than the widest route");
+    const int h = (wide.tracks - 1) / 2;
+    for (Coord x : xs) add(net, L::Via1, box_around(x, y, half_cut, half_cut));
+    // The landing square: rows r0 .. r0 +- 2h beyond the cut row (within the rows Metal2 may use),
+    // columns column - h .. column + h.
+    const int r0 = upwards ? row_at_or_above(y + half_cut + t.via[0].enclosure_below + t.grid)
+                           : row_at_or_below(y - half_cut - t.via[0].enclosure_below - t.grid);
+    const int lowest = row_at_or_above(templ.power_via_band + tech::metal(RoutingLayer::Metal2).wide_space + tech::metal(RoutingLayer::Metal2).wire_width / 2);
+    const int highest = row_at_or_below(templ.height - templ.power_via_band - tech::metal(RoutingLayer::Metal2).wide_space - tech::metal(RoutingLayer::Metal2).wire_width / 2);
+    const int r_far = upwards ? std::min(r0 + 2 * h, highest) : std::max(r0 - 2 * h, lowest);
+    const int centre_row = upwards ? std::min(r0 + h, r_far) : std::max(r0 - h, r_far);
+    const Coord x = tech::column_x(column);
+    const Coord reach = h * t.track_pitch + pad;
+    const Coord px0 = std::min(xs.front() - pad, x - reach), px1 = std::max(xs.back() + pad, x + reach);
+    const Coord near_y = upwards ? y - half_cut - t.via[0].enclosure_below : y + half_cut + t.via[0].enclosure_below;
+    const Coord far_y = upwards ? std::max(tech::row_y(r_far) + pad, y + pad) : std::min(tech::row_y(r_far) - pad, y - pad);
+    const Box m2{px0, std::min(near_y, far_y), px1, std::max(near_y, far_y)};
+    add(net, L::Metal2, m2);
+    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, centre_row}}, {}, "Via1", xs.front(), y};
+    const double cut_ma = static_cast<double>(xs.size()) * limits.via1.ma_per_cut;
+    const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2.width(), m2.height()));
+    a.capacity_ma = std::min(cut_ma, pad_ma);
+    a.capacity_of = std::to_string(xs.size()) + " Via1 cuts under a Metal2 pad " + std::to_string(m2.width()) + " x " + std::to_string(m2.height()) + " nm";
     placement.accesses.push_back(a);
   }
 };
@@ -90,8 +193,10 @@ void place_nmos(Context& c) {
   const auto& t = tech::sg13g2();
   const auto& m1 = t.metal[0];
   const Coord half_w = m1.wire_width / 2;
-  auto strips = c.fp.on(L::Metal1);
+  auto strips = c.need(L::Metal1, "Metal1");
   std::sort(strips.begin(), strips.end());
+  c.need(L::GatPoly, "GatPoly");
+  c.need(L::Activ, "Activ");
   if (strips.size() < 3 || strips.size() % 2 == 0)
     c.fail("nmos access needs an even finger count (ng=2, 4, ...); the PCell drew " + std::to_string(strips.size()) + " strips");
   c.ox = tech::column_x(c.device.column) - centre(strips[1].x0, strips[1].x1);
@@ -114,7 +219,7 @@ void place_nmos(Context& c) {
   const Coord pad_half_h = half_cont + t.metal1_endcap_cont;
   const int gate_row = row_at_or_above(activ_top + m1.min_space + pad_half_h);
   const int gate_column = column_left_of(strips[1].x0 - m1.min_space);
-  if (gate_column < 0) c.fail("no column left of the device for the gate contact");
+  if (gate_column < 0) c.fail("lies outside the cell: its gate contact needs a column left of the first drain strip (move it right)");
   const Coord gx = tech::column_x(gate_column), gy = tech::row_y(gate_row);
   if (gy - half_cont < activ_top + t.cont_on_poly_to_activ) c.fail("gate contact too close to Activ");
   const Coord poly_half = half_cont + t.poly_encloses_cont;
@@ -144,43 +249,94 @@ void place_nmos(Context& c) {
   std::vector<Box> sources, drains;
   for (std::size_t k = 0; k < strips.size(); ++k) (k % 2 ? drains : sources).push_back(strips[k]);
 
+  // A terminal whose budget a Metal1 bar cannot carry: each strip ends in a Via1 cut (the strip widened to
+  // enclose it, from the cut's pad on) under a Metal2 pad over all strips (Context::current_pad).
+  const double bar_ma = tech::wire_current_ma(tech::current_limits().metal1, 2 * half_w);
+  auto pads = [&](const std::string& terminal, const std::string& net, int row, const std::vector<Box>& selected, bool upwards) {
+    const Coord y = tech::row_y(row);
+    const auto& v = t.via[0];
+    const Coord half_enc = v.size / 2 + v.enclosure_below, end = v.size / 2 + v.endcap;
+    std::vector<Coord> xs;
+    for (const auto& strip : selected) {
+      const Coord x = centre(strip.x0, strip.x1);
+      xs.push_back(x);
+      c.add(net, L::Metal1, Box{std::min(strip.x0, x - half_enc), y - end, std::max(strip.x1, x + half_enc), y + end});
+    }
+    const int column = column_nearest(centre(xs.front(), xs.back()));
+    c.current_pad(terminal, net, xs, y, upwards, column);
+  };
+
   // Drains: up past the gate row.
   const std::string drain_net = c.net_of("D");
   if (c.is_rail(drain_net)) c.fail("a drain tied to a rail is not supported");
   const int drain_row = gate_row + 1;
   for (const auto& d : drains) c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row)});
-  bar("D", drain_net, drain_row, drains);
+  if (c.budget_of(drain_net) > bar_ma) pads("D", drain_net, drain_row, drains, true);
+  else bar("D", drain_net, drain_row, drains);
 
   // Sources: down, to the rail or to a bar.
   const std::string source_net = c.net_of("S");
   if (c.is_rail(source_net)) {
     if (c.rail_is_top(source_net)) c.fail("source tied to the upper rail is not supported");
-    for (const auto& s : sources) c.tie_to_rail(source_net, s.x0, s.x1, activ_bottom, activ_bottom);
+    for (const auto& s : sources) c.tie_to_rail(c.device.name, "S", source_net, s.x0, s.x1, activ_bottom, activ_bottom);
     return;
   }
   const int bar_row = row_at_or_below(activ_bottom - m1.min_space - half_w);
   for (const auto& s : sources) c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row), s.x1, activ_bottom + t.grid * 2});
-  bar("S", source_net, bar_row, sources);
+  if (c.budget_of(source_net) > bar_ma) pads("S", source_net, bar_row, sources, false);
+  else bar("S", source_net, bar_row, sources);
 }
 
 void place_npn(Context& c) {
   const auto& t = tech::sg13g2();
   c.ox = tech::column_x(c.device.column);
   c.oy = tech::row_y(c.device.row);
+  c.need(L::Metal1, "Metal1", 2);
+  c.need(L::Metal2, "Metal2 (emitter plate)");
+  c.need(L::Activ, "Activ (guard ring)");
+  c.need(LayerPurpose{26, 0}, "TRANS");
   auto straps = c.placed(L::Metal1);
   // Collector strap: the topmost Metal1; base strap: the bottommost; the emitter is the Metal2 plate.
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box collector = *std::max_element(straps.begin(), straps.end(), by_bottom);
   const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
-  c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
-  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false);
+  if (!(base.y1 < collector.y0)) c.fail_footprint("has no separate collector and base Metal1 straps (one above the other)");
+  const std::string collector_net = c.net_of("C");
+  if (c.is_rail(collector_net)) {
+    // Emitter follower: collector on the supply. The collector strap lies inside the guard ring's Metal1
+    // band, so it leaves on Metal2 (Via1 on the strap) to the first grid row clear of the band, comes back
+    // to Metal1 there (Via1) and runs straight up to the rail (under the VB track, which is Metal2).
+    if (!c.rail_is_top(collector_net)) c.fail("a collector can only be tied to the supply rail (VDD), not to " + collector_net);
+    auto activs = c.placed(L::Activ);
+    const Box ring = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
+      return a.width() * a.height() < b.width() * b.height();
+    });
+    const Coord x = tech::column_x(c.device.column), y = centre(collector.y0, collector.y1);
+    const Coord half_cut = t.via[0].size / 2, pad = half_cut + t.via[0].endcap;
+    const Coord m1_half = t.metal[0].wire_width / 2, m2_half = tech::metal(RoutingLayer::Metal2).wire_width / 2;
+    int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
+    const Coord yv = tech::row_y(row);
+    if (yv + pad >= tech::rail_box(true, c.placement.width).y0)
+      c.fail("no room between the guard ring and the supply rail for the collector tie");
+    c.add(collector_net, L::Via1, box_around(x, y, half_cut, half_cut));
+    c.add(collector_net, L::Metal2, vertical_span(x - m2_half, x + m2_half, y - pad, yv + pad));
+    c.add(collector_net, L::Via1, box_around(x, yv, half_cut, half_cut));
+    c.add(collector_net, L::Metal1, box_around(x, yv, m1_half, pad));
+    c.tie_to_rail(c.device.name, "C", collector_net, x - m1_half, x + m1_half, yv - pad, yv + pad);
+  } else {
+    c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector);
+  }
+  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false, base);
 
   // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
   const Box plate = translated(c.fp.bbox(L::Metal2), c.ox, c.oy);
   const Coord inset = t.via[1].size / 2 + t.via[1].endcap;
   TerminalAccess e{c.device.name, "E", c.net_of("E"), {}, L::Via2, "Via2", 0, 0};
-  for (int col = 0; col < tech::grid_columns(c.cell.width_sites); ++col)
-    for (int row = 0; row <= tech::cml_template().height_tracks; ++row) {
+  // Only the columns and rows under the plate (not the whole grid: linear in the number of devices).
+  const int col_lo = std::max(0, column_nearest(plate.x0) - 1), col_hi = std::min(tech::grid_columns(c.cell.width_sites) - 1, column_nearest(plate.x1) + 1);
+  const int row_lo = std::max(0, row_at_or_below(plate.y0)), row_hi = std::min(tech::cml_template().height_tracks, row_at_or_above(plate.y1));
+  for (int col = col_lo; col <= col_hi; ++col)
+    for (int row = row_lo; row <= row_hi; ++row) {
       const Coord x = tech::column_x(col), y = tech::row_y(row);
       if (x >= plate.x0 + inset && x <= plate.x1 - inset && y >= plate.y0 + inset && y <= plate.y1 - inset)
         e.nodes.push_back(GridNode{RoutingLayer::Metal3, col, row});
@@ -200,6 +356,8 @@ void place_npn(Context& c) {
   const Coord yb = centre(outer.y0, inner.y0), yt = centre(outer.y1, inner.y1);
   const Coord band_half = std::min({inner.x0 - outer.x0, outer.x1 - inner.x1, inner.y0 - outer.y0, outer.y1 - inner.y1}) / 2 -
                           t.activ_encloses_cont + t.cont_size / 2 - t.grid * 0;
+  if (!(outer.x0 < inner.x0 && inner.x1 < outer.x1 && outer.y0 < inner.y0 && inner.y1 < outer.y1) || band_half <= 0)
+    c.fail_footprint("has no guard ring around the device: the largest Activ box does not enclose TRANS (26/0) with room for a contact row");
   const Coord m1_half = std::min<Coord>(band_half, t.guard_ring_metal1_width / 2);
   c.add(ring_net, L::Metal1, Box{xl - m1_half, yb - m1_half, xr + m1_half, yb + m1_half});
   c.add(ring_net, L::Metal1, Box{xl - m1_half, yt - m1_half, xr + m1_half, yt + m1_half});
@@ -221,41 +379,53 @@ void place_npn(Context& c) {
   c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer});
 }
 
-// Guard rings whose outlines abut form one row: a Metal1 bridge joins neighbouring bands, and the
-// row is tied to the ground rail at its left end only (the space under the row stays for devices;
-// the ring carries no current).
+// Guard rings side by side in one row (same bottom, same net) form one group: a Metal1 bridge joins
+// neighbouring bands, whether the rings abut or leave a gap (rings too wide for the grid pitch, such as
+// Nx=2, cannot abut), as long as no other Metal1 lies where the bridges run. The group is tied to the
+// ground rail at its left end only (the space under the row stays for devices; the ring carries no current).
 void tie_guard_rings(Placement& placement, Context& any) {
   auto& rings = placement.rings;
   std::sort(rings.begin(), rings.end(), [](const GuardRing& a, const GuardRing& b) { return a.outer.x0 < b.outer.x0; });
+  auto bridges = [](const GuardRing& a, const GuardRing& b) {
+    return std::array<Box, 2>{Box{a.right, a.bottom - a.half_width, b.left, a.bottom + a.half_width},
+                              Box{a.right, a.top - a.half_width, b.left, a.top + a.half_width}};
+  };
+  auto free_for = [&](const GuardRing& a, const GuardRing& b) {
+    for (const Box& br : bridges(a, b))
+      for (const auto& s : placement.shapes)
+        if (s.shape.layer == tech::layer::Metal1 && s.net != a.net && s.shape.box.overlaps(br)) return false;
+    return true;
+  };
   for (std::size_t i = 0; i < rings.size();) {
     std::size_t j = i;
-    while (j + 1 < rings.size() && rings[j + 1].outer.x0 == rings[j].outer.x1 && rings[j + 1].outer.y0 == rings[j].outer.y0 &&
-           rings[j + 1].net == rings[j].net) {
-      const GuardRing &a = rings[j], &b = rings[j + 1];
-      placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.bottom - a.half_width, b.left, a.bottom + a.half_width}}});
-      placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.top - a.half_width, b.left, a.top + a.half_width}}});
+    while (j + 1 < rings.size() && rings[j + 1].outer.x0 >= rings[j].outer.x1 && rings[j + 1].outer.y0 == rings[j].outer.y0 &&
+           rings[j + 1].net == rings[j].net && free_for(rings[j], rings[j + 1])) {
+      for (const Box& br : bridges(rings[j], rings[j + 1]))
+        placement.shapes.push_back(NetShape{rings[j].net, Shape{tech::layer::Metal1, br}});
       ++j;
     }
-    any.tie_to_rail(rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
+    any.tie_to_rail(rings[i].device, "SUB", rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
     i = j + 1;
   }
 }
 
 void place_resistor(Context& c) {
-  const Box body = c.fp.bbox(LayerPurpose{128, 0}).width() > 0 ? c.fp.bbox(LayerPurpose{128, 0}) : c.fp.bbox(L::GatPoly);
+  const Box body = !c.fp.on(LayerPurpose{128, 0}).empty() ? c.fp.bbox(LayerPurpose{128, 0}) : c.need_bbox(L::GatPoly, "GatPoly (body)");
+  c.need(L::Metal1, "Metal1 (contact heads)", 2);
   c.ox = tech::column_x(c.device.column) - centre(body.x0, body.x1);
   c.oy = tech::row_y(c.device.row) - body.y0;
   auto pads = c.placed(L::Metal1);
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box lower = *std::min_element(pads.begin(), pads.end(), by_bottom);
   const Box upper = *std::max_element(pads.begin(), pads.end(), by_bottom);
+  if (!(lower.y1 < upper.y0)) c.fail_footprint("has no two separate Metal1 contact heads (one below the other)");
   for (const auto& [terminal, pad, upwards] : {std::tuple{"A", lower, false}, std::tuple{"B", upper, true}}) {
     const std::string net = c.net_of(terminal);
     if (c.is_rail(net)) {
       if (c.rail_is_top(net) != upwards) c.fail(std::string("terminal ") + terminal + " faces away from its rail " + net);
-      c.tie_to_rail(net, pad.x0, pad.x1, pad.y0, pad.y1);
+      c.tie_to_rail(c.device.name, terminal, net, pad.x0, pad.x1, pad.y0, pad.y1);
     } else {
-      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards);
+      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad);
     }
   }
 }
@@ -295,7 +465,7 @@ Footprint place_ptap(Context& c) {
     for (int j = 0; j < ny; ++j) c.add(net, L::Cont, box_around(x0 + i * pitch, y0 + j * pitch, h, h));
   const Box cover{x0 - h, y0 - h - t.metal1_endcap_cont, x0 + (nx - 1) * pitch + h, y0 + (ny - 1) * pitch + h + t.metal1_endcap_cont};
   c.add(net, L::Metal1, cover);
-  c.tie_to_rail(net, cover.x0, cover.x1, cover.y0, cover.y1);
+  c.tie_to_rail(c.device.name, "SUB", net, cover.x0, cover.x1, cover.y0, cover.y1);
   Footprint outline;
   outline.key = footprint_key(c.device);
   outline.shapes.push_back(Shape{L::Activ, Box{0, 0, w, l}});
@@ -304,16 +474,44 @@ Footprint place_ptap(Context& c) {
 
 }  // namespace
 
-Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints) {
+Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
+                     const std::map<std::string, double>& budget) {
   const auto& templ = tech::cml_template();
   Placement placement;
+  placement.budget = budget;
   const Footprint no_footprint;
   placement.width = cell.width_sites * templ.site_width;
   placement.height = templ.height;
+  StubIndex stubs;
+  std::map<std::pair<std::string, std::string>, std::size_t> tie_index;
+  for (const auto& s : cell.stubs) stubs.emplace(std::make_pair(s.device, s.terminal), s.net);
+  // Everything a device draws stays inside the cell: a PCell reaching past the edge would overlap the
+  // neighbouring cell, and the LEF SIZE would lie.
+  auto check_inside = [&](const SymbolicDevice& device, const Footprint& fp, Coord ox, Coord oy) {
+    if (fp.shapes.empty()) return;
+    Box b = translated(fp.shapes.front().box, ox, oy);
+    for (const auto& s : fp.shapes) {
+      const Box t = translated(s.box, ox, oy);
+      b = Box{std::min(b.x0, t.x0), std::min(b.y0, t.y0), std::max(b.x1, t.x1), std::max(b.y1, t.y1)};
+    }
+    const Box cell_box{0, 0, placement.width, placement.height};
+    if (b.x0 < cell_box.x0 || b.y0 < cell_box.y0 || b.x1 > cell_box.x1 || b.y1 > cell_box.y1) {
+      auto um = [](Coord nm) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.3f", static_cast<double>(nm) / 1000.0);
+        return std::string(text);
+      };
+      const Coord beyond = std::max({cell_box.x0 - b.x0, cell_box.y0 - b.y0, b.x1 - cell_box.x1, b.y1 - cell_box.y1});
+      throw InputError(cell.file, device.line, device.name + ": the " + device.kind + " lies outside the cell: it spans (" + um(b.x0) + ", " +
+                                                   um(b.y0) + ") .. (" + um(b.x1) + ", " + um(b.y1) + ") um, " + um(beyond) +
+                                                   " um past the cell edge (cell 0..." + um(cell_box.x1) + " x 0..." + um(cell_box.y1) + " um)");
+    }
+  };
   for (const auto& device : cell.devices) {
     if (drawn_by_rulegrid(device)) {
-      Context c{cell, placement, device, 0, 0, no_footprint};
+      Context c{cell, placement, device, 0, 0, no_footprint, &stubs, &tie_index};
       Footprint outline = place_ptap(c);
+      check_inside(device, outline, c.ox, c.oy);
       const Footprint* kept = &(placement.drawn_footprints[device.name] = outline);
       placement.devices.push_back(PlacedDevice{&device, kept, c.ox, c.oy, true});
       continue;
@@ -321,16 +519,17 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
     auto found = footprints.find(footprint_key(device));
     if (found == footprints.end()) throw InputError(cell.file, device.line, device.name + ": no probed footprint for " + footprint_key(device));
     if (device.mirror_x) throw InputError(cell.file, device.line, device.name + ": MX placement is not supported by device access yet");
-    Context c{cell, placement, device, 0, 0, found->second};
+    Context c{cell, placement, device, 0, 0, found->second, &stubs, &tie_index};
     if (device.kind == "nmos") place_nmos(c);
     else if (device.kind == "npn13G2") place_npn(c);
     else place_resistor(c);
+    check_inside(device, found->second, c.ox, c.oy);
     placement.devices.push_back(PlacedDevice{&device, &found->second, c.ox, c.oy});
     for (const auto& s : found->second.shapes)
       placement.shapes.push_back(NetShape{"", Shape{s.layer, translated(s.box, c.ox, c.oy)}});
   }
   if (!placement.rings.empty()) {
-    Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint};
+    Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint, &stubs, &tie_index};
     tie_guard_rings(placement, c);
   }
   // Devices may not overlap: the outline of what a PCell draws on Activ, GatPoly, Metal1 and Metal2
@@ -345,13 +544,32 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
     }
     return translated(b, d.origin_x, d.origin_y);
   };
-  for (std::size_t i = 0; i < placement.devices.size(); ++i)
-    for (std::size_t j = i + 1; j < placement.devices.size(); ++j) {
-      const auto& a = placement.devices[i];
-      const auto& b = placement.devices[j];
-      if (outline(a).overlaps(outline(b)))
-        throw InputError(cell.file, b.device->line, "device '" + b.device->name + "' overlaps device '" + a.device->name + "' (line " + std::to_string(a.device->line) + ")");
+  // Devices in file order go into buckets of a coarse grid (8 x 8 tracks); each is compared only with
+  // the earlier devices in the buckets it covers. Until the first overlap the devices in one bucket do
+  // not overlap, so a bucket holds few of them: linear in the number of devices. The first device (in
+  // file order) that overlaps an earlier one is reported, with the earliest device it overlaps.
+  const Coord bucket = 8 * tech::sg13g2().track_pitch;
+  auto bucket_of = [&](Coord v) { return static_cast<long long>(std::floor(static_cast<double>(v) / static_cast<double>(bucket))); };
+  std::map<std::pair<long long, long long>, std::vector<std::pair<Box, const PlacedDevice*>>> buckets;
+  std::vector<const PlacedDevice*> in_file_order;
+  for (const auto& d : placement.devices) in_file_order.push_back(&d);
+  std::stable_sort(in_file_order.begin(), in_file_order.end(), [](const PlacedDevice* a, const PlacedDevice* b) { return a->device->line < b->device->line; });
+  const PlacedDevice *first = nullptr, *second = nullptr;
+  for (const PlacedDevice* d : in_file_order) {
+    const Box box = outline(*d);
+    for (long long bx = bucket_of(box.x0); bx <= bucket_of(box.x1); ++bx)
+      for (long long by = bucket_of(box.y0); by <= bucket_of(box.y1); ++by)
+        for (const auto& [other_box, other] : buckets[{bx, by}])
+          if (other_box.overlaps(box) && (!first || other->device->line < first->device->line)) first = other;
+    if (first) {
+      second = d;
+      break;
     }
+    for (long long bx = bucket_of(box.x0); bx <= bucket_of(box.x1); ++bx)
+      for (long long by = bucket_of(box.y0); by <= bucket_of(box.y1); ++by) buckets[{bx, by}].push_back({box, d});
+  }
+  if (second)
+    throw InputError(cell.file, second->device->line, "device '" + second->device->name + "' overlaps device '" + first->device->name + "' (line " + std::to_string(first->device->line) + ")");
   // Rails on Metal1 centred on the cell edges, and the bias track on its own Metal2 row.
   for (const auto& pin : cell.pins) {
     if (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) {
