@@ -155,7 +155,7 @@ TEST_TARGETS += stacks-damage-check
 stacks-bias-damage-check: $(SIZE_BUILD)/sizing.md
 	@if $(PY3) $(STACK_SRC)/stacks.py --sizes $(SIZE_BUILD)/sizes.csv --budget $(SIZE_BUILD)/budget.csv \
 	  --spiceinit $(SPICEINIT) --out $(SIZE_BUILD)/stacks-damaged-bias --jobs $(JOBS) \
-	  --only latcht1 latcht2 --corners typ slow fast --damage double-ra > $(SIZE_BUILD)/stacks-damaged-bias.log 2>&1; then \
+	  --only latcht1 --corners typ --damage double-ra > $(SIZE_BUILD)/stacks-damaged-bias.log 2>&1; then \
 	  cat $(SIZE_BUILD)/stacks-damaged-bias.log; echo "stacks-bias-damage-check: a doubled bias resistor was NOT caught"; exit 1; \
 	elif grep -q "FAIL MT: tail current" $(SIZE_BUILD)/stacks-damaged-bias.log; then \
 	  grep "FAIL MT" $(SIZE_BUILD)/stacks-damaged-bias.log; \

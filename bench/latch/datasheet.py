@@ -85,7 +85,7 @@ def write(a):
         L.append(f"| {c} | {m} | {h} | {r} | {t} C | {q(vdd, 'V')} |")
     L += ["", "Bench (bench/latch/latch.py): the extracted cell driven by another extracted instance (held "
           "transparent) whose inputs are CML sources at the HBT level, "
-          f"{latch.SRC_EDGE * 1e12:.0f} ps ramps; clock from CML sources through the clock followers of rg_dff_1; "
+          f"{latch.SRC_EDGE * 1e12:.0f} ps ramps; clock from CML sources through the clock followers of the DFF of the same drive; "
           "VB from a copy of rg_bias_1; loaded by the data inputs of 1 and of "
           f"{kfo} extracted instances (stated fanout {kfo}). Bit pattern: {latch.N_SLOTS} clock periods of "
           f"{latch.BIT_T * 1e9:g} ns, D changes in the transparent and in the hold phase; Q sampled "

@@ -11,7 +11,8 @@ Setting of the cell under test (DUT), in every deck:
     CML sources at the HBT level (VDD / VDD - swing_hbt) with SRC_EDGE ramps; the driver gives the DUT real
     CML levels and edges;
   * clock CK/CKN one emitter-follower shift lower: CML sources (VDD / VDD - swing_mos) into the shared clock
-    followers of rg_dff_1 (npn + tail device at VB, sizes.csv);
+    followers of the DFF of the cell's drive (rg_dff_<d>: npn + current source at VB, sizes.csv), VB from
+    rg_bias_1's hand CDL;
   * load: the data inputs of FANOUT extracted instances of the cell (held transparent by static followers).
 Subcommands (each corner and run is its own ngspice process, run in parallel with --jobs; never num_threads):
   prep    sanitised copy of the extracted netlist (+ a damaged copy with one load resistor halved)
@@ -52,6 +53,33 @@ def read_sizes(path, cell):
     if not own:
         sys.exit(f"latch: {cell} not in {path}")
     return by, own[0]
+
+
+BIAS_CDL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "cells", "rg_bias_1", "rg_bias_1.cdl")
+
+
+def bias_subckt(path):
+    """rg_bias_1's hand CDL as an ngspice subcircuit of the kit's device subcircuits."""
+    out, name = [], None
+    for n, raw in enumerate(open(path), 1):
+        f = raw.split()
+        if not f or f[0].startswith("*"):
+            continue
+        if f[0].upper() == ".SUBCKT":
+            name = f[1]
+            out.append(f".subckt {name} {' '.join(f[2:])}")
+        elif f[0].upper() == ".ENDS":
+            out.append(".ends")
+            break
+        else:
+            p = {x.split("=")[0].lower(): x.split("=")[1] for x in f if "=" in x}
+            words = [w for w in f if "=" not in w]
+            keep = {"M": ("w", "l", "ng"), "Q": ("nx",), "R": ("w", "l")}.get(f[0][0].upper())
+            if keep is None:
+                sys.exit(f"{path}:{n}: unknown device letter '{f[0][0]}'")
+            out.append(f"X{f[0]} {' '.join(words[1:])} " +
+                       " ".join(f"{'Nx' if k == 'nx' else k}={p[k]}" for k in keep if k in p))
+    return name, out
 
 
 def read_budget(path):
@@ -195,24 +223,24 @@ class Deck:
         self.lines = [f"* {a.cell} bench, corner {corner}", f".lib cornerMOSlv.lib {mos}",
                       f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}", f".temp {temp}",
                       f".include {os.path.abspath(dut_file)}", f"vdd vdd 0 {self.vdd:.4f}"]
-        bias = self.sizes[("rg_bias_1", "mirror reference")]
-        self.lines += [
-            "* tail bias VB: copy of rg_bias_1 (reference resistor + diode nMOS)",
-            f"XRref vdd vbn 0 {bias['extra_kind']} w={float(bias['extra_w_um']):.3f}u l={float(bias['extra_l_um']):.3f}u",
-            f"XMref vbn vbn 0 0 sg13_lv_nmos w={float(bias['tail_w_um']):.3f}u l={float(bias['tail_l_um']):.3f}u "
-            f"ng={int(bias['tail_ng'])}"]
-        self.ef = self.sizes[("rg_dff_1", "clock followers (shared)")]
+        bname, bsub = bias_subckt(BIAS_CDL)
+        self.lines += ["* tail bias VB: rg_bias_1's hand CDL"] + bsub + [f"Xbias vbn vdd 0 {bname}"]
+        # clock followers of the DFF of the same drive (rg_latcht_2 -> rg_dff_2)
+        drive = self.row.get("drive") or "1"
+        self.ef = self.sizes[(f"rg_dff_{drive}", "clock followers (shared)")]
+        self.bias_l = self.sizes[("rg_bias_1", "reference")]["tail_l_um"]
         self.instances = []
         self.n_fol = 0
 
     def follower(self, base, out):
-        """Clock follower of rg_dff_1: npn (Nx from sizes) + tail device at VB."""
+        """Clock follower of the DFF of this drive: npn (Nx from sizes) + current source at VB (fingers of the
+        bias reference, one device per finger as the extraction writes them)."""
         self.n_fol += 1
         ef = self.ef
         self.lines += [f"XQF{self.n_fol} vdd {base} {out} 0 npn13G2 Nx={int(ef['nx_ef'])}",
-                       f"XMF{self.n_fol} {out} vbn 0 0 sg13_lv_nmos w={float(ef['efsrc_w_um']):.3f}u "
-                       f"l={float(self.row['tail_l_um']) or float(self.sizes[('rg_bias_1', 'mirror reference')]['tail_l_um']):.3f}u "
-                       f"ng={int(ef['efsrc_ng'])}"]
+                       ] + [f"XMF{self.n_fol}_{k} {out} vbn 0 0 sg13_lv_nmos "
+                            f"w={float(ef['efsrc_w_um']) / int(ef['efsrc_ng']):.3f}u l={float(self.bias_l):.3f}u ng=1"
+                            for k in range(int(ef['efsrc_ng']))]
 
     def latch(self, name, conn, supply="vdd"):
         """One extracted instance; conn maps D DN CK CKN Q QN; VB -> vbn, VDD -> supply, VSS/sub! -> 0."""

@@ -1,0 +1,41 @@
+# rg_bias_1 bench (issue 9)
+
+`make bias` simulates rg_bias_1's hand CDL (`cells/rg_bias_1/rg_bias_1.cdl`) with the kit's models
+(`bias.py`, one ngspice process per run, one thread each, `BIAS_JOBS` in parallel) and writes `build/bias/`;
+`make bias-update` copies `bias_tail.csv`, `bias_summary.csv` and `report.md` into `results/` (committed).
+`rulegrid size` reads `results/bias_summary.csv` and `results/bias_tail.csv`: every tail and follower current
+source of the kit is a number of fingers of the reference device MR, carrying the current measured here.
+
+## The circuit
+A PTAT current dVbe/R into a copy of the tails: QO (Nx=8, fed by RO) and QX (Nx=10) run at a current-density
+ratio of about 9, so V(O) - V(D) = VT ln 9 (57 mV at 27 C) across RA sets the current of MR (2 fingers of
+2 x 0.5 um, the tails' finger). VB, MR's gate, is the only high-impedance node: VB up -> D down -> QX
+conducts less -> more of RH's current flows into the diode QH -> its mirror QY pulls VB down. RS takes a nearly
+constant current out of RH's so that MR's current falls slightly with VDD and cancels part of the tails' own
+rise (their drain voltage follows VDD). No zero-current state (VB = 0 leaves MR off, D rises, QX takes RH's
+current, RJ pulls VB up). Every device stays within a Vbe of VSS: Vce <= 0.8 V, Vgs = VB < 0.9 V.
+
+A Vbe/R reference with rppd was measured first: the tails fall to about 0.85x at slow (Vbe -6 % at 85 C with
+hbt_wcs, rppd +11 % at res_wcs), outside +-10 %. A PTAT current over rppd rises by the same few % at slow
+(85 C) and at fast (res_bcs), so it centres.
+
+## Runs and checks (`bias.py --check`, in `make bias-check`)
+- Tail current per finger against corner (typ/slow/fast as everywhere), VDD x 0.9/1.0/1.1 and the tail's drain
+  voltage 0.4-2.6 V. **Spread**: tails whose drain sits at 0.9/1.1/1.3 V at nominal VDD (the latch range of the
+  stack benches) and moves with VDD: within +-`tail_tolerance` (budget.csv, 10 %) of the midpoint: measured
+  **+-7.6 %** (125.9-146.5 uA per finger, midpoint 136.2 uA).
+- **Start-up**: VDD ramp 0 -> VDD in 1 ns with 1 and 64 tail copies of 16 fingers (1024 fingers, about 140 mA of
+  tails): the current after start-up equals the DC operating point within 1 %, at every corner.
+- **Ringing**: peak-to-peak tail current after settling and after a 100 uA kick into VB below 0.2 % of DC.
+- **Output resistance** of VB: the kick's step / 100 uA: 150-210 ohm; AC |Z| flat to 1 GHz (report.md).
+- `make bias-damage-check`: RA twice as long; the regenerated summary must differ from the committed one
+  (midpoint 136 -> 81 uA). `make stacks-bias-damage-check` runs the latch stack with that damaged bias and
+  passes only if the tail-current check names MT.
+
+## How many cells one bias cell serves
+DC: the tails' gates draw no current; tested stable and self-starting with 1024 tail fingers (64 cells of 16
+fingers: 64 rg_latcht_2 or 128 rg_latcht_1 tails, about 140 mA). The practical limit is the VSS drop between the
+bias cell and a tail: 1 mV of VSS difference shifts a tail by about 0.7 % (gm/I of the tail at VB), so keep
+the VSS drop along a bias domain under about 3 mV (a few % of the +-10 % budget). Supply: 2.27 mA (6.9 mW) at typ.
+
+Wall time on 2 cores (`taskset -c 0,1 make bias`): about 10 s.
