@@ -638,7 +638,8 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     << " mA per emitter at fast.\n"
     << "- **A bias that does not follow VDD.** rg_bias_1 (dVbe/R, PTAT over rppd) holds the tails within +-"
     << fmt("%.1f", in.bias_value("spread_pct")) << " % of the midpoint over typ/slow/fast, VDD +-10 % and drain voltage"
-    << " (bench/bias); a Vbe/R reference with rppd would fall to about 0.85x at slow (Vbe -6 % at 85 C, rppd +11 % at res_wcs)."
+    << " (bench/bias). A Vbe/R reference over rppd falls at slow, where Vbe drops with temperature and rppd rises"
+    << " (res_wcs); a PTAT current over rppd rises by a few % at both slow (85 C) and fast (res_bcs) and centres."
     << " The pair density is then sized for x" << fmt("%.3f", d.factor_max.at(d.j_pair_corner)) << " at " << d.j_pair_corner
     << " instead of the guessed x1.40.\n";
   return o.str();

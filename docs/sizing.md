@@ -97,4 +97,4 @@ Load = gate fingers x 1.896 fF (largest Cgg of one 1.0 um finger as its own devi
 - **Model fingers as the extraction draws them.** One 1 um clock finger as its own device presents 1.20-1.85 fF (off-on, typ) against 0.86-1.51 fF per finger of the same fingers written as one ng = 8 device (40-23 % more; bench/ft gate_cap.cir.in). The extracted netlist writes every finger as a device, so sizing and benches use the per-device figure.
 - **Size followers from their load, not from the tail.** A follower's falling edge is its current source discharging the gates: slew = C dV / I. Issue 9 measured (extracted rg_latcht_1, `make latch-toggle`) a shared clock follower of 3.86 mA driving about 150 fF (slew about 17 ps) race through at slow, and the same cells divide up to 80 GHz typ / 50 GHz slow with the follower current doubled.
 - **ICMAX bounds the tail, not eq. (6).** eq. (6) at the measured J_pfT gives 3.85 mA through one emitter (typ) and the supply-referenced mirror raised it 1.40x at fast: 5.3 mA against the kit's 3.5 mA. With rg_bias_1 the fast corner is x1.076 and every HBT here stays at or below 3.23 mA per emitter at fast.
-- **A bias that does not follow VDD.** rg_bias_1 (dVbe/R, PTAT over rppd) holds the tails within +-7.6 % of the midpoint over typ/slow/fast, VDD +-10 % and drain voltage (bench/bias); a Vbe/R reference with rppd would fall to about 0.85x at slow (Vbe -6 % at 85 C, rppd +11 % at res_wcs). The pair density is then sized for x1.035 at slow instead of the guessed x1.40.
+- **A bias that does not follow VDD.** rg_bias_1 (dVbe/R, PTAT over rppd) holds the tails within +-7.6 % of the midpoint over typ/slow/fast, VDD +-10 % and drain voltage (bench/bias). A Vbe/R reference over rppd falls at slow, where Vbe drops with temperature and rppd rises (res_wcs); a PTAT current over rppd rises by a few % at both slow (85 C) and fast (res_bcs) and centres. The pair density is then sized for x1.035 at slow instead of the guessed x1.40.

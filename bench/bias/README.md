@@ -15,9 +15,10 @@ constant current out of RH's so that MR's current falls slightly with VDD and ca
 rise (their drain voltage follows VDD). No zero-current state (VB = 0 leaves MR off, D rises, QX takes RH's
 current, RJ pulls VB up). Every device stays within a Vbe of VSS: Vce <= 0.8 V, Vgs = VB < 0.9 V.
 
-A Vbe/R reference with rppd was measured first: the tails fall to about 0.85x at slow (Vbe -6 % at 85 C with
-hbt_wcs, rppd +11 % at res_wcs), outside +-10 %. A PTAT current over rppd rises by the same few % at slow
-(85 C) and at fast (res_bcs), so it centres.
+Why PTAT and not Vbe/R: a Vbe/R current over rppd falls at slow, where Vbe drops with temperature (85 C) and
+rppd rises (res_wcs); a PTAT current over rppd rises by a few % at both slow (85 C) and fast (res_bcs), so
+the corners sit on the same side of typ and the midpoint centres them (table above: typ lowest, slow and fast
+a few % higher).
 
 ## Runs and checks (`bias.py --check`, in `make bias-check`)
 - Tail current per finger against corner (typ/slow/fast as everywhere), VDD x 0.9/1.0/1.1 and the tail's drain
