@@ -109,8 +109,8 @@ TEST_TARGETS += ft-damage-check
 SIZE_INPUTS := $(addprefix $(FT_SRC)/results/,peak_ft.csv levels.csv tail_dc.csv sheet_res.csv mos_pair.csv gate_cap.csv) \
   bench/bias/results/bias_summary.csv
 size: $(SIZE_BUILD)/sizing.md
-$(SIZE_BUILD)/sizing.md: $(RULEGRID) $(SIZE_INPUTS) bench/bias/results/bias_tail.csv
-	$(RULEGRID) size --inputs $(FT_SRC)/results --bias bench/bias/results --out $(SIZE_BUILD)
+$(SIZE_BUILD)/sizing.md: $(RULEGRID) $(SIZE_INPUTS) bench/bias/results/bias_tail.csv bench/wirecap/results/wire_cap.csv
+	$(RULEGRID) size --inputs $(FT_SRC)/results --bias bench/bias/results --wirecap bench/wirecap/results --out $(SIZE_BUILD)
 
 # docs/headroom.md = the hand budget (rulegrid size) + the simulated per-corner table of the stack benches.
 $(SIZE_BUILD)/headroom-full.md: $(SIZE_BUILD)/stacks/summary.txt

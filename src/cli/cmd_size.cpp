@@ -12,18 +12,20 @@
 namespace {
 
 int run_size(const std::vector<std::string>& args) {
-  std::string inputs = "bench/ft/results", bias = "bench/bias/results", out = "build/sizing";
+  std::string inputs = "bench/ft/results", bias = "bench/bias/results", wirecap = "bench/wirecap/results",
+              out = "build/sizing";
   for (size_t i = 0; i < args.size(); ++i) {
-    if ((args[i] == "--inputs" || args[i] == "--out" || args[i] == "--bias") && i + 1 < args.size()) {
-      (args[i] == "--inputs" ? inputs : args[i] == "--bias" ? bias : out) = args[i + 1];
+    if ((args[i] == "--inputs" || args[i] == "--out" || args[i] == "--bias" || args[i] == "--wirecap") &&
+        i + 1 < args.size()) {
+      (args[i] == "--inputs" ? inputs : args[i] == "--bias" ? bias : args[i] == "--wirecap" ? wirecap : out) = args[i + 1];
       ++i;
     } else {
-      std::cerr << "usage: rulegrid size [--inputs DIR] [--bias DIR] [--out DIR]\n";
+      std::cerr << "usage: rulegrid size [--inputs DIR] [--bias DIR] [--wirecap DIR] [--out DIR]\n";
       return 2;
     }
   }
   using namespace rulegrid::sizing;
-  const Inputs in = load_inputs(inputs, bias);
+  const Inputs in = load_inputs(inputs, bias, wirecap);
   const Design d = size_all(in);
   ::mkdir(out.c_str(), 0777);
   struct stat st {};

@@ -83,7 +83,7 @@ double Inputs::bias_value(const std::string& name) const {
 
 static const char* const kCorners[] = {"typ", "slow", "fast"};
 
-Inputs load_inputs(const std::string& dir, const std::string& bias_dir) {
+Inputs load_inputs(const std::string& dir, const std::string& bias_dir, const std::string& wirecap_dir) {
   Inputs in;
   const std::string peak = dir + "/peak_ft.csv";
   read_csv(peak, "device,corner,j_peak,unit,ft_peak_ghz", [&](const std::vector<std::string>& f, int n) {
@@ -133,6 +133,12 @@ Inputs load_inputs(const std::string& dir, const std::string& bias_dir) {
   });
   const std::string bs = bias_dir + "/bias_summary.csv";
   read_csv(bs, "name,value", [&](const std::vector<std::string>& f, int n) { in.bias[f[0]] = number(bs, n, f[1]); });
+  const std::string wc = wirecap_dir + "/wire_cap.csv";
+  read_csv(wc, "net,layer,case,c_ff_per_um", [&](const std::vector<std::string>& f, int n) {
+    if (f[0] == "B") in.wire_cap_ff_per_um = number(wc, n, f[3]);
+    if (f[0] == "A") in.wire_cap_alone_ff_per_um = number(wc, n, f[3]);
+  });
+  if (in.wire_cap_ff_per_um <= 0) throw InputError(wc, 0, "no positive row for net B (Metal2 between neighbours)");
   const std::string bt = bias_dir + "/bias_tail.csv";
   read_csv(bt, "corner,vdd_factor,vds_v,vb_v,i_finger_ua", [&](const std::vector<std::string>& f, int n) {
     auto& v = in.bias_tail[f[0]][number(bt, n, f[1])];
@@ -322,7 +328,7 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
   auto follower = [&](Stage& s, int fingers, double wire_um, double f_ghz) {
     s.ef_load_fingers = fingers;
     s.ef_wire_um = wire_um;
-    s.ef_load_ff = fingers * d.c_finger_ff * c.finger_w_um + wire_um * c.wire_cap_ff_per_um;
+    s.ef_load_ff = fingers * d.c_finger_ff * c.finger_w_um + wire_um * in.wire_cap_ff_per_um;
     const double t_ps = c.follower_slew_fraction * 1e3 / f_ghz;
     const double i_need = s.ef_load_ff * 1e-15 * d.swing_mos / (t_ps * 1e-12) * 1e3;  // mA
     s.ef_source = source(i_need, i_finger_ef);
@@ -403,7 +409,7 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
     // current I_tail (the divider's R_s C at the gate stays a few ps).
     s.ef_load_fingers = s.mos.ng;
     s.ef_wire_um = c.wire_um_cell;
-    s.ef_load_ff = s.mos.ng * d.c_finger_ff * c.finger_w_um + c.wire_um_cell * c.wire_cap_ff_per_um;
+    s.ef_load_ff = s.mos.ng * d.c_finger_ff * c.finger_w_um + c.wire_um_cell * in.wire_cap_ff_per_um;
     s.i_ef_ma = s.i_tail_ma;
     s.nx_ef = std::max({1, ceil_int(s.i_ef_ma / jhbt - 1e-6),
                         ceil_int(s.i_ef_ma * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6)});
@@ -602,8 +608,9 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
   }
   o << "\n## Emitter followers: sized from the capacitance they drive\n\n"
     << "Load = gate fingers x " << fmt("%.3f", d.c_finger_ff) << " fF (largest Cgg of one " << fmt("%.1f", c.finger_w_um)
-    << " um finger as its own device over corners and Vgs, bench/ft gate_cap.csv) + wire x " << fmt("%.2f", c.wire_cap_ff_per_um)
-    << " fF/um (assumed; replaced by the extracted figure when it is measured). Edge rate: the follower's current source"
+    << " um finger as its own device over corners and Vgs, bench/ft gate_cap.csv) + wire x " << fmt("%.2f", in.wire_cap_ff_per_um)
+    << " fF/um (Metal2 0.2 um between two neighbours at 0.21 um, extracted with klayout-pex: bench/wirecap; alone it is"
+    << " about a third of that). Edge rate: the follower's current source"
     << " slews the load through the MOS swing " << fmt("%.2f", d.swing_mos) << " V within " << fmt("%.2f", c.follower_slew_fraction)
     << " of a clock period at the drive's rate: I_EF >= C dV f / " << fmt("%.2f", c.follower_slew_fraction) << ".\n\n"
     << "| cell | stage | fingers driven | wire (um) | C_load (fF) | rate (GHz) | I_EF (mA) | Nx | slew C dV / I (ps) |\n"
@@ -641,7 +648,11 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     << " (bench/bias). A Vbe/R reference over rppd falls at slow, where Vbe drops with temperature and rppd rises"
     << " (res_wcs); a PTAT current over rppd rises by a few % at both slow (85 C) and fast (res_bcs) and centres."
     << " The pair density is then sized for x" << fmt("%.3f", d.factor_max.at(d.j_pair_corner)) << " at " << d.j_pair_corner
-    << " instead of the guessed x1.40.\n";
+    << " instead of the guessed x1.40.\n"
+    << "- **Count the wire in a dense route.** A 0.2 um Metal2 wire has " << fmt("%.3f", in.wire_cap_alone_ff_per_um)
+    << " fF/um alone and " << fmt("%.3f", in.wire_cap_ff_per_um) << " fF/um between two neighbours at 0.21 um (klayout-pex"
+    << " 2.5D, bench/wirecap): 40 um of clock wire in a DFF adds " << fmt("%.1f", 40 * in.wire_cap_ff_per_um)
+    << " fF, as much as " << fmt("%.0f", 40 * in.wire_cap_ff_per_um / d.c_finger_ff) << " clock fingers.\n";
   return o.str();
 }
 

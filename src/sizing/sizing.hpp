@@ -42,6 +42,8 @@ struct Inputs {
   std::vector<GateCapRow> gate_cap;
   // nMOS pair in the stack (bench/ft/pair_sw.cir.in): corner -> (pair density mA/um, 99 % switching voltage V)
   std::map<std::string, std::vector<std::pair<double, double>>> pair;
+  double wire_cap_ff_per_um = 0;  // bench/wirecap/results/wire_cap.csv: Metal2 0.2 um between two neighbours
+  double wire_cap_alone_ff_per_um = 0;  // the same wire alone
   // rg_bias_1 bench summary (bench/bias/results/bias_summary.csv): name -> value
   std::map<std::string, double> bias;
   // rg_bias_1 bench table (bias_tail.csv): corner -> vdd factor -> [(tail Vds, current per finger uA)]
@@ -49,8 +51,8 @@ struct Inputs {
   double level(const std::string& name, const std::string& corner) const;
   double bias_value(const std::string& name) const;
 };
-// dir: bench/ft/results; bias_dir: bench/bias/results
-Inputs load_inputs(const std::string& dir, const std::string& bias_dir);
+// dir: bench/ft/results; bias_dir: bench/bias/results; wirecap_dir: bench/wirecap/results
+Inputs load_inputs(const std::string& dir, const std::string& bias_dir, const std::string& wirecap_dir);
 
 // Design choices (not measurements, not kit ratings); each is stated in docs/sizing.md.
 struct DesignChoices {
@@ -72,9 +74,8 @@ struct DesignChoices {
   // within this fraction of one clock period at the drive's rate (falling edge: the current source discharges
   // the gates; the rising edge is driven by the HBT).
   double follower_slew_fraction = 0.5;
-  // Wire on a follower's output net: capacitance per um (Metal2 0.2 um, to substrate and neighbours; assumed
-  // until the extraction measures it) and the wire length each follower drives.
-  double wire_cap_ff_per_um = 0.10;
+  // Wire length each follower drives (its capacitance per um is measured: bench/wirecap, Metal2 between two
+  // neighbours, the dense case).
   double wire_um_dff = 40.0;       // the clock nets of a DFF run over both latches
   double wire_um_cell = 15.0;      // inside one cell (XOR/AND input follower, MUX select)
 };

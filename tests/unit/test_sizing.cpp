@@ -26,7 +26,8 @@ static const Stage& find(const Design& d, const std::string& cell, const std::st
 
 int main() {
   const Inputs base = load_inputs(std::string(RULEGRID_SOURCE_DIR) + "/bench/ft/results",
-                                  std::string(RULEGRID_SOURCE_DIR) + "/bench/bias/results");
+                                  std::string(RULEGRID_SOURCE_DIR) + "/bench/bias/results",
+                                  std::string(RULEGRID_SOURCE_DIR) + "/bench/wirecap/results");
   const Design d0 = size_all(base);
 
   // Half the peak-fT nMOS density: pairs with a tail keep their width (they follow the pair table), the

@@ -65,32 +65,32 @@ W: each switching nMOS (clock / select / lower pair), total (fingers x finger wi
 | rg_latcht_2 | latch | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | - | 2.05 | drives an HBT data pair |
 | rg_dff_2 | master (1x) | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | - | 2.05 | drives the slave's HBT data pair |
 | rg_dff_2 | slave (2x) | 4.087 | 0.450 | 44.22 (44x1.005) | 2 | 110.2 | rppd 7.000/2.730 | 60.00 (30x2.000) | - | 2.20 | drives MOS inputs through followers |
-| rg_dff_2 | clock followers (shared) | - | - | - | - | - | - | - | 8.327, 4 (source 112.00 (56x2.000)) | 2.24 | one pair for both latches; each drives one clock device of the master and one of the slave |
+| rg_dff_2 | clock followers (shared) | - | - | - | - | - | - | - | 8.624, 4 (source 116.00 (58x2.000)) | 2.32 | one pair for both latches; each drives one clock device of the master and one of the slave |
 | rg_latch_1 | latch (no tail) | 1.090 | 0.300 | 1.70 (2x0.850) | 1 | 275.2 | rppd 2.000/1.870 | - | 1.090, 1 (source -) | 1.17 | two branches of I_tail/2; level-shift resistor 932.2 ohm rppd 2.000/6.985; follower pull-down 1019.6 ohm rppd 2.000/7.665 |
-| rg_xor2_1 | xor | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | 0.892, 1 (source 12.00 (6x2.000)) | 1.17 | input follower on B (level shift) drives one device of the lower pair |
-| rg_and2_1 | and | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | 0.892, 1 (source 12.00 (6x2.000)) | 1.17 | input follower on B (level shift) drives one device of the lower pair |
+| rg_xor2_1 | xor | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | 1.190, 1 (source 16.00 (8x2.000)) | 1.28 | input follower on B (level shift) drives one device of the lower pair |
+| rg_and2_1 | and | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | 1.190, 1 (source 16.00 (8x2.000)) | 1.28 | input follower on B (level shift) drives one device of the lower pair |
 | rg_sel2_1 | selector (2x) | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | - | 2.05 | drives the output buffer |
 | rg_mux2_1 | latch | 1.090 | 0.450 | 11.82 (12x0.985) | 1 | 412.6 | rppd 2.000/2.940 | 16.00 (8x2.000) | - | 1.17 | swing of the DFF slave (other input) |
 | rg_mux2_1 | selector (2x) | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | 1.784, 1 (source 24.00 (12x2.000)) | 2.05 | select followers: each drives one device of the select pair |
 | rg_bufclk_1 | clock buffer (2x) | 2.086 | 0.450 | - | 1 | 215.6 | rppd 3.500/2.665 | 28.00 (14x2.000) | - | 2.24 | HBT pair; drives the DFFs' clock followers |
-| rg_bufdat_1 | data buffer | 0.894 | 0.450 | - | 1 | 503.1 | rppd 1.500/2.665 | 12.00 (6x2.000) | 5.056, 2 (source 68.00 (34x2.000)) | 2.72 | HBT pair + output followers (load: clock devices of two rg_dff_1) |
+| rg_bufdat_1 | data buffer | 0.894 | 0.450 | - | 1 | 503.1 | rppd 1.500/2.665 | 12.00 (6x2.000) | 5.353, 3 (source 72.00 (36x2.000)) | 1.92 | HBT pair + output followers (load: clock devices of two rg_dff_1) |
 | rg_bufo50_1 | output buffer | 11.991 | 0.300 | - | 4 | 50.0 | rppd 20.000/3.620 | 160.00 (80x2.000) | - | 3.23 | R_L = 50 on chip || 50 external |
 | rg_bias_1 | reference | 0.272 | - | - | - | - | - | 4.00 (2x2.000) | - | - | reference nMOS MR of the hand CDL (cells/rg_bias_1/rg_bias_1.cdl); tails are copies of its finger |
 | rg_term50_1 | termination | - | - | - | - | 50.0 | rppd 20.000/3.620 | - | - | - | 50 ohm to VDD |
 
 ## Emitter followers: sized from the capacitance they drive
 
-Load = gate fingers x 1.896 fF (largest Cgg of one 1.0 um finger as its own device over corners and Vgs, bench/ft gate_cap.csv) + wire x 0.10 fF/um (assumed; replaced by the extracted figure when it is measured). Edge rate: the follower's current source slews the load through the MOS swing 0.45 V within 0.50 of a clock period at the drive's rate: I_EF >= C dV f / 0.50.
+Load = gate fingers x 1.896 fF (largest Cgg of one 1.0 um finger as its own device over corners and Vgs, bench/ft gate_cap.csv) + wire x 0.24 fF/um (Metal2 0.2 um between two neighbours at 0.21 um, extracted with klayout-pex: bench/wirecap; alone it is about a third of that). Edge rate: the follower's current source slews the load through the MOS swing 0.45 V within 0.50 of a clock period at the drive's rate: I_EF >= C dV f / 0.50.
 
 | cell | stage | fingers driven | wire (um) | C_load (fF) | rate (GHz) | I_EF (mA) | Nx | slew C dV / I (ps) |
 |---|---|---|---|---|---|---|---|---|
-| rg_dff_1 | clock followers (shared) | 34 | 40 | 68.5 | 40 | 2.677 | 2 | 11.5 |
-| rg_dff_2 | clock followers (shared) | 66 | 40 | 129.1 | 70 | 8.327 | 4 | 7.0 |
-| rg_latch_1 | latch (no tail) | 2 | 15 | 5.3 | 40 | 1.090 | 1 | 4.9 |
-| rg_xor2_1 | xor | 12 | 15 | 24.3 | 40 | 0.892 | 1 | 12.2 |
-| rg_and2_1 | and | 12 | 15 | 24.3 | 40 | 0.892 | 1 | 12.2 |
-| rg_mux2_1 | selector (2x) | 22 | 15 | 43.2 | 40 | 1.784 | 1 | 10.9 |
-| rg_bufdat_1 | data buffer | 68 | 80 | 136.9 | 40 | 5.056 | 2 | 12.2 |
+| rg_dff_1 | clock followers (shared) | 34 | 40 | 74.1 | 40 | 2.677 | 2 | 12.5 |
+| rg_dff_2 | clock followers (shared) | 66 | 40 | 134.7 | 70 | 8.624 | 4 | 7.0 |
+| rg_latch_1 | latch (no tail) | 2 | 15 | 7.4 | 40 | 1.090 | 1 | 6.9 |
+| rg_xor2_1 | xor | 12 | 15 | 26.4 | 40 | 1.190 | 1 | 10.0 |
+| rg_and2_1 | and | 12 | 15 | 26.4 | 40 | 1.190 | 1 | 10.0 |
+| rg_mux2_1 | selector (2x) | 22 | 15 | 45.3 | 40 | 1.784 | 1 | 11.4 |
+| rg_bufdat_1 | data buffer | 68 | 80 | 148.1 | 40 | 5.353 | 3 | 12.5 |
 
 ## Design rules learned (issue 9)
 
@@ -98,3 +98,4 @@ Load = gate fingers x 1.896 fF (largest Cgg of one 1.0 um finger as its own devi
 - **Size followers from their load, not from the tail.** A follower's falling edge is its current source discharging the gates: slew = C dV / I. Issue 9 measured (extracted rg_latcht_1, `make latch-toggle`) a shared clock follower of 3.86 mA driving about 150 fF (slew about 17 ps) race through at slow, and the same cells divide up to 80 GHz typ / 50 GHz slow with the follower current doubled.
 - **ICMAX bounds the tail, not eq. (6).** eq. (6) at the measured J_pfT gives 3.85 mA through one emitter (typ) and the supply-referenced mirror raised it 1.40x at fast: 5.3 mA against the kit's 3.5 mA. With rg_bias_1 the fast corner is x1.076 and every HBT here stays at or below 3.23 mA per emitter at fast.
 - **A bias that does not follow VDD.** rg_bias_1 (dVbe/R, PTAT over rppd) holds the tails within +-7.6 % of the midpoint over typ/slow/fast, VDD +-10 % and drain voltage (bench/bias). A Vbe/R reference over rppd falls at slow, where Vbe drops with temperature and rppd rises (res_wcs); a PTAT current over rppd rises by a few % at both slow (85 C) and fast (res_bcs) and centres. The pair density is then sized for x1.035 at slow instead of the guessed x1.40.
+- **Count the wire in a dense route.** A 0.2 um Metal2 wire has 0.074 fF/um alone and 0.240 fF/um between two neighbours at 0.21 um (klayout-pex 2.5D, bench/wirecap): 40 um of clock wire in a DFF adds 9.6 fF, as much as 5 clock fingers.
