@@ -33,12 +33,14 @@ and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 | writers | `src/writers/` (GDSII, LEF, Liberty) | `x.routed.gds`, `x.lef`, `x.access`, `x.placement` |
 | PCell placer | `scripts/place_pcells.py` (`klayout -zz -r`) | `build/cells/x/x.gds` |
 | checks | `scripts/checks/`, `mk/checks.mk` | DRC, LVS, array DRC, template, damaged copies |
-| sizing | `bench/ft/`, `src/sizing/`, `mk/sizing.mk` | docs/sizing.md, docs/headroom.md |
+| sizing | `bench/ft/`, `bench/bias/`, `bench/wirecap/`, `src/sizing/`, `mk/sizing.mk` | docs/sizing.md, docs/headroom.md |
+| bias reference | `cells/rg_bias_1/` (hand CDL), `bench/bias/`, `mk/bias.mk` | bench/bias/results/report.md |
+| current budget | `bench/budget/`, `mk/budget.mk` | `build/cells/x/x.budget` |
 | PRBS | `src/prbs/`, `prbs/`, `mk/prbs.mk` | docs/prbs.md |
 
 A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet.
 
-Targets: `make cell CELL=x`, `make drc CELL=x`, `make lvs CELL=x`, `make drc-array CELL=x`,
+Targets: `make cell CELL=x`, `make drc CELL=x`, `make bias`, `make budget`, `make wirecap`, `make lvs CELL=x`, `make drc-array CELL=x`,
 `make damage-tests CELL=x`, `make ft`, `make size`, `make prbs-sim`, `make pex CELL=x`, `make datasheet CELL=x`.
 
 ## Parasitic extraction
