@@ -1,14 +1,17 @@
 // rulegrid pcells / rulegrid cell: symbolic cell -> placement -> routing -> GDS, LEF and sidecars.
 #include <algorithm>
+#include <cerrno>
 #include <chrono>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <cstdio>
+#include <cstring>
 #include <iostream>
 #include <map>
 #include <set>
 #include <sstream>
+#include <sys/stat.h>
 
 #include "cli/command_registry.hpp"
 #include "placement/device_access.hpp"
@@ -65,6 +68,36 @@ Box pin_bar_box(const SymbolicPin& pin, int half_tracks = 0) {
   const Coord x0 = tech::column_x(nodes.front().column), y0 = tech::row_y(nodes.front().row);
   const Coord x1 = tech::column_x(nodes.back().column), y1 = tech::row_y(nodes.back().row);
   return m.horizontal ? Box{x0 - pad, y0 - half, x1 + pad, y0 + half} : Box{x0 - half, y0 - pad, x0 + half, y1 + pad};
+}
+
+// A signal pin's wire may not touch geometry of another net or of a device (the router would accept
+// its node as a terminal and draw a short). Shapes are bucketed by x so the test stays linear.
+void check_pins_clear(const SymbolicCell& cell, const Placement& placement) {
+  const Coord bucket = 8 * tech::sg13g2().track_pitch;
+  std::map<std::pair<int, Coord>, std::vector<const NetShape*>> by_bucket;  // (layer, x bucket) -> shapes
+  for (const auto& pin : cell.pins)
+    if (!pin.layer.empty()) by_bucket[{static_cast<int>(tech::routing_layer_by_name(pin.layer)), -1}];
+  if (by_bucket.empty()) return;
+  for (const auto& s : placement.shapes)
+    for (int l = 0; l < tech::kRoutingLayerCount; ++l)
+      if (s.shape.layer == tech::sg13g2().metal[l].drawing && by_bucket.count({l, -1}))
+        for (Coord b = std::max<Coord>(0, s.shape.box.x0 / bucket); b <= std::max<Coord>(0, s.shape.box.x1 / bucket); ++b) by_bucket[{l, b}].push_back(&s);
+  for (const auto& pin : cell.pins) {
+    if (pin.layer.empty()) continue;
+    const auto layer = tech::routing_layer_by_name(pin.layer);
+    const auto& m = tech::metal(layer);
+    const Box keep_out = pin_bar_box(pin).inflated(m.wide_space);
+    for (Coord b = std::max<Coord>(0, keep_out.x0 / bucket); b <= std::max<Coord>(0, keep_out.x1 / bucket); ++b) {
+      auto found = by_bucket.find({static_cast<int>(layer), b});
+      if (found == by_bucket.end()) continue;
+      for (const NetShape* s : found->second)
+        if (s->net != pin.name && s->shape.box.overlaps(keep_out))
+          throw InputError(cell.file, pin.line, "pin '" + pin.name + "' on " + pin.layer + " at column " + std::to_string(pin.column) + ", row " +
+                                                    std::to_string(pin.row) + " (its bar) is within " + microns(m.wide_space) + " um of " +
+                                                    (s->net.empty() ? std::string("a device's own ") + pin.layer : "the " + pin.layer + " of net " + s->net) +
+                                                    ": its wire would short or break the spacing rule; move it to a free node");
+    }
+  }
 }
 
 bool is_cut_layer(const LayerPurpose& l) {
@@ -128,7 +161,7 @@ std::vector<std::pair<std::string, Box>> merged_for_lef(std::vector<std::pair<st
 // Current budget: "<net> <mA>" lines, '#' comments (bench/budget/budget.py writes it from simulation).
 std::map<std::string, double> read_budget(const std::string& path, const SymbolicCell& cell) {
   std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open current budget file");
+  if (!in) throw InputError(path, 0, std::string("cannot open current budget file: ") + std::strerror(errno));
   std::map<std::string, double> budget;
   std::set<std::string> nets(cell.internal_nets.begin(), cell.internal_nets.end());
   for (const auto& p : cell.pins) nets.insert(p.name);
@@ -271,12 +304,22 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     net.layer_allowed[0] = wide.metal1_ok;
   }
   for (auto& [name, net] : nets) problem.nets.push_back(net);
+  check_pins_clear(cell, placement);
   RoutingResult routing;
   try {
     routing = route(problem);
-  } catch (const RoutingError& e) {
-    if (budget.empty()) throw;
-    throw RoutingError(std::string(e.what()) + " (with the current budget " + budget_file + ")", e.open_nets());
+  } catch (const RoutingError& error) {
+    // Name the source lines of the nets involved (their pin or internal declarations).
+    int line = cell.line;
+    std::string where;
+    for (const auto& net : error.open_nets()) {
+      auto found = cell.net_lines.find(net);
+      const int net_line = found == cell.net_lines.end() ? cell.line : found->second;
+      if (where.empty()) line = net_line;
+      where += std::string(where.empty() ? "" : ", ") + net + " on line " + std::to_string(net_line);
+    }
+    throw InputError(cell.file, line, std::string(error.what()) + (where.empty() ? "" : " (declared: " + where + ")") +
+                                          (budget.empty() ? "" : " (with the current budget " + budget_file + ")"));
   }
 
   // Cuts drawn at the access nodes a route uses (HBT emitter Via2 on the Metal2 plate).
@@ -302,7 +345,10 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     if (cut_nodes.empty())
       for (const auto& n : a.nodes)
         if (r->nodes.count(n)) cut_nodes.push_back(n);
-    if (cut_nodes.empty()) throw std::runtime_error(a.device + "." + a.terminal + ": the route of " + a.net + " uses no access node");
+    if (cut_nodes.empty()) {
+      const SymbolicDevice* d = cell.device(a.device);
+      throw InputError(cell.file, d ? d->line : cell.line, a.device + "." + a.terminal + ": the route of " + a.net + " uses no access node");
+    }
     for (const auto& n : cut_nodes) {
       const auto& cut = tech::sg13g2().via[1];
       const Coord x = tech::column_x(n.column), y = tech::row_y(n.row), h = cut.size / 2;
@@ -502,15 +548,30 @@ int run_cell(const std::vector<std::string>& args) {
     return 2;
   }
   const auto start = std::chrono::steady_clock::now();
+  struct stat st;
+  if (::stat(out_dir.c_str(), &st) != 0) throw std::runtime_error("--out " + out_dir + ": " + std::strerror(errno));
+  if (!S_ISDIR(st.st_mode)) throw std::runtime_error("--out " + out_dir + ": not a folder");
   const SymbolicCell cell = read_symbolic_cell(sym);
   const std::map<std::string, double> budget = budget_file.empty() ? std::map<std::string, double>{} : read_budget(budget_file, cell);
-  const CellOutputs out = generate(cell, read_footprints(footprint_file), budget, budget_file);
+  const auto footprints = read_footprints(footprint_file);
+  CellOutputs out;
+  std::string gds;
+  try {
+    out = generate(cell, footprints, budget, budget_file);
+    gds = gds_stream(out.library);
+  } catch (const InputError&) {
+    throw;
+  } catch (const std::exception& error) {
+    // Geometry and writer errors: the cell's source is where to look.
+    throw InputError(cell.file, cell.line, "cell " + cell.name + ": " + error.what());
+  }
+  // The outputs are one set: all written to temporaries, then renamed together (or none is).
   const std::string base = out_dir + "/" + cell.name;
-  write_gds(base + ".routed.gds", out.library);
-  write_file_atomically(base + ".placement", out.placement_text);
-  write_file_atomically(base + ".access", out.access_text);
-  write_file_atomically(base + ".lef", out.lef);
-  write_file_atomically(base + ".current", out.current_text);
+  write_files_together({{base + ".routed.gds", gds},
+                        {base + ".placement", out.placement_text},
+                        {base + ".access", out.access_text},
+                        {base + ".lef", out.lef},
+                        {base + ".current", out.current_text}});
   const double ms = std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - start).count();
   std::cerr << "rulegrid cell: " << cell.name << " placed, routed and written in " << static_cast<int>(ms) << " ms\n";
   return 0;
