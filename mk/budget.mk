@@ -38,7 +38,7 @@ budget-damage-check: $(BUILD)/sizing/sizing.md
 	@if $(PY3) $(BUDGET_SRC)/budget.py --cdl $(BUDGET_DMG)/rg_latcht_1.cdl --desc cells/rg_latcht_1/rg_latcht_1.desc \
 	  $(BUDGET_ARGS) --workdir $(BUDGET_DMG)/run --out $(BUDGET_DMG)/rg_latcht_1.budget --check > $(BUDGET_DMG)/log 2>&1; then \
 	  cat $(BUDGET_DMG)/log; echo "budget-damage-check: a halved load resistor was NOT caught"; exit 1; \
-	elif grep -q "FAIL output" $(BUDGET_DMG)/log; then grep "FAIL" $(BUDGET_DMG)/log; \
+	elif grep -q "FAIL output" $(BUDGET_DMG)/log; then grep -m1 "FAIL" $(BUDGET_DMG)/log | sed 's/^/expected, damaged copy (loads halved): /'; \
 	  echo "budget-damage-check: halved load resistor caught by the swing bound"; \
 	else cat $(BUDGET_DMG)/log; echo "budget-damage-check: failed, but not on the swing bound"; exit 1; fi
 TEST_TARGETS += budget-damage-check
@@ -52,7 +52,7 @@ budget-icmax-damage-check: $(BUILD)/sizing/sizing.md
 	@if $(PY3) $(BUDGET_SRC)/budget.py --cdl $(BUDGET_DMG)/rg_latcht_2.cdl --desc cells/rg_latcht_2/rg_latcht_2.desc \
 	  $(BUDGET_ARGS) --workdir $(BUDGET_DMG)/run2 --out $(BUDGET_DMG)/rg_latcht_2.budget --check > $(BUDGET_DMG)/log2 2>&1; then \
 	  cat $(BUDGET_DMG)/log2; echo "budget-icmax-damage-check: a doubled tail was NOT caught"; exit 1; \
-	elif grep -q "over ICMAX" $(BUDGET_DMG)/log2; then grep "over ICMAX" $(BUDGET_DMG)/log2; \
+	elif grep -q "over ICMAX" $(BUDGET_DMG)/log2; then grep -m1 "over ICMAX" $(BUDGET_DMG)/log2 | sed 's/^/expected, damaged copy (tail doubled): /'; \
 	  echo "budget-icmax-damage-check: doubled tail caught by the ICMAX bound"; \
 	else cat $(BUDGET_DMG)/log2; echo "budget-icmax-damage-check: failed, but not on ICMAX"; exit 1; fi
 TEST_TARGETS += budget-icmax-damage-check
