@@ -705,8 +705,14 @@ std::string headroom_markdown(const Inputs& in, const Design& d) {
       const double out = v - dvh / 2, ed = (v - dvh / 2) - vbeb, gate = v - dvm / 2 - vbep, t = gate - vgs;
       row("latch with tail (rg_latcht_*, DFF, MUX latch)", dvh / 2, out - ed, ed - t, t, knee, vgs);
     }
-    {
-      const double out = v - dvh / 2, ed = out - vbeb, gate = vgs + (v - d.vdd);
+    {  // latch without tail: the clock follower drives a divider (R_s, R_pd); the on gate sits at Vgs(J_pfT / 2)
+       // at nominal VDD (typ) and moves with the supply by R_pd / (R_s + R_pd)
+      double ratio = 1.0;
+      for (const auto& st : d.stages)
+        if (st.cell == "rg_latch_1" && st.extra2.r_ohm > 0)
+          ratio = st.extra2.r_drawn_ohm / (st.extra.r_drawn_ohm + st.extra2.r_drawn_ohm);
+      const double out = v - dvh / 2, ed = out - vbeb;
+      const double gate = in.level("mos_vgs_half_peak", "typ") + (v - d.vdd) * ratio;
       row("latch without tail (rg_latch_1)", dvh / 2, out - ed, ed, 0, 0, gate);
     }
     {

@@ -27,7 +27,7 @@ Margin: tail Vds minus the tail knee (stacks with a tail), or nMOS Vds - (Vgs - 
 | stack | R_L drop | HBT Vce | nMOS Vds | tail Vds | tail knee | margin | nMOS Vgs |
 |---|---|---|---|---|---|---|---|
 | latch with tail (rg_latcht_*, DFF, MUX latch) | 0.150 | 0.889 | 1.207 | 0.499 | 0.457 | +0.042 | 1.104 |
-| latch without tail (rg_latch_1) | 0.150 | 0.889 | 1.706 | - | - | +1.368 | 0.799 |
+| latch without tail (rg_latch_1) | 0.150 | 0.889 | 1.706 | - | - | +1.215 | 0.952 |
 | XOR/AND with input follower (pair) | 0.150 | 0.964 | 1.132 | 0.499 | 0.457 | +0.042 | 1.104 |
 | XOR/AND input follower | 0.000 | 1.142 | - | 1.603 | 0.457 | +1.146 | - |
 | buffer pair (rg_bufclk_1, rg_bufdat_1) | 0.225 | 0.889 | - | 1.631 | 0.457 | +1.174 | - |
@@ -41,7 +41,7 @@ Margin: tail Vds minus the tail knee (stacks with a tail), or nMOS Vds - (Vgs - 
 | stack | R_L drop | HBT Vce | nMOS Vds | tail Vds | tail knee | margin | nMOS Vgs |
 |---|---|---|---|---|---|---|---|
 | latch with tail (rg_latcht_*, DFF, MUX latch) | 0.150 | 0.902 | 1.203 | 1.100 | 0.404 | +0.696 | 1.108 |
-| latch without tail (rg_latch_1) | 0.150 | 0.902 | 2.303 | - | - | +1.300 | 1.413 |
+| latch without tail (rg_latch_1) | 0.150 | 0.902 | 2.303 | - | - | +1.443 | 1.270 |
 | XOR/AND with input follower (pair) | 0.150 | 0.977 | 1.128 | 1.100 | 0.404 | +0.696 | 1.108 |
 | XOR/AND input follower | 0.000 | 1.147 | - | 2.208 | 0.404 | +1.804 | - |
 | buffer pair (rg_bufclk_1, rg_bufdat_1) | 0.225 | 0.902 | - | 2.228 | 0.404 | +1.824 | - |
