@@ -570,7 +570,19 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     o << " _" << drive << ": target " << fmt("%.1f", i) << " mA -> " << fmt("%.3f", d.i_drive_ma.at(drive)) << " mA ("
       << static_cast<int>(std::lround(d.i_drive_ma.at(drive) / d.i_finger_ma)) << " fingers), built for "
       << fmt("%.0f", c.drive_f_ghz.at(drive)) << " GHz;";
-  o << " other cells of the set use the _1 current (2x stages twice it).\n\n";
+  o << " other cells of the set use the _1 current (2x stages twice it).\n"
+    << "- Energy per bit from the design currents (hand: latch tail + half of its DFF's two clock followers, at VDD,"
+    << " over the drive's rate; the extracted divider measures it):";
+  for (const auto& [drive, i] : c.drive_tail_ma) {
+    double ef = 0;
+    for (const auto& s : d.stages)
+      if (s.cell == "rg_dff_" + std::to_string(drive) && s.stage.rfind("clock followers", 0) == 0) ef = s.i_ef_ma;
+    const double mw = (d.i_drive_ma.at(drive) + ef) * d.vdd;
+    o << " _" << drive << ": (" << fmt("%.3f", d.i_drive_ma.at(drive)) << " + " << fmt("%.3f", ef) << ") mA x "
+      << fmt("%.2f", d.vdd) << " V / " << fmt("%.0f", c.drive_f_ghz.at(drive)) << " GHz = "
+      << fmt("%.3f", mw / c.drive_f_ghz.at(drive)) << " pJ/bit;";
+  }
+  o << "\n\n";
   o << "## Derived design values\n\n"
     << "- Emitter " << fmt("%.2f", c.emitter_we_um) << " x " << fmt("%.2f", c.emitter_le_um) << " um2 per Nx (layout);"
     << " switching nMOS fingers of " << fmt("%.2f", c.finger_w_um) << " um, clock L = " << fmt("%.2f", c.clock_l_um) << " um.\n"

@@ -41,6 +41,7 @@ Corners: typ: mos_tt, hbt_typ, res_typ, 27 C; slow: mos_ss, hbt_wcs, res_wcs, 85
 
 - Tails and follower current sources are copies of rg_bias_1's reference finger: 2.000 x 0.500 um, even finger counts. The bias bench's midpoint 136.2 uA per finger over typ/slow/fast, VDD +-10 % and the tails' drain voltage is the design current: I_tail = fingers x 136.2 uA (spread +-7.6 %, bench/bias/results/report.md).
 - Drives (suffix grows with current): _1: target 1.0 mA -> 1.090 mA (8 fingers), built for 40 GHz; _2: target 2.0 mA -> 1.907 mA (14 fingers), built for 70 GHz; other cells of the set use the _1 current (2x stages twice it).
+- Energy per bit from the design currents (hand: latch tail + half of its DFF's two clock followers, at VDD, over the drive's rate; the extracted divider measures it): _1: (1.090 + 2.677) mA x 3.05 V / 40 GHz = 0.287 pJ/bit; _2: (1.907 + 8.624) mA x 3.05 V / 70 GHz = 0.459 pJ/bit;
 
 ## Derived design values
 
