@@ -333,7 +333,10 @@ def main():
         open(os.path.join(a.workdir, "ngspice.log"), "w").write(p.stdout + p.stderr)
         if p.returncode != 0 or not os.path.exists(dat) or re.search(r"^(error|fatal)", p.stdout + p.stderr,
                                                                      re.I | re.M):
-            raise Fail(f"{a.workdir}/ngspice.log: ngspice failed on the budget deck of {cell}")
+            why = [ln.strip() for ln in (p.stdout + p.stderr).splitlines()
+                   if re.search(r"timestep too small|^error|NaN", ln, re.I)]
+            raise Fail(f"{a.workdir}/ngspice.log: ngspice failed on the budget deck of {cell}"
+                       + (f": {why[0]}" if why else ""))
         avg = averages(dat, windows)
     except Fail as e:
         print(f"budget: {e}", file=sys.stderr)
