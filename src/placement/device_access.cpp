@@ -56,29 +56,97 @@ struct Context {
     placement.shapes.push_back(NetShape{net, Shape{layer, box}});
   }
   // A Metal1 strap from a terminal shape straight to its rail (VDD above, VSS below).
-  void tie_to_rail(const std::string& net, Coord x0, Coord x1, Coord terminal_y0, Coord terminal_y1) {
+  void tie_to_rail(const std::string& device_name, const std::string& terminal, const std::string& net, Coord x0, Coord x1,
+                   Coord terminal_y0, Coord terminal_y1) {
     const Coord overlap = tech::sg13g2().grid * 2;
+    const double ma = tech::wire_current_ma(tech::current_limits().metal1, x1 - x0);
+    auto tie = std::find_if(placement.rail_ties.begin(), placement.rail_ties.end(),
+                            [&](const RailTie& r) { return r.device == device_name && r.terminal == terminal; });
+    if (tie == placement.rail_ties.end()) {
+      placement.rail_ties.push_back(RailTie{device_name, terminal, net, 0, ""});
+      tie = placement.rail_ties.end() - 1;
+    }
+    tie->capacity_ma += ma;
+    tie->capacity_of += (tie->capacity_of.empty() ? "Metal1 tie(s) " : " + ") + std::to_string(x1 - x0) + " nm";
     if (rail_is_top(net))
       add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, tech::rail_box(true, placement.width).y0 + overlap});
     else
       add(net, L::Metal1, Box{x0, tech::rail_box(false, placement.width).y1 - overlap, x1, terminal_y0 + overlap});
   }
-  // Via1 on a horizontal Metal1 terminal at (x, y), Metal2 stub to the next grid row up or down.
-  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards) {
+  double budget_of(const std::string& net) const {
+    auto found = placement.budget.find(net);
+    return found == placement.budget.end() ? 0.0 : found->second;
+  }
+  // Via1 on a horizontal Metal1 terminal (strap or pad `strap`, cut row at y), Metal2 to the next grid row up
+  // or down. One cut and a one-track stub while the net's budget fits one Via1 cut; above that a row of Via1
+  // cuts along the strap under a Metal2 pad that reaches over a square of k x k grid nodes (k from the budget),
+  // where a wide route lands.
+  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards, const Box& strap) {
     const auto& t = tech::sg13g2();
+    const auto& limits = tech::current_limits();
     const Coord x = tech::column_x(column);
     const Coord half_cut = t.via[0].size / 2;
     const Coord half_w = tech::metal(RoutingLayer::Metal2).wire_width / 2;
     const Coord pad = half_cut + t.via[0].endcap;
     const int row = upwards ? row_at_or_above(y) : row_at_or_below(y);
     const std::string net = net_of(terminal);
-    add(net, L::Via1, box_around(x, y, half_cut, half_cut));
-    add(net, L::Metal2, box_around(x, y, half_w, pad));
-    add(net, L::Metal2, vertical_span(x - half_w, x + half_w, y, tech::row_y(row)));
-    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, row}}, {}, "Via1", x, y};
+    const double need = budget_of(net);
+    if (need <= limits.via1.ma_per_cut) {
+      add(net, L::Via1, box_around(x, y, half_cut, half_cut));
+      add(net, L::Metal2, box_around(x, y, half_w, pad));
+      add(net, L::Metal2, vertical_span(x - half_w, x + half_w, y, tech::row_y(row)));
+      TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, row}}, {}, "Via1", x, y};
+      a.capacity_ma = std::min(limits.via1.ma_per_cut, tech::wire_current_ma(limits.metal2, 2 * half_w));
+      a.capacity_of = "1 Via1 cut and a Metal2 stub " + std::to_string(2 * half_w) + " nm wide";
+      placement.accesses.push_back(a);
+      return;
+    }
+    // The cut row: 0.19 cuts at cut + space pitch, endcaps inside the strap's ends.
+    const Coord cut_pitch = t.via[0].size + t.via[0].min_space;
+    const Coord span = strap.width() - 2 * pad;
+    if (span < 0 || strap.height() < t.via[0].size + 2 * t.via[0].enclosure_below)
+      fail("terminal " + terminal + ": its strap holds no Via1 cut");
+    const int cuts = static_cast<int>(span / cut_pitch) + 1;
+    const Coord first = snap(strap.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
+    std::vector<Coord> xs;
+    for (int i = 0; i < cuts; ++i) xs.push_back(first + i * cut_pitch);
+    current_pad(terminal, net, xs, y, upwards, column);
+  }
+
+  // A row of Via1 cuts at (xs, y) on this net's Metal1, under a Metal2 pad that reaches `upwards` (or down)
+  // over a square of k x k grid nodes centred on `column` (k = tech::wide_route_for(budget)): the access of
+  // a terminal whose current needs more than one cut. Where the square would leave the routing rows it is
+  // cut short (the route then leaves one track wide and the current check names the terminal).
+  void current_pad(const std::string& terminal, const std::string& net, const std::vector<Coord>& xs, Coord y, bool upwards, int column) {
+    const auto& t = tech::sg13g2();
+    const auto& templ = tech::cml_template();
     const auto& limits = tech::current_limits();
-    a.capacity_ma = std::min(limits.via1.ma_per_cut, tech::wire_current_ma(limits.metal2, 2 * half_w));
-    a.capacity_of = "1 Via1 cut and a Metal2 stub " + std::to_string(2 * half_w) + " nm wide";
+    const Coord half_cut = t.via[0].size / 2;
+    const Coord pad = half_cut + t.via[0].endcap;
+    const tech::WideRoute wide = tech::wide_route_for(budget_of(net));
+    if (wide.tracks == 0) fail("terminal " + terminal + " of net " + net + ": the budget needs a wire wider than the widest route");
+    const int h = (wide.tracks - 1) / 2;
+    for (Coord x : xs) add(net, L::Via1, box_around(x, y, half_cut, half_cut));
+    // The landing square: rows r0 .. r0 +- 2h beyond the cut row (within the rows Metal2 may use),
+    // columns column - h .. column + h.
+    const int r0 = upwards ? row_at_or_above(y + half_cut + t.via[0].enclosure_below + t.grid)
+                           : row_at_or_below(y - half_cut - t.via[0].enclosure_below - t.grid);
+    const int lowest = row_at_or_above(templ.power_via_band + tech::metal(RoutingLayer::Metal2).wide_space + tech::metal(RoutingLayer::Metal2).wire_width / 2);
+    const int highest = row_at_or_below(templ.height - templ.power_via_band - tech::metal(RoutingLayer::Metal2).wide_space - tech::metal(RoutingLayer::Metal2).wire_width / 2);
+    const int r_far = upwards ? std::min(r0 + 2 * h, highest) : std::max(r0 - 2 * h, lowest);
+    const int centre_row = upwards ? std::min(r0 + h, r_far) : std::max(r0 - h, r_far);
+    const Coord x = tech::column_x(column);
+    const Coord reach = h * t.track_pitch + pad;
+    const Coord px0 = std::min(xs.front() - pad, x - reach), px1 = std::max(xs.back() + pad, x + reach);
+    const Coord near_y = upwards ? y - half_cut - t.via[0].enclosure_below : y + half_cut + t.via[0].enclosure_below;
+    const Coord far_y = upwards ? std::max(tech::row_y(r_far) + pad, y + pad) : std::min(tech::row_y(r_far) - pad, y - pad);
+    const Box m2{px0, std::min(near_y, far_y), px1, std::max(near_y, far_y)};
+    add(net, L::Metal2, m2);
+    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, centre_row}}, {}, "Via1", xs.front(), y};
+    const double cut_ma = static_cast<double>(xs.size()) * limits.via1.ma_per_cut;
+    const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2.width(), m2.height()));
+    a.capacity_ma = std::min(cut_ma, pad_ma);
+    a.capacity_of = std::to_string(xs.size()) + " Via1 cuts under a Metal2 pad " + std::to_string(m2.width()) + " x " + std::to_string(m2.height()) + " nm";
     placement.accesses.push_back(a);
   }
 };
@@ -145,23 +213,42 @@ void place_nmos(Context& c) {
   std::vector<Box> sources, drains;
   for (std::size_t k = 0; k < strips.size(); ++k) (k % 2 ? drains : sources).push_back(strips[k]);
 
+  // A terminal whose budget a Metal1 bar cannot carry: each strip ends in a Via1 cut (the strip widened to
+  // enclose it, from the cut's pad on) under a Metal2 pad over all strips (Context::current_pad).
+  const double bar_ma = tech::wire_current_ma(tech::current_limits().metal1, 2 * half_w);
+  auto pads = [&](const std::string& terminal, const std::string& net, int row, const std::vector<Box>& selected, bool upwards) {
+    const Coord y = tech::row_y(row);
+    const auto& v = t.via[0];
+    const Coord half_enc = v.size / 2 + v.enclosure_below, end = v.size / 2 + v.endcap;
+    std::vector<Coord> xs;
+    for (const auto& strip : selected) {
+      const Coord x = centre(strip.x0, strip.x1);
+      xs.push_back(x);
+      c.add(net, L::Metal1, Box{std::min(strip.x0, x - half_enc), y - end, std::max(strip.x1, x + half_enc), y + end});
+    }
+    const int column = column_nearest(centre(xs.front(), xs.back()));
+    c.current_pad(terminal, net, xs, y, upwards, column);
+  };
+
   // Drains: up past the gate row.
   const std::string drain_net = c.net_of("D");
   if (c.is_rail(drain_net)) c.fail("a drain tied to a rail is not supported");
   const int drain_row = gate_row + 1;
   for (const auto& d : drains) c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row)});
-  bar("D", drain_net, drain_row, drains);
+  if (c.budget_of(drain_net) > bar_ma) pads("D", drain_net, drain_row, drains, true);
+  else bar("D", drain_net, drain_row, drains);
 
   // Sources: down, to the rail or to a bar.
   const std::string source_net = c.net_of("S");
   if (c.is_rail(source_net)) {
     if (c.rail_is_top(source_net)) c.fail("source tied to the upper rail is not supported");
-    for (const auto& s : sources) c.tie_to_rail(source_net, s.x0, s.x1, activ_bottom, activ_bottom);
+    for (const auto& s : sources) c.tie_to_rail(c.device.name, "S", source_net, s.x0, s.x1, activ_bottom, activ_bottom);
     return;
   }
   const int bar_row = row_at_or_below(activ_bottom - m1.min_space - half_w);
   for (const auto& s : sources) c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row), s.x1, activ_bottom + t.grid * 2});
-  bar("S", source_net, bar_row, sources);
+  if (c.budget_of(source_net) > bar_ma) pads("S", source_net, bar_row, sources, false);
+  else bar("S", source_net, bar_row, sources);
 }
 
 void place_npn(Context& c) {
@@ -194,11 +281,11 @@ void place_npn(Context& c) {
     c.add(collector_net, L::Metal2, vertical_span(x - m2_half, x + m2_half, y - pad, yv + pad));
     c.add(collector_net, L::Via1, box_around(x, yv, half_cut, half_cut));
     c.add(collector_net, L::Metal1, box_around(x, yv, m1_half, pad));
-    c.tie_to_rail(collector_net, x - m1_half, x + m1_half, yv - pad, yv + pad);
+    c.tie_to_rail(c.device.name, "C", collector_net, x - m1_half, x + m1_half, yv - pad, yv + pad);
   } else {
-    c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
+    c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector);
   }
-  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false);
+  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false, base);
 
   // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
   const Box plate = translated(c.fp.bbox(L::Metal2), c.ox, c.oy);
@@ -271,7 +358,7 @@ void tie_guard_rings(Placement& placement, Context& any) {
         placement.shapes.push_back(NetShape{rings[j].net, Shape{tech::layer::Metal1, br}});
       ++j;
     }
-    any.tie_to_rail(rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
+    any.tie_to_rail(rings[i].device, "SUB", rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
     i = j + 1;
   }
 }
@@ -288,9 +375,9 @@ void place_resistor(Context& c) {
     const std::string net = c.net_of(terminal);
     if (c.is_rail(net)) {
       if (c.rail_is_top(net) != upwards) c.fail(std::string("terminal ") + terminal + " faces away from its rail " + net);
-      c.tie_to_rail(net, pad.x0, pad.x1, pad.y0, pad.y1);
+      c.tie_to_rail(c.device.name, terminal, net, pad.x0, pad.x1, pad.y0, pad.y1);
     } else {
-      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards);
+      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad);
     }
   }
 }
@@ -330,7 +417,7 @@ Footprint place_ptap(Context& c) {
     for (int j = 0; j < ny; ++j) c.add(net, L::Cont, box_around(x0 + i * pitch, y0 + j * pitch, h, h));
   const Box cover{x0 - h, y0 - h - t.metal1_endcap_cont, x0 + (nx - 1) * pitch + h, y0 + (ny - 1) * pitch + h + t.metal1_endcap_cont};
   c.add(net, L::Metal1, cover);
-  c.tie_to_rail(net, cover.x0, cover.x1, cover.y0, cover.y1);
+  c.tie_to_rail(c.device.name, "SUB", net, cover.x0, cover.x1, cover.y0, cover.y1);
   Footprint outline;
   outline.key = footprint_key(c.device);
   outline.shapes.push_back(Shape{L::Activ, Box{0, 0, w, l}});
@@ -339,9 +426,11 @@ Footprint place_ptap(Context& c) {
 
 }  // namespace
 
-Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints) {
+Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
+                     const std::map<std::string, double>& budget) {
   const auto& templ = tech::cml_template();
   Placement placement;
+  placement.budget = budget;
   const Footprint no_footprint;
   placement.width = cell.width_sites * templ.site_width;
   placement.height = templ.height;
