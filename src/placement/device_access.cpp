@@ -263,25 +263,48 @@ void place_npn(Context& c) {
   const std::string collector_net = c.net_of("C");
   if (c.is_rail(collector_net)) {
     // Emitter follower: collector on the supply. The collector strap lies inside the guard ring's Metal1
-    // band, so it leaves on Metal2 (Via1 on the strap) to the first grid row clear of the band, comes back
-    // to Metal1 there (Via1) and runs straight up to the rail (under the VB track, which is Metal2).
+    // band, so it leaves on Metal2 (a row of Via1 cuts along the strap under a Metal2 plate) to the first grid
+    // row clear of the band, comes back to Metal1 there (the same row of cuts) and a Metal1 plate as wide as
+    // the cut row runs straight up to the rail (under the VB track, which is Metal2). Capacity of the tie:
+    // the smallest of the cut rows, the Metal2 plate and the Metal1 plate; checked against the net's budget
+    // like every rail tie.
     if (!c.rail_is_top(collector_net)) c.fail("a collector can only be tied to the supply rail (VDD), not to " + collector_net);
+    const auto& limits = tech::current_limits();
     auto activs = c.placed(L::Activ);
     const Box ring = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
       return a.width() * a.height() < b.width() * b.height();
     });
-    const Coord x = tech::column_x(c.device.column), y = centre(collector.y0, collector.y1);
+    const Coord y = centre(collector.y0, collector.y1);
     const Coord half_cut = t.via[0].size / 2, pad = half_cut + t.via[0].endcap;
-    const Coord m1_half = t.metal[0].wire_width / 2, m2_half = tech::metal(RoutingLayer::Metal2).wire_width / 2;
-    int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
+    const Coord cut_pitch = t.via[0].size + t.via[0].min_space;
+    const Coord span = collector.width() - 2 * pad;
+    if (span < 0) c.fail("the collector strap holds no Via1 cut");
+    const int cuts = static_cast<int>(span / cut_pitch) + 1;
+    const Coord first = snap(collector.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
+    const Coord xa = first - pad, xb = first + (cuts - 1) * cut_pitch + pad;  // plates: the cut row plus endcaps
+    const int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
     const Coord yv = tech::row_y(row);
     if (yv + pad >= tech::rail_box(true, c.placement.width).y0)
       c.fail("no room between the guard ring and the supply rail for the collector tie");
-    c.add(collector_net, L::Via1, box_around(x, y, half_cut, half_cut));
-    c.add(collector_net, L::Metal2, vertical_span(x - m2_half, x + m2_half, y - pad, yv + pad));
-    c.add(collector_net, L::Via1, box_around(x, yv, half_cut, half_cut));
-    c.add(collector_net, L::Metal1, box_around(x, yv, m1_half, pad));
-    c.tie_to_rail(c.device.name, "C", collector_net, x - m1_half, x + m1_half, yv - pad, yv + pad);
+    for (int i = 0; i < cuts; ++i) {
+      c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, y, half_cut, half_cut));
+      c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, yv, half_cut, half_cut));
+    }
+    c.add(collector_net, L::Metal2, Box{xa, y - pad, xb, yv + pad});
+    c.add(collector_net, L::Metal1, Box{xa, yv - pad, xb, yv + pad});
+    c.tie_to_rail(c.device.name, "C", collector_net, xa, xb, yv - pad, yv + pad);
+    for (auto& tie : c.placement.rail_ties)
+      if (tie.device == c.device.name && tie.terminal == "C") {
+        const double cut_ma = cuts * limits.via1.ma_per_cut, m2_ma = tech::wire_current_ma(limits.metal2, xb - xa);
+        if (cut_ma < tie.capacity_ma) {
+          tie.capacity_ma = cut_ma;
+          tie.capacity_of = std::to_string(cuts) + " Via1 cuts per row (strap and tie)";
+        }
+        if (m2_ma < tie.capacity_ma) {
+          tie.capacity_ma = m2_ma;
+          tie.capacity_of = "a Metal2 plate " + std::to_string(xb - xa) + " nm wide";
+        }
+      }
   } else {
     c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector);
   }

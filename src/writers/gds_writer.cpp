@@ -144,7 +144,8 @@ std::string gds_stream(const Library& library) {
       const Box& b = shape.box;
       if (!(b.x0 < b.x1 && b.y0 < b.y1))
         throw std::invalid_argument("GDS structure " + s.name + ": empty box on layer " +
-                                    std::to_string(shape.layer.layer) + "/" + std::to_string(shape.layer.datatype));
+                                    std::to_string(shape.layer.layer) + "/" + std::to_string(shape.layer.datatype) + " (" +
+                                    std::to_string(b.x0) + "," + std::to_string(b.y0) + " " + std::to_string(b.x1) + "," + std::to_string(b.y1) + ")");
       w.empty(kBoundary);
       write_layer_datatype(w, shape.layer, kDatatype);
       w.xy({{b.x0, b.y0}, {b.x1, b.y0}, {b.x1, b.y1}, {b.x0, b.y1}, {b.x0, b.y0}});
