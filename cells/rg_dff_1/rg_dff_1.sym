@@ -1,23 +1,23 @@
 # rg_dff_1: BiCMOS CML master-slave D flip-flop (paper Fig. 5(a)); circuit and sizes in rg_dff_1.cdl.
-# Rows, bottom up: VSS rail, nMOS row (follower sources, master and slave clock pairs and tails), HBT row in
+# Sizes: sizing v2 (make size). Rows, bottom up: VSS rail, nMOS row (follower sources, master and slave clock pairs and tails), HBT row in
 # contacted ptap rings (clock followers at the ends, master pairs, slave pairs), load resistors, VB track, VDD.
 cell rg_dff_1
-width 490
+width 207
 
-pin D   input  Metal2 104 30
-pin DN  input  Metal2 106 30
-pin CK  input  Metal2 14 30
-pin CKN input  Metal2 545 30
-pin Q   output Metal2 430 36
-pin QN  output Metal2 432 36
+pin D   input  Metal2 59 30
+pin DN  input  Metal2 61 30
+pin CK  input  Metal2 26 30
+pin CKN input  Metal2 211 30
+pin Q   output Metal2 203 30
+pin QN  output Metal2 205 30
 pin VB  bias
 pin VDD power
 pin VSS ground
 internal CKF CKFN M MN EMD EMH TM ESD ESH TS
 
 # shared clock emitter followers (Nx=2) over their current sources
-device QF1 npn13G2 Nx=2 le=0.9u we=0.07u at 9 23
-device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 540 23
+device QF1 npn13G2 Nx=2 le=0.9u we=0.07u at 11 23
+device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 222 23
 net QF1.C VDD
 net QF1.B CK
 net QF1.E CKF
@@ -26,8 +26,8 @@ net QF2.C VDD
 net QF2.B CKN
 net QF2.E CKFN
 net QF2.SUB VSS
-device MF1 nmos model=sg13_lv_nmos w=61.68u l=0.5u ng=16 at 8 4
-device MF2 nmos model=sg13_lv_nmos w=61.68u l=0.5u ng=16 at 521 4
+device MF1 nmos model=sg13_lv_nmos w=36u l=0.5u ng=18 at 10 4
+device MF2 nmos model=sg13_lv_nmos w=36u l=0.5u ng=18 at 200 4
 net MF1.D CKF
 net MF1.G VB
 net MF1.S VSS
@@ -36,16 +36,16 @@ net MF2.G VB
 net MF2.S VSS
 
 # master latch (1x): transparent while CK is low
-device RLM1 rppd w=6.5u l=1.695u at 110 35
-device RLM2 rppd w=6.5u l=1.695u at 140 35
+device RLM1 rppd w=2u l=1.87u at 62 35
+device RLM2 rppd w=2u l=1.87u at 92 35
 net RLM1.A M
 net RLM1.B VDD
 net RLM2.A MN
 net RLM2.B VDD
-device QMD1 npn13G2 Nx=1 le=0.9u we=0.07u at 100 23
-device QMD2 npn13G2 Nx=1 le=0.9u we=0.07u at 115 23
-device QMH1 npn13G2 Nx=1 le=0.9u we=0.07u at 130 23
-device QMH2 npn13G2 Nx=1 le=0.9u we=0.07u at 145 23
+device QMD1 npn13G2 Nx=1 le=0.9u we=0.07u at 55 23
+device QMD2 npn13G2 Nx=1 le=0.9u we=0.07u at 70 23
+device QMH1 npn13G2 Nx=1 le=0.9u we=0.07u at 85 23
+device QMH2 npn13G2 Nx=1 le=0.9u we=0.07u at 100 23
 net QMD1.C MN
 net QMD1.B D
 net QMD1.E EMD
@@ -62,9 +62,9 @@ net QMH2.C M
 net QMH2.B MN
 net QMH2.E EMH
 net QMH2.SUB VSS
-device MMC1 nmos model=sg13_lv_nmos w=46u l=0.13u ng=46 at 48 4
-device MMT  nmos model=sg13_lv_nmos w=61.68u l=0.5u ng=16 at 110 4
-device MMC2 nmos model=sg13_lv_nmos w=46u l=0.13u ng=46 at 150 4
+device MMC1 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 51 4
+device MMT  nmos model=sg13_lv_nmos w=16u l=0.5u ng=8 at 69 4
+device MMC2 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 89 4
 net MMC1.D EMD
 net MMC1.G CKFN
 net MMC1.S TM
@@ -76,16 +76,16 @@ net MMT.G VB
 net MMT.S VSS
 
 # slave latch (2x): transparent while CK is high
-device RLS1 rppd w=13u l=2.68u at 345 35
-device RLS2 rppd w=13u l=2.68u at 385 35
+device RLS1 rppd w=3.5u l=2.94u at 180 34
+device RLS2 rppd w=3.5u l=2.94u at 195 34
 net RLS1.A Q
 net RLS1.B VDD
 net RLS2.A QN
 net RLS2.B VDD
-device QSD1 npn13G2 Nx=2 le=0.9u we=0.07u at 330 23
-device QSD2 npn13G2 Nx=2 le=0.9u we=0.07u at 352 23
-device QSH1 npn13G2 Nx=2 le=0.9u we=0.07u at 374 23
-device QSH2 npn13G2 Nx=2 le=0.9u we=0.07u at 396 23
+device QSD1 npn13G2 Nx=1 le=0.9u we=0.07u at 120 23
+device QSD2 npn13G2 Nx=1 le=0.9u we=0.07u at 135 23
+device QSH1 npn13G2 Nx=1 le=0.9u we=0.07u at 150 23
+device QSH2 npn13G2 Nx=1 le=0.9u we=0.07u at 165 23
 net QSD1.C QN
 net QSD1.B M
 net QSD1.E ESD
@@ -102,9 +102,9 @@ net QSH2.C Q
 net QSH2.B QN
 net QSH2.E ESH
 net QSH2.SUB VSS
-device MSC1 nmos model=sg13_lv_nmos w=92u l=0.13u ng=92 at 212 4
-device MST  nmos model=sg13_lv_nmos w=123.36u l=0.5u ng=32 at 330 4
-device MSC2 nmos model=sg13_lv_nmos w=92u l=0.13u ng=92 at 403 4
+device MSC1 nmos model=sg13_lv_nmos w=20.68u l=0.13u ng=22 at 107 4
+device MST  nmos model=sg13_lv_nmos w=28u l=0.5u ng=14 at 137 4
+device MSC2 nmos model=sg13_lv_nmos w=20.68u l=0.13u ng=22 at 170 4
 net MSC1.D ESD
 net MSC1.G CKF
 net MSC1.S TS
