@@ -1,25 +1,25 @@
 # rg_mux2_1: BiCMOS CML half-rate 2:1 MUX (paper Fig. 5(b)): one latch and one selector; circuit and sizes in
 # rg_mux2_1.cdl. Placement as rg_dff_1: shared clock followers at the ends, the latch (1x) on the left, the
-# selector (2x, the circuit of rg_sel2_1) on the right; nMOS row, HBT row in ptap rings, load resistors.
+# selector (2x, the circuit of rg_sel2_1) on the right (sizing v2; followers Nx=2: see the CDL); nMOS row, HBT row in ptap rings, load resistors.
 cell rg_mux2_1
-width 490
+width 195
 
-pin A   input  Metal2 104 30
-pin AN  input  Metal2 106 30
-pin B   input  Metal2 380 30
-pin BN  input  Metal2 382 30
-pin CK  input  Metal2 14 30
-pin CKN input  Metal2 545 30
-pin Z   output Metal2 430 36
-pin ZN  output Metal2 432 36
+pin A   input  Metal2 49 30
+pin AN  input  Metal2 51 30
+pin B   input  Metal2 147 30
+pin BN  input  Metal2 149 30
+pin CK  input  Metal2 26 30
+pin CKN input  Metal2 194 30
+pin Z   output Metal2 188 30
+pin ZN  output Metal2 190 30
 pin VB  bias
 pin VDD power
 pin VSS ground
 internal CKF CKFN L LN ELD ELH TL ESA ESB TS
 
 # shared clock emitter followers (Nx=2) over their current sources
-device QF1 npn13G2 Nx=2 le=0.9u we=0.07u at 9 23
-device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 540 23
+device QF1 npn13G2 Nx=2 le=0.9u we=0.07u at 11 23
+device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 205 23
 net QF1.C VDD
 net QF1.B CK
 net QF1.E CKF
@@ -28,8 +28,8 @@ net QF2.C VDD
 net QF2.B CKN
 net QF2.E CKFN
 net QF2.SUB VSS
-device MF1 nmos model=sg13_lv_nmos w=61.68u l=0.5u ng=16 at 8 4
-device MF2 nmos model=sg13_lv_nmos w=61.68u l=0.5u ng=16 at 521 4
+device MF1 nmos model=sg13_lv_nmos w=24u l=0.5u ng=12 at 10 4
+device MF2 nmos model=sg13_lv_nmos w=24u l=0.5u ng=12 at 194 4
 net MF1.D CKF
 net MF1.G VB
 net MF1.S VSS
@@ -38,16 +38,16 @@ net MF2.G VB
 net MF2.S VSS
 
 # latch on A (1x, swing 0.45 V): transparent while CK is low
-device RLL1 rppd w=6.5u l=2.68u at 110 35
-device RLL2 rppd w=6.5u l=2.68u at 140 35
+device RLL1 rppd w=2u l=2.94u at 170 34
+device RLL2 rppd w=2u l=2.94u at 180 34
 net RLL1.A L
 net RLL1.B VDD
 net RLL2.A LN
 net RLL2.B VDD
-device QLD1 npn13G2 Nx=1 le=0.9u we=0.07u at 100 23
-device QLD2 npn13G2 Nx=1 le=0.9u we=0.07u at 115 23
-device QLH1 npn13G2 Nx=1 le=0.9u we=0.07u at 130 23
-device QLH2 npn13G2 Nx=1 le=0.9u we=0.07u at 145 23
+device QLD1 npn13G2 Nx=1 le=0.9u we=0.07u at 45 23
+device QLD2 npn13G2 Nx=1 le=0.9u we=0.07u at 60 23
+device QLH1 npn13G2 Nx=1 le=0.9u we=0.07u at 75 23
+device QLH2 npn13G2 Nx=1 le=0.9u we=0.07u at 90 23
 net QLD1.C LN
 net QLD1.B A
 net QLD1.E ELD
@@ -64,9 +64,9 @@ net QLH2.C L
 net QLH2.B LN
 net QLH2.E ELH
 net QLH2.SUB VSS
-device MLC1 nmos model=sg13_lv_nmos w=46u l=0.13u ng=46 at 48 4
-device MLT  nmos model=sg13_lv_nmos w=61.68u l=0.5u ng=16 at 110 4
-device MLC2 nmos model=sg13_lv_nmos w=46u l=0.13u ng=46 at 150 4
+device MLC1 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 38 4
+device MLT  nmos model=sg13_lv_nmos w=16u l=0.5u ng=8 at 57 4
+device MLC2 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 79 4
 net MLC1.D ELD
 net MLC1.G CKFN
 net MLC1.S TL
@@ -78,16 +78,16 @@ net MLT.G VB
 net MLT.S VSS
 
 # selector (2x): latched A while CK is high, B while CK is low
-device RLS1 rppd w=13u l=1.695u at 345 35
-device RLS2 rppd w=13u l=1.695u at 385 35
+device RLS1 rppd w=3.5u l=1.87u at 120 35
+device RLS2 rppd w=3.5u l=1.87u at 150 35
 net RLS1.A Z
 net RLS1.B VDD
 net RLS2.A ZN
 net RLS2.B VDD
-device QSA1 npn13G2 Nx=2 le=0.9u we=0.07u at 330 23
-device QSA2 npn13G2 Nx=2 le=0.9u we=0.07u at 352 23
-device QSB1 npn13G2 Nx=2 le=0.9u we=0.07u at 374 23
-device QSB2 npn13G2 Nx=2 le=0.9u we=0.07u at 396 23
+device QSA1 npn13G2 Nx=1 le=0.9u we=0.07u at 110 23
+device QSA2 npn13G2 Nx=1 le=0.9u we=0.07u at 125 23
+device QSB1 npn13G2 Nx=1 le=0.9u we=0.07u at 140 23
+device QSB2 npn13G2 Nx=1 le=0.9u we=0.07u at 155 23
 net QSA1.C ZN
 net QSA1.B L
 net QSA1.E ESA
@@ -104,9 +104,9 @@ net QSB2.C Z
 net QSB2.B BN
 net QSB2.E ESB
 net QSB2.SUB VSS
-device MSS1 nmos model=sg13_lv_nmos w=92u l=0.13u ng=92 at 212 4
-device MST  nmos model=sg13_lv_nmos w=123.36u l=0.5u ng=32 at 330 4
-device MSS2 nmos model=sg13_lv_nmos w=92u l=0.13u ng=92 at 403 4
+device MSS1 nmos model=sg13_lv_nmos w=20.68u l=0.13u ng=22 at 98 4
+device MST  nmos model=sg13_lv_nmos w=28u l=0.5u ng=14 at 129 4
+device MSS2 nmos model=sg13_lv_nmos w=20.68u l=0.13u ng=22 at 163 4
 net MSS1.D ESA
 net MSS1.G CKF
 net MSS1.S TS
