@@ -20,3 +20,10 @@ cdl-bench-damage: $(BUILD)/sizing/sizes.csv
 	  grep -qE '^FAIL.*(differ|swing)' $(CDL_BENCH_OUT)/$(CELL)-damage-$$d.log \
 	    || { echo "cdl-bench-damage $(CELL): $$d failed only for another reason"; exit 1; }; \
 	done; echo "cdl-bench-damage $(CELL): every damage caught"
+
+# Divide-by-2 sweep of a flip-flop's hand CDL (schematic, no wiring parasitics: an upper bound of the extracted
+# toggle rate), typ and slow.   make cdl-toggle CELL=rg_dff_1
+.PHONY: cdl-toggle
+cdl-toggle: $(BUILD)/sizing/sizes.csv
+	python3 bench/cdl/cdl_bench.py $(CDL_BENCH_BIAS) --cell $(CELL) --out $(CDL_BENCH_OUT)/$(CELL) --toggle \
+	  --corners typ slow --jobs 2

@@ -54,6 +54,10 @@ STEP = 0.5e-12
 SEED = 11
 X_FRACTION = 0.25  # |differential sample| below this fraction of the stated swing is 'x'
 TYP_SWING_FRACTION = 0.90
+TOGGLE_PERIODS = 16  # divide-by-2 run: clock periods simulated; the last TOGGLE_JUDGED are judged
+TOGGLE_JUDGED = 8
+TOGGLE_GRID_GHZ = [10, 20, 30, 40, 50, 60, 70, 80, 100, 120, 150]
+TOGGLE_SWING_FRACTION = 0.90
 
 
 # ------------------------------------------------------------------ inputs
@@ -183,7 +187,8 @@ def source_wave(evs, hi, lo):
     return pts
 
 
-def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage, bias_cdl=None, bias_vb=None):
+def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage, bias_cdl=None, bias_vb=None,
+          toggle=None):
     mos, hbt, rlib, temp, fac = CORNERS[corner]
     vdd = budget["vdd"] * fac
     rx = sizes[("rg_latcht_1", "latch")]  # the 1x HBT input of the load
@@ -212,6 +217,12 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
     for p, q in pairs.items():
         if p not in named or q not in named:
             sys.exit(f"cdl_bench: pin {p}/{q} of the description is not a pin of the CDL")
+    if toggle:  # divide-by-2: the data input pair fed back from the inverted output pair
+        data = [p for p, d in dirs.items() if d["dir"] == "input" and p != clock]
+        outs = [p for p, d in dirs.items() if d["dir"] == "output"]
+        if desc["kind"] != "dff" or len(data) != 1 or len(outs) != 1:
+            sys.exit("cdl_bench: --toggle needs a dff with one data input pair and one output pair")
+        pinmap[data[0]], pinmap[pairs[data[0]]] = pinmap[pairs[outs[0]]], pinmap[outs[0]]
     dutmap = dict(pinmap)
     if damage == "swap-clock":  # the cell's clock pins exchanged: its latches see the other phase
         c, cn = clock, pairs[clock]
@@ -234,9 +245,16 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
         sys.exit("cdl_bench: no load resistor on an output to damage")
     # inputs
     for p, d in dirs.items():
-        if d["dir"] != "input":
+        if d["dir"] != "input" or (toggle and p != clock):
             continue
         sw = float(d.get("swing_mV", desc["swing_mV"])) / 1e3
+        if toggle:  # trapezoid clock at the toggle frequency, ramps of a quarter period, high first
+            hi, lo, t = vdd, vdd - sw, 1.0 / toggle
+            lines.append(f"vin_{p.lower()} {pinmap[p]} 0 pulse({hi:.4f} {lo:.4f} {t / 4 * 1e12:.3f}p {t / 4 * 1e12:.3f}p "
+                         f"{t / 4 * 1e12:.3f}p {t / 4 * 1e12:.3f}p {t * 1e12:.3f}p)")
+            lines.append(f"vin_{pairs[p].lower()} {pinmap[pairs[p]]} 0 pulse({lo:.4f} {hi:.4f} {t / 4 * 1e12:.3f}p "
+                         f"{t / 4 * 1e12:.3f}p {t / 4 * 1e12:.3f}p {t / 4 * 1e12:.3f}p {t * 1e12:.3f}p)")
+            continue
         shift = levels[("hbt_vbe_balanced", "typ")] if d.get("level") == "follower" else 0.0
         hi, lo = vdd - shift, vdd - shift - sw
         evs = ck if p == clock else events[p]
@@ -259,9 +277,12 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
     for h in hbts:
         vecs += [f"v({h['c']})" if h['c'] != "0" else "0", f"v({h['e']})" if h['e'] != "0" else "0",
                  f"i({h['isrc']})"]
-    t_end = N_PERIODS * PERIOD
+    t_end, step = N_PERIODS * PERIOD, STEP
+    if toggle:
+        vecs = [f"v({pinmap[p]})" for p in outputs] + [f"v({pinmap[pairs[p]]})" for p in outputs]
+        t_end, step = TOGGLE_PERIODS / toggle, min(STEP, 1.0 / toggle / 100)
     lines += [".option method=gear", ".control", "set noaskquit", "set num_threads=1", "set wr_singlescale",
-              f"tran {STEP * 1e12:.3f}p {t_end * 1e12:.1f}p 0 {STEP * 1e12:.3f}p",
+              f"tran {step * 1e12:.4f}p {t_end * 1e12:.2f}p 0 {step * 1e12:.4f}p",
               "wrdata out.dat " + " ".join(vecs), ".endc", ".end"]
     info = {"vdd": vdd, "outputs": outputs, "pairs": pairs, "pinmap": pinmap, "hbts": hbts, "samples": samples,
             "clock": clock, "ck": ck, "events": events, "vecs": vecs, "damaged_load": damaged_load}
@@ -455,6 +476,73 @@ def evaluate(cell, desc, corner, info, rows, budget, levels, vbits):
     return msgs, res
 
 
+def toggle_ok(rows, freq, stated):
+    """A divide-by-2 passes when, over the last TOGGLE_JUDGED clock periods, Q - QN changes sign once per clock
+    period and every half cycle of the output reaches TOGGLE_SWING_FRACTION of the stated swing."""
+    t_per = 1.0 / freq
+    t0 = (TOGGLE_PERIODS - TOGGLE_JUDGED) * t_per
+    pts = [(r[0], r[1] - r[2]) for r in rows if r[0] >= t0]
+    if len(pts) < 10:
+        return False, "no data"
+    flips, peaks, cur, peak = 0, [], pts[0][1] > 0, 0.0
+    for t, v in pts:
+        if (v > 0) != cur:
+            flips += 1
+            peaks.append(peak)
+            cur, peak = v > 0, 0.0
+        peak = max(peak, abs(v))
+    inner = peaks[1:]  # the first half cycle is cut by the window
+    low = min(inner) if inner else 0.0
+    ok = abs(flips - TOGGLE_JUDGED) <= 1 and inner and low >= TOGGLE_SWING_FRACTION * stated
+    return bool(ok), f"{flips} output transitions in {TOGGLE_JUDGED} clock periods, smallest half-cycle peak {low * 1e3:.0f} mV"
+
+
+def toggle_sweep(a, desc, pins, devs, sizes, budget, levels, bias_cdl, bias_vb):
+    """Highest passing clock rate of the divide-by-2 per corner: the grid upwards until a rate fails, then
+    bisection to 1 GHz. Schematic only (no wiring parasitics): an upper bound for the extracted figure."""
+    stated = float(desc["swing_mV"]) / 1e3
+    result = {}
+
+    def run(corner, ghz):
+        deck, _ = build(a.cell, desc, pins, devs, corner, sizes, budget, levels, a.fanout, None, bias_cdl, bias_vb,
+                        toggle=ghz * 1e9)
+        d = os.path.join(a.out, f"toggle_{corner}_{ghz}")
+        if run_deck((d, deck, a.spiceinit)) != 0 or not os.path.exists(os.path.join(d, "out.dat")):
+            return False, "ngspice failed"
+        return toggle_ok(load_dat(os.path.join(d, "out.dat")), ghz * 1e9, stated)
+
+    def sweep(corner):
+        last_ok, first_bad, notes = None, None, {}
+        for g in TOGGLE_GRID_GHZ:
+            ok, note = run(corner, g)
+            notes[g] = note
+            if ok:
+                last_ok = g
+            else:
+                first_bad = g
+                break
+        if last_ok is None:
+            return corner, None, first_bad, notes
+        if first_bad is None:
+            return corner, last_ok, None, notes
+        lo, hi = last_ok, first_bad
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            ok, note = run(corner, mid)
+            notes[mid] = note
+            lo, hi = (mid, hi) if ok else (lo, mid)
+        return corner, lo, hi, notes
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        for corner, best, bad, notes in ex.map(sweep, a.corners):
+            result[corner] = {"highest_pass_ghz": best, "first_fail_ghz": bad}
+            print(f"{a.cell} {corner} FO{a.fanout} divide-by-2 (schematic): highest passing clock "
+                  f"{best if best is not None else '-'} GHz, first failing {bad if bad is not None else '-'} GHz"
+                  + (f" ({notes[bad]})" if bad in notes else ""))
+    json.dump(result, open(os.path.join(a.out, f"toggle_fo{a.fanout}.json"), "w"), indent=1)
+    return 0 if all(r["highest_pass_ghz"] for r in result.values()) else 3
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--cell", required=True)
@@ -470,6 +558,7 @@ def main():
     ap.add_argument("--model", default=None, help="Verilog model (default cells/<c>/<c>.v)")
     ap.add_argument("--bias-cdl", default=None, help="hand CDL of rg_bias_1 (VB source); else today's mirror")
     ap.add_argument("--damage", choices=["swap-clock", "halve-load"], default=None)
+    ap.add_argument("--toggle", action="store_true", help="dff: divide-by-2 sweep, highest passing clock rate")
     a = ap.parse_args()
     cdir = os.path.join(a.cells_dir, a.cell)
     desc = read_desc(os.path.join(cdir, a.cell + ".desc"))
@@ -487,6 +576,8 @@ def main():
         sys.exit(f"cdl_bench: {a.bias_cdl}: pins {bias_cdl[0]}, expected VB VDD VSS")
     os.makedirs(a.out, exist_ok=True)
     bias_vb = bias_levels(bias_cdl, a.corners, budget, a.out, a.spiceinit) if bias_cdl else None
+    if a.toggle:
+        return toggle_sweep(a, desc, pins, devs, sizes, budget, levels, bias_cdl, bias_vb)
     tasks, infos = [], {}
     for c in a.corners:
         deck, info = build(a.cell, desc, pins, devs, c, sizes, budget, levels, a.fanout, a.damage, bias_cdl, bias_vb)

@@ -19,3 +19,11 @@ Results: `build/cdlbench/x/result.json`, decks and `out.dat` per corner.
 
 `make cdl-bench-damage CELL=x`: the cell's clock pins swapped (sequential cells) must fail the bit comparison,
 one output load resistor halved must fail the swing check; either damage passing is an error.
+
+`make cdl-toggle CELL=x` (flip-flops): the CDL as a divide-by-2 (D/DN fed from QN/Q), a trapezoid clock
+(quarter-period ramps), clock grid 10, 20, ... 150 GHz upwards until a rate fails, then bisection to 1 GHz; a
+rate passes when over the last 8 of 16 clock periods Q - QN changes sign once per clock period and every output
+half cycle reaches 90 % of the stated swing. Schematic only: wiring parasitics are missing, so this is an upper
+bound of the extracted figure (the characterizer's). Measured on sizing v2 (`make cdl-toggle`, FO1):
+rg_dff_1 typ 48 GHz, slow 43 GHz; rg_dff_2 typ 67 GHz (limited by the swing criterion: the slave's 442 mV typ
+swing leaves 404 mV half-cycle peaks against 405 mV needed).
