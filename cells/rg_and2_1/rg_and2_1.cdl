@@ -1,0 +1,30 @@
+* rg_and2_1: BiCMOS CML 2-input AND with a level-shifting emitter follower on the lower input (B).
+* Written by hand from the circuit (reference paper, section on selector, XOR and AND gates); never derived from the layout.
+* Z = A and B. Upper level: one HBT pair on A/AN (CML level) on E1, and the cascode QC (base at VDD) on E2;
+* lower level: the nMOS pair on BF/BFN, B/BN shifted down one Vbe by the cell's own emitter followers QF1/QF2.
+* B high: the current flows through E1 and Z = A; B low: through E2 and QC into Z, so Z is low.
+* QC holds E2 at the level of E1 (both nMOS drains one Vbe below VDD), so the lower pair is symmetric and no
+* nMOS drain sees the output node (the nMOS keeps the Vds of the other cells).
+* Sizes from docs/sizing.md (rulegrid size, row rg_and2_1): I_tail 3.86 mA, swing 0.30 V, R_L 77.8 ohm,
+* follower 1.93 mA each. B/BN must swing the MOS swing (0.45 V) to steer the lower pair fully.
+* Pins: A AN B BN (CML level), Z ZN (CML level), VB, VDD, VSS.
+.SUBCKT rg_and2_1 A AN B BN Z ZN VB VDD VSS
+* load resistors (VDD to the outputs)
+RL1 VDD Z VSS rppd w=6.5u l=1.695u m=1
+RL2 VDD ZN VSS rppd w=6.5u l=1.695u m=1
+* upper pair on E1 (B high): A high pulls ZN low
+QA1 ZN A E1 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
+QA2 Z AN E1 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
+* cascode on E2 (B low): pulls Z low
+QC Z VDD E2 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
+* lower nMOS pair on the shifted B
+MB1 E1 BF T VSS sg13_lv_nmos W=46u L=0.13u ng=46 m=1
+MB2 E2 BFN T VSS sg13_lv_nmos W=46u L=0.13u ng=46 m=1
+* tail current source
+MT T VB VSS VSS sg13_lv_nmos W=61.68u L=0.5u ng=16 m=1
+* input emitter followers on B/BN and their current sources
+QF1 VDD B BF VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
+QF2 VDD BN BFN VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
+MF1 BF VB VSS VSS sg13_lv_nmos W=30.84u L=0.5u ng=8 m=1
+MF2 BFN VB VSS VSS sg13_lv_nmos W=30.84u L=0.5u ng=8 m=1
+.ENDS rg_and2_1

@@ -10,6 +10,7 @@ current-budget bench (`bench/budget/`), the characterizer and the damage tests.
 | `kind` | `latch`, `dff`, `comb`, `buffer`, `bias`, `term` |
 | `clock` | sequential cells: the clock pin (its pair from `pins`) |
 | `pins` | every CDL pin: `dir` (`input`, `output`, `bias`, `power`, `ground`); signal pins name their differential `pair` and `level`: `hbt` (high = VDD, low = VDD - swing) or `follower` (one emitter-follower shift below the hbt level) |
+| `pins.<pin>.swing` | `mos` on an input that switches an nMOS pair (through the cell's own followers or at the follower level): it must be driven with the MOS swing (budget `swing_mos`); default `hbt` (`swing_hbt`). Read by bench/logic/sanity.py |
 | `swing_mV` | stated single-ended swing at typ |
 | `fanout` | fanouts characterized |
 | `benches` | which benches apply: `logic`, `toggle`, `dc` |
