@@ -167,7 +167,9 @@ void place_npn(Context& c) {
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box collector = *std::max_element(straps.begin(), straps.end(), by_bottom);
   const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
-  c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
+  const bool collector_on_rail = c.is_rail(c.net_of("C"));
+  if (collector_on_rail && !c.rail_is_top(c.net_of("C"))) c.fail("a collector tied to the ground rail is not supported");
+  if (!collector_on_rail) c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
   c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false);
 
   // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
@@ -209,6 +211,28 @@ void place_npn(Context& c) {
       c.add(ring_net, L::Cont, horizontal ? box_around(p, at, t.cont_size / 2, t.cont_size / 2) : box_around(at, p, t.cont_size / 2, t.cont_size / 2));
     }
   };
+  // A collector on the upper rail (emitter follower): Via1 cuts along the collector strap, a Metal2 plate of the
+  // strap's width up over the ring, Via1 cuts down to a Metal1 strap of the same width up to the rail (Metal1
+  // crosses under the VB track, as the resistors' ties do). Nothing of it is left to the router.
+  if (collector_on_rail) {
+    const auto& v1 = t.via[0];
+    const Coord half_cut = v1.size / 2;
+    const Coord pitch1 = v1.size + v1.min_space;
+    const Coord span = collector.width() - 2 * v1.endcap;
+    const int cuts = static_cast<int>((span - v1.size) / pitch1) + 1;
+    if (cuts < 1) c.fail("collector strap too narrow for a Via1");
+    const Coord x_first = snap(collector.x0 + (collector.width() - (cuts - 1) * pitch1) / 2);
+    const Coord y_low = centre(collector.y0, collector.y1);
+    const Coord m1_bottom = snap(outer.y1 + t.metal[0].wide_space + t.grid);
+    const Coord y_high = m1_bottom + half_cut + v1.endcap;
+    const std::string net = c.net_of("C");
+    for (int i = 0; i < cuts; ++i) {
+      c.add(net, L::Via1, box_around(x_first + i * pitch1, y_low, half_cut, half_cut));
+      c.add(net, L::Via1, box_around(x_first + i * pitch1, y_high, half_cut, half_cut));
+    }
+    c.add(net, L::Metal2, Box{collector.x0, y_low - half_cut - v1.endcap, collector.x1, y_high + half_cut + v1.endcap});
+    c.tie_to_rail(net, collector.x0, collector.x1, m1_bottom, m1_bottom);
+  }
   contact_row(xl, xr, true, yb);
   contact_row(xl, xr, true, yt);
   contact_row(yb + pitch, yt - pitch, false, xl);

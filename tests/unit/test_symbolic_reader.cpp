@@ -53,6 +53,37 @@ int main() {
   expect_error("outside.sym", 4, "outside the cell");
   expect_error("bad_pin_layer.sym", 3, "not a pin layer");
   expect_error("overlap.sym", 6, "overlaps device 'R1'", true);
+  expect_error("collector_on_vss.sym", 6, "collector tied to the ground rail", true);
+
+  // An emitter follower: the collector on the VDD rail is drawn by the placement (Via1 up on the strap, Metal2
+  // over the ring, Via1 down, Metal1 to the rail), so only B and E are left to the router.
+  try {
+    SymbolicCell cell = read_symbolic_cell(cases + "follower.sym");
+    Placement p = place_cell(cell, read_footprints(cases + "footprints.txt"));
+    int vdd_via1 = 0, vdd_m2 = 0;
+    bool reaches_rail = false;
+    for (const auto& a : p.accesses)
+      if (a.net == "VDD") {
+        std::cerr << "follower.sym: the collector on VDD was left to the router\n";
+        ++failures;
+      }
+    for (const auto& s : p.shapes) {
+      if (s.net != "VDD") continue;
+      if (s.shape.layer == tech::layer::Via1) ++vdd_via1;
+      if (s.shape.layer == tech::layer::Metal2) ++vdd_m2;
+      if (s.shape.layer == tech::layer::Metal1 && s.shape.box.x1 - s.shape.box.x0 < p.width &&
+          s.shape.box.y1 >= p.height - tech::cml_template().rail_width / 2)
+        reaches_rail = true;
+    }
+    if (vdd_via1 < 2 || vdd_via1 % 2 != 0 || vdd_m2 != 1 || !reaches_rail) {
+      std::cerr << "follower.sym: collector tie wrong (" << vdd_via1 << " Via1, " << vdd_m2 << " Metal2, rail "
+                << (reaches_rail ? "reached" : "not reached") << ")\n";
+      ++failures;
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "follower.sym: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
 
   // The command line: non-zero exit and the file:line message on standard error.
   const std::string tool = std::string(RULEGRID_BINARY_DIR) + "/rulegrid";

@@ -14,7 +14,9 @@ net <device>.<terminal> <net>                 # a net stub on a device terminal
 ```
 
 Kinds and terminals: `nmos` (needs `model=sg13_lv_nmos`; D, G, S; even `ng`), `npn13G2` (C, B, E, SUB = the
-contacted guard ring, which must be tied to the ground rail), `rppd` / `rsil` (A = lower contact, B = upper),
+contacted guard ring, which must be tied to the ground rail; C may be tied to the VDD rail, an emitter follower: the
+placement draws Via1 cuts along the collector strap, a Metal2 plate over the ring, Via1 cuts down and a Metal1 strap
+of the strap's width up to the rail, so the column above the HBT must stay free of devices up to the rail), `rppd` / `rsil` (A = lower contact, B = upper),
 `ptap` (SUB; a substrate tie rulegrid draws itself from the technology table, `w=`/`l=` default 0.78u, tied to
 the ground rail). Every cell carries the VB track: a cell that declares no `bias` pin gets `pin VB bias` implicitly
 (a feed-through; its CDL lists VB as a pin).
