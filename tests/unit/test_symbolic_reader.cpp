@@ -85,6 +85,26 @@ int main() {
     ++failures;
   }
 
+  // Two Nx=2 rings 0.25 um apart form one ring row: bridged on Metal1 (top and bottom band) and tied to the
+  // ground rail once.
+  try {
+    SymbolicCell cell = read_symbolic_cell(cases + "rings_nx2.sym");
+    Placement p = place_cell(cell, read_footprints(cases + "footprints.txt"));
+    const Coord half_rail = tech::cml_template().rail_width / 2;
+    int ties = 0;
+    for (const auto& s : p.shapes)
+      if (s.net == "VSS" && s.shape.layer == tech::layer::Metal1 && s.shape.box.y0 < half_rail && s.shape.box.x1 - s.shape.box.x0 < p.width)
+        ++ties;
+    if (p.rings.size() != 2 || p.rings[1].outer.x0 <= p.rings[0].outer.x1 || ties != 1) {
+      std::cerr << "rings_nx2.sym: expected two rings apart and one tie to the ground rail, got " << p.rings.size()
+                << " rings and " << ties << " ties\n";
+      ++failures;
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "rings_nx2.sym: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
+
   // The command line: non-zero exit and the file:line message on standard error.
   const std::string tool = std::string(RULEGRID_BINARY_DIR) + "/rulegrid";
   const std::string log = std::string(RULEGRID_BINARY_DIR) + "/test_symbolic_reader.log";
