@@ -1,10 +1,12 @@
 * rg_and2_1: BiCMOS CML 2-input AND with a level-shifting emitter follower on the lower input (B).
 * Written by hand from the circuit (reference paper, section on selector, XOR and AND gates); never derived from the layout.
-* Z = A and B. Upper level: one HBT pair on A/AN (CML level) on E1, and the cascode QC (base at VDD) on E2;
-* lower level: the nMOS pair on BF/BFN, B/BN shifted down one Vbe by the cell's own emitter followers QF1/QF2.
-* B high: the current flows through E1 and Z = A; B low: through E2 and QC into Z, so Z is low.
-* QC holds E2 at the level of E1 (both nMOS drains one Vbe below VDD), so the lower pair is symmetric and no
-* nMOS drain sees the output node (the nMOS keeps the Vds of the other cells).
+* Z = A and B. Upper level: the HBT pair on A/AN (CML level) on E1, and on E2 a second pair on A/AN whose
+* collectors both go to Z (a cascode whose base is whichever of A/AN is high); lower level: the nMOS pair on
+* BF/BFN, B/BN shifted down one Vbe by the cell's own emitter followers QF1/QF2.
+* B high: the current flows through E1 and Z = A; B low: through E2 into Z whatever A is, so Z is low.
+* The E2 pair holds E2 one Vbe below the high input level, as E1 is held (the lower pair stays symmetric, no nMOS
+* drain sees the output node), and A and AN carry the same load (as in rg_xor2_1, whose circuit this is but for
+* the collector of QA3).
 * Sizes from docs/sizing.md (rulegrid size, row rg_and2_1): I_tail 3.86 mA, swing 0.30 V, R_L 77.8 ohm,
 * follower 1.93 mA each. B/BN must swing the MOS swing (0.45 V) to steer the lower pair fully.
 * Pins: A AN B BN (CML level), Z ZN (CML level), VB, VDD, VSS.
@@ -15,8 +17,9 @@ RL2 VDD ZN VSS rppd w=6.5u l=1.695u m=1
 * upper pair on E1 (B high): A high pulls ZN low
 QA1 ZN A E1 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QA2 Z AN E1 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
-* cascode on E2 (B low): pulls Z low
-QC Z VDD E2 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
+* cascode pair on E2 (B low): pulls Z low
+QA3 Z A E2 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
+QA4 Z AN E2 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 * lower nMOS pair on the shifted B
 MB1 E1 BF T VSS sg13_lv_nmos W=46u L=0.13u ng=46 m=1
 MB2 E2 BFN T VSS sg13_lv_nmos W=46u L=0.13u ng=46 m=1
