@@ -1,9 +1,9 @@
 # rg_term50_1: differential 50-ohm termination to VDD (docs/sizing.md: rppd 20.000/3.620 each),
 # with a substrate tie so the resistors' substrate is VSS.
 cell rg_term50_1
-width 104
-pin P   input Metal2 50 6
-pin N   input Metal2 53 6
+width 91
+pin P   input Metal2 44 6
+pin N   input Metal2 58 6
 pin VDD power
 pin VSS ground
 device RP rppd w=20u l=3.62u at 26 18

@@ -53,55 +53,28 @@ int main() {
   expect_error("outside.sym", 4, "outside the cell");
   expect_error("bad_pin_layer.sym", 3, "not a pin layer");
   expect_error("overlap.sym", 6, "overlaps device 'R1'", true);
-  expect_error("collector_on_vss.sym", 6, "collector tied to the ground rail", true);
+  expect_error("collector_on_vss.sym", 10, "collector can only be tied to the supply rail", true);
 
-  // An emitter follower: the collector on the VDD rail is drawn by the placement (Via1 up on the strap, Metal2
-  // over the ring, Via1 down, Metal1 to the rail), so only B and E are left to the router.
+  // Guard rings in one row with a gap between them form one group tied to VSS once (bridged on Metal1);
+  // an emitter follower's collector (C on VDD) is tied to the VDD rail and is not a routed terminal.
   try {
-    SymbolicCell cell = read_symbolic_cell(cases + "follower.sym");
+    SymbolicCell cell = read_symbolic_cell(cases + "rings_gap.sym");
     Placement p = place_cell(cell, read_footprints(cases + "footprints.txt"));
-    int vdd_via1 = 0, vdd_m2 = 0;
-    bool reaches_rail = false;
-    for (const auto& a : p.accesses)
-      if (a.net == "VDD") {
-        std::cerr << "follower.sym: the collector on VDD was left to the router\n";
-        ++failures;
-      }
+    const Coord vss_top = tech::rail_box(false, p.width).y1, vdd_bottom = tech::rail_box(true, p.width).y0;
+    int vss_ties = 0, vdd_ties = 0, bridges = 0;
     for (const auto& s : p.shapes) {
-      if (s.net != "VDD") continue;
-      if (s.shape.layer == tech::layer::Via1) ++vdd_via1;
-      if (s.shape.layer == tech::layer::Metal2) ++vdd_m2;
-      if (s.shape.layer == tech::layer::Metal1 && s.shape.box.x1 - s.shape.box.x0 < p.width &&
-          s.shape.box.y1 >= p.height - tech::cml_template().rail_width / 2)
-        reaches_rail = true;
+      if (!(s.shape.layer == tech::layer::Metal1) || s.shape.box.width() >= p.width) continue;
+      if (s.net == "VSS" && s.shape.box.y0 < vss_top) ++vss_ties;
+      if (s.net == "VDD" && s.shape.box.y1 > vdd_bottom) ++vdd_ties;
+      if (s.net == "VSS" && s.shape.box.height() < s.shape.box.width() && s.shape.box.width() > 800) ++bridges;
     }
-    if (vdd_via1 < 2 || vdd_via1 % 2 != 0 || vdd_m2 != 1 || !reaches_rail) {
-      std::cerr << "follower.sym: collector tie wrong (" << vdd_via1 << " Via1, " << vdd_m2 << " Metal2, rail "
-                << (reaches_rail ? "reached" : "not reached") << ")\n";
-      ++failures;
-    }
+    if (vss_ties != 1) { std::cerr << "rings_gap.sym: " << vss_ties << " guard-ring ties to VSS, expected 1\n"; ++failures; }
+    if (vdd_ties != 1) { std::cerr << "rings_gap.sym: " << vdd_ties << " collector ties to VDD, expected 1\n"; ++failures; }
+    if (bridges < 4) { std::cerr << "rings_gap.sym: " << bridges << " Metal1 bridges over the gaps, expected 4\n"; ++failures; }
+    for (const auto& a : p.accesses)
+      if (a.device == "QF" && a.terminal == "C") { std::cerr << "rings_gap.sym: the follower's collector is routed\n"; ++failures; }
   } catch (const std::exception& e) {
-    std::cerr << "follower.sym: unexpected error " << e.what() << "\n";
-    ++failures;
-  }
-
-  // Two Nx=2 rings 0.25 um apart form one ring row: bridged on Metal1 (top and bottom band) and tied to the
-  // ground rail once.
-  try {
-    SymbolicCell cell = read_symbolic_cell(cases + "rings_nx2.sym");
-    Placement p = place_cell(cell, read_footprints(cases + "footprints.txt"));
-    const Coord half_rail = tech::cml_template().rail_width / 2;
-    int ties = 0;
-    for (const auto& s : p.shapes)
-      if (s.net == "VSS" && s.shape.layer == tech::layer::Metal1 && s.shape.box.y0 < half_rail && s.shape.box.x1 - s.shape.box.x0 < p.width)
-        ++ties;
-    if (p.rings.size() != 2 || p.rings[1].outer.x0 <= p.rings[0].outer.x1 || ties != 1) {
-      std::cerr << "rings_nx2.sym: expected two rings apart and one tie to the ground rail, got " << p.rings.size()
-                << " rings and " << ties << " ties\n";
-      ++failures;
-    }
-  } catch (const std::exception& e) {
-    std::cerr << "rings_nx2.sym: unexpected error " << e.what() << "\n";
+    std::cerr << "rings_gap.sym: unexpected error " << e.what() << "\n";
     ++failures;
   }
 
