@@ -1,6 +1,7 @@
 # Schematic-level sanity bench of a cell's hand CDL (issue 11 phase A; bench/cdl/cdl_bench.py, README there).
 #   make cdl-bench CELL=x          typ, slow, fast: bits against cells/x/x.v, swing, HBT Vce, HBT current (ICMAX)
-#   make cdl-bench-damage CELL=x   the clock pins swapped / one output load halved: each must fail
+#   make cdl-bench-damage CELL=x   the clock pins swapped (or, without a clock, the first data input's pins) /
+#                                  one output load halved: each must fail
 # Needs build/sizing (make size) for the supply, the bias copy, the limits.
 CDL_BENCH_JOBS ?= 3
 CDL_BENCH_OUT   = $(BUILD)/cdlbench
@@ -12,7 +13,7 @@ cdl-bench: $(BUILD)/sizing/sizes.csv
 	python3 bench/cdl/cdl_bench.py $(CDL_BENCH_BIAS) --cell $(CELL) --out $(CDL_BENCH_OUT)/$(CELL) --jobs $(CDL_BENCH_JOBS)
 
 cdl-bench-damage: $(BUILD)/sizing/sizes.csv
-	@for d in $(if $(shell grep -q '^clock:' cells/$(CELL)/$(CELL).desc && echo y),swap-clock) halve-load; do \
+	@for d in $(if $(shell grep -q '^clock:' cells/$(CELL)/$(CELL).desc && echo y),swap-clock,swap-input) halve-load; do \
 	  if python3 bench/cdl/cdl_bench.py $(CDL_BENCH_BIAS) --cell $(CELL) --out $(CDL_BENCH_OUT)/$(CELL)-damage-$$d --jobs $(CDL_BENCH_JOBS) \
 	       --corners typ --damage $$d > $(CDL_BENCH_OUT)/$(CELL)-damage-$$d.log 2>&1; then \
 	    echo "cdl-bench-damage $(CELL): damage $$d was NOT caught"; exit 1; fi; \

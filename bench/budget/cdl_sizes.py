@@ -16,7 +16,21 @@ LATCHT = [(r"RL[12]$", "latch", {"w": "rl_w_um", "l": "rl_l_um", "_model": "rl_k
           (r"Q[DH][12]$", "latch", {"nx": "nx"}),
           (r"MC[12]$", "latch", {"w": "mos_w_um", "l": "mos_l_um", "ng": "mos_ng"}),
           (r"MT$", "latch", {"w": "tail_w_um", "l": "tail_l_um", "ng": "tail_ng"})]
+# XOR / AND with input followers (rg_xor2_1, rg_and2_1): the follower sources use the tail's L
+GATE2 = [(r"RL[12]$", {"w": "rl_w_um", "l": "rl_l_um", "_model": "rl_kind"}),
+         (r"QA[1-4]$", {"nx": "nx"}),
+         (r"MB[12]$", {"w": "mos_w_um", "l": "mos_l_um", "ng": "mos_ng"}),
+         (r"MT$", {"w": "tail_w_um", "l": "tail_l_um", "ng": "tail_ng"}),
+         (r"QF[12]$", {"nx": "nx_ef"}),
+         (r"MF[12]$", {"w": "efsrc_w_um", "l": "tail_l_um", "ng": "efsrc_ng"})]
+SEL2 = [(r"RL[12]$", {"w": "rl_w_um", "l": "rl_l_um", "_model": "rl_kind"}),
+        (r"Q[AB][12]$", {"nx": "nx"}),
+        (r"MS[12]$", {"w": "mos_w_um", "l": "mos_l_um", "ng": "mos_ng"}),
+        (r"MT$", {"w": "tail_w_um", "l": "tail_l_um", "ng": "tail_ng"})]
 MAP = {
+    "rg_xor2_1": [(d, ("rg_xor2_1", "xor"), p) for d, p in GATE2],
+    "rg_and2_1": [(d, ("rg_and2_1", "and"), p) for d, p in GATE2],
+    "rg_sel2_1": [(d, ("rg_sel2_1", "selector (2x)"), p) for d, p in SEL2],
     "rg_latcht_1": [(d, ("rg_latcht_1", st), p) for d, st, p in LATCHT],
     "rg_latcht_2": [(d, ("rg_latcht_2", st), p) for d, st, p in LATCHT],
     "rg_term50_1": [(r"R[PN]$", ("rg_term50_1", "termination"), {"w": "rl_w_um", "l": "rl_l_um", "_model": "rl_kind"})],

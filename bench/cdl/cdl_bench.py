@@ -25,6 +25,7 @@ mean low level over the samples) >= 90 % of the stated swing at typ and >= the s
 swing (levels.csv hbt_switch_swing) at slow and fast; every HBT's Vce < vce_limit over the whole transient;
 every HBT's collector current, averaged over each half clock period, <= icmax_ma_per_emitter x Nx.
 Damage (--damage): `swap-clock` exchanges the clock pins of the cell under test (a check must fail);
+`swap-input` exchanges the pins of the first data input (the bit check must fail; cells without a clock);
 `halve-load` halves the resistance of the first load resistor on an output (the swing check must fail).
   cdl_bench.py --cell rg_dff_1 --out build/cdlbench/rg_dff_1 [--corners typ slow fast] [--jobs 2]
 """
@@ -186,7 +187,6 @@ def source_wave(evs, hi, lo):
 def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage, bias_cdl=None, bias_vb=None):
     mos, hbt, rlib, temp, fac = CORNERS[corner]
     vdd = budget["vdd"] * fac
-    bias = sizes[("rg_bias_1", "mirror reference")]
     rx = sizes[("rg_latcht_1", "latch")]  # the 1x HBT input of the load
     lines = [f"* cdl bench {cell} at {corner}", f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}",
              f".lib cornerRES.lib {rlib}", f".temp {temp}", f"vsup vddsrc 0 {vdd:.4f}",
@@ -194,6 +194,7 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
     if bias_cdl:  # VB of the rg_bias_1 hand CDL at this corner (its own operating point: VB feeds gates only)
         lines.append(f"vvb vbn 0 {bias_vb[corner]:.5f}")
     else:  # today's mirror (sizes.csv): reference resistor from VDD + diode nMOS
+        bias = sizes[("rg_bias_1", "mirror reference")]
         lines += [f"Xref vdd vbn 0 {bias['extra_kind']} w={bias['extra_w_um']}u l={bias['extra_l_um']}u",
                   f"Xmref vbn vbn 0 0 sg13_lv_nmos w={bias['tail_w_um']}u l={bias['tail_l_um']}u ng={bias['tail_ng']}"]
     clock, ck, events, samples = stimulus(desc)
@@ -215,6 +216,10 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
     dutmap = dict(pinmap)
     if damage == "swap-clock":  # the cell's clock pins exchanged: its latches see the other phase
         c, cn = clock, pairs[clock]
+        dutmap[c], dutmap[cn] = pinmap[cn], pinmap[c]
+    if damage == "swap-input":  # the first data input's pins exchanged at the cell (inverted data)
+        c = next(p for p, d in dirs.items() if d["dir"] == "input" and p != clock)
+        cn = pairs[c]
         dutmap[c], dutmap[cn] = pinmap[cn], pinmap[c]
     netmap_dut = lambda n: dutmap.get(n, "n_" + n.lower())  # noqa: E731
     hbts = []
@@ -469,7 +474,7 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--model", default=None, help="Verilog model (default cells/<c>/<c>.v)")
     ap.add_argument("--bias-cdl", default=None, help="hand CDL of rg_bias_1 (VB source); else today's mirror")
-    ap.add_argument("--damage", choices=["swap-clock", "halve-load"], default=None)
+    ap.add_argument("--damage", choices=["swap-clock", "swap-input", "halve-load"], default=None)
     a = ap.parse_args()
     cdir = os.path.join(a.cells_dir, a.cell)
     desc = read_desc(os.path.join(cdir, a.cell + ".desc"))

@@ -3,13 +3,15 @@
 * Z = A xor B. Upper level: two HBT pairs on A/AN (CML level); lower level: the nMOS pair on BF/BFN, B/BN
 * shifted down one Vbe by the cell's own emitter followers QF1/QF2 (not shared, paper).
 * B high: the current flows through E1 and Z = not A; B low: through E2 and Z = A.
-* Sizes from docs/sizing.md (rulegrid size, row rg_xor2_1): I_tail 3.86 mA, swing 0.30 V, R_L 77.8 ohm,
-* follower 1.93 mA each. B/BN must swing the MOS swing (0.45 V) to steer the lower pair fully.
+* Sizes from docs/sizing.md (rulegrid size v2, row rg_xor2_1, drive _1): I_tail 1.090 mA, swing 0.300 V, R_L 275.2 ohm,
+* HBT current at the fast corner 1.17 mA per emitter (ICMAX 3.5 mA); followers 0.892 mA each (Nx=1, sized for
+* the lower pair's gates); the tail is 8 fingers, each follower source 6 fingers, of rg_bias_1's reference device.
+* B/BN must swing the MOS swing (0.45 V) to steer the lower pair fully.
 * Pins: A AN B BN (CML level), Z ZN (CML level), VB, VDD, VSS.
 .SUBCKT rg_xor2_1 A AN B BN Z ZN VB VDD VSS
 * load resistors (VDD to the outputs)
-RL1 VDD Z VSS rppd w=6.5u l=1.695u m=1
-RL2 VDD ZN VSS rppd w=6.5u l=1.695u m=1
+RL1 VDD Z VSS rppd w=2u l=1.87u m=1
+RL2 VDD ZN VSS rppd w=2u l=1.87u m=1
 * upper pair on E1 (B high): A high pulls Z low
 QA1 Z A E1 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QA2 ZN AN E1 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
@@ -17,13 +19,13 @@ QA2 ZN AN E1 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QA3 ZN A E2 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QA4 Z AN E2 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 * lower nMOS pair on the shifted B
-MB1 E1 BF T VSS sg13_lv_nmos W=46u L=0.13u ng=46 m=1
-MB2 E2 BFN T VSS sg13_lv_nmos W=46u L=0.13u ng=46 m=1
+MB1 E1 BF T VSS sg13_lv_nmos W=11.82u L=0.13u ng=12 m=1
+MB2 E2 BFN T VSS sg13_lv_nmos W=11.82u L=0.13u ng=12 m=1
 * tail current source
-MT T VB VSS VSS sg13_lv_nmos W=61.68u L=0.5u ng=16 m=1
+MT T VB VSS VSS sg13_lv_nmos W=16u L=0.5u ng=8 m=1
 * input emitter followers on B/BN and their current sources
 QF1 VDD B BF VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QF2 VDD BN BFN VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
-MF1 BF VB VSS VSS sg13_lv_nmos W=30.84u L=0.5u ng=8 m=1
-MF2 BFN VB VSS VSS sg13_lv_nmos W=30.84u L=0.5u ng=8 m=1
+MF1 BF VB VSS VSS sg13_lv_nmos W=12u L=0.5u ng=6 m=1
+MF2 BFN VB VSS VSS sg13_lv_nmos W=12u L=0.5u ng=6 m=1
 .ENDS rg_xor2_1

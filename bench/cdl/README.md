@@ -17,5 +17,6 @@ typ and >= the slow HBT switching swing at slow and fast; every HBT Vce < vce_li
 HBT's collector current averaged over each half clock period <= icmax_ma x Nx (the kit's ICMAX per emitter).
 Results: `build/cdlbench/x/result.json`, decks and `out.dat` per corner.
 
-`make cdl-bench-damage CELL=x`: the cell's clock pins swapped (sequential cells) must fail the bit comparison,
+`make cdl-bench-damage CELL=x`: the cell's clock pins swapped (sequential cells; cells without a clock: the first
+data input's pins swapped) must fail the bit comparison,
 one output load resistor halved must fail the swing check; either damage passing is an error.
