@@ -1,36 +1,36 @@
 # rg_sel2_1: BiCMOS CML 2:1 selector, Z = S ? A : B, select on the nMOS pair (reference paper, selector of the
-# 2:1 MUX; circuit in rg_sel2_1.cdl). 2x stage (docs/sizing.md row rg_sel2_1). Rows, bottom up: VSS rail, nMOS
-# row (select pair, tail), HBT row in contacted ptap rings (pairs on A and on B), load resistors, VB track, VDD.
+# 2:1 MUX; circuit and sizes in rg_sel2_1.cdl, sizing v2 2x stage). Rows, bottom up: VSS rail; nMOS row (select
+# pair MS1, tail MT, MS2; the ring row's VSS tie runs down between MS1 and MT); HBT row of four abutting contacted
+# ptap rings (pair on A, pair on B); load resistors; VB track; VDD rail. The nMOS row sets the width.
 cell rg_sel2_1
-width 304
+width 81
 
-pin A   input  Metal2 112 30
-pin AN  input  Metal2 114 30
-pin B   input  Metal2 200 30
-pin BN  input  Metal2 202 30
-pin S   input  Metal2 2 10
-pin SN  input  Metal2 187 10
-pin Z   output Metal2 206 38
-pin ZN  output Metal2 208 38
+pin A   input  Metal2 20 30
+pin AN  input  Metal2 22 30
+pin B   input  Metal2 86 30
+pin BN  input  Metal2 88 30
+pin S   input  Metal2 3 12
+pin SN  input  Metal2 62 12
+pin Z   output Metal2 58 36
+pin ZN  output Metal2 60 36
 pin VB  bias
 pin VDD power
 pin VSS ground
 internal EA EB T
 
-# load resistors: R_L 38.9 ohm, rppd 13/1.695
-device RL1 rppd w=13u l=1.695u at 135 35
-device RL2 rppd w=13u l=1.695u at 170 35
+# load resistors: R_L 157.3 ohm, rppd 3.5/1.87
+device RL1 rppd w=3.5u l=1.87u at 45 35
+device RL2 rppd w=3.5u l=1.87u at 72 35
 net RL1.A Z
 net RL1.B VDD
 net RL2.A ZN
 net RL2.B VDD
 
-# pair on A (EA, selected while S high) and pair on B (EB), Nx=2 each; the Nx=2 rings (8.15 um) sit at a
-# 20-column pitch, 0.25 um apart, and are joined as one row
-device QA1 npn13G2 Nx=2 le=0.9u we=0.07u at 123 23
-device QA2 npn13G2 Nx=2 le=0.9u we=0.07u at 143 23
-device QB1 npn13G2 Nx=2 le=0.9u we=0.07u at 163 23
-device QB2 npn13G2 Nx=2 le=0.9u we=0.07u at 183 23
+# pair on A (EA, selected while S high) and pair on B (EB)
+device QA1 npn13G2 Nx=1 le=0.9u we=0.07u at 36 23
+device QA2 npn13G2 Nx=1 le=0.9u we=0.07u at 51 23
+device QB1 npn13G2 Nx=1 le=0.9u we=0.07u at 66 23
+device QB2 npn13G2 Nx=1 le=0.9u we=0.07u at 81 23
 net QA1.C ZN
 net QA1.B A
 net QA1.E EA
@@ -48,10 +48,10 @@ net QB2.B BN
 net QB2.E EB
 net QB2.SUB VSS
 
-# select pair (92 x 1 um each) and tail (32 x 3.855 um, L 0.5)
-device MS1 nmos model=sg13_lv_nmos w=92u l=0.13u ng=92 at 4 4
-device MT  nmos model=sg13_lv_nmos w=123.36u l=0.5u ng=32 at 120 4
-device MS2 nmos model=sg13_lv_nmos w=92u l=0.13u ng=92 at 190 4
+# select pair (22 x 0.94 um each) and tail (14 x 2 um, L 0.5)
+device MS1 nmos model=sg13_lv_nmos w=20.68u l=0.13u ng=22 at 2 4
+device MT  nmos model=sg13_lv_nmos w=28u l=0.5u ng=14 at 33 4
+device MS2 nmos model=sg13_lv_nmos w=20.68u l=0.13u ng=22 at 65 4
 net MS1.D EA
 net MS1.G S
 net MS1.S T
