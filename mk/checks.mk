@@ -15,6 +15,9 @@ CELL        ?= rg_latcht_1
 CHECK_CELLS ?= $(LAYOUT_CELLS)
 # Damaged copies are made for the cells whose damage kinds are defined (their access points).
 DAMAGE_CELLS ?= rg_latcht_1
+# A cell's own damage targets (its devices and pins): cells/<cell>/damage.mk adds the cell to DAMAGE_CELLS and sets
+# DAMAGE_ARGS_<cell>_<kind> (damage.py --cut/--swap).
+include $(wildcard cells/*/damage.mk)
 KIT_PYTHON  ?= /opt/eda/bin/python
 DRC_MP      ?= 2
 ARRAY_COLS  ?= 3
