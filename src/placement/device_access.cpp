@@ -216,7 +216,7 @@ void place_npn(Context& c) {
   c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer});
 }
 
-// Guard rings whose outlines abut form one row: a Metal1 bridge joins neighbouring bands, and the
+// Guard rings whose outlines abut (or nearly, see same_row) form one row: a Metal1 bridge joins neighbouring bands, and the
 // row is tied to the ground rail at its left end only (the space under the row stays for devices;
 // the ring carries no current).
 void tie_guard_rings(Placement& placement, Context& any) {
@@ -224,8 +224,15 @@ void tie_guard_rings(Placement& placement, Context& any) {
   std::sort(rings.begin(), rings.end(), [](const GuardRing& a, const GuardRing& b) { return a.outer.x0 < b.outer.x0; });
   for (std::size_t i = 0; i < rings.size();) {
     std::size_t j = i;
-    while (j + 1 < rings.size() && rings[j + 1].outer.x0 == rings[j].outer.x1 && rings[j + 1].outer.y0 == rings[j].outer.y0 &&
-           rings[j + 1].net == rings[j].net) {
+    // Rings of one row: same height, same net, abutting or apart by at most guard_ring_bridge_gap (a ring
+    // width that is no whole number of columns, e.g. Nx > 1, cannot abut on the grid); a device cannot sit in
+    // such a gap, so the bridge crosses nothing.
+    auto same_row = [&](const GuardRing& a, const GuardRing& b) {
+      const Coord gap = b.outer.x0 - a.outer.x1;
+      return gap >= 0 && gap <= tech::sg13g2().guard_ring_bridge_gap && b.outer.y0 == a.outer.y0 &&
+             b.outer.y1 == a.outer.y1 && b.net == a.net;
+    };
+    while (j + 1 < rings.size() && same_row(rings[j], rings[j + 1])) {
       const GuardRing &a = rings[j], &b = rings[j + 1];
       placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.bottom - a.half_width, b.left, a.bottom + a.half_width}}});
       placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.top - a.half_width, b.left, a.top + a.half_width}}});

@@ -68,6 +68,7 @@ struct Technology {
   Coord metal1_endcap_cont = 50;     // M1.c1
   Coord psd_encloses_ptap_activ = 30;  // pSD.c1
   Coord guard_ring_metal1_width = 360;  // Metal1 band over the HBT's contacted p+ ring (one Cont row)
+  Coord guard_ring_bridge_gap = 420;    // rings of one row closer than this (one track) are bridged and tied once
 };
 
 // The CML row template (docs/template.md explains each figure).

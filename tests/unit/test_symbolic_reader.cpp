@@ -45,6 +45,31 @@ int main() {
     std::cerr << "good.sym: unexpected error " << e.what() << "\n";
     ++failures;
   }
+  // Rings one column short of abutting (Nx=4 rings are no whole number of columns wide) form one row: bridged,
+  // tied to the ground rail once; three columns apart they are two rows, each tied.
+  auto rail_ties = [](const std::string& file) {
+    SymbolicCell c = read_symbolic_cell(cases + file);
+    Placement p = place_cell(c, read_footprints(cases + "footprints.txt"));
+    int ties = 0;
+    for (const auto& s : p.shapes)
+      if (s.net == "VSS" && s.shape.layer == tech::layer::Metal1 && s.shape.box.y0 < 1000 && s.shape.box.y1 > 2000 &&
+          s.shape.box.width() < p.width)
+        ++ties;
+    return ties;
+  };
+  try {
+    if (rail_ties("rings_row.sym") != 1) {
+      std::cerr << "rings_row.sym: expected one tie of the ring row, got " << rail_ties("rings_row.sym") << "\n";
+      ++failures;
+    }
+    if (rail_ties("rings_apart.sym") != 2) {
+      std::cerr << "rings_apart.sym: expected two ties (two rows), got " << rail_ties("rings_apart.sym") << "\n";
+      ++failures;
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "rings: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
   expect_error("unknown_device.sym", 4, "unknown device 'rpoly'");
   expect_error("unknown_net.sym", 5, "unknown net 'NOWHERE'");
   expect_error("off_grid.sym", 4, "off the routing grid");
