@@ -58,10 +58,13 @@ struct Context {
   void tie_to_rail(const std::string& net, Coord x0, Coord x1, Coord terminal_y0, Coord terminal_y1) {
     const Coord half_rail = tech::cml_template().rail_width / 2;
     const Coord overlap = tech::sg13g2().grid * 2;
-    if (rail_is_top(net))
-      add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, placement.height - half_rail + overlap});
-    else
+    // A terminal whose metal already reaches into the rail needs no strap (and would give an empty box).
+    if (rail_is_top(net)) {
+      if (terminal_y1 - overlap < placement.height - half_rail)
+        add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, placement.height - half_rail + overlap});
+    } else if (terminal_y0 + overlap > half_rail) {
       add(net, L::Metal1, Box{x0, half_rail - overlap, x1, terminal_y0 + overlap});
+    }
   }
   // Via1 on a horizontal Metal1 terminal at (x, y), Metal2 stub to the next grid row up or down.
   void via1_stub(const std::string& terminal, int column, Coord y, bool upwards) {
@@ -213,7 +216,7 @@ void place_npn(Context& c) {
   contact_row(xl, xr, true, yt);
   contact_row(yb + pitch, yt - pitch, false, xl);
   contact_row(yb + pitch, yt - pitch, false, xr);
-  c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer});
+  c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer, translated(c.fp.bbox(L::pSD), c.ox, c.oy)});
 }
 
 // Guard rings whose outlines abut (or nearly, see same_row) form one row: a Metal1 bridge joins neighbouring bands, and the
@@ -226,7 +229,8 @@ void tie_guard_rings(Placement& placement, Context& any) {
     std::size_t j = i;
     // Rings of one row: same height, same net, abutting or apart by at most guard_ring_bridge_gap (a ring
     // width that is no whole number of columns, e.g. Nx > 1, cannot abut on the grid); a device cannot sit in
-    // such a gap, so the bridge crosses nothing.
+    // such a gap, so the bridge crosses nothing; the gap is filled with p+ Activ and pSD (a gap of a few tens of nm
+    // between the rings' Activ or pSD would break Act.b / pSD.b).
     auto same_row = [&](const GuardRing& a, const GuardRing& b) {
       const Coord gap = b.outer.x0 - a.outer.x1;
       return gap >= 0 && gap <= tech::sg13g2().guard_ring_bridge_gap && b.outer.y0 == a.outer.y0 &&
@@ -236,6 +240,10 @@ void tie_guard_rings(Placement& placement, Context& any) {
       const GuardRing &a = rings[j], &b = rings[j + 1];
       placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.bottom - a.half_width, b.left, a.bottom + a.half_width}}});
       placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.top - a.half_width, b.left, a.top + a.half_width}}});
+      if (b.outer.x0 > a.outer.x1) {  // a gap: fill it with the rings' p+ Activ and pSD, so the two rings share one bar
+        placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Activ, Box{a.outer.x1, a.outer.y0, b.outer.x0, a.outer.y1}}});
+        placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::pSD, Box{a.outer.x1, std::min(a.psd.y0, b.psd.y0), b.outer.x0, std::max(a.psd.y1, b.psd.y1)}}});
+      }
       ++j;
     }
     any.tie_to_rail(rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);

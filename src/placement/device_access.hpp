@@ -55,6 +55,7 @@ struct GuardRing {
   std::string device, net;
   Coord left = 0, right = 0, bottom = 0, top = 0, half_width = 0;
   Box outer;  // the ring's Activ outline
+  Box psd;    // the ring's pSD outline
 };
 
 struct Placement {

@@ -55,11 +55,13 @@ int main() {
       if (s.net == "VSS" && s.shape.layer == tech::layer::Metal1 && s.shape.box.y0 < 1000 && s.shape.box.y1 > 2000 &&
           s.shape.box.width() < p.width)
         ++ties;
+    for (const auto& s : p.shapes)  // the gap between the rings of one row is filled with p+ Activ: counted apart
+      if (s.net == "VSS" && s.shape.layer == tech::layer::Activ) ties += 100;
     return ties;
   };
   try {
-    if (rail_ties("rings_row.sym") != 1) {
-      std::cerr << "rings_row.sym: expected one tie of the ring row, got " << rail_ties("rings_row.sym") << "\n";
+    if (rail_ties("rings_row.sym") != 101) {
+      std::cerr << "rings_row.sym: expected one tie and one Activ fill (101), got " << rail_ties("rings_row.sym") << "\n";
       ++failures;
     }
     if (rail_ties("rings_apart.sym") != 2) {
