@@ -13,5 +13,5 @@ RL2 VDD ZN VSS rppd w=20u l=3.62u m=1
 QA ZN A E VSS npn13G2 Nx=6 le=0.9u we=0.07u m=1
 QB Z AN E VSS npn13G2 Nx=6 le=0.9u we=0.07u m=1
 * tail current source
-MT E VB VSS VSS sg13_lv_nmos W=192u L=0.5u ng=48 m=1
+MT E VB VSS VSS sg13_lv_nmos W=192u L=0.5u ng=50 m=1
 .ENDS rg_bufo50_1
