@@ -161,6 +161,34 @@ void place_nmos(Context& c) {
   bar("S", source_net, bar_row, sources);
 }
 
+// Collector tied to the VDD rail (an emitter follower): a row of Via1 along the whole collector strap, a Metal2
+// plate of the strap's width up over the guard ring's top band, a second Via1 row onto a Metal1 plate of the same
+// width that runs up to the rail (under the VB track). Plates and via rows as wide as the strap, so the
+// follower's current is spread over every cut the strap can hold. Nothing else may use those columns above.
+void collector_to_top_rail(Context& c, const Box& strap, Coord ring_band_top) {
+  const auto& t = tech::sg13g2();
+  const auto& v1 = t.via[0];
+  const std::string net = c.net_of("C");
+  if (!c.rail_is_top(net)) c.fail("a collector tied to the ground rail is not supported");
+  const Coord half_cut = v1.size / 2, pad = half_cut + v1.endcap, pitch = v1.size + v1.min_space;
+  auto via_row = [&](Coord y) {
+    const Coord usable = strap.width() - 2 * v1.endcap - v1.size;
+    if (usable < 0) c.fail("collector strap narrower than one Via1 with its end caps");
+    const int count = static_cast<int>(usable / pitch) + 1;
+    const Coord first = snap(strap.x0 + v1.endcap + half_cut + (usable - (count - 1) * pitch) / 2);
+    for (int i = 0; i < count; ++i) c.add(net, L::Via1, box_around(first + i * pitch, y, half_cut, half_cut));
+  };
+  const Coord y_low = centre(strap.y0, strap.y1);
+  const Coord y_high = snap(ring_band_top + t.metal[0].wide_space + pad);
+  const Coord vb_y = tech::row_y(tech::cml_template().bias_track_row), vb_half = tech::cml_template().bias_track_width / 2;
+  if (y_high + pad > vb_y - vb_half - t.metal[1].wide_space) c.fail("no room between the guard ring and the VB track for the collector's rail tie");
+  via_row(y_low);
+  via_row(y_high);
+  c.add(net, L::Metal2, Box{strap.x0, y_low - pad, strap.x1, y_high + pad});
+  c.tie_to_rail(net, strap.x0, strap.x1, y_high - pad, y_high + pad);
+  c.add(net, L::Metal1, Box{strap.x0, y_high - pad, strap.x1, y_high + pad});
+}
+
 void place_npn(Context& c) {
   const auto& t = tech::sg13g2();
   c.ox = tech::column_x(c.device.column);
@@ -170,7 +198,8 @@ void place_npn(Context& c) {
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box collector = *std::max_element(straps.begin(), straps.end(), by_bottom);
   const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
-  c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
+  const bool collector_on_rail = c.is_rail(c.net_of("C"));
+  if (!collector_on_rail) c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
   c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false);
 
   // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
@@ -216,6 +245,7 @@ void place_npn(Context& c) {
   contact_row(xl, xr, true, yt);
   contact_row(yb + pitch, yt - pitch, false, xl);
   contact_row(yb + pitch, yt - pitch, false, xr);
+  if (collector_on_rail) collector_to_top_rail(c, collector, yt + m1_half);
   c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer, translated(c.fp.bbox(L::pSD), c.ox, c.oy)});
 }
 

@@ -72,6 +72,30 @@ int main() {
     std::cerr << "rings: unexpected error " << e.what() << "\n";
     ++failures;
   }
+  // An emitter follower's collector on VDD: two rows of Via1 along the strap (more than one cut each), a Metal2
+  // plate and a Metal1 plate into the VDD rail, and no routed access for the collector.
+  try {
+    SymbolicCell c = read_symbolic_cell(cases + "follower.sym");
+    Placement p = place_cell(c, read_footprints(cases + "footprints.txt"));
+    int vias = 0, m1_to_rail = 0, m2 = 0;
+    for (const auto& s : p.shapes) {
+      if (s.net != "VDD") continue;
+      if (s.shape.layer == tech::layer::Via1) ++vias;
+      if (s.shape.layer == tech::layer::Metal2) ++m2;
+      if (s.shape.layer == tech::layer::Metal1 && s.shape.box.y1 > p.height - 1000 && s.shape.box.width() < p.width) ++m1_to_rail;
+    }
+    bool routed_c = false;
+    for (const auto& a : p.accesses) routed_c |= (a.device == "Q1" && a.terminal == "C");
+    if (vias < 4 || m1_to_rail != 1 || m2 != 1 || routed_c) {
+      std::cerr << "follower.sym: collector tie to VDD: " << vias << " Via1, " << m2 << " Metal2 plate, " << m1_to_rail
+                << " Metal1 tie" << (routed_c ? ", and a routed collector access" : "") << "\n";
+      ++failures;
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "follower.sym: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
+  expect_error("collector_vss.sym", 7, "collector tied to the ground rail", true);
   expect_error("unknown_device.sym", 4, "unknown device 'rpoly'");
   expect_error("unknown_net.sym", 5, "unknown net 'NOWHERE'");
   expect_error("off_grid.sym", 4, "off the routing grid");

@@ -14,7 +14,10 @@ net <device>.<terminal> <net>                 # a net stub on a device terminal
 ```
 
 Kinds and terminals: `nmos` (needs `model=sg13_lv_nmos`; D, G, S; even `ng`), `npn13G2` (C, B, E, SUB = the
-contacted guard ring, which must be tied to the ground rail), `rppd` / `rsil` (A = lower contact, B = upper),
+contacted guard ring, which must be tied to the ground rail; C may be tied to the power rail, an emitter follower:
+rulegrid then draws a Via1 row along the whole collector strap, a Metal2 plate of the strap's width up over the ring's
+top band, a second Via1 row and a Metal1 plate into the VDD rail under the VB track, so nothing else may sit above
+the follower; rings of one row closer than one track are bridged, their gap filled with p+ Activ, and tied once), `rppd` / `rsil` (A = lower contact, B = upper),
 `ptap` (SUB; a substrate tie rulegrid draws itself from the technology table, `w=`/`l=` default 0.78u, tied to
 the ground rail). Every cell carries the VB track: a cell that declares no `bias` pin gets `pin VB bias` implicitly
 (a feed-through; its CDL lists VB as a pin).
