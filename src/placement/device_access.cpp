@@ -55,30 +55,101 @@ struct Context {
     placement.shapes.push_back(NetShape{net, Shape{layer, box}});
   }
   // A Metal1 strap from a terminal shape straight to its rail (VDD above, VSS below).
-  void tie_to_rail(const std::string& net, Coord x0, Coord x1, Coord terminal_y0, Coord terminal_y1) {
-    const Coord half_rail = tech::cml_template().rail_width / 2;
+  void tie_to_rail(const std::string& device_name, const std::string& terminal, const std::string& net, Coord x0, Coord x1,
+                   Coord terminal_y0, Coord terminal_y1) {
     const Coord overlap = tech::sg13g2().grid * 2;
+    const double ma = tech::wire_current_ma(tech::current_limits().metal1, x1 - x0);
+    auto tie = std::find_if(placement.rail_ties.begin(), placement.rail_ties.end(),
+                            [&](const RailTie& r) { return r.device == device_name && r.terminal == terminal; });
+    if (tie == placement.rail_ties.end()) {
+      placement.rail_ties.push_back(RailTie{device_name, terminal, net, 0, ""});
+      tie = placement.rail_ties.end() - 1;
+    }
+    tie->capacity_ma += ma;
+    tie->capacity_of += (tie->capacity_of.empty() ? "Metal1 tie(s) " : " + ") + std::to_string(x1 - x0) + " nm";
     // A terminal whose metal already reaches into the rail needs no strap (and would give an empty box).
     if (rail_is_top(net)) {
-      if (terminal_y1 - overlap < placement.height - half_rail)
-        add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, placement.height - half_rail + overlap});
-    } else if (terminal_y0 + overlap > half_rail) {
-      add(net, L::Metal1, Box{x0, half_rail - overlap, x1, terminal_y0 + overlap});
+      const Coord rail_y0 = tech::rail_box(true, placement.width).y0;
+      if (terminal_y1 - overlap < rail_y0) add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, rail_y0 + overlap});
+    } else {
+      const Coord rail_y1 = tech::rail_box(false, placement.width).y1;
+      if (terminal_y0 + overlap > rail_y1) add(net, L::Metal1, Box{x0, rail_y1 - overlap, x1, terminal_y0 + overlap});
     }
   }
-  // Via1 on a horizontal Metal1 terminal at (x, y), Metal2 stub to the next grid row up or down.
-  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards) {
+  double budget_of(const std::string& net) const {
+    auto found = placement.budget.find(net);
+    return found == placement.budget.end() ? 0.0 : found->second;
+  }
+  // Via1 on a horizontal Metal1 terminal (strap or pad `strap`, cut row at y), Metal2 to the next grid row up
+  // or down. One cut and a one-track stub while the net's budget fits one Via1 cut; above that a row of Via1
+  // cuts along the strap under a Metal2 pad that reaches over a square of k x k grid nodes (k from the budget),
+  // where a wide route lands.
+  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards, const Box& strap) {
     const auto& t = tech::sg13g2();
+    const auto& limits = tech::current_limits();
     const Coord x = tech::column_x(column);
     const Coord half_cut = t.via[0].size / 2;
     const Coord half_w = tech::metal(RoutingLayer::Metal2).wire_width / 2;
     const Coord pad = half_cut + t.via[0].endcap;
     const int row = upwards ? row_at_or_above(y) : row_at_or_below(y);
     const std::string net = net_of(terminal);
-    add(net, L::Via1, box_around(x, y, half_cut, half_cut));
-    add(net, L::Metal2, box_around(x, y, half_w, pad));
-    add(net, L::Metal2, vertical_span(x - half_w, x + half_w, y, tech::row_y(row)));
-    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, row}}, {}, "Via1", x, y};
+    const double need = budget_of(net);
+    if (need <= limits.via1.ma_per_cut) {
+      add(net, L::Via1, box_around(x, y, half_cut, half_cut));
+      add(net, L::Metal2, box_around(x, y, half_w, pad));
+      add(net, L::Metal2, vertical_span(x - half_w, x + half_w, y, tech::row_y(row)));
+      TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, row}}, {}, "Via1", x, y};
+      a.capacity_ma = std::min(limits.via1.ma_per_cut, tech::wire_current_ma(limits.metal2, 2 * half_w));
+      a.capacity_of = "1 Via1 cut and a Metal2 stub " + std::to_string(2 * half_w) + " nm wide";
+      placement.accesses.push_back(a);
+      return;
+    }
+    // The cut row: 0.19 cuts at cut + space pitch, endcaps inside the strap's ends.
+    const Coord cut_pitch = t.via[0].size + t.via[0].min_space;
+    const Coord span = strap.width() - 2 * pad;
+    if (span < 0 || strap.height() < t.via[0].size + 2 * t.via[0].enclosure_below)
+      fail("terminal " + terminal + ": its strap holds no Via1 cut");
+    const int cuts = static_cast<int>(span / cut_pitch) + 1;
+    const Coord first = snap(strap.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
+    std::vector<Coord> xs;
+    for (int i = 0; i < cuts; ++i) xs.push_back(first + i * cut_pitch);
+    current_pad(terminal, net, xs, y, upwards, column);
+  }
+
+  // A row of Via1 cuts at (xs, y) on this net's Metal1, under a Metal2 pad that reaches `upwards` (or down)
+  // over a square of k x k grid nodes centred on `column` (k = tech::wide_route_for(budget)): the access of
+  // a terminal whose current needs more than one cut. Where the square would leave the routing rows it is
+  // cut short (the route then leaves one track wide and the current check names the terminal).
+  void current_pad(const std::string& terminal, const std::string& net, const std::vector<Coord>& xs, Coord y, bool upwards, int column) {
+    const auto& t = tech::sg13g2();
+    const auto& templ = tech::cml_template();
+    const auto& limits = tech::current_limits();
+    const Coord half_cut = t.via[0].size / 2;
+    const Coord pad = half_cut + t.via[0].endcap;
+    const tech::WideRoute wide = tech::wide_route_for(budget_of(net));
+    if (wide.tracks == 0) fail("terminal " + terminal + " of net " + net + ": the budget needs a wire wider than the widest route");
+    const int h = (wide.tracks - 1) / 2;
+    for (Coord x : xs) add(net, L::Via1, box_around(x, y, half_cut, half_cut));
+    // The landing square: rows r0 .. r0 +- 2h beyond the cut row (within the rows Metal2 may use),
+    // columns column - h .. column + h.
+    const int r0 = upwards ? row_at_or_above(y + half_cut + t.via[0].enclosure_below + t.grid)
+                           : row_at_or_below(y - half_cut - t.via[0].enclosure_below - t.grid);
+    const int lowest = row_at_or_above(templ.power_via_band + tech::metal(RoutingLayer::Metal2).wide_space + tech::metal(RoutingLayer::Metal2).wire_width / 2);
+    const int highest = row_at_or_below(templ.height - templ.power_via_band - tech::metal(RoutingLayer::Metal2).wide_space - tech::metal(RoutingLayer::Metal2).wire_width / 2);
+    const int r_far = upwards ? std::min(r0 + 2 * h, highest) : std::max(r0 - 2 * h, lowest);
+    const int centre_row = upwards ? std::min(r0 + h, r_far) : std::max(r0 - h, r_far);
+    const Coord x = tech::column_x(column);
+    const Coord reach = h * t.track_pitch + pad;
+    const Coord px0 = std::min(xs.front() - pad, x - reach), px1 = std::max(xs.back() + pad, x + reach);
+    const Coord near_y = upwards ? y - half_cut - t.via[0].enclosure_below : y + half_cut + t.via[0].enclosure_below;
+    const Coord far_y = upwards ? std::max(tech::row_y(r_far) + pad, y + pad) : std::min(tech::row_y(r_far) - pad, y - pad);
+    const Box m2{px0, std::min(near_y, far_y), px1, std::max(near_y, far_y)};
+    add(net, L::Metal2, m2);
+    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, centre_row}}, {}, "Via1", xs.front(), y};
+    const double cut_ma = static_cast<double>(xs.size()) * limits.via1.ma_per_cut;
+    const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2.width(), m2.height()));
+    a.capacity_ma = std::min(cut_ma, pad_ma);
+    a.capacity_of = std::to_string(xs.size()) + " Via1 cuts under a Metal2 pad " + std::to_string(m2.width()) + " x " + std::to_string(m2.height()) + " nm";
     placement.accesses.push_back(a);
   }
 };
@@ -124,7 +195,8 @@ void place_nmos(Context& c) {
   c.add(gate_net, L::GatPoly, Box{std::min(gx - poly_half, fingers.front().x0), activ_top + t.poly_to_activ, finger_right, gy + poly_half});
   c.add(gate_net, L::Cont, box_around(gx, gy, half_cont, half_cont));
   c.add(gate_net, L::Metal1, box_around(gx, gy, half_w, pad_half_h));
-  c.placement.accesses.push_back(TerminalAccess{c.device.name, "G", gate_net, {GridNode{RoutingLayer::Metal1, gate_column, gate_row}}, {}, "Cont", gx, gy});
+  c.placement.accesses.push_back(TerminalAccess{c.device.name, "G", gate_net, {GridNode{RoutingLayer::Metal1, gate_column, gate_row}}, {}, "Cont", gx, gy,
+                                                tech::current_limits().cont.ma_per_cut, "1 gate contact"});
 
   // A Metal1 bar on `row` joining `selected` strips, reaching out to whole columns; returns its access.
   auto bar = [&](const std::string& terminal, const std::string& net, int row, const std::vector<Box>& selected) {
@@ -135,30 +207,51 @@ void place_nmos(Context& c) {
     x0 = std::min(x0, tech::column_x(first) - half_w);
     x1 = std::max(x1, tech::column_x(last) + half_w);
     c.add(net, L::Metal1, Box{x0, y - half_w, x1, y + half_w});
-    TerminalAccess a{c.device.name, terminal, net, {}, {}, "Metal1", tech::column_x(first), y};
+    TerminalAccess a{c.device.name, terminal, net, {}, {}, "Metal1", tech::column_x(first), y,
+                     tech::wire_current_ma(tech::current_limits().metal1, 2 * half_w),
+                     "a Metal1 bar " + std::to_string(2 * half_w) + " nm wide"};
     for (int col = first; col <= last; ++col) a.nodes.push_back(GridNode{RoutingLayer::Metal1, col, row});
     c.placement.accesses.push_back(a);
   };
   std::vector<Box> sources, drains;
   for (std::size_t k = 0; k < strips.size(); ++k) (k % 2 ? drains : sources).push_back(strips[k]);
 
+  // A terminal whose budget a Metal1 bar cannot carry: each strip ends in a Via1 cut (the strip widened to
+  // enclose it, from the cut's pad on) under a Metal2 pad over all strips (Context::current_pad).
+  const double bar_ma = tech::wire_current_ma(tech::current_limits().metal1, 2 * half_w);
+  auto pads = [&](const std::string& terminal, const std::string& net, int row, const std::vector<Box>& selected, bool upwards) {
+    const Coord y = tech::row_y(row);
+    const auto& v = t.via[0];
+    const Coord half_enc = v.size / 2 + v.enclosure_below, end = v.size / 2 + v.endcap;
+    std::vector<Coord> xs;
+    for (const auto& strip : selected) {
+      const Coord x = centre(strip.x0, strip.x1);
+      xs.push_back(x);
+      c.add(net, L::Metal1, Box{std::min(strip.x0, x - half_enc), y - end, std::max(strip.x1, x + half_enc), y + end});
+    }
+    const int column = column_nearest(centre(xs.front(), xs.back()));
+    c.current_pad(terminal, net, xs, y, upwards, column);
+  };
+
   // Drains: up past the gate row.
   const std::string drain_net = c.net_of("D");
   if (c.is_rail(drain_net)) c.fail("a drain tied to a rail is not supported");
   const int drain_row = gate_row + 1;
   for (const auto& d : drains) c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row)});
-  bar("D", drain_net, drain_row, drains);
+  if (c.budget_of(drain_net) > bar_ma) pads("D", drain_net, drain_row, drains, true);
+  else bar("D", drain_net, drain_row, drains);
 
   // Sources: down, to the rail or to a bar.
   const std::string source_net = c.net_of("S");
   if (c.is_rail(source_net)) {
     if (c.rail_is_top(source_net)) c.fail("source tied to the upper rail is not supported");
-    for (const auto& s : sources) c.tie_to_rail(source_net, s.x0, s.x1, activ_bottom, activ_bottom);
+    for (const auto& s : sources) c.tie_to_rail(c.device.name, "S", source_net, s.x0, s.x1, activ_bottom, activ_bottom);
     return;
   }
   const int bar_row = row_at_or_below(activ_bottom - m1.min_space - half_w);
   for (const auto& s : sources) c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row), s.x1, activ_bottom + t.grid * 2});
-  bar("S", source_net, bar_row, sources);
+  if (c.budget_of(source_net) > bar_ma) pads("S", source_net, bar_row, sources, false);
+  else bar("S", source_net, bar_row, sources);
 }
 
 // Collector tied to the VDD rail (an emitter follower): a row of Via1 along the whole collector strap, a Metal2
@@ -185,8 +278,16 @@ void collector_to_top_rail(Context& c, const Box& strap, Coord ring_band_top) {
   via_row(y_low);
   via_row(y_high);
   c.add(net, L::Metal2, Box{strap.x0, y_low - pad, strap.x1, y_high + pad});
-  c.tie_to_rail(net, strap.x0, strap.x1, y_high - pad, y_high + pad);
+  c.tie_to_rail(c.device.name, "C", net, strap.x0, strap.x1, y_high - pad, y_high + pad);
   c.add(net, L::Metal1, Box{strap.x0, y_high - pad, strap.x1, y_high + pad});
+  // What the tie carries: the weakest of its two via rows and its Metal2 plate (the Metal1 tie is counted above).
+  const auto& limits = tech::current_limits();
+  const int count = static_cast<int>((strap.width() - 2 * v1.endcap - v1.size) / pitch) + 1;
+  for (auto& tie : c.placement.rail_ties)
+    if (tie.device == c.device.name && tie.terminal == "C") {
+      tie.capacity_ma = std::min({tie.capacity_ma, count * limits.via1.ma_per_cut, tech::wire_current_ma(limits.metal2, strap.width())});
+      tie.capacity_of += ", 2 rows of " + std::to_string(count) + " Via1 cuts, a Metal2 plate " + std::to_string(strap.width()) + " nm wide";
+    }
 }
 
 void place_npn(Context& c) {
@@ -199,14 +300,14 @@ void place_npn(Context& c) {
   const Box collector = *std::max_element(straps.begin(), straps.end(), by_bottom);
   const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
   const bool collector_on_rail = c.is_rail(c.net_of("C"));
-  if (!collector_on_rail) c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true);
-  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false);
+  if (!collector_on_rail) c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector);
+  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false, base);
 
   // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
   const Box plate = translated(c.fp.bbox(L::Metal2), c.ox, c.oy);
   const Coord inset = t.via[1].size / 2 + t.via[1].endcap;
   TerminalAccess e{c.device.name, "E", c.net_of("E"), {}, L::Via2, "Via2", 0, 0};
-  for (int col = 0; col < c.cell.width_sites; ++col)
+  for (int col = 0; col < tech::grid_columns(c.cell.width_sites); ++col)
     for (int row = 0; row <= tech::cml_template().height_tracks; ++row) {
       const Coord x = tech::column_x(col), y = tech::row_y(row);
       if (x >= plate.x0 + inset && x <= plate.x1 - inset && y >= plate.y0 + inset && y <= plate.y1 - inset)
@@ -276,7 +377,7 @@ void tie_guard_rings(Placement& placement, Context& any) {
       }
       ++j;
     }
-    any.tie_to_rail(rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
+    any.tie_to_rail(rings[i].device, "SUB", rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
     i = j + 1;
   }
 }
@@ -293,9 +394,9 @@ void place_resistor(Context& c) {
     const std::string net = c.net_of(terminal);
     if (c.is_rail(net)) {
       if (c.rail_is_top(net) != upwards) c.fail(std::string("terminal ") + terminal + " faces away from its rail " + net);
-      c.tie_to_rail(net, pad.x0, pad.x1, pad.y0, pad.y1);
+      c.tie_to_rail(c.device.name, terminal, net, pad.x0, pad.x1, pad.y0, pad.y1);
     } else {
-      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards);
+      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad);
     }
   }
 }
@@ -335,7 +436,7 @@ Footprint place_ptap(Context& c) {
     for (int j = 0; j < ny; ++j) c.add(net, L::Cont, box_around(x0 + i * pitch, y0 + j * pitch, h, h));
   const Box cover{x0 - h, y0 - h - t.metal1_endcap_cont, x0 + (nx - 1) * pitch + h, y0 + (ny - 1) * pitch + h + t.metal1_endcap_cont};
   c.add(net, L::Metal1, cover);
-  c.tie_to_rail(net, cover.x0, cover.x1, cover.y0, cover.y1);
+  c.tie_to_rail(c.device.name, "SUB", net, cover.x0, cover.x1, cover.y0, cover.y1);
   Footprint outline;
   outline.key = footprint_key(c.device);
   outline.shapes.push_back(Shape{L::Activ, Box{0, 0, w, l}});
@@ -344,9 +445,11 @@ Footprint place_ptap(Context& c) {
 
 }  // namespace
 
-Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints) {
+Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
+                     const std::map<std::string, double>& budget) {
   const auto& templ = tech::cml_template();
   Placement placement;
+  placement.budget = budget;
   const Footprint no_footprint;
   placement.width = cell.width_sites * templ.site_width;
   placement.height = templ.height;
@@ -393,19 +496,17 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
         throw InputError(cell.file, b.device->line, "device '" + b.device->name + "' overlaps device '" + a.device->name + "' (line " + std::to_string(a.device->line) + ")");
     }
   // Rails on Metal1 centred on the cell edges, and the bias track on its own Metal2 row.
-  const Coord half_rail = templ.rail_width / 2;
   for (const auto& pin : cell.pins) {
     if (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) {
-      const Coord y = pin.kind == PinKind::Power ? placement.height : 0;
-      placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal1, Box{0, y - half_rail, placement.width, y + half_rail}}});
-      const Coord label_y = pin.kind == PinKind::Power ? y - half_rail / 2 : y + half_rail / 2;
-      placement.labels.push_back(Label{tech::layer::Metal1Pin, placement.width / 2, label_y, pin.name});
+      const Box rail = tech::rail_box(pin.kind == PinKind::Power, placement.width);
+      placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal1, rail}});
+      placement.labels.push_back(Label{tech::layer::Metal1Pin, placement.width / 2, (rail.y0 + rail.y1) / 2, pin.name});
     } else if (pin.kind == PinKind::Bias) {
       const Coord y = tech::row_y(templ.bias_track_row), hw = templ.bias_track_width / 2;
       placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal2, Box{0, y - hw, placement.width, y + hw}}});
       placement.labels.push_back(Label{tech::layer::Metal2Pin, placement.width / 2, y, pin.name});
       auto& nodes = placement.fixed_terminals[pin.name];
-      for (int col = 0; col < cell.width_sites; ++col) nodes.push_back(GridNode{tech::RoutingLayer::Metal2, col, templ.bias_track_row});
+      for (int col = 0; col < tech::grid_columns(cell.width_sites); ++col) nodes.push_back(GridNode{tech::RoutingLayer::Metal2, col, templ.bias_track_row});
     }
   }
   return placement;
