@@ -23,8 +23,15 @@ Checks (FAIL lines, exit 3): bits equal the Verilog model; single-ended swing of
 mean low level over the samples) >= 90 % of the stated swing at typ and >= the slow corner's HBT switching
 swing (levels.csv hbt_switch_swing) at slow and fast; every HBT's Vce < vce_limit over the whole transient;
 every HBT's collector current, averaged over each half clock period, <= icmax_ma x Nx.
+Loads as the .desc states them (default: FANOUT 1x HBT pairs): `load_ohm: R` puts R from each output to VDD
+(an off-chip load, e.g. rg_bufo50_1's 50 ohm); `load: {cell: c, pin: P}` puts FANOUT instances of cell c's hand CDL
+on each output pair (P and its pair; c's other inputs held at static levels from c's .desc, its outputs free).
+`back_termination_ohm: R0` (with `tolerance_pct`, and `load_ohm`): a second run per corner with load_ohm / 2 gives
+each output's resistance from the two swings (sw = I (Ro || R)); it must be within R0 +- tolerance_pct.
 Damage (--damage): `swap-clock` exchanges the clock pins of the cell under test (a check must fail);
-`halve-load` halves the resistance of the first load resistor on an output (the swing check must fail).
+`halve-load` halves the resistance of the first load resistor on an output (the swing check must fail);
+`swap-outputs` exchanges the two nets of the first output pair inside the cell (the bit comparison must fail);
+`cut-termination` removes the first resistor between VDD and an output (the output-resistance check must fail).
   cdl_bench.py --cell rg_dff_1 --out build/cdlbench/rg_dff_1 [--corners typ slow fast] [--jobs 2]
 """
 import argparse
@@ -182,7 +189,14 @@ def source_wave(evs, hi, lo):
     return pts
 
 
-def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage):
+def load_cell_desc(cells_dir, name):
+    path = os.path.join(cells_dir, name, name + ".desc")
+    if not os.path.exists(path):
+        sys.exit(f"cdl_bench: load cell {name}: no {path}")
+    return read_desc(path)
+
+
+def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage, load_half=False, cells_dir="cells"):
     mos, hbt, rlib, temp, fac = CORNERS[corner]
     vdd = budget["vdd"] * fac
     bias = sizes[("rg_bias_1", "mirror reference")]
@@ -212,12 +226,19 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage)
     if damage == "swap-clock":  # the cell's clock pins exchanged: its latches see the other phase
         c, cn = clock, pairs[clock]
         dutmap[c], dutmap[cn] = pinmap[cn], pinmap[c]
+    outputs = [p for p, d in dirs.items() if d["dir"] == "output"]
+    if damage == "swap-outputs":  # the cell's first output pair exchanged inside it: its outputs are inverted
+        o, on = outputs[0], pairs[outputs[0]]
+        dutmap[o], dutmap[on] = pinmap[on], pinmap[o]
     netmap_dut = lambda n: dutmap.get(n, "n_" + n.lower())  # noqa: E731
     hbts = []
     damaged_load = None
-    outputs = [p for p, d in dirs.items() if d["dir"] == "output"]
     for name, model, nodes, params in devs:
         params = dict(params)
+        if damage == "cut-termination" and damaged_load is None and model in ("rppd", "rsil", "rhigh") \
+                and "VDD" in nodes and any(n in outputs or n in pairs.values() for n in nodes):
+            damaged_load = name
+            continue
         if damage == "halve-load" and damaged_load is None and model in ("rppd", "rsil") \
                 and any(n in outputs for n in nodes):
             params["w"] = f"{2 * si(params['w']) * 1e6:.3f}u"
@@ -226,7 +247,7 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage)
         lines += ls
         if h:
             hbts.append(h)
-    if damage == "halve-load" and damaged_load is None:
+    if damage in ("halve-load", "cut-termination") and damaged_load is None:
         sys.exit("cdl_bench: no load resistor on an output to damage")
     # inputs
     for p, d in dirs.items():
@@ -240,8 +261,33 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage)
         inv = [(t, 1 - v) for t, v in evs]
         q = pairs[p]
         lines.append(f"vin_{q.lower()} {pinmap[q]} 0 {pwl(source_wave(inv, hi, lo))}")
-    # loads: fanout x 1x HBT pair with its tail and loads
-    for p in outputs:
+    # loads as the description states them
+    if "load_ohm" in desc:
+        r = float(desc["load_ohm"]) / (2 if load_half else 1)
+        for p in outputs:
+            for q in (p, pairs[p]):
+                lines.append(f"rload_{q.lower()} vdd {pinmap[q]} {r:.4f}")
+    elif "load" in desc:
+        lc, lp = desc["load"]["cell"], desc["load"]["pin"]
+        ldesc = load_cell_desc(cells_dir, lc)
+        lpins, ldevs = read_cdl(os.path.join(cells_dir, lc, lc + ".cdl"), lc)
+        lpair = ldesc["pins"][lp]["pair"]
+        lines.append(f"* load: {fanout} x {lc}.{lp}/{lpair} per output pair")
+        for p in outputs:
+            for k in range(fanout):
+                tag = f"l{p.lower()}{k}"
+                lmap = {lp: pinmap[p], lpair: pinmap[pairs[p]], "VDD": "vdd", "VSS": "0", "VB": "vbn"}
+                for q, d in ldesc["pins"].items():  # other inputs static: q high, its pair low
+                    if d["dir"] == "input" and q not in lmap and d.get("pair") not in (lp,):
+                        sw = float(d.get("swing_mV", ldesc["swing_mV"])) / 1e3
+                        shift = levels[("hbt_vbe_balanced", "typ")] if d.get("level") == "follower" else 0.0
+                        lines += [f"v{tag}_{q.lower()} {tag}_{q.lower()} 0 {vdd - shift:.4f}",
+                                  f"v{tag}_{d['pair'].lower()} {tag}_{d['pair'].lower()} 0 {vdd - shift - sw:.4f}"]
+                        lmap[q], lmap[d["pair"]] = f"{tag}_{q.lower()}", f"{tag}_{d['pair'].lower()}"
+                for name, model, nodes, params in ldevs:
+                    ls, _ = instance(tag, name, model, nodes, params, lambda n, m=lmap, t=tag: m.get(n, f"{t}_{n.lower()}"))
+                    lines += ls
+    for p in outputs if "load_ohm" not in desc and "load" not in desc else []:
         q = pairs[p]
         for k in range(fanout):
             tag = f"{p.lower()}{k}"
@@ -442,7 +488,7 @@ def main():
     ap.add_argument("--fanout", type=int, default=1)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--model", default=None, help="Verilog model (default cells/<c>/<c>.v)")
-    ap.add_argument("--damage", choices=["swap-clock", "halve-load"], default=None)
+    ap.add_argument("--damage", choices=["swap-clock", "halve-load", "swap-outputs", "cut-termination"], default=None)
     a = ap.parse_args()
     cdir = os.path.join(a.cells_dir, a.cell)
     desc = read_desc(os.path.join(cdir, a.cell + ".desc"))
@@ -457,18 +503,27 @@ def main():
         sys.exit("cdl_bench: swap-clock on a cell without a clock")
     os.makedirs(a.out, exist_ok=True)
     tasks, infos = [], {}
+    rterm = "back_termination_ohm" in desc
+    if rterm and "load_ohm" not in desc:
+        sys.exit(f"cdl_bench: {a.cell}.desc: back_termination_ohm needs load_ohm")
+    half = {}
     for c in a.corners:
-        deck, info = build(a.cell, desc, pins, devs, c, sizes, budget, levels, a.fanout, a.damage)
+        deck, info = build(a.cell, desc, pins, devs, c, sizes, budget, levels, a.fanout, a.damage, cells_dir=a.cells_dir)
         d = os.path.join(a.out, c)
         tasks.append((d, deck, a.spiceinit))
         infos[c] = (d, info)
+        if rterm:  # the same run into load_ohm / 2: the output resistance from the two swings
+            deck, info = build(a.cell, desc, pins, devs, c, sizes, budget, levels, a.fanout, a.damage, True, a.cells_dir)
+            half[c] = (os.path.join(a.out, c + "-half"), info)
+            tasks.append((half[c][0], deck, a.spiceinit))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        rcs = list(ex.map(run_deck, tasks))
+        rcs = dict(zip([t[0] for t in tasks], ex.map(run_deck, tasks)))
     any_info = next(iter(infos.values()))[1]
     vbits = verilog_bits(a.cell, a.model or os.path.join(cdir, a.cell + ".v"), desc, any_info,
                          os.path.join(a.out, "verilog"))
     bad, results = 0, []
-    for (c, (d, info)), rc in zip(infos.items(), rcs):
+    for c, (d, info) in infos.items():
+        rc = rcs[d]
         dat = os.path.join(d, "out.dat")
         if rc != 0 or not os.path.exists(dat):
             print(f"FAIL {a.cell} {c}: ngspice failed (see {d}/ngspice.log)")
@@ -482,6 +537,31 @@ def main():
               f"bits {res['bits_compared'] - res['bits_differing']}/{res['bits_compared']} equal; "
               f"max Vce {res['vce_max']['value']:.3f} V ({res['vce_max']['device']}); "
               f"max Ic/emitter {res['ic_max_per_emitter_ma']['value']:.2f} mA ({res['ic_max_per_emitter_ma']['device']})")
+        if rterm:
+            hd, hinfo = half[c]
+            hdat = os.path.join(hd, "out.dat")
+            if rcs[hd] != 0 or not os.path.exists(hdat):
+                msgs.append(f"FAIL {a.cell} {c}: ngspice failed (see {hd}/ngspice.log)")
+            else:
+                _, hres = evaluate(a.cell, desc, c, hinfo, load_dat(hdat), budget, levels, vbits)
+                rl, r0 = float(desc["load_ohm"]), float(desc["back_termination_ohm"])
+                tol = float(desc.get("tolerance_pct", 20)) / 100
+                res["output_ohm"] = {}
+                for name, sw in res["swing_mv"].items():
+                    sw2 = hres["swing_mv"].get(name, 0.0)
+                    # sw = I (Ro || R): 1/sw = (1/Ro + 1/R) / I, for R = rl and rl / 2
+                    if sw <= 0 or sw2 <= 0 or sw2 >= sw:
+                        msgs.append(f"FAIL {a.cell} {c}: output resistance of {name}: swings {sw:.0f} / {sw2:.0f} mV")
+                        continue
+                    cur = (1 / rl) / (1 / sw2 - 1 / sw)
+                    inv = (1 / sw) * cur - 1 / rl
+                    ro = 1 / inv if inv > 0 else float("inf")
+                    res["output_ohm"][name] = round(ro, 1)
+                    if not abs(ro - r0) <= tol * r0:
+                        msgs.append(f"FAIL {a.cell} {c}: output resistance of {name} {ro:.1f} ohm, stated "
+                                    f"{r0:.0f} ohm +- {tol * 100:.0f} %")
+                print(f"{a.cell} {c}: output resistance (ohm, swings into {desc['load_ohm']} and "
+                      f"{float(desc['load_ohm']) / 2:g} ohm) " + ", ".join(f"{k} {v:.1f}" for k, v in res["output_ohm"].items()))
         for m in msgs:
             print(m)
         bad += bool(msgs)

@@ -14,5 +14,8 @@ current-budget bench (`bench/budget/`), the characterizer and the damage tests.
 | `fanout` | fanouts characterized |
 | `benches` | which benches apply: `logic`, `toggle`, `dc` |
 | `resistance_ohm`, `tolerance_pct` | `dc` cells: the stated value and its tolerance |
+| `load` | `{cell: c, pin: P}`: one fanout is the input pair P of cell c (its hand CDL), e.g. rg_bufclk_1 drives rg_dff_1.CK |
+| `load_ohm` | a resistor from each output to VDD (an off-chip load), e.g. rg_bufo50_1's external 50 ohm |
+| `back_termination_ohm`, `tolerance_pct` | the stated on-chip output resistance of each output and its tolerance (with `load_ohm`) |
 
 Keys are added here when a bench needs them; a key no bench reads is not written.

@@ -17,5 +17,16 @@ typ and >= the slow HBT switching swing at slow and fast; every HBT Vce < vce_li
 HBT's collector current averaged over each half clock period <= icmax_ma x Nx (the kit's ICMAX per emitter).
 Results: `build/cdlbench/x/result.json`, decks and `out.dat` per corner.
 
+Loads from the .desc: `load_ohm` (a resistor to VDD on each output: an off-chip load), or `load: {cell, pin}`
+(FANOUT instances of that cell's hand CDL on the output pair, its other inputs static); without either, 1x HBT
+pairs. `back_termination_ohm` (+ `tolerance_pct`, with `load_ohm`): a second run per corner into load_ohm / 2;
+the output resistance from the two swings must be within the stated tolerance.
+
+CI (`make cdl-bench-ci`, `make cdl-bench-ci-damage`, both in TEST_TARGETS): the buffers rg_bufdat_1, rg_bufclk_1
+(FO4 of their stated loads) and rg_bufo50_1 (into 50 ohm, output resistance); damaged: rg_bufo50_1 with its
+back-termination cut (`--damage cut-termination`, output-resistance check) and rg_bufdat_1 with its outputs
+swapped (`--damage swap-outputs`, bits). 163 s on 2 cores (`taskset -c 0,1 make -j2 cdl-bench-ci cdl-bench-ci-damage
+CDL_BENCH_JOBS=1`), most of it rg_bufclk_1 driving four rg_dff_1 clock inputs.
+
 `make cdl-bench-damage CELL=x`: the cell's clock pins swapped (sequential cells) must fail the bit comparison,
 one output load resistor halved must fail the swing check; either damage passing is an error.
