@@ -1,3 +1,4 @@
+#include <array>
 #include "placement/device_access.hpp"
 
 #include <algorithm>
@@ -254,42 +255,6 @@ void place_nmos(Context& c) {
   else bar("S", source_net, bar_row, sources);
 }
 
-// Collector tied to the VDD rail (an emitter follower): a row of Via1 along the whole collector strap, a Metal2
-// plate of the strap's width up over the guard ring's top band, a second Via1 row onto a Metal1 plate of the same
-// width that runs up to the rail (under the VB track). Plates and via rows as wide as the strap, so the
-// follower's current is spread over every cut the strap can hold. Nothing else may use those columns above.
-void collector_to_top_rail(Context& c, const Box& strap, Coord ring_band_top) {
-  const auto& t = tech::sg13g2();
-  const auto& v1 = t.via[0];
-  const std::string net = c.net_of("C");
-  if (!c.rail_is_top(net)) c.fail("a collector tied to the ground rail is not supported");
-  const Coord half_cut = v1.size / 2, pad = half_cut + v1.endcap, pitch = v1.size + v1.min_space;
-  auto via_row = [&](Coord y) {
-    const Coord usable = strap.width() - 2 * v1.endcap - v1.size;
-    if (usable < 0) c.fail("collector strap narrower than one Via1 with its end caps");
-    const int count = static_cast<int>(usable / pitch) + 1;
-    const Coord first = snap(strap.x0 + v1.endcap + half_cut + (usable - (count - 1) * pitch) / 2);
-    for (int i = 0; i < count; ++i) c.add(net, L::Via1, box_around(first + i * pitch, y, half_cut, half_cut));
-  };
-  const Coord y_low = centre(strap.y0, strap.y1);
-  const Coord y_high = snap(ring_band_top + t.metal[0].wide_space + pad);
-  const Coord vb_y = tech::row_y(tech::cml_template().bias_track_row), vb_half = tech::cml_template().bias_track_width / 2;
-  if (y_high + pad > vb_y - vb_half - t.metal[1].wide_space) c.fail("no room between the guard ring and the VB track for the collector's rail tie");
-  via_row(y_low);
-  via_row(y_high);
-  c.add(net, L::Metal2, Box{strap.x0, y_low - pad, strap.x1, y_high + pad});
-  c.tie_to_rail(c.device.name, "C", net, strap.x0, strap.x1, y_high - pad, y_high + pad);
-  c.add(net, L::Metal1, Box{strap.x0, y_high - pad, strap.x1, y_high + pad});
-  // What the tie carries: the weakest of its two via rows and its Metal2 plate (the Metal1 tie is counted above).
-  const auto& limits = tech::current_limits();
-  const int count = static_cast<int>((strap.width() - 2 * v1.endcap - v1.size) / pitch) + 1;
-  for (auto& tie : c.placement.rail_ties)
-    if (tie.device == c.device.name && tie.terminal == "C") {
-      tie.capacity_ma = std::min({tie.capacity_ma, count * limits.via1.ma_per_cut, tech::wire_current_ma(limits.metal2, strap.width())});
-      tie.capacity_of += ", 2 rows of " + std::to_string(count) + " Via1 cuts, a Metal2 plate " + std::to_string(strap.width()) + " nm wide";
-    }
-}
-
 void place_npn(Context& c) {
   const auto& t = tech::sg13g2();
   c.ox = tech::column_x(c.device.column);
@@ -299,8 +264,31 @@ void place_npn(Context& c) {
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box collector = *std::max_element(straps.begin(), straps.end(), by_bottom);
   const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
-  const bool collector_on_rail = c.is_rail(c.net_of("C"));
-  if (!collector_on_rail) c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector);
+  const std::string collector_net = c.net_of("C");
+  if (c.is_rail(collector_net)) {
+    // Emitter follower: collector on the supply. The collector strap lies inside the guard ring's Metal1
+    // band, so it leaves on Metal2 (Via1 on the strap) to the first grid row clear of the band, comes back
+    // to Metal1 there (Via1) and runs straight up to the rail (under the VB track, which is Metal2).
+    if (!c.rail_is_top(collector_net)) c.fail("a collector can only be tied to the supply rail (VDD), not to " + collector_net);
+    auto activs = c.placed(L::Activ);
+    const Box ring = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
+      return a.width() * a.height() < b.width() * b.height();
+    });
+    const Coord x = tech::column_x(c.device.column), y = centre(collector.y0, collector.y1);
+    const Coord half_cut = t.via[0].size / 2, pad = half_cut + t.via[0].endcap;
+    const Coord m1_half = t.metal[0].wire_width / 2, m2_half = tech::metal(RoutingLayer::Metal2).wire_width / 2;
+    int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
+    const Coord yv = tech::row_y(row);
+    if (yv + pad >= tech::rail_box(true, c.placement.width).y0)
+      c.fail("no room between the guard ring and the supply rail for the collector tie");
+    c.add(collector_net, L::Via1, box_around(x, y, half_cut, half_cut));
+    c.add(collector_net, L::Metal2, vertical_span(x - m2_half, x + m2_half, y - pad, yv + pad));
+    c.add(collector_net, L::Via1, box_around(x, yv, half_cut, half_cut));
+    c.add(collector_net, L::Metal1, box_around(x, yv, m1_half, pad));
+    c.tie_to_rail(c.device.name, "C", collector_net, x - m1_half, x + m1_half, yv - pad, yv + pad);
+  } else {
+    c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector);
+  }
   c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false, base);
 
   // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
@@ -346,32 +334,36 @@ void place_npn(Context& c) {
   contact_row(xl, xr, true, yt);
   contact_row(yb + pitch, yt - pitch, false, xl);
   contact_row(yb + pitch, yt - pitch, false, xr);
-  if (collector_on_rail) collector_to_top_rail(c, collector, yt + m1_half);
-  c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer, translated(c.fp.bbox(L::pSD), c.ox, c.oy)});
+  c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer, c.fp.on(L::pSD).empty() ? outer : translated(c.fp.bbox(L::pSD), c.ox, c.oy)});
 }
 
-// Guard rings whose outlines abut (or nearly, see same_row) form one row: a Metal1 bridge joins neighbouring bands, and the
-// row is tied to the ground rail at its left end only (the space under the row stays for devices;
-// the ring carries no current).
+// Guard rings side by side in one row (same bottom, same net) form one group: a Metal1 bridge joins
+// neighbouring bands, whether the rings abut or leave a gap (rings too wide for the grid pitch, such as
+// Nx=2, cannot abut), as long as no other Metal1 lies where the bridges run. The group is tied to the
+// ground rail at its left end only (the space under the row stays for devices; the ring carries no current).
 void tie_guard_rings(Placement& placement, Context& any) {
   auto& rings = placement.rings;
   std::sort(rings.begin(), rings.end(), [](const GuardRing& a, const GuardRing& b) { return a.outer.x0 < b.outer.x0; });
+  auto bridges = [](const GuardRing& a, const GuardRing& b) {
+    return std::array<Box, 2>{Box{a.right, a.bottom - a.half_width, b.left, a.bottom + a.half_width},
+                              Box{a.right, a.top - a.half_width, b.left, a.top + a.half_width}};
+  };
+  auto free_for = [&](const GuardRing& a, const GuardRing& b) {
+    for (const Box& br : bridges(a, b))
+      for (const auto& s : placement.shapes)
+        if (s.shape.layer == tech::layer::Metal1 && s.net != a.net && s.shape.box.overlaps(br)) return false;
+    return true;
+  };
   for (std::size_t i = 0; i < rings.size();) {
     std::size_t j = i;
-    // Rings of one row: same height, same net, abutting or apart by at most guard_ring_bridge_gap (a ring
-    // width that is no whole number of columns, e.g. Nx > 1, cannot abut on the grid); a device cannot sit in
-    // such a gap, so the bridge crosses nothing; the gap is filled with p+ Activ and pSD (a gap of a few tens of nm
-    // between the rings' Activ or pSD would break Act.b / pSD.b).
-    auto same_row = [&](const GuardRing& a, const GuardRing& b) {
-      const Coord gap = b.outer.x0 - a.outer.x1;
-      return gap >= 0 && gap <= tech::sg13g2().guard_ring_bridge_gap && b.outer.y0 == a.outer.y0 &&
-             b.outer.y1 == a.outer.y1 && b.net == a.net;
-    };
-    while (j + 1 < rings.size() && same_row(rings[j], rings[j + 1])) {
+    while (j + 1 < rings.size() && rings[j + 1].outer.x0 >= rings[j].outer.x1 && rings[j + 1].outer.y0 == rings[j].outer.y0 &&
+           rings[j + 1].net == rings[j].net && free_for(rings[j], rings[j + 1])) {
+      for (const Box& br : bridges(rings[j], rings[j + 1]))
+        placement.shapes.push_back(NetShape{rings[j].net, Shape{tech::layer::Metal1, br}});
+      // A narrow gap is filled with the rings' p+ Activ and pSD, so the two rings share one bar: a gap of a few
+      // tens of nm between their Activ or pSD would break Act.b / pSD.b.
       const GuardRing &a = rings[j], &b = rings[j + 1];
-      placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.bottom - a.half_width, b.left, a.bottom + a.half_width}}});
-      placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Metal1, Box{a.right, a.top - a.half_width, b.left, a.top + a.half_width}}});
-      if (b.outer.x0 > a.outer.x1) {  // a gap: fill it with the rings' p+ Activ and pSD, so the two rings share one bar
+      if (b.outer.x0 > a.outer.x1 && b.outer.x0 - a.outer.x1 <= tech::sg13g2().guard_ring_fill_gap) {
         placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Activ, Box{a.outer.x1, a.outer.y0, b.outer.x0, a.outer.y1}}});
         placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::pSD, Box{a.outer.x1, std::min(a.psd.y0, b.psd.y0), b.outer.x0, std::max(a.psd.y1, b.psd.y1)}}});
       }

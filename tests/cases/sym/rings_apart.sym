@@ -1,4 +1,4 @@
-# two HBTs whose rings (Nx=4: 11.85 um, no whole number of columns) sit three columns apart: two rows of rings, each tied
+# two HBTs whose rings (Nx=4) sit three columns apart: bridged on Metal1, the 1.6 um gap not filled
 cell rg_case_rings
 width 80
 pin A input Metal2 70 20
