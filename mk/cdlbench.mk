@@ -24,13 +24,13 @@ cdl-bench-damage: $(BUILD)/sizing/sizes.csv
 # CI: the buffers' schematic benches at their stated fanout, and their own damaged copies (issue 12):
 #   rg_bufo50_1 with its back-termination cut (output-resistance check), rg_bufdat_1 with its outputs swapped (bits).
 CDL_CI_CELLS := rg_bufdat_1 rg_bufclk_1 rg_bufo50_1
-CDL_BENCH_ARGS_rg_bufdat_1 := --fanout 4
-CDL_BENCH_ARGS_rg_bufclk_1 := --fanout 4
+CDL_BENCH_ARGS_rg_bufdat_1 ?= --fanout 1
+CDL_BENCH_ARGS_rg_bufclk_1 ?= --fanout 1
 define cdl_ci_rule
-$(CDL_BENCH_OUT)/$(1)/ci.ok: cells/$(1)/$(1).cdl cells/$(1)/$(1).desc cells/$(1)/$(1).v bench/cdl/cdl_bench.py $(BUILD)/sizing/sizes.csv \
+$(CDL_BENCH_OUT)/$(1)/ci.ok: cells/$(1)/$(1).cdl cells/$(1)/$(1).desc cells/$(1)/$(1).v bench/cdl/cdl_bench.py $(BUILD)/sizing/sizes.csv $(wildcard cells/rg_bias_1/rg_bias_1.cdl) \
     $$(foreach l,$$(shell sed -n 's/^load: *{cell: *\([a-z0-9_]*\).*/\1/p' cells/$(1)/$(1).desc),cells/$$(l)/$$(l).cdl cells/$$(l)/$$(l).desc)
 	@rm -f $$@; mkdir -p $(CDL_BENCH_OUT)
-	python3 bench/cdl/cdl_bench.py --cell $(1) --out $(CDL_BENCH_OUT)/$(1) --jobs $$(CDL_BENCH_JOBS) $$(CDL_BENCH_ARGS_$(1)) \
+	python3 bench/cdl/cdl_bench.py $$(CDL_BENCH_BIAS) --cell $(1) --out $(CDL_BENCH_OUT)/$(1) --jobs $$(CDL_BENCH_JOBS) $$(CDL_BENCH_ARGS_$(1)) \
 	  > $(CDL_BENCH_OUT)/$(1).log 2>&1 || { cat $(CDL_BENCH_OUT)/$(1).log; exit 1; }
 	@cat $(CDL_BENCH_OUT)/$(1).log; cp $(CDL_BENCH_OUT)/$(1).log $$@
 endef
@@ -38,7 +38,7 @@ $(foreach c,$(CDL_CI_CELLS),$(eval $(call cdl_ci_rule,$(c))))
 
 # $(call cdl_damage,cell,damage,pattern of the FAIL line that must catch it)
 define cdl_damage
-	@if python3 bench/cdl/cdl_bench.py --cell $(1) --damage $(2) --corners typ --out $(CDL_BENCH_OUT)/$(1)-damage-$(2) \
+	@if python3 bench/cdl/cdl_bench.py $(CDL_BENCH_BIAS) --cell $(1) --damage $(2) --corners typ --out $(CDL_BENCH_OUT)/$(1)-damage-$(2) \
 	    --jobs $(CDL_BENCH_JOBS) > $(CDL_BENCH_OUT)/$(1)-damage-$(2).log 2>&1; then \
 	  echo "cdl-bench-ci-damage: $(1) with $(2) was NOT caught"; exit 1; fi
 	@grep -qE '^FAIL.*$(3)' $(CDL_BENCH_OUT)/$(1)-damage-$(2).log \

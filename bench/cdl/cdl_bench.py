@@ -201,7 +201,6 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
           load_half=False, cells_dir="cells"):
     mos, hbt, rlib, temp, fac = CORNERS[corner]
     vdd = budget["vdd"] * fac
-    bias = sizes[("rg_bias_1", "mirror reference")]
     rx = sizes[("rg_latcht_1", "latch")]  # the 1x HBT input of the load
     lines = [f"* cdl bench {cell} at {corner}", f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}",
              f".lib cornerRES.lib {rlib}", f".temp {temp}", f"vsup vddsrc 0 {vdd:.4f}",
@@ -209,6 +208,9 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
     if bias_cdl:  # VB of the rg_bias_1 hand CDL at this corner (its own operating point: VB feeds gates only)
         lines.append(f"vvb vbn 0 {bias_vb[corner]:.5f}")
     else:  # today's mirror (sizes.csv): reference resistor from VDD + diode nMOS
+        bias = sizes.get(("rg_bias_1", "mirror reference"))
+        if bias is None:
+            sys.exit("cdl_bench: sizes.csv has no mirror reference row: give --bias-cdl cells/rg_bias_1/rg_bias_1.cdl")
         lines += [f"Xref vdd vbn 0 {bias['extra_kind']} w={bias['extra_w_um']}u l={bias['extra_l_um']}u",
                   f"Xmref vbn vbn 0 0 sg13_lv_nmos w={bias['tail_w_um']}u l={bias['tail_l_um']}u ng={bias['tail_ng']}"]
     clock, ck, events, samples = stimulus(desc)

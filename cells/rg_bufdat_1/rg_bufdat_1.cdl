@@ -4,20 +4,21 @@
 * HBT pair QA/QB (bases A/AN at the CML level) steers the tail into the loads RL1/RL2 (internal nodes Y/YN);
 * the emitter followers QF1/QF2 (each with its own current source at VB) shift Y/YN one Vbe down to Z/ZN,
 * the level of nMOS gates (clock/select/lower pairs).
-* Sizes: rulegrid size (build/sizing/sizes.csv, row rg_bufdat_1): I_tail 3.86 mA, swing 0.45 V, R_L 116.7 ohm,
-* followers 1.93 mA each. Nx of the pair and of the followers chosen so that each emitter carries <= 3.5 mA (ICMAX) at the fast corner.
+* Sizes: rulegrid size v2 (build/sizing/sizes.csv, row rg_bufdat_1): I_tail 0.894 mA (6 tail fingers of rg_bias_1's
+* reference), swing 0.45 V, R_L 503 ohm; followers 5.06 mA each (Nx=2, 34 source fingers), sized for the clock
+* devices of two rg_dff_1 (137 fF); every HBT <= 3.5 mA per emitter at the fast corner (sizing: 2.72).
 .SUBCKT rg_bufdat_1 A AN Z ZN VB VDD VSS
 * load resistors (VDD to the pair's collectors)
-RL1 VDD Y VSS rppd w=6.5u l=2.68u m=1
-RL2 VDD YN VSS rppd w=6.5u l=2.68u m=1
+RL1 VDD Y VSS rppd w=1.5u l=2.665u m=1
+RL2 VDD YN VSS rppd w=1.5u l=2.665u m=1
 * HBT pair: A high pulls YN low
-QA YN A E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-QB Y AN E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
+QA YN A E VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
+QB Y AN E VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 * tail current source
-MT E VB VSS VSS sg13_lv_nmos W=61.68u L=0.5u ng=16 m=1
+MT E VB VSS VSS sg13_lv_nmos W=12u L=0.5u ng=6 m=1
 * output emitter followers and their current sources
 QF1 VDD Y Z VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QF2 VDD YN ZN VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-MF1 Z VB VSS VSS sg13_lv_nmos W=30.84u L=0.5u ng=8 m=1
-MF2 ZN VB VSS VSS sg13_lv_nmos W=30.84u L=0.5u ng=8 m=1
+MF1 Z VB VSS VSS sg13_lv_nmos W=68u L=0.5u ng=34 m=1
+MF2 ZN VB VSS VSS sg13_lv_nmos W=68u L=0.5u ng=34 m=1
 .ENDS rg_bufdat_1

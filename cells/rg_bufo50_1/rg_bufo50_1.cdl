@@ -2,16 +2,16 @@
 * 50 ohm loads to VDD back-terminate the line; the external 50 ohm load (to VDD, as rg_term50_1 at the far end)
 * sits in parallel, so the swing into the load is I_tail x (50 || 50) = I_tail x 25 ohm.
 * Written by hand from the circuit; never derived from the layout.
-* Sizes: rulegrid size (build/sizing/sizes.csv, row rg_bufo50_1): I_tail 12 mA, swing 0.30 V into the external
-* 50 ohm, on-chip R_L 50 ohm (rppd 20/3.62). Nx of the pair chosen so that each emitter carries <= 3.5 mA
-* (ICMAX) at the fast corner.
+* Sizes: rulegrid size v2 (build/sizing/sizes.csv, row rg_bufo50_1): I_tail 12.0 mA (80 tail fingers of rg_bias_1's
+* reference), swing 0.30 V into the external 50 ohm, on-chip R_L 50 ohm (rppd 20/3.62); Nx=4: 3.23 mA per emitter
+* at the fast corner (ICMAX 3.5).
 .SUBCKT rg_bufo50_1 A AN Z ZN VB VDD VSS
 * on-chip back-termination (VDD to the outputs)
 RL1 VDD Z VSS rppd w=20u l=3.62u m=1
 RL2 VDD ZN VSS rppd w=20u l=3.62u m=1
 * HBT pair: A high pulls ZN low
-QA ZN A E VSS npn13G2 Nx=6 le=0.9u we=0.07u m=1
-QB Z AN E VSS npn13G2 Nx=6 le=0.9u we=0.07u m=1
+QA ZN A E VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
+QB Z AN E VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
 * tail current source
-MT E VB VSS VSS sg13_lv_nmos W=192u L=0.5u ng=50 m=1
+MT E VB VSS VSS sg13_lv_nmos W=160u L=0.5u ng=80 m=1
 .ENDS rg_bufo50_1

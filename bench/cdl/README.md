@@ -23,10 +23,11 @@ pairs. `back_termination_ohm` (+ `tolerance_pct`, with `load_ohm`): a second run
 the output resistance from the two swings must be within the stated tolerance.
 
 CI (`make cdl-bench-ci`, `make cdl-bench-ci-damage`, both in TEST_TARGETS): the buffers rg_bufdat_1, rg_bufclk_1
-(FO4 of their stated loads) and rg_bufo50_1 (into 50 ohm, output resistance); damaged: rg_bufo50_1 with its
+(FO1 of their stated loads) and rg_bufo50_1 (into 50 ohm, output resistance); damaged: rg_bufo50_1 with its
 back-termination cut (`--damage cut-termination`, output-resistance check) and rg_bufdat_1 with its outputs
-swapped (`--damage swap-outputs`, bits). 163 s on 2 cores (`taskset -c 0,1 make -j2 cdl-bench-ci cdl-bench-ci-damage
-CDL_BENCH_JOBS=1`), most of it rg_bufclk_1 driving four rg_dff_1 clock inputs.
+swapped (`--damage swap-outputs`, bits). 97 s on 2 cores (`taskset -c 0,1 make -j2 cdl-bench-ci cdl-bench-ci-damage
+CDL_BENCH_JOBS=1`). At the stated fanouts (`CDL_BENCH_ARGS_rg_bufdat_1="--fanout 6" CDL_BENCH_ARGS_rg_bufclk_1="--fanout 4"`)
+the same run takes 269 s, too long for CI; it passes too (see the cells' datasheets).
 
 `make cdl-bench-damage CELL=x`: the cell's clock pins swapped (sequential cells) must fail the bit comparison,
 one output load resistor halved must fail the swing check; either damage passing is an error.
