@@ -1,27 +1,27 @@
-# rg_bufclk_1: CML clock buffer (HBT pair with resistive loads, tail at VB); CDL in rg_bufclk_1.cdl.
-# The ring row's VSS tie runs down at the left cell edge, left of the tail's first finger.
-# Rows, bottom up: VSS rail, tail nMOS, HBT pair in contacted ptap rings, load resistors, VB track, VDD rail.
+# rg_bufclk_1: CML clock buffer (HBT pair with resistive loads, tail at VB); circuit and sizes in rg_bufclk_1.cdl.
+# Rows, bottom up: VSS rail, tail nMOS, HBT pair in abutting contacted ptap rings (tied to VSS at the left cell
+# edge, left of the tail's first finger), load resistors over the pair, VB track, VDD rail. Pins on the right.
 cell rg_bufclk_1
-width 74
+width 38
 
-pin A   input  Metal2 62 20
-pin AN  input  Metal2 64 20
-pin Z   output Metal2 68 27
-pin ZN  output Metal2 70 27
+pin A   input  Metal2 33 20
+pin AN  input  Metal2 35 20
+pin Z   output Metal2 37 26
+pin ZN  output Metal2 39 26
 pin VB  bias
 pin VDD power
 pin VSS ground
 internal E
 
-device RL1 rppd w=13u l=2.68u at 17 35
-device RL2 rppd w=13u l=2.68u at 52 35
+device RL1 rppd w=3.5u l=2.665u at 21 35
+device RL2 rppd w=3.5u l=2.665u at 10 35
 net RL1.A Z
 net RL1.B VDD
 net RL2.A ZN
 net RL2.B VDD
 
-device QA npn13G2 Nx=4 le=0.9u we=0.07u at 8 23
-device QB npn13G2 Nx=4 le=0.9u we=0.07u at 37 23
+device QA npn13G2 Nx=1 le=0.9u we=0.07u at 8 23
+device QB npn13G2 Nx=1 le=0.9u we=0.07u at 23 23
 net QA.C ZN
 net QA.B A
 net QA.E E
@@ -31,7 +31,7 @@ net QB.B AN
 net QB.E E
 net QB.SUB VSS
 
-device MT nmos model=sg13_lv_nmos w=123.36u l=0.5u ng=32 at 5 4
+device MT nmos model=sg13_lv_nmos w=28u l=0.5u ng=14 at 5 4
 net MT.D E
 net MT.G VB
 net MT.S VSS
