@@ -1,30 +1,31 @@
-# rg_bufdat_1: CML data buffer with output emitter followers; CDL in rg_bufdat_1.cdl.
-# Rows, bottom up: VSS rail, nMOS row (tail, follower current sources), HBT row in contacted ptap rings (pair,
-# then the two followers, whose collectors go straight up to VDD), load resistors over the pair, VB track, VDD rail.
-# The ring row's VSS tie runs down at the left cell edge, left of the tail's first finger.
+# rg_bufdat_1: CML data buffer with output emitter followers; circuit and sizes in rg_bufdat_1.cdl.
+# Rows, bottom up: VSS rail, nMOS row (tail, then the two follower current sources), HBT row in contacted ptap
+# rings (pair, then the two followers, whose collectors go straight up to VDD: nothing sits above them), load
+# resistors over the pair, VB track, VDD rail. The ring row's VSS tie runs down at the left cell edge, left of
+# the tail's first finger. Pins on the right, over the second current source.
 cell rg_bufdat_1
-width 92
+width 142
 
-pin A   input  Metal2 84 20
-pin AN  input  Metal2 86 20
-pin Z   output Metal2 88 27
-pin ZN  output Metal2 90 27
+pin A   input  Metal2 100 20
+pin AN  input  Metal2 102 20
+pin Z   output Metal2 106 26
+pin ZN  output Metal2 108 26
 pin VB  bias
 pin VDD power
 pin VSS ground
 internal Y YN E
 
-device RL1 rppd w=6.5u l=2.68u at 9 35
-device RL2 rppd w=6.5u l=2.68u at 27 35
+device RL1 rppd w=1.5u l=2.665u at 19 35
+device RL2 rppd w=1.5u l=2.665u at 12 35
 net RL1.A Y
 net RL1.B VDD
 net RL2.A YN
 net RL2.B VDD
 
-device QA npn13G2 Nx=2 le=0.9u we=0.07u at 8 23
-device QB npn13G2 Nx=2 le=0.9u we=0.07u at 28 23
-device QF1 npn13G2 Nx=2 le=0.9u we=0.07u at 48 23
-device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 68 23
+device QA npn13G2 Nx=1 le=0.9u we=0.07u at 8 23
+device QB npn13G2 Nx=1 le=0.9u we=0.07u at 23 23
+device QF1 npn13G2 Nx=2 le=0.9u we=0.07u at 39 23
+device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 80 23
 net QA.C YN
 net QA.B A
 net QA.E E
@@ -42,9 +43,9 @@ net QF2.B YN
 net QF2.E ZN
 net QF2.SUB VSS
 
-device MT  nmos model=sg13_lv_nmos w=61.68u l=0.5u ng=16 at 5 4
-device MF1 nmos model=sg13_lv_nmos w=30.84u l=0.5u ng=8 at 42 4
-device MF2 nmos model=sg13_lv_nmos w=30.84u l=0.5u ng=8 at 62 4
+device MT  nmos model=sg13_lv_nmos w=12u l=0.5u ng=6 at 5 4
+device MF1 nmos model=sg13_lv_nmos w=68u l=0.5u ng=34 at 19 4
+device MF2 nmos model=sg13_lv_nmos w=68u l=0.5u ng=34 at 92 4
 net MT.D E
 net MT.G VB
 net MT.S VSS
