@@ -103,10 +103,14 @@ struct Context {
     }
     tie->capacity_ma += ma;
     tie->capacity_of += (tie->capacity_of.empty() ? "Metal1 tie(s) " : " + ") + std::to_string(x1 - x0) + " nm";
-    if (rail_is_top(net))
-      add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, tech::rail_box(true, placement.width).y0 + overlap});
-    else
-      add(net, L::Metal1, Box{x0, tech::rail_box(false, placement.width).y1 - overlap, x1, terminal_y0 + overlap});
+    // A terminal whose metal already reaches into the rail needs no strap (and would give an empty box).
+    if (rail_is_top(net)) {
+      const Coord rail_y0 = tech::rail_box(true, placement.width).y0;
+      if (terminal_y1 - overlap < rail_y0) add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, rail_y0 + overlap});
+    } else {
+      const Coord rail_y1 = tech::rail_box(false, placement.width).y1;
+      if (terminal_y0 + overlap > rail_y1) add(net, L::Metal1, Box{x0, rail_y1 - overlap, x1, terminal_y0 + overlap});
+    }
   }
   double budget_of(const std::string& net) const {
     auto found = placement.budget.find(net);
@@ -433,7 +437,7 @@ void place_npn(Context& c) {
   contact_row(xl, xr, true, yt);
   contact_row(yb + pitch, yt - pitch, false, xl);
   contact_row(yb + pitch, yt - pitch, false, xr);
-  c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer});
+  c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer, c.fp.on(L::pSD).empty() ? outer : translated(c.fp.bbox(L::pSD), c.ox, c.oy)});
 }
 
 // Guard rings side by side in one row (same bottom, same net) form one group: a Metal1 bridge joins
@@ -459,6 +463,13 @@ void tie_guard_rings(Placement& placement, Context& any) {
            rings[j + 1].net == rings[j].net && free_for(rings[j], rings[j + 1])) {
       for (const Box& br : bridges(rings[j], rings[j + 1]))
         placement.shapes.push_back(NetShape{rings[j].net, Shape{tech::layer::Metal1, br}});
+      // A narrow gap is filled with the rings' p+ Activ and pSD, so the two rings share one bar: a gap of a few
+      // tens of nm between their Activ or pSD would break Act.b / pSD.b.
+      const GuardRing &a = rings[j], &b = rings[j + 1];
+      if (b.outer.x0 > a.outer.x1 && b.outer.x0 - a.outer.x1 <= tech::sg13g2().guard_ring_fill_gap) {
+        placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Activ, Box{a.outer.x1, a.outer.y0, b.outer.x0, a.outer.y1}}});
+        placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::pSD, Box{a.outer.x1, std::min(a.psd.y0, b.psd.y0), b.outer.x0, std::max(a.psd.y1, b.psd.y1)}}});
+      }
       ++j;
     }
     // The tie is as wide as the ring net's current budget needs on Metal1 (at least the band).

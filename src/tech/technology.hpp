@@ -68,6 +68,8 @@ struct Technology {
   Coord metal1_endcap_cont = 50;     // M1.c1
   Coord psd_encloses_ptap_activ = 30;  // pSD.c1
   Coord guard_ring_metal1_width = 360;  // Metal1 band over the HBT's contacted p+ ring (one Cont row)
+  Coord guard_ring_fill_gap = 710;      // rings of one row closer than pSD.b (0.31) + 2 x the ring's pSD over Activ (0.20)
+                                        // get their gap filled with p+ Activ and pSD (one bar)
 };
 
 // Current limits (electromigration) stated by the kit: SG13G2_os_process_spec.pdf section 2.15

@@ -20,7 +20,8 @@ block track wherever the cell sits); the bar must lie inside the cell and keep c
 has a current budget (`rulegrid cell --budget`) is a bar k tracks wide (docs/template.md): leave room between such pins.
 
 Kinds and terminals: `nmos` (needs `model=sg13_lv_nmos`; D, G, S; even `ng`), `npn13G2` (C, B, E, SUB = the
-contacted guard ring, which must be tied to the ground rail), `rppd` / `rsil` (A = lower contact, B = upper),
+contacted guard ring, which must be tied to the ground rail; rings of one row closer than
+`guard_ring_fill_gap` (0.71) get their gap filled with p+ Activ and pSD), `rppd` / `rsil` (A = lower contact, B = upper),
 `ptap` (SUB; a substrate tie rulegrid draws itself from the technology table, `w=`/`l=` default 0.78u, tied to
 the ground rail). Every cell carries the VB track: a cell that declares no `bias` pin gets `pin VB bias` implicitly
 (a feed-through; its CDL lists VB as a pin).
