@@ -342,13 +342,11 @@ def main():
         print(f"budget: {e}", file=sys.stderr)
         sys.exit(2)
     worst = {}  # net -> (mA, device.terminal, state)
-    per_terminal = {}  # (device, net) -> mA: the current of that device's terminal(s) on that net
     for label, v in avg:
         for vs, net, dev, term in sense:
             i = abs(v[f"i({vs})"]) * 1e3
             if net not in worst or i > worst[net][0]:
                 worst[net] = (i, f"{dev}.{term}", label)
-            per_terminal[(dev, net)] = max(per_terminal.get((dev, net), 0.0), i)
     for p in pins:  # a pin no device touches (a bias track through the cell) carries nothing here
         worst.setdefault(p, (0.0, "no device", "-"))
     # HBT collector current per emitter (ICMAX is per Nx = 1 emitter)
@@ -396,9 +394,7 @@ def main():
             f"# {info['states']} static states (all input combinations"
             f"{', both stored values' if desc['kind'] in ('latch', 'dff') else ''}); each state's current is the "
             f"average over the settled second half of a {T_HOLD * 1e9:.1f} ns hold (= its DC operating point)",
-            "# value: largest |average current| of any device terminal on the net over the states (mA)",
-            "# 'terminal <device> <net> <mA>': the largest |average current| of that device's terminal on that net "
-            "(sizes the terminal's own contacts, cuts and rail tie)"]
+            "# value: largest |average current| of any device terminal on the net over the states (mA)"]
     for net in sorted(worst):
         i, where, label = worst[net]
         head.append(f"#   {net}: {i:.3f} mA at {where}, state '{label}'")
@@ -409,7 +405,6 @@ def main():
     for q, (sw, label) in sorted(swing_seen.items()):
         head.append(f"# smallest output swing {q}: {sw * 1e3:.0f} mV (state '{label}')")
     body = [f"{net} {worst[net][0]:.4f}" for net in sorted(worst)]
-    body += [f"terminal {dev} {net} {i:.4f}" for (dev, net), i in sorted(per_terminal.items())]
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     open(a.out, "w").write("\n".join(head + body) + "\n")
     print(f"budget: {cell}: wrote {a.out} ({len(worst)} nets, {info['states']} states)")

@@ -172,15 +172,9 @@ std::map<std::string, double> read_budget(const std::string& path, const Symboli
   for (int line = 1; std::getline(in, raw); ++line) {
     const auto hash = raw.find('#');
     std::istringstream words(hash == std::string::npos ? raw : raw.substr(0, hash));
-    std::string net, value, extra, device;
+    std::string net, value, extra;
     if (!(words >> net)) continue;
-    // 'terminal <device> <net> <mA>': the current of one device terminal (its own contacts, cuts, rail tie)
-    if (net == "terminal") {
-      if (!(words >> device >> net)) throw InputError(path, line, "expected 'terminal <device> <net> <mA>'");
-      if (!cell.device(device)) throw InputError(path, line, "device '" + device + "' is not a device of cell " + cell.name);
-    }
-    if (!(words >> value) || (words >> extra))
-      throw InputError(path, line, device.empty() ? "expected '<net> <mA>'" : "expected 'terminal <device> <net> <mA>'");
+    if (!(words >> value) || (words >> extra)) throw InputError(path, line, "expected '<net> <mA>'");
     double ma = 0;
     try {
       std::size_t used = 0;
@@ -191,8 +185,7 @@ std::map<std::string, double> read_budget(const std::string& path, const Symboli
     }
     if (!(ma >= 0) || ma > 1e6) throw InputError(path, line, "current of net " + net + " must be a finite number >= 0 mA");
     if (!nets.count(net)) throw InputError(path, line, "net '" + net + "' is not a net of cell " + cell.name);
-    const std::string key = device.empty() ? net : terminal_budget_key(device, net);
-    if (!budget.emplace(key, ma).second) throw InputError(path, line, (device.empty() ? "net '" + net : "terminal '" + device + " " + net) + "' has a budget twice");
+    if (!budget.emplace(net, ma).second) throw InputError(path, line, "net '" + net + "' has a budget twice");
   }
   return budget;
 }
@@ -214,8 +207,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     std::vector<std::string> weak;
     const auto& cut2 = tech::sg13g2().via[1];
     for (const auto& a : placement.accesses) {
-      auto found = budget.find(terminal_budget_key(a.device, a.net));
-      if (found == budget.end()) found = budget.find(a.net);
+      auto found = budget.find(a.net);
       if (found == budget.end()) continue;
       double most = a.capacity_ma;
       std::string what = a.capacity_of;
@@ -231,8 +223,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
                        "), budget " + milliamps(found->second) + " mA");
     }
     for (const auto& t : placement.rail_ties) {
-      auto found = budget.find(terminal_budget_key(t.device, t.net));
-      if (found == budget.end()) found = budget.find(t.net);
+      auto found = budget.find(t.net);
       if (found != budget.end() && t.capacity_ma < found->second)
         weak.push_back("net " + t.net + ": terminal " + t.device + "." + t.terminal + " tied to the rail carries at most " + milliamps(t.capacity_ma) +
                        " mA (" + t.capacity_of + "), budget " + milliamps(found->second) + " mA");

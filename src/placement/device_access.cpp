@@ -116,12 +116,6 @@ struct Context {
     auto found = placement.budget.find(net);
     return found == placement.budget.end() ? 0.0 : found->second;
   }
-  // The current of this device's terminal: its own budget line when the budget has one, else its net's.
-  double need_at(const std::string& terminal) const {
-    const std::string net = net_of(terminal);
-    auto found = placement.budget.find(terminal_budget_key(device.name, net));
-    return found == placement.budget.end() ? budget_of(net) : found->second;
-  }
   // Via1 on a horizontal Metal1 terminal (strap or pad `strap`, cut row at y), Metal2 to the next grid row up
   // or down. One cut and a one-track stub while the net's budget fits one Via1 cut; above that a row of Via1
   // cuts along the strap under a Metal2 pad that reaches over a square of k x k grid nodes (k from the budget),
@@ -135,7 +129,7 @@ struct Context {
     const Coord pad = half_cut + t.via[0].endcap;
     const int row = upwards ? row_at_or_above(y) : row_at_or_below(y);
     const std::string net = net_of(terminal);
-    const double need = need_at(terminal);
+    const double need = budget_of(net);
     if (need <= limits.via1.ma_per_cut) {
       add(net, L::Via1, box_around(x, y, half_cut, half_cut));
       add(net, L::Metal2, box_around(x, y, half_w, pad));
@@ -286,7 +280,7 @@ void place_nmos(Context& c) {
   const int drain_row = gate_row + 1;
   // (with pads, a strip's extension ends just inside the cut's Metal1 box, so that only that box touches
   // the cut: one path from each strip to its cut)
-  const bool drain_pads = c.need_at("D") > bar_ma;
+  const bool drain_pads = c.budget_of(drain_net) > bar_ma;
   const Coord cut_box_half = t.via[0].size / 2 + t.via[0].endcap;
   for (const auto& d : drains)
     c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row) - (drain_pads ? cut_box_half - t.grid * 2 : 0)});
@@ -301,7 +295,7 @@ void place_nmos(Context& c) {
     return;
   }
   const int bar_row = row_at_or_below(activ_bottom - m1.min_space - half_w);
-  const bool source_pads = c.need_at("S") > bar_ma;
+  const bool source_pads = c.budget_of(source_net) > bar_ma;
   for (const auto& s : sources)
     c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row) + (source_pads ? cut_box_half - t.grid * 2 : 0), s.x1, activ_bottom + t.grid * 2});
   if (source_pads) pads("S", source_net, bar_row, sources, false);
@@ -389,7 +383,7 @@ void place_npn(Context& c) {
   // A budget above one cut: Via2 on every access node of one checkerboard colour (the colour with more nodes)
   // under a Metal3 pad over them, where the wide route lands.
   const auto& via2 = t.via[1];
-  if (c.need_at("E") > tech::current_limits().via2.ma_per_cut) {
+  if (c.budget_of(e.net) > tech::current_limits().via2.ma_per_cut) {
     int even = 0;
     for (const auto& n : e.nodes) even += (n.column + n.row) % 2 == 0;
     const int colour = even * 2 >= static_cast<int>(e.nodes.size()) ? 0 : 1;
@@ -503,7 +497,7 @@ void place_resistor(Context& c) {
     } else {
       // A head too narrow on Metal1 for the net's budget is widened outwards (away from the body), as far as
       // the rail's wide-metal space allows: the head's metal then carries the budget along its length.
-      const double need = c.need_at(terminal);
+      const double need = c.budget_of(net);
       const auto& m1 = tech::metal(RoutingLayer::Metal1);
       if (tech::wire_current_ma(tech::current_limits().metal1, pad.height()) < need) {
         const Coord grow = tech::metal1_width_for(need) - pad.height();

@@ -85,9 +85,6 @@ struct Placement {
 // Throws InputError (sym file:line) when a device cannot be placed or its access does not fit the grid.
 // `budget` (net -> mA): a terminal reached through Via1 on a strap or pad gets a row of Via1 cuts and a Metal2
 // pad that a wide route lands on (tech::wide_route_for) when its net needs more than one cut.
-// Key of one device terminal's own current in a budget map ("<device>/<net>"; '/' is no legal net name).
-inline std::string terminal_budget_key(const std::string& device, const std::string& net) { return device + "/" + net; }
-
 Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
                      const std::map<std::string, double>& budget = {});
 
