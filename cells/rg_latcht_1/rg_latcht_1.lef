@@ -295,23 +295,23 @@ MACRO rg_latcht_1
       RECT 20.695 4.945 21.725 5.975 ;
       RECT 25.315 8.305 25.505 8.495 ;
       RECT 26.995 7.885 27.185 8.075 ;
-      RECT 29.095 9.145 30.125 10.175 ;
+      RECT 28.900 9.145 30.320 10.155 ;
       RECT 29.095 13.345 30.125 14.375 ;
       RECT 29.515 8.305 29.705 8.495 ;
       RECT 34.555 11.245 36.425 12.275 ;
-      RECT 35.395 9.145 36.425 10.175 ;
+      RECT 35.200 9.145 36.620 10.155 ;
       RECT 35.815 7.885 36.005 8.075 ;
       RECT 37.495 4.945 38.525 5.975 ;
       RECT 37.495 8.725 38.525 9.755 ;
       RECT 39.595 6.625 40.625 7.655 ;
       RECT 39.595 11.245 40.625 12.275 ;
+      RECT 41.500 9.145 42.920 10.155 ;
       RECT 41.695 6.625 42.725 7.655 ;
-      RECT 41.695 9.145 42.725 10.175 ;
       RECT 41.695 13.345 42.725 14.375 ;
       RECT 45.895 6.625 46.925 7.655 ;
       RECT 45.895 13.345 48.185 14.375 ;
+      RECT 47.800 9.145 49.220 10.155 ;
       RECT 47.995 6.625 49.025 7.655 ;
-      RECT 47.995 9.145 49.025 10.175 ;
       RECT 47.995 11.245 49.025 12.275 ;
       RECT 51.775 11.245 52.805 12.275 ;
       RECT 53.455 13.345 54.485 14.375 ;
@@ -320,14 +320,14 @@ MACRO rg_latcht_1
       RECT 3.845 9.095 29.755 10.225 ;
       RECT 4.265 9.555 35.595 9.765 ;
       RECT 20.645 4.895 38.575 6.025 ;
-      RECT 29.045 9.095 30.175 10.225 ;
+      RECT 28.850 9.095 30.370 10.225 ;
       RECT 29.465 9.095 36.055 10.225 ;
-      RECT 35.345 9.095 36.475 10.225 ;
+      RECT 35.150 9.095 36.670 10.225 ;
       RECT 37.445 8.675 42.355 9.805 ;
       RECT 37.865 9.135 48.195 9.345 ;
-      RECT 41.645 9.095 42.775 10.225 ;
+      RECT 41.450 9.095 42.970 10.225 ;
       RECT 42.065 8.675 48.655 9.805 ;
-      RECT 47.945 9.095 49.075 10.225 ;
+      RECT 47.750 9.095 49.270 10.225 ;
     LAYER Metal1 ;
       RECT 1.275 1.955 1.485 2.245 ;
       RECT 1.300 2.235 1.460 2.530 ;

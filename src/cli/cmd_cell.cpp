@@ -235,6 +235,34 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     }
   }
 
+  // Access geometry of different nets (pads, stubs, ties, bars) must keep the wide-metal space on every
+  // routing layer: two devices' accesses placed too close are an error naming both nets and the place.
+  {
+    std::vector<const NetShape*> drawn;
+    for (const auto& sh : placement.shapes)
+      if (!sh.net.empty()) drawn.push_back(&sh);
+    for (std::size_t i = 0; i < drawn.size(); ++i)
+      for (std::size_t j = i + 1; j < drawn.size(); ++j) {
+        const NetShape &a = *drawn[i], &b = *drawn[j];
+        if (a.net == b.net || !(a.shape.layer == b.shape.layer)) continue;
+        const Box &p = a.shape.box, &q = b.shape.box;
+        const Coord dx = std::max<Coord>(0, std::max(p.x0 - q.x1, q.x0 - p.x1)), dy = std::max<Coord>(0, std::max(p.y0 - q.y1, q.y0 - p.y1));
+        const double distance = std::hypot(static_cast<double>(dx), static_cast<double>(dy));
+        // the wide-metal space where one of them is wider than 0.3 um along a parallel run of more than 1 um
+        const Coord run = dx > 0 ? std::min(p.y1, q.y1) - std::max(p.y0, q.y0) : std::min(p.x1, q.x1) - std::max(p.x0, q.x0);
+        const bool wide = std::max(std::min(p.width(), p.height()), std::min(q.width(), q.height())) > 300 && run > 1000;
+        for (const auto& m : tech::sg13g2().metal)
+          if (m.drawing == a.shape.layer && distance < static_cast<double>(wide ? m.wide_space : m.min_space)) {
+            std::ostringstream where;
+            where << m.name << " of net " << a.net << " (" << microns(a.shape.box.x0) << ", " << microns(a.shape.box.y0) << " .. "
+                  << microns(a.shape.box.x1) << ", " << microns(a.shape.box.y1) << ") comes closer than " << microns(wide ? m.wide_space : m.min_space)
+                  << " um to net " << b.net << " (" << microns(b.shape.box.x0) << ", " << microns(b.shape.box.y0) << " .. "
+                  << microns(b.shape.box.x1) << ", " << microns(b.shape.box.y1) << "): move the devices apart";
+            throw InputError(cell.file, 0, where.str());
+          }
+      }
+  }
+
   // Signal pins: a bar of grid nodes on the pin layer, drawn up front as the pin net's geometry.
   std::map<std::string, Box> pin_bars, drawn_bars;
   for (const auto& pin : cell.pins) {

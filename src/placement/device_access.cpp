@@ -116,7 +116,9 @@ struct Context {
   // or down. One cut and a one-track stub while the net's budget fits one Via1 cut; above that a row of Via1
   // cuts along the strap under a Metal2 pad that reaches over a square of k x k grid nodes (k from the budget),
   // where a wide route lands.
-  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards, const Box& strap) {
+  // `outward_limit`: how far (y) beyond the strap, on the side the stub leaves, Metal1 of this net may reach
+  // (the wide-metal space to other Metal1 already taken off); up to three rows of cuts fit there.
+  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards, const Box& strap, Coord outward_limit) {
     const auto& t = tech::sg13g2();
     const auto& limits = tech::current_limits();
     const Coord x = tech::column_x(column);
@@ -145,14 +147,26 @@ struct Context {
     const Coord first = snap(strap.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
     std::vector<Coord> xs;
     for (int i = 0; i < cuts; ++i) xs.push_back(first + i * cut_pitch);
-    current_pad(terminal, net, xs, y, upwards, column);
+    // Rows of cuts: as many as the budget needs, at most three (no array of more than 3 x 3 cuts, so the
+    // 0.22 spacing holds: V1.b1) and as many as Metal1 reaches outwards.
+    const Coord enclosed = half_cut + t.via[0].enclosure_below;
+    const int needed = static_cast<int>(std::ceil(need / limits.via1.ma_per_cut - 1e-9));
+    const Coord room = (upwards ? outward_limit - y : y - outward_limit) - enclosed;
+    const int fit = room < 0 ? 1 : 1 + static_cast<int>(room / cut_pitch);
+    const int rows = std::max(1, std::min({3, fit, (needed + cuts - 1) / cuts}));
+    if (rows > 1) {
+      const Coord last = upwards ? y + (rows - 1) * cut_pitch : y - (rows - 1) * cut_pitch;
+      add(net, L::Metal1, Box{strap.x0, std::min(strap.y0, last - enclosed), strap.x1, std::max(strap.y1, last + enclosed)});
+    }
+    current_pad(terminal, net, xs, y, upwards, column, rows);
   }
 
   // A row of Via1 cuts at (xs, y) on this net's Metal1, under a Metal2 pad that reaches `upwards` (or down)
   // over a square of k x k grid nodes centred on `column` (k = tech::wide_route_for(budget)): the access of
   // a terminal whose current needs more than one cut. Where the square would leave the routing rows it is
   // cut short (the route then leaves one track wide and the current check names the terminal).
-  void current_pad(const std::string& terminal, const std::string& net, const std::vector<Coord>& xs, Coord y, bool upwards, int column) {
+  void current_pad(const std::string& terminal, const std::string& net, const std::vector<Coord>& xs, Coord y, bool upwards, int column,
+                   int rows = 1) {
     const auto& t = tech::sg13g2();
     const auto& templ = tech::cml_template();
     const auto& limits = tech::current_limits();
@@ -165,7 +179,11 @@ struct Context {
       fail("net " + net + ": budget " + ma + " mA needs a wire wider than " + std::to_string(tech::kMaxWideTracks) + " tracks (terminal " + terminal + ")");
     }
     const int h = (wide.tracks - 1) / 2;
-    for (Coord x : xs) add(net, L::Via1, box_around(x, y, half_cut, half_cut));
+    const Coord row_pitch = t.via[0].size + t.via[0].min_space;
+    for (int r = 0; r < rows; ++r)
+      for (Coord x : xs) add(net, L::Via1, box_around(x, upwards ? y + r * row_pitch : y - r * row_pitch, half_cut, half_cut));
+    const Coord y_first = y;
+    y = upwards ? y + (rows - 1) * row_pitch : y - (rows - 1) * row_pitch;  // the outermost row
     // The landing square of k x k nodes: centred h rows beyond the first row past the cut, moved back towards
     // the cut where it would reach the rows Metal2 may not use (the power via band with its wide-metal space);
     // the pad covers the cut row and the square (routing/grid_router.hpp wide_square_box).
@@ -176,15 +194,16 @@ struct Context {
                            : row_at_or_below(y - half_cut - t.via[0].enclosure_below - t.grid);
     const int centre_row = std::clamp(upwards ? r0 + h : r0 - h, lowest, std::max(lowest, highest));
     const Box square = wide_square_box(GridNode{RoutingLayer::Metal2, column, centre_row}, h);
-    const Box cuts_box{xs.front() - pad, y - half_cut - t.via[0].enclosure_below, xs.back() + pad, y + half_cut + t.via[0].enclosure_below};
+    const Box cuts_box{xs.front() - pad, std::min(y, y_first) - half_cut - t.via[0].enclosure_below, xs.back() + pad,
+                       std::max(y, y_first) + half_cut + t.via[0].enclosure_below};
     const Box m2box{std::min(square.x0, cuts_box.x0), std::min(square.y0, cuts_box.y0), std::max(square.x1, cuts_box.x1),
                     std::max(square.y1, cuts_box.y1)};
     add(net, L::Metal2, m2box);
     TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, centre_row}}, {}, "Metal2", tech::column_x(column), tech::row_y(centre_row)};
-    const double cut_ma = static_cast<double>(xs.size()) * limits.via1.ma_per_cut;
+    const double cut_ma = static_cast<double>(xs.size() * rows) * limits.via1.ma_per_cut;
     const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2box.width(), m2box.height()));
     a.capacity_ma = std::min(cut_ma, pad_ma);
-    a.capacity_of = std::to_string(xs.size()) + " Via1 cuts under a Metal2 pad " + std::to_string(m2box.width()) + " x " + std::to_string(m2box.height()) + " nm";
+    a.capacity_of = std::to_string(xs.size() * rows) + " Via1 cuts under a Metal2 pad " + std::to_string(m2box.width()) + " x " + std::to_string(m2box.height()) + " nm";
     placement.accesses.push_back(a);
   }
 };
@@ -221,7 +240,9 @@ void place_nmos(Context& c) {
   // Gate: contact on the first column that keeps M1.b to the first drain strip.
   const Coord half_cont = t.cont_size / 2;
   const Coord pad_half_h = half_cont + t.metal1_endcap_cont;
-  const int gate_row = row_at_or_above(activ_top + m1.min_space + pad_half_h);
+  // (high enough that a wire on the gate row keeps the wide-metal space from the strips' tops: the gate leaves
+  // sideways on Metal1 when a drain pad covers Metal2 above it)
+  const int gate_row = row_at_or_above(activ_top + std::max(m1.min_space + pad_half_h, m1.wide_space + half_w));
   const int gate_column = column_left_of(strips[1].x0 - m1.min_space);
   if (gate_column < 0) c.fail("lies outside the cell: its gate contact needs a column left of the first drain strip (move it right)");
   const Coord gx = tech::column_x(gate_column), gy = tech::row_y(gate_row);
@@ -313,6 +334,21 @@ void place_npn(Context& c) {
   const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
   if (!(base.y1 < collector.y0)) c.fail_footprint("has no separate collector and base Metal1 straps (one above the other)");
   const std::string collector_net = c.net_of("C");
+  // How far the collector strap (up) or the base strap (down) may widen on Metal1 for more cuts: to the wide-metal
+  // space from the guard ring's Metal1 band (drawn below; same centre lines), else not at all.
+  auto strap_limit = [&](bool up) {
+    const Box& strap = up ? collector : base;
+    auto activs = c.placed(L::Activ);
+    auto trans = c.fp.on(LayerPurpose{26, 0});
+    if (activs.empty() || trans.empty()) return up ? strap.y1 : strap.y0;
+    const Box outer = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
+      return a.width() * a.height() < b.width() * b.height();
+    });
+    const Box inner = translated(c.fp.bbox(LayerPurpose{26, 0}), c.ox, c.oy);
+    const Coord half = t.guard_ring_metal1_width / 2;
+    const Coord limit = up ? centre(outer.y1, inner.y1) - half - t.metal[0].wide_space : centre(outer.y0, inner.y0) + half + t.metal[0].wide_space;
+    return up ? std::max(limit, strap.y1) : std::min(limit, strap.y0);
+  };
   if (c.is_rail(collector_net)) {
     // Emitter follower: collector on the supply. The collector strap lies inside the guard ring's Metal1
     // band, so it leaves on Metal2 (Via1 on the strap) to the first grid row clear of the band, comes back
@@ -335,9 +371,9 @@ void place_npn(Context& c) {
     c.add(collector_net, L::Metal1, box_around(x, yv, m1_half, pad));
     c.tie_to_rail(c.device.name, "C", collector_net, x - m1_half, x + m1_half, yv - pad, yv + pad);
   } else {
-    c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector);
+    c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector, strap_limit(true));
   }
-  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false, base);
+  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false, base, strap_limit(false));
 
   // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
   const Box plate = translated(c.fp.bbox(L::Metal2), c.ox, c.oy);
@@ -353,28 +389,29 @@ void place_npn(Context& c) {
         e.nodes.push_back(GridNode{RoutingLayer::Metal3, col, row});
     }
   if (e.nodes.empty()) c.fail("no grid node lies on the emitter plate");
-  // A budget above one cut: Via2 on every access node of one checkerboard colour (the colour with more nodes)
-  // under a Metal3 pad over them, where the wide route lands.
+  // A budget above one cut: an array of Via2 cuts over the plate (cut + space pitch, at most 3 rows so that
+  // the array spacing rule Vn.b1 does not apply; endcaps inside the plate on the x sides) under a Metal3 pad
+  // that also covers the access nodes, where the wide route lands.
   const auto& via2 = t.via[1];
   if (c.budget_of(e.net) > tech::current_limits().via2.ma_per_cut) {
-    int even = 0;
-    for (const auto& n : e.nodes) even += (n.column + n.row) % 2 == 0;
-    const int colour = even * 2 >= static_cast<int>(e.nodes.size()) ? 0 : 1;
-    Box cover{0, 0, 0, 0};
-    int cuts = 0;
-    const Coord h = via2.size / 2, pad = h + via2.endcap;
+    const Coord h = via2.size / 2, end = h + via2.endcap, side = h + via2.enclosure_below, pitch = via2.size + via2.min_space;
+    const Coord span_x = plate.width() - 2 * end, span_y = plate.height() - 2 * side;
+    const int cols = span_x < 0 ? 0 : static_cast<int>(span_x / pitch) + 1;
+    const int rows = span_y < 0 ? 0 : std::min(3, static_cast<int>(span_y / pitch) + 1);
+    if (cols == 0 || rows == 0) c.fail("its emitter plate holds no Via2 cut");
+    const Coord x0 = snap(plate.x0 + end + (span_x - (cols - 1) * pitch) / 2), y0 = snap(plate.y0 + side + (span_y - (rows - 1) * pitch) / 2);
+    Box cover{x0 - end, y0 - end, x0 + (cols - 1) * pitch + end, y0 + (rows - 1) * pitch + end};
+    for (int i = 0; i < cols; ++i)
+      for (int k = 0; k < rows; ++k) c.add(e.net, via2.drawing, box_around(x0 + i * pitch, y0 + k * pitch, h, h));
     for (const auto& n : e.nodes) {
-      const Coord x = tech::column_x(n.column), y = tech::row_y(n.row);
-      const Box b = box_around(x, y, pad, pad);
-      cover = cuts == 0 && cover.x1 == 0 ? b : Box{std::min(cover.x0, b.x0), std::min(cover.y0, b.y0), std::max(cover.x1, b.x1), std::max(cover.y1, b.y1)};
-      if ((n.column + n.row) % 2 != colour) continue;
-      c.add(e.net, via2.drawing, box_around(x, y, h, h));
-      if (cuts++ == 0) e.mark_x = x, e.mark_y = y;
+      const Box b = box_around(tech::column_x(n.column), tech::row_y(n.row), end, end);
+      cover = Box{std::min(cover.x0, b.x0), std::min(cover.y0, b.y0), std::max(cover.x1, b.x1), std::max(cover.y1, b.y1)};
     }
     c.add(e.net, L::Metal3, cover);
     e.cut_at_used_node.reset();
-    e.capacity_ma = cuts * tech::current_limits().via2.ma_per_cut;
-    e.capacity_of = std::to_string(cuts) + " Via2 cuts on the emitter plate under a Metal3 pad";
+    e.mark_x = x0, e.mark_y = y0;
+    e.capacity_ma = cols * rows * tech::current_limits().via2.ma_per_cut;
+    e.capacity_of = std::to_string(cols * rows) + " Via2 cuts on the emitter plate under a Metal3 pad";
   }
   c.placement.accesses.push_back(e);
 
@@ -465,15 +502,16 @@ void place_resistor(Context& c) {
       // the rail's wide-metal space allows: the head's metal then carries the budget along its length.
       const double need = c.budget_of(net);
       const auto& m1 = tech::metal(RoutingLayer::Metal1);
+      Coord head_limit = upwards ? pad.y1 : pad.y0;  // where the head's Metal1 ends outwards (cut rows stay inside)
       if (tech::wire_current_ma(tech::current_limits().metal1, pad.height()) < need) {
         const Coord grow = tech::metal1_width_for(need) - pad.height();
         const auto& templ = tech::cml_template();
-        if (upwards)
-          c.add(net, L::Metal1, Box{pad.x0, pad.y0, pad.x1, std::min(pad.y1 + grow, templ.height - templ.rail_inside - m1.wide_space)});
-        else
-          c.add(net, L::Metal1, Box{pad.x0, std::max(pad.y0 - grow, templ.rail_inside + m1.wide_space), pad.x1, pad.y1});
+        Box head = upwards ? Box{pad.x0, pad.y0, pad.x1, std::min(pad.y1 + grow, templ.height - templ.rail_inside - m1.wide_space)}
+                           : Box{pad.x0, std::max(pad.y0 - grow, templ.rail_inside + m1.wide_space), pad.x1, pad.y1};
+        c.add(net, L::Metal1, head);
+        head_limit = upwards ? head.y1 : head.y0;
       }
-      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad);
+      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad, head_limit);
     }
   }
 }

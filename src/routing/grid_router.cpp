@@ -144,6 +144,19 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       for (int j : grid.along_track(i))
         if (owner[j] == kFree) beside_owner[j] = (beside_owner[j] == kFree || beside_owner[j] == owner[i]) ? owner[i] : -2;
 
+  if (const char* probe = std::getenv("RULEGRID_DEBUG_RESERVED")) {  // "layer:column:row": why a node is taken
+    int l = 0, c = 0, r = 0;
+    if (std::sscanf(probe, "%d:%d:%d", &l, &c, &r) == 3 && grid.inside(c, r)) {
+      const int i = grid.index(GridNode{static_cast<RoutingLayer>(l), c, r});
+      std::fprintf(stderr, "node %d:%d:%d owner %d blocked %d reserved %d beside %d\n", l, c, r, owner[i], blocked[i], reserved[i], beside_owner[i]);
+      const auto& m = tech::metal(grid.node(i).layer);
+      const Box keep_out = node_reach(grid.node(i)).inflated(m.wide_space);
+      for (const auto& b : problem.blockers)
+        if (b.shape.layer == m.drawing && b.shape.box.overlaps(keep_out))
+          std::fprintf(stderr, "  near %s: %lld %lld %lld %lld\n", b.net.c_str(), (long long)b.shape.box.x0, (long long)b.shape.box.y0,
+                       (long long)b.shape.box.x1, (long long)b.shape.box.y1);
+    }
+  }
   // RULEGRID_DEBUG_GRID=1 prints the usable-node map per layer (. free, # blocked, letters: owners).
   if (std::getenv("RULEGRID_DEBUG_GRID")) {
     for (int l = 0; l < tech::kRoutingLayerCount; ++l) {

@@ -132,10 +132,15 @@ the collector). The arithmetic is in `src/tech/technology.cpp` (`wide_route_for`
   Via1 cuts at 0.41 pitch along its length under a Metal2 landing pad that reaches over a k x k square (moved
   back towards the cut where it would reach the power via band); a resistor head too narrow on Metal1 for the
   budget is widened outwards to the Metal1 width the budget needs; an nMOS drain or source above a Metal1 bar's
-  0.36 mA gets a Via1 on every strip under such a pad; the HBT emitter plate gets Via2 on every node of one
-  checkerboard colour under a Metal3 pad; pins of a wide net are bars k tracks wide; rail ties (the ring row's
+  0.36 mA gets a Via1 on every strip under such a pad; a strap with room outwards (an HBT's collector or base strap,
+  up to the guard ring band's wide-metal space) gets up to three rows of Via1 cuts on a widened Metal1 strap (Nx=1
+  collector: 4 cuts a row, 12 in three rows, 4.8 mA); the HBT emitter plate gets an array of Via2 (at most 3 rows:
+  12 cuts on the Nx=1 plate, 4.8 mA) under a Metal3 pad; pins of a wide net are bars k tracks wide; rail ties (the ring row's
   VSS tie as wide as the budget needs) are summed per terminal. A wide square is tested against the very box it
   draws (`wide_square_box`) with the wide-metal space to all other geometry.
+- **Placement check:** access geometry of different nets (pads, stubs, ties, pin bars) closer than the
+  spacing rule on a routing layer (the wide-metal space where one is wider than 0.3 along more than 1 um) is an error
+  naming both nets and the place, before routing.
 - **Errors, all naming the net:** a budget wider than 9 tracks; a device terminal whose strap, pad or plate cannot
   hold the cuts (checked before routing, every such terminal listed); a net the router cannot route with its squares;
   and, after routing, any terminal, pin, wire or via of the net below its budget (near a terminal a wide net may run one
@@ -154,8 +159,8 @@ for what is drawn. Via rows count the fewest cuts at any layer change of the rou
 |---|---|---|---|---|---|---|---|---|---|
 | rg_latcht_1 | Q | 1.169 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD2.C (4 Via1 on the Nx=1 collector strap) | 1.60 mA |
 | rg_latcht_1 | QN | 1.169 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD1.C | 1.60 mA |
-| rg_latcht_1 | ED | 1.162 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD1.E (5 Via2 on the plate) | 2.00 mA |
-| rg_latcht_1 | EH | 1.161 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QH1.E | 2.00 mA |
+| rg_latcht_1 | ED | 1.162 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | MC1.D (6 drain strips, one Via1 each; the emitters: 12 Via2, 4.8 mA) | 2.40 mA |
+| rg_latcht_1 | EH | 1.161 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | MC2.D | 2.40 mA |
 | rg_latcht_1 | T | 1.170 mA | 3 | 1.05 um | 2.10 mA | 5 | 2.00 mA | MT.D (4 drain strips, one Via1 each) | 1.60 mA |
 | rg_term50_1 | P | 6.546 mA | 9 | 3.57 um | 7.14 mA | 41 | 16.4 mA | pin P (bar 3.65 wide) | 7.30 mA |
 | rg_term50_1 | N | 6.546 mA | 9 | 3.57 um | 7.14 mA | 40 | 16.0 mA | pin N | 7.30 mA |
