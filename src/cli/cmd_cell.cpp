@@ -120,7 +120,8 @@ std::string lef_layer_name(const LayerPurpose& l) {
 // Merges the boxes of one layer for the LEF: boxes inside another box are dropped; cuts closer than
 // their spacing rule are grouped into their bounding box (an obstruction may cover more than the cuts,
 // never less).
-std::vector<std::pair<std::string, Box>> merged_for_lef(std::vector<std::pair<std::string, Box>> rects) {
+// `keep_clear`: boxes (the pins' bars) that a merged cut box may not grow over.
+std::vector<std::pair<std::string, Box>> merged_for_lef(std::vector<std::pair<std::string, Box>> rects, const std::vector<Box>& keep_clear = {}) {
   std::map<std::string, std::vector<Box>> by_layer;
   std::vector<std::string> order;
   for (const auto& [l, b] : rects) {
@@ -140,8 +141,13 @@ std::vector<std::pair<std::string, Box>> merged_for_lef(std::vector<std::pair<st
         for (std::size_t i = 0; i < boxes.size() && !changed; ++i)
           for (std::size_t j = i + 1; j < boxes.size(); ++j)
             if (boxes[i].inflated(reach).touches(boxes[j].inflated(reach))) {
-              boxes[i] = Box{std::min(boxes[i].x0, boxes[j].x0), std::min(boxes[i].y0, boxes[j].y0),
-                             std::max(boxes[i].x1, boxes[j].x1), std::max(boxes[i].y1, boxes[j].y1)};
+              const Box u{std::min(boxes[i].x0, boxes[j].x0), std::min(boxes[i].y0, boxes[j].y0), std::max(boxes[i].x1, boxes[j].x1),
+                          std::max(boxes[i].y1, boxes[j].y1)};
+              if (std::any_of(keep_clear.begin(), keep_clear.end(), [&](const Box& k) {
+                    return u.overlaps(k) && !boxes[i].overlaps(k) && !boxes[j].overlaps(k);
+                  }))
+                continue;
+              boxes[i] = u;
               boxes.erase(boxes.begin() + static_cast<long>(j));
               changed = true;
               break;
@@ -521,7 +527,9 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     lef_pin.ports = merged_for_lef(pin_metal[pin.name]);
     macro.pins.push_back(lef_pin);
   }
-  macro.obstructions = merged_for_lef(obstructions);
+  std::vector<Box> bars;
+  for (const auto& [name, bar] : pin_bars) bars.push_back(bar);
+  macro.obstructions = merged_for_lef(obstructions, bars);
   // No obstruction over a pin's access: the bar, its layer and the layer and cut above it.
   for (const auto& [name, bar] : pin_bars) {
     const auto* pin = cell.pin(name);
