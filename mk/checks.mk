@@ -15,6 +15,9 @@ CELL        ?= rg_latcht_1
 CHECK_CELLS ?= $(LAYOUT_CELLS)
 # Damaged copies are made for the cells whose damage kinds are defined (their access points).
 DAMAGE_CELLS ?= rg_latcht_1
+# A cell's own damage targets (its devices and pins): cells/<cell>/damage.mk adds the cell to DAMAGE_CELLS and sets
+# DAMAGE_ARGS_<cell>_<kind> (damage.py --cut/--swap).
+include $(wildcard cells/*/damage.mk)
 KIT_PYTHON  ?= /opt/eda/bin/python
 DRC_MP      ?= 2
 ARRAY_COLS  ?= 3
@@ -123,6 +126,7 @@ $(SHEET)/sheet.ok: $(SHEET)/sheet.gds $(SHEET)/sheet.items $(CHK)/drc.py $(CHK)/
 	rc=0; TMPDIR=$(abspath $(SHEET)/tmp) $(CHK)/drc.py --gds $< --top rg_drc_sheet --run-dir $(SHEET)/drc --mp $(DRC_MP) || rc=$$?; \
 	  test $$rc -le 1   # 1 = markers (the damaged copies must have some); 2 = the run itself failed
 	$(KIT_PYTHON) $(CHK)/drc_sheet.py judge --items $(SHEET)/sheet.items --run-dir $(SHEET)/drc --layout $<
+	$(KIT_PYTHON) $(CHK)/drc_sheet.py selftest --items $(SHEET)/sheet.items --run-dir $(SHEET)/drc --layout $<
 	@cp $(SHEET)/drc/sheet_report.txt $@
 
 TEST_TARGETS += drc-sheet $(foreach c,$(CHECK_CELLS),ci-check-$(c))

@@ -103,10 +103,14 @@ struct Context {
     }
     tie->capacity_ma += ma;
     tie->capacity_of += (tie->capacity_of.empty() ? "Metal1 tie(s) " : " + ") + std::to_string(x1 - x0) + " nm";
-    if (rail_is_top(net))
-      add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, tech::rail_box(true, placement.width).y0 + overlap});
-    else
-      add(net, L::Metal1, Box{x0, tech::rail_box(false, placement.width).y1 - overlap, x1, terminal_y0 + overlap});
+    // A terminal whose metal already reaches into the rail needs no strap (and would give an empty box).
+    if (rail_is_top(net)) {
+      const Coord rail_y0 = tech::rail_box(true, placement.width).y0;
+      if (terminal_y1 - overlap < rail_y0) add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, rail_y0 + overlap});
+    } else {
+      const Coord rail_y1 = tech::rail_box(false, placement.width).y1;
+      if (terminal_y0 + overlap > rail_y1) add(net, L::Metal1, Box{x0, rail_y1 - overlap, x1, terminal_y0 + overlap});
+    }
   }
   double budget_of(const std::string& net) const {
     auto found = placement.budget.find(net);
@@ -351,25 +355,48 @@ void place_npn(Context& c) {
   };
   if (c.is_rail(collector_net)) {
     // Emitter follower: collector on the supply. The collector strap lies inside the guard ring's Metal1
-    // band, so it leaves on Metal2 (Via1 on the strap) to the first grid row clear of the band, comes back
-    // to Metal1 there (Via1) and runs straight up to the rail (under the VB track, which is Metal2).
+    // band, so it leaves on Metal2 (a row of Via1 cuts along the strap under a Metal2 plate) to the first grid
+    // row clear of the band, comes back to Metal1 there (the same row of cuts) and a Metal1 plate as wide as
+    // the cut row runs straight up to the rail (under the VB track, which is Metal2). Capacity of the tie:
+    // the smallest of the cut rows, the Metal2 plate and the Metal1 plate; checked against the net's budget
+    // like every rail tie.
     if (!c.rail_is_top(collector_net)) c.fail("a collector can only be tied to the supply rail (VDD), not to " + collector_net);
+    const auto& limits = tech::current_limits();
     auto activs = c.placed(L::Activ);
     const Box ring = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
       return a.width() * a.height() < b.width() * b.height();
     });
-    const Coord x = tech::column_x(c.device.column), y = centre(collector.y0, collector.y1);
+    const Coord y = centre(collector.y0, collector.y1);
     const Coord half_cut = t.via[0].size / 2, pad = half_cut + t.via[0].endcap;
-    const Coord m1_half = t.metal[0].wire_width / 2, m2_half = tech::metal(RoutingLayer::Metal2).wire_width / 2;
-    int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
+    const Coord cut_pitch = t.via[0].size + t.via[0].min_space;
+    const Coord span = collector.width() - 2 * pad;
+    if (span < 0) c.fail("the collector strap holds no Via1 cut");
+    const int cuts = static_cast<int>(span / cut_pitch) + 1;
+    const Coord first = snap(collector.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
+    const Coord xa = first - pad, xb = first + (cuts - 1) * cut_pitch + pad;  // plates: the cut row plus endcaps
+    const int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
     const Coord yv = tech::row_y(row);
     if (yv + pad >= tech::rail_box(true, c.placement.width).y0)
       c.fail("no room between the guard ring and the supply rail for the collector tie");
-    c.add(collector_net, L::Via1, box_around(x, y, half_cut, half_cut));
-    c.add(collector_net, L::Metal2, vertical_span(x - m2_half, x + m2_half, y - pad, yv + pad));
-    c.add(collector_net, L::Via1, box_around(x, yv, half_cut, half_cut));
-    c.add(collector_net, L::Metal1, box_around(x, yv, m1_half, pad));
-    c.tie_to_rail(c.device.name, "C", collector_net, x - m1_half, x + m1_half, yv - pad, yv + pad);
+    for (int i = 0; i < cuts; ++i) {
+      c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, y, half_cut, half_cut));
+      c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, yv, half_cut, half_cut));
+    }
+    c.add(collector_net, L::Metal2, Box{xa, y - pad, xb, yv + pad});
+    c.add(collector_net, L::Metal1, Box{xa, yv - pad, xb, yv + pad});
+    c.tie_to_rail(c.device.name, "C", collector_net, xa, xb, yv - pad, yv + pad);
+    for (auto& tie : c.placement.rail_ties)
+      if (tie.device == c.device.name && tie.terminal == "C") {
+        const double cut_ma = cuts * limits.via1.ma_per_cut, m2_ma = tech::wire_current_ma(limits.metal2, xb - xa);
+        if (cut_ma < tie.capacity_ma) {
+          tie.capacity_ma = cut_ma;
+          tie.capacity_of = std::to_string(cuts) + " Via1 cuts per row (strap and tie)";
+        }
+        if (m2_ma < tie.capacity_ma) {
+          tie.capacity_ma = m2_ma;
+          tie.capacity_of = "a Metal2 plate " + std::to_string(xb - xa) + " nm wide";
+        }
+      }
   } else {
     c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector, strap_limit(true));
   }
@@ -447,7 +474,7 @@ void place_npn(Context& c) {
   contact_row(xl, xr, true, yt);
   contact_row(yb + pitch, yt - pitch, false, xl);
   contact_row(yb + pitch, yt - pitch, false, xr);
-  c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer});
+  c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer, c.fp.on(L::pSD).empty() ? outer : translated(c.fp.bbox(L::pSD), c.ox, c.oy)});
 }
 
 // Guard rings side by side in one row (same bottom, same net) form one group: a Metal1 bridge joins
@@ -473,6 +500,13 @@ void tie_guard_rings(Placement& placement, Context& any) {
            rings[j + 1].net == rings[j].net && free_for(rings[j], rings[j + 1])) {
       for (const Box& br : bridges(rings[j], rings[j + 1]))
         placement.shapes.push_back(NetShape{rings[j].net, Shape{tech::layer::Metal1, br}});
+      // A narrow gap is filled with the rings' p+ Activ and pSD, so the two rings share one bar: a gap of a few
+      // tens of nm between their Activ or pSD would break Act.b / pSD.b.
+      const GuardRing &a = rings[j], &b = rings[j + 1];
+      if (b.outer.x0 > a.outer.x1 && b.outer.x0 - a.outer.x1 <= tech::sg13g2().guard_ring_fill_gap) {
+        placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Activ, Box{a.outer.x1, a.outer.y0, b.outer.x0, a.outer.y1}}});
+        placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::pSD, Box{a.outer.x1, std::min(a.psd.y0, b.psd.y0), b.outer.x0, std::max(a.psd.y1, b.psd.y1)}}});
+      }
       ++j;
     }
     // The tie is as wide as the ring net's current budget needs on Metal1 (at least the band).
