@@ -74,9 +74,10 @@ views-check: cells $(RULEGRID)
 	@echo "views-check: committed LEF views equal the generated ones (a damaged copy is noticed)"
 TEST_TARGETS += views-check
 
-# The generator's current checks catch their damaged copies (cheap: three rulegrid runs on rg_term50_1, ~1 s).
+# The generator's current checks catch their damaged copies (cheap: five rulegrid runs on rg_term50_1, ~1 s).
 # Each damaged budget is derived from the simulated one, never typed: P x 2 (wider than the widest route),
-# VDD x 4 (more than the resistors' rail ties carry), and an unknown net appended.
+# VDD x 4 (more than the resistors' rail ties carry), an unknown net appended, a terminal line RP.A = 10 x P
+# (more than the resistor head's cuts carry) and a terminal line for a terminal RP does not have.
 BUDGET_DAMAGE_CELL := rg_term50_1
 BUDGET_DAMAGE_DIR  := $(BUILD)/budget-damage
 .PHONY: budget-route-check
@@ -86,7 +87,10 @@ budget-route-check: $(BUILD)/cells/$(BUDGET_DAMAGE_CELL)/$(BUDGET_DAMAGE_CELL).r
 	awk '$$1=="P"{$$2=2*$$2} {print}' $$b > $$d/wide.budget; \
 	awk '$$1=="VDD"{$$2=4*$$2} {print}' $$b > $$d/tie.budget; \
 	{ cat $$b; echo "NOSUCHNET 1.0"; } > $$d/unknown.budget; \
-	for k in wide:"net P: budget .* needs a wire wider than" tie:"net VDD: terminal R[PN].B tied to the rail carries at most" unknown:"unknown.budget:[0-9]*: net 'NOSUCHNET' is not a net"; do \
+	{ cat $$b; awk '$$1=="P"{print "RP.A", 10*$$2}' $$b; } > $$d/terminal.budget; \
+	{ cat $$b; echo "RP.Z 1.0"; } > $$d/noterminal.budget; \
+	for k in wide:"net P: budget .* needs a wire wider than" tie:"net VDD: terminal R[PN].B tied to the rail carries at most" unknown:"unknown.budget:[0-9]*: net 'NOSUCHNET' is not a net" \
+	  terminal:"net P: terminal RP.A carries at most .* budget 65" noterminal:"'RP.Z': device RP (rppd) has no terminal 'Z'"; do \
 	  name=$${k%%:*}; want=$${k#*:}; \
 	  if $(RULEGRID) cell cells/$$c/$$c.sym --footprints $(BUILD)/cells/$$c/$$c.footprints --out $$d/out --budget $$d/$$name.budget > $$d/$$name.log 2>&1; then \
 	    echo "budget-route-check: damaged budget '$$name' was NOT caught"; exit 1; fi; \
@@ -94,5 +98,5 @@ budget-route-check: $(BUILD)/cells/$(BUDGET_DAMAGE_CELL)/$(BUDGET_DAMAGE_CELL).r
 	  echo "budget-route-check: damaged budget '$$name' caught: $$(grep -o "$$want.*" $$d/$$name.log | head -1)"; \
 	done; \
 	grep -q '^P ' $(BUILD)/cells/$$c/$$c.current || { echo "budget-route-check: $$c was not routed for its budget"; exit 1; }; \
-	echo "budget-route-check: $$c routed for its simulated budget ($$(grep '^P ' $(BUILD)/cells/$$c/$$c.current)); 3 damaged budgets caught"
+	echo "budget-route-check: $$c routed for its simulated budget ($$(grep '^P ' $(BUILD)/cells/$$c/$$c.current)); 5 damaged budgets caught"
 TEST_TARGETS += budget-route-check

@@ -1,6 +1,7 @@
 // rulegrid pcells / rulegrid cell: symbolic cell -> placement -> routing -> GDS, LEF and sidecars.
 #include <algorithm>
 #include <cerrno>
+#include <cctype>
 #include <chrono>
 #include <cmath>
 #include <cstdlib>
@@ -190,6 +191,22 @@ std::map<std::string, double> read_budget(const std::string& path, const Symboli
       throw InputError(path, line, "current '" + value + "' of net " + net + " is not a number (mA)");
     }
     if (!(ma >= 0) || ma > 1e6) throw InputError(path, line, "current of net " + net + " must be a finite number >= 0 mA");
+    // "<device>.<terminal> <mA>": one terminal's own current (the terminal name in any case: budget.py writes
+    // "MT.d"); it sizes that terminal's access, the net's line sizes the net's wires.
+    if (const auto dot = net.find('.'); dot != std::string::npos) {
+      const SymbolicDevice* device = cell.device(net.substr(0, dot));
+      if (!device) throw InputError(path, line, "'" + net + "': no device '" + net.substr(0, dot) + "' in cell " + cell.name);
+      std::string terminal = net.substr(dot + 1), found;
+      for (const auto& t : device_terminals(device->kind)) {
+        std::string a = t, b = terminal;
+        for (auto& ch : a) ch = static_cast<char>(std::toupper(static_cast<unsigned char>(ch)));
+        for (auto& ch : b) ch = static_cast<char>(std::toupper(static_cast<unsigned char>(ch)));
+        if (a == b) found = t;
+      }
+      if (found.empty()) throw InputError(path, line, "'" + net + "': device " + device->name + " (" + device->kind + ") has no terminal '" + terminal + "'");
+      if (!budget.emplace(device->name + "." + found, ma).second) throw InputError(path, line, "terminal " + net + " has a budget twice");
+      continue;
+    }
     if (!nets.count(net)) throw InputError(path, line, "net '" + net + "' is not a net of cell " + cell.name);
     if (!budget.emplace(net, ma).second) throw InputError(path, line, "net '" + net + "' has a budget twice");
   }
@@ -200,6 +217,14 @@ std::string milliamps(double ma) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.3f", ma);
   return buffer;
+}
+
+// The current a terminal's access carries: its own budget line if there is one, else its net's (0: none).
+double need_at(const std::map<std::string, double>& budget, const std::string& device, const std::string& terminal, const std::string& net) {
+  auto own = budget.find(device + "." + terminal);
+  if (own != budget.end()) return own->second;
+  auto whole = budget.find(net);
+  return whole == budget.end() ? 0.0 : whole->second;
 }
 
 CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
@@ -213,8 +238,8 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     std::vector<std::string> weak;
     const auto& cut2 = tech::sg13g2().via[1];
     for (const auto& a : placement.accesses) {
-      auto found = budget.find(a.net);
-      if (found == budget.end()) continue;
+      const double need = need_at(budget, a.device, a.terminal, a.net);
+      if (need <= 0) continue;
       double most = a.capacity_ma;
       std::string what = a.capacity_of;
       if (a.cut_at_used_node) {  // Via2 cuts on a plate: at most the access nodes of one checkerboard colour
@@ -224,15 +249,15 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
         most = cuts * tech::current_limits().via2.ma_per_cut;
         what = "at most " + std::to_string(cuts) + " " + cut2.name + " cuts fit its plate";
       }
-      if (most < found->second)
+      if (most < need)
         weak.push_back("net " + a.net + ": terminal " + a.device + "." + a.terminal + " carries at most " + milliamps(most) + " mA (" + what +
-                       "), budget " + milliamps(found->second) + " mA");
+                       "), budget " + milliamps(need) + " mA");
     }
     for (const auto& t : placement.rail_ties) {
-      auto found = budget.find(t.net);
-      if (found != budget.end() && t.capacity_ma < found->second)
+      const double need = need_at(budget, t.device, t.terminal, t.net);
+      if (t.capacity_ma < need)
         weak.push_back("net " + t.net + ": terminal " + t.device + "." + t.terminal + " tied to the rail carries at most " + milliamps(t.capacity_ma) +
-                       " mA (" + t.capacity_of + "), budget " + milliamps(found->second) + " mA");
+                       " mA (" + t.capacity_of + "), budget " + milliamps(need) + " mA");
     }
     if (!weak.empty()) {
       std::string text;
@@ -315,18 +340,28 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     problem.blockers.push_back(NetShape{keep_out, Shape{m.drawing, Box{0, placement.height - templ.power_via_band, placement.width, placement.height + templ.rail_outside}}});
   }
   std::map<std::string, RouteNet> nets;
+  // A terminal whose own current fits one track and one cut is reached by a one-track branch of its own.
+  const auto& lim = tech::current_limits();
+  const double one_track_ma = std::min({lim.metal1.narrow_ma, lim.via1.ma_per_cut, lim.via2.ma_per_cut});
+  std::map<std::string, std::vector<const TerminalAccess*>> terminal_access;  // per net, parallel to its terminals
   for (const auto& a : placement.accesses) {
     nets[a.net].name = a.net;
     nets[a.net].terminals.push_back(a.nodes);
+    nets[a.net].thin_terminals.push_back(need_at(budget, a.device, a.terminal, a.net) <= one_track_ma);
+    terminal_access[a.net].push_back(&a);
   }
   for (const auto& [net, nodes] : placement.fixed_terminals) {
     nets[net].name = net;
     nets[net].terminals.push_back(nodes);
+    nets[net].thin_terminals.push_back(0);
+    terminal_access[net].push_back(nullptr);
   }
   for (const auto& pin : cell.pins) {
     if (pin.layer.empty()) continue;
     nets[pin.name].name = pin.name;
     nets[pin.name].terminals.push_back(pin_bar_nodes(pin));
+    nets[pin.name].thin_terminals.push_back(0);  // a pin: the net's whole budget may pass
+    terminal_access[pin.name].push_back(nullptr);
   }
   // Wide nets for the current budget: tracks and layers from the technology table's limits.
   for (auto& [name, net] : nets) {
@@ -412,20 +447,70 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     const double need = found == budget.end() ? 0.0 : found->second;
     if (found == budget.end() || need <= 0) continue;
     const int k = 2 * r.half_tracks + 1;
-    // Narrowest wire: a wide node is k tracks wide, any other node one track.
+    // What can pass each node of the route (as scripts/em does on the GDS): remove the node, the rest falls
+    // into sides; at most (the terminal currents of all sides and the node, less the largest part) passes, and
+    // never more than the net's budget. A terminal's current is its own budget line or the net's; a pin may
+    // carry the whole budget. A one-track branch to a low-current terminal thus needs that terminal's current only.
+    std::map<GridNode, double> cap;
+    for (const auto& a : placement.accesses) {
+      if (a.net != r.name) continue;
+      for (const auto& n : a.nodes)
+        if (r.nodes.count(n)) {
+          cap[n] += need_at(budget, a.device, a.terminal, a.net);
+          break;
+        }
+    }
+    if (const auto* pin = cell.pin(r.name); pin && !pin->layer.empty())
+      for (const auto& n : pin_bar_nodes(*pin))
+        if (r.nodes.count(n)) {
+          cap[n] += need;
+          break;
+        }
+    std::map<GridNode, std::vector<GridNode>> adjacent;
+    for (const auto& [a, b] : r.edges) adjacent[a].push_back(b), adjacent[b].push_back(a);
+    double total = 0;
+    for (const auto& [n, c] : cap) total += c;
+    std::map<GridNode, double> bound;
+    for (const auto& n : r.nodes) {
+      std::set<GridNode> seen{n};
+      std::vector<double> parts;
+      for (const auto& start : adjacent[n]) {
+        if (seen.count(start)) continue;
+        double acc = 0;
+        std::vector<GridNode> stack{start};
+        seen.insert(start);
+        while (!stack.empty()) {
+          const GridNode x = stack.back();
+          stack.pop_back();
+          if (auto c = cap.find(x); c != cap.end()) acc += c->second;
+          for (const auto& y : adjacent[x])
+            if (!seen.count(y)) seen.insert(y), stack.push_back(y);
+        }
+        parts.push_back(acc);
+      }
+      parts.push_back(cap.count(n) ? cap[n] : 0.0);
+      double sum = 0, largest = 0;
+      for (double p : parts) sum += p, largest = std::max(largest, p);
+      bound[n] = std::min(need, sum - largest);
+    }
+    // Narrowest wire where current passes: a wide node is k tracks wide, any other node one track.
     double wire_ma = 1e9;
     Coord narrowest = 0;
+    int wire_faults = 0;
     for (const auto& n : r.nodes) {
       const bool wide = r.half_tracks > 0 && r.wide.count(n);
       const Coord w = wide ? tech::wide_wire_width(k, n.layer) : tech::metal(n.layer).wire_width;
       const tech::WireCurrentLimit& lim = n.layer == tech::RoutingLayer::Metal1 ? limits.metal1
                                           : n.layer == tech::RoutingLayer::Metal2 ? limits.metal2 : limits.metal3;
       const double ma = tech::wire_current_ma(lim, w);
-      if (ma < wire_ma) wire_ma = ma, narrowest = w;
-      if (!wide && r.half_tracks > 0 && std::getenv("RULEGRID_DEBUG_GRID"))
-        std::fprintf(stderr, "net %s: node %s %d %d drawn one track wide\n", r.name.c_str(), tech::metal(n.layer).name.c_str(), n.column, n.row);
+      if (bound[n] > 0 && ma < wire_ma) wire_ma = ma, narrowest = w;
+      if (ma + 1e-9 < bound[n] && wire_faults++ < 3)
+        over.push_back("net " + r.name + ": a " + tech::metal(n.layer).name + " wire " + microns(w) + " um wide at (" + microns(tech::column_x(n.column)) +
+                       ", " + microns(tech::row_y(n.row)) + ") carries " + milliamps(ma) + " mA, up to " + milliamps(bound[n]) + " mA pass there");
     }
     int fewest = -1;
+    double cuts_ma = 0;
+    int via_faults = 0;
     for (const auto& [a, b] : r.edges) {
       if (a.layer == b.layer) continue;
       const int cuts = (r.half_tracks > 0 && r.wide.count(a) && r.wide.count(b)) ? [&] {
@@ -434,17 +519,23 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
           for (int dr = -r.half_tracks; dr <= r.half_tracks; ++dr) c += (a.column + dc + a.row + dr) % 2 == 0;
         return c;
       }() : 1;
-      if (fewest < 0 || cuts < fewest) fewest = cuts;
+      const double ma = cuts * std::min(limits.via1.ma_per_cut, limits.via2.ma_per_cut);
+      const double passes = std::min(bound[a], bound[b]);
+      if (passes > 0 && (fewest < 0 || cuts < fewest)) fewest = cuts, cuts_ma = ma;
+      if (ma + 1e-9 < passes && via_faults++ < 3)
+        over.push_back("net " + r.name + ": a via of " + std::to_string(cuts) + " cut(s) at (" + microns(tech::column_x(a.column)) + ", " +
+                       microns(tech::row_y(a.row)) + ") carries " + milliamps(ma) + " mA, up to " + milliamps(passes) + " mA pass there");
     }
-    const double cuts_ma = fewest < 0 ? 0 : fewest * std::min(limits.via1.ma_per_cut, limits.via2.ma_per_cut);
+    if (wire_ma > 1e8) wire_ma = 0;
     double terminal_ma = 1e9;
     std::string weakest = "-";
     for (const auto& a : placement.accesses) {
       if (a.net != r.name) continue;
+      const double own = need_at(budget, a.device, a.terminal, a.net);
       if (a.capacity_ma < terminal_ma) terminal_ma = a.capacity_ma, weakest = a.device + "." + a.terminal;
-      if (a.capacity_ma < need)
+      if (a.capacity_ma < own)
         over.push_back("net " + r.name + ": terminal " + a.device + "." + a.terminal + " carries at most " + milliamps(a.capacity_ma) +
-                       " mA (" + a.capacity_of + "), budget " + milliamps(need) + " mA");
+                       " mA (" + a.capacity_of + "), budget " + milliamps(own) + " mA");
     }
     if (const auto* pin = cell.pin(r.name); pin && !pin->layer.empty()) {
       const auto layer = tech::routing_layer_by_name(pin->layer);
@@ -456,8 +547,6 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
         over.push_back("net " + r.name + ": pin " + pin->name + " (" + pin->layer + " bar " + microns(w) + " um wide) carries at most " +
                        milliamps(ma) + " mA, budget " + milliamps(need) + " mA");
     }
-    if (wire_ma < need) over.push_back("net " + r.name + ": a wire " + microns(narrowest) + " um wide carries " + milliamps(wire_ma) + " mA, budget " + milliamps(need) + " mA");
-    if (fewest >= 0 && cuts_ma < need) over.push_back("net " + r.name + ": a via of " + std::to_string(fewest) + " cut(s) carries " + milliamps(cuts_ma) + " mA, budget " + milliamps(need) + " mA");
     current << r.name << " " << milliamps(need) << " " << k << " " << (nets.at(r.name).layer_allowed[0] ? "yes" : "no")
             << " " << microns(narrowest) << " " << milliamps(wire_ma) << " " << fewest << " " << milliamps(cuts_ma) << " " << weakest << " "
             << milliamps(terminal_ma) << "\n";

@@ -116,6 +116,12 @@ struct Context {
     auto found = placement.budget.find(net);
     return found == placement.budget.end() ? 0.0 : found->second;
   }
+  // The current one terminal of this device carries: its own budget line (<device>.<terminal>) if the budget
+  // has one, else its net's.
+  double budget_at(const std::string& terminal) const {
+    auto found = placement.budget.find(device.name + "." + terminal);
+    return found != placement.budget.end() ? found->second : budget_of(net_of(terminal));
+  }
   // Via1 on a horizontal Metal1 terminal (strap or pad `strap`, cut row at y), Metal2 to the next grid row up
   // or down. One cut and a one-track stub while the net's budget fits one Via1 cut; above that a row of Via1
   // cuts along the strap under a Metal2 pad that reaches over a square of k x k grid nodes (k from the budget),
@@ -131,7 +137,7 @@ struct Context {
     const Coord pad = half_cut + t.via[0].endcap;
     const int row = upwards ? row_at_or_above(y) : row_at_or_below(y);
     const std::string net = net_of(terminal);
-    const double need = budget_of(net);
+    const double need = budget_at(terminal);
     if (need <= limits.via1.ma_per_cut) {
       add(net, L::Via1, box_around(x, y, half_cut, half_cut));
       add(net, L::Metal2, box_around(x, y, half_w, pad));
@@ -301,7 +307,7 @@ void place_nmos(Context& c) {
   const int drain_row = gate_row + 1;
   // (with pads, a strip's extension ends just inside the cut's Metal1 box, so that only that box touches
   // the cut: one path from each strip to its cut)
-  const bool drain_pads = c.budget_of(drain_net) > bar_ma;
+  const bool drain_pads = c.budget_at("D") > bar_ma;
   const Coord cut_box_half = t.via[0].size / 2 + t.via[0].endcap;
   for (const auto& d : drains)
     c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row) - (drain_pads ? cut_box_half - t.grid * 2 : 0)});
@@ -316,7 +322,7 @@ void place_nmos(Context& c) {
     return;
   }
   const int bar_row = row_at_or_below(activ_bottom - m1.min_space - half_w);
-  const bool source_pads = c.budget_of(source_net) > bar_ma;
+  const bool source_pads = c.budget_at("S") > bar_ma;
   for (const auto& s : sources)
     c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row) + (source_pads ? cut_box_half - t.grid * 2 : 0), s.x1, activ_bottom + t.grid * 2});
   if (source_pads) pads("S", source_net, bar_row, sources, false);
@@ -420,7 +426,7 @@ void place_npn(Context& c) {
   // the array spacing rule Vn.b1 does not apply; endcaps inside the plate on the x sides) under a Metal3 pad
   // that also covers the access nodes, where the wide route lands.
   const auto& via2 = t.via[1];
-  if (c.budget_of(e.net) > tech::current_limits().via2.ma_per_cut) {
+  if (c.budget_at("E") > tech::current_limits().via2.ma_per_cut) {
     const Coord h = via2.size / 2, end = h + via2.endcap, side = h + via2.enclosure_below, pitch = via2.size + via2.min_space;
     const Coord span_x = plate.width() - 2 * end, span_y = plate.height() - 2 * side;
     const int cols = span_x < 0 ? 0 : static_cast<int>(span_x / pitch) + 1;
@@ -510,7 +516,9 @@ void tie_guard_rings(Placement& placement, Context& any) {
       ++j;
     }
     // The tie is as wide as the ring net's current budget needs on Metal1 (at least the band).
-    const Coord half_tie = std::max(rings[i].half_width, tech::metal1_width_for(any.budget_of(rings[i].net)) / 2);
+    auto own = placement.budget.find(rings[i].device + ".SUB");
+    const double tie_need = own != placement.budget.end() ? own->second : any.budget_of(rings[i].net);
+    const Coord half_tie = std::max(rings[i].half_width, tech::metal1_width_for(tie_need) / 2);
     any.tie_to_rail(rings[i].device, "SUB", rings[i].net, rings[i].left - half_tie, rings[i].left + half_tie, rings[i].bottom, rings[i].bottom);
     i = j + 1;
   }
@@ -534,7 +542,7 @@ void place_resistor(Context& c) {
     } else {
       // A head too narrow on Metal1 for the net's budget is widened outwards (away from the body), as far as
       // the rail's wide-metal space allows: the head's metal then carries the budget along its length.
-      const double need = c.budget_of(net);
+      const double need = c.budget_at(terminal);
       const auto& m1 = tech::metal(RoutingLayer::Metal1);
       Coord head_limit = upwards ? pad.y1 : pad.y0;  // where the head's Metal1 ends outwards (cut rows stay inside)
       if (tech::wire_current_ma(tech::current_limits().metal1, pad.height()) < need) {

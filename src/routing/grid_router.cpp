@@ -302,12 +302,21 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       }
     }
   }
+  // Thin branches of wide nets (to terminals whose own current fits one track): the one-track usable set.
+  std::vector<std::vector<char>> may_use_thin(net_count);
+  for (int net = 0; net < net_count; ++net) {
+    const RouteNet& rn = problem.nets[net];
+    if (rn.half_tracks == 0 || std::none_of(rn.thin_terminals.begin(), rn.thin_terminals.end(), [](char c) { return c != 0; })) continue;
+    may_use_thin[net].assign(node_count, 0);
+    for (int i = 0; i < node_count; ++i) may_use_thin[net][i] = owner[i] == net || thin_usable(i, net);
+  }
   // The core and halo nodes a net's route occupies.
+  std::vector<std::set<int>> wide_nodes(net_count);  // per net: the route nodes drawn as squares
   auto footprint = [&](int net, const std::set<int>& nodes, std::set<int>& c, std::set<int>& h) {
     std::vector<int> sq, rg;
     const int half = problem.nets[net].half_tracks;
     for (int i : nodes) {
-      if (half > 0 && draw_wide[net][i]) {
+      if (half > 0 && wide_nodes[net].count(i)) {
         square(i, half, sq);
         c.insert(sq.begin(), sq.end());
         ring(i, half + 1, rg);
@@ -348,36 +357,53 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       for (auto& u : core) u.erase(std::remove(u.begin(), u.end(), net), u.end());
       for (auto& u : halo) u.erase(std::remove(u.begin(), u.end(), net), u.end());
       net_edges[net].clear();
+      wide_nodes[net].clear();
       const auto& terminals = problem.nets[net].terminals;
       if (terminals.empty()) continue;
 
-      std::vector<double> weight(edge_ends.size(), 0.0);
-      std::vector<char> enabled(edge_ends.size(), 0);
+      const RouteNet& rn = problem.nets[net];
+      auto is_thin = [&](std::size_t t) { return t < rn.thin_terminals.size() && rn.thin_terminals[t]; };
+      const bool has_thin = !may_use_thin[net].empty();
+      std::vector<double> weight(edge_ends.size(), 0.0), weight_thin;
+      std::vector<char> enabled(edge_ends.size(), 0), enabled_thin;
+      if (has_thin) weight_thin.assign(edge_ends.size(), 0.0), enabled_thin.assign(edge_ends.size(), 0);
       for (std::size_t e = 0; e < first_source_edge; ++e) {
         auto [a, b] = edge_ends[e];
-        if (!may_use[net][a] || !may_use[net][b]) continue;
         const GridNode na = grid.node(a), nb = grid.node(b);
         const double base = na.layer == nb.layer ? kLayerCost[static_cast<int>(na.layer)] : kViaCost;
+        if (has_thin && may_use_thin[net][a] && may_use_thin[net][b]) {
+          weight_thin[e] = base * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
+          enabled_thin[e] = 1;
+        }
+        if (!may_use[net][a] || !may_use[net][b]) continue;
         // A wide net avoids its one-track escape nodes where a wide path exists (they are its narrowest wire).
-        const double narrow = problem.nets[net].half_tracks > 0 && !draw_wide[net][b] && owner[b] != net ? kNarrowCost : 1.0;
+        const double narrow = rn.half_tracks > 0 && !draw_wide[net][b] && owner[b] != net ? kNarrowCost : 1.0;
         weight[e] = base * narrow * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
         enabled[e] = 1;
       }
       std::vector<char> in_tree(node_count, 0);
       std::vector<int> tree;
-      for (const auto& node : terminals[0]) {
+      // The tree starts at the first wide terminal; wide terminals are joined before thin ones.
+      std::size_t start = 0;
+      while (start < terminals.size() && is_thin(start)) ++start;
+      if (start == terminals.size()) start = 0;
+      for (const auto& node : terminals[start]) {
         in_tree[grid.index(node)] = 1;
         tree.push_back(grid.index(node));
       }
       std::vector<char> connected(terminals.size(), 0);
-      connected[0] = 1;
+      connected[start] = 1;
+      std::size_t wide_left = 0;
+      for (std::size_t t = 0; t < terminals.size(); ++t) wide_left += !connected[t] && !is_thin(t);
       for (std::size_t step = 1; step < terminals.size(); ++step) {
-        for (int i : tree) enabled[first_source_edge + i] = 1;
-        EdgeFilter filter{&enabled, &edge_index};
+        const bool thin_step = has_thin && wide_left == 0;
+        std::vector<char>& en = thin_step ? enabled_thin : enabled;
+        for (int i : tree) en[first_source_edge + i] = 1;
+        EdgeFilter filter{&en, &edge_index};
         boost::filtered_graph<Graph, EdgeFilter> view(g, filter);
         std::vector<double> distance(node_count + 1);
         std::vector<Vertex> predecessor(node_count + 1);
-        auto weights = boost::make_iterator_property_map(weight.begin(), edge_index);
+        auto weights = boost::make_iterator_property_map((thin_step ? weight_thin : weight).begin(), edge_index);
         boost::dijkstra_shortest_paths(view, super_source,
                                        boost::weight_map(weights)
                                            .distance_map(boost::make_iterator_property_map(distance.begin(), boost::get(boost::vertex_index, g)))
@@ -386,7 +412,7 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         double best = std::numeric_limits<double>::max();
         int best_node = -1, best_terminal = -1;
         for (std::size_t t = 0; t < terminals.size(); ++t) {
-          if (connected[t]) continue;
+          if (connected[t] || (!thin_step && wide_left > 0 && is_thin(t))) continue;
           for (const auto& node : terminals[t]) {
             const int i = grid.index(node);
             if (distance[i] < best) best = distance[i], best_node = i, best_terminal = static_cast<int>(t);
@@ -412,13 +438,19 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
           break;
         }
         connected[best_terminal] = 1;
+        if (!is_thin(static_cast<std::size_t>(best_terminal)) && wide_left > 0) --wide_left;
+        if (!thin_step && rn.half_tracks > 0 && draw_wide[net][best_node]) wide_nodes[net].insert(best_node);
         for (int v = best_node; !in_tree[v];) {
           const int p = static_cast<int>(predecessor[v]);
           net_edges[net].push_back({std::min(p, v), std::max(p, v)});
           in_tree[v] = 1;
           tree.push_back(v);
+          if (!thin_step && rn.half_tracks > 0 && p != static_cast<int>(super_source) && draw_wide[net][p]) wide_nodes[net].insert(p);
           v = p;
         }
+        if (!thin_step && rn.half_tracks > 0 && step == 1)
+          for (const auto& node : terminals[start])
+            if (draw_wide[net][grid.index(node)]) wide_nodes[net].insert(grid.index(node));
       }
       // Record usage.
       std::set<int> nodes;
@@ -493,7 +525,7 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
     if (r.nodes.empty() && !problem.nets[net].terminals.empty()) r.nodes.insert(problem.nets[net].terminals[0][0]);
     if (r.half_tracks > 0)
       for (const auto& n : r.nodes)
-        if (draw_wide[net][grid.index(n)]) r.wide.insert(n);
+        if (wide_nodes[net].count(grid.index(n))) r.wide.insert(n);
     result.nets.push_back(r);
   }
   return result;

@@ -27,6 +27,10 @@ struct RouteNet {
   int half_tracks = 0;
   // Layers the net may run on (terminal nodes are always allowed): a wide net too strong for Metal1 avoids it.
   bool layer_allowed[tech::kRoutingLayerCount] = {true, true, true};
+  // Per terminal (parallel to `terminals`, empty: none): 1 if the branch to this terminal may be one track wide
+  // (its own current fits one track and one cut). The wide terminals are joined first (the trunk); each such
+  // terminal is then reached by a branch of its own, which carries that terminal's current only.
+  std::vector<char> thin_terminals;
 };
 
 struct RoutingProblem {
