@@ -114,9 +114,14 @@ is `make lef-check`, issue 8 checks).
 
 The budget file (`<net> <mA>` lines, `#` comments) is written by `bench/budget/budget.py` (mk/budget.mk: the hand
 CDL simulated at the fast corner, VDD + 10 %, every static input state; per net the largest average current of any
-of its device terminals). mk/cells.mk builds every cell of `BUDGET_CELLS` with its budget. Every wire, via and
-terminal of a net is sized for the net's budget (the budget is per net, so a base on an output net is sized like
-the collector). The arithmetic is in `src/tech/technology.cpp` (`wide_route_for`), from `CurrentLimits`:
+of its device terminals). mk/cells.mk builds every cell of `BUDGET_CELLS` with its budget. A budget may also hold
+`<device>.<terminal> <mA>` lines (the terminal in any case, `MT.d`): one terminal's own largest average current.
+A terminal without such a line is sized for its net's budget (a MOS gate on a follower's output net then needs
+the follower's current, a resistor's rail tie the cell's whole VDD current: over-sized, and often impossible, so
+**bench/budget/budget.py should write a line per terminal**; it computes them already). Wide routes take the
+net's budget; a terminal whose own current fits one track and one cut (0.36 mA) is reached by a one-track branch
+of its own, joined after the wide trunk that links the other terminals. The arithmetic is in
+`src/tech/technology.cpp` (`wide_route_for`), from `CurrentLimits`:
 
 - **Wires:** the smallest odd number of tracks k whose merged wire, (k - 1) x 0.42 + 0.21 wide, carries the budget on
   Metal2 and Metal3 (2 mA/um above 0.3) and whose via checkerboard (next item) carries it too: k = 1 up to 0.4 mA
@@ -143,12 +148,16 @@ the collector). The arithmetic is in `src/tech/technology.cpp` (`wide_route_for`
   naming both nets and the place, before routing.
 - **Errors, all naming the net:** a budget wider than 9 tracks; a device terminal whose strap, pad or plate cannot
   hold the cuts (checked before routing, every such terminal listed); a net the router cannot route with its squares;
-  and, after routing, any terminal, pin, wire or via of the net below its budget (near a terminal a wide net may run one
-  track wide where its square does not fit: that shows here as its narrowest wire).
+  and, after routing, any terminal, pin, wire or via of the net below what passes it. What passes a node of the
+  route is bounded as `make em` bounds it on the GDS: remove the node, the rest falls into sides; at most the
+  terminal currents of all sides and the node, less the largest part, pass (never more than the net's budget; a
+  pin counts as the whole budget). Near a terminal a wide net may run one track wide where its square does not
+  fit; a one-track branch to a low-current terminal needs only that terminal's current.
 - **Report:** `build/cells/<c>/<c>.current`: per net the budget, tracks, Metal1 use, narrowest wire and what it
   carries, fewest cuts at a via and what they carry, the weakest terminal and what it carries.
-- `make budget-route-check` (CI, ~9 s): three damaged budgets derived from the simulated one of rg_term50_1 are each
-  caught with their message (P x 2: wider than 9 tracks; VDD x 4: more than the resistor ties carry; an unknown net).
+- `make budget-route-check` (CI, under 1 s once the cell is built): five damaged budgets derived from the simulated one
+  of rg_term50_1 are each caught with their message (P x 2: wider than 9 tracks; VDD x 4: more than the resistor
+  ties carry; an unknown net; a terminal line RP.A = 10 x P: more than its cuts carry; a terminal RP does not have).
 
 ### Narrowest wire and fewest cuts against the budget
 
