@@ -75,7 +75,7 @@ views-check: cells $(RULEGRID)
 TEST_TARGETS += views-check
 
 # The generator's current checks catch their damaged copies (cheap: five rulegrid runs on rg_term50_1, ~1 s).
-# Each damaged budget is derived from the simulated one, never typed: P x 2 (wider than the widest route),
+# Each damaged budget is derived from the simulated one, never typed: P x 3 (wider than the widest route),
 # VDD x 4 (more than the resistors' rail ties carry), an unknown net appended, a terminal line RP.A = 10 x P
 # (more than the resistor head's cuts carry) and a terminal line for a terminal RP does not have.
 BUDGET_DAMAGE_CELL := rg_term50_1
@@ -84,7 +84,7 @@ BUDGET_DAMAGE_DIR  := $(BUILD)/budget-damage
 budget-route-check: $(BUILD)/cells/$(BUDGET_DAMAGE_CELL)/$(BUDGET_DAMAGE_CELL).routed.gds $(call cell_budget,$(BUDGET_DAMAGE_CELL))
 	@c=$(BUDGET_DAMAGE_CELL); b=$(BUILD)/cells/$$c/$$c.budget; d=$(BUDGET_DAMAGE_DIR); mkdir -p $$d/out; \
 	test -f "$$b" || { echo "budget-route-check: no budget $$b (mk/budget.mk)"; exit 1; }; \
-	awk '$$1=="P"{$$2=2*$$2} {print}' $$b > $$d/wide.budget; \
+	awk '$$1=="P"{$$2=3*$$2} {print}' $$b > $$d/wide.budget; \
 	awk '$$1=="VDD"{$$2=4*$$2} {print}' $$b > $$d/tie.budget; \
 	{ cat $$b; echo "NOSUCHNET 1.0"; } > $$d/unknown.budget; \
 	{ cat $$b; awk '$$1=="P"{print "RP.A", 10*$$2}' $$b; } > $$d/terminal.budget; \

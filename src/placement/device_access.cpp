@@ -544,16 +544,15 @@ void place_resistor(Context& c) {
       // the rail's wide-metal space allows: the head's metal then carries the budget along its length.
       const double need = c.budget_at(terminal);
       const auto& m1 = tech::metal(RoutingLayer::Metal1);
-      Coord head_limit = upwards ? pad.y1 : pad.y0;  // where the head's Metal1 ends outwards (cut rows stay inside)
+      // (drawn after all devices, clipped to their Metal1: Placement::head_widenings; the cuts stay on the head)
       if (tech::wire_current_ma(tech::current_limits().metal1, pad.height()) < need) {
         const Coord grow = tech::metal1_width_for(need) - pad.height();
         const auto& templ = tech::cml_template();
         Box head = upwards ? Box{pad.x0, pad.y0, pad.x1, std::min(pad.y1 + grow, templ.height - templ.rail_inside - m1.wide_space)}
                            : Box{pad.x0, std::max(pad.y0 - grow, templ.rail_inside + m1.wide_space), pad.x1, pad.y1};
-        c.add(net, L::Metal1, head);
-        head_limit = upwards ? head.y1 : head.y0;
+        c.placement.head_widenings.push_back(Placement::HeadWidening{net, head, upwards, upwards ? pad.y1 : pad.y0});
       }
-      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad, head_limit);
+      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad, upwards ? pad.y1 : pad.y0);
     }
   }
 }
@@ -659,6 +658,20 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
   if (!placement.rings.empty()) {
     Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint, &stubs, &tie_index};
     tie_guard_rings(placement, c);
+  }
+  // Resistor heads widened for their current: the far edge stops the wide-metal space short of any other Metal1.
+  for (const auto& w : placement.head_widenings) {
+    Box box = w.box;
+    const Coord space = tech::metal(RoutingLayer::Metal1).wide_space;
+    for (const auto& s : placement.shapes) {
+      if (!(s.shape.layer == L::Metal1) || s.net == w.net) continue;
+      const Box& o = s.shape.box;
+      if (o.x1 + space <= box.x0 || o.x0 - space >= box.x1) continue;  // beside, far enough
+      if (w.grows_up && o.y0 >= w.head_edge && o.y0 - space < box.y1) box.y1 = std::max(w.head_edge, o.y0 - space);
+      if (!w.grows_up && o.y1 <= w.head_edge && o.y1 + space > box.y0) box.y0 = std::min(w.head_edge, o.y1 + space);
+    }
+    box.y0 = snap(box.y0), box.y1 = snap(box.y1);
+    if (box.y0 < box.y1) placement.shapes.push_back(NetShape{w.net, Shape{L::Metal1, box}});
   }
   // Devices may not overlap: the outline of what a PCell draws on Activ, GatPoly, Metal1 and Metal2
   // (implants may overlap; guard rings may abut).

@@ -78,6 +78,15 @@ struct Placement {
   std::map<std::string, std::vector<GridNode>> fixed_terminals;
   std::vector<GuardRing> rings;
   std::vector<RailTie> rail_ties;
+  // Metal1 that widens a resistor head for its current, drawn once every device is placed: its far edge is
+  // clipped to the wide-metal space from the Metal1 of other nets and devices (grows_up: the far edge is y1).
+  struct HeadWidening {
+    std::string net;
+    Box box;
+    bool grows_up = false;
+    Coord head_edge = 0;  // the head's own outer edge: only Metal1 beyond it can be in the way
+  };
+  std::vector<HeadWidening> head_widenings;
   std::map<std::string, double> budget;  // current budget per net (mA): terminals of a net above one cut get pads
   std::map<std::string, Footprint> drawn_footprints;  // outlines of the devices rulegrid draws itself  // net -> pre-drawn grid nodes (bias track)
 };

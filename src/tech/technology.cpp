@@ -64,9 +64,9 @@ Coord metal1_width_for(double ma) {
   const auto& lim = current_limits().metal1;
   Coord w = metal(RoutingLayer::Metal1).wire_width;
   if (wire_current_ma(lim, w) >= ma) return w;
-  const Coord g = sg13g2().grid;
-  w = static_cast<Coord>(std::ceil(ma / lim.ma_per_um * 1000.0 / static_cast<double>(g))) * g;
-  return std::max(w, lim.wide_from_nm + g);
+  const Coord g2 = 2 * sg13g2().grid;  // an even number of grid steps: centred wires stay on the grid
+  w = static_cast<Coord>(std::ceil(ma / lim.ma_per_um * 1000.0 / static_cast<double>(g2))) * g2;
+  return std::max(w, lim.wide_from_nm + g2);
 }
 
 Coord pin_bar_width(RoutingLayer layer) {

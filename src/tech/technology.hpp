@@ -158,7 +158,7 @@ struct WideRoute {
   int tracks = 1;
   bool metal1_ok = true;
 };
-inline constexpr int kMaxWideTracks = 9;
+inline constexpr int kMaxWideTracks = 21;  // 8.61 um: under half the cell height
 Coord wide_wire_width(int tracks, RoutingLayer layer);
 int wide_via_cuts(int tracks);
 WideRoute wide_route_for(double ma);

@@ -98,7 +98,8 @@ int main() {
     CHECK(tech::wide_route_for(1.7).tracks == 5);
     CHECK(tech::wide_route_for(4.7).tracks == 7);   // 2.73 um: 5.46 mA
     CHECK(tech::wide_route_for(6.546).tracks == 9); // 3.57 um: 7.14 mA
-    CHECK(tech::wide_route_for(8.0).tracks == 0);   // wider than kMaxWideTracks: unroutable
+    CHECK(tech::wide_route_for(12.431).tracks == 17);  // 6.93 um: 13.86 mA
+    CHECK(tech::wide_route_for(18.0).tracks == 0);  // wider than kMaxWideTracks (21: 17.22 mA): unroutable
     CHECK(tech::wide_via_cuts(3) == 4 && tech::wide_via_cuts(5) == 12 && tech::wide_via_cuts(1) == 1);
     CHECK(tech::wire_current_ma(tech::current_limits().metal1, 210) == 0.36);
     CHECK(tech::wire_current_ma(tech::current_limits().metal2, 1050) == 2.1);

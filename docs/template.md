@@ -125,8 +125,8 @@ of its own, joined after the wide trunk that links the other terminals. The arit
 
 - **Wires:** the smallest odd number of tracks k whose merged wire, (k - 1) x 0.42 + 0.21 wide, carries the budget on
   Metal2 and Metal3 (2 mA/um above 0.3) and whose via checkerboard (next item) carries it too: k = 1 up to 0.4 mA
-  (one cut), 3 up to 1.6 (4 cuts), 5 up to 3.78 (wire 1.89), 7 up to 5.46 (2.73), 9 up to 7.14 (3.57); more is
-  unroutable: an error naming the net. A net whose k-track wire on Metal1 (1 mA/um) would not carry it
+  (one cut), 3 up to 1.6 (4 cuts), 5 up to 3.78 (wire 1.89), 7 up to 5.46 (2.73), 9 up to 7.14 (3.57), ... 21 up
+  to 17.22 (8.61, `kMaxWideTracks`: under half the cell height); more is unroutable: an error naming the net. A net whose k-track wire on Metal1 (1 mA/um) would not carry it
   does not use Metal1. The router (negotiated, `src/routing/grid_router.cpp`) gives such a net a square of k x k
   grid nodes at every node of its route and keeps a ring of one free node around it (the wide-metal space M1.e /
   Mn.e, 0.22 / 0.24, is more than one track gap); the drawn metal covers the squares plus a via endcap.
@@ -146,7 +146,7 @@ of its own, joined after the wide trunk that links the other terminals. The arit
 - **Placement check:** access geometry of different nets (pads, stubs, ties, pin bars) closer than the
   spacing rule on a routing layer (the wide-metal space where one is wider than 0.3 along more than 1 um) is an error
   naming both nets and the place, before routing.
-- **Errors, all naming the net:** a budget wider than 9 tracks; a device terminal whose strap, pad or plate cannot
+- **Errors, all naming the net:** a budget wider than 21 tracks (8.61 um, 17.2 mA); a device terminal whose strap, pad or plate cannot
   hold the cuts (checked before routing, every such terminal listed); a net the router cannot route with its squares;
   and, after routing, any terminal, pin, wire or via of the net below what passes it. What passes a node of the
   route is bounded as `make em` bounds it on the GDS: remove the node, the rest falls into sides; at most the
@@ -156,7 +156,7 @@ of its own, joined after the wide trunk that links the other terminals. The arit
 - **Report:** `build/cells/<c>/<c>.current`: per net the budget, tracks, Metal1 use, narrowest wire and what it
   carries, fewest cuts at a via and what they carry, the weakest terminal and what it carries.
 - `make budget-route-check` (CI, under 1 s once the cell is built): five damaged budgets derived from the simulated one
-  of rg_term50_1 are each caught with their message (P x 2: wider than 9 tracks; VDD x 4: more than the resistor
+  of rg_term50_1 are each caught with their message (P x 3: wider than 21 tracks; VDD x 4: more than the resistor
   ties carry; an unknown net; a terminal line RP.A = 10 x P: more than its cuts carry; a terminal RP does not have).
 
 ### Narrowest wire and fewest cuts against the budget
