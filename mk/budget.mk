@@ -19,7 +19,7 @@ budget: $(BUDGET_FILES)
 # one ngspice process (one thread) per cell; --check: fails on a sanity bound, the file is still written
 $(BUILD)/cells/%.budget: cells/%.cdl cells/%.desc $(BUDGET_SRC)/budget.py $(BUILD)/sizing/sizing.md $(BUDGET_BIAS)
 	@mkdir -p $(@D)
-	$(PY3) $(BUDGET_SRC)/budget.py --cdl $< --desc cells/$*.desc $(BUDGET_ARGS) \
+	$(PY3) $(BUDGET_SRC)/budget.py --cdl $< --desc cells/$*.desc $(BUDGET_ARGS) $(if $(wildcard cells/$*.sym),--sym cells/$*.sym) \
 	  --workdir $(BUILD)/budget/$(notdir $*) --out $@.tmp --check
 	@mv $@.tmp $@
 

@@ -37,6 +37,8 @@ $(BUILD)/cells/%.access $(BUILD)/cells/%.lef $(BUILD)/cells/%.placement $(BUILD)
 # The symbolic source is a prerequisite of its cell's steps.
 define cell_sources
 $(BUILD)/cells/$(1)/$(1).pcells $(BUILD)/cells/$(1)/$(1).routed.gds: cells/$(1)/$(1).sym
+# the budget's terminal lines take their names from the symbolic source's stubs
+$(BUILD)/cells/$(1)/$(1).budget: cells/$(1)/$(1).sym
 $(BUILD)/cells/$(1)/$(1).routed.gds: $(call cell_budget,$(1))
 endef
 $(foreach c,$(LAYOUT_CELLS),$(eval $(call cell_sources,$(c))))

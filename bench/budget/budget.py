@@ -312,6 +312,8 @@ def main():
     ap.add_argument("--workdir", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--check", action="store_true")
+    ap.add_argument("--sym", default=None, help="the cell's symbolic source: its net stubs name the terminals of the "
+                    "'<device>.<terminal> <mA>' lines (a terminal's own current)")
     a = ap.parse_args()
     try:
         cell, pins, devs = parse_cdl(a.cdl)
@@ -342,11 +344,22 @@ def main():
         print(f"budget: {e}", file=sys.stderr)
         sys.exit(2)
     worst = {}  # net -> (mA, device.terminal, state)
+    per_terminal = {}  # (device, net) -> mA: that device's terminal current on that net
     for label, v in avg:
         for vs, net, dev, term in sense:
             i = abs(v[f"i({vs})"]) * 1e3
             if net not in worst or i > worst[net][0]:
                 worst[net] = (i, f"{dev}.{term}", label)
+            per_terminal[(dev, net)] = max(per_terminal.get((dev, net), 0.0), i)
+    # the symbolic source's stubs name each terminal (net <device>.<terminal> <net>): CDL node order and the
+    # layout's terminal names (rppd A = lower head) differ, the net they share does not
+    stubs = {}
+    if a.sym:
+        for n, raw in enumerate(open(a.sym), 1):
+            w = raw.split("#")[0].split()
+            if len(w) == 3 and w[0] == "net" and "." in w[1]:
+                dev, term = w[1].split(".", 1)
+                stubs[(dev, w[2])] = term
     for p in pins:  # a pin no device touches (a bias track through the cell) carries nothing here
         worst.setdefault(p, (0.0, "no device", "-"))
     # HBT collector current per emitter (ICMAX is per Nx = 1 emitter)
@@ -394,7 +407,9 @@ def main():
             f"# {info['states']} static states (all input combinations"
             f"{', both stored values' if desc['kind'] in ('latch', 'dff') else ''}); each state's current is the "
             f"average over the settled second half of a {T_HOLD * 1e9:.1f} ns hold (= its DC operating point)",
-            "# value: largest |average current| of any device terminal on the net over the states (mA)"]
+            "# value: largest |average current| of any device terminal on the net over the states (mA)",
+            "# '<device>.<terminal> <mA>': that terminal's own largest |average current| (terminal names from the "
+            + (a.sym if a.sym else "symbolic source: none given, so no terminal lines") + ")"]
     for net in sorted(worst):
         i, where, label = worst[net]
         head.append(f"#   {net}: {i:.3f} mA at {where}, state '{label}'")
@@ -405,6 +420,7 @@ def main():
     for q, (sw, label) in sorted(swing_seen.items()):
         head.append(f"# smallest output swing {q}: {sw * 1e3:.0f} mV (state '{label}')")
     body = [f"{net} {worst[net][0]:.4f}" for net in sorted(worst)]
+    body += [f"{dev}.{stubs[(dev, net)]} {i:.4f}" for (dev, net), i in sorted(per_terminal.items()) if (dev, net) in stubs]
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     open(a.out, "w").write("\n".join(head + body) + "\n")
     print(f"budget: {cell}: wrote {a.out} ({len(worst)} nets, {info['states']} states)")
