@@ -31,4 +31,9 @@ the whole flow on the damaged LEF to see whether DRC/LVS/merge catch it on their
   defined by both cells' GDS. With the v1 LEFs patched to 0.48 widths (a developer's trial in build/, never used
   by the target) the flow routed, and the kit DRC found 9 items (M2.a 4, M2.b 5: wrong-way jogs at off-track pins).
 - Template v2 cells (main at 245a59f): `make block` PASS: 0 detailed-route violations, merge ok, kit DRC 0 items,
-  LVS "Netlists match" (build/block/summary.txt). Times: see the report of the checks branch.
+  LVS "Netlists match" (build/block/summary.txt). 504 s in all with the machine at load average ~26 (OpenROAD
+  257 s, of which detailed_route's pin access 3 min 49 s for 13 unique instance patterns; DRC 235 s; LVS ~30 s).
+- `make block-damage BLOCK_DAMAGE_FULL=1` (rg_latcht_1's Metal3 OBS 24.845 1.155 41.515 1.365 deleted): caught by
+  lef-check (3.501 um2 of Metal3 hidden); the flow on the damaged LEF still routed with 0 violations, DRC clean,
+  LVS match: the router happened not to cross that strip, so DRC/LVS alone do not catch every hidden shape.
+  That is why lef-check is part of the block's verdict.
