@@ -5,7 +5,8 @@
 #   BLOCK_VERILOG BLOCK_TOP BLOCK_OUT   netlist in, top name, output folder
 #   TECH_LEF SC_LEF RG_SITE_LEF RG_LEFS tech LEF, stdcell LEF, rulegrid site LEF, rulegrid cell LEFs
 #   TRACKS_TCL PDN_LAYERS               ORFS make_tracks.tcl
-#   CML_SITE STD_ROWS_BELOW STD_ROWS_ABOVE CML_ROWS CORE_SITES   row plan
+#   CML_SITE STD_ROWS_BELOW STD_ROWS_ABOVE CML_ROWS CORE_SITES   row plan (CORE_SITES 0: from the cells,
+#   CML_ROW_FILL                        ... filling the CML rows to this fraction)
 #   CORE_MARGIN                         die margin around the core (um)
 #   FILL_CELLS                          stdcell fillers for the CoreSite rows
 proc env {name} { return $::env($name) }
@@ -40,6 +41,22 @@ set ka [env STD_ROWS_ABOVE]
 set m  [env CML_ROWS]
 set n  [env CORE_SITES]
 set margin [env CORE_MARGIN]
+# CORE_SITES 0: wide enough for the CML cells in CML_ROWS rows at CML_ROW_FILL (and the widest one)
+if {$n == 0} {
+  set total 0.0
+  set widest 0.0
+  foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[[$master getSite] getName] == [env CML_SITE]} {
+      set w [expr {[$master getWidth] / double($dbu)}]
+      set total [expr {$total + $w}]
+      if {$w > $widest} { set widest $w }
+    }
+  }
+  set need [expr {max($widest, $total / $m / [env CML_ROW_FILL])}]
+  set n [expr {int(ceil($need / $sw - 1e-9))}]
+  puts "block: core $n CoreSites wide for [format %.2f $total] um of CML cells in $m rows (widest [format %.2f $widest] um)"
+}
 set core_w [expr {$n * $sw}]
 set core_h [expr {($kb + $ka) * $sh + $m * $ch}]
 # the core's lower left corner on the site grid (OpenROAD snaps it there anyway)

@@ -8,9 +8,11 @@ layout it wants checked on one sheet:
               --cell NAME=GDS ... [--damaged NAME=GDS=RULE[,RULE..] ...]
           For every cell: the cell alone, its 3x3 array (every second row flipped, as
           array.py), a flipped row of sg13g2_stdcell cells directly above and below it
-          (sharing its VDD/VSS rail edges); for every ordered pair of cells a != b: a and b
-          abutting side by side, and b flipped on top of a (sharing the VDD edge); every damaged
-          copy on its own.  Each item is a separate copy of its whole hierarchy (so a marker
+          (sharing its VDD/VSS rail edges).  Then one row in which every ordered pair of different
+          cells abuts once side by side, and two columns of alternately upright and flipped cells
+          in which every ordered pair shares a VDD edge once and a VSS edge once (the order is an
+          Euler walk of the complete directed graph: n(n-1)+1 cells each, not 2n(n-1) pairs).
+          Every damaged copy on its own.  Each item is a separate copy of its whole hierarchy (so a marker
           in any sub-cell belongs to exactly one item), placed with a 10 um gap.
           S.items lists 'item kind x0 y0 x1 y1 [expected rules]' (um).
   judge   drc_sheet.py judge --items S.items --run-dir D --layout S.gds
@@ -30,6 +32,7 @@ import klayout.db as db
 
 PRB = (189, 4)
 GAP_UM = 10.0
+EDGE = 5000           # dbu: a pair's label box reaches this far either side of the shared edge
 ROW_H = 3.78          # only used to sanity-check the stdcell row height read from the kit GDS
 STD_ROW = ['sg13g2_dfrbp_1', 'sg13g2_inv_1', 'sg13g2_nand2_1', 'sg13g2_buf_1', 'sg13g2_tiehi',
            'sg13g2_decap_4', 'sg13g2_fill_2']
@@ -50,6 +53,7 @@ class Sheet:
         self.ly.dbu = 0.001
         self.top = self.ly.create_cell('rg_drc_sheet')
         self.items = []          # (name, kind, box(dbu), rules)
+        self.parts = []          # (item, label, box(dbu))
         self.y = 0
         self.src = {}            # path -> Layout
 
@@ -72,8 +76,9 @@ class Sheet:
         new.copy_tree(c)
         return new, boundary(ly, c)
 
-    def add(self, name, kind, parts, rules=''):
-        """parts: list of (cell, Trans); the item is placed at x=0, next free y."""
+    def add(self, name, kind, parts, rules='', labels=()):
+        """parts: list of (cell, Trans); the item is placed at x=0, next free y.
+        labels: (text, Box) in item coordinates, to say which pair a marker of a long item is at."""
         item = self.ly.create_cell('I_' + name)
         for c, t in parts:
             item.insert(db.CellInstArray(c.cell_index(), t))
@@ -82,6 +87,8 @@ class Sheet:
         self.top.insert(db.CellInstArray(item.cell_index(), db.Trans(-bb.left, dy)))
         box = bb.moved(-bb.left, dy)
         self.items.append((name, kind, box, rules))
+        for text, lb in labels:
+            self.parts.append((name, text, lb.moved(-bb.left, dy)))
         self.y = box.top + round(GAP_UM / self.ly.dbu)
 
     def std_row(self, item, std_gds, x0, width):
@@ -107,6 +114,20 @@ class Sheet:
         if abs(h - ROW_H) > 1e-6:
             sys.exit('drc_sheet.py: sg13g2_stdcell row height %.3f, expected %.2f' % (h, ROW_H))
         return parts
+
+
+def euler(nodes):
+    """A walk through the complete directed graph on nodes (no loops) that uses every ordered pair
+    (a, b), a != b, exactly once (Hierholzer; every node has in-degree = out-degree)."""
+    out = {v: [w for w in reversed(nodes) if w != v] for v in nodes}
+    stack, walk = [nodes[0]], []
+    while stack:
+        v = stack[-1]
+        if out[v]:
+            stack.append(out[v].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
 
 
 def build(a):
@@ -137,21 +158,45 @@ def build(a):
         parts += flip_rows(sh, it, a.stdcell_gds, b, b.top, above=True)
         parts += flip_rows(sh, it, a.stdcell_gds, b, b.bottom, above=False)
         sh.add(it, 'clean', parts)
-    for na, pa in cells:
-        for nb, pb in cells:
-            if na == nb:
-                continue
-            it = 'pair_%s_%s' % (na, nb)
-            ca, ba = sh.copy(pa, na, it)
-            cb, bb = sh.copy(pb, nb, it)
-            sh.add(it, 'clean', [(ca, db.Trans(0, False, 0, 0)),
-                                 (cb, db.Trans(0, False, ba.right - bb.left, ba.bottom - bb.bottom))])
-            it = 'stack_%s_%s' % (na, nb)
-            ca, ba = sh.copy(pa, na, it)
-            cb, bb = sh.copy(pb, nb, it)
-            # b flipped about x with its top (VDD) edge on a's top edge
-            sh.add(it, 'clean', [(ca, db.Trans(0, False, 0, 0)),
-                                 (cb, db.Trans(0, True, ba.left - bb.left, ba.top + bb.top))])
+    if len(cells) > 1:
+        seq = euler(list(range(len(cells))))
+        # one row: every ordered pair (a, b) of different cells abuts once, a left of b
+        it = 'row_pairs'
+        parts, labels, x, prev = [], [], 0, None
+        copies = {}
+        for k in seq:
+            name, path = cells[k]
+            if name not in copies:
+                copies[name] = sh.copy(path, name, it)
+            c, bb = copies[name]
+            parts.append((c, db.Trans(0, False, x - bb.left, -bb.bottom)))
+            box = db.Box(x, 0, x + bb.width(), bb.height())
+            if prev is not None:       # the shared edge, 5 um either side
+                labels.append(('%s|%s' % (prev[0], name), db.Box(x - EDGE, box.bottom, x + EDGE, max(box.top, prev[1].top))))
+            prev = (name, box)
+            x += bb.width()
+        sh.add(it, 'clean', parts, labels=labels)
+        # two columns, rows alternately upright and flipped: every ordered pair (a below, b above)
+        # shares a VDD edge in one column and a VSS edge in the other
+        for col, first_flipped in (('col_pairs_a', False), ('col_pairs_b', True)):
+            parts, labels, y, prev = [], [], 0, None
+            copies = {}
+            for i, k in enumerate(seq):
+                name, path = cells[k]
+                if name not in copies:
+                    copies[name] = sh.copy(path, name, col)
+                c, bb = copies[name]
+                flipped = (i % 2 == 1) != first_flipped
+                t = db.Trans(0, True, -bb.left, y + bb.top) if flipped else db.Trans(0, False, -bb.left, y - bb.bottom)
+                parts.append((c, t))
+                box = db.Box(0, y, bb.width(), y + bb.height())
+                if prev is not None:
+                    edge = 'VDD' if flipped else 'VSS'   # a flipped cell sits on a VDD edge
+                    labels.append(('%s/%s(%s)' % (name, prev[0], edge),
+                                   db.Box(0, y - EDGE, max(box.right, prev[1].right), y + EDGE)))
+                prev = (name, box)
+                y += bb.height()
+            sh.add(col, 'clean', parts, labels=labels)
     for spec in a.damaged or []:
         f = spec.split('=')
         if len(f) != 3:
@@ -173,6 +218,9 @@ def build(a):
         for name, kind, box, rules in sh.items:
             d = box.to_dtype(sh.ly.dbu)
             f.write('%s %s %.3f %.3f %.3f %.3f %s\n' % (name, kind, d.left, d.bottom, d.right, d.top, rules))
+        for name, text, box in sh.parts:
+            d = box.to_dtype(sh.ly.dbu)
+            f.write('part %s %s %.3f %.3f %.3f %.3f\n' % (name, text, d.left, d.bottom, d.right, d.top))
     print('drc sheet: %d items (%d damaged) -> %s' % (len(sh.items),
           sum(1 for i in sh.items if i[1] == 'damaged'), a.out))
 
@@ -206,10 +254,16 @@ def marker_boxes(value_text):
 
 def judge(a):
     items = []
+    parts = []
     for n, line in enumerate(open(a.items), 1):
         if line.startswith('#') or not line.strip():
             continue
         f = line.split()
+        if f[0] == 'part':
+            if len(f) != 7:
+                sys.exit('%s:%d: expected part item label x0 y0 x1 y1' % (a.items, n))
+            parts.append((f[1], f[2], db.DBox(*map(float, f[3:7]))))
+            continue
         if len(f) not in (6, 7):
             sys.exit('%s:%d: expected item kind x0 y0 x1 y1 [rules]' % (a.items, n))
         rules = f[6].split(',') if len(f) == 7 else []
@@ -256,6 +310,10 @@ def judge(a):
                 continue
             mk = by_name[target]['markers']
             mk[cat] = mk.get(cat, 0) + 1
+            if cell == 'rg_drc_sheet':       # top-level coordinates: say which pair of a long item
+                for item, text, pb in parts:
+                    if item == target and boxes and any(pb.overlaps(b) or pb.contains(b.center()) for b in boxes):
+                        by_name[target].setdefault('where', set()).add(text)
     bad = []
     lines = []
     for it in items:
@@ -264,6 +322,8 @@ def judge(a):
         if it['kind'] == 'clean':
             ok = n == 0
             verdict = 'clean' if ok else 'FAIL %d marker(s): %s' % (n, desc)
+            if not ok and it.get('where'):
+                verdict += ' at ' + ' '.join(sorted(it['where']))
         else:
             missing = [r for r in it['rules'] if r not in it['markers']]
             ok = n >= 1 and not missing
@@ -291,7 +351,7 @@ def selftest(a):
     """The judge must fail a marker put into a clean item's box, and a marker outside every box:
     copies of the real run's databases with one extra marker each, judged again."""
     import copy, shutil, subprocess, tempfile
-    items = [l.split() for l in open(a.items) if l.strip() and not l.startswith('#')]
+    items = [l.split() for l in open(a.items) if l.strip() and not l.startswith('#') and not l.startswith('part ')]
     clean = [f for f in items if f[1] == 'clean']
     if not clean:
         print('selftest: no clean item'); return 2

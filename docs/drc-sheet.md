@@ -9,10 +9,13 @@ spacing damage). `make drc-sheet` (`scripts/checks/drc_sheet.py`, `mk/checks.mk`
 | `solo_<c>` | the cell alone |
 | `array_<c>` | 3 x 3 copies, rows 2 flipped (as `array.py`) |
 | `stdrows_<c>` | the cell with a row of sg13g2_stdcell cells (dfrbp_1, inv_1, nand2_1, buf_1, tiehi, decap_4, fill) flipped about x directly above it (sharing its VDD edge) and below it (sharing its VSS edge), as OpenROAD's hybrid rows put them |
-| `pair_<a>_<b>` | every ordered pair of different cells, abutting side by side |
-| `stack_<a>_<b>` | b flipped on top of a, sharing the VDD edge |
+| `row_pairs` | one row in which every ordered pair of different cells abuts once, side by side |
+| `col_pairs_a`, `col_pairs_b` | two columns of alternately upright and flipped cells: every ordered pair (a below, b above) shares a VDD edge once and a VSS edge once |
 | `damaged_<c>_<kind>` | each DRC-damaged copy (`damage.py --kind spacing`), with the rules that must fire (M1.b, M2.b) |
 
+The order in the row and the columns is an Euler walk of the complete directed graph on the cells, so n cells
+take n(n-1)+1 copies per row or column instead of one item per pair; `part` lines in the items file name the
+pair at each shared edge (5 um either side), and a failing item says at which pair its markers are.
 Each item is a separate copy of its whole hierarchy, 10 um from the next. The judge reads the result
 databases and gives every marker to the item whose box holds it (a marker in a sub-cell: to the item that owns
 the sub-cell). PASS only if every clean item has 0 markers, every damaged item has at least one marker inside
