@@ -61,7 +61,7 @@ views-check: cells $(RULEGRID)
 	@$(RULEGRID) template --lef | diff -q - lib/rulegrid_site.lef >/dev/null || { echo "views-check: lib/rulegrid_site.lef is stale (make views-update)"; exit 1; }
 	@for c in $(LAYOUT_CELLS); do diff -q $(BUILD)/cells/$$c/$$c.lef cells/$$c/$$c.lef >/dev/null \
 	  || { echo "views-check: cells/$$c/$$c.lef differs from the generated one (make views-update)"; exit 1; }; done
-	@sed -E 's/^(  SIZE )[0-9.]+/\1999.999/' cells/rg_latcht_1/rg_latcht_1.lef > $(BUILD)/damaged.lef; \
-	  if diff -q $(BUILD)/cells/rg_latcht_1/rg_latcht_1.lef $(BUILD)/damaged.lef >/dev/null; then echo "views-check: a damaged LEF was not noticed"; exit 1; fi
+	@for c in $(LAYOUT_CELLS); do sed -E 's/^(  SIZE )[0-9.]+/\1999.999/' cells/$$c/$$c.lef > $(BUILD)/damaged.lef; \
+	  if diff -q $(BUILD)/cells/$$c/$$c.lef $(BUILD)/damaged.lef >/dev/null; then echo "views-check: a damaged LEF of $$c was not noticed"; exit 1; fi; done
 	@echo "views-check: committed LEF views equal the generated ones (a damaged copy is noticed)"
 TEST_TARGETS += views-check

@@ -10,8 +10,8 @@
 
 CELL        ?= rg_latcht_1
 CHECK_CELLS ?= $(LAYOUT_CELLS)
-# Damaged copies are made for the cells whose damage kinds are defined (their access points).
-DAMAGE_CELLS ?= rg_latcht_1
+# Damaged copies are made for the cells whose description names their damage targets (a 'damage:' key).
+DAMAGE_CELLS ?= $(sort $(patsubst cells/%/,%,$(dir $(shell grep -l '^damage:' cells/*/*.desc 2>/dev/null))))
 KIT_PYTHON  ?= /opt/eda/bin/python
 DRC_MP      ?= 2
 ARRAY_COLS  ?= 3
@@ -69,7 +69,7 @@ $$($(1)_B)/template.ok: $$($(1)_GDS) $$($(1)_ACC) $(CHK)/check_template.py $(CHK
 	$(KIT_PYTHON) $(CHK)/check_template.py --gds $$< --cell $(1) --access $$($(1)_ACC) --template $(TEMPLATE_FILE) $$(TEMPLATE_ARGS_$(1)) > $$($(1)_B)/template.log || { cat $$($(1)_B)/template.log; exit 1; }
 	@tail -1 $$($(1)_B)/template.log; cp $$($(1)_B)/template.log $$@
 
-$$($(1)_B)/damage/%.ok: $(TEMPLATE_FILE) $$($(1)_GDS) $$($(1)_ACC) $$($(1)_CDL) $(CHK)/damage.py $(CHK)/damage_test.sh $(CHK)/drc.py $(CHK)/lvs.py $(CHK)/check_template.py $(CHK_PY)
+$$($(1)_B)/damage/%.ok: $(TEMPLATE_FILE) $$($(1)_GDS) $$($(1)_ACC) $$($(1)_CDL) $$(wildcard cells/$(1)/$(1).desc) $(CHK)/damage.py $(CHK)/damage_test.sh $(CHK)/drc.py $(CHK)/lvs.py $(CHK)/check_template.py $(CHK_PY)
 	@rm -f $$@; mkdir -p $$($(1)_B)/damage
 	TEMPLATE_ARGS="--template $(TEMPLATE_FILE) $$(TEMPLATE_ARGS_$(1))" $(CHK)/damage_test.sh $$* $(1) $$($(1)_GDS) $$($(1)_CDL) $$($(1)_ACC) $$($(1)_B)/damage/$$* $$(DAMAGE_ARGS_$(1)_$$*) | tee $$($(1)_B)/damage/$$*.log
 	@tail -1 $$($(1)_B)/damage/$$*.log > $$@

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Make a damaged copy of a built cell (never committed), for the damage tests.
 
-  damage.py --kind K --gds G --cell C --access A --out O [--cut INST.TERM]... [--swap A:B]...
+  damage.py --kind K --gds G --cell C --access A --out O [--desc D] [--cut INST.TERM]... [--swap A:B]...
 
-kinds (defaults for rg_latcht_1; --cut/--swap replace the defaults):
+kinds (targets from the cell description --desc, cells/x/x.desc; --cut/--swap replace them):
   spacing    a Metal2 box and a Metal1 box 0.10 um from existing wires (rules M2.b 0.21, M1.b 0.18) -> DRC
-  contact    the only contact of a node removed: delete the base via of QD1 (QD1.B, its one cut)   -> LVS
-  inputs     two inputs swapped (pin labels D<->DN) and an inner node cut (QH1.E)                -> LVS
-  clockdata  clock and data pairs swapped (labels D<->CK, DN<->CKN)                              -> LVS
-  xcouple    the cross-coupled pair cut (cuts at QH1.B and QH2.B)                                -> LVS
+  contact    the only contact of a node removed: the access points of the .desc's damage.contact  -> LVS
+  inputs     the first input pair's labels swapped (from the .desc pins) and the cuts of damage.inputs -> LVS
+  clockdata  clock and data pairs swapped (the .desc's clock pair against its first data pair)   -> LVS
+  xcouple    the cuts of the .desc's damage.xcouple (the cross-coupled pair)                     -> LVS
   vbtrack    the VB bias track (Metal2) moved onto the VDD rail's y                              -> template check, LVS
 Run with /opt/eda/bin/python (klayout.db).  Prints what it changed; exit 2 if the damage could not be applied.
 """
@@ -17,14 +17,33 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from cellio import Sidecar, LAYERS, PIN_TEXT_DT, PRBOUNDARY
 
-DEFAULTS = {
-    'spacing': ([], []),
-    'contact': (['QD1.B'], []),
-    'inputs': (['QH1.E'], ['D:DN']),
-    'clockdata': ([], ['D:CK', 'DN:CKN']),
-    'xcouple': (['QH1.B', 'QH2.B'], []),
-    'vbtrack': ([], []),
-}
+KINDS = ('spacing', 'contact', 'inputs', 'clockdata', 'xcouple', 'vbtrack')
+
+def targets(kind, desc_path):
+    """(cuts, swaps) of a damage kind from the cell description: cuts from its damage.<kind> list, label swaps
+    from its pins (first input pair; the clock pair against the first data pair)."""
+    if kind in ('spacing', 'vbtrack'):
+        return [], []
+    if not desc_path:
+        die('kind %s needs --desc (or --cut/--swap)' % kind)
+    import yaml
+    d = yaml.safe_load(open(desc_path))
+    pairs = [(p, v['pair']) for p, v in d['pins'].items() if isinstance(v, dict) and v.get('dir') == 'input' and 'pair' in v]
+    cuts = list((d.get('damage') or {}).get(kind) or [])
+    swaps = []
+    if kind == 'inputs':
+        if not pairs:
+            die('%s: no input pair' % desc_path)
+        swaps = ['%s:%s' % pairs[0]]
+    if kind == 'clockdata':
+        ck = [pr for pr in pairs if pr[0] == d.get('clock')]
+        data = [pr for pr in pairs if pr[0] != d.get('clock')]
+        if not ck or not data:
+            die('%s: clockdata needs a clock pair and a data pair' % desc_path)
+        swaps = ['%s:%s' % (data[0][0], ck[0][0]), '%s:%s' % (data[0][1], ck[0][1])]
+    if kind in ('contact', 'xcouple') and not cuts:
+        die('%s: no damage.%s access points' % (desc_path, kind))
+    return cuts, swaps
 
 def die(msg):
     print('damage.py: CANNOT APPLY: ' + msg); sys.exit(2)
@@ -119,7 +138,8 @@ def vbtrack(ly, top, sc):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument('--kind', required=True, choices=sorted(DEFAULTS))
+    ap.add_argument('--kind', required=True, choices=sorted(KINDS))
+    ap.add_argument('--desc')
     ap.add_argument('--gds', required=True)
     ap.add_argument('--cell', required=True)
     ap.add_argument('--access', required=True)
@@ -127,7 +147,7 @@ def main():
     ap.add_argument('--cut', action='append')
     ap.add_argument('--swap', action='append')
     a = ap.parse_args()
-    cuts, swaps = DEFAULTS[a.kind]
+    cuts, swaps = targets(a.kind, a.desc) if (a.cut is None or a.swap is None) else ([], [])
     cuts = a.cut if a.cut is not None else cuts
     swaps = a.swap if a.swap is not None else swaps
     sc = Sidecar(a.access)

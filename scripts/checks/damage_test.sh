@@ -9,7 +9,8 @@ py=${KIT_PYTHON:-/opt/eda/bin/python}
 rm -rf "$out"; mkdir -p "$out/tmp"
 export TMPDIR=$(cd "$out/tmp" && pwd)
 dgds=$out/$cell.gds
-if ! "$py" "$here/damage.py" --kind "$kind" --gds "$gds" --cell "$cell" --access "$access" --out "$dgds" "$@"; then
+desc=$(dirname "$(dirname "$here")")/cells/$cell/$cell.desc
+if ! "$py" "$here/damage.py" --kind "$kind" --gds "$gds" --cell "$cell" --access "$access" --out "$dgds" --desc "$desc" "$@"; then
     echo "DAMAGE $kind on $cell: ERROR the damaged copy could not be made"; exit 1
 fi
 caught=() missed=()

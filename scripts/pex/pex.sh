@@ -20,8 +20,20 @@ grep -qi "^\.subckt $cell " "$net" || { echo "pex: $net holds no .SUBCKT $cell";
 # LVS gate; here the extracted subcircuit must carry every pin of the CDL.
 pins=$(awk -v c="$cell" 'toupper($1)==".SUBCKT" && $2==c {for(i=3;i<=NF;i++) print $i}' "$cdl")
 ports=" $(awk -v c="$cell" 'toupper($1)==".SUBCKT" && $2==c {for(i=3;i<=NF;i++) printf "%s ", $i}' "$net")"
+# A pin that no device of the CDL touches (a feed-through such as the VB track of rg_term50_1) is not exported
+# by kpex; it is added to the port list (its extracted capacitors are kept). Any other missing pin fails.
+used=$(awk -v c="$cell" 'toupper($1)==".SUBCKT" && $2==c {ins=1; next} toupper($1)==".ENDS" {ins=0}
+  ins && $1 !~ /^\*/ {for(i=2;i<=NF;i++) if ($i !~ /=/) print $i}' "$cdl" | sort -u)
+add=""
 for p in $pins; do
-  case "$ports" in *" $p "*) ;; *) echo "pex: extracted $cell lacks pin $p (ports:$ports)"; exit 1;; esac
+  case "$ports" in *" $p "*) continue;; esac
+  if echo "$used" | grep -qx "$p"; then echo "pex: extracted $cell lacks pin $p (ports:$ports)"; exit 1; fi
+  add="$add $p"
 done
-cp "$net" "$out"
+if [ -n "$add" ]; then
+  awk -v c="$cell" -v add="$add" 'toupper($1)==".SUBCKT" && $2==c {print $0 add; next} {print}' "$net" > "$out"
+  echo "pex: $cell: feed-through pin(s)$add (no device in the CDL) added to the extracted port list"
+else
+  cp "$net" "$out"
+fi
 echo "pex: $cell -> $out ($(grep -c '^C' "$out") capacitors, $(grep -c '^X' "$out") devices)"

@@ -511,6 +511,7 @@ std::string budget_csv(const Inputs& in, const Design& d) {
     << "swing_mos," << fmt("%.3f", d.swing_mos) << "\n"
     << "supply_tolerance," << fmt("%.3f", d.choices.supply_tolerance) << "\n"
     << "vce_limit," << fmt("%.3f", d.choices.vce_limit) << "\n"
+    << "vce_min_rating," << fmt("%.3f", d.choices.vce_min_rating) << "\n"
     << "vgs_limit," << fmt("%.3f", d.choices.vgs_limit) << "\n"
     << "mos_vt," << fmt("%.3f", in.level("mos_vt", "typ")) << "\n";
   for (const auto& [corner, f] : d.choices.pair_current_factor)

@@ -1,4 +1,4 @@
-# PNG of a cell's layout: klayout -zz -rd gds=G -rd out=PNG -r bench/latch/layout_png.py (KLAYOUT_PATH set to
+# PNG of a cell's layout: klayout -zz -rd gds=G -rd out=PNG -r bench/char/layout_png.py (KLAYOUT_PATH set to
 # the kit's klayout folder, so the layer properties of sg13g2 are found if present).
 import os
 import pya

@@ -1,0 +1,670 @@
+"""ngspice benches of the characterizer (bench/char): decks built from the .desc, the extracted netlist and the
+design data; each run is its own ngspice process with one thread. See bench/char/README.md for the method.
+"""
+import math
+import os
+import random
+
+import common as C
+import verilog
+
+# Bench settings (stimulus and measurement grid, not rules or limits of the process).
+SRC_RAMP = 20e-12          # 0-100 % ramp of the stimulus in the bit pattern and the setup/hold scans
+BIT_T = 400e-12            # slot of the bit pattern (clock period of sequential cells)
+N_SLOTS = 33               # slots of the bit pattern; the first is warm-up (not sampled)
+SEED = 10                  # bit-pattern seed
+TRANS_PS = [5.0, 15.0, 30.0, 60.0]      # NLDM input transition axis, 10-90 %
+LOADS_FF = [2.0, 15.0, 40.0, 80.0]      # NLDM output load axis, per single-ended output pin
+CI_POINT = (1, 1)          # table point re-simulated in CI (transition index, load index)
+EDGE_GAP = 300e-12         # time between two measured edges
+AC_FREQ = 1e9              # input capacitance: Im(I)/(2 pi f V) at this frequency
+SCAN_PS = [x * 2.0 for x in range(-10, 16)]   # setup/hold offsets scanned, ps
+SCAN_CYCLE = 500e-12
+TOGGLE_GRID = [2, 5, 10, 20, 30, 40, 50, 60, 80]  # GHz, then bisection to 1 GHz
+TOGGLE_WARM, TOGGLE_MEAS = 6, 12
+SAMPLE_X = 0.25            # |differential output| below this fraction of the stated swing samples as 'x'
+
+
+# ---------------------------------------------------------------- the cell under characterization
+class Cell:
+    def __init__(self, a):
+        self.a = a
+        self.desc = C.Desc(a.desc)
+        self.name = self.desc.cell
+        self.cdl_pins, self.cdl_devs, _ = C.read_subckt(a.cdl, self.name)
+        self.desc.check_against_cdl(self.cdl_pins)
+        self.sizes = C.read_sizes(a.sizes)
+        self.budget = C.read_budget(a.budget)
+        self.out = a.out
+        self.spiceinit = a.spiceinit
+        self.dut = os.path.join(self.out, "dut.sp")
+        self.se = self.desc.single_ended()
+        bias = [r for (c, s), r in self.sizes.items() if s == "mirror reference"]
+        fol = [r for r in self.sizes.values() if float(r["i_tail_ma"]) == 0 and int(r["nx_ef"]) > 0]
+        if not bias or not fol:
+            raise SystemExit(f"char: {a.sizes}: no 'mirror reference' stage or no follower-only stage")
+        self.bias, self.fol = bias[0], fol[0]
+
+    # -- netlist
+    def prep(self, damage=None):
+        """Sanitised copy of the extracted netlist; damage 'halve-rl': the resistor from the supply to the first
+        output pin at m=2 (half its value)."""
+        ports, devs, caps = C.read_subckt(self.a.pex, self.name)
+        for p in self.cdl_pins:
+            if p not in ports:
+                raise SystemExit(f"char: {self.a.pex}: extracted {self.name} lacks pin {p}")
+        hbts = [{"name": d["name"], "c": C.clean(d["nodes"][0]), "e": C.clean(d["nodes"][2])}
+                for d in devs if d["model"].lower().startswith("npn")]
+        power = set(self.desc.pins_of("power"))
+        outs = [p for p, n, _, _ in self.desc.outputs()]
+        res = [d for d in devs if d["model"].lower() in ("rppd", "rsil", "rhigh")]
+        target = None
+        if damage == "halve-rl":
+            if not outs:
+                raise SystemExit("char: damage halve-rl needs an output pin")
+            target = next((d for d in res if set(d["nodes"][:2]) == {outs[0]} | (set(d["nodes"][:2]) & power)
+                           and set(d["nodes"][:2]) & power), None)
+            if target is None:
+                raise SystemExit(f"char: no resistor from a supply pin to {outs[0]} in {self.a.pex}")
+        lines = []
+        for line in C.logical_lines(self.a.pex):
+            t = line.split()
+            if t and not line.startswith("*") and t[0][0] in "XxCc":
+                rest = [C.clean(x) for x in t[1:]]
+                if target is not None and t[0] == target["name"]:
+                    rest = [x for x in rest if not x.lower().startswith("m=")] + ["m=2"]
+                line = " ".join([t[0].replace("$", "d")] + rest)
+            lines.append(line)
+        fn = self.dut if damage is None else os.path.join(self.out, f"dut_{damage}.sp")
+        os.makedirs(self.out, exist_ok=True)
+        with open(fn, "w") as f:
+            f.write(f"* {self.name}: {self.a.pex}, sanitised by bench/char"
+                    + (f" (DAMAGED: {target['name']} from the supply to {outs[0]} halved)" if target else "") + "\n")
+            f.write("\n".join(lines) + "\n")
+        self.ports = ports
+        self.hbts = hbts
+        return fn
+
+    def load_ports(self):
+        ports, devs, _ = C.read_subckt(self.a.pex, self.name)
+        self.ports = ports
+        self.hbts = [{"name": d["name"], "c": C.clean(d["nodes"][0]), "e": C.clean(d["nodes"][2])}
+                     for d in devs if d["model"].lower().startswith("npn")]
+
+    # -- deck pieces
+    def head(self, corner, dut_file=None):
+        mos, hbt, res, temp, _ = C.CORNERS[corner]
+        vdd = C.corner_vdd(self.budget, corner)
+        b = self.bias
+        return vdd, [
+            f"* {self.name} bench (bench/char), corner {corner}",
+            f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}",
+            f".temp {temp}", f".include {os.path.abspath(dut_file or self.dut)}", f"Vsup vdd 0 {vdd:.4f}",
+            "* tail bias VB: the sizing's mirror reference (reference resistor + diode nMOS)",
+            f"XRref vdd vbn 0 {b['extra_kind']} w={float(b['extra_w_um']):.3f}u l={float(b['extra_l_um']):.3f}u",
+            f"XMref vbn vbn 0 0 sg13_lv_nmos w={float(b['tail_w_um']):.3f}u l={float(b['tail_l_um']):.3f}u "
+            f"ng={int(b['tail_ng'])}"]
+
+    def inst(self, name, conn, supply="vdd"):
+        nodes = []
+        for p in self.ports:
+            if p in conn:
+                nodes.append(conn[p])
+            elif self.desc.pins.get(p, {}).get("dir") == "bias":
+                nodes.append("vbn")
+            elif self.desc.pins.get(p, {}).get("dir") == "power":
+                nodes.append(supply)
+            else:      # ground, and a substrate port if kpex wrote one: tied to VSS
+                nodes.append("0")
+        return f"X{name} {' '.join(nodes)} {self.name}"
+
+    def vce_vectors(self, inst, conn, supply):
+        """[(device label, collector vector, emitter vector)] of every HBT of one instance (None: ground)."""
+        line = self.inst(inst, conn, supply).split()[1:-1]
+        pm = dict(zip(self.ports, line))
+        out = []
+        for h in self.hbts:
+            def vec(n):
+                if n in pm:
+                    return None if pm[n] == "0" else f"v({pm[n]})"
+                return f"v(x{inst.lower()}.{n.lower()})"
+            out.append((f"{inst}.{h['name']}", vec(h["c"]), vec(h["e"])))
+        return out
+
+    def levels(self, corner, lv):
+        """(high, low) of a pin at this corner: lv = the follower op result."""
+        vdd = C.corner_vdd(self.budget, corner)
+        return {"hbt": (vdd, vdd - self.budget["swing_hbt"]), "follower": (lv["fol_hi"], lv["fol_lo"])}
+
+    def run_dir(self, corner, name):
+        return os.path.join(self.out, corner, name)
+
+
+def control(lines, body):
+    return "\n".join(lines + [".options method=gear reltol=1e-4", ".control", "set noaskquit", "set num_threads=1",
+                              "set wr_singlescale", "set wr_vecnames", "option numdgt=7"] + body
+                     + [".endc", ".end"]) + "\n"
+
+
+def echoes(out):
+    res = {}
+    for ln in out.splitlines():
+        t = ln.split()
+        if len(t) == 3 and t[0] == "CHAR":
+            res[t[1]] = float(t[2])
+    return res
+
+
+# ---------------------------------------------------------------- follower levels
+def follower_levels(cell, corner):
+    vdd, L = cell.head(corner)
+    f = cell.fol
+    sw = cell.budget["swing_mos"]
+    for tag, v in (("hi", vdd), ("lo", vdd - sw)):
+        L += [f"Vfin_{tag} fin_{tag} 0 {v:.4f}", f"XQF{tag} vdd fin_{tag} fol_{tag} 0 npn13G2 Nx={int(f['nx_ef'])}",
+              f"XMF{tag} fol_{tag} vbn 0 0 sg13_lv_nmos w={float(f['efsrc_w_um']):.3f}u "
+              f"l={float(cell.bias['tail_l_um']):.3f}u ng={int(f['efsrc_ng'])}"]
+    body = ["op", "let a = v(fol_hi)", "let b = v(fol_lo)", "let c = v(vbn)",
+            'echo "CHAR fol_hi $&a"', 'echo "CHAR fol_lo $&b"', 'echo "CHAR vb $&c"']
+    r = echoes(C.run_ngspice(cell.run_dir(corner, "levels"), control(L, body), cell.spiceinit))
+    return r
+
+
+# ---------------------------------------------------------------- op: static current, input capacitance, DC test
+def op_bench(cell, corner, lv):
+    d = cell.desc
+    vdd, L = cell.head(corner)
+    lev = cell.levels(corner, lv)
+    conn = {}
+    src = []
+    for pos, neg, dr, level in d.inputs():
+        for pin in (pos, neg):
+            conn[pin] = pin.lower()
+            src.append(pin)
+            L.append(f"V_{pin} {pin.lower()} 0 DC {lev[level][0]:.4f} AC 0")
+    for pos, neg, _, _ in d.outputs():
+        conn[pos], conn[neg] = pos.lower(), neg.lower()
+    L += ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, supply="vdd_dut")]
+    body = []
+    seq = d.kind in ("latch", "dff")
+
+    # states: every data input at 0, then at 1; sequential cells with the clock on and off (transparent and
+    # holding); a .nodeset on the outputs keeps a holding cell off its balanced (metastable) operating point
+    def set_state(s):
+        cmds = []
+        for pos, neg, dr, level in d.inputs():
+            v = (s >> 1) if (seq and pos == d.clock) else (s & 1)
+            hi, lo = lev[level]
+            cmds += [f"alter @V_{pos}[dc]={hi if v else lo:.4f}", f"alter @V_{neg}[dc]={lo if v else hi:.4f}"]
+        return cmds
+    states = ((2, 3, 0, 1) if seq else (0, 1)) if d.inputs() else (0,)
+    if d.outputs():
+        hi, lo = lev["hbt"]
+        L.append(".nodeset " + " ".join(f"v({p.lower()})={hi:.3f} v({n.lower()})={lo:.3f}"
+                                        for p, n, _, _ in d.outputs()))
+    for s in states:
+        body += set_state(s) + ["op", f"let i{s} = i(vdut)", f'echo "CHAR idd_s{s} $&i{s}"']
+        for pin in src:
+            body += [f"let j = i(V_{pin})", f'echo "CHAR iin_{pin}_s{s} $&j"']
+        for pin in src:
+            body += [f"alter @V_{pin}[acmag]=1", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+                     f"let cc = abs(imag(i(V_{pin})))/(2*3.141592653589793*{AC_FREQ:g})",
+                     f'echo "CHAR cin_{pin}_s{s} $&cc"', f"alter @V_{pin}[acmag]=0"]
+    r = echoes(C.run_ngspice(cell.run_dir(corner, "op"), control(L, body), cell.spiceinit))
+    caps = {p: max(r[f"cin_{p}_s{s}"] for s in states) * 1e15 for p in src}
+    idd = [r[f"idd_s{s}"] for s in states]
+    res = {"vdd": vdd, "idd_ma": C.mean(idd) * 1e3, "cin_ff": caps, "levels": lev, "vb": lv["vb"],
+           "idd_hi_ma": r[f"idd_s{states[-1]}"] * 1e3 if (states[-1] & 1) else r[f"idd_s{states[0]}"] * 1e3}
+    if "dc" in d.benches:
+        # DC test: each input pin held at the HBT low level (VDD - swing_hbt): R = (VDD - V) / I into the pin
+        sw = cell.budget["swing_hbt"]
+        low = {p: (0 if cell.se[p][4] > 0 else 1) for p in src}   # the state that puts the pin at the low level
+        res["dc_r_ohm"] = {p: sw / abs(r[f"iin_{p}_s{low[p]}"]) if r[f"iin_{p}_s{low[p]}"] else None for p in src}
+        res["dc_swing_v"] = sw
+    return res
+
+
+# ---------------------------------------------------------------- stimulus helpers
+def sources(cell, lev, name_events, static):
+    """Input pairs: name_events {pos: (events [(t, v, ramp)], v0)}; static {pos: v}. Returns deck lines, conn."""
+    L, conn = [], {}
+    for pos, neg, dr, level in cell.desc.inputs():
+        hi, lo = lev[level]
+        conn[pos], conn[neg] = pos.lower(), neg.lower()
+        if pos in name_events:
+            ev, v0 = name_events[pos]
+            L += C.diff_pwl(pos.lower(), pos.lower(), neg.lower(), hi, lo, ev, v0)
+        else:
+            v = static.get(pos, 0)
+            L += [f"V{pos.lower()}p {pos.lower()} 0 {hi if v else lo:.4f}",
+                  f"V{pos.lower()}n {neg.lower()} 0 {lo if v else hi:.4f}"]
+    return L, conn
+
+
+def out_loads(cell, conn, cap_f, prefix="DUT"):
+    L = []
+    for pos, neg, _, _ in cell.desc.outputs():
+        for p in (pos, neg):
+            conn[p] = f"{prefix.lower()}_{p.lower()}" if prefix != "DUT" else p.lower()
+            L.append(f"Cl_{prefix}_{p} {conn[p]} 0 {cap_f:.4e}")
+    return L
+
+
+def tran_run(cell, d, lines, vectors, tran, runs=(("out", []),)):
+    body = []
+    for tag, alters in runs:
+        body += alters + [tran, f"wrdata {tag}.dat " + " ".join(vectors)]
+    C.run_ngspice(d, control(lines, body), cell.spiceinit)
+    return {tag: C.read_wrdata(os.path.join(d, f"{tag}.dat")) for tag, _ in runs}
+
+
+def diff(w, a, b):
+    return [x - y for x, y in zip(w[a], w[b])]
+
+
+def vce_max(w, vce):
+    out = {}
+    n = len(w["time"])
+    for dev, c, e in vce:
+        vc = w[c] if c else [0.0] * n
+        ve = w[e] if e else [0.0] * n
+        out[dev] = max(x - y for x, y in zip(vc, ve))
+    return out
+
+
+def dut_vce(cell, conn):
+    return cell.vce_vectors("DUT", conn, "vdd_dut")
+
+
+def fanout_load(cell, opr):
+    """Stated fanout as a load: the largest stated fanout x the mean input capacitance of the cell's inputs at the
+    level of its outputs (all inputs if none is at that level)."""
+    d = cell.desc
+    olv = {lv for _, _, _, lv in d.outputs()}
+    pins = [p for pos, neg, _, lv in d.inputs() if lv in olv for p in (pos, neg)] or \
+           [p for pos, neg, _, _ in d.inputs() for p in (pos, neg)]
+    cin = C.mean([opr["cin_ff"][p] for p in pins])
+    return max(d.fanout) * cin, cin
+
+
+# ---------------------------------------------------------------- bit pattern vs the Verilog model
+def pattern(cell):
+    """Events [(t, pos pin, v)] at the ramp start, sample times, initial values."""
+    d = cell.desc
+    rng = random.Random(SEED)
+    data = [p for p, _, _, _ in d.data_inputs()]
+    events, samples, init = [], [], {p: 0 for p in data}
+    if d.kind in ("latch", "dff"):
+        init[d.clock] = 1
+        for s in range(N_SLOTS):
+            t0 = s * BIT_T
+            if s:
+                events.append((t0, d.clock, 1))
+            events.append((t0 + BIT_T / 2, d.clock, 0))
+            for p in data:
+                events += [(t0 + BIT_T / 4, p, rng.randint(0, 1)), (t0 + 3 * BIT_T / 4, p, rng.randint(0, 1))]
+            if s:
+                samples += [t0 + BIT_T / 2 - BIT_T / 16, t0 + BIT_T - BIT_T / 16]
+    else:
+        for s in range(N_SLOTS):
+            t0 = s * BIT_T
+            events += [(t0, p, rng.randint(0, 1)) for p in data]
+            if s:
+                samples.append(t0 + BIT_T - BIT_T / 16)
+    return events, samples, init
+
+
+def bits_bench(cell, corner, opr, dut_file=None, tag="bits"):
+    d = cell.desc
+    vdd, L = cell.head(corner, dut_file)
+    events, samples, init = pattern(cell)
+    byp = {}
+    for t, p, v in events:
+        byp.setdefault(p, []).append((t, v, SRC_RAMP))
+    src, conn = sources(cell, opr["levels"], {p: (ev, init.get(p, 0)) for p, ev in byp.items()}, init)
+    load, cin = fanout_load(cell, opr)
+    L += src + out_loads(cell, conn, load * 1e-15) + ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, "vdd_dut")]
+    vce = dut_vce(cell, conn)
+    vecs = sorted({f"v({conn[p]})" for pr in d.pairs for p in pr[:2]} | {"i(vdut)"}
+                  | {v for _, c, e in vce for v in (c, e) if v})
+    tstop = N_SLOTS * BIT_T
+    w = tran_run(cell, cell.run_dir(corner, tag), L, vecs, f"tran 1p {tstop:.4e} 0 2p")["out"]
+    t = w["time"]
+    stated, stated_src = C.stated_swing(d, corner)
+    bits = [""] * len(samples)
+    swings = {}
+    for pos, neg, _, _ in d.outputs():
+        vp, vn = w[f"v({conn[pos]})"], w[f"v({conn[neg]})"]
+        hi_p, lo_p, hi_n, lo_n, dq = [], [], [], [], []
+        for i, ts in enumerate(samples):
+            a, b = C.interp(t, vp, ts), C.interp(t, vn, ts)
+            x = a - b
+            dq.append(x)
+            bits[i] += "1" if x > SAMPLE_X * stated else ("0" if x < -SAMPLE_X * stated else "x")
+            (hi_p if x > 0 else lo_p).append(a)
+            (lo_n if x > 0 else hi_n).append(b)
+        sw = lambda h, l: (C.mean(h) - C.mean(l)) if h and l else 0.0  # noqa: E731
+        swings[pos] = sw(hi_p, lo_p)
+        swings[neg] = sw(hi_n, lo_n)
+        hi = C.mean([x for x in dq if x > 0]) or 0.0
+        lo = C.mean([x for x in dq if x <= 0]) or 0.0
+        swings[f"{pos}-{neg} pp"] = hi - lo
+    # the same events into the Verilog model (it switches at the middle of the ramps)
+    vbits = verilog.run(cell.a.model, d, [(t0 + SRC_RAMP / 2, p, v) for t0, p, v in events], samples,
+                        cell.run_dir(corner, tag + "_verilog"), init)
+    res = {"corner": corner, "load_ff": load, "cin_ff": cin, "fanout": max(d.fanout), "stated_swing_v": stated,
+           "stated_swing_from": stated_src, "swing_v": swings, "spice": bits, "verilog": vbits,
+           "samples": len(samples), "differing": sum(1 for x, y in zip(bits, vbits) if x != y),
+           "idd_ma": C.mean(w["i(vdut)"]) * 1e3, "vce_max": vce_max(w, vce)}
+    C.dump(res, os.path.join(cell.run_dir(corner, tag), "result.json"))
+    return res
+
+
+# ---------------------------------------------------------------- arcs
+def arcs_of(cell):
+    """The timing arcs, on the positive pins of the pairs: {id, type, from, to, sense, static}."""
+    d = cell.desc
+    outs = d.outputs()
+    arcs = []
+    if d.kind in ("latch", "dff"):
+        data = d.data_inputs()
+        if len(data) != 1 or len(outs) != 1:
+            raise SystemExit(f"{d.path}:1: a {d.kind} with {len(data)} data pairs and {len(outs)} output pairs: "
+                             "the characterizer handles one of each")
+        dp, op = data[0][0], outs[0][0]
+        if d.kind == "latch":
+            arcs.append({"id": f"{dp}_{op}", "type": "combinational", "from": dp, "to": op, "sense": "positive_unate",
+                         "static": {d.clock: 1}})
+        arcs.append({"id": f"{d.clock}_{op}", "type": "rising_edge", "from": d.clock, "to": op,
+                     "sense": "non_unate", "static": {}})
+        return arcs
+    ins, table = verilog.truth_table(cell.a.model, d, os.path.join(cell.out, "truth"))
+    for oi, (op, _, _, _) in enumerate(outs):
+        for ii, ip in enumerate(ins):
+            senses = set()
+            side = None
+            for combo, o in table.items():
+                if combo[ii] != 0:
+                    continue
+                c1 = tuple(1 if k == ii else v for k, v in enumerate(combo))
+                a, b = o[oi], table[c1][oi]
+                if "x" in (a, b) or a == b:
+                    continue
+                senses.add("positive_unate" if b == "1" else "negative_unate")
+                if side is None:
+                    side = {ins[k]: v for k, v in enumerate(combo) if k != ii}
+            if side is None:
+                continue
+            sense = senses.pop() if len(senses) == 1 else "non_unate"
+            arcs.append({"id": f"{ip}_{op}", "type": "combinational", "from": ip, "to": op, "sense": sense,
+                         "static": side})
+    return arcs
+
+
+def functions(cell):
+    """Liberty function of every output pair's positive pin, as a sum of products over the positive input pins,
+    from the Verilog model's truth table."""
+    ins, table = verilog.truth_table(cell.a.model, cell.desc, os.path.join(cell.out, "truth"))
+    out = {}
+    for oi, (op, _, _, _) in enumerate(cell.desc.outputs()):
+        terms = ["&".join(p if b else f"!{p}" for p, b in zip(ins, combo)) for combo, o in sorted(table.items())
+                 if o[oi] == "1"]
+        out[op] = "|".join(f"({t})" for t in terms) if terms else "0"
+    return out
+
+
+def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
+    """Every (input transition, load) point of one arc in one ngspice process (loads altered between runs)."""
+    d = cell.desc
+    trans = trans or TRANS_PS
+    loads = loads or LOADS_FF
+    vdd, L = cell.head(corner)
+    ev, edges = [], []  # edges: (time of the measured input edge start, transition ps, direction of input)
+    t = 100e-12
+    v0 = 0
+    other = {}
+    if arc["type"] == "combinational":
+        cur = 0
+        for tr in trans:
+            for _ in range(2):
+                ramp = tr * 1e-12 / 0.8
+                cur = 1 - cur
+                ev.append((t, cur, ramp))
+                edges.append((t, tr, cur))
+                t += EDGE_GAP + ramp
+        stim = {arc["from"]: (ev, 0)}
+    else:  # clock edge: data toggles while the clock is low, the clock rises (measured)
+        dp = d.data_inputs()[0][0]
+        dev, dv = [], 0
+        v0 = 1
+        for tr in trans:
+            for _ in range(2):
+                ramp = tr * 1e-12 / 0.8
+                ev.append((t, 0, ramp))
+                dv = 1 - dv
+                dev.append((t + EDGE_GAP / 2, dv, SRC_RAMP))
+                ev.append((t + EDGE_GAP, 1, ramp))
+                edges.append((t + EDGE_GAP, tr, 1))
+                t += 2 * EDGE_GAP + 2 * ramp
+        stim = {arc["from"]: (ev, v0), dp: (dev, 0)}
+    src, conn = sources(cell, opr["levels"], stim, arc["static"])
+    L += src + out_loads(cell, conn, loads[0] * 1e-15) + ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, "vdd_dut")]
+    vce = dut_vce(cell, conn)
+    fpos, fneg = arc["from"], cell.se[arc["from"]][1]
+    opos, oneg = arc["to"], cell.se[arc["to"]][1]
+    vecs = sorted({f"v({conn[x]})" for x in (fpos, fneg, opos, oneg)} | {v for _, c, e in vce for v in (c, e) if v})
+    runs = []
+    for k, ld in enumerate(loads):
+        runs.append((f"load{k}", [f"alter cl_dut_{p.lower()} = {ld * 1e-15:.4e}"
+                                  for pos, neg, _, _ in d.outputs() for p in (pos, neg)]))
+    tstop = t + 50e-12
+    waves = tran_run(cell, cell.run_dir(corner, tag or f"arc_{arc['id']}"), L, vecs,
+                     f"tran 0.5p {tstop:.4e} 0 1p", runs)
+    res = {"cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": []}
+    vm = {}
+    for k in range(len(loads)):
+        w = waves[f"load{k}"]
+        tt = w["time"]
+        x = diff(w, f"v({conn[fpos]})", f"v({conn[fneg]})")
+        y = diff(w, f"v({conn[opos]})", f"v({conn[oneg]})")
+        for dev, v in vce_max(w, vce).items():
+            vm[dev] = max(vm.get(dev, -9), v)
+        per = {}
+        for i, (te, tr, dirn) in enumerate(edges):
+            tend = edges[i + 1][0] if i + 1 < len(edges) else tstop
+            xc = [c for c in C.crossings(tt, x, 0.0, te, te + tr * 2e-12 + 20e-12) if c[1] == (1 if dirn else -1)]
+            if not xc:
+                raise SystemExit(f"char: arc {arc['id']} {corner}: no input crossing at {te * 1e12:.0f} ps")
+            yc = C.crossings(tt, y, 0.0, xc[0][0] - 5e-12, tend)
+            if not yc:
+                raise SystemExit(f"char: arc {arc['id']} {corner} load {loads[k]} fF: the output did not switch "
+                                 f"after the edge at {te * 1e12:.0f} ps")
+            tc, od = yc[0]
+            hi = max(C.interp(tt, y, te), C.interp(tt, y, tend - 1e-12))
+            lo = min(C.interp(tt, y, te), C.interp(tt, y, tend - 1e-12))
+            l10, l90 = lo + 0.1 * (hi - lo), lo + 0.9 * (hi - lo)
+            a_, b_ = (l10, l90) if od > 0 else (l90, l10)
+            ta = [c[0] for c in C.crossings(tt, y, a_, te, tc) if c[1] == od]
+            tb = [c[0] for c in C.crossings(tt, y, b_, tc, tend) if c[1] == od]
+            key = "rise" if od > 0 else "fall"
+            per[(key, tr)] = ((tc - xc[0][0]) * 1e12, (tb[0] - ta[-1]) * 1e12 if ta and tb else None)
+        for key in ("rise", "fall"):
+            for j, tr in enumerate(trans):
+                if (key, tr) not in per:
+                    raise SystemExit(f"char: arc {arc['id']} {corner}: no output {key} for transition {tr} ps")
+                dl, tt_ = per[(key, tr)]
+                if len(res[f"cell_{key}"]) <= j:
+                    res[f"cell_{key}"].append([])
+                    res[f"{key}_transition"].append([])
+                res[f"cell_{key}"][j].append(dl)
+                res[f"{key}_transition"][j].append(tt_)
+    res["vce_max"] = vm
+    res["index_1"], res["index_2"] = list(trans), list(loads)
+    return res
+
+
+# ---------------------------------------------------------------- setup / hold
+def constraint_bench(cell, corner, opr, which):
+    """Scan of the data edge against the capture edge (latch: clock falling, dff: clock rising); each test
+    captures v after the output held the opposite value; pass = the output holds v at the end of the cycle."""
+    d = cell.desc
+    dp = d.data_inputs()[0][0]
+    op = d.outputs()[0][0]
+    vdd, L = cell.head(corner)
+    latch = d.kind == "latch"
+    P = SCAN_CYCLE
+    cev, dev, tests = [], [], []
+    t = 0.0
+    ck = 1 if latch else 0
+    for s in SCAN_PS:
+        for v in (1, 0):
+            cycles = [("preset", 1 - v), ("test", v)] if not latch else [("test", v)]
+            for kind, val in cycles:
+                # latch: clock rises at t (transparent), falls at t + P/2 (capture); dff: falls at t, rises at t + P/2
+                cev += [(t, 1 if latch else 0, SRC_RAMP), (t + P / 2, 0 if latch else 1, SRC_RAMP)]
+                tc = t + P / 2 + SRC_RAMP / 2
+                if kind == "preset" or which == "hold":
+                    dev.append((t + 30e-12, val if kind == "preset" else v, SRC_RAMP))
+                    if kind == "test":
+                        dev.append((tc + s * 1e-12 - SRC_RAMP / 2, 1 - v, SRC_RAMP))
+                else:
+                    dev.append((t + 30e-12, 1 - v, SRC_RAMP))
+                    dev.append((tc - s * 1e-12 - SRC_RAMP / 2, v, SRC_RAMP))
+                if kind == "test":
+                    tests.append((s, v, t + P - 15e-12))
+                t += P
+    src, conn = sources(cell, opr["levels"], {d.clock: (cev, ck), dp: (dev, 0)}, {})
+    load, _ = fanout_load(cell, opr)
+    L += src + out_loads(cell, conn, load * 1e-15) + ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, "vdd_dut")]
+    oneg = cell.se[op][1]
+    vecs = [f"v({conn[op]})", f"v({conn[oneg]})"]
+    w = tran_run(cell, cell.run_dir(corner, which), L, vecs, f"tran 1p {t:.4e} 0 2p")["out"]
+    stated, _ = C.stated_swing(d, corner)
+    y = diff(w, vecs[0], vecs[1])
+    ok = {}
+    for s, v, ts in tests:
+        x = C.interp(w["time"], y, ts)
+        ok[(s, v)] = (x > SAMPLE_X * stated) if v else (x < -SAMPLE_X * stated)
+    res = {}
+    for v, key in ((1, "rise"), (0, "fall")):
+        # the smallest offset from which every larger offset of the scan passes
+        best = None
+        for s in sorted(SCAN_PS, reverse=True):
+            if ok[(s, v)]:
+                best = s
+            else:
+                break
+        res[key] = best
+    res["scan"] = {f"{s:g}": "".join("1" if ok[(s, v)] else "0" for v in (1, 0)) for s in SCAN_PS}
+    return res
+
+
+# ---------------------------------------------------------------- toggle rate
+def toggle_run(cell, corner, opr, fghz, fanout):
+    d = cell.desc
+    T = 1.0 / (fghz * 1e9)
+    ramp = min(SRC_RAMP, T / 4)
+    n = TOGGLE_WARM + TOGGLE_MEAS
+    vdd, L = cell.head(corner)
+    lev = opr["levels"]
+    cp, cn, _, clv = d.clock_pair()
+    dp, dn, _, _ = d.data_inputs()[0]
+    op, on, _, _ = d.outputs()[0]
+    hi, lo = lev[clv]
+    ev = []
+    for i in range(n + 1):
+        ev += [(i * T + T / 2 - ramp / 2, 1, ramp), ((i + 1) * T - ramp / 2, 0, ramp)]
+    L += C.diff_pwl("ck", "ck", "ckn", hi, lo, ev, 0)
+    _, cin = fanout_load(cell, opr)
+    extra = (fanout - 1) * cin * 1e-15
+    insts = []
+    if d.kind == "latch":   # master transparent while CK high, slave while CKN high; master D = slave QN
+        m = {cp: "ck", cn: "ckn", dp: "sqn", dn: "sq", op: "mq", on: "mqn"}
+        s = {cp: "ckn", cn: "ck", dp: "mq", dn: "mqn", op: "sq", on: "sqn"}
+        insts = [("M", m), ("S", s)]
+    else:                   # flip-flop: D = QN
+        insts = [("S", {cp: "ck", cn: "ckn", dp: "sqn", dn: "sq", op: "sq", on: "sqn"})]
+    vce = []
+    for name, conn in insts:
+        L.append(cell.inst(name, conn))
+        vce += cell.vce_vectors(name, conn, "vdd")
+    for node in ("sq", "sqn") + (("mq", "mqn") if d.kind == "latch" else ()):
+        if extra > 0:
+            L.append(f"Cx_{node} {node} 0 {extra:.4e}")
+    # a short current pulse breaks the symmetric (metastable) operating point the divider may start in
+    L.append(f"ikick sq 0 PULSE(0 {0.25 * opr['idd_ma'] * 1e-3:.4e} {T / 4:.4e} 5e-12 5e-12 {T / 4:.4e} 1)")
+    vecs = sorted({"v(ck)", "v(ckn)", "v(sq)", "v(sqn)"} | {v for _, c, e in vce for v in (c, e) if v})
+    step = T / 150
+    w = tran_run(cell, cell.run_dir(corner, f"toggle_fo{fanout}/f{fghz:g}"), L, vecs,
+                 f"tran {step:.3e} {(n + 0.5) * T:.4e} 0 {step:.3e}")["out"]
+    t = w["time"]
+    y = diff(w, "v(sq)", "v(sqn)")
+    stated, _ = C.stated_swing(d, corner)
+    t0, t1 = TOGGLE_WARM * T, (TOGGLE_WARM + TOGGLE_MEAS) * T
+    cx = C.crossings(t, y, 0.0, t0, t1)
+    why = []
+    if len(cx) != TOGGLE_MEAS:
+        why.append(f"{len(cx)} output transitions in {TOGGLE_MEAS} clock periods")
+    if any(cx[i][1] == cx[i + 1][1] for i in range(len(cx) - 1)):
+        why.append("transitions not alternating")
+    peaks = []
+    for i in range(len(cx) - 1):
+        seg = [abs(v) for tt, v in zip(t, y) if cx[i][0] <= tt <= cx[i + 1][0]]
+        peaks.append(max(seg) if seg else 0.0)
+    if not peaks or min(peaks) < 0.9 * stated:
+        why.append(f"output reaches {min(peaks) * 1e3 if peaks else 0:.0f} mV < 90 % of {stated * 1e3:.0f} mV")
+    return {"f_ghz": fghz, "pass": not why, "why": why, "vce_max": vce_max(w, vce)}
+
+
+def toggle_sweep(cell, corner, opr, fanout, pool_map):
+    done = {}
+
+    def batch(fs):
+        fs = [f for f in fs if f not in done]
+        for r in pool_map(lambda f: toggle_run(cell, corner, opr, f, fanout), fs):
+            done[r["f_ghz"]] = r
+    jobs = max(1, cell.a.jobs)
+    for i in range(0, len(TOGGLE_GRID), jobs):
+        fs = TOGGLE_GRID[i:i + jobs]
+        batch(fs)
+        if any(not done[f]["pass"] for f in fs):
+            break
+
+    def bounds():
+        lo = None
+        for f in sorted(done):
+            if done[f]["pass"]:
+                lo = f
+            else:
+                break
+        hi = next((f for f in sorted(done) if lo is not None and f > lo and not done[f]["pass"]), None)
+        return lo, hi
+    lo, hi = bounds()
+    while lo is not None and hi is not None and hi - lo > 1:
+        step = (hi - lo) / 3
+        cands = sorted({int(round(lo + step)), int(round(lo + 2 * step))} - {lo, hi})
+        if not cands:
+            break
+        batch(cands)
+        lo, hi = bounds()
+    vm = {}
+    for r in done.values():
+        for k, v in r["vce_max"].items():
+            vm[k] = max(vm.get(k, -9), v)
+    return {"f_max_ghz": lo, "f_fail_ghz": hi, "runs": {f"{f:g}": done[f]["pass"] for f in sorted(done)},
+            "vce_max": vm}
+
+
+def interp2(tab, i1, i2, x, y):
+    """Bilinear interpolation in an NLDM table (as a timer does), for checks."""
+    def seg(ax, v):
+        for k in range(len(ax) - 1):
+            if v <= ax[k + 1] or k == len(ax) - 2:
+                return k, (v - ax[k]) / (ax[k + 1] - ax[k])
+    a, fa = seg(i1, x)
+    b, fb = seg(i2, y)
+    return ((1 - fa) * (1 - fb) * tab[a][b] + fa * (1 - fb) * tab[a + 1][b] + (1 - fa) * fb * tab[a][b + 1]
+            + fa * fb * tab[a + 1][b + 1])
+
+
+_ = math

@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+"""The characterizer (issue 10): one bench for every described cell, on its extracted netlist.
+
+  char.py full  --desc D --cdl C --pex P --model V --lef L --sizes S --budget B --spiceinit I --out DIR [--jobs N]
+        every corner (typ, slow, fast): levels, static current, input capacitance, DC test, bit pattern against the
+        Verilog model, swing, every arc's NLDM tables, setup/hold, toggle rate, Vce of every HBT -> DIR/char.json
+  char.py ci    (same arguments) --lib LIBDIR [--corners typ slow]
+        the CI subset: bits + swing + Vce at typ and slow, one arc at one table point against the committed Liberty
+  char.py libcheck --ci DIR/ci.json --lib LIBDIR    the CI arc against a Liberty file (used by the damage test)
+Checks print 'FAIL ...' lines and exit 3; the results are written anyway. Every ngspice run is its own process
+with one thread; --jobs of them run at a time.
+"""
+import argparse
+import concurrent.futures
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benches as B  # noqa: E402
+import common as C  # noqa: E402
+import liberty  # noqa: E402
+
+
+def pool(jobs):
+    ex = concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs))
+    return ex
+
+
+def rnd(x, n=3):
+    if isinstance(x, float):
+        return round(x, n)
+    if isinstance(x, list):
+        return [rnd(v, n) for v in x]
+    if isinstance(x, dict):
+        return {k: rnd(v, n) for k, v in x.items()}
+    return x
+
+
+def vce_limits(budget):
+    return budget["vce_limit"], budget.get("vce_min_rating")
+
+
+def fail(figure, target, measured, corner, text):
+    return {"figure": figure, "target": target, "measured": measured, "corner": corner, "text": "FAIL " + text}
+
+
+def checks_corner(cell, corner, r):
+    """Failed checks of one corner's results (swing, bits, Vce, DC test, toggle, setup/hold), as dicts."""
+    d = cell.desc
+    msgs = []
+    b = r.get("bits")
+    if b:
+        st = b["stated_swing_v"]
+        for k, v in b["swing_v"].items():
+            pp = k.endswith(" pp")
+            lim = 2 * st if pp else st
+            if v < lim:
+                what = "differential swing (pp)" if pp else "single-ended swing"
+                msgs.append(fail(f"{k.replace(' pp', '')} {what}", f">= {lim * 1e3:.0f} mV", f"{v * 1e3:.0f} mV", corner,
+                                 f"swing {corner}: {k} {what} {v * 1e3:.1f} mV below the stated {lim * 1e3:.0f} mV"))
+        if b["differing"]:
+            bad = [i for i, (x, y) in enumerate(zip(b["spice"], b["verilog"])) if x != y]
+            msgs.append(fail("bits equal to the Verilog model", f"{b['samples']} of {b['samples']}",
+                             f"{b['samples'] - b['differing']} of {b['samples']}", corner,
+                             f"bits {corner}: {b['differing']} of {b['samples']} sampled bits differ from the Verilog "
+                             f"model (first at sample {bad[0]}: ngspice {b['spice'][bad[0]]}, Verilog "
+                             f"{b['verilog'][bad[0]]})"))
+    lim, _ = vce_limits(cell.budget)
+    vm = r.get("vce_max", {})
+    if vm:
+        dev, v = max(vm.items(), key=lambda kv: kv[1])
+        if v >= lim:
+            msgs.append(fail("largest HBT Vce", f"< {lim} V", f"{v:.3f} V", corner,
+                             f"vce {corner}: {dev} Vce max {v:.3f} V >= BVceo {lim} V"))
+    if "dc_r_ohm" in r.get("op", {}):
+        r0, tol = d.raw.get("resistance_ohm"), d.raw.get("tolerance_pct")
+        if r0 is None or tol is None:
+            raise C.DescError(f"{d.path}:1: a dc cell needs resistance_ohm and tolerance_pct")
+        for p, v in r["op"]["dc_r_ohm"].items():
+            if v is None or abs(v - r0) > tol / 100 * r0:
+                msgs.append(fail(f"{p} resistance", f"{r0} ohm +- {tol} %", f"{v:.1f} ohm" if v else "open", corner,
+                                 f"dc {corner}: {p} resistance {v} ohm outside {r0} ohm +- {tol} %"))
+    for k, t in r.get("toggle", {}).items():
+        if t["f_max_ghz"] is None:
+            msgs.append(fail(f"toggle rate FO{k}", "a passing clock rate", "none", corner,
+                             f"toggle {corner} FO{k}: no clock rate passes"))
+    for which, a in r.get("constraints", {}).items():
+        for k in ("rise", "fall"):
+            if a.get(k) is None:
+                msgs.append(fail(f"{which} (data {k})", "a passing offset", "none in the scan", corner,
+                                 f"{which} {corner}: data {k}: no offset of the scan passes"))
+    return msgs
+
+
+def merge_vce(*ds):
+    out = {}
+    for d in ds:
+        for k, v in d.items():
+            out[k] = max(out.get(k, -9), v)
+    return out
+
+
+def corner_op(cell, corner):
+    lv = B.follower_levels(cell, corner)
+    return B.op_bench(cell, corner, lv)
+
+
+def cmd_full(a):
+    t_start = time.time()
+    cell = B.Cell(a)
+    cell.prep()
+    d = cell.desc
+    ex = pool(a.jobs)
+    corners = a.corners
+    ops = dict(zip(corners, ex.map(lambda c: corner_op(cell, c), corners)))
+    res = {"cell": d.cell, "kind": d.kind, "corners": {}}
+    area, (w, h) = C.lef_area(a.lef, d.cell)
+    res["area_um2"], res["size_um"] = area, [w, h]
+    futs = {}
+    logic = "logic" in d.benches
+    arcs = B.arcs_of(cell) if logic else []
+    res["arcs"] = arcs
+    res["axes"] = {"trans": B.TRANS_PS, "loads": B.LOADS_FF}
+    res["limits"] = {"vce_limit": cell.budget["vce_limit"], "vce_min_rating": cell.budget["vce_min_rating"]}
+    if logic and d.kind not in ("latch", "dff"):
+        res["function"] = B.functions(cell)
+    for c in corners:
+        if logic:
+            futs[(c, "bits")] = ex.submit(B.bits_bench, cell, c, ops[c])
+            for arc in arcs:
+                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc)
+            if d.kind in ("latch", "dff"):
+                for which in ("setup", "hold"):
+                    futs[(c, "cons", which)] = ex.submit(B.constraint_bench, cell, c, ops[c], which)
+    out = {c: {"op": ops[c], "conditions": list(C.CORNERS[c])} for c in corners}
+    for k, f in futs.items():
+        c = k[0]
+        r = f.result()
+        if k[1] == "bits":
+            out[c]["bits"] = r
+        elif k[1] == "arc":
+            out[c].setdefault("arcs", {})[k[2]] = r
+        else:
+            out[c].setdefault("constraints", {})[k[2]] = r
+    if "toggle" in d.benches:
+        for c in corners:
+            out[c]["toggle"] = {}
+            for k in sorted(set(d.fanout)):
+                out[c]["toggle"][str(k)] = B.toggle_sweep(cell, c, ops[c], k, ex.map)
+    ex.shutdown()
+    msgs = []
+    for c in corners:
+        r = out[c]
+        r["vce_max"] = merge_vce(r.get("bits", {}).get("vce_max", {}),
+                                 *[x["vce_max"] for x in r.get("arcs", {}).values()],
+                                 *[x["vce_max"] for x in r.get("toggle", {}).values()])
+        msgs += checks_corner(cell, c, r)
+    res["corners"] = out
+    res["checks"] = msgs
+    res["wall_s"] = round(time.time() - t_start)
+    C.dump(rnd(res, 4), os.path.join(a.out, "char.json"))
+    summary(cell, res)
+    for m in msgs:
+        print(m["text"])
+    print(f"char full {d.cell}: {res['wall_s']} s wall, results in {os.path.join(a.out, 'char.json')}")
+    return 3 if msgs else 0
+
+
+def summary(cell, res):
+    for c, r in res["corners"].items():
+        op = r["op"]
+        s = f"char {res['cell']} {c}: VDD {op['vdd']:.2f} V, I {op['idd_ma']:.3f} mA static"
+        if "bits" in r:
+            b = r["bits"]
+            s += (f", I {b['idd_ma']:.3f} mA mean (bit pattern), swings "
+                  + " ".join(f"{k} {v * 1e3:.0f}" for k, v in b["swing_v"].items())
+                  + f" mV, bits {b['samples'] - b['differing']}/{b['samples']} equal")
+        if "dc_r_ohm" in op:
+            s += ", R " + " ".join(f"{p} {v:.2f} ohm" for p, v in op["dc_r_ohm"].items())
+        s += ", Cin " + " ".join(f"{p} {v:.2f}" for p, v in op["cin_ff"].items()) + " fF"
+        if r.get("vce_max"):
+            dev, v = max(r["vce_max"].items(), key=lambda kv: kv[1])
+            s += f", Vce max {v:.3f} V ({dev})"
+        for k, t in r.get("toggle", {}).items():
+            s += f", toggle FO{k} {t['f_max_ghz']} GHz"
+        for k, t in r.get("constraints", {}).items():
+            s += f", {k} {t['rise']}/{t['fall']} ps"
+        print(s)
+
+
+# ---------------------------------------------------------------- CI subset
+def ci_arc(cell):
+    arcs = B.arcs_of(cell)
+    return arcs[0]
+
+
+def cmd_ci(a):
+    t_start = time.time()
+    cell = B.Cell(a)
+    dut = cell.prep(a.damage)
+    d = cell.desc
+    corners = a.corners
+    ex = pool(a.jobs)
+    ops = dict(zip(corners, ex.map(lambda c: corner_op(cell, c) if a.damage is None else
+                                   B.op_bench(cell, c, B.follower_levels(cell, c)), corners)))
+    out = {c: {"op": ops[c]} for c in corners}
+    futs = {}
+    tag = "ci_bits" + (f"_{a.damage}" if a.damage else "")
+    if "logic" in d.benches:
+        for c in corners:
+            futs[(c, "bits")] = ex.submit(B.bits_bench, cell, c, ops[c], dut, tag)
+        if not a.damage and not a.bits_only:
+            arc = ci_arc(cell)
+            i, j = B.CI_POINT
+            futs[("typ", "arc")] = ex.submit(B.arc_bench, cell, "typ", ops["typ"], arc, [B.TRANS_PS[i]],
+                                             [B.LOADS_FF[j]], "ci_arc")
+    for k, f in futs.items():
+        r = f.result()
+        if k[1] == "bits":
+            out[k[0]]["bits"] = r
+            out[k[0]]["vce_max"] = r["vce_max"]
+        else:
+            out[k[0]]["arc"] = {"arc": ci_arc(cell), "point": B.CI_POINT, "result": r}
+    ex.shutdown()
+    msgs = []
+    for c in corners:
+        msgs += checks_corner(cell, c, out[c])
+    res = {"cell": d.cell, "corners": out, "wall_s": round(time.time() - t_start)}
+    C.dump(rnd(res, 5), os.path.join(a.out, "ci.json" if not a.damage else f"ci_{a.damage}.json"))
+    if "arc" in out.get("typ", {}):
+        msgs += libcheck(res, a.lib)
+    summary(cell, {"cell": d.cell, "corners": out})
+    for m in msgs:
+        print(m if isinstance(m, str) else m["text"])
+    print(f"char ci {d.cell}: {res['wall_s']} s wall")
+    return 3 if msgs else 0
+
+
+def libcheck(ci, libdir, tol=0.10):
+    """The re-simulated arc point against the Liberty table entry (typ), within tol."""
+    cr = ci["corners"]["typ"]["arc"]
+    arc, r = cr["arc"], cr["result"]
+    cellname = ci["cell"]
+    path = os.path.join(libdir, "rulegrid_typ.lib")
+    lib = liberty.parse(path)
+    msgs = []
+    i, j = B.CI_POINT
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        tab = liberty.table(lib, cellname, arc["to"], arc["from"], key)
+        if tab is None:
+            msgs.append(f"FAIL liberty {cellname}: {path} holds no {key} table for {arc['from']} -> {arc['to']}")
+            continue
+        i1, i2, vals = tab
+        want = B.interp2(vals, i1, i2, B.TRANS_PS[i], B.LOADS_FF[j])
+        got = r[key][0][0]
+        ok = got is not None and abs(got - want) <= tol * abs(want)
+        print(f"liberty check {cellname} {arc['from']}->{arc['to']} {key} at {B.TRANS_PS[i]:g} ps, "
+              f"{B.LOADS_FF[j]:g} fF: re-simulated {got:.3f} ps, {os.path.basename(path)} {want:.3f} ps "
+              f"({'within' if ok else 'NOT within'} {tol * 100:.0f} %)")
+        if not ok:
+            msgs.append(f"FAIL liberty {cellname}: {arc['from']}->{arc['to']} {key} re-simulated {got:.3f} ps vs "
+                        f"{want:.3f} ps in {path} (more than {tol * 100:.0f} % apart)")
+    return msgs
+
+
+def cmd_bitscheck(a):
+    """The ngspice bits of a CI run (--ci) against a Verilog model (--model): every sampled bit must agree."""
+    import json
+    import verilog
+    ci = json.load(open(a.ci))
+    cell = B.Cell(a)
+    events, samples, init = B.pattern(cell)
+    vbits = verilog.run(a.model, cell.desc, [(t0 + B.SRC_RAMP / 2, p, v) for t0, p, v in events], samples,
+                        os.path.join(a.out, "bitscheck_verilog"), init)
+    msgs = []
+    for c, r in ci["corners"].items():
+        sp = r["bits"]["spice"]
+        bad = [i for i, (x, y) in enumerate(zip(sp, vbits)) if x != y]
+        print(f"bitscheck {c}: {len(sp) - len(bad)} of {len(sp)} sampled bits of ngspice equal {a.model}")
+        if bad:
+            msgs.append(f"FAIL bits {c}: {len(bad)} of {len(sp)} sampled bits differ from {a.model}")
+    for m in msgs:
+        print(m)
+    return 3 if msgs else 0
+
+
+def cmd_libcheck(a):
+    import json
+    msgs = libcheck(json.load(open(a.ci)), a.lib)
+    for m in msgs:
+        print(m)
+    return 3 if msgs else 0
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cmd", choices=["full", "ci", "libcheck", "bitscheck"])
+    ap.add_argument("--desc")
+    ap.add_argument("--cdl")
+    ap.add_argument("--pex")
+    ap.add_argument("--model")
+    ap.add_argument("--lef")
+    ap.add_argument("--sizes")
+    ap.add_argument("--budget")
+    ap.add_argument("--spiceinit")
+    ap.add_argument("--out")
+    ap.add_argument("--lib", default="lib")
+    ap.add_argument("--ci")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--corners", nargs="*", default=None)
+    ap.add_argument("--damage", choices=["halve-rl"], default=None)
+    ap.add_argument("--bits-only", action="store_true")
+    a = ap.parse_args()
+    if a.cmd == "libcheck":
+        return cmd_libcheck(a)
+    if a.cmd == "bitscheck":
+        return cmd_bitscheck(a)
+    if a.corners is None:
+        a.corners = list(C.CORNER_ORDER) if a.cmd == "full" else ["typ", "slow"]
+    try:
+        return {"full": cmd_full, "ci": cmd_ci}[a.cmd](a)
+    except C.DescError as e:
+        print(f"char: {e}")
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""OpenSTA reads each Liberty corner without a warning and times a small netlist that uses every cell in it.
+
+  sta_check.py --lib LIBDIR --out DIR [--sta sta]
+The netlist (DIR/sta_top.v) is generated from the cell descriptions: the logic cells in a chain (each one's
+first data pair from the previous one's first output pair, the first from input ports), every clock pair from the
+ports ck/ckn, every cell without logic (termination, bias) hung on the last output pair (or on input ports).
+Exit 1 on any warning or error, or when no path is reported.
+"""
+import argparse
+import glob
+import json
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import common as C  # noqa: E402
+
+
+def netlist(cells):
+    ins, outs, wires, L = ["ck", "ckn"], [], [], []
+    prev = None
+    k = 0
+    used_clock = False
+    for d in [c for c in cells if "logic" in c.benches] + [c for c in cells if "logic" not in c.benches]:
+        conn = {}
+        for pos, neg, dr, _ in d.inputs():
+            if d.kind in ("latch", "dff") and pos == d.clock:
+                conn[pos], conn[neg] = "ck", "ckn"
+                used_clock = True
+            elif prev is not None and pos == d.inputs()[0][0] or (prev is not None and pos == (
+                    d.data_inputs() or d.inputs())[0][0]):
+                conn[pos], conn[neg] = prev
+            else:
+                conn[pos], conn[neg] = f"u{k}_{pos.lower()}", f"u{k}_{neg.lower()}"
+                ins += [conn[pos], conn[neg]]
+        for pos, neg, dr, _ in d.outputs():
+            conn[pos], conn[neg] = f"u{k}_{pos.lower()}", f"u{k}_{neg.lower()}"
+            wires += [conn[pos], conn[neg]]
+        if d.outputs():
+            prev = (conn[d.outputs()[0][0]], conn[d.outputs()[0][1]])
+        L.append(f"  {d.cell} u{k} (" + ", ".join(f".{p}({n})" for p, n in conn.items()) + ");")
+        k += 1
+    if prev:
+        outs += ["out_p", "out_n"]
+        L += [f"  assign out_p = {prev[0]};", f"  assign out_n = {prev[1]};"]
+    if not used_clock:
+        ins = ins[2:]
+    ports = ins + outs
+    head = [f"module sta_top ({', '.join(ports)});"] + [f"  input {p};" for p in ins] + \
+           [f"  output {p};" for p in outs] + [f"  wire {w};" for w in wires if w not in ports]
+    return "\n".join(head + L + ["endmodule", ""]), used_clock
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--lib", default="lib")
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--sta", default="sta")
+    a = ap.parse_args()
+    os.makedirs(a.out, exist_ok=True)
+    cells = [C.Desc(os.path.join(os.path.dirname(p), os.path.basename(os.path.dirname(p)) + ".desc"))
+             for p in sorted(glob.glob(os.path.join(C.ROOT, "cells", "*", "char.json")))]
+    text, clocked = netlist(cells)
+    v = os.path.join(a.out, "sta_top.v")
+    open(v, "w").write(text)
+    bad = 0
+    for corner in C.CORNER_ORDER:
+        lib = os.path.abspath(os.path.join(a.lib, f"rulegrid_{corner}.lib"))
+        tcl = [f"read_liberty {lib}", f"read_verilog {os.path.abspath(v)}", "link_design sta_top"]
+        if clocked:
+            tcl += ["create_clock -name ck -period 100 [get_ports ck]",
+                    "create_clock -name ckn -period 100 -waveform {50 100} [get_ports ckn]",
+                    "set_input_delay 0 -clock ck [delete_from_list [all_inputs] [get_ports {ck ckn}]]",
+                    "set_output_delay 0 -clock ck [all_outputs]"]
+        else:
+            tcl += ["set_input_delay 0 [all_inputs]", "set_output_delay 0 [all_outputs]"]
+        tcl += ["report_checks -path_delay max -fields {slew cap input_pins} -digits 2",
+                "report_checks -path_delay min -digits 2", "exit"]
+        t = os.path.join(a.out, f"sta_{corner}.tcl")
+        open(t, "w").write("\n".join(tcl) + "\n")
+        p = subprocess.run([a.sta, "-no_init", "-exit", t], capture_output=True, text=True, timeout=300)
+        log = p.stdout + p.stderr
+        open(os.path.join(a.out, f"sta_{corner}.log"), "w").write(log)
+        warn = [ln for ln in log.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
+        ok = p.returncode == 0 and not warn and "slack" in log
+        delay = re.findall(r"^\s*(-?\d+\.\d+)\s+data arrival time", log, re.M)
+        print(f"sta {corner}: {os.path.relpath(lib, C.ROOT)} read {'without' if not warn else 'WITH'} warnings, "
+              f"{len(cells)} cells timed, data arrival (max, min) {', '.join(delay[:2]) or '-'} ps"
+              + ("" if ok else " -- FAILED"))
+        for ln in warn[:10]:
+            print("  " + ln)
+        if not ok:
+            bad += 1
+            if "slack" not in log:
+                print("  no path reported:\n" + log[-1500:])
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+# The characterizer (issue 10): every cell with a description (cells/x/x.desc) goes through bench/char.
+#   make char CELL=x          full characterization at typ, slow, fast (developer's command) -> build/char/x/char.json
+#   make char-update CELL=x   commits it: cells/x/char.json, then lib/*.lib, cells/x/datasheet.md, UNMET.md
+#   make char-ci CELL=x       the CI subset: bits + swing + Vce at typ and slow, one arc against lib/rulegrid_typ.lib,
+#                             and the damaged copies (halved load resistor, inverted Verilog, swapped pins in the .desc,
+#                             halved Liberty delay), each must be caught
+#   make lib / lib-check      lib/rulegrid_{typ,slow,fast}.lib from cells/*/char.json / committed == regenerated
+#   make sta-check            OpenSTA reads each Liberty without warnings and times a netlist of every cell
+#   make datasheet CELL=x     cells/x/datasheet.md (+ build/char/x/layout.png, waveforms.png); datasheet-check
+#   make unmet / unmet-check  UNMET.md from the results / committed == regenerated;  make release refuses on a row
+# Runs write <step>.log; checks print FAIL lines (exit 3 = a figure failed its check).
+CHAR_SRC    := bench/char
+CHAR_PY      = $(PY3) $(CHAR_SRC)/char.py
+CHAR_JOBS   ?= 2
+CHAR_CELLS  := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.desc))))
+# cells with committed results: the CI subset and the Liberty views
+CHARED_CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/char.json))))
+CHAR_SPICEINIT := $(KIT)/libs.tech/ngspice/.spiceinit
+CHAR_SIZING := $(BUILD)/sizing
+CHAR_DEPS   := $(wildcard $(CHAR_SRC)/*.py)
+
+# $(call char_rules,cell)
+define char_rules
+$(1)_CB   := $(BUILD)/char/$(1)
+$(1)_CARGS = --desc cells/$(1)/$(1).desc --cdl cells/$(1)/$(1).cdl --pex $(BUILD)/cells/$(1)/$(1).pex.spice \
+  --model $$(or $$(wildcard cells/$(1)/$(1).v),/dev/null) --lef cells/$(1)/$(1).lef --sizes $(CHAR_SIZING)/sizes.csv \
+  --budget $(CHAR_SIZING)/budget.csv --spiceinit $(CHAR_SPICEINIT) --jobs $(CHAR_JOBS)
+
+.PHONY: char-$(1) char-update-$(1) char-ci-$(1) datasheet-$(1)
+# extraction only of a layout that the kit LVS matches
+$$($(1)_CB)/char.json: $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CHAR_SIZING)/sizing.md \
+  cells/$(1)/$(1).desc $(CHAR_DEPS)
+	@mkdir -p $$(@D)
+	@set +e; $$(CHAR_PY) full $$($(1)_CARGS) --out $$($(1)_CB) 2>&1 | tee $$($(1)_CB)/full.log; rc=$$$${PIPESTATUS[0]}; \
+	  [ $$$$rc = 0 ] || [ $$$$rc = 3 ] || { rm -f $$@; exit 1; }
+char-$(1): $$($(1)_CB)/char.json
+char-update-$(1): $$($(1)_CB)/char.json
+	cp $$< cells/$(1)/char.json
+	$$(MAKE) --no-print-directory lib unmet datasheet-$(1)
+
+char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CHAR_SIZING)/sizing.md
+	@mkdir -p $$($(1)_CB)/damage
+	@set +e; d=$$($(1)_CB)/damage; fail=0; \
+	$$(CHAR_PY) ci $$($(1)_CARGS) --out $$($(1)_CB) --lib lib > $$($(1)_CB)/ci.log 2>&1; rc=$$$$?; cat $$($(1)_CB)/ci.log; \
+	if [ $$$$rc != 0 ]; then echo "char-ci-$(1): FAILED (exit $$$$rc)"; exit 1; fi; \
+	if $(PY3) $(CHAR_SRC)/common.py logic cells/$(1)/$(1).desc; then \
+	  $$(CHAR_PY) ci $$($(1)_CARGS) --out $$$$d --corners typ --damage halve-rl --bits-only > $$$$d/halve-rl.log 2>&1; rc=$$$$?; \
+	  if [ $$$$rc = 3 ] && grep -q "^FAIL swing typ" $$$$d/halve-rl.log; then grep "^FAIL swing" $$$$d/halve-rl.log | head -2; \
+	    echo "char-ci-$(1): halved load resistor caught (swing)"; \
+	  else cat $$$$d/halve-rl.log; echo "char-ci-$(1): halved load resistor NOT caught by the swing check"; fail=1; fi; \
+	  out=$$$$($(PY3) $(CHAR_SRC)/common.py output cells/$(1)/$(1).desc); \
+	  $(PY3) $(CHAR_SRC)/damage.py verilog-invert cells/$(1)/$(1).v $$$$d/$(1).v $$$$out; \
+	  $$(CHAR_PY) bitscheck $$($(1)_CARGS) --model $$$$d/$(1).v --ci $$($(1)_CB)/ci.json --out $$$$d > $$$$d/inverted.log 2>&1; rc=$$$$?; \
+	  if [ $$$$rc = 3 ] && grep -q "^FAIL bits" $$$$d/inverted.log; then grep "^FAIL bits" $$$$d/inverted.log; \
+	    echo "char-ci-$(1): inverted Verilog model caught (bits)"; \
+	  else cat $$$$d/inverted.log; echo "char-ci-$(1): inverted Verilog model NOT caught"; fail=1; fi; \
+	  $(PY3) $(CHAR_SRC)/damage.py desc-swap cells/$(1)/$(1).desc $$$$d/$(1).desc; \
+	  $$(CHAR_PY) ci $$(subst cells/$(1)/$(1).desc,$$$$d/$(1).desc,$$($(1)_CARGS)) --out $$$$d/swapped --corners typ \
+	    --bits-only > $$$$d/swapped.log 2>&1; rc=$$$$?; \
+	  if [ $$$$rc = 3 ] || [ $$$$rc = 2 ]; then grep "^FAIL\|^char:" $$$$d/swapped.log | head -3; \
+	    echo "char-ci-$(1): .desc with two pins swapped caught"; \
+	  else cat $$$$d/swapped.log; echo "char-ci-$(1): .desc with two pins swapped NOT caught"; fail=1; fi; \
+	  $(PY3) $(CHAR_SRC)/liberty.py damage --lib lib/rulegrid_typ.lib --out $$$$d/lib/rulegrid_typ.lib; \
+	  $$(CHAR_PY) libcheck --ci $$($(1)_CB)/ci.json --lib $$$$d/lib > $$$$d/liberty.log 2>&1; rc=$$$$?; \
+	  if [ $$$$rc = 3 ]; then grep "^FAIL" $$$$d/liberty.log | head -2; echo "char-ci-$(1): halved Liberty delay caught"; \
+	  else cat $$$$d/liberty.log; echo "char-ci-$(1): halved Liberty delay NOT caught"; fail=1; fi; \
+	fi; \
+	[ $$$$fail = 0 ] || exit 1; echo "char-ci-$(1): passed"
+
+$$($(1)_CB)/layout.png: $(BUILD)/cells/$(1)/$(1).gds $(CHAR_SRC)/layout_png.py
+	@mkdir -p $$($(1)_CB)/tmp
+	TMPDIR=$$(abspath $$($(1)_CB)/tmp) $(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$$< -rd out=$$@ -r $(CHAR_SRC)/layout_png.py
+
+datasheet-$(1): $$($(1)_CB)/layout.png | venv
+	$(PY3) $(CHAR_SRC)/datasheet.py --cell $(1) --md cells/$(1)/datasheet.md
+	@if $(PY3) $(CHAR_SRC)/common.py logic cells/$(1)/$(1).desc && [ -f $$($(1)_CB)/typ/bits/out.dat ]; then \
+	  $(VENV_PYTHON) $(CHAR_SRC)/plot.py $$($(1)_CB)/waveforms.png cells/$(1)/$(1).desc \
+	    $$(foreach c,typ slow fast,$$(wildcard $$($(1)_CB)/$$(c)/bits)); fi
+endef
+$(foreach c,$(sort $(CHAR_CELLS) $(CELL)),$(eval $(call char_rules,$(c))))
+
+.PHONY: char char-update char-ci datasheet datasheet-check lib lib-check sta-check unmet unmet-check unmet-show release
+char: char-$(CELL)
+char-update: char-update-$(CELL)
+char-ci: char-ci-$(CELL)
+datasheet: datasheet-$(CELL)
+
+lib:
+	$(PY3) $(CHAR_SRC)/liberty.py write --out lib $(addprefix cells/,$(CHARED_CELLS))
+lib-check:
+	@$(PY3) $(CHAR_SRC)/liberty.py write --out $(BUILD)/lib $(addprefix cells/,$(CHARED_CELLS)) >/dev/null
+	@for c in typ slow fast; do diff -q lib/rulegrid_$$c.lib $(BUILD)/lib/rulegrid_$$c.lib >/dev/null \
+	  || { echo "lib-check: lib/rulegrid_$$c.lib differs from the one regenerated from cells/*/char.json (make lib)"; exit 1; }; done
+	@$(PY3) $(CHAR_SRC)/liberty.py damage --lib lib/rulegrid_typ.lib --out $(BUILD)/lib-damaged/rulegrid_typ.lib >/dev/null
+	@if diff -q $(BUILD)/lib-damaged/rulegrid_typ.lib $(BUILD)/lib/rulegrid_typ.lib >/dev/null; then \
+	  echo "lib-check: a Liberty file with a halved delay was not told apart"; exit 1; fi
+	@echo "lib-check: lib/rulegrid_{typ,slow,fast}.lib equal the regenerated ones (a halved delay is told apart)"
+sta-check:
+	$(PY3) $(CHAR_SRC)/sta_check.py --lib lib --out $(BUILD)/sta
+datasheet-check:
+	@mkdir -p $(BUILD)/datasheets
+	@for c in $(CHARED_CELLS); do $(PY3) $(CHAR_SRC)/datasheet.py --cell $$c --md $(BUILD)/datasheets/$$c.md >/dev/null; \
+	  diff -q cells/$$c/datasheet.md $(BUILD)/datasheets/$$c.md >/dev/null \
+	  || { echo "datasheet-check: cells/$$c/datasheet.md differs from the regenerated one (make datasheet CELL=$$c)"; exit 1; }; done
+	@echo "datasheet-check: $(CHARED_CELLS): committed datasheets equal the regenerated ones"
+unmet:
+	$(PY3) $(CHAR_SRC)/unmet.py write UNMET.md
+unmet-check:
+	@$(PY3) $(CHAR_SRC)/unmet.py check UNMET.md
+unmet-show:
+	@cat UNMET.md
+release: unmet-check
+	@$(PY3) $(CHAR_SRC)/unmet.py rows UNMET.md || { echo "release: refused while UNMET.md holds a row"; exit 1; }
+	@mkdir -p $(BUILD)/release && tar -czf $(BUILD)/release/rulegrid.tar.gz lib cells/*/*.lef cells/*/*.v cells/*/datasheet.md
+	@echo "release: $(BUILD)/release/rulegrid.tar.gz"
+
+# CI: the list of unmet figures is printed before anything else runs (on stderr, at parse time of 'make test').
+ifneq ($(filter test,$(MAKECMDGOALS)),)
+$(shell echo "==== UNMET.md (the figures not met yet) ====" >&2; cat UNMET.md >&2; echo "====" >&2)
+endif
+TEST_TARGETS += unmet-check lib-check sta-check datasheet-check $(foreach c,$(CHARED_CELLS),char-ci-$(c))

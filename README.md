@@ -35,11 +35,13 @@ and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 | checks | `scripts/checks/`, `mk/checks.mk` | DRC, LVS, array DRC, template, damaged copies |
 | sizing | `bench/ft/`, `src/sizing/`, `mk/sizing.mk` | docs/sizing.md, docs/headroom.md |
 | PRBS | `src/prbs/`, `prbs/`, `mk/prbs.mk` | docs/prbs.md |
+| characterization | `bench/char/`, `mk/char.mk`, `mk/pex.mk` | `cells/x/char.json`, `lib/rulegrid_*.lib`, `cells/x/datasheet.md`, `UNMET.md` |
 
 A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet.
 
 Targets: `make cell CELL=x`, `make drc CELL=x`, `make lvs CELL=x`, `make drc-array CELL=x`,
-`make damage-tests CELL=x`, `make ft`, `make size`, `make prbs-sim`, `make pex CELL=x`, `make datasheet CELL=x`.
+`make damage-tests CELL=x`, `make ft`, `make size`, `make prbs-sim`, `make pex CELL=x`, `make char CELL=x`,
+`make char-ci CELL=x`, `make datasheet CELL=x`, `make lib`, `make sta-check`, `make unmet`, `make release`.
 
 ## Parasitic extraction
 
@@ -49,8 +51,18 @@ and the extracted capacitors, which ngspice simulates with the kit's corner libr
 HBT cells in this kit:** kpex stops on any cell holding an npn13G2 (layer EmWind 33/0 is missing from its
 technology). All CML cells with HBTs use CC mode; RC is for cells without an HBT. kpex's built-in LVS reports a
 mismatch on multi-finger nMOS cells that `make lvs` matches; the project's LVS is the gate. Details in
-docs/extraction.md; the latch benches (`make latch-check-rg_latcht_1`, `make datasheet CELL=rg_latcht_1`) are
-described in bench/latch/README.md.
+docs/extraction.md.
+
+## Characterization, Liberty, datasheets, unmet figures
+
+One characterizer (`bench/char/`, README there) takes every cell with a description (`cells/x/x.desc`,
+docs/cell-description.md) through its extracted netlist at typ, slow and fast: supply current, swing, bits against
+the Verilog model, NLDM arcs, setup/hold, toggle rate, input capacitance, Vce of every HBT, DC tests.
+`make char CELL=x` is the full run (a developer's command); `make char-update CELL=x` commits its results
+(`cells/x/char.json`) and regenerates `lib/rulegrid_{typ,slow,fast}.lib`, `cells/x/datasheet.md` and `UNMET.md`,
+the one list of figures the project states but does not meet yet. CI (`make char-ci-x`, `lib-check`, `sta-check`,
+`datasheet-check`, `unmet-check`) re-checks a subset; `make test` prints UNMET.md first; `make release` refuses
+while it holds a row.
 
 ## Performance (rg_latcht_1)
 

@@ -19,4 +19,7 @@ about 20 s for rg_latcht_1).
   substrate terminals are VSS); the benches tie any `sub!`/`SUB` port to VSS if one appears.
 - Magic extracts npn13G2 wrongly in this kit (kit-notes): do not use it for HBT cells.
 
-Benches on the extracted netlist: `bench/latch/README.md` (`make latch-check CELL=rg_latcht_1`).
+- A CDL pin that no device touches (a feed-through such as rg_term50_1's VB track) is not exported by kpex;
+  `pex.sh` adds it to the port list (its extracted capacitors stay). Any other missing pin fails.
+
+Benches on the extracted netlist: the characterizer, `bench/char/README.md` (`make char CELL=x`, `make char-ci CELL=x`).

@@ -1,0 +1,74 @@
+# The characterizer (issue 10)
+
+One bench for every cell with a description (`cells/x/x.desc`, docs/cell-description.md). Nothing in
+bench/char names a cell, a pin or a device: pins, pairs, levels, clock, fanout, stated swing and benches come from
+the `.desc`; devices and HBTs from the extracted netlist (`make pex CELL=x`, kpex 2.5D CC, of a layout the kit LVS
+matches); the function from the Verilog model (`cells/x/x.v`); the area from the LEF; supply, swings, bias and
+follower sizes from `make size` (build/sizing/sizes.csv, budget.csv); the Vce limits from budget.csv.
+
+| command | what | time (2 cores) |
+|---|---|---|
+| `make char CELL=x` | full run, every corner -> build/char/x/char.json | see README |
+| `make char-update CELL=x` | commits cells/x/char.json, regenerates lib/*.lib, the datasheet, UNMET.md | |
+| `make char-ci CELL=x` (CI) | bits, swing, Vce at typ and slow; one arc point against lib/rulegrid_typ.lib; damaged copies | |
+| `make lib`, `lib-check` | Liberty from the committed results; committed == regenerated | |
+| `make sta-check` | OpenSTA reads each corner without warnings and times a netlist of every cell | |
+| `make datasheet CELL=x`, `datasheet-check` | cells/x/datasheet.md from cells/x/char.json; pictures under build/char/x | |
+| `make unmet`, `unmet-check`, `release` | UNMET.md from every char.json; `release` refuses while it holds a row | |
+
+## Corners
+
+typ (mos_tt, hbt_typ, res_typ, 27 C, VDD), slow (mos_ss, hbt_wcs, res_wcs, 85 C, VDD - 10 %), fast (mos_ff,
+hbt_bcs, res_bcs, 27 C, VDD + 10 %). VDD and the tolerance from budget.csv. Each ngspice run is its own process
+with `set num_threads=1`; `CHAR_JOBS` (2) run at a time.
+
+## Setting
+
+- **Supply and bias.** VDD from the budget; VB from a copy of the sizing's mirror reference (reference resistor +
+  diode nMOS, the stage named `mirror reference` in sizes.csv), so the tail current follows the corner as on chip.
+- **Input levels.** `level: hbt` pins: high VDD, low VDD - swing_hbt. `level: follower` pins: the output of the
+  sizing's follower (the follower-only stage of sizes.csv: npn + tail device at VB) driven at VDD and VDD -
+  swing_mos, measured by an operating point at each corner (`levels` run). Inputs are ideal differential PWL
+  sources at these levels, so the input transition is exactly the NLDM table's.
+- **Operating point (`op` run).** Inputs in every static state (data 0 and 1; sequential cells with the clock on
+  and off, a `.nodeset` on the outputs against the balanced operating point): supply current (mean over the states:
+  Liberty leakage = I x VDD), input capacitance of every single-ended input pin = |Im I| / (2 pi f) with a 1 V AC
+  source at 1 GHz on that pin alone (largest over the states). `dc` cells: each input pin held at VDD - swing_hbt,
+  R = swing_hbt / I into the pin, against `resistance_ohm` +- `tolerance_pct`.
+- **Load.** The stated fanout as capacitance: largest `fanout` x the mean input capacitance of the cell's inputs at
+  the level of its outputs (at that corner), on each single-ended output pin.
+
+## Benches
+
+- **Bit pattern (`bits`).** 33 slots of 400 ps (first not sampled), random data (seed 10). Sequential cells: clock
+  high in the first half of a slot; data changes at T/4 and 3T/4; outputs sampled T/16 before each clock edge.
+  Combinational: every data input random per slot, sampled T/16 before the slot's end. The same events (at mid
+  ramp) drive the Verilog model in Icarus (a testbench generated from the `.desc`): every sampled bit must agree.
+  |differential output| < 25 % of the stated swing samples as `x`. Swing: mean high - mean low of each pin at the
+  samples, against the stated swing (typ: `swing_mV`; slow: `make ft` hbt_switch_swing; fast: `swing_mV`).
+- **Arcs.** Latch: D->Q (transparent, clock held on), CK->Q (data changes while holding, the clock edge opens the
+  latch). Flip-flop: CK->Q. Combinational: every input to every output, sensitized by the first side-input
+  assignment of the model's truth table that toggles the output; sense from the truth table (both: non_unate).
+  Each table point: delay = 50 % crossing of the differential input to the 50 % crossing of the differential
+  output; transition 10-90 % of the differential output between its settled levels. Grid: input transition 5, 15,
+  30, 60 ps x load 2, 15, 40, 80 fF per output pin; all loads of an arc in one ngspice process.
+- **Setup / hold (sequential).** The data edge is scanned from -20 to +30 ps (2 ps) against the capture edge
+  (latch: clock falling; flip-flop: clock rising, each test after a cycle that captures the opposite value).
+  Pass: the output holds the new value at the end of the cycle. Setup (hold) = the smallest offset from which every
+  larger offset of the scan passes, per data direction.
+- **Toggle rate (`toggle` bench).** Latch: two instances as a divide-by-2 (master D = slave QN); flip-flop: QN fed
+  back to D. Clock grid 2, 5, 10, 20 ... 80 GHz, then bisection to 1 GHz. A rate passes when, over 12 periods after
+  6 of warm-up, the output makes one transition per period, alternating, each half-cycle reaching 90 % of the stated
+  swing. Fanouts of the `.desc`: (fanout - 1) x input C added on each output.
+- **Vce.** Every HBT of every extracted instance, largest Vce over every transient, against budget `vce_limit`
+  (model vce_max 1.6 V; fails at or above), margin to `vce_min_rating` (1.4 V) reported.
+
+## CI subset (`make char-ci CELL=x`)
+
+levels + op + bits at typ and slow (swing, Vce, every bit against the model), one arc (the first) at one table
+point (15 ps, 15 fF) at typ against the table of lib/rulegrid_typ.lib (bilinear, as a timer reads it) within
+10 %. Damaged copies, each must be caught: the extracted netlist with the resistor from the supply to the first
+output halved (swing check, typ); the Verilog model with its first output inverted (bit comparison of the CI run);
+the `.desc` with two pins swapped (bench/char/damage.py; bits/swing or the description check); lib/rulegrid_typ.lib
+with its first cell_rise table halved (the arc check). `lib-check`, `datasheet-check`, `unmet-check` compare the
+committed files with the ones regenerated from cells/*/char.json; `sta-check` runs OpenSTA on each corner.
