@@ -39,31 +39,40 @@ char-update-$(1): $$($(1)_CB)/char.json
 	$$(MAKE) --no-print-directory lib unmet datasheet-$(1)
 
 char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CHAR_SIZING)/sizing.md
-	@mkdir -p $$($(1)_CB)/damage
+	@rm -rf $$($(1)_CB)/damage; mkdir -p $$($(1)_CB)/damage
 	@set +e; d=$$($(1)_CB)/damage; fail=0; \
+	if $$(PY3) $(CHAR_SRC)/common.py logic cells/$(1)/$(1).desc; then logic=1; else logic=0; fi; \
 	$$(CHAR_PY) ci $$($(1)_CARGS) --out $$($(1)_CB) --lib lib > $$($(1)_CB)/ci.log 2>&1; rc=$$$$?; cat $$($(1)_CB)/ci.log; \
 	if [ $$$$rc != 0 ]; then echo "char-ci-$(1): FAILED (exit $$$$rc)"; exit 1; fi; \
-	if $(PY3) $(CHAR_SRC)/common.py logic cells/$(1)/$(1).desc; then \
-	  $$(CHAR_PY) ci $$($(1)_CARGS) --out $$$$d --corners typ --damage halve-rl --bits-only > $$$$d/halve-rl.log 2>&1; rc=$$$$?; \
+	if [ $$$$logic = 1 ]; then \
+	  $$(PY3) $(CHAR_SRC)/damage.py desc-swap cells/$(1)/$(1).desc $$$$d/$(1).desc; \
+	  $$(CHAR_PY) ci $$($(1)_CARGS) --jobs 1 --out $$$$d --corners typ --damage halve-rl --bits-only --slots 9 \
+	    > $$$$d/halve-rl.log 2>&1 & p1=$$$$!; \
+	  $$(CHAR_PY) ci $$(subst cells/$(1)/$(1).desc,$$$$d/$(1).desc,$$($(1)_CARGS)) --jobs 1 --out $$$$d/swapped \
+	    --corners typ --bits-only --slots 9 > $$$$d/swapped.log 2>&1 & p2=$$$$!; \
+	  out=$$$$($$(PY3) $(CHAR_SRC)/common.py output cells/$(1)/$(1).desc); \
+	  $$(PY3) $(CHAR_SRC)/damage.py verilog-invert cells/$(1)/$(1).v $$$$d/$(1).v $$$$out; \
+	  $$(CHAR_PY) bitscheck $$($(1)_CARGS) --model $$$$d/$(1).v --ci $$($(1)_CB)/ci.json --out $$$$d > $$$$d/inverted.log 2>&1; \
+	  if [ $$$$? = 3 ] && grep -q "^FAIL bits" $$$$d/inverted.log; then grep "^FAIL bits" $$$$d/inverted.log; \
+	    echo "char-ci-$(1): inverted Verilog model caught (bits)"; \
+	  else cat $$$$d/inverted.log; echo "char-ci-$(1): inverted Verilog model NOT caught"; fail=1; fi; \
+	  $$(PY3) $(CHAR_SRC)/liberty.py damage --lib lib/rulegrid_typ.lib --out $$$$d/lib/rulegrid_typ.lib; \
+	  $$(CHAR_PY) libcheck --ci $$($(1)_CB)/ci.json --lib $$$$d/lib > $$$$d/liberty.log 2>&1; \
+	  if [ $$$$? = 3 ]; then grep "^FAIL" $$$$d/liberty.log | head -2; echo "char-ci-$(1): halved Liberty delay caught"; \
+	  else cat $$$$d/liberty.log; echo "char-ci-$(1): halved Liberty delay NOT caught"; fail=1; fi; \
+	  wait $$$$p1; rc=$$$$?; \
 	  if [ $$$$rc = 3 ] && grep -q "^FAIL swing typ" $$$$d/halve-rl.log; then grep "^FAIL swing" $$$$d/halve-rl.log | head -2; \
 	    echo "char-ci-$(1): halved load resistor caught (swing)"; \
 	  else cat $$$$d/halve-rl.log; echo "char-ci-$(1): halved load resistor NOT caught by the swing check"; fail=1; fi; \
-	  out=$$$$($(PY3) $(CHAR_SRC)/common.py output cells/$(1)/$(1).desc); \
-	  $(PY3) $(CHAR_SRC)/damage.py verilog-invert cells/$(1)/$(1).v $$$$d/$(1).v $$$$out; \
-	  $$(CHAR_PY) bitscheck $$($(1)_CARGS) --model $$$$d/$(1).v --ci $$($(1)_CB)/ci.json --out $$$$d > $$$$d/inverted.log 2>&1; rc=$$$$?; \
-	  if [ $$$$rc = 3 ] && grep -q "^FAIL bits" $$$$d/inverted.log; then grep "^FAIL bits" $$$$d/inverted.log; \
-	    echo "char-ci-$(1): inverted Verilog model caught (bits)"; \
-	  else cat $$$$d/inverted.log; echo "char-ci-$(1): inverted Verilog model NOT caught"; fail=1; fi; \
-	  $(PY3) $(CHAR_SRC)/damage.py desc-swap cells/$(1)/$(1).desc $$$$d/$(1).desc; \
-	  $$(CHAR_PY) ci $$(subst cells/$(1)/$(1).desc,$$$$d/$(1).desc,$$($(1)_CARGS)) --out $$$$d/swapped --corners typ \
-	    --bits-only > $$$$d/swapped.log 2>&1; rc=$$$$?; \
+	  wait $$$$p2; rc=$$$$?; \
 	  if [ $$$$rc = 3 ] || [ $$$$rc = 2 ]; then grep "^FAIL\|^char:" $$$$d/swapped.log | head -3; \
 	    echo "char-ci-$(1): .desc with two pins swapped caught"; \
 	  else cat $$$$d/swapped.log; echo "char-ci-$(1): .desc with two pins swapped NOT caught"; fail=1; fi; \
-	  $(PY3) $(CHAR_SRC)/liberty.py damage --lib lib/rulegrid_typ.lib --out $$$$d/lib/rulegrid_typ.lib; \
-	  $$(CHAR_PY) libcheck --ci $$($(1)_CB)/ci.json --lib $$$$d/lib > $$$$d/liberty.log 2>&1; rc=$$$$?; \
-	  if [ $$$$rc = 3 ]; then grep "^FAIL" $$$$d/liberty.log | head -2; echo "char-ci-$(1): halved Liberty delay caught"; \
-	  else cat $$$$d/liberty.log; echo "char-ci-$(1): halved Liberty delay NOT caught"; fail=1; fi; \
+	else \
+	  $$(CHAR_PY) ci $$($(1)_CARGS) --out $$$$d --corners typ --damage halve-rl > $$$$d/halve-rl.log 2>&1; rc=$$$$?; \
+	  if [ $$$$rc = 3 ] && grep -q "^FAIL dc typ" $$$$d/halve-rl.log; then grep "^FAIL dc" $$$$d/halve-rl.log | head -2; \
+	    echo "char-ci-$(1): halved resistor caught (DC test)"; \
+	  else cat $$$$d/halve-rl.log; echo "char-ci-$(1): halved resistor NOT caught by the DC test"; fail=1; fi; \
 	fi; \
 	[ $$$$fail = 0 ] || exit 1; echo "char-ci-$(1): passed"
 
@@ -72,9 +81,9 @@ $$($(1)_CB)/layout.png: $(BUILD)/cells/$(1)/$(1).gds $(CHAR_SRC)/layout_png.py
 	TMPDIR=$$(abspath $$($(1)_CB)/tmp) $(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$$< -rd out=$$@ -r $(CHAR_SRC)/layout_png.py
 
 datasheet-$(1): $$($(1)_CB)/layout.png | venv
-	$(PY3) $(CHAR_SRC)/datasheet.py --cell $(1) --md cells/$(1)/datasheet.md
-	@if $(PY3) $(CHAR_SRC)/common.py logic cells/$(1)/$(1).desc && [ -f $$($(1)_CB)/typ/bits/out.dat ]; then \
-	  $(VENV_PYTHON) $(CHAR_SRC)/plot.py $$($(1)_CB)/waveforms.png cells/$(1)/$(1).desc \
+	$$(PY3) $(CHAR_SRC)/datasheet.py --cell $(1) --md cells/$(1)/datasheet.md
+	@if $$(PY3) $(CHAR_SRC)/common.py logic cells/$(1)/$(1).desc && [ -f $$($(1)_CB)/typ/bits/out.dat ]; then \
+	  $$(VENV_PYTHON) $(CHAR_SRC)/plot.py $$($(1)_CB)/waveforms.png cells/$(1)/$(1).desc \
 	    $$(foreach c,typ slow fast,$$(wildcard $$($(1)_CB)/$$(c)/bits)); fi
 endef
 $(foreach c,$(sort $(CHAR_CELLS) $(CELL)),$(eval $(call char_rules,$(c))))

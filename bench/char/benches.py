@@ -20,7 +20,7 @@ EDGE_GAP = 300e-12         # time between two measured edges
 AC_FREQ = 1e9              # input capacitance: Im(I)/(2 pi f V) at this frequency
 SCAN_PS = [x * 2.0 for x in range(-10, 16)]   # setup/hold offsets scanned, ps
 SCAN_CYCLE = 500e-12
-TOGGLE_GRID = [2, 5, 10, 20, 30, 40, 50, 60, 80]  # GHz, then bisection to 1 GHz
+TOGGLE_GRID = [2, 5, 10, 20, 30, 40, 50, 60, 80, 100, 120, 160]  # GHz, then bisection to 1 GHz
 TOGGLE_WARM, TOGGLE_MEAS = 6, 12
 SAMPLE_X = 0.25            # |differential output| below this fraction of the stated swing samples as 'x'
 
@@ -56,7 +56,8 @@ class Cell:
         hbts = [{"name": d["name"], "c": C.clean(d["nodes"][0]), "e": C.clean(d["nodes"][2])}
                 for d in devs if d["model"].lower().startswith("npn")]
         power = set(self.desc.pins_of("power"))
-        outs = [p for p, n, _, _ in self.desc.outputs()]
+        # the first output pin; a cell without outputs (termination): its first input pin
+        outs = [p for p, n, _, _ in (self.desc.outputs() or self.desc.inputs())]
         res = [d for d in devs if d["model"].lower() in ("rppd", "rsil", "rhigh")]
         target = None
         if damage == "halve-rl":
@@ -83,6 +84,7 @@ class Cell:
             f.write("\n".join(lines) + "\n")
         self.ports = ports
         self.hbts = hbts
+        self.dut = fn
         return fn
 
     def load_ports(self):
@@ -156,14 +158,19 @@ def echoes(out):
 
 
 # ---------------------------------------------------------------- follower levels
+def follower(cell, inp, out, tag):
+    """The sizing's follower: npn (Nx) from VDD, tail device at VB (its width and fingers, the tail length)."""
+    f = cell.fol
+    return [f"XQF{tag} vdd {inp} {out} 0 npn13G2 Nx={int(f['nx_ef'])}",
+            f"XMF{tag} {out} vbn 0 0 sg13_lv_nmos w={float(f['efsrc_w_um']):.3f}u "
+            f"l={float(cell.bias['tail_l_um']):.3f}u ng={int(f['efsrc_ng'])}"]
+
+
 def follower_levels(cell, corner):
     vdd, L = cell.head(corner)
-    f = cell.fol
     sw = cell.budget["swing_mos"]
     for tag, v in (("hi", vdd), ("lo", vdd - sw)):
-        L += [f"Vfin_{tag} fin_{tag} 0 {v:.4f}", f"XQF{tag} vdd fin_{tag} fol_{tag} 0 npn13G2 Nx={int(f['nx_ef'])}",
-              f"XMF{tag} fol_{tag} vbn 0 0 sg13_lv_nmos w={float(f['efsrc_w_um']):.3f}u "
-              f"l={float(cell.bias['tail_l_um']):.3f}u ng={int(f['efsrc_ng'])}"]
+        L += [f"Vfin_{tag} fin_{tag} 0 {v:.4f}"] + follower(cell, f"fin_{tag}", f"fol_{tag}", tag)
     body = ["op", "let a = v(fol_hi)", "let b = v(fol_lo)", "let c = v(vbn)",
             'echo "CHAR fol_hi $&a"', 'echo "CHAR fol_lo $&b"', 'echo "CHAR vb $&c"']
     r = echoes(C.run_ngspice(cell.run_dir(corner, "levels"), control(L, body), cell.spiceinit))
@@ -213,8 +220,7 @@ def op_bench(cell, corner, lv):
     r = echoes(C.run_ngspice(cell.run_dir(corner, "op"), control(L, body), cell.spiceinit))
     caps = {p: max(r[f"cin_{p}_s{s}"] for s in states) * 1e15 for p in src}
     idd = [r[f"idd_s{s}"] for s in states]
-    res = {"vdd": vdd, "idd_ma": C.mean(idd) * 1e3, "cin_ff": caps, "levels": lev, "vb": lv["vb"],
-           "idd_hi_ma": r[f"idd_s{states[-1]}"] * 1e3 if (states[-1] & 1) else r[f"idd_s{states[0]}"] * 1e3}
+    res = {"vdd": vdd, "idd_ma": C.mean(idd) * 1e3, "cin_ff": caps, "levels": lev, "vb": lv["vb"]}
     if "dc" in d.benches:
         # DC test: each input pin held at the HBT low level (VDD - swing_hbt): R = (VDD - V) / I into the pin
         sw = cell.budget["swing_hbt"]
@@ -570,11 +576,16 @@ def toggle_run(cell, corner, opr, fghz, fanout):
     cp, cn, _, clv = d.clock_pair()
     dp, dn, _, _ = d.data_inputs()[0]
     op, on, _, _ = d.outputs()[0]
-    hi, lo = lev[clv]
     ev = []
     for i in range(n + 1):
         ev += [(i * T + T / 2 - ramp / 2, 1, ramp), ((i + 1) * T - ramp / 2, 0, ramp)]
-    L += C.diff_pwl("ck", "ck", "ckn", hi, lo, ev, 0)
+    if clv == "follower":
+        # the clock as on chip: CML sources at swing_mos into the sizing's followers (npn + tail device at VB)
+        L += C.diff_pwl("ckin", "ckin", "ckinn", vdd, vdd - cell.budget["swing_mos"], ev, 0)
+        L += follower(cell, "ckin", "ck", "p") + follower(cell, "ckinn", "ckn", "n")
+    else:
+        hi, lo = lev[clv]
+        L += C.diff_pwl("ck", "ck", "ckn", hi, lo, ev, 0)
     _, cin = fanout_load(cell, opr)
     extra = (fanout - 1) * cin * 1e-15
     insts = []

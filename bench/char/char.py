@@ -80,7 +80,7 @@ def checks_corner(cell, corner, r):
         for p, v in r["op"]["dc_r_ohm"].items():
             if v is None or abs(v - r0) > tol / 100 * r0:
                 msgs.append(fail(f"{p} resistance", f"{r0} ohm +- {tol} %", f"{v:.1f} ohm" if v else "open", corner,
-                                 f"dc {corner}: {p} resistance {v} ohm outside {r0} ohm +- {tol} %"))
+                                 f"dc {corner}: {p} resistance {v if v is None else round(v, 1)} ohm outside {r0} ohm +- {tol} %"))
     for k, t in r.get("toggle", {}).items():
         if t["f_max_ghz"] is None:
             msgs.append(fail(f"toggle rate FO{k}", "a passing clock rate", "none", corner,
@@ -106,6 +106,9 @@ def corner_op(cell, corner):
     return B.op_bench(cell, corner, lv)
 
 
+STEPS = ("op", "bits", "arcs", "constraints", "toggle")
+
+
 def cmd_full(a):
     t_start = time.time()
     cell = B.Cell(a)
@@ -113,7 +116,15 @@ def cmd_full(a):
     d = cell.desc
     ex = pool(a.jobs)
     corners = a.corners
-    ops = dict(zip(corners, ex.map(lambda c: corner_op(cell, c), corners)))
+    steps = set(a.steps)
+    old = None
+    if steps != set(STEPS):   # the steps not run are taken from the previous full run
+        import json
+        old = json.load(open(os.path.join(a.out, "char.json")))
+    if "op" in steps:
+        ops = dict(zip(corners, ex.map(lambda c: corner_op(cell, c), corners)))
+    else:
+        ops = {c: old["corners"][c]["op"] for c in corners}
     res = {"cell": d.cell, "kind": d.kind, "corners": {}}
     area, (w, h) = C.lef_area(a.lef, d.cell)
     res["area_um2"], res["size_um"] = area, [w, h]
@@ -127,13 +138,20 @@ def cmd_full(a):
         res["function"] = B.functions(cell)
     for c in corners:
         if logic:
-            futs[(c, "bits")] = ex.submit(B.bits_bench, cell, c, ops[c])
+            if "bits" in steps:
+                futs[(c, "bits")] = ex.submit(B.bits_bench, cell, c, ops[c])
             for arc in arcs:
-                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc)
-            if d.kind in ("latch", "dff"):
+                if "arcs" in steps:
+                    futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc)
+            if d.kind in ("latch", "dff") and "constraints" in steps:
                 for which in ("setup", "hold"):
                     futs[(c, "cons", which)] = ex.submit(B.constraint_bench, cell, c, ops[c], which)
     out = {c: {"op": ops[c], "conditions": list(C.CORNERS[c])} for c in corners}
+    if old:
+        for c in corners:
+            for k, st in (("bits", "bits"), ("arcs", "arcs"), ("constraints", "constraints"), ("toggle", "toggle")):
+                if st not in steps and k in old["corners"][c]:
+                    out[c][k] = old["corners"][c][k]
     for k, f in futs.items():
         c = k[0]
         r = f.result()
@@ -143,7 +161,7 @@ def cmd_full(a):
             out[c].setdefault("arcs", {})[k[2]] = r
         else:
             out[c].setdefault("constraints", {})[k[2]] = r
-    if "toggle" in d.benches:
+    if "toggle" in d.benches and "toggle" in steps:
         for c in corners:
             out[c]["toggle"] = {}
             for k in sorted(set(d.fanout)):
@@ -202,8 +220,7 @@ def cmd_ci(a):
     d = cell.desc
     corners = a.corners
     ex = pool(a.jobs)
-    ops = dict(zip(corners, ex.map(lambda c: corner_op(cell, c) if a.damage is None else
-                                   B.op_bench(cell, c, B.follower_levels(cell, c)), corners)))
+    ops = dict(zip(corners, ex.map(lambda c: corner_op(cell, c), corners)))
     out = {c: {"op": ops[c]} for c in corners}
     futs = {}
     tag = "ci_bits" + (f"_{a.damage}" if a.damage else "")
@@ -311,7 +328,11 @@ def main():
     ap.add_argument("--corners", nargs="*", default=None)
     ap.add_argument("--damage", choices=["halve-rl"], default=None)
     ap.add_argument("--bits-only", action="store_true")
+    ap.add_argument("--steps", nargs="*", default=list(STEPS), help="full: steps to run (others from char.json)")
+    ap.add_argument("--slots", type=int, default=None, help="bit-pattern slots (damage runs: fewer)")
     a = ap.parse_args()
+    if a.slots:
+        B.N_SLOTS = a.slots
     if a.cmd == "libcheck":
         return cmd_libcheck(a)
     if a.cmd == "bitscheck":

@@ -70,8 +70,12 @@ def write(cell, md):
 
     def row(name, vals, cmd=full):
         L.append(f"| {name} | " + " | ".join(vals) + f" | {cmd} |")
-    row("supply current, static (mean over input states)", [q(R[c]["op"]["idd_ma"], "mA", 3) for c in corners])
-    row("static power (Liberty leakage)", [q(R[c]["op"]["idd_ma"] * R[c]["op"]["vdd"], "mW", 2) for c in corners])
+    if "logic" in d.benches:
+        row("supply current, static (mean over input states)", [q(R[c]["op"]["idd_ma"], "mA", 3) for c in corners])
+        row("static power (Liberty leakage)", [q(R[c]["op"]["idd_ma"] * R[c]["op"]["vdd"], "mW", 2) for c in corners])
+    else:
+        row("current from VDD through the cell, inputs driven (the driver's tail current; Liberty leakage 0)",
+            [q(R[c]["op"]["idd_ma"], "mA", 3) for c in corners])
     if "logic" in d.benches:
         b = {c: R[c].get("bits") for c in corners}
         row("supply current, mean over the bit pattern", [q(b[c] and b[c]["idd_ma"], "mA", 3) for c in corners])

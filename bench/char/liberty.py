@@ -65,8 +65,11 @@ def write_cell(ch, corner, tpl):
     op = r["op"]
     se = d.single_ended()
     L = [f"  cell ({d.cell}) {{", f"    area : {f(ch['area_um2'], 4)};"]
-    leak = op["idd_ma"] * op["vdd"] if "logic" in d.benches else op.get("idd_hi_ma", 0.0) * op["vdd"]
-    L.append(f"    cell_leakage_power : {f(leak, 4)};")
+    if "logic" in d.benches:
+        L.append(f"    cell_leakage_power : {f(op['idd_ma'] * op['vdd'], 4)};")
+    else:   # a termination or bias cell carries the current of the cell that drives it (counted there)
+        L += ["    /* no current source of its own: the current through it is the driving cell's tail current */",
+              "    cell_leakage_power : 0;"]
     for p in d.pins_of("power"):
         L += [f"    pg_pin ({p}) {{", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }"]
     for p in d.pins_of("ground"):
