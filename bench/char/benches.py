@@ -230,6 +230,45 @@ def op_bench(cell, corner, lv):
     return res
 
 
+def cin_bench(cell, corner, opr):
+    """Large-signal input capacitance: each input pair switched over its full swing (SRC_RAMP ramps) with the
+    others static (sequential cells: clock on while the data switches); C = |Q| / dV per single-ended pin, Q the
+    charge into the pin over the edge window beyond its settled (base) current. Mean of both edges."""
+    d = cell.desc
+    vdd, L = cell.head(corner)
+    seq = d.kind in ("latch", "dff")
+    win = 200e-12
+    stim, edges, t = {}, [], 100e-12
+    for pos, neg, dr, lv in d.inputs():
+        if seq and pos == d.clock:   # the clock stays on (transparent) except for its own two edges
+            stim[pos] = ([(t, 0, SRC_RAMP), (t + win, 1, SRC_RAMP)], 1)
+        else:
+            stim[pos] = ([(t, 1, SRC_RAMP), (t + win, 0, SRC_RAMP)], 0)
+        edges.append((pos, neg, lv, t))
+        t += 2 * win
+    src, conn = sources(cell, opr["levels"], stim, {})
+    for pos, neg, _, _ in d.outputs():
+        conn[pos], conn[neg] = pos.lower(), neg.lower()
+    L += src + ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, "vdd_dut")]
+    vecs = [f"i(v{p.lower()}{s})" for p, _, _, _ in d.inputs() for s in ("p", "n")]
+    w = tran_run(cell, cell.run_dir(corner, "cin"), L, vecs, f"tran 0.5p {t:.4e} 0 1p")["out"]
+    tt = w["time"]
+    out = {}
+    for pos, neg, lv, t0 in edges:
+        hi, lo = opr["levels"][lv]
+        for pin, s in ((pos, "p"), (neg, "n")):
+            i = w[f"i(v{pos.lower()}{s})"]
+            qs = []
+            for a in (t0, t0 + win):
+                b = a + win - 1e-12
+                iend = C.interp(tt, i, b)
+                pts = [(x, y - iend) for x, y in zip(tt, i) if a <= x <= b]
+                qs.append(abs(sum((pts[k + 1][0] - pts[k][0]) * (pts[k + 1][1] + pts[k][1]) / 2
+                                  for k in range(len(pts) - 1))))
+            out[pin] = C.mean(qs) / (hi - lo) * 1e15
+    return out
+
+
 # ---------------------------------------------------------------- stimulus helpers
 def sources(cell, lev, name_events, static):
     """Input pairs: name_events {pos: (events [(t, v, ramp)], v0)}; static {pos: v}. Returns deck lines, conn."""
@@ -602,8 +641,12 @@ def toggle_run(cell, corner, opr, fghz, fanout):
     for node in ("sq", "sqn") + (("mq", "mqn") if d.kind == "latch" else ()):
         if extra > 0:
             L.append(f"Cx_{node} {node} 0 {extra:.4e}")
-    # a short current pulse breaks the symmetric (metastable) operating point the divider may start in
-    L.append(f"ikick sq 0 PULSE(0 {0.25 * opr['idd_ma'] * 1e-3:.4e} {T / 4:.4e} 5e-12 5e-12 {T / 4:.4e} 1)")
+    # start-up: the first stage's output set by a .nodeset, and a short current pulse on it, break the divider's
+    # symmetric (balanced) solution, which a noiseless transient never leaves
+    first = "mq" if d.kind == "latch" else "sq"
+    hi_h, lo_h = lev["hbt"]
+    L.append(f".nodeset v({first})={hi_h:.3f} v({first}n)={lo_h:.3f}")
+    L.append(f"ikick {first} 0 PULSE(0 {0.25 * opr['idd_ma'] * 1e-3:.4e} {T / 4:.4e} 5e-12 5e-12 {T / 4:.4e} 1)")
     vecs = sorted({"v(ck)", "v(ckn)", "v(sq)", "v(sqn)"} | {v for _, c, e in vce for v in (c, e) if v})
     step = T / 150
     w = tran_run(cell, cell.run_dir(corner, f"toggle_fo{fanout}/f{fghz:g}"), L, vecs,

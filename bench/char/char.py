@@ -103,7 +103,11 @@ def merge_vce(*ds):
 
 def corner_op(cell, corner):
     lv = B.follower_levels(cell, corner)
-    return B.op_bench(cell, corner, lv)
+    op = B.op_bench(cell, corner, lv)
+    if cell.desc.inputs():
+        op["cin_ac_ff"] = op["cin_ff"]
+        op["cin_ff"] = B.cin_bench(cell, corner, op)
+    return op
 
 
 STEPS = ("op", "bits", "arcs", "constraints", "toggle")
@@ -161,6 +165,7 @@ def cmd_full(a):
             out[c].setdefault("arcs", {})[k[2]] = r
         else:
             out[c].setdefault("constraints", {})[k[2]] = r
+    C.dump(rnd({"partial": True, "corners": out}, 4), os.path.join(a.out, "char.partial.json"))
     if "toggle" in d.benches and "toggle" in steps:
         for c in corners:
             out[c]["toggle"] = {}

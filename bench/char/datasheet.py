@@ -39,7 +39,10 @@ def write(cell, md):
     L += [f"- {c}" for c in comments if c and not c.lower().startswith("written by")]
     if os.path.exists(os.path.join(base, f"{cell}.v")):
         L.append(f"- Verilog model: `cells/{cell}/{cell}.v`; compared bit by bit with the extracted netlist (below).")
-    L += ["", "## Pins (`cells/{0}/{0}.desc`, input capacitance from {1})".format(cell, full), "",
+    L += ["", "## Pins (`cells/{0}/{0}.desc`; input capacitance from {1})".format(cell, full), "",
+          "Input capacitance: large-signal, the charge into the pin over a full-swing edge / the swing (the Liberty "
+          "pin capacitance and the fanout unit); the small-signal value (1 GHz AC, largest over the static input "
+          "states) is under Measured.", "",
           "| pin | direction | pair | level | " + " | ".join(f"C in {c}" for c in corners) + " |",
           "|---|---|---|---|" + "---|" * len(corners)]
     se = d.single_ended()
@@ -76,6 +79,9 @@ def write(cell, md):
     else:
         row("current from VDD through the cell, inputs driven (the driver's tail current; Liberty leakage 0)",
             [q(R[c]["op"]["idd_ma"], "mA", 3) for c in corners])
+    for p in [x for x in pins if x in se and se[x][2] == "input"]:
+        if "cin_ac_ff" in R[corners[0]]["op"]:
+            row(f"{p} small-signal input capacitance (1 GHz)", [q(R[c]["op"]["cin_ac_ff"][p], "fF", 2) for c in corners])
     if "logic" in d.benches:
         b = {c: R[c].get("bits") for c in corners}
         row("supply current, mean over the bit pattern", [q(b[c] and b[c]["idd_ma"], "mA", 3) for c in corners])

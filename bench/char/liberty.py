@@ -259,6 +259,7 @@ def damage(src, dst):
     def half(mm):
         return f(float(mm.group(0)) / 2)
     vals = re.sub(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", half, m.group(1))
+    os.makedirs(os.path.dirname(os.path.abspath(dst)), exist_ok=True)
     open(dst, "w").write(text[:m.start(1)] + vals + text[m.end(1):])
     print(f"liberty damage: {dst}: the first cell_rise table halved")
 

@@ -2,7 +2,7 @@
 """OpenSTA reads each Liberty corner without a warning and times a small netlist that uses every cell in it.
 
   sta_check.py --lib LIBDIR --out DIR [--sta sta]
-The netlist (DIR/sta_top.v) is generated from the cell descriptions: the logic cells in a chain (each one's
+The netlist (DIR/sta_top.v) is generated from the cell descriptions: the logic cells in a chain, each twice (each one's
 first data pair from the previous one's first output pair, the first from input ports), every clock pair from the
 ports ck/ckn, every cell without logic (termination, bias) hung on the last output pair (or on input ports).
 Exit 1 on any warning or error, or when no path is reported.
@@ -24,7 +24,8 @@ def netlist(cells):
     prev = None
     k = 0
     used_clock = False
-    for d in [c for c in cells if "logic" in c.benches] + [c for c in cells if "logic" not in c.benches]:
+    logic = [c for c in cells if "logic" in c.benches]
+    for d in logic + logic + [c for c in cells if "logic" not in c.benches]:   # each logic cell twice in the chain
         conn = {}
         for pos, neg, dr, _ in d.inputs():
             if d.kind in ("latch", "dff") and pos == d.clock:
@@ -86,7 +87,7 @@ def main():
         open(os.path.join(a.out, f"sta_{corner}.log"), "w").write(log)
         warn = [ln for ln in log.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
         ok = p.returncode == 0 and not warn and "slack" in log
-        delay = re.findall(r"^\s*(-?\d+\.\d+)\s+data arrival time", log, re.M)
+        delay = re.findall(r"^\s*(\d+\.\d+)\s+data arrival time", log, re.M)
         print(f"sta {corner}: {os.path.relpath(lib, C.ROOT)} read {'without' if not warn else 'WITH'} warnings, "
               f"{len(cells)} cells timed, data arrival (max, min) {', '.join(delay[:2]) or '-'} ps"
               + ("" if ok else " -- FAILED"))
