@@ -13,16 +13,26 @@ MACRO rg_term50_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
+      LAYER Metal1 ;
+        RECT 1.150 1.300 21.110 7.850 ;
       LAYER Metal2 ;
-        RECT 21.105 2.310 21.315 2.730 ;
+        RECT 1.350 4.055 20.910 7.805 ;
+        RECT 16.865 1.535 20.515 7.705 ;
+      LAYER Metal3 ;
+        RECT 9.305 4.055 20.515 7.705 ;
     END
   END P
   PIN N
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
+      LAYER Metal1 ;
+        RECT 22.570 1.300 42.530 7.850 ;
       LAYER Metal2 ;
-        RECT 22.365 2.310 22.575 2.730 ;
+        RECT 22.745 1.535 26.395 7.705 ;
+        RECT 22.770 4.055 42.330 7.805 ;
+      LAYER Metal3 ;
+        RECT 22.745 4.055 34.375 7.705 ;
     END
   END N
   PIN VDD
@@ -31,7 +41,11 @@ MACRO rg_term50_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 18.270 43.680 19.530 ;
+        RECT 0.000 17.970 43.680 19.120 ;
+        RECT 1.150 11.730 21.110 12.030 ;
+        RECT 1.150 12.020 21.110 17.980 ;
+        RECT 22.570 11.730 42.530 12.030 ;
+        RECT 22.570 12.020 42.530 17.980 ;
     END
   END VDD
   PIN VSS
@@ -40,7 +54,9 @@ MACRO rg_term50_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.630 43.680 0.630 ;
+        RECT 0.000 -0.220 43.680 0.930 ;
+        RECT 21.380 0.920 21.880 0.970 ;
+        RECT 21.380 0.960 21.880 1.560 ;
     END
   END VSS
   PIN VB
@@ -49,26 +65,24 @@ MACRO rg_term50_1
     PORT
       LAYER Metal2 ;
         RECT 0.000 17.115 43.680 17.325 ;
+        RECT 0.105 16.875 0.315 17.565 ;
     END
   END VB
   OBS
-    LAYER Metal2 ;
-      RECT 11.025 7.135 11.235 7.425 ;
-      RECT 11.025 7.140 11.235 7.280 ;
-      RECT 32.445 7.135 32.655 7.425 ;
-      RECT 32.445 7.140 32.655 7.280 ;
-      RECT 22.365 2.175 22.575 2.865 ;
-      RECT 32.445 2.375 32.655 7.245 ;
-      RECT 11.025 2.375 11.235 7.245 ;
-      RECT 21.105 2.175 21.315 2.865 ;
-    LAYER Metal1 ;
-      RECT 1.150 7.130 21.110 7.430 ;
-      RECT 1.150 11.310 21.110 11.610 ;
-      RECT 22.570 7.130 42.530 7.430 ;
-      RECT 22.570 11.310 42.530 11.610 ;
-    LAYER Metal3 ;
-      RECT 22.325 2.415 32.695 2.625 ;
-      RECT 10.985 2.415 21.355 2.625 ;
+    LAYER Via1 ;
+      RECT 1.400 7.605 20.860 7.795 ;
+      RECT 22.820 7.605 42.280 7.795 ;
+    LAYER Cont ;
+      RECT 1.200 7.620 21.060 7.780 ;
+      RECT 1.200 11.800 21.060 11.960 ;
+      RECT 21.380 1.010 21.880 1.510 ;
+      RECT 22.620 7.620 42.480 7.780 ;
+      RECT 22.620 11.800 42.480 11.960 ;
+    LAYER Via2 ;
+      RECT 9.355 4.105 12.905 7.655 ;
+      RECT 16.915 4.105 20.465 7.655 ;
+      RECT 22.795 4.105 26.345 7.655 ;
+      RECT 30.775 4.105 34.325 7.655 ;
   END
 END rg_term50_1
 

@@ -3,7 +3,7 @@
 
   damage.py --kind K --gds G --cell C --access A --out O [--desc D] [--cut INST.TERM]... [--swap A:B]...
 
-kinds (targets from the cell description --desc, cells/x/x.desc; --cut/--swap replace them):
+kinds (targets from the cell description --desc, cells/x/x.desc; given --cut/--swap replace them all):
   spacing    a Metal2 box and a Metal1 box 0.10 um from existing wires (rules M2.b 0.21, M1.b 0.18) -> DRC
   contact    the only contact of a node removed: the access points of the .desc's damage.contact  -> LVS
   inputs     the first input pair's labels swapped (from the .desc pins) and the cuts of damage.inputs -> LVS
@@ -147,9 +147,10 @@ def main():
     ap.add_argument('--cut', action='append')
     ap.add_argument('--swap', action='append')
     a = ap.parse_args()
-    cuts, swaps = targets(a.kind, a.desc) if (a.cut is None or a.swap is None) else ([], [])
-    cuts = a.cut if a.cut is not None else cuts
-    swaps = a.swap if a.swap is not None else swaps
+    if a.cut is None and a.swap is None:      # no explicit targets (cells/<c>/damage.mk): the .desc's
+        cuts, swaps = targets(a.kind, a.desc)
+    else:
+        cuts, swaps = a.cut or [], a.swap or []
     sc = Sidecar(a.access)
     ly = db.Layout()
     ly.read(a.gds)

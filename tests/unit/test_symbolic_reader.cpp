@@ -45,6 +45,34 @@ int main() {
     std::cerr << "good.sym: unexpected error " << e.what() << "\n";
     ++failures;
   }
+  // Rings one column short of abutting (Nx=4 rings are no whole number of columns wide) form one row: bridged,
+  // tied to the ground rail once, their narrow gap filled with p+ Activ; three columns apart (1.6 um) they are
+  // bridged and tied once too, but the gap is left open.
+  auto rail_ties = [](const std::string& file) {
+    SymbolicCell c = read_symbolic_cell(cases + file);
+    Placement p = place_cell(c, read_footprints(cases + "footprints.txt"));
+    int ties = 0;
+    for (const auto& s : p.shapes)
+      if (s.net == "VSS" && s.shape.layer == tech::layer::Metal1 && s.shape.box.y0 < 1000 && s.shape.box.y1 > 2000 &&
+          s.shape.box.width() < p.width)
+        ++ties;
+    for (const auto& s : p.shapes)  // the gap between the rings of one row is filled with p+ Activ: counted apart
+      if (s.net == "VSS" && s.shape.layer == tech::layer::Activ) ties += 100;
+    return ties;
+  };
+  try {
+    if (rail_ties("rings_row.sym") != 101) {
+      std::cerr << "rings_row.sym: expected one tie and one Activ fill (101), got " << rail_ties("rings_row.sym") << "\n";
+      ++failures;
+    }
+    if (rail_ties("rings_apart.sym") != 1) {
+      std::cerr << "rings_apart.sym: expected one tie and no fill (1), got " << rail_ties("rings_apart.sym") << "\n";
+      ++failures;
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "rings: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
   expect_error("unknown_device.sym", 4, "unknown device 'rpoly'");
   expect_error("unknown_net.sym", 5, "unknown net 'NOWHERE'");
   expect_error("off_grid.sym", 4, "off the routing grid");
@@ -53,6 +81,30 @@ int main() {
   expect_error("outside.sym", 4, "outside the cell");
   expect_error("bad_pin_layer.sym", 3, "not a pin layer");
   expect_error("overlap.sym", 6, "overlaps device 'R1'", true);
+  expect_error("collector_on_vss.sym", 10, "collector can only be tied to the supply rail", true);
+
+  // Guard rings in one row with a gap between them form one group tied to VSS once (bridged on Metal1);
+  // an emitter follower's collector (C on VDD) is tied to the VDD rail and is not a routed terminal.
+  try {
+    SymbolicCell cell = read_symbolic_cell(cases + "rings_gap.sym");
+    Placement p = place_cell(cell, read_footprints(cases + "footprints.txt"));
+    const Coord vss_top = tech::rail_box(false, p.width).y1, vdd_bottom = tech::rail_box(true, p.width).y0;
+    int vss_ties = 0, vdd_ties = 0, bridges = 0;
+    for (const auto& s : p.shapes) {
+      if (!(s.shape.layer == tech::layer::Metal1) || s.shape.box.width() >= p.width) continue;
+      if (s.net == "VSS" && s.shape.box.y0 < vss_top) ++vss_ties;
+      if (s.net == "VDD" && s.shape.box.y1 > vdd_bottom) ++vdd_ties;
+      if (s.net == "VSS" && s.shape.box.height() < s.shape.box.width() && s.shape.box.width() > 800) ++bridges;
+    }
+    if (vss_ties != 1) { std::cerr << "rings_gap.sym: " << vss_ties << " guard-ring ties to VSS, expected 1\n"; ++failures; }
+    if (vdd_ties != 1) { std::cerr << "rings_gap.sym: " << vdd_ties << " collector ties to VDD, expected 1\n"; ++failures; }
+    if (bridges < 4) { std::cerr << "rings_gap.sym: " << bridges << " Metal1 bridges over the gaps, expected 4\n"; ++failures; }
+    for (const auto& a : p.accesses)
+      if (a.device == "QF" && a.terminal == "C") { std::cerr << "rings_gap.sym: the follower's collector is routed\n"; ++failures; }
+  } catch (const std::exception& e) {
+    std::cerr << "rings_gap.sym: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
 
   // The command line: non-zero exit and the file:line message on standard error.
   const std::string tool = std::string(RULEGRID_BINARY_DIR) + "/rulegrid";
