@@ -39,11 +39,19 @@ class Cell:
         self.spiceinit = a.spiceinit
         self.dut = os.path.join(self.out, "dut.sp")
         self.se = self.desc.single_ended()
-        bias = [r for (c, s), r in self.sizes.items() if s == "mirror reference"]
-        fol = [r for r in self.sizes.values() if float(r["i_tail_ma"]) == 0 and int(r["nx_ef"]) > 0]
-        if not bias or not fol:
-            raise SystemExit(f"char: {a.sizes}: no 'mirror reference' stage or no follower-only stage")
-        self.bias, self.fol = bias[0], fol[0]
+        # VB from the bias cell's hand CDL; follower-level pins through the sizing's clock follower
+        bd = C.bias_cell()
+        self.bias_name = bd.cell
+        self.bias_lines = C.cdl_as_spice(os.path.join(C.ROOT, "cells", bd.cell, f"{bd.cell}.cdl"), bd.cell)
+        bports, _, _ = C.read_subckt(os.path.join(C.ROOT, "cells", bd.cell, f"{bd.cell}.cdl"), bd.cell)
+        role = {"bias": "vbn", "power": "vdd", "ground": "0"}
+        self.bias_inst = f"Xbias {' '.join(role[bd.pins[p]['dir']] for p in bports)} {bd.cell}"
+        fol = [r for (c, s), r in self.sizes.items() if s.startswith("clock followers") and int(r["nx_ef"]) > 0]
+        tails = [float(r["tail_l_um"]) for r in self.sizes.values() if float(r["tail_l_um"] or 0) > 0]
+        if not fol or not tails:
+            raise SystemExit(f"char: {a.sizes}: no 'clock followers' stage or no tail length")
+        self.fol = fol[0]
+        self.tail_l = tails[0]
 
     # -- netlist
     def prep(self, damage=None):
@@ -97,15 +105,11 @@ class Cell:
     def head(self, corner, dut_file=None):
         mos, hbt, res, temp, _ = C.CORNERS[corner]
         vdd = C.corner_vdd(self.budget, corner)
-        b = self.bias
         return vdd, [
             f"* {self.name} bench (bench/char), corner {corner}",
             f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}",
             f".temp {temp}", f".include {os.path.abspath(dut_file or self.dut)}", f"Vsup vdd 0 {vdd:.4f}",
-            "* tail bias VB: the sizing's mirror reference (reference resistor + diode nMOS)",
-            f"XRref vdd vbn 0 {b['extra_kind']} w={float(b['extra_w_um']):.3f}u l={float(b['extra_l_um']):.3f}u",
-            f"XMref vbn vbn 0 0 sg13_lv_nmos w={float(b['tail_w_um']):.3f}u l={float(b['tail_l_um']):.3f}u "
-            f"ng={int(b['tail_ng'])}"]
+            f"* tail bias VB: {self.bias_name}'s hand CDL"] + self.bias_lines + [self.bias_inst]
 
     def inst(self, name, conn, supply="vdd"):
         nodes = []
@@ -133,10 +137,25 @@ class Cell:
             out.append((f"{inst}.{h['name']}", vec(h["c"]), vec(h["e"])))
         return out
 
+    def pin_swing(self, pos):
+        """The swing that drives an input pair: its pin's swing_mV, else swing_hbt (hbt) / swing_mos (follower)."""
+        v = self.desc.pins.get(pos, {})
+        if v.get("swing_mV"):
+            return v["swing_mV"] / 1e3
+        return self.budget["swing_hbt"] if v.get("level") == "hbt" else self.budget["swing_mos"]
+
+    def follower_swings(self):
+        return sorted({self.pin_swing(p) for p, _, _, lv in self.desc.inputs() if lv == "follower"})
+
     def levels(self, corner, lv):
-        """(high, low) of a pin at this corner: lv = the follower op result."""
+        """(high, low) of every input pair (by its positive pin) at this corner; lv = the follower op result.
+        'hbt': the CML output level (VDD, VDD - swing_hbt)."""
         vdd = C.corner_vdd(self.budget, corner)
-        return {"hbt": (vdd, vdd - self.budget["swing_hbt"]), "follower": (lv["fol_hi"], lv["fol_lo"])}
+        out = {"hbt": (vdd, vdd - self.budget["swing_hbt"])}
+        for pos, _, _, level in self.desc.inputs():
+            sw = self.pin_swing(pos)
+            out[pos] = (vdd, vdd - sw) if level == "hbt" else (lv["fol_hi"], lv[f"fol_lo_{sw * 1e3:.0f}"])
+        return out
 
     def run_dir(self, corner, name):
         return os.path.join(self.out, corner, name)
@@ -163,16 +182,16 @@ def follower(cell, inp, out, tag):
     f = cell.fol
     return [f"XQF{tag} vdd {inp} {out} 0 npn13G2 Nx={int(f['nx_ef'])}",
             f"XMF{tag} {out} vbn 0 0 sg13_lv_nmos w={float(f['efsrc_w_um']):.3f}u "
-            f"l={float(cell.bias['tail_l_um']):.3f}u ng={int(f['efsrc_ng'])}"]
+            f"l={cell.tail_l:.3f}u ng={int(f['efsrc_ng'])}"]
 
 
 def follower_levels(cell, corner):
     vdd, L = cell.head(corner)
-    sw = cell.budget["swing_mos"]
-    for tag, v in (("hi", vdd), ("lo", vdd - sw)):
+    ins = [("hi", vdd)] + [(f"lo_{sw * 1e3:.0f}", vdd - sw) for sw in cell.follower_swings()]
+    body = ["op", "let c = v(vbn)", 'echo "CHAR vb $&c"']
+    for tag, v in ins:
         L += [f"Vfin_{tag} fin_{tag} 0 {v:.4f}"] + follower(cell, f"fin_{tag}", f"fol_{tag}", tag)
-    body = ["op", "let a = v(fol_hi)", "let b = v(fol_lo)", "let c = v(vbn)",
-            'echo "CHAR fol_hi $&a"', 'echo "CHAR fol_lo $&b"', 'echo "CHAR vb $&c"']
+        body += [f"let a = v(fol_{tag})", f'echo "CHAR fol_{tag} $&a"']
     r = echoes(C.run_ngspice(cell.run_dir(corner, "levels"), control(L, body), cell.spiceinit))
     return r
 
@@ -188,7 +207,7 @@ def op_bench(cell, corner, lv):
         for pin in (pos, neg):
             conn[pin] = pin.lower()
             src.append(pin)
-            L.append(f"V_{pin} {pin.lower()} 0 DC {lev[level][0]:.4f} AC 0")
+            L.append(f"V_{pin} {pin.lower()} 0 DC {lev[pos][0]:.4f} AC 0")
     for pos, neg, _, _ in d.outputs():
         conn[pos], conn[neg] = pos.lower(), neg.lower()
     L += ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, supply="vdd_dut")]
@@ -201,7 +220,7 @@ def op_bench(cell, corner, lv):
         cmds = []
         for pos, neg, dr, level in d.inputs():
             v = (s >> 1) if (seq and pos == d.clock) else (s & 1)
-            hi, lo = lev[level]
+            hi, lo = lev[pos]
             cmds += [f"alter @V_{pos}[dc]={hi if v else lo:.4f}", f"alter @V_{neg}[dc]={lo if v else hi:.4f}"]
         return cmds
     states = ((2, 3, 0, 1) if seq else (0, 1)) if d.inputs() else (0,)
@@ -222,8 +241,8 @@ def op_bench(cell, corner, lv):
     idd = [r[f"idd_s{s}"] for s in states]
     res = {"vdd": vdd, "idd_ma": C.mean(idd) * 1e3, "cin_ff": caps, "levels": lev, "vb": lv["vb"]}
     if "dc" in d.benches:
-        # DC test: each input pin held at the HBT low level (VDD - swing_hbt): R = (VDD - V) / I into the pin
-        sw = cell.budget["swing_hbt"]
+        # DC test: each input pin held at its low level (VDD - its swing): R = swing / I into the pin
+        sw = cell.pin_swing(d.inputs()[0][0])
         low = {p: (0 if cell.se[p][4] > 0 else 1) for p in src}   # the state that puts the pin at the low level
         res["dc_r_ohm"] = {p: sw / abs(r[f"iin_{p}_s{low[p]}"]) if r[f"iin_{p}_s{low[p]}"] else None for p in src}
         res["dc_swing_v"] = sw
@@ -250,19 +269,23 @@ def cin_bench(cell, corner, opr):
     for pos, neg, _, _ in d.outputs():
         conn[pos], conn[neg] = pos.lower(), neg.lower()
     L += src + ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, "vdd_dut")]
-    vecs = [f"i(v{p.lower()}{s})" for p, _, _, _ in d.inputs() for s in ("p", "n")]
+    vecs = [f"i(v{p.lower()}{s})" for p, _, _, _ in d.inputs() for s in ("p", "n")] + \
+           [f"v({x.lower()})" for p, n, _, _ in d.inputs() for x in (p, n)]
     w = tran_run(cell, cell.run_dir(corner, "cin"), L, vecs, f"tran 0.5p {t:.4e} 0 1p")["out"]
     tt = w["time"]
     out = {}
     for pos, neg, lv, t0 in edges:
-        hi, lo = opr["levels"][lv]
+        hi, lo = opr["levels"][pos]
         for pin, s in ((pos, "p"), (neg, "n")):
             i = w[f"i(v{pos.lower()}{s})"]
+            v = w[f"v({pin.lower()})"]
             qs = []
             for a in (t0, t0 + win):
                 b = a + win - 1e-12
-                iend = C.interp(tt, i, b)
-                pts = [(x, y - iend) for x, y in zip(tt, i) if a <= x <= b]
+                # the settled (resistive, base) current follows the pin voltage between its two settled values
+                i0, i1 = C.interp(tt, i, a), C.interp(tt, i, b)
+                v0, v1 = C.interp(tt, v, a), C.interp(tt, v, b)
+                pts = [(x, y - (i0 + (i1 - i0) * (vv - v0) / (v1 - v0))) for x, y, vv in zip(tt, i, v) if a <= x <= b]
                 qs.append(abs(sum((pts[k + 1][0] - pts[k][0]) * (pts[k + 1][1] + pts[k][1]) / 2
                                   for k in range(len(pts) - 1))))
             out[pin] = C.mean(qs) / (hi - lo) * 1e15
@@ -274,7 +297,7 @@ def sources(cell, lev, name_events, static):
     """Input pairs: name_events {pos: (events [(t, v, ramp)], v0)}; static {pos: v}. Returns deck lines, conn."""
     L, conn = [], {}
     for pos, neg, dr, level in cell.desc.inputs():
-        hi, lo = lev[level]
+        hi, lo = lev[pos]
         conn[pos], conn[neg] = pos.lower(), neg.lower()
         if pos in name_events:
             ev, v0 = name_events[pos]
@@ -619,11 +642,11 @@ def toggle_run(cell, corner, opr, fghz, fanout):
     for i in range(n + 1):
         ev += [(i * T + T / 2 - ramp / 2, 1, ramp), ((i + 1) * T - ramp / 2, 0, ramp)]
     if clv == "follower":
-        # the clock as on chip: CML sources at swing_mos into the sizing's followers (npn + tail device at VB)
-        L += C.diff_pwl("ckin", "ckin", "ckinn", vdd, vdd - cell.budget["swing_mos"], ev, 0)
+        # the clock as on chip: CML sources at the pin's swing into the sizing's followers (npn + tail at VB)
+        L += C.diff_pwl("ckin", "ckin", "ckinn", vdd, vdd - cell.pin_swing(cp), ev, 0)
         L += follower(cell, "ckin", "ck", "p") + follower(cell, "ckinn", "ckn", "n")
     else:
-        hi, lo = lev[clv]
+        hi, lo = lev[cp]
         L += C.diff_pwl("ck", "ck", "ckn", hi, lo, ev, 0)
     _, cin = fanout_load(cell, opr)
     extra = (fanout - 1) * cin * 1e-15

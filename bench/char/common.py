@@ -164,6 +164,47 @@ def read_subckt(path, cell):
     return ports, devs, caps
 
 
+def cdl_as_spice(path, cell):
+    """A hand CDL subcircuit as ngspice lines of the kit's device subcircuits (M/Q/R -> X with the parameters the
+    models use: w l ng / Nx / w l)."""
+    out, inside = [], False
+    for n, line in enumerate(logical_lines(path), 1):
+        f = line.split()
+        if not f or f[0].startswith("*"):
+            continue
+        if f[0].upper() == ".SUBCKT" and f[1] == cell:
+            inside = True
+            out.append(f".subckt {cell} {' '.join(f[2:])}")
+        elif inside and f[0].upper() == ".ENDS":
+            out.append(".ends")
+            return out
+        elif inside:
+            p = {x.split("=")[0].lower(): x.split("=")[1] for x in f if "=" in x}
+            words = [w for w in f if "=" not in w]
+            keep = {"M": ("w", "l", "ng"), "Q": ("nx",), "R": ("w", "l")}.get(f[0][0].upper())
+            if keep is None:
+                raise SystemExit(f"{path}: device {f[0]}: unknown device letter '{f[0][0]}'")
+            out.append(f"X{f[0]} {' '.join(words[1:])} " +
+                       " ".join(f"{'Nx' if k == 'nx' else k}={p[k]}" for k in keep if k in p))
+    raise SystemExit(f"{path}: no .SUBCKT {cell}")
+
+
+def bias_cell():
+    """The project's bias cell: the one described with kind 'bias' (its hand CDL feeds VB in every bench)."""
+    import glob
+    found = []
+    for p in sorted(glob.glob(os.path.join(ROOT, "cells", "*", "*.desc"))):
+        try:
+            d = Desc(p)
+        except DescError:
+            continue
+        if d.kind == "bias":
+            found.append(d)
+    if len(found) != 1:
+        raise SystemExit(f"char: {len(found)} cells described with kind 'bias' (one is needed for VB)")
+    return found[0]
+
+
 def clean(node):
     """kpex internal nets are '\\$N': plain ngspice names."""
     return "int" + node[2:] if node.startswith("\\$") else node

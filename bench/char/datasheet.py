@@ -59,14 +59,18 @@ def write(cell, md):
     for dv in devs:
         L.append(f"| {dv['name']} | {dv['model']} | {' '.join(dv['nodes'])} | "
                  + " ".join(f"{k}={v}" for k, v in dv["params"].items()) + " |")
-    L += ["", "## Conditions", "", "| corner | MOS | HBT | RES | temperature | VDD | VB (mirror reference) |",
+    L += ["", "## Conditions", "", "| corner | MOS | HBT | RES | temperature | VDD | VB (bias cell) |",
           "|---|---|---|---|---|---|---|"]
     for c in corners:
         m, h, r, t, _ = C.CORNERS[c]
         L.append(f"| {c} | {m} | {h} | {r} | {t} C | {q(R[c]['op']['vdd'], 'V', 3)} | {q(R[c]['op']['vb'], 'V', 3)} |")
-    L += ["", "Inputs: ideal differential sources at the pin's level (hbt: VDD / VDD - swing_hbt of `make size`; "
-          "follower: the levels of the sizing's follower at that corner, measured by an operating point); VB from a copy "
-          "of the sizing's mirror reference. See bench/char/README.md.", ""]
+    lv = R[corners[0]]["op"]["levels"]
+    L += ["", "Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing; follower: the output "
+          "of the sizing's clock follower driven at VDD / VDD - swing, by an operating point at each corner; swing: the "
+          "pin's swing_mV of the .desc, else swing_hbt / swing_mos of `make size`): "
+          + ", ".join(f"{p} {q(lv[p][0], 'V', 3)} / {q(lv[p][1], 'V', 3)} at {corners[0]}"
+                      for p, _, _, _ in d.inputs()) + ". VB from the bias cell's hand CDL (the cell described with "
+          "kind bias). See bench/char/README.md.", ""]
     # ---- measured
     L += ["## Measured", "", "| quantity | " + " | ".join(corners) + " | measured by |",
           "|---|" + "---|" * len(corners) + "---|"]

@@ -19,7 +19,7 @@ described pin in the CDL (an error names the file and line).
 | `load` | `{cell: c, pin: P}`: one fanout is the input pair P of cell c (its hand CDL), e.g. rg_bufclk_1 drives rg_dff_1.CK |
 | `load_ohm` | a resistor from each output to VDD (an off-chip load), e.g. rg_bufo50_1's external 50 ohm |
 | `back_termination_ohm`, `tolerance_pct` | the stated on-chip output resistance of each output and its tolerance (with `load_ohm`) |
-| `damage` | layout damage tests: `contact`, `inputs`, `xcouple` lists of access points (`INST.TERM` of the .access sidecar) to cut; the label swaps of `inputs` and `clockdata` come from `pins` and `clock` |
+| `damage` | layout damage tests, one line (`damage: {contact: [..], ...}`): `contact`, `inputs`, `xcouple` lists of access points (`INST.TERM` of the .access sidecar) to cut; the label swaps of `inputs` and `clockdata` come from `pins` and `clock` |
 
 Characterizer input levels (bench/char): `hbt` pins are driven at VDD / VDD - swing (the pin's `swing_mV`, else
 swing_hbt of build/sizing/budget.csv), `follower` pins at the output of the sizing's clock follower driven at VDD /

@@ -24,19 +24,24 @@ with `set num_threads=1`; `CHAR_JOBS` (2) run at a time.
 
 ## Setting
 
-- **Supply and bias.** VDD from the budget; VB from a copy of the sizing's mirror reference (reference resistor +
-  diode nMOS, the stage named `mirror reference` in sizes.csv), so the tail current follows the corner as on chip.
-- **Input levels.** `level: hbt` pins: high VDD, low VDD - swing_hbt. `level: follower` pins: the output of the
-  sizing's follower (the follower-only stage of sizes.csv: npn + tail device at VB) driven at VDD and VDD -
-  swing_mos, measured by an operating point at each corner (`levels` run). Inputs are ideal differential PWL
-  sources at these levels, so the input transition is exactly the NLDM table's.
+- **Supply and bias.** VDD from the budget; VB from the bias cell's hand CDL (the cell described with kind
+  `bias`, rg_bias_1), so the tail current follows the corner as on chip.
+- **Input levels.** `level: hbt` pins: high VDD, low VDD - swing. `level: follower` pins: the output of the
+  sizing's clock follower (the `clock followers` stage of sizes.csv: npn + tail device at VB) driven at VDD and
+  VDD - swing, measured by an operating point at each corner (`levels` run). Swing: the pin's `swing_mV` in the
+  `.desc`, else swing_hbt (hbt) or swing_mos (follower) of budget.csv. Inputs are ideal differential PWL sources at
+  these levels, so the input transition is exactly the NLDM table's.
 - **Operating point (`op` run).** Inputs in every static state (data 0 and 1; sequential cells with the clock on
   and off, a `.nodeset` on the outputs against the balanced operating point): supply current (mean over the states:
-  Liberty leakage = I x VDD), input capacitance of every single-ended input pin = |Im I| / (2 pi f) with a 1 V AC
-  source at 1 GHz on that pin alone (largest over the states). `dc` cells: each input pin held at VDD - swing_hbt,
-  R = swing_hbt / I into the pin, against `resistance_ohm` +- `tolerance_pct`.
-- **Load.** The stated fanout as capacitance: largest `fanout` x the mean input capacitance of the cell's inputs at
-  the level of its outputs (at that corner), on each single-ended output pin.
+  Liberty leakage = I x VDD), small-signal input capacitance of every single-ended input pin = |Im I| / (2 pi f)
+  with a 1 V AC source at 1 GHz on that pin alone (largest over the states). `dc` cells: each input pin held at
+  VDD - swing, R = swing / I into the pin, against `resistance_ohm` +- `tolerance_pct`.
+- **Input capacitance (`cin` run).** Large-signal: each input pair switched over its full swing (20 ps ramps) with
+  the others static (sequential cells: clock on while the data switch); C = charge into the pin over the edge
+  (beyond its settled base current) / swing, mean of both edges. This is the Liberty pin capacitance and the
+  fanout unit (a base switching over the full swing stores more charge than the small-signal value says).
+- **Load.** The stated fanout as capacitance: largest `fanout` x the mean large-signal input capacitance of the
+  cell's inputs at the level of its outputs (at that corner), on each single-ended output pin.
 
 ## Benches
 
