@@ -14,12 +14,16 @@
 CELL        ?= rg_latcht_1
 CHECK_CELLS ?= $(LAYOUT_CELLS)
 # Damaged copies are made for the cells whose damage kinds are defined (their access points).
-DAMAGE_CELLS ?= rg_latcht_1 rg_dff_1 rg_mux2_1
+DAMAGE_CELLS ?= rg_latcht_1 rg_dff_1 rg_dff_2 rg_mux2_1
 # Targets of the damage kinds for cells other than rg_latcht_1 (devices named in their .sym / .cdl).
 DAMAGE_ARGS_rg_dff_1_contact   := --cut QMD1.B
 DAMAGE_ARGS_rg_dff_1_inputs    := --cut QMH1.E --swap D:DN
 DAMAGE_ARGS_rg_dff_1_clockdata := --swap D:CK --swap DN:CKN
 DAMAGE_ARGS_rg_dff_1_xcouple   := --cut QMH1.B --cut QMH2.B
+DAMAGE_ARGS_rg_dff_2_contact   := --cut QMD1.B
+DAMAGE_ARGS_rg_dff_2_inputs    := --cut QMH1.E --swap D:DN
+DAMAGE_ARGS_rg_dff_2_clockdata := --swap D:CK --swap DN:CKN
+DAMAGE_ARGS_rg_dff_2_xcouple   := --cut QMH1.B --cut QMH2.B
 DAMAGE_ARGS_rg_mux2_1_contact   := --cut QLD1.B
 DAMAGE_ARGS_rg_mux2_1_inputs    := --cut QLH1.E --swap A:AN
 DAMAGE_ARGS_rg_mux2_1_clockdata := --swap A:CK --swap AN:CKN
