@@ -83,7 +83,7 @@ double Inputs::bias_value(const std::string& name) const {
 
 static const char* const kCorners[] = {"typ", "slow", "fast"};
 
-Inputs load_inputs(const std::string& dir, const std::string& bias_dir) {
+Inputs load_inputs(const std::string& dir, const std::string& bias_dir, const std::string& wirecap_dir) {
   Inputs in;
   const std::string peak = dir + "/peak_ft.csv";
   read_csv(peak, "device,corner,j_peak,unit,ft_peak_ghz", [&](const std::vector<std::string>& f, int n) {
@@ -133,6 +133,12 @@ Inputs load_inputs(const std::string& dir, const std::string& bias_dir) {
   });
   const std::string bs = bias_dir + "/bias_summary.csv";
   read_csv(bs, "name,value", [&](const std::vector<std::string>& f, int n) { in.bias[f[0]] = number(bs, n, f[1]); });
+  const std::string wc = wirecap_dir + "/wire_cap.csv";
+  read_csv(wc, "net,layer,case,c_ff_per_um", [&](const std::vector<std::string>& f, int n) {
+    if (f[0] == "B") in.wire_cap_ff_per_um = number(wc, n, f[3]);
+    if (f[0] == "A") in.wire_cap_alone_ff_per_um = number(wc, n, f[3]);
+  });
+  if (in.wire_cap_ff_per_um <= 0) throw InputError(wc, 0, "no positive row for net B (Metal2 between neighbours)");
   const std::string bt = bias_dir + "/bias_tail.csv";
   read_csv(bt, "corner,vdd_factor,vds_v,vb_v,i_finger_ua", [&](const std::vector<std::string>& f, int n) {
     auto& v = in.bias_tail[f[0]][number(bt, n, f[1])];
@@ -322,7 +328,7 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
   auto follower = [&](Stage& s, int fingers, double wire_um, double f_ghz) {
     s.ef_load_fingers = fingers;
     s.ef_wire_um = wire_um;
-    s.ef_load_ff = fingers * d.c_finger_ff * c.finger_w_um + wire_um * c.wire_cap_ff_per_um;
+    s.ef_load_ff = fingers * d.c_finger_ff * c.finger_w_um + wire_um * in.wire_cap_ff_per_um;
     const double t_ps = c.follower_slew_fraction * 1e3 / f_ghz;
     const double i_need = s.ef_load_ff * 1e-15 * d.swing_mos / (t_ps * 1e-12) * 1e3;  // mA
     s.ef_source = source(i_need, i_finger_ef);
@@ -403,7 +409,7 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
     // current I_tail (the divider's R_s C at the gate stays a few ps).
     s.ef_load_fingers = s.mos.ng;
     s.ef_wire_um = c.wire_um_cell;
-    s.ef_load_ff = s.mos.ng * d.c_finger_ff * c.finger_w_um + c.wire_um_cell * c.wire_cap_ff_per_um;
+    s.ef_load_ff = s.mos.ng * d.c_finger_ff * c.finger_w_um + c.wire_um_cell * in.wire_cap_ff_per_um;
     s.i_ef_ma = s.i_tail_ma;
     s.nx_ef = std::max({1, ceil_int(s.i_ef_ma / jhbt - 1e-6),
                         ceil_int(s.i_ef_ma * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6)});
@@ -564,7 +570,19 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     o << " _" << drive << ": target " << fmt("%.1f", i) << " mA -> " << fmt("%.3f", d.i_drive_ma.at(drive)) << " mA ("
       << static_cast<int>(std::lround(d.i_drive_ma.at(drive) / d.i_finger_ma)) << " fingers), built for "
       << fmt("%.0f", c.drive_f_ghz.at(drive)) << " GHz;";
-  o << " other cells of the set use the _1 current (2x stages twice it).\n\n";
+  o << " other cells of the set use the _1 current (2x stages twice it).\n"
+    << "- Energy per bit from the design currents (hand: latch tail + half of its DFF's two clock followers, at VDD,"
+    << " over the drive's rate; the extracted divider measures it):";
+  for (const auto& [drive, i] : c.drive_tail_ma) {
+    double ef = 0;
+    for (const auto& s : d.stages)
+      if (s.cell == "rg_dff_" + std::to_string(drive) && s.stage.rfind("clock followers", 0) == 0) ef = s.i_ef_ma;
+    const double mw = (d.i_drive_ma.at(drive) + ef) * d.vdd;
+    o << " _" << drive << ": (" << fmt("%.3f", d.i_drive_ma.at(drive)) << " + " << fmt("%.3f", ef) << ") mA x "
+      << fmt("%.2f", d.vdd) << " V / " << fmt("%.0f", c.drive_f_ghz.at(drive)) << " GHz = "
+      << fmt("%.3f", mw / c.drive_f_ghz.at(drive)) << " pJ/bit;";
+  }
+  o << "\n\n";
   o << "## Derived design values\n\n"
     << "- Emitter " << fmt("%.2f", c.emitter_we_um) << " x " << fmt("%.2f", c.emitter_le_um) << " um2 per Nx (layout);"
     << " switching nMOS fingers of " << fmt("%.2f", c.finger_w_um) << " um, clock L = " << fmt("%.2f", c.clock_l_um) << " um.\n"
@@ -602,8 +620,9 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
   }
   o << "\n## Emitter followers: sized from the capacitance they drive\n\n"
     << "Load = gate fingers x " << fmt("%.3f", d.c_finger_ff) << " fF (largest Cgg of one " << fmt("%.1f", c.finger_w_um)
-    << " um finger as its own device over corners and Vgs, bench/ft gate_cap.csv) + wire x " << fmt("%.2f", c.wire_cap_ff_per_um)
-    << " fF/um (assumed; replaced by the extracted figure when it is measured). Edge rate: the follower's current source"
+    << " um finger as its own device over corners and Vgs, bench/ft gate_cap.csv) + wire x " << fmt("%.2f", in.wire_cap_ff_per_um)
+    << " fF/um (Metal2 0.2 um between two neighbours at 0.21 um, extracted with klayout-pex: bench/wirecap; alone it is"
+    << " about a third of that). Edge rate: the follower's current source"
     << " slews the load through the MOS swing " << fmt("%.2f", d.swing_mos) << " V within " << fmt("%.2f", c.follower_slew_fraction)
     << " of a clock period at the drive's rate: I_EF >= C dV f / " << fmt("%.2f", c.follower_slew_fraction) << ".\n\n"
     << "| cell | stage | fingers driven | wire (um) | C_load (fF) | rate (GHz) | I_EF (mA) | Nx | slew C dV / I (ps) |\n"
@@ -638,9 +657,14 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     << " mA per emitter at fast.\n"
     << "- **A bias that does not follow VDD.** rg_bias_1 (dVbe/R, PTAT over rppd) holds the tails within +-"
     << fmt("%.1f", in.bias_value("spread_pct")) << " % of the midpoint over typ/slow/fast, VDD +-10 % and drain voltage"
-    << " (bench/bias); a Vbe/R reference with rppd would fall to about 0.85x at slow (Vbe -6 % at 85 C, rppd +11 % at res_wcs)."
+    << " (bench/bias). A Vbe/R reference over rppd falls at slow, where Vbe drops with temperature and rppd rises"
+    << " (res_wcs); a PTAT current over rppd rises by a few % at both slow (85 C) and fast (res_bcs) and centres."
     << " The pair density is then sized for x" << fmt("%.3f", d.factor_max.at(d.j_pair_corner)) << " at " << d.j_pair_corner
-    << " instead of the guessed x1.40.\n";
+    << " instead of the guessed x1.40.\n"
+    << "- **Count the wire in a dense route.** A 0.2 um Metal2 wire has " << fmt("%.3f", in.wire_cap_alone_ff_per_um)
+    << " fF/um alone and " << fmt("%.3f", in.wire_cap_ff_per_um) << " fF/um between two neighbours at 0.21 um (klayout-pex"
+    << " 2.5D, bench/wirecap): 40 um of clock wire in a DFF adds " << fmt("%.1f", 40 * in.wire_cap_ff_per_um)
+    << " fF, as much as " << fmt("%.0f", 40 * in.wire_cap_ff_per_um / d.c_finger_ff) << " clock fingers.\n";
   return o.str();
 }
 
@@ -693,8 +717,14 @@ std::string headroom_markdown(const Inputs& in, const Design& d) {
       const double out = v - dvh / 2, ed = (v - dvh / 2) - vbeb, gate = v - dvm / 2 - vbep, t = gate - vgs;
       row("latch with tail (rg_latcht_*, DFF, MUX latch)", dvh / 2, out - ed, ed - t, t, knee, vgs);
     }
-    {
-      const double out = v - dvh / 2, ed = out - vbeb, gate = vgs + (v - d.vdd);
+    {  // latch without tail: the clock follower drives a divider (R_s, R_pd); the on gate sits at Vgs(J_pfT / 2)
+       // at nominal VDD (typ) and moves with the supply by R_pd / (R_s + R_pd)
+      double ratio = 1.0;
+      for (const auto& st : d.stages)
+        if (st.cell == "rg_latch_1" && st.extra2.r_ohm > 0)
+          ratio = st.extra2.r_drawn_ohm / (st.extra.r_drawn_ohm + st.extra2.r_drawn_ohm);
+      const double out = v - dvh / 2, ed = out - vbeb;
+      const double gate = in.level("mos_vgs_half_peak", "typ") + (v - d.vdd) * ratio;
       row("latch without tail (rg_latch_1)", dvh / 2, out - ed, ed, 0, 0, gate);
     }
     {
