@@ -645,7 +645,7 @@ def main():
         infos[c] = (d, info)
         if rterm:  # the same run into load_ohm / 2: the output resistance from the two swings
             deck, info = build(a.cell, desc, pins, devs, c, sizes, budget, levels, a.fanout, a.damage, bias_cdl, bias_vb,
-                               True, a.cells_dir)
+                               load_half=True, cells_dir=a.cells_dir)
             half[c] = (os.path.join(a.out, c + "-half"), info)
             tasks.append((half[c][0], deck, a.spiceinit))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
