@@ -16,8 +16,8 @@ MACRO rg_dff_1
       LAYER Metal2 ;
         RECT 23.205 7.855 23.415 8.545 ;
         RECT 23.205 8.375 23.415 8.665 ;
+        RECT 24.675 12.455 25.305 13.585 ;
         RECT 24.885 8.255 25.095 12.705 ;
-        RECT 24.885 12.455 25.095 13.585 ;
       LAYER Metal3 ;
         RECT 23.165 8.295 25.135 8.505 ;
     END
@@ -27,12 +27,12 @@ MACRO rg_dff_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 25.725 8.255 25.935 12.705 ;
-        RECT 25.725 12.455 25.935 13.585 ;
+        RECT 25.935 12.455 26.565 13.585 ;
+        RECT 26.145 8.255 26.355 12.705 ;
         RECT 29.505 7.855 29.715 8.545 ;
         RECT 29.505 8.375 29.715 8.665 ;
       LAYER Metal3 ;
-        RECT 25.685 8.295 29.755 8.505 ;
+        RECT 26.105 8.295 29.755 8.505 ;
     END
   END DN
   PIN CK
@@ -42,8 +42,8 @@ MACRO rg_dff_1
       LAYER Metal2 ;
         RECT 4.725 7.855 4.935 8.545 ;
         RECT 4.725 8.375 4.935 8.665 ;
+        RECT 10.815 12.455 11.445 13.585 ;
         RECT 11.025 8.255 11.235 12.705 ;
-        RECT 11.025 12.455 11.235 13.585 ;
       LAYER Metal3 ;
         RECT 4.685 8.295 11.275 8.505 ;
     END
@@ -53,8 +53,8 @@ MACRO rg_dff_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
+        RECT 88.515 12.455 89.145 13.585 ;
         RECT 88.725 8.255 88.935 12.705 ;
-        RECT 88.725 12.455 88.935 13.585 ;
         RECT 93.345 7.855 93.555 8.545 ;
         RECT 93.345 8.375 93.555 8.665 ;
       LAYER Metal3 ;
@@ -75,8 +75,8 @@ MACRO rg_dff_1
         RECT 69.405 10.775 69.615 11.465 ;
         RECT 75.705 10.775 75.915 13.965 ;
         RECT 75.705 13.855 75.915 14.145 ;
+        RECT 85.155 12.455 85.785 13.585 ;
         RECT 85.365 11.615 85.575 12.705 ;
-        RECT 85.365 12.455 85.575 13.585 ;
       LAYER Metal3 ;
         RECT 56.765 10.815 75.955 11.025 ;
         RECT 63.065 8.295 65.035 8.505 ;
@@ -96,12 +96,12 @@ MACRO rg_dff_1
         RECT 69.405 7.855 69.615 8.545 ;
         RECT 69.405 8.375 69.615 8.665 ;
         RECT 82.005 8.255 82.215 14.425 ;
-        RECT 86.205 12.455 86.415 13.585 ;
-        RECT 86.205 13.335 86.415 14.425 ;
+        RECT 86.415 12.455 87.045 13.585 ;
+        RECT 86.625 13.335 86.835 14.425 ;
       LAYER Metal3 ;
         RECT 50.465 11.235 65.875 11.445 ;
         RECT 65.585 8.295 82.255 8.505 ;
-        RECT 81.965 14.175 86.455 14.385 ;
+        RECT 81.965 14.175 86.875 14.385 ;
     END
   END QN
   PIN VB
@@ -931,7 +931,7 @@ MACRO rg_dff_1
       RECT 23.635 9.145 23.825 9.335 ;
       RECT 24.895 8.305 25.085 8.495 ;
       RECT 25.315 9.145 25.505 9.335 ;
-      RECT 25.735 8.305 25.925 8.495 ;
+      RECT 26.155 8.305 26.345 8.495 ;
       RECT 26.155 14.185 26.345 14.375 ;
       RECT 26.995 1.165 27.185 1.355 ;
       RECT 26.995 4.525 27.185 4.715 ;
@@ -985,7 +985,7 @@ MACRO rg_dff_1
       RECT 82.015 14.185 82.205 14.375 ;
       RECT 83.695 4.105 83.885 4.295 ;
       RECT 85.375 11.665 85.565 11.855 ;
-      RECT 86.215 14.185 86.405 14.375 ;
+      RECT 86.635 14.185 86.825 14.375 ;
       RECT 88.735 8.305 88.925 8.495 ;
       RECT 93.355 8.305 93.545 8.495 ;
       RECT 95.875 9.145 96.065 9.335 ;

@@ -5,11 +5,11 @@ cell rg_dff_1
 width 207
 
 pin D   input  Metal2 59 30
-pin DN  input  Metal2 61 30
+pin DN  input  Metal2 62 30
 pin CK  input  Metal2 26 30
 pin CKN input  Metal2 211 30
 pin Q   output Metal2 203 30
-pin QN  output Metal2 205 30
+pin QN  output Metal2 206 30
 pin VB  bias
 pin VDD power
 pin VSS ground

@@ -5,11 +5,11 @@ cell rg_dff_2
 width 471
 
 pin D   input  Metal2 164 30
-pin DN  input  Metal2 166 30
+pin DN  input  Metal2 167 30
 pin CK  input  Metal2 46 30
 pin CKN input  Metal2 485 30
 pin Q   output Metal2 440 30
-pin QN  output Metal2 442 30
+pin QN  output Metal2 443 30
 pin VB  bias
 pin VDD power
 pin VSS ground

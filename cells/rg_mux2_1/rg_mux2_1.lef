@@ -16,8 +16,8 @@ MACRO rg_mux2_1
       LAYER Metal2 ;
         RECT 19.005 7.855 19.215 8.545 ;
         RECT 19.005 8.375 19.215 8.665 ;
+        RECT 20.475 12.455 21.105 13.585 ;
         RECT 20.685 8.255 20.895 12.705 ;
-        RECT 20.685 12.455 20.895 13.585 ;
       LAYER Metal3 ;
         RECT 18.965 8.295 20.935 8.505 ;
     END
@@ -27,12 +27,12 @@ MACRO rg_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 21.525 8.255 21.735 12.705 ;
-        RECT 21.525 12.455 21.735 13.585 ;
+        RECT 21.735 12.455 22.365 13.585 ;
+        RECT 21.945 8.255 22.155 12.705 ;
         RECT 25.305 7.855 25.515 8.545 ;
         RECT 25.305 8.375 25.515 8.665 ;
       LAYER Metal3 ;
-        RECT 21.485 8.295 25.555 8.505 ;
+        RECT 21.905 8.295 25.555 8.505 ;
     END
   END AN
   PIN B
@@ -42,8 +42,8 @@ MACRO rg_mux2_1
       LAYER Metal2 ;
         RECT 58.905 7.855 59.115 8.545 ;
         RECT 58.905 8.375 59.115 8.665 ;
+        RECT 61.635 12.455 62.265 13.585 ;
         RECT 61.845 8.255 62.055 12.705 ;
-        RECT 61.845 12.455 62.055 13.585 ;
       LAYER Metal3 ;
         RECT 58.865 8.295 62.095 8.505 ;
     END
@@ -53,12 +53,12 @@ MACRO rg_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 62.685 8.255 62.895 12.705 ;
-        RECT 62.685 12.455 62.895 13.585 ;
+        RECT 62.895 12.455 63.525 13.585 ;
+        RECT 63.105 8.255 63.315 12.705 ;
         RECT 65.205 7.855 65.415 8.545 ;
         RECT 65.205 8.375 65.415 8.665 ;
       LAYER Metal3 ;
-        RECT 62.645 8.295 65.455 8.505 ;
+        RECT 63.065 8.295 65.455 8.505 ;
     END
   END BN
   PIN CK
@@ -68,8 +68,8 @@ MACRO rg_mux2_1
       LAYER Metal2 ;
         RECT 4.725 7.855 4.935 8.545 ;
         RECT 4.725 8.375 4.935 8.665 ;
+        RECT 10.815 12.455 11.445 13.585 ;
         RECT 11.025 8.255 11.235 12.705 ;
-        RECT 11.025 12.455 11.235 13.585 ;
       LAYER Metal3 ;
         RECT 4.685 8.295 11.275 8.505 ;
     END
@@ -79,8 +79,8 @@ MACRO rg_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
+        RECT 81.375 12.455 82.005 13.585 ;
         RECT 81.585 8.255 81.795 12.705 ;
-        RECT 81.585 12.455 81.795 13.585 ;
         RECT 86.205 7.855 86.415 8.545 ;
         RECT 86.205 8.375 86.415 8.665 ;
       LAYER Metal3 ;
@@ -98,8 +98,8 @@ MACRO rg_mux2_1
         RECT 52.605 10.775 52.815 11.465 ;
         RECT 65.205 10.645 65.415 10.935 ;
         RECT 65.205 10.775 65.415 11.465 ;
+        RECT 78.855 12.455 79.485 13.585 ;
         RECT 79.065 10.775 79.275 12.705 ;
-        RECT 79.065 12.455 79.275 13.585 ;
       LAYER Metal3 ;
         RECT 50.465 10.815 79.315 11.025 ;
     END
@@ -114,11 +114,11 @@ MACRO rg_mux2_1
         RECT 58.905 10.645 59.115 10.935 ;
         RECT 58.905 10.815 59.115 14.425 ;
         RECT 63.105 13.935 63.315 14.625 ;
-        RECT 79.905 12.455 80.115 13.585 ;
-        RECT 79.905 13.335 80.115 14.425 ;
+        RECT 80.115 12.455 80.745 13.585 ;
+        RECT 80.325 13.335 80.535 14.425 ;
       LAYER Metal3 ;
         RECT 46.265 11.235 59.155 11.445 ;
-        RECT 58.865 14.175 80.155 14.385 ;
+        RECT 58.865 14.175 80.575 14.385 ;
     END
   END ZN
   PIN VB
@@ -918,7 +918,7 @@ MACRO rg_mux2_1
       RECT 21.115 9.145 21.305 9.335 ;
       RECT 21.535 1.165 21.725 1.355 ;
       RECT 21.535 4.525 21.725 4.715 ;
-      RECT 21.535 8.305 21.725 8.495 ;
+      RECT 21.955 8.305 22.145 8.495 ;
       RECT 23.635 4.105 24.245 4.715 ;
       RECT 24.895 9.145 25.085 9.335 ;
       RECT 25.315 8.305 25.505 8.495 ;
@@ -956,7 +956,7 @@ MACRO rg_mux2_1
       RECT 58.915 14.185 59.105 14.375 ;
       RECT 59.335 9.145 59.525 9.335 ;
       RECT 61.855 8.305 62.045 8.495 ;
-      RECT 62.695 8.305 62.885 8.495 ;
+      RECT 63.115 8.305 63.305 8.495 ;
       RECT 63.115 14.185 63.305 14.375 ;
       RECT 64.795 9.145 65.825 9.335 ;
       RECT 65.215 8.305 65.405 8.495 ;
@@ -967,7 +967,7 @@ MACRO rg_mux2_1
       RECT 71.515 7.885 71.705 8.075 ;
       RECT 75.715 8.725 75.905 8.915 ;
       RECT 79.075 10.825 79.265 11.015 ;
-      RECT 79.915 14.185 80.105 14.375 ;
+      RECT 80.335 14.185 80.525 14.375 ;
       RECT 81.175 4.105 81.365 4.295 ;
       RECT 81.595 8.305 81.785 8.495 ;
       RECT 86.215 8.305 86.405 8.495 ;

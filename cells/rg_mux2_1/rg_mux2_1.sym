@@ -5,13 +5,13 @@ cell rg_mux2_1
 width 195
 
 pin A   input  Metal2 49 30
-pin AN  input  Metal2 51 30
+pin AN  input  Metal2 52 30
 pin B   input  Metal2 147 30
-pin BN  input  Metal2 149 30
+pin BN  input  Metal2 150 30
 pin CK  input  Metal2 26 30
 pin CKN input  Metal2 194 30
 pin Z   output Metal2 188 30
-pin ZN  output Metal2 190 30
+pin ZN  output Metal2 191 30
 pin VB  bias
 pin VDD power
 pin VSS ground
