@@ -1,0 +1,60 @@
+# Logic cells of issue 11 built by branch logica: rg_dff_1, rg_dff_2, rg_mux2_1, rg_latch_1
+
+Circuits of the reference paper (docs/reference/000_552d5baa5160c8a2.txt, Figs. 2 and 5), sizes from sizing v2
+(`make size`, build/sizing/sizes.csv). Each cell: `cells/<c>/<c>.cdl` (hand-written from the circuit),
+`<c>.v`, `<c>.desc`, `<c>.sym`, `<c>.lef`, `damage.mk`.
+
+| cell | circuit | sizes |
+|---|---|---|
+| rg_dff_1 | master-slave DFF, Fig. 5(a): one shared pair of clock emitter followers (CK -> CKF, CKN -> CKFN), master 1x (transparent while CK low), slave 2x (transparent while CK high), latches with tail (Fig. 2(a)) | master 1.09 mA, 0.30 V, Nx=1; slave 1.91 mA, 0.45 V, Nx=1; followers 2.68 mA, Nx=2 |
+| rg_dff_2 | the same, fast drive | master 1.91 mA; slave 4.09 mA, Nx=2; followers 8.33 mA, Nx=4 |
+| rg_mux2_1 | half-rate 2:1 MUX, Fig. 5(b): latch on A (transparent while CK low, 1x, 0.45 V) + selector (the circuit of rg_sel2_1, 2x, 0.30 V), shared clock followers; Z = latched A while CK high, B while CK low | latch 1.09 mA; selector 1.91 mA; followers 1.78 mA, Nx=2 (sizes.csv says Nx=1: an Nx=1 collector strap holds 4 Via1 cuts, 1.6 mA, less than the fast-corner follower current) |
+| rg_latch_1 | latch without tail, Fig. 2(b): clock nMOS to VSS, gate levels from the cell's own followers through a divider | sizing v2 row rg_latch_1; **fails its bench, no layout** (below) |
+
+## Schematic bench of the hand CDL (`make cdl-bench CELL=x`, bench/cdl)
+
+typ / slow / fast (mos_tt/ss/ff, hbt_typ/wcs/bcs, res_typ/wcs/bcs; 27/85/27 C; VDD, -10 %, +10 %), VB from the
+rg_bias_1 hand CDL, FO1, 200 ps clock; bits against the Verilog model after 2 periods (44 samples).
+
+| cell | supply mA | swing Q mV (stated) | bits | max HBT Vce V | max Ic per emitter mA (ICMAX 3.5) |
+|---|---|---|---|---|---|
+| rg_dff_1 | 8.05 / 8.23 / 8.76 | 442 / 489 / 439 (450) | 44/44 all | 1.340 / 1.317 / 1.329 | 1.85 / 1.77 / 2.01 |
+| rg_dff_2 | 21.73 / 22.19 / 23.63 | 442 / 489 / 440 (450) | 44/44 all | 1.369 / 1.353 / 1.353 | 2.11 / 2.16 / 2.27 |
+| rg_mux2_1 | 6.36 / 6.50 / 6.92 | 294 / 324 / 294 (300) | 44/44 all | 1.319 / 1.291 / 1.310 | 1.85 / 1.87 / 1.94 |
+| rg_latch_1 | 2.94 / 2.00 / 4.38 | 236 / 130 / 462 (300) | 33/44 at every corner: FAIL | 1.319 / 1.273 / 1.319 | 1.10 / 0.87 / 1.39 |
+
+Divide-by-2 of the hand CDL (`make cdl-toggle CELL=x`, FO1; schematic: no wiring parasitics, an upper bound of
+the extracted figure): rg_dff_1 typ 48 GHz, slow 43 GHz; rg_dff_2 typ 67 GHz, slow 55 GHz. Both are limited by
+the 90 % swing criterion (the slave's typ swing is 442 mV against the stated 450 mV), so the extracted rg_dff_2
+will miss the 70 GHz target unless the slave swing or current grows.
+
+**rg_latch_1 does not hold.** In the hold phase its data branch keeps 0.32 mA against the hold pair's 0.64 mA
+(typ: the clock divider gives the nMOS only a 2:1 on/off ratio at the 0.45 V clock swing), and a data change while
+holding flips the latch within about 30 ps. Variants of the level shift and clock width (`build/explore`, bench/cdl):
+RSH l = 9.0 um with MC 3.4 um / 4 fingers passes typ (302 mV) and fast (557 mV) but fails slow (170 mV, hold
+lost); at slow with the nominal VDD it still loses the hold. The Fig. 2(b) branch current is set by a VDD-referenced
+gate level against Vt, so it follows both VDD and the device corner. It needs a design decision (a gate reference
+that does not follow VDD, or dropping the cell); until then it has no layout.
+
+## Layout (today's generator, template v2; built without a current budget, see below)
+
+| cell | sites | size um | device-area share (`make area-share`) | kit DRC | LVS | template | lef-check | damage kinds |
+|---|---|---|---|---|---|---|---|---|
+| rg_dff_1 | 207 | 99.36 x 18.90 | 37.5 % | clean (137 s) | match | pass | pass | all caught |
+| rg_dff_2 | 471 | 226.08 x 18.90 | 25.8 % | clean (160 s) | match | pass | pass | all caught |
+| rg_mux2_1 | 195 | 93.60 x 18.90 | 38.2 % | clean (174 s) | match | pass | pass | all caught |
+
+DRC sheet (`make drc-sheet`, before rg_dff_2 existed): rg_dff_1 and rg_mux2_1 alone, 3 x 3 arrays, between
+sg13g2_stdcell rows and in pairs/stacks with every other cell: all clean; the sheet took 749 s on 2 cores.
+
+Generator additions made for these cells (src/placement/device_access.cpp, unit test in
+tests/unit/test_symbolic_reader.cpp): guard rings in one row with gaps between them form one group (Nx=2 rings
+cannot abut on the 0.42 grid), tied to VSS once; emitter followers (HBT collector on VDD) tied to the supply rail
+through a row of Via1 cuts along the collector strap and Metal2/Metal1 plates as wide as the row.
+
+**Current budgets.** With `rulegrid cell --budget` (bench/budget) the cells do not build: the budget is per net,
+and every terminal of the net must carry it, so a gate contact on CKF must carry the follower's 2.8 mA and a
+1.17 mA load resistor's tie to VDD the 2.8 mA of the follower collector on VDD. With the template branch's
+stronger access geometry (08:06) the remaining unmet terminals of rg_dff_1 are exactly these: the four clock
+gates, RLM1.B, RLM2.B, MMT.S. The fix is a per-terminal budget (budget.py knows each terminal's current) for
+the access geometry and `make em`, with the net budget kept for the wires.
