@@ -24,6 +24,8 @@ ARRAY_COLS  ?= 3
 ARRAY_ROWS  ?= 3
 LVS_MODE    ?= flat
 DAMAGE_KINDS := spacing contact inputs clockdata xcouple vbtrack
+# Damage kinds caught by DRC go on the DRC sheet (set here: ci-check-<cell> below leaves them out when it is defined).
+SHEET_DAMAGE_KINDS := spacing
 CHK         := scripts/checks
 CHK_PY      := $(CHK)/cellio.py
 export KIT_PYTHON DRC_MP
@@ -99,7 +101,6 @@ damage-tests: damage-tests-$(CELL)
 
 # ---- DRC sheet (CI): one kit DRC run for every layout above, results attributed by position.
 # Damage kinds caught by DRC go on the sheet (with the rules that must fire); the others stay per cell.
-SHEET_DAMAGE_KINDS := spacing
 SHEET_RULES_spacing := M1.b,M2.b
 STDCELL_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 SHEET       := $(BUILD)/sheet
