@@ -3,7 +3,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 
+#include "routing/grid_router.hpp"
 #include "util/errors.hpp"
 
 namespace rulegrid {
@@ -27,14 +29,24 @@ Box vertical_span(Coord x0, Coord x1, Coord ya, Coord yb) { return Box{x0, std::
 int row_at_or_above(Coord y) { return static_cast<int>(std::ceil(static_cast<double>(y) / tech::sg13g2().track_pitch)); }
 int row_at_or_below(Coord y) { return static_cast<int>(std::floor(static_cast<double>(y) / tech::sg13g2().track_pitch)); }
 
+// (device, terminal) -> net, built once per cell: placement stays linear in the number of devices.
+using StubIndex = std::map<std::pair<std::string, std::string>, std::string>;
+
 struct Context {
   const SymbolicCell& cell;
   Placement& placement;
   const SymbolicDevice& device;
   Coord ox, oy;
   const Footprint& fp;
+  const StubIndex* stubs = nullptr;
+  // (device, terminal) -> its entry in placement.rail_ties (linear placement: no search of the list).
+  std::map<std::pair<std::string, std::string>, std::size_t>* tie_index = nullptr;
 
   std::string net_of(const std::string& terminal) const {
+    if (stubs) {
+      auto found = stubs->find({device.name, terminal});
+      return found == stubs->end() ? std::string() : found->second;
+    }
     for (const auto& s : cell.stubs)
       if (s.device == device.name && s.terminal == terminal) return s.net;
     return {};
@@ -46,6 +58,23 @@ struct Context {
   bool rail_is_top(const std::string& net) const { return cell.pin(net)->kind == PinKind::Power; }
   [[noreturn]] void fail(const std::string& what) const {
     throw InputError(cell.file, device.line, device.name + ": " + what);
+  }
+  // A footprint that lacks what device access needs is a damaged probe output: name both places.
+  [[noreturn]] void fail_footprint(const std::string& what) const {
+    fail("footprint " + fp.key + " (" + fp.where() + ") " + what);
+  }
+  static std::string layer_text(const LayerPurpose& l) { return std::to_string(l.layer) + "/" + std::to_string(l.datatype); }
+  // The footprint's boxes on `layer`, at least `count` of them.
+  std::vector<Box> need(const LayerPurpose& layer, const std::string& name, std::size_t count = 1) const {
+    auto boxes = fp.on(layer);
+    if (boxes.size() < count)
+      fail_footprint("has " + std::to_string(boxes.size()) + " " + name + " (" + layer_text(layer) + ") shape(s); " + device.kind +
+                     " access needs at least " + std::to_string(count));
+    return boxes;
+  }
+  Box need_bbox(const LayerPurpose& layer, const std::string& name) const {
+    need(layer, name);
+    return fp.bbox(layer);
   }
   std::vector<Box> placed(const LayerPurpose& layer) const {
     std::vector<Box> boxes;
@@ -60,18 +89,28 @@ struct Context {
                    Coord terminal_y0, Coord terminal_y1) {
     const Coord overlap = tech::sg13g2().grid * 2;
     const double ma = tech::wire_current_ma(tech::current_limits().metal1, x1 - x0);
-    auto tie = std::find_if(placement.rail_ties.begin(), placement.rail_ties.end(),
-                            [&](const RailTie& r) { return r.device == device_name && r.terminal == terminal; });
+    auto tie = placement.rail_ties.end();
+    if (tie_index) {
+      auto [at, added] = tie_index->emplace(std::make_pair(device_name, terminal), placement.rail_ties.size());
+      if (!added) tie = placement.rail_ties.begin() + static_cast<long>(at->second);
+    } else {
+      tie = std::find_if(placement.rail_ties.begin(), placement.rail_ties.end(),
+                         [&](const RailTie& r) { return r.device == device_name && r.terminal == terminal; });
+    }
     if (tie == placement.rail_ties.end()) {
       placement.rail_ties.push_back(RailTie{device_name, terminal, net, 0, ""});
       tie = placement.rail_ties.end() - 1;
     }
     tie->capacity_ma += ma;
     tie->capacity_of += (tie->capacity_of.empty() ? "Metal1 tie(s) " : " + ") + std::to_string(x1 - x0) + " nm";
-    if (rail_is_top(net))
-      add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, tech::rail_box(true, placement.width).y0 + overlap});
-    else
-      add(net, L::Metal1, Box{x0, tech::rail_box(false, placement.width).y1 - overlap, x1, terminal_y0 + overlap});
+    // A terminal whose metal already reaches into the rail needs no strap (and would give an empty box).
+    if (rail_is_top(net)) {
+      const Coord rail_y0 = tech::rail_box(true, placement.width).y0;
+      if (terminal_y1 - overlap < rail_y0) add(net, L::Metal1, Box{x0, terminal_y1 - overlap, x1, rail_y0 + overlap});
+    } else {
+      const Coord rail_y1 = tech::rail_box(false, placement.width).y1;
+      if (terminal_y0 + overlap > rail_y1) add(net, L::Metal1, Box{x0, rail_y1 - overlap, x1, terminal_y0 + overlap});
+    }
   }
   double budget_of(const std::string& net) const {
     auto found = placement.budget.find(net);
@@ -124,29 +163,32 @@ struct Context {
     const Coord half_cut = t.via[0].size / 2;
     const Coord pad = half_cut + t.via[0].endcap;
     const tech::WideRoute wide = tech::wide_route_for(budget_of(net));
-    if (wide.tracks == 0) fail("terminal " + terminal + " of net " + net + ": the budget needs a wire wider than the widest route");
+    if (wide.tracks == 0) {
+      char ma[32];
+      std::snprintf(ma, sizeof ma, "%.3f", budget_of(net));
+      fail("net " + net + ": budget " + ma + " mA needs a wire wider than " + std::to_string(tech::kMaxWideTracks) + " tracks (terminal " + terminal + ")");
+    }
     const int h = (wide.tracks - 1) / 2;
     for (Coord x : xs) add(net, L::Via1, box_around(x, y, half_cut, half_cut));
-    // The landing square: rows r0 .. r0 +- 2h beyond the cut row (within the rows Metal2 may use),
-    // columns column - h .. column + h.
+    // The landing square of k x k nodes: centred h rows beyond the first row past the cut, moved back towards
+    // the cut where it would reach the rows Metal2 may not use (the power via band with its wide-metal space);
+    // the pad covers the cut row and the square (routing/grid_router.hpp wide_square_box).
+    const auto& m2 = tech::metal(RoutingLayer::Metal2);
+    const Coord edge_keep = templ.power_via_band + m2.wide_space + t.track_pitch / 2;
+    const int lowest = row_at_or_above(edge_keep) + h, highest = row_at_or_below(templ.height - edge_keep) - h;
     const int r0 = upwards ? row_at_or_above(y + half_cut + t.via[0].enclosure_below + t.grid)
                            : row_at_or_below(y - half_cut - t.via[0].enclosure_below - t.grid);
-    const int lowest = row_at_or_above(templ.power_via_band + tech::metal(RoutingLayer::Metal2).wide_space + tech::metal(RoutingLayer::Metal2).wire_width / 2);
-    const int highest = row_at_or_below(templ.height - templ.power_via_band - tech::metal(RoutingLayer::Metal2).wide_space - tech::metal(RoutingLayer::Metal2).wire_width / 2);
-    const int r_far = upwards ? std::min(r0 + 2 * h, highest) : std::max(r0 - 2 * h, lowest);
-    const int centre_row = upwards ? std::min(r0 + h, r_far) : std::max(r0 - h, r_far);
-    const Coord x = tech::column_x(column);
-    const Coord reach = h * t.track_pitch + pad;
-    const Coord px0 = std::min(xs.front() - pad, x - reach), px1 = std::max(xs.back() + pad, x + reach);
-    const Coord near_y = upwards ? y - half_cut - t.via[0].enclosure_below : y + half_cut + t.via[0].enclosure_below;
-    const Coord far_y = upwards ? std::max(tech::row_y(r_far) + pad, y + pad) : std::min(tech::row_y(r_far) - pad, y - pad);
-    const Box m2{px0, std::min(near_y, far_y), px1, std::max(near_y, far_y)};
-    add(net, L::Metal2, m2);
-    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, centre_row}}, {}, "Via1", xs.front(), y};
+    const int centre_row = std::clamp(upwards ? r0 + h : r0 - h, lowest, std::max(lowest, highest));
+    const Box square = wide_square_box(GridNode{RoutingLayer::Metal2, column, centre_row}, h);
+    const Box cuts_box{xs.front() - pad, y - half_cut - t.via[0].enclosure_below, xs.back() + pad, y + half_cut + t.via[0].enclosure_below};
+    const Box m2box{std::min(square.x0, cuts_box.x0), std::min(square.y0, cuts_box.y0), std::max(square.x1, cuts_box.x1),
+                    std::max(square.y1, cuts_box.y1)};
+    add(net, L::Metal2, m2box);
+    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, centre_row}}, {}, "Metal2", tech::column_x(column), tech::row_y(centre_row)};
     const double cut_ma = static_cast<double>(xs.size()) * limits.via1.ma_per_cut;
-    const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2.width(), m2.height()));
+    const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2box.width(), m2box.height()));
     a.capacity_ma = std::min(cut_ma, pad_ma);
-    a.capacity_of = std::to_string(xs.size()) + " Via1 cuts under a Metal2 pad " + std::to_string(m2.width()) + " x " + std::to_string(m2.height()) + " nm";
+    a.capacity_of = std::to_string(xs.size()) + " Via1 cuts under a Metal2 pad " + std::to_string(m2box.width()) + " x " + std::to_string(m2box.height()) + " nm";
     placement.accesses.push_back(a);
   }
 };
@@ -159,8 +201,10 @@ void place_nmos(Context& c) {
   const auto& t = tech::sg13g2();
   const auto& m1 = t.metal[0];
   const Coord half_w = m1.wire_width / 2;
-  auto strips = c.fp.on(L::Metal1);
+  auto strips = c.need(L::Metal1, "Metal1");
   std::sort(strips.begin(), strips.end());
+  c.need(L::GatPoly, "GatPoly");
+  c.need(L::Activ, "Activ");
   if (strips.size() < 3 || strips.size() % 2 == 0)
     c.fail("nmos access needs an even finger count (ng=2, 4, ...); the PCell drew " + std::to_string(strips.size()) + " strips");
   c.ox = tech::column_x(c.device.column) - centre(strips[1].x0, strips[1].x1);
@@ -183,7 +227,7 @@ void place_nmos(Context& c) {
   const Coord pad_half_h = half_cont + t.metal1_endcap_cont;
   const int gate_row = row_at_or_above(activ_top + m1.min_space + pad_half_h);
   const int gate_column = column_left_of(strips[1].x0 - m1.min_space);
-  if (gate_column < 0) c.fail("no column left of the device for the gate contact");
+  if (gate_column < 0) c.fail("lies outside the cell: its gate contact needs a column left of the first drain strip (move it right)");
   const Coord gx = tech::column_x(gate_column), gy = tech::row_y(gate_row);
   if (gy - half_cont < activ_top + t.cont_on_poly_to_activ) c.fail("gate contact too close to Activ");
   const Coord poly_half = half_cont + t.poly_encloses_cont;
@@ -234,8 +278,13 @@ void place_nmos(Context& c) {
   const std::string drain_net = c.net_of("D");
   if (c.is_rail(drain_net)) c.fail("a drain tied to a rail is not supported");
   const int drain_row = gate_row + 1;
-  for (const auto& d : drains) c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row)});
-  if (c.budget_of(drain_net) > bar_ma) pads("D", drain_net, drain_row, drains, true);
+  // (with pads, a strip's extension ends just inside the cut's Metal1 box, so that only that box touches
+  // the cut: one path from each strip to its cut)
+  const bool drain_pads = c.budget_of(drain_net) > bar_ma;
+  const Coord cut_box_half = t.via[0].size / 2 + t.via[0].endcap;
+  for (const auto& d : drains)
+    c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row) - (drain_pads ? cut_box_half - t.grid * 2 : 0)});
+  if (drain_pads) pads("D", drain_net, drain_row, drains, true);
   else bar("D", drain_net, drain_row, drains);
 
   // Sources: down, to the rail or to a bar.
@@ -246,8 +295,10 @@ void place_nmos(Context& c) {
     return;
   }
   const int bar_row = row_at_or_below(activ_bottom - m1.min_space - half_w);
-  for (const auto& s : sources) c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row), s.x1, activ_bottom + t.grid * 2});
-  if (c.budget_of(source_net) > bar_ma) pads("S", source_net, bar_row, sources, false);
+  const bool source_pads = c.budget_of(source_net) > bar_ma;
+  for (const auto& s : sources)
+    c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row) + (source_pads ? cut_box_half - t.grid * 2 : 0), s.x1, activ_bottom + t.grid * 2});
+  if (source_pads) pads("S", source_net, bar_row, sources, false);
   else bar("S", source_net, bar_row, sources);
 }
 
@@ -255,33 +306,61 @@ void place_npn(Context& c) {
   const auto& t = tech::sg13g2();
   c.ox = tech::column_x(c.device.column);
   c.oy = tech::row_y(c.device.row);
+  c.need(L::Metal1, "Metal1", 2);
+  c.need(L::Metal2, "Metal2 (emitter plate)");
+  c.need(L::Activ, "Activ (guard ring)");
+  c.need(LayerPurpose{26, 0}, "TRANS");
   auto straps = c.placed(L::Metal1);
   // Collector strap: the topmost Metal1; base strap: the bottommost; the emitter is the Metal2 plate.
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box collector = *std::max_element(straps.begin(), straps.end(), by_bottom);
   const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
+  if (!(base.y1 < collector.y0)) c.fail_footprint("has no separate collector and base Metal1 straps (one above the other)");
   const std::string collector_net = c.net_of("C");
   if (c.is_rail(collector_net)) {
     // Emitter follower: collector on the supply. The collector strap lies inside the guard ring's Metal1
-    // band, so it leaves on Metal2 (Via1 on the strap) to the first grid row clear of the band, comes back
-    // to Metal1 there (Via1) and runs straight up to the rail (under the VB track, which is Metal2).
+    // band, so it leaves on Metal2 (a row of Via1 cuts along the strap under a Metal2 plate) to the first grid
+    // row clear of the band, comes back to Metal1 there (the same row of cuts) and a Metal1 plate as wide as
+    // the cut row runs straight up to the rail (under the VB track, which is Metal2). Capacity of the tie:
+    // the smallest of the cut rows, the Metal2 plate and the Metal1 plate; checked against the net's budget
+    // like every rail tie.
     if (!c.rail_is_top(collector_net)) c.fail("a collector can only be tied to the supply rail (VDD), not to " + collector_net);
+    const auto& limits = tech::current_limits();
     auto activs = c.placed(L::Activ);
     const Box ring = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
       return a.width() * a.height() < b.width() * b.height();
     });
-    const Coord x = tech::column_x(c.device.column), y = centre(collector.y0, collector.y1);
+    const Coord y = centre(collector.y0, collector.y1);
     const Coord half_cut = t.via[0].size / 2, pad = half_cut + t.via[0].endcap;
-    const Coord m1_half = t.metal[0].wire_width / 2, m2_half = tech::metal(RoutingLayer::Metal2).wire_width / 2;
-    int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
+    const Coord cut_pitch = t.via[0].size + t.via[0].min_space;
+    const Coord span = collector.width() - 2 * pad;
+    if (span < 0) c.fail("the collector strap holds no Via1 cut");
+    const int cuts = static_cast<int>(span / cut_pitch) + 1;
+    const Coord first = snap(collector.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
+    const Coord xa = first - pad, xb = first + (cuts - 1) * cut_pitch + pad;  // plates: the cut row plus endcaps
+    const int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
     const Coord yv = tech::row_y(row);
     if (yv + pad >= tech::rail_box(true, c.placement.width).y0)
       c.fail("no room between the guard ring and the supply rail for the collector tie");
-    c.add(collector_net, L::Via1, box_around(x, y, half_cut, half_cut));
-    c.add(collector_net, L::Metal2, vertical_span(x - m2_half, x + m2_half, y - pad, yv + pad));
-    c.add(collector_net, L::Via1, box_around(x, yv, half_cut, half_cut));
-    c.add(collector_net, L::Metal1, box_around(x, yv, m1_half, pad));
-    c.tie_to_rail(c.device.name, "C", collector_net, x - m1_half, x + m1_half, yv - pad, yv + pad);
+    for (int i = 0; i < cuts; ++i) {
+      c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, y, half_cut, half_cut));
+      c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, yv, half_cut, half_cut));
+    }
+    c.add(collector_net, L::Metal2, Box{xa, y - pad, xb, yv + pad});
+    c.add(collector_net, L::Metal1, Box{xa, yv - pad, xb, yv + pad});
+    c.tie_to_rail(c.device.name, "C", collector_net, xa, xb, yv - pad, yv + pad);
+    for (auto& tie : c.placement.rail_ties)
+      if (tie.device == c.device.name && tie.terminal == "C") {
+        const double cut_ma = cuts * limits.via1.ma_per_cut, m2_ma = tech::wire_current_ma(limits.metal2, xb - xa);
+        if (cut_ma < tie.capacity_ma) {
+          tie.capacity_ma = cut_ma;
+          tie.capacity_of = std::to_string(cuts) + " Via1 cuts per row (strap and tie)";
+        }
+        if (m2_ma < tie.capacity_ma) {
+          tie.capacity_ma = m2_ma;
+          tie.capacity_of = "a Metal2 plate " + std::to_string(xb - xa) + " nm wide";
+        }
+      }
   } else {
     c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector);
   }
@@ -291,13 +370,39 @@ void place_npn(Context& c) {
   const Box plate = translated(c.fp.bbox(L::Metal2), c.ox, c.oy);
   const Coord inset = t.via[1].size / 2 + t.via[1].endcap;
   TerminalAccess e{c.device.name, "E", c.net_of("E"), {}, L::Via2, "Via2", 0, 0};
-  for (int col = 0; col < tech::grid_columns(c.cell.width_sites); ++col)
-    for (int row = 0; row <= tech::cml_template().height_tracks; ++row) {
+  // Only the columns and rows under the plate (not the whole grid: linear in the number of devices).
+  const int col_lo = std::max(0, column_nearest(plate.x0) - 1), col_hi = std::min(tech::grid_columns(c.cell.width_sites) - 1, column_nearest(plate.x1) + 1);
+  const int row_lo = std::max(0, row_at_or_below(plate.y0)), row_hi = std::min(tech::cml_template().height_tracks, row_at_or_above(plate.y1));
+  for (int col = col_lo; col <= col_hi; ++col)
+    for (int row = row_lo; row <= row_hi; ++row) {
       const Coord x = tech::column_x(col), y = tech::row_y(row);
       if (x >= plate.x0 + inset && x <= plate.x1 - inset && y >= plate.y0 + inset && y <= plate.y1 - inset)
         e.nodes.push_back(GridNode{RoutingLayer::Metal3, col, row});
     }
   if (e.nodes.empty()) c.fail("no grid node lies on the emitter plate");
+  // A budget above one cut: Via2 on every access node of one checkerboard colour (the colour with more nodes)
+  // under a Metal3 pad over them, where the wide route lands.
+  const auto& via2 = t.via[1];
+  if (c.budget_of(e.net) > tech::current_limits().via2.ma_per_cut) {
+    int even = 0;
+    for (const auto& n : e.nodes) even += (n.column + n.row) % 2 == 0;
+    const int colour = even * 2 >= static_cast<int>(e.nodes.size()) ? 0 : 1;
+    Box cover{0, 0, 0, 0};
+    int cuts = 0;
+    const Coord h = via2.size / 2, pad = h + via2.endcap;
+    for (const auto& n : e.nodes) {
+      const Coord x = tech::column_x(n.column), y = tech::row_y(n.row);
+      const Box b = box_around(x, y, pad, pad);
+      cover = cuts == 0 && cover.x1 == 0 ? b : Box{std::min(cover.x0, b.x0), std::min(cover.y0, b.y0), std::max(cover.x1, b.x1), std::max(cover.y1, b.y1)};
+      if ((n.column + n.row) % 2 != colour) continue;
+      c.add(e.net, via2.drawing, box_around(x, y, h, h));
+      if (cuts++ == 0) e.mark_x = x, e.mark_y = y;
+    }
+    c.add(e.net, L::Metal3, cover);
+    e.cut_at_used_node.reset();
+    e.capacity_ma = cuts * tech::current_limits().via2.ma_per_cut;
+    e.capacity_of = std::to_string(cuts) + " Via2 cuts on the emitter plate under a Metal3 pad";
+  }
   c.placement.accesses.push_back(e);
 
   // Guard ring: the PCell's p+ ring (Activ outside the TRANS box) gets a contact row and a Metal1 band.
@@ -312,6 +417,8 @@ void place_npn(Context& c) {
   const Coord yb = centre(outer.y0, inner.y0), yt = centre(outer.y1, inner.y1);
   const Coord band_half = std::min({inner.x0 - outer.x0, outer.x1 - inner.x1, inner.y0 - outer.y0, outer.y1 - inner.y1}) / 2 -
                           t.activ_encloses_cont + t.cont_size / 2 - t.grid * 0;
+  if (!(outer.x0 < inner.x0 && inner.x1 < outer.x1 && outer.y0 < inner.y0 && inner.y1 < outer.y1) || band_half <= 0)
+    c.fail_footprint("has no guard ring around the device: the largest Activ box does not enclose TRANS (26/0) with room for a contact row");
   const Coord m1_half = std::min<Coord>(band_half, t.guard_ring_metal1_width / 2);
   c.add(ring_net, L::Metal1, Box{xl - m1_half, yb - m1_half, xr + m1_half, yb + m1_half});
   c.add(ring_net, L::Metal1, Box{xl - m1_half, yt - m1_half, xr + m1_half, yt + m1_half});
@@ -330,7 +437,7 @@ void place_npn(Context& c) {
   contact_row(xl, xr, true, yt);
   contact_row(yb + pitch, yt - pitch, false, xl);
   contact_row(yb + pitch, yt - pitch, false, xr);
-  c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer});
+  c.placement.rings.push_back(GuardRing{c.device.name, ring_net, xl, xr, yb, yt, m1_half, outer, c.fp.on(L::pSD).empty() ? outer : translated(c.fp.bbox(L::pSD), c.ox, c.oy)});
 }
 
 // Guard rings side by side in one row (same bottom, same net) form one group: a Metal1 bridge joins
@@ -356,27 +463,50 @@ void tie_guard_rings(Placement& placement, Context& any) {
            rings[j + 1].net == rings[j].net && free_for(rings[j], rings[j + 1])) {
       for (const Box& br : bridges(rings[j], rings[j + 1]))
         placement.shapes.push_back(NetShape{rings[j].net, Shape{tech::layer::Metal1, br}});
+      // A narrow gap is filled with the rings' p+ Activ and pSD, so the two rings share one bar: a gap of a few
+      // tens of nm between their Activ or pSD would break Act.b / pSD.b.
+      const GuardRing &a = rings[j], &b = rings[j + 1];
+      if (b.outer.x0 > a.outer.x1 && b.outer.x0 - a.outer.x1 <= tech::sg13g2().guard_ring_fill_gap) {
+        placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::Activ, Box{a.outer.x1, a.outer.y0, b.outer.x0, a.outer.y1}}});
+        placement.shapes.push_back(NetShape{a.net, Shape{tech::layer::pSD, Box{a.outer.x1, std::min(a.psd.y0, b.psd.y0), b.outer.x0, std::max(a.psd.y1, b.psd.y1)}}});
+      }
       ++j;
     }
-    any.tie_to_rail(rings[i].device, "SUB", rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
+    // The tie is as wide as the ring net's current budget needs on Metal1 (at least the band).
+    const Coord half_tie = std::max(rings[i].half_width, tech::metal1_width_for(any.budget_of(rings[i].net)) / 2);
+    any.tie_to_rail(rings[i].device, "SUB", rings[i].net, rings[i].left - half_tie, rings[i].left + half_tie, rings[i].bottom, rings[i].bottom);
     i = j + 1;
   }
 }
 
 void place_resistor(Context& c) {
-  const Box body = c.fp.bbox(LayerPurpose{128, 0}).width() > 0 ? c.fp.bbox(LayerPurpose{128, 0}) : c.fp.bbox(L::GatPoly);
+  const Box body = !c.fp.on(LayerPurpose{128, 0}).empty() ? c.fp.bbox(LayerPurpose{128, 0}) : c.need_bbox(L::GatPoly, "GatPoly (body)");
+  c.need(L::Metal1, "Metal1 (contact heads)", 2);
   c.ox = tech::column_x(c.device.column) - centre(body.x0, body.x1);
   c.oy = tech::row_y(c.device.row) - body.y0;
   auto pads = c.placed(L::Metal1);
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box lower = *std::min_element(pads.begin(), pads.end(), by_bottom);
   const Box upper = *std::max_element(pads.begin(), pads.end(), by_bottom);
+  if (!(lower.y1 < upper.y0)) c.fail_footprint("has no two separate Metal1 contact heads (one below the other)");
   for (const auto& [terminal, pad, upwards] : {std::tuple{"A", lower, false}, std::tuple{"B", upper, true}}) {
     const std::string net = c.net_of(terminal);
     if (c.is_rail(net)) {
       if (c.rail_is_top(net) != upwards) c.fail(std::string("terminal ") + terminal + " faces away from its rail " + net);
       c.tie_to_rail(c.device.name, terminal, net, pad.x0, pad.x1, pad.y0, pad.y1);
     } else {
+      // A head too narrow on Metal1 for the net's budget is widened outwards (away from the body), as far as
+      // the rail's wide-metal space allows: the head's metal then carries the budget along its length.
+      const double need = c.budget_of(net);
+      const auto& m1 = tech::metal(RoutingLayer::Metal1);
+      if (tech::wire_current_ma(tech::current_limits().metal1, pad.height()) < need) {
+        const Coord grow = tech::metal1_width_for(need) - pad.height();
+        const auto& templ = tech::cml_template();
+        if (upwards)
+          c.add(net, L::Metal1, Box{pad.x0, pad.y0, pad.x1, std::min(pad.y1 + grow, templ.height - templ.rail_inside - m1.wide_space)});
+        else
+          c.add(net, L::Metal1, Box{pad.x0, std::max(pad.y0 - grow, templ.rail_inside + m1.wide_space), pad.x1, pad.y1});
+      }
       c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad);
     }
   }
@@ -434,10 +564,36 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
   const Footprint no_footprint;
   placement.width = cell.width_sites * templ.site_width;
   placement.height = templ.height;
+  StubIndex stubs;
+  std::map<std::pair<std::string, std::string>, std::size_t> tie_index;
+  for (const auto& s : cell.stubs) stubs.emplace(std::make_pair(s.device, s.terminal), s.net);
+  // Everything a device draws stays inside the cell: a PCell reaching past the edge would overlap the
+  // neighbouring cell, and the LEF SIZE would lie.
+  auto check_inside = [&](const SymbolicDevice& device, const Footprint& fp, Coord ox, Coord oy) {
+    if (fp.shapes.empty()) return;
+    Box b = translated(fp.shapes.front().box, ox, oy);
+    for (const auto& s : fp.shapes) {
+      const Box t = translated(s.box, ox, oy);
+      b = Box{std::min(b.x0, t.x0), std::min(b.y0, t.y0), std::max(b.x1, t.x1), std::max(b.y1, t.y1)};
+    }
+    const Box cell_box{0, 0, placement.width, placement.height};
+    if (b.x0 < cell_box.x0 || b.y0 < cell_box.y0 || b.x1 > cell_box.x1 || b.y1 > cell_box.y1) {
+      auto um = [](Coord nm) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.3f", static_cast<double>(nm) / 1000.0);
+        return std::string(text);
+      };
+      const Coord beyond = std::max({cell_box.x0 - b.x0, cell_box.y0 - b.y0, b.x1 - cell_box.x1, b.y1 - cell_box.y1});
+      throw InputError(cell.file, device.line, device.name + ": the " + device.kind + " lies outside the cell: it spans (" + um(b.x0) + ", " +
+                                                   um(b.y0) + ") .. (" + um(b.x1) + ", " + um(b.y1) + ") um, " + um(beyond) +
+                                                   " um past the cell edge (cell 0..." + um(cell_box.x1) + " x 0..." + um(cell_box.y1) + " um)");
+    }
+  };
   for (const auto& device : cell.devices) {
     if (drawn_by_rulegrid(device)) {
-      Context c{cell, placement, device, 0, 0, no_footprint};
+      Context c{cell, placement, device, 0, 0, no_footprint, &stubs, &tie_index};
       Footprint outline = place_ptap(c);
+      check_inside(device, outline, c.ox, c.oy);
       const Footprint* kept = &(placement.drawn_footprints[device.name] = outline);
       placement.devices.push_back(PlacedDevice{&device, kept, c.ox, c.oy, true});
       continue;
@@ -445,16 +601,17 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
     auto found = footprints.find(footprint_key(device));
     if (found == footprints.end()) throw InputError(cell.file, device.line, device.name + ": no probed footprint for " + footprint_key(device));
     if (device.mirror_x) throw InputError(cell.file, device.line, device.name + ": MX placement is not supported by device access yet");
-    Context c{cell, placement, device, 0, 0, found->second};
+    Context c{cell, placement, device, 0, 0, found->second, &stubs, &tie_index};
     if (device.kind == "nmos") place_nmos(c);
     else if (device.kind == "npn13G2") place_npn(c);
     else place_resistor(c);
+    check_inside(device, found->second, c.ox, c.oy);
     placement.devices.push_back(PlacedDevice{&device, &found->second, c.ox, c.oy});
     for (const auto& s : found->second.shapes)
       placement.shapes.push_back(NetShape{"", Shape{s.layer, translated(s.box, c.ox, c.oy)}});
   }
   if (!placement.rings.empty()) {
-    Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint};
+    Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint, &stubs, &tie_index};
     tie_guard_rings(placement, c);
   }
   // Devices may not overlap: the outline of what a PCell draws on Activ, GatPoly, Metal1 and Metal2
@@ -469,13 +626,32 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
     }
     return translated(b, d.origin_x, d.origin_y);
   };
-  for (std::size_t i = 0; i < placement.devices.size(); ++i)
-    for (std::size_t j = i + 1; j < placement.devices.size(); ++j) {
-      const auto& a = placement.devices[i];
-      const auto& b = placement.devices[j];
-      if (outline(a).overlaps(outline(b)))
-        throw InputError(cell.file, b.device->line, "device '" + b.device->name + "' overlaps device '" + a.device->name + "' (line " + std::to_string(a.device->line) + ")");
+  // Devices in file order go into buckets of a coarse grid (8 x 8 tracks); each is compared only with
+  // the earlier devices in the buckets it covers. Until the first overlap the devices in one bucket do
+  // not overlap, so a bucket holds few of them: linear in the number of devices. The first device (in
+  // file order) that overlaps an earlier one is reported, with the earliest device it overlaps.
+  const Coord bucket = 8 * tech::sg13g2().track_pitch;
+  auto bucket_of = [&](Coord v) { return static_cast<long long>(std::floor(static_cast<double>(v) / static_cast<double>(bucket))); };
+  std::map<std::pair<long long, long long>, std::vector<std::pair<Box, const PlacedDevice*>>> buckets;
+  std::vector<const PlacedDevice*> in_file_order;
+  for (const auto& d : placement.devices) in_file_order.push_back(&d);
+  std::stable_sort(in_file_order.begin(), in_file_order.end(), [](const PlacedDevice* a, const PlacedDevice* b) { return a->device->line < b->device->line; });
+  const PlacedDevice *first = nullptr, *second = nullptr;
+  for (const PlacedDevice* d : in_file_order) {
+    const Box box = outline(*d);
+    for (long long bx = bucket_of(box.x0); bx <= bucket_of(box.x1); ++bx)
+      for (long long by = bucket_of(box.y0); by <= bucket_of(box.y1); ++by)
+        for (const auto& [other_box, other] : buckets[{bx, by}])
+          if (other_box.overlaps(box) && (!first || other->device->line < first->device->line)) first = other;
+    if (first) {
+      second = d;
+      break;
     }
+    for (long long bx = bucket_of(box.x0); bx <= bucket_of(box.x1); ++bx)
+      for (long long by = bucket_of(box.y0); by <= bucket_of(box.y1); ++by) buckets[{bx, by}].push_back({box, d});
+  }
+  if (second)
+    throw InputError(cell.file, second->device->line, "device '" + second->device->name + "' overlaps device '" + first->device->name + "' (line " + std::to_string(first->device->line) + ")");
   // Rails on Metal1 centred on the cell edges, and the bias track on its own Metal2 row.
   for (const auto& pin : cell.pins) {
     if (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) {

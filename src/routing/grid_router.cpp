@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <set>
 #include <limits>
+#include <map>
 
 #include <boost/graph/adjacency_list.hpp>
 #include <boost/graph/dijkstra_shortest_paths.hpp>
@@ -23,6 +24,7 @@ using Edge = boost::graph_traits<Graph>::edge_descriptor;
 // a via costs about two pitches.
 constexpr double kLayerCost[tech::kRoutingLayerCount] = {2.0, 1.0, 1.0};
 constexpr double kViaCost = 2.0;
+constexpr double kNarrowCost = 20.0;
 constexpr int kFree = -1;
 constexpr int kBlockedForAll = -3;
 
@@ -60,6 +62,13 @@ struct EdgeFilter {
 
 }  // namespace
 
+Box wide_square_box(const GridNode& node, int half_tracks) {
+  const auto& t = tech::sg13g2();
+  const Coord reach = half_tracks * t.track_pitch + t.via[0].size / 2 + t.via[0].endcap;
+  const Coord x = tech::column_x(node.column), y = tech::row_y(node.row);
+  return Box{x - reach, y - reach, x + reach, y + reach};
+}
+
 Box node_reach(const GridNode& node) {
   const auto& m = tech::metal(node.layer);
   const Coord x = tech::column_x(node.column), y = tech::row_y(node.row);
@@ -80,7 +89,8 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
           throw RoutingError("net " + problem.nets[n].name + ": terminal node outside the grid", {problem.nets[n].name});
         int& o = owner[grid.index(node)];
         if (o != kFree && o != n)
-          throw RoutingError("nets " + problem.nets[o].name + " and " + problem.nets[n].name + " claim the same grid node",
+          throw RoutingError("nets " + problem.nets[o].name + " and " + problem.nets[n].name + " claim the same grid node (" +
+                                 tech::metal(node.layer).name + " column " + std::to_string(node.column) + ", row " + std::to_string(node.row) + ")",
                              {problem.nets[o].name, problem.nets[n].name});
         o = n;
       }
@@ -89,20 +99,41 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
   // on horizontal layers and the boundary rows (abutting cells must never meet there).
   std::vector<char> blocked(node_count, 0);
   std::vector<int> reserved(node_count, kFree);
+  // Geometry of one routed net only reserves the node for that net (its wire merges with it). Each
+  // blocker visits only the nodes near it (not every node every blocker: linear in the blockers).
+  std::map<std::string, int> net_index;
+  for (int n = 0; n < static_cast<int>(problem.nets.size()); ++n) net_index.emplace(problem.nets[n].name, n);
+  const Coord pitch = tech::sg13g2().track_pitch;
+  for (const auto& b : problem.blockers) {
+    auto net = net_index.find(b.net);
+    const int near = net == net_index.end() ? kBlockedForAll : net->second;
+    for (int l = 0; l < tech::kRoutingLayerCount; ++l) {
+      const auto layer = static_cast<RoutingLayer>(l);
+      const auto& m = tech::metal(layer);
+      if (!(b.shape.layer == m.drawing)) continue;
+      const Coord reach = pitch + m.wide_space;  // more than any node's keep-out half extent
+      const int c0 = std::max<Coord>(0, (b.shape.box.x0 - reach - tech::column_x(0)) / pitch - 1);
+      const int c1 = std::min<Coord>(grid.columns - 1, (b.shape.box.x1 + reach - tech::column_x(0)) / pitch + 1);
+      const int r0 = std::max<Coord>(0, (b.shape.box.y0 - reach) / pitch - 1);
+      const int r1 = std::min<Coord>(grid.rows - 1, (b.shape.box.y1 + reach) / pitch + 1);
+      for (int r = r0; r <= r1; ++r)
+        for (int c = c0; c <= c1; ++c) {
+          const GridNode n{layer, c, r};
+          if (!b.shape.box.overlaps(node_reach(n).inflated(m.wide_space))) continue;
+          int& here = reserved[grid.index(n)];
+          if (here == kFree) here = near;
+          else if (here != near) here = kBlockedForAll;
+        }
+    }
+  }
   for (int i = 0; i < node_count; ++i) {
     const GridNode n = grid.node(i);
     const auto& m = tech::metal(n.layer);
     if (n.row == 0 || n.row == grid.rows - 1) blocked[i] = 1;
     if (m.horizontal && (n.column == 0 || n.column == grid.columns - 1)) blocked[i] = 1;
-    if (owner[i] != kFree) continue;
-    // Geometry of one routed net only reserves the node for that net (its wire merges with it).
-    const Box keep_out = node_reach(n).inflated(m.wide_space);
-    for (const auto& b : problem.blockers) {
-      if (!(b.shape.layer == m.drawing) || !b.shape.box.overlaps(keep_out)) continue;
-      auto net = std::find_if(problem.nets.begin(), problem.nets.end(), [&](const RouteNet& r) { return r.name == b.net; });
-      const int near = net == problem.nets.end() ? kBlockedForAll : static_cast<int>(net - problem.nets.begin());
-      if (reserved[i] == kFree) reserved[i] = near;
-      else if (reserved[i] != near) reserved[i] = kBlockedForAll;
+    if (owner[i] != kFree) {
+      reserved[i] = kFree;  // a terminal node belongs to its net alone
+      continue;
     }
     if (reserved[i] == kBlockedForAll) blocked[i] = 1;
   }
@@ -207,10 +238,20 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         bool fits = layer_ok && square(i, rn.half_tracks, sq);
         for (int j : sq)
           if (fits && !thin_usable(j, net)) fits = false;
-        if (fits) {
+        if (fits) {  // no other net's terminal node in the ring around the square
           ring(i, rn.half_tracks + 1, rg);
           for (int j : rg)
-            if ((owner[j] != kFree && owner[j] != net) || (reserved[j] != kFree && reserved[j] != net)) fits = false;
+            if (owner[j] != kFree && owner[j] != net) fits = false;
+        }
+        if (fits) {  // the drawn square (wide_square_box) keeps the wide-metal space from all other geometry
+          const auto& m = tech::metal(grid.node(i).layer);
+          const GridNode n = grid.node(i);
+          const Box keep = wide_square_box(n, rn.half_tracks).inflated(m.wide_space);
+          for (const auto& b : problem.blockers)
+            if (b.net != rn.name && b.shape.layer == m.drawing && b.shape.box.overlaps(keep)) {
+              fits = false;
+              break;
+            }
         }
         if (std::getenv("RULEGRID_DEBUG_NODE") && !fits && layer_ok) {
           const GridNode n = grid.node(i);
@@ -238,6 +279,7 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         for (const auto& terminal : rn.terminals)
           for (const auto& t : terminal)
             for (int l = 0; l < tech::kRoutingLayerCount; ++l)
+              if (rn.layer_allowed[l])
               for (int dc = -reach; dc <= reach; ++dc)
                 for (int dr = -reach; dr <= reach; ++dr) {
                   if (!grid.inside(t.column + dc, t.row + dr)) continue;
@@ -303,7 +345,9 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         if (!may_use[net][a] || !may_use[net][b]) continue;
         const GridNode na = grid.node(a), nb = grid.node(b);
         const double base = na.layer == nb.layer ? kLayerCost[static_cast<int>(na.layer)] : kViaCost;
-        weight[e] = base * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
+        // A wide net avoids its one-track escape nodes where a wide path exists (they are its narrowest wire).
+        const double narrow = problem.nets[net].half_tracks > 0 && !draw_wide[net][b] && owner[b] != net ? kNarrowCost : 1.0;
+        weight[e] = base * narrow * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
         enabled[e] = 1;
       }
       std::vector<char> in_tree(node_count, 0);
