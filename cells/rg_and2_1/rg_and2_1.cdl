@@ -8,8 +8,8 @@
 * drain sees the output node), and A and AN carry the same load (as in rg_xor2_1, whose circuit this is but for
 * the collector of QA3).
 * Sizes from docs/sizing.md (rulegrid size v2, row rg_and2_1, drive _1): I_tail 1.090 mA, swing 0.300 V, R_L 275.2 ohm,
-* HBT current at the fast corner 1.17 mA per emitter (ICMAX 3.5 mA); followers 0.892 mA each (Nx=1, sized for
-* the lower pair's gates); the tail is 8 fingers, each follower source 6 fingers, of rg_bias_1's reference device.
+* HBT current at the fast corner 1.28 mA per emitter (ICMAX 3.5 mA); followers 1.190 mA each (Nx=1, sized for
+* the lower pair's gates and wire); the tail is 8 fingers, each follower source 8 fingers, of rg_bias_1's reference device.
 * B/BN must swing the MOS swing (0.45 V) to steer the lower pair fully.
 * Pins: A AN B BN (CML level), Z ZN (CML level), VB, VDD, VSS.
 .SUBCKT rg_and2_1 A AN B BN Z ZN VB VDD VSS
@@ -30,6 +30,6 @@ MT T VB VSS VSS sg13_lv_nmos W=16u L=0.5u ng=8 m=1
 * input emitter followers on B/BN and their current sources
 QF1 VDD B BF VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QF2 VDD BN BFN VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
-MF1 BF VB VSS VSS sg13_lv_nmos W=12u L=0.5u ng=6 m=1
-MF2 BFN VB VSS VSS sg13_lv_nmos W=12u L=0.5u ng=6 m=1
+MF1 BF VB VSS VSS sg13_lv_nmos W=16u L=0.5u ng=8 m=1
+MF2 BFN VB VSS VSS sg13_lv_nmos W=16u L=0.5u ng=8 m=1
 .ENDS rg_and2_1

@@ -6,13 +6,13 @@ cell rg_sel2_1
 width 81
 
 pin A   input  Metal2 20 30
-pin AN  input  Metal2 22 30
+pin AN  input  Metal2 23 30
 pin B   input  Metal2 86 30
-pin BN  input  Metal2 88 30
+pin BN  input  Metal2 89 30
 pin S   input  Metal2 3 12
 pin SN  input  Metal2 62 12
 pin Z   output Metal2 58 36
-pin ZN  output Metal2 60 36
+pin ZN  output Metal2 61 36
 pin VB  bias
 pin VDD power
 pin VSS ground

@@ -3,36 +3,36 @@
 # Rows, bottom up: VSS rail; nMOS row (follower source MF1, lower pair MB1, tail MT, MB2, follower source MF2);
 # HBT row of six abutting contacted ptap rings (follower QF1, upper pairs QA1..QA4, follower QF2), tied to VSS at
 # its left end; load resistors (clear of the followers' collector ties to VDD); VB track; VDD rail.
-# The ring row (6 x 6.30 um) sets the width.
+# The nMOS row sets the width (the ring row, 6 x 6.30 um, is 3.5 um shorter).
 cell rg_xor2_1
-width 81
+width 86
 
-pin A   input  Metal2 44 30
-pin AN  input  Metal2 46 30
-pin B   input  Metal2 13 28
-pin BN  input  Metal2 78 28
-pin Z   output Metal2 52 36
-pin ZN  output Metal2 54 36
+pin A   input  Metal2 45 30
+pin AN  input  Metal2 48 30
+pin B   input  Metal2 14 28
+pin BN  input  Metal2 79 28
+pin Z   output Metal2 53 36
+pin ZN  output Metal2 56 36
 pin VB  bias
 pin VDD power
 pin VSS ground
 internal E1 E2 T BF BFN
 
 # load resistors: R_L 275.2 ohm, rppd 2/1.87
-device RL1 rppd w=2u l=1.87u at 30 35
-device RL2 rppd w=2u l=1.87u at 62 35
+device RL1 rppd w=2u l=1.87u at 31 35
+device RL2 rppd w=2u l=1.87u at 63 35
 net RL1.A Z
 net RL1.B VDD
 net RL2.A ZN
 net RL2.B VDD
 
 # followers at the ends (collectors tied up to VDD), upper pairs between them
-device QF1 npn13G2 Nx=1 le=0.9u we=0.07u at 8 23
-device QA1 npn13G2 Nx=1 le=0.9u we=0.07u at 23 23
-device QA2 npn13G2 Nx=1 le=0.9u we=0.07u at 38 23
-device QA3 npn13G2 Nx=1 le=0.9u we=0.07u at 53 23
-device QA4 npn13G2 Nx=1 le=0.9u we=0.07u at 68 23
-device QF2 npn13G2 Nx=1 le=0.9u we=0.07u at 83 23
+device QF1 npn13G2 Nx=1 le=0.9u we=0.07u at 9 23
+device QA1 npn13G2 Nx=1 le=0.9u we=0.07u at 24 23
+device QA2 npn13G2 Nx=1 le=0.9u we=0.07u at 39 23
+device QA3 npn13G2 Nx=1 le=0.9u we=0.07u at 54 23
+device QA4 npn13G2 Nx=1 le=0.9u we=0.07u at 69 23
+device QF2 npn13G2 Nx=1 le=0.9u we=0.07u at 84 23
 net QF1.C VDD
 net QF1.B B
 net QF1.E BF
@@ -58,12 +58,12 @@ net QF2.B BN
 net QF2.E BFN
 net QF2.SUB VSS
 
-# nMOS row: follower sources (6 x 2 um, L 0.5), lower pair (12 x 0.985 um), tail (8 x 2 um, L 0.5)
-device MF1 nmos model=sg13_lv_nmos w=12u l=0.5u ng=6 at 5 4
-device MB1 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 20 4
-device MT  nmos model=sg13_lv_nmos w=16u l=0.5u ng=8 at 39 4
-device MB2 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 58 4
-device MF2 nmos model=sg13_lv_nmos w=12u l=0.5u ng=6 at 77 4
+# nMOS row: follower sources (8 x 2 um, L 0.5), lower pair (12 x 0.985 um), tail (8 x 2 um, L 0.5)
+device MF1 nmos model=sg13_lv_nmos w=16u l=0.5u ng=8 at 6 4
+device MB1 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 25 4
+device MT  nmos model=sg13_lv_nmos w=16u l=0.5u ng=8 at 43 4
+device MB2 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 62 4
+device MF2 nmos model=sg13_lv_nmos w=16u l=0.5u ng=8 at 80 4
 net MF1.D BF
 net MF1.G VB
 net MF1.S VSS
