@@ -12,7 +12,7 @@ pin AN  input  Metal2 48 30
 pin B   input  Metal2 14 28
 pin BN  input  Metal2 79 28
 pin Z   output Metal2 53 36
-pin ZN  output Metal2 56 36
+pin ZN  output Metal2 57 36
 pin VB  bias
 pin VDD power
 pin VSS ground
