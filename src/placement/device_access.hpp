@@ -78,6 +78,15 @@ struct Placement {
   std::map<std::string, std::vector<GridNode>> fixed_terminals;
   std::vector<GuardRing> rings;
   std::vector<RailTie> rail_ties;
+  // Metal1 that widens a resistor head for its current, drawn once every device is placed: its far edge is
+  // clipped to the wide-metal space from the Metal1 of other nets and devices (grows_up: the far edge is y1).
+  struct HeadWidening {
+    std::string net;
+    Box box;
+    bool grows_up = false;
+    Coord head_edge = 0;  // the head's own outer edge: only Metal1 beyond it can be in the way
+  };
+  std::vector<HeadWidening> head_widenings;
   std::map<std::string, double> budget;  // current budget per net (mA): terminals of a net above one cut get pads
   std::map<std::string, Footprint> drawn_footprints;  // outlines of the devices rulegrid draws itself  // net -> pre-drawn grid nodes (bias track)
 };
@@ -85,9 +94,6 @@ struct Placement {
 // Throws InputError (sym file:line) when a device cannot be placed or its access does not fit the grid.
 // `budget` (net -> mA): a terminal reached through Via1 on a strap or pad gets a row of Via1 cuts and a Metal2
 // pad that a wide route lands on (tech::wide_route_for) when its net needs more than one cut.
-// Key of one device terminal's own current in a budget map ("<device>/<net>"; '/' is no legal net name).
-inline std::string terminal_budget_key(const std::string& device, const std::string& net) { return device + "/" + net; }
-
 Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
                      const std::map<std::string, double>& budget = {});
 
