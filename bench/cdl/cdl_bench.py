@@ -32,7 +32,8 @@ each output's resistance from the two swings (sw = I (Ro || R)); it must be with
 Damage (--damage): `swap-clock` exchanges the clock pins of the cell under test (a check must fail);
 `halve-load` halves the resistance of the first load resistor on an output (the swing check must fail);
 `swap-outputs` exchanges the two nets of the first output pair inside the cell (the bit comparison must fail);
-`cut-termination` removes the first resistor between VDD and an output (the output-resistance check must fail).
+`cut-termination` removes every resistor between VDD and the first output, its whole back-termination (the
+output-resistance check must fail).
   cdl_bench.py --cell rg_dff_1 --out build/cdlbench/rg_dff_1 [--corners typ slow fast] [--jobs 2]
 """
 import argparse
@@ -242,9 +243,9 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
     damaged_load = None
     for name, model, nodes, params in devs:
         params = dict(params)
-        if damage == "cut-termination" and damaged_load is None and model in ("rppd", "rsil", "rhigh") \
-                and "VDD" in nodes and any(n in outputs or n in pairs.values() for n in nodes):
-            damaged_load = name
+        if damage == "cut-termination" and model in ("rppd", "rsil", "rhigh") and "VDD" in nodes \
+                and outputs[0] in nodes:  # every resistor from VDD to the first output (all parallel halves)
+            damaged_load = name if damaged_load is None else damaged_load + "+" + name
             continue
         if damage == "halve-load" and damaged_load is None and model in ("rppd", "rsil") \
                 and any(n in outputs for n in nodes):

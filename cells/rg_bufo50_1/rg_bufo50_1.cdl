@@ -6,12 +6,17 @@
 * reference), swing 0.30 V into the external 50 ohm, on-chip R_L 50 ohm (rppd 20/3.62); Nx=4: 3.23 mA per emitter
 * at the fast corner (ICMAX 3.5).
 .SUBCKT rg_bufo50_1 A AN Z ZN VB VDD VSS
-* on-chip back-termination (VDD to the outputs)
-RL1 VDD Z VSS rppd w=20u l=3.62u m=1
-RL2 VDD ZN VSS rppd w=20u l=3.62u m=1
+* on-chip back-termination (VDD to the outputs), each 50 ohm as two 100 ohm halves in parallel
+RL1A VDD Z VSS rppd w=10u l=3.62u m=1
+RL1B VDD Z VSS rppd w=10u l=3.62u m=1
+RL2A VDD ZN VSS rppd w=10u l=3.62u m=1
+RL2B VDD ZN VSS rppd w=10u l=3.62u m=1
 * HBT pair: A high pulls ZN low
-QA ZN A E VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
-QB Z AN E VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
-* tail current source
-MT E VB VSS VSS sg13_lv_nmos W=160u L=0.5u ng=80 m=1
+QA1 ZN A E VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
+QA2 ZN A E VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
+QB1 Z AN E VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
+QB2 Z AN E VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
+* tail current source, two halves
+MT1 E VB VSS VSS sg13_lv_nmos W=80u L=0.5u ng=40 m=1
+MT2 E VB VSS VSS sg13_lv_nmos W=80u L=0.5u ng=40 m=1
 .ENDS rg_bufo50_1
