@@ -15,6 +15,8 @@ CELL        ?= rg_latcht_1
 CHECK_CELLS ?= $(LAYOUT_CELLS)
 # Damaged copies are made for the cells whose damage kinds are defined (their access points).
 DAMAGE_CELLS ?= rg_latcht_1
+# Per-cell damage specs (DAMAGE_CELLS += c, DAMAGE_ARGS_c_<kind>) beside each cell: cells/<c>/damage.mk
+-include $(sort $(wildcard cells/*/damage.mk))
 KIT_PYTHON  ?= /opt/eda/bin/python
 DRC_MP      ?= 2
 ARRAY_COLS  ?= 3

@@ -1,0 +1,6 @@
+# Damaged copies of rg_bufdat_1 (scripts/checks/damage.py kinds, mk/checks.mk); each must be caught.
+DAMAGE_CELLS += rg_bufdat_1
+DAMAGE_ARGS_rg_bufdat_1_contact   := --cut QA.B                    # the one base via of QA
+DAMAGE_ARGS_rg_bufdat_1_inputs    := --swap A:AN --cut QB.E        # inputs swapped, an inner node (E at QB) cut
+DAMAGE_ARGS_rg_bufdat_1_clockdata := --swap A:Z --swap AN:ZN       # input and output pins swapped
+DAMAGE_ARGS_rg_bufdat_1_xcouple   := --cut QF1.B                   # the follower of Z cut from its base
