@@ -4,7 +4,8 @@
 // The latch on A is transparent while CK is low (CKN high) and holds while CK is high.
 // Z = the latched A while CK is high, Z = B while CK is low.
 // A differential input that is not complementary (X/Z or A === AN) gives X where it is used;
-// a non-complementary clock gives X on the outputs.
+// a non-complementary clock gives X on the outputs but leaves the latch holding (in zero-delay simulation the
+// rails of a differential clock change as two events: the latch must not lose its value in between).
 // INIT is the power-up value of the latch; the silicon has no reset.
 `timescale 1ns / 1ps
 module rg_mux2_1 (A, AN, B, BN, CK, CKN, Z, ZN);
@@ -20,9 +21,8 @@ module rg_mux2_1 (A, AN, B, BN, CK, CKN, Z, ZN);
       if (A === 1'b1 && AN === 1'b0) la = 1'b1;
       else if (A === 1'b0 && AN === 1'b1) la = 1'b0;
       else la = 1'bx;
-    end else if (!ck_hi)                             // clock rails not complementary
-      la = 1'bx;
-  end
+    end                                              // otherwise (CK high, or the clock rails between
+  end                                                // two states) the latch holds
   wire b = (B === 1'b1 && BN === 1'b0) ? 1'b1 : (B === 1'b0 && BN === 1'b1) ? 1'b0 : 1'bx;
   wire z = ck_hi ? la : ck_lo ? b : 1'bx;
   assign Z = z;
