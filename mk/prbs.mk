@@ -47,14 +47,14 @@ prbs-sim: prbs
 TEST_TARGETS += prbs-sim
 
 prbs-docs: tool
-	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --report docs/prbs.md
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --macro --cells $(PRBS_CELLS) --report docs/prbs.md
 
 # The committed report must equal a fresh one; two runs must give identical netlists and reports.
 # Self-test: a copy of the report with one count changed must be told apart.
 prbs-docs-check: tool
 	@set -euo pipefail; d=$(PRBS_DIR)/docs-check; mkdir -p $$d; \
-	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --report $$d/prbs.md >/dev/null; \
-	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --report $$d/prbs.again.md >/dev/null; \
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --macro --cells $(PRBS_CELLS) --report $$d/prbs.md >/dev/null; \
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --macro --cells $(PRBS_CELLS) --report $$d/prbs.again.md >/dev/null; \
 	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --out $$d/a >/dev/null; \
 	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --out $$d/b >/dev/null; \
 	cmp $$d/prbs.md $$d/prbs.again.md; diff -r $$d/a $$d/b; \
@@ -86,3 +86,54 @@ prbs-cli-check: tool
 TEST_TARGETS += prbs-cli-check
 
 prbs-check: prbs-sim prbs-docs-check prbs-cli-check
+
+# ---------------------------------------------------------------------------------------------------------------
+# The PRBS macro (issue 13, item 1): `rulegrid prbs --macro` builds, per q, the generator core, the start-up
+# (all-zero detector -> flag DFF -> one XOR), one stage of rg_mux2_1 to q/2 lanes, the rg_bufclk_1 clock tree,
+# rg_bufo50_1 lane outputs with rg_term50_1 loads, rg_bias_1 cells; as Verilog (cell models) and CDL (hand CDLs).
+#   make prbs-macro        build/prbs/q<N>/rg_prbs7_q<N>_macro.{v,cdl,summary,lvs.cdl}
+#   make prbs-macro-sim    Icarus: every netlist against prbs/ref_lfsr.v and from every power-up state; each damaged
+#                          copy must fail with its check named; the CDL must match the Verilog (and a damaged CDL not)
+# PRBS_CELLS: the folder holding <cell>/<cell>.cdl and <cell>.v of every cell the macro uses (default cells).
+PRBS_CELLS  ?= cells
+PRBS_MACRO_CELLS := rg_dff_1 rg_xor2_1 rg_and2_1 rg_mux2_1 rg_bufclk_1 rg_bufo50_1 rg_term50_1 rg_bias_1
+
+.PHONY: prbs-macro prbs-macro-sim
+prbs-macro: tool
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --macro --cells $(PRBS_CELLS) --out $(PRBS_DIR)
+	@set -euo pipefail; for q in $(PRBS_QS); do \
+	  f=$(PRBS_DIR)/q$$q/rg_prbs7_q$${q}_macro; \
+	  { for c in $(PRBS_MACRO_CELLS); do cat $(PRBS_CELLS)/$$c/$$c.cdl; echo; done; cat $$f.cdl; } > $$f.lvs.cdl.tmp; \
+	  mv $$f.lvs.cdl.tmp $$f.lvs.cdl; done
+
+# Damaged copies, each with the check it must trip:
+#   tap K (every core XOR) -> mismatch      nostart (start-up bypassed) -> startup     detect 0 -> mismatch or startup
+#   lanes 0 -> lane      clock 0 -> mismatch      inject -> mismatch      CDL with two nets swapped -> check_macro_cdl
+prbs-macro-sim: prbs-macro
+	@set -euo pipefail; dmg=$(PRBS_DIR)/macro-damaged; mkdir -p $$dmg; \
+	expect_fail() { if prbs/run_macro_proof.sh "$$1" "$$2" "$$3" $(PRBS_CELLS); then \
+	    echo "prbs-macro-sim: damaged copy $$1 PASSED the proof (not caught)"; exit 1; fi; \
+	  grep -q "^FAIL $$4" "$$3" || { echo "prbs-macro-sim: $$1 failed, but not with 'FAIL $$4':"; cat "$$3"; exit 1; }; }; \
+	for q in $(PRBS_QS); do \
+	  dir=$(PRBS_DIR)/q$$q; net=$$dir/rg_prbs7_q$${q}_macro.v; \
+	  if ! prbs/run_macro_proof.sh $$net $$dir $$dir/macro_proof.log $(PRBS_CELLS); then \
+	    cat $$dir/macro_proof.log; echo "prbs-macro-sim: q=$$q FAILED"; exit 1; fi; \
+	  grep '^PRBS-MACRO-SIM PASS' $$dir/macro_proof.log; \
+	  python3 prbs/check_macro_cdl.py $$net $$dir/rg_prbs7_q$${q}_macro.cdl $(PRBS_CELLS); \
+	  nx=$$(grep -c '^  rg_xor2_1 u_x[0-9]' $$net); \
+	  for k in $$(seq 0 $$((nx - 1))); do \
+	    prbs/damage_netlist.sh $$net $$dmg/q$${q}_tap$$k.v tap $$k; \
+	    expect_fail $$dmg/q$${q}_tap$$k.v $$dir $$dmg/q$${q}_tap$$k.log mismatch; \
+	  done; \
+	  for spec in "nostart:startup" "detect 0:\(mismatch\|startup\)" "lanes 0:lane" "clock 0:mismatch" "inject:mismatch"; do \
+	    kind=$${spec%%:*}; check=$${spec#*:}; tag=$${kind// /}; \
+	    prbs/damage_netlist.sh $$net $$dmg/q$${q}_$$tag.v $$kind; \
+	    expect_fail $$dmg/q$${q}_$$tag.v $$dir $$dmg/q$${q}_$$tag.log $$check; \
+	  done; \
+	  awk '/^Xu_d0 /{t=$$2; $$2=$$3; $$3=t} {print}' $$dir/rg_prbs7_q$${q}_macro.cdl > $$dmg/q$${q}_swap.cdl; \
+	  if python3 prbs/check_macro_cdl.py $$net $$dmg/q$${q}_swap.cdl $(PRBS_CELLS) > $$dmg/q$${q}_swap.log; then \
+	    echo "prbs-macro-sim: q=$$q a CDL with u_d0's D/DN swapped passed the CDL check"; exit 1; fi; \
+	  echo "prbs-macro-sim: q=$$q: $$nx damaged taps, bypassed start-up, detector, lanes, clock, inject, CDL swap all caught"; \
+	done; \
+	echo "prbs-macro-sim: all macro proofs passed"
+TEST_TARGETS += prbs-macro-sim

@@ -1,10 +1,14 @@
 // rulegrid prbs: parallel PRBS generators from T^q over GF(2) (issue 4).
 //   rulegrid prbs --q N [--q M ...] [--poly x^7+x^6+1] [--out DIR]   netlists into DIR/q<N>/ (default build/prbs)
 //   rulegrid prbs [--q N ...] --report FILE                            the counts report (default q = 2, 4, 8)
+//   --macro [--cells DIR]: also the macro netlists (rg_prbs7_q<N>_macro.v / .cdl / .summary, tb_macro_params.vh)
+//     and the macro section of the report; DIR (default cells) holds <cell>/<cell>.cdl of every cell the macro uses.
 #include <filesystem>
 #include <iostream>
+#include <map>
 
 #include "cli/command_registry.hpp"
+#include "prbs/macro.hpp"
 #include "prbs/parallel.hpp"
 #include "util/atomic_file.hpp"
 #include "util/errors.hpp"
@@ -19,6 +23,8 @@ int run_prbs(const std::vector<std::string>& args) {
   int poly_position = 0;
   std::string out_dir = "build/prbs";
   std::string report;
+  bool macro = false;
+  std::string cells_dir = "cells";
   for (size_t i = 0; i < args.size(); ++i) {
     const std::string& a = args[i];
     const int position = static_cast<int>(i) + 2;  // argv index: rulegrid prbs ...
@@ -35,9 +41,13 @@ int run_prbs(const std::vector<std::string>& args) {
       out_dir = value();
     } else if (a == "--report") {
       report = value();
+    } else if (a == "--macro") {
+      macro = true;
+    } else if (a == "--cells") {
+      cells_dir = value();
     } else {
       throw InputError("<command line>", position,
-                       "unknown argument '" + a + "' (usage: rulegrid prbs --q N [--poly P] [--out DIR] [--report FILE])");
+                       "unknown argument '" + a + "' (usage: rulegrid prbs --q N [--poly P] [--out DIR] [--report FILE] [--macro [--cells DIR]])");
     }
   }
   const Polynomial poly = parse_polynomial(poly_text, "<command line> --poly", poly_position);
@@ -47,8 +57,14 @@ int run_prbs(const std::vector<std::string>& args) {
   }
   std::vector<ParallelPrbs> generators;
   for (int q : qs) generators.push_back(build_parallel_prbs(poly, q));
+  std::map<std::string, CellInterface> cells;
+  std::vector<PrbsMacro> macros;
+  if (macro) {
+    for (const auto& c : macro_cells()) cells[c] = read_cell_cdl(cells_dir + "/" + c + "/" + c + ".cdl", c);
+    for (const auto& g : generators) macros.push_back(build_prbs_macro(g, cells));
+  }
   if (!report.empty()) {
-    write_file_atomically(report, emit_report(generators));
+    write_file_atomically(report, emit_report(generators, macro ? " --macro" : "") + emit_macro_report(macros));
     std::cout << "prbs: wrote " << report << "\n";
     return 0;
   }
@@ -59,6 +75,17 @@ int run_prbs(const std::vector<std::string>& args) {
     write_file_atomically(dir + "/tb_params.vh", emit_tb_params(g));
     std::cout << "prbs: q=" << g.q << " DFFs=" << g.dffs.size() << " XORs=" << g.xors.size()
               << " max_fanout=" << g.max_fanout << " -> " << dir << "/" << module_name(g) << ".v\n";
+  }
+  for (const auto& m : macros) {
+    const std::string dir = out_dir + "/q" + std::to_string(m.core.q);
+    const std::string base = dir + "/" + macro_module_name(m.core);
+    write_files_together({{base + ".v", emit_macro_verilog(m)},
+                          {base + ".cdl", emit_macro_spice(m, cells)},
+                          {base + ".summary", emit_macro_summary(m)},
+                          {dir + "/tb_macro_params.vh", emit_macro_tb_params(m)}});
+    std::cout << "prbs: macro q=" << m.core.q << " lanes=" << m.lanes << " instances=" << m.instances.size()
+              << " clock depth=" << m.clock_depth << " bias cells=" << m.domain_fingers.size() << " -> " << base
+              << ".{v,cdl}\n";
   }
   return 0;
 }

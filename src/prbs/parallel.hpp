@@ -71,6 +71,6 @@ std::string emit_verilog(const ParallelPrbs& g);
 // Testbench parameters for prbs/tb_prbs.v (`define lines).
 std::string emit_tb_params(const ParallelPrbs& g);
 // Markdown report for several q of one polynomial.
-std::string emit_report(const std::vector<ParallelPrbs>& generators);
+std::string emit_report(const std::vector<ParallelPrbs>& generators, const std::string& extra_args = "");
 
 }  // namespace rulegrid::prbs

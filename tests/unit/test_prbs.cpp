@@ -2,10 +2,13 @@
 // command-line parsers. Every check has a negative case next to it, so each one can fail.
 #include <cstdint>
 #include <iostream>
+#include <map>
 #include <string>
 
 #include "unit_check.hpp"
 #include "prbs/gf2.hpp"
+#include "prbs/macro.hpp"
+#include "tech/macro_rules.hpp"
 #include "prbs/paper_table1.hpp"
 #include "prbs/parallel.hpp"
 #include "util/errors.hpp"
@@ -144,6 +147,64 @@ int main() {
   CHECK(input_error_of([] { parse_q("64"); }).empty());
   CHECK(input_error_of([] { parse_polynomial(" X^7 + x^6 + 1 "); }).empty());
   CHECK(parse_q("8") == 8);
+
+  // The macro (synthetic CDLs in tests/cases/prbs/cells: port lists and VB-gated fingers only).
+  {
+    std::map<std::string, CellInterface> cells;
+    for (const auto& c : macro_cells()) cells[c] = read_cell_cdl("tests/cases/prbs/cells/" + c + "/" + c + ".cdl", c);
+    CHECK(cells["rg_dff_1"].tail_fingers == 40);      // ng x m of the VB-gated device only (MX has gate A)
+    CHECK(cells["rg_bias_1"].tail_fingers == 0);
+    CHECK(cells["rg_mux2_1"].ports.size() == 11 && cells["rg_mux2_1"].ports[4] == "CK");
+    const auto& rules = tech::macro_rules();
+    for (int q : {2, 4, 8}) {
+      const PrbsMacro m = build_prbs_macro(build_parallel_prbs(p7, q), cells);
+      CHECK(m.lanes == q / 2);
+      CHECK(m.cell_counts.at("rg_mux2_1") == q / 2 && m.cell_counts.at("rg_bufo50_1") == q / 2);
+      CHECK(m.cell_counts.at("rg_term50_1") == q / 2 + 1);
+      const int n = static_cast<int>(m.core.dffs.size());
+      CHECK(m.cell_counts.at("rg_dff_1") == n + 1);                               // core + start-up flag
+      CHECK(m.cell_counts.at("rg_and2_1") == n - 1);                              // detector chain
+      CHECK(m.cell_counts.at("rg_xor2_1") == static_cast<int>(m.core.xors.size()) + 1);
+      // Clock tree: fanout within the rule; every clock load is driven by a buffer of the last level (same depth).
+      CHECK(m.clock_max_fanout <= rules.clock_buffer_fanout && m.clock_max_fanout >= 2);
+      CHECK(m.clock_loads == n + 1 + q / 2);
+      const std::string leaf = "ck" + std::to_string(m.clock_depth - 1) + "_";
+      int loads = 0;
+      for (const auto& i : m.instances)
+        for (const auto& [pin, net] : i.pins)
+          if (pin == "CK") {
+            ++loads;
+            CHECK(net.rfind(leaf, 0) == 0);
+          }
+      CHECK(loads == m.clock_loads);
+      // Bias: every domain within the rule, all fingers counted once.
+      int sum = 0;
+      for (int f : m.domain_fingers) {
+        CHECK(f <= rules.bias_max_tail_fingers);
+        sum += f;
+      }
+      CHECK(sum == m.total_tail_fingers);
+      CHECK(static_cast<int>(m.domain_fingers.size()) == m.cell_counts.at("rg_bias_1"));
+      if (q == 8) CHECK(m.domain_fingers.size() == 2);  // 1206 synthetic fingers > 1024
+      // The CDL names every port of every cell; the Verilog instantiates no cell without a model.
+      const std::string cdl = emit_macro_spice(m, cells);
+      CHECK(contains(cdl, "Xu_b0 VB0 VDD VSS rg_bias_1"));
+      CHECK(contains(emit_macro_verilog(m), "// rg_bias_1 u_b0"));
+    }
+    // Negative: a missing port in a cell's CDL is named with the file.
+    {
+      auto broken = cells;
+      broken["rg_mux2_1"].ports.erase(broken["rg_mux2_1"].ports.begin() + 4);  // no CK
+      CHECK(contains(input_error_of([&] { build_prbs_macro(build_parallel_prbs(p7, 4), broken); }),
+                     "rg_mux2_1.cdl:0: .SUBCKT rg_mux2_1 has no port CK"));
+    }
+    CHECK(contains(input_error_of([] { read_cell_cdl("tests/cases/prbs/none.cdl", "rg_dff_1"); }),
+                   "tests/cases/prbs/none.cdl:0: cannot read"));
+    CHECK(contains(input_error_of([] { read_cell_cdl("tests/cases/prbs/bad/rg_dff_1_badng.cdl", "rg_dff_1"); }),
+                   "rg_dff_1_badng.cdl:3: ng='two' is not a whole number"));
+    CHECK(contains(input_error_of([] { read_cell_cdl("tests/cases/prbs/bad/rg_dff_1_nosubckt.cdl", "rg_dff_1"); }),
+                   "no .SUBCKT rg_dff_1"));
+  }
 
   return unit_check::finish("test_prbs");
 }
