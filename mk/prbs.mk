@@ -137,3 +137,18 @@ prbs-macro-sim: prbs-macro
 	done; \
 	echo "prbs-macro-sim: all macro proofs passed"
 TEST_TARGETS += prbs-macro-sim
+
+# ---------------------------------------------------------------------------------------------------------------
+# Floorplan of the macro (issue 13, item 2, first part; method in src/prbs/floorplan.hpp):
+#   make macro Q=4     build/prbs/q4/rg_prbs7_q4_macro.{place,def,gds}: rows of template v2 cells (one per leaf
+#                      clock buffer), DEF with the nets, GDS top with an SREF per cell and the prBoundary.
+# Not yet: routing, the merged GDS, the macro's LEF, DRC/LVS (see docs/prbs-macro.md). Cell widths come from
+# $(PRBS_CELLS)/<cell>/<cell>.sym; a cell without one stops the build, unless it is named in PRBS_RESERVE
+# (e.g. PRBS_RESERVE='rg_bias_1=60': an empty slot of 60 sites, named "reserved" in the .place report).
+Q ?= 4
+PRBS_RESERVE ?=
+.PHONY: macro
+macro: tool
+	$(RULEGRID) prbs --q $(Q) --poly '$(PRBS_POLY)' --macro --place --cells $(PRBS_CELLS) \
+	  $(addprefix --reserve ,$(PRBS_RESERVE)) --out $(PRBS_DIR)
+	@cat $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.place

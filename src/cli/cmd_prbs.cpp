@@ -3,14 +3,18 @@
 //   rulegrid prbs [--q N ...] --report FILE                            the counts report (default q = 2, 4, 8)
 //   --macro [--cells DIR]: also the macro netlists (rg_prbs7_q<N>_macro.v / .cdl / .summary, tb_macro_params.vh)
 //     and the macro section of the report; DIR (default cells) holds <cell>/<cell>.cdl of every cell the macro uses.
+//   --place [--reserve CELL=SITES ...]: also the floorplan (rg_prbs7_q<N>_macro.place, .def, .gds: top with SREFs);
+//     widths from DIR/<cell>/<cell>.sym; --reserve gives a cell without a layout an empty slot (named in .place).
 #include <filesystem>
 #include <iostream>
 #include <map>
 
 #include "cli/command_registry.hpp"
+#include "prbs/floorplan.hpp"
 #include "prbs/macro.hpp"
 #include "prbs/parallel.hpp"
 #include "util/atomic_file.hpp"
+#include "writers/gds_writer.hpp"
 #include "util/errors.hpp"
 
 namespace {
@@ -25,6 +29,8 @@ int run_prbs(const std::vector<std::string>& args) {
   std::string report;
   bool macro = false;
   std::string cells_dir = "cells";
+  bool place = false;
+  std::map<std::string, int> reserve;
   for (size_t i = 0; i < args.size(); ++i) {
     const std::string& a = args[i];
     const int position = static_cast<int>(i) + 2;  // argv index: rulegrid prbs ...
@@ -45,6 +51,16 @@ int run_prbs(const std::vector<std::string>& args) {
       macro = true;
     } else if (a == "--cells") {
       cells_dir = value();
+    } else if (a == "--place") {
+      place = true;
+    } else if (a == "--reserve") {
+      const std::string v = value();
+      const auto eq = v.find('=');
+      const std::string n = eq == std::string::npos ? "" : v.substr(eq + 1);
+      if (eq == std::string::npos || n.empty() || n.size() > 4 ||
+          n.find_first_not_of("0123456789") != std::string::npos || std::stoi(n) < 1)
+        throw InputError("<command line>", position + 1, "--reserve '" + v + "': expected CELL=SITES (SITES 1 to 9999)");
+      reserve[v.substr(0, eq)] = std::stoi(n);
     } else {
       throw InputError("<command line>", position,
                        "unknown argument '" + a + "' (usage: rulegrid prbs --q N [--poly P] [--out DIR] [--report FILE] [--macro [--cells DIR]])");
@@ -59,6 +75,7 @@ int run_prbs(const std::vector<std::string>& args) {
   for (int q : qs) generators.push_back(build_parallel_prbs(poly, q));
   std::map<std::string, CellInterface> cells;
   std::vector<PrbsMacro> macros;
+  if (place && !macro) throw InputError("<command line>", 1, "--place needs --macro");
   if (macro) {
     for (const auto& c : macro_cells()) cells[c] = read_cell_cdl(cells_dir + "/" + c + "/" + c + ".cdl", c);
     for (const auto& g : generators) macros.push_back(build_prbs_macro(g, cells));
@@ -83,6 +100,25 @@ int run_prbs(const std::vector<std::string>& args) {
                           {base + ".cdl", emit_macro_spice(m, cells)},
                           {base + ".summary", emit_macro_summary(m)},
                           {dir + "/tb_macro_params.vh", emit_macro_tb_params(m)}});
+    if (place) {
+      std::map<std::string, int> widths;
+      std::vector<std::string> reserved;
+      for (const auto& c : macro_cells()) {
+        auto r = reserve.find(c);
+        if (r != reserve.end()) {
+          widths[c] = r->second;
+          reserved.push_back(c + " " + std::to_string(r->second) + " sites");
+        } else {
+          widths[c] = read_sym_width(cells_dir + "/" + c + "/" + c + ".sym");
+        }
+      }
+      Floorplan f = place_prbs_macro(m, widths);
+      f.reserved = reserved;
+      write_files_together({{base + ".place", emit_floorplan_report(f)}, {base + ".def", emit_floorplan_def(f, m)}});
+      write_gds(base + ".gds", floorplan_gds(f));
+      std::cout << "prbs: floorplan q=" << m.core.q << " " << f.rows << " rows x " << f.width_sites << " sites -> "
+                << base << ".{place,def,gds}\n";
+    }
     std::cout << "prbs: macro q=" << m.core.q << " lanes=" << m.lanes << " instances=" << m.instances.size()
               << " clock depth=" << m.clock_depth << " bias cells=" << m.domain_fingers.size() << " -> " << base
               << ".{v,cdl}\n";

@@ -3,10 +3,12 @@
 #include <cstdint>
 #include <iostream>
 #include <map>
+#include <set>
 #include <string>
 
 #include "unit_check.hpp"
 #include "prbs/gf2.hpp"
+#include "prbs/floorplan.hpp"
 #include "prbs/macro.hpp"
 #include "tech/macro_rules.hpp"
 #include "prbs/paper_table1.hpp"
@@ -198,6 +200,37 @@ int main() {
       CHECK(contains(input_error_of([&] { build_prbs_macro(build_parallel_prbs(p7, 4), broken); }),
                      "rg_mux2_1.cdl:0: .SUBCKT rg_mux2_1 has no port CK"));
     }
+    // Floorplan: every instance placed once, no overlap in a row, inside the outline, leaf buffers in one column.
+    for (int q : {2, 4, 8}) {
+      const PrbsMacro m = build_prbs_macro(build_parallel_prbs(p7, q), cells);
+      std::map<std::string, int> widths;
+      for (const auto& c : macro_cells())
+        widths[c] = c == "rg_bias_1" ? 60 : read_sym_width("tests/cases/prbs/cells/" + c + "/" + c + ".sym");
+      const Floorplan f = place_prbs_macro(m, widths);
+      CHECK(f.cells.size() == m.instances.size());
+      std::set<std::string> names;
+      int leaf_site = -1;
+      bool one_column = true;
+      for (const auto& c : f.cells) {
+        names.insert(c.name);
+        CHECK(c.site >= 0 && c.site + c.width_sites <= f.width_sites && c.row >= 0 && c.row < f.rows);
+        CHECK(c.flipped == (c.row % 2 == 1));
+        if (c.name.rfind("u_c" + std::to_string(m.clock_depth - 1) + "_", 0) == 0) {
+          if (leaf_site < 0) leaf_site = c.site;
+          one_column = one_column && c.site == leaf_site;
+        }
+        for (const auto& o : f.cells)
+          if (&o != &c && o.row == c.row) CHECK(o.site + o.width_sites <= c.site || c.site + c.width_sites <= o.site);
+      }
+      CHECK(names.size() == m.instances.size());
+      CHECK(one_column);
+      CHECK(f.rows == m.clock_level_sizes.back());  // one row per leaf cluster
+      CHECK(contains(emit_floorplan_def(f, m), "COMPONENTS " + std::to_string(m.instances.size()) + " ;"));
+    }
+    CHECK(contains(input_error_of([] { read_sym_width("tests/cases/prbs/bad/nowidth.sym"); }), "nowidth.sym:0: no 'width"));
+    CHECK(contains(input_error_of([] { read_sym_width("tests/cases/prbs/bad/badwidth.sym"); }),
+                   "badwidth.sym:3: width must be a whole number"));
+    CHECK(read_sym_width("tests/cases/prbs/cells/rg_dff_1/rg_dff_1.sym") == 207);
     CHECK(contains(input_error_of([] { read_cell_cdl("tests/cases/prbs/none.cdl", "rg_dff_1"); }),
                    "tests/cases/prbs/none.cdl:0: cannot read"));
     CHECK(contains(input_error_of([] { read_cell_cdl("tests/cases/prbs/bad/rg_dff_1_badng.cdl", "rg_dff_1"); }),

@@ -1,0 +1,56 @@
+#pragma once
+// Floorplan and placement of the PRBS macro in rows of template v2 cells (issue 13, item 2, first part).
+// Method (deterministic, from the netlist):
+//   1. Clusters: every leaf rg_bufclk_1 with the clock loads it drives (DFFs, MUXes). Every other cell joins the
+//      cluster of the cell it belongs to: a core/start-up XOR joins the DFF it feeds, an AND the DFF on its B input,
+//      an output buffer its MUX, a termination its output buffer. The clock root (and any upper tree level), the
+//      clock-input termination and the rg_bias_1 cells form the spine.
+//   2. One row per cluster, the spine (root beside the middle row's leaf buffer, bias cells at its ends); rows flipped in pairs (even rows R0, odd rows MX) as the
+//      template's power recipe has it (docs/template.md): neighbouring rows share a rail.
+//   3. In a row, the leaf buffer sits in the middle and its loads (each followed by the cells that joined it) go
+//      alternately to its right and left, so every leaf-to-load distance is at most half the row; every row is
+//      shifted so that the leaf buffers stack in one column, the root beside the middle one.
+// Widths come from the cells' symbolic sources (`width <sites>` in cells/<cell>/<cell>.sym).
+#include <map>
+#include <string>
+#include <vector>
+
+#include "prbs/macro.hpp"
+#include "tech/geometry.hpp"
+#include "writers/gds_writer.hpp"
+
+namespace rulegrid::prbs {
+
+// The `width <sites>` line of a .sym file; InputError(file, line, ...) when it is missing or not a number.
+int read_sym_width(const std::string& path);
+
+struct PlacedInstance {
+  std::string name, cell;
+  int row = 0;
+  int site = 0;        // left edge, in sites from the macro's left edge
+  int width_sites = 0;
+  bool flipped = false;  // MX (odd rows)
+};
+
+struct Floorplan {
+  std::string name;
+  int rows = 0, width_sites = 0;
+  Coord width = 0, height = 0;  // nm
+  std::vector<PlacedInstance> cells;
+  std::vector<int> row_sites;   // used sites per row
+  // Clock tree geometry from cell centres (nm, Manhattan): root -> each leaf buffer, leaf buffer -> each load.
+  Coord root_leaf_min = 0, root_leaf_max = 0, leaf_load_min = 0, leaf_load_max = 0;
+  Coord hpwl = 0;  // half-perimeter wire length of every signal net, from cell centres
+  std::vector<std::string> reserved;  // cells placed as empty slots (no layout yet), named in the report
+};
+
+Floorplan place_prbs_macro(const PrbsMacro& m, const std::map<std::string, int>& width_sites);
+
+std::string emit_floorplan_report(const Floorplan& f);
+// DEF 5.8 of the placed macro: DIEAREA, ROWs of rgCmlSite, COMPONENTS (PLACED), NETS (signal nets and VB domains).
+std::string emit_floorplan_def(const Floorplan& f, const PrbsMacro& m);
+// GDS: one top structure with the prBoundary outline and an SREF per cell (the cells' own structures are merged
+// from their GDS by the flow).
+Library floorplan_gds(const Floorplan& f);
+
+}  // namespace rulegrid::prbs

@@ -1,0 +1,3 @@
+# width not a number
+cell rg_dff_1
+width wide

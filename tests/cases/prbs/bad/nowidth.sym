@@ -1,0 +1,2 @@
+# no width line
+cell rg_dff_1
