@@ -47,12 +47,9 @@ module tb_macro;
   integer e_mismatch, e_rails, e_zero, e_period, e_ref, e_lane, e_start;
   reg periodic, ok;
 
+  reg cycle_member [0:(1 << N) - 1];  // states of the seed run's first period (filled after the seed run)
   function in_cycle(input [N-1:0] st);
-    integer c;
-    begin
-      in_cycle = 1'b0;
-      for (c = 0; c < PERIOD; c = c + 1) if (states[c] === st) in_cycle = 1'b1;
-    end
+    in_cycle = (^st === 1'bx) ? 1'b0 : cycle_member[st] === 1'b1;
   endfunction
 
   initial begin
@@ -117,6 +114,8 @@ module tb_macro;
     if (periodic) e_ref = e_ref + 1;
     for (i = 0; i + PERIOD < BITS; i = i + 1) if (refbits[i] !== refbits[i + PERIOD]) e_ref = e_ref + 1;
 
+    for (i = 0; i < (1 << N); i = i + 1) cycle_member[i] = 1'b0;
+    for (k = 0; k < PERIOD; k = k + 1) if (^states[k] !== 1'bx) cycle_member[states[k]] = 1'b1;
     // Start-up from every power-up state (CK low while the state is set). Locked = the core state is one of the
     // seed run's cycle and the flag is 0: that is a state of the seed run (flag 0 there), proven above for two periods.
     worst_lock = 0; worst_state = 0;
