@@ -18,11 +18,18 @@ second copy). Units are um unless stated.
 ## Pins a block router always reaches
 
 A signal pin (`pin <name> input|output Metal2 <column> <row>`) is a bar of `pin_bar_nodes` = 3 grid nodes:
-Metal2 from `row` to `row + 2` (0.21 wide, 0.84 between the end nodes, + 0.145 via endcap at each end:
-1.13 long). A block reaches a Metal2 pin with a Via2 from a Metal3 track (y pitch 0.48): the via centre may lie
-anywhere in the 0.84 between the end nodes, which is more than one Metal3 pitch, so a Metal3 track crosses the
-bar wherever the cell sits (any x on the 0.48 site grid, any row, flipped or not). A Metal3 pin is the same bar
-along x (3 columns), crossed by a Metal2 track (x pitch 0.42) everywhere.
+Metal2 from `row` to `row + 2` (0.84 between the end nodes, + 0.145 via endcap at each end: 1.13 long) and one
+block Metal2 track pitch plus a wire wide across (`tech::pin_bar_width`: 0.42 + 0.21 = 0.63).
+- Along the bar: a block reaches a Metal2 pin with a Via2 from a Metal3 track (y pitch 0.48); the via centre may lie
+  anywhere in the 0.84 between the end nodes, more than one Metal3 pitch, so a Metal3 track crosses the bar wherever
+  the cell sits (any x on the 0.48 site grid, any row, flipped or not).
+- Across: 0.63 holds a whole Metal2 track (x pitch 0.42) with a via's enclosure wherever the cell sits, so the
+  block router also has an access point on its own Metal2 track. With a one-wire-wide bar (0.21) OpenROAD's
+  detailed router (26Q2, ORFS tracks, a two-latch + term50 + dfrbp test block) put the Via2 on the nearest Metal2
+  track and jogged wrong-way on Metal2 to the pin; with the 0.63 bar it drops the Via2 straight onto the pin.
+- A Metal3 pin is the same bar along x (3 columns), 0.48 + 0.21 = 0.69 tall, crossed by a Metal2 track everywhere.
+- Pins of a net with a current budget are k tracks wide (below). Two bars closer than the wide-metal space are an
+  error naming both pins.
 
 No obstruction over that access: the router keeps the layer above the bar (Metal3 over a Metal2 pin) free of
 every net, the pin's own included, within the wide-metal space, so the LEF has no Metal3 and no Via2 over the
@@ -62,7 +69,7 @@ Cells take VDD and VSS only from their Metal1 rails; a block connects the rails 
 1. Metal1 followpins 0.44 wide on every row (ORFS `pdn.tcl`: `add_pdn_stripe -layer Metal1 -width 0.44 -followpins`).
    On a CML row the cell's own rail (1.15 per cell side) lies under it; rows are flipped in pairs, so two CML rows
    share one rail of 2.30.
-2. Vertical TopMetal1 straps, **4.40 wide at a pitch of at most 22.80** (10 TopMetal1 tracks of 2.28), over CML rows,
+2. Vertical TopMetal1 straps, **4.40 wide at a pitch of at most 13.68** (6 TopMetal1 tracks of 2.28), over CML rows,
    with a via stack Metal1 -> TopMetal1 at every strap/rail crossing (`add_pdn_connect -layers {Metal1 TopMetal1}`);
    TopMetal2 straps and the ring as ORFS's `pdn.tcl`.
 3. Why these numbers. A CML row draws j mA per um of row from its VDD rail and returns it to its VSS rail.
@@ -72,14 +79,21 @@ Cells take VDD and VSS only from their Metal1 rails; a block connects the rails 
      5 cuts, 7 mA). A shared rail brings two rows to each crossing: 2 j P <= 4.4 mA.
    - Rail: between two straps a rail carries at most j P / 2 per row; a shared rail (2 x 1.15 wide, two rows):
      j P <= 2.30 mA.
-   - Strap: a 4.40 TopMetal1 strap carries 66 mA; it collects j P per row it crosses.
-   - With P = 22.80 the recipe holds for j <= min(4.4 / (2 x 22.8), 2.3 / 22.8) = **0.096 mA/um**.
-4. The heaviest row built so far: rg_latcht_1 draws 5.3 mA at the fast corner (mos_ff, hbt_bcs, res_bcs, 27 C,
-   VDD + 10 %; `make stacks`, docs/headroom.md) over 66.24 um: j = 0.080 mA/um: crossing 2 x 0.080 x 22.8 =
-   3.65 mA <= 4.4 (9.1 Via1 cuts of 11), rail 1.82 mA <= 2.30, strap 1.8 mA per row. A cell with a larger
-   j needs P <= min(2.2 / j, 2.3 / j) (or wider straps: the crossing grows with W_s, the rail does not).
-   rg_term50_1 draws nothing from its own row: its current comes through its pins from the driver (at most the
-   driver's tail, into VDD); where a term50 sits, the driver's tail current / 43.68 um sets its j.
+   - Strap: a 4.40 TopMetal1 strap carries 66 mA; it collects j P per row it crosses (2.1 mA at j = 0.15).
+   - With P = 13.68 the recipe holds for j <= min(4.4 / (2 x 13.68), 2.3 / 13.68) = **0.161 mA/um**.
+4. The heaviest rows built so far, from the simulated budgets (`make budget`: fast corner mos_ff/hbt_bcs/res_bcs,
+   27 C, VDD + 10 %; `# pin vdd total` of build/cells/<c>/<c>.budget):
+   | cell | VDD current | width | j | crossing 2 j P | rail j P |
+   |---|---|---|---|---|---|
+   | rg_latcht_1 (drive _1, sizing v2) | 1.170 mA | 57.60 | 0.020 mA/um | 0.56 mA <= 4.4 | 0.28 mA <= 2.30 |
+   | rg_term50_1 | 6.546 mA (from the driver, through P/N) | 43.68 | 0.150 mA/um | 4.10 mA <= 4.4 | 2.05 mA <= 2.30 |
+   A cell with a larger j needs P <= min(2.2 / j, 2.3 / j) for 4.40 straps (or wider straps: the crossing grows
+   with W_s, the rail does not). The ORFS default (2.20 straps every 75.6) holds only j <= 0.013 mA/um.
+   `rulegrid template` prints `power_strap_width` and `power_strap_pitch` (technology table).
+5. A rail inside one cell carries at most j P / 2 per side under this recipe (latch 0.14 mA, term50 1.02 mA), not
+   the cell's whole current. `make em` (scripts/em) checks a lone cell's rail against the cell's whole current
+   (latch 1.169 mA on 1.15 um: 1.7 % short; term50 6.546 mA): those are its only findings on the two cells; a
+   rail check should take the rail current from the recipe (power_strap_pitch), not from a lone cell.
 
 ## Complete LEF
 
@@ -96,21 +110,87 @@ Checked on rg_latcht_1 and rg_term50_1: the GDS's Cont, Metal1, Via1, Metal2, Vi
 PIN + OBS rectangles is empty, and no pin rectangle overlaps an obstruction (a KLayout comparison; the CI check
 is `make lef-check`, issue 8 checks).
 
-## Where devices sit (bottom up)
+## Currents: routing for a budget (`rulegrid cell ... --budget <file>`)
+
+The budget file (`<net> <mA>` lines, `#` comments) is written by `bench/budget/budget.py` (mk/budget.mk: the hand
+CDL simulated at the fast corner, VDD + 10 %, every static input state; per net the largest average current of any
+of its device terminals). mk/cells.mk builds every cell of `BUDGET_CELLS` with its budget. Every wire, via and
+terminal of a net is sized for the net's budget (the budget is per net, so a base on an output net is sized like
+the collector). The arithmetic is in `src/tech/technology.cpp` (`wide_route_for`), from `CurrentLimits`:
+
+- **Wires:** the smallest odd number of tracks k whose merged wire, (k - 1) x 0.42 + 0.21 wide, carries the budget on
+  Metal2 and Metal3 (2 mA/um above 0.3) and whose via checkerboard (next item) carries it too: k = 1 up to 0.4 mA
+  (one cut), 3 up to 1.6 (4 cuts), 5 up to 3.78 (wire 1.89), 7 up to 5.46 (2.73), 9 up to 7.14 (3.57); more is
+  unroutable: an error naming the net. A net whose k-track wire on Metal1 (1 mA/um) would not carry it
+  does not use Metal1. The router (negotiated, `src/routing/grid_router.cpp`) gives such a net a square of k x k
+  grid nodes at every node of its route and keeps a ring of one free node around it (the wide-metal space M1.e /
+  Mn.e, 0.22 / 0.24, is more than one track gap); the drawn metal covers the squares plus a via endcap.
+- **Vias:** at a layer change of a wide net, a cut on every crossing of the square whose column + row is even
+  (a checkerboard: floor(k^2 / 2) cuts at least, never two on neighbouring crossings, so no array tighter than
+  V1.b1 / Vn.b1). k is also the smallest with floor(k^2 / 2) x 0.4 mA >= budget.
+- **Terminals** (`src/placement/device_access.cpp`): above one cut's 0.4 mA a strap or resistor pad gets a row of
+  Via1 cuts at 0.41 pitch along its length under a Metal2 landing pad that reaches over a k x k square (moved
+  back towards the cut where it would reach the power via band); a resistor head too narrow on Metal1 for the
+  budget is widened outwards to the Metal1 width the budget needs; an nMOS drain or source above a Metal1 bar's
+  0.36 mA gets a Via1 on every strip under such a pad; the HBT emitter plate gets Via2 on every node of one
+  checkerboard colour under a Metal3 pad; pins of a wide net are bars k tracks wide; rail ties (the ring row's
+  VSS tie as wide as the budget needs) are summed per terminal. A wide square is tested against the very box it
+  draws (`wide_square_box`) with the wide-metal space to all other geometry.
+- **Errors, all naming the net:** a budget wider than 9 tracks; a device terminal whose strap, pad or plate cannot
+  hold the cuts (checked before routing, every such terminal listed); a net the router cannot route with its squares;
+  and, after routing, any terminal, pin, wire or via of the net below its budget (near a terminal a wide net may run one
+  track wide where its square does not fit: that shows here as its narrowest wire).
+- **Report:** `build/cells/<c>/<c>.current`: per net the budget, tracks, Metal1 use, narrowest wire and what it
+  carries, fewest cuts at a via and what they carry, the weakest terminal and what it carries.
+- `make budget-route-check` (CI, ~9 s): three damaged budgets derived from the simulated one of rg_term50_1 are each
+  caught with their message (P x 2: wider than 9 tracks; VDD x 4: more than the resistor ties carry; an unknown net).
+
+### Narrowest wire and fewest cuts against the budget
+
+From `build/cells/<c>/<c>.current` (`make cell CELL=<c>`, budgets from `make budget`); "carries" is the kit's limit
+for what is drawn. Via rows count the fewest cuts at any layer change of the route.
+
+| cell | net | budget | tracks | narrowest wire | carries | fewest cuts | carry | weakest terminal | carries |
+|---|---|---|---|---|---|---|---|---|---|
+| rg_latcht_1 | Q | 1.169 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD2.C (4 Via1 on the Nx=1 collector strap) | 1.60 mA |
+| rg_latcht_1 | QN | 1.169 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD1.C | 1.60 mA |
+| rg_latcht_1 | ED | 1.162 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD1.E (5 Via2 on the plate) | 2.00 mA |
+| rg_latcht_1 | EH | 1.161 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QH1.E | 2.00 mA |
+| rg_latcht_1 | T | 1.170 mA | 3 | 1.05 um | 2.10 mA | 5 | 2.00 mA | MT.D (4 drain strips, one Via1 each) | 1.60 mA |
+| rg_term50_1 | P | 6.546 mA | 9 | 3.57 um | 7.14 mA | 41 | 16.4 mA | pin P (bar 3.65 wide) | 7.30 mA |
+| rg_term50_1 | N | 6.546 mA | 9 | 3.57 um | 7.14 mA | 40 | 16.0 mA | pin N | 7.30 mA |
+
+Nets below 0.36 mA (D, DN, CK, CKN, VB) stay one track wide. The independent check `make em` agrees on every
+signal net of both cells (its only findings are the rails, point 5 of the power recipe); `make lef-check` passes.
+
+Earlier today (the latch of sizing v1: 4.7 mA tail, Nx=1 HBTs, a 16-finger tail) the same build stopped before
+routing and named every terminal that could not carry 4.7 mA: the HBT collector straps (4 Via1 cuts, 1.6 mA),
+emitter plates (5 Via2, 2.0 mA; the PCell's own emitter Via1: 8 cuts, 3.2 mA), the clock pairs' source pads (no
+room below the nMOS row) and the tail's 0.16 um source strips (0.52 mA each). Nx=2 holds 9 collector cuts (3.6 mA),
+Nx=3 13 (5.2 mA), Nx=4 18 (7.2 mA) (probed with scripts/probe_pcells.py).
+
+## Where devices sit (rg_latcht_1, bottom up)
 
 1. VSS rail (Metal1).
-2. nMOS row (clock pair, tail source): sources leave downwards (to the VSS rail, or to a Metal1 bar on the first free row), drains upwards past the gate-contact row to a Metal1 bar; a poly bar over the finger ends takes the gate to a contact left of the first drain strip.
-3. HBT row: each `npn13G2` in the PCell's p+ ring, which rulegrid contacts (one Cont row, a 0.36 Metal1 band). Rings abut at the 6.30 pitch (15 columns); neighbouring bands are bridged on Metal1 and the row of rings is tied to VSS once, at its left end, so the space under the HBTs stays free for the nMOS row. Collector and base leave through Via1 on their straps and a Metal2 stub (up and down); the emitter plate (Metal2) is reached by Via2 from Metal3.
-4. Load resistors (`rppd`, `rsil`): lower contact through Via1 and a Metal2 stub downwards, upper contact tied straight to VDD on Metal1 (crossing under the VB track).
+2. nMOS devices (clock pairs MC1, MC2 and the tail MT), side by side at the left, Activ from row 6: sources leave
+   downwards (to the VSS rail, or to a Metal1 bar / a Metal2 landing pad for the budget), drains upwards past the
+   gate-contact row; a poly bar over the finger ends takes the gate to a contact left of the first drain strip.
+3. HBT row at the right: each `npn13G2` in the PCell's p+ ring, which rulegrid contacts (one Cont row, a 0.36 Metal1
+   band). Rings abut at the 6.30 pitch (15 columns); neighbouring bands are bridged on Metal1 and the row of rings is
+   tied to VSS once, at its left end (as wide as VSS's budget needs). Collector and base leave through Via1 on their
+   straps (a row of cuts under a Metal2 landing pad for a budgeted net); the emitter plate (Metal2) is reached by
+   Via2 from Metal3.
+4. Load resistors (`rppd`) above the HBTs: lower head through Via1 to a Metal2 pad downwards, upper head tied
+   straight to VDD on Metal1 (crossing under the VB track).
 5. VB track (Metal2), VDD rail.
 
-N+ Activ keeps 1.21 from any emitter (npnG2.d.N_Activ): the nMOS row sits below the ring row.
+N+ Activ keeps 1.21 from any emitter (npnG2.d.N_Activ).
 
 ## Area, before and after v2
 
 | cell | v1 (0.42 site) | v2 (0.48 site) |
 |---|---|---|
-| rg_latcht_1 | 65.94 x 18.90 = 1246.3 um2 | 66.24 x 18.90 = 1251.9 um2 |
-| rg_term50_1 | 43.68 x 18.90 = 825.6 um2 | 43.68 x 18.90 = 825.6 um2 |
+| rg_latcht_1 | 65.94 x 18.90 = 1246.3 um2 (sizing v1 devices) | 57.60 x 18.90 = 1088.6 um2 (sizing v2 devices, nMOS beside the HBTs, routed for its budget) |
+| rg_term50_1 | 43.68 x 18.90 = 825.6 um2 | 43.68 x 18.90 = 825.6 um2 (routed for 6.5 mA; resistors one row up for their 6.5 um Metal1 heads) |
 
-(SIZE lines of `cells/<c>/<c>.lef` before and after; the device placement did not move.)
+(SIZE lines of `cells/<c>/<c>.lef` before and after.)
