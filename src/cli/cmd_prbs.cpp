@@ -3,7 +3,7 @@
 //   rulegrid prbs [--q N ...] --report FILE                            the counts report (default q = 2, 4, 8)
 //   --macro [--cells DIR]: also the macro netlists (rg_prbs7_q<N>_macro.v / .cdl / .summary, tb_macro_params.vh)
 //     and the macro section of the report; DIR (default cells) holds <cell>/<cell>.cdl of every cell the macro uses.
-//   --place [--reserve CELL=SITES ...]: also the floorplan (rg_prbs7_q<N>_macro.place, .def, .gds: top with SREFs);
+//   --place [--rows-per-cluster N] [--reserve CELL=SITES ...]: also the floorplan (rg_prbs7_q<N>_macro.place, .def, .gds: top with SREFs);
 //     widths from DIR/<cell>/<cell>.sym; --reserve gives a cell without a layout an empty slot (named in .place).
 #include <filesystem>
 #include <iostream>
@@ -30,6 +30,7 @@ int run_prbs(const std::vector<std::string>& args) {
   bool macro = false;
   std::string cells_dir = "cells";
   bool place = false;
+  int rows_per_cluster = 2;
   std::map<std::string, int> reserve;
   for (size_t i = 0; i < args.size(); ++i) {
     const std::string& a = args[i];
@@ -53,6 +54,11 @@ int run_prbs(const std::vector<std::string>& args) {
       cells_dir = value();
     } else if (a == "--place") {
       place = true;
+    } else if (a == "--rows-per-cluster") {
+      const std::string v = value();
+      if (v.size() != 1 || v[0] < '1' || v[0] > '4')
+        throw InputError("<command line>", position + 1, "--rows-per-cluster '" + v + "': expected 1 to 4");
+      rows_per_cluster = v[0] - '0';
     } else if (a == "--reserve") {
       const std::string v = value();
       const auto eq = v.find('=');
@@ -112,7 +118,7 @@ int run_prbs(const std::vector<std::string>& args) {
           widths[c] = read_sym_width(cells_dir + "/" + c + "/" + c + ".sym");
         }
       }
-      Floorplan f = place_prbs_macro(m, widths);
+      Floorplan f = place_prbs_macro(m, widths, rows_per_cluster);
       f.reserved = reserved;
       write_files_together({{base + ".place", emit_floorplan_report(f)}, {base + ".def", emit_floorplan_def(f, m)}});
       write_gds(base + ".gds", floorplan_gds(f));

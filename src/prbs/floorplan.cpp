@@ -48,7 +48,8 @@ bool is_output_pin(const std::string& pin) { return pin == "Q" || pin == "QN" ||
 
 }  // namespace
 
-Floorplan place_prbs_macro(const PrbsMacro& m, const std::map<std::string, int>& width_sites) {
+Floorplan place_prbs_macro(const PrbsMacro& m, const std::map<std::string, int>& width_sites, int rows_per_cluster) {
+  if (rows_per_cluster < 1 || rows_per_cluster > 4) throw std::invalid_argument("place_prbs_macro: rows_per_cluster must be 1 to 4");
   const auto& tpl = tech::cml_template();
   const auto& insts = m.instances;
   const int count = static_cast<int>(insts.size());
@@ -103,30 +104,45 @@ Floorplan place_prbs_macro(const PrbsMacro& m, const std::map<std::string, int>&
     }
     if (cluster[k] < 0) spine_cells.push_back(k);
   }
-  // 2./3. Row contents: the leaf buffer in the middle, loads (with followers) alternately right and left.
-  auto arrange = [&](int centre, const std::vector<int>& groups_heads) {
-    std::vector<int> left, right;
-    for (size_t g = 0; g < groups_heads.size(); ++g) {
-      std::vector<int> group = {groups_heads[g]};
-      for (int f : followers[groups_heads[g]]) group.push_back(f);
-      if (g % 2 == 0) right.insert(right.end(), group.begin(), group.end());
-      else left.insert(left.begin(), group.rbegin(), group.rend());
-    }
-    std::vector<int> row = left;
-    row.push_back(centre);
-    row.insert(row.end(), right.begin(), right.end());
-    return row;
+  // 2./3. Row contents: the leaf buffer in the middle of the cluster's first row; the loads (each with its followers)
+  // dealt in turn to the cluster's rows, and in each row alternately right and left of the leaf buffer's column.
+  // A row is (cells, offset): `offset` sites of it lie left of the column.
+  struct Row {
+    std::vector<int> cells;
+    int offset = 0;
   };
-  std::vector<std::vector<int>> cluster_rows;
+  auto width_of = [&](const std::vector<int>& ks) {
+    int w = 0;
+    for (int k : ks) w += width_sites.at(insts[k].cell);
+    return w;
+  };
+  std::vector<Row> rows;
+  std::vector<int> first_row_of_cluster;
   for (int c = 0; c < spine; ++c) {
     std::vector<int> heads;
     for (int k = 0; k < count; ++k)
       if (k != leaves[c] && cluster[k] == c && owner(k) == k) heads.push_back(k);
-    cluster_rows.push_back(arrange(leaves[c], heads));
+    std::vector<std::vector<int>> left(rows_per_cluster), right(rows_per_cluster);
+    for (size_t g = 0; g < heads.size(); ++g) {
+      std::vector<int> group = {heads[g]};
+      for (int f : followers[heads[g]]) group.push_back(f);
+      const size_t r = g % rows_per_cluster, side = (g / rows_per_cluster) % 2;
+      if (side == 0) right[r].insert(right[r].end(), group.begin(), group.end());
+      else left[r].insert(left[r].begin(), group.rbegin(), group.rend());
+    }
+    first_row_of_cluster.push_back(static_cast<int>(rows.size()));
+    for (int r = 0; r < rows_per_cluster; ++r) {
+      Row row;
+      row.cells = left[r];
+      row.offset = width_of(left[r]);
+      if (r == 0) row.cells.push_back(leaves[c]);
+      row.cells.insert(row.cells.end(), right[r].begin(), right[r].end());
+      if (!row.cells.empty()) rows.push_back(row);
+    }
   }
   {
     // Spine: no row of its own. The clock-input termination, the root and any upper tree level go right beside the
-    // leaf buffer of the middle row (the root sits at the macro's centre line); the bias cells go to that row's ends.
+    // leaf buffer of the middle cluster (the root sits next to the column); the bias cells go to that row's ends.
     std::vector<int> beside, ends;
     int root = -1;
     for (int k : spine_cells) {
@@ -139,43 +155,36 @@ Floorplan place_prbs_macro(const PrbsMacro& m, const std::map<std::string, int>&
       return (insts[a].cell == "rg_term50_1") > (insts[b].cell == "rg_term50_1");
     });
     beside.insert(beside.begin() + (beside.empty() || insts[beside[0]].cell != "rg_term50_1" ? 0 : 1), root);
-    auto& mid = cluster_rows[spine / 2];
-    auto at = std::find(mid.begin(), mid.end(), leaves[spine / 2]);
-    mid.insert(at + 1, beside.begin(), beside.end());
+    Row& mid = rows[first_row_of_cluster[spine / 2]];
+    auto at = std::find(mid.cells.begin(), mid.cells.end(), leaves[spine / 2]);
+    mid.cells.insert(at + 1, beside.begin(), beside.end());
     for (size_t e = 0; e < ends.size(); ++e) {
-      if (e % 2 == 0) mid.push_back(ends[e]);
-      else mid.insert(mid.begin(), ends[e]);
+      if (e % 2 == 0) {
+        mid.cells.push_back(ends[e]);
+      } else {
+        mid.cells.insert(mid.cells.begin(), ends[e]);
+        mid.offset += width_sites.at(insts[ends[e]].cell);
+      }
     }
   }
   Floorplan f;
   f.name = macro_module_name(m.core);
-  f.rows = static_cast<int>(cluster_rows.size());
-  for (const auto& row : cluster_rows) {
-    int w = 0;
-    for (int k : row) w += width_sites.at(insts[k].cell);
-    f.row_sites.push_back(w);
-  }
-  // Every row is shifted so that its leaf buffer's left edge lies on one column: the leaf buffers stack above each
-  // other and the root, beside the middle row's leaf, reaches each of them by a vertical run.
-  std::vector<int> leaf_offset(f.rows, 0);
+  f.rows = static_cast<int>(rows.size());
+  // Every row is shifted so that its column lies at one x: the leaf buffers stack above each other, the root beside
+  // the middle one reaches each of them by a vertical run.
   int left_max = 0, right_max = 0;
-  for (int r = 0; r < f.rows; ++r) {
-    int off = 0;
-    for (int k : cluster_rows[r]) {
-      if (std::find(leaves.begin(), leaves.end(), k) != leaves.end()) break;
-      off += width_sites.at(insts[k].cell);
-    }
-    leaf_offset[r] = off;
-    left_max = std::max(left_max, off);
-    right_max = std::max(right_max, f.row_sites[r] - off);
+  for (const auto& row : rows) {
+    f.row_sites.push_back(width_of(row.cells));
+    left_max = std::max(left_max, row.offset);
+    right_max = std::max(right_max, f.row_sites.back() - row.offset);
   }
   f.width_sites = left_max + right_max;
   f.width = f.width_sites * tpl.site_width;
   f.height = f.rows * tpl.height;
   std::map<int, std::pair<Coord, Coord>> centre;  // instance -> cell centre
   for (int r = 0; r < f.rows; ++r) {
-    int site = left_max - leaf_offset[r];
-    for (int k : cluster_rows[r]) {
+    int site = left_max - rows[r].offset;
+    for (int k : rows[r].cells) {
       PlacedInstance p{insts[k].name, insts[k].cell, r, site, width_sites.at(insts[k].cell), r % 2 == 1};
       centre[k] = {(site * 2 + p.width_sites) * tpl.site_width / 2, r * tpl.height + tpl.height / 2};
       site += p.width_sites;

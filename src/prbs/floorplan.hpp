@@ -5,7 +5,9 @@
 //      cluster of the cell it belongs to: a core/start-up XOR joins the DFF it feeds, an AND the DFF on its B input,
 //      an output buffer its MUX, a termination its output buffer. The clock root (and any upper tree level), the
 //      clock-input termination and the rg_bias_1 cells form the spine.
-//   2. One row per cluster, the spine (root beside the middle row's leaf buffer, bias cells at its ends); rows flipped in pairs (even rows R0, odd rows MX) as the
+//   2. rows_per_cluster rows per cluster (default 2: the DFFs are ~100 um wide, so one row per cluster of 4 loads
+//      gives long rows and long leaf-to-load wires), the spine (root beside the middle cluster's leaf buffer, bias
+//      cells at that row's ends); rows flipped in pairs (even rows R0, odd rows MX) as the
 //      template's power recipe has it (docs/template.md): neighbouring rows share a rail.
 //   3. In a row, the leaf buffer sits in the middle and its loads (each followed by the cells that joined it) go
 //      alternately to its right and left, so every leaf-to-load distance is at most half the row; every row is
@@ -44,7 +46,7 @@ struct Floorplan {
   std::vector<std::string> reserved;  // cells placed as empty slots (no layout yet), named in the report
 };
 
-Floorplan place_prbs_macro(const PrbsMacro& m, const std::map<std::string, int>& width_sites);
+Floorplan place_prbs_macro(const PrbsMacro& m, const std::map<std::string, int>& width_sites, int rows_per_cluster = 2);
 
 std::string emit_floorplan_report(const Floorplan& f);
 // DEF 5.8 of the placed macro: DIEAREA, ROWs of rgCmlSite, COMPONENTS (PLACED), NETS (signal nets and VB domains).

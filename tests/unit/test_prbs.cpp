@@ -201,12 +201,13 @@ int main() {
                      "rg_mux2_1.cdl:0: .SUBCKT rg_mux2_1 has no port CK"));
     }
     // Floorplan: every instance placed once, no overlap in a row, inside the outline, leaf buffers in one column.
-    for (int q : {2, 4, 8}) {
+    for (int q : {2, 4, 8})
+    for (int per : {1, 2}) {
       const PrbsMacro m = build_prbs_macro(build_parallel_prbs(p7, q), cells);
       std::map<std::string, int> widths;
       for (const auto& c : macro_cells())
         widths[c] = c == "rg_bias_1" ? 60 : read_sym_width("tests/cases/prbs/cells/" + c + "/" + c + ".sym");
-      const Floorplan f = place_prbs_macro(m, widths);
+      const Floorplan f = place_prbs_macro(m, widths, per);
       CHECK(f.cells.size() == m.instances.size());
       std::set<std::string> names;
       int leaf_site = -1;
@@ -224,7 +225,7 @@ int main() {
       }
       CHECK(names.size() == m.instances.size());
       CHECK(one_column);
-      CHECK(f.rows == m.clock_level_sizes.back());  // one row per leaf cluster
+      CHECK(f.rows <= per * m.clock_level_sizes.back() && f.rows > (per - 1) * m.clock_level_sizes.back());
       CHECK(contains(emit_floorplan_def(f, m), "COMPONENTS " + std::to_string(m.instances.size()) + " ;"));
     }
     CHECK(contains(input_error_of([] { read_sym_width("tests/cases/prbs/bad/nowidth.sym"); }), "nowidth.sym:0: no 'width"));
