@@ -40,7 +40,7 @@ and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 | sizing | `bench/ft/`, `bench/bias/`, `bench/wirecap/`, `src/sizing/`, `mk/sizing.mk` | docs/sizing.md, docs/headroom.md |
 | bias reference | `cells/rg_bias_1/` (hand CDL), `bench/bias/`, `mk/bias.mk` | bench/bias/results/report.md |
 | current budget | `bench/budget/`, `mk/budget.mk` | `build/cells/x/x.budget` |
-| PRBS | `src/prbs/`, `prbs/`, `mk/prbs.mk` | docs/prbs.md |
+| PRBS (generator, macro netlists, floorplan) | `src/prbs/`, `prbs/`, `mk/prbs.mk` | docs/prbs.md, docs/prbs-macro.md |
 
 A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet.
 
