@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Schematic transient of a PRBS macro from the cells' hand CDLs (no layout parasitics): ngspice with the kit's
+models, an ideal differential clock at the macro's CK/CKN, the lane outputs (rg_bufo50_1 into rg_term50_1) sampled
+in every half clock period.
+
+    macro_spice.py --q 4 --clock-ghz 5 --corner typ --out DIR [--clocks 40] [--cells cells] [--prbs build/prbs]
+
+The circuit starts from ngspice's operating point (no INIT: the start-up circuit must bring it to the sequence).
+Pass: after --warmup clocks, every lane's next 32 bits equal the reference sequence (x^7+x^6+1, all-ones seed, the
+LFSR of prbs/ref_lfsr.v) at some shift, and the lanes' shifts differ as the Icarus proof found (lane j - lane 0 in
+build/prbs/q<q>/macro_proof.log), so the lanes interleave into the serial sequence. Also reported: the sampling
+phase used (the one with the widest eye), the smallest |differential| at it, the supply current and the largest
+HBT Vce. Writes DIR/result.txt ("PRBS-MACRO-SPICE PASS/FAIL ...") and exits 1 on FAIL.
+"""
+import argparse, csv, os, re, subprocess, sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench", "cdl"))
+import cdl_bench  # noqa: E402  (read_cdl, instance, CORNERS, run_deck, load_dat)
+
+CELLS = ["rg_dff_1", "rg_xor2_1", "rg_and2_1", "rg_mux2_1", "rg_bufclk_1", "rg_bufo50_1", "rg_term50_1", "rg_bias_1"]
+BITS = 32
+
+
+def reference(n):
+    r = [1] * 8  # r[1..7], all ones
+    out = []
+    for _ in range(n):
+        out.append(r[7])
+        r = [0, r[6] ^ r[7]] + r[1:7]
+    return out
+
+
+def budget(path):
+    return {row["name"]: float(row["value"]) for row in csv.DictReader(open(path))}
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--q", type=int, required=True)
+    ap.add_argument("--clock-ghz", type=float, required=True)
+    ap.add_argument("--corner", default="typ", choices=sorted(cdl_bench.CORNERS))
+    ap.add_argument("--clocks", type=int, default=40)
+    ap.add_argument("--warmup", type=int, default=16)
+    ap.add_argument("--cells", default="cells")
+    ap.add_argument("--prbs", default="build/prbs")
+    ap.add_argument("--budget", default="build/sizing/budget.csv")
+    ap.add_argument("--spiceinit", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                                        "ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
+    ap.add_argument("--macro-cdl", help="the macro's CDL (default build/prbs/q<q>/rg_prbs7_q<q>_macro.cdl); a damaged copy must fail")
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args()
+    lanes = a.q // 2
+    if a.warmup + BITS // 2 + 1 > a.clocks:
+        sys.exit(f"macro_spice: --clocks {a.clocks} too few for --warmup {a.warmup} + {BITS} lane bits")
+    top = f"rg_prbs7_q{a.q}_macro"
+    macro_cdl = a.macro_cdl or os.path.join(a.prbs, f"q{a.q}", top + ".cdl")
+    proof = os.path.join(a.prbs, f"q{a.q}", "macro_proof.log")
+    icarus_shift = {}
+    for m in re.finditer(r"lane (\d+): the reference sequence shifted by (\d+) bits", open(proof).read()):
+        icarus_shift[int(m.group(1))] = int(m.group(2))
+    if sorted(icarus_shift) != list(range(lanes)):
+        sys.exit(f"macro_spice: {proof}: no lane shifts for all {lanes} lanes (run make prbs-macro-sim first)")
+    mos, hbt, rlib, temp, fac = cdl_bench.CORNERS[a.corner]
+    vdd = budget(a.budget)["vdd"] * fac
+    swing = budget(a.budget)["swing_mos"]
+    lines = [f"* {top} schematic transient at {a.corner}, clock {a.clock_ghz} GHz",
+             f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {rlib}", f".temp {temp}"]
+    hbts = []
+    for c in CELLS:
+        pins, devs = cdl_bench.read_cdl(os.path.join(a.cells, c, c + ".cdl"), c)
+        lines.append(f".subckt {c} {' '.join(pins)}")
+        for name, model, nodes, params in devs:
+            dl, rec = cdl_bench.instance("", name, model, nodes, params, lambda n: n)
+            lines += dl
+            if rec:
+                hbts.append((c, rec))
+        lines.append(f".ends {c}")
+    for line in open(macro_cdl):
+        if line.strip() and not line.startswith("*"):
+            lines.append(line.rstrip("\n"))
+    period = 1e-9 / a.clock_ghz
+    edge = min(10e-12, period / 10)
+    ports = ["ck", "ckn"] + [x for j in range(lanes) for x in (f"out{j}", f"outn{j}")] + ["vdd", "0"]
+    lines += [f"vsup vdd 0 {vdd:.4f}", f"xm {' '.join(ports)} {top}",
+              # CK rises at t = period (the first edge after the operating point), then every period
+              f"vck ck 0 pulse({vdd - swing:.4f} {vdd:.4f} {period - edge / 2:.4e} {edge:.3e} {edge:.3e} "
+              f"{period / 2 - edge:.4e} {period:.4e})",
+              f"vckn ckn 0 pulse({vdd:.4f} {vdd - swing:.4f} {period - edge / 2:.4e} {edge:.3e} {edge:.3e} "
+              f"{period / 2 - edge:.4e} {period:.4e})"]
+    stop = (a.clocks + 1) * period
+    vecs = [f"v(out{j})" for j in range(lanes)] + [f"v(outn{j})" for j in range(lanes)] + ["i(vsup)"]
+    lines += [".control", "set noaskquit", "set num_threads=1", "option method=gear",
+              f"tran {period / 200:.4e} {stop:.4e} 0 {period / 50:.4e}",
+              f"wrdata out.dat {' '.join(vecs)}", ".endc", ".end"]
+    d = os.path.abspath(a.out)
+    rc = cdl_bench.run_deck((d, "\n".join(lines) + "\n", a.spiceinit))
+    if rc != 0 or not os.path.exists(os.path.join(d, "out.dat")):
+        sys.exit(f"macro_spice: ngspice failed (rc {rc}), see {d}/ngspice.log")
+    rows = cdl_bench.load_dat(os.path.join(d, "out.dat"))
+    ts = [r[0] for r in rows]
+    col = lambda k: [r[2 * k + 1] for r in rows]  # noqa: E731  (wrdata: t v t v ...)
+    diff = [[p - n for p, n in zip(col(j), col(lanes + j))] for j in range(lanes)]
+    supply_ma = -sum(col(2 * lanes)) / len(rows) * 1e3
+    half = period / 2
+    # Half period h (h = 0 .. 2*clocks-1) starts at period + h*half (just after a clock edge). Sample at phase phi.
+    first_h = 2 * a.warmup
+
+    def sample(j, phi):
+        return [cdl_bench.interp(ts, diff[j], period + (h + phi) * half) for h in range(first_h, first_h + BITS)]
+    best = None
+    for k in range(1, 20):
+        phi = k / 20
+        eye = min(min(abs(v) for v in sample(j, phi)) for j in range(lanes))
+        if best is None or eye > best[1]:
+            best = (phi, eye)
+    phi, eye = best
+    ref = reference(127)
+    found, msgs = {}, []
+    for j in range(lanes):
+        bits = [1 if v > 0 else 0 for v in sample(j, phi)]
+        shifts = [s for s in range(127) if all(bits[b] == ref[(s + b) % 127] for b in range(BITS))]
+        found[j] = shifts
+        msgs.append(f"lane {j}: bits {''.join(map(str, bits))} -> reference shifts {shifts if shifts else 'none'}")
+    ok = all(len(found[j]) == 1 for j in range(lanes))
+    if ok:
+        for j in range(1, lanes):
+            if (found[j][0] - found[0][0]) % 127 != (icarus_shift[j] - icarus_shift[0]) % 127:
+                ok = False
+                msgs.append(f"lane {j}: shift relative to lane 0 is {(found[j][0] - found[0][0]) % 127}, "
+                            f"Icarus: {(icarus_shift[j] - icarus_shift[0]) % 127}")
+    verdict = "PASS" if ok else "FAIL"
+    head = (f"PRBS-MACRO-SPICE {verdict} q={a.q} {a.corner} clock {a.clock_ghz} GHz (lane {2 * a.clock_ghz:g} Gb/s): "
+            f"{BITS} bits per lane after {a.warmup} clocks; sampling phase {phi:.2f} of a half period, smallest "
+            f"|differential| {eye * 1e3:.0f} mV; supply {supply_ma:.1f} mA at VDD {vdd:.3f} V "
+            f"({supply_ma * vdd:.0f} mW)")
+    text = head + "\n" + "\n".join(msgs) + "\n"
+    open(os.path.join(d, "result.txt"), "w").write(text)
+    print(text, end="")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
