@@ -152,3 +152,36 @@ macro: tool
 	$(RULEGRID) prbs --q $(Q) --poly '$(PRBS_POLY)' --macro --place --cells $(PRBS_CELLS) \
 	  $(addprefix --reserve ,$(PRBS_RESERVE)) --out $(PRBS_DIR)
 	@cat $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.place
+
+# ---------------------------------------------------------------------------------------------------------------
+# Schematic transient of the q = 4 macro from the hand CDLs (prbs/macro_spice.py; no layout parasitics: an upper
+# bound for the extracted run of item 4). Developer commands, not in TEST_TARGETS (about 80 s per run on one core):
+#   make prbs-macro-spice          typ at PRBS_SPICE_GHZ: 32 bits per lane against the reference; a copy of the macro
+#                                  CDL with one feedback tap moved must fail (both runs in parallel)
+#   make prbs-macro-sweep          typ at PRBS_SWEEP_GHZ and slow at PRBS_SLOW_GHZ; summary in build/prbs/spice/sweep.txt
+PRBS_SPICE_GHZ ?= 10
+PRBS_SWEEP_GHZ ?= 5 10 12.5 15 17.5 20
+PRBS_SLOW_GHZ  ?= 10
+PRBS_SPICE_DIR := $(PRBS_DIR)/spice
+.PHONY: prbs-macro-spice prbs-macro-sweep
+prbs-macro-spice: prbs-macro-sim $(BUILD)/sizing/sizing.md
+	@set -uo pipefail; d=$(PRBS_SPICE_DIR); mkdir -p $$d; \
+	awk '/^Xu_x0 /{a = ($$2 == "s5" || $$4 == "s5") ? "4" : "5"; $$2 = "s" a; $$3 = "sn" a} {print}' \
+	  $(PRBS_DIR)/q4/rg_prbs7_q4_macro.cdl > $$d/q4_tap0.cdl; \
+	! cmp -s $$d/q4_tap0.cdl $(PRBS_DIR)/q4/rg_prbs7_q4_macro.cdl; \
+	python3 prbs/macro_spice.py --q 4 --clock-ghz $(PRBS_SPICE_GHZ) --clocks 34 --cells $(PRBS_CELLS) --out $$d/q4_typ > $$d/q4_typ.log 2>&1 & p1=$$!; \
+	python3 prbs/macro_spice.py --q 4 --clock-ghz $(PRBS_SPICE_GHZ) --clocks 34 --cells $(PRBS_CELLS) --macro-cdl $$d/q4_tap0.cdl \
+	  --out $$d/q4_tap0 > $$d/q4_tap0.log 2>&1 & p2=$$!; \
+	wait $$p1; r1=$$?; wait $$p2; r2=$$?; cat $$d/q4_typ.log; \
+	[ $$r1 = 0 ] || { echo "prbs-macro-spice: the macro FAILED"; exit 1; }; \
+	if [ $$r2 = 0 ]; then echo "prbs-macro-spice: the damaged macro (u_x0 A on another DFF) PASSED: not caught"; cat $$d/q4_tap0.log; exit 1; fi; \
+	grep -q '^PRBS-MACRO-SPICE FAIL' $$d/q4_tap0.log || { echo "prbs-macro-spice: the damaged run failed without a verdict"; cat $$d/q4_tap0.log; exit 1; }; \
+	echo "prbs-macro-spice: pass; the damaged copy caught"
+
+prbs-macro-sweep: prbs-macro-sim $(BUILD)/sizing/sizing.md
+	@set -uo pipefail; d=$(PRBS_SPICE_DIR); mkdir -p $$d; : > $$d/sweep.txt; \
+	run() { python3 prbs/macro_spice.py --q 4 --corner $$1 --clock-ghz $$2 --clocks 34 --cells $(PRBS_CELLS) --out $$d/sweep_$$1_$$2 \
+	  > $$d/sweep_$$1_$$2.log 2>&1; head -1 $$d/sweep_$$1_$$2.log >> $$d/sweep.txt; }; \
+	for g in $(PRBS_SWEEP_GHZ); do run typ $$g & [ $$(jobs -r | wc -l) -lt 2 ] || wait -n; done; \
+	for g in $(PRBS_SLOW_GHZ); do run slow $$g & [ $$(jobs -r | wc -l) -lt 2 ] || wait -n; done; wait; \
+	sort -t' ' -k4,4 -k6,6n $$d/sweep.txt | tee $$d/sweep.sorted.txt

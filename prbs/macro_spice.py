@@ -65,9 +65,11 @@ def main():
     swing = budget(a.budget)["swing_mos"]
     lines = [f"* {top} schematic transient at {a.corner}, clock {a.clock_ghz} GHz",
              f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {rlib}", f".temp {temp}"]
-    hbts = []
+    hbts = []  # (cell, record with local c/e node names)
+    cell_pins = {}
     for c in CELLS:
         pins, devs = cdl_bench.read_cdl(os.path.join(a.cells, c, c + ".cdl"), c)
+        cell_pins[c] = pins
         lines.append(f".subckt {c} {' '.join(pins)}")
         for name, model, nodes, params in devs:
             dl, rec = cdl_bench.instance("", name, model, nodes, params, lambda n: n)
@@ -75,9 +77,15 @@ def main():
             if rec:
                 hbts.append((c, rec))
         lines.append(f".ends {c}")
+    macro_ports, instances = [], []
     for line in open(macro_cdl):
         if line.strip() and not line.startswith("*"):
             lines.append(line.rstrip("\n"))
+            w = line.split()
+            if w[0].upper() == ".SUBCKT":
+                macro_ports = w[2:]
+            elif w[0].startswith("X"):
+                instances.append((w[0], w[1:-1], w[-1]))
     period = 1e-9 / a.clock_ghz
     edge = min(10e-12, period / 10)
     ports = ["ck", "ckn"] + [x for j in range(lanes) for x in (f"out{j}", f"outn{j}")] + ["vdd", "0"]
@@ -88,10 +96,28 @@ def main():
               f"vckn ckn 0 pulse({vdd:.4f} {vdd - swing:.4f} {period - edge / 2:.4e} {edge:.3e} {edge:.3e} "
               f"{period / 2 - edge:.4e} {period:.4e})"]
     stop = (a.clocks + 1) * period
+    # Vce of every HBT of the macro: each local node named as ngspice flattens it (a cell port -> the macro net ->
+    # the top net for a macro port).
+    top_of = dict(zip(macro_ports, ports))
+
+    def flat(inst, nets, cell, node):
+        pins = cell_pins[cell]
+        if node in pins:
+            net = nets[pins.index(node)]
+            return top_of[net] if net in top_of else f"xm.{net}"
+        return f"xm.{inst}.{node}"
+    vce_lines = []
+    for inst, nets, cell in instances:
+        for c, rec in hbts:
+            if c != cell:
+                continue
+            cn, en = flat(inst, nets, cell, rec["c"]), flat(inst, nets, cell, rec["e"])
+            vce_lines += [f"let vce = vecmax(v({cn}) - v({en}))".replace("v(0)", "0"),
+                          f"echo VCE {inst.lower()}.{rec['name']} $&vce"]
     vecs = [f"v(out{j})" for j in range(lanes)] + [f"v(outn{j})" for j in range(lanes)] + ["i(vsup)"]
     lines += [".control", "set noaskquit", "set num_threads=1", "option method=gear",
               f"tran {period / 200:.4e} {stop:.4e} 0 {period / 50:.4e}",
-              f"wrdata out.dat {' '.join(vecs)}", ".endc", ".end"]
+              f"wrdata out.dat {' '.join(vecs)}"] + vce_lines + [".endc", ".end"]
     d = os.path.abspath(a.out)
     rc = cdl_bench.run_deck((d, "\n".join(lines) + "\n", a.spiceinit))
     if rc != 0 or not os.path.exists(os.path.join(d, "out.dat")):
@@ -128,11 +154,17 @@ def main():
                 ok = False
                 msgs.append(f"lane {j}: shift relative to lane 0 is {(found[j][0] - found[0][0]) % 127}, "
                             f"Icarus: {(icarus_shift[j] - icarus_shift[0]) % 127}")
+    vces = [(float(m.group(2)), m.group(1)) for m in
+            re.finditer(r"^VCE (\S+) ([-+0-9.eE]+)", open(os.path.join(d, "ngspice.log")).read(), re.M)]
+    if len(vces) != sum(1 for inst, nets, cell in instances for c, rec in hbts if c == cell):
+        ok = False
+        msgs.append(f"Vce: {len(vces)} HBTs measured, not every HBT of the macro (see ngspice.log)")
+    vmax = max(vces) if vces else (float("nan"), "-")
     verdict = "PASS" if ok else "FAIL"
     head = (f"PRBS-MACRO-SPICE {verdict} q={a.q} {a.corner} clock {a.clock_ghz} GHz (lane {2 * a.clock_ghz:g} Gb/s): "
             f"{BITS} bits per lane after {a.warmup} clocks; sampling phase {phi:.2f} of a half period, smallest "
             f"|differential| {eye * 1e3:.0f} mV; supply {supply_ma:.1f} mA at VDD {vdd:.3f} V "
-            f"({supply_ma * vdd:.0f} mW)")
+            f"({supply_ma * vdd:.0f} mW); worst HBT Vce {vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs)")
     text = head + "\n" + "\n".join(msgs) + "\n"
     open(os.path.join(d, "result.txt"), "w").write(text)
     print(text, end="")
