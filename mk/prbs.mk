@@ -160,8 +160,8 @@ macro: tool
 #                                  CDL with one feedback tap moved must fail (both runs in parallel)
 #   make prbs-macro-sweep          typ at PRBS_SWEEP_GHZ and slow at PRBS_SLOW_GHZ; summary in build/prbs/spice/sweep.txt
 PRBS_SPICE_GHZ ?= 10
-PRBS_SWEEP_GHZ ?= 5 10 12.5 15 17.5 20
-PRBS_SLOW_GHZ  ?= 10
+PRBS_SWEEP_GHZ ?= 12.5 15 17.5 20 22.5 25
+PRBS_SLOW_GHZ  ?= 10 12.5
 PRBS_SPICE_DIR := $(PRBS_DIR)/spice
 .PHONY: prbs-macro-spice prbs-macro-sweep
 prbs-macro-spice: prbs-macro-sim $(BUILD)/sizing/sizing.md
@@ -172,7 +172,7 @@ prbs-macro-spice: prbs-macro-sim $(BUILD)/sizing/sizing.md
 	python3 prbs/macro_spice.py --q 4 --clock-ghz $(PRBS_SPICE_GHZ) --clocks 34 --cells $(PRBS_CELLS) --out $$d/q4_typ > $$d/q4_typ.log 2>&1 & p1=$$!; \
 	python3 prbs/macro_spice.py --q 4 --clock-ghz $(PRBS_SPICE_GHZ) --clocks 34 --cells $(PRBS_CELLS) --macro-cdl $$d/q4_tap0.cdl \
 	  --out $$d/q4_tap0 > $$d/q4_tap0.log 2>&1 & p2=$$!; \
-	wait $$p1; r1=$$?; wait $$p2; r2=$$?; cat $$d/q4_typ.log; \
+	r1=0; wait $$p1 || r1=$$?; r2=0; wait $$p2 || r2=$$?; cat $$d/q4_typ.log; \
 	[ $$r1 = 0 ] || { echo "prbs-macro-spice: the macro FAILED"; exit 1; }; \
 	if [ $$r2 = 0 ]; then echo "prbs-macro-spice: the damaged macro (u_x0 A on another DFF) PASSED: not caught"; cat $$d/q4_tap0.log; exit 1; fi; \
 	grep -q '^PRBS-MACRO-SPICE FAIL' $$d/q4_tap0.log || { echo "prbs-macro-spice: the damaged run failed without a verdict"; cat $$d/q4_tap0.log; exit 1; }; \
@@ -181,7 +181,7 @@ prbs-macro-spice: prbs-macro-sim $(BUILD)/sizing/sizing.md
 prbs-macro-sweep: prbs-macro-sim $(BUILD)/sizing/sizing.md
 	@set -uo pipefail; d=$(PRBS_SPICE_DIR); mkdir -p $$d; : > $$d/sweep.txt; \
 	run() { python3 prbs/macro_spice.py --q 4 --corner $$1 --clock-ghz $$2 --clocks 34 --cells $(PRBS_CELLS) --out $$d/sweep_$$1_$$2 \
-	  > $$d/sweep_$$1_$$2.log 2>&1; head -1 $$d/sweep_$$1_$$2.log >> $$d/sweep.txt; }; \
-	for g in $(PRBS_SWEEP_GHZ); do run typ $$g & [ $$(jobs -r | wc -l) -lt 2 ] || wait -n; done; \
-	for g in $(PRBS_SLOW_GHZ); do run slow $$g & [ $$(jobs -r | wc -l) -lt 2 ] || wait -n; done; wait; \
+	  > $$d/sweep_$$1_$$2.log 2>&1 || true; head -1 $$d/sweep_$$1_$$2.log >> $$d/sweep.txt; }; \
+	for g in $(PRBS_SWEEP_GHZ); do run typ $$g & [ $$(jobs -r | wc -l) -lt 2 ] || wait -n || true; done; \
+	for g in $(PRBS_SLOW_GHZ); do run slow $$g & [ $$(jobs -r | wc -l) -lt 2 ] || wait -n || true; done; wait; \
 	sort -t' ' -k4,4 -k6,6n $$d/sweep.txt | tee $$d/sweep.sorted.txt
