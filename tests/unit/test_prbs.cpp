@@ -2,10 +2,15 @@
 // command-line parsers. Every check has a negative case next to it, so each one can fail.
 #include <cstdint>
 #include <iostream>
+#include <map>
+#include <set>
 #include <string>
 
 #include "unit_check.hpp"
 #include "prbs/gf2.hpp"
+#include "prbs/floorplan.hpp"
+#include "prbs/macro.hpp"
+#include "tech/macro_rules.hpp"
 #include "prbs/paper_table1.hpp"
 #include "prbs/parallel.hpp"
 #include "util/errors.hpp"
@@ -144,6 +149,96 @@ int main() {
   CHECK(input_error_of([] { parse_q("64"); }).empty());
   CHECK(input_error_of([] { parse_polynomial(" X^7 + x^6 + 1 "); }).empty());
   CHECK(parse_q("8") == 8);
+
+  // The macro (synthetic CDLs in tests/cases/prbs/cells: port lists and VB-gated fingers only).
+  {
+    std::map<std::string, CellInterface> cells;
+    for (const auto& c : macro_cells()) cells[c] = read_cell_cdl("tests/cases/prbs/cells/" + c + "/" + c + ".cdl", c);
+    CHECK(cells["rg_dff_1"].tail_fingers == 40);      // ng x m of the VB-gated device only (MX has gate A)
+    CHECK(cells["rg_bias_1"].tail_fingers == 0);
+    CHECK(cells["rg_mux2_1"].ports.size() == 11 && cells["rg_mux2_1"].ports[4] == "CK");
+    const auto& rules = tech::macro_rules();
+    for (int q : {2, 4, 8}) {
+      const PrbsMacro m = build_prbs_macro(build_parallel_prbs(p7, q), cells);
+      CHECK(m.lanes == q / 2);
+      CHECK(m.cell_counts.at("rg_mux2_1") == q / 2 && m.cell_counts.at("rg_bufo50_1") == q / 2);
+      CHECK(m.cell_counts.at("rg_term50_1") == q / 2 + 1);
+      const int n = static_cast<int>(m.core.dffs.size());
+      CHECK(m.cell_counts.at("rg_dff_1") == n + 1);                               // core + start-up flag
+      CHECK(m.cell_counts.at("rg_and2_1") == n - 1);                              // detector chain
+      CHECK(m.cell_counts.at("rg_xor2_1") == static_cast<int>(m.core.xors.size()) + 1);
+      // Clock tree: fanout within the rule; every clock load is driven by a buffer of the last level (same depth).
+      CHECK(m.clock_max_fanout <= rules.clock_buffer_fanout && m.clock_max_fanout >= 2);
+      CHECK(m.clock_loads == n + 1 + q / 2);
+      const std::string leaf = "ck" + std::to_string(m.clock_depth - 1) + "_";
+      int loads = 0;
+      for (const auto& i : m.instances)
+        for (const auto& [pin, net] : i.pins)
+          if (pin == "CK") {
+            ++loads;
+            CHECK(net.rfind(leaf, 0) == 0);
+          }
+      CHECK(loads == m.clock_loads);
+      // Bias: every domain within the rule, all fingers counted once.
+      int sum = 0;
+      for (int f : m.domain_fingers) {
+        CHECK(f <= rules.bias_max_tail_fingers);
+        sum += f;
+      }
+      CHECK(sum == m.total_tail_fingers);
+      CHECK(static_cast<int>(m.domain_fingers.size()) == m.cell_counts.at("rg_bias_1"));
+      if (q == 8) CHECK(m.domain_fingers.size() == 2);  // 1206 synthetic fingers > 1024
+      // The CDL names every port of every cell; the Verilog instantiates no cell without a model.
+      const std::string cdl = emit_macro_spice(m, cells);
+      CHECK(contains(cdl, "Xu_b0 VB0 VDD VSS rg_bias_1"));
+      CHECK(contains(emit_macro_verilog(m), "// rg_bias_1 u_b0"));
+    }
+    // Negative: a missing port in a cell's CDL is named with the file.
+    {
+      auto broken = cells;
+      broken["rg_mux2_1"].ports.erase(broken["rg_mux2_1"].ports.begin() + 4);  // no CK
+      CHECK(contains(input_error_of([&] { build_prbs_macro(build_parallel_prbs(p7, 4), broken); }),
+                     "rg_mux2_1.cdl:0: .SUBCKT rg_mux2_1 has no port CK"));
+    }
+    // Floorplan: every instance placed once, no overlap in a row, inside the outline, leaf buffers in one column.
+    for (int q : {2, 4, 8})
+    for (int per : {1, 2}) {
+      const PrbsMacro m = build_prbs_macro(build_parallel_prbs(p7, q), cells);
+      std::map<std::string, int> widths;
+      for (const auto& c : macro_cells())
+        widths[c] = c == "rg_bias_1" ? 60 : read_sym_width("tests/cases/prbs/cells/" + c + "/" + c + ".sym");
+      const Floorplan f = place_prbs_macro(m, widths, per);
+      CHECK(f.cells.size() == m.instances.size());
+      std::set<std::string> names;
+      int leaf_site = -1;
+      bool one_column = true;
+      for (const auto& c : f.cells) {
+        names.insert(c.name);
+        CHECK(c.site >= 0 && c.site + c.width_sites <= f.width_sites && c.row >= 0 && c.row < f.rows);
+        CHECK(c.flipped == (c.row % 2 == 1));
+        if (c.name.rfind("u_c" + std::to_string(m.clock_depth - 1) + "_", 0) == 0) {
+          if (leaf_site < 0) leaf_site = c.site;
+          one_column = one_column && c.site == leaf_site;
+        }
+        for (const auto& o : f.cells)
+          if (&o != &c && o.row == c.row) CHECK(o.site + o.width_sites <= c.site || c.site + c.width_sites <= o.site);
+      }
+      CHECK(names.size() == m.instances.size());
+      CHECK(one_column);
+      CHECK(f.rows <= per * m.clock_level_sizes.back() && f.rows > (per - 1) * m.clock_level_sizes.back());
+      CHECK(contains(emit_floorplan_def(f, m), "COMPONENTS " + std::to_string(m.instances.size()) + " ;"));
+    }
+    CHECK(contains(input_error_of([] { read_sym_width("tests/cases/prbs/bad/nowidth.sym"); }), "nowidth.sym:0: no 'width"));
+    CHECK(contains(input_error_of([] { read_sym_width("tests/cases/prbs/bad/badwidth.sym"); }),
+                   "badwidth.sym:3: width must be a whole number"));
+    CHECK(read_sym_width("tests/cases/prbs/cells/rg_dff_1/rg_dff_1.sym") == 207);
+    CHECK(contains(input_error_of([] { read_cell_cdl("tests/cases/prbs/none.cdl", "rg_dff_1"); }),
+                   "tests/cases/prbs/none.cdl:0: cannot read"));
+    CHECK(contains(input_error_of([] { read_cell_cdl("tests/cases/prbs/bad/rg_dff_1_badng.cdl", "rg_dff_1"); }),
+                   "rg_dff_1_badng.cdl:3: ng='two' is not a whole number"));
+    CHECK(contains(input_error_of([] { read_cell_cdl("tests/cases/prbs/bad/rg_dff_1_nosubckt.cdl", "rg_dff_1"); }),
+                   "no .SUBCKT rg_dff_1"));
+  }
 
   return unit_check::finish("test_prbs");
 }
