@@ -63,8 +63,6 @@ MACRO rg_latcht_1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 34.090 13.400 36.050 14.570 ;
       LAYER Metal2 ;
         RECT 34.105 13.295 36.035 14.525 ;
         RECT 34.505 11.195 35.635 14.425 ;
@@ -77,6 +75,8 @@ MACRO rg_latcht_1
         RECT 47.945 10.775 49.075 12.325 ;
         RECT 51.725 11.195 52.855 15.685 ;
         RECT 51.725 14.975 52.855 16.105 ;
+      LAYER Metal1 ;
+        RECT 34.090 13.400 36.050 14.570 ;
       LAYER Metal3 ;
         RECT 34.505 11.195 52.855 12.325 ;
         RECT 39.545 6.575 42.775 7.705 ;
@@ -86,8 +86,6 @@ MACRO rg_latcht_1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 46.690 13.400 48.650 14.570 ;
       LAYER Metal2 ;
         RECT 28.850 10.685 30.370 11.905 ;
         RECT 29.045 10.775 30.175 14.425 ;
@@ -99,6 +97,8 @@ MACRO rg_latcht_1
         RECT 47.945 6.575 49.075 8.545 ;
         RECT 53.405 13.295 54.535 15.685 ;
         RECT 53.405 14.975 54.535 16.105 ;
+      LAYER Metal1 ;
+        RECT 46.690 13.400 48.650 14.570 ;
       LAYER Metal3 ;
         RECT 29.045 13.295 54.535 14.425 ;
         RECT 45.845 6.575 49.075 7.705 ;

@@ -13,11 +13,11 @@ MACRO rg_term50_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.150 1.300 21.110 7.850 ;
       LAYER Metal2 ;
         RECT 1.350 4.055 20.910 7.805 ;
         RECT 16.865 1.535 20.515 7.705 ;
+      LAYER Metal1 ;
+        RECT 1.150 1.300 21.110 7.850 ;
       LAYER Metal3 ;
         RECT 9.305 4.055 20.515 7.705 ;
     END
@@ -26,11 +26,11 @@ MACRO rg_term50_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 22.570 1.300 42.530 7.850 ;
       LAYER Metal2 ;
         RECT 22.745 1.535 26.395 7.705 ;
         RECT 22.770 4.055 42.330 7.805 ;
+      LAYER Metal1 ;
+        RECT 22.570 1.300 42.530 7.850 ;
       LAYER Metal3 ;
         RECT 22.745 4.055 34.375 7.705 ;
     END

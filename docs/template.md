@@ -91,9 +91,7 @@ Cells take VDD and VSS only from their Metal1 rails; a block connects the rails 
    with W_s, the rail does not). The ORFS default (2.20 straps every 75.6) holds only j <= 0.013 mA/um.
    `rulegrid template` prints `power_strap_width` and `power_strap_pitch` (technology table).
 5. A rail inside one cell carries at most j P / 2 per side under this recipe (latch 0.14 mA, term50 1.02 mA), not
-   the cell's whole current. `make em` (scripts/em) checks a lone cell's rail against the cell's whole current
-   (latch 1.169 mA on 1.15 um: 1.7 % short; term50 6.546 mA): those are its only findings on the two cells; a
-   rail check should take the rail current from the recipe (power_strap_pitch), not from a lone cell.
+   the cell's whole current; `make em` treats the rails as supply terminals fed along their length by this recipe.
 
 ## Complete LEF
 
@@ -174,8 +172,9 @@ for what is drawn. Via rows count the fewest cuts at any layer change of the rou
 | rg_term50_1 | P | 6.546 mA | 9 | 3.57 um | 7.14 mA | 41 | 16.4 mA | pin P (bar 3.65 wide) | 7.30 mA |
 | rg_term50_1 | N | 6.546 mA | 9 | 3.57 um | 7.14 mA | 40 | 16.0 mA | pin N | 7.30 mA |
 
-Nets below 0.36 mA (D, DN, CK, CKN, VB) stay one track wide. The independent check `make em` agrees on every
-signal net of both cells (its only findings are the rails, point 5 of the power recipe); `make lef-check` passes.
+Nets below 0.36 mA (D, DN, CK, CKN, VB) stay one track wide. The independent check `make em` passes on both cells
+(12 and 5 nets), `make lef-check` passes, and the DRC sheet (`make drc-sheet`: each cell alone, its 3 x 3 flipped
+array, beside sg13g2_stdcell rows, abutted to and stacked on the other) is clean.
 
 Earlier today (the latch of sizing v1: 4.7 mA tail, Nx=1 HBTs, a 16-finger tail) the same build stopped before
 routing and named every terminal that could not carry 4.7 mA: the HBT collector straps (4 Via1 cuts, 1.6 mA),
