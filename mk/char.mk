@@ -46,10 +46,10 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	if [ $$$$rc != 0 ]; then echo "char-ci-$(1): FAILED (exit $$$$rc)"; exit 1; fi; \
 	if [ $$$$logic = 1 ]; then \
 	  $$(PY3) $(CHAR_SRC)/damage.py desc-swap cells/$(1)/$(1).desc $$$$d/$(1).desc; \
-	  $$(CHAR_PY) ci $$($(1)_CARGS) --jobs 1 --out $$$$d --corners typ --damage halve-rl --bits-only --slots 9 \
+	  $$(CHAR_PY) ci $$($(1)_CARGS) --jobs 1 --out $$$$d --corners typ --damage halve-rl --bits-only --slots 9 --strict \
 	    > $$$$d/halve-rl.log 2>&1 & p1=$$$$!; \
 	  $$(CHAR_PY) ci $$(subst cells/$(1)/$(1).desc,$$$$d/$(1).desc,$$($(1)_CARGS)) --jobs 1 --out $$$$d/swapped \
-	    --corners typ --bits-only --slots 9 > $$$$d/swapped.log 2>&1 & p2=$$$$!; \
+	    --corners typ --bits-only --slots 9 --strict > $$$$d/swapped.log 2>&1 & p2=$$$$!; \
 	  out=$$$$($$(PY3) $(CHAR_SRC)/common.py output cells/$(1)/$(1).desc); \
 	  $$(PY3) $(CHAR_SRC)/damage.py verilog-invert cells/$(1)/$(1).v $$$$d/$(1).v $$$$out; \
 	  $$(CHAR_PY) bitscheck $$($(1)_CARGS) --model $$$$d/$(1).v --ci $$($(1)_CB)/ci.json --out $$$$d > $$$$d/inverted.log 2>&1; \
@@ -69,7 +69,7 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	    echo "char-ci-$(1): .desc with two pins swapped caught"; \
 	  else cat $$$$d/swapped.log; echo "char-ci-$(1): .desc with two pins swapped NOT caught"; fail=1; fi; \
 	else \
-	  $$(CHAR_PY) ci $$($(1)_CARGS) --out $$$$d --corners typ --damage halve-rl > $$$$d/halve-rl.log 2>&1; rc=$$$$?; \
+	  $$(CHAR_PY) ci $$($(1)_CARGS) --out $$$$d --corners typ --damage halve-rl --strict > $$$$d/halve-rl.log 2>&1; rc=$$$$?; \
 	  if [ $$$$rc = 3 ] && grep -q "^FAIL dc typ" $$$$d/halve-rl.log; then grep "^FAIL dc" $$$$d/halve-rl.log | head -2; \
 	    echo "char-ci-$(1): halved resistor caught (DC test)"; \
 	  else cat $$$$d/halve-rl.log; echo "char-ci-$(1): halved resistor NOT caught by the DC test"; fail=1; fi; \
@@ -83,7 +83,7 @@ $$($(1)_CB)/layout.png: $(BUILD)/cells/$(1)/$(1).gds $(CHAR_SRC)/layout_png.py
 datasheet-$(1): $$($(1)_CB)/layout.png | venv
 	$$(PY3) $(CHAR_SRC)/datasheet.py --cell $(1) --md cells/$(1)/datasheet.md
 	@if $$(PY3) $(CHAR_SRC)/common.py logic cells/$(1)/$(1).desc && [ -f $$($(1)_CB)/typ/bits/out.dat ]; then \
-	  $$(VENV_PYTHON) $(CHAR_SRC)/plot.py $$($(1)_CB)/waveforms.png cells/$(1)/$(1).desc \
+	  $$(VENV_PYTHON) $(CHAR_SRC)/plot.py $$($(1)_CB)/waveforms.png \
 	    $$(foreach c,typ slow fast,$$(wildcard $$($(1)_CB)/$$(c)/bits)); fi
 endef
 $(foreach c,$(sort $(CHAR_CELLS) $(CELL)),$(eval $(call char_rules,$(c))))

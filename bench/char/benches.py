@@ -420,7 +420,8 @@ def bits_bench(cell, corner, opr, dut_file=None, tag="bits"):
     # the same events into the Verilog model (it switches at the middle of the ramps)
     vbits = verilog.run(cell.a.model, d, [(t0 + SRC_RAMP / 2, p, v) for t0, p, v in events], samples,
                         cell.run_dir(corner, tag + "_verilog"), init)
-    res = {"corner": corner, "load_ff": load, "cin_ff": cin, "fanout": max(d.fanout), "stated_swing_v": stated,
+    res = {"corner": corner, "cell": d.cell, "pairs": [[p, n, dr] for p, n, dr, _ in d.pairs], "load_ff": load,
+           "cin_ff": cin, "fanout": max(d.fanout), "stated_swing_v": stated,
            "stated_swing_from": stated_src, "swing_v": swings, "spice": bits, "verilog": vbits,
            "samples": len(samples), "differing": sum(1 for x, y in zip(bits, vbits) if x != y),
            "idd_ma": C.mean(w["i(vdut)"]) * 1e3, "vce_max": vce_max(w, vce)}

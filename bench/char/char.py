@@ -181,7 +181,7 @@ def cmd_full(a):
         msgs += checks_corner(cell, c, r)
     res["corners"] = out
     res["checks"] = msgs
-    res["wall_s"] = round(time.time() - t_start)
+    res["wall_s"] = round(time.time() - t_start) if old is None else old.get("wall_s")  # the full run's
     C.dump(rnd(res, 4), os.path.join(a.out, "char.json"))
     summary(cell, res)
     for m in msgs:
@@ -248,6 +248,18 @@ def cmd_ci(a):
     msgs = []
     for c in corners:
         msgs += checks_corner(cell, c, out[c])
+    # a failed figure that UNMET.md lists for this cell and corner is reported as known, not failed again:
+    # the list is the gate of such figures (make release); a failure it does not list fails here
+    if not a.strict:
+        import unmet
+        known = unmet.listed(os.path.join(C.ROOT, "UNMET.md"))
+        kept = []
+        for m in msgs:
+            if isinstance(m, dict) and (m["figure"], d.cell, m["corner"]) in known:
+                print(f"KNOWN (listed in UNMET.md): {m['text']}")
+            else:
+                kept.append(m)
+        msgs = kept
     res = {"cell": d.cell, "corners": out, "wall_s": round(time.time() - t_start)}
     C.dump(rnd(res, 5), os.path.join(a.out, "ci.json" if not a.damage else f"ci_{a.damage}.json"))
     if "arc" in out.get("typ", {}):
@@ -333,6 +345,7 @@ def main():
     ap.add_argument("--corners", nargs="*", default=None)
     ap.add_argument("--damage", choices=["halve-rl"], default=None)
     ap.add_argument("--bits-only", action="store_true")
+    ap.add_argument("--strict", action="store_true", help="ci: fail on every failed figure, listed in UNMET.md or not")
     ap.add_argument("--steps", nargs="*", default=list(STEPS), help="full: steps to run (others from char.json)")
     ap.add_argument("--slots", type=int, default=None, help="bit-pattern slots (damage runs: fewer)")
     a = ap.parse_args()

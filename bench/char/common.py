@@ -10,7 +10,6 @@ import shutil
 import subprocess
 import sys
 
-import yaml
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
@@ -36,11 +35,12 @@ class Desc:
 
     def __init__(self, path):
         self.path = path
+        import yaml  # here: the plotting venv imports this module without PyYAML
         try:
             text = open(path).read()
             d = yaml.safe_load(text)
         except (OSError, yaml.YAMLError) as e:
-            raise DescError(f"{path}: {e}")
+            raise DescError(f"{path}: {e}")  # noqa
         lines = text.splitlines()
 
         def where(key):

@@ -37,6 +37,18 @@ def generated_rows():
     return rows
 
 
+def listed(path):
+    """(figure, cell, corner) of every row of the file."""
+    out = set()
+    if not os.path.exists(path):
+        return out
+    for ln in open(path):
+        c = [x.strip() for x in ln.strip().strip("|").split("|")]
+        if ln.startswith("|") and len(c) == 6 and c[0] != "figure" and not c[0].startswith("---"):
+            out.add((c[0], c[3], c[4]))
+    return out
+
+
 def render(path):
     gen, hand = generated_rows(), hand_rows(path)
     L = ["# Unmet figures", "",
