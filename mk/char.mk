@@ -46,10 +46,10 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	if [ $$$$rc != 0 ]; then echo "char-ci-$(1): FAILED (exit $$$$rc)"; exit 1; fi; \
 	if [ $$$$logic = 1 ]; then \
 	  $$(PY3) $(CHAR_SRC)/damage.py desc-swap cells/$(1)/$(1).desc $$$$d/$(1).desc; \
-	  $$(CHAR_PY) ci $$($(1)_CARGS) --jobs 1 --out $$$$d --corners typ --damage halve-rl --bits-only --slots 9 --strict \
+	  $$(CHAR_PY) ci $$($(1)_CARGS) --jobs 1 --out $$$$d --corners typ --damage halve-rl --bits-only --slots 9 \
 	    > $$$$d/halve-rl.log 2>&1 & p1=$$$$!; \
 	  $$(CHAR_PY) ci $$(subst cells/$(1)/$(1).desc,$$$$d/$(1).desc,$$($(1)_CARGS)) --jobs 1 --out $$$$d/swapped \
-	    --corners typ --bits-only --slots 9 --strict > $$$$d/swapped.log 2>&1 & p2=$$$$!; \
+	    --corners typ --bits-only --slots 9 > $$$$d/swapped.log 2>&1 & p2=$$$$!; \
 	  out=$$$$($$(PY3) $(CHAR_SRC)/common.py output cells/$(1)/$(1).desc); \
 	  $$(PY3) $(CHAR_SRC)/damage.py verilog-invert cells/$(1)/$(1).v $$$$d/$(1).v $$$$out; \
 	  $$(CHAR_PY) bitscheck $$($(1)_CARGS) --model $$$$d/$(1).v --ci $$($(1)_CB)/ci.json --out $$$$d > $$$$d/inverted.log 2>&1; \
@@ -69,7 +69,7 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	    echo "char-ci-$(1): .desc with two pins swapped caught"; \
 	  else cat $$$$d/swapped.log; echo "char-ci-$(1): .desc with two pins swapped NOT caught"; fail=1; fi; \
 	else \
-	  $$(CHAR_PY) ci $$($(1)_CARGS) --out $$$$d --corners typ --damage halve-rl --strict > $$$$d/halve-rl.log 2>&1; rc=$$$$?; \
+	  $$(CHAR_PY) ci $$($(1)_CARGS) --out $$$$d --corners typ --damage halve-rl > $$$$d/halve-rl.log 2>&1; rc=$$$$?; \
 	  if [ $$$$rc = 3 ] && grep -q "^FAIL dc typ" $$$$d/halve-rl.log; then grep "^FAIL dc" $$$$d/halve-rl.log | head -2; \
 	    echo "char-ci-$(1): halved resistor caught (DC test)"; \
 	  else cat $$$$d/halve-rl.log; echo "char-ci-$(1): halved resistor NOT caught by the DC test"; fail=1; fi; \
@@ -106,16 +106,25 @@ lib-check:
 	@echo "lib-check: lib/rulegrid_{typ,slow,fast}.lib equal the regenerated ones (a halved delay is told apart)"
 sta-check:
 	$(PY3) $(CHAR_SRC)/sta_check.py --lib lib --out $(BUILD)/sta
+	@rm -rf $(BUILD)/sta-damaged; mkdir -p $(BUILD)/sta-damaged; cp lib/rulegrid_*.lib $(BUILD)/sta-damaged/
+	@sed -i '0,/timing_sense : [a-z_]*;/s//timing_sense : damaged_sense;/' $(BUILD)/sta-damaged/rulegrid_typ.lib
+	@if $(PY3) $(CHAR_SRC)/sta_check.py --lib $(BUILD)/sta-damaged --out $(BUILD)/sta-damaged/out > $(BUILD)/sta-damaged/log 2>&1; then \
+	  cat $(BUILD)/sta-damaged/log; echo "sta-check: a Liberty file with a bad attribute passed"; exit 1; fi
+	@echo "sta-check: a Liberty file with a bad attribute is caught (OpenSTA warns)"
 datasheet-check:
 	@mkdir -p $(BUILD)/datasheets
 	@for c in $(CHARED_CELLS); do $(PY3) $(CHAR_SRC)/datasheet.py --cell $$c --md $(BUILD)/datasheets/$$c.md >/dev/null; \
 	  diff -q cells/$$c/datasheet.md $(BUILD)/datasheets/$$c.md >/dev/null \
 	  || { echo "datasheet-check: cells/$$c/datasheet.md differs from the regenerated one (make datasheet CELL=$$c)"; exit 1; }; done
-	@echo "datasheet-check: $(CHARED_CELLS): committed datasheets equal the regenerated ones"
+	@c=$(firstword $(CHARED_CELLS)); sed '0,/[0-9]\.[0-9]* mA/s//99.999 mA/' cells/$$c/datasheet.md > $(BUILD)/datasheets/damaged.md; \
+	  if diff -q $(BUILD)/datasheets/damaged.md $(BUILD)/datasheets/$$c.md >/dev/null; then \
+	  echo "datasheet-check: a datasheet with a changed figure was not told apart"; exit 1; fi
+	@echo "datasheet-check: $(CHARED_CELLS): committed datasheets equal the regenerated ones (a changed figure is told apart)"
 unmet:
 	$(PY3) $(CHAR_SRC)/unmet.py write UNMET.md
 unmet-check:
 	@$(PY3) $(CHAR_SRC)/unmet.py check UNMET.md
+	@$(PY3) $(CHAR_SRC)/unmet.py selftest UNMET.md
 unmet-show:
 	@cat UNMET.md
 release: unmet-check

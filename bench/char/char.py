@@ -248,15 +248,17 @@ def cmd_ci(a):
     msgs = []
     for c in corners:
         msgs += checks_corner(cell, c, out[c])
-    # a failed figure that UNMET.md lists for this cell and corner is reported as known, not failed again:
-    # the list is the gate of such figures (make release); a failure it does not list fails here
+    # a failed figure that UNMET.md lists for this cell and corner, measured within 3 % of the listed value, is
+    # reported as known, not failed again: the list is the gate of such figures (make release); a failure it
+    # does not list, or one that got worse, fails here
     if not a.strict:
         import unmet
         known = unmet.listed(os.path.join(C.ROOT, "UNMET.md"))
         kept = []
         for m in msgs:
-            if isinstance(m, dict) and (m["figure"], d.cell, m["corner"]) in known:
-                print(f"KNOWN (listed in UNMET.md): {m['text']}")
+            key = (m["figure"], d.cell, m["corner"]) if isinstance(m, dict) else None
+            if key in known and unmet.covers(known[key], m["measured"]):
+                print(f"KNOWN (listed in UNMET.md as {known[key]}): {m['text']}")
             else:
                 kept.append(m)
         msgs = kept

@@ -38,15 +38,27 @@ def generated_rows():
 
 
 def listed(path):
-    """(figure, cell, corner) of every row of the file."""
-    out = set()
+    """{(figure, cell, corner): measured text} of every row of the file."""
+    out = {}
     if not os.path.exists(path):
         return out
     for ln in open(path):
         c = [x.strip() for x in ln.strip().strip("|").split("|")]
         if ln.startswith("|") and len(c) == 6 and c[0] != "figure" and not c[0].startswith("---"):
-            out.add((c[0], c[3], c[4]))
+            out[(c[0], c[3], c[4])] = c[2]
     return out
+
+
+def covers(row_measured, measured, rel=0.03):
+    """A listed row covers a failed figure measured within rel of the listed value (same unit); a figure that got
+    worse (or another unit, or a text) is not covered."""
+    import re
+    a = re.match(r"^(-?[\d.]+) (\S+)$", row_measured or "")
+    b = re.match(r"^(-?[\d.]+) (\S+)$", measured or "")
+    if not a or not b:
+        return row_measured == measured
+    x, y = float(a.group(1)), float(b.group(1))
+    return a.group(2) == b.group(2) and abs(x - y) <= rel * abs(x) + 1e-9
 
 
 def render(path):
@@ -73,6 +85,20 @@ def main():
             print(f"unmet-check: {path} differs from the one regenerated from cells/*/char.json (run make unmet)")
             return 1
         print(f"unmet-check: {path} equals the regenerated list ({n} rows)")
+    elif cmd == "selftest":   # a copy without one row (or with one added, when there is none) is told apart
+        lines = text.splitlines()
+        rows = [i for i, ln in enumerate(lines) if ln.startswith("| ") and not ln.startswith("| figure")]
+        if rows:
+            del lines[rows[0]]
+        else:
+            lines.insert(lines.index(HAND_END), "| a figure | 1 | 0 | cell | typ | `make x` |")
+        dp = os.path.join(ROOT, "build", "UNMET.damaged.md")
+        os.makedirs(os.path.dirname(dp), exist_ok=True)
+        open(dp, "w").write("\n".join(lines))
+        if open(dp).read() == text:
+            print("unmet-check: a damaged copy of the list was NOT told apart")
+            return 1
+        print("unmet-check: a copy with a row " + ("dropped" if rows else "added") + " is told apart")
     elif cmd == "rows":
         if n:
             print(f"{path} holds {n} unmet figure(s):")
