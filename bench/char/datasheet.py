@@ -94,7 +94,7 @@ def write(cell, md):
             row(f"{k.replace(' pp', '')} {'differential swing (peak-peak)' if pp else 'single-ended swing'}",
                 [q(b[c] and b[c]["swing_v"][k] * 1e3, "mV", 0) for c in corners])
         row("stated single-ended swing", [q(b[c] and b[c]["stated_swing_v"] * 1e3, "mV", 0) for c in corners],
-            "typ: `swing_mV` of the .desc; slow: `make ft` hbt_switch_swing; fast: the .desc")
+            "; ".join(f"{c}: {b[c]['stated_swing_from']}" for c in corners if b[c]))
         row("bit-pattern load per output pin (stated fanout x input C)",
             [q(b[c] and b[c]["load_ff"], "fF", 2) for c in corners])
         row("sampled bits equal to the Verilog model",

@@ -75,7 +75,7 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 | Q single-ended swing | 290 mV | 319 mV | 292 mV | `make char CELL=rg_latcht_1` |
 | Q-QN differential swing (peak-peak) | 581 mV | 637 mV | 584 mV | `make char CELL=rg_latcht_1` |
 | QN single-ended swing | 290 mV | 318 mV | 292 mV | `make char CELL=rg_latcht_1` |
-| stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: `swing_mV` of the .desc; slow: `make ft` hbt_switch_swing; fast: the .desc |
+| stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
 | bit-pattern load per output pin (stated fanout x input C) | 37.90 fF | 43.77 fF | 34.74 fF | `make char CELL=rg_latcht_1` |
 | sampled bits equal to the Verilog model | 64 of 64 | 64 of 64 | 64 of 64 | `make char CELL=rg_latcht_1` |
 | largest HBT Vce (every HBT, every transient) | 0.993 V | 0.980 V | 0.991 V | `make char CELL=rg_latcht_1` |
