@@ -134,6 +134,6 @@ release: unmet-check
 
 # CI: the list of unmet figures is printed before anything else runs (on stderr, at parse time of 'make test').
 ifneq ($(filter test,$(MAKECMDGOALS)),)
-$(shell echo "==== UNMET.md (the figures not met yet) ====" >&2; cat UNMET.md >&2; echo "====" >&2)
+$(shell echo "==== UNMET.md (the figures not met yet) ====" >&2; cat UNMET.md >&2 2>/dev/null || echo "UNMET.md missing (make unmet)" >&2; echo "====" >&2)
 endif
 TEST_TARGETS += unmet-check lib-check sta-check datasheet-check $(foreach c,$(CHARED_CELLS),char-ci-$(c))
