@@ -325,42 +325,59 @@ void place_npn(Context& c) {
   const std::string collector_net = c.net_of("C");
   if (c.is_rail(collector_net)) {
     // Emitter follower: collector on the supply. The collector strap lies inside the guard ring's Metal1
-    // band, so it leaves on Metal2 (a row of Via1 cuts along the strap under a Metal2 plate) to the first grid
-    // row clear of the band, comes back to Metal1 there (the same row of cuts) and a Metal1 plate as wide as
-    // the cut row runs straight up to the rail (under the VB track, which is Metal2). Capacity of the tie:
-    // the smallest of the cut rows, the Metal2 plate and the Metal1 plate; checked against the net's budget
-    // like every rail tie.
+    // band, so it leaves on Metal2 (rows of Via1 cuts along the strap, the strap widened towards the band for
+    // more rows, under a Metal2 plate) to the first grid row clear of the band, comes back to Metal1 there (the
+    // same rows of cuts) and a Metal1 plate runs straight up to the rail (under the VB track, which is Metal2),
+    // as wide as the terminal's current needs, at most the ring's width. Rows: as many as the terminal's budget
+    // needs, at most three (as device access does on other straps). Capacity of the tie: the smallest of the
+    // cut rows, the Metal2 plate and the Metal1 tie; checked against the terminal's budget like every rail tie.
     if (!c.rail_is_top(collector_net)) c.fail("a collector can only be tied to the supply rail (VDD), not to " + collector_net);
     const auto& limits = tech::current_limits();
     auto activs = c.placed(L::Activ);
     const Box ring = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
       return a.width() * a.height() < b.width() * b.height();
     });
+    const Box trans = translated(c.fp.bbox(LayerPurpose{26, 0}), c.ox, c.oy);
     const Coord y = centre(collector.y0, collector.y1);
-    const Coord half_cut = t.via[0].size / 2, pad = half_cut + t.via[0].endcap;
+    const Coord half_cut = t.via[0].size / 2, pad = half_cut + t.via[0].endcap, enclosed = half_cut + t.via[0].enclosure_below;
     const Coord cut_pitch = t.via[0].size + t.via[0].min_space;
     const Coord span = collector.width() - 2 * pad;
     if (span < 0) c.fail("the collector strap holds no Via1 cut");
     const int cuts = static_cast<int>(span / cut_pitch) + 1;
     const Coord first = snap(collector.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
-    const Coord xa = first - pad, xb = first + (cuts - 1) * cut_pitch + pad;  // plates: the cut row plus endcaps
+    const Coord xa = first - pad, xb = first + (cuts - 1) * cut_pitch + pad;  // plates: the cut rows plus endcaps
+    const double need = c.need_at("C");
+    const int needed = static_cast<int>(std::ceil(need / limits.via1.ma_per_cut - 1e-9));
+    const Coord strap_top = centre(ring.y1, trans.y1) - t.guard_ring_metal1_width / 2 - t.metal[0].wide_space;
+    const Coord room = strap_top - y - enclosed;
+    const int fit = room < 0 ? 1 : 1 + static_cast<int>(room / cut_pitch);
+    const int rows = std::max(1, std::min({3, fit, (needed + cuts - 1) / cuts}));
     const int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
-    const Coord yv = tech::row_y(row);
-    if (yv + pad >= tech::rail_box(true, c.placement.width).y0)
+    const Coord yv = tech::row_y(row), yv_top = yv + (rows - 1) * cut_pitch;
+    if (yv_top + pad >= tech::rail_box(true, c.placement.width).y0)
       c.fail("no room between the guard ring and the supply rail for the collector tie");
-    for (int i = 0; i < cuts; ++i) {
-      c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, y, half_cut, half_cut));
-      c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, yv, half_cut, half_cut));
+    if (rows > 1) c.add(collector_net, L::Metal1, Box{collector.x0, collector.y0, collector.x1, std::max(collector.y1, y + (rows - 1) * cut_pitch + enclosed)});
+    for (int r = 0; r < rows; ++r)
+      for (int i = 0; i < cuts; ++i) {
+        c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, y + r * cut_pitch, half_cut, half_cut));
+        c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, yv + r * cut_pitch, half_cut, half_cut));
+      }
+    c.add(collector_net, L::Metal2, Box{xa, y - pad, xb, yv_top + pad});
+    // the Metal1 tie: the cut rows' width, widened (centred, on the grid) for the current, within the ring's width
+    const Coord want = static_cast<Coord>(std::ceil(need / limits.metal1.ma_per_um * 1000.0 / t.grid)) * t.grid;
+    Coord ta = xa, tb = xb;
+    if (want > tb - ta) {
+      const Coord grow = snap((want - (tb - ta) + 1) / 2);
+      ta = std::max(ring.x0, ta - grow), tb = std::min(ring.x1, tb + grow);
     }
-    c.add(collector_net, L::Metal2, Box{xa, y - pad, xb, yv + pad});
-    c.add(collector_net, L::Metal1, Box{xa, yv - pad, xb, yv + pad});
-    c.tie_to_rail(c.device.name, "C", collector_net, xa, xb, yv - pad, yv + pad);
+    c.add(collector_net, L::Metal1, Box{ta, yv - pad, tb, yv_top + pad});
+    c.tie_to_rail(c.device.name, "C", collector_net, ta, tb, yv - pad, yv_top + pad);
     for (auto& tie : c.placement.rail_ties)
       if (tie.device == c.device.name && tie.terminal == "C") {
-        const double cut_ma = cuts * limits.via1.ma_per_cut, m2_ma = tech::wire_current_ma(limits.metal2, xb - xa);
+        const double cut_ma = rows * cuts * limits.via1.ma_per_cut, m2_ma = tech::wire_current_ma(limits.metal2, xb - xa);
         if (cut_ma < tie.capacity_ma) {
           tie.capacity_ma = cut_ma;
-          tie.capacity_of = std::to_string(cuts) + " Via1 cuts per row (strap and tie)";
+          tie.capacity_of = std::to_string(rows * cuts) + " Via1 cuts per level (strap and tie)";
         }
         if (m2_ma < tie.capacity_ma) {
           tie.capacity_ma = m2_ma;
