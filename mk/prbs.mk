@@ -47,14 +47,14 @@ prbs-sim: prbs
 TEST_TARGETS += prbs-sim
 
 prbs-docs: tool
-	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --report docs/prbs.md
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --macro --cells $(PRBS_CELLS) --report docs/prbs.md
 
 # The committed report must equal a fresh one; two runs must give identical netlists and reports.
 # Self-test: a copy of the report with one count changed must be told apart.
 prbs-docs-check: tool
 	@set -euo pipefail; d=$(PRBS_DIR)/docs-check; mkdir -p $$d; \
-	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --report $$d/prbs.md >/dev/null; \
-	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --report $$d/prbs.again.md >/dev/null; \
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --macro --cells $(PRBS_CELLS) --report $$d/prbs.md >/dev/null; \
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --macro --cells $(PRBS_CELLS) --report $$d/prbs.again.md >/dev/null; \
 	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --out $$d/a >/dev/null; \
 	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --out $$d/b >/dev/null; \
 	cmp $$d/prbs.md $$d/prbs.again.md; diff -r $$d/a $$d/b; \
@@ -86,3 +86,102 @@ prbs-cli-check: tool
 TEST_TARGETS += prbs-cli-check
 
 prbs-check: prbs-sim prbs-docs-check prbs-cli-check
+
+# ---------------------------------------------------------------------------------------------------------------
+# The PRBS macro (issue 13, item 1): `rulegrid prbs --macro` builds, per q, the generator core, the start-up
+# (all-zero detector -> flag DFF -> one XOR), one stage of rg_mux2_1 to q/2 lanes, the rg_bufclk_1 clock tree,
+# rg_bufo50_1 lane outputs with rg_term50_1 loads, rg_bias_1 cells; as Verilog (cell models) and CDL (hand CDLs).
+#   make prbs-macro        build/prbs/q<N>/rg_prbs7_q<N>_macro.{v,cdl,summary,lvs.cdl}
+#   make prbs-macro-sim    Icarus: every netlist against prbs/ref_lfsr.v and from every power-up state; each damaged
+#                          copy must fail with its check named; the CDL must match the Verilog (and a damaged CDL not)
+# PRBS_CELLS: the folder holding <cell>/<cell>.cdl and <cell>.v of every cell the macro uses (default cells).
+PRBS_CELLS  ?= cells
+PRBS_MACRO_CELLS := rg_dff_1 rg_xor2_1 rg_and2_1 rg_mux2_1 rg_bufclk_1 rg_bufo50_1 rg_term50_1 rg_bias_1
+
+.PHONY: prbs-macro prbs-macro-sim
+prbs-macro: tool
+	$(RULEGRID) prbs $(addprefix --q ,$(PRBS_QS)) --poly '$(PRBS_POLY)' --macro --cells $(PRBS_CELLS) --out $(PRBS_DIR)
+	@set -euo pipefail; for q in $(PRBS_QS); do \
+	  f=$(PRBS_DIR)/q$$q/rg_prbs7_q$${q}_macro; \
+	  { for c in $(PRBS_MACRO_CELLS); do cat $(PRBS_CELLS)/$$c/$$c.cdl; echo; done; cat $$f.cdl; } > $$f.lvs.cdl.tmp; \
+	  mv $$f.lvs.cdl.tmp $$f.lvs.cdl; done
+
+# Damaged copies, each with the check it must trip:
+#   tap K (every core XOR) -> mismatch      nostart (start-up bypassed) -> startup     detect 0 -> mismatch or startup
+#   lanes 0 -> lane      clock 0 -> mismatch      inject -> mismatch      CDL with two nets swapped -> check_macro_cdl
+prbs-macro-sim: prbs-macro
+	@set -euo pipefail; dmg=$(PRBS_DIR)/macro-damaged; mkdir -p $$dmg; \
+	expect_fail() { if prbs/run_macro_proof.sh "$$1" "$$2" "$$3" $(PRBS_CELLS); then \
+	    echo "prbs-macro-sim: damaged copy $$1 PASSED the proof (not caught)"; exit 1; fi; \
+	  grep -q "^FAIL $$4" "$$3" || { echo "prbs-macro-sim: $$1 failed, but not with 'FAIL $$4':"; cat "$$3"; exit 1; }; }; \
+	for q in $(PRBS_QS); do \
+	  dir=$(PRBS_DIR)/q$$q; net=$$dir/rg_prbs7_q$${q}_macro.v; \
+	  if ! prbs/run_macro_proof.sh $$net $$dir $$dir/macro_proof.log $(PRBS_CELLS); then \
+	    cat $$dir/macro_proof.log; echo "prbs-macro-sim: q=$$q FAILED"; exit 1; fi; \
+	  grep '^PRBS-MACRO-SIM PASS' $$dir/macro_proof.log; \
+	  python3 prbs/check_macro_cdl.py $$net $$dir/rg_prbs7_q$${q}_macro.cdl $(PRBS_CELLS); \
+	  nx=$$(grep -c '^  rg_xor2_1 u_x[0-9]' $$net); \
+	  for k in $$(seq 0 $$((nx - 1))); do \
+	    prbs/damage_netlist.sh $$net $$dmg/q$${q}_tap$$k.v tap $$k; \
+	    expect_fail $$dmg/q$${q}_tap$$k.v $$dir $$dmg/q$${q}_tap$$k.log mismatch; \
+	  done; \
+	  for spec in "nostart:startup" "detect 0:\(mismatch\|startup\)" "lanes 0:lane" "clock 0:mismatch" "inject:mismatch"; do \
+	    kind=$${spec%%:*}; check=$${spec#*:}; tag=$${kind// /}; \
+	    prbs/damage_netlist.sh $$net $$dmg/q$${q}_$$tag.v $$kind; \
+	    expect_fail $$dmg/q$${q}_$$tag.v $$dir $$dmg/q$${q}_$$tag.log $$check; \
+	  done; \
+	  awk '/^Xu_d0 /{t=$$2; $$2=$$3; $$3=t} {print}' $$dir/rg_prbs7_q$${q}_macro.cdl > $$dmg/q$${q}_swap.cdl; \
+	  if python3 prbs/check_macro_cdl.py $$net $$dmg/q$${q}_swap.cdl $(PRBS_CELLS) > $$dmg/q$${q}_swap.log; then \
+	    echo "prbs-macro-sim: q=$$q a CDL with u_d0's D/DN swapped passed the CDL check"; exit 1; fi; \
+	  echo "prbs-macro-sim: q=$$q: $$nx damaged taps, bypassed start-up, detector, lanes, clock, inject, CDL swap all caught"; \
+	done; \
+	echo "prbs-macro-sim: all macro proofs passed"
+TEST_TARGETS += prbs-macro-sim
+
+# ---------------------------------------------------------------------------------------------------------------
+# Floorplan of the macro (issue 13, item 2, first part; method in src/prbs/floorplan.hpp):
+#   make macro Q=4     build/prbs/q4/rg_prbs7_q4_macro.{place,def,gds}: rows of template v2 cells (one per leaf
+#                      clock buffer), DEF with the nets, GDS top with an SREF per cell and the prBoundary.
+# Not yet: routing, the merged GDS, the macro's LEF, DRC/LVS (see docs/prbs-macro.md). Cell widths come from
+# $(PRBS_CELLS)/<cell>/<cell>.sym; a cell without one stops the build, unless it is named in PRBS_RESERVE
+# (e.g. PRBS_RESERVE='rg_bias_1=60': an empty slot of 60 sites, named "reserved" in the .place report).
+Q ?= 4
+PRBS_RESERVE ?=
+.PHONY: macro
+macro: tool
+	$(RULEGRID) prbs --q $(Q) --poly '$(PRBS_POLY)' --macro --place --cells $(PRBS_CELLS) \
+	  $(addprefix --reserve ,$(PRBS_RESERVE)) --out $(PRBS_DIR)
+	@cat $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.place
+
+# ---------------------------------------------------------------------------------------------------------------
+# Schematic transient of the q = 4 macro from the hand CDLs (prbs/macro_spice.py; no layout parasitics: an upper
+# bound for the extracted run of item 4). Developer commands, not in TEST_TARGETS (about 80 s per run on one core):
+#   make prbs-macro-spice          typ at PRBS_SPICE_GHZ: 32 bits per lane against the reference; a copy of the macro
+#                                  CDL with one feedback tap moved must fail (both runs in parallel)
+#   make prbs-macro-sweep          typ at PRBS_SWEEP_GHZ and slow at PRBS_SLOW_GHZ; summary in build/prbs/spice/sweep.txt
+PRBS_SPICE_GHZ ?= 10
+PRBS_SWEEP_GHZ ?= 12.5 15 17.5 20 22.5 25
+PRBS_SLOW_GHZ  ?= 10 12.5
+PRBS_SPICE_DIR := $(PRBS_DIR)/spice
+.PHONY: prbs-macro-spice prbs-macro-sweep
+prbs-macro-spice: prbs-macro-sim $(BUILD)/sizing/sizing.md
+	@set -uo pipefail; d=$(PRBS_SPICE_DIR); mkdir -p $$d; \
+	awk '/^Xu_x0 /{a = ($$2 == "s5" || $$4 == "s5") ? "4" : "5"; $$2 = "s" a; $$3 = "sn" a} {print}' \
+	  $(PRBS_DIR)/q4/rg_prbs7_q4_macro.cdl > $$d/q4_tap0.cdl; \
+	! cmp -s $$d/q4_tap0.cdl $(PRBS_DIR)/q4/rg_prbs7_q4_macro.cdl; \
+	python3 prbs/macro_spice.py --q 4 --clock-ghz $(PRBS_SPICE_GHZ) --clocks 34 --cells $(PRBS_CELLS) --out $$d/q4_typ > $$d/q4_typ.log 2>&1 & p1=$$!; \
+	python3 prbs/macro_spice.py --q 4 --clock-ghz $(PRBS_SPICE_GHZ) --clocks 34 --cells $(PRBS_CELLS) --macro-cdl $$d/q4_tap0.cdl \
+	  --out $$d/q4_tap0 > $$d/q4_tap0.log 2>&1 & p2=$$!; \
+	r1=0; wait $$p1 || r1=$$?; r2=0; wait $$p2 || r2=$$?; cat $$d/q4_typ.log; \
+	[ $$r1 = 0 ] || { echo "prbs-macro-spice: the macro FAILED"; exit 1; }; \
+	if [ $$r2 = 0 ]; then echo "prbs-macro-spice: the damaged macro (u_x0 A on another DFF) PASSED: not caught"; cat $$d/q4_tap0.log; exit 1; fi; \
+	grep -q '^PRBS-MACRO-SPICE FAIL' $$d/q4_tap0.log || { echo "prbs-macro-spice: the damaged run failed without a verdict"; cat $$d/q4_tap0.log; exit 1; }; \
+	echo "prbs-macro-spice: pass; the damaged copy caught"
+
+prbs-macro-sweep: prbs-macro-sim $(BUILD)/sizing/sizing.md
+	@set -uo pipefail; d=$(PRBS_SPICE_DIR); mkdir -p $$d; : > $$d/sweep.txt; \
+	run() { python3 prbs/macro_spice.py --q 4 --corner $$1 --clock-ghz $$2 --clocks 34 --cells $(PRBS_CELLS) --out $$d/sweep_$$1_$$2 \
+	  > $$d/sweep_$$1_$$2.log 2>&1 || true; head -1 $$d/sweep_$$1_$$2.log >> $$d/sweep.txt; }; \
+	for g in $(PRBS_SWEEP_GHZ); do run typ $$g & [ $$(jobs -r | wc -l) -lt 2 ] || wait -n || true; done; \
+	for g in $(PRBS_SLOW_GHZ); do run slow $$g & [ $$(jobs -r | wc -l) -lt 2 ] || wait -n || true; done; wait; \
+	sort -t' ' -k4,4 -k6,6n $$d/sweep.txt | tee $$d/sweep.sorted.txt
