@@ -28,7 +28,7 @@ net RL1.B VDD
 net RL2.A ZN
 net RL2.B VDD
 
-# followers at the ends (collectors tied up to VDD), upper pairs between them
+# follower QF1, E1 pair, follower QF2, E2 pair (collectors of the followers tied up to VDD)
 device QF1 npn13G2 Nx=1 le=0.9u we=0.07u at 9 23
 device QA1 npn13G2 Nx=1 le=0.9u we=0.07u at 24 23
 device QA2 npn13G2 Nx=1 le=0.9u we=0.07u at 39 23
