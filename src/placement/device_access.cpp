@@ -293,6 +293,39 @@ void place_npn(Context& c) {
 
   // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
   const Box plate = translated(c.fp.bbox(L::Metal2), c.ox, c.oy);
+  const std::string emitter_net = c.net_of("E");
+  if (c.is_rail(emitter_net)) {
+    // Emitter on the ground rail (a diode or a mirror in a bias cell): a Metal2 strap from the plate straight
+    // down right of the base stub, over the base strap and the ring's bottom band, to the first row clear of the
+    // band; there a row of Via1 cuts onto a Metal1 pad of the strap's width and a Metal1 tie down to the rail.
+    if (c.rail_is_top(emitter_net)) c.fail("an emitter can only be tied to the ground rail, not to " + emitter_net);
+    auto activs = c.placed(L::Activ);
+    const Box ring = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
+      return a.width() * a.height() < b.width() * b.height();
+    });
+    const auto& v1 = t.via[0];
+    const Coord half_cut = v1.size / 2, pad = half_cut + v1.endcap, pitch = v1.size + v1.min_space;
+    const Coord stub_right = tech::column_x(c.device.column) + tech::metal(RoutingLayer::Metal2).wire_width / 2;
+    // As many Via1 cuts as the net's budget needs (at least two), as far as the plate reaches.
+    const int cuts = std::max(2, static_cast<int>(std::ceil(c.budget_of(emitter_net) / tech::current_limits().via1.ma_per_cut)));
+    const Coord x0 = snap(std::max(plate.x0, stub_right + tech::metal(RoutingLayer::Metal2).wide_space));
+    const Coord x1 = std::min(plate.x1, x0 + cuts * pitch - v1.min_space + 2 * v1.endcap);
+    if (x1 - x0 < v1.size + 2 * v1.endcap) c.fail("no room on the emitter plate beside the base stub for the emitter's rail tie");
+    const Coord yv = tech::row_y(row_at_or_below(ring.y0 - t.metal[0].wide_space - pad));
+    if (yv - pad <= tech::rail_box(false, c.placement.width).y1) c.fail("no room between the guard ring and the ground rail for the emitter tie");
+    c.add(emitter_net, L::Metal2, Box{x0, yv - pad, x1, plate.y0 + (plate.y1 - plate.y0) / 2});
+    const int count = static_cast<int>((x1 - x0 - 2 * v1.endcap - v1.size) / pitch) + 1;
+    const Coord first = snap(x0 + v1.endcap + half_cut + ((x1 - x0 - 2 * v1.endcap - v1.size) - (count - 1) * pitch) / 2);
+    for (int i = 0; i < count; ++i) c.add(emitter_net, L::Via1, box_around(first + i * pitch, yv, half_cut, half_cut));
+    c.add(emitter_net, L::Metal1, Box{x0, yv - pad, x1, yv + pad});
+    c.tie_to_rail(c.device.name, "E", emitter_net, x0, x1, yv - pad, yv + pad);
+    for (auto& tie : c.placement.rail_ties)
+      if (tie.device == c.device.name && tie.terminal == "E") {
+        const auto& limits = tech::current_limits();
+        tie.capacity_ma = std::min({tie.capacity_ma, count * limits.via1.ma_per_cut, tech::wire_current_ma(limits.metal2, x1 - x0)});
+        tie.capacity_of += ", " + std::to_string(count) + " Via1 cuts, a Metal2 strap " + std::to_string(x1 - x0) + " nm wide";
+      }
+  }
   const Coord inset = t.via[1].size / 2 + t.via[1].endcap;
   TerminalAccess e{c.device.name, "E", c.net_of("E"), {}, L::Via2, "Via2", 0, 0};
   for (int col = 0; col < tech::grid_columns(c.cell.width_sites); ++col)
@@ -302,7 +335,7 @@ void place_npn(Context& c) {
         e.nodes.push_back(GridNode{RoutingLayer::Metal3, col, row});
     }
   if (e.nodes.empty()) c.fail("no grid node lies on the emitter plate");
-  c.placement.accesses.push_back(e);
+  if (!c.is_rail(emitter_net)) c.placement.accesses.push_back(e);
 
   // Guard ring: the PCell's p+ ring (Activ outside the TRANS box) gets a contact row and a Metal1 band.
   const std::string ring_net = c.net_of("SUB");

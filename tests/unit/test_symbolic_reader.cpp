@@ -73,6 +73,30 @@ int main() {
     std::cerr << "rings: unexpected error " << e.what() << "\n";
     ++failures;
   }
+  // An emitter on the ground rail: a Metal2 strap, a row of Via1 cuts (more than one on an Nx=4 plate), a Metal1
+  // tie into the VSS rail, and no routed emitter access.
+  try {
+    SymbolicCell c = read_symbolic_cell(cases + "emitter_vss.sym");
+    Placement p = place_cell(c, read_footprints(cases + "footprints.txt"));
+    int vias = 0, m2 = 0;
+    for (const auto& s : p.shapes) {
+      if (s.net != "VSS") continue;
+      if (s.shape.layer == tech::layer::Via1) ++vias;
+      if (s.shape.layer == tech::layer::Metal2) ++m2;
+    }
+    bool routed_e = false, tie_e = false;
+    for (const auto& a : p.accesses) routed_e |= (a.device == "Q1" && a.terminal == "E");
+    for (const auto& r : p.rail_ties) tie_e |= (r.device == "Q1" && r.terminal == "E" && r.capacity_ma > 0.4);
+    if (vias < 2 || m2 != 1 || routed_e || !tie_e) {
+      std::cerr << "emitter_vss.sym: emitter tie to VSS: " << vias << " Via1, " << m2 << " Metal2 strap"
+                << (routed_e ? ", a routed emitter access" : "") << (tie_e ? "" : ", no rail tie above one cut") << "\n";
+      ++failures;
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "emitter_vss.sym: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
+  expect_error("emitter_vdd.sym", 7, "an emitter can only be tied to the ground rail", true);
   expect_error("unknown_device.sym", 4, "unknown device 'rpoly'");
   expect_error("unknown_net.sym", 5, "unknown net 'NOWHERE'");
   expect_error("off_grid.sym", 4, "off the routing grid");
