@@ -13,16 +13,19 @@
 
 CELL        ?= rg_latcht_1
 CHECK_CELLS ?= $(LAYOUT_CELLS)
-# Damaged copies are made for the cells whose damage kinds are defined (their access points).
-DAMAGE_CELLS ?= rg_latcht_1
-# Per-cell damage specs (DAMAGE_CELLS += c, DAMAGE_ARGS_c_<kind>) beside each cell: cells/<c>/damage.mk
--include $(sort $(wildcard cells/*/damage.mk))
+# Damaged copies are made for the cells whose description names their damage targets (a 'damage:' key of the
+# .desc, read by damage.py), and for the cells with their own cells/<cell>/damage.mk (it adds the cell to
+# DAMAGE_CELLS and sets DAMAGE_ARGS_<cell>_<kind>: damage.py --cut/--swap, which replace the .desc's targets).
+DAMAGE_CELLS ?= $(sort $(patsubst cells/%/,%,$(dir $(shell grep -l '^damage:' cells/*/*.desc 2>/dev/null))))
+include $(wildcard cells/*/damage.mk)
 KIT_PYTHON  ?= /opt/eda/bin/python
 DRC_MP      ?= 2
 ARRAY_COLS  ?= 3
 ARRAY_ROWS  ?= 3
 LVS_MODE    ?= flat
 DAMAGE_KINDS := spacing contact inputs clockdata xcouple vbtrack
+# Damage kinds caught by DRC go on the DRC sheet (set here: ci-check-<cell> below leaves them out when it is defined).
+SHEET_DAMAGE_KINDS := spacing
 CHK         := scripts/checks
 CHK_PY      := $(CHK)/cellio.py
 export KIT_PYTHON DRC_MP
@@ -76,7 +79,7 @@ $$($(1)_B)/template.ok: $$($(1)_GDS) $$($(1)_ACC) $(CHK)/check_template.py $(CHK
 	$(KIT_PYTHON) $(CHK)/check_template.py --gds $$< --cell $(1) --access $$($(1)_ACC) --template $(TEMPLATE_FILE) $$(TEMPLATE_ARGS_$(1)) > $$($(1)_B)/template.log || { cat $$($(1)_B)/template.log; exit 1; }
 	@tail -1 $$($(1)_B)/template.log; cp $$($(1)_B)/template.log $$@
 
-$$($(1)_B)/damage/%.ok: $(TEMPLATE_FILE) $$($(1)_GDS) $$($(1)_ACC) $$($(1)_CDL) $(CHK)/damage.py $(CHK)/damage_test.sh $(CHK)/drc.py $(CHK)/lvs.py $(CHK)/check_template.py $(CHK_PY)
+$$($(1)_B)/damage/%.ok: $(TEMPLATE_FILE) $$($(1)_GDS) $$($(1)_ACC) $$($(1)_CDL) $$(wildcard cells/$(1)/$(1).desc) $(CHK)/damage.py $(CHK)/damage_test.sh $(CHK)/drc.py $(CHK)/lvs.py $(CHK)/check_template.py $(CHK_PY)
 	@rm -f $$@; mkdir -p $$($(1)_B)/damage
 	TEMPLATE_ARGS="--template $(TEMPLATE_FILE) $$(TEMPLATE_ARGS_$(1))" $(CHK)/damage_test.sh $$* $(1) $$($(1)_GDS) $$($(1)_CDL) $$($(1)_ACC) $$($(1)_B)/damage/$$* $$(DAMAGE_ARGS_$(1)_$$*) | tee $$($(1)_B)/damage/$$*.log
 	@tail -1 $$($(1)_B)/damage/$$*.log > $$@
@@ -98,7 +101,6 @@ damage-tests: damage-tests-$(CELL)
 
 # ---- DRC sheet (CI): one kit DRC run for every layout above, results attributed by position.
 # Damage kinds caught by DRC go on the sheet (with the rules that must fire); the others stay per cell.
-SHEET_DAMAGE_KINDS := spacing
 SHEET_RULES_spacing := M1.b,M2.b
 STDCELL_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 SHEET       := $(BUILD)/sheet
@@ -125,6 +127,7 @@ $(SHEET)/sheet.ok: $(SHEET)/sheet.gds $(SHEET)/sheet.items $(CHK)/drc.py $(CHK)/
 	rc=0; TMPDIR=$(abspath $(SHEET)/tmp) $(CHK)/drc.py --gds $< --top rg_drc_sheet --run-dir $(SHEET)/drc --mp $(DRC_MP) || rc=$$?; \
 	  test $$rc -le 1   # 1 = markers (the damaged copies must have some); 2 = the run itself failed
 	$(KIT_PYTHON) $(CHK)/drc_sheet.py judge --items $(SHEET)/sheet.items --run-dir $(SHEET)/drc --layout $<
+	$(KIT_PYTHON) $(CHK)/drc_sheet.py selftest --items $(SHEET)/sheet.items --run-dir $(SHEET)/drc --layout $<
 	@cp $(SHEET)/drc/sheet_report.txt $@
 
 TEST_TARGETS += drc-sheet $(foreach c,$(CHECK_CELLS),ci-check-$(c))

@@ -1,12 +1,20 @@
 // rulegrid prbs: parallel PRBS generators from T^q over GF(2) (issue 4).
 //   rulegrid prbs --q N [--q M ...] [--poly x^7+x^6+1] [--out DIR]   netlists into DIR/q<N>/ (default build/prbs)
 //   rulegrid prbs [--q N ...] --report FILE                            the counts report (default q = 2, 4, 8)
+//   --macro [--cells DIR]: also the macro netlists (rg_prbs7_q<N>_macro.v / .cdl / .summary, tb_macro_params.vh)
+//     and the macro section of the report; DIR (default cells) holds <cell>/<cell>.cdl of every cell the macro uses.
+//   --place [--rows-per-cluster N] [--reserve CELL=SITES ...]: also the floorplan (rg_prbs7_q<N>_macro.place, .def, .gds: top with SREFs);
+//     widths from DIR/<cell>/<cell>.sym; --reserve gives a cell without a layout an empty slot (named in .place).
 #include <filesystem>
 #include <iostream>
+#include <map>
 
 #include "cli/command_registry.hpp"
+#include "prbs/floorplan.hpp"
+#include "prbs/macro.hpp"
 #include "prbs/parallel.hpp"
 #include "util/atomic_file.hpp"
+#include "writers/gds_writer.hpp"
 #include "util/errors.hpp"
 
 namespace {
@@ -19,6 +27,11 @@ int run_prbs(const std::vector<std::string>& args) {
   int poly_position = 0;
   std::string out_dir = "build/prbs";
   std::string report;
+  bool macro = false;
+  std::string cells_dir = "cells";
+  bool place = false;
+  int rows_per_cluster = 2;
+  std::map<std::string, int> reserve;
   for (size_t i = 0; i < args.size(); ++i) {
     const std::string& a = args[i];
     const int position = static_cast<int>(i) + 2;  // argv index: rulegrid prbs ...
@@ -35,9 +48,28 @@ int run_prbs(const std::vector<std::string>& args) {
       out_dir = value();
     } else if (a == "--report") {
       report = value();
+    } else if (a == "--macro") {
+      macro = true;
+    } else if (a == "--cells") {
+      cells_dir = value();
+    } else if (a == "--place") {
+      place = true;
+    } else if (a == "--rows-per-cluster") {
+      const std::string v = value();
+      if (v.size() != 1 || v[0] < '1' || v[0] > '4')
+        throw InputError("<command line>", position + 1, "--rows-per-cluster '" + v + "': expected 1 to 4");
+      rows_per_cluster = v[0] - '0';
+    } else if (a == "--reserve") {
+      const std::string v = value();
+      const auto eq = v.find('=');
+      const std::string n = eq == std::string::npos ? "" : v.substr(eq + 1);
+      if (eq == std::string::npos || n.empty() || n.size() > 4 ||
+          n.find_first_not_of("0123456789") != std::string::npos || std::stoi(n) < 1)
+        throw InputError("<command line>", position + 1, "--reserve '" + v + "': expected CELL=SITES (SITES 1 to 9999)");
+      reserve[v.substr(0, eq)] = std::stoi(n);
     } else {
       throw InputError("<command line>", position,
-                       "unknown argument '" + a + "' (usage: rulegrid prbs --q N [--poly P] [--out DIR] [--report FILE])");
+                       "unknown argument '" + a + "' (usage: rulegrid prbs --q N [--poly P] [--out DIR] [--report FILE] [--macro [--cells DIR]])");
     }
   }
   const Polynomial poly = parse_polynomial(poly_text, "<command line> --poly", poly_position);
@@ -47,8 +79,15 @@ int run_prbs(const std::vector<std::string>& args) {
   }
   std::vector<ParallelPrbs> generators;
   for (int q : qs) generators.push_back(build_parallel_prbs(poly, q));
+  std::map<std::string, CellInterface> cells;
+  std::vector<PrbsMacro> macros;
+  if (place && !macro) throw InputError("<command line>", 1, "--place needs --macro");
+  if (macro) {
+    for (const auto& c : macro_cells()) cells[c] = read_cell_cdl(cells_dir + "/" + c + "/" + c + ".cdl", c);
+    for (const auto& g : generators) macros.push_back(build_prbs_macro(g, cells));
+  }
   if (!report.empty()) {
-    write_file_atomically(report, emit_report(generators));
+    write_file_atomically(report, emit_report(generators, macro ? " --macro" : "") + emit_macro_report(macros));
     std::cout << "prbs: wrote " << report << "\n";
     return 0;
   }
@@ -59,6 +98,36 @@ int run_prbs(const std::vector<std::string>& args) {
     write_file_atomically(dir + "/tb_params.vh", emit_tb_params(g));
     std::cout << "prbs: q=" << g.q << " DFFs=" << g.dffs.size() << " XORs=" << g.xors.size()
               << " max_fanout=" << g.max_fanout << " -> " << dir << "/" << module_name(g) << ".v\n";
+  }
+  for (const auto& m : macros) {
+    const std::string dir = out_dir + "/q" + std::to_string(m.core.q);
+    const std::string base = dir + "/" + macro_module_name(m.core);
+    write_files_together({{base + ".v", emit_macro_verilog(m)},
+                          {base + ".cdl", emit_macro_spice(m, cells)},
+                          {base + ".summary", emit_macro_summary(m)},
+                          {dir + "/tb_macro_params.vh", emit_macro_tb_params(m)}});
+    if (place) {
+      std::map<std::string, int> widths;
+      std::vector<std::string> reserved;
+      for (const auto& c : macro_cells()) {
+        auto r = reserve.find(c);
+        if (r != reserve.end()) {
+          widths[c] = r->second;
+          reserved.push_back(c + " " + std::to_string(r->second) + " sites");
+        } else {
+          widths[c] = read_sym_width(cells_dir + "/" + c + "/" + c + ".sym");
+        }
+      }
+      Floorplan f = place_prbs_macro(m, widths, rows_per_cluster);
+      f.reserved = reserved;
+      write_files_together({{base + ".place", emit_floorplan_report(f)}, {base + ".def", emit_floorplan_def(f, m)}});
+      write_gds(base + ".gds", floorplan_gds(f));
+      std::cout << "prbs: floorplan q=" << m.core.q << " " << f.rows << " rows x " << f.width_sites << " sites -> "
+                << base << ".{place,def,gds}\n";
+    }
+    std::cout << "prbs: macro q=" << m.core.q << " lanes=" << m.lanes << " instances=" << m.instances.size()
+              << " clock depth=" << m.clock_depth << " bias cells=" << m.domain_fingers.size() << " -> " << base
+              << ".{v,cdl}\n";
   }
   return 0;
 }

@@ -3,7 +3,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 
+#include "routing/grid_router.hpp"
 #include "util/errors.hpp"
 
 namespace rulegrid {
@@ -27,14 +29,24 @@ Box vertical_span(Coord x0, Coord x1, Coord ya, Coord yb) { return Box{x0, std::
 int row_at_or_above(Coord y) { return static_cast<int>(std::ceil(static_cast<double>(y) / tech::sg13g2().track_pitch)); }
 int row_at_or_below(Coord y) { return static_cast<int>(std::floor(static_cast<double>(y) / tech::sg13g2().track_pitch)); }
 
+// (device, terminal) -> net, built once per cell: placement stays linear in the number of devices.
+using StubIndex = std::map<std::pair<std::string, std::string>, std::string>;
+
 struct Context {
   const SymbolicCell& cell;
   Placement& placement;
   const SymbolicDevice& device;
   Coord ox, oy;
   const Footprint& fp;
+  const StubIndex* stubs = nullptr;
+  // (device, terminal) -> its entry in placement.rail_ties (linear placement: no search of the list).
+  std::map<std::pair<std::string, std::string>, std::size_t>* tie_index = nullptr;
 
   std::string net_of(const std::string& terminal) const {
+    if (stubs) {
+      auto found = stubs->find({device.name, terminal});
+      return found == stubs->end() ? std::string() : found->second;
+    }
     for (const auto& s : cell.stubs)
       if (s.device == device.name && s.terminal == terminal) return s.net;
     return {};
@@ -46,6 +58,23 @@ struct Context {
   bool rail_is_top(const std::string& net) const { return cell.pin(net)->kind == PinKind::Power; }
   [[noreturn]] void fail(const std::string& what) const {
     throw InputError(cell.file, device.line, device.name + ": " + what);
+  }
+  // A footprint that lacks what device access needs is a damaged probe output: name both places.
+  [[noreturn]] void fail_footprint(const std::string& what) const {
+    fail("footprint " + fp.key + " (" + fp.where() + ") " + what);
+  }
+  static std::string layer_text(const LayerPurpose& l) { return std::to_string(l.layer) + "/" + std::to_string(l.datatype); }
+  // The footprint's boxes on `layer`, at least `count` of them.
+  std::vector<Box> need(const LayerPurpose& layer, const std::string& name, std::size_t count = 1) const {
+    auto boxes = fp.on(layer);
+    if (boxes.size() < count)
+      fail_footprint("has " + std::to_string(boxes.size()) + " " + name + " (" + layer_text(layer) + ") shape(s); " + device.kind +
+                     " access needs at least " + std::to_string(count));
+    return boxes;
+  }
+  Box need_bbox(const LayerPurpose& layer, const std::string& name) const {
+    need(layer, name);
+    return fp.bbox(layer);
   }
   std::vector<Box> placed(const LayerPurpose& layer) const {
     std::vector<Box> boxes;
@@ -60,8 +89,14 @@ struct Context {
                    Coord terminal_y0, Coord terminal_y1) {
     const Coord overlap = tech::sg13g2().grid * 2;
     const double ma = tech::wire_current_ma(tech::current_limits().metal1, x1 - x0);
-    auto tie = std::find_if(placement.rail_ties.begin(), placement.rail_ties.end(),
-                            [&](const RailTie& r) { return r.device == device_name && r.terminal == terminal; });
+    auto tie = placement.rail_ties.end();
+    if (tie_index) {
+      auto [at, added] = tie_index->emplace(std::make_pair(device_name, terminal), placement.rail_ties.size());
+      if (!added) tie = placement.rail_ties.begin() + static_cast<long>(at->second);
+    } else {
+      tie = std::find_if(placement.rail_ties.begin(), placement.rail_ties.end(),
+                         [&](const RailTie& r) { return r.device == device_name && r.terminal == terminal; });
+    }
     if (tie == placement.rail_ties.end()) {
       placement.rail_ties.push_back(RailTie{device_name, terminal, net, 0, ""});
       tie = placement.rail_ties.end() - 1;
@@ -81,11 +116,19 @@ struct Context {
     auto found = placement.budget.find(net);
     return found == placement.budget.end() ? 0.0 : found->second;
   }
+  // The current one terminal of this device carries: its own budget line (<device>.<terminal>) if the budget
+  // has one, else its net's.
+  double budget_at(const std::string& terminal) const {
+    auto found = placement.budget.find(device.name + "." + terminal);
+    return found != placement.budget.end() ? found->second : budget_of(net_of(terminal));
+  }
   // Via1 on a horizontal Metal1 terminal (strap or pad `strap`, cut row at y), Metal2 to the next grid row up
   // or down. One cut and a one-track stub while the net's budget fits one Via1 cut; above that a row of Via1
   // cuts along the strap under a Metal2 pad that reaches over a square of k x k grid nodes (k from the budget),
   // where a wide route lands.
-  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards, const Box& strap) {
+  // `outward_limit`: how far (y) beyond the strap, on the side the stub leaves, Metal1 of this net may reach
+  // (the wide-metal space to other Metal1 already taken off); up to three rows of cuts fit there.
+  void via1_stub(const std::string& terminal, int column, Coord y, bool upwards, const Box& strap, Coord outward_limit) {
     const auto& t = tech::sg13g2();
     const auto& limits = tech::current_limits();
     const Coord x = tech::column_x(column);
@@ -94,7 +137,7 @@ struct Context {
     const Coord pad = half_cut + t.via[0].endcap;
     const int row = upwards ? row_at_or_above(y) : row_at_or_below(y);
     const std::string net = net_of(terminal);
-    const double need = budget_of(net);
+    const double need = budget_at(terminal);
     if (need <= limits.via1.ma_per_cut) {
       add(net, L::Via1, box_around(x, y, half_cut, half_cut));
       add(net, L::Metal2, box_around(x, y, half_w, pad));
@@ -114,43 +157,63 @@ struct Context {
     const Coord first = snap(strap.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
     std::vector<Coord> xs;
     for (int i = 0; i < cuts; ++i) xs.push_back(first + i * cut_pitch);
-    current_pad(terminal, net, xs, y, upwards, column);
+    // Rows of cuts: as many as the budget needs, at most three (no array of more than 3 x 3 cuts, so the
+    // 0.22 spacing holds: V1.b1) and as many as Metal1 reaches outwards.
+    const Coord enclosed = half_cut + t.via[0].enclosure_below;
+    const int needed = static_cast<int>(std::ceil(need / limits.via1.ma_per_cut - 1e-9));
+    const Coord room = (upwards ? outward_limit - y : y - outward_limit) - enclosed;
+    const int fit = room < 0 ? 1 : 1 + static_cast<int>(room / cut_pitch);
+    const int rows = std::max(1, std::min({3, fit, (needed + cuts - 1) / cuts}));
+    if (rows > 1) {
+      const Coord last = upwards ? y + (rows - 1) * cut_pitch : y - (rows - 1) * cut_pitch;
+      add(net, L::Metal1, Box{strap.x0, std::min(strap.y0, last - enclosed), strap.x1, std::max(strap.y1, last + enclosed)});
+    }
+    current_pad(terminal, net, xs, y, upwards, column, rows);
   }
 
   // A row of Via1 cuts at (xs, y) on this net's Metal1, under a Metal2 pad that reaches `upwards` (or down)
   // over a square of k x k grid nodes centred on `column` (k = tech::wide_route_for(budget)): the access of
   // a terminal whose current needs more than one cut. Where the square would leave the routing rows it is
   // cut short (the route then leaves one track wide and the current check names the terminal).
-  void current_pad(const std::string& terminal, const std::string& net, const std::vector<Coord>& xs, Coord y, bool upwards, int column) {
+  void current_pad(const std::string& terminal, const std::string& net, const std::vector<Coord>& xs, Coord y, bool upwards, int column,
+                   int rows = 1) {
     const auto& t = tech::sg13g2();
     const auto& templ = tech::cml_template();
     const auto& limits = tech::current_limits();
     const Coord half_cut = t.via[0].size / 2;
     const Coord pad = half_cut + t.via[0].endcap;
     const tech::WideRoute wide = tech::wide_route_for(budget_of(net));
-    if (wide.tracks == 0) fail("terminal " + terminal + " of net " + net + ": the budget needs a wire wider than the widest route");
+    if (wide.tracks == 0) {
+      char ma[32];
+      std::snprintf(ma, sizeof ma, "%.3f", budget_of(net));
+      fail("net " + net + ": budget " + ma + " mA needs a wire wider than " + std::to_string(tech::kMaxWideTracks) + " tracks (terminal " + terminal + ")");
+    }
     const int h = (wide.tracks - 1) / 2;
-    for (Coord x : xs) add(net, L::Via1, box_around(x, y, half_cut, half_cut));
-    // The landing square: rows r0 .. r0 +- 2h beyond the cut row (within the rows Metal2 may use),
-    // columns column - h .. column + h.
+    const Coord row_pitch = t.via[0].size + t.via[0].min_space;
+    for (int r = 0; r < rows; ++r)
+      for (Coord x : xs) add(net, L::Via1, box_around(x, upwards ? y + r * row_pitch : y - r * row_pitch, half_cut, half_cut));
+    const Coord y_first = y;
+    y = upwards ? y + (rows - 1) * row_pitch : y - (rows - 1) * row_pitch;  // the outermost row
+    // The landing square of k x k nodes: centred h rows beyond the first row past the cut, moved back towards
+    // the cut where it would reach the rows Metal2 may not use (the power via band with its wide-metal space);
+    // the pad covers the cut row and the square (routing/grid_router.hpp wide_square_box).
+    const auto& m2 = tech::metal(RoutingLayer::Metal2);
+    const Coord edge_keep = templ.power_via_band + m2.wide_space + t.track_pitch / 2;
+    const int lowest = row_at_or_above(edge_keep) + h, highest = row_at_or_below(templ.height - edge_keep) - h;
     const int r0 = upwards ? row_at_or_above(y + half_cut + t.via[0].enclosure_below + t.grid)
                            : row_at_or_below(y - half_cut - t.via[0].enclosure_below - t.grid);
-    const int lowest = row_at_or_above(templ.power_via_band + tech::metal(RoutingLayer::Metal2).wide_space + tech::metal(RoutingLayer::Metal2).wire_width / 2);
-    const int highest = row_at_or_below(templ.height - templ.power_via_band - tech::metal(RoutingLayer::Metal2).wide_space - tech::metal(RoutingLayer::Metal2).wire_width / 2);
-    const int r_far = upwards ? std::min(r0 + 2 * h, highest) : std::max(r0 - 2 * h, lowest);
-    const int centre_row = upwards ? std::min(r0 + h, r_far) : std::max(r0 - h, r_far);
-    const Coord x = tech::column_x(column);
-    const Coord reach = h * t.track_pitch + pad;
-    const Coord px0 = std::min(xs.front() - pad, x - reach), px1 = std::max(xs.back() + pad, x + reach);
-    const Coord near_y = upwards ? y - half_cut - t.via[0].enclosure_below : y + half_cut + t.via[0].enclosure_below;
-    const Coord far_y = upwards ? std::max(tech::row_y(r_far) + pad, y + pad) : std::min(tech::row_y(r_far) - pad, y - pad);
-    const Box m2{px0, std::min(near_y, far_y), px1, std::max(near_y, far_y)};
-    add(net, L::Metal2, m2);
-    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, centre_row}}, {}, "Via1", xs.front(), y};
-    const double cut_ma = static_cast<double>(xs.size()) * limits.via1.ma_per_cut;
-    const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2.width(), m2.height()));
+    const int centre_row = std::clamp(upwards ? r0 + h : r0 - h, lowest, std::max(lowest, highest));
+    const Box square = wide_square_box(GridNode{RoutingLayer::Metal2, column, centre_row}, h);
+    const Box cuts_box{xs.front() - pad, std::min(y, y_first) - half_cut - t.via[0].enclosure_below, xs.back() + pad,
+                       std::max(y, y_first) + half_cut + t.via[0].enclosure_below};
+    const Box m2box{std::min(square.x0, cuts_box.x0), std::min(square.y0, cuts_box.y0), std::max(square.x1, cuts_box.x1),
+                    std::max(square.y1, cuts_box.y1)};
+    add(net, L::Metal2, m2box);
+    TerminalAccess a{device.name, terminal, net, {GridNode{RoutingLayer::Metal2, column, centre_row}}, {}, "Metal2", tech::column_x(column), tech::row_y(centre_row)};
+    const double cut_ma = static_cast<double>(xs.size() * rows) * limits.via1.ma_per_cut;
+    const double pad_ma = tech::wire_current_ma(limits.metal2, std::min(m2box.width(), m2box.height()));
     a.capacity_ma = std::min(cut_ma, pad_ma);
-    a.capacity_of = std::to_string(xs.size()) + " Via1 cuts under a Metal2 pad " + std::to_string(m2.width()) + " x " + std::to_string(m2.height()) + " nm";
+    a.capacity_of = std::to_string(xs.size() * rows) + " Via1 cuts under a Metal2 pad " + std::to_string(m2box.width()) + " x " + std::to_string(m2box.height()) + " nm";
     placement.accesses.push_back(a);
   }
 };
@@ -163,8 +226,10 @@ void place_nmos(Context& c) {
   const auto& t = tech::sg13g2();
   const auto& m1 = t.metal[0];
   const Coord half_w = m1.wire_width / 2;
-  auto strips = c.fp.on(L::Metal1);
+  auto strips = c.need(L::Metal1, "Metal1");
   std::sort(strips.begin(), strips.end());
+  c.need(L::GatPoly, "GatPoly");
+  c.need(L::Activ, "Activ");
   if (strips.size() < 3 || strips.size() % 2 == 0)
     c.fail("nmos access needs an even finger count (ng=2, 4, ...); the PCell drew " + std::to_string(strips.size()) + " strips");
   c.ox = tech::column_x(c.device.column) - centre(strips[1].x0, strips[1].x1);
@@ -185,9 +250,11 @@ void place_nmos(Context& c) {
   // Gate: contact on the first column that keeps M1.b to the first drain strip.
   const Coord half_cont = t.cont_size / 2;
   const Coord pad_half_h = half_cont + t.metal1_endcap_cont;
-  const int gate_row = row_at_or_above(activ_top + m1.min_space + pad_half_h);
+  // (high enough that a wire on the gate row keeps the wide-metal space from the strips' tops: the gate leaves
+  // sideways on Metal1 when a drain pad covers Metal2 above it)
+  const int gate_row = row_at_or_above(activ_top + std::max(m1.min_space + pad_half_h, m1.wide_space + half_w));
   const int gate_column = column_left_of(strips[1].x0 - m1.min_space);
-  if (gate_column < 0) c.fail("no column left of the device for the gate contact");
+  if (gate_column < 0) c.fail("lies outside the cell: its gate contact needs a column left of the first drain strip (move it right)");
   const Coord gx = tech::column_x(gate_column), gy = tech::row_y(gate_row);
   if (gy - half_cont < activ_top + t.cont_on_poly_to_activ) c.fail("gate contact too close to Activ");
   const Coord poly_half = half_cont + t.poly_encloses_cont;
@@ -238,8 +305,13 @@ void place_nmos(Context& c) {
   const std::string drain_net = c.net_of("D");
   if (c.is_rail(drain_net)) c.fail("a drain tied to a rail is not supported");
   const int drain_row = gate_row + 1;
-  for (const auto& d : drains) c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row)});
-  if (c.budget_of(drain_net) > bar_ma) pads("D", drain_net, drain_row, drains, true);
+  // (with pads, a strip's extension ends just inside the cut's Metal1 box, so that only that box touches
+  // the cut: one path from each strip to its cut)
+  const bool drain_pads = c.budget_at("D") > bar_ma;
+  const Coord cut_box_half = t.via[0].size / 2 + t.via[0].endcap;
+  for (const auto& d : drains)
+    c.add(drain_net, L::Metal1, Box{d.x0, activ_top - t.grid * 2, d.x1, tech::row_y(drain_row) - (drain_pads ? cut_box_half - t.grid * 2 : 0)});
+  if (drain_pads) pads("D", drain_net, drain_row, drains, true);
   else bar("D", drain_net, drain_row, drains);
 
   // Sources: down, to the rail or to a bar.
@@ -250,8 +322,10 @@ void place_nmos(Context& c) {
     return;
   }
   const int bar_row = row_at_or_below(activ_bottom - m1.min_space - half_w);
-  for (const auto& s : sources) c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row), s.x1, activ_bottom + t.grid * 2});
-  if (c.budget_of(source_net) > bar_ma) pads("S", source_net, bar_row, sources, false);
+  const bool source_pads = c.budget_at("S") > bar_ma;
+  for (const auto& s : sources)
+    c.add(source_net, L::Metal1, Box{s.x0, tech::row_y(bar_row) + (source_pads ? cut_box_half - t.grid * 2 : 0), s.x1, activ_bottom + t.grid * 2});
+  if (source_pads) pads("S", source_net, bar_row, sources, false);
   else bar("S", source_net, bar_row, sources);
 }
 
@@ -259,37 +333,80 @@ void place_npn(Context& c) {
   const auto& t = tech::sg13g2();
   c.ox = tech::column_x(c.device.column);
   c.oy = tech::row_y(c.device.row);
+  c.need(L::Metal1, "Metal1", 2);
+  c.need(L::Metal2, "Metal2 (emitter plate)");
+  c.need(L::Activ, "Activ (guard ring)");
+  c.need(LayerPurpose{26, 0}, "TRANS");
   auto straps = c.placed(L::Metal1);
   // Collector strap: the topmost Metal1; base strap: the bottommost; the emitter is the Metal2 plate.
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box collector = *std::max_element(straps.begin(), straps.end(), by_bottom);
   const Box base = *std::min_element(straps.begin(), straps.end(), by_bottom);
+  if (!(base.y1 < collector.y0)) c.fail_footprint("has no separate collector and base Metal1 straps (one above the other)");
   const std::string collector_net = c.net_of("C");
+  // How far the collector strap (up) or the base strap (down) may widen on Metal1 for more cuts: to the wide-metal
+  // space from the guard ring's Metal1 band (drawn below; same centre lines), else not at all.
+  auto strap_limit = [&](bool up) {
+    const Box& strap = up ? collector : base;
+    auto activs = c.placed(L::Activ);
+    auto trans = c.fp.on(LayerPurpose{26, 0});
+    if (activs.empty() || trans.empty()) return up ? strap.y1 : strap.y0;
+    const Box outer = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
+      return a.width() * a.height() < b.width() * b.height();
+    });
+    const Box inner = translated(c.fp.bbox(LayerPurpose{26, 0}), c.ox, c.oy);
+    const Coord half = t.guard_ring_metal1_width / 2;
+    const Coord limit = up ? centre(outer.y1, inner.y1) - half - t.metal[0].wide_space : centre(outer.y0, inner.y0) + half + t.metal[0].wide_space;
+    return up ? std::max(limit, strap.y1) : std::min(limit, strap.y0);
+  };
   if (c.is_rail(collector_net)) {
     // Emitter follower: collector on the supply. The collector strap lies inside the guard ring's Metal1
-    // band, so it leaves on Metal2 (Via1 on the strap) to the first grid row clear of the band, comes back
-    // to Metal1 there (Via1) and runs straight up to the rail (under the VB track, which is Metal2).
+    // band, so it leaves on Metal2 (a row of Via1 cuts along the strap under a Metal2 plate) to the first grid
+    // row clear of the band, comes back to Metal1 there (the same row of cuts) and a Metal1 plate as wide as
+    // the cut row runs straight up to the rail (under the VB track, which is Metal2). Capacity of the tie:
+    // the smallest of the cut rows, the Metal2 plate and the Metal1 plate; checked against the net's budget
+    // like every rail tie.
     if (!c.rail_is_top(collector_net)) c.fail("a collector can only be tied to the supply rail (VDD), not to " + collector_net);
+    const auto& limits = tech::current_limits();
     auto activs = c.placed(L::Activ);
     const Box ring = *std::max_element(activs.begin(), activs.end(), [](const Box& a, const Box& b) {
       return a.width() * a.height() < b.width() * b.height();
     });
-    const Coord x = tech::column_x(c.device.column), y = centre(collector.y0, collector.y1);
+    const Coord y = centre(collector.y0, collector.y1);
     const Coord half_cut = t.via[0].size / 2, pad = half_cut + t.via[0].endcap;
-    const Coord m1_half = t.metal[0].wire_width / 2, m2_half = tech::metal(RoutingLayer::Metal2).wire_width / 2;
-    int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
+    const Coord cut_pitch = t.via[0].size + t.via[0].min_space;
+    const Coord span = collector.width() - 2 * pad;
+    if (span < 0) c.fail("the collector strap holds no Via1 cut");
+    const int cuts = static_cast<int>(span / cut_pitch) + 1;
+    const Coord first = snap(collector.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
+    const Coord xa = first - pad, xb = first + (cuts - 1) * cut_pitch + pad;  // plates: the cut row plus endcaps
+    const int row = row_at_or_above(ring.y1 + t.metal[0].wide_space + pad);
     const Coord yv = tech::row_y(row);
     if (yv + pad >= tech::rail_box(true, c.placement.width).y0)
       c.fail("no room between the guard ring and the supply rail for the collector tie");
-    c.add(collector_net, L::Via1, box_around(x, y, half_cut, half_cut));
-    c.add(collector_net, L::Metal2, vertical_span(x - m2_half, x + m2_half, y - pad, yv + pad));
-    c.add(collector_net, L::Via1, box_around(x, yv, half_cut, half_cut));
-    c.add(collector_net, L::Metal1, box_around(x, yv, m1_half, pad));
-    c.tie_to_rail(c.device.name, "C", collector_net, x - m1_half, x + m1_half, yv - pad, yv + pad);
+    for (int i = 0; i < cuts; ++i) {
+      c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, y, half_cut, half_cut));
+      c.add(collector_net, L::Via1, box_around(first + i * cut_pitch, yv, half_cut, half_cut));
+    }
+    c.add(collector_net, L::Metal2, Box{xa, y - pad, xb, yv + pad});
+    c.add(collector_net, L::Metal1, Box{xa, yv - pad, xb, yv + pad});
+    c.tie_to_rail(c.device.name, "C", collector_net, xa, xb, yv - pad, yv + pad);
+    for (auto& tie : c.placement.rail_ties)
+      if (tie.device == c.device.name && tie.terminal == "C") {
+        const double cut_ma = cuts * limits.via1.ma_per_cut, m2_ma = tech::wire_current_ma(limits.metal2, xb - xa);
+        if (cut_ma < tie.capacity_ma) {
+          tie.capacity_ma = cut_ma;
+          tie.capacity_of = std::to_string(cuts) + " Via1 cuts per row (strap and tie)";
+        }
+        if (m2_ma < tie.capacity_ma) {
+          tie.capacity_ma = m2_ma;
+          tie.capacity_of = "a Metal2 plate " + std::to_string(xb - xa) + " nm wide";
+        }
+      }
   } else {
-    c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector);
+    c.via1_stub("C", c.device.column, centre(collector.y0, collector.y1), true, collector, strap_limit(true));
   }
-  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false, base);
+  c.via1_stub("B", c.device.column, centre(base.y0, base.y1), false, base, strap_limit(false));
 
   // Emitter: Via2 on the Metal2 plate at whichever enclosed grid node the route uses.
   const Box plate = translated(c.fp.bbox(L::Metal2), c.ox, c.oy);
@@ -306,8 +423,8 @@ void place_npn(Context& c) {
     const auto& v1 = t.via[0];
     const Coord half_cut = v1.size / 2, pad = half_cut + v1.endcap, pitch = v1.size + v1.min_space;
     const Coord stub_right = tech::column_x(c.device.column) + tech::metal(RoutingLayer::Metal2).wire_width / 2;
-    // As many Via1 cuts as the net's budget needs (at least two), as far as the plate reaches.
-    const int cuts = std::max(2, static_cast<int>(std::ceil(c.budget_of(emitter_net) / tech::current_limits().via1.ma_per_cut)));
+    // As many Via1 cuts as the terminal's budget needs (at least two), as far as the plate reaches.
+    const int cuts = std::max(2, static_cast<int>(std::ceil(c.budget_at("E") / tech::current_limits().via1.ma_per_cut)));
     const Coord x0 = snap(std::max(plate.x0, stub_right + tech::metal(RoutingLayer::Metal2).wide_space));
     const Coord x1 = std::min(plate.x1, x0 + cuts * pitch - v1.min_space + 2 * v1.endcap);
     if (x1 - x0 < v1.size + 2 * v1.endcap) c.fail("no room on the emitter plate beside the base stub for the emitter's rail tie");
@@ -328,14 +445,41 @@ void place_npn(Context& c) {
   }
   const Coord inset = t.via[1].size / 2 + t.via[1].endcap;
   TerminalAccess e{c.device.name, "E", c.net_of("E"), {}, L::Via2, "Via2", 0, 0};
-  for (int col = 0; col < tech::grid_columns(c.cell.width_sites); ++col)
-    for (int row = 0; row <= tech::cml_template().height_tracks; ++row) {
+  // Only the columns and rows under the plate (not the whole grid: linear in the number of devices).
+  const int col_lo = std::max(0, column_nearest(plate.x0) - 1), col_hi = std::min(tech::grid_columns(c.cell.width_sites) - 1, column_nearest(plate.x1) + 1);
+  const int row_lo = std::max(0, row_at_or_below(plate.y0)), row_hi = std::min(tech::cml_template().height_tracks, row_at_or_above(plate.y1));
+  for (int col = col_lo; col <= col_hi; ++col)
+    for (int row = row_lo; row <= row_hi; ++row) {
       const Coord x = tech::column_x(col), y = tech::row_y(row);
       if (x >= plate.x0 + inset && x <= plate.x1 - inset && y >= plate.y0 + inset && y <= plate.y1 - inset)
         e.nodes.push_back(GridNode{RoutingLayer::Metal3, col, row});
     }
   if (e.nodes.empty()) c.fail("no grid node lies on the emitter plate");
-  if (!c.is_rail(emitter_net)) c.placement.accesses.push_back(e);
+  // A budget above one cut: an array of Via2 cuts over the plate (cut + space pitch, at most 3 rows so that
+  // the array spacing rule Vn.b1 does not apply; endcaps inside the plate on the x sides) under a Metal3 pad
+  // that also covers the access nodes, where the wide route lands.
+  const auto& via2 = t.via[1];
+  if (!c.is_rail(emitter_net) && c.budget_at("E") > tech::current_limits().via2.ma_per_cut) {
+    const Coord h = via2.size / 2, end = h + via2.endcap, side = h + via2.enclosure_below, pitch = via2.size + via2.min_space;
+    const Coord span_x = plate.width() - 2 * end, span_y = plate.height() - 2 * side;
+    const int cols = span_x < 0 ? 0 : static_cast<int>(span_x / pitch) + 1;
+    const int rows = span_y < 0 ? 0 : std::min(3, static_cast<int>(span_y / pitch) + 1);
+    if (cols == 0 || rows == 0) c.fail("its emitter plate holds no Via2 cut");
+    const Coord x0 = snap(plate.x0 + end + (span_x - (cols - 1) * pitch) / 2), y0 = snap(plate.y0 + side + (span_y - (rows - 1) * pitch) / 2);
+    Box cover{x0 - end, y0 - end, x0 + (cols - 1) * pitch + end, y0 + (rows - 1) * pitch + end};
+    for (int i = 0; i < cols; ++i)
+      for (int k = 0; k < rows; ++k) c.add(e.net, via2.drawing, box_around(x0 + i * pitch, y0 + k * pitch, h, h));
+    for (const auto& n : e.nodes) {
+      const Box b = box_around(tech::column_x(n.column), tech::row_y(n.row), end, end);
+      cover = Box{std::min(cover.x0, b.x0), std::min(cover.y0, b.y0), std::max(cover.x1, b.x1), std::max(cover.y1, b.y1)};
+    }
+    c.add(e.net, L::Metal3, cover);
+    e.cut_at_used_node.reset();
+    e.mark_x = x0, e.mark_y = y0;
+    e.capacity_ma = cols * rows * tech::current_limits().via2.ma_per_cut;
+    e.capacity_of = std::to_string(cols * rows) + " Via2 cuts on the emitter plate under a Metal3 pad";
+  }
+  if (!c.is_rail(emitter_net)) c.placement.accesses.push_back(e);  // a rail emitter is tied above, not routed
 
   // Guard ring: the PCell's p+ ring (Activ outside the TRANS box) gets a contact row and a Metal1 band.
   const std::string ring_net = c.net_of("SUB");
@@ -349,6 +493,8 @@ void place_npn(Context& c) {
   const Coord yb = centre(outer.y0, inner.y0), yt = centre(outer.y1, inner.y1);
   const Coord band_half = std::min({inner.x0 - outer.x0, outer.x1 - inner.x1, inner.y0 - outer.y0, outer.y1 - inner.y1}) / 2 -
                           t.activ_encloses_cont + t.cont_size / 2 - t.grid * 0;
+  if (!(outer.x0 < inner.x0 && inner.x1 < outer.x1 && outer.y0 < inner.y0 && inner.y1 < outer.y1) || band_half <= 0)
+    c.fail_footprint("has no guard ring around the device: the largest Activ box does not enclose TRANS (26/0) with room for a contact row");
   const Coord m1_half = std::min<Coord>(band_half, t.guard_ring_metal1_width / 2);
   c.add(ring_net, L::Metal1, Box{xl - m1_half, yb - m1_half, xr + m1_half, yb + m1_half});
   c.add(ring_net, L::Metal1, Box{xl - m1_half, yt - m1_half, xr + m1_half, yt + m1_half});
@@ -402,26 +548,44 @@ void tie_guard_rings(Placement& placement, Context& any) {
       }
       ++j;
     }
-    any.tie_to_rail(rings[i].device, "SUB", rings[i].net, rings[i].left - rings[i].half_width, rings[i].left + rings[i].half_width, rings[i].bottom, rings[i].bottom);
+    // The tie is as wide as the ring net's current budget needs on Metal1 (at least the band).
+    auto own = placement.budget.find(rings[i].device + ".SUB");
+    const double tie_need = own != placement.budget.end() ? own->second : any.budget_of(rings[i].net);
+    const Coord half_tie = std::max(rings[i].half_width, tech::metal1_width_for(tie_need) / 2);
+    any.tie_to_rail(rings[i].device, "SUB", rings[i].net, rings[i].left - half_tie, rings[i].left + half_tie, rings[i].bottom, rings[i].bottom);
     i = j + 1;
   }
 }
 
 void place_resistor(Context& c) {
-  const Box body = c.fp.bbox(LayerPurpose{128, 0}).width() > 0 ? c.fp.bbox(LayerPurpose{128, 0}) : c.fp.bbox(L::GatPoly);
+  const Box body = !c.fp.on(LayerPurpose{128, 0}).empty() ? c.fp.bbox(LayerPurpose{128, 0}) : c.need_bbox(L::GatPoly, "GatPoly (body)");
+  c.need(L::Metal1, "Metal1 (contact heads)", 2);
   c.ox = tech::column_x(c.device.column) - centre(body.x0, body.x1);
   c.oy = tech::row_y(c.device.row) - body.y0;
   auto pads = c.placed(L::Metal1);
   auto by_bottom = [](const Box& a, const Box& b) { return a.y0 < b.y0; };
   const Box lower = *std::min_element(pads.begin(), pads.end(), by_bottom);
   const Box upper = *std::max_element(pads.begin(), pads.end(), by_bottom);
+  if (!(lower.y1 < upper.y0)) c.fail_footprint("has no two separate Metal1 contact heads (one below the other)");
   for (const auto& [terminal, pad, upwards] : {std::tuple{"A", lower, false}, std::tuple{"B", upper, true}}) {
     const std::string net = c.net_of(terminal);
     if (c.is_rail(net)) {
       if (c.rail_is_top(net) != upwards) c.fail(std::string("terminal ") + terminal + " faces away from its rail " + net);
       c.tie_to_rail(c.device.name, terminal, net, pad.x0, pad.x1, pad.y0, pad.y1);
     } else {
-      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad);
+      // A head too narrow on Metal1 for the net's budget is widened outwards (away from the body), as far as
+      // the rail's wide-metal space allows: the head's metal then carries the budget along its length.
+      const double need = c.budget_at(terminal);
+      const auto& m1 = tech::metal(RoutingLayer::Metal1);
+      // (drawn after all devices, clipped to their Metal1: Placement::head_widenings; the cuts stay on the head)
+      if (tech::wire_current_ma(tech::current_limits().metal1, pad.height()) < need) {
+        const Coord grow = tech::metal1_width_for(need) - pad.height();
+        const auto& templ = tech::cml_template();
+        Box head = upwards ? Box{pad.x0, pad.y0, pad.x1, std::min(pad.y1 + grow, templ.height - templ.rail_inside - m1.wide_space)}
+                           : Box{pad.x0, std::max(pad.y0 - grow, templ.rail_inside + m1.wide_space), pad.x1, pad.y1};
+        c.placement.head_widenings.push_back(Placement::HeadWidening{net, head, upwards, upwards ? pad.y1 : pad.y0});
+      }
+      c.via1_stub(terminal, c.device.column, centre(pad.y0, pad.y1), upwards, pad, upwards ? pad.y1 : pad.y0);
     }
   }
 }
@@ -478,10 +642,36 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
   const Footprint no_footprint;
   placement.width = cell.width_sites * templ.site_width;
   placement.height = templ.height;
+  StubIndex stubs;
+  std::map<std::pair<std::string, std::string>, std::size_t> tie_index;
+  for (const auto& s : cell.stubs) stubs.emplace(std::make_pair(s.device, s.terminal), s.net);
+  // Everything a device draws stays inside the cell: a PCell reaching past the edge would overlap the
+  // neighbouring cell, and the LEF SIZE would lie.
+  auto check_inside = [&](const SymbolicDevice& device, const Footprint& fp, Coord ox, Coord oy) {
+    if (fp.shapes.empty()) return;
+    Box b = translated(fp.shapes.front().box, ox, oy);
+    for (const auto& s : fp.shapes) {
+      const Box t = translated(s.box, ox, oy);
+      b = Box{std::min(b.x0, t.x0), std::min(b.y0, t.y0), std::max(b.x1, t.x1), std::max(b.y1, t.y1)};
+    }
+    const Box cell_box{0, 0, placement.width, placement.height};
+    if (b.x0 < cell_box.x0 || b.y0 < cell_box.y0 || b.x1 > cell_box.x1 || b.y1 > cell_box.y1) {
+      auto um = [](Coord nm) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.3f", static_cast<double>(nm) / 1000.0);
+        return std::string(text);
+      };
+      const Coord beyond = std::max({cell_box.x0 - b.x0, cell_box.y0 - b.y0, b.x1 - cell_box.x1, b.y1 - cell_box.y1});
+      throw InputError(cell.file, device.line, device.name + ": the " + device.kind + " lies outside the cell: it spans (" + um(b.x0) + ", " +
+                                                   um(b.y0) + ") .. (" + um(b.x1) + ", " + um(b.y1) + ") um, " + um(beyond) +
+                                                   " um past the cell edge (cell 0..." + um(cell_box.x1) + " x 0..." + um(cell_box.y1) + " um)");
+    }
+  };
   for (const auto& device : cell.devices) {
     if (drawn_by_rulegrid(device)) {
-      Context c{cell, placement, device, 0, 0, no_footprint};
+      Context c{cell, placement, device, 0, 0, no_footprint, &stubs, &tie_index};
       Footprint outline = place_ptap(c);
+      check_inside(device, outline, c.ox, c.oy);
       const Footprint* kept = &(placement.drawn_footprints[device.name] = outline);
       placement.devices.push_back(PlacedDevice{&device, kept, c.ox, c.oy, true});
       continue;
@@ -489,17 +679,32 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
     auto found = footprints.find(footprint_key(device));
     if (found == footprints.end()) throw InputError(cell.file, device.line, device.name + ": no probed footprint for " + footprint_key(device));
     if (device.mirror_x) throw InputError(cell.file, device.line, device.name + ": MX placement is not supported by device access yet");
-    Context c{cell, placement, device, 0, 0, found->second};
+    Context c{cell, placement, device, 0, 0, found->second, &stubs, &tie_index};
     if (device.kind == "nmos") place_nmos(c);
     else if (device.kind == "npn13G2") place_npn(c);
     else place_resistor(c);
+    check_inside(device, found->second, c.ox, c.oy);
     placement.devices.push_back(PlacedDevice{&device, &found->second, c.ox, c.oy});
     for (const auto& s : found->second.shapes)
       placement.shapes.push_back(NetShape{"", Shape{s.layer, translated(s.box, c.ox, c.oy)}});
   }
   if (!placement.rings.empty()) {
-    Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint};
+    Context c{cell, placement, cell.devices.front(), 0, 0, no_footprint, &stubs, &tie_index};
     tie_guard_rings(placement, c);
+  }
+  // Resistor heads widened for their current: the far edge stops the wide-metal space short of any other Metal1.
+  for (const auto& w : placement.head_widenings) {
+    Box box = w.box;
+    const Coord space = tech::metal(RoutingLayer::Metal1).wide_space;
+    for (const auto& s : placement.shapes) {
+      if (!(s.shape.layer == L::Metal1) || s.net == w.net) continue;
+      const Box& o = s.shape.box;
+      if (o.x1 + space <= box.x0 || o.x0 - space >= box.x1) continue;  // beside, far enough
+      if (w.grows_up && o.y0 >= w.head_edge && o.y0 - space < box.y1) box.y1 = std::max(w.head_edge, o.y0 - space);
+      if (!w.grows_up && o.y1 <= w.head_edge && o.y1 + space > box.y0) box.y0 = std::min(w.head_edge, o.y1 + space);
+    }
+    box.y0 = snap(box.y0), box.y1 = snap(box.y1);
+    if (box.y0 < box.y1) placement.shapes.push_back(NetShape{w.net, Shape{L::Metal1, box}});
   }
   // Devices may not overlap: the outline of what a PCell draws on Activ, GatPoly, Metal1 and Metal2
   // (implants may overlap; guard rings may abut).
@@ -513,13 +718,32 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
     }
     return translated(b, d.origin_x, d.origin_y);
   };
-  for (std::size_t i = 0; i < placement.devices.size(); ++i)
-    for (std::size_t j = i + 1; j < placement.devices.size(); ++j) {
-      const auto& a = placement.devices[i];
-      const auto& b = placement.devices[j];
-      if (outline(a).overlaps(outline(b)))
-        throw InputError(cell.file, b.device->line, "device '" + b.device->name + "' overlaps device '" + a.device->name + "' (line " + std::to_string(a.device->line) + ")");
+  // Devices in file order go into buckets of a coarse grid (8 x 8 tracks); each is compared only with
+  // the earlier devices in the buckets it covers. Until the first overlap the devices in one bucket do
+  // not overlap, so a bucket holds few of them: linear in the number of devices. The first device (in
+  // file order) that overlaps an earlier one is reported, with the earliest device it overlaps.
+  const Coord bucket = 8 * tech::sg13g2().track_pitch;
+  auto bucket_of = [&](Coord v) { return static_cast<long long>(std::floor(static_cast<double>(v) / static_cast<double>(bucket))); };
+  std::map<std::pair<long long, long long>, std::vector<std::pair<Box, const PlacedDevice*>>> buckets;
+  std::vector<const PlacedDevice*> in_file_order;
+  for (const auto& d : placement.devices) in_file_order.push_back(&d);
+  std::stable_sort(in_file_order.begin(), in_file_order.end(), [](const PlacedDevice* a, const PlacedDevice* b) { return a->device->line < b->device->line; });
+  const PlacedDevice *first = nullptr, *second = nullptr;
+  for (const PlacedDevice* d : in_file_order) {
+    const Box box = outline(*d);
+    for (long long bx = bucket_of(box.x0); bx <= bucket_of(box.x1); ++bx)
+      for (long long by = bucket_of(box.y0); by <= bucket_of(box.y1); ++by)
+        for (const auto& [other_box, other] : buckets[{bx, by}])
+          if (other_box.overlaps(box) && (!first || other->device->line < first->device->line)) first = other;
+    if (first) {
+      second = d;
+      break;
     }
+    for (long long bx = bucket_of(box.x0); bx <= bucket_of(box.x1); ++bx)
+      for (long long by = bucket_of(box.y0); by <= bucket_of(box.y1); ++by) buckets[{bx, by}].push_back({box, d});
+  }
+  if (second)
+    throw InputError(cell.file, second->device->line, "device '" + second->device->name + "' overlaps device '" + first->device->name + "' (line " + std::to_string(first->device->line) + ")");
   // Rails on Metal1 centred on the cell edges, and the bias track on its own Metal2 row.
   for (const auto& pin : cell.pins) {
     if (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) {

@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <set>
 #include <limits>
+#include <map>
 
 #include <boost/graph/adjacency_list.hpp>
 #include <boost/graph/dijkstra_shortest_paths.hpp>
@@ -23,6 +24,7 @@ using Edge = boost::graph_traits<Graph>::edge_descriptor;
 // a via costs about two pitches.
 constexpr double kLayerCost[tech::kRoutingLayerCount] = {2.0, 1.0, 1.0};
 constexpr double kViaCost = 2.0;
+constexpr double kNarrowCost = 20.0;
 constexpr int kFree = -1;
 constexpr int kBlockedForAll = -3;
 
@@ -60,6 +62,13 @@ struct EdgeFilter {
 
 }  // namespace
 
+Box wide_square_box(const GridNode& node, int half_tracks) {
+  const auto& t = tech::sg13g2();
+  const Coord reach = half_tracks * t.track_pitch + t.via[0].size / 2 + t.via[0].endcap;
+  const Coord x = tech::column_x(node.column), y = tech::row_y(node.row);
+  return Box{x - reach, y - reach, x + reach, y + reach};
+}
+
 Box node_reach(const GridNode& node) {
   const auto& m = tech::metal(node.layer);
   const Coord x = tech::column_x(node.column), y = tech::row_y(node.row);
@@ -80,7 +89,8 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
           throw RoutingError("net " + problem.nets[n].name + ": terminal node outside the grid", {problem.nets[n].name});
         int& o = owner[grid.index(node)];
         if (o != kFree && o != n)
-          throw RoutingError("nets " + problem.nets[o].name + " and " + problem.nets[n].name + " claim the same grid node",
+          throw RoutingError("nets " + problem.nets[o].name + " and " + problem.nets[n].name + " claim the same grid node (" +
+                                 tech::metal(node.layer).name + " column " + std::to_string(node.column) + ", row " + std::to_string(node.row) + ")",
                              {problem.nets[o].name, problem.nets[n].name});
         o = n;
       }
@@ -89,20 +99,41 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
   // on horizontal layers and the boundary rows (abutting cells must never meet there).
   std::vector<char> blocked(node_count, 0);
   std::vector<int> reserved(node_count, kFree);
+  // Geometry of one routed net only reserves the node for that net (its wire merges with it). Each
+  // blocker visits only the nodes near it (not every node every blocker: linear in the blockers).
+  std::map<std::string, int> net_index;
+  for (int n = 0; n < static_cast<int>(problem.nets.size()); ++n) net_index.emplace(problem.nets[n].name, n);
+  const Coord pitch = tech::sg13g2().track_pitch;
+  for (const auto& b : problem.blockers) {
+    auto net = net_index.find(b.net);
+    const int near = net == net_index.end() ? kBlockedForAll : net->second;
+    for (int l = 0; l < tech::kRoutingLayerCount; ++l) {
+      const auto layer = static_cast<RoutingLayer>(l);
+      const auto& m = tech::metal(layer);
+      if (!(b.shape.layer == m.drawing)) continue;
+      const Coord reach = pitch + m.wide_space;  // more than any node's keep-out half extent
+      const int c0 = std::max<Coord>(0, (b.shape.box.x0 - reach - tech::column_x(0)) / pitch - 1);
+      const int c1 = std::min<Coord>(grid.columns - 1, (b.shape.box.x1 + reach - tech::column_x(0)) / pitch + 1);
+      const int r0 = std::max<Coord>(0, (b.shape.box.y0 - reach) / pitch - 1);
+      const int r1 = std::min<Coord>(grid.rows - 1, (b.shape.box.y1 + reach) / pitch + 1);
+      for (int r = r0; r <= r1; ++r)
+        for (int c = c0; c <= c1; ++c) {
+          const GridNode n{layer, c, r};
+          if (!b.shape.box.overlaps(node_reach(n).inflated(m.wide_space))) continue;
+          int& here = reserved[grid.index(n)];
+          if (here == kFree) here = near;
+          else if (here != near) here = kBlockedForAll;
+        }
+    }
+  }
   for (int i = 0; i < node_count; ++i) {
     const GridNode n = grid.node(i);
     const auto& m = tech::metal(n.layer);
     if (n.row == 0 || n.row == grid.rows - 1) blocked[i] = 1;
     if (m.horizontal && (n.column == 0 || n.column == grid.columns - 1)) blocked[i] = 1;
-    if (owner[i] != kFree) continue;
-    // Geometry of one routed net only reserves the node for that net (its wire merges with it).
-    const Box keep_out = node_reach(n).inflated(m.wide_space);
-    for (const auto& b : problem.blockers) {
-      if (!(b.shape.layer == m.drawing) || !b.shape.box.overlaps(keep_out)) continue;
-      auto net = std::find_if(problem.nets.begin(), problem.nets.end(), [&](const RouteNet& r) { return r.name == b.net; });
-      const int near = net == problem.nets.end() ? kBlockedForAll : static_cast<int>(net - problem.nets.begin());
-      if (reserved[i] == kFree) reserved[i] = near;
-      else if (reserved[i] != near) reserved[i] = kBlockedForAll;
+    if (owner[i] != kFree) {
+      reserved[i] = kFree;  // a terminal node belongs to its net alone
+      continue;
     }
     if (reserved[i] == kBlockedForAll) blocked[i] = 1;
   }
@@ -113,6 +144,19 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       for (int j : grid.along_track(i))
         if (owner[j] == kFree) beside_owner[j] = (beside_owner[j] == kFree || beside_owner[j] == owner[i]) ? owner[i] : -2;
 
+  if (const char* probe = std::getenv("RULEGRID_DEBUG_RESERVED")) {  // "layer:column:row": why a node is taken
+    int l = 0, c = 0, r = 0;
+    if (std::sscanf(probe, "%d:%d:%d", &l, &c, &r) == 3 && grid.inside(c, r)) {
+      const int i = grid.index(GridNode{static_cast<RoutingLayer>(l), c, r});
+      std::fprintf(stderr, "node %d:%d:%d owner %d blocked %d reserved %d beside %d\n", l, c, r, owner[i], blocked[i], reserved[i], beside_owner[i]);
+      const auto& m = tech::metal(grid.node(i).layer);
+      const Box keep_out = node_reach(grid.node(i)).inflated(m.wide_space);
+      for (const auto& b : problem.blockers)
+        if (b.shape.layer == m.drawing && b.shape.box.overlaps(keep_out))
+          std::fprintf(stderr, "  near %s: %lld %lld %lld %lld\n", b.net.c_str(), (long long)b.shape.box.x0, (long long)b.shape.box.y0,
+                       (long long)b.shape.box.x1, (long long)b.shape.box.y1);
+    }
+  }
   // RULEGRID_DEBUG_GRID=1 prints the usable-node map per layer (. free, # blocked, letters: owners).
   if (std::getenv("RULEGRID_DEBUG_GRID")) {
     for (int l = 0; l < tech::kRoutingLayerCount; ++l) {
@@ -207,10 +251,20 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         bool fits = layer_ok && square(i, rn.half_tracks, sq);
         for (int j : sq)
           if (fits && !thin_usable(j, net)) fits = false;
-        if (fits) {
+        if (fits) {  // no other net's terminal node in the ring around the square
           ring(i, rn.half_tracks + 1, rg);
           for (int j : rg)
-            if ((owner[j] != kFree && owner[j] != net) || (reserved[j] != kFree && reserved[j] != net)) fits = false;
+            if (owner[j] != kFree && owner[j] != net) fits = false;
+        }
+        if (fits) {  // the drawn square (wide_square_box) keeps the wide-metal space from all other geometry
+          const auto& m = tech::metal(grid.node(i).layer);
+          const GridNode n = grid.node(i);
+          const Box keep = wide_square_box(n, rn.half_tracks).inflated(m.wide_space);
+          for (const auto& b : problem.blockers)
+            if (b.net != rn.name && b.shape.layer == m.drawing && b.shape.box.overlaps(keep)) {
+              fits = false;
+              break;
+            }
         }
         if (std::getenv("RULEGRID_DEBUG_NODE") && !fits && layer_ok) {
           const GridNode n = grid.node(i);
@@ -238,6 +292,7 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         for (const auto& terminal : rn.terminals)
           for (const auto& t : terminal)
             for (int l = 0; l < tech::kRoutingLayerCount; ++l)
+              if (rn.layer_allowed[l])
               for (int dc = -reach; dc <= reach; ++dc)
                 for (int dr = -reach; dr <= reach; ++dr) {
                   if (!grid.inside(t.column + dc, t.row + dr)) continue;
@@ -247,12 +302,21 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       }
     }
   }
+  // Thin branches of wide nets (to terminals whose own current fits one track): the one-track usable set.
+  std::vector<std::vector<char>> may_use_thin(net_count);
+  for (int net = 0; net < net_count; ++net) {
+    const RouteNet& rn = problem.nets[net];
+    if (rn.half_tracks == 0 || std::none_of(rn.thin_terminals.begin(), rn.thin_terminals.end(), [](char c) { return c != 0; })) continue;
+    may_use_thin[net].assign(node_count, 0);
+    for (int i = 0; i < node_count; ++i) may_use_thin[net][i] = owner[i] == net || thin_usable(i, net);
+  }
   // The core and halo nodes a net's route occupies.
+  std::vector<std::set<int>> wide_nodes(net_count);  // per net: the route nodes drawn as squares
   auto footprint = [&](int net, const std::set<int>& nodes, std::set<int>& c, std::set<int>& h) {
     std::vector<int> sq, rg;
     const int half = problem.nets[net].half_tracks;
     for (int i : nodes) {
-      if (half > 0 && draw_wide[net][i]) {
+      if (half > 0 && wide_nodes[net].count(i)) {
         square(i, half, sq);
         c.insert(sq.begin(), sq.end());
         ring(i, half + 1, rg);
@@ -293,34 +357,53 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       for (auto& u : core) u.erase(std::remove(u.begin(), u.end(), net), u.end());
       for (auto& u : halo) u.erase(std::remove(u.begin(), u.end(), net), u.end());
       net_edges[net].clear();
+      wide_nodes[net].clear();
       const auto& terminals = problem.nets[net].terminals;
       if (terminals.empty()) continue;
 
-      std::vector<double> weight(edge_ends.size(), 0.0);
-      std::vector<char> enabled(edge_ends.size(), 0);
+      const RouteNet& rn = problem.nets[net];
+      auto is_thin = [&](std::size_t t) { return t < rn.thin_terminals.size() && rn.thin_terminals[t]; };
+      const bool has_thin = !may_use_thin[net].empty();
+      std::vector<double> weight(edge_ends.size(), 0.0), weight_thin;
+      std::vector<char> enabled(edge_ends.size(), 0), enabled_thin;
+      if (has_thin) weight_thin.assign(edge_ends.size(), 0.0), enabled_thin.assign(edge_ends.size(), 0);
       for (std::size_t e = 0; e < first_source_edge; ++e) {
         auto [a, b] = edge_ends[e];
-        if (!may_use[net][a] || !may_use[net][b]) continue;
         const GridNode na = grid.node(a), nb = grid.node(b);
         const double base = na.layer == nb.layer ? kLayerCost[static_cast<int>(na.layer)] : kViaCost;
-        weight[e] = base * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
+        if (has_thin && may_use_thin[net][a] && may_use_thin[net][b]) {
+          weight_thin[e] = base * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
+          enabled_thin[e] = 1;
+        }
+        if (!may_use[net][a] || !may_use[net][b]) continue;
+        // A wide net avoids its one-track escape nodes where a wide path exists (they are its narrowest wire).
+        const double narrow = rn.half_tracks > 0 && !draw_wide[net][b] && owner[b] != net ? kNarrowCost : 1.0;
+        weight[e] = base * narrow * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
         enabled[e] = 1;
       }
       std::vector<char> in_tree(node_count, 0);
       std::vector<int> tree;
-      for (const auto& node : terminals[0]) {
+      // The tree starts at the first wide terminal; wide terminals are joined before thin ones.
+      std::size_t start = 0;
+      while (start < terminals.size() && is_thin(start)) ++start;
+      if (start == terminals.size()) start = 0;
+      for (const auto& node : terminals[start]) {
         in_tree[grid.index(node)] = 1;
         tree.push_back(grid.index(node));
       }
       std::vector<char> connected(terminals.size(), 0);
-      connected[0] = 1;
+      connected[start] = 1;
+      std::size_t wide_left = 0;
+      for (std::size_t t = 0; t < terminals.size(); ++t) wide_left += !connected[t] && !is_thin(t);
       for (std::size_t step = 1; step < terminals.size(); ++step) {
-        for (int i : tree) enabled[first_source_edge + i] = 1;
-        EdgeFilter filter{&enabled, &edge_index};
+        const bool thin_step = has_thin && wide_left == 0;
+        std::vector<char>& en = thin_step ? enabled_thin : enabled;
+        for (int i : tree) en[first_source_edge + i] = 1;
+        EdgeFilter filter{&en, &edge_index};
         boost::filtered_graph<Graph, EdgeFilter> view(g, filter);
         std::vector<double> distance(node_count + 1);
         std::vector<Vertex> predecessor(node_count + 1);
-        auto weights = boost::make_iterator_property_map(weight.begin(), edge_index);
+        auto weights = boost::make_iterator_property_map((thin_step ? weight_thin : weight).begin(), edge_index);
         boost::dijkstra_shortest_paths(view, super_source,
                                        boost::weight_map(weights)
                                            .distance_map(boost::make_iterator_property_map(distance.begin(), boost::get(boost::vertex_index, g)))
@@ -329,7 +412,7 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         double best = std::numeric_limits<double>::max();
         int best_node = -1, best_terminal = -1;
         for (std::size_t t = 0; t < terminals.size(); ++t) {
-          if (connected[t]) continue;
+          if (connected[t] || (!thin_step && wide_left > 0 && is_thin(t))) continue;
           for (const auto& node : terminals[t]) {
             const int i = grid.index(node);
             if (distance[i] < best) best = distance[i], best_node = i, best_terminal = static_cast<int>(t);
@@ -355,13 +438,19 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
           break;
         }
         connected[best_terminal] = 1;
+        if (!is_thin(static_cast<std::size_t>(best_terminal)) && wide_left > 0) --wide_left;
+        if (!thin_step && rn.half_tracks > 0 && draw_wide[net][best_node]) wide_nodes[net].insert(best_node);
         for (int v = best_node; !in_tree[v];) {
           const int p = static_cast<int>(predecessor[v]);
           net_edges[net].push_back({std::min(p, v), std::max(p, v)});
           in_tree[v] = 1;
           tree.push_back(v);
+          if (!thin_step && rn.half_tracks > 0 && p != static_cast<int>(super_source) && draw_wide[net][p]) wide_nodes[net].insert(p);
           v = p;
         }
+        if (!thin_step && rn.half_tracks > 0 && step == 1)
+          for (const auto& node : terminals[start])
+            if (draw_wide[net][grid.index(node)]) wide_nodes[net].insert(grid.index(node));
       }
       // Record usage.
       std::set<int> nodes;
@@ -436,7 +525,7 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
     if (r.nodes.empty() && !problem.nets[net].terminals.empty()) r.nodes.insert(problem.nets[net].terminals[0][0]);
     if (r.half_tracks > 0)
       for (const auto& n : r.nodes)
-        if (draw_wide[net][grid.index(n)]) r.wide.insert(n);
+        if (wide_nodes[net].count(grid.index(n))) r.wide.insert(n);
     result.nets.push_back(r);
   }
   return result;
