@@ -185,3 +185,11 @@ prbs-macro-sweep: prbs-macro-sim $(BUILD)/sizing/sizing.md
 	for g in $(PRBS_SWEEP_GHZ); do run typ $$g & [ $$(jobs -r | wc -l) -lt 2 ] || wait -n || true; done; \
 	for g in $(PRBS_SLOW_GHZ); do run slow $$g & [ $$(jobs -r | wc -l) -lt 2 ] || wait -n || true; done; wait; \
 	sort -t' ' -k4,4 -k6,6n $$d/sweep.txt | tee $$d/sweep.sorted.txt
+#   make prbs-macro-fft            typ at PRBS_FFT_GHZ, 2 x 127 lane bits after the warm-up: spectrum of lane 0
+#                                  (prbs/macro_fft.py, build/venv): lines R/127 apart; PNG in docs/prbs-macro-fft.png
+PRBS_FFT_GHZ ?= 12.5
+.PHONY: prbs-macro-fft
+prbs-macro-fft: prbs-macro-sim $(BUILD)/sizing/sizing.md venv
+	@set -uo pipefail; d=$(PRBS_SPICE_DIR)/fft_typ_$(PRBS_FFT_GHZ); mkdir -p $(PRBS_SPICE_DIR); \
+	python3 prbs/macro_spice.py --q 4 --clock-ghz $(PRBS_FFT_GHZ) --clocks 146 --cells $(PRBS_CELLS) --out $$d | head -1; \
+	$(VENV_PYTHON) prbs/macro_fft.py --run $$d --clock-ghz $(PRBS_FFT_GHZ) --lanes 2 --lane 0 --png docs/prbs-macro-fft.png
