@@ -618,7 +618,15 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   }
   std::vector<Box> bars;
   for (const auto& [name, bar] : pin_bars) bars.push_back(bar);
-  macro.obstructions = merged_for_lef(obstructions, bars);
+  // Metal obstructions wider than the kit's wide-metal threshold (M1.e / Mn.e: 0.3 um) carry a design rule width
+  // of at least the tech LEF's wide row (SPACINGTABLE WIDTH 0.39): a block router then keeps 0.24 from them.
+  for (const auto& [layer, box] : merged_for_lef(obstructions, bars)) {
+    const Coord w = std::min(box.width(), box.height());
+    const bool metal = std::any_of(tech::sg13g2().metal, tech::sg13g2().metal + tech::kRoutingLayerCount,
+                                   [&](const tech::MetalRules& m) { return m.name == layer; });
+    if (metal && w > templ.wide_metal_width) macro.wide_obstructions.push_back({layer, std::max(w, templ.lef_wide_spacing_width), box});
+    else macro.obstructions.push_back({layer, box});
+  }
   // No obstruction over a pin's access: the bar, its layer and the layer and cut above it.
   for (const auto& [name, bar] : pin_bars) {
     const auto* pin = cell.pin(name);

@@ -135,6 +135,10 @@ struct CellTemplate {
   // (ORFS make_tracks.tcl for ihp-sg13g2: Metal3 y pitch 0.48, Metal2 x pitch 0.42, offsets 0) wherever the
   // cell sits: usable via-centre span (n-1) x 0.42 >= 0.48 needs n = 3.
   int pin_bar_nodes = 3;
+  // Wide metal: the kit's DRC applies M1.e / Mn.e (0.22 / 0.24) to a shape wider than 0.3 um; the tech LEF's
+  // SPACINGTABLE starts its wide row at 0.39. Wide LEF obstructions get DESIGNRULEWIDTH >= 0.39.
+  Coord wide_metal_width = 300;
+  Coord lef_wide_spacing_width = 390;
   Coord block_metal2_track_pitch = 420;  // ORFS ihp-sg13g2 make_tracks.tcl, Metal2 x pitch
   Coord block_metal3_track_pitch = 480;  // ORFS ihp-sg13g2 make_tracks.tcl, Metal3 y pitch
   // Across its layer a pin bar is one block track pitch of that layer plus a wire width wide (Metal2 0.63,

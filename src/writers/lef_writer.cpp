@@ -81,9 +81,15 @@ std::string lef_text(const LefMacro& m) {
     out += "    END\n";
     out += "  END " + p.name + "\n";
   }
-  if (!m.obstructions.empty()) {
+  if (!m.obstructions.empty() || !m.wide_obstructions.empty()) {
     out += "  OBS\n";
     out += layer_groups(m.obstructions, "    ", "OBS of " + m.name);
+    for (const auto& w : m.wide_obstructions) {
+      check_name("layer", w.layer);
+      if (w.design_rule_width <= 0) throw std::invalid_argument("LEF: OBS of " + m.name + ": design rule width must be positive");
+      out += "    LAYER " + w.layer + " DESIGNRULEWIDTH " + lef_microns(w.design_rule_width) + " ;\n";
+      out += rect_line("      ", w.box, "OBS of " + m.name);
+    }
     out += "  END\n";
   }
   out += "END " + m.name + "\n\n";

@@ -24,6 +24,14 @@ struct LefMacro {
   Coord width = 0, height = 0;
   std::vector<LefPin> pins;
   std::vector<std::pair<std::string, Box>> obstructions;  // (LEF layer name, rectangle)
+  // Wide obstructions: written in OBS under "LAYER <name> DESIGNRULEWIDTH <w> ;", so that a block router keeps
+  // the wide-metal spacing from them (it takes an obstruction as a minimum-width wire otherwise).
+  struct WideObstruction {
+    std::string layer;
+    Coord design_rule_width = 0;
+    Box box;
+  };
+  std::vector<WideObstruction> wide_obstructions;
 };
 
 // "18900" -> "18.900", "-5" -> "-0.005".
