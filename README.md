@@ -77,6 +77,11 @@ while it holds a row.
 - Full `make cell CELL=rg_latcht_1` with the tool already built (KLayout PCell probe + rulegrid + PCell placer): 5.1 s
   (`/usr/bin/time make cell CELL=rg_latcht_1`).
 - The kit's DRC on the cell (`run_drc.py --no_density --mp=2`, all decks including the extra rules): about 50 s.
+- Characterizer, on 2 cores (`taskset -c 0,1`, machine shared with other jobs): full run `make char CELL=rg_latcht_1`
+  (3 corners: op, Cin, bits, 2 arcs x 16 points, setup/hold scans, toggle sweeps at FO1/FO4) 804 s; CI subset
+  `make char-ci-rg_latcht_1` (bits/swing/Vce at typ and slow, one arc point, 4 damaged copies) 47 s. rg_term50_1:
+  full 3-5 s; CI subset with `lib-check datasheet-check unmet-check sta-check` 11 s. The former latch-check
+  (bench/latch, about 25 min of CI) is gone.
 
 ## Tools
 

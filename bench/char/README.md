@@ -8,10 +8,10 @@ follower sizes from `make size` (build/sizing/sizes.csv, budget.csv); the Vce li
 
 | command | what | time (2 cores) |
 |---|---|---|
-| `make char CELL=x` | full run, every corner -> build/char/x/char.json | see README |
+| `make char CELL=x` | full run, every corner -> build/char/x/char.json | rg_latcht_1 804 s, rg_term50_1 3-5 s |
 | `make char-update CELL=x` | commits cells/x/char.json, regenerates lib/*.lib, the datasheet, UNMET.md | |
-| `make char-ci CELL=x` (CI) | bits, swing, Vce at typ and slow; one arc point against lib/rulegrid_typ.lib; damaged copies | |
-| `make lib`, `lib-check` | Liberty from the committed results; committed == regenerated | |
+| `make char-ci CELL=x` (CI) | bits, swing, Vce at typ and slow; one arc point against lib/rulegrid_typ.lib; damaged copies | rg_latcht_1 47 s, rg_term50_1 1 s |
+| `make lib`, `lib-check` | Liberty from the committed results; committed == regenerated | with the next three: 10 s |
 | `make sta-check` | OpenSTA reads each corner without warnings and times a netlist of every cell | |
 | `make datasheet CELL=x`, `datasheet-check` | cells/x/datasheet.md from cells/x/char.json; pictures under build/char/x | |
 | `make unmet`, `unmet-check`, `release` | UNMET.md from every char.json; `release` refuses while it holds a row | |
@@ -77,3 +77,23 @@ output halved (swing check, typ); the Verilog model with its first output invert
 the `.desc` with two pins swapped (bench/char/damage.py; bits/swing or the description check); lib/rulegrid_typ.lib
 with its first cell_rise table halved (the arc check). `lib-check`, `datasheet-check`, `unmet-check` compare the
 committed files with the ones regenerated from cells/*/char.json; `sta-check` runs OpenSTA on each corner.
+
+## Unmet figures in CI
+
+A failed figure fails `make char-ci-x` unless UNMET.md lists it (same figure, cell, corner) with a measured value
+within 3 % of the re-measured one: then it is printed as `KNOWN (listed in UNMET.md ...)`. A figure that got worse,
+or one not listed, fails; `make release` refuses while UNMET.md holds any row; `unmet-check` keeps UNMET.md equal to
+the list regenerated from cells/*/char.json, so a row cannot be dropped by hand.
+
+## Agreement with the former bench (bench/latch, deleted)
+
+On the v1 latch (3.86 mA tail, before the merge of the v2 sizing) both benches ran on the same extraction: swing
+typ 319/320 mV (former 320/319), slow 255 mV (250), Vce max typ 1.107 V (1.104), bits 64 of 64 at every corner;
+D->Q at about one fanout (6 fF, 15 ps input) 3.2 ps mean (3.3 ps), CK->Q 8.1 ps (8.6 ps). Moved: the FO4 delays
+came out 15-20 % shorter with the small-signal input capacitance as the fanout unit (the former bench loaded with 4
+extracted latches, whose bases switch over the full swing): the characterizer now uses the large-signal input
+capacitance (charge over a full-swing edge), about twice the 1 GHz value for an HBT base. The toggle sweep agreed
+(passes at 30 and 40 GHz typ FO1, former 42 GHz) once the divider starts from the same `.nodeset` as the former bench;
+without it the divider locked into its balanced mode at 27 GHz. The OCTC eq. (7) comparison of the former datasheet
+named devices of one cell and is not carried over. The former datasheet's figures were of the v1 sizing; the v2
+latch (1.09 mA) has its own in cells/rg_latcht_1/datasheet.md.
