@@ -9,7 +9,7 @@ pin AN  input  Metal2 17 36
 pin B   input  Metal2 2 36
 pin BN  input  Metal2 58 36
 pin Z   output Metal2 72 36
-pin ZN  output Metal2 50 36
+pin ZN  output Metal2 48 36
 pin VB  bias
 pin VDD power
 pin VSS ground
