@@ -1,9 +1,10 @@
 # The PRBS macro (issue 13): state and measurements
 
 Status (December 2026): item 1 (netlists, start-up, Icarus proof) is done for q = 2, 4, 8; item 2 has its first part
-(floorplan and placement, DEF, GDS top with cell references). Routing, the merged GDS, the macro's LEF, DRC/LVS/EM of
-the macro, the extracted run and the FFT are **not done** (list at the end). Every number below was printed by the
-command named beside it.
+(floorplan and placement, DEF, GDS top with cell references); item 4 has a **schematic** stand-in (the q = 4 macro from
+the hand CDLs in ngspice: bits, clock sweep, FFT, Vce, power), which is not the extracted run the issue asks for.
+Routing, the merged GDS, the macro's LEF, DRC/LVS/EM of the macro and the extracted run are **not done** (list at the
+end). Every number below was printed by the command named beside it.
 
 ## Netlists (`rulegrid prbs --macro`, `make prbs-macro`)
 
@@ -52,6 +53,46 @@ holds during such a transit (before: every DFF behind the tree went X at the fir
 Timing note for the extracted run: the detector chain (DFFs - 1 ANDs) plus the flag DFF's setup must fit in one
 clock period, or a partly settled chain can inject a false 1; to be checked in item 4.
 
+## Schematic run of the q = 4 macro (`prbs/macro_spice.py`: `make prbs-macro-spice`, `make prbs-macro-sweep`)
+
+ngspice 45 with the kit's corner models, the macro's CDL (rg_prbs7_q4_macro.cdl) over the cells' hand CDLs (every
+device, no wiring or layout parasitics), VDD and corners as bench/cdl (build/sizing/budget.csv: 3.05 V typ, x 0.9 at
+slow), an ideal differential clock (swing 0.45 V, edges min(10 ps, T/10)) at CK/CKN. No INIT: the run starts from
+ngspice's operating point and the start-up circuit brings it to the sequence. Pass = after 16 clocks each lane's next
+32 bits equal the reference at one shift, and lane 1's shift minus lane 0's equals the Icarus proof's (64); the
+sampling phase is the one with the widest eye. A copy of the CDL with u_x0's A input on another DFF fails
+(`make prbs-macro-spice`: both runs in parallel, 114 s wall with `taskset -c 0,1`, including prbs-macro-sim).
+
+| corner | clock (GHz) | lane (Gb/s) | 32 bits x 2 lanes | smallest \|differential\| at the sample (mV) | supply (mA) | power (mW) | worst HBT Vce (V, 182 HBTs) |
+|---|---|---|---|---|---|---|---|
+| typ | 5 | 10 | pass | 289 | 150.3 | 458 | - |
+| typ | 10 | 20 | pass | 290 | 150.3 | 458 | 1.422 |
+| typ | 12.5 | 25 | pass | 286 | 150.5 | 459 | 1.422 |
+| typ | 15 | 30 | pass | 287 | 150.6 | 459 | 1.421 |
+| typ | 17.5 | 35 | pass | 289 | 150.7 | 459 | 1.420 |
+| typ | 20 | 40 | pass | 291 | 150.3 | 458 | 1.425 |
+| typ | 22.5 | 45 | pass | 290 | 149.7 | 457 | 1.429 |
+| typ | 25 | 50 | pass | 278 | 149.2 | 455 | 1.428 |
+| typ | 30 | 60 | pass | 236 | 149.0 | 454 | 1.406 |
+| typ | 40 | 80 | pass | 130 | 149.3 | 455 | 1.368 |
+| slow | 10 | 20 | pass | 320 | 152.2 | 418 | 1.444 |
+| slow | 12.5 | 25 | pass | 321 | 152.2 | 418 | 1.443 |
+
+(5 GHz: run before the Vce measurement was added. The rows copy the lines `make prbs-macro-sweep` and single
+`prbs/macro_spice.py --q 4 --clock-ghz F --clocks 34` runs printed.)
+These are schematic figures: an upper bound. The placed macro's nets are 10 mm of wire (HPWL below), so the extracted
+rate will be far lower; the 25 Gb/s target is only met when the extracted run (item 4) says so.
+Worst Vce 1.44 V (slow) is below the 1.6 V target of the model's vce_max and above the kit's 1.4 V BVCEO minimum.
+
+Spectrum (`make prbs-macro-fft`, typ, 12.5 GHz clock, lane 0, 2 x 127 bits after the warm-up): lines 196.85 MHz apart
+(R/127 = 196.85 MHz), all 62 below R/2 within 40 dB of the largest, the bins halfway between them 40.4 dB lower
+(median; they exist because a lane's even and odd bits take different paths through rg_mux2_1). Plot:
+docs/prbs-macro-fft.png. The check fails when the window is off (told a 12.4 GHz clock: halfway bins 0.3 dB lower).
+
+Power (typ, schematic, whole macro incl. two rg_bufo50_1 at 12 mA each and the rg_bias_1): 458 mW, i.e. 229 mW per
+lane against the paper's 60 mW (target < 60 mW: **unmet**). FOM (9) = P / (log2(length) x bit rate), with log2 = 7 as
+the paper's Table VI (243 mW, 23 Gb/s -> 1.51 pJ/bit): 458 mW / (7 x 25 Gb/s) = 2.62 pJ/bit at 25 Gb/s per lane.
+
 ## Floorplan (`make macro Q=4 PRBS_RESERVE=rg_bias_1=60`)
 
 Method (src/prbs/floorplan.hpp): one cluster per leaf clock buffer (its <= 4 loads; every other cell joins the cell
@@ -74,8 +115,13 @@ equalise them (not done).
 ## Not done / unmet
 
 - Macro routing (grid router extended to Metal4/Metal5 between cells, TopMetal power), the merged GDS, the macro LEF,
-  DRC/LVS/EM of the macro, the extracted run (32 bits, sweep, FFT), power per lane, FOM, the OpenROAD side-by-side.
+  DRC/LVS/EM of the macro, the extracted run (32 bits, sweep, FFT on the extracted macro), the OpenROAD side-by-side.
+  Plan for the router: Metal4/Metal5 obey the same Mn/Vn rules as Metal2/Metal3 in the kit's deck, so the grid
+  router can route the macro on its Metal2/Metal3 layers and the drawing be moved up to Metal4/Metal5; each pin gets a
+  Via2 / Metal3 stub / Via3 stack from its Metal2 bar to the nearest macro column (checked against the cell's Metal3 in
+  its LEF), gaps in the rows get rail and VB-track fill.
 - Blockers seen on main at 08:20: `make cell` fails for rg_dff_1, rg_xor2_1, rg_and2_1, rg_mux2_1, rg_bufo50_1 and
   rg_bufclk_1 (current-budget errors in the cell build); rg_bias_1 has no .sym. Without the cells' GDS no merged macro
   can be checked.
-- Targets (lane >= 25 Gb/s at typ, < 60 mW per lane): not measured.
+- Targets: lane >= 25 Gb/s at typ: met in the schematic run only (not a layout result); power per lane < 60 mW:
+  **unmet** (229 mW per lane, schematic).
