@@ -44,7 +44,6 @@ const std::string* pin_net(const MacroInstance& i, const std::string& pin) {
   return nullptr;
 }
 
-bool is_output_pin(const std::string& pin) { return pin == "Q" || pin == "QN" || pin == "Z" || pin == "ZN"; }
 
 }  // namespace
 
@@ -57,53 +56,23 @@ Floorplan place_prbs_macro(const PrbsMacro& m, const std::map<std::string, int>&
     if (!width_sites.count(i.cell)) throw std::invalid_argument("place_prbs_macro: no width for " + i.cell);
   std::map<std::string, int> index;
   for (int k = 0; k < count; ++k) index[insts[k].name] = k;
-  std::map<std::string, int> driver;  // net -> instance driving it
-  for (int k = 0; k < count; ++k)
-    for (const auto& [p, n] : insts[k].pins)
-      if (is_output_pin(p)) driver[n] = k;
-
-  // 1. Clusters.
+  // 1. Clusters (computed with the netlist: MacroInstance::cluster / owner).
   const std::string leaf_prefix = "u_c" + std::to_string(m.clock_depth - 1) + "_";
   std::vector<int> leaves;
   for (int k = 0; k < count; ++k)
     if (insts[k].cell == "rg_bufclk_1" && insts[k].name.rfind(leaf_prefix, 0) == 0) leaves.push_back(k);
-  const int spine = static_cast<int>(leaves.size());  // cluster id of the spine
+  const int spine = static_cast<int>(leaves.size());
   std::vector<int> cluster(count, -1);
-  std::map<std::string, int> leaf_of_net;
-  for (int c = 0; c < spine; ++c) {
-    cluster[leaves[c]] = c;
-    leaf_of_net[*pin_net(insts[leaves[c]], "Z")] = c;
-  }
-  // Cells a clocked load takes with it, in instance order.
   std::vector<std::vector<int>> followers(count);
-  for (int k = 0; k < count; ++k) {
-    const auto* ck = pin_net(insts[k], "CK");
-    if (ck) cluster[k] = leaf_of_net.at(*ck);
-  }
-  std::function<int(int)> owner = [&](int k) -> int {  // the clocked (or spine) cell this one follows
-    const auto& i = insts[k];
-    if (pin_net(i, "CK") || i.cell == "rg_bias_1" || i.cell == "rg_bufclk_1") return k;
-    if (i.cell == "rg_term50_1" && *pin_net(i, "P") == "CK") return k;
-    if (i.cell == "rg_xor2_1") {
-      const std::string& z = *pin_net(i, "Z");
-      for (int j = 0; j < count; ++j)
-        if (const auto* d = pin_net(insts[j], "D"); d && *d == z) return owner(j);
-    }
-    const std::string pin = i.cell == "rg_and2_1" ? "B" : i.cell == "rg_term50_1" ? "P" : "A";
-    auto d = driver.find(*pin_net(i, pin));
-    if (d == driver.end()) throw std::runtime_error("place_prbs_macro: no driver for " + i.name + "." + pin);
-    return owner(d->second);
-  };
-  std::vector<std::vector<int>> rows_members(spine + 1);
   std::vector<int> spine_cells;
   for (int k = 0; k < count; ++k) {
-    const int o = owner(k);
-    if (o != k) {
-      followers[o].push_back(k);
-      continue;
-    }
-    if (cluster[k] < 0) spine_cells.push_back(k);
+    cluster[k] = insts[k].cluster;
+    const int o = insts[k].owner;
+    if (o < 0 || o >= count) throw std::invalid_argument("place_prbs_macro: " + insts[k].name + " has no owner");
+    if (o != k) followers[o].push_back(k);
+    else if (cluster[k] < 0) spine_cells.push_back(k);
   }
+  auto owner = [&](int k) { return insts[k].owner; };
   // 2./3. Row contents: the leaf buffer in the middle of the cluster's first row; the loads (each with its followers)
   // dealt in turn to the cluster's rows, and in each row alternately right and left of the leaf buffer's column.
   // A row is (cells, offset): `offset` sites of it lie left of the column.
@@ -142,7 +111,8 @@ Floorplan place_prbs_macro(const PrbsMacro& m, const std::map<std::string, int>&
   }
   {
     // Spine: no row of its own. The clock-input termination, the root and any upper tree level go right beside the
-    // leaf buffer of the middle cluster (the root sits next to the column); the bias cells go to that row's ends.
+    // leaf buffer of the middle cluster (the root sits next to the column). (Bias cells belong to a cluster of their
+    // domain and are placed with its loads; a bias cell without one would go to the row's ends.)
     std::vector<int> beside, ends;
     int root = -1;
     for (int k : spine_cells) {

@@ -1,17 +1,17 @@
 #pragma once
 // Floorplan and placement of the PRBS macro in rows of template v2 cells (issue 13, item 2, first part).
 // Method (deterministic, from the netlist):
-//   1. Clusters: every leaf rg_bufclk_1 with the clock loads it drives (DFFs, MUXes). Every other cell joins the
-//      cluster of the cell it belongs to: a core/start-up XOR joins the DFF it feeds, an AND the DFF on its B input,
-//      an output buffer its MUX, a termination its output buffer. The clock root (and any upper tree level), the
-//      clock-input termination and the rg_bias_1 cells form the spine.
-//   2. rows_per_cluster rows per cluster (default 2: the DFFs are ~100 um wide, so one row per cluster of 4 loads
-//      gives long rows and long leaf-to-load wires), the spine (root beside the middle cluster's leaf buffer, bias
-//      cells at that row's ends); rows flipped in pairs (even rows R0, odd rows MX) as the
-//      template's power recipe has it (docs/template.md): neighbouring rows share a rail.
-//   3. In a row, the leaf buffer sits in the middle and its loads (each followed by the cells that joined it) go
-//      alternately to its right and left, so every leaf-to-load distance is at most half the row; every row is
-//      shifted so that the leaf buffers stack in one column, the root beside the middle one.
+//   1. Clusters (made with the netlist, src/prbs/macro.hpp): every leaf rg_bufclk_1 with the clock loads it drives
+//      (DFFs, MUXes); every other cell joins the cell it belongs to: a core/start-up XOR the DFF it feeds, an AND the
+//      DFF on its B input, an output buffer its MUX, a termination its output buffer. The clock root (and any upper
+//      tree level) and the clock-input termination form the spine; an rg_bias_1 joins the middle cluster of its bias
+//      domain (a domain is a run of whole clusters, so no row's VB track mixes two domains).
+//   2. rows_per_cluster rows per cluster (default 2: the DFFs are ~100 um wide, so one row per cluster of 4 loads gives
+//      long rows and long leaf-to-load wires); rows flipped in pairs (even rows R0, odd rows MX) as the template's
+//      power recipe has it (docs/template.md): neighbouring rows share a rail.
+//   3. The leaf buffer sits in the cluster's first row; its loads (each followed by the cells that joined it) are dealt
+//      to the cluster's rows in turn, and in a row alternately right and left of the leaf buffer's column; the rows
+//      are shifted so that the leaf buffers stack in one column. The spine sits right of the middle cluster's leaf.
 // Widths come from the cells' symbolic sources (`width <sites>` in cells/<cell>/<cell>.sym).
 #include <map>
 #include <string>

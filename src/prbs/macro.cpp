@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <fstream>
+#include <functional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -277,36 +278,97 @@ PrbsMacro build_prbs_macro(const ParallelPrbs& core, const std::map<std::string,
       connect(insts[clock_loads[k]], "CK", "CKN", upper_nets[leaf]);
     }
   }
-  // Bias domains: VB-gated fingers counted in the CDLs, at most bias_max_tail_fingers per rg_bias_1.
+  // Clusters (placement groups): leaf clock buffers with their loads; every other cell follows the cell it feeds (an
+  // XOR its DFF), takes from (an AND the DFF on its B input, an output buffer its MUX, a termination its buffer).
   {
-    std::vector<size_t> biased;
-    for (size_t i = 0; i < insts.size(); ++i) {
-      const auto& ports = cells.at(insts[i].cell).ports;
-      if (std::find(ports.begin(), ports.end(), "VB") != ports.end()) {
-        biased.push_back(i);
-        m.total_tail_fingers += cells.at(insts[i].cell).tail_fingers;
+    const int count = static_cast<int>(insts.size());
+    auto pin_net = [&](const MacroInstance& i, const std::string& pin) -> const std::string* {
+      for (const auto& [p, n] : i.pins)
+        if (p == pin) return &n;
+      return nullptr;
+    };
+    std::map<std::string, int> driver;
+    for (int k = 0; k < count; ++k)
+      for (const auto& [p, n] : insts[k].pins)
+        if (p == "Q" || p == "QN" || p == "Z" || p == "ZN") driver[n] = k;
+    const std::string leaf_prefix = "u_c" + std::to_string(m.clock_depth - 1) + "_";
+    std::map<std::string, int> leaf_of_net;
+    int leaves = 0;
+    for (int k = 0; k < count; ++k)
+      if (insts[k].cell == "rg_bufclk_1" && insts[k].name.rfind(leaf_prefix, 0) == 0) {
+        insts[k].cluster = leaves;
+        leaf_of_net[*pin_net(insts[k], "Z")] = leaves++;
       }
+    std::function<int(int, int)> owner = [&](int k, int depth) -> int {
+      if (depth > count) throw std::runtime_error("build_prbs_macro: a loop of followers at " + insts[k].name);
+      const auto& i = insts[k];
+      if (pin_net(i, "CK") || i.cell == "rg_bufclk_1") return k;
+      if (i.cell == "rg_term50_1" && *pin_net(i, "P") == "CK") return k;
+      if (i.cell == "rg_xor2_1") {
+        const std::string& z = *pin_net(i, "Z");
+        for (int j = 0; j < count; ++j)
+          if (const auto* d = pin_net(insts[j], "D"); d && *d == z) return owner(j, depth + 1);
+      }
+      const std::string pin = i.cell == "rg_and2_1" ? "B" : i.cell == "rg_term50_1" ? "P" : "A";
+      auto d = driver.find(*pin_net(i, pin));
+      if (d == driver.end()) throw std::runtime_error("build_prbs_macro: no driver for " + i.name + "." + pin);
+      return owner(d->second, depth + 1);
+    };
+    for (int k = 0; k < count; ++k) {
+      if (const auto* ck = pin_net(insts[k], "CK")) insts[k].cluster = leaf_of_net.at(*ck);
+    }
+    for (int k = 0; k < count; ++k) {
+      insts[k].owner = owner(k, 0);
+      if (insts[k].owner != k) insts[k].cluster = insts[insts[k].owner].cluster;
+    }
+    m.clusters = leaves;
+  }
+  // Bias domains: VB-gated fingers counted in the CDLs, at most bias_max_tail_fingers per rg_bias_1, each domain a run
+  // of whole clusters (the spine counted with the middle cluster).
+  {
+    const int clusters = m.clusters;
+    const int middle = clusters / 2;
+    auto cluster_of = [&](const MacroInstance& i) { return i.cluster < 0 ? middle : i.cluster; };
+    std::vector<int> fingers_of(clusters, 0);
+    for (auto& i : insts) {
+      const auto& ports = cells.at(i.cell).ports;
+      if (std::find(ports.begin(), ports.end(), "VB") == ports.end()) continue;
+      fingers_of[cluster_of(i)] += cells.at(i.cell).tail_fingers;
+      m.total_tail_fingers += cells.at(i.cell).tail_fingers;
     }
     const int cap = rules.bias_max_tail_fingers;
+    for (int c = 0; c < clusters; ++c)
+      if (fingers_of[c] > cap)
+        throw std::runtime_error("clock cluster " + std::to_string(c) + " holds " + std::to_string(fingers_of[c]) +
+                                 " tail fingers, more than one rg_bias_1 serves (" + std::to_string(cap) + ")");
+    std::vector<int> domain_of(clusters, 0);
     for (int domains = std::max(1, (m.total_tail_fingers + cap - 1) / cap);; ++domains) {
       const double target = static_cast<double>(m.total_tail_fingers) / domains;
       std::vector<int> fingers(domains, 0);
       int d = 0;
-      for (size_t i : biased) {
-        const int f = cells.at(insts[i].cell).tail_fingers;
-        if (d + 1 < domains && fingers[d] > 0 && fingers[d] + f / 2.0 > target) ++d;
-        insts[i].vb_domain = d;
-        fingers[d] += f;
+      for (int c = 0; c < clusters; ++c) {
+        if (d + 1 < domains && fingers[d] > 0 && fingers[d] + fingers_of[c] / 2.0 > target) ++d;
+        domain_of[c] = d;
+        fingers[d] += fingers_of[c];
       }
       if (*std::max_element(fingers.begin(), fingers.end()) <= cap) {
         m.domain_fingers = fingers;
         break;
       }
-      if (domains > static_cast<int>(biased.size())) throw std::runtime_error("a single cell has more tail fingers than one rg_bias_1 serves");
+    }
+    for (auto& i : insts) {
+      const auto& ports = cells.at(i.cell).ports;
+      if (std::find(ports.begin(), ports.end(), "VB") != ports.end()) i.vb_domain = domain_of[cluster_of(i)];
     }
     for (size_t d = 0; d < m.domain_fingers.size(); ++d) {
+      // The bias cell sits in the middle cluster of its domain.
+      int first = -1, last = -1;
+      for (int c = 0; c < clusters; ++c)
+        if (domain_of[c] == static_cast<int>(d)) (first < 0 ? first : last) = c, last = c;
       MacroInstance b{"rg_bias_1", "u_b" + std::to_string(d), {}, -1, "bias", static_cast<int>(d),
                       "bias domain VB" + std::to_string(d) + ": " + std::to_string(m.domain_fingers[d]) + " tail fingers"};
+      b.cluster = (first + last) / 2;
+      b.owner = static_cast<int>(insts.size());
       insts.push_back(b);
     }
   }
@@ -481,7 +543,9 @@ std::string emit_macro_report(const std::vector<PrbsMacro>& macros) {
     << "- outputs: each lane through rg_bufo50_1, loaded by an rg_term50_1 (the 50-ohm load where the lane leaves\n"
     << "  the macro); an rg_term50_1 terminates the clock input;\n"
     << "- bias: one rg_bias_1 per " << rules.bias_max_tail_fingers
-    << " VB-gated tail fingers (counted from the hand CDLs; bench/bias/README.md).\n\n"
+    << " VB-gated tail fingers (counted from the hand CDLs; bench/bias/README.md);\n"
+    << "  a bias domain is a run of whole clock clusters (a leaf rg_bufclk_1 with its loads and the cells that follow\n"
+    << "  them: the floorplan's rows), so that no row's VB track joins two domains.\n\n"
     << "| q | lanes | rg_dff_1 | rg_xor2_1 | rg_and2_1 | rg_mux2_1 | rg_bufclk_1 (levels) | rg_bufo50_1 | rg_term50_1 | "
        "rg_bias_1 (tail fingers) | max clock fanout | max data fanout |\n"
     << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";

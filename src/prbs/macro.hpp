@@ -7,7 +7,9 @@
 //   - a balanced clock tree of rg_bufclk_1 (fanout tech::macro_rules().clock_buffer_fanout, every load at the same depth),
 //   - lane outputs through rg_bufo50_1, each loaded by an rg_term50_1 (the 50-ohm load where it leaves the macro),
 //     and an rg_term50_1 on the clock input,
-//   - rg_bias_1 cells: one per tech::macro_rules().bias_max_tail_fingers VB-gated fingers (counted in the CDLs).
+//   - rg_bias_1 cells: one per tech::macro_rules().bias_max_tail_fingers VB-gated fingers (counted in the CDLs); a bias
+//     domain is a run of whole clusters (a row's VB track is one net, so a cluster's rows never mix domains); the spine
+//     belongs to the middle cluster's domain.
 #include <map>
 #include <string>
 #include <vector>
@@ -38,6 +40,11 @@ struct MacroInstance {
   std::string role;      // core, startup, mux, clock, out, term, bias
   int vb_domain = -1;    // bias domain (VB<d>) for cells with a VB port
   std::string comment;
+  // Placement groups (used by the floorplan): every cell belongs to the cluster of one leaf clock buffer (its loads and
+  // the cells that follow them) or to the spine (cluster -1: the clock root and upper levels, the clock-input
+  // termination). `owner` is the index of the clocked (or spine, or bias) cell this one follows (itself if none).
+  int cluster = -1;
+  int owner = -1;
 };
 
 struct PrbsMacro {
@@ -49,6 +56,7 @@ struct PrbsMacro {
   int clock_depth = 0;            // rg_bufclk_1 levels from the clock input to every load
   std::vector<int> clock_level_sizes;  // buffers per level, root first
   int clock_loads = 0;
+  int clusters = 0;               // leaf clock buffers (placement groups)
   int clock_max_fanout = 0;
   std::vector<int> domain_fingers;      // tail fingers per bias domain
   int total_tail_fingers = 0;

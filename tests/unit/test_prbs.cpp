@@ -225,6 +225,13 @@ int main() {
       }
       CHECK(names.size() == m.instances.size());
       CHECK(one_column);
+      // A row's VB track is one net: every cell of a row is in one bias domain.
+      std::map<int, std::set<int>> domains_of_row;
+      std::map<std::string, int> domain_of;
+      for (const auto& i : m.instances) domain_of[i.name] = i.vb_domain;
+      for (const auto& c : f.cells)
+        if (domain_of[c.name] >= 0) domains_of_row[c.row].insert(domain_of[c.name]);
+      for (const auto& [row, ds] : domains_of_row) CHECK(ds.size() == 1);
       CHECK(f.rows <= per * m.clock_level_sizes.back() && f.rows > (per - 1) * m.clock_level_sizes.back());
       CHECK(contains(emit_floorplan_def(f, m), "COMPONENTS " + std::to_string(m.instances.size()) + " ;"));
     }

@@ -98,17 +98,18 @@ the paper's Table VI (243 mW, 23 Gb/s -> 1.51 pJ/bit): 458 mW / (7 x 25 Gb/s) = 
 Method (src/prbs/floorplan.hpp): one cluster per leaf clock buffer (its <= 4 loads; every other cell joins the cell
 it feeds or is fed by); two rows per cluster, loads dealt to them in turn and alternately right and left of the leaf
 buffer's column; all leaf buffers in one column, the root beside the middle one; rows flipped in pairs (shared rails,
-docs/template.md). Widths from the cells' .sym. **rg_bias_1 has no layout yet**: `PRBS_RESERVE=rg_bias_1=60` gives it
+docs/template.md). A bias domain (one rg_bias_1) is a run of whole clusters, so no row's VB track joins two domains;
+the bias cell sits in its domain's middle cluster. Widths from the cells' .sym. **rg_bias_1 has no layout yet**: `PRBS_RESERVE=rg_bias_1=60` gives it
 an empty 60-site slot, named "reserved" in the report (the build stops without it).
 
 | q | rows | outline (um) | area (um2) | root -> leaf (um) | leaf -> load (um) | HPWL (um, cell centres) |
 |---|---|---|---|---|---|---|
-| 2 | 6 | 495.36 x 113.40 | 56,174 | 61.9 .. 99.7 | 55.9 .. 120.7 | 9,224 |
-| 4 | 6 | 495.36 x 113.40 | 56,174 | 61.9 .. 99.7 | 55.9 .. 120.7 | 10,105 |
-| 8 | 8 | 524.16 x 151.20 | 79,253 | 61.9 .. 137.5 | 55.9 .. 120.7 | 13,845 |
+| 2 | 6 | 466.56 x 113.40 | 52,908 | 61.9 .. 99.7 | 55.9 .. 120.7 | 9,224 |
+| 4 | 6 | 466.56 x 113.40 | 52,908 | 61.9 .. 99.7 | 55.9 .. 120.7 | 10,105 |
+| 8 | 8 | 466.56 x 151.20 | 70,544 | 61.9 .. 137.5 | 55.9 .. 120.7 | 13,845 |
 
-Paper: generator + 8-to-4 MUX 393 x 178 um (69,954 um2). Ours for q = 8 is 13 % larger, unrouted, with the bias slot
-reserved. With one row per cluster (`--rows-per-cluster 1`) q = 4 is 778.56 x 56.70 um, leaf -> load up to 297.8 um,
+Paper: generator + 8-to-4 MUX 393 x 178 um (69,954 um2). Ours for q = 8 is 0.8 % larger, unrouted, with the bias
+slots reserved (60 sites each). With one row per cluster (`--rows-per-cluster 1`) q = 4 is 778.56 x 56.70 um, leaf -> load up to 297.8 um,
 HPWL 16,285 um. The root -> leaf distances differ by whole rows (61.9 .. 99.7 um for q = 4): the clock router must
 equalise them (not done).
 

@@ -143,7 +143,9 @@ Netlists `build/prbs/q<q>/rg_prbs7_q<q>_macro.v` (Icarus, from the cells' Verilo
 - clock: a tree of rg_bufclk_1 with fanout <= 4 (paper Sec. IV-B5), every clock load (DFF, mux) at the same depth;
 - outputs: each lane through rg_bufo50_1, loaded by an rg_term50_1 (the 50-ohm load where the lane leaves
   the macro); an rg_term50_1 terminates the clock input;
-- bias: one rg_bias_1 per 1024 VB-gated tail fingers (counted from the hand CDLs; bench/bias/README.md).
+- bias: one rg_bias_1 per 1024 VB-gated tail fingers (counted from the hand CDLs; bench/bias/README.md);
+  a bias domain is a run of whole clock clusters (a leaf rg_bufclk_1 with its loads and the cells that follow
+  them: the floorplan's rows), so that no row's VB track joins two domains.
 
 | q | lanes | rg_dff_1 | rg_xor2_1 | rg_and2_1 | rg_mux2_1 | rg_bufclk_1 (levels) | rg_bufo50_1 | rg_term50_1 | rg_bias_1 (tail fingers) | max clock fanout | max data fanout |
 |---|---|---|---|---|---|---|---|---|---|---|---|
