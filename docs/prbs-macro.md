@@ -75,12 +75,15 @@ sampling phase is the one with the widest eye. A copy of the CDL with u_x0's A i
 | typ | 25 | 50 | pass | 278 | 149.2 | 455 | 1.428 |
 | typ | 30 | 60 | pass | 236 | 149.0 | 454 | 1.406 |
 | typ | 40 | 80 | pass | 130 | 149.3 | 455 | 1.368 |
+| typ | 50 | 100 | **fail** (lanes stuck near 0: no shift matches) | 25 | 148.9 | 454 | 1.367 |
+| typ | 60 | 120 | **fail** | 15 | 148.6 | 453 | 1.353 |
 | slow | 10 | 20 | pass | 320 | 152.2 | 418 | 1.444 |
 | slow | 12.5 | 25 | pass | 321 | 152.2 | 418 | 1.443 |
 
 (5 GHz: run before the Vce measurement was added. The rows copy the lines `make prbs-macro-sweep` and single
 `prbs/macro_spice.py --q 4 --clock-ghz F --clocks 34` runs printed.)
-These are schematic figures: an upper bound. The placed macro's nets are 10 mm of wire (HPWL below), so the extracted
+Highest passing clock of the schematic sweep at typ: 40 GHz (80 Gb/s per lane); 50 GHz fails. These are schematic
+figures: an upper bound. The placed macro's nets are 10 mm of wire (HPWL below), so the extracted
 rate will be far lower; the 25 Gb/s target is only met when the extracted run (item 4) says so.
 Worst Vce 1.44 V (slow) is below the 1.6 V target of the model's vce_max and above the kit's 1.4 V BVCEO minimum.
 
