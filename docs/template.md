@@ -91,9 +91,7 @@ Cells take VDD and VSS only from their Metal1 rails; a block connects the rails 
    with W_s, the rail does not). The ORFS default (2.20 straps every 75.6) holds only j <= 0.013 mA/um.
    `rulegrid template` prints `power_strap_width` and `power_strap_pitch` (technology table).
 5. A rail inside one cell carries at most j P / 2 per side under this recipe (latch 0.14 mA, term50 1.02 mA), not
-   the cell's whole current. `make em` (scripts/em) checks a lone cell's rail against the cell's whole current
-   (latch 1.169 mA on 1.15 um: 1.7 % short; term50 6.546 mA): those are its only findings on the two cells; a
-   rail check should take the rail current from the recipe (power_strap_pitch), not from a lone cell.
+   the cell's whole current; `make em` treats the rails as supply terminals fed along their length by this recipe.
 
 ## Complete LEF
 
@@ -114,14 +112,19 @@ is `make lef-check`, issue 8 checks).
 
 The budget file (`<net> <mA>` lines, `#` comments) is written by `bench/budget/budget.py` (mk/budget.mk: the hand
 CDL simulated at the fast corner, VDD + 10 %, every static input state; per net the largest average current of any
-of its device terminals). mk/cells.mk builds every cell of `BUDGET_CELLS` with its budget. Every wire, via and
-terminal of a net is sized for the net's budget (the budget is per net, so a base on an output net is sized like
-the collector). The arithmetic is in `src/tech/technology.cpp` (`wide_route_for`), from `CurrentLimits`:
+of its device terminals). mk/cells.mk builds every cell of `BUDGET_CELLS` with its budget. A budget may also hold
+`<device>.<terminal> <mA>` lines (the terminal in any case, `MT.d`): one terminal's own largest average current.
+A terminal without such a line is sized for its net's budget (a MOS gate on a follower's output net then needs
+the follower's current, a resistor's rail tie the cell's whole VDD current: over-sized, and often impossible, so
+**bench/budget/budget.py should write a line per terminal**; it computes them already). Wide routes take the
+net's budget; a terminal whose own current fits one track and one cut (0.36 mA) is reached by a one-track branch
+of its own, joined after the wide trunk that links the other terminals. The arithmetic is in
+`src/tech/technology.cpp` (`wide_route_for`), from `CurrentLimits`:
 
 - **Wires:** the smallest odd number of tracks k whose merged wire, (k - 1) x 0.42 + 0.21 wide, carries the budget on
   Metal2 and Metal3 (2 mA/um above 0.3) and whose via checkerboard (next item) carries it too: k = 1 up to 0.4 mA
-  (one cut), 3 up to 1.6 (4 cuts), 5 up to 3.78 (wire 1.89), 7 up to 5.46 (2.73), 9 up to 7.14 (3.57); more is
-  unroutable: an error naming the net. A net whose k-track wire on Metal1 (1 mA/um) would not carry it
+  (one cut), 3 up to 1.6 (4 cuts), 5 up to 3.78 (wire 1.89), 7 up to 5.46 (2.73), 9 up to 7.14 (3.57), ... 21 up
+  to 17.22 (8.61, `kMaxWideTracks`: under half the cell height); more is unroutable: an error naming the net. A net whose k-track wire on Metal1 (1 mA/um) would not carry it
   does not use Metal1. The router (negotiated, `src/routing/grid_router.cpp`) gives such a net a square of k x k
   grid nodes at every node of its route and keeps a ring of one free node around it (the wide-metal space M1.e /
   Mn.e, 0.22 / 0.24, is more than one track gap); the drawn metal covers the squares plus a via endcap.
@@ -132,18 +135,27 @@ the collector). The arithmetic is in `src/tech/technology.cpp` (`wide_route_for`
   Via1 cuts at 0.41 pitch along its length under a Metal2 landing pad that reaches over a k x k square (moved
   back towards the cut where it would reach the power via band); a resistor head too narrow on Metal1 for the
   budget is widened outwards to the Metal1 width the budget needs; an nMOS drain or source above a Metal1 bar's
-  0.36 mA gets a Via1 on every strip under such a pad; the HBT emitter plate gets Via2 on every node of one
-  checkerboard colour under a Metal3 pad; pins of a wide net are bars k tracks wide; rail ties (the ring row's
+  0.36 mA gets a Via1 on every strip under such a pad; a strap with room outwards (an HBT's collector or base strap,
+  up to the guard ring band's wide-metal space) gets up to three rows of Via1 cuts on a widened Metal1 strap (Nx=1
+  collector: 4 cuts a row, 12 in three rows, 4.8 mA); the HBT emitter plate gets an array of Via2 (at most 3 rows:
+  12 cuts on the Nx=1 plate, 4.8 mA) under a Metal3 pad; pins of a wide net are bars k tracks wide; rail ties (the ring row's
   VSS tie as wide as the budget needs) are summed per terminal. A wide square is tested against the very box it
   draws (`wide_square_box`) with the wide-metal space to all other geometry.
-- **Errors, all naming the net:** a budget wider than 9 tracks; a device terminal whose strap, pad or plate cannot
+- **Placement check:** access geometry of different nets (pads, stubs, ties, pin bars) closer than the
+  spacing rule on a routing layer (the wide-metal space where one is wider than 0.3 along more than 1 um) is an error
+  naming both nets and the place, before routing.
+- **Errors, all naming the net:** a budget wider than 21 tracks (8.61 um, 17.2 mA); a device terminal whose strap, pad or plate cannot
   hold the cuts (checked before routing, every such terminal listed); a net the router cannot route with its squares;
-  and, after routing, any terminal, pin, wire or via of the net below its budget (near a terminal a wide net may run one
-  track wide where its square does not fit: that shows here as its narrowest wire).
+  and, after routing, any terminal, pin, wire or via of the net below what passes it. What passes a node of the
+  route is bounded as `make em` bounds it on the GDS: remove the node, the rest falls into sides; at most the
+  terminal currents of all sides and the node, less the largest part, pass (never more than the net's budget; a
+  pin counts as the whole budget). Near a terminal a wide net may run one track wide where its square does not
+  fit; a one-track branch to a low-current terminal needs only that terminal's current.
 - **Report:** `build/cells/<c>/<c>.current`: per net the budget, tracks, Metal1 use, narrowest wire and what it
   carries, fewest cuts at a via and what they carry, the weakest terminal and what it carries.
-- `make budget-route-check` (CI, ~9 s): three damaged budgets derived from the simulated one of rg_term50_1 are each
-  caught with their message (P x 2: wider than 9 tracks; VDD x 4: more than the resistor ties carry; an unknown net).
+- `make budget-route-check` (CI, under 1 s once the cell is built): five damaged budgets derived from the simulated one
+  of rg_term50_1 are each caught with their message (P x 3: wider than 21 tracks; VDD x 4: more than the resistor
+  ties carry; an unknown net; a terminal line RP.A = 10 x P: more than its cuts carry; a terminal RP does not have).
 
 ### Narrowest wire and fewest cuts against the budget
 
@@ -154,14 +166,15 @@ for what is drawn. Via rows count the fewest cuts at any layer change of the rou
 |---|---|---|---|---|---|---|---|---|---|
 | rg_latcht_1 | Q | 1.169 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD2.C (4 Via1 on the Nx=1 collector strap) | 1.60 mA |
 | rg_latcht_1 | QN | 1.169 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD1.C | 1.60 mA |
-| rg_latcht_1 | ED | 1.162 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD1.E (5 Via2 on the plate) | 2.00 mA |
-| rg_latcht_1 | EH | 1.161 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QH1.E | 2.00 mA |
+| rg_latcht_1 | ED | 1.162 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | MC1.D (6 drain strips, one Via1 each; the emitters: 12 Via2, 4.8 mA) | 2.40 mA |
+| rg_latcht_1 | EH | 1.161 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | MC2.D | 2.40 mA |
 | rg_latcht_1 | T | 1.170 mA | 3 | 1.05 um | 2.10 mA | 5 | 2.00 mA | MT.D (4 drain strips, one Via1 each) | 1.60 mA |
 | rg_term50_1 | P | 6.546 mA | 9 | 3.57 um | 7.14 mA | 41 | 16.4 mA | pin P (bar 3.65 wide) | 7.30 mA |
 | rg_term50_1 | N | 6.546 mA | 9 | 3.57 um | 7.14 mA | 40 | 16.0 mA | pin N | 7.30 mA |
 
-Nets below 0.36 mA (D, DN, CK, CKN, VB) stay one track wide. The independent check `make em` agrees on every
-signal net of both cells (its only findings are the rails, point 5 of the power recipe); `make lef-check` passes.
+Nets below 0.36 mA (D, DN, CK, CKN, VB) stay one track wide. The independent check `make em` passes on both cells
+(12 and 5 nets), `make lef-check` passes, and the DRC sheet (`make drc-sheet`: each cell alone, its 3 x 3 flipped
+array, beside sg13g2_stdcell rows, abutted to and stacked on the other) is clean.
 
 Earlier today (the latch of sizing v1: 4.7 mA tail, Nx=1 HBTs, a 16-finger tail) the same build stopped before
 routing and named every terminal that could not carry 4.7 mA: the HBT collector straps (4 Via1 cuts, 1.6 mA),
