@@ -107,13 +107,14 @@ an empty 60-site slot, named "reserved" in the report (the build stops without i
 
 | q | rows | outline (um) | area (um2) | root -> leaf (um) | leaf -> load (um) | HPWL (um, cell centres) |
 |---|---|---|---|---|---|---|
-| 2 | 6 | 466.56 x 113.40 | 52,908 | 61.9 .. 99.7 | 55.9 .. 120.7 | 9,224 |
-| 4 | 6 | 466.56 x 113.40 | 52,908 | 61.9 .. 99.7 | 55.9 .. 120.7 | 10,105 |
-| 8 | 8 | 466.56 x 151.20 | 70,544 | 61.9 .. 137.5 | 55.9 .. 120.7 | 13,845 |
+| 2 | 6 | 472.32 x 113.40 | 53,561 | 61.9 .. 99.7 | 55.9 .. 120.7 | 9,319 |
+| 4 | 6 | 472.32 x 113.40 | 53,561 | 61.9 .. 99.7 | 55.9 .. 120.7 | 10,217 |
+| 8 | 8 | 472.32 x 151.20 | 71,415 | 61.9 .. 137.5 | 55.9 .. 120.7 | 14,025 |
 
-Paper: generator + 8-to-4 MUX 393 x 178 um (69,954 um2). Ours for q = 8 is 0.8 % larger, unrouted, with the bias
-slots reserved (60 sites each). With one row per cluster (`--rows-per-cluster 1`) q = 4 is 778.56 x 56.70 um, leaf -> load up to 297.8 um,
-HPWL 16,285 um. The root -> leaf distances differ by whole rows (61.9 .. 99.7 um for q = 4): the clock router must
+Paper: generator + 8-to-4 MUX 393 x 178 um (69,954 um2). Ours for q = 8 is 2 % larger, unrouted, with the bias
+slots reserved (60 sites each). (Cell widths and CDLs as on main at 08:40; the q = 4 macro now needs two rg_bias_1:
+1036 tail fingers.) With one row per cluster (`--rows-per-cluster 1`) q = 4 is 766.56 x 56.70 um, leaf -> load up
+to 302.6 um, HPWL 16,517 um. The root -> leaf distances differ by whole rows (61.9 .. 99.7 um for q = 4): the clock router must
 equalise them (not done).
 
 ## Not done / unmet
@@ -124,8 +125,7 @@ equalise them (not done).
   router can route the macro on its Metal2/Metal3 layers and the drawing be moved up to Metal4/Metal5; each pin gets a
   Via2 / Metal3 stub / Via3 stack from its Metal2 bar to the nearest macro column (checked against the cell's Metal3 in
   its LEF), gaps in the rows get rail and VB-track fill.
-- Blockers seen on main at 08:20: `make cell` fails for rg_dff_1, rg_xor2_1, rg_and2_1, rg_mux2_1, rg_bufo50_1 and
-  rg_bufclk_1 (current-budget errors in the cell build); rg_bias_1 has no .sym. Without the cells' GDS no merged macro
-  can be checked.
+- Blockers (lead notes 08:45): `make cell` fails on main for rg_dff_1, rg_mux2_1, rg_bufclk_1, rg_bufo50_1 and
+  rg_bias_1; rg_bias_1 has no .sym. Without the cells' GDS no merged macro can be checked.
 - Targets: lane >= 25 Gb/s at typ: met in the schematic run only (not a layout result); power per lane < 60 mW:
   **unmet** (229 mW per lane, schematic).

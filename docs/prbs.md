@@ -149,9 +149,9 @@ Netlists `build/prbs/q<q>/rg_prbs7_q<q>_macro.v` (Icarus, from the cells' Verilo
 
 | q | lanes | rg_dff_1 | rg_xor2_1 | rg_and2_1 | rg_mux2_1 | rg_bufclk_1 (levels) | rg_bufo50_1 | rg_term50_1 | rg_bias_1 (tail fingers) | max clock fanout | max data fanout |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 8 | 3 | 6 | 1 | 4 (1+3) | 1 | 2 | 1 (826) | 3 | 4 (s[0]) |
-| 4 | 2 | 8 | 5 | 6 | 2 | 4 (1+3) | 2 | 3 | 1 (992) | 4 | 4 (s[0]) |
-| 8 | 4 | 9 | 9 | 7 | 4 | 5 (1+4) | 4 | 5 | 2 (1416) | 4 | 5 (s[2]) |
+| 2 | 1 | 8 | 3 | 6 | 1 | 4 (1+3) | 1 | 2 | 1 (862) | 3 | 4 (s[0]) |
+| 4 | 2 | 8 | 5 | 6 | 2 | 4 (1+3) | 2 | 3 | 2 (1036) | 4 | 4 (s[0]) |
+| 8 | 4 | 9 | 9 | 7 | 4 | 5 (1+4) | 4 | 5 | 2 (1480) | 4 | 5 (s[2]) |
 
 Counts include the start-up (one flag DFF, one XOR, DFFs - 1 ANDs). Data fanout = input pairs on one
 differential net (XOR, AND, DFF, MUX inputs; a DFF's true and complement uses counted together).
