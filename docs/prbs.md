@@ -143,13 +143,15 @@ Netlists `build/prbs/q<q>/rg_prbs7_q<q>_macro.v` (Icarus, from the cells' Verilo
 - clock: a tree of rg_bufclk_1 with fanout <= 4 (paper Sec. IV-B5), every clock load (DFF, mux) at the same depth;
 - outputs: each lane through rg_bufo50_1, loaded by an rg_term50_1 (the 50-ohm load where the lane leaves
   the macro); an rg_term50_1 terminates the clock input;
-- bias: one rg_bias_1 per 1024 VB-gated tail fingers (counted from the hand CDLs; bench/bias/README.md).
+- bias: one rg_bias_1 per 1024 VB-gated tail fingers (counted from the hand CDLs; bench/bias/README.md);
+  a bias domain is a run of whole clock clusters (a leaf rg_bufclk_1 with its loads and the cells that follow
+  them: the floorplan's rows), so that no row's VB track joins two domains.
 
 | q | lanes | rg_dff_1 | rg_xor2_1 | rg_and2_1 | rg_mux2_1 | rg_bufclk_1 (levels) | rg_bufo50_1 | rg_term50_1 | rg_bias_1 (tail fingers) | max clock fanout | max data fanout |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 8 | 3 | 6 | 1 | 4 (1+3) | 1 | 2 | 1 (826) | 3 | 4 (s[0]) |
-| 4 | 2 | 8 | 5 | 6 | 2 | 4 (1+3) | 2 | 3 | 1 (992) | 4 | 4 (s[0]) |
-| 8 | 4 | 9 | 9 | 7 | 4 | 5 (1+4) | 4 | 5 | 2 (1416) | 4 | 5 (s[2]) |
+| 2 | 1 | 8 | 3 | 6 | 1 | 4 (1+3) | 1 | 2 | 1 (862) | 3 | 4 (s[0]) |
+| 4 | 2 | 8 | 5 | 6 | 2 | 4 (1+3) | 2 | 3 | 2 (1036) | 4 | 4 (s[0]) |
+| 8 | 4 | 9 | 9 | 7 | 4 | 5 (1+4) | 4 | 5 | 2 (1480) | 4 | 5 (s[2]) |
 
 Counts include the start-up (one flag DFF, one XOR, DFFs - 1 ANDs). Data fanout = input pairs on one
 differential net (XOR, AND, DFF, MUX inputs; a DFF's true and complement uses counted together).
