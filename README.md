@@ -70,6 +70,31 @@ the one list of figures the project states but does not meet yet. CI (`make char
 `datasheet-check`, `unmet-check`) re-checks a subset; `make test` prints UNMET.md first; `make release` refuses
 while it holds a row.
 
+## Logic cells beside the kit's CMOS cells (rg_xor2_1, rg_and2_1, rg_sel2_1)
+
+Extracted, typ and slow (`make kit-compare`; the full datasheets are cells/x/datasheet.md, figures below target in
+UNMET.md). A CML cell draws its tail current whatever the rate; the kit's cells draw almost nothing standing still
+and spend their power per transition, so their static figure is leakage only.
+
+| cell | corner | arc | area (um2) | delay 15 ps / 15 fF (ps) | static power (mW) | kit cell | kit arc | kit area (um2) | kit delay (ps) | kit leakage (nW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rg_and2_1 | typ | A->Z | 780.2 | 5.5 | 10.19 | sg13g2_and2_1 | A->X | 9.1 | 100.3 | 0.14 |
+| rg_and2_1 | typ | B->Z | 780.2 | 13.9 | 10.19 | sg13g2_and2_1 | B->X | 9.1 | 105.3 | 0.14 |
+| rg_and2_1 | slow | A->Z | 780.2 | 6.5 | 9.38 | sg13g2_and2_1 | A->X | 9.1 | 155.4 | 0.64 |
+| rg_and2_1 | slow | B->Z | 780.2 | 15.4 | 9.38 | sg13g2_and2_1 | B->X | 9.1 | 163.0 | 0.64 |
+| rg_sel2_1 | typ | A->Z | 753.0 | 4.5 | 5.70 | sg13g2_mux2_1 | A1->X | 18.1 | 131.7 | 0.25 |
+| rg_sel2_1 | typ | B->Z | 753.0 | 4.5 | 5.70 | sg13g2_mux2_1 | A0->X | 18.1 | 132.5 | 0.25 |
+| rg_sel2_1 | typ | S->Z | 753.0 | 10.4 | 5.70 | sg13g2_mux2_1 | S->X | 18.1 | 136.8 | 0.25 |
+| rg_sel2_1 | slow | A->Z | 753.0 | 5.3 | 5.21 | sg13g2_mux2_1 | A1->X | 18.1 | 207.0 | 1.06 |
+| rg_sel2_1 | slow | B->Z | 753.0 | 5.4 | 5.21 | sg13g2_mux2_1 | A0->X | 18.1 | 206.9 | 1.06 |
+| rg_sel2_1 | slow | S->Z | 753.0 | 11.3 | 5.21 | sg13g2_mux2_1 | S->X | 18.1 | 212.5 | 1.06 |
+| rg_xor2_1 | typ | A->Z | 780.2 | 5.5 | 10.19 | sg13g2_xor2_1 | A->X | 14.5 | 140.8 | 0.18 |
+| rg_xor2_1 | typ | B->Z | 780.2 | 14.2 | 10.19 | sg13g2_xor2_1 | B->X | 14.5 | 137.1 | 0.18 |
+| rg_xor2_1 | slow | A->Z | 780.2 | 6.4 | 9.38 | sg13g2_xor2_1 | A->X | 14.5 | 218.0 | 0.86 |
+| rg_xor2_1 | slow | B->Z | 780.2 | 15.8 | 9.38 | sg13g2_xor2_1 | B->X | 14.5 | 212.8 | 0.86 |
+
+Ours: extracted netlist, `make char CELL=x` (cells/x/char.json), VDD of `make size`. Kit: sg13g2_stdcell_typ_1p20V_25C.lib (typ) and sg13g2_stdcell_slow_1p08V_125C.lib (slow); its delay at 15 fF with the input transition clamped to its smallest table point (18.6 ps). Made by `make kit-compare` (bench/char/kitcompare.py).
+
 ## Performance (rg_latcht_1)
 
 - `rulegrid cell` alone (place, route, write GDS/LEF; 157 x 46 grid, 10 nets): 0.195 s median wall over 10 runs

@@ -15,6 +15,7 @@ described pin in the CDL (an error names the file and line).
 | `swing_mV` | stated single-ended swing at typ (the characterizer's swing target at typ and fast; slow: `make ft` hbt_switch_swing) |
 | `fanout` | fanouts characterized; the characterizer's bit-pattern load is the largest x the input capacitance; each gets a toggle sweep |
 | `benches` | which benches apply: `logic` (bits, swing, arcs, setup/hold for latch/dff), `toggle` (latch, dff), `dc` |
+| `kit_nearest` | the kit's nearest sg13g2_stdcell cell for the comparison table (`make kit-compare`, bench/char/kitcompare.py): `{cell: sg13g2_xor2_1, pins: {A: A, B: B}, output: X}` (our input pin -> its input pin, its output pin) |
 | `resistance_ohm`, `tolerance_pct` | `dc` cells: the stated value per input pin (to VDD) and its tolerance |
 | `load` | `{cell: c, pin: P}`: one fanout is the input pair P of cell c (its hand CDL), e.g. rg_bufclk_1 drives rg_dff_1.CK |
 | `load_ohm` | a resistor from each output to VDD (an off-chip load), e.g. rg_bufo50_1's external 50 ohm |
