@@ -1,3 +1,4 @@
+#include <cstdio>
 #include "routing/route_geometry.hpp"
 
 #include <algorithm>
@@ -148,7 +149,13 @@ std::vector<NetShape> route_shapes(const RoutingResult& routing, const std::vect
           if (clear(a0 - grow, a0) && clear(a1, a1 + grow)) a0 -= grow, a1 += grow;
           else if (clear(a0 - 2 * grow, a0)) a0 -= 2 * grow;
           else if (clear(a1, a1 + 2 * grow)) a1 += 2 * grow;
-          else throw std::runtime_error("net " + net.name + ": short " + metal.name + " piece cannot reach its minimum area");
+          else {
+            char where[96];
+            std::snprintf(where, sizeof where, " at column %d, row %d (%.3f, %.3f um)", first.column, first.row,
+                          tech::column_x(first.column) / 1000.0, tech::row_y(first.row) / 1000.0);
+            throw std::runtime_error("net " + net.name + ": short " + metal.name + " piece" + where +
+                                     " cannot reach its minimum area (other nets on both sides)");
+          }
         }
         out.push_back(NetShape{net.name, Shape{metal.drawing, track_box(first, a0, a1)}});
       }
