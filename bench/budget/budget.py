@@ -345,21 +345,24 @@ def main():
         sys.exit(2)
     worst = {}  # net -> (mA, device.terminal, state)
     per_terminal = {}  # (device, net) -> mA: that device's terminal current on that net
+    per_named = {}  # (device, CDL terminal name) -> mA: HBT and nMOS terminals keep their names in the layout
     for label, v in avg:
         for vs, net, dev, term in sense:
             i = abs(v[f"i({vs})"]) * 1e3
             if net not in worst or i > worst[net][0]:
                 worst[net] = (i, f"{dev}.{term}", label)
             per_terminal[(dev, net)] = max(per_terminal.get((dev, net), 0.0), i)
+            per_named[(dev, term)] = max(per_named.get((dev, term), 0.0), i)
     # the symbolic source's stubs name each terminal (net <device>.<terminal> <net>): CDL node order and the
     # layout's terminal names (rppd A = lower head) differ, the net they share does not
-    stubs = {}
+    stubs, sym_terms = {}, set()
     if a.sym:
         for n, raw in enumerate(open(a.sym), 1):
             w = raw.split("#")[0].split()
             if len(w) == 3 and w[0] == "net" and "." in w[1]:
                 dev, term = w[1].split(".", 1)
                 stubs[(dev, w[2])] = term
+                sym_terms.add((dev, term))
     for p in pins:  # a pin no device touches (a bias track through the cell) carries nothing here
         worst.setdefault(p, (0.0, "no device", "-"))
     # HBT collector current per emitter (ICMAX is per Nx = 1 emitter)
@@ -420,7 +423,15 @@ def main():
     for q, (sw, label) in sorted(swing_seen.items()):
         head.append(f"# smallest output swing {q}: {sw * 1e3:.0f} mV (state '{label}')")
     body = [f"{net} {worst[net][0]:.4f}" for net in sorted(worst)]
-    body += [f"{dev}.{stubs[(dev, net)]} {i:.4f}" for (dev, net), i in sorted(per_terminal.items()) if (dev, net) in stubs]
+    # HBT (C B E SUB) and nMOS (D G S) terminals by name: two terminals of one device on one net (a diode's C and B,
+    # an emitter and the ring both on VSS) each keep their own current. Resistors (whose CDL node order is not
+    # the layout's A = lower head) by the net their stub names.
+    kinds = {name: kind for kind, name, *_ in devs}
+    named = {(dev, term.upper()): i for (dev, term), i in per_named.items() if kinds.get(dev) in ("q", "m")}
+    lines = {f"{dev}.{term}": i for (dev, term), i in named.items() if (dev, term) in sym_terms}
+    lines.update({f"{dev}.{stubs[(dev, net)]}": i for (dev, net), i in per_terminal.items()
+                  if (dev, net) in stubs and kinds.get(dev) == "r"})
+    body += [f"{k} {v:.4f}" for k, v in sorted(lines.items())]
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     open(a.out, "w").write("\n".join(head + body) + "\n")
     print(f"budget: {cell}: wrote {a.out} ({len(worst)} nets, {info['states']} states)")
