@@ -83,7 +83,7 @@ $$($(1)_CB)/layout.png: $(BUILD)/cells/$(1)/$(1).gds $(CHAR_SRC)/layout_png.py
 datasheet-$(1): $$($(1)_CB)/layout.png | venv
 	$$(PY3) $(CHAR_SRC)/datasheet.py --cell $(1) --md cells/$(1)/datasheet.md
 	@if $$(PY3) $(CHAR_SRC)/common.py logic cells/$(1)/$(1).desc && [ -f $$($(1)_CB)/typ/bits/out.dat ]; then \
-	  $$(VENV_PYTHON) $(CHAR_SRC)/plot.py $$($(1)_CB)/waveforms.png cells/$(1)/$(1).desc \
+	  $$(VENV_PYTHON) $(CHAR_SRC)/plot.py $$($(1)_CB)/waveforms.png \
 	    $$(foreach c,typ slow fast,$$(wildcard $$($(1)_CB)/$$(c)/bits)); fi
 endef
 $(foreach c,$(sort $(CHAR_CELLS) $(CELL)),$(eval $(call char_rules,$(c))))
@@ -106,16 +106,25 @@ lib-check:
 	@echo "lib-check: lib/rulegrid_{typ,slow,fast}.lib equal the regenerated ones (a halved delay is told apart)"
 sta-check:
 	$(PY3) $(CHAR_SRC)/sta_check.py --lib lib --out $(BUILD)/sta
+	@rm -rf $(BUILD)/sta-damaged; mkdir -p $(BUILD)/sta-damaged; cp lib/rulegrid_*.lib $(BUILD)/sta-damaged/
+	@sed -i '0,/timing_sense : [a-z_]*;/s//timing_sense : damaged_sense;/' $(BUILD)/sta-damaged/rulegrid_typ.lib
+	@if $(PY3) $(CHAR_SRC)/sta_check.py --lib $(BUILD)/sta-damaged --out $(BUILD)/sta-damaged/out > $(BUILD)/sta-damaged/log 2>&1; then \
+	  cat $(BUILD)/sta-damaged/log; echo "sta-check: a Liberty file with a bad attribute passed"; exit 1; fi
+	@echo "sta-check: a Liberty file with a bad attribute is caught (OpenSTA warns)"
 datasheet-check:
 	@mkdir -p $(BUILD)/datasheets
 	@for c in $(CHARED_CELLS); do $(PY3) $(CHAR_SRC)/datasheet.py --cell $$c --md $(BUILD)/datasheets/$$c.md >/dev/null; \
 	  diff -q cells/$$c/datasheet.md $(BUILD)/datasheets/$$c.md >/dev/null \
 	  || { echo "datasheet-check: cells/$$c/datasheet.md differs from the regenerated one (make datasheet CELL=$$c)"; exit 1; }; done
-	@echo "datasheet-check: $(CHARED_CELLS): committed datasheets equal the regenerated ones"
+	@c=$(firstword $(CHARED_CELLS)); sed '0,/[0-9]\.[0-9]* mA/s//99.999 mA/' cells/$$c/datasheet.md > $(BUILD)/datasheets/damaged.md; \
+	  if diff -q $(BUILD)/datasheets/damaged.md $(BUILD)/datasheets/$$c.md >/dev/null; then \
+	  echo "datasheet-check: a datasheet with a changed figure was not told apart"; exit 1; fi
+	@echo "datasheet-check: $(CHARED_CELLS): committed datasheets equal the regenerated ones (a changed figure is told apart)"
 unmet:
 	$(PY3) $(CHAR_SRC)/unmet.py write UNMET.md
 unmet-check:
 	@$(PY3) $(CHAR_SRC)/unmet.py check UNMET.md
+	@$(PY3) $(CHAR_SRC)/unmet.py selftest UNMET.md
 unmet-show:
 	@cat UNMET.md
 release: unmet-check
@@ -125,6 +134,6 @@ release: unmet-check
 
 # CI: the list of unmet figures is printed before anything else runs (on stderr, at parse time of 'make test').
 ifneq ($(filter test,$(MAKECMDGOALS)),)
-$(shell echo "==== UNMET.md (the figures not met yet) ====" >&2; cat UNMET.md >&2; echo "====" >&2)
+$(shell echo "==== UNMET.md (the figures not met yet) ====" >&2; cat UNMET.md >&2 2>/dev/null || echo "UNMET.md missing (make unmet)" >&2; echo "====" >&2)
 endif
 TEST_TARGETS += unmet-check lib-check sta-check datasheet-check $(foreach c,$(CHARED_CELLS),char-ci-$(c))
