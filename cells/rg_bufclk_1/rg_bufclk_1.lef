@@ -91,10 +91,10 @@ MACRO rg_bufclk_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 17.970 29.760 19.120 ;
-        RECT 17.800 15.395 21.260 15.695 ;
-        RECT 17.800 15.685 21.260 17.980 ;
-        RECT 22.420 15.395 25.880 15.695 ;
-        RECT 22.420 15.685 25.880 17.980 ;
+        RECT 17.800 15.490 21.260 15.790 ;
+        RECT 17.800 15.780 21.260 17.980 ;
+        RECT 22.420 15.490 25.880 15.790 ;
+        RECT 22.420 15.780 25.880 17.980 ;
     END
   END VDD
   PIN VSS
@@ -187,9 +187,9 @@ MACRO rg_bufclk_1
       RECT 13.670 1.750 13.830 3.610 ;
       RECT 16.540 7.255 16.700 12.515 ;
       RECT 17.850 12.240 21.210 12.400 ;
-      RECT 17.850 15.465 21.210 15.625 ;
+      RECT 17.850 15.560 21.210 15.720 ;
       RECT 22.470 12.240 25.830 12.400 ;
-      RECT 22.470 15.465 25.830 15.625 ;
+      RECT 22.470 15.560 25.830 15.720 ;
     LAYER Via2 ;
       RECT 2.635 14.605 4.505 16.475 ;
       RECT 2.760 9.145 6.230 10.155 ;
@@ -208,21 +208,14 @@ MACRO rg_bufclk_1
       RECT 23.215 6.625 25.085 8.495 ;
       RECT 23.215 12.085 25.085 13.955 ;
       RECT 25.315 2.425 27.185 4.295 ;
-    LAYER Metal3 ;
-      RECT 2.710 9.095 6.280 10.225 ;
-      RECT 5.105 9.095 12.535 11.065 ;
-      RECT 11.110 9.095 14.680 10.225 ;
     LAYER Metal1 ;
       RECT 2.205 4.475 2.415 4.765 ;
       RECT 2.230 1.680 2.390 3.680 ;
       RECT 2.230 3.670 2.390 4.485 ;
       RECT 2.595 8.400 6.395 8.640 ;
-      RECT 2.645 10.680 6.345 11.120 ;
-      RECT 3.220 8.875 3.920 10.430 ;
       RECT 3.965 4.475 4.175 4.765 ;
       RECT 3.990 1.680 4.150 3.680 ;
       RECT 3.990 3.670 4.150 4.485 ;
-      RECT 5.070 8.875 5.770 10.430 ;
       RECT 5.725 4.475 5.935 4.765 ;
       RECT 5.750 1.680 5.910 3.680 ;
       RECT 5.750 3.670 5.910 4.485 ;
@@ -236,16 +229,34 @@ MACRO rg_bufclk_1
       RECT 11.005 4.475 11.215 4.765 ;
       RECT 11.030 1.680 11.190 3.680 ;
       RECT 11.030 3.670 11.190 4.485 ;
-      RECT 11.045 10.680 14.745 11.120 ;
-      RECT 11.620 8.875 12.320 10.430 ;
       RECT 12.765 4.475 12.975 4.765 ;
       RECT 12.790 1.680 12.950 3.680 ;
       RECT 12.790 3.670 12.950 4.485 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 2.710 9.095 6.280 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 5.105 9.095 12.535 11.065 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 11.110 9.095 14.680 10.225 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 2.645 10.680 6.345 11.120 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 3.220 8.875 3.920 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 5.070 8.875 5.770 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 11.045 10.680 14.745 11.120 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 11.620 8.875 12.320 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 13.470 8.875 14.170 10.430 ;
-    LAYER Metal2 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 2.165 4.515 13.015 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 2.645 8.875 6.345 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 6.785 4.895 8.755 11.065 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 11.045 8.875 14.745 10.430 ;
   END
 END rg_bufclk_1
