@@ -89,11 +89,12 @@ the list regenerated from cells/*/char.json, so a row cannot be dropped by hand.
 
 On the v1 latch (3.86 mA tail, before the merge of the v2 sizing) both benches ran on the same extraction: swing
 typ 319/320 mV (former 320/319), slow 255 mV (250), Vce max typ 1.107 V (1.104), bits 64 of 64 at every corner;
-D->Q at about one fanout (6 fF, 15 ps input) 3.2 ps mean (3.3 ps), CK->Q 8.1 ps (8.6 ps). Moved: the FO4 delays
+D->Q at about one fanout (6 fF, 15 ps input) 3.1 ps mean (3.3 ps), CK->Q 8.1 ps (8.6 ps). Moved: the FO4 delays
 came out 15-20 % shorter with the small-signal input capacitance as the fanout unit (the former bench loaded with 4
 extracted latches, whose bases switch over the full swing): the characterizer now uses the large-signal input
-capacitance (charge over a full-swing edge), about twice the 1 GHz value for an HBT base. The toggle sweep agreed
-(passes at 30 and 40 GHz typ FO1, former 42 GHz) once the divider starts from the same `.nodeset` as the former bench;
-without it the divider locked into its balanced mode at 27 GHz. The OCTC eq. (7) comparison of the former datasheet
+capacitance (charge over a full-swing edge), about twice the 1 GHz value for an HBT base. The toggle sweep did not:
+the divider locked into its balanced mode at 27 GHz typ FO1 (former 42 GHz); the two decks differed only in the
+start-up (the former bench's `.nodeset` and kick on the master output), and the former bench on the same extraction
+passed at 30 and 40 GHz, so the characterizer now starts the divider the same way (not re-run on the v1 layout). The OCTC eq. (7) comparison of the former datasheet
 named devices of one cell and is not carried over. The former datasheet's figures were of the v1 sizing; the v2
 latch (1.09 mA) has its own in cells/rg_latcht_1/datasheet.md.
