@@ -111,6 +111,8 @@ SIZE_INPUTS := $(addprefix $(FT_SRC)/results/,peak_ft.csv levels.csv tail_dc.csv
 size: $(SIZE_BUILD)/sizing.md
 $(SIZE_BUILD)/sizing.md: $(RULEGRID) $(SIZE_INPUTS) bench/bias/results/bias_tail.csv bench/wirecap/results/wire_cap.csv
 	$(RULEGRID) size --inputs $(FT_SRC)/results --bias bench/bias/results --wirecap bench/wirecap/results --out $(SIZE_BUILD)
+# the other outputs of the same run
+$(SIZE_BUILD)/sizes.csv $(SIZE_BUILD)/budget.csv $(SIZE_BUILD)/headroom.md: $(SIZE_BUILD)/sizing.md ;
 
 # docs/headroom.md = the hand budget (rulegrid size) + the simulated per-corner table of the stack benches.
 $(SIZE_BUILD)/headroom-full.md: $(SIZE_BUILD)/stacks/summary.txt
