@@ -68,18 +68,18 @@ MACRO rg_latcht_1
         RECT 34.505 11.195 35.635 14.425 ;
         RECT 35.150 10.685 36.670 11.905 ;
         RECT 35.345 10.775 36.475 12.325 ;
-        RECT 39.545 6.575 40.675 12.325 ;
-        RECT 41.245 7.415 43.175 8.625 ;
-        RECT 41.645 6.575 42.775 8.545 ;
+        RECT 40.425 7.835 40.635 11.905 ;
+        RECT 42.105 7.825 42.315 8.515 ;
+        RECT 42.105 8.375 42.315 8.665 ;
         RECT 47.750 10.685 49.270 11.905 ;
         RECT 47.945 10.775 49.075 12.325 ;
         RECT 51.725 11.195 52.855 15.685 ;
         RECT 51.725 14.975 52.855 16.105 ;
       LAYER Metal1 ;
         RECT 34.090 13.400 36.050 14.570 ;
+        RECT 40.385 7.875 42.355 8.085 ;
       LAYER Metal3 ;
         RECT 34.505 11.195 52.855 12.325 ;
-        RECT 39.545 6.575 42.775 7.705 ;
     END
   END Q
   PIN QN
@@ -91,17 +91,17 @@ MACRO rg_latcht_1
         RECT 29.045 10.775 30.175 14.425 ;
         RECT 41.450 10.685 42.970 11.905 ;
         RECT 41.645 10.775 42.775 14.425 ;
-        RECT 45.845 6.575 46.975 14.425 ;
+        RECT 46.305 6.995 46.515 14.005 ;
         RECT 46.705 13.295 48.635 14.525 ;
-        RECT 47.545 7.415 49.475 8.625 ;
-        RECT 47.945 6.575 49.075 8.545 ;
+        RECT 48.405 6.995 48.615 8.505 ;
+        RECT 48.405 8.375 48.615 8.665 ;
         RECT 53.405 13.295 54.535 15.685 ;
         RECT 53.405 14.975 54.535 16.105 ;
       LAYER Metal1 ;
         RECT 46.690 13.400 48.650 14.570 ;
       LAYER Metal3 ;
         RECT 29.045 13.295 54.535 14.425 ;
-        RECT 45.845 6.575 49.075 7.705 ;
+        RECT 46.265 7.035 48.655 7.245 ;
     END
   END QN
   PIN VB
@@ -146,7 +146,7 @@ MACRO rg_latcht_1
         RECT 14.610 2.520 14.770 4.520 ;
         RECT 16.370 0.920 16.530 2.530 ;
         RECT 16.370 2.520 16.530 4.520 ;
-        RECT 26.225 0.920 27.395 6.890 ;
+        RECT 26.630 0.920 26.990 6.890 ;
         RECT 26.630 6.700 26.990 13.070 ;
         RECT 26.630 6.700 32.590 7.060 ;
         RECT 26.630 12.710 32.590 13.070 ;
@@ -213,13 +213,15 @@ MACRO rg_latcht_1
       RECT 35.200 10.695 36.620 10.885 ;
       RECT 35.610 8.940 36.210 10.360 ;
       RECT 35.815 8.425 36.005 8.615 ;
-      RECT 41.295 8.425 43.125 8.615 ;
+      RECT 40.435 7.885 40.625 8.075 ;
       RECT 41.500 10.695 42.920 10.885 ;
       RECT 41.910 8.940 42.510 10.360 ;
+      RECT 42.115 7.885 42.305 8.075 ;
+      RECT 42.115 8.425 42.305 8.615 ;
       RECT 46.755 14.325 48.585 14.515 ;
-      RECT 47.595 8.425 49.425 8.615 ;
       RECT 47.800 10.695 49.220 10.885 ;
       RECT 48.210 8.940 48.810 10.360 ;
+      RECT 48.415 8.425 48.605 8.615 ;
     LAYER Cont ;
       RECT 1.300 2.590 1.460 3.435 ;
       RECT 1.390 4.120 1.550 4.280 ;
@@ -303,31 +305,20 @@ MACRO rg_latcht_1
       RECT 35.815 7.885 36.005 8.075 ;
       RECT 37.495 4.945 38.525 5.975 ;
       RECT 37.495 8.725 38.525 9.755 ;
-      RECT 39.595 6.625 40.625 7.655 ;
-      RECT 39.595 11.245 40.625 12.275 ;
+      RECT 40.435 11.665 40.625 11.855 ;
       RECT 41.500 9.145 42.920 10.155 ;
-      RECT 41.695 6.625 42.725 7.655 ;
       RECT 41.695 13.345 42.725 14.375 ;
-      RECT 45.895 6.625 46.925 7.655 ;
-      RECT 45.895 13.345 48.185 14.375 ;
+      RECT 46.315 7.045 46.505 7.235 ;
+      RECT 46.315 13.765 46.505 13.955 ;
+      RECT 47.155 13.345 48.185 14.375 ;
       RECT 47.800 9.145 49.220 10.155 ;
-      RECT 47.995 6.625 49.025 7.655 ;
       RECT 47.995 11.245 49.025 12.275 ;
+      RECT 48.415 7.045 48.605 7.235 ;
       RECT 51.775 11.245 52.805 12.275 ;
       RECT 53.455 13.345 54.485 14.375 ;
     LAYER Metal3 ;
-      RECT 3.845 2.795 21.775 3.925 ;
-      RECT 3.845 9.095 29.755 10.225 ;
       RECT 4.265 9.555 35.595 9.765 ;
-      RECT 20.645 4.895 38.575 6.025 ;
-      RECT 28.850 9.095 30.370 10.225 ;
-      RECT 29.465 9.095 36.055 10.225 ;
-      RECT 35.150 9.095 36.670 10.225 ;
-      RECT 37.445 8.675 42.355 9.805 ;
       RECT 37.865 9.135 48.195 9.345 ;
-      RECT 41.450 9.095 42.970 10.225 ;
-      RECT 42.065 8.675 48.655 9.805 ;
-      RECT 47.750 9.095 49.270 10.225 ;
     LAYER Metal1 ;
       RECT 1.275 1.955 1.485 2.245 ;
       RECT 1.300 2.235 1.460 2.530 ;
@@ -421,30 +412,67 @@ MACRO rg_latcht_1
       RECT 24.220 2.520 24.380 3.505 ;
       RECT 28.635 8.400 30.585 8.640 ;
       RECT 28.685 10.670 30.535 10.910 ;
-      RECT 29.260 8.875 29.960 10.430 ;
       RECT 34.935 8.400 36.885 8.640 ;
       RECT 34.985 10.670 36.835 10.910 ;
-      RECT 35.560 8.875 36.260 10.430 ;
       RECT 41.235 8.400 43.185 8.640 ;
       RECT 41.285 10.670 43.135 10.910 ;
-      RECT 41.860 8.875 42.560 10.430 ;
       RECT 47.535 8.400 49.485 8.640 ;
       RECT 47.585 10.670 49.435 10.910 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 3.845 2.795 21.775 3.925 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 3.845 9.095 29.755 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 20.645 4.895 38.575 6.025 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 28.850 9.095 30.370 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 29.465 9.095 36.055 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 35.150 9.095 36.670 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 37.445 8.675 42.355 9.805 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 41.450 9.095 42.970 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 42.065 8.675 48.655 9.805 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 47.750 9.095 49.270 10.225 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 29.260 8.875 29.960 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 35.560 8.875 36.260 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 41.860 8.875 42.560 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 48.160 8.875 48.860 10.430 ;
-    LAYER Metal2 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 1.235 1.115 7.645 2.245 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
       RECT 1.745 4.515 7.135 6.025 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 3.845 1.115 4.975 3.925 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 3.845 4.895 4.975 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
       RECT 10.145 5.355 15.715 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 12.245 2.795 13.375 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 18.035 1.115 24.445 2.245 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
       RECT 18.545 4.515 23.935 6.025 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 20.645 1.115 21.775 3.925 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 28.685 8.875 30.535 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 34.985 8.875 36.835 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 37.445 4.895 38.575 9.805 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 41.285 8.875 43.135 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 47.585 8.875 49.435 10.430 ;
   END
 END rg_latcht_1

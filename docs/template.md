@@ -101,6 +101,11 @@ Cells take VDD and VSS only from their Metal1 rails; a block connects the rails 
 - Every other Metal1-Metal3 shape (other nets, the PCells' own metal) and every Cont, Via1 and Via2 cut (the
   PCells' own cuts included, taken from the probe's footprints) is an obstruction. Cuts closer than their spacing
   rule are merged into their bounding box (an obstruction covers at least the cut); boxes inside another are dropped.
+- Metal obstructions wider than 0.3 um (the kit's wide-metal threshold) are written under
+  `LAYER <metal> DESIGNRULEWIDTH <w> ;` with w at least 0.39 (the tech LEF's SPACINGTABLE wide row): OpenROAD's
+  detailed router takes an obstruction as a minimum-width wire otherwise, and `make block` found a block wire
+  0.235 um from the latch's 1.13 um tail route (M3.e, 0.24). With it, `make block` (4 latches in a ring, term50,
+  4 stdcells, CoreSite rows above and below) passes: 0 route violations, kit DRC 0 items, LVS match (602 s).
 - GDS sub-cells: the PCell variants become static cells named `<cell>_<pcell>_<n>` (`scripts/place_pcells.py`), so
   merging two cells' GDS never joins different geometry under one name.
 
@@ -207,3 +212,22 @@ N+ Activ keeps 1.21 from any emitter (npnG2.d.N_Activ).
 | rg_term50_1 | 43.68 x 18.90 = 825.6 um2 | 43.68 x 18.90 = 825.6 um2 (routed for 6.5 mA; resistors one row up for their 6.5 um Metal1 heads) |
 
 (SIZE lines of `cells/<c>/<c>.lef` before and after.)
+
+## rg_latcht_1 extracted benches after the rebuild (`make latch-check-rg_latcht_1`, 27 min)
+
+The latch is the sizing-v2 circuit now (1.09 mA tail, drive _1), so the datasheet's v1 numbers moved with the
+circuit, not with the template: toggle (divide-by-2) typ FO1 36 GHz, FO4 19 GHz, slow FO1 44 GHz, FO4 22 GHz (v1:
+42 GHz typ FO1); I_tail 1.067 mA typ; swing 294 mV typ (stated 300: the check fails by 2 %, = I_tail x R_L of the
+sizing); the bits check fails 64 of 64 against the Verilog model at typ and slow (the spice bits are the model's
+complement); tau (eq. 7) 9.7 ps FO1 typ. The datasheet is not regenerated here: the benches are the characterizer's
+(issue 10) and fail on the re-sized circuit's swing and bits, which the layout does not decide (LVS matches the CDL).
+
+## rg_latcht_2 (not built)
+
+Its budget (2.05 mA on Q, QN, ED, EH, T at the fast corner) makes those nets 5 tracks wide, and without per-terminal
+budget lines every base, gate, ring tie and resistor tie on them is sized for 2.05 mA too. Floorplans tried in
+build/ (nMOS at the left, the HBT rings abutting or 6 columns apart, QD1 QH1 QH2 QD2 order, resistors above the nMOS or
+beside the rings, 146-176 sites) end in router conflicts among Q, QN, ED, EH and T after 60 (and 200) iterations.
+With `<device>.<terminal>` lines from bench/budget (bases, gates and rings near 0 mA) only the collector, emitter,
+tail and load terminals need pads, which should leave room; no .sym is committed until one routes.
+
