@@ -37,3 +37,10 @@ the whole flow on the damaged LEF to see whether DRC/LVS/merge catch it on their
   lef-check (3.501 um2 of Metal3 hidden); the flow on the damaged LEF still routed with 0 violations, DRC clean,
   LVS match: the router happened not to cross that strip, so DRC/LVS alone do not catch every hidden shape.
   That is why lef-check is part of the block's verdict.
+- OpenROAD's pin access is the block's cost, and it grows with the LEF ports: one rg_dff_1 (its LEF: 237 PIN
+  rectangles, whole pin nets as ports, 2209 OBS rectangles) plus one inverter took 553 s of `pin_access` alone
+  (`taskset -c 0,1`, load ~20); the 4-latch block with rg_dff_1 listed did not reach detailed routing in 27 min
+  (stopped). The same cell with each signal port cut down to the shape under its pin label (the 3-node pin bar)
+  and the rest of the pin net as OBS (experiment `build/patest/slim.py`, not committed) passes lef-check and
+  takes 69 s. Removing the 1292 Cont OBS rectangles changed nothing (617 s). Hence the default block lists
+  rg_term50_1 only; a cell joins CI's block when its pin access is affordable.
