@@ -41,6 +41,6 @@ the whole flow on the damaged LEF to see whether DRC/LVS/merge catch it on their
   rectangles, whole pin nets as ports, 2209 OBS rectangles) plus one inverter took 553 s of `pin_access` alone
   (`taskset -c 0,1`, load ~20); the 4-latch block with rg_dff_1 listed did not reach detailed routing in 27 min
   (stopped). The same cell with each signal port cut down to the shape under its pin label (the 3-node pin bar)
-  and the rest of the pin net as OBS (experiment `build/patest/slim.py`, not committed) passes lef-check and
+  and the rest of the pin net as OBS (`scripts/lefcheck/lef_slim_ports.py`, an experiment) passes lef-check and
   takes 69 s. Removing the 1292 Cont OBS rectangles changed nothing (617 s). Hence the default block lists
   rg_term50_1 only; a cell joins CI's block when its pin access is affordable.
