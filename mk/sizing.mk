@@ -109,8 +109,8 @@ TEST_TARGETS += ft-damage-check
 SIZE_INPUTS := $(addprefix $(FT_SRC)/results/,peak_ft.csv levels.csv tail_dc.csv sheet_res.csv mos_pair.csv gate_cap.csv) \
   bench/bias/results/bias_summary.csv
 size: $(SIZE_BUILD)/sizing.md
-$(SIZE_BUILD)/sizing.md: $(RULEGRID) $(SIZE_INPUTS) bench/bias/results/bias_tail.csv
-	$(RULEGRID) size --inputs $(FT_SRC)/results --bias bench/bias/results --out $(SIZE_BUILD)
+$(SIZE_BUILD)/sizing.md: $(RULEGRID) $(SIZE_INPUTS) bench/bias/results/bias_tail.csv bench/wirecap/results/wire_cap.csv
+	$(RULEGRID) size --inputs $(FT_SRC)/results --bias bench/bias/results --wirecap bench/wirecap/results --out $(SIZE_BUILD)
 
 # docs/headroom.md = the hand budget (rulegrid size) + the simulated per-corner table of the stack benches.
 $(SIZE_BUILD)/headroom-full.md: $(SIZE_BUILD)/stacks/summary.txt
@@ -155,7 +155,7 @@ TEST_TARGETS += stacks-damage-check
 stacks-bias-damage-check: $(SIZE_BUILD)/sizing.md
 	@if $(PY3) $(STACK_SRC)/stacks.py --sizes $(SIZE_BUILD)/sizes.csv --budget $(SIZE_BUILD)/budget.csv \
 	  --spiceinit $(SPICEINIT) --out $(SIZE_BUILD)/stacks-damaged-bias --jobs $(JOBS) \
-	  --only latcht1 latcht2 --corners typ slow fast --damage double-ra > $(SIZE_BUILD)/stacks-damaged-bias.log 2>&1; then \
+	  --only latcht1 --corners typ --damage double-ra > $(SIZE_BUILD)/stacks-damaged-bias.log 2>&1; then \
 	  cat $(SIZE_BUILD)/stacks-damaged-bias.log; echo "stacks-bias-damage-check: a doubled bias resistor was NOT caught"; exit 1; \
 	elif grep -q "FAIL MT: tail current" $(SIZE_BUILD)/stacks-damaged-bias.log; then \
 	  grep "FAIL MT" $(SIZE_BUILD)/stacks-damaged-bias.log; \

@@ -24,8 +24,17 @@ Checks (FAIL lines, exit 3): bits equal the Verilog model; single-ended swing of
 mean low level over the samples) >= 90 % of the stated swing at typ and >= the slow corner's HBT switching
 swing (levels.csv hbt_switch_swing) at slow and fast; every HBT's Vce < vce_limit over the whole transient;
 every HBT's collector current, averaged over each half clock period, <= icmax_ma_per_emitter x Nx.
+Loads as the .desc states them (default: FANOUT 1x HBT pairs): `load_ohm: R` puts R from each output to VDD
+(an off-chip load, e.g. rg_bufo50_1's 50 ohm); `load: {cell: c, pin: P}` puts FANOUT instances of cell c's hand CDL
+on each output pair (P and its pair; c's other inputs held at static levels from c's .desc, its outputs free).
+`back_termination_ohm: R0` (with `tolerance_pct`, and `load_ohm`): a second run per corner with load_ohm / 2 gives
+each output's resistance from the two swings (sw = I (Ro || R)); it must be within R0 +- tolerance_pct.
 Damage (--damage): `swap-clock` exchanges the clock pins of the cell under test (a check must fail);
-`halve-load` halves the resistance of the first load resistor on an output (the swing check must fail).
+`swap-input` exchanges the pins of the first data input (the bit check must fail; cells without a clock);
+`halve-load` halves the resistance of the first load resistor on an output (the swing check must fail);
+`swap-outputs` exchanges the two nets of the first output pair inside the cell (the bit comparison must fail);
+`cut-termination` removes every resistor between VDD and the first output, its whole back-termination (the
+output-resistance check must fail).
   cdl_bench.py --cell rg_dff_1 --out build/cdlbench/rg_dff_1 [--corners typ slow fast] [--jobs 2]
 """
 import argparse
@@ -54,6 +63,10 @@ STEP = 0.5e-12
 SEED = 11
 X_FRACTION = 0.25  # |differential sample| below this fraction of the stated swing is 'x'
 TYP_SWING_FRACTION = 0.90
+TOGGLE_PERIODS = 16  # divide-by-2 run: clock periods simulated; the last TOGGLE_JUDGED are judged
+TOGGLE_JUDGED = 8
+TOGGLE_GRID_GHZ = [10, 20, 30, 40, 50, 60, 70, 80, 100, 120, 150]
+TOGGLE_SWING_FRACTION = 0.90
 
 
 # ------------------------------------------------------------------ inputs
@@ -183,10 +196,18 @@ def source_wave(evs, hi, lo):
     return pts
 
 
-def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage, bias_cdl=None, bias_vb=None):
+def load_cell_desc(cells_dir, name):
+    path = os.path.join(cells_dir, name, name + ".desc")
+    if not os.path.exists(path):
+        sys.exit(f"cdl_bench: load cell {name}: no {path}")
+    return read_desc(path)
+
+
+def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage, bias_cdl=None, bias_vb=None,
+          toggle=None, load_half=False, cells_dir="cells"):
     mos, hbt, rlib, temp, fac = CORNERS[corner]
     vdd = budget["vdd"] * fac
-    bias = sizes[("rg_bias_1", "mirror reference")]
+    bias = sizes.get(("rg_bias_1", "mirror reference"))  # sizing v1 only; v2 has the rg_bias_1 hand CDL
     rx = sizes[("rg_latcht_1", "latch")]  # the 1x HBT input of the load
     lines = [f"* cdl bench {cell} at {corner}", f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}",
              f".lib cornerRES.lib {rlib}", f".temp {temp}", f"vsup vddsrc 0 {vdd:.4f}",
@@ -194,6 +215,8 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
     if bias_cdl:  # VB of the rg_bias_1 hand CDL at this corner (its own operating point: VB feeds gates only)
         lines.append(f"vvb vbn 0 {bias_vb[corner]:.5f}")
     else:  # today's mirror (sizes.csv): reference resistor from VDD + diode nMOS
+        if bias is None:
+            sys.exit("cdl_bench: sizes.csv has no rg_bias_1 'mirror reference' row: give --bias-cdl")
         lines += [f"Xref vdd vbn 0 {bias['extra_kind']} w={bias['extra_w_um']}u l={bias['extra_l_um']}u",
                   f"Xmref vbn vbn 0 0 sg13_lv_nmos w={bias['tail_w_um']}u l={bias['tail_l_um']}u ng={bias['tail_ng']}"]
     clock, ck, events, samples = stimulus(desc)
@@ -212,16 +235,33 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
     for p, q in pairs.items():
         if p not in named or q not in named:
             sys.exit(f"cdl_bench: pin {p}/{q} of the description is not a pin of the CDL")
+    if toggle:  # divide-by-2: the data input pair fed back from the inverted output pair
+        data = [p for p, d in dirs.items() if d["dir"] == "input" and p != clock]
+        outs = [p for p, d in dirs.items() if d["dir"] == "output"]
+        if desc["kind"] != "dff" or len(data) != 1 or len(outs) != 1:
+            sys.exit("cdl_bench: --toggle needs a dff with one data input pair and one output pair")
+        pinmap[data[0]], pinmap[pairs[data[0]]] = pinmap[pairs[outs[0]]], pinmap[outs[0]]
     dutmap = dict(pinmap)
     if damage == "swap-clock":  # the cell's clock pins exchanged: its latches see the other phase
         c, cn = clock, pairs[clock]
         dutmap[c], dutmap[cn] = pinmap[cn], pinmap[c]
+    if damage == "swap-input":  # the first data input's pins exchanged at the cell (inverted data)
+        c = next(p for p, d in dirs.items() if d["dir"] == "input" and p != clock)
+        cn = pairs[c]
+        dutmap[c], dutmap[cn] = pinmap[cn], pinmap[c]
+    outputs = [p for p, d in dirs.items() if d["dir"] == "output"]
+    if damage == "swap-outputs":  # the cell's first output pair exchanged inside it: its outputs are inverted
+        o, on = outputs[0], pairs[outputs[0]]
+        dutmap[o], dutmap[on] = pinmap[on], pinmap[o]
     netmap_dut = lambda n: dutmap.get(n, "n_" + n.lower())  # noqa: E731
     hbts = []
     damaged_load = None
-    outputs = [p for p, d in dirs.items() if d["dir"] == "output"]
     for name, model, nodes, params in devs:
         params = dict(params)
+        if damage == "cut-termination" and model in ("rppd", "rsil", "rhigh") and "VDD" in nodes \
+                and outputs[0] in nodes:  # every resistor from VDD to the first output (all parallel halves)
+            damaged_load = name if damaged_load is None else damaged_load + "+" + name
+            continue
         if damage == "halve-load" and damaged_load is None and model in ("rppd", "rsil") \
                 and any(n in outputs for n in nodes):
             params["w"] = f"{2 * si(params['w']) * 1e6:.3f}u"
@@ -230,13 +270,20 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
         lines += ls
         if h:
             hbts.append(h)
-    if damage == "halve-load" and damaged_load is None:
+    if damage in ("halve-load", "cut-termination") and damaged_load is None:
         sys.exit("cdl_bench: no load resistor on an output to damage")
     # inputs
     for p, d in dirs.items():
-        if d["dir"] != "input":
+        if d["dir"] != "input" or (toggle and p != clock):
             continue
         sw = float(d.get("swing_mV", desc["swing_mV"])) / 1e3
+        if toggle:  # trapezoid clock at the toggle frequency, ramps of a quarter period, high first
+            hi, lo, t = vdd, vdd - sw, 1.0 / toggle
+            lines.append(f"vin_{p.lower()} {pinmap[p]} 0 pulse({hi:.4f} {lo:.4f} {t / 4 * 1e12:.3f}p {t / 4 * 1e12:.3f}p "
+                         f"{t / 4 * 1e12:.3f}p {t / 4 * 1e12:.3f}p {t * 1e12:.3f}p)")
+            lines.append(f"vin_{pairs[p].lower()} {pinmap[pairs[p]]} 0 pulse({lo:.4f} {hi:.4f} {t / 4 * 1e12:.3f}p "
+                         f"{t / 4 * 1e12:.3f}p {t / 4 * 1e12:.3f}p {t / 4 * 1e12:.3f}p {t * 1e12:.3f}p)")
+            continue
         shift = levels[("hbt_vbe_balanced", "typ")] if d.get("level") == "follower" else 0.0
         hi, lo = vdd - shift, vdd - shift - sw
         evs = ck if p == clock else events[p]
@@ -244,8 +291,33 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
         inv = [(t, 1 - v) for t, v in evs]
         q = pairs[p]
         lines.append(f"vin_{q.lower()} {pinmap[q]} 0 {pwl(source_wave(inv, hi, lo))}")
-    # loads: fanout x 1x HBT pair with its tail and loads
-    for p in outputs:
+    # loads as the description states them
+    if "load_ohm" in desc:
+        r = float(desc["load_ohm"]) / (2 if load_half else 1)
+        for p in outputs:
+            for q in (p, pairs[p]):
+                lines.append(f"rload_{q.lower()} vdd {pinmap[q]} {r:.4f}")
+    elif "load" in desc:
+        lc, lp = desc["load"]["cell"], desc["load"]["pin"]
+        ldesc = load_cell_desc(cells_dir, lc)
+        lpins, ldevs = read_cdl(os.path.join(cells_dir, lc, lc + ".cdl"), lc)
+        lpair = ldesc["pins"][lp]["pair"]
+        lines.append(f"* load: {fanout} x {lc}.{lp}/{lpair} per output pair")
+        for p in outputs:
+            for k in range(fanout):
+                tag = f"l{p.lower()}{k}"
+                lmap = {lp: pinmap[p], lpair: pinmap[pairs[p]], "VDD": "vdd", "VSS": "0", "VB": "vbn"}
+                for q, d in ldesc["pins"].items():  # other inputs static: q high, its pair low
+                    if d["dir"] == "input" and q not in lmap and d.get("pair") not in (lp,):
+                        sw = float(d.get("swing_mV", ldesc["swing_mV"])) / 1e3
+                        shift = levels[("hbt_vbe_balanced", "typ")] if d.get("level") == "follower" else 0.0
+                        lines += [f"v{tag}_{q.lower()} {tag}_{q.lower()} 0 {vdd - shift:.4f}",
+                                  f"v{tag}_{d['pair'].lower()} {tag}_{d['pair'].lower()} 0 {vdd - shift - sw:.4f}"]
+                        lmap[q], lmap[d["pair"]] = f"{tag}_{q.lower()}", f"{tag}_{d['pair'].lower()}"
+                for name, model, nodes, params in ldevs:
+                    ls, _ = instance(tag, name, model, nodes, params, lambda n, m=lmap, t=tag: m.get(n, f"{t}_{n.lower()}"))
+                    lines += ls
+    for p in outputs if "load_ohm" not in desc and "load" not in desc else []:
         q = pairs[p]
         for k in range(fanout):
             tag = f"{p.lower()}{k}"
@@ -259,9 +331,12 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
     for h in hbts:
         vecs += [f"v({h['c']})" if h['c'] != "0" else "0", f"v({h['e']})" if h['e'] != "0" else "0",
                  f"i({h['isrc']})"]
-    t_end = N_PERIODS * PERIOD
+    t_end, step = N_PERIODS * PERIOD, STEP
+    if toggle:
+        vecs = [f"v({pinmap[p]})" for p in outputs] + [f"v({pinmap[pairs[p]]})" for p in outputs]
+        t_end, step = TOGGLE_PERIODS / toggle, min(STEP, 1.0 / toggle / 100)
     lines += [".option method=gear", ".control", "set noaskquit", "set num_threads=1", "set wr_singlescale",
-              f"tran {STEP * 1e12:.3f}p {t_end * 1e12:.1f}p 0 {STEP * 1e12:.3f}p",
+              f"tran {step * 1e12:.4f}p {t_end * 1e12:.2f}p 0 {step * 1e12:.4f}p",
               "wrdata out.dat " + " ".join(vecs), ".endc", ".end"]
     info = {"vdd": vdd, "outputs": outputs, "pairs": pairs, "pinmap": pinmap, "hbts": hbts, "samples": samples,
             "clock": clock, "ck": ck, "events": events, "vecs": vecs, "damaged_load": damaged_load}
@@ -455,6 +530,73 @@ def evaluate(cell, desc, corner, info, rows, budget, levels, vbits):
     return msgs, res
 
 
+def toggle_ok(rows, freq, stated):
+    """A divide-by-2 passes when, over the last TOGGLE_JUDGED clock periods, Q - QN changes sign once per clock
+    period and every half cycle of the output reaches TOGGLE_SWING_FRACTION of the stated swing."""
+    t_per = 1.0 / freq
+    t0 = (TOGGLE_PERIODS - TOGGLE_JUDGED) * t_per
+    pts = [(r[0], r[1] - r[2]) for r in rows if r[0] >= t0]
+    if len(pts) < 10:
+        return False, "no data"
+    flips, peaks, cur, peak = 0, [], pts[0][1] > 0, 0.0
+    for t, v in pts:
+        if (v > 0) != cur:
+            flips += 1
+            peaks.append(peak)
+            cur, peak = v > 0, 0.0
+        peak = max(peak, abs(v))
+    inner = peaks[1:]  # the first half cycle is cut by the window
+    low = min(inner) if inner else 0.0
+    ok = abs(flips - TOGGLE_JUDGED) <= 1 and inner and low >= TOGGLE_SWING_FRACTION * stated
+    return bool(ok), f"{flips} output transitions in {TOGGLE_JUDGED} clock periods, smallest half-cycle peak {low * 1e3:.0f} mV"
+
+
+def toggle_sweep(a, desc, pins, devs, sizes, budget, levels, bias_cdl, bias_vb):
+    """Highest passing clock rate of the divide-by-2 per corner: the grid upwards until a rate fails, then
+    bisection to 1 GHz. Schematic only (no wiring parasitics): an upper bound for the extracted figure."""
+    stated = float(desc["swing_mV"]) / 1e3
+    result = {}
+
+    def run(corner, ghz):
+        deck, _ = build(a.cell, desc, pins, devs, corner, sizes, budget, levels, a.fanout, None, bias_cdl, bias_vb,
+                        toggle=ghz * 1e9)
+        d = os.path.join(a.out, f"toggle_{corner}_{ghz}")
+        if run_deck((d, deck, a.spiceinit)) != 0 or not os.path.exists(os.path.join(d, "out.dat")):
+            return False, "ngspice failed"
+        return toggle_ok(load_dat(os.path.join(d, "out.dat")), ghz * 1e9, stated)
+
+    def sweep(corner):
+        last_ok, first_bad, notes = None, None, {}
+        for g in TOGGLE_GRID_GHZ:
+            ok, note = run(corner, g)
+            notes[g] = note
+            if ok:
+                last_ok = g
+            else:
+                first_bad = g
+                break
+        if last_ok is None:
+            return corner, None, first_bad, notes
+        if first_bad is None:
+            return corner, last_ok, None, notes
+        lo, hi = last_ok, first_bad
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            ok, note = run(corner, mid)
+            notes[mid] = note
+            lo, hi = (mid, hi) if ok else (lo, mid)
+        return corner, lo, hi, notes
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+        for corner, best, bad, notes in ex.map(sweep, a.corners):
+            result[corner] = {"highest_pass_ghz": best, "first_fail_ghz": bad}
+            print(f"{a.cell} {corner} FO{a.fanout} divide-by-2 (schematic): highest passing clock "
+                  f"{best if best is not None else '-'} GHz, first failing {bad if bad is not None else '-'} GHz"
+                  + (f" ({notes[bad]})" if bad in notes else ""))
+    json.dump(result, open(os.path.join(a.out, f"toggle_fo{a.fanout}.json"), "w"), indent=1)
+    return 0 if all(r["highest_pass_ghz"] for r in result.values()) else 3
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--cell", required=True)
@@ -469,7 +611,9 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--model", default=None, help="Verilog model (default cells/<c>/<c>.v)")
     ap.add_argument("--bias-cdl", default=None, help="hand CDL of rg_bias_1 (VB source); else today's mirror")
-    ap.add_argument("--damage", choices=["swap-clock", "halve-load"], default=None)
+    ap.add_argument("--damage", choices=["swap-clock", "swap-input", "halve-load", "swap-outputs", "cut-termination"],
+                    default=None)
+    ap.add_argument("--toggle", action="store_true", help="dff: divide-by-2 sweep, highest passing clock rate")
     a = ap.parse_args()
     cdir = os.path.join(a.cells_dir, a.cell)
     desc = read_desc(os.path.join(cdir, a.cell + ".desc"))
@@ -487,19 +631,32 @@ def main():
         sys.exit(f"cdl_bench: {a.bias_cdl}: pins {bias_cdl[0]}, expected VB VDD VSS")
     os.makedirs(a.out, exist_ok=True)
     bias_vb = bias_levels(bias_cdl, a.corners, budget, a.out, a.spiceinit) if bias_cdl else None
+    if a.toggle:
+        return toggle_sweep(a, desc, pins, devs, sizes, budget, levels, bias_cdl, bias_vb)
     tasks, infos = [], {}
+    rterm = "back_termination_ohm" in desc
+    if rterm and "load_ohm" not in desc:
+        sys.exit(f"cdl_bench: {a.cell}.desc: back_termination_ohm needs load_ohm")
+    half = {}
     for c in a.corners:
-        deck, info = build(a.cell, desc, pins, devs, c, sizes, budget, levels, a.fanout, a.damage, bias_cdl, bias_vb)
+        deck, info = build(a.cell, desc, pins, devs, c, sizes, budget, levels, a.fanout, a.damage, bias_cdl, bias_vb,
+                           cells_dir=a.cells_dir)
         d = os.path.join(a.out, c)
         tasks.append((d, deck, a.spiceinit))
         infos[c] = (d, info)
+        if rterm:  # the same run into load_ohm / 2: the output resistance from the two swings
+            deck, info = build(a.cell, desc, pins, devs, c, sizes, budget, levels, a.fanout, a.damage, bias_cdl, bias_vb,
+                               load_half=True, cells_dir=a.cells_dir)
+            half[c] = (os.path.join(a.out, c + "-half"), info)
+            tasks.append((half[c][0], deck, a.spiceinit))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        rcs = list(ex.map(run_deck, tasks))
+        rcs = dict(zip([t[0] for t in tasks], ex.map(run_deck, tasks)))
     any_info = next(iter(infos.values()))[1]
     vbits = verilog_bits(a.cell, a.model or os.path.join(cdir, a.cell + ".v"), desc, any_info,
                          os.path.join(a.out, "verilog"))
     bad, results = 0, []
-    for (c, (d, info)), rc in zip(infos.items(), rcs):
+    for c, (d, info) in infos.items():
+        rc = rcs[d]
         dat = os.path.join(d, "out.dat")
         if rc != 0 or not os.path.exists(dat):
             print(f"FAIL {a.cell} {c}: ngspice failed (see {d}/ngspice.log)")
@@ -513,6 +670,31 @@ def main():
               f"bits {res['bits_compared'] - res['bits_differing']}/{res['bits_compared']} equal; "
               f"max Vce {res['vce_max']['value']:.3f} V ({res['vce_max']['device']}); "
               f"max Ic/emitter {res['ic_max_per_emitter_ma']['value']:.2f} mA ({res['ic_max_per_emitter_ma']['device']})")
+        if rterm:
+            hd, hinfo = half[c]
+            hdat = os.path.join(hd, "out.dat")
+            if rcs[hd] != 0 or not os.path.exists(hdat):
+                msgs.append(f"FAIL {a.cell} {c}: ngspice failed (see {hd}/ngspice.log)")
+            else:
+                _, hres = evaluate(a.cell, desc, c, hinfo, load_dat(hdat), budget, levels, vbits)
+                rl, r0 = float(desc["load_ohm"]), float(desc["back_termination_ohm"])
+                tol = float(desc.get("tolerance_pct", 20)) / 100
+                res["output_ohm"] = {}
+                for name, sw in res["swing_mv"].items():
+                    sw2 = hres["swing_mv"].get(name, 0.0)
+                    # sw = I (Ro || R): 1/sw = (1/Ro + 1/R) / I, for R = rl and rl / 2
+                    if sw <= 0 or sw2 <= 0 or sw2 >= sw:
+                        msgs.append(f"FAIL {a.cell} {c}: output resistance of {name}: swings {sw:.0f} / {sw2:.0f} mV")
+                        continue
+                    cur = (1 / rl) / (1 / sw2 - 1 / sw)
+                    inv = (1 / sw) * cur - 1 / rl
+                    ro = 1 / inv if inv > 0 else float("inf")
+                    res["output_ohm"][name] = round(ro, 1)
+                    if not abs(ro - r0) <= tol * r0:
+                        msgs.append(f"FAIL {a.cell} {c}: output resistance of {name} {ro:.1f} ohm, stated "
+                                    f"{r0:.0f} ohm +- {tol * 100:.0f} %")
+                print(f"{a.cell} {c}: output resistance (ohm, swings into {desc['load_ohm']} and "
+                      f"{float(desc['load_ohm']) / 2:g} ohm) " + ", ".join(f"{k} {v:.1f}" for k, v in res["output_ohm"].items()))
         for m in msgs:
             print(m)
         bad += bool(msgs)

@@ -27,6 +27,10 @@ struct RouteNet {
   int half_tracks = 0;
   // Layers the net may run on (terminal nodes are always allowed): a wide net too strong for Metal1 avoids it.
   bool layer_allowed[tech::kRoutingLayerCount] = {true, true, true};
+  // Per terminal (parallel to `terminals`, empty: none): 1 if the branch to this terminal may be one track wide
+  // (its own current fits one track and one cut). The wide terminals are joined first (the trunk); each such
+  // terminal is then reached by a branch of its own, which carries that terminal's current only.
+  std::vector<char> thin_terminals;
 };
 
 struct RoutingProblem {
@@ -67,5 +71,9 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations = 60);
 // The box a wire through `node` may occupy on its layer (half a pitch along the track, half a wire
 // across it). Nodes whose box, grown by the layer's wide-metal space, meets fixed geometry are blocked.
 Box node_reach(const GridNode& node);
+
+// The metal a wide net draws around one node of its route: the square of half_tracks tracks each way plus a via
+// endcap (so that every cut of a wide via is enclosed). Shared by the router's fit test and the geometry.
+Box wide_square_box(const GridNode& node, int half_tracks);
 
 }  // namespace rulegrid

@@ -45,6 +45,58 @@ int main() {
     std::cerr << "good.sym: unexpected error " << e.what() << "\n";
     ++failures;
   }
+  // Rings one column short of abutting (Nx=4 rings are no whole number of columns wide) form one row: bridged,
+  // tied to the ground rail once, their narrow gap filled with p+ Activ; three columns apart (1.6 um) they are
+  // bridged and tied once too, but the gap is left open.
+  auto rail_ties = [](const std::string& file) {
+    SymbolicCell c = read_symbolic_cell(cases + file);
+    Placement p = place_cell(c, read_footprints(cases + "footprints.txt"));
+    int ties = 0;
+    for (const auto& s : p.shapes)
+      if (s.net == "VSS" && s.shape.layer == tech::layer::Metal1 && s.shape.box.y0 < 1000 && s.shape.box.y1 > 2000 &&
+          s.shape.box.width() < p.width)
+        ++ties;
+    for (const auto& s : p.shapes)  // the gap between the rings of one row is filled with p+ Activ: counted apart
+      if (s.net == "VSS" && s.shape.layer == tech::layer::Activ) ties += 100;
+    return ties;
+  };
+  try {
+    if (rail_ties("rings_row.sym") != 101) {
+      std::cerr << "rings_row.sym: expected one tie and one Activ fill (101), got " << rail_ties("rings_row.sym") << "\n";
+      ++failures;
+    }
+    if (rail_ties("rings_apart.sym") != 1) {
+      std::cerr << "rings_apart.sym: expected one tie and no fill (1), got " << rail_ties("rings_apart.sym") << "\n";
+      ++failures;
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "rings: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
+  // An emitter on the ground rail: a Metal2 strap, a row of Via1 cuts (more than one on an Nx=4 plate), a Metal1
+  // tie into the VSS rail, and no routed emitter access.
+  try {
+    SymbolicCell c = read_symbolic_cell(cases + "emitter_vss.sym");
+    Placement p = place_cell(c, read_footprints(cases + "footprints.txt"));
+    int vias = 0, m2 = 0;
+    for (const auto& s : p.shapes) {
+      if (s.net != "VSS") continue;
+      if (s.shape.layer == tech::layer::Via1) ++vias;
+      if (s.shape.layer == tech::layer::Metal2) ++m2;
+    }
+    bool routed_e = false, tie_e = false;
+    for (const auto& a : p.accesses) routed_e |= (a.device == "Q1" && a.terminal == "E");
+    for (const auto& r : p.rail_ties) tie_e |= (r.device == "Q1" && r.terminal == "E" && r.capacity_ma > 0.4);
+    if (vias < 2 || m2 != 1 || routed_e || !tie_e) {
+      std::cerr << "emitter_vss.sym: emitter tie to VSS: " << vias << " Via1, " << m2 << " Metal2 strap"
+                << (routed_e ? ", a routed emitter access" : "") << (tie_e ? "" : ", no rail tie above one cut") << "\n";
+      ++failures;
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "emitter_vss.sym: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
+  expect_error("emitter_vdd.sym", 7, "an emitter can only be tied to the ground rail", true);
   expect_error("unknown_device.sym", 4, "unknown device 'rpoly'");
   expect_error("unknown_net.sym", 5, "unknown net 'NOWHERE'");
   expect_error("off_grid.sym", 4, "off the routing grid");
