@@ -8,8 +8,8 @@ Rows: 3
 
 | figure | target | measured | cell | corner | command |
 |---|---|---|---|---|---|
-| Q single-ended swing | >= 300 mV | 290 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
-| QN single-ended swing | >= 300 mV | 290 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
+| Q single-ended swing | >= 300 mV | 291 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
+| QN single-ended swing | >= 300 mV | 291 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
 | Q-QN differential swing (pp) | >= 600 mV | 581 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
 
 ## Stated elsewhere

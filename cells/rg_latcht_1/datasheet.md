@@ -68,26 +68,26 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 | supply current, static (mean over input states) | 1.069 mA | 1.088 mA | 1.169 mA | `make char CELL=rg_latcht_1` |
 | static power (Liberty leakage) | 3.26 mW | 2.99 mW | 3.92 mW | `make char CELL=rg_latcht_1` |
 | D small-signal input capacitance (1 GHz) | 5.94 fF | 6.57 fF | 5.36 fF | `make char CELL=rg_latcht_1` |
-| DN small-signal input capacitance (1 GHz) | 6.26 fF | 6.88 fF | 5.68 fF | `make char CELL=rg_latcht_1` |
+| DN small-signal input capacitance (1 GHz) | 6.26 fF | 6.89 fF | 5.68 fF | `make char CELL=rg_latcht_1` |
 | CK small-signal input capacitance (1 GHz) | 20.78 fF | 21.09 fF | 21.51 fF | `make char CELL=rg_latcht_1` |
-| CKN small-signal input capacitance (1 GHz) | 20.54 fF | 21.14 fF | 21.58 fF | `make char CELL=rg_latcht_1` |
+| CKN small-signal input capacitance (1 GHz) | 20.58 fF | 21.15 fF | 21.60 fF | `make char CELL=rg_latcht_1` |
 | supply current, mean over the bit pattern | 1.065 mA | 1.085 mA | 1.165 mA | `make char CELL=rg_latcht_1` |
-| Q single-ended swing | 290 mV | 319 mV | 292 mV | `make char CELL=rg_latcht_1` |
-| Q-QN differential swing (peak-peak) | 581 mV | 637 mV | 584 mV | `make char CELL=rg_latcht_1` |
-| QN single-ended swing | 290 mV | 318 mV | 292 mV | `make char CELL=rg_latcht_1` |
+| Q single-ended swing | 291 mV | 319 mV | 292 mV | `make char CELL=rg_latcht_1` |
+| Q-QN differential swing (peak-peak) | 581 mV | 638 mV | 585 mV | `make char CELL=rg_latcht_1` |
+| QN single-ended swing | 290 mV | 319 mV | 292 mV | `make char CELL=rg_latcht_1` |
 | stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
 | bit-pattern load per output pin (stated fanout x input C) | 37.90 fF | 43.77 fF | 34.74 fF | `make char CELL=rg_latcht_1` |
 | sampled bits equal to the Verilog model | 64 of 64 | 64 of 64 | 64 of 64 | `make char CELL=rg_latcht_1` |
-| largest HBT Vce (every HBT, every transient) | 0.993 V | 0.980 V | 0.991 V | `make char CELL=rg_latcht_1` |
-| device with the largest Vce | DUT.X$33 | M.X$33 | M.X$34 | `make char CELL=rg_latcht_1` |
-| margin to BVceo 1.6 V (model vce_max) | 0.607 V | 0.620 V | 0.609 V | `make char CELL=rg_latcht_1` |
-| margin to the kit's minimum BVceo 1.4 V | 0.407 V | 0.420 V | 0.409 V | `make char CELL=rg_latcht_1` |
-| highest toggle clock, fanout 1 (first failing) | 36 GHz (37 GHz) | 44 GHz (45 GHz) | 73 GHz (74 GHz) | `make char CELL=rg_latcht_1` |
-| highest toggle clock, fanout 4 (first failing) | 19 GHz (20 GHz) | 24 GHz (25 GHz) | 41 GHz (42 GHz) | `make char CELL=rg_latcht_1` |
-| setup time, data rise (vs the closing clock edge) | 6 ps | 10 ps | 6 ps | `make char CELL=rg_latcht_1` |
-| setup time, data fall (vs the closing clock edge) | 6 ps | 10 ps | 4 ps | `make char CELL=rg_latcht_1` |
-| hold time, data rise (vs the closing clock edge) | -4 ps | -8 ps | -2 ps | `make char CELL=rg_latcht_1` |
-| hold time, data fall (vs the closing clock edge) | -4 ps | -8 ps | -4 ps | `make char CELL=rg_latcht_1` |
+| largest HBT Vce (every HBT, every transient) | 0.993 V | 0.979 V | 0.989 V | `make char CELL=rg_latcht_1` |
+| device with the largest Vce | DUT.X$33 | M.X$34 | M.X$34 | `make char CELL=rg_latcht_1` |
+| margin to BVceo 1.6 V (model vce_max) | 0.607 V | 0.621 V | 0.611 V | `make char CELL=rg_latcht_1` |
+| margin to the kit's minimum BVceo 1.4 V | 0.407 V | 0.421 V | 0.411 V | `make char CELL=rg_latcht_1` |
+| highest toggle clock, fanout 1 (first failing) | 38 GHz (39 GHz) | 46 GHz (47 GHz) | 77 GHz (78 GHz) | `make char CELL=rg_latcht_1` |
+| highest toggle clock, fanout 4 (first failing) | 20 GHz (21 GHz) | 25 GHz (26 GHz) | 42 GHz (43 GHz) | `make char CELL=rg_latcht_1` |
+| setup time, data rise (vs the closing clock edge) | 6 ps | 10 ps | 4 ps | `make char CELL=rg_latcht_1` |
+| setup time, data fall (vs the closing clock edge) | 6 ps | 8 ps | 4 ps | `make char CELL=rg_latcht_1` |
+| hold time, data rise (vs the closing clock edge) | -4 ps | -6 ps | -2 ps | `make char CELL=rg_latcht_1` |
+| hold time, data fall (vs the closing clock edge) | -4 ps | -8 ps | -2 ps | `make char CELL=rg_latcht_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
@@ -95,41 +95,41 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational, positive unate) | delay, output rising | typ | 5.7 ps | 7.6 ps | 11.6 ps | 19.3 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output rising | slow | 6.9 ps | 9.1 ps | 13.6 ps | 22.1 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output rising | fast | 5.0 ps | 6.8 ps | 10.3 ps | 17.3 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | typ | 5.3 ps | 7.3 ps | 11.2 ps | 18.9 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | slow | 6.6 ps | 8.7 ps | 13.2 ps | 21.7 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | fast | 4.6 ps | 6.4 ps | 9.9 ps | 16.8 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | rise time | typ | 15.3 ps | 23.5 ps | 38.5 ps | 62.7 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | rise time | slow | 19.0 ps | 27.6 ps | 43.9 ps | 70.3 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | rise time | fast | 13.1 ps | 20.7 ps | 34.4 ps | 56.5 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | fall time | typ | 14.8 ps | 23.2 ps | 38.2 ps | 62.5 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | fall time | slow | 18.7 ps | 27.3 ps | 43.7 ps | 70.1 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | fall time | fast | 12.7 ps | 20.4 ps | 34.2 ps | 56.3 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | typ | 11.3 ps | 13.4 ps | 17.6 ps | 25.1 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | slow | 12.6 ps | 14.9 ps | 19.7 ps | 27.9 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | fast | 10.0 ps | 11.9 ps | 15.7 ps | 22.4 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | typ | 11.3 ps | 13.4 ps | 17.6 ps | 25.1 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | slow | 12.6 ps | 14.9 ps | 19.7 ps | 27.9 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | fast | 10.0 ps | 11.9 ps | 15.7 ps | 22.4 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | rise time | typ | 16.2 ps | 22.6 ps | 36.2 ps | 58.8 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | rise time | slow | 18.2 ps | 25.3 ps | 40.0 ps | 64.2 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | rise time | fast | 14.1 ps | 19.6 ps | 31.9 ps | 52.1 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | fall time | typ | 15.8 ps | 22.3 ps | 36.1 ps | 58.7 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | fall time | slow | 17.8 ps | 24.9 ps | 39.7 ps | 63.9 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | fall time | fast | 13.7 ps | 19.2 ps | 31.6 ps | 51.9 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | typ | 5.5 ps | 7.4 ps | 11.3 ps | 19.0 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | slow | 6.7 ps | 8.8 ps | 13.3 ps | 21.8 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | fast | 4.8 ps | 6.6 ps | 10.1 ps | 17.0 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | typ | 5.1 ps | 7.1 ps | 10.9 ps | 18.6 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | slow | 6.3 ps | 8.5 ps | 12.9 ps | 21.4 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | fast | 4.4 ps | 6.2 ps | 9.7 ps | 16.6 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | rise time | typ | 14.4 ps | 22.6 ps | 37.6 ps | 61.8 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | rise time | slow | 18.1 ps | 26.7 ps | 42.9 ps | 69.4 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | rise time | fast | 12.5 ps | 19.9 ps | 33.6 ps | 55.7 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | fall time | typ | 13.8 ps | 22.4 ps | 37.4 ps | 61.6 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | fall time | slow | 17.7 ps | 26.4 ps | 42.7 ps | 69.2 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | fall time | fast | 12.1 ps | 19.7 ps | 33.4 ps | 55.5 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | typ | 11.1 ps | 13.2 ps | 17.4 ps | 24.8 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | slow | 12.4 ps | 14.7 ps | 19.4 ps | 27.6 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | fast | 9.8 ps | 11.7 ps | 15.5 ps | 22.2 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | typ | 11.1 ps | 13.1 ps | 17.4 ps | 24.8 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | slow | 12.3 ps | 14.7 ps | 19.4 ps | 27.6 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | fast | 9.8 ps | 11.7 ps | 15.5 ps | 22.2 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | rise time | typ | 15.7 ps | 21.9 ps | 35.5 ps | 58.0 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | rise time | slow | 17.5 ps | 24.5 ps | 39.2 ps | 63.4 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | rise time | fast | 13.7 ps | 19.0 ps | 31.2 ps | 51.4 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | fall time | typ | 15.2 ps | 21.6 ps | 35.4 ps | 58.0 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | fall time | slow | 17.1 ps | 24.2 ps | 38.9 ps | 63.1 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | fall time | fast | 13.3 ps | 18.7 ps | 30.9 ps | 51.2 ps | `make char CELL=rg_latcht_1` |
 
 ## Checks
 
 Failing (also listed in UNMET.md):
-- FAIL swing typ: Q single-ended swing 290.3 mV below the stated 300 mV
-- FAIL swing typ: QN single-ended swing 290.3 mV below the stated 300 mV
-- FAIL swing typ: Q-QN pp differential swing (pp) 580.6 mV below the stated 600 mV
+- FAIL swing typ: Q single-ended swing 290.6 mV below the stated 300 mV
+- FAIL swing typ: QN single-ended swing 290.5 mV below the stated 300 mV
+- FAIL swing typ: Q-QN pp differential swing (pp) 581.2 mV below the stated 600 mV
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_latcht_1/layout.png` (`make datasheet CELL=rg_latcht_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_latcht_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_latcht_1`): 587 s.
+Characterizer wall time of the full run (`make char CELL=rg_latcht_1`): 508 s.
