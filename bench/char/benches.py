@@ -210,6 +210,9 @@ def op_bench(cell, corner, lv):
             L.append(f"V_{pin} {pin.lower()} 0 DC {lev[pos][0]:.4f} AC 0")
     for pos, neg, _, _ in d.outputs():
         conn[pos], conn[neg] = pos.lower(), neg.lower()
+    if d.kind == "bias":   # a bias cell drives its own output node
+        for p in d.pins_of("bias"):
+            conn[p] = "vb_dut"
     L += ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, supply="vdd_dut")]
     body = []
     seq = d.kind in ("latch", "dff")
@@ -240,7 +243,7 @@ def op_bench(cell, corner, lv):
     caps = {p: max(r[f"cin_{p}_s{s}"] for s in states) * 1e15 for p in src}
     idd = [r[f"idd_s{s}"] for s in states]
     res = {"vdd": vdd, "idd_ma": C.mean(idd) * 1e3, "cin_ff": caps, "levels": lev, "vb": lv["vb"]}
-    if "dc" in d.benches:
+    if "dc" in d.benches and "resistance_ohm" in d.raw:
         # DC test: each input pin held at its low level (VDD - its swing): R = swing / I into the pin
         sw = cell.pin_swing(d.inputs()[0][0])
         low = {p: (0 if cell.se[p][4] > 0 else 1) for p in src}   # the state that puts the pin at the low level
@@ -290,6 +293,43 @@ def cin_bench(cell, corner, opr):
                                   for k in range(len(pts) - 1))))
             out[pin] = C.mean(qs) / (hi - lo) * 1e15
     return out
+
+
+def bias_bench(cell, corner):
+    """DC test of a bias cell (kind bias): its bias output drives one-finger copies of the .desc's `dc_tail` device
+    (from the cell's CDL), each drain at one of `vds_V` moving with VDD; VDD at the nominal supply x (1 - tol, 1,
+    1 + tol) at this corner's models and temperature. Current per finger, VB and the cell's supply current."""
+    d = cell.desc
+    t = d.raw.get("dc_tail")
+    if not isinstance(t, dict) or not {"device", "vds_V", "current_uA", "tolerance_pct"} <= set(t):
+        raise C.DescError(f"{d.where('dc_tail')}: a bias cell needs dc_tail: {{device, vds_V, current_uA, "
+                          "tolerance_pct}}")
+    dev = next((x for x in cell.cdl_devs if x["name"] == t["device"]), None)
+    if dev is None or not dev["model"].startswith("sg13_lv_nmos"):
+        raise C.DescError(f"{d.where('dc_tail')}: {t['device']} is not an nMOS of {cell.a.cdl}")
+    ng = int(dev["params"].get("ng", 1))
+    w, l = C.si(dev["params"]["w"]) / ng, C.si(dev["params"]["l"])
+    vnom = cell.budget["vdd"]
+    tol = cell.budget["supply_tolerance"]
+    _, L = cell.head(corner)
+    bp = d.pins_of("bias")[0]
+    L += ["Vdut vdd vdd_dut 0", cell.inst("DUT", {bp: "vb_dut"}, "vdd_dut")]
+    for k, vds in enumerate(t["vds_V"]):
+        L += [f"Vd{k} d{k} 0 {vds:.4f}", f"XMt{k} d{k} vb_dut 0 0 sg13_lv_nmos w={w * 1e6:.4f}u l={l * 1e6:.4f}u ng=1"]
+    body = []
+    for j, fac in enumerate((1 - tol, 1.0, 1 + tol)):
+        v = vnom * fac
+        body += [f"alter vsup dc = {v:.4f}"] + [f"alter vd{k} dc = {vds + v - vnom:.4f}"
+                                                 for k, vds in enumerate(t["vds_V"])]
+        body += ["op", "let a = v(vb_dut)", f'echo "CHAR vb_{j} $&a"', "let b = i(vdut)", f'echo "CHAR idd_{j} $&b"']
+        body += [f"let c{k} = i(vd{k})" for k in range(len(t["vds_V"]))]
+        body += [f'echo "CHAR i_{j}_{k} $&c{k}"' for k in range(len(t["vds_V"]))]
+    r = echoes(C.run_ngspice(cell.run_dir(corner, "bias"), control(L, body), cell.spiceinit))
+    facs = ("x0.9", "x1.0", "x1.1") if abs(tol - 0.1) < 1e-9 else tuple(f"x{f:.2f}" for f in (1 - tol, 1, 1 + tol))
+    return {"vdd_points": [vnom * f for f in (1 - tol, 1.0, 1 + tol)], "vdd_labels": list(facs),
+            "vb": [r[f"vb_{j}"] for j in range(3)], "idd_ma": [r[f"idd_{j}"] * 1e3 for j in range(3)],
+            "tail_ua": [[abs(r[f"i_{j}_{k}"]) * 1e6 for k in range(len(t["vds_V"]))] for j in range(3)],
+            "vds_V": list(t["vds_V"]), "finger_w_um": w * 1e6, "l_um": l * 1e6, "device": t["device"]}
 
 
 # ---------------------------------------------------------------- stimulus helpers

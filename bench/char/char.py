@@ -73,7 +73,18 @@ def checks_corner(cell, corner, r):
         if v >= lim:
             msgs.append(fail("largest HBT Vce", f"< {lim} V", f"{v:.3f} V", corner,
                              f"vce {corner}: {dev} Vce max {v:.3f} V >= BVceo {lim} V"))
-    if "dc_r_ohm" in r.get("op", {}):
+    bz = r.get("op", {}).get("bias")
+    if bz:
+        t = d.raw["dc_tail"]
+        lo, hi = t["current_uA"] * (1 - t["tolerance_pct"] / 100), t["current_uA"] * (1 + t["tolerance_pct"] / 100)
+        for lab, row in zip(bz["vdd_labels"], bz["tail_ua"]):
+            for vds, i in zip(bz["vds_V"], row):
+                if not lo <= i <= hi:
+                    msgs.append(fail(f"tail current per finger, VDD {lab}, Vds {vds} V",
+                                     f"{t['current_uA']} uA +- {t['tolerance_pct']} %", f"{i:.1f} uA", corner,
+                                     f"bias {corner}: tail current {i:.1f} uA per finger (VDD {lab}, Vds {vds} V) "
+                                     f"outside {t['current_uA']} uA +- {t['tolerance_pct']} %"))
+    elif "dc_r_ohm" in r.get("op", {}):
         r0, tol = d.raw.get("resistance_ohm"), d.raw.get("tolerance_pct")
         if r0 is None or tol is None:
             raise C.DescError(f"{d.path}:1: a dc cell needs resistance_ohm and tolerance_pct")
@@ -104,6 +115,8 @@ def merge_vce(*ds):
 def corner_op(cell, corner):
     lv = B.follower_levels(cell, corner)
     op = B.op_bench(cell, corner, lv)
+    if cell.desc.kind == "bias":
+        op["bias"] = B.bias_bench(cell, corner)
     if cell.desc.inputs():
         op["cin_ac_ff"] = op["cin_ff"]
         op["cin_ff"] = B.cin_bench(cell, corner, op)
@@ -201,7 +214,11 @@ def summary(cell, res):
                   + f" mV, bits {b['samples'] - b['differing']}/{b['samples']} equal")
         if "dc_r_ohm" in op:
             s += ", R " + " ".join(f"{p} {v:.2f} ohm" for p, v in op["dc_r_ohm"].items())
-        s += ", Cin " + " ".join(f"{p} {v:.2f}" for p, v in op["cin_ff"].items()) + " fF"
+        if op["cin_ff"]:
+            s += ", Cin " + " ".join(f"{p} {v:.2f}" for p, v in op["cin_ff"].items()) + " fF"
+        if "bias" in op:
+            s += f", VB {op['bias']['vb'][1]:.3f} V, tail per finger {min(min(x) for x in op['bias']['tail_ua']):.1f}" \
+                 f"-{max(max(x) for x in op['bias']['tail_ua']):.1f} uA"
         if r.get("vce_max"):
             dev, v = max(r["vce_max"].items(), key=lambda kv: kv[1])
             s += f", Vce max {v:.3f} V ({dev})"

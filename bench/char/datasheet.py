@@ -80,6 +80,9 @@ def write(cell, md):
     if "logic" in d.benches:
         row("supply current, static (mean over input states)", [q(R[c]["op"]["idd_ma"], "mA", 3) for c in corners])
         row("static power (Liberty leakage)", [q(R[c]["op"]["idd_ma"] * R[c]["op"]["vdd"], "mW", 2) for c in corners])
+    elif d.kind == "bias":
+        row("supply current at the corner's VDD (Liberty leakage = I x VDD)", [q(R[c]["op"]["idd_ma"], "mA", 3)
+                                                                             for c in corners])
     else:
         row("current from VDD through the cell, inputs driven (the driver's tail current; Liberty leakage 0)",
             [q(R[c]["op"]["idd_ma"], "mA", 3) for c in corners])
@@ -105,6 +108,20 @@ def write(cell, md):
                 [q(R[c]["op"]["dc_r_ohm"][p], "ohm", 2) for c in corners])
         L.append(f"| stated resistance | {d.raw.get('resistance_ohm')} ohm +- {d.raw.get('tolerance_pct')} % "
                  + "| " * (len(corners) - 1) + f"| `cells/{cell}/{cell}.desc` |")
+    if "bias" in R[corners[0]]["op"]:
+        b0 = R[corners[0]]["op"]["bias"]
+        t = d.raw["dc_tail"]
+        L += ["", f"DC test of the bias output: one finger ({b0['finger_w_um']:.3f} x {b0['l_um']:.3f} um) of "
+              f"{b0['device']} as a tail copy at VB, drain at {', '.join(f'{v:g}' for v in b0['vds_V'])} V (moving with "
+              f"VDD); stated {t['current_uA']} uA +- {t['tolerance_pct']} % per finger (`cells/{cell}/{cell}.desc`).", "",
+              "| corner | VDD | VB | supply current | " + " | ".join(f"tail, Vds {v:g} V" for v in b0["vds_V"])
+              + " | measured by |", "|---|---|---|---|" + "---|" * len(b0["vds_V"]) + "---|"]
+        for c in corners:
+            b = R[c]["op"]["bias"]
+            for j, lab in enumerate(b["vdd_labels"]):
+                L.append(f"| {c} | {q(b['vdd_points'][j], 'V', 3)} ({lab}) | {q(b['vb'][j], 'V', 3)} | "
+                         f"{q(b['idd_ma'][j], 'mA', 3)} | " + " | ".join(q(i, "uA", 1) for i in b["tail_ua"][j])
+                         + f" | {full} |")
     vm = {c: R[c].get("vce_max", {}) for c in corners}
     if any(vm.values()):
         lim = {c: max(vm[c].items(), key=lambda kv: kv[1]) if vm[c] else None for c in corners}

@@ -65,7 +65,7 @@ def write_cell(ch, corner, tpl):
     op = r["op"]
     se = d.single_ended()
     L = [f"  cell ({d.cell}) {{", f"    area : {f(ch['area_um2'], 4)};"]
-    if "logic" in d.benches:
+    if "logic" in d.benches or d.kind == "bias":
         L.append(f"    cell_leakage_power : {f(op['idd_ma'] * op['vdd'], 4)};")
     else:   # a termination or bias cell carries the current of the cell that drives it (counted there)
         L += ["    /* no current source of its own: the current through it is the driving cell's tail current */",

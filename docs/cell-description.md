@@ -16,6 +16,7 @@ described pin in the CDL (an error names the file and line).
 | `fanout` | fanouts characterized; the characterizer's bit-pattern load is the largest x the input capacitance; each gets a toggle sweep |
 | `benches` | which benches apply: `logic` (bits, swing, arcs, setup/hold for latch/dff), `toggle` (latch, dff), `dc` |
 | `resistance_ohm`, `tolerance_pct` | `dc` cells: the stated value per input pin (to VDD) and its tolerance |
+| `dc_tail` | bias cells, one line: `{device: MR, vds_V: [..], current_uA: x, tolerance_pct: y}`: the characterizer's DC test drives one finger of that CDL nMOS from the bias output, drains at `vds_V` (moving with VDD), VDD x 0.9/1.0/1.1, every corner; each current within x +- y % |
 | `load` | `{cell: c, pin: P}`: one fanout is the input pair P of cell c (its hand CDL), e.g. rg_bufclk_1 drives rg_dff_1.CK |
 | `load_ohm` | a resistor from each output to VDD (an off-chip load), e.g. rg_bufo50_1's external 50 ohm |
 | `back_termination_ohm`, `tolerance_pct` | the stated on-chip output resistance of each output and its tolerance (with `load_ohm`) |

@@ -40,6 +40,9 @@ with `set num_threads=1`; `CHAR_JOBS` (2) run at a time.
   the others static (sequential cells: clock on while the data switch); C = charge into the pin over the edge
   (beyond its settled base current) / swing, mean of both edges. This is the Liberty pin capacitance and the
   fanout unit (a base switching over the full swing stores more charge than the small-signal value says).
+- **Bias cells (`bias` run).** The cell's bias output drives one-finger copies of the `.desc`'s `dc_tail` device,
+  drains at `vds_V` moving with VDD; VDD = nominal x 0.9 / 1.0 / 1.1 at every corner: VB, supply current and the
+  current per finger, against `current_uA` +- `tolerance_pct` (the schematic bench/bias states the midpoint).
 - **Load.** The stated fanout as capacitance: largest `fanout` x the mean large-signal input capacitance of the
   cell's inputs at the level of its outputs (at that corner), on each single-ended output pin.
 
