@@ -70,7 +70,7 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	  else cat $$$$d/swapped.log; echo "char-ci-$(1): .desc with two pins swapped NOT caught"; fail=1; fi; \
 	else \
 	  $$(CHAR_PY) ci $$($(1)_CARGS) --out $$$$d --corners typ --damage halve-rl > $$$$d/halve-rl.log 2>&1; rc=$$$$?; \
-	  if [ $$$$rc = 3 ] && grep -q "^FAIL dc typ" $$$$d/halve-rl.log; then grep "^FAIL dc" $$$$d/halve-rl.log | head -2; \
+	  if [ $$$$rc = 3 ] && grep -q "^FAIL \(dc\|bias\) typ" $$$$d/halve-rl.log; then grep "^FAIL" $$$$d/halve-rl.log | head -2; \
 	    echo "char-ci-$(1): halved resistor caught (DC test)"; \
 	  else cat $$$$d/halve-rl.log; echo "char-ci-$(1): halved resistor NOT caught by the DC test"; fail=1; fi; \
 	fi; \

@@ -65,7 +65,7 @@ class Cell:
                 for d in devs if d["model"].lower().startswith("npn")]
         power = set(self.desc.pins_of("power"))
         # the first output pin; a cell without outputs (termination): its first input pin
-        outs = [p for p, n, _, _ in (self.desc.outputs() or self.desc.inputs())]
+        outs = [p for p, n, _, _ in (self.desc.outputs() or self.desc.inputs())] or self.desc.pins_of("bias")
         res = [d for d in devs if d["model"].lower() in ("rppd", "rsil", "rhigh")]
         target = None
         if damage == "halve-rl":
