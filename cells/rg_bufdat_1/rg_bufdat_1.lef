@@ -175,7 +175,7 @@ MACRO rg_bufdat_1
       LAYER Metal1 ;
         RECT 1.325 4.095 1.995 4.305 ;
         RECT 1.785 4.070 1.995 4.330 ;
-        RECT 23.585 4.095 25.935 4.305 ;
+        RECT 25.265 4.095 25.935 4.305 ;
         RECT 25.725 4.070 25.935 4.330 ;
         RECT 56.345 4.095 57.015 4.305 ;
         RECT 56.805 4.070 57.015 4.330 ;
@@ -183,9 +183,11 @@ MACRO rg_bufdat_1
         RECT 0.000 17.115 86.880 17.325 ;
         RECT 1.365 4.055 1.575 17.325 ;
         RECT 23.625 4.055 23.835 17.325 ;
+        RECT 25.305 3.855 25.515 4.545 ;
         RECT 53.865 8.255 54.075 17.325 ;
         RECT 56.385 4.055 56.595 8.545 ;
       LAYER Metal3 ;
+        RECT 23.585 4.095 25.555 4.305 ;
         RECT 53.825 8.295 56.635 8.505 ;
     END
   END VB
@@ -196,10 +198,10 @@ MACRO rg_bufdat_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 17.970 86.880 19.120 ;
-        RECT 4.520 17.495 5.980 17.795 ;
-        RECT 4.520 17.785 5.980 17.980 ;
-        RECT 7.460 17.495 8.920 17.795 ;
-        RECT 7.460 17.785 8.920 17.980 ;
+        RECT 4.520 17.630 5.980 17.930 ;
+        RECT 4.520 17.920 5.980 17.980 ;
+        RECT 7.460 17.630 8.920 17.930 ;
+        RECT 7.460 17.920 8.920 17.980 ;
         RECT 24.555 13.715 31.815 14.005 ;
         RECT 24.555 13.995 31.815 17.980 ;
         RECT 54.795 13.715 62.055 14.005 ;
@@ -335,10 +337,10 @@ MACRO rg_bufdat_1
       RECT 9.160 10.695 10.580 10.885 ;
       RECT 9.570 8.940 10.170 10.360 ;
       RECT 9.775 8.425 9.965 8.615 ;
-      RECT 23.635 4.105 23.825 4.295 ;
       RECT 24.605 10.805 31.765 10.995 ;
       RECT 24.605 13.765 31.765 13.955 ;
       RECT 25.110 8.940 25.710 10.360 ;
+      RECT 25.315 4.105 25.505 4.295 ;
       RECT 25.315 8.425 25.505 8.615 ;
       RECT 26.155 4.525 26.345 4.715 ;
       RECT 26.960 8.940 27.560 10.360 ;
@@ -387,24 +389,10 @@ MACRO rg_bufdat_1
       RECT 83.635 4.525 83.825 4.715 ;
       RECT 85.395 4.525 85.585 4.715 ;
     LAYER Metal2 ;
-      RECT 2.165 4.515 5.975 6.025 ;
-      RECT 2.645 8.875 4.495 10.430 ;
-      RECT 2.810 10.685 4.330 11.905 ;
-      RECT 3.005 10.775 4.135 12.325 ;
-      RECT 4.685 11.195 5.815 14.425 ;
-      RECT 4.685 13.295 5.815 14.525 ;
-      RECT 5.105 4.895 6.235 10.225 ;
-      RECT 7.625 11.195 8.755 14.425 ;
-      RECT 7.625 13.295 8.755 14.525 ;
-      RECT 8.945 8.875 10.795 10.430 ;
-      RECT 9.110 10.685 10.630 11.905 ;
-      RECT 9.305 10.775 10.435 12.325 ;
       RECT 21.105 6.995 21.315 14.005 ;
       RECT 22.365 8.255 22.575 11.905 ;
-      RECT 24.485 8.875 31.885 10.430 ;
       RECT 25.305 7.855 25.515 8.545 ;
       RECT 25.305 8.375 25.515 8.665 ;
-      RECT 54.725 8.875 62.125 10.430 ;
       RECT 55.125 6.995 55.335 8.125 ;
       RECT 55.545 7.825 55.755 8.515 ;
       RECT 55.545 8.375 55.755 8.665 ;
@@ -420,7 +408,7 @@ MACRO rg_bufdat_1
       RECT 3.110 1.750 3.270 3.610 ;
       RECT 3.990 1.750 4.150 3.610 ;
       RECT 4.570 14.340 5.930 14.500 ;
-      RECT 4.570 17.565 5.930 17.725 ;
+      RECT 4.570 17.700 5.930 17.860 ;
       RECT 4.870 1.750 5.030 3.610 ;
       RECT 5.750 1.750 5.910 3.610 ;
       RECT 6.290 7.255 6.450 12.515 ;
@@ -429,7 +417,7 @@ MACRO rg_bufdat_1
       RECT 7.070 6.800 12.670 6.960 ;
       RECT 7.070 12.810 12.670 12.970 ;
       RECT 7.510 14.340 8.870 14.500 ;
-      RECT 7.510 17.565 8.870 17.725 ;
+      RECT 7.510 17.700 8.870 17.860 ;
       RECT 9.045 10.710 10.695 10.870 ;
       RECT 9.110 8.440 10.630 8.600 ;
       RECT 12.590 7.255 12.750 12.515 ;
@@ -548,7 +536,9 @@ MACRO rg_bufdat_1
       RECT 21.115 13.765 21.305 13.955 ;
       RECT 22.375 8.305 22.565 8.495 ;
       RECT 22.375 11.665 22.565 11.855 ;
+      RECT 23.635 4.105 23.825 4.295 ;
       RECT 24.605 9.145 31.765 10.155 ;
+      RECT 25.315 4.105 25.505 4.295 ;
       RECT 25.315 8.305 25.505 8.495 ;
       RECT 38.755 3.685 43.565 6.395 ;
       RECT 38.755 7.885 41.465 10.595 ;
@@ -559,14 +549,8 @@ MACRO rg_bufdat_1
       RECT 70.255 7.465 72.965 10.595 ;
       RECT 73.615 7.465 76.325 10.175 ;
     LAYER Metal3 ;
-      RECT 2.810 9.095 4.330 10.225 ;
-      RECT 3.005 11.195 5.815 12.325 ;
-      RECT 3.425 4.895 6.235 6.025 ;
-      RECT 3.425 9.095 10.015 10.225 ;
       RECT 5.105 13.755 21.355 13.965 ;
-      RECT 7.625 11.195 10.435 12.325 ;
       RECT 8.045 11.655 22.615 11.865 ;
-      RECT 9.110 9.095 10.630 10.225 ;
       RECT 21.065 7.035 55.375 7.245 ;
       RECT 22.325 8.295 25.555 8.505 ;
     LAYER Metal1 ;
@@ -575,30 +559,84 @@ MACRO rg_bufdat_1
       RECT 2.230 3.670 2.390 4.485 ;
       RECT 2.595 8.400 4.545 8.640 ;
       RECT 2.645 10.670 4.495 10.910 ;
-      RECT 3.220 8.875 3.920 10.430 ;
       RECT 3.965 4.475 4.175 4.765 ;
       RECT 3.990 1.680 4.150 3.680 ;
       RECT 3.990 3.670 4.150 4.485 ;
-      RECT 4.520 13.620 5.980 14.570 ;
       RECT 5.725 4.475 5.935 4.765 ;
       RECT 5.750 1.680 5.910 3.680 ;
       RECT 5.750 3.670 5.910 4.485 ;
-      RECT 7.460 13.620 8.920 14.570 ;
       RECT 8.895 8.400 10.845 8.640 ;
       RECT 8.945 10.670 10.795 10.910 ;
-      RECT 9.520 8.875 10.220 10.430 ;
       RECT 24.435 8.400 31.935 8.640 ;
-      RECT 24.485 10.680 31.885 11.120 ;
-      RECT 25.060 8.875 25.760 10.430 ;
-      RECT 26.910 8.875 27.610 10.430 ;
-      RECT 28.760 8.875 29.460 10.430 ;
-      RECT 30.610 8.875 31.310 10.430 ;
       RECT 54.675 8.400 62.175 8.640 ;
-      RECT 54.725 10.680 62.125 11.120 ;
       RECT 55.085 7.875 55.795 8.085 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
+      RECT 2.165 4.515 5.975 6.025 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 2.645 8.875 4.495 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 2.810 10.685 4.330 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 3.005 10.775 4.135 12.325 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 4.685 11.195 5.815 14.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 4.685 13.295 5.815 14.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 5.105 4.895 6.235 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 7.625 11.195 8.755 14.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 7.625 13.295 8.755 14.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 8.945 8.875 10.795 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 9.110 10.685 10.630 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 9.305 10.775 10.435 12.325 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 24.485 8.875 31.885 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 54.725 8.875 62.125 10.430 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 2.810 9.095 4.330 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 3.005 11.195 5.815 12.325 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 3.425 4.895 6.235 6.025 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 3.425 9.095 10.015 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 7.625 11.195 10.435 12.325 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 9.110 9.095 10.630 10.225 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 3.220 8.875 3.920 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.950 ;
+      RECT 4.520 13.620 5.980 14.570 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.950 ;
+      RECT 7.460 13.620 8.920 14.570 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 9.520 8.875 10.220 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 24.485 10.680 31.885 11.120 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 25.060 8.875 25.760 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 26.910 8.875 27.610 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 28.760 8.875 29.460 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 30.610 8.875 31.310 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 54.725 10.680 62.125 11.120 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 55.300 8.875 56.000 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 57.150 8.875 57.850 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 59.000 8.875 59.700 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 60.850 8.875 61.550 10.430 ;
   END
 END rg_bufdat_1
