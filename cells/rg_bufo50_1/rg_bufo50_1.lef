@@ -6,7 +6,7 @@ MACRO rg_bufo50_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rg_bufo50_1 0 0 ;
-  SIZE 72.960 BY 18.900 ;
+  SIZE 76.800 BY 18.900 ;
   SYMMETRY X Y ;
   SITE rgCmlSite ;
   PIN A
@@ -16,13 +16,18 @@ MACRO rg_bufo50_1
       LAYER Metal2 ;
         RECT 3.465 7.435 3.675 8.125 ;
         RECT 3.465 7.955 3.675 8.245 ;
-        RECT 40.005 7.415 40.215 8.125 ;
-        RECT 40.005 7.955 40.215 8.245 ;
-        RECT 50.505 7.415 50.715 8.505 ;
-        RECT 50.505 8.255 50.715 9.385 ;
+        RECT 11.865 7.435 12.075 8.125 ;
+        RECT 11.865 7.955 12.075 8.245 ;
+        RECT 20.265 7.435 20.475 8.125 ;
+        RECT 20.265 7.955 20.475 8.245 ;
+        RECT 28.665 7.435 28.875 8.125 ;
+        RECT 28.665 7.955 28.875 8.245 ;
+        RECT 68.985 7.635 69.195 8.325 ;
+        RECT 69.615 7.415 70.245 8.545 ;
+      LAYER Metal1 ;
+        RECT 68.945 7.875 70.075 8.085 ;
       LAYER Metal3 ;
-        RECT 3.425 7.875 40.255 8.085 ;
-        RECT 39.965 7.455 50.755 7.665 ;
+        RECT 3.425 7.875 69.235 8.085 ;
     END
   END A
   PIN AN
@@ -30,15 +35,20 @@ MACRO rg_bufo50_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.645 7.405 15.855 8.095 ;
-        RECT 15.645 7.955 15.855 8.245 ;
-        RECT 27.825 6.995 28.035 8.085 ;
-        RECT 27.825 7.955 28.035 8.245 ;
-        RECT 51.345 6.995 51.555 8.505 ;
-        RECT 51.345 8.255 51.555 9.385 ;
+        RECT 37.065 7.405 37.275 8.095 ;
+        RECT 37.065 7.955 37.275 8.245 ;
+        RECT 45.465 7.405 45.675 8.095 ;
+        RECT 45.465 7.955 45.675 8.245 ;
+        RECT 53.865 7.405 54.075 8.095 ;
+        RECT 53.865 7.955 54.075 8.245 ;
+        RECT 62.265 7.405 62.475 8.095 ;
+        RECT 62.265 7.955 62.475 8.245 ;
+        RECT 68.145 7.415 68.355 9.385 ;
+        RECT 71.295 7.415 71.925 8.545 ;
+        RECT 71.505 8.295 71.715 9.385 ;
       LAYER Metal3 ;
-        RECT 15.605 7.455 28.075 7.665 ;
-        RECT 27.785 7.035 51.595 7.245 ;
+        RECT 37.025 7.455 68.395 7.665 ;
+        RECT 68.105 9.135 71.755 9.345 ;
     END
   END AN
   PIN Z
@@ -46,19 +56,30 @@ MACRO rg_bufo50_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.645 10.335 15.855 10.625 ;
-        RECT 15.645 10.355 15.855 11.045 ;
-        RECT 16.905 10.355 17.115 13.965 ;
-        RECT 16.905 13.855 17.115 14.145 ;
-        RECT 27.825 10.335 28.035 10.625 ;
-        RECT 27.825 10.355 28.035 11.045 ;
-        RECT 28.245 10.355 28.455 13.965 ;
-        RECT 28.245 13.855 28.455 14.145 ;
-        RECT 53.865 10.775 54.075 11.905 ;
-        RECT 53.865 11.655 54.075 12.745 ;
+        RECT 36.185 10.375 39.880 12.745 ;
+        RECT 36.185 10.775 38.155 13.585 ;
+        RECT 36.450 12.035 41.250 14.105 ;
+        RECT 37.865 11.615 39.835 14.005 ;
+        RECT 42.330 12.035 47.130 14.105 ;
+        RECT 43.745 11.615 45.715 14.005 ;
+        RECT 44.585 10.375 48.280 12.745 ;
+        RECT 44.585 10.775 46.555 13.585 ;
+        RECT 48.210 12.035 53.010 14.105 ;
+        RECT 49.625 11.615 51.595 14.005 ;
+        RECT 52.985 10.375 56.680 12.745 ;
+        RECT 52.985 10.775 54.955 14.005 ;
+        RECT 54.090 12.035 58.890 14.105 ;
+        RECT 61.385 10.375 65.080 12.745 ;
+        RECT 61.385 10.775 63.355 14.005 ;
+        RECT 65.585 9.095 67.555 14.005 ;
+      LAYER Metal1 ;
+        RECT 36.370 12.870 41.330 14.150 ;
+        RECT 42.250 12.870 47.210 14.150 ;
+        RECT 48.130 12.870 53.090 14.150 ;
+        RECT 54.010 12.870 58.970 14.150 ;
       LAYER Metal3 ;
-        RECT 15.605 10.395 28.495 10.605 ;
-        RECT 28.205 12.495 54.115 12.705 ;
+        RECT 36.185 11.615 54.955 13.585 ;
+        RECT 52.985 12.035 67.555 14.005 ;
     END
   END Z
   PIN ZN
@@ -66,19 +87,31 @@ MACRO rg_bufo50_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.465 10.335 3.675 10.625 ;
-        RECT 3.465 10.355 3.675 11.045 ;
-        RECT 5.985 10.355 6.195 14.005 ;
-        RECT 5.985 13.855 6.195 14.145 ;
-        RECT 39.165 13.515 39.375 14.205 ;
-        RECT 40.005 10.335 40.215 10.625 ;
-        RECT 40.005 10.395 40.215 14.005 ;
-        RECT 57.225 10.775 57.435 11.905 ;
-        RECT 57.225 11.655 57.435 13.165 ;
+        RECT 2.585 10.375 6.280 12.745 ;
+        RECT 2.585 10.775 4.555 13.585 ;
+        RECT 2.850 12.035 7.650 14.105 ;
+        RECT 4.265 11.615 6.235 14.005 ;
+        RECT 8.730 12.035 13.530 14.105 ;
+        RECT 10.145 11.615 12.115 14.005 ;
+        RECT 10.985 10.375 14.680 12.745 ;
+        RECT 10.985 10.775 12.955 13.585 ;
+        RECT 14.610 12.035 19.410 14.105 ;
+        RECT 16.025 11.615 17.995 14.005 ;
+        RECT 19.385 10.375 23.080 12.745 ;
+        RECT 19.385 10.775 21.355 13.585 ;
+        RECT 20.490 12.035 25.290 14.105 ;
+        RECT 21.905 11.615 23.875 14.005 ;
+        RECT 27.785 10.375 31.480 12.745 ;
+        RECT 27.785 10.775 29.755 16.525 ;
+        RECT 73.145 11.615 75.115 16.525 ;
+      LAYER Metal1 ;
+        RECT 2.770 12.870 7.730 14.150 ;
+        RECT 8.650 12.870 13.610 14.150 ;
+        RECT 14.530 12.870 19.490 14.150 ;
+        RECT 20.410 12.870 25.370 14.150 ;
       LAYER Metal3 ;
-        RECT 3.425 10.395 6.235 10.605 ;
-        RECT 5.945 13.755 40.255 13.965 ;
-        RECT 39.965 12.915 57.475 13.125 ;
+        RECT 2.585 11.615 29.755 13.585 ;
+        RECT 27.785 14.555 75.115 16.525 ;
     END
   END ZN
   PIN VB
@@ -86,16 +119,26 @@ MACRO rg_bufo50_1
     USE ANALOG ;
     PORT
       LAYER Metal1 ;
-        RECT 1.605 4.095 2.035 4.305 ;
+        RECT 1.325 4.095 1.995 4.305 ;
         RECT 1.785 4.070 1.995 4.330 ;
-        RECT 37.725 4.095 38.155 4.305 ;
-        RECT 37.905 4.070 38.115 4.330 ;
+        RECT 19.805 4.095 20.475 4.305 ;
+        RECT 20.265 4.070 20.475 4.330 ;
+        RECT 38.285 4.095 38.955 4.305 ;
+        RECT 38.745 4.070 38.955 4.330 ;
+        RECT 56.765 4.095 57.435 4.305 ;
+        RECT 56.765 7.455 57.475 7.665 ;
+        RECT 57.225 4.070 57.435 4.330 ;
       LAYER Metal2 ;
-        RECT 0.000 17.115 72.960 17.325 ;
-        RECT 1.785 4.055 1.995 17.325 ;
-        RECT 37.905 3.855 38.115 4.545 ;
+        RECT 0.000 17.115 76.800 17.325 ;
+        RECT 1.365 4.055 1.575 17.325 ;
+        RECT 19.845 3.855 20.055 4.545 ;
+        RECT 38.325 3.855 38.535 4.545 ;
+        RECT 56.805 4.055 57.015 7.705 ;
+        RECT 57.225 7.415 57.435 11.485 ;
+        RECT 59.325 11.195 59.535 17.325 ;
       LAYER Metal3 ;
-        RECT 1.745 4.095 38.155 4.305 ;
+        RECT 1.325 4.095 38.575 4.305 ;
+        RECT 57.185 11.235 59.575 11.445 ;
     END
   END VB
   PIN VDD
@@ -104,7 +147,7 @@ MACRO rg_bufo50_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.970 72.960 19.120 ;
+        RECT 0.000 17.970 76.800 19.120 ;
     END
   END VDD
   PIN VSS
@@ -113,11 +156,11 @@ MACRO rg_bufo50_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 72.960 0.930 ;
+        RECT 0.000 -0.220 76.800 0.930 ;
         RECT 0.590 0.920 0.950 6.470 ;
         RECT 0.590 6.280 0.950 12.650 ;
-        RECT 0.590 6.280 12.100 6.640 ;
-        RECT 0.590 12.290 12.100 12.650 ;
+        RECT 0.590 6.280 8.400 6.640 ;
+        RECT 0.590 12.290 8.400 12.650 ;
         RECT 1.350 0.920 1.510 1.690 ;
         RECT 1.350 1.680 1.510 3.680 ;
         RECT 3.110 0.920 3.270 1.690 ;
@@ -126,425 +169,664 @@ MACRO rg_bufo50_1
         RECT 4.870 1.680 5.030 3.680 ;
         RECT 6.630 0.920 6.790 1.690 ;
         RECT 6.630 1.680 6.790 3.680 ;
+        RECT 8.040 6.280 8.400 12.650 ;
+        RECT 8.220 6.280 9.170 6.640 ;
+        RECT 8.220 12.290 9.170 12.650 ;
         RECT 8.390 0.920 8.550 1.690 ;
         RECT 8.390 1.680 8.550 3.680 ;
+        RECT 8.990 6.280 9.350 12.650 ;
+        RECT 8.990 6.280 16.800 6.640 ;
+        RECT 8.990 12.290 16.800 12.650 ;
         RECT 10.150 0.920 10.310 1.690 ;
         RECT 10.150 1.680 10.310 3.680 ;
-        RECT 11.740 6.280 12.100 12.650 ;
         RECT 11.910 0.920 12.070 1.690 ;
         RECT 11.910 1.680 12.070 3.680 ;
-        RECT 11.920 6.280 12.950 6.640 ;
-        RECT 11.920 12.290 12.950 12.650 ;
-        RECT 12.770 6.280 13.130 12.650 ;
-        RECT 12.770 6.280 24.280 6.640 ;
-        RECT 12.770 12.290 24.280 12.650 ;
         RECT 13.670 0.920 13.830 1.690 ;
         RECT 13.670 1.680 13.830 3.680 ;
         RECT 15.430 0.920 15.590 1.690 ;
         RECT 15.430 1.680 15.590 3.680 ;
+        RECT 16.440 6.280 16.800 12.650 ;
+        RECT 16.620 6.280 17.570 6.640 ;
+        RECT 16.620 12.290 17.570 12.650 ;
         RECT 17.190 0.920 17.350 1.690 ;
         RECT 17.190 1.680 17.350 3.680 ;
+        RECT 17.390 6.280 17.750 12.650 ;
+        RECT 17.390 6.280 25.200 6.640 ;
+        RECT 17.390 12.290 25.200 12.650 ;
         RECT 18.950 0.920 19.110 1.690 ;
         RECT 18.950 1.680 19.110 3.680 ;
-        RECT 20.710 0.920 20.870 1.690 ;
-        RECT 20.710 1.680 20.870 3.680 ;
-        RECT 22.470 0.920 22.630 1.690 ;
-        RECT 22.470 1.680 22.630 3.680 ;
-        RECT 23.920 6.280 24.280 12.650 ;
-        RECT 24.100 6.280 25.130 6.640 ;
-        RECT 24.100 12.290 25.130 12.650 ;
-        RECT 24.230 0.920 24.390 1.690 ;
-        RECT 24.230 1.680 24.390 3.680 ;
-        RECT 24.950 6.280 25.310 12.650 ;
-        RECT 24.950 6.280 36.460 6.640 ;
-        RECT 24.950 12.290 36.460 12.650 ;
-        RECT 25.990 0.920 26.150 1.690 ;
-        RECT 25.990 1.680 26.150 3.680 ;
-        RECT 27.750 0.920 27.910 1.690 ;
-        RECT 27.750 1.680 27.910 3.680 ;
-        RECT 29.510 0.920 29.670 1.690 ;
-        RECT 29.510 1.680 29.670 3.680 ;
-        RECT 31.270 0.920 31.430 1.690 ;
-        RECT 31.270 1.680 31.430 3.680 ;
-        RECT 33.030 0.920 33.190 1.690 ;
-        RECT 33.030 1.680 33.190 3.680 ;
-        RECT 34.790 0.920 34.950 1.690 ;
-        RECT 34.790 1.680 34.950 3.680 ;
-        RECT 36.100 6.280 36.460 12.650 ;
-        RECT 36.280 6.280 37.310 6.640 ;
-        RECT 36.280 12.290 37.310 12.650 ;
-        RECT 36.550 0.920 36.710 1.690 ;
-        RECT 36.550 1.680 36.710 3.680 ;
-        RECT 37.130 6.280 37.490 12.650 ;
-        RECT 37.130 6.280 48.640 6.640 ;
-        RECT 37.130 12.290 48.640 12.650 ;
-        RECT 37.470 0.920 37.630 1.690 ;
-        RECT 37.470 1.680 37.630 3.680 ;
-        RECT 39.230 0.920 39.390 1.690 ;
-        RECT 39.230 1.680 39.390 3.680 ;
-        RECT 40.990 0.920 41.150 1.690 ;
-        RECT 40.990 1.680 41.150 3.680 ;
-        RECT 42.750 0.920 42.910 1.690 ;
-        RECT 42.750 1.680 42.910 3.680 ;
-        RECT 44.510 0.920 44.670 1.690 ;
-        RECT 44.510 1.680 44.670 3.680 ;
-        RECT 46.270 0.920 46.430 1.690 ;
-        RECT 46.270 1.680 46.430 3.680 ;
-        RECT 48.030 0.920 48.190 1.690 ;
-        RECT 48.030 1.680 48.190 3.680 ;
-        RECT 48.280 6.280 48.640 12.650 ;
-        RECT 49.790 0.920 49.950 1.690 ;
-        RECT 49.790 1.680 49.950 3.680 ;
-        RECT 51.550 0.920 51.710 1.690 ;
-        RECT 51.550 1.680 51.710 3.680 ;
-        RECT 53.310 0.920 53.470 1.690 ;
-        RECT 53.310 1.680 53.470 3.680 ;
-        RECT 55.070 0.920 55.230 1.690 ;
-        RECT 55.070 1.680 55.230 3.680 ;
-        RECT 56.830 0.920 56.990 1.690 ;
-        RECT 56.830 1.680 56.990 3.680 ;
-        RECT 58.590 0.920 58.750 1.690 ;
-        RECT 58.590 1.680 58.750 3.680 ;
-        RECT 60.350 0.920 60.510 1.690 ;
-        RECT 60.350 1.680 60.510 3.680 ;
-        RECT 62.110 0.920 62.270 1.690 ;
-        RECT 62.110 1.680 62.270 3.680 ;
-        RECT 63.870 0.920 64.030 1.690 ;
-        RECT 63.870 1.680 64.030 3.680 ;
-        RECT 65.630 0.920 65.790 1.690 ;
-        RECT 65.630 1.680 65.790 3.680 ;
-        RECT 67.390 0.920 67.550 1.690 ;
-        RECT 67.390 1.680 67.550 3.680 ;
-        RECT 69.150 0.920 69.310 1.690 ;
-        RECT 69.150 1.680 69.310 3.680 ;
-        RECT 70.910 0.920 71.070 1.690 ;
-        RECT 70.910 1.680 71.070 3.680 ;
-        RECT 72.670 0.920 72.830 1.690 ;
-        RECT 72.670 1.680 72.830 3.680 ;
+        RECT 19.830 0.920 19.990 1.690 ;
+        RECT 19.830 1.680 19.990 3.680 ;
+        RECT 21.590 0.920 21.750 1.690 ;
+        RECT 21.590 1.680 21.750 3.680 ;
+        RECT 23.350 0.920 23.510 1.690 ;
+        RECT 23.350 1.680 23.510 3.680 ;
+        RECT 24.840 6.280 25.200 12.650 ;
+        RECT 25.020 6.280 25.970 6.640 ;
+        RECT 25.020 12.290 25.970 12.650 ;
+        RECT 25.110 0.920 25.270 1.690 ;
+        RECT 25.110 1.680 25.270 3.680 ;
+        RECT 25.790 6.280 26.150 12.650 ;
+        RECT 25.790 6.280 33.600 6.640 ;
+        RECT 25.790 12.290 33.600 12.650 ;
+        RECT 26.870 0.920 27.030 1.690 ;
+        RECT 26.870 1.680 27.030 3.680 ;
+        RECT 28.630 0.920 28.790 1.690 ;
+        RECT 28.630 1.680 28.790 3.680 ;
+        RECT 30.390 0.920 30.550 1.690 ;
+        RECT 30.390 1.680 30.550 3.680 ;
+        RECT 32.150 0.920 32.310 1.690 ;
+        RECT 32.150 1.680 32.310 3.680 ;
+        RECT 33.240 6.280 33.600 12.650 ;
+        RECT 33.420 6.280 34.370 6.640 ;
+        RECT 33.420 12.290 34.370 12.650 ;
+        RECT 33.910 0.920 34.070 1.690 ;
+        RECT 33.910 1.680 34.070 3.680 ;
+        RECT 34.190 6.280 34.550 12.650 ;
+        RECT 34.190 6.280 42.000 6.640 ;
+        RECT 34.190 12.290 42.000 12.650 ;
+        RECT 35.670 0.920 35.830 1.690 ;
+        RECT 35.670 1.680 35.830 3.680 ;
+        RECT 37.430 0.920 37.590 1.690 ;
+        RECT 37.430 1.680 37.590 3.680 ;
+        RECT 38.310 0.920 38.470 1.690 ;
+        RECT 38.310 1.680 38.470 3.680 ;
+        RECT 40.070 0.920 40.230 1.690 ;
+        RECT 40.070 1.680 40.230 3.680 ;
+        RECT 41.640 6.280 42.000 12.650 ;
+        RECT 41.820 6.280 42.770 6.640 ;
+        RECT 41.820 12.290 42.770 12.650 ;
+        RECT 41.830 0.920 41.990 1.690 ;
+        RECT 41.830 1.680 41.990 3.680 ;
+        RECT 42.590 6.280 42.950 12.650 ;
+        RECT 42.590 6.280 50.400 6.640 ;
+        RECT 42.590 12.290 50.400 12.650 ;
+        RECT 43.590 0.920 43.750 1.690 ;
+        RECT 43.590 1.680 43.750 3.680 ;
+        RECT 45.350 0.920 45.510 1.690 ;
+        RECT 45.350 1.680 45.510 3.680 ;
+        RECT 47.110 0.920 47.270 1.690 ;
+        RECT 47.110 1.680 47.270 3.680 ;
+        RECT 48.870 0.920 49.030 1.690 ;
+        RECT 48.870 1.680 49.030 3.680 ;
+        RECT 50.040 6.280 50.400 12.650 ;
+        RECT 50.220 6.280 51.170 6.640 ;
+        RECT 50.220 12.290 51.170 12.650 ;
+        RECT 50.630 0.920 50.790 1.690 ;
+        RECT 50.630 1.680 50.790 3.680 ;
+        RECT 50.990 6.280 51.350 12.650 ;
+        RECT 50.990 6.280 58.800 6.640 ;
+        RECT 50.990 12.290 58.800 12.650 ;
+        RECT 52.390 0.920 52.550 1.690 ;
+        RECT 52.390 1.680 52.550 3.680 ;
+        RECT 54.150 0.920 54.310 1.690 ;
+        RECT 54.150 1.680 54.310 3.680 ;
+        RECT 55.910 0.920 56.070 1.690 ;
+        RECT 55.910 1.680 56.070 3.680 ;
+        RECT 56.790 0.920 56.950 1.690 ;
+        RECT 56.790 1.680 56.950 3.680 ;
+        RECT 58.440 6.280 58.800 12.650 ;
+        RECT 58.550 0.920 58.710 1.690 ;
+        RECT 58.550 1.680 58.710 3.680 ;
+        RECT 58.620 6.280 59.570 6.640 ;
+        RECT 58.620 12.290 59.570 12.650 ;
+        RECT 59.390 6.280 59.750 12.650 ;
+        RECT 59.390 6.280 67.200 6.640 ;
+        RECT 59.390 12.290 67.200 12.650 ;
+        RECT 60.310 0.920 60.470 1.690 ;
+        RECT 60.310 1.680 60.470 3.680 ;
+        RECT 62.070 0.920 62.230 1.690 ;
+        RECT 62.070 1.680 62.230 3.680 ;
+        RECT 63.830 0.920 63.990 1.690 ;
+        RECT 63.830 1.680 63.990 3.680 ;
+        RECT 65.590 0.920 65.750 1.690 ;
+        RECT 65.590 1.680 65.750 3.680 ;
+        RECT 66.840 6.280 67.200 12.650 ;
+        RECT 67.350 0.920 67.510 1.690 ;
+        RECT 67.350 1.680 67.510 3.680 ;
+        RECT 69.110 0.920 69.270 1.690 ;
+        RECT 69.110 1.680 69.270 3.680 ;
+        RECT 70.870 0.920 71.030 1.690 ;
+        RECT 70.870 1.680 71.030 3.680 ;
+        RECT 72.630 0.920 72.790 1.690 ;
+        RECT 72.630 1.680 72.790 3.680 ;
+        RECT 74.390 0.920 74.550 1.690 ;
+        RECT 74.390 1.680 74.550 3.680 ;
     END
   END VSS
   OBS
     LAYER Via1 ;
-      RECT 1.795 4.105 1.985 4.295 ;
+      RECT 1.375 4.105 1.565 4.295 ;
+      RECT 2.215 4.525 2.405 4.715 ;
+      RECT 2.760 10.385 6.230 10.575 ;
+      RECT 2.900 13.905 7.600 14.095 ;
       RECT 3.270 8.520 3.870 9.940 ;
       RECT 3.475 8.005 3.665 8.195 ;
-      RECT 3.475 10.385 3.665 10.575 ;
+      RECT 3.975 4.525 4.165 4.715 ;
       RECT 5.120 8.520 5.720 9.940 ;
-      RECT 5.995 13.905 6.185 14.095 ;
-      RECT 6.970 8.520 7.570 9.940 ;
-      RECT 8.820 8.520 9.420 9.940 ;
-      RECT 10.615 4.525 10.805 4.715 ;
-      RECT 15.450 8.520 16.050 9.940 ;
-      RECT 15.655 8.005 15.845 8.195 ;
-      RECT 15.655 10.385 15.845 10.575 ;
-      RECT 16.915 13.905 17.105 14.095 ;
-      RECT 17.300 8.520 17.900 9.940 ;
-      RECT 19.150 8.520 19.750 9.940 ;
-      RECT 21.000 8.520 21.600 9.940 ;
-      RECT 27.630 8.520 28.230 9.940 ;
-      RECT 27.835 8.005 28.025 8.195 ;
-      RECT 27.835 10.385 28.025 10.575 ;
-      RECT 28.255 13.905 28.445 14.095 ;
-      RECT 29.480 8.520 30.080 9.940 ;
-      RECT 31.330 8.520 31.930 9.940 ;
-      RECT 33.180 8.520 33.780 9.940 ;
-      RECT 37.915 4.105 38.525 4.715 ;
-      RECT 39.175 13.905 39.365 14.095 ;
-      RECT 39.810 8.520 40.410 9.940 ;
-      RECT 40.015 8.005 40.205 8.195 ;
-      RECT 40.015 10.385 40.205 10.575 ;
-      RECT 41.660 8.520 42.260 9.940 ;
-      RECT 43.510 8.520 44.110 9.940 ;
-      RECT 45.360 8.520 45.960 9.940 ;
+      RECT 5.735 4.525 5.925 4.715 ;
+      RECT 7.495 4.525 7.685 4.715 ;
+      RECT 8.780 13.905 13.480 14.095 ;
+      RECT 9.255 4.525 9.445 4.715 ;
+      RECT 11.015 4.525 11.205 4.715 ;
+      RECT 11.160 10.385 14.630 10.575 ;
+      RECT 11.670 8.520 12.270 9.940 ;
+      RECT 11.875 8.005 12.065 8.195 ;
+      RECT 12.775 4.525 12.965 4.715 ;
+      RECT 13.520 8.520 14.120 9.940 ;
+      RECT 14.535 4.525 14.725 4.715 ;
+      RECT 14.660 13.905 19.360 14.095 ;
+      RECT 16.295 4.525 16.485 4.715 ;
+      RECT 18.055 4.525 18.245 4.715 ;
+      RECT 19.560 10.385 23.030 10.575 ;
+      RECT 19.855 4.105 20.045 4.295 ;
+      RECT 20.070 8.520 20.670 9.940 ;
+      RECT 20.275 8.005 20.465 8.195 ;
+      RECT 20.540 13.905 25.240 14.095 ;
+      RECT 20.695 4.525 20.885 4.715 ;
+      RECT 21.920 8.520 22.520 9.940 ;
+      RECT 22.455 4.525 22.645 4.715 ;
+      RECT 24.215 4.525 24.405 4.715 ;
+      RECT 25.975 4.525 26.165 4.715 ;
+      RECT 27.735 4.525 27.925 4.715 ;
+      RECT 27.960 10.385 31.430 10.575 ;
+      RECT 28.470 8.520 29.070 9.940 ;
+      RECT 28.675 8.005 28.865 8.195 ;
+      RECT 29.495 4.525 29.685 4.715 ;
+      RECT 30.320 8.520 30.920 9.940 ;
+      RECT 31.255 4.525 31.445 4.715 ;
+      RECT 33.015 4.525 33.205 4.715 ;
+      RECT 34.775 4.525 34.965 4.715 ;
+      RECT 36.360 10.385 39.830 10.575 ;
+      RECT 36.500 13.905 41.200 14.095 ;
+      RECT 36.535 4.525 36.725 4.715 ;
+      RECT 36.870 8.520 37.470 9.940 ;
+      RECT 37.075 8.005 37.265 8.195 ;
+      RECT 38.335 4.105 38.525 4.295 ;
+      RECT 38.720 8.520 39.320 9.940 ;
+      RECT 39.175 4.525 39.365 4.715 ;
+      RECT 40.935 4.525 41.125 4.715 ;
+      RECT 42.380 13.905 47.080 14.095 ;
+      RECT 42.695 4.525 42.885 4.715 ;
+      RECT 44.455 4.525 44.645 4.715 ;
+      RECT 44.760 10.385 48.230 10.575 ;
+      RECT 45.270 8.520 45.870 9.940 ;
+      RECT 45.475 8.005 45.665 8.195 ;
+      RECT 46.215 4.525 46.405 4.715 ;
+      RECT 47.120 8.520 47.720 9.940 ;
+      RECT 47.975 4.525 48.165 4.715 ;
+      RECT 48.260 13.905 52.960 14.095 ;
+      RECT 49.735 4.525 49.925 4.715 ;
+      RECT 51.495 4.525 51.685 4.715 ;
+      RECT 53.160 10.385 56.630 10.575 ;
+      RECT 53.255 4.525 53.445 4.715 ;
+      RECT 53.670 8.520 54.270 9.940 ;
+      RECT 53.875 8.005 54.065 8.195 ;
+      RECT 54.140 13.905 58.840 14.095 ;
+      RECT 55.015 4.525 55.205 4.715 ;
+      RECT 55.520 8.520 56.120 9.940 ;
+      RECT 56.815 4.105 57.005 4.295 ;
+      RECT 56.815 7.465 57.425 7.655 ;
+      RECT 57.655 4.525 57.845 4.715 ;
+      RECT 59.415 4.525 59.605 4.715 ;
+      RECT 61.175 4.525 61.365 4.715 ;
+      RECT 61.560 10.385 65.030 10.575 ;
+      RECT 62.070 8.520 62.670 9.940 ;
+      RECT 62.275 8.005 62.465 8.195 ;
+      RECT 62.935 4.525 63.125 4.715 ;
+      RECT 63.920 8.520 64.520 9.940 ;
+      RECT 64.695 4.525 64.885 4.715 ;
+      RECT 66.455 4.525 66.645 4.715 ;
+      RECT 68.215 4.525 68.405 4.715 ;
+      RECT 68.995 7.885 69.185 8.075 ;
+      RECT 69.835 7.885 70.025 8.075 ;
+      RECT 69.975 4.525 70.165 4.715 ;
+      RECT 71.735 4.525 71.925 4.715 ;
+      RECT 73.495 4.525 73.685 4.715 ;
     LAYER Cont ;
       RECT 0.690 6.835 0.850 12.095 ;
-      RECT 0.825 6.380 11.865 6.540 ;
-      RECT 0.825 12.390 11.865 12.550 ;
-      RECT 1.160 13.920 11.020 14.080 ;
-      RECT 1.160 18.100 11.020 18.260 ;
+      RECT 0.845 6.380 8.145 6.540 ;
+      RECT 0.845 12.390 8.145 12.550 ;
       RECT 1.350 1.750 1.510 3.610 ;
       RECT 1.810 4.120 1.970 4.280 ;
       RECT 2.230 1.750 2.390 3.610 ;
       RECT 2.745 10.290 4.395 10.450 ;
       RECT 2.810 8.020 4.330 8.180 ;
+      RECT 2.820 13.920 7.680 14.080 ;
+      RECT 2.820 18.100 7.680 18.260 ;
       RECT 3.110 1.750 3.270 3.610 ;
       RECT 3.990 1.750 4.150 3.610 ;
       RECT 4.595 10.290 6.245 10.450 ;
       RECT 4.660 8.020 6.180 8.180 ;
       RECT 4.870 1.750 5.030 3.610 ;
       RECT 5.750 1.750 5.910 3.610 ;
-      RECT 6.445 10.290 8.095 10.450 ;
-      RECT 6.510 8.020 8.030 8.180 ;
       RECT 6.630 1.750 6.790 3.610 ;
       RECT 7.510 1.750 7.670 3.610 ;
-      RECT 8.295 10.290 9.945 10.450 ;
-      RECT 8.360 8.020 9.880 8.180 ;
+      RECT 8.140 6.835 8.300 12.095 ;
       RECT 8.390 1.750 8.550 3.610 ;
+      RECT 8.700 13.920 13.560 14.080 ;
+      RECT 8.700 18.100 13.560 18.260 ;
+      RECT 9.090 6.835 9.250 12.095 ;
+      RECT 9.245 6.380 16.545 6.540 ;
+      RECT 9.245 12.390 16.545 12.550 ;
       RECT 9.270 1.750 9.430 3.610 ;
       RECT 10.150 1.750 10.310 3.610 ;
       RECT 11.030 1.750 11.190 3.610 ;
-      RECT 11.840 6.835 12.000 12.095 ;
+      RECT 11.145 10.290 12.795 10.450 ;
+      RECT 11.210 8.020 12.730 8.180 ;
       RECT 11.910 1.750 12.070 3.610 ;
-      RECT 12.080 13.920 21.940 14.080 ;
-      RECT 12.080 18.100 21.940 18.260 ;
       RECT 12.790 1.750 12.950 3.610 ;
-      RECT 12.870 6.835 13.030 12.095 ;
-      RECT 13.005 6.380 24.045 6.540 ;
-      RECT 13.005 12.390 24.045 12.550 ;
+      RECT 12.995 10.290 14.645 10.450 ;
+      RECT 13.060 8.020 14.580 8.180 ;
       RECT 13.670 1.750 13.830 3.610 ;
       RECT 14.550 1.750 14.710 3.610 ;
-      RECT 14.925 10.290 16.575 10.450 ;
-      RECT 14.990 8.020 16.510 8.180 ;
+      RECT 14.580 13.920 19.440 14.080 ;
+      RECT 14.580 18.100 19.440 18.260 ;
       RECT 15.430 1.750 15.590 3.610 ;
       RECT 16.310 1.750 16.470 3.610 ;
-      RECT 16.775 10.290 18.425 10.450 ;
-      RECT 16.840 8.020 18.360 8.180 ;
+      RECT 16.540 6.835 16.700 12.095 ;
       RECT 17.190 1.750 17.350 3.610 ;
+      RECT 17.490 6.835 17.650 12.095 ;
+      RECT 17.645 6.380 24.945 6.540 ;
+      RECT 17.645 12.390 24.945 12.550 ;
       RECT 18.070 1.750 18.230 3.610 ;
-      RECT 18.625 10.290 20.275 10.450 ;
-      RECT 18.690 8.020 20.210 8.180 ;
       RECT 18.950 1.750 19.110 3.610 ;
+      RECT 19.545 10.290 21.195 10.450 ;
+      RECT 19.610 8.020 21.130 8.180 ;
       RECT 19.830 1.750 19.990 3.610 ;
-      RECT 20.475 10.290 22.125 10.450 ;
-      RECT 20.540 8.020 22.060 8.180 ;
+      RECT 20.290 4.120 20.450 4.280 ;
+      RECT 20.460 13.920 25.320 14.080 ;
+      RECT 20.460 18.100 25.320 18.260 ;
       RECT 20.710 1.750 20.870 3.610 ;
+      RECT 21.395 10.290 23.045 10.450 ;
+      RECT 21.460 8.020 22.980 8.180 ;
       RECT 21.590 1.750 21.750 3.610 ;
       RECT 22.470 1.750 22.630 3.610 ;
       RECT 23.350 1.750 23.510 3.610 ;
-      RECT 23.420 13.920 33.280 14.080 ;
-      RECT 23.420 18.100 33.280 18.260 ;
-      RECT 24.020 6.835 24.180 12.095 ;
       RECT 24.230 1.750 24.390 3.610 ;
-      RECT 25.050 6.835 25.210 12.095 ;
+      RECT 24.940 6.835 25.100 12.095 ;
       RECT 25.110 1.750 25.270 3.610 ;
-      RECT 25.185 6.380 36.225 6.540 ;
-      RECT 25.185 12.390 36.225 12.550 ;
+      RECT 25.890 6.835 26.050 12.095 ;
       RECT 25.990 1.750 26.150 3.610 ;
+      RECT 26.045 6.380 33.345 6.540 ;
+      RECT 26.045 12.390 33.345 12.550 ;
       RECT 26.870 1.750 27.030 3.610 ;
-      RECT 27.105 10.290 28.755 10.450 ;
-      RECT 27.170 8.020 28.690 8.180 ;
       RECT 27.750 1.750 27.910 3.610 ;
+      RECT 27.945 10.290 29.595 10.450 ;
+      RECT 28.010 8.020 29.530 8.180 ;
       RECT 28.630 1.750 28.790 3.610 ;
-      RECT 28.955 10.290 30.605 10.450 ;
-      RECT 29.020 8.020 30.540 8.180 ;
       RECT 29.510 1.750 29.670 3.610 ;
+      RECT 29.795 10.290 31.445 10.450 ;
+      RECT 29.860 8.020 31.380 8.180 ;
       RECT 30.390 1.750 30.550 3.610 ;
-      RECT 30.805 10.290 32.455 10.450 ;
-      RECT 30.870 8.020 32.390 8.180 ;
       RECT 31.270 1.750 31.430 3.610 ;
       RECT 32.150 1.750 32.310 3.610 ;
-      RECT 32.655 10.290 34.305 10.450 ;
-      RECT 32.720 8.020 34.240 8.180 ;
       RECT 33.030 1.750 33.190 3.610 ;
+      RECT 33.340 6.835 33.500 12.095 ;
       RECT 33.910 1.750 34.070 3.610 ;
-      RECT 34.340 13.920 44.200 14.080 ;
-      RECT 34.340 18.100 44.200 18.260 ;
+      RECT 34.290 6.835 34.450 12.095 ;
+      RECT 34.445 6.380 41.745 6.540 ;
+      RECT 34.445 12.390 41.745 12.550 ;
       RECT 34.790 1.750 34.950 3.610 ;
       RECT 35.670 1.750 35.830 3.610 ;
-      RECT 36.200 6.835 36.360 12.095 ;
+      RECT 36.345 10.290 37.995 10.450 ;
+      RECT 36.410 8.020 37.930 8.180 ;
+      RECT 36.420 13.920 41.280 14.080 ;
+      RECT 36.420 18.100 41.280 18.260 ;
       RECT 36.550 1.750 36.710 3.610 ;
-      RECT 37.230 6.835 37.390 12.095 ;
-      RECT 37.365 6.380 48.405 6.540 ;
-      RECT 37.365 12.390 48.405 12.550 ;
-      RECT 37.470 1.750 37.630 3.610 ;
-      RECT 37.930 4.120 38.090 4.280 ;
-      RECT 38.350 1.750 38.510 3.610 ;
-      RECT 39.230 1.750 39.390 3.610 ;
-      RECT 39.285 10.290 40.935 10.450 ;
-      RECT 39.350 8.020 40.870 8.180 ;
-      RECT 40.110 1.750 40.270 3.610 ;
-      RECT 40.990 1.750 41.150 3.610 ;
-      RECT 41.135 10.290 42.785 10.450 ;
-      RECT 41.200 8.020 42.720 8.180 ;
-      RECT 41.870 1.750 42.030 3.610 ;
-      RECT 42.750 1.750 42.910 3.610 ;
-      RECT 42.985 10.290 44.635 10.450 ;
-      RECT 43.050 8.020 44.570 8.180 ;
-      RECT 43.630 1.750 43.790 3.610 ;
-      RECT 44.510 1.750 44.670 3.610 ;
-      RECT 44.835 10.290 46.485 10.450 ;
-      RECT 44.900 8.020 46.420 8.180 ;
-      RECT 45.390 1.750 45.550 3.610 ;
-      RECT 46.270 1.750 46.430 3.610 ;
-      RECT 47.150 1.750 47.310 3.610 ;
-      RECT 48.030 1.750 48.190 3.610 ;
-      RECT 48.380 6.835 48.540 12.095 ;
-      RECT 48.910 1.750 49.070 3.610 ;
-      RECT 49.790 1.750 49.950 3.610 ;
-      RECT 50.670 1.750 50.830 3.610 ;
-      RECT 51.550 1.750 51.710 3.610 ;
-      RECT 52.430 1.750 52.590 3.610 ;
-      RECT 53.310 1.750 53.470 3.610 ;
-      RECT 54.190 1.750 54.350 3.610 ;
-      RECT 55.070 1.750 55.230 3.610 ;
-      RECT 55.950 1.750 56.110 3.610 ;
-      RECT 56.830 1.750 56.990 3.610 ;
-      RECT 57.710 1.750 57.870 3.610 ;
-      RECT 58.590 1.750 58.750 3.610 ;
-      RECT 59.470 1.750 59.630 3.610 ;
-      RECT 60.350 1.750 60.510 3.610 ;
-      RECT 61.230 1.750 61.390 3.610 ;
-      RECT 62.110 1.750 62.270 3.610 ;
-      RECT 62.990 1.750 63.150 3.610 ;
-      RECT 63.870 1.750 64.030 3.610 ;
-      RECT 64.750 1.750 64.910 3.610 ;
-      RECT 65.630 1.750 65.790 3.610 ;
-      RECT 66.510 1.750 66.670 3.610 ;
-      RECT 67.390 1.750 67.550 3.610 ;
-      RECT 68.270 1.750 68.430 3.610 ;
-      RECT 69.150 1.750 69.310 3.610 ;
-      RECT 70.030 1.750 70.190 3.610 ;
-      RECT 70.910 1.750 71.070 3.610 ;
-      RECT 71.790 1.750 71.950 3.610 ;
-      RECT 72.670 1.750 72.830 3.610 ;
-    LAYER Metal1 ;
-      RECT 1.110 13.850 11.070 14.150 ;
-      RECT 2.205 4.515 36.015 4.725 ;
-      RECT 2.230 1.680 2.390 3.680 ;
-      RECT 2.230 3.670 2.390 4.620 ;
-      RECT 2.595 7.980 10.095 8.220 ;
-      RECT 2.645 10.260 10.045 10.700 ;
-      RECT 3.220 8.455 3.920 10.010 ;
-      RECT 3.990 1.680 4.150 3.680 ;
-      RECT 3.990 3.670 4.150 4.620 ;
-      RECT 5.070 8.455 5.770 10.010 ;
-      RECT 5.750 1.680 5.910 3.680 ;
-      RECT 5.750 3.670 5.910 4.620 ;
-      RECT 6.920 8.455 7.620 10.010 ;
-      RECT 7.510 1.680 7.670 3.680 ;
-      RECT 7.510 3.670 7.670 4.620 ;
-      RECT 8.770 8.455 9.470 10.010 ;
-      RECT 9.270 1.680 9.430 3.680 ;
-      RECT 9.270 3.670 9.430 4.620 ;
-      RECT 11.030 1.680 11.190 3.680 ;
-      RECT 11.030 3.670 11.190 4.620 ;
-      RECT 12.030 13.850 21.990 14.150 ;
-      RECT 12.790 1.680 12.950 3.680 ;
-      RECT 12.790 3.670 12.950 4.620 ;
-      RECT 14.550 1.680 14.710 3.680 ;
-      RECT 14.550 3.670 14.710 4.620 ;
-      RECT 14.775 7.980 22.275 8.220 ;
-      RECT 14.825 10.260 22.225 10.700 ;
-      RECT 15.400 8.455 16.100 10.010 ;
-      RECT 16.310 1.680 16.470 3.680 ;
-      RECT 16.310 3.670 16.470 4.620 ;
-      RECT 17.250 8.455 17.950 10.010 ;
-      RECT 18.070 1.680 18.230 3.680 ;
-      RECT 18.070 3.670 18.230 4.620 ;
-      RECT 19.100 8.455 19.800 10.010 ;
-      RECT 19.830 1.680 19.990 3.680 ;
-      RECT 19.830 3.670 19.990 4.620 ;
-      RECT 20.950 8.455 21.650 10.010 ;
-      RECT 21.590 1.680 21.750 3.680 ;
-      RECT 21.590 3.670 21.750 4.620 ;
-      RECT 23.350 1.680 23.510 3.680 ;
-      RECT 23.350 3.670 23.510 4.620 ;
-      RECT 23.370 13.850 33.330 14.150 ;
-      RECT 25.110 1.680 25.270 3.680 ;
-      RECT 25.110 3.670 25.270 4.620 ;
-      RECT 26.870 1.680 27.030 3.680 ;
-      RECT 26.870 3.670 27.030 4.620 ;
-      RECT 26.955 7.980 34.455 8.220 ;
-      RECT 27.005 10.260 34.405 10.700 ;
-      RECT 27.580 8.455 28.280 10.010 ;
-      RECT 28.630 1.680 28.790 3.680 ;
-      RECT 28.630 3.670 28.790 4.620 ;
-      RECT 29.430 8.455 30.130 10.010 ;
-      RECT 30.390 1.680 30.550 3.680 ;
-      RECT 30.390 3.670 30.550 4.620 ;
-      RECT 31.280 8.455 31.980 10.010 ;
-      RECT 32.150 1.680 32.310 3.680 ;
-      RECT 32.150 3.670 32.310 4.620 ;
-      RECT 33.130 8.455 33.830 10.010 ;
-      RECT 33.910 1.680 34.070 3.680 ;
-      RECT 33.910 3.670 34.070 4.620 ;
-      RECT 34.290 13.850 44.250 14.150 ;
-      RECT 35.670 1.680 35.830 3.680 ;
-      RECT 35.670 3.670 35.830 4.620 ;
-      RECT 38.215 4.515 38.645 4.725 ;
-      RECT 38.325 4.515 72.135 4.725 ;
-      RECT 38.350 1.680 38.510 3.680 ;
-      RECT 38.350 3.670 38.510 4.620 ;
-      RECT 39.135 7.980 46.635 8.220 ;
-      RECT 39.185 10.260 46.585 10.700 ;
-      RECT 39.760 8.455 40.460 10.010 ;
-      RECT 40.110 1.680 40.270 3.680 ;
-      RECT 40.110 3.670 40.270 4.620 ;
-      RECT 41.610 8.455 42.310 10.010 ;
-      RECT 41.870 1.680 42.030 3.680 ;
-      RECT 41.870 3.670 42.030 4.620 ;
-      RECT 43.460 8.455 44.160 10.010 ;
-      RECT 43.630 1.680 43.790 3.680 ;
-      RECT 43.630 3.670 43.790 4.620 ;
-      RECT 45.310 8.455 46.010 10.010 ;
-      RECT 45.390 1.680 45.550 3.680 ;
-      RECT 45.390 3.670 45.550 4.620 ;
-      RECT 47.150 1.680 47.310 3.680 ;
-      RECT 47.150 3.670 47.310 4.620 ;
-      RECT 48.910 1.680 49.070 3.680 ;
-      RECT 48.910 3.670 49.070 4.620 ;
-      RECT 50.670 1.680 50.830 3.680 ;
-      RECT 50.670 3.670 50.830 4.620 ;
-      RECT 52.430 1.680 52.590 3.680 ;
-      RECT 52.430 3.670 52.590 4.620 ;
-      RECT 54.190 1.680 54.350 3.680 ;
-      RECT 54.190 3.670 54.350 4.620 ;
-      RECT 55.950 1.680 56.110 3.680 ;
-      RECT 55.950 3.670 56.110 4.620 ;
-      RECT 57.710 1.680 57.870 3.680 ;
-      RECT 57.710 3.670 57.870 4.620 ;
-      RECT 59.470 1.680 59.630 3.680 ;
-      RECT 59.470 3.670 59.630 4.620 ;
-      RECT 61.230 1.680 61.390 3.680 ;
-      RECT 61.230 3.670 61.390 4.620 ;
-      RECT 62.990 1.680 63.150 3.680 ;
-      RECT 62.990 3.670 63.150 4.620 ;
-      RECT 64.750 1.680 64.910 3.680 ;
-      RECT 64.750 3.670 64.910 4.620 ;
-      RECT 66.510 1.680 66.670 3.680 ;
-      RECT 66.510 3.670 66.670 4.620 ;
-      RECT 68.270 1.680 68.430 3.680 ;
-      RECT 68.270 3.670 68.430 4.620 ;
-      RECT 70.030 1.680 70.190 3.680 ;
-      RECT 70.030 3.670 70.190 4.620 ;
-      RECT 71.790 1.680 71.950 3.680 ;
-      RECT 71.790 3.670 71.950 4.620 ;
+      RECT 37.430 1.750 37.590 3.610 ;
+      RECT 38.195 10.290 39.845 10.450 ;
+      RECT 38.260 8.020 39.780 8.180 ;
+      RECT 38.310 1.750 38.470 3.610 ;
+      RECT 38.770 4.120 38.930 4.280 ;
+      RECT 39.190 1.750 39.350 3.610 ;
+      RECT 40.070 1.750 40.230 3.610 ;
+      RECT 40.950 1.750 41.110 3.610 ;
+      RECT 41.740 6.835 41.900 12.095 ;
+      RECT 41.830 1.750 41.990 3.610 ;
+      RECT 42.300 13.920 47.160 14.080 ;
+      RECT 42.300 18.100 47.160 18.260 ;
+      RECT 42.690 6.835 42.850 12.095 ;
+      RECT 42.710 1.750 42.870 3.610 ;
+      RECT 42.845 6.380 50.145 6.540 ;
+      RECT 42.845 12.390 50.145 12.550 ;
+      RECT 43.590 1.750 43.750 3.610 ;
+      RECT 44.470 1.750 44.630 3.610 ;
+      RECT 44.745 10.290 46.395 10.450 ;
+      RECT 44.810 8.020 46.330 8.180 ;
+      RECT 45.350 1.750 45.510 3.610 ;
+      RECT 46.230 1.750 46.390 3.610 ;
+      RECT 46.595 10.290 48.245 10.450 ;
+      RECT 46.660 8.020 48.180 8.180 ;
+      RECT 47.110 1.750 47.270 3.610 ;
+      RECT 47.990 1.750 48.150 3.610 ;
+      RECT 48.180 13.920 53.040 14.080 ;
+      RECT 48.180 18.100 53.040 18.260 ;
+      RECT 48.870 1.750 49.030 3.610 ;
+      RECT 49.750 1.750 49.910 3.610 ;
+      RECT 50.140 6.835 50.300 12.095 ;
+      RECT 50.630 1.750 50.790 3.610 ;
+      RECT 51.090 6.835 51.250 12.095 ;
+      RECT 51.245 6.380 58.545 6.540 ;
+      RECT 51.245 12.390 58.545 12.550 ;
+      RECT 51.510 1.750 51.670 3.610 ;
+      RECT 52.390 1.750 52.550 3.610 ;
+      RECT 53.145 10.290 54.795 10.450 ;
+      RECT 53.210 8.020 54.730 8.180 ;
+      RECT 53.270 1.750 53.430 3.610 ;
+      RECT 54.060 13.920 58.920 14.080 ;
+      RECT 54.060 18.100 58.920 18.260 ;
+      RECT 54.150 1.750 54.310 3.610 ;
+      RECT 54.995 10.290 56.645 10.450 ;
+      RECT 55.030 1.750 55.190 3.610 ;
+      RECT 55.060 8.020 56.580 8.180 ;
+      RECT 55.910 1.750 56.070 3.610 ;
+      RECT 56.790 1.750 56.950 3.610 ;
+      RECT 57.250 4.120 57.410 4.280 ;
+      RECT 57.670 1.750 57.830 3.610 ;
+      RECT 58.540 6.835 58.700 12.095 ;
+      RECT 58.550 1.750 58.710 3.610 ;
+      RECT 59.430 1.750 59.590 3.610 ;
+      RECT 59.490 6.835 59.650 12.095 ;
+      RECT 59.645 6.380 66.945 6.540 ;
+      RECT 59.645 12.390 66.945 12.550 ;
+      RECT 60.310 1.750 60.470 3.610 ;
+      RECT 61.190 1.750 61.350 3.610 ;
+      RECT 61.545 10.290 63.195 10.450 ;
+      RECT 61.610 8.020 63.130 8.180 ;
+      RECT 62.070 1.750 62.230 3.610 ;
+      RECT 62.950 1.750 63.110 3.610 ;
+      RECT 63.395 10.290 65.045 10.450 ;
+      RECT 63.460 8.020 64.980 8.180 ;
+      RECT 63.830 1.750 63.990 3.610 ;
+      RECT 64.710 1.750 64.870 3.610 ;
+      RECT 65.590 1.750 65.750 3.610 ;
+      RECT 66.470 1.750 66.630 3.610 ;
+      RECT 66.940 6.835 67.100 12.095 ;
+      RECT 67.350 1.750 67.510 3.610 ;
+      RECT 68.230 1.750 68.390 3.610 ;
+      RECT 69.110 1.750 69.270 3.610 ;
+      RECT 69.990 1.750 70.150 3.610 ;
+      RECT 70.870 1.750 71.030 3.610 ;
+      RECT 71.750 1.750 71.910 3.610 ;
+      RECT 72.630 1.750 72.790 3.610 ;
+      RECT 73.510 1.750 73.670 3.610 ;
+      RECT 74.390 1.750 74.550 3.610 ;
     LAYER Via2 ;
-      RECT 1.795 4.105 1.985 4.295 ;
+      RECT 1.375 4.105 1.565 4.295 ;
+      RECT 2.635 11.665 6.185 13.535 ;
+      RECT 2.760 8.725 6.230 9.735 ;
       RECT 3.475 7.885 3.665 8.075 ;
-      RECT 3.475 10.405 3.665 10.595 ;
-      RECT 5.995 10.405 6.185 10.595 ;
-      RECT 5.995 13.765 6.185 13.955 ;
-      RECT 9.775 8.725 9.965 8.915 ;
-      RECT 10.615 8.725 10.805 8.915 ;
-      RECT 15.235 8.725 22.145 8.915 ;
-      RECT 15.655 7.465 15.845 7.655 ;
-      RECT 15.655 10.405 15.845 10.595 ;
-      RECT 16.915 10.405 17.105 10.595 ;
-      RECT 27.415 8.725 34.325 8.915 ;
-      RECT 27.835 7.045 28.025 7.655 ;
-      RECT 27.835 10.405 28.445 10.595 ;
-      RECT 28.255 12.505 28.445 12.695 ;
-      RECT 37.915 4.105 38.105 4.295 ;
-      RECT 38.335 8.725 38.525 8.915 ;
-      RECT 39.175 13.765 39.365 13.955 ;
-      RECT 39.595 8.725 39.785 8.915 ;
-      RECT 40.015 7.465 40.205 8.075 ;
-      RECT 40.015 12.925 40.205 13.115 ;
-      RECT 40.015 13.765 40.205 13.955 ;
-      RECT 50.515 7.465 50.705 7.655 ;
-      RECT 51.355 7.045 51.545 7.235 ;
-      RECT 53.875 12.505 54.065 12.695 ;
-      RECT 57.235 12.925 57.425 13.115 ;
-    LAYER Metal2 ;
-      RECT 2.645 8.455 10.045 10.010 ;
-      RECT 10.605 4.475 10.815 8.965 ;
-      RECT 14.825 8.455 22.225 10.010 ;
-      RECT 27.005 8.455 34.405 10.010 ;
-      RECT 38.325 4.475 38.535 8.965 ;
-      RECT 39.185 8.455 46.585 10.010 ;
-    LAYER Metal3 ;
-      RECT 9.725 8.715 39.835 8.925 ;
+      RECT 8.515 4.945 11.225 6.815 ;
+      RECT 8.515 8.725 10.385 10.595 ;
+      RECT 10.195 11.665 12.905 13.535 ;
+      RECT 11.160 8.725 14.630 9.735 ;
+      RECT 11.875 7.885 12.065 8.075 ;
+      RECT 16.075 11.665 17.945 13.535 ;
+      RECT 19.435 11.665 21.305 13.535 ;
+      RECT 19.560 8.725 23.030 9.735 ;
+      RECT 19.855 4.105 20.045 4.295 ;
+      RECT 20.275 7.885 20.465 8.075 ;
+      RECT 21.955 11.665 23.825 13.535 ;
+      RECT 25.315 4.945 27.185 6.815 ;
+      RECT 25.315 8.725 27.185 10.595 ;
+      RECT 27.835 4.945 29.705 6.815 ;
+      RECT 27.835 11.665 29.705 13.535 ;
+      RECT 27.835 14.605 29.705 16.475 ;
+      RECT 27.960 8.725 31.430 9.735 ;
+      RECT 28.675 7.885 28.865 8.075 ;
+      RECT 36.235 11.665 39.785 13.535 ;
+      RECT 36.360 8.725 39.830 9.735 ;
+      RECT 37.075 7.465 37.265 7.655 ;
+      RECT 38.335 4.105 38.525 4.295 ;
+      RECT 43.795 11.665 46.505 13.535 ;
+      RECT 44.760 8.725 48.230 9.735 ;
+      RECT 45.475 7.465 45.665 7.655 ;
+      RECT 46.315 4.945 48.185 6.815 ;
+      RECT 48.835 4.945 50.705 6.815 ;
+      RECT 48.835 8.725 50.705 10.595 ;
+      RECT 49.675 11.665 51.545 13.535 ;
+      RECT 53.035 11.665 54.905 13.955 ;
+      RECT 53.160 8.725 56.630 9.735 ;
+      RECT 53.875 7.465 54.065 7.655 ;
+      RECT 55.555 12.085 57.425 13.955 ;
+      RECT 57.235 11.245 57.425 11.435 ;
+      RECT 58.915 4.945 60.785 6.815 ;
+      RECT 58.915 8.725 60.785 10.595 ;
+      RECT 59.335 11.245 59.525 11.435 ;
+      RECT 61.435 12.085 63.305 13.955 ;
+      RECT 61.560 8.725 65.030 9.735 ;
+      RECT 62.275 7.465 62.465 7.655 ;
+      RECT 64.795 4.945 66.665 6.815 ;
+      RECT 65.635 12.085 67.505 13.955 ;
+      RECT 68.155 7.465 68.345 7.655 ;
+      RECT 68.155 9.145 68.345 9.335 ;
+      RECT 68.995 7.885 69.185 8.075 ;
+      RECT 71.515 9.145 71.705 9.335 ;
+      RECT 73.195 14.605 75.065 16.475 ;
+    LAYER Metal1 ;
+      RECT 2.205 4.475 2.415 4.765 ;
+      RECT 2.230 1.680 2.390 3.680 ;
+      RECT 2.230 3.670 2.390 4.485 ;
+      RECT 2.595 7.980 6.395 8.220 ;
+      RECT 3.965 4.475 4.175 4.765 ;
+      RECT 3.990 1.680 4.150 3.680 ;
+      RECT 3.990 3.670 4.150 4.485 ;
+      RECT 5.725 4.475 5.935 4.765 ;
+      RECT 5.750 1.680 5.910 3.680 ;
+      RECT 5.750 3.670 5.910 4.485 ;
+      RECT 7.485 4.475 7.695 4.765 ;
+      RECT 7.510 1.680 7.670 3.680 ;
+      RECT 7.510 3.670 7.670 4.485 ;
+      RECT 9.245 4.475 9.455 4.765 ;
+      RECT 9.270 1.680 9.430 3.680 ;
+      RECT 9.270 3.670 9.430 4.485 ;
+      RECT 10.995 7.980 14.795 8.220 ;
+      RECT 11.005 4.475 11.215 4.765 ;
+      RECT 11.030 1.680 11.190 3.680 ;
+      RECT 11.030 3.670 11.190 4.485 ;
+      RECT 12.765 4.475 12.975 4.765 ;
+      RECT 12.790 1.680 12.950 3.680 ;
+      RECT 12.790 3.670 12.950 4.485 ;
+      RECT 14.525 4.475 14.735 4.765 ;
+      RECT 14.550 1.680 14.710 3.680 ;
+      RECT 14.550 3.670 14.710 4.485 ;
+      RECT 16.285 4.475 16.495 4.765 ;
+      RECT 16.310 1.680 16.470 3.680 ;
+      RECT 16.310 3.670 16.470 4.485 ;
+      RECT 18.045 4.475 18.255 4.765 ;
+      RECT 18.070 1.680 18.230 3.680 ;
+      RECT 18.070 3.670 18.230 4.485 ;
+      RECT 19.395 7.980 23.195 8.220 ;
+      RECT 20.685 4.475 20.895 4.765 ;
+      RECT 20.710 1.680 20.870 3.680 ;
+      RECT 20.710 3.670 20.870 4.485 ;
+      RECT 22.445 4.475 22.655 4.765 ;
+      RECT 22.470 1.680 22.630 3.680 ;
+      RECT 22.470 3.670 22.630 4.485 ;
+      RECT 24.205 4.475 24.415 4.765 ;
+      RECT 24.230 1.680 24.390 3.680 ;
+      RECT 24.230 3.670 24.390 4.485 ;
+      RECT 25.965 4.475 26.175 4.765 ;
+      RECT 25.990 1.680 26.150 3.680 ;
+      RECT 25.990 3.670 26.150 4.485 ;
+      RECT 27.725 4.475 27.935 4.765 ;
+      RECT 27.750 1.680 27.910 3.680 ;
+      RECT 27.750 3.670 27.910 4.485 ;
+      RECT 27.795 7.980 31.595 8.220 ;
+      RECT 29.485 4.475 29.695 4.765 ;
+      RECT 29.510 1.680 29.670 3.680 ;
+      RECT 29.510 3.670 29.670 4.485 ;
+      RECT 31.245 4.475 31.455 4.765 ;
+      RECT 31.270 1.680 31.430 3.680 ;
+      RECT 31.270 3.670 31.430 4.485 ;
+      RECT 33.005 4.475 33.215 4.765 ;
+      RECT 33.030 1.680 33.190 3.680 ;
+      RECT 33.030 3.670 33.190 4.485 ;
+      RECT 34.765 4.475 34.975 4.765 ;
+      RECT 34.790 1.680 34.950 3.680 ;
+      RECT 34.790 3.670 34.950 4.485 ;
+      RECT 36.195 7.980 39.995 8.220 ;
+      RECT 36.525 4.475 36.735 4.765 ;
+      RECT 36.550 1.680 36.710 3.680 ;
+      RECT 36.550 3.670 36.710 4.485 ;
+      RECT 39.165 4.475 39.375 4.765 ;
+      RECT 39.190 1.680 39.350 3.680 ;
+      RECT 39.190 3.670 39.350 4.485 ;
+      RECT 40.925 4.475 41.135 4.765 ;
+      RECT 40.950 1.680 41.110 3.680 ;
+      RECT 40.950 3.670 41.110 4.485 ;
+      RECT 42.685 4.475 42.895 4.765 ;
+      RECT 42.710 1.680 42.870 3.680 ;
+      RECT 42.710 3.670 42.870 4.485 ;
+      RECT 44.445 4.475 44.655 4.765 ;
+      RECT 44.470 1.680 44.630 3.680 ;
+      RECT 44.470 3.670 44.630 4.485 ;
+      RECT 44.595 7.980 48.395 8.220 ;
+      RECT 46.205 4.475 46.415 4.765 ;
+      RECT 46.230 1.680 46.390 3.680 ;
+      RECT 46.230 3.670 46.390 4.485 ;
+      RECT 47.965 4.475 48.175 4.765 ;
+      RECT 47.990 1.680 48.150 3.680 ;
+      RECT 47.990 3.670 48.150 4.485 ;
+      RECT 49.725 4.475 49.935 4.765 ;
+      RECT 49.750 1.680 49.910 3.680 ;
+      RECT 49.750 3.670 49.910 4.485 ;
+      RECT 51.485 4.475 51.695 4.765 ;
+      RECT 51.510 1.680 51.670 3.680 ;
+      RECT 51.510 3.670 51.670 4.485 ;
+      RECT 52.995 7.980 56.795 8.220 ;
+      RECT 53.245 4.475 53.455 4.765 ;
+      RECT 53.270 1.680 53.430 3.680 ;
+      RECT 53.270 3.670 53.430 4.485 ;
+      RECT 55.005 4.475 55.215 4.765 ;
+      RECT 55.030 1.680 55.190 3.680 ;
+      RECT 55.030 3.670 55.190 4.485 ;
+      RECT 57.645 4.475 57.855 4.765 ;
+      RECT 57.670 1.680 57.830 3.680 ;
+      RECT 57.670 3.670 57.830 4.485 ;
+      RECT 59.405 4.475 59.615 4.765 ;
+      RECT 59.430 1.680 59.590 3.680 ;
+      RECT 59.430 3.670 59.590 4.485 ;
+      RECT 61.165 4.475 61.375 4.765 ;
+      RECT 61.190 1.680 61.350 3.680 ;
+      RECT 61.190 3.670 61.350 4.485 ;
+      RECT 61.395 7.980 65.195 8.220 ;
+      RECT 62.925 4.475 63.135 4.765 ;
+      RECT 62.950 1.680 63.110 3.680 ;
+      RECT 62.950 3.670 63.110 4.485 ;
+      RECT 64.685 4.475 64.895 4.765 ;
+      RECT 64.710 1.680 64.870 3.680 ;
+      RECT 64.710 3.670 64.870 4.485 ;
+      RECT 66.445 4.475 66.655 4.765 ;
+      RECT 66.470 1.680 66.630 3.680 ;
+      RECT 66.470 3.670 66.630 4.485 ;
+      RECT 68.205 4.475 68.415 4.765 ;
+      RECT 68.230 1.680 68.390 3.680 ;
+      RECT 68.230 3.670 68.390 4.485 ;
+      RECT 69.965 4.475 70.175 4.765 ;
+      RECT 69.990 1.680 70.150 3.680 ;
+      RECT 69.990 3.670 70.150 4.485 ;
+      RECT 71.725 4.475 71.935 4.765 ;
+      RECT 71.750 1.680 71.910 3.680 ;
+      RECT 71.750 3.670 71.910 4.485 ;
+      RECT 73.485 4.475 73.695 4.765 ;
+      RECT 73.510 1.680 73.670 3.680 ;
+      RECT 73.510 3.670 73.670 4.485 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 2.710 8.675 6.280 9.805 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 5.105 8.675 62.935 10.645 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 8.465 4.895 11.275 6.865 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 25.265 4.895 29.755 6.865 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 46.265 4.895 50.755 6.865 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 58.865 4.895 66.715 6.865 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 61.510 8.675 65.080 9.805 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 2.645 10.260 6.345 10.700 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 3.220 8.455 3.920 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 5.070 8.455 5.770 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 11.045 10.260 14.745 10.700 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 11.620 8.455 12.320 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 13.470 8.455 14.170 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 19.445 10.260 23.145 10.700 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 20.020 8.455 20.720 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 21.870 8.455 22.570 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 27.845 10.260 31.545 10.700 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 28.420 8.455 29.120 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 30.270 8.455 30.970 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 36.245 10.260 39.945 10.700 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 36.820 8.455 37.520 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 38.670 8.455 39.370 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 44.645 10.260 48.345 10.700 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 45.220 8.455 45.920 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 47.070 8.455 47.770 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 53.045 10.260 56.745 10.700 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 53.620 8.455 54.320 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 55.470 8.455 56.170 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 61.445 10.260 65.145 10.700 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 62.020 8.455 62.720 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 63.870 8.455 64.570 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
+      RECT 2.165 4.515 18.295 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 2.645 8.455 6.345 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 8.465 4.895 10.435 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 11.045 8.455 14.745 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 19.445 8.455 23.145 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
+      RECT 20.645 4.515 36.775 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 25.265 4.895 27.235 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 27.845 8.455 31.545 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 36.245 8.455 39.945 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
+      RECT 39.125 4.515 55.255 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 44.645 8.455 48.345 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 48.785 4.895 50.755 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 53.045 8.455 56.745 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
+      RECT 57.605 4.515 73.735 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 58.865 4.895 60.835 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 61.445 8.455 65.145 10.010 ;
   END
 END rg_bufo50_1
 
