@@ -63,38 +63,35 @@ ngspice's operating point and the start-up circuit brings it to the sequence. Pa
 sampling phase is the one with the widest eye. A copy of the CDL with u_x0's A input on another DFF fails
 (`make prbs-macro-spice`: both runs in parallel, 114 s wall with `taskset -c 0,1`, including prbs-macro-sim).
 
-| corner | clock (GHz) | lane (Gb/s) | 32 bits x 2 lanes | smallest \|differential\| at the sample (mV) | supply (mA) | power (mW) | worst HBT Vce (V, 182 HBTs) |
+| corner | clock (GHz) | lane (Gb/s) | 32 bits x 2 lanes | smallest \|differential\| at the sample (mV) | supply (mA) | power (mW) | worst HBT Vce (V, 190 HBTs) |
 |---|---|---|---|---|---|---|---|
-| typ | 5 | 10 | pass | 289 | 150.3 | 458 | - |
-| typ | 10 | 20 | pass | 290 | 150.3 | 458 | 1.422 |
-| typ | 12.5 | 25 | pass | 286 | 150.5 | 459 | 1.422 |
-| typ | 15 | 30 | pass | 287 | 150.6 | 459 | 1.421 |
-| typ | 17.5 | 35 | pass | 289 | 150.7 | 459 | 1.420 |
-| typ | 20 | 40 | pass | 291 | 150.3 | 458 | 1.425 |
-| typ | 22.5 | 45 | pass | 290 | 149.7 | 457 | 1.429 |
-| typ | 25 | 50 | pass | 278 | 149.2 | 455 | 1.428 |
-| typ | 30 | 60 | pass | 236 | 149.0 | 454 | 1.406 |
-| typ | 40 | 80 | pass | 130 | 149.3 | 455 | 1.368 |
-| typ | 50 | 100 | **fail** (lanes stuck near 0: no shift matches) | 25 | 148.9 | 454 | 1.367 |
-| typ | 60 | 120 | **fail** | 15 | 148.6 | 453 | 1.353 |
-| slow | 10 | 20 | pass | 320 | 152.2 | 418 | 1.444 |
-| slow | 12.5 | 25 | pass | 321 | 152.2 | 418 | 1.443 |
+| typ | 10 | 20 | pass | 293 | 158.9 | 485 | 1.441 |
+| typ | 12.5 | 25 | pass | 292 | 159.1 | 485 | 1.442 |
+| typ | 20 | 40 | pass | 293 | 158.8 | 484 | 1.435 |
+| typ | 25 | 50 | pass | 258 | 157.7 | 481 | 1.431 |
+| typ | 30 | 60 | **fail** (valid levels, wrong sequence: a timing path) | 186 | 157.6 | 481 | 1.411 |
+| typ | 40 | 80 | **fail** | 20 | 158.0 | 482 | 1.388 |
+| typ | 50 | 100 | **fail** | 30 | 157.6 | 481 | 1.387 |
+| slow | 10 | 20 | pass | 330 | 160.8 | 441 | 1.448 |
+| slow | 12.5 | 25 | pass | 328 | 160.8 | 441 | 1.444 |
 
-(5 GHz: run before the Vce measurement was added. The rows copy the lines `make prbs-macro-sweep` and single
-`prbs/macro_spice.py --q 4 --clock-ghz F --clocks 34` runs printed.)
-Highest passing clock of the schematic sweep at typ: 40 GHz (80 Gb/s per lane); 50 GHz fails. These are schematic
-figures: an upper bound. The placed macro's nets are 10 mm of wire (HPWL below), so the extracted
-rate will be far lower; the 25 Gb/s target is only met when the extracted run (item 4) says so.
-Worst Vce 1.44 V (slow) is below the 1.6 V target of the model's vce_max and above the kit's 1.4 V BVCEO minimum.
+Cells' hand CDLs as on main at 08:40 (merge 4fdad0c): `make prbs-macro-sweep PRBS_SWEEP_GHZ="10 12.5 20 30 40 50"
+PRBS_SLOW_GHZ="10 12.5"` plus one `prbs/macro_spice.py --q 4 --clock-ghz 25 --clocks 34` run. (An earlier sweep on
+the CDLs of 08:05 passed up to 40 GHz; the re-sized cells of 08:40 fail at 30 GHz.)
+Highest passing clock of the schematic sweep at typ: 25 GHz (50 Gb/s per lane); 30 GHz fails. These are schematic
+figures: an upper bound. The placed macro's nets are 10 mm of wire (HPWL below), so the extracted rate will be far
+lower; the 25 Gb/s target is only met when the extracted run (item 4) says so.
+Worst Vce 1.448 V (slow) is below the 1.6 V target of the model's vce_max and above the kit's 1.4 V BVCEO minimum.
 
 Spectrum (`make prbs-macro-fft`, typ, 12.5 GHz clock, lane 0, 2 x 127 bits after the warm-up): lines 196.85 MHz apart
-(R/127 = 196.85 MHz), all 62 below R/2 within 40 dB of the largest, the bins halfway between them 40.4 dB lower
+(R/127 = 196.85 MHz), all 62 below R/2 within 40 dB of the largest, the bins halfway between them 40.7 dB lower
 (median; they exist because a lane's even and odd bits take different paths through rg_mux2_1). Plot:
 docs/prbs-macro-fft.png. The check fails when the window is off (told a 12.4 GHz clock: halfway bins 0.3 dB lower).
 
-Power (typ, schematic, whole macro incl. two rg_bufo50_1 at 12 mA each and the rg_bias_1): 458 mW, i.e. 229 mW per
-lane against the paper's 60 mW (target < 60 mW: **unmet**). FOM (9) = P / (log2(length) x bit rate), with log2 = 7 as
-the paper's Table VI (243 mW, 23 Gb/s -> 1.51 pJ/bit): 458 mW / (7 x 25 Gb/s) = 2.62 pJ/bit at 25 Gb/s per lane.
+Power (typ, schematic, whole macro incl. two rg_bufo50_1 at 12 mA each and two rg_bias_1): 485 mW, i.e. 243 mW
+per lane against the paper's 60 mW (target < 60 mW: **unmet**). FOM (9) = P / (log2(length) x bit rate), with
+log2 = 7 as the paper's Table VI (243 mW, 23 Gb/s -> 1.51 pJ/bit): 485 mW / (7 x 25 Gb/s) = 2.77 pJ/bit at 25 Gb/s
+per lane.
 
 ## Floorplan (`make macro Q=4 PRBS_RESERVE=rg_bias_1=60`)
 
@@ -128,4 +125,4 @@ equalise them (not done).
 - Blockers (lead notes 08:45): `make cell` fails on main for rg_dff_1, rg_mux2_1, rg_bufclk_1, rg_bufo50_1 and
   rg_bias_1; rg_bias_1 has no .sym. Without the cells' GDS no merged macro can be checked.
 - Targets: lane >= 25 Gb/s at typ: met in the schematic run only (not a layout result); power per lane < 60 mW:
-  **unmet** (229 mW per lane, schematic).
+  **unmet** (243 mW per lane, schematic).
