@@ -6,14 +6,14 @@
 // independent serial reference (prbs/ref_lfsr.v) from its seed, over 2*127+1 clocks (the seed run: DFFs at INIT).
 // Then the start-up: the macro is started from EVERY power-up state of its DFFs (core and start-up flag,
 // 2^PRBS_NSTATE states, the all-zero one among them) and must be in the seed run's 127-state cycle within LOCK
-// clocks with the flag at 0: such a state is a state of the seed run, so from there on the lanes are the seed run's.
+// clocks with the start-up quiet (flag and its input 0): from there on the lanes are the seed run's.
 // Checks, each printed as "FAIL <check>":
 //   mismatch   a serial bit of the seed run differs from the reference
 //   rails      a lane output is X/Z or its rails are not complementary (seed run)
 //   lane       a lane on its own is not a period-127 sequence equal to the reference at a fixed shift
 //   zero-state the core DFF state is all zero at some clock of the seed run
 //   period     the serial stream's or the state's smallest period is not 127
-//   startup    from some power-up state the macro is not locked (cycle state, flag 0) within LOCK clocks
+//   startup    from some power-up state the macro is not locked (cycle state, start-up quiet) within LOCK clocks
 //   reference  the reference is not a period-127 nonzero sequence
 `timescale 1ns / 1ps
 `include "tb_macro_params.vh"
@@ -117,7 +117,8 @@ module tb_macro;
     for (i = 0; i < (1 << N); i = i + 1) cycle_member[i] = 1'b0;
     for (k = 0; k < PERIOD; k = k + 1) if (^states[k] !== 1'bx) cycle_member[states[k]] = 1'b1;
     // Start-up from every power-up state (CK low while the state is set). Locked = the core state is one of the
-    // seed run's cycle and the flag is 0: that is a state of the seed run (flag 0 there), proven above for two periods.
+    // seed run's cycle and the start-up is quiet (PRBS_QUIET: flag and flag input 0): with a nonzero state nothing
+    // can be injected any more, so the macro runs the seed run's cycle, proven above for two periods.
     worst_lock = 0; worst_state = 0;
     for (p = 0; p < (1 << NS); p = p + 1) begin
       v = p;
@@ -125,7 +126,7 @@ module tb_macro;
       lock = -1;
       #1;
       for (k = 0; k <= LOCK && lock < 0; k = k + 1) begin
-        if (in_cycle(dut.s) && dut.u_df.state === 1'b0) lock = k;
+        if (in_cycle(dut.s) && `PRBS_QUIET) lock = k;
         else begin #4 ck = 1'b1; #5 ck = 1'b0; #1; end
       end
       if (lock < 0) begin

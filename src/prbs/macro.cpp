@@ -195,22 +195,59 @@ PrbsMacro build_prbs_macro(const ParallelPrbs& core, const std::map<std::string,
     connect(xi, "B", "BN", sig("zf"));
     connect(xi, "Z", "ZN", sig("xi"));
     insts.push_back(xi);
-    Diff chain = inverted(vec("s", 0));
-    for (int k = 1; k < n; ++k) {
-      const Diff out = sig("za" + std::to_string(k - 1));
-      MacroInstance a{"rg_and2_1", "u_a" + std::to_string(k - 1), {}, -1, "startup", -1,
-                      "all-zero detector: ~s[0] & ... & ~s[" + std::to_string(k) + "]"};
-      connect(a, "A", "AN", chain);
-      connect(a, "B", "BN", inverted(vec("s", k)));
-      connect(a, "Z", "ZN", out);
-      insts.push_back(a);
-      chain = out;
+    // The detector is pipelined: the inputs are split into groups of at most chain_max + 1; each group's chain of
+    // rg_and2_1 (at most chain_max in series) is registered in a DFF (u_dp<i>), and the registers of one level go
+    // through the same step until one group is left, whose chain feeds the flag DFF u_df. Every register of a level
+    // samples the same clock, so (each chain settling within a clock) the flag says "the state was all zero" some
+    // clocks earlier and nothing else.
+    const int group_max = tech::macro_rules().startup_and_chain_max + 1;
+    if (group_max < 2) throw std::runtime_error("startup_and_chain_max must be at least 1");
+    std::vector<std::pair<Diff, std::string>> level;  // (true rail means "this part is zero", what it covers)
+    for (int k = 0; k < n; ++k) level.push_back({inverted(vec("s", k)), "~s[" + std::to_string(k) + "]"});
+    int ands = 0, regs = 0;
+    while (true) {
+      const int groups = (static_cast<int>(level.size()) + group_max - 1) / group_max;
+      std::vector<std::pair<Diff, std::string>> next;
+      for (int g = 0; g < groups; ++g) {
+        const int lo = static_cast<int>(static_cast<long>(g) * level.size() / groups);
+        const int hi = static_cast<int>(static_cast<long>(g + 1) * level.size() / groups);
+        Diff chain = level[lo].first;
+        std::string covers = level[lo].second;
+        for (int k = lo + 1; k < hi; ++k) {
+          const Diff out = sig("za" + std::to_string(ands));
+          covers += " & " + level[k].second;
+          MacroInstance and_gate{"rg_and2_1", "u_a" + std::to_string(ands), {}, -1, "startup", -1,
+                                 "all-zero detector: " + covers};
+          connect(and_gate, "A", "AN", chain);
+          connect(and_gate, "B", "BN", level[k].first);
+          connect(and_gate, "Z", "ZN", out);
+          insts.push_back(and_gate);
+          chain = out;
+          ++ands;
+        }
+        if (groups == 1) {
+          MacroInstance f{"rg_dff_1", "u_df", {}, 0, "startup", -1, "start-up flag: the DFF state was all zero"};
+          connect(f, "D", "DN", chain);
+          connect(f, "Q", "QN", sig("zf"));
+          clock_loads.push_back(insts.size());
+          insts.push_back(f);
+          m.flag_input = chain.t;
+          break;
+        }
+        const Diff q = sig("zp" + std::to_string(regs));
+        MacroInstance r{"rg_dff_1", "u_dp" + std::to_string(regs), {}, 0, "startup", -1,
+                        "detector register: " + covers};
+        connect(r, "D", "DN", chain);
+        connect(r, "Q", "QN", q);
+        clock_loads.push_back(insts.size());
+        insts.push_back(r);
+        m.detector_registers.push_back(r.name);
+        next.push_back({q, "(" + covers + ")"});
+        ++regs;
+      }
+      if (groups == 1) break;
+      level = next;
     }
-    MacroInstance f{"rg_dff_1", "u_df", {}, 0, "startup", -1, "start-up flag: the DFF state was all zero"};
-    connect(f, "D", "DN", chain);
-    connect(f, "Q", "QN", sig("zf"));
-    clock_loads.push_back(insts.size());
-    insts.push_back(f);
   }
   // Lane multiplexers, output buffers, terminations.
   for (int j = 0; j < lanes; ++j) {
@@ -500,11 +537,16 @@ std::string emit_macro_tb_params(const PrbsMacro& m) {
     << "`define PRBS_Q " << g.q << "\n"
     << "`define PRBS_L " << m.lanes << "\n"
     << "`define PRBS_NDFF " << n << "\n"
-    << "`define PRBS_NSTATE " << n + 1 << "\n"
-    << "// Power-up state v: bit k -> DFF u_dk, bit " << n << " -> the start-up flag u_df.\n"
+    << "`define PRBS_NSTATE " << n + 1 + m.detector_registers.size() << "\n"
+    << "// Power-up state v: bit k -> DFF u_dk, bit " << n << " -> the start-up flag u_df, then the detector registers.\n"
     << "`define PRBS_SET_STATE(v) begin";
   for (int k = 0; k < n; ++k) v << " dut.u_d" << k << ".state = v[" << k << "];";
-  v << " dut.u_df.state = v[" << n << "]; end\n";
+  v << " dut.u_df.state = v[" << n << "];";
+  for (size_t r = 0; r < m.detector_registers.size(); ++r)
+    v << " dut." << m.detector_registers[r] << ".state = v[" << n + 1 + r << "];";
+  v << " end\n"
+    << "// Quiet start-up: the flag is 0 and so is its input (nothing more can be injected while the state is nonzero).\n"
+    << "`define PRBS_QUIET (dut.u_df.state === 1'b0 && dut." << m.flag_input << " === 1'b0)\n";
   return v.str();
 }
 
@@ -515,7 +557,7 @@ std::string emit_macro_summary(const PrbsMacro& m) {
   s << "clock_loads=" << m.clock_loads << "\nclock_depth=" << m.clock_depth
     << "\nclock_max_fanout=" << m.clock_max_fanout << "\ntail_fingers=" << m.total_tail_fingers
     << "\nbias_domains=" << m.domain_fingers.size() << "\nmax_data_fanout=" << m.max_data_fanout
-    << "\ninject_dff=" << m.inject_dff << "\n";
+    << "\ninject_dff=" << m.inject_dff << "\ndetector_registers=" << m.detector_registers.size() << "\n";
   return s.str();
 }
 
@@ -527,13 +569,17 @@ std::string emit_macro_report(const std::vector<PrbsMacro>& macros) {
     << "Netlists `build/prbs/q<q>/rg_prbs7_q<q>_macro.v` (Icarus, from the cells' Verilog models) and `.cdl`\n"
     << "(instances of the cells' hand CDLs, for LVS). Structure, the same for every q:\n\n"
     << "- generator core: the DFFs and XORs above;\n"
-    << "- start-up: a chain of rg_and2_1 over the complement rails of every core DFF (each B input straight from a DFF,\n"
-    << "  which swings the MOS swing the lower pair needs) is the all-zero detector; it is registered in a flag DFF,\n"
-    << "  which one rg_xor2_1 adds into one core DFF's input: from the all-zero state a 1 enters, otherwise the flag\n"
-    << "  stays 0. `make prbs-macro-sim` starts the macro from every power-up state of its DFFs (flag included) and\n"
-    << "  requires it to be locked (a state of the reference's 127-state cycle, flag 0) within 16 clocks (the worst\n"
-    << "  case it measured is in docs/prbs-macro.md). Timing: the chain (DFFs - 1 ANDs) and the flag DFF's setup must\n"
-    << "  fit in one clock period, or a partly settled chain can inject a false 1 (to be checked in the extracted run);\n"
+    << "- start-up: the all-zero detector is rg_and2_1 over the complement rails of every core DFF (each B input\n"
+    << "  straight from a flip-flop, which swings the MOS swing the lower pair needs), pipelined: groups of at most "
+    << tech::macro_rules().startup_and_chain_max + 1 << " inputs,\n"
+    << "  each a chain of at most " << tech::macro_rules().startup_and_chain_max
+    << " ANDs registered in a DFF, then the registers the same way, into a flag DFF; one rg_xor2_1 adds the\n"
+    << "  flag into one core DFF's input. All registers of a level sample the same clock, so once every chain settles\n"
+    << "  within a clock the flag rises for the all-zero state only; a chain is at most 3 ANDs (one chain of all\n"
+    << "  DFFs - 1 ANDs made the schematic q = 4 macro fail at a 30 GHz clock: docs/prbs-macro.md).\n"
+    << "  `make prbs-macro-sim` starts the macro from every power-up state of its DFFs (flag and detector registers\n"
+    << "  included) and requires it to be locked (a state of the reference's 127-state cycle, flag and flag input 0)\n"
+    << "  within 16 clocks (the worst case it measured is in docs/prbs-macro.md);\n"
     << "- multiplexers: one q-to-q/2 stage of rg_mux2_1 (the paper's 8-to-4: one latch and one selector per 2:1), clocked\n"
     << "  by the generator clock: lane j = mux(A = Y[j+L], B = Y[j]), L = q/2 lanes; the latch holds A while CK is\n"
     << "  high, so a lane carries s[q(k-1)+j+L] (CK high) then s[qk+j] (CK low): lane rate 2 x clock, and the L lanes\n"
@@ -562,7 +608,7 @@ std::string emit_macro_report(const std::vector<PrbsMacro>& macros) {
       << m.total_tail_fingers << ") | " << m.clock_max_fanout << " | " << m.max_data_fanout << " (" << m.max_data_fanout_net
       << ") |\n";
   }
-  r << "\nCounts include the start-up (one flag DFF, one XOR, DFFs - 1 ANDs). Data fanout = input pairs on one\n"
+  r << "\nCounts include the start-up (a flag DFF, the detector's register DFFs, one XOR, DFFs - 1 ANDs). Data fanout = input pairs on one\n"
     << "differential net (XOR, AND, DFF, MUX inputs; a DFF's true and complement uses counted together).\n"
     << "Paper, for its q = 8 chip (cited, Sec. IV-A and IV-B4): eight DFFs, eight XORs and two clock buffers for the\n"
     << "generator; four 2-to-1 MUXes (8-to-4) to four lanes; no start-up circuit is described.\n";

@@ -1,7 +1,8 @@
 #pragma once
 // The PRBS macro (issue 13, item 1): the parallel generator of parallel.hpp built out of rulegrid cells, with
-//   - a start-up circuit: an all-zero detector (a chain of rg_and2_1 on the DFFs' complement rails) registered in a
-//     flag flip-flop, whose output is XORed into one DFF's input: from the all-zero state a 1 is injected,
+//   - a start-up circuit: an all-zero detector (chains of rg_and2_1 on the DFFs' complement rails, at most
+//     tech::macro_rules().startup_and_chain_max in series between two registers) ending in a flag flip-flop, whose
+//     output is XORed into one DFF's input: from the all-zero state a 1 is injected,
 //   - one stage of rg_mux2_1 (the paper's 8-to-4 stage: one latch and one selector per 2:1): lane j = mux(A = Y[j+L],
 //     B = Y[j]), L = q/2 lanes, clocked by the generator's own clock (half-rate: lane rate = 2 x clock),
 //   - a balanced clock tree of rg_bufclk_1 (fanout tech::macro_rules().clock_buffer_fanout, every load at the same depth),
@@ -57,6 +58,8 @@ struct PrbsMacro {
   std::vector<int> clock_level_sizes;  // buffers per level, root first
   int clock_loads = 0;
   int clusters = 0;               // leaf clock buffers (placement groups)
+  std::vector<std::string> detector_registers;  // u_dp<i>: the start-up detector's pipeline DFFs
+  std::string flag_input;         // the net into the flag DFF's D
   int clock_max_fanout = 0;
   std::vector<int> domain_fingers;      // tail fingers per bias domain
   int total_tail_fingers = 0;

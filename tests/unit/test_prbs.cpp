@@ -1,5 +1,6 @@
 // Unit tests for src/prbs: GF(2) algebra, T^q, the period of T, the parallel construction and the
 // command-line parsers. Every check has a negative case next to it, so each one can fail.
+#include <algorithm>
 #include <cstdint>
 #include <iostream>
 #include <map>
@@ -164,12 +165,33 @@ int main() {
       CHECK(m.cell_counts.at("rg_mux2_1") == q / 2 && m.cell_counts.at("rg_bufo50_1") == q / 2);
       CHECK(m.cell_counts.at("rg_term50_1") == q / 2 + 1);
       const int n = static_cast<int>(m.core.dffs.size());
-      CHECK(m.cell_counts.at("rg_dff_1") == n + 1);                               // core + start-up flag
+      const int regs = static_cast<int>(m.detector_registers.size());
+      CHECK(regs == (n > rules.startup_and_chain_max + 1 ? 2 : 0));               // 7 or 8 inputs: two groups
+      CHECK(m.cell_counts.at("rg_dff_1") == n + 1 + regs);                        // core + flag + detector registers
       CHECK(m.cell_counts.at("rg_and2_1") == n - 1);                              // detector chain
       CHECK(m.cell_counts.at("rg_xor2_1") == static_cast<int>(m.core.xors.size()) + 1);
       // Clock tree: fanout within the rule; every clock load is driven by a buffer of the last level (same depth).
       CHECK(m.clock_max_fanout <= rules.clock_buffer_fanout && m.clock_max_fanout >= 2);
-      CHECK(m.clock_loads == n + 1 + q / 2);
+      CHECK(m.clock_loads == n + 1 + regs + q / 2);
+      // No chain of more than startup_and_chain_max ANDs between two flip-flops: follow every AND's A input back.
+      int max_depth = 0;
+      for (const auto& i : m.instances) {
+        if (i.cell != "rg_and2_1") continue;
+        int depth = 1;
+        std::string a = i.pins[0].second;
+        for (bool more = true; more;) {
+          more = false;
+          for (const auto& j : m.instances)
+            if (j.cell == "rg_and2_1" && j.pins[4].second == a) {
+              ++depth;
+              a = j.pins[0].second;
+              more = true;
+            }
+        }
+        CHECK(depth <= rules.startup_and_chain_max);
+        max_depth = std::max(max_depth, depth);
+      }
+      CHECK(max_depth == rules.startup_and_chain_max);  // the walk sees the longest chain (7/8 inputs: 4 in a group)
       const std::string leaf = "ck" + std::to_string(m.clock_depth - 1) + "_";
       int loads = 0;
       for (const auto& i : m.instances)

@@ -129,13 +129,15 @@ Netlists `build/prbs/q<q>/rg_prbs7_q<q>_macro.v` (Icarus, from the cells' Verilo
 (instances of the cells' hand CDLs, for LVS). Structure, the same for every q:
 
 - generator core: the DFFs and XORs above;
-- start-up: a chain of rg_and2_1 over the complement rails of every core DFF (each B input straight from a DFF,
-  which swings the MOS swing the lower pair needs) is the all-zero detector; it is registered in a flag DFF,
-  which one rg_xor2_1 adds into one core DFF's input: from the all-zero state a 1 enters, otherwise the flag
-  stays 0. `make prbs-macro-sim` starts the macro from every power-up state of its DFFs (flag included) and
-  requires it to be locked (a state of the reference's 127-state cycle, flag 0) within 16 clocks (the worst
-  case it measured is in docs/prbs-macro.md). Timing: the chain (DFFs - 1 ANDs) and the flag DFF's setup must
-  fit in one clock period, or a partly settled chain can inject a false 1 (to be checked in the extracted run);
+- start-up: the all-zero detector is rg_and2_1 over the complement rails of every core DFF (each B input
+  straight from a flip-flop, which swings the MOS swing the lower pair needs), pipelined: groups of at most 4 inputs,
+  each a chain of at most 3 ANDs registered in a DFF, then the registers the same way, into a flag DFF; one rg_xor2_1 adds the
+  flag into one core DFF's input. All registers of a level sample the same clock, so once every chain settles
+  within a clock the flag rises for the all-zero state only; a chain is at most 3 ANDs (one chain of all
+  DFFs - 1 ANDs made the schematic q = 4 macro fail at a 30 GHz clock: docs/prbs-macro.md).
+  `make prbs-macro-sim` starts the macro from every power-up state of its DFFs (flag and detector registers
+  included) and requires it to be locked (a state of the reference's 127-state cycle, flag and flag input 0)
+  within 16 clocks (the worst case it measured is in docs/prbs-macro.md);
 - multiplexers: one q-to-q/2 stage of rg_mux2_1 (the paper's 8-to-4: one latch and one selector per 2:1), clocked
   by the generator clock: lane j = mux(A = Y[j+L], B = Y[j]), L = q/2 lanes; the latch holds A while CK is
   high, so a lane carries s[q(k-1)+j+L] (CK high) then s[qk+j] (CK low): lane rate 2 x clock, and the L lanes
@@ -149,11 +151,11 @@ Netlists `build/prbs/q<q>/rg_prbs7_q<q>_macro.v` (Icarus, from the cells' Verilo
 
 | q | lanes | rg_dff_1 | rg_xor2_1 | rg_and2_1 | rg_mux2_1 | rg_bufclk_1 (levels) | rg_bufo50_1 | rg_term50_1 | rg_bias_1 (tail fingers) | max clock fanout | max data fanout |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 8 | 3 | 6 | 1 | 4 (1+3) | 1 | 2 | 1 (862) | 3 | 4 (s[0]) |
-| 4 | 2 | 8 | 5 | 6 | 2 | 4 (1+3) | 2 | 3 | 2 (1036) | 4 | 4 (s[0]) |
-| 8 | 4 | 9 | 9 | 7 | 4 | 5 (1+4) | 4 | 5 | 2 (1480) | 4 | 5 (s[2]) |
+| 2 | 1 | 10 | 3 | 6 | 1 | 4 (1+3) | 1 | 2 | 1 (978) | 4 | 4 (s[0]) |
+| 4 | 2 | 10 | 5 | 6 | 2 | 4 (1+3) | 2 | 3 | 2 (1152) | 4 | 4 (s[0]) |
+| 8 | 4 | 11 | 9 | 7 | 4 | 5 (1+4) | 4 | 5 | 2 (1596) | 4 | 5 (s[2]) |
 
-Counts include the start-up (one flag DFF, one XOR, DFFs - 1 ANDs). Data fanout = input pairs on one
+Counts include the start-up (a flag DFF, the detector's register DFFs, one XOR, DFFs - 1 ANDs). Data fanout = input pairs on one
 differential net (XOR, AND, DFF, MUX inputs; a DFF's true and complement uses counted together).
 Paper, for its q = 8 chip (cited, Sec. IV-A and IV-B4): eight DFFs, eight XORs and two clock buffers for the
 generator; four 2-to-1 MUXes (8-to-4) to four lanes; no start-up circuit is described.
