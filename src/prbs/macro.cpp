@@ -575,7 +575,8 @@ std::string emit_macro_report(const std::vector<PrbsMacro>& macros) {
     << "  each a chain of at most " << tech::macro_rules().startup_and_chain_max
     << " ANDs registered in a DFF, then the registers the same way, into a flag DFF; one rg_xor2_1 adds the\n"
     << "  flag into one core DFF's input. All registers of a level sample the same clock, so once every chain settles\n"
-    << "  within a clock the flag rises for the all-zero state only; a chain is at most 3 ANDs (one chain of all\n"
+    << "  within a clock the flag rises for the all-zero state only; a chain is at most "
+    << tech::macro_rules().startup_and_chain_max << " ANDs (one chain of all\n"
     << "  DFFs - 1 ANDs made the schematic q = 4 macro fail at a 30 GHz clock: docs/prbs-macro.md).\n"
     << "  `make prbs-macro-sim` starts the macro from every power-up state of its DFFs (flag and detector registers\n"
     << "  included) and requires it to be locked (a state of the reference's 127-state cycle, flag and flag input 0)\n"
