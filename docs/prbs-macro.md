@@ -9,7 +9,8 @@ end). Every number below was printed by the command named beside it.
 ## Netlists (`rulegrid prbs --macro`, `make prbs-macro`)
 
 Structure and the counts table (generated): docs/prbs.md, section "The macro". In short, per q: the T^q core, a
-start-up (chain of rg_and2_1 over the DFFs' complement rails -> flag rg_dff_1 -> one rg_xor2_1 into one DFF's input),
+start-up (rg_and2_1 over the DFFs' complement rails, pipelined: chains of <= 3 ANDs between flip-flops -> flag
+rg_dff_1 -> one rg_xor2_1 into one DFF's input),
 q/2 rg_mux2_1 (the paper's single 8-to-4 stage: lane j = mux(A = Y[j+q/2], B = Y[j]), lane rate = 2 x clock), an
 rg_bufclk_1 tree of fanout <= 4 with every clock load at the same depth, rg_bufo50_1 per lane loaded by rg_term50_1,
 rg_term50_1 on the clock input, one rg_bias_1 per 1024 VB-gated tail fingers (counted from the hand CDLs).
@@ -21,11 +22,11 @@ generator, Sec. IV-A; the 8-to-4 MUX is "repeated four times", Sec. IV-B4; no st
 
 | | rulegrid q = 8 | paper q = 8 |
 |---|---|---|
-| DFF (core + start-up flag) | 8 + 1 | 8 |
+| DFF (core + start-up flag + detector registers) | 8 + 1 + 2 | 8 |
 | XOR (core + start-up) | 8 + 1 | 8 |
 | AND (all-zero detector) | 7 | - |
 | 2:1 MUX | 4 | 4 |
-| clock buffers | 5 (1 root + 4 leaves, 13 loads, fanout <= 4) | 2 (generator only) |
+| clock buffers | 5 (1 root + 4 leaves, 15 loads, fanout <= 4) | 2 (generator only) |
 | max generator fanout (gate inputs, Table I sense) | 3 | 2 |
 
 ## Icarus proof (`make prbs-macro-sim`, in TEST_TARGETS)
@@ -35,23 +36,26 @@ rg_bufclk_1 tree), lanes sampled at the rg_bufo50_1 outputs in both clock halves
 
 | q | seed run: serial bits equal to prbs/ref_lfsr.v | lanes (each the reference at a shift) | power-up states tried | worst clocks to lock |
 |---|---|---|---|---|
-| 2 | 510 of 510 (255 clocks) | lane 0: shift 0 | 256 (all, incl. all-zero) | 4 |
-| 4 | 1020 of 1020 | lane 0: 3, lane 1: 67 | 256 | 4 |
-| 8 | 2040 of 2040 | 0: 68, 1: 100, 2: 5, 3: 37 | 512 | 6 |
+| 2 | 510 of 510 (255 clocks) | lane 0: shift 0 | 1024 (all, incl. all-zero) | 7 |
+| 4 | 1020 of 1020 | lane 0: 3, lane 1: 67 | 1024 | 7 |
+| 8 | 2040 of 2040 | 0: 68, 1: 100, 2: 5, 3: 37 | 2048 | 9 |
 
-"Locked" = the core state is one of the seed run's 127 states and the flag is 0 (from there the lanes are the
-seed run's). Damaged copies, each caught with its check named (mk/prbs.mk): every core XOR tap moved (mismatch),
+Power-up states: every core DFF, the flag and the two detector registers. "Locked" = the core state is one of the
+seed run's 127 states and the start-up is quiet (the flag and its input are 0: nothing more can be injected), so from
+there the lanes are the seed run's. Damaged copies, each caught with its check named (mk/prbs.mk): every core XOR tap moved (mismatch),
 start-up bypassed (`nostart`: FAIL startup only; the all-zero state then stays), detector input on the wrong rail,
 lane MUX inputs swapped (lane), one DFF on the inverted clock, inject XOR on the flag's complement; the CDL with
 u_d0's D/DN swapped fails `prbs/check_macro_cdl.py` (the CDL against the Verilog, port order from the hand CDLs).
-Cost: `taskset -c 0,1 make prbs-macro-sim` 45-54 s wall on the shared machine, 23 s CPU (about 30 Icarus runs).
+Cost: `taskset -c 0,1 make prbs-macro-sim` 68 s wall on the shared machine (about 30 Icarus runs).
 
 Models: the zero-delay models of a differential clock pass through (1,1) and X between two states when a chain of
 rg_bufclk_1 models drives them; rg_dff_1.v now clocks on the differential edge (0,1) -> (1,0) and rg_mux2_1.v's latch
 holds during such a transit (before: every DFF behind the tree went X at the first edge).
 
-Timing note for the extracted run: the detector chain (DFFs - 1 ANDs) plus the flag DFF's setup must fit in one
-clock period, or a partly settled chain can inject a false 1; to be checked in item 4.
+Timing: each detector chain (<= 3 ANDs) plus a DFF's setup must fit in one clock period, or a partly settled chain
+can inject a false 1. The first version (one chain of DFFs - 1 = 6 ANDs) did exactly that in the schematic run at a
+30 GHz clock (pass without the start-up path: `prbs/macro_spice.py --macro-cdl` with u_d5 fed by s6 directly);
+the pipelined detector passes at 30 and 35 GHz (table below).
 
 ## Schematic run of the q = 4 macro (`prbs/macro_spice.py`: `make prbs-macro-spice`, `make prbs-macro-sweep`)
 
@@ -104,15 +108,15 @@ an empty 60-site slot, named "reserved" in the report (the build stops without i
 
 | q | rows | outline (um) | area (um2) | root -> leaf (um) | leaf -> load (um) | HPWL (um, cell centres) |
 |---|---|---|---|---|---|---|
-| 2 | 6 | 472.32 x 113.40 | 53,561 | 61.9 .. 99.7 | 55.9 .. 120.7 | 9,319 |
-| 4 | 6 | 472.32 x 113.40 | 53,561 | 61.9 .. 99.7 | 55.9 .. 120.7 | 10,217 |
-| 8 | 8 | 472.32 x 151.20 | 71,415 | 61.9 .. 137.5 | 55.9 .. 120.7 | 14,025 |
+| 2 | 6 | 482.88 x 113.40 | 54,759 | 73.4 .. 111.2 | 53.7 .. 138.0 | 9,245 |
+| 4 | 6 | 495.36 x 113.40 | 56,174 | 73.4 .. 111.2 | 53.7 .. 138.0 | 10,613 |
+| 8 | 8 | 450.24 x 151.20 | 68,076 | 73.4 .. 149.0 | 50.8 .. 138.0 | 14,341 |
 
-Paper: generator + 8-to-4 MUX 393 x 178 um (69,954 um2). Ours for q = 8 is 2 % larger, unrouted, with the bias
-slots reserved (60 sites each). (Cell widths and CDLs as on main at 08:40; the q = 4 macro now needs two rg_bias_1:
-1036 tail fingers.) With one row per cluster (`--rows-per-cluster 1`) q = 4 is 766.56 x 56.70 um, leaf -> load up
-to 302.6 um, HPWL 16,517 um. The root -> leaf distances differ by whole rows (61.9 .. 99.7 um for q = 4): the clock router must
-equalise them (not done).
+Paper: generator + 8-to-4 MUX 393 x 178 um (69,954 um2). Ours for q = 8 is 3 % smaller, unrouted, with the bias
+slots reserved (60 sites each). (Cell widths and CDLs as on main at 08:55, with the pipelined start-up; the q = 4
+macro needs two rg_bias_1: 1152 tail fingers.) With one row per cluster (`--rows-per-cluster 1`) q = 4 is
+776.64 x 56.70 um, leaf -> load up to 319.9 um, HPWL 16,484 um. The root -> leaf distances differ by whole rows
+(73.4 .. 111.2 um for q = 4): the clock router must equalise them (not done).
 
 ## Not done / unmet
 
