@@ -70,7 +70,8 @@ def read_limits(path):
 
 
 def read_budget(path):
-    b = {}
+    """Net budgets '<net> <mA>' and terminal budgets '<device>.<terminal> <mA>' (bench/budget/budget.py)."""
+    b, t = {}, {}
     for n, line in enumerate(open(path), 1):
         f = line.split('#', 1)[0].split()
         if not f:
@@ -83,10 +84,11 @@ def read_budget(path):
             die('%s:%d: current %r is not a number' % (path, n, f[1]))
         if v < 0 or v != v:
             die('%s:%d: current %r must be >= 0' % (path, n, f[1]))
-        if f[0] in b:
-            die('%s:%d: net %s listed twice' % (path, n, f[0]))
-        b[f[0]] = v
-    return b
+        d = t if '.' in f[0] else b
+        if f[0] in d:
+            die('%s:%d: %s listed twice' % (path, n, f[0]))
+        d[f[0]] = v
+    return b, t
 
 
 def required_width_um(lim, layer, ma):
@@ -113,13 +115,15 @@ def cut_equivalents(poly, dbu):
 
 
 class Node:
-    __slots__ = ('id', 'kind', 'layer', 'region', 'inst', 'ncuts', 'terminal', 'names', 'alive')
+    __slots__ = ('id', 'kind', 'layer', 'region', 'inst', 'ncuts', 'terminal', 'names', 'alive', 'access', 'label')
 
     def __init__(self, i, kind, layer, region, inst=None, ncuts=0):
         self.id, self.kind, self.layer, self.region, self.inst, self.ncuts = i, kind, layer, region, inst, ncuts
         self.terminal = False
         self.names = set()
         self.alive = True
+        self.access = []       # device terminals (sidecar access points) on this node
+        self.label = False     # a pin label or a rail: may carry the whole budget
 
 
 class Graph:
@@ -467,7 +471,7 @@ def analyze(gds, cell, access, budget_path, template):
         if not os.path.exists(p):
             die('%s: no such file' % p)
     lim = read_limits(template)
-    budget = read_budget(budget_path)
+    budget, term_budget = read_budget(budget_path)
     sc = Sidecar(access)
     ly = db.Layout()
     ly.read(gds)
@@ -499,6 +503,7 @@ def analyze(gds, cell, access, budget_path, template):
                     % (gds, s.text_string, pt.x * dbu, pt.y * dbu, m, m))
             for h in hits:
                 name(h, s.text_string, 'label %s' % m)
+                h.label = True
     for term, (net, layer, x, y) in sorted(sc.access.items()):
         pt = db.Point(round(x / dbu), round(y / dbu))
         kinds = ('cut', 'devcut') if layer in CUTS else ('wire', 'dev')
@@ -510,6 +515,7 @@ def analyze(gds, cell, access, budget_path, template):
                 % (access, term, net, x, y, layer, layer))
         for h in hits:
             name(h, net, 'access %s' % term)
+            h.access.append(term)
     # The rails (sidecar 'rail' records): the block's power grid feeds them along their whole length (the
     # power recipe, docs/template.md), so a rail shape is a supply terminal; its width against a row's
     # current is the power recipe's check, not this cell's.  Reported, not failed.
@@ -522,6 +528,7 @@ def analyze(gds, cell, access, budget_path, template):
                 b = n.region.bbox()
                 if n.kind == 'wire' and n.layer == rlayer and b.bottom >= lo and b.top <= hi and b.width() >= cw / 2:
                     n.kind = 'rail'
+                    n.label = True
                     name(n, rname, 'rail %s' % rname)
                     rails.append(n)
     netname = {}
@@ -535,6 +542,9 @@ def analyze(gds, cell, access, budget_path, template):
         if n.kind == 'devcut' and n.layer == 'Cont':
             n.terminal = True
     prune(g)
+    unknown = sorted(t for t in term_budget if t not in sc.access)
+    if unknown:
+        errors.append('NO TERMINAL: %s lists terminal(s) %s, which %s does not have' % (budget_path, ' '.join(unknown), access))
     found = set(netname.values())
     for nm in sorted(found - set(budget)):
         errors.append('NO BUDGET: net %s is in the layout but not in %s' % (nm, budget_path))
@@ -556,7 +566,12 @@ def analyze(gds, cell, access, budget_path, template):
             if n.kind == 'devcut' and n.layer == 'Cont':
                 cap[n.id] = I / len(strips[n.inst])
             elif n.terminal:
-                cap[n.id] = I
+                # a device terminal with its own budget line carries that; a label, a rail or a terminal
+                # without one may carry the net's whole budget
+                if n.label or not n.access or any(t not in term_budget for t in n.access):
+                    cap[n.id] = I
+                else:
+                    cap[n.id] = min(I, sum(term_budget[t] for t in n.access))
         bound = flow_bounds(g, alive, cap, I)
         for n in alive:
             if n.kind == 'dev' and n.inst not in g.npn:

@@ -10,7 +10,7 @@ It does not trust the router: it finds the nets, the current paths and the width
 |---|---|
 | geometry | `build/cells/x/x.gds` (whole hierarchy, the kit's PCells included) |
 | net names | pin labels (text, datatype 25) and the `access` lines of `build/cells/x/x.access` (device terminals) |
-| budget | `build/cells/x/x.budget`, lines `<net> <mA>` (bench/budget/budget.py: the largest average terminal current of the net at the fast corner, VDD + 10 %); `EM_BUDGET_x=file` overrides |
+| budget | `build/cells/x/x.budget`, lines `<net> <mA>` and `<device>.<terminal> <mA>` (bench/budget/budget.py: the largest average terminal current of the net at the fast corner, VDD + 10 %); `EM_BUDGET_x=file` overrides |
 | limits | `rulegrid template` (`em_<layer>_narrow_ma`, `_wide_from`, `_ma_per_um`, `em_<cut>_ma_per_cut`), from `tech::current_limits()` in `src/tech/technology.hpp` (the one table the router also uses) |
 
 The limits are the kit's (SG13G2_os_process_spec.pdf section 2.15, 11 years at 105 C; ../shared/kit-notes.md):
@@ -27,7 +27,9 @@ Contact 0.3 mA, Via1/Via2 0.4 mA per cut.
 2. **Current path.** A shape carries DC current only if it lies between two terminals (a label, an access
    point, a device contact inside a PCell). Dead-end stubs and dead-end blocks (a contacted guard ring
    hanging off VSS at one point, a ring of metal) are pruned (leaf pruning plus biconnected blocks).
-3. **How much can pass through a shape.** A terminal can supply the whole budget I, except a device strip:
+3. **How much can pass through a shape.** A pin label or a rail can supply the whole budget I; a device
+   terminal (access point) its own `<device>.<terminal>` budget line when there is one (a gate contact ~0),
+   else I; a device strip:
    the k contact strips (fingers) of one PCell on the net share the device's current, I / k each (a MOS
    finger, a resistor head). Removing a shape splits the net into sides; at most (sum of the sides'
    terminal capacities, less the largest) can pass it, capped at I. A shape on a loop gets I.
