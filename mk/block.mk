@@ -20,7 +20,7 @@ BLOCK_STDCELLS ?= sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_1
 BLOCK_DAMAGE_CELL ?= $(word 1,$(subst :, ,$(BLOCK_RING)))
 # row plan: CoreSite rows below and above (an even number below), CML rows, core width in CoreSites (0: from the
 # listed cells' widths, the CML rows filled to CML_ROW_FILL)
-BLOCK_ROWS     ?= STD_ROWS_BELOW=2 STD_ROWS_ABOVE=2 CML_ROWS=2 CORE_SITES=0 CML_ROW_FILL=0.75 CORE_MARGIN=10.08 PLACE_DENSITY=0.6 \
+BLOCK_ROWS     ?= STD_ROWS_BELOW=2 STD_ROWS_ABOVE=2 CML_ROWS=2 CORE_SITES=0 CML_ROW_FILL=0.6 CORE_MARGIN=10.08 PLACE_DENSITY=0.6 \
                   STRAP_PITCH=40.32 STRAP_OFFSET=10
 BLOCK_RG       := $(sort $(word 1,$(subst :, ,$(BLOCK_RING))) $(BLOCK_CELLS))
 BLOCK_SC_GDS   := $(ORFS_PLATFORM)/gds/sg13g2_stdcell.gds

@@ -51,7 +51,7 @@ $(EM_CASE)/case.ok: tests/cases/em/em_case.py tests/cases/em/em_case.access test
 	@echo "em-case: the test layout passes, its damaged copies ($(EM_DAMAGE_KINDS)) are caught" | tee $@
 
 TEST_TARGETS += em-case
-# Cells whose em check runs in CI: those routed for their simulated budget (mk/budget.mk's BUDGET_CELLS once the
-# cell build routes them for it). Cells routed without a budget fail em by construction (single 0.21 um wires).
-EM_CI_CELLS ?=
+# Cells whose em check runs in CI: every layout cell routed for its simulated budget (mk/budget.mk's BUDGET_CELLS).
+# On main at 09:10 rg_latcht_1 and rg_term50_1 pass (and their damaged copies are caught).
+EM_CI_CELLS ?= $(filter $(BUDGET_CELLS),$(CHECK_CELLS))
 TEST_TARGETS += $(foreach c,$(EM_CI_CELLS),em-$(c) em-damage-$(c))

@@ -542,9 +542,8 @@ def analyze(gds, cell, access, budget_path, template):
         if n.kind == 'devcut' and n.layer == 'Cont':
             n.terminal = True
     prune(g)
-    unknown = sorted(t for t in term_budget if t not in sc.access)
-    if unknown:
-        errors.append('NO TERMINAL: %s lists terminal(s) %s, which %s does not have' % (budget_path, ' '.join(unknown), access))
+    # terminal lines without an access point (tied straight to a rail, a substrate tie) only tell the
+    # device's own current; the net budget covers their path
     found = set(netname.values())
     for nm in sorted(found - set(budget)):
         errors.append('NO BUDGET: net %s is in the layout but not in %s' % (nm, budget_path))
@@ -562,9 +561,20 @@ def analyze(gds, cell, access, budget_path, template):
             if n.kind == 'devcut' and n.layer == 'Cont':
                 strips.setdefault(n.inst, []).append(n)
         cap = {}
+        ids = set(x.id for x in alive)
         for n in alive:
             if n.kind == 'devcut' and n.layer == 'Cont':
                 cap[n.id] = I / len(strips[n.inst])
+                # the device terminal whose access point lands on this strip, when it has its own budget
+                # line (an HBT's base: microamps, not the collector's milliamps)
+                terms = set()
+                for j in g.adj[n.id]:
+                    d = g.nodes[j]
+                    if d.kind == 'dev' and j in ids:
+                        for k2 in g.adj[j]:
+                            terms.update(g.nodes[k2].access)
+                if terms and all(t in term_budget for t in terms):
+                    cap[n.id] = min(cap[n.id], sum(term_budget[t] for t in terms))
             elif n.terminal:
                 # a device terminal with its own budget line carries that; a label, a rail or a terminal
                 # without one may carry the net's whole budget

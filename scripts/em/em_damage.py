@@ -45,21 +45,39 @@ def main():
     elif a.kind == 'wire':
         if not res.wires:
             print('em_damage: CANNOT APPLY: no routed wire needs more than the narrow-wire limit'); return 2
-        # the tightest spot: least spare width over its need; cut a notch along one of its two edges
-        slack, net, layer, node, w_req, cur, ep = min(res.wires, key=lambda w: (w[0], -w[5]))
-        w_now = ep.distance() * dbu
-        delta = int(round((w_now - (w_req - 0.010)) / dbu / 5 + 0.499)) * 5
-        e1, e2 = ep.first, ep.second
-        if e1.p1.y == e1.p2.y:             # horizontal edges: the width is in y
-            sgn = 1 if e2.p1.y > e1.p1.y else -1
-            x0, x1 = sorted((e1.p1.x, e1.p2.x))
-            notch = db.Box(x0, e1.p1.y, x1, e1.p1.y + sgn * delta)
-        elif e1.p1.x == e1.p2.x:
-            sgn = 1 if e2.p1.x > e1.p1.x else -1
-            y0, y1 = sorted((e1.p1.y, e1.p2.y))
-            notch = db.Box(e1.p1.x, y0, e1.p1.x + sgn * delta, y1)
-        else:
-            print('em_damage: CANNOT APPLY: the tightest spot is not axis-parallel'); return 2
+        # the tightest spot (least spare width over its need) where a notch along one edge does not fall on
+        # PCell metal (which would keep the width): cut it there
+        def pcell_metal(layer):
+            li = ly.find_layer(*em.METALS[layer])
+            r = db.Region()
+            for inst in top.each_inst():
+                r += db.Region(inst.cell.begin_shapes_rec(li)).transformed(inst.cplx_trans)
+            return r.merged()
+        pm = {}
+        choice = None
+        for slack, net, layer, node, w_req, cur, ep in sorted(res.wires, key=lambda w: (w[0], -w[5])):
+            w_now = ep.distance() * dbu
+            delta = int(round((w_now - (w_req - 0.010)) / dbu / 5 + 0.499)) * 5
+            e1, e2 = ep.first, ep.second
+            if e1.p1.y == e1.p2.y:             # horizontal edges: the width is in y
+                sgn = 1 if e2.p1.y > e1.p1.y else -1
+                x0, x1 = sorted((e1.p1.x, e1.p2.x))
+                notch = db.Box(x0, e1.p1.y, x1, e1.p1.y + sgn * delta)
+            elif e1.p1.x == e1.p2.x:
+                sgn = 1 if e2.p1.x > e1.p1.x else -1
+                y0, y1 = sorted((e1.p1.y, e1.p2.y))
+                notch = db.Box(e1.p1.x, y0, e1.p1.x + sgn * delta, y1)
+            else:
+                continue
+            if layer not in pm:
+                pm[layer] = pcell_metal(layer)
+            if not (pm[layer] & db.Region(notch)).is_empty():
+                continue
+            choice = (net, layer, w_req, cur, w_now, delta, notch)
+            break
+        if choice is None:
+            print('em_damage: CANNOT APPLY: no routed wire spot off PCell metal'); return 2
+        net, layer, w_req, cur, w_now, delta, notch = choice
         li = ly.find_layer(*em.METALS[layer])
         nr = db.Region(notch)
         hit = [s for s in top.shapes(li).each() if (s.is_box() or s.is_polygon() or s.is_path())

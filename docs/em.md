@@ -29,7 +29,7 @@ Contact 0.3 mA, Via1/Via2 0.4 mA per cut.
    hanging off VSS at one point, a ring of metal) are pruned (leaf pruning plus biconnected blocks).
 3. **How much can pass through a shape.** A pin label or a rail can supply the whole budget I; a device
    terminal (access point) its own `<device>.<terminal>` budget line when there is one (a gate contact ~0),
-   else I; a device strip:
+   else I (terminal lines of terminals without an access point, tied straight to a rail, name no node); a device strip:
    the k contact strips (fingers) of one PCell on the net share the device's current, I / k each (a MOS
    finger, a resistor head). Removing a shape splits the net into sides; at most (sum of the sides'
    terminal capacities, less the largest) can pass it, capped at I. A shape on a loop gets I.
