@@ -56,7 +56,7 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	  if [ $$$$? = 3 ] && grep -q "^FAIL bits" $$$$d/inverted.log; then grep "^FAIL bits" $$$$d/inverted.log; \
 	    echo "char-ci-$(1): inverted Verilog model caught (bits)"; \
 	  else cat $$$$d/inverted.log; echo "char-ci-$(1): inverted Verilog model NOT caught"; fail=1; fi; \
-	  $$(PY3) $(CHAR_SRC)/liberty.py damage --lib lib/rulegrid_typ.lib --out $$$$d/lib/rulegrid_typ.lib; \
+	  $$(PY3) $(CHAR_SRC)/liberty.py damage --lib lib/rulegrid_typ.lib --out $$$$d/lib/rulegrid_typ.lib --cell $(1); \
 	  $$(CHAR_PY) libcheck --ci $$($(1)_CB)/ci.json --lib $$$$d/lib > $$$$d/liberty.log 2>&1; \
 	  if [ $$$$? = 3 ]; then grep "^FAIL" $$$$d/liberty.log | head -2; echo "char-ci-$(1): halved Liberty delay caught"; \
 	  else cat $$$$d/liberty.log; echo "char-ci-$(1): halved Liberty delay NOT caught"; fail=1; fi; \

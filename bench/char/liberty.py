@@ -2,7 +2,7 @@
 """Liberty views of the characterized cells (issue 10), and a small Liberty reader for the checks.
 
   liberty.py write --out LIBDIR CELLDIR...     lib/rulegrid_{typ,slow,fast}.lib from cells/<c>/char.json
-  liberty.py damage --lib F --out G            a copy with the first cell_rise table halved (damage test)
+  liberty.py damage --lib F --out G [--cell C] a copy with the first cell_rise table (of C) halved (damage test)
 
 Every differential pair is listed as two single-ended pins, each with its arcs: a measured differential arc
 X -> Y (50 % crossings of X-XN and Y-YN) gives X->Y, XN->Y, X->YN, XN->YN with the senses and rise/fall tables
@@ -249,19 +249,25 @@ def table(lib, cell, pin, related, key):
     return None
 
 
-def damage(src, dst):
-    """The first cell_rise table with every delay halved."""
+def damage(src, dst, cell=None):
+    """The first cell_rise table (of cell, if given) with every delay halved."""
     text = open(src).read()
-    m = re.search(r"cell_rise \(\w+\) \{\s*values \(([^;]*)\);", text)
+    start = 0
+    if cell:
+        mc = re.search(r"^\s*cell \(" + re.escape(cell) + r"\) \{", text, re.M)
+        if not mc:
+            raise SystemExit(f"liberty damage: no cell {cell} in {src}")
+        start = mc.end()
+    m = re.compile(r"cell_rise \(\w+\) \{\s*values \(([^;]*)\);").search(text, start)
     if not m:
-        raise SystemExit(f"liberty damage: no cell_rise table in {src}")
+        raise SystemExit(f"liberty damage: no cell_rise table{' of ' + cell if cell else ''} in {src}")
 
     def half(mm):
         return f(float(mm.group(0)) / 2)
     vals = re.sub(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", half, m.group(1))
     os.makedirs(os.path.dirname(os.path.abspath(dst)), exist_ok=True)
     open(dst, "w").write(text[:m.start(1)] + vals + text[m.end(1):])
-    print(f"liberty damage: {dst}: the first cell_rise table halved")
+    print(f"liberty damage: {dst}: the first cell_rise table{' of ' + cell if cell else ''} halved")
 
 
 def main():
@@ -271,7 +277,8 @@ def main():
         dirs = [x for x in sys.argv[2:] if x not in ("--out", out)]
         write(dirs, out)
     elif cmd == "damage":
-        damage(sys.argv[sys.argv.index("--lib") + 1], sys.argv[sys.argv.index("--out") + 1])
+        cell = sys.argv[sys.argv.index("--cell") + 1] if "--cell" in sys.argv else None
+        damage(sys.argv[sys.argv.index("--lib") + 1], sys.argv[sys.argv.index("--out") + 1], cell)
     else:
         raise SystemExit(__doc__)
 
