@@ -2,14 +2,14 @@
 # Sizes: sizing v2 (make size). Rows, bottom up: VSS rail, nMOS row (follower sources, master and slave clock pairs and tails), HBT row in
 # contacted ptap rings (clock followers at the ends, master pairs, slave pairs), load resistors, VB track, VDD.
 cell rg_dff_1
-width 207
+width 212
 
-pin D   input  Metal2 59 30
-pin DN  input  Metal2 62 30
+pin D   input  Metal2 40 30
+pin DN  input  Metal2 43 30
 pin CK  input  Metal2 26 30
-pin CKN input  Metal2 211 30
-pin Q   output Metal2 203 30
-pin QN  output Metal2 206 30
+pin CKN input  Metal2 217 30
+pin Q   output Metal2 205 30
+pin QN  output Metal2 212 30
 pin VB  bias
 pin VDD power
 pin VSS ground
@@ -17,7 +17,7 @@ internal CKF CKFN M MN EMD EMH TM ESD ESH TS
 
 # shared clock emitter followers (Nx=2) over their current sources
 device QF1 npn13G2 Nx=2 le=0.9u we=0.07u at 11 23
-device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 222 23
+device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 226 23
 net QF1.C VDD
 net QF1.B CK
 net QF1.E CKF
@@ -76,16 +76,16 @@ net MMT.G VB
 net MMT.S VSS
 
 # slave latch (2x): transparent while CK is high
-device RLS1 rppd w=3.5u l=2.94u at 180 34
-device RLS2 rppd w=3.5u l=2.94u at 195 34
+device RLS1 rppd w=3.5u l=2.94u at 185 34
+device RLS2 rppd w=3.5u l=2.94u at 197 34
 net RLS1.A Q
 net RLS1.B VDD
 net RLS2.A QN
 net RLS2.B VDD
 device QSD1 npn13G2 Nx=1 le=0.9u we=0.07u at 120 23
-device QSD2 npn13G2 Nx=1 le=0.9u we=0.07u at 135 23
-device QSH1 npn13G2 Nx=1 le=0.9u we=0.07u at 150 23
-device QSH2 npn13G2 Nx=1 le=0.9u we=0.07u at 165 23
+device QSD2 npn13G2 Nx=1 le=0.9u we=0.07u at 137 23
+device QSH1 npn13G2 Nx=1 le=0.9u we=0.07u at 154 23
+device QSH2 npn13G2 Nx=1 le=0.9u we=0.07u at 171 23
 net QSD1.C QN
 net QSD1.B M
 net QSD1.E ESD

@@ -2,16 +2,16 @@
 # rg_mux2_1.cdl. Placement as rg_dff_1: shared clock followers at the ends, the latch (1x) on the left, the
 # selector (2x, the circuit of rg_sel2_1) on the right (sizing v2; followers Nx=2: see the CDL); nMOS row, HBT row in ptap rings, load resistors.
 cell rg_mux2_1
-width 195
+width 204
 
-pin A   input  Metal2 49 30
-pin AN  input  Metal2 52 30
-pin B   input  Metal2 147 30
-pin BN  input  Metal2 150 30
+pin A   input  Metal2 51 30
+pin AN  input  Metal2 54 30
+pin B   input  Metal2 191 30
+pin BN  input  Metal2 194 30
 pin CK  input  Metal2 26 30
-pin CKN input  Metal2 194 30
-pin Z   output Metal2 188 30
-pin ZN  output Metal2 191 30
+pin CKN input  Metal2 206 30
+pin Z   output Metal2 181 36
+pin ZN  output Metal2 130 36
 pin VB  bias
 pin VDD power
 pin VSS ground
@@ -19,7 +19,7 @@ internal CKF CKFN L LN ELD ELH TL ESA ESB TS
 
 # shared clock emitter followers (Nx=2) over their current sources
 device QF1 npn13G2 Nx=2 le=0.9u we=0.07u at 11 23
-device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 205 23
+device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 214 23
 net QF1.C VDD
 net QF1.B CK
 net QF1.E CKF
@@ -29,7 +29,7 @@ net QF2.B CKN
 net QF2.E CKFN
 net QF2.SUB VSS
 device MF1 nmos model=sg13_lv_nmos w=24u l=0.5u ng=12 at 10 4
-device MF2 nmos model=sg13_lv_nmos w=24u l=0.5u ng=12 at 194 4
+device MF2 nmos model=sg13_lv_nmos w=24u l=0.5u ng=12 at 203 4
 net MF1.D CKF
 net MF1.G VB
 net MF1.S VSS
@@ -38,16 +38,16 @@ net MF2.G VB
 net MF2.S VSS
 
 # latch on A (1x, swing 0.45 V): transparent while CK is low
-device RLL1 rppd w=2u l=2.94u at 170 34
-device RLL2 rppd w=2u l=2.94u at 180 34
+device RLL1 rppd w=2u l=2.94u at 108 34
+device RLL2 rppd w=2u l=2.94u at 116 34
 net RLL1.A L
 net RLL1.B VDD
 net RLL2.A LN
 net RLL2.B VDD
 device QLD1 npn13G2 Nx=1 le=0.9u we=0.07u at 45 23
-device QLD2 npn13G2 Nx=1 le=0.9u we=0.07u at 60 23
-device QLH1 npn13G2 Nx=1 le=0.9u we=0.07u at 75 23
-device QLH2 npn13G2 Nx=1 le=0.9u we=0.07u at 90 23
+device QLD2 npn13G2 Nx=1 le=0.9u we=0.07u at 62 23
+device QLH1 npn13G2 Nx=1 le=0.9u we=0.07u at 79 23
+device QLH2 npn13G2 Nx=1 le=0.9u we=0.07u at 96 23
 net QLD1.C LN
 net QLD1.B A
 net QLD1.E ELD
@@ -78,16 +78,16 @@ net MLT.G VB
 net MLT.S VSS
 
 # selector (2x): latched A while CK is high, B while CK is low
-device RLS1 rppd w=3.5u l=1.87u at 120 35
-device RLS2 rppd w=3.5u l=1.87u at 150 35
+device RLS1 rppd w=3.5u l=1.87u at 181 35
+device RLS2 rppd w=3.5u l=1.87u at 130 35
 net RLS1.A Z
 net RLS1.B VDD
 net RLS2.A ZN
 net RLS2.B VDD
-device QSA1 npn13G2 Nx=1 le=0.9u we=0.07u at 110 23
-device QSA2 npn13G2 Nx=1 le=0.9u we=0.07u at 125 23
-device QSB1 npn13G2 Nx=1 le=0.9u we=0.07u at 140 23
-device QSB2 npn13G2 Nx=1 le=0.9u we=0.07u at 155 23
+device QSA1 npn13G2 Nx=1 le=0.9u we=0.07u at 130 23
+device QSA2 npn13G2 Nx=1 le=0.9u we=0.07u at 147 23
+device QSB1 npn13G2 Nx=1 le=0.9u we=0.07u at 164 23
+device QSB2 npn13G2 Nx=1 le=0.9u we=0.07u at 181 23
 net QSA1.C ZN
 net QSA1.B L
 net QSA1.E ESA

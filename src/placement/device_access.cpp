@@ -382,7 +382,7 @@ void place_npn(Context& c) {
     const int cuts = static_cast<int>(span / cut_pitch) + 1;
     const Coord first = snap(collector.x0 + pad + (span - (cuts - 1) * cut_pitch) / 2);
     const Coord xa = first - pad, xb = first + (cuts - 1) * cut_pitch + pad;  // plates: the cut rows plus endcaps
-    const double need = c.need_at("C");
+    const double need = c.budget_at("C");
     const int needed = static_cast<int>(std::ceil(need / limits.via1.ma_per_cut - 1e-9));
     const Coord strap_top = centre(ring.y1, trans.y1) - t.guard_ring_metal1_width / 2 - t.metal[0].wide_space;
     const Coord room = strap_top - y - enclosed;
