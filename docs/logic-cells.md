@@ -7,7 +7,7 @@ Circuits of the reference paper (docs/reference/000_552d5baa5160c8a2.txt, Figs. 
 | cell | circuit | sizes |
 |---|---|---|
 | rg_dff_1 | master-slave DFF, Fig. 5(a): one shared pair of clock emitter followers (CK -> CKF, CKN -> CKFN), master 1x (transparent while CK low), slave 2x (transparent while CK high), latches with tail (Fig. 2(a)) | master 1.09 mA, 0.30 V, Nx=1; slave 1.91 mA, 0.45 V, Nx=1; followers 2.68 mA, Nx=2 |
-| rg_dff_2 | the same, fast drive | master 1.91 mA; slave 4.09 mA, Nx=2; followers 8.33 mA, Nx=4 |
+| rg_dff_2 | the same, fast drive, but one clock-follower pair per latch (one 8.3 mA follower net needs a wire wider than the widest route) | master 1.91 mA; slave 4.09 mA, Nx=2; followers 4 x 4.16 mA, Nx=2 (sizes.csv: 2 x 8.33 mA, Nx=4) |
 | rg_mux2_1 | half-rate 2:1 MUX, Fig. 5(b): latch on A (transparent while CK low, 1x, 0.45 V) + selector (the circuit of rg_sel2_1, 2x, 0.30 V), shared clock followers; Z = latched A while CK high, B while CK low | latch 1.09 mA; selector 1.91 mA; followers 1.78 mA, Nx=2 (sizes.csv says Nx=1: an Nx=1 collector strap holds 4 Via1 cuts, 1.6 mA, less than the fast-corner follower current) |
 | rg_latch_1 | latch without tail, Fig. 2(b): clock nMOS to VSS, gate levels from the cell's own followers through a divider | sizing v2 row rg_latch_1; **fails its bench, no layout** (below) |
 
@@ -19,12 +19,12 @@ rg_bias_1 hand CDL, FO1, 200 ps clock; bits against the Verilog model after 2 pe
 | cell | supply mA | swing Q mV (stated) | bits | max HBT Vce V | max Ic per emitter mA (ICMAX 3.5) |
 |---|---|---|---|---|---|
 | rg_dff_1 | 8.05 / 8.23 / 8.76 | 442 / 489 / 439 (450) | 44/44 all | 1.340 / 1.317 / 1.329 | 1.85 / 1.77 / 2.01 |
-| rg_dff_2 | 21.73 / 22.19 / 23.63 | 442 / 489 / 440 (450) | 44/44 all | 1.369 / 1.353 / 1.353 | 2.11 / 2.16 / 2.27 |
+| rg_dff_2 | 21.73 / 22.19 / 23.63 | 442 / 489 / 440 (450) | 44/44 all | 1.370 / 1.354 / 1.354 | 2.13 / 2.18 / 2.30 |
 | rg_mux2_1 | 6.36 / 6.50 / 6.92 | 294 / 324 / 294 (300) | 44/44 all | 1.319 / 1.291 / 1.310 | 1.85 / 1.87 / 1.94 |
 | rg_latch_1 | 2.94 / 2.00 / 4.38 | 236 / 130 / 462 (300) | 33/44 at every corner: FAIL | 1.319 / 1.273 / 1.319 | 1.10 / 0.87 / 1.39 |
 
 Divide-by-2 of the hand CDL (`make cdl-toggle CELL=x`, FO1; schematic: no wiring parasitics, an upper bound of
-the extracted figure): rg_dff_1 typ 48 GHz, slow 43 GHz; rg_dff_2 typ 67 GHz, slow 55 GHz. Both are limited by
+the extracted figure): rg_dff_1 typ 48 GHz, slow 43 GHz; rg_dff_2 typ 66 GHz, slow 53 GHz. Both are limited by
 the 90 % swing criterion (the slave's typ swing is 442 mV against the stated 450 mV), so the extracted rg_dff_2
 will miss the 70 GHz target unless the slave swing or current grows.
 
@@ -36,25 +36,22 @@ lost); at slow with the nominal VDD it still loses the hold. The Fig. 2(b) branc
 gate level against Vt, so it follows both VDD and the device corner. It needs a design decision (a gate reference
 that does not follow VDD, or dropping the cell); until then it has no layout.
 
-## Layout (today's generator, template v2; built without a current budget, see below)
+## Layout (template v2, routed for the per-terminal current budget of bench/budget)
 
-| cell | sites | size um | device-area share (`make area-share`) | kit DRC | LVS | template | lef-check | damage kinds |
+| cell | sites | size um | device-area share (`make area-share`) | kit DRC | LVS | template | lef-check | damage kinds (ci-check) |
 |---|---|---|---|---|---|---|---|---|
-| rg_dff_1 | 207 | 99.36 x 18.90 | 37.5 % | clean (137 s) | match | pass | pass | all caught |
-| rg_dff_2 | 471 | 226.08 x 18.90 | 25.8 % | clean (160 s) | match | pass | pass | all caught |
-| rg_mux2_1 | 195 | 93.60 x 18.90 | 38.2 % | clean (174 s) | match | pass | pass | all caught |
+| rg_dff_1 | 212 | 101.76 x 18.90 | 37.0 % | clean (148 s) | match | pass | pass | all caught |
+| rg_mux2_1 | 204 | 97.92 x 18.90 | 37.4 % | clean (233 s) | match | pass | pass | all caught |
+| rg_dff_2 | - | - | - | - | - | - | - | no layout: `rg_dff_2.sym.wip` does not route with its budget (EMH, ESD, MN, Q, QN stay in conflict: 2 mA master and 4.3 mA slave nets, 5-7 tracks wide) |
 
-DRC sheet (`make drc-sheet`, before rg_dff_2 existed): rg_dff_1 and rg_mux2_1 alone, 3 x 3 arrays, between
-sg13g2_stdcell rows and in pairs/stacks with every other cell: all clean; the sheet took 749 s on 2 cores.
+What made the budgets routable: HBTs of the 2 mA stages at a 17-column pitch (rings no longer abut; the ring group
+is bridged across the gaps), each load resistor over a collector of its own net, the output pin on the
+resistor's column above it (a pin elsewhere got a narrow branch that the route check counts with the net's whole
+current), data pins outside the HBT row's collector pads. `make em` still fails on every cell (it reads the new
+terminal lines of the budget as unknown nets and checks gate contacts against net currents: the checks branch).
 
 Generator additions made for these cells (src/placement/device_access.cpp, unit test in
 tests/unit/test_symbolic_reader.cpp): guard rings in one row with gaps between them form one group (Nx=2 rings
 cannot abut on the 0.42 grid), tied to VSS once; emitter followers (HBT collector on VDD) tied to the supply rail
-through a row of Via1 cuts along the collector strap and Metal2/Metal1 plates as wide as the row.
-
-**Current budgets.** With `rulegrid cell --budget` (bench/budget) the cells do not build: the budget is per net,
-and every terminal of the net must carry it, so a gate contact on CKF must carry the follower's 2.8 mA and a
-1.17 mA load resistor's tie to VDD the 2.8 mA of the follower collector on VDD. With the template branch's
-stronger access geometry (08:06) the remaining unmet terminals of rg_dff_1 are exactly these: the four clock
-gates, RLM1.B, RLM2.B, MMT.S. The fix is a per-terminal budget (budget.py knows each terminal's current) for
-the access geometry and `make em`, with the net budget kept for the wires.
+through up to three rows of Via1 cuts along the collector strap (widened towards the ring band), a Metal2 plate
+and a Metal1 tie widened for the terminal's current within the ring's width.
