@@ -6,7 +6,7 @@ MACRO rg_bufo50_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rg_bufo50_1 0 0 ;
-  SIZE 76.800 BY 18.900 ;
+  SIZE 81.600 BY 18.900 ;
   SYMMETRY X Y ;
   SITE rgCmlSite ;
   PIN A
@@ -67,19 +67,19 @@ MACRO rg_bufo50_1
         RECT 48.210 12.035 53.010 14.105 ;
         RECT 49.625 11.615 51.595 14.005 ;
         RECT 52.985 10.375 56.680 12.745 ;
-        RECT 52.985 10.775 54.955 14.005 ;
+        RECT 52.985 10.775 54.955 13.585 ;
         RECT 54.090 12.035 58.890 14.105 ;
+        RECT 55.505 11.615 57.475 14.005 ;
         RECT 61.385 10.375 65.080 12.745 ;
-        RECT 61.385 10.775 63.355 14.005 ;
-        RECT 65.585 9.095 67.555 14.005 ;
+        RECT 61.385 10.775 63.355 13.585 ;
+        RECT 65.585 9.095 67.555 13.585 ;
       LAYER Metal1 ;
         RECT 36.370 12.870 41.330 14.150 ;
         RECT 42.250 12.870 47.210 14.150 ;
         RECT 48.130 12.870 53.090 14.150 ;
         RECT 54.010 12.870 58.970 14.150 ;
       LAYER Metal3 ;
-        RECT 36.185 11.615 54.955 13.585 ;
-        RECT 52.985 12.035 67.555 14.005 ;
+        RECT 36.185 11.615 67.555 13.585 ;
     END
   END Z
   PIN ZN
@@ -121,24 +121,22 @@ MACRO rg_bufo50_1
       LAYER Metal1 ;
         RECT 1.325 4.095 1.995 4.305 ;
         RECT 1.785 4.070 1.995 4.330 ;
-        RECT 19.805 4.095 20.475 4.305 ;
-        RECT 20.265 4.070 20.475 4.330 ;
-        RECT 38.285 4.095 38.955 4.305 ;
-        RECT 38.745 4.070 38.955 4.330 ;
-        RECT 56.765 4.095 57.435 4.305 ;
-        RECT 56.765 7.455 57.475 7.665 ;
-        RECT 57.225 4.070 57.435 4.330 ;
+        RECT 21.485 4.095 22.155 4.305 ;
+        RECT 21.945 4.070 22.155 4.330 ;
+        RECT 41.645 4.095 42.315 4.305 ;
+        RECT 42.105 4.070 42.315 4.330 ;
+        RECT 61.805 4.095 62.475 4.305 ;
+        RECT 62.265 4.070 62.475 4.330 ;
       LAYER Metal2 ;
-        RECT 0.000 17.115 76.800 17.325 ;
+        RECT 0.000 17.115 81.600 17.325 ;
         RECT 1.365 4.055 1.575 17.325 ;
-        RECT 19.845 3.855 20.055 4.545 ;
-        RECT 38.325 3.855 38.535 4.545 ;
-        RECT 56.805 4.055 57.015 7.705 ;
-        RECT 57.225 7.415 57.435 11.485 ;
-        RECT 59.325 11.195 59.535 17.325 ;
+        RECT 21.525 4.055 21.735 7.705 ;
+        RECT 25.725 7.415 25.935 17.325 ;
+        RECT 41.685 4.055 41.895 17.325 ;
+        RECT 61.845 3.855 62.055 4.545 ;
       LAYER Metal3 ;
-        RECT 1.325 4.095 38.575 4.305 ;
-        RECT 57.185 11.235 59.575 11.445 ;
+        RECT 21.485 7.455 25.975 7.665 ;
+        RECT 41.645 4.095 62.095 4.305 ;
     END
   END VB
   PIN VDD
@@ -147,7 +145,7 @@ MACRO rg_bufo50_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.970 76.800 19.120 ;
+        RECT 0.000 17.970 81.600 19.120 ;
     END
   END VDD
   PIN VSS
@@ -156,7 +154,7 @@ MACRO rg_bufo50_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 76.800 0.930 ;
+        RECT 0.000 -0.220 81.600 0.930 ;
         RECT 0.590 0.920 0.950 6.470 ;
         RECT 0.590 6.280 0.950 12.650 ;
         RECT 0.590 6.280 8.400 6.640 ;
@@ -195,103 +193,111 @@ MACRO rg_bufo50_1
         RECT 17.390 12.290 25.200 12.650 ;
         RECT 18.950 0.920 19.110 1.690 ;
         RECT 18.950 1.680 19.110 3.680 ;
-        RECT 19.830 0.920 19.990 1.690 ;
-        RECT 19.830 1.680 19.990 3.680 ;
-        RECT 21.590 0.920 21.750 1.690 ;
-        RECT 21.590 1.680 21.750 3.680 ;
-        RECT 23.350 0.920 23.510 1.690 ;
-        RECT 23.350 1.680 23.510 3.680 ;
+        RECT 20.710 0.920 20.870 1.690 ;
+        RECT 20.710 1.680 20.870 3.680 ;
+        RECT 21.510 0.920 21.670 1.690 ;
+        RECT 21.510 1.680 21.670 3.680 ;
+        RECT 23.270 0.920 23.430 1.690 ;
+        RECT 23.270 1.680 23.430 3.680 ;
         RECT 24.840 6.280 25.200 12.650 ;
         RECT 25.020 6.280 25.970 6.640 ;
         RECT 25.020 12.290 25.970 12.650 ;
-        RECT 25.110 0.920 25.270 1.690 ;
-        RECT 25.110 1.680 25.270 3.680 ;
+        RECT 25.030 0.920 25.190 1.690 ;
+        RECT 25.030 1.680 25.190 3.680 ;
         RECT 25.790 6.280 26.150 12.650 ;
         RECT 25.790 6.280 33.600 6.640 ;
         RECT 25.790 12.290 33.600 12.650 ;
-        RECT 26.870 0.920 27.030 1.690 ;
-        RECT 26.870 1.680 27.030 3.680 ;
-        RECT 28.630 0.920 28.790 1.690 ;
-        RECT 28.630 1.680 28.790 3.680 ;
-        RECT 30.390 0.920 30.550 1.690 ;
-        RECT 30.390 1.680 30.550 3.680 ;
-        RECT 32.150 0.920 32.310 1.690 ;
-        RECT 32.150 1.680 32.310 3.680 ;
+        RECT 26.790 0.920 26.950 1.690 ;
+        RECT 26.790 1.680 26.950 3.680 ;
+        RECT 28.550 0.920 28.710 1.690 ;
+        RECT 28.550 1.680 28.710 3.680 ;
+        RECT 30.310 0.920 30.470 1.690 ;
+        RECT 30.310 1.680 30.470 3.680 ;
+        RECT 32.070 0.920 32.230 1.690 ;
+        RECT 32.070 1.680 32.230 3.680 ;
         RECT 33.240 6.280 33.600 12.650 ;
         RECT 33.420 6.280 34.370 6.640 ;
         RECT 33.420 12.290 34.370 12.650 ;
-        RECT 33.910 0.920 34.070 1.690 ;
-        RECT 33.910 1.680 34.070 3.680 ;
+        RECT 33.830 0.920 33.990 1.690 ;
+        RECT 33.830 1.680 33.990 3.680 ;
         RECT 34.190 6.280 34.550 12.650 ;
         RECT 34.190 6.280 42.000 6.640 ;
         RECT 34.190 12.290 42.000 12.650 ;
-        RECT 35.670 0.920 35.830 1.690 ;
-        RECT 35.670 1.680 35.830 3.680 ;
-        RECT 37.430 0.920 37.590 1.690 ;
-        RECT 37.430 1.680 37.590 3.680 ;
-        RECT 38.310 0.920 38.470 1.690 ;
-        RECT 38.310 1.680 38.470 3.680 ;
-        RECT 40.070 0.920 40.230 1.690 ;
-        RECT 40.070 1.680 40.230 3.680 ;
+        RECT 35.590 0.920 35.750 1.690 ;
+        RECT 35.590 1.680 35.750 3.680 ;
+        RECT 37.350 0.920 37.510 1.690 ;
+        RECT 37.350 1.680 37.510 3.680 ;
+        RECT 39.110 0.920 39.270 1.690 ;
+        RECT 39.110 1.680 39.270 3.680 ;
+        RECT 40.870 0.920 41.030 1.690 ;
+        RECT 40.870 1.680 41.030 3.680 ;
         RECT 41.640 6.280 42.000 12.650 ;
+        RECT 41.670 0.920 41.830 1.690 ;
+        RECT 41.670 1.680 41.830 3.680 ;
         RECT 41.820 6.280 42.770 6.640 ;
         RECT 41.820 12.290 42.770 12.650 ;
-        RECT 41.830 0.920 41.990 1.690 ;
-        RECT 41.830 1.680 41.990 3.680 ;
         RECT 42.590 6.280 42.950 12.650 ;
         RECT 42.590 6.280 50.400 6.640 ;
         RECT 42.590 12.290 50.400 12.650 ;
-        RECT 43.590 0.920 43.750 1.690 ;
-        RECT 43.590 1.680 43.750 3.680 ;
-        RECT 45.350 0.920 45.510 1.690 ;
-        RECT 45.350 1.680 45.510 3.680 ;
-        RECT 47.110 0.920 47.270 1.690 ;
-        RECT 47.110 1.680 47.270 3.680 ;
-        RECT 48.870 0.920 49.030 1.690 ;
-        RECT 48.870 1.680 49.030 3.680 ;
+        RECT 43.430 0.920 43.590 1.690 ;
+        RECT 43.430 1.680 43.590 3.680 ;
+        RECT 45.190 0.920 45.350 1.690 ;
+        RECT 45.190 1.680 45.350 3.680 ;
+        RECT 46.950 0.920 47.110 1.690 ;
+        RECT 46.950 1.680 47.110 3.680 ;
+        RECT 48.710 0.920 48.870 1.690 ;
+        RECT 48.710 1.680 48.870 3.680 ;
         RECT 50.040 6.280 50.400 12.650 ;
         RECT 50.220 6.280 51.170 6.640 ;
         RECT 50.220 12.290 51.170 12.650 ;
-        RECT 50.630 0.920 50.790 1.690 ;
-        RECT 50.630 1.680 50.790 3.680 ;
+        RECT 50.470 0.920 50.630 1.690 ;
+        RECT 50.470 1.680 50.630 3.680 ;
         RECT 50.990 6.280 51.350 12.650 ;
         RECT 50.990 6.280 58.800 6.640 ;
         RECT 50.990 12.290 58.800 12.650 ;
-        RECT 52.390 0.920 52.550 1.690 ;
-        RECT 52.390 1.680 52.550 3.680 ;
-        RECT 54.150 0.920 54.310 1.690 ;
-        RECT 54.150 1.680 54.310 3.680 ;
-        RECT 55.910 0.920 56.070 1.690 ;
-        RECT 55.910 1.680 56.070 3.680 ;
-        RECT 56.790 0.920 56.950 1.690 ;
-        RECT 56.790 1.680 56.950 3.680 ;
+        RECT 52.230 0.920 52.390 1.690 ;
+        RECT 52.230 1.680 52.390 3.680 ;
+        RECT 53.990 0.920 54.150 1.690 ;
+        RECT 53.990 1.680 54.150 3.680 ;
+        RECT 55.750 0.920 55.910 1.690 ;
+        RECT 55.750 1.680 55.910 3.680 ;
+        RECT 57.510 0.920 57.670 1.690 ;
+        RECT 57.510 1.680 57.670 3.680 ;
         RECT 58.440 6.280 58.800 12.650 ;
-        RECT 58.550 0.920 58.710 1.690 ;
-        RECT 58.550 1.680 58.710 3.680 ;
         RECT 58.620 6.280 59.570 6.640 ;
         RECT 58.620 12.290 59.570 12.650 ;
+        RECT 59.270 0.920 59.430 1.690 ;
+        RECT 59.270 1.680 59.430 3.680 ;
         RECT 59.390 6.280 59.750 12.650 ;
         RECT 59.390 6.280 67.200 6.640 ;
         RECT 59.390 12.290 67.200 12.650 ;
-        RECT 60.310 0.920 60.470 1.690 ;
-        RECT 60.310 1.680 60.470 3.680 ;
-        RECT 62.070 0.920 62.230 1.690 ;
-        RECT 62.070 1.680 62.230 3.680 ;
-        RECT 63.830 0.920 63.990 1.690 ;
-        RECT 63.830 1.680 63.990 3.680 ;
-        RECT 65.590 0.920 65.750 1.690 ;
-        RECT 65.590 1.680 65.750 3.680 ;
+        RECT 61.030 0.920 61.190 1.690 ;
+        RECT 61.030 1.680 61.190 3.680 ;
+        RECT 61.830 0.920 61.990 1.690 ;
+        RECT 61.830 1.680 61.990 3.680 ;
+        RECT 63.590 0.920 63.750 1.690 ;
+        RECT 63.590 1.680 63.750 3.680 ;
+        RECT 65.350 0.920 65.510 1.690 ;
+        RECT 65.350 1.680 65.510 3.680 ;
         RECT 66.840 6.280 67.200 12.650 ;
-        RECT 67.350 0.920 67.510 1.690 ;
-        RECT 67.350 1.680 67.510 3.680 ;
-        RECT 69.110 0.920 69.270 1.690 ;
-        RECT 69.110 1.680 69.270 3.680 ;
-        RECT 70.870 0.920 71.030 1.690 ;
-        RECT 70.870 1.680 71.030 3.680 ;
-        RECT 72.630 0.920 72.790 1.690 ;
-        RECT 72.630 1.680 72.790 3.680 ;
-        RECT 74.390 0.920 74.550 1.690 ;
-        RECT 74.390 1.680 74.550 3.680 ;
+        RECT 67.110 0.920 67.270 1.690 ;
+        RECT 67.110 1.680 67.270 3.680 ;
+        RECT 68.870 0.920 69.030 1.690 ;
+        RECT 68.870 1.680 69.030 3.680 ;
+        RECT 70.630 0.920 70.790 1.690 ;
+        RECT 70.630 1.680 70.790 3.680 ;
+        RECT 72.390 0.920 72.550 1.690 ;
+        RECT 72.390 1.680 72.550 3.680 ;
+        RECT 74.150 0.920 74.310 1.690 ;
+        RECT 74.150 1.680 74.310 3.680 ;
+        RECT 75.910 0.920 76.070 1.690 ;
+        RECT 75.910 1.680 76.070 3.680 ;
+        RECT 77.670 0.920 77.830 1.690 ;
+        RECT 77.670 1.680 77.830 3.680 ;
+        RECT 79.430 0.920 79.590 1.690 ;
+        RECT 79.430 1.680 79.590 3.680 ;
+        RECT 81.190 0.920 81.350 1.690 ;
+        RECT 81.190 1.680 81.350 3.680 ;
     END
   END VSS
   OBS
@@ -319,70 +325,73 @@ MACRO rg_bufo50_1
       RECT 16.295 4.525 16.485 4.715 ;
       RECT 18.055 4.525 18.245 4.715 ;
       RECT 19.560 10.385 23.030 10.575 ;
-      RECT 19.855 4.105 20.045 4.295 ;
+      RECT 19.815 4.525 20.005 4.715 ;
       RECT 20.070 8.520 20.670 9.940 ;
       RECT 20.275 8.005 20.465 8.195 ;
       RECT 20.540 13.905 25.240 14.095 ;
-      RECT 20.695 4.525 20.885 4.715 ;
+      RECT 21.535 4.105 21.725 4.295 ;
       RECT 21.920 8.520 22.520 9.940 ;
-      RECT 22.455 4.525 22.645 4.715 ;
-      RECT 24.215 4.525 24.405 4.715 ;
-      RECT 25.975 4.525 26.165 4.715 ;
-      RECT 27.735 4.525 27.925 4.715 ;
+      RECT 22.375 4.525 22.565 4.715 ;
+      RECT 24.135 4.525 24.325 4.715 ;
+      RECT 25.895 4.525 26.085 4.715 ;
+      RECT 27.655 4.525 27.845 4.715 ;
       RECT 27.960 10.385 31.430 10.575 ;
       RECT 28.470 8.520 29.070 9.940 ;
       RECT 28.675 8.005 28.865 8.195 ;
-      RECT 29.495 4.525 29.685 4.715 ;
+      RECT 29.415 4.525 29.605 4.715 ;
       RECT 30.320 8.520 30.920 9.940 ;
-      RECT 31.255 4.525 31.445 4.715 ;
-      RECT 33.015 4.525 33.205 4.715 ;
-      RECT 34.775 4.525 34.965 4.715 ;
+      RECT 31.175 4.525 31.365 4.715 ;
+      RECT 32.935 4.525 33.125 4.715 ;
+      RECT 34.695 4.525 34.885 4.715 ;
       RECT 36.360 10.385 39.830 10.575 ;
+      RECT 36.455 4.525 36.645 4.715 ;
       RECT 36.500 13.905 41.200 14.095 ;
-      RECT 36.535 4.525 36.725 4.715 ;
       RECT 36.870 8.520 37.470 9.940 ;
       RECT 37.075 8.005 37.265 8.195 ;
-      RECT 38.335 4.105 38.525 4.295 ;
+      RECT 38.215 4.525 38.405 4.715 ;
       RECT 38.720 8.520 39.320 9.940 ;
-      RECT 39.175 4.525 39.365 4.715 ;
-      RECT 40.935 4.525 41.125 4.715 ;
+      RECT 39.975 4.525 40.165 4.715 ;
+      RECT 41.695 4.105 41.885 4.295 ;
       RECT 42.380 13.905 47.080 14.095 ;
-      RECT 42.695 4.525 42.885 4.715 ;
-      RECT 44.455 4.525 44.645 4.715 ;
+      RECT 42.535 4.525 42.725 4.715 ;
+      RECT 44.295 4.525 44.485 4.715 ;
       RECT 44.760 10.385 48.230 10.575 ;
       RECT 45.270 8.520 45.870 9.940 ;
       RECT 45.475 8.005 45.665 8.195 ;
-      RECT 46.215 4.525 46.405 4.715 ;
+      RECT 46.055 4.525 46.245 4.715 ;
       RECT 47.120 8.520 47.720 9.940 ;
-      RECT 47.975 4.525 48.165 4.715 ;
+      RECT 47.815 4.525 48.005 4.715 ;
       RECT 48.260 13.905 52.960 14.095 ;
-      RECT 49.735 4.525 49.925 4.715 ;
-      RECT 51.495 4.525 51.685 4.715 ;
+      RECT 49.575 4.525 49.765 4.715 ;
+      RECT 51.335 4.525 51.525 4.715 ;
+      RECT 53.095 4.525 53.285 4.715 ;
       RECT 53.160 10.385 56.630 10.575 ;
-      RECT 53.255 4.525 53.445 4.715 ;
       RECT 53.670 8.520 54.270 9.940 ;
       RECT 53.875 8.005 54.065 8.195 ;
       RECT 54.140 13.905 58.840 14.095 ;
-      RECT 55.015 4.525 55.205 4.715 ;
+      RECT 54.855 4.525 55.045 4.715 ;
       RECT 55.520 8.520 56.120 9.940 ;
-      RECT 56.815 4.105 57.005 4.295 ;
-      RECT 56.815 7.465 57.425 7.655 ;
-      RECT 57.655 4.525 57.845 4.715 ;
-      RECT 59.415 4.525 59.605 4.715 ;
-      RECT 61.175 4.525 61.365 4.715 ;
+      RECT 56.615 4.525 56.805 4.715 ;
+      RECT 58.375 4.525 58.565 4.715 ;
+      RECT 60.135 4.525 60.325 4.715 ;
       RECT 61.560 10.385 65.030 10.575 ;
+      RECT 61.855 4.105 62.045 4.295 ;
       RECT 62.070 8.520 62.670 9.940 ;
       RECT 62.275 8.005 62.465 8.195 ;
-      RECT 62.935 4.525 63.125 4.715 ;
+      RECT 62.695 4.525 62.885 4.715 ;
       RECT 63.920 8.520 64.520 9.940 ;
-      RECT 64.695 4.525 64.885 4.715 ;
-      RECT 66.455 4.525 66.645 4.715 ;
-      RECT 68.215 4.525 68.405 4.715 ;
+      RECT 64.455 4.525 64.645 4.715 ;
+      RECT 66.215 4.525 66.405 4.715 ;
+      RECT 67.975 4.525 68.165 4.715 ;
       RECT 68.995 7.885 69.185 8.075 ;
+      RECT 69.735 4.525 69.925 4.715 ;
       RECT 69.835 7.885 70.025 8.075 ;
-      RECT 69.975 4.525 70.165 4.715 ;
-      RECT 71.735 4.525 71.925 4.715 ;
-      RECT 73.495 4.525 73.685 4.715 ;
+      RECT 71.495 4.525 71.685 4.715 ;
+      RECT 73.255 4.525 73.445 4.715 ;
+      RECT 75.015 4.525 75.205 4.715 ;
+      RECT 76.775 4.525 76.965 4.715 ;
+      RECT 78.535 4.525 78.725 4.715 ;
+      RECT 80.295 4.525 80.485 4.715 ;
     LAYER Cont ;
       RECT 0.690 6.835 0.850 12.095 ;
       RECT 0.845 6.380 8.145 6.540 ;
@@ -434,130 +443,137 @@ MACRO rg_bufo50_1
       RECT 19.545 10.290 21.195 10.450 ;
       RECT 19.610 8.020 21.130 8.180 ;
       RECT 19.830 1.750 19.990 3.610 ;
-      RECT 20.290 4.120 20.450 4.280 ;
       RECT 20.460 13.920 25.320 14.080 ;
       RECT 20.460 18.100 25.320 18.260 ;
       RECT 20.710 1.750 20.870 3.610 ;
       RECT 21.395 10.290 23.045 10.450 ;
       RECT 21.460 8.020 22.980 8.180 ;
-      RECT 21.590 1.750 21.750 3.610 ;
-      RECT 22.470 1.750 22.630 3.610 ;
-      RECT 23.350 1.750 23.510 3.610 ;
-      RECT 24.230 1.750 24.390 3.610 ;
+      RECT 21.510 1.750 21.670 3.610 ;
+      RECT 21.970 4.120 22.130 4.280 ;
+      RECT 22.390 1.750 22.550 3.610 ;
+      RECT 23.270 1.750 23.430 3.610 ;
+      RECT 24.150 1.750 24.310 3.610 ;
       RECT 24.940 6.835 25.100 12.095 ;
-      RECT 25.110 1.750 25.270 3.610 ;
+      RECT 25.030 1.750 25.190 3.610 ;
       RECT 25.890 6.835 26.050 12.095 ;
-      RECT 25.990 1.750 26.150 3.610 ;
+      RECT 25.910 1.750 26.070 3.610 ;
       RECT 26.045 6.380 33.345 6.540 ;
       RECT 26.045 12.390 33.345 12.550 ;
-      RECT 26.870 1.750 27.030 3.610 ;
-      RECT 27.750 1.750 27.910 3.610 ;
+      RECT 26.790 1.750 26.950 3.610 ;
+      RECT 27.670 1.750 27.830 3.610 ;
       RECT 27.945 10.290 29.595 10.450 ;
       RECT 28.010 8.020 29.530 8.180 ;
-      RECT 28.630 1.750 28.790 3.610 ;
-      RECT 29.510 1.750 29.670 3.610 ;
+      RECT 28.550 1.750 28.710 3.610 ;
+      RECT 29.430 1.750 29.590 3.610 ;
       RECT 29.795 10.290 31.445 10.450 ;
       RECT 29.860 8.020 31.380 8.180 ;
-      RECT 30.390 1.750 30.550 3.610 ;
-      RECT 31.270 1.750 31.430 3.610 ;
-      RECT 32.150 1.750 32.310 3.610 ;
-      RECT 33.030 1.750 33.190 3.610 ;
+      RECT 30.310 1.750 30.470 3.610 ;
+      RECT 31.190 1.750 31.350 3.610 ;
+      RECT 32.070 1.750 32.230 3.610 ;
+      RECT 32.950 1.750 33.110 3.610 ;
       RECT 33.340 6.835 33.500 12.095 ;
-      RECT 33.910 1.750 34.070 3.610 ;
+      RECT 33.830 1.750 33.990 3.610 ;
       RECT 34.290 6.835 34.450 12.095 ;
       RECT 34.445 6.380 41.745 6.540 ;
       RECT 34.445 12.390 41.745 12.550 ;
-      RECT 34.790 1.750 34.950 3.610 ;
-      RECT 35.670 1.750 35.830 3.610 ;
+      RECT 34.710 1.750 34.870 3.610 ;
+      RECT 35.590 1.750 35.750 3.610 ;
       RECT 36.345 10.290 37.995 10.450 ;
       RECT 36.410 8.020 37.930 8.180 ;
       RECT 36.420 13.920 41.280 14.080 ;
       RECT 36.420 18.100 41.280 18.260 ;
-      RECT 36.550 1.750 36.710 3.610 ;
-      RECT 37.430 1.750 37.590 3.610 ;
+      RECT 36.470 1.750 36.630 3.610 ;
+      RECT 37.350 1.750 37.510 3.610 ;
       RECT 38.195 10.290 39.845 10.450 ;
+      RECT 38.230 1.750 38.390 3.610 ;
       RECT 38.260 8.020 39.780 8.180 ;
-      RECT 38.310 1.750 38.470 3.610 ;
-      RECT 38.770 4.120 38.930 4.280 ;
-      RECT 39.190 1.750 39.350 3.610 ;
-      RECT 40.070 1.750 40.230 3.610 ;
-      RECT 40.950 1.750 41.110 3.610 ;
+      RECT 39.110 1.750 39.270 3.610 ;
+      RECT 39.990 1.750 40.150 3.610 ;
+      RECT 40.870 1.750 41.030 3.610 ;
+      RECT 41.670 1.750 41.830 3.610 ;
       RECT 41.740 6.835 41.900 12.095 ;
-      RECT 41.830 1.750 41.990 3.610 ;
+      RECT 42.130 4.120 42.290 4.280 ;
       RECT 42.300 13.920 47.160 14.080 ;
       RECT 42.300 18.100 47.160 18.260 ;
+      RECT 42.550 1.750 42.710 3.610 ;
       RECT 42.690 6.835 42.850 12.095 ;
-      RECT 42.710 1.750 42.870 3.610 ;
       RECT 42.845 6.380 50.145 6.540 ;
       RECT 42.845 12.390 50.145 12.550 ;
-      RECT 43.590 1.750 43.750 3.610 ;
-      RECT 44.470 1.750 44.630 3.610 ;
+      RECT 43.430 1.750 43.590 3.610 ;
+      RECT 44.310 1.750 44.470 3.610 ;
       RECT 44.745 10.290 46.395 10.450 ;
       RECT 44.810 8.020 46.330 8.180 ;
-      RECT 45.350 1.750 45.510 3.610 ;
-      RECT 46.230 1.750 46.390 3.610 ;
+      RECT 45.190 1.750 45.350 3.610 ;
+      RECT 46.070 1.750 46.230 3.610 ;
       RECT 46.595 10.290 48.245 10.450 ;
       RECT 46.660 8.020 48.180 8.180 ;
-      RECT 47.110 1.750 47.270 3.610 ;
-      RECT 47.990 1.750 48.150 3.610 ;
+      RECT 46.950 1.750 47.110 3.610 ;
+      RECT 47.830 1.750 47.990 3.610 ;
       RECT 48.180 13.920 53.040 14.080 ;
       RECT 48.180 18.100 53.040 18.260 ;
-      RECT 48.870 1.750 49.030 3.610 ;
-      RECT 49.750 1.750 49.910 3.610 ;
+      RECT 48.710 1.750 48.870 3.610 ;
+      RECT 49.590 1.750 49.750 3.610 ;
       RECT 50.140 6.835 50.300 12.095 ;
-      RECT 50.630 1.750 50.790 3.610 ;
+      RECT 50.470 1.750 50.630 3.610 ;
       RECT 51.090 6.835 51.250 12.095 ;
       RECT 51.245 6.380 58.545 6.540 ;
       RECT 51.245 12.390 58.545 12.550 ;
-      RECT 51.510 1.750 51.670 3.610 ;
-      RECT 52.390 1.750 52.550 3.610 ;
+      RECT 51.350 1.750 51.510 3.610 ;
+      RECT 52.230 1.750 52.390 3.610 ;
+      RECT 53.110 1.750 53.270 3.610 ;
       RECT 53.145 10.290 54.795 10.450 ;
       RECT 53.210 8.020 54.730 8.180 ;
-      RECT 53.270 1.750 53.430 3.610 ;
+      RECT 53.990 1.750 54.150 3.610 ;
       RECT 54.060 13.920 58.920 14.080 ;
       RECT 54.060 18.100 58.920 18.260 ;
-      RECT 54.150 1.750 54.310 3.610 ;
+      RECT 54.870 1.750 55.030 3.610 ;
       RECT 54.995 10.290 56.645 10.450 ;
-      RECT 55.030 1.750 55.190 3.610 ;
       RECT 55.060 8.020 56.580 8.180 ;
-      RECT 55.910 1.750 56.070 3.610 ;
-      RECT 56.790 1.750 56.950 3.610 ;
-      RECT 57.250 4.120 57.410 4.280 ;
-      RECT 57.670 1.750 57.830 3.610 ;
+      RECT 55.750 1.750 55.910 3.610 ;
+      RECT 56.630 1.750 56.790 3.610 ;
+      RECT 57.510 1.750 57.670 3.610 ;
+      RECT 58.390 1.750 58.550 3.610 ;
       RECT 58.540 6.835 58.700 12.095 ;
-      RECT 58.550 1.750 58.710 3.610 ;
-      RECT 59.430 1.750 59.590 3.610 ;
+      RECT 59.270 1.750 59.430 3.610 ;
       RECT 59.490 6.835 59.650 12.095 ;
       RECT 59.645 6.380 66.945 6.540 ;
       RECT 59.645 12.390 66.945 12.550 ;
-      RECT 60.310 1.750 60.470 3.610 ;
-      RECT 61.190 1.750 61.350 3.610 ;
+      RECT 60.150 1.750 60.310 3.610 ;
+      RECT 61.030 1.750 61.190 3.610 ;
       RECT 61.545 10.290 63.195 10.450 ;
       RECT 61.610 8.020 63.130 8.180 ;
-      RECT 62.070 1.750 62.230 3.610 ;
-      RECT 62.950 1.750 63.110 3.610 ;
+      RECT 61.830 1.750 61.990 3.610 ;
+      RECT 62.290 4.120 62.450 4.280 ;
+      RECT 62.710 1.750 62.870 3.610 ;
       RECT 63.395 10.290 65.045 10.450 ;
       RECT 63.460 8.020 64.980 8.180 ;
-      RECT 63.830 1.750 63.990 3.610 ;
-      RECT 64.710 1.750 64.870 3.610 ;
-      RECT 65.590 1.750 65.750 3.610 ;
-      RECT 66.470 1.750 66.630 3.610 ;
+      RECT 63.590 1.750 63.750 3.610 ;
+      RECT 64.470 1.750 64.630 3.610 ;
+      RECT 65.350 1.750 65.510 3.610 ;
+      RECT 66.230 1.750 66.390 3.610 ;
       RECT 66.940 6.835 67.100 12.095 ;
-      RECT 67.350 1.750 67.510 3.610 ;
-      RECT 68.230 1.750 68.390 3.610 ;
-      RECT 69.110 1.750 69.270 3.610 ;
-      RECT 69.990 1.750 70.150 3.610 ;
-      RECT 70.870 1.750 71.030 3.610 ;
-      RECT 71.750 1.750 71.910 3.610 ;
-      RECT 72.630 1.750 72.790 3.610 ;
-      RECT 73.510 1.750 73.670 3.610 ;
-      RECT 74.390 1.750 74.550 3.610 ;
+      RECT 67.110 1.750 67.270 3.610 ;
+      RECT 67.990 1.750 68.150 3.610 ;
+      RECT 68.870 1.750 69.030 3.610 ;
+      RECT 69.750 1.750 69.910 3.610 ;
+      RECT 70.630 1.750 70.790 3.610 ;
+      RECT 71.510 1.750 71.670 3.610 ;
+      RECT 72.390 1.750 72.550 3.610 ;
+      RECT 73.270 1.750 73.430 3.610 ;
+      RECT 74.150 1.750 74.310 3.610 ;
+      RECT 75.030 1.750 75.190 3.610 ;
+      RECT 75.910 1.750 76.070 3.610 ;
+      RECT 76.790 1.750 76.950 3.610 ;
+      RECT 77.670 1.750 77.830 3.610 ;
+      RECT 78.550 1.750 78.710 3.610 ;
+      RECT 79.430 1.750 79.590 3.610 ;
+      RECT 80.310 1.750 80.470 3.610 ;
+      RECT 81.190 1.750 81.350 3.610 ;
     LAYER Via2 ;
-      RECT 1.375 4.105 1.565 4.295 ;
       RECT 2.635 11.665 6.185 13.535 ;
       RECT 2.760 8.725 6.230 9.735 ;
       RECT 3.475 7.885 3.665 8.075 ;
-      RECT 8.515 4.945 11.225 6.815 ;
+      RECT 8.515 4.945 12.065 6.815 ;
       RECT 8.515 8.725 10.385 10.595 ;
       RECT 10.195 11.665 12.905 13.535 ;
       RECT 11.160 8.725 14.630 9.735 ;
@@ -565,43 +581,40 @@ MACRO rg_bufo50_1
       RECT 16.075 11.665 17.945 13.535 ;
       RECT 19.435 11.665 21.305 13.535 ;
       RECT 19.560 8.725 23.030 9.735 ;
-      RECT 19.855 4.105 20.045 4.295 ;
       RECT 20.275 7.885 20.465 8.075 ;
+      RECT 21.535 7.465 21.725 7.655 ;
       RECT 21.955 11.665 23.825 13.535 ;
-      RECT 25.315 4.945 27.185 6.815 ;
-      RECT 25.315 8.725 27.185 10.595 ;
-      RECT 27.835 4.945 29.705 6.815 ;
+      RECT 25.735 7.465 25.925 7.655 ;
       RECT 27.835 11.665 29.705 13.535 ;
       RECT 27.835 14.605 29.705 16.475 ;
       RECT 27.960 8.725 31.430 9.735 ;
       RECT 28.675 7.885 28.865 8.075 ;
+      RECT 30.355 4.945 33.905 6.815 ;
+      RECT 32.035 8.725 33.905 10.595 ;
       RECT 36.235 11.665 39.785 13.535 ;
       RECT 36.360 8.725 39.830 9.735 ;
       RECT 37.075 7.465 37.265 7.655 ;
-      RECT 38.335 4.105 38.525 4.295 ;
+      RECT 41.695 4.105 41.885 4.295 ;
       RECT 43.795 11.665 46.505 13.535 ;
       RECT 44.760 8.725 48.230 9.735 ;
       RECT 45.475 7.465 45.665 7.655 ;
-      RECT 46.315 4.945 48.185 6.815 ;
-      RECT 48.835 4.945 50.705 6.815 ;
-      RECT 48.835 8.725 50.705 10.595 ;
       RECT 49.675 11.665 51.545 13.535 ;
-      RECT 53.035 11.665 54.905 13.955 ;
+      RECT 50.515 8.725 52.385 10.595 ;
+      RECT 53.035 11.665 54.905 13.535 ;
       RECT 53.160 8.725 56.630 9.735 ;
       RECT 53.875 7.465 54.065 7.655 ;
-      RECT 55.555 12.085 57.425 13.955 ;
-      RECT 57.235 11.245 57.425 11.435 ;
+      RECT 55.555 11.665 57.425 13.535 ;
       RECT 58.915 4.945 60.785 6.815 ;
       RECT 58.915 8.725 60.785 10.595 ;
-      RECT 59.335 11.245 59.525 11.435 ;
-      RECT 61.435 12.085 63.305 13.955 ;
+      RECT 61.435 11.665 63.305 13.535 ;
       RECT 61.560 8.725 65.030 9.735 ;
+      RECT 61.855 4.105 62.045 4.295 ;
       RECT 62.275 7.465 62.465 7.655 ;
-      RECT 64.795 4.945 66.665 6.815 ;
-      RECT 65.635 12.085 67.505 13.955 ;
+      RECT 65.635 11.665 67.505 13.535 ;
       RECT 68.155 7.465 68.345 7.655 ;
       RECT 68.155 9.145 68.345 9.335 ;
       RECT 68.995 7.885 69.185 8.075 ;
+      RECT 70.675 4.945 72.545 6.815 ;
       RECT 71.515 9.145 71.705 9.335 ;
       RECT 73.195 14.605 75.065 16.475 ;
     LAYER Metal1 ;
@@ -638,113 +651,123 @@ MACRO rg_bufo50_1
       RECT 18.070 1.680 18.230 3.680 ;
       RECT 18.070 3.670 18.230 4.485 ;
       RECT 19.395 7.980 23.195 8.220 ;
-      RECT 20.685 4.475 20.895 4.765 ;
-      RECT 20.710 1.680 20.870 3.680 ;
-      RECT 20.710 3.670 20.870 4.485 ;
-      RECT 22.445 4.475 22.655 4.765 ;
-      RECT 22.470 1.680 22.630 3.680 ;
-      RECT 22.470 3.670 22.630 4.485 ;
-      RECT 24.205 4.475 24.415 4.765 ;
-      RECT 24.230 1.680 24.390 3.680 ;
-      RECT 24.230 3.670 24.390 4.485 ;
-      RECT 25.965 4.475 26.175 4.765 ;
-      RECT 25.990 1.680 26.150 3.680 ;
-      RECT 25.990 3.670 26.150 4.485 ;
-      RECT 27.725 4.475 27.935 4.765 ;
-      RECT 27.750 1.680 27.910 3.680 ;
-      RECT 27.750 3.670 27.910 4.485 ;
+      RECT 19.805 4.475 20.015 4.765 ;
+      RECT 19.830 1.680 19.990 3.680 ;
+      RECT 19.830 3.670 19.990 4.485 ;
+      RECT 22.365 4.475 22.575 4.765 ;
+      RECT 22.390 1.680 22.550 3.680 ;
+      RECT 22.390 3.670 22.550 4.485 ;
+      RECT 24.125 4.475 24.335 4.765 ;
+      RECT 24.150 1.680 24.310 3.680 ;
+      RECT 24.150 3.670 24.310 4.485 ;
+      RECT 25.885 4.475 26.095 4.765 ;
+      RECT 25.910 1.680 26.070 3.680 ;
+      RECT 25.910 3.670 26.070 4.485 ;
+      RECT 27.645 4.475 27.855 4.765 ;
+      RECT 27.670 1.680 27.830 3.680 ;
+      RECT 27.670 3.670 27.830 4.485 ;
       RECT 27.795 7.980 31.595 8.220 ;
-      RECT 29.485 4.475 29.695 4.765 ;
-      RECT 29.510 1.680 29.670 3.680 ;
-      RECT 29.510 3.670 29.670 4.485 ;
-      RECT 31.245 4.475 31.455 4.765 ;
-      RECT 31.270 1.680 31.430 3.680 ;
-      RECT 31.270 3.670 31.430 4.485 ;
-      RECT 33.005 4.475 33.215 4.765 ;
-      RECT 33.030 1.680 33.190 3.680 ;
-      RECT 33.030 3.670 33.190 4.485 ;
-      RECT 34.765 4.475 34.975 4.765 ;
-      RECT 34.790 1.680 34.950 3.680 ;
-      RECT 34.790 3.670 34.950 4.485 ;
+      RECT 29.405 4.475 29.615 4.765 ;
+      RECT 29.430 1.680 29.590 3.680 ;
+      RECT 29.430 3.670 29.590 4.485 ;
+      RECT 31.165 4.475 31.375 4.765 ;
+      RECT 31.190 1.680 31.350 3.680 ;
+      RECT 31.190 3.670 31.350 4.485 ;
+      RECT 32.925 4.475 33.135 4.765 ;
+      RECT 32.950 1.680 33.110 3.680 ;
+      RECT 32.950 3.670 33.110 4.485 ;
+      RECT 34.685 4.475 34.895 4.765 ;
+      RECT 34.710 1.680 34.870 3.680 ;
+      RECT 34.710 3.670 34.870 4.485 ;
       RECT 36.195 7.980 39.995 8.220 ;
-      RECT 36.525 4.475 36.735 4.765 ;
-      RECT 36.550 1.680 36.710 3.680 ;
-      RECT 36.550 3.670 36.710 4.485 ;
-      RECT 39.165 4.475 39.375 4.765 ;
-      RECT 39.190 1.680 39.350 3.680 ;
-      RECT 39.190 3.670 39.350 4.485 ;
-      RECT 40.925 4.475 41.135 4.765 ;
-      RECT 40.950 1.680 41.110 3.680 ;
-      RECT 40.950 3.670 41.110 4.485 ;
-      RECT 42.685 4.475 42.895 4.765 ;
-      RECT 42.710 1.680 42.870 3.680 ;
-      RECT 42.710 3.670 42.870 4.485 ;
-      RECT 44.445 4.475 44.655 4.765 ;
-      RECT 44.470 1.680 44.630 3.680 ;
-      RECT 44.470 3.670 44.630 4.485 ;
+      RECT 36.445 4.475 36.655 4.765 ;
+      RECT 36.470 1.680 36.630 3.680 ;
+      RECT 36.470 3.670 36.630 4.485 ;
+      RECT 38.205 4.475 38.415 4.765 ;
+      RECT 38.230 1.680 38.390 3.680 ;
+      RECT 38.230 3.670 38.390 4.485 ;
+      RECT 39.965 4.475 40.175 4.765 ;
+      RECT 39.990 1.680 40.150 3.680 ;
+      RECT 39.990 3.670 40.150 4.485 ;
+      RECT 42.525 4.475 42.735 4.765 ;
+      RECT 42.550 1.680 42.710 3.680 ;
+      RECT 42.550 3.670 42.710 4.485 ;
+      RECT 44.285 4.475 44.495 4.765 ;
+      RECT 44.310 1.680 44.470 3.680 ;
+      RECT 44.310 3.670 44.470 4.485 ;
       RECT 44.595 7.980 48.395 8.220 ;
-      RECT 46.205 4.475 46.415 4.765 ;
-      RECT 46.230 1.680 46.390 3.680 ;
-      RECT 46.230 3.670 46.390 4.485 ;
-      RECT 47.965 4.475 48.175 4.765 ;
-      RECT 47.990 1.680 48.150 3.680 ;
-      RECT 47.990 3.670 48.150 4.485 ;
-      RECT 49.725 4.475 49.935 4.765 ;
-      RECT 49.750 1.680 49.910 3.680 ;
-      RECT 49.750 3.670 49.910 4.485 ;
-      RECT 51.485 4.475 51.695 4.765 ;
-      RECT 51.510 1.680 51.670 3.680 ;
-      RECT 51.510 3.670 51.670 4.485 ;
+      RECT 46.045 4.475 46.255 4.765 ;
+      RECT 46.070 1.680 46.230 3.680 ;
+      RECT 46.070 3.670 46.230 4.485 ;
+      RECT 47.805 4.475 48.015 4.765 ;
+      RECT 47.830 1.680 47.990 3.680 ;
+      RECT 47.830 3.670 47.990 4.485 ;
+      RECT 49.565 4.475 49.775 4.765 ;
+      RECT 49.590 1.680 49.750 3.680 ;
+      RECT 49.590 3.670 49.750 4.485 ;
+      RECT 51.325 4.475 51.535 4.765 ;
+      RECT 51.350 1.680 51.510 3.680 ;
+      RECT 51.350 3.670 51.510 4.485 ;
       RECT 52.995 7.980 56.795 8.220 ;
-      RECT 53.245 4.475 53.455 4.765 ;
-      RECT 53.270 1.680 53.430 3.680 ;
-      RECT 53.270 3.670 53.430 4.485 ;
-      RECT 55.005 4.475 55.215 4.765 ;
-      RECT 55.030 1.680 55.190 3.680 ;
-      RECT 55.030 3.670 55.190 4.485 ;
-      RECT 57.645 4.475 57.855 4.765 ;
-      RECT 57.670 1.680 57.830 3.680 ;
-      RECT 57.670 3.670 57.830 4.485 ;
-      RECT 59.405 4.475 59.615 4.765 ;
-      RECT 59.430 1.680 59.590 3.680 ;
-      RECT 59.430 3.670 59.590 4.485 ;
-      RECT 61.165 4.475 61.375 4.765 ;
-      RECT 61.190 1.680 61.350 3.680 ;
-      RECT 61.190 3.670 61.350 4.485 ;
+      RECT 53.085 4.475 53.295 4.765 ;
+      RECT 53.110 1.680 53.270 3.680 ;
+      RECT 53.110 3.670 53.270 4.485 ;
+      RECT 54.845 4.475 55.055 4.765 ;
+      RECT 54.870 1.680 55.030 3.680 ;
+      RECT 54.870 3.670 55.030 4.485 ;
+      RECT 56.605 4.475 56.815 4.765 ;
+      RECT 56.630 1.680 56.790 3.680 ;
+      RECT 56.630 3.670 56.790 4.485 ;
+      RECT 58.365 4.475 58.575 4.765 ;
+      RECT 58.390 1.680 58.550 3.680 ;
+      RECT 58.390 3.670 58.550 4.485 ;
+      RECT 60.125 4.475 60.335 4.765 ;
+      RECT 60.150 1.680 60.310 3.680 ;
+      RECT 60.150 3.670 60.310 4.485 ;
       RECT 61.395 7.980 65.195 8.220 ;
-      RECT 62.925 4.475 63.135 4.765 ;
-      RECT 62.950 1.680 63.110 3.680 ;
-      RECT 62.950 3.670 63.110 4.485 ;
-      RECT 64.685 4.475 64.895 4.765 ;
-      RECT 64.710 1.680 64.870 3.680 ;
-      RECT 64.710 3.670 64.870 4.485 ;
-      RECT 66.445 4.475 66.655 4.765 ;
-      RECT 66.470 1.680 66.630 3.680 ;
-      RECT 66.470 3.670 66.630 4.485 ;
-      RECT 68.205 4.475 68.415 4.765 ;
-      RECT 68.230 1.680 68.390 3.680 ;
-      RECT 68.230 3.670 68.390 4.485 ;
-      RECT 69.965 4.475 70.175 4.765 ;
-      RECT 69.990 1.680 70.150 3.680 ;
-      RECT 69.990 3.670 70.150 4.485 ;
-      RECT 71.725 4.475 71.935 4.765 ;
-      RECT 71.750 1.680 71.910 3.680 ;
-      RECT 71.750 3.670 71.910 4.485 ;
-      RECT 73.485 4.475 73.695 4.765 ;
-      RECT 73.510 1.680 73.670 3.680 ;
-      RECT 73.510 3.670 73.670 4.485 ;
+      RECT 62.685 4.475 62.895 4.765 ;
+      RECT 62.710 1.680 62.870 3.680 ;
+      RECT 62.710 3.670 62.870 4.485 ;
+      RECT 64.445 4.475 64.655 4.765 ;
+      RECT 64.470 1.680 64.630 3.680 ;
+      RECT 64.470 3.670 64.630 4.485 ;
+      RECT 66.205 4.475 66.415 4.765 ;
+      RECT 66.230 1.680 66.390 3.680 ;
+      RECT 66.230 3.670 66.390 4.485 ;
+      RECT 67.965 4.475 68.175 4.765 ;
+      RECT 67.990 1.680 68.150 3.680 ;
+      RECT 67.990 3.670 68.150 4.485 ;
+      RECT 69.725 4.475 69.935 4.765 ;
+      RECT 69.750 1.680 69.910 3.680 ;
+      RECT 69.750 3.670 69.910 4.485 ;
+      RECT 71.485 4.475 71.695 4.765 ;
+      RECT 71.510 1.680 71.670 3.680 ;
+      RECT 71.510 3.670 71.670 4.485 ;
+      RECT 73.245 4.475 73.455 4.765 ;
+      RECT 73.270 1.680 73.430 3.680 ;
+      RECT 73.270 3.670 73.430 4.485 ;
+      RECT 75.005 4.475 75.215 4.765 ;
+      RECT 75.030 1.680 75.190 3.680 ;
+      RECT 75.030 3.670 75.190 4.485 ;
+      RECT 76.765 4.475 76.975 4.765 ;
+      RECT 76.790 1.680 76.950 3.680 ;
+      RECT 76.790 3.670 76.950 4.485 ;
+      RECT 78.525 4.475 78.735 4.765 ;
+      RECT 78.550 1.680 78.710 3.680 ;
+      RECT 78.550 3.670 78.710 4.485 ;
+      RECT 80.285 4.475 80.495 4.765 ;
+      RECT 80.310 1.680 80.470 3.680 ;
+      RECT 80.310 3.670 80.470 4.485 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 2.710 8.675 6.280 9.805 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.105 8.675 62.935 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 8.465 4.895 11.275 6.865 ;
+      RECT 8.465 4.895 12.115 6.865 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 25.265 4.895 29.755 6.865 ;
+      RECT 30.305 4.895 33.955 6.865 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 46.265 4.895 50.755 6.865 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 58.865 4.895 66.715 6.865 ;
+      RECT 58.865 4.895 72.595 6.865 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 61.510 8.675 65.080 9.805 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
@@ -796,7 +819,7 @@ MACRO rg_bufo50_1
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 63.870 8.455 64.570 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
-      RECT 2.165 4.515 18.295 6.865 ;
+      RECT 2.165 4.515 20.055 6.865 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 2.645 8.455 6.345 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
@@ -806,27 +829,27 @@ MACRO rg_bufo50_1
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 19.445 8.455 23.145 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
-      RECT 20.645 4.515 36.775 6.865 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 25.265 4.895 27.235 10.645 ;
+      RECT 22.325 4.515 40.215 6.865 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 27.845 8.455 31.545 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 31.985 4.895 33.955 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 36.245 8.455 39.945 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
-      RECT 39.125 4.515 55.255 6.865 ;
+      RECT 42.485 4.515 60.375 6.865 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 44.645 8.455 48.345 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 48.785 4.895 50.755 10.645 ;
+      RECT 50.465 4.895 52.435 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 53.045 8.455 56.745 10.010 ;
-    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
-      RECT 57.605 4.515 73.735 6.865 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 58.865 4.895 60.835 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 61.445 8.455 65.145 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
+      RECT 62.645 4.515 80.535 6.865 ;
   END
 END rg_bufo50_1
 

@@ -4,7 +4,7 @@
 # to VSS at the left cell edge, left of the tail's first finger; ZN's loads stand over the QA group, Z's over QB.
 # Rows, bottom up: VSS rail, tail nMOS quarters, HBT row, back-termination resistors, VB track, VDD rail.
 cell rg_bufo50_1
-width 160
+width 170
 
 pin A   input  Metal2 166 18
 pin AN  input  Metal2 170 18
@@ -79,19 +79,19 @@ net QB4.C Z
 net QB4.B AN
 net QB4.E E
 net QB4.SUB VSS
-device MT1 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 5 4
+device MT1 nmos model=sg13_lv_nmos w=44u l=0.5u ng=22 at 5 4
 net MT1.D E
 net MT1.G VB
 net MT1.S VSS
-device MT2 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 49 4
+device MT2 nmos model=sg13_lv_nmos w=44u l=0.5u ng=22 at 53 4
 net MT2.D E
 net MT2.G VB
 net MT2.S VSS
-device MT3 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 93 4
+device MT3 nmos model=sg13_lv_nmos w=44u l=0.5u ng=22 at 101 4
 net MT3.D E
 net MT3.G VB
 net MT3.S VSS
-device MT4 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 137 4
+device MT4 nmos model=sg13_lv_nmos w=44u l=0.5u ng=22 at 149 4
 net MT4.D E
 net MT4.G VB
 net MT4.S VSS
