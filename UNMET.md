@@ -11,8 +11,8 @@ Rows: 12
 | Z single-ended swing | >= 300 mV | 294 mV | rg_and2_1 | typ | `make char CELL=rg_and2_1` |
 | ZN single-ended swing | >= 300 mV | 294 mV | rg_and2_1 | typ | `make char CELL=rg_and2_1` |
 | Z-ZN differential swing (pp) | >= 600 mV | 587 mV | rg_and2_1 | typ | `make char CELL=rg_and2_1` |
-| Q single-ended swing | >= 300 mV | 290 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
-| QN single-ended swing | >= 300 mV | 290 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
+| Q single-ended swing | >= 300 mV | 291 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
+| QN single-ended swing | >= 300 mV | 291 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
 | Q-QN differential swing (pp) | >= 600 mV | 581 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
 | Z single-ended swing | >= 300 mV | 294 mV | rg_sel2_1 | typ | `make char CELL=rg_sel2_1` |
 | ZN single-ended swing | >= 300 mV | 294 mV | rg_sel2_1 | typ | `make char CELL=rg_sel2_1` |
