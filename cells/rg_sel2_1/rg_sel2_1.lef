@@ -467,17 +467,6 @@ MACRO rg_sel2_1
       RECT 32.455 11.245 37.265 13.115 ;
       RECT 34.360 9.145 35.780 10.155 ;
       RECT 34.975 7.045 35.165 7.235 ;
-    LAYER Metal3 ;
-      RECT 5.945 1.535 21.355 3.505 ;
-      RECT 5.945 4.475 8.755 6.445 ;
-      RECT 6.785 8.675 20.095 10.645 ;
-      RECT 15.605 8.255 23.035 10.225 ;
-      RECT 19.385 1.115 34.375 3.085 ;
-      RECT 21.710 9.095 23.230 10.225 ;
-      RECT 28.010 9.095 29.530 10.225 ;
-      RECT 28.205 8.255 35.635 10.225 ;
-      RECT 31.565 4.475 34.375 6.445 ;
-      RECT 34.310 9.095 35.830 10.225 ;
     LAYER Metal1 ;
       RECT 1.275 1.535 1.485 1.825 ;
       RECT 1.300 1.815 1.460 2.110 ;
@@ -552,7 +541,6 @@ MACRO rg_sel2_1
       RECT 14.830 2.100 14.990 4.100 ;
       RECT 14.830 4.090 14.990 4.905 ;
       RECT 15.195 8.400 17.145 8.640 ;
-      RECT 15.820 8.875 16.520 10.430 ;
       RECT 16.565 4.895 16.775 5.185 ;
       RECT 16.590 2.100 16.750 4.100 ;
       RECT 16.590 4.090 16.750 4.905 ;
@@ -566,7 +554,6 @@ MACRO rg_sel2_1
       RECT 21.845 4.895 22.055 5.185 ;
       RECT 21.870 2.100 22.030 4.100 ;
       RECT 21.870 4.090 22.030 4.905 ;
-      RECT 22.120 8.875 22.820 10.430 ;
       RECT 23.605 4.895 23.815 5.185 ;
       RECT 23.630 2.100 23.790 4.100 ;
       RECT 23.630 4.090 23.790 4.905 ;
@@ -580,7 +567,6 @@ MACRO rg_sel2_1
       RECT 28.245 4.055 28.455 4.345 ;
       RECT 28.270 2.100 28.430 3.040 ;
       RECT 28.270 3.030 28.430 4.065 ;
-      RECT 28.420 8.875 29.120 10.430 ;
       RECT 28.755 1.535 28.965 1.825 ;
       RECT 28.780 1.815 28.940 2.110 ;
       RECT 28.780 2.100 28.940 3.040 ;
@@ -618,7 +604,6 @@ MACRO rg_sel2_1
       RECT 34.365 4.055 34.575 4.345 ;
       RECT 34.390 2.100 34.550 3.040 ;
       RECT 34.390 3.030 34.550 4.065 ;
-      RECT 34.720 8.875 35.420 10.430 ;
       RECT 34.875 1.535 35.085 1.825 ;
       RECT 34.900 1.815 35.060 2.110 ;
       RECT 34.900 2.100 35.060 3.040 ;
@@ -646,20 +631,61 @@ MACRO rg_sel2_1
       RECT 38.955 1.535 39.165 1.825 ;
       RECT 38.980 1.815 39.140 2.110 ;
       RECT 38.980 2.100 39.140 3.040 ;
-    LAYER Metal2 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 5.945 1.535 21.355 3.505 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 5.945 4.475 8.755 6.445 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 6.785 8.675 20.095 10.645 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 15.605 8.255 23.035 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 19.385 1.115 34.375 3.085 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 21.710 9.095 23.230 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 28.010 9.095 29.530 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 28.205 8.255 35.635 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 31.565 4.475 34.375 6.445 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 34.310 9.095 35.830 10.225 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 15.820 8.875 16.520 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 22.120 8.875 22.820 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 28.420 8.875 29.120 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 34.720 8.875 35.420 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 1.235 1.115 12.745 3.085 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 1.745 4.095 12.235 6.445 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 1.115 7.915 3.505 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 6.785 4.475 8.755 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 14.765 4.935 25.615 7.285 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 15.245 8.875 17.095 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 18.125 8.255 20.095 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 19.385 1.115 21.355 7.285 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 21.545 8.875 23.395 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 27.695 1.115 39.205 3.085 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 27.845 8.875 29.695 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 28.205 4.095 38.695 6.445 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 31.565 4.475 33.535 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 34.145 8.875 35.995 10.430 ;
   END
 END rg_sel2_1

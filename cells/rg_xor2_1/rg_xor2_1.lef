@@ -426,28 +426,14 @@ MACRO rg_xor2_1
       RECT 36.655 4.105 38.105 5.135 ;
       RECT 37.075 9.145 38.105 10.175 ;
     LAYER Metal3 ;
-      RECT 3.230 9.095 4.750 10.225 ;
-      RECT 3.845 9.095 6.655 10.225 ;
-      RECT 4.685 4.895 6.655 6.025 ;
       RECT 5.105 5.355 10.015 5.565 ;
-      RECT 9.530 9.095 11.050 10.225 ;
-      RECT 10.145 9.095 16.735 10.225 ;
-      RECT 12.665 1.955 37.735 3.085 ;
-      RECT 15.830 9.095 17.350 10.225 ;
-      RECT 22.130 9.095 23.650 10.225 ;
-      RECT 22.745 9.095 27.655 10.225 ;
-      RECT 26.525 4.895 29.755 6.025 ;
       RECT 26.945 5.355 33.955 5.565 ;
-      RECT 28.430 9.095 29.950 10.225 ;
-      RECT 29.045 9.095 38.155 10.225 ;
-      RECT 36.605 4.055 38.155 5.185 ;
     LAYER Metal1 ;
       RECT 2.625 4.475 2.835 4.765 ;
       RECT 2.650 1.680 2.810 3.680 ;
       RECT 2.650 3.670 2.810 4.485 ;
       RECT 3.015 8.400 4.965 8.640 ;
       RECT 3.065 10.670 4.915 10.910 ;
-      RECT 3.640 8.875 4.340 10.430 ;
       RECT 4.385 4.475 4.595 4.765 ;
       RECT 4.410 1.680 4.570 3.680 ;
       RECT 4.410 3.670 4.570 4.485 ;
@@ -460,7 +446,6 @@ MACRO rg_xor2_1
       RECT 9.315 8.400 11.265 8.640 ;
       RECT 9.365 10.670 11.215 10.910 ;
       RECT 9.725 3.255 10.395 3.465 ;
-      RECT 9.940 8.875 10.640 10.430 ;
       RECT 10.095 1.115 10.305 1.405 ;
       RECT 10.120 1.395 10.280 1.690 ;
       RECT 10.120 1.680 10.280 2.665 ;
@@ -503,7 +488,6 @@ MACRO rg_xor2_1
       RECT 16.215 1.115 16.425 1.405 ;
       RECT 16.240 1.395 16.400 1.690 ;
       RECT 16.240 1.680 16.400 2.665 ;
-      RECT 16.240 8.875 16.940 10.430 ;
       RECT 18.165 4.475 18.375 4.765 ;
       RECT 18.190 1.680 18.350 3.680 ;
       RECT 18.190 3.670 18.350 4.485 ;
@@ -515,7 +499,6 @@ MACRO rg_xor2_1
       RECT 21.710 3.670 21.870 4.485 ;
       RECT 21.915 8.400 23.865 8.640 ;
       RECT 21.965 10.670 23.815 10.910 ;
-      RECT 22.540 8.875 23.240 10.430 ;
       RECT 23.445 4.475 23.655 4.765 ;
       RECT 23.470 1.680 23.630 3.680 ;
       RECT 23.470 3.670 23.630 4.485 ;
@@ -527,7 +510,6 @@ MACRO rg_xor2_1
       RECT 28.325 4.475 28.535 4.765 ;
       RECT 28.350 1.680 28.510 3.680 ;
       RECT 28.350 3.670 28.510 4.485 ;
-      RECT 28.840 8.875 29.540 10.430 ;
       RECT 30.085 4.475 30.295 4.765 ;
       RECT 30.110 1.680 30.270 3.680 ;
       RECT 30.110 3.670 30.270 4.485 ;
@@ -547,7 +529,6 @@ MACRO rg_xor2_1
       RECT 35.055 1.115 35.265 1.405 ;
       RECT 35.080 1.395 35.240 1.690 ;
       RECT 35.080 1.680 35.240 2.665 ;
-      RECT 35.140 8.875 35.840 10.430 ;
       RECT 35.565 3.635 35.775 3.925 ;
       RECT 35.590 1.680 35.750 2.665 ;
       RECT 35.590 2.655 35.750 3.645 ;
@@ -579,27 +560,85 @@ MACRO rg_xor2_1
       RECT 40.180 1.395 40.340 1.690 ;
       RECT 40.180 1.680 40.340 2.665 ;
     LAYER Metal2 ;
-      RECT 2.585 4.515 8.155 6.025 ;
-      RECT 3.065 8.875 4.915 10.430 ;
-      RECT 5.525 4.895 6.655 10.225 ;
-      RECT 9.365 8.875 11.215 10.430 ;
       RECT 9.765 3.215 9.975 5.605 ;
-      RECT 10.055 1.115 16.465 2.245 ;
-      RECT 10.565 3.675 15.955 5.185 ;
-      RECT 12.665 1.115 13.795 3.085 ;
-      RECT 12.665 4.055 13.795 10.225 ;
-      RECT 15.665 8.875 17.515 10.430 ;
-      RECT 18.125 4.515 23.695 6.025 ;
-      RECT 20.225 1.955 21.355 6.025 ;
-      RECT 21.965 8.875 23.815 10.430 ;
-      RECT 26.525 4.515 32.095 6.025 ;
-      RECT 26.525 4.895 27.655 10.225 ;
-      RECT 28.265 8.875 30.115 10.430 ;
       RECT 33.705 3.215 33.915 5.605 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 3.230 9.095 4.750 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 3.845 9.095 6.655 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 4.685 4.895 6.655 6.025 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 9.530 9.095 11.050 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 10.145 9.095 16.735 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 12.665 1.955 37.735 3.085 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 15.830 9.095 17.350 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 22.130 9.095 23.650 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 22.745 9.095 27.655 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 26.525 4.895 29.755 6.025 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 28.430 9.095 29.950 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 29.045 9.095 38.155 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 36.605 4.055 38.155 5.185 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 3.640 8.875 4.340 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 9.940 8.875 10.640 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 16.240 8.875 16.940 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 22.540 8.875 23.240 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 28.840 8.875 29.540 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 35.140 8.875 35.840 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
+      RECT 2.585 4.515 8.155 6.025 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 3.065 8.875 4.915 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 5.525 4.895 6.655 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 9.365 8.875 11.215 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 10.055 1.115 16.465 2.245 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
+      RECT 10.565 3.675 15.955 5.185 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 12.665 1.115 13.795 3.085 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 12.665 4.055 13.795 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 15.665 8.875 17.515 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
+      RECT 18.125 4.515 23.695 6.025 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 20.225 1.955 21.355 6.025 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 21.965 8.875 23.815 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
+      RECT 26.525 4.515 32.095 6.025 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 26.525 4.895 27.655 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 28.265 8.875 30.115 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 33.995 1.115 40.405 2.245 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
       RECT 34.505 3.675 39.895 5.185 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 34.565 8.875 36.415 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 36.605 1.115 37.735 3.085 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 37.025 4.055 38.155 10.225 ;
   END
 END rg_xor2_1
