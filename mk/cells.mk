@@ -78,7 +78,7 @@ TEST_TARGETS += views-check
 
 # The generator's current checks catch their damaged copies (cheap: five rulegrid runs on rg_term50_1, ~1 s).
 # Each damaged budget is derived from the simulated one, never typed: P x 3 (wider than the widest route),
-# VDD x 4 (more than the resistors' rail ties carry), an unknown net appended, a terminal line RP.A = 10 x P
+# VDD and the resistors' VDD terminals x 4 (more than their rail ties carry), an unknown net appended, a terminal line RP.A = 10 x P
 # (more than the resistor head's cuts carry) and a terminal line for a terminal RP does not have.
 BUDGET_DAMAGE_CELL := rg_term50_1
 BUDGET_DAMAGE_DIR  := $(BUILD)/budget-damage
@@ -87,9 +87,9 @@ budget-route-check: $(BUILD)/cells/$(BUDGET_DAMAGE_CELL)/$(BUDGET_DAMAGE_CELL).r
 	@c=$(BUDGET_DAMAGE_CELL); b=$(BUILD)/cells/$$c/$$c.budget; d=$(BUDGET_DAMAGE_DIR); mkdir -p $$d/out; \
 	test -f "$$b" || { echo "budget-route-check: no budget $$b (mk/budget.mk)"; exit 1; }; \
 	awk '$$1=="P"{$$2=3*$$2} {print}' $$b > $$d/wide.budget; \
-	awk '$$1=="VDD"{$$2=4*$$2} {print}' $$b > $$d/tie.budget; \
+	awk '$$1=="VDD" || $$1=="RP.B" || $$1=="RN.B"{$$2=4*$$2} {print}' $$b > $$d/tie.budget; \
 	{ cat $$b; echo "NOSUCHNET 1.0"; } > $$d/unknown.budget; \
-	{ cat $$b; awk '$$1=="P"{print "RP.A", 10*$$2}' $$b; } > $$d/terminal.budget; \
+	awk '$$1=="P"{p=$$2} $$1=="RP.A"{seen=1; next} {print} END{print "RP.A", 10*p}' $$b > $$d/terminal.budget; \
 	{ cat $$b; echo "RP.Z 1.0"; } > $$d/noterminal.budget; \
 	for k in wide:"net P: budget .* needs a wire wider than" tie:"net VDD: terminal R[PN].B tied to the rail carries at most" unknown:"unknown.budget:[0-9]*: net 'NOSUCHNET' is not a net" \
 	  terminal:"net P: terminal RP.A carries at most .* budget 65" noterminal:"'RP.Z': device RP (rppd) has no terminal 'Z'"; do \

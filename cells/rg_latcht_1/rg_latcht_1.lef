@@ -92,6 +92,7 @@ MACRO rg_latcht_1
         RECT 41.450 10.685 42.970 11.905 ;
         RECT 41.645 10.775 42.775 14.425 ;
         RECT 46.305 6.995 46.515 14.005 ;
+        RECT 46.515 13.295 46.705 14.005 ;
         RECT 46.705 13.295 48.635 14.525 ;
         RECT 48.405 6.995 48.615 8.505 ;
         RECT 48.405 8.375 48.615 8.665 ;

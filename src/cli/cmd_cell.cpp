@@ -220,9 +220,14 @@ std::string milliamps(double ma) {
 }
 
 // The current a terminal's access carries: its own budget line if there is one, else its net's (0: none).
+// A substrate tie rulegrid draws itself (ptap) is no device of the netlist the budget is simulated from: it
+// carries no current there, and its SUB terminal gets none unless the budget names it.
+const SymbolicCell* budget_cell = nullptr;
 double need_at(const std::map<std::string, double>& budget, const std::string& device, const std::string& terminal, const std::string& net) {
   auto own = budget.find(device + "." + terminal);
   if (own != budget.end()) return own->second;
+  if (budget_cell)
+    if (const SymbolicDevice* d = budget_cell->device(device); d && drawn_by_rulegrid(*d)) return 0.0;
   auto whole = budget.find(net);
   return whole == budget.end() ? 0.0 : whole->second;
 }
@@ -230,6 +235,7 @@ double need_at(const std::map<std::string, double>& budget, const std::string& d
 CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
                      const std::map<std::string, double>& budget, const std::string& budget_file) {
   const auto& templ = tech::cml_template();
+  budget_cell = &cell;
   Placement placement = place_cell(cell, footprints, budget);
 
   // Terminals whose access geometry (fixed by the device: a strap's length, a pad, a plate) cannot carry

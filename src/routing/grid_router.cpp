@@ -24,7 +24,7 @@ using Edge = boost::graph_traits<Graph>::edge_descriptor;
 // a via costs about two pitches.
 constexpr double kLayerCost[tech::kRoutingLayerCount] = {2.0, 1.0, 1.0};
 constexpr double kViaCost = 2.0;
-constexpr double kNarrowCost = 20.0;
+constexpr double kNarrowCost = 1000.0;
 constexpr int kFree = -1;
 constexpr int kBlockedForAll = -3;
 

@@ -161,6 +161,26 @@ std::vector<NetShape> route_shapes(const RoutingResult& routing, const std::vect
       }
     }
   }
+  // A wire beside fixed geometry of its own net (a pad, a stub), closer than the spacing rule without touching it,
+  // would leave a notch the kit's DRC counts as a space (it knows no nets): fill the gap. The gap lies within the
+  // keep-out of that geometry, where no other net routes.
+  std::vector<NetShape> fills;
+  for (const auto& w : out) {
+    const tech::MetalRules* m = nullptr;
+    for (const auto& r : t.metal)
+      if (r.drawing == w.shape.layer) m = &r;
+    if (!m) continue;
+    for (const auto& b : blockers) {
+      if (b.net != w.net || !(b.shape.layer == w.shape.layer)) continue;
+      const Box &p = w.shape.box, &q = b.shape.box;
+      const Coord ox0 = std::max(p.x0, q.x0), ox1 = std::min(p.x1, q.x1), oy0 = std::max(p.y0, q.y0), oy1 = std::min(p.y1, q.y1);
+      const bool wide = std::max(std::min(p.width(), p.height()), std::min(q.width(), q.height())) > 300;
+      const Coord space = wide ? m->wide_space : m->min_space;
+      if (ox0 < ox1 && oy0 > oy1 && oy0 - oy1 < space) fills.push_back(NetShape{w.net, Shape{w.shape.layer, Box{ox0, oy1, ox1, oy0}}});
+      if (oy0 < oy1 && ox0 > ox1 && ox0 - ox1 < space) fills.push_back(NetShape{w.net, Shape{w.shape.layer, Box{ox1, oy0, ox0, oy1}}});
+    }
+  }
+  out.insert(out.end(), fills.begin(), fills.end());
   return out;
 }
 
