@@ -446,6 +446,8 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   current << "# " << cell.name << ": current budget per net (mA) against what is drawn (limits: src/tech/technology.hpp)\n";
   current << "# budget " << (budget.empty() ? "none" : budget_file) << "\n";
   current << "# net budget_mA tracks metal1 narrowest_wire_um wire_mA fewest_cuts cuts_mA weakest_terminal terminal_mA\n";
+  current << "# (wide nets: narrowest wire, fewest cuts and weakest terminal where more than one track's current passes;\n"
+             "#  one-track branches to terminals of their own low current are checked, not listed)\n";
   std::vector<std::string> over;
   const auto& limits = tech::current_limits();
   for (const auto& r : routing.nets) {
@@ -500,6 +502,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
       bound[n] = std::min(need, sum - largest);
     }
     // Narrowest wire where current passes: a wide node is k tracks wide, any other node one track.
+    const double trunk_from = r.half_tracks > 0 ? one_track_ma : 0.0;
     double wire_ma = 1e9;
     Coord narrowest = 0;
     int wire_faults = 0;
@@ -509,7 +512,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
       const tech::WireCurrentLimit& lim = n.layer == tech::RoutingLayer::Metal1 ? limits.metal1
                                           : n.layer == tech::RoutingLayer::Metal2 ? limits.metal2 : limits.metal3;
       const double ma = tech::wire_current_ma(lim, w);
-      if (bound[n] > 0 && ma < wire_ma) wire_ma = ma, narrowest = w;
+      if (bound[n] > trunk_from && ma < wire_ma) wire_ma = ma, narrowest = w;  // the trunk (not the one-track branches)
       if (ma + 1e-9 < bound[n] && wire_faults++ < 3)
         over.push_back("net " + r.name + ": a " + tech::metal(n.layer).name + " wire " + microns(w) + " um wide at (" + microns(tech::column_x(n.column)) +
                        ", " + microns(tech::row_y(n.row)) + ") carries " + milliamps(ma) + " mA, up to " + milliamps(bound[n]) + " mA pass there");
@@ -527,7 +530,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
       }() : 1;
       const double ma = cuts * std::min(limits.via1.ma_per_cut, limits.via2.ma_per_cut);
       const double passes = std::min(bound[a], bound[b]);
-      if (passes > 0 && (fewest < 0 || cuts < fewest)) fewest = cuts, cuts_ma = ma;
+      if (passes > trunk_from && (fewest < 0 || cuts < fewest)) fewest = cuts, cuts_ma = ma;
       if (ma + 1e-9 < passes && via_faults++ < 3)
         over.push_back("net " + r.name + ": a via of " + std::to_string(cuts) + " cut(s) at (" + microns(tech::column_x(a.column)) + ", " +
                        microns(tech::row_y(a.row)) + ") carries " + milliamps(ma) + " mA, up to " + milliamps(passes) + " mA pass there");
@@ -538,7 +541,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     for (const auto& a : placement.accesses) {
       if (a.net != r.name) continue;
       const double own = need_at(budget, a.device, a.terminal, a.net);
-      if (a.capacity_ma < terminal_ma) terminal_ma = a.capacity_ma, weakest = a.device + "." + a.terminal;
+      if ((own > one_track_ma || r.half_tracks == 0) && a.capacity_ma < terminal_ma) terminal_ma = a.capacity_ma, weakest = a.device + "." + a.terminal;
       if (a.capacity_ma < own)
         over.push_back("net " + r.name + ": terminal " + a.device + "." + a.terminal + " carries at most " + milliamps(a.capacity_ma) +
                        " mA (" + a.capacity_of + "), budget " + milliamps(own) + " mA");

@@ -146,6 +146,10 @@ of its own, joined after the wide trunk that links the other terminals. The arit
   12 cuts on the Nx=1 plate, 4.8 mA) under a Metal3 pad; pins of a wide net are bars k tracks wide; rail ties (the ring row's
   VSS tie as wide as the budget needs) are summed per terminal. A wide square is tested against the very box it
   draws (`wide_square_box`) with the wide-metal space to all other geometry.
+- **Same-net gaps:** a wire closer than the spacing rule to a pad or stub of its own net without touching it is
+  joined to it (the kit's DRC knows no nets). One-track escapes near terminals cost 1000 times a wide node, so a
+  wide detour is taken wherever one exists. A substrate tie rulegrid draws (ptap) is no device of the simulated
+  netlist and gets no current from its net's budget.
 - **Placement check:** access geometry of different nets (pads, stubs, ties, pin bars) closer than the
   spacing rule on a routing layer (the wide-metal space where one is wider than 0.3 along more than 1 um) is an error
   naming both nets and the place, before routing.
@@ -164,22 +168,32 @@ of its own, joined after the wide trunk that links the other terminals. The arit
 
 ### Narrowest wire and fewest cuts against the budget
 
-From `build/cells/<c>/<c>.current` (`make cell CELL=<c>`, budgets from `make budget`); "carries" is the kit's limit
-for what is drawn. Via rows count the fewest cuts at any layer change of the route.
+From `build/cells/<c>/<c>.current` (`make cell CELL=<c>`, budgets from `make budget`, with per-terminal lines); "carries"
+is the kit's limit for what is drawn. For a wide net the columns are taken where more than one track's current
+passes (the trunk); the one-track branches to low-current terminals (the bases on Q/QN, 0.001-0.002 mA) are checked
+against their own terminal's current and not listed.
 
 | cell | net | budget | tracks | narrowest wire | carries | fewest cuts | carry | weakest terminal | carries |
 |---|---|---|---|---|---|---|---|---|---|
 | rg_latcht_1 | Q | 1.169 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD2.C (4 Via1 on the Nx=1 collector strap) | 1.60 mA |
 | rg_latcht_1 | QN | 1.169 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | QD1.C | 1.60 mA |
-| rg_latcht_1 | ED | 1.162 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | MC1.D (6 drain strips, one Via1 each; the emitters: 12 Via2, 4.8 mA) | 2.40 mA |
+| rg_latcht_1 | ED | 1.162 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | MC1.D (6 drain strips, one Via1 each; emitters: 12 Via2, 4.8 mA) | 2.40 mA |
 | rg_latcht_1 | EH | 1.161 mA | 3 | 1.05 um | 2.10 mA | 4 | 1.60 mA | MC2.D | 2.40 mA |
-| rg_latcht_1 | T | 1.170 mA | 3 | 1.05 um | 2.10 mA | 5 | 2.00 mA | MT.D (4 drain strips, one Via1 each) | 1.60 mA |
+| rg_latcht_1 | T | 1.170 mA | 3 | 1.05 um | 2.10 mA | 5 | 2.00 mA | MT.D (4 drain strips) | 1.60 mA |
+| rg_latcht_2 | Q | 2.044 mA | 5 | 1.89 um | 3.78 mA | 12 | 4.80 mA | RL1.A (8 Via1 on the head) | 3.20 mA |
+| rg_latcht_2 | QN | 2.044 mA | 5 | 1.89 um | 3.78 mA | 12 | 4.80 mA | RL2.A | 3.20 mA |
+| rg_latcht_2 | ED | 2.032 mA | 5 | 1.89 um | 3.78 mA | 13 | 5.20 mA | MC1.D (11 drain strips) | 4.40 mA |
+| rg_latcht_2 | EH | 2.031 mA | 5 | 1.89 um | 3.78 mA | 12 | 4.80 mA | MC2.D | 4.40 mA |
+| rg_latcht_2 | T | 2.047 mA | 5 | 1.89 um | 3.78 mA | 12 | 4.80 mA | MT.D (7 drain strips) | 2.80 mA |
 | rg_term50_1 | P | 6.546 mA | 9 | 3.57 um | 7.14 mA | 41 | 16.4 mA | pin P (bar 3.65 wide) | 7.30 mA |
 | rg_term50_1 | N | 6.546 mA | 9 | 3.57 um | 7.14 mA | 40 | 16.0 mA | pin N | 7.30 mA |
 
-Nets below 0.36 mA (D, DN, CK, CKN, VB) stay one track wide. The independent check `make em` passes on both cells
-(12 and 5 nets), `make lef-check` passes, and the DRC sheet (`make drc-sheet`: each cell alone, its 3 x 3 flipped
-array, beside sg13g2_stdcell rows, abutted to and stacked on the other) is clean.
+(HBT collectors of rg_latcht_2 at 2.04 mA: 2 rows of Via1 on the widened Nx=1 strap, 8 cuts, 3.2 mA.) Nets below
+0.36 mA (D, DN, CK, CKN, VB) stay one track wide. `make lef-check` passes on all three; the DRC sheet (`make
+drc-sheet`: each cell alone, its 3 x 3 flipped array, beside sg13g2_stdcell rows, abutted to and stacked on the
+others) is clean. `make em` passed on rg_latcht_1 and rg_term50_1 with net-only budgets; since bench/budget writes
+per-terminal lines, scripts/em reports them as "NO NET" and takes every access point as able to carry the whole
+net budget, so it flags the one-track branches to the bases: em has to read the terminal lines (checks).
 
 Earlier today (the latch of sizing v1: 4.7 mA tail, Nx=1 HBTs, a 16-finger tail) the same build stopped before
 routing and named every terminal that could not carry 4.7 mA: the HBT collector straps (4 Via1 cuts, 1.6 mA),
@@ -222,12 +236,9 @@ sizing); the bits check fails 64 of 64 against the Verilog model at typ and slow
 complement); tau (eq. 7) 9.7 ps FO1 typ. The datasheet is not regenerated here: the benches are the characterizer's
 (issue 10) and fail on the re-sized circuit's swing and bits, which the layout does not decide (LVS matches the CDL).
 
-## rg_latcht_2 (not built)
+## rg_latcht_2
 
-Its budget (2.05 mA on Q, QN, ED, EH, T at the fast corner) makes those nets 5 tracks wide, and without per-terminal
-budget lines every base, gate, ring tie and resistor tie on them is sized for 2.05 mA too. Floorplans tried in
-build/ (nMOS at the left, the HBT rings abutting or 6 columns apart, QD1 QH1 QH2 QD2 order, resistors above the nMOS or
-beside the rings, 146-176 sites) end in router conflicts among Q, QN, ED, EH and T after 60 (and 200) iterations.
-With `<device>.<terminal>` lines from bench/budget (bases, gates and rings near 0 mA) only the collector, emitter,
-tail and load terminals need pads, which should leave room; no .sym is committed until one routes.
-
+Built on the template (176 sites, 84.48 x 18.90 = 1596.7 um2): nMOS at the left with a substrate tie (LU.b: N+ Activ
+within 20 um of a pSD-PWell tie), the HBT rings ordered QD1 QH1 QH2 QD2 with 7 free columns between rings (channels
+for the 5-track routes), RL2 left of the rings and RL1 right of them. Denser floorplans (146 and 172 sites) ended
+in router conflicts among Q, QN, ED, EH and T even with the per-terminal budget.
