@@ -224,6 +224,7 @@ N+ Activ keeps 1.21 from any emitter (npnG2.d.N_Activ).
 |---|---|---|
 | rg_latcht_1 | 65.94 x 18.90 = 1246.3 um2 (sizing v1 devices) | 57.60 x 18.90 = 1088.6 um2 (sizing v2 devices, nMOS beside the HBTs, routed for its budget) |
 | rg_term50_1 | 43.68 x 18.90 = 825.6 um2 | 43.68 x 18.90 = 825.6 um2 (routed for 6.5 mA; resistors one row up for their 6.5 um Metal1 heads) |
+| rg_latcht_2 | - | 84.48 x 18.90 = 1596.7 um2 (new; routed for 2.05 mA) |
 
 (SIZE lines of `cells/<c>/<c>.lef` before and after.)
 
