@@ -44,3 +44,6 @@ the whole flow on the damaged LEF to see whether DRC/LVS/merge catch it on their
   and the rest of the pin net as OBS (`scripts/lefcheck/lef_slim_ports.py`, an experiment) passes lef-check and
   takes 69 s. Removing the 1292 Cont OBS rectangles changed nothing (617 s). Hence the default block lists
   rg_term50_1 only; a cell joins CI's block when its pin access is affordable.
+- Main at 09:08 (cells routed for their budgets): `make block` routes with 0 violations and LVS matches, but the kit
+  DRC finds 1 item, M2.b inside rg_latcht_1 (edge pair x 46.515 / 46.705, y 13.2-14.1 in the cell); `make drc
+  CELL=rg_latcht_1` on its own finds the same one (98 s). The block check fails, rightly, until the cell is fixed.
