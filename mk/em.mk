@@ -12,22 +12,24 @@ EM_DAMAGE_KINDS := cut wire
 
 # $(call em_cell,cell)
 define em_cell
+EM_DEV_$(1) := --placement $(BUILD)/cells/$(1)/$(1).placement --sym cells/$(1)/$(1).sym
 $(1)_BUDGET := $$(or $$(EM_BUDGET_$(1)),$(BUILD)/cells/$(1)/$(1).budget)
 .PHONY: em-$(1) em-damage-$(1)
 em-$(1): $(BUILD)/cells/$(1)/em.ok
 em-damage-$(1): $(foreach k,$(EM_DAMAGE_KINDS),$(BUILD)/cells/$(1)/em-damage/$(k).ok)
-$(BUILD)/cells/$(1)/em.ok: $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1).access $$($(1)_BUDGET) $(TEMPLATE_FILE) $(EM_PY)
+$(BUILD)/cells/$(1)/em.ok: $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1).access $$($(1)_BUDGET) $(TEMPLATE_FILE) $(EM_PY) \
+    $(BUILD)/cells/$(1)/$(1).placement
 	@rm -f $$@
 	$(KIT_PYTHON) $(EM_PY) --gds $$< --cell $(1) --access $(BUILD)/cells/$(1)/$(1).access --budget $$($(1)_BUDGET) \
-	  --template $(TEMPLATE_FILE) --report $(BUILD)/cells/$(1)/em.log > /dev/null || { cat $(BUILD)/cells/$(1)/em.log; exit 1; }
+	  --template $(TEMPLATE_FILE) $$(EM_DEV_$(1)) --report $(BUILD)/cells/$(1)/em.log > /dev/null || { cat $(BUILD)/cells/$(1)/em.log; exit 1; }
 	@tail -1 $(BUILD)/cells/$(1)/em.log; cp $(BUILD)/cells/$(1)/em.log $$@
 # a damage counts only against a clean baseline
 $(BUILD)/cells/$(1)/em-damage/%.ok: $(BUILD)/cells/$(1)/em.ok $(EM_DMG)
 	@rm -f $$@; mkdir -p $$(dir $$@)
 	$(KIT_PYTHON) $(EM_DMG) --kind $$* --gds $(BUILD)/cells/$(1)/$(1).gds --cell $(1) --access $(BUILD)/cells/$(1)/$(1).access \
-	  --budget $$($(1)_BUDGET) --template $(TEMPLATE_FILE) --out $$(@:.ok=.gds)
+	  --budget $$($(1)_BUDGET) --template $(TEMPLATE_FILE) $$(EM_DEV_$(1)) --out $$(@:.ok=.gds)
 	@$(EM_DIR)/expect_fail.sh $$(@:.ok=.log) $(KIT_PYTHON) $(EM_PY) --gds $$(@:.ok=.gds) --cell $(1) \
-	  --access $(BUILD)/cells/$(1)/$(1).access --budget $$($(1)_BUDGET) --template $(TEMPLATE_FILE)
+	  --access $(BUILD)/cells/$(1)/$(1).access --budget $$($(1)_BUDGET) --template $(TEMPLATE_FILE) $$(EM_DEV_$(1))
 	@cp $$(@:.ok=.log) $$@
 endef
 $(foreach c,$(sort $(CHECK_CELLS) $(CELL)),$(eval $(call em_cell,$(c))))

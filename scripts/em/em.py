@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """em: current (electromigration) check of a final cell GDS against per-net current budgets.
 
-  em.py --gds G --cell C --access A --budget B --template T [--report R]
+  em.py --gds G --cell C --access A --budget B --template T [--placement P --sym S] [--report R]
 
 Independent of the router's arithmetic: it reads only the GDS (geometry), the .access sidecar and the
 pin labels (to NAME the nets), the budget file (`<net> <mA>` per line) and the kit's current limits
@@ -42,6 +42,7 @@ PIN_DT = 25
 EMWIND = (33, 0)                     # npn13G2 emitter window: marks an HBT PCell, one polygon per emitter
 CONT_SIZE_UM = 0.16                  # Cnt.a, Cnt.b of the kit: used only to count a contact bar
 CONT_SPACE_UM = 0.18
+ENCLOSURE_DBU = 100                  # metal within 0.10 um of a cut (the kit's end caps are 0.05) belongs to the via
 
 
 def die(msg):
@@ -114,6 +115,27 @@ def cut_equivalents(poly, dbu):
     return n(b.width() * dbu) * n(b.height() * dbu)
 
 
+def read_devices(placement, sym):
+    """PCell instance origin (dbu) -> device name (from the .placement sidecar), and (device, net) ->
+    the device's terminals on that net (from the symbolic source's 'net DEV.TERM NET' lines)."""
+    at, terms = {}, {}
+    if placement:
+        for n, line in enumerate(open(placement), 1):
+            f = line.split('#', 1)[0].split()
+            if len(f) >= 5 and f[0] == 'instance':
+                try:
+                    at[(int(f[3]), int(f[4]))] = f[1]
+                except ValueError:
+                    die('%s:%d: bad instance origin %r' % (placement, n, line.rstrip()))
+    if sym:
+        for line in open(sym):
+            f = line.split('#', 1)[0].split()
+            if len(f) == 3 and f[0] == 'net' and '.' in f[1]:
+                dev, term = f[1].split('.', 1)
+                terms.setdefault((dev, f[2]), []).append(f[1])
+    return at, terms
+
+
 class Node:
     __slots__ = ('id', 'kind', 'layer', 'region', 'inst', 'ncuts', 'terminal', 'names', 'alive', 'access', 'label')
 
@@ -154,6 +176,7 @@ def build_graph(ly, top):
     cut clusters ('cut' routed, 'devcut' inside a PCell)."""
     g = Graph()
     g.npn = {}                        # instance tag -> Nx (emitter windows) for HBT PCells
+    g.inst_trans = {}
     li = {}
     for name, (l, d) in list(METALS.items()) + [(k, v[0]) for k, v in CUTS.items()]:
         li[name] = ly.find_layer(l, d)
@@ -177,6 +200,7 @@ def build_graph(ly, top):
         for k, t in enumerate(inst.each_trans() if inst.is_regular_array() else [inst.cplx_trans]):
             tag = '%s#%d' % (inst.cell.name, len(insts))
             insts.append((tag, inst, t))
+            g.inst_trans[tag] = t
             ew = ly.find_layer(*EMWIND)
             if ew is not None:
                 nx = db.Region(inst.cell.begin_shapes_rec(ew)).merged().count()
@@ -364,7 +388,7 @@ def prune(g):
 def flow_bounds(g, alive, cap, total):
     """Upper bound of the current through each node of one net: remove the node, the rest falls
     into sides; at most (sum of the sides' terminal capacities + the node's own, less the largest)
-    can pass.  A node that does not split the net (on a loop) gets the whole budget."""
+    can pass.  A node that does not split the net (on a loop) gets what can pass its block."""
     ids = set(n.id for n in alive)
     out = {}
     for n in alive:
@@ -386,10 +410,43 @@ def flow_bounds(g, alive, cap, total):
         loop = any(j in ids for j in g.adj[n.id]) and len(sides) == 1 and \
             sum(1 for j in g.adj[n.id] if j in ids) > 1
         if loop:
-            out[n.id] = total
+            out[n.id] = None          # on a loop: bounded by its block, below
             continue
         parts = sides + [cap.get(n.id, 0.0)]
         out[n.id] = min(total, sum(parts) - max(parts))
+    # A node on a loop: the current through its biconnected block.  Parts: what hangs off each of the
+    # block's articulation nodes outside it, and each terminal inside it; at most (sum - largest) enters.
+    if any(v is None for v in out.values()):
+        count = {}
+        bl = [b for b in blocks(g) if b & ids]
+        for b in bl:
+            for v in b:
+                count[v] = count.get(v, 0) + 1
+        for b in bl:
+            if not any(out.get(v, 0) is None for v in b):
+                continue
+            parts = [cap.get(v, 0.0) for v in b if cap.get(v, 0.0) > 0]
+            for a in b:
+                if count.get(a, 0) < 2:
+                    continue
+                seen, acc = set(b), 0.0
+                stack = [j for j in g.adj[a] if j in ids and j not in b]
+                seen.update(stack)
+                while stack:
+                    i = stack.pop()
+                    acc += cap.get(i, 0.0)
+                    for j in g.adj[i]:
+                        if j in ids and j not in seen:
+                            seen.add(j)
+                            stack.append(j)
+                parts.append(acc)
+            bound = min(total, sum(parts) - max(parts)) if parts else 0.0
+            for v in b:
+                if out.get(v, 0) is None:
+                    out[v] = bound
+        for k, v in out.items():
+            if v is None:
+                out[k] = total
     return out
 
 
@@ -436,6 +493,51 @@ def lateral_bound(g, n, alive, cap):
     return share * longest / (hi - lo)
 
 
+def landing_pad_bound(g, n, alive, through):
+    """A routed shape lying on a device's own metal (a pad on an HBT strap or a resistor head): the current
+    comes up from the device metal under it and leaves through the cuts on it (or a wire touching it), so
+    along the pad flows at most through x (longest stretch of the overlap not under an exit) / (overlap
+    length).  None when the shape lies on no device metal."""
+    ids = set(x.id for x in alive)
+    over = db.Region()
+    for j in g.adj[n.id]:
+        d = g.nodes[j]
+        if j in ids and d.kind == 'dev' and d.layer == n.layer:
+            over += d.region & n.region
+    over.merge()
+    if over.is_empty() or over.area() == 0:
+        return None
+    ob = over.bbox()
+    b = n.region.bbox()
+    horiz = b.width() >= b.height()
+    lo, hi = (ob.left, ob.right) if horiz else (ob.bottom, ob.top)
+    if hi <= lo:
+        return None
+    ivs = []
+    for j in g.adj[n.id]:
+        e = g.nodes[j]
+        if j not in ids or e.kind != 'cut':
+            continue
+        eb = e.region.bbox()
+        ivs.append((eb.left, eb.right) if horiz else (eb.bottom, eb.top))
+    if not ivs:
+        return None
+    ivs.sort()
+    # the cuts of one row leave gaps of one cut space between them: a gap no wider than a cut pitch
+    # is covered (the current there reaches a cut within half a space)
+    gaps, x = [], lo
+    for a, b2 in ivs:
+        if a > x:
+            gaps.append(min(a, hi) - x)
+        x = max(x, b2)
+        if x >= hi:
+            break
+    if x < hi:
+        gaps.append(hi - x)
+    longest = max([0] + gaps)
+    return through * longest / (hi - lo)
+
+
 def on_shape(edge, region):
     """Most of the edge lies on (the boundary of) the region: the width is this shape's."""
     part = db.Edges(edge).inside_part(region.sized(1))
@@ -466,7 +568,7 @@ class Result:
         self.cuts = []       # (slack_cuts, net, layer, node, need, bound) routed cut clusters
 
 
-def analyze(gds, cell, access, budget_path, template):
+def analyze(gds, cell, access, budget_path, template, placement=None, sym=None):
     for p in (gds, access, budget_path, template):
         if not os.path.exists(p):
             die('%s: no such file' % p)
@@ -480,6 +582,8 @@ def analyze(gds, cell, access, budget_path, template):
         die('%s: no cell %s' % (gds, cell))
     dbu = ly.dbu
     g, by_layer = build_graph(ly, top)
+    dev_at, dev_terms = read_devices(placement, sym)
+    inst_dev = {tag: dev_at.get((t.disp.x, t.disp.y)) for tag, t in g.inst_trans.items()}
     comp, ncomp = components(g)
     res = Result()
     errors = res.errors
@@ -565,6 +669,11 @@ def analyze(gds, cell, access, budget_path, template):
         for n in alive:
             if n.kind == 'devcut' and n.layer == 'Cont':
                 cap[n.id] = I / len(strips[n.inst])
+                # the device's own terminal budget on this net, when the PCell is known by name
+                dev = inst_dev.get(n.inst)
+                dterms = dev_terms.get((dev, nm), []) if dev else []
+                if dterms and all(t in term_budget for t in dterms):
+                    cap[n.id] = min(cap[n.id], max(term_budget[t] for t in dterms) / len(strips[n.inst]))
                 # the device terminal whose access point lands on this strip, when it has its own budget
                 # line (an HBT's base: microamps, not the collector's milliamps)
                 terms = set()
@@ -586,6 +695,11 @@ def analyze(gds, cell, access, budget_path, template):
         for n in alive:
             if n.kind == 'dev' and n.inst not in g.npn:
                 bound[n.id] = min(bound[n.id], lateral_bound(g, n, alive, cap))
+        for n in alive:
+            if n.kind == 'wire':
+                lp = landing_pad_bound(g, n, alive, bound[n.id])
+                if lp is not None:
+                    bound[n.id] = min(bound[n.id], lp)
         summary = ['%-5s %7.3f mA' % (nm, I)]
         rl = [n for n in alive if n.kind == 'rail']
         if rl:
@@ -602,6 +716,12 @@ def analyze(gds, cell, access, budget_path, template):
             for n in wires:
                 merged += n.region
             merged.merge()
+            # the metal that encloses a cut: current there runs through the cut, not along the metal
+            encl = db.Region()
+            for n in alive:
+                if n.kind in ('cut', 'devcut') and m in (CUTS[n.layer][1], CUTS[n.layer][2]):
+                    encl += n.region
+            encl = encl.sized(ENCLOSURE_DBU).merged()
             nviol = 0
             worst = None
             seen = set()
@@ -615,6 +735,8 @@ def analyze(gds, cell, access, budget_path, template):
                 for ep in merged.width_check(round((w_req + 1.0) / dbu), False, db.Metrics.Projection).each():
                     if not (on_shape(ep.first, n.region) and on_shape(ep.second, n.region)):
                         continue
+                    if (db.Region(ep.polygon(0)) - encl).is_empty():
+                        continue          # a via's own enclosure (its end cap), not a wire
                     w = ep.distance() * dbu
                     if wn is None or w < wn:
                         wn, wep = w, ep
@@ -674,9 +796,11 @@ def main():
     ap.add_argument('--access', required=True)
     ap.add_argument('--budget', required=True)
     ap.add_argument('--template', required=True)
+    ap.add_argument('--placement', help='the .placement sidecar: names the PCell instances (device terminal budgets)')
+    ap.add_argument('--sym', help='the symbolic source: which device terminals sit on which net')
     ap.add_argument('--report')
     a = ap.parse_args()
-    res, _, _ = analyze(a.gds, a.cell, a.access, a.budget, a.template)
+    res, _, _ = analyze(a.gds, a.cell, a.access, a.budget, a.template, a.placement, a.sym)
     head = 'EM %s (%s, budget %s)' % (a.cell, os.path.relpath(a.gds), os.path.relpath(a.budget))
     out = [head] + res.lines + ['  ' + e for e in res.errors]
     out.append('%s: %s' % (head, 'PASS (%d nets)' % len(res.lines) if not res.errors

@@ -20,8 +20,10 @@ def main():
     ap = argparse.ArgumentParser()
     for k in ('kind', 'gds', 'cell', 'access', 'budget', 'template', 'out'):
         ap.add_argument('--' + k, required=True)
+    ap.add_argument('--placement')
+    ap.add_argument('--sym')
     a = ap.parse_args()
-    res, ly, top = em.analyze(a.gds, a.cell, a.access, a.budget, a.template)
+    res, ly, top = em.analyze(a.gds, a.cell, a.access, a.budget, a.template, a.placement, a.sym)
     dbu = ly.dbu
     if a.kind == 'cut':
         cand = [c for c in res.cuts if c[3].ncuts >= 2 and c[5] > 0]

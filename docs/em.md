@@ -41,10 +41,14 @@ Contact 0.3 mA, Via1/Via2 0.4 mA per cut.
    itself only up to where routed metal or a routed via takes it off: at most share x (longest stretch of the
    contact row not under an exit) / (contact row length). A resistor head under a full row of Via1 carries
    almost nothing along itself; a MOS finger left at its end carries its whole share.
+   A routed shape lying on a device's own metal (a pad on an HBT strap or a resistor head, with cuts on it)
+   is bounded the same way: the current comes up from the device metal and leaves through the cuts.
+   With `--placement` and `--sym` (mk/em.mk passes both) a PCell instance is known by its device name, and
+   its strips carry that device's own terminal budget on the net (shared over its strips), not the net's.
 6. **Wires.** The path metal of each layer (routed shapes and the MOS/resistor PCell strips) is merged;
    where a shape may pass current i above the narrow limit, every width there (KLayout width check,
-   projection metrics, both edges on that shape) must be at least i / (mA per um). Parallel strands
-   are not added up: draw one wide wire.
+   projection metrics, both edges on that shape) must be at least i / (mA per um). Metal within 0.10 um of
+   a cut (its enclosure and end caps) is not a wire. Parallel strands are not added up: draw one wide wire.
 7. **Cuts.** Routed cuts are grouped into clusters: the cuts of one layer that join the same metal
    polygon below and the same above (for Cont: the same Metal1 polygon and the same Activ/GatPoly
    polygon). A cluster passing i needs ceil(i / per-cut limit) cuts. A PCell's contacts are grouped by
@@ -74,3 +78,12 @@ with 93 violations: 0.21 um Metal2/Metal3 and single Via1/Via2 cuts on every bra
 bars, the 1.26 um rails, the tail device's 0.16 um source/drain strips (0.43-0.49 mA share each with
 ng=16), and 3.9 mA > ICMAX 3.5 mA through the data and hold HBTs (Nx=1).
 (`EM_BUDGET_rg_latcht_1=<file> make em CELL=rg_latcht_1`.)
+
+## On main at 09:40 (cells routed for their budgets)
+
+`make -k em-<c> em-damage-<c>` for the 10 cells that build: rg_and2_1, rg_bufclk_1, rg_latcht_1, rg_mux2_1,
+rg_sel2_1, rg_term50_1, rg_xor2_1 PASS and each of their two damaged copies is caught (14 of 14). Three FAIL,
+each on a Metal3 wire 1.13 um wide (2.26 mA) next to a follower's emitter (y 9.24-9.66): rg_bufdat_1 Z/ZN
+(5.33 mA), rg_dff_1 CKF/CKFN (2.82 mA), rg_bufo50_1 E (3.44 mA). The router accepted these; em says the
+follower current passes there. To be triaged by the generator's owner (a wire on the emitter-to-tail path, or a
+landing pad over the emitter plate whose current em over-counts).
