@@ -26,11 +26,12 @@ $(BUILD)/cells/$(1)/em.ok: $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)/$(1)
 # a damage counts only against a clean baseline
 $(BUILD)/cells/$(1)/em-damage/%.ok: $(BUILD)/cells/$(1)/em.ok $(EM_DMG)
 	@rm -f $$@; mkdir -p $$(dir $$@)
-	$(KIT_PYTHON) $(EM_DMG) --kind $$* --gds $(BUILD)/cells/$(1)/$(1).gds --cell $(1) --access $(BUILD)/cells/$(1)/$(1).access \
-	  --budget $$($(1)_BUDGET) --template $(TEMPLATE_FILE) $$(EM_DEV_$(1)) --out $$(@:.ok=.gds)
-	@$(EM_DIR)/expect_fail.sh $$(@:.ok=.log) $(KIT_PYTHON) $(EM_PY) --gds $$(@:.ok=.gds) --cell $(1) \
+	@rc=0; $(KIT_PYTHON) $(EM_DMG) --kind $$* --gds $(BUILD)/cells/$(1)/$(1).gds --cell $(1) --access $(BUILD)/cells/$(1)/$(1).access \
+	  --budget $$($(1)_BUDGET) --template $(TEMPLATE_FILE) $$(EM_DEV_$(1)) --out $$(@:.ok=.gds) > $$(@:.ok=.dmg) || rc=$$$$?; \
+	  cat $$(@:.ok=.dmg); if [ $$$$rc -eq 3 ]; then cp $$(@:.ok=.dmg) $$@; exit 0; elif [ $$$$rc -ne 0 ]; then exit $$$$rc; fi
+	@[ -f $$@ ] || $(EM_DIR)/expect_fail.sh $$(@:.ok=.log) $(KIT_PYTHON) $(EM_PY) --gds $$(@:.ok=.gds) --cell $(1) \
 	  --access $(BUILD)/cells/$(1)/$(1).access --budget $$($(1)_BUDGET) --template $(TEMPLATE_FILE) $$(EM_DEV_$(1))
-	@cp $$(@:.ok=.log) $$@
+	@[ -f $$@ ] || cp $$(@:.ok=.log) $$@
 endef
 $(foreach c,$(sort $(CHECK_CELLS) $(CELL)),$(eval $(call em_cell,$(c))))
 

@@ -494,41 +494,42 @@ def lateral_bound(g, n, alive, cap):
 
 
 def landing_pad_bound(g, n, alive, through):
-    """A routed shape lying on a device's own metal (a pad on an HBT strap or a resistor head): the current
-    comes up from the device metal under it and leaves through the cuts on it (or a wire touching it), so
-    along the pad flows at most through x (longest stretch of the overlap not under an exit) / (overlap
-    length).  None when the shape lies on no device metal."""
+    """A routed shape on a device's own metal: a pad on an HBT strap or a resistor head (same layer), or a
+    pad over an emitter plate reached by an array of cuts from it.  The current comes in over the entry
+    (the overlap with the device metal, or the entry cuts) and leaves where cuts to other metal or other
+    routed shapes of the layer touch the pad: along the pad flows at most
+    through x (longest stretch of the entry not under an exit) / (entry length).
+    None when the shape is no such pad."""
     ids = set(x.id for x in alive)
-    over = db.Region()
+    entry, exits = db.Region(), []
     for j in g.adj[n.id]:
         d = g.nodes[j]
-        if j in ids and d.kind == 'dev' and d.layer == n.layer:
-            over += d.region & n.region
-    over.merge()
-    if over.is_empty() or over.area() == 0:
+        if j not in ids:
+            continue
+        if d.kind == 'dev' and d.layer == n.layer:
+            entry += d.region & n.region
+        elif d.kind == 'cut' and any(g.nodes[k].kind == 'dev' and g.nodes[k].layer != n.layer
+                                     for k in g.adj[j]):   # (an HBT's plate may be pruned: the access is the cut)
+            entry += d.region
+        elif d.kind == 'cut':
+            exits.append(d.region.bbox())
+        elif d.kind in ('wire', 'rail') and d.layer == n.layer:
+            ov = (d.region & n.region)
+            exits.append(ov.bbox() if not ov.is_empty() else d.region.bbox())
+    entry.merge()
+    if entry.is_empty() or entry.area() == 0 or not exits:
         return None
-    ob = over.bbox()
+    ob = entry.bbox()
     b = n.region.bbox()
     horiz = b.width() >= b.height()
     lo, hi = (ob.left, ob.right) if horiz else (ob.bottom, ob.top)
     if hi <= lo:
         return None
-    ivs = []
-    for j in g.adj[n.id]:
-        e = g.nodes[j]
-        if j not in ids or e.kind != 'cut':
-            continue
-        eb = e.region.bbox()
-        ivs.append((eb.left, eb.right) if horiz else (eb.bottom, eb.top))
-    if not ivs:
-        return None
-    ivs.sort()
-    # the cuts of one row leave gaps of one cut space between them: a gap no wider than a cut pitch
-    # is covered (the current there reaches a cut within half a space)
+    ivs = sorted((e.left, e.right) if horiz else (e.bottom, e.top) for e in exits)
     gaps, x = [], lo
-    for a, b2 in ivs:
-        if a > x:
-            gaps.append(min(a, hi) - x)
+    for a2, b2 in ivs:
+        if a2 > x:
+            gaps.append(min(a2, hi) - x)
         x = max(x, b2)
         if x >= hi:
             break
@@ -731,8 +732,8 @@ def analyze(gds, cell, access, budget_path, template, placement=None, sym=None):
                     continue
                 wn, wep = None, None
                 # the width of the path metal where this shape is: edge pairs with both edges on it
-                # (looked for up to 1 um above the need, to know the spare width of a shape that holds)
-                for ep in merged.width_check(round((w_req + 1.0) / dbu), False, db.Metrics.Projection).each():
+                # (looked for up to 5 um above the need, to know the spare width of a shape that holds)
+                for ep in merged.width_check(round((w_req + 5.0) / dbu), False, db.Metrics.Projection).each():
                     if not (on_shape(ep.first, n.region) and on_shape(ep.second, n.region)):
                         continue
                     if (db.Region(ep.polygon(0)) - encl).is_empty():

@@ -8,7 +8,8 @@
   wire  the routed wire with the least spare width over its need gets a notch along one edge that
         leaves it 0.01 um (rounded to the 5 nm grid) narrower than its current needs  -> em must FAIL
 The copy keeps the hierarchy (PCells stay sub-cells).  Cuts under an access point are kept (they name
-the net).  Exit 2 if no such spot exists.
+the net).  Exit 2 if the damage cannot be made; exit 3 (wire) when no routed wire of the cell has a width
+requirement at all (stated; the hand-made em-case carries that damage).
 """
 import argparse, os, sys
 import klayout.db as db
@@ -46,7 +47,9 @@ def main():
               % (a.cell, net, layer, bx.center().x, bx.center().y, node.ncuts, node.ncuts - drop, cur, need))
     elif a.kind == 'wire':
         if not res.wires:
-            print('em_damage: CANNOT APPLY: no routed wire needs more than the narrow-wire limit'); return 2
+            print('em_damage: NOT APPLICABLE: no routed wire of %s carries more than the narrow-wire limit '
+                  '(nothing to narrow below its need; make em-case shows the wire check catching)' % a.cell)
+            return 3
         # the tightest spot (least spare width over its need) where a notch along one edge does not fall on
         # PCell metal (which would keep the width): cut it there
         def pcell_metal(layer):
@@ -57,26 +60,44 @@ def main():
             return r.merged()
         pm = {}
         choice = None
+        sc = em.Sidecar(a.access)
+
+        def marks(layer):
+            pts = [db.Point(round(x / dbu), round(y / dbu)) for (_, l, x, y) in sc.access.values() if l == layer]
+            ti = ly.find_layer(em.METALS[layer][0], em.PIN_DT)
+            if ti is not None:
+                pts += [db.Point(t.text.x, t.text.y) for t in top.shapes(ti).each() if t.is_text()]
+            return pts
         for slack, net, layer, node, w_req, cur, ep in sorted(res.wires, key=lambda w: (w[0], -w[5])):
             w_now = ep.distance() * dbu
             delta = int(round((w_now - (w_req - 0.010)) / dbu / 5 + 0.499)) * 5
-            e1, e2 = ep.first, ep.second
-            if e1.p1.y == e1.p2.y:             # horizontal edges: the width is in y
-                sgn = 1 if e2.p1.y > e1.p1.y else -1
-                x0, x1 = sorted((e1.p1.x, e1.p2.x))
-                notch = db.Box(x0, e1.p1.y, x1, e1.p1.y + sgn * delta)
-            elif e1.p1.x == e1.p2.x:
-                sgn = 1 if e2.p1.x > e1.p1.x else -1
-                y0, y1 = sorted((e1.p1.y, e1.p2.y))
-                notch = db.Box(e1.p1.x, y0, e1.p1.x + sgn * delta, y1)
-            else:
-                continue
-            if layer not in pm:
-                pm[layer] = pcell_metal(layer)
-            if not (pm[layer] & db.Region(notch)).is_empty():
-                continue
-            choice = (net, layer, w_req, cur, w_now, delta, notch)
-            break
+            for e1, e2 in ((ep.first, ep.second), (ep.second, ep.first)):   # either edge of the spot
+                # the whole edge, else a 1 um stretch of it at its start, middle or end
+                if e1.p1.y == e1.p2.y:             # horizontal edges: the width is in y
+                    sgn = 1 if e2.p1.y > e1.p1.y else -1
+                    x0, x1 = sorted((e1.p1.x, e1.p2.x))
+                    spans = [(x0, x1)] + [(max(x0, c - 500), min(x1, c + 500)) for c in (x0 + 500, (x0 + x1) // 2, x1 - 500)]
+                    notches = [db.Box(a0, e1.p1.y, a1, e1.p1.y + sgn * delta) for a0, a1 in spans]
+                elif e1.p1.x == e1.p2.x:
+                    sgn = 1 if e2.p1.x > e1.p1.x else -1
+                    y0, y1 = sorted((e1.p1.y, e1.p2.y))
+                    spans = [(y0, y1)] + [(max(y0, c - 500), min(y1, c + 500)) for c in (y0 + 500, (y0 + y1) // 2, y1 - 500)]
+                    notches = [db.Box(e1.p1.x, a0, e1.p1.x + sgn * delta, a1) for a0, a1 in spans]
+                else:
+                    continue
+                if layer not in pm:
+                    pm[layer] = pcell_metal(layer)
+                for notch in notches:
+                    if not (pm[layer] & db.Region(notch)).is_empty():
+                        continue
+                    if any(notch.enlarged(5, 5).contains(p) for p in marks(layer)):
+                        continue          # never cut away the metal under a pin label or an access point
+                    choice = (net, layer, w_req, cur, w_now, delta, notch)
+                    break
+                if choice:
+                    break
+            if choice:
+                break
         if choice is None:
             print('em_damage: CANNOT APPLY: no routed wire spot off PCell metal'); return 2
         net, layer, w_req, cur, w_now, delta, notch = choice

@@ -79,11 +79,12 @@ bars, the 1.26 um rails, the tail device's 0.16 um source/drain strips (0.43-0.4
 ng=16), and 3.9 mA > ICMAX 3.5 mA through the data and hold HBTs (Nx=1).
 (`EM_BUDGET_rg_latcht_1=<file> make em CELL=rg_latcht_1`.)
 
-## On main at 09:40 (cells routed for their budgets)
+## On main at 09:20 (cells routed for their budgets)
 
-`make -k em-<c> em-damage-<c>` for the 10 cells that build: rg_and2_1, rg_bufclk_1, rg_latcht_1, rg_mux2_1,
-rg_sel2_1, rg_term50_1, rg_xor2_1 PASS and each of their two damaged copies is caught (14 of 14). Three FAIL,
-each on a Metal3 wire 1.13 um wide (2.26 mA) next to a follower's emitter (y 9.24-9.66): rg_bufdat_1 Z/ZN
-(5.33 mA), rg_dff_1 CKF/CKFN (2.82 mA), rg_bufo50_1 E (3.44 mA). The router accepted these; em says the
-follower current passes there. To be triaged by the generator's owner (a wire on the emitter-to-tail path, or a
-landing pad over the emitter plate whose current em over-counts).
+`make -k em-<c> em-damage-<c>` for the 10 layout cells that build: rg_and2_1, rg_bufclk_1, rg_dff_1, rg_latcht_1,
+rg_mux2_1, rg_sel2_1, rg_term50_1, rg_xor2_1 PASS, and each of their 16 damaged copies (cut, wire) is caught.
+Two FAIL, each on the Metal3 pad (1.13 um, 2.26 mA) over a follower's emitter plate: rg_bufdat_1 Z/ZN (5.33 mA,
+of which 4.24 mA runs along the pad to where the outgoing wire meets it) and rg_bufo50_1 E (2.33 mA along the
+pad). The router accepted both; em says the pad is too narrow for the current running along it.
+The wire damage notches the tightest wire spot that lies off PCell metal and away from pin labels and access
+points (the whole edge, else a 1 um stretch of it).
