@@ -1,24 +1,19 @@
 * rg_dff_2: BiCMOS CML master-slave D flip-flop, fast drive (MOS-HBT cascode, paper Fig. 5(a)).
 * Written by hand from the circuit; never derived from the layout.
-* Fast drive: each latch has its own pair of clock emitter followers (see below); rg_dff_1 shares one pair.
+* One shared pair of clock emitter followers (CK -> CKF, CKN -> CKFN) drives the clock pairs of both latches.
 * Master (1x, swing 0.30 V: drives the slave's HBT data pair) is transparent while CK is low (CKFN > CKF).
 * Slave (2x, swing 0.45 V: drives nMOS inputs through followers) is transparent while CK is high.
 * Q takes D at the rising edge of CK (CK > CKN).
 * Latches with tail source (paper Fig. 2(a)); clock pairs and tails are sg13_lv_nmos, tail gates on VB.
-* Sizing v2, drive 2: master 1.91 mA (Nx=1), slave 4.09 mA (Nx=2), followers 2 x 4.16 mA per phase (Nx=2 each).
+* Sizing v2, drive 2: master 1.91 mA (Nx=1), slave 4.09 mA (Nx=2), followers 8.62 mA (Nx=4).
 * Sizes from docs/sizing.md (rulegrid size, build/sizing/sizes.csv rows rg_dff_2).
 * Pins: D DN (data, HBT level), CK CKN (clock, HBT level, swing 0.45 V), Q QN, VB, VDD, VSS.
 .SUBCKT rg_dff_2 D DN CK CKN Q QN VB VDD VSS
-* clock emitter followers: one pair per latch (CKFM/CKFNM master, CKFS/CKFNS slave), each with half the
-* follower current of sizes.csv (8.33 mA per phase): one 8.3 mA net needs a wire wider than the widest route
-QF1M VDD CK CKFM VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-QF2M VDD CKN CKFNM VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-QF1S VDD CK CKFS VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-QF2S VDD CKN CKFNS VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-MF1M CKFM VB VSS VSS sg13_lv_nmos W=56u L=0.5u ng=28 m=1
-MF2M CKFNM VB VSS VSS sg13_lv_nmos W=56u L=0.5u ng=28 m=1
-MF1S CKFS VB VSS VSS sg13_lv_nmos W=56u L=0.5u ng=28 m=1
-MF2S CKFNS VB VSS VSS sg13_lv_nmos W=56u L=0.5u ng=28 m=1
+* shared clock emitter followers and their current sources
+QF1 VDD CK CKF VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
+QF2 VDD CKN CKFN VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
+MF1 CKF VB VSS VSS sg13_lv_nmos W=116u L=0.5u ng=58 m=1
+MF2 CKFN VB VSS VSS sg13_lv_nmos W=116u L=0.5u ng=58 m=1
 * master latch (1x): loads, data pair, hold pair, clock pair, tail
 RLM1 VDD M VSS rppd w=3.5u l=1.87u m=1
 RLM2 VDD MN VSS rppd w=3.5u l=1.87u m=1
@@ -26,8 +21,8 @@ QMD1 MN D EMD VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QMD2 M DN EMD VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QMH1 MN M EMH VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QMH2 M MN EMH VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
-MMC1 EMD CKFNM TM VSS sg13_lv_nmos W=20.68u L=0.13u ng=22 m=1
-MMC2 EMH CKFM TM VSS sg13_lv_nmos W=20.68u L=0.13u ng=22 m=1
+MMC1 EMD CKFN TM VSS sg13_lv_nmos W=20.68u L=0.13u ng=22 m=1
+MMC2 EMH CKF TM VSS sg13_lv_nmos W=20.68u L=0.13u ng=22 m=1
 MMT TM VB VSS VSS sg13_lv_nmos W=28u L=0.5u ng=14 m=1
 * slave latch (2x): data pair on the master's outputs
 RLS1 VDD Q VSS rppd w=7u l=2.73u m=1
@@ -36,7 +31,7 @@ QSD1 QN M ESD VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QSD2 Q MN ESD VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QSH1 QN Q ESH VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QSH2 Q QN ESH VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-MSC1 ESD CKFS TS VSS sg13_lv_nmos W=44.22u L=0.13u ng=44 m=1
-MSC2 ESH CKFNS TS VSS sg13_lv_nmos W=44.22u L=0.13u ng=44 m=1
+MSC1 ESD CKF TS VSS sg13_lv_nmos W=44.22u L=0.13u ng=44 m=1
+MSC2 ESH CKFN TS VSS sg13_lv_nmos W=44.22u L=0.13u ng=44 m=1
 MST TS VB VSS VSS sg13_lv_nmos W=60u L=0.5u ng=30 m=1
 .ENDS rg_dff_2

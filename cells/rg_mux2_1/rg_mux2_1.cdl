@@ -6,14 +6,13 @@
 * One shared pair of clock emitter followers (CK -> CKF, CKN -> CKFN) drives the latch's clock pair and the
 * selector's select pair. Latch 1x with swing 0.45 V (as the flip-flop outputs on B), selector 2x, 0.30 V.
 * The selector is the circuit of rg_sel2_1 (select pair nMOS, two HBT data pairs, tail at VB).
-* Sizing v2; the followers are Nx=2 (sizes.csv: Nx=1): the collector strap of an Nx=1 npn13G2 holds 4 Via1
-* cuts (1.6 mA), less than the follower current at the fast corner (1.9 mA); an Nx=2 strap holds 9.
+* Sizing v2 (followers Nx=1 as sizes.csv: their collector tie takes up to three rows of Via1 cuts).
 * Sizes from docs/sizing.md (rulegrid size, build/sizing/sizes.csv rows rg_mux2_1).
 * Pins: A AN B BN (data, HBT level), CK CKN (clock, HBT level, swing 0.45 V), Z ZN, VB, VDD, VSS.
 .SUBCKT rg_mux2_1 A AN B BN CK CKN Z ZN VB VDD VSS
 * shared clock emitter followers and their current sources
-QF1 VDD CK CKF VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-QF2 VDD CKN CKFN VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
+QF1 VDD CK CKF VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
+QF2 VDD CKN CKFN VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 MF1 CKF VB VSS VSS sg13_lv_nmos W=24u L=0.5u ng=12 m=1
 MF2 CKFN VB VSS VSS sg13_lv_nmos W=24u L=0.5u ng=12 m=1
 * latch on A (1x, swing 0.45 V), transparent while CK is low; outputs L/LN

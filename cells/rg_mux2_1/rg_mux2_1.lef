@@ -79,12 +79,14 @@ MACRO rg_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
+        RECT 85.785 7.415 85.995 11.065 ;
         RECT 86.415 12.455 87.045 13.585 ;
-        RECT 86.625 8.255 86.835 12.705 ;
-        RECT 89.985 7.855 90.195 8.545 ;
+        RECT 86.625 10.775 86.835 12.705 ;
+        RECT 89.985 7.415 90.195 8.505 ;
         RECT 89.985 8.375 90.195 8.665 ;
       LAYER Metal3 ;
-        RECT 86.585 8.295 90.235 8.505 ;
+        RECT 85.745 7.455 90.235 7.665 ;
+        RECT 85.745 10.815 86.875 11.025 ;
     END
   END CKN
   PIN Z
@@ -114,7 +116,7 @@ MACRO rg_mux2_1
         RECT 53.230 12.455 56.390 14.525 ;
         RECT 53.825 10.685 55.795 13.165 ;
         RECT 53.825 11.195 55.795 16.105 ;
-        RECT 58.025 12.455 59.995 16.525 ;
+        RECT 57.605 11.195 59.575 16.525 ;
         RECT 64.325 9.095 66.295 16.525 ;
         RECT 65.585 9.095 67.555 16.525 ;
         RECT 68.105 10.685 70.075 13.165 ;
@@ -124,9 +126,8 @@ MACRO rg_mux2_1
         RECT 53.885 10.670 55.735 11.305 ;
         RECT 68.165 10.670 70.015 11.305 ;
       LAYER Metal3 ;
-        RECT 53.825 12.455 59.995 14.425 ;
-        RECT 58.025 14.425 59.995 14.555 ;
-        RECT 58.025 14.555 66.295 16.525 ;
+        RECT 53.825 11.195 59.575 13.165 ;
+        RECT 57.605 14.555 66.295 16.525 ;
         RECT 64.325 9.095 67.555 11.065 ;
         RECT 65.585 14.555 70.075 16.525 ;
     END
@@ -138,23 +139,21 @@ MACRO rg_mux2_1
       LAYER Metal1 ;
         RECT 3.005 4.095 4.095 4.305 ;
         RECT 3.885 4.070 4.095 4.330 ;
-        RECT 22.745 4.095 23.835 4.305 ;
+        RECT 23.165 4.095 23.835 4.305 ;
         RECT 23.625 4.070 23.835 4.330 ;
-        RECT 52.985 4.095 54.075 4.305 ;
+        RECT 52.565 4.095 54.075 4.305 ;
         RECT 53.865 4.070 54.075 4.330 ;
         RECT 84.485 4.095 85.155 4.305 ;
         RECT 84.945 4.070 85.155 4.330 ;
       LAYER Metal2 ;
         RECT 0.000 17.115 97.920 17.325 ;
         RECT 3.045 4.055 3.255 17.325 ;
-        RECT 22.785 4.055 22.995 6.865 ;
+        RECT 23.205 4.055 23.415 6.865 ;
         RECT 23.625 6.575 23.835 17.325 ;
-        RECT 51.765 6.575 51.975 17.325 ;
-        RECT 53.025 4.055 53.235 6.865 ;
+        RECT 52.605 4.055 52.815 17.325 ;
         RECT 84.525 4.055 84.735 17.325 ;
       LAYER Metal3 ;
-        RECT 22.745 6.615 23.875 6.825 ;
-        RECT 51.725 6.615 53.275 6.825 ;
+        RECT 23.165 6.615 23.875 6.825 ;
     END
   END VB
   PIN VDD
@@ -162,13 +161,11 @@ MACRO rg_mux2_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal2 ;
-        RECT 3.970 10.755 7.540 14.005 ;
-        RECT 89.230 10.755 92.800 14.005 ;
       LAYER Metal1 ;
         RECT 0.000 17.970 97.920 19.120 ;
-        RECT 3.970 13.715 7.540 14.005 ;
-        RECT 3.970 13.995 7.540 17.980 ;
+        RECT 3.890 13.715 5.770 14.415 ;
+        RECT 3.890 14.405 5.770 17.980 ;
+        RECT 3.905 10.670 5.755 11.305 ;
         RECT 44.590 17.350 46.550 17.650 ;
         RECT 44.590 17.640 46.550 17.980 ;
         RECT 47.950 17.350 49.910 17.650 ;
@@ -177,8 +174,12 @@ MACRO rg_mux2_1
         RECT 53.080 16.990 56.540 17.980 ;
         RECT 74.500 16.700 77.960 17.000 ;
         RECT 74.500 16.990 77.960 17.980 ;
-        RECT 89.230 13.715 92.800 14.005 ;
-        RECT 89.230 13.995 92.800 17.980 ;
+        RECT 89.150 13.715 91.030 14.415 ;
+        RECT 89.150 14.405 91.030 17.980 ;
+        RECT 89.165 10.670 91.015 11.305 ;
+      LAYER Metal2 ;
+        RECT 4.070 10.645 5.590 14.415 ;
+        RECT 89.330 10.645 90.850 14.415 ;
     END
   END VDD
   PIN VSS
@@ -190,19 +191,19 @@ MACRO rg_mux2_1
         RECT 0.000 -0.220 97.920 0.930 ;
         RECT 1.850 0.920 2.210 6.890 ;
         RECT 1.850 6.700 2.210 13.070 ;
-        RECT 1.850 6.700 9.660 7.060 ;
-        RECT 1.850 12.710 9.660 13.070 ;
+        RECT 1.850 6.700 7.810 7.060 ;
+        RECT 1.850 12.710 7.810 13.070 ;
         RECT 3.450 0.920 3.610 1.690 ;
         RECT 3.450 1.680 3.610 3.680 ;
         RECT 5.210 0.920 5.370 1.690 ;
         RECT 5.210 1.680 5.370 3.680 ;
         RECT 6.970 0.920 7.130 1.690 ;
         RECT 6.970 1.680 7.130 3.680 ;
+        RECT 7.450 6.700 7.810 13.070 ;
+        RECT 7.630 6.700 16.310 7.060 ;
+        RECT 7.630 12.710 16.310 13.070 ;
         RECT 8.730 0.920 8.890 1.690 ;
         RECT 8.730 1.680 8.890 3.680 ;
-        RECT 9.300 6.700 9.660 13.070 ;
-        RECT 9.480 6.700 16.310 7.060 ;
-        RECT 9.480 12.710 16.310 13.070 ;
         RECT 10.490 0.920 10.650 1.690 ;
         RECT 10.490 1.680 10.650 3.680 ;
         RECT 12.250 0.920 12.410 1.690 ;
@@ -288,17 +289,17 @@ MACRO rg_mux2_1
         RECT 86.270 0.920 86.430 1.690 ;
         RECT 86.270 1.680 86.430 3.680 ;
         RECT 87.110 6.700 87.470 13.070 ;
-        RECT 87.110 6.700 94.920 7.060 ;
-        RECT 87.110 12.710 94.920 13.070 ;
+        RECT 87.110 6.700 93.070 7.060 ;
+        RECT 87.110 12.710 93.070 13.070 ;
         RECT 88.030 0.920 88.190 1.690 ;
         RECT 88.030 1.680 88.190 3.680 ;
         RECT 89.790 0.920 89.950 1.690 ;
         RECT 89.790 1.680 89.950 3.680 ;
         RECT 91.550 0.920 91.710 1.690 ;
         RECT 91.550 1.680 91.710 3.680 ;
+        RECT 92.710 6.700 93.070 13.070 ;
         RECT 93.310 0.920 93.470 1.690 ;
         RECT 93.310 1.680 93.470 3.680 ;
-        RECT 94.560 6.700 94.920 13.070 ;
         RECT 95.070 0.920 95.230 1.690 ;
         RECT 95.070 1.680 95.230 3.680 ;
     END
@@ -306,19 +307,17 @@ MACRO rg_mux2_1
   OBS
     LAYER Via1 ;
       RECT 3.055 4.105 3.245 4.295 ;
-      RECT 4.020 10.805 7.490 10.995 ;
-      RECT 4.020 13.765 7.490 13.955 ;
+      RECT 4.120 10.695 5.540 11.295 ;
+      RECT 4.120 13.765 5.540 14.365 ;
       RECT 4.315 4.525 4.505 4.715 ;
       RECT 4.530 8.940 5.130 10.360 ;
       RECT 4.735 8.425 4.925 8.615 ;
       RECT 6.075 4.525 6.265 4.715 ;
-      RECT 6.380 8.940 6.980 10.360 ;
       RECT 7.835 4.525 8.025 4.715 ;
       RECT 9.595 4.525 9.785 4.715 ;
       RECT 11.355 4.525 11.545 4.715 ;
       RECT 13.115 4.525 13.305 4.715 ;
       RECT 15.235 3.265 15.425 3.455 ;
-      RECT 15.235 5.785 15.425 5.975 ;
       RECT 15.565 1.165 15.755 1.355 ;
       RECT 16.075 3.685 16.265 3.875 ;
       RECT 16.585 1.165 16.775 1.355 ;
@@ -335,7 +334,7 @@ MACRO rg_mux2_1
       RECT 20.665 1.165 20.855 1.355 ;
       RECT 21.175 3.685 21.365 3.875 ;
       RECT 21.685 1.165 21.875 1.355 ;
-      RECT 22.795 4.105 22.985 4.295 ;
+      RECT 23.215 4.105 23.405 4.295 ;
       RECT 24.055 4.525 24.245 4.715 ;
       RECT 25.540 10.695 26.960 10.885 ;
       RECT 25.815 4.525 26.005 4.715 ;
@@ -343,10 +342,8 @@ MACRO rg_mux2_1
       RECT 26.155 8.425 26.345 8.615 ;
       RECT 27.575 4.525 27.765 4.715 ;
       RECT 29.335 4.525 29.525 4.715 ;
-      RECT 29.935 4.105 30.125 4.295 ;
-      RECT 31.195 7.885 31.385 8.075 ;
+      RECT 31.615 7.885 31.805 8.075 ;
       RECT 32.455 3.265 32.645 3.455 ;
-      RECT 32.455 4.105 32.645 4.715 ;
       RECT 32.680 10.695 34.100 10.885 ;
       RECT 32.785 1.165 32.975 1.355 ;
       RECT 33.090 8.940 33.690 10.360 ;
@@ -364,17 +361,14 @@ MACRO rg_mux2_1
       RECT 37.885 1.165 38.075 1.355 ;
       RECT 38.395 3.685 38.585 3.875 ;
       RECT 38.905 1.165 39.095 1.355 ;
-      RECT 39.175 3.265 39.365 3.455 ;
-      RECT 39.175 4.525 39.365 4.715 ;
       RECT 39.820 10.695 41.240 10.885 ;
+      RECT 40.015 3.265 40.205 3.455 ;
       RECT 40.230 8.940 40.830 10.360 ;
-      RECT 40.435 7.885 40.625 8.075 ;
       RECT 40.435 8.425 40.625 8.615 ;
       RECT 40.765 1.165 40.955 1.355 ;
       RECT 41.275 3.685 41.465 3.875 ;
       RECT 41.785 1.165 41.975 1.355 ;
       RECT 42.295 3.685 42.485 3.875 ;
-      RECT 42.535 7.885 42.725 8.075 ;
       RECT 42.805 1.165 42.995 1.355 ;
       RECT 43.315 3.685 43.505 3.875 ;
       RECT 43.825 1.165 44.015 1.355 ;
@@ -393,12 +387,11 @@ MACRO rg_mux2_1
       RECT 49.435 3.685 49.625 3.875 ;
       RECT 49.945 1.165 50.135 1.355 ;
       RECT 50.455 3.685 50.645 3.875 ;
-      RECT 50.935 15.025 51.125 15.215 ;
       RECT 50.965 1.165 51.155 1.355 ;
       RECT 51.475 3.685 51.665 3.875 ;
       RECT 51.985 1.165 52.175 1.355 ;
-      RECT 52.615 11.665 52.805 11.855 ;
-      RECT 53.035 4.105 53.225 4.295 ;
+      RECT 52.615 4.105 52.805 4.295 ;
+      RECT 53.035 7.885 53.225 8.075 ;
       RECT 53.280 14.325 56.340 14.515 ;
       RECT 54.100 10.695 55.520 11.295 ;
       RECT 54.295 4.525 54.485 4.715 ;
@@ -406,21 +399,17 @@ MACRO rg_mux2_1
       RECT 54.715 7.885 54.905 8.075 ;
       RECT 54.715 8.425 54.905 8.615 ;
       RECT 56.055 4.525 56.245 4.715 ;
-      RECT 56.395 7.885 56.585 8.075 ;
-      RECT 56.395 11.665 56.585 11.855 ;
       RECT 57.815 4.525 58.005 4.715 ;
       RECT 59.575 4.525 59.765 4.715 ;
+      RECT 60.175 7.885 60.365 8.075 ;
       RECT 61.240 10.695 62.660 11.295 ;
       RECT 61.335 4.525 61.525 4.715 ;
       RECT 61.650 8.940 62.250 10.360 ;
-      RECT 61.855 7.465 62.045 7.655 ;
+      RECT 61.855 7.885 62.045 8.075 ;
       RECT 61.855 8.425 62.045 8.615 ;
       RECT 63.095 4.525 63.285 4.715 ;
-      RECT 63.955 7.465 64.145 7.655 ;
       RECT 64.855 4.525 65.045 4.715 ;
-      RECT 65.635 5.785 65.825 5.975 ;
       RECT 67.315 3.265 67.505 3.455 ;
-      RECT 67.315 7.465 67.505 7.655 ;
       RECT 68.065 1.165 68.255 1.355 ;
       RECT 68.380 10.695 69.800 11.295 ;
       RECT 68.575 3.685 68.765 3.875 ;
@@ -430,11 +419,7 @@ MACRO rg_mux2_1
       RECT 69.595 3.685 69.785 3.875 ;
       RECT 70.105 1.165 70.295 1.355 ;
       RECT 70.615 3.685 70.805 3.875 ;
-      RECT 70.675 7.465 70.865 7.655 ;
-      RECT 70.675 13.345 70.865 13.535 ;
       RECT 71.125 1.165 71.315 1.355 ;
-      RECT 71.515 13.345 71.705 13.535 ;
-      RECT 71.515 15.025 71.705 15.215 ;
       RECT 71.635 3.685 71.825 3.875 ;
       RECT 72.145 1.165 72.335 1.355 ;
       RECT 72.655 3.685 72.845 3.875 ;
@@ -455,77 +440,67 @@ MACRO rg_mux2_1
       RECT 78.265 1.165 78.455 1.355 ;
       RECT 78.775 3.685 78.965 3.875 ;
       RECT 79.285 1.165 79.475 1.355 ;
-      RECT 79.915 6.205 80.105 6.395 ;
       RECT 84.535 4.105 84.725 4.295 ;
       RECT 85.375 4.525 85.565 4.715 ;
       RECT 87.135 4.525 87.325 4.715 ;
-      RECT 87.475 6.205 87.665 6.395 ;
       RECT 88.895 4.525 89.085 4.715 ;
-      RECT 89.280 10.805 92.750 10.995 ;
-      RECT 89.280 13.765 92.750 13.955 ;
+      RECT 89.380 10.695 90.800 11.295 ;
+      RECT 89.380 13.765 90.800 14.365 ;
       RECT 89.790 8.940 90.390 10.360 ;
       RECT 89.995 8.425 90.185 8.615 ;
       RECT 90.655 4.525 90.845 4.715 ;
-      RECT 91.640 8.940 92.240 10.360 ;
       RECT 92.415 4.525 92.605 4.715 ;
       RECT 94.175 4.525 94.365 4.715 ;
     LAYER Via2 ;
-      RECT 4.020 9.145 7.490 10.155 ;
+      RECT 4.120 9.145 5.540 10.155 ;
       RECT 4.735 8.305 4.925 8.495 ;
-      RECT 7.675 4.945 9.965 6.815 ;
-      RECT 8.095 9.145 9.965 11.015 ;
+      RECT 7.675 9.145 9.545 11.015 ;
+      RECT 8.515 3.265 8.705 3.455 ;
       RECT 11.035 8.305 11.225 8.495 ;
-      RECT 14.395 9.985 14.585 10.175 ;
-      RECT 14.395 12.085 14.585 12.275 ;
-      RECT 16.495 4.105 17.525 5.135 ;
+      RECT 15.235 4.945 15.425 5.135 ;
+      RECT 16.495 5.785 17.525 6.815 ;
       RECT 16.495 9.145 17.525 10.175 ;
-      RECT 18.175 2.005 19.205 3.035 ;
-      RECT 18.175 4.105 19.205 5.135 ;
+      RECT 18.175 1.585 19.205 2.615 ;
+      RECT 18.175 5.785 19.205 6.815 ;
       RECT 18.400 9.145 19.820 10.155 ;
       RECT 18.595 14.185 19.625 15.215 ;
       RECT 19.015 8.305 19.205 8.495 ;
-      RECT 20.695 11.245 20.885 11.435 ;
-      RECT 20.695 12.085 20.885 12.275 ;
       RECT 21.535 8.305 21.725 8.495 ;
-      RECT 22.795 6.625 22.985 6.815 ;
       RECT 22.795 8.305 22.985 8.495 ;
-      RECT 23.635 6.625 23.825 6.815 ;
-      RECT 24.475 7.885 24.665 8.075 ;
-      RECT 24.475 11.245 24.665 11.435 ;
+      RECT 23.215 6.625 23.825 6.815 ;
       RECT 25.540 9.145 26.960 10.155 ;
       RECT 25.735 11.245 26.765 12.275 ;
-      RECT 26.155 2.005 27.185 3.035 ;
+      RECT 26.155 1.585 27.185 2.615 ;
       RECT 26.155 8.305 26.345 8.495 ;
-      RECT 29.935 7.885 30.125 8.075 ;
-      RECT 31.195 11.665 31.385 11.855 ;
+      RECT 31.615 11.665 31.805 11.855 ;
+      RECT 32.455 3.265 32.645 3.455 ;
       RECT 32.680 9.145 34.100 10.155 ;
       RECT 32.875 13.345 33.905 15.215 ;
-      RECT 35.395 2.005 36.425 3.035 ;
+      RECT 35.395 1.585 36.425 2.615 ;
       RECT 35.395 8.725 36.425 9.755 ;
       RECT 39.820 9.145 41.240 10.155 ;
+      RECT 40.015 3.265 40.205 3.455 ;
       RECT 40.015 11.245 41.045 12.275 ;
+      RECT 40.435 7.045 40.625 7.235 ;
+      RECT 42.535 7.045 42.725 7.235 ;
       RECT 42.535 13.765 42.725 13.955 ;
       RECT 45.055 11.245 46.085 12.275 ;
       RECT 45.475 1.165 47.345 3.035 ;
       RECT 45.475 8.305 47.345 10.175 ;
       RECT 48.415 13.345 49.445 14.375 ;
-      RECT 50.935 13.765 51.125 13.955 ;
-      RECT 51.775 6.625 51.965 6.815 ;
-      RECT 52.195 11.665 52.385 11.855 ;
-      RECT 52.195 15.025 52.805 15.215 ;
-      RECT 53.035 6.625 53.225 6.815 ;
-      RECT 53.875 12.505 55.745 14.375 ;
+      RECT 53.035 11.665 53.225 11.855 ;
+      RECT 53.875 11.245 55.745 13.115 ;
       RECT 54.100 9.145 55.520 10.155 ;
-      RECT 58.075 12.505 59.945 16.475 ;
+      RECT 57.655 11.245 59.525 13.115 ;
+      RECT 57.655 14.605 59.525 16.475 ;
       RECT 58.915 1.165 60.785 3.035 ;
+      RECT 60.175 13.765 60.365 13.955 ;
       RECT 61.015 11.245 63.305 13.955 ;
       RECT 61.240 9.145 62.660 10.155 ;
-      RECT 63.955 7.465 64.145 7.655 ;
       RECT 64.375 9.145 67.505 11.015 ;
       RECT 64.375 14.605 67.505 16.475 ;
-      RECT 65.635 6.205 65.825 6.395 ;
-      RECT 67.315 6.205 67.505 6.395 ;
-      RECT 67.315 7.465 67.505 7.655 ;
+      RECT 67.315 4.945 67.505 5.135 ;
+      RECT 67.315 5.785 67.505 5.975 ;
       RECT 68.155 14.605 70.025 16.475 ;
       RECT 68.380 9.145 69.800 10.155 ;
       RECT 68.995 8.305 69.185 8.495 ;
@@ -534,72 +509,39 @@ MACRO rg_mux2_1
       RECT 75.295 12.085 77.165 13.955 ;
       RECT 75.520 9.145 76.940 10.155 ;
       RECT 76.135 7.885 76.325 8.075 ;
-      RECT 79.915 6.205 80.105 6.395 ;
       RECT 80.335 8.305 80.525 8.495 ;
       RECT 81.595 7.885 81.785 8.075 ;
-      RECT 86.635 8.305 86.825 8.495 ;
-      RECT 87.475 5.785 87.665 5.975 ;
-      RECT 88.735 4.945 90.605 6.815 ;
-      RECT 89.280 9.145 92.750 10.155 ;
-      RECT 89.995 8.305 90.185 8.495 ;
-      RECT 93.355 4.945 95.225 6.815 ;
-      RECT 93.355 8.305 95.225 10.175 ;
+      RECT 85.795 7.465 85.985 7.655 ;
+      RECT 85.795 10.825 85.985 11.015 ;
+      RECT 86.635 4.945 90.605 6.815 ;
+      RECT 86.635 8.305 88.505 10.175 ;
+      RECT 86.635 10.825 86.825 11.015 ;
+      RECT 89.380 9.145 90.800 10.155 ;
+      RECT 89.995 7.465 90.185 7.655 ;
     LAYER Metal3 ;
-      RECT 3.970 9.095 7.540 10.225 ;
-      RECT 6.365 9.095 10.015 11.065 ;
-      RECT 7.245 9.975 14.635 10.185 ;
-      RECT 7.625 4.895 10.015 6.865 ;
-      RECT 14.345 12.075 20.935 12.285 ;
-      RECT 16.445 4.055 19.255 5.185 ;
-      RECT 16.445 9.095 19.255 10.225 ;
+      RECT 8.465 3.255 40.255 3.465 ;
+      RECT 15.185 4.935 67.555 5.145 ;
       RECT 16.865 9.555 25.935 9.765 ;
-      RECT 18.125 1.955 36.475 3.085 ;
-      RECT 18.350 9.095 19.870 10.225 ;
-      RECT 18.545 14.135 33.955 15.265 ;
-      RECT 18.965 9.095 26.395 10.225 ;
-      RECT 20.645 11.235 24.715 11.445 ;
-      RECT 24.425 7.875 30.175 8.085 ;
-      RECT 25.490 9.095 27.010 10.225 ;
-      RECT 25.685 11.195 46.135 12.325 ;
-      RECT 26.105 11.655 52.435 11.865 ;
-      RECT 32.630 9.095 34.150 10.225 ;
-      RECT 32.825 13.295 49.495 14.425 ;
-      RECT 33.245 8.675 40.675 9.805 ;
-      RECT 33.245 13.755 51.175 13.965 ;
-      RECT 39.770 9.095 41.290 10.225 ;
-      RECT 45.425 1.115 74.695 3.085 ;
-      RECT 45.425 8.255 55.375 10.225 ;
+      RECT 26.105 11.655 53.275 11.865 ;
+      RECT 33.245 13.755 60.415 13.965 ;
+      RECT 40.385 7.035 42.775 7.245 ;
       RECT 46.265 9.135 61.635 9.345 ;
-      RECT 52.145 15.015 52.855 15.225 ;
-      RECT 54.050 9.095 55.570 10.225 ;
-      RECT 54.245 8.255 62.515 10.225 ;
-      RECT 61.190 9.095 62.710 10.225 ;
-      RECT 63.905 7.455 67.555 7.665 ;
-      RECT 65.585 6.195 80.155 6.405 ;
-      RECT 68.330 9.095 69.850 10.225 ;
-      RECT 68.525 9.095 76.795 11.065 ;
-      RECT 75.470 9.095 76.990 10.225 ;
-      RECT 87.425 5.775 94.435 5.985 ;
-      RECT 88.685 4.895 95.275 6.865 ;
-      RECT 89.230 9.095 92.800 10.225 ;
-      RECT 91.625 8.255 95.275 10.225 ;
+      RECT 67.265 5.775 89.815 5.985 ;
     LAYER Cont ;
       RECT 1.950 7.255 2.110 12.515 ;
-      RECT 2.105 6.800 9.405 6.960 ;
-      RECT 2.105 12.810 9.405 12.970 ;
+      RECT 2.030 6.800 7.630 6.960 ;
+      RECT 2.030 12.810 7.630 12.970 ;
       RECT 3.450 1.750 3.610 3.610 ;
       RECT 3.910 4.120 4.070 4.280 ;
       RECT 4.005 10.710 5.655 10.870 ;
       RECT 4.070 8.440 5.590 8.600 ;
       RECT 4.330 1.750 4.490 3.610 ;
       RECT 5.210 1.750 5.370 3.610 ;
-      RECT 5.855 10.710 7.505 10.870 ;
-      RECT 5.920 8.440 7.440 8.600 ;
       RECT 6.090 1.750 6.250 3.610 ;
       RECT 6.970 1.750 7.130 3.610 ;
+      RECT 7.550 7.255 7.710 12.515 ;
       RECT 7.850 1.750 8.010 3.610 ;
       RECT 8.730 1.750 8.890 3.610 ;
-      RECT 9.400 7.255 9.560 12.515 ;
       RECT 9.610 1.750 9.770 3.610 ;
       RECT 10.490 1.750 10.650 3.610 ;
       RECT 11.370 1.750 11.530 3.610 ;
@@ -816,33 +758,28 @@ MACRO rg_mux2_1
       RECT 86.270 1.750 86.430 3.610 ;
       RECT 87.150 1.750 87.310 3.610 ;
       RECT 87.210 7.255 87.370 12.515 ;
-      RECT 87.365 6.800 94.665 6.960 ;
-      RECT 87.365 12.810 94.665 12.970 ;
+      RECT 87.290 6.800 92.890 6.960 ;
+      RECT 87.290 12.810 92.890 12.970 ;
       RECT 88.030 1.750 88.190 3.610 ;
       RECT 88.910 1.750 89.070 3.610 ;
       RECT 89.265 10.710 90.915 10.870 ;
       RECT 89.330 8.440 90.850 8.600 ;
       RECT 89.790 1.750 89.950 3.610 ;
       RECT 90.670 1.750 90.830 3.610 ;
-      RECT 91.115 10.710 92.765 10.870 ;
-      RECT 91.180 8.440 92.700 8.600 ;
       RECT 91.550 1.750 91.710 3.610 ;
       RECT 92.430 1.750 92.590 3.610 ;
+      RECT 92.810 7.255 92.970 12.515 ;
       RECT 93.310 1.750 93.470 3.610 ;
       RECT 94.190 1.750 94.350 3.610 ;
-      RECT 94.660 7.255 94.820 12.515 ;
       RECT 95.070 1.750 95.230 3.610 ;
     LAYER Metal1 ;
-      RECT 3.855 8.400 7.655 8.640 ;
-      RECT 3.905 10.680 7.605 11.120 ;
+      RECT 3.855 8.400 5.805 8.640 ;
       RECT 4.305 4.475 4.515 4.765 ;
       RECT 4.330 1.680 4.490 3.680 ;
       RECT 4.330 3.670 4.490 4.485 ;
-      RECT 4.480 8.875 5.180 10.430 ;
       RECT 6.065 4.475 6.275 4.765 ;
       RECT 6.090 1.680 6.250 3.680 ;
       RECT 6.090 3.670 6.250 4.485 ;
-      RECT 6.330 8.875 7.030 10.430 ;
       RECT 7.825 4.475 8.035 4.765 ;
       RECT 7.850 1.680 8.010 3.680 ;
       RECT 7.850 3.670 8.010 4.485 ;
@@ -856,7 +793,6 @@ MACRO rg_mux2_1
       RECT 13.130 1.680 13.290 3.680 ;
       RECT 13.130 3.670 13.290 4.485 ;
       RECT 15.185 3.255 15.855 3.465 ;
-      RECT 15.185 5.775 65.875 5.985 ;
       RECT 15.555 1.115 15.765 1.405 ;
       RECT 15.580 1.395 15.740 1.690 ;
       RECT 15.580 1.680 15.740 2.665 ;
@@ -881,7 +817,6 @@ MACRO rg_mux2_1
       RECT 18.615 1.115 18.825 1.405 ;
       RECT 18.640 1.395 18.800 1.690 ;
       RECT 18.640 1.680 18.800 2.665 ;
-      RECT 18.760 8.875 19.460 10.430 ;
       RECT 19.125 3.635 19.335 3.925 ;
       RECT 19.150 1.680 19.310 2.665 ;
       RECT 19.150 2.655 19.310 3.645 ;
@@ -908,24 +843,20 @@ MACRO rg_mux2_1
       RECT 25.805 4.475 26.015 4.765 ;
       RECT 25.830 1.680 25.990 3.680 ;
       RECT 25.830 3.670 25.990 4.485 ;
-      RECT 25.900 8.875 26.600 10.430 ;
       RECT 27.565 4.475 27.775 4.765 ;
       RECT 27.590 1.680 27.750 3.680 ;
       RECT 27.590 3.670 27.750 4.485 ;
       RECT 29.325 4.475 29.535 4.765 ;
       RECT 29.350 1.680 29.510 3.680 ;
       RECT 29.350 3.670 29.510 4.485 ;
-      RECT 29.885 4.095 32.695 4.305 ;
-      RECT 31.145 7.875 33.535 8.085 ;
+      RECT 31.565 7.875 33.535 8.085 ;
       RECT 32.405 3.255 33.075 3.465 ;
-      RECT 32.405 4.515 39.415 4.725 ;
       RECT 32.415 8.400 34.365 8.640 ;
       RECT 32.465 10.670 34.315 10.910 ;
       RECT 32.775 1.115 32.985 1.405 ;
       RECT 32.800 1.395 32.960 1.690 ;
       RECT 32.800 1.680 32.960 2.665 ;
       RECT 32.865 3.230 33.075 3.490 ;
-      RECT 33.040 8.875 33.740 10.430 ;
       RECT 33.285 3.635 33.495 3.925 ;
       RECT 33.310 1.680 33.470 2.665 ;
       RECT 33.310 2.655 33.470 3.645 ;
@@ -962,11 +893,9 @@ MACRO rg_mux2_1
       RECT 38.895 1.115 39.105 1.405 ;
       RECT 38.920 1.395 39.080 1.690 ;
       RECT 38.920 1.680 39.080 2.665 ;
-      RECT 39.125 3.255 41.055 3.465 ;
       RECT 39.555 8.400 41.505 8.640 ;
       RECT 39.605 10.670 41.455 10.910 ;
-      RECT 40.180 8.875 40.880 10.430 ;
-      RECT 40.385 7.875 42.775 8.085 ;
+      RECT 39.965 3.255 41.055 3.465 ;
       RECT 40.755 1.115 40.965 1.405 ;
       RECT 40.780 1.395 40.940 1.690 ;
       RECT 40.780 1.680 40.940 2.620 ;
@@ -992,7 +921,6 @@ MACRO rg_mux2_1
       RECT 44.325 3.635 44.535 3.925 ;
       RECT 44.350 1.680 44.510 2.620 ;
       RECT 44.350 2.610 44.510 3.645 ;
-      RECT 44.590 13.290 46.550 14.150 ;
       RECT 44.835 1.115 45.045 1.405 ;
       RECT 44.860 1.395 45.020 1.690 ;
       RECT 44.860 1.680 45.020 2.620 ;
@@ -1014,7 +942,6 @@ MACRO rg_mux2_1
       RECT 47.895 1.115 48.105 1.405 ;
       RECT 47.920 1.395 48.080 1.690 ;
       RECT 47.920 1.680 48.080 2.620 ;
-      RECT 47.950 13.290 49.910 14.150 ;
       RECT 48.405 3.635 48.615 3.925 ;
       RECT 48.430 1.680 48.590 2.620 ;
       RECT 48.430 2.610 48.590 3.645 ;
@@ -1030,7 +957,6 @@ MACRO rg_mux2_1
       RECT 50.445 3.635 50.655 3.925 ;
       RECT 50.470 1.680 50.630 2.620 ;
       RECT 50.470 2.610 50.630 3.645 ;
-      RECT 50.885 15.015 71.755 15.225 ;
       RECT 50.955 1.115 51.165 1.405 ;
       RECT 50.980 1.395 51.140 1.690 ;
       RECT 50.980 1.680 51.140 2.620 ;
@@ -1040,13 +966,11 @@ MACRO rg_mux2_1
       RECT 51.975 1.115 52.185 1.405 ;
       RECT 52.000 1.395 52.160 1.690 ;
       RECT 52.000 1.680 52.160 2.620 ;
-      RECT 52.565 11.655 56.635 11.865 ;
+      RECT 52.985 7.875 54.955 8.085 ;
       RECT 53.835 8.400 55.785 8.640 ;
       RECT 54.285 4.475 54.495 4.765 ;
       RECT 54.310 1.680 54.470 3.680 ;
       RECT 54.310 3.670 54.470 4.485 ;
-      RECT 54.460 8.875 55.160 10.430 ;
-      RECT 54.665 7.875 56.635 8.085 ;
       RECT 56.045 4.475 56.255 4.765 ;
       RECT 56.070 1.680 56.230 3.680 ;
       RECT 56.070 3.670 56.230 4.485 ;
@@ -1056,12 +980,11 @@ MACRO rg_mux2_1
       RECT 59.565 4.475 59.775 4.765 ;
       RECT 59.590 1.680 59.750 3.680 ;
       RECT 59.590 3.670 59.750 4.485 ;
+      RECT 60.125 7.875 62.095 8.085 ;
       RECT 60.975 8.400 62.925 8.640 ;
       RECT 61.325 4.475 61.535 4.765 ;
       RECT 61.350 1.680 61.510 3.680 ;
       RECT 61.350 3.670 61.510 4.485 ;
-      RECT 61.600 8.875 62.300 10.430 ;
-      RECT 61.805 7.455 64.195 7.665 ;
       RECT 63.085 4.475 63.295 4.765 ;
       RECT 63.110 1.680 63.270 3.680 ;
       RECT 63.110 3.670 63.270 4.485 ;
@@ -1069,7 +992,6 @@ MACRO rg_mux2_1
       RECT 64.870 1.680 65.030 3.680 ;
       RECT 64.870 3.670 65.030 4.485 ;
       RECT 67.265 3.255 68.355 3.465 ;
-      RECT 67.265 7.455 70.915 7.665 ;
       RECT 68.055 1.115 68.265 1.405 ;
       RECT 68.080 1.395 68.240 1.690 ;
       RECT 68.080 1.680 68.240 2.620 ;
@@ -1078,7 +1000,6 @@ MACRO rg_mux2_1
       RECT 68.565 3.635 68.775 3.925 ;
       RECT 68.590 1.680 68.750 2.620 ;
       RECT 68.590 2.610 68.750 3.645 ;
-      RECT 68.740 8.875 69.440 10.430 ;
       RECT 69.075 1.115 69.285 1.405 ;
       RECT 69.100 1.395 69.260 1.690 ;
       RECT 69.100 1.680 69.260 2.620 ;
@@ -1089,7 +1010,6 @@ MACRO rg_mux2_1
       RECT 70.120 1.395 70.280 1.690 ;
       RECT 70.120 1.680 70.280 2.620 ;
       RECT 70.605 3.635 70.815 3.925 ;
-      RECT 70.625 13.335 71.755 13.545 ;
       RECT 70.630 1.680 70.790 2.620 ;
       RECT 70.630 2.610 70.790 3.645 ;
       RECT 71.115 1.115 71.325 1.405 ;
@@ -1123,7 +1043,6 @@ MACRO rg_mux2_1
       RECT 75.705 3.635 75.915 3.925 ;
       RECT 75.730 1.680 75.890 2.620 ;
       RECT 75.730 2.610 75.890 3.645 ;
-      RECT 75.880 8.875 76.580 10.430 ;
       RECT 76.215 1.115 76.425 1.405 ;
       RECT 76.240 1.395 76.400 1.690 ;
       RECT 76.240 1.680 76.400 2.620 ;
@@ -1145,7 +1064,6 @@ MACRO rg_mux2_1
       RECT 79.275 1.115 79.485 1.405 ;
       RECT 79.300 1.395 79.460 1.690 ;
       RECT 79.300 1.680 79.460 2.620 ;
-      RECT 79.865 6.195 87.715 6.405 ;
       RECT 85.365 4.475 85.575 4.765 ;
       RECT 85.390 1.680 85.550 3.680 ;
       RECT 85.390 3.670 85.550 4.485 ;
@@ -1155,13 +1073,10 @@ MACRO rg_mux2_1
       RECT 88.885 4.475 89.095 4.765 ;
       RECT 88.910 1.680 89.070 3.680 ;
       RECT 88.910 3.670 89.070 4.485 ;
-      RECT 89.115 8.400 92.915 8.640 ;
-      RECT 89.165 10.680 92.865 11.120 ;
-      RECT 89.740 8.875 90.440 10.430 ;
+      RECT 89.115 8.400 91.065 8.640 ;
       RECT 90.645 4.475 90.855 4.765 ;
       RECT 90.670 1.680 90.830 3.680 ;
       RECT 90.670 3.670 90.830 4.485 ;
-      RECT 91.590 8.875 92.290 10.430 ;
       RECT 92.405 4.475 92.615 4.765 ;
       RECT 92.430 1.680 92.590 3.680 ;
       RECT 92.430 3.670 92.590 4.485 ;
@@ -1169,78 +1084,187 @@ MACRO rg_mux2_1
       RECT 94.190 1.680 94.350 3.680 ;
       RECT 94.190 3.670 94.350 4.485 ;
     LAYER Metal2 ;
-      RECT 3.905 8.875 7.605 10.430 ;
-      RECT 4.265 4.515 13.355 6.865 ;
-      RECT 8.045 4.895 10.015 11.065 ;
-      RECT 14.385 9.935 14.595 12.325 ;
-      RECT 15.225 3.215 15.435 6.025 ;
-      RECT 15.515 1.115 21.925 2.245 ;
-      RECT 16.025 3.675 21.415 5.185 ;
-      RECT 16.445 4.055 17.575 10.225 ;
-      RECT 18.125 1.115 19.255 3.085 ;
-      RECT 18.185 8.875 20.035 10.430 ;
-      RECT 18.350 10.685 19.870 11.905 ;
-      RECT 18.545 10.775 19.675 15.265 ;
-      RECT 20.685 11.195 20.895 12.325 ;
-      RECT 24.005 4.515 29.575 6.025 ;
-      RECT 24.465 7.835 24.675 11.485 ;
-      RECT 25.325 8.875 27.175 10.430 ;
-      RECT 25.490 10.685 27.010 11.905 ;
-      RECT 25.685 10.775 26.815 12.325 ;
-      RECT 26.105 1.955 27.235 6.025 ;
-      RECT 29.925 4.055 30.135 8.125 ;
-      RECT 31.185 7.835 31.395 11.905 ;
-      RECT 32.445 3.215 32.655 4.765 ;
-      RECT 32.465 8.875 34.315 10.430 ;
-      RECT 32.630 10.685 34.150 11.905 ;
-      RECT 32.735 1.115 39.145 2.245 ;
-      RECT 32.825 10.775 33.955 15.265 ;
-      RECT 33.245 3.675 38.635 5.185 ;
+      RECT 8.505 3.215 8.715 10.225 ;
+      RECT 15.225 3.215 15.435 5.185 ;
+      RECT 31.605 7.835 31.815 11.905 ;
+      RECT 32.445 3.015 32.655 3.705 ;
       RECT 33.285 7.825 33.495 8.515 ;
       RECT 33.285 8.375 33.495 8.665 ;
-      RECT 35.345 1.115 36.475 3.085 ;
-      RECT 35.345 4.055 36.475 9.805 ;
-      RECT 39.165 3.215 39.375 4.765 ;
-      RECT 39.605 8.875 41.455 10.430 ;
-      RECT 39.770 10.685 41.290 11.905 ;
-      RECT 39.965 10.775 41.095 12.325 ;
-      RECT 40.425 7.825 40.635 8.515 ;
+      RECT 40.005 3.015 40.215 3.705 ;
+      RECT 40.425 6.995 40.635 8.505 ;
       RECT 40.425 8.375 40.635 8.665 ;
-      RECT 40.715 1.115 52.225 3.085 ;
-      RECT 41.225 3.675 51.715 6.025 ;
-      RECT 42.525 7.835 42.735 14.005 ;
-      RECT 44.605 12.875 46.535 14.105 ;
-      RECT 45.005 11.195 46.135 14.005 ;
-      RECT 45.425 4.055 47.395 10.225 ;
-      RECT 47.965 12.875 49.895 14.105 ;
-      RECT 48.365 12.875 49.495 14.425 ;
-      RECT 50.925 13.715 51.135 15.265 ;
-      RECT 52.185 11.615 52.395 15.265 ;
-      RECT 52.605 11.615 52.815 15.265 ;
-      RECT 53.885 8.875 55.735 10.430 ;
-      RECT 54.245 4.515 65.095 6.865 ;
+      RECT 42.525 6.995 42.735 14.005 ;
+      RECT 53.025 7.835 53.235 11.905 ;
       RECT 54.705 7.825 54.915 8.515 ;
       RECT 54.705 8.375 54.915 8.665 ;
-      RECT 56.385 7.835 56.595 11.905 ;
-      RECT 58.865 1.115 60.835 6.865 ;
-      RECT 61.025 8.875 62.875 10.430 ;
-      RECT 61.845 7.415 62.055 8.505 ;
+      RECT 60.165 7.835 60.375 14.005 ;
+      RECT 61.845 7.825 62.055 8.515 ;
       RECT 61.845 8.375 62.055 8.665 ;
-      RECT 63.945 7.215 64.155 7.905 ;
-      RECT 65.625 5.735 65.835 6.445 ;
-      RECT 67.305 3.215 67.515 6.445 ;
-      RECT 67.305 7.215 67.515 7.905 ;
+      RECT 67.305 3.215 67.515 6.025 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 4.070 9.095 5.590 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 4.265 9.095 9.595 11.065 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 16.445 5.735 19.255 6.865 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 16.445 9.095 19.255 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 18.125 1.535 36.475 2.665 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 18.350 9.095 19.870 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 18.545 14.135 33.955 15.265 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 18.965 9.095 26.395 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 25.490 9.095 27.010 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 25.685 11.195 46.135 12.325 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 32.630 9.095 34.150 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 32.825 13.295 49.495 14.425 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 33.245 8.675 40.675 9.805 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 39.770 9.095 41.290 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 45.425 1.115 74.695 3.085 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 45.425 8.255 55.375 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 54.050 9.095 55.570 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 54.245 8.255 62.515 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 61.190 9.095 62.710 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 68.330 9.095 69.850 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 68.525 9.095 76.795 11.065 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 75.470 9.095 76.990 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 86.585 4.895 90.655 6.865 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 86.585 8.255 90.655 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 89.330 9.095 90.850 10.225 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 4.480 8.875 5.180 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 18.760 8.875 19.460 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 25.900 8.875 26.600 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 33.040 8.875 33.740 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 40.180 8.875 40.880 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.860 ;
+      RECT 44.590 13.290 46.550 14.150 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.860 ;
+      RECT 47.950 13.290 49.910 14.150 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 54.460 8.875 55.160 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 61.600 8.875 62.300 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 68.740 8.875 69.440 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 75.880 8.875 76.580 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 89.740 8.875 90.440 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 3.905 8.875 5.755 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
+      RECT 4.265 4.515 13.355 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 7.625 4.895 9.595 11.065 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 15.515 1.115 21.925 2.245 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
+      RECT 16.025 3.675 21.415 5.185 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 16.445 5.735 17.575 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 18.125 1.115 19.255 2.665 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 18.125 4.055 19.255 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 18.185 8.875 20.035 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 18.350 10.685 19.870 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 18.545 10.775 19.675 15.265 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
+      RECT 24.005 4.515 29.575 6.025 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 25.325 8.875 27.175 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 25.490 10.685 27.010 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 25.685 10.775 26.815 12.325 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 26.105 1.535 27.235 6.025 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 32.465 8.875 34.315 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 32.630 10.685 34.150 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 32.735 1.115 39.145 2.245 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 32.825 10.775 33.955 15.265 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
+      RECT 33.245 3.675 38.635 5.185 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 35.345 1.115 36.475 2.665 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 35.345 4.055 36.475 9.805 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 39.605 8.875 41.455 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 39.770 10.685 41.290 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 39.965 10.775 41.095 12.325 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 40.715 1.115 52.225 3.085 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
+      RECT 41.225 3.675 51.715 6.025 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.230 ;
+      RECT 44.605 12.875 46.535 14.105 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 45.005 11.195 46.135 14.005 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 45.425 4.055 47.395 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.230 ;
+      RECT 47.965 12.875 49.895 14.105 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 48.365 12.875 49.495 14.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 53.885 8.875 55.735 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
+      RECT 54.245 4.515 65.095 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 58.865 1.115 60.835 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 61.025 8.875 62.875 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 68.015 1.115 79.525 3.085 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 68.165 8.875 70.015 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 68.525 3.675 79.015 6.025 ;
-      RECT 70.665 7.415 70.875 13.585 ;
-      RECT 71.505 13.295 71.715 15.265 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 72.725 4.055 74.695 11.065 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 75.305 8.875 77.155 10.430 ;
-      RECT 79.905 5.955 80.115 6.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 85.325 4.515 94.415 6.865 ;
-      RECT 89.165 8.875 92.865 10.430 ;
-      RECT 93.305 4.895 95.275 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 86.585 4.895 88.555 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
+      RECT 89.165 8.875 91.015 10.430 ;
   END
 END rg_mux2_1
 

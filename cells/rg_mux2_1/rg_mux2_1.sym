@@ -1,6 +1,6 @@
 # rg_mux2_1: BiCMOS CML half-rate 2:1 MUX (paper Fig. 5(b)): one latch and one selector; circuit and sizes in
 # rg_mux2_1.cdl. Placement as rg_dff_1: shared clock followers at the ends, the latch (1x) on the left, the
-# selector (2x, the circuit of rg_sel2_1) on the right (sizing v2; followers Nx=2: see the CDL); nMOS row, HBT row in ptap rings, load resistors.
+# selector (2x, the circuit of rg_sel2_1) on the right (sizing v2); nMOS row, HBT row in ptap rings, load resistors.
 cell rg_mux2_1
 width 204
 
@@ -18,8 +18,8 @@ pin VSS ground
 internal CKF CKFN L LN ELD ELH TL ESA ESB TS
 
 # shared clock emitter followers (Nx=2) over their current sources
-device QF1 npn13G2 Nx=2 le=0.9u we=0.07u at 11 23
-device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 214 23
+device QF1 npn13G2 Nx=1 le=0.9u we=0.07u at 11 23
+device QF2 npn13G2 Nx=1 le=0.9u we=0.07u at 214 23
 net QF1.C VDD
 net QF1.B CK
 net QF1.E CKF

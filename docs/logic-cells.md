@@ -7,8 +7,8 @@ Circuits of the reference paper (docs/reference/000_552d5baa5160c8a2.txt, Figs. 
 | cell | circuit | sizes |
 |---|---|---|
 | rg_dff_1 | master-slave DFF, Fig. 5(a): one shared pair of clock emitter followers (CK -> CKF, CKN -> CKFN), master 1x (transparent while CK low), slave 2x (transparent while CK high), latches with tail (Fig. 2(a)) | master 1.09 mA, 0.30 V, Nx=1; slave 1.91 mA, 0.45 V, Nx=1; followers 2.68 mA, Nx=2 |
-| rg_dff_2 | the same, fast drive, but one clock-follower pair per latch (one 8.3 mA follower net needs a wire wider than the widest route) | master 1.91 mA; slave 4.09 mA, Nx=2; followers 4 x 4.16 mA, Nx=2 (sizes.csv: 2 x 8.33 mA, Nx=4) |
-| rg_mux2_1 | half-rate 2:1 MUX, Fig. 5(b): latch on A (transparent while CK low, 1x, 0.45 V) + selector (the circuit of rg_sel2_1, 2x, 0.30 V), shared clock followers; Z = latched A while CK high, B while CK low | latch 1.09 mA; selector 1.91 mA; followers 1.78 mA, Nx=2 (sizes.csv says Nx=1: an Nx=1 collector strap holds 4 Via1 cuts, 1.6 mA, less than the fast-corner follower current) |
+| rg_dff_2 | the same, fast drive (one shared follower pair, as the paper) | master 1.91 mA; slave 4.09 mA, Nx=2; followers 8.62 mA, Nx=4 |
+| rg_mux2_1 | half-rate 2:1 MUX, Fig. 5(b): latch on A (transparent while CK low, 1x, 0.45 V) + selector (the circuit of rg_sel2_1, 2x, 0.30 V), shared clock followers; Z = latched A while CK high, B while CK low | latch 1.09 mA; selector 1.91 mA; followers 1.78 mA, Nx=1 |
 | rg_latch_1 | latch without tail, Fig. 2(b): clock nMOS to VSS, gate levels from the cell's own followers through a divider | sizing v2 row rg_latch_1; **fails its bench, no layout** (below) |
 
 ## Schematic bench of the hand CDL (`make cdl-bench CELL=x`, bench/cdl)
@@ -19,12 +19,12 @@ rg_bias_1 hand CDL, FO1, 200 ps clock; bits against the Verilog model after 2 pe
 | cell | supply mA | swing Q mV (stated) | bits | max HBT Vce V | max Ic per emitter mA (ICMAX 3.5) |
 |---|---|---|---|---|---|
 | rg_dff_1 | 8.05 / 8.23 / 8.76 | 442 / 489 / 439 (450) | 44/44 all | 1.340 / 1.317 / 1.329 | 1.85 / 1.77 / 2.01 |
-| rg_dff_2 | 21.73 / 22.19 / 23.63 | 442 / 489 / 440 (450) | 44/44 all | 1.370 / 1.354 / 1.354 | 2.13 / 2.18 / 2.30 |
-| rg_mux2_1 | 6.36 / 6.50 / 6.92 | 294 / 324 / 294 (300) | 44/44 all | 1.319 / 1.291 / 1.310 | 1.85 / 1.87 / 1.94 |
+| rg_dff_2 | 22.29 / 22.76 / 24.24 | 442 / 489 / 440 (450) | 44/44 all | 1.371 / 1.356 / 1.355 | 2.18 / 2.23 / 2.35 |
+| rg_mux2_1 | 6.34 / 6.47 / 6.90 | 293 / 322 / 293 (300) | 44/44 all | 1.362 / 1.343 / 1.347 | 1.89 / 1.93 / 2.03 |
 | rg_latch_1 | 2.94 / 2.00 / 4.38 | 236 / 130 / 462 (300) | 33/44 at every corner: FAIL | 1.319 / 1.273 / 1.319 | 1.10 / 0.87 / 1.39 |
 
 Divide-by-2 of the hand CDL (`make cdl-toggle CELL=x`, FO1; schematic: no wiring parasitics, an upper bound of
-the extracted figure): rg_dff_1 typ 48 GHz, slow 43 GHz; rg_dff_2 typ 66 GHz, slow 53 GHz. Both are limited by
+the extracted figure): rg_dff_1 typ 48 GHz, slow 43 GHz; rg_dff_2 typ 67 GHz, slow 58 GHz. Both are limited by
 the 90 % swing criterion (the slave's typ swing is 442 mV against the stated 450 mV), so the extracted rg_dff_2
 will miss the 70 GHz target unless the slave swing or current grows.
 
@@ -42,7 +42,7 @@ that does not follow VDD, or dropping the cell); until then it has no layout.
 |---|---|---|---|---|---|---|---|---|
 | rg_dff_1 | 212 | 101.76 x 18.90 | 37.0 % | clean (148 s) | match | pass | pass | all caught |
 | rg_mux2_1 | 204 | 97.92 x 18.90 | 37.4 % | clean (233 s) | match | pass | pass | all caught |
-| rg_dff_2 | - | - | - | - | - | - | - | no layout: `rg_dff_2.sym.wip` does not route with its budget (EMH, ESD, MN, Q, QN stay in conflict: 2 mA master and 4.3 mA slave nets, 5-7 tracks wide) |
+| rg_dff_2 | - | - | - | - | - | - | - | no layout: `rg_dff_2.sym.wip` (one shared follower pair, Nx=4) stops before routing: the slave clock pair MSC1/MSC2 (44 x 1 um fingers, 4.3 mA) gets drain and source Metal2 landing pads closer than 0.24 um (ESD vs TS); the follower sources (116 um, 8.6 mA) draw drain pads up into the HBT row, so the followers sit beside them. Needs 2 um clock fingers in the sizing or nMOS access for short fingers in the generator (UNMET.md) |
 
 What made the budgets routable: HBTs of the 2 mA stages at a 17-column pitch (rings no longer abut; the ring group
 is bridged across the gaps), each load resistor over a collector of its own net, the output pin on the
