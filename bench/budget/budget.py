@@ -431,6 +431,18 @@ def main():
     lines = {f"{dev}.{term}": i for (dev, term), i in named.items() if (dev, term) in sym_terms}
     lines.update({f"{dev}.{stubs[(dev, net)]}": i for (dev, net), i in per_terminal.items()
                   if (dev, net) in stubs and kinds.get(dev) == "r"})
+    # A resistor the layout draws as series pieces named <CDL name><suffix> (rg_bias_1: RH -> RH1, RH2): each piece's
+    # terminals carry the CDL resistor's current (largest of its two terminals).
+    rcur = {}
+    for (dev, net), i in per_terminal.items():
+        if kinds.get(dev) == "r":
+            rcur[dev] = max(rcur.get(dev, 0.0), i)
+    for dev, term in sorted(sym_terms):
+        if dev in kinds:
+            continue
+        parent = max((r for r in rcur if dev.startswith(r)), key=len, default=None)
+        if parent is not None:
+            lines[f"{dev}.{term}"] = rcur[parent]
     body += [f"{k} {v:.4f}" for k, v in sorted(lines.items())]
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     open(a.out, "w").write("\n".join(head + body) + "\n")
