@@ -43,8 +43,10 @@ def run(model, desc, events, samples, work, init=None):
     open(tb, "w").write("\n".join(L))
     vvp = os.path.join(work, "tb.vvp")
     p = subprocess.run(["iverilog", "-g2012", "-o", vvp, tb, os.path.abspath(model)], capture_output=True, text=True)
-    if p.returncode:
-        raise SystemExit(f"char: iverilog failed on {model}:\n{p.stdout}{p.stderr}")
+    if p.returncode:  # the description's pins do not fit the model (e.g. an output driven as an input)
+        from common import DescError
+        raise DescError(f"the Verilog model {model} does not take the pins as the description gives them "
+                        f"(iverilog):\n{p.stdout}{p.stderr}")
     p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, capture_output=True, text=True)
     if p.returncode:
         raise SystemExit(f"char: vvp failed:\n{p.stdout}{p.stderr}")
