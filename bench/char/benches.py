@@ -56,7 +56,8 @@ class Cell:
     # -- netlist
     def prep(self, damage=None):
         """Sanitised copy of the extracted netlist; damage 'halve-rl': the resistor from the supply to the first
-        output pin at m=2 (half its value)."""
+        output pin at m=2 (half its value); an output behind an emitter follower has none: then the first load
+        resistor from a supply (the follower's base node swings half as much, and so does the output)."""
         ports, devs, caps = C.read_subckt(self.a.pex, self.name)
         for p in self.cdl_pins:
             if p not in ports:
@@ -73,8 +74,11 @@ class Cell:
                 raise SystemExit("char: damage halve-rl needs an output pin")
             target = next((d for d in res if set(d["nodes"][:2]) == {outs[0]} | (set(d["nodes"][:2]) & power)
                            and set(d["nodes"][:2]) & power), None)
+            if target is None:  # an output behind a follower (rg_bufdat_1): the first load resistor from a supply
+                target = next((d for d in res if set(d["nodes"][:2]) & power
+                               and not set(d["nodes"][:2]) <= power), None)
             if target is None:
-                raise SystemExit(f"char: no resistor from a supply pin to {outs[0]} in {self.a.pex}")
+                raise SystemExit(f"char: no resistor from a supply pin to {outs[0]} (nor any load resistor) in {self.a.pex}")
         lines = []
         for line in C.logical_lines(self.a.pex):
             t = line.split()
@@ -88,7 +92,7 @@ class Cell:
         os.makedirs(self.out, exist_ok=True)
         with open(fn, "w") as f:
             f.write(f"* {self.name}: {self.a.pex}, sanitised by bench/char"
-                    + (f" (DAMAGED: {target['name']} from the supply to {outs[0]} halved)" if target else "") + "\n")
+                    + (f" (DAMAGED: {target['name']} ({' '.join(target['nodes'][:2])}) halved)" if target else "") + "\n")
             f.write("\n".join(lines) + "\n")
         self.ports = ports
         self.hbts = hbts
