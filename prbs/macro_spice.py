@@ -6,7 +6,8 @@ in every half clock period.
     macro_spice.py --q 4 --clock-ghz 5 --corner typ --out DIR [--clocks 40] [--cells cells] [--prbs build/prbs]
 
 The circuit starts from ngspice's operating point (no INIT: the start-up circuit must bring it to the sequence).
-Pass: after --warmup clocks, every lane's next 32 bits equal the reference sequence (x^7+x^6+1, all-ones seed, the
+Pass: after --warmup clocks, every lane's next 32 bits (a sample within 25 % of the 0.3 V lane swing of 0 is no bit:
+bench/cdl's X_FRACTION) equal the reference sequence (x^7+x^6+1, all-ones seed, the
 LFSR of prbs/ref_lfsr.v) at some shift, and the lanes' shifts differ as the Icarus proof found (lane j - lane 0 in
 build/prbs/q<q>/macro_proof.log), so the lanes interleave into the serial sequence. Also reported: the sampling
 phase used (the one with the widest eye), the smallest |differential| at it, the supply current and the largest
@@ -47,6 +48,7 @@ def main():
     ap.add_argument("--spiceinit", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                                         "ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
     ap.add_argument("--macro-cdl", help="the macro's CDL (default build/prbs/q<q>/rg_prbs7_q<q>_macro.cdl); a damaged copy must fail")
+    ap.add_argument("--reuse", action="store_true", help="judge the existing DIR/out.dat and DIR/ngspice.log again")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     lanes = a.q // 2
@@ -63,6 +65,9 @@ def main():
     mos, hbt, rlib, temp, fac = cdl_bench.CORNERS[a.corner]
     vdd = budget(a.budget)["vdd"] * fac
     swing = budget(a.budget)["swing_mos"]
+    # A sample closer to 0 than this is no bit (bench/cdl's rule: X_FRACTION of the stated swing; the lanes' swing is
+    # rg_bufo50_1's, the HBT swing of budget.csv).
+    x_level = cdl_bench.X_FRACTION * budget(a.budget)["swing_hbt"]
     lines = [f"* {top} schematic transient at {a.corner}, clock {a.clock_ghz} GHz",
              f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {rlib}", f".temp {temp}"]
     hbts = []  # (cell, record with local c/e node names)
@@ -119,7 +124,7 @@ def main():
               f"tran {period / 200:.4e} {stop:.4e} 0 {period / 50:.4e}",
               f"wrdata out.dat {' '.join(vecs)}"] + vce_lines + [".endc", ".end"]
     d = os.path.abspath(a.out)
-    rc = cdl_bench.run_deck((d, "\n".join(lines) + "\n", a.spiceinit))
+    rc = 0 if a.reuse else cdl_bench.run_deck((d, "\n".join(lines) + "\n", a.spiceinit))
     if rc != 0 or not os.path.exists(os.path.join(d, "out.dat")):
         sys.exit(f"macro_spice: ngspice failed (rc {rc}), see {d}/ngspice.log")
     rows = cdl_bench.load_dat(os.path.join(d, "out.dat"))
@@ -143,7 +148,7 @@ def main():
     ref = reference(127)
     found, msgs = {}, []
     for j in range(lanes):
-        bits = [1 if v > 0 else 0 for v in sample(j, phi)]
+        bits = ["x" if abs(v) < x_level else 1 if v > 0 else 0 for v in sample(j, phi)]
         shifts = [s for s in range(127) if all(bits[b] == ref[(s + b) % 127] for b in range(BITS))]
         found[j] = shifts
         msgs.append(f"lane {j}: bits {''.join(map(str, bits))} -> reference shifts {shifts if shifts else 'none'}")
