@@ -49,6 +49,18 @@ Coord wide_wire_width(int tracks, RoutingLayer layer) {
 
 int wide_via_cuts(int tracks) { return tracks == 1 ? 1 : tracks * tracks / 2; }
 
+const HbtAccessCapacity& hbt_access_capacity() {
+  static const HbtAccessCapacity c;
+  return c;
+}
+
+int hbt_access_nx(double ma, bool follower) {
+  const auto& t = follower ? hbt_access_capacity().follower_ma : hbt_access_capacity().switching_ma;
+  for (std::size_t i = 0; i < t.size(); ++i)
+    if (t[i] + 1e-9 >= ma) return static_cast<int>(i) + 1;
+  return 0;
+}
+
 WideRoute wide_route_for(double ma) {
   const auto& c = current_limits();
   for (int k = 1; k <= kMaxWideTracks; k += 2) {

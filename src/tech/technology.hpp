@@ -1,4 +1,5 @@
 #pragma once
+#include <vector>
 // The one technology table of rulegrid: SG13G2 layer numbers, the design rules the generator
 // builds to, and the CML cell template. Nothing else in the code carries a rule value.
 // Values are in nm (dbu); rule names follow the kit's DRC deck (sg13g2_tech_default.json).
@@ -104,6 +105,25 @@ struct CurrentLimits {
   CutCurrentLimit top_via2{"TopVia2", 10.0};
 };
 const CurrentLimits& current_limits();
+
+// What device access (src/placement/device_access.cpp) draws onto one npn13G2 of Nx emitters, at most: the
+// current its terminal access carries when the terminal's budget asks for more than it can hold (mA, index
+// Nx - 1, Nx = 1..4). Two kinds of HBT:
+//   switching: collector routed (rows of Via1 on the strap, at most three, under a Metal2 pad) and emitter
+//              routed (Via2 array on the plate, at most three rows): the smaller of the two;
+//   follower:  collector tied straight to VDD (Via1 rows, a Metal2 plate, a Metal1 tie within the ring).
+// Measured, not derived: tests/unit/test_hbt_access.cpp places tests/cases/access/probe_nx<N>.sym on the kit's
+// probed footprints (tests/cases/access/footprints.txt) with every terminal budgeted probe_budget_ma and
+// requires these numbers to equal what place_cell reports. Sizing (rulegrid size) takes them as a hard limit
+// next to ICMAX: Nx is at least the smallest Nx whose access carries the HBT's current at the fast corner.
+struct HbtAccessCapacity {
+  double probe_budget_ma = 17.0;  // the largest budget a wide route takes (kMaxWideTracks), above every access
+  std::vector<double> switching_ma{4.80, 10.80, 15.60, 17.38};
+  std::vector<double> follower_ma{3.04, 7.14, 10.00, 11.85};
+};
+const HbtAccessCapacity& hbt_access_capacity();
+// The smallest Nx (1..4) whose access carries `ma`; 0 if none does (the device must be split).
+int hbt_access_nx(double ma, bool follower);
 // The current (mA) a wire of this width carries on a limit row (0 below the narrow range's width).
 double wire_current_ma(const WireCurrentLimit& limit, Coord width_nm);
 
