@@ -8,6 +8,7 @@
 #include <stdexcept>
 
 #include "tech/ratings.hpp"
+#include "tech/technology.hpp"
 #include "util/errors.hpp"
 
 namespace rulegrid::sizing {
@@ -318,10 +319,19 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
   const double i_finger_ef = d.i_finger_at(in, vds_ef);
 
   // Emitters: eq. (6) at typ, and the kit's ICMAX at the fast corner (largest tail current over design there).
+  // The generator's access (tech::hbt_access_capacity, measured by test_hbt_access) at the fast corner is a
+  // hard limit too: the smallest Nx whose terminal access carries the HBT's current there.
+  auto access_nx = [&](double i_ma, bool follower, const std::string& what) {
+    const int n = tech::hbt_access_nx(i_ma * fmax_all, follower);
+    if (n == 0)
+      throw std::runtime_error(what + ": " + fmt("%.2f", i_ma * fmax_all) + " mA at the fast corner is more than the access of any"
+                               " npn13G2 in the technology table carries (split the device)");
+    return n;
+  };
   auto nx_for = [&](double i_ma) {
     const int eq6 = std::max(1, ceil_int(i_ma / (1.5 * jhbt) - 1e-6));
     const int icmax = std::max(1, ceil_int(i_ma * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6));
-    return std::max(eq6, icmax);
+    return std::max({eq6, icmax, access_nx(i_ma, false, "switching HBT")});
   };
   // Follower: current from the capacitance it drives and the edge rate; emitters at or below peak-fT density
   // (typ) and within ICMAX at the fast corner.
@@ -336,7 +346,8 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
     s.i_ef_ma = s.ef_source.ng * i_finger_ef;
     s.ef_slew_ps = s.ef_load_ff * 1e-15 * d.swing_mos / (s.i_ef_ma * 1e-3) * 1e12;
     s.nx_ef = std::max({1, ceil_int(s.i_ef_ma / jhbt - 1e-6),
-                        ceil_int(s.i_ef_ma * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6)});
+                        ceil_int(s.i_ef_ma * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6),
+                        access_nx(s.i_ef_ma, true, s.cell + " " + s.stage + " follower")});
   };
   auto finish = [&](Stage& s) {  // largest HBT current per emitter at the fast corner (hard limit: ICMAX)
     double w = 0;
@@ -400,7 +411,8 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
     Stage s = stage("rg_latch_1", "latch (no tail)", d1, i1, d.swing_hbt, true, "two branches of I_tail/2");
     const double ib = s.i_tail_ma / 2;
     s.mos = make_mos(c.finger_w_um, ib / (0.5 * jmos), c.clock_l_um);
-    s.nx = std::max({1, ceil_int(ib / (0.75 * jhbt) - 1e-6), ceil_int(ib * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6)});
+    s.nx = std::max({1, ceil_int(ib / (0.75 * jhbt) - 1e-6), ceil_int(ib * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6),
+                     access_nx(ib, false, "rg_latch_1 branch")});
     s.tail = Mos{};
     // The clock follower's emitter goes to ground through a divider (level-shift R_s to the gate, R_pd from the
     // gate to ground) instead of a current source: the gate then moves with VDD by R_pd / (R_s + R_pd) (about
@@ -412,7 +424,8 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
     s.ef_load_ff = s.mos.ng * d.c_finger_ff * c.finger_w_um + c.wire_um_cell * in.wire_cap_ff_per_um;
     s.i_ef_ma = s.i_tail_ma;
     s.nx_ef = std::max({1, ceil_int(s.i_ef_ma / jhbt - 1e-6),
-                        ceil_int(s.i_ef_ma * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6)});
+                        ceil_int(s.i_ef_ma * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6),
+                        access_nx(s.i_ef_ma, true, s.cell + " " + s.stage + " follower")});
     // The follower runs below peak-fT density: its Vbe is the measured one at J_pfT less VT ln(J_pfT / J).
     const double vbe_ef = in.level("hbt_vbe_peak", "typ") - kThermalVoltage27C * std::log(jhbt * s.nx_ef / s.i_ef_ma);
     // The on clock device is the branch's current source: its gate at the clock's high level (base at VDD)
@@ -586,7 +599,8 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
   o << "## Derived design values\n\n"
     << "- Emitter " << fmt("%.2f", c.emitter_we_um) << " x " << fmt("%.2f", c.emitter_le_um) << " um2 per Nx (layout);"
     << " switching nMOS fingers of " << fmt("%.2f", c.finger_w_um) << " um, clock L = " << fmt("%.2f", c.clock_l_um) << " um.\n"
-    << "- Nx = max(eq. (6) at J_pfT typ, I_tail x " << fmt("%.3f", fmax_all) << " / ICMAX), rounded up.\n"
+    << "- Nx = max(eq. (6) at J_pfT typ, I_tail x " << fmt("%.3f", fmax_all) << " / ICMAX rounded up, the smallest Nx whose"
+    << " terminal access carries I x " << fmt("%.3f", fmax_all) << " (technology table, hbt_access_capacity)).\n"
     << "- HBT-input swing: " << fmt("%.2f", c.hbt_swing_factor) << " x the worst-corner 98 % switching swing of an"
     << " HBT pair at 1.5 J_pfT, rounded up to 10 mV: " << fmt("%.2f", d.swing_hbt) << " V.\n"
     << "- MOS-input swing: dV ~ V_EFF at half peak-fT density = " << fmt("%.3f", d.v_eff_half) << " V, capped at BVceo - Vbe(follower) - "
@@ -655,6 +669,35 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     << fmt("%.3f", d.factor_max.at("fast")) << " and every HBT here stays at or below "
     << fmt("%.2f", [&] { double w = 0; for (const auto& s : d.stages) w = std::max(w, s.hbt_fast_ma_per_emitter); return w; }())
     << " mA per emitter at fast.\n"
+    << [&] {
+         const auto& ac = tech::hbt_access_capacity();
+         double sw = 0, ef = 0;
+         int need = 0;  // the largest Nx the access alone asks for, over every stage
+         for (const auto& s : d.stages) {
+           if (s.nx > 0) need = std::max(need, tech::hbt_access_nx(s.i_tail_ma / (s.stage == "latch (no tail)" ? 2 : 1) * fmax_all, false));
+           if (s.nx_ef > 0) need = std::max(need, tech::hbt_access_nx(s.i_ef_ma * fmax_all, true));
+         }
+         std::string sw_at, ef_at;
+         for (const auto& s : d.stages) {
+           if (s.nx > 0 && s.i_tail_ma / s.nx > sw) sw = s.i_tail_ma / s.nx, sw_at = s.cell + " " + s.stage;
+           if (s.nx_ef > 0 && s.i_ef_ma / s.nx_ef > ef) ef = s.i_ef_ma / s.nx_ef, ef_at = s.cell + " " + s.stage;
+         }
+         std::ostringstream r;
+         r << "- **The layout's terminal access is a limit next to ICMAX.** What device access draws onto one npn13G2"
+           << " carries at most (tests/unit/test_hbt_access.cpp places probe cells on the kit's probed footprints with a "
+           << fmt("%.0f", ac.probe_budget_ma) << " mA budget per terminal and requires these numbers): a switching HBT (routed"
+           << " collector: at most three rows of Via1 cuts under a Metal2 pad; emitter: Via2 array on the plate) ";
+         for (std::size_t i = 0; i < ac.switching_ma.size(); ++i) r << (i ? " / " : "") << fmt("%.2f", ac.switching_ma[i]);
+         r << " mA at Nx = 1/2/3/4; a follower (collector tied to VDD: Via1 rows, a Metal2 plate, a Metal1 tie within the"
+           << " ring) ";
+         for (std::size_t i = 0; i < ac.follower_ma.size(); ++i) r << (i ? " / " : "") << fmt("%.2f", ac.follower_ma[i]);
+         r << " mA. A follower of Nx = 1 is limited to " << fmt("%.2f", ac.follower_ma[0]) << " mA at the fast corner, below"
+           << " ICMAX; sizing takes the smallest Nx that carries the fast-corner current. Today's largest at fast: "
+           << fmt("%.2f", sw * fmax_all) << " mA per emitter of a switching HBT (" << sw_at << "), " << fmt("%.2f", ef * fmax_all)
+           << " mA per emitter of a follower (" << ef_at << "); the access alone asks for at most Nx = " << need << " in any stage. Earlier generators held 4 Via1 cuts"
+           << " (1.6 mA) on an Nx = 1 strap, which is why some layouts still draw Nx = 2 where sizes.csv says 1.\n";
+         return r.str();
+       }()
     << "- **A bias that does not follow VDD.** rg_bias_1 (dVbe/R, PTAT over rppd) holds the tails within +-"
     << fmt("%.1f", in.bias_value("spread_pct")) << " % of the midpoint over typ/slow/fast, VDD +-10 % and drain voltage"
     << " (bench/bias). A Vbe/R reference over rppd falls at slow, where Vbe drops with temperature and rppd rises"

@@ -46,7 +46,7 @@ Corners: typ: mos_tt, hbt_typ, res_typ, 27 C; slow: mos_ss, hbt_wcs, res_wcs, 85
 ## Derived design values
 
 - Emitter 0.07 x 0.90 um2 per Nx (layout); switching nMOS fingers of 1.00 um, clock L = 0.13 um.
-- Nx = max(eq. (6) at J_pfT typ, I_tail x 1.076 / ICMAX), rounded up.
+- Nx = max(eq. (6) at J_pfT typ, I_tail x 1.076 / ICMAX rounded up, the smallest Nx whose terminal access carries I x 1.076 (technology table, hbt_access_capacity)).
 - HBT-input swing: 1.25 x the worst-corner 98 % switching swing of an HBT pair at 1.5 J_pfT, rounded up to 10 mV: 0.30 V.
 - MOS-input swing: dV ~ V_EFF at half peak-fT density = 0.698 V, capped at BVceo - Vbe(follower) - 0.20 V so that a follower with its base at the low level stays below BVceo: 0.45 V.
 - nMOS pairs with a tail steer 99 % of the tail at 0.45 V at every corner with that corner's largest tail current (bias bench): J = 0.0923 mA/um (pair bench, bench/ft/pair_sw.cir.in), set by the slow corner; W = I_tail / J.
@@ -98,5 +98,6 @@ Load = gate fingers x 1.896 fF (largest Cgg of one 1.0 um finger as its own devi
 - **Model fingers as the extraction draws them.** One 1 um clock finger as its own device presents 1.20-1.85 fF (off-on, typ) against 0.86-1.51 fF per finger of the same fingers written as one ng = 8 device (40-23 % more; bench/ft gate_cap.cir.in). The extracted netlist writes every finger as a device, so sizing and benches use the per-device figure.
 - **Size followers from their load, not from the tail.** A follower's falling edge is its current source discharging the gates: slew = C dV / I. Issue 9 measured (extracted rg_latcht_1, `make latch-toggle`) a shared clock follower of 3.86 mA driving about 150 fF (slew about 17 ps) race through at slow, and the same cells divide up to 80 GHz typ / 50 GHz slow with the follower current doubled.
 - **ICMAX bounds the tail, not eq. (6).** eq. (6) at the measured J_pfT gives 3.85 mA through one emitter (typ) and the supply-referenced mirror raised it 1.40x at fast: 5.3 mA against the kit's 3.5 mA. With rg_bias_1 the fast corner is x1.076 and every HBT here stays at or below 3.23 mA per emitter at fast.
+- **The layout's terminal access is a limit next to ICMAX.** What device access draws onto one npn13G2 carries at most (tests/unit/test_hbt_access.cpp places probe cells on the kit's probed footprints with a 17 mA budget per terminal and requires these numbers): a switching HBT (routed collector: at most three rows of Via1 cuts under a Metal2 pad; emitter: Via2 array on the plate) 4.80 / 10.80 / 15.60 / 17.38 mA at Nx = 1/2/3/4; a follower (collector tied to VDD: Via1 rows, a Metal2 plate, a Metal1 tie within the ring) 3.04 / 7.14 / 10.00 / 11.85 mA. A follower of Nx = 1 is limited to 3.04 mA at the fast corner, below ICMAX; sizing takes the smallest Nx that carries the fast-corner current. Today's largest at fast: 3.23 mA per emitter of a switching HBT (rg_bufo50_1 output buffer), 2.32 mA per emitter of a follower (rg_dff_2 clock followers (shared)); the access alone asks for at most Nx = 3 in any stage. Earlier generators held 4 Via1 cuts (1.6 mA) on an Nx = 1 strap, which is why some layouts still draw Nx = 2 where sizes.csv says 1.
 - **A bias that does not follow VDD.** rg_bias_1 (dVbe/R, PTAT over rppd) holds the tails within +-7.6 % of the midpoint over typ/slow/fast, VDD +-10 % and drain voltage (bench/bias). A Vbe/R reference over rppd falls at slow, where Vbe drops with temperature and rppd rises (res_wcs); a PTAT current over rppd rises by a few % at both slow (85 C) and fast (res_bcs) and centres. The pair density is then sized for x1.035 at slow instead of the guessed x1.40.
 - **Count the wire in a dense route.** A 0.2 um Metal2 wire has 0.074 fF/um alone and 0.240 fF/um between two neighbours at 0.21 um (klayout-pex 2.5D, bench/wirecap): 40 um of clock wire in a DFF adds 9.6 fF, as much as 5 clock fingers.
