@@ -5,20 +5,22 @@
 * Slave (2x, swing 0.45 V: drives nMOS inputs through followers) is transparent while CK is high.
 * Q takes D at the rising edge of CK (CK > CKN).
 * Latches with tail source (paper Fig. 2(a)); clock pairs and tails are sg13_lv_nmos, tail gates on VB.
-* Sizing v2, drive 2: master 1.91 mA (Nx=1), slave 4.09 mA (Nx=2), followers 2 x 4.16 mA per phase (Nx=2 each).
+* Sizing v2, drive 2: master 1.91 mA (Nx=1), slave 4.09 mA (Nx=2), followers 8.62 mA per phase (sizes.csv: 58 source
+* fingers, Nx=4) split into a master half (28 fingers, Nx=2) and a slave half (30 fingers, Nx=2; the slave's
+* clock pair is the larger load): the halves sum to the sized values (make cdl-sizes-check).
 * Sizes from docs/sizing.md (rulegrid size, build/sizing/sizes.csv rows rg_dff_2).
 * Pins: D DN (data, HBT level), CK CKN (clock, HBT level, swing 0.45 V), Q QN, VB, VDD, VSS.
 .SUBCKT rg_dff_2 D DN CK CKN Q QN VB VDD VSS
-* clock emitter followers: one pair per latch (CKFM/CKFNM master, CKFS/CKFNS slave), each with half the
-* follower current of sizes.csv (8.33 mA per phase): one 8.3 mA net needs a wire wider than the widest route
+* clock emitter followers: one pair per latch (CKFM/CKFNM master, CKFS/CKFNS slave), each with about half the
+* follower current of sizes.csv (8.62 mA per phase): one 8.3 mA net needs a wire wider than the widest route
 QF1M VDD CK CKFM VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QF2M VDD CKN CKFNM VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QF1S VDD CK CKFS VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QF2S VDD CKN CKFNS VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 MF1M CKFM VB VSS VSS sg13_lv_nmos W=56u L=0.5u ng=28 m=1
 MF2M CKFNM VB VSS VSS sg13_lv_nmos W=56u L=0.5u ng=28 m=1
-MF1S CKFS VB VSS VSS sg13_lv_nmos W=56u L=0.5u ng=28 m=1
-MF2S CKFNS VB VSS VSS sg13_lv_nmos W=56u L=0.5u ng=28 m=1
+MF1S CKFS VB VSS VSS sg13_lv_nmos W=60u L=0.5u ng=30 m=1
+MF2S CKFNS VB VSS VSS sg13_lv_nmos W=60u L=0.5u ng=30 m=1
 * master latch (1x): loads, data pair, hold pair, clock pair, tail
 RLM1 VDD M VSS rppd w=3.5u l=1.87u m=1
 RLM2 VDD MN VSS rppd w=3.5u l=1.87u m=1

@@ -23,7 +23,9 @@ Checks (`--check`; `make budget-check`): every differential output swings at lea
 switching swing (levels.csv `hbt_switch_swing`, worst corner) in every state; no HBT carries more than ICMAX per
 emitter (budget.csv). Damaged copies: `budget-damage-check` (rg_latcht_1 with both loads twice as wide: swing
 143 mV < 235 mV, caught) and `budget-icmax-damage-check` (rg_latcht_2 with twice the tail fingers: 3.82 mA per
-emitter > 3.5 mA, caught). `cdl-sizes-check` (`cdl_sizes.py`): the hand CDLs carry the sizes of sizes.csv; a
-copy with a changed finger count is caught.
+emitter > 3.5 mA, caught). `cdl-sizes-check` (`cdl_sizes.py`): every hand CDL carries the sizes of sizes.csv: a cell
+without a mapping or a device no rule maps is a FAIL; a device split into parallel parts (rg_bufo50_1's quarters,
+rg_dff_2's follower halves) must sum to the sized value. Damaged copies caught: a changed finger count, a split
+that no longer sums, a device without a rule, a cell without a mapping.
 
 Wall time on 2 cores (`taskset -c 0,1 make -j2 budget-check budget-damage-check budget-icmax-damage-check`): 13 s.
