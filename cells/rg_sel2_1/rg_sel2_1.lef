@@ -15,16 +15,14 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 9.135 12.455 9.765 13.585 ;
-        RECT 9.345 11.615 9.555 12.705 ;
-        RECT 14.385 11.615 14.595 14.845 ;
-        RECT 20.685 7.835 20.895 14.845 ;
+        RECT 9.345 13.335 9.555 14.425 ;
+        RECT 20.685 7.835 20.895 14.425 ;
         RECT 22.365 7.825 22.575 8.515 ;
         RECT 22.365 8.375 22.575 8.665 ;
       LAYER Metal1 ;
         RECT 20.645 7.875 22.615 8.085 ;
       LAYER Metal3 ;
-        RECT 9.305 11.655 14.635 11.865 ;
-        RECT 14.345 14.595 20.935 14.805 ;
+        RECT 9.305 14.175 20.935 14.385 ;
     END
   END A
   PIN AN
@@ -33,14 +31,14 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 10.395 12.455 11.025 13.585 ;
-        RECT 10.605 7.835 10.815 12.705 ;
-        RECT 14.385 7.635 14.595 8.325 ;
+        RECT 10.605 11.195 10.815 12.705 ;
+        RECT 14.385 7.835 14.595 11.485 ;
         RECT 16.065 7.825 16.275 8.515 ;
         RECT 16.065 8.375 16.275 8.665 ;
       LAYER Metal1 ;
         RECT 14.345 7.875 16.315 8.085 ;
       LAYER Metal3 ;
-        RECT 10.565 7.875 14.635 8.085 ;
+        RECT 10.565 11.235 14.635 11.445 ;
     END
   END AN
   PIN B
@@ -49,14 +47,12 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 4.095 12.455 4.725 13.585 ;
-        RECT 4.305 7.415 4.515 12.705 ;
-        RECT 13.125 5.315 13.335 7.705 ;
-        RECT 26.985 5.315 27.195 7.705 ;
+        RECT 4.305 10.775 4.515 12.705 ;
+        RECT 26.985 7.415 27.195 11.065 ;
         RECT 28.665 7.415 28.875 8.505 ;
         RECT 28.665 8.375 28.875 8.665 ;
       LAYER Metal3 ;
-        RECT 4.265 7.455 13.375 7.665 ;
-        RECT 13.085 5.355 27.235 5.565 ;
+        RECT 4.265 10.815 27.235 11.025 ;
         RECT 26.945 7.455 28.915 7.665 ;
     END
   END B
@@ -111,7 +107,6 @@ MACRO rg_sel2_1
       LAYER Metal2 ;
         RECT 15.185 10.685 17.155 13.165 ;
         RECT 15.185 11.195 17.155 13.585 ;
-        RECT 18.125 11.195 20.095 13.585 ;
         RECT 32.405 11.195 34.375 16.105 ;
         RECT 34.085 10.685 36.055 13.165 ;
         RECT 34.750 12.455 37.910 14.525 ;
@@ -121,8 +116,8 @@ MACRO rg_sel2_1
         RECT 34.145 10.670 35.995 11.305 ;
         RECT 34.600 13.290 38.060 14.570 ;
       LAYER Metal3 ;
-        RECT 15.185 11.615 20.095 13.585 ;
-        RECT 18.125 11.195 37.315 13.165 ;
+        RECT 15.185 11.615 34.375 13.585 ;
+        RECT 32.405 11.195 37.315 13.165 ;
     END
   END Z
   PIN ZN
@@ -131,17 +126,19 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 21.485 10.685 23.455 13.165 ;
-        RECT 21.485 11.195 23.455 16.105 ;
+        RECT 21.485 11.195 23.455 16.525 ;
         RECT 23.830 12.455 26.990 14.525 ;
-        RECT 24.425 12.455 26.395 16.105 ;
+        RECT 24.425 12.455 26.395 16.525 ;
+        RECT 26.105 14.135 28.075 16.525 ;
         RECT 27.785 10.685 29.755 13.165 ;
-        RECT 27.785 11.195 29.755 16.105 ;
+        RECT 27.785 11.195 29.755 16.525 ;
       LAYER Metal1 ;
         RECT 21.545 10.670 23.395 11.305 ;
         RECT 23.680 13.290 27.140 14.570 ;
         RECT 27.845 10.670 29.695 11.305 ;
       LAYER Metal3 ;
-        RECT 21.485 14.135 29.755 16.105 ;
+        RECT 21.485 14.555 29.755 16.525 ;
+        RECT 26.105 14.135 28.075 16.105 ;
     END
   END ZN
   PIN VB
@@ -433,38 +430,34 @@ MACRO rg_sel2_1
       RECT 38.980 2.170 39.140 2.330 ;
       RECT 38.980 2.810 39.140 2.970 ;
     LAYER Via2 ;
-      RECT 4.315 7.465 4.505 7.655 ;
+      RECT 4.315 10.825 4.505 11.015 ;
       RECT 5.995 1.585 7.865 3.455 ;
       RECT 5.995 4.525 8.705 6.395 ;
       RECT 5.995 7.045 6.185 7.235 ;
-      RECT 6.835 8.725 8.705 10.595 ;
-      RECT 9.355 11.665 9.545 11.855 ;
-      RECT 10.615 7.885 10.805 8.075 ;
-      RECT 13.135 5.365 13.745 5.975 ;
-      RECT 13.135 7.045 13.745 7.655 ;
-      RECT 14.395 7.885 14.585 8.075 ;
-      RECT 14.395 11.665 14.585 11.855 ;
-      RECT 14.395 14.605 14.585 14.795 ;
+      RECT 6.835 8.305 8.705 10.175 ;
+      RECT 9.355 14.185 9.545 14.375 ;
+      RECT 10.615 11.245 10.805 11.435 ;
+      RECT 13.555 5.785 13.745 5.975 ;
+      RECT 13.555 7.045 13.745 7.235 ;
+      RECT 14.395 11.245 14.585 11.435 ;
       RECT 15.235 11.665 17.105 13.535 ;
       RECT 15.460 9.145 16.880 10.155 ;
-      RECT 18.175 8.305 20.045 10.595 ;
-      RECT 18.175 11.245 20.045 13.535 ;
       RECT 19.435 1.165 21.305 3.455 ;
-      RECT 20.695 14.605 20.885 14.795 ;
-      RECT 21.535 14.185 23.405 16.055 ;
+      RECT 20.695 14.185 20.885 14.375 ;
+      RECT 21.535 14.605 23.405 16.475 ;
       RECT 21.760 9.145 23.180 10.155 ;
-      RECT 24.475 14.185 26.345 16.055 ;
+      RECT 24.475 14.185 29.705 16.475 ;
       RECT 26.155 3.685 26.345 3.875 ;
-      RECT 26.995 5.365 27.605 5.975 ;
       RECT 26.995 7.045 27.605 7.655 ;
+      RECT 26.995 10.825 27.185 11.015 ;
       RECT 27.415 3.685 27.605 3.875 ;
-      RECT 27.835 14.185 29.705 16.055 ;
+      RECT 27.415 5.785 27.605 5.975 ;
       RECT 28.060 9.145 29.480 10.155 ;
       RECT 28.675 7.465 28.865 7.655 ;
       RECT 31.615 4.525 34.325 6.395 ;
       RECT 31.615 8.305 33.485 10.175 ;
       RECT 32.455 1.165 34.325 3.035 ;
-      RECT 32.455 11.245 37.265 13.115 ;
+      RECT 32.455 11.245 37.265 13.535 ;
       RECT 34.360 9.145 35.780 10.155 ;
       RECT 34.975 7.045 35.165 7.235 ;
     LAYER Metal1 ;
@@ -636,9 +629,7 @@ MACRO rg_sel2_1
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 4.475 8.755 6.445 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 6.785 8.675 20.095 10.645 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 15.605 8.255 23.035 10.225 ;
+      RECT 6.785 8.255 23.035 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 19.385 1.115 34.375 3.085 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -666,13 +657,11 @@ MACRO rg_sel2_1
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 1.115 7.915 3.505 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 6.785 4.475 8.755 10.645 ;
+      RECT 6.785 4.475 8.755 10.225 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 14.765 4.935 25.615 7.285 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 15.245 8.875 17.095 10.430 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 18.125 8.255 20.095 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 19.385 1.115 21.355 7.285 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
