@@ -85,9 +85,9 @@ and spend their power per transition, so their static figure is leakage only.
 | rg_sel2_1 | typ | A->Z | 753.0 | 4.5 | 5.70 | sg13g2_mux2_1 | A1->X | 18.1 | 131.7 | 0.25 |
 | rg_sel2_1 | typ | B->Z | 753.0 | 4.5 | 5.70 | sg13g2_mux2_1 | A0->X | 18.1 | 132.5 | 0.25 |
 | rg_sel2_1 | typ | S->Z | 753.0 | 10.4 | 5.70 | sg13g2_mux2_1 | S->X | 18.1 | 136.8 | 0.25 |
-| rg_sel2_1 | slow | A->Z | 753.0 | 5.3 | 5.21 | sg13g2_mux2_1 | A1->X | 18.1 | 207.0 | 1.06 |
+| rg_sel2_1 | slow | A->Z | 753.0 | 5.4 | 5.21 | sg13g2_mux2_1 | A1->X | 18.1 | 207.0 | 1.06 |
 | rg_sel2_1 | slow | B->Z | 753.0 | 5.4 | 5.21 | sg13g2_mux2_1 | A0->X | 18.1 | 206.9 | 1.06 |
-| rg_sel2_1 | slow | S->Z | 753.0 | 11.3 | 5.21 | sg13g2_mux2_1 | S->X | 18.1 | 212.5 | 1.06 |
+| rg_sel2_1 | slow | S->Z | 753.0 | 11.2 | 5.21 | sg13g2_mux2_1 | S->X | 18.1 | 212.5 | 1.06 |
 | rg_xor2_1 | typ | A->Z | 780.2 | 5.5 | 10.19 | sg13g2_xor2_1 | A->X | 14.5 | 140.8 | 0.18 |
 | rg_xor2_1 | typ | B->Z | 780.2 | 14.2 | 10.19 | sg13g2_xor2_1 | B->X | 14.5 | 137.1 | 0.18 |
 | rg_xor2_1 | slow | A->Z | 780.2 | 6.4 | 9.38 | sg13g2_xor2_1 | A->X | 14.5 | 218.0 | 0.86 |

@@ -24,12 +24,12 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| A | input | A/AN (+) | hbt | 7.53 fF | 8.18 fF | 6.96 fF |
-| AN | input | A/AN (-) | hbt | 6.53 fF | 7.25 fF | 5.94 fF |
-| B | input | B/BN (+) | hbt | 17.14 fF | 18.82 fF | 16.32 fF |
-| BN | input | B/BN (-) | hbt | 17.44 fF | 19.19 fF | 16.64 fF |
-| S | input | S/SN (+) | follower | 41.73 fF | 41.65 fF | 42.33 fF |
-| SN | input | S/SN (-) | follower | 42.02 fF | 41.93 fF | 42.65 fF |
+| A | input | A/AN (+) | hbt | 6.99 fF | 7.63 fF | 6.42 fF |
+| AN | input | A/AN (-) | hbt | 6.75 fF | 7.48 fF | 6.17 fF |
+| B | input | B/BN (+) | hbt | 11.55 fF | 13.20 fF | 10.73 fF |
+| BN | input | B/BN (-) | hbt | 12.61 fF | 14.36 fF | 11.82 fF |
+| S | input | S/SN (+) | follower | 41.73 fF | 41.66 fF | 42.33 fF |
+| SN | input | S/SN (-) | follower | 41.98 fF | 41.88 fF | 42.61 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
 | ZN | output | Z/ZN (-) | hbt | - | - | - |
 | VB | bias | - | - | - | - | - |
@@ -68,23 +68,23 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 |---|---|---|---|---|
 | supply current, static (mean over input states) | 1.868 mA | 1.898 mA | 2.044 mA | `make char CELL=rg_sel2_1` |
 | static power (Liberty leakage) | 5.70 mW | 5.21 mW | 6.86 mW | `make char CELL=rg_sel2_1` |
-| A small-signal input capacitance (1 GHz) | 7.22 fF | 7.82 fF | 6.69 fF | `make char CELL=rg_sel2_1` |
-| AN small-signal input capacitance (1 GHz) | 6.32 fF | 6.97 fF | 5.73 fF | `make char CELL=rg_sel2_1` |
-| B small-signal input capacitance (1 GHz) | 10.39 fF | 11.04 fF | 9.80 fF | `make char CELL=rg_sel2_1` |
-| BN small-signal input capacitance (1 GHz) | 10.63 fF | 11.25 fF | 10.11 fF | `make char CELL=rg_sel2_1` |
-| S small-signal input capacitance (1 GHz) | 36.77 fF | 37.40 fF | 38.16 fF | `make char CELL=rg_sel2_1` |
-| SN small-signal input capacitance (1 GHz) | 37.17 fF | 37.70 fF | 38.47 fF | `make char CELL=rg_sel2_1` |
-| supply current, mean over the bit pattern | 1.866 mA | 1.896 mA | 2.043 mA | `make char CELL=rg_sel2_1` |
+| A small-signal input capacitance (1 GHz) | 6.69 fF | 7.29 fF | 6.16 fF | `make char CELL=rg_sel2_1` |
+| AN small-signal input capacitance (1 GHz) | 6.56 fF | 7.21 fF | 5.96 fF | `make char CELL=rg_sel2_1` |
+| B small-signal input capacitance (1 GHz) | 8.01 fF | 8.66 fF | 7.42 fF | `make char CELL=rg_sel2_1` |
+| BN small-signal input capacitance (1 GHz) | 8.66 fF | 9.27 fF | 8.14 fF | `make char CELL=rg_sel2_1` |
+| S small-signal input capacitance (1 GHz) | 36.83 fF | 37.43 fF | 38.19 fF | `make char CELL=rg_sel2_1` |
+| SN small-signal input capacitance (1 GHz) | 37.12 fF | 37.66 fF | 38.43 fF | `make char CELL=rg_sel2_1` |
+| supply current, mean over the bit pattern | 1.867 mA | 1.896 mA | 2.043 mA | `make char CELL=rg_sel2_1` |
 | Z single-ended swing | 294 mV | 324 mV | 293 mV | `make char CELL=rg_sel2_1` |
 | Z-ZN differential swing (peak-peak) | 589 mV | 648 mV | 587 mV | `make char CELL=rg_sel2_1` |
 | ZN single-ended swing | 294 mV | 324 mV | 293 mV | `make char CELL=rg_sel2_1` |
 | stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 48.64 fF | 53.44 fF | 45.86 fF | `make char CELL=rg_sel2_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 37.90 fF | 42.67 fF | 35.14 fF | `make char CELL=rg_sel2_1` |
 | sampled bits equal to the Verilog model | 32 of 32 | 32 of 32 | 32 of 32 | `make char CELL=rg_sel2_1` |
-| largest HBT Vce (every HBT, every transient) | 1.016 V | 0.985 V | 1.006 V | `make char CELL=rg_sel2_1` |
-| device with the largest Vce | DUT.X$59 | DUT.X$59 | DUT.X$59 | `make char CELL=rg_sel2_1` |
-| margin to BVceo 1.6 V (model vce_max) | 0.584 V | 0.615 V | 0.594 V | `make char CELL=rg_sel2_1` |
-| margin to the kit's minimum BVceo 1.4 V | 0.384 V | 0.415 V | 0.394 V | `make char CELL=rg_sel2_1` |
+| largest HBT Vce (every HBT, every transient) | 1.016 V | 0.985 V | 1.005 V | `make char CELL=rg_sel2_1` |
+| device with the largest Vce | DUT.X$59 | DUT.X$59 | DUT.X$62 | `make char CELL=rg_sel2_1` |
+| margin to BVceo 1.6 V (model vce_max) | 0.584 V | 0.615 V | 0.595 V | `make char CELL=rg_sel2_1` |
+| margin to the kit's minimum BVceo 1.4 V | 0.384 V | 0.415 V | 0.395 V | `make char CELL=rg_sel2_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
@@ -92,42 +92,42 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| A -> Z (combinational, positive unate) | delay, output rising | typ | 3.4 ps | 4.8 ps | 7.1 ps | 10.7 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | slow | 4.1 ps | 5.7 ps | 8.3 ps | 12.3 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | fast | 3.1 ps | 4.3 ps | 6.4 ps | 9.7 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | typ | 2.8 ps | 4.2 ps | 6.4 ps | 9.9 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | slow | 3.5 ps | 5.0 ps | 7.5 ps | 11.4 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | typ | 3.5 ps | 4.9 ps | 7.2 ps | 10.7 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | slow | 4.2 ps | 5.7 ps | 8.3 ps | 12.4 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | fast | 3.1 ps | 4.3 ps | 6.5 ps | 9.7 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | typ | 2.9 ps | 4.2 ps | 6.5 ps | 10.0 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | slow | 3.5 ps | 5.0 ps | 7.6 ps | 11.4 ps | `make char CELL=rg_sel2_1` |
 | A -> Z (combinational, positive unate) | delay, output falling | fast | 2.4 ps | 3.6 ps | 5.7 ps | 8.9 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | rise time | typ | 10.5 ps | 11.9 ps | 19.7 ps | 33.0 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | rise time | slow | 11.5 ps | 13.6 ps | 22.4 ps | 36.8 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | rise time | fast | 10.0 ps | 11.1 ps | 17.8 ps | 30.0 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | fall time | typ | 10.5 ps | 11.9 ps | 19.3 ps | 32.9 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | fall time | slow | 11.6 ps | 13.4 ps | 22.0 ps | 36.6 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | fall time | fast | 10.0 ps | 11.2 ps | 17.4 ps | 29.8 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | delay, output rising | typ | 3.5 ps | 4.8 ps | 7.2 ps | 10.7 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | rise time | typ | 10.6 ps | 12.0 ps | 19.9 ps | 33.4 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | rise time | slow | 11.6 ps | 13.7 ps | 22.5 ps | 37.1 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | rise time | fast | 10.0 ps | 11.2 ps | 18.0 ps | 30.3 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | fall time | typ | 10.4 ps | 11.9 ps | 19.4 ps | 32.8 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | fall time | slow | 11.5 ps | 13.5 ps | 22.2 ps | 36.6 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | fall time | fast | 9.9 ps | 11.2 ps | 17.4 ps | 29.7 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | delay, output rising | typ | 3.5 ps | 4.9 ps | 7.2 ps | 10.7 ps | `make char CELL=rg_sel2_1` |
 | B -> Z (combinational, positive unate) | delay, output rising | slow | 4.2 ps | 5.7 ps | 8.3 ps | 12.4 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | delay, output rising | fast | 3.1 ps | 4.3 ps | 6.5 ps | 9.8 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | typ | 2.8 ps | 4.2 ps | 6.5 ps | 10.0 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | slow | 3.5 ps | 5.0 ps | 7.6 ps | 11.4 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | fast | 2.4 ps | 3.6 ps | 5.7 ps | 8.9 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | rise time | typ | 10.3 ps | 11.8 ps | 19.7 ps | 33.2 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | rise time | slow | 11.4 ps | 13.6 ps | 22.4 ps | 36.9 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | delay, output rising | fast | 3.1 ps | 4.4 ps | 6.5 ps | 9.7 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | typ | 2.9 ps | 4.2 ps | 6.5 ps | 10.0 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | slow | 3.5 ps | 5.0 ps | 7.6 ps | 11.5 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | fast | 2.4 ps | 3.6 ps | 5.7 ps | 9.0 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | rise time | typ | 10.4 ps | 11.9 ps | 19.7 ps | 33.2 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | rise time | slow | 11.5 ps | 13.6 ps | 22.4 ps | 37.0 ps | `make char CELL=rg_sel2_1` |
 | B -> Z (combinational, positive unate) | rise time | fast | 9.7 ps | 11.0 ps | 17.8 ps | 30.1 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | fall time | typ | 10.5 ps | 12.0 ps | 19.4 ps | 32.9 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | fall time | slow | 11.6 ps | 13.5 ps | 22.2 ps | 36.6 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | fall time | fast | 9.9 ps | 11.2 ps | 17.5 ps | 29.8 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | delay, output rising | typ | 9.1 ps | 10.4 ps | 12.7 ps | 16.4 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | delay, output rising | slow | 9.8 ps | 11.3 ps | 13.9 ps | 18.1 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | delay, output rising | fast | 8.0 ps | 9.4 ps | 11.6 ps | 14.9 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | fall time | typ | 10.6 ps | 12.1 ps | 19.7 ps | 33.0 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | fall time | slow | 11.7 ps | 13.7 ps | 22.4 ps | 36.8 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | fall time | fast | 10.0 ps | 11.3 ps | 17.7 ps | 30.0 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | delay, output rising | typ | 9.0 ps | 10.4 ps | 12.6 ps | 16.4 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | delay, output rising | slow | 9.7 ps | 11.2 ps | 13.8 ps | 18.1 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | delay, output rising | fast | 8.0 ps | 9.3 ps | 11.5 ps | 14.9 ps | `make char CELL=rg_sel2_1` |
 | S -> Z (combinational, non unate) | delay, output falling | typ | 9.0 ps | 10.4 ps | 12.6 ps | 16.4 ps | `make char CELL=rg_sel2_1` |
 | S -> Z (combinational, non unate) | delay, output falling | slow | 9.7 ps | 11.2 ps | 13.8 ps | 18.1 ps | `make char CELL=rg_sel2_1` |
 | S -> Z (combinational, non unate) | delay, output falling | fast | 8.0 ps | 9.3 ps | 11.5 ps | 14.9 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | rise time | typ | 13.1 ps | 15.1 ps | 22.0 ps | 34.9 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | rise time | slow | 13.7 ps | 16.3 ps | 24.2 ps | 38.5 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | rise time | fast | 12.7 ps | 14.3 ps | 20.2 ps | 31.8 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | fall time | typ | 13.4 ps | 15.3 ps | 22.1 ps | 34.8 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | fall time | slow | 13.9 ps | 16.6 ps | 24.4 ps | 38.5 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | fall time | fast | 13.0 ps | 14.5 ps | 20.4 ps | 31.8 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | rise time | typ | 13.2 ps | 15.2 ps | 22.1 ps | 34.9 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | rise time | slow | 13.7 ps | 16.4 ps | 24.3 ps | 38.6 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | rise time | fast | 12.8 ps | 14.3 ps | 20.3 ps | 31.9 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | fall time | typ | 13.3 ps | 15.3 ps | 22.1 ps | 34.8 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | fall time | slow | 13.9 ps | 16.5 ps | 24.4 ps | 38.5 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | fall time | fast | 12.9 ps | 14.4 ps | 20.3 ps | 31.8 ps | `make char CELL=rg_sel2_1` |
 
 ## Checks
 
@@ -141,4 +141,4 @@ Failing (also listed in UNMET.md):
 - layout: `build/char/rg_sel2_1/layout.png` (`make datasheet CELL=rg_sel2_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_sel2_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_sel2_1`): 235 s.
+Characterizer wall time of the full run (`make char CELL=rg_sel2_1`): 155 s.
