@@ -17,7 +17,7 @@ CHAR_CELLS  := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.desc))))
 CHARED_CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/char.json))))
 CHAR_SPICEINIT := $(KIT)/libs.tech/ngspice/.spiceinit
 CHAR_SIZING := $(BUILD)/sizing
-CHAR_DEPS   := $(wildcard $(CHAR_SRC)/*.py)
+CHAR_DEPS   := $(wildcard $(CHAR_SRC)/*.py bench/common/*.py)
 
 # $(call char_rules,cell)
 define char_rules

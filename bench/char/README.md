@@ -1,5 +1,8 @@
 # The characterizer (issue 10)
 
+Shared helpers (the `.desc` reader, netlist readers, the ngspice runner with one thread, waveform arithmetic) are in
+`bench/common/cellkit.py` for every bench; `bench/char/common.py` adds the characterizer's corners and design data.
+
 One bench for every cell with a description (`cells/x/x.desc`, docs/cell-description.md). Nothing in
 bench/char names a cell, a pin or a device: pins, pairs, levels, clock, fanout, stated swing and benches come from
 the `.desc`; devices and HBTs from the extracted netlist (`make pex CELL=x`, kpex 2.5D CC, of a layout the kit LVS
