@@ -6,6 +6,7 @@
 #include <iostream>
 
 #include "sizing/sizing.hpp"
+#include "tech/technology.hpp"
 
 using namespace rulegrid::sizing;
 
@@ -58,9 +59,27 @@ int main() {
   expect(near(a0.swing_v, a0.i_tail_ma * a0.load.r_drawn_ohm / 1e3, 1e-9), "swing = I_tail x R_L");
   expect(near(a0.i_tail_ma, a0.tail.ng * base.bias.at("i_finger_mid_ua") / 1e3, 1e-9), "I_tail = fingers x bias current");
   // The fast-corner factor raises Nx when ICMAX would be exceeded (eq. (6) alone says Nx = 1 here).
+  // (The clock followers then carry 17 mA at fast, more than any npn13G2's access in the technology table:
+  // sizing refuses that and names the follower; a quarter of the gate and wire capacitance keeps them within it.)
   Inputs hot = base;
   hot.bias["factor_max_fast"] = 2.0;
-  const Design d4 = size_all(hot);
+  {
+    bool named = false;
+    try {
+      size_all(hot);
+    } catch (const std::runtime_error& e) {
+      named = std::string(e.what()).find("follower") != std::string::npos && std::string(e.what()).find("split") != std::string::npos;
+    }
+    expect(named, "a follower current past every Nx's access is refused, naming the follower");
+  }
+  for (auto& g : hot.gate_cap) g.c_finger_ff /= 4;
+  hot.wire_cap_ff_per_um /= 4;
+  DesignChoices hot_choices;  // and a 100 ohm output load halves rg_bufo50_1's tail (24 mA at fast is past any access)
+  hot_choices.r_ext_ohm = 100;
+  const Design d4 = size_all(hot, hot_choices);
+  for (const auto& s : d4.stages)
+    if (s.nx_ef > 0)
+      expect(rulegrid::tech::hbt_access_capacity().follower_ma[s.nx_ef - 1] >= s.i_ef_ma * 2.0 - 1e-9, s.cell + ": follower access covers its fast current");
   const auto& sl4 = find(d4, "rg_dff_2", "slave (2x)");
   expect(sl4.nx * 3.5 >= sl4.i_tail_ma * 2.0 - 1e-9, "ICMAX x Nx covers the fast-corner current");
   expect(sl4.nx > find(d0, "rg_dff_2", "slave (2x)").nx, "a larger fast-corner current gets more emitters");
@@ -68,14 +87,16 @@ int main() {
     expect(s.hbt_fast_ma_per_emitter <= 3.5 + 1e-9, s.cell + " " + s.stage + ": over ICMAX at fast");
   // Drives: _2 carries about twice _1.
   expect(find(d0, "rg_latcht_2", "latch").i_tail_ma > 1.6 * a0.i_tail_ma, "_2 carries about twice _1");
-  // Followers follow their load: twice the gate capacitance per finger -> at least about twice the current.
+  // Followers follow their load: half the gate and wire capacitance -> about half the current (twice the load
+  // would ask rg_dff_2's followers for more than any npn13G2's access carries: refused, tested above).
   Inputs cg = base;
-  for (auto& g : cg.gate_cap) g.c_finger_ff *= 2;
+  for (auto& g : cg.gate_cap) g.c_finger_ff /= 2;
+  cg.wire_cap_ff_per_um /= 2;
   const Design d5 = size_all(cg);
   const auto& e0 = find(d0, "rg_dff_2", "clock followers (shared)");
   const auto& e5 = find(d5, "rg_dff_2", "clock followers (shared)");
-  expect(e5.i_ef_ma > 1.7 * e0.i_ef_ma, "follower current follows its load capacitance: " + std::to_string(e0.i_ef_ma) +
-                                            " -> " + std::to_string(e5.i_ef_ma));
+  expect(e5.i_ef_ma < 0.6 * e0.i_ef_ma && e5.i_ef_ma > 0.4 * e0.i_ef_ma, "follower current follows its load capacitance: " +
+                                            std::to_string(e0.i_ef_ma) + " -> " + std::to_string(e5.i_ef_ma));
   expect(e0.ef_slew_ps <= 0.5 * 1e3 / 70.0 + 1e-9, "follower slews within half a period at the _2 rate");
   // resistors on the 0.005 um grid and at least the kit minimum
   for (const auto& s : d0.stages)
@@ -88,6 +109,9 @@ int main() {
   Inputs pr = base;
   for (auto& [corner, v] : pr.pair)
     for (auto& p : v) p.first /= 2;
+  // (twice the clock fingers would ask rg_dff_2's followers for more than any npn13G2's access carries:
+  // half the capacitance per finger keeps their load, the pair widths do not depend on it)
+  for (auto& g : pr.gate_cap) g.c_finger_ff /= 2;
   const Design d3 = size_all(pr);
   const auto& x0 = find(d0, "rg_xor2_1", "xor");
   const auto& x3 = find(d3, "rg_xor2_1", "xor");
