@@ -164,3 +164,18 @@ stacks-bias-damage-check: $(SIZE_BUILD)/sizing.md
 	  echo "stacks-bias-damage-check: doubled bias resistor caught by the tail-current check"; \
 	else cat $(SIZE_BUILD)/stacks-damaged-bias.log; echo "stacks-bias-damage-check: failed, but not on the tail current"; exit 1; fi
 TEST_TARGETS += stacks-bias-damage-check
+
+# ---- HBT access capacity (technology table hbt_access_capacity, measured by tests/unit/test_hbt_access.cpp) ----
+# The unit test places probe cells on tests/cases/access/footprints.txt: the kit's npn13G2 Nx=1..4 as
+# scripts/probe_pcells.py writes them. access-footprints-check probes the kit again and requires the copy to equal it.
+ACCESS_CASES := tests/cases/access
+.PHONY: access-footprints access-footprints-check
+access-footprints: $(BUILD)/access/footprints.txt
+$(BUILD)/access/footprints.txt: $(ACCESS_CASES)/access.pcells scripts/probe_pcells.py
+	@mkdir -p $(@D)/tmp
+	TMPDIR=$(abspath $(@D)/tmp) PDK=$(PDK) KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -rd requests=$< -rd out=$@ -r scripts/probe_pcells.py
+access-footprints-check: $(BUILD)/access/footprints.txt
+	@grep -v '^#' $(ACCESS_CASES)/footprints.txt | diff -u - $< \
+	  || { echo "access-footprints-check: $(ACCESS_CASES)/footprints.txt differs from the kit's PCells (copy $< over it, rerun the unit test)"; exit 1; }
+	@echo "access-footprints-check: the probe footprints of test_hbt_access equal the kit's npn13G2 Nx=1..4"
+TEST_TARGETS += access-footprints-check
