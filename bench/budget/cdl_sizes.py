@@ -64,10 +64,7 @@ MAP = {
     "rg_latcht_1": [(d, ("rg_latcht_1", st), p) for d, st, p in LATCHT],
     "rg_latcht_2": [(d, ("rg_latcht_2", st), p) for d, st, p in LATCHT],
     "rg_dff_1": dff("rg_dff_1"),
-    # rg_dff_2: the shared clock followers split into a master and a slave half per clock phase
-    "rg_dff_2": [(r"(?P<g>QF[12])[MS]$", ("rg_dff_2", "clock followers (shared)"), {"nx": "nx_ef"}),
-                 (r"(?P<g>MF[12])[MS]$", ("rg_dff_2", "clock followers (shared)"), EFSRC)]
-                + [e for e in dff("rg_dff_2") if not e[0].startswith(("QF", "MF"))],
+    "rg_dff_2": dff("rg_dff_2"),
     "rg_bufclk_1": [(d, ("rg_bufclk_1", "clock buffer (2x)"), p) for d, p in BUF],
     "rg_bufdat_1": [(d, ("rg_bufdat_1", "data buffer"), p) for d, p in BUF]
                    + [(r"QF[12]$", ("rg_bufdat_1", "data buffer"), {"nx": "nx_ef"}),
