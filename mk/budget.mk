@@ -59,17 +59,17 @@ TEST_TARGETS += budget-icmax-damage-check
 
 # The hand CDLs carry the sizes rulegrid size wrote: every cell with a hand CDL, every device (a split device's
 # parts sum to the sized value). Damaged copies, each caught: rg_latcht_1 with MC1 ten times the fingers (ng 1x),
-# rg_dff_2 with one slave follower source half two fingers short (the split no longer sums), rg_latcht_1 with
+# rg_bufo50_1 with one quarter of the Z load narrower (the split no longer sums), rg_latcht_1 with
 # a device no rule maps, and a cell with no mapping at all.
 .PHONY: cdl-sizes-check
 cdl-sizes-check: $(BUILD)/sizing/sizing.md
 	@$(PY3) $(BUDGET_SRC)/cdl_sizes.py --sizes $(BUILD)/sizing/sizes.csv $(sort $(wildcard cells/*/*.cdl))
 	@mkdir -p $(BUDGET_DMG)
 	@sed -E '/^MC1 /s/ ng=([0-9]+)/ ng=1\1/' cells/rg_latcht_1/rg_latcht_1.cdl > $(BUDGET_DMG)/mc1.cdl
-	@sed -E '/^MF1S /s/ W=60u L=0.5u ng=30/ W=56u L=0.5u ng=28/' cells/rg_dff_2/rg_dff_2.cdl > $(BUDGET_DMG)/split.cdl
+	@sed -E '/^RL1A /s/ w=([0-9.]+)u/ w=0.5u/' cells/rg_bufo50_1/rg_bufo50_1.cdl > $(BUDGET_DMG)/split.cdl
 	@sed -E 's/^(MT .*)$$/\1\nMX9 E VB VSS VSS sg13_lv_nmos W=2u L=0.5u ng=1 m=1/' cells/rg_latcht_1/rg_latcht_1.cdl > $(BUDGET_DMG)/extra.cdl
 	@sed -E 's/rg_latcht_1/rg_unmapped_1/g' cells/rg_latcht_1/rg_latcht_1.cdl > $(BUDGET_DMG)/unmapped.cdl
-	@for d in mc1:'MC1 ng=' split:'MF1 \(MF1M\+MF1S, summed\) ng=' extra:'device MX9 .* matches no rule' unmapped:'cell rg_unmapped_1 has no mapping'; do \
+	@for d in mc1:'MC1 ng=' split:'RL1 \(RL1A\+RL1B\+RL1C\+RL1D, summed\) w=' extra:'device MX9 .* matches no rule' unmapped:'cell rg_unmapped_1 has no mapping'; do \
 	  f=$${d%%:*}; pat=$${d#*:}; \
 	  if $(PY3) $(BUDGET_SRC)/cdl_sizes.py --sizes $(BUILD)/sizing/sizes.csv $(BUDGET_DMG)/$$f.cdl > $(BUDGET_DMG)/$$f.log; then \
 	    cat $(BUDGET_DMG)/$$f.log; echo "cdl-sizes-check: damaged copy $$f was NOT caught"; exit 1; fi; \
