@@ -191,9 +191,13 @@ against their own terminal's current and not listed.
 (HBT collectors of rg_latcht_2 at 2.04 mA: 2 rows of Via1 on the widened Nx=1 strap, 8 cuts, 3.2 mA.) Nets below
 0.36 mA (D, DN, CK, CKN, VB) stay one track wide. `make lef-check` passes on all three; the DRC sheet (`make
 drc-sheet`: each cell alone, its 3 x 3 flipped array, beside sg13g2_stdcell rows, abutted to and stacked on the
-others) is clean. `make em` passed on rg_latcht_1 and rg_term50_1 with net-only budgets; since bench/budget writes
-per-terminal lines, scripts/em reports them as "NO NET" and takes every access point as able to carry the whole
-net budget, so it flags the one-track branches to the bases: em has to read the terminal lines (checks).
+others) is clean. `make em` (which reads the terminal lines too) passes on rg_latcht_1 and rg_term50_1. On
+rg_latcht_2 it finds 9 items: (1) the Nx=1 collector straps, widened on Metal1 to 0.635 um for a second row of Via1
+(8 cuts, 3.2 mA, for 2.04 mA): em asks for 2.04 um of routed Metal1 there, more than the 1.85 um strap is long, so
+no Metal1 on an Nx=1 strap satisfies it; Nx=2 (one row of 9 cuts on the 3.7 um strap, 3.6 mA, no widening) would;
+(2) one one-track branch (QN, to QH2's base) that also touches QH1's collector pad: geometrically a second path
+beside the trunk, which em rightly treats as carrying the whole current. The generator's own check does not see
+it (it bounds currents on the route graph, where pads join only through their landing nodes): open.
 
 Earlier today (the latch of sizing v1: 4.7 mA tail, Nx=1 HBTs, a 16-finger tail) the same build stopped before
 routing and named every terminal that could not carry 4.7 mA: the HBT collector straps (4 Via1 cuts, 1.6 mA),
