@@ -222,12 +222,11 @@ std::string milliamps(double ma) {
 // The current a terminal's access carries: its own budget line if there is one, else its net's (0: none).
 // A substrate tie rulegrid draws itself (ptap) is no device of the netlist the budget is simulated from: it
 // carries no current there, and its SUB terminal gets none unless the budget names it.
-const SymbolicCell* budget_cell = nullptr;
-double need_at(const std::map<std::string, double>& budget, const std::string& device, const std::string& terminal, const std::string& net) {
+double need_at(const SymbolicCell& cell, const std::map<std::string, double>& budget, const std::string& device, const std::string& terminal,
+               const std::string& net) {
   auto own = budget.find(device + "." + terminal);
   if (own != budget.end()) return own->second;
-  if (budget_cell)
-    if (const SymbolicDevice* d = budget_cell->device(device); d && drawn_by_rulegrid(*d)) return 0.0;
+  if (const SymbolicDevice* d = cell.device(device); d && drawn_by_rulegrid(*d)) return 0.0;
   auto whole = budget.find(net);
   return whole == budget.end() ? 0.0 : whole->second;
 }
@@ -235,7 +234,6 @@ double need_at(const std::map<std::string, double>& budget, const std::string& d
 CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
                      const std::map<std::string, double>& budget, const std::string& budget_file) {
   const auto& templ = tech::cml_template();
-  budget_cell = &cell;
   Placement placement = place_cell(cell, footprints, budget);
 
   // Terminals whose access geometry (fixed by the device: a strap's length, a pad, a plate) cannot carry
@@ -244,7 +242,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     std::vector<std::string> weak;
     const auto& cut2 = tech::sg13g2().via[1];
     for (const auto& a : placement.accesses) {
-      const double need = need_at(budget, a.device, a.terminal, a.net);
+      const double need = need_at(cell, budget, a.device, a.terminal, a.net);
       if (need <= 0) continue;
       double most = a.capacity_ma;
       std::string what = a.capacity_of;
@@ -260,7 +258,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
                        "), budget " + milliamps(need) + " mA");
     }
     for (const auto& t : placement.rail_ties) {
-      const double need = need_at(budget, t.device, t.terminal, t.net);
+      const double need = need_at(cell, budget, t.device, t.terminal, t.net);
       if (t.capacity_ma < need)
         weak.push_back("net " + t.net + ": terminal " + t.device + "." + t.terminal + " tied to the rail carries at most " + milliamps(t.capacity_ma) +
                        " mA (" + t.capacity_of + "), budget " + milliamps(need) + " mA");
@@ -353,7 +351,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   for (const auto& a : placement.accesses) {
     nets[a.net].name = a.net;
     nets[a.net].terminals.push_back(a.nodes);
-    nets[a.net].thin_terminals.push_back(need_at(budget, a.device, a.terminal, a.net) <= one_track_ma);
+    nets[a.net].thin_terminals.push_back(need_at(cell, budget, a.device, a.terminal, a.net) <= one_track_ma);
     terminal_access[a.net].push_back(&a);
   }
   for (const auto& [net, nodes] : placement.fixed_terminals) {
@@ -464,7 +462,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
       if (a.net != r.name) continue;
       for (const auto& n : a.nodes)
         if (r.nodes.count(n)) {
-          cap[n] += need_at(budget, a.device, a.terminal, a.net);
+          cap[n] += need_at(cell, budget, a.device, a.terminal, a.net);
           break;
         }
     }
@@ -540,7 +538,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     std::string weakest = "-";
     for (const auto& a : placement.accesses) {
       if (a.net != r.name) continue;
-      const double own = need_at(budget, a.device, a.terminal, a.net);
+      const double own = need_at(cell, budget, a.device, a.terminal, a.net);
       if ((own > one_track_ma || r.half_tracks == 0) && a.capacity_ma < terminal_ma) terminal_ma = a.capacity_ma, weakest = a.device + "." + a.terminal;
       if (a.capacity_ma < own)
         over.push_back("net " + r.name + ": terminal " + a.device + "." + a.terminal + " carries at most " + milliamps(a.capacity_ma) +
