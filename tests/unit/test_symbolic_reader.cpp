@@ -130,6 +130,25 @@ int main() {
     ++failures;
   }
 
+  // The follower's collector tie sized from its terminal budget: 2.5 mA needs 7 Via1 cuts, the strap holds 4 per
+  // row, so two rows on the strap and two at the tie (16 cuts on VDD), and the tie reports at least 2.5 mA.
+  try {
+    SymbolicCell cell = read_symbolic_cell(cases + "rings_gap.sym");
+    const std::map<std::string, double> budget{{"QF.C", 2.5}};
+    Placement p = place_cell(cell, read_footprints(cases + "footprints.txt"), budget);
+    int vdd_cuts = 0;
+    for (const auto& s : p.shapes)
+      if (s.net == "VDD" && s.shape.layer == tech::layer::Via1) ++vdd_cuts;
+    double capacity = 0;
+    for (const auto& t : p.rail_ties)
+      if (t.device == "QF" && t.terminal == "C") capacity = t.capacity_ma;
+    if (vdd_cuts != 16) { std::cerr << "rings_gap.sym with QF.C 2.5 mA: " << vdd_cuts << " Via1 cuts on VDD, expected 16\n"; ++failures; }
+    if (capacity < 2.5) { std::cerr << "rings_gap.sym with QF.C 2.5 mA: collector tie carries " << capacity << " mA\n"; ++failures; }
+  } catch (const std::exception& e) {
+    std::cerr << "rings_gap.sym with a budget: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
+
   // The command line: non-zero exit and the file:line message on standard error.
   const std::string tool = std::string(RULEGRID_BINARY_DIR) + "/rulegrid";
   const std::string log = std::string(RULEGRID_BINARY_DIR) + "/test_symbolic_reader.log";
