@@ -354,11 +354,16 @@ def sources(cell, lev, name_events, static):
 
 
 def out_loads(cell, conn, cap_f, prefix="DUT"):
+    """Capacitive load on every output pin; with the description's `load_ohm` (an off-chip load, rg_bufo50_1's
+    external 50 ohm) also that resistor from each output pin to the supply."""
     L = []
+    ohm = cell.desc.raw.get("load_ohm")
     for pos, neg, _, _ in cell.desc.outputs():
         for p in (pos, neg):
             conn[p] = f"{prefix.lower()}_{p.lower()}" if prefix != "DUT" else p.lower()
             L.append(f"Cl_{prefix}_{p} {conn[p]} 0 {cap_f:.4e}")
+            if ohm is not None:
+                L.append(f"Rl_{prefix}_{p} {conn[p]} vdd {float(ohm):.4f}")
     return L
 
 
