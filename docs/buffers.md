@@ -1,0 +1,42 @@
+# The interface cells (issue 12): figures
+
+Measured on the extracted netlists (kpex 2.5D CC, `make pex`) in ngspice with the kit's models; each figure names
+its command. Full tables (NLDM arcs, fast corner, input capacitance) are in each cell's `datasheet.md`.
+
+## Buffers, typ / slow
+
+| figure | rg_bufclk_1 | rg_bufdat_1 | rg_bufo50_1 | command |
+|---|---|---|---|---|
+| area | 562.5 um2 (29.76 x 18.90) | 1642.0 um2 (86.88 x 18.90) | 1542.2 um2 (81.60 x 18.90) | LEF SIZE |
+| supply current (static) | 2.02 / 2.07 mA | 10.54 / 10.79 mA | 12.68 / 12.80 mA | `make char CELL=x` |
+| single-ended swing (stated) | 454 / 510 mV (450) | 455 / 511 mV (450) | 319 / 341 mV into 50 ohm (300) | `make char CELL=x` |
+| A->Z delay, rising, 15 fF, 15 ps input | 5.8 / 6.8 ps | 9.2 / 11.3 ps | 2.7 / 3.2 ps (and the 50 ohm) | `make char CELL=x` |
+| rise time 10-90 %, 15 fF | 16.1 / 18.4 ps | 18.2 / 22.0 ps | 9.9 / 10.7 ps | `make char CELL=x` |
+| maximum data rate, PRBS7, eye >= 90 % | 14 / 13 Gb/s | 29 / 27 Gb/s | >= 80 (end of the grid) / 58 Gb/s | `make eye CELL=x` |
+| load of the rate and eye runs (typ) | 77 fF (4 x own input C) | 61 fF (6 x own input C) | 50 ohm to VDD + 101 fF (own input C) | char bit deck |
+
+rg_bufo50_1 eye into the external 50 ohm: 25 Gb/s opening 637 mV typ, 676 mV slow (of 600 mV stated differential);
+PNGs `build/eye/rg_bufo50_1_{typ,slow}_25G.png`, and at its maximum rate `build/eye/rg_bufo50_1_typ_80G.png`,
+`build/eye/rg_bufo50_1_slow_58G.png` (`make eye-png CELL=rg_bufo50_1 RATE=25 CORNER=typ`, ...).
+Inputs of the eye runs are ideal CML sources with 0-100 % ramps of half a bit (at most 20 ps): an optimistic
+driver at the highest rates.
+
+Fanouts stated: rg_bufclk_1 drives 4 rg_dff_1 clock inputs (the reference paper's clock tree; the CDL bench loads it
+with 4 rg_dff_1 CDLs: `make cdl-bench-ci CDL_BENCH_ARGS_rg_bufclk_1="--fanout 4"`), rg_bufdat_1 6 clock pairs of
+rg_latcht_1 (72 gate fingers; sizing: the 68 of two rg_dff_1). rg_bufo50_1: 319 mV (typ) single-ended into the
+external 50 ohm, output resistance 50.5 ohm typ, 55.6 slow, 45.8 fast (schematic, `make cdl-bench-ci`).
+
+## The kit's buffers (Liberty `sg13g2_stdcell_typ_1p20V_25C.lib` / `slow_1p08V_125C.lib`, for comparison)
+
+| cell | area | delay (cell_rise, 18.6 ps input, smallest load) | delay at 23 fF (buf_1) / 374 fF (buf_16) |
+|---|---|---|---|
+| sg13g2_buf_1 | 7.26 um2 | 49.7 / 74.4 ps (1 fF) | 115 / 177 ps |
+| sg13g2_buf_16 | 45.36 um2 | 56.0 / 83.1 ps (1 fF) | 130 / 198 ps |
+
+(read from the kit's Liberty tables by a script, first row of cell_rise; CMOS rail-to-rail at 1.2 V, no static current.)
+
+## rg_bias_1
+
+Layout of design's hand CDL: kit DRC clean, LVS match, template check and lef-check pass on the template without
+current budgets. With budgets (`make cell CELL=rg_bias_1` on main) it stops: RO (rppd w=1u) carries 1.60 mA at the
+fast corner; its 1 um head holds 2 Via1 cuts (0.8 mA) and a 0.96 um Metal1 tie.
