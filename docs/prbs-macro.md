@@ -54,8 +54,8 @@ holds during such a transit (before: every DFF behind the tree went X at the fir
 
 Timing: each detector chain (<= 3 ANDs) plus a DFF's setup must fit in one clock period, or a partly settled chain
 can inject a false 1. The first version (one chain of DFFs - 1 = 6 ANDs) did exactly that in the schematic run at a
-30 GHz clock (pass without the start-up path: `prbs/macro_spice.py --macro-cdl` with u_d5 fed by s6 directly);
-the pipelined detector passes at 30 and 35 GHz (table below).
+30 GHz clock (it passed with the start-up path removed: `prbs/macro_spice.py --macro-cdl` with u_d5 fed by s6
+directly); the pipelined detector passes up to 35 GHz (table below).
 
 ## Schematic run of the q = 4 macro (`prbs/macro_spice.py`: `make prbs-macro-spice`, `make prbs-macro-sweep`)
 
@@ -67,34 +67,32 @@ ngspice's operating point and the start-up circuit brings it to the sequence. Pa
 sampling phase is the one with the widest eye. A copy of the CDL with u_x0's A input on another DFF fails
 (`make prbs-macro-spice`: both runs in parallel, 114 s wall with `taskset -c 0,1`, including prbs-macro-sim).
 
-| corner | clock (GHz) | lane (Gb/s) | 32 bits x 2 lanes | smallest \|differential\| at the sample (mV) | supply (mA) | power (mW) | worst HBT Vce (V, 190 HBTs) |
+| corner | clock (GHz) | lane (Gb/s) | 32 bits x 2 lanes | smallest \|differential\| at the sample (mV) | supply (mA) | power (mW) | worst HBT Vce (V, 218 HBTs) |
 |---|---|---|---|---|---|---|---|
-| typ | 10 | 20 | pass | 293 | 158.9 | 485 | 1.441 |
-| typ | 12.5 | 25 | pass | 292 | 159.1 | 485 | 1.442 |
-| typ | 20 | 40 | pass | 293 | 158.8 | 484 | 1.435 |
-| typ | 25 | 50 | pass | 258 | 157.7 | 481 | 1.431 |
-| typ | 30 | 60 | **fail** (valid levels, wrong sequence: a timing path) | 186 | 157.6 | 481 | 1.411 |
-| typ | 40 | 80 | **fail** | 20 | 158.0 | 482 | 1.388 |
-| typ | 50 | 100 | **fail** | 30 | 157.6 | 481 | 1.387 |
-| slow | 10 | 20 | pass | 330 | 160.8 | 441 | 1.448 |
-| slow | 12.5 | 25 | pass | 328 | 160.8 | 441 | 1.444 |
+| typ | 12.5 | 25 | pass | 292 | 175.3 | 535 | 1.443 |
+| typ | 25 | 50 | pass | 256 | 173.5 | 529 | 1.411 |
+| typ | 30 | 60 | pass | 175 | 173.6 | 529 | 1.391 |
+| typ | 35 | 70 | pass | 88 | 173.7 | 530 | 1.375 |
+| typ | 40 | 80 | **fail** (samples within 75 mV of 0: no bits) | 13 | 173.5 | 529 | 1.391 |
+| slow | 12.5 | 25 | pass | 329 | 176.9 | 486 | 1.448 |
 
-Cells' hand CDLs as on main at 08:40 (merge 4fdad0c): `make prbs-macro-sweep PRBS_SWEEP_GHZ="10 12.5 20 30 40 50"
-PRBS_SLOW_GHZ="10 12.5"` plus one `prbs/macro_spice.py --q 4 --clock-ghz 25 --clocks 34` run. (An earlier sweep on
-the CDLs of 08:05 passed up to 40 GHz; the re-sized cells of 08:40 fail at 30 GHz.)
-Highest passing clock of the schematic sweep at typ: 25 GHz (50 Gb/s per lane); 30 GHz fails. These are schematic
-figures: an upper bound. The placed macro's nets are 10 mm of wire (HPWL below), so the extracted rate will be far
-lower; the 25 Gb/s target is only met when the extracted run (item 4) says so.
+Cells' hand CDLs as on main at 09:20 (rg_bufo50_1 with four Nx=2 HBTs per side), pipelined start-up:
+`make prbs-macro-sweep PRBS_SWEEP_GHZ="12.5 25 30 35 40" PRBS_SLOW_GHZ="12.5"`. A sample within 25 % of the 0.3 V
+lane swing of 0 (bench/cdl's X_FRACTION) is no bit. Highest passing clock at typ: 35 GHz (70 Gb/s per lane); 40 GHz
+fails. With the first start-up (one chain of 6 ANDs) and the cells of 08:40 the macro failed at 30 GHz with valid
+levels and a wrong sequence (false injections, see above). These are schematic figures: an upper bound. The placed
+macro's nets are 10 mm of wire (HPWL below), so the extracted rate will be far lower; the 25 Gb/s target is only met
+when the extracted run (item 4) says so.
 Worst Vce 1.448 V (slow) is below the 1.6 V target of the model's vce_max and above the kit's 1.4 V BVCEO minimum.
 
 Spectrum (`make prbs-macro-fft`, typ, 12.5 GHz clock, lane 0, 2 x 127 bits after the warm-up): lines 196.85 MHz apart
-(R/127 = 196.85 MHz), all 62 below R/2 within 40 dB of the largest, the bins halfway between them 40.7 dB lower
+(R/127 = 196.85 MHz), all 62 below R/2 within 40 dB of the largest, the bins halfway between them 42.9 dB lower
 (median; they exist because a lane's even and odd bits take different paths through rg_mux2_1). Plot:
 docs/prbs-macro-fft.png. The check fails when the window is off (told a 12.4 GHz clock: halfway bins 0.3 dB lower).
 
-Power (typ, schematic, whole macro incl. two rg_bufo50_1 at 12 mA each and two rg_bias_1): 485 mW, i.e. 243 mW
+Power (typ, schematic, whole macro incl. two rg_bufo50_1 at 12 mA each and two rg_bias_1): 535 mW, i.e. 268 mW
 per lane against the paper's 60 mW (target < 60 mW: **unmet**). FOM (9) = P / (log2(length) x bit rate), with
-log2 = 7 as the paper's Table VI (243 mW, 23 Gb/s -> 1.51 pJ/bit): 485 mW / (7 x 25 Gb/s) = 2.77 pJ/bit at 25 Gb/s
+log2 = 7 as the paper's Table VI (243 mW, 23 Gb/s -> 1.51 pJ/bit): 535 mW / (7 x 25 Gb/s) = 3.06 pJ/bit at 25 Gb/s
 per lane.
 
 ## Floorplan (`make macro Q=4 PRBS_RESERVE=rg_bias_1=60`)
@@ -129,4 +127,4 @@ macro needs two rg_bias_1: 1152 tail fingers.) With one row per cluster (`--rows
 - Blockers (lead notes 08:45): `make cell` fails on main for rg_dff_1, rg_mux2_1, rg_bufclk_1, rg_bufo50_1 and
   rg_bias_1; rg_bias_1 has no .sym. Without the cells' GDS no merged macro can be checked.
 - Targets: lane >= 25 Gb/s at typ: met in the schematic run only (not a layout result); power per lane < 60 mW:
-  **unmet** (243 mW per lane, schematic).
+  **unmet** (268 mW per lane, schematic).
