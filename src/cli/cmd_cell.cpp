@@ -220,9 +220,14 @@ std::string milliamps(double ma) {
 }
 
 // The current a terminal's access carries: its own budget line if there is one, else its net's (0: none).
+// A substrate tie rulegrid draws itself (ptap) is no device of the netlist the budget is simulated from: it
+// carries no current there, and its SUB terminal gets none unless the budget names it.
+const SymbolicCell* budget_cell = nullptr;
 double need_at(const std::map<std::string, double>& budget, const std::string& device, const std::string& terminal, const std::string& net) {
   auto own = budget.find(device + "." + terminal);
   if (own != budget.end()) return own->second;
+  if (budget_cell)
+    if (const SymbolicDevice* d = budget_cell->device(device); d && drawn_by_rulegrid(*d)) return 0.0;
   auto whole = budget.find(net);
   return whole == budget.end() ? 0.0 : whole->second;
 }
@@ -230,6 +235,7 @@ double need_at(const std::map<std::string, double>& budget, const std::string& d
 CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footprint>& footprints,
                      const std::map<std::string, double>& budget, const std::string& budget_file) {
   const auto& templ = tech::cml_template();
+  budget_cell = &cell;
   Placement placement = place_cell(cell, footprints, budget);
 
   // Terminals whose access geometry (fixed by the device: a strap's length, a pad, a plate) cannot carry
@@ -440,6 +446,8 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   current << "# " << cell.name << ": current budget per net (mA) against what is drawn (limits: src/tech/technology.hpp)\n";
   current << "# budget " << (budget.empty() ? "none" : budget_file) << "\n";
   current << "# net budget_mA tracks metal1 narrowest_wire_um wire_mA fewest_cuts cuts_mA weakest_terminal terminal_mA\n";
+  current << "# (wide nets: narrowest wire, fewest cuts and weakest terminal where more than one track's current passes;\n"
+             "#  one-track branches to terminals of their own low current are checked, not listed)\n";
   std::vector<std::string> over;
   const auto& limits = tech::current_limits();
   for (const auto& r : routing.nets) {
@@ -494,6 +502,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
       bound[n] = std::min(need, sum - largest);
     }
     // Narrowest wire where current passes: a wide node is k tracks wide, any other node one track.
+    const double trunk_from = r.half_tracks > 0 ? one_track_ma : 0.0;
     double wire_ma = 1e9;
     Coord narrowest = 0;
     int wire_faults = 0;
@@ -503,7 +512,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
       const tech::WireCurrentLimit& lim = n.layer == tech::RoutingLayer::Metal1 ? limits.metal1
                                           : n.layer == tech::RoutingLayer::Metal2 ? limits.metal2 : limits.metal3;
       const double ma = tech::wire_current_ma(lim, w);
-      if (bound[n] > 0 && ma < wire_ma) wire_ma = ma, narrowest = w;
+      if (bound[n] > trunk_from && ma < wire_ma) wire_ma = ma, narrowest = w;  // the trunk (not the one-track branches)
       if (ma + 1e-9 < bound[n] && wire_faults++ < 3)
         over.push_back("net " + r.name + ": a " + tech::metal(n.layer).name + " wire " + microns(w) + " um wide at (" + microns(tech::column_x(n.column)) +
                        ", " + microns(tech::row_y(n.row)) + ") carries " + milliamps(ma) + " mA, up to " + milliamps(bound[n]) + " mA pass there");
@@ -521,7 +530,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
       }() : 1;
       const double ma = cuts * std::min(limits.via1.ma_per_cut, limits.via2.ma_per_cut);
       const double passes = std::min(bound[a], bound[b]);
-      if (passes > 0 && (fewest < 0 || cuts < fewest)) fewest = cuts, cuts_ma = ma;
+      if (passes > trunk_from && (fewest < 0 || cuts < fewest)) fewest = cuts, cuts_ma = ma;
       if (ma + 1e-9 < passes && via_faults++ < 3)
         over.push_back("net " + r.name + ": a via of " + std::to_string(cuts) + " cut(s) at (" + microns(tech::column_x(a.column)) + ", " +
                        microns(tech::row_y(a.row)) + ") carries " + milliamps(ma) + " mA, up to " + milliamps(passes) + " mA pass there");
@@ -532,7 +541,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     for (const auto& a : placement.accesses) {
       if (a.net != r.name) continue;
       const double own = need_at(budget, a.device, a.terminal, a.net);
-      if (a.capacity_ma < terminal_ma) terminal_ma = a.capacity_ma, weakest = a.device + "." + a.terminal;
+      if ((own > one_track_ma || r.half_tracks == 0) && a.capacity_ma < terminal_ma) terminal_ma = a.capacity_ma, weakest = a.device + "." + a.terminal;
       if (a.capacity_ma < own)
         over.push_back("net " + r.name + ": terminal " + a.device + "." + a.terminal + " carries at most " + milliamps(a.capacity_ma) +
                        " mA (" + a.capacity_of + "), budget " + milliamps(own) + " mA");
