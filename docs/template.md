@@ -195,9 +195,11 @@ others) is clean. `make em` (which reads the terminal lines too) passes on rg_la
 rg_latcht_2 it finds 9 items: (1) the Nx=1 collector straps, widened on Metal1 to 0.635 um for a second row of Via1
 (8 cuts, 3.2 mA, for 2.04 mA): em asks for 2.04 um of routed Metal1 there, more than the 1.85 um strap is long, so
 no Metal1 on an Nx=1 strap satisfies it; Nx=2 (one row of 9 cuts on the 3.7 um strap, 3.6 mA, no widening) would;
-(2) one one-track branch (QN, to QH2's base) that also touches QH1's collector pad: geometrically a second path
-beside the trunk, which em rightly treats as carrying the whole current. The generator's own check does not see
-it (it bounds currents on the route graph, where pads join only through their landing nodes): open.
+(2) one one-track branch (QN, to QH2's base) that leaves the trunk inside the trunk's own 5-track square and meets
+the trunk's metal again further on: geometrically a second path beside the trunk, which em rightly treats as able
+to carry the whole current. The generator's own check bounds currents on the route graph, where the two touch only
+at the branch's start, so it does not see it: open (a one-track branch should keep clear of its net's wide squares
+but where it leaves the tree).
 
 Earlier today (the latch of sizing v1: 4.7 mA tail, Nx=1 HBTs, a 16-finger tail) the same build stopped before
 routing and named every terminal that could not carry 4.7 mA: the HBT collector straps (4 Via1 cuts, 1.6 mA),
