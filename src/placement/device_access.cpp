@@ -490,11 +490,25 @@ void place_npn(Context& c) {
       const Box b = box_around(tech::column_x(n.column), tech::row_y(n.row), end, end);
       cover = Box{std::min(cover.x0, b.x0), std::min(cover.y0, b.y0), std::max(cover.x1, b.x1), std::max(cover.y1, b.y1)};
     }
+    // The current comes up through the cuts spread along the pad and leaves where the route meets it, possibly
+    // at one end: the pad is a wire carrying up to the terminal's whole current along itself (scripts/em bounds
+    // it the same way), so it is as wide across (Metal3 runs in x: its height) as the route the budget needs,
+    // centred on the cut rows.
+    const tech::WideRoute wide = tech::wide_route_for(c.budget_at("E"));
+    const Coord across = wide.tracks > 0 ? tech::wide_wire_width(wide.tracks, RoutingLayer::Metal3) : tech::metal(RoutingLayer::Metal3).wire_width;
+    if (cover.height() < across) {
+      const Coord mid = y0 + (rows - 1) * pitch / 2;
+      const Coord lo = snap(mid - across / 2);
+      cover = Box{cover.x0, std::min(cover.y0, lo), cover.x1, std::max(cover.y1, lo + across)};
+    }
     c.add(e.net, L::Metal3, cover);
     e.cut_at_used_node.reset();
     e.mark_x = x0, e.mark_y = y0;
-    e.capacity_ma = cols * rows * tech::current_limits().via2.ma_per_cut;
-    e.capacity_of = std::to_string(cols * rows) + " Via2 cuts on the emitter plate under a Metal3 pad";
+    const double cuts_ma = cols * rows * tech::current_limits().via2.ma_per_cut;
+    const double pad_ma = tech::wire_current_ma(tech::current_limits().metal3, std::min(cover.width(), cover.height()));
+    e.capacity_ma = std::min(cuts_ma, pad_ma);
+    e.capacity_of = std::to_string(cols * rows) + " Via2 cuts on the emitter plate under a Metal3 pad " + std::to_string(cover.width()) + " x " +
+                    std::to_string(cover.height()) + " nm";
   }
   if (!c.is_rail(emitter_net)) c.placement.accesses.push_back(e);  // a rail emitter is tied above, not routed
 
