@@ -395,9 +395,27 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       connected[start] = 1;
       std::size_t wide_left = 0;
       for (std::size_t t = 0; t < terminals.size(); ++t) wide_left += !connected[t] && !is_thin(t);
+      // A thin branch joins its trunk once: it leaves from a node of the tree and never runs through (or comes
+      // back to) the metal of the trunk's wide squares off the tree. A branch that ran under or inside a square
+      // and out of it would touch the trunk's metal (and its via arrays) at more than one place: a second path
+      // beside the trunk, able to carry the trunk's current, which the one-track branch cannot.
+      bool trunk_masked = false;
       for (std::size_t step = 1; step < terminals.size(); ++step) {
         const bool thin_step = has_thin && wide_left == 0;
         std::vector<char>& en = thin_step ? enabled_thin : enabled;
+        if (thin_step && !trunk_masked) {
+          trunk_masked = true;
+          std::vector<char> trunk_metal(node_count, 0);
+          std::vector<int> sq;
+          for (int w : wide_nodes[net]) {
+            square(w, rn.half_tracks, sq);
+            for (int j : sq) trunk_metal[j] = 1;
+          }
+          for (std::size_t e = 0; e < first_source_edge; ++e) {
+            const int b = edge_ends[e].second;
+            if (trunk_metal[b] && !in_tree[b] && owner[b] != net) en[e] = 0;
+          }
+        }
         for (int i : tree) en[first_source_edge + i] = 1;
         EdgeFilter filter{&en, &edge_index};
         boost::filtered_graph<Graph, EdgeFilter> view(g, filter);

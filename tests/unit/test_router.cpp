@@ -162,5 +162,33 @@ int main() {
     }
     CHECK(threw);
   }
+  {  // A thin branch joins its trunk once (rg_latcht_2's QN branch ran up a Metal2 column through the trunk's own
+     // square from the trunk's terminal and out of it: a second path beside the trunk, which scripts/em sees).
+     // Trunk: WIDE from Metal2 (5,1) to Metal3 (25,5), 3 tracks; thin terminal straight above on Metal2 (5,10).
+     // Every node of the net inside a wide node's square on its layer must be a wide node or a terminal node.
+    RoutingProblem p;
+    p.columns = 30;
+    p.rows = 14;
+    RouteNet a{"WIDE", {{n(RoutingLayer::Metal2, 5, 1)}, {n(RoutingLayer::Metal3, 25, 5)}, {n(RoutingLayer::Metal2, 5, 10)}}};
+    a.half_tracks = 1;
+    a.layer_allowed[0] = false;
+    a.thin_terminals = {0, 0, 1};
+    p.nets.push_back(a);
+    RoutingResult r = route(p);
+    const RoutedNet& w = r.nets[0];
+    CHECK(connected(w, n(RoutingLayer::Metal2, 5, 1), n(RoutingLayer::Metal3, 25, 5)));
+    CHECK(connected(w, n(RoutingLayer::Metal2, 5, 1), n(RoutingLayer::Metal2, 5, 10)));
+    int inside = 0;
+    for (const auto& x : w.nodes) {
+      if (w.wide.count(x) || x == n(RoutingLayer::Metal2, 5, 1) || x == n(RoutingLayer::Metal3, 25, 5) || x == n(RoutingLayer::Metal2, 5, 10)) continue;
+      for (const auto& y : w.wide)
+        if (x.layer == y.layer && std::abs(x.column - y.column) <= w.half_tracks && std::abs(x.row - y.row) <= w.half_tracks) {
+          ++inside;
+          std::cerr << "thin node inside the trunk's square: layer " << static_cast<int>(x.layer) << " (" << x.column << ", " << x.row << ")\n";
+          break;
+        }
+    }
+    CHECK(inside == 0);
+  }
   return unit_check::finish("test_router");
 }
