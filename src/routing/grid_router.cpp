@@ -400,22 +400,56 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       // and out of it would touch the trunk's metal (and its via arrays) at more than one place: a second path
       // beside the trunk, able to carry the trunk's current, which the one-track branch cannot.
       bool trunk_masked = false;
+      std::vector<char> trunk_metal, own_fixed, en_thin_step;
       for (std::size_t step = 1; step < terminals.size(); ++step) {
         const bool thin_step = has_thin && wide_left == 0;
-        std::vector<char>& en = thin_step ? enabled_thin : enabled;
         if (thin_step && !trunk_masked) {
           trunk_masked = true;
-          std::vector<char> trunk_metal(node_count, 0);
+          trunk_metal.assign(node_count, 0);
           std::vector<int> sq;
           for (int w : wide_nodes[net]) {
             square(w, rn.half_tracks, sq);
             for (int j : sq) trunk_metal[j] = 1;
           }
-          for (std::size_t e = 0; e < first_source_edge; ++e) {
-            const int b = edge_ends[e].second;
-            if (trunk_metal[b] && !in_tree[b] && owner[b] != net) en[e] = 0;
+          // The net's own fixed metal (a drain pad, a collector pad): a branch may start on it from the tree but
+          // never come back onto it once it has left it.
+          own_fixed.assign(node_count, 0);
+          const auto& t = tech::sg13g2();
+          const Coord via_half = t.via[0].size / 2 + t.via[0].endcap;
+          for (const auto& b : problem.blockers) {
+            if (b.net != rn.name) continue;
+            for (int l = 0; l < tech::kRoutingLayerCount; ++l) {
+              const auto layer = static_cast<RoutingLayer>(l);
+              if (!(b.shape.layer == tech::metal(layer).drawing)) continue;
+              const int c0 = std::max<Coord>(0, (b.shape.box.x0 - tech::column_x(0)) / pitch - 1);
+              const int c1 = std::min<Coord>(grid.columns - 1, (b.shape.box.x1 - tech::column_x(0)) / pitch + 1);
+              const int r0 = std::max<Coord>(0, b.shape.box.y0 / pitch - 1), r1 = std::min<Coord>(grid.rows - 1, b.shape.box.y1 / pitch + 1);
+              for (int r = r0; r <= r1; ++r)
+                for (int c = c0; c <= c1; ++c) {
+                  const GridNode gn{layer, c, r};
+                  const Coord x = tech::column_x(c), y = tech::row_y(r);
+                  const Box reach = node_reach(gn);
+                  const Box pad{std::min(reach.x0, x - via_half), std::min(reach.y0, y - via_half), std::max(reach.x1, x + via_half), std::max(reach.y1, y + via_half)};
+                  if (b.shape.box.overlaps(pad)) own_fixed[grid.index(gn)] = 1;
+                }
+            }
           }
         }
+        if (thin_step) {
+          // Per branch (the tree grows): nodes that touch the net's metal, or sit next to it along a track (the
+          // drawn wires meet there), may only be the branch's first step off the tree.
+          std::vector<char> near(own_fixed);
+          for (int i = 0; i < node_count; ++i)
+            if (trunk_metal[i] || in_tree[i])
+              for (int j : grid.along_track(i)) near[j] = 1;
+          en_thin_step = enabled_thin;
+          for (std::size_t e = 0; e < first_source_edge; ++e) {
+            const auto [a, b] = edge_ends[e];
+            if (in_tree[b] || owner[b] == net) continue;
+            if (trunk_metal[b] || (near[b] && !in_tree[a] && !own_fixed[a])) en_thin_step[e] = 0;
+          }
+        }
+        std::vector<char>& en = thin_step ? en_thin_step : enabled;
         for (int i : tree) en[first_source_edge + i] = 1;
         EdgeFilter filter{&en, &edge_index};
         boost::filtered_graph<Graph, EdgeFilter> view(g, filter);
@@ -458,6 +492,15 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         connected[best_terminal] = 1;
         if (!is_thin(static_cast<std::size_t>(best_terminal)) && wide_left > 0) --wide_left;
         if (!thin_step && rn.half_tracks > 0 && draw_wide[net][best_node]) wide_nodes[net].insert(best_node);
+        if (const char* dbg = std::getenv("RULEGRID_DEBUG_PATHS"); dbg && rn.name == dbg) {  // the path of each step
+          std::fprintf(stderr, "iter %d net %s step %zu %s terminal %d:", iteration, dbg, step, thin_step ? "thin" : "wide", best_terminal);
+          for (int v = best_node; v != static_cast<int>(super_source) && v >= 0; v = static_cast<int>(predecessor[v])) {
+            const GridNode x = grid.node(v);
+            std::fprintf(stderr, " %d:%d:%d%s", static_cast<int>(x.layer), x.column, x.row, in_tree[v] ? "T" : "");
+            if (in_tree[v]) break;
+          }
+          std::fputc('\n', stderr);
+        }
         for (int v = best_node; !in_tree[v];) {
           const int p = static_cast<int>(predecessor[v]);
           net_edges[net].push_back({std::min(p, v), std::max(p, v)});
