@@ -23,8 +23,11 @@ What it checks (docs/em.md explains why):
   * Inside a PCell (the kit's device): the net's current is shared by the device's strips (fingers)
     on that net: k strips each carry I / k, so each strip's contacts x ma_per_cut >= I / k and each
     strip's Metal1 width carries I / k. A contact bar counts as the number of minimum contacts
-    that fit on it at minimum pitch.  The HBT PCell's straps and contacts are the kit's device,
-    rated as a whole (ICMAX, checked by bench/budget's budget-check), not here.
+    that fit on it at minimum pitch.  The HBT PCell's contacts are the kit's device, rated as a whole
+    (ICMAX, checked by bench/budget's budget-check), not here; its straps and plates, like every PCell's
+    metal, are checked only for the current that runs along them (from the last cut to where the route
+    leaves: lateral_bound), not for the terminal current that comes up through the contacts beneath
+    and leaves through the vias on them (docs/em.md, "PCell terminal metal").
 Exit 0: every budgeted net holds.  1: a violation (each printed with net, layer, position, numbers).
 2: bad input (file:line named).
 """
@@ -694,7 +697,7 @@ def analyze(gds, cell, access, budget_path, template, placement=None, sym=None):
                     cap[n.id] = min(I, sum(term_budget[t] for t in n.access))
         bound = flow_bounds(g, alive, cap, I)
         for n in alive:
-            if n.kind == 'dev' and n.inst not in g.npn:
+            if n.kind == 'dev':
                 bound[n.id] = min(bound[n.id], lateral_bound(g, n, alive, cap))
         for n in alive:
             if n.kind == 'wire':
@@ -708,9 +711,9 @@ def analyze(gds, cell, access, budget_path, template, placement=None, sym=None):
             summary.append('rail %.3f um wide (%.3f mA at its limit; the row current is the power recipe\'s)'
                            % (w, metal_capacity(lim, rl[0].layer, w)))
         for m in METALS:
-            # routed metal, and the device metal of MOS/resistor PCells (a finger strip carries its share);
-            # an HBT's own straps are rated with the device (ICMAX)
-            wires = [n for n in alive if n.layer == m and (n.kind == 'wire' or (n.kind == 'dev' and n.inst not in g.npn))]
+            # routed metal, and the device metal of every PCell (a finger strip carries its share; an HBT's
+            # strap or plate only what runs along it: lateral_bound above)
+            wires = [n for n in alive if n.layer == m and (n.kind == 'wire' or n.kind == 'dev')]
             if not wires:
                 continue
             merged = db.Region()

@@ -54,9 +54,34 @@ Contact 0.3 mA, Via1/Via2 0.4 mA per cut.
    polygon). A cluster passing i needs ceil(i / per-cut limit) cuts. A PCell's contacts are grouped by
    the PCell's own strips and each strip's contacts must carry its share; a contact bar counts as the
    number of minimum contacts (0.16, space 0.18) that fit on it.
-8. **HBTs.** The npn13G2 PCell's straps and contacts are the kit's device, rated as a whole by ICMAX
-   (3.5 mA per emitter), which bench/budget's budget-check enforces on the simulated currents; em does
-   not check them (an HBT PCell is recognised by its emitter windows, layer 33/0).
+8. **HBTs.** The npn13G2 PCell's contacts are the kit's device, rated as a whole by ICMAX (3.5 mA per
+   emitter, with the PCell's own strap and contacts), which bench/budget's budget-check enforces on the
+   simulated currents; em does not count them (an HBT PCell is recognised by its emitter windows, layer
+   33/0). Its straps and plates are PCell terminal metal: checked for the lateral part only (below).
+
+## PCell terminal metal (the lead's decision, 09:55)
+
+A PCell's terminal metal (an HBT's collector or base strap, its emitter plate, a MOS finger strip, a resistor
+head) and a routed pad drawn on it take their current from the device's contacts beneath and hand it to the
+vias on them. Where a via sits over the contacts, the current crosses the metal vertically, over a length of a
+few tenths of a micron: it is not a wire carrying the terminal's budget along itself, and the kit's rating of
+the device covers that metal (npn13G2 Nx=1 is rated to ICMAX 3.5 mA with its 1.85 um collector strap; asking
+for 2.04 um of routed Metal1 on that strap for 2.04 mA, as em did before, asks for more metal than the device
+has and than the kit requires). What does run along the metal is the current collected from contacts that
+lie beyond the last via: that part is a wire. So em checks PCell metal, and routed metal lying on it, for the
+lateral part only: `lateral_bound` (device metal: share x longest stretch of the contact row not under an exit
+/ contact row length) and `landing_pad_bound` (a routed pad on device metal or over an entry cut array: the
+same over the pad's entry), applied to every PCell, HBTs included. A strap whose vias are moved to one end
+therefore fails (checked by hand on rg_latcht_2: the Via1 row on QD1's collector pad cut down to its leftmost
+cut gives `WIRE QN Metal1: 0.635 um wide ... up to 1.585 mA can pass here (needs 1.585 um)` and `CUTS QN Via1:
+1 cut(s) ... (needs 6)`). Both damaged copies (`cut`, `wire`) of every cell are still caught (below).
+
+The same reasoning sized the HBT emitter's Metal3 pad (src/placement/device_access.cpp): the current comes up
+through the Via2 array spread along the plate and leaves where the route meets the pad, possibly at its end,
+so the pad is a wire for what runs along it. It is now as wide across as the route the emitter's budget needs
+(e.g. 2.73 um, 7 tracks, for rg_bufdat_1's 5.33 mA), and the generator counts that width in the terminal's
+capacity, so the router's check and em agree (before: a 1.13 um pad, 2.26 mA, accepted by the router because
+it counted the Via2 cuts only).
 
 ## Damaged copies (each must make em fail)
 
@@ -88,3 +113,11 @@ of which 4.24 mA runs along the pad to where the outgoing wire meets it) and rg_
 pad). The router accepted both; em says the pad is too narrow for the current running along it.
 The wire damage notches the tightest wire spot that lies off PCell metal and away from pin labels and access
 points (the whole edge, else a 1 um stretch of it).
+
+## Branch template at 10:15 (emitter pads sized for their current, thin branches join once, PCell metal lateral)
+
+`rm -rf build/cells; make -k -j3 cells` then `make -k em-<c> em-damage-<c> lvs-<c>` for the 11 layout cells that
+build (rg_bias_1 stops in the generator on its own budget: RO.A 2 Via1 cuts 0.8 < 1.60 mA, RO.B VDD tie 0.96 <
+1.60 mA, iface's): em PASS on rg_and2_1, rg_bufclk_1, rg_bufdat_1, rg_bufo50_1, rg_dff_1, rg_latcht_1,
+rg_latcht_2, rg_mux2_1, rg_sel2_1, rg_term50_1, rg_xor2_1; all 22 damaged copies (cut, wire) caught; `make
+em-case` passes and catches its two; LVS matches on all 11.

@@ -191,15 +191,18 @@ against their own terminal's current and not listed.
 (HBT collectors of rg_latcht_2 at 2.04 mA: 2 rows of Via1 on the widened Nx=1 strap, 8 cuts, 3.2 mA.) Nets below
 0.36 mA (D, DN, CK, CKN, VB) stay one track wide. `make lef-check` passes on all three; the DRC sheet (`make
 drc-sheet`: each cell alone, its 3 x 3 flipped array, beside sg13g2_stdcell rows, abutted to and stacked on the
-others) is clean. `make em` (which reads the terminal lines too) passes on rg_latcht_1 and rg_term50_1. On
-rg_latcht_2 it finds 9 items: (1) the Nx=1 collector straps, widened on Metal1 to 0.635 um for a second row of Via1
-(8 cuts, 3.2 mA, for 2.04 mA): em asks for 2.04 um of routed Metal1 there, more than the 1.85 um strap is long, so
-no Metal1 on an Nx=1 strap satisfies it; Nx=2 (one row of 9 cuts on the 3.7 um strap, 3.6 mA, no widening) would;
-(2) one one-track branch (QN, to QH2's base) that leaves the trunk inside the trunk's own 5-track square and meets
-the trunk's metal again further on: geometrically a second path beside the trunk, which em rightly treats as able
-to carry the whole current. The generator's own check bounds currents on the route graph, where the two touch only
-at the branch's start, so it does not see it: open (a one-track branch should keep clear of its net's wide squares
-but where it leaves the tree).
+others) is clean. `make em` (which reads the terminal lines too) passes on rg_latcht_1, rg_term50_1 and, since
+10:10 on branch template, on rg_latcht_2. Two findings there were settled as follows. (1) The Nx=1 collector straps,
+widened on Metal1 to 0.635 um for a second row of Via1 (8 cuts, 3.2 mA, for 2.04 mA): the current comes up through
+the device's contacts under the strap and leaves through the Via1 rows on it, so it does not run along the strap;
+em now checks PCell metal and the routed pad on it only for the current that runs along them (docs/em.md, "PCell
+terminal metal"): 0 mA along these straps, which the Via1 rows cover end to end. (2) One one-track branch (QN, to
+QH2's base) ran up a Metal2 column from the trunk's terminal (QH1.C) through the trunk's own 5-track square and out
+of it, touching the trunk's pad and Via2 array on the way: a second path beside the trunk, which em rightly bounds
+by the trunk's current. The router now lets a thin branch join its net's metal once (src/routing/grid_router.cpp:
+no step through the trunk's squares off the tree, no step back onto the net's pads or next to its metal along a
+track once the branch has left it; tests/unit/test_router.cpp "A thin branch joins its trunk once" fails on the old
+router with `thin node inside the trunk's square: layer 1 (5, 6)`).
 
 Earlier today (the latch of sizing v1: 4.7 mA tail, Nx=1 HBTs, a 16-finger tail) the same build stopped before
 routing and named every terminal that could not carry 4.7 mA: the HBT collector straps (4 Via1 cuts, 1.6 mA),
