@@ -31,3 +31,8 @@ Measured (`taskset -c 0,1`, the machine shared with other sessions, load average
   reached the stdcell rows' signals; the damaged copy caught); one single-cell run of rg_term50_1 at the
   same time: 194 s. CI had 5 such runs for the two cells (drc x2, drc-array x2, spacing damage).
 - template v2 cells: 378 s for the sheet at load 26 (every clean item clean, damaged copy caught with M1.b=1, M2.b=1).
+- main at 09:20, the 10 cells that build (34 items: 10 solo, 10 arrays, 10 with stdcell rows, the Euler row and two
+  columns of 91 cells each, the damaged copy): 686 s (`taskset -c 0,1`, load average 10-13). The extra-rule
+  (maximal) deck runs on one core and is the critical path (673 s); the other 37 tables add up to 906 s over two
+  processes. Per-cell runs for the same checks would be 21 runs (cell and array for each, one damage).
+  It found rg_latcht_1's M2.b (in every item holding the latch); everything else clean; damaged copy caught.
