@@ -573,9 +573,10 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   top.shapes.push_back(Shape{tech::layer::prBoundary, Box{0, 0, placement.width, placement.height}});
   top.labels = placement.labels;
 
-  // LEF: every Metal1-Metal3 shape of a pin's net is a port of that pin (rails and the VB track with
-  // everything tied to them, a signal pin's bar with its wires and stubs); every other metal shape and
-  // every cut (Cont, Via1, Via2, the PCells' own included) is an obstruction.
+  // LEF: every Metal1-Metal3 shape of a power/ground/bias net is a port of that pin (rails and the VB track
+  // with everything tied to them); a signal pin's port is its drawn bar only, the rest of its net's metal an
+  // obstruction (below); every other metal shape and every cut (Cont, Via1, Via2, the PCells' own included)
+  // is an obstruction.
   std::map<std::string, std::vector<std::pair<std::string, Box>>> pin_metal;
   std::vector<std::pair<std::string, Box>> obstructions;
   auto classify = [&](const std::string& net, const Shape& shape) {
@@ -619,6 +620,14 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
       const auto layer = tech::routing_layer_by_name(pin.layer);
       const Box bar = pin_bars.at(pin.name);
       top.labels.push_back(Label{tech::metal(layer).pin, (bar.x0 + bar.x1) / 2, (bar.y0 + bar.y1) / 2, pin.name});
+      // A signal pin's PORT is its drawn bar only; the rest of its net's metal is internal wiring and goes to
+      // OBS (a block router must not touch it anyway). Whole-net ports made OpenROAD's pin access the block's
+      // main cost (docs/block.md).
+      const PinPortSplit split = split_pin_port(pin_metal[pin.name], tech::metal(layer).name, drawn_bars.at(pin.name));
+      lef_pin.ports = split.port;
+      obstructions.insert(obstructions.end(), split.obstructions.begin(), split.obstructions.end());
+      macro.pins.push_back(lef_pin);
+      continue;
     }
     lef_pin.ports = merged_for_lef(pin_metal[pin.name]);
     macro.pins.push_back(lef_pin);

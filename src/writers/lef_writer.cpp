@@ -42,6 +42,31 @@ std::string layer_groups(const std::vector<std::pair<std::string, Box>>& rects, 
 
 }  // namespace
 
+std::vector<Box> box_minus(const Box& a, const Box& b) {
+  if (!a.overlaps(b)) return {a};
+  std::vector<Box> out;
+  const Coord y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
+  if (a.y0 < b.y0) out.push_back(Box{a.x0, a.y0, a.x1, b.y0});
+  if (b.y1 < a.y1) out.push_back(Box{a.x0, b.y1, a.x1, a.y1});
+  if (a.x0 < b.x0) out.push_back(Box{a.x0, y0, b.x0, y1});
+  if (b.x1 < a.x1) out.push_back(Box{b.x1, y0, a.x1, y1});
+  return out;
+}
+
+PinPortSplit split_pin_port(const std::vector<std::pair<std::string, Box>>& pin_metal, const std::string& bar_layer, const Box& bar) {
+  if (!(bar.x0 < bar.x1 && bar.y0 < bar.y1)) throw std::invalid_argument("LEF: empty pin bar on " + bar_layer);
+  PinPortSplit out;
+  out.port.push_back({bar_layer, bar});
+  for (const auto& [layer, box] : pin_metal) {
+    if (layer != bar_layer) {
+      out.obstructions.push_back({layer, box});
+      continue;
+    }
+    for (const Box& rest : box_minus(box, bar)) out.obstructions.push_back({layer, rest});
+  }
+  return out;
+}
+
 std::string lef_microns(Coord dbu) {
   const bool negative = dbu < 0;
   const unsigned long long a = negative ? 0ull - static_cast<unsigned long long>(dbu) : static_cast<unsigned long long>(dbu);

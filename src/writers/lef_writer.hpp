@@ -34,6 +34,20 @@ struct LefMacro {
   std::vector<WideObstruction> wide_obstructions;
 };
 
+// A signal pin's LEF port is its pin bar only: `bar` on `bar_layer` becomes the one port rectangle, and every
+// other shape of the pin net's metal (its wires, stubs and device straps: internal wiring that a block router
+// must not touch) is returned as obstructions, with the bar cut out of the shapes on the bar's layer (so no
+// obstruction lies over the bar). Shapes on other layers are returned as they are. Deterministic (input order).
+// Throws std::invalid_argument on an empty bar.
+struct PinPortSplit {
+  std::vector<std::pair<std::string, Box>> port;
+  std::vector<std::pair<std::string, Box>> obstructions;
+};
+PinPortSplit split_pin_port(const std::vector<std::pair<std::string, Box>>& pin_metal, const std::string& bar_layer, const Box& bar);
+
+// Box a minus box b: up to four rectangles (below, above, left, right of b), none when b covers a.
+std::vector<Box> box_minus(const Box& a, const Box& b);
+
 // "18900" -> "18.900", "-5" -> "-0.005".
 std::string lef_microns(Coord dbu);
 

@@ -164,6 +164,32 @@ int main() {
   CHECK(throws([&] { lef_text(bad); }));
   CHECK(throws([] { lef_site_text("", 480, 18900); }));
 
+  // Signal pin port = the pin bar only; the rest of the pin net's metal becomes OBS, the bar cut out of it.
+  {
+    const Box bar{1000, 2000, 1200, 3000};
+    const std::vector<std::pair<std::string, Box>> net{{"Metal2", Box{1000, 1000, 1200, 4000}},   // wire through the bar
+                                                      {"Metal1", Box{0, 2400, 1200, 2600}},      // stub below
+                                                      {"Metal2", Box{5000, 5000, 5200, 6000}}};  // far wire
+    const PinPortSplit s = split_pin_port(net, "Metal2", bar);
+    CHECK(s.port.size() == 1 && s.port[0].first == "Metal2" && s.port[0].second == bar);
+    CHECK(s.obstructions.size() == 4);
+    bool over_bar = false;
+    for (const auto& [l, b] : s.obstructions) over_bar |= (l == "Metal2" && b.overlaps(bar));
+    CHECK(!over_bar);
+    CHECK(s.obstructions[0].second == (Box{1000, 1000, 1200, 2000}));
+    CHECK(s.obstructions[1].second == (Box{1000, 3000, 1200, 4000}));
+    CHECK(s.obstructions[2].first == "Metal1" && s.obstructions[2].second == (Box{0, 2400, 1200, 2600}));
+    // covered area is kept: bar + obstructions on Metal2 = the original wire
+    Coord area = bar.width() * bar.height();
+    for (const auto& [l, b] : s.obstructions)
+      if (l == "Metal2" && b.overlaps(Box{1000, 1000, 1200, 4000})) area += b.width() * b.height();
+    CHECK(area == 200 * 3000);
+    CHECK(box_minus(Box{0, 0, 10, 10}, Box{-5, -5, 20, 20}).empty());
+    CHECK(box_minus(Box{0, 0, 10, 10}, Box{20, 20, 30, 30}).size() == 1);
+    CHECK(box_minus(Box{0, 0, 10, 10}, Box{4, 4, 6, 6}).size() == 4);
+    CHECK(throws([&] { split_pin_port(net, "Metal2", Box{0, 0, 0, 10}); }));
+  }
+
   // No OBS block when there are no obstructions.
   LefMacro open = m;
   open.obstructions.clear();
