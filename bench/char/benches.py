@@ -550,6 +550,11 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
         dp = d.data_inputs()[0][0]
         dev, dv = [], 0
         v0 = 1
+        # preset: one unmeasured capture of data 0 first, so that the first measured edge (data 1) switches the
+        # output whatever state the operating point left the cell in
+        ev.append((t, 0, SRC_RAMP))
+        ev.append((t + EDGE_GAP, 1, SRC_RAMP))
+        t += 2 * EDGE_GAP + 2 * SRC_RAMP
         for tr in trans:
             for _ in range(2):
                 ramp = tr * 1e-12 / 0.8
