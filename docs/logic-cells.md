@@ -40,8 +40,8 @@ that does not follow VDD, or dropping the cell); until then it has no layout.
 
 | cell | sites | size um | device-area share (`make area-share`) | kit DRC | LVS | template | lef-check | damage kinds (ci-check) |
 |---|---|---|---|---|---|---|---|---|
-| rg_dff_1 | 212 | 101.76 x 18.90 | 37.0 % | clean (148 s) | match | pass | pass | all caught |
-| rg_mux2_1 | 204 | 97.92 x 18.90 | 37.4 % | clean (233 s) | match | pass | pass | all caught |
+| rg_dff_1 | 212 | 101.76 x 18.90 | 37.0 % | clean alone (148 s) and as a 3 x 3 flipped array (67 s) | match | pass | pass | all caught |
+| rg_mux2_1 | 204 | 97.92 x 18.90 | 37.4 % | clean alone (62 s) and as a 3 x 3 flipped array (61 s) | match | pass | pass | all caught |
 | rg_dff_2 | - | - | - | - | - | - | - | no layout: `rg_dff_2.sym.wip` (one shared follower pair, Nx=4) stops before routing: the slave clock pair MSC1/MSC2 (44 x 1 um fingers, 4.3 mA) gets drain and source Metal2 landing pads closer than 0.24 um (ESD vs TS); the follower sources (116 um, 8.6 mA) draw drain pads up into the HBT row, so the followers sit beside them. Needs 2 um clock fingers in the sizing or nMOS access for short fingers in the generator (UNMET.md) |
 
 What made the budgets routable: HBTs of the 2 mA stages at a 17-column pitch (rings no longer abut; the ring group
@@ -55,3 +55,12 @@ tests/unit/test_symbolic_reader.cpp): guard rings in one row with gaps between t
 cannot abut on the 0.42 grid), tied to VSS once; emitter followers (HBT collector on VDD) tied to the supply rail
 through up to three rows of Via1 cuts along the collector strap (widened towards the ring band), a Metal2 plate
 and a Metal1 tie widened for the terminal's current within the ring's width.
+
+## Extracted (kpex 2.5D CC, `make pex`) and the characterizer (bench/char)
+
+rg_dff_1, `make char CELL=rg_dff_1` (bits step): 64 of 64 sampled bits equal the Verilog model at typ and at slow,
+supply 8.05 mA typ / 8.23 mA slow, largest HBT Vce 1.340 V typ / 1.317 V slow (the clock followers). The CK->Q arc
+at slow first failed ("the output did not switch"): the bench's first measured edge captured the value the
+operating point already held; bench/char/benches.py now precedes the measured edges with one capture of 0.
+rg_mux2_1: the characterizer has no kind for a half-rate MUX (its `.desc` says `kind: mux`, which bench/char
+refuses); its schematic bench passes. rg_latch_1, rg_dff_2: no layout, so no extraction.
