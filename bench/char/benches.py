@@ -727,8 +727,18 @@ def toggle_run(cell, corner, opr, fghz, fanout):
     L.append(f"ikick {first} 0 PULSE(0 {0.25 * opr['idd_ma'] * 1e-3:.4e} {T / 4:.4e} 5e-12 5e-12 {T / 4:.4e} 1)")
     vecs = sorted({"v(ck)", "v(ckn)", "v(sq)", "v(sqn)"} | {v for _, c, e in vce for v in (c, e) if v})
     step = T / 150
-    w = tran_run(cell, cell.run_dir(corner, f"toggle_fo{fanout}/f{fghz:g}"), L, vecs,
-                 f"tran {step:.3e} {(n + 0.5) * T:.4e} 0 {step:.3e}")["out"]
+    run_dir = cell.run_dir(corner, f"toggle_fo{fanout}/f{fghz:g}")
+    try:
+        w = tran_run(cell, run_dir, L, vecs, f"tran {step:.3e} {(n + 0.5) * T:.4e} 0 {step:.3e}")["out"]
+    except RuntimeError:
+        # ngspice gave up (timestep too small): once more with a 1 ps step limit; if that fails too, the rate
+        # counts as failing, with the reason, instead of ending the whole characterization
+        try:
+            step = min(step, 1e-12)
+            w = tran_run(cell, run_dir, L, vecs, f"tran {step:.3e} {(n + 0.5) * T:.4e} 0 {step:.3e}")["out"]
+        except RuntimeError as e:
+            return {"f_ghz": fghz, "pass": False, "why": [f"ngspice failed ({str(e).splitlines()[0][:80]})"],
+                    "vce_max": {}}
     t = w["time"]
     y = diff(w, "v(sq)", "v(sqn)")
     stated, _ = C.stated_swing(d, corner)
