@@ -193,3 +193,18 @@ prbs-macro-fft: prbs-macro-sim $(BUILD)/sizing/sizing.md venv
 	@set -uo pipefail; d=$(PRBS_SPICE_DIR)/fft_typ_$(PRBS_FFT_GHZ); mkdir -p $(PRBS_SPICE_DIR); \
 	python3 prbs/macro_spice.py --q 4 --clock-ghz $(PRBS_FFT_GHZ) --clocks 146 --cells $(PRBS_CELLS) --out $$d | head -1; \
 	$(VENV_PYTHON) prbs/macro_fft.py --run $$d --clock-ghz $(PRBS_FFT_GHZ) --lanes 2 --lane 0 --png docs/prbs-macro-fft.png
+
+# Merged layout of the placed (not yet routed) macro and ONE kit DRC run on it (developer commands, not in TEST_TARGETS):
+#   make macro-drc Q=4 [PRBS_MISSING='rg_bias_1']   build/prbs/q<Q>/rg_prbs7_q<Q>_macro.merged.gds, DRC in .../drc
+# Every cell's GDS is built by mk/cells.mk; a cell named in PRBS_MISSING is left out of the merged layout (its
+# instances removed, printed as MISSING): the result is then incomplete and the DRC says nothing about that cell.
+PRBS_MISSING ?=
+PRBS_LAYOUT_CELLS = $(filter-out rg_bias_1 $(PRBS_MISSING),$(PRBS_MACRO_CELLS)) $(filter-out $(PRBS_MISSING),rg_bias_1)
+.PHONY: macro-gds macro-drc
+macro-gds: macro $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
+	$(KIT_PYTHON) prbs/merge_macro.py --top $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.gds --cells-dir $(BUILD)/cells \
+	  --out $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.merged.gds $(if $(PRBS_MISSING),--allow-missing $(PRBS_MISSING))
+macro-drc: macro-gds
+	@mkdir -p $(PRBS_DIR)/q$(Q)/tmp
+	PDK=ihp-sg13g2 TMPDIR=$(abspath $(PRBS_DIR)/q$(Q)/tmp) $(KIT_PYTHON) scripts/checks/drc.py --gds $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.merged.gds \
+	  --top rg_prbs7_q$(Q)_macro --run-dir $(PRBS_DIR)/q$(Q)/drc --mp 2

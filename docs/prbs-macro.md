@@ -1,7 +1,7 @@
 # The PRBS macro (issue 13): state and measurements
 
 Status (December 2026): item 1 (netlists, start-up, Icarus proof) is done for q = 2, 4, 8; item 2 has its first part
-(floorplan and placement, DEF, GDS top with cell references); item 4 has a **schematic** stand-in (the q = 4 macro from
+(floorplan and placement, DEF, GDS top with cell references, the merged placed layout DRC-clean without rg_bias_1); item 4 has a **schematic** stand-in (the q = 4 macro from
 the hand CDLs in ngspice: bits, clock sweep, FFT, Vce, power), which is not the extracted run the issue asks for.
 Routing, the merged GDS, the macro's LEF, DRC/LVS/EM of the macro and the extracted run are **not done** (list at the
 end). Every number below was printed by the command named beside it.
@@ -95,26 +95,31 @@ per lane against the paper's 60 mW (target < 60 mW: **unmet**). FOM (9) = P / (l
 log2 = 7 as the paper's Table VI (243 mW, 23 Gb/s -> 1.51 pJ/bit): 535 mW / (7 x 25 Gb/s) = 3.06 pJ/bit at 25 Gb/s
 per lane.
 
-## Floorplan (`make macro Q=4 PRBS_RESERVE=rg_bias_1=60`)
+## Floorplan (`make macro Q=4`) and the placed layout (`make macro-drc Q=4 PRBS_MISSING=rg_bias_1`)
 
 Method (src/prbs/floorplan.hpp): one cluster per leaf clock buffer (its <= 4 loads; every other cell joins the cell
 it feeds or is fed by); two rows per cluster, loads dealt to them in turn and alternately right and left of the leaf
 buffer's column; all leaf buffers in one column, the root beside the middle one; rows flipped in pairs (shared rails,
 docs/template.md). A bias domain (one rg_bias_1) is a run of whole clusters, so no row's VB track joins two domains;
-the bias cell sits in its domain's middle cluster. Widths from the cells' .sym. **rg_bias_1 has no layout yet**: `PRBS_RESERVE=rg_bias_1=60` gives it
-an empty 60-site slot, named "reserved" in the report (the build stops without it).
+the bias cell sits in its domain's middle cluster. Widths from the cells' .sym (all present on main at 09:45; a
+cell without one can be given an empty slot with PRBS_RESERVE='cell=sites', named "reserved" in the report).
 
 | q | rows | outline (um) | area (um2) | root -> leaf (um) | leaf -> load (um) | HPWL (um, cell centres) |
 |---|---|---|---|---|---|---|
-| 2 | 6 | 482.88 x 113.40 | 54,759 | 73.4 .. 111.2 | 53.7 .. 138.0 | 9,245 |
-| 4 | 6 | 495.36 x 113.40 | 56,174 | 73.4 .. 111.2 | 53.7 .. 138.0 | 10,613 |
-| 8 | 8 | 450.24 x 151.20 | 68,076 | 73.4 .. 149.0 | 50.8 .. 138.0 | 14,341 |
+| 2 | 6 | 547.20 x 113.40 | 62,052 | 73.4 .. 111.2 | 54.9 .. 139.2 | 9,386 |
+| 4 | 6 | 510.72 x 113.40 | 57,916 | 73.4 .. 111.2 | 54.9 .. 139.2 | 10,783 |
+| 8 | 8 | 505.92 x 151.20 | 76,495 | 73.4 .. 149.0 | 53.0 .. 139.2 | 14,592 |
 
-Paper: generator + 8-to-4 MUX 393 x 178 um (69,954 um2). Ours for q = 8 is 3 % smaller, unrouted, with the bias
-slots reserved (60 sites each). (Cell widths and CDLs as on main at 08:55, with the pipelined start-up; the q = 4
-macro needs two rg_bias_1: 1152 tail fingers.) With one row per cluster (`--rows-per-cluster 1`) q = 4 is
-776.64 x 56.70 um, leaf -> load up to 319.9 um, HPWL 16,484 um. The root -> leaf distances differ by whole rows
-(73.4 .. 111.2 um for q = 4): the clock router must equalise them (not done).
+Paper: generator + 8-to-4 MUX 393 x 178 um (69,954 um2). Ours for q = 8 is 9 % larger, unrouted (cells and CDLs as
+on main at 09:45, pipelined start-up; q = 4 needs two rg_bias_1: 1168 tail fingers). With one row per cluster
+(`--rows-per-cluster 1`) q = 4 is 798.72 x 56.70 um, leaf -> load up to 323.5 um, HPWL 16,745 um. The root -> leaf
+distances differ by whole rows (73.4 .. 111.2 um for q = 4): the clock router must equalise them (not done).
+
+Placed layout: `prbs/merge_macro.py` puts every cell's GDS (build/cells/<cell>/<cell>.gds, built by mk/cells.mk)
+under the top GDS's references. On main at 09:45 every macro cell builds except rg_bias_1 (current budget not
+met), so its two instances are left out (printed as MISSING). The kit's DRC (scripts/checks/drc.py, all decks,
+--mp 2) on that merged, unrouted q = 4 layout: **clean, 0 items, 225 s** on 2 cores (shared machine). No damaged
+copy of the merged layout was run yet (each costs another DRC run).
 
 ## Not done / unmet
 
@@ -124,7 +129,6 @@ macro needs two rg_bias_1: 1152 tail fingers.) With one row per cluster (`--rows
   router can route the macro on its Metal2/Metal3 layers and the drawing be moved up to Metal4/Metal5; each pin gets a
   Via2 / Metal3 stub / Via3 stack from its Metal2 bar to the nearest macro column (checked against the cell's Metal3 in
   its LEF), gaps in the rows get rail and VB-track fill.
-- Blockers (lead notes 08:45): `make cell` fails on main for rg_dff_1, rg_mux2_1, rg_bufclk_1, rg_bufo50_1 and
-  rg_bias_1; rg_bias_1 has no .sym. Without the cells' GDS no merged macro can be checked.
+- Blocker: rg_bias_1 does not build on main at 09:45 (its current budget), so the merged layout lacks it.
 - Targets: lane >= 25 Gb/s at typ: met in the schematic run only (not a layout result); power per lane < 60 mW:
   **unmet** (268 mW per lane, schematic).
