@@ -208,3 +208,15 @@ macro-drc: macro-gds
 	@mkdir -p $(PRBS_DIR)/q$(Q)/tmp
 	PDK=ihp-sg13g2 TMPDIR=$(abspath $(PRBS_DIR)/q$(Q)/tmp) $(KIT_PYTHON) scripts/checks/drc.py --gds $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.merged.gds \
 	  --top rg_prbs7_q$(Q)_macro --run-dir $(PRBS_DIR)/q$(Q)/drc --mp 2
+#   make macro-drc-damage Q=4 [PRBS_MISSING=...]   the same merged layout with one cell moved 10 sites into its
+#                          neighbour (prbs/merge_macro.py --damage-overlap 10): the kit's DRC must report violations
+.PHONY: macro-drc-damage
+macro-drc-damage: macro-gds
+	@mkdir -p $(PRBS_DIR)/q$(Q)/tmp
+	$(KIT_PYTHON) prbs/merge_macro.py --top $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.gds --cells-dir $(BUILD)/cells \
+	  --out $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.damaged.gds $(if $(PRBS_MISSING),--allow-missing $(PRBS_MISSING)) --damage-overlap 10
+	@rc=0; PDK=ihp-sg13g2 TMPDIR=$(abspath $(PRBS_DIR)/q$(Q)/tmp) $(KIT_PYTHON) scripts/checks/drc.py \
+	  --gds $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.damaged.gds --top rg_prbs7_q$(Q)_macro --run-dir $(PRBS_DIR)/q$(Q)/drc-damaged \
+	  --mp 2 || rc=$$?; \
+	[ $$rc = 1 ] || { echo "macro-drc-damage: the damaged layout was not caught (drc.py exit $$rc)"; exit 1; }; \
+	echo "macro-drc-damage: caught: $$(grep -v '^#' $(PRBS_DIR)/q$(Q)/drc-damaged/summary.txt | head -3 | tr '\n' ' ')"

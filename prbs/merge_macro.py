@@ -19,6 +19,9 @@ def main():
     ap.add_argument("--cells-dir", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--allow-missing", nargs="*", default=[])
+    ap.add_argument("--damage-overlap", type=int, default=0, metavar="SITES",
+                    help="damaged copy: the right one of the first two abutting instances moves SITES sites (0.48 um) "
+                         "left into its neighbour (1 site is not a DRC error: the cells keep their edges clear)")
     a = ap.parse_args()
     ly = db.Layout()
     ly.read(a.top)
@@ -50,6 +53,22 @@ def main():
         target.copy_tree(cell)
         target.ghost_cell = False
     ly.cleanup()
+    if a.damage_overlap:
+        site = int(round(0.48 / ly.dbu)) * a.damage_overlap
+        insts = sorted(top.each_inst(), key=lambda i: (i.bbox().bottom, i.bbox().left))
+        moved = None
+        for left in insts:
+            for right in insts:
+                if right.bbox().bottom == left.bbox().bottom and right.bbox().left == left.bbox().right:
+                    moved = right
+                    break
+            if moved:
+                break
+        if moved is None:
+            sys.exit("merge_macro: --damage-overlap: no two abutting instances")
+        moved.transform(db.Trans(-site, 0))
+        print(f"DAMAGED {ly.cell(moved.cell_index).name} now at {moved.bbox().left * ly.dbu:.2f} um: moved "
+              f"{a.damage_overlap} sites left (overlaps its left neighbour)")
     ly.write(a.out)
     print(f"merged {a.out}: top {top.name}, {sum(1 for _ in top.each_inst())} instances of {len(names)} cells")
     return 0

@@ -118,8 +118,10 @@ distances differ by whole rows (73.4 .. 111.2 um for q = 4): the clock router mu
 Placed layout: `prbs/merge_macro.py` puts every cell's GDS (build/cells/<cell>/<cell>.gds, built by mk/cells.mk)
 under the top GDS's references. On main at 09:45 every macro cell builds except rg_bias_1 (current budget not
 met), so its two instances are left out (printed as MISSING). The kit's DRC (scripts/checks/drc.py, all decks,
---mp 2) on that merged, unrouted q = 4 layout: **clean, 0 items, 225 s** on 2 cores (shared machine). No damaged
-copy of the merged layout was run yet (each costs another DRC run).
+--mp 2) on that merged, unrouted q = 4 layout: **clean, 0 items, 225 s** on 2 cores (shared machine).
+Damaged copy (`make macro-drc-damage Q=4 PRBS_MISSING=rg_bias_1`: one rg_dff_1 moved 10 sites into its left
+neighbour): FAIL, 54 violations (Act.c, Cnt.b, Cnt.d, Cnt.j, Gat.b, Gat.f, M1.b, M1.e), 207 s. One site of overlap
+is not a DRC error (the cells keep their edges clear), so the damage is 10 sites.
 
 ## Not done / unmet
 
