@@ -9,7 +9,8 @@ The circuit starts from ngspice's operating point (no INIT: the start-up circuit
 Pass: after --warmup clocks, every lane's next 32 bits (a sample within 25 % of the 0.3 V lane swing of 0 is no bit:
 bench/cdl's X_FRACTION) equal the reference sequence (x^7+x^6+1, all-ones seed, the
 LFSR of prbs/ref_lfsr.v) at some shift, and the lanes' shifts differ as the Icarus proof found (lane j - lane 0 in
-build/prbs/q<q>/macro_proof.log), so the lanes interleave into the serial sequence. Also reported: the sampling
+build/prbs/q<q>/macro_proof.log), so the lanes interleave into the serial sequence; and every HBT's Vce stays below
+the rating (vce_limit in build/sizing/budget.csv). Also reported: the sampling
 phase used (the one with the widest eye), the smallest |differential| at it, the supply current and the largest
 HBT Vce. Writes DIR/result.txt ("PRBS-MACRO-SPICE PASS/FAIL ...") and exits 1 on FAIL.
 """
@@ -165,6 +166,10 @@ def main():
         ok = False
         msgs.append(f"Vce: {len(vces)} HBTs measured, not every HBT of the macro (see ngspice.log)")
     vmax = max(vces) if vces else (float("nan"), "-")
+    vce_limit = budget(a.budget)["vce_limit"]  # the kit's rating as rulegrid size prints it (src/tech/ratings.hpp)
+    if vces and vmax[0] >= vce_limit:
+        ok = False
+        msgs.append(f"Vce: {vmax[1]} reaches {vmax[0]:.3f} V, not below the {vce_limit:.2f} V rating")
     verdict = "PASS" if ok else "FAIL"
     head = (f"PRBS-MACRO-SPICE {verdict} q={a.q} {a.corner} clock {a.clock_ghz} GHz (lane {2 * a.clock_ghz:g} Gb/s): "
             f"{BITS} bits per lane after {a.warmup} clocks; sampling phase {phi:.2f} of a half period, smallest "
