@@ -6,7 +6,8 @@
 // independent serial reference (prbs/ref_lfsr.v) from its seed, over 2*127+1 clocks (the seed run: DFFs at INIT).
 // Then the start-up: the macro is started from EVERY power-up state of its DFFs (core and start-up flag,
 // 2^PRBS_NSTATE states, the all-zero one among them) and must be in the seed run's 127-state cycle within LOCK
-// clocks with the start-up quiet (flag and its input 0): from there on the lanes are the seed run's.
+// clocks with the start-up quiet (flag and its input 0): from there on the lanes are the seed run's. (When the seed
+// run already failed, the start-up sweep is skipped: the verdict is FAIL either way.)
 // Checks, each printed as "FAIL <check>":
 //   mismatch   a serial bit of the seed run differs from the reference
 //   rails      a lane output is X/Z or its rails are not complementary (seed run)
@@ -120,23 +121,27 @@ module tb_macro;
     // seed run's cycle and the start-up is quiet (PRBS_QUIET: flag and flag input 0): with a nonzero state nothing
     // can be injected any more, so the macro runs the seed run's cycle, proven above for two periods.
     worst_lock = 0; worst_state = 0;
-    for (p = 0; p < (1 << NS); p = p + 1) begin
-      v = p;
-      `PRBS_SET_STATE(v)
-      lock = -1;
-      #1;
-      for (k = 0; k <= LOCK && lock < 0; k = k + 1) begin
-        if (in_cycle(dut.s) && `PRBS_QUIET) lock = k;
-        else begin #4 ck = 1'b1; #5 ck = 1'b0; #1; end
+    if (e_mismatch + e_rails + e_lane + e_zero + e_period + e_ref != 0) begin
+      $display("  start-up sweep skipped: the seed run failed already");
+    end else begin
+      for (p = 0; p < (1 << NS); p = p + 1) begin
+        v = p;
+        `PRBS_SET_STATE(v)
+        lock = -1;
+        #1;
+        for (k = 0; k <= LOCK && lock < 0; k = k + 1) begin
+          if (in_cycle(dut.s) && `PRBS_QUIET) lock = k;
+          else begin #4 ck = 1'b1; #5 ck = 1'b0; #1; end
+        end
+        if (lock < 0) begin
+          if (e_start < 5) $display("  power-up state %b: not locked after %0d clocks (state %b, flag %b)", v, LOCK, dut.s, dut.u_df.state);
+          e_start = e_start + 1;
+        end else if (lock > worst_lock) begin
+          worst_lock = lock; worst_state = p;
+        end
       end
-      if (lock < 0) begin
-        if (e_start < 5) $display("  power-up state %b: not locked after %0d clocks (state %b, flag %b)", v, LOCK, dut.s, dut.u_df.state);
-        e_start = e_start + 1;
-      end else if (lock > worst_lock) begin
-        worst_lock = lock; worst_state = p;
-      end
+      $display("  start-up: %0d power-up states, worst %0d clocks to the cycle (from state %b)", 1 << NS, worst_lock, worst_state[NS-1:0]);
     end
-    $display("  start-up: %0d power-up states, worst %0d clocks to the cycle (from state %b)", 1 << NS, worst_lock, worst_state[NS-1:0]);
 
     if (e_mismatch) $display("FAIL mismatch: %0d of %0d serial bits differ from the reference", e_mismatch, BITS);
     if (e_rails) $display("FAIL rails: %0d lane samples are X/Z or not complementary", e_rails);

@@ -46,7 +46,8 @@ there the lanes are the seed run's. Damaged copies, each caught with its check n
 start-up bypassed (`nostart`: FAIL startup only; the all-zero state then stays), detector input on the wrong rail,
 lane MUX inputs swapped (lane), one DFF on the inverted clock, inject XOR on the flag's complement; the CDL with
 u_d0's D/DN swapped fails `prbs/check_macro_cdl.py` (the CDL against the Verilog, port order from the hand CDLs).
-Cost: `taskset -c 0,1 make prbs-macro-sim` 68 s wall on the shared machine (about 30 Icarus runs).
+Cost: `taskset -c 0,1 make prbs-macro-sim` 33 s wall, 17 s user on the shared machine (about 30 Icarus runs; a damaged
+copy that fails the seed run skips the power-up sweep).
 
 Models: the zero-delay models of a differential clock pass through (1,1) and X between two states when a chain of
 rg_bufclk_1 models drives them; rg_dff_1.v now clocks on the differential edge (0,1) -> (1,0) and rg_mux2_1.v's latch
