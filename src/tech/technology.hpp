@@ -118,7 +118,7 @@ const CurrentLimits& current_limits();
 // next to ICMAX: Nx is at least the smallest Nx whose access carries the HBT's current at the fast corner.
 struct HbtAccessCapacity {
   double probe_budget_ma = 17.0;  // the largest budget a wide route takes (kMaxWideTracks), above every access
-  std::vector<double> switching_ma{4.80, 10.80, 15.60, 17.38};
+  std::vector<double> switching_ma{3.04, 7.14, 10.42, 14.60};
   std::vector<double> follower_ma{3.04, 7.14, 10.00, 11.85};
 };
 const HbtAccessCapacity& hbt_access_capacity();

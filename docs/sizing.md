@@ -98,6 +98,6 @@ Load = gate fingers x 1.896 fF (largest Cgg of one 1.0 um finger as its own devi
 - **Model fingers as the extraction draws them.** One 1 um clock finger as its own device presents 1.20-1.85 fF (off-on, typ) against 0.86-1.51 fF per finger of the same fingers written as one ng = 8 device (40-23 % more; bench/ft gate_cap.cir.in). The extracted netlist writes every finger as a device, so sizing and benches use the per-device figure.
 - **Size followers from their load, not from the tail.** A follower's falling edge is its current source discharging the gates: slew = C dV / I. Issue 9 measured (extracted rg_latcht_1, `make latch-toggle`) a shared clock follower of 3.86 mA driving about 150 fF (slew about 17 ps) race through at slow, and the same cells divide up to 80 GHz typ / 50 GHz slow with the follower current doubled.
 - **ICMAX bounds the tail, not eq. (6).** eq. (6) at the measured J_pfT gives 3.85 mA through one emitter (typ) and the supply-referenced mirror raised it 1.40x at fast: 5.3 mA against the kit's 3.5 mA. With rg_bias_1 the fast corner is x1.076 and every HBT here stays at or below 3.23 mA per emitter at fast.
-- **The layout's terminal access is a limit next to ICMAX.** What device access draws onto one npn13G2 carries at most (tests/unit/test_hbt_access.cpp places probe cells on the kit's probed footprints with a 17 mA budget per terminal and requires these numbers): a switching HBT (routed collector: at most three rows of Via1 cuts under a Metal2 pad; emitter: Via2 array on the plate) 4.80 / 10.80 / 15.60 / 17.38 mA at Nx = 1/2/3/4; a follower (collector tied to VDD: Via1 rows, a Metal2 plate, a Metal1 tie within the ring) 3.04 / 7.14 / 10.00 / 11.85 mA. A follower of Nx = 1 is limited to 3.04 mA at the fast corner, below ICMAX; sizing takes the smallest Nx that carries the fast-corner current. Today's largest at fast: 3.23 mA per emitter of a switching HBT (rg_bufo50_1 output buffer), 2.32 mA per emitter of a follower (rg_dff_2 clock followers (shared)); the access alone asks for at most Nx = 3 in any stage. Earlier generators held 4 Via1 cuts (1.6 mA) on an Nx = 1 strap, which is why some layouts still draw Nx = 2 where sizes.csv says 1.
+- **The layout's terminal access is a limit next to ICMAX.** What device access draws onto one npn13G2 carries at most (tests/unit/test_hbt_access.cpp places probe cells on the kit's probed footprints with a 17 mA budget per terminal and requires these numbers): a switching HBT (routed collector: at most three rows of Via1 cuts under a Metal2 pad; emitter: Via2 array on the plate) 3.04 / 7.14 / 10.42 / 14.60 mA at Nx = 1/2/3/4; a follower (collector tied to VDD: Via1 rows, a Metal2 plate, a Metal1 tie within the ring) 3.04 / 7.14 / 10.00 / 11.85 mA. A follower of Nx = 1 is limited to 3.04 mA at the fast corner, below ICMAX; sizing takes the smallest Nx that carries the fast-corner current. Today's largest at fast: 3.23 mA per emitter of a switching HBT (rg_bufo50_1 output buffer), 2.32 mA per emitter of a follower (rg_dff_2 clock followers (shared)); the access alone asks for at most Nx = 4 in any stage. Earlier generators held 4 Via1 cuts (1.6 mA) on an Nx = 1 strap, which is why some layouts still draw Nx = 2 where sizes.csv says 1.
 - **A bias that does not follow VDD.** rg_bias_1 (dVbe/R, PTAT over rppd) holds the tails within +-7.6 % of the midpoint over typ/slow/fast, VDD +-10 % and drain voltage (bench/bias). A Vbe/R reference over rppd falls at slow, where Vbe drops with temperature and rppd rises (res_wcs); a PTAT current over rppd rises by a few % at both slow (85 C) and fast (res_bcs) and centres. The pair density is then sized for x1.035 at slow instead of the guessed x1.40.
 - **Count the wire in a dense route.** A 0.2 um Metal2 wire has 0.074 fF/um alone and 0.240 fF/um between two neighbours at 0.21 um (klayout-pex 2.5D, bench/wirecap): 40 um of clock wire in a DFF adds 9.6 fF, as much as 5 clock fingers.
