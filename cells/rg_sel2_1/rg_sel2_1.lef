@@ -15,6 +15,11 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 9.135 12.455 9.765 13.585 ;
+        RECT 9.345 7.835 9.555 12.705 ;
+        RECT 22.365 7.825 22.575 8.515 ;
+        RECT 22.365 8.375 22.575 8.665 ;
+      LAYER Metal3 ;
+        RECT 9.305 7.875 22.615 8.085 ;
     END
   END A
   PIN AN
@@ -23,6 +28,14 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 10.395 12.455 11.025 13.585 ;
+        RECT 10.605 11.615 10.815 12.705 ;
+        RECT 14.385 7.835 14.595 11.905 ;
+        RECT 16.065 7.825 16.275 8.515 ;
+        RECT 16.065 8.375 16.275 8.665 ;
+      LAYER Metal1 ;
+        RECT 14.345 7.875 16.315 8.085 ;
+      LAYER Metal3 ;
+        RECT 10.565 11.655 14.635 11.865 ;
     END
   END AN
   PIN B
@@ -31,6 +44,15 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 4.095 12.455 4.725 13.585 ;
+        RECT 4.305 6.995 4.515 12.705 ;
+        RECT 13.545 5.735 13.755 7.285 ;
+        RECT 27.405 5.735 27.615 8.125 ;
+        RECT 28.665 7.825 28.875 8.515 ;
+        RECT 28.665 8.375 28.875 8.665 ;
+      LAYER Metal3 ;
+        RECT 4.265 7.035 13.795 7.245 ;
+        RECT 13.505 5.775 27.655 5.985 ;
+        RECT 27.365 7.875 28.915 8.085 ;
     END
   END B
   PIN BN
@@ -39,22 +61,42 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 5.775 12.455 6.405 13.585 ;
+        RECT 5.985 7.415 6.195 12.705 ;
+        RECT 13.125 5.315 13.335 7.705 ;
+        RECT 26.985 5.315 27.195 7.705 ;
+        RECT 34.965 7.415 35.175 8.505 ;
+        RECT 34.965 8.375 35.175 8.665 ;
+      LAYER Metal3 ;
+        RECT 5.945 7.455 13.375 7.665 ;
+        RECT 13.085 5.355 27.235 5.565 ;
+        RECT 26.945 7.455 35.215 7.665 ;
     END
   END BN
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
+      LAYER Metal1 ;
+        RECT 0.485 3.675 1.575 3.885 ;
+        RECT 1.365 3.650 1.575 3.910 ;
       LAYER Metal2 ;
         RECT 0.315 7.415 0.945 8.545 ;
+        RECT 0.525 3.635 0.735 7.665 ;
     END
   END S
   PIN SN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
+      LAYER Metal1 ;
+        RECT 27.365 3.675 28.035 3.885 ;
+        RECT 27.825 3.650 28.035 3.910 ;
       LAYER Metal2 ;
         RECT 25.935 6.575 26.565 7.705 ;
+        RECT 26.145 3.635 26.355 6.825 ;
+        RECT 27.405 3.435 27.615 4.125 ;
+      LAYER Metal3 ;
+        RECT 26.105 3.675 27.655 3.885 ;
     END
   END SN
   PIN Z
@@ -62,15 +104,42 @@ MACRO rg_sel2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 32.405 14.975 34.375 16.105 ;
+        RECT 15.185 10.685 17.155 13.165 ;
+        RECT 15.185 11.195 17.155 14.425 ;
+        RECT 15.605 11.615 17.575 14.425 ;
+        RECT 32.405 11.615 34.375 16.105 ;
+        RECT 34.085 10.685 36.055 13.165 ;
+        RECT 34.085 11.195 36.055 13.585 ;
+        RECT 34.750 12.455 37.910 14.525 ;
+        RECT 35.345 11.615 37.315 14.425 ;
+      LAYER Metal1 ;
+        RECT 15.245 10.670 17.095 11.305 ;
+        RECT 34.145 10.670 35.995 11.305 ;
+        RECT 34.600 13.290 38.060 14.570 ;
+      LAYER Metal3 ;
+        RECT 15.185 12.455 17.575 14.425 ;
+        RECT 15.605 11.615 37.315 13.585 ;
     END
   END Z
   PIN ZN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
+      LAYER Metal2 ;
+        RECT 21.485 10.685 23.455 13.165 ;
+        RECT 21.485 11.195 23.455 16.525 ;
+        RECT 23.830 12.455 26.990 14.525 ;
+        RECT 24.425 12.455 26.395 16.525 ;
+        RECT 26.105 14.135 28.075 16.525 ;
+        RECT 27.785 10.685 29.755 13.165 ;
+        RECT 27.785 11.195 29.755 16.525 ;
+      LAYER Metal1 ;
+        RECT 21.545 10.670 23.395 11.305 ;
+        RECT 23.680 13.290 27.140 14.570 ;
+        RECT 27.845 10.670 29.695 11.305 ;
       LAYER Metal3 ;
-        RECT 26.945 14.135 28.075 16.105 ;
+        RECT 21.485 14.555 29.755 16.525 ;
+        RECT 26.105 14.135 28.075 16.105 ;
     END
   END ZN
   PIN VB
@@ -182,11 +251,9 @@ MACRO rg_sel2_1
       RECT 16.575 4.945 16.765 5.135 ;
       RECT 18.335 4.945 18.525 5.135 ;
       RECT 20.095 4.945 20.285 5.135 ;
-      RECT 20.695 7.885 20.885 8.075 ;
       RECT 21.760 10.695 23.180 11.295 ;
       RECT 21.855 4.945 22.045 5.135 ;
       RECT 22.170 8.940 22.770 10.360 ;
-      RECT 22.375 7.885 22.565 8.075 ;
       RECT 22.375 8.425 22.565 8.615 ;
       RECT 23.615 4.945 23.805 5.135 ;
       RECT 23.880 14.325 26.940 14.515 ;
@@ -362,51 +429,39 @@ MACRO rg_sel2_1
       RECT 38.980 2.170 39.140 2.330 ;
       RECT 38.980 2.810 39.140 2.970 ;
     LAYER Via2 ;
-      RECT 4.315 10.825 4.505 11.015 ;
+      RECT 4.315 7.045 4.505 7.235 ;
       RECT 5.995 1.585 7.865 3.455 ;
       RECT 5.995 4.525 8.705 6.395 ;
-      RECT 5.995 7.045 6.185 7.235 ;
-      RECT 6.835 8.305 8.705 10.175 ;
-      RECT 9.355 14.185 9.545 14.375 ;
-      RECT 10.615 11.245 10.805 11.435 ;
-      RECT 13.555 5.785 13.745 5.975 ;
-      RECT 13.555 7.045 13.745 7.235 ;
-      RECT 14.395 11.245 14.585 11.435 ;
-      RECT 15.235 11.665 17.105 13.535 ;
+      RECT 5.995 7.465 6.185 7.655 ;
+      RECT 6.835 8.725 8.705 10.595 ;
+      RECT 9.355 7.885 9.545 8.075 ;
+      RECT 10.615 11.665 10.805 11.855 ;
+      RECT 13.135 5.365 13.745 5.975 ;
+      RECT 13.135 7.045 13.745 7.655 ;
+      RECT 14.395 11.665 14.585 11.855 ;
+      RECT 15.235 11.665 17.525 14.375 ;
       RECT 15.460 9.145 16.880 10.155 ;
       RECT 19.435 1.165 21.305 3.455 ;
-      RECT 20.695 14.185 20.885 14.375 ;
       RECT 21.535 14.605 23.405 16.475 ;
       RECT 21.760 9.145 23.180 10.155 ;
+      RECT 22.375 7.885 22.565 8.075 ;
       RECT 24.475 14.185 29.705 16.475 ;
       RECT 26.155 3.685 26.345 3.875 ;
-      RECT 26.995 7.045 27.605 7.655 ;
-      RECT 26.995 10.825 27.185 11.015 ;
+      RECT 26.995 5.365 27.605 5.975 ;
+      RECT 26.995 7.465 27.605 8.075 ;
       RECT 27.415 3.685 27.605 3.875 ;
-      RECT 27.415 5.785 27.605 5.975 ;
       RECT 28.060 9.145 29.480 10.155 ;
-      RECT 28.675 7.465 28.865 7.655 ;
-      RECT 31.615 4.525 34.325 6.395 ;
-      RECT 31.615 8.305 33.485 10.175 ;
+      RECT 28.675 7.885 28.865 8.075 ;
+      RECT 31.195 4.525 34.325 6.395 ;
+      RECT 31.195 8.725 33.065 10.595 ;
       RECT 32.455 1.165 34.325 3.035 ;
-      RECT 32.455 11.245 37.265 13.535 ;
+      RECT 32.455 11.665 37.265 13.535 ;
       RECT 34.360 9.145 35.780 10.155 ;
-      RECT 34.975 7.045 35.165 7.235 ;
-    LAYER Metal3 ;
-      RECT 4.265 10.815 27.235 11.025 ;
-      RECT 5.945 7.035 13.795 7.245 ;
-      RECT 9.305 14.175 20.935 14.385 ;
-      RECT 10.565 11.235 14.635 11.445 ;
-      RECT 13.505 5.775 27.655 5.985 ;
-      RECT 26.105 3.675 27.655 3.885 ;
-      RECT 26.945 7.455 28.915 7.665 ;
-      RECT 27.365 7.035 35.215 7.245 ;
+      RECT 34.975 7.465 35.165 7.655 ;
     LAYER Metal1 ;
-      RECT 0.485 3.675 1.575 3.885 ;
       RECT 1.275 1.535 1.485 1.825 ;
       RECT 1.300 1.815 1.460 2.110 ;
       RECT 1.300 2.100 1.460 3.040 ;
-      RECT 1.365 3.650 1.575 3.910 ;
       RECT 1.785 4.055 1.995 4.345 ;
       RECT 1.810 2.100 1.970 3.040 ;
       RECT 1.810 3.030 1.970 4.065 ;
@@ -473,7 +528,6 @@ MACRO rg_sel2_1
       RECT 12.495 1.535 12.705 1.825 ;
       RECT 12.520 1.815 12.680 2.110 ;
       RECT 12.520 2.100 12.680 3.040 ;
-      RECT 14.345 7.875 16.315 8.085 ;
       RECT 14.805 4.895 15.015 5.185 ;
       RECT 14.830 2.100 14.990 4.100 ;
       RECT 14.830 4.090 14.990 4.905 ;
@@ -487,7 +541,6 @@ MACRO rg_sel2_1
       RECT 20.085 4.895 20.295 5.185 ;
       RECT 20.110 2.100 20.270 4.100 ;
       RECT 20.110 4.090 20.270 4.905 ;
-      RECT 20.645 7.875 22.615 8.085 ;
       RECT 21.495 8.400 23.445 8.640 ;
       RECT 21.845 4.895 22.055 5.185 ;
       RECT 21.870 2.100 22.030 4.100 ;
@@ -498,12 +551,10 @@ MACRO rg_sel2_1
       RECT 25.365 4.895 25.575 5.185 ;
       RECT 25.390 2.100 25.550 4.100 ;
       RECT 25.390 4.090 25.550 4.905 ;
-      RECT 27.365 3.675 28.035 3.885 ;
       RECT 27.735 1.535 27.945 1.825 ;
       RECT 27.760 1.815 27.920 2.110 ;
       RECT 27.760 2.100 27.920 3.040 ;
       RECT 27.795 8.400 29.745 8.640 ;
-      RECT 27.825 3.650 28.035 3.910 ;
       RECT 28.245 4.055 28.455 4.345 ;
       RECT 28.270 2.100 28.430 3.040 ;
       RECT 28.270 3.030 28.430 4.065 ;
@@ -571,75 +622,30 @@ MACRO rg_sel2_1
       RECT 38.955 1.535 39.165 1.825 ;
       RECT 38.980 1.815 39.140 2.110 ;
       RECT 38.980 2.100 39.140 3.040 ;
-    LAYER Metal2 ;
-      RECT 0.525 3.635 0.735 7.415 ;
-      RECT 4.305 10.775 4.515 12.455 ;
-      RECT 5.985 6.995 6.195 12.455 ;
-      RECT 9.345 13.585 9.555 14.425 ;
-      RECT 10.605 11.195 10.815 12.455 ;
-      RECT 13.545 5.735 13.755 7.285 ;
-      RECT 14.385 7.835 14.595 11.485 ;
-      RECT 16.065 7.825 16.275 8.515 ;
-      RECT 16.065 8.375 16.275 8.665 ;
-      RECT 20.685 7.835 20.895 14.425 ;
-      RECT 22.365 7.825 22.575 8.515 ;
-      RECT 22.365 8.375 22.575 8.665 ;
-      RECT 26.145 3.635 26.355 6.575 ;
-      RECT 26.985 7.415 27.195 11.065 ;
-      RECT 27.405 3.435 27.615 4.125 ;
-      RECT 27.405 5.735 27.615 7.285 ;
-      RECT 28.665 7.415 28.875 8.505 ;
-      RECT 28.665 8.375 28.875 8.665 ;
-      RECT 34.965 6.995 35.175 8.505 ;
-      RECT 34.965 8.375 35.175 8.665 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 1.535 21.355 3.505 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 4.475 8.755 6.445 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 6.785 8.255 23.035 10.225 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 15.185 11.615 34.375 13.585 ;
+      RECT 6.785 8.675 23.035 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 19.385 1.115 34.375 3.085 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.550 ;
-      RECT 21.485 14.555 26.945 16.105 ;
-    LAYER Metal3 DESIGNRULEWIDTH 0.420 ;
-      RECT 21.485 16.105 29.755 16.525 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 21.710 9.095 23.230 10.225 ;
-    LAYER Metal3 DESIGNRULEWIDTH 0.840 ;
-      RECT 26.105 14.135 26.945 16.105 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 28.010 9.095 29.530 10.225 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.550 ;
-      RECT 28.075 14.555 29.755 16.105 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 21.710 8.705 23.230 10.595 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 28.010 8.705 29.530 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 28.205 8.255 35.635 10.225 ;
+      RECT 28.205 8.675 35.635 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 31.565 4.475 34.375 6.445 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 32.405 11.195 37.315 13.165 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 34.310 9.095 35.830 10.225 ;
-    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
-      RECT 15.245 10.670 17.095 11.305 ;
+      RECT 31.145 4.475 34.375 6.445 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 34.310 8.705 35.830 10.595 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 15.820 8.875 16.520 10.430 ;
-    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
-      RECT 21.545 10.670 23.395 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 22.120 8.875 22.820 10.430 ;
-    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 23.680 13.290 27.140 14.570 ;
-    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
-      RECT 27.845 10.670 29.695 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 28.420 8.875 29.120 10.430 ;
-    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
-      RECT 34.145 10.670 35.995 11.305 ;
-    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 34.600 13.290 38.060 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 34.720 8.875 35.420 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
@@ -649,51 +655,25 @@ MACRO rg_sel2_1
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 1.115 7.915 3.505 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 6.785 4.475 8.755 10.225 ;
+      RECT 6.785 4.475 8.755 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 14.765 4.935 25.615 7.285 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 15.185 10.685 17.155 13.165 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 15.185 11.195 17.155 13.585 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 15.245 8.875 17.095 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 19.385 1.115 21.355 7.285 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 21.485 10.685 23.455 13.165 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 21.485 11.195 23.455 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 21.545 8.875 23.395 10.430 ;
-    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
-      RECT 23.830 12.455 26.990 14.525 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 24.425 12.455 26.395 16.525 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 26.105 14.135 28.075 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 27.695 1.115 39.205 3.085 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 27.785 10.685 29.755 13.165 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 27.785 11.195 29.755 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 27.845 8.875 29.695 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 28.205 4.095 38.695 6.445 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 31.565 4.475 33.535 10.225 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 32.405 11.195 34.375 14.975 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 34.085 10.685 36.055 13.165 ;
+      RECT 31.145 4.475 33.115 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 34.145 8.875 35.995 10.430 ;
-    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
-      RECT 34.750 12.455 37.910 14.525 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 35.345 11.195 37.315 14.425 ;
   END
 END rg_sel2_1
 
