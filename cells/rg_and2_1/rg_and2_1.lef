@@ -15,15 +15,6 @@ MACRO rg_and2_1
     PORT
       LAYER Metal2 ;
         RECT 5.355 14.975 5.985 16.105 ;
-        RECT 5.565 10.775 5.775 15.225 ;
-        RECT 8.505 8.255 8.715 11.065 ;
-        RECT 10.185 7.855 10.395 8.545 ;
-        RECT 10.185 8.375 10.395 8.665 ;
-        RECT 29.085 7.855 29.295 8.545 ;
-        RECT 29.085 8.375 29.295 8.665 ;
-      LAYER Metal3 ;
-        RECT 5.525 10.815 8.755 11.025 ;
-        RECT 8.465 8.295 29.335 8.505 ;
     END
   END A
   PIN AN
@@ -32,13 +23,6 @@ MACRO rg_and2_1
     PORT
       LAYER Metal2 ;
         RECT 7.035 14.975 7.665 16.105 ;
-        RECT 7.245 7.835 7.455 15.225 ;
-        RECT 16.485 7.825 16.695 8.515 ;
-        RECT 16.485 8.375 16.695 8.665 ;
-        RECT 35.385 7.825 35.595 8.515 ;
-        RECT 35.385 8.375 35.595 8.665 ;
-      LAYER Metal3 ;
-        RECT 7.205 7.875 35.635 8.085 ;
     END
   END AN
   PIN B
@@ -47,11 +31,6 @@ MACRO rg_and2_1
     PORT
       LAYER Metal2 ;
         RECT 0.735 14.975 1.365 16.105 ;
-        RECT 0.945 8.255 1.155 15.225 ;
-        RECT 3.885 7.855 4.095 8.545 ;
-        RECT 3.885 8.375 4.095 8.665 ;
-      LAYER Metal3 ;
-        RECT 0.905 8.295 4.135 8.505 ;
     END
   END B
   PIN BN
@@ -59,12 +38,7 @@ MACRO rg_and2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.785 7.415 22.995 8.505 ;
-        RECT 22.785 8.375 22.995 8.665 ;
         RECT 24.255 14.975 24.885 16.105 ;
-        RECT 24.465 7.415 24.675 15.225 ;
-      LAYER Metal3 ;
-        RECT 22.745 7.455 24.715 7.665 ;
     END
   END BN
   PIN Z
@@ -72,21 +46,7 @@ MACRO rg_and2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.830 10.685 17.350 11.905 ;
-        RECT 16.025 10.775 17.155 12.325 ;
-        RECT 28.430 10.685 29.950 11.905 ;
-        RECT 28.625 10.775 29.755 14.425 ;
-        RECT 29.755 13.295 29.885 14.425 ;
-        RECT 29.885 13.295 31.015 15.685 ;
         RECT 29.885 14.975 31.015 16.105 ;
-        RECT 31.585 13.295 33.515 14.525 ;
-        RECT 34.730 10.685 36.250 11.905 ;
-        RECT 34.925 10.775 36.055 14.425 ;
-      LAYER Metal1 ;
-        RECT 31.570 13.400 33.530 14.570 ;
-      LAYER Metal3 ;
-        RECT 16.025 11.195 29.755 12.325 ;
-        RECT 28.625 13.295 36.055 14.425 ;
     END
   END Z
   PIN ZN
@@ -94,15 +54,7 @@ MACRO rg_and2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 9.530 10.685 11.050 11.905 ;
-        RECT 9.725 10.775 10.855 14.425 ;
-        RECT 18.565 13.295 20.495 14.525 ;
-        RECT 19.805 13.295 20.935 15.685 ;
         RECT 19.805 14.975 20.935 16.105 ;
-      LAYER Metal1 ;
-        RECT 18.550 13.400 20.510 14.570 ;
-      LAYER Metal3 ;
-        RECT 9.725 13.295 20.935 14.425 ;
     END
   END ZN
   PIN VB
@@ -428,7 +380,12 @@ MACRO rg_and2_1
       RECT 36.655 4.105 38.105 5.135 ;
       RECT 37.075 9.145 38.105 10.175 ;
     LAYER Metal3 ;
+      RECT 0.905 8.295 4.135 8.505 ;
+      RECT 5.525 10.815 8.755 11.025 ;
       RECT 5.945 6.195 10.015 6.405 ;
+      RECT 7.205 7.875 35.635 8.085 ;
+      RECT 8.465 8.295 29.335 8.505 ;
+      RECT 22.745 7.455 24.715 7.665 ;
       RECT 28.205 3.675 33.955 3.885 ;
     LAYER Metal1 ;
       RECT 2.625 4.475 2.835 4.765 ;
@@ -562,9 +519,27 @@ MACRO rg_and2_1
       RECT 40.180 1.395 40.340 1.690 ;
       RECT 40.180 1.680 40.340 2.665 ;
     LAYER Metal2 ;
+      RECT 0.945 8.255 1.155 14.975 ;
+      RECT 3.885 7.855 4.095 8.545 ;
+      RECT 3.885 8.375 4.095 8.665 ;
+      RECT 5.565 10.775 5.775 14.975 ;
+      RECT 7.245 7.835 7.455 14.975 ;
+      RECT 8.505 8.255 8.715 11.065 ;
       RECT 9.765 3.215 9.975 6.445 ;
+      RECT 10.185 7.855 10.395 8.545 ;
+      RECT 10.185 8.375 10.395 8.665 ;
+      RECT 16.485 7.825 16.695 8.515 ;
+      RECT 16.485 8.375 16.695 8.665 ;
+      RECT 22.785 7.415 22.995 8.505 ;
+      RECT 22.785 8.375 22.995 8.665 ;
+      RECT 24.465 7.415 24.675 14.975 ;
       RECT 28.245 3.635 28.455 5.605 ;
+      RECT 29.085 7.855 29.295 8.545 ;
+      RECT 29.085 8.375 29.295 8.665 ;
+      RECT 29.755 13.295 29.885 14.425 ;
       RECT 33.705 3.215 33.915 3.925 ;
+      RECT 35.385 7.825 35.595 8.515 ;
+      RECT 35.385 8.375 35.595 8.665 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 3.230 9.095 4.750 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -574,11 +549,15 @@ MACRO rg_and2_1
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 9.530 9.095 11.050 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 9.725 13.295 20.935 14.425 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 10.145 9.095 16.735 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 12.665 1.955 37.735 3.085 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 15.830 9.095 17.350 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 16.025 11.195 29.755 12.325 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 22.130 9.095 23.650 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -587,6 +566,8 @@ MACRO rg_and2_1
       RECT 26.525 4.895 29.755 6.025 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 28.430 9.095 29.950 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 28.625 13.295 36.055 14.425 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 29.045 9.095 38.155 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -597,10 +578,14 @@ MACRO rg_and2_1
       RECT 9.940 8.875 10.640 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 16.240 8.875 16.940 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.170 ;
+      RECT 18.550 13.400 20.510 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 22.540 8.875 23.240 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 28.840 8.875 29.540 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.170 ;
+      RECT 31.570 13.400 33.530 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 35.140 8.875 35.840 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
@@ -611,6 +596,10 @@ MACRO rg_and2_1
       RECT 5.525 4.895 6.655 10.225 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 9.365 8.875 11.215 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 9.530 10.685 11.050 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 9.725 10.775 10.855 14.425 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 10.055 1.115 16.465 2.245 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
@@ -621,8 +610,16 @@ MACRO rg_and2_1
       RECT 12.665 4.055 13.795 10.225 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 15.665 8.875 17.515 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 15.830 10.685 17.350 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 16.025 10.775 17.155 12.325 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
       RECT 18.125 4.515 23.695 6.025 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.230 ;
+      RECT 18.565 13.295 20.495 14.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 19.805 13.295 20.935 14.975 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 20.225 1.955 21.355 6.025 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
@@ -633,12 +630,24 @@ MACRO rg_and2_1
       RECT 26.525 4.895 27.655 10.225 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 28.265 8.875 30.115 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 28.430 10.685 29.950 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 28.625 10.775 29.755 14.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 29.885 13.295 31.015 14.975 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.230 ;
+      RECT 31.585 13.295 33.515 14.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 33.995 1.115 40.405 2.245 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
       RECT 34.505 3.675 39.895 5.185 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 34.565 8.875 36.415 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 34.730 10.685 36.250 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 34.925 10.775 36.055 14.425 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 36.605 1.115 37.735 3.085 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;

@@ -14,12 +14,7 @@ MACRO rg_bufclk_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.465 7.825 3.675 8.515 ;
-        RECT 3.465 8.375 3.675 8.665 ;
         RECT 15.015 2.375 15.645 3.505 ;
-        RECT 15.225 3.255 15.435 8.125 ;
-      LAYER Metal3 ;
-        RECT 3.425 7.875 15.475 8.085 ;
     END
   END A
   PIN AN
@@ -27,12 +22,7 @@ MACRO rg_bufclk_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.865 7.415 12.075 8.505 ;
-        RECT 11.865 8.375 12.075 8.665 ;
         RECT 16.695 2.375 17.325 3.505 ;
-        RECT 16.905 3.255 17.115 7.705 ;
-      LAYER Metal3 ;
-        RECT 11.825 7.455 17.155 7.665 ;
     END
   END AN
   PIN Z
@@ -40,16 +30,7 @@ MACRO rg_bufclk_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.985 10.795 14.680 13.165 ;
-        RECT 10.985 11.195 12.955 13.585 ;
-        RECT 20.225 4.895 22.195 8.545 ;
-        RECT 22.570 10.355 25.730 12.425 ;
-        RECT 23.165 6.575 25.135 13.585 ;
-      LAYER Metal1 ;
-        RECT 22.420 10.270 25.880 12.470 ;
-      LAYER Metal3 ;
-        RECT 10.985 11.615 25.135 13.585 ;
-        RECT 20.225 6.575 25.135 8.545 ;
+        RECT 20.225 4.895 22.195 6.025 ;
     END
   END Z
   PIN ZN
@@ -57,17 +38,7 @@ MACRO rg_bufclk_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.585 10.795 6.280 13.165 ;
-        RECT 2.585 11.195 4.555 16.525 ;
-        RECT 17.950 10.355 21.110 12.425 ;
-        RECT 18.545 10.355 20.515 16.525 ;
-        RECT 25.265 2.375 27.235 6.025 ;
-        RECT 26.105 2.375 28.075 16.525 ;
-      LAYER Metal1 ;
-        RECT 17.800 10.270 21.260 12.470 ;
-      LAYER Metal3 ;
-        RECT 2.585 14.555 28.075 16.525 ;
-        RECT 25.265 2.375 28.075 4.345 ;
+        RECT 25.265 4.895 27.235 6.025 ;
     END
   END ZN
   PIN VB
@@ -204,6 +175,9 @@ MACRO rg_bufclk_1
       RECT 23.215 11.665 25.085 13.535 ;
       RECT 25.315 2.425 28.025 4.295 ;
       RECT 26.155 14.605 28.025 16.475 ;
+    LAYER Metal3 ;
+      RECT 3.425 7.875 15.475 8.085 ;
+      RECT 11.825 7.455 17.155 7.665 ;
     LAYER Metal1 ;
       RECT 2.205 4.475 2.415 4.765 ;
       RECT 2.230 1.680 2.390 3.680 ;
@@ -228,12 +202,27 @@ MACRO rg_bufclk_1
       RECT 12.765 4.475 12.975 4.765 ;
       RECT 12.790 1.680 12.950 3.680 ;
       RECT 12.790 3.670 12.950 4.485 ;
+    LAYER Metal2 ;
+      RECT 3.465 7.825 3.675 8.515 ;
+      RECT 3.465 8.375 3.675 8.665 ;
+      RECT 11.865 7.415 12.075 8.505 ;
+      RECT 11.865 8.375 12.075 8.665 ;
+      RECT 15.225 3.505 15.435 8.125 ;
+      RECT 16.905 3.505 17.115 7.705 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 2.585 14.555 28.075 16.525 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
       RECT 2.710 8.705 6.280 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.105 8.675 12.535 10.645 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 10.985 11.615 25.135 13.585 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
       RECT 11.110 8.705 14.680 10.595 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 20.225 6.575 25.135 8.545 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 25.265 2.375 28.075 4.345 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
       RECT 2.645 10.680 6.345 11.120 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -246,14 +235,44 @@ MACRO rg_bufclk_1
       RECT 11.620 8.875 12.320 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 13.470 8.875 14.170 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 2.200 ;
+      RECT 17.800 10.270 21.260 12.470 ;
+    LAYER Metal1 DESIGNRULEWIDTH 2.200 ;
+      RECT 22.420 10.270 25.880 12.470 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 2.165 4.515 13.015 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
+      RECT 2.585 10.795 6.280 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 2.585 11.195 4.555 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 2.645 8.875 6.345 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 6.785 4.895 8.755 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
+      RECT 10.985 10.795 14.680 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 10.985 11.195 12.955 13.585 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 11.045 8.875 14.745 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 17.950 10.355 21.110 12.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 18.545 10.355 20.515 16.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 20.225 6.025 22.195 8.545 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 22.570 10.355 25.730 12.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 23.165 6.575 25.135 13.585 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 25.265 2.375 27.235 4.895 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 26.105 2.375 28.075 4.895 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 26.105 6.025 28.075 16.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 0.840 ;
+      RECT 27.235 4.895 28.075 6.025 ;
   END
 END rg_bufclk_1
 

@@ -14,12 +14,7 @@ MACRO rg_bufdat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.465 7.855 3.675 8.545 ;
-        RECT 3.465 8.375 3.675 8.665 ;
         RECT 11.655 4.895 12.285 6.025 ;
-        RECT 11.865 5.775 12.075 8.545 ;
-      LAYER Metal3 ;
-        RECT 3.425 8.295 12.115 8.505 ;
     END
   END A
   PIN AN
@@ -27,145 +22,23 @@ MACRO rg_bufdat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 9.765 7.825 9.975 8.515 ;
-        RECT 9.765 8.375 9.975 8.665 ;
         RECT 13.335 4.895 13.965 6.025 ;
-        RECT 13.545 5.775 13.755 8.125 ;
-      LAYER Metal3 ;
-        RECT 9.725 7.875 13.795 8.085 ;
     END
   END AN
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-        RECT 24.555 8.285 31.855 11.015 ;
-        RECT 30.305 7.835 41.515 10.645 ;
-        RECT 38.705 6.995 43.615 9.805 ;
-      LAYER Metal1 ;
-        RECT 26.145 4.475 26.355 4.765 ;
-        RECT 26.170 1.680 26.330 3.680 ;
-        RECT 26.170 3.670 26.330 4.485 ;
-        RECT 27.905 4.475 28.115 4.765 ;
-        RECT 27.930 1.680 28.090 3.680 ;
-        RECT 27.930 3.670 28.090 4.485 ;
-        RECT 29.665 4.475 29.875 4.765 ;
-        RECT 29.690 1.680 29.850 3.680 ;
-        RECT 29.690 3.670 29.850 4.485 ;
-        RECT 31.425 4.475 31.635 4.765 ;
-        RECT 31.450 1.680 31.610 3.680 ;
-        RECT 31.450 3.670 31.610 4.485 ;
-        RECT 33.185 4.475 33.395 4.765 ;
-        RECT 33.210 1.680 33.370 3.680 ;
-        RECT 33.210 3.670 33.370 4.485 ;
-        RECT 34.945 4.475 35.155 4.765 ;
-        RECT 34.970 1.680 35.130 3.680 ;
-        RECT 34.970 3.670 35.130 4.485 ;
-        RECT 36.705 4.475 36.915 4.765 ;
-        RECT 36.730 1.680 36.890 3.680 ;
-        RECT 36.730 3.670 36.890 4.485 ;
-        RECT 38.465 4.475 38.675 4.765 ;
-        RECT 38.490 1.680 38.650 3.680 ;
-        RECT 38.490 3.670 38.650 4.485 ;
-        RECT 40.225 4.475 40.435 4.765 ;
-        RECT 40.250 1.680 40.410 3.680 ;
-        RECT 40.250 3.670 40.410 4.485 ;
-        RECT 41.985 4.475 42.195 4.765 ;
-        RECT 42.010 1.680 42.170 3.680 ;
-        RECT 42.010 3.670 42.170 4.485 ;
-        RECT 43.745 4.475 43.955 4.765 ;
-        RECT 43.770 1.680 43.930 3.680 ;
-        RECT 43.770 3.670 43.930 4.485 ;
-        RECT 45.505 4.475 45.715 4.765 ;
-        RECT 45.530 1.680 45.690 3.680 ;
-        RECT 45.530 3.670 45.690 4.485 ;
-        RECT 47.265 4.475 47.475 4.765 ;
-        RECT 47.290 1.680 47.450 3.680 ;
-        RECT 47.290 3.670 47.450 4.485 ;
-        RECT 49.025 4.475 49.235 4.765 ;
-        RECT 49.050 1.680 49.210 3.680 ;
-        RECT 49.050 3.670 49.210 4.485 ;
-        RECT 50.785 4.475 50.995 4.765 ;
-        RECT 50.810 1.680 50.970 3.680 ;
-        RECT 50.810 3.670 50.970 4.485 ;
-        RECT 52.545 4.475 52.755 4.765 ;
-        RECT 52.570 1.680 52.730 3.680 ;
-        RECT 52.570 3.670 52.730 4.485 ;
-        RECT 54.305 4.475 54.515 4.765 ;
-        RECT 54.330 1.680 54.490 3.680 ;
-        RECT 54.330 3.670 54.490 4.485 ;
       LAYER Metal2 ;
-        RECT 26.105 4.515 54.555 7.705 ;
-        RECT 38.705 6.995 41.515 10.645 ;
-        RECT 39.125 4.895 41.935 9.805 ;
-        RECT 40.805 6.995 43.615 12.325 ;
+        RECT 40.805 10.775 43.615 11.905 ;
     END
   END Z
   PIN ZN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal3 ;
-        RECT 54.795 8.285 62.095 11.015 ;
-        RECT 60.545 7.835 73.015 10.645 ;
-        RECT 70.205 7.415 76.375 10.225 ;
-      LAYER Metal1 ;
-        RECT 57.225 4.475 57.435 4.765 ;
-        RECT 57.250 1.680 57.410 3.680 ;
-        RECT 57.250 3.670 57.410 4.485 ;
-        RECT 58.985 4.475 59.195 4.765 ;
-        RECT 59.010 1.680 59.170 3.680 ;
-        RECT 59.010 3.670 59.170 4.485 ;
-        RECT 60.745 4.475 60.955 4.765 ;
-        RECT 60.770 1.680 60.930 3.680 ;
-        RECT 60.770 3.670 60.930 4.485 ;
-        RECT 62.505 4.475 62.715 4.765 ;
-        RECT 62.530 1.680 62.690 3.680 ;
-        RECT 62.530 3.670 62.690 4.485 ;
-        RECT 64.265 4.475 64.475 4.765 ;
-        RECT 64.290 1.680 64.450 3.680 ;
-        RECT 64.290 3.670 64.450 4.485 ;
-        RECT 66.025 4.475 66.235 4.765 ;
-        RECT 66.050 1.680 66.210 3.680 ;
-        RECT 66.050 3.670 66.210 4.485 ;
-        RECT 67.785 4.475 67.995 4.765 ;
-        RECT 67.810 1.680 67.970 3.680 ;
-        RECT 67.810 3.670 67.970 4.485 ;
-        RECT 69.545 4.475 69.755 4.765 ;
-        RECT 69.570 1.680 69.730 3.680 ;
-        RECT 69.570 3.670 69.730 4.485 ;
-        RECT 71.305 4.475 71.515 4.765 ;
-        RECT 71.330 1.680 71.490 3.680 ;
-        RECT 71.330 3.670 71.490 4.485 ;
-        RECT 73.065 4.475 73.275 4.765 ;
-        RECT 73.090 1.680 73.250 3.680 ;
-        RECT 73.090 3.670 73.250 4.485 ;
-        RECT 74.825 4.475 75.035 4.765 ;
-        RECT 74.850 1.680 75.010 3.680 ;
-        RECT 74.850 3.670 75.010 4.485 ;
-        RECT 76.585 4.475 76.795 4.765 ;
-        RECT 76.610 1.680 76.770 3.680 ;
-        RECT 76.610 3.670 76.770 4.485 ;
-        RECT 78.345 4.475 78.555 4.765 ;
-        RECT 78.370 1.680 78.530 3.680 ;
-        RECT 78.370 3.670 78.530 4.485 ;
-        RECT 80.105 4.475 80.315 4.765 ;
-        RECT 80.130 1.680 80.290 3.680 ;
-        RECT 80.130 3.670 80.290 4.485 ;
-        RECT 81.865 4.475 82.075 4.765 ;
-        RECT 81.890 1.680 82.050 3.680 ;
-        RECT 81.890 3.670 82.050 4.485 ;
-        RECT 83.625 4.475 83.835 4.765 ;
-        RECT 83.650 1.680 83.810 3.680 ;
-        RECT 83.650 3.670 83.810 4.485 ;
-        RECT 85.385 4.475 85.595 4.765 ;
-        RECT 85.410 1.680 85.570 3.680 ;
-        RECT 85.410 3.670 85.570 4.485 ;
       LAYER Metal2 ;
-        RECT 57.185 4.515 85.635 7.705 ;
-        RECT 70.205 4.895 73.015 10.645 ;
-        RECT 73.565 7.415 76.375 12.325 ;
+        RECT 73.565 10.775 76.375 11.905 ;
     END
   END ZN
   PIN VB
@@ -387,7 +260,13 @@ MACRO rg_bufdat_1
       RECT 83.635 4.525 83.825 4.715 ;
       RECT 85.395 4.525 85.585 4.715 ;
     LAYER Metal2 ;
+      RECT 3.465 7.855 3.675 8.545 ;
+      RECT 3.465 8.375 3.675 8.665 ;
       RECT 8.925 10.775 9.135 11.905 ;
+      RECT 9.765 7.825 9.975 8.515 ;
+      RECT 9.765 8.375 9.975 8.665 ;
+      RECT 11.865 6.025 12.075 8.545 ;
+      RECT 13.545 6.025 13.755 8.125 ;
       RECT 21.105 6.155 21.315 14.005 ;
       RECT 22.365 7.415 22.575 11.065 ;
       RECT 25.305 7.415 25.515 8.505 ;
@@ -543,8 +422,10 @@ MACRO rg_bufdat_1
       RECT 70.255 7.465 72.965 10.595 ;
       RECT 73.615 7.465 76.325 10.175 ;
     LAYER Metal3 ;
+      RECT 3.425 8.295 12.115 8.505 ;
       RECT 5.105 13.755 21.355 13.965 ;
       RECT 8.885 10.815 22.615 11.025 ;
+      RECT 9.725 7.875 13.795 8.085 ;
       RECT 21.065 6.195 55.795 6.405 ;
       RECT 22.325 7.455 25.555 7.665 ;
     LAYER Metal1 ;
@@ -562,7 +443,109 @@ MACRO rg_bufdat_1
       RECT 8.895 8.400 10.845 8.640 ;
       RECT 8.945 10.670 10.795 10.910 ;
       RECT 24.435 8.400 31.935 8.640 ;
+      RECT 26.145 4.475 26.355 4.765 ;
+      RECT 26.170 1.680 26.330 3.680 ;
+      RECT 26.170 3.670 26.330 4.485 ;
+      RECT 27.905 4.475 28.115 4.765 ;
+      RECT 27.930 1.680 28.090 3.680 ;
+      RECT 27.930 3.670 28.090 4.485 ;
+      RECT 29.665 4.475 29.875 4.765 ;
+      RECT 29.690 1.680 29.850 3.680 ;
+      RECT 29.690 3.670 29.850 4.485 ;
+      RECT 31.425 4.475 31.635 4.765 ;
+      RECT 31.450 1.680 31.610 3.680 ;
+      RECT 31.450 3.670 31.610 4.485 ;
+      RECT 33.185 4.475 33.395 4.765 ;
+      RECT 33.210 1.680 33.370 3.680 ;
+      RECT 33.210 3.670 33.370 4.485 ;
+      RECT 34.945 4.475 35.155 4.765 ;
+      RECT 34.970 1.680 35.130 3.680 ;
+      RECT 34.970 3.670 35.130 4.485 ;
+      RECT 36.705 4.475 36.915 4.765 ;
+      RECT 36.730 1.680 36.890 3.680 ;
+      RECT 36.730 3.670 36.890 4.485 ;
+      RECT 38.465 4.475 38.675 4.765 ;
+      RECT 38.490 1.680 38.650 3.680 ;
+      RECT 38.490 3.670 38.650 4.485 ;
+      RECT 40.225 4.475 40.435 4.765 ;
+      RECT 40.250 1.680 40.410 3.680 ;
+      RECT 40.250 3.670 40.410 4.485 ;
+      RECT 41.985 4.475 42.195 4.765 ;
+      RECT 42.010 1.680 42.170 3.680 ;
+      RECT 42.010 3.670 42.170 4.485 ;
+      RECT 43.745 4.475 43.955 4.765 ;
+      RECT 43.770 1.680 43.930 3.680 ;
+      RECT 43.770 3.670 43.930 4.485 ;
+      RECT 45.505 4.475 45.715 4.765 ;
+      RECT 45.530 1.680 45.690 3.680 ;
+      RECT 45.530 3.670 45.690 4.485 ;
+      RECT 47.265 4.475 47.475 4.765 ;
+      RECT 47.290 1.680 47.450 3.680 ;
+      RECT 47.290 3.670 47.450 4.485 ;
+      RECT 49.025 4.475 49.235 4.765 ;
+      RECT 49.050 1.680 49.210 3.680 ;
+      RECT 49.050 3.670 49.210 4.485 ;
+      RECT 50.785 4.475 50.995 4.765 ;
+      RECT 50.810 1.680 50.970 3.680 ;
+      RECT 50.810 3.670 50.970 4.485 ;
+      RECT 52.545 4.475 52.755 4.765 ;
+      RECT 52.570 1.680 52.730 3.680 ;
+      RECT 52.570 3.670 52.730 4.485 ;
+      RECT 54.305 4.475 54.515 4.765 ;
+      RECT 54.330 1.680 54.490 3.680 ;
+      RECT 54.330 3.670 54.490 4.485 ;
       RECT 54.675 8.400 62.175 8.640 ;
+      RECT 57.225 4.475 57.435 4.765 ;
+      RECT 57.250 1.680 57.410 3.680 ;
+      RECT 57.250 3.670 57.410 4.485 ;
+      RECT 58.985 4.475 59.195 4.765 ;
+      RECT 59.010 1.680 59.170 3.680 ;
+      RECT 59.010 3.670 59.170 4.485 ;
+      RECT 60.745 4.475 60.955 4.765 ;
+      RECT 60.770 1.680 60.930 3.680 ;
+      RECT 60.770 3.670 60.930 4.485 ;
+      RECT 62.505 4.475 62.715 4.765 ;
+      RECT 62.530 1.680 62.690 3.680 ;
+      RECT 62.530 3.670 62.690 4.485 ;
+      RECT 64.265 4.475 64.475 4.765 ;
+      RECT 64.290 1.680 64.450 3.680 ;
+      RECT 64.290 3.670 64.450 4.485 ;
+      RECT 66.025 4.475 66.235 4.765 ;
+      RECT 66.050 1.680 66.210 3.680 ;
+      RECT 66.050 3.670 66.210 4.485 ;
+      RECT 67.785 4.475 67.995 4.765 ;
+      RECT 67.810 1.680 67.970 3.680 ;
+      RECT 67.810 3.670 67.970 4.485 ;
+      RECT 69.545 4.475 69.755 4.765 ;
+      RECT 69.570 1.680 69.730 3.680 ;
+      RECT 69.570 3.670 69.730 4.485 ;
+      RECT 71.305 4.475 71.515 4.765 ;
+      RECT 71.330 1.680 71.490 3.680 ;
+      RECT 71.330 3.670 71.490 4.485 ;
+      RECT 73.065 4.475 73.275 4.765 ;
+      RECT 73.090 1.680 73.250 3.680 ;
+      RECT 73.090 3.670 73.250 4.485 ;
+      RECT 74.825 4.475 75.035 4.765 ;
+      RECT 74.850 1.680 75.010 3.680 ;
+      RECT 74.850 3.670 75.010 4.485 ;
+      RECT 76.585 4.475 76.795 4.765 ;
+      RECT 76.610 1.680 76.770 3.680 ;
+      RECT 76.610 3.670 76.770 4.485 ;
+      RECT 78.345 4.475 78.555 4.765 ;
+      RECT 78.370 1.680 78.530 3.680 ;
+      RECT 78.370 3.670 78.530 4.485 ;
+      RECT 80.105 4.475 80.315 4.765 ;
+      RECT 80.130 1.680 80.290 3.680 ;
+      RECT 80.130 3.670 80.290 4.485 ;
+      RECT 81.865 4.475 82.075 4.765 ;
+      RECT 81.890 1.680 82.050 3.680 ;
+      RECT 81.890 3.670 82.050 4.485 ;
+      RECT 83.625 4.475 83.835 4.765 ;
+      RECT 83.650 1.680 83.810 3.680 ;
+      RECT 83.650 3.670 83.810 4.485 ;
+      RECT 85.385 4.475 85.595 4.765 ;
+      RECT 85.410 1.680 85.570 3.680 ;
+      RECT 85.410 3.670 85.570 4.485 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
       RECT 2.165 4.515 5.975 6.025 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
@@ -589,8 +572,26 @@ MACRO rg_bufdat_1
       RECT 9.305 10.775 10.435 12.325 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 24.485 8.875 31.885 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.190 ;
+      RECT 26.105 4.515 54.555 7.705 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
+      RECT 38.705 6.995 41.515 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
+      RECT 39.125 4.895 41.935 9.805 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
+      RECT 40.805 6.995 43.615 10.775 ;
+    LAYER Metal2 DESIGNRULEWIDTH 0.420 ;
+      RECT 40.805 11.905 43.615 12.325 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 54.725 8.875 62.125 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.190 ;
+      RECT 57.185 4.515 85.635 7.705 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
+      RECT 70.205 4.895 73.015 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
+      RECT 73.565 7.415 76.375 10.775 ;
+    LAYER Metal2 DESIGNRULEWIDTH 0.420 ;
+      RECT 73.565 11.905 76.375 12.325 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 2.810 9.095 4.330 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -603,6 +604,18 @@ MACRO rg_bufdat_1
       RECT 7.625 11.195 10.435 12.325 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 9.110 9.095 10.630 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 2.730 ;
+      RECT 24.555 8.285 31.855 11.015 ;
+    LAYER Metal3 DESIGNRULEWIDTH 2.810 ;
+      RECT 30.305 7.835 41.515 10.645 ;
+    LAYER Metal3 DESIGNRULEWIDTH 2.810 ;
+      RECT 38.705 6.995 43.615 9.805 ;
+    LAYER Metal3 DESIGNRULEWIDTH 2.730 ;
+      RECT 54.795 8.285 62.095 11.015 ;
+    LAYER Metal3 DESIGNRULEWIDTH 2.810 ;
+      RECT 60.545 7.835 73.015 10.645 ;
+    LAYER Metal3 DESIGNRULEWIDTH 2.810 ;
+      RECT 70.205 7.415 76.375 10.225 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 3.220 8.875 3.920 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.950 ;

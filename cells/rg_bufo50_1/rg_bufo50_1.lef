@@ -14,21 +14,7 @@ MACRO rg_bufo50_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.465 7.405 3.675 8.095 ;
-        RECT 3.465 7.955 3.675 8.245 ;
-        RECT 11.865 7.405 12.075 8.095 ;
-        RECT 11.865 7.955 12.075 8.245 ;
-        RECT 20.265 7.405 20.475 8.095 ;
-        RECT 20.265 7.955 20.475 8.245 ;
-        RECT 28.665 7.405 28.875 8.095 ;
-        RECT 28.665 7.955 28.875 8.245 ;
-        RECT 68.985 7.215 69.195 7.905 ;
         RECT 69.615 7.415 70.245 8.545 ;
-        RECT 69.825 7.215 70.035 7.905 ;
-      LAYER Metal1 ;
-        RECT 68.945 7.455 70.075 7.665 ;
-      LAYER Metal3 ;
-        RECT 3.425 7.455 69.235 7.665 ;
     END
   END A
   PIN AN
@@ -36,35 +22,7 @@ MACRO rg_bufo50_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 37.065 7.405 37.275 8.095 ;
-        RECT 37.065 7.955 37.275 8.245 ;
-        RECT 40.425 7.415 40.635 8.125 ;
-        RECT 43.785 7.415 43.995 8.125 ;
-        RECT 45.465 7.405 45.675 8.095 ;
-        RECT 45.465 7.955 45.675 8.245 ;
-        RECT 48.825 7.415 49.035 8.125 ;
-        RECT 52.185 7.415 52.395 8.125 ;
-        RECT 53.865 7.405 54.075 8.095 ;
-        RECT 53.865 7.955 54.075 8.245 ;
-        RECT 57.225 7.415 57.435 8.125 ;
-        RECT 60.585 7.415 60.795 8.125 ;
-        RECT 62.265 7.405 62.475 8.095 ;
-        RECT 62.265 7.955 62.475 8.245 ;
-        RECT 65.625 7.415 65.835 8.125 ;
-        RECT 68.145 7.835 68.355 9.385 ;
         RECT 71.295 7.415 71.925 8.545 ;
-        RECT 71.505 8.295 71.715 9.385 ;
-      LAYER Metal1 ;
-        RECT 37.025 7.455 40.675 7.665 ;
-        RECT 43.745 7.455 49.075 7.665 ;
-        RECT 52.145 7.455 57.475 7.665 ;
-        RECT 60.545 7.455 65.875 7.665 ;
-      LAYER Metal3 ;
-        RECT 40.385 7.875 44.035 8.085 ;
-        RECT 48.785 7.875 52.435 8.085 ;
-        RECT 57.185 7.875 60.835 8.085 ;
-        RECT 65.585 7.875 68.395 8.085 ;
-        RECT 68.105 9.135 71.755 9.345 ;
     END
   END AN
   PIN Z
@@ -72,26 +30,7 @@ MACRO rg_bufo50_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 36.185 10.375 39.880 12.745 ;
-        RECT 36.185 10.775 38.155 14.005 ;
-        RECT 36.450 12.035 41.250 14.105 ;
-        RECT 42.330 12.035 47.130 14.105 ;
-        RECT 44.585 10.375 48.280 12.745 ;
-        RECT 44.585 10.775 46.555 14.005 ;
-        RECT 48.210 12.035 53.010 14.105 ;
-        RECT 52.985 10.375 56.680 12.745 ;
-        RECT 52.985 10.775 54.955 14.005 ;
-        RECT 54.090 12.035 58.890 14.105 ;
-        RECT 61.385 10.375 65.080 12.745 ;
-        RECT 61.385 10.775 63.355 14.005 ;
-        RECT 65.585 9.095 67.555 14.005 ;
-      LAYER Metal1 ;
-        RECT 36.370 12.870 41.330 14.150 ;
-        RECT 42.250 12.870 47.210 14.150 ;
-        RECT 48.130 12.870 53.090 14.150 ;
-        RECT 54.010 12.870 58.970 14.150 ;
-      LAYER Metal3 ;
-        RECT 36.185 12.035 67.555 14.005 ;
+        RECT 65.585 9.095 67.555 10.225 ;
     END
   END Z
   PIN ZN
@@ -99,29 +38,7 @@ MACRO rg_bufo50_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.585 10.375 6.280 12.745 ;
-        RECT 2.585 10.775 4.555 13.165 ;
-        RECT 2.850 12.035 7.650 14.105 ;
-        RECT 4.265 11.195 6.235 14.005 ;
-        RECT 8.730 12.035 13.530 14.105 ;
-        RECT 10.985 10.375 14.680 12.745 ;
-        RECT 10.985 10.775 12.955 14.005 ;
-        RECT 14.610 12.035 19.410 14.105 ;
-        RECT 19.385 10.375 23.080 12.745 ;
-        RECT 19.385 10.775 21.355 14.005 ;
-        RECT 20.490 12.035 25.290 14.105 ;
-        RECT 27.785 10.375 31.480 12.745 ;
-        RECT 27.785 10.775 29.755 16.525 ;
-        RECT 73.145 11.615 75.115 16.525 ;
-      LAYER Metal1 ;
-        RECT 2.770 12.870 7.730 14.150 ;
-        RECT 8.650 12.870 13.610 14.150 ;
-        RECT 14.530 12.870 19.490 14.150 ;
-        RECT 20.410 12.870 25.370 14.150 ;
-      LAYER Metal3 ;
-        RECT 2.585 11.195 6.235 13.165 ;
-        RECT 4.265 12.035 29.755 14.005 ;
-        RECT 27.785 14.555 75.115 16.525 ;
+        RECT 73.145 11.615 75.115 12.745 ;
     END
   END ZN
   PIN VB
@@ -639,6 +556,13 @@ MACRO rg_bufo50_1
       RECT 70.675 4.945 72.545 6.815 ;
       RECT 71.515 9.145 71.705 9.335 ;
       RECT 73.195 14.605 75.065 16.475 ;
+    LAYER Metal3 ;
+      RECT 3.425 7.455 69.235 7.665 ;
+      RECT 40.385 7.875 44.035 8.085 ;
+      RECT 48.785 7.875 52.435 8.085 ;
+      RECT 57.185 7.875 60.835 8.085 ;
+      RECT 65.585 7.875 68.395 8.085 ;
+      RECT 68.105 9.135 71.755 9.345 ;
     LAYER Metal1 ;
       RECT 2.205 4.475 2.415 4.765 ;
       RECT 2.230 1.680 2.390 3.680 ;
@@ -705,6 +629,7 @@ MACRO rg_bufo50_1
       RECT 36.445 4.475 36.655 4.765 ;
       RECT 36.470 1.680 36.630 3.680 ;
       RECT 36.470 3.670 36.630 4.485 ;
+      RECT 37.025 7.455 40.675 7.665 ;
       RECT 38.205 4.475 38.415 4.765 ;
       RECT 38.230 1.680 38.390 3.680 ;
       RECT 38.230 3.670 38.390 4.485 ;
@@ -714,6 +639,7 @@ MACRO rg_bufo50_1
       RECT 42.525 4.475 42.735 4.765 ;
       RECT 42.550 1.680 42.710 3.680 ;
       RECT 42.550 3.670 42.710 4.485 ;
+      RECT 43.745 7.455 49.075 7.665 ;
       RECT 44.285 4.475 44.495 4.765 ;
       RECT 44.310 1.680 44.470 3.680 ;
       RECT 44.310 3.670 44.470 4.485 ;
@@ -730,6 +656,7 @@ MACRO rg_bufo50_1
       RECT 51.325 4.475 51.535 4.765 ;
       RECT 51.350 1.680 51.510 3.680 ;
       RECT 51.350 3.670 51.510 4.485 ;
+      RECT 52.145 7.455 57.475 7.665 ;
       RECT 52.995 7.980 56.795 8.220 ;
       RECT 53.085 4.475 53.295 4.765 ;
       RECT 53.110 1.680 53.270 3.680 ;
@@ -746,6 +673,7 @@ MACRO rg_bufo50_1
       RECT 60.125 4.475 60.335 4.765 ;
       RECT 60.150 1.680 60.310 3.680 ;
       RECT 60.150 3.670 60.310 4.485 ;
+      RECT 60.545 7.455 65.875 7.665 ;
       RECT 61.395 7.980 65.195 8.220 ;
       RECT 62.685 4.475 62.895 4.765 ;
       RECT 62.710 1.680 62.870 3.680 ;
@@ -759,6 +687,7 @@ MACRO rg_bufo50_1
       RECT 67.965 4.475 68.175 4.765 ;
       RECT 67.990 1.680 68.150 3.680 ;
       RECT 67.990 3.670 68.150 4.485 ;
+      RECT 68.945 7.455 70.075 7.665 ;
       RECT 69.725 4.475 69.935 4.765 ;
       RECT 69.750 1.680 69.910 3.680 ;
       RECT 69.750 3.670 69.910 4.485 ;
@@ -780,16 +709,52 @@ MACRO rg_bufo50_1
       RECT 80.285 4.475 80.495 4.765 ;
       RECT 80.310 1.680 80.470 3.680 ;
       RECT 80.310 3.670 80.470 4.485 ;
+    LAYER Metal2 ;
+      RECT 3.465 7.405 3.675 8.095 ;
+      RECT 3.465 7.955 3.675 8.245 ;
+      RECT 11.865 7.405 12.075 8.095 ;
+      RECT 11.865 7.955 12.075 8.245 ;
+      RECT 20.265 7.405 20.475 8.095 ;
+      RECT 20.265 7.955 20.475 8.245 ;
+      RECT 28.665 7.405 28.875 8.095 ;
+      RECT 28.665 7.955 28.875 8.245 ;
+      RECT 37.065 7.405 37.275 8.095 ;
+      RECT 37.065 7.955 37.275 8.245 ;
+      RECT 40.425 7.415 40.635 8.125 ;
+      RECT 43.785 7.415 43.995 8.125 ;
+      RECT 45.465 7.405 45.675 8.095 ;
+      RECT 45.465 7.955 45.675 8.245 ;
+      RECT 48.825 7.415 49.035 8.125 ;
+      RECT 52.185 7.415 52.395 8.125 ;
+      RECT 53.865 7.405 54.075 8.095 ;
+      RECT 53.865 7.955 54.075 8.245 ;
+      RECT 57.225 7.415 57.435 8.125 ;
+      RECT 60.585 7.415 60.795 8.125 ;
+      RECT 62.265 7.405 62.475 8.095 ;
+      RECT 62.265 7.955 62.475 8.245 ;
+      RECT 65.625 7.415 65.835 8.125 ;
+      RECT 68.145 7.835 68.355 9.385 ;
+      RECT 68.985 7.215 69.195 7.905 ;
+      RECT 69.825 7.215 70.035 7.415 ;
+      RECT 71.505 8.545 71.715 9.385 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 2.585 11.195 6.235 13.165 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
       RECT 2.710 8.285 6.280 10.175 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 4.265 12.035 29.755 14.005 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.105 8.255 37.735 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 8.465 4.895 12.115 6.865 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 27.785 14.555 75.115 16.525 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 30.305 4.895 33.955 6.865 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 33.665 8.675 62.935 10.645 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 36.185 12.035 67.555 14.005 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
       RECT 36.310 8.285 39.880 10.175 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
@@ -804,20 +769,28 @@ MACRO rg_bufo50_1
       RECT 61.510 8.285 65.080 10.175 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
       RECT 2.645 10.260 6.345 10.700 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 2.770 12.870 7.730 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 3.220 8.455 3.920 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 5.070 8.455 5.770 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 8.650 12.870 13.610 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
       RECT 11.045 10.260 14.745 10.700 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 11.620 8.455 12.320 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 13.470 8.455 14.170 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 14.530 12.870 19.490 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
       RECT 19.445 10.260 23.145 10.700 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 20.020 8.455 20.720 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 20.410 12.870 25.370 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 21.870 8.455 22.570 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
@@ -828,20 +801,28 @@ MACRO rg_bufo50_1
       RECT 30.270 8.455 30.970 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
       RECT 36.245 10.260 39.945 10.700 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 36.370 12.870 41.330 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 36.820 8.455 37.520 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 38.670 8.455 39.370 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 42.250 12.870 47.210 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
       RECT 44.645 10.260 48.345 10.700 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 45.220 8.455 45.920 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 47.070 8.455 47.770 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 48.130 12.870 53.090 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
       RECT 53.045 10.260 56.745 10.700 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 53.620 8.455 54.320 10.010 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 54.010 12.870 58.970 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 55.470 8.455 56.170 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
@@ -852,38 +833,92 @@ MACRO rg_bufo50_1
       RECT 63.870 8.455 64.570 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 2.165 4.515 20.055 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
+      RECT 2.585 10.375 6.280 12.745 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 2.585 10.775 4.555 13.165 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 2.645 8.455 6.345 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 2.850 12.035 7.650 14.105 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 4.265 11.195 6.235 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 8.465 4.895 10.435 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 8.730 12.035 13.530 14.105 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
+      RECT 10.985 10.375 14.680 12.745 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 10.985 10.775 12.955 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 11.045 8.455 14.745 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 14.610 12.035 19.410 14.105 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
+      RECT 19.385 10.375 23.080 12.745 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 19.385 10.775 21.355 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 19.445 8.455 23.145 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 20.490 12.035 25.290 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 22.325 4.515 40.215 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
+      RECT 27.785 10.375 31.480 12.745 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 27.785 10.775 29.755 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 27.845 8.455 31.545 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 31.985 4.895 33.955 10.225 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 33.665 8.255 35.635 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
+      RECT 36.185 10.375 39.880 12.745 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 36.185 10.775 38.155 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 36.245 8.455 39.945 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 36.450 12.035 41.250 14.105 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 42.330 12.035 47.130 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 42.485 4.515 60.375 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
+      RECT 44.585 10.375 48.280 12.745 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 44.585 10.775 46.555 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 44.645 8.455 48.345 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 48.210 12.035 53.010 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 49.625 4.895 51.595 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
+      RECT 52.985 10.375 56.680 12.745 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 52.985 10.775 54.955 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 53.045 8.455 56.745 10.010 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 54.090 12.035 58.890 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 58.025 4.895 59.995 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
+      RECT 61.385 10.375 65.080 12.745 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 61.385 10.775 63.355 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 61.445 8.455 65.145 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 62.645 4.515 80.535 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 65.585 10.225 67.555 14.005 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 73.145 12.745 75.115 16.525 ;
   END
 END rg_bufo50_1
 

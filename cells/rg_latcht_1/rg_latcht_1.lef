@@ -15,11 +15,6 @@ MACRO rg_latcht_1
     PORT
       LAYER Metal2 ;
         RECT 25.095 12.455 25.725 13.585 ;
-        RECT 25.305 8.255 25.515 12.705 ;
-        RECT 29.505 7.855 29.715 8.545 ;
-        RECT 29.505 8.375 29.715 8.665 ;
-      LAYER Metal3 ;
-        RECT 25.265 8.295 29.755 8.505 ;
     END
   END D
   PIN DN
@@ -28,35 +23,22 @@ MACRO rg_latcht_1
     PORT
       LAYER Metal2 ;
         RECT 26.775 12.455 27.405 13.585 ;
-        RECT 26.985 7.835 27.195 12.705 ;
-        RECT 35.805 7.825 36.015 8.515 ;
-        RECT 35.805 8.375 36.015 8.665 ;
-      LAYER Metal3 ;
-        RECT 26.945 7.875 36.055 8.085 ;
     END
   END DN
   PIN CK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.485 4.095 1.575 4.305 ;
-        RECT 1.365 4.070 1.575 4.330 ;
       LAYER Metal2 ;
         RECT 0.315 6.575 0.945 7.705 ;
-        RECT 0.525 4.055 0.735 6.825 ;
     END
   END CK
   PIN CKN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 17.705 4.095 18.375 4.305 ;
-        RECT 18.165 4.070 18.375 4.330 ;
       LAYER Metal2 ;
         RECT 17.535 6.995 18.165 8.125 ;
-        RECT 17.745 4.055 17.955 7.245 ;
     END
   END CKN
   PIN Q
@@ -64,22 +46,7 @@ MACRO rg_latcht_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 34.105 13.295 36.035 14.525 ;
-        RECT 34.505 11.195 35.635 14.425 ;
-        RECT 35.150 10.685 36.670 11.905 ;
-        RECT 35.345 10.775 36.475 12.325 ;
-        RECT 40.425 7.835 40.635 11.905 ;
-        RECT 42.105 7.825 42.315 8.515 ;
-        RECT 42.105 8.375 42.315 8.665 ;
-        RECT 47.750 10.685 49.270 11.905 ;
-        RECT 47.945 10.775 49.075 12.325 ;
-        RECT 51.725 11.195 52.855 15.685 ;
         RECT 51.725 14.975 52.855 16.105 ;
-      LAYER Metal1 ;
-        RECT 34.090 13.400 36.050 14.570 ;
-        RECT 40.385 7.875 42.355 8.085 ;
-      LAYER Metal3 ;
-        RECT 34.505 11.195 52.855 12.325 ;
     END
   END Q
   PIN QN
@@ -87,22 +54,7 @@ MACRO rg_latcht_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.850 10.685 30.370 11.905 ;
-        RECT 29.045 10.775 30.175 14.425 ;
-        RECT 41.450 10.685 42.970 11.905 ;
-        RECT 41.645 10.775 42.775 14.425 ;
-        RECT 46.305 6.995 46.515 14.005 ;
-        RECT 46.515 13.295 46.705 14.005 ;
-        RECT 46.705 13.295 48.635 14.525 ;
-        RECT 48.405 6.995 48.615 8.505 ;
-        RECT 48.405 8.375 48.615 8.665 ;
-        RECT 53.405 13.295 54.535 15.685 ;
         RECT 53.405 14.975 54.535 16.105 ;
-      LAYER Metal1 ;
-        RECT 46.690 13.400 48.650 14.570 ;
-      LAYER Metal3 ;
-        RECT 29.045 13.295 54.535 14.425 ;
-        RECT 46.265 7.035 48.655 7.245 ;
     END
   END QN
   PIN VB
@@ -319,11 +271,16 @@ MACRO rg_latcht_1
       RECT 53.455 13.345 54.485 14.375 ;
     LAYER Metal3 ;
       RECT 4.265 9.555 35.595 9.765 ;
+      RECT 25.265 8.295 29.755 8.505 ;
+      RECT 26.945 7.875 36.055 8.085 ;
       RECT 37.865 9.135 48.195 9.345 ;
+      RECT 46.265 7.035 48.655 7.245 ;
     LAYER Metal1 ;
+      RECT 0.485 4.095 1.575 4.305 ;
       RECT 1.275 1.955 1.485 2.245 ;
       RECT 1.300 2.235 1.460 2.530 ;
       RECT 1.300 2.520 1.460 3.505 ;
+      RECT 1.365 4.070 1.575 4.330 ;
       RECT 1.785 4.475 1.995 4.765 ;
       RECT 1.810 2.520 1.970 3.505 ;
       RECT 1.810 3.495 1.970 4.485 ;
@@ -372,9 +329,11 @@ MACRO rg_latcht_1
       RECT 15.465 5.315 15.675 5.605 ;
       RECT 15.490 2.520 15.650 4.520 ;
       RECT 15.490 4.510 15.650 5.325 ;
+      RECT 17.705 4.095 18.375 4.305 ;
       RECT 18.075 1.955 18.285 2.245 ;
       RECT 18.100 2.235 18.260 2.530 ;
       RECT 18.100 2.520 18.260 3.505 ;
+      RECT 18.165 4.070 18.375 4.330 ;
       RECT 18.585 4.475 18.795 4.765 ;
       RECT 18.610 2.520 18.770 3.505 ;
       RECT 18.610 3.495 18.770 4.485 ;
@@ -415,10 +374,27 @@ MACRO rg_latcht_1
       RECT 28.685 10.670 30.535 10.910 ;
       RECT 34.935 8.400 36.885 8.640 ;
       RECT 34.985 10.670 36.835 10.910 ;
+      RECT 40.385 7.875 42.355 8.085 ;
       RECT 41.235 8.400 43.185 8.640 ;
       RECT 41.285 10.670 43.135 10.910 ;
       RECT 47.535 8.400 49.485 8.640 ;
       RECT 47.585 10.670 49.435 10.910 ;
+    LAYER Metal2 ;
+      RECT 0.525 4.055 0.735 6.575 ;
+      RECT 17.745 4.055 17.955 6.995 ;
+      RECT 25.305 8.255 25.515 12.455 ;
+      RECT 26.985 7.835 27.195 12.455 ;
+      RECT 29.505 7.855 29.715 8.545 ;
+      RECT 29.505 8.375 29.715 8.665 ;
+      RECT 35.805 7.825 36.015 8.515 ;
+      RECT 35.805 8.375 36.015 8.665 ;
+      RECT 40.425 7.835 40.635 11.905 ;
+      RECT 42.105 7.825 42.315 8.515 ;
+      RECT 42.105 8.375 42.315 8.665 ;
+      RECT 46.305 6.995 46.515 14.005 ;
+      RECT 46.515 13.295 46.705 14.005 ;
+      RECT 48.405 6.995 48.615 8.505 ;
+      RECT 48.405 8.375 48.615 8.665 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 3.845 2.795 21.775 3.925 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -428,7 +404,11 @@ MACRO rg_latcht_1
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 28.850 9.095 30.370 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 29.045 13.295 54.535 14.425 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 29.465 9.095 36.055 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 34.505 11.195 52.855 12.325 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 35.150 9.095 36.670 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -441,10 +421,14 @@ MACRO rg_latcht_1
       RECT 47.750 9.095 49.270 10.225 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 29.260 8.875 29.960 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.170 ;
+      RECT 34.090 13.400 36.050 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 35.560 8.875 36.260 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 41.860 8.875 42.560 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.170 ;
+      RECT 46.690 13.400 48.650 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 48.160 8.875 48.860 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
@@ -467,14 +451,40 @@ MACRO rg_latcht_1
       RECT 20.645 1.115 21.775 3.925 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 28.685 8.875 30.535 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 28.850 10.685 30.370 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 29.045 10.775 30.175 14.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.230 ;
+      RECT 34.105 13.295 36.035 14.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 34.505 11.195 35.635 14.425 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 34.985 8.875 36.835 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 35.150 10.685 36.670 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 35.345 10.775 36.475 12.325 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 37.445 4.895 38.575 9.805 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 41.285 8.875 43.135 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 41.450 10.685 42.970 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 41.645 10.775 42.775 14.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.230 ;
+      RECT 46.705 13.295 48.635 14.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 47.585 8.875 49.435 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
+      RECT 47.750 10.685 49.270 11.905 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 47.945 10.775 49.075 12.325 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 51.725 11.195 52.855 14.975 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 53.405 13.295 54.535 14.975 ;
   END
 END rg_latcht_1
 

@@ -15,11 +15,6 @@ MACRO rg_latcht_2
     PORT
       LAYER Metal2 ;
         RECT 44.415 4.895 45.045 6.025 ;
-        RECT 44.625 5.775 44.835 8.125 ;
-        RECT 47.145 7.825 47.355 8.515 ;
-        RECT 47.145 8.375 47.355 8.665 ;
-      LAYER Metal3 ;
-        RECT 44.585 7.875 47.395 8.085 ;
     END
   END D
   PIN DN
@@ -27,36 +22,23 @@ MACRO rg_latcht_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 74.865 7.825 75.075 8.515 ;
-        RECT 74.865 8.375 75.075 8.665 ;
         RECT 78.015 4.895 78.645 6.025 ;
-        RECT 78.225 5.775 78.435 8.125 ;
-      LAYER Metal3 ;
-        RECT 74.825 7.875 78.475 8.085 ;
     END
   END DN
   PIN CK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.485 4.095 1.575 4.305 ;
-        RECT 1.365 4.070 1.575 4.330 ;
       LAYER Metal2 ;
         RECT 0.315 6.575 0.945 7.705 ;
-        RECT 0.525 4.055 0.735 6.825 ;
     END
   END CK
   PIN CKN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 29.465 4.095 30.555 4.305 ;
-        RECT 30.345 4.070 30.555 4.330 ;
       LAYER Metal2 ;
         RECT 29.295 6.995 29.925 8.125 ;
-        RECT 29.505 4.055 29.715 7.245 ;
     END
   END CKN
   PIN Q
@@ -64,28 +46,7 @@ MACRO rg_latcht_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 55.965 6.155 56.175 8.125 ;
-        RECT 56.385 7.825 56.595 8.515 ;
-        RECT 56.385 8.375 56.595 8.665 ;
-        RECT 63.945 6.155 64.155 12.325 ;
-        RECT 64.745 10.685 66.715 13.165 ;
-        RECT 64.745 11.195 66.715 16.105 ;
-        RECT 73.985 10.685 75.955 13.165 ;
-        RECT 73.985 11.195 75.955 14.005 ;
-        RECT 74.405 12.035 76.375 16.105 ;
-        RECT 79.690 10.355 82.850 12.425 ;
-        RECT 80.285 6.575 82.255 16.105 ;
-      LAYER Metal1 ;
-        RECT 55.925 7.875 56.635 8.085 ;
-        RECT 63.905 12.075 65.875 12.285 ;
-        RECT 64.805 10.670 66.655 11.305 ;
-        RECT 74.045 10.670 75.895 11.305 ;
-        RECT 79.540 10.420 83.000 12.470 ;
-      LAYER Metal3 ;
-        RECT 55.925 6.195 64.195 6.405 ;
-        RECT 64.745 14.135 82.255 16.105 ;
-        RECT 73.985 12.035 76.375 14.005 ;
-        RECT 73.985 14.005 76.375 14.135 ;
+        RECT 80.285 6.575 82.255 7.705 ;
     END
   END Q
   PIN QN
@@ -93,25 +54,7 @@ MACRO rg_latcht_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 34.505 12.455 36.475 16.105 ;
-        RECT 38.530 10.355 41.690 12.425 ;
-        RECT 39.125 10.355 41.095 14.425 ;
-        RECT 46.265 10.685 48.235 13.165 ;
-        RECT 46.265 11.195 48.235 16.105 ;
-        RECT 55.505 10.685 57.475 13.165 ;
-        RECT 55.505 11.195 57.475 16.105 ;
-        RECT 63.525 7.835 63.735 13.585 ;
-        RECT 65.625 7.825 65.835 8.515 ;
-        RECT 65.625 8.375 65.835 8.665 ;
-      LAYER Metal1 ;
-        RECT 38.380 10.420 41.840 12.470 ;
-        RECT 46.325 10.670 48.175 11.305 ;
-        RECT 55.565 10.670 57.415 11.305 ;
-        RECT 56.345 13.335 63.775 13.545 ;
-        RECT 63.485 7.875 65.875 8.085 ;
-      LAYER Metal3 ;
-        RECT 34.505 12.455 48.235 14.425 ;
-        RECT 46.265 14.135 57.475 16.105 ;
+        RECT 34.505 14.975 36.475 16.105 ;
     END
   END QN
   PIN VB
@@ -438,12 +381,18 @@ MACRO rg_latcht_2
       RECT 78.235 7.885 78.425 8.075 ;
       RECT 80.335 14.185 82.205 16.055 ;
     LAYER Metal3 ;
+      RECT 44.585 7.875 47.395 8.085 ;
       RECT 52.985 11.065 54.955 11.195 ;
+      RECT 55.925 6.195 64.195 6.405 ;
       RECT 71.465 11.065 73.435 11.195 ;
+      RECT 73.985 14.005 76.375 14.135 ;
+      RECT 74.825 7.875 78.475 8.085 ;
     LAYER Metal1 ;
+      RECT 0.485 4.095 1.575 4.305 ;
       RECT 1.275 1.955 1.485 2.245 ;
       RECT 1.300 2.235 1.460 2.530 ;
       RECT 1.300 2.520 1.460 3.460 ;
+      RECT 1.365 4.070 1.575 4.330 ;
       RECT 1.785 4.475 1.995 4.765 ;
       RECT 1.810 2.520 1.970 3.460 ;
       RECT 1.810 3.450 1.970 4.485 ;
@@ -531,9 +480,11 @@ MACRO rg_latcht_2
       RECT 26.205 5.315 26.415 5.605 ;
       RECT 26.230 2.520 26.390 4.520 ;
       RECT 26.230 4.510 26.390 5.325 ;
+      RECT 29.465 4.095 30.555 4.305 ;
       RECT 30.255 1.955 30.465 2.245 ;
       RECT 30.280 2.235 30.440 2.530 ;
       RECT 30.280 2.520 30.440 3.460 ;
+      RECT 30.345 4.070 30.555 4.330 ;
       RECT 30.765 4.475 30.975 4.765 ;
       RECT 30.790 2.520 30.950 3.460 ;
       RECT 30.790 3.450 30.950 4.485 ;
@@ -602,16 +553,40 @@ MACRO rg_latcht_2
       RECT 41.500 2.520 41.660 3.460 ;
       RECT 46.275 8.400 48.225 8.640 ;
       RECT 55.515 8.400 57.465 8.640 ;
+      RECT 55.925 7.875 56.635 8.085 ;
+      RECT 56.345 13.335 63.775 13.545 ;
+      RECT 63.485 7.875 65.875 8.085 ;
+      RECT 63.905 12.075 65.875 12.285 ;
       RECT 64.755 8.400 66.705 8.640 ;
       RECT 73.995 8.400 75.945 8.640 ;
+    LAYER Metal2 ;
+      RECT 0.525 4.055 0.735 6.575 ;
+      RECT 29.505 4.055 29.715 6.995 ;
+      RECT 44.625 6.025 44.835 8.125 ;
+      RECT 47.145 7.825 47.355 8.515 ;
+      RECT 47.145 8.375 47.355 8.665 ;
+      RECT 55.965 6.155 56.175 8.125 ;
+      RECT 56.385 7.825 56.595 8.515 ;
+      RECT 56.385 8.375 56.595 8.665 ;
+      RECT 63.525 7.835 63.735 13.585 ;
+      RECT 63.945 6.155 64.155 12.325 ;
+      RECT 65.625 7.825 65.835 8.515 ;
+      RECT 65.625 8.375 65.835 8.665 ;
+      RECT 74.865 7.825 75.075 8.515 ;
+      RECT 74.865 8.375 75.075 8.665 ;
+      RECT 78.225 6.025 78.435 8.125 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 1.955 36.895 3.925 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 8.675 47.815 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 34.505 12.455 48.235 14.425 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 34.925 4.895 44.035 6.865 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 42.065 2.375 59.995 4.345 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 46.265 14.135 57.475 16.105 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 46.490 8.705 48.010 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
@@ -622,20 +597,36 @@ MACRO rg_latcht_2
       RECT 55.730 8.705 57.250 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 55.925 8.255 66.295 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 64.745 14.135 82.255 16.105 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 64.970 8.705 66.490 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 71.465 9.095 75.535 11.065 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 73.985 12.035 76.375 14.005 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 74.210 8.705 75.730 10.595 ;
+    LAYER Metal1 DESIGNRULEWIDTH 2.050 ;
+      RECT 38.380 10.420 41.840 12.470 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 46.325 10.670 48.175 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 46.900 8.875 47.600 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 55.565 10.670 57.415 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 56.140 8.875 56.840 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 64.805 10.670 66.655 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 65.380 8.875 66.080 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 74.045 10.670 75.895 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 74.620 8.875 75.320 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 2.050 ;
+      RECT 79.540 10.420 83.000 12.470 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 1.235 1.115 12.745 3.085 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
@@ -653,23 +644,51 @@ MACRO rg_latcht_2
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 30.725 4.515 41.215 6.865 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 34.505 12.455 36.475 14.975 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 34.925 1.115 36.895 3.925 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 38.530 10.355 41.690 12.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 39.125 10.355 41.095 14.425 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 42.065 2.375 44.035 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 46.265 10.685 48.235 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 46.265 11.195 48.235 16.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 46.325 8.875 48.175 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 52.985 9.095 54.955 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 55.505 10.685 57.475 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 55.505 11.195 57.475 16.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 55.565 8.875 57.415 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 58.025 2.375 59.995 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 64.745 10.685 66.715 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 64.745 11.195 66.715 16.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 64.805 8.875 66.655 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 71.465 9.095 73.435 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 73.985 10.685 75.955 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 73.985 11.195 75.955 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 74.045 8.875 75.895 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 74.405 12.035 76.375 16.105 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 79.690 10.355 82.850 12.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 80.285 7.705 82.255 16.105 ;
   END
 END rg_latcht_2
 

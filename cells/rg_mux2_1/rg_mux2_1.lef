@@ -14,12 +14,7 @@ MACRO rg_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 19.005 7.855 19.215 8.545 ;
-        RECT 19.005 8.375 19.215 8.665 ;
         RECT 21.315 12.455 21.945 13.585 ;
-        RECT 21.525 8.255 21.735 12.705 ;
-      LAYER Metal3 ;
-        RECT 18.965 8.295 21.775 8.505 ;
     END
   END A
   PIN AN
@@ -28,11 +23,6 @@ MACRO rg_mux2_1
     PORT
       LAYER Metal2 ;
         RECT 22.575 12.455 23.205 13.585 ;
-        RECT 22.785 8.255 22.995 12.705 ;
-        RECT 26.145 7.855 26.355 8.545 ;
-        RECT 26.145 8.375 26.355 8.665 ;
-      LAYER Metal3 ;
-        RECT 22.745 8.295 26.395 8.505 ;
     END
   END AN
   PIN B
@@ -40,12 +30,7 @@ MACRO rg_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 68.985 7.825 69.195 8.515 ;
-        RECT 68.985 8.375 69.195 8.665 ;
         RECT 80.115 12.455 80.745 13.585 ;
-        RECT 80.325 7.835 80.535 12.705 ;
-      LAYER Metal3 ;
-        RECT 68.945 7.875 80.575 8.085 ;
     END
   END B
   PIN BN
@@ -53,12 +38,7 @@ MACRO rg_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 76.125 7.415 76.335 8.505 ;
-        RECT 76.125 8.375 76.335 8.665 ;
         RECT 81.375 12.455 82.005 13.585 ;
-        RECT 81.585 7.415 81.795 12.705 ;
-      LAYER Metal3 ;
-        RECT 76.085 7.455 81.835 7.665 ;
     END
   END BN
   PIN CK
@@ -66,12 +46,7 @@ MACRO rg_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.725 7.825 4.935 8.515 ;
-        RECT 4.725 8.375 4.935 8.665 ;
         RECT 10.815 12.455 11.445 13.585 ;
-        RECT 11.025 7.835 11.235 12.705 ;
-      LAYER Metal3 ;
-        RECT 4.685 7.875 11.275 8.085 ;
     END
   END CK
   PIN CKN
@@ -80,11 +55,6 @@ MACRO rg_mux2_1
     PORT
       LAYER Metal2 ;
         RECT 86.415 12.455 87.045 13.585 ;
-        RECT 86.625 7.415 86.835 12.705 ;
-        RECT 89.985 7.415 90.195 8.505 ;
-        RECT 89.985 8.375 90.195 8.665 ;
-      LAYER Metal3 ;
-        RECT 86.585 7.455 90.235 7.665 ;
     END
   END CKN
   PIN Z
@@ -92,17 +62,7 @@ MACRO rg_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 60.965 10.685 62.935 13.165 ;
-        RECT 60.965 11.195 62.935 13.585 ;
-        RECT 74.650 12.455 77.810 14.525 ;
-        RECT 75.245 10.685 77.215 13.165 ;
-        RECT 75.245 11.195 77.215 16.105 ;
-      LAYER Metal1 ;
-        RECT 61.025 10.670 62.875 11.305 ;
-        RECT 74.500 13.290 77.960 14.570 ;
-        RECT 75.305 10.670 77.155 11.305 ;
-      LAYER Metal3 ;
-        RECT 60.965 11.615 77.215 13.585 ;
+        RECT 75.245 14.975 77.215 16.105 ;
     END
   END Z
   PIN ZN
@@ -110,20 +70,7 @@ MACRO rg_mux2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 53.230 12.455 56.390 14.525 ;
-        RECT 53.825 10.685 55.795 13.165 ;
-        RECT 53.825 11.195 55.795 16.105 ;
-        RECT 58.025 12.455 59.995 16.525 ;
-        RECT 68.105 10.685 70.075 13.165 ;
-        RECT 68.105 11.195 70.075 16.525 ;
-      LAYER Metal1 ;
-        RECT 53.080 13.290 56.540 14.570 ;
-        RECT 53.885 10.670 55.735 11.305 ;
-        RECT 68.165 10.670 70.015 11.305 ;
-      LAYER Metal3 ;
-        RECT 53.825 12.455 59.995 14.425 ;
-        RECT 58.025 14.425 59.995 14.555 ;
-        RECT 58.025 14.555 70.075 16.525 ;
+        RECT 53.825 14.975 55.795 16.105 ;
     END
   END ZN
   PIN VB
@@ -527,13 +474,20 @@ MACRO rg_mux2_1
       RECT 91.675 4.945 93.545 6.815 ;
       RECT 91.675 8.305 93.545 10.175 ;
     LAYER Metal3 ;
+      RECT 4.685 7.875 11.275 8.085 ;
       RECT 8.465 5.775 14.635 5.985 ;
       RECT 16.865 9.555 25.935 9.765 ;
+      RECT 18.965 8.295 21.775 8.505 ;
+      RECT 22.745 8.295 26.395 8.505 ;
       RECT 46.265 9.135 61.635 9.345 ;
       RECT 46.265 15.855 52.435 16.065 ;
       RECT 47.945 14.595 50.755 14.805 ;
       RECT 52.145 15.015 52.855 15.225 ;
+      RECT 58.025 14.425 59.995 14.555 ;
       RECT 63.905 7.875 65.035 8.085 ;
+      RECT 68.945 7.875 80.575 8.085 ;
+      RECT 76.085 7.455 81.835 7.665 ;
+      RECT 86.585 7.455 90.235 7.665 ;
     LAYER Cont ;
       RECT 1.950 7.255 2.110 12.515 ;
       RECT 2.030 6.800 7.630 6.960 ;
@@ -1099,8 +1053,17 @@ MACRO rg_mux2_1
       RECT 94.190 1.680 94.350 3.680 ;
       RECT 94.190 3.670 94.350 4.485 ;
     LAYER Metal2 ;
+      RECT 4.725 7.825 4.935 8.515 ;
+      RECT 4.725 8.375 4.935 8.665 ;
+      RECT 11.025 7.835 11.235 12.455 ;
       RECT 14.385 5.535 14.595 6.225 ;
       RECT 15.225 3.215 15.435 6.445 ;
+      RECT 19.005 7.855 19.215 8.545 ;
+      RECT 19.005 8.375 19.215 8.665 ;
+      RECT 21.525 8.255 21.735 12.455 ;
+      RECT 22.785 8.255 22.995 12.455 ;
+      RECT 26.145 7.855 26.355 8.545 ;
+      RECT 26.145 8.375 26.355 8.665 ;
       RECT 31.185 7.835 31.395 11.905 ;
       RECT 32.445 3.215 32.655 6.025 ;
       RECT 33.285 7.825 33.495 8.515 ;
@@ -1122,6 +1085,15 @@ MACRO rg_mux2_1
       RECT 63.945 7.635 64.155 8.325 ;
       RECT 64.785 7.835 64.995 15.265 ;
       RECT 67.305 3.215 67.515 6.445 ;
+      RECT 68.985 7.825 69.195 8.515 ;
+      RECT 68.985 8.375 69.195 8.665 ;
+      RECT 76.125 7.415 76.335 8.505 ;
+      RECT 76.125 8.375 76.335 8.665 ;
+      RECT 80.325 7.835 80.535 12.455 ;
+      RECT 81.585 7.415 81.795 12.455 ;
+      RECT 86.625 7.415 86.835 12.455 ;
+      RECT 89.985 7.415 90.195 8.505 ;
+      RECT 89.985 8.375 90.195 8.665 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 4.070 8.705 5.590 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
@@ -1154,10 +1126,16 @@ MACRO rg_mux2_1
       RECT 45.425 1.115 74.695 3.085 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 45.425 8.255 55.375 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 53.825 12.455 59.995 14.425 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 54.050 8.705 55.570 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 54.245 8.255 62.515 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 58.025 14.555 70.075 16.525 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 60.965 11.615 77.215 13.585 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 61.190 8.705 62.710 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
@@ -1186,12 +1164,24 @@ MACRO rg_mux2_1
       RECT 44.590 13.290 46.550 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.860 ;
       RECT 47.950 13.290 49.910 14.150 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 53.080 13.290 56.540 14.570 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 53.885 10.670 55.735 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 54.460 8.875 55.160 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 61.025 10.670 62.875 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 61.600 8.875 62.300 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 68.165 10.670 70.015 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 68.740 8.875 69.440 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 74.500 13.290 77.960 14.570 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 75.305 10.670 77.155 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 75.880 8.875 76.580 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -1260,22 +1250,44 @@ MACRO rg_mux2_1
       RECT 47.965 12.875 49.895 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 48.365 12.875 49.495 14.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 53.230 12.455 56.390 14.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 53.825 10.685 55.795 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 53.825 11.195 55.795 14.975 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 53.885 8.875 55.735 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 54.245 4.515 65.095 6.865 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 58.025 12.455 59.995 16.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 58.865 1.115 60.835 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 60.965 10.685 62.935 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 60.965 11.195 62.935 13.585 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 61.025 8.875 62.875 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 68.015 1.115 79.525 3.085 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 68.105 10.685 70.075 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 68.105 11.195 70.075 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 68.165 8.875 70.015 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 68.525 3.675 79.015 6.025 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 72.725 4.055 74.695 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 74.650 12.455 77.810 14.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 75.245 10.685 77.215 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 75.245 11.195 77.215 14.975 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 75.305 8.875 77.155 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;

@@ -15,11 +15,6 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 9.135 12.455 9.765 13.585 ;
-        RECT 9.345 7.835 9.555 12.705 ;
-        RECT 22.365 7.825 22.575 8.515 ;
-        RECT 22.365 8.375 22.575 8.665 ;
-      LAYER Metal3 ;
-        RECT 9.305 7.875 22.615 8.085 ;
     END
   END A
   PIN AN
@@ -28,14 +23,6 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 10.395 12.455 11.025 13.585 ;
-        RECT 10.605 11.615 10.815 12.705 ;
-        RECT 14.385 7.835 14.595 11.905 ;
-        RECT 16.065 7.825 16.275 8.515 ;
-        RECT 16.065 8.375 16.275 8.665 ;
-      LAYER Metal1 ;
-        RECT 14.345 7.875 16.315 8.085 ;
-      LAYER Metal3 ;
-        RECT 10.565 11.655 14.635 11.865 ;
     END
   END AN
   PIN B
@@ -44,15 +31,6 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 4.095 12.455 4.725 13.585 ;
-        RECT 4.305 6.995 4.515 12.705 ;
-        RECT 13.545 5.735 13.755 7.285 ;
-        RECT 27.405 5.735 27.615 8.125 ;
-        RECT 28.665 7.825 28.875 8.515 ;
-        RECT 28.665 8.375 28.875 8.665 ;
-      LAYER Metal3 ;
-        RECT 4.265 7.035 13.795 7.245 ;
-        RECT 13.505 5.775 27.655 5.985 ;
-        RECT 27.365 7.875 28.915 8.085 ;
     END
   END B
   PIN BN
@@ -61,42 +39,22 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal2 ;
         RECT 5.775 12.455 6.405 13.585 ;
-        RECT 5.985 7.415 6.195 12.705 ;
-        RECT 13.125 5.315 13.335 7.705 ;
-        RECT 26.985 5.315 27.195 7.705 ;
-        RECT 34.965 7.415 35.175 8.505 ;
-        RECT 34.965 8.375 35.175 8.665 ;
-      LAYER Metal3 ;
-        RECT 5.945 7.455 13.375 7.665 ;
-        RECT 13.085 5.355 27.235 5.565 ;
-        RECT 26.945 7.455 35.215 7.665 ;
     END
   END BN
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.485 3.675 1.575 3.885 ;
-        RECT 1.365 3.650 1.575 3.910 ;
       LAYER Metal2 ;
         RECT 0.315 7.415 0.945 8.545 ;
-        RECT 0.525 3.635 0.735 7.665 ;
     END
   END S
   PIN SN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 27.365 3.675 28.035 3.885 ;
-        RECT 27.825 3.650 28.035 3.910 ;
       LAYER Metal2 ;
         RECT 25.935 6.575 26.565 7.705 ;
-        RECT 26.145 3.635 26.355 6.825 ;
-        RECT 27.405 3.435 27.615 4.125 ;
-      LAYER Metal3 ;
-        RECT 26.105 3.675 27.655 3.885 ;
     END
   END SN
   PIN Z
@@ -104,42 +62,15 @@ MACRO rg_sel2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.185 10.685 17.155 13.165 ;
-        RECT 15.185 11.195 17.155 14.425 ;
-        RECT 15.605 11.615 17.575 14.425 ;
-        RECT 32.405 11.615 34.375 16.105 ;
-        RECT 34.085 10.685 36.055 13.165 ;
-        RECT 34.085 11.195 36.055 13.585 ;
-        RECT 34.750 12.455 37.910 14.525 ;
-        RECT 35.345 11.615 37.315 14.425 ;
-      LAYER Metal1 ;
-        RECT 15.245 10.670 17.095 11.305 ;
-        RECT 34.145 10.670 35.995 11.305 ;
-        RECT 34.600 13.290 38.060 14.570 ;
-      LAYER Metal3 ;
-        RECT 15.185 12.455 17.575 14.425 ;
-        RECT 15.605 11.615 37.315 13.585 ;
+        RECT 32.405 14.975 34.375 16.105 ;
     END
   END Z
   PIN ZN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal2 ;
-        RECT 21.485 10.685 23.455 13.165 ;
-        RECT 21.485 11.195 23.455 16.525 ;
-        RECT 23.830 12.455 26.990 14.525 ;
-        RECT 24.425 12.455 26.395 16.525 ;
-        RECT 26.105 14.135 28.075 16.525 ;
-        RECT 27.785 10.685 29.755 13.165 ;
-        RECT 27.785 11.195 29.755 16.525 ;
-      LAYER Metal1 ;
-        RECT 21.545 10.670 23.395 11.305 ;
-        RECT 23.680 13.290 27.140 14.570 ;
-        RECT 27.845 10.670 29.695 11.305 ;
       LAYER Metal3 ;
-        RECT 21.485 14.555 29.755 16.525 ;
-        RECT 26.105 14.135 28.075 16.105 ;
+        RECT 26.945 14.135 28.075 16.105 ;
     END
   END ZN
   PIN VB
@@ -458,10 +389,22 @@ MACRO rg_sel2_1
       RECT 32.455 11.665 37.265 13.535 ;
       RECT 34.360 9.145 35.780 10.155 ;
       RECT 34.975 7.465 35.165 7.655 ;
+    LAYER Metal3 ;
+      RECT 4.265 7.035 13.795 7.245 ;
+      RECT 5.945 7.455 13.375 7.665 ;
+      RECT 9.305 7.875 22.615 8.085 ;
+      RECT 10.565 11.655 14.635 11.865 ;
+      RECT 13.085 5.355 27.235 5.565 ;
+      RECT 13.505 5.775 27.655 5.985 ;
+      RECT 26.105 3.675 27.655 3.885 ;
+      RECT 26.945 7.455 35.215 7.665 ;
+      RECT 27.365 7.875 28.915 8.085 ;
     LAYER Metal1 ;
+      RECT 0.485 3.675 1.575 3.885 ;
       RECT 1.275 1.535 1.485 1.825 ;
       RECT 1.300 1.815 1.460 2.110 ;
       RECT 1.300 2.100 1.460 3.040 ;
+      RECT 1.365 3.650 1.575 3.910 ;
       RECT 1.785 4.055 1.995 4.345 ;
       RECT 1.810 2.100 1.970 3.040 ;
       RECT 1.810 3.030 1.970 4.065 ;
@@ -528,6 +471,7 @@ MACRO rg_sel2_1
       RECT 12.495 1.535 12.705 1.825 ;
       RECT 12.520 1.815 12.680 2.110 ;
       RECT 12.520 2.100 12.680 3.040 ;
+      RECT 14.345 7.875 16.315 8.085 ;
       RECT 14.805 4.895 15.015 5.185 ;
       RECT 14.830 2.100 14.990 4.100 ;
       RECT 14.830 4.090 14.990 4.905 ;
@@ -551,10 +495,12 @@ MACRO rg_sel2_1
       RECT 25.365 4.895 25.575 5.185 ;
       RECT 25.390 2.100 25.550 4.100 ;
       RECT 25.390 4.090 25.550 4.905 ;
+      RECT 27.365 3.675 28.035 3.885 ;
       RECT 27.735 1.535 27.945 1.825 ;
       RECT 27.760 1.815 27.920 2.110 ;
       RECT 27.760 2.100 27.920 3.040 ;
       RECT 27.795 8.400 29.745 8.640 ;
+      RECT 27.825 3.650 28.035 3.910 ;
       RECT 28.245 4.055 28.455 4.345 ;
       RECT 28.270 2.100 28.430 3.040 ;
       RECT 28.270 3.030 28.430 4.065 ;
@@ -622,6 +568,27 @@ MACRO rg_sel2_1
       RECT 38.955 1.535 39.165 1.825 ;
       RECT 38.980 1.815 39.140 2.110 ;
       RECT 38.980 2.100 39.140 3.040 ;
+    LAYER Metal2 ;
+      RECT 0.525 3.635 0.735 7.415 ;
+      RECT 4.305 6.995 4.515 12.455 ;
+      RECT 5.985 7.415 6.195 12.455 ;
+      RECT 9.345 7.835 9.555 12.455 ;
+      RECT 10.605 11.615 10.815 12.455 ;
+      RECT 13.125 5.315 13.335 7.705 ;
+      RECT 13.545 5.735 13.755 7.285 ;
+      RECT 14.385 7.835 14.595 11.905 ;
+      RECT 16.065 7.825 16.275 8.515 ;
+      RECT 16.065 8.375 16.275 8.665 ;
+      RECT 22.365 7.825 22.575 8.515 ;
+      RECT 22.365 8.375 22.575 8.665 ;
+      RECT 26.145 3.635 26.355 6.575 ;
+      RECT 26.985 5.315 27.195 7.705 ;
+      RECT 27.405 3.435 27.615 4.125 ;
+      RECT 27.405 5.735 27.615 8.125 ;
+      RECT 28.665 7.825 28.875 8.515 ;
+      RECT 28.665 8.375 28.875 8.665 ;
+      RECT 34.965 7.415 35.175 8.505 ;
+      RECT 34.965 8.375 35.175 8.665 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 1.535 21.355 3.505 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
@@ -629,23 +596,47 @@ MACRO rg_sel2_1
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 6.785 8.675 23.035 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 15.185 12.455 17.575 14.425 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 15.605 11.615 37.315 13.585 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 19.385 1.115 34.375 3.085 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.550 ;
+      RECT 21.485 14.555 26.945 16.105 ;
+    LAYER Metal3 DESIGNRULEWIDTH 0.420 ;
+      RECT 21.485 16.105 29.755 16.525 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 21.710 8.705 23.230 10.595 ;
+    LAYER Metal3 DESIGNRULEWIDTH 0.840 ;
+      RECT 26.105 14.135 26.945 16.105 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 28.010 8.705 29.530 10.595 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.550 ;
+      RECT 28.075 14.555 29.755 16.105 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 28.205 8.675 35.635 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 31.145 4.475 34.375 6.445 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 34.310 8.705 35.830 10.595 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 15.245 10.670 17.095 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 15.820 8.875 16.520 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 21.545 10.670 23.395 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 22.120 8.875 22.820 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 23.680 13.290 27.140 14.570 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 27.845 10.670 29.695 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 28.420 8.875 29.120 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
+      RECT 34.145 10.670 35.995 11.305 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
+      RECT 34.600 13.290 38.060 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 34.720 8.875 35.420 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
@@ -658,22 +649,52 @@ MACRO rg_sel2_1
       RECT 6.785 4.475 8.755 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 14.765 4.935 25.615 7.285 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 15.185 10.685 17.155 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 15.185 11.195 17.155 14.425 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 15.245 8.875 17.095 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 15.605 11.615 17.575 14.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 19.385 1.115 21.355 7.285 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 21.485 10.685 23.455 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 21.485 11.195 23.455 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 21.545 8.875 23.395 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 23.830 12.455 26.990 14.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 24.425 12.455 26.395 16.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 26.105 14.135 28.075 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 27.695 1.115 39.205 3.085 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 27.785 10.685 29.755 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 27.785 11.195 29.755 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 27.845 8.875 29.695 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 28.205 4.095 38.695 6.445 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 31.145 4.475 33.115 10.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 32.405 11.615 34.375 14.975 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 34.085 10.685 36.055 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 34.085 11.195 36.055 13.585 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 34.145 8.875 35.995 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
+      RECT 34.750 12.455 37.910 14.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 35.345 11.615 37.315 14.425 ;
   END
 END rg_sel2_1
 

@@ -14,12 +14,7 @@ MACRO rg_term50_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.350 4.055 20.910 7.805 ;
-        RECT 16.865 1.535 20.515 7.705 ;
-      LAYER Metal1 ;
-        RECT 1.150 1.300 21.110 7.850 ;
-      LAYER Metal3 ;
-        RECT 9.305 4.055 20.515 7.705 ;
+        RECT 16.865 2.375 20.515 3.505 ;
     END
   END P
   PIN N
@@ -27,12 +22,7 @@ MACRO rg_term50_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.745 1.535 26.395 7.705 ;
-        RECT 22.770 4.055 42.330 7.805 ;
-      LAYER Metal1 ;
-        RECT 22.570 1.300 42.530 7.850 ;
-      LAYER Metal3 ;
-        RECT 22.745 4.055 34.375 7.705 ;
+        RECT 22.745 2.375 26.395 3.505 ;
     END
   END N
   PIN VDD
@@ -83,6 +73,26 @@ MACRO rg_term50_1
       RECT 16.915 4.105 20.465 7.655 ;
       RECT 22.795 4.105 26.345 7.655 ;
       RECT 30.775 4.105 34.325 7.655 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
+      RECT 1.350 4.055 20.910 7.805 ;
+    LAYER Metal2 DESIGNRULEWIDTH 0.840 ;
+      RECT 16.865 1.535 20.515 2.375 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
+      RECT 16.865 3.505 20.515 7.705 ;
+    LAYER Metal2 DESIGNRULEWIDTH 0.840 ;
+      RECT 22.745 1.535 26.395 2.375 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
+      RECT 22.745 3.505 26.395 7.705 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
+      RECT 22.770 4.055 42.330 7.805 ;
+    LAYER Metal1 DESIGNRULEWIDTH 6.550 ;
+      RECT 1.150 1.300 21.110 7.850 ;
+    LAYER Metal1 DESIGNRULEWIDTH 6.550 ;
+      RECT 22.570 1.300 42.530 7.850 ;
+    LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
+      RECT 9.305 4.055 20.515 7.705 ;
+    LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
+      RECT 22.745 4.055 34.375 7.705 ;
   END
 END rg_term50_1
 
