@@ -400,47 +400,63 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       // and out of it would touch the trunk's metal (and its via arrays) at more than one place: a second path
       // beside the trunk, able to carry the trunk's current, which the one-track branch cannot.
       bool trunk_masked = false;
-      std::vector<char> trunk_metal, own_fixed, en_thin_step;
+      std::vector<char> trunk_metal, own_fixed, own_near, en_thin_step;
       for (std::size_t step = 1; step < terminals.size(); ++step) {
         const bool thin_step = has_thin && wide_left == 0;
         if (thin_step && !trunk_masked) {
           trunk_masked = true;
           trunk_metal.assign(node_count, 0);
+          own_fixed.assign(node_count, 0);
+          own_near.assign(node_count, 0);
           std::vector<int> sq;
+          // The net's metal so far, per layer: the trunk's squares and the net's own fixed shapes (a drain pad, a
+          // collector pad). own_fixed: a node whose wire or via pad touches a fixed shape; own_near: one that touches
+          // it or comes within the wide-metal space of a square (a wire there would touch the square or leave a gap
+          // below the layer's spacing beside it).
+          std::vector<std::pair<RoutingLayer, Box>> metal;
           for (int w : wide_nodes[net]) {
             square(w, rn.half_tracks, sq);
             for (int j : sq) trunk_metal[j] = 1;
+            metal.push_back({grid.node(w).layer, wide_square_box(grid.node(w), rn.half_tracks)});
           }
-          // The net's own fixed metal (a drain pad, a collector pad): a branch may start on it from the tree but
-          // never come back onto it once it has left it.
-          own_fixed.assign(node_count, 0);
-          const auto& t = tech::sg13g2();
-          const Coord via_half = t.via[0].size / 2 + t.via[0].endcap;
+          std::vector<char> is_fixed;
           for (const auto& b : problem.blockers) {
             if (b.net != rn.name) continue;
-            for (int l = 0; l < tech::kRoutingLayerCount; ++l) {
-              const auto layer = static_cast<RoutingLayer>(l);
-              if (!(b.shape.layer == tech::metal(layer).drawing)) continue;
-              const int c0 = std::max<Coord>(0, (b.shape.box.x0 - tech::column_x(0)) / pitch - 1);
-              const int c1 = std::min<Coord>(grid.columns - 1, (b.shape.box.x1 - tech::column_x(0)) / pitch + 1);
-              const int r0 = std::max<Coord>(0, b.shape.box.y0 / pitch - 1), r1 = std::min<Coord>(grid.rows - 1, b.shape.box.y1 / pitch + 1);
-              for (int r = r0; r <= r1; ++r)
-                for (int c = c0; c <= c1; ++c) {
-                  const GridNode gn{layer, c, r};
-                  const Coord x = tech::column_x(c), y = tech::row_y(r);
-                  const Box reach = node_reach(gn);
-                  const Box pad{std::min(reach.x0, x - via_half), std::min(reach.y0, y - via_half), std::max(reach.x1, x + via_half), std::max(reach.y1, y + via_half)};
-                  if (b.shape.box.overlaps(pad)) own_fixed[grid.index(gn)] = 1;
-                }
-            }
+            for (int l = 0; l < tech::kRoutingLayerCount; ++l)
+              if (b.shape.layer == tech::metal(static_cast<RoutingLayer>(l)).drawing) {
+                metal.push_back({static_cast<RoutingLayer>(l), b.shape.box});
+                is_fixed.resize(metal.size(), 0);
+                is_fixed.back() = 1;
+              }
+          }
+          is_fixed.resize(metal.size(), 0);
+          const auto& t = tech::sg13g2();
+          const Coord via_half = t.via[0].size / 2 + t.via[0].endcap;
+          for (std::size_t k = 0; k < metal.size(); ++k) {
+            const auto [layer, box] = metal[k];
+            const Coord space = tech::metal(layer).wide_space;
+            const int c0 = std::max<Coord>(0, (box.x0 - space - tech::column_x(0)) / pitch - 1);
+            const int c1 = std::min<Coord>(grid.columns - 1, (box.x1 + space - tech::column_x(0)) / pitch + 1);
+            const int r0 = std::max<Coord>(0, (box.y0 - space) / pitch - 1), r1 = std::min<Coord>(grid.rows - 1, (box.y1 + space) / pitch + 1);
+            for (int r = r0; r <= r1; ++r)
+              for (int c = c0; c <= c1; ++c) {
+                const GridNode gn{layer, c, r};
+                const Coord x = tech::column_x(c), y = tech::row_y(r);
+                const Box reach = node_reach(gn);
+                const Box pad{std::min(reach.x0, x - via_half), std::min(reach.y0, y - via_half), std::max(reach.x1, x + via_half), std::max(reach.y1, y + via_half)};
+                const int i = grid.index(gn);
+                if (is_fixed[k] && box.overlaps(pad)) own_fixed[i] = 1, own_near[i] = 1;
+                if (!is_fixed[k] && box.overlaps(pad.inflated(space))) own_near[i] = 1;
+              }
           }
         }
         if (thin_step) {
-          // Per branch (the tree grows): nodes that touch the net's metal, or sit next to it along a track (the
-          // drawn wires meet there), may only be the branch's first step off the tree.
-          std::vector<char> near(own_fixed);
+          // Per branch (the tree grows): nodes that touch the net's metal or come within its spacing (own_near),
+          // or sit next to a tree node along a track (the drawn wires meet there), may only be the branch's first
+          // step off the tree (or off the net's pad it starts on).
+          std::vector<char> near(own_near);
           for (int i = 0; i < node_count; ++i)
-            if (trunk_metal[i] || in_tree[i])
+            if (in_tree[i])
               for (int j : grid.along_track(i)) near[j] = 1;
           en_thin_step = enabled_thin;
           for (std::size_t e = 0; e < first_source_edge; ++e) {
