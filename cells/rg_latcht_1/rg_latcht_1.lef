@@ -166,11 +166,11 @@ MACRO rg_latcht_1
       RECT 35.200 10.695 36.620 10.885 ;
       RECT 35.610 8.940 36.210 10.360 ;
       RECT 35.815 8.425 36.005 8.615 ;
-      RECT 40.435 7.885 40.625 8.075 ;
       RECT 41.500 10.695 42.920 10.885 ;
       RECT 41.910 8.940 42.510 10.360 ;
       RECT 42.115 7.885 42.305 8.075 ;
       RECT 42.115 8.425 42.305 8.615 ;
+      RECT 43.795 7.885 43.985 8.075 ;
       RECT 46.755 14.325 48.585 14.515 ;
       RECT 47.800 10.695 49.220 10.885 ;
       RECT 48.210 8.940 48.810 10.360 ;
@@ -258,9 +258,9 @@ MACRO rg_latcht_1
       RECT 35.815 7.885 36.005 8.075 ;
       RECT 37.495 4.945 38.525 5.975 ;
       RECT 37.495 8.725 38.525 9.755 ;
-      RECT 40.435 11.665 40.625 11.855 ;
       RECT 41.500 9.145 42.920 10.155 ;
       RECT 41.695 13.345 42.725 14.375 ;
+      RECT 43.795 11.665 43.985 11.855 ;
       RECT 46.315 7.045 46.505 7.235 ;
       RECT 46.315 13.765 46.505 13.955 ;
       RECT 47.155 13.345 48.185 14.375 ;
@@ -374,9 +374,9 @@ MACRO rg_latcht_1
       RECT 28.685 10.670 30.535 10.910 ;
       RECT 34.935 8.400 36.885 8.640 ;
       RECT 34.985 10.670 36.835 10.910 ;
-      RECT 40.385 7.875 42.355 8.085 ;
       RECT 41.235 8.400 43.185 8.640 ;
       RECT 41.285 10.670 43.135 10.910 ;
+      RECT 42.065 7.875 44.035 8.085 ;
       RECT 47.535 8.400 49.485 8.640 ;
       RECT 47.585 10.670 49.435 10.910 ;
     LAYER Metal2 ;
@@ -388,9 +388,9 @@ MACRO rg_latcht_1
       RECT 29.505 8.375 29.715 8.665 ;
       RECT 35.805 7.825 36.015 8.515 ;
       RECT 35.805 8.375 36.015 8.665 ;
-      RECT 40.425 7.835 40.635 11.905 ;
       RECT 42.105 7.825 42.315 8.515 ;
       RECT 42.105 8.375 42.315 8.665 ;
+      RECT 43.785 7.835 43.995 11.905 ;
       RECT 46.305 6.995 46.515 14.005 ;
       RECT 46.515 13.295 46.705 14.005 ;
       RECT 48.405 6.995 48.615 8.505 ;

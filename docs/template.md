@@ -200,8 +200,8 @@ terminal metal"): 0 mA along these straps, which the Via1 rows cover end to end.
 QH2's base) ran up a Metal2 column from the trunk's terminal (QH1.C) through the trunk's own 5-track square and out
 of it, touching the trunk's pad and Via2 array on the way: a second path beside the trunk, which em rightly bounds
 by the trunk's current. The router now lets a thin branch join its net's metal once (src/routing/grid_router.cpp:
-no step through the trunk's squares off the tree, no step back onto the net's pads or next to its metal along a
-track once the branch has left it; tests/unit/test_router.cpp "A thin branch joins its trunk once" fails on the old
+no step through the trunk's squares off the tree; once the branch has left the tree (or the pad it starts on), no
+step onto the net's pads, within the wide-metal space of the trunk's squares, or next to a tree node along a track; tests/unit/test_router.cpp "A thin branch joins its trunk once" fails on the old
 router with `thin node inside the trunk's square: layer 1 (5, 6)`).
 
 Earlier today (the latch of sizing v1: 4.7 mA tail, Nx=1 HBTs, a 16-finger tail) the same build stopped before
