@@ -121,3 +121,11 @@ build (rg_bias_1 stops in the generator on its own budget: RO.A 2 Via1 cuts 0.8 
 1.60 mA, iface's): em PASS on rg_and2_1, rg_bufclk_1, rg_bufdat_1, rg_bufo50_1, rg_dff_1, rg_latcht_1,
 rg_latcht_2, rg_mux2_1, rg_sel2_1, rg_term50_1, rg_xor2_1; all 22 damaged copies (cut, wire) caught; `make
 em-case` passes and catches its two; LVS matches on all 11.
+
+Open at 10:38 (branch template, commit after "views-update (LEFs of the re-routed cells)"): `make drc-sheet
+CHECK_CELLS="<the 11 cells above>" DAMAGE_CELLS=rg_latcht_1` (one kit DRC run, 479 s at --mp 2) finds one M2.b
+marker (0.17 um same-net gap) in rg_mux2_1, at (48.195-48.365, 14.105-14.425): net LN's one-track branch to its
+base starts on RLL2's Metal2 pad and runs up column 114 beside the trunk's 3-track square. Every other cell and
+arrangement on the sheet is clean. Forbidding that step (a branch beside a square only as its first step off the
+tree) re-routes LN/L through Metal1 under RLL1/RLL2's own head metal, which em then flags as a second path
+(0.21 um Metal1, up to 1.167 mA): the router does not yet know a PCell's own metal as the net's metal.
