@@ -15,7 +15,11 @@ LC_PY          ?= scripts/lefcheck/lefcheck.py
 LC_DMG         ?= scripts/lefcheck/lef_damage.py
 BLOCK_TOP      ?= rg_block
 BLOCK_RING     ?= rg_latcht_1:4
-BLOCK_CELLS    ?= rg_term50_1 rg_xor2_1 rg_and2_1 rg_sel2_1
+# Every cell of the kit (every cells/<c>/<c>.sym; the same list as LAYOUT_CELLS in mk/cells.mk, read after
+# this file) joins the block: the ring cell in the ring, every other one once. A cell that does not build is
+# still listed, and the block fails on it (issues 11, 12).
+BLOCK_KIT_CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
+BLOCK_CELLS    ?= $(filter-out $(word 1,$(subst :, ,$(BLOCK_RING))),$(BLOCK_KIT_CELLS))
 BLOCK_STDCELLS ?= sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_1
 BLOCK_DAMAGE_CELL ?= $(word 1,$(subst :, ,$(BLOCK_RING)))
 # row plan: CoreSite rows below and above (an even number below), CML rows, core width in CoreSites (0: from the
