@@ -1,6 +1,8 @@
 #!/bin/bash
 # run_block.sh OUTDIR: the block flow, step by step; writes OUTDIR/summary.txt (one line per step) and
 # exits non-zero when any step fails (OpenROAD, merge, DRC with any error, LVS without a match).
+# DRC with --mp 1: the kit's runner then checks every rule table in one KLayout process (117 s on this block);
+# with --mp N it starts one process per table (~35), each reading the whole layout (341 s on 2 cores).
 # Environment: see mk/block.mk (BLOCK_*, PLATFORM, SITE_LEF, CML_SITE, RG_LEFS, RG_GDS, RG_CDL, row plan).
 set -u -o pipefail
 out=$1
@@ -37,7 +39,7 @@ step "openroad: routed ($(($(date +%s) - t0)) s), detailed_route reports ${drt:-
 if [ $? -ne 0 ]; then step "merge: FAIL $(grep -m2 ERROR "$out/merge.log" | tr '\n' ' ')"; fail=1; else step "merge: ok"; fi
 "$py" "$here/v2cdl.py" --verilog "$out/or/$BLOCK_TOP.v" --top "$BLOCK_TOP" --out "$out/$BLOCK_TOP.cdl" "${cdls[@]}" \
     --include-cdl "$PLATFORM/cdl/sg13g2_stdcell.cdl" > "$out/v2cdl.log" 2>&1 || { step "netlist for LVS: FAIL $(tail -1 "$out/v2cdl.log")"; exit 1; }
-"$chk/drc.py" --gds "$out/$BLOCK_TOP.gds" --top "$BLOCK_TOP" --run-dir "$out/drc" --mp "${DRC_MP:-2}" > "$out/drc.out"; rc=$?
+"$chk/drc.py" --gds "$out/$BLOCK_TOP.gds" --top "$BLOCK_TOP" --run-dir "$out/drc" --mp "${BLOCK_DRC_MP:-1}" > "$out/drc.out"; rc=$?
 if [ $rc -eq 0 ]; then step "DRC: clean ($(tail -1 "$out/drc.out" | sed 's/.*(//;s/)//'))"; else step "DRC: FAIL $(tail -1 "$out/drc.out")"; fail=1; fi
 "$chk/lvs.py" --gds "$out/$BLOCK_TOP.gds" --cdl "$out/$BLOCK_TOP.cdl" --top "$BLOCK_TOP" --run-dir "$out/lvs" --mode deep > "$out/lvs.out"; rc=$?
 if [ $rc -eq 0 ]; then step "LVS: match"; else step "LVS: FAIL $(head -1 "$out/lvs.out")"; fail=1; fi

@@ -79,3 +79,15 @@ $(BUILD)/block-damage/block.ok: $(BLOCK_DEPS) $(LC_DMG) $(BUILD)/block/block.ok
 
 # Expected to pass after template v2 (fails on today's cells: DPL-0051 site widths, issue 8):
 TEST_TARGETS += block block-damage
+
+# The block DRC's own damaged copy (not in CI: one more kit DRC run, ~2-3 min on 2 cores): the merged block GDS with a
+# 0.10 um Metal1 sliver inside the first ring cell (block/drc_damage.py) must give M1.a items.
+.PHONY: block-drc-damage
+block-drc-damage: $(BUILD)/block/block.ok block/drc_damage.py
+	@mkdir -p $(BUILD)/block-drc-damage
+	$(KIT_PYTHON) block/drc_damage.py --gds $(BUILD)/block/$(BLOCK_TOP).gds --top $(BLOCK_TOP) --cell $(BLOCK_DAMAGE_CELL) \
+	  --out $(BUILD)/block-drc-damage/$(BLOCK_TOP).gds
+	@rc=0; PDK=ihp-sg13g2 $(CHK)/drc.py --gds $(BUILD)/block-drc-damage/$(BLOCK_TOP).gds --top $(BLOCK_TOP) --run-dir $(BUILD)/block-drc-damage/drc \
+	    --mp 1 > $(BUILD)/block-drc-damage/drc.out || rc=$$?; \
+	if [ $$rc -eq 1 ] && grep -q "M1.a" $(BUILD)/block-drc-damage/drc/summary.txt; then echo "block-drc-damage: CAUGHT: $$(tail -1 $(BUILD)/block-drc-damage/drc.out)"; \
+	else echo "block-drc-damage: NOT CAUGHT (drc.py exit $$rc, no M1.a item)"; exit 1; fi
