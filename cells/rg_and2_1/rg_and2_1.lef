@@ -341,14 +341,14 @@ MACRO rg_and2_1
       RECT 0.955 8.305 1.145 8.495 ;
       RECT 3.280 9.145 4.700 10.155 ;
       RECT 3.895 8.305 4.085 8.495 ;
-      RECT 4.735 4.945 6.605 5.975 ;
+      RECT 4.735 4.945 6.605 6.395 ;
       RECT 5.575 9.145 6.605 10.175 ;
       RECT 5.575 10.825 5.765 11.015 ;
       RECT 7.255 7.885 7.445 8.075 ;
       RECT 8.515 8.305 8.705 8.495 ;
       RECT 8.515 10.825 8.705 11.015 ;
       RECT 9.580 9.145 11.000 10.155 ;
-      RECT 9.775 5.365 9.965 5.555 ;
+      RECT 9.775 6.205 9.965 6.395 ;
       RECT 9.775 13.345 10.805 14.375 ;
       RECT 10.195 8.305 10.385 8.495 ;
       RECT 12.715 2.005 13.745 3.035 ;
@@ -365,13 +365,14 @@ MACRO rg_and2_1
       RECT 25.735 4.105 25.925 4.295 ;
       RECT 26.575 4.945 27.605 5.975 ;
       RECT 26.575 9.145 27.605 10.175 ;
+      RECT 28.255 3.685 28.445 3.875 ;
+      RECT 28.255 4.945 29.705 5.975 ;
       RECT 28.480 9.145 29.900 10.155 ;
-      RECT 28.675 4.945 29.705 5.975 ;
       RECT 28.675 11.245 29.705 12.275 ;
       RECT 28.675 13.345 30.965 14.375 ;
       RECT 29.095 8.305 29.285 8.495 ;
       RECT 32.035 13.345 33.065 14.375 ;
-      RECT 33.715 5.365 33.905 5.555 ;
+      RECT 33.715 3.685 33.905 3.875 ;
       RECT 34.780 9.145 36.200 10.155 ;
       RECT 34.975 13.345 36.005 14.375 ;
       RECT 35.395 7.885 35.585 8.075 ;
@@ -380,12 +381,12 @@ MACRO rg_and2_1
       RECT 37.075 9.145 38.105 10.175 ;
     LAYER Metal3 ;
       RECT 0.905 8.295 4.135 8.505 ;
-      RECT 5.105 5.355 10.015 5.565 ;
       RECT 5.525 10.815 8.755 11.025 ;
+      RECT 5.945 6.195 10.015 6.405 ;
       RECT 7.205 7.875 35.635 8.085 ;
       RECT 8.465 8.295 29.335 8.505 ;
       RECT 22.745 7.455 24.715 7.665 ;
-      RECT 26.945 5.355 33.955 5.565 ;
+      RECT 28.205 3.675 33.955 3.885 ;
     LAYER Metal1 ;
       RECT 2.625 4.475 2.835 4.765 ;
       RECT 2.650 1.680 2.810 3.680 ;
@@ -524,7 +525,7 @@ MACRO rg_and2_1
       RECT 5.565 10.775 5.775 14.975 ;
       RECT 7.245 7.835 7.455 14.975 ;
       RECT 8.505 8.255 8.715 11.065 ;
-      RECT 9.765 3.215 9.975 5.605 ;
+      RECT 9.765 3.215 9.975 6.445 ;
       RECT 10.185 7.855 10.395 8.545 ;
       RECT 10.185 8.375 10.395 8.665 ;
       RECT 16.485 7.825 16.695 8.515 ;
@@ -532,10 +533,11 @@ MACRO rg_and2_1
       RECT 22.785 7.415 22.995 8.505 ;
       RECT 22.785 8.375 22.995 8.665 ;
       RECT 24.465 7.415 24.675 14.975 ;
+      RECT 28.245 3.635 28.455 5.605 ;
       RECT 29.085 7.855 29.295 8.545 ;
       RECT 29.085 8.375 29.295 8.665 ;
       RECT 29.755 13.295 29.885 14.425 ;
-      RECT 33.705 3.215 33.915 5.605 ;
+      RECT 33.705 3.215 33.915 3.925 ;
       RECT 35.385 7.825 35.595 8.515 ;
       RECT 35.385 8.375 35.595 8.665 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;

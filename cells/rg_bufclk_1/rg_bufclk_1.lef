@@ -162,24 +162,22 @@ MACRO rg_bufclk_1
     LAYER Via2 ;
       RECT 2.635 14.605 4.505 16.475 ;
       RECT 2.760 9.145 6.230 10.155 ;
-      RECT 3.475 8.305 3.665 8.495 ;
-      RECT 6.835 9.145 8.705 11.015 ;
-      RECT 11.035 12.085 12.905 13.955 ;
+      RECT 3.475 7.885 3.665 8.075 ;
+      RECT 6.835 8.725 8.705 10.595 ;
+      RECT 11.035 11.665 12.905 13.535 ;
       RECT 11.160 9.145 14.630 10.155 ;
-      RECT 11.875 7.885 12.065 8.075 ;
-      RECT 15.235 8.305 15.425 8.495 ;
-      RECT 15.235 9.145 17.105 11.015 ;
-      RECT 15.235 14.605 17.105 16.475 ;
-      RECT 16.915 7.885 17.105 8.075 ;
-      RECT 17.755 2.425 19.625 4.295 ;
-      RECT 17.755 9.145 20.465 11.015 ;
+      RECT 11.875 7.465 12.065 7.655 ;
+      RECT 15.235 7.885 15.425 8.075 ;
+      RECT 16.915 7.465 17.105 7.655 ;
+      RECT 18.595 14.605 20.465 16.475 ;
       RECT 20.275 6.625 22.145 8.495 ;
       RECT 23.215 6.625 25.085 8.495 ;
-      RECT 23.215 12.085 25.085 13.955 ;
-      RECT 25.315 2.425 27.185 4.295 ;
+      RECT 23.215 11.665 25.085 13.535 ;
+      RECT 25.315 2.425 28.025 4.295 ;
+      RECT 26.155 14.605 28.025 16.475 ;
     LAYER Metal3 ;
-      RECT 3.425 8.295 15.475 8.505 ;
-      RECT 11.825 7.875 17.155 8.085 ;
+      RECT 3.425 7.875 15.475 8.085 ;
+      RECT 11.825 7.455 17.155 7.665 ;
     LAYER Metal1 ;
       RECT 2.205 4.475 2.415 4.765 ;
       RECT 2.230 1.680 2.390 3.680 ;
@@ -205,28 +203,26 @@ MACRO rg_bufclk_1
       RECT 12.790 1.680 12.950 3.680 ;
       RECT 12.790 3.670 12.950 4.485 ;
     LAYER Metal2 ;
-      RECT 3.465 7.855 3.675 8.545 ;
+      RECT 3.465 7.825 3.675 8.515 ;
       RECT 3.465 8.375 3.675 8.665 ;
-      RECT 11.865 7.825 12.075 8.515 ;
+      RECT 11.865 7.415 12.075 8.505 ;
       RECT 11.865 8.375 12.075 8.665 ;
-      RECT 15.225 3.505 15.435 8.545 ;
-      RECT 16.905 3.505 17.115 8.125 ;
+      RECT 15.225 3.505 15.435 8.125 ;
+      RECT 16.905 3.505 17.115 7.705 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 2.585 14.555 17.155 16.525 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 2.710 9.095 6.280 10.225 ;
+      RECT 2.585 14.555 28.075 16.525 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
+      RECT 2.710 8.705 6.280 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 5.105 9.095 12.535 11.065 ;
+      RECT 5.105 8.675 12.535 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 10.985 12.035 25.135 14.005 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 11.110 9.095 14.680 10.225 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 15.185 9.095 20.515 11.065 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 17.705 2.375 27.235 4.345 ;
+      RECT 10.985 11.615 25.135 13.585 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
+      RECT 11.110 8.705 14.680 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 20.225 6.575 25.135 8.545 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 25.265 2.375 28.075 4.345 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
       RECT 2.645 10.680 6.345 11.120 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -252,29 +248,31 @@ MACRO rg_bufclk_1
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 2.645 8.875 6.345 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 6.785 4.895 8.755 11.065 ;
+      RECT 6.785 4.895 8.755 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
       RECT 10.985 10.795 14.680 13.165 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 10.985 11.195 12.955 14.005 ;
+      RECT 10.985 11.195 12.955 13.585 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 11.045 8.875 14.745 10.430 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 15.185 9.095 17.155 16.525 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 17.705 2.375 19.675 11.065 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 17.950 10.355 21.110 12.425 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 18.545 9.095 20.515 12.325 ;
+      RECT 18.545 10.355 20.515 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 20.225 6.025 22.195 8.545 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 22.570 10.355 25.730 12.425 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 23.165 6.575 25.135 14.005 ;
+      RECT 23.165 6.575 25.135 13.585 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 25.265 2.375 27.235 4.895 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 26.105 2.375 28.075 4.895 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 26.105 6.025 28.075 16.525 ;
+    LAYER Metal2 DESIGNRULEWIDTH 0.840 ;
+      RECT 27.235 4.895 28.075 6.025 ;
   END
 END rg_bufclk_1
 

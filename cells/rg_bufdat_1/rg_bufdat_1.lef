@@ -48,7 +48,7 @@ MACRO rg_bufdat_1
       LAYER Metal1 ;
         RECT 1.325 4.095 1.995 4.305 ;
         RECT 1.785 4.070 1.995 4.330 ;
-        RECT 25.265 4.095 25.935 4.305 ;
+        RECT 23.585 4.095 25.935 4.305 ;
         RECT 25.725 4.070 25.935 4.330 ;
         RECT 56.345 4.095 57.015 4.305 ;
         RECT 56.805 4.070 57.015 4.330 ;
@@ -57,11 +57,9 @@ MACRO rg_bufdat_1
         RECT 1.365 4.055 1.575 17.325 ;
         RECT 23.625 4.055 23.835 17.325 ;
         RECT 25.305 3.855 25.515 4.545 ;
-        RECT 53.865 8.255 54.075 17.325 ;
-        RECT 56.385 4.055 56.595 8.545 ;
+        RECT 56.385 3.855 56.595 4.545 ;
       LAYER Metal3 ;
-        RECT 23.585 4.095 25.555 4.305 ;
-        RECT 53.825 8.295 56.635 8.505 ;
+        RECT 25.265 4.095 56.635 4.305 ;
     END
   END VB
   PIN VDD
@@ -210,6 +208,7 @@ MACRO rg_bufdat_1
       RECT 9.160 10.695 10.580 10.885 ;
       RECT 9.570 8.940 10.170 10.360 ;
       RECT 9.775 8.425 9.965 8.615 ;
+      RECT 23.635 4.105 23.825 4.295 ;
       RECT 24.605 10.805 31.765 10.995 ;
       RECT 24.605 13.765 31.765 13.955 ;
       RECT 25.110 8.940 25.710 10.360 ;
@@ -237,7 +236,6 @@ MACRO rg_bufdat_1
       RECT 54.315 4.525 54.505 4.715 ;
       RECT 54.845 10.805 62.005 10.995 ;
       RECT 54.845 13.765 62.005 13.955 ;
-      RECT 55.135 7.885 55.745 8.075 ;
       RECT 55.350 8.940 55.950 10.360 ;
       RECT 55.555 8.425 55.745 8.615 ;
       RECT 56.395 4.105 56.585 4.295 ;
@@ -264,16 +262,16 @@ MACRO rg_bufdat_1
     LAYER Metal2 ;
       RECT 3.465 7.855 3.675 8.545 ;
       RECT 3.465 8.375 3.675 8.665 ;
+      RECT 8.925 10.775 9.135 11.905 ;
       RECT 9.765 7.825 9.975 8.515 ;
       RECT 9.765 8.375 9.975 8.665 ;
       RECT 11.865 6.025 12.075 8.545 ;
       RECT 13.545 6.025 13.755 8.125 ;
-      RECT 21.105 6.995 21.315 14.005 ;
-      RECT 22.365 8.255 22.575 11.905 ;
-      RECT 25.305 7.855 25.515 8.545 ;
+      RECT 21.105 6.155 21.315 14.005 ;
+      RECT 22.365 7.415 22.575 11.065 ;
+      RECT 25.305 7.415 25.515 8.505 ;
       RECT 25.305 8.375 25.515 8.665 ;
-      RECT 55.125 6.995 55.335 8.125 ;
-      RECT 55.545 7.825 55.755 8.515 ;
+      RECT 55.545 6.155 55.755 8.505 ;
       RECT 55.545 8.375 55.755 8.665 ;
     LAYER Cont ;
       RECT 0.690 7.255 0.850 12.515 ;
@@ -405,35 +403,31 @@ MACRO rg_bufdat_1
       RECT 5.155 4.945 6.185 5.975 ;
       RECT 5.155 9.145 6.185 10.175 ;
       RECT 5.155 13.765 5.345 13.955 ;
-      RECT 7.675 11.245 8.705 12.275 ;
+      RECT 7.675 10.825 10.385 12.275 ;
       RECT 9.160 9.145 10.580 10.155 ;
-      RECT 9.355 11.245 10.385 12.275 ;
       RECT 9.775 7.885 9.965 8.075 ;
       RECT 11.875 8.305 12.065 8.495 ;
       RECT 13.555 7.885 13.745 8.075 ;
-      RECT 21.115 7.045 21.305 7.235 ;
+      RECT 21.115 6.205 21.305 6.395 ;
       RECT 21.115 13.765 21.305 13.955 ;
-      RECT 22.375 8.305 22.565 8.495 ;
-      RECT 22.375 11.665 22.565 11.855 ;
-      RECT 23.635 4.105 23.825 4.295 ;
+      RECT 22.375 7.465 22.565 7.655 ;
+      RECT 22.375 10.825 22.565 11.015 ;
       RECT 24.605 9.145 31.765 10.155 ;
       RECT 25.315 4.105 25.505 4.295 ;
-      RECT 25.315 8.305 25.505 8.495 ;
-      RECT 38.755 3.685 43.565 6.395 ;
-      RECT 38.755 7.885 41.465 10.595 ;
-      RECT 53.875 8.305 54.065 8.495 ;
+      RECT 25.315 7.465 25.505 7.655 ;
+      RECT 38.755 7.045 43.565 10.595 ;
       RECT 54.845 9.145 62.005 10.155 ;
-      RECT 55.135 7.045 55.325 7.235 ;
-      RECT 56.395 8.305 56.585 8.495 ;
+      RECT 55.555 6.205 55.745 6.395 ;
+      RECT 56.395 4.105 56.585 4.295 ;
       RECT 70.255 7.465 72.965 10.595 ;
       RECT 73.615 7.465 76.325 10.175 ;
     LAYER Metal3 ;
       RECT 3.425 8.295 12.115 8.505 ;
       RECT 5.105 13.755 21.355 13.965 ;
-      RECT 8.045 11.655 22.615 11.865 ;
+      RECT 8.885 10.815 22.615 11.025 ;
       RECT 9.725 7.875 13.795 8.085 ;
-      RECT 21.065 7.035 55.375 7.245 ;
-      RECT 22.325 8.295 25.555 8.505 ;
+      RECT 21.065 6.195 55.795 6.405 ;
+      RECT 22.325 7.455 25.555 7.665 ;
     LAYER Metal1 ;
       RECT 2.205 4.475 2.415 4.765 ;
       RECT 2.230 1.680 2.390 3.680 ;
@@ -501,7 +495,6 @@ MACRO rg_bufdat_1
       RECT 54.330 1.680 54.490 3.680 ;
       RECT 54.330 3.670 54.490 4.485 ;
       RECT 54.675 8.400 62.175 8.640 ;
-      RECT 55.085 7.875 55.795 8.085 ;
       RECT 57.225 4.475 57.435 4.765 ;
       RECT 57.250 1.680 57.410 3.680 ;
       RECT 57.250 3.670 57.410 4.485 ;
@@ -582,11 +575,11 @@ MACRO rg_bufdat_1
     LAYER Metal2 DESIGNRULEWIDTH 3.190 ;
       RECT 26.105 4.515 54.555 7.705 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
-      RECT 38.705 3.635 41.515 10.645 ;
+      RECT 38.705 6.995 41.515 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
-      RECT 39.125 3.635 41.935 7.705 ;
+      RECT 39.125 4.895 41.935 9.805 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
-      RECT 40.805 3.635 43.615 10.775 ;
+      RECT 40.805 6.995 43.615 10.775 ;
     LAYER Metal2 DESIGNRULEWIDTH 0.420 ;
       RECT 40.805 11.905 43.615 12.325 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
@@ -611,14 +604,14 @@ MACRO rg_bufdat_1
       RECT 7.625 11.195 10.435 12.325 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 9.110 9.095 10.630 10.225 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 24.555 9.095 31.855 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 2.730 ;
+      RECT 24.555 8.285 31.855 11.015 ;
     LAYER Metal3 DESIGNRULEWIDTH 2.810 ;
       RECT 30.305 7.835 41.515 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 2.810 ;
-      RECT 38.705 3.635 43.615 6.445 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 54.795 9.095 62.095 10.225 ;
+      RECT 38.705 6.995 43.615 9.805 ;
+    LAYER Metal3 DESIGNRULEWIDTH 2.730 ;
+      RECT 54.795 8.285 62.095 11.015 ;
     LAYER Metal3 DESIGNRULEWIDTH 2.810 ;
       RECT 60.545 7.835 73.015 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 2.810 ;

@@ -57,13 +57,11 @@ MACRO rg_bufo50_1
       LAYER Metal2 ;
         RECT 0.000 17.115 81.600 17.325 ;
         RECT 1.365 4.055 1.575 17.325 ;
-        RECT 21.525 4.055 21.735 7.705 ;
-        RECT 25.725 7.415 25.935 17.325 ;
+        RECT 21.525 3.855 21.735 4.545 ;
         RECT 41.685 4.055 41.895 17.325 ;
         RECT 61.845 3.855 62.055 4.545 ;
       LAYER Metal3 ;
-        RECT 21.485 7.455 25.975 7.665 ;
-        RECT 41.645 4.095 62.095 4.305 ;
+        RECT 21.485 4.095 62.095 4.305 ;
     END
   END VB
   PIN VDD
@@ -274,45 +272,56 @@ MACRO rg_bufo50_1
       RECT 36.455 4.525 36.645 4.715 ;
       RECT 36.500 13.905 41.200 14.095 ;
       RECT 36.870 8.520 37.470 9.940 ;
+      RECT 37.075 7.465 37.265 7.655 ;
       RECT 37.075 8.005 37.265 8.195 ;
       RECT 38.215 4.525 38.405 4.715 ;
       RECT 38.720 8.520 39.320 9.940 ;
       RECT 39.975 4.525 40.165 4.715 ;
+      RECT 40.435 7.465 40.625 7.655 ;
       RECT 41.695 4.105 41.885 4.295 ;
       RECT 42.380 13.905 47.080 14.095 ;
       RECT 42.535 4.525 42.725 4.715 ;
+      RECT 43.795 7.465 43.985 7.655 ;
       RECT 44.295 4.525 44.485 4.715 ;
       RECT 44.760 10.385 48.230 10.575 ;
       RECT 45.270 8.520 45.870 9.940 ;
+      RECT 45.475 7.465 45.665 7.655 ;
       RECT 45.475 8.005 45.665 8.195 ;
       RECT 46.055 4.525 46.245 4.715 ;
       RECT 47.120 8.520 47.720 9.940 ;
       RECT 47.815 4.525 48.005 4.715 ;
       RECT 48.260 13.905 52.960 14.095 ;
+      RECT 48.835 7.465 49.025 7.655 ;
       RECT 49.575 4.525 49.765 4.715 ;
       RECT 51.335 4.525 51.525 4.715 ;
+      RECT 52.195 7.465 52.385 7.655 ;
       RECT 53.095 4.525 53.285 4.715 ;
       RECT 53.160 10.385 56.630 10.575 ;
       RECT 53.670 8.520 54.270 9.940 ;
+      RECT 53.875 7.465 54.065 7.655 ;
       RECT 53.875 8.005 54.065 8.195 ;
       RECT 54.140 13.905 58.840 14.095 ;
       RECT 54.855 4.525 55.045 4.715 ;
       RECT 55.520 8.520 56.120 9.940 ;
       RECT 56.615 4.525 56.805 4.715 ;
+      RECT 57.235 7.465 57.425 7.655 ;
       RECT 58.375 4.525 58.565 4.715 ;
       RECT 60.135 4.525 60.325 4.715 ;
+      RECT 60.595 7.465 60.785 7.655 ;
       RECT 61.560 10.385 65.030 10.575 ;
       RECT 61.855 4.105 62.045 4.295 ;
       RECT 62.070 8.520 62.670 9.940 ;
+      RECT 62.275 7.465 62.465 7.655 ;
       RECT 62.275 8.005 62.465 8.195 ;
       RECT 62.695 4.525 62.885 4.715 ;
       RECT 63.920 8.520 64.520 9.940 ;
       RECT 64.455 4.525 64.645 4.715 ;
+      RECT 65.635 7.465 65.825 7.655 ;
       RECT 66.215 4.525 66.405 4.715 ;
       RECT 67.975 4.525 68.165 4.715 ;
-      RECT 68.995 7.885 69.185 8.075 ;
+      RECT 68.995 7.465 69.185 7.655 ;
       RECT 69.735 4.525 69.925 4.715 ;
-      RECT 69.835 7.885 70.025 8.075 ;
+      RECT 69.835 7.465 70.025 7.655 ;
       RECT 71.495 4.525 71.685 4.715 ;
       RECT 73.255 4.525 73.445 4.715 ;
       RECT 75.015 4.525 75.205 4.715 ;
@@ -497,56 +506,62 @@ MACRO rg_bufo50_1
       RECT 80.310 1.750 80.470 3.610 ;
       RECT 81.190 1.750 81.350 3.610 ;
     LAYER Via2 ;
-      RECT 2.635 11.665 6.185 13.535 ;
+      RECT 2.635 11.245 6.185 13.955 ;
       RECT 2.760 8.725 6.230 9.735 ;
-      RECT 3.475 7.885 3.665 8.075 ;
+      RECT 3.475 7.465 3.665 7.655 ;
       RECT 8.515 4.945 12.065 6.815 ;
-      RECT 8.515 8.725 10.385 10.595 ;
-      RECT 10.195 11.665 12.905 13.535 ;
+      RECT 8.515 8.305 10.385 10.175 ;
+      RECT 10.195 12.085 12.905 13.955 ;
       RECT 11.160 8.725 14.630 9.735 ;
-      RECT 11.875 7.885 12.065 8.075 ;
-      RECT 16.075 11.665 17.945 13.535 ;
-      RECT 19.435 11.665 21.305 13.535 ;
+      RECT 11.875 7.465 12.065 7.655 ;
+      RECT 16.075 12.085 17.945 13.955 ;
+      RECT 19.435 12.085 21.305 13.955 ;
       RECT 19.560 8.725 23.030 9.735 ;
-      RECT 20.275 7.885 20.465 8.075 ;
-      RECT 21.535 7.465 21.725 7.655 ;
-      RECT 21.955 11.665 23.825 13.535 ;
-      RECT 25.735 7.465 25.925 7.655 ;
-      RECT 27.835 11.665 29.705 13.535 ;
+      RECT 20.275 7.465 20.465 7.655 ;
+      RECT 21.535 4.105 21.725 4.295 ;
+      RECT 21.955 12.085 23.825 13.955 ;
+      RECT 27.835 12.085 29.705 13.955 ;
       RECT 27.835 14.605 29.705 16.475 ;
       RECT 27.960 8.725 31.430 9.735 ;
-      RECT 28.675 7.885 28.865 8.075 ;
+      RECT 28.675 7.465 28.865 7.655 ;
       RECT 30.355 4.945 33.905 6.815 ;
-      RECT 32.035 8.725 33.905 10.595 ;
-      RECT 36.235 11.665 39.785 13.535 ;
+      RECT 32.035 8.305 35.585 10.595 ;
+      RECT 36.235 12.085 39.785 13.955 ;
       RECT 36.360 8.725 39.830 9.735 ;
-      RECT 37.075 7.465 37.265 7.655 ;
+      RECT 40.435 7.885 40.625 8.075 ;
       RECT 41.695 4.105 41.885 4.295 ;
-      RECT 43.795 11.665 46.505 13.535 ;
+      RECT 43.795 7.885 43.985 8.075 ;
+      RECT 43.795 12.085 46.505 13.955 ;
       RECT 44.760 8.725 48.230 9.735 ;
-      RECT 45.475 7.465 45.665 7.655 ;
-      RECT 49.675 11.665 51.545 13.535 ;
-      RECT 50.515 8.725 52.385 10.595 ;
-      RECT 53.035 11.665 54.905 13.535 ;
+      RECT 48.835 7.885 49.025 8.075 ;
+      RECT 49.675 4.945 52.385 6.815 ;
+      RECT 49.675 8.725 51.545 10.595 ;
+      RECT 49.675 12.085 51.545 13.955 ;
+      RECT 52.195 7.885 52.385 8.075 ;
+      RECT 53.035 12.085 54.905 13.955 ;
       RECT 53.160 8.725 56.630 9.735 ;
-      RECT 53.875 7.465 54.065 7.655 ;
-      RECT 55.555 11.665 57.425 13.535 ;
-      RECT 58.915 4.945 60.785 6.815 ;
-      RECT 58.915 8.725 60.785 10.595 ;
-      RECT 61.435 11.665 63.305 13.535 ;
+      RECT 55.555 12.085 57.425 13.955 ;
+      RECT 57.235 7.885 57.425 8.075 ;
+      RECT 58.075 4.945 59.945 6.815 ;
+      RECT 58.075 8.725 59.945 10.595 ;
+      RECT 60.595 7.885 60.785 8.075 ;
+      RECT 61.435 12.085 63.305 13.955 ;
       RECT 61.560 8.725 65.030 9.735 ;
       RECT 61.855 4.105 62.045 4.295 ;
-      RECT 62.275 7.465 62.465 7.655 ;
-      RECT 65.635 11.665 67.505 13.535 ;
-      RECT 68.155 7.465 68.345 7.655 ;
+      RECT 65.635 7.885 65.825 8.075 ;
+      RECT 65.635 12.085 67.505 13.955 ;
+      RECT 68.155 7.885 68.345 8.075 ;
       RECT 68.155 9.145 68.345 9.335 ;
-      RECT 68.995 7.885 69.185 8.075 ;
+      RECT 68.995 7.465 69.185 7.655 ;
       RECT 70.675 4.945 72.545 6.815 ;
       RECT 71.515 9.145 71.705 9.335 ;
       RECT 73.195 14.605 75.065 16.475 ;
     LAYER Metal3 ;
-      RECT 3.425 7.875 69.235 8.085 ;
-      RECT 37.025 7.455 68.395 7.665 ;
+      RECT 3.425 7.455 69.235 7.665 ;
+      RECT 40.385 7.875 44.035 8.085 ;
+      RECT 48.785 7.875 52.435 8.085 ;
+      RECT 57.185 7.875 60.835 8.085 ;
+      RECT 65.585 7.875 68.395 8.085 ;
       RECT 68.105 9.135 71.755 9.345 ;
     LAYER Metal1 ;
       RECT 2.205 4.475 2.415 4.765 ;
@@ -614,6 +629,7 @@ MACRO rg_bufo50_1
       RECT 36.445 4.475 36.655 4.765 ;
       RECT 36.470 1.680 36.630 3.680 ;
       RECT 36.470 3.670 36.630 4.485 ;
+      RECT 37.025 7.455 40.675 7.665 ;
       RECT 38.205 4.475 38.415 4.765 ;
       RECT 38.230 1.680 38.390 3.680 ;
       RECT 38.230 3.670 38.390 4.485 ;
@@ -623,6 +639,7 @@ MACRO rg_bufo50_1
       RECT 42.525 4.475 42.735 4.765 ;
       RECT 42.550 1.680 42.710 3.680 ;
       RECT 42.550 3.670 42.710 4.485 ;
+      RECT 43.745 7.455 49.075 7.665 ;
       RECT 44.285 4.475 44.495 4.765 ;
       RECT 44.310 1.680 44.470 3.680 ;
       RECT 44.310 3.670 44.470 4.485 ;
@@ -639,6 +656,7 @@ MACRO rg_bufo50_1
       RECT 51.325 4.475 51.535 4.765 ;
       RECT 51.350 1.680 51.510 3.680 ;
       RECT 51.350 3.670 51.510 4.485 ;
+      RECT 52.145 7.455 57.475 7.665 ;
       RECT 52.995 7.980 56.795 8.220 ;
       RECT 53.085 4.475 53.295 4.765 ;
       RECT 53.110 1.680 53.270 3.680 ;
@@ -655,6 +673,7 @@ MACRO rg_bufo50_1
       RECT 60.125 4.475 60.335 4.765 ;
       RECT 60.150 1.680 60.310 3.680 ;
       RECT 60.150 3.670 60.310 4.485 ;
+      RECT 60.545 7.455 65.875 7.665 ;
       RECT 61.395 7.980 65.195 8.220 ;
       RECT 62.685 4.475 62.895 4.765 ;
       RECT 62.710 1.680 62.870 3.680 ;
@@ -668,7 +687,7 @@ MACRO rg_bufo50_1
       RECT 67.965 4.475 68.175 4.765 ;
       RECT 67.990 1.680 68.150 3.680 ;
       RECT 67.990 3.670 68.150 4.485 ;
-      RECT 68.945 7.875 70.075 8.085 ;
+      RECT 68.945 7.455 70.075 7.665 ;
       RECT 69.725 4.475 69.935 4.765 ;
       RECT 69.750 1.680 69.910 3.680 ;
       RECT 69.750 3.670 69.910 4.485 ;
@@ -691,31 +710,41 @@ MACRO rg_bufo50_1
       RECT 80.310 1.680 80.470 3.680 ;
       RECT 80.310 3.670 80.470 4.485 ;
     LAYER Metal2 ;
-      RECT 3.465 7.435 3.675 8.125 ;
+      RECT 3.465 7.405 3.675 8.095 ;
       RECT 3.465 7.955 3.675 8.245 ;
-      RECT 11.865 7.435 12.075 8.125 ;
+      RECT 11.865 7.405 12.075 8.095 ;
       RECT 11.865 7.955 12.075 8.245 ;
-      RECT 20.265 7.435 20.475 8.125 ;
+      RECT 20.265 7.405 20.475 8.095 ;
       RECT 20.265 7.955 20.475 8.245 ;
-      RECT 28.665 7.435 28.875 8.125 ;
+      RECT 28.665 7.405 28.875 8.095 ;
       RECT 28.665 7.955 28.875 8.245 ;
       RECT 37.065 7.405 37.275 8.095 ;
       RECT 37.065 7.955 37.275 8.245 ;
+      RECT 40.425 7.415 40.635 8.125 ;
+      RECT 43.785 7.415 43.995 8.125 ;
       RECT 45.465 7.405 45.675 8.095 ;
       RECT 45.465 7.955 45.675 8.245 ;
+      RECT 48.825 7.415 49.035 8.125 ;
+      RECT 52.185 7.415 52.395 8.125 ;
       RECT 53.865 7.405 54.075 8.095 ;
       RECT 53.865 7.955 54.075 8.245 ;
+      RECT 57.225 7.415 57.435 8.125 ;
+      RECT 60.585 7.415 60.795 8.125 ;
       RECT 62.265 7.405 62.475 8.095 ;
       RECT 62.265 7.955 62.475 8.245 ;
-      RECT 68.145 7.415 68.355 9.385 ;
-      RECT 68.985 7.635 69.195 8.325 ;
+      RECT 65.625 7.415 65.835 8.125 ;
+      RECT 68.145 7.835 68.355 9.385 ;
+      RECT 68.985 7.215 69.195 7.905 ;
+      RECT 69.825 7.215 70.035 7.415 ;
       RECT 71.505 8.545 71.715 9.385 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 2.585 11.615 29.755 13.585 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 2.710 8.675 6.280 9.805 ;
+      RECT 2.585 11.195 6.235 13.165 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
+      RECT 2.710 8.285 6.280 10.175 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 5.105 8.675 62.935 10.645 ;
+      RECT 4.265 12.035 29.755 14.005 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 5.105 8.255 37.735 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 8.465 4.895 12.115 6.865 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
@@ -723,11 +752,21 @@ MACRO rg_bufo50_1
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 30.305 4.895 33.955 6.865 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 36.185 11.615 67.555 13.585 ;
+      RECT 33.665 8.675 62.935 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 58.865 4.895 72.595 6.865 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 61.510 8.675 65.080 9.805 ;
+      RECT 36.185 12.035 67.555 14.005 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
+      RECT 36.310 8.285 39.880 10.175 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
+      RECT 44.710 8.285 48.280 10.175 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 49.625 4.895 52.435 6.865 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
+      RECT 53.110 8.285 56.680 10.175 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 58.025 4.895 72.595 6.865 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.890 ;
+      RECT 61.510 8.285 65.080 10.175 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
       RECT 2.645 10.260 6.345 10.700 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
@@ -797,39 +836,33 @@ MACRO rg_bufo50_1
     LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
       RECT 2.585 10.375 6.280 12.745 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 2.585 10.775 4.555 13.585 ;
+      RECT 2.585 10.775 4.555 13.165 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 2.645 8.455 6.345 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 2.850 12.035 7.650 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 4.265 11.615 6.235 14.005 ;
+      RECT 4.265 11.195 6.235 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 8.465 4.895 10.435 10.645 ;
+      RECT 8.465 4.895 10.435 10.225 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 8.730 12.035 13.530 14.105 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 10.145 11.615 12.115 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
       RECT 10.985 10.375 14.680 12.745 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 10.985 10.775 12.955 13.585 ;
+      RECT 10.985 10.775 12.955 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 11.045 8.455 14.745 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 14.610 12.035 19.410 14.105 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 16.025 11.615 17.995 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
       RECT 19.385 10.375 23.080 12.745 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 19.385 10.775 21.355 13.585 ;
+      RECT 19.385 10.775 21.355 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 19.445 8.455 23.145 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 20.490 12.035 25.290 14.105 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 21.905 11.615 23.875 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 22.325 4.515 40.215 6.865 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
@@ -839,57 +872,51 @@ MACRO rg_bufo50_1
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 27.845 8.455 31.545 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 31.985 4.895 33.955 10.645 ;
+      RECT 31.985 4.895 33.955 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 33.665 8.255 35.635 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
       RECT 36.185 10.375 39.880 12.745 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 36.185 10.775 38.155 13.585 ;
+      RECT 36.185 10.775 38.155 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 36.245 8.455 39.945 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 36.450 12.035 41.250 14.105 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 37.865 11.615 39.835 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 42.330 12.035 47.130 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 42.485 4.515 60.375 6.865 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 43.745 11.615 45.715 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
       RECT 44.585 10.375 48.280 12.745 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 44.585 10.775 46.555 13.585 ;
+      RECT 44.585 10.775 46.555 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 44.645 8.455 48.345 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 48.210 12.035 53.010 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 49.625 11.615 51.595 14.005 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 50.465 4.895 52.435 10.645 ;
+      RECT 49.625 4.895 51.595 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
       RECT 52.985 10.375 56.680 12.745 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 52.985 10.775 54.955 13.585 ;
+      RECT 52.985 10.775 54.955 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 53.045 8.455 56.745 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 54.090 12.035 58.890 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 55.505 11.615 57.475 14.005 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 58.865 4.895 60.835 10.645 ;
+      RECT 58.025 4.895 59.995 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.370 ;
       RECT 61.385 10.375 65.080 12.745 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 61.385 10.775 63.355 13.585 ;
+      RECT 61.385 10.775 63.355 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 61.445 8.455 65.145 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 62.645 4.515 80.535 6.865 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 65.585 10.225 67.555 13.585 ;
+      RECT 65.585 10.225 67.555 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 73.145 12.745 75.115 16.525 ;
   END

@@ -194,20 +194,19 @@ MACRO rg_latcht_2
       RECT 46.540 10.695 47.960 11.295 ;
       RECT 46.950 8.940 47.550 10.360 ;
       RECT 47.155 8.425 47.345 8.615 ;
-      RECT 54.715 7.885 54.905 8.075 ;
       RECT 55.780 10.695 57.200 11.295 ;
+      RECT 55.975 7.885 56.585 8.075 ;
       RECT 56.190 8.940 56.790 10.360 ;
-      RECT 56.395 7.885 56.585 8.075 ;
       RECT 56.395 8.425 56.585 8.615 ;
-      RECT 58.075 13.345 58.265 13.535 ;
-      RECT 59.335 13.345 59.525 13.535 ;
-      RECT 62.695 13.345 62.885 13.535 ;
+      RECT 56.395 13.345 56.585 13.535 ;
       RECT 63.535 7.885 63.725 8.075 ;
       RECT 63.535 13.345 63.725 13.535 ;
+      RECT 63.955 12.085 64.145 12.275 ;
       RECT 65.020 10.695 66.440 11.295 ;
       RECT 65.430 8.940 66.030 10.360 ;
       RECT 65.635 7.885 65.825 8.075 ;
       RECT 65.635 8.425 65.825 8.615 ;
+      RECT 65.635 12.085 65.825 12.275 ;
       RECT 74.260 10.695 75.680 11.295 ;
       RECT 74.670 8.940 75.270 10.360 ;
       RECT 74.875 8.425 75.065 8.615 ;
@@ -354,7 +353,7 @@ MACRO rg_latcht_2
       RECT 79.590 14.670 82.950 14.830 ;
     LAYER Via2 ;
       RECT 5.995 2.005 7.865 3.875 ;
-      RECT 5.995 9.145 7.865 11.015 ;
+      RECT 5.995 8.725 7.865 10.595 ;
       RECT 20.275 2.005 22.145 3.875 ;
       RECT 34.555 12.505 36.425 14.375 ;
       RECT 34.975 2.005 36.845 3.875 ;
@@ -362,37 +361,32 @@ MACRO rg_latcht_2
       RECT 39.175 12.505 41.045 14.375 ;
       RECT 42.115 2.425 43.985 4.295 ;
       RECT 42.115 4.945 43.985 6.815 ;
-      RECT 44.635 8.305 44.825 8.495 ;
-      RECT 46.315 12.505 48.185 14.375 ;
+      RECT 44.635 7.885 44.825 8.075 ;
+      RECT 46.315 12.505 48.185 16.055 ;
       RECT 46.540 9.145 47.960 10.155 ;
-      RECT 47.155 8.305 47.345 8.495 ;
-      RECT 52.195 5.365 54.065 7.235 ;
-      RECT 52.195 9.145 54.065 11.015 ;
-      RECT 54.715 10.825 54.905 11.015 ;
-      RECT 55.555 12.505 57.425 14.375 ;
+      RECT 47.155 7.885 47.345 8.075 ;
+      RECT 53.035 9.145 54.905 13.115 ;
+      RECT 55.555 14.185 57.425 16.055 ;
       RECT 55.780 9.145 57.200 10.155 ;
-      RECT 56.395 15.025 56.585 15.215 ;
+      RECT 55.975 6.205 56.165 6.395 ;
       RECT 58.075 2.425 59.945 4.295 ;
       RECT 58.075 8.305 59.945 10.175 ;
-      RECT 58.075 10.825 58.265 11.015 ;
-      RECT 59.335 12.925 59.525 13.115 ;
-      RECT 62.695 15.025 62.885 15.215 ;
-      RECT 64.795 12.085 66.665 13.955 ;
+      RECT 63.955 6.205 64.145 6.395 ;
+      RECT 64.795 14.185 66.665 16.055 ;
       RECT 65.020 9.145 66.440 10.155 ;
-      RECT 71.095 5.365 72.965 7.235 ;
-      RECT 71.095 9.145 72.965 11.015 ;
-      RECT 74.035 12.085 75.905 13.955 ;
+      RECT 71.515 9.145 73.385 13.115 ;
+      RECT 74.035 12.085 76.325 16.055 ;
       RECT 74.260 9.145 75.680 10.155 ;
-      RECT 74.875 8.305 75.065 8.495 ;
-      RECT 78.235 8.305 78.425 8.495 ;
-      RECT 80.335 12.085 82.205 13.955 ;
+      RECT 74.875 7.885 75.065 8.075 ;
+      RECT 78.235 7.885 78.425 8.075 ;
+      RECT 80.335 14.185 82.205 16.055 ;
     LAYER Metal3 ;
-      RECT 6.785 9.975 53.275 10.185 ;
-      RECT 44.585 8.295 47.395 8.505 ;
-      RECT 54.665 10.815 58.315 11.025 ;
-      RECT 56.345 15.015 62.935 15.225 ;
-      RECT 59.285 12.915 81.415 13.125 ;
-      RECT 74.825 8.295 78.475 8.505 ;
+      RECT 44.585 7.875 47.395 8.085 ;
+      RECT 52.985 11.065 54.955 11.195 ;
+      RECT 55.925 6.195 64.195 6.405 ;
+      RECT 71.465 11.065 73.435 11.195 ;
+      RECT 73.985 14.005 76.375 14.135 ;
+      RECT 74.825 7.875 78.475 8.085 ;
     LAYER Metal1 ;
       RECT 0.485 4.095 1.575 4.305 ;
       RECT 1.275 1.955 1.485 2.245 ;
@@ -558,60 +552,61 @@ MACRO rg_latcht_2
       RECT 41.500 2.235 41.660 2.530 ;
       RECT 41.500 2.520 41.660 3.460 ;
       RECT 46.275 8.400 48.225 8.640 ;
-      RECT 54.665 7.875 56.635 8.085 ;
       RECT 55.515 8.400 57.465 8.640 ;
-      RECT 58.025 13.335 59.575 13.545 ;
-      RECT 62.645 13.335 63.775 13.545 ;
+      RECT 55.925 7.875 56.635 8.085 ;
+      RECT 56.345 13.335 63.775 13.545 ;
       RECT 63.485 7.875 65.875 8.085 ;
+      RECT 63.905 12.075 65.875 12.285 ;
       RECT 64.755 8.400 66.705 8.640 ;
       RECT 73.995 8.400 75.945 8.640 ;
     LAYER Metal2 ;
       RECT 0.525 4.055 0.735 6.575 ;
       RECT 29.505 4.055 29.715 6.995 ;
-      RECT 44.625 6.025 44.835 8.545 ;
-      RECT 47.145 7.855 47.355 8.545 ;
+      RECT 44.625 6.025 44.835 8.125 ;
+      RECT 47.145 7.825 47.355 8.515 ;
       RECT 47.145 8.375 47.355 8.665 ;
-      RECT 54.705 7.835 54.915 11.065 ;
+      RECT 55.965 6.155 56.175 8.125 ;
       RECT 56.385 7.825 56.595 8.515 ;
       RECT 56.385 8.375 56.595 8.665 ;
-      RECT 56.385 12.075 56.595 15.265 ;
-      RECT 58.065 10.775 58.275 13.585 ;
-      RECT 59.325 12.875 59.535 13.585 ;
-      RECT 62.685 13.295 62.895 15.265 ;
       RECT 63.525 7.835 63.735 13.585 ;
+      RECT 63.945 6.155 64.155 12.325 ;
       RECT 65.625 7.825 65.835 8.515 ;
       RECT 65.625 8.375 65.835 8.665 ;
-      RECT 74.865 7.855 75.075 8.545 ;
+      RECT 74.865 7.825 75.075 8.515 ;
       RECT 74.865 8.375 75.075 8.665 ;
-      RECT 78.225 6.025 78.435 8.545 ;
+      RECT 78.225 6.025 78.435 8.125 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 1.955 36.895 3.925 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 5.945 9.095 47.815 11.065 ;
+      RECT 5.945 8.675 47.815 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 34.505 12.455 57.475 14.425 ;
+      RECT 34.505 12.455 48.235 14.425 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 34.925 4.895 44.035 6.865 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 42.065 2.375 59.995 4.345 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 46.490 9.095 48.010 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 46.685 9.095 54.115 11.065 ;
+      RECT 46.265 14.135 57.475 16.105 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 46.490 8.705 48.010 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 52.145 5.315 73.015 7.285 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 55.730 9.095 57.250 10.225 ;
+      RECT 46.685 9.095 54.955 11.065 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 52.985 11.195 73.435 13.165 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 55.730 8.705 57.250 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 55.925 8.255 66.295 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 64.745 12.035 82.255 14.005 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 64.970 9.095 66.490 10.225 ;
+      RECT 64.745 14.135 82.255 16.105 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 64.970 8.705 66.490 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 71.045 9.095 75.535 11.065 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 74.210 9.095 75.730 10.225 ;
+      RECT 71.465 9.095 75.535 11.065 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 73.985 12.035 76.375 14.005 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 74.210 8.705 75.730 10.595 ;
     LAYER Metal1 DESIGNRULEWIDTH 2.050 ;
       RECT 38.380 10.420 41.840 12.470 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
@@ -639,7 +634,7 @@ MACRO rg_latcht_2
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 1.115 7.915 3.925 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 5.945 4.895 7.915 11.065 ;
+      RECT 5.945 4.895 7.915 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 15.605 5.355 26.455 7.705 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
@@ -661,15 +656,15 @@ MACRO rg_latcht_2
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 46.265 10.685 48.235 13.165 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 46.265 11.195 48.235 14.425 ;
+      RECT 46.265 11.195 48.235 16.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 46.325 8.875 48.175 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 52.145 5.315 54.115 11.065 ;
+      RECT 52.985 9.095 54.955 13.165 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 55.505 10.685 57.475 13.165 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 55.505 11.195 57.475 14.425 ;
+      RECT 55.505 11.195 57.475 16.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 55.565 8.875 57.415 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
@@ -677,21 +672,23 @@ MACRO rg_latcht_2
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 64.745 10.685 66.715 13.165 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 64.745 11.195 66.715 14.005 ;
+      RECT 64.745 11.195 66.715 16.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 64.805 8.875 66.655 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 71.045 5.315 73.015 11.065 ;
+      RECT 71.465 9.095 73.435 13.165 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 73.985 10.685 75.955 13.165 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 73.985 11.195 75.955 14.005 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 74.045 8.875 75.895 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 74.405 12.035 76.375 16.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 79.690 10.355 82.850 12.425 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 80.285 7.705 82.255 14.005 ;
+      RECT 80.285 7.705 82.255 16.105 ;
   END
 END rg_latcht_2
 

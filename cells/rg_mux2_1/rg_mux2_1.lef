@@ -80,21 +80,23 @@ MACRO rg_mux2_1
       LAYER Metal1 ;
         RECT 3.005 4.095 4.095 4.305 ;
         RECT 3.885 4.070 4.095 4.330 ;
-        RECT 23.165 4.095 23.835 4.305 ;
+        RECT 22.745 4.095 23.835 4.305 ;
         RECT 23.625 4.070 23.835 4.330 ;
-        RECT 52.565 4.095 54.075 4.305 ;
+        RECT 52.985 4.095 54.075 4.305 ;
         RECT 53.865 4.070 54.075 4.330 ;
         RECT 84.485 4.095 85.155 4.305 ;
         RECT 84.945 4.070 85.155 4.330 ;
       LAYER Metal2 ;
         RECT 0.000 17.115 97.920 17.325 ;
         RECT 3.045 4.055 3.255 17.325 ;
-        RECT 23.205 4.055 23.415 6.865 ;
+        RECT 22.785 4.055 22.995 6.865 ;
         RECT 23.625 6.575 23.835 17.325 ;
-        RECT 52.605 4.055 52.815 17.325 ;
+        RECT 51.765 6.575 51.975 17.325 ;
+        RECT 53.025 4.055 53.235 6.865 ;
         RECT 84.525 4.055 84.735 17.325 ;
       LAYER Metal3 ;
-        RECT 23.165 6.615 23.875 6.825 ;
+        RECT 22.745 6.615 23.875 6.825 ;
+        RECT 51.725 6.615 53.275 6.825 ;
     END
   END VB
   PIN VDD
@@ -258,7 +260,9 @@ MACRO rg_mux2_1
       RECT 9.595 4.525 9.785 4.715 ;
       RECT 11.355 4.525 11.545 4.715 ;
       RECT 13.115 4.525 13.305 4.715 ;
+      RECT 14.395 5.785 14.585 5.975 ;
       RECT 15.235 3.265 15.425 3.455 ;
+      RECT 15.235 6.205 15.425 6.395 ;
       RECT 15.565 1.165 15.755 1.355 ;
       RECT 16.075 3.685 16.265 3.875 ;
       RECT 16.585 1.165 16.775 1.355 ;
@@ -275,7 +279,7 @@ MACRO rg_mux2_1
       RECT 20.665 1.165 20.855 1.355 ;
       RECT 21.175 3.685 21.365 3.875 ;
       RECT 21.685 1.165 21.875 1.355 ;
-      RECT 23.215 4.105 23.405 4.295 ;
+      RECT 22.795 4.105 22.985 4.295 ;
       RECT 24.055 4.525 24.245 4.715 ;
       RECT 25.540 10.695 26.960 10.885 ;
       RECT 25.815 4.525 26.005 4.715 ;
@@ -283,8 +287,10 @@ MACRO rg_mux2_1
       RECT 26.155 8.425 26.345 8.615 ;
       RECT 27.575 4.525 27.765 4.715 ;
       RECT 29.335 4.525 29.525 4.715 ;
-      RECT 31.615 7.885 31.805 8.075 ;
+      RECT 31.195 7.885 31.385 8.075 ;
       RECT 32.455 3.265 32.645 3.455 ;
+      RECT 32.455 4.525 32.645 4.715 ;
+      RECT 32.455 5.785 32.645 5.975 ;
       RECT 32.680 10.695 34.100 10.885 ;
       RECT 32.785 1.165 32.975 1.355 ;
       RECT 33.090 8.940 33.690 10.360 ;
@@ -302,14 +308,17 @@ MACRO rg_mux2_1
       RECT 37.885 1.165 38.075 1.355 ;
       RECT 38.395 3.685 38.585 3.875 ;
       RECT 38.905 1.165 39.095 1.355 ;
+      RECT 39.175 3.265 39.365 3.455 ;
+      RECT 39.175 4.525 39.365 4.715 ;
       RECT 39.820 10.695 41.240 10.885 ;
-      RECT 40.015 3.265 40.205 3.455 ;
       RECT 40.230 8.940 40.830 10.360 ;
+      RECT 40.435 7.885 40.625 8.075 ;
       RECT 40.435 8.425 40.625 8.615 ;
       RECT 40.765 1.165 40.955 1.355 ;
       RECT 41.275 3.685 41.465 3.875 ;
       RECT 41.785 1.165 41.975 1.355 ;
       RECT 42.295 3.685 42.485 3.875 ;
+      RECT 42.535 7.885 42.725 8.075 ;
       RECT 42.805 1.165 42.995 1.355 ;
       RECT 43.315 3.685 43.505 3.875 ;
       RECT 43.825 1.165 44.015 1.355 ;
@@ -317,7 +326,9 @@ MACRO rg_mux2_1
       RECT 44.655 13.905 46.485 14.095 ;
       RECT 44.845 1.165 45.035 1.355 ;
       RECT 45.355 3.685 45.545 3.875 ;
+      RECT 45.475 13.345 45.665 13.535 ;
       RECT 45.865 1.165 46.055 1.355 ;
+      RECT 46.315 13.345 46.505 13.535 ;
       RECT 46.375 3.685 46.565 3.875 ;
       RECT 46.885 1.165 47.075 1.355 ;
       RECT 47.395 3.685 47.585 3.875 ;
@@ -328,11 +339,12 @@ MACRO rg_mux2_1
       RECT 49.435 3.685 49.625 3.875 ;
       RECT 49.945 1.165 50.135 1.355 ;
       RECT 50.455 3.685 50.645 3.875 ;
+      RECT 50.515 15.025 50.705 15.215 ;
       RECT 50.965 1.165 51.155 1.355 ;
       RECT 51.475 3.685 51.665 3.875 ;
       RECT 51.985 1.165 52.175 1.355 ;
-      RECT 52.615 4.105 52.805 4.295 ;
-      RECT 53.035 7.885 53.225 8.075 ;
+      RECT 52.615 11.665 52.805 11.855 ;
+      RECT 53.035 4.105 53.225 4.295 ;
       RECT 53.280 14.325 56.340 14.515 ;
       RECT 54.100 10.695 55.520 11.295 ;
       RECT 54.295 4.525 54.485 4.715 ;
@@ -340,17 +352,21 @@ MACRO rg_mux2_1
       RECT 54.715 7.885 54.905 8.075 ;
       RECT 54.715 8.425 54.905 8.615 ;
       RECT 56.055 4.525 56.245 4.715 ;
+      RECT 56.395 7.885 56.585 8.075 ;
+      RECT 56.395 11.665 56.585 11.855 ;
       RECT 57.815 4.525 58.005 4.715 ;
       RECT 59.575 4.525 59.765 4.715 ;
-      RECT 60.175 7.885 60.365 8.075 ;
       RECT 61.240 10.695 62.660 11.295 ;
       RECT 61.335 4.525 61.525 4.715 ;
       RECT 61.650 8.940 62.250 10.360 ;
       RECT 61.855 7.885 62.045 8.075 ;
       RECT 61.855 8.425 62.045 8.615 ;
       RECT 63.095 4.525 63.285 4.715 ;
+      RECT 63.955 7.885 64.145 8.075 ;
+      RECT 64.795 15.025 64.985 15.215 ;
       RECT 64.855 4.525 65.045 4.715 ;
       RECT 67.315 3.265 67.505 3.455 ;
+      RECT 67.315 5.785 67.505 6.395 ;
       RECT 68.065 1.165 68.255 1.355 ;
       RECT 68.380 10.695 69.800 11.295 ;
       RECT 68.575 3.685 68.765 3.875 ;
@@ -387,6 +403,7 @@ MACRO rg_mux2_1
       RECT 88.895 4.525 89.085 4.715 ;
       RECT 89.380 10.695 90.800 11.295 ;
       RECT 89.380 13.765 90.800 14.365 ;
+      RECT 89.575 5.785 89.765 5.975 ;
       RECT 89.790 8.940 90.390 10.360 ;
       RECT 89.995 8.425 90.185 8.615 ;
       RECT 90.655 4.525 90.845 4.715 ;
@@ -394,87 +411,83 @@ MACRO rg_mux2_1
       RECT 94.175 4.525 94.365 4.715 ;
     LAYER Via2 ;
       RECT 4.120 9.145 5.540 10.155 ;
-      RECT 4.735 8.305 4.925 8.495 ;
-      RECT 7.675 9.145 9.545 11.015 ;
-      RECT 8.515 3.265 8.705 3.455 ;
-      RECT 11.035 8.305 11.225 8.495 ;
-      RECT 15.235 4.945 15.425 5.135 ;
-      RECT 16.495 5.785 17.525 6.815 ;
+      RECT 4.735 7.885 4.925 8.075 ;
+      RECT 7.675 8.725 9.545 10.595 ;
+      RECT 8.515 5.785 8.705 5.975 ;
+      RECT 11.035 7.885 11.225 8.075 ;
+      RECT 14.395 5.785 14.585 5.975 ;
+      RECT 16.495 4.105 17.525 5.135 ;
       RECT 16.495 9.145 17.525 10.175 ;
-      RECT 18.175 1.585 19.205 2.615 ;
-      RECT 18.175 5.785 19.205 6.815 ;
+      RECT 18.175 2.005 19.205 3.035 ;
+      RECT 18.175 4.105 19.205 5.135 ;
       RECT 18.400 9.145 19.820 10.155 ;
       RECT 18.595 14.185 19.625 15.215 ;
       RECT 19.015 8.305 19.205 8.495 ;
       RECT 21.535 8.305 21.725 8.495 ;
+      RECT 22.795 6.625 22.985 6.815 ;
       RECT 22.795 8.305 22.985 8.495 ;
-      RECT 23.215 6.625 23.825 6.815 ;
+      RECT 23.635 6.625 23.825 6.815 ;
       RECT 25.540 9.145 26.960 10.155 ;
       RECT 25.735 11.245 26.765 12.275 ;
-      RECT 26.155 1.585 27.185 2.615 ;
+      RECT 26.155 2.005 27.185 3.035 ;
       RECT 26.155 8.305 26.345 8.495 ;
-      RECT 31.615 11.665 31.805 11.855 ;
-      RECT 32.455 3.265 32.645 3.455 ;
+      RECT 31.195 11.665 31.385 11.855 ;
       RECT 32.680 9.145 34.100 10.155 ;
       RECT 32.875 13.345 33.905 15.215 ;
-      RECT 35.395 1.585 36.425 2.615 ;
+      RECT 35.395 2.005 36.425 3.035 ;
       RECT 35.395 8.725 36.425 9.755 ;
       RECT 39.820 9.145 41.240 10.155 ;
-      RECT 40.015 3.265 40.205 3.455 ;
       RECT 40.015 11.245 41.045 12.275 ;
-      RECT 40.435 7.045 40.625 7.235 ;
-      RECT 42.535 7.045 42.725 7.235 ;
       RECT 42.535 13.765 42.725 13.955 ;
       RECT 45.055 11.245 46.085 12.275 ;
       RECT 45.475 1.165 47.345 3.035 ;
       RECT 45.475 8.305 47.345 10.175 ;
-      RECT 48.415 13.345 49.445 14.375 ;
-      RECT 53.035 11.665 53.225 11.855 ;
-      RECT 53.875 11.245 55.745 13.115 ;
+      RECT 46.315 15.865 46.505 16.055 ;
+      RECT 47.995 13.345 49.445 14.795 ;
+      RECT 50.515 14.605 50.705 14.795 ;
+      RECT 51.775 6.625 51.965 6.815 ;
+      RECT 52.195 15.025 52.805 15.215 ;
+      RECT 52.195 15.865 52.385 16.055 ;
+      RECT 53.035 6.625 53.225 6.815 ;
+      RECT 53.875 12.505 55.745 14.375 ;
       RECT 54.100 9.145 55.520 10.155 ;
-      RECT 57.655 11.245 59.525 13.115 ;
-      RECT 57.655 14.605 59.525 16.475 ;
+      RECT 58.075 12.505 59.945 16.475 ;
       RECT 58.915 1.165 60.785 3.035 ;
-      RECT 60.175 13.765 60.365 13.955 ;
-      RECT 61.015 11.245 63.305 13.955 ;
+      RECT 61.015 11.665 62.885 13.535 ;
       RECT 61.240 9.145 62.660 10.155 ;
-      RECT 64.375 9.145 67.505 11.015 ;
-      RECT 64.375 14.605 67.505 16.475 ;
-      RECT 67.315 4.945 67.505 5.135 ;
-      RECT 67.315 5.785 67.505 5.975 ;
+      RECT 63.955 7.885 64.145 8.075 ;
+      RECT 64.795 7.885 64.985 8.075 ;
       RECT 68.155 14.605 70.025 16.475 ;
       RECT 68.380 9.145 69.800 10.155 ;
-      RECT 68.995 8.305 69.185 8.495 ;
+      RECT 68.995 7.885 69.185 8.075 ;
       RECT 72.775 1.165 74.645 3.035 ;
-      RECT 72.775 9.145 74.645 11.015 ;
-      RECT 75.295 12.085 77.165 13.955 ;
+      RECT 72.775 8.725 74.645 10.595 ;
+      RECT 75.295 11.665 77.165 13.535 ;
       RECT 75.520 9.145 76.940 10.155 ;
-      RECT 76.135 7.885 76.325 8.075 ;
-      RECT 80.335 8.305 80.525 8.495 ;
-      RECT 81.595 7.885 81.785 8.075 ;
-      RECT 85.795 7.465 85.985 7.655 ;
-      RECT 85.795 10.825 85.985 11.015 ;
-      RECT 86.635 4.945 90.605 6.815 ;
-      RECT 86.635 8.305 88.505 10.175 ;
-      RECT 86.635 10.825 86.825 11.015 ;
+      RECT 76.135 7.465 76.325 7.655 ;
+      RECT 80.335 7.885 80.525 8.075 ;
+      RECT 81.595 7.465 81.785 7.655 ;
+      RECT 86.635 7.465 86.825 7.655 ;
+      RECT 88.735 4.945 90.605 6.815 ;
       RECT 89.380 9.145 90.800 10.155 ;
       RECT 89.995 7.465 90.185 7.655 ;
+      RECT 91.675 4.945 93.545 6.815 ;
+      RECT 91.675 8.305 93.545 10.175 ;
     LAYER Metal3 ;
-      RECT 4.685 8.295 11.275 8.505 ;
-      RECT 8.465 3.255 40.255 3.465 ;
-      RECT 15.185 4.935 67.555 5.145 ;
+      RECT 4.685 7.875 11.275 8.085 ;
+      RECT 8.465 5.775 14.635 5.985 ;
       RECT 16.865 9.555 25.935 9.765 ;
       RECT 18.965 8.295 21.775 8.505 ;
       RECT 22.745 8.295 26.395 8.505 ;
-      RECT 26.105 11.655 53.275 11.865 ;
-      RECT 33.245 13.755 60.415 13.965 ;
-      RECT 40.385 7.035 42.775 7.245 ;
       RECT 46.265 9.135 61.635 9.345 ;
-      RECT 67.265 5.775 89.815 5.985 ;
-      RECT 68.945 8.295 80.575 8.505 ;
-      RECT 76.085 7.875 81.835 8.085 ;
-      RECT 85.745 7.455 90.235 7.665 ;
-      RECT 85.745 10.815 86.875 11.025 ;
+      RECT 46.265 15.855 52.435 16.065 ;
+      RECT 47.945 14.595 50.755 14.805 ;
+      RECT 52.145 15.015 52.855 15.225 ;
+      RECT 58.025 14.425 59.995 14.555 ;
+      RECT 63.905 7.875 65.035 8.085 ;
+      RECT 68.945 7.875 80.575 8.085 ;
+      RECT 76.085 7.455 81.835 7.665 ;
+      RECT 86.585 7.455 90.235 7.665 ;
     LAYER Cont ;
       RECT 1.950 7.255 2.110 12.515 ;
       RECT 2.030 6.800 7.630 6.960 ;
@@ -740,7 +753,9 @@ MACRO rg_mux2_1
       RECT 13.105 4.475 13.315 4.765 ;
       RECT 13.130 1.680 13.290 3.680 ;
       RECT 13.130 3.670 13.290 4.485 ;
+      RECT 14.345 5.775 32.695 5.985 ;
       RECT 15.185 3.255 15.855 3.465 ;
+      RECT 15.185 6.195 67.555 6.405 ;
       RECT 15.555 1.115 15.765 1.405 ;
       RECT 15.580 1.395 15.740 1.690 ;
       RECT 15.580 1.680 15.740 2.665 ;
@@ -797,8 +812,9 @@ MACRO rg_mux2_1
       RECT 29.325 4.475 29.535 4.765 ;
       RECT 29.350 1.680 29.510 3.680 ;
       RECT 29.350 3.670 29.510 4.485 ;
-      RECT 31.565 7.875 33.535 8.085 ;
+      RECT 31.145 7.875 33.535 8.085 ;
       RECT 32.405 3.255 33.075 3.465 ;
+      RECT 32.405 4.515 39.415 4.725 ;
       RECT 32.415 8.400 34.365 8.640 ;
       RECT 32.465 10.670 34.315 10.910 ;
       RECT 32.775 1.115 32.985 1.405 ;
@@ -841,9 +857,10 @@ MACRO rg_mux2_1
       RECT 38.895 1.115 39.105 1.405 ;
       RECT 38.920 1.395 39.080 1.690 ;
       RECT 38.920 1.680 39.080 2.665 ;
+      RECT 39.125 3.255 41.055 3.465 ;
       RECT 39.555 8.400 41.505 8.640 ;
       RECT 39.605 10.670 41.455 10.910 ;
-      RECT 39.965 3.255 41.055 3.465 ;
+      RECT 40.385 7.875 42.775 8.085 ;
       RECT 40.755 1.115 40.965 1.405 ;
       RECT 40.780 1.395 40.940 1.690 ;
       RECT 40.780 1.680 40.940 2.620 ;
@@ -875,6 +892,7 @@ MACRO rg_mux2_1
       RECT 45.345 3.635 45.555 3.925 ;
       RECT 45.370 1.680 45.530 2.620 ;
       RECT 45.370 2.610 45.530 3.645 ;
+      RECT 45.425 13.335 46.555 13.545 ;
       RECT 45.855 1.115 46.065 1.405 ;
       RECT 45.880 1.395 46.040 1.690 ;
       RECT 45.880 1.680 46.040 2.620 ;
@@ -903,6 +921,7 @@ MACRO rg_mux2_1
       RECT 49.960 1.395 50.120 1.690 ;
       RECT 49.960 1.680 50.120 2.620 ;
       RECT 50.445 3.635 50.655 3.925 ;
+      RECT 50.465 15.015 65.035 15.225 ;
       RECT 50.470 1.680 50.630 2.620 ;
       RECT 50.470 2.610 50.630 3.645 ;
       RECT 50.955 1.115 51.165 1.405 ;
@@ -914,11 +933,12 @@ MACRO rg_mux2_1
       RECT 51.975 1.115 52.185 1.405 ;
       RECT 52.000 1.395 52.160 1.690 ;
       RECT 52.000 1.680 52.160 2.620 ;
-      RECT 52.985 7.875 54.955 8.085 ;
+      RECT 52.565 11.655 56.635 11.865 ;
       RECT 53.835 8.400 55.785 8.640 ;
       RECT 54.285 4.475 54.495 4.765 ;
       RECT 54.310 1.680 54.470 3.680 ;
       RECT 54.310 3.670 54.470 4.485 ;
+      RECT 54.665 7.875 56.635 8.085 ;
       RECT 56.045 4.475 56.255 4.765 ;
       RECT 56.070 1.680 56.230 3.680 ;
       RECT 56.070 3.670 56.230 4.485 ;
@@ -928,11 +948,11 @@ MACRO rg_mux2_1
       RECT 59.565 4.475 59.775 4.765 ;
       RECT 59.590 1.680 59.750 3.680 ;
       RECT 59.590 3.670 59.750 4.485 ;
-      RECT 60.125 7.875 62.095 8.085 ;
       RECT 60.975 8.400 62.925 8.640 ;
       RECT 61.325 4.475 61.535 4.765 ;
       RECT 61.350 1.680 61.510 3.680 ;
       RECT 61.350 3.670 61.510 4.485 ;
+      RECT 61.805 7.875 64.195 8.085 ;
       RECT 63.085 4.475 63.295 4.765 ;
       RECT 63.110 1.680 63.270 3.680 ;
       RECT 63.110 3.670 63.270 4.485 ;
@@ -940,6 +960,7 @@ MACRO rg_mux2_1
       RECT 64.870 1.680 65.030 3.680 ;
       RECT 64.870 3.670 65.030 4.485 ;
       RECT 67.265 3.255 68.355 3.465 ;
+      RECT 67.265 5.775 89.815 5.985 ;
       RECT 68.055 1.115 68.265 1.405 ;
       RECT 68.080 1.395 68.240 1.690 ;
       RECT 68.080 1.680 68.240 2.620 ;
@@ -1032,52 +1053,57 @@ MACRO rg_mux2_1
       RECT 94.190 1.680 94.350 3.680 ;
       RECT 94.190 3.670 94.350 4.485 ;
     LAYER Metal2 ;
-      RECT 4.725 7.855 4.935 8.545 ;
+      RECT 4.725 7.825 4.935 8.515 ;
       RECT 4.725 8.375 4.935 8.665 ;
-      RECT 8.505 3.215 8.715 10.225 ;
-      RECT 11.025 8.255 11.235 12.455 ;
-      RECT 15.225 3.215 15.435 5.185 ;
+      RECT 11.025 7.835 11.235 12.455 ;
+      RECT 14.385 5.535 14.595 6.225 ;
+      RECT 15.225 3.215 15.435 6.445 ;
       RECT 19.005 7.855 19.215 8.545 ;
       RECT 19.005 8.375 19.215 8.665 ;
       RECT 21.525 8.255 21.735 12.455 ;
       RECT 22.785 8.255 22.995 12.455 ;
       RECT 26.145 7.855 26.355 8.545 ;
       RECT 26.145 8.375 26.355 8.665 ;
-      RECT 31.605 7.835 31.815 11.905 ;
-      RECT 32.445 3.015 32.655 3.705 ;
+      RECT 31.185 7.835 31.395 11.905 ;
+      RECT 32.445 3.215 32.655 6.025 ;
       RECT 33.285 7.825 33.495 8.515 ;
       RECT 33.285 8.375 33.495 8.665 ;
-      RECT 40.005 3.015 40.215 3.705 ;
-      RECT 40.425 6.995 40.635 8.505 ;
+      RECT 39.165 3.215 39.375 4.765 ;
+      RECT 40.425 7.825 40.635 8.515 ;
       RECT 40.425 8.375 40.635 8.665 ;
-      RECT 42.525 6.995 42.735 14.005 ;
-      RECT 53.025 7.835 53.235 11.905 ;
+      RECT 42.525 7.835 42.735 14.005 ;
+      RECT 46.305 13.295 46.515 16.105 ;
+      RECT 47.985 13.715 48.195 14.845 ;
+      RECT 50.505 14.555 50.715 15.265 ;
+      RECT 52.185 14.975 52.395 16.105 ;
+      RECT 52.605 11.615 52.815 15.265 ;
       RECT 54.705 7.825 54.915 8.515 ;
       RECT 54.705 8.375 54.915 8.665 ;
-      RECT 60.165 7.835 60.375 14.005 ;
+      RECT 56.385 7.835 56.595 11.905 ;
       RECT 61.845 7.825 62.055 8.515 ;
       RECT 61.845 8.375 62.055 8.665 ;
-      RECT 67.305 3.215 67.515 6.025 ;
-      RECT 68.985 7.855 69.195 8.545 ;
+      RECT 63.945 7.635 64.155 8.325 ;
+      RECT 64.785 7.835 64.995 15.265 ;
+      RECT 67.305 3.215 67.515 6.445 ;
+      RECT 68.985 7.825 69.195 8.515 ;
       RECT 68.985 8.375 69.195 8.665 ;
-      RECT 76.125 7.825 76.335 8.515 ;
+      RECT 76.125 7.415 76.335 8.505 ;
       RECT 76.125 8.375 76.335 8.665 ;
-      RECT 80.325 8.255 80.535 12.455 ;
-      RECT 81.585 7.835 81.795 12.455 ;
-      RECT 85.785 7.415 85.995 11.065 ;
-      RECT 86.625 10.775 86.835 12.455 ;
+      RECT 80.325 7.835 80.535 12.455 ;
+      RECT 81.585 7.415 81.795 12.455 ;
+      RECT 86.625 7.415 86.835 12.455 ;
       RECT 89.985 7.415 90.195 8.505 ;
       RECT 89.985 8.375 90.195 8.665 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 4.070 9.095 5.590 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 4.070 8.705 5.590 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 4.265 9.095 9.595 11.065 ;
+      RECT 4.265 8.675 9.595 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 16.445 5.735 19.255 6.865 ;
+      RECT 16.445 4.055 19.255 5.185 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 16.445 9.095 19.255 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 18.125 1.535 36.475 2.665 ;
+      RECT 18.125 1.955 36.475 3.085 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 18.350 9.095 19.870 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -1101,35 +1127,29 @@ MACRO rg_mux2_1
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 45.425 8.255 55.375 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 53.825 11.195 59.575 13.165 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 54.050 9.095 55.570 10.225 ;
+      RECT 53.825 12.455 59.995 14.425 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 54.050 8.705 55.570 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 54.245 8.255 62.515 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 57.605 14.555 66.295 16.525 ;
+      RECT 58.025 14.555 70.075 16.525 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 60.965 11.195 63.355 13.165 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 61.190 9.095 62.710 10.225 ;
+      RECT 60.965 11.615 77.215 13.585 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 61.190 8.705 62.710 10.595 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 68.330 8.705 69.850 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 61.385 12.035 77.215 14.005 ;
+      RECT 68.525 8.675 76.795 10.645 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 75.470 8.705 76.990 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 64.325 9.095 67.555 11.065 ;
+      RECT 88.685 4.895 93.595 6.865 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 89.330 8.705 90.850 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 65.585 14.555 70.075 16.525 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 68.330 9.095 69.850 10.225 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 68.525 9.095 76.795 11.065 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 75.470 9.095 76.990 10.225 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 86.585 4.895 90.655 6.865 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 86.585 8.255 90.655 10.225 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 89.330 9.095 90.850 10.225 ;
+      RECT 89.525 8.255 93.595 10.225 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 4.480 8.875 5.180 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -1171,17 +1191,15 @@ MACRO rg_mux2_1
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 4.265 4.515 13.355 6.865 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 7.625 4.895 9.595 11.065 ;
+      RECT 7.625 4.895 9.595 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 15.515 1.115 21.925 2.245 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
       RECT 16.025 3.675 21.415 5.185 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 16.445 5.735 17.575 10.225 ;
+      RECT 16.445 4.055 17.575 10.225 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 18.125 1.115 19.255 2.665 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 18.125 4.055 19.255 6.865 ;
+      RECT 18.125 1.115 19.255 3.085 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 18.185 8.875 20.035 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
@@ -1197,7 +1215,7 @@ MACRO rg_mux2_1
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 25.685 10.775 26.815 12.325 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 26.105 1.535 27.235 6.025 ;
+      RECT 26.105 1.955 27.235 6.025 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 32.465 8.875 34.315 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
@@ -1209,7 +1227,7 @@ MACRO rg_mux2_1
     LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
       RECT 33.245 3.675 38.635 5.185 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 35.345 1.115 36.475 2.665 ;
+      RECT 35.345 1.115 36.475 3.085 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 35.345 4.055 36.475 9.805 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
@@ -1243,19 +1261,15 @@ MACRO rg_mux2_1
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 54.245 4.515 65.095 6.865 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 57.605 11.195 59.575 16.525 ;
+      RECT 58.025 12.455 59.995 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 58.865 1.115 60.835 6.865 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 60.965 10.685 62.935 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 60.965 11.195 62.935 13.585 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 61.025 8.875 62.875 10.430 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 61.385 11.195 63.355 14.005 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 64.325 9.095 66.295 16.525 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 65.585 9.095 67.555 16.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 68.015 1.115 79.525 3.085 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
@@ -1267,7 +1281,7 @@ MACRO rg_mux2_1
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 68.525 3.675 79.015 6.025 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 72.725 4.055 74.695 11.065 ;
+      RECT 72.725 4.055 74.695 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 74.650 12.455 77.810 14.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
@@ -1278,10 +1292,10 @@ MACRO rg_mux2_1
       RECT 75.305 8.875 77.155 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 85.325 4.515 94.415 6.865 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 86.585 4.895 88.555 10.225 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 89.165 8.875 91.015 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 91.625 4.895 93.595 10.225 ;
   END
 END rg_mux2_1
 

@@ -182,11 +182,9 @@ MACRO rg_sel2_1
       RECT 16.575 4.945 16.765 5.135 ;
       RECT 18.335 4.945 18.525 5.135 ;
       RECT 20.095 4.945 20.285 5.135 ;
-      RECT 20.695 7.885 20.885 8.075 ;
       RECT 21.760 10.695 23.180 11.295 ;
       RECT 21.855 4.945 22.045 5.135 ;
       RECT 22.170 8.940 22.770 10.360 ;
-      RECT 22.375 7.885 22.565 8.075 ;
       RECT 22.375 8.425 22.565 8.615 ;
       RECT 23.615 4.945 23.805 5.135 ;
       RECT 23.880 14.325 26.940 14.515 ;
@@ -362,45 +360,45 @@ MACRO rg_sel2_1
       RECT 38.980 2.170 39.140 2.330 ;
       RECT 38.980 2.810 39.140 2.970 ;
     LAYER Via2 ;
-      RECT 4.315 10.825 4.505 11.015 ;
+      RECT 4.315 7.045 4.505 7.235 ;
       RECT 5.995 1.585 7.865 3.455 ;
       RECT 5.995 4.525 8.705 6.395 ;
-      RECT 5.995 7.045 6.185 7.235 ;
-      RECT 6.835 8.305 8.705 10.175 ;
-      RECT 9.355 14.185 9.545 14.375 ;
-      RECT 10.615 11.245 10.805 11.435 ;
-      RECT 13.555 5.785 13.745 5.975 ;
-      RECT 13.555 7.045 13.745 7.235 ;
-      RECT 14.395 11.245 14.585 11.435 ;
-      RECT 15.235 11.665 17.105 13.535 ;
+      RECT 5.995 7.465 6.185 7.655 ;
+      RECT 6.835 8.725 8.705 10.595 ;
+      RECT 9.355 7.885 9.545 8.075 ;
+      RECT 10.615 11.665 10.805 11.855 ;
+      RECT 13.135 5.365 13.745 5.975 ;
+      RECT 13.135 7.045 13.745 7.655 ;
+      RECT 14.395 11.665 14.585 11.855 ;
+      RECT 15.235 11.665 17.525 14.375 ;
       RECT 15.460 9.145 16.880 10.155 ;
       RECT 19.435 1.165 21.305 3.455 ;
-      RECT 20.695 14.185 20.885 14.375 ;
       RECT 21.535 14.605 23.405 16.475 ;
       RECT 21.760 9.145 23.180 10.155 ;
+      RECT 22.375 7.885 22.565 8.075 ;
       RECT 24.475 14.185 29.705 16.475 ;
       RECT 26.155 3.685 26.345 3.875 ;
-      RECT 26.995 7.045 27.605 7.655 ;
-      RECT 26.995 10.825 27.185 11.015 ;
+      RECT 26.995 5.365 27.605 5.975 ;
+      RECT 26.995 7.465 27.605 8.075 ;
       RECT 27.415 3.685 27.605 3.875 ;
-      RECT 27.415 5.785 27.605 5.975 ;
       RECT 28.060 9.145 29.480 10.155 ;
-      RECT 28.675 7.465 28.865 7.655 ;
-      RECT 31.615 4.525 34.325 6.395 ;
-      RECT 31.615 8.305 33.485 10.175 ;
+      RECT 28.675 7.885 28.865 8.075 ;
+      RECT 31.195 4.525 34.325 6.395 ;
+      RECT 31.195 8.725 33.065 10.595 ;
       RECT 32.455 1.165 34.325 3.035 ;
-      RECT 32.455 11.245 37.265 13.535 ;
+      RECT 32.455 11.665 37.265 13.535 ;
       RECT 34.360 9.145 35.780 10.155 ;
-      RECT 34.975 7.045 35.165 7.235 ;
+      RECT 34.975 7.465 35.165 7.655 ;
     LAYER Metal3 ;
-      RECT 4.265 10.815 27.235 11.025 ;
-      RECT 5.945 7.035 13.795 7.245 ;
-      RECT 9.305 14.175 20.935 14.385 ;
-      RECT 10.565 11.235 14.635 11.445 ;
+      RECT 4.265 7.035 13.795 7.245 ;
+      RECT 5.945 7.455 13.375 7.665 ;
+      RECT 9.305 7.875 22.615 8.085 ;
+      RECT 10.565 11.655 14.635 11.865 ;
+      RECT 13.085 5.355 27.235 5.565 ;
       RECT 13.505 5.775 27.655 5.985 ;
       RECT 26.105 3.675 27.655 3.885 ;
-      RECT 26.945 7.455 28.915 7.665 ;
-      RECT 27.365 7.035 35.215 7.245 ;
+      RECT 26.945 7.455 35.215 7.665 ;
+      RECT 27.365 7.875 28.915 8.085 ;
     LAYER Metal1 ;
       RECT 0.485 3.675 1.575 3.885 ;
       RECT 1.275 1.535 1.485 1.825 ;
@@ -487,7 +485,6 @@ MACRO rg_sel2_1
       RECT 20.085 4.895 20.295 5.185 ;
       RECT 20.110 2.100 20.270 4.100 ;
       RECT 20.110 4.090 20.270 4.905 ;
-      RECT 20.645 7.875 22.615 8.085 ;
       RECT 21.495 8.400 23.445 8.640 ;
       RECT 21.845 4.895 22.055 5.185 ;
       RECT 21.870 2.100 22.030 4.100 ;
@@ -573,55 +570,55 @@ MACRO rg_sel2_1
       RECT 38.980 2.100 39.140 3.040 ;
     LAYER Metal2 ;
       RECT 0.525 3.635 0.735 7.415 ;
-      RECT 4.305 10.775 4.515 12.455 ;
-      RECT 5.985 6.995 6.195 12.455 ;
-      RECT 9.345 13.585 9.555 14.425 ;
-      RECT 10.605 11.195 10.815 12.455 ;
+      RECT 4.305 6.995 4.515 12.455 ;
+      RECT 5.985 7.415 6.195 12.455 ;
+      RECT 9.345 7.835 9.555 12.455 ;
+      RECT 10.605 11.615 10.815 12.455 ;
+      RECT 13.125 5.315 13.335 7.705 ;
       RECT 13.545 5.735 13.755 7.285 ;
-      RECT 14.385 7.835 14.595 11.485 ;
+      RECT 14.385 7.835 14.595 11.905 ;
       RECT 16.065 7.825 16.275 8.515 ;
       RECT 16.065 8.375 16.275 8.665 ;
-      RECT 20.685 7.835 20.895 14.425 ;
       RECT 22.365 7.825 22.575 8.515 ;
       RECT 22.365 8.375 22.575 8.665 ;
       RECT 26.145 3.635 26.355 6.575 ;
-      RECT 26.985 7.415 27.195 11.065 ;
+      RECT 26.985 5.315 27.195 7.705 ;
       RECT 27.405 3.435 27.615 4.125 ;
-      RECT 27.405 5.735 27.615 7.285 ;
-      RECT 28.665 7.415 28.875 8.505 ;
+      RECT 27.405 5.735 27.615 8.125 ;
+      RECT 28.665 7.825 28.875 8.515 ;
       RECT 28.665 8.375 28.875 8.665 ;
-      RECT 34.965 6.995 35.175 8.505 ;
+      RECT 34.965 7.415 35.175 8.505 ;
       RECT 34.965 8.375 35.175 8.665 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 1.535 21.355 3.505 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 4.475 8.755 6.445 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 6.785 8.255 23.035 10.225 ;
+      RECT 6.785 8.675 23.035 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 15.185 11.615 34.375 13.585 ;
+      RECT 15.185 12.455 17.575 14.425 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 15.605 11.615 37.315 13.585 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
       RECT 19.385 1.115 34.375 3.085 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.550 ;
       RECT 21.485 14.555 26.945 16.105 ;
     LAYER Metal3 DESIGNRULEWIDTH 0.420 ;
       RECT 21.485 16.105 29.755 16.525 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 21.710 9.095 23.230 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 21.710 8.705 23.230 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 0.840 ;
       RECT 26.105 14.135 26.945 16.105 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 28.010 9.095 29.530 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 28.010 8.705 29.530 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.550 ;
       RECT 28.075 14.555 29.755 16.105 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 28.205 8.255 35.635 10.225 ;
+      RECT 28.205 8.675 35.635 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 31.565 4.475 34.375 6.445 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 32.405 11.195 37.315 13.165 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 34.310 9.095 35.830 10.225 ;
+      RECT 31.145 4.475 34.375 6.445 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
+      RECT 34.310 8.705 35.830 10.595 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
       RECT 15.245 10.670 17.095 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -649,15 +646,17 @@ MACRO rg_sel2_1
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 5.945 1.115 7.915 3.505 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 6.785 4.475 8.755 10.225 ;
+      RECT 6.785 4.475 8.755 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 14.765 4.935 25.615 7.285 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 15.185 10.685 17.155 13.165 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 15.185 11.195 17.155 13.585 ;
+      RECT 15.185 11.195 17.155 14.425 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 15.245 8.875 17.095 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 15.605 11.615 17.575 14.425 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 19.385 1.115 21.355 7.285 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
@@ -683,17 +682,19 @@ MACRO rg_sel2_1
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 28.205 4.095 38.695 6.445 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 31.565 4.475 33.535 10.225 ;
+      RECT 31.145 4.475 33.115 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 32.405 11.195 34.375 14.975 ;
+      RECT 32.405 11.615 34.375 14.975 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 34.085 10.685 36.055 13.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 34.085 11.195 36.055 13.585 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 34.145 8.875 35.995 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 34.750 12.455 37.910 14.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 35.345 11.195 37.315 14.425 ;
+      RECT 35.345 11.615 37.315 14.425 ;
   END
 END rg_sel2_1
 

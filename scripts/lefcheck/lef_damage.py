@@ -4,7 +4,9 @@
   lef_damage.py --gds G --cell C --lef L --out O
 
 Deletes one OBS RECT of the macro (the largest on Metal2/Metal3, else on Metal1, whose removal leaves
-GDS metal uncovered) and writes the copy; prints which.  Exit 2 if no OBS rect hides anything when removed.
+GDS metal uncovered) and writes the copy; prints which.  When no OBS rect hides anything, a PIN PORT RECT
+is deleted instead (same order).  Exit 2 if no rect at all hides anything when removed: a check whose damaged
+copy cannot be made fails.
 """
 import argparse, os, sys, tempfile
 import klayout.db as db
@@ -25,7 +27,7 @@ def main():
         i = ly.find_layer(l, d)
         gds[name] = db.Region(top.begin_shapes_rec(i)).merged() if i is not None else db.Region()
     # RECT lines inside the macro's OBS block, with their layer
-    cand, in_macro, in_obs, layer = [], False, False, None
+    cand, in_macro, in_obs, in_port, layer = [], False, False, False, None
     for n, line in enumerate(lines):
         f = line.replace(';', ' ').split()
         if not f:
@@ -34,15 +36,18 @@ def main():
             in_macro = True
         elif in_macro and f[0] == 'OBS':
             in_obs = True
-        elif in_obs and f[0] == 'END':
-            in_obs = False
-        elif in_obs and f[0] == 'LAYER':
+        elif in_macro and f[0] == 'PORT':
+            in_port = True
+        elif (in_obs or in_port) and f[0] == 'END':
+            in_obs = in_port = False
+        elif (in_obs or in_port) and f[0] == 'LAYER':
             layer = f[1]
-        elif in_obs and f[0] == 'RECT' and layer in lc.METALS:
+        elif (in_obs or in_port) and f[0] == 'RECT' and layer in lc.METALS:
             x0, y0, x1, y1 = map(float, f[1:5])
-            cand.append((abs(x1 - x0) * abs(y1 - y0), n, layer))
+            cand.append((in_obs, abs(x1 - x0) * abs(y1 - y0), n, layer))
     # a block router's layers first (Metal2, Metal3): a hidden shape there is one the router can run over
-    for area, n, layer in sorted(cand, key=lambda c: (c[2] in ('Metal2', 'Metal3'), c[0]), reverse=True):
+    # OBS before PIN ports; a block router's layers first (Metal2, Metal3)
+    for obs, area, n, layer in sorted(cand, key=lambda c: (c[0], c[3] in ('Metal2', 'Metal3'), c[1]), reverse=True):
         text = '\n'.join(lines[:n] + lines[n + 1:])
         with tempfile.NamedTemporaryFile('w', suffix='.lef', delete=False) as f:
             f.write(text)
@@ -53,11 +58,11 @@ def main():
         if not hidden.is_empty():
             os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
             open(a.out, 'w').write(text)
-            print('lef damage on %s: deleted OBS %s%s (line %d): %.3f um2 of GDS %s now hidden -> %s'
-                  % (a.cell, layer, lines[n].strip().replace('RECT', ' RECT'), n + 1,
+            print('lef damage on %s: deleted %s %s%s (line %d): %.3f um2 of GDS %s now hidden -> %s'
+                  % (a.cell, 'OBS' if obs else 'PORT', layer, lines[n].strip().replace('RECT', ' RECT'), n + 1,
                      hidden.area() * lc.DBU ** 2, layer, a.out))
             return 0
-    print('lef_damage: CANNOT APPLY: no OBS rect of %s hides GDS metal when removed' % a.cell)
+    print('lef_damage: CANNOT APPLY: no OBS or PORT rect of %s hides GDS metal when removed' % a.cell)
     return 2
 
 
