@@ -76,7 +76,8 @@ the whole flow on the damaged LEF to see whether DRC/LVS/merge catch it on their
   starts one KLayout process per rule table (~35), each reading the whole layout; with `--mp=1` it runs every table in
   one process: 117 s on an idle core for the same GDS, same result (0 items). That this mode still catches errors:
   `make block-drc-damage` (block/drc_damage.py: a 0.10 um Metal1 sliver inside the first ring latch) -> M1.a and M1.d
-  items (checked by hand: kit run_drc.py `--mp=1` on the damaged block GDS). Not in CI (one more DRC run).
+  items: `taskset -c 0,1 make block-drc-damage BLOCK_CELLS=...` -> "CAUGHT: FAIL 2 violation(s): M1.a=1, M1.d=1"
+  (DRC 275 s with the machine loaded, 4 min 36 s in all). Not in CI (one more DRC run).
   Target was < 8 min: 8.5 min is slightly over; OpenROAD (pin access + detailed route on 2 threads) is now the cost.
 - `make block-damage` (rg_latcht_1's Metal3 OBS deleted): CAUGHT by lef-check, 3 s.
 - The same `--mp=1` saving applies to every kit DRC run of the project (the "~55 s per run whatever the layout size"

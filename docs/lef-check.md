@@ -14,7 +14,9 @@ stdcell LEF for CoreSite, `make_tracks.tcl`) and the kit's sg13g2_stdcell GDS.
 | site | LEF SIZE = GDS prBoundary; width in whole sites; the site as wide as CoreSite; height in whole CoreSite heights | OpenROAD's hybrid rows refuse other site widths (DPL-0051) |
 
 Damaged copy: `scripts/lefcheck/lef_damage.py` deletes one OBS rectangle (the largest on Metal2/Metal3, the
-block router's layers, else on Metal1, whose removal leaves GDS metal uncovered). `make lef-check-damage CELL=x` (cells) and `make lef-check-case`
+block router's layers, else on Metal1, whose removal leaves GDS metal uncovered); when no OBS rectangle hides anything, a PIN
+PORT rectangle in the same order; when none does either, it exits 2 and the damage check fails). Signal pins' ports
+are their pin bars only since the LEF writer's bar-only ports (docs/block.md), the rest of the pin net being OBS. `make lef-check-damage CELL=x` (cells) and `make lef-check-case`
 (the hand-made `tests/cases/lefcheck/`: `lc_case.py` draws the GDS, `lc_case.lef` is its hand-written LEF).
 
 Today (before template v2): rg_latcht_1 fails 21 ways (56.6 um2 of Metal1, the VB Metal2 strap and every
