@@ -82,3 +82,9 @@ the whole flow on the damaged LEF to see whether DRC/LVS/merge catch it on their
 - `make block-damage` (rg_latcht_1's Metal3 OBS deleted): CAUGHT by lef-check, 3 s.
 - The same `--mp=1` saving applies to every kit DRC run of the project (the "~55 s per run whatever the layout size"
   is mostly the per-table process start-up); the DRC sheet (mk/checks.mk) could use it too — not changed here.
+- After `git merge main` at 10:22 (generator changes in src/routing from branch template), the same command:
+  OpenROAD 147 s (0 violations), LVS match, but kit DRC FAILS with 10 items, all INSIDE cells (lyrdb cell context):
+  M2.b rg_bufdat_1/rg_dff_1/rg_mux2_1, M3.b rg_bufdat_1/rg_and2_1/rg_dff_1/rg_mux2_1/rg_xor2_1, M3.e
+  rg_bufdat_1/rg_mux2_1. `scripts/checks/drc.py --gds build/cells/rg_and2_1/rg_and2_1.gds --top rg_and2_1 --mp 1` on
+  the cell alone: M3.b=1 (20 s). The block check reports them rightly; the fix belongs to the generator. Total
+  5 min 28 s on 2 cores (`time taskset -c 0,1 make block ...`, load ~7; run_block.sh 317 s).
