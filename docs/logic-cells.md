@@ -62,11 +62,11 @@ rg_dff_1, `make char CELL=rg_dff_1` (bits step): 64 of 64 sampled bits equal the
 supply 8.05 mA typ / 8.23 mA slow, largest HBT Vce 1.340 V typ / 1.317 V slow (the clock followers). The CK->Q arc
 at slow first failed ("the output did not switch"): the bench's first measured edge captured the value the
 operating point already held; bench/char/benches.py now precedes the measured edges with one capture of 0.
-Divide-by-2 of the extracted rg_dff_1 (`make char CELL=rg_dff_1`, toggle step, typ; evaluated with the
-characterizer's criterion from its saved runs, since the run stopped later): FO1 passes to 33 GHz and fails from 34 GHz
-(405 mV half-cycle peak against 405 mV needed; it still divides at 40 GHz with 376 mV), FO4 passes to 21 GHz. The
-40 GHz target is missed (UNMET.md); the limit is the slave's swing (442 mV delivered against 450 mV stated).
-The slow toggle run stopped at 2 GHz with ngspice "timestep too small" (an HBT of the extracted slave), so there is
-no char.json, Liberty row or datasheet for rg_dff_1 yet.
+Characterized (`make char CELL=rg_dff_1`, 1432 s wall with CHAR_JOBS=3; cells/rg_dff_1/char.json, datasheet.md,
+Liberty rows): divide-by-2 highest passing clock FO1 / FO4: typ 33 / 21 GHz, slow 29 / 42 GHz, fast 77 / 67 GHz. The
+40 GHz typ target is missed and slow FO1 is worse than slow FO4 (UNMET.md); the limit is the 90 % swing criterion
+(the slave delivers 443 mV against the stated 450 mV, itself an UNMET row). Two characterizer fixes were needed for a
+flip-flop (bench/char/benches.py): a preset capture before the CK->Q arc, and a toggle rate whose ngspice run gives up
+counted as failing instead of ending the run (slow 2 GHz: timestep too small, passes with a 1 ps step limit).
 rg_mux2_1: the characterizer has no kind for a half-rate MUX (its `.desc` says `kind: mux`, which bench/char
 refuses); its schematic bench passes. rg_latch_1, rg_dff_2: no layout, so no extraction.
