@@ -15,7 +15,11 @@ LC_PY          ?= scripts/lefcheck/lefcheck.py
 LC_DMG         ?= scripts/lefcheck/lef_damage.py
 BLOCK_TOP      ?= rg_block
 BLOCK_RING     ?= rg_latcht_1:4
-BLOCK_CELLS    ?= rg_term50_1 rg_xor2_1 rg_and2_1 rg_sel2_1
+# Every cell of the kit (every cells/<c>/<c>.sym; the same list as LAYOUT_CELLS in mk/cells.mk, read after
+# this file) joins the block: the ring cell in the ring, every other one once. A cell that does not build is
+# still listed, and the block fails on it (issues 11, 12).
+BLOCK_KIT_CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
+BLOCK_CELLS    ?= $(filter-out $(word 1,$(subst :, ,$(BLOCK_RING))),$(BLOCK_KIT_CELLS))
 BLOCK_STDCELLS ?= sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_1
 BLOCK_DAMAGE_CELL ?= $(word 1,$(subst :, ,$(BLOCK_RING)))
 # row plan: CoreSite rows below and above (an even number below), CML rows, core width in CoreSites (0: from the
@@ -75,3 +79,15 @@ $(BUILD)/block-damage/block.ok: $(BLOCK_DEPS) $(LC_DMG) $(BUILD)/block/block.ok
 
 # Expected to pass after template v2 (fails on today's cells: DPL-0051 site widths, issue 8):
 TEST_TARGETS += block block-damage
+
+# The block DRC's own damaged copy (not in CI: one more kit DRC run, ~2-3 min on 2 cores): the merged block GDS with a
+# 0.10 um Metal1 sliver inside the first ring cell (block/drc_damage.py) must give M1.a items.
+.PHONY: block-drc-damage
+block-drc-damage: $(BUILD)/block/block.ok block/drc_damage.py
+	@mkdir -p $(BUILD)/block-drc-damage
+	$(KIT_PYTHON) block/drc_damage.py --gds $(BUILD)/block/$(BLOCK_TOP).gds --top $(BLOCK_TOP) --cell $(BLOCK_DAMAGE_CELL) \
+	  --out $(BUILD)/block-drc-damage/$(BLOCK_TOP).gds
+	@rc=0; PDK=ihp-sg13g2 $(CHK)/drc.py --gds $(BUILD)/block-drc-damage/$(BLOCK_TOP).gds --top $(BLOCK_TOP) --run-dir $(BUILD)/block-drc-damage/drc \
+	    --mp 1 > $(BUILD)/block-drc-damage/drc.out || rc=$$?; \
+	if [ $$rc -eq 1 ] && grep -q "M1.a" $(BUILD)/block-drc-damage/drc/summary.txt; then echo "block-drc-damage: CAUGHT: $$(tail -1 $(BUILD)/block-drc-damage/drc.out)"; \
+	else echo "block-drc-damage: NOT CAUGHT (drc.py exit $$rc, no M1.a item)"; exit 1; fi
