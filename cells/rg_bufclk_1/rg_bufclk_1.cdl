@@ -4,16 +4,15 @@
 * Written by hand from the circuit; never derived from the layout.
 * Sizes: rulegrid size v2 (build/sizing/sizes.csv, row rg_bufclk_1): I_tail 2.09 mA (14 tail fingers of rg_bias_1's
 * reference), swing 0.45 V (switches the nMOS clock pairs behind the DFF's followers), R_L 215.6 ohm; every HBT
-* <= 3.5 mA per emitter at the fast corner (sizing: 2.25 with Nx=1). Loads l=2.76u (sizing: 2.665u, 215.6 ohm): the
-* tail rg_bias_1 gives is 2.02 mA at typ, not 2.09, and the extracted swing fell 3 % short of the stated 450 mV. Nx=2 here: the collector strap of Nx=1
-* (1.85 um of Metal1) carries 1.85 mA, below the 2.19 mA the collector takes at the fast corner (make em).
+* <= 3.5 mA per emitter at the fast corner (sizing: 2.25 with Nx=1). Loads and Nx exactly as sized: the Nx=1
+* collector access carries 3.04 mA (technology table hbt_access_capacity), above the 2.19 mA at the fast corner.
 .SUBCKT rg_bufclk_1 A AN Z ZN VB VDD VSS
 * load resistors (VDD to the outputs)
-RL1 VDD Z VSS rppd w=3.5u l=2.76u m=1
-RL2 VDD ZN VSS rppd w=3.5u l=2.76u m=1
+RL1 VDD Z VSS rppd w=3.5u l=2.665u m=1
+RL2 VDD ZN VSS rppd w=3.5u l=2.665u m=1
 * HBT pair: A high pulls ZN low
-QA ZN A E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-QB Z AN E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
+QA ZN A E VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
+QB Z AN E VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 * tail current source
 MT E VB VSS VSS sg13_lv_nmos W=28u L=0.5u ng=14 m=1
 .ENDS rg_bufclk_1

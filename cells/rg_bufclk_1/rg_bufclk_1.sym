@@ -14,15 +14,15 @@ pin VDD power
 pin VSS ground
 internal E
 
-device RL1 rppd w=3.5u l=2.76u at 57 30
-device RL2 rppd w=3.5u l=2.76u at 46 30
+device RL1 rppd w=3.5u l=2.665u at 57 30
+device RL2 rppd w=3.5u l=2.665u at 46 30
 net RL1.A Z
 net RL1.B VDD
 net RL2.A ZN
 net RL2.B VDD
 
-device QA npn13G2 Nx=2 le=0.9u we=0.07u at 8 23
-device QB npn13G2 Nx=2 le=0.9u we=0.07u at 28 23
+device QA npn13G2 Nx=1 le=0.9u we=0.07u at 8 23
+device QB npn13G2 Nx=1 le=0.9u we=0.07u at 28 23
 net QA.C ZN
 net QA.B A
 net QA.E E
