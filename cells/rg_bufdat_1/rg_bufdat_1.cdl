@@ -5,24 +5,22 @@
 * the emitter followers QF1/QF2 (each with its own current source at VB) shift Y/YN one Vbe down to Z/ZN,
 * the level of nMOS gates (clock/select/lower pairs).
 * Sizes: rulegrid size v2 (build/sizing/sizes.csv, row rg_bufdat_1): I_tail 0.894 mA (6 tail fingers of rg_bias_1's
-* reference), swing 0.45 V, R_L 503 ohm; followers 5.06 mA each (Nx=2, 34 source fingers), sized for the clock
-* devices of two rg_dff_1 (137 fF); every HBT <= 3.5 mA per emitter at the fast corner (sizing: 2.72).
-* Loads l=2.8u (sizing: 2.665u): the tail rg_bias_1 gives is 3 % below the sizing's, and so was the swing.
-* Followers Nx=4 here (sizing: 2): the collector strap of Nx=2 ties to VDD with 3.57 mA of Metal1, Nx=3 with 5.2 mA
-* (13 Via1 cuts a row), both below the
-* 5.3 mA a follower takes at the fast corner (make cell with its budget).
+* reference), swing 0.45 V, R_L 503 ohm (rppd 1.5u/2.665u); followers Nx=3 with 36 source fingers (72u), sized
+* for the clock devices of two rg_dff_1; every HBT <= 3.5 mA per emitter at the fast corner (sizing: 1.92).
+* Sizes exactly as sized: a follower takes 5.3 mA at the fast corner, below the 10.0 mA of the Nx=3 follower
+* access (technology table hbt_access_capacity).
 .SUBCKT rg_bufdat_1 A AN Z ZN VB VDD VSS
 * load resistors (VDD to the pair's collectors)
-RL1 VDD Y VSS rppd w=1.5u l=2.8u m=1
-RL2 VDD YN VSS rppd w=1.5u l=2.8u m=1
+RL1 VDD Y VSS rppd w=1.5u l=2.665u m=1
+RL2 VDD YN VSS rppd w=1.5u l=2.665u m=1
 * HBT pair: A high pulls YN low
 QA YN A E VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QB Y AN E VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 * tail current source
 MT E VB VSS VSS sg13_lv_nmos W=12u L=0.5u ng=6 m=1
 * output emitter followers and their current sources
-QF1 VDD Y Z VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
-QF2 VDD YN ZN VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
-MF1 Z VB VSS VSS sg13_lv_nmos W=68u L=0.5u ng=34 m=1
-MF2 ZN VB VSS VSS sg13_lv_nmos W=68u L=0.5u ng=34 m=1
+QF1 VDD Y Z VSS npn13G2 Nx=3 le=0.9u we=0.07u m=1
+QF2 VDD YN ZN VSS npn13G2 Nx=3 le=0.9u we=0.07u m=1
+MF1 Z VB VSS VSS sg13_lv_nmos W=72u L=0.5u ng=36 m=1
+MF2 ZN VB VSS VSS sg13_lv_nmos W=72u L=0.5u ng=36 m=1
 .ENDS rg_bufdat_1

@@ -6,7 +6,7 @@ MACRO rg_bufdat_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rg_bufdat_1 0 0 ;
-  SIZE 86.880 BY 18.900 ;
+  SIZE 90.720 BY 18.900 ;
   SYMMETRY X Y ;
   SITE rgCmlSite ;
   PIN A
@@ -30,7 +30,7 @@ MACRO rg_bufdat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 40.805 10.775 43.615 11.905 ;
+        RECT 40.385 10.775 44.035 11.905 ;
     END
   END Z
   PIN ZN
@@ -38,7 +38,7 @@ MACRO rg_bufdat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 73.565 10.775 76.375 11.905 ;
+        RECT 73.145 10.775 76.795 11.905 ;
     END
   END ZN
   PIN VB
@@ -50,18 +50,16 @@ MACRO rg_bufdat_1
         RECT 1.785 4.070 1.995 4.330 ;
         RECT 25.265 4.095 25.935 4.305 ;
         RECT 25.725 4.070 25.935 4.330 ;
-        RECT 56.345 4.095 57.015 4.305 ;
-        RECT 56.805 4.070 57.015 4.330 ;
+        RECT 58.025 4.095 58.695 4.305 ;
+        RECT 58.485 4.070 58.695 4.330 ;
       LAYER Metal2 ;
-        RECT 0.000 17.115 86.880 17.325 ;
+        RECT 0.000 17.115 90.720 17.325 ;
         RECT 1.365 4.055 1.575 17.325 ;
         RECT 23.625 4.055 23.835 17.325 ;
         RECT 25.305 3.855 25.515 4.545 ;
-        RECT 53.865 8.255 54.075 17.325 ;
-        RECT 56.385 4.055 56.595 8.545 ;
+        RECT 58.065 3.855 58.275 4.545 ;
       LAYER Metal3 ;
-        RECT 23.585 4.095 25.555 4.305 ;
-        RECT 53.825 8.295 56.635 8.505 ;
+        RECT 23.585 4.095 58.315 4.305 ;
     END
   END VB
   PIN VDD
@@ -70,18 +68,20 @@ MACRO rg_bufdat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.970 86.880 19.120 ;
-        RECT 4.520 17.630 5.980 17.930 ;
-        RECT 4.520 17.920 5.980 17.980 ;
-        RECT 7.460 17.630 8.920 17.930 ;
-        RECT 7.460 17.920 8.920 17.980 ;
-        RECT 24.555 13.715 31.815 14.005 ;
-        RECT 24.555 13.995 31.815 17.980 ;
-        RECT 54.795 13.715 62.055 14.005 ;
-        RECT 54.795 13.995 62.055 17.980 ;
+        RECT 0.000 17.970 90.720 19.120 ;
+        RECT 4.520 17.495 5.980 17.795 ;
+        RECT 4.520 17.785 5.980 17.980 ;
+        RECT 7.460 17.495 8.920 17.795 ;
+        RECT 7.460 17.785 8.920 17.980 ;
+        RECT 24.445 13.715 30.075 14.415 ;
+        RECT 24.445 14.405 30.075 17.980 ;
+        RECT 24.485 10.680 30.035 11.415 ;
+        RECT 56.365 13.715 61.995 14.415 ;
+        RECT 56.365 14.405 61.995 17.980 ;
+        RECT 56.405 10.680 61.955 11.415 ;
       LAYER Metal2 ;
-        RECT 24.555 10.755 31.815 14.005 ;
-        RECT 54.795 10.755 62.055 14.005 ;
+        RECT 24.655 10.755 29.865 14.415 ;
+        RECT 56.575 10.755 61.785 14.415 ;
     END
   END VDD
   PIN VSS
@@ -90,7 +90,7 @@ MACRO rg_bufdat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 86.880 0.930 ;
+        RECT 0.000 -0.220 90.720 0.930 ;
         RECT 0.590 0.920 0.950 6.890 ;
         RECT 0.590 6.700 0.950 13.070 ;
         RECT 0.590 6.700 6.550 7.060 ;
@@ -113,8 +113,8 @@ MACRO rg_bufdat_1
         RECT 12.670 6.700 22.610 7.060 ;
         RECT 12.670 12.710 22.610 13.070 ;
         RECT 22.430 6.700 22.790 13.070 ;
-        RECT 22.430 6.700 33.940 7.060 ;
-        RECT 22.430 12.710 33.940 13.070 ;
+        RECT 22.430 6.700 32.090 7.060 ;
+        RECT 22.430 12.710 32.090 13.070 ;
         RECT 25.290 0.920 25.450 1.690 ;
         RECT 25.290 1.680 25.450 3.680 ;
         RECT 27.050 0.920 27.210 1.690 ;
@@ -123,11 +123,11 @@ MACRO rg_bufdat_1
         RECT 28.810 1.680 28.970 3.680 ;
         RECT 30.570 0.920 30.730 1.690 ;
         RECT 30.570 1.680 30.730 3.680 ;
+        RECT 31.730 6.700 32.090 13.070 ;
+        RECT 31.910 6.700 54.530 7.060 ;
+        RECT 31.910 12.710 54.530 13.070 ;
         RECT 32.330 0.920 32.490 1.690 ;
         RECT 32.330 1.680 32.490 3.680 ;
-        RECT 33.580 6.700 33.940 13.070 ;
-        RECT 33.760 6.700 52.850 7.060 ;
-        RECT 33.760 12.710 52.850 13.070 ;
         RECT 34.090 0.920 34.250 1.690 ;
         RECT 34.090 1.680 34.250 3.680 ;
         RECT 35.850 0.920 36.010 1.690 ;
@@ -150,50 +150,54 @@ MACRO rg_bufdat_1
         RECT 49.930 1.680 50.090 3.680 ;
         RECT 51.690 0.920 51.850 1.690 ;
         RECT 51.690 1.680 51.850 3.680 ;
-        RECT 52.670 6.700 53.030 13.070 ;
-        RECT 52.670 6.700 64.180 7.060 ;
-        RECT 52.670 12.710 64.180 13.070 ;
         RECT 53.450 0.920 53.610 1.690 ;
         RECT 53.450 1.680 53.610 3.680 ;
+        RECT 54.350 6.700 54.710 13.070 ;
+        RECT 54.350 6.700 64.010 7.060 ;
+        RECT 54.350 12.710 64.010 13.070 ;
         RECT 55.210 0.920 55.370 1.690 ;
         RECT 55.210 1.680 55.370 3.680 ;
-        RECT 56.370 0.920 56.530 1.690 ;
-        RECT 56.370 1.680 56.530 3.680 ;
-        RECT 58.130 0.920 58.290 1.690 ;
-        RECT 58.130 1.680 58.290 3.680 ;
-        RECT 59.890 0.920 60.050 1.690 ;
-        RECT 59.890 1.680 60.050 3.680 ;
-        RECT 61.650 0.920 61.810 1.690 ;
-        RECT 61.650 1.680 61.810 3.680 ;
-        RECT 63.410 0.920 63.570 1.690 ;
-        RECT 63.410 1.680 63.570 3.680 ;
-        RECT 63.820 6.700 64.180 13.070 ;
-        RECT 65.170 0.920 65.330 1.690 ;
-        RECT 65.170 1.680 65.330 3.680 ;
-        RECT 66.930 0.920 67.090 1.690 ;
-        RECT 66.930 1.680 67.090 3.680 ;
-        RECT 68.690 0.920 68.850 1.690 ;
-        RECT 68.690 1.680 68.850 3.680 ;
-        RECT 70.450 0.920 70.610 1.690 ;
-        RECT 70.450 1.680 70.610 3.680 ;
-        RECT 72.210 0.920 72.370 1.690 ;
-        RECT 72.210 1.680 72.370 3.680 ;
-        RECT 73.970 0.920 74.130 1.690 ;
-        RECT 73.970 1.680 74.130 3.680 ;
-        RECT 75.730 0.920 75.890 1.690 ;
-        RECT 75.730 1.680 75.890 3.680 ;
-        RECT 77.490 0.920 77.650 1.690 ;
-        RECT 77.490 1.680 77.650 3.680 ;
-        RECT 79.250 0.920 79.410 1.690 ;
-        RECT 79.250 1.680 79.410 3.680 ;
-        RECT 81.010 0.920 81.170 1.690 ;
-        RECT 81.010 1.680 81.170 3.680 ;
-        RECT 82.770 0.920 82.930 1.690 ;
-        RECT 82.770 1.680 82.930 3.680 ;
-        RECT 84.530 0.920 84.690 1.690 ;
-        RECT 84.530 1.680 84.690 3.680 ;
-        RECT 86.290 0.920 86.450 1.690 ;
-        RECT 86.290 1.680 86.450 3.680 ;
+        RECT 56.970 0.920 57.130 1.690 ;
+        RECT 56.970 1.680 57.130 3.680 ;
+        RECT 58.050 0.920 58.210 1.690 ;
+        RECT 58.050 1.680 58.210 3.680 ;
+        RECT 59.810 0.920 59.970 1.690 ;
+        RECT 59.810 1.680 59.970 3.680 ;
+        RECT 61.570 0.920 61.730 1.690 ;
+        RECT 61.570 1.680 61.730 3.680 ;
+        RECT 63.330 0.920 63.490 1.690 ;
+        RECT 63.330 1.680 63.490 3.680 ;
+        RECT 63.650 6.700 64.010 13.070 ;
+        RECT 65.090 0.920 65.250 1.690 ;
+        RECT 65.090 1.680 65.250 3.680 ;
+        RECT 66.850 0.920 67.010 1.690 ;
+        RECT 66.850 1.680 67.010 3.680 ;
+        RECT 68.610 0.920 68.770 1.690 ;
+        RECT 68.610 1.680 68.770 3.680 ;
+        RECT 70.370 0.920 70.530 1.690 ;
+        RECT 70.370 1.680 70.530 3.680 ;
+        RECT 72.130 0.920 72.290 1.690 ;
+        RECT 72.130 1.680 72.290 3.680 ;
+        RECT 73.890 0.920 74.050 1.690 ;
+        RECT 73.890 1.680 74.050 3.680 ;
+        RECT 75.650 0.920 75.810 1.690 ;
+        RECT 75.650 1.680 75.810 3.680 ;
+        RECT 77.410 0.920 77.570 1.690 ;
+        RECT 77.410 1.680 77.570 3.680 ;
+        RECT 79.170 0.920 79.330 1.690 ;
+        RECT 79.170 1.680 79.330 3.680 ;
+        RECT 80.930 0.920 81.090 1.690 ;
+        RECT 80.930 1.680 81.090 3.680 ;
+        RECT 82.690 0.920 82.850 1.690 ;
+        RECT 82.690 1.680 82.850 3.680 ;
+        RECT 84.450 0.920 84.610 1.690 ;
+        RECT 84.450 1.680 84.610 3.680 ;
+        RECT 86.210 0.920 86.370 1.690 ;
+        RECT 86.210 1.680 86.370 3.680 ;
+        RECT 87.970 0.920 88.130 1.690 ;
+        RECT 87.970 1.680 88.130 3.680 ;
+        RECT 89.730 0.920 89.890 1.690 ;
+        RECT 89.730 1.680 89.890 3.680 ;
     END
   END VSS
   OBS
@@ -210,8 +214,8 @@ MACRO rg_bufdat_1
       RECT 9.160 10.695 10.580 10.885 ;
       RECT 9.570 8.940 10.170 10.360 ;
       RECT 9.775 8.425 9.965 8.615 ;
-      RECT 24.605 10.805 31.765 10.995 ;
-      RECT 24.605 13.765 31.765 13.955 ;
+      RECT 24.705 10.805 29.815 11.405 ;
+      RECT 24.705 13.765 29.815 14.365 ;
       RECT 25.110 8.940 25.710 10.360 ;
       RECT 25.315 4.105 25.505 4.295 ;
       RECT 25.315 8.425 25.505 8.615 ;
@@ -220,7 +224,6 @@ MACRO rg_bufdat_1
       RECT 27.915 4.525 28.105 4.715 ;
       RECT 28.810 8.940 29.410 10.360 ;
       RECT 29.675 4.525 29.865 4.715 ;
-      RECT 30.660 8.940 31.260 10.360 ;
       RECT 31.435 4.525 31.625 4.715 ;
       RECT 33.195 4.525 33.385 4.715 ;
       RECT 34.955 4.525 35.145 4.715 ;
@@ -235,46 +238,48 @@ MACRO rg_bufdat_1
       RECT 50.795 4.525 50.985 4.715 ;
       RECT 52.555 4.525 52.745 4.715 ;
       RECT 54.315 4.525 54.505 4.715 ;
-      RECT 54.845 10.805 62.005 10.995 ;
-      RECT 54.845 13.765 62.005 13.955 ;
-      RECT 55.135 7.885 55.745 8.075 ;
-      RECT 55.350 8.940 55.950 10.360 ;
-      RECT 55.555 8.425 55.745 8.615 ;
-      RECT 56.395 4.105 56.585 4.295 ;
-      RECT 57.200 8.940 57.800 10.360 ;
-      RECT 57.235 4.525 57.425 4.715 ;
-      RECT 58.995 4.525 59.185 4.715 ;
-      RECT 59.050 8.940 59.650 10.360 ;
-      RECT 60.755 4.525 60.945 4.715 ;
-      RECT 60.900 8.940 61.500 10.360 ;
-      RECT 62.515 4.525 62.705 4.715 ;
-      RECT 64.275 4.525 64.465 4.715 ;
-      RECT 66.035 4.525 66.225 4.715 ;
-      RECT 67.795 4.525 67.985 4.715 ;
-      RECT 69.555 4.525 69.745 4.715 ;
-      RECT 71.315 4.525 71.505 4.715 ;
-      RECT 73.075 4.525 73.265 4.715 ;
-      RECT 74.835 4.525 75.025 4.715 ;
-      RECT 76.595 4.525 76.785 4.715 ;
-      RECT 78.355 4.525 78.545 4.715 ;
-      RECT 80.115 4.525 80.305 4.715 ;
-      RECT 81.875 4.525 82.065 4.715 ;
-      RECT 83.635 4.525 83.825 4.715 ;
-      RECT 85.395 4.525 85.585 4.715 ;
+      RECT 56.075 4.525 56.265 4.715 ;
+      RECT 56.625 10.805 61.735 11.405 ;
+      RECT 56.625 13.765 61.735 14.365 ;
+      RECT 57.030 8.940 57.630 10.360 ;
+      RECT 57.235 8.425 57.425 8.615 ;
+      RECT 58.075 4.105 58.265 4.295 ;
+      RECT 58.880 8.940 59.480 10.360 ;
+      RECT 58.915 4.525 59.105 4.715 ;
+      RECT 60.675 4.525 60.865 4.715 ;
+      RECT 60.730 8.940 61.330 10.360 ;
+      RECT 62.435 4.525 62.625 4.715 ;
+      RECT 64.195 4.525 64.385 4.715 ;
+      RECT 65.955 4.525 66.145 4.715 ;
+      RECT 67.715 4.525 67.905 4.715 ;
+      RECT 69.475 4.525 69.665 4.715 ;
+      RECT 71.235 4.525 71.425 4.715 ;
+      RECT 72.995 4.525 73.185 4.715 ;
+      RECT 74.755 4.525 74.945 4.715 ;
+      RECT 76.515 4.525 76.705 4.715 ;
+      RECT 78.275 4.525 78.465 4.715 ;
+      RECT 80.035 4.525 80.225 4.715 ;
+      RECT 81.795 4.525 81.985 4.715 ;
+      RECT 83.555 4.525 83.745 4.715 ;
+      RECT 85.315 4.525 85.505 4.715 ;
+      RECT 87.075 4.525 87.265 4.715 ;
+      RECT 88.835 4.525 89.025 4.715 ;
     LAYER Metal2 ;
       RECT 3.465 7.855 3.675 8.545 ;
       RECT 3.465 8.375 3.675 8.665 ;
+      RECT 8.925 10.775 9.135 11.905 ;
       RECT 9.765 7.825 9.975 8.515 ;
       RECT 9.765 8.375 9.975 8.665 ;
       RECT 11.865 6.025 12.075 8.545 ;
       RECT 13.545 6.025 13.755 8.125 ;
-      RECT 21.105 6.995 21.315 14.005 ;
-      RECT 22.365 8.255 22.575 11.905 ;
-      RECT 25.305 7.855 25.515 8.545 ;
+      RECT 21.105 5.735 21.315 14.005 ;
+      RECT 22.365 6.995 22.575 11.065 ;
+      RECT 25.305 6.995 25.515 8.505 ;
       RECT 25.305 8.375 25.515 8.665 ;
-      RECT 55.125 6.995 55.335 8.125 ;
-      RECT 55.545 7.825 55.755 8.515 ;
-      RECT 55.545 8.375 55.755 8.665 ;
+      RECT 37.865 10.775 40.385 11.065 ;
+      RECT 57.225 5.735 57.435 8.505 ;
+      RECT 57.225 8.375 57.435 8.665 ;
+      RECT 70.625 10.775 73.145 11.065 ;
     LAYER Cont ;
       RECT 0.690 7.255 0.850 12.515 ;
       RECT 0.770 6.800 6.370 6.960 ;
@@ -287,7 +292,7 @@ MACRO rg_bufdat_1
       RECT 3.110 1.750 3.270 3.610 ;
       RECT 3.990 1.750 4.150 3.610 ;
       RECT 4.570 14.340 5.930 14.500 ;
-      RECT 4.570 17.700 5.930 17.860 ;
+      RECT 4.570 17.565 5.930 17.725 ;
       RECT 4.870 1.750 5.030 3.610 ;
       RECT 5.750 1.750 5.910 3.610 ;
       RECT 6.290 7.255 6.450 12.515 ;
@@ -296,13 +301,13 @@ MACRO rg_bufdat_1
       RECT 7.070 6.800 12.670 6.960 ;
       RECT 7.070 12.810 12.670 12.970 ;
       RECT 7.510 14.340 8.870 14.500 ;
-      RECT 7.510 17.700 8.870 17.860 ;
+      RECT 7.510 17.565 8.870 17.725 ;
       RECT 9.045 10.710 10.695 10.870 ;
       RECT 9.110 8.440 10.630 8.600 ;
       RECT 12.590 7.255 12.750 12.515 ;
       RECT 22.530 7.255 22.690 12.515 ;
-      RECT 22.665 6.800 33.705 6.960 ;
-      RECT 22.665 12.810 33.705 12.970 ;
+      RECT 22.590 6.800 31.930 6.960 ;
+      RECT 22.590 12.810 31.930 12.970 ;
       RECT 24.585 10.710 26.235 10.870 ;
       RECT 24.650 8.440 26.170 8.600 ;
       RECT 25.290 1.750 25.450 3.610 ;
@@ -316,13 +321,11 @@ MACRO rg_bufdat_1
       RECT 28.350 8.440 29.870 8.600 ;
       RECT 28.810 1.750 28.970 3.610 ;
       RECT 29.690 1.750 29.850 3.610 ;
-      RECT 30.135 10.710 31.785 10.870 ;
-      RECT 30.200 8.440 31.720 8.600 ;
       RECT 30.570 1.750 30.730 3.610 ;
       RECT 31.450 1.750 31.610 3.610 ;
+      RECT 31.830 7.255 31.990 12.515 ;
       RECT 32.330 1.750 32.490 3.610 ;
       RECT 33.210 1.750 33.370 3.610 ;
-      RECT 33.680 7.255 33.840 12.515 ;
       RECT 34.090 1.750 34.250 3.610 ;
       RECT 34.970 1.750 35.130 3.610 ;
       RECT 35.850 1.750 36.010 3.610 ;
@@ -345,57 +348,59 @@ MACRO rg_bufdat_1
       RECT 50.810 1.750 50.970 3.610 ;
       RECT 51.690 1.750 51.850 3.610 ;
       RECT 52.570 1.750 52.730 3.610 ;
-      RECT 52.770 7.255 52.930 12.515 ;
-      RECT 52.905 6.800 63.945 6.960 ;
-      RECT 52.905 12.810 63.945 12.970 ;
       RECT 53.450 1.750 53.610 3.610 ;
       RECT 54.330 1.750 54.490 3.610 ;
-      RECT 54.825 10.710 56.475 10.870 ;
-      RECT 54.890 8.440 56.410 8.600 ;
+      RECT 54.450 7.255 54.610 12.515 ;
+      RECT 54.510 6.800 63.850 6.960 ;
+      RECT 54.510 12.810 63.850 12.970 ;
       RECT 55.210 1.750 55.370 3.610 ;
-      RECT 56.370 1.750 56.530 3.610 ;
-      RECT 56.675 10.710 58.325 10.870 ;
-      RECT 56.740 8.440 58.260 8.600 ;
-      RECT 56.830 4.120 56.990 4.280 ;
-      RECT 57.250 1.750 57.410 3.610 ;
-      RECT 58.130 1.750 58.290 3.610 ;
-      RECT 58.525 10.710 60.175 10.870 ;
-      RECT 58.590 8.440 60.110 8.600 ;
-      RECT 59.010 1.750 59.170 3.610 ;
-      RECT 59.890 1.750 60.050 3.610 ;
-      RECT 60.375 10.710 62.025 10.870 ;
-      RECT 60.440 8.440 61.960 8.600 ;
-      RECT 60.770 1.750 60.930 3.610 ;
-      RECT 61.650 1.750 61.810 3.610 ;
-      RECT 62.530 1.750 62.690 3.610 ;
-      RECT 63.410 1.750 63.570 3.610 ;
-      RECT 63.920 7.255 64.080 12.515 ;
-      RECT 64.290 1.750 64.450 3.610 ;
-      RECT 65.170 1.750 65.330 3.610 ;
-      RECT 66.050 1.750 66.210 3.610 ;
-      RECT 66.930 1.750 67.090 3.610 ;
-      RECT 67.810 1.750 67.970 3.610 ;
-      RECT 68.690 1.750 68.850 3.610 ;
-      RECT 69.570 1.750 69.730 3.610 ;
-      RECT 70.450 1.750 70.610 3.610 ;
-      RECT 71.330 1.750 71.490 3.610 ;
-      RECT 72.210 1.750 72.370 3.610 ;
-      RECT 73.090 1.750 73.250 3.610 ;
-      RECT 73.970 1.750 74.130 3.610 ;
-      RECT 74.850 1.750 75.010 3.610 ;
-      RECT 75.730 1.750 75.890 3.610 ;
-      RECT 76.610 1.750 76.770 3.610 ;
-      RECT 77.490 1.750 77.650 3.610 ;
-      RECT 78.370 1.750 78.530 3.610 ;
-      RECT 79.250 1.750 79.410 3.610 ;
-      RECT 80.130 1.750 80.290 3.610 ;
-      RECT 81.010 1.750 81.170 3.610 ;
-      RECT 81.890 1.750 82.050 3.610 ;
-      RECT 82.770 1.750 82.930 3.610 ;
-      RECT 83.650 1.750 83.810 3.610 ;
-      RECT 84.530 1.750 84.690 3.610 ;
-      RECT 85.410 1.750 85.570 3.610 ;
-      RECT 86.290 1.750 86.450 3.610 ;
+      RECT 56.090 1.750 56.250 3.610 ;
+      RECT 56.505 10.710 58.155 10.870 ;
+      RECT 56.570 8.440 58.090 8.600 ;
+      RECT 56.970 1.750 57.130 3.610 ;
+      RECT 58.050 1.750 58.210 3.610 ;
+      RECT 58.355 10.710 60.005 10.870 ;
+      RECT 58.420 8.440 59.940 8.600 ;
+      RECT 58.510 4.120 58.670 4.280 ;
+      RECT 58.930 1.750 59.090 3.610 ;
+      RECT 59.810 1.750 59.970 3.610 ;
+      RECT 60.205 10.710 61.855 10.870 ;
+      RECT 60.270 8.440 61.790 8.600 ;
+      RECT 60.690 1.750 60.850 3.610 ;
+      RECT 61.570 1.750 61.730 3.610 ;
+      RECT 62.450 1.750 62.610 3.610 ;
+      RECT 63.330 1.750 63.490 3.610 ;
+      RECT 63.750 7.255 63.910 12.515 ;
+      RECT 64.210 1.750 64.370 3.610 ;
+      RECT 65.090 1.750 65.250 3.610 ;
+      RECT 65.970 1.750 66.130 3.610 ;
+      RECT 66.850 1.750 67.010 3.610 ;
+      RECT 67.730 1.750 67.890 3.610 ;
+      RECT 68.610 1.750 68.770 3.610 ;
+      RECT 69.490 1.750 69.650 3.610 ;
+      RECT 70.370 1.750 70.530 3.610 ;
+      RECT 71.250 1.750 71.410 3.610 ;
+      RECT 72.130 1.750 72.290 3.610 ;
+      RECT 73.010 1.750 73.170 3.610 ;
+      RECT 73.890 1.750 74.050 3.610 ;
+      RECT 74.770 1.750 74.930 3.610 ;
+      RECT 75.650 1.750 75.810 3.610 ;
+      RECT 76.530 1.750 76.690 3.610 ;
+      RECT 77.410 1.750 77.570 3.610 ;
+      RECT 78.290 1.750 78.450 3.610 ;
+      RECT 79.170 1.750 79.330 3.610 ;
+      RECT 80.050 1.750 80.210 3.610 ;
+      RECT 80.930 1.750 81.090 3.610 ;
+      RECT 81.810 1.750 81.970 3.610 ;
+      RECT 82.690 1.750 82.850 3.610 ;
+      RECT 83.570 1.750 83.730 3.610 ;
+      RECT 84.450 1.750 84.610 3.610 ;
+      RECT 85.330 1.750 85.490 3.610 ;
+      RECT 86.210 1.750 86.370 3.610 ;
+      RECT 87.090 1.750 87.250 3.610 ;
+      RECT 87.970 1.750 88.130 3.610 ;
+      RECT 88.850 1.750 89.010 3.610 ;
+      RECT 89.730 1.750 89.890 3.610 ;
     LAYER Via2 ;
       RECT 2.860 9.145 4.280 10.155 ;
       RECT 3.055 11.245 4.085 12.275 ;
@@ -405,35 +410,33 @@ MACRO rg_bufdat_1
       RECT 5.155 4.945 6.185 5.975 ;
       RECT 5.155 9.145 6.185 10.175 ;
       RECT 5.155 13.765 5.345 13.955 ;
-      RECT 7.675 11.245 8.705 12.275 ;
+      RECT 7.675 10.825 10.385 12.275 ;
       RECT 9.160 9.145 10.580 10.155 ;
-      RECT 9.355 11.245 10.385 12.275 ;
       RECT 9.775 7.885 9.965 8.075 ;
       RECT 11.875 8.305 12.065 8.495 ;
       RECT 13.555 7.885 13.745 8.075 ;
-      RECT 21.115 7.045 21.305 7.235 ;
+      RECT 21.115 5.785 21.305 5.975 ;
       RECT 21.115 13.765 21.305 13.955 ;
-      RECT 22.375 8.305 22.565 8.495 ;
-      RECT 22.375 11.665 22.565 11.855 ;
+      RECT 22.375 7.045 22.565 7.235 ;
+      RECT 22.375 10.825 22.565 11.015 ;
       RECT 23.635 4.105 23.825 4.295 ;
-      RECT 24.605 9.145 31.765 10.155 ;
+      RECT 24.705 9.145 29.815 10.155 ;
       RECT 25.315 4.105 25.505 4.295 ;
-      RECT 25.315 8.305 25.505 8.495 ;
-      RECT 38.755 3.685 43.565 6.395 ;
-      RECT 38.755 7.885 41.465 10.595 ;
-      RECT 53.875 8.305 54.065 8.495 ;
-      RECT 54.845 9.145 62.005 10.155 ;
-      RECT 55.135 7.045 55.325 7.235 ;
-      RECT 56.395 8.305 56.585 8.495 ;
-      RECT 70.255 7.465 72.965 10.595 ;
-      RECT 73.615 7.465 76.325 10.175 ;
+      RECT 25.315 7.045 25.505 7.235 ;
+      RECT 37.915 6.625 41.885 11.015 ;
+      RECT 42.115 6.625 43.985 10.175 ;
+      RECT 56.625 9.145 61.735 10.155 ;
+      RECT 57.235 5.785 57.425 5.975 ;
+      RECT 58.075 4.105 58.265 4.295 ;
+      RECT 70.675 4.945 74.645 11.015 ;
+      RECT 74.875 4.945 76.745 8.495 ;
     LAYER Metal3 ;
       RECT 3.425 8.295 12.115 8.505 ;
       RECT 5.105 13.755 21.355 13.965 ;
-      RECT 8.045 11.655 22.615 11.865 ;
+      RECT 8.885 10.815 22.615 11.025 ;
       RECT 9.725 7.875 13.795 8.085 ;
-      RECT 21.065 7.035 55.375 7.245 ;
-      RECT 22.325 8.295 25.555 8.505 ;
+      RECT 21.065 5.775 57.475 5.985 ;
+      RECT 22.325 7.035 25.555 7.245 ;
     LAYER Metal1 ;
       RECT 2.205 4.475 2.415 4.765 ;
       RECT 2.230 1.680 2.390 3.680 ;
@@ -448,7 +451,7 @@ MACRO rg_bufdat_1
       RECT 5.750 3.670 5.910 4.485 ;
       RECT 8.895 8.400 10.845 8.640 ;
       RECT 8.945 10.670 10.795 10.910 ;
-      RECT 24.435 8.400 31.935 8.640 ;
+      RECT 24.435 8.400 30.085 8.640 ;
       RECT 26.145 4.475 26.355 4.765 ;
       RECT 26.170 1.680 26.330 3.680 ;
       RECT 26.170 3.670 26.330 4.485 ;
@@ -500,59 +503,64 @@ MACRO rg_bufdat_1
       RECT 54.305 4.475 54.515 4.765 ;
       RECT 54.330 1.680 54.490 3.680 ;
       RECT 54.330 3.670 54.490 4.485 ;
-      RECT 54.675 8.400 62.175 8.640 ;
-      RECT 55.085 7.875 55.795 8.085 ;
-      RECT 57.225 4.475 57.435 4.765 ;
-      RECT 57.250 1.680 57.410 3.680 ;
-      RECT 57.250 3.670 57.410 4.485 ;
-      RECT 58.985 4.475 59.195 4.765 ;
-      RECT 59.010 1.680 59.170 3.680 ;
-      RECT 59.010 3.670 59.170 4.485 ;
-      RECT 60.745 4.475 60.955 4.765 ;
-      RECT 60.770 1.680 60.930 3.680 ;
-      RECT 60.770 3.670 60.930 4.485 ;
-      RECT 62.505 4.475 62.715 4.765 ;
-      RECT 62.530 1.680 62.690 3.680 ;
-      RECT 62.530 3.670 62.690 4.485 ;
-      RECT 64.265 4.475 64.475 4.765 ;
-      RECT 64.290 1.680 64.450 3.680 ;
-      RECT 64.290 3.670 64.450 4.485 ;
-      RECT 66.025 4.475 66.235 4.765 ;
-      RECT 66.050 1.680 66.210 3.680 ;
-      RECT 66.050 3.670 66.210 4.485 ;
-      RECT 67.785 4.475 67.995 4.765 ;
-      RECT 67.810 1.680 67.970 3.680 ;
-      RECT 67.810 3.670 67.970 4.485 ;
-      RECT 69.545 4.475 69.755 4.765 ;
-      RECT 69.570 1.680 69.730 3.680 ;
-      RECT 69.570 3.670 69.730 4.485 ;
-      RECT 71.305 4.475 71.515 4.765 ;
-      RECT 71.330 1.680 71.490 3.680 ;
-      RECT 71.330 3.670 71.490 4.485 ;
-      RECT 73.065 4.475 73.275 4.765 ;
-      RECT 73.090 1.680 73.250 3.680 ;
-      RECT 73.090 3.670 73.250 4.485 ;
-      RECT 74.825 4.475 75.035 4.765 ;
-      RECT 74.850 1.680 75.010 3.680 ;
-      RECT 74.850 3.670 75.010 4.485 ;
-      RECT 76.585 4.475 76.795 4.765 ;
-      RECT 76.610 1.680 76.770 3.680 ;
-      RECT 76.610 3.670 76.770 4.485 ;
-      RECT 78.345 4.475 78.555 4.765 ;
-      RECT 78.370 1.680 78.530 3.680 ;
-      RECT 78.370 3.670 78.530 4.485 ;
-      RECT 80.105 4.475 80.315 4.765 ;
-      RECT 80.130 1.680 80.290 3.680 ;
-      RECT 80.130 3.670 80.290 4.485 ;
-      RECT 81.865 4.475 82.075 4.765 ;
-      RECT 81.890 1.680 82.050 3.680 ;
-      RECT 81.890 3.670 82.050 4.485 ;
-      RECT 83.625 4.475 83.835 4.765 ;
-      RECT 83.650 1.680 83.810 3.680 ;
-      RECT 83.650 3.670 83.810 4.485 ;
-      RECT 85.385 4.475 85.595 4.765 ;
-      RECT 85.410 1.680 85.570 3.680 ;
-      RECT 85.410 3.670 85.570 4.485 ;
+      RECT 56.065 4.475 56.275 4.765 ;
+      RECT 56.090 1.680 56.250 3.680 ;
+      RECT 56.090 3.670 56.250 4.485 ;
+      RECT 56.355 8.400 62.005 8.640 ;
+      RECT 58.905 4.475 59.115 4.765 ;
+      RECT 58.930 1.680 59.090 3.680 ;
+      RECT 58.930 3.670 59.090 4.485 ;
+      RECT 60.665 4.475 60.875 4.765 ;
+      RECT 60.690 1.680 60.850 3.680 ;
+      RECT 60.690 3.670 60.850 4.485 ;
+      RECT 62.425 4.475 62.635 4.765 ;
+      RECT 62.450 1.680 62.610 3.680 ;
+      RECT 62.450 3.670 62.610 4.485 ;
+      RECT 64.185 4.475 64.395 4.765 ;
+      RECT 64.210 1.680 64.370 3.680 ;
+      RECT 64.210 3.670 64.370 4.485 ;
+      RECT 65.945 4.475 66.155 4.765 ;
+      RECT 65.970 1.680 66.130 3.680 ;
+      RECT 65.970 3.670 66.130 4.485 ;
+      RECT 67.705 4.475 67.915 4.765 ;
+      RECT 67.730 1.680 67.890 3.680 ;
+      RECT 67.730 3.670 67.890 4.485 ;
+      RECT 69.465 4.475 69.675 4.765 ;
+      RECT 69.490 1.680 69.650 3.680 ;
+      RECT 69.490 3.670 69.650 4.485 ;
+      RECT 71.225 4.475 71.435 4.765 ;
+      RECT 71.250 1.680 71.410 3.680 ;
+      RECT 71.250 3.670 71.410 4.485 ;
+      RECT 72.985 4.475 73.195 4.765 ;
+      RECT 73.010 1.680 73.170 3.680 ;
+      RECT 73.010 3.670 73.170 4.485 ;
+      RECT 74.745 4.475 74.955 4.765 ;
+      RECT 74.770 1.680 74.930 3.680 ;
+      RECT 74.770 3.670 74.930 4.485 ;
+      RECT 76.505 4.475 76.715 4.765 ;
+      RECT 76.530 1.680 76.690 3.680 ;
+      RECT 76.530 3.670 76.690 4.485 ;
+      RECT 78.265 4.475 78.475 4.765 ;
+      RECT 78.290 1.680 78.450 3.680 ;
+      RECT 78.290 3.670 78.450 4.485 ;
+      RECT 80.025 4.475 80.235 4.765 ;
+      RECT 80.050 1.680 80.210 3.680 ;
+      RECT 80.050 3.670 80.210 4.485 ;
+      RECT 81.785 4.475 81.995 4.765 ;
+      RECT 81.810 1.680 81.970 3.680 ;
+      RECT 81.810 3.670 81.970 4.485 ;
+      RECT 83.545 4.475 83.755 4.765 ;
+      RECT 83.570 1.680 83.730 3.680 ;
+      RECT 83.570 3.670 83.730 4.485 ;
+      RECT 85.305 4.475 85.515 4.765 ;
+      RECT 85.330 1.680 85.490 3.680 ;
+      RECT 85.330 3.670 85.490 4.485 ;
+      RECT 87.065 4.475 87.275 4.765 ;
+      RECT 87.090 1.680 87.250 3.680 ;
+      RECT 87.090 3.670 87.250 4.485 ;
+      RECT 88.825 4.475 89.035 4.765 ;
+      RECT 88.850 1.680 89.010 3.680 ;
+      RECT 88.850 3.670 89.010 4.485 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
       RECT 2.165 4.515 5.975 6.025 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
@@ -578,27 +586,27 @@ MACRO rg_bufdat_1
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 9.305 10.775 10.435 12.325 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
-      RECT 24.485 8.875 31.885 10.430 ;
-    LAYER Metal2 DESIGNRULEWIDTH 3.190 ;
-      RECT 26.105 4.515 54.555 7.705 ;
-    LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
-      RECT 38.705 3.635 41.515 10.645 ;
-    LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
-      RECT 39.125 3.635 41.935 7.705 ;
-    LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
-      RECT 40.805 3.635 43.615 10.775 ;
-    LAYER Metal2 DESIGNRULEWIDTH 0.420 ;
-      RECT 40.805 11.905 43.615 12.325 ;
+      RECT 24.485 8.875 30.035 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 4.030 ;
+      RECT 26.105 4.515 56.315 8.545 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
+      RECT 37.865 6.575 41.515 10.775 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
+      RECT 39.545 4.895 43.195 10.225 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
+      RECT 40.385 6.575 44.035 10.775 ;
+    LAYER Metal2 DESIGNRULEWIDTH 0.840 ;
+      RECT 40.385 11.905 44.035 12.745 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
-      RECT 54.725 8.875 62.125 10.430 ;
-    LAYER Metal2 DESIGNRULEWIDTH 3.190 ;
-      RECT 57.185 4.515 85.635 7.705 ;
-    LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
-      RECT 70.205 4.895 73.015 10.645 ;
-    LAYER Metal2 DESIGNRULEWIDTH 2.810 ;
-      RECT 73.565 7.415 76.375 10.775 ;
-    LAYER Metal2 DESIGNRULEWIDTH 0.420 ;
-      RECT 73.565 11.905 76.375 12.325 ;
+      RECT 56.405 8.875 61.955 10.430 ;
+    LAYER Metal2 DESIGNRULEWIDTH 4.030 ;
+      RECT 58.865 4.515 89.075 8.545 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
+      RECT 70.625 4.895 74.275 10.775 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
+      RECT 73.145 4.895 76.795 10.775 ;
+    LAYER Metal2 DESIGNRULEWIDTH 0.840 ;
+      RECT 73.145 11.905 76.795 12.745 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 2.810 9.095 4.330 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -611,18 +619,18 @@ MACRO rg_bufdat_1
       RECT 7.625 11.195 10.435 12.325 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 9.110 9.095 10.630 10.225 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 24.555 9.095 31.855 10.225 ;
-    LAYER Metal3 DESIGNRULEWIDTH 2.810 ;
-      RECT 30.305 7.835 41.515 10.645 ;
-    LAYER Metal3 DESIGNRULEWIDTH 2.810 ;
-      RECT 38.705 3.635 43.615 6.445 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 54.795 9.095 62.095 10.225 ;
-    LAYER Metal3 DESIGNRULEWIDTH 2.810 ;
-      RECT 60.545 7.835 73.015 10.645 ;
-    LAYER Metal3 DESIGNRULEWIDTH 2.810 ;
-      RECT 70.205 7.415 76.375 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 3.570 ;
+      RECT 24.655 7.865 29.865 11.435 ;
+    LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
+      RECT 27.785 7.415 41.515 11.065 ;
+    LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
+      RECT 37.865 6.575 44.035 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 3.570 ;
+      RECT 56.575 7.865 61.785 11.435 ;
+    LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
+      RECT 59.705 7.415 74.275 11.065 ;
+    LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
+      RECT 70.625 4.895 76.795 8.545 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 3.220 8.875 3.920 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.950 ;
@@ -631,8 +639,6 @@ MACRO rg_bufdat_1
       RECT 7.460 13.620 8.920 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 9.520 8.875 10.220 10.430 ;
-    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
-      RECT 24.485 10.680 31.885 11.120 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 25.060 8.875 25.760 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -640,17 +646,11 @@ MACRO rg_bufdat_1
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 28.760 8.875 29.460 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
-      RECT 30.610 8.875 31.310 10.430 ;
-    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
-      RECT 54.725 10.680 62.125 11.120 ;
+      RECT 56.980 8.875 57.680 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
-      RECT 55.300 8.875 56.000 10.430 ;
+      RECT 58.830 8.875 59.530 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
-      RECT 57.150 8.875 57.850 10.430 ;
-    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
-      RECT 59.000 8.875 59.700 10.430 ;
-    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
-      RECT 60.850 8.875 61.550 10.430 ;
+      RECT 60.680 8.875 61.380 10.430 ;
   END
 END rg_bufdat_1
 

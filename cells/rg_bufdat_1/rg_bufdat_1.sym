@@ -4,7 +4,7 @@
 # resistors over the pair, VB track, VDD rail. The ring row's VSS tie runs down at the left cell edge, left of
 # the tail's first finger. Pins on the right, over the second current source.
 cell rg_bufdat_1
-width 181
+width 189
 
 pin A   input  Metal2 28 12
 pin AN  input  Metal2 32 12
@@ -15,8 +15,8 @@ pin VDD power
 pin VSS ground
 internal Y YN E
 
-device RL1 rppd w=1.5u l=2.8u at 19 35
-device RL2 rppd w=1.5u l=2.8u at 12 35
+device RL1 rppd w=1.5u l=2.665u at 19 35
+device RL2 rppd w=1.5u l=2.665u at 12 35
 net RL1.A Y
 net RL1.B VDD
 net RL2.A YN
@@ -24,8 +24,8 @@ net RL2.B VDD
 
 device QA npn13G2 Nx=1 le=0.9u we=0.07u at 8 23
 device QB npn13G2 Nx=1 le=0.9u we=0.07u at 23 23
-device QF1 npn13G2 Nx=4 le=0.9u we=0.07u at 60 23
-device QF2 npn13G2 Nx=4 le=0.9u we=0.07u at 132 23
+device QF1 npn13G2 Nx=3 le=0.9u we=0.07u at 60 23
+device QF2 npn13G2 Nx=3 le=0.9u we=0.07u at 136 23
 net QA.C YN
 net QA.B A
 net QA.E E
@@ -44,8 +44,8 @@ net QF2.E ZN
 net QF2.SUB VSS
 
 device MT  nmos model=sg13_lv_nmos w=12u l=0.5u ng=6 at 5 4
-device MF1 nmos model=sg13_lv_nmos w=68u l=0.5u ng=34 at 62 4
-device MF2 nmos model=sg13_lv_nmos w=68u l=0.5u ng=34 at 136 4
+device MF1 nmos model=sg13_lv_nmos w=72u l=0.5u ng=36 at 62 4
+device MF2 nmos model=sg13_lv_nmos w=72u l=0.5u ng=36 at 140 4
 net MT.D E
 net MT.G VB
 net MT.S VSS
