@@ -220,3 +220,20 @@ macro-drc-damage: macro-gds
 	  --mp 2 || rc=$$?; \
 	[ $$rc = 1 ] || { echo "macro-drc-damage: the damaged layout was not caught (drc.py exit $$rc)"; exit 1; }; \
 	echo "macro-drc-damage: caught: $$(grep -v '^#' $(PRBS_DIR)/q$(Q)/drc-damaged/summary.txt | head -3 | tr '\n' ' ')"
+
+# The same placed macro routed by plain OpenROAD (signal nets, Metal2-Metal5, no power grid yet): the other side of
+# the issue's side-by-side. Developer command:  make macro-openroad Q=4 [PRBS_MISSING=rg_bias_1]
+# (cells in PRBS_MISSING have no LEF: their instances and pins are taken out of the DEF first.)
+.PHONY: macro-openroad
+macro-openroad: macro $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).lef)
+	@set -euo pipefail; d=$(PRBS_DIR)/q$(Q)/openroad; mkdir -p $$d; \
+	awk -v skip="$(PRBS_MISSING)" 'BEGIN { n = split(skip, s, " "); for (i = 1; i <= n; i++) drop[s[i]] = 1 } \
+	  /^COMPONENTS/ { inc = 1 } inc && ($$3 in drop) { gone[$$2] = 1; next } /^END COMPONENTS/ { inc = 0 } \
+	  /^- / && !inc { for (g in gone) gsub(" \\( " g " [A-Z]+ \\)", "") } { print }' \
+	  $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.def > $$d/in.def; \
+	n=$$(awk '/^COMPONENTS/{c=1; next} /^END COMPONENTS/{c=0} c && /^- /{k++} END{print k}' $$d/in.def); \
+	sed -i "s/^COMPONENTS [0-9]* ;/COMPONENTS $$n ;/" $$d/in.def; \
+	TECH_LEF=$(ORFS_PLATFORM)/lef/sg13g2_tech.lef SITE_LEF=lib/rulegrid_site.lef \
+	  RG_LEFS="$(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).lef)" MACRO_DEF=$$d/in.def \
+	  TRACKS_TCL=$(ORFS_PLATFORM)/make_tracks.tcl OUT=$$d openroad -exit -no_init prbs/route_openroad.tcl > $$d/log.txt 2>&1; \
+	grep -E 'OPENROAD-ROUTE|Total wire length|Total number of vias|violations' $$d/log.txt | tail -6

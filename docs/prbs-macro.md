@@ -124,6 +124,12 @@ Damaged copy (`make macro-drc-damage Q=4 PRBS_MISSING=rg_bias_1`: one rg_dff_1 m
 neighbour): FAIL, 54 violations (Act.c, Cnt.b, Cnt.d, Cnt.j, Gat.b, Gat.f, M1.b, M1.e), 207 s. One site of overlap
 is not a DRC error (the cells keep their edges clear), so the damage is 10 sites.
 
+OpenROAD side of the side-by-side (`make macro-openroad Q=4 PRBS_MISSING=rg_bias_1`: plain OpenROAD 26Q2 reads the
+tech LEF, lib/rulegrid_site.lef, the cells' LEFs and the placed DEF, signal nets on Metal2-Metal5, no power grid):
+global_route ran; detailed_route did not finish within 25 min (42 min CPU on 2 threads), still in its set-up after
+the last DRT-0033 line (`timeout 1500`, exit 124, log build/prbs/q4/openroad/log.txt). Not investigated further (a
+cell pin in these LEFs lists every shape of its net: many shapes per pin for pin access).
+
 ## Not done / unmet
 
 - Macro routing (grid router extended to Metal4/Metal5 between cells, TopMetal power), the merged GDS, the macro LEF,
