@@ -555,6 +555,11 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
         dp = d.data_inputs()[0][0]
         dev, dv = [], 0
         v0 = 1
+        # preset: one unmeasured capture of data 0 first, so that the first measured edge (data 1) switches the
+        # output whatever state the operating point left the cell in
+        ev.append((t, 0, SRC_RAMP))
+        ev.append((t + EDGE_GAP, 1, SRC_RAMP))
+        t += 2 * EDGE_GAP + 2 * SRC_RAMP
         for tr in trans:
             for _ in range(2):
                 ramp = tr * 1e-12 / 0.8
@@ -722,8 +727,18 @@ def toggle_run(cell, corner, opr, fghz, fanout):
     L.append(f"ikick {first} 0 PULSE(0 {0.25 * opr['idd_ma'] * 1e-3:.4e} {T / 4:.4e} 5e-12 5e-12 {T / 4:.4e} 1)")
     vecs = sorted({"v(ck)", "v(ckn)", "v(sq)", "v(sqn)"} | {v for _, c, e in vce for v in (c, e) if v})
     step = T / 150
-    w = tran_run(cell, cell.run_dir(corner, f"toggle_fo{fanout}/f{fghz:g}"), L, vecs,
-                 f"tran {step:.3e} {(n + 0.5) * T:.4e} 0 {step:.3e}")["out"]
+    run_dir = cell.run_dir(corner, f"toggle_fo{fanout}/f{fghz:g}")
+    try:
+        w = tran_run(cell, run_dir, L, vecs, f"tran {step:.3e} {(n + 0.5) * T:.4e} 0 {step:.3e}")["out"]
+    except RuntimeError:
+        # ngspice gave up (timestep too small): once more with a 1 ps step limit; if that fails too, the rate
+        # counts as failing, with the reason, instead of ending the whole characterization
+        try:
+            step = min(step, 1e-12)
+            w = tran_run(cell, run_dir, L, vecs, f"tran {step:.3e} {(n + 0.5) * T:.4e} 0 {step:.3e}")["out"]
+        except RuntimeError as e:
+            return {"f_ghz": fghz, "pass": False, "why": [f"ngspice failed ({str(e).splitlines()[0][:80]})"],
+                    "vce_max": {}}
     t = w["time"]
     y = diff(w, "v(sq)", "v(sqn)")
     stated, _ = C.stated_swing(d, corner)
