@@ -214,6 +214,8 @@ MACRO rg_bufdat_1
       RECT 9.160 10.695 10.580 10.885 ;
       RECT 9.570 8.940 10.170 10.360 ;
       RECT 9.775 8.425 9.965 8.615 ;
+      RECT 9.775 11.245 9.965 11.435 ;
+      RECT 11.035 11.245 11.225 11.435 ;
       RECT 24.705 10.805 29.815 11.405 ;
       RECT 24.705 13.765 29.815 14.365 ;
       RECT 25.110 8.940 25.710 10.360 ;
@@ -267,9 +269,9 @@ MACRO rg_bufdat_1
     LAYER Metal2 ;
       RECT 3.465 7.855 3.675 8.545 ;
       RECT 3.465 8.375 3.675 8.665 ;
-      RECT 8.925 10.775 9.135 11.905 ;
       RECT 9.765 7.825 9.975 8.515 ;
       RECT 9.765 8.375 9.975 8.665 ;
+      RECT 11.025 10.775 11.235 11.485 ;
       RECT 11.865 6.025 12.075 8.545 ;
       RECT 13.545 6.025 13.755 8.125 ;
       RECT 21.105 5.735 21.315 14.005 ;
@@ -410,9 +412,11 @@ MACRO rg_bufdat_1
       RECT 5.155 4.945 6.185 5.975 ;
       RECT 5.155 9.145 6.185 10.175 ;
       RECT 5.155 13.765 5.345 13.955 ;
-      RECT 7.675 10.825 10.385 12.275 ;
+      RECT 7.675 11.245 8.705 12.275 ;
       RECT 9.160 9.145 10.580 10.155 ;
+      RECT 9.355 11.245 10.385 12.275 ;
       RECT 9.775 7.885 9.965 8.075 ;
+      RECT 11.035 10.825 11.225 11.015 ;
       RECT 11.875 8.305 12.065 8.495 ;
       RECT 13.555 7.885 13.745 8.075 ;
       RECT 21.115 5.785 21.305 5.975 ;
@@ -433,8 +437,8 @@ MACRO rg_bufdat_1
     LAYER Metal3 ;
       RECT 3.425 8.295 12.115 8.505 ;
       RECT 5.105 13.755 21.355 13.965 ;
-      RECT 8.885 10.815 22.615 11.025 ;
       RECT 9.725 7.875 13.795 8.085 ;
+      RECT 10.985 10.815 22.615 11.025 ;
       RECT 21.065 5.775 57.475 5.985 ;
       RECT 22.325 7.035 25.555 7.245 ;
     LAYER Metal1 ;
@@ -451,6 +455,7 @@ MACRO rg_bufdat_1
       RECT 5.750 3.670 5.910 4.485 ;
       RECT 8.895 8.400 10.845 8.640 ;
       RECT 8.945 10.670 10.795 10.910 ;
+      RECT 9.725 11.235 11.275 11.445 ;
       RECT 24.435 8.400 30.085 8.640 ;
       RECT 26.145 4.475 26.355 4.765 ;
       RECT 26.170 1.680 26.330 3.680 ;

@@ -339,10 +339,11 @@ MACRO rg_mux2_1
       RECT 49.435 3.685 49.625 3.875 ;
       RECT 49.945 1.165 50.135 1.355 ;
       RECT 50.455 3.685 50.645 3.875 ;
-      RECT 50.515 15.025 50.705 15.215 ;
+      RECT 50.935 15.445 51.125 15.635 ;
       RECT 50.965 1.165 51.155 1.355 ;
       RECT 51.475 3.685 51.665 3.875 ;
       RECT 51.985 1.165 52.175 1.355 ;
+      RECT 52.195 15.025 52.805 15.215 ;
       RECT 52.615 11.665 52.805 11.855 ;
       RECT 53.035 4.105 53.225 4.295 ;
       RECT 53.280 14.325 56.340 14.515 ;
@@ -363,8 +364,8 @@ MACRO rg_mux2_1
       RECT 61.855 8.425 62.045 8.615 ;
       RECT 63.095 4.525 63.285 4.715 ;
       RECT 63.955 7.885 64.145 8.075 ;
-      RECT 64.795 15.025 64.985 15.215 ;
       RECT 64.855 4.525 65.045 4.715 ;
+      RECT 66.895 7.885 67.085 8.075 ;
       RECT 67.315 3.265 67.505 3.455 ;
       RECT 67.315 5.785 67.505 6.395 ;
       RECT 68.065 1.165 68.255 1.355 ;
@@ -376,7 +377,11 @@ MACRO rg_mux2_1
       RECT 69.595 3.685 69.785 3.875 ;
       RECT 70.105 1.165 70.295 1.355 ;
       RECT 70.615 3.685 70.805 3.875 ;
+      RECT 70.675 7.885 70.865 8.075 ;
+      RECT 70.675 13.345 70.865 13.535 ;
       RECT 71.125 1.165 71.315 1.355 ;
+      RECT 71.515 13.345 71.705 13.535 ;
+      RECT 71.515 15.445 71.705 15.635 ;
       RECT 71.635 3.685 71.825 3.875 ;
       RECT 72.145 1.165 72.335 1.355 ;
       RECT 72.655 3.685 72.845 3.875 ;
@@ -400,10 +405,10 @@ MACRO rg_mux2_1
       RECT 84.535 4.105 84.725 4.295 ;
       RECT 85.375 4.525 85.565 4.715 ;
       RECT 87.135 4.525 87.325 4.715 ;
+      RECT 87.475 5.785 87.665 5.975 ;
       RECT 88.895 4.525 89.085 4.715 ;
       RECT 89.380 10.695 90.800 11.295 ;
       RECT 89.380 13.765 90.800 14.365 ;
-      RECT 89.575 5.785 89.765 5.975 ;
       RECT 89.790 8.940 90.390 10.360 ;
       RECT 89.995 8.425 90.185 8.615 ;
       RECT 90.655 4.525 90.845 4.715 ;
@@ -442,12 +447,12 @@ MACRO rg_mux2_1
       RECT 45.055 11.245 46.085 12.275 ;
       RECT 45.475 1.165 47.345 3.035 ;
       RECT 45.475 8.305 47.345 10.175 ;
-      RECT 46.315 15.865 46.505 16.055 ;
-      RECT 47.995 13.345 49.445 14.795 ;
-      RECT 50.515 14.605 50.705 14.795 ;
+      RECT 46.315 16.285 46.505 16.475 ;
+      RECT 47.995 13.345 49.445 14.375 ;
+      RECT 47.995 15.025 48.185 15.215 ;
+      RECT 50.935 15.025 51.125 15.215 ;
       RECT 51.775 6.625 51.965 6.815 ;
-      RECT 52.195 15.025 52.805 15.215 ;
-      RECT 52.195 15.865 52.385 16.055 ;
+      RECT 52.195 16.285 52.385 16.475 ;
       RECT 53.035 6.625 53.225 6.815 ;
       RECT 53.875 12.505 55.745 14.375 ;
       RECT 54.100 9.145 55.520 10.155 ;
@@ -456,7 +461,7 @@ MACRO rg_mux2_1
       RECT 61.015 11.665 62.885 13.535 ;
       RECT 61.240 9.145 62.660 10.155 ;
       RECT 63.955 7.885 64.145 8.075 ;
-      RECT 64.795 7.885 64.985 8.075 ;
+      RECT 66.895 7.885 67.085 8.075 ;
       RECT 68.155 14.605 70.025 16.475 ;
       RECT 68.380 9.145 69.800 10.155 ;
       RECT 68.995 7.885 69.185 8.075 ;
@@ -467,12 +472,13 @@ MACRO rg_mux2_1
       RECT 76.135 7.465 76.325 7.655 ;
       RECT 80.335 7.885 80.525 8.075 ;
       RECT 81.595 7.465 81.785 7.655 ;
-      RECT 86.635 7.465 86.825 7.655 ;
-      RECT 88.735 4.945 90.605 6.815 ;
+      RECT 85.795 7.465 85.985 7.655 ;
+      RECT 85.795 10.825 85.985 11.015 ;
+      RECT 86.635 4.945 90.605 6.815 ;
+      RECT 86.635 8.305 88.505 10.175 ;
+      RECT 86.635 10.825 86.825 11.015 ;
       RECT 89.380 9.145 90.800 10.155 ;
       RECT 89.995 7.465 90.185 7.655 ;
-      RECT 91.675 4.945 93.545 6.815 ;
-      RECT 91.675 8.305 93.545 10.175 ;
     LAYER Metal3 ;
       RECT 4.685 7.875 11.275 8.085 ;
       RECT 8.465 5.775 14.635 5.985 ;
@@ -480,14 +486,14 @@ MACRO rg_mux2_1
       RECT 18.965 8.295 21.775 8.505 ;
       RECT 22.745 8.295 26.395 8.505 ;
       RECT 46.265 9.135 61.635 9.345 ;
-      RECT 46.265 15.855 52.435 16.065 ;
-      RECT 47.945 14.595 50.755 14.805 ;
-      RECT 52.145 15.015 52.855 15.225 ;
+      RECT 46.265 16.275 52.435 16.485 ;
+      RECT 47.945 15.015 51.175 15.225 ;
       RECT 58.025 14.425 59.995 14.555 ;
-      RECT 63.905 7.875 65.035 8.085 ;
+      RECT 63.905 7.875 67.135 8.085 ;
       RECT 68.945 7.875 80.575 8.085 ;
       RECT 76.085 7.455 81.835 7.665 ;
-      RECT 86.585 7.455 90.235 7.665 ;
+      RECT 85.745 7.455 90.235 7.665 ;
+      RECT 85.745 10.815 86.875 11.025 ;
     LAYER Cont ;
       RECT 1.950 7.255 2.110 12.515 ;
       RECT 2.030 6.800 7.630 6.960 ;
@@ -921,9 +927,9 @@ MACRO rg_mux2_1
       RECT 49.960 1.395 50.120 1.690 ;
       RECT 49.960 1.680 50.120 2.620 ;
       RECT 50.445 3.635 50.655 3.925 ;
-      RECT 50.465 15.015 65.035 15.225 ;
       RECT 50.470 1.680 50.630 2.620 ;
       RECT 50.470 2.610 50.630 3.645 ;
+      RECT 50.885 15.435 71.755 15.645 ;
       RECT 50.955 1.115 51.165 1.405 ;
       RECT 50.980 1.395 51.140 1.690 ;
       RECT 50.980 1.680 51.140 2.620 ;
@@ -933,6 +939,7 @@ MACRO rg_mux2_1
       RECT 51.975 1.115 52.185 1.405 ;
       RECT 52.000 1.395 52.160 1.690 ;
       RECT 52.000 1.680 52.160 2.620 ;
+      RECT 52.145 15.015 52.855 15.225 ;
       RECT 52.565 11.655 56.635 11.865 ;
       RECT 53.835 8.400 55.785 8.640 ;
       RECT 54.285 4.475 54.495 4.765 ;
@@ -959,8 +966,9 @@ MACRO rg_mux2_1
       RECT 64.845 4.475 65.055 4.765 ;
       RECT 64.870 1.680 65.030 3.680 ;
       RECT 64.870 3.670 65.030 4.485 ;
+      RECT 66.845 7.875 70.915 8.085 ;
       RECT 67.265 3.255 68.355 3.465 ;
-      RECT 67.265 5.775 89.815 5.985 ;
+      RECT 67.265 5.775 87.715 5.985 ;
       RECT 68.055 1.115 68.265 1.405 ;
       RECT 68.080 1.395 68.240 1.690 ;
       RECT 68.080 1.680 68.240 2.620 ;
@@ -979,6 +987,7 @@ MACRO rg_mux2_1
       RECT 70.120 1.395 70.280 1.690 ;
       RECT 70.120 1.680 70.280 2.620 ;
       RECT 70.605 3.635 70.815 3.925 ;
+      RECT 70.625 13.335 71.755 13.545 ;
       RECT 70.630 1.680 70.790 2.620 ;
       RECT 70.630 2.610 70.790 3.645 ;
       RECT 71.115 1.115 71.325 1.405 ;
@@ -1072,10 +1081,10 @@ MACRO rg_mux2_1
       RECT 40.425 7.825 40.635 8.515 ;
       RECT 40.425 8.375 40.635 8.665 ;
       RECT 42.525 7.835 42.735 14.005 ;
-      RECT 46.305 13.295 46.515 16.105 ;
-      RECT 47.985 13.715 48.195 14.845 ;
-      RECT 50.505 14.555 50.715 15.265 ;
-      RECT 52.185 14.975 52.395 16.105 ;
+      RECT 46.305 13.295 46.515 16.525 ;
+      RECT 47.985 13.715 48.195 15.265 ;
+      RECT 50.925 14.975 51.135 15.685 ;
+      RECT 52.185 14.975 52.395 16.525 ;
       RECT 52.605 11.615 52.815 15.265 ;
       RECT 54.705 7.825 54.915 8.515 ;
       RECT 54.705 8.375 54.915 8.665 ;
@@ -1083,15 +1092,18 @@ MACRO rg_mux2_1
       RECT 61.845 7.825 62.055 8.515 ;
       RECT 61.845 8.375 62.055 8.665 ;
       RECT 63.945 7.635 64.155 8.325 ;
-      RECT 64.785 7.835 64.995 15.265 ;
+      RECT 66.885 7.635 67.095 8.325 ;
       RECT 67.305 3.215 67.515 6.445 ;
       RECT 68.985 7.825 69.195 8.515 ;
       RECT 68.985 8.375 69.195 8.665 ;
+      RECT 70.665 7.835 70.875 13.585 ;
+      RECT 71.505 13.295 71.715 15.685 ;
       RECT 76.125 7.415 76.335 8.505 ;
       RECT 76.125 8.375 76.335 8.665 ;
       RECT 80.325 7.835 80.535 12.455 ;
       RECT 81.585 7.415 81.795 12.455 ;
-      RECT 86.625 7.415 86.835 12.455 ;
+      RECT 85.785 7.415 85.995 11.065 ;
+      RECT 86.625 10.775 86.835 12.455 ;
       RECT 89.985 7.415 90.195 8.505 ;
       RECT 89.985 8.375 90.195 8.665 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
@@ -1145,11 +1157,11 @@ MACRO rg_mux2_1
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 75.470 8.705 76.990 10.595 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 88.685 4.895 93.595 6.865 ;
+      RECT 86.585 4.895 90.655 6.865 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
+      RECT 86.585 8.255 90.655 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 89.330 8.705 90.850 10.595 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.970 ;
-      RECT 89.525 8.255 93.595 10.225 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 4.480 8.875 5.180 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -1292,10 +1304,10 @@ MACRO rg_mux2_1
       RECT 75.305 8.875 77.155 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.350 ;
       RECT 85.325 4.515 94.415 6.865 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
+      RECT 86.585 4.895 88.555 10.225 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 89.165 8.875 91.015 10.430 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
-      RECT 91.625 4.895 93.595 10.225 ;
   END
 END rg_mux2_1
 

@@ -341,14 +341,15 @@ MACRO rg_xor2_1
       RECT 0.955 8.305 1.145 8.495 ;
       RECT 3.280 9.145 4.700 10.155 ;
       RECT 3.895 8.305 4.085 8.495 ;
-      RECT 4.735 4.945 6.605 6.395 ;
+      RECT 4.735 4.945 6.605 5.975 ;
       RECT 5.575 9.145 6.605 10.175 ;
       RECT 5.575 10.825 5.765 11.015 ;
+      RECT 5.995 6.625 6.185 6.815 ;
       RECT 7.255 7.885 7.445 8.075 ;
       RECT 8.515 8.305 8.705 8.495 ;
       RECT 8.515 10.825 8.705 11.015 ;
       RECT 9.580 9.145 11.000 10.155 ;
-      RECT 9.775 6.205 9.965 6.395 ;
+      RECT 9.775 6.625 9.965 6.815 ;
       RECT 9.775 13.345 10.805 14.375 ;
       RECT 10.195 8.305 10.385 8.495 ;
       RECT 12.715 2.005 13.745 3.035 ;
@@ -382,7 +383,7 @@ MACRO rg_xor2_1
     LAYER Metal3 ;
       RECT 0.905 8.295 4.135 8.505 ;
       RECT 5.525 10.815 8.755 11.025 ;
-      RECT 5.945 6.195 10.015 6.405 ;
+      RECT 5.945 6.615 10.015 6.825 ;
       RECT 7.205 7.875 35.635 8.085 ;
       RECT 8.465 8.295 29.335 8.505 ;
       RECT 22.745 7.455 24.715 7.665 ;
@@ -525,7 +526,7 @@ MACRO rg_xor2_1
       RECT 5.565 10.775 5.775 14.975 ;
       RECT 7.245 7.835 7.455 14.975 ;
       RECT 8.505 8.255 8.715 11.065 ;
-      RECT 9.765 3.215 9.975 6.445 ;
+      RECT 9.765 3.215 9.975 6.865 ;
       RECT 10.185 7.855 10.395 8.545 ;
       RECT 10.185 8.375 10.395 8.665 ;
       RECT 16.485 7.825 16.695 8.515 ;
