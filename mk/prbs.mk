@@ -193,3 +193,47 @@ prbs-macro-fft: prbs-macro-sim $(BUILD)/sizing/sizing.md venv
 	@set -uo pipefail; d=$(PRBS_SPICE_DIR)/fft_typ_$(PRBS_FFT_GHZ); mkdir -p $(PRBS_SPICE_DIR); \
 	python3 prbs/macro_spice.py --q 4 --clock-ghz $(PRBS_FFT_GHZ) --clocks 146 --cells $(PRBS_CELLS) --out $$d | head -1; \
 	$(VENV_PYTHON) prbs/macro_fft.py --run $$d --clock-ghz $(PRBS_FFT_GHZ) --lanes 2 --lane 0 --png docs/prbs-macro-fft.png
+
+# Merged layout of the placed (not yet routed) macro and ONE kit DRC run on it (developer commands, not in TEST_TARGETS):
+#   make macro-drc Q=4 [PRBS_MISSING='rg_bias_1']   build/prbs/q<Q>/rg_prbs7_q<Q>_macro.merged.gds, DRC in .../drc
+# Every cell's GDS is built by mk/cells.mk; a cell named in PRBS_MISSING is left out of the merged layout (its
+# instances removed, printed as MISSING): the result is then incomplete and the DRC says nothing about that cell.
+PRBS_MISSING ?=
+PRBS_LAYOUT_CELLS = $(filter-out rg_bias_1 $(PRBS_MISSING),$(PRBS_MACRO_CELLS)) $(filter-out $(PRBS_MISSING),rg_bias_1)
+.PHONY: macro-gds macro-drc
+macro-gds: macro $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
+	$(KIT_PYTHON) prbs/merge_macro.py --top $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.gds --cells-dir $(BUILD)/cells \
+	  --out $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.merged.gds $(if $(PRBS_MISSING),--allow-missing $(PRBS_MISSING))
+macro-drc: macro-gds
+	@mkdir -p $(PRBS_DIR)/q$(Q)/tmp
+	PDK=ihp-sg13g2 TMPDIR=$(abspath $(PRBS_DIR)/q$(Q)/tmp) $(KIT_PYTHON) scripts/checks/drc.py --gds $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.merged.gds \
+	  --top rg_prbs7_q$(Q)_macro --run-dir $(PRBS_DIR)/q$(Q)/drc --mp 2
+#   make macro-drc-damage Q=4 [PRBS_MISSING=...]   the same merged layout with one cell moved 10 sites into its
+#                          neighbour (prbs/merge_macro.py --damage-overlap 10): the kit's DRC must report violations
+.PHONY: macro-drc-damage
+macro-drc-damage: macro-gds
+	@mkdir -p $(PRBS_DIR)/q$(Q)/tmp
+	$(KIT_PYTHON) prbs/merge_macro.py --top $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.gds --cells-dir $(BUILD)/cells \
+	  --out $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.damaged.gds $(if $(PRBS_MISSING),--allow-missing $(PRBS_MISSING)) --damage-overlap 10
+	@rc=0; PDK=ihp-sg13g2 TMPDIR=$(abspath $(PRBS_DIR)/q$(Q)/tmp) $(KIT_PYTHON) scripts/checks/drc.py \
+	  --gds $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.damaged.gds --top rg_prbs7_q$(Q)_macro --run-dir $(PRBS_DIR)/q$(Q)/drc-damaged \
+	  --mp 2 || rc=$$?; \
+	[ $$rc = 1 ] || { echo "macro-drc-damage: the damaged layout was not caught (drc.py exit $$rc)"; exit 1; }; \
+	echo "macro-drc-damage: caught: $$(grep -v '^#' $(PRBS_DIR)/q$(Q)/drc-damaged/summary.txt | head -3 | tr '\n' ' ')"
+
+# The same placed macro routed by plain OpenROAD (signal nets, Metal2-Metal5, no power grid yet): the other side of
+# the issue's side-by-side. Developer command:  make macro-openroad Q=4 [PRBS_MISSING=rg_bias_1]
+# (cells in PRBS_MISSING have no LEF: their instances and pins are taken out of the DEF first.)
+.PHONY: macro-openroad
+macro-openroad: macro $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).lef)
+	@set -euo pipefail; d=$(PRBS_DIR)/q$(Q)/openroad; mkdir -p $$d; \
+	awk -v skip="$(PRBS_MISSING)" 'BEGIN { n = split(skip, s, " "); for (i = 1; i <= n; i++) drop[s[i]] = 1 } \
+	  /^COMPONENTS/ { inc = 1 } inc && ($$3 in drop) { gone[$$2] = 1; next } /^END COMPONENTS/ { inc = 0 } \
+	  /^- / && !inc { for (g in gone) gsub(" \\( " g " [A-Z]+ \\)", "") } { print }' \
+	  $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.def > $$d/in.def; \
+	n=$$(awk '/^COMPONENTS/{c=1; next} /^END COMPONENTS/{c=0} c && /^- /{k++} END{print k}' $$d/in.def); \
+	sed -i "s/^COMPONENTS [0-9]* ;/COMPONENTS $$n ;/" $$d/in.def; \
+	TECH_LEF=$(ORFS_PLATFORM)/lef/sg13g2_tech.lef SITE_LEF=lib/rulegrid_site.lef \
+	  RG_LEFS="$(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).lef)" MACRO_DEF=$$d/in.def \
+	  TRACKS_TCL=$(ORFS_PLATFORM)/make_tracks.tcl OUT=$$d openroad -exit -no_init prbs/route_openroad.tcl > $$d/log.txt 2>&1; \
+	grep -E 'OPENROAD-ROUTE|Total wire length|Total number of vias|violations' $$d/log.txt | tail -6
