@@ -3,12 +3,11 @@
 * sits in parallel, so the swing into the load is I_tail x (50 || 50) = I_tail x 25 ohm.
 * Written by hand from the circuit; never derived from the layout.
 * Sizes: rulegrid size v2 (build/sizing/sizes.csv, row rg_bufo50_1): I_tail 12.0 mA (80 tail fingers of rg_bias_1's
-* reference), swing 0.30 V into the external 50 ohm, on-chip R_L 50 ohm (rppd 20/3.62). Tail 88 fingers here:
-* rg_bias_1's 80 fingers give 11.6 mA at typ and a swing of 290 mV, below the stated 300 mV.
-* Each side of the pair is four HBTs of Nx=2 in parallel, each 50 ohm load four 200 ohm quarters (rppd 5/3.62) and
-* the tail four 22-finger quarters: every device terminal then carries at most a quarter of the tail (3.4 mA at the
-* fast corner, also with the output left open), what one Nx=2 collector strap (9 Via1 cuts, 3.6 mA) and one
-* 5-track route carry; 1.6 mA per emitter at the fast corner (ICMAX 3.5).
+* reference), swing 0.30 V into the external 50 ohm, on-chip R_L 50 ohm (rppd 20/3.62), each side Nx=4.
+* Split for current, the parts summing to the sized values: each side two HBTs of Nx=2 (the fast-corner collector
+* current of a half, ~3.4 x 2 mA, is below the 7.14 mA Nx=2 access, technology table hbt_access_capacity), each
+* 50 ohm load four 200 ohm quarters (rppd 5/3.62), the tail four 20-finger quarters (80 fingers as sized).
+* rg_bias_1's 80 fingers give ~3 % less tail than the sizing: the swing shortfall is an UNMET.md row.
 .SUBCKT rg_bufo50_1 A AN Z ZN VB VDD VSS
 * on-chip back-termination (VDD to the outputs), each 50 ohm as four 200 ohm quarters in parallel
 RL1A VDD Z VSS rppd w=5u l=3.62u m=1
@@ -22,15 +21,11 @@ RL2D VDD ZN VSS rppd w=5u l=3.62u m=1
 * HBT pair: A high pulls ZN low
 QA1 ZN A E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QA2 ZN A E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-QA3 ZN A E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-QA4 ZN A E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QB1 Z AN E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QB2 Z AN E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-QB3 Z AN E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
-QB4 Z AN E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 * tail current source, four quarters
-MT1 E VB VSS VSS sg13_lv_nmos W=44u L=0.5u ng=22 m=1
-MT2 E VB VSS VSS sg13_lv_nmos W=44u L=0.5u ng=22 m=1
-MT3 E VB VSS VSS sg13_lv_nmos W=44u L=0.5u ng=22 m=1
-MT4 E VB VSS VSS sg13_lv_nmos W=44u L=0.5u ng=22 m=1
+MT1 E VB VSS VSS sg13_lv_nmos W=40u L=0.5u ng=20 m=1
+MT2 E VB VSS VSS sg13_lv_nmos W=40u L=0.5u ng=20 m=1
+MT3 E VB VSS VSS sg13_lv_nmos W=40u L=0.5u ng=20 m=1
+MT4 E VB VSS VSS sg13_lv_nmos W=40u L=0.5u ng=20 m=1
 .ENDS rg_bufo50_1

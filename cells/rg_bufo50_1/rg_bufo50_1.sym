@@ -6,8 +6,8 @@
 cell rg_bufo50_1
 width 170
 
-pin A   input  Metal2 166 18
-pin AN  input  Metal2 170 18
+pin A   input  Metal2 44 24
+pin AN  input  Metal2 142 24
 pin Z   output Metal2 158 22
 pin ZN  output Metal2 176 28
 pin VB  bias
@@ -39,59 +39,39 @@ net RL1C.B VDD
 device RL1D rppd w=5u l=3.62u at 134 34
 net RL1D.A Z
 net RL1D.B VDD
-device QA1 npn13G2 Nx=2 le=0.9u we=0.07u at 8 22
+device QA1 npn13G2 Nx=2 le=0.9u we=0.07u at 8 23
 net QA1.C ZN
 net QA1.B A
 net QA1.E E
 net QA1.SUB VSS
-device QA2 npn13G2 Nx=2 le=0.9u we=0.07u at 28 22
+device QA2 npn13G2 Nx=2 le=0.9u we=0.07u at 28 23
 net QA2.C ZN
 net QA2.B A
 net QA2.E E
 net QA2.SUB VSS
-device QA3 npn13G2 Nx=2 le=0.9u we=0.07u at 48 22
-net QA3.C ZN
-net QA3.B A
-net QA3.E E
-net QA3.SUB VSS
-device QA4 npn13G2 Nx=2 le=0.9u we=0.07u at 68 22
-net QA4.C ZN
-net QA4.B A
-net QA4.E E
-net QA4.SUB VSS
-device QB1 npn13G2 Nx=2 le=0.9u we=0.07u at 88 22
+device QB1 npn13G2 Nx=2 le=0.9u we=0.07u at 108 23
 net QB1.C Z
 net QB1.B AN
 net QB1.E E
 net QB1.SUB VSS
-device QB2 npn13G2 Nx=2 le=0.9u we=0.07u at 108 22
+device QB2 npn13G2 Nx=2 le=0.9u we=0.07u at 128 23
 net QB2.C Z
 net QB2.B AN
 net QB2.E E
 net QB2.SUB VSS
-device QB3 npn13G2 Nx=2 le=0.9u we=0.07u at 128 22
-net QB3.C Z
-net QB3.B AN
-net QB3.E E
-net QB3.SUB VSS
-device QB4 npn13G2 Nx=2 le=0.9u we=0.07u at 148 22
-net QB4.C Z
-net QB4.B AN
-net QB4.E E
-net QB4.SUB VSS
-device MT1 nmos model=sg13_lv_nmos w=44u l=0.5u ng=22 at 5 4
+device MT1 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 5 3
 net MT1.D E
 net MT1.G VB
 net MT1.S VSS
-device MT2 nmos model=sg13_lv_nmos w=44u l=0.5u ng=22 at 53 4
+device MT2 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 53 3
 net MT2.D E
 net MT2.G VB
 net MT2.S VSS
-device MT3 nmos model=sg13_lv_nmos w=44u l=0.5u ng=22 at 101 4
+device MT3 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 101 3
 net MT3.D E
 net MT3.G VB
 net MT3.S VSS
-device MT4 nmos model=sg13_lv_nmos w=44u l=0.5u ng=22 at 149 4
+device MT4 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 149 3
 net MT4.D E
 net MT4.G VB
 net MT4.S VSS
