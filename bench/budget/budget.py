@@ -443,6 +443,15 @@ def main():
         parent = max((r for r in rcur if dev.startswith(r)), key=len, default=None)
         if parent is not None:
             lines[f"{dev}.{term}"] = rcur[parent]
+    # A net only the layout has (the joint of a resistor's series pieces, rg_bias_1: RHM, ROM): its wires carry the
+    # largest current of the terminals on it, like every other net's.
+    inner = {}
+    for (dev, net), term in stubs.items():
+        if net not in worst and f"{dev}.{term}" in lines:
+            inner[net] = max(inner.get(net, 0.0), lines[f"{dev}.{term}"])
+    for net, i in sorted(inner.items()):
+        head.append(f"#   {net}: {i:.3f} mA (layout-only net: largest of its terminals)")
+    body += [f"{net} {i:.4f}" for net, i in sorted(inner.items())]
     body += [f"{k} {v:.4f}" for k, v in sorted(lines.items())]
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     open(a.out, "w").write("\n".join(head + body) + "\n")

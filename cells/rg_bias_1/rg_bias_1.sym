@@ -4,14 +4,17 @@
 # emitter on VSS through a Metal2 strap and a Metal1 tie beside its base stub; MR under QO.
 # Right: the resistors, standing full height. The long ones are drawn as series pieces of the CDL's resistor
 # (same width, lengths adding up: RH 19 = 2 x 9.5, RJ 16.5 = 2 x 8.25), joined at their lower contacts; the kit's
-# LVS reduces series resistors. Pieces with a VDD end sit high, so their tie to the rail is short.
+# LVS reduces series resistors.
+# RO is 3 in series of 3 parallel w=1u l=6.6u pieces in the CDL too (each carries a third of its 1.60 mA at fast,
+# within rppd's 0.6 mA/um; the resistance and its corner spread stay those of the old single 1u/6.6u RO).
+# Pieces with a VDD end sit high, so their tie to the rail is short.
 cell rg_bias_1
-width 162
+width 184
 
 pin VB  bias
 pin VDD power
 pin VSS ground
-internal O D H RHM RJM
+internal O D H RHM RJM RON1 RON2
 
 device QO npn13G2 Nx=8 le=0.9u we=0.07u at 8 31
 device QX npn13G2 Nx=10 le=0.9u we=0.07u at 54 31
@@ -39,15 +42,39 @@ net MR.D D
 net MR.G VB
 net MR.S VSS
 
-device RO  rppd w=1u l=6.6u at 150 25
-device RA  rppd w=2u l=1.5u at 155 10
-device RH1 rppd w=1u l=9.5u at 160 18
-device RH2 rppd w=1u l=9.5u at 165 4
-device RS  rppd w=0.5u l=10u at 170 4
-device RJ1 rppd w=1u l=8.25u at 175 21
-device RJ2 rppd w=1u l=8.25u at 180 4
-net RO.B VDD
-net RO.A O
+device RO1A rppd w=1u l=6.6u at 150 27
+device RO1B rppd w=1u l=6.6u at 155 27
+device RO1C rppd w=1u l=6.6u at 160 27
+device RO2A rppd w=1u l=6.6u at 165 3
+device RO2B rppd w=1u l=6.6u at 170 3
+device RO2C rppd w=1u l=6.6u at 175 3
+device RO3A rppd w=1u l=6.6u at 150 3
+device RO3B rppd w=1u l=6.6u at 155 3
+device RO3C rppd w=1u l=6.6u at 160 3
+device RA  rppd w=2u l=1.5u at 180 10
+device RH1 rppd w=1u l=9.5u at 185 18
+device RH2 rppd w=1u l=9.5u at 190 4
+device RS  rppd w=0.5u l=10u at 195 4
+device RJ1 rppd w=1u l=8.25u at 200 21
+device RJ2 rppd w=1u l=8.25u at 205 4
+net RO1A.B VDD
+net RO1A.A RON1
+net RO1B.B VDD
+net RO1B.A RON1
+net RO1C.B VDD
+net RO1C.A RON1
+net RO2A.B RON1
+net RO2A.A RON2
+net RO2B.B RON1
+net RO2B.A RON2
+net RO2C.B RON1
+net RO2C.A RON2
+net RO3A.B RON2
+net RO3A.A O
+net RO3B.B RON2
+net RO3B.A O
+net RO3C.B RON2
+net RO3C.A O
 net RA.B O
 net RA.A D
 net RH1.B VDD

@@ -372,7 +372,9 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     auto found = budget.find(name);
     if (found == budget.end() || found->second <= 0) continue;
     const auto* pin = cell.pin(name);
-    if (pin && pin->layer.empty()) continue;  // rails and the VB track: the template and the power recipe
+    // rails: the template and the power recipe; the VB track too, unless the cell's own devices pass current
+    // along VB (rg_bias_1: RJ feeds QY's collector), which then is routed as wide as that current needs
+    if (pin && pin->layer.empty() && (pin->kind != PinKind::Bias || found->second <= one_track_ma)) continue;
     const tech::WideRoute wide = tech::wide_route_for(found->second);
     if (wide.tracks == 0)
       throw InputError(budget_file, 0, "net " + name + ": budget " + milliamps(found->second) + " mA needs a wire wider than " +
