@@ -351,13 +351,17 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
   for (const auto& a : placement.accesses) {
     nets[a.net].name = a.net;
     nets[a.net].terminals.push_back(a.nodes);
-    nets[a.net].thin_terminals.push_back(need_at(cell, budget, a.device, a.terminal, a.net) <= one_track_ma);
+    const double own = need_at(cell, budget, a.device, a.terminal, a.net);
+    nets[a.net].thin_terminals.push_back(own <= one_track_ma);
+    nets[a.net].thin_ma.push_back(own);
+    nets[a.net].thin_limit_ma = one_track_ma;
     terminal_access[a.net].push_back(&a);
   }
   for (const auto& [net, nodes] : placement.fixed_terminals) {
     nets[net].name = net;
     nets[net].terminals.push_back(nodes);
     nets[net].thin_terminals.push_back(0);
+    nets[net].thin_ma.push_back(0.0);
     terminal_access[net].push_back(nullptr);
   }
   for (const auto& pin : cell.pins) {
@@ -365,6 +369,7 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     nets[pin.name].name = pin.name;
     nets[pin.name].terminals.push_back(pin_bar_nodes(pin));
     nets[pin.name].thin_terminals.push_back(0);  // a pin: the net's whole budget may pass
+    nets[pin.name].thin_ma.push_back(0.0);
     terminal_access[pin.name].push_back(nullptr);
   }
   // Wide nets for the current budget: tracks and layers from the technology table's limits.

@@ -400,6 +400,17 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       // and out of it would touch the trunk's metal (and its via arrays) at more than one place: a second path
       // beside the trunk, able to carry the trunk's current, which the one-track branch cannot.
       bool trunk_masked = false;
+      // Thin branch nodes: the node towards the trunk, and the thin terminals' current through each.
+      std::vector<int> thin_parent(node_count, -1);
+      std::vector<double> thin_load(node_count, 0.0);
+      std::vector<char> thin_node(node_count, 0);
+      auto thin_ma = [&](std::size_t t) { return t < rn.thin_ma.size() ? rn.thin_ma[t] : 0.0; };
+      auto overloads = [&](int join, double add) {  // joining a thin branch at `join` overloads a part of it
+        if (rn.thin_limit_ma <= 0) return false;
+        for (int v = join; v >= 0 && thin_node[v]; v = thin_parent[v])
+          if (thin_load[v] + add > rn.thin_limit_ma + 1e-9) return true;
+        return false;
+      };
       for (std::size_t step = 1; step < terminals.size(); ++step) {
         const bool thin_step = has_thin && wide_left == 0;
         std::vector<char>& en = thin_step ? enabled_thin : enabled;
@@ -417,15 +428,18 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
           }
         }
         for (int i : tree) en[first_source_edge + i] = 1;
-        EdgeFilter filter{&en, &edge_index};
-        boost::filtered_graph<Graph, EdgeFilter> view(g, filter);
         std::vector<double> distance(node_count + 1);
         std::vector<Vertex> predecessor(node_count + 1);
-        auto weights = boost::make_iterator_property_map((thin_step ? weight_thin : weight).begin(), edge_index);
-        boost::dijkstra_shortest_paths(view, super_source,
-                                       boost::weight_map(weights)
-                                           .distance_map(boost::make_iterator_property_map(distance.begin(), boost::get(boost::vertex_index, g)))
-                                           .predecessor_map(boost::make_iterator_property_map(predecessor.begin(), boost::get(boost::vertex_index, g))));
+        auto search = [&] {
+          EdgeFilter filter{&en, &edge_index};
+          boost::filtered_graph<Graph, EdgeFilter> view(g, filter);
+          auto weights = boost::make_iterator_property_map((thin_step ? weight_thin : weight).begin(), edge_index);
+          boost::dijkstra_shortest_paths(view, super_source,
+                                         boost::weight_map(weights)
+                                             .distance_map(boost::make_iterator_property_map(distance.begin(), boost::get(boost::vertex_index, g)))
+                                             .predecessor_map(boost::make_iterator_property_map(predecessor.begin(), boost::get(boost::vertex_index, g))));
+        };
+        search();
         // The nearest terminal not yet connected.
         double best = std::numeric_limits<double>::max();
         int best_node = -1, best_terminal = -1;
@@ -434,6 +448,30 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
           for (const auto& node : terminals[t]) {
             const int i = grid.index(node);
             if (distance[i] < best) best = distance[i], best_node = i, best_terminal = static_cast<int>(t);
+          }
+        }
+        // A thin branch that would join another thin branch beyond what one track and one cut carry: search again
+        // with every thin branch node closed, so that it leaves from the trunk on a path of its own.
+        if (thin_step && best_node >= 0) {
+          int join = best_node;
+          while (!in_tree[join]) join = static_cast<int>(predecessor[join]);
+          if (thin_node[join] && overloads(join, thin_ma(static_cast<std::size_t>(best_terminal)))) {
+            std::vector<char> saved = en;
+            for (std::size_t e = 0; e < first_source_edge; ++e)
+              if (thin_node[edge_ends[e].first] || thin_node[edge_ends[e].second]) en[e] = 0;
+            for (int i = 0; i < node_count; ++i)
+              if (thin_node[i]) en[first_source_edge + i] = 0;
+            std::fill(distance.begin(), distance.end(), 0.0);
+            search();
+            double again = std::numeric_limits<double>::max();
+            int node_again = -1;
+            for (const auto& node : terminals[static_cast<std::size_t>(best_terminal)]) {
+              const int i = grid.index(node);
+              if (distance[i] < again) again = distance[i], node_again = i;
+            }
+            en = saved;
+            if (node_again >= 0) best_node = node_again;
+            else search();  // no path of its own: keep the shared one (the current check then names it)
           }
         }
         if (best_node < 0) {
@@ -458,6 +496,17 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         connected[best_terminal] = 1;
         if (!is_thin(static_cast<std::size_t>(best_terminal)) && wide_left > 0) --wide_left;
         if (!thin_step && rn.half_tracks > 0 && draw_wide[net][best_node]) wide_nodes[net].insert(best_node);
+        int join = best_node;
+        while (!in_tree[join]) join = static_cast<int>(predecessor[join]);
+        if (thin_step) {
+          const double add = thin_ma(static_cast<std::size_t>(best_terminal));
+          for (int v = join; v >= 0 && thin_node[v]; v = thin_parent[v]) thin_load[v] += add;
+          for (int v = best_node; !in_tree[v];) {
+            const int p = static_cast<int>(predecessor[v]);
+            thin_node[v] = 1, thin_load[v] = add, thin_parent[v] = p == join && !thin_node[join] ? -1 : p;
+            v = p;
+          }
+        }
         for (int v = best_node; !in_tree[v];) {
           const int p = static_cast<int>(predecessor[v]);
           net_edges[net].push_back({std::min(p, v), std::max(p, v)});

@@ -31,6 +31,11 @@ struct RouteNet {
   // (its own current fits one track and one cut). The wide terminals are joined first (the trunk); each such
   // terminal is then reached by a branch of its own, which carries that terminal's current only.
   std::vector<char> thin_terminals;
+  // Per terminal (parallel to `terminals`, empty: not known): its own current (mA), and the current one track and
+  // one cut carry (0: no limit). A thin branch may join another thin branch only while every part of the
+  // branches it runs on stays within that limit; otherwise it leaves from the trunk on a path of its own.
+  std::vector<double> thin_ma;
+  double thin_limit_ma = 0;
 };
 
 struct RoutingProblem {
