@@ -45,12 +45,12 @@ net MR.S VSS
 device RO1A rppd w=1u l=6.6u at 150 27
 device RO1B rppd w=1u l=6.6u at 155 27
 device RO1C rppd w=1u l=6.6u at 160 27
-device RO2A rppd w=1u l=6.6u at 165 3
-device RO2B rppd w=1u l=6.6u at 170 3
-device RO2C rppd w=1u l=6.6u at 175 3
-device RO3A rppd w=1u l=6.6u at 150 3
-device RO3B rppd w=1u l=6.6u at 155 3
-device RO3C rppd w=1u l=6.6u at 160 3
+device RO2A rppd w=1u l=6.6u at 150 4
+device RO2B rppd w=1u l=6.6u at 155 4
+device RO2C rppd w=1u l=6.6u at 160 4
+device RO3A rppd w=1u l=6.6u at 165 4
+device RO3B rppd w=1u l=6.6u at 170 4
+device RO3C rppd w=1u l=6.6u at 175 4
 device RA  rppd w=2u l=1.5u at 180 10
 device RH1 rppd w=1u l=9.5u at 185 18
 device RH2 rppd w=1u l=9.5u at 190 4
