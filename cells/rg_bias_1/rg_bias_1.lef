@@ -6,7 +6,7 @@ MACRO rg_bias_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rg_bias_1 0 0 ;
-  SIZE 77.760 BY 18.900 ;
+  SIZE 88.320 BY 18.900 ;
   SYMMETRY X Y ;
   SITE rgCmlSite ;
   PIN VB
@@ -14,20 +14,22 @@ MACRO rg_bias_1
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 17.115 77.760 17.325 ;
-        RECT 12.285 3.855 12.495 4.545 ;
-        RECT 47.565 4.055 47.775 14.425 ;
-        RECT 52.185 14.115 52.395 14.405 ;
-        RECT 52.185 14.135 52.395 17.325 ;
-        RECT 75.705 10.065 75.915 10.355 ;
-        RECT 75.705 10.210 75.915 10.500 ;
-        RECT 75.705 10.395 75.915 14.425 ;
+        RECT 0.000 17.115 88.320 17.325 ;
+        RECT 11.445 4.055 11.655 6.025 ;
+        RECT 17.745 5.735 17.955 16.945 ;
+        RECT 17.745 16.945 17.955 17.115 ;
+        RECT 51.435 14.155 58.695 15.685 ;
+        RECT 51.725 14.555 52.855 17.785 ;
+        RECT 85.745 10.105 86.875 11.485 ;
+        RECT 85.745 10.355 86.875 16.525 ;
       LAYER Metal1 ;
-        RECT 12.105 4.095 12.535 4.305 ;
+        RECT 11.405 4.095 12.495 4.305 ;
         RECT 12.285 4.070 12.495 4.330 ;
+        RECT 85.830 10.060 86.790 10.750 ;
       LAYER Metal3 ;
-        RECT 12.245 4.095 47.815 4.305 ;
-        RECT 47.525 14.175 75.955 14.385 ;
+        RECT 11.405 5.775 17.995 5.985 ;
+        RECT 17.705 16.695 52.435 16.905 ;
+        RECT 51.725 15.395 86.875 16.525 ;
     END
   END VB
   PIN VDD
@@ -36,13 +38,11 @@ MACRO rg_bias_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.970 77.760 19.120 ;
-        RECT 62.730 17.230 63.690 17.530 ;
-        RECT 62.730 17.520 63.690 17.980 ;
-        RECT 66.930 17.190 67.890 17.490 ;
-        RECT 66.930 17.480 67.890 17.980 ;
-        RECT 73.230 17.200 74.190 17.500 ;
-        RECT 73.230 17.490 74.190 17.980 ;
+        RECT 0.000 17.970 88.320 19.120 ;
+        RECT 77.430 17.190 78.390 17.490 ;
+        RECT 77.430 17.480 78.390 17.980 ;
+        RECT 83.730 17.200 84.690 17.500 ;
+        RECT 83.730 17.490 84.690 17.980 ;
     END
   END VDD
   PIN VSS
@@ -52,7 +52,7 @@ MACRO rg_bias_1
     PORT
       LAYER Metal2 ;
         RECT 2.645 12.235 17.445 13.790 ;
-        RECT 3.915 9.095 4.615 13.012 ;
+        RECT 3.915 9.095 5.435 13.012 ;
         RECT 21.965 12.235 40.465 13.790 ;
         RECT 23.235 9.095 23.935 13.012 ;
         RECT 45.065 12.235 46.915 13.790 ;
@@ -60,13 +60,13 @@ MACRO rg_bias_1
         RECT 51.365 12.235 58.765 13.790 ;
         RECT 52.635 9.095 53.335 13.012 ;
       LAYER Metal1 ;
-        RECT 0.000 -0.220 77.760 0.930 ;
+        RECT 0.000 -0.220 88.320 0.930 ;
         RECT 0.590 0.920 0.950 10.250 ;
         RECT 0.590 10.060 0.950 16.430 ;
         RECT 0.590 10.060 19.500 10.420 ;
         RECT 0.590 16.070 19.500 16.430 ;
-        RECT 3.915 0.920 4.615 9.105 ;
-        RECT 3.915 9.095 4.615 9.385 ;
+        RECT 3.915 0.920 5.435 9.105 ;
+        RECT 3.915 9.095 5.435 9.385 ;
         RECT 11.850 0.920 12.010 1.690 ;
         RECT 11.850 1.680 12.010 3.680 ;
         RECT 13.610 0.920 13.770 1.690 ;
@@ -96,22 +96,25 @@ MACRO rg_bias_1
         RECT 52.635 0.920 53.335 9.105 ;
         RECT 52.635 9.095 53.335 9.385 ;
         RECT 60.460 10.060 60.820 16.430 ;
-        RECT 71.380 0.920 71.840 1.260 ;
-        RECT 71.380 1.250 71.840 1.550 ;
+        RECT 81.880 0.920 82.340 1.260 ;
+        RECT 81.880 1.250 82.340 1.550 ;
     END
   END VSS
   OBS
     LAYER Via1 ;
+      RECT 1.795 15.025 1.985 15.215 ;
+      RECT 2.775 14.165 17.315 14.355 ;
       RECT 3.270 12.300 3.870 13.720 ;
       RECT 3.475 11.785 3.665 11.975 ;
-      RECT 3.475 14.165 3.665 14.355 ;
-      RECT 3.965 9.145 4.565 9.335 ;
+      RECT 3.475 15.025 3.665 15.215 ;
+      RECT 3.965 9.145 5.385 9.335 ;
       RECT 5.120 12.300 5.720 13.720 ;
       RECT 6.970 12.300 7.570 13.720 ;
       RECT 8.820 12.300 9.420 13.720 ;
       RECT 10.670 12.300 11.270 13.720 ;
-      RECT 12.295 4.105 12.905 4.715 ;
+      RECT 11.455 4.105 11.645 4.295 ;
       RECT 12.520 12.300 13.120 13.720 ;
+      RECT 12.715 4.525 12.905 4.715 ;
       RECT 14.370 12.300 14.970 13.720 ;
       RECT 16.220 12.300 16.820 13.720 ;
       RECT 22.590 12.300 23.190 13.720 ;
@@ -131,55 +134,64 @@ MACRO rg_bias_1
       RECT 45.895 11.785 46.085 11.975 ;
       RECT 45.895 14.055 46.085 14.245 ;
       RECT 46.530 9.145 46.720 9.335 ;
+      RECT 51.485 14.165 58.645 14.355 ;
       RECT 51.990 12.300 52.590 13.720 ;
       RECT 52.195 11.785 52.385 11.975 ;
-      RECT 52.195 14.165 52.385 14.355 ;
       RECT 52.685 9.145 53.285 9.335 ;
       RECT 53.840 12.300 54.440 13.720 ;
       RECT 55.690 12.300 56.290 13.720 ;
       RECT 57.540 12.300 58.140 13.720 ;
-      RECT 63.115 10.125 63.305 10.315 ;
-      RECT 65.215 3.825 65.405 4.015 ;
-      RECT 65.215 5.885 65.405 6.075 ;
-      RECT 67.315 7.185 67.505 7.375 ;
-      RECT 69.415 1.305 69.605 1.495 ;
-      RECT 69.415 11.365 69.605 11.555 ;
-      RECT 71.515 11.865 71.705 12.055 ;
-      RECT 73.615 8.445 73.805 8.635 ;
-      RECT 75.715 1.305 75.905 1.495 ;
-      RECT 75.715 10.115 75.905 10.305 ;
+      RECT 62.695 2.005 63.725 3.035 ;
+      RECT 62.910 1.305 63.510 1.495 ;
+      RECT 62.910 8.465 63.510 8.655 ;
+      RECT 62.910 10.965 63.510 11.155 ;
+      RECT 64.795 2.005 65.825 3.035 ;
+      RECT 65.010 1.305 65.610 1.495 ;
+      RECT 65.010 8.465 65.610 8.655 ;
+      RECT 65.010 10.965 65.610 11.155 ;
+      RECT 66.895 2.005 67.925 3.035 ;
+      RECT 67.110 1.305 67.710 1.495 ;
+      RECT 67.110 8.465 67.710 8.655 ;
+      RECT 67.110 10.965 67.710 11.155 ;
+      RECT 69.210 1.305 69.810 1.495 ;
+      RECT 69.210 8.465 69.810 8.655 ;
+      RECT 71.310 1.305 71.910 1.495 ;
+      RECT 71.310 8.465 71.910 8.655 ;
+      RECT 73.410 1.305 74.010 1.495 ;
+      RECT 73.410 8.465 74.010 8.655 ;
+      RECT 75.715 3.825 75.905 4.015 ;
+      RECT 75.715 5.885 75.905 6.075 ;
+      RECT 77.610 7.185 78.210 7.375 ;
+      RECT 79.710 1.305 80.310 1.495 ;
+      RECT 79.710 11.365 80.310 11.555 ;
+      RECT 82.015 11.865 82.205 12.055 ;
+      RECT 83.910 8.445 84.510 8.635 ;
+      RECT 86.010 1.305 86.610 1.495 ;
+      RECT 86.010 10.115 86.610 10.305 ;
     LAYER Metal2 ;
-      RECT 1.785 11.615 1.995 14.425 ;
-      RECT 3.465 9.935 3.675 11.905 ;
+      RECT 1.785 11.615 1.995 15.265 ;
+      RECT 3.465 11.215 3.675 11.905 ;
       RECT 3.465 11.735 3.675 12.025 ;
-      RECT 3.465 14.115 3.675 14.405 ;
-      RECT 3.465 14.135 3.675 14.825 ;
       RECT 12.705 4.275 12.915 4.965 ;
       RECT 22.785 4.475 22.995 11.865 ;
       RECT 22.785 11.735 22.995 12.025 ;
       RECT 22.785 14.115 22.995 14.405 ;
-      RECT 22.785 14.135 22.995 14.825 ;
-      RECT 44.205 11.615 44.415 14.425 ;
+      RECT 22.785 14.165 22.995 14.855 ;
       RECT 45.885 11.215 46.095 11.905 ;
       RECT 45.885 11.735 46.095 12.025 ;
       RECT 45.885 14.005 46.095 14.295 ;
       RECT 45.885 14.135 46.095 14.825 ;
+      RECT 47.565 11.615 47.775 14.425 ;
       RECT 52.185 11.215 52.395 11.905 ;
       RECT 52.185 11.735 52.395 12.025 ;
-      RECT 63.105 9.735 63.315 10.425 ;
-      RECT 65.205 3.675 65.415 4.765 ;
-      RECT 65.205 5.835 65.415 6.125 ;
-      RECT 65.205 5.980 65.415 6.300 ;
-      RECT 65.205 6.195 65.415 10.225 ;
-      RECT 67.305 1.115 67.515 7.245 ;
-      RECT 67.305 7.135 67.515 7.425 ;
-      RECT 69.405 0.915 69.615 1.605 ;
-      RECT 69.405 11.315 69.615 11.605 ;
-      RECT 69.405 11.415 69.615 12.105 ;
-      RECT 71.505 11.605 71.715 12.295 ;
-      RECT 73.605 1.115 73.815 8.505 ;
-      RECT 73.605 8.395 73.815 8.685 ;
-      RECT 75.705 0.915 75.915 1.605 ;
+      RECT 72.765 1.535 72.975 6.445 ;
+      RECT 72.975 1.535 73.145 2.245 ;
+      RECT 75.705 3.675 75.915 4.765 ;
+      RECT 75.705 5.835 75.915 6.125 ;
+      RECT 75.705 5.955 75.915 6.645 ;
+      RECT 79.905 11.615 80.115 14.845 ;
+      RECT 82.005 11.815 82.215 12.105 ;
+      RECT 82.005 11.835 82.215 12.525 ;
     LAYER Cont ;
       RECT 0.690 10.615 0.850 15.875 ;
       RECT 0.785 10.160 19.305 10.320 ;
@@ -247,101 +259,261 @@ MACRO rg_bias_1
       RECT 57.015 14.070 58.665 14.230 ;
       RECT 57.080 11.800 58.600 11.960 ;
       RECT 60.560 10.615 60.720 15.875 ;
-      RECT 62.780 10.140 63.640 10.300 ;
-      RECT 62.780 17.300 63.640 17.460 ;
-      RECT 64.380 3.840 66.240 4.000 ;
-      RECT 64.380 5.900 66.240 6.060 ;
-      RECT 66.980 7.200 67.840 7.360 ;
-      RECT 66.980 17.260 67.840 17.420 ;
+      RECT 62.780 1.320 63.640 1.480 ;
+      RECT 62.780 8.480 63.640 8.640 ;
+      RECT 62.780 10.980 63.640 11.140 ;
+      RECT 62.780 18.140 63.640 18.300 ;
+      RECT 64.880 1.320 65.740 1.480 ;
+      RECT 64.880 8.480 65.740 8.640 ;
+      RECT 64.880 10.980 65.740 11.140 ;
+      RECT 64.880 18.140 65.740 18.300 ;
+      RECT 66.980 1.320 67.840 1.480 ;
+      RECT 66.980 8.480 67.840 8.640 ;
+      RECT 66.980 10.980 67.840 11.140 ;
+      RECT 66.980 18.140 67.840 18.300 ;
       RECT 69.080 1.320 69.940 1.480 ;
-      RECT 69.080 11.380 69.940 11.540 ;
-      RECT 71.430 1.320 71.790 1.480 ;
-      RECT 71.430 11.880 71.790 12.040 ;
-      RECT 73.280 8.460 74.140 8.620 ;
-      RECT 73.280 17.270 74.140 17.430 ;
-      RECT 75.380 1.320 76.240 1.480 ;
-      RECT 75.380 10.130 76.240 10.290 ;
+      RECT 69.080 8.480 69.940 8.640 ;
+      RECT 71.180 1.320 72.040 1.480 ;
+      RECT 71.180 8.480 72.040 8.640 ;
+      RECT 73.280 1.320 74.140 1.480 ;
+      RECT 73.280 8.480 74.140 8.640 ;
+      RECT 74.880 3.840 76.740 4.000 ;
+      RECT 74.880 5.900 76.740 6.060 ;
+      RECT 77.480 7.200 78.340 7.360 ;
+      RECT 77.480 17.260 78.340 17.420 ;
+      RECT 79.580 1.320 80.440 1.480 ;
+      RECT 79.580 11.380 80.440 11.540 ;
+      RECT 81.930 1.320 82.290 1.480 ;
+      RECT 81.930 11.880 82.290 12.040 ;
+      RECT 83.780 8.460 84.640 8.620 ;
+      RECT 83.780 17.270 84.640 17.430 ;
+      RECT 85.880 1.320 86.740 1.480 ;
+      RECT 85.880 10.130 86.740 10.290 ;
     LAYER Metal1 ;
+      RECT 1.745 15.015 3.715 15.225 ;
       RECT 2.595 11.760 17.495 12.000 ;
-      RECT 2.645 14.040 17.445 14.480 ;
-      RECT 3.220 12.235 3.920 13.790 ;
-      RECT 5.070 12.235 5.770 13.790 ;
-      RECT 6.920 12.235 7.620 13.790 ;
-      RECT 8.770 12.235 9.470 13.790 ;
-      RECT 10.620 12.235 11.320 13.790 ;
-      RECT 12.470 12.235 13.170 13.790 ;
       RECT 12.595 4.515 13.025 4.725 ;
       RECT 12.730 1.680 12.890 3.680 ;
       RECT 12.730 3.670 12.890 4.620 ;
-      RECT 14.320 12.235 15.020 13.790 ;
-      RECT 16.170 12.235 16.870 13.790 ;
       RECT 21.915 11.760 40.515 12.000 ;
-      RECT 21.965 14.040 40.465 14.480 ;
-      RECT 22.540 12.235 23.240 13.790 ;
-      RECT 24.390 12.235 25.090 13.790 ;
-      RECT 26.240 12.235 26.940 13.790 ;
-      RECT 28.090 12.235 28.790 13.790 ;
-      RECT 29.940 12.235 30.640 13.790 ;
-      RECT 31.790 12.235 32.490 13.790 ;
-      RECT 33.640 12.235 34.340 13.790 ;
-      RECT 35.490 12.235 36.190 13.790 ;
-      RECT 37.340 12.235 38.040 13.790 ;
-      RECT 39.190 12.235 39.890 13.790 ;
       RECT 45.015 11.760 46.965 12.000 ;
       RECT 45.065 14.030 46.915 14.270 ;
-      RECT 45.640 12.235 46.340 13.790 ;
       RECT 51.315 11.760 58.815 12.000 ;
-      RECT 51.365 14.040 58.765 14.480 ;
-      RECT 51.940 12.235 52.640 13.790 ;
-      RECT 53.790 12.235 54.490 13.790 ;
-      RECT 55.640 12.235 56.340 13.790 ;
-      RECT 57.490 12.235 58.190 13.790 ;
-      RECT 62.730 10.070 63.690 10.370 ;
-      RECT 64.330 3.770 66.290 4.070 ;
-      RECT 64.330 5.830 66.290 6.130 ;
-      RECT 66.930 7.130 67.890 7.430 ;
-      RECT 69.030 1.250 69.990 1.550 ;
-      RECT 69.030 11.310 69.990 11.610 ;
-      RECT 71.380 11.810 71.840 12.110 ;
-      RECT 73.230 8.390 74.190 8.690 ;
-      RECT 75.330 1.250 76.290 1.550 ;
-      RECT 75.330 10.060 76.290 10.360 ;
+      RECT 74.830 3.770 76.790 4.070 ;
+      RECT 74.830 5.830 76.790 6.130 ;
+      RECT 81.880 11.810 82.340 12.110 ;
     LAYER Via2 ;
       RECT 1.795 11.665 1.985 11.855 ;
-      RECT 1.795 14.185 1.985 14.375 ;
-      RECT 3.475 9.985 3.665 10.175 ;
+      RECT 3.055 14.185 4.085 15.215 ;
       RECT 3.475 11.665 3.665 11.855 ;
-      RECT 3.475 14.185 3.665 14.375 ;
-      RECT 12.295 4.105 12.905 4.715 ;
+      RECT 11.455 5.785 11.645 5.975 ;
+      RECT 12.715 4.525 12.905 4.715 ;
+      RECT 17.755 5.785 17.945 5.975 ;
+      RECT 17.755 16.705 17.945 16.895 ;
+      RECT 20.275 1.165 21.305 2.195 ;
+      RECT 20.275 14.185 21.305 15.215 ;
       RECT 22.795 4.525 22.985 4.715 ;
-      RECT 22.795 14.185 22.985 14.375 ;
-      RECT 44.215 11.665 44.405 11.855 ;
-      RECT 44.215 14.185 44.405 14.375 ;
+      RECT 22.795 14.605 22.985 14.795 ;
       RECT 45.895 11.665 46.085 11.855 ;
       RECT 45.895 14.185 46.085 14.375 ;
-      RECT 47.575 4.105 47.765 4.295 ;
+      RECT 47.575 11.665 47.765 11.855 ;
       RECT 47.575 14.185 47.765 14.375 ;
+      RECT 51.775 15.445 52.805 16.895 ;
       RECT 52.195 11.665 52.385 11.855 ;
-      RECT 52.195 14.185 52.385 14.375 ;
-      RECT 63.115 9.985 63.305 10.175 ;
-      RECT 65.215 4.525 65.405 4.715 ;
-      RECT 65.215 9.985 65.405 10.175 ;
-      RECT 67.315 1.165 67.505 1.355 ;
-      RECT 69.415 1.165 69.605 1.355 ;
-      RECT 69.415 11.665 69.605 11.855 ;
-      RECT 71.515 11.665 71.705 11.855 ;
-      RECT 73.615 1.165 73.805 1.355 ;
-      RECT 75.715 1.165 75.905 1.355 ;
-      RECT 75.715 14.185 75.905 14.375 ;
+      RECT 62.695 9.985 63.725 11.015 ;
+      RECT 64.795 9.985 65.825 11.015 ;
+      RECT 66.895 6.625 67.925 7.655 ;
+      RECT 66.895 9.985 67.925 11.015 ;
+      RECT 68.995 1.165 70.025 2.195 ;
+      RECT 68.995 6.625 70.025 7.655 ;
+      RECT 68.995 8.725 70.025 9.755 ;
+      RECT 71.095 1.165 72.125 2.195 ;
+      RECT 71.095 8.725 72.125 9.755 ;
+      RECT 72.775 1.165 74.225 2.195 ;
+      RECT 72.775 6.205 72.965 6.395 ;
+      RECT 73.195 8.725 74.225 9.755 ;
+      RECT 75.715 4.525 75.905 4.715 ;
+      RECT 75.715 6.205 75.905 6.395 ;
+      RECT 77.395 1.165 78.425 2.195 ;
+      RECT 79.495 1.165 80.525 2.195 ;
+      RECT 79.915 11.665 80.105 12.275 ;
+      RECT 79.915 14.605 80.105 14.795 ;
+      RECT 82.015 12.085 82.205 12.275 ;
+      RECT 83.695 1.165 84.725 2.195 ;
+      RECT 85.795 1.165 86.825 2.195 ;
+      RECT 85.795 15.445 86.825 16.475 ;
     LAYER Metal3 ;
       RECT 1.745 11.655 3.715 11.865 ;
-      RECT 1.745 14.175 3.715 14.385 ;
-      RECT 3.425 9.975 65.455 10.185 ;
-      RECT 12.665 4.515 65.455 4.725 ;
-      RECT 22.745 14.175 46.135 14.385 ;
-      RECT 44.165 11.655 71.755 11.865 ;
-      RECT 67.265 1.155 69.655 1.365 ;
-      RECT 73.565 1.155 75.955 1.365 ;
+      RECT 12.665 4.515 75.955 4.725 ;
+      RECT 22.745 14.595 80.155 14.805 ;
+      RECT 45.845 11.655 80.155 11.865 ;
+      RECT 45.845 14.175 47.815 14.385 ;
+      RECT 72.725 6.195 75.955 6.405 ;
+      RECT 79.865 12.075 82.255 12.285 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.530 ;
+      RECT 2.725 14.155 17.365 15.685 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 3.005 14.135 4.135 15.685 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 20.225 1.115 21.355 15.265 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 62.645 1.115 63.775 3.085 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 62.645 8.455 63.775 9.805 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 62.645 8.675 63.775 11.065 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 62.645 9.935 63.775 11.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 64.745 1.115 65.875 3.085 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 64.745 8.455 65.875 9.805 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 64.745 8.675 65.875 11.065 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 64.745 9.935 65.875 11.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 66.845 1.115 67.975 7.705 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 66.845 8.455 67.975 9.805 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 66.845 8.675 67.975 11.065 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 66.845 9.935 67.975 11.165 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 68.945 1.115 70.075 2.245 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 68.945 6.575 70.075 9.805 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 71.045 1.115 72.175 2.245 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 71.045 8.455 72.175 9.805 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 73.145 1.115 74.275 2.245 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 73.145 8.455 74.275 9.805 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 77.345 1.115 78.475 7.285 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 77.345 6.155 78.475 7.385 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 79.445 1.115 80.575 2.245 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 79.445 11.355 80.575 12.745 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 83.645 1.115 84.775 8.545 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 83.645 7.415 84.775 8.645 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 85.745 1.115 86.875 2.245 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 2.645 14.040 17.445 14.480 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 3.220 12.235 3.920 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 5.070 12.235 5.770 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 6.920 12.235 7.620 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 8.770 12.235 9.470 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 10.620 12.235 11.320 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 12.470 12.235 13.170 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 14.320 12.235 15.020 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 16.170 12.235 16.870 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 21.965 14.040 40.465 14.480 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 22.540 12.235 23.240 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 24.390 12.235 25.090 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 26.240 12.235 26.940 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 28.090 12.235 28.790 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 29.940 12.235 30.640 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 31.790 12.235 32.490 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 33.640 12.235 34.340 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 35.490 12.235 36.190 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 37.340 12.235 38.040 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 39.190 12.235 39.890 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 45.640 12.235 46.340 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
+      RECT 51.365 14.040 58.765 14.480 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 51.940 12.235 52.640 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 53.790 12.235 54.490 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 55.640 12.235 56.340 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
+      RECT 57.490 12.235 58.190 13.790 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.130 ;
+      RECT 62.645 1.955 67.975 3.085 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.400 ;
+      RECT 62.730 1.150 63.690 1.550 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
+      RECT 62.730 8.410 63.690 8.950 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
+      RECT 62.730 10.670 63.690 11.210 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.400 ;
+      RECT 64.830 1.150 65.790 1.550 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
+      RECT 64.830 8.410 65.790 8.950 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
+      RECT 64.830 10.670 65.790 11.210 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.400 ;
+      RECT 66.930 1.150 67.890 1.550 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
+      RECT 66.930 8.410 67.890 8.950 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
+      RECT 66.930 10.670 67.890 11.210 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.400 ;
+      RECT 69.030 1.150 69.990 1.550 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
+      RECT 69.030 8.410 69.990 8.950 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.400 ;
+      RECT 71.130 1.150 72.090 1.550 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
+      RECT 71.130 8.410 72.090 8.950 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.400 ;
+      RECT 73.230 1.150 74.190 1.550 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
+      RECT 73.230 8.410 74.190 8.950 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.580 ;
+      RECT 77.430 6.850 78.390 7.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.400 ;
+      RECT 79.530 1.150 80.490 1.550 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.580 ;
+      RECT 79.530 11.310 80.490 11.890 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.690 ;
+      RECT 83.730 8.000 84.690 8.690 ;
+    LAYER Metal1 DESIGNRULEWIDTH 0.400 ;
+      RECT 85.830 1.150 86.790 1.550 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 3.005 14.135 21.355 15.265 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 20.225 1.115 74.275 2.245 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 62.645 9.935 67.975 11.065 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 66.845 6.575 70.075 7.705 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 68.945 8.675 74.275 9.805 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 77.345 1.115 80.575 2.245 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 83.645 1.115 86.875 2.245 ;
   END
 END rg_bias_1
 
