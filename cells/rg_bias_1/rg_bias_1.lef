@@ -16,8 +16,7 @@ MACRO rg_bias_1
       LAYER Metal2 ;
         RECT 0.000 17.115 88.320 17.325 ;
         RECT 11.445 4.055 11.655 6.025 ;
-        RECT 17.745 5.735 17.955 16.945 ;
-        RECT 17.745 16.945 17.955 17.115 ;
+        RECT 50.505 5.735 50.715 15.265 ;
         RECT 51.435 14.155 58.695 15.685 ;
         RECT 51.725 14.555 52.855 17.785 ;
         RECT 85.745 10.105 86.875 11.485 ;
@@ -25,10 +24,10 @@ MACRO rg_bias_1
       LAYER Metal1 ;
         RECT 11.405 4.095 12.495 4.305 ;
         RECT 12.285 4.070 12.495 4.330 ;
+        RECT 50.465 15.015 52.435 15.225 ;
         RECT 85.830 10.060 86.790 10.750 ;
       LAYER Metal3 ;
-        RECT 11.405 5.775 17.995 5.985 ;
-        RECT 17.705 16.695 52.435 16.905 ;
+        RECT 11.405 5.775 50.755 5.985 ;
         RECT 51.725 15.395 86.875 16.525 ;
     END
   END VB
@@ -134,9 +133,11 @@ MACRO rg_bias_1
       RECT 45.895 11.785 46.085 11.975 ;
       RECT 45.895 14.055 46.085 14.245 ;
       RECT 46.530 9.145 46.720 9.335 ;
+      RECT 50.515 15.025 50.705 15.215 ;
       RECT 51.485 14.165 58.645 14.355 ;
       RECT 51.990 12.300 52.590 13.720 ;
       RECT 52.195 11.785 52.385 11.975 ;
+      RECT 52.195 15.025 52.385 15.215 ;
       RECT 52.685 9.145 53.285 9.335 ;
       RECT 53.840 12.300 54.440 13.720 ;
       RECT 55.690 12.300 56.290 13.720 ;
@@ -150,9 +151,11 @@ MACRO rg_bias_1
       RECT 65.010 8.465 65.610 8.655 ;
       RECT 65.010 10.965 65.610 11.155 ;
       RECT 66.895 2.005 67.925 3.035 ;
+      RECT 66.895 6.625 67.925 7.655 ;
       RECT 67.110 1.305 67.710 1.495 ;
       RECT 67.110 8.465 67.710 8.655 ;
       RECT 67.110 10.965 67.710 11.155 ;
+      RECT 68.995 6.625 70.025 7.655 ;
       RECT 69.210 1.305 69.810 1.495 ;
       RECT 69.210 8.465 69.810 8.655 ;
       RECT 71.310 1.305 71.910 1.495 ;
@@ -184,8 +187,7 @@ MACRO rg_bias_1
       RECT 47.565 11.615 47.775 14.425 ;
       RECT 52.185 11.215 52.395 11.905 ;
       RECT 52.185 11.735 52.395 12.025 ;
-      RECT 72.765 1.535 72.975 6.445 ;
-      RECT 72.975 1.535 73.145 2.245 ;
+      RECT 61.845 1.535 62.055 6.445 ;
       RECT 75.705 3.675 75.915 4.765 ;
       RECT 75.705 5.835 75.915 6.125 ;
       RECT 75.705 5.955 75.915 6.645 ;
@@ -308,8 +310,6 @@ MACRO rg_bias_1
       RECT 3.475 11.665 3.665 11.855 ;
       RECT 11.455 5.785 11.645 5.975 ;
       RECT 12.715 4.525 12.905 4.715 ;
-      RECT 17.755 5.785 17.945 5.975 ;
-      RECT 17.755 16.705 17.945 16.895 ;
       RECT 20.275 1.165 21.305 2.195 ;
       RECT 20.275 14.185 21.305 15.215 ;
       RECT 22.795 4.525 22.985 4.715 ;
@@ -318,19 +318,19 @@ MACRO rg_bias_1
       RECT 45.895 14.185 46.085 14.375 ;
       RECT 47.575 11.665 47.765 11.855 ;
       RECT 47.575 14.185 47.765 14.375 ;
-      RECT 51.775 15.445 52.805 16.895 ;
+      RECT 50.515 5.785 50.705 5.975 ;
+      RECT 51.775 15.445 52.805 16.475 ;
       RECT 52.195 11.665 52.385 11.855 ;
+      RECT 61.855 1.585 62.045 1.775 ;
+      RECT 61.855 6.205 62.045 6.395 ;
       RECT 62.695 9.985 63.725 11.015 ;
       RECT 64.795 9.985 65.825 11.015 ;
-      RECT 66.895 6.625 67.925 7.655 ;
       RECT 66.895 9.985 67.925 11.015 ;
       RECT 68.995 1.165 70.025 2.195 ;
-      RECT 68.995 6.625 70.025 7.655 ;
       RECT 68.995 8.725 70.025 9.755 ;
       RECT 71.095 1.165 72.125 2.195 ;
       RECT 71.095 8.725 72.125 9.755 ;
-      RECT 72.775 1.165 74.225 2.195 ;
-      RECT 72.775 6.205 72.965 6.395 ;
+      RECT 73.195 1.165 74.225 2.195 ;
       RECT 73.195 8.725 74.225 9.755 ;
       RECT 75.715 4.525 75.905 4.715 ;
       RECT 75.715 6.205 75.905 6.395 ;
@@ -348,7 +348,7 @@ MACRO rg_bias_1
       RECT 22.745 14.595 80.155 14.805 ;
       RECT 45.845 11.655 80.155 11.865 ;
       RECT 45.845 14.175 47.815 14.385 ;
-      RECT 72.725 6.195 75.955 6.405 ;
+      RECT 61.805 6.195 75.955 6.405 ;
       RECT 79.865 12.075 82.255 12.285 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.530 ;
       RECT 2.725 14.155 17.365 15.685 ;
@@ -472,6 +472,8 @@ MACRO rg_bias_1
       RECT 64.830 8.410 65.790 8.950 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
       RECT 64.830 10.670 65.790 11.210 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.130 ;
+      RECT 66.845 6.575 70.075 7.705 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.400 ;
       RECT 66.930 1.150 67.890 1.550 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
@@ -506,8 +508,6 @@ MACRO rg_bias_1
       RECT 20.225 1.115 74.275 2.245 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 62.645 9.935 67.975 11.065 ;
-    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 66.845 6.575 70.075 7.705 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 68.945 8.675 74.275 9.805 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
