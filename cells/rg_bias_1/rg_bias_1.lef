@@ -6,7 +6,7 @@ MACRO rg_bias_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rg_bias_1 0 0 ;
-  SIZE 88.320 BY 18.900 ;
+  SIZE 89.280 BY 18.900 ;
   SYMMETRY X Y ;
   SITE rgCmlSite ;
   PIN VB
@@ -14,21 +14,21 @@ MACRO rg_bias_1
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 17.115 88.320 17.325 ;
+        RECT 0.000 17.115 89.280 17.325 ;
         RECT 11.445 4.055 11.655 6.025 ;
         RECT 50.505 5.735 50.715 15.265 ;
         RECT 51.435 14.155 58.695 15.685 ;
         RECT 51.725 14.555 52.855 17.785 ;
-        RECT 85.745 10.105 86.875 11.485 ;
-        RECT 85.745 10.355 86.875 16.525 ;
+        RECT 86.585 10.105 87.715 11.485 ;
+        RECT 86.585 10.355 87.715 16.525 ;
       LAYER Metal1 ;
         RECT 11.405 4.095 12.495 4.305 ;
         RECT 12.285 4.070 12.495 4.330 ;
         RECT 50.465 15.015 52.435 15.225 ;
-        RECT 85.830 10.060 86.790 10.750 ;
+        RECT 86.670 10.060 87.630 10.750 ;
       LAYER Metal3 ;
         RECT 11.405 5.775 50.755 5.985 ;
-        RECT 51.725 15.395 86.875 16.525 ;
+        RECT 51.725 15.395 87.715 16.525 ;
     END
   END VB
   PIN VDD
@@ -37,11 +37,11 @@ MACRO rg_bias_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.970 88.320 19.120 ;
-        RECT 77.430 17.190 78.390 17.490 ;
-        RECT 77.430 17.480 78.390 17.980 ;
-        RECT 83.730 17.200 84.690 17.500 ;
-        RECT 83.730 17.490 84.690 17.980 ;
+        RECT 0.000 17.970 89.280 19.120 ;
+        RECT 78.270 17.190 79.230 17.490 ;
+        RECT 78.270 17.480 79.230 17.980 ;
+        RECT 84.570 17.200 85.530 17.500 ;
+        RECT 84.570 17.490 85.530 17.980 ;
     END
   END VDD
   PIN VSS
@@ -59,7 +59,7 @@ MACRO rg_bias_1
         RECT 51.365 12.235 58.765 13.790 ;
         RECT 52.635 9.095 53.335 13.012 ;
       LAYER Metal1 ;
-        RECT 0.000 -0.220 88.320 0.930 ;
+        RECT 0.000 -0.220 89.280 0.930 ;
         RECT 0.590 0.920 0.950 10.250 ;
         RECT 0.590 10.060 0.950 16.430 ;
         RECT 0.590 10.060 19.500 10.420 ;
@@ -95,8 +95,8 @@ MACRO rg_bias_1
         RECT 52.635 0.920 53.335 9.105 ;
         RECT 52.635 9.095 53.335 9.385 ;
         RECT 60.460 10.060 60.820 16.430 ;
-        RECT 81.880 0.920 82.340 1.260 ;
-        RECT 81.880 1.250 82.340 1.550 ;
+        RECT 82.720 0.920 83.180 1.260 ;
+        RECT 82.720 1.250 83.180 1.550 ;
     END
   END VSS
   OBS
@@ -162,15 +162,15 @@ MACRO rg_bias_1
       RECT 71.310 8.465 71.910 8.655 ;
       RECT 73.410 1.305 74.010 1.495 ;
       RECT 73.410 8.465 74.010 8.655 ;
-      RECT 75.715 3.825 75.905 4.015 ;
-      RECT 75.715 5.885 75.905 6.075 ;
-      RECT 77.610 7.185 78.210 7.375 ;
-      RECT 79.710 1.305 80.310 1.495 ;
-      RECT 79.710 11.365 80.310 11.555 ;
-      RECT 82.015 11.865 82.205 12.055 ;
-      RECT 83.910 8.445 84.510 8.635 ;
-      RECT 86.010 1.305 86.610 1.495 ;
-      RECT 86.010 10.115 86.610 10.305 ;
+      RECT 76.555 3.825 76.745 4.015 ;
+      RECT 76.555 5.885 76.745 6.075 ;
+      RECT 78.450 7.185 79.050 7.375 ;
+      RECT 80.550 1.305 81.150 1.495 ;
+      RECT 80.550 11.365 81.150 11.555 ;
+      RECT 82.855 11.865 83.045 12.055 ;
+      RECT 84.750 8.445 85.350 8.635 ;
+      RECT 86.850 1.305 87.450 1.495 ;
+      RECT 86.850 10.115 87.450 10.305 ;
     LAYER Metal2 ;
       RECT 1.785 11.615 1.995 15.265 ;
       RECT 3.465 11.215 3.675 11.905 ;
@@ -188,12 +188,12 @@ MACRO rg_bias_1
       RECT 52.185 11.215 52.395 11.905 ;
       RECT 52.185 11.735 52.395 12.025 ;
       RECT 61.845 1.535 62.055 6.445 ;
-      RECT 75.705 3.675 75.915 4.765 ;
-      RECT 75.705 5.835 75.915 6.125 ;
-      RECT 75.705 5.955 75.915 6.645 ;
-      RECT 79.905 11.615 80.115 14.845 ;
-      RECT 82.005 11.815 82.215 12.105 ;
-      RECT 82.005 11.835 82.215 12.525 ;
+      RECT 76.545 3.675 76.755 4.765 ;
+      RECT 76.545 5.835 76.755 6.125 ;
+      RECT 76.545 5.955 76.755 6.645 ;
+      RECT 80.745 11.615 80.955 14.845 ;
+      RECT 82.845 11.815 83.055 12.105 ;
+      RECT 82.845 11.835 83.055 12.525 ;
     LAYER Cont ;
       RECT 0.690 10.615 0.850 15.875 ;
       RECT 0.785 10.160 19.305 10.320 ;
@@ -279,18 +279,18 @@ MACRO rg_bias_1
       RECT 71.180 8.480 72.040 8.640 ;
       RECT 73.280 1.320 74.140 1.480 ;
       RECT 73.280 8.480 74.140 8.640 ;
-      RECT 74.880 3.840 76.740 4.000 ;
-      RECT 74.880 5.900 76.740 6.060 ;
-      RECT 77.480 7.200 78.340 7.360 ;
-      RECT 77.480 17.260 78.340 17.420 ;
-      RECT 79.580 1.320 80.440 1.480 ;
-      RECT 79.580 11.380 80.440 11.540 ;
-      RECT 81.930 1.320 82.290 1.480 ;
-      RECT 81.930 11.880 82.290 12.040 ;
-      RECT 83.780 8.460 84.640 8.620 ;
-      RECT 83.780 17.270 84.640 17.430 ;
-      RECT 85.880 1.320 86.740 1.480 ;
-      RECT 85.880 10.130 86.740 10.290 ;
+      RECT 75.720 3.840 77.580 4.000 ;
+      RECT 75.720 5.900 77.580 6.060 ;
+      RECT 78.320 7.200 79.180 7.360 ;
+      RECT 78.320 17.260 79.180 17.420 ;
+      RECT 80.420 1.320 81.280 1.480 ;
+      RECT 80.420 11.380 81.280 11.540 ;
+      RECT 82.770 1.320 83.130 1.480 ;
+      RECT 82.770 11.880 83.130 12.040 ;
+      RECT 84.620 8.460 85.480 8.620 ;
+      RECT 84.620 17.270 85.480 17.430 ;
+      RECT 86.720 1.320 87.580 1.480 ;
+      RECT 86.720 10.130 87.580 10.290 ;
     LAYER Metal1 ;
       RECT 1.745 15.015 3.715 15.225 ;
       RECT 2.595 11.760 17.495 12.000 ;
@@ -301,9 +301,9 @@ MACRO rg_bias_1
       RECT 45.015 11.760 46.965 12.000 ;
       RECT 45.065 14.030 46.915 14.270 ;
       RECT 51.315 11.760 58.815 12.000 ;
-      RECT 74.830 3.770 76.790 4.070 ;
-      RECT 74.830 5.830 76.790 6.130 ;
-      RECT 81.880 11.810 82.340 12.110 ;
+      RECT 75.670 3.770 77.630 4.070 ;
+      RECT 75.670 5.830 77.630 6.130 ;
+      RECT 82.720 11.810 83.180 12.110 ;
     LAYER Via2 ;
       RECT 1.795 11.665 1.985 11.855 ;
       RECT 3.055 14.185 4.085 15.215 ;
@@ -332,24 +332,24 @@ MACRO rg_bias_1
       RECT 71.095 8.725 72.125 9.755 ;
       RECT 73.195 1.165 74.225 2.195 ;
       RECT 73.195 8.725 74.225 9.755 ;
-      RECT 75.715 4.525 75.905 4.715 ;
-      RECT 75.715 6.205 75.905 6.395 ;
-      RECT 77.395 1.165 78.425 2.195 ;
-      RECT 79.495 1.165 80.525 2.195 ;
-      RECT 79.915 11.665 80.105 12.275 ;
-      RECT 79.915 14.605 80.105 14.795 ;
-      RECT 82.015 12.085 82.205 12.275 ;
-      RECT 83.695 1.165 84.725 2.195 ;
-      RECT 85.795 1.165 86.825 2.195 ;
-      RECT 85.795 15.445 86.825 16.475 ;
+      RECT 76.555 4.525 76.745 4.715 ;
+      RECT 76.555 6.205 76.745 6.395 ;
+      RECT 78.235 1.165 79.265 2.195 ;
+      RECT 80.335 1.165 81.365 2.195 ;
+      RECT 80.755 11.665 80.945 12.275 ;
+      RECT 80.755 14.605 80.945 14.795 ;
+      RECT 82.855 12.085 83.045 12.275 ;
+      RECT 84.535 1.165 85.565 2.195 ;
+      RECT 86.635 1.165 87.665 2.195 ;
+      RECT 86.635 15.445 87.665 16.475 ;
     LAYER Metal3 ;
       RECT 1.745 11.655 3.715 11.865 ;
-      RECT 12.665 4.515 75.955 4.725 ;
-      RECT 22.745 14.595 80.155 14.805 ;
-      RECT 45.845 11.655 80.155 11.865 ;
+      RECT 12.665 4.515 76.795 4.725 ;
+      RECT 22.745 14.595 80.995 14.805 ;
+      RECT 45.845 11.655 80.995 11.865 ;
       RECT 45.845 14.175 47.815 14.385 ;
-      RECT 61.805 6.195 75.955 6.405 ;
-      RECT 79.865 12.075 82.255 12.285 ;
+      RECT 61.805 6.195 76.795 6.405 ;
+      RECT 80.705 12.075 83.095 12.285 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.530 ;
       RECT 2.725 14.155 17.365 15.685 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
@@ -393,19 +393,19 @@ MACRO rg_bias_1
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 73.145 8.455 74.275 9.805 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 77.345 1.115 78.475 7.285 ;
+      RECT 78.185 1.115 79.315 7.285 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 77.345 6.155 78.475 7.385 ;
+      RECT 78.185 6.155 79.315 7.385 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 79.445 1.115 80.575 2.245 ;
+      RECT 80.285 1.115 81.415 2.245 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 79.445 11.355 80.575 12.745 ;
+      RECT 80.285 11.355 81.415 12.745 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 83.645 1.115 84.775 8.545 ;
+      RECT 84.485 1.115 85.615 8.545 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 83.645 7.415 84.775 8.645 ;
+      RECT 84.485 7.415 85.615 8.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 85.745 1.115 86.875 2.245 ;
+      RECT 86.585 1.115 87.715 2.245 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.440 ;
       RECT 2.645 14.040 17.445 14.480 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -493,15 +493,15 @@ MACRO rg_bias_1
     LAYER Metal1 DESIGNRULEWIDTH 0.540 ;
       RECT 73.230 8.410 74.190 8.950 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.580 ;
-      RECT 77.430 6.850 78.390 7.430 ;
+      RECT 78.270 6.850 79.230 7.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.400 ;
-      RECT 79.530 1.150 80.490 1.550 ;
+      RECT 80.370 1.150 81.330 1.550 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.580 ;
-      RECT 79.530 11.310 80.490 11.890 ;
+      RECT 80.370 11.310 81.330 11.890 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.690 ;
-      RECT 83.730 8.000 84.690 8.690 ;
+      RECT 84.570 8.000 85.530 8.690 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.400 ;
-      RECT 85.830 1.150 86.790 1.550 ;
+      RECT 86.670 1.150 87.630 1.550 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 3.005 14.135 21.355 15.265 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -511,9 +511,9 @@ MACRO rg_bias_1
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 68.945 8.675 74.275 9.805 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 77.345 1.115 80.575 2.245 ;
+      RECT 78.185 1.115 81.415 2.245 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 83.645 1.115 86.875 2.245 ;
+      RECT 84.485 1.115 87.715 2.245 ;
   END
 END rg_bias_1
 

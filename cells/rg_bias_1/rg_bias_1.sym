@@ -9,7 +9,7 @@
 # within rppd's 0.6 mA/um; the resistance and its corner spread stay those of the old single 1u/6.6u RO).
 # Pieces with a VDD end sit high, so their tie to the rail is short.
 cell rg_bias_1
-width 184
+width 186
 
 pin VB  bias
 pin VDD power
@@ -51,12 +51,12 @@ device RO2C rppd w=1u l=6.6u at 160 4
 device RO3A rppd w=1u l=6.6u at 165 4
 device RO3B rppd w=1u l=6.6u at 170 4
 device RO3C rppd w=1u l=6.6u at 175 4
-device RA  rppd w=2u l=1.5u at 180 10
-device RH1 rppd w=1u l=9.5u at 185 18
-device RH2 rppd w=1u l=9.5u at 190 4
-device RS  rppd w=0.5u l=10u at 195 4
-device RJ1 rppd w=1u l=8.25u at 200 21
-device RJ2 rppd w=1u l=8.25u at 205 4
+device RA  rppd w=2u l=1.5u at 182 10
+device RH1 rppd w=1u l=9.5u at 187 18
+device RH2 rppd w=1u l=9.5u at 192 4
+device RS  rppd w=0.5u l=10u at 197 4
+device RJ1 rppd w=1u l=8.25u at 202 21
+device RJ2 rppd w=1u l=8.25u at 207 4
 net RO1A.B VDD
 net RO1A.A RON1
 net RO1B.B VDD
