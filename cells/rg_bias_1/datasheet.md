@@ -34,7 +34,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 
-Area 1669.248 um2 (88.320 x 18.900 um, from the LEF).
+Area 1687.392 um2 (89.280 x 18.900 um, from the LEF).
 
 ## Sizes (from `cells/rg_bias_1/rg_bias_1.cdl`)
 
