@@ -7,13 +7,24 @@ its command. Full tables (NLDM arcs, fast corner, input capacitance) are in each
 
 | figure | rg_bufclk_1 | rg_bufdat_1 | rg_bufo50_1 | command |
 |---|---|---|---|---|
-| area | 562.5 um2 (29.76 x 18.90) | 1642.0 um2 (86.88 x 18.90) | 1542.2 um2 (81.60 x 18.90) | LEF SIZE |
-| supply current (static) | 2.02 / 2.07 mA | 10.54 / 10.79 mA | 12.68 / 12.80 mA | `make char CELL=x` |
-| single-ended swing (stated) | 454 / 510 mV (450) | 455 / 511 mV (450) | 319 / 341 mV into 50 ohm (300) | `make char CELL=x` |
+| area | 562.5 um2 (29.76 x 18.90) | 1714.6 um2 (90.72 x 18.90) | not rebuilt (see below) | LEF SIZE |
+| supply current (static) | 2.02 / 2.06 mA | 11.10 / 11.36 mA | 12.68 / 12.80 mA (old layout) | `make char CELL=x` |
+| single-ended swing (stated) | 438 / 490 mV (450: UNMET) | 435 / 487 mV (450: UNMET) | 319 / 341 mV into 50 ohm (300) (old layout) | `make char CELL=x` |
 | A->Z delay, rising, 15 fF, 15 ps input | 5.8 / 6.8 ps | 9.2 / 11.3 ps | 2.7 / 3.2 ps (and the 50 ohm) | `make char CELL=x` |
 | rise time 10-90 %, 15 fF | 16.1 / 18.4 ps | 18.2 / 22.0 ps | 9.9 / 10.7 ps | `make char CELL=x` |
 | maximum data rate, PRBS7, eye >= 90 % | 14 / 13 Gb/s | 29 / 27 Gb/s | >= 80 (end of the grid) / 58 Gb/s | `make eye CELL=x` |
 | load of the rate and eye runs (typ) | 77 fF (4 x own input C) | 61 fF (6 x own input C) | 50 ohm to VDD + 101 fF (own input C) | char bit deck |
+
+
+Re-sized at 10:30 on sizes.csv (`make cdl-sizes-check` passes): rg_bufclk_1 pair Nx=1, R_L rppd 3.5u/2.665u;
+rg_bufdat_1 followers Nx=3, MF 72u/36, R_L rppd 1.5u/2.665u (cell 189 sites); rg_bufo50_1 each side 2 x Nx=2,
+tail 4 x 20 fingers, loads 4 x rppd 5u/3.62u. Area, supply and swing of rg_bufclk_1/rg_bufdat_1 above are from
+`make char CELL=x` on the re-sized layouts; the delay, rise-time and data-rate rows are from the previous layouts
+(Nx=2 / Nx=4, longer loads) and were not re-measured (see the cells' datasheet.md for the new NLDM tables).
+rg_bufdat_1 is not kit-DRC clean: `make drc CELL=rg_bufdat_1` gives M2.b, M3.b, M3.e (1 each) at QA's emitter pad.
+Both swings miss the stated 450 mV by ~3 % (UNMET.md): rg_bias_1's tail is ~3 % below the sizing's.
+rg_bufo50_1's re-sized .sym does not build yet (`make cell CELL=rg_bufo50_1`: A/AN unroutable); its figures are
+from the old layout (Nx=8 per side, 88 tail fingers), which is no longer its CDL.
 
 rg_bufo50_1 eye into the external 50 ohm: 25 Gb/s opening 637 mV typ, 676 mV slow (of 600 mV stated differential);
 PNGs `build/eye/rg_bufo50_1_{typ,slow}_25G.png`, and at its maximum rate `build/eye/rg_bufo50_1_typ_80G.png`,
