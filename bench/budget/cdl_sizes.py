@@ -51,8 +51,8 @@ SEL2 = [(r"RL[12]$", {"w": "rl_w_um", "l": "rl_l_um", "_model": "rl_kind"}),
 # rg_bufo50_1: each side's HBT, each 50 ohm load and the tail split into four parallel quarters.
 BUFO50 = [(r"(?P<g>RL[12])[A-D]$", RES), (r"(?P<g>Q[AB])[1-4]$", {"nx": "nx"}), (r"(?P<g>MT)[1-4]$", TAIL)]
 BUF = [(r"RL[12]$", RES), (r"Q[AB]$", {"nx": "nx"}), (r"MT$", TAIL)]
-# rg_bias_1: sized in its CDL (RO: 3 in series of 3 parallel w=1u pieces); bench/bias simulates this CDL and bias-check requires its committed results
-OWN = {"rg_bias_1": {"RO1A", "RO1B", "RO1C", "RO2A", "RO2B", "RO2C", "RO3A", "RO3B", "RO3C", "QO", "RA", "QX", "RH", "RS", "QH", "QY", "RJ"}}
+# rg_bias_1: sized in its CDL; bench/bias simulates this CDL and bias-check requires its committed results
+OWN = {"rg_bias_1": {"RO", "QO", "RA", "QX", "RH", "RS", "QH", "QY", "RJ"}}
 # additive over parallel parts
 ADD = {"nx", "ng", "w"}
 

@@ -13,20 +13,9 @@
 *   pulls VB up: no zero-current state (checked at every corner by bench/bias).
 * Every device sits within one Vbe of VSS: HBT Vce <= 0.8 V, nMOS Vgs = VB < 1 V at any VDD.
 * Sizes: bench/bias/README.md; the cells' tails are sized from the current this copy gives (rulegrid size).
-* RO is 3 in series of 3 parallel rppd 1u/6.6u pieces (RO1A..RO3C): the same resistance as the former single
-*   1u/6.6u RO, and the same width so the same corner spread (a 3u wide RO moved the bias spread and with it
-*   the kit's sizes); each piece carries 0.53 mA of the 1.60 mA at fast, rppd being rated 0.6 mA/um of width.
 * Pins: VB (output, to the Metal2 bias track), VDD, VSS.
 .SUBCKT rg_bias_1 VB VDD VSS
-RO1A VDD RON1 VSS rppd w=1u l=6.6u m=1
-RO1B VDD RON1 VSS rppd w=1u l=6.6u m=1
-RO1C VDD RON1 VSS rppd w=1u l=6.6u m=1
-RO2A RON1 RON2 VSS rppd w=1u l=6.6u m=1
-RO2B RON1 RON2 VSS rppd w=1u l=6.6u m=1
-RO2C RON1 RON2 VSS rppd w=1u l=6.6u m=1
-RO3A RON2 O VSS rppd w=1u l=6.6u m=1
-RO3B RON2 O VSS rppd w=1u l=6.6u m=1
-RO3C RON2 O VSS rppd w=1u l=6.6u m=1
+RO VDD O VSS rppd w=1u l=6.6u m=1
 QO O O VSS VSS npn13G2 Nx=8 le=0.9u we=0.07u m=1
 RA O D VSS rppd w=2u l=1.5u m=1
 MR D VB VSS VSS sg13_lv_nmos W=4u L=0.5u ng=2 m=1
