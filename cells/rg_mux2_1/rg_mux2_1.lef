@@ -111,8 +111,7 @@ MACRO rg_mux2_1
         RECT 3.905 10.670 5.755 11.305 ;
         RECT 44.590 17.350 46.550 17.650 ;
         RECT 44.590 17.640 46.550 17.980 ;
-        RECT 47.950 17.350 49.910 17.650 ;
-        RECT 47.950 17.640 49.910 17.980 ;
+        RECT 47.950 17.770 49.910 18.070 ;
         RECT 53.080 16.700 56.540 17.000 ;
         RECT 53.080 16.990 56.540 17.980 ;
         RECT 74.500 16.700 77.960 17.000 ;
@@ -333,7 +332,7 @@ MACRO rg_mux2_1
       RECT 46.885 1.165 47.075 1.355 ;
       RECT 47.395 3.685 47.585 3.875 ;
       RECT 47.905 1.165 48.095 1.355 ;
-      RECT 48.015 13.905 49.845 14.095 ;
+      RECT 48.015 14.325 49.845 14.515 ;
       RECT 48.415 3.685 48.605 3.875 ;
       RECT 48.925 1.165 49.115 1.355 ;
       RECT 49.435 3.685 49.625 3.875 ;
@@ -610,8 +609,8 @@ MACRO rg_mux2_1
       RECT 47.410 2.390 47.570 2.550 ;
       RECT 47.920 1.750 48.080 1.910 ;
       RECT 47.920 2.390 48.080 2.550 ;
-      RECT 48.000 13.920 49.860 14.080 ;
-      RECT 48.000 17.420 49.860 17.580 ;
+      RECT 48.000 14.340 49.860 14.500 ;
+      RECT 48.000 17.840 49.860 18.000 ;
       RECT 48.430 1.750 48.590 1.910 ;
       RECT 48.430 2.390 48.590 2.550 ;
       RECT 48.940 1.750 49.100 1.910 ;
@@ -1174,8 +1173,8 @@ MACRO rg_mux2_1
       RECT 40.180 8.875 40.880 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.860 ;
       RECT 44.590 13.290 46.550 14.150 ;
-    LAYER Metal1 DESIGNRULEWIDTH 0.860 ;
-      RECT 47.950 13.290 49.910 14.150 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.170 ;
+      RECT 47.950 13.400 49.910 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
       RECT 53.080 13.290 56.540 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
@@ -1259,9 +1258,7 @@ MACRO rg_mux2_1
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;
       RECT 45.425 4.055 47.395 10.225 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.230 ;
-      RECT 47.965 12.875 49.895 14.105 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 48.365 12.875 49.495 14.425 ;
+      RECT 47.965 13.295 49.895 14.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 2.070 ;
       RECT 53.230 12.455 56.390 14.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.970 ;

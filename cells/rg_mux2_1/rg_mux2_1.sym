@@ -39,7 +39,7 @@ net MF2.S VSS
 
 # latch on A (1x, swing 0.45 V): transparent while CK is low
 device RLL1 rppd w=2u l=2.94u at 108 34
-device RLL2 rppd w=2u l=2.94u at 116 34
+device RLL2 rppd w=2u l=2.94u at 116 35
 net RLL1.A L
 net RLL1.B VDD
 net RLL2.A LN

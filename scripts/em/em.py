@@ -696,6 +696,11 @@ def analyze(gds, cell, access, budget_path, template, placement=None, sym=None):
                 else:
                     cap[n.id] = min(I, sum(term_budget[t] for t in n.access))
         bound = flow_bounds(g, alive, cap, I)
+        # a device's contact cluster (Cont inside a PCell) leads into that device alone (a resistor body, a
+        # diffusion): what passes it is that terminal's own current, never current of the net on its way elsewhere
+        for n in alive:
+            if n.kind == 'devcut' and n.id in cap:
+                bound[n.id] = min(bound[n.id], cap[n.id])
         for n in alive:
             if n.kind == 'dev':
                 bound[n.id] = min(bound[n.id], lateral_bound(g, n, alive, cap))

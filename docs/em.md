@@ -129,3 +129,11 @@ base starts on RLL2's Metal2 pad and runs up column 114 beside the trunk's 3-tra
 arrangement on the sheet is clean. Forbidding that step (a branch beside a square only as its first step off the
 tree) re-routes LN/L through Metal1 under RLL1/RLL2's own head metal, which em then flags as a second path
 (0.21 um Metal1, up to 1.167 mA): the router does not yet know a PCell's own metal as the net's metal.
+
+## Device contact clusters carry their own terminal only (lead, 10:50)
+
+A Cont cluster inside a PCell (a resistor head, a MOS strip) leads into that device alone: the current through it is
+that terminal's own current (its budget line, shared over the device's strips on the net), never current of the net
+passing on to another device. The flow bound of such a cluster is therefore capped at the terminal's capacity.
+Found on rg_mux2_1 with its load resistors one row up (heads tied straight to the VDD rail): the net-flow bound let
+2.04 mA "pass" a head whose resistor carries 1.17 mA. Both damaged copies of every cell are still caught.
