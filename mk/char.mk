@@ -3,7 +3,8 @@
 #   make char-update CELL=x   commits it: cells/x/char.json, then lib/*.lib, cells/x/datasheet.md, UNMET.md
 #   make char-ci CELL=x       the CI subset: bits + swing + Vce at typ and slow, one arc against lib/rulegrid_typ.lib,
 #                             and the damaged copies (halved load resistor, inverted Verilog, swapped pins in the .desc,
-#                             halved Liberty delay), each must be caught
+#                             halved Liberty delay; cells with two data inputs: the extracted netlist with them
+#                             swapped), each must be caught
 #   make lib / lib-check      lib/rulegrid_{typ,slow,fast}.lib from cells/*/char.json / committed == regenerated
 #   make sta-check            OpenSTA reads each Liberty without warnings and times a netlist of every cell
 #   make datasheet CELL=x     cells/x/datasheet.md (+ build/char/x/layout.png, waveforms.png); datasheet-check
@@ -64,6 +65,13 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	  if [ $$$$rc = 3 ] && grep -q "^FAIL swing typ" $$$$d/halve-rl.log; then grep "^FAIL swing" $$$$d/halve-rl.log | head -2; \
 	    echo "char-ci-$(1): halved load resistor caught (swing)"; \
 	  else cat $$$$d/halve-rl.log; echo "char-ci-$(1): halved load resistor NOT caught by the swing check"; fail=1; fi; \
+	  if [ $$$$($$(PY3) $(CHAR_SRC)/common.py ndata cells/$(1)/$(1).desc) -ge 2 ]; then \
+	    $$(CHAR_PY) ci $$($(1)_CARGS) --jobs 1 --out $$$$d --corners typ --damage swap-inputs --bits-only --slots 9 \
+	      > $$$$d/swap-inputs.log 2>&1; rc=$$$$?; \
+	    if [ $$$$rc = 3 ] && grep -q "^FAIL bits typ" $$$$d/swap-inputs.log; then grep "^FAIL bits" $$$$d/swap-inputs.log | head -1; \
+	      echo "char-ci-$(1): extracted netlist with its two data inputs swapped caught (bits)"; \
+	    else cat $$$$d/swap-inputs.log; echo "char-ci-$(1): extracted netlist with its two data inputs swapped NOT caught"; fail=1; fi; \
+	  fi; \
 	  wait $$$$p2; rc=$$$$?; \
 	  if [ $$$$rc = 3 ] || [ $$$$rc = 2 ]; then grep "^FAIL\|^char:" $$$$d/swapped.log | head -3; \
 	    echo "char-ci-$(1): .desc with two pins swapped caught"; \
@@ -137,3 +145,25 @@ ifneq ($(filter test,$(MAKECMDGOALS)),)
 $(shell echo "==== UNMET.md (the figures not met yet) ====" >&2; cat UNMET.md >&2 2>/dev/null || echo "UNMET.md missing (make unmet)" >&2; echo "====" >&2)
 endif
 TEST_TARGETS += unmet-check lib-check sta-check datasheet-check $(foreach c,$(CHARED_CELLS),char-ci-$(c))
+
+# The figure table of the README (issues 11, 12): every characterized logic cell and buffer beside the kit's
+# nearest cell (bench/char/figures.py), from cells/*/char.json, the kit's typ / slow Liberty and the device-area
+# share of the built GDS.   make figures (writes README.md) / figures-check (CI: committed == regenerated)
+FIG_KITLIB := $(KIT)/libs.ref/sg13g2_stdcell/lib
+FIG_CELLS   = $(foreach c,$(CHARED_CELLS),$(if $(shell grep -E '^kind: *(latch|dff|comb|mux|buffer)\b' cells/$(c)/$(c).desc),$(c)))
+FIG_ARGS    = --kit-lib-typ $(FIG_KITLIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
+  --kit-lib-slow $(FIG_KITLIB)/sg13g2_stdcell_slow_1p08V_125C.lib --shares $(BUILD)/figures/shares.txt --readme README.md
+.PHONY: figures figures-check kit-compare
+$(BUILD)/figures/shares.txt: $(foreach c,$(FIG_CELLS),$(BUILD)/cells/$(c)/$(c).gds) scripts/area_share.py
+	@mkdir -p $(@D)
+	@for c in $(FIG_CELLS); do $(KIT_PYTHON) scripts/area_share.py --gds $(BUILD)/cells/$$c/$$c.gds --cell $$c \
+	  || exit 1; done > $@.tmp && mv $@.tmp $@
+figures: $(BUILD)/figures/shares.txt
+	$(PY3) $(CHAR_SRC)/figures.py $(FIG_ARGS) $(FIG_CELLS)
+kit-compare: figures
+figures-check: $(BUILD)/figures/shares.txt
+	@$(PY3) $(CHAR_SRC)/figures.py $(FIG_ARGS) --check $(FIG_CELLS)
+	@if $(PY3) $(CHAR_SRC)/figures.py $(FIG_ARGS) --check --selftest $(FIG_CELLS) >/dev/null; then \
+	  echo "figures-check: a README with a changed figure was NOT told apart"; exit 1; fi
+	@echo "figures-check: a README with a changed figure is told apart"
+TEST_TARGETS += figures-check

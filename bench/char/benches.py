@@ -79,9 +79,21 @@ class Cell:
                                and not set(d["nodes"][:2]) <= power), None)
             if target is None:
                 raise SystemExit(f"char: no resistor from a supply pin to {outs[0]} (nor any load resistor) in {self.a.pex}")
+        swap = {}
+        if damage == "swap-inputs":
+            # the first two data input pairs exchanged at the subcircuit's ports (pos with pos, neg with neg)
+            di = self.desc.data_inputs()
+            if len(di) < 2:
+                raise SystemExit("char: damage swap-inputs needs two data input pairs")
+            (a1, a2, _, _), (b1, b2, _, _) = di[0], di[1]
+            swap = {a1: b1, b1: a1, a2: b2, b2: a2}
         lines = []
         for line in C.logical_lines(self.a.pex):
             t = line.split()
+            if swap and t and t[0].upper() == ".SUBCKT" and len(t) > 1 and t[1] == self.name:
+                line = " ".join(t[:2] + [swap.get(x, x) for x in t[2:]])
+                lines.append(line)
+                continue
             if t and not line.startswith("*") and t[0][0] in "XxCc":
                 rest = [C.clean(x) for x in t[1:]]
                 if target is not None and t[0] == target["name"]:
@@ -92,7 +104,9 @@ class Cell:
         os.makedirs(self.out, exist_ok=True)
         with open(fn, "w") as f:
             f.write(f"* {self.name}: {self.a.pex}, sanitised by bench/char"
-                    + (f" (DAMAGED: {target['name']} ({' '.join(target['nodes'][:2])}) halved)" if target else "") + "\n")
+                    + (f" (DAMAGED: {target['name']} ({' '.join(target['nodes'][:2])}) halved)" if target else "")
+                    + (f" (DAMAGED: ports {', '.join(f'{k}<->{v}' for k, v in list(swap.items())[::2])} swapped)"
+                       if swap else "") + "\n")
             f.write("\n".join(lines) + "\n")
         self.ports = ports
         self.hbts = hbts
@@ -181,10 +195,10 @@ def echoes(out):
 
 
 # ---------------------------------------------------------------- follower levels
-def follower(cell, inp, out, tag):
+def follower(cell, inp, out, tag, collector="vdd"):
     """The sizing's follower: npn (Nx) from VDD, tail device at VB (its width and fingers, the tail length)."""
     f = cell.fol
-    return [f"XQF{tag} vdd {inp} {out} 0 npn13G2 Nx={int(f['nx_ef'])}",
+    return [f"XQF{tag} {collector} {inp} {out} 0 npn13G2 Nx={int(f['nx_ef'])}",
             f"XMF{tag} {out} vbn 0 0 sg13_lv_nmos w={float(f['efsrc_w_um']):.3f}u "
             f"l={cell.tail_l:.3f}u ng={int(f['efsrc_ng'])}"]
 
@@ -193,9 +207,12 @@ def follower_levels(cell, corner):
     vdd, L = cell.head(corner)
     ins = [("hi", vdd)] + [(f"lo_{sw * 1e3:.0f}", vdd - sw) for sw in cell.follower_swings()]
     body = ["op", "let c = v(vbn)", 'echo "CHAR vb $&c"']
+    # each follower's collector through its own 0 V source: its supply current (fol_i_<tag>, A)
     for tag, v in ins:
-        L += [f"Vfin_{tag} fin_{tag} 0 {v:.4f}"] + follower(cell, f"fin_{tag}", f"fol_{tag}", tag)
-        body += [f"let a = v(fol_{tag})", f'echo "CHAR fol_{tag} $&a"']
+        L += [f"Vfin_{tag} fin_{tag} 0 {v:.4f}", f"Vfc_{tag} vdd fc_{tag} 0"] + \
+            follower(cell, f"fin_{tag}", f"fol_{tag}", tag, f"fc_{tag}")
+        body += [f"let a = v(fol_{tag})", f'echo "CHAR fol_{tag} $&a"', f"let b = i(Vfc_{tag})",
+                 f'echo "CHAR fol_i_{tag} $&b"']
     r = echoes(C.run_ngspice(cell.run_dir(corner, "levels"), control(L, body), cell.spiceinit))
     return r
 
@@ -219,7 +236,7 @@ def op_bench(cell, corner, lv):
             conn[p] = "vb_dut"
     L += ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, supply="vdd_dut")]
     body = []
-    seq = d.kind in ("latch", "dff")
+    seq = d.seq()
 
     # states: every data input at 0, then at 1; sequential cells with the clock on and off (transparent and
     # holding); a .nodeset on the outputs keeps a holding cell off its balanced (metastable) operating point
@@ -247,6 +264,10 @@ def op_bench(cell, corner, lv):
     caps = {p: max(r[f"cin_{p}_s{s}"] for s in states) * 1e15 for p in src}
     idd = [r[f"idd_s{s}"] for s in states]
     res = {"vdd": vdd, "idd_ma": C.mean(idd) * 1e3, "cin_ff": caps, "levels": lev, "vb": lv["vb"]}
+    if any(level == "follower" for _, _, _, level in d.inputs()):
+        # the supply current of one of the sizing's clock followers driven high (the benches' follower-level
+        # inputs come through such followers; a DFF's two latches share a pair: one follower per latch)
+        res["follower_ma"] = abs(lv["fol_i_hi"]) * 1e3
     if "dc" in d.benches and "resistance_ohm" in d.raw:
         # DC test: each input pin held at its low level (VDD - its swing): R = swing / I into the pin
         sw = cell.pin_swing(d.inputs()[0][0])
@@ -262,12 +283,13 @@ def cin_bench(cell, corner, opr):
     charge into the pin over the edge window beyond its settled (base) current. Mean of both edges."""
     d = cell.desc
     vdd, L = cell.head(corner)
-    seq = d.kind in ("latch", "dff")
+    seq = d.seq()
     win = 200e-12
     stim, edges, t = {}, [], 100e-12
     for pos, neg, dr, lv in d.inputs():
-        if seq and pos == d.clock:   # the clock stays on (transparent) except for its own two edges
-            stim[pos] = ([(t, 0, SRC_RAMP), (t + win, 1, SRC_RAMP)], 1)
+        if seq and pos == d.clock:   # the clock stays active (transparent) except for its own two edges
+            on = d.clock_active()
+            stim[pos] = ([(t, 1 - on, SRC_RAMP), (t + win, on, SRC_RAMP)], on)
         else:
             stim[pos] = ([(t, 1, SRC_RAMP), (t + win, 0, SRC_RAMP)], 0)
         edges.append((pos, neg, lv, t))
@@ -411,7 +433,7 @@ def pattern(cell):
     rng = random.Random(SEED)
     data = [p for p, _, _, _ in d.data_inputs()]
     events, samples, init = [], [], {p: 0 for p in data}
-    if d.kind in ("latch", "dff"):
+    if d.seq():
         init[d.clock] = 1
         for s in range(N_SLOTS):
             t0 = s * BIT_T
@@ -484,6 +506,16 @@ def arcs_of(cell):
     d = cell.desc
     outs = d.outputs()
     arcs = []
+    if d.kind == "mux":
+        # the clock's rising edge puts the latched input on the output, its falling edge the passing input
+        # (both edges switch the output: two edge arcs); the passing input reaches the output while the clock is low
+        op, lp, bp = outs[0][0], d.latched, d.passing()
+        return [{"id": f"{d.clock}_{op}_rise", "type": "rising_edge", "from": d.clock, "to": op,
+                 "sense": "non_unate", "static": {}, "shows": lp},
+                {"id": f"{d.clock}_{op}_fall", "type": "falling_edge", "from": d.clock, "to": op,
+                 "sense": "non_unate", "static": {}, "shows": bp},
+                {"id": f"{bp}_{op}", "type": "combinational", "from": bp, "to": op, "sense": "positive_unate",
+                 "static": {d.clock: 0}}]
     if d.kind in ("latch", "dff"):
         data = d.data_inputs()
         if len(data) != 1 or len(outs) != 1:
@@ -551,6 +583,29 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
                 edges.append((t, tr, cur))
                 t += EDGE_GAP + ramp
         stim = {arc["from"]: (ev, 0)}
+    elif d.kind == "mux":
+        # per transition and output direction v: clock low (latch transparent, passing input selected), the latched
+        # input set to v and the passing one to 1 - v; the clock rises (output -> v: the rising_edge arc) and falls
+        # (output -> 1 - v: the falling_edge arc), both edges with the table's transition; only this arc's edges
+        # are measured, each up to the next clock edge
+        lp, bp = d.latched, d.passing()
+        lev, bev = [], []
+        v0 = 1
+        rising = arc["type"] == "rising_edge"
+        ev.append((t, 0, SRC_RAMP))
+        t += SRC_RAMP
+        for tr in trans:
+            for v in (1, 0):
+                ramp = tr * 1e-12 / 0.8
+                lev.append((t + EDGE_GAP / 2, v, SRC_RAMP))
+                bev.append((t + EDGE_GAP / 2, 1 - v, SRC_RAMP))
+                ev.append((t + EDGE_GAP, 1, ramp))
+                ev.append((t + 2 * EDGE_GAP + ramp, 0, ramp))
+                te = t + EDGE_GAP if rising else t + 2 * EDGE_GAP + ramp
+                edges.append((te, tr, 1 if rising else 0, te + EDGE_GAP / 2))
+                t += 2 * EDGE_GAP + 2 * ramp
+        t += EDGE_GAP
+        stim = {arc["from"]: (ev, v0), lp: (lev, 0), bp: (bev, 1)}
     else:  # clock edge: data toggles while the clock is low, the clock rises (measured)
         dp = d.data_inputs()[0][0]
         dev, dv = [], 0
@@ -593,8 +648,8 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
         for dev, v in vce_max(w, vce).items():
             vm[dev] = max(vm.get(dev, -9), v)
         per = {}
-        for i, (te, tr, dirn) in enumerate(edges):
-            tend = edges[i + 1][0] if i + 1 < len(edges) else tstop
+        for i, (te, tr, dirn, *lim) in enumerate(edges):
+            tend = lim[0] if lim else edges[i + 1][0] if i + 1 < len(edges) else tstop
             xc = [c for c in C.crossings(tt, x, 0.0, te, te + tr * 2e-12 + 20e-12) if c[1] == (1 if dirn else -1)]
             if not xc:
                 raise SystemExit(f"char: arc {arc['id']} {corner}: no input crossing at {te * 1e12:.0f} ps")
@@ -631,19 +686,21 @@ def constraint_bench(cell, corner, opr, which):
     """Scan of the data edge against the capture edge (latch: clock falling, dff: clock rising); each test
     captures v after the output held the opposite value; pass = the output holds v at the end of the cycle."""
     d = cell.desc
-    dp = d.data_inputs()[0][0]
+    dp = d.capture_input()
     op = d.outputs()[0][0]
     vdd, L = cell.head(corner)
     latch = d.kind == "latch"
+    single = d.kind in ("latch", "mux")   # one test cycle: the output shows the latch (mux: while CK is high)
     P = SCAN_CYCLE
     cev, dev, tests = [], [], []
     t = 0.0
     ck = 1 if latch else 0
     for s in SCAN_PS:
         for v in (1, 0):
-            cycles = [("preset", 1 - v), ("test", v)] if not latch else [("test", v)]
+            cycles = [("preset", 1 - v), ("test", v)] if not single else [("test", v)]
             for kind, val in cycles:
                 # latch: clock rises at t (transparent), falls at t + P/2 (capture); dff: falls at t, rises at t + P/2
+                # (mux: as the dff, its latch is transparent while the clock is low and captures at the rising edge)
                 cev += [(t, 1 if latch else 0, SRC_RAMP), (t + P / 2, 0 if latch else 1, SRC_RAMP)]
                 tc = t + P / 2 + SRC_RAMP / 2
                 if kind == "preset" or which == "hold":
@@ -758,12 +815,87 @@ def toggle_run(cell, corner, opr, fghz, fanout):
     return {"f_ghz": fghz, "pass": not why, "why": why, "vce_max": vce_max(w, vce)}
 
 
+RATE_WARM, RATE_MEAS = 4, 16   # mux data-rate run: clock periods of warm-up, measured periods (2 bits each)
+RATE_SEED = 7
+RATE_PHASES = 24               # sampling phases scanned across a bit
+
+
+def rate_run(cell, corner, opr, fghz, fanout):
+    """Half-rate MUX (kind mux) at clock fghz: both data inputs re-timed (random bits, seed RATE_SEED, each changes a
+    quarter period after the rising clock edge, while the latched input is held and the
+    passing one is not selected); the output carries two bits per clock period. The same events
+    drive the Verilog model, sampled just before each clock edge. Pass: at the best common sampling phase every
+    measured bit equals the model's and the differential output reaches 90 % of the stated swing on every bit
+    (eye opening >= 90 % of the stated swing, as the buffers' eye)."""
+    d = cell.desc
+    T = 1.0 / (fghz * 1e9)
+    ramp = min(SRC_RAMP, T / 4)
+    n = RATE_WARM + RATE_MEAS
+    vdd, L = cell.head(corner)
+    lev = opr["levels"]
+    cp = d.clock
+    rng = random.Random(RATE_SEED)
+    cev, dev, events = [], {p: [] for p, _, _, _ in d.data_inputs()}, []
+    edges = []   # mid-ramp times of every clock edge
+    for i in range(n + 1):
+        r, f = i * T + T / 2, (i + 1) * T
+        cev += [(r - ramp / 2, 1, ramp), (f - ramp / 2, 0, ramp)]
+        events += [(r - ramp / 2, cp, 1), (f - ramp / 2, cp, 0)]
+        edges += [r, f]
+        for p in dev:
+            v = rng.randint(0, 1)
+            dev[p].append((r + T / 4 - ramp / 2, v, ramp))
+            events.append((r + T / 4 - ramp / 2, p, v))
+    stim = {cp: (cev, 0)}
+    stim.update({p: (ev, 0) for p, ev in dev.items()})
+    src, conn = sources(cell, lev, stim, {})
+    _, cin = fanout_load(cell, opr)
+    L += src + out_loads(cell, conn, fanout * cin * 1e-15) + ["Vdut vdd vdd_dut 0",
+                                                               cell.inst("DUT", conn, "vdd_dut")]
+    vce = dut_vce(cell, conn)
+    op, on, _, _ = d.outputs()[0]
+    vecs = sorted({f"v({conn[op]})", f"v({conn[on]})"} | {v for _, c, e in vce for v in (c, e) if v})
+    step = T / 150
+    run_dir = cell.run_dir(corner, f"rate_fo{fanout}/f{fghz:g}")
+    # measured bits: the slots that start at the clock edges of the measured periods
+    slots = [(edges[k], edges[k + 1]) for k in range(2 * RATE_WARM, 2 * n)]
+    vbits = verilog.run(cell.a.model, d, [(t0 + ramp / 2, p, v) for t0, p, v in events],
+                        [b - 1e-12 for _, b in slots], os.path.join(run_dir, "verilog"), {p: 0 for p in dev} | {cp: 0})
+    try:
+        w = tran_run(cell, run_dir, L, vecs, f"tran {step:.3e} {edges[2 * n]:.4e} 0 {step:.3e}")["out"]
+    except RuntimeError as e:
+        return {"f_ghz": fghz, "pass": False, "why": [f"ngspice failed ({str(e).splitlines()[0][:80]})"],
+                "vce_max": {}}
+    t = w["time"]
+    y = diff(w, f"v({conn[op]})", f"v({conn[on]})")
+    stated, _ = C.stated_swing(d, corner)
+    best = None
+    for k in range(RATE_PHASES):
+        margins = []
+        for (a, b), e in zip(slots, vbits):
+            x = C.interp(t, y, a + (b - a) * k / RATE_PHASES)
+            margins.append(x if e == "1" else -x if e == "0" else -9.0)
+        m = min(margins)
+        if best is None or m > best[0]:
+            best = (m, k / RATE_PHASES, margins)
+    why = []
+    wrong = sum(1 for x in best[2] if x <= 0)
+    if wrong:
+        why.append(f"{wrong} of {len(slots)} bits differ from the Verilog model at the best sampling phase")
+    if best[0] < 0.9 * stated:
+        why.append(f"eye {max(best[0], 0) * 1e3:.0f} mV < 90 % of {stated * 1e3:.0f} mV")
+    return {"f_ghz": fghz, "pass": not why, "why": why, "vce_max": vce_max(w, vce),
+            "eye_mv": round(best[0] * 1e3, 1), "phase_ui": best[1], "bits": len(slots)}
+
+
 def toggle_sweep(cell, corner, opr, fanout, pool_map):
+    """Toggle sweep (latch, dff: divide-by-2); a mux: its data-rate sweep (rate_run), the clock in the same grid."""
     done = {}
+    run = rate_run if cell.desc.kind == "mux" else toggle_run
 
     def batch(fs):
         fs = [f for f in fs if f not in done]
-        for r in pool_map(lambda f: toggle_run(cell, corner, opr, f, fanout), fs):
+        for r in pool_map(lambda f: run(cell, corner, opr, f, fanout), fs):
             done[r["f_ghz"]] = r
     jobs = max(1, cell.a.jobs)
     for i in range(0, len(TOGGLE_GRID), jobs):
@@ -793,8 +925,12 @@ def toggle_sweep(cell, corner, opr, fanout, pool_map):
     for r in done.values():
         for k, v in r["vce_max"].items():
             vm[k] = max(vm.get(k, -9), v)
-    return {"f_max_ghz": lo, "f_fail_ghz": hi, "runs": {f"{f:g}": done[f]["pass"] for f in sorted(done)},
-            "vce_max": vm}
+    res = {"f_max_ghz": lo, "f_fail_ghz": hi, "runs": {f"{f:g}": done[f]["pass"] for f in sorted(done)},
+           "vce_max": vm}
+    if run is rate_run:   # two bits per clock period; the eye of every run
+        res["data_rate_gbps"] = 2 * lo if lo is not None else None
+        res["eye_mv"] = {f"{f:g}": done[f].get("eye_mv") for f in sorted(done)}
+    return res
 
 
 def interp2(tab, i1, i2, x, y):

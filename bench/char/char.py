@@ -94,8 +94,9 @@ def checks_corner(cell, corner, r):
                                  f"dc {corner}: {p} resistance {v if v is None else round(v, 1)} ohm outside {r0} ohm +- {tol} %"))
     for k, t in r.get("toggle", {}).items():
         if t["f_max_ghz"] is None:
-            msgs.append(fail(f"toggle rate FO{k}", "a passing clock rate", "none", corner,
-                             f"toggle {corner} FO{k}: no clock rate passes"))
+            what = "data rate" if d.kind == "mux" else "toggle rate"
+            msgs.append(fail(f"{what} FO{k}", "a passing clock rate", "none", corner,
+                             f"toggle {corner} FO{k}: no clock rate passes ({what})"))
     for which, a in r.get("constraints", {}).items():
         for k in ("rise", "fall"):
             if a.get(k) is None:
@@ -151,7 +152,7 @@ def cmd_full(a):
     res["arcs"] = arcs
     res["axes"] = {"trans": B.TRANS_PS, "loads": B.LOADS_FF}
     res["limits"] = {"vce_limit": cell.budget["vce_limit"], "vce_min_rating": cell.budget["vce_min_rating"]}
-    if logic and d.kind not in ("latch", "dff"):
+    if logic and not d.seq():
         res["function"] = B.functions(cell)
     for c in corners:
         if logic:
@@ -160,7 +161,7 @@ def cmd_full(a):
             for arc in arcs:
                 if "arcs" in steps:
                     futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc)
-            if d.kind in ("latch", "dff") and "constraints" in steps:
+            if d.seq() and "constraints" in steps:
                 for which in ("setup", "hold"):
                     futs[(c, "cons", which)] = ex.submit(B.constraint_bench, cell, c, ops[c], which)
     out = {c: {"op": ops[c], "conditions": list(C.CORNERS[c])} for c in corners}
@@ -223,7 +224,7 @@ def summary(cell, res):
             dev, v = max(r["vce_max"].items(), key=lambda kv: kv[1])
             s += f", Vce max {v:.3f} V ({dev})"
         for k, t in r.get("toggle", {}).items():
-            s += f", toggle FO{k} {t['f_max_ghz']} GHz"
+            s += f", toggle FO{k} {t['f_max_ghz']} GHz" + (f" ({t['data_rate_gbps']} Gb/s)" if "data_rate_gbps" in t else "")
         for k, t in r.get("constraints", {}).items():
             s += f", {k} {t['rise']}/{t['fall']} ps"
         print(s)
@@ -362,7 +363,7 @@ def main():
     ap.add_argument("--ci")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--corners", nargs="*", default=None)
-    ap.add_argument("--damage", choices=["halve-rl"], default=None)
+    ap.add_argument("--damage", choices=["halve-rl", "swap-inputs"], default=None)
     ap.add_argument("--bits-only", action="store_true")
     ap.add_argument("--strict", action="store_true", help="ci: fail on every failed figure, listed in UNMET.md or not")
     ap.add_argument("--steps", nargs="*", default=list(STEPS), help="full: steps to run (others from char.json)")

@@ -9,7 +9,48 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "common"))
 from cellkit import *  # noqa: E402,F401,F403
-from cellkit import Desc, DescError  # noqa: E402
+from cellkit import Desc as _KitDesc, DescError  # noqa: E402
+
+SEQ_KINDS = ("latch", "dff", "mux")   # kinds with a clock
+
+
+class Desc(_KitDesc):
+    """The .desc reader of bench/common/cellkit.py, with the characterizer's `mux` kind: a half-rate 2:1
+    multiplexer (two data pairs, one clock pair, one output pair; `latched:` names the data input the internal
+    latch re-times, shown on the output while the clock is high; the other data input passes while it is low)."""
+    KINDS = _KitDesc.KINDS + ("mux",)
+
+    def __init__(self, path):
+        super().__init__(path)
+        self.latched = None
+        if self.kind == "mux":
+            if not self.clock or self.clock not in self.pins or self.pins[self.clock]["dir"] != "input" \
+                    or "pair" not in self.pins[self.clock]:
+                raise DescError(f"{self.where('clock')}: a mux needs 'clock:' naming an input pin with its pair")
+            data = [p for p, _, _, _ in self.data_inputs()]
+            if len(data) != 2 or len(self.outputs()) != 1:
+                raise DescError(f"{self.where('kind')}: a mux has two data input pairs and one output pair "
+                                f"({len(data)} and {len(self.outputs())} described)")
+            self.latched = self.raw.get("latched")
+            if self.latched not in data:
+                raise DescError(f"{self.where('latched') if 'latched' in self.raw else self.where('kind')}: a mux "
+                                f"needs 'latched:' naming the data input its latch re-times (one of {', '.join(data)})")
+
+    def passing(self):
+        """mux: the data input that passes while the clock is low (the one not latched)."""
+        return next(p for p, _, _, _ in self.data_inputs() if p != self.latched)
+
+    def seq(self):
+        return self.kind in SEQ_KINDS
+
+    def capture_input(self):
+        """The data input whose value a clock edge captures (latch, dff: the data input; mux: the latched one)."""
+        return self.latched if self.kind == "mux" else self.data_inputs()[0][0]
+
+    def clock_active(self):
+        """The clock level at which the data inputs drive the cell (latch transparent, mux: latch transparent and
+        the passing input selected = clock low); the input-capacitance bench holds the clock there."""
+        return 0 if self.kind == "mux" else 1
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
@@ -69,9 +110,11 @@ def stated_swing(desc, corner):
 
 if __name__ == "__main__":
     # for the Makefile: common.py logic DESC -> exit 0 if the cell has the logic bench; common.py output DESC -> the
-    # positive pin of its first output pair
+    # positive pin of its first output pair; common.py ndata DESC -> its number of data input pairs
     _d = Desc(sys.argv[2])
     if sys.argv[1] == "logic":
         sys.exit(0 if "logic" in _d.benches else 1)
     if sys.argv[1] == "output":
         print(_d.outputs()[0][0])
+    if sys.argv[1] == "ndata":   # the number of data input pairs
+        print(len(_d.data_inputs()))

@@ -134,6 +134,12 @@ def write(cell, md):
             row(f"margin to the kit's minimum BVceo {bud['vce_min_rating']:.1f} V",
                 [q(lim[c] and bud["vce_min_rating"] - lim[c][1], "V", 3) for c in corners])
     for k in sorted(R[corners[0]].get("toggle", {})):
+        if d.kind == "mux":
+            row(f"highest data rate, fanout {k}: re-timed random data, every bit equal to the model with an eye of "
+                f">= 90 % of the stated swing (clock; first failing clock)",
+                [f"{q(R[c]['toggle'][k]['data_rate_gbps'], 'Gb/s', 0)} ({q(R[c]['toggle'][k]['f_max_ghz'], 'GHz', 0)}; "
+                 f"{q(R[c]['toggle'][k]['f_fail_ghz'], 'GHz', 0)})" for c in corners])
+            continue
         row(f"highest toggle clock, fanout {k} (first failing)",
             [f"{q(R[c]['toggle'][k]['f_max_ghz'], 'GHz', 0)} ({q(R[c]['toggle'][k]['f_fail_ghz'], 'GHz', 0)})"
              for c in corners])

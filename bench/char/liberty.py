@@ -79,10 +79,12 @@ def write_cell(ch, corner, tpl):
               "      direction : input;", "    }"]
     pwr = (d.pins_of("power") or ["VDD"])[0]
     gnd = (d.pins_of("ground") or ["VSS"])[0]
-    seq = d.kind in ("latch", "dff")
+    seq = d.seq()
     if seq:
-        dp = d.data_inputs()[0][0]
-        if d.kind == "latch":
+        dp = d.capture_input()
+        if d.kind == "mux":   # the internal latch: transparent while the clock is low
+            L += ['    latch (IQ, IQN) {', f'      enable : "!{d.clock}";', f'      data_in : "{dp}";', "    }"]
+        elif d.kind == "latch":
             L += ['    latch (IQ, IQN) {', f'      enable : "{d.clock}";', f'      data_in : "{dp}";', "    }"]
         else:
             L += ['    ff (IQ, IQN) {', f'      clocked_on : "{d.clock}";', f'      next_state : "{dp}";', "    }"]
@@ -95,7 +97,7 @@ def write_cell(ch, corner, tpl):
                   f"      related_power_pin : {pwr};", f"      related_ground_pin : {gnd};"]
             if seq and pos == d.clock:
                 L.append("      clock : true;")
-            if seq and pos != d.clock:
+            if seq and pos == d.capture_input():
                 L += constraints(d, r, pol)
             L.append("    }")
     # outputs
@@ -103,7 +105,10 @@ def write_cell(ch, corner, tpl):
         for pin, opol in ((pos, 1), (neg, -1)):
             L += [f"    pin ({pin}) {{", "      direction : output;",
                   f"      related_power_pin : {pwr};", f"      related_ground_pin : {gnd};"]
-            if seq:
+            if d.kind == "mux":   # the latch while the clock is high, the passing input while it is low
+                fn = f"({d.clock}&IQ)|(!{d.clock}&{d.passing()})"
+                L.append(f'      function : "{fn if opol > 0 else "!(" + fn + ")"}";')
+            elif seq:
                 L.append(f'      function : "{"IQ" if opol > 0 else "IQN"}";')
             elif ch.get("function", {}).get(pos):
                 fn = ch["function"][pos]
@@ -115,8 +120,9 @@ def write_cell(ch, corner, tpl):
                 ip, ineg = arc["from"], se[arc["from"]][1]
                 for rel, ipol in ((ip, 1), (ineg, -1)):
                     L += ["      timing () {", f'        related_pin : "{rel}";']
-                    if arc["type"] == "rising_edge":
-                        L.append(f"        timing_type : {'rising_edge' if ipol > 0 else 'falling_edge'};")
+                    if arc["type"] in ("rising_edge", "falling_edge"):
+                        other = {"rising_edge": "falling_edge", "falling_edge": "rising_edge"}[arc["type"]]
+                        L.append(f"        timing_type : {arc['type'] if ipol > 0 else other};")
                     else:
                         sense = arc["sense"]
                         if sense != "non_unate" and ipol * opol < 0:

@@ -28,7 +28,7 @@ def netlist(cells):
     for d in logic + logic + [c for c in cells if "logic" not in c.benches]:   # each logic cell twice in the chain
         conn = {}
         for pos, neg, dr, _ in d.inputs():
-            if d.kind in ("latch", "dff") and pos == d.clock:
+            if d.seq() and pos == d.clock:
                 conn[pos], conn[neg] = "ck", "ckn"
                 used_clock = True
             elif prev is not None and pos == d.inputs()[0][0] or (prev is not None and pos == (

@@ -9,13 +9,14 @@ described pin in the CDL (an error names the file and line).
 | key | meaning |
 |---|---|
 | `cell` | the cell name (= GDS top cell, CDL subcircuit, Verilog module) |
-| `kind` | `latch`, `dff`, `comb`, `buffer`, `bias`, `term` |
+| `kind` | `latch`, `dff`, `comb`, `mux` (half-rate 2:1 MUX: two data pairs, one re-timed by an internal latch; read by bench/char), `buffer`, `bias`, `term` |
 | `clock` | sequential cells: the clock pin (its pair from `pins`) |
 | `pins` | every CDL pin: `dir` (`input`, `output`, `bias`, `power`, `ground`); signal pins name their differential `pair` and `level`: `hbt` (high = VDD, low = VDD - swing) or `follower` (one emitter-follower shift below the hbt level); optional `swing_mV` where the pin's driver swings other than the cell's `swing_mV` (clock pins: the MOS-input swing) |
 | `swing_mV` | stated single-ended swing at typ (the characterizer's swing target at typ and fast; slow: `make ft` hbt_switch_swing) |
 | `fanout` | fanouts characterized; the characterizer's bit-pattern load is the largest x the input capacitance; each gets a toggle sweep |
-| `benches` | which benches apply: `logic` (bits, swing, arcs, setup/hold for latch/dff), `toggle` (latch, dff), `dc` |
-| `kit_nearest` | the kit's nearest sg13g2_stdcell cell for the comparison table (`make kit-compare`, bench/char/kitcompare.py): `{cell: sg13g2_xor2_1, pins: {A: A, B: B}, output: X}` (our input pin -> its input pin, its output pin) |
+| `benches` | which benches apply: `logic` (bits, swing, arcs, setup/hold for latch/dff/mux), `toggle` (latch, dff: divide-by-2; mux: the data-rate sweep), `dc` |
+| `kit_nearest` | the kit's nearest sg13g2_stdcell cell for the README figure table (`make figures`, bench/char/figures.py): `{cell: sg13g2_xor2_1, pins: {A: A, B: B}, output: X}` (our input pin -> its input pin, its output pin), or a list of such entries (a buffer beside sg13g2_buf_1 and sg13g2_buf_16) |
+| `latched` | `mux` cells: the data input the internal latch re-times (shown on the output while the clock is high; the other data input passes while it is low) |
 | `resistance_ohm`, `tolerance_pct` | `dc` cells: the stated value per input pin (to VDD) and its tolerance |
 | `dc_tail` | bias cells, one line: `{device: MR, vds_V: [..], current_uA: x, tolerance_pct: y}`: the characterizer's DC test drives one finger of that CDL nMOS from the bias output, drains at `vds_V` (moving with VDD), VDD x 0.9/1.0/1.1, every corner; each current within x +- y % |
 | `load` | `{cell: c, pin: P}`: one fanout is the input pair P of cell c (its hand CDL), e.g. rg_bufclk_1 drives rg_dff_1.CK |

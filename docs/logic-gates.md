@@ -54,7 +54,7 @@ Metal2 bar there left ZN's trunk one track wide).
 
 Every sampled bit equals the Verilog model at typ, slow and fast; HBT Vce at most 1.334 V (xor/and), 1.016 V
 (sel). Swing at typ 293-294 mV against the stated 300 mV: on UNMET.md (the tail at typ is 2 % under the sizing's
-1.09 / 1.91 mA). Kit comparison: README.md, `make kit-compare`.
+1.09 / 1.91 mA). Kit comparison: README.md, `make figures`.
 
 Block: `make block BLOCK_CELLS="rg_term50_1 rg_xor2_1 rg_and2_1 rg_sel2_1"` routed (OpenROAD), merged, LVS match;
 its one DRC marker (M2.b) lies inside rg_latcht_1.

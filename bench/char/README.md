@@ -18,6 +18,7 @@ follower sizes from `make size` (build/sizing/sizes.csv, budget.csv); the Vce li
 | `make sta-check` | OpenSTA reads each corner without warnings and times a netlist of every cell | |
 | `make datasheet CELL=x`, `datasheet-check` | cells/x/datasheet.md from cells/x/char.json; pictures under build/char/x | |
 | `make unmet`, `unmet-check`, `release` | UNMET.md from every char.json; `release` refuses while it holds a row | |
+| `make figures`, `figures-check` | the README figure table (bench/char/figures.py): every logic cell and buffer beside the kit's `kit_nearest` cell(s), from cells/*/char.json, the kit's typ/slow Liberty and `make area-share`; committed == regenerated | |
 
 ## Corners
 
@@ -71,6 +72,21 @@ with `set num_threads=1`; `CHAR_JOBS` (2) run at a time.
   back to D. Clock grid 2, 5, 10, 20 ... 80 GHz, then bisection to 1 GHz. A rate passes when, over 12 periods after
   6 of warm-up, the output makes one transition per period, alternating, each half-cycle reaching 90 % of the stated
   swing. Fanouts of the `.desc`: (fanout - 1) x input C added on each output.
+- **Half-rate MUX (kind `mux`).** Two data pairs, one clock pair, one output pair; `latched:` in the `.desc` names
+  the data input the internal latch re-times (transparent while the clock is low, shown on the output while it is
+  high); the other passes while the clock is low. Bits: the sequential pattern above (data change at T/4 and 3T/4,
+  samples before each clock edge: the latched input while high, the passing one while low). Arcs: clock -> output
+  on the rising edge (the latched input appears; `rising_edge`) and on the falling edge (the passing input appears;
+  `falling_edge`), each measured with the latched input at v and the passing one at 1 - v set while the clock is
+  low, both directions per table point; passing input -> output (combinational, clock low). Setup/hold of the
+  latched input against the rising clock edge (one test cycle, sampled while the clock is high). Liberty: a `latch`
+  group (enable `!CK`, data_in the latched pin), output function `(CK&IQ)|(!CK&B)`. Input capacitance with the
+  clock low (both data pairs carry current). **Data rate (`toggle` bench of a mux):** the clock on the toggle grid,
+  both data inputs re-timed (random bits, seed 7, each changes a quarter period after the rising clock edge, where
+  neither is shown), 4 periods of warm-up and 16 measured (32 bits); the same events drive the Verilog model. A
+  clock passes when at the best common sampling phase (24 scanned per bit) every bit equals the model's and the
+  differential output reaches 90 % of the stated swing on every bit (eye >= 90 %); load (fanout x input C) on each
+  output. Reported as the clock and the data rate (2 x clock).
 - **Vce.** Every HBT of every extracted instance, largest Vce over every transient, against budget `vce_limit`
   (model vce_max 1.6 V; fails at or above), margin to `vce_min_rating` (1.4 V) reported.
 
@@ -81,7 +97,8 @@ point (15 ps, 15 fF) at typ against the table of lib/rulegrid_typ.lib (bilinear,
 10 %. Damaged copies, each must be caught: the extracted netlist with the resistor from the supply to the first
 output halved (swing check, typ); the Verilog model with its first output inverted (bit comparison of the CI run);
 the `.desc` with two pins swapped (bench/char/damage.py; bits/swing or the description check); lib/rulegrid_typ.lib
-with its first cell_rise table halved (the arc check). `lib-check`, `datasheet-check`, `unmet-check` compare the
+with its first cell_rise table halved (the arc check); cells with two data inputs (comb, mux): the extracted netlist
+with its first two data input pairs exchanged at the subcircuit ports (bit comparison, typ, 9 slots). `lib-check`, `datasheet-check`, `unmet-check` compare the
 committed files with the ones regenerated from cells/*/char.json; `sta-check` runs OpenSTA on each corner.
 
 ## Unmet figures in CI
