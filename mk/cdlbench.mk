@@ -35,7 +35,7 @@ CDL_CI_CELLS := rg_bufdat_1 rg_bufclk_1 rg_bufo50_1 rg_dff_1 rg_dff_2 rg_mux2_1
 CDL_BENCH_ARGS_rg_bufdat_1 ?= --fanout 1
 CDL_BENCH_ARGS_rg_bufclk_1 ?= --fanout 1
 define cdl_ci_rule
-$(CDL_BENCH_OUT)/$(1)/ci.ok: cells/$(1)/$(1).cdl cells/$(1)/$(1).desc cells/$(1)/$(1).v bench/cdl/cdl_bench.py $(BUILD)/sizing/sizes.csv $(wildcard cells/rg_bias_1/rg_bias_1.cdl) \
+$(CDL_BENCH_OUT)/$(1)/ci.ok: cells/$(1)/$(1).cdl cells/$(1)/$(1).desc cells/$(1)/$(1).v cells/common/cml_models.vh bench/cdl/cdl_bench.py bench/common/cellkit.py $(BUILD)/sizing/sizes.csv $(wildcard cells/rg_bias_1/rg_bias_1.cdl) \
     $$(foreach l,$$(shell sed -n 's/^load: *{cell: *\([a-z0-9_]*\).*/\1/p' cells/$(1)/$(1).desc),cells/$$(l)/$$(l).cdl cells/$$(l)/$$(l).desc)
 	@rm -f $$@; mkdir -p $(CDL_BENCH_OUT)
 	python3 bench/cdl/cdl_bench.py $$(CDL_BENCH_BIAS) --cell $(1) --out $(CDL_BENCH_OUT)/$(1) --jobs $$(CDL_BENCH_JOBS) $$(CDL_BENCH_ARGS_$(1)) \

@@ -129,7 +129,7 @@ unmet-show:
 	@cat UNMET.md
 release: unmet-check
 	@$(PY3) $(CHAR_SRC)/unmet.py rows UNMET.md || { echo "release: refused while UNMET.md holds a row"; exit 1; }
-	@mkdir -p $(BUILD)/release && tar -czf $(BUILD)/release/rulegrid.tar.gz lib cells/*/*.lef cells/*/*.v cells/*/datasheet.md
+	@mkdir -p $(BUILD)/release && tar -czf $(BUILD)/release/rulegrid.tar.gz lib cells/*/*.lef cells/*/*.v cells/common/*.vh cells/*/datasheet.md
 	@echo "release: $(BUILD)/release/rulegrid.tar.gz"
 
 # CI: the list of unmet figures is printed before anything else runs (on stderr, at parse time of 'make test').

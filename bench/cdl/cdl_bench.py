@@ -50,6 +50,9 @@ import sys
 
 import yaml
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "common"))
+import cellkit  # noqa: E402
+
 CORNERS = {  # name: (mos, hbt, res, temp, supply factor)
     "typ": ("mos_tt", "hbt_typ", "res_typ", 27, 1.0),
     "slow": ("mos_ss", "hbt_wcs", "res_wcs", 85, 0.9),
@@ -447,8 +450,7 @@ def verilog_bits(cell, model, desc, info, work):
                       f"({o} === 1'b0 && {on} === 1'b1) ? 1'b0 : 1'bx);")
     tb += ["    $fclose(f);", "    $finish;", "  end", "endmodule"]
     open(os.path.join(work, "tb.v"), "w").write("\n".join(tb) + "\n")
-    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(work, "tb.vvp"), os.path.join(work, "tb.v"),
-                    os.path.abspath(model)], check=True)
+    cellkit.iverilog(os.path.join(work, "tb.vvp"), [os.path.join(work, "tb.v"), os.path.abspath(model)], check=True)
     subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, check=True, capture_output=True)
     return "".join(ln.strip() for ln in open(os.path.join(work, "vbits.txt")) if ln.strip())
 

@@ -42,7 +42,8 @@ def run(model, desc, events, samples, work, init=None):
     tb = os.path.join(work, "tb_char.v")
     open(tb, "w").write("\n".join(L))
     vvp = os.path.join(work, "tb.vvp")
-    p = subprocess.run(["iverilog", "-g2012", "-o", vvp, tb, os.path.abspath(model)], capture_output=True, text=True)
+    from common import iverilog
+    p = iverilog(vvp, [tb, os.path.abspath(model)], capture_output=True, text=True)
     if p.returncode:  # the description's pins do not fit the model (e.g. an output driven as an input)
         from common import DescError
         raise DescError(f"the Verilog model {model} does not take the pins as the description gives them "

@@ -210,6 +210,16 @@ def run_ngspice(d, deck, spiceinit, timeout=3600):
     return p.stdout
 
 
+# The cells' Verilog models include their shared bodies (cells/common/cml_models.vh) from this folder.
+MODEL_INCLUDE = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
+                             "cells", "common")
+
+
+def iverilog(out, sources, **kw):
+    """Icarus compile of sources (a testbench and a cell model) into out, with the models' include folder."""
+    return subprocess.run(["iverilog", "-g2012", "-I", MODEL_INCLUDE, "-o", out] + list(sources), **kw)
+
+
 def read_wrdata(path):
     with open(path) as f:
         names = f.readline().split()

@@ -3,23 +3,17 @@
 // from the Verilog model (they carry no logic), as in rg_dff_1.v.
 // Transparent while CK > CKN (CK high, CKN low): Q follows D. Holding while CKN > CK.
 // A differential input that is not complementary (D === DN, or X/Z) gives X on both outputs,
-// so a wrong or half-connected rail shows up in simulation; a non-complementary clock does too.
+// so a wrong or half-connected rail shows up in simulation; a non-complementary clock does too
+// (rg_cml_latch in cells/common/cml_models.vh).
 // INIT is the power-up value; the silicon has no reset.
+`include "cml_models.vh"
 `timescale 1ns / 1ps
 module rg_latcht_1 (D, DN, CK, CKN, Q, QN);
   parameter INIT = 1'b0;
   input D, DN, CK, CKN;
   output Q, QN;
-  reg state;
-  initial state = INIT;
-  always @(D or DN or CK or CKN) begin
-    if (CK === 1'b1 && CKN === 1'b0) begin          // transparent
-      if (D === 1'b1 && DN === 1'b0) state = 1'b1;
-      else if (D === 1'b0 && DN === 1'b1) state = 1'b0;
-      else state = 1'bx;
-    end else if (!(CK === 1'b0 && CKN === 1'b1))    // clock rails not complementary
-      state = 1'bx;
-  end
-  assign Q = state;
-  assign QN = ~state;
+  wire q;
+  rg_cml_latch #(.INIT(INIT)) core (.D(D), .DN(DN), .CK(CK), .CKN(CKN), .Q(q));
+  assign Q = q;
+  assign QN = ~q;
 endmodule
