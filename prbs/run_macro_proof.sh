@@ -13,7 +13,7 @@ for c in rg_dff_1 rg_xor2_1 rg_and2_1 rg_mux2_1 rg_bufclk_1 rg_bufo50_1; do
   models+=("$f")
 done
 sim=$log.vvp
-iverilog -g2012 -Wall -Wno-timescale -o "$sim" -I "$params" -I "$cells/common" -I "$here/cells/common" "$here/prbs/tb_macro.v" "$reference" "${models[@]}" \
+iverilog -g2012 -Wall -Wno-timescale -o "$sim" -I "$params" -I "$here/prbs" -I "$cells/common" -I "$here/cells/common" "$here/prbs/tb_macro.v" "$reference" "${models[@]}" \
   "$netlist" >"$log" 2>&1
 vvp -n "$sim" >>"$log" 2>&1
 ! grep -q '^FAIL' "$log" && grep -q '^PRBS-MACRO-SIM PASS' "$log"

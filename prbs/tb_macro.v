@@ -53,14 +53,15 @@ module tb_macro;
     in_cycle = (^st === 1'bx) ? 1'b0 : cycle_member[st] === 1'b1;
   endfunction
 
+  task show_mismatch(input integer n);
+    $display("  serial bit %0d (clock %0d, lane %0d, CK %s): got %b, reference %b", n, n / Q, (n % Q) % L,
+             (n % Q) < L ? "low" : "high", got[n], refbits[n]);
+  endtask
+`include "tb_common.vh"
+
   initial begin
     e_mismatch = 0; e_rails = 0; e_zero = 0; e_period = 0; e_ref = 0; e_lane = 0; e_start = 0; shown = 0;
-    rrst = 1'b1; #1 rclk = 1'b1; #1 rclk = 1'b0; rrst = 1'b0;
-    for (i = 0; i < BITS; i = i + 1) begin
-      refbits[i] = rout;
-      if (rstate === 7'b0 || ^rstate === 1'bx) e_ref = e_ref + 1;
-      #1 rclk = 1'b1; #1 rclk = 1'b0;
-    end
+    ref_run;
     // Seed run: the DFFs power up at their INIT values (the reference's seed), flag 0.
     #1;
     for (k = 0; k < CLOCKS; k = k + 1) begin
@@ -81,24 +82,8 @@ module tb_macro;
       end
       #3 ck = 1'b0;
     end
-    for (i = 0; i < BITS; i = i + 1)
-      if (got[i] !== refbits[i]) begin
-        e_mismatch = e_mismatch + 1;
-        if (shown < 5) begin
-          $display("  serial bit %0d (clock %0d, lane %0d, CK %s): got %b, reference %b", i, i / Q, (i % Q) % L,
-                   (i % Q) < L ? "low" : "high", got[i], refbits[i]);
-          shown = shown + 1;
-        end
-      end
-    periodic = 1'b1;
-    for (i = 0; i + PERIOD < BITS; i = i + 1) if (got[i] !== got[i + PERIOD]) periodic = 1'b0;
-    smallest = periodic ? PERIOD : 0;
-    periodic = 1'b1;
-    for (i = 1; i < BITS; i = i + 1) if (got[i] !== got[0]) periodic = 1'b0;
-    if (periodic) smallest = 1;
-    state_period = 0;
-    for (k = 1; k < CLOCKS && state_period == 0; k = k + 1) if (states[k] === states[0]) state_period = k;
-    if (smallest != PERIOD || state_period != PERIOD) e_period = 1;
+    compare_bits;
+    period_check;
     // Each lane alone: the reference sequence at some shift (127 shifts tried) over all its bits.
     for (j = 0; j < L; j = j + 1) begin
       found = -1;
@@ -110,10 +95,7 @@ module tb_macro;
       if (found < 0) e_lane = e_lane + 1;
       else $display("  lane %0d: the reference sequence shifted by %0d bits (all %0d lane bits)", j, found, LANEBITS);
     end
-    periodic = 1'b1;
-    for (i = 1; i < BITS; i = i + 1) if (refbits[i] !== refbits[0]) periodic = 1'b0;
-    if (periodic) e_ref = e_ref + 1;
-    for (i = 0; i + PERIOD < BITS; i = i + 1) if (refbits[i] !== refbits[i + PERIOD]) e_ref = e_ref + 1;
+    ref_check;
 
     for (i = 0; i < (1 << N); i = i + 1) cycle_member[i] = 1'b0;
     for (k = 0; k < PERIOD; k = k + 1) if (^states[k] !== 1'bx) cycle_member[states[k]] = 1'b1;

@@ -36,15 +36,14 @@ module tb_prbs;
   integer e_mismatch, e_rails, e_zero, e_period, e_ref;
   reg periodic;
 
+  task show_mismatch(input integer n);
+    $display("  bit %0d (clock %0d, Y[%0d]): got %b, reference %b", n, n / Q, n % Q, got[n], refbits[n]);
+  endtask
+`include "tb_common.vh"
+
   initial begin
     e_mismatch = 0; e_rails = 0; e_zero = 0; e_period = 0; e_ref = 0; shown = 0;
-    // Reference: synchronous reset to the seed, then one serial bit per clock.
-    rrst = 1'b1; #1 rclk = 1'b1; #1 rclk = 1'b0; rrst = 1'b0;
-    for (i = 0; i < BITS; i = i + 1) begin
-      refbits[i] = rout;
-      if (rstate === 7'b0 || ^rstate === 1'bx) e_ref = e_ref + 1;
-      #1 rclk = 1'b1; #1 rclk = 1'b0;
-    end
+    ref_run;
     // Generated netlist: sample every output at each parallel clock, starting from the seed.
     #1;
     for (k = 0; k < CLOCKS; k = k + 1) begin
@@ -56,30 +55,9 @@ module tb_prbs;
       if (dut.s === {N{1'b0}}) e_zero = e_zero + 1;
       #5 ck = 1'b1; #5 ck = 1'b0;
     end
-    for (i = 0; i < BITS; i = i + 1)
-      if (got[i] !== refbits[i]) begin
-        e_mismatch = e_mismatch + 1;
-        if (shown < 5) begin
-          $display("  bit %0d (clock %0d, Y[%0d]): got %b, reference %b", i, i / Q, i % Q, got[i], refbits[i]);
-          shown = shown + 1;
-        end
-      end
-    // Period of the interleaved stream: 127 is prime, so a stream with period 127 that is not
-    // constant has no smaller period (any period p gives period gcd(p, 127) = 1).
-    periodic = 1'b1;
-    for (i = 0; i + PERIOD < BITS; i = i + 1) if (got[i] !== got[i + PERIOD]) periodic = 1'b0;
-    smallest = periodic ? PERIOD : 0;
-    periodic = 1'b1;
-    for (i = 1; i < BITS; i = i + 1) if (got[i] !== got[0]) periodic = 1'b0;
-    if (periodic) smallest = 1;
-    state_period = 0;
-    for (k = 1; k < CLOCKS && state_period == 0; k = k + 1) if (states[k] === states[0]) state_period = k;
-    if (smallest != PERIOD || state_period != PERIOD) e_period = 1;
-    // The reference must itself be a period-127, non-constant stream (so a broken reference cannot pass).
-    periodic = 1'b1;
-    for (i = 1; i < BITS; i = i + 1) if (refbits[i] !== refbits[0]) periodic = 1'b0;
-    if (periodic) e_ref = e_ref + 1;
-    for (i = 0; i + PERIOD < BITS; i = i + 1) if (refbits[i] !== refbits[i + PERIOD]) e_ref = e_ref + 1;
+    compare_bits;
+    period_check;
+    ref_check;
 
     if (e_mismatch) $display("FAIL mismatch: %0d of %0d bits differ from the reference", e_mismatch, BITS);
     if (e_rails) $display("FAIL rails: %0d output samples are X/Z or not complementary", e_rails);
