@@ -1,7 +1,19 @@
 // The reference run and the stream checks shared by the PRBS proofs (prbs/tb_prbs.v, prbs/tb_macro.v). Included
-// inside the testbench module after its declarations, which it uses: PERIOD, CLOCKS, BITS; the reference's rclk,
-// rrst, rout, rstate; refbits, got, states; i, k, smallest, state_period, shown, periodic; e_mismatch, e_period,
-// e_ref; and the testbench's own task show_mismatch(i), which prints one differing bit its way.
+// inside the testbench module after its localparams PERIOD, CLOCKS, BITS and N; it declares the reference
+// (prbs/ref_lfsr.v) and what the checks below use (refbits, got, states, i, k, smallest, state_period, shown,
+// periodic, e_mismatch, e_period, e_ref). The testbench adds its own task show_mismatch(n), which prints one
+// differing bit its way.
+  reg rclk = 1'b0, rrst = 1'b1;
+  wire rout;
+  wire [7:1] rstate;
+  ref_lfsr reference (.clk(rclk), .rst(rrst), .out(rout), .state(rstate));
+
+  reg refbits [0:BITS-1];
+  reg got [0:BITS-1];
+  reg [N-1:0] states [0:CLOCKS-1];
+  integer i, k, smallest, state_period, shown;
+  integer e_mismatch, e_period, e_ref;
+  reg periodic;
 
 // Reference: synchronous reset to the seed, then one serial bit per clock into refbits (a zero or X state counts
 // against the reference).

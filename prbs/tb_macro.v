@@ -34,19 +34,12 @@ module tb_macro;
   wire [L-1:0] out, outn;
   `PRBS_TOP dut (.CK(ck), .CKN(ckn), .OUT(out), .OUTN(outn));
 
-  reg rclk = 1'b0, rrst = 1'b1;
-  wire rout;
-  wire [7:1] rstate;
-  ref_lfsr reference (.clk(rclk), .rst(rrst), .out(rout), .state(rstate));
-
-  reg refbits [0:BITS-1];
-  reg got [0:BITS-1];
+`include "tb_common.vh"
   reg lanebits [0:L-1][0:LANEBITS-1];
-  reg [N-1:0] states [0:CLOCKS-1];
   reg [NS-1:0] v;
-  integer i, j, k, p, b, smallest, state_period, shown, lock, worst_lock, worst_state, shift, found;
-  integer e_mismatch, e_rails, e_zero, e_period, e_ref, e_lane, e_start;
-  reg periodic, ok;
+  integer j, p, b, lock, worst_lock, worst_state, shift, found;
+  integer e_rails, e_zero, e_lane, e_start;
+  reg ok;
 
   reg cycle_member [0:(1 << N) - 1];  // states of the seed run's first period (filled after the seed run)
   function in_cycle(input [N-1:0] st);
@@ -57,7 +50,6 @@ module tb_macro;
     $display("  serial bit %0d (clock %0d, lane %0d, CK %s): got %b, reference %b", n, n / Q, (n % Q) % L,
              (n % Q) < L ? "low" : "high", got[n], refbits[n]);
   endtask
-`include "tb_common.vh"
 
   initial begin
     e_mismatch = 0; e_rails = 0; e_zero = 0; e_period = 0; e_ref = 0; e_lane = 0; e_start = 0; shown = 0;

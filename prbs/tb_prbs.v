@@ -24,22 +24,12 @@ module tb_prbs;
   wire [Q-1:0] y, yn;
   `PRBS_TOP dut (.CK(ck), .CKN(ckn), .Y(y), .YN(yn));
 
-  reg rclk = 1'b0, rrst = 1'b1;
-  wire rout;
-  wire [7:1] rstate;
-  ref_lfsr reference (.clk(rclk), .rst(rrst), .out(rout), .state(rstate));
-
-  reg refbits [0:BITS-1];
-  reg got [0:BITS-1];
-  reg [N-1:0] states [0:CLOCKS-1];
-  integer i, k, p, smallest, state_period, shown;
-  integer e_mismatch, e_rails, e_zero, e_period, e_ref;
-  reg periodic;
+`include "tb_common.vh"
+  integer e_rails, e_zero;
 
   task show_mismatch(input integer n);
     $display("  bit %0d (clock %0d, Y[%0d]): got %b, reference %b", n, n / Q, n % Q, got[n], refbits[n]);
   endtask
-`include "tb_common.vh"
 
   initial begin
     e_mismatch = 0; e_rails = 0; e_zero = 0; e_period = 0; e_ref = 0; shown = 0;
