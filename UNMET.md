@@ -40,7 +40,7 @@ Rows: 35
 | sampled bits equal the Verilog model (holds while CK low) | 44 of 44 | 33 of 44 | rg_latch_1 | typ, slow, fast | `make cdl-bench CELL=rg_latch_1` |
 | divide-by-2, FO1, extracted (90 % of the 450 mV stated swing each half cycle) | >= 40 GHz | 33 GHz (divides to 40 GHz and beyond, 376 mV at 40 GHz); FO4 21 GHz | rg_dff_1 | typ | `make char CELL=rg_dff_1` (toggle step; the run then stops at slow 2 GHz: ngspice timestep too small) |
 | divide-by-2, FO1, extracted | >= 40 GHz | 38 GHz (FO4 20 GHz; slow 46 / 25 GHz) | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
-| energy per bit (latch + its share of the clock followers) | <= 0.15 pJ/bit | 0.287 pJ/bit (hand figure from the design currents; not yet from the extracted run) | rg_latcht_1 | typ | `make size` (docs/sizing.md, energy per bit) |
+| energy per bit (latch + its share of the clock followers) | <= 0.15 pJ/bit | 0.294 pJ/bit (extracted latch 1.069 mA + one clock follower 2.599 mA, at 3.05 V, over the 38 GHz FO1 divider clock; hand figure was 0.287) | rg_latcht_1 | typ | `make figures` (README figure table, from `make char CELL=rg_latcht_1`) |
 | divide-by-2, FO1, extracted | >= 70 GHz typ, slow >= 0.8 x typ | not measured: layout built (DRC/LVS/em clean) but not characterized | rg_latcht_2 | typ, slow | `make char CELL=rg_latcht_2` |
 | layout of the latch without tail | kit DRC/LVS-clean layout | none: the circuit does not hold in the schematic bench (row above), so no layout was drawn | rg_latch_1 | - | `make cdl-bench CELL=rg_latch_1` |
 | PRBS q = 4 macro power per lane | < 60 mW | 268 mW (schematic macro, hand CDLs, no parasitics) | rg_prbs7_q4 macro | typ | `make prbs-macro-sweep` |
