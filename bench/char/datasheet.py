@@ -86,6 +86,9 @@ def write(cell, md):
     else:
         row("current from VDD through the cell, inputs driven (the driver's tail current; Liberty leakage 0)",
             [q(R[c]["op"]["idd_ma"], "mA", 3) for c in corners])
+    if all("follower_ma" in R[c]["op"] for c in corners):
+        row("supply current of one clock follower that drives the follower-level inputs (outside the cell)",
+            [q(R[c]["op"]["follower_ma"], "mA", 3) for c in corners])
     for p in [x for x in pins if x in se and se[x][2] == "input"]:
         if "cin_ac_ff" in R[corners[0]]["op"]:
             row(f"{p} small-signal input capacitance (1 GHz)", [q(R[c]["op"]["cin_ac_ff"][p], "fF", 2) for c in corners])

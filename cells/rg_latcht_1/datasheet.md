@@ -67,6 +67,7 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 |---|---|---|---|---|
 | supply current, static (mean over input states) | 1.069 mA | 1.088 mA | 1.169 mA | `make char CELL=rg_latcht_1` |
 | static power (Liberty leakage) | 3.26 mW | 2.99 mW | 3.92 mW | `make char CELL=rg_latcht_1` |
+| supply current of one clock follower that drives the follower-level inputs (outside the cell) | 2.599 mA | 2.661 mA | 2.818 mA | `make char CELL=rg_latcht_1` |
 | D small-signal input capacitance (1 GHz) | 5.94 fF | 6.57 fF | 5.36 fF | `make char CELL=rg_latcht_1` |
 | DN small-signal input capacitance (1 GHz) | 6.26 fF | 6.89 fF | 5.68 fF | `make char CELL=rg_latcht_1` |
 | CK small-signal input capacitance (1 GHz) | 20.78 fF | 21.09 fF | 21.51 fF | `make char CELL=rg_latcht_1` |
