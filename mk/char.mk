@@ -154,6 +154,8 @@ FIG_CELLS   = $(foreach c,$(CHARED_CELLS),$(if $(shell grep -E '^kind: *(latch|d
 FIG_ARGS    = --kit-lib-typ $(FIG_KITLIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
   --kit-lib-slow $(FIG_KITLIB)/sg13g2_stdcell_slow_1p08V_125C.lib --shares $(BUILD)/figures/shares.txt --readme README.md
 .PHONY: figures figures-check kit-compare
+# always re-measured (the cell list changes with the committed results; about 1 s a cell)
+.PHONY: $(BUILD)/figures/shares.txt
 $(BUILD)/figures/shares.txt: $(foreach c,$(FIG_CELLS),$(BUILD)/cells/$(c)/$(c).gds) scripts/area_share.py
 	@mkdir -p $(@D)
 	@for c in $(FIG_CELLS); do $(KIT_PYTHON) scripts/area_share.py --gds $(BUILD)/cells/$$c/$$c.gds --cell $$c \

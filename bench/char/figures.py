@@ -228,7 +228,11 @@ def main():
     a = ap.parse_args()
     kit = {"typ": open(a.kit_lib_typ).read(), "slow": open(a.kit_lib_slow).read()}
     cells = [c for c in a.cells if C.Desc(os.path.join(C.ROOT, "cells", c, f"{c}.desc")).kind in KINDS]
-    text = render(kit, (os.path.basename(a.kit_lib_typ), os.path.basename(a.kit_lib_slow)), shares(a.shares), cells)
+    share = shares(a.shares)
+    missing = [c for c in cells if c not in share]
+    if missing:
+        sys.exit(f"figures: {a.shares} has no device-area share of {', '.join(missing)} (make area-share)")
+    text = render(kit, (os.path.basename(a.kit_lib_typ), os.path.basename(a.kit_lib_slow)), share, cells)
     old = open(a.readme).read()
     if BEGIN not in old or END not in old:
         sys.exit(f"figures: {a.readme} has no FIGURES markers")
