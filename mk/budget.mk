@@ -17,7 +17,7 @@ BUDGET_ARGS    = --budget $(BUILD)/sizing/budget.csv --sizes $(BUILD)/sizing/siz
 budget: $(BUDGET_FILES)
 
 # one ngspice process (one thread) per cell; --check: fails on a sanity bound, the file is still written
-$(BUILD)/cells/%.budget: cells/%.cdl cells/%.desc $(BUDGET_SRC)/budget.py $(BUILD)/sizing/sizing.md $(BUDGET_BIAS)
+$(BUILD)/cells/%.budget: cells/%.cdl cells/%.desc $(BUDGET_SRC)/budget.py bench/common/cellkit.py $(BUILD)/sizing/sizing.md $(BUDGET_BIAS)
 	@mkdir -p $(@D)
 	$(PY3) $(BUDGET_SRC)/budget.py --cdl $< --desc cells/$*.desc $(BUDGET_ARGS) $(if $(wildcard cells/$*.sym),--sym cells/$*.sym) \
 	  --workdir $(BUILD)/budget/$(notdir $*) --out $@.tmp --check

@@ -31,9 +31,10 @@ import csv
 import itertools
 import os
 import re
-import shutil
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "common"))
+import cellkit  # noqa: E402
 
 FAST = {"mos": "mos_ff", "hbt": "hbt_bcs", "res": "res_bcs", "temp": 27}
 TERMS = {"m": ("d", "g", "s", "b"), "q": ("c", "b", "e", "sub"), "r": ("a", "b", "sub")}
@@ -98,37 +99,14 @@ def parse_cdl(path):
 
 
 def parse_desc(path):
-    """Small YAML subset of docs/cell-description.md (flow maps on one line)."""
-    d, pins, in_pins = {}, {}, False
-    for n, line in enumerate(open(path), 1):
-        t = line.split("#")[0].rstrip()
-        if not t.strip():
-            continue
-        if in_pins and t.startswith(" "):
-            m = re.match(r"^\s+(\S+):\s*\{(.*)\}\s*$", t)
-            if not m:
-                raise Fail(f"{path}:{n}: pin line must be 'NAME: {{key: value, ...}}'")
-            attrs = {}
-            for kv in m.group(2).split(","):
-                if ":" not in kv:
-                    raise Fail(f"{path}:{n}: '{kv.strip()}' is not key: value")
-                k, v = kv.split(":", 1)
-                attrs[k.strip()] = v.strip()
-            pins[m.group(1)] = attrs
-            continue
-        in_pins = False
-        m = re.match(r"^(\w+):\s*(.*)$", t)
-        if not m:
-            raise Fail(f"{path}:{n}: expected 'key: value'")
-        if m.group(1) == "pins":
-            in_pins = True
-        else:
-            d[m.group(1)] = m.group(2).strip()
-    d["pins"] = pins
-    d["pairs"] = {a["pair"]: p for p, a in pins.items() if "pair" in a}  # pair pin -> its true pin
-    for k in ("cell", "kind"):
-        if k not in d:
-            raise Fail(f"{path}:1: missing key '{k}'")
+    """The cell description (docs/cell-description.md) as cellkit reads it, any kind, as a mapping; plus "pairs":
+    pair pin -> its true pin."""
+    try:
+        desc = cellkit.Desc(path, kinds=None)
+    except cellkit.DescError as e:
+        raise Fail(str(e))
+    d = dict(desc.raw, pins=desc.pins)
+    d["pairs"] = {a["pair"]: p for p, a in d["pins"].items() if "pair" in a}  # pair pin -> its true pin
     return d
 
 
@@ -324,15 +302,8 @@ def main():
         budget = {r["name"]: float(r["value"]) for r in csv.DictReader(open(a.budget))}
         sizes = {(r["cell"], r["stage"]): r for r in csv.DictReader(open(a.sizes))}
         deck, sense, nets, windows, hbts, info = build(a, cell, pins, devs, desc, budget, sizes)
-        os.makedirs(a.workdir, exist_ok=True)
-        shutil.copy(a.spiceinit, os.path.join(a.workdir, ".spiceinit"))
-        open(os.path.join(a.workdir, "deck.cir"), "w").write(deck)
         dat = os.path.join(a.workdir, "out.dat")
-        if os.path.exists(dat):
-            os.remove(dat)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-        p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=a.workdir, env=env, capture_output=True, text=True)
-        open(os.path.join(a.workdir, "ngspice.log"), "w").write(p.stdout + p.stderr)
+        p = cellkit.ngspice(a.workdir, deck, a.spiceinit, stale=("out.dat",))
         if p.returncode != 0 or not os.path.exists(dat) or re.search(r"^(error|fatal)", p.stdout + p.stderr,
                                                                      re.I | re.M):
             why = [ln.strip() for ln in (p.stdout + p.stderr).splitlines()

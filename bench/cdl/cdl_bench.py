@@ -44,11 +44,8 @@ import json
 import os
 import random
 import re
-import shutil
 import subprocess
 import sys
-
-import yaml
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "common"))
 import cellkit  # noqa: E402
@@ -73,21 +70,10 @@ TOGGLE_SWING_FRACTION = 0.90
 
 
 # ------------------------------------------------------------------ inputs
-def logical_lines(path):
-    out = []
-    for raw in open(path):
-        line = raw.rstrip("\n")
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def read_cdl(path, cell):
     """Pins and devices of .SUBCKT cell: [(name, kind, nodes, params)] with params lower-cased."""
     pins, devs, inside = None, [], False
-    for n, line in enumerate(logical_lines(path), 1):
+    for n, line in enumerate(cellkit.logical_lines(path), 1):
         t = line.split()
         if not t or t[0].startswith("*"):
             continue
@@ -114,23 +100,19 @@ def read_cdl(path, cell):
 
 
 def read_desc(path):
-    d = yaml.safe_load(open(path))
-    for key in ("cell", "kind", "pins", "swing_mV"):
-        if key not in d:
-            sys.exit(f"{path}: key '{key}' missing")
+    """The cell description as cellkit reads it (any kind), as a plain mapping; the bench also needs swing_mV."""
+    try:
+        desc = cellkit.Desc(path, kinds=None)
+    except cellkit.DescError as e:
+        sys.exit(f"cdl_bench: {e}")
+    d = dict(desc.raw, pins=desc.pins)
+    if "swing_mV" not in d:
+        sys.exit(f"{path}: key 'swing_mV' missing")
     return d
 
 
 def read_csv_rows(path):
     return list(csv.DictReader(open(path)))
-
-
-def si(v):
-    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", v)
-    if not m:
-        raise ValueError(v)
-    mult = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    return float(m.group(1)) * mult[m.group(2).lower()]
 
 
 # ------------------------------------------------------------------ deck
@@ -267,7 +249,7 @@ def build(cell, desc, pins, devs, corner, sizes, budget, levels, fanout, damage,
             continue
         if damage == "halve-load" and damaged_load is None and model in ("rppd", "rsil") \
                 and any(n in outputs for n in nodes):
-            params["w"] = f"{2 * si(params['w']) * 1e6:.3f}u"
+            params["w"] = f"{2 * cellkit.si(params['w']) * 1e6:.3f}u"
             damaged_load = name
         ls, h = instance("d", name, model, nodes, params, netmap_dut)
         lines += ls
@@ -369,16 +351,9 @@ def bias_levels(bias_cdl, corners, budget, out, spiceinit):
 
 
 def run_deck(task):
+    """(folder, deck, spiceinit) -> ngspice's exit code (cellkit's runner; a stale out.dat removed first)."""
     d, deck, spiceinit = task
-    os.makedirs(d, exist_ok=True)
-    shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
-    open(os.path.join(d, "deck.cir"), "w").write(deck)
-    if os.path.exists(os.path.join(d, "out.dat")):
-        os.remove(os.path.join(d, "out.dat"))
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, env=env, capture_output=True, text=True)
-    open(os.path.join(d, "ngspice.log"), "w").write(p.stdout + p.stderr)
-    return p.returncode
+    return cellkit.ngspice(d, deck, spiceinit, stale=("out.dat",)).returncode
 
 
 def load_dat(path):
@@ -392,19 +367,6 @@ def load_dat(path):
         except ValueError:
             continue
     return rows
-
-
-def interp(ts, ys, t):
-    lo, hi = 0, len(ts) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if ts[mid] <= t:
-            lo = mid
-        else:
-            hi = mid
-    if ts[hi] == ts[lo]:
-        return ys[lo]
-    return ys[lo] + (ys[hi] - ys[lo]) * (t - ts[lo]) / (ts[hi] - ts[lo])
 
 
 # ------------------------------------------------------------------ Verilog reference
@@ -470,7 +432,7 @@ def evaluate(cell, desc, corner, info, rows, budget, levels, vbits):
         vp, vn = series(f"v({pm[o]})"), series(f"v({pm[info['pairs'][o]]})")
         bits, hi_p, lo_p, hi_n, lo_n = "", [], [], [], []
         for t in info["samples"]:
-            a, b = interp(ts, vp, t), interp(ts, vn, t)
+            a, b = cellkit.interp(ts, vp, t), cellkit.interp(ts, vn, t)
             dv = a - b
             if abs(dv) < X_FRACTION * stated:
                 bits += "x"

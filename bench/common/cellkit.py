@@ -19,7 +19,8 @@ class Desc:
     """cells/<c>/<c>.desc (docs/cell-description.md)."""
     KINDS = ("latch", "dff", "comb", "buffer", "bias", "term")
 
-    def __init__(self, path):
+    def __init__(self, path, kinds=KINDS):
+        """kinds: the kinds the caller handles (None: any; the schematic benches take every cell)."""
         self.path = path
         import yaml  # here: the plotting venv imports this module without PyYAML
         try:
@@ -43,8 +44,8 @@ class Desc:
         self.raw = d
         self.cell = d["cell"]
         self.kind = d["kind"]
-        if self.kind not in self.KINDS:
-            raise DescError(f"{where('kind')}: kind '{self.kind}' is not one of {', '.join(self.KINDS)}")
+        if kinds is not None and self.kind not in kinds:
+            raise DescError(f"{where('kind')}: kind '{self.kind}' is not one of {', '.join(kinds)}")
         self.benches = list(d["benches"])
         for b in self.benches:
             if b not in ("logic", "toggle", "dc"):
@@ -194,16 +195,28 @@ def lef_area(path, cell):
     raise SystemExit(f"{path}: no SIZE for MACRO {cell}")
 
 
-def run_ngspice(d, deck, spiceinit, timeout=3600):
+def ngspice(d, deck, spiceinit, timeout=3600, stale=()):
+    """The project's one ngspice runner: deck as d/deck.cir beside the kit's .spiceinit, `ngspice -b` in d with the
+    kit selected and one thread, stdout + stderr into d/ngspice.log. The files named in stale are removed first (an
+    output of an earlier run is never read as this one's). Returns the CompletedProcess; the caller judges it."""
     os.makedirs(d, exist_ok=True)
     shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
     with open(os.path.join(d, "deck.cir"), "w") as f:
         f.write(deck)
+    for name in stale:
+        if os.path.exists(os.path.join(d, name)):
+            os.remove(os.path.join(d, name))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, env=env, capture_output=True, text=True,
                        timeout=timeout)
     with open(os.path.join(d, "ngspice.log"), "w") as f:
         f.write(p.stdout + p.stderr)
+    return p
+
+
+def run_ngspice(d, deck, spiceinit, timeout=3600):
+    """ngspice() that raises RuntimeError on a non-zero exit or an error line; returns its stdout."""
+    p = ngspice(d, deck, spiceinit, timeout)
     bad = [ln for ln in (p.stdout + p.stderr).splitlines() if re.match(r"^\s*(error|fatal)", ln, re.I)]
     if p.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {d}: {(bad or ['exit %d' % p.returncode])[0]}")

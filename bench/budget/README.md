@@ -1,5 +1,7 @@
 # Current budget of a cell (issue 9)
 
+The .desc reader and the ngspice runner are bench/common/cellkit.py's (Desc, ngspice), shared with bench/char.
+
 `make build/cells/<c>/<c>.budget` (or `make budget` for every cell with a `.cdl` and a `.desc`) simulates the
 cell's HAND CDL with the kit's models at the **fast corner** (mos_ff, hbt_bcs, res_bcs, **27 C**, VDD + 10 %;
 VDD from `rulegrid size` budget.csv) and writes `<net> <mA>` for every net of the CDL (VDD, VSS, VB and
