@@ -1,8 +1,8 @@
 # Schematic-level bench of a cell's hand CDL (issue 11, phase A)
 
-
 The .desc reader, CDL line joining, the ngspice runner and the Verilog compile are bench/common/cellkit.py's
 (Desc, logical_lines, ngspice, iverilog), shared with bench/char and bench/budget.
+
 `make cdl-bench CELL=x` (after `make size`) simulates `cells/x/x.cdl` in ngspice with the kit's models at
 typ (mos_tt, hbt_typ, res_typ, 27 C, VDD), slow (mos_ss, hbt_wcs, res_wcs, 85 C, VDD - 10 %) and fast
 (mos_ff, hbt_bcs, res_bcs, 27 C, VDD + 10 %), one ngspice process per corner (`CDL_BENCH_JOBS`, default 3).
