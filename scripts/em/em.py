@@ -453,6 +453,26 @@ def flow_bounds(g, alive, cap, total):
     return out
 
 
+def free_stretch(shape, span, exits):
+    """Along the long axis of the box shape: (longest stretch of span's extent that no exit box covers, that extent),
+    in database units. The extent is <= 0 when span has no length along that axis."""
+    horiz = shape.width() >= shape.height()
+    lo, hi = (span.left, span.right) if horiz else (span.bottom, span.top)
+    if hi <= lo:
+        return 0, hi - lo
+    ivs = sorted((e.left, e.right) if horiz else (e.bottom, e.top) for e in exits)
+    gaps, x = [], lo
+    for a, b in ivs:
+        if a > x:
+            gaps.append(min(a, hi) - x)
+        x = max(x, b)
+        if x >= hi:
+            break
+    if x < hi:
+        gaps.append(hi - x)
+    return max([0] + gaps), hi - lo
+
+
 def lateral_bound(g, n, alive, cap):
     """Current along a PCell strip (device metal): its contacts (below) spread the strip's current over
     their extent; it leaves where routed metal of the same layer or a routed cut touches the strip.
@@ -466,12 +486,7 @@ def lateral_bound(g, n, alive, cap):
     cb = db.Box()
     for c in conts:
         cb += c.region.bbox()
-    b = n.region.bbox()
-    horiz = b.width() >= b.height()
-    lo, hi = (cb.left, cb.right) if horiz else (cb.bottom, cb.top)
-    if hi <= lo:
-        return share
-    ivs = []
+    exits = []
     for j in g.adj[n.id]:
         e = g.nodes[j]
         if j not in ids or e.kind not in ('wire', 'cut', 'rail'):
@@ -479,21 +494,11 @@ def lateral_bound(g, n, alive, cap):
         eb = (e.region & n.region).bbox() if e.kind != 'cut' else e.region.bbox()
         if eb.empty():
             eb = e.region.bbox()
-        ivs.append((eb.left, eb.right) if horiz else (eb.bottom, eb.top))
-    if not ivs:
+        exits.append(eb)
+    longest, extent = free_stretch(n.region.bbox(), cb, exits)
+    if extent <= 0 or not exits:
         return share
-    ivs.sort()
-    gaps, x = [], lo
-    for a, b2 in ivs:
-        if a > x:
-            gaps.append(min(a, hi) - x)
-        x = max(x, b2)
-        if x >= hi:
-            break
-    if x < hi:
-        gaps.append(hi - x)
-    longest = max([0] + gaps)
-    return share * longest / (hi - lo)
+    return share * longest / extent
 
 
 def landing_pad_bound(g, n, alive, through):
@@ -522,24 +527,10 @@ def landing_pad_bound(g, n, alive, through):
     entry.merge()
     if entry.is_empty() or entry.area() == 0 or not exits:
         return None
-    ob = entry.bbox()
-    b = n.region.bbox()
-    horiz = b.width() >= b.height()
-    lo, hi = (ob.left, ob.right) if horiz else (ob.bottom, ob.top)
-    if hi <= lo:
+    longest, extent = free_stretch(n.region.bbox(), entry.bbox(), exits)
+    if extent <= 0:
         return None
-    ivs = sorted((e.left, e.right) if horiz else (e.bottom, e.top) for e in exits)
-    gaps, x = [], lo
-    for a2, b2 in ivs:
-        if a2 > x:
-            gaps.append(min(a2, hi) - x)
-        x = max(x, b2)
-        if x >= hi:
-            break
-    if x < hi:
-        gaps.append(hi - x)
-    longest = max([0] + gaps)
-    return through * longest / (hi - lo)
+    return through * longest / extent
 
 
 def on_shape(edge, region):
