@@ -388,6 +388,20 @@ def prune(g):
             return
 
 
+def reach_capacity(g, ids, stack, seen, cap):
+    """Sum of the terminal capacities of every node of ids reachable from the nodes on stack without passing a
+    node already in seen (seen grows by what is reached; the stack's own nodes count)."""
+    acc = 0.0
+    while stack:
+        i = stack.pop()
+        acc += cap.get(i, 0.0)
+        for j in g.adj[i]:
+            if j in ids and j not in seen:
+                seen.add(j)
+                stack.append(j)
+    return acc
+
+
 def flow_bounds(g, alive, cap, total):
     """Upper bound of the current through each node of one net: remove the node, the rest falls
     into sides; at most (sum of the sides' terminal capacities + the node's own, less the largest)
@@ -400,16 +414,8 @@ def flow_bounds(g, alive, cap, total):
         for start in g.adj[n.id]:
             if start not in ids or start in seen:
                 continue
-            acc, stack = 0.0, [start]
             seen.add(start)
-            while stack:
-                i = stack.pop()
-                acc += cap.get(i, 0.0)
-                for j in g.adj[i]:
-                    if j in ids and j not in seen:
-                        seen.add(j)
-                        stack.append(j)
-            sides.append(acc)
+            sides.append(reach_capacity(g, ids, [start], seen, cap))
         loop = any(j in ids for j in g.adj[n.id]) and len(sides) == 1 and \
             sum(1 for j in g.adj[n.id] if j in ids) > 1
         if loop:
@@ -432,17 +438,10 @@ def flow_bounds(g, alive, cap, total):
             for a in b:
                 if count.get(a, 0) < 2:
                     continue
-                seen, acc = set(b), 0.0
+                seen = set(b)
                 stack = [j for j in g.adj[a] if j in ids and j not in b]
                 seen.update(stack)
-                while stack:
-                    i = stack.pop()
-                    acc += cap.get(i, 0.0)
-                    for j in g.adj[i]:
-                        if j in ids and j not in seen:
-                            seen.add(j)
-                            stack.append(j)
-                parts.append(acc)
+                parts.append(reach_capacity(g, ids, stack, seen, cap))
             bound = min(total, sum(parts) - max(parts)) if parts else 0.0
             for v in b:
                 if out.get(v, 0) is None:
