@@ -30,7 +30,7 @@ and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 | PCell probe | `scripts/probe_pcells.py` (KLayout) | `build/cells/x/x.footprints` |
 | placement and device access | `src/placement/` | stubs, gate contacts, guard-ring contacts, rail ties |
 | routing | `src/routing/` (Boost Graph, negotiated rip-up and re-route) | |
-| writers | `src/writers/` (GDSII, LEF, Liberty) | `x.routed.gds`, `x.lef`, `x.access`, `x.placement` |
+| writers | `src/writers/` (GDSII, LEF; Liberty comes from bench/char) | `x.routed.gds`, `x.lef`, `x.access`, `x.placement` |
 | PCell placer | `scripts/place_pcells.py` (`klayout -zz -r`) | `build/cells/x/x.gds` |
 | checks | `scripts/checks/`, `mk/checks.mk` | DRC, LVS, array DRC, template, damaged copies; CI's DRC sheet (docs/drc-sheet.md) |
 | current check | `scripts/em/`, `mk/em.mk` | `make em CELL=x` against the cell's budget (docs/em.md) |
