@@ -14,20 +14,12 @@ Every pin not tied above becomes a block port <inst>_<pin>; a pin named like the
 goes to the block port VB; POWER/GROUND pins (LEF USE) go to VDD/VSS.  Pin order of each cell in
 the Verilog follows its .SUBCKT line in the included CDL files (which also proves each cell has one).
 """
-import argparse, os, re, sys
+import argparse, os, sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'scripts', 'lefcheck'))
 import lefcheck  # noqa: E402
+from v2cdl import subckt_pins  # noqa: E402  (block/, beside this script)
 
 BIAS = 'VB'
-
-
-def subckt_pins(paths):
-    pins = {}
-    for p in paths:
-        text = open(p).read().replace('\n+', ' ')
-        for m in re.finditer(r'^\s*\.SUBCKT\s+(\S+)\s+([^\n]*)$', text, re.M | re.I):
-            pins[m.group(1)] = [x for x in m.group(2).split() if '=' not in x]
-    return pins
 
 
 def main():

@@ -14,6 +14,7 @@ POWER = {'VDD': 'VDD', 'VSS': 'VSS'}
 
 
 def subckt_pins(paths):
+    """{cell: pins in .SUBCKT order} of every subcircuit in the CDL files (also used by block/make_block.py)."""
     pins = {}
     for p in paths:
         text = open(p).read().replace('\n+', ' ')
