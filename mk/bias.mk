@@ -13,7 +13,7 @@ BIAS_ARGS   = --bias-cdl $(BIAS_CDL) --budget $(BUILD)/sizing/budget.csv \
 
 .PHONY: bias bias-update bias-check bias-damage-check
 bias: $(BIAS_BUILD)/report.md
-$(BIAS_BUILD)/report.md: $(BIAS_CDL) $(BIAS_SRC)/bias.py $(BUILD)/sizing/sizing.md
+$(BIAS_BUILD)/report.md: $(BIAS_CDL) $(BIAS_SRC)/bias.py bench/common/cellkit.py $(BUILD)/sizing/sizing.md
 	$(PY3) $(BIAS_SRC)/bias.py $(BIAS_ARGS) --out $(BIAS_BUILD) --check > $(BIAS_BUILD).log 2>&1 \
 	  || { cat $(BIAS_BUILD).log; exit 1; }
 

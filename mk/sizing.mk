@@ -133,7 +133,7 @@ TEST_TARGETS += size-check
 # ---- stack benches: operating point against the budget, swing = I_tail x R_L ----
 STACK_CORNERS := typ slow fast
 stacks: $(SIZE_BUILD)/stacks/summary.txt
-$(SIZE_BUILD)/stacks/summary.txt: $(SIZE_BUILD)/sizing.md $(wildcard $(STACK_SRC)/*.py) cells/rg_bias_1/rg_bias_1.cdl
+$(SIZE_BUILD)/stacks/summary.txt: $(SIZE_BUILD)/sizing.md $(wildcard $(STACK_SRC)/*.py) bench/common/cellkit.py cells/rg_bias_1/rg_bias_1.cdl
 	$(PY3) $(STACK_SRC)/stacks.py --sizes $(SIZE_BUILD)/sizes.csv --budget $(SIZE_BUILD)/budget.csv \
 	  --spiceinit $(SPICEINIT) --out $(SIZE_BUILD)/stacks --jobs $(JOBS)
 # summary.txt is written only when every bench passes (stacks.py exits 1 otherwise).

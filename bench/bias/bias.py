@@ -22,9 +22,10 @@ import concurrent.futures
 import csv
 import os
 import re
-import shutil
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "common"))
+import cellkit  # noqa: E402
 
 CORNERS = {"typ": ("mos_tt", "hbt_typ", "res_typ", 27), "slow": ("mos_ss", "hbt_wcs", "res_wcs", 85),
            "fast": ("mos_ff", "hbt_bcs", "res_bcs", 27)}
@@ -92,12 +93,7 @@ def tail(name, d, nf, fw, l):
 def run(task):
     name, deck, outdir, spiceinit = task
     d = os.path.join(outdir, "runs", name)
-    os.makedirs(d, exist_ok=True)
-    shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
-    open(os.path.join(d, "deck.cir"), "w").write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, env=env, capture_output=True, text=True)
-    open(os.path.join(d, "ngspice.log"), "w").write(p.stdout + p.stderr)
+    p = cellkit.ngspice(d, deck, spiceinit)
     vals = {}
     for m in re.finditer(r"^(\S+)\s*=\s*(\S+)", p.stdout, re.M):
         try:

@@ -18,9 +18,10 @@ import concurrent.futures
 import csv
 import os
 import re
-import shutil
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "common"))
+import cellkit  # noqa: E402
 
 CORNERS = {  # name: (mos, hbt, res, temp, supply factor)
     "typ": ("mos_tt", "hbt_typ", "res_typ", 27, 1.0),
@@ -189,14 +190,7 @@ def run_one(task):
     stack, corner, sizes, budget, outdir, spiceinit, damage = task
     deck, hbts, moss, rpar, design_ma, has_tail = build(stack, corner, sizes, budget, damage)
     d = os.path.join(outdir, f"{stack}_{corner}")
-    os.makedirs(d, exist_ok=True)
-    shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
-    with open(os.path.join(d, "deck.cir"), "w") as f:
-        f.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, env=env, capture_output=True, text=True)
-    with open(os.path.join(d, "ngspice.log"), "w") as f:
-        f.write(p.stdout + p.stderr)
+    p = cellkit.ngspice(d, deck, spiceinit)
     v = {}
     for line in p.stdout.splitlines():
         mm = re.match(r"^(\S+) = (\S+)$", line.strip())
