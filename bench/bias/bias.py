@@ -40,42 +40,17 @@ class Fail(Exception):
     pass
 
 
-def parse_cdl(path, damage):
-    name, pins, lines = None, None, []
-    for n, raw in enumerate(open(path), 1):
-        t = raw.strip()
-        if not t or t.startswith("*"):
-            continue
-        f = t.split()
-        if f[0].upper() == ".SUBCKT":
-            name, pins = f[1], f[2:]
-            continue
-        if f[0].upper() == ".ENDS":
-            break
-        params = {p.split("=")[0].lower(): p.split("=")[1] for p in f if "=" in p}
-        words = [w for w in f if "=" not in w]
-        kind = f[0][0].upper()
-        if kind not in "MQR":
-            raise Fail(f"{path}:{n}: unknown device letter '{f[0][0]}'")
-        if damage == "double-ra" and f[0] == "RA":
-            params["l"] = f"{2 * float(params['l'].rstrip('u'))}u"
-        lines.append((kind, f[0], words[1:-1], words[-1], params, n))
-    if name is None:
-        raise Fail(f"{path}:1: no .SUBCKT")
-    return name, pins, lines
-
-
 def subckt(path, damage):
-    name, pins, devs = parse_cdl(path, damage)
-    out = [f".subckt {name} {' '.join(pins)}"]
-    mr = None
-    for kind, dn, nets, model, p, n in devs:
-        keep = {"M": ("w", "l", "ng"), "Q": ("nx",), "R": ("w", "l")}[kind]
-        ps = " ".join(f"{'Nx' if k == 'nx' else k}={p[k]}" for k in keep if k in p)
-        out.append(f"X{dn} {' '.join(nets)} {model} {ps}")
-        if dn == "MR":
-            mr = (float(p["w"].rstrip("u")) / int(p["ng"]), float(p["l"].rstrip("u")), n)
-    out.append(".ends")
+    """The bias cell's hand CDL (named like its file): (name, pins, ngspice subcircuit text from
+    cellkit.cdl_as_spice, (finger width, length) of its reference nMOS MR). damage double-ra: RA twice as long."""
+    def double_ra(dn, p):
+        if dn == "RA":
+            p["l"] = f"{2 * float(p['l'].rstrip('u'))}u"
+    name = os.path.splitext(os.path.basename(path))[0]
+    pins, devs, _ = cellkit.read_subckt(path, name)
+    out = cellkit.cdl_as_spice(path, name, edit=double_ra if damage == "double-ra" else None)
+    mr = next(((float(d["params"]["w"].rstrip("u")) / int(d["params"]["ng"]), float(d["params"]["l"].rstrip("u")))
+               for d in devs if d["name"] == "MR"), None)
     if mr is None:
         raise Fail(f"{path}: no reference nMOS 'MR' (the tail copy the cells' tails are sized from)")
     return name, pins, "\n".join(out), mr
@@ -125,7 +100,7 @@ def main():
         vdd0 = bud["vdd"]
         if a.tolerance is None:
             a.tolerance = bud["tail_tolerance"]
-        name, pins, sub, (fw, l, mr_line) = subckt(a.bias_cdl, a.damage)
+        name, pins, sub, (fw, l) = subckt(a.bias_cdl, a.damage)
         if [p.upper() for p in pins[:3]] != ["VB", "VDD", "VSS"]:
             raise Fail(f"{a.bias_cdl}: pins must be VB VDD VSS, got {' '.join(pins)}")
         tasks = []

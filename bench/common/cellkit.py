@@ -150,9 +150,10 @@ def read_subckt(path, cell):
     return ports, devs, caps
 
 
-def cdl_as_spice(path, cell):
+def cdl_as_spice(path, cell, edit=None):
     """A hand CDL subcircuit as ngspice lines of the kit's device subcircuits (M/Q/R -> X with the parameters the
-    models use: w l ng / Nx / w l)."""
+    models use: w l ng / Nx / w l). edit(device name, parameters) may change a device's parameters (lower-case
+    names) before they are written: the damaged copies of the benches."""
     out, inside = [], False
     for n, line in enumerate(logical_lines(path), 1):
         f = line.split()
@@ -167,6 +168,8 @@ def cdl_as_spice(path, cell):
         elif inside:
             p = {x.split("=")[0].lower(): x.split("=")[1] for x in f if "=" in x}
             words = [w for w in f if "=" not in w]
+            if edit:
+                edit(f[0], p)
             keep = {"M": ("w", "l", "ng"), "Q": ("nx",), "R": ("w", "l")}.get(f[0][0].upper())
             if keep is None:
                 raise SystemExit(f"{path}: device {f[0]}: unknown device letter '{f[0][0]}'")

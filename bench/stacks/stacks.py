@@ -33,29 +33,13 @@ BIAS_CDL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", 
 
 
 def bias_subckt(path, damage):
-    """rg_bias_1's hand CDL as an ngspice subcircuit (devices as the kit's subcircuits)."""
-    out, name = [], None
-    for n, raw in enumerate(open(path), 1):
-        t = raw.strip()
-        if not t or t.startswith("*"):
-            continue
-        f = t.split()
-        if f[0].upper() == ".SUBCKT":
-            name = f[1]
-            out.append(f".subckt {name} {' '.join(f[2:])}")
-            continue
-        if f[0].upper() == ".ENDS":
-            out.append(".ends")
-            break
-        p = {x.split("=")[0].lower(): x.split("=")[1] for x in f if "=" in x}
-        words = [w for w in f if "=" not in w]
-        if damage == "double-ra" and f[0] == "RA":
+    """The bias cell's hand CDL (named like its file) as an ngspice subcircuit (cellkit.cdl_as_spice);
+    damage double-ra: its reference resistor RA twice as long."""
+    def double_ra(name, p):
+        if name == "RA":
             p["l"] = f"{2 * float(p['l'].rstrip('u'))}u"
-        keep = {"M": ("w", "l", "ng"), "Q": ("nx",), "R": ("w", "l")}.get(f[0][0].upper())
-        if keep is None:
-            raise SystemExit(f"{path}:{n}: unknown device letter '{f[0][0]}'")
-        out.append(f"X{f[0]} {' '.join(words[1:])} " + " ".join(f"{'Nx' if k == 'nx' else k}={p[k]}" for k in keep if k in p))
-    return name, out
+    name = os.path.splitext(os.path.basename(path))[0]
+    return name, cellkit.cdl_as_spice(path, name, edit=double_ra if damage == "double-ra" else None)
 
 
 def load(args):
