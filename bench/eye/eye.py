@@ -16,10 +16,11 @@ import argparse
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "common"))
+import cellkit  # noqa: E402
 
 GRID = [5, 10, 15, 20, 25, 30, 40, 50, 60, 80]
 RAMP_UI, RAMP_MAX = 0.5, 20e-12
@@ -71,12 +72,7 @@ def run(deck_src, cell, desc, rate_gbps, out, spiceinit):
             l = f"wrdata out.dat v({z}) v({zn})"
         new.append(l)
     d = os.path.join(out, f"r{rate_gbps:g}")
-    os.makedirs(d, exist_ok=True)
-    shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
-    open(os.path.join(d, "deck.cir"), "w").write("\n".join(new) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, env=env, capture_output=True, text=True)
-    open(os.path.join(d, "ngspice.log"), "w").write(p.stdout + p.stderr)
+    cellkit.ngspice(d, "\n".join(new) + "\n", spiceinit)
     rows = []
     for line in open(os.path.join(d, "out.dat")):
         try:
@@ -142,12 +138,15 @@ def main():
     ap.add_argument("--spiceinit", default="/opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     ap.add_argument("--plot-python", default="build/venv/bin/python", help="a Python with matplotlib (make venv)")
     a = ap.parse_args()
-    import yaml
     c = a.cell
     deck = f"build/char/{c}/{a.corner}/bits/deck.cir"
     if not os.path.exists(deck):
         sys.exit(f"eye: {deck} missing (make char CELL={c})")
-    desc = yaml.safe_load(open(f"cells/{c}/{c}.desc"))
+    try:
+        d = cellkit.Desc(f"cells/{c}/{c}.desc")
+    except cellkit.DescError as e:
+        sys.exit(f"eye: {e}")
+    desc = dict(d.raw, pins=d.pins)
     need = FRACTION * 2 * desc["swing_mV"] / 1e3
     out = os.path.join(a.out, a.corner)
     os.makedirs(out, exist_ok=True)
