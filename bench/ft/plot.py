@@ -23,6 +23,20 @@ MOS = {"typ": "mos_tt 27 C", "slow": "mos_ss 85 C", "fast": "mos_ff 27 C"}
 HBT = {"typ": "hbt_typ 27 C", "slow": "hbt_wcs 85 C", "fast": "hbt_bcs 27 C"}
 
 
+def finish(fig, ax, xlabel, ylabel, title, path, legend_size=None):
+    """Labels, grid and legend of one fT plot, written as a PNG."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    ax.grid(True, which="both", alpha=0.3)
+    if legend_size:
+        ax.legend(fontsize=legend_size)
+    else:
+        ax.legend()
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+
+
 def main(outdir):
     pk = peaks(outdir)
     fig, ax = plt.subplots(figsize=(6.4, 4.2))
@@ -32,13 +46,8 @@ def main(outdir):
                     label=f"{corner} ({MOS[corner]})")
         p = pk[("sg13_lv_nmos", corner, "mA/um")]
         ax.plot([float(p["j_peak"])], [float(p["ft_peak_ghz"])], "o", color="k")
-    ax.set_xlabel("drain current density (mA per um of gate width)")
-    ax.set_ylabel("fT (GHz)")
-    ax.set_title("sg13_lv_nmos W=2x1 um L=0.13 um, Vds=Vgs")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend()
-    fig.tight_layout()
-    fig.savefig(os.path.join(outdir, "ft_sg13_lv_nmos.png"), dpi=110)
+    finish(fig, ax, "drain current density (mA per um of gate width)", "fT (GHz)",
+           "sg13_lv_nmos W=2x1 um L=0.13 um, Vds=Vgs", os.path.join(outdir, "ft_sg13_lv_nmos.png"))
 
     fig, ax = plt.subplots(figsize=(6.4, 4.2))
     for corner, style in (("typ", "-"), ("slow", "--"), ("fast", ":")):
@@ -48,13 +57,8 @@ def main(outdir):
                         label=f"Nx={nx} {corner} ({HBT[corner]})")
         p = pk[("npn13G2", corner, "mA/emitter")]
         ax.plot([float(p["j_peak"])], [float(p["ft_peak_ghz"])], "o", color="k")
-    ax.set_xlabel("collector current per emitter (mA; emitter 0.07 x 0.9 um2)")
-    ax.set_ylabel("fT (GHz)")
-    ax.set_title("npn13G2, Vce=Vbe")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(outdir, "ft_npn13G2.png"), dpi=110)
+    finish(fig, ax, "collector current per emitter (mA; emitter 0.07 x 0.9 um2)", "fT (GHz)", "npn13G2, Vce=Vbe",
+           os.path.join(outdir, "ft_npn13G2.png"), legend_size=8)
 
 
 if __name__ == "__main__":
