@@ -18,22 +18,10 @@ for name, (l, d) in lc.GDS_LAYERS.items():
     for s in top.shapes(i).each():
         if s.is_text(): labels[s.text_string] = (name, db.DPoint(s.text.x * ly.dbu, s.text.y * ly.dbu))
 keep, obs = {}, list(m.obs)
-for pname, p in m.pins.items():
-    if p['use'] in ('POWER', 'GROUND'):
-        W = m.size[0]
-        k = [(l, s) for l, s in p['shapes'] if s.width() >= W / 2]
-        keep[pname] = k
-        kr = {}
-        for l, s in k: kr.setdefault(l, db.Region()).insert(s.to_itype(0.001))
-        for l, s in p['shapes']:
-            if (l, s) in k: continue
-            r = db.Region(s.to_itype(0.001)) - kr.get(l, db.Region())
-            for q in r.each(): obs.append((l, q.bbox().to_dtype(0.001)))
-        continue
-    if pname not in labels:
-        keep[pname] = p['shapes']; continue
-    lay, pt = labels[pname]
-    k = [(l, s) for l, s in p['shapes'] if l == lay and s.contains(pt)]
+
+
+def keep_port(pname, p, k):
+    """The pin's port keeps the shapes k; the rest of its shapes (less what k covers) goes to OBS."""
     keep[pname] = k
     kr = {}
     for l, s in k: kr.setdefault(l, db.Region()).insert(s.to_itype(0.001))
@@ -41,6 +29,17 @@ for pname, p in m.pins.items():
         if (l, s) in k: continue
         r = db.Region(s.to_itype(0.001)) - kr.get(l, db.Region())
         for q in r.each(): obs.append((l, q.bbox().to_dtype(0.001)))
+
+
+for pname, p in m.pins.items():
+    if p['use'] in ('POWER', 'GROUND'):
+        W = m.size[0]
+        keep_port(pname, p, [(l, s) for l, s in p['shapes'] if s.width() >= W / 2])
+        continue
+    if pname not in labels:
+        keep[pname] = p['shapes']; continue
+    lay, pt = labels[pname]
+    keep_port(pname, p, [(l, s) for l, s in p['shapes'] if l == lay and s.contains(pt)])
 text = open(lef).read()
 head = text[:text.index('  PIN ')]
 pins = ''
