@@ -18,6 +18,7 @@ import argparse, csv, os, re, subprocess, sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench", "cdl"))
 import cdl_bench  # noqa: E402  (read_cdl, instance, CORNERS, run_deck, load_dat)
+import cellkit  # noqa: E402  (bench/common, on the path through cdl_bench: interp)
 
 CELLS = ["rg_dff_1", "rg_xor2_1", "rg_and2_1", "rg_mux2_1", "rg_bufclk_1", "rg_bufo50_1", "rg_term50_1", "rg_bias_1"]
 BITS = 32
@@ -138,7 +139,7 @@ def main():
     first_h = 2 * a.warmup
 
     def sample(j, phi):
-        return [cdl_bench.interp(ts, diff[j], period + (h + phi) * half) for h in range(first_h, first_h + BITS)]
+        return [cellkit.interp(ts, diff[j], period + (h + phi) * half) for h in range(first_h, first_h + BITS)]
     best = None
     for k in range(1, 20):
         phi = k / 20
