@@ -1,6 +1,6 @@
 // rg_latch_1: differential CML D-latch without tail current source (paper Fig. 2(b)), behavioural model.
-// Pins as in the cell: D DN CK CKN Q QN; the supplies VDD, VSS and the tail bias VB are omitted
-// from the Verilog model (they carry no logic), as in rg_dff_1.v. The clock pins take the HBT level (the cell has its own followers).
+// Pins as in the cell: D DN CK CKN Q QN; the supplies VDD, VSS and the bias feed-through VB are omitted
+// from the Verilog model (they carry no logic), as in rg_dff_1.v. The clock pins take the follower level (as rg_latcht_1).
 // Transparent while CK > CKN (CK high, CKN low): Q follows D. Holding while CKN > CK.
 // A differential input that is not complementary (D === DN, or X/Z) gives X on both outputs,
 // so a wrong or half-connected rail shows up in simulation; a non-complementary clock does too.
