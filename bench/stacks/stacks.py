@@ -125,17 +125,11 @@ def build(stack, corner, sizes, budget, damage):
     if stack in ("latcht1", "latcht2", "latch"):
         dr = stack[-1]
         row = sizes[(f"rg_latcht_{dr}", "latch")] if stack != "latch" else sizes[("rg_latch_1", "latch (no tail)")]
-        ef = sizes[(f"rg_dff_{dr}", "clock followers (shared)")] if stack != "latch" else row
+        ef = sizes[(f"rg_dff_{'1' if stack == 'latch' else dr}", "clock followers (shared)")]
         lines += [f"vck ckin 0 {vdd:.4f}", f"vckn ckinn 0 {vdd - dvm:.4f}",
                   f"vd d 0 {vdd:.4f}", f"vdn dn 0 {vdd - dvh:.4f}"]
-        if stack != "latch":
-            follower("1", "ckin", "ck", ef)
-            follower("2", "ckinn", "ckn", ef)
-        else:  # follower + level-shift resistor + pull-down resistor (divider)
-            for tag, b, o in (("1", "ckin", "ck"), ("2", "ckinn", "ckn")):
-                q("QF" + tag, "vdd", b, "ce" + tag, ef["nx_ef"])
-                lines.append(res("Rsh" + tag, "ce" + tag, o, row["extra_kind"], row["extra_w_um"], row["extra_l_um"]))
-                lines.append(res("Rpd" + tag, o, "0", row["extra2_kind"], row["extra2_w_um"], row["extra2_l_um"]))
+        follower("1", "ckin", "ck", ef)  # the clock drivers' followers (the latch without tail has none)
+        follower("2", "ckinn", "ckn", ef)
         loads(row)
         q("QD1", "qn", "d", "ed", row["nx"])
         q("QD2", "q", "dn", "ed", row["nx"])
@@ -145,10 +139,11 @@ def build(stack, corner, sizes, budget, damage):
             m("MC1", "ed", "ck", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
             m("MC2", "eh", "ckn", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
             tail(row, "t")
-        else:
-            lines.append("vtail t 0 0")
+        else:  # the sources share R_T to ground (no current source)
             m("MC1", "ed", "ck", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
             m("MC2", "eh", "ckn", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
+            lines.append("vtail t tr 0")
+            lines.append(res("Rt", "tr", "0", row["extra_kind"], row["extra_w_um"], row["extra_l_um"]))
     elif stack == "xor":
         row = sizes[("rg_xor2_1", "xor")]
         lines += [f"va a 0 {vdd:.4f}", f"van an 0 {vdd - dvm:.4f}", f"vbi bin 0 {vdd:.4f}",

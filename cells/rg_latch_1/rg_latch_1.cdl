@@ -27,5 +27,5 @@ QH2 Q QN EH VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 MC1 ED CK T VSS sg13_lv_nmos W=11.82u L=0.13u ng=12 m=1
 MC2 EH CKN T VSS sg13_lv_nmos W=11.82u L=0.13u ng=12 m=1
 * shared source resistor (no current source)
-RT T VSS VSS rppd w=2u l=6.985u m=1
+RT T VSS VSS rppd w=2u l=7.005u m=1
 .ENDS rg_latch_1

@@ -46,12 +46,12 @@ net QH2.B QN
 net QH2.E EH
 net QH2.SUB VSS
 
-# clock pair (11.82 um, 12 fingers) and the shared source resistor RT (rppd 2/6.985, docs/sizing.md),
+# clock pair (11.82 um, 12 fingers) and the shared source resistor RT (rppd 2/7.005, docs/sizing.md),
 # side by side left of the HBT rings (docs/sizing.md); with the current budget (about 1.2 mA at the fast corner)
 # their drains and sources reach Metal2 landing pads 3 tracks wide above and below them. The ring row's VSS tie
 # runs down at the left end of the rings, right of MC2.
 device MC1 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 4 6
-device RT rppd w=2u l=6.985u at 30 4
+device RT rppd w=2u l=7.005u at 30 4
 device MC2 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 44 6
 net MC1.D ED
 net MC1.G CK

@@ -405,35 +405,17 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
   const int d1 = c.drive_tail_ma.begin()->first;
   const double i1 = c.drive_tail_ma.begin()->second, f1 = c.drive_f_ghz.at(d1);
   {
-    // Latch without tail source: two branches of I_tail/2 to ground; W = I_branch / (0.5 J_pfT),
-    // A_E = I_branch / (0.75 J_pfT). The clock follower adds a level-shift resistor so the clock gate sits at
-    // Vgs(J_pfT / 2) above ground from the one supply.
-    Stage s = stage("rg_latch_1", "latch (no tail)", d1, i1, d.swing_hbt, true, "two branches of I_tail/2");
-    const double ib = s.i_tail_ma / 2;
-    s.mos = make_mos(c.finger_w_um, ib / (0.5 * jmos), c.clock_l_um);
-    s.nx = std::max({1, ceil_int(ib / (0.75 * jhbt) - 1e-6), ceil_int(ib * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6),
-                     access_nx(ib, false, "rg_latch_1 branch")});
+    // Latch without tail source (paper Fig. 2(b)): the tail transistor is removed. With this kit's one supply
+    // the clock gates sit at the clock drivers' follower level (as for the latch with tail), so the clock
+    // pair's sources share a resistor R_T to ground instead of going to ground each (which would put
+    // Vgs ~ VDD - Vbe on the on device, over its rating, and let the branch currents follow the clock levels
+    // alone: the divider-fed version of cells/rg_latch_1 failed its bench). Clock pair, HBTs and loads as the
+    // latch with tail; R_T = (VDD - Vbe - Vgs(J_pfT / 2)) / I_tail: the on device's source at the nominal
+    // tail current. The current then moves with VDD - Vbe - Vgs (measured by the stack bench and cdl-bench).
+    Stage s = stage("rg_latch_1", "latch (no tail)", d1, i1, d.swing_hbt, true, "clock pair's sources share R_T to ground");
     s.tail = Mos{};
-    // The clock follower's emitter goes to ground through a divider (level-shift R_s to the gate, R_pd from the
-    // gate to ground) instead of a current source: the gate then moves with VDD by R_pd / (R_s + R_pd) (about
-    // half) instead of 1:1, which keeps the branch current within the HBTs' saturation and the nMOS Vgs rating at
-    // VDD +-10 % (a constant-current shift gave 0.17x .. 2.2x and saturated the data pair at fast). Follower
-    // current I_tail (the divider's R_s C at the gate stays a few ps).
-    s.ef_load_fingers = s.mos.ng;
-    s.ef_wire_um = c.wire_um_cell;
-    s.ef_load_ff = s.mos.ng * d.c_finger_ff * c.finger_w_um + c.wire_um_cell * in.wire_cap_ff_per_um;
-    s.i_ef_ma = s.i_tail_ma;
-    s.nx_ef = std::max({1, ceil_int(s.i_ef_ma / jhbt - 1e-6),
-                        ceil_int(s.i_ef_ma * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6),
-                        access_nx(s.i_ef_ma, true, s.cell + " " + s.stage + " follower")});
-    // The follower runs below peak-fT density: its Vbe is the measured one at J_pfT less VT ln(J_pfT / J).
-    const double vbe_ef = in.level("hbt_vbe_peak", "typ") - kThermalVoltage27C * std::log(jhbt * s.nx_ef / s.i_ef_ma);
-    // The on clock device is the branch's current source: its gate at the clock's high level (base at VDD)
-    // sits at Vgs(J_pfT / 2).
-    const double emitter = d.vdd - vbe_ef, gate = in.level("mos_vgs_half_peak", "typ");
-    s.extra = make_resistor(in, c, (emitter - gate) / s.i_ef_ma * 1e3, s.i_ef_ma);
-    s.extra2 = make_resistor(in, c, gate / s.i_ef_ma * 1e3, s.i_ef_ma);
-    s.ef_slew_ps = s.extra.r_drawn_ohm * s.ef_load_ff * 1e-3;  // R_s C at the gate (ps)
+    const double gate = d.vdd - in.level("hbt_vbe_balanced", "typ");
+    s.extra = make_resistor(in, c, (gate - in.level("mos_vgs_half_peak", "typ")) / s.i_tail_ma * 1e3, s.i_tail_ma);
     finish(s);
     v.push_back(s);
   }
@@ -623,7 +605,7 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
   for (const auto& s : d.stages) {
     std::string rl = s.load.r_ohm > 0 ? fmt("%.1f", s.load.r_drawn_ohm) : "-";
     std::string note = s.note;
-    if (s.extra.r_ohm > 0) note += "; level-shift resistor " + fmt("%.1f", s.extra.r_drawn_ohm) + " ohm " + res_text(s.extra);
+    if (s.extra.r_ohm > 0) note += std::string(s.cell == "rg_latch_1" ? "; source resistor R_T " : "; level-shift resistor ") + fmt("%.1f", s.extra.r_drawn_ohm) + " ohm " + res_text(s.extra);
     if (s.extra2.r_ohm > 0) note += "; follower pull-down " + fmt("%.1f", s.extra2.r_drawn_ohm) + " ohm " + res_text(s.extra2);
     o << "| " << s.cell << " | " << s.stage << " | " << (s.i_tail_ma > 0 && s.stage.rfind("clock followers", 0) != 0 ? fmt("%.3f", s.i_tail_ma) : "-")
       << " | " << (s.swing_v > 0 ? fmt("%.3f", s.swing_v) : "-") << " | " << mos_text(s.mos) << " | "
@@ -674,7 +656,7 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
          double sw = 0, ef = 0;
          int need = 0;  // the largest Nx the access alone asks for, over every stage
          for (const auto& s : d.stages) {
-           if (s.nx > 0) need = std::max(need, tech::hbt_access_nx(s.i_tail_ma / (s.stage == "latch (no tail)" ? 2 : 1) * fmax_all, false));
+           if (s.nx > 0) need = std::max(need, tech::hbt_access_nx(s.i_tail_ma * fmax_all, false));
            if (s.nx_ef > 0) need = std::max(need, tech::hbt_access_nx(s.i_ef_ma * fmax_all, true));
          }
          std::string sw_at, ef_at;
@@ -760,15 +742,9 @@ std::string headroom_markdown(const Inputs& in, const Design& d) {
       const double out = v - dvh / 2, ed = (v - dvh / 2) - vbeb, gate = v - dvm / 2 - vbep, t = gate - vgs;
       row("latch with tail (rg_latcht_*, DFF, MUX latch)", dvh / 2, out - ed, ed - t, t, knee, vgs);
     }
-    {  // latch without tail: the clock follower drives a divider (R_s, R_pd); the on gate sits at Vgs(J_pfT / 2)
-       // at nominal VDD (typ) and moves with the supply by R_pd / (R_s + R_pd)
-      double ratio = 1.0;
-      for (const auto& st : d.stages)
-        if (st.cell == "rg_latch_1" && st.extra2.r_ohm > 0)
-          ratio = st.extra2.r_drawn_ohm / (st.extra.r_drawn_ohm + st.extra2.r_drawn_ohm);
-      const double out = v - dvh / 2, ed = out - vbeb;
-      const double gate = in.level("mos_vgs_half_peak", "typ") + (v - d.vdd) * ratio;
-      row("latch without tail (rg_latch_1)", dvh / 2, out - ed, ed, 0, 0, gate);
+    {  // latch without tail: the clock pair at the follower level as with a tail; its sources on R_T
+      const double out = v - dvh / 2, ed = (v - dvh / 2) - vbeb, gate = v - dvm / 2 - vbep, t = gate - vgs;
+      row("latch without tail (rg_latch_1, sources on R_T)", dvh / 2, out - ed, ed - t, 0, 0, vgs);
     }
     {
       const double out = v - dvh / 2, ed = (v - dvm / 2) - vbeb, gate = v - dvm / 2 - vbep, t = gate - vgs;

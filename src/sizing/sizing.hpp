@@ -104,8 +104,8 @@ struct Stage {
   int ef_load_fingers = 0;   // gate fingers one follower drives
   double ef_wire_um = 0;
   double ef_slew_ps = 0;     // C dV / I_ef
-  Resistor extra;            // level-shift or reference resistor, r_ohm = 0: none
-  Resistor extra2;           // rg_latch_1: the follower's pull-down resistor (instead of a current source)
+  Resistor extra;            // level-shift, reference or (rg_latch_1) source resistor R_T, r_ohm = 0: none
+  Resistor extra2;           // a follower's pull-down resistor (instead of a current source); none today
   double hbt_fast_ma_per_emitter = 0;  // largest HBT current per emitter at the fast corner (switching or follower)
 };
 

@@ -1,6 +1,6 @@
 // Feeds the sizing code different measured inputs and checks the sizes move as the equations say (v2, issue 9):
 // eq. (1) swing = I_tail R_L; nMOS pairs with a tail W = I_tail / J_pair (the measured density that steers 99 % at
-// the MOS swing); the tailless latch W = I_branch / (0.5 J_pfT,MOS); tails are fingers of the bias reference carrying
+// the MOS swing); the tailless latch has that pair and R_T = (VDD - Vbe - Vgs) / I_tail; tails are fingers of the bias reference carrying
 // the bias bench's current; Nx from eq. (6) and ICMAX at the fast corner; followers from their load capacitance.
 #include <cmath>
 #include <iostream>
@@ -40,11 +40,13 @@ int main() {
   const auto& a1 = find(d1, "rg_latcht_1", "latch");
   expect(near(a1.i_tail_ma, a0.i_tail_ma, 1e-9), "I_tail does not depend on the nMOS density");
   expect(near(a1.mos.w_um, a0.mos.w_um, 1e-9), "latch clock pair follows the pair table, not J_pfT,MOS");
-  expect(near(find(d1, "rg_latch_1", "latch (no tail)").mos.w_um, 2 * find(d0, "rg_latch_1", "latch (no tail)").mos.w_um, 0.05),
-         "tailless latch: W doubles when J_pfT,MOS halves");
+  // The latch without tail has the clock pair of the latch with tail and no tail device; its source resistor
+  // puts the on device's source at VDD - Vbe - Vgs(J_pfT / 2) at the design current.
   const auto& b0 = find(d0, "rg_latch_1", "latch (no tail)");
-  expect(near(b0.mos.w_um, (b0.i_tail_ma / 2) / (0.5 * base.jpk_mos.at("typ")), 0.05),
-         "latch without tail: W = I_branch / (0.5 J_pfT,MOS)");
+  expect(near(b0.mos.w_um, a0.mos.w_um, 1e-9) && b0.tail.ng == 0, "latch without tail: latch with tail's pair, no tail");
+  expect(b0.extra.r_ohm > 0 && near(b0.extra.r_ohm * b0.i_tail_ma / 1e3,
+                                    d0.vdd - base.level("hbt_vbe_balanced", "typ") - base.level("mos_vgs_half_peak", "typ"), 1e-6),
+         "latch without tail: R_T x I_tail = VDD - Vbe - Vgs(J_pfT / 2)");
 
   // Half the bias current per finger: tails get twice the fingers for the same drive current, R_L stays.
   Inputs bias = base;

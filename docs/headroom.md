@@ -13,7 +13,7 @@ Levels: a CML output sits at VDD - dV/2 at balance (high VDD, low VDD - dV). HBT
 | stack | R_L drop | HBT Vce | nMOS Vds | tail Vds | tail knee | margin | nMOS Vgs |
 |---|---|---|---|---|---|---|---|
 | latch with tail (rg_latcht_*, DFF, MUX latch) | 0.150 | 0.920 | 1.211 | 0.769 | 0.392 | +0.377 | 1.111 |
-| latch without tail (rg_latch_1) | 0.150 | 0.920 | 1.980 | - | - | +1.327 | 1.111 |
+| latch without tail (rg_latch_1, sources on R_T) | 0.150 | 0.920 | 1.211 | - | - | +0.558 | 1.111 |
 | XOR/AND with input follower (pair) | 0.150 | 0.995 | 1.136 | 0.769 | 0.392 | +0.377 | 1.111 |
 | XOR/AND input follower | 0.000 | 1.170 | - | 1.880 | 0.392 | +1.488 | - |
 | buffer pair (rg_bufclk_1, rg_bufdat_1) | 0.225 | 0.920 | - | 1.905 | 0.392 | +1.513 | - |
@@ -27,7 +27,7 @@ Margin: tail Vds minus the tail knee (stacks with a tail), or nMOS Vds - (Vgs - 
 | stack | R_L drop | HBT Vce | nMOS Vds | tail Vds | tail knee | margin | nMOS Vgs |
 |---|---|---|---|---|---|---|---|
 | latch with tail (rg_latcht_*, DFF, MUX latch) | 0.150 | 0.889 | 1.207 | 0.499 | 0.457 | +0.042 | 1.104 |
-| latch without tail (rg_latch_1) | 0.150 | 0.889 | 1.706 | - | - | +1.215 | 0.952 |
+| latch without tail (rg_latch_1, sources on R_T) | 0.150 | 0.889 | 1.207 | - | - | +0.564 | 1.104 |
 | XOR/AND with input follower (pair) | 0.150 | 0.964 | 1.132 | 0.499 | 0.457 | +0.042 | 1.104 |
 | XOR/AND input follower | 0.000 | 1.142 | - | 1.603 | 0.457 | +1.146 | - |
 | buffer pair (rg_bufclk_1, rg_bufdat_1) | 0.225 | 0.889 | - | 1.631 | 0.457 | +1.174 | - |
@@ -41,7 +41,7 @@ Margin: tail Vds minus the tail knee (stacks with a tail), or nMOS Vds - (Vgs - 
 | stack | R_L drop | HBT Vce | nMOS Vds | tail Vds | tail knee | margin | nMOS Vgs |
 |---|---|---|---|---|---|---|---|
 | latch with tail (rg_latcht_*, DFF, MUX latch) | 0.150 | 0.902 | 1.203 | 1.100 | 0.404 | +0.696 | 1.108 |
-| latch without tail (rg_latch_1) | 0.150 | 0.902 | 2.303 | - | - | +1.443 | 1.270 |
+| latch without tail (rg_latch_1, sources on R_T) | 0.150 | 0.902 | 1.203 | - | - | +0.505 | 1.108 |
 | XOR/AND with input follower (pair) | 0.150 | 0.977 | 1.128 | 1.100 | 0.404 | +0.696 | 1.108 |
 | XOR/AND input follower | 0.000 | 1.147 | - | 2.208 | 0.404 | +1.804 | - |
 | buffer pair (rg_bufclk_1, rg_bufdat_1) | 0.225 | 0.902 | - | 2.228 | 0.404 | +1.824 | - |
@@ -71,9 +71,9 @@ ngspice operating point of each stack with its input fully switched, tails from 
 | latch with tail (rg_latcht_2) | typ | 1.9 | 0.98 | 0.30 | 0.30 | 1.21 | 1.36 (QF2) | +0.04 | 2.10 (QF1) | 0.92 |
 | latch with tail (rg_latcht_2) | slow | 1.9 | 1.00 | 0.33 | 0.33 | 0.90 | 1.35 (QF2) | +0.05 | 2.15 (QF1) | 0.94 |
 | latch with tail (rg_latcht_2) | fast | 2.0 | 1.07 | 0.29 | 0.30 | 1.55 | 1.35 (QF2) | +0.05 | 2.25 (QF1) | 0.90 |
-| latch without tail (rg_latch_1) | typ | 1.0 | 0.88 | 0.27 | 0.26 | - | 1.32 (QF2) | +0.08 | 1.10 (QF1) | 1.13 |
-| latch without tail (rg_latch_1) | slow | 0.4 | 0.41 | 0.13 | 0.14 | - | 1.27 (QF2) | +0.13 | 0.85 (QF1) | 1.00 |
-| latch without tail (rg_latch_1) | fast | 1.8 | 1.67 | 0.46 | 0.46 | - | 1.32 (QF2) | +0.08 | 1.40 (QF1) | 1.29 |
+| latch without tail (rg_latch_1) | typ | 1.3 | 1.18 | 0.35 | 0.36 | - | 1.33 (QF2) | +0.07 | 1.30 (QF1) | 0.95 |
+| latch without tail (rg_latch_1) | slow | 0.9 | 0.85 | 0.28 | 0.28 | - | 1.31 (QF2) | +0.09 | 1.35 (QF1) | 0.91 |
+| latch without tail (rg_latch_1) | fast | 1.8 | 1.62 | 0.45 | 0.45 | - | 1.32 (QF2) | +0.08 | 1.70 (QD1) | 0.97 |
 | XOR/AND with input follower | typ | 1.1 | 0.98 | 0.29 | 0.30 | 1.24 | 1.33 (QF2) | +0.07 | 1.15 (QF1) | 0.92 |
 | XOR/AND with input follower | slow | 1.1 | 1.00 | 0.32 | 0.33 | 0.94 | 1.30 (QF2) | +0.10 | 1.20 (QF1) | 0.94 |
 | XOR/AND with input follower | fast | 1.2 | 1.07 | 0.29 | 0.30 | 1.58 | 1.32 (QF2) | +0.08 | 1.25 (QF1) | 0.90 |

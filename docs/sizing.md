@@ -67,7 +67,7 @@ W: each switching nMOS (clock / select / lower pair), total (fingers x finger wi
 | rg_dff_2 | master (1x) | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | - | 2.05 | drives the slave's HBT data pair |
 | rg_dff_2 | slave (2x) | 4.087 | 0.450 | 44.22 (44x1.005) | 2 | 110.2 | rppd 7.000/2.730 | 60.00 (30x2.000) | - | 2.20 | drives MOS inputs through followers |
 | rg_dff_2 | clock followers (shared) | - | - | - | - | - | - | - | 8.624, 4 (source 116.00 (58x2.000)) | 2.32 | one pair for both latches; each drives one clock device of the master and one of the slave |
-| rg_latch_1 | latch (no tail) | 1.090 | 0.300 | 1.70 (2x0.850) | 1 | 275.2 | rppd 2.000/1.870 | - | 1.090, 1 (source -) | 1.17 | two branches of I_tail/2; level-shift resistor 932.2 ohm rppd 2.000/6.985; follower pull-down 1019.6 ohm rppd 2.000/7.665 |
+| rg_latch_1 | latch (no tail) | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | - | - | 1.17 | clock pair's sources share R_T to ground; source resistor R_T 934.8 ohm rppd 2.000/7.005 |
 | rg_xor2_1 | xor | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | 1.190, 1 (source 16.00 (8x2.000)) | 1.28 | input follower on B (level shift) drives one device of the lower pair |
 | rg_and2_1 | and | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | 1.190, 1 (source 16.00 (8x2.000)) | 1.28 | input follower on B (level shift) drives one device of the lower pair |
 | rg_sel2_1 | selector (2x) | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | - | 2.05 | drives the output buffer |
@@ -87,7 +87,6 @@ Load = gate fingers x 1.896 fF (largest Cgg of one 1.0 um finger as its own devi
 |---|---|---|---|---|---|---|---|---|
 | rg_dff_1 | clock followers (shared) | 34 | 40 | 74.1 | 40 | 2.677 | 2 | 12.5 |
 | rg_dff_2 | clock followers (shared) | 66 | 40 | 134.7 | 70 | 8.624 | 4 | 7.0 |
-| rg_latch_1 | latch (no tail) | 2 | 15 | 7.4 | 40 | 1.090 | 1 | 6.9 |
 | rg_xor2_1 | xor | 12 | 15 | 26.4 | 40 | 1.190 | 1 | 10.0 |
 | rg_and2_1 | and | 12 | 15 | 26.4 | 40 | 1.190 | 1 | 10.0 |
 | rg_mux2_1 | selector (2x) | 22 | 15 | 45.3 | 40 | 1.784 | 1 | 11.4 |
