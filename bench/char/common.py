@@ -21,7 +21,7 @@ class Desc(_KitDesc):
     KINDS = _KitDesc.KINDS + ("mux",)
 
     def __init__(self, path):
-        super().__init__(path)
+        super().__init__(path, kinds=self.KINDS)
         self.latched = None
         if self.kind == "mux":
             if not self.clock or self.clock not in self.pins or self.pins[self.clock]["dir"] != "input" \

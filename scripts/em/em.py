@@ -388,6 +388,20 @@ def prune(g):
             return
 
 
+def reach_capacity(g, ids, stack, seen, cap):
+    """Sum of the terminal capacities of every node of ids reachable from the nodes on stack without passing a
+    node already in seen (seen grows by what is reached; the stack's own nodes count)."""
+    acc = 0.0
+    while stack:
+        i = stack.pop()
+        acc += cap.get(i, 0.0)
+        for j in g.adj[i]:
+            if j in ids and j not in seen:
+                seen.add(j)
+                stack.append(j)
+    return acc
+
+
 def flow_bounds(g, alive, cap, total):
     """Upper bound of the current through each node of one net: remove the node, the rest falls
     into sides; at most (sum of the sides' terminal capacities + the node's own, less the largest)
@@ -400,16 +414,8 @@ def flow_bounds(g, alive, cap, total):
         for start in g.adj[n.id]:
             if start not in ids or start in seen:
                 continue
-            acc, stack = 0.0, [start]
             seen.add(start)
-            while stack:
-                i = stack.pop()
-                acc += cap.get(i, 0.0)
-                for j in g.adj[i]:
-                    if j in ids and j not in seen:
-                        seen.add(j)
-                        stack.append(j)
-            sides.append(acc)
+            sides.append(reach_capacity(g, ids, [start], seen, cap))
         loop = any(j in ids for j in g.adj[n.id]) and len(sides) == 1 and \
             sum(1 for j in g.adj[n.id] if j in ids) > 1
         if loop:
@@ -432,17 +438,10 @@ def flow_bounds(g, alive, cap, total):
             for a in b:
                 if count.get(a, 0) < 2:
                     continue
-                seen, acc = set(b), 0.0
+                seen = set(b)
                 stack = [j for j in g.adj[a] if j in ids and j not in b]
                 seen.update(stack)
-                while stack:
-                    i = stack.pop()
-                    acc += cap.get(i, 0.0)
-                    for j in g.adj[i]:
-                        if j in ids and j not in seen:
-                            seen.add(j)
-                            stack.append(j)
-                parts.append(acc)
+                parts.append(reach_capacity(g, ids, stack, seen, cap))
             bound = min(total, sum(parts) - max(parts)) if parts else 0.0
             for v in b:
                 if out.get(v, 0) is None:
@@ -451,6 +450,26 @@ def flow_bounds(g, alive, cap, total):
             if v is None:
                 out[k] = total
     return out
+
+
+def free_stretch(shape, span, exits):
+    """Along the long axis of the box shape: (longest stretch of span's extent that no exit box covers, that extent),
+    in database units. The extent is <= 0 when span has no length along that axis."""
+    horiz = shape.width() >= shape.height()
+    lo, hi = (span.left, span.right) if horiz else (span.bottom, span.top)
+    if hi <= lo:
+        return 0, hi - lo
+    ivs = sorted((e.left, e.right) if horiz else (e.bottom, e.top) for e in exits)
+    gaps, x = [], lo
+    for a, b in ivs:
+        if a > x:
+            gaps.append(min(a, hi) - x)
+        x = max(x, b)
+        if x >= hi:
+            break
+    if x < hi:
+        gaps.append(hi - x)
+    return max([0] + gaps), hi - lo
 
 
 def lateral_bound(g, n, alive, cap):
@@ -466,12 +485,7 @@ def lateral_bound(g, n, alive, cap):
     cb = db.Box()
     for c in conts:
         cb += c.region.bbox()
-    b = n.region.bbox()
-    horiz = b.width() >= b.height()
-    lo, hi = (cb.left, cb.right) if horiz else (cb.bottom, cb.top)
-    if hi <= lo:
-        return share
-    ivs = []
+    exits = []
     for j in g.adj[n.id]:
         e = g.nodes[j]
         if j not in ids or e.kind not in ('wire', 'cut', 'rail'):
@@ -479,21 +493,11 @@ def lateral_bound(g, n, alive, cap):
         eb = (e.region & n.region).bbox() if e.kind != 'cut' else e.region.bbox()
         if eb.empty():
             eb = e.region.bbox()
-        ivs.append((eb.left, eb.right) if horiz else (eb.bottom, eb.top))
-    if not ivs:
+        exits.append(eb)
+    longest, extent = free_stretch(n.region.bbox(), cb, exits)
+    if extent <= 0 or not exits:
         return share
-    ivs.sort()
-    gaps, x = [], lo
-    for a, b2 in ivs:
-        if a > x:
-            gaps.append(min(a, hi) - x)
-        x = max(x, b2)
-        if x >= hi:
-            break
-    if x < hi:
-        gaps.append(hi - x)
-    longest = max([0] + gaps)
-    return share * longest / (hi - lo)
+    return share * longest / extent
 
 
 def landing_pad_bound(g, n, alive, through):
@@ -522,24 +526,10 @@ def landing_pad_bound(g, n, alive, through):
     entry.merge()
     if entry.is_empty() or entry.area() == 0 or not exits:
         return None
-    ob = entry.bbox()
-    b = n.region.bbox()
-    horiz = b.width() >= b.height()
-    lo, hi = (ob.left, ob.right) if horiz else (ob.bottom, ob.top)
-    if hi <= lo:
+    longest, extent = free_stretch(n.region.bbox(), entry.bbox(), exits)
+    if extent <= 0:
         return None
-    ivs = sorted((e.left, e.right) if horiz else (e.bottom, e.top) for e in exits)
-    gaps, x = [], lo
-    for a2, b2 in ivs:
-        if a2 > x:
-            gaps.append(min(a2, hi) - x)
-        x = max(x, b2)
-        if x >= hi:
-            break
-    if x < hi:
-        gaps.append(hi - x)
-    longest = max([0] + gaps)
-    return through * longest / (hi - lo)
+    return through * longest / extent
 
 
 def on_shape(edge, region):

@@ -30,7 +30,7 @@ and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 | PCell probe | `scripts/probe_pcells.py` (KLayout) | `build/cells/x/x.footprints` |
 | placement and device access | `src/placement/` | stubs, gate contacts, guard-ring contacts, rail ties |
 | routing | `src/routing/` (Boost Graph, negotiated rip-up and re-route) | |
-| writers | `src/writers/` (GDSII, LEF, Liberty) | `x.routed.gds`, `x.lef`, `x.access`, `x.placement` |
+| writers | `src/writers/` (GDSII, LEF; Liberty comes from bench/char) | `x.routed.gds`, `x.lef`, `x.access`, `x.placement` |
 | PCell placer | `scripts/place_pcells.py` (`klayout -zz -r`) | `build/cells/x/x.gds` |
 | checks | `scripts/checks/`, `mk/checks.mk` | DRC, LVS, array DRC, template, damaged copies; CI's DRC sheet (docs/drc-sheet.md) |
 | current check | `scripts/em/`, `mk/em.mk` | `make em CELL=x` against the cell's budget (docs/em.md) |
@@ -44,6 +44,8 @@ and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 | characterization | `bench/char/`, `mk/char.mk`, `mk/pex.mk` | `cells/x/char.json`, `lib/rulegrid_*.lib`, `cells/x/datasheet.md`, `UNMET.md`, the README figure table |
 
 A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet.
+The Verilog models share their differential-buffer and latch bodies from `cells/common/cml_models.vh` (every
+Icarus run passes `-I cells/common`).
 
 Targets: `make cell CELL=x`, `make drc CELL=x`, `make bias`, `make budget`, `make wirecap`, `make lvs CELL=x`, `make drc-array CELL=x`,
 `make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make pex CELL=x`,
@@ -96,6 +98,10 @@ CI's `make figures-check` regenerates and compares it.
 | rg_bufdat_1 | slow | 1714.6 | 24.4 % | 11.36 | 31.17 | 487 | A->Z | 10.7 | 12.0 | - | - | sg13g2_buf_16 | A->X | 45.4 | 92.2 / 106.4 | 6.74 | 66.6 | 15.92 |
 | rg_dff_1 | typ | 1923.3 | 37.0 % | 8.05 | 24.56 | 443 | CK->Q | 15.6 | 18.1 | 33 / 21 GHz | 0.744 | sg13g2_dfrbp_1 | CLK->Q | 52.6 | 185.5 / 206.1 | 0.57 | 33.8 | 2.80 |
 | rg_dff_1 | slow | 1923.3 | 37.0 % | 8.23 | 22.59 | 492 | CK->Q | 17.8 | 21.1 | 29 / 42 GHz | 0.779 | sg13g2_dfrbp_1 | CLK->Q | 52.6 | 288.0 / 318.9 | 2.63 | 26.7 | 2.61 |
+| rg_latch_1 | typ | 1088.6 | 21.5 % | 1.28 | 3.92 | 348 | D->Q | 7.1 | 12.1 | 45 / 25 GHz | - | sg13g2_dlhq_1 | D->Q | 30.8 | 169.9 / 188.8 | 0.37 | 16.5 | 2.28 |
+| rg_latch_1 | typ | 1088.6 | 21.5 % | 1.28 | 3.92 | 348 | CK->Q | 12.1 | 17.5 | 45 / 25 GHz | - | sg13g2_dlhq_1 | GATE->Q | 30.8 | 159.1 / 177.9 | 0.37 | 14.6 | 2.28 |
+| rg_latch_1 | slow | 1088.6 | 21.5 % | 0.92 | 2.54 | 272 | D->Q | 8.0 | 13.5 | 35 / 19 GHz | - | sg13g2_dlhq_1 | D->Q | 30.8 | 262.1 / 290.1 | 1.70 | 12.9 | 2.13 |
+| rg_latch_1 | slow | 1088.6 | 21.5 % | 0.92 | 2.54 | 272 | CK->Q | 15.6 | 21.8 | 35 / 19 GHz | - | sg13g2_dlhq_1 | GATE->Q | 30.8 | 246.5 / 274.4 | 1.70 | 11.0 | 2.13 |
 | rg_latcht_1 | typ | 1088.6 | 21.3 % | 1.07 | 3.26 | 291 | D->Q | 6.4 | 10.8 | 38 / 20 GHz | 0.294 | sg13g2_dlhq_1 | D->Q | 30.8 | 169.9 / 188.8 | 0.37 | 16.5 | 2.28 |
 | rg_latcht_1 | typ | 1088.6 | 21.3 % | 1.07 | 3.26 | 291 | CK->Q | 12.3 | 17.0 | 38 / 20 GHz | 0.294 | sg13g2_dlhq_1 | GATE->Q | 30.8 | 159.1 / 177.9 | 0.37 | 14.6 | 2.28 |
 | rg_latcht_1 | slow | 1088.6 | 21.3 % | 1.09 | 2.99 | 319 | D->Q | 8.0 | 13.9 | 46 / 25 GHz | 0.224 | sg13g2_dlhq_1 | D->Q | 30.8 | 262.1 / 290.1 | 1.70 | 12.9 | 2.13 |
