@@ -73,6 +73,7 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 |---|---|---|---|---|
 | supply current, static (mean over input states) | 1.284 mA | 0.924 mA | 1.763 mA | `make char CELL=rg_latch_1` |
 | static power (Liberty leakage) | 3.92 mW | 2.54 mW | 5.91 mW | `make char CELL=rg_latch_1` |
+| supply current of one clock follower that drives the follower-level inputs (outside the cell) | 2.599 mA | 2.661 mA | 2.818 mA | `make char CELL=rg_latch_1` |
 | D small-signal input capacitance (1 GHz) | 6.05 fF | 6.65 fF | 5.48 fF | `make char CELL=rg_latch_1` |
 | DN small-signal input capacitance (1 GHz) | 6.54 fF | 7.14 fF | 5.97 fF | `make char CELL=rg_latch_1` |
 | CK small-signal input capacitance (1 GHz) | 21.46 fF | 19.53 fF | 20.99 fF | `make char CELL=rg_latch_1` |
