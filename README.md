@@ -141,6 +141,10 @@ Kit: sg13g2_stdcell_typ_1p20V_25C.lib (typ) and sg13g2_stdcell_slow_1p08V_125C.l
   `make char-ci-rg_latcht_1` (bits/swing/Vce at typ and slow, one arc point, 4 damaged copies) 47 s. rg_term50_1:
   full 3-5 s; CI subset with `lib-check datasheet-check unmet-check sta-check` 11 s. The former latch-check
   (bench/latch, about 25 min of CI) is gone.
+- rg_mux2_1 (session 8, machine loaded with other helpers' jobs, load average 15-30 on 8 cores): full run
+  `make char CELL=rg_mux2_1` (3 corners, 3 arcs x 16 points, setup/hold, data-rate sweeps at FO1/FO4) 2073 s;
+  `taskset -c 0,1 make char-ci-rg_mux2_1` (5 damaged copies, one of them the extracted netlist with A and B swapped)
+  338 s, where `taskset -c 0,1 make char-ci-rg_latcht_1` took 273 s at the same time (47 s above, idle machine).
 
 ## Tools
 
