@@ -68,5 +68,12 @@ Liberty rows): divide-by-2 highest passing clock FO1 / FO4: typ 33 / 21 GHz, slo
 (the slave delivers 443 mV against the stated 450 mV, itself an UNMET row). Two characterizer fixes were needed for a
 flip-flop (bench/char/benches.py): a preset capture before the CK->Q arc, and a toggle rate whose ngspice run gives up
 counted as failing instead of ending the run (slow 2 GHz: timestep too small, passes with a 1 ps step limit).
-rg_mux2_1: the characterizer has no kind for a half-rate MUX (its `.desc` says `kind: mux`, which bench/char
-refuses); its schematic bench passes. rg_latch_1, rg_dff_2: no layout, so no extraction.
+rg_mux2_1: characterized with the characterizer's `mux` kind (bench/char/README.md; `make char CELL=rg_mux2_1`,
+2073 s on a loaded machine; cells/rg_mux2_1/char.json, datasheet.md, Liberty rows): 64 of 64 sampled bits equal the
+Verilog model at typ, slow and fast; supply 6.34 mA typ / 6.46 mA slow; Z swing 294 mV typ (UNMET: < 300 mV, the
+tails' known ~3 % shortfall) / 325 mV slow; CK->Z at FO1 / FO4 15.2 / 17.5 ps (clock rise, A appears) and
+14.3 / 16.5 ps (clock fall, B appears) typ; B->Z 3.2 / 5.0 ps; setup / hold of A against the rising clock -4..-6 /
+6..8 ps typ; highest data rate (re-timed random data, every bit equal to the model with an eye of >= 90 % of the
+stated swing) FO1 / FO4 28 / 22 Gb/s typ (clock 14 / 11 GHz), 36 / 30 Gb/s slow (against the smaller slow stated swing
+of `make ft`), 48 / 44 Gb/s fast. At typ the eye criterion sets the limit: the eye is 277 mV at 14 GHz and 260 mV at
+15 GHz against 270 mV; at 16 GHz one bit of 32 came out wrong. Largest HBT Vce 1.361 V typ (clock follower). rg_latch_1, rg_dff_2: no layout, so no extraction.
