@@ -1,6 +1,7 @@
 # The characterizer (issue 10): every cell with a description (cells/x/x.desc) goes through bench/char.
 #   make char CELL=x          full characterization at typ, slow, fast (developer's command) -> build/char/x/char.json
-#   make char-update CELL=x   commits it: cells/x/char.json, then lib/*.lib, cells/x/datasheet.md, UNMET.md
+#   make char-update CELL=x   commits it: cells/x/char.json, then lib/*.lib, cells/x/datasheet.md, UNMET.md, the README
+#                             figure table (make figures)
 #   make char-ci CELL=x       the CI subset: bits + swing + Vce at typ and slow, one arc against lib/rulegrid_typ.lib,
 #                             and the damaged copies (halved load resistor, inverted Verilog, swapped pins in the .desc,
 #                             halved Liberty delay; cells with two data inputs: the extracted netlist with them
@@ -37,7 +38,7 @@ $$($(1)_CB)/char.json: $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lv
 char-$(1): $$($(1)_CB)/char.json
 char-update-$(1): $$($(1)_CB)/char.json
 	cp $$< cells/$(1)/char.json
-	$$(MAKE) --no-print-directory lib unmet datasheet-$(1)
+	$$(MAKE) --no-print-directory lib unmet datasheet-$(1) figures
 
 char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CHAR_SIZING)/sizing.md
 	@rm -rf $$($(1)_CB)/damage; mkdir -p $$($(1)_CB)/damage

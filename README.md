@@ -67,7 +67,7 @@ One characterizer (`bench/char/`, README there) takes every cell with a descript
 docs/cell-description.md) through its extracted netlist at typ, slow and fast: supply current, swing, bits against
 the Verilog model, NLDM arcs, setup/hold, toggle rate, input capacitance, Vce of every HBT, DC tests.
 `make char CELL=x` is the full run (a developer's command); `make char-update CELL=x` commits its results
-(`cells/x/char.json`) and regenerates `lib/rulegrid_{typ,slow,fast}.lib`, `cells/x/datasheet.md` and `UNMET.md`,
+(`cells/x/char.json`) and regenerates `lib/rulegrid_{typ,slow,fast}.lib`, `cells/x/datasheet.md`, the README figure table and `UNMET.md`,
 the one list of figures the project states but does not meet yet. CI (`make char-ci-x`, `lib-check`, `sta-check`,
 `datasheet-check`, `unmet-check`) re-checks a subset; `make test` prints UNMET.md first; `make release` refuses
 while it holds a row.
