@@ -149,7 +149,8 @@ def write(cell, md):
     for which in ("setup", "hold"):
         if which in R[corners[0]].get("constraints", {}):
             for k in ("rise", "fall"):
-                row(f"{which} time, data {k} (vs the {'closing' if d.kind == 'latch' else 'rising'} clock edge)",
+                row(f"{which} time, {'latched input ' + d.latched + ' ' if d.kind == 'mux' else 'data '}{k} "
+                    f"(vs the {'closing' if d.kind == 'latch' else 'rising'} clock edge)",
                     [q(R[c]["constraints"][which][k], "ps", 0) for c in corners])
     # ---- arcs
     arcs = ch.get("arcs", [])

@@ -101,10 +101,10 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 | margin to the kit's minimum BVceo 1.4 V | 0.039 V | 0.058 V | 0.053 V | `make char CELL=rg_mux2_1` |
 | highest data rate, fanout 1: re-timed random data, every bit equal to the model with an eye of >= 90 % of the stated swing (clock; first failing clock) | 28 Gb/s (14 GHz; 15 GHz) | 36 Gb/s (18 GHz; 19 GHz) | 48 Gb/s (24 GHz; 25 GHz) | `make char CELL=rg_mux2_1` |
 | highest data rate, fanout 4: re-timed random data, every bit equal to the model with an eye of >= 90 % of the stated swing (clock; first failing clock) | 22 Gb/s (11 GHz; 12 GHz) | 30 Gb/s (15 GHz; 16 GHz) | 44 Gb/s (22 GHz; 23 GHz) | `make char CELL=rg_mux2_1` |
-| setup time, data rise (vs the rising clock edge) | -4 ps | -2 ps | -4 ps | `make char CELL=rg_mux2_1` |
-| setup time, data fall (vs the rising clock edge) | -6 ps | -4 ps | -6 ps | `make char CELL=rg_mux2_1` |
-| hold time, data rise (vs the rising clock edge) | 8 ps | 6 ps | 8 ps | `make char CELL=rg_mux2_1` |
-| hold time, data fall (vs the rising clock edge) | 6 ps | 4 ps | 6 ps | `make char CELL=rg_mux2_1` |
+| setup time, latched input A rise (vs the rising clock edge) | -4 ps | -2 ps | -4 ps | `make char CELL=rg_mux2_1` |
+| setup time, latched input A fall (vs the rising clock edge) | -6 ps | -4 ps | -6 ps | `make char CELL=rg_mux2_1` |
+| hold time, latched input A rise (vs the rising clock edge) | 8 ps | 6 ps | 8 ps | `make char CELL=rg_mux2_1` |
+| hold time, latched input A fall (vs the rising clock edge) | 6 ps | 4 ps | 6 ps | `make char CELL=rg_mux2_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
