@@ -4,8 +4,8 @@
 #                             figure table (make figures)
 #   make char-ci CELL=x       the CI subset: bits + swing + Vce at typ and slow, one arc against lib/rulegrid_typ.lib,
 #                             and the damaged copies (halved load resistor, inverted Verilog, swapped pins in the .desc,
-#                             halved Liberty delay; cells with two data inputs: the extracted netlist with them
-#                             swapped), each must be caught
+#                             halved Liberty delay; cells whose function changes when their first two data inputs are
+#                             exchanged (a mux, a selector): the extracted netlist with them swapped), each must be caught
 #   make lib / lib-check      lib/rulegrid_{typ,slow,fast}.lib from cells/*/char.json / committed == regenerated
 #   make sta-check            OpenSTA reads each Liberty without warnings and times a netlist of every cell
 #   make datasheet CELL=x     cells/x/datasheet.md (+ build/char/x/layout.png, waveforms.png); datasheet-check
@@ -66,7 +66,7 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	  if [ $$$$rc = 3 ] && grep -q "^FAIL swing typ" $$$$d/halve-rl.log; then grep "^FAIL swing" $$$$d/halve-rl.log | head -2; \
 	    echo "char-ci-$(1): halved load resistor caught (swing)"; \
 	  else cat $$$$d/halve-rl.log; echo "char-ci-$(1): halved load resistor NOT caught by the swing check"; fail=1; fi; \
-	  if [ $$$$($$(PY3) $(CHAR_SRC)/common.py ndata cells/$(1)/$(1).desc) -ge 2 ]; then \
+	  if $$(PY3) $(CHAR_SRC)/damage.py asymmetric cells/$(1)/$(1).desc cells/$(1)/$(1).v $$$$d/asym; then \
 	    $$(CHAR_PY) ci $$($(1)_CARGS) --jobs 1 --out $$$$d --corners typ --damage swap-inputs --bits-only --slots 9 \
 	      > $$$$d/swap-inputs.log 2>&1; rc=$$$$?; \
 	    if [ $$$$rc = 3 ] && grep -q "^FAIL bits typ" $$$$d/swap-inputs.log; then grep "^FAIL bits" $$$$d/swap-inputs.log | head -1; \

@@ -110,11 +110,9 @@ def stated_swing(desc, corner):
 
 if __name__ == "__main__":
     # for the Makefile: common.py logic DESC -> exit 0 if the cell has the logic bench; common.py output DESC -> the
-    # positive pin of its first output pair; common.py ndata DESC -> its number of data input pairs
+    # positive pin of its first output pair
     _d = Desc(sys.argv[2])
     if sys.argv[1] == "logic":
         sys.exit(0 if "logic" in _d.benches else 1)
     if sys.argv[1] == "output":
         print(_d.outputs()[0][0])
-    if sys.argv[1] == "ndata":   # the number of data input pairs
-        print(len(_d.data_inputs()))

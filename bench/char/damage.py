@@ -3,6 +3,7 @@
   damage.py desc-swap  IN.desc OUT.desc   two pins swapped: the positive pins of the first two input pairs (a
                                           cell with one input pair: its positive input and positive output)
   damage.py verilog-invert IN.v OUT.v PIN the model's output PIN inverted (its continuous assignment)
+  damage.py asymmetric DESC MODEL WORK   exit 0 if exchanging the first two data inputs changes the function
 """
 import re
 import sys
@@ -35,7 +36,32 @@ def verilog_invert(src, dst, pin):
     print(f"damage: {dst}: output {pin} inverted")
 
 
+def asymmetric(desc_path, model, work):
+    """Exit 0 when exchanging the first two data inputs changes the cell's function, i.e. the damage
+    `swap-inputs` of the extracted netlist can be told apart by the bits (a mux: latched vs passing input; a
+    combinational cell: its Verilog model's truth table with the two inputs exchanged); 1 otherwise (XOR, AND)."""
+    import os
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import common as C
+    import verilog
+    d = C.Desc(desc_path)
+    if len(d.data_inputs()) < 2:
+        return 1
+    if d.kind == "mux":
+        return 0
+    if d.seq():
+        return 1
+    ins, table = verilog.truth_table(model, d, work)
+    for combo, out in table.items():
+        sw = (combo[1], combo[0]) + tuple(combo[2:])
+        if table[sw] != out:
+            return 0
+    return 1
+
+
 if __name__ == "__main__":
+    if sys.argv[1] == "asymmetric":
+        sys.exit(asymmetric(sys.argv[2], sys.argv[3], sys.argv[4]))
     if sys.argv[1] == "desc-swap":
         desc_swap(sys.argv[2], sys.argv[3])
     elif sys.argv[1] == "verilog-invert":

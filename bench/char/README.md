@@ -97,8 +97,10 @@ point (15 ps, 15 fF) at typ against the table of lib/rulegrid_typ.lib (bilinear,
 10 %. Damaged copies, each must be caught: the extracted netlist with the resistor from the supply to the first
 output halved (swing check, typ); the Verilog model with its first output inverted (bit comparison of the CI run);
 the `.desc` with two pins swapped (bench/char/damage.py; bits/swing or the description check); lib/rulegrid_typ.lib
-with its first cell_rise table halved (the arc check); cells with two data inputs (comb, mux): the extracted netlist
-with its first two data input pairs exchanged at the subcircuit ports (bit comparison, typ, 9 slots). `lib-check`, `datasheet-check`, `unmet-check` compare the
+with its first cell_rise table halved (the arc check); cells whose function changes when their first two data inputs
+are exchanged (a mux; a combinational cell whose Verilog truth table is not symmetric in them, e.g. the selector, not
+XOR or AND; bench/char/damage.py asymmetric): the extracted netlist with those two input pairs exchanged at the
+subcircuit ports (bit comparison, typ, 9 slots). `lib-check`, `datasheet-check`, `unmet-check` compare the
 committed files with the ones regenerated from cells/*/char.json; `sta-check` runs OpenSTA on each corner.
 
 ## Unmet figures in CI
