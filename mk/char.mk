@@ -49,6 +49,7 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	if [ $$$$logic = 1 ]; then \
 	  $$(PY3) $(CHAR_SRC)/damage.py desc-swap cells/$(1)/$(1).desc $$$$d/$(1).desc; \
 	  $$(CHAR_PY) ci $$($(1)_CARGS) --jobs 1 --out $$$$d --corners typ --damage halve-rl --bits-only --slots 9 \
+	    --op-from $$($(1)_CB)/ci.json \
 	    > $$$$d/halve-rl.log 2>&1 & p1=$$$$!; \
 	  $$(CHAR_PY) ci $$(subst cells/$(1)/$(1).desc,$$$$d/$(1).desc,$$($(1)_CARGS)) --jobs 1 --out $$$$d/swapped \
 	    --corners typ --bits-only --slots 9 > $$$$d/swapped.log 2>&1 & p2=$$$$!; \
@@ -68,6 +69,7 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	  else cat $$$$d/halve-rl.log; echo "char-ci-$(1): halved load resistor NOT caught by the swing check"; fail=1; fi; \
 	  if $$(PY3) $(CHAR_SRC)/damage.py asymmetric cells/$(1)/$(1).desc cells/$(1)/$(1).v $$$$d/asym; then \
 	    $$(CHAR_PY) ci $$($(1)_CARGS) --jobs 1 --out $$$$d --corners typ --damage swap-inputs --bits-only --slots 9 \
+	      --op-from $$($(1)_CB)/ci.json \
 	      > $$$$d/swap-inputs.log 2>&1; rc=$$$$?; \
 	    if [ $$$$rc = 3 ] && grep -q "^FAIL bits typ" $$$$d/swap-inputs.log; then grep "^FAIL bits" $$$$d/swap-inputs.log | head -1; \
 	      echo "char-ci-$(1): extracted netlist with its two data inputs swapped caught (bits)"; \

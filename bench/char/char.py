@@ -243,7 +243,12 @@ def cmd_ci(a):
     d = cell.desc
     corners = a.corners
     ex = pool(a.jobs)
-    ops = dict(zip(corners, ex.map(lambda c: corner_op(cell, c), corners)))
+    if a.op_from:   # a damaged netlist's bits run: the levels, input capacitances (loads) of the undamaged CI run
+        import json
+        prev = json.load(open(a.op_from))["corners"]
+        ops = {c: prev[c]["op"] for c in corners}
+    else:
+        ops = dict(zip(corners, ex.map(lambda c: corner_op(cell, c), corners)))
     out = {c: {"op": ops[c]} for c in corners}
     futs = {}
     tag = "ci_bits" + (f"_{a.damage}" if a.damage else "")
@@ -365,6 +370,7 @@ def main():
     ap.add_argument("--corners", nargs="*", default=None)
     ap.add_argument("--damage", choices=["halve-rl", "swap-inputs"], default=None)
     ap.add_argument("--bits-only", action="store_true")
+    ap.add_argument("--op-from", default=None, help="ci: take the operating point (levels, input C) from this ci.json")
     ap.add_argument("--strict", action="store_true", help="ci: fail on every failed figure, listed in UNMET.md or not")
     ap.add_argument("--steps", nargs="*", default=list(STEPS), help="full: steps to run (others from char.json)")
     ap.add_argument("--slots", type=int, default=None, help="bit-pattern slots (damage runs: fewer)")
