@@ -30,7 +30,10 @@ vbtrack)
     if "$py" "$here/check_template.py" --gds "$dgds" --cell "$cell" --access "$access" ${TEMPLATE_ARGS:-} > "$out/template.log"; then
         missed+=(template)
     else caught+=(template); grep FAIL "$out/template.log" | sed 's/^/    /'; fi
-    lvs ;;
+    # A cell whose CDL has no device on VB (a feed-through track, e.g. rg_latch_1) gives LVS nothing to
+    # compare on that net: there the template check alone must catch it (and the block's LVS the short).
+    if awk 'toupper($1) !~ /^[*.+]/ { for (i = 2; i <= NF; i++) if ($i == "VB") f = 1 } END { exit !f }' "$cdl"; then lvs
+    else echo "    LVS not asked: VB is a feed-through (no device on VB in $cdl)"; fi ;;
 *)  lvs ;;
 esac
 if [ ${#missed[@]} -eq 0 ] && [ ${#caught[@]} -gt 0 ]; then
