@@ -58,7 +58,7 @@ the whole flow on the damaged LEF to see whether DRC/LVS/merge catch it on their
   build (`make lef-check-<c> lef-check-damage-<c>`); rg_dff_1's PIN rectangles 222 -> 173 (the rest are rail/VB ports).
 - **Block = every cell**: ring `rg_latcht_1:4`, one each of rg_and2_1 rg_bias_1 rg_bufclk_1 rg_bufdat_1 rg_bufo50_1
   rg_dff_1 rg_latcht_2 rg_mux2_1 rg_sel2_1 rg_term50_1 rg_xor2_1, stdcells sg13g2_dfrbp_1/inv_1/nand2_1/buf_1 in
-  CoreSite rows below and above. rg_dff_2 and rg_latch_1 have no `.sym` yet (they join when one lands).
+  CoreSite rows below and above. rg_dff_2 has no `.sym` yet (it joins when one lands); rg_latch_1 joined with its layout (branch latch1).
 - **rg_bias_1 does not build** (`rulegrid cell`: "current budget not met by the device terminals"), so `make block`
   FAILS on main today, by design: it lists the cell. Every other cell was measured without it:
   `taskset -c 0,1 make block BLOCK_CELLS="<the 10 other cells>"` (machine load ~12, 18 instances, 3051 with fillers):

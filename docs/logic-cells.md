@@ -9,7 +9,7 @@ Circuits of the reference paper (docs/reference/000_552d5baa5160c8a2.txt, Figs. 
 | rg_dff_1 | master-slave DFF, Fig. 5(a): one shared pair of clock emitter followers (CK -> CKF, CKN -> CKFN), master 1x (transparent while CK low), slave 2x (transparent while CK high), latches with tail (Fig. 2(a)) | master 1.09 mA, 0.30 V, Nx=1; slave 1.91 mA, 0.45 V, Nx=1; followers 2.68 mA, Nx=2 |
 | rg_dff_2 | the same, fast drive (one shared follower pair, as the paper) | master 1.91 mA; slave 4.09 mA, Nx=2; followers 8.62 mA, Nx=4 |
 | rg_mux2_1 | half-rate 2:1 MUX, Fig. 5(b): latch on A (transparent while CK low, 1x, 0.45 V) + selector (the circuit of rg_sel2_1, 2x, 0.30 V), shared clock followers; Z = latched A while CK high, B while CK low | latch 1.09 mA; selector 1.91 mA; followers 1.78 mA, Nx=1 |
-| rg_latch_1 | latch without tail, Fig. 2(b): clock nMOS to VSS, gate levels from the cell's own followers through a divider | sizing v2 row rg_latch_1; **fails its bench, no layout** (below) |
+| rg_latch_1 | latch without tail source, Fig. 2(b): no tail transistor and no VB; the clock pair's sources share one resistor R_T to VSS, clock at the follower level (as rg_latcht_1) | sizing row rg_latch_1: clock pair and HBTs as rg_latcht_1, R_T 934.8 ohm rppd 2/7.005 (below) |
 
 ## Schematic bench of the hand CDL (`make cdl-bench CELL=x`, bench/cdl)
 
@@ -21,20 +21,30 @@ rg_bias_1 hand CDL, FO1, 200 ps clock; bits against the Verilog model after 2 pe
 | rg_dff_1 | 8.05 / 8.23 / 8.76 | 442 / 489 / 439 (450) | 44/44 all | 1.340 / 1.317 / 1.329 | 1.85 / 1.77 / 2.01 |
 | rg_dff_2 | 22.29 / 22.76 / 24.24 | 442 / 489 / 440 (450) | 44/44 all | 1.371 / 1.356 / 1.355 | 2.18 / 2.23 / 2.35 |
 | rg_mux2_1 | 6.34 / 6.47 / 6.90 | 293 / 322 / 293 (300) | 44/44 all | 1.362 / 1.343 / 1.347 | 1.89 / 1.93 / 2.03 |
-| rg_latch_1 | 2.94 / 2.00 / 4.38 | 236 / 130 / 462 (300) | 33/44 at every corner: FAIL | 1.319 / 1.273 / 1.319 | 1.10 / 0.87 / 1.39 |
+| rg_latch_1 | 1.26 / 0.88 / 1.73 | 347 / 265 / 432 (300) | 44/44 all | 0.998 / 0.948 / 0.994 | 1.24 / 0.88 / 1.67 |
 
 Divide-by-2 of the hand CDL (`make cdl-toggle CELL=x`, FO1; schematic: no wiring parasitics, an upper bound of
 the extracted figure): rg_dff_1 typ 48 GHz, slow 43 GHz; rg_dff_2 typ 67 GHz, slow 58 GHz. Both are limited by
 the 90 % swing criterion (the slave's typ swing is 442 mV against the stated 450 mV), so the extracted rg_dff_2
 will miss the 70 GHz target unless the slave swing or current grows.
 
-**rg_latch_1 does not hold.** In the hold phase its data branch keeps 0.32 mA against the hold pair's 0.64 mA
-(typ: the clock divider gives the nMOS only a 2:1 on/off ratio at the 0.45 V clock swing), and a data change while
-holding flips the latch within about 30 ps. Variants of the level shift and clock width (`build/explore`, bench/cdl):
-RSH l = 9.0 um with MC 3.4 um / 4 fingers passes typ (302 mV) and fast (557 mV) but fails slow (170 mV, hold
-lost); at slow with the nominal VDD it still loses the hold. The Fig. 2(b) branch current is set by a VDD-referenced
-gate level against Vt, so it follows both VDD and the device corner. It needs a design decision (a gate reference
-that does not follow VDD, or dropping the cell); until then it has no layout.
+**rg_latch_1, first version (clock nMOS sources on VSS, gates from the cell's own followers through a divider)
+did not hold**: 33 of 44 bits at every corner. The divider halved the 450 mV clock (235 mV at the gates) and in the
+hold phase the data branch kept 0.32 mA against the hold pair's 0.64 mA. The cause is the topology on this kit's one
+3.05 V supply: with sources on VSS a branch current is set only by the VDD-referenced clock level against Vt. Without
+the divider, the full swing reaches the gates, but then the current and swing follow VDD and the corner: one variant
+with two Vbe of shift and a VB current-source pull-down measured 590 / 281 mV swing at typ / slow, 2.97 / 1.55 mA,
+gates 1.36 V on at typ and 1.68 V at fast (over the 1.65 V Vgs rating). Every such clock-pair drain also sits at
+VDD - Vbe, about 2.1 V (2.4 V at fast), over the nMOS BVDSS of 2.0 V min (SG13G2_os_process_spec section 2.1).
+
+**Fix (what provides the tail in Fig. 2(b))**: in the paper the clock levels of the driving buffer set the
+current. Here the clock pair's sources share a resistor R_T to VSS (no current source, no VB, no bias): the pair
+switches fully on the 450 mV follower-level clock, the current is (V_gate,high - Vgs) / R_T, and the swing
+I x R_L follows the rppd ratio R_L / R_T; the nMOS Vds is 0.95 / 0.94 / 0.95 V at typ / slow / fast (`make stacks`, ED - T). Measured (`make cdl-bench CELL=rg_latch_1`,
+hand CDL): 44/44 bits at typ, slow and fast, swing 347 / 265 / 432 mV against >= 270 / 235 / 178 mV. Extracted
+(`make char CELL=rg_latch_1`): 64/64 bits, swing 348 / 272 / 436 mV, 1.28 / 0.92 / 1.76 mA, toggle FO1 45 / 35 /
+80 GHz (cells/rg_latch_1/datasheet.md). The current still moves with the supply (0.72x at slow, 1.38x at fast):
+that is the price of no current source.
 
 ## Layout (template v2, routed for the per-terminal current budget of bench/budget)
 
@@ -42,6 +52,7 @@ that does not follow VDD, or dropping the cell); until then it has no layout.
 |---|---|---|---|---|---|---|---|---|
 | rg_dff_1 | 212 | 101.76 x 18.90 | 37.0 % | clean alone (148 s) and as a 3 x 3 flipped array (67 s) | match | pass | pass | all caught |
 | rg_mux2_1 | 204 | 97.92 x 18.90 | 37.4 % | clean alone (62 s) and as a 3 x 3 flipped array (61 s) | match | pass | pass | all caught |
+| rg_latch_1 | 120 | 57.60 x 18.90 | 21.5 % | clean alone (227 s) and on the DRC sheet (`make drc-sheet`: solo, array, abutments) | match | pass | pass | all caught (vbtrack by the template check: VB is a feed-through) |
 | rg_dff_2 | - | - | - | - | - | - | - | no layout: `rg_dff_2.sym.wip` (one shared follower pair, Nx=4) stops before routing: the slave clock pair MSC1/MSC2 (44 x 1 um fingers, 4.3 mA) gets drain and source Metal2 landing pads closer than 0.24 um (ESD vs TS); the follower sources (116 um, 8.6 mA) draw drain pads up into the HBT row, so the followers sit beside them. Needs 2 um clock fingers in the sizing or nMOS access for short fingers in the generator (UNMET.md) |
 
 What made the budgets routable: HBTs of the 2 mA stages at a 17-column pitch (rings no longer abut; the ring group
@@ -69,4 +80,4 @@ Liberty rows): divide-by-2 highest passing clock FO1 / FO4: typ 33 / 21 GHz, slo
 flip-flop (bench/char/benches.py): a preset capture before the CK->Q arc, and a toggle rate whose ngspice run gives up
 counted as failing instead of ending the run (slow 2 GHz: timestep too small, passes with a 1 ps step limit).
 rg_mux2_1: the characterizer has no kind for a half-rate MUX (its `.desc` says `kind: mux`, which bench/char
-refuses); its schematic bench passes. rg_latch_1, rg_dff_2: no layout, so no extraction.
+refuses); its schematic bench passes. rg_dff_2: no layout, so no extraction.
