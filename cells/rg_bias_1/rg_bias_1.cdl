@@ -12,10 +12,12 @@
 * Start-up: with VB = 0, MR is off, D rises to V(O), QX takes all of RH's current, QH/QY are off and RJ
 *   pulls VB up: no zero-current state (checked at every corner by bench/bias).
 * Every device sits within one Vbe of VSS: HBT Vce <= 0.8 V, nMOS Vgs = VB < 1 V at any VDD.
+* RO is 3 um wide (l scaled with w to keep its resistance): it carries 1.6 mA at the fast corner and rppd is rated
+*   about 0.6 mA per um of width (docs/sizing.md); the layout draws it as two series pieces w=3u l=10u.
 * Sizes: bench/bias/README.md; the cells' tails are sized from the current this copy gives (rulegrid size).
 * Pins: VB (output, to the Metal2 bias track), VDD, VSS.
 .SUBCKT rg_bias_1 VB VDD VSS
-RO VDD O VSS rppd w=1u l=6.6u m=1
+RO VDD O VSS rppd w=3u l=20u m=1
 QO O O VSS VSS npn13G2 Nx=8 le=0.9u we=0.07u m=1
 RA O D VSS rppd w=2u l=1.5u m=1
 MR D VB VSS VSS sg13_lv_nmos W=4u L=0.5u ng=2 m=1

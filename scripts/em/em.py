@@ -695,6 +695,18 @@ def analyze(gds, cell, access, budget_path, template, placement=None, sym=None):
                     cap[n.id] = I
                 else:
                     cap[n.id] = min(I, sum(term_budget[t] for t in n.access))
+        # one terminal, one source: a device terminal's current enters the net through the device's own contacts
+        # (its strips above, capped at that terminal's budget) and leaves the PCell through its access point; the
+        # access point passes that same current on and is no second source of it. When the device's contacts on
+        # this net are in the graph, its access points add nothing (counting both let a one-cut branch to a
+        # 0.23 mA collector 'pass' 0.46 mA).
+        seen_devs = set(inst_dev.get(n.inst) for n in alive if n.kind == 'devcut' and n.layer == 'Cont' and n.id in cap)
+        seen_devs.discard(None)
+        for n in alive:
+            if n.terminal and n.kind != 'devcut' and not n.label and n.access and n.id in cap and \
+                    all(t in term_budget and t.split('.')[0] in seen_devs and t in dev_terms.get((t.split('.')[0], nm), [])
+                        for t in n.access):
+                cap[n.id] = 0.0
         bound = flow_bounds(g, alive, cap, I)
         # a device's contact cluster (Cont inside a PCell) leads into that device alone (a resistor body, a
         # diffusion): what passes it is that terminal's own current, never current of the net on its way elsewhere

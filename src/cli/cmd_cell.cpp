@@ -357,7 +357,20 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
     nets[a.net].thin_limit_ma = one_track_ma;
     terminal_access[a.net].push_back(&a);
   }
-  for (const auto& [net, nodes] : placement.fixed_terminals) {
+  for (const auto& [net, all_nodes] : placement.fixed_terminals) {
+    std::vector<GridNode> nodes = all_nodes;
+    // A bias net whose own devices pass current along it (rg_bias_1: RJ feeds QY's collector) joins its track at
+    // one node, the one under the pin label: the current then runs in the net's wide route, not along the
+    // one-track-wide VB track (which carries the row's gate net, no DC current, beyond that node).
+    const auto* bias_pin = cell.pin(net);
+    if (auto found = budget.find(net); bias_pin && bias_pin->kind == PinKind::Bias && found != budget.end() &&
+                                       found->second > one_track_ma && !nodes.empty()) {
+      const Coord label_x = placement.width / 2;
+      auto nearest = std::min_element(nodes.begin(), nodes.end(), [&](const GridNode& a, const GridNode& b) {
+        return std::llabs(tech::column_x(a.column) - label_x) < std::llabs(tech::column_x(b.column) - label_x);
+      });
+      nodes = {*nearest};
+    }
     nets[net].name = net;
     nets[net].terminals.push_back(nodes);
     nets[net].thin_terminals.push_back(0);

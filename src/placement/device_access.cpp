@@ -783,7 +783,26 @@ Placement place_cell(const SymbolicCell& cell, const std::map<std::string, Footp
       placement.labels.push_back(Label{tech::layer::Metal1Pin, placement.width / 2, (rail.y0 + rail.y1) / 2, pin.name});
     } else if (pin.kind == PinKind::Bias) {
       const Coord y = tech::row_y(templ.bias_track_row), hw = templ.bias_track_width / 2;
-      placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal2, Box{0, y - hw, placement.width, y + hw}}});
+      // A bias cell's own current on VB (rg_bias_1: RJ feeds QY's collector) may run along the track between the
+      // net's route and the pin: inside the cell the track is then as wide as that current needs on Metal2 (the
+      // technology table's limit; an even number of grid steps, centred on the track). Its ends stay one track
+      // wide for two track pitches, so neighbours' wires beside the track keep the template's clearance.
+      const auto& m2 = tech::current_limits().metal2;
+      bool widened = false;
+      if (auto found = budget.find(pin.name); found != budget.end() && found->second > m2.narrow_ma) {
+        const Coord g2 = 2 * tech::sg13g2().grid;
+        const Coord w = std::max(static_cast<Coord>(std::ceil(found->second / m2.ma_per_um * 1000.0 / static_cast<double>(g2))) * g2,
+                                 m2.wide_from_nm + g2);
+        const Coord end = 2 * tech::sg13g2().track_pitch;
+        if (w > templ.bias_track_width && placement.width > 2 * end) {
+          // three shapes: the narrow ends (dead ends inside the cell) and the wide middle
+          placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal2, Box{0, y - hw, end, y + hw}}});
+          placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal2, Box{end, y - w / 2, placement.width - end, y + w / 2}}});
+          placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal2, Box{placement.width - end, y - hw, placement.width, y + hw}}});
+          widened = true;
+        }
+      }
+      if (!widened) placement.shapes.push_back(NetShape{pin.name, Shape{tech::layer::Metal2, Box{0, y - hw, placement.width, y + hw}}});
       placement.labels.push_back(Label{tech::layer::Metal2Pin, placement.width / 2, y, pin.name});
       auto& nodes = placement.fixed_terminals[pin.name];
       for (int col = 0; col < tech::grid_columns(cell.width_sites); ++col) nodes.push_back(GridNode{tech::RoutingLayer::Metal2, col, templ.bias_track_row});
