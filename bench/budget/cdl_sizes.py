@@ -52,7 +52,7 @@ SEL2 = [(r"RL[12]$", {"w": "rl_w_um", "l": "rl_l_um", "_model": "rl_kind"}),
 BUFO50 = [(r"(?P<g>RL[12])[A-D]$", RES), (r"(?P<g>Q[AB])[1-4]$", {"nx": "nx"}), (r"(?P<g>MT)[1-4]$", TAIL)]
 BUF = [(r"RL[12]$", RES), (r"Q[AB]$", {"nx": "nx"}), (r"MT$", TAIL)]
 # rg_bias_1: sized in its CDL; bench/bias simulates this CDL and bias-check requires its committed results
-OWN = {"rg_bias_1": {"RO", "QO", "RA", "QX", "RH", "RS", "QH", "QY", "RJ"}}
+OWN = {"rg_bias_1": {"RO1", "RO2", "RO3", "QO", "RA", "QX", "RH", "RS", "QH", "QY", "RJ"}}
 # additive over parallel parts
 ADD = {"nx", "ng", "w"}
 

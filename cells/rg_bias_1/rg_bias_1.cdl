@@ -12,12 +12,16 @@
 * Start-up: with VB = 0, MR is off, D rises to V(O), QX takes all of RH's current, QH/QY are off and RJ
 *   pulls VB up: no zero-current state (checked at every corner by bench/bias).
 * Every device sits within one Vbe of VSS: HBT Vce <= 0.8 V, nMOS Vgs = VB < 1 V at any VDD.
-* RO is 3 um wide (l scaled with w to keep its resistance): it carries 1.6 mA at the fast corner and rppd is rated
-*   about 0.6 mA per um of width (docs/sizing.md); the layout draws it as two series pieces w=3u l=10u.
+* RO is three series pieces 3 um wide (RO1-RO3, as the layout draws them): it carries 1.6 mA at the fast corner and
+*   rppd is rated about 0.6 mA per um of width (docs/sizing.md). Three pieces of 3 um have the six heads' resistance
+*   of one 1 um resistor, so they keep the resistance of the earlier single 1u/6.6u RO at every corner and
+*   temperature (ngspice: 1765.8 against 1765.7 ohm at res_typ 27 C, same ratio at res_bcs/res_wcs, 27/85 C).
 * Sizes: bench/bias/README.md; the cells' tails are sized from the current this copy gives (rulegrid size).
 * Pins: VB (output, to the Metal2 bias track), VDD, VSS.
 .SUBCKT rg_bias_1 VB VDD VSS
-RO VDD O VSS rppd w=3u l=20u m=1
+RO1 VDD ROM1 VSS rppd w=3u l=6.55u m=1
+RO2 ROM1 ROM2 VSS rppd w=3u l=6.55u m=1
+RO3 ROM2 O VSS rppd w=3u l=6.545u m=1
 QO O O VSS VSS npn13G2 Nx=8 le=0.9u we=0.07u m=1
 RA O D VSS rppd w=2u l=1.5u m=1
 MR D VB VSS VSS sg13_lv_nmos W=4u L=0.5u ng=2 m=1
