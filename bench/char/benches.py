@@ -336,6 +336,102 @@ def bias_bench(cell, corner):
             "vds_V": list(t["vds_V"]), "finger_w_um": w * 1e6, "l_um": l * 1e6, "device": t["device"]}
 
 
+
+def _kit_rpsq(layer):
+    """Sheet resistance (ohm/sq) of a metal layer from the kit's own parasitics file (libs.tech/parasitics/itf)."""
+    import glob
+    import re
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    for f in sorted(glob.glob(os.path.join(kit, "libs.tech", "parasitics", "itf", "*typ*.itf"))):
+        for ln in open(f):
+            m = re.match(rf"\s*CONDUCTOR\s+{layer}\s+\{{.*RPSQ=([0-9.eE+-]+)", ln)
+            if m:
+                return float(m.group(1)), f
+    raise SystemExit(f"char: no RPSQ of {layer} in {kit}/libs.tech/parasitics/itf/*typ*.itf")
+
+
+def _template_value(name):
+    """A row-template constant as `rulegrid template` prints it (build/template.txt, made by mk/checks.mk)."""
+    p = os.path.join(C.ROOT, "build", "template.txt")
+    if not os.path.exists(p):
+        raise SystemExit(f"char: {p} is missing (make {os.path.relpath(p, C.ROOT)})")
+    for ln in open(p):
+        t = ln.split()
+        if len(t) == 2 and t[0] == name:
+            return float(t[1])
+    raise SystemExit(f"char: {p} has no '{name}'")
+
+
+def row_bench(cell, corner):
+    """A full row on one bias cell (.desc `row`: {fingers, length_um, segments}): the extracted bias cell at one end
+    of the row's VB track (Metal2, the template's width, the kit's sheet resistance, the wire-cap bench's Metal2
+    capacitance between neighbours), `fingers` one-finger tail copies of the dc_tail device spread evenly over
+    `segments` sections, drains at the dc_tail's middle drain voltage, VSS ideal (the rail drop is the power
+    recipe's). Measures at the corner's VDD: VB at the cell and at the far end (the drop along the row), the tail
+    current per finger at the near and far end, the output resistance of VB (a 100 uA step into it), and a
+    start-up (VDD ramp 0 -> VDD in 1 ns): the far-end tail current reaches the DC value within 1 %, and when."""
+    d = cell.desc
+    row = d.raw.get("row")
+    t = d.raw.get("dc_tail")
+    if not isinstance(row, dict) or not {"fingers", "length_um", "segments"} <= set(row):
+        raise C.DescError(f"{d.where('row')}: a bias cell needs row: {{fingers, length_um, segments}}")
+    dev = next((x for x in cell.cdl_devs if x["name"] == t["device"]), None)
+    ng = int(dev["params"].get("ng", 1))
+    w, l = C.si(dev["params"]["w"]) / ng, C.si(dev["params"]["l"])
+    nseg, nf, length = int(row["segments"]), int(row["fingers"]), float(row["length_um"])
+    if nseg < 1 or nf < nseg or length <= 0:
+        raise C.DescError(f"{d.where('row')}: row needs segments >= 1, fingers >= segments, length_um > 0")
+    rpsq, itf = _kit_rpsq("Metal2")
+    track_w = _template_value("vb_track_width")
+    cap = None
+    for r in C.csv.DictReader(open(os.path.join(C.ROOT, "bench", "wirecap", "results", "wire_cap.csv"))):
+        if r["net"] == "B":
+            cap = float(r["c_ff_per_um"])
+    if cap is None:
+        raise SystemExit("char: bench/wirecap/results/wire_cap.csv has no row for net B")
+    seg = length / nseg
+    r_seg, c_seg = rpsq * seg / track_w, cap * seg * 1e-15
+    per = [nf // nseg + (1 if k < nf % nseg else 0) for k in range(nseg)]
+    vds = t["vds_V"][len(t["vds_V"]) // 2]
+    vdd, L = cell.head(corner)
+    bp = d.pins_of("bias")[0]
+    L += ["Vdut vdd vdd_dut 0", cell.inst("DUT", {bp: "r0"}, "vdd_dut"), f"Vdd_d dd 0 {vds:.4f}",
+          "Ikick 0 r0 dc 0"]
+    for k in range(nseg):
+        L += [f"Rrow{k} r{k} r{k + 1} {r_seg:.6g}", f"Crow{k} r{k + 1} 0 {c_seg:.6g}",
+              f"Vm{k} dd m{k} 0",
+              f"XMrow{k} m{k} r{k + 1} 0 0 sg13_lv_nmos w={w * per[k] * 1e6:.4f}u l={l * 1e6:.4f}u ng={per[k]}"]
+    near, far = f"i(vm0)", f"i(vm{nseg - 1})"
+    body = ["op", 'let a = v(r0)', 'echo "CHAR vb_cell $&a"', f"let b = v(r{nseg})", 'echo "CHAR vb_far $&b"',
+            f"let db = (v(r0) - v(r{nseg})) * 1e6", 'echo "CHAR drop_uv $&db"',
+            f"let c = {near}", 'echo "CHAR i_near $&c"', f"let e = {far}", 'echo "CHAR i_far $&e"',
+            "let a1 = v(r0) * 1e3", "alter ikick dc = 100u", "op", 'let a2 = v(r0) * 1e3 - op1.a1', 'echo "CHAR vb_kick_mv $&a2"',
+            "alter ikick dc = 0",
+            "tran 0.05n 60n",
+            f"let ifar = {far}", "meas tran iend find ifar at=59n",
+            'echo "CHAR i_far_tran $&iend"']
+    # settling: the last time the far-end tail is outside 1 % of its value at 59 ns
+    body += ["let dev = abs(ifar / iend - 1)", "meas tran tset when dev=0.01 fall=LAST", 'echo "CHAR t_settle $&tset"']
+    L = [x if not x.startswith("Vsup ") else f"Vsup vdd 0 dc {vdd:.4f} pwl(0 0 10n 0 11n {vdd:.4f})" for x in L]
+    r = echoes(C.run_ngspice(cell.run_dir(corner, "row"), control(L, body), cell.spiceinit))
+    i_dc_far = abs(r["i_far"]) / per[-1] * 1e6
+    # cells one bias cell serves: the row's fingers over each sized cell's current-source fingers (its tails and
+    # follower sources, every stage of sizes.csv; the bias cell itself and cells without sources left out)
+    fingers = {}
+    for (cname, _), sr in cell.sizes.items():
+        if cname == d.cell:
+            continue
+        fingers[cname] = fingers.get(cname, 0) + int(float(sr["tail_ng"] or 0)) + int(float(sr["efsrc_ng"] or 0))
+    served = {cname: [f, nf // f] for cname, f in sorted(fingers.items()) if f > 0}
+    return {"fingers": nf, "length_um": length, "segments": nseg, "track_w_um": track_w, "rpsq_ohm": rpsq,
+            "itf": os.path.basename(itf), "c_ff_per_um": cap, "r_track_ohm": r_seg * nseg, "vds_V": vds,
+            "vb_cell": r["vb_cell"], "vb_far": r["vb_far"], "drop_uv": r["drop_uv"],
+            "i_near_ua": abs(r["i_near"]) / per[0] * 1e6, "i_far_ua": i_dc_far,
+            "r_out_ohm": r["vb_kick_mv"] * 1e-3 / 100e-6,
+            "i_far_tran_ua": abs(r["i_far_tran"]) / per[-1] * 1e6,
+            "settle_ns": (r["t_settle"] - 10e-9) * 1e9 if "t_settle" in r else None, "served": served}
+
+
 # ---------------------------------------------------------------- stimulus helpers
 def sources(cell, lev, name_events, static):
     """Input pairs: name_events {pos: (events [(t, v, ramp)], v0)}; static {pos: v}. Returns deck lines, conn."""

@@ -84,7 +84,21 @@ def checks_corner(cell, corner, r):
                                      f"{t['current_uA']} uA +- {t['tolerance_pct']} %", f"{i:.1f} uA", corner,
                                      f"bias {corner}: tail current {i:.1f} uA per finger (VDD {lab}, Vds {vds} V) "
                                      f"outside {t['current_uA']} uA +- {t['tolerance_pct']} %"))
-    elif "dc_r_ohm" in r.get("op", {}):
+    rz = r.get("op", {}).get("row")
+    if rz:
+        t = d.raw["dc_tail"]
+        lo, hi = t["current_uA"] * (1 - t["tolerance_pct"] / 100), t["current_uA"] * (1 + t["tolerance_pct"] / 100)
+        for where, i in (("near", rz["i_near_ua"]), ("far", rz["i_far_ua"])):
+            if not lo <= i <= hi:
+                msgs.append(fail(f"row: tail current per finger at the {where} end", f"{t['current_uA']} uA +- "
+                                 f"{t['tolerance_pct']} %", f"{i:.1f} uA", corner,
+                                 f"row {corner}: {where}-end tail {i:.1f} uA per finger outside {t['current_uA']} uA "
+                                 f"+- {t['tolerance_pct']} % ({rz['fingers']} fingers on {rz['length_um']:g} um)"))
+        if rz["settle_ns"] is None or abs(rz["i_far_tran_ua"] / rz["i_far_ua"] - 1) > 0.01:
+            msgs.append(fail("row: start-up", "far-end tail within 1 % of DC", f"{rz['i_far_tran_ua']:.1f} uA", corner,
+                             f"row {corner}: after start-up the far-end tail carries {rz['i_far_tran_ua']:.1f} uA per "
+                             f"finger, DC {rz['i_far_ua']:.1f} uA"))
+    if "dc_r_ohm" in r.get("op", {}):
         r0, tol = d.raw.get("resistance_ohm"), d.raw.get("tolerance_pct")
         if r0 is None or tol is None:
             raise C.DescError(f"{d.path}:1: a dc cell needs resistance_ohm and tolerance_pct")
@@ -117,6 +131,7 @@ def corner_op(cell, corner):
     op = B.op_bench(cell, corner, lv)
     if cell.desc.kind == "bias":
         op["bias"] = B.bias_bench(cell, corner)
+        op["row"] = B.row_bench(cell, corner)
     if cell.desc.inputs():
         op["cin_ac_ff"] = op["cin_ff"]
         op["cin_ff"] = B.cin_bench(cell, corner, op)

@@ -122,6 +122,25 @@ def write(cell, md):
                 L.append(f"| {c} | {q(b['vdd_points'][j], 'V', 3)} ({lab}) | {q(b['vb'][j], 'V', 3)} | "
                          f"{q(b['idd_ma'][j], 'mA', 3)} | " + " | ".join(q(i, "uA", 1) for i in b["tail_ua"][j])
                          + f" | {full} |")
+    if "row" in R[corners[0]]["op"]:
+        r0 = R[corners[0]]["op"]["row"]
+        L += ["", f"A full row on one bias cell (row bench): {r0['fingers']} one-finger tail copies spread evenly over "
+              f"{r0['length_um']:g} um of the VB track ({r0['segments']} sections; Metal2 {r0['track_w_um']:.3f} um wide at "
+              f"{r0['rpsq_ohm']:g} ohm/sq from the kit's {r0['itf']}: {r0['r_track_ohm']:.0f} ohm end to end; "
+              f"{r0['c_ff_per_um']:g} fF/um from bench/wirecap), the bias cell at one end, drains at {r0['vds_V']:g} V, "
+              "VSS ideal (the rail drop is the power recipe's), the corner's VDD.", "",
+              "| quantity | " + " | ".join(corners) + " | measured by |", "|---|" + "---|" * len(corners) + "---|"]
+        rr = {c: R[c]["op"]["row"] for c in corners}
+        row("VB drop from the bias cell to the far end (DC)", [q(rr[c]["drop_uv"], "uV", 1) for c in corners])
+        row("tail current per finger, near end", [q(rr[c]["i_near_ua"], "uA", 1) for c in corners])
+        row("tail current per finger, far end", [q(rr[c]["i_far_ua"], "uA", 1) for c in corners])
+        row("VB output resistance (100 uA step into VB, row loaded)", [q(rr[c]["r_out_ohm"], "ohm", 0) for c in corners])
+        row("start-up: far-end tail within 1 % of DC after the VDD ramp starts",
+            [q(rr[c]["settle_ns"], "ns", 1) for c in corners])
+        sv = r0["served"]
+        L += ["", f"Cells one bias cell serves: the row's {r0['fingers']} tail fingers over each cell's current-source "
+              "fingers (tails and follower sources of every stage, `make size` sizes.csv): "
+              + ", ".join(f"{n} x {c} ({f} fingers)" for c, (f, n) in sv.items()) + "."]
     vm = {c: R[c].get("vce_max", {}) for c in corners}
     if any(vm.values()):
         lim = {c: max(vm[c].items(), key=lambda kv: kv[1]) if vm[c] else None for c in corners}

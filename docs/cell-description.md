@@ -18,6 +18,7 @@ described pin in the CDL (an error names the file and line).
 | `kit_nearest` | the kit's nearest sg13g2_stdcell cell for the comparison table (`make kit-compare`, bench/char/kitcompare.py): `{cell: sg13g2_xor2_1, pins: {A: A, B: B}, output: X}` (our input pin -> its input pin, its output pin) |
 | `resistance_ohm`, `tolerance_pct` | `dc` cells: the stated value per input pin (to VDD) and its tolerance |
 | `dc_tail` | bias cells, one line: `{device: MR, vds_V: [..], current_uA: x, tolerance_pct: y}`: the characterizer's DC test drives one finger of that CDL nMOS from the bias output, drains at `vds_V` (moving with VDD), VDD x 0.9/1.0/1.1, every corner; each current within x +- y % |
+| `row` | bias cells, one line: `{fingers: n, length_um: x, segments: k}`: the characterizer's row bench hangs n one-finger copies of the `dc_tail` device evenly on x um of the VB track (k RC sections: the template's track width, the kit's Metal2 sheet resistance from libs.tech/parasitics, bench/wirecap's capacitance), the bias cell at one end; it reports the VB drop to the far end, near/far tail current (each within the `dc_tail` tolerance), VB output resistance, start-up, and how many of each sized cell those n fingers are |
 | `load` | `{cell: c, pin: P}`: one fanout is the input pair P of cell c (its hand CDL), e.g. rg_bufclk_1 drives rg_dff_1.CK |
 | `load_ohm` | a resistor from each output to VDD (an off-chip load), e.g. rg_bufo50_1's external 50 ohm |
 | `back_termination_ohm`, `tolerance_pct` | the stated on-chip output resistance of each output and its tolerance (with `load_ohm`) |
