@@ -29,7 +29,7 @@ $(1)_CARGS = --desc cells/$(1)/$(1).desc --cdl cells/$(1)/$(1).cdl --pex $(BUILD
 .PHONY: char-$(1) char-update-$(1) char-ci-$(1) datasheet-$(1)
 # extraction only of a layout that the kit LVS matches
 $$($(1)_CB)/char.json: $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CHAR_SIZING)/sizing.md \
-  cells/$(1)/$(1).desc $(CHAR_DEPS)
+  cells/$(1)/$(1).desc $(CHAR_DEPS) $(BUILD)/template.txt
 	@mkdir -p $$(@D)
 	@set +e; $$(CHAR_PY) full $$($(1)_CARGS) --out $$($(1)_CB) 2>&1 | tee $$($(1)_CB)/full.log; rc=$$$${PIPESTATUS[0]}; \
 	  [ $$$$rc = 0 ] || [ $$$$rc = 3 ] || { rm -f $$@; exit 1; }
@@ -38,7 +38,7 @@ char-update-$(1): $$($(1)_CB)/char.json
 	cp $$< cells/$(1)/char.json
 	$$(MAKE) --no-print-directory lib unmet datasheet-$(1)
 
-char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CHAR_SIZING)/sizing.md
+char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CHAR_SIZING)/sizing.md $(BUILD)/template.txt
 	@rm -rf $$($(1)_CB)/damage; mkdir -p $$($(1)_CB)/damage
 	@set +e; d=$$($(1)_CB)/damage; fail=0; \
 	if $$(PY3) $(CHAR_SRC)/common.py logic cells/$(1)/$(1).desc; then logic=1; else logic=0; fi; \

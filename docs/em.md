@@ -137,3 +137,20 @@ that terminal's own current (its budget line, shared over the device's strips on
 passing on to another device. The flow bound of such a cluster is therefore capped at the terminal's capacity.
 Found on rg_mux2_1 with its load resistors one row up (heads tied straight to the VDD rail): the net-flow bound let
 2.04 mA "pass" a head whose resistor carries 1.17 mA. Both damaged copies of every cell are still caught.
+
+## One terminal, one source; a bias cell's own current on VB (bias4, 12:20)
+
+Found on rg_bias_1 (the reference's collector and resistor-head branches): a device terminal's current was counted
+twice on its side of a cut, once at the device's contacts (its strips, capped at the terminal's budget) and once at
+its access point (capacity = the terminal's budget line), so a one-cut branch to QX's 0.230 mA collector "could
+pass" 0.461 mA and RA's 0.266 mA head 0.533 mA. The current enters through the contacts and leaves the PCell through
+the access point: the access point passes it on and is no second source. `em.py` now gives an access point no
+capacity of its own when the contacts of its device on that net are in the graph (a label, a rail and an access
+point whose device has no modelled contacts keep theirs). Every cell's em still passes; `make em-damage` on
+rg_bias_1, rg_latcht_1 and rg_bufdat_1 still catches both damages.
+
+A bias net whose own devices carry current (rg_bias_1: RJ feeds QY's collector, 0.687 mA at fast) used to run it
+along the 0.21 um template track between the two places its route met the track. The generator now joins such a
+net to its track at one node (under the pin label) and draws the track inside that cell as wide as the current
+needs on Metal2 (0.35 um for 0.687 mA; its ends stay 0.21 um for two track pitches so neighbours keep the
+template's clearance). Only a bias pin whose budget exceeds Metal2's narrow limit is affected (rg_bias_1).
