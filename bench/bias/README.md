@@ -40,3 +40,24 @@ bias cell and a tail: 1 mV of VSS difference shifts a tail by about 0.7 % (gm/I 
 the VSS drop along a bias domain under about 3 mV (a few % of the +-10 % budget). Supply: 2.27 mA (6.9 mW) at typ.
 
 Wall time on 2 cores (`taskset -c 0,1 make bias`): about 10 s.
+
+## Typ delivers 3.4 % less than the sizing's nominal (the swing rows of UNMET.md)
+`rulegrid size` takes the tails' design current per finger from the midpoint of this bench's spread
+(`i_finger_mid_ua`, 136.2 uA) and sizes every load resistor from it (R_L = swing / I). The spread is not centred
+on typ: typ is the lowest corner (131.6 uA at nominal VDD and a 1.1 V tail drain), slow (85 C) and fast (res_bcs)
+both deliver more (136.3 / 142.8 uA), because this is a PTAT current over rppd and both corners raise it. So every
+cell's typ swing is 2-3 % below its stated figure. Trimming the reference cannot fix that on its own, measured with
+variants of the hand CDL (`bias.py --bias-cdl <copy>`):
+- RA 1.5 -> 1.45 um: typ 134.8 uA, spread 128.9-150.1 (+-7.6 %, midpoint 139.5); RA 1.43 um: typ 136.2 uA (the
+  nominal), spread 130.2-151.5 uA: +11.2 % above the nominal at fast, VDD + 10 % (the issue's +-10 % missed), and
+  the midpoint the sizing reads moves to 140.8 uA, so `rulegrid size` lowers every R_L by 3.3 % and the swing
+  shortfall returns. A trim scales all corners alike (+-7.6 % around the midpoint, typ 4.4 % above the bottom
+  and 11.3 % below the top, whatever RA).
+- Without RS (no VDD compensation) the spread grows to +-13 %.
+- A reference whose typ sits mid-spread needs slow and fast on opposite sides of typ; with rppd's +-10 % sheet
+  spread (res_bcs/res_wcs) and the tails' own drain-voltage spread (+-2.4 % over 0.9-1.3 V) that exceeds +-10 %.
+- Any change of this bench's summary moves the sizing: the 0.01 uA of the three-piece RO already changed a
+  figure of sizes.csv's current column; a 0.06 % change moved nMOS pair widths (11.82 -> 11.76 um) in every CDL.
+The fix that holds the +-10 % and meets the swings is in the sizing (R_L from the typ current at the design
+drain voltage rather than the midpoint: +3.5 %, e.g. rg_latcht_1's 275.2 -> about 285 ohm), which re-sizes every
+cell's CDL and layout: a decision for the lead, not made here. UNMET.md carries the row.
