@@ -55,13 +55,13 @@ MACRO rg_bias_1
     PORT
       LAYER Metal2 ;
         RECT 2.645 12.235 17.445 13.790 ;
-        RECT 3.915 9.095 5.435 13.012 ;
+        RECT 3.915 9.095 5.435 13.010 ;
         RECT 21.965 12.235 40.465 13.790 ;
-        RECT 23.235 9.095 23.935 13.012 ;
+        RECT 23.235 9.095 23.935 13.010 ;
         RECT 45.065 12.235 46.915 13.790 ;
-        RECT 46.335 9.095 46.915 13.012 ;
+        RECT 46.335 9.095 46.915 13.010 ;
         RECT 51.365 12.235 58.765 13.790 ;
-        RECT 52.635 9.095 53.335 13.012 ;
+        RECT 52.635 9.095 53.335 13.010 ;
       LAYER Metal1 ;
         RECT 0.000 -0.220 85.440 0.930 ;
         RECT 0.590 0.920 0.950 10.250 ;

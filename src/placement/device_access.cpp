@@ -447,7 +447,7 @@ void place_npn(Context& c) {
     if (x1 - x0 < v1.size + 2 * v1.endcap) c.fail("no room on the emitter plate beside the base stub for the emitter's rail tie");
     const Coord yv = tech::row_y(row_at_or_below(ring.y0 - t.metal[0].wide_space - pad));
     if (yv - pad <= tech::rail_box(false, c.placement.width).y1) c.fail("no room between the guard ring and the ground rail for the emitter tie");
-    c.add(emitter_net, L::Metal2, Box{x0, yv - pad, x1, plate.y0 + (plate.y1 - plate.y0) / 2});
+    c.add(emitter_net, L::Metal2, Box{x0, yv - pad, x1, snap(plate.y0 + (plate.y1 - plate.y0) / 2)});  // on the manufacturing grid (a LEF pin shape)
     const int count = static_cast<int>((x1 - x0 - 2 * v1.endcap - v1.size) / pitch) + 1;
     const Coord first = snap(x0 + v1.endcap + half_cut + ((x1 - x0 - 2 * v1.endcap - v1.size) - (count - 1) * pitch) / 2);
     for (int i = 0; i < count; ++i) c.add(emitter_net, L::Via1, box_around(first + i * pitch, yv, half_cut, half_cut));
