@@ -104,4 +104,4 @@ All checks pass.
 
 - layout: `build/char/rg_bias_1/layout.png` (`make datasheet CELL=rg_bias_1`)
 
-Characterizer wall time of the full run (`make char CELL=rg_bias_1`): 2 s.
+Characterizer wall time of the full run (`make char CELL=rg_bias_1`): 5 s.
