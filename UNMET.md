@@ -46,5 +46,5 @@ Rows: 33
 | divide-by-2, slow FO1 no worse than slow FO4 (extracted) | FO1 >= FO4 | FO1 29 GHz, FO4 42 GHz | rg_dff_1 | slow | `make char CELL=rg_dff_1` |
 | characterized views (Liberty rows, datasheet) | every cell characterized | none: the characterizer has no half-rate MUX kind (`kind: mux` refused) | rg_mux2_1 | - | `make char CELL=rg_mux2_1` |
 | layout routed for its current budget | kit DRC/LVS/em-clean layout | none: the sized CDL (2 x Nx=2 per side, 80 tail fingers) is unroutable with the generator (no path for A/AN around the 13 mA E route); cells/rg_bufo50_1/rg_bufo50_1.sym.wip | rg_bufo50_1 | - | `cp cells/rg_bufo50_1/rg_bufo50_1.sym.wip cells/rg_bufo50_1/rg_bufo50_1.sym; make cell CELL=rg_bufo50_1` |
-| layout routed for its current budget | kit DRC/LVS/em-clean layout | none in the kit: a 9-piece RO variant was DRC/LVS clean but failed `make em` (9 items: H and O single cuts up to 0.53 mA, 0.687 mA along the 0.21 um VB track) and did not converge in rg_latch_1's budget deck; cells/rg_bias_1/rg_bias_1.sym.wip | rg_bias_1 | - | `make em CELL=rg_bias_1` (with the .sym.wip as .sym and the 9-piece CDL of commit 0d20b6c) |
+| tail current at typ equal to the sizing's nominal (the tails' design current per finger) | 136.2 uA per finger (i_finger_mid_ua, bench/bias/results) | 131.6 uA (-3.4 %) at VDD, tail drain 1.1 V; trimming RA to 1.43 um gives 136.2 at typ but +11.2 % at fast VDD+10 % (max 151.5 uA) and moves the midpoint the sizing reads to 140.8 uA (bench/bias/README.md) | rg_bias_1 | typ | `make bias` (bench/bias/results/report.md) |
 <!-- HAND end -->
