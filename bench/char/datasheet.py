@@ -86,6 +86,9 @@ def write(cell, md):
     else:
         row("current from VDD through the cell, inputs driven (the driver's tail current; Liberty leakage 0)",
             [q(R[c]["op"]["idd_ma"], "mA", 3) for c in corners])
+    if all("follower_ma" in R[c]["op"] for c in corners):
+        row("supply current of one clock follower that drives the follower-level inputs (outside the cell)",
+            [q(R[c]["op"]["follower_ma"], "mA", 3) for c in corners])
     for p in [x for x in pins if x in se and se[x][2] == "input"]:
         if "cin_ac_ff" in R[corners[0]]["op"]:
             row(f"{p} small-signal input capacitance (1 GHz)", [q(R[c]["op"]["cin_ac_ff"][p], "fF", 2) for c in corners])
@@ -153,13 +156,20 @@ def write(cell, md):
             row(f"margin to the kit's minimum BVceo {bud['vce_min_rating']:.1f} V",
                 [q(lim[c] and bud["vce_min_rating"] - lim[c][1], "V", 3) for c in corners])
     for k in sorted(R[corners[0]].get("toggle", {})):
+        if d.kind == "mux":
+            row(f"highest data rate, fanout {k}: re-timed random data, every bit equal to the model with an eye of "
+                f">= 90 % of the stated swing (clock; first failing clock)",
+                [f"{q(R[c]['toggle'][k]['data_rate_gbps'], 'Gb/s', 0)} ({q(R[c]['toggle'][k]['f_max_ghz'], 'GHz', 0)}; "
+                 f"{q(R[c]['toggle'][k]['f_fail_ghz'], 'GHz', 0)})" for c in corners])
+            continue
         row(f"highest toggle clock, fanout {k} (first failing)",
             [f"{q(R[c]['toggle'][k]['f_max_ghz'], 'GHz', 0)} ({q(R[c]['toggle'][k]['f_fail_ghz'], 'GHz', 0)})"
              for c in corners])
     for which in ("setup", "hold"):
         if which in R[corners[0]].get("constraints", {}):
             for k in ("rise", "fall"):
-                row(f"{which} time, data {k} (vs the {'closing' if d.kind == 'latch' else 'rising'} clock edge)",
+                row(f"{which} time, {'latched input ' + d.latched + ' ' if d.kind == 'mux' else 'data '}{k} "
+                    f"(vs the {'closing' if d.kind == 'latch' else 'rising'} clock edge)",
                     [q(R[c]["constraints"][which][k], "ps", 0) for c in corners])
     # ---- arcs
     arcs = ch.get("arcs", [])
