@@ -22,6 +22,7 @@ SCAN_PS = [x * 2.0 for x in range(-10, 16)]   # setup/hold offsets scanned, ps
 SCAN_CYCLE = 500e-12
 TOGGLE_GRID = [2, 5, 10, 20, 30, 40, 50, 60, 80, 100, 120, 160]  # GHz, then bisection to 1 GHz
 TOGGLE_WARM, TOGGLE_MEAS = 6, 12
+TOGGLE_KICK_EDGE, TOGGLE_KICK_RETRY_EDGE = 5e-12, 10e-12   # start-up current pulse edges (s); the retry's
 SAMPLE_X = 0.25            # |differential output| below this fraction of the stated swing samples as 'x'
 
 
@@ -724,21 +725,26 @@ def toggle_run(cell, corner, opr, fghz, fanout):
     first = "mq" if d.kind == "latch" else "sq"
     hi_h, lo_h = lev["hbt"]
     L.append(f".nodeset v({first})={hi_h:.3f} v({first}n)={lo_h:.3f}")
-    L.append(f"ikick {first} 0 PULSE(0 {0.25 * opr['idd_ma'] * 1e-3:.4e} {T / 4:.4e} 5e-12 5e-12 {T / 4:.4e} 1)")
     vecs = sorted({"v(ck)", "v(ckn)", "v(sq)", "v(sqn)"} | {v for _, c, e in vce for v in (c, e) if v})
     step = T / 150
     run_dir = cell.run_dir(corner, f"toggle_fo{fanout}/f{fghz:g}")
-    try:
-        w = tran_run(cell, run_dir, L, vecs, f"tran {step:.3e} {(n + 0.5) * T:.4e} 0 {step:.3e}")["out"]
-    except RuntimeError:
-        # ngspice gave up (timestep too small): once more with a 1 ps step limit; if that fails too, the rate
-        # counts as failing, with the reason, instead of ending the whole characterization
+    w, err = None, None
+    # ngspice can give up (timestep too small) at the breakpoint where the kick ends, with the HBTs it pulled into
+    # saturation (rg_dff_1 slow 30 GHz: every option tried failed at that same instant, a longer kick edge did not):
+    # retried with the kick's edges at TOGGLE_KICK_RETRY_EDGE, which only changes the start-up (the measured periods
+    # come after TOGGLE_WARM periods), then also with a 1 ps step limit; if all fail, the rate counts as failing,
+    # with the reason, instead of ending the whole characterization
+    for edge, st in ((TOGGLE_KICK_EDGE, step), (TOGGLE_KICK_RETRY_EDGE, step),
+                     (TOGGLE_KICK_RETRY_EDGE, min(step, 1e-12))):
+        kick = f"ikick {first} 0 PULSE(0 {0.25 * opr['idd_ma'] * 1e-3:.4e} {T / 4:.4e} {edge:.3e} {edge:.3e} {T / 4:.4e} 1)"
         try:
-            step = min(step, 1e-12)
-            w = tran_run(cell, run_dir, L, vecs, f"tran {step:.3e} {(n + 0.5) * T:.4e} 0 {step:.3e}")["out"]
+            w = tran_run(cell, run_dir, L + [kick], vecs, f"tran {st:.3e} {(n + 0.5) * T:.4e} 0 {st:.3e}")["out"]
+            break
         except RuntimeError as e:
-            return {"f_ghz": fghz, "pass": False, "why": [f"ngspice failed ({str(e).splitlines()[0][:80]})"],
-                    "vce_max": {}}
+            err = e
+    if w is None:
+        return {"f_ghz": fghz, "pass": False, "why": [f"ngspice failed ({str(err).splitlines()[0][:80]})"],
+                "vce_max": {}}
     t = w["time"]
     y = diff(w, "v(sq)", "v(sqn)")
     stated, _ = C.stated_swing(d, corner)
