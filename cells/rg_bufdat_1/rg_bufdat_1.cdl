@@ -5,9 +5,9 @@
 * the emitter followers QF1/QF2 (each with its own current source at VB) shift Y/YN one Vbe down to Z/ZN,
 * the level of nMOS gates (clock/select/lower pairs).
 * Sizes: rulegrid size v2 (build/sizing/sizes.csv, row rg_bufdat_1): I_tail 0.894 mA (6 tail fingers of rg_bias_1's
-* reference), swing 0.45 V, R_L 503 ohm (rppd 1.5u/2.665u); followers Nx=3 with 36 source fingers (72u), sized
-* for the clock devices of two rg_dff_1; every HBT <= 3.5 mA per emitter at the fast corner (sizing: 1.92).
-* Sizes exactly as sized: a follower takes 5.3 mA at the fast corner, below the 10.0 mA of the Nx=3 follower
+* reference), swing 0.45 V, R_L 503 ohm (rppd 1.5u/2.665u); followers Nx=3 with 38 source fingers (76u), sized
+* for the clock devices of two rg_dff_1; every HBT <= 3.5 mA per emitter at the fast corner (sizing: 2.03).
+* Sizes exactly as sized: a follower takes 6.1 mA at the fast corner, below the 10.0 mA of the Nx=3 follower
 * access (technology table hbt_access_capacity).
 .SUBCKT rg_bufdat_1 A AN Z ZN VB VDD VSS
 * load resistors (VDD to the pair's collectors)
@@ -21,6 +21,6 @@ MT E VB VSS VSS sg13_lv_nmos W=12u L=0.5u ng=6 m=1
 * output emitter followers and their current sources
 QF1 VDD Y Z VSS npn13G2 Nx=3 le=0.9u we=0.07u m=1
 QF2 VDD YN ZN VSS npn13G2 Nx=3 le=0.9u we=0.07u m=1
-MF1 Z VB VSS VSS sg13_lv_nmos W=72u L=0.5u ng=36 m=1
-MF2 ZN VB VSS VSS sg13_lv_nmos W=72u L=0.5u ng=36 m=1
+MF1 Z VB VSS VSS sg13_lv_nmos W=76u L=0.5u ng=38 m=1
+MF2 ZN VB VSS VSS sg13_lv_nmos W=76u L=0.5u ng=38 m=1
 .ENDS rg_bufdat_1

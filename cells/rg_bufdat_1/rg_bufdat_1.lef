@@ -6,7 +6,7 @@ MACRO rg_bufdat_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN rg_bufdat_1 0 0 ;
-  SIZE 90.720 BY 18.900 ;
+  SIZE 94.560 BY 18.900 ;
   SYMMETRY X Y ;
   SITE rgCmlSite ;
   PIN A
@@ -38,7 +38,7 @@ MACRO rg_bufdat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 73.145 10.775 76.795 11.905 ;
+        RECT 75.245 10.775 78.895 11.905 ;
     END
   END ZN
   PIN VB
@@ -48,18 +48,18 @@ MACRO rg_bufdat_1
       LAYER Metal1 ;
         RECT 1.325 4.095 1.995 4.305 ;
         RECT 1.785 4.070 1.995 4.330 ;
-        RECT 25.265 4.095 25.935 4.305 ;
+        RECT 23.585 4.095 25.935 4.305 ;
         RECT 25.725 4.070 25.935 4.330 ;
-        RECT 58.025 4.095 58.695 4.305 ;
-        RECT 58.485 4.070 58.695 4.330 ;
+        RECT 60.125 4.095 60.795 4.305 ;
+        RECT 60.585 4.070 60.795 4.330 ;
       LAYER Metal2 ;
-        RECT 0.000 17.115 90.720 17.325 ;
+        RECT 0.000 17.115 94.560 17.325 ;
         RECT 1.365 4.055 1.575 17.325 ;
         RECT 23.625 4.055 23.835 17.325 ;
         RECT 25.305 3.855 25.515 4.545 ;
-        RECT 58.065 3.855 58.275 4.545 ;
+        RECT 60.165 3.855 60.375 4.545 ;
       LAYER Metal3 ;
-        RECT 23.585 4.095 58.315 4.305 ;
+        RECT 25.265 4.095 60.415 4.305 ;
     END
   END VB
   PIN VDD
@@ -68,20 +68,20 @@ MACRO rg_bufdat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.970 90.720 19.120 ;
+        RECT 0.000 17.970 94.560 19.120 ;
         RECT 4.520 17.495 5.980 17.795 ;
         RECT 4.520 17.785 5.980 17.980 ;
         RECT 7.460 17.495 8.920 17.795 ;
         RECT 7.460 17.785 8.920 17.980 ;
-        RECT 24.445 13.715 30.075 14.415 ;
-        RECT 24.445 14.405 30.075 17.980 ;
+        RECT 24.290 13.715 30.230 14.415 ;
+        RECT 24.290 14.405 30.230 17.980 ;
         RECT 24.485 10.680 30.035 11.415 ;
-        RECT 56.365 13.715 61.995 14.415 ;
-        RECT 56.365 14.405 61.995 17.980 ;
-        RECT 56.405 10.680 61.955 11.415 ;
+        RECT 58.310 13.715 64.250 14.415 ;
+        RECT 58.310 14.405 64.250 17.980 ;
+        RECT 58.505 10.680 64.055 11.415 ;
       LAYER Metal2 ;
         RECT 24.655 10.755 29.865 14.415 ;
-        RECT 56.575 10.755 61.785 14.415 ;
+        RECT 58.675 10.755 63.885 14.415 ;
     END
   END VDD
   PIN VSS
@@ -90,7 +90,7 @@ MACRO rg_bufdat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 90.720 0.930 ;
+        RECT 0.000 -0.220 94.560 0.930 ;
         RECT 0.590 0.920 0.950 6.890 ;
         RECT 0.590 6.700 0.950 13.070 ;
         RECT 0.590 6.700 6.550 7.060 ;
@@ -124,8 +124,8 @@ MACRO rg_bufdat_1
         RECT 30.570 0.920 30.730 1.690 ;
         RECT 30.570 1.680 30.730 3.680 ;
         RECT 31.730 6.700 32.090 13.070 ;
-        RECT 31.910 6.700 54.530 7.060 ;
-        RECT 31.910 12.710 54.530 13.070 ;
+        RECT 31.910 6.700 56.630 7.060 ;
+        RECT 31.910 12.710 56.630 13.070 ;
         RECT 32.330 0.920 32.490 1.690 ;
         RECT 32.330 1.680 32.490 3.680 ;
         RECT 34.090 0.920 34.250 1.690 ;
@@ -152,52 +152,56 @@ MACRO rg_bufdat_1
         RECT 51.690 1.680 51.850 3.680 ;
         RECT 53.450 0.920 53.610 1.690 ;
         RECT 53.450 1.680 53.610 3.680 ;
-        RECT 54.350 6.700 54.710 13.070 ;
-        RECT 54.350 6.700 64.010 7.060 ;
-        RECT 54.350 12.710 64.010 13.070 ;
         RECT 55.210 0.920 55.370 1.690 ;
         RECT 55.210 1.680 55.370 3.680 ;
+        RECT 56.450 6.700 56.810 13.070 ;
+        RECT 56.450 6.700 66.110 7.060 ;
+        RECT 56.450 12.710 66.110 13.070 ;
         RECT 56.970 0.920 57.130 1.690 ;
         RECT 56.970 1.680 57.130 3.680 ;
-        RECT 58.050 0.920 58.210 1.690 ;
-        RECT 58.050 1.680 58.210 3.680 ;
-        RECT 59.810 0.920 59.970 1.690 ;
-        RECT 59.810 1.680 59.970 3.680 ;
-        RECT 61.570 0.920 61.730 1.690 ;
-        RECT 61.570 1.680 61.730 3.680 ;
-        RECT 63.330 0.920 63.490 1.690 ;
-        RECT 63.330 1.680 63.490 3.680 ;
-        RECT 63.650 6.700 64.010 13.070 ;
-        RECT 65.090 0.920 65.250 1.690 ;
-        RECT 65.090 1.680 65.250 3.680 ;
-        RECT 66.850 0.920 67.010 1.690 ;
-        RECT 66.850 1.680 67.010 3.680 ;
-        RECT 68.610 0.920 68.770 1.690 ;
-        RECT 68.610 1.680 68.770 3.680 ;
-        RECT 70.370 0.920 70.530 1.690 ;
-        RECT 70.370 1.680 70.530 3.680 ;
-        RECT 72.130 0.920 72.290 1.690 ;
-        RECT 72.130 1.680 72.290 3.680 ;
-        RECT 73.890 0.920 74.050 1.690 ;
-        RECT 73.890 1.680 74.050 3.680 ;
-        RECT 75.650 0.920 75.810 1.690 ;
-        RECT 75.650 1.680 75.810 3.680 ;
-        RECT 77.410 0.920 77.570 1.690 ;
-        RECT 77.410 1.680 77.570 3.680 ;
-        RECT 79.170 0.920 79.330 1.690 ;
-        RECT 79.170 1.680 79.330 3.680 ;
-        RECT 80.930 0.920 81.090 1.690 ;
-        RECT 80.930 1.680 81.090 3.680 ;
-        RECT 82.690 0.920 82.850 1.690 ;
-        RECT 82.690 1.680 82.850 3.680 ;
-        RECT 84.450 0.920 84.610 1.690 ;
-        RECT 84.450 1.680 84.610 3.680 ;
-        RECT 86.210 0.920 86.370 1.690 ;
-        RECT 86.210 1.680 86.370 3.680 ;
-        RECT 87.970 0.920 88.130 1.690 ;
-        RECT 87.970 1.680 88.130 3.680 ;
-        RECT 89.730 0.920 89.890 1.690 ;
-        RECT 89.730 1.680 89.890 3.680 ;
+        RECT 58.730 0.920 58.890 1.690 ;
+        RECT 58.730 1.680 58.890 3.680 ;
+        RECT 60.150 0.920 60.310 1.690 ;
+        RECT 60.150 1.680 60.310 3.680 ;
+        RECT 61.910 0.920 62.070 1.690 ;
+        RECT 61.910 1.680 62.070 3.680 ;
+        RECT 63.670 0.920 63.830 1.690 ;
+        RECT 63.670 1.680 63.830 3.680 ;
+        RECT 65.430 0.920 65.590 1.690 ;
+        RECT 65.430 1.680 65.590 3.680 ;
+        RECT 65.750 6.700 66.110 13.070 ;
+        RECT 67.190 0.920 67.350 1.690 ;
+        RECT 67.190 1.680 67.350 3.680 ;
+        RECT 68.950 0.920 69.110 1.690 ;
+        RECT 68.950 1.680 69.110 3.680 ;
+        RECT 70.710 0.920 70.870 1.690 ;
+        RECT 70.710 1.680 70.870 3.680 ;
+        RECT 72.470 0.920 72.630 1.690 ;
+        RECT 72.470 1.680 72.630 3.680 ;
+        RECT 74.230 0.920 74.390 1.690 ;
+        RECT 74.230 1.680 74.390 3.680 ;
+        RECT 75.990 0.920 76.150 1.690 ;
+        RECT 75.990 1.680 76.150 3.680 ;
+        RECT 77.750 0.920 77.910 1.690 ;
+        RECT 77.750 1.680 77.910 3.680 ;
+        RECT 79.510 0.920 79.670 1.690 ;
+        RECT 79.510 1.680 79.670 3.680 ;
+        RECT 81.270 0.920 81.430 1.690 ;
+        RECT 81.270 1.680 81.430 3.680 ;
+        RECT 83.030 0.920 83.190 1.690 ;
+        RECT 83.030 1.680 83.190 3.680 ;
+        RECT 84.790 0.920 84.950 1.690 ;
+        RECT 84.790 1.680 84.950 3.680 ;
+        RECT 86.550 0.920 86.710 1.690 ;
+        RECT 86.550 1.680 86.710 3.680 ;
+        RECT 88.310 0.920 88.470 1.690 ;
+        RECT 88.310 1.680 88.470 3.680 ;
+        RECT 90.070 0.920 90.230 1.690 ;
+        RECT 90.070 1.680 90.230 3.680 ;
+        RECT 91.830 0.920 91.990 1.690 ;
+        RECT 91.830 1.680 91.990 3.680 ;
+        RECT 93.590 0.920 93.750 1.690 ;
+        RECT 93.590 1.680 93.750 3.680 ;
     END
   END VSS
   OBS
@@ -216,6 +220,7 @@ MACRO rg_bufdat_1
       RECT 9.775 8.425 9.965 8.615 ;
       RECT 9.775 11.245 9.965 11.435 ;
       RECT 11.035 11.245 11.225 11.435 ;
+      RECT 23.635 4.105 23.825 4.295 ;
       RECT 24.705 10.805 29.815 11.405 ;
       RECT 24.705 13.765 29.815 14.365 ;
       RECT 25.110 8.940 25.710 10.360 ;
@@ -241,31 +246,33 @@ MACRO rg_bufdat_1
       RECT 52.555 4.525 52.745 4.715 ;
       RECT 54.315 4.525 54.505 4.715 ;
       RECT 56.075 4.525 56.265 4.715 ;
-      RECT 56.625 10.805 61.735 11.405 ;
-      RECT 56.625 13.765 61.735 14.365 ;
-      RECT 57.030 8.940 57.630 10.360 ;
-      RECT 57.235 8.425 57.425 8.615 ;
-      RECT 58.075 4.105 58.265 4.295 ;
-      RECT 58.880 8.940 59.480 10.360 ;
-      RECT 58.915 4.525 59.105 4.715 ;
-      RECT 60.675 4.525 60.865 4.715 ;
-      RECT 60.730 8.940 61.330 10.360 ;
-      RECT 62.435 4.525 62.625 4.715 ;
-      RECT 64.195 4.525 64.385 4.715 ;
-      RECT 65.955 4.525 66.145 4.715 ;
-      RECT 67.715 4.525 67.905 4.715 ;
-      RECT 69.475 4.525 69.665 4.715 ;
-      RECT 71.235 4.525 71.425 4.715 ;
-      RECT 72.995 4.525 73.185 4.715 ;
-      RECT 74.755 4.525 74.945 4.715 ;
-      RECT 76.515 4.525 76.705 4.715 ;
-      RECT 78.275 4.525 78.465 4.715 ;
-      RECT 80.035 4.525 80.225 4.715 ;
-      RECT 81.795 4.525 81.985 4.715 ;
-      RECT 83.555 4.525 83.745 4.715 ;
-      RECT 85.315 4.525 85.505 4.715 ;
-      RECT 87.075 4.525 87.265 4.715 ;
-      RECT 88.835 4.525 89.025 4.715 ;
+      RECT 57.835 4.525 58.025 4.715 ;
+      RECT 58.725 10.805 63.835 11.405 ;
+      RECT 58.725 13.765 63.835 14.365 ;
+      RECT 59.130 8.940 59.730 10.360 ;
+      RECT 59.335 8.425 59.525 8.615 ;
+      RECT 60.175 4.105 60.365 4.295 ;
+      RECT 60.980 8.940 61.580 10.360 ;
+      RECT 61.015 4.525 61.205 4.715 ;
+      RECT 62.775 4.525 62.965 4.715 ;
+      RECT 62.830 8.940 63.430 10.360 ;
+      RECT 64.535 4.525 64.725 4.715 ;
+      RECT 66.295 4.525 66.485 4.715 ;
+      RECT 68.055 4.525 68.245 4.715 ;
+      RECT 69.815 4.525 70.005 4.715 ;
+      RECT 71.575 4.525 71.765 4.715 ;
+      RECT 73.335 4.525 73.525 4.715 ;
+      RECT 75.095 4.525 75.285 4.715 ;
+      RECT 76.855 4.525 77.045 4.715 ;
+      RECT 78.615 4.525 78.805 4.715 ;
+      RECT 80.375 4.525 80.565 4.715 ;
+      RECT 82.135 4.525 82.325 4.715 ;
+      RECT 83.895 4.525 84.085 4.715 ;
+      RECT 85.655 4.525 85.845 4.715 ;
+      RECT 87.415 4.525 87.605 4.715 ;
+      RECT 89.175 4.525 89.365 4.715 ;
+      RECT 90.935 4.525 91.125 4.715 ;
+      RECT 92.695 4.525 92.885 4.715 ;
     LAYER Metal2 ;
       RECT 3.465 7.855 3.675 8.545 ;
       RECT 3.465 8.375 3.675 8.665 ;
@@ -279,9 +286,9 @@ MACRO rg_bufdat_1
       RECT 25.305 6.995 25.515 8.505 ;
       RECT 25.305 8.375 25.515 8.665 ;
       RECT 37.865 10.775 40.385 11.065 ;
-      RECT 57.225 5.735 57.435 8.505 ;
-      RECT 57.225 8.375 57.435 8.665 ;
-      RECT 70.625 10.775 73.145 11.065 ;
+      RECT 59.325 5.735 59.535 8.505 ;
+      RECT 59.325 8.375 59.535 8.665 ;
+      RECT 72.725 10.775 75.245 11.065 ;
     LAYER Cont ;
       RECT 0.690 7.255 0.850 12.515 ;
       RECT 0.770 6.800 6.370 6.960 ;
@@ -352,57 +359,61 @@ MACRO rg_bufdat_1
       RECT 52.570 1.750 52.730 3.610 ;
       RECT 53.450 1.750 53.610 3.610 ;
       RECT 54.330 1.750 54.490 3.610 ;
-      RECT 54.450 7.255 54.610 12.515 ;
-      RECT 54.510 6.800 63.850 6.960 ;
-      RECT 54.510 12.810 63.850 12.970 ;
       RECT 55.210 1.750 55.370 3.610 ;
       RECT 56.090 1.750 56.250 3.610 ;
-      RECT 56.505 10.710 58.155 10.870 ;
-      RECT 56.570 8.440 58.090 8.600 ;
+      RECT 56.550 7.255 56.710 12.515 ;
+      RECT 56.610 6.800 65.950 6.960 ;
+      RECT 56.610 12.810 65.950 12.970 ;
       RECT 56.970 1.750 57.130 3.610 ;
-      RECT 58.050 1.750 58.210 3.610 ;
-      RECT 58.355 10.710 60.005 10.870 ;
-      RECT 58.420 8.440 59.940 8.600 ;
-      RECT 58.510 4.120 58.670 4.280 ;
-      RECT 58.930 1.750 59.090 3.610 ;
-      RECT 59.810 1.750 59.970 3.610 ;
-      RECT 60.205 10.710 61.855 10.870 ;
-      RECT 60.270 8.440 61.790 8.600 ;
-      RECT 60.690 1.750 60.850 3.610 ;
-      RECT 61.570 1.750 61.730 3.610 ;
-      RECT 62.450 1.750 62.610 3.610 ;
-      RECT 63.330 1.750 63.490 3.610 ;
-      RECT 63.750 7.255 63.910 12.515 ;
-      RECT 64.210 1.750 64.370 3.610 ;
-      RECT 65.090 1.750 65.250 3.610 ;
-      RECT 65.970 1.750 66.130 3.610 ;
-      RECT 66.850 1.750 67.010 3.610 ;
-      RECT 67.730 1.750 67.890 3.610 ;
-      RECT 68.610 1.750 68.770 3.610 ;
-      RECT 69.490 1.750 69.650 3.610 ;
-      RECT 70.370 1.750 70.530 3.610 ;
-      RECT 71.250 1.750 71.410 3.610 ;
-      RECT 72.130 1.750 72.290 3.610 ;
-      RECT 73.010 1.750 73.170 3.610 ;
-      RECT 73.890 1.750 74.050 3.610 ;
-      RECT 74.770 1.750 74.930 3.610 ;
-      RECT 75.650 1.750 75.810 3.610 ;
-      RECT 76.530 1.750 76.690 3.610 ;
-      RECT 77.410 1.750 77.570 3.610 ;
-      RECT 78.290 1.750 78.450 3.610 ;
-      RECT 79.170 1.750 79.330 3.610 ;
-      RECT 80.050 1.750 80.210 3.610 ;
-      RECT 80.930 1.750 81.090 3.610 ;
-      RECT 81.810 1.750 81.970 3.610 ;
-      RECT 82.690 1.750 82.850 3.610 ;
-      RECT 83.570 1.750 83.730 3.610 ;
-      RECT 84.450 1.750 84.610 3.610 ;
-      RECT 85.330 1.750 85.490 3.610 ;
-      RECT 86.210 1.750 86.370 3.610 ;
-      RECT 87.090 1.750 87.250 3.610 ;
-      RECT 87.970 1.750 88.130 3.610 ;
-      RECT 88.850 1.750 89.010 3.610 ;
-      RECT 89.730 1.750 89.890 3.610 ;
+      RECT 57.850 1.750 58.010 3.610 ;
+      RECT 58.605 10.710 60.255 10.870 ;
+      RECT 58.670 8.440 60.190 8.600 ;
+      RECT 58.730 1.750 58.890 3.610 ;
+      RECT 60.150 1.750 60.310 3.610 ;
+      RECT 60.455 10.710 62.105 10.870 ;
+      RECT 60.520 8.440 62.040 8.600 ;
+      RECT 60.610 4.120 60.770 4.280 ;
+      RECT 61.030 1.750 61.190 3.610 ;
+      RECT 61.910 1.750 62.070 3.610 ;
+      RECT 62.305 10.710 63.955 10.870 ;
+      RECT 62.370 8.440 63.890 8.600 ;
+      RECT 62.790 1.750 62.950 3.610 ;
+      RECT 63.670 1.750 63.830 3.610 ;
+      RECT 64.550 1.750 64.710 3.610 ;
+      RECT 65.430 1.750 65.590 3.610 ;
+      RECT 65.850 7.255 66.010 12.515 ;
+      RECT 66.310 1.750 66.470 3.610 ;
+      RECT 67.190 1.750 67.350 3.610 ;
+      RECT 68.070 1.750 68.230 3.610 ;
+      RECT 68.950 1.750 69.110 3.610 ;
+      RECT 69.830 1.750 69.990 3.610 ;
+      RECT 70.710 1.750 70.870 3.610 ;
+      RECT 71.590 1.750 71.750 3.610 ;
+      RECT 72.470 1.750 72.630 3.610 ;
+      RECT 73.350 1.750 73.510 3.610 ;
+      RECT 74.230 1.750 74.390 3.610 ;
+      RECT 75.110 1.750 75.270 3.610 ;
+      RECT 75.990 1.750 76.150 3.610 ;
+      RECT 76.870 1.750 77.030 3.610 ;
+      RECT 77.750 1.750 77.910 3.610 ;
+      RECT 78.630 1.750 78.790 3.610 ;
+      RECT 79.510 1.750 79.670 3.610 ;
+      RECT 80.390 1.750 80.550 3.610 ;
+      RECT 81.270 1.750 81.430 3.610 ;
+      RECT 82.150 1.750 82.310 3.610 ;
+      RECT 83.030 1.750 83.190 3.610 ;
+      RECT 83.910 1.750 84.070 3.610 ;
+      RECT 84.790 1.750 84.950 3.610 ;
+      RECT 85.670 1.750 85.830 3.610 ;
+      RECT 86.550 1.750 86.710 3.610 ;
+      RECT 87.430 1.750 87.590 3.610 ;
+      RECT 88.310 1.750 88.470 3.610 ;
+      RECT 89.190 1.750 89.350 3.610 ;
+      RECT 90.070 1.750 90.230 3.610 ;
+      RECT 90.950 1.750 91.110 3.610 ;
+      RECT 91.830 1.750 91.990 3.610 ;
+      RECT 92.710 1.750 92.870 3.610 ;
+      RECT 93.590 1.750 93.750 3.610 ;
     LAYER Via2 ;
       RECT 2.860 9.145 4.280 10.155 ;
       RECT 3.055 11.245 4.085 12.275 ;
@@ -423,23 +434,22 @@ MACRO rg_bufdat_1
       RECT 21.115 13.765 21.305 13.955 ;
       RECT 22.375 7.045 22.565 7.235 ;
       RECT 22.375 10.825 22.565 11.015 ;
-      RECT 23.635 4.105 23.825 4.295 ;
       RECT 24.705 9.145 29.815 10.155 ;
       RECT 25.315 4.105 25.505 4.295 ;
       RECT 25.315 7.045 25.505 7.235 ;
       RECT 37.915 6.625 41.885 11.015 ;
       RECT 42.115 6.625 43.985 10.175 ;
-      RECT 56.625 9.145 61.735 10.155 ;
-      RECT 57.235 5.785 57.425 5.975 ;
-      RECT 58.075 4.105 58.265 4.295 ;
-      RECT 70.675 4.945 74.645 11.015 ;
-      RECT 74.875 4.945 76.745 8.495 ;
+      RECT 58.725 9.145 63.835 10.155 ;
+      RECT 59.335 5.785 59.525 5.975 ;
+      RECT 60.175 4.105 60.365 4.295 ;
+      RECT 72.775 4.945 76.745 11.015 ;
+      RECT 76.975 4.945 78.845 8.495 ;
     LAYER Metal3 ;
       RECT 3.425 8.295 12.115 8.505 ;
       RECT 5.105 13.755 21.355 13.965 ;
       RECT 9.725 7.875 13.795 8.085 ;
       RECT 10.985 10.815 22.615 11.025 ;
-      RECT 21.065 5.775 57.475 5.985 ;
+      RECT 21.065 5.775 59.575 5.985 ;
       RECT 22.325 7.035 25.555 7.245 ;
     LAYER Metal1 ;
       RECT 2.205 4.475 2.415 4.765 ;
@@ -511,61 +521,67 @@ MACRO rg_bufdat_1
       RECT 56.065 4.475 56.275 4.765 ;
       RECT 56.090 1.680 56.250 3.680 ;
       RECT 56.090 3.670 56.250 4.485 ;
-      RECT 56.355 8.400 62.005 8.640 ;
-      RECT 58.905 4.475 59.115 4.765 ;
-      RECT 58.930 1.680 59.090 3.680 ;
-      RECT 58.930 3.670 59.090 4.485 ;
-      RECT 60.665 4.475 60.875 4.765 ;
-      RECT 60.690 1.680 60.850 3.680 ;
-      RECT 60.690 3.670 60.850 4.485 ;
-      RECT 62.425 4.475 62.635 4.765 ;
-      RECT 62.450 1.680 62.610 3.680 ;
-      RECT 62.450 3.670 62.610 4.485 ;
-      RECT 64.185 4.475 64.395 4.765 ;
-      RECT 64.210 1.680 64.370 3.680 ;
-      RECT 64.210 3.670 64.370 4.485 ;
-      RECT 65.945 4.475 66.155 4.765 ;
-      RECT 65.970 1.680 66.130 3.680 ;
-      RECT 65.970 3.670 66.130 4.485 ;
-      RECT 67.705 4.475 67.915 4.765 ;
-      RECT 67.730 1.680 67.890 3.680 ;
-      RECT 67.730 3.670 67.890 4.485 ;
-      RECT 69.465 4.475 69.675 4.765 ;
-      RECT 69.490 1.680 69.650 3.680 ;
-      RECT 69.490 3.670 69.650 4.485 ;
-      RECT 71.225 4.475 71.435 4.765 ;
-      RECT 71.250 1.680 71.410 3.680 ;
-      RECT 71.250 3.670 71.410 4.485 ;
-      RECT 72.985 4.475 73.195 4.765 ;
-      RECT 73.010 1.680 73.170 3.680 ;
-      RECT 73.010 3.670 73.170 4.485 ;
-      RECT 74.745 4.475 74.955 4.765 ;
-      RECT 74.770 1.680 74.930 3.680 ;
-      RECT 74.770 3.670 74.930 4.485 ;
-      RECT 76.505 4.475 76.715 4.765 ;
-      RECT 76.530 1.680 76.690 3.680 ;
-      RECT 76.530 3.670 76.690 4.485 ;
-      RECT 78.265 4.475 78.475 4.765 ;
-      RECT 78.290 1.680 78.450 3.680 ;
-      RECT 78.290 3.670 78.450 4.485 ;
-      RECT 80.025 4.475 80.235 4.765 ;
-      RECT 80.050 1.680 80.210 3.680 ;
-      RECT 80.050 3.670 80.210 4.485 ;
-      RECT 81.785 4.475 81.995 4.765 ;
-      RECT 81.810 1.680 81.970 3.680 ;
-      RECT 81.810 3.670 81.970 4.485 ;
-      RECT 83.545 4.475 83.755 4.765 ;
-      RECT 83.570 1.680 83.730 3.680 ;
-      RECT 83.570 3.670 83.730 4.485 ;
-      RECT 85.305 4.475 85.515 4.765 ;
-      RECT 85.330 1.680 85.490 3.680 ;
-      RECT 85.330 3.670 85.490 4.485 ;
-      RECT 87.065 4.475 87.275 4.765 ;
-      RECT 87.090 1.680 87.250 3.680 ;
-      RECT 87.090 3.670 87.250 4.485 ;
-      RECT 88.825 4.475 89.035 4.765 ;
-      RECT 88.850 1.680 89.010 3.680 ;
-      RECT 88.850 3.670 89.010 4.485 ;
+      RECT 57.825 4.475 58.035 4.765 ;
+      RECT 57.850 1.680 58.010 3.680 ;
+      RECT 57.850 3.670 58.010 4.485 ;
+      RECT 58.455 8.400 64.105 8.640 ;
+      RECT 61.005 4.475 61.215 4.765 ;
+      RECT 61.030 1.680 61.190 3.680 ;
+      RECT 61.030 3.670 61.190 4.485 ;
+      RECT 62.765 4.475 62.975 4.765 ;
+      RECT 62.790 1.680 62.950 3.680 ;
+      RECT 62.790 3.670 62.950 4.485 ;
+      RECT 64.525 4.475 64.735 4.765 ;
+      RECT 64.550 1.680 64.710 3.680 ;
+      RECT 64.550 3.670 64.710 4.485 ;
+      RECT 66.285 4.475 66.495 4.765 ;
+      RECT 66.310 1.680 66.470 3.680 ;
+      RECT 66.310 3.670 66.470 4.485 ;
+      RECT 68.045 4.475 68.255 4.765 ;
+      RECT 68.070 1.680 68.230 3.680 ;
+      RECT 68.070 3.670 68.230 4.485 ;
+      RECT 69.805 4.475 70.015 4.765 ;
+      RECT 69.830 1.680 69.990 3.680 ;
+      RECT 69.830 3.670 69.990 4.485 ;
+      RECT 71.565 4.475 71.775 4.765 ;
+      RECT 71.590 1.680 71.750 3.680 ;
+      RECT 71.590 3.670 71.750 4.485 ;
+      RECT 73.325 4.475 73.535 4.765 ;
+      RECT 73.350 1.680 73.510 3.680 ;
+      RECT 73.350 3.670 73.510 4.485 ;
+      RECT 75.085 4.475 75.295 4.765 ;
+      RECT 75.110 1.680 75.270 3.680 ;
+      RECT 75.110 3.670 75.270 4.485 ;
+      RECT 76.845 4.475 77.055 4.765 ;
+      RECT 76.870 1.680 77.030 3.680 ;
+      RECT 76.870 3.670 77.030 4.485 ;
+      RECT 78.605 4.475 78.815 4.765 ;
+      RECT 78.630 1.680 78.790 3.680 ;
+      RECT 78.630 3.670 78.790 4.485 ;
+      RECT 80.365 4.475 80.575 4.765 ;
+      RECT 80.390 1.680 80.550 3.680 ;
+      RECT 80.390 3.670 80.550 4.485 ;
+      RECT 82.125 4.475 82.335 4.765 ;
+      RECT 82.150 1.680 82.310 3.680 ;
+      RECT 82.150 3.670 82.310 4.485 ;
+      RECT 83.885 4.475 84.095 4.765 ;
+      RECT 83.910 1.680 84.070 3.680 ;
+      RECT 83.910 3.670 84.070 4.485 ;
+      RECT 85.645 4.475 85.855 4.765 ;
+      RECT 85.670 1.680 85.830 3.680 ;
+      RECT 85.670 3.670 85.830 4.485 ;
+      RECT 87.405 4.475 87.615 4.765 ;
+      RECT 87.430 1.680 87.590 3.680 ;
+      RECT 87.430 3.670 87.590 4.485 ;
+      RECT 89.165 4.475 89.375 4.765 ;
+      RECT 89.190 1.680 89.350 3.680 ;
+      RECT 89.190 3.670 89.350 4.485 ;
+      RECT 90.925 4.475 91.135 4.765 ;
+      RECT 90.950 1.680 91.110 3.680 ;
+      RECT 90.950 3.670 91.110 4.485 ;
+      RECT 92.685 4.475 92.895 4.765 ;
+      RECT 92.710 1.680 92.870 3.680 ;
+      RECT 92.710 3.670 92.870 4.485 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.510 ;
       RECT 2.165 4.515 5.975 6.025 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
@@ -593,25 +609,23 @@ MACRO rg_bufdat_1
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 24.485 8.875 30.035 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.030 ;
-      RECT 26.105 4.515 56.315 8.545 ;
+      RECT 26.105 4.515 58.075 8.545 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
       RECT 37.865 6.575 41.515 10.775 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
-      RECT 39.545 4.895 43.195 10.225 ;
-    LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
-      RECT 40.385 6.575 44.035 10.775 ;
+      RECT 40.385 4.895 44.035 10.775 ;
     LAYER Metal2 DESIGNRULEWIDTH 0.840 ;
       RECT 40.385 11.905 44.035 12.745 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
-      RECT 56.405 8.875 61.955 10.430 ;
+      RECT 58.505 8.875 64.055 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.030 ;
-      RECT 58.865 4.515 89.075 8.545 ;
+      RECT 60.965 4.515 92.935 8.545 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
-      RECT 70.625 4.895 74.275 10.775 ;
+      RECT 72.725 4.895 76.375 10.775 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
-      RECT 73.145 4.895 76.795 10.775 ;
+      RECT 75.245 4.895 78.895 10.775 ;
     LAYER Metal2 DESIGNRULEWIDTH 0.840 ;
-      RECT 73.145 11.905 76.795 12.745 ;
+      RECT 75.245 11.905 78.895 12.745 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 2.810 9.095 4.330 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -631,11 +645,11 @@ MACRO rg_bufdat_1
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
       RECT 37.865 6.575 44.035 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.570 ;
-      RECT 56.575 7.865 61.785 11.435 ;
+      RECT 58.675 7.865 63.885 11.435 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 59.705 7.415 74.275 11.065 ;
+      RECT 61.805 7.415 76.375 11.065 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 70.625 4.895 76.795 8.545 ;
+      RECT 72.725 4.895 78.895 8.545 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 3.220 8.875 3.920 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.950 ;
@@ -651,11 +665,11 @@ MACRO rg_bufdat_1
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 28.760 8.875 29.460 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
-      RECT 56.980 8.875 57.680 10.430 ;
+      RECT 59.080 8.875 59.780 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
-      RECT 58.830 8.875 59.530 10.430 ;
+      RECT 60.930 8.875 61.630 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
-      RECT 60.680 8.875 61.380 10.430 ;
+      RECT 62.780 8.875 63.480 10.430 ;
   END
 END rg_bufdat_1
 

@@ -4,12 +4,12 @@
 # resistors over the pair, VB track, VDD rail. The ring row's VSS tie runs down at the left cell edge, left of
 # the tail's first finger. Pins on the right, over the second current source.
 cell rg_bufdat_1
-width 189
+width 197
 
 pin A   input  Metal2 28 12
 pin AN  input  Metal2 32 12
 pin Z   output Metal2 100 26
-pin ZN  output Metal2 178 26
+pin ZN  output Metal2 183 26
 pin VB  bias
 pin VDD power
 pin VSS ground
@@ -25,7 +25,7 @@ net RL2.B VDD
 device QA npn13G2 Nx=1 le=0.9u we=0.07u at 8 23
 device QB npn13G2 Nx=1 le=0.9u we=0.07u at 23 23
 device QF1 npn13G2 Nx=3 le=0.9u we=0.07u at 60 23
-device QF2 npn13G2 Nx=3 le=0.9u we=0.07u at 136 23
+device QF2 npn13G2 Nx=3 le=0.9u we=0.07u at 141 23
 net QA.C YN
 net QA.B A
 net QA.E E
@@ -44,8 +44,8 @@ net QF2.E ZN
 net QF2.SUB VSS
 
 device MT  nmos model=sg13_lv_nmos w=12u l=0.5u ng=6 at 5 4
-device MF1 nmos model=sg13_lv_nmos w=72u l=0.5u ng=36 at 62 4
-device MF2 nmos model=sg13_lv_nmos w=72u l=0.5u ng=36 at 140 4
+device MF1 nmos model=sg13_lv_nmos w=76u l=0.5u ng=38 at 62 4
+device MF2 nmos model=sg13_lv_nmos w=76u l=0.5u ng=38 at 145 4
 net MT.D E
 net MT.G VB
 net MT.S VSS

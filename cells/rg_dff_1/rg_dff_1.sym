@@ -1,15 +1,15 @@
 # rg_dff_1: BiCMOS CML master-slave D flip-flop (paper Fig. 5(a)); circuit and sizes in rg_dff_1.cdl.
-# Sizes: sizing v2 (make size). Rows, bottom up: VSS rail, nMOS row (follower sources, master and slave clock pairs and tails), HBT row in
+# Sizes: sizing v2 (make size); slave loads over their collectors (short Q/QN wires: issue 9, docs/sizing.md). Rows, bottom up: VSS rail, nMOS row (follower sources, master and slave clock pairs and tails), HBT row in
 # contacted ptap rings (clock followers at the ends, master pairs, slave pairs), load resistors, VB track, VDD.
 cell rg_dff_1
-width 212
+width 227
 
 pin D   input  Metal2 40 30
 pin DN  input  Metal2 43 30
 pin CK  input  Metal2 26 30
-pin CKN input  Metal2 217 30
-pin Q   output Metal2 205 30
-pin QN  output Metal2 212 30
+pin CKN input  Metal2 229 30
+pin Q   output Metal2 183 34
+pin QN  output Metal2 124 34
 pin VB  bias
 pin VDD power
 pin VSS ground
@@ -17,7 +17,7 @@ internal CKF CKFN M MN EMD EMH TM ESD ESH TS
 
 # shared clock emitter followers (Nx=2) over their current sources
 device QF1 npn13G2 Nx=2 le=0.9u we=0.07u at 11 23
-device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 226 23
+device QF2 npn13G2 Nx=2 le=0.9u we=0.07u at 238 23
 net QF1.C VDD
 net QF1.B CK
 net QF1.E CKF
@@ -26,8 +26,8 @@ net QF2.C VDD
 net QF2.B CKN
 net QF2.E CKFN
 net QF2.SUB VSS
-device MF1 nmos model=sg13_lv_nmos w=36u l=0.5u ng=18 at 10 4
-device MF2 nmos model=sg13_lv_nmos w=36u l=0.5u ng=18 at 200 4
+device MF1 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 10 4
+device MF2 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 212 4
 net MF1.D CKF
 net MF1.G VB
 net MF1.S VSS
@@ -62,9 +62,9 @@ net QMH2.C M
 net QMH2.B MN
 net QMH2.E EMH
 net QMH2.SUB VSS
-device MMC1 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 51 4
-device MMT  nmos model=sg13_lv_nmos w=16u l=0.5u ng=8 at 69 4
-device MMC2 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 89 4
+device MMC1 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 55 4
+device MMT  nmos model=sg13_lv_nmos w=16u l=0.5u ng=8 at 73 4
+device MMC2 nmos model=sg13_lv_nmos w=11.82u l=0.13u ng=12 at 92 4
 net MMC1.D EMD
 net MMC1.G CKFN
 net MMC1.S TM
@@ -76,16 +76,16 @@ net MMT.G VB
 net MMT.S VSS
 
 # slave latch (2x): transparent while CK is high
-device RLS1 rppd w=3.5u l=2.94u at 185 34
-device RLS2 rppd w=3.5u l=2.94u at 197 34
+device RLS1 rppd w=4u l=2.94u at 145 35
+device RLS2 rppd w=4u l=2.94u at 162 35
 net RLS1.A Q
 net RLS1.B VDD
 net RLS2.A QN
 net RLS2.B VDD
-device QSD1 npn13G2 Nx=1 le=0.9u we=0.07u at 120 23
-device QSD2 npn13G2 Nx=1 le=0.9u we=0.07u at 137 23
-device QSH1 npn13G2 Nx=1 le=0.9u we=0.07u at 154 23
-device QSH2 npn13G2 Nx=1 le=0.9u we=0.07u at 171 23
+device QSD1 npn13G2 Nx=1 le=0.9u we=0.07u at 128 23
+device QSD2 npn13G2 Nx=1 le=0.9u we=0.07u at 145 23
+device QSH1 npn13G2 Nx=1 le=0.9u we=0.07u at 162 23
+device QSH2 npn13G2 Nx=1 le=0.9u we=0.07u at 179 23
 net QSD1.C QN
 net QSD1.B M
 net QSD1.E ESD
@@ -102,9 +102,9 @@ net QSH2.C Q
 net QSH2.B QN
 net QSH2.E ESH
 net QSH2.SUB VSS
-device MSC1 nmos model=sg13_lv_nmos w=20.68u l=0.13u ng=22 at 107 4
-device MST  nmos model=sg13_lv_nmos w=28u l=0.5u ng=14 at 137 4
-device MSC2 nmos model=sg13_lv_nmos w=20.68u l=0.13u ng=22 at 170 4
+device MSC1 nmos model=sg13_lv_nmos w=23.64u l=0.13u ng=24 at 110 4
+device MST  nmos model=sg13_lv_nmos w=32u l=0.5u ng=16 at 143 4
+device MSC2 nmos model=sg13_lv_nmos w=23.64u l=0.13u ng=24 at 179 4
 net MSC1.D ESD
 net MSC1.G CKF
 net MSC1.S TS

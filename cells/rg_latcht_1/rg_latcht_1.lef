@@ -46,7 +46,7 @@ MACRO rg_latcht_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 51.725 14.975 52.855 16.105 ;
+        RECT 49.625 14.135 50.755 15.265 ;
     END
   END Q
   PIN QN
@@ -54,7 +54,7 @@ MACRO rg_latcht_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 53.405 14.975 54.535 16.105 ;
+        RECT 29.885 14.135 31.015 15.265 ;
     END
   END QN
   PIN VB
@@ -76,10 +76,10 @@ MACRO rg_latcht_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 17.970 57.600 19.120 ;
-        RECT 34.090 16.700 36.050 17.000 ;
-        RECT 34.090 16.990 36.050 17.980 ;
-        RECT 46.690 16.700 48.650 17.000 ;
-        RECT 46.690 16.990 48.650 17.980 ;
+        RECT 34.930 16.700 36.890 17.000 ;
+        RECT 34.930 16.990 36.890 17.980 ;
+        RECT 41.230 16.700 43.190 17.000 ;
+        RECT 41.230 16.990 43.190 17.980 ;
     END
   END VDD
   PIN VSS
@@ -162,16 +162,16 @@ MACRO rg_latcht_1
       RECT 28.900 10.695 30.320 10.885 ;
       RECT 29.310 8.940 29.910 10.360 ;
       RECT 29.515 8.425 29.705 8.615 ;
-      RECT 34.155 14.325 35.985 14.515 ;
+      RECT 34.995 14.325 36.825 14.515 ;
       RECT 35.200 10.695 36.620 10.885 ;
       RECT 35.610 8.940 36.210 10.360 ;
       RECT 35.815 8.425 36.005 8.615 ;
+      RECT 41.295 14.325 43.125 14.515 ;
       RECT 41.500 10.695 42.920 10.885 ;
       RECT 41.910 8.940 42.510 10.360 ;
       RECT 42.115 7.885 42.305 8.075 ;
       RECT 42.115 8.425 42.305 8.615 ;
       RECT 43.795 7.885 43.985 8.075 ;
-      RECT 46.755 14.325 48.585 14.515 ;
       RECT 47.800 10.695 49.220 10.885 ;
       RECT 48.210 8.940 48.810 10.360 ;
       RECT 48.415 8.425 48.605 8.615 ;
@@ -223,22 +223,22 @@ MACRO rg_latcht_1
       RECT 33.030 7.255 33.190 12.515 ;
       RECT 33.110 6.800 38.710 6.960 ;
       RECT 33.110 12.810 38.710 12.970 ;
-      RECT 34.140 14.340 36.000 14.500 ;
-      RECT 34.140 16.770 36.000 16.930 ;
+      RECT 34.980 14.340 36.840 14.500 ;
+      RECT 34.980 16.770 36.840 16.930 ;
       RECT 35.085 10.710 36.735 10.870 ;
       RECT 35.150 8.440 36.670 8.600 ;
       RECT 38.630 7.255 38.790 12.515 ;
       RECT 39.330 7.255 39.490 12.515 ;
       RECT 39.410 6.800 45.010 6.960 ;
       RECT 39.410 12.810 45.010 12.970 ;
+      RECT 41.280 14.340 43.140 14.500 ;
+      RECT 41.280 16.770 43.140 16.930 ;
       RECT 41.385 10.710 43.035 10.870 ;
       RECT 41.450 8.440 42.970 8.600 ;
       RECT 44.930 7.255 45.090 12.515 ;
       RECT 45.630 7.255 45.790 12.515 ;
       RECT 45.710 6.800 51.310 6.960 ;
       RECT 45.710 12.810 51.310 12.970 ;
-      RECT 46.740 14.340 48.600 14.500 ;
-      RECT 46.740 16.770 48.600 16.930 ;
       RECT 47.685 10.710 49.335 10.870 ;
       RECT 47.750 8.440 49.270 8.600 ;
       RECT 51.230 7.255 51.390 12.515 ;
@@ -251,30 +251,30 @@ MACRO rg_latcht_1
       RECT 25.315 8.305 25.505 8.495 ;
       RECT 26.995 7.885 27.185 8.075 ;
       RECT 28.900 9.145 30.320 10.155 ;
-      RECT 29.095 13.345 30.125 14.375 ;
+      RECT 29.095 12.505 32.225 13.955 ;
       RECT 29.515 8.305 29.705 8.495 ;
-      RECT 34.555 11.245 36.425 12.275 ;
+      RECT 31.195 14.185 31.385 14.375 ;
+      RECT 32.035 14.185 32.225 14.375 ;
       RECT 35.200 9.145 36.620 10.155 ;
+      RECT 35.395 11.245 36.425 12.275 ;
       RECT 35.815 7.885 36.005 8.075 ;
       RECT 37.495 4.945 38.525 5.975 ;
       RECT 37.495 8.725 38.525 9.755 ;
+      RECT 40.435 7.045 40.625 7.235 ;
+      RECT 40.435 13.765 40.625 13.955 ;
       RECT 41.500 9.145 42.920 10.155 ;
       RECT 41.695 13.345 42.725 14.375 ;
       RECT 43.795 11.665 43.985 11.855 ;
-      RECT 46.315 7.045 46.505 7.235 ;
-      RECT 46.315 13.765 46.505 13.955 ;
-      RECT 47.155 13.345 48.185 14.375 ;
       RECT 47.800 9.145 49.220 10.155 ;
       RECT 47.995 11.245 49.025 12.275 ;
       RECT 48.415 7.045 48.605 7.235 ;
-      RECT 51.775 11.245 52.805 12.275 ;
-      RECT 53.455 13.345 54.485 14.375 ;
+      RECT 49.675 11.245 50.705 12.275 ;
     LAYER Metal3 ;
       RECT 4.265 9.555 35.595 9.765 ;
       RECT 25.265 8.295 29.755 8.505 ;
       RECT 26.945 7.875 36.055 8.085 ;
       RECT 37.865 9.135 48.195 9.345 ;
-      RECT 46.265 7.035 48.655 7.245 ;
+      RECT 40.385 7.035 48.655 7.245 ;
     LAYER Metal1 ;
       RECT 0.485 4.095 1.575 4.305 ;
       RECT 1.275 1.955 1.485 2.245 ;
@@ -386,13 +386,13 @@ MACRO rg_latcht_1
       RECT 26.985 7.835 27.195 12.455 ;
       RECT 29.505 7.855 29.715 8.545 ;
       RECT 29.505 8.375 29.715 8.665 ;
+      RECT 31.015 12.455 31.145 14.425 ;
       RECT 35.805 7.825 36.015 8.515 ;
       RECT 35.805 8.375 36.015 8.665 ;
+      RECT 40.425 6.995 40.635 14.005 ;
       RECT 42.105 7.825 42.315 8.515 ;
       RECT 42.105 8.375 42.315 8.665 ;
       RECT 43.785 7.835 43.995 11.905 ;
-      RECT 46.305 6.995 46.515 14.005 ;
-      RECT 46.515 13.295 46.705 14.005 ;
       RECT 48.405 6.995 48.615 8.505 ;
       RECT 48.405 8.375 48.615 8.665 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -404,13 +404,15 @@ MACRO rg_latcht_1
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 28.850 9.095 30.370 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 29.045 13.295 54.535 14.425 ;
+      RECT 29.045 12.455 32.275 13.585 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 29.465 9.095 36.055 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
-      RECT 34.505 11.195 52.855 12.325 ;
+      RECT 31.145 13.295 42.775 14.425 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 35.150 9.095 36.670 10.225 ;
+    LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
+      RECT 35.345 11.195 50.755 12.325 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
       RECT 37.445 8.675 42.355 9.805 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;
@@ -422,13 +424,13 @@ MACRO rg_latcht_1
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 29.260 8.875 29.960 10.430 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.170 ;
-      RECT 34.090 13.400 36.050 14.570 ;
+      RECT 34.930 13.400 36.890 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 35.560 8.875 36.260 10.430 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.170 ;
+      RECT 41.230 13.400 43.190 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 41.860 8.875 42.560 10.430 ;
-    LAYER Metal1 DESIGNRULEWIDTH 1.170 ;
-      RECT 46.690 13.400 48.650 14.570 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 48.160 8.875 48.860 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
@@ -454,27 +456,29 @@ MACRO rg_latcht_1
     LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
       RECT 28.850 10.685 30.370 11.905 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 29.045 10.775 30.175 14.425 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.230 ;
-      RECT 34.105 13.295 36.035 14.525 ;
+      RECT 29.045 10.775 30.175 13.585 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 34.505 11.195 35.635 14.425 ;
+      RECT 29.885 12.455 31.015 14.135 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
+      RECT 31.145 12.455 32.275 14.425 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.230 ;
+      RECT 34.945 13.295 36.875 14.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 34.985 8.875 36.835 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
       RECT 35.150 10.685 36.670 11.905 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 35.345 10.775 36.475 12.325 ;
+      RECT 35.345 10.775 36.475 14.425 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 37.445 4.895 38.575 9.805 ;
+    LAYER Metal2 DESIGNRULEWIDTH 1.230 ;
+      RECT 41.245 13.295 43.175 14.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 41.285 8.875 43.135 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
       RECT 41.450 10.685 42.970 11.905 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 41.645 10.775 42.775 14.425 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.230 ;
-      RECT 46.705 13.295 48.635 14.525 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 47.585 8.875 49.435 10.430 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.220 ;
@@ -482,9 +486,7 @@ MACRO rg_latcht_1
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
       RECT 47.945 10.775 49.075 12.325 ;
     LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 51.725 11.195 52.855 14.975 ;
-    LAYER Metal2 DESIGNRULEWIDTH 1.130 ;
-      RECT 53.405 13.295 54.535 14.975 ;
+      RECT 49.625 11.195 50.755 14.135 ;
   END
 END rg_latcht_1
 

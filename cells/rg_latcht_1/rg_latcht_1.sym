@@ -9,16 +9,16 @@ pin D   input  Metal2 60 30
 pin DN  input  Metal2 64 30
 pin CK  input  Metal2 1 16
 pin CKN input  Metal2 42 17
-pin Q   output Metal2 124 36
-pin QN  output Metal2 128 36
+pin Q   output Metal2 119 34
+pin QN  output Metal2 72 34
 pin VB  bias
 pin VDD power
 pin VSS ground
 internal ED EH T
 
 # load resistors: R_L = 275.2 ohm, rppd 2/1.87 (docs/sizing.md, drive _1: 1.09 mA tail)
-device RL1 rppd w=2u l=1.87u at 83 35
-device RL2 rppd w=2u l=1.87u at 113 35
+device RL1 rppd w=2u l=1.87u at 85 35
+device RL2 rppd w=2u l=1.87u at 100 35
 net RL1.A Q
 net RL1.B VDD
 net RL2.A QN

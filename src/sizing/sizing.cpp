@@ -387,7 +387,7 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
     finish(l);
     v.push_back(l);
     Stage m = stage("rg_dff" + sfx, "master (1x)", drive, i_target, d.swing_hbt, true, "drives the slave's HBT data pair");
-    Stage sl = stage("rg_dff" + sfx, "slave (2x)", drive, 2 * i_target, d.swing_mos, true,
+    Stage sl = stage("rg_dff" + sfx, "slave (2x)", drive, c.dff_slave_ratio.at(drive) * i_target, d.swing_mos, true,
                      "drives MOS inputs through followers");
     finish(m);
     finish(sl);
@@ -583,7 +583,10 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     o << " _" << drive << ": target " << fmt("%.1f", i) << " mA -> " << fmt("%.3f", d.i_drive_ma.at(drive)) << " mA ("
       << static_cast<int>(std::lround(d.i_drive_ma.at(drive) / d.i_finger_ma)) << " fingers), built for "
       << fmt("%.0f", c.drive_f_ghz.at(drive)) << " GHz;";
-  o << " other cells of the set use the _1 current (2x stages twice it).\n"
+  o << " other cells of the set use the _1 current (2x stages twice it); the DFF slave (the '2x' stage) carries";
+  for (const auto& [drive, r] : c.dff_slave_ratio) o << " " << fmt("%.1f", r) << " x the target in _" << drive << ";";
+  o << " _1's 2.2: its extracted divider at 40 GHz typ FO1 reached 394 mV of the 405 mV (90 % of 450 mV) the toggle"
+    << " bench asks with 2.0, 411 mV with 2.2 (R_L scaled, the same layout).\n"
     << "- Energy per bit from the design currents (hand: latch tail + half of its DFF's two clock followers, at VDD,"
     << " over the drive's rate; the extracted divider measures it):";
   for (const auto& [drive, i] : c.drive_tail_ma) {

@@ -70,6 +70,11 @@ struct DesignChoices {
   // drive is built for (the divider targets: _1 >= 40 GHz, _2 >= 70 GHz typ).
   std::map<int, double> drive_tail_ma = {{1, 1.0}, {2, 2.0}};
   std::map<int, double> drive_f_ghz = {{1, 40.0}, {2, 70.0}};
+  // DFF slave current over the drive's target (the '2x' stage). _1: 2.2 (16 fingers, 2.18 mA instead of 14,
+  // 1.91 mA): the extracted rg_dff_1 divider at 40 GHz typ FO1 reached 394 mV against the 405 mV (90 % of the
+  // stated 450 mV) the toggle bench asks, 411 mV with the slave at 16 fingers and R_L scaled to keep the swing
+  // (what-if on the extracted netlist, the slave loads already moved over their collectors; docs/sizing.md).
+  std::map<int, double> dff_slave_ratio = {{1, 2.2}, {2, 2.0}};
   // Edge rate of a clock emitter follower: its current source must slew the load through the MOS swing
   // within this fraction of one clock period at the drive's rate (falling edge: the current source discharges
   // the gates; the rising edge is driven by the HBT).

@@ -40,8 +40,8 @@ Corners: typ: mos_tt, hbt_typ, res_typ, 27 C; slow: mos_ss, hbt_wcs, res_wcs, 85
 ## Bias and tails
 
 - Tails and follower current sources are copies of rg_bias_1's reference finger: 2.000 x 0.500 um, even finger counts. The bias bench's midpoint 136.2 uA per finger over typ/slow/fast, VDD +-10 % and the tails' drain voltage is the design current: I_tail = fingers x 136.2 uA (spread +-7.6 %, bench/bias/results/report.md).
-- Drives (suffix grows with current): _1: target 1.0 mA -> 1.090 mA (8 fingers), built for 40 GHz; _2: target 2.0 mA -> 1.907 mA (14 fingers), built for 70 GHz; other cells of the set use the _1 current (2x stages twice it).
-- Energy per bit from the design currents (hand: latch tail + half of its DFF's two clock followers, at VDD, over the drive's rate; the extracted divider measures it): _1: (1.090 + 2.677) mA x 3.05 V / 40 GHz = 0.287 pJ/bit; _2: (1.907 + 8.624) mA x 3.05 V / 70 GHz = 0.459 pJ/bit;
+- Drives (suffix grows with current): _1: target 1.0 mA -> 1.090 mA (8 fingers), built for 40 GHz; _2: target 2.0 mA -> 1.907 mA (14 fingers), built for 70 GHz; other cells of the set use the _1 current (2x stages twice it); the DFF slave (the '2x' stage) carries 2.2 x the target in _1; 2.0 x the target in _2; _1's 2.2: its extracted divider at 40 GHz typ FO1 reached 394 mV of the 405 mV (90 % of 450 mV) the toggle bench asks with 2.0, 411 mV with 2.2 (R_L scaled, the same layout).
+- Energy per bit from the design currents (hand: latch tail + half of its DFF's two clock followers, at VDD, over the drive's rate; the extracted divider measures it): _1: (1.090 + 2.974) mA x 3.05 V / 40 GHz = 0.310 pJ/bit; _2: (1.907 + 8.624) mA x 3.05 V / 70 GHz = 0.459 pJ/bit;
 
 ## Derived design values
 
@@ -61,8 +61,8 @@ W: each switching nMOS (clock / select / lower pair), total (fingers x finger wi
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | rg_latcht_1 | latch | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | - | 1.17 | drives an HBT data pair |
 | rg_dff_1 | master (1x) | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | - | 1.17 | drives the slave's HBT data pair |
-| rg_dff_1 | slave (2x) | 1.907 | 0.450 | 20.68 (22x0.940) | 1 | 235.8 | rppd 3.500/2.940 | 28.00 (14x2.000) | - | 2.05 | drives MOS inputs through followers |
-| rg_dff_1 | clock followers (shared) | - | - | - | - | - | - | - | 2.677, 2 (source 36.00 (18x2.000)) | 1.44 | one pair for both latches; each drives one clock device of the master and one of the slave |
+| rg_dff_1 | slave (2x) | 2.180 | 0.450 | 23.64 (24x0.985) | 1 | 206.3 | rppd 4.000/2.940 | 32.00 (16x2.000) | - | 2.35 | drives MOS inputs through followers |
+| rg_dff_1 | clock followers (shared) | - | - | - | - | - | - | - | 2.974, 2 (source 40.00 (20x2.000)) | 1.60 | one pair for both latches; each drives one clock device of the master and one of the slave |
 | rg_latcht_2 | latch | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | - | 2.05 | drives an HBT data pair |
 | rg_dff_2 | master (1x) | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | - | 2.05 | drives the slave's HBT data pair |
 | rg_dff_2 | slave (2x) | 4.087 | 0.450 | 44.22 (44x1.005) | 2 | 110.2 | rppd 7.000/2.730 | 60.00 (30x2.000) | - | 2.20 | drives MOS inputs through followers |
@@ -74,7 +74,7 @@ W: each switching nMOS (clock / select / lower pair), total (fingers x finger wi
 | rg_mux2_1 | latch | 1.090 | 0.450 | 11.82 (12x0.985) | 1 | 412.6 | rppd 2.000/2.940 | 16.00 (8x2.000) | - | 1.17 | swing of the DFF slave (other input) |
 | rg_mux2_1 | selector (2x) | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | 1.784, 1 (source 24.00 (12x2.000)) | 2.05 | select followers: each drives one device of the select pair |
 | rg_bufclk_1 | clock buffer (2x) | 2.086 | 0.450 | - | 1 | 215.6 | rppd 3.500/2.665 | 28.00 (14x2.000) | - | 2.24 | HBT pair; drives the DFFs' clock followers |
-| rg_bufdat_1 | data buffer | 0.894 | 0.450 | - | 1 | 503.1 | rppd 1.500/2.665 | 12.00 (6x2.000) | 5.353, 3 (source 72.00 (36x2.000)) | 1.92 | HBT pair + output followers (load: clock devices of two rg_dff_1) |
+| rg_bufdat_1 | data buffer | 0.894 | 0.450 | - | 1 | 503.1 | rppd 1.500/2.665 | 12.00 (6x2.000) | 5.650, 3 (source 76.00 (38x2.000)) | 2.03 | HBT pair + output followers (load: clock devices of two rg_dff_1) |
 | rg_bufo50_1 | output buffer | 11.991 | 0.300 | - | 4 | 50.0 | rppd 20.000/3.620 | 160.00 (80x2.000) | - | 3.23 | R_L = 50 on chip || 50 external |
 | rg_bias_1 | reference | 0.272 | - | - | - | - | - | 4.00 (2x2.000) | - | - | reference nMOS MR of the hand CDL (cells/rg_bias_1/rg_bias_1.cdl); tails are copies of its finger |
 | rg_term50_1 | termination | - | - | - | - | 50.0 | rppd 20.000/3.620 | - | - | - | 50 ohm to VDD |
@@ -85,13 +85,13 @@ Load = gate fingers x 1.896 fF (largest Cgg of one 1.0 um finger as its own devi
 
 | cell | stage | fingers driven | wire (um) | C_load (fF) | rate (GHz) | I_EF (mA) | Nx | slew C dV / I (ps) |
 |---|---|---|---|---|---|---|---|---|
-| rg_dff_1 | clock followers (shared) | 34 | 40 | 74.1 | 40 | 2.677 | 2 | 12.5 |
+| rg_dff_1 | clock followers (shared) | 36 | 40 | 77.9 | 40 | 2.974 | 2 | 11.8 |
 | rg_dff_2 | clock followers (shared) | 66 | 40 | 134.7 | 70 | 8.624 | 4 | 7.0 |
 | rg_latch_1 | latch (no tail) | 2 | 15 | 7.4 | 40 | 1.090 | 1 | 6.9 |
 | rg_xor2_1 | xor | 12 | 15 | 26.4 | 40 | 1.190 | 1 | 10.0 |
 | rg_and2_1 | and | 12 | 15 | 26.4 | 40 | 1.190 | 1 | 10.0 |
 | rg_mux2_1 | selector (2x) | 22 | 15 | 45.3 | 40 | 1.784 | 1 | 11.4 |
-| rg_bufdat_1 | data buffer | 68 | 80 | 148.1 | 40 | 5.353 | 3 | 12.5 |
+| rg_bufdat_1 | data buffer | 72 | 80 | 155.7 | 40 | 5.650 | 3 | 12.4 |
 
 ## Design rules learned (issue 9)
 
