@@ -692,7 +692,15 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     << "- **Count the wire in a dense route.** A 0.2 um Metal2 wire has " << fmt("%.3f", in.wire_cap_alone_ff_per_um)
     << " fF/um alone and " << fmt("%.3f", in.wire_cap_ff_per_um) << " fF/um between two neighbours at 0.21 um (klayout-pex"
     << " 2.5D, bench/wirecap): 40 um of clock wire in a DFF adds " << fmt("%.1f", 40 * in.wire_cap_ff_per_um)
-    << " fF, as much as " << fmt("%.0f", 40 * in.wire_cap_ff_per_um / d.c_finger_ff) << " clock fingers.\n";
+    << " fF, as much as " << fmt("%.0f", 40 * in.wire_cap_ff_per_um / d.c_finger_ff) << " clock fingers.\n"
+    << "- **Put the loads over their collectors and the output pins beside them.** rg_dff_1's slave drew its loads and"
+    << " Q/QN pins past the slave HBTs: 19.5 fF of extracted wire on Q and QN; with the loads over the data pair's and"
+    << " hold pair's collectors 15.0 fF, and the extracted divider's swing at 40 GHz typ FO1 went from 376 to 394 mV"
+    << " (405 mV asked); the slave at 2.2 x the target then gave 414 mV and 41 GHz (rg_latcht_1 the same way: 11.1 ->"
+    << " 10.1 fF). The clock followers were not the limit there: twice their current moved 376 to 378 mV.\n"
+    << "- **A failed simulation is not a failed rate.** rg_dff_1's slow FO1 29 GHz (below FO4 42) was ngspice stopping"
+    << " (timestep too small) at 30 GHz where the start-up kick ends; with longer kick edges on retry the same cell"
+    << " divides to 54 GHz slow FO1 (FO4 45 GHz): no race.\n";
   return o.str();
 }
 

@@ -100,3 +100,5 @@ Load = gate fingers x 1.896 fF (largest Cgg of one 1.0 um finger as its own devi
 - **The layout's terminal access is a limit next to ICMAX.** What device access draws onto one npn13G2 carries at most (tests/unit/test_hbt_access.cpp places probe cells on the kit's probed footprints with a 17 mA budget per terminal and requires these numbers): a switching HBT (routed collector: at most three rows of Via1 cuts under a Metal2 pad; emitter: Via2 array on the plate) 3.04 / 7.14 / 10.42 / 14.60 mA at Nx = 1/2/3/4; a follower (collector tied to VDD: Via1 rows, a Metal2 plate, a Metal1 tie within the ring) 3.04 / 7.14 / 10.00 / 11.85 mA. A follower of Nx = 1 is limited to 3.04 mA at the fast corner, below ICMAX; sizing takes the smallest Nx that carries the fast-corner current. Today's largest at fast: 3.23 mA per emitter of a switching HBT (rg_bufo50_1 output buffer), 2.32 mA per emitter of a follower (rg_dff_2 clock followers (shared)); the access alone asks for at most Nx = 4 in any stage. Earlier generators held 4 Via1 cuts (1.6 mA) on an Nx = 1 strap, which is why some layouts still draw Nx = 2 where sizes.csv says 1.
 - **A bias that does not follow VDD.** rg_bias_1 (dVbe/R, PTAT over rppd) holds the tails within +-7.6 % of the midpoint over typ/slow/fast, VDD +-10 % and drain voltage (bench/bias). A Vbe/R reference over rppd falls at slow, where Vbe drops with temperature and rppd rises (res_wcs); a PTAT current over rppd rises by a few % at both slow (85 C) and fast (res_bcs) and centres. The pair density is then sized for x1.035 at slow instead of the guessed x1.40.
 - **Count the wire in a dense route.** A 0.2 um Metal2 wire has 0.074 fF/um alone and 0.240 fF/um between two neighbours at 0.21 um (klayout-pex 2.5D, bench/wirecap): 40 um of clock wire in a DFF adds 9.6 fF, as much as 5 clock fingers.
+- **Put the loads over their collectors and the output pins beside them.** rg_dff_1's slave drew its loads and Q/QN pins past the slave HBTs: 19.5 fF of extracted wire on Q and QN; with the loads over the data pair's and hold pair's collectors 15.0 fF, and the extracted divider's swing at 40 GHz typ FO1 went from 376 to 394 mV (405 mV asked); the slave at 2.2 x the target then gave 414 mV and 41 GHz (rg_latcht_1 the same way: 11.1 -> 10.1 fF). The clock followers were not the limit there: twice their current moved 376 to 378 mV.
+- **A failed simulation is not a failed rate.** rg_dff_1's slow FO1 29 GHz (below FO4 42) was ngspice stopping (timestep too small) at 30 GHz where the start-up kick ends; with longer kick edges on retry the same cell divides to 54 GHz slow FO1 (FO4 45 GHz): no race.
