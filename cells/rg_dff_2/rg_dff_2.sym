@@ -1,14 +1,16 @@
 # rg_dff_2: BiCMOS CML master-slave D flip-flop, fast drive (paper Fig. 5(a)); circuit and sizes in rg_dff_2.cdl.
-# Sizes: sizing v2 (make size). Rows, bottom up: VSS rail, nMOS row (follower sources, master and slave clock pairs and tails), HBT row in
-# contacted ptap rings (clock followers at the ends, master pairs, slave pairs), load resistors, VB track, VDD.
+# Sizes: sizing v2 (make size). Rows, bottom up: VSS rail, nMOS row (follower sources, master clock pairs and tail, then the slave
+# tail and clock pairs right of the slave HBTs: their 7-track drain pads would block the slave bases), HBT row in contacted ptap
+# rings (clock followers at the ends, master pairs, slave pairs ordered QSD1 QSH1 QSH2 QSD2), load resistors, VB track, VDD.
+# The slave clock pairs sit two rows up (row 6): at row 4 the source pad's 7-track landing square (4.3 mA) reaches the drain pad.
 cell rg_dff_2
-width 539
+width 652
 
 pin D   input  Metal2 171 30
 pin DN  input  Metal2 174 30
 pin CK  input  Metal2 168 30
-pin CKN input  Metal2 450 30
-pin Q   output Metal2 304 36
+pin CKN input  Metal2 588 30
+pin Q   output Metal2 376 36
 pin QN  output Metal2 280 36
 pin VB  bias
 pin VDD power
@@ -17,7 +19,7 @@ internal CKF CKFN M MN EMD EMH TM ESD ESH TS
 
 # shared clock emitter followers (Nx=4) beside their current sources (the sources' wide drain pads reach up into the HBT row)
 device QF1 npn13G2 Nx=4 le=0.9u we=0.07u at 145 23
-device QF2 npn13G2 Nx=4 le=0.9u we=0.07u at 462 23
+device QF2 npn13G2 Nx=4 le=0.9u we=0.07u at 600 23
 net QF1.C VDD
 net QF1.B CK
 net QF1.E CKF
@@ -27,7 +29,7 @@ net QF2.B CKN
 net QF2.E CKFN
 net QF2.SUB VSS
 device MF1 nmos model=sg13_lv_nmos w=116u l=0.5u ng=58 at 10 4
-device MF2 nmos model=sg13_lv_nmos w=116u l=0.5u ng=58 at 488 4
+device MF2 nmos model=sg13_lv_nmos w=116u l=0.5u ng=58 at 624 4
 net MF1.D CKF
 net MF1.G VB
 net MF1.S VSS
@@ -76,16 +78,16 @@ net MMT.G VB
 net MMT.S VSS
 
 # slave latch (2x): transparent while CK is high
-device RLS1 rppd w=7u l=2.73u at 304 35
+device RLS1 rppd w=7u l=2.73u at 376 35
 device RLS2 rppd w=7u l=2.73u at 280 35
 net RLS1.A Q
 net RLS1.B VDD
 net RLS2.A QN
 net RLS2.B VDD
 device QSD1 npn13G2 Nx=2 le=0.9u we=0.07u at 280 23
-device QSD2 npn13G2 Nx=2 le=0.9u we=0.07u at 304 23
-device QSH1 npn13G2 Nx=2 le=0.9u we=0.07u at 328 23
-device QSH2 npn13G2 Nx=2 le=0.9u we=0.07u at 352 23
+device QSD2 npn13G2 Nx=2 le=0.9u we=0.07u at 376 23
+device QSH1 npn13G2 Nx=2 le=0.9u we=0.07u at 312 23
+device QSH2 npn13G2 Nx=2 le=0.9u we=0.07u at 344 23
 net QSD1.C QN
 net QSD1.B M
 net QSD1.E ESD
@@ -102,9 +104,9 @@ net QSH2.C Q
 net QSH2.B QN
 net QSH2.E ESH
 net QSH2.SUB VSS
-device MSC1 nmos model=sg13_lv_nmos w=44.22u l=0.13u ng=44 at 268 4
-device MST  nmos model=sg13_lv_nmos w=60u l=0.5u ng=30 at 326 4
-device MSC2 nmos model=sg13_lv_nmos w=44.22u l=0.13u ng=44 at 394 4
+device MSC1 nmos model=sg13_lv_nmos w=44.22u l=0.13u ng=44 at 472 6
+device MST  nmos model=sg13_lv_nmos w=60u l=0.5u ng=30 at 400 4
+device MSC2 nmos model=sg13_lv_nmos w=44.22u l=0.13u ng=44 at 530 6
 net MSC1.D ESD
 net MSC1.G CKF
 net MSC1.S TS
@@ -114,3 +116,7 @@ net MSC2.S TS
 net MST.D TS
 net MST.G VB
 net MST.S VSS
+
+# substrate tie between the slave tail and MSC1 (LU.b: every N+ Activ within 20 um of a pSD tie)
+device TSL ptap w=0.78u l=0.78u at 467 3
+net TSL.SUB VSS
