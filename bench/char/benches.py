@@ -50,7 +50,11 @@ class Cell:
         tails = [float(r["tail_l_um"]) for r in self.sizes.values() if float(r["tail_l_um"] or 0) > 0]
         if not fol or not tails:
             raise SystemExit(f"char: {a.sizes}: no 'clock followers' stage or no tail length")
-        self.fol = fol[0]
+        # the clock followers of the cell's own drive (rg_latcht_2 is clocked like rg_dff_2: the fast drive's
+        # followers); the first such stage where no cell of that drive has one
+        drive = self.name.rsplit("_", 1)[-1]
+        same = [r for r in fol if str(r.get("cell", "")).rsplit("_", 1)[-1] == drive]
+        self.fol = (same or fol)[0]
         self.tail_l = tails[0]
 
     # -- netlist
