@@ -135,13 +135,16 @@ def cmd_full(a):
     corners = a.corners
     steps = set(a.steps)
     old = None
-    if steps != set(STEPS):   # the steps not run are taken from the previous full run
+    prev = os.path.join(a.out, "char.json")
+    if steps != set(STEPS) and os.path.exists(prev):   # the steps not run are taken from the previous full run
         import json
-        old = json.load(open(os.path.join(a.out, "char.json")))
+        old = json.load(open(prev))
+    elif steps != set(STEPS) and "op" not in steps:
+        raise SystemExit(f"char: --steps without op needs a previous full run ({prev})")
     if "op" in steps:
         ops = dict(zip(corners, ex.map(lambda c: corner_op(cell, c), corners)))
     else:
-        ops = {c: old["corners"][c]["op"] for c in corners}
+        ops = {c: old["corners"][c]["op"] for c in corners}  # (old exists: checked above)
     res = {"cell": d.cell, "kind": d.kind, "corners": {}}
     area, (w, h) = C.lef_area(a.lef, d.cell)
     res["area_um2"], res["size_um"] = area, [w, h]
