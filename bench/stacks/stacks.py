@@ -18,9 +18,10 @@ import concurrent.futures
 import csv
 import os
 import re
-import shutil
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "common"))
+import cellkit  # noqa: E402
 
 CORNERS = {  # name: (mos, hbt, res, temp, supply factor)
     "typ": ("mos_tt", "hbt_typ", "res_typ", 27, 1.0),
@@ -32,29 +33,13 @@ BIAS_CDL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", 
 
 
 def bias_subckt(path, damage):
-    """rg_bias_1's hand CDL as an ngspice subcircuit (devices as the kit's subcircuits)."""
-    out, name = [], None
-    for n, raw in enumerate(open(path), 1):
-        t = raw.strip()
-        if not t or t.startswith("*"):
-            continue
-        f = t.split()
-        if f[0].upper() == ".SUBCKT":
-            name = f[1]
-            out.append(f".subckt {name} {' '.join(f[2:])}")
-            continue
-        if f[0].upper() == ".ENDS":
-            out.append(".ends")
-            break
-        p = {x.split("=")[0].lower(): x.split("=")[1] for x in f if "=" in x}
-        words = [w for w in f if "=" not in w]
-        if damage == "double-ra" and f[0] == "RA":
+    """The bias cell's hand CDL (named like its file) as an ngspice subcircuit (cellkit.cdl_as_spice);
+    damage double-ra: its reference resistor RA twice as long."""
+    def double_ra(name, p):
+        if name == "RA":
             p["l"] = f"{2 * float(p['l'].rstrip('u'))}u"
-        keep = {"M": ("w", "l", "ng"), "Q": ("nx",), "R": ("w", "l")}.get(f[0][0].upper())
-        if keep is None:
-            raise SystemExit(f"{path}:{n}: unknown device letter '{f[0][0]}'")
-        out.append(f"X{f[0]} {' '.join(words[1:])} " + " ".join(f"{'Nx' if k == 'nx' else k}={p[k]}" for k in keep if k in p))
-    return name, out
+    name = os.path.splitext(os.path.basename(path))[0]
+    return name, cellkit.cdl_as_spice(path, name, edit=double_ra if damage == "double-ra" else None)
 
 
 def load(args):
@@ -125,17 +110,11 @@ def build(stack, corner, sizes, budget, damage):
     if stack in ("latcht1", "latcht2", "latch"):
         dr = stack[-1]
         row = sizes[(f"rg_latcht_{dr}", "latch")] if stack != "latch" else sizes[("rg_latch_1", "latch (no tail)")]
-        ef = sizes[(f"rg_dff_{dr}", "clock followers (shared)")] if stack != "latch" else row
+        ef = sizes[(f"rg_dff_{'1' if stack == 'latch' else dr}", "clock followers (shared)")]
         lines += [f"vck ckin 0 {vdd:.4f}", f"vckn ckinn 0 {vdd - dvm:.4f}",
                   f"vd d 0 {vdd:.4f}", f"vdn dn 0 {vdd - dvh:.4f}"]
-        if stack != "latch":
-            follower("1", "ckin", "ck", ef)
-            follower("2", "ckinn", "ckn", ef)
-        else:  # follower + level-shift resistor + pull-down resistor (divider)
-            for tag, b, o in (("1", "ckin", "ck"), ("2", "ckinn", "ckn")):
-                q("QF" + tag, "vdd", b, "ce" + tag, ef["nx_ef"])
-                lines.append(res("Rsh" + tag, "ce" + tag, o, row["extra_kind"], row["extra_w_um"], row["extra_l_um"]))
-                lines.append(res("Rpd" + tag, o, "0", row["extra2_kind"], row["extra2_w_um"], row["extra2_l_um"]))
+        follower("1", "ckin", "ck", ef)  # the clock drivers' followers (the latch without tail has none)
+        follower("2", "ckinn", "ckn", ef)
         loads(row)
         q("QD1", "qn", "d", "ed", row["nx"])
         q("QD2", "q", "dn", "ed", row["nx"])
@@ -145,10 +124,11 @@ def build(stack, corner, sizes, budget, damage):
             m("MC1", "ed", "ck", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
             m("MC2", "eh", "ckn", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
             tail(row, "t")
-        else:
-            lines.append("vtail t 0 0")
+        else:  # the sources share R_T to ground (no current source)
             m("MC1", "ed", "ck", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
             m("MC2", "eh", "ckn", "t", row["mos_w_um"], row["mos_ng"], row["mos_l_um"])
+            lines.append("vtail t tr 0")
+            lines.append(res("Rt", "tr", "0", row["extra_kind"], row["extra_w_um"], row["extra_l_um"]))
     elif stack == "xor":
         row = sizes[("rg_xor2_1", "xor")]
         lines += [f"va a 0 {vdd:.4f}", f"van an 0 {vdd - dvm:.4f}", f"vbi bin 0 {vdd:.4f}",
@@ -189,14 +169,7 @@ def run_one(task):
     stack, corner, sizes, budget, outdir, spiceinit, damage = task
     deck, hbts, moss, rpar, design_ma, has_tail = build(stack, corner, sizes, budget, damage)
     d = os.path.join(outdir, f"{stack}_{corner}")
-    os.makedirs(d, exist_ok=True)
-    shutil.copy(spiceinit, os.path.join(d, ".spiceinit"))
-    with open(os.path.join(d, "deck.cir"), "w") as f:
-        f.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, env=env, capture_output=True, text=True)
-    with open(os.path.join(d, "ngspice.log"), "w") as f:
-        f.write(p.stdout + p.stderr)
+    p = cellkit.ngspice(d, deck, spiceinit)
     v = {}
     for line in p.stdout.splitlines():
         mm = re.match(r"^(\S+) = (\S+)$", line.strip())
