@@ -387,7 +387,7 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
     finish(l);
     v.push_back(l);
     Stage m = stage("rg_dff" + sfx, "master (1x)", drive, i_target, d.swing_hbt, true, "drives the slave's HBT data pair");
-    Stage sl = stage("rg_dff" + sfx, "slave (2x)", drive, 2 * i_target, d.swing_mos, true,
+    Stage sl = stage("rg_dff" + sfx, "slave (2x)", drive, c.dff_slave_ratio.at(drive) * i_target, d.swing_mos, true,
                      "drives MOS inputs through followers");
     finish(m);
     finish(sl);
@@ -565,7 +565,10 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     o << " _" << drive << ": target " << fmt("%.1f", i) << " mA -> " << fmt("%.3f", d.i_drive_ma.at(drive)) << " mA ("
       << static_cast<int>(std::lround(d.i_drive_ma.at(drive) / d.i_finger_ma)) << " fingers), built for "
       << fmt("%.0f", c.drive_f_ghz.at(drive)) << " GHz;";
-  o << " other cells of the set use the _1 current (2x stages twice it).\n"
+  o << " other cells of the set use the _1 current (2x stages twice it); the DFF slave (the '2x' stage) carries";
+  for (const auto& [drive, r] : c.dff_slave_ratio) o << " " << fmt("%.1f", r) << " x the target in _" << drive << ";";
+  o << " _1's 2.2: its extracted divider at 40 GHz typ FO1 reached 394 mV of the 405 mV (90 % of 450 mV) the toggle"
+    << " bench asks with 2.0, 411 mV with 2.2 (R_L scaled, the same layout).\n"
     << "- Energy per bit from the design currents (hand: latch tail + half of its DFF's two clock followers, at VDD,"
     << " over the drive's rate; the extracted divider measures it):";
   for (const auto& [drive, i] : c.drive_tail_ma) {
@@ -689,7 +692,15 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     << "- **Count the wire in a dense route.** A 0.2 um Metal2 wire has " << fmt("%.3f", in.wire_cap_alone_ff_per_um)
     << " fF/um alone and " << fmt("%.3f", in.wire_cap_ff_per_um) << " fF/um between two neighbours at 0.21 um (klayout-pex"
     << " 2.5D, bench/wirecap): 40 um of clock wire in a DFF adds " << fmt("%.1f", 40 * in.wire_cap_ff_per_um)
-    << " fF, as much as " << fmt("%.0f", 40 * in.wire_cap_ff_per_um / d.c_finger_ff) << " clock fingers.\n";
+    << " fF, as much as " << fmt("%.0f", 40 * in.wire_cap_ff_per_um / d.c_finger_ff) << " clock fingers.\n"
+    << "- **Put the loads over their collectors and the output pins beside them.** rg_dff_1's slave drew its loads and"
+    << " Q/QN pins past the slave HBTs: 19.5 fF of extracted wire on Q and QN; with the loads over the data pair's and"
+    << " hold pair's collectors 15.0 fF, and the extracted divider's swing at 40 GHz typ FO1 went from 376 to 394 mV"
+    << " (405 mV asked); the slave at 2.2 x the target then gave 414 mV and 41 GHz (rg_latcht_1 the same way: 11.1 ->"
+    << " 10.1 fF). The clock followers were not the limit there: twice their current moved 376 to 378 mV.\n"
+    << "- **A failed simulation is not a failed rate.** rg_dff_1's slow FO1 29 GHz (below FO4 42) was ngspice stopping"
+    << " (timestep too small) at 30 GHz where the start-up kick ends; with longer kick edges on retry the same cell"
+    << " divides to 54 GHz slow FO1 (FO4 45 GHz): no race.\n";
   return o.str();
 }
 
