@@ -147,6 +147,9 @@ Kit: sg13g2_stdcell_typ_1p20V_25C.lib (typ) and sg13g2_stdcell_slow_1p08V_125C.l
   `make char CELL=rg_mux2_1` (3 corners, 3 arcs x 16 points, setup/hold, data-rate sweeps at FO1/FO4) 2073 s;
   `taskset -c 0,1 make char-ci-rg_mux2_1` (5 damaged copies, one of them the extracted netlist with A and B swapped)
   338 s, where `taskset -c 0,1 make char-ci-rg_latcht_1` took 273 s at the same time (47 s above, idle machine).
+  Since the damaged-netlist runs reuse the CI run's operating point (`--op-from`): 412 s at load average ~20, of it
+  the CI run itself 266 s (rg_latcht_1's 107 s beside it), halved resistor 25 s, swapped inputs 31 s, swapped
+  .desc 142 s; scaled by rg_latcht_1 about 2 min on an idle 2-core machine (an estimate, not measured).
 
 ## Tools
 
