@@ -994,10 +994,84 @@ def rate_run(cell, corner, opr, fghz, fanout):
             "eye_mv": round(best[0] * 1e3, 1), "phase_ui": best[1], "bits": len(slots)}
 
 
+PRBS_WARM, PRBS_MEAS = 8, 48    # data-rate run of a combinational cell: bits of warm-up, measured bits (PRBS7)
+
+
+def prbs7(n, seed=0x7F):
+    """n bits of PRBS7 (x^7 + x^6 + 1)."""
+    out, s = [], seed
+    for _ in range(n):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        s = ((s << 1) | b) & 0x7F
+        out.append(b)
+    return out
+
+
+def data_rate_run(cell, corner, opr, gbps, fanout):
+    """Combinational cell or buffer at gbps: PRBS7 on the input of its first arc (the other inputs static at that
+    arc's sensitizing values), ramps of a quarter bit (at most the bench's SRC_RAMP); the same events drive the
+    Verilog model. Pass: at the best common sampling phase (scanned over two bits after the input bit starts, so a
+    delay beyond one bit is allowed) every measured bit equals the model's and the differential output reaches 90 %
+    of the stated swing (eye >= 90 % of the stated swing). Load: fanout x input C on each output (with `load_ohm`)."""
+    d = cell.desc
+    ui = 1.0 / (gbps * 1e9)
+    ramp = min(SRC_RAMP, ui / 4)
+    arc = getattr(cell, "rate_arc", None) or arcs_of(cell)[0]
+    ip = arc["from"]
+    bits = prbs7(PRBS_WARM + PRBS_MEAS + 2)
+    vdd, L = cell.head(corner)
+    ev, events = [], []
+    for k, b in enumerate(bits[1:], 1):   # bit k starts at k x ui (mid ramp)
+        ev.append((k * ui - ramp / 2, b, ramp))
+        events.append((k * ui - ramp / 2, ip, b))
+    src, conn = sources(cell, opr["levels"], {ip: (ev, bits[0])}, arc["static"])
+    _, cin = fanout_load(cell, opr)
+    L += src + out_loads(cell, conn, fanout * cin * 1e-15) + ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, "vdd_dut")]
+    vce = dut_vce(cell, conn)
+    op, on, _, _ = d.outputs()[0]
+    vecs = sorted({f"v({conn[op]})", f"v({conn[on]})"} | {v for _, c, e in vce for v in (c, e) if v})
+    step = ui / 100
+    run_dir = cell.run_dir(corner, f"rate_fo{fanout}/r{gbps:g}")
+    slots = [(k * ui, (k + 1) * ui) for k in range(PRBS_WARM, PRBS_WARM + PRBS_MEAS)]
+    init = {p: arc["static"].get(p, 0) for p, _, _, _ in d.data_inputs()}
+    init[ip] = bits[0]
+    vbits = verilog.run(cell.a.model, d, [(t0 + ramp / 2, p, v) for t0, p, v in events],
+                        [b - 1e-12 for _, b in slots], os.path.join(run_dir, "verilog"), init)
+    tstop = (PRBS_WARM + PRBS_MEAS + 2) * ui
+    try:
+        w = tran_run(cell, run_dir, L, vecs, f"tran {step:.3e} {tstop:.4e} 0 {step:.3e}")["out"]
+    except RuntimeError as e:
+        return {"f_ghz": gbps, "pass": False, "why": [f"ngspice failed ({str(e).splitlines()[0][:80]})"],
+                "vce_max": {}}
+    t = w["time"]
+    y = diff(w, f"v({conn[op]})", f"v({conn[on]})")
+    stated, _ = C.stated_swing(d, corner)
+    best = None
+    for k in range(2 * RATE_PHASES):
+        margins = []
+        for (a, b), e in zip(slots, vbits):
+            x = C.interp(t, y, a + (b - a) * k / RATE_PHASES)
+            margins.append(x if e == "1" else -x if e == "0" else -9.0)
+        m = min(margins)
+        if best is None or m > best[0]:
+            best = (m, k / RATE_PHASES, margins)
+    why = []
+    wrong = sum(1 for x in best[2] if x <= 0)
+    if wrong:
+        why.append(f"{wrong} of {len(slots)} bits differ from the Verilog model at the best sampling phase")
+    if best[0] < 0.9 * stated:
+        why.append(f"eye {max(best[0], 0) * 1e3:.0f} mV < 90 % of {stated * 1e3:.0f} mV")
+    return {"f_ghz": gbps, "pass": not why, "why": why, "vce_max": vce_max(w, vce),
+            "eye_mv": round(best[0] * 1e3, 1), "phase_ui": best[1], "bits": len(slots)}
+
+
 def toggle_sweep(cell, corner, opr, fanout, pool_map):
-    """Toggle sweep (latch, dff: divide-by-2); a mux: its data-rate sweep (rate_run), the clock in the same grid."""
+    """Toggle sweep (latch, dff: divide-by-2); a mux: its data-rate sweep (rate_run), the clock in the same grid;
+    a combinational cell or buffer: its data-rate sweep (data_rate_run, PRBS7), the data rate in Gb/s on the grid."""
     done = {}
-    run = rate_run if cell.desc.kind == "mux" else toggle_run
+    run = {"mux": rate_run, "comb": data_rate_run, "buffer": data_rate_run}.get(cell.desc.kind, toggle_run)
+    if run is data_rate_run:   # the arc (from the model's truth table) once, before the parallel runs
+        cell.rate_arc = arcs_of(cell)[0]
 
     def batch(fs):
         fs = [f for f in fs if f not in done]
@@ -1035,6 +1109,9 @@ def toggle_sweep(cell, corner, opr, fanout, pool_map):
            "vce_max": vm}
     if run is rate_run:   # two bits per clock period; the eye of every run
         res["data_rate_gbps"] = 2 * lo if lo is not None else None
+        res["eye_mv"] = {f"{f:g}": done[f].get("eye_mv") for f in sorted(done)}
+    if run is data_rate_run:   # the sweep's variable is the data rate itself
+        res["data_rate_gbps"] = lo
         res["eye_mv"] = {f"{f:g}": done[f].get("eye_mv") for f in sorted(done)}
     return res
 

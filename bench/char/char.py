@@ -108,7 +108,7 @@ def checks_corner(cell, corner, r):
                                  f"dc {corner}: {p} resistance {v if v is None else round(v, 1)} ohm outside {r0} ohm +- {tol} %"))
     for k, t in r.get("toggle", {}).items():
         if t["f_max_ghz"] is None:
-            what = "data rate" if d.kind == "mux" else "toggle rate"
+            what = "data rate" if d.kind in ("mux", "comb", "buffer") else "toggle rate"
             msgs.append(fail(f"{what} FO{k}", "a passing clock rate", "none", corner,
                              f"toggle {corner} FO{k}: no clock rate passes ({what})"))
     for which, a in r.get("constraints", {}).items():

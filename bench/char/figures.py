@@ -9,7 +9,8 @@ Writes (or, with --check, compares) the part of README.md between the FIGURES ma
     the input states) and power = I x VDD; swing = single-ended swing of the first output pin over the bit pattern;
     delay of each arc at FO1 and FO4 = mean of cell_rise / cell_fall at input transition 15 ps, load = 1 or 4 x the
     fanout unit (the large-signal input capacitance the bit-pattern bench loads with), bilinear in our NLDM table;
-    rate: latch / dff the divide-by-2 clock (toggle bench), mux the data rate (two bits per clock), FO1 / FO4;
+    rate: latch / dff the divide-by-2 clock (toggle bench), mux the data rate (two bits per clock), buffers the
+    PRBS7 data rate, FO1 / FO4;
     energy per bit = power / the FO1 rate (bits per second: the divider's clock, the mux's data rate); device-area
     share from SHARES (scripts/area_share.py on the built GDS, `make area-share CELL=c`);
   kit (its typ / slow Liberty, where it lies under $PDK_ROOT): the `kit_nearest` cell(s) of the .desc; area; delay
@@ -157,10 +158,11 @@ def rows_of(cell, kit, share):
         p_mw = op["idd_ma"] * op["vdd"]
         sw = b["swing_v"][d.outputs()[0][0]] * 1e3
         tg = r.get("toggle", {})
-        unit = "Gb/s" if d.kind == "mux" else "GHz"
-        key = "data_rate_gbps" if d.kind == "mux" else "f_max_ghz"
+        data = any("data_rate_gbps" in x for x in tg.values())
+        unit = "Gb/s" if data else "GHz"
+        key = "data_rate_gbps" if data else "f_max_ghz"
         rate = {k: tg[k].get(key) for k in tg}
-        rtxt = " / ".join(fmt(rate.get(k), 0) for k in ("1", "4")) + f" {unit}" if rate else "-"
+        rtxt = ", ".join(f"FO{k} {fmt(rate.get(k), 0)}" for k in sorted(rate, key=int)) + f" {unit}" if rate else "-"
         # energy per bit: the cell's power, plus one of the clock followers that drive a follower-level input from
         # outside the cell (measured at the corner, `follower_ma`; a DFF's two latches share a pair)
         fol = op.get("follower_ma")
@@ -189,7 +191,7 @@ def rows_of(cell, kit, share):
 
 def render(kit, libnames, share, cells):
     head = ["cell", "corner", "area (um2)", "device-area share", "I (mA)", "P (mW)", "swing (mV)", "arc",
-            "delay FO1 (ps)", "delay FO4 (ps)", "max rate FO1 / FO4", "energy per bit at the FO1 rate (pJ)",
+            "delay FO1 (ps)", "delay FO4 (ps)", "max rate at the stated fanouts", "energy per bit at the FO1 rate (pJ)",
             "kit cell", "kit arc", "kit area (um2)", "kit delay FO1 / FO4 (ps)", "kit leakage (nW)",
             "kit energy per output transition, FO1 (fJ)", "kit FO1 (fF)"]
     L = [BEGIN, "", "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
@@ -201,8 +203,8 @@ def render(kit, libnames, share, cells):
           "the stated fanout. Delay: mean of rise and fall at 15 ps input transition, load FO1 / FO4 = 1 / 4 x the "
           "cell's fanout unit (large-signal input capacitance), from its NLDM table. Max rate: latch and dff the "
           "divide-by-2 clock (rg_latcht_1 as a two-latch divider, rg_dff_1 with QN fed back), mux the data rate (two "
-          "bits per clock, re-timed random data, every bit equal to the Verilog model with an eye of >= 90 % of the "
-          "stated swing); '-': no rate bench for that kind. Energy per bit = P / the FO1 rate; a cell with a "
+          "bits per clock, re-timed random data), buffers the data rate on PRBS7, each with every bit equal to the "
+          "Verilog model and an eye of >= 90 % of the stated swing; '-': no rate bench for that cell. Energy per bit = P / the FO1 rate; a cell with a "
           "follower-level clock (rg_latcht_1) adds one clock follower's current (measured at the corner; a flip-flop's "
           "two latches share one follower pair), as the energy-per-bit target of docs/sizing.md counts it. Device-area share: `make area-share "
           "CELL=x` (PCell boxes, rings included, over the cell area).",

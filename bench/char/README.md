@@ -87,6 +87,13 @@ with `set num_threads=1`; `CHAR_JOBS` (2) run at a time.
   clock passes when at the best common sampling phase (24 scanned per bit) every bit equals the model's and the
   differential output reaches 90 % of the stated swing on every bit (eye >= 90 %); load (fanout x input C) on each
   output. Reported as the clock and the data rate (2 x clock).
+- **Data rate of a combinational cell or buffer (`toggle` bench of kind `comb` / `buffer`).** PRBS7 on the input of
+  the cell's first arc (other inputs static at its sensitizing values), ramps of a quarter bit (at most 20 ps), 8 bits
+  of warm-up and 48 measured; the same events drive the Verilog model. A rate passes when at the best common sampling
+  phase (scanned over two bits from the start of the input bit, so a delay beyond one bit is allowed) every bit
+  equals the model's and the differential output reaches 90 % of the stated swing on every bit (eye >= 90 %, the
+  buffers' figure of issue 12); load fanout x input C (and `load_ohm`). Grid in Gb/s as the toggle grid, bisection
+  to 1 Gb/s.
 - **Vce.** Every HBT of every extracted instance, largest Vce over every transient, against budget `vce_limit`
   (model vce_max 1.6 V; fails at or above), margin to `vce_min_rating` (1.4 V) reported.
 
