@@ -930,7 +930,7 @@ def rate_run(cell, corner, opr, fghz, fanout):
     """Half-rate MUX (kind mux) at clock fghz: both data inputs re-timed (random bits, seed RATE_SEED, each changes a
     quarter period after the rising clock edge, while the latched input is held and the
     passing one is not selected); the output carries two bits per clock period. The same events
-    drive the Verilog model, sampled just before each clock edge. Pass: at the best common sampling phase every
+    drive the Verilog model, sampled three quarters into each bit. Pass: at the best common sampling phase every
     measured bit equals the model's and the differential output reaches 90 % of the stated swing on every bit
     (eye opening >= 90 % of the stated swing, as the buffers' eye)."""
     d = cell.desc
@@ -965,8 +965,11 @@ def rate_run(cell, corner, opr, fghz, fanout):
     run_dir = cell.run_dir(corner, f"rate_fo{fanout}/f{fghz:g}")
     # measured bits: the slots that start at the clock edges of the measured periods
     slots = [(edges[k], edges[k + 1]) for k in range(2 * RATE_WARM, 2 * n)]
+    # the model is sampled three quarters into each bit, away from every event (the testbench rounds times to 1 ps:
+    # a sample 1 ps before an edge at x.5 ps rounds onto the edge itself)
     vbits = verilog.run(cell.a.model, d, [(t0 + ramp / 2, p, v) for t0, p, v in events],
-                        [b - 1e-12 for _, b in slots], os.path.join(run_dir, "verilog"), {p: 0 for p in dev} | {cp: 0})
+                        [a + 0.75 * (b - a) for a, b in slots], os.path.join(run_dir, "verilog"),
+                        {p: 0 for p in dev} | {cp: 0})
     try:
         w = tran_run(cell, run_dir, L, vecs, f"tran {step:.3e} {edges[2 * n]:.4e} 0 {step:.3e}")["out"]
     except RuntimeError as e:
@@ -1035,8 +1038,9 @@ def data_rate_run(cell, corner, opr, gbps, fanout):
     slots = [(k * ui, (k + 1) * ui) for k in range(PRBS_WARM, PRBS_WARM + PRBS_MEAS)]
     init = {p: arc["static"].get(p, 0) for p, _, _, _ in d.data_inputs()}
     init[ip] = bits[0]
+    # the model is sampled in the middle of each bit, away from every event (the testbench rounds times to 1 ps)
     vbits = verilog.run(cell.a.model, d, [(t0 + ramp / 2, p, v) for t0, p, v in events],
-                        [b - 1e-12 for _, b in slots], os.path.join(run_dir, "verilog"), init)
+                        [(a + b) / 2 for a, b in slots], os.path.join(run_dir, "verilog"), init)
     tstop = (PRBS_WARM + PRBS_MEAS + 2) * ui
     try:
         w = tran_run(cell, run_dir, L, vecs, f"tran {step:.3e} {tstop:.4e} 0 {step:.3e}")["out"]

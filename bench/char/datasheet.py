@@ -164,8 +164,9 @@ def write(cell, md):
             continue
         if "data_rate_gbps" in R[corners[0]]["toggle"][k]:   # a combinational cell or buffer: PRBS7 data rate
             row(f"highest data rate, fanout {k}: PRBS7, every bit equal to the model with an eye of >= 90 % of the "
-                f"stated swing (first failing)",
-                [f"{q(R[c]['toggle'][k]['data_rate_gbps'], 'Gb/s', 0)} ({q(R[c]['toggle'][k]['f_fail_ghz'], 'Gb/s', 0)})"
+                f"stated swing (first failing; '>=': the top of the grid passes)",
+                [f"{'>= ' if R[c]['toggle'][k]['f_fail_ghz'] is None else ''}"
+                 f"{q(R[c]['toggle'][k]['data_rate_gbps'], 'Gb/s', 0)} ({q(R[c]['toggle'][k]['f_fail_ghz'], 'Gb/s', 0)})"
                  for c in corners])
             continue
         row(f"highest toggle clock, fanout {k} (first failing)",

@@ -162,7 +162,9 @@ def rows_of(cell, kit, share):
         unit = "Gb/s" if data else "GHz"
         key = "data_rate_gbps" if data else "f_max_ghz"
         rate = {k: tg[k].get(key) for k in tg}
-        rtxt = ", ".join(f"FO{k} {fmt(rate.get(k), 0)}" for k in sorted(rate, key=int)) + f" {unit}" if rate else "-"
+        top = {k for k in tg if tg[k].get("f_fail_ghz") is None and tg[k].get(key) is not None}   # grid top passes
+        rtxt = ", ".join(f"FO{k} {'>= ' if k in top else ''}{fmt(rate.get(k), 0)}" for k in sorted(rate, key=int)) \
+            + f" {unit}" if rate else "-"
         # energy per bit: the cell's power, plus one of the clock followers that drive a follower-level input from
         # outside the cell (measured at the corner, `follower_ma`; a DFF's two latches share a pair)
         fol = op.get("follower_ma")

@@ -11,15 +11,15 @@ Rows: 35
 | Z single-ended swing | >= 300 mV | 294 mV | rg_and2_1 | typ | `make char CELL=rg_and2_1` |
 | ZN single-ended swing | >= 300 mV | 294 mV | rg_and2_1 | typ | `make char CELL=rg_and2_1` |
 | Z-ZN differential swing (pp) | >= 600 mV | 587 mV | rg_and2_1 | typ | `make char CELL=rg_and2_1` |
-| Z single-ended swing | >= 450 mV | 437 mV | rg_bufclk_1 | typ | `make char CELL=rg_bufclk_1` |
-| ZN single-ended swing | >= 450 mV | 438 mV | rg_bufclk_1 | typ | `make char CELL=rg_bufclk_1` |
+| Z single-ended swing | >= 450 mV | 438 mV | rg_bufclk_1 | typ | `make char CELL=rg_bufclk_1` |
 | Z-ZN differential swing (pp) | >= 900 mV | 875 mV | rg_bufclk_1 | typ | `make char CELL=rg_bufclk_1` |
+| ZN single-ended swing | >= 450 mV | 438 mV | rg_bufclk_1 | typ | `make char CELL=rg_bufclk_1` |
 | Z single-ended swing | >= 450 mV | 435 mV | rg_bufdat_1 | typ | `make char CELL=rg_bufdat_1` |
 | ZN single-ended swing | >= 450 mV | 435 mV | rg_bufdat_1 | typ | `make char CELL=rg_bufdat_1` |
 | Z-ZN differential swing (pp) | >= 900 mV | 869 mV | rg_bufdat_1 | typ | `make char CELL=rg_bufdat_1` |
 | Z single-ended swing | >= 300 mV | 288 mV | rg_bufo50_1 | typ | `make char CELL=rg_bufo50_1` |
-| ZN single-ended swing | >= 300 mV | 288 mV | rg_bufo50_1 | typ | `make char CELL=rg_bufo50_1` |
 | Z-ZN differential swing (pp) | >= 600 mV | 576 mV | rg_bufo50_1 | typ | `make char CELL=rg_bufo50_1` |
+| ZN single-ended swing | >= 300 mV | 288 mV | rg_bufo50_1 | typ | `make char CELL=rg_bufo50_1` |
 | Q single-ended swing | >= 450 mV | 443 mV | rg_dff_1 | typ | `make char CELL=rg_dff_1` |
 | QN single-ended swing | >= 450 mV | 442 mV | rg_dff_1 | typ | `make char CELL=rg_dff_1` |
 | Q-QN differential swing (pp) | >= 900 mV | 885 mV | rg_dff_1 | typ | `make char CELL=rg_dff_1` |

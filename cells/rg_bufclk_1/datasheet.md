@@ -67,10 +67,12 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 | stated single-ended swing | 450 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
 | bit-pattern load per output pin (stated fanout x input C) | 46.62 fF | 57.20 fF | 42.82 fF | `make char CELL=rg_bufclk_1` |
 | sampled bits equal to the Verilog model | 32 of 32 | 32 of 32 | 32 of 32 | `make char CELL=rg_bufclk_1` |
-| largest HBT Vce (every HBT, every transient) | 1.018 V | 0.989 V | 1.008 V | `make char CELL=rg_bufclk_1` |
-| device with the largest Vce | DUT.X$15 | DUT.X$15 | DUT.X$15 | `make char CELL=rg_bufclk_1` |
-| margin to BVceo 1.6 V (model vce_max) | 0.582 V | 0.611 V | 0.592 V | `make char CELL=rg_bufclk_1` |
-| margin to the kit's minimum BVceo 1.4 V | 0.382 V | 0.411 V | 0.392 V | `make char CELL=rg_bufclk_1` |
+| largest HBT Vce (every HBT, every transient) | 1.021 V | 0.991 V | 1.011 V | `make char CELL=rg_bufclk_1` |
+| device with the largest Vce | DUT.X$16 | DUT.X$16 | DUT.X$16 | `make char CELL=rg_bufclk_1` |
+| margin to BVceo 1.6 V (model vce_max) | 0.579 V | 0.609 V | 0.589 V | `make char CELL=rg_bufclk_1` |
+| margin to the kit's minimum BVceo 1.4 V | 0.379 V | 0.409 V | 0.389 V | `make char CELL=rg_bufclk_1` |
+| highest data rate, fanout 1: PRBS7, every bit equal to the model with an eye of >= 90 % of the stated swing (first failing; '>=': the top of the grid passes) | 51 Gb/s (52 Gb/s) | 120 Gb/s (121 Gb/s) | >= 160 Gb/s (-) | `make char CELL=rg_bufclk_1` |
+| highest data rate, fanout 4: PRBS7, every bit equal to the model with an eye of >= 90 % of the stated swing (first failing; '>=': the top of the grid passes) | 20 Gb/s (21 Gb/s) | 44 Gb/s (45 Gb/s) | 77 Gb/s (78 Gb/s) | `make char CELL=rg_bufclk_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
@@ -95,8 +97,8 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 Failing (also listed in UNMET.md):
 - FAIL swing typ: Z single-ended swing 437.5 mV below the stated 450 mV
-- FAIL swing typ: ZN single-ended swing 437.5 mV below the stated 450 mV
 - FAIL swing typ: Z-ZN pp differential swing (pp) 875.0 mV below the stated 900 mV
+- FAIL swing typ: ZN single-ended swing 437.5 mV below the stated 450 mV
 
 ## Pictures (not committed)
 

@@ -80,10 +80,11 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 | stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
 | bit-pattern load per output pin (stated fanout x input C) | 62.40 fF | 103.37 fF | 56.50 fF | `make char CELL=rg_bufo50_1` |
 | sampled bits equal to the Verilog model | 32 of 32 | 32 of 32 | 32 of 32 | `make char CELL=rg_bufo50_1` |
-| largest HBT Vce (every HBT, every transient) | 1.024 V | 0.998 V | 1.012 V | `make char CELL=rg_bufo50_1` |
+| largest HBT Vce (every HBT, every transient) | 1.027 V | 1.003 V | 1.014 V | `make char CELL=rg_bufo50_1` |
 | device with the largest Vce | DUT.X$81 | DUT.X$81 | DUT.X$81 | `make char CELL=rg_bufo50_1` |
-| margin to BVceo 1.6 V (model vce_max) | 0.576 V | 0.602 V | 0.588 V | `make char CELL=rg_bufo50_1` |
-| margin to the kit's minimum BVceo 1.4 V | 0.376 V | 0.402 V | 0.388 V | `make char CELL=rg_bufo50_1` |
+| margin to BVceo 1.6 V (model vce_max) | 0.573 V | 0.597 V | 0.586 V | `make char CELL=rg_bufo50_1` |
+| margin to the kit's minimum BVceo 1.4 V | 0.373 V | 0.397 V | 0.386 V | `make char CELL=rg_bufo50_1` |
+| highest data rate, fanout 1: PRBS7, every bit equal to the model with an eye of >= 90 % of the stated swing (first failing; '>=': the top of the grid passes) | 113 Gb/s (114 Gb/s) | 133 Gb/s (134 Gb/s) | >= 160 Gb/s (-) | `make char CELL=rg_bufo50_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
@@ -108,8 +109,8 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 Failing (also listed in UNMET.md):
 - FAIL swing typ: Z single-ended swing 287.9 mV below the stated 300 mV
-- FAIL swing typ: ZN single-ended swing 287.9 mV below the stated 300 mV
 - FAIL swing typ: Z-ZN pp differential swing (pp) 575.8 mV below the stated 600 mV
+- FAIL swing typ: ZN single-ended swing 287.9 mV below the stated 300 mV
 
 ## Pictures (not committed)
 
