@@ -27,8 +27,8 @@ Rows: 35
 | QN single-ended swing | >= 300 mV | 291 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
 | Q-QN differential swing (pp) | >= 600 mV | 581 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
 | Z single-ended swing | >= 300 mV | 294 mV | rg_mux2_1 | typ | `make char CELL=rg_mux2_1` |
-| ZN single-ended swing | >= 300 mV | 294 mV | rg_mux2_1 | typ | `make char CELL=rg_mux2_1` |
 | Z-ZN differential swing (pp) | >= 600 mV | 589 mV | rg_mux2_1 | typ | `make char CELL=rg_mux2_1` |
+| ZN single-ended swing | >= 300 mV | 294 mV | rg_mux2_1 | typ | `make char CELL=rg_mux2_1` |
 | Z single-ended swing | >= 300 mV | 294 mV | rg_sel2_1 | typ | `make char CELL=rg_sel2_1` |
 | ZN single-ended swing | >= 300 mV | 294 mV | rg_sel2_1 | typ | `make char CELL=rg_sel2_1` |
 | Z-ZN differential swing (pp) | >= 600 mV | 589 mV | rg_sel2_1 | typ | `make char CELL=rg_sel2_1` |

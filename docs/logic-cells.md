@@ -85,6 +85,7 @@ Verilog model at typ, slow and fast; supply 6.34 mA typ / 6.46 mA slow; Z swing 
 tails' known ~3 % shortfall) / 325 mV slow; CK->Z at FO1 / FO4 15.2 / 17.5 ps (clock rise, A appears) and
 14.3 / 16.5 ps (clock fall, B appears) typ; B->Z 3.2 / 5.0 ps; setup / hold of A against the rising clock -4..-6 /
 6..8 ps typ; highest data rate (re-timed random data, every bit equal to the model with an eye of >= 90 % of the
-stated swing) FO1 / FO4 28 / 22 Gb/s typ (clock 14 / 11 GHz), 36 / 30 Gb/s slow (against the smaller slow stated swing
+stated swing) FO1 / FO4 28 / 22 Gb/s typ (clock 14 / 11 GHz), 36 / 32 Gb/s slow (against the smaller slow stated swing
 of `make ft`), 48 / 44 Gb/s fast. At typ the eye criterion sets the limit: the eye is 277 mV at 14 GHz and 260 mV at
-15 GHz against 270 mV; at 16 GHz one bit of 32 came out wrong. Largest HBT Vce 1.361 V typ (clock follower).
+15 GHz against 270 mV (a first sweep showed one wrong bit at 16 GHz: the Verilog testbench's 1 ps rounding put a
+sample onto a clock edge at x.5 ps; the model is now sampled away from every event and the sweeps were re-run). Largest HBT Vce 1.361 V typ (clock follower).

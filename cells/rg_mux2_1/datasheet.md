@@ -100,7 +100,7 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 | margin to BVceo 1.6 V (model vce_max) | 0.239 V | 0.258 V | 0.253 V | `make char CELL=rg_mux2_1` |
 | margin to the kit's minimum BVceo 1.4 V | 0.039 V | 0.058 V | 0.053 V | `make char CELL=rg_mux2_1` |
 | highest data rate, fanout 1: re-timed random data, every bit equal to the model with an eye of >= 90 % of the stated swing (clock; first failing clock) | 28 Gb/s (14 GHz; 15 GHz) | 36 Gb/s (18 GHz; 19 GHz) | 48 Gb/s (24 GHz; 25 GHz) | `make char CELL=rg_mux2_1` |
-| highest data rate, fanout 4: re-timed random data, every bit equal to the model with an eye of >= 90 % of the stated swing (clock; first failing clock) | 22 Gb/s (11 GHz; 12 GHz) | 30 Gb/s (15 GHz; 16 GHz) | 44 Gb/s (22 GHz; 23 GHz) | `make char CELL=rg_mux2_1` |
+| highest data rate, fanout 4: re-timed random data, every bit equal to the model with an eye of >= 90 % of the stated swing (clock; first failing clock) | 22 Gb/s (11 GHz; 12 GHz) | 32 Gb/s (16 GHz; 17 GHz) | 44 Gb/s (22 GHz; 23 GHz) | `make char CELL=rg_mux2_1` |
 | setup time, latched input A rise (vs the rising clock edge) | -4 ps | -2 ps | -4 ps | `make char CELL=rg_mux2_1` |
 | setup time, latched input A fall (vs the rising clock edge) | -6 ps | -4 ps | -6 ps | `make char CELL=rg_mux2_1` |
 | hold time, latched input A rise (vs the rising clock edge) | 8 ps | 6 ps | 8 ps | `make char CELL=rg_mux2_1` |
@@ -153,8 +153,8 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 Failing (also listed in UNMET.md):
 - FAIL swing typ: Z single-ended swing 294.5 mV below the stated 300 mV
-- FAIL swing typ: ZN single-ended swing 294.4 mV below the stated 300 mV
 - FAIL swing typ: Z-ZN pp differential swing (pp) 588.8 mV below the stated 600 mV
+- FAIL swing typ: ZN single-ended swing 294.4 mV below the stated 300 mV
 
 ## Pictures (not committed)
 
