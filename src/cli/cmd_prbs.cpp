@@ -3,6 +3,8 @@
 //   rulegrid prbs [--q N ...] --report FILE                            the counts report (default q = 2, 4, 8)
 //   --macro [--cells DIR]: also the macro netlists (rg_prbs7_q<N>_macro.v / .cdl / .summary, tb_macro_params.vh)
 //     and the macro section of the report; DIR (default cells) holds <cell>/<cell>.cdl of every cell the macro uses.
+//   --route [--drop-net NET]: also the placed and routed macro (rg_prbs7_q<N>_macro.routed.gds: top with SREFs, routing,
+//     power; .lef; .route: router time, wirelength, vias, pair lengths); --drop-net: a damaged copy without NET's route.
 //   --place [--rows-per-cluster N] [--reserve CELL=SITES ...]: also the floorplan (rg_prbs7_q<N>_macro.place, .def, .gds: top with SREFs);
 //     widths from DIR/<cell>/<cell>.sym; --reserve gives a cell without a layout an empty slot (named in .place).
 #include <filesystem>
@@ -10,6 +12,7 @@
 #include <map>
 
 #include "cli/command_registry.hpp"
+#include "macro/macro_layout.hpp"
 #include "prbs/floorplan.hpp"
 #include "prbs/macro.hpp"
 #include "prbs/parallel.hpp"
@@ -32,6 +35,8 @@ int run_prbs(const std::vector<std::string>& args) {
   bool place = false;
   int rows_per_cluster = 2;
   std::map<std::string, int> reserve;
+  bool route_macro = false;
+  std::string drop_net;
   for (size_t i = 0; i < args.size(); ++i) {
     const std::string& a = args[i];
     const int position = static_cast<int>(i) + 2;  // argv index: rulegrid prbs ...
@@ -59,6 +64,10 @@ int run_prbs(const std::vector<std::string>& args) {
       if (v.size() != 1 || v[0] < '1' || v[0] > '4')
         throw InputError("<command line>", position + 1, "--rows-per-cluster '" + v + "': expected 1 to 4");
       rows_per_cluster = v[0] - '0';
+    } else if (a == "--route") {
+      route_macro = true;
+    } else if (a == "--drop-net") {
+      drop_net = value();
     } else if (a == "--reserve") {
       const std::string v = value();
       const auto eq = v.find('=');
@@ -82,6 +91,8 @@ int run_prbs(const std::vector<std::string>& args) {
   std::map<std::string, CellInterface> cells;
   std::vector<PrbsMacro> macros;
   if (place && !macro) throw InputError("<command line>", 1, "--place needs --macro");
+  if (route_macro && !place) throw InputError("<command line>", 1, "--route needs --macro --place");
+  if (!drop_net.empty() && !route_macro) throw InputError("<command line>", 1, "--drop-net needs --route");
   if (macro) {
     for (const auto& c : macro_cells()) cells[c] = read_cell_cdl(cells_dir + "/" + c + "/" + c + ".cdl", c);
     for (const auto& g : generators) macros.push_back(build_prbs_macro(g, cells));
@@ -122,6 +133,18 @@ int run_prbs(const std::vector<std::string>& args) {
       f.reserved = reserved;
       write_files_together({{base + ".place", emit_floorplan_report(f)}, {base + ".def", emit_floorplan_def(f, m)}});
       write_gds(base + ".gds", floorplan_gds(f));
+      if (route_macro) {
+        macro::MacroLayoutOptions mo;
+        mo.cells_dir = cells_dir;
+        for (const auto& [c, n] : reserve) mo.reserved.push_back(c);
+        mo.drop_net = drop_net;
+        const std::string rbase = drop_net.empty() ? base : base + ".drop_" + drop_net;
+        const macro::MacroLayout ml = macro::build_macro_layout(f, m, cells, mo);
+        write_files_together({{rbase + ".route", ml.report}, {rbase + ".lef", ml.lef}});
+        write_gds(rbase + ".routed.gds", ml.gds);
+        std::cout << "prbs: routed q=" << m.core.q << " " << ml.stats.nets << " nets in " << ml.stats.router_seconds
+                  << " s (" << ml.stats.iterations << " iterations) -> " << rbase << ".{routed.gds,lef,route}\n";
+      }
       std::cout << "prbs: floorplan q=" << m.core.q << " " << f.rows << " rows x " << f.width_sites << " sites -> "
                 << base << ".{place,def,gds}\n";
     }

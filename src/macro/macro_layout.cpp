@@ -1,0 +1,383 @@
+#include "macro/macro_layout.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <tuple>
+
+#include "routing/route_geometry.hpp"
+#include "tech/macro_rules.hpp"
+#include "tech/technology.hpp"
+#include "util/errors.hpp"
+
+namespace rulegrid::macro {
+namespace {
+
+using tech::RoutingLayer;
+
+std::string um(Coord nm) {
+  std::ostringstream s;
+  s.setf(std::ios::fixed);
+  s.precision(3);
+  s << static_cast<double>(nm) / 1000.0;
+  return s.str();
+}
+
+Coord snap(Coord v) {
+  const Coord g = tech::sg13g2().grid;
+  return (v >= 0 ? (v + g / 2) / g : -((-v + g / 2) / g)) * g;
+}
+
+Box square(Coord x, Coord y, Coord half) { return Box{x - half, y - half, x + half, y + half}; }
+
+struct PinStack {
+  std::string net, instance, pin;
+  Coord bar_x = 0, bar_y = 0;  // the pin bar's centre
+  Coord via_x = 0;             // Via2 + Via3 stack
+  GridNode node;               // the router's terminal (router layer Metal2 = drawn Metal4)
+  Box metal3_pad, metal4_pad;
+};
+
+// Router layer -> drawn layer of the macro (router Metal2/Metal3/Via2 are drawn as Metal4/Metal5/Via4).
+LayerPurpose drawn(const LayerPurpose& l) {
+  const auto& ml = tech::macro_layers();
+  if (l == tech::layer::Metal2) return ml.metal4;
+  if (l == tech::layer::Metal3) return ml.metal5;
+  if (l == tech::layer::Via2) return ml.via4;
+  throw std::runtime_error("macro routing: the router drew on layer " + std::to_string(l.layer) + "/" +
+                           std::to_string(l.datatype) + ", which the macro does not use");
+}
+
+}  // namespace
+
+MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& m,
+                               const std::map<std::string, prbs::CellInterface>& cells, const MacroLayoutOptions& o) {
+  const auto& t = tech::sg13g2();
+  const auto& tpl = tech::cml_template();
+  const auto& ml = tech::macro_layers();
+  const auto& pr = tech::macro_power_rules();
+  MacroLayout out;
+  out.name = f.name;
+  out.x_offset = pr.margin_left_sites * tpl.site_width;
+  out.y_offset = pr.margin_y_tracks * t.track_pitch;
+  out.width = (pr.margin_left_sites + f.width_sites + 2) * tpl.site_width;
+  out.height = 2 * out.y_offset + f.rows * tpl.height;
+  const Coord W = out.width, H = out.height, xo = out.x_offset, yo = out.y_offset;
+
+  Structure top;
+  top.name = f.name;
+  top.shapes.push_back({tech::layer::prBoundary, Box{0, 0, W, H}});
+  auto add = [&](const LayerPurpose& l, const Box& b) { top.shapes.push_back({l, b}); };
+
+  // Symbolic sources of the cells with a layout (pins), reserved cells left out.
+  std::set<std::string> reserved(o.reserved.begin(), o.reserved.end());
+  std::map<std::string, SymbolicCell> syms;
+  for (const auto& p : f.cells)
+    if (!reserved.count(p.cell) && !syms.count(p.cell))
+      syms.emplace(p.cell, read_symbolic_cell(o.cells_dir + "/" + p.cell + "/" + p.cell + ".sym"));
+  std::map<std::string, const prbs::MacroInstance*> inst_by_name;
+  for (const auto& i : m.instances) inst_by_name[i.name] = &i;
+
+  // 1. Cells as references.
+  for (const auto& c : f.cells) {
+    if (reserved.count(c.cell)) continue;
+    StructureRef ref;
+    ref.structure = c.cell;
+    ref.x = xo + c.site * tpl.site_width;
+    ref.y = yo + (c.flipped ? (c.row + 1) * tpl.height : c.row * tpl.height);
+    ref.mirror_x = c.flipped;
+    top.refs.push_back(ref);
+  }
+
+  // 2. Rails and VB tracks in the rows' gaps, VB strips per bias domain in the left margin.
+  // Spans of the placed cells per row (reserved cells leave a hole: rails and VB are drawn through it).
+  std::vector<std::vector<std::pair<Coord, Coord>>> spans(f.rows);
+  std::vector<int> row_domain(f.rows, -1);
+  for (const auto& c : f.cells) {
+    const Coord x0 = xo + c.site * tpl.site_width, x1 = x0 + c.width_sites * tpl.site_width;
+    if (!reserved.count(c.cell)) spans[c.row].push_back({x0, x1});
+    const int d = inst_by_name.at(c.name)->vb_domain;
+    if (d >= 0) {
+      if (row_domain[c.row] >= 0 && row_domain[c.row] != d)
+        throw std::runtime_error("macro: row " + std::to_string(c.row) + " holds two bias domains (VB" +
+                                 std::to_string(row_domain[c.row]) + ", VB" + std::to_string(d) + ")");
+      row_domain[c.row] = d;
+    }
+  }
+  // The parts of [a, b] no placed cell of the row covers.
+  auto gaps = [&](int r, Coord a, Coord b) {
+    std::vector<std::pair<Coord, Coord>> g;
+    auto sp = spans[r];
+    std::sort(sp.begin(), sp.end());
+    Coord x = a;
+    for (const auto& [s0, s1] : sp) {
+      if (s0 > x) g.push_back({x, std::min(s0, b)});
+      x = std::max(x, s1);
+      if (x >= b) break;
+    }
+    if (x < b) g.push_back({x, b});
+    return g;
+  };
+  std::map<int, std::pair<Coord, Coord>> strip_y;  // domain -> VB track y range
+  for (int r = 0; r < f.rows; ++r) {
+    const Coord y0 = yo + r * tpl.height, y1 = y0 + tpl.height;
+    for (const auto& [gx0, gx1] : gaps(r, 0, W)) {
+      if (gx1 <= gx0) continue;
+      add(tech::layer::Metal1, Box{gx0, y0 - tpl.rail_outside, gx1, y0 + tpl.rail_inside});
+      add(tech::layer::Metal1, Box{gx0, y1 - tpl.rail_inside, gx1, y1 + tpl.rail_outside});
+    }
+    if (row_domain[r] < 0 || spans[r].empty()) continue;
+    const Coord vb_local = tech::row_y(tpl.bias_track_row);
+    const Coord vb_y = (r % 2 == 1) ? y1 - vb_local : y0 + vb_local;
+    Coord last = 0;
+    for (const auto& sp : spans[r]) last = std::max(last, sp.second);
+    for (const auto& [gx0, gx1] : gaps(r, pr.bias_strip_x, last))
+      if (gx1 > gx0) add(tech::layer::Metal2, Box{gx0, vb_y - tpl.bias_track_width / 2, gx1, vb_y + tpl.bias_track_width / 2});
+    auto it = strip_y.find(row_domain[r]);
+    if (it == strip_y.end()) strip_y[row_domain[r]] = {vb_y, vb_y};
+    else it->second = {std::min(it->second.first, vb_y), std::max(it->second.second, vb_y)};
+  }
+  for (const auto& [d, ys] : strip_y)
+    add(tech::layer::Metal2, Box{pr.bias_strip_x, ys.first - tpl.bias_track_width / 2, pr.bias_strip_x + pr.bias_strip_width,
+                                 ys.second + tpl.bias_track_width / 2});
+
+  // 3. Power: TopMetal1 straps (VDD and VSS alternating, each net at power_strap_pitch), a via stack Metal1 -> TopMetal1
+  // at every crossing of a strap with a rail of its net (row edge k: VSS for even k, VDD for odd k; rows flipped in pairs).
+  std::vector<NetShape> blockers;  // for the router: power pads on Metal4/Metal5 (drawn as router Metal2/Metal3)
+  const Coord sw = tpl.power_strap_width, sp = tpl.power_strap_pitch;
+  const Coord band = tpl.power_via_band / 2;  // pad half height on Metal2..Metal4
+  const Coord v = t.via[1].size, vh = v / 2, vpitch = v + t.via[1].min_space;
+  const Coord m5_half = pr.top_via1_size / 2 + pr.metal5_encloses_top_via1;
+  const Coord strap_y0 = yo - pr.top_via1_size / 2 - pr.top_metal1_encloses_top_via1;
+  const Coord strap_y1 = H - yo + pr.top_via1_size / 2 + pr.top_metal1_encloses_top_via1;
+  if (strap_y0 < 0) throw std::runtime_error("macro: margin_y_tracks too small for the straps' TopVia1 enclosure");
+  struct Strap { Box box; bool vdd; };
+  std::vector<Strap> straps;
+  for (Coord x = pr.strap_first_x; x + sw <= W - t.metal[1].wide_space; x += sp / 2)
+    straps.push_back({Box{x, strap_y0, x + sw, strap_y1}, straps.size() % 2 == 0});
+  int stack_count = 0;
+  for (const auto& s : straps) {
+    add(ml.top_metal1, s.box);
+    top.labels.push_back({ml.top_metal1_pin, (s.box.x0 + s.box.x1) / 2, (s.box.y0 + s.box.y1) / 2, s.vdd ? "VDD" : "VSS"});
+    for (int k = 0; k <= f.rows; ++k) {
+      if ((k % 2 == 1) != s.vdd) continue;
+      const Coord ye = yo + k * tpl.height, x0 = s.box.x0, x1 = s.box.x1;
+      ++stack_count;
+      const Box pad{x0, ye - band, x1, ye + band};
+      add(tech::layer::Metal2, pad);
+      add(tech::layer::Metal3, pad);
+      add(ml.metal4, pad);
+      const Box m5{x0, ye - m5_half, x1, ye + m5_half};
+      add(ml.metal5, m5);
+      blockers.push_back({"", {tech::layer::Metal2, pad}});
+      blockers.push_back({"", {tech::layer::Metal3, m5}});
+      const Coord end = 3 * t.via[1].endcap;  // cuts keep 0.15 from the pad ends
+      for (Coord cx = x0 + end + vh; cx + vh <= x1 - end; cx += vpitch)
+        for (const auto& cut : {tech::layer::Via1, tech::layer::Via2, ml.via3, ml.via4}) add(cut, square(cx, ye, vh));
+      const Coord th = pr.top_via1_size / 2;
+      for (Coord cx = x0 + pr.top_metal1_encloses_top_via1 + th; cx + th <= x1 - pr.top_metal1_encloses_top_via1;
+           cx += pr.top_via1_size + pr.top_via1_space)
+        add(ml.top_via1, square(cx, ye, th));
+    }
+  }
+
+  // 4. Pin stacks: every signal pin of a placed cell.
+  const Coord bar_half = tech::pin_bar_width(RoutingLayer::Metal2) / 2;
+  const Coord stack_reach = bar_half - vh - t.via[1].endcap;  // how far the stack may sit from the bar's centre line
+  const Coord pad_width = v + 2 * t.via[1].endcap;
+  const Coord pad_len = (t.metal[1].min_area_nm2 + pad_width - 1) / pad_width;  // Mn.d
+  const Coord pad_half_len = (pad_len + 2 * t.grid - 1) / (2 * t.grid) * t.grid;
+  std::vector<PinStack> stacks;
+  std::map<std::string, std::vector<int>> net_stacks;
+  std::map<std::string, int> net_pins_total;
+  const int ncols = static_cast<int>((W - 2 * t.column_offset) / t.track_pitch) + 1;
+  const int nrows = static_cast<int>(H / t.track_pitch) + 1;
+  for (const auto& c : f.cells) {
+    const auto& inst = *inst_by_name.at(c.name);
+    const auto& iface = cells.at(c.cell);
+    for (const auto& port : iface.ports) {
+      if (port == "VB" || port == "VDD" || port == "VSS") continue;
+      std::string net;
+      for (const auto& [p, n] : inst.pins)
+        if (p == port) net = n;
+      if (net.empty()) throw std::runtime_error("macro: " + c.name + " port " + port + " has no net");
+      ++net_pins_total[net];
+      if (reserved.count(c.cell)) continue;
+      const auto& sym = syms.at(c.cell);
+      const SymbolicPin* sp_ = sym.pin(port);
+      if (!sp_) throw InputError(sym.file, 0, "macro: cell " + c.cell + " has no pin " + port + " (its CDL port)");
+      if (sp_->layer != "Metal2") throw InputError(sym.file, sp_->line, "macro: pin " + port + " is not on Metal2 (the macro lifts Metal2 bars only)");
+      PinStack s;
+      s.net = net, s.instance = c.name, s.pin = port;
+      s.bar_x = xo + c.site * tpl.site_width + tech::column_x(sp_->column);
+      const Coord yl = tech::row_y(sp_->row + (tpl.pin_bar_nodes - 1) / 2);
+      s.bar_y = yo + (c.flipped ? (c.row + 1) * tpl.height - yl : c.row * tpl.height + yl);
+      const int col = static_cast<int>((s.bar_x - t.column_offset + t.track_pitch / 2) / t.track_pitch);
+      const Coord xg = tech::column_x(col);
+      s.via_x = snap(s.bar_x + std::clamp<Coord>(xg - s.bar_x, -stack_reach, stack_reach));
+      if (s.bar_y % t.track_pitch != 0) throw std::runtime_error("macro: pin " + c.name + "." + port + " off the macro grid rows");
+      s.node = GridNode{RoutingLayer::Metal2, col, static_cast<int>(s.bar_y / t.track_pitch)};
+      const Coord pe = vh + t.via[1].endcap;
+      s.metal3_pad = Box{s.via_x - pe, s.bar_y - pad_half_len, s.via_x + pe, s.bar_y + pad_half_len};
+      s.metal4_pad = Box{std::min(s.via_x, xg) - pe, s.bar_y - pad_half_len, std::max(s.via_x, xg) + pe, s.bar_y + pad_half_len};
+      net_stacks[net].push_back(static_cast<int>(stacks.size()));
+      stacks.push_back(s);
+    }
+  }
+  for (const auto& s : stacks) {
+    add(tech::layer::Via2, square(s.via_x, s.bar_y, vh));
+    add(ml.via3, square(s.via_x, s.bar_y, vh));
+    add(tech::layer::Metal3, s.metal3_pad);
+    add(ml.metal4, s.metal4_pad);
+    blockers.push_back({s.net, {tech::layer::Metal2, s.metal4_pad}});
+  }
+
+  // 5. Route every net with two or more placed pins on the macro grid (router Metal2/Metal3 = Metal4/Metal5).
+  RoutingProblem problem;
+  problem.columns = ncols;
+  problem.rows = nrows;
+  problem.blockers = blockers;
+  for (const auto& [net, ids] : net_stacks) {
+    if (ids.size() < 2) {
+      out.stats.unrouted.push_back(net);
+      continue;
+    }
+    RouteNet rn;
+    rn.name = net;
+    rn.layer_allowed[0] = false;
+    for (int i : ids) rn.terminals.push_back({stacks[i].node});
+    out.stats.terminals += static_cast<int>(ids.size());
+    problem.nets.push_back(rn);
+  }
+  for (const auto& [net, n] : net_pins_total)
+    out.stats.unplaced_terminals += n - static_cast<int>(net_stacks.count(net) ? net_stacks.at(net).size() : 0);
+  out.stats.nets = static_cast<int>(problem.nets.size());
+  out.stats.grid_columns = ncols;
+  out.stats.grid_rows = nrows;
+  out.stats.pin_stacks = static_cast<int>(stacks.size());
+  const auto t0 = std::chrono::steady_clock::now();
+  const RoutingResult result = route(problem, 80);
+  out.stats.router_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  out.stats.iterations = result.iterations;
+  std::map<std::string, Coord> length;
+  for (const auto& n : result.nets) {
+    for (const auto& [a, b] : n.edges) {
+      if (a.layer == b.layer) length[n.name] += t.track_pitch;
+      else ++out.stats.vias;
+    }
+    out.stats.wirelength += length[n.name];
+  }
+  std::vector<NetShape> shapes = route_shapes(result, problem.blockers, {});
+  for (const auto& s : shapes)
+    if (s.net != o.drop_net) add(drawn(s.shape.layer), s.shape.box);
+  if (!o.drop_net.empty() && !length.count(o.drop_net))
+    throw std::runtime_error("macro: --drop-net " + o.drop_net + ": no such routed net");
+
+  // Differential pairs (a port P and its complement PN, or a termination's P/N) and clock nets, from the cells' ports.
+  std::set<std::pair<std::string, std::string>> pairs;
+  for (const auto& i : m.instances) {
+    auto net_of = [&](const std::string& p) -> std::string {
+      for (const auto& [q, n] : i.pins)
+        if (q == p) return n;
+      return "";
+    };
+    for (const auto& [p, n] : i.pins) {
+      const std::string c = net_of(p + "N");
+      if (!c.empty()) pairs.insert({n, c});
+    }
+    if (i.cell == "rg_term50_1") pairs.insert({net_of("P"), net_of("N")});
+  }
+  for (const auto& [a, b] : pairs) {
+    out.stats.pairs.emplace_back(a, b, length.count(a) ? length[a] : 0, length.count(b) ? length[b] : 0);
+    if (a.rfind("ck", 0) == 0 || a == "CK") {
+      out.stats.clock_nets.emplace_back(a, length[a]);
+      out.stats.clock_nets.emplace_back(b, length[b]);
+    }
+  }
+
+  // 6. Labels of the macro's ports: on the Metal4 pad of the port net's first pin stack.
+  std::vector<std::string> ports = {"CK", "CKN"};
+  for (int j = 0; j < m.lanes; ++j) ports.push_back("OUT" + std::to_string(j)), ports.push_back("OUTN" + std::to_string(j));
+  std::map<std::string, Box> port_pad;
+  auto plain = [](const std::string& n) {  // the CDL's net name (prbs::spice_net: no brackets)
+    std::string r;
+    for (char ch : n)
+      if (ch != '[' && ch != ']') r += ch;
+    return r;
+  };
+  for (const auto& p : ports) {
+    auto it = std::find_if(net_stacks.begin(), net_stacks.end(), [&](const auto& e) { return plain(e.first) == p; });
+    if (it == net_stacks.end()) continue;  // its cells are reserved
+    const auto& s = stacks[it->second.front()];
+    port_pad[p] = s.metal4_pad;
+    top.labels.push_back({ml.metal4_pin, (s.metal4_pad.x0 + s.metal4_pad.x1) / 2, s.bar_y, p});
+  }
+  out.gds.name = f.name;
+  out.gds.structures.push_back(top);
+
+  // 7. LEF: ports on Metal4 (signals) and TopMetal1 (power straps); Metal1..Metal3 obstructed over the whole
+  // outline (the cells), Metal4/Metal5 and the cuts by every shape drawn on them.
+  {
+    std::ostringstream l;
+    auto rect = [&](const Box& b) {
+      l << "      RECT " << um(b.x0) << " " << um(b.y0) << " " << um(b.x1) << " " << um(b.y1) << " ;\n";
+    };
+    l << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\nMACRO " << f.name << "\n  CLASS BLOCK ;\n  ORIGIN 0 0 ;\n  SIZE "
+      << um(W) << " BY " << um(H) << " ;\n  SYMMETRY X Y ;\n";
+    for (const auto& [p, b] : port_pad) {
+      l << "  PIN " << p << "\n    DIRECTION " << (p.rfind("CK", 0) == 0 ? "INPUT" : "OUTPUT") << " ;\n    USE "
+        << (p.rfind("CK", 0) == 0 ? "CLOCK" : "SIGNAL") << " ;\n    PORT\n      LAYER Metal4 ;\n";
+      rect(b);
+      l << "    END\n  END " << p << "\n";
+    }
+    for (const bool vdd : {true, false}) {
+      l << "  PIN " << (vdd ? "VDD" : "VSS") << "\n    DIRECTION INOUT ;\n    USE " << (vdd ? "POWER" : "GROUND") << " ;\n    PORT\n      LAYER TopMetal1 ;\n";
+      for (const auto& s : straps)
+        if (s.vdd == vdd) rect(s.box);
+      l << "    END\n  END " << (vdd ? "VDD" : "VSS") << "\n";
+    }
+    l << "  OBS\n";
+    for (const char* layer : {"Metal1", "Metal2", "Metal3"}) {
+      l << "    LAYER " << layer << " ;\n";
+      rect(Box{0, 0, W, H});
+    }
+    std::set<Box> pins;
+    for (const auto& [p, b] : port_pad) pins.insert(b);
+    for (const auto& [name, lp] : {std::pair<const char*, LayerPurpose>{"Via3", ml.via3}, {"Metal4", ml.metal4}, {"Via4", ml.via4},
+                                   {"Metal5", ml.metal5}, {"TopVia1", ml.top_via1}}) {
+      l << "    LAYER " << name << " ;\n";
+      for (const auto& s : top.shapes)
+        if (s.layer == lp && !(lp == ml.metal4 && pins.count(s.box))) rect(s.box);
+    }
+    l << "  END\nEND " << f.name << "\n\nEND LIBRARY\n";
+    out.lef = l.str();
+  }
+
+  // 8. Report.
+  {
+    std::ostringstream r;
+    r << "macro " << f.name << "\noutline_um " << um(W) << " x " << um(H) << "\narea_um2 " << um(W * H / 1000) << "\n"
+      << "grid " << ncols << " columns x " << nrows << " rows (pitch " << um(t.track_pitch) << ", Metal4 vertical, Metal5 horizontal)\n"
+      << "nets_routed " << out.stats.nets << "\nterminals " << out.stats.terminals << "\npin_stacks " << out.stats.pin_stacks
+      << "\nunplaced_terminals " << out.stats.unplaced_terminals << " (pins of reserved cells: not routed)\n"
+      << "router_seconds " << out.stats.router_seconds << "\nrouter_iterations " << out.stats.iterations << "\n"
+      << "wirelength_um " << um(out.stats.wirelength) << "\nvias_via4 " << out.stats.vias << "\n"
+      << "power_straps " << straps.size() << " (TopMetal1 " << um(sw) << " wide, VDD/VSS alternating, " << um(sp) << " per net)\n"
+      << "power_stacks " << stack_count << "\n";
+    for (const auto& n : out.stats.unrouted) r << "single_pin_net " << n << "\n";
+    Coord worst = 0;
+    for (const auto& [a, b, la, lb] : out.stats.pairs) {
+      r << "pair " << a << " " << b << " length_um " << um(la) << " " << um(lb) << " mismatch_um " << um(std::llabs(la - lb)) << "\n";
+      worst = std::max<Coord>(worst, std::llabs(la - lb));
+    }
+    r << "pair_worst_mismatch_um " << um(worst) << "\n";
+    for (const auto& [n, len] : out.stats.clock_nets) r << "clock_net " << n << " length_um " << um(len) << "\n";
+    if (!o.drop_net.empty()) r << "DAMAGED: the route of net " << o.drop_net << " is left out\n";
+    out.report = r.str();
+  }
+  return out;
+}
+
+}  // namespace rulegrid::macro
