@@ -139,19 +139,83 @@ prbs-macro-sim: prbs-macro
 TEST_TARGETS += prbs-macro-sim
 
 # ---------------------------------------------------------------------------------------------------------------
-# Floorplan of the macro (issue 13, item 2, first part; method in src/prbs/floorplan.hpp):
-#   make macro Q=4     build/prbs/q4/rg_prbs7_q4_macro.{place,def,gds}: rows of template v2 cells (one per leaf
-#                      clock buffer), DEF with the nets, GDS top with an SREF per cell and the prBoundary.
-# Not yet: routing, the merged GDS, the macro's LEF, DRC/LVS (see docs/prbs-macro.md). Cell widths come from
-# $(PRBS_CELLS)/<cell>/<cell>.sym; a cell without one stops the build, unless it is named in PRBS_RESERVE
-# (e.g. PRBS_RESERVE='rg_bias_1=60': an empty slot of 60 sites, named "reserved" in the .place report).
+# The macro placed and routed by rulegrid (issue 13, items 2-3; method in src/prbs/floorplan.hpp and src/macro/macro_layout.hpp):
+#   make macro Q=4     build/prbs/q4/rg_prbs7_q4_macro.{place,def,gds}: the floorplan (rows of template v2 cells, one
+#                      cluster per leaf clock buffer); .routed.gds: the top with an SREF per cell, every signal net routed
+#                      by the grid router on Metal4/Metal5, TopMetal1 power straps with their via stacks, rail/VB fill;
+#                      .lef (the macro's LEF), .route (router time, wirelength, vias, pair and clock lengths);
+#                      .merged.gds (the cells' GDS under the references) and .lvs.ref.cdl (the LVS reference).
+# Cell widths come from $(PRBS_CELLS)/<cell>/<cell>.sym. A macro cell without one (no layout yet) gets an empty slot of
+# PRBS_RESERVE_SITES_<cell> sites: named "reserved" in the .place report, its pins not routed, its instances left
+# out of the LVS reference too (the reference says OMITTED): the checks then cover the rest of the macro only.
 Q ?= 4
-PRBS_RESERVE ?=
-.PHONY: macro
-macro: tool
-	$(RULEGRID) prbs --q $(Q) --poly '$(PRBS_POLY)' --macro --place --cells $(PRBS_CELLS) \
-	  $(addprefix --reserve ,$(PRBS_RESERVE)) --out $(PRBS_DIR)
-	@cat $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.place
+PRBS_RESERVE_SITES_rg_bias_1 ?= 178
+PRBS_RESERVE_SITES_rg_bufo50_1 ?= 180
+PRBS_RESERVE ?= $(foreach c,$(PRBS_MACRO_CELLS),$(if $(wildcard $(PRBS_CELLS)/$(c)/$(c).sym),,$(c)=$(PRBS_RESERVE_SITES_$(c))))
+PRBS_RESERVED = $(foreach r,$(PRBS_RESERVE),$(firstword $(subst =, ,$(r))))
+PRBS_LAYOUT_CELLS = $(filter-out $(PRBS_RESERVED),$(PRBS_MACRO_CELLS))
+MACRO_DIR = $(PRBS_DIR)/q$(Q)
+MACRO_BASE = $(MACRO_DIR)/rg_prbs7_q$(Q)_macro
+MACRO_TOP = rg_prbs7_q$(Q)_macro
+.PHONY: macro macro-drc macro-lvs macro-lvs-damage macro-drc-damage macro-em macro-em-damage macro-check
+macro: tool $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).gds $(BUILD)/cells/$(c)/$(c).budget)
+	@rc=0; $(RULEGRID) prbs --q $(Q) --poly '$(PRBS_POLY)' --macro --place --route --budgets $(BUILD)/cells --cells $(PRBS_CELLS) \
+	  $(addprefix --reserve ,$(PRBS_RESERVE)) --out $(PRBS_DIR) || rc=$$?; \
+	[ $$rc = 0 ] || [ $$rc = 3 ] || exit $$rc  # 3: built, the current check failed (make macro-em says so)
+	$(KIT_PYTHON) prbs/merge_macro.py --top $(MACRO_BASE).routed.gds --cells-dir $(BUILD)/cells --out $(MACRO_BASE).merged.gds
+	python3 prbs/macro_lvs_cdl.py --macro-cdl $(MACRO_BASE).cdl --cells-dir $(PRBS_CELLS) --out $(MACRO_BASE).lvs.ref.cdl \
+	  $(if $(PRBS_RESERVED),--omit $(PRBS_RESERVED))
+	@grep -E '^(outline|area|nets_routed|router_seconds|wirelength|vias|pair_worst|unplaced)' $(MACRO_BASE).route
+
+# One kit DRC run (all decks, no density) on the merged macro (developer command; CI: the macro is an item of the DRC sheet).
+macro-drc: macro
+	@mkdir -p $(MACRO_DIR)/tmp
+	PDK=ihp-sg13g2 TMPDIR=$(abspath $(MACRO_DIR)/tmp) $(KIT_PYTHON) scripts/checks/drc.py --gds $(MACRO_BASE).merged.gds \
+	  --top $(MACRO_TOP) --run-dir $(MACRO_DIR)/drc --mp 2
+
+# The kit's LVS (deep) of the merged macro against the cells' hand CDLs + the macro CDL: must match.
+macro-lvs: macro
+	@mkdir -p $(MACRO_DIR)/tmp
+	PDK=ihp-sg13g2 TMPDIR=$(abspath $(MACRO_DIR)/tmp) $(KIT_PYTHON) scripts/checks/lvs.py --gds $(MACRO_BASE).merged.gds \
+	  --cdl $(MACRO_BASE).lvs.ref.cdl --top $(MACRO_TOP) --run-dir $(MACRO_DIR)/lvs --mode deep
+
+# Damaged copies LVS must catch (exit 1 of lvs.py, "netlists don't match"):
+#   tap:  the reference with one T^q feedback tap wrong (u_x0's A input pair on another DFF: prbs/macro_lvs_cdl.py --damage-tap)
+#   cut:  the layout with one pin's Via3 removed (the route to one XOR input no longer reaches it: prbs/damage_macro_gds.py)
+macro-lvs-damage: macro
+	@set -uo pipefail; mkdir -p $(MACRO_DIR)/tmp $(MACRO_DIR)/damaged; d=$(MACRO_DIR)/damaged; \
+	python3 prbs/macro_lvs_cdl.py --macro-cdl $(MACRO_BASE).cdl --cells-dir $(PRBS_CELLS) --out $$d/tap.cdl --damage-tap \
+	  $(if $(PRBS_RESERVED),--omit $(PRBS_RESERVED)); \
+	$(KIT_PYTHON) prbs/damage_macro_gds.py --gds $(MACRO_BASE).merged.gds --route $(MACRO_BASE).route --out $$d/cut.gds || exit 1; \
+	for k in tap cut; do \
+	  if [ $$k = tap ]; then g=$(MACRO_BASE).merged.gds; c=$$d/tap.cdl; else g=$$d/cut.gds; c=$(MACRO_BASE).lvs.ref.cdl; fi; \
+	  rc=0; PDK=ihp-sg13g2 TMPDIR=$(abspath $(MACRO_DIR)/tmp) $(KIT_PYTHON) scripts/checks/lvs.py --gds $$g --cdl $$c \
+	    --top $(MACRO_TOP) --run-dir $$d/lvs-$$k --mode deep > $$d/lvs-$$k.out || rc=$$?; cat $$d/lvs-$$k.out | head -2; \
+	  [ $$rc = 1 ] || { echo "macro-lvs-damage: damaged copy '$$k' not caught (lvs.py exit $$rc)"; exit 1; }; \
+	done; echo "macro-lvs-damage: the wrong feedback tap and the cut pin are both caught"
+
+# Current check of the macro's wiring (src/macro/macro_layout.cpp, 7b): every em_* line of the .route must PASS.
+macro-em: macro
+	@grep -E '^em_' $(MACRO_BASE).route | grep -v ' PASS$$' || true
+	@grep -q '^em_verdict PASS' $(MACRO_BASE).route || { echo "macro-em: FAIL ($(MACRO_BASE).route)"; exit 1; }
+	@echo "macro-em: $$(grep -c '^em_net' $(MACRO_BASE).route) nets and the power grid PASS ($$(grep '^em_power' $(MACRO_BASE).route))"
+# Its damaged copy (developer command, a second routing run): every budget x 10 must fail.
+macro-em-damage: macro
+	@rc=0; $(RULEGRID) prbs --q $(Q) --poly '$(PRBS_POLY)' --macro --place --route --budgets $(BUILD)/cells --em-scale 10 \
+	  --cells $(PRBS_CELLS) $(addprefix --reserve ,$(PRBS_RESERVE)) --out $(PRBS_DIR) > $(MACRO_DIR)/em-damage.log || rc=$$?; \
+	[ $$rc = 3 ] || { echo "macro-em-damage: budgets x 10 not caught (exit $$rc)"; exit 1; }; \
+	echo "macro-em-damage: caught: $$(grep '^em_verdict' $(MACRO_BASE).em_x10.route)"
+
+# DRC damage (developer command): the merged macro with one cell moved 10 sites into its neighbour.
+macro-drc-damage: macro
+	@mkdir -p $(MACRO_DIR)/tmp
+	$(KIT_PYTHON) prbs/merge_macro.py --top $(MACRO_BASE).routed.gds --cells-dir $(BUILD)/cells \
+	  --out $(MACRO_BASE).damaged.gds --damage-overlap 10
+	@rc=0; PDK=ihp-sg13g2 TMPDIR=$(abspath $(MACRO_DIR)/tmp) $(KIT_PYTHON) scripts/checks/drc.py \
+	  --gds $(MACRO_BASE).damaged.gds --top $(MACRO_TOP) --run-dir $(MACRO_DIR)/drc-damaged \
+	  --mp 2 || rc=$$?; \
+	[ $$rc = 1 ] || { echo "macro-drc-damage: the damaged layout was not caught (drc.py exit $$rc)"; exit 1; }; \
+	echo "macro-drc-damage: caught: $$(grep -v '^#' $(MACRO_DIR)/drc-damaged/summary.txt | head -3 | tr '\n' ' ')"
 
 # ---------------------------------------------------------------------------------------------------------------
 # Schematic transient of the q = 4 macro from the hand CDLs (prbs/macro_spice.py; no layout parasitics: an upper
@@ -194,40 +258,13 @@ prbs-macro-fft: prbs-macro-sim $(BUILD)/sizing/sizing.md venv
 	python3 prbs/macro_spice.py --q 4 --clock-ghz $(PRBS_FFT_GHZ) --clocks 146 --cells $(PRBS_CELLS) --out $$d | head -1; \
 	$(VENV_PYTHON) prbs/macro_fft.py --run $$d --clock-ghz $(PRBS_FFT_GHZ) --lanes 2 --lane 0 --png docs/prbs-macro-fft.png
 
-# Merged layout of the placed (not yet routed) macro and ONE kit DRC run on it (developer commands, not in TEST_TARGETS):
-#   make macro-drc Q=4 [PRBS_MISSING='rg_bias_1']   build/prbs/q<Q>/rg_prbs7_q<Q>_macro.merged.gds, DRC in .../drc
-# Every cell's GDS is built by mk/cells.mk; a cell named in PRBS_MISSING is left out of the merged layout (its
-# instances removed, printed as MISSING): the result is then incomplete and the DRC says nothing about that cell.
-PRBS_MISSING ?=
-PRBS_LAYOUT_CELLS = $(filter-out rg_bias_1 $(PRBS_MISSING),$(PRBS_MACRO_CELLS)) $(filter-out $(PRBS_MISSING),rg_bias_1)
-.PHONY: macro-gds macro-drc
-macro-gds: macro $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).gds)
-	$(KIT_PYTHON) prbs/merge_macro.py --top $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.gds --cells-dir $(BUILD)/cells \
-	  --out $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.merged.gds $(if $(PRBS_MISSING),--allow-missing $(PRBS_MISSING))
-macro-drc: macro-gds
-	@mkdir -p $(PRBS_DIR)/q$(Q)/tmp
-	PDK=ihp-sg13g2 TMPDIR=$(abspath $(PRBS_DIR)/q$(Q)/tmp) $(KIT_PYTHON) scripts/checks/drc.py --gds $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.merged.gds \
-	  --top rg_prbs7_q$(Q)_macro --run-dir $(PRBS_DIR)/q$(Q)/drc --mp 2
-#   make macro-drc-damage Q=4 [PRBS_MISSING=...]   the same merged layout with one cell moved 10 sites into its
-#                          neighbour (prbs/merge_macro.py --damage-overlap 10): the kit's DRC must report violations
-.PHONY: macro-drc-damage
-macro-drc-damage: macro-gds
-	@mkdir -p $(PRBS_DIR)/q$(Q)/tmp
-	$(KIT_PYTHON) prbs/merge_macro.py --top $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.gds --cells-dir $(BUILD)/cells \
-	  --out $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.damaged.gds $(if $(PRBS_MISSING),--allow-missing $(PRBS_MISSING)) --damage-overlap 10
-	@rc=0; PDK=ihp-sg13g2 TMPDIR=$(abspath $(PRBS_DIR)/q$(Q)/tmp) $(KIT_PYTHON) scripts/checks/drc.py \
-	  --gds $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.damaged.gds --top rg_prbs7_q$(Q)_macro --run-dir $(PRBS_DIR)/q$(Q)/drc-damaged \
-	  --mp 2 || rc=$$?; \
-	[ $$rc = 1 ] || { echo "macro-drc-damage: the damaged layout was not caught (drc.py exit $$rc)"; exit 1; }; \
-	echo "macro-drc-damage: caught: $$(grep -v '^#' $(PRBS_DIR)/q$(Q)/drc-damaged/summary.txt | head -3 | tr '\n' ' ')"
-
 # The same placed macro routed by plain OpenROAD (signal nets, Metal2-Metal5, no power grid yet): the other side of
-# the issue's side-by-side. Developer command:  make macro-openroad Q=4 [PRBS_MISSING=rg_bias_1]
-# (cells in PRBS_MISSING have no LEF: their instances and pins are taken out of the DEF first.)
+# the issue's side-by-side. Developer command:  make macro-openroad Q=4
+# (reserved cells (PRBS_RESERVE) have no LEF: their instances and pins are taken out of the DEF first.)
 .PHONY: macro-openroad
 macro-openroad: macro $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).lef)
 	@set -euo pipefail; d=$(PRBS_DIR)/q$(Q)/openroad; mkdir -p $$d; \
-	awk -v skip="$(PRBS_MISSING)" 'BEGIN { n = split(skip, s, " "); for (i = 1; i <= n; i++) drop[s[i]] = 1 } \
+	awk -v skip="$(PRBS_RESERVED)" 'BEGIN { n = split(skip, s, " "); for (i = 1; i <= n; i++) drop[s[i]] = 1 } \
 	  /^COMPONENTS/ { inc = 1 } inc && ($$3 in drop) { gone[$$2] = 1; next } /^END COMPONENTS/ { inc = 0 } \
 	  /^- / && !inc { for (g in gone) gsub(" \\( " g " [A-Z]+ \\)", "") } { print }' \
 	  $(PRBS_DIR)/q$(Q)/rg_prbs7_q$(Q)_macro.def > $$d/in.def; \

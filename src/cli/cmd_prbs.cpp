@@ -3,12 +3,14 @@
 //   rulegrid prbs [--q N ...] --report FILE                            the counts report (default q = 2, 4, 8)
 //   --macro [--cells DIR]: also the macro netlists (rg_prbs7_q<N>_macro.v / .cdl / .summary, tb_macro_params.vh)
 //     and the macro section of the report; DIR (default cells) holds <cell>/<cell>.cdl of every cell the macro uses.
-//   --route [--drop-net NET]: also the placed and routed macro (rg_prbs7_q<N>_macro.routed.gds: top with SREFs, routing,
+//   --route [--drop-net NET] [--budgets DIR [--em-scale F]]: --budgets: the current check of the macro's wiring against
+//     DIR/<cell>/<cell>.budget (em_* lines of .route; exit 3 when it fails); also the placed and routed macro (rg_prbs7_q<N>_macro.routed.gds: top with SREFs, routing,
 //     power; .lef; .route: router time, wirelength, vias, pair lengths); --drop-net: a damaged copy without NET's route.
 //   --place [--rows-per-cluster N] [--reserve CELL=SITES ...]: also the floorplan (rg_prbs7_q<N>_macro.place, .def, .gds: top with SREFs);
 //     widths from DIR/<cell>/<cell>.sym; --reserve gives a cell without a layout an empty slot (named in .place).
 #include <filesystem>
 #include <iostream>
+#include <cstdlib>
 #include <map>
 
 #include "cli/command_registry.hpp"
@@ -37,6 +39,8 @@ int run_prbs(const std::vector<std::string>& args) {
   std::map<std::string, int> reserve;
   bool route_macro = false;
   std::string drop_net;
+  std::string budgets_dir;
+  double em_scale = 1.0;
   for (size_t i = 0; i < args.size(); ++i) {
     const std::string& a = args[i];
     const int position = static_cast<int>(i) + 2;  // argv index: rulegrid prbs ...
@@ -68,6 +72,14 @@ int run_prbs(const std::vector<std::string>& args) {
       route_macro = true;
     } else if (a == "--drop-net") {
       drop_net = value();
+    } else if (a == "--budgets") {
+      budgets_dir = value();
+    } else if (a == "--em-scale") {
+      const std::string v = value();
+      char* end = nullptr;
+      em_scale = std::strtod(v.c_str(), &end);
+      if (v.empty() || *end != '\0' || !(em_scale > 0) || em_scale > 1000)
+        throw InputError("<command line>", position + 1, "--em-scale '" + v + "': expected a number above 0 (at most 1000)");
     } else if (a == "--reserve") {
       const std::string v = value();
       const auto eq = v.find('=');
@@ -110,6 +122,7 @@ int run_prbs(const std::vector<std::string>& args) {
     std::cout << "prbs: q=" << g.q << " DFFs=" << g.dffs.size() << " XORs=" << g.xors.size()
               << " max_fanout=" << g.max_fanout << " -> " << dir << "/" << module_name(g) << ".v\n";
   }
+  bool em_failed = false;
   for (const auto& m : macros) {
     const std::string dir = out_dir + "/q" + std::to_string(m.core.q);
     const std::string base = dir + "/" + macro_module_name(m.core);
@@ -138,12 +151,20 @@ int run_prbs(const std::vector<std::string>& args) {
         mo.cells_dir = cells_dir;
         for (const auto& [c, n] : reserve) mo.reserved.push_back(c);
         mo.drop_net = drop_net;
-        const std::string rbase = drop_net.empty() ? base : base + ".drop_" + drop_net;
+        mo.budgets_dir = budgets_dir;
+        mo.em_scale = em_scale;
+        std::string rbase = drop_net.empty() ? base : base + ".drop_" + drop_net;
+        if (em_scale != 1.0) rbase += ".em_x" + std::to_string(static_cast<int>(em_scale));
         const macro::MacroLayout ml = macro::build_macro_layout(f, m, cells, mo);
         write_files_together({{rbase + ".route", ml.report}, {rbase + ".lef", ml.lef}});
         write_gds(rbase + ".routed.gds", ml.gds);
         std::cout << "prbs: routed q=" << m.core.q << " " << ml.stats.nets << " nets in " << ml.stats.router_seconds
                   << " s (" << ml.stats.iterations << " iterations) -> " << rbase << ".{routed.gds,lef,route}\n";
+        if (ml.stats.em_run) {
+          std::cout << "prbs: macro em " << (ml.stats.em_pass ? "PASS" : "FAIL") << " (" << ml.stats.em_failures
+                    << " failing; em_* lines in " << rbase << ".route)\n";
+          if (!ml.stats.em_pass) em_failed = true;
+        }
       }
       std::cout << "prbs: floorplan q=" << m.core.q << " " << f.rows << " rows x " << f.width_sites << " sites -> "
                 << base << ".{place,def,gds}\n";
@@ -152,7 +173,7 @@ int run_prbs(const std::vector<std::string>& args) {
               << " clock depth=" << m.clock_depth << " bias cells=" << m.domain_fingers.size() << " -> " << base
               << ".{v,cdl}\n";
   }
-  return 0;
+  return em_failed ? 3 : 0;
 }
 
 const rulegrid::cli::RegisterCommand registration(

@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <chrono>
+#include <fstream>
+#include <functional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -35,7 +37,9 @@ Box square(Coord x, Coord y, Coord half) { return Box{x - half, y - half, x + ha
 struct PinStack {
   std::string net, instance, pin;
   Coord bar_x = 0, bar_y = 0;  // the pin bar's centre
-  Coord via_x = 0;             // Via2 + Via3 stack
+  Coord via_x = 0;             // Via2 + Via3 stack (Via3 alone on a Metal3 pin)
+  bool on_metal3 = false;
+  bool source = false;         // an output pin (drives the net); inputs draw their cell's budget for the net
   GridNode node;               // the router's terminal (router layer Metal2 = drawn Metal4)
   Box metal3_pad, metal4_pad;
 };
@@ -154,6 +158,8 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
   const Coord strap_y1 = H - yo + pr.top_via1_size / 2 + pr.top_metal1_encloses_top_via1;
   if (strap_y0 < 0) throw std::runtime_error("macro: margin_y_tracks too small for the straps' TopVia1 enclosure");
   struct Strap { Box box; bool vdd; };
+  struct Crossing { int strap; int edge; int cuts; int top_cuts; };
+  std::vector<Crossing> crossings;
   std::vector<Strap> straps;
   for (Coord x = pr.strap_first_x; x + sw <= W - t.metal[1].wide_space; x += sp / 2)
     straps.push_back({Box{x, strap_y0, x + sw, strap_y1}, straps.size() % 2 == 0});
@@ -173,10 +179,17 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
       add(ml.metal5, m5);
       blockers.push_back({"", {tech::layer::Metal2, pad}});
       blockers.push_back({"", {tech::layer::Metal3, m5}});
-      const Coord end = 3 * t.via[1].endcap;  // cuts keep 0.15 from the pad ends
-      for (Coord cx = x0 + end + vh; cx + vh <= x1 - end; cx += vpitch)
+      // As many cuts as fit with the endcap at both ends (11 in 4.40: the template's recipe), centred on the grid.
+      const int ncut = static_cast<int>((sw - 2 * t.via[1].endcap - v) / vpitch) + 1;
+      const Coord first = x0 + (sw - (ncut - 1) * vpitch - v) / 2 / t.grid * t.grid + vh;
+      for (Coord cx = first; cx + vh <= x1 - t.via[1].endcap; cx += vpitch)
         for (const auto& cut : {tech::layer::Via1, tech::layer::Via2, ml.via3, ml.via4}) add(cut, square(cx, ye, vh));
       const Coord th = pr.top_via1_size / 2;
+      int tcuts = 0;
+      for (Coord cx = x0 + pr.top_metal1_encloses_top_via1 + th; cx + th <= x1 - pr.top_metal1_encloses_top_via1;
+           cx += pr.top_via1_size + pr.top_via1_space)
+        ++tcuts;
+      crossings.push_back({static_cast<int>(&s - &straps[0]), k, ncut, tcuts});
       for (Coord cx = x0 + pr.top_metal1_encloses_top_via1 + th; cx + th <= x1 - pr.top_metal1_encloses_top_via1;
            cx += pr.top_via1_size + pr.top_via1_space)
         add(ml.top_via1, square(cx, ye, th));
@@ -208,15 +221,21 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
       const auto& sym = syms.at(c.cell);
       const SymbolicPin* sp_ = sym.pin(port);
       if (!sp_) throw InputError(sym.file, 0, "macro: cell " + c.cell + " has no pin " + port + " (its CDL port)");
-      if (sp_->layer != "Metal2") throw InputError(sym.file, sp_->line, "macro: pin " + port + " is not on Metal2 (the macro lifts Metal2 bars only)");
+      if (sp_->layer != "Metal2" && sp_->layer != "Metal3")
+        throw InputError(sym.file, sp_->line, "macro: pin " + port + " is not on Metal2 or Metal3");
       PinStack s;
       s.net = net, s.instance = c.name, s.pin = port;
-      s.bar_x = xo + c.site * tpl.site_width + tech::column_x(sp_->column);
-      const Coord yl = tech::row_y(sp_->row + (tpl.pin_bar_nodes - 1) / 2);
+      // A Metal2 bar runs up from (column, row), a Metal3 bar right from it (template: pin_bar_nodes nodes).
+      s.on_metal3 = sp_->layer == "Metal3";
+      s.source = sp_->kind == PinKind::Output;
+      const int mid = (tpl.pin_bar_nodes - 1) / 2;
+      s.bar_x = xo + c.site * tpl.site_width + tech::column_x(sp_->column + (s.on_metal3 ? mid : 0));
+      const Coord yl = tech::row_y(sp_->row + (s.on_metal3 ? 0 : mid));
       s.bar_y = yo + (c.flipped ? (c.row + 1) * tpl.height - yl : c.row * tpl.height + yl);
       const int col = static_cast<int>((s.bar_x - t.column_offset + t.track_pitch / 2) / t.track_pitch);
       const Coord xg = tech::column_x(col);
-      s.via_x = snap(s.bar_x + std::clamp<Coord>(xg - s.bar_x, -stack_reach, stack_reach));
+      // On a Metal3 bar (along x, (pin_bar_nodes - 1) pitches between its end nodes) the Via3 sits on the column itself.
+      s.via_x = s.on_metal3 ? xg : snap(s.bar_x + std::clamp<Coord>(xg - s.bar_x, -stack_reach, stack_reach));
       if (s.bar_y % t.track_pitch != 0) throw std::runtime_error("macro: pin " + c.name + "." + port + " off the macro grid rows");
       s.node = GridNode{RoutingLayer::Metal2, col, static_cast<int>(s.bar_y / t.track_pitch)};
       const Coord pe = vh + t.via[1].endcap;
@@ -227,9 +246,11 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     }
   }
   for (const auto& s : stacks) {
-    add(tech::layer::Via2, square(s.via_x, s.bar_y, vh));
+    if (!s.on_metal3) {
+      add(tech::layer::Via2, square(s.via_x, s.bar_y, vh));
+      add(tech::layer::Metal3, s.metal3_pad);
+    }
     add(ml.via3, square(s.via_x, s.bar_y, vh));
-    add(tech::layer::Metal3, s.metal3_pad);
     add(ml.metal4, s.metal4_pad);
     blockers.push_back({s.net, {tech::layer::Metal2, s.metal4_pad}});
   }
@@ -355,6 +376,136 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     out.lef = l.str();
   }
 
+  // 7b. Current check of the macro's own wiring (the cells are checked by `make em CELL=x`). Per routed net: every
+  // input pin draws its cell's budget for that net (bench/budget: the largest average current of the net's devices in
+  // the cell), output pins and the macro's port drive it. Cut one edge of the route: the current through it is at most
+  // what the side without a driver draws. One track of Metal4/Metal5 and one cut (Via2, Via3, Via4) carry the
+  // technology table's limits. Power: every strap crossing collects the VDD (VSS) budgets of the cells of the two rows
+  // within half a strap pitch of the strap (by overlap); its cuts, each row's rail side and the strap must carry it.
+  std::vector<std::string> em_lines;
+  if (!o.budgets_dir.empty()) {
+    out.stats.em_run = true;
+    const auto& lim = tech::current_limits();
+    std::map<std::string, std::map<std::string, double>> budget;  // cell -> net -> mA
+    for (const auto& [cell, sym] : syms) {
+      const std::string path = o.budgets_dir + "/" + cell + "/" + cell + ".budget";
+      std::ifstream in(path);
+      if (!in) throw InputError(path, 0, "cannot read the cell's current budget (bench/budget: make budget)");
+      std::string line;
+      int number = 0;
+      while (std::getline(in, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream w(line);
+        std::string net;
+        double ma = 0;
+        if (!(w >> net >> ma)) throw InputError(path, number, "expected '<net> <mA>'");
+        if (net.find('.') == std::string::npos) budget[cell][net] = ma * o.em_scale;
+      }
+    }
+    auto cell_of = [&](const std::string& inst) { return inst_by_name.at(inst)->cell; };
+    const double wire_ma = tech::wire_current_ma(lim.metal4, t.metal[1].wire_width);
+    const double via4_ma = lim.via4.ma_per_cut, stack_ma = std::min(lim.via2.ma_per_cut, lim.via3.ma_per_cut);
+    std::set<std::string> port_nets(ports.begin(), ports.end());
+    for (const auto& rn : result.nets) {
+      std::map<GridNode, double> load;
+      std::set<GridNode> src;
+      double total = 0;
+      bool labelled = false;
+      for (int i : net_stacks.at(rn.name)) {
+        const auto& st = stacks[i];
+        if (st.source || (port_nets.count(plain(rn.name)) && !labelled)) src.insert(st.node);
+        if (port_nets.count(plain(rn.name))) labelled = true;
+        if (!st.source) {
+          const double ma = budget[cell_of(st.instance)][st.pin];
+          load[st.node] += ma;
+          total += ma;
+        }
+      }
+      std::map<GridNode, std::vector<GridNode>> adj;
+      for (const auto& [a, b] : rn.edges) adj[a].push_back(b), adj[b].push_back(a);
+      double worst_ratio = 0, worst_ma = 0;
+      std::string worst_what = "-";
+      for (const auto& [a, b] : rn.edges) {
+        std::set<GridNode> side{a};
+        std::vector<GridNode> todo{a};
+        while (!todo.empty()) {
+          const GridNode x = todo.back();
+          todo.pop_back();
+          for (const auto& y : adj[x]) {
+            if ((x == a && y == b) || (x == b && y == a) || side.count(y)) continue;
+            side.insert(y), todo.push_back(y);
+          }
+        }
+        double la = 0;
+        bool sa = false, sb = false;
+        for (const auto& [n, ma] : load)
+          if (side.count(n)) la += ma;
+        for (const auto& n : src) (side.count(n) ? sa : sb) = true;
+        const double lb = total - la;
+        double ma = total;
+        if (side.count(b)) ma = total;  // not a cut edge (a loop): bounded by everything the net draws
+        else if (sa && sb) ma = std::min(la, lb);
+        else if (sa) ma = lb;
+        else if (sb) ma = la;
+        else ma = std::min(la, lb);
+        const double cap = a.layer == b.layer ? wire_ma : via4_ma;
+        if (ma / cap > worst_ratio) {
+          worst_ratio = ma / cap, worst_ma = ma;
+          worst_what = (a.layer == b.layer ? (a.layer == RoutingLayer::Metal2 ? "Metal4 wire" : "Metal5 wire") : std::string("Via4 cut"));
+        }
+      }
+      for (int i : net_stacks.at(rn.name)) {  // the pin stacks: a load's own current, a driver's: all the loads
+        const auto& st = stacks[i];
+        const double ma = src.count(st.node) ? total : budget[cell_of(st.instance)][st.pin];
+        if (ma / stack_ma > worst_ratio) worst_ratio = ma / stack_ma, worst_ma = ma, worst_what = "pin stack " + st.instance + "." + st.pin;
+      }
+      const bool ok = worst_ratio <= 1.0 + 1e-9;
+      if (!ok) ++out.stats.em_failures;
+      std::ostringstream e;
+      e.precision(4);
+      e << "em_net " << rn.name << " draws_ma " << total << " worst " << worst_what << " carries_ma " << worst_ma << " of "
+        << (worst_what.rfind("pin", 0) == 0 ? stack_ma : worst_what == "Via4 cut" ? via4_ma : wire_ma) << (ok ? " PASS" : " FAIL");
+      em_lines.push_back(e.str());
+    }
+    // Power.
+    std::map<int, double> strap_total;
+    double worst_cross = 0, worst_rail = 0;
+    for (const auto& cr : crossings) {
+      const Strap& st = straps[cr.strap];
+      const Coord cx = (st.box.x0 + st.box.x1) / 2, a = cx - sp / 2, b = cx + sp / 2;
+      double ma = 0;
+      for (int r : {cr.edge - 1, cr.edge}) {
+        if (r < 0 || r >= f.rows) continue;
+        double row_ma = 0;
+        for (const auto& c : f.cells) {
+          if (c.row != r || reserved.count(c.cell)) continue;
+          const Coord x0 = xo + c.site * tpl.site_width, x1 = x0 + c.width_sites * tpl.site_width;
+          const Coord ov = std::min(x1, b) - std::max(x0, a);
+          if (ov > 0) row_ma += budget[c.cell][st.vdd ? "VDD" : "VSS"] * static_cast<double>(ov) / static_cast<double>(x1 - x0);
+        }
+        worst_rail = std::max(worst_rail, row_ma / 2);
+        ma += row_ma;
+      }
+      strap_total[cr.strap] += ma;
+      const double cap = std::min(cr.cuts * std::min({lim.via1.ma_per_cut, lim.via2.ma_per_cut, lim.via3.ma_per_cut, lim.via4.ma_per_cut}),
+                                  cr.top_cuts * lim.top_via1.ma_per_cut);
+      worst_cross = std::max(worst_cross, ma / cap);
+    }
+    double worst_strap = 0;
+    for (const auto& [k, ma] : strap_total) worst_strap = std::max(worst_strap, ma);
+    const double rail_cap = tech::wire_current_ma(lim.metal1, tpl.rail_inside + tpl.rail_outside);
+    const double strap_cap = tech::wire_current_ma(lim.top_metal1, sw);
+    std::ostringstream e;
+    e.precision(4);
+    const bool pok = worst_cross <= 1.0 + 1e-9 && worst_rail <= rail_cap + 1e-9 && worst_strap <= strap_cap + 1e-9;
+    e << "em_power crossing_worst_fraction_of_cuts " << worst_cross << " rail_side_worst_ma " << worst_rail << " of " << rail_cap
+      << " strap_worst_ma " << worst_strap << " of " << strap_cap << (pok ? " PASS" : " FAIL");
+    if (!pok) ++out.stats.em_failures;
+    em_lines.push_back(e.str());
+    out.stats.em_pass = out.stats.em_failures == 0;
+  }
+
   // 8. Report.
   {
     std::ostringstream r;
@@ -374,6 +525,12 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     }
     r << "pair_worst_mismatch_um " << um(worst) << "\n";
     for (const auto& [n, len] : out.stats.clock_nets) r << "clock_net " << n << " length_um " << um(len) << "\n";
+    for (const auto& st : stacks)
+      r << "pin_stack " << st.instance << "." << st.pin << " " << st.net << " via_um " << um(st.via_x) << " " << um(st.bar_y) << "\n";
+    for (const auto& l : em_lines) r << l << "\n";
+    if (out.stats.em_run)
+      r << "em_verdict " << (out.stats.em_pass ? "PASS" : "FAIL") << " (" << out.stats.em_failures << " failing, budgets x "
+        << o.em_scale << ")\n";
     if (!o.drop_net.empty()) r << "DAMAGED: the route of net " << o.drop_net << " is left out\n";
     out.report = r.str();
   }

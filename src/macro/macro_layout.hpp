@@ -36,7 +36,9 @@ struct MacroRouteStats {
   std::vector<std::tuple<std::string, std::string, Coord, Coord>> pairs;
   // Clock: routed length of every clock net (nm).
   std::vector<std::pair<std::string, Coord>> clock_nets;
-  std::vector<std::string> unrouted;  // nets left with a single terminal (a reserved cell's pin missing)
+  std::vector<std::string> unrouted;
+  bool em_run = false, em_pass = true;
+  int em_failures = 0;  // nets left with a single terminal (a reserved cell's pin missing)
 };
 
 struct MacroLayout {
@@ -54,6 +56,11 @@ struct MacroLayoutOptions {
   std::vector<std::string> reserved;  // cells without a layout (their pins are not routed)
   // Damage for the checks' self-tests: drop the route of this net (LVS must fail).
   std::string drop_net;
+  // Current check of the macro's own wiring (empty: not run): build/cells/<cell>/<cell>.budget of every placed cell
+  // (bench/budget/budget.py: per net of the cell its largest average current). em_scale multiplies every budget
+  // (the check's damaged copy: 10 must fail).
+  std::string budgets_dir;
+  double em_scale = 1.0;
 };
 
 // Places the macro's cells as the floorplan says, lifts their pins, routes every signal net, draws power and bias.
