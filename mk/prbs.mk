@@ -158,14 +158,16 @@ MACRO_DIR = $(PRBS_DIR)/q$(Q)
 MACRO_BASE = $(MACRO_DIR)/rg_prbs7_q$(Q)_macro
 MACRO_TOP = rg_prbs7_q$(Q)_macro
 .PHONY: macro macro-drc macro-lvs macro-lvs-damage macro-drc-damage macro-em macro-em-damage macro-check
-macro: tool $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).gds $(BUILD)/cells/$(c)/$(c).budget)
+macro: $(MACRO_BASE).merged.gds
+	@grep -E '^(outline|area|nets_routed|router_seconds|wirelength|vias|pair_worst|unplaced|em_verdict)' $(MACRO_BASE).route
+$(MACRO_BASE).merged.gds: $(RULEGRID) $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).gds $(BUILD)/cells/$(c)/$(c).budget \
+    $(PRBS_CELLS)/$(c)/$(c).sym $(PRBS_CELLS)/$(c)/$(c).cdl) prbs/merge_macro.py prbs/macro_lvs_cdl.py
 	@rc=0; $(RULEGRID) prbs --q $(Q) --poly '$(PRBS_POLY)' --macro --place --route --budgets $(BUILD)/cells --cells $(PRBS_CELLS) \
 	  $(addprefix --reserve ,$(PRBS_RESERVE)) --out $(PRBS_DIR) || rc=$$?; \
 	[ $$rc = 0 ] || [ $$rc = 3 ] || exit $$rc  # 3: built, the current check failed (make macro-em says so)
 	$(KIT_PYTHON) prbs/merge_macro.py --top $(MACRO_BASE).routed.gds --cells-dir $(BUILD)/cells --out $(MACRO_BASE).merged.gds
 	python3 prbs/macro_lvs_cdl.py --macro-cdl $(MACRO_BASE).cdl --cells-dir $(PRBS_CELLS) --out $(MACRO_BASE).lvs.ref.cdl \
 	  $(if $(PRBS_RESERVED),--omit $(PRBS_RESERVED))
-	@grep -E '^(outline|area|nets_routed|router_seconds|wirelength|vias|pair_worst|unplaced)' $(MACRO_BASE).route
 
 # One kit DRC run (all decks, no density) on the merged macro (developer command; CI: the macro is an item of the DRC sheet).
 macro-drc: macro

@@ -39,7 +39,12 @@ struct PinStack {
   Coord bar_x = 0, bar_y = 0;  // the pin bar's centre
   Coord via_x = 0;             // Via2 + Via3 stack (Via3 alone on a Metal3 pin)
   bool on_metal3 = false;
-  bool source = false;         // an output pin (drives the net); inputs draw their cell's budget for the net
+  bool source = false;         // drives the net: an output pin, or the macro's input port (CK) placed on this pin
+  double pin_ma = 0;           // the cell's budget for the pin's net (an input pin draws it)
+  double stack_ma = 0;         // what the stack carries: a load its own, a driver all the net's loads
+  Coord across_half = 0;       // the bar's half width across its layer (wide for a budgeted pin)
+  std::vector<Coord> cuts_x, cuts_y;  // a via array (more than one cut's current); empty: one stack at via_x
+  int cuts() const { return cuts_x.empty() ? 1 : static_cast<int>(cuts_x.size()); }
   GridNode node;               // the router's terminal (router layer Metal2 = drawn Metal4)
   Box metal3_pad, metal4_pad;
 };
@@ -196,6 +201,30 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     }
   }
 
+  // Current budgets of the placed cells (bench/budget: per net of the cell its largest average current, mA).
+  const auto& lim = tech::current_limits();
+  std::map<std::string, std::map<std::string, double>> budget;  // cell -> net -> mA
+  if (!o.budgets_dir.empty()) {
+  std::map<std::string, std::map<std::string, double>> budget;  // cell -> net -> mA
+  for (const auto& [cell, sym] : syms) {
+    const std::string path = o.budgets_dir + "/" + cell + "/" + cell + ".budget";
+    std::ifstream in(path);
+    if (!in) throw InputError(path, 0, "cannot read the cell's current budget (bench/budget: make budget)");
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+      ++number;
+      if (line.empty() || line[0] == '#') continue;
+      std::istringstream w(line);
+      std::string net;
+      double ma = 0;
+      if (!(w >> net >> ma)) throw InputError(path, number, "expected '<net> <mA>'");
+      if (net.find('.') == std::string::npos) budget[cell][net] = ma * o.em_scale;
+    }
+  }
+  }
+  const double cut_ma = std::min({lim.via2.ma_per_cut, lim.via3.ma_per_cut, lim.via4.ma_per_cut});
+
   // 4. Pin stacks: every signal pin of a placed cell.
   const Coord bar_half = tech::pin_bar_width(RoutingLayer::Metal2) / 2;
   const Coord stack_reach = bar_half - vh - t.via[1].endcap;  // how far the stack may sit from the bar's centre line
@@ -228,6 +257,10 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
       // A Metal2 bar runs up from (column, row), a Metal3 bar right from it (template: pin_bar_nodes nodes).
       s.on_metal3 = sp_->layer == "Metal3";
       s.source = sp_->kind == PinKind::Output;
+      if (!budget.empty()) s.pin_ma = budget[c.cell][port];
+      // The cell drew the bar as wide as its route for the pin's budget (cmd_cell.cpp pin_bar_box).
+      const int ht = s.pin_ma > 0 ? std::max(0, (tech::wide_route_for(s.pin_ma).tracks - 1) / 2) : 0;
+      s.across_half = std::max(bar_half, ht > 0 ? ht * t.track_pitch + vh + t.via[1].endcap : 0);
       const int mid = (tpl.pin_bar_nodes - 1) / 2;
       s.bar_x = xo + c.site * tpl.site_width + tech::column_x(sp_->column + (s.on_metal3 ? mid : 0));
       const Coord yl = tech::row_y(sp_->row + (s.on_metal3 ? 0 : mid));
@@ -245,12 +278,78 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
       stacks.push_back(s);
     }
   }
-  for (const auto& s : stacks) {
-    if (!s.on_metal3) {
-      add(tech::layer::Via2, square(s.via_x, s.bar_y, vh));
-      add(tech::layer::Metal3, s.metal3_pad);
+  // Drivers and loads per net: output pins drive; a macro input port (a port net without an output pin) sits on the
+  // pin that draws the most (the clock input's termination), which then drives the net. What each stack carries and
+  // what the route between the stacks carries (the loads away from the drivers).
+  std::vector<std::string> ports = {"CK", "CKN"};
+  for (int j = 0; j < m.lanes; ++j) ports.push_back("OUT" + std::to_string(j)), ports.push_back("OUTN" + std::to_string(j));
+  auto plain = [](const std::string& n) {  // the CDL's net name (prbs::spice_net: no brackets)
+    std::string r;
+    for (char ch : n)
+      if (ch != '[' && ch != ']') r += ch;
+    return r;
+  };
+  std::map<std::string, int> port_stack;   // port net -> the stack holding the port
+  std::map<std::string, double> route_ma;  // net -> what its route may carry
+  for (auto& [net, ids] : net_stacks) {
+    const bool is_port = std::find(ports.begin(), ports.end(), plain(net)) != ports.end();
+    bool driven = false;
+    for (int i : ids) driven = driven || stacks[i].source;
+    int best = ids.front();
+    for (int i : ids)
+      if (stacks[i].pin_ma > stacks[best].pin_ma) best = i;
+    if (is_port) {
+      if (!driven) stacks[best].source = true;
+      int at = best;
+      if (driven)  // an output port: on the heaviest load (the lane's termination), else on the first stack
+        for (int i : ids)
+          if (!stacks[i].source && stacks[i].pin_ma >= stacks[at].pin_ma) at = i;
+      port_stack[net] = at;
     }
-    add(ml.via3, square(s.via_x, s.bar_y, vh));
+    double loads = 0, away = 0;
+    for (int i : ids)
+      if (!stacks[i].source) loads += stacks[i].pin_ma;
+    for (int i : ids) {
+      if (!stacks[i].source) {
+        stacks[i].stack_ma = stacks[i].pin_ma;
+        bool with_driver = false;
+        for (int j : ids) with_driver = with_driver || (stacks[j].source && stacks[j].node == stacks[i].node);
+        if (!with_driver) away += stacks[i].pin_ma;
+      } else {
+        stacks[i].stack_ma = loads;
+      }
+    }
+    route_ma[net] = away;
+  }
+  // Via arrays where a stack carries more than one cut: two lines of cuts along the bar, as many across it as fit.
+  for (auto& s : stacks) {
+    if (s.stack_ma <= cut_ma + 1e-9) continue;
+    const Coord pitch = v + t.via[1].min_space;
+    const int across = static_cast<int>((2 * s.across_half - 2 * t.via[1].endcap - v) / pitch) + 1;
+    const Coord first = -(across - 1) * pitch / 2;
+    for (int k = 0; k < across; ++k)
+      for (const Coord along : {-pitch / 2, pitch - pitch / 2}) {
+        const Coord a = snap(first + k * pitch), l = along;
+        s.cuts_x.push_back(s.on_metal3 ? s.bar_x + l : s.bar_x + a);
+        s.cuts_y.push_back(s.on_metal3 ? s.bar_y + a : s.bar_y + l);
+      }
+    const Coord len_half = (tpl.pin_bar_nodes - 1) * t.track_pitch / 2 + vh + t.via[1].endcap;
+    const Box bar = s.on_metal3 ? Box{s.bar_x - len_half, s.bar_y - s.across_half, s.bar_x + len_half, s.bar_y + s.across_half}
+                                : Box{s.bar_x - s.across_half, s.bar_y - len_half, s.bar_x + s.across_half, s.bar_y + len_half};
+    s.metal3_pad = bar;
+    s.metal4_pad = bar;
+  }
+  for (const auto& s : stacks) {
+    if (s.cuts_x.empty()) {
+      if (!s.on_metal3) add(tech::layer::Via2, square(s.via_x, s.bar_y, vh));
+      add(ml.via3, square(s.via_x, s.bar_y, vh));
+    } else {
+      for (std::size_t k = 0; k < s.cuts_x.size(); ++k) {
+        if (!s.on_metal3) add(tech::layer::Via2, square(s.cuts_x[k], s.cuts_y[k], vh));
+        add(ml.via3, square(s.cuts_x[k], s.cuts_y[k], vh));
+      }
+    }
+    if (!s.on_metal3) add(tech::layer::Metal3, s.metal3_pad);
     add(ml.metal4, s.metal4_pad);
     blockers.push_back({s.net, {tech::layer::Metal2, s.metal4_pad}});
   }
@@ -268,6 +367,12 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     RouteNet rn;
     rn.name = net;
     rn.layer_allowed[0] = false;
+    // A route that carries more than one track and one cut: a wide net of the router (squares, via checkerboards).
+    if (route_ma[net] > std::min(cut_ma, tech::wire_current_ma(lim.metal4, t.metal[1].wire_width)) + 1e-9) {
+      const auto wr = tech::wide_route_for(route_ma[net]);
+      if (wr.tracks == 0) throw std::runtime_error("macro: net " + net + " carries more than the widest route");
+      rn.half_tracks = (wr.tracks - 1) / 2;
+    }
     for (int i : ids) rn.terminals.push_back({stacks[i].node});
     out.stats.terminals += static_cast<int>(ids.size());
     problem.nets.push_back(rn);
@@ -319,19 +424,11 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
   }
 
   // 6. Labels of the macro's ports: on the Metal4 pad of the port net's first pin stack.
-  std::vector<std::string> ports = {"CK", "CKN"};
-  for (int j = 0; j < m.lanes; ++j) ports.push_back("OUT" + std::to_string(j)), ports.push_back("OUTN" + std::to_string(j));
   std::map<std::string, Box> port_pad;
-  auto plain = [](const std::string& n) {  // the CDL's net name (prbs::spice_net: no brackets)
-    std::string r;
-    for (char ch : n)
-      if (ch != '[' && ch != ']') r += ch;
-    return r;
-  };
   for (const auto& p : ports) {
-    auto it = std::find_if(net_stacks.begin(), net_stacks.end(), [&](const auto& e) { return plain(e.first) == p; });
-    if (it == net_stacks.end()) continue;  // its cells are reserved
-    const auto& s = stacks[it->second.front()];
+    auto it = std::find_if(port_stack.begin(), port_stack.end(), [&](const auto& e) { return plain(e.first) == p; });
+    if (it == port_stack.end()) continue;  // its cells are reserved
+    const auto& s = stacks[it->second];
     port_pad[p] = s.metal4_pad;
     top.labels.push_back({ml.metal4_pin, (s.metal4_pad.x0 + s.metal4_pad.x1) / 2, s.bar_y, p});
   }
@@ -385,46 +482,24 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
   std::vector<std::string> em_lines;
   if (!o.budgets_dir.empty()) {
     out.stats.em_run = true;
-    const auto& lim = tech::current_limits();
-    std::map<std::string, std::map<std::string, double>> budget;  // cell -> net -> mA
-    for (const auto& [cell, sym] : syms) {
-      const std::string path = o.budgets_dir + "/" + cell + "/" + cell + ".budget";
-      std::ifstream in(path);
-      if (!in) throw InputError(path, 0, "cannot read the cell's current budget (bench/budget: make budget)");
-      std::string line;
-      int number = 0;
-      while (std::getline(in, line)) {
-        ++number;
-        if (line.empty() || line[0] == '#') continue;
-        std::istringstream w(line);
-        std::string net;
-        double ma = 0;
-        if (!(w >> net >> ma)) throw InputError(path, number, "expected '<net> <mA>'");
-        if (net.find('.') == std::string::npos) budget[cell][net] = ma * o.em_scale;
-      }
-    }
-    auto cell_of = [&](const std::string& inst) { return inst_by_name.at(inst)->cell; };
     const double wire_ma = tech::wire_current_ma(lim.metal4, t.metal[1].wire_width);
     const double via4_ma = lim.via4.ma_per_cut, stack_ma = std::min(lim.via2.ma_per_cut, lim.via3.ma_per_cut);
-    std::set<std::string> port_nets(ports.begin(), ports.end());
     for (const auto& rn : result.nets) {
       std::map<GridNode, double> load;
       std::set<GridNode> src;
       double total = 0;
-      bool labelled = false;
       for (int i : net_stacks.at(rn.name)) {
         const auto& st = stacks[i];
-        if (st.source || (port_nets.count(plain(rn.name)) && !labelled)) src.insert(st.node);
-        if (port_nets.count(plain(rn.name))) labelled = true;
-        if (!st.source) {
-          const double ma = budget[cell_of(st.instance)][st.pin];
-          load[st.node] += ma;
-          total += ma;
-        }
+        if (st.source) src.insert(st.node);
+        else load[st.node] += st.pin_ma, total += st.pin_ma;
       }
+      // A wide net's capacity: its wire (k tracks merged) and via checkerboard where both ends are drawn wide.
+      const int k = 2 * rn.half_tracks + 1;
+      const double wide_wire_ma = tech::wire_current_ma(lim.metal4, tech::wide_wire_width(k, RoutingLayer::Metal2));
+      const double wide_via_ma = tech::wide_via_cuts(k) * lim.via4.ma_per_cut;
       std::map<GridNode, std::vector<GridNode>> adj;
       for (const auto& [a, b] : rn.edges) adj[a].push_back(b), adj[b].push_back(a);
-      double worst_ratio = 0, worst_ma = 0;
+      double worst_ratio = 0, worst_ma = 0, worst_cap = 0;
       std::string worst_what = "-";
       for (const auto& [a, b] : rn.edges) {
         std::set<GridNode> side{a};
@@ -449,25 +524,41 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
         else if (sa) ma = lb;
         else if (sb) ma = la;
         else ma = std::min(la, lb);
-        const double cap = a.layer == b.layer ? wire_ma : via4_ma;
+        const bool wide = rn.half_tracks > 0 && rn.wide.count(a) && rn.wide.count(b);
+        const double cap = a.layer == b.layer ? (wide ? wide_wire_ma : wire_ma) : (wide ? wide_via_ma : via4_ma);
         if (ma / cap > worst_ratio) {
-          worst_ratio = ma / cap, worst_ma = ma;
+          worst_ratio = ma / cap, worst_ma = ma, worst_cap = cap;
           worst_what = (a.layer == b.layer ? (a.layer == RoutingLayer::Metal2 ? "Metal4 wire" : "Metal5 wire") : std::string("Via4 cut"));
+          if (wide) worst_what += " (" + std::to_string(k) + " tracks)";
         }
       }
       for (int i : net_stacks.at(rn.name)) {  // the pin stacks: a load's own current, a driver's: all the loads
         const auto& st = stacks[i];
-        const double ma = src.count(st.node) ? total : budget[cell_of(st.instance)][st.pin];
-        if (ma / stack_ma > worst_ratio) worst_ratio = ma / stack_ma, worst_ma = ma, worst_what = "pin stack " + st.instance + "." + st.pin;
+        const double cap = st.cuts() * stack_ma;
+        if (st.stack_ma / cap > worst_ratio)
+          worst_ratio = st.stack_ma / cap, worst_ma = st.stack_ma, worst_cap = cap,
+          worst_what = "pin stack " + st.instance + "." + st.pin + " (" + std::to_string(st.cuts()) + " cuts)";
       }
       const bool ok = worst_ratio <= 1.0 + 1e-9;
       if (!ok) ++out.stats.em_failures;
       std::ostringstream e;
       e.precision(4);
       e << "em_net " << rn.name << " draws_ma " << total << " worst " << worst_what << " carries_ma " << worst_ma << " of "
-        << (worst_what.rfind("pin", 0) == 0 ? stack_ma : worst_what == "Via4 cut" ? via4_ma : wire_ma) << (ok ? " PASS" : " FAIL");
+        << worst_cap << (ok ? " PASS" : " FAIL");
       em_lines.push_back(e.str());
     }
+    for (const auto& net : out.stats.unrouted)  // nets left with one placed pin: its stack alone
+      for (int i : net_stacks.at(net)) {
+        const auto& st = stacks[i];
+        const double cap = st.cuts() * stack_ma;
+        const bool ok = st.stack_ma <= cap + 1e-9;
+        if (!ok) ++out.stats.em_failures;
+        std::ostringstream e;
+        e.precision(4);
+        e << "em_net " << net << " (one placed pin) worst pin stack " << st.instance << "." << st.pin << " (" << st.cuts()
+          << " cuts) carries_ma " << st.stack_ma << " of " << cap << (ok ? " PASS" : " FAIL");
+        em_lines.push_back(e.str());
+      }
     // Power.
     std::map<int, double> strap_total;
     double worst_cross = 0, worst_rail = 0;
