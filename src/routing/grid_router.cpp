@@ -54,6 +54,18 @@ struct Grid {
   }
 };
 
+// Dijkstra visitor: stops the search (by exception, boost's way) once every pending node is finished.
+// The visitor is copied by value inside boost: its state lives outside it.
+struct StopWhenFinished : boost::default_dijkstra_visitor {
+  struct Done {};
+  std::vector<char>* pending = nullptr;
+  int* left = nullptr;
+  template <class V, class G>
+  void finish_vertex(V v, const G&) {
+    if ((*pending)[v] && --*left == 0) throw Done{};
+  }
+};
+
 struct EdgeFilter {
   const std::vector<char>* enabled = nullptr;
   const boost::property_map<Graph, boost::edge_index_t>::const_type* index = nullptr;
@@ -480,15 +492,33 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
         for (int i : tree) en[first_source_edge + i] = 1;
         std::vector<double> distance(node_count + 1);
         std::vector<Vertex> predecessor(node_count + 1);
+        // The search stops once every node it is asked about (`targets`) is finished: their distances and the
+        // predecessor chains back to the tree are final then, so the result equals that of a full search.
+        std::vector<int> targets;
         auto search = [&] {
           EdgeFilter filter{&en, &edge_index};
           boost::filtered_graph<Graph, EdgeFilter> view(g, filter);
           auto weights = boost::make_iterator_property_map((thin_step ? weight_thin : weight).begin(), edge_index);
-          boost::dijkstra_shortest_paths(view, super_source,
-                                         boost::weight_map(weights)
-                                             .distance_map(boost::make_iterator_property_map(distance.begin(), boost::get(boost::vertex_index, g)))
-                                             .predecessor_map(boost::make_iterator_property_map(predecessor.begin(), boost::get(boost::vertex_index, g))));
+          std::vector<char> pending(node_count + 1, 0);
+          int left = 0;
+          for (int i : targets)
+            if (!pending[i]) pending[i] = 1, ++left;
+          StopWhenFinished stop;
+          stop.pending = &pending, stop.left = &left;
+          try {
+            boost::dijkstra_shortest_paths(view, super_source,
+                                           boost::weight_map(weights)
+                                               .distance_map(boost::make_iterator_property_map(distance.begin(), boost::get(boost::vertex_index, g)))
+                                               .predecessor_map(boost::make_iterator_property_map(predecessor.begin(), boost::get(boost::vertex_index, g)))
+                                               .visitor(stop));
+          } catch (const StopWhenFinished::Done&) {
+          }
         };
+        for (std::size_t t = 0; t < terminals.size(); ++t) {
+          if (connected[t] || (!thin_step && wide_left > 0 && is_thin(t))) continue;
+          for (const auto& node : terminals[t]) targets.push_back(grid.index(node));
+        }
+        const std::vector<int> all_targets = targets;
         search();
         // The nearest terminal not yet connected.
         double best = std::numeric_limits<double>::max();
@@ -511,6 +541,8 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
               if (thin_node[edge_ends[e].first] || thin_node[edge_ends[e].second]) en[e] = 0;
             for (int i = 0; i < node_count; ++i)
               if (thin_node[i]) en[first_source_edge + i] = 0;
+            targets.clear();
+            for (const auto& node : terminals[static_cast<std::size_t>(best_terminal)]) targets.push_back(grid.index(node));
             search();
             double again = std::numeric_limits<double>::max();
             int node_again = -1;
@@ -520,7 +552,7 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
             }
             en = saved;
             if (node_again >= 0) best_node = node_again;
-            else search();  // no path of its own: keep the shared one (the current check then names it)
+            else targets = all_targets, search();  // no path of its own: keep the shared one (the current check then names it)
           }
         }
         if (best_node < 0) {
