@@ -100,6 +100,8 @@ template: template-$(CELL)
 damage-tests: damage-tests-$(CELL)
 
 # ---- DRC sheet (CI): one kit DRC run for every layout above, results attributed by position.
+# Other areas add items with SHEET_EXTRA_ARGS (--block NAME=GDS, --damaged NAME=GDS=RULES) and a prerequisite rule
+# for $(SHEET)/sheet.gds (mk/prbs.mk: the routed PRBS macro and its damaged copy).
 # Damage kinds caught by DRC go on the sheet (with the rules that must fire); the others stay per cell.
 SHEET_RULES_spacing := M1.b,M2.b
 STDCELL_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -118,7 +120,8 @@ $(SHEET)/sheet.gds $(SHEET)/sheet.items &: $(foreach c,$(CHECK_CELLS),$(BUILD)/c
 	@mkdir -p $(SHEET)
 	$(KIT_PYTHON) $(CHK)/drc_sheet.py build --out $(SHEET)/sheet.gds --items $(SHEET)/sheet.items --stdcell-gds $(STDCELL_GDS) \
 	  $(foreach c,$(CHECK_CELLS),--cell $(c)=$(BUILD)/cells/$(c)/$(c).gds) \
-	  $(foreach c,$(DAMAGE_CELLS),$(foreach k,$(SHEET_DAMAGE_KINDS),--damaged $(c)_$(k)=$(SHEET)/damaged/$(c)_$(k).gds=$(SHEET_RULES_$(k))))
+	  $(foreach c,$(DAMAGE_CELLS),$(foreach k,$(SHEET_DAMAGE_KINDS),--damaged $(c)_$(k)=$(SHEET)/damaged/$(c)_$(k).gds=$(SHEET_RULES_$(k)))) \
+	  $(SHEET_EXTRA_ARGS)
 
 .PHONY: drc-sheet
 drc-sheet: $(SHEET)/sheet.ok

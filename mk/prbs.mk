@@ -208,11 +208,13 @@ macro-em-damage: macro
 	[ $$rc = 3 ] || { echo "macro-em-damage: budgets x 10 not caught (exit $$rc)"; exit 1; }; \
 	echo "macro-em-damage: caught: $$(grep '^em_verdict' $(MACRO_BASE).em_x10.route)"
 
-# DRC damage (developer command): the merged macro with one cell moved 10 sites into its neighbour.
-macro-drc-damage: macro
-	@mkdir -p $(MACRO_DIR)/tmp
+# DRC damage: the merged macro with one cell moved 10 sites into its neighbour (developer command: its own DRC run;
+# CI: an item of the DRC sheet, below).
+$(MACRO_BASE).damaged.gds: $(MACRO_BASE).merged.gds
 	$(KIT_PYTHON) prbs/merge_macro.py --top $(MACRO_BASE).routed.gds --cells-dir $(BUILD)/cells \
-	  --out $(MACRO_BASE).damaged.gds --damage-overlap 10
+	  --out $@ --damage-overlap 10
+macro-drc-damage: $(MACRO_BASE).damaged.gds
+	@mkdir -p $(MACRO_DIR)/tmp
 	@rc=0; PDK=ihp-sg13g2 TMPDIR=$(abspath $(MACRO_DIR)/tmp) $(KIT_PYTHON) scripts/checks/drc.py \
 	  --gds $(MACRO_BASE).damaged.gds --top $(MACRO_TOP) --run-dir $(MACRO_DIR)/drc-damaged \
 	  --mp 2 || rc=$$?; \
@@ -276,3 +278,12 @@ macro-openroad: macro $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).
 	  RG_LEFS="$(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).lef)" MACRO_DEF=$$d/in.def \
 	  TRACKS_TCL=$(ORFS_PLATFORM)/make_tracks.tcl OUT=$$d openroad -exit -no_init prbs/route_openroad.tcl > $$d/log.txt 2>&1; \
 	grep -E 'OPENROAD-ROUTE|Total wire length|Total number of vias|violations' $$d/log.txt | tail -6
+
+# CI: the q = 4 macro on the DRC sheet (mk/checks.mk: one kit DRC run for every layout; the macro clean, its damaged
+# copy with the rule that must fire), and its LVS (match; both damaged copies caught) and current check.
+MACRO_CI_BASE := $(PRBS_DIR)/q4/rg_prbs7_q4_macro
+MACRO_CI_DAMAGE_RULES := M1.b
+$(SHEET)/sheet.gds $(SHEET)/sheet.items: $(MACRO_CI_BASE).merged.gds $(MACRO_CI_BASE).damaged.gds
+SHEET_EXTRA_ARGS += --block rg_prbs7_q4_macro=$(MACRO_CI_BASE).merged.gds \
+  --damaged rg_prbs7_q4_macro_overlap=$(MACRO_CI_BASE).damaged.gds=$(MACRO_CI_DAMAGE_RULES)
+TEST_TARGETS += macro-lvs macro-lvs-damage macro-em

@@ -12,6 +12,7 @@ layout it wants checked on one sheet:
           cells abuts once side by side, and two columns of alternately upright and flipped cells
           in which every ordered pair shares a VDD edge once and a VSS edge once (the order is an
           Euler walk of the complete directed graph: n(n-1)+1 cells each, not 2n(n-1) pairs).
+          Every --block NAME=GDS (a routed block, e.g. the PRBS macro) as one clean item.
           Every damaged copy on its own.  Each item is a separate copy of its whole hierarchy (so a marker
           in any sub-cell belongs to exactly one item), placed with a 10 um gap.
           S.items lists 'item kind x0 y0 x1 y1 [expected rules]' (um).
@@ -197,6 +198,16 @@ def build(a):
                 prev = (name, box)
                 y += bb.height()
             sh.add(col, 'clean', parts, labels=labels)
+    for spec in a.block or []:
+        # a whole block (e.g. the routed PRBS macro, merged with its cells): one clean item, its only top cell
+        name, path = spec.split('=', 1)
+        ly = sh.load(path)
+        tops = [c.name for c in ly.top_cells()]
+        if len(tops) != 1:
+            sys.exit('drc_sheet.py: %s must hold one top cell (has %s)' % (path, tops))
+        it = 'block_' + name
+        c, b = sh.copy(path, tops[0], it)
+        sh.add(it, 'clean', [(c, db.Trans(0, False, 0, 0))])
     for spec in a.damaged or []:
         f = spec.split('=')
         if len(f) != 3:
@@ -396,6 +407,7 @@ def main():
     b.add_argument('--stdcell-gds', required=True)
     b.add_argument('--cell', action='append', required=True)
     b.add_argument('--damaged', action='append')
+    b.add_argument('--block', action='append', help='NAME=GDS: a whole block as one clean item')
     j = sub.add_parser('judge')
     j.add_argument('--items', required=True)
     j.add_argument('--run-dir', required=True)
