@@ -205,23 +205,22 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
   const auto& lim = tech::current_limits();
   std::map<std::string, std::map<std::string, double>> budget;  // cell -> net -> mA
   if (!o.budgets_dir.empty()) {
-  std::map<std::string, std::map<std::string, double>> budget;  // cell -> net -> mA
-  for (const auto& [cell, sym] : syms) {
-    const std::string path = o.budgets_dir + "/" + cell + "/" + cell + ".budget";
-    std::ifstream in(path);
-    if (!in) throw InputError(path, 0, "cannot read the cell's current budget (bench/budget: make budget)");
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-      ++number;
-      if (line.empty() || line[0] == '#') continue;
-      std::istringstream w(line);
-      std::string net;
-      double ma = 0;
-      if (!(w >> net >> ma)) throw InputError(path, number, "expected '<net> <mA>'");
-      if (net.find('.') == std::string::npos) budget[cell][net] = ma * o.em_scale;
+    for (const auto& [cell, sym] : syms) {
+      const std::string path = o.budgets_dir + "/" + cell + "/" + cell + ".budget";
+      std::ifstream in(path);
+      if (!in) throw InputError(path, 0, "cannot read the cell's current budget (bench/budget: make budget)");
+      std::string line;
+      int number = 0;
+      while (std::getline(in, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream w(line);
+        std::string net;
+        double ma = 0;
+        if (!(w >> net >> ma)) throw InputError(path, number, "expected '<net> <mA>'");
+        if (net.find('.') == std::string::npos) budget[cell][net] = ma * o.em_scale;
+      }
     }
-  }
   }
   const double cut_ma = std::min({lim.via2.ma_per_cut, lim.via3.ma_per_cut, lim.via4.ma_per_cut});
 
@@ -414,6 +413,38 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
       if (!c.empty()) pairs.insert({n, c});
     }
     if (i.cell == "rg_term50_1") pairs.insert({net_of("P"), net_of("N")});
+  }
+  // Clock balance: along each clock net's route, the wire from the driving pin to every load pin.
+  std::vector<std::string> clock_paths;
+  for (const auto& rn : result.nets) {
+    if (rn.name.rfind("ck", 0) != 0 && rn.name.rfind("CK", 0) != 0) continue;
+    std::map<GridNode, std::vector<std::pair<GridNode, Coord>>> adj;
+    for (const auto& [a, b] : rn.edges) {
+      const Coord len = a.layer == b.layer ? t.track_pitch : 0;
+      adj[a].push_back({b, len}), adj[b].push_back({a, len});
+    }
+    const PinStack* driver = nullptr;
+    for (int i : net_stacks.at(rn.name))
+      if (stacks[i].source) driver = &stacks[i];
+    if (!driver) continue;
+    std::map<GridNode, Coord> dist{{driver->node, 0}};
+    std::vector<GridNode> todo{driver->node};
+    while (!todo.empty()) {  // a tree: every node is reached once
+      const GridNode x = todo.back();
+      todo.pop_back();
+      for (const auto& [y, len] : adj[x])
+        if (!dist.count(y)) dist[y] = dist[x] + len, todo.push_back(y);
+    }
+    Coord lo = -1, hi = 0;
+    for (int i : net_stacks.at(rn.name)) {
+      const auto& st = stacks[i];
+      if (&st == driver || !dist.count(st.node)) continue;
+      clock_paths.push_back("clock_path " + rn.name + " " + driver->instance + "." + driver->pin + " -> " + st.instance + "." +
+                            st.pin + " um " + um(dist[st.node]));
+      lo = lo < 0 ? dist[st.node] : std::min(lo, dist[st.node]);
+      hi = std::max(hi, dist[st.node]);
+    }
+    if (lo >= 0) clock_paths.push_back("clock_net_paths " + rn.name + " min_um " + um(lo) + " max_um " + um(hi) + " spread_um " + um(hi - lo));
   }
   for (const auto& [a, b] : pairs) {
     out.stats.pairs.emplace_back(a, b, length.count(a) ? length[a] : 0, length.count(b) ? length[b] : 0);
@@ -616,6 +647,7 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     }
     r << "pair_worst_mismatch_um " << um(worst) << "\n";
     for (const auto& [n, len] : out.stats.clock_nets) r << "clock_net " << n << " length_um " << um(len) << "\n";
+    for (const auto& l : clock_paths) r << l << "\n";
     for (const auto& st : stacks)
       r << "pin_stack " << st.instance << "." << st.pin << " " << st.net << " via_um " << um(st.via_x) << " " << um(st.bar_y) << "\n";
     for (const auto& l : em_lines) r << l << "\n";
