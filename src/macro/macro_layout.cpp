@@ -39,7 +39,10 @@ struct PinStack {
   Coord bar_x = 0, bar_y = 0;  // the pin bar's centre
   Coord via_x = 0;             // Via2 + Via3 stack (Via3 alone on a Metal3 pin)
   bool on_metal3 = false;
-  bool source = false;         // drives the net: an output pin, or the macro's input port (CK) placed on this pin
+  bool source = false;         // an output pin: drives the net
+  bool port = false;           // the macro's input port (CK) sits on this pin: the net is driven from here, and the
+                               // stack carries every load of the net (its own pin's included)
+  bool drives() const { return source || port; }
   double pin_ma = 0;           // the cell's budget for the pin's net (an input pin draws it)
   double stack_ma = 0;         // what the stack carries: a load its own, a driver all the net's loads
   Coord across_half = 0;       // the bar's half width across its layer (wide for a budgeted pin)
@@ -298,7 +301,7 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     for (int i : ids)
       if (stacks[i].pin_ma > stacks[best].pin_ma) best = i;
     if (is_port) {
-      if (!driven) stacks[best].source = true;
+      if (!driven) stacks[best].port = true;
       int at = best;
       if (driven)  // an output port: on the heaviest load (the lane's termination), else on the first stack
         for (int i : ids)
@@ -309,13 +312,15 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     for (int i : ids)
       if (!stacks[i].source) loads += stacks[i].pin_ma;
     for (int i : ids) {
-      if (!stacks[i].source) {
-        stacks[i].stack_ma = stacks[i].pin_ma;
-        bool with_driver = false;
-        for (int j : ids) with_driver = with_driver || (stacks[j].source && stacks[j].node == stacks[i].node);
-        if (!with_driver) away += stacks[i].pin_ma;
-      } else {
+      if (stacks[i].source || stacks[i].port) {
         stacks[i].stack_ma = loads;
+      } else {
+        stacks[i].stack_ma = stacks[i].pin_ma;
+      }
+      if (!stacks[i].source) {  // a load the route must feed unless a driver sits on its node
+        bool with_driver = false;
+        for (int j : ids) with_driver = with_driver || (stacks[j].drives() && stacks[j].node == stacks[i].node);
+        if (!with_driver) away += stacks[i].pin_ma;
       }
     }
     route_ma[net] = away;
@@ -425,7 +430,7 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     }
     const PinStack* driver = nullptr;
     for (int i : net_stacks.at(rn.name))
-      if (stacks[i].source) driver = &stacks[i];
+      if (stacks[i].drives()) driver = &stacks[i];
     if (!driver) continue;
     std::map<GridNode, Coord> dist{{driver->node, 0}};
     std::vector<GridNode> todo{driver->node};
@@ -521,8 +526,8 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
       double total = 0;
       for (int i : net_stacks.at(rn.name)) {
         const auto& st = stacks[i];
-        if (st.source) src.insert(st.node);
-        else load[st.node] += st.pin_ma, total += st.pin_ma;
+        if (st.drives()) src.insert(st.node);
+        if (!st.source) load[st.node] += st.pin_ma, total += st.pin_ma;
       }
       // A wide net's capacity: its wire (k tracks merged) and via checkerboard where both ends are drawn wide.
       const int k = 2 * rn.half_tracks + 1;
