@@ -1,10 +1,13 @@
 # The PRBS macro (issue 13): state and measurements
 
-Status (December 2026): item 1 (netlists, start-up, Icarus proof) is done for q = 2, 4, 8; item 2 has its first part
-(floorplan and placement, DEF, GDS top with cell references, the merged placed layout DRC-clean without rg_bias_1); item 4 has a **schematic** stand-in (the q = 4 macro from
-the hand CDLs in ngspice: bits, clock sweep, FFT, Vce, power), which is not the extracted run the issue asks for.
-Routing, the merged GDS, the macro's LEF, DRC/LVS/EM of the macro and the extracted run are **not done** (list at the
-end). Every number below was printed by the command named beside it.
+Status (December 2026, session 8): item 1 (netlists, start-up, Icarus proof) is done for q = 2, 4, 8. Items 2-3 for
+q = 4: the macro is **placed and routed by rulegrid** (`make macro Q=4`: floorplan, the cells' grid router on a macro
+grid drawn on Metal4/Metal5, TopMetal1 power straps with via stacks, rail and VB fill, our GDS writer with the cells
+as references, the macro's LEF) and its merged GDS is **DRC clean** in the kit's deck, **LVS matches** (deep) the
+netlist of the cells' hand CDLs, and the current check of its wiring **passes** (section "Placed and routed macro").
+Not met: differential pairs are not routed as pairs and the clock tree is not balanced in wire (measured below);
+the OpenROAD side-by-side and the extracted run (item 4) are not done; item 4 has a **schematic** stand-in only.
+Every number below was printed by the command named beside it.
 
 ## Netlists (`rulegrid prbs --macro`, `make prbs-macro`)
 
@@ -96,14 +99,14 @@ per lane against the paper's 60 mW (target < 60 mW: **unmet**). FOM (9) = P / (l
 log2 = 7 as the paper's Table VI (243 mW, 23 Gb/s -> 1.51 pJ/bit): 535 mW / (7 x 25 Gb/s) = 3.06 pJ/bit at 25 Gb/s
 per lane.
 
-## Floorplan (`make macro Q=4`) and the placed layout (`make macro-drc Q=4 PRBS_MISSING=rg_bias_1`)
+## Floorplan (`make macro Q=4`, first step)
 
 Method (src/prbs/floorplan.hpp): one cluster per leaf clock buffer (its <= 4 loads; every other cell joins the cell
 it feeds or is fed by); two rows per cluster, loads dealt to them in turn and alternately right and left of the leaf
 buffer's column; all leaf buffers in one column, the root beside the middle one; rows flipped in pairs (shared rails,
 docs/template.md). A bias domain (one rg_bias_1) is a run of whole clusters, so no row's VB track joins two domains;
-the bias cell sits in its domain's middle cluster. Widths from the cells' .sym (all present on main at 09:45; a
-cell without one can be given an empty slot with PRBS_RESERVE='cell=sites', named "reserved" in the report).
+the bias cell sits in its domain's middle cluster. Widths from the cells' .sym; a macro cell without one (no
+layout yet) gets an empty slot of PRBS_RESERVE_SITES_<cell> sites (mk/prbs.mk), named "reserved" in the report.
 
 | q | rows | outline (um) | area (um2) | root -> leaf (um) | leaf -> load (um) | HPWL (um, cell centres) |
 |---|---|---|---|---|---|---|
@@ -111,20 +114,83 @@ cell without one can be given an empty slot with PRBS_RESERVE='cell=sites', name
 | 4 | 6 | 510.72 x 113.40 | 57,916 | 73.4 .. 111.2 | 54.9 .. 139.2 | 10,783 |
 | 8 | 8 | 505.92 x 151.20 | 76,495 | 73.4 .. 149.0 | 53.0 .. 139.2 | 14,592 |
 
-Paper: generator + 8-to-4 MUX 393 x 178 um (69,954 um2). Ours for q = 8 is 9 % larger, unrouted (cells and CDLs as
-on main at 09:45, pipelined start-up; q = 4 needs two rg_bias_1: 1168 tail fingers). With one row per cluster
-(`--rows-per-cluster 1`) q = 4 is 798.72 x 56.70 um, leaf -> load up to 323.5 um, HPWL 16,745 um. The root -> leaf
-distances differ by whole rows (73.4 .. 111.2 um for q = 4): the clock router must equalise them (not done).
+(Cells of main at 09:45, session 7; the floorplan alone, without the macro's margins.) Paper: generator + 8-to-4 MUX
+393 x 178 um (69,954 um2). With one row per cluster (`--rows-per-cluster 1`) q = 4 is 798.72 x 56.70 um, leaf -> load
+up to 323.5 um, HPWL 16,745 um.
 
-Placed layout: `prbs/merge_macro.py` puts every cell's GDS (build/cells/<cell>/<cell>.gds, built by mk/cells.mk)
-under the top GDS's references. On main at 09:45 every macro cell builds except rg_bias_1 (current budget not
-met), so its two instances are left out (printed as MISSING). The kit's DRC (scripts/checks/drc.py, all decks,
---mp 2) on that merged, unrouted q = 4 layout: **clean, 0 items, 225 s** on 2 cores (shared machine).
-Damaged copy (`make macro-drc-damage Q=4 PRBS_MISSING=rg_bias_1`: one rg_dff_1 moved 10 sites into its left
-neighbour): FAIL, 54 violations (Act.c, Cnt.b, Cnt.d, Cnt.j, Gat.b, Gat.f, M1.b, M1.e), 207 s. One site of overlap
-is not a DRC error (the cells keep their edges clear), so the damage is 10 sites.
+## Placed and routed macro (`make macro Q=4`; code in src/macro/macro_layout.{hpp,cpp})
 
-OpenROAD side of the side-by-side (`make macro-openroad Q=4 PRBS_MISSING=rg_bias_1`: plain OpenROAD 26Q2 reads the
+`rulegrid prbs --q 4 --macro --place --route --budgets build/cells` writes build/prbs/q4/rg_prbs7_q4_macro.routed.gds
+(one top structure: an SREF per cell, the routing, power and labels; our GDS writer), `.lef` (the macro: CK/CKN/OUT*
+pins on Metal4, VDD/VSS on TopMetal1, obstructions), `.route` (the report quoted below); `prbs/merge_macro.py` puts
+the cells' GDS under the references (`.merged.gds`) and `prbs/macro_lvs_cdl.py` writes the LVS reference (the cells'
+hand CDLs + the macro CDL of `rulegrid prbs --macro`).
+
+How it is built:
+- **Routing layers.** The grid router of the cells (src/routing/grid_router.cpp, Boost Graph, negotiated rip-up) runs
+  unchanged on a macro-wide grid (0.42 pitch, origin at the macro's corner: 1 column per 0.42 um, 275 rows for q = 4)
+  with its Metal1 closed to every net; its Metal2 (vertical) and Metal3 (horizontal) are drawn as Metal4 and Metal5,
+  its Via2 as Via4. The kit's deck has the same Mn / Vn rules for Metal2..Metal5 and Via2..Via4
+  (sg13g2_tech_default.json), so its DRC-by-construction carries over. The cells use nothing above Metal3.
+- **Pin access.** Each Metal2 pin bar gets a Via2 + Via3 stack (moved towards the nearest macro column, staying on the
+  bar), a Metal3 and a Metal4 pad (the template keeps Metal3 off the bar); a Metal3 bar (rg_bufo50_1's Z/ZN) gets the
+  Via3 alone. A stack that carries more than one cut's 0.4 mA gets a via array over the bar (two lines of cuts, as
+  many across the bar as fit: 18 cuts, 7.2 mA, on the terminations' P/N bars).
+- **Currents.** A net whose route carries more than one track and one cut (the lane outputs, 6.5 mA from rg_bufo50_1
+  into rg_term50_1) is a wide net of the router: 9 tracks, via checkerboards (technology table `wide_route_for`).
+  The clock input CK/CKN is placed on the clock termination's pins, so its 6.5 mA never crosses the route.
+- **Power** (docs/template.md recipe): TopMetal1 straps 4.40 wide, VDD and VSS alternating, 13.68 apart per net, over
+  the whole macro; at every crossing of a strap with a rail of its net a stack Via1..Via4 (11 cuts each, in the 0.44
+  power via band the cells keep free on Metal2/Metal3) and TopVia1 (4 cuts). Rails (Metal1) are filled through the
+  rows' gaps and reserved slots. Margins: 4 sites left (VB strips), 2 grid rows top and bottom (the straps' TopVia1
+  enclosure), 2 sites right.
+- **VB per row, per domain.** Each row's VB track (Metal2) is extended to the left margin, where one Metal2 strip per
+  bias domain joins the VB tracks of its rows (the domains are runs of whole rows, so the strips never cross another
+  domain's track); rg_bias_1 drives its domain's track in its own row.
+
+Measured (`make macro Q=4`; main of 13:00 has no rg_bias_1/rg_bufo50_1 layout, so both are reserved slots there:
+`make macro` prints them as OMITTED in the LVS reference and their pins unrouted. The full row was measured with the
+two cells' layouts from their branches (bufo50 7167147, bias4 c9591b7) built into build/try, the same commands):
+
+| | main (bias, bufo50 reserved) | with rg_bias_1 and rg_bufo50_1 |
+|---|---|---|
+| outline (um) | 518.40 x 115.08 | 518.40 x 115.08 |
+| area (um2) | 59,657 | 59,657 |
+| nets routed / pin stacks | 52 / 164 | 60 / 180 |
+| rulegrid router time (route() alone) | 39.0 s (41.5 s in `make macro`) | 81.0 s .. 116 s (machine load 15-18) |
+| router iterations | 1 | 1 |
+| wirelength Metal4 + Metal5 | 10,655 um | 11,474 um |
+| Via4 (routes) | 237 | 253 |
+| kit DRC (all decks, no density, --mp 2) | CLEAN, 0 items (98-302 s) | CLEAN, 0 items (183 s) |
+| kit LVS (deep) | MATCH (8-34 s) | MATCH (14 s) |
+| current check (`make macro-em`) | PASS: 60 nets, power | PASS: 60 nets (lanes 6.546 of 7.14 mA on 9 tracks), power |
+
+Power check (budgets of the cells, fast corner, VDD + 10 %): worst strap crossing at 93 % of its cuts, worst rail
+side 1.025 of 1.15 mA, worst strap 4.15 of 66 mA.
+
+Router time: the Dijkstra search of the grid router now stops once every terminal node it looks for is finished
+(their distances and predecessor chains are final then, so the routes are the same): q = 4 macro 56.2 -> 39.0 s, the
+routed GDS byte-identical; every cell's `rulegrid cell` output (10 cells with and without budgets, and rg_bufo50_1,
+rg_bias_1 of their branches) byte-identical to the old router's.
+
+Checks and their damaged copies (mk/prbs.mk):
+- `make macro-lvs` (CI): the kit's LVS, deep, must match. `make macro-lvs-damage` (CI): the reference with one T^q
+  feedback tap wrong (u_x0's A pair on another DFF) and the layout with one pin's Via3 cut (u_x0.A) must both fail:
+  both FAIL ("Netlists don't match").
+- DRC (CI): the merged macro is an item (`block_rg_prbs7_q4_macro`) of the DRC sheet, and its damaged copy (one
+  rg_dff_1 moved 10 sites into its neighbour) an item that must show M1.b (mk/prbs.mk, `SHEET_EXTRA_ARGS`).
+  `make macro-drc` / `make macro-drc-damage` are the same as single runs.
+- `make macro-em` (CI): every em_* line of the .route passes. `make macro-em-damage` (developer, a second routing run):
+  every budget x 10 must fail: FAIL (the power crossings).
+
+Differential pairs and clock balance (the .route report; **not met**): the router routes each net on its own, so the
+two nets of a pair are neither adjacent nor of equal length: worst length mismatch 45.8 um (61.3 um with bufo50 and
+bias). The cells' complement pins are up to 191 columns apart (rg_dff_1 CK at column 26, CKN at 217; rg_xor2_1 B at 2,
+BN at 58), so pair routing needs pins side by side first. Clock wire from each driver to its loads along the route:
+ck0_0 (root -> 3 leaf buffers) 81.9 .. 123.1 um, the leaf nets 27.3 .. 143.6 um (ck1_1n up to 199.5 um with
+bufo50 and bias): the tree is balanced in fanout and depth (every load at depth 2), not in wire.
+
+OpenROAD side of the side-by-side (`make macro-openroad Q=4` (session 7, rg_bias_1 left out): plain OpenROAD 26Q2 reads the
 tech LEF, lib/rulegrid_site.lef, the cells' LEFs and the placed DEF, signal nets on Metal2-Metal5, no power grid):
 global_route ran; detailed_route did not finish within 25 min (42 min CPU on 2 threads), still in its set-up after
 the last DRT-0033 line (`timeout 1500`, exit 124, log build/prbs/q4/openroad/log.txt). Not investigated further (a
@@ -132,12 +198,12 @@ cell pin in these LEFs lists every shape of its net: many shapes per pin for pin
 
 ## Not done / unmet
 
-- Macro routing (grid router extended to Metal4/Metal5 between cells, TopMetal power), the merged GDS, the macro LEF,
-  DRC/LVS/EM of the macro, the extracted run (32 bits, sweep, FFT on the extracted macro), the OpenROAD side-by-side.
-  Plan for the router: Metal4/Metal5 obey the same Mn/Vn rules as Metal2/Metal3 in the kit's deck, so the grid
-  router can route the macro on its Metal2/Metal3 layers and the drawing be moved up to Metal4/Metal5; each pin gets a
-  Via2 / Metal3 stub / Via3 stack from its Metal2 bar to the nearest macro column (checked against the cell's Metal3 in
-  its LEF), gaps in the rows get rail and VB-track fill.
-- Blocker: rg_bias_1 does not build on main at 09:45 (its current budget), so the merged layout lacks it.
+- rg_bias_1 and rg_bufo50_1 are not on main at 13:00: `make macro` reserves their slots and leaves them out of the
+  layout and the LVS reference (OMITTED). With their branches' layouts the macro is DRC clean, LVS matches and em
+  passes (table above); `git merge main` and `make macro` once they land.
+- Differential pairs routed as pairs (adjacent, equal length) and a clock tree balanced in wire: not done (above).
+- The OpenROAD side-by-side (area, wirelength, vias, router time, DRC/LVS): not done (detailed_route did not finish,
+  above).
+- Item 4, the extracted run of the routed macro: not done.
 - Targets: lane >= 25 Gb/s at typ: met in the schematic run only (not a layout result); power per lane < 60 mW:
   **unmet** (268 mW per lane, schematic).
