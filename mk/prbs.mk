@@ -81,6 +81,9 @@ prbs-cli-check: tool
 	bad 'cannot read term' --q 4 --poly 'x^7+y+1'; \
 	bad 'needs a value' --q; \
 	bad 'unknown argument' --q 4 --frobnicate; \
+	bad 'route needs --macro --place' --q 4 --route; \
+	bad 'drop-net needs --route' --q 4 --drop-net s0; \
+	bad 'expected a number above 0' --q 4 --macro --place --route --em-scale ten; \
 	$(RULEGRID) prbs --q 4 --out $$d >/dev/null || { echo "prbs-cli-check: good call 'prbs --q 4' failed"; fail=1; }; \
 	exit $$fail
 TEST_TARGETS += prbs-cli-check
