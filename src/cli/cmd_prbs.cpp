@@ -3,7 +3,7 @@
 //   rulegrid prbs [--q N ...] --report FILE                            the counts report (default q = 2, 4, 8)
 //   --macro [--cells DIR]: also the macro netlists (rg_prbs7_q<N>_macro.v / .cdl / .summary, tb_macro_params.vh)
 //     and the macro section of the report; DIR (default cells) holds <cell>/<cell>.cdl of every cell the macro uses.
-//   --route [--drop-net NET] [--budgets DIR [--em-scale F]]: --budgets: the current check of the macro's wiring against
+//   --route [--pair-discount F (default 0.5)] [--drop-net NET] [--budgets DIR [--em-scale F]]: --budgets: the current check of the macro's wiring against
 //     DIR/<cell>/<cell>.budget (em_* lines of .route; exit 3 when it fails); also the placed and routed macro (rg_prbs7_q<N>_macro.routed.gds: top with SREFs, routing,
 //     power; .lef; .route: router time, wirelength, vias, pair lengths); --drop-net: a damaged copy without NET's route.
 //   --place [--rows-per-cluster N] [--reserve CELL=SITES ...]: also the floorplan (rg_prbs7_q<N>_macro.place, .def, .gds: top with SREFs);
@@ -41,6 +41,7 @@ int run_prbs(const std::vector<std::string>& args) {
   std::string drop_net;
   std::string budgets_dir;
   double em_scale = 1.0;
+  double pair_discount = 0.5;
   for (size_t i = 0; i < args.size(); ++i) {
     const std::string& a = args[i];
     const int position = static_cast<int>(i) + 2;  // argv index: rulegrid prbs ...
@@ -74,6 +75,12 @@ int run_prbs(const std::vector<std::string>& args) {
       drop_net = value();
     } else if (a == "--budgets") {
       budgets_dir = value();
+    } else if (a == "--pair-discount") {
+      const std::string v = value();
+      char* end = nullptr;
+      pair_discount = std::strtod(v.c_str(), &end);
+      if (v.empty() || *end != '\0' || !(pair_discount > 0) || pair_discount > 1)
+        throw InputError("<command line>", position + 1, "--pair-discount '" + v + "': expected a number in (0, 1]");
     } else if (a == "--em-scale") {
       const std::string v = value();
       char* end = nullptr;
@@ -153,6 +160,7 @@ int run_prbs(const std::vector<std::string>& args) {
         mo.drop_net = drop_net;
         mo.budgets_dir = budgets_dir;
         mo.em_scale = em_scale;
+        mo.pair_discount = pair_discount;
         std::string rbase = drop_net.empty() ? base : base + ".drop_" + drop_net;
         if (em_scale != 1.0) rbase += ".em_x" + std::to_string(static_cast<int>(em_scale));
         const macro::MacroLayout ml = macro::build_macro_layout(f, m, cells, mo);

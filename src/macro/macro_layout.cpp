@@ -381,6 +381,23 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     out.stats.terminals += static_cast<int>(ids.size());
     problem.nets.push_back(rn);
   }
+  // Differential pairs: the later of the two nets (in routing order) runs beside the earlier one where it can.
+  if (o.pair_discount < 1.0) {
+    std::map<std::string, std::string> partner;
+    for (const auto& i : m.instances) {
+      for (const auto& [p, n] : i.pins)
+        for (const auto& [q, c] : i.pins)
+          if (q == p + "N" || (i.cell == "rg_term50_1" && p == "P" && q == "N")) partner[n] = c, partner[c] = n;
+    }
+    std::map<std::string, int> order;
+    for (int k = 0; k < static_cast<int>(problem.nets.size()); ++k) order[problem.nets[k].name] = k;
+    for (auto& rn : problem.nets) {
+      auto pt = partner.find(rn.name);
+      if (pt == partner.end() || !order.count(pt->second) || order[pt->second] > order[rn.name]) continue;
+      rn.companion = pt->second;
+      rn.companion_discount = o.pair_discount;
+    }
+  }
   for (const auto& [net, n] : net_pins_total)
     out.stats.unplaced_terminals += n - static_cast<int>(net_stacks.count(net) ? net_stacks.at(net).size() : 0);
   out.stats.nets = static_cast<int>(problem.nets.size());
@@ -451,8 +468,26 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     }
     if (lo >= 0) clock_paths.push_back("clock_net_paths " + rn.name + " min_um " + um(lo) + " max_um " + um(hi) + " spread_um " + um(hi - lo));
   }
+  // Wire of a pair's nets that runs one track beside the other net (same layer): both ends of the edge beside it.
+  std::map<std::string, const RoutedNet*> routed_by_name;
+  for (const auto& rn : result.nets) routed_by_name[rn.name] = &rn;
+  auto beside_len = [&](const std::string& x, const std::string& y) {
+    if (!routed_by_name.count(x) || !routed_by_name.count(y)) return Coord{0};
+    std::set<GridNode> near;
+    for (const auto& n : routed_by_name[y]->nodes)
+      for (int d : {-1, 1}) {
+        GridNode q = n;
+        (tech::metal(n.layer).horizontal ? q.row : q.column) += d;
+        near.insert(q);
+      }
+    Coord len = 0;
+    for (const auto& [a, b] : routed_by_name[x]->edges)
+      if (a.layer == b.layer && near.count(a) && near.count(b)) len += t.track_pitch;
+    return len;
+  };
   for (const auto& [a, b] : pairs) {
     out.stats.pairs.emplace_back(a, b, length.count(a) ? length[a] : 0, length.count(b) ? length[b] : 0);
+    out.stats.pair_beside.push_back(beside_len(b, a));
     if (a.rfind("ck", 0) == 0 || a == "CK") {
       out.stats.clock_nets.emplace_back(a, length[a]);
       out.stats.clock_nets.emplace_back(b, length[b]);
@@ -645,12 +680,16 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
       << "power_straps " << straps.size() << " (TopMetal1 " << um(sw) << " wide, VDD/VSS alternating, " << um(sp) << " per net)\n"
       << "power_stacks " << stack_count << "\n";
     for (const auto& n : out.stats.unrouted) r << "single_pin_net " << n << "\n";
-    Coord worst = 0;
-    for (const auto& [a, b, la, lb] : out.stats.pairs) {
-      r << "pair " << a << " " << b << " length_um " << um(la) << " " << um(lb) << " mismatch_um " << um(std::llabs(la - lb)) << "\n";
+    Coord worst = 0, total = 0, beside = 0;
+    for (std::size_t k = 0; k < out.stats.pairs.size(); ++k) {
+      const auto& [a, b, la, lb] = out.stats.pairs[k];
+      r << "pair " << a << " " << b << " length_um " << um(la) << " " << um(lb) << " mismatch_um " << um(std::llabs(la - lb))
+        << " beside_um " << um(out.stats.pair_beside[k]) << "\n";
       worst = std::max<Coord>(worst, std::llabs(la - lb));
+      total += std::max(la, lb), beside += out.stats.pair_beside[k];
     }
-    r << "pair_worst_mismatch_um " << um(worst) << "\n";
+    r << "pair_worst_mismatch_um " << um(worst) << "\npair_wire_beside_um " << um(beside) << " of " << um(total)
+      << " (the longer net of each pair; pair routing discount " << o.pair_discount << ")\n";
     for (const auto& [n, len] : out.stats.clock_nets) r << "clock_net " << n << " length_um " << um(len) << "\n";
     for (const auto& l : clock_paths) r << l << "\n";
     for (const auto& st : stacks)

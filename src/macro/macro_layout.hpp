@@ -34,6 +34,7 @@ struct MacroRouteStats {
   int grid_columns = 0, grid_rows = 0;
   // Per differential pair (true net, complement net): routed length of each (nm).
   std::vector<std::tuple<std::string, std::string, Coord, Coord>> pairs;
+  std::vector<Coord> pair_beside;  // per pair: wire of the second net one track beside the first
   // Clock: routed length of every clock net (nm).
   std::vector<std::pair<std::string, Coord>> clock_nets;
   std::vector<std::string> unrouted;
@@ -61,6 +62,9 @@ struct MacroLayoutOptions {
   // (the check's damaged copy: 10 must fail).
   std::string budgets_dir;
   double em_scale = 1.0;
+  // Differential pairs: the cost factor of a wire one track beside the pair's other net (grid router's companion;
+  // 1: each net on its own).
+  double pair_discount = 1.0;
 };
 
 // Places the macro's cells as the floorplan says, lifts their pins, routes every signal net, draws power and bias.

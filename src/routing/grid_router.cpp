@@ -379,10 +379,31 @@ RoutingResult route(const RoutingProblem& problem, int max_iterations) {
       std::vector<double> weight(edge_ends.size(), 0.0), weight_thin;
       std::vector<char> enabled(edge_ends.size(), 0), enabled_thin;
       if (has_thin) weight_thin.assign(edge_ends.size(), 0.0), enabled_thin.assign(edge_ends.size(), 0);
+      // Beside the companion's route (the nodes one track across from it on its layers), if it has one yet.
+      std::vector<char> beside_companion;
+      if (!rn.companion.empty()) {
+        auto c = net_index.find(rn.companion);
+        if (c == net_index.end()) throw RoutingError("net " + rn.name + ": companion " + rn.companion + " is not a net", {rn.name});
+        if (!net_edges[c->second].empty()) {
+          beside_companion.assign(node_count, 0);
+          for (const auto& [u, w] : net_edges[c->second])
+            for (int x : {u, w}) {
+              if (x == static_cast<int>(super_source)) continue;
+              const GridNode n = grid.node(x);
+              const bool horizontal = tech::metal(n.layer).horizontal;
+              for (int d : {-1, 1}) {
+                GridNode m = n;
+                (horizontal ? m.row : m.column) += d;
+                if (grid.inside(m.column, m.row)) beside_companion[grid.index(m)] = 1;
+              }
+            }
+        }
+      }
       for (std::size_t e = 0; e < first_source_edge; ++e) {
         auto [a, b] = edge_ends[e];
         const GridNode na = grid.node(a), nb = grid.node(b);
-        const double base = na.layer == nb.layer ? kLayerCost[static_cast<int>(na.layer)] : kViaCost;
+        double base = na.layer == nb.layer ? kLayerCost[static_cast<int>(na.layer)] : kViaCost;
+        if (!beside_companion.empty() && na.layer == nb.layer && beside_companion[b]) base *= rn.companion_discount;
         if (has_thin && may_use_thin[net][a] && may_use_thin[net][b]) {
           weight_thin[e] = base * (1.0 + history[b]) + present_factor * congestion(b, net) * 10.0;
           enabled_thin[e] = 1;

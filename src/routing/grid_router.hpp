@@ -36,6 +36,11 @@ struct RouteNet {
   // branches it runs on stays within that limit; otherwise it leaves from the trunk on a path of its own.
   std::vector<double> thin_ma;
   double thin_limit_ma = 0;
+  // Pair routing (the PRBS macro's differential pairs): the net routed before this one whose route it should run
+  // beside. A wire edge into a node one track across from the companion's route (same layer) costs
+  // companion_discount times its base cost. Empty (every cell net): no effect.
+  std::string companion;
+  double companion_discount = 1.0;
 };
 
 struct RoutingProblem {
