@@ -211,11 +211,12 @@ macro-em-damage: macro
 	[ $$rc = 3 ] || { echo "macro-em-damage: budgets x 10 not caught (exit $$rc)"; exit 1; }; \
 	echo "macro-em-damage: caught: $$(grep '^em_verdict' $(MACRO_BASE).em_x10.route)"
 
-# DRC damage: the merged macro with one cell moved 10 sites into its neighbour (developer command: its own DRC run;
+# DRC damage: the merged macro with one cell moved 10 sites into its neighbour, clipped to that cell + 5 um (a small
+# item; developer command: its own DRC run;
 # CI: an item of the DRC sheet, below).
 $(MACRO_BASE).damaged.gds: $(MACRO_BASE).merged.gds
 	$(KIT_PYTHON) prbs/merge_macro.py --top $(MACRO_BASE).routed.gds --cells-dir $(BUILD)/cells \
-	  --out $@ --damage-overlap 10
+	  --out $@ --damage-overlap 10 --damage-clip 5
 macro-drc-damage: $(MACRO_BASE).damaged.gds
 	@mkdir -p $(MACRO_DIR)/tmp
 	@rc=0; PDK=ihp-sg13g2 TMPDIR=$(abspath $(MACRO_DIR)/tmp) $(KIT_PYTHON) scripts/checks/drc.py \

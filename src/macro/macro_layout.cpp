@@ -417,6 +417,32 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     out.stats.wirelength += length[n.name];
   }
   std::vector<NetShape> shapes = route_shapes(result, problem.blockers, {});
+  // Two pieces of one net that face each other corner to corner closer than the spacing rule (a route ending one node
+  // diagonally off its own pin pad): the kit's DRC knows no nets, so fill the corner with a box reaching one wire width
+  // into both (it stays inside their bounding box, in the space the router kept for the net).
+  {
+    std::map<std::pair<std::string, LayerPurpose>, std::vector<Box>> by_net;
+    for (const auto& sh : shapes) by_net[{sh.net, sh.shape.layer}].push_back(sh.shape.box);
+    for (const auto& b : problem.blockers)
+      if (!b.net.empty()) by_net[{b.net, b.shape.layer}].push_back(b.shape.box);
+    std::vector<NetShape> corners;
+    for (const auto& [key, boxes] : by_net) {
+      Coord space = 0, w = 0;
+      for (const auto& mr : t.metal)
+        if (mr.drawing == key.second) space = mr.min_space, w = mr.wire_width;
+      if (space == 0) continue;
+      for (std::size_t i = 0; i < boxes.size(); ++i)
+        for (std::size_t j = 0; j < boxes.size(); ++j) {
+          const Box &a = boxes[i], &b = boxes[j];
+          if (!(a.x1 < b.x0 && (a.y1 < b.y0 || b.y1 < a.y0))) continue;  // a left of b, apart in y too
+          const Coord gx = b.x0 - a.x1, gy = a.y1 < b.y0 ? b.y0 - a.y1 : a.y0 - b.y1;
+          if (gx * gx + gy * gy >= space * space) continue;
+          const Box f = a.y1 < b.y0 ? Box{a.x1 - w, a.y1 - w, b.x0 + w, b.y0 + w} : Box{a.x1 - w, b.y1 - w, b.x0 + w, a.y0 + w};
+          corners.push_back({key.first, {key.second, f}});
+        }
+    }
+    shapes.insert(shapes.end(), corners.begin(), corners.end());
+  }
   for (const auto& s : shapes)
     if (s.net != o.drop_net) add(drawn(s.shape.layer), s.shape.box);
   if (!o.drop_net.empty() && !length.count(o.drop_net))
