@@ -41,6 +41,7 @@ and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 | bias reference | `cells/rg_bias_1/` (hand CDL), `bench/bias/`, `mk/bias.mk` | bench/bias/results/report.md |
 | current budget | `bench/budget/`, `mk/budget.mk` | `build/cells/x/x.budget` |
 | PRBS (generator, macro netlists, floorplan) | `src/prbs/`, `prbs/`, `mk/prbs.mk` | docs/prbs.md, docs/prbs-macro.md |
+| PRBS macro placed and routed (Metal4/Metal5 by the grid router, TopMetal1 power) | `src/macro/`, `mk/prbs.mk` | `make macro Q=4`: `build/prbs/q4/rg_prbs7_q4_macro.{routed,merged}.gds`, `.lef`, `.route`; `make macro-lvs`, `macro-em`, DRC on the sheet |
 | characterization | `bench/char/`, `mk/char.mk`, `mk/pex.mk` | `cells/x/char.json`, `lib/rulegrid_*.lib`, `cells/x/datasheet.md`, `UNMET.md`, the README figure table |
 
 A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet.
@@ -48,7 +49,7 @@ The Verilog models share their differential-buffer and latch bodies from `cells/
 Icarus run passes `-I cells/common`).
 
 Targets: `make cell CELL=x`, `make drc CELL=x`, `make bias`, `make budget`, `make wirecap`, `make lvs CELL=x`, `make drc-array CELL=x`,
-`make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make pex CELL=x`,
+`make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make macro Q=4`, `make macro-lvs`, `make macro-em`, `make pex CELL=x`,
 `make char CELL=x`, `make char-ci CELL=x`, `make datasheet CELL=x`, `make lib`, `make sta-check`, `make unmet`, `make figures`, `make release`.
 
 ## Parasitic extraction
