@@ -48,8 +48,8 @@ Rows: 38
 | divide-by-2, FO1, extracted | >= 70 GHz typ, slow >= 0.8 x typ | not measured: layout built (DRC/LVS/em clean) but not characterized | rg_latcht_2 | typ, slow | `make char CELL=rg_latcht_2` |
 | PRBS q = 4 macro power per lane | < 60 mW | 268 mW (schematic macro, hand CDLs, no parasitics) | rg_prbs7_q4 macro | typ | `make prbs-macro-sweep` |
 | PRBS q = 4 macro lane rate, extracted | >= 25 Gb/s | not measured: the macro is placed and routed (`make macro Q=4`), its extracted run is not done (70 Gb/s lanes in the schematic run) | rg_prbs7_q4 macro | typ | `make prbs-macro-sweep` (schematic) |
-| PRBS q = 4 macro: differential pairs routed as pairs | adjacent, equal length | each net routed on its own: worst pair length mismatch 45.8 um, not adjacent | rg_prbs7_q4 macro | - | `make macro Q=4` (`pair` lines of build/prbs/q4/rg_prbs7_q4_macro.route) |
-| PRBS q = 4 macro: clock tree balanced | equal wire from each clock driver to its loads | balanced in fanout and depth only: leaf nets 27.3 .. 143.6 um (ck1_0), root net 81.9 .. 123.1 um | rg_prbs7_q4 macro | - | `make macro Q=4` (`clock_net_paths` lines of the .route) |
+| PRBS q = 4 macro: differential pairs routed as pairs | adjacent, equal length | beside each other for 82 % of their wire (companion routing); lengths not equal: worst mismatch 61.3 um | rg_prbs7_q4 macro | - | `make macro Q=4` (`pair` lines of build/prbs/q4/rg_prbs7_q4_macro.route) |
+| PRBS q = 4 macro: clock tree balanced | equal wire from each clock driver to its loads | balanced in fanout and depth only: leaf nets 27.3 .. 181.0 um, root net 81.9 .. 123.1 um | rg_prbs7_q4 macro | - | `make macro Q=4` (`clock_net_paths` lines of the .route) |
 | PRBS q = 4 macro through OpenROAD (side-by-side) | area, wirelength, vias, router time, DRC/LVS beside rulegrid's | not measured: detailed_route did not finish within 25 min | rg_prbs7_q4 macro | - | `make macro-openroad Q=4` |
 | tail current at typ equal to the sizing's nominal (the tails' design current per finger) | 136.2 uA per finger (i_finger_mid_ua, bench/bias/results) | 131.6 uA (-3.4 %) at VDD, tail drain 1.1 V; trimming RA to 1.43 um gives 136.2 at typ but +11.2 % at fast VDD+10 % (max 151.5 uA) and moves the midpoint the sizing reads to 140.8 uA (bench/bias/README.md) | rg_bias_1 | typ | `make bias` (bench/bias/results/report.md) |
 <!-- HAND end -->

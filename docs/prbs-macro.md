@@ -5,8 +5,9 @@ q = 4: the macro is **placed and routed by rulegrid** (`make macro Q=4`: floorpl
 grid drawn on Metal4/Metal5, TopMetal1 power straps with via stacks, rail and VB fill, our GDS writer with the cells
 as references, the macro's LEF) and its merged GDS is **DRC clean** in the kit's deck, **LVS matches** (deep) the
 netlist of the cells' hand CDLs, and the current check of its wiring **passes** (section "Placed and routed macro").
-Not met: differential pairs are not routed as pairs and the clock tree is not balanced in wire (measured below);
-the OpenROAD side-by-side and the extracted run (item 4) are not done; item 4 has a **schematic** stand-in only.
+Not met: pairs run beside each other for 82 % of their wire but are not equal in length, and the clock tree is not
+balanced in wire (measured below); the OpenROAD side-by-side and the extracted run (item 4) are not done here (helper
+macrox: docs/prbs-macro-run.md); item 4 has a **schematic** stand-in only.
 Every number below was printed by the command named beside it.
 
 ## Netlists (`rulegrid prbs --macro`, `make prbs-macro`)
@@ -148,25 +149,34 @@ How it is built:
   bias domain joins the VB tracks of its rows (the domains are runs of whole rows, so the strips never cross another
   domain's track); rg_bias_1 drives its domain's track in its own row.
 
-Measured (`make macro Q=4`; main of 13:00 has no rg_bias_1/rg_bufo50_1 layout, so both are reserved slots there:
-`make macro` prints them as OMITTED in the LVS reference and their pins unrouted. The full row was measured with the
-two cells' layouts from their branches (bufo50 7167147, bias4 c9591b7) built into build/try, the same commands):
+Measured (`make macro Q=4` and the checks below, main of 13:45 with every macro cell built: 34 instances of 8 cells;
+`taskset -c 0,1`, machine load 18-19 on 8 cores):
 
-| | main (bias, bufo50 reserved) | with rg_bias_1 and rg_bufo50_1 |
-|---|---|---|
-| outline (um) | 518.40 x 115.08 | 518.40 x 115.08 |
-| area (um2) | 59,657 | 59,657 |
-| nets routed / pin stacks | 52 / 164 | 60 / 180 |
-| rulegrid router time (route() alone) | 39.0 s (41.5 s in `make macro`) | 81.0 s .. 116 s (machine load 15-18) |
-| router iterations | 1 | 1 |
-| wirelength Metal4 + Metal5 | 10,655 um | 11,474 um |
-| Via4 (routes) | 237 | 253 |
-| kit DRC (all decks, no density, --mp 2) | CLEAN, 0 items (98-302 s) | CLEAN, 0 items (183 s) |
-| kit LVS (deep) | MATCH (8-34 s) | MATCH (14 s) |
-| current check (`make macro-em`) | PASS: 60 nets, power | PASS: 60 nets (lanes 6.546 of 7.14 mA on 9 tracks), power |
+| | q = 4 macro |
+|---|---|
+| outline (um) | 525.60 x 115.08 (floorplan 1,089 sites x 6 rows + margins) |
+| area (um2) | 60,486 (paper, q = 8 generator + 8-to-4 MUX: 69,954) |
+| nets routed / pin stacks | 60 / 172 (every signal pin of every cell) |
+| rulegrid router time (route() alone, 1,251 x 275 grid, 2 layers) | 115.0 s at load 19 (39.0 s at load ~10 with bias/bufo50 reserved) |
+| router iterations (negotiated rip-up) | 1 (no conflict left after the first pass) |
+| wirelength Metal4 + Metal5 | 12,081 um |
+| Via4 (routes) | 316 |
+| power | 76 TopMetal1 straps, 266 via stacks |
+| kit DRC (all decks, no density, --mp 2; `make macro-drc`) | CLEAN, 0 items, 330 s |
+| kit LVS (deep; `make macro-lvs`) | MATCH, 20 s |
+| current check (`make macro-em`) | PASS: 60 nets (lanes 6.546 of 7.14 mA on 9 tracks; clock input 6.548 of 7.2 mA on 18-cut stacks), power |
+| CI: `make macro-lvs macro-lvs-damage macro-em` (router run included) | 187 s wall, 111 s user |
+
+Before rg_bias_1 and rg_bufo50_1 landed, `make macro` reserved their slots (PRBS_RESERVE_SITES_<cell>) and left them
+out of the layout and the LVS reference; that layout was DRC clean (98-302 s), LVS matched (8-34 s) and passed em.
+The macro LEF reads into OpenROAD 26Q2 without a warning (tech LEF + macro LEF: 8 pins, 8,981 obstructions).
 
 Power check (budgets of the cells, fast corner, VDD + 10 %): worst strap crossing at 93 % of its cuts, worst rail
-side 1.025 of 1.15 mA, worst strap 4.15 of 66 mA.
+side 1.025 of 1.15 mA, worst strap 4.19 of 66 mA.
+
+Same-net corners: a route that ends one node diagonally off its own pin pad leaves two pieces of one net facing
+corner to corner 0.17 um apart (M4.b, seen once with pair routing); the macro fills such corners with a box reaching
+one wire width into both pieces (inside their bounding box, in the space the router kept for the net).
 
 Router time: the Dijkstra search of the grid router now stops once every terminal node it looks for is finished
 (their distances and predecessor chains are final then, so the routes are the same): q = 4 macro 56.2 -> 39.0 s, the
@@ -183,12 +193,18 @@ Checks and their damaged copies (mk/prbs.mk):
 - `make macro-em` (CI): every em_* line of the .route passes. `make macro-em-damage` (developer, a second routing run):
   every budget x 10 must fail: FAIL (the power crossings).
 
-Differential pairs and clock balance (the .route report; **not met**): the router routes each net on its own, so the
-two nets of a pair are neither adjacent nor of equal length: worst length mismatch 45.8 um (61.3 um with bufo50 and
-bias). The cells' complement pins are up to 191 columns apart (rg_dff_1 CK at column 26, CKN at 217; rg_xor2_1 B at 2,
-BN at 58), so pair routing needs pins side by side first. Clock wire from each driver to its loads along the route:
-ck0_0 (root -> 3 leaf buffers) 81.9 .. 123.1 um, the leaf nets 27.3 .. 143.6 um (ck1_1n up to 199.5 um with
-bufo50 and bias): the tree is balanced in fanout and depth (every load at depth 2), not in wire.
+Differential pairs (**partly met**): the grid router takes an optional companion per net (RouteNet::companion; empty
+for every cell net, whose output stays byte-identical): a wire edge one track beside the companion's route costs
+half (`--pair-discount 0.5`, the default of `rulegrid prbs --route`), so the complement of each pair runs beside its
+true net where it can: 7,581 of 9,214 um of pair wire (82 %) runs one track beside the partner (41 % with the
+discount off, `--pair-discount 1`; wirelength +0.9 %, Via4 +32 %). Equal length is **not met**: worst mismatch
+61.3 um (the OUT lanes: the termination's P/N and rg_bufo50_1's Z/ZN bars sit in different orders). The cells'
+complement pins are up to 191 columns apart (rg_dff_1 CK at column 26, CKN at 217; rg_xor2_1 B at 2, BN at 58), so
+equal-length pairs need pins side by side first.
+
+Clock balance (**not met**): the tree is balanced in fanout and depth (every load at depth 2), not in wire. Wire from
+each driver to its loads along the route (`clock_net_paths` lines of the .route): root net ck0_0 81.9 .. 123.1 um,
+leaf nets 27.3 .. 181.0 um (ck1_1n).
 
 OpenROAD side of the side-by-side (`make macro-openroad Q=4` (session 7, rg_bias_1 left out): plain OpenROAD 26Q2 reads the
 tech LEF, lib/rulegrid_site.lef, the cells' LEFs and the placed DEF, signal nets on Metal2-Metal5, no power grid):
@@ -198,10 +214,8 @@ cell pin in these LEFs lists every shape of its net: many shapes per pin for pin
 
 ## Not done / unmet
 
-- rg_bias_1 and rg_bufo50_1 are not on main at 13:00: `make macro` reserves their slots and leaves them out of the
-  layout and the LVS reference (OMITTED). With their branches' layouts the macro is DRC clean, LVS matches and em
-  passes (table above); `git merge main` and `make macro` once they land.
-- Differential pairs routed as pairs (adjacent, equal length) and a clock tree balanced in wire: not done (above).
+- Equal-length differential pairs and a clock tree balanced in wire: not done (above); pairs run beside each other
+  for 82 % of their wire.
 - The OpenROAD side-by-side (area, wirelength, vias, router time, DRC/LVS): not done (detailed_route did not finish,
   above).
 - Item 4, the extracted run of the routed macro: not done.
