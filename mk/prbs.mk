@@ -211,12 +211,10 @@ macro-em-damage: macro
 	[ $$rc = 3 ] || { echo "macro-em-damage: budgets x 10 not caught (exit $$rc)"; exit 1; }; \
 	echo "macro-em-damage: caught: $$(grep '^em_verdict' $(MACRO_BASE).em_x10.route)"
 
-# DRC damage: the merged macro with one cell moved 10 sites into its neighbour, clipped to that cell + 5 um (a small
-# item; developer command: its own DRC run;
-# CI: an item of the DRC sheet, below).
-$(MACRO_BASE).damaged.gds: $(MACRO_BASE).merged.gds
-	$(KIT_PYTHON) prbs/merge_macro.py --top $(MACRO_BASE).routed.gds --cells-dir $(BUILD)/cells \
-	  --out $@ --damage-overlap 10 --damage-clip 5
+# DRC damage: the macro's own top (routing and power, no cells) with one Metal5 wire copied 0.10 um beside itself
+# (prbs/damage_macro_gds.py --spacing): M5.b must fire. CI: an item of the DRC sheet (below); developer: its own run.
+$(MACRO_BASE).damaged.gds: $(MACRO_BASE).merged.gds prbs/damage_macro_gds.py
+	$(KIT_PYTHON) prbs/damage_macro_gds.py --spacing --gds $(MACRO_BASE).routed.gds --out $@
 macro-drc-damage: $(MACRO_BASE).damaged.gds
 	@mkdir -p $(MACRO_DIR)/tmp
 	@rc=0; PDK=ihp-sg13g2 TMPDIR=$(abspath $(MACRO_DIR)/tmp) $(KIT_PYTHON) scripts/checks/drc.py \
@@ -286,8 +284,8 @@ macro-openroad: macro $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).
 # CI: the q = 4 macro on the DRC sheet (mk/checks.mk: one kit DRC run for every layout; the macro clean, its damaged
 # copy with the rule that must fire), and its LVS (match; both damaged copies caught) and current check.
 MACRO_CI_BASE := $(PRBS_DIR)/q4/rg_prbs7_q4_macro
-MACRO_CI_DAMAGE_RULES := M1.b
+MACRO_CI_DAMAGE_RULES := M5.b
 $(SHEET)/sheet.gds $(SHEET)/sheet.items: $(MACRO_CI_BASE).merged.gds $(MACRO_CI_BASE).damaged.gds
 SHEET_EXTRA_ARGS += --block rg_prbs7_q4_macro=$(MACRO_CI_BASE).merged.gds \
-  --damaged rg_prbs7_q4_macro_overlap=$(MACRO_CI_BASE).damaged.gds=$(MACRO_CI_DAMAGE_RULES)
+  --damaged rg_prbs7_q4_macro_spacing=$(MACRO_CI_BASE).damaged.gds=$(MACRO_CI_DAMAGE_RULES)
 TEST_TARGETS += macro-lvs macro-lvs-damage macro-em

@@ -19,9 +19,6 @@ def main():
     ap.add_argument("--cells-dir", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--allow-missing", nargs="*", default=[])
-    ap.add_argument("--damage-clip", type=float, default=0, metavar="UM",
-                    help="with --damage-overlap: keep only the window of the moved instance grown by UM (a small item "
-                         "for the DRC sheet; the window's edges may add markers of their own, which a damaged item allows)")
     ap.add_argument("--damage-overlap", type=int, default=0, metavar="SITES",
                     help="damaged copy: the right one of the first two abutting instances moves SITES sites (0.48 um) "
                          "left into its neighbour (1 site is not a DRC error: the cells keep their edges clear)")
@@ -72,15 +69,6 @@ def main():
         moved.transform(db.Trans(-site, 0))
         print(f"DAMAGED {ly.cell(moved.cell_index).name} now at {moved.bbox().left * ly.dbu:.2f} um: moved "
               f"{a.damage_overlap} sites left (overlaps its left neighbour)")
-        if a.damage_clip > 0:
-            win = moved.bbox().enlarged(int(round(a.damage_clip / ly.dbu)))
-            clipped = ly.cell(ly.clip(top.cell_index(), win))
-            name = top.name
-            top.delete()
-            clipped.name = name
-            top = clipped
-            ly.cleanup()
-            print(f"DAMAGED copy clipped to {win.to_dtype(ly.dbu)} um")
     ly.write(a.out)
     print(f"merged {a.out}: top {top.name}, {sum(1 for _ in top.each_inst())} instances of {len(names)} cells")
     return 0

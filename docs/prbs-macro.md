@@ -187,9 +187,15 @@ Checks and their damaged copies (mk/prbs.mk):
 - `make macro-lvs` (CI): the kit's LVS, deep, must match. `make macro-lvs-damage` (CI): the reference with one T^q
   feedback tap wrong (u_x0's A pair on another DFF) and the layout with one pin's Via3 cut (u_x0.A) must both fail:
   both FAIL ("Netlists don't match").
-- DRC (CI): the merged macro is an item (`block_rg_prbs7_q4_macro`) of the DRC sheet, and its damaged copy (one
-  rg_dff_1 moved 10 sites into its neighbour) an item that must show M1.b (mk/prbs.mk, `SHEET_EXTRA_ARGS`).
-  `make macro-drc` / `make macro-drc-damage` are the same as single runs.
+- DRC (CI): the merged macro is an item (`block_rg_prbs7_q4_macro`) of the DRC sheet (mk/prbs.mk, `SHEET_EXTRA_ARGS`;
+  scripts/checks/drc_sheet.py `--block`), and its damaged copy an item that must show M5.b: the macro's own top
+  (routing and power, no cells) with one Metal5 wire copied 0.10 um beside itself (`prbs/damage_macro_gds.py
+  --spacing`; as a single run, `make macro-drc-damage`: FAIL with M5.b = 1, plus V1.c1/V2.c1/V3.c1 of the power
+  stacks, whose rails and cells are not in that copy; 292 s, taskset -c 0,1, load 18). A sheet of rg_term50_1's three items + the macro + a damaged full macro (one rg_dff_1 moved 10 sites
+  into its neighbour) was judged PASS (macro clean; damaged caught with M1.b and 21 other rules) in 1,101 s
+  (`taskset -c 0,1`, load 18); a damaged full macro costs as much as the macro itself, and the same copy clipped to
+  the moved cell ran longer (532 s, the clip loses the hierarchy), hence the small routing-only damaged item.
+  `make macro-drc` / `make macro-drc-damage` are the same checks as single runs.
 - `make macro-em` (CI): every em_* line of the .route passes. `make macro-em-damage` (developer, a second routing run):
   every budget x 10 must fail: FAIL (the power crossings).
 
