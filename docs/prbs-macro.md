@@ -167,6 +167,16 @@ Measured (`make macro Q=4` and the checks below, main of 13:45 with every macro 
 | current check (`make macro-em`) | PASS: 60 nets (lanes 6.546 of 7.14 mA on 9 tracks; clock input 6.548 of 7.2 mA on 18-cut stacks), power |
 | CI: `make macro-lvs macro-lvs-damage macro-em` (router run included) | 187 s wall, 111 s user |
 
+The same flow for q = 2 and q = 8 (`make macro Q=2`, `Q=8`; developer runs, not in CI; load 18):
+
+| q | outline (um) | area (um2) | nets / router time | wirelength | Via4 | pairs beside | em | LVS (deep) | kit DRC |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | 569.76 x 115.08 | 65,568 | 52 / 95.3 s | 10,016 um | 253 | 82 % | PASS | MATCH (14 s) | not run |
+| 8 | 528.48 x 152.88 | 80,794 | 82 / 308.4 s | 15,909 um | 445 | 77 % | PASS | MATCH (16 s) | CLEAN, 0 items (261 s) |
+
+q = 8 beside the paper's 393 x 178 um (69,954 um2, generator + 8-to-4 MUX): 15 % larger, with the start-up circuit,
+the clock tree, four rg_bufo50_1 with their terminations, two rg_bias_1 and the power straps inside the outline.
+
 Before rg_bias_1 and rg_bufo50_1 landed, `make macro` reserved their slots (PRBS_RESERVE_SITES_<cell>) and left them
 out of the layout and the LVS reference; that layout was DRC clean (98-302 s), LVS matched (8-34 s) and passed em.
 The macro LEF reads into OpenROAD 26Q2 without a warning (tech LEF + macro LEF: 8 pins, 8,981 obstructions).
