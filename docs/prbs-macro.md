@@ -166,6 +166,7 @@ Measured (`make macro Q=4` and the checks below, main of 13:45 with every macro 
 | kit LVS (deep; `make macro-lvs`) | MATCH, 20 s |
 | current check (`make macro-em`) | PASS: 60 nets (lanes 6.546 of 7.14 mA on 9 tracks; clock input 6.548 of 7.2 mA on 18-cut stacks), power |
 | CI: `make macro-lvs macro-lvs-damage macro-em` (router run included) | 187 s wall, 111 s user |
+| CI: the DRC sheet's two macro items (one kit DRC run: a sheet of rg_term50_1's items 205 s, the same + the macro + its damaged copy 244 s, judged PASS) | + 38 s |
 
 The same flow for q = 2 and q = 8 (`make macro Q=2`, `Q=8`; developer runs, not in CI; load 18):
 
