@@ -381,8 +381,8 @@ MACRO rg_latch_1
       RECT 41.645 8.255 49.075 10.225 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.520 ;
       RECT 47.750 8.705 49.270 10.595 ;
-    LAYER Metal1 DESIGNRULEWIDTH 1.780 ;
-      RECT 11.830 8.815 13.790 10.595 ;
+    LAYER Metal1 DESIGNRULEWIDTH 1.770 ;
+      RECT 11.830 8.815 13.790 10.585 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.635 ;
       RECT 28.685 10.670 30.535 11.305 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
