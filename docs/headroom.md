@@ -71,9 +71,9 @@ ngspice operating point of each stack with its input fully switched, tails from 
 | latch with tail (rg_latcht_2) | typ | 1.9 | 0.98 | 0.30 | 0.30 | 1.21 | 1.36 (QF2) | +0.04 | 2.10 (QF1) | 0.92 |
 | latch with tail (rg_latcht_2) | slow | 1.9 | 1.00 | 0.33 | 0.33 | 0.90 | 1.35 (QF2) | +0.05 | 2.15 (QF1) | 0.94 |
 | latch with tail (rg_latcht_2) | fast | 2.0 | 1.07 | 0.29 | 0.30 | 1.55 | 1.35 (QF2) | +0.05 | 2.25 (QF1) | 0.90 |
-| latch without tail (rg_latch_1) | typ | 1.3 | 1.18 | 0.35 | 0.36 | - | 1.33 (QF2) | +0.07 | 1.30 (QF1) | 0.95 |
-| latch without tail (rg_latch_1) | slow | 0.9 | 0.85 | 0.28 | 0.28 | - | 1.31 (QF2) | +0.09 | 1.35 (QF1) | 0.91 |
-| latch without tail (rg_latch_1) | fast | 1.8 | 1.62 | 0.45 | 0.45 | - | 1.32 (QF2) | +0.08 | 1.70 (QD1) | 0.97 |
+| latch without tail (rg_latch_1) | typ | 1.3 | 1.17 | 0.35 | 0.35 | - | 1.34 (QF2) | +0.06 | 1.45 (QF1) | 0.95 |
+| latch without tail (rg_latch_1) | slow | 0.9 | 0.84 | 0.28 | 0.28 | - | 1.32 (QF2) | +0.08 | 1.50 (QF1) | 0.91 |
+| latch without tail (rg_latch_1) | fast | 1.8 | 1.62 | 0.44 | 0.45 | - | 1.33 (QF2) | +0.07 | 1.70 (QD1) | 0.97 |
 | XOR/AND with input follower | typ | 1.1 | 0.98 | 0.29 | 0.30 | 1.24 | 1.33 (QF2) | +0.07 | 1.15 (QF1) | 0.92 |
 | XOR/AND with input follower | slow | 1.1 | 1.00 | 0.32 | 0.33 | 0.94 | 1.30 (QF2) | +0.10 | 1.20 (QF1) | 0.94 |
 | XOR/AND with input follower | fast | 1.2 | 1.07 | 0.29 | 0.30 | 1.58 | 1.32 (QF2) | +0.08 | 1.25 (QF1) | 0.90 |
