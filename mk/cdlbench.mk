@@ -30,7 +30,8 @@ cdl-toggle: $(BUILD)/sizing/sizes.csv
 	  --corners typ slow --jobs 2
 # CI: the buffers' schematic benches at their stated fanout, and their own damaged copies (issue 12):
 #   rg_bufo50_1 with its back-termination cut (output-resistance check), rg_bufdat_1 with its outputs swapped (bits).
-# The logic cells (issue 11) whose benches pass: rg_dff_1 also with its clock phases swapped (bits).
+# The logic cells (issue 11) whose benches pass: rg_dff_1 and rg_dff_2 also with their clock phases swapped (bits;
+# rg_dff_2's damage run: 6.6 s, typ only).
 CDL_CI_CELLS := rg_bufdat_1 rg_bufclk_1 rg_bufo50_1 rg_dff_1 rg_dff_2 rg_mux2_1
 CDL_BENCH_ARGS_rg_bufdat_1 ?= --fanout 1
 CDL_BENCH_ARGS_rg_bufclk_1 ?= --fanout 1
@@ -61,5 +62,6 @@ cdl-bench-ci-damage: $(BUILD)/sizing/sizes.csv
 	$(call cdl_damage,rg_bufo50_1,cut-termination,output resistance)
 	$(call cdl_damage,rg_bufdat_1,swap-outputs,differ from the Verilog)
 	$(call cdl_damage,rg_dff_1,swap-clock,differ from the Verilog)
+	$(call cdl_damage,rg_dff_2,swap-clock,differ from the Verilog)
 	@echo "cdl-bench-ci-damage: every damage caught"
 TEST_TARGETS += cdl-bench-ci cdl-bench-ci-damage
