@@ -170,3 +170,12 @@ figures-check: $(BUILD)/figures/shares.txt
 	  echo "figures-check: a README with a changed figure was NOT told apart"; exit 1; fi
 	@echo "figures-check: a README with a changed figure is told apart"
 TEST_TARGETS += figures-check
+
+# The divider alone (a flip-flop or latch's toggle step, with the op step it needs), typ and slow, FO1 and FO4:
+# build/char/x_toggle/char.json; a developer's command for a cell whose full run does not fit (rg_dff_2: 306
+# extracted devices). Its figures go to UNMET.md by hand; cells/x/char.json comes only from `make char`.
+.PHONY: char-toggle
+char-toggle: $(BUILD)/cells/$(CELL)/$(CELL).pex.spice $(BUILD)/cells/$(CELL)/lvs.ok $(CHAR_SIZING)/sizing.md
+	@mkdir -p $(BUILD)/char/$(CELL)_toggle
+	@set +e; $(CHAR_PY) full $($(CELL)_CARGS) --out $(BUILD)/char/$(CELL)_toggle --steps op toggle --corners typ slow \
+	  2>&1 | tee $(BUILD)/char/$(CELL)_toggle/full.log; rc=$${PIPESTATUS[0]}; [ $$rc = 0 ] || [ $$rc = 3 ]
