@@ -7,13 +7,13 @@ its command. Full tables (NLDM arcs, fast corner, input capacitance) are in each
 
 | figure | rg_bufclk_1 | rg_bufdat_1 | rg_bufo50_1 | command |
 |---|---|---|---|---|
-| area | 562.5 um2 (29.76 x 18.90) | 1714.6 um2 (90.72 x 18.90) | not rebuilt (see below) | LEF SIZE |
-| supply current (static) | 2.02 / 2.06 mA | 11.10 / 11.36 mA | 12.68 / 12.80 mA (old layout) | `make char CELL=x` |
-| single-ended swing (stated) | 438 / 490 mV (450: UNMET) | 435 / 487 mV (450: UNMET) | 319 / 341 mV into 50 ohm (300) (old layout) | `make char CELL=x` |
-| A->Z delay, rising, 15 fF, 15 ps input | 5.8 / 6.8 ps | 9.2 / 11.3 ps | 2.7 / 3.2 ps (and the 50 ohm) | `make char CELL=x` |
-| rise time 10-90 %, 15 fF | 16.1 / 18.4 ps | 18.2 / 22.0 ps | 9.9 / 10.7 ps | `make char CELL=x` |
-| maximum data rate, PRBS7, eye >= 90 % | 14 / 13 Gb/s | 29 / 27 Gb/s | >= 80 (end of the grid) / 58 Gb/s | `make eye CELL=x` |
-| load of the rate and eye runs (typ) | 77 fF (4 x own input C) | 61 fF (6 x own input C) | 50 ohm to VDD + 101 fF (own input C) | char bit deck |
+| area | 562.5 um2 (29.76 x 18.90) | 1714.6 um2 (90.72 x 18.90) | 1633.0 um2 (86.40 x 18.90) | LEF SIZE |
+| supply current (static) | 2.02 / 2.06 mA | 11.10 / 11.36 mA | 11.46 / 11.53 mA | `make char CELL=x` |
+| single-ended swing (stated) | 438 / 490 mV (450: UNMET) | 435 / 487 mV (450: UNMET) | 288 / 306 mV into 50 ohm (300: UNMET at typ) | `make char CELL=x` |
+| A->Z delay, rising, 15 fF, 15 ps input | 5.8 / 6.8 ps | 9.2 / 11.3 ps | 2.7 / 3.1 ps (and the 50 ohm) | `make char CELL=x` |
+| rise time 10-90 %, 15 fF | 16.1 / 18.4 ps | 18.2 / 22.0 ps | 10.9 / 12.1 ps | `make char CELL=x` |
+| maximum data rate, PRBS7, eye >= 90 % | 14 / 13 Gb/s | 29 / 27 Gb/s | 100 / 64 Gb/s | `make eye CELL=x` (typ above 80: `bench/eye/eye.py --rates`) |
+| load of the rate and eye runs (typ) | 77 fF (4 x own input C) | 61 fF (6 x own input C) | 50 ohm to VDD + 62 fF (own input C) | char bit deck |
 
 
 Re-sized at 10:30 on sizes.csv (`make cdl-sizes-check` passes): rg_bufclk_1 pair Nx=1, R_L rppd 3.5u/2.665u;
@@ -23,19 +23,31 @@ tail 4 x 20 fingers, loads 4 x rppd 5u/3.62u. Area, supply and swing of rg_bufcl
 (Nx=2 / Nx=4, longer loads) and were not re-measured (see the cells' datasheet.md for the new NLDM tables).
 rg_bufdat_1 is not kit-DRC clean: `make drc CELL=rg_bufdat_1` gives M2.b, M3.b, M3.e (1 each) at QA's emitter pad.
 Both swings miss the stated 450 mV by ~3 % (UNMET.md): rg_bias_1's tail is ~3 % below the sizing's.
-rg_bufo50_1's re-sized .sym does not build yet (`make cell CELL=rg_bufo50_1`: A/AN unroutable); its figures are
-from the old layout (Nx=8 per side, 88 tail fingers), which is no longer its CDL.
+rg_bufo50_1 is built on its sized CDL since session 8 (180 sites): each HBT stands over the gap between two tail
+quarters, so its base leaves straight down past the tail's drain pads; kit DRC clean (alone and on the DRC sheet),
+LVS match, `make em` and `make lef-check` pass, in `make block` (PASS). Its swing misses the stated 300 mV at typ by
+4 % (288 mV, UNMET.md): rg_bias_1's tail is below the sizing's. Its figures above are from `make char
+CELL=rg_bufo50_1` on that layout (char.json, 16 Dec 13:10, after merging main 23d7b01).
 
-rg_bufo50_1 eye into the external 50 ohm: 25 Gb/s opening 637 mV typ, 676 mV slow (of 600 mV stated differential);
-PNGs `build/eye/rg_bufo50_1_{typ,slow}_25G.png`, and at its maximum rate `build/eye/rg_bufo50_1_typ_80G.png`,
-`build/eye/rg_bufo50_1_slow_58G.png` (`make eye-png CELL=rg_bufo50_1 RATE=25 CORNER=typ`, ...).
+rg_bufo50_1 eye into the external 50 ohm: 25 Gb/s opening 575 mV typ (96 %), 609 mV slow (102 %) of the 600 mV
+stated differential swing; maximum rate (opening >= 90 %): typ 100 Gb/s (`make eye` passes every grid rate to 80;
+`python3 bench/eye/eye.py --cell rg_bufo50_1 --corner typ --rates 100 101 ... 120`: 100 passes with 545 mV, 101, 102
+fail with 534, 532 mV, 103 passes again, 104 and above fail), slow 64 Gb/s (554 mV; 65 fails). PNGs
+`build/eye/rg_bufo50_1_{typ,slow}_25G.png`, `build/eye/rg_bufo50_1_typ_100G.png`, `build/eye/rg_bufo50_1_slow_64G.png`
+(`make eye-png CELL=rg_bufo50_1 RATE=25 CORNER=typ`, ...).
 Inputs of the eye runs are ideal CML sources with 0-100 % ramps of half a bit (at most 20 ps): an optimistic
 driver at the highest rates.
 
 Fanouts stated: rg_bufclk_1 drives 4 rg_dff_1 clock inputs (the reference paper's clock tree; the CDL bench loads it
 with 4 rg_dff_1 CDLs: `make cdl-bench-ci CDL_BENCH_ARGS_rg_bufclk_1="--fanout 4"`), rg_bufdat_1 6 clock pairs of
-rg_latcht_1 (72 gate fingers; sizing: the 68 of two rg_dff_1). rg_bufo50_1: 319 mV (typ) single-ended into the
-external 50 ohm, output resistance 50.5 ohm typ, 55.6 slow, 45.8 fast (schematic, `make cdl-bench-ci`).
+rg_latcht_1 (72 gate fingers; sizing: the 68 of two rg_dff_1). rg_bufo50_1: 288 mV (typ, extracted, `make char`)
+single-ended into the external 50 ohm; output resistance 50.5 ohm typ, 55.6 slow, 45.8 fast (schematic, `make
+cdl-bench-ci`; not re-run in session 8).
+
+rg_bufo50_1 beside sg13g2_buf_16 (`make kit-compare`, the .desc's kit_nearest; ours at 15 ps / 15 fF plus the 50 ohm,
+the kit's at 15 fF with its smallest input transition, 18.6 ps): typ area 1633.0 vs 45.4 um2, delay 2.2 vs 62.2 ps,
+static power 34.94 mW vs 1.39 nW leakage; slow delay 2.6 vs 92.0 ps, 31.65 mW vs 6.74 nW. The kit's buffer is a
+rail-to-rail 1.2 V CMOS driver for on-chip loads; it cannot drive a 50 ohm line (its swing would collapse).
 
 ## The kit's buffers (Liberty `sg13g2_stdcell_typ_1p20V_25C.lib` / `slow_1p08V_125C.lib`, for comparison)
 
