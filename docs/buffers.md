@@ -46,8 +46,8 @@ cdl-bench-ci`; not re-run in session 8).
 
 rg_bufo50_1 beside sg13g2_buf_16 (`make kit-compare`, the .desc's kit_nearest; ours at 15 ps / 15 fF plus the 50 ohm,
 the kit's at 15 fF with its smallest input transition, 18.6 ps): typ area 1633.0 vs 45.4 um2, delay 2.2 vs 62.2 ps,
-static power 34.94 mW vs 1.39 nW leakage; slow delay 2.6 vs 92.0 ps, 31.65 mW vs 6.74 nW. The kit's buffer is a
-rail-to-rail 1.2 V CMOS driver for on-chip loads; it cannot drive a 50 ohm line (its swing would collapse).
+static power 34.94 mW vs 1.39 nW leakage; slow delay 2.6 vs 92.0 ps, 31.65 mW vs 6.74 nW. (The kit's buffer is a
+rail-to-rail 1.2 V CMOS cell characterized into capacitive loads only; its Liberty states no 50 ohm figure.)
 
 ## The kit's buffers (Liberty `sg13g2_stdcell_typ_1p20V_25C.lib` / `slow_1p08V_125C.lib`, for comparison)
 
