@@ -387,7 +387,7 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
     finish(l);
     v.push_back(l);
     Stage m = stage("rg_dff" + sfx, "master (1x)", drive, i_target, d.swing_hbt, true, "drives the slave's HBT data pair");
-    Stage sl = stage("rg_dff" + sfx, "slave (2x)", drive, 2 * i_target, d.swing_mos, true,
+    Stage sl = stage("rg_dff" + sfx, "slave (2x)", drive, c.dff_slave_ratio.at(drive) * i_target, d.swing_mos, true,
                      "drives MOS inputs through followers");
     finish(m);
     finish(sl);
@@ -405,35 +405,17 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
   const int d1 = c.drive_tail_ma.begin()->first;
   const double i1 = c.drive_tail_ma.begin()->second, f1 = c.drive_f_ghz.at(d1);
   {
-    // Latch without tail source: two branches of I_tail/2 to ground; W = I_branch / (0.5 J_pfT),
-    // A_E = I_branch / (0.75 J_pfT). The clock follower adds a level-shift resistor so the clock gate sits at
-    // Vgs(J_pfT / 2) above ground from the one supply.
-    Stage s = stage("rg_latch_1", "latch (no tail)", d1, i1, d.swing_hbt, true, "two branches of I_tail/2");
-    const double ib = s.i_tail_ma / 2;
-    s.mos = make_mos(c.finger_w_um, ib / (0.5 * jmos), c.clock_l_um);
-    s.nx = std::max({1, ceil_int(ib / (0.75 * jhbt) - 1e-6), ceil_int(ib * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6),
-                     access_nx(ib, false, "rg_latch_1 branch")});
+    // Latch without tail source (paper Fig. 2(b)): the tail transistor is removed. With this kit's one supply
+    // the clock gates sit at the clock drivers' follower level (as for the latch with tail), so the clock
+    // pair's sources share a resistor R_T to ground instead of going to ground each (which would put
+    // Vgs ~ VDD - Vbe on the on device, over its rating, and let the branch currents follow the clock levels
+    // alone: the divider-fed version of cells/rg_latch_1 failed its bench). Clock pair, HBTs and loads as the
+    // latch with tail; R_T = (VDD - Vbe - Vgs(J_pfT / 2)) / I_tail: the on device's source at the nominal
+    // tail current. The current then moves with VDD - Vbe - Vgs (measured by the stack bench and cdl-bench).
+    Stage s = stage("rg_latch_1", "latch (no tail)", d1, i1, d.swing_hbt, true, "clock pair's sources share R_T to ground");
     s.tail = Mos{};
-    // The clock follower's emitter goes to ground through a divider (level-shift R_s to the gate, R_pd from the
-    // gate to ground) instead of a current source: the gate then moves with VDD by R_pd / (R_s + R_pd) (about
-    // half) instead of 1:1, which keeps the branch current within the HBTs' saturation and the nMOS Vgs rating at
-    // VDD +-10 % (a constant-current shift gave 0.17x .. 2.2x and saturated the data pair at fast). Follower
-    // current I_tail (the divider's R_s C at the gate stays a few ps).
-    s.ef_load_fingers = s.mos.ng;
-    s.ef_wire_um = c.wire_um_cell;
-    s.ef_load_ff = s.mos.ng * d.c_finger_ff * c.finger_w_um + c.wire_um_cell * in.wire_cap_ff_per_um;
-    s.i_ef_ma = s.i_tail_ma;
-    s.nx_ef = std::max({1, ceil_int(s.i_ef_ma / jhbt - 1e-6),
-                        ceil_int(s.i_ef_ma * fmax_all / rt.npn_icmax_ma_per_emitter - 1e-6),
-                        access_nx(s.i_ef_ma, true, s.cell + " " + s.stage + " follower")});
-    // The follower runs below peak-fT density: its Vbe is the measured one at J_pfT less VT ln(J_pfT / J).
-    const double vbe_ef = in.level("hbt_vbe_peak", "typ") - kThermalVoltage27C * std::log(jhbt * s.nx_ef / s.i_ef_ma);
-    // The on clock device is the branch's current source: its gate at the clock's high level (base at VDD)
-    // sits at Vgs(J_pfT / 2).
-    const double emitter = d.vdd - vbe_ef, gate = in.level("mos_vgs_half_peak", "typ");
-    s.extra = make_resistor(in, c, (emitter - gate) / s.i_ef_ma * 1e3, s.i_ef_ma);
-    s.extra2 = make_resistor(in, c, gate / s.i_ef_ma * 1e3, s.i_ef_ma);
-    s.ef_slew_ps = s.extra.r_drawn_ohm * s.ef_load_ff * 1e-3;  // R_s C at the gate (ps)
+    const double gate = d.vdd - in.level("hbt_vbe_balanced", "typ");
+    s.extra = make_resistor(in, c, (gate - in.level("mos_vgs_half_peak", "typ")) / s.i_tail_ma * 1e3, s.i_tail_ma);
     finish(s);
     v.push_back(s);
   }
@@ -583,7 +565,10 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     o << " _" << drive << ": target " << fmt("%.1f", i) << " mA -> " << fmt("%.3f", d.i_drive_ma.at(drive)) << " mA ("
       << static_cast<int>(std::lround(d.i_drive_ma.at(drive) / d.i_finger_ma)) << " fingers), built for "
       << fmt("%.0f", c.drive_f_ghz.at(drive)) << " GHz;";
-  o << " other cells of the set use the _1 current (2x stages twice it).\n"
+  o << " other cells of the set use the _1 current (2x stages twice it); the DFF slave (the '2x' stage) carries";
+  for (const auto& [drive, r] : c.dff_slave_ratio) o << " " << fmt("%.1f", r) << " x the target in _" << drive << ";";
+  o << " _1's 2.2: its extracted divider at 40 GHz typ FO1 reached 394 mV of the 405 mV (90 % of 450 mV) the toggle"
+    << " bench asks with 2.0, 411 mV with 2.2 (R_L scaled, the same layout).\n"
     << "- Energy per bit from the design currents (hand: latch tail + half of its DFF's two clock followers, at VDD,"
     << " over the drive's rate; the extracted divider measures it):";
   for (const auto& [drive, i] : c.drive_tail_ma) {
@@ -623,7 +608,7 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
   for (const auto& s : d.stages) {
     std::string rl = s.load.r_ohm > 0 ? fmt("%.1f", s.load.r_drawn_ohm) : "-";
     std::string note = s.note;
-    if (s.extra.r_ohm > 0) note += "; level-shift resistor " + fmt("%.1f", s.extra.r_drawn_ohm) + " ohm " + res_text(s.extra);
+    if (s.extra.r_ohm > 0) note += std::string(s.cell == "rg_latch_1" ? "; source resistor R_T " : "; level-shift resistor ") + fmt("%.1f", s.extra.r_drawn_ohm) + " ohm " + res_text(s.extra);
     if (s.extra2.r_ohm > 0) note += "; follower pull-down " + fmt("%.1f", s.extra2.r_drawn_ohm) + " ohm " + res_text(s.extra2);
     o << "| " << s.cell << " | " << s.stage << " | " << (s.i_tail_ma > 0 && s.stage.rfind("clock followers", 0) != 0 ? fmt("%.3f", s.i_tail_ma) : "-")
       << " | " << (s.swing_v > 0 ? fmt("%.3f", s.swing_v) : "-") << " | " << mos_text(s.mos) << " | "
@@ -674,7 +659,7 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
          double sw = 0, ef = 0;
          int need = 0;  // the largest Nx the access alone asks for, over every stage
          for (const auto& s : d.stages) {
-           if (s.nx > 0) need = std::max(need, tech::hbt_access_nx(s.i_tail_ma / (s.stage == "latch (no tail)" ? 2 : 1) * fmax_all, false));
+           if (s.nx > 0) need = std::max(need, tech::hbt_access_nx(s.i_tail_ma * fmax_all, false));
            if (s.nx_ef > 0) need = std::max(need, tech::hbt_access_nx(s.i_ef_ma * fmax_all, true));
          }
          std::string sw_at, ef_at;
@@ -707,7 +692,15 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     << "- **Count the wire in a dense route.** A 0.2 um Metal2 wire has " << fmt("%.3f", in.wire_cap_alone_ff_per_um)
     << " fF/um alone and " << fmt("%.3f", in.wire_cap_ff_per_um) << " fF/um between two neighbours at 0.21 um (klayout-pex"
     << " 2.5D, bench/wirecap): 40 um of clock wire in a DFF adds " << fmt("%.1f", 40 * in.wire_cap_ff_per_um)
-    << " fF, as much as " << fmt("%.0f", 40 * in.wire_cap_ff_per_um / d.c_finger_ff) << " clock fingers.\n";
+    << " fF, as much as " << fmt("%.0f", 40 * in.wire_cap_ff_per_um / d.c_finger_ff) << " clock fingers.\n"
+    << "- **Put the loads over their collectors and the output pins beside them.** rg_dff_1's slave drew its loads and"
+    << " Q/QN pins past the slave HBTs: 19.5 fF of extracted wire on Q and QN; with the loads over the data pair's and"
+    << " hold pair's collectors 15.0 fF, and the extracted divider's swing at 40 GHz typ FO1 went from 376 to 394 mV"
+    << " (405 mV asked); the slave at 2.2 x the target then gave 414 mV and 41 GHz (rg_latcht_1 the same way: 11.1 ->"
+    << " 10.1 fF). The clock followers were not the limit there: twice their current moved 376 to 378 mV.\n"
+    << "- **A failed simulation is not a failed rate.** rg_dff_1's slow FO1 29 GHz (below FO4 42) was ngspice stopping"
+    << " (timestep too small) at 30 GHz where the start-up kick ends; with longer kick edges on retry the same cell"
+    << " divides to 54 GHz slow FO1 (FO4 45 GHz): no race.\n";
   return o.str();
 }
 
@@ -760,15 +753,9 @@ std::string headroom_markdown(const Inputs& in, const Design& d) {
       const double out = v - dvh / 2, ed = (v - dvh / 2) - vbeb, gate = v - dvm / 2 - vbep, t = gate - vgs;
       row("latch with tail (rg_latcht_*, DFF, MUX latch)", dvh / 2, out - ed, ed - t, t, knee, vgs);
     }
-    {  // latch without tail: the clock follower drives a divider (R_s, R_pd); the on gate sits at Vgs(J_pfT / 2)
-       // at nominal VDD (typ) and moves with the supply by R_pd / (R_s + R_pd)
-      double ratio = 1.0;
-      for (const auto& st : d.stages)
-        if (st.cell == "rg_latch_1" && st.extra2.r_ohm > 0)
-          ratio = st.extra2.r_drawn_ohm / (st.extra.r_drawn_ohm + st.extra2.r_drawn_ohm);
-      const double out = v - dvh / 2, ed = out - vbeb;
-      const double gate = in.level("mos_vgs_half_peak", "typ") + (v - d.vdd) * ratio;
-      row("latch without tail (rg_latch_1)", dvh / 2, out - ed, ed, 0, 0, gate);
+    {  // latch without tail: the clock pair at the follower level as with a tail; its sources on R_T
+      const double out = v - dvh / 2, ed = (v - dvh / 2) - vbeb, gate = v - dvm / 2 - vbep, t = gate - vgs;
+      row("latch without tail (rg_latch_1, sources on R_T)", dvh / 2, out - ed, ed - t, 0, 0, vgs);
     }
     {
       const double out = v - dvh / 2, ed = (v - dvm / 2) - vbeb, gate = v - dvm / 2 - vbep, t = gate - vgs;
