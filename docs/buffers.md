@@ -44,10 +44,11 @@ rg_latcht_1 (72 gate fingers; sizing: the 68 of two rg_dff_1). rg_bufo50_1: 288 
 single-ended into the external 50 ohm; output resistance 50.5 ohm typ, 55.6 slow, 45.8 fast (schematic, `make
 cdl-bench-ci`; not re-run in session 8).
 
-rg_bufo50_1 beside sg13g2_buf_16 (`make kit-compare`, the .desc's kit_nearest; ours at 15 ps / 15 fF plus the 50 ohm,
-the kit's at 15 fF with its smallest input transition, 18.6 ps): typ area 1633.0 vs 45.4 um2, delay 2.2 vs 62.2 ps,
-static power 34.94 mW vs 1.39 nW leakage; slow delay 2.6 vs 92.0 ps, 31.65 mW vs 6.74 nW. (The kit's buffer is a
-rail-to-rail 1.2 V CMOS cell characterized into capacitive loads only; its Liberty states no 50 ohm figure.)
+rg_bufo50_1 beside sg13g2_buf_1 / sg13g2_buf_16: the README figure table (`make figures`, the .desc's kit_nearest;
+ours into the 50 ohm plus FO1 / FO4 of its own input C): typ area 1633.0 vs 7.3 / 45.4 um2, A->Z delay FO1 3.2 ps,
+FO4 3.6 ps vs buf_16 62.6 / 72.2 ps, 34.94 mW static vs 1.39 nW leakage; slow 4.1 / 4.1 ps vs 92.2 / 106.4 ps.
+(The kit's buffers are rail-to-rail 1.2 V CMOS cells characterized into capacitive loads only; their Liberty
+states no 50 ohm figure.)
 
 ## The kit's buffers (Liberty `sg13g2_stdcell_typ_1p20V_25C.lib` / `slow_1p08V_125C.lib`, for comparison)
 
