@@ -206,7 +206,9 @@ Checks and their damaged copies (mk/prbs.mk):
   into its neighbour) was judged PASS (macro clean; damaged caught with M1.b and 21 other rules) in 1,101 s
   (`taskset -c 0,1`, load 18); a damaged full macro costs as much as the macro itself, and the same copy clipped to
   the moved cell ran longer (532 s, the clip loses the hierarchy), hence the small routing-only damaged item.
-  `make macro-drc` / `make macro-drc-damage` are the same checks as single runs.
+  `make macro-drc` / `make macro-drc-damage` are the same checks as single runs. For the kit's npn13G2.bR limit
+  (< 4000 emitters per run) the macro item holds 276 HBT emitters (sum of Nx x m over the LVS reference), its damaged
+  item none.
 - `make macro-em` (CI): every em_* line of the .route passes. `make macro-em-damage` (developer, a second routing run):
   every budget x 10 must fail: FAIL (the power crossings).
 
