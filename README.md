@@ -41,6 +41,7 @@ and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 | bias reference | `cells/rg_bias_1/` (hand CDL), `bench/bias/`, `mk/bias.mk` | bench/bias/results/report.md |
 | current budget | `bench/budget/`, `mk/budget.mk` | `build/cells/x/x.budget` |
 | PRBS (generator, macro netlists, floorplan) | `src/prbs/`, `prbs/`, `mk/prbs.mk` | docs/prbs.md, docs/prbs-macro.md |
+| PRBS macro placed and routed (Metal4/Metal5 by the grid router, TopMetal1 power) | `src/macro/`, `mk/prbs.mk` | `make macro Q=4`: `build/prbs/q4/rg_prbs7_q4_macro.{routed,merged}.gds`, `.lef`, `.route`; `make macro-lvs`, `macro-em`, DRC on the sheet |
 | characterization | `bench/char/`, `mk/char.mk`, `mk/pex.mk` | `cells/x/char.json`, `lib/rulegrid_*.lib`, `cells/x/datasheet.md`, `UNMET.md`, the README figure table |
 
 A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet.
@@ -48,7 +49,7 @@ The Verilog models share their differential-buffer and latch bodies from `cells/
 Icarus run passes `-I cells/common`).
 
 Targets: `make cell CELL=x`, `make drc CELL=x`, `make bias`, `make budget`, `make wirecap`, `make lvs CELL=x`, `make drc-array CELL=x`,
-`make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make pex CELL=x`,
+`make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make macro Q=4`, `make macro-lvs`, `make macro-em`, `make pex CELL=x`,
 `make char CELL=x`, `make char-ci CELL=x`, `make datasheet CELL=x`, `make lib`, `make sta-check`, `make unmet`, `make figures`, `make release`.
 
 ## Parasitic extraction
@@ -96,8 +97,10 @@ CI's `make figures-check` regenerates and compares it.
 | rg_bufdat_1 | typ | 1714.6 | 23.9 % | 11.10 | 33.84 | 435 | A->Z | 8.6 | 9.5 | - | - | sg13g2_buf_16 | A->X | 45.4 | 62.6 / 72.2 | 1.39 | 84.6 | 17.05 |
 | rg_bufdat_1 | slow | 1714.6 | 23.9 % | 11.36 | 31.17 | 487 | A->Z | 10.7 | 12.0 | - | - | sg13g2_buf_1 | A->X | 7.3 | 81.1 / 108.3 | 0.53 | 5.8 | 2.12 |
 | rg_bufdat_1 | slow | 1714.6 | 23.9 % | 11.36 | 31.17 | 487 | A->Z | 10.7 | 12.0 | - | - | sg13g2_buf_16 | A->X | 45.4 | 92.2 / 106.4 | 6.74 | 66.6 | 15.92 |
-| rg_bufo50_1 | typ | 1633.0 | 38.0 % | 11.45 | 34.94 | 288 | A->Z | 3.2 | 3.6 | - | - | - | - | - | - | - | - | - |
-| rg_bufo50_1 | slow | 1633.0 | 38.0 % | 11.53 | 31.65 | 306 | A->Z | 4.1 | 4.1 | - | - | - | - | - | - | - | - | - |
+| rg_bufo50_1 | typ | 1633.0 | 38.0 % | 11.45 | 34.94 | 288 | A->Z | 3.2 | 3.6 | - | - | sg13g2_buf_1 | A->X | 7.3 | 54.6 / 72.9 | 0.11 | 7.3 | 2.26 |
+| rg_bufo50_1 | typ | 1633.0 | 38.0 % | 11.45 | 34.94 | 288 | A->Z | 3.2 | 3.6 | - | - | sg13g2_buf_16 | A->X | 45.4 | 62.6 / 72.2 | 1.39 | 84.6 | 17.05 |
+| rg_bufo50_1 | slow | 1633.0 | 38.0 % | 11.53 | 31.65 | 306 | A->Z | 4.1 | 4.1 | - | - | sg13g2_buf_1 | A->X | 7.3 | 81.1 / 108.3 | 0.53 | 5.8 | 2.12 |
+| rg_bufo50_1 | slow | 1633.0 | 38.0 % | 11.53 | 31.65 | 306 | A->Z | 4.1 | 4.1 | - | - | sg13g2_buf_16 | A->X | 45.4 | 92.2 / 106.4 | 6.74 | 66.6 | 15.92 |
 | rg_dff_1 | typ | 2059.3 | 35.6 % | 8.88 | 27.09 | 443 | CK->Q | 14.8 | 17.0 | 41 / 27 GHz | 0.661 | sg13g2_dfrbp_1 | CLK->Q | 52.6 | 185.5 / 206.1 | 0.57 | 33.8 | 2.80 |
 | rg_dff_1 | slow | 2059.3 | 35.6 % | 9.07 | 24.91 | 491 | CK->Q | 16.8 | 19.8 | 54 / 45 GHz | 0.461 | sg13g2_dfrbp_1 | CLK->Q | 52.6 | 288.0 / 318.9 | 2.63 | 26.7 | 2.61 |
 | rg_latch_1 | typ | 1088.6 | 21.5 % | 1.28 | 3.92 | 348 | D->Q | 7.1 | 12.1 | 45 / 25 GHz | 0.263 | sg13g2_dlhq_1 | D->Q | 30.8 | 169.9 / 188.8 | 0.37 | 16.5 | 2.28 |
