@@ -115,6 +115,7 @@ lib-check:
 	@if diff -q $(BUILD)/lib-damaged/rulegrid_typ.lib $(BUILD)/lib/rulegrid_typ.lib >/dev/null; then \
 	  echo "lib-check: a Liberty file with a halved delay was not told apart"; exit 1; fi
 	@echo "lib-check: lib/rulegrid_{typ,slow,fast}.lib equal the regenerated ones (a halved delay is told apart)"
+	@$(PY3) $(CHAR_SRC)/liberty.py areacheck $(addprefix cells/,$(CHARED_CELLS))
 sta-check:
 	$(PY3) $(CHAR_SRC)/sta_check.py --lib lib --out $(BUILD)/sta
 	@rm -rf $(BUILD)/sta-damaged; mkdir -p $(BUILD)/sta-damaged; cp lib/rulegrid_*.lib $(BUILD)/sta-damaged/

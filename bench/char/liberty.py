@@ -3,6 +3,7 @@
 
   liberty.py write --out LIBDIR CELLDIR...     lib/rulegrid_{typ,slow,fast}.lib from cells/<c>/char.json
   liberty.py damage --lib F --out G [--cell C] a copy with the first cell_rise table (of C) halved (damage test)
+  liberty.py areacheck CELLDIR...              each char.json's area equals its LEF (results of the current layout)
 
 Every differential pair is listed as two single-ended pins, each with its arcs: a measured differential arc
 X -> Y (50 % crossings of X-XN and Y-YN) gives X->Y, XN->Y, X->YN, XN->YN with the senses and rise/fall tables
@@ -276,8 +277,38 @@ def damage(src, dst, cell=None):
     print(f"liberty damage: {dst}: the first cell_rise table{' of ' + cell if cell else ''} halved")
 
 
+def area_check(celldirs, bump=0.0):
+    """Each committed char.json's area equals its cell's LEF (else the results are of an older layout). bump: added
+    to the first LEF area (the check's own damaged copy). Returns the failure lines."""
+    bad = []
+    for k, cd in enumerate(sorted(celldirs)):
+        cell = os.path.basename(os.path.normpath(cd))
+        p = os.path.join(cd, "char.json")
+        if not os.path.exists(p):
+            continue
+        ch = json.load(open(p))
+        lef = os.path.join(cd, f"{cell}.lef")
+        area = C.lef_area(lef, cell)[0] + (bump if k == 0 else 0.0)
+        if abs(area - ch["area_um2"]) > 1e-3:
+            bad.append(f"{p}: area {ch['area_um2']} um2 differs from {lef} ({area:.3f} um2): the results are of an "
+                       f"older layout (make char CELL={cell}; make char-update CELL={cell})")
+    return bad
+
+
 def main():
     cmd = sys.argv[1]
+    if cmd == "areacheck":   # liberty.py areacheck CELLDIR...: exit 1 on a char.json of an older layout
+        dirs = sys.argv[2:]
+        bad = area_check(dirs)
+        for b in bad:
+            print("lib-check: " + b)
+        if not area_check(dirs, bump=0.5):
+            print("lib-check: a LEF with a changed area was NOT told apart")
+            return 1
+        if bad:
+            return 1
+        print(f"lib-check: every char.json's area equals its LEF ({len(dirs)} cells; a changed LEF area is told apart)")
+        return 0
     if cmd == "write":
         out = sys.argv[sys.argv.index("--out") + 1]
         dirs = [x for x in sys.argv[2:] if x not in ("--out", out)]
@@ -290,4 +321,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -14,7 +14,7 @@ follower sizes from `make size` (build/sizing/sizes.csv, budget.csv); the Vce li
 | `make char CELL=x` | full run, every corner -> build/char/x/char.json | rg_latcht_1 804 s, rg_term50_1 3-5 s, rg_mux2_1 2073 s (loaded machine) |
 | `make char-update CELL=x` | commits cells/x/char.json, regenerates lib/*.lib, the datasheet, UNMET.md | |
 | `make char-ci CELL=x` (CI) | bits, swing, Vce at typ and slow; one arc point against lib/rulegrid_typ.lib; damaged copies | rg_latcht_1 47 s, rg_term50_1 1 s; loaded machine: rg_mux2_1 338 s, rg_sel2_1 331 s, rg_latcht_1 273 s |
-| `make lib`, `lib-check` | Liberty from the committed results; committed == regenerated | with the next three: 10 s |
+| `make lib`, `lib-check` | Liberty from the committed results; committed == regenerated; each char.json's area equals its LEF (results of the current layout; a LEF with a changed area is told apart) | with the next three: 10 s |
 | `make sta-check` | OpenSTA reads each corner without warnings and times a netlist of every cell | |
 | `make datasheet CELL=x`, `datasheet-check` | cells/x/datasheet.md from cells/x/char.json; pictures under build/char/x | |
 | `make unmet`, `unmet-check`, `release` | UNMET.md from every char.json; `release` refuses while it holds a row | |
