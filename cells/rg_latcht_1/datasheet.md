@@ -27,8 +27,8 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 |---|---|---|---|---|---|---|
 | D | input | D/DN (+) | hbt | 9.38 fF | 10.84 fF | 8.59 fF |
 | DN | input | D/DN (-) | hbt | 9.57 fF | 11.04 fF | 8.78 fF |
-| CK | input | CK/CKN (+) | follower | 23.21 fF | 23.12 fF | 23.68 fF |
-| CKN | input | CK/CKN (-) | follower | 23.29 fF | 23.16 fF | 23.79 fF |
+| CK | input | CK/CKN (+) | follower | 23.20 fF | 23.11 fF | 23.68 fF |
+| CKN | input | CK/CKN (-) | follower | 23.29 fF | 23.15 fF | 23.78 fF |
 | Q | output | Q/QN (+) | hbt | - | - | - |
 | QN | output | Q/QN (-) | hbt | - | - | - |
 | VB | bias | - | - | - | - | - |
@@ -59,35 +59,35 @@ Area 1088.640 um2 (57.600 x 18.900 um, from the LEF).
 | slow | mos_ss | hbt_wcs | res_wcs | 85 C | 2.745 V | 0.835 V |
 | fast | mos_ff | hbt_bcs | res_bcs | 27 C | 3.355 V | 0.684 V |
 
-Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing; follower: the output of the sizing's clock follower driven at VDD / VDD - swing, by an operating point at each corner; swing: the pin's swing_mV of the .desc, else swing_hbt / swing_mos of `make size`): D 3.050 V / 2.750 V at typ, CK 2.158 V / 1.715 V at typ. VB from the bias cell's hand CDL (the cell described with kind bias). See bench/char/README.md.
+Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing; follower: the output of the sizing's clock follower driven at VDD / VDD - swing, by an operating point at each corner; swing: the pin's swing_mV of the .desc, else swing_hbt / swing_mos of `make size`): D 3.050 V / 2.750 V at typ, CK 2.151 V / 1.709 V at typ. VB from the bias cell's hand CDL (the cell described with kind bias). See bench/char/README.md.
 
 ## Measured
 
 | quantity | typ | slow | fast | measured by |
 |---|---|---|---|---|
-| supply current, static (mean over input states) | 1.069 mA | 1.088 mA | 1.169 mA | `make char CELL=rg_latcht_1` |
-| static power (Liberty leakage) | 3.26 mW | 2.99 mW | 3.92 mW | `make char CELL=rg_latcht_1` |
+| supply current, static (mean over input states) | 1.068 mA | 1.087 mA | 1.168 mA | `make char CELL=rg_latcht_1` |
+| static power (Liberty leakage) | 3.26 mW | 2.98 mW | 3.92 mW | `make char CELL=rg_latcht_1` |
 | D small-signal input capacitance (1 GHz) | 5.94 fF | 6.57 fF | 5.36 fF | `make char CELL=rg_latcht_1` |
-| DN small-signal input capacitance (1 GHz) | 6.26 fF | 6.89 fF | 5.68 fF | `make char CELL=rg_latcht_1` |
-| CK small-signal input capacitance (1 GHz) | 20.78 fF | 21.09 fF | 21.51 fF | `make char CELL=rg_latcht_1` |
-| CKN small-signal input capacitance (1 GHz) | 20.58 fF | 21.15 fF | 21.60 fF | `make char CELL=rg_latcht_1` |
-| supply current, mean over the bit pattern | 1.065 mA | 1.085 mA | 1.165 mA | `make char CELL=rg_latcht_1` |
+| DN small-signal input capacitance (1 GHz) | 6.27 fF | 6.89 fF | 5.68 fF | `make char CELL=rg_latcht_1` |
+| CK small-signal input capacitance (1 GHz) | 20.79 fF | 21.08 fF | 21.51 fF | `make char CELL=rg_latcht_1` |
+| CKN small-signal input capacitance (1 GHz) | 20.60 fF | 21.15 fF | 21.61 fF | `make char CELL=rg_latcht_1` |
+| supply current, mean over the bit pattern | 1.064 mA | 1.083 mA | 1.165 mA | `make char CELL=rg_latcht_1` |
 | Q single-ended swing | 291 mV | 319 mV | 292 mV | `make char CELL=rg_latcht_1` |
 | Q-QN differential swing (peak-peak) | 581 mV | 638 mV | 585 mV | `make char CELL=rg_latcht_1` |
-| QN single-ended swing | 290 mV | 319 mV | 292 mV | `make char CELL=rg_latcht_1` |
+| QN single-ended swing | 291 mV | 319 mV | 292 mV | `make char CELL=rg_latcht_1` |
 | stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 37.90 fF | 43.77 fF | 34.74 fF | `make char CELL=rg_latcht_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 37.89 fF | 43.75 fF | 34.74 fF | `make char CELL=rg_latcht_1` |
 | sampled bits equal to the Verilog model | 64 of 64 | 64 of 64 | 64 of 64 | `make char CELL=rg_latcht_1` |
-| largest HBT Vce (every HBT, every transient) | 0.993 V | 0.979 V | 0.989 V | `make char CELL=rg_latcht_1` |
-| device with the largest Vce | DUT.X$33 | M.X$34 | M.X$34 | `make char CELL=rg_latcht_1` |
-| margin to BVceo 1.6 V (model vce_max) | 0.607 V | 0.621 V | 0.611 V | `make char CELL=rg_latcht_1` |
-| margin to the kit's minimum BVceo 1.4 V | 0.407 V | 0.421 V | 0.411 V | `make char CELL=rg_latcht_1` |
-| highest toggle clock, fanout 1 (first failing) | 38 GHz (39 GHz) | 46 GHz (47 GHz) | 77 GHz (78 GHz) | `make char CELL=rg_latcht_1` |
-| highest toggle clock, fanout 4 (first failing) | 20 GHz (21 GHz) | 25 GHz (26 GHz) | 42 GHz (43 GHz) | `make char CELL=rg_latcht_1` |
-| setup time, data rise (vs the closing clock edge) | 6 ps | 10 ps | 4 ps | `make char CELL=rg_latcht_1` |
+| largest HBT Vce (every HBT, every transient) | 0.993 V | 0.983 V | 0.992 V | `make char CELL=rg_latcht_1` |
+| device with the largest Vce | DUT.X$34 | M.X$33 | M.X$34 | `make char CELL=rg_latcht_1` |
+| margin to BVceo 1.6 V (model vce_max) | 0.607 V | 0.617 V | 0.608 V | `make char CELL=rg_latcht_1` |
+| margin to the kit's minimum BVceo 1.4 V | 0.407 V | 0.417 V | 0.408 V | `make char CELL=rg_latcht_1` |
+| highest toggle clock, fanout 1 (first failing) | 40 GHz (41 GHz) | 48 GHz (49 GHz) | 81 GHz (82 GHz) | `make char CELL=rg_latcht_1` |
+| highest toggle clock, fanout 4 (first failing) | 20 GHz (21 GHz) | 25 GHz (26 GHz) | 44 GHz (45 GHz) | `make char CELL=rg_latcht_1` |
+| setup time, data rise (vs the closing clock edge) | 6 ps | 8 ps | 4 ps | `make char CELL=rg_latcht_1` |
 | setup time, data fall (vs the closing clock edge) | 6 ps | 8 ps | 4 ps | `make char CELL=rg_latcht_1` |
 | hold time, data rise (vs the closing clock edge) | -4 ps | -6 ps | -2 ps | `make char CELL=rg_latcht_1` |
-| hold time, data fall (vs the closing clock edge) | -4 ps | -8 ps | -2 ps | `make char CELL=rg_latcht_1` |
+| hold time, data fall (vs the closing clock edge) | -4 ps | -6 ps | -2 ps | `make char CELL=rg_latcht_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
@@ -95,41 +95,41 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational, positive unate) | delay, output rising | typ | 5.5 ps | 7.4 ps | 11.3 ps | 19.0 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output rising | slow | 6.7 ps | 8.8 ps | 13.3 ps | 21.8 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output rising | fast | 4.8 ps | 6.6 ps | 10.1 ps | 17.0 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | typ | 5.1 ps | 7.1 ps | 10.9 ps | 18.6 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | slow | 6.3 ps | 8.5 ps | 12.9 ps | 21.4 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | fast | 4.4 ps | 6.2 ps | 9.7 ps | 16.6 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | rise time | typ | 14.4 ps | 22.6 ps | 37.6 ps | 61.8 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | rise time | slow | 18.1 ps | 26.7 ps | 42.9 ps | 69.4 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | rise time | fast | 12.5 ps | 19.9 ps | 33.6 ps | 55.7 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | fall time | typ | 13.8 ps | 22.4 ps | 37.4 ps | 61.6 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | fall time | slow | 17.7 ps | 26.4 ps | 42.7 ps | 69.2 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | fall time | fast | 12.1 ps | 19.7 ps | 33.4 ps | 55.5 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | typ | 11.1 ps | 13.2 ps | 17.4 ps | 24.8 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | slow | 12.4 ps | 14.7 ps | 19.4 ps | 27.6 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | fast | 9.8 ps | 11.7 ps | 15.5 ps | 22.2 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | typ | 11.1 ps | 13.1 ps | 17.4 ps | 24.8 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | slow | 12.3 ps | 14.7 ps | 19.4 ps | 27.6 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | fast | 9.8 ps | 11.7 ps | 15.5 ps | 22.2 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | rise time | typ | 15.7 ps | 21.9 ps | 35.5 ps | 58.0 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | rise time | slow | 17.5 ps | 24.5 ps | 39.2 ps | 63.4 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | rise time | fast | 13.7 ps | 19.0 ps | 31.2 ps | 51.4 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | fall time | typ | 15.2 ps | 21.6 ps | 35.4 ps | 58.0 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | fall time | slow | 17.1 ps | 24.2 ps | 38.9 ps | 63.1 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | fall time | fast | 13.3 ps | 18.7 ps | 30.9 ps | 51.2 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | typ | 5.3 ps | 7.2 ps | 11.1 ps | 18.7 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | slow | 6.4 ps | 8.6 ps | 13.0 ps | 21.5 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | fast | 4.6 ps | 6.4 ps | 9.9 ps | 16.8 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | typ | 4.9 ps | 6.9 ps | 10.7 ps | 18.3 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | slow | 6.1 ps | 8.3 ps | 12.7 ps | 21.2 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | fast | 4.2 ps | 6.0 ps | 9.5 ps | 16.3 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | rise time | typ | 13.5 ps | 21.8 ps | 36.8 ps | 60.9 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | rise time | slow | 17.1 ps | 25.7 ps | 42.0 ps | 68.4 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | rise time | fast | 11.9 ps | 19.2 ps | 32.8 ps | 54.9 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | fall time | typ | 13.1 ps | 21.5 ps | 36.6 ps | 60.8 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | fall time | slow | 16.7 ps | 25.5 ps | 41.9 ps | 68.3 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | fall time | fast | 11.6 ps | 18.9 ps | 32.7 ps | 54.8 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | typ | 10.9 ps | 12.9 ps | 17.1 ps | 24.5 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | slow | 12.1 ps | 14.4 ps | 19.1 ps | 27.3 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | fast | 9.5 ps | 11.5 ps | 15.2 ps | 21.9 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | typ | 10.9 ps | 12.9 ps | 17.1 ps | 24.5 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | slow | 12.1 ps | 14.4 ps | 19.1 ps | 27.3 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | fast | 9.5 ps | 11.5 ps | 15.3 ps | 22.0 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | rise time | typ | 15.0 ps | 21.1 ps | 34.6 ps | 57.2 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | rise time | slow | 16.7 ps | 23.6 ps | 38.2 ps | 62.5 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | rise time | fast | 13.1 ps | 18.2 ps | 30.4 ps | 50.7 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | fall time | typ | 14.8 ps | 21.0 ps | 34.6 ps | 57.3 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | fall time | slow | 16.5 ps | 23.5 ps | 38.1 ps | 62.3 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | fall time | fast | 12.9 ps | 18.1 ps | 30.3 ps | 50.5 ps | `make char CELL=rg_latcht_1` |
 
 ## Checks
 
 Failing (also listed in UNMET.md):
 - FAIL swing typ: Q single-ended swing 290.6 mV below the stated 300 mV
-- FAIL swing typ: QN single-ended swing 290.5 mV below the stated 300 mV
-- FAIL swing typ: Q-QN pp differential swing (pp) 581.2 mV below the stated 600 mV
+- FAIL swing typ: QN single-ended swing 290.7 mV below the stated 300 mV
+- FAIL swing typ: Q-QN pp differential swing (pp) 581.3 mV below the stated 600 mV
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_latcht_1/layout.png` (`make datasheet CELL=rg_latcht_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_latcht_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_latcht_1`): 508 s.
+Characterizer wall time of the full run (`make char CELL=rg_latcht_1`): 483 s.
