@@ -1,9 +1,11 @@
 # The characterizer (issue 10): every cell with a description (cells/x/x.desc) goes through bench/char.
 #   make char CELL=x          full characterization at typ, slow, fast (developer's command) -> build/char/x/char.json
-#   make char-update CELL=x   commits it: cells/x/char.json, then lib/*.lib, cells/x/datasheet.md, UNMET.md
+#   make char-update CELL=x   commits it: cells/x/char.json, then lib/*.lib, cells/x/datasheet.md, UNMET.md, the README
+#                             figure table (make figures)
 #   make char-ci CELL=x       the CI subset: bits + swing + Vce at typ and slow, one arc against lib/rulegrid_typ.lib,
 #                             and the damaged copies (halved load resistor, inverted Verilog, swapped pins in the .desc,
-#                             halved Liberty delay), each must be caught
+#                             halved Liberty delay; cells whose function changes when their first two data inputs are
+#                             exchanged (a mux, a selector): the extracted netlist with them swapped), each must be caught
 #   make lib / lib-check      lib/rulegrid_{typ,slow,fast}.lib from cells/*/char.json / committed == regenerated
 #   make sta-check            OpenSTA reads each Liberty without warnings and times a netlist of every cell
 #   make datasheet CELL=x     cells/x/datasheet.md (+ build/char/x/layout.png, waveforms.png); datasheet-check
@@ -29,16 +31,16 @@ $(1)_CARGS = --desc cells/$(1)/$(1).desc --cdl cells/$(1)/$(1).cdl --pex $(BUILD
 .PHONY: char-$(1) char-update-$(1) char-ci-$(1) datasheet-$(1)
 # extraction only of a layout that the kit LVS matches
 $$($(1)_CB)/char.json: $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CHAR_SIZING)/sizing.md \
-  cells/$(1)/$(1).desc $(CHAR_DEPS)
+  cells/$(1)/$(1).desc $(CHAR_DEPS) $(BUILD)/template.txt
 	@mkdir -p $$(@D)
 	@set +e; $$(CHAR_PY) full $$($(1)_CARGS) --out $$($(1)_CB) 2>&1 | tee $$($(1)_CB)/full.log; rc=$$$${PIPESTATUS[0]}; \
 	  [ $$$$rc = 0 ] || [ $$$$rc = 3 ] || { rm -f $$@; exit 1; }
 char-$(1): $$($(1)_CB)/char.json
 char-update-$(1): $$($(1)_CB)/char.json
 	cp $$< cells/$(1)/char.json
-	$$(MAKE) --no-print-directory lib unmet datasheet-$(1)
+	$$(MAKE) --no-print-directory lib unmet datasheet-$(1) figures
 
-char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CHAR_SIZING)/sizing.md
+char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CHAR_SIZING)/sizing.md $(BUILD)/template.txt
 	@rm -rf $$($(1)_CB)/damage; mkdir -p $$($(1)_CB)/damage
 	@set +e; d=$$($(1)_CB)/damage; fail=0; \
 	if $$(PY3) $(CHAR_SRC)/common.py logic cells/$(1)/$(1).desc; then logic=1; else logic=0; fi; \
@@ -64,6 +66,13 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	  if [ $$$$rc = 3 ] && grep -q "^FAIL swing typ" $$$$d/halve-rl.log; then grep "^FAIL swing" $$$$d/halve-rl.log | head -2; \
 	    echo "char-ci-$(1): halved load resistor caught (swing)"; \
 	  else cat $$$$d/halve-rl.log; echo "char-ci-$(1): halved load resistor NOT caught by the swing check"; fail=1; fi; \
+	  if $$(PY3) $(CHAR_SRC)/damage.py asymmetric cells/$(1)/$(1).desc cells/$(1)/$(1).v $$$$d/asym; then \
+	    $$(CHAR_PY) ci $$($(1)_CARGS) --jobs 1 --out $$$$d --corners typ --damage swap-inputs --bits-only --slots 9 \
+	      > $$$$d/swap-inputs.log 2>&1; rc=$$$$?; \
+	    if [ $$$$rc = 3 ] && grep -q "^FAIL bits typ" $$$$d/swap-inputs.log; then grep "^FAIL bits" $$$$d/swap-inputs.log | head -1; \
+	      echo "char-ci-$(1): extracted netlist with its two data inputs swapped caught (bits)"; \
+	    else cat $$$$d/swap-inputs.log; echo "char-ci-$(1): extracted netlist with its two data inputs swapped NOT caught"; fail=1; fi; \
+	  fi; \
 	  wait $$$$p2; rc=$$$$?; \
 	  if [ $$$$rc = 3 ] || [ $$$$rc = 2 ]; then grep "^FAIL\|^char:" $$$$d/swapped.log | head -3; \
 	    echo "char-ci-$(1): .desc with two pins swapped caught"; \
@@ -137,3 +146,27 @@ ifneq ($(filter test,$(MAKECMDGOALS)),)
 $(shell echo "==== UNMET.md (the figures not met yet) ====" >&2; cat UNMET.md >&2 2>/dev/null || echo "UNMET.md missing (make unmet)" >&2; echo "====" >&2)
 endif
 TEST_TARGETS += unmet-check lib-check sta-check datasheet-check $(foreach c,$(CHARED_CELLS),char-ci-$(c))
+
+# The figure table of the README (issues 11, 12): every characterized logic cell and buffer beside the kit's
+# nearest cell (bench/char/figures.py), from cells/*/char.json, the kit's typ / slow Liberty and the device-area
+# share of the built GDS.   make figures (writes README.md) / figures-check (CI: committed == regenerated)
+FIG_KITLIB := $(KIT)/libs.ref/sg13g2_stdcell/lib
+FIG_CELLS   = $(foreach c,$(CHARED_CELLS),$(if $(shell grep -E '^kind: *(latch|dff|comb|mux|buffer)\b' cells/$(c)/$(c).desc),$(c)))
+FIG_ARGS    = --kit-lib-typ $(FIG_KITLIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
+  --kit-lib-slow $(FIG_KITLIB)/sg13g2_stdcell_slow_1p08V_125C.lib --shares $(BUILD)/figures/shares.txt --readme README.md
+.PHONY: figures figures-check kit-compare
+# always re-measured (the cell list changes with the committed results; about 1 s a cell)
+.PHONY: $(BUILD)/figures/shares.txt
+$(BUILD)/figures/shares.txt: $(foreach c,$(FIG_CELLS),$(BUILD)/cells/$(c)/$(c).gds) scripts/area_share.py
+	@mkdir -p $(@D)
+	@for c in $(FIG_CELLS); do $(KIT_PYTHON) scripts/area_share.py --gds $(BUILD)/cells/$$c/$$c.gds --cell $$c \
+	  || exit 1; done > $@.tmp && mv $@.tmp $@
+figures: $(BUILD)/figures/shares.txt
+	$(PY3) $(CHAR_SRC)/figures.py $(FIG_ARGS) $(FIG_CELLS)
+kit-compare: figures
+figures-check: $(BUILD)/figures/shares.txt
+	@$(PY3) $(CHAR_SRC)/figures.py $(FIG_ARGS) --check $(FIG_CELLS)
+	@if $(PY3) $(CHAR_SRC)/figures.py $(FIG_ARGS) --check --selftest $(FIG_CELLS) >/dev/null; then \
+	  echo "figures-check: a README with a changed figure was NOT told apart"; exit 1; fi
+	@echo "figures-check: a README with a changed figure is told apart"
+TEST_TARGETS += figures-check
