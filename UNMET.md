@@ -43,7 +43,7 @@ Rows: 34
 |---|---|---|---|---|---|
 | layout routed for its current budget | kit DRC/LVS-clean layout | none: MSC1/MSC2 (44 x 1 um fingers, 4.3 mA) get drain and source Metal2 pads closer than 0.24 um (ESD vs TS) | rg_dff_2 | - | `cp cells/rg_dff_2/rg_dff_2.sym.wip cells/rg_dff_2/rg_dff_2.sym; make cell CELL=rg_dff_2` |
 | divide-by-2, FO1 (schematic, an upper bound of the extracted figure) | >= 70 GHz | 67 GHz | rg_dff_2 | typ | `make cdl-toggle CELL=rg_dff_2` |
-| energy per bit (latch + its share of the clock followers) | <= 0.15 pJ/bit | 0.308 pJ/bit at 40 GHz typ FO1 ((extracted latch supply 1.064 mA mean + one clock follower's design current 2.974 mA) x 3.05 V / 40 GHz); hand figure 0.310 | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` (supply current, rate), `make size` (follower, docs/sizing.md) |
+| energy per bit (latch + its share of the clock followers) | <= 0.15 pJ/bit | 0.302 pJ/bit (extracted latch 1.068 mA + one clock follower 2.886 mA, at 3.05 V, over the 40 GHz FO1 divider clock; hand figure 0.310) | rg_latcht_1 | typ | `make figures` (README figure table, from `make char CELL=rg_latcht_1`) |
 | divide-by-2, FO1, extracted | >= 70 GHz typ, slow >= 0.8 x typ | not measured: layout built (DRC/LVS/em clean) but not characterized | rg_latcht_2 | typ, slow | `make char CELL=rg_latcht_2` |
 | PRBS q = 4 macro power per lane | < 60 mW | 268 mW (schematic macro, hand CDLs, no parasitics) | rg_prbs7_q4 macro | typ | `make prbs-macro-sweep` |
 | PRBS q = 4 macro lane rate, extracted | >= 25 Gb/s | not measured: the macro is placed, not routed (70 Gb/s lanes in the schematic run) | rg_prbs7_q4 macro | typ | `make prbs-macro-sweep` (schematic) |

@@ -67,6 +67,7 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 |---|---|---|---|---|
 | supply current, static (mean over input states) | 1.068 mA | 1.087 mA | 1.168 mA | `make char CELL=rg_latcht_1` |
 | static power (Liberty leakage) | 3.26 mW | 2.98 mW | 3.92 mW | `make char CELL=rg_latcht_1` |
+| supply current of one clock follower that drives the follower-level inputs (outside the cell) | 2.886 mA | 2.954 mA | 3.130 mA | `make char CELL=rg_latcht_1` |
 | D small-signal input capacitance (1 GHz) | 5.94 fF | 6.57 fF | 5.36 fF | `make char CELL=rg_latcht_1` |
 | DN small-signal input capacitance (1 GHz) | 6.27 fF | 6.89 fF | 5.68 fF | `make char CELL=rg_latcht_1` |
 | CK small-signal input capacitance (1 GHz) | 20.79 fF | 21.08 fF | 21.51 fF | `make char CELL=rg_latcht_1` |
@@ -112,7 +113,7 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 | CK -> Q (rising edge, non unate) | delay, output rising | fast | 9.5 ps | 11.5 ps | 15.2 ps | 21.9 ps | `make char CELL=rg_latcht_1` |
 | CK -> Q (rising edge, non unate) | delay, output falling | typ | 10.9 ps | 12.9 ps | 17.1 ps | 24.5 ps | `make char CELL=rg_latcht_1` |
 | CK -> Q (rising edge, non unate) | delay, output falling | slow | 12.1 ps | 14.4 ps | 19.1 ps | 27.3 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | fast | 9.5 ps | 11.5 ps | 15.3 ps | 22.0 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | fast | 9.5 ps | 11.5 ps | 15.2 ps | 22.0 ps | `make char CELL=rg_latcht_1` |
 | CK -> Q (rising edge, non unate) | rise time | typ | 15.0 ps | 21.1 ps | 34.6 ps | 57.2 ps | `make char CELL=rg_latcht_1` |
 | CK -> Q (rising edge, non unate) | rise time | slow | 16.7 ps | 23.6 ps | 38.2 ps | 62.5 ps | `make char CELL=rg_latcht_1` |
 | CK -> Q (rising edge, non unate) | rise time | fast | 13.1 ps | 18.2 ps | 30.4 ps | 50.7 ps | `make char CELL=rg_latcht_1` |
@@ -132,4 +133,4 @@ Failing (also listed in UNMET.md):
 - layout: `build/char/rg_latcht_1/layout.png` (`make datasheet CELL=rg_latcht_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_latcht_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_latcht_1`): 483 s.
+Characterizer wall time of the full run (`make char CELL=rg_latcht_1`): 691 s.
