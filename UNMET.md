@@ -15,7 +15,7 @@ Rows: 34
 | ZN single-ended swing | >= 450 mV | 438 mV | rg_bufclk_1 | typ | `make char CELL=rg_bufclk_1` |
 | Z-ZN differential swing (pp) | >= 900 mV | 875 mV | rg_bufclk_1 | typ | `make char CELL=rg_bufclk_1` |
 | Z single-ended swing | >= 450 mV | 435 mV | rg_bufdat_1 | typ | `make char CELL=rg_bufdat_1` |
-| ZN single-ended swing | >= 450 mV | 435 mV | rg_bufdat_1 | typ | `make char CELL=rg_bufdat_1` |
+| ZN single-ended swing | >= 450 mV | 434 mV | rg_bufdat_1 | typ | `make char CELL=rg_bufdat_1` |
 | Z-ZN differential swing (pp) | >= 900 mV | 869 mV | rg_bufdat_1 | typ | `make char CELL=rg_bufdat_1` |
 | Z single-ended swing | >= 300 mV | 288 mV | rg_bufo50_1 | typ | `make char CELL=rg_bufo50_1` |
 | ZN single-ended swing | >= 300 mV | 288 mV | rg_bufo50_1 | typ | `make char CELL=rg_bufo50_1` |

@@ -26,15 +26,15 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| A | input | A/AN (+) | hbt | 10.29 fF | 12.22 fF | 9.36 fF |
-| AN | input | A/AN (-) | hbt | 9.79 fF | 11.74 fF | 8.86 fF |
+| A | input | A/AN (+) | hbt | 10.30 fF | 12.24 fF | 9.36 fF |
+| AN | input | A/AN (-) | hbt | 9.79 fF | 11.75 fF | 8.86 fF |
 | Z | output | Z/ZN (+) | follower | - | - | - |
 | ZN | output | Z/ZN (-) | follower | - | - | - |
 | VB | bias | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 
-Area 1714.608 um2 (90.720 x 18.900 um, from the LEF).
+Area 1787.184 um2 (94.560 x 18.900 um, from the LEF).
 
 ## Sizes (from `cells/rg_bufdat_1/rg_bufdat_1.cdl`)
 
@@ -64,21 +64,21 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 
 | quantity | typ | slow | fast | measured by |
 |---|---|---|---|---|
-| supply current, static (mean over input states) | 11.096 mA | 11.356 mA | 12.029 mA | `make char CELL=rg_bufdat_1` |
-| static power (Liberty leakage) | 33.84 mW | 31.17 mW | 40.36 mW | `make char CELL=rg_bufdat_1` |
+| supply current, static (mean over input states) | 11.661 mA | 11.933 mA | 12.642 mA | `make char CELL=rg_bufdat_1` |
+| static power (Liberty leakage) | 35.57 mW | 32.76 mW | 42.42 mW | `make char CELL=rg_bufdat_1` |
 | A small-signal input capacitance (1 GHz) | 6.11 fF | 6.73 fF | 5.53 fF | `make char CELL=rg_bufdat_1` |
 | AN small-signal input capacitance (1 GHz) | 5.62 fF | 6.25 fF | 5.04 fF | `make char CELL=rg_bufdat_1` |
-| supply current, mean over the bit pattern | 11.089 mA | 11.352 mA | 12.020 mA | `make char CELL=rg_bufdat_1` |
+| supply current, mean over the bit pattern | 11.653 mA | 11.928 mA | 12.633 mA | `make char CELL=rg_bufdat_1` |
 | Z single-ended swing | 435 mV | 487 mV | 429 mV | `make char CELL=rg_bufdat_1` |
-| Z-ZN differential swing (peak-peak) | 869 mV | 974 mV | 858 mV | `make char CELL=rg_bufdat_1` |
-| ZN single-ended swing | 435 mV | 487 mV | 429 mV | `make char CELL=rg_bufdat_1` |
+| Z-ZN differential swing (peak-peak) | 869 mV | 973 mV | 858 mV | `make char CELL=rg_bufdat_1` |
+| ZN single-ended swing | 434 mV | 487 mV | 429 mV | `make char CELL=rg_bufdat_1` |
 | stated single-ended swing | 450 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 60.25 fF | 71.91 fF | 54.65 fF | `make char CELL=rg_bufdat_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 60.27 fF | 71.95 fF | 54.67 fF | `make char CELL=rg_bufdat_1` |
 | sampled bits equal to the Verilog model | 32 of 32 | 32 of 32 | 32 of 32 | `make char CELL=rg_bufdat_1` |
-| largest HBT Vce (every HBT, every transient) | 1.393 V | 1.423 V | 1.376 V | `make char CELL=rg_bufdat_1` |
-| device with the largest Vce | DUT.X$79 | DUT.X$79 | DUT.X$79 | `make char CELL=rg_bufdat_1` |
-| margin to BVceo 1.6 V (model vce_max) | 0.207 V | 0.177 V | 0.224 V | `make char CELL=rg_bufdat_1` |
-| margin to the kit's minimum BVceo 1.4 V | 0.007 V | -0.023 V | 0.024 V | `make char CELL=rg_bufdat_1` |
+| largest HBT Vce (every HBT, every transient) | 1.396 V | 1.428 V | 1.379 V | `make char CELL=rg_bufdat_1` |
+| device with the largest Vce | DUT.X$83 | DUT.X$83 | DUT.X$83 | `make char CELL=rg_bufdat_1` |
+| margin to BVceo 1.6 V (model vce_max) | 0.204 V | 0.172 V | 0.221 V | `make char CELL=rg_bufdat_1` |
+| margin to the kit's minimum BVceo 1.4 V | 0.004 V | -0.028 V | 0.021 V | `make char CELL=rg_bufdat_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
@@ -86,29 +86,29 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| A -> Z (combinational, positive unate) | delay, output rising | typ | 8.4 ps | 8.8 ps | 9.5 ps | 10.6 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | slow | 10.3 ps | 10.8 ps | 11.7 ps | 13.0 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | fast | 7.2 ps | 7.5 ps | 8.1 ps | 9.1 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | typ | 8.4 ps | 8.8 ps | 9.6 ps | 10.8 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | slow | 10.4 ps | 10.9 ps | 11.8 ps | 13.3 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | fast | 7.2 ps | 7.5 ps | 8.2 ps | 9.3 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | rise time | typ | 15.9 ps | 16.1 ps | 16.5 ps | 17.5 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | rise time | slow | 19.3 ps | 19.4 ps | 19.8 ps | 21.1 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | rise time | fast | 14.0 ps | 14.0 ps | 14.4 ps | 15.2 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | fall time | typ | 15.5 ps | 15.7 ps | 16.2 ps | 17.5 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | fall time | slow | 19.1 ps | 19.2 ps | 19.7 ps | 21.1 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | fall time | fast | 13.5 ps | 13.6 ps | 14.1 ps | 15.3 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | typ | 8.5 ps | 8.9 ps | 9.6 ps | 10.7 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | slow | 10.5 ps | 10.9 ps | 11.8 ps | 13.1 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | fast | 7.3 ps | 7.6 ps | 8.2 ps | 9.1 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | typ | 8.5 ps | 8.9 ps | 9.7 ps | 10.9 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | slow | 10.5 ps | 11.0 ps | 11.9 ps | 13.4 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | fast | 7.3 ps | 7.6 ps | 8.3 ps | 9.3 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | rise time | typ | 16.1 ps | 16.2 ps | 16.6 ps | 17.6 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | rise time | slow | 19.5 ps | 19.6 ps | 20.1 ps | 21.3 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | rise time | fast | 14.1 ps | 14.2 ps | 14.5 ps | 15.3 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | fall time | typ | 15.7 ps | 15.9 ps | 16.4 ps | 17.6 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | fall time | slow | 19.4 ps | 19.5 ps | 20.0 ps | 21.4 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | fall time | fast | 13.7 ps | 13.8 ps | 14.3 ps | 15.4 ps | `make char CELL=rg_bufdat_1` |
 
 ## Checks
 
 Failing (also listed in UNMET.md):
-- FAIL swing typ: Z single-ended swing 434.7 mV below the stated 450 mV
-- FAIL swing typ: ZN single-ended swing 434.6 mV below the stated 450 mV
-- FAIL swing typ: Z-ZN pp differential swing (pp) 869.3 mV below the stated 900 mV
+- FAIL swing typ: Z single-ended swing 434.6 mV below the stated 450 mV
+- FAIL swing typ: ZN single-ended swing 434.5 mV below the stated 450 mV
+- FAIL swing typ: Z-ZN pp differential swing (pp) 869.1 mV below the stated 900 mV
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_bufdat_1/layout.png` (`make datasheet CELL=rg_bufdat_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_bufdat_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_bufdat_1`): 161 s.
+Characterizer wall time of the full run (`make char CELL=rg_bufdat_1`): 137 s.
