@@ -71,7 +71,10 @@ with `set num_threads=1`; `CHAR_JOBS` (2) run at a time.
 - **Toggle rate (`toggle` bench).** Latch: two instances as a divide-by-2 (master D = slave QN); flip-flop: QN fed
   back to D. Clock grid 2, 5, 10, 20 ... 80 GHz, then bisection to 1 GHz. A rate passes when, over 12 periods after
   6 of warm-up, the output makes one transition per period, alternating, each half-cycle reaching 90 % of the stated
-  swing. Fanouts of the `.desc`: (fanout - 1) x input C added on each output.
+  swing. Fanouts of the `.desc`: (fanout - 1) x input C added on each output. Start-up: a `.nodeset` and a current
+  kick on the first stage's output. A run ngspice gives up on (timestep too small) is retried with 10 ps kick edges
+  (instead of 5 ps), then also with a 1 ps step limit; only then does the rate count as failing, with the reason
+  (rg_dff_1 slow 30 GHz stopped where the 5 ps kick ends under every solver option tried, and divides with 10 ps).
 - **Half-rate MUX (kind `mux`).** Two data pairs, one clock pair, one output pair; `latched:` in the `.desc` names
   the data input the internal latch re-times (transparent while the clock is low, shown on the output while it is
   high); the other passes while the clock is low. Bits: the sequential pattern above (data change at T/4 and 3T/4,
