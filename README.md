@@ -156,7 +156,9 @@ Kit: sg13g2_stdcell_typ_1p20V_25C.lib (typ) and sg13g2_stdcell_slow_1p08V_125C.l
   338 s, where `taskset -c 0,1 make char-ci-rg_latcht_1` took 273 s at the same time (47 s above, idle machine).
   Since the damaged-netlist runs reuse the CI run's operating point (`--op-from`): 412 s at load average ~20, of it
   the CI run itself 266 s (rg_latcht_1's 107 s beside it), halved resistor 25 s, swapped inputs 31 s, swapped
-  .desc 142 s; scaled by rg_latcht_1 about 2 min on an idle 2-core machine (an estimate, not measured).
+  .desc 142 s. Last run (15:07, load average 4-9): 401 s including a pex + LVS rebuild; the CI run 229 s, damaged
+  copies 26 / 25 / 104 s: about 6 min on 2 cores, above the 1-2 min aimed at (the bit pattern at typ and slow on the
+  128-device extraction is the bulk).
 
 ## Tools
 
