@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+"""Transient of the EXTRACTED q = 4 PRBS macro (issue 13 item 4): the klayout-pex netlist of the merged, routed
+macro (2.5D, CC: every device of every cell, the cells' and the macro wiring's capacitances to ground and to each
+other; no wire resistance) with the cells that have no layout yet (rg_bias_1, rg_bufo50_1: reserved slots) from
+their hand CDLs on the nets the labels named (VB0, VB1, m0/mn0, m1/mn1, OUT*). ngspice 45, the kit's corner
+models, an ideal differential clock at CK/CKN, as prbs/macro_spice.py (the schematic run) does.
+
+    xrun.py --pex NET.spice --q 4 --clock-ghz F --corner typ --out DIR [--clocks 34] [--warmup 16]
+            [--damage-tap]  (u_x0's A input pair moved from s3/sn3 to s4/sn4 in the extracted netlist: must FAIL)
+
+Pass: after --warmup clocks each lane's next 32 bits equal the reference LFSR (prbs/ref_lfsr.v's sequence,
+prbs/macro_spice.py's reference()) at one shift, the lanes' shifts differ as the Icarus proof found, and every HBT's
+Vce (extracted macro and schematic cells) stays below vce_limit (build/sizing/budget.csv). Reported: sampling
+phase, smallest |differential| at it, supply current of the extracted part and of the schematic cells, power per
+lane, worst Vce. DIR/result.txt and DIR/result.json; exit 1 on FAIL.
+"""
+import argparse, json, os, re, sys
+
+here = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(here, "..", "..", "prbs"))
+sys.path.insert(0, os.path.join(here, "..", "cdl"))
+import cdl_bench  # noqa: E402
+import cellkit  # noqa: E402
+from macro_spice import reference, budget, BITS  # noqa: E402
+
+SCHEMATIC = ["rg_bias_1", "rg_bufo50_1"]
+GLOBAL = {"VDD", "VSS", "VB0", "VB1"}
+
+
+def read_pex(path, top):
+    """(ports, body lines, other lines) of the kpex .SUBCKT top, continuation lines joined; other: every other
+    .SUBCKT of the file, passed through (a hierarchical netlist; the flat one has none)."""
+    lines = []
+    for raw in open(path):
+        raw = raw.rstrip("\n")
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    ports, body, other, inside, sub = None, [], [], False, False
+    for ln in lines:
+        w = ln.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].upper() == ".SUBCKT" and w[1].lower() == top.lower():
+            ports, inside = w[2:], True
+        elif w[0].upper() == ".SUBCKT":
+            sub = True
+            other.append(ln)
+        elif w[0].upper() == ".ENDS" and inside:
+            inside = False
+        elif inside:
+            body.append(ln)
+        elif sub:
+            other.append(ln)
+            if w[0].upper() == ".ENDS":
+                sub = False
+    if ports is None:
+        sys.exit(f"xrun: {path}: no .SUBCKT {top}")
+    return ports, body, other
+
+
+def device_nodes(w):
+    """Nodes and model of an X device line (nodes up to the model name: the first word followed only by k=v)."""
+    k = len(w) - 1
+    while k > 1 and "=" in w[k]:
+        k -= 1
+    return w[1:k], w[k]
+
+
+def damage_tap(ports, body):
+    """Move u_x0's A input (s3/sn3) to s4/sn4. The flat netlist has no instance names: the devices of one cell
+    instance are the ones joined by the cell's own (unnamed, non-port) nets; u_x0 is the group whose device
+    terminals touch s3, s6 and x0 (its inputs A, B and output Z). Capacitors are left as extracted."""
+    portset = set(ports)
+    parent = {}
+
+    def find(x):
+        while parent.setdefault(x, x) != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+    devs = []
+    for i, ln in enumerate(body):
+        w = ln.split()
+        if not w[0].upper().startswith(("X", "M", "Q", "R")):
+            continue
+        nodes, model = device_nodes(w)
+        devs.append((i, nodes))
+        find(("dev", i))
+        for n in nodes:
+            if n not in portset and not n.lower().startswith("sub"):
+                parent[find(("dev", i))] = find(("net", n))
+    groups = {}
+    for i, nodes in devs:
+        groups.setdefault(find(("dev", i)), []).append((i, nodes))
+    hits = [g for g in groups.values() if {"s3", "s6", "x0"} <= {n for _, nodes in g for n in nodes}]
+    if len(hits) != 1:
+        sys.exit(f"xrun: --damage-tap: {len(hits)} device groups touch s3, s6 and x0 (need exactly one: u_x0)")
+    moved = 0
+    new = list(body)
+    for i, nodes in hits[0]:
+        w = body[i].split()
+        k = len(nodes) + 1
+        ren = {"s3": "s4", "sn3": "sn4"}
+        nw = [w[0]] + [ren.get(n, n) for n in w[1:k]] + w[k:]
+        if nw != w:
+            moved += 1
+            new[i] = " ".join(nw)
+    if moved == 0:
+        sys.exit("xrun: --damage-tap: u_x0's group has no device on s3/sn3")
+    return new, moved
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--pex", required=True)
+    ap.add_argument("--q", type=int, default=4)
+    ap.add_argument("--clock-ghz", type=float, required=True)
+    ap.add_argument("--corner", default="typ", choices=sorted(cdl_bench.CORNERS))
+    ap.add_argument("--clocks", type=int, default=34)
+    ap.add_argument("--warmup", type=int, default=16)
+    ap.add_argument("--cells", default="cells")
+    ap.add_argument("--prbs", default="build/prbs")
+    ap.add_argument("--budget", default="build/sizing/budget.csv")
+    ap.add_argument("--spiceinit", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                                        "ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
+    ap.add_argument("--damage-tap", action="store_true")
+    ap.add_argument("--reuse", action="store_true", help="judge the existing DIR/out.dat and ngspice.log again")
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args()
+    lanes = a.q // 2
+    if a.warmup + BITS // 2 + 1 > a.clocks:
+        sys.exit(f"xrun: --clocks {a.clocks} too few for --warmup {a.warmup} + {BITS} lane bits")
+    top = f"rg_prbs7_q{a.q}_macro"
+    macro_cdl = os.path.join(a.prbs, f"q{a.q}", top + ".cdl")
+    proof = os.path.join(a.prbs, f"q{a.q}", "macro_proof.log")
+    icarus_shift = {int(m.group(1)): int(m.group(2)) for m in
+                    re.finditer(r"lane (\d+): the reference sequence shifted by (\d+) bits", open(proof).read())}
+    if sorted(icarus_shift) != list(range(lanes)):
+        sys.exit(f"xrun: {proof}: no lane shifts for all {lanes} lanes (run make prbs-macro-sim first)")
+    mos, hbt, rlib, temp, fac = cdl_bench.CORNERS[a.corner]
+    bud = budget(a.budget)
+    vdd = bud["vdd"] * fac
+    swing = bud["swing_mos"]
+    x_level = cdl_bench.X_FRACTION * bud["swing_hbt"]
+    ports, body, other = read_pex(a.pex, top)
+    damage_note = ""
+    if a.damage_tap:
+        body, moved = damage_tap(ports, body)
+        damage_note = f" DAMAGED (u_x0 A on s4/sn4: {moved} device lines)"
+    # the schematic cells' instances from the macro CDL; every net they use must be a port of the extracted macro
+    sch = []
+    for line in open(macro_cdl):
+        w = line.split()
+        if w and w[0].startswith("X") and w[-1] in SCHEMATIC:
+            sch.append((w[0], w[1:-1], w[-1]))
+    need = sorted({n for _, nets, _ in sch for n in nets} - {"VDD", "VSS"})
+    missing = [n for n in need if n not in ports]
+    if missing:
+        sys.exit(f"xrun: {a.pex}: nets {missing} of the schematic cells are not named in the extracted macro "
+                 f"(bench/prbsx/label_nets.py names them)")
+    lines = [f"* {top} EXTRACTED (kpex 2.5D CC) at {a.corner}, clock {a.clock_ghz} GHz{damage_note}",
+             f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {rlib}", f".temp {temp}",
+             f".subckt {top}_x {' '.join(ports)}"] + body + [f".ends {top}_x"] + other
+    cell_pins, hbts = {}, []
+    for c in SCHEMATIC:
+        pins, devs = cdl_bench.read_cdl(os.path.join(a.cells, c, c + ".cdl"), c)
+        cell_pins[c] = pins
+        lines.append(f".subckt {c} {' '.join(pins)}")
+        for name, model, nodes, params in devs:
+            dl, rec = cdl_bench.instance("", name, model, nodes, params, lambda n: n)
+            lines += dl
+            if rec:
+                hbts.append((c, rec))
+        lines.append(f".ends {c}")
+    # top nodes: every extracted port by its own name (lower case in ngspice), VSS and any substrate port on 0;
+    # the schematic cells on their own supply (vdds) so the two currents are told apart
+    def top_node(n):
+        return "0" if n == "VSS" or n.lower().startswith("sub") else n.lower()
+    lines.append(f"xm {' '.join(top_node(p) for p in ports)} {top}_x")
+    for inst, nets, cell in sch:
+        lines.append(f"{inst.lower()} {' '.join('vdds' if n == 'VDD' else top_node(n) for n in nets)} {cell}")
+    period = 1e-9 / a.clock_ghz
+    edge = min(10e-12, period / 10)
+    lines += [f"vsup vdd 0 {vdd:.4f}", f"vsups vdds 0 {vdd:.4f}",
+              f"vck ck 0 pulse({vdd - swing:.4f} {vdd:.4f} {period - edge / 2:.4e} {edge:.3e} {edge:.3e} "
+              f"{period / 2 - edge:.4e} {period:.4e})",
+              f"vckn ckn 0 pulse({vdd:.4f} {vdd - swing:.4f} {period - edge / 2:.4e} {edge:.3e} {edge:.3e} "
+              f"{period / 2 - edge:.4e} {period:.4e})"]
+    # Vce of every HBT: extracted ones inside xm (port nodes at the top), schematic ones inside their instance
+    portset = set(ports)
+    vce = []
+    for ln in body:
+        w = ln.split()
+        nodes, model = device_nodes(w)
+        if model.lower() == "npn13g2":
+            f = lambda n: top_node(n) if n in portset else f"xm.{n.lower()}"  # noqa: E731
+            vce.append((f"xm.{w[0].lower()}", f(nodes[0]), f(nodes[2])))
+    for inst, nets, cell in sch:
+        pins = cell_pins[cell]
+        for c, rec in hbts:
+            if c != cell:
+                continue
+            g = lambda n: (("vdds" if nets[pins.index(n)] == "VDD" else top_node(nets[pins.index(n)]))  # noqa: E731
+                           if n in pins else f"{inst.lower()}.{n.lower()}")
+            vce.append((f"{inst.lower()}.{rec['name']}", g(rec["c"]), g(rec["e"])))
+    hidden = sum(1 for ln in other if ln.split()[0].upper().startswith("X") and "npn13g2" in ln.lower())
+    if hidden:
+        sys.exit(f"xrun: {a.pex}: {hidden} HBTs inside sub-circuits of a hierarchical netlist: their Vce is not "
+                 f"measured here (extract the flattened layout: label_nets.py --flatten)")
+    vce_lines = []
+    for name, cn, en in vce:
+        vce_lines += [f"let vce = vecmax(v({cn}) - v({en}))".replace("v(0)", "0"), f"echo VCE {name} $&vce"]
+    vecs = [f"v(out{j})" for j in range(lanes)] + [f"v(outn{j})" for j in range(lanes)] + ["i(vsup)", "i(vsups)"]
+    stop = (a.clocks + 1) * period
+    lines += [".control", "set noaskquit", "set num_threads=1", "option method=gear",
+              f"tran {period / 200:.4e} {stop:.4e} 0 {period / 50:.4e}",
+              f"wrdata out.dat {' '.join(vecs)}"] + vce_lines + [".endc", ".end"]
+    d = os.path.abspath(a.out)
+    os.makedirs(d, exist_ok=True)
+    rc = 0 if a.reuse else cdl_bench.run_deck((d, "\n".join(lines) + "\n", a.spiceinit))
+    if rc != 0 or not os.path.exists(os.path.join(d, "out.dat")):
+        sys.exit(f"xrun: ngspice failed (rc {rc}), see {d}/ngspice.log")
+    rows = cdl_bench.load_dat(os.path.join(d, "out.dat"))
+    ts = [r[0] for r in rows]
+    col = lambda k: [r[2 * k + 1] for r in rows]  # noqa: E731
+    diff = [[p - n for p, n in zip(col(j), col(lanes + j))] for j in range(lanes)]
+    # supply currents averaged over the judged window (after the warm-up)
+    t_from = (1 + a.warmup) * period
+    win = [i for i, t in enumerate(ts) if t >= t_from]
+    i_x = -sum(col(2 * lanes)[i] for i in win) / len(win) * 1e3
+    i_s = -sum(col(2 * lanes + 1)[i] for i in win) / len(win) * 1e3
+    half = period / 2
+    first_h = 2 * a.warmup
+
+    def sample(j, phi):
+        return [cellkit.interp(ts, diff[j], period + (h + phi) * half) for h in range(first_h, first_h + BITS)]
+    best = None
+    for k in range(1, 20):
+        phi = k / 20
+        eye = min(min(abs(v) for v in sample(j, phi)) for j in range(lanes))
+        if best is None or eye > best[1]:
+            best = (phi, eye)
+    phi, eye = best
+    ref = reference(127)
+    found, msgs = {}, []
+    for j in range(lanes):
+        bits = ["x" if abs(v) < x_level else 1 if v > 0 else 0 for v in sample(j, phi)]
+        shifts = [s for s in range(127) if all(bits[b] == ref[(s + b) % 127] for b in range(BITS))]
+        found[j] = shifts
+        msgs.append(f"lane {j}: bits {''.join(map(str, bits))} -> reference shifts {shifts if shifts else 'none'}")
+    ok = all(len(found[j]) == 1 for j in range(lanes))
+    if ok:
+        for j in range(1, lanes):
+            if (found[j][0] - found[0][0]) % 127 != (icarus_shift[j] - icarus_shift[0]) % 127:
+                ok = False
+                msgs.append(f"lane {j}: shift relative to lane 0 is {(found[j][0] - found[0][0]) % 127}, "
+                            f"Icarus: {(icarus_shift[j] - icarus_shift[0]) % 127}")
+    vces = [(float(m.group(2)), m.group(1)) for m in
+            re.finditer(r"^VCE (\S+) ([-+0-9.eE]+)", open(os.path.join(d, "ngspice.log")).read(), re.M)]
+    if len(vces) != len(vce):
+        ok = False
+        msgs.append(f"Vce: {len(vces)} of {len(vce)} HBTs measured (see ngspice.log)")
+    vmax = max(vces) if vces else (float("nan"), "-")
+    if vces and vmax[0] >= bud["vce_limit"]:
+        ok = False
+        msgs.append(f"Vce: {vmax[1]} reaches {vmax[0]:.3f} V, not below the {bud['vce_limit']:.2f} V rating")
+    p_x, p_s = i_x * vdd, i_s * vdd
+    verdict = "PASS" if ok else "FAIL"
+    head = (f"PRBS-MACRO-XRUN {verdict} q={a.q} {a.corner} clock {a.clock_ghz:g} GHz (lane {2 * a.clock_ghz:g} Gb/s)"
+            f"{damage_note}: {BITS} bits per lane after {a.warmup} clocks; phase {phi:.2f}, smallest |differential| "
+            f"{eye * 1e3:.0f} mV; VDD {vdd:.3f} V: extracted part {i_x:.1f} mA ({p_x:.0f} mW), schematic "
+            f"{'+'.join(SCHEMATIC)} {i_s:.1f} mA ({p_s:.0f} mW), per lane {(p_x + p_s) / lanes:.0f} mW; worst HBT Vce "
+            f"{vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs)")
+    text = head + "\n" + "\n".join(msgs) + "\n"
+    open(os.path.join(d, "result.txt"), "w").write(text)
+    json.dump({"verdict": verdict, "q": a.q, "corner": a.corner, "clock_ghz": a.clock_ghz,
+               "lane_gbps": 2 * a.clock_ghz, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
+               "vdd": round(vdd, 4), "i_extracted_ma": round(i_x, 2), "i_schematic_ma": round(i_s, 2),
+               "power_mw": round(p_x + p_s, 1), "power_per_lane_mw": round((p_x + p_s) / lanes, 1),
+               "vce_max": round(vmax[0], 4), "vce_max_at": vmax[1], "hbts": len(vces),
+               "shifts": {str(j): found[j] for j in range(lanes)}},
+              open(os.path.join(d, "result.json"), "w"), indent=1)
+    print(text, end="")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
