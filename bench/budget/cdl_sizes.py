@@ -52,7 +52,7 @@ SEL2 = [(r"RL[12]$", {"w": "rl_w_um", "l": "rl_l_um", "_model": "rl_kind"}),
 BUFO50 = [(r"(?P<g>RL[12])[A-D]$", RES), (r"(?P<g>Q[AB])[1-4]$", {"nx": "nx"}), (r"(?P<g>MT)[1-4]$", TAIL)]
 BUF = [(r"RL[12]$", RES), (r"Q[AB]$", {"nx": "nx"}), (r"MT$", TAIL)]
 # rg_bias_1: sized in its CDL; bench/bias simulates this CDL and bias-check requires its committed results
-OWN = {"rg_bias_1": {"RO", "QO", "RA", "QX", "RH", "RS", "QH", "QY", "RJ"}}
+OWN = {"rg_bias_1": {"RO1", "RO2", "RO3", "QO", "RA", "QX", "RH", "RS", "QH", "QY", "RJ"}}
 # additive over parallel parts
 ADD = {"nx", "ng", "w"}
 
@@ -70,11 +70,8 @@ MAP = {
                    + [(r"QF[12]$", ("rg_bufdat_1", "data buffer"), {"nx": "nx_ef"}),
                       (r"MF[12]$", ("rg_bufdat_1", "data buffer"), {"w": "efsrc_w_um", "l": "tail_l_um", "ng": "efsrc_ng"})],
     "rg_bufo50_1": [(d, ("rg_bufo50_1", "output buffer"), p) for d, p in BUFO50],
-    "rg_latch_1": [(r"QF[12]$", ("rg_latch_1", "latch (no tail)"), {"nx": "nx_ef"}),
-                   (r"RSH[12]$", ("rg_latch_1", "latch (no tail)"),
+    "rg_latch_1": [(r"RT$", ("rg_latch_1", "latch (no tail)"),
                     {"w": "extra_w_um", "l": "extra_l_um", "_model": "extra_kind"}),
-                   (r"RPD[12]$", ("rg_latch_1", "latch (no tail)"),
-                    {"w": "extra2_w_um", "l": "extra2_l_um", "_model": "extra2_kind"}),
                    (r"RL[12]$", ("rg_latch_1", "latch (no tail)"), RES),
                    (r"Q[DH][12]$", ("rg_latch_1", "latch (no tail)"), {"nx": "nx"}),
                    (r"MC[12]$", ("rg_latch_1", "latch (no tail)"), PAIR)],

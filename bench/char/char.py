@@ -84,7 +84,21 @@ def checks_corner(cell, corner, r):
                                      f"{t['current_uA']} uA +- {t['tolerance_pct']} %", f"{i:.1f} uA", corner,
                                      f"bias {corner}: tail current {i:.1f} uA per finger (VDD {lab}, Vds {vds} V) "
                                      f"outside {t['current_uA']} uA +- {t['tolerance_pct']} %"))
-    elif "dc_r_ohm" in r.get("op", {}):
+    rz = r.get("op", {}).get("row")
+    if rz:
+        t = d.raw["dc_tail"]
+        lo, hi = t["current_uA"] * (1 - t["tolerance_pct"] / 100), t["current_uA"] * (1 + t["tolerance_pct"] / 100)
+        for where, i in (("near", rz["i_near_ua"]), ("far", rz["i_far_ua"])):
+            if not lo <= i <= hi:
+                msgs.append(fail(f"row: tail current per finger at the {where} end", f"{t['current_uA']} uA +- "
+                                 f"{t['tolerance_pct']} %", f"{i:.1f} uA", corner,
+                                 f"row {corner}: {where}-end tail {i:.1f} uA per finger outside {t['current_uA']} uA "
+                                 f"+- {t['tolerance_pct']} % ({rz['fingers']} fingers on {rz['length_um']:g} um)"))
+        if rz["settle_ns"] is None or abs(rz["i_far_tran_ua"] / rz["i_far_ua"] - 1) > 0.01:
+            msgs.append(fail("row: start-up", "far-end tail within 1 % of DC", f"{rz['i_far_tran_ua']:.1f} uA", corner,
+                             f"row {corner}: after start-up the far-end tail carries {rz['i_far_tran_ua']:.1f} uA per "
+                             f"finger, DC {rz['i_far_ua']:.1f} uA"))
+    if "dc_r_ohm" in r.get("op", {}):
         r0, tol = d.raw.get("resistance_ohm"), d.raw.get("tolerance_pct")
         if r0 is None or tol is None:
             raise C.DescError(f"{d.path}:1: a dc cell needs resistance_ohm and tolerance_pct")
@@ -94,8 +108,9 @@ def checks_corner(cell, corner, r):
                                  f"dc {corner}: {p} resistance {v if v is None else round(v, 1)} ohm outside {r0} ohm +- {tol} %"))
     for k, t in r.get("toggle", {}).items():
         if t["f_max_ghz"] is None:
-            msgs.append(fail(f"toggle rate FO{k}", "a passing clock rate", "none", corner,
-                             f"toggle {corner} FO{k}: no clock rate passes"))
+            what = "data rate" if d.kind == "mux" else "toggle rate"
+            msgs.append(fail(f"{what} FO{k}", "a passing clock rate", "none", corner,
+                             f"toggle {corner} FO{k}: no clock rate passes ({what})"))
     for which, a in r.get("constraints", {}).items():
         for k in ("rise", "fall"):
             if a.get(k) is None:
@@ -117,6 +132,7 @@ def corner_op(cell, corner):
     op = B.op_bench(cell, corner, lv)
     if cell.desc.kind == "bias":
         op["bias"] = B.bias_bench(cell, corner)
+        op["row"] = B.row_bench(cell, corner)
     if cell.desc.inputs():
         op["cin_ac_ff"] = op["cin_ff"]
         op["cin_ff"] = B.cin_bench(cell, corner, op)
@@ -135,13 +151,16 @@ def cmd_full(a):
     corners = a.corners
     steps = set(a.steps)
     old = None
-    if steps != set(STEPS):   # the steps not run are taken from the previous full run
+    prev = os.path.join(a.out, "char.json")
+    if steps != set(STEPS) and os.path.exists(prev):   # the steps not run are taken from the previous full run
         import json
-        old = json.load(open(os.path.join(a.out, "char.json")))
+        old = json.load(open(prev))
+    elif steps != set(STEPS) and "op" not in steps:
+        raise SystemExit(f"char: --steps without op needs a previous full run ({prev})")
     if "op" in steps:
         ops = dict(zip(corners, ex.map(lambda c: corner_op(cell, c), corners)))
     else:
-        ops = {c: old["corners"][c]["op"] for c in corners}
+        ops = {c: old["corners"][c]["op"] for c in corners}  # (old exists: checked above)
     res = {"cell": d.cell, "kind": d.kind, "corners": {}}
     area, (w, h) = C.lef_area(a.lef, d.cell)
     res["area_um2"], res["size_um"] = area, [w, h]
@@ -151,7 +170,7 @@ def cmd_full(a):
     res["arcs"] = arcs
     res["axes"] = {"trans": B.TRANS_PS, "loads": B.LOADS_FF}
     res["limits"] = {"vce_limit": cell.budget["vce_limit"], "vce_min_rating": cell.budget["vce_min_rating"]}
-    if logic and d.kind not in ("latch", "dff"):
+    if logic and not d.seq():
         res["function"] = B.functions(cell)
     for c in corners:
         if logic:
@@ -160,7 +179,7 @@ def cmd_full(a):
             for arc in arcs:
                 if "arcs" in steps:
                     futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc)
-            if d.kind in ("latch", "dff") and "constraints" in steps:
+            if d.seq() and "constraints" in steps:
                 for which in ("setup", "hold"):
                     futs[(c, "cons", which)] = ex.submit(B.constraint_bench, cell, c, ops[c], which)
     out = {c: {"op": ops[c], "conditions": list(C.CORNERS[c])} for c in corners}
@@ -223,7 +242,7 @@ def summary(cell, res):
             dev, v = max(r["vce_max"].items(), key=lambda kv: kv[1])
             s += f", Vce max {v:.3f} V ({dev})"
         for k, t in r.get("toggle", {}).items():
-            s += f", toggle FO{k} {t['f_max_ghz']} GHz"
+            s += f", toggle FO{k} {t['f_max_ghz']} GHz" + (f" ({t['data_rate_gbps']} Gb/s)" if "data_rate_gbps" in t else "")
         for k, t in r.get("constraints", {}).items():
             s += f", {k} {t['rise']}/{t['fall']} ps"
         print(s)
@@ -362,7 +381,7 @@ def main():
     ap.add_argument("--ci")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--corners", nargs="*", default=None)
-    ap.add_argument("--damage", choices=["halve-rl"], default=None)
+    ap.add_argument("--damage", choices=["halve-rl", "swap-inputs"], default=None)
     ap.add_argument("--bits-only", action="store_true")
     ap.add_argument("--strict", action="store_true", help="ci: fail on every failed figure, listed in UNMET.md or not")
     ap.add_argument("--steps", nargs="*", default=list(STEPS), help="full: steps to run (others from char.json)")

@@ -17,12 +17,18 @@ Rows: 35
 | Z single-ended swing | >= 450 mV | 435 mV | rg_bufdat_1 | typ | `make char CELL=rg_bufdat_1` |
 | ZN single-ended swing | >= 450 mV | 435 mV | rg_bufdat_1 | typ | `make char CELL=rg_bufdat_1` |
 | Z-ZN differential swing (pp) | >= 900 mV | 869 mV | rg_bufdat_1 | typ | `make char CELL=rg_bufdat_1` |
+| Z single-ended swing | >= 300 mV | 288 mV | rg_bufo50_1 | typ | `make char CELL=rg_bufo50_1` |
+| ZN single-ended swing | >= 300 mV | 288 mV | rg_bufo50_1 | typ | `make char CELL=rg_bufo50_1` |
+| Z-ZN differential swing (pp) | >= 600 mV | 576 mV | rg_bufo50_1 | typ | `make char CELL=rg_bufo50_1` |
 | Q single-ended swing | >= 450 mV | 443 mV | rg_dff_1 | typ | `make char CELL=rg_dff_1` |
-| QN single-ended swing | >= 450 mV | 443 mV | rg_dff_1 | typ | `make char CELL=rg_dff_1` |
-| Q-QN differential swing (pp) | >= 900 mV | 886 mV | rg_dff_1 | typ | `make char CELL=rg_dff_1` |
+| QN single-ended swing | >= 450 mV | 442 mV | rg_dff_1 | typ | `make char CELL=rg_dff_1` |
+| Q-QN differential swing (pp) | >= 900 mV | 885 mV | rg_dff_1 | typ | `make char CELL=rg_dff_1` |
 | Q single-ended swing | >= 300 mV | 291 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
 | QN single-ended swing | >= 300 mV | 291 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
 | Q-QN differential swing (pp) | >= 600 mV | 581 mV | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
+| Z single-ended swing | >= 300 mV | 294 mV | rg_mux2_1 | typ | `make char CELL=rg_mux2_1` |
+| ZN single-ended swing | >= 300 mV | 294 mV | rg_mux2_1 | typ | `make char CELL=rg_mux2_1` |
+| Z-ZN differential swing (pp) | >= 600 mV | 589 mV | rg_mux2_1 | typ | `make char CELL=rg_mux2_1` |
 | Z single-ended swing | >= 300 mV | 294 mV | rg_sel2_1 | typ | `make char CELL=rg_sel2_1` |
 | ZN single-ended swing | >= 300 mV | 294 mV | rg_sel2_1 | typ | `make char CELL=rg_sel2_1` |
 | Z-ZN differential swing (pp) | >= 600 mV | 589 mV | rg_sel2_1 | typ | `make char CELL=rg_sel2_1` |
@@ -37,16 +43,10 @@ Rows: 35
 |---|---|---|---|---|---|
 | layout routed for its current budget | kit DRC/LVS-clean layout | none: MSC1/MSC2 (44 x 1 um fingers, 4.3 mA) get drain and source Metal2 pads closer than 0.24 um (ESD vs TS) | rg_dff_2 | - | `cp cells/rg_dff_2/rg_dff_2.sym.wip cells/rg_dff_2/rg_dff_2.sym; make cell CELL=rg_dff_2` |
 | divide-by-2, FO1 (schematic, an upper bound of the extracted figure) | >= 70 GHz | 67 GHz | rg_dff_2 | typ | `make cdl-toggle CELL=rg_dff_2` |
-| sampled bits equal the Verilog model (holds while CK low) | 44 of 44 | 33 of 44 | rg_latch_1 | typ, slow, fast | `make cdl-bench CELL=rg_latch_1` |
-| divide-by-2, FO1, extracted (90 % of the 450 mV stated swing each half cycle) | >= 40 GHz | 33 GHz (divides to 40 GHz and beyond, 376 mV at 40 GHz); FO4 21 GHz | rg_dff_1 | typ | `make char CELL=rg_dff_1` (toggle step; the run then stops at slow 2 GHz: ngspice timestep too small) |
 | divide-by-2, FO1, extracted | >= 40 GHz | 38 GHz (FO4 20 GHz; slow 46 / 25 GHz) | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
-| energy per bit (latch + its share of the clock followers) | <= 0.15 pJ/bit | 0.287 pJ/bit (hand figure from the design currents; not yet from the extracted run) | rg_latcht_1 | typ | `make size` (docs/sizing.md, energy per bit) |
+| energy per bit (latch + its share of the clock followers) | <= 0.15 pJ/bit | 0.294 pJ/bit (extracted latch 1.069 mA + one clock follower 2.599 mA, at 3.05 V, over the 38 GHz FO1 divider clock; hand figure was 0.287) | rg_latcht_1 | typ | `make figures` (README figure table, from `make char CELL=rg_latcht_1`) |
 | divide-by-2, FO1, extracted | >= 70 GHz typ, slow >= 0.8 x typ | not measured: layout built (DRC/LVS/em clean) but not characterized | rg_latcht_2 | typ, slow | `make char CELL=rg_latcht_2` |
-| layout of the latch without tail | kit DRC/LVS-clean layout | none: the circuit does not hold in the schematic bench (row above), so no layout was drawn | rg_latch_1 | - | `make cdl-bench CELL=rg_latch_1` |
 | PRBS q = 4 macro power per lane | < 60 mW | 268 mW (schematic macro, hand CDLs, no parasitics) | rg_prbs7_q4 macro | typ | `make prbs-macro-sweep` |
 | PRBS q = 4 macro lane rate, extracted | >= 25 Gb/s | not measured: the macro is placed, not routed (70 Gb/s lanes in the schematic run) | rg_prbs7_q4 macro | typ | `make prbs-macro-sweep` (schematic) |
-| divide-by-2, slow FO1 no worse than slow FO4 (extracted) | FO1 >= FO4 | FO1 29 GHz, FO4 42 GHz | rg_dff_1 | slow | `make char CELL=rg_dff_1` |
-| characterized views (Liberty rows, datasheet) | every cell characterized | none: the characterizer has no half-rate MUX kind (`kind: mux` refused) | rg_mux2_1 | - | `make char CELL=rg_mux2_1` |
-| layout routed for its current budget | kit DRC/LVS/em-clean layout | none: the sized CDL (2 x Nx=2 per side, 80 tail fingers) is unroutable with the generator (no path for A/AN around the 13 mA E route); cells/rg_bufo50_1/rg_bufo50_1.sym.wip | rg_bufo50_1 | - | `cp cells/rg_bufo50_1/rg_bufo50_1.sym.wip cells/rg_bufo50_1/rg_bufo50_1.sym; make cell CELL=rg_bufo50_1` |
-| layout routed for its current budget | kit DRC/LVS/em-clean layout | none in the kit: a 9-piece RO variant was DRC/LVS clean but failed `make em` (9 items: H and O single cuts up to 0.53 mA, 0.687 mA along the 0.21 um VB track) and did not converge in rg_latch_1's budget deck; cells/rg_bias_1/rg_bias_1.sym.wip | rg_bias_1 | - | `make em CELL=rg_bias_1` (with the .sym.wip as .sym and the 9-piece CDL of commit 0d20b6c) |
+| tail current at typ equal to the sizing's nominal (the tails' design current per finger) | 136.2 uA per finger (i_finger_mid_ua, bench/bias/results) | 131.6 uA (-3.4 %) at VDD, tail drain 1.1 V; trimming RA to 1.43 um gives 136.2 at typ but +11.2 % at fast VDD+10 % (max 151.5 uA) and moves the midpoint the sizing reads to 140.8 uA (bench/bias/README.md) | rg_bias_1 | typ | `make bias` (bench/bias/results/report.md) |
 <!-- HAND end -->
