@@ -39,7 +39,10 @@ struct PinStack {
   Coord bar_x = 0, bar_y = 0;  // the pin bar's centre
   Coord via_x = 0;             // Via2 + Via3 stack (Via3 alone on a Metal3 pin)
   bool on_metal3 = false;
-  bool source = false;         // drives the net: an output pin, or the macro's input port (CK) placed on this pin
+  bool source = false;         // an output pin: drives the net
+  bool port = false;           // the macro's input port (CK) sits on this pin: the net is driven from here, and the
+                               // stack carries every load of the net (its own pin's included)
+  bool drives() const { return source || port; }
   double pin_ma = 0;           // the cell's budget for the pin's net (an input pin draws it)
   double stack_ma = 0;         // what the stack carries: a load its own, a driver all the net's loads
   Coord across_half = 0;       // the bar's half width across its layer (wide for a budgeted pin)
@@ -205,23 +208,22 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
   const auto& lim = tech::current_limits();
   std::map<std::string, std::map<std::string, double>> budget;  // cell -> net -> mA
   if (!o.budgets_dir.empty()) {
-  std::map<std::string, std::map<std::string, double>> budget;  // cell -> net -> mA
-  for (const auto& [cell, sym] : syms) {
-    const std::string path = o.budgets_dir + "/" + cell + "/" + cell + ".budget";
-    std::ifstream in(path);
-    if (!in) throw InputError(path, 0, "cannot read the cell's current budget (bench/budget: make budget)");
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-      ++number;
-      if (line.empty() || line[0] == '#') continue;
-      std::istringstream w(line);
-      std::string net;
-      double ma = 0;
-      if (!(w >> net >> ma)) throw InputError(path, number, "expected '<net> <mA>'");
-      if (net.find('.') == std::string::npos) budget[cell][net] = ma * o.em_scale;
+    for (const auto& [cell, sym] : syms) {
+      const std::string path = o.budgets_dir + "/" + cell + "/" + cell + ".budget";
+      std::ifstream in(path);
+      if (!in) throw InputError(path, 0, "cannot read the cell's current budget (bench/budget: make budget)");
+      std::string line;
+      int number = 0;
+      while (std::getline(in, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream w(line);
+        std::string net;
+        double ma = 0;
+        if (!(w >> net >> ma)) throw InputError(path, number, "expected '<net> <mA>'");
+        if (net.find('.') == std::string::npos) budget[cell][net] = ma * o.em_scale;
+      }
     }
-  }
   }
   const double cut_ma = std::min({lim.via2.ma_per_cut, lim.via3.ma_per_cut, lim.via4.ma_per_cut});
 
@@ -299,7 +301,7 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     for (int i : ids)
       if (stacks[i].pin_ma > stacks[best].pin_ma) best = i;
     if (is_port) {
-      if (!driven) stacks[best].source = true;
+      if (!driven) stacks[best].port = true;
       int at = best;
       if (driven)  // an output port: on the heaviest load (the lane's termination), else on the first stack
         for (int i : ids)
@@ -310,13 +312,15 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     for (int i : ids)
       if (!stacks[i].source) loads += stacks[i].pin_ma;
     for (int i : ids) {
-      if (!stacks[i].source) {
-        stacks[i].stack_ma = stacks[i].pin_ma;
-        bool with_driver = false;
-        for (int j : ids) with_driver = with_driver || (stacks[j].source && stacks[j].node == stacks[i].node);
-        if (!with_driver) away += stacks[i].pin_ma;
-      } else {
+      if (stacks[i].source || stacks[i].port) {
         stacks[i].stack_ma = loads;
+      } else {
+        stacks[i].stack_ma = stacks[i].pin_ma;
+      }
+      if (!stacks[i].source) {  // a load the route must feed unless a driver sits on its node
+        bool with_driver = false;
+        for (int j : ids) with_driver = with_driver || (stacks[j].drives() && stacks[j].node == stacks[i].node);
+        if (!with_driver) away += stacks[i].pin_ma;
       }
     }
     route_ma[net] = away;
@@ -377,6 +381,23 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     out.stats.terminals += static_cast<int>(ids.size());
     problem.nets.push_back(rn);
   }
+  // Differential pairs: the later of the two nets (in routing order) runs beside the earlier one where it can.
+  if (o.pair_discount < 1.0) {
+    std::map<std::string, std::string> partner;
+    for (const auto& i : m.instances) {
+      for (const auto& [p, n] : i.pins)
+        for (const auto& [q, c] : i.pins)
+          if (q == p + "N" || (i.cell == "rg_term50_1" && p == "P" && q == "N")) partner[n] = c, partner[c] = n;
+    }
+    std::map<std::string, int> order;
+    for (int k = 0; k < static_cast<int>(problem.nets.size()); ++k) order[problem.nets[k].name] = k;
+    for (auto& rn : problem.nets) {
+      auto pt = partner.find(rn.name);
+      if (pt == partner.end() || !order.count(pt->second) || order[pt->second] > order[rn.name]) continue;
+      rn.companion = pt->second;
+      rn.companion_discount = o.pair_discount;
+    }
+  }
   for (const auto& [net, n] : net_pins_total)
     out.stats.unplaced_terminals += n - static_cast<int>(net_stacks.count(net) ? net_stacks.at(net).size() : 0);
   out.stats.nets = static_cast<int>(problem.nets.size());
@@ -396,6 +417,32 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     out.stats.wirelength += length[n.name];
   }
   std::vector<NetShape> shapes = route_shapes(result, problem.blockers, {});
+  // Two pieces of one net that face each other corner to corner closer than the spacing rule (a route ending one node
+  // diagonally off its own pin pad): the kit's DRC knows no nets, so fill the corner with a box reaching one wire width
+  // into both (it stays inside their bounding box, in the space the router kept for the net).
+  {
+    std::map<std::pair<std::string, LayerPurpose>, std::vector<Box>> by_net;
+    for (const auto& sh : shapes) by_net[{sh.net, sh.shape.layer}].push_back(sh.shape.box);
+    for (const auto& b : problem.blockers)
+      if (!b.net.empty()) by_net[{b.net, b.shape.layer}].push_back(b.shape.box);
+    std::vector<NetShape> corners;
+    for (const auto& [key, boxes] : by_net) {
+      Coord space = 0, w = 0;
+      for (const auto& mr : t.metal)
+        if (mr.drawing == key.second) space = mr.min_space, w = mr.wire_width;
+      if (space == 0) continue;
+      for (std::size_t i = 0; i < boxes.size(); ++i)
+        for (std::size_t j = 0; j < boxes.size(); ++j) {
+          const Box &a = boxes[i], &b = boxes[j];
+          if (!(a.x1 < b.x0 && (a.y1 < b.y0 || b.y1 < a.y0))) continue;  // a left of b, apart in y too
+          const Coord gx = b.x0 - a.x1, gy = a.y1 < b.y0 ? b.y0 - a.y1 : a.y0 - b.y1;
+          if (gx * gx + gy * gy >= space * space) continue;
+          const Box f = a.y1 < b.y0 ? Box{a.x1 - w, a.y1 - w, b.x0 + w, b.y0 + w} : Box{a.x1 - w, b.y1 - w, b.x0 + w, a.y0 + w};
+          corners.push_back({key.first, {key.second, f}});
+        }
+    }
+    shapes.insert(shapes.end(), corners.begin(), corners.end());
+  }
   for (const auto& s : shapes)
     if (s.net != o.drop_net) add(drawn(s.shape.layer), s.shape.box);
   if (!o.drop_net.empty() && !length.count(o.drop_net))
@@ -415,8 +462,58 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
     }
     if (i.cell == "rg_term50_1") pairs.insert({net_of("P"), net_of("N")});
   }
+  // Clock balance: along each clock net's route, the wire from the driving pin to every load pin.
+  std::vector<std::string> clock_paths;
+  for (const auto& rn : result.nets) {
+    if (rn.name.rfind("ck", 0) != 0 && rn.name.rfind("CK", 0) != 0) continue;
+    std::map<GridNode, std::vector<std::pair<GridNode, Coord>>> adj;
+    for (const auto& [a, b] : rn.edges) {
+      const Coord len = a.layer == b.layer ? t.track_pitch : 0;
+      adj[a].push_back({b, len}), adj[b].push_back({a, len});
+    }
+    const PinStack* driver = nullptr;
+    for (int i : net_stacks.at(rn.name))
+      if (stacks[i].drives()) driver = &stacks[i];
+    if (!driver) continue;
+    std::map<GridNode, Coord> dist{{driver->node, 0}};
+    std::vector<GridNode> todo{driver->node};
+    while (!todo.empty()) {  // a tree: every node is reached once
+      const GridNode x = todo.back();
+      todo.pop_back();
+      for (const auto& [y, len] : adj[x])
+        if (!dist.count(y)) dist[y] = dist[x] + len, todo.push_back(y);
+    }
+    Coord lo = -1, hi = 0;
+    for (int i : net_stacks.at(rn.name)) {
+      const auto& st = stacks[i];
+      if (&st == driver || !dist.count(st.node)) continue;
+      clock_paths.push_back("clock_path " + rn.name + " " + driver->instance + "." + driver->pin + " -> " + st.instance + "." +
+                            st.pin + " um " + um(dist[st.node]));
+      lo = lo < 0 ? dist[st.node] : std::min(lo, dist[st.node]);
+      hi = std::max(hi, dist[st.node]);
+    }
+    if (lo >= 0) clock_paths.push_back("clock_net_paths " + rn.name + " min_um " + um(lo) + " max_um " + um(hi) + " spread_um " + um(hi - lo));
+  }
+  // Wire of a pair's nets that runs one track beside the other net (same layer): both ends of the edge beside it.
+  std::map<std::string, const RoutedNet*> routed_by_name;
+  for (const auto& rn : result.nets) routed_by_name[rn.name] = &rn;
+  auto beside_len = [&](const std::string& x, const std::string& y) {
+    if (!routed_by_name.count(x) || !routed_by_name.count(y)) return Coord{0};
+    std::set<GridNode> near;
+    for (const auto& n : routed_by_name[y]->nodes)
+      for (int d : {-1, 1}) {
+        GridNode q = n;
+        (tech::metal(n.layer).horizontal ? q.row : q.column) += d;
+        near.insert(q);
+      }
+    Coord len = 0;
+    for (const auto& [a, b] : routed_by_name[x]->edges)
+      if (a.layer == b.layer && near.count(a) && near.count(b)) len += t.track_pitch;
+    return len;
+  };
   for (const auto& [a, b] : pairs) {
     out.stats.pairs.emplace_back(a, b, length.count(a) ? length[a] : 0, length.count(b) ? length[b] : 0);
+    out.stats.pair_beside.push_back(beside_len(b, a));
     if (a.rfind("ck", 0) == 0 || a == "CK") {
       out.stats.clock_nets.emplace_back(a, length[a]);
       out.stats.clock_nets.emplace_back(b, length[b]);
@@ -490,8 +587,8 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
       double total = 0;
       for (int i : net_stacks.at(rn.name)) {
         const auto& st = stacks[i];
-        if (st.source) src.insert(st.node);
-        else load[st.node] += st.pin_ma, total += st.pin_ma;
+        if (st.drives()) src.insert(st.node);
+        if (!st.source) load[st.node] += st.pin_ma, total += st.pin_ma;
       }
       // A wide net's capacity: its wire (k tracks merged) and via checkerboard where both ends are drawn wide.
       const int k = 2 * rn.half_tracks + 1;
@@ -609,13 +706,18 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
       << "power_straps " << straps.size() << " (TopMetal1 " << um(sw) << " wide, VDD/VSS alternating, " << um(sp) << " per net)\n"
       << "power_stacks " << stack_count << "\n";
     for (const auto& n : out.stats.unrouted) r << "single_pin_net " << n << "\n";
-    Coord worst = 0;
-    for (const auto& [a, b, la, lb] : out.stats.pairs) {
-      r << "pair " << a << " " << b << " length_um " << um(la) << " " << um(lb) << " mismatch_um " << um(std::llabs(la - lb)) << "\n";
+    Coord worst = 0, total = 0, beside = 0;
+    for (std::size_t k = 0; k < out.stats.pairs.size(); ++k) {
+      const auto& [a, b, la, lb] = out.stats.pairs[k];
+      r << "pair " << a << " " << b << " length_um " << um(la) << " " << um(lb) << " mismatch_um " << um(std::llabs(la - lb))
+        << " beside_um " << um(out.stats.pair_beside[k]) << "\n";
       worst = std::max<Coord>(worst, std::llabs(la - lb));
+      total += std::max(la, lb), beside += out.stats.pair_beside[k];
     }
-    r << "pair_worst_mismatch_um " << um(worst) << "\n";
+    r << "pair_worst_mismatch_um " << um(worst) << "\npair_wire_beside_um " << um(beside) << " of " << um(total)
+      << " (the longer net of each pair; pair routing discount " << o.pair_discount << ")\n";
     for (const auto& [n, len] : out.stats.clock_nets) r << "clock_net " << n << " length_um " << um(len) << "\n";
+    for (const auto& l : clock_paths) r << l << "\n";
     for (const auto& st : stacks)
       r << "pin_stack " << st.instance << "." << st.pin << " " << st.net << " via_um " << um(st.via_x) << " " << um(st.bar_y) << "\n";
     for (const auto& l : em_lines) r << l << "\n";
