@@ -14,11 +14,12 @@
 PRBSX_DIR        := $(BUILD)/prbsx/q4
 PRBSX_RESULTS    := bench/prbsx/results
 PRBSX_PEX        := $(PRBSX_DIR)/rg_prbs7_q4_macro.xpex.spice
-PRBSX_TYP_GHZ    ?= 12.5 15 17.5 20
+PRBSX_TYP_GHZ    ?= 15 20 25
 PRBSX_SLOW_GHZ   ?= 12.5
 PRBSX_FFT_GHZ    ?= 12.5
 PRBSX_OR_TIMEOUT ?= 2700
 PRBSX_DRT_END_ITER ?= 3
+PRBSX_JOBS       ?= 2
 PRBSX_OMIT       = $(PRBS_RESERVED)
 
 .PHONY: prbsx-pex prbs-macro-xsweep prbs-macro-xfft prbs-macro-openroad
@@ -44,7 +45,7 @@ prbs-macro-xsweep: $(PRBSX_PEX) $(BUILD)/sizing/sizing.md
 	jobs=(); for g in $(PRBSX_TYP_GHZ); do jobs+=("typ $$g run"); done; for g in $(PRBSX_SLOW_GHZ); do jobs+=("slow $$g run"); done; \
 	jobs+=("typ $$first dmg"); \
 	one() { if [ $$3 = dmg ]; then $(call prbsx_run,$$1,$$2,--damage-tap,dmg); else $(call prbsx_run,$$1,$$2,,run); fi; }; \
-	for j in "$${jobs[@]}"; do one $$j & [ $$(jobs -r | wc -l) -lt 2 ] || wait -n || true; done; wait; \
+	for j in "$${jobs[@]}"; do one $$j & [ $$(jobs -r | wc -l) -lt $(PRBSX_JOBS) ] || wait -n || true; done; wait; \
 	: > $(PRBSX_RESULTS)/sweep.txt; echo "[" > $(PRBSX_RESULTS)/sweep.json; sep=""; \
 	for j in "$${jobs[@]}"; do set -- $$j; r=$$d/$$3_$$1_$$2; \
 	  if [ -f $$r/result.txt ]; then head -1 $$r/result.txt >> $(PRBSX_RESULTS)/sweep.txt; \

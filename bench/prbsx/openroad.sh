@@ -53,5 +53,13 @@ t1=$(date +%s)
 "$chk/drc.py" --gds "$out/$OR_TOP.gds" --top "$OR_TOP" --run-dir "$out/drc" --mp "${DRC_MP:-2}" > "$out/drc.out"; rc=$?
 if [ $rc -eq 0 ]; then step "DRC: clean ($(($(date +%s) - t1)) s)"; else step "DRC: $(tail -1 "$out/drc.out")"; fi
 "$chk/lvs.py" --gds "$out/$OR_TOP.gds" --cdl "$out/$OR_TOP.cdl" --top "$OR_TOP" --run-dir "$out/lvs" --mode deep > "$out/lvs.out"; rc=$?
-if [ $rc -eq 0 ]; then step "LVS: match"; else step "LVS: no match ($(head -1 "$out/lvs.out"))"; fi
+if [ $rc -eq 0 ]; then step "LVS: match"; else
+  step "LVS: no match ($(head -1 "$out/lvs.out"))"
+  # diagnosis: the CML cells' VB track runs along the row and abuts from cell to cell; OpenROAD's placement mixes the
+  # two bias domains (VB0, VB1) in one row, which shorts them. Same reference with the VB nets joined:
+  sed -E 's/\bVB[0-9]+\b/VB0/g' "$out/$OR_TOP.cdl" > "$out/$OR_TOP.vbjoined.cdl"
+  "$chk/lvs.py" --gds "$out/$OR_TOP.gds" --cdl "$out/$OR_TOP.vbjoined.cdl" --top "$OR_TOP" --run-dir "$out/lvs-vbjoined" \
+    --mode deep > "$out/lvs-vbjoined.out" && step "LVS diagnosis: with every VB net joined in the reference it matches: the layout shorts the bias domains (VB tracks abut in shared rows)" \
+    || step "LVS diagnosis: still no match with the VB nets joined"
+fi
 exit 0

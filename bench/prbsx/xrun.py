@@ -60,6 +60,33 @@ def read_pex(path, top):
     return ports, body, other
 
 
+def rename_joined(ports, body, macro_nets, macro_ports):
+    """A flattened layout keeps the cells' own pin texts: kpex names such a net after all its texts joined by '|'
+    (s0 with its pins: 'A|AN|B|Q|s0'). The net's name is its macro net (the text label_nets.py placed); a net with no
+    internal macro name but a port's text is that port (CK on 'A|CK|P'). Every name must come out once."""
+    ren = {}
+    for n in set(ports) | {t for ln in body for t in ln.split()[1:] if "|" in t}:
+        if "|" not in n:
+            continue
+        parts = n.split("|")
+        inner = [x for x in parts if x in macro_nets and x not in macro_ports]
+        outer = [x for x in parts if x in macro_ports]
+        pick = inner if inner else outer
+        if len(pick) > 1:
+            sys.exit(f"xrun: extracted net {n} carries the names of {len(pick)} macro nets {pick}: a short")
+        ren[n] = pick[0] if pick else n.replace("|", "_")
+    names = [ren.get(p, p) for p in ports]
+    if len(set(names)) != len(names):
+        dup = sorted({x for x in names if names.count(x) > 1})
+        sys.exit(f"xrun: extracted nets {dup} each come out of more than one net of the layout (an open)")
+    # kpex writes unnamed nets as \$N; ngspice's vector names do not take the backslash: call them i_N
+    def fix(t):
+        t = ren.get(t, t)
+        return "i_" + t[2:] if t.startswith("\\$") else t
+    body = [" ".join([ln.split()[0]] + [fix(t) for t in ln.split()[1:]]) for ln in body]
+    return [fix(n) for n in names], body
+
+
 def device_nodes(w):
     """Nodes and model of an X device line (nodes up to the model name: the first word followed only by k=v)."""
     k = len(w) - 1
@@ -145,6 +172,14 @@ def main():
     swing = bud["swing_mos"]
     x_level = cdl_bench.X_FRACTION * bud["swing_hbt"]
     ports, body, other = read_pex(a.pex, top)
+    macro_nets, macro_ports = set(), set()
+    for line in open(macro_cdl):
+        w = line.split()
+        if w and w[0].upper() == ".SUBCKT":
+            macro_ports = set(w[2:])
+        elif w and w[0].startswith("X"):
+            macro_nets.update(w[1:-1])
+    ports, body = rename_joined(ports, body, macro_nets | macro_ports, macro_ports)
     damage_note = ""
     if a.damage_tap:
         body, moved = damage_tap(ports, body)
