@@ -38,7 +38,7 @@ $(PRBSX_PEX): $(PRBS_DIR)/q4/rg_prbs7_q4_macro.merged.gds bench/prbsx/label_nets
 
 # $(call prbsx_run,corner,ghz,extra-args,tag)
 prbsx_run = python3 bench/prbsx/xrun.py --pex $(PRBSX_PEX) --q 4 --corner $(1) --clock-ghz $(2) --clocks 34 \
-  --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) $(3) --out $(PRBSX_DIR)/$(4)_$(1)_$(2) > $(PRBSX_DIR)/$(4)_$(1)_$(2).log 2>&1
+  --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) $(if $(PRBSX_OMIT),--schematic $(PRBSX_OMIT)) $(3) --out $(PRBSX_DIR)/$(4)_$(1)_$(2) > $(PRBSX_DIR)/$(4)_$(1)_$(2).log 2>&1
 
 prbs-macro-xsweep: $(PRBSX_PEX) $(BUILD)/sizing/sizing.md
 	@set -uo pipefail; mkdir -p $(PRBSX_RESULTS); d=$(PRBSX_DIR); first=$(firstword $(PRBSX_TYP_GHZ)); \
@@ -58,7 +58,7 @@ prbs-macro-xsweep: $(PRBSX_PEX) $(BUILD)/sizing/sizing.md
 prbs-macro-xfft: $(PRBSX_PEX) $(BUILD)/sizing/sizing.md | venv
 	@set -uo pipefail; mkdir -p $(PRBSX_RESULTS); r=$(PRBSX_DIR)/fft_typ_$(PRBSX_FFT_GHZ); \
 	python3 bench/prbsx/xrun.py --pex $(PRBSX_PEX) --q 4 --corner typ --clock-ghz $(PRBSX_FFT_GHZ) --clocks 146 \
-	  --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) --out $$r > $$r.log 2>&1; head -1 $$r.log; \
+	  --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) $(if $(PRBSX_OMIT),--schematic $(PRBSX_OMIT)) --out $$r > $$r.log 2>&1; head -1 $$r.log; \
 	$(VENV_PYTHON) prbs/macro_fft.py --run $$r --clock-ghz $(PRBSX_FFT_GHZ) --lanes 2 --lane 0 --png $(PRBSX_DIR)/fft.png \
 	  | tee $(PRBSX_RESULTS)/fft.txt
 

@@ -23,8 +23,6 @@ import cdl_bench  # noqa: E402
 import cellkit  # noqa: E402
 from macro_spice import reference, budget, BITS  # noqa: E402
 
-SCHEMATIC = ["rg_bias_1", "rg_bufo50_1"]
-GLOBAL = {"VDD", "VSS", "VB0", "VB1"}
 
 
 def read_pex(path, top):
@@ -152,11 +150,14 @@ def main():
     ap.add_argument("--budget", default="build/sizing/budget.csv")
     ap.add_argument("--spiceinit", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                                         "ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
+    ap.add_argument("--schematic", nargs="*", default=[],
+                    help="cells of the macro CDL with no layout (reserved slots): simulated from their hand CDLs")
     ap.add_argument("--damage-tap", action="store_true")
     ap.add_argument("--reuse", action="store_true", help="judge the existing DIR/out.dat and ngspice.log again")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     lanes = a.q // 2
+    SCHEMATIC = a.schematic
     if a.warmup + BITS // 2 + 1 > a.clocks:
         sys.exit(f"xrun: --clocks {a.clocks} too few for --warmup {a.warmup} + {BITS} lane bits")
     top = f"rg_prbs7_q{a.q}_macro"
@@ -218,7 +219,7 @@ def main():
         lines.append(f"{inst.lower()} {' '.join('vdds' if n == 'VDD' else top_node(n) for n in nets)} {cell}")
     period = 1e-9 / a.clock_ghz
     edge = min(10e-12, period / 10)
-    lines += [f"vsup vdd 0 {vdd:.4f}", f"vsups vdds 0 {vdd:.4f}",
+    lines += [f"vsup vdd 0 {vdd:.4f}", f"vsups vdds 0 {vdd:.4f}", "rsups vdds 0 1e6",
               f"vck ck 0 pulse({vdd - swing:.4f} {vdd:.4f} {period - edge / 2:.4e} {edge:.3e} {edge:.3e} "
               f"{period / 2 - edge:.4e} {period:.4e})",
               f"vckn ckn 0 pulse({vdd:.4f} {vdd - swing:.4f} {period - edge / 2:.4e} {edge:.3e} {edge:.3e} "
@@ -246,7 +247,7 @@ def main():
                  f"measured here (extract the flattened layout: label_nets.py --flatten)")
     vce_lines = []
     for name, cn, en in vce:
-        vce_lines += [f"let vce = vecmax(v({cn}) - v({en}))".replace("v(0)", "0"), f"echo VCE {name} $&vce"]
+        vce_lines += [f"let vce = vecmax(v({cn}) - v({en}))".replace("v(0)", "0"), f"echo VCE {name.replace('$', '_')} $&vce"]
     vecs = [f"v(out{j})" for j in range(lanes)] + [f"v(outn{j})" for j in range(lanes)] + ["i(vsup)", "i(vsups)"]
     stop = (a.clocks + 1) * period
     lines += [".control", "set noaskquit", "set num_threads=1", "option method=gear",
@@ -306,12 +307,12 @@ def main():
     head = (f"PRBS-MACRO-XRUN {verdict} q={a.q} {a.corner} clock {a.clock_ghz:g} GHz (lane {2 * a.clock_ghz:g} Gb/s)"
             f"{damage_note}: {BITS} bits per lane after {a.warmup} clocks; phase {phi:.2f}, smallest |differential| "
             f"{eye * 1e3:.0f} mV; VDD {vdd:.3f} V: extracted part {i_x:.1f} mA ({p_x:.0f} mW), schematic "
-            f"{'+'.join(SCHEMATIC)} {i_s:.1f} mA ({p_s:.0f} mW), per lane {(p_x + p_s) / lanes:.0f} mW; worst HBT Vce "
+            f"{'+'.join(SCHEMATIC) or 'none'} {i_s:.1f} mA ({p_s:.0f} mW), per lane {(p_x + p_s) / lanes:.0f} mW; worst HBT Vce "
             f"{vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs)")
     text = head + "\n" + "\n".join(msgs) + "\n"
     open(os.path.join(d, "result.txt"), "w").write(text)
     json.dump({"verdict": verdict, "q": a.q, "corner": a.corner, "clock_ghz": a.clock_ghz,
-               "lane_gbps": 2 * a.clock_ghz, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
+               "lane_gbps": 2 * a.clock_ghz, "schematic_cells": SCHEMATIC, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
                "vdd": round(vdd, 4), "i_extracted_ma": round(i_x, 2), "i_schematic_ma": round(i_s, 2),
                "power_mw": round(p_x + p_s, 1), "power_per_lane_mw": round((p_x + p_s) / lanes, 1),
                "vce_max": round(vmax[0], 4), "vce_max_at": vmax[1], "hbts": len(vces),
