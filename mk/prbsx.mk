@@ -58,7 +58,7 @@ prbs-macro-xsweep: $(PRBSX_PEX) $(BUILD)/sizing/sizing.md
 prbs-macro-xfft: $(PRBSX_PEX) $(BUILD)/sizing/sizing.md | venv
 	@set -uo pipefail; mkdir -p $(PRBSX_RESULTS); r=$(PRBSX_DIR)/fft_typ_$(PRBSX_FFT_GHZ); \
 	python3 bench/prbsx/xrun.py --pex $(PRBSX_PEX) --q 4 --corner typ --clock-ghz $(PRBSX_FFT_GHZ) --clocks 146 \
-	  --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) $(if $(PRBSX_OMIT),--schematic $(PRBSX_OMIT)) --out $$r > $$r.log 2>&1; head -1 $$r.log; \
+	  --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) $(if $(PRBSX_OMIT),--schematic $(PRBSX_OMIT)) --out $$r > $$r.log 2>&1 || true; head -1 $$r.log; \
 	$(VENV_PYTHON) prbs/macro_fft.py --run $$r --clock-ghz $(PRBSX_FFT_GHZ) --lanes 2 --lane 0 --png $(PRBSX_DIR)/fft.png \
 	  | tee $(PRBSX_RESULTS)/fft.txt
 

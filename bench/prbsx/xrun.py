@@ -293,6 +293,19 @@ def main():
                 ok = False
                 msgs.append(f"lane {j}: shift relative to lane 0 is {(found[j][0] - found[0][0]) % 127}, "
                             f"Icarus: {(icarus_shift[j] - icarus_shift[0]) % 127}")
+    # beyond the judged 32 bits: how long each lane stays on its shift (every half period to the end of the run);
+    # a slip (the generator's state jumping: a false start-up injection, a missed bit) shows here
+    n_all = 2 * (a.clocks - a.warmup) - 1
+    steady = {}
+    for j in range(lanes):
+        if len(found[j]) != 1:
+            continue
+        vals = [cellkit.interp(ts, diff[j], period + (h + phi) * half) for h in range(first_h, first_h + n_all)]
+        bits = ["x" if abs(v) < x_level else 1 if v > 0 else 0 for v in vals]
+        k = next((b for b in range(n_all) if bits[b] != ref[(found[j][0] + b) % 127]), n_all)
+        steady[j] = (k, n_all)
+        msgs.append(f"lane {j}: {k} of {n_all} lane bits after the warm-up on the sequence"
+                    + ("" if k == n_all else f" (first wrong bit {k}: the state slipped)"))
     vces = [(float(m.group(2)), m.group(1)) for m in
             re.finditer(r"^VCE (\S+) ([-+0-9.eE]+)", open(os.path.join(d, "ngspice.log")).read(), re.M)]
     if len(vces) != len(vce):
@@ -316,7 +329,8 @@ def main():
                "vdd": round(vdd, 4), "i_extracted_ma": round(i_x, 2), "i_schematic_ma": round(i_s, 2),
                "power_mw": round(p_x + p_s, 1), "power_per_lane_mw": round((p_x + p_s) / lanes, 1),
                "vce_max": round(vmax[0], 4), "vce_max_at": vmax[1], "hbts": len(vces),
-               "shifts": {str(j): found[j] for j in range(lanes)}},
+               "shifts": {str(j): found[j] for j in range(lanes)},
+               "steady_bits": {str(j): list(v) for j, v in steady.items()}},
               open(os.path.join(d, "result.json"), "w"), indent=1)
     print(text, end="")
     return 0 if ok else 1
