@@ -166,6 +166,17 @@ Measured (`make macro Q=4` and the checks below, main of 13:45 with every macro 
 | kit LVS (deep; `make macro-lvs`) | MATCH, 20 s |
 | current check (`make macro-em`) | PASS: 60 nets (lanes 6.546 of 7.14 mA on 9 tracks; clock input 6.548 of 7.2 mA on 18-cut stacks), power |
 | CI: `make macro-lvs macro-lvs-damage macro-em` (router run included) | 187 s wall, 111 s user |
+| CI: the DRC sheet's two macro items (one kit DRC run: a sheet of rg_term50_1's items 205 s, the same + the macro + its damaged copy 244 s, judged PASS) | + 38 s |
+
+The same flow for q = 2 and q = 8 (`make macro Q=2`, `Q=8`; developer runs, not in CI; load 18):
+
+| q | outline (um) | area (um2) | nets / router time | wirelength | Via4 | pairs beside | em | LVS (deep) | kit DRC |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | 569.76 x 115.08 | 65,568 | 52 / 95.3 s | 10,016 um | 253 | 82 % | PASS | MATCH (14 s) | not run |
+| 8 | 528.48 x 152.88 | 80,794 | 82 / 308.4 s | 15,909 um | 445 | 77 % | PASS | MATCH (16 s) | CLEAN, 0 items (261 s) |
+
+q = 8 beside the paper's 393 x 178 um (69,954 um2, generator + 8-to-4 MUX): 15 % larger, with the start-up circuit,
+the clock tree, four rg_bufo50_1 with their terminations, two rg_bias_1 and the power straps inside the outline.
 
 Before rg_bias_1 and rg_bufo50_1 landed, `make macro` reserved their slots (PRBS_RESERVE_SITES_<cell>) and left them
 out of the layout and the LVS reference; that layout was DRC clean (98-302 s), LVS matched (8-34 s) and passed em.
@@ -187,9 +198,17 @@ Checks and their damaged copies (mk/prbs.mk):
 - `make macro-lvs` (CI): the kit's LVS, deep, must match. `make macro-lvs-damage` (CI): the reference with one T^q
   feedback tap wrong (u_x0's A pair on another DFF) and the layout with one pin's Via3 cut (u_x0.A) must both fail:
   both FAIL ("Netlists don't match").
-- DRC (CI): the merged macro is an item (`block_rg_prbs7_q4_macro`) of the DRC sheet, and its damaged copy (one
-  rg_dff_1 moved 10 sites into its neighbour) an item that must show M1.b (mk/prbs.mk, `SHEET_EXTRA_ARGS`).
-  `make macro-drc` / `make macro-drc-damage` are the same as single runs.
+- DRC (CI): the merged macro is an item (`block_rg_prbs7_q4_macro`) of the DRC sheet (mk/prbs.mk, `SHEET_EXTRA_ARGS`;
+  scripts/checks/drc_sheet.py `--block`), and its damaged copy an item that must show M5.b: the macro's own top
+  (routing and power, no cells) with one Metal5 wire copied 0.10 um beside itself (`prbs/damage_macro_gds.py
+  --spacing`; as a single run, `make macro-drc-damage`: FAIL with M5.b = 1, plus V1.c1/V2.c1/V3.c1 of the power
+  stacks, whose rails and cells are not in that copy; 292 s, taskset -c 0,1, load 18). A sheet of rg_term50_1's three items + the macro + a damaged full macro (one rg_dff_1 moved 10 sites
+  into its neighbour) was judged PASS (macro clean; damaged caught with M1.b and 21 other rules) in 1,101 s
+  (`taskset -c 0,1`, load 18); a damaged full macro costs as much as the macro itself, and the same copy clipped to
+  the moved cell ran longer (532 s, the clip loses the hierarchy), hence the small routing-only damaged item.
+  `make macro-drc` / `make macro-drc-damage` are the same checks as single runs. For the kit's npn13G2.bR limit
+  (< 4000 emitters per run) the macro item holds 276 HBT emitters (sum of Nx x m over the LVS reference), its damaged
+  item none.
 - `make macro-em` (CI): every em_* line of the .route passes. `make macro-em-damage` (developer, a second routing run):
   every budget x 10 must fail: FAIL (the power crossings).
 
