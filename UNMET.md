@@ -49,8 +49,8 @@ Rows: 42
 | divide-by-2, FO1, extracted | >= 40 GHz | 38 GHz (FO4 20 GHz; slow 46 / 25 GHz) | rg_latcht_1 | typ | `make char CELL=rg_latcht_1` |
 | energy per bit (latch + its share of the clock followers) | <= 0.15 pJ/bit | 0.294 pJ/bit (extracted latch 1.069 mA + one clock follower 2.599 mA, at 3.05 V, over the 38 GHz FO1 divider clock; hand figure was 0.287) | rg_latcht_1 | typ | `make figures` (README figure table, from `make char CELL=rg_latcht_1`) |
 | divide-by-2, FO1, extracted | >= 70 GHz typ, slow >= 0.8 x typ | 57 GHz typ (FO4 34 GHz); slow 65 GHz (FO4 37 GHz); fast 106 GHz; clocked by rg_dff_2's followers | rg_latcht_2 | typ | `make char CELL=rg_latcht_2` |
-| PRBS q = 4 macro power per lane | < 60 mW | 268 mW (schematic macro, hand CDLs, no parasitics) | rg_prbs7_q4 macro | typ | `make prbs-macro-sweep` |
-| PRBS q = 4 macro lane rate, extracted | >= 25 Gb/s | not measured: the macro is placed and routed (`make macro Q=4`), its extracted run is not done (70 Gb/s lanes in the schematic run) | rg_prbs7_q4 macro | typ | `make prbs-macro-sweep` (schematic) |
+| PRBS q = 4 macro power per lane | < 60 mW | 280 mW (extracted macro, every cell laid out: 560 mW at VDD 3.05 V, 12.5 GHz clock) | rg_prbs7_q4 macro | typ | `make prbsx-pex prbs-macro-xsweep` (docs/prbs-macro-run.md) |
+| PRBS q = 4 macro lane rate, extracted | >= 25 Gb/s | 25 Gb/s passes the 32-bit check (12.5 GHz clock; 30 Gb/s fails), but a 146-clock run at 25 Gb/s on the earlier layout slipped after ~187 lane bits (FFT halfway bins only 4.5 dB down); no long run on the current layout yet | rg_prbs7_q4 macro | typ | `make prbs-macro-xsweep`, `make prbs-macro-xfft` (docs/prbs-macro-run.md) |
 | PRBS q = 4 macro: differential pairs routed as pairs | adjacent, equal length | beside each other for 82 % of their wire (companion routing); lengths not equal: worst mismatch 61.3 um | rg_prbs7_q4 macro | - | `make macro Q=4` (`pair` lines of build/prbs/q4/rg_prbs7_q4_macro.route) |
 | PRBS q = 4 macro: clock tree balanced | equal wire from each clock driver to its loads | balanced in fanout and depth only: leaf nets 27.3 .. 181.0 um, root net 81.9 .. 123.1 um | rg_prbs7_q4 macro | - | `make macro Q=4` (`clock_net_paths` lines of the .route) |
 | PRBS q = 4 macro through OpenROAD (side-by-side) | area, wirelength, vias, router time, DRC/LVS beside rulegrid's | not measured: detailed_route did not finish within 25 min | rg_prbs7_q4 macro | - | `make macro-openroad Q=4` |
