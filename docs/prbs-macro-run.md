@@ -55,13 +55,14 @@ results/extra.txt):
 | corner | clock (GHz) | lane (Gb/s) | 32 bits x 2 lanes | smallest \|diff\| at the sample (mV) | supply (mA) | power (mW) | per lane (mW) | worst HBT Vce (V, 210 HBTs) |
 |---|---|---|---|---|---|---|---|---|
 | typ | 12.5 | 25 | **PASS** (shifts 44 / 108) | 256 | 183.6 | 560 | **280** | 1.391 |
-EXTRA_TYP
+| typ | 13.75 | 27.5 | **FAIL** (no shift fits) | 70 | 183.5 | 560 | 280 | 1.390 |
 | typ | 15 | 30 | **FAIL** (no shift fits, 55 mV eye) | 55 | 183.5 | 560 | 280 | 1.394 |
 | slow | 10 | 20 | **PASS** | 290 | 185.3 | 509 | 254 | 1.413 |
-EXTRA_SLOW
+| slow | 12.5 | 25 | **FAIL** (no shift fits) | 202 | 184.9 | 508 | 254 | 1.391 |
 | typ, damaged tap (u_x0 A on s4) | 12.5 | 25 | **FAIL** (caught) | 234 | 183.5 | 560 | 280 | 1.387 |
 
-- Highest passing clock at typ, extracted: HIGHEST (schematic: 35 GHz; the wiring capacitance costs more
+- Highest passing clock at typ, extracted: **12.5 GHz (25 Gb/s lanes)**; 13.75 GHz fails. At slow: 10 GHz (20 Gb/s)
+  passes, 12.5 GHz fails (schematic: 35 GHz; the wiring capacitance costs more
   than half the rate). The 25 Gb/s lane target is met in the 32-bit sense at 12.5 GHz. **But** the longer run on
   the first layout (below) slipped after ~187 lane bits at the same clock: a 32-bit check does not prove a stable
   sequence, and the full layout has not had the long run (146 clocks: ~40 min of one core here) - so the lane rate
