@@ -101,7 +101,7 @@ damage-tests: damage-tests-$(CELL)
 
 # ---- DRC sheet (CI): one kit DRC run for every layout above, results attributed by position.
 # Other areas add items with SHEET_EXTRA_ARGS (--block NAME=GDS, --damaged NAME=GDS=RULES) and a prerequisite rule
-# for $(SHEET)/sheet.gds (mk/prbs.mk: the routed PRBS macro and its damaged copy).
+# for $(SHEET)/sheets.txt (mk/prbs.mk: the routed PRBS macro and its damaged copy).
 # Damage kinds caught by DRC go on the sheet (with the rules that must fire); the others stay per cell.
 SHEET_RULES_spacing := M1.b,M2.b
 STDCELL_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -116,21 +116,56 @@ $(SHEET)/damaged/$(1)_$(2).gds: $(BUILD)/cells/$(1)/$(1).gds $(BUILD)/cells/$(1)
 endef
 $(foreach c,$(DAMAGE_CELLS),$(foreach k,$(SHEET_DAMAGE_KINDS),$(eval $(call sheet_damage,$(c),$(k)))))
 
-$(SHEET)/sheet.gds $(SHEET)/sheet.items &: $(foreach c,$(CHECK_CELLS),$(BUILD)/cells/$(c)/$(c).gds) $(SHEET_DMG) $(CHK)/drc_sheet.py
-	@mkdir -p $(SHEET)
-	$(KIT_PYTHON) $(CHK)/drc_sheet.py build --out $(SHEET)/sheet.gds --items $(SHEET)/sheet.items --stdcell-gds $(STDCELL_GDS) \
-	  $(foreach c,$(CHECK_CELLS),--cell $(c)=$(BUILD)/cells/$(c)/$(c).gds) \
-	  $(foreach c,$(DAMAGE_CELLS),$(foreach k,$(SHEET_DAMAGE_KINDS),--damaged $(c)_$(k)=$(SHEET)/damaged/$(c)_$(k).gds=$(SHEET_RULES_$(k)))) \
-	  $(SHEET_EXTRA_ARGS)
+# The kit's rule npn13G2.bR allows 4000 npn13G2 emitters per chip (one DRC run): build splits the items over as many
+# sheets (build/sheet/sheet_<k>.gds/.items, listed in sheets.txt) as keep each at or under the limit the technology
+# table states (rulegrid template: npn13g2_emitters_per_chip_max), each sheet its own kit DRC run (make -j2: in
+# parallel).  The damaged item emitters_over_limit (an npn13G2 tiled past the limit) gets a sheet of its own and must
+# be caught with npn13G2.bR.
+SHEET_OVER := $(SHEET)/damaged/emitters_over_limit.gds
+SHEET_MIN  ?= 2     # at least this many sheets under the limit (CI: make -j2 runs two at once)
+$(SHEET_OVER): $(foreach c,$(CHECK_CELLS),$(BUILD)/cells/$(c)/$(c).gds) $(TEMPLATE_FILE) $(CHK)/drc_sheet.py
+	@mkdir -p $(dir $@)
+	$(KIT_PYTHON) $(CHK)/drc_sheet.py overlimit --gds $(filter %.gds,$^) --template $(TEMPLATE_FILE) --out $@
 
-.PHONY: drc-sheet
-drc-sheet: $(SHEET)/sheet.ok
-$(SHEET)/sheet.ok: $(SHEET)/sheet.gds $(SHEET)/sheet.items $(CHK)/drc.py $(CHK)/drc_sheet.py
-	@rm -f $@; mkdir -p $(SHEET)/tmp
-	rc=0; TMPDIR=$(abspath $(SHEET)/tmp) $(CHK)/drc.py --gds $< --top rg_drc_sheet --run-dir $(SHEET)/drc --mp $(DRC_MP) || rc=$$?; \
+SHEET_ITEM_ARGS = --stdcell-gds $(STDCELL_GDS) $(foreach c,$(CHECK_CELLS),--cell $(c)=$(BUILD)/cells/$(c)/$(c).gds) \
+  $(foreach c,$(DAMAGE_CELLS),$(foreach k,$(SHEET_DAMAGE_KINDS),--damaged $(c)_$(k)=$(SHEET)/damaged/$(c)_$(k).gds=$(SHEET_RULES_$(k)))) \
+  --damaged emitters_over_limit=$(SHEET_OVER)=npn13G2.bR $(SHEET_EXTRA_ARGS)
+SHEET_INPUTS = $(foreach c,$(CHECK_CELLS),$(BUILD)/cells/$(c)/$(c).gds) $(SHEET_DMG) $(SHEET_OVER) $(TEMPLATE_FILE) $(CHK)/drc_sheet.py
+# verify: the emitters of each sheet counted again from its GDS, every item on exactly one sheet.
+$(SHEET)/sheets.txt: $(SHEET_INPUTS)
+	@mkdir -p $(SHEET)
+	$(KIT_PYTHON) $(CHK)/drc_sheet.py build --out-dir $(SHEET) --template $(TEMPLATE_FILE) --sheets $(SHEET_MIN) $(SHEET_ITEM_ARGS)
+	$(KIT_PYTHON) $(CHK)/drc_sheet.py verify --dir $(SHEET) --template $(TEMPLATE_FILE) $(SHEET_ITEM_ARGS)
+
+# The split's damage test (no DRC run): verify must fail a split with every item on one sheet (over the limit),
+# one with an item left out, and one with an item on two sheets.
+.PHONY: sheet-split-damage
+sheet-split-damage: $(SHEET_INPUTS)
+	@for d in merge drop twice; do \
+	  $(KIT_PYTHON) $(CHK)/drc_sheet.py build --out-dir $(SHEET)/split_$$d --template $(TEMPLATE_FILE) --sheets $(SHEET_MIN) \
+	    --damage-split $$d $(SHEET_ITEM_ARGS) > $(SHEET)/split_$$d.log || exit 1; \
+	  if $(KIT_PYTHON) $(CHK)/drc_sheet.py verify --dir $(SHEET)/split_$$d --template $(TEMPLATE_FILE) $(SHEET_ITEM_ARGS) >> $(SHEET)/split_$$d.log; then \
+	    cat $(SHEET)/split_$$d.log; echo "sheet-split-damage: the damaged split '$$d' was NOT caught"; exit 1; fi; \
+	  echo "sheet-split-damage: damaged split '$$d' caught: $$(grep -E 'FAIL|missing|more than one' $(SHEET)/split_$$d.log | head -1)"; \
+	done
+TEST_TARGETS += sheet-split-damage
+
+# One kit DRC run per sheet, then the judge and its selftest on that sheet's databases.
+$(SHEET)/sheet_%.ok: $(SHEET)/sheets.txt $(CHK)/drc.py $(CHK)/drc_sheet.py
+	@rm -f $@; mkdir -p $(SHEET)/tmp_$*
+	rc=0; TMPDIR=$(abspath $(SHEET)/tmp_$*) $(CHK)/drc.py --gds $(SHEET)/sheet_$*.gds --top rg_drc_sheet_$* --run-dir $(SHEET)/drc_$* --mp $(DRC_MP) || rc=$$?; \
 	  test $$rc -le 1   # 1 = markers (the damaged copies must have some); 2 = the run itself failed
-	$(KIT_PYTHON) $(CHK)/drc_sheet.py judge --items $(SHEET)/sheet.items --run-dir $(SHEET)/drc --layout $<
-	$(KIT_PYTHON) $(CHK)/drc_sheet.py selftest --items $(SHEET)/sheet.items --run-dir $(SHEET)/drc --layout $<
-	@cp $(SHEET)/drc/sheet_report.txt $@
+	$(KIT_PYTHON) $(CHK)/drc_sheet.py judge --items $(SHEET)/sheet_$*.items --run-dir $(SHEET)/drc_$* --layout $(SHEET)/sheet_$*.gds
+	$(KIT_PYTHON) $(CHK)/drc_sheet.py selftest --items $(SHEET)/sheet_$*.items --run-dir $(SHEET)/drc_$* --layout $(SHEET)/sheet_$*.gds
+	@cp $(SHEET)/drc_$*/sheet_report.txt $@
+
+.PHONY: drc-sheet sheet-runs
+drc-sheet: $(SHEET)/sheet.ok
+# The number of sheets is known once sheets.txt is built: a second make runs their DRC (sharing the -j slots).
+$(SHEET)/sheet.ok: $(SHEET)/sheets.txt
+	@rm -f $@
+	+$(MAKE) --no-print-directory sheet-runs SHEET_IDS="$$(awk '!/^#/ {print $$1}' $<)"
+	@for s in $$(awk '!/^#/ {print $$1}' $<); do head -1 $(SHEET)/$$s.ok || exit 1; done > $@.tmp && mv $@.tmp $@ && cat $@
+sheet-runs: $(foreach s,$(SHEET_IDS),$(SHEET)/$(s).ok)
 
 TEST_TARGETS += drc-sheet $(foreach c,$(CHECK_CELLS),ci-check-$(c))

@@ -32,6 +32,8 @@ import xml.etree.ElementTree as ET
 import klayout.db as db
 
 PRB = (189, 4)
+EMWIND = (33, 0)
+TRANS = (26, 0)
 GAP_UM = 10.0
 EDGE = 5000           # dbu: a pair's label box reaches this far either side of the shared edge
 ROW_H = 3.78          # only used to sanity-check the stdcell row height read from the kit GDS
@@ -48,14 +50,20 @@ def boundary(ly, cell):
     return r.bbox()
 
 
+def emitters(ly, cell):
+    """npn13G2 emitters in cell (whole hierarchy): EmWind (33/0) windows inside TRANS (26/0), as the kit's rule
+    npn13G2.bR counts them (emwind and Activ and nSD:block inside the npn marker)."""
+    li, lt = ly.find_layer(*EMWIND), ly.find_layer(*TRANS)
+    if li is None or lt is None:
+        return 0
+    return db.Region(cell.begin_shapes_rec(li)).merged().interacting(db.Region(cell.begin_shapes_rec(lt))).count()
+
+
 class Sheet:
     def __init__(self):
         self.ly = db.Layout()
         self.ly.dbu = 0.001
-        self.top = self.ly.create_cell('rg_drc_sheet')
-        self.items = []          # (name, kind, box(dbu), rules)
-        self.parts = []          # (item, label, box(dbu))
-        self.y = 0
+        self.items = []          # dicts: name, kind, cell, rules, labels, emitters (box, parts once packed)
         self.src = {}            # path -> Layout
 
     def load(self, path):
@@ -78,19 +86,51 @@ class Sheet:
         return new, boundary(ly, c)
 
     def add(self, name, kind, parts, rules='', labels=()):
-        """parts: list of (cell, Trans); the item is placed at x=0, next free y.
+        """parts: list of (cell, Trans).  The item becomes cell I_<name>; pack() places it on a sheet.
         labels: (text, Box) in item coordinates, to say which pair a marker of a long item is at."""
         item = self.ly.create_cell('I_' + name)
         for c, t in parts:
             item.insert(db.CellInstArray(c.cell_index(), t))
-        bb = item.bbox()
-        dy = self.y - bb.bottom
-        self.top.insert(db.CellInstArray(item.cell_index(), db.Trans(-bb.left, dy)))
-        box = bb.moved(-bb.left, dy)
-        self.items.append((name, kind, box, rules))
-        for text, lb in labels:
-            self.parts.append((name, text, lb.moved(-bb.left, dy)))
-        self.y = box.top + round(GAP_UM / self.ly.dbu)
+        self.items.append({'name': name, 'kind': kind, 'cell': item, 'rules': rules, 'labels': list(labels),
+                           'emitters': emitters(self.ly, item)})
+
+    def pack(self, limit, sheets):
+        """Put the items on sheets: each sheet holds at most `limit` npn13G2 emitters (the kit's per-chip rule
+        npn13G2.bR).  At least `sheets` sheets (the cores that run them at once), more if the emitters need them;
+        items in order of falling area, each to the sheet of least area that has room for its emitters (the
+        sheets' DRC runs take about as long).  An item over the limit alone gets a sheet of its own (the kit's
+        DRC then reports npn13G2.bR on it).  Returns [(top cell, [items], emitters)]."""
+        for it in self.items:
+            it['area'] = it['cell'].bbox().area()
+        fit = [it for it in self.items if it['emitters'] <= limit]
+        need = -(-sum(it['emitters'] for it in fit) // limit) if fit else 0
+        bins = [[None, [], 0, 0] for _ in range(min(len(fit), max(sheets, need)))]
+        for it in sorted(fit, key=lambda i: (-i['area'], i['name'])):
+            room = [b for b in bins if b[2] + it['emitters'] <= limit]
+            if not room:
+                room = [[None, [], 0, 0]]
+                bins.append(room[0])
+            b = min(room, key=lambda b: (b[3], bins.index(b)))
+            b[1].append(it); b[2] += it['emitters']; b[3] += it['area']
+        bins = [b for b in bins if b[1]]
+        for it in self.items:
+            if it['emitters'] > limit:
+                bins.append([None, [it], it['emitters'], it['area']])
+        order = {id(it): k for k, it in enumerate(self.items)}
+        for b in bins:                       # items on a sheet in the order they were made
+            b[1].sort(key=lambda i: order[id(i)])
+        for k, b in enumerate(bins, 1):
+            top = self.ly.create_cell('rg_drc_sheet_%d' % k)
+            y = 0
+            for it in b[1]:
+                bb = it['cell'].bbox()
+                dy = y - bb.bottom
+                top.insert(db.CellInstArray(it['cell'].cell_index(), db.Trans(-bb.left, dy)))
+                it['box'] = bb.moved(-bb.left, dy)
+                it['parts'] = [(text, lb.moved(-bb.left, dy)) for text, lb in it['labels']]
+                y = it['box'].top + round(GAP_UM / self.ly.dbu)
+            b[0] = top
+        return bins
 
     def std_row(self, item, std_gds, x0, width):
         """Parts of one upright sg13g2_stdcell row from x0 over `width` (dbu), bottom edge at 0."""
@@ -220,20 +260,131 @@ def build(a):
         it = 'damaged_' + name
         c, b = sh.copy(path, tops[0], it)
         sh.add(it, 'damaged', [(c, db.Trans(0, False, 0, 0))], rules)
-    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
-    opt = db.SaveLayoutOptions()
-    opt.select_cell(sh.top.cell_index())
-    sh.ly.write(a.out, opt)
-    with open(a.items, 'w') as f:
-        f.write('# DRC sheet %s: item kind x0 y0 x1 y1 [expected rules] (um)\n' % a.out)
-        for name, kind, box, rules in sh.items:
-            d = box.to_dtype(sh.ly.dbu)
-            f.write('%s %s %.3f %.3f %.3f %.3f %s\n' % (name, kind, d.left, d.bottom, d.right, d.top, rules))
-        for name, text, box in sh.parts:
-            d = box.to_dtype(sh.ly.dbu)
-            f.write('part %s %s %.3f %.3f %.3f %.3f\n' % (name, text, d.left, d.bottom, d.right, d.top))
-    print('drc sheet: %d items (%d damaged) -> %s' % (len(sh.items),
-          sum(1 for i in sh.items if i[1] == 'damaged'), a.out))
+    limit = read_limit(a)
+    if limit < 1:
+        sys.exit('drc_sheet.py: --max-emitters must be >= 1, got %d' % limit)
+    bins = sh.pack(limit, a.sheets)
+    if a.damage_split:                       # damaged splits, for verify's damage test only (never a CI sheet)
+        bins = damage_split(sh, bins, a.damage_split)
+    os.makedirs(a.out_dir, exist_ok=True)
+    for old in glob.glob(os.path.join(a.out_dir, 'sheet_*.gds')) + glob.glob(os.path.join(a.out_dir, 'sheet_*.items')):
+        os.remove(old)                       # never leave a sheet of an earlier split behind
+    lst = []
+    for top, its, n, _ in bins:
+        name = top.name.replace('rg_drc_', '')
+        opt = db.SaveLayoutOptions()
+        opt.select_cell(top.cell_index())
+        sh.ly.write(os.path.join(a.out_dir, name + '.gds'), opt)
+        with open(os.path.join(a.out_dir, name + '.items'), 'w') as f:
+            f.write('# DRC sheet %s (top %s, %d npn13G2 emitters, limit %d): item kind x0 y0 x1 y1 [expected rules] (um)\n'
+                    % (name + '.gds', top.name, n, limit))
+            for it in its:
+                d = it['box'].to_dtype(sh.ly.dbu)
+                f.write('%s %s %.3f %.3f %.3f %.3f %s\n' % (it['name'], it['kind'], d.left, d.bottom, d.right, d.top,
+                                                          it['rules']))
+            for it in its:
+                for text, box in it['parts']:
+                    d = box.to_dtype(sh.ly.dbu)
+                    f.write('part %s %s %.3f %.3f %.3f %.3f\n' % (it['name'], text, d.left, d.bottom, d.right, d.top))
+        lst.append('%s %s %d %d%s' % (name, top.name, len(its), n, '  OVER the limit' if n > limit else ''))
+        print('drc sheet %s: %d items (%d damaged), %d npn13G2 emitters (limit %d)%s' % (
+            name, len(its), sum(1 for i in its if i['kind'] == 'damaged'), n, limit,
+            ': OVER the limit, the kit rule npn13G2.bR will fire' if n > limit else ''))
+    with open(os.path.join(a.out_dir, 'sheets.txt'), 'w') as f:
+        f.write('# sheet top items emitters (limit %d, npn13G2.bR; %d items)\n' % (limit, len(sh.items)))
+        f.write('\n'.join(lst) + '\n')
+
+
+def damage_split(sh, bins, how):
+    """merge: every item on the first sheet (over the limit); drop: the last item on no sheet; twice: the first
+    item also on the second sheet (a second copy of its cell)."""
+    if how == 'merge':
+        its = [it for b in bins for it in b[1]]
+        bins = [[bins[0][0], its, sum(i['emitters'] for i in its), 0]]
+    elif how == 'drop':
+        bins[-1][1] = bins[-1][1][:-1]
+        bins = [b for b in bins if b[1]]
+    elif how == 'twice':
+        it = dict(bins[0][1][0])
+        c = sh.ly.create_cell(it['cell'].name + '_again')
+        c.copy_tree(it['cell'])
+        it['cell'] = c
+        b = bins[1] if len(bins) > 1 else bins[0]    # a second sheet under the limit: only the duplicate is wrong
+        b[1].append(it); b[2] += it['emitters']
+    for top, its, n, _ in bins:              # place again on the sheets' tops
+        top.clear_insts()
+        y = 0
+        for it in its:
+            bb = it['cell'].bbox()
+            dy = y - bb.bottom
+            top.insert(db.CellInstArray(it['cell'].cell_index(), db.Trans(-bb.left, dy)))
+            it['box'] = bb.moved(-bb.left, dy)
+            it['parts'] = [(text, lb.moved(-bb.left, dy)) for text, lb in it['labels']]
+            y = it['box'].top + round(GAP_UM / sh.ly.dbu)
+    return bins
+
+
+def expected_items(a):
+    """The item names build makes from these arguments."""
+    names = []
+    cells = [c.split('=', 1)[0] for c in a.cell or []]
+    for c in cells:
+        names += ['solo_' + c, 'array_' + c, 'stdrows_' + c]
+    if len(cells) > 1:
+        names += ['row_pairs', 'col_pairs_a', 'col_pairs_b']
+    names += ['block_' + b.split('=', 1)[0] for b in a.block or []]
+    names += ['damaged_' + d.split('=', 1)[0] for d in a.damaged or []]
+    return names
+
+
+def overlimit(a):
+    """Damaged item for the split itself: the npn13G2 device cell of the --gds layouts holding the most emitters
+    (none in sub-cells) tiled until the layout holds limit + 1 emitters or more.  build puts it on a sheet
+    of its own; the kit's DRC must report npn13G2.bR on it and the judge must give that marker to the item."""
+    limit = read_limit(a)
+    best = None
+    for path in a.gds:          # the device with the most emitters (fewest copies: the cheapest DRC run)
+        src = db.Layout()
+        src.read(path)
+        for c in src.each_cell():
+            n = emitters(src, c)
+            if n and all(emitters(src, src.cell(ci)) == 0 for ci in c.each_child_cell()):
+                if best is None or n > best[1] or (n == best[1] and c.name < best[0].name):
+                    best = (c, n, src)
+    if best is None:
+        sys.exit('drc_sheet.py: %s hold no npn13G2 emitter (EmWind 33/0 in TRANS 26/0)' % ' '.join(a.gds))
+    c, n, src = best
+    need = limit // n + 1
+    cols = int(need ** 0.5) + 1
+    ly = db.Layout()
+    ly.dbu = src.dbu
+    top = ly.create_cell('rg_emitters_over_limit')
+    dev = ly.create_cell('rg_emitters_over_limit__' + c.name)
+    dev.copy_tree(c)
+    bb = dev.bbox()
+    for k in range(need):
+        top.insert(db.CellInstArray(dev.cell_index(), db.Trans(-bb.left + (k % cols) * bb.width(),
+                                                               -bb.bottom + (k // cols) * bb.height())))
+    top.shapes(ly.layer(*PRB)).insert(top.bbox())
+    total = emitters(ly, top)
+    if total <= limit:
+        sys.exit('drc_sheet.py: over-limit layout holds only %d emitters (limit %d)' % (total, limit))
+    ly.write(a.out)
+    print('over-limit layout %s: %d x %s (%d emitters each) = %d npn13G2 emitters, limit %d' % (
+        a.out, need, c.name, n, total, limit))
+
+
+def read_limit(a):
+    if getattr(a, 'max_emitters', None) is not None:
+        return a.max_emitters
+    t = {}
+    for line in open(a.template):
+        f = line.split('#', 1)[0].split()
+        if len(f) == 2:
+            t[f[0]] = f[1]
+    if 'npn13g2_emitters_per_chip_max' not in t:
+        sys.exit('drc_sheet.py: %s has no npn13g2_emitters_per_chip_max (rulegrid template)' % a.template)
+    return int(t['npn13g2_emitters_per_chip_max'])
 
 
 def flip_rows(sh, it, std_gds, b, y, above):
@@ -247,6 +398,42 @@ def flip_rows(sh, it, std_gds, b, y, above):
         dy = y + h if above else y
         parts.append((c, db.Trans(0, True, t.disp.x, dy - t.disp.y)))
     return parts
+
+
+def verify(a):
+    """The split, checked from the written files (no DRC run): every sheet listed in sheets.txt exists, its emitters
+    counted again from its GDS are at or under the limit (or it holds one damaged item that expects npn13G2.bR), and
+    every item is on exactly one sheet; with --expect-items, the items are exactly those of that list."""
+    limit = read_limit(a)
+    listed = [l.split()[0] for l in open(os.path.join(a.dir, 'sheets.txt')) if l.strip() and not l.startswith('#')]
+    seen, bad = {}, []
+    for name in listed:
+        ly = db.Layout()
+        ly.read(os.path.join(a.dir, name + '.gds'))
+        tops = ly.top_cells()
+        n = emitters(ly, tops[0]) if len(tops) == 1 else -1
+        its = [l.split() for l in open(os.path.join(a.dir, name + '.items'))
+               if l.strip() and not l.startswith('#') and not l.startswith('part ')]
+        for f in its:
+            seen.setdefault(f[0], []).append(name)
+        over_ok = len(its) == 1 and its[0][1] == 'damaged' and len(its[0]) == 7 and 'npn13G2.bR' in its[0][6].split(',')
+        ok = len(tops) == 1 and (n <= limit or over_ok)
+        print('verify %s: %d items, %d npn13G2 emitters (limit %d)%s: %s' % (
+            name, len(its), n, limit, ' over, a lone damaged item expecting npn13G2.bR' if n > limit and over_ok else '',
+            'ok' if ok else 'FAIL'))
+        if not ok:
+            bad.append(name)
+    twice = sorted(k for k, v in seen.items() if len(v) > 1)
+    if twice:
+        print('verify: item(s) on more than one sheet: %s' % ' '.join(twice)); bad.append('twice')
+    if a.cell:
+        want = set(expected_items(a))
+        if set(seen) != want:
+            print('verify: items missing: %s; unexpected: %s' % (' '.join(sorted(want - set(seen))) or '-',
+                                                                  ' '.join(sorted(set(seen) - want)) or '-'))
+            bad.append('items')
+    print('verify %s: %d sheets, %d items: %s' % (a.dir, len(listed), len(seen), 'FAIL' if bad else 'PASS'))
+    return 1 if bad else 0
 
 
 # ----------------------------------------------------------------------------------------- judge
@@ -284,6 +471,11 @@ def judge(a):
     # owner item of every cell of the sheet
     ly = db.Layout()
     ly.read(a.layout)
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        sys.exit('judge: %s must hold one top cell (has %s)' % (a.layout, [c.name for c in tops]))
+    top = tops[0].name
+    n_emitters = emitters(ly, tops[0])
     owner = {}
     for it in items:
         c = ly.cell('I_' + it['name'])
@@ -321,7 +513,7 @@ def judge(a):
                 continue
             mk = by_name[target]['markers']
             mk[cat] = mk.get(cat, 0) + 1
-            if cell == 'rg_drc_sheet':       # top-level coordinates: say which pair of a long item
+            if cell == top:                  # top-level coordinates: say which pair of a long item
                 for item, text, pb in parts:
                     if item == target and boxes and any(pb.overlaps(b) or pb.contains(b.center()) for b in boxes):
                         by_name[target].setdefault('where', set()).add(text)
@@ -345,8 +537,8 @@ def judge(a):
         lines.append('%-7s %-48s %s' % (it['kind'], it['name'], verdict))
     for u in unattributed:
         lines.append('UNATTRIBUTED marker: %s' % u)
-    head = 'DRC sheet %s: %d items, %d markers, %d unattributed, %d item(s) failing' % (
-        os.path.relpath(a.layout), len(items), total, len(unattributed), len(bad))
+    head = 'DRC sheet %s: %d items, %d npn13G2 emitters, %d markers, %d unattributed, %d item(s) failing' % (
+        os.path.relpath(a.layout), len(items), n_emitters, total, len(unattributed), len(bad))
     report = os.path.join(a.run_dir, 'sheet_report.txt')
     with open(report, 'w') as f:
         f.write(head + '\n' + '\n'.join(lines) + '\n')
@@ -364,15 +556,18 @@ def selftest(a):
     import copy, shutil, subprocess, tempfile
     items = [l.split() for l in open(a.items) if l.strip() and not l.startswith('#') and not l.startswith('part ')]
     clean = [f for f in items if f[1] == 'clean']
-    if not clean:
-        print('selftest: no clean item'); return 2
-    f = clean[len(clean) // 2]
+    f = (clean or items)[len(clean or items) // 2]
     x0, y0, x1, y1 = map(float, f[2:6])
     cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
     far = max(float(i[4]) for i in items) + 100.0
+    ly = db.Layout()
+    ly.read(a.layout)
+    top = ly.top_cells()[0].name
     ok = True
-    for what, (px, py), expect in (('in the clean item %s' % f[0], (cx, cy), f[0]),
-                                   ('outside every item', (far, far), 'UNATTRIBUTED')):
+    cases = [('outside every item', (far, far), 'UNATTRIBUTED')]
+    if clean:        # a sheet of damaged items only (e.g. the one over the emitter limit) has no clean item to spoil
+        cases.insert(0, ('in the clean item %s' % f[0], (cx, cy), f[0]))
+    for what, (px, py), expect in cases:
         tmp = tempfile.mkdtemp(prefix='sheet_selftest_', dir=os.path.dirname(os.path.abspath(a.items)))
         dbs = glob.glob(os.path.join(a.run_dir, '*.lyrdb'))
         for k, path in enumerate(dbs):
@@ -383,7 +578,7 @@ def selftest(a):
                 cell = root.find('./cells/cell/name')
                 it = ET.SubElement(its, 'item')
                 ET.SubElement(it, 'category').text = "'selftest.marker'"
-                ET.SubElement(it, 'cell').text = 'rg_drc_sheet'
+                ET.SubElement(it, 'cell').text = top
                 vals = ET.SubElement(it, 'values')
                 ET.SubElement(vals, 'value').text = 'box: (%.3f,%.3f;%.3f,%.3f)' % (px, py, px + 0.1, py + 0.1)
             tree.write(os.path.join(tmp, os.path.basename(path)))
@@ -402,12 +597,27 @@ def main():
     ap = argparse.ArgumentParser()
     sub = ap.add_subparsers(dest='cmd', required=True)
     b = sub.add_parser('build')
-    b.add_argument('--out', required=True)
-    b.add_argument('--items', required=True)
+    b.add_argument('--out-dir', required=True, help='writes sheet_<k>.gds, sheet_<k>.items and sheets.txt here')
+    g = b.add_mutually_exclusive_group(required=True)
+    g.add_argument('--template', help='rulegrid template output: npn13g2_emitters_per_chip_max is the limit per sheet')
+    g.add_argument('--max-emitters', type=int, help='the limit per sheet, given (damage test: a sheet over the limit)')
+    b.add_argument('--sheets', type=int, default=1, help='at least this many sheets (run at once: make -j)')
+    b.add_argument('--damage-split', choices=['merge', 'drop', 'twice'], help='a damaged split for verify to catch')
     b.add_argument('--stdcell-gds', required=True)
     b.add_argument('--cell', action='append', required=True)
     b.add_argument('--damaged', action='append')
     b.add_argument('--block', action='append', help='NAME=GDS: a whole block as one clean item')
+    o = sub.add_parser('overlimit')
+    o.add_argument('--gds', required=True, nargs='+', help='layouts holding npn13G2 devices (the cells)')
+    o.add_argument('--template', required=True, help='rulegrid template output (npn13g2_emitters_per_chip_max)')
+    o.add_argument('--out', required=True)
+    v = sub.add_parser('verify')
+    v.add_argument('--dir', required=True, help='the build --out-dir')
+    v.add_argument('--template', required=True, help='rulegrid template output (npn13g2_emitters_per_chip_max)')
+    v.add_argument('--cell', action='append', help='the build arguments: every item they make must be on one sheet')
+    v.add_argument('--damaged', action='append')
+    v.add_argument('--block', action='append')
+    v.add_argument('--stdcell-gds')
     j = sub.add_parser('judge')
     j.add_argument('--items', required=True)
     j.add_argument('--run-dir', required=True)
@@ -417,7 +627,7 @@ def main():
     t.add_argument('--run-dir', required=True)
     t.add_argument('--layout', required=True)
     a = ap.parse_args()
-    sys.exit({'build': build, 'judge': judge, 'selftest': selftest}[a.cmd](a))
+    sys.exit({'build': build, 'overlimit': overlimit, 'verify': verify, 'judge': judge, 'selftest': selftest}[a.cmd](a))
 
 
 if __name__ == '__main__':

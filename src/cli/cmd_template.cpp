@@ -3,6 +3,7 @@
 #include <iostream>
 
 #include "cli/command_registry.hpp"
+#include "tech/ratings.hpp"
 #include "tech/technology.hpp"
 #include "writers/lef_writer.hpp"
 
@@ -37,6 +38,8 @@ int run_template(const std::vector<std::string>& args) {
                 um(w->wide_from_nm), w->layer.c_str(), w->ma_per_um);
   for (const auto* v : {&c.cont, &c.via1, &c.via2, &c.via3, &c.via4, &c.top_via1, &c.top_via2})
     std::printf("em_%s_ma_per_cut %.3f\n", v->layer.c_str(), v->ma_per_cut);
+  std::printf("# kit rule npn13G2.bR (src/tech/ratings.hpp): emitters per chip (per kit DRC run)\n");
+  std::printf("npn13g2_emitters_per_chip_max %d\n", tech::sg13g2_ratings().npn13g2_emitters_per_chip_max);
   return 0;
 }
 
