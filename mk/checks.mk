@@ -6,7 +6,9 @@
 #   make damage-tests CELL=x damaged copies, each must be caught
 #   make check-x             all of the above for cell x (developers; one kit DRC run per layout)
 #   make drc-sheet           CI: every cell, its array, stdcell rows, abutment pairs and the DRC-damaged
-#                            copies on ONE sheet, one kit DRC run, markers attributed by position
+#                            copies on a few sheets (each <= 4000 npn13G2 emitters, kit rule npn13G2.bR), one kit
+#                            DRC run per sheet (make -j2: two at once), markers attributed by position
+#   make sheet-split-damage  CI: the split's own check must fail damaged splits (no DRC run)
 #   make ci-check-x          CI: LVS, template and the LVS/template damage tests of cell x (DRC is on the sheet)
 # The cell build rule (build/cells/x/x.gds and .access) lives in mk/cells.mk.
 # Per-cell overrides: CDL_<cell>, DAMAGE_ARGS_<cell>_<kind>, TEMPLATE_ARGS_<cell>.

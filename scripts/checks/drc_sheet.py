@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""DRC sheet: many layouts in ONE kit DRC run, results attributed by position.
+"""DRC sheets: many layouts in a few kit DRC runs, results attributed by position.
 
 The kit's run_drc.py costs about a minute per run whatever the layout size, so CI puts every
-layout it wants checked on one sheet:
+layout it wants checked on sheets; the kit's per-chip rule npn13G2.bR (at most 4000 npn13G2 emitters
+per chip, i.e. per DRC run) decides how many (docs/drc-sheet.md):
 
-  build   drc_sheet.py build --out S.gds --items S.items --stdcell-gds G
-              --cell NAME=GDS ... [--damaged NAME=GDS=RULE[,RULE..] ...]
+  build   drc_sheet.py build --out-dir D --template T [--sheets N] --stdcell-gds G
+              --cell NAME=GDS ... [--damaged NAME=GDS=RULE[,RULE..] ...] [--block NAME=GDS ...]
+          Writes D/sheet_<k>.gds, D/sheet_<k>.items and D/sheets.txt: the items packed on at least N
+          sheets, each with at most T's npn13g2_emitters_per_chip_max emitters (an item over the
+          limit alone on its own sheet).  The items:
           For every cell: the cell alone, its 3x3 array (every second row flipped, as
           array.py), a flipped row of sg13g2_stdcell cells directly above and below it
           (sharing its VDD/VSS rail edges).  Then one row in which every ordered pair of different
@@ -16,6 +20,10 @@ layout it wants checked on one sheet:
           Every damaged copy on its own.  Each item is a separate copy of its whole hierarchy (so a marker
           in any sub-cell belongs to exactly one item), placed with a 10 um gap.
           S.items lists 'item kind x0 y0 x1 y1 [expected rules]' (um).
+  verify  drc_sheet.py verify --dir D --template T [the build's --cell/--damaged/--block]
+          Every sheet's emitters counted again from its GDS, every item on exactly one sheet.
+  overlimit drc_sheet.py overlimit --gds CELL.gds ... --template T --out X.gds
+          A damaged item: the npn13G2 device with the most emitters tiled past the limit.
   judge   drc_sheet.py judge --items S.items --run-dir D --layout S.gds
           Reads D/*.lyrdb; every marker is attributed to the item whose box holds it (a marker
           in a sub-cell: to the item owning that sub-cell).  PASS only if every clean item has 0

@@ -1,4 +1,4 @@
-# The DRC sheet: every layout CI checks, in one kit DRC run
+# The DRC sheets: every layout CI checks, in a few kit DRC runs (one per sheet)
 
 The kit's `run_drc.py` costs about a minute per run whatever the layout's size (about 40 rule tables, each a
 KLayout start-up, plus the one-core extra-rule deck). CI used one run per layout (cell, 3x3 array, the
@@ -22,6 +22,35 @@ the sub-cell). PASS only if every clean item has 0 markers, every damaged item h
 its own box and one of each expected rule, and no marker is left unattributed; and the judge itself must fail
 copies of the databases with one marker added in a clean item and one outside every item (`selftest`). Report:
 `build/sheet/drc/sheet_report.txt`.
+
+## Split under the kit's per-chip rule npn13G2.bR
+
+The kit's recommended rule npn13G2.bR ("Max. recommended total number of npn13G2 emitters per chip is 4000",
+`rule_decks/sg13g2_tech_default.json` `npn13G2_bR`, checked in `feol/6_1_npnsubstratetie.drc`) counts the emitters
+of the whole layout of one DRC run and marks the whole chip extent when there are more. With 14 cells and the PRBS
+macro one sheet held 5951 emitters, and the marker covered every item: not attributable, the sheet failed. The
+rule is a per-chip rule and a sheet is not a chip, so the sheet is split, not the rule waived:
+
+- The limit is in the technology table (`src/tech/ratings.hpp`, `npn13g2_emitters_per_chip_max`, printed by
+  `rulegrid template`); `drc_sheet.py build --template build/template.txt` reads it.
+- build counts each item's emitters as the rule does (EmWind 33/0 windows inside the npn marker TRANS 26/0, whole
+  hierarchy) and packs the items on `build/sheet/sheet_<k>.gds` (+ `.items`, listed in `sheets.txt`): at least
+  `SHEET_MIN` (2, the CI cores) sheets, more if the emitters need them, each at or under the limit; items by falling
+  area, each to the sheet of least area with room for its emitters, so the runs take about as long.
+- Each sheet is its own kit DRC run, judge and selftest (`build/sheet/drc_<k>/sheet_report.txt`); `make -j2
+  drc-sheet` runs two at once (a second make, started once `sheets.txt` says how many sheets there are).
+- `drc_sheet.py verify` (run after build) counts each sheet's emitters again from its GDS and checks that every
+  item the arguments make is on exactly one sheet. `make sheet-split-damage` (in CI, no DRC run, ~40 s) builds three
+  damaged splits (every item on one sheet, 9961 emitters; an item left out; an item on two sheets) and verify must
+  fail each.
+- The damaged item `emitters_over_limit` (`drc_sheet.py overlimit`: the npn13G2 device of the cells with the most
+  emitters, rg_bias_1's Nx = 10, tiled 401 times = 4010 emitters) is over the limit, so it gets a sheet of its own;
+  the kit's DRC must report npn13G2.bR on it and the judge must give the marker to it (it is expected there): a
+  sheet over the limit fails with the bR marker reported.
+- Cost: the row and the two columns already use the Euler walk (n(n-1)+1 = 183 copies each for 14 cells, every copy
+  in two pairs: left and right neighbour, or the VDD and the VSS edge); dropping any would lose a pair on one side
+  or an edge, so they stay whole. The split spends the two CI cores on the maximal deck, which runs on one core per
+  DRC run and was the critical path.
 
 CI (`TEST_TARGETS`) runs `drc-sheet` and `ci-check-<cell>` (LVS, template, the LVS/template damage tests)
 instead of `check-<cell>`; `make drc CELL=x`, `make drc-array CELL=x` and `make check-x` stay for developers.
