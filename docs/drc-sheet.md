@@ -65,8 +65,8 @@ Measured (`taskset -c 0,1`, the machine shared with other sessions, load average
   (maximal) deck runs on one core and is the critical path (673 s); the other 37 tables add up to 906 s over two
   processes. Per-cell runs for the same checks would be 21 runs (cell and array for each, one damage).
   It found rg_latcht_1's M2.b (in every item holding the latch); everything else clean; damaged copy caught.
-- main at 14:20 (14 cells + the q = 4 PRBS macro and its damaged copy; 59 items, 5951 npn13G2 emitters clean + the
-  damaged ones) on ONE sheet, kit DRC + judge, `taskset -c 0,1`, load average 18-20: 1157 s, and FAIL: npn13G2.bR=1
+- main at 14:20 (14 cells + the q = 4 PRBS macro and its damaged copy; 59 items holding 5951 npn13G2
+  emitters) on ONE sheet, kit DRC + judge, `taskset -c 0,1`, load average 18-20: 1157 s, and FAIL: npn13G2.bR=1
   as one marker over the whole sheet (0,0;15404.16,9429.56), unattributed. Every item otherwise clean, every damaged
   copy caught.
 - split (this page), `taskset -c 2,3 make -j2 drc-sheet` at the same time as the run above (disjoint cores, same load;
