@@ -75,3 +75,7 @@ Measured (`taskset -c 0,1`, the machine shared with other sessions, load average
   4010 emitters, 117 s, caught with npn13G2.bR=1. Every clean item clean, all 14 damaged items caught, both
   selftests of each sheet caught. `make sheet-split-damage`: 37 s wall (`taskset -c 4,5`, 6 s CPU), the three
   damaged splits caught.
+- the split again after merging main (sheets identical), `taskset -c 0,1 make -j2 drc-sheet` alone at 14:46, load
+  average 6-13, cores 0 and 1 shared with other sessions' kpex/klayout jobs: 1420 s wall, PASS (sheet_1 1144 s,
+  sheet_2 1208 s at once, then sheet_3 268 s). The over-limit sheet runs after the two big ones: on 2 cores it adds its
+  own run (117-268 s) to the critical path.
