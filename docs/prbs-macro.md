@@ -6,8 +6,7 @@ grid drawn on Metal4/Metal5, TopMetal1 power straps with via stacks, rail and VB
 as references, the macro's LEF) and its merged GDS is **DRC clean** in the kit's deck, **LVS matches** (deep) the
 netlist of the cells' hand CDLs, and the current check of its wiring **passes** (section "Placed and routed macro").
 Not met: pairs run beside each other for 82 % of their wire but are not equal in length, and the clock tree is not
-balanced in wire (measured below); the OpenROAD side-by-side and the extracted run (item 4) are not done here (helper
-macrox: docs/prbs-macro-run.md); item 4 has a **schematic** stand-in only.
+balanced in wire (measured below); the OpenROAD side-by-side and the extracted run (item 4) are in docs/prbs-macro-run.md.
 Every number below was printed by the command named beside it.
 
 ## Netlists (`rulegrid prbs --macro`, `make prbs-macro`)
@@ -235,8 +234,9 @@ cell pin in these LEFs lists every shape of its net: many shapes per pin for pin
 
 - Equal-length differential pairs and a clock tree balanced in wire: not done (above); pairs run beside each other
   for 82 % of their wire.
-- The OpenROAD side-by-side (area, wirelength, vias, router time, DRC/LVS): not done (detailed_route did not finish,
-  above).
-- Item 4, the extracted run of the routed macro: not done.
-- Targets: lane >= 25 Gb/s at typ: met in the schematic run only (not a layout result); power per lane < 60 mW:
-  **unmet** (268 mW per lane, schematic).
+- The OpenROAD side-by-side and item 4 (the extracted run of the routed macro) were done afterwards by helper macrox:
+  docs/prbs-macro-run.md (extracted q = 4 macro, kpex 2.5D CC flat: typ 12.5 GHz clock / 25 Gb/s lanes pass the first
+  32 bits, 13.75 GHz fails; slow 10 GHz passes; worst Vce 1.413 V; 280 mW per lane; OpenROAD: DRC clean, LVS no match
+  because its placement abuts two bias domains' VB tracks). No CI check of the extracted run (kpex alone takes ~1900 s).
+- Targets: lane >= 25 Gb/s at typ: 25 Gb/s extracted for the first 32 bits (not proven beyond: UNMET); power per lane
+  < 60 mW: **unmet** (280 mW per lane, extracted).
