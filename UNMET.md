@@ -48,11 +48,11 @@ Rows: 41
 | divide-by-2, FO1, extracted (90 % of the 450 mV stated swing each half cycle) | >= 70 GHz typ, slow >= 0.8 x typ, slow FO1 >= slow FO4 | typ 26 GHz (FO4 33 GHz), slow 26 GHz (FO4 29 GHz): the layout puts MSC1/MSC2 right of the slave HBTs (their 7-track pads blocked the slave bases), so ESD/ESH carry 33 fF and CKF/CKFN 62-65 fF of wire (sizing assumed 9.6 fF); with the ESD/ESH or the clock wire caps removed from the extracted netlist it divides at 30 GHz (465 / 470 mV), the full netlist does not | rg_dff_2 | typ, slow | `make char-toggle CELL=rg_dff_2` (3107 s; the full `make char` does not fit a session) |
 | divide-by-2, FO1, extracted | >= 70 GHz typ, slow >= 0.8 x typ | 57 GHz typ (FO4 34 GHz); slow 65 GHz (FO4 37 GHz); fast 106 GHz; clocked by rg_dff_2's followers | rg_latcht_2 | typ | `make char CELL=rg_latcht_2` |
 | energy per bit (latch + its share of the clock followers) | <= 0.15 pJ/bit | 0.302 pJ/bit (extracted latch 1.068 mA + one clock follower 2.886 mA, at 3.05 V, over the 40 GHz FO1 divider clock; hand figure 0.310) | rg_latcht_1 | typ | `make figures` (README figure table, from `make char CELL=rg_latcht_1`) |
-| PRBS q = 4 macro power per lane | < 60 mW | 268 mW (schematic macro, hand CDLs, no parasitics) | rg_prbs7_q4 macro | typ | `make prbs-macro-sweep` |
-| PRBS q = 4 macro lane rate, extracted | >= 25 Gb/s | not measured: the macro is placed and routed (`make macro Q=4`), its extracted run is not done (70 Gb/s lanes in the schematic run) | rg_prbs7_q4 macro | typ | `make prbs-macro-sweep` (schematic) |
+| PRBS q = 4 macro power per lane | < 60 mW | 280 mW (extracted macro, every cell laid out: 560 mW at VDD 3.05 V, 12.5 GHz clock) | rg_prbs7_q4 macro | typ | `make prbsx-pex prbs-macro-xsweep` (docs/prbs-macro-run.md) |
+| PRBS q = 4 macro lane rate, extracted | >= 25 Gb/s | 25 Gb/s passes the 32-bit check (12.5 GHz clock; 30 Gb/s fails), but a 146-clock run at 25 Gb/s on the earlier layout slipped after ~187 lane bits (FFT halfway bins only 4.5 dB down); no long run on the current layout yet | rg_prbs7_q4 macro | typ | `make prbs-macro-xsweep`, `make prbs-macro-xfft` (docs/prbs-macro-run.md) |
 | PRBS q = 4 macro: differential pairs routed as pairs | adjacent, equal length | beside each other for 82 % of their wire (companion routing); lengths not equal: worst mismatch 61.3 um | rg_prbs7_q4 macro | - | `make macro Q=4` (`pair` lines of build/prbs/q4/rg_prbs7_q4_macro.route) |
 | PRBS q = 4 macro: clock tree balanced | equal wire from each clock driver to its loads | balanced in fanout and depth only: leaf nets 27.3 .. 181.0 um, root net 81.9 .. 123.1 um | rg_prbs7_q4 macro | - | `make macro Q=4` (`clock_net_paths` lines of the .route) |
-| PRBS q = 4 macro through OpenROAD (side-by-side) | area, wirelength, vias, router time, DRC/LVS beside rulegrid's | not measured: detailed_route did not finish within 25 min | rg_prbs7_q4 macro | - | `make macro-openroad Q=4` |
+| PRBS q = 4 macro through OpenROAD (side-by-side) | area, wirelength, vias, router time, DRC/LVS beside rulegrid's | measured only on the netlist without rg_bias_1/rg_bufo50_1 (core 60,419 um2, 10,827 um, 446 vias, detailed_route 720 s of which pin access 706 s, kit DRC clean, LVS no match: VB0/VB1 shorted by abutting VB tracks); the full netlist not run | rg_prbs7_q4 macro | - | `make prbs-macro-openroad` (docs/prbs-macro-run.md) |
 | tail current at typ equal to the sizing's nominal (the tails' design current per finger) | 136.2 uA per finger (i_finger_mid_ua, bench/bias/results) | 131.6 uA (-3.4 %) at VDD, tail drain 1.1 V; trimming RA to 1.43 um gives 136.2 at typ but +11.2 % at fast VDD+10 % (max 151.5 uA) and moves the midpoint the sizing reads to 140.8 uA (bench/bias/README.md) | rg_bias_1 | typ | `make bias` (bench/bias/results/report.md) |
 | characterized views (char.json, Liberty rows, datasheet) | every cell characterized | none: the full `make char` of rg_dff_2 did not fit the session (operating-point step ~15 min per corner under load); only the divider was run (`make char-toggle`) | rg_dff_2 | typ, slow, fast | `make char CELL=rg_dff_2` |
 <!-- HAND end -->
