@@ -103,7 +103,7 @@ damage-tests: damage-tests-$(CELL)
 
 # ---- DRC sheet (CI): one kit DRC run for every layout above, results attributed by position.
 # Other areas add items with SHEET_EXTRA_ARGS (--block NAME=GDS, --damaged NAME=GDS=RULES) and a prerequisite rule
-# for $(SHEET)/sheets.txt (mk/prbs.mk: the routed PRBS macro and its damaged copy).
+# for $(SHEET)/sheets.txt and sheet-split-damage (mk/prbs.mk: the routed PRBS macro and its damaged copy).
 # Damage kinds caught by DRC go on the sheet (with the rules that must fire); the others stay per cell.
 SHEET_RULES_spacing := M1.b,M2.b
 STDCELL_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds

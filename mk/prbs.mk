@@ -285,7 +285,7 @@ macro-openroad: macro $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).
 # copy with the rule that must fire), and its LVS (match; both damaged copies caught) and current check.
 MACRO_CI_BASE := $(PRBS_DIR)/q4/rg_prbs7_q4_macro
 MACRO_CI_DAMAGE_RULES := M5.b
-$(SHEET)/sheets.txt: $(MACRO_CI_BASE).merged.gds $(MACRO_CI_BASE).damaged.gds
+$(SHEET)/sheets.txt sheet-split-damage: $(MACRO_CI_BASE).merged.gds $(MACRO_CI_BASE).damaged.gds
 SHEET_EXTRA_ARGS += --block rg_prbs7_q4_macro=$(MACRO_CI_BASE).merged.gds \
   --damaged rg_prbs7_q4_macro_spacing=$(MACRO_CI_BASE).damaged.gds=$(MACRO_CI_DAMAGE_RULES)
 TEST_TARGETS += macro-lvs macro-lvs-damage macro-em
