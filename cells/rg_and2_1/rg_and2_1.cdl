@@ -14,8 +14,8 @@
 * Pins: A AN B BN (CML level), Z ZN (CML level), VB, VDD, VSS.
 .SUBCKT rg_and2_1 A AN B BN Z ZN VB VDD VSS
 * load resistors (VDD to the outputs)
-RL1 VDD Z VSS rppd w=2u l=1.87u m=1
-RL2 VDD ZN VSS rppd w=2u l=1.87u m=1
+RL1 VDD Z VSS rppd w=2u l=1.98u m=1
+RL2 VDD ZN VSS rppd w=2u l=1.98u m=1
 * upper pair on E1 (B high): A high pulls ZN low
 QA1 ZN A E1 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QA2 Z AN E1 VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1

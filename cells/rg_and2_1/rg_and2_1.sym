@@ -16,8 +16,8 @@ pin VSS ground
 internal E1 E2 T BF BFN
 
 # load resistors: R_L 275.2 ohm, rppd 2/1.87
-device RL1 rppd w=2u l=1.87u at 77 35
-device RL2 rppd w=2u l=1.87u at 46 35
+device RL1 rppd w=2u l=1.98u at 77 35
+device RL2 rppd w=2u l=1.98u at 46 35
 net RL1.A Z
 net RL1.B VDD
 net RL2.A ZN

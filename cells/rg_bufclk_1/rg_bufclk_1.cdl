@@ -8,8 +8,8 @@
 * collector access carries 3.04 mA (technology table hbt_access_capacity), above the 2.19 mA at the fast corner.
 .SUBCKT rg_bufclk_1 A AN Z ZN VB VDD VSS
 * load resistors (VDD to the outputs)
-RL1 VDD Z VSS rppd w=3.5u l=2.665u m=1
-RL2 VDD ZN VSS rppd w=3.5u l=2.665u m=1
+RL1 VDD Z VSS rppd w=3.5u l=2.815u m=1
+RL2 VDD ZN VSS rppd w=3.5u l=2.815u m=1
 * HBT pair: A high pulls ZN low
 QA ZN A E VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QB Z AN E VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1

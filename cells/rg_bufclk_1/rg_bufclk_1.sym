@@ -14,8 +14,8 @@ pin VDD power
 pin VSS ground
 internal E
 
-device RL1 rppd w=3.5u l=2.665u at 57 30
-device RL2 rppd w=3.5u l=2.665u at 46 30
+device RL1 rppd w=3.5u l=2.815u at 57 30
+device RL2 rppd w=3.5u l=2.815u at 46 30
 net RL1.A Z
 net RL1.B VDD
 net RL2.A ZN

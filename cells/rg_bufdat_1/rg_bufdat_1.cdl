@@ -11,8 +11,8 @@
 * access (technology table hbt_access_capacity).
 .SUBCKT rg_bufdat_1 A AN Z ZN VB VDD VSS
 * load resistors (VDD to the pair's collectors)
-RL1 VDD Y VSS rppd w=1.5u l=2.665u m=1
-RL2 VDD YN VSS rppd w=1.5u l=2.665u m=1
+RL1 VDD Y VSS rppd w=1.5u l=2.815u m=1
+RL2 VDD YN VSS rppd w=1.5u l=2.815u m=1
 * HBT pair: A high pulls YN low
 QA YN A E VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QB Y AN E VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1

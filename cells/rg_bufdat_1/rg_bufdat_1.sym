@@ -15,8 +15,8 @@ pin VDD power
 pin VSS ground
 internal Y YN E
 
-device RL1 rppd w=1.5u l=2.665u at 19 35
-device RL2 rppd w=1.5u l=2.665u at 12 35
+device RL1 rppd w=1.5u l=2.815u at 19 35
+device RL2 rppd w=1.5u l=2.815u at 12 35
 net RL1.A Y
 net RL1.B VDD
 net RL2.A YN

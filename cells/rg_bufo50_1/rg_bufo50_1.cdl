@@ -10,14 +10,14 @@
 * rg_bias_1's 80 fingers give ~3 % less tail than the sizing: the swing shortfall is an UNMET.md row.
 .SUBCKT rg_bufo50_1 A AN Z ZN VB VDD VSS
 * on-chip back-termination (VDD to the outputs), each 50 ohm as four 200 ohm quarters in parallel
-RL1A VDD Z VSS rppd w=5u l=3.62u m=1
-RL1B VDD Z VSS rppd w=5u l=3.62u m=1
-RL1C VDD Z VSS rppd w=5u l=3.62u m=1
-RL1D VDD Z VSS rppd w=5u l=3.62u m=1
-RL2A VDD ZN VSS rppd w=5u l=3.62u m=1
-RL2B VDD ZN VSS rppd w=5u l=3.62u m=1
-RL2C VDD ZN VSS rppd w=5u l=3.62u m=1
-RL2D VDD ZN VSS rppd w=5u l=3.62u m=1
+RL1A VDD Z VSS rppd w=5.25u l=3.815u m=1
+RL1B VDD Z VSS rppd w=5.25u l=3.815u m=1
+RL1C VDD Z VSS rppd w=5.25u l=3.815u m=1
+RL1D VDD Z VSS rppd w=5.25u l=3.815u m=1
+RL2A VDD ZN VSS rppd w=5.25u l=3.815u m=1
+RL2B VDD ZN VSS rppd w=5.25u l=3.815u m=1
+RL2C VDD ZN VSS rppd w=5.25u l=3.815u m=1
+RL2D VDD ZN VSS rppd w=5.25u l=3.815u m=1
 * HBT pair: A high pulls ZN low
 QA1 ZN A E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QA2 ZN A E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
@@ -25,7 +25,7 @@ QB1 Z AN E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QB2 Z AN E VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 * tail current source, four quarters
 MT1 E VB VSS VSS sg13_lv_nmos W=40u L=0.5u ng=20 m=1
-MT2 E VB VSS VSS sg13_lv_nmos W=40u L=0.5u ng=20 m=1
+MT2 E VB VSS VSS sg13_lv_nmos W=44u L=0.5u ng=22 m=1
 MT3 E VB VSS VSS sg13_lv_nmos W=40u L=0.5u ng=20 m=1
-MT4 E VB VSS VSS sg13_lv_nmos W=40u L=0.5u ng=20 m=1
+MT4 E VB VSS VSS sg13_lv_nmos W=44u L=0.5u ng=22 m=1
 .ENDS rg_bufo50_1

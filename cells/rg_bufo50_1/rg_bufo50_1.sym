@@ -19,28 +19,28 @@ pin VDD power
 pin VSS ground
 internal E
 
-device RL2A rppd w=5u l=3.62u at 24 34
+device RL2A rppd w=5.25u l=3.815u at 24 34
 net RL2A.A ZN
 net RL2A.B VDD
-device RL2B rppd w=5u l=3.62u at 38 34
+device RL2B rppd w=5.25u l=3.815u at 38 34
 net RL2B.A ZN
 net RL2B.B VDD
-device RL2C rppd w=5u l=3.62u at 69 34
+device RL2C rppd w=5.25u l=3.815u at 69 34
 net RL2C.A ZN
 net RL2C.B VDD
-device RL2D rppd w=5u l=3.62u at 83 34
+device RL2D rppd w=5.25u l=3.815u at 83 34
 net RL2D.A ZN
 net RL2D.B VDD
-device RL1A rppd w=5u l=3.62u at 116 34
+device RL1A rppd w=5.25u l=3.815u at 116 34
 net RL1A.A Z
 net RL1A.B VDD
-device RL1B rppd w=5u l=3.62u at 130 34
+device RL1B rppd w=5.25u l=3.815u at 130 34
 net RL1B.A Z
 net RL1B.B VDD
-device RL1C rppd w=5u l=3.62u at 165 34
+device RL1C rppd w=5.25u l=3.815u at 165 34
 net RL1C.A Z
 net RL1C.B VDD
-device RL1D rppd w=5u l=3.62u at 179 34
+device RL1D rppd w=5.25u l=3.815u at 179 34
 net RL1D.A Z
 net RL1D.B VDD
 device QA1 npn13G2 Nx=2 le=0.9u we=0.07u at 10 22
@@ -67,7 +67,7 @@ device MT1 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 13 3
 net MT1.D E
 net MT1.G VB
 net MT1.S VSS
-device MT2 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 61 3
+device MT2 nmos model=sg13_lv_nmos w=44u l=0.5u ng=22 at 59 3
 net MT2.D E
 net MT2.G VB
 net MT2.S VSS
@@ -75,7 +75,7 @@ device MT3 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 109 3
 net MT3.D E
 net MT3.G VB
 net MT3.S VSS
-device MT4 nmos model=sg13_lv_nmos w=40u l=0.5u ng=20 at 157 3
+device MT4 nmos model=sg13_lv_nmos w=44u l=0.5u ng=22 at 157 3
 net MT4.D E
 net MT4.G VB
 net MT4.S VSS

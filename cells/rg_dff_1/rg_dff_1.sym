@@ -36,8 +36,8 @@ net MF2.G VB
 net MF2.S VSS
 
 # master latch (1x): transparent while CK is low
-device RLM1 rppd w=2u l=1.87u at 62 35
-device RLM2 rppd w=2u l=1.87u at 92 35
+device RLM1 rppd w=2u l=1.98u at 62 35
+device RLM2 rppd w=2u l=1.98u at 92 35
 net RLM1.A M
 net RLM1.B VDD
 net RLM2.A MN
@@ -76,8 +76,8 @@ net MMT.G VB
 net MMT.S VSS
 
 # slave latch (2x): transparent while CK is high
-device RLS1 rppd w=4u l=2.94u at 145 35
-device RLS2 rppd w=4u l=2.94u at 162 35
+device RLS1 rppd w=4u l=3.105u at 145 35
+device RLS2 rppd w=4u l=3.105u at 162 35
 net RLS1.A Q
 net RLS1.B VDD
 net RLS2.A QN

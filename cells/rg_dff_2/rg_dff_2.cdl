@@ -15,8 +15,8 @@ QF2 VDD CKN CKFN VSS npn13G2 Nx=4 le=0.9u we=0.07u m=1
 MF1 CKF VB VSS VSS sg13_lv_nmos W=116u L=0.5u ng=58 m=1
 MF2 CKFN VB VSS VSS sg13_lv_nmos W=116u L=0.5u ng=58 m=1
 * master latch (1x): loads, data pair, hold pair, clock pair, tail
-RLM1 VDD M VSS rppd w=3.5u l=1.87u m=1
-RLM2 VDD MN VSS rppd w=3.5u l=1.87u m=1
+RLM1 VDD M VSS rppd w=3.5u l=1.98u m=1
+RLM2 VDD MN VSS rppd w=3.5u l=1.98u m=1
 QMD1 MN D EMD VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QMD2 M DN EMD VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QMH1 MN M EMH VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
@@ -25,8 +25,8 @@ MMC1 EMD CKFN TM VSS sg13_lv_nmos W=20.68u L=0.13u ng=22 m=1
 MMC2 EMH CKF TM VSS sg13_lv_nmos W=20.68u L=0.13u ng=22 m=1
 MMT TM VB VSS VSS sg13_lv_nmos W=28u L=0.5u ng=14 m=1
 * slave latch (2x): data pair on the master's outputs
-RLS1 VDD Q VSS rppd w=7u l=2.73u m=1
-RLS2 VDD QN VSS rppd w=7u l=2.73u m=1
+RLS1 VDD Q VSS rppd w=7u l=2.88u m=1
+RLS2 VDD QN VSS rppd w=7u l=2.88u m=1
 QSD1 QN M ESD VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QSD2 Q MN ESD VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QSH1 QN Q ESH VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1

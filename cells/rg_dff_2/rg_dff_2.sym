@@ -38,8 +38,8 @@ net MF2.G VB
 net MF2.S VSS
 
 # master latch (1x): transparent while CK is low
-device RLM1 rppd w=3.5u l=1.87u at 207 35
-device RLM2 rppd w=3.5u l=1.87u at 190 35
+device RLM1 rppd w=3.5u l=1.98u at 207 35
+device RLM2 rppd w=3.5u l=1.98u at 190 35
 net RLM1.A M
 net RLM1.B VDD
 net RLM2.A MN
@@ -78,8 +78,8 @@ net MMT.G VB
 net MMT.S VSS
 
 # slave latch (2x): transparent while CK is high
-device RLS1 rppd w=7u l=2.73u at 376 35
-device RLS2 rppd w=7u l=2.73u at 280 35
+device RLS1 rppd w=7u l=2.88u at 376 35
+device RLS2 rppd w=7u l=2.88u at 280 35
 net RLS1.A Q
 net RLS1.B VDD
 net RLS2.A QN

@@ -17,8 +17,8 @@ pin VSS ground
 internal ED EH T
 
 # load resistors: R_L = 275.2 ohm, rppd 2/1.87 (docs/sizing.md, drive _1: 1.09 mA tail)
-device RL1 rppd w=2u l=1.87u at 85 35
-device RL2 rppd w=2u l=1.87u at 100 35
+device RL1 rppd w=2u l=1.98u at 85 35
+device RL2 rppd w=2u l=1.98u at 100 35
 net RL1.A Q
 net RL1.B VDD
 net RL2.A QN

@@ -9,8 +9,8 @@
 * Pins: D DN (data, CML high level), CK CKN (clock, one emitter-follower shift below), Q QN, VB, VDD, VSS.
 .SUBCKT rg_latcht_2 D DN CK CKN Q QN VB VDD VSS
 * load resistors (VDD to the outputs)
-RL1 VDD Q VSS rppd w=3.5u l=1.87u m=1
-RL2 VDD QN VSS rppd w=3.5u l=1.87u m=1
+RL1 VDD Q VSS rppd w=3.5u l=1.98u m=1
+RL2 VDD QN VSS rppd w=3.5u l=1.98u m=1
 * data pair: D high pulls QN low
 QD1 QN D ED VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QD2 Q DN ED VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1

@@ -19,8 +19,8 @@ pin VSS ground
 internal ED EH T
 
 # load resistors: R_L = 157.3 ohm, rppd 3.5/1.87 (docs/sizing.md, drive _2)
-device RL1 rppd w=3.5u l=1.87u at 193 30
-device RL2 rppd w=3.5u l=1.87u at 95 30
+device RL1 rppd w=3.5u l=1.98u at 193 30
+device RL2 rppd w=3.5u l=1.98u at 95 30
 net RL1.A Q
 net RL1.B VDD
 net RL2.A QN

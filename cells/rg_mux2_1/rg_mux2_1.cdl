@@ -16,8 +16,8 @@ QF2 VDD CKN CKFN VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 MF1 CKF VB VSS VSS sg13_lv_nmos W=24u L=0.5u ng=12 m=1
 MF2 CKFN VB VSS VSS sg13_lv_nmos W=24u L=0.5u ng=12 m=1
 * latch on A (1x, swing 0.45 V), transparent while CK is low; outputs L/LN
-RLL1 VDD L VSS rppd w=2u l=2.94u m=1
-RLL2 VDD LN VSS rppd w=2u l=2.94u m=1
+RLL1 VDD L VSS rppd w=2u l=3.105u m=1
+RLL2 VDD LN VSS rppd w=2u l=3.105u m=1
 QLD1 LN A ELD VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QLD2 L AN ELD VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QLH1 LN L ELH VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
@@ -26,8 +26,8 @@ MLC1 ELD CKFN TL VSS sg13_lv_nmos W=11.82u L=0.13u ng=12 m=1
 MLC2 ELH CKF TL VSS sg13_lv_nmos W=11.82u L=0.13u ng=12 m=1
 MLT TL VB VSS VSS sg13_lv_nmos W=16u L=0.5u ng=8 m=1
 * selector (2x, swing 0.30 V): L/LN while CK is high, B/BN while CK is low
-RLS1 VDD Z VSS rppd w=3.5u l=1.87u m=1
-RLS2 VDD ZN VSS rppd w=3.5u l=1.87u m=1
+RLS1 VDD Z VSS rppd w=3.5u l=1.98u m=1
+RLS2 VDD ZN VSS rppd w=3.5u l=1.98u m=1
 QSA1 ZN L ESA VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QSA2 Z LN ESA VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QSB1 ZN B ESB VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1

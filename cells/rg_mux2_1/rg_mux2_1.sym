@@ -38,8 +38,8 @@ net MF2.G VB
 net MF2.S VSS
 
 # latch on A (1x, swing 0.45 V): transparent while CK is low
-device RLL1 rppd w=2u l=2.94u at 108 34
-device RLL2 rppd w=2u l=2.94u at 116 35
+device RLL1 rppd w=2u l=3.105u at 108 34
+device RLL2 rppd w=2u l=3.105u at 116 35
 net RLL1.A L
 net RLL1.B VDD
 net RLL2.A LN
@@ -78,8 +78,8 @@ net MLT.G VB
 net MLT.S VSS
 
 # selector (2x): latched A while CK is high, B while CK is low
-device RLS1 rppd w=3.5u l=1.87u at 181 35
-device RLS2 rppd w=3.5u l=1.87u at 130 35
+device RLS1 rppd w=3.5u l=1.98u at 181 35
+device RLS2 rppd w=3.5u l=1.98u at 130 35
 net RLS1.A Z
 net RLS1.B VDD
 net RLS2.A ZN

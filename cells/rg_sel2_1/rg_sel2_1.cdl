@@ -8,8 +8,8 @@
 * Pins: A AN B BN (CML level), S SN (follower level), Z ZN (CML level), VB, VDD, VSS.
 .SUBCKT rg_sel2_1 A AN B BN S SN Z ZN VB VDD VSS
 * load resistors (VDD to the outputs)
-RL1 VDD Z VSS rppd w=3.5u l=1.87u m=1
-RL2 VDD ZN VSS rppd w=3.5u l=1.87u m=1
+RL1 VDD Z VSS rppd w=3.5u l=1.98u m=1
+RL2 VDD ZN VSS rppd w=3.5u l=1.98u m=1
 * pair of input A (selected while S high): A high pulls ZN low
 QA1 ZN A EA VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QA2 Z AN EA VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1

@@ -375,7 +375,7 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
     // W = I_tail / J_pair (eq. 5 with the measured 99 % steering density).
     if (mos_pair) s.mos = make_mos(c.finger_w_um, s.i_tail_ma / d.j_pair, c.clock_l_um);
     s.nx = nx_for(s.i_tail_ma);                                           // eq. (6) + ICMAX
-    s.load = make_resistor(in, c, swing / s.i_tail_ma * 1e3, s.i_tail_ma);  // eq. (1)
+    s.load = make_resistor(in, c, c.swing_aim_factor * swing / s.i_tail_ma * 1e3, s.i_tail_ma);  // eq. (1)
     s.swing_v = s.i_tail_ma * s.load.r_drawn_ohm / 1e3;
     return s;
   };
@@ -462,7 +462,7 @@ Design size_all(const Inputs& in, const DesignChoices& c) {
   {
     // 50-ohm output buffer: on-chip 50 ohm in parallel with the external 50 ohm; swing of an HBT input.
     const double rl = c.r_ext_ohm / 2;
-    Stage s = stage("rg_bufo50_1", "output buffer", d1, d.swing_hbt / rl * 1e3, d.swing_hbt, false,
+    Stage s = stage("rg_bufo50_1", "output buffer", d1, c.swing_aim_factor * d.swing_hbt / rl * 1e3, d.swing_hbt, false,
                     "R_L = 50 on chip || 50 external");
     s.load = make_resistor(in, c, c.r_ext_ohm, s.i_tail_ma);
     s.swing_v = s.i_tail_ma * (s.load.r_drawn_ohm * c.r_ext_ohm / (s.load.r_drawn_ohm + c.r_ext_ohm)) / 1e3;
@@ -596,6 +596,9 @@ std::string sizing_markdown(const Inputs& in, const Design& d) {
     << " bench/ft/pair_sw.cir.in), set by the " << d.j_pair_corner << " corner; W = I_tail / J.\n"
     << "- Supply VDD = " << fmt("%.2f", d.vdd) << " V (docs/headroom.md): slow tail knee at the bias's VB + clock Vgs +"
     << " follower Vbe + half the MOS swing, over 1 - " << fmt("%.0f", c.supply_tolerance * 100) << " %.\n"
+    << "- Load resistors (eq. (1)) and the 50-ohm buffer's tail aim " << fmt("%.2f", c.swing_aim_factor) << " x the stated"
+    << " swing, so that the extracted cell reaches the stated swing at typ (the bias gives 3.4 % less than its midpoint"
+    << " at typ, a pair steers 99 %; measured before: typ swings 1.6-4.0 % short); the stated swing stays the figure.\n"
     << "- Load resistors: rppd, widened until l >= 0.5 um (then rsil if wider than " << fmt("%.1f", c.res_w_max_um)
     << " um); width from " << fmt("%.1f", c.res_j_max_ma_um) << " mA/um (at least 0.5 um); l on the 0.005 um grid.\n\n";
   o << "## Sizes\n\n"

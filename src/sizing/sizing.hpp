@@ -60,6 +60,12 @@ struct DesignChoices {
   double finger_w_um = 1.0;        // switching nMOS finger width, as in the fT and gate-capacitance benches
   double clock_l_um = 0.13;
   double hbt_swing_factor = 1.25;  // swing over the measured 98 % switching swing of an HBT pair
+  // Loads (eq. 1) and the 50-ohm buffer's tail aim this much above the stated swing, so that the extracted cell
+  // reaches the stated swing at typ: the bias gives 131.6 uA per finger at typ (1.1 V tail drain) against the
+  // 136.2 uA midpoint the tails are counted at (-3.4 %), a pair steers 99 % of its tail, and the extracted load
+  // path adds wire. Measured before this factor (make char, 2026-12-16): every characterized cell's typ swing
+  // 1.6-4.0 % short of its stated swing (rg_dff_1 443/450 mV ... rg_bufo50_1 288/300 mV).
+  double swing_aim_factor = 1.05;
   double vce_design_margin = 0.20; // kept below BVceo by the emitter followers
   double supply_tolerance = 0.10;
   double tail_tolerance = 0.10;    // every tail within +-10 % of its design current at every corner (issue 9)

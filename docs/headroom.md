@@ -65,21 +65,21 @@ ngspice operating point of each stack with its input fully switched, tails from 
 
 | stack | corner | I_tail (mA) | I_tail / design | swing (V) | I_tail x R_L (V) | tail Vds (V) | max HBT Vce (V) | margin to 1.4 V | max HBT current (mA/emitter) | max nMOS Vgs (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| latch with tail (rg_latcht_1) | typ | 1.1 | 0.98 | 0.30 | 0.30 | 1.23 | 1.34 (QF2) | +0.06 | 1.45 (QF1) | 0.92 |
-| latch with tail (rg_latcht_1) | slow | 1.1 | 1.00 | 0.33 | 0.33 | 0.93 | 1.32 (QF2) | +0.08 | 1.50 (QF1) | 0.94 |
-| latch with tail (rg_latcht_1) | fast | 1.2 | 1.07 | 0.29 | 0.30 | 1.57 | 1.33 (QF2) | +0.07 | 1.55 (QF1) | 0.90 |
-| latch with tail (rg_latcht_2) | typ | 1.9 | 0.98 | 0.30 | 0.30 | 1.21 | 1.36 (QF2) | +0.04 | 2.10 (QF1) | 0.92 |
-| latch with tail (rg_latcht_2) | slow | 1.9 | 1.00 | 0.33 | 0.33 | 0.90 | 1.35 (QF2) | +0.05 | 2.15 (QF1) | 0.94 |
-| latch with tail (rg_latcht_2) | fast | 2.0 | 1.07 | 0.29 | 0.30 | 1.55 | 1.35 (QF2) | +0.05 | 2.25 (QF1) | 0.90 |
-| latch without tail (rg_latch_1) | typ | 1.3 | 1.17 | 0.35 | 0.35 | - | 1.34 (QF2) | +0.06 | 1.45 (QF1) | 0.95 |
-| latch without tail (rg_latch_1) | slow | 0.9 | 0.84 | 0.28 | 0.28 | - | 1.32 (QF2) | +0.08 | 1.50 (QF1) | 0.91 |
-| latch without tail (rg_latch_1) | fast | 1.8 | 1.62 | 0.44 | 0.45 | - | 1.33 (QF2) | +0.07 | 1.70 (QD1) | 0.97 |
-| XOR/AND with input follower | typ | 1.1 | 0.98 | 0.29 | 0.30 | 1.24 | 1.33 (QF2) | +0.07 | 1.15 (QF1) | 0.92 |
-| XOR/AND with input follower | slow | 1.1 | 1.00 | 0.32 | 0.33 | 0.94 | 1.30 (QF2) | +0.10 | 1.20 (QF1) | 0.94 |
-| XOR/AND with input follower | fast | 1.2 | 1.07 | 0.29 | 0.30 | 1.58 | 1.32 (QF2) | +0.08 | 1.25 (QF1) | 0.90 |
-| data buffer with output followers (rg_bufdat_1) | typ | 0.9 | 0.97 | 0.44 | 0.44 | 2.18 | 1.35 (QF2) | +0.05 | 1.80 (QF1) | 0.73 |
-| data buffer with output followers (rg_bufdat_1) | slow | 0.9 | 1.00 | 0.49 | 0.49 | 1.90 | 1.39 (QF2) | +0.01 | 1.85 (QF1) | 0.84 |
-| data buffer with output followers (rg_bufdat_1) | fast | 0.9 | 1.05 | 0.43 | 0.43 | 2.49 | 1.32 (QF2) | +0.08 | 2.00 (QF1) | 0.68 |
-| output buffer into 50 ohm (rg_bufo50_1) | typ | 11.5 | 0.96 | 0.29 | 0.29 | 2.09 | 0.96 (QB) | +0.44 | 2.85 (QA) | 0.73 |
-| output buffer into 50 ohm (rg_bufo50_1) | slow | 11.8 | 0.98 | 0.31 | 0.31 | 1.79 | 0.95 (QB) | +0.45 | 2.95 (QA) | 0.84 |
-| output buffer into 50 ohm (rg_bufo50_1) | fast | 12.5 | 1.04 | 0.30 | 0.30 | 2.42 | 0.94 (QB) | +0.46 | 3.10 (QA) | 0.68 |
+| latch with tail (rg_latcht_1) | typ | 1.1 | 0.98 | 0.31 | 0.31 | 1.23 | 1.34 (QF2) | +0.06 | 1.45 (QF1) | 0.92 |
+| latch with tail (rg_latcht_1) | slow | 1.1 | 1.00 | 0.34 | 0.35 | 0.93 | 1.32 (QF2) | +0.08 | 1.50 (QF1) | 0.94 |
+| latch with tail (rg_latcht_1) | fast | 1.2 | 1.07 | 0.31 | 0.31 | 1.57 | 1.33 (QF2) | +0.07 | 1.55 (QF1) | 0.90 |
+| latch with tail (rg_latcht_2) | typ | 1.9 | 0.98 | 0.31 | 0.31 | 1.21 | 1.36 (QF2) | +0.04 | 2.10 (QF1) | 0.92 |
+| latch with tail (rg_latcht_2) | slow | 1.9 | 1.00 | 0.34 | 0.35 | 0.90 | 1.35 (QF2) | +0.05 | 2.15 (QF1) | 0.94 |
+| latch with tail (rg_latcht_2) | fast | 2.0 | 1.07 | 0.31 | 0.31 | 1.55 | 1.35 (QF2) | +0.05 | 2.25 (QF1) | 0.90 |
+| latch without tail (rg_latch_1) | typ | 1.3 | 1.17 | 0.37 | 0.37 | - | 1.34 (QF2) | +0.06 | 1.45 (QF1) | 0.95 |
+| latch without tail (rg_latch_1) | slow | 0.9 | 0.84 | 0.29 | 0.29 | - | 1.32 (QF2) | +0.08 | 1.50 (QF1) | 0.91 |
+| latch without tail (rg_latch_1) | fast | 1.8 | 1.62 | 0.47 | 0.47 | - | 1.33 (QF2) | +0.07 | 1.70 (QD1) | 0.97 |
+| XOR/AND with input follower | typ | 1.1 | 0.98 | 0.31 | 0.31 | 1.24 | 1.33 (QF2) | +0.07 | 1.15 (QF1) | 0.92 |
+| XOR/AND with input follower | slow | 1.1 | 1.00 | 0.34 | 0.35 | 0.94 | 1.30 (QF2) | +0.10 | 1.20 (QF1) | 0.94 |
+| XOR/AND with input follower | fast | 1.2 | 1.07 | 0.30 | 0.31 | 1.58 | 1.32 (QF2) | +0.08 | 1.25 (QF1) | 0.90 |
+| data buffer with output followers (rg_bufdat_1) | typ | 0.9 | 0.97 | 0.46 | 0.46 | 2.18 | 1.37 (QF2) | +0.03 | 1.80 (QF1) | 0.73 |
+| data buffer with output followers (rg_bufdat_1) | slow | 0.9 | 1.00 | 0.52 | 0.52 | 1.90 | 1.42 (QF2) | -0.02 | 1.85 (QF1) | 0.84 |
+| data buffer with output followers (rg_bufdat_1) | fast | 0.9 | 1.05 | 0.45 | 0.45 | 2.49 | 1.35 (QF2) | +0.05 | 2.00 (QF1) | 0.68 |
+| output buffer into 50 ohm (rg_bufo50_1) | typ | 12.1 | 0.96 | 0.30 | 0.30 | 2.08 | 0.97 (QB) | +0.43 | 3.00 (QA) | 0.73 |
+| output buffer into 50 ohm (rg_bufo50_1) | slow | 12.4 | 0.98 | 0.32 | 0.33 | 1.79 | 0.96 (QB) | +0.44 | 3.05 (QA) | 0.84 |
+| output buffer into 50 ohm (rg_bufo50_1) | fast | 13.1 | 1.04 | 0.31 | 0.31 | 2.41 | 0.94 (QB) | +0.46 | 3.25 (QA) | 0.68 |

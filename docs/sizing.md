@@ -51,6 +51,7 @@ Corners: typ: mos_tt, hbt_typ, res_typ, 27 C; slow: mos_ss, hbt_wcs, res_wcs, 85
 - MOS-input swing: dV ~ V_EFF at half peak-fT density = 0.698 V, capped at BVceo - Vbe(follower) - 0.20 V so that a follower with its base at the low level stays below BVceo: 0.45 V.
 - nMOS pairs with a tail steer 99 % of the tail at 0.45 V at every corner with that corner's largest tail current (bias bench): J = 0.0923 mA/um (pair bench, bench/ft/pair_sw.cir.in), set by the slow corner; W = I_tail / J.
 - Supply VDD = 3.05 V (docs/headroom.md): slow tail knee at the bias's VB + clock Vgs + follower Vbe + half the MOS swing, over 1 - 10 %.
+- Load resistors (eq. (1)) and the 50-ohm buffer's tail aim 1.05 x the stated swing, so that the extracted cell reaches the stated swing at typ (the bias gives 3.4 % less than its midpoint at typ, a pair steers 99 %; measured before: typ swings 1.6-4.0 % short); the stated swing stays the figure.
 - Load resistors: rppd, widened until l >= 0.5 um (then rsil if wider than 24.0 um); width from 0.6 mA/um (at least 0.5 um); l on the 0.005 um grid.
 
 ## Sizes
@@ -59,23 +60,23 @@ W: each switching nMOS (clock / select / lower pair), total (fingers x finger wi
 
 | cell | stage | I_tail (mA) | swing (V) | W (um) | Nx | R_L (ohm) | resistor w/l | tail W (um) | EF (mA, Nx) | fast HBT (mA/emitter) | note |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| rg_latcht_1 | latch | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | - | 1.17 | drives an HBT data pair |
-| rg_dff_1 | master (1x) | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | - | 1.17 | drives the slave's HBT data pair |
-| rg_dff_1 | slave (2x) | 2.180 | 0.450 | 23.64 (24x0.985) | 1 | 206.3 | rppd 4.000/2.940 | 32.00 (16x2.000) | - | 2.35 | drives MOS inputs through followers |
+| rg_latcht_1 | latch | 1.090 | 0.315 | 11.82 (12x0.985) | 1 | 289.3 | rppd 2.000/1.980 | 16.00 (8x2.000) | - | 1.17 | drives an HBT data pair |
+| rg_dff_1 | master (1x) | 1.090 | 0.315 | 11.82 (12x0.985) | 1 | 289.3 | rppd 2.000/1.980 | 16.00 (8x2.000) | - | 1.17 | drives the slave's HBT data pair |
+| rg_dff_1 | slave (2x) | 2.180 | 0.473 | 23.64 (24x0.985) | 1 | 216.9 | rppd 4.000/3.105 | 32.00 (16x2.000) | - | 2.35 | drives MOS inputs through followers |
 | rg_dff_1 | clock followers (shared) | - | - | - | - | - | - | - | 2.974, 2 (source 40.00 (20x2.000)) | 1.60 | one pair for both latches; each drives one clock device of the master and one of the slave |
-| rg_latcht_2 | latch | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | - | 2.05 | drives an HBT data pair |
-| rg_dff_2 | master (1x) | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | - | 2.05 | drives the slave's HBT data pair |
-| rg_dff_2 | slave (2x) | 4.087 | 0.450 | 44.22 (44x1.005) | 2 | 110.2 | rppd 7.000/2.730 | 60.00 (30x2.000) | - | 2.20 | drives MOS inputs through followers |
+| rg_latcht_2 | latch | 1.907 | 0.315 | 20.68 (22x0.940) | 1 | 165.3 | rppd 3.500/1.980 | 28.00 (14x2.000) | - | 2.05 | drives an HBT data pair |
+| rg_dff_2 | master (1x) | 1.907 | 0.315 | 20.68 (22x0.940) | 1 | 165.3 | rppd 3.500/1.980 | 28.00 (14x2.000) | - | 2.05 | drives the slave's HBT data pair |
+| rg_dff_2 | slave (2x) | 4.087 | 0.473 | 44.22 (44x1.005) | 2 | 115.7 | rppd 7.000/2.880 | 60.00 (30x2.000) | - | 2.20 | drives MOS inputs through followers |
 | rg_dff_2 | clock followers (shared) | - | - | - | - | - | - | - | 8.624, 4 (source 116.00 (58x2.000)) | 2.32 | one pair for both latches; each drives one clock device of the master and one of the slave |
-| rg_latch_1 | latch (no tail) | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | - | - | 1.17 | clock pair's sources share R_T to ground; source resistor R_T 934.8 ohm rppd 2.000/7.005 |
-| rg_xor2_1 | xor | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | 1.190, 1 (source 16.00 (8x2.000)) | 1.28 | input follower on B (level shift) drives one device of the lower pair |
-| rg_and2_1 | and | 1.090 | 0.300 | 11.82 (12x0.985) | 1 | 275.2 | rppd 2.000/1.870 | 16.00 (8x2.000) | 1.190, 1 (source 16.00 (8x2.000)) | 1.28 | input follower on B (level shift) drives one device of the lower pair |
-| rg_sel2_1 | selector (2x) | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | - | 2.05 | drives the output buffer |
-| rg_mux2_1 | latch | 1.090 | 0.450 | 11.82 (12x0.985) | 1 | 412.6 | rppd 2.000/2.940 | 16.00 (8x2.000) | - | 1.17 | swing of the DFF slave (other input) |
-| rg_mux2_1 | selector (2x) | 1.907 | 0.300 | 20.68 (22x0.940) | 1 | 157.3 | rppd 3.500/1.870 | 28.00 (14x2.000) | 1.784, 1 (source 24.00 (12x2.000)) | 2.05 | select followers: each drives one device of the select pair |
-| rg_bufclk_1 | clock buffer (2x) | 2.086 | 0.450 | - | 1 | 215.6 | rppd 3.500/2.665 | 28.00 (14x2.000) | - | 2.24 | HBT pair; drives the DFFs' clock followers |
-| rg_bufdat_1 | data buffer | 0.894 | 0.450 | - | 1 | 503.1 | rppd 1.500/2.665 | 12.00 (6x2.000) | 5.650, 3 (source 76.00 (38x2.000)) | 2.03 | HBT pair + output followers (load: clock devices of two rg_dff_1) |
-| rg_bufo50_1 | output buffer | 11.991 | 0.300 | - | 4 | 50.0 | rppd 20.000/3.620 | 160.00 (80x2.000) | - | 3.23 | R_L = 50 on chip || 50 external |
+| rg_latch_1 | latch (no tail) | 1.090 | 0.315 | 11.82 (12x0.985) | 1 | 289.3 | rppd 2.000/1.980 | - | - | 1.17 | clock pair's sources share R_T to ground; source resistor R_T 934.8 ohm rppd 2.000/7.005 |
+| rg_xor2_1 | xor | 1.090 | 0.315 | 11.82 (12x0.985) | 1 | 289.3 | rppd 2.000/1.980 | 16.00 (8x2.000) | 1.190, 1 (source 16.00 (8x2.000)) | 1.28 | input follower on B (level shift) drives one device of the lower pair |
+| rg_and2_1 | and | 1.090 | 0.315 | 11.82 (12x0.985) | 1 | 289.3 | rppd 2.000/1.980 | 16.00 (8x2.000) | 1.190, 1 (source 16.00 (8x2.000)) | 1.28 | input follower on B (level shift) drives one device of the lower pair |
+| rg_sel2_1 | selector (2x) | 1.907 | 0.315 | 20.68 (22x0.940) | 1 | 165.3 | rppd 3.500/1.980 | 28.00 (14x2.000) | - | 2.05 | drives the output buffer |
+| rg_mux2_1 | latch | 1.090 | 0.473 | 11.82 (12x0.985) | 1 | 433.8 | rppd 2.000/3.105 | 16.00 (8x2.000) | - | 1.17 | swing of the DFF slave (other input) |
+| rg_mux2_1 | selector (2x) | 1.907 | 0.315 | 20.68 (22x0.940) | 1 | 165.3 | rppd 3.500/1.980 | 28.00 (14x2.000) | 1.784, 1 (source 24.00 (12x2.000)) | 2.05 | select followers: each drives one device of the select pair |
+| rg_bufclk_1 | clock buffer (2x) | 2.086 | 0.473 | - | 1 | 226.6 | rppd 3.500/2.815 | 28.00 (14x2.000) | - | 2.24 | HBT pair; drives the DFFs' clock followers |
+| rg_bufdat_1 | data buffer | 0.894 | 0.473 | - | 1 | 528.8 | rppd 1.500/2.815 | 12.00 (6x2.000) | 5.650, 3 (source 76.00 (38x2.000)) | 2.03 | HBT pair + output followers (load: clock devices of two rg_dff_1) |
+| rg_bufo50_1 | output buffer | 12.590 | 0.315 | - | 4 | 50.0 | rppd 21.000/3.815 | 168.00 (84x2.000) | - | 3.39 | R_L = 50 on chip || 50 external |
 | rg_bias_1 | reference | 0.272 | - | - | - | - | - | 4.00 (2x2.000) | - | - | reference nMOS MR of the hand CDL (cells/rg_bias_1/rg_bias_1.cdl); tails are copies of its finger |
 | rg_term50_1 | termination | - | - | - | - | 50.0 | rppd 20.000/3.620 | - | - | - | 50 ohm to VDD |
 
@@ -96,8 +97,8 @@ Load = gate fingers x 1.896 fF (largest Cgg of one 1.0 um finger as its own devi
 
 - **Model fingers as the extraction draws them.** One 1 um clock finger as its own device presents 1.20-1.85 fF (off-on, typ) against 0.86-1.51 fF per finger of the same fingers written as one ng = 8 device (40-23 % more; bench/ft gate_cap.cir.in). The extracted netlist writes every finger as a device, so sizing and benches use the per-device figure.
 - **Size followers from their load, not from the tail.** A follower's falling edge is its current source discharging the gates: slew = C dV / I. Issue 9 measured (extracted rg_latcht_1, `make latch-toggle`) a shared clock follower of 3.86 mA driving about 150 fF (slew about 17 ps) race through at slow, and the same cells divide up to 80 GHz typ / 50 GHz slow with the follower current doubled.
-- **ICMAX bounds the tail, not eq. (6).** eq. (6) at the measured J_pfT gives 3.85 mA through one emitter (typ) and the supply-referenced mirror raised it 1.40x at fast: 5.3 mA against the kit's 3.5 mA. With rg_bias_1 the fast corner is x1.076 and every HBT here stays at or below 3.23 mA per emitter at fast.
-- **The layout's terminal access is a limit next to ICMAX.** What device access draws onto one npn13G2 carries at most (tests/unit/test_hbt_access.cpp places probe cells on the kit's probed footprints with a 17 mA budget per terminal and requires these numbers): a switching HBT (routed collector: at most three rows of Via1 cuts under a Metal2 pad; emitter: Via2 array on the plate) 3.04 / 7.14 / 10.42 / 14.60 mA at Nx = 1/2/3/4; a follower (collector tied to VDD: Via1 rows, a Metal2 plate, a Metal1 tie within the ring) 3.04 / 7.14 / 10.00 / 11.85 mA. A follower of Nx = 1 is limited to 3.04 mA at the fast corner, below ICMAX; sizing takes the smallest Nx that carries the fast-corner current. Today's largest at fast: 3.23 mA per emitter of a switching HBT (rg_bufo50_1 output buffer), 2.32 mA per emitter of a follower (rg_dff_2 clock followers (shared)); the access alone asks for at most Nx = 4 in any stage. Earlier generators held 4 Via1 cuts (1.6 mA) on an Nx = 1 strap, which is why some layouts still draw Nx = 2 where sizes.csv says 1.
+- **ICMAX bounds the tail, not eq. (6).** eq. (6) at the measured J_pfT gives 3.85 mA through one emitter (typ) and the supply-referenced mirror raised it 1.40x at fast: 5.3 mA against the kit's 3.5 mA. With rg_bias_1 the fast corner is x1.076 and every HBT here stays at or below 3.39 mA per emitter at fast.
+- **The layout's terminal access is a limit next to ICMAX.** What device access draws onto one npn13G2 carries at most (tests/unit/test_hbt_access.cpp places probe cells on the kit's probed footprints with a 17 mA budget per terminal and requires these numbers): a switching HBT (routed collector: at most three rows of Via1 cuts under a Metal2 pad; emitter: Via2 array on the plate) 3.04 / 7.14 / 10.42 / 14.60 mA at Nx = 1/2/3/4; a follower (collector tied to VDD: Via1 rows, a Metal2 plate, a Metal1 tie within the ring) 3.04 / 7.14 / 10.00 / 11.85 mA. A follower of Nx = 1 is limited to 3.04 mA at the fast corner, below ICMAX; sizing takes the smallest Nx that carries the fast-corner current. Today's largest at fast: 3.39 mA per emitter of a switching HBT (rg_bufo50_1 output buffer), 2.32 mA per emitter of a follower (rg_dff_2 clock followers (shared)); the access alone asks for at most Nx = 4 in any stage. Earlier generators held 4 Via1 cuts (1.6 mA) on an Nx = 1 strap, which is why some layouts still draw Nx = 2 where sizes.csv says 1.
 - **A bias that does not follow VDD.** rg_bias_1 (dVbe/R, PTAT over rppd) holds the tails within +-7.6 % of the midpoint over typ/slow/fast, VDD +-10 % and drain voltage (bench/bias). A Vbe/R reference over rppd falls at slow, where Vbe drops with temperature and rppd rises (res_wcs); a PTAT current over rppd rises by a few % at both slow (85 C) and fast (res_bcs) and centres. The pair density is then sized for x1.035 at slow instead of the guessed x1.40.
 - **Count the wire in a dense route.** A 0.2 um Metal2 wire has 0.074 fF/um alone and 0.240 fF/um between two neighbours at 0.21 um (klayout-pex 2.5D, bench/wirecap): 40 um of clock wire in a DFF adds 9.6 fF, as much as 5 clock fingers.
 - **Put the loads over their collectors and the output pins beside them.** rg_dff_1's slave drew its loads and Q/QN pins past the slave HBTs: 19.5 fF of extracted wire on Q and QN; with the loads over the data pair's and hold pair's collectors 15.0 fF, and the extracted divider's swing at 40 GHz typ FO1 went from 376 to 394 mV (405 mV asked); the slave at 2.2 x the target then gave 414 mV and 41 GHz (rg_latcht_1 the same way: 11.1 -> 10.1 fF). The clock followers were not the limit there: twice their current moved 376 to 378 mV.
