@@ -86,12 +86,12 @@ MACRO rg_and2_1
         RECT 0.000 17.970 41.280 19.120 ;
         RECT 3.230 13.715 4.750 14.005 ;
         RECT 3.230 13.995 4.750 17.980 ;
-        RECT 18.550 16.700 20.510 17.000 ;
-        RECT 18.550 16.990 20.510 17.980 ;
+        RECT 18.550 16.810 20.510 17.110 ;
+        RECT 18.550 17.100 20.510 17.980 ;
         RECT 22.130 13.715 23.650 14.005 ;
         RECT 22.130 13.995 23.650 17.980 ;
-        RECT 31.570 16.700 33.530 17.000 ;
-        RECT 31.570 16.990 33.530 17.980 ;
+        RECT 31.570 16.810 33.530 17.110 ;
+        RECT 31.570 17.100 33.530 17.980 ;
       LAYER Metal2 ;
         RECT 3.230 10.645 4.750 14.005 ;
         RECT 22.130 10.645 23.650 14.005 ;
@@ -284,7 +284,7 @@ MACRO rg_and2_1
       RECT 17.770 4.120 17.930 4.280 ;
       RECT 18.190 1.750 18.350 3.610 ;
       RECT 18.600 14.340 20.460 14.500 ;
-      RECT 18.600 16.770 20.460 16.930 ;
+      RECT 18.600 16.880 20.460 17.040 ;
       RECT 19.070 1.750 19.230 3.610 ;
       RECT 19.310 7.255 19.470 12.515 ;
       RECT 19.950 1.750 20.110 3.610 ;
@@ -313,7 +313,7 @@ MACRO rg_and2_1
       RECT 30.110 1.750 30.270 3.610 ;
       RECT 30.990 1.750 31.150 3.610 ;
       RECT 31.620 14.340 33.480 14.500 ;
-      RECT 31.620 16.770 33.480 16.930 ;
+      RECT 31.620 16.880 33.480 17.040 ;
       RECT 31.870 1.750 32.030 3.610 ;
       RECT 31.910 7.255 32.070 12.515 ;
       RECT 32.610 7.255 32.770 12.515 ;

@@ -15,7 +15,7 @@ pin VDD power
 pin VSS ground
 internal E1 E2 T BF BFN
 
-# load resistors: R_L 275.2 ohm, rppd 2/1.87
+# load resistors: R_L 289.3 ohm, rppd 2/1.98
 device RL1 rppd w=2u l=1.98u at 77 35
 device RL2 rppd w=2u l=1.98u at 46 35
 net RL1.A Z

@@ -60,10 +60,10 @@ MACRO rg_bufclk_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 17.970 29.760 19.120 ;
-        RECT 17.800 15.395 21.260 15.695 ;
-        RECT 17.800 15.685 21.260 17.980 ;
-        RECT 22.420 15.395 25.880 15.695 ;
-        RECT 22.420 15.685 25.880 17.980 ;
+        RECT 17.800 15.545 21.260 15.845 ;
+        RECT 17.800 15.835 21.260 17.980 ;
+        RECT 22.420 15.545 25.880 15.845 ;
+        RECT 22.420 15.835 25.880 17.980 ;
     END
   END VDD
   PIN VSS
@@ -150,9 +150,9 @@ MACRO rg_bufclk_1
       RECT 13.670 1.750 13.830 3.610 ;
       RECT 14.690 7.255 14.850 12.515 ;
       RECT 17.850 12.240 21.210 12.400 ;
-      RECT 17.850 15.465 21.210 15.625 ;
+      RECT 17.850 15.615 21.210 15.775 ;
       RECT 22.470 12.240 25.830 12.400 ;
-      RECT 22.470 15.465 25.830 15.625 ;
+      RECT 22.470 15.615 25.830 15.775 ;
     LAYER Via2 ;
       RECT 2.635 14.605 4.505 16.475 ;
       RECT 2.860 9.145 4.280 10.155 ;

@@ -69,10 +69,10 @@ MACRO rg_bufdat_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 17.970 94.560 19.120 ;
-        RECT 4.520 17.495 5.980 17.795 ;
-        RECT 4.520 17.785 5.980 17.980 ;
-        RECT 7.460 17.495 8.920 17.795 ;
-        RECT 7.460 17.785 8.920 17.980 ;
+        RECT 4.520 17.645 5.980 17.945 ;
+        RECT 4.520 17.935 5.980 17.980 ;
+        RECT 7.460 17.645 8.920 17.945 ;
+        RECT 7.460 17.935 8.920 17.980 ;
         RECT 24.290 13.715 30.230 14.415 ;
         RECT 24.290 14.405 30.230 17.980 ;
         RECT 24.485 10.680 30.035 11.415 ;
@@ -301,7 +301,7 @@ MACRO rg_bufdat_1
       RECT 3.110 1.750 3.270 3.610 ;
       RECT 3.990 1.750 4.150 3.610 ;
       RECT 4.570 14.340 5.930 14.500 ;
-      RECT 4.570 17.565 5.930 17.725 ;
+      RECT 4.570 17.715 5.930 17.875 ;
       RECT 4.870 1.750 5.030 3.610 ;
       RECT 5.750 1.750 5.910 3.610 ;
       RECT 6.290 7.255 6.450 12.515 ;
@@ -310,7 +310,7 @@ MACRO rg_bufdat_1
       RECT 7.070 6.800 12.670 6.960 ;
       RECT 7.070 12.810 12.670 12.970 ;
       RECT 7.510 14.340 8.870 14.500 ;
-      RECT 7.510 17.565 8.870 17.725 ;
+      RECT 7.510 17.715 8.870 17.875 ;
       RECT 9.045 10.710 10.695 10.870 ;
       RECT 9.110 8.440 10.630 8.600 ;
       RECT 12.590 7.255 12.750 12.515 ;

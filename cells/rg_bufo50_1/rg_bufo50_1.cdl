@@ -2,12 +2,12 @@
 * 50 ohm loads to VDD back-terminate the line; the external 50 ohm load (to VDD, as rg_term50_1 at the far end)
 * sits in parallel, so the swing into the load is I_tail x (50 || 50) = I_tail x 25 ohm.
 * Written by hand from the circuit; never derived from the layout.
-* Sizes: rulegrid size v2 (build/sizing/sizes.csv, row rg_bufo50_1): I_tail 12.0 mA (80 tail fingers of rg_bias_1's
-* reference), swing 0.30 V into the external 50 ohm, on-chip R_L 50 ohm (rppd 20/3.62), each side Nx=4.
+* Sizes: rulegrid size v2 (build/sizing/sizes.csv, row rg_bufo50_1): I_tail 12.6 mA (84 tail fingers of rg_bias_1's
+* reference: 1.05 x the stated swing, sizing's swing_aim_factor), swing 0.30 V into the external 50 ohm, on-chip
+* R_L 50 ohm (rppd 21/3.815), each side Nx=4.
 * Split for current, the parts summing to the sized values: each side two HBTs of Nx=2 (the fast-corner collector
 * current of a half, ~3.4 x 2 mA, is below the 7.14 mA Nx=2 access, technology table hbt_access_capacity), each
-* 50 ohm load four 200 ohm quarters (rppd 5/3.62), the tail four 20-finger quarters (80 fingers as sized).
-* rg_bias_1's 80 fingers give ~3 % less tail than the sizing: the swing shortfall is an UNMET.md row.
+* 50 ohm load four 200 ohm quarters (rppd 5.25/3.815), the tail four quarters of 22/20/22/20 fingers (84 as sized; 21 each would be odd).
 .SUBCKT rg_bufo50_1 A AN Z ZN VB VDD VSS
 * on-chip back-termination (VDD to the outputs), each 50 ohm as four 200 ohm quarters in parallel
 RL1A VDD Z VSS rppd w=5.25u l=3.815u m=1

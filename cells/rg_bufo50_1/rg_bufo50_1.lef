@@ -48,8 +48,8 @@ MACRO rg_bufo50_1
       LAYER Metal1 ;
         RECT 4.685 3.675 5.355 3.885 ;
         RECT 5.145 3.650 5.355 3.910 ;
-        RECT 24.845 3.675 25.515 3.885 ;
-        RECT 25.305 3.650 25.515 3.910 ;
+        RECT 24.005 3.675 24.675 3.885 ;
+        RECT 24.465 3.650 24.675 3.910 ;
         RECT 45.005 3.675 45.675 3.885 ;
         RECT 45.465 3.650 45.675 3.910 ;
         RECT 65.165 3.675 65.835 3.885 ;
@@ -58,7 +58,7 @@ MACRO rg_bufo50_1
         RECT 0.000 17.115 86.400 17.325 ;
         RECT 1.785 3.635 1.995 17.325 ;
         RECT 4.725 3.435 4.935 4.125 ;
-        RECT 24.885 3.435 25.095 4.125 ;
+        RECT 24.045 3.435 24.255 4.125 ;
         RECT 45.045 3.435 45.255 4.125 ;
         RECT 65.205 3.435 65.415 4.125 ;
       LAYER Metal3 ;
@@ -113,34 +113,36 @@ MACRO rg_bufo50_1
         RECT 20.550 1.260 20.710 3.260 ;
         RECT 22.310 0.920 22.470 1.270 ;
         RECT 22.310 1.260 22.470 3.260 ;
-        RECT 24.870 0.920 25.030 1.270 ;
-        RECT 24.870 1.260 25.030 3.260 ;
-        RECT 26.630 0.920 26.790 1.270 ;
-        RECT 26.630 1.260 26.790 3.260 ;
+        RECT 24.030 0.920 24.190 1.270 ;
+        RECT 24.030 1.260 24.190 3.260 ;
+        RECT 25.790 0.920 25.950 1.270 ;
+        RECT 25.790 1.260 25.950 3.260 ;
+        RECT 27.550 0.920 27.710 1.270 ;
+        RECT 27.550 1.260 27.710 3.260 ;
         RECT 27.780 6.280 28.140 12.650 ;
         RECT 27.960 6.280 40.670 6.640 ;
         RECT 27.960 12.290 40.670 12.650 ;
-        RECT 28.390 0.920 28.550 1.270 ;
-        RECT 28.390 1.260 28.550 3.260 ;
-        RECT 30.150 0.920 30.310 1.270 ;
-        RECT 30.150 1.260 30.310 3.260 ;
-        RECT 31.910 0.920 32.070 1.270 ;
-        RECT 31.910 1.260 32.070 3.260 ;
-        RECT 33.670 0.920 33.830 1.270 ;
-        RECT 33.670 1.260 33.830 3.260 ;
-        RECT 35.430 0.920 35.590 1.270 ;
-        RECT 35.430 1.260 35.590 3.260 ;
-        RECT 37.190 0.920 37.350 1.270 ;
-        RECT 37.190 1.260 37.350 3.260 ;
-        RECT 38.950 0.920 39.110 1.270 ;
-        RECT 38.950 1.260 39.110 3.260 ;
+        RECT 29.310 0.920 29.470 1.270 ;
+        RECT 29.310 1.260 29.470 3.260 ;
+        RECT 31.070 0.920 31.230 1.270 ;
+        RECT 31.070 1.260 31.230 3.260 ;
+        RECT 32.830 0.920 32.990 1.270 ;
+        RECT 32.830 1.260 32.990 3.260 ;
+        RECT 34.590 0.920 34.750 1.270 ;
+        RECT 34.590 1.260 34.750 3.260 ;
+        RECT 36.350 0.920 36.510 1.270 ;
+        RECT 36.350 1.260 36.510 3.260 ;
+        RECT 38.110 0.920 38.270 1.270 ;
+        RECT 38.110 1.260 38.270 3.260 ;
+        RECT 39.870 0.920 40.030 1.270 ;
+        RECT 39.870 1.260 40.030 3.260 ;
         RECT 40.490 6.280 40.850 12.650 ;
         RECT 40.490 6.280 48.300 6.640 ;
         RECT 40.490 12.290 48.300 12.650 ;
-        RECT 40.710 0.920 40.870 1.270 ;
-        RECT 40.710 1.260 40.870 3.260 ;
-        RECT 42.470 0.920 42.630 1.270 ;
-        RECT 42.470 1.260 42.630 3.260 ;
+        RECT 41.630 0.920 41.790 1.270 ;
+        RECT 41.630 1.260 41.790 3.260 ;
+        RECT 43.390 0.920 43.550 1.270 ;
+        RECT 43.390 1.260 43.550 3.260 ;
         RECT 45.030 0.920 45.190 1.270 ;
         RECT 45.030 1.260 45.190 3.260 ;
         RECT 46.790 0.920 46.950 1.270 ;
@@ -192,6 +194,8 @@ MACRO rg_bufo50_1
         RECT 81.030 1.260 81.190 3.260 ;
         RECT 82.790 0.920 82.950 1.270 ;
         RECT 82.790 1.260 82.950 3.260 ;
+        RECT 84.550 0.920 84.710 1.270 ;
+        RECT 84.550 1.260 84.710 3.260 ;
     END
   END VSS
   OBS
@@ -203,11 +207,11 @@ MACRO rg_bufo50_1
       RECT 5.575 4.105 5.765 4.295 ;
       RECT 5.960 8.520 6.560 9.940 ;
       RECT 7.335 4.105 7.525 4.295 ;
-      RECT 7.940 13.905 12.640 14.095 ;
+      RECT 7.735 13.905 12.845 14.095 ;
       RECT 9.095 4.105 9.285 4.295 ;
       RECT 10.855 4.105 11.045 4.295 ;
       RECT 12.615 4.105 12.805 4.295 ;
-      RECT 13.820 13.905 18.520 14.095 ;
+      RECT 13.615 13.905 18.725 14.095 ;
       RECT 14.375 4.105 14.565 4.295 ;
       RECT 16.135 4.105 16.325 4.295 ;
       RECT 17.895 4.105 18.085 4.295 ;
@@ -216,31 +220,32 @@ MACRO rg_bufo50_1
       RECT 22.500 10.385 25.970 10.985 ;
       RECT 23.010 8.520 23.610 9.940 ;
       RECT 23.215 8.005 23.405 8.195 ;
+      RECT 24.055 3.685 24.245 3.875 ;
       RECT 24.860 8.520 25.460 9.940 ;
-      RECT 24.895 3.685 25.085 3.875 ;
-      RECT 25.735 4.105 25.925 4.295 ;
-      RECT 26.840 13.905 31.540 14.095 ;
-      RECT 27.495 4.105 27.685 4.295 ;
-      RECT 29.255 4.105 29.445 4.295 ;
-      RECT 31.015 4.105 31.205 4.295 ;
-      RECT 32.720 13.905 37.420 14.095 ;
-      RECT 32.775 4.105 32.965 4.295 ;
-      RECT 34.535 4.105 34.725 4.295 ;
-      RECT 36.295 4.105 36.485 4.295 ;
-      RECT 38.055 4.105 38.245 4.295 ;
-      RECT 39.815 4.105 40.005 4.295 ;
-      RECT 41.575 4.105 41.765 4.295 ;
+      RECT 24.895 4.105 25.085 4.295 ;
+      RECT 26.635 13.905 31.745 14.095 ;
+      RECT 26.655 4.105 26.845 4.295 ;
+      RECT 28.415 4.105 28.605 4.295 ;
+      RECT 30.175 4.105 30.365 4.295 ;
+      RECT 31.935 4.105 32.125 4.295 ;
+      RECT 32.515 13.905 37.625 14.095 ;
+      RECT 33.695 4.105 33.885 4.295 ;
+      RECT 35.455 4.105 35.645 4.295 ;
+      RECT 37.215 4.105 37.405 4.295 ;
+      RECT 38.975 4.105 39.165 4.295 ;
+      RECT 40.735 4.105 40.925 4.295 ;
+      RECT 42.495 4.105 42.685 4.295 ;
       RECT 42.660 10.385 46.130 10.985 ;
       RECT 43.170 8.520 43.770 9.940 ;
       RECT 43.375 8.005 43.565 8.195 ;
       RECT 45.020 8.520 45.620 9.940 ;
       RECT 45.055 3.685 45.245 3.875 ;
       RECT 45.895 4.105 46.085 4.295 ;
-      RECT 46.580 13.905 51.280 14.095 ;
+      RECT 46.375 13.905 51.485 14.095 ;
       RECT 47.655 4.105 47.845 4.295 ;
       RECT 49.415 4.105 49.605 4.295 ;
       RECT 51.175 4.105 51.365 4.295 ;
-      RECT 52.460 13.905 57.160 14.095 ;
+      RECT 52.255 13.905 57.365 14.095 ;
       RECT 52.935 4.105 53.125 4.295 ;
       RECT 54.695 4.105 54.885 4.295 ;
       RECT 56.455 4.105 56.645 4.295 ;
@@ -253,17 +258,18 @@ MACRO rg_bufo50_1
       RECT 65.180 8.520 65.780 9.940 ;
       RECT 65.215 3.685 65.405 3.875 ;
       RECT 66.055 4.105 66.245 4.295 ;
-      RECT 67.160 13.905 71.860 14.095 ;
+      RECT 66.955 13.905 72.065 14.095 ;
       RECT 67.815 4.105 68.005 4.295 ;
       RECT 69.575 4.105 69.765 4.295 ;
       RECT 71.335 4.105 71.525 4.295 ;
-      RECT 73.040 13.905 77.740 14.095 ;
+      RECT 72.835 13.905 77.945 14.095 ;
       RECT 73.095 4.105 73.285 4.295 ;
       RECT 74.855 4.105 75.045 4.295 ;
       RECT 76.615 4.105 76.805 4.295 ;
       RECT 78.375 4.105 78.565 4.295 ;
       RECT 80.135 4.105 80.325 4.295 ;
       RECT 81.895 4.105 82.085 4.295 ;
+      RECT 83.655 4.105 83.845 4.295 ;
     LAYER Cont ;
       RECT 1.530 6.835 1.690 12.095 ;
       RECT 1.685 6.380 8.985 6.540 ;
@@ -277,8 +283,8 @@ MACRO rg_bufo50_1
       RECT 5.590 1.330 5.750 3.190 ;
       RECT 6.470 1.330 6.630 3.190 ;
       RECT 7.350 1.330 7.510 3.190 ;
-      RECT 7.860 13.920 12.720 14.080 ;
-      RECT 7.860 18.100 12.720 18.260 ;
+      RECT 7.735 13.920 12.845 14.080 ;
+      RECT 7.735 18.295 12.845 18.455 ;
       RECT 8.230 1.330 8.390 3.190 ;
       RECT 8.980 6.835 9.140 12.095 ;
       RECT 9.110 1.330 9.270 3.190 ;
@@ -287,8 +293,8 @@ MACRO rg_bufo50_1
       RECT 11.750 1.330 11.910 3.190 ;
       RECT 12.630 1.330 12.790 3.190 ;
       RECT 13.510 1.330 13.670 3.190 ;
-      RECT 13.740 13.920 18.600 14.080 ;
-      RECT 13.740 18.100 18.600 18.260 ;
+      RECT 13.615 13.920 18.725 14.080 ;
+      RECT 13.615 18.295 18.725 18.455 ;
       RECT 14.390 1.330 14.550 3.190 ;
       RECT 15.270 1.330 15.430 3.190 ;
       RECT 16.150 1.330 16.310 3.190 ;
@@ -304,47 +310,49 @@ MACRO rg_bufo50_1
       RECT 22.310 1.330 22.470 3.190 ;
       RECT 22.485 10.290 24.135 10.450 ;
       RECT 22.550 8.020 24.070 8.180 ;
+      RECT 24.030 1.330 24.190 3.190 ;
       RECT 24.335 10.290 25.985 10.450 ;
       RECT 24.400 8.020 25.920 8.180 ;
-      RECT 24.870 1.330 25.030 3.190 ;
-      RECT 25.330 3.700 25.490 3.860 ;
-      RECT 25.750 1.330 25.910 3.190 ;
-      RECT 26.630 1.330 26.790 3.190 ;
-      RECT 26.760 13.920 31.620 14.080 ;
-      RECT 26.760 18.100 31.620 18.260 ;
-      RECT 27.510 1.330 27.670 3.190 ;
+      RECT 24.490 3.700 24.650 3.860 ;
+      RECT 24.910 1.330 25.070 3.190 ;
+      RECT 25.790 1.330 25.950 3.190 ;
+      RECT 26.635 13.920 31.745 14.080 ;
+      RECT 26.635 18.295 31.745 18.455 ;
+      RECT 26.670 1.330 26.830 3.190 ;
+      RECT 27.550 1.330 27.710 3.190 ;
       RECT 27.880 6.835 28.040 12.095 ;
-      RECT 28.390 1.330 28.550 3.190 ;
-      RECT 29.270 1.330 29.430 3.190 ;
-      RECT 30.150 1.330 30.310 3.190 ;
-      RECT 31.030 1.330 31.190 3.190 ;
-      RECT 31.910 1.330 32.070 3.190 ;
-      RECT 32.640 13.920 37.500 14.080 ;
-      RECT 32.640 18.100 37.500 18.260 ;
-      RECT 32.790 1.330 32.950 3.190 ;
-      RECT 33.670 1.330 33.830 3.190 ;
-      RECT 34.550 1.330 34.710 3.190 ;
-      RECT 35.430 1.330 35.590 3.190 ;
-      RECT 36.310 1.330 36.470 3.190 ;
-      RECT 37.190 1.330 37.350 3.190 ;
-      RECT 38.070 1.330 38.230 3.190 ;
-      RECT 38.950 1.330 39.110 3.190 ;
-      RECT 39.830 1.330 39.990 3.190 ;
+      RECT 28.430 1.330 28.590 3.190 ;
+      RECT 29.310 1.330 29.470 3.190 ;
+      RECT 30.190 1.330 30.350 3.190 ;
+      RECT 31.070 1.330 31.230 3.190 ;
+      RECT 31.950 1.330 32.110 3.190 ;
+      RECT 32.515 13.920 37.625 14.080 ;
+      RECT 32.515 18.295 37.625 18.455 ;
+      RECT 32.830 1.330 32.990 3.190 ;
+      RECT 33.710 1.330 33.870 3.190 ;
+      RECT 34.590 1.330 34.750 3.190 ;
+      RECT 35.470 1.330 35.630 3.190 ;
+      RECT 36.350 1.330 36.510 3.190 ;
+      RECT 37.230 1.330 37.390 3.190 ;
+      RECT 38.110 1.330 38.270 3.190 ;
+      RECT 38.990 1.330 39.150 3.190 ;
+      RECT 39.870 1.330 40.030 3.190 ;
       RECT 40.590 6.835 40.750 12.095 ;
-      RECT 40.710 1.330 40.870 3.190 ;
       RECT 40.745 6.380 48.045 6.540 ;
       RECT 40.745 12.390 48.045 12.550 ;
-      RECT 41.590 1.330 41.750 3.190 ;
-      RECT 42.470 1.330 42.630 3.190 ;
+      RECT 40.750 1.330 40.910 3.190 ;
+      RECT 41.630 1.330 41.790 3.190 ;
+      RECT 42.510 1.330 42.670 3.190 ;
       RECT 42.645 10.290 44.295 10.450 ;
       RECT 42.710 8.020 44.230 8.180 ;
+      RECT 43.390 1.330 43.550 3.190 ;
       RECT 44.495 10.290 46.145 10.450 ;
       RECT 44.560 8.020 46.080 8.180 ;
       RECT 45.030 1.330 45.190 3.190 ;
       RECT 45.490 3.700 45.650 3.860 ;
       RECT 45.910 1.330 46.070 3.190 ;
-      RECT 46.500 13.920 51.360 14.080 ;
-      RECT 46.500 18.100 51.360 18.260 ;
+      RECT 46.375 13.920 51.485 14.080 ;
+      RECT 46.375 18.295 51.485 18.455 ;
       RECT 46.790 1.330 46.950 3.190 ;
       RECT 47.670 1.330 47.830 3.190 ;
       RECT 48.040 6.835 48.200 12.095 ;
@@ -353,8 +361,8 @@ MACRO rg_bufo50_1
       RECT 50.310 1.330 50.470 3.190 ;
       RECT 51.190 1.330 51.350 3.190 ;
       RECT 52.070 1.330 52.230 3.190 ;
-      RECT 52.380 13.920 57.240 14.080 ;
-      RECT 52.380 18.100 57.240 18.260 ;
+      RECT 52.255 13.920 57.365 14.080 ;
+      RECT 52.255 18.295 57.365 18.455 ;
       RECT 52.950 1.330 53.110 3.190 ;
       RECT 53.830 1.330 53.990 3.190 ;
       RECT 54.710 1.330 54.870 3.190 ;
@@ -378,8 +386,8 @@ MACRO rg_bufo50_1
       RECT 65.650 3.700 65.810 3.860 ;
       RECT 66.070 1.330 66.230 3.190 ;
       RECT 66.950 1.330 67.110 3.190 ;
-      RECT 67.080 13.920 71.940 14.080 ;
-      RECT 67.080 18.100 71.940 18.260 ;
+      RECT 66.955 13.920 72.065 14.080 ;
+      RECT 66.955 18.295 72.065 18.455 ;
       RECT 67.830 1.330 67.990 3.190 ;
       RECT 68.200 6.835 68.360 12.095 ;
       RECT 68.710 1.330 68.870 3.190 ;
@@ -387,8 +395,8 @@ MACRO rg_bufo50_1
       RECT 70.470 1.330 70.630 3.190 ;
       RECT 71.350 1.330 71.510 3.190 ;
       RECT 72.230 1.330 72.390 3.190 ;
-      RECT 72.960 13.920 77.820 14.080 ;
-      RECT 72.960 18.100 77.820 18.260 ;
+      RECT 72.835 13.920 77.945 14.080 ;
+      RECT 72.835 18.295 77.945 18.455 ;
       RECT 73.110 1.330 73.270 3.190 ;
       RECT 73.990 1.330 74.150 3.190 ;
       RECT 74.870 1.330 75.030 3.190 ;
@@ -401,6 +409,8 @@ MACRO rg_bufo50_1
       RECT 81.030 1.330 81.190 3.190 ;
       RECT 81.910 1.330 82.070 3.190 ;
       RECT 82.790 1.330 82.950 3.190 ;
+      RECT 83.670 1.330 83.830 3.190 ;
+      RECT 84.550 1.330 84.710 3.190 ;
     LAYER Via2 ;
       RECT 1.795 3.685 1.985 3.875 ;
       RECT 2.635 11.665 6.185 15.215 ;
@@ -413,7 +423,7 @@ MACRO rg_bufo50_1
       RECT 21.535 12.085 25.085 15.635 ;
       RECT 22.500 8.725 25.970 9.735 ;
       RECT 23.215 3.265 23.405 3.455 ;
-      RECT 24.895 3.685 25.085 3.875 ;
+      RECT 24.055 3.685 24.245 3.875 ;
       RECT 27.415 12.085 30.965 15.635 ;
       RECT 32.035 4.525 35.585 8.075 ;
       RECT 33.295 12.085 36.845 15.635 ;
@@ -425,14 +435,14 @@ MACRO rg_bufo50_1
       RECT 52.195 4.525 55.745 8.075 ;
       RECT 52.615 3.265 52.805 3.455 ;
       RECT 53.035 11.665 56.585 15.635 ;
-      RECT 57.655 4.525 61.205 10.595 ;
       RECT 61.855 12.085 65.405 15.635 ;
       RECT 62.820 8.725 66.290 9.735 ;
       RECT 63.535 3.265 63.725 3.455 ;
       RECT 65.215 3.685 65.405 3.875 ;
-      RECT 67.735 10.405 71.285 15.635 ;
-      RECT 72.355 4.525 75.905 8.075 ;
-      RECT 73.615 10.405 77.165 13.955 ;
+      RECT 67.735 12.085 71.285 15.635 ;
+      RECT 73.195 4.525 76.745 8.075 ;
+      RECT 73.615 12.085 77.165 15.635 ;
+      RECT 78.655 4.525 82.205 10.595 ;
     LAYER Metal3 ;
       RECT 4.265 3.255 23.455 3.465 ;
       RECT 43.325 3.255 63.775 3.465 ;
@@ -469,37 +479,40 @@ MACRO rg_bufo50_1
       RECT 21.430 1.260 21.590 3.260 ;
       RECT 21.430 3.250 21.590 4.065 ;
       RECT 22.335 7.980 26.135 8.220 ;
-      RECT 25.725 4.055 25.935 4.345 ;
-      RECT 25.750 1.260 25.910 3.260 ;
-      RECT 25.750 3.250 25.910 4.065 ;
-      RECT 27.485 4.055 27.695 4.345 ;
-      RECT 27.510 1.260 27.670 3.260 ;
-      RECT 27.510 3.250 27.670 4.065 ;
-      RECT 29.245 4.055 29.455 4.345 ;
-      RECT 29.270 1.260 29.430 3.260 ;
-      RECT 29.270 3.250 29.430 4.065 ;
-      RECT 31.005 4.055 31.215 4.345 ;
-      RECT 31.030 1.260 31.190 3.260 ;
-      RECT 31.030 3.250 31.190 4.065 ;
-      RECT 32.765 4.055 32.975 4.345 ;
-      RECT 32.790 1.260 32.950 3.260 ;
-      RECT 32.790 3.250 32.950 4.065 ;
-      RECT 34.525 4.055 34.735 4.345 ;
-      RECT 34.550 1.260 34.710 3.260 ;
-      RECT 34.550 3.250 34.710 4.065 ;
-      RECT 36.285 4.055 36.495 4.345 ;
-      RECT 36.310 1.260 36.470 3.260 ;
-      RECT 36.310 3.250 36.470 4.065 ;
-      RECT 38.045 4.055 38.255 4.345 ;
-      RECT 38.070 1.260 38.230 3.260 ;
-      RECT 38.070 3.250 38.230 4.065 ;
-      RECT 39.805 4.055 40.015 4.345 ;
-      RECT 39.830 1.260 39.990 3.260 ;
-      RECT 39.830 3.250 39.990 4.065 ;
-      RECT 41.565 4.055 41.775 4.345 ;
-      RECT 41.590 1.260 41.750 3.260 ;
-      RECT 41.590 3.250 41.750 4.065 ;
+      RECT 24.885 4.055 25.095 4.345 ;
+      RECT 24.910 1.260 25.070 3.260 ;
+      RECT 24.910 3.250 25.070 4.065 ;
+      RECT 26.645 4.055 26.855 4.345 ;
+      RECT 26.670 1.260 26.830 3.260 ;
+      RECT 26.670 3.250 26.830 4.065 ;
+      RECT 28.405 4.055 28.615 4.345 ;
+      RECT 28.430 1.260 28.590 3.260 ;
+      RECT 28.430 3.250 28.590 4.065 ;
+      RECT 30.165 4.055 30.375 4.345 ;
+      RECT 30.190 1.260 30.350 3.260 ;
+      RECT 30.190 3.250 30.350 4.065 ;
+      RECT 31.925 4.055 32.135 4.345 ;
+      RECT 31.950 1.260 32.110 3.260 ;
+      RECT 31.950 3.250 32.110 4.065 ;
+      RECT 33.685 4.055 33.895 4.345 ;
+      RECT 33.710 1.260 33.870 3.260 ;
+      RECT 33.710 3.250 33.870 4.065 ;
+      RECT 35.445 4.055 35.655 4.345 ;
+      RECT 35.470 1.260 35.630 3.260 ;
+      RECT 35.470 3.250 35.630 4.065 ;
+      RECT 37.205 4.055 37.415 4.345 ;
+      RECT 37.230 1.260 37.390 3.260 ;
+      RECT 37.230 3.250 37.390 4.065 ;
+      RECT 38.965 4.055 39.175 4.345 ;
+      RECT 38.990 1.260 39.150 3.260 ;
+      RECT 38.990 3.250 39.150 4.065 ;
+      RECT 40.725 4.055 40.935 4.345 ;
+      RECT 40.750 1.260 40.910 3.260 ;
+      RECT 40.750 3.250 40.910 4.065 ;
+      RECT 42.485 4.055 42.695 4.345 ;
       RECT 42.495 7.980 46.295 8.220 ;
+      RECT 42.510 1.260 42.670 3.260 ;
+      RECT 42.510 3.250 42.670 4.065 ;
       RECT 45.885 4.055 46.095 4.345 ;
       RECT 45.910 1.260 46.070 3.260 ;
       RECT 45.910 3.250 46.070 4.065 ;
@@ -561,6 +574,9 @@ MACRO rg_bufo50_1
       RECT 81.885 4.055 82.095 4.345 ;
       RECT 81.910 1.260 82.070 3.260 ;
       RECT 81.910 3.250 82.070 4.065 ;
+      RECT 83.645 4.055 83.855 4.345 ;
+      RECT 83.670 1.260 83.830 3.260 ;
+      RECT 83.670 3.250 83.830 4.065 ;
     LAYER Metal2 ;
       RECT 4.305 3.215 4.515 8.085 ;
       RECT 4.305 7.955 4.515 8.245 ;
@@ -577,9 +593,9 @@ MACRO rg_bufo50_1
     LAYER Metal3 DESIGNRULEWIDTH 3.570 ;
       RECT 3.550 7.445 7.120 11.015 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 5.105 6.995 65.035 10.645 ;
+      RECT 5.105 6.995 82.255 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 11.825 4.475 75.955 8.125 ;
+      RECT 11.825 4.475 82.255 8.125 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
       RECT 14.345 12.035 19.385 15.685 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
@@ -593,11 +609,9 @@ MACRO rg_bufo50_1
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
       RECT 52.985 12.035 58.865 15.685 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 59.995 12.035 71.335 15.685 ;
+      RECT 59.995 12.035 77.215 15.685 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.570 ;
       RECT 62.770 7.445 66.340 11.015 ;
-    LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 67.685 10.355 77.215 14.005 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.735 ;
       RECT 3.485 10.260 7.185 10.995 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -605,9 +619,9 @@ MACRO rg_bufo50_1
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 5.910 8.455 6.610 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 7.810 12.870 12.770 14.150 ;
+      RECT 7.685 12.870 12.895 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 13.690 12.870 18.650 14.150 ;
+      RECT 13.565 12.870 18.775 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.735 ;
       RECT 22.385 10.260 26.085 10.995 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -615,9 +629,9 @@ MACRO rg_bufo50_1
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 24.810 8.455 25.510 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 26.710 12.870 31.670 14.150 ;
+      RECT 26.585 12.870 31.795 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 32.590 12.870 37.550 14.150 ;
+      RECT 32.465 12.870 37.675 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.735 ;
       RECT 42.545 10.260 46.245 10.995 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -625,9 +639,9 @@ MACRO rg_bufo50_1
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 44.970 8.455 45.670 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 46.450 12.870 51.410 14.150 ;
+      RECT 46.325 12.870 51.535 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 52.330 12.870 57.290 14.150 ;
+      RECT 52.205 12.870 57.415 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.735 ;
       RECT 62.705 10.260 66.405 10.995 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -635,9 +649,9 @@ MACRO rg_bufo50_1
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 65.130 8.455 65.830 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 67.030 12.870 71.990 14.150 ;
-    LAYER Metal1 DESIGNRULEWIDTH 3.110 ;
-      RECT 72.910 11.040 77.870 14.150 ;
+      RECT 66.905 12.870 72.115 14.150 ;
+    LAYER Metal1 DESIGNRULEWIDTH 3.260 ;
+      RECT 72.785 10.890 77.995 14.150 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.470 ;
       RECT 2.585 10.375 7.120 14.845 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
@@ -647,11 +661,11 @@ MACRO rg_bufo50_1
     LAYER Metal2 DESIGNRULEWIDTH 4.030 ;
       RECT 5.525 4.095 21.655 8.125 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 7.890 10.355 12.690 14.105 ;
+      RECT 7.685 10.355 12.895 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
       RECT 8.465 10.355 12.115 15.265 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 13.770 10.355 18.570 14.105 ;
+      RECT 13.565 10.355 18.775 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
       RECT 14.345 10.355 17.995 15.685 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.470 ;
@@ -661,13 +675,13 @@ MACRO rg_bufo50_1
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 22.385 8.455 26.085 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.030 ;
-      RECT 25.685 4.095 41.815 8.125 ;
+      RECT 24.845 4.095 42.735 8.125 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 26.790 10.355 31.590 14.105 ;
+      RECT 26.585 10.355 31.795 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
       RECT 27.365 10.355 31.015 15.685 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 32.670 10.355 37.470 14.105 ;
+      RECT 32.465 10.355 37.675 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
       RECT 33.245 10.355 36.895 15.685 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.470 ;
@@ -679,15 +693,13 @@ MACRO rg_bufo50_1
     LAYER Metal2 DESIGNRULEWIDTH 4.030 ;
       RECT 45.845 4.095 61.975 8.125 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 46.530 10.355 51.330 14.105 ;
+      RECT 46.325 10.355 51.535 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
       RECT 47.105 10.355 50.755 15.265 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 52.410 10.355 57.210 14.105 ;
+      RECT 52.205 10.355 57.415 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
       RECT 52.985 10.355 56.635 15.685 ;
-    LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
-      RECT 57.605 4.475 61.255 10.645 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.470 ;
       RECT 61.805 10.375 66.340 14.845 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
@@ -695,13 +707,17 @@ MACRO rg_bufo50_1
     LAYER Metal2 DESIGNRULEWIDTH 1.555 ;
       RECT 62.705 8.455 66.405 10.010 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.030 ;
-      RECT 66.005 4.095 82.135 8.125 ;
+      RECT 66.005 4.095 83.895 8.125 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 67.110 10.355 71.910 14.105 ;
+      RECT 66.905 10.355 72.115 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
       RECT 67.685 10.355 71.335 15.685 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 72.990 10.355 77.790 14.105 ;
+      RECT 72.785 10.355 77.995 14.105 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
+      RECT 73.565 10.355 77.215 15.685 ;
+    LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
+      RECT 78.605 4.475 82.255 10.645 ;
   END
 END rg_bufo50_1
 

@@ -1,5 +1,5 @@
 # rg_bufo50_1: 50-ohm CML output buffer (HBT pair, on-chip 50 ohm back-termination loads, tail at VB); circuit and
-# sizes in rg_bufo50_1.cdl: each side two Nx=2 HBTs, each load four 200 ohm quarters, the tail four 20-finger quarters.
+# sizes in rg_bufo50_1.cdl: each side two Nx=2 HBTs, each load four 200 ohm quarters, the tail four quarters of 20/22 fingers (84 as sized).
 # Rows, bottom up: VSS rail, the four tail quarters (MT1-MT4) across the cell, HBT row, back-termination resistors,
 # VB track, VDD rail. The tail's drain pads (E, 6.2 mA: 9 tracks) cover the Metal2 under each quarter, so each
 # HBT stands over the gap between two quarters (QA1 left of MT1, QA2 between MT1/MT2, QB1 MT2/MT3, QB2 MT3/MT4):

@@ -73,10 +73,10 @@ MACRO rg_latch_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 17.970 57.600 19.120 ;
-        RECT 34.090 16.700 36.050 17.000 ;
-        RECT 34.090 16.990 36.050 17.980 ;
-        RECT 41.230 16.700 43.190 17.000 ;
-        RECT 41.230 16.990 43.190 17.980 ;
+        RECT 34.090 16.810 36.050 17.110 ;
+        RECT 34.090 17.100 36.050 17.980 ;
+        RECT 41.230 16.810 43.190 17.110 ;
+        RECT 41.230 17.100 43.190 17.980 ;
     END
   END VDD
   PIN VSS
@@ -203,7 +203,7 @@ MACRO rg_latch_1
       RECT 33.110 6.800 38.710 6.960 ;
       RECT 33.110 12.810 38.710 12.970 ;
       RECT 34.140 14.340 36.000 14.500 ;
-      RECT 34.140 16.770 36.000 16.930 ;
+      RECT 34.140 16.880 36.000 17.040 ;
       RECT 35.085 10.710 36.735 10.870 ;
       RECT 35.150 8.440 36.670 8.600 ;
       RECT 38.630 7.255 38.790 12.515 ;
@@ -211,7 +211,7 @@ MACRO rg_latch_1
       RECT 39.410 6.800 45.010 6.960 ;
       RECT 39.410 12.810 45.010 12.970 ;
       RECT 41.280 14.340 43.140 14.500 ;
-      RECT 41.280 16.770 43.140 16.930 ;
+      RECT 41.280 16.880 43.140 17.040 ;
       RECT 41.385 10.710 43.035 10.870 ;
       RECT 41.450 8.440 42.970 8.600 ;
       RECT 44.930 7.255 45.090 12.515 ;

@@ -76,10 +76,10 @@ MACRO rg_latcht_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 17.970 57.600 19.120 ;
-        RECT 34.930 16.700 36.890 17.000 ;
-        RECT 34.930 16.990 36.890 17.980 ;
-        RECT 41.230 16.700 43.190 17.000 ;
-        RECT 41.230 16.990 43.190 17.980 ;
+        RECT 34.930 16.810 36.890 17.110 ;
+        RECT 34.930 17.100 36.890 17.980 ;
+        RECT 41.230 16.810 43.190 17.110 ;
+        RECT 41.230 17.100 43.190 17.980 ;
     END
   END VDD
   PIN VSS
@@ -166,12 +166,14 @@ MACRO rg_latcht_1
       RECT 35.200 10.695 36.620 10.885 ;
       RECT 35.610 8.940 36.210 10.360 ;
       RECT 35.815 8.425 36.005 8.615 ;
+      RECT 40.435 7.885 40.625 8.075 ;
       RECT 41.295 14.325 43.125 14.515 ;
       RECT 41.500 10.695 42.920 10.885 ;
       RECT 41.910 8.940 42.510 10.360 ;
       RECT 42.115 7.885 42.305 8.075 ;
       RECT 42.115 8.425 42.305 8.615 ;
-      RECT 43.795 7.885 43.985 8.075 ;
+      RECT 42.115 11.245 42.305 11.435 ;
+      RECT 43.795 11.245 43.985 11.435 ;
       RECT 47.800 10.695 49.220 10.885 ;
       RECT 48.210 8.940 48.810 10.360 ;
       RECT 48.415 8.425 48.605 8.615 ;
@@ -224,7 +226,7 @@ MACRO rg_latcht_1
       RECT 33.110 6.800 38.710 6.960 ;
       RECT 33.110 12.810 38.710 12.970 ;
       RECT 34.980 14.340 36.840 14.500 ;
-      RECT 34.980 16.770 36.840 16.930 ;
+      RECT 34.980 16.880 36.840 17.040 ;
       RECT 35.085 10.710 36.735 10.870 ;
       RECT 35.150 8.440 36.670 8.600 ;
       RECT 38.630 7.255 38.790 12.515 ;
@@ -232,7 +234,7 @@ MACRO rg_latcht_1
       RECT 39.410 6.800 45.010 6.960 ;
       RECT 39.410 12.810 45.010 12.970 ;
       RECT 41.280 14.340 43.140 14.500 ;
-      RECT 41.280 16.770 43.140 16.930 ;
+      RECT 41.280 16.880 43.140 17.040 ;
       RECT 41.385 10.710 43.035 10.870 ;
       RECT 41.450 8.440 42.970 8.600 ;
       RECT 44.930 7.255 45.090 12.515 ;
@@ -260,11 +262,10 @@ MACRO rg_latcht_1
       RECT 35.815 7.885 36.005 8.075 ;
       RECT 37.495 4.945 38.525 5.975 ;
       RECT 37.495 8.725 38.525 9.755 ;
-      RECT 40.435 7.045 40.625 7.235 ;
-      RECT 40.435 13.765 40.625 13.955 ;
+      RECT 40.435 11.665 40.625 11.855 ;
       RECT 41.500 9.145 42.920 10.155 ;
       RECT 41.695 13.345 42.725 14.375 ;
-      RECT 43.795 11.665 43.985 11.855 ;
+      RECT 43.795 7.045 43.985 7.235 ;
       RECT 47.800 9.145 49.220 10.155 ;
       RECT 47.995 11.245 49.025 12.275 ;
       RECT 48.415 7.045 48.605 7.235 ;
@@ -274,7 +275,7 @@ MACRO rg_latcht_1
       RECT 25.265 8.295 29.755 8.505 ;
       RECT 26.945 7.875 36.055 8.085 ;
       RECT 37.865 9.135 48.195 9.345 ;
-      RECT 40.385 7.035 48.655 7.245 ;
+      RECT 43.745 7.035 48.655 7.245 ;
     LAYER Metal1 ;
       RECT 0.485 4.095 1.575 4.305 ;
       RECT 1.275 1.955 1.485 2.245 ;
@@ -374,9 +375,10 @@ MACRO rg_latcht_1
       RECT 28.685 10.670 30.535 10.910 ;
       RECT 34.935 8.400 36.885 8.640 ;
       RECT 34.985 10.670 36.835 10.910 ;
+      RECT 40.385 7.875 42.355 8.085 ;
       RECT 41.235 8.400 43.185 8.640 ;
       RECT 41.285 10.670 43.135 10.910 ;
-      RECT 42.065 7.875 44.035 8.085 ;
+      RECT 42.065 11.235 44.035 11.445 ;
       RECT 47.535 8.400 49.485 8.640 ;
       RECT 47.585 10.670 49.435 10.910 ;
     LAYER Metal2 ;
@@ -389,10 +391,10 @@ MACRO rg_latcht_1
       RECT 31.015 12.455 31.145 14.425 ;
       RECT 35.805 7.825 36.015 8.515 ;
       RECT 35.805 8.375 36.015 8.665 ;
-      RECT 40.425 6.995 40.635 14.005 ;
+      RECT 40.425 7.835 40.635 11.905 ;
       RECT 42.105 7.825 42.315 8.515 ;
       RECT 42.105 8.375 42.315 8.665 ;
-      RECT 43.785 7.835 43.995 11.905 ;
+      RECT 43.785 6.995 43.995 11.485 ;
       RECT 48.405 6.995 48.615 8.505 ;
       RECT 48.405 8.375 48.615 8.665 ;
     LAYER Metal3 DESIGNRULEWIDTH 1.130 ;

@@ -16,7 +16,7 @@ pin VDD power
 pin VSS ground
 internal ED EH T
 
-# load resistors: R_L = 275.2 ohm, rppd 2/1.87 (docs/sizing.md, drive _1: 1.09 mA tail)
+# load resistors: R_L = 289.3 ohm, rppd 2/1.98 (docs/sizing.md, drive _1: 1.09 mA tail)
 device RL1 rppd w=2u l=1.98u at 85 35
 device RL2 rppd w=2u l=1.98u at 100 35
 net RL1.A Q

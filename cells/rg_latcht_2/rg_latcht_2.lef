@@ -76,10 +76,10 @@ MACRO rg_latcht_2
     PORT
       LAYER Metal1 ;
         RECT 0.000 17.970 84.480 19.120 ;
-        RECT 38.380 14.600 41.840 14.900 ;
-        RECT 38.380 14.890 41.840 17.980 ;
-        RECT 79.540 14.600 83.000 14.900 ;
-        RECT 79.540 14.890 83.000 17.980 ;
+        RECT 38.380 14.710 41.840 15.010 ;
+        RECT 38.380 15.000 41.840 17.980 ;
+        RECT 79.540 14.710 83.000 15.010 ;
+        RECT 79.540 15.000 83.000 17.980 ;
     END
   END VDD
   PIN VSS
@@ -310,7 +310,7 @@ MACRO rg_latcht_2
       RECT 37.930 2.590 38.090 2.750 ;
       RECT 37.930 3.230 38.090 3.390 ;
       RECT 38.430 12.240 41.790 12.400 ;
-      RECT 38.430 14.670 41.790 14.830 ;
+      RECT 38.430 14.780 41.790 14.940 ;
       RECT 38.440 2.590 38.600 2.750 ;
       RECT 38.440 3.230 38.600 3.390 ;
       RECT 38.950 2.590 39.110 2.750 ;
@@ -350,7 +350,7 @@ MACRO rg_latcht_2
       RECT 74.210 8.440 75.730 8.600 ;
       RECT 77.690 7.255 77.850 12.515 ;
       RECT 79.590 12.240 82.950 12.400 ;
-      RECT 79.590 14.670 82.950 14.830 ;
+      RECT 79.590 14.780 82.950 14.940 ;
     LAYER Via2 ;
       RECT 5.995 2.005 7.865 3.875 ;
       RECT 5.995 8.725 7.865 10.595 ;

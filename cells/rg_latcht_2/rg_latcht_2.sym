@@ -18,7 +18,7 @@ pin VDD power
 pin VSS ground
 internal ED EH T
 
-# load resistors: R_L = 157.3 ohm, rppd 3.5/1.87 (docs/sizing.md, drive _2)
+# load resistors: R_L = 165.3 ohm, rppd 3.5/1.98 (docs/sizing.md, drive _2)
 device RL1 rppd w=3.5u l=1.98u at 193 30
 device RL2 rppd w=3.5u l=1.98u at 95 30
 net RL1.A Q

@@ -109,13 +109,13 @@ MACRO rg_mux2_1
         RECT 3.890 13.715 5.770 14.415 ;
         RECT 3.890 14.405 5.770 17.980 ;
         RECT 3.905 10.670 5.755 11.305 ;
-        RECT 44.590 17.350 46.550 17.650 ;
-        RECT 44.590 17.640 46.550 17.980 ;
-        RECT 47.950 17.770 49.910 18.070 ;
-        RECT 53.080 16.700 56.540 17.000 ;
-        RECT 53.080 16.990 56.540 17.980 ;
-        RECT 74.500 16.700 77.960 17.000 ;
-        RECT 74.500 16.990 77.960 17.980 ;
+        RECT 44.590 17.515 46.550 17.815 ;
+        RECT 44.590 17.805 46.550 17.980 ;
+        RECT 47.950 17.935 49.910 18.235 ;
+        RECT 53.080 16.810 56.540 17.110 ;
+        RECT 53.080 17.100 56.540 17.980 ;
+        RECT 74.500 16.810 77.960 17.110 ;
+        RECT 74.500 17.100 77.960 17.980 ;
         RECT 89.150 13.715 91.030 14.415 ;
         RECT 89.150 14.405 91.030 17.980 ;
         RECT 89.165 10.670 91.015 11.305 ;
@@ -594,7 +594,7 @@ MACRO rg_mux2_1
       RECT 44.350 1.750 44.510 1.910 ;
       RECT 44.350 2.390 44.510 2.550 ;
       RECT 44.640 13.920 46.500 14.080 ;
-      RECT 44.640 17.420 46.500 17.580 ;
+      RECT 44.640 17.585 46.500 17.745 ;
       RECT 44.860 1.750 45.020 1.910 ;
       RECT 44.860 2.390 45.020 2.550 ;
       RECT 45.370 1.750 45.530 1.910 ;
@@ -610,7 +610,7 @@ MACRO rg_mux2_1
       RECT 47.920 1.750 48.080 1.910 ;
       RECT 47.920 2.390 48.080 2.550 ;
       RECT 48.000 14.340 49.860 14.500 ;
-      RECT 48.000 17.840 49.860 18.000 ;
+      RECT 48.000 18.005 49.860 18.165 ;
       RECT 48.430 1.750 48.590 1.910 ;
       RECT 48.430 2.390 48.590 2.550 ;
       RECT 48.940 1.750 49.100 1.910 ;
@@ -631,7 +631,7 @@ MACRO rg_mux2_1
       RECT 52.010 6.800 57.610 6.960 ;
       RECT 52.010 12.810 57.610 12.970 ;
       RECT 53.130 14.340 56.490 14.500 ;
-      RECT 53.130 16.770 56.490 16.930 ;
+      RECT 53.130 16.880 56.490 17.040 ;
       RECT 53.430 1.750 53.590 3.610 ;
       RECT 53.890 4.120 54.050 4.280 ;
       RECT 53.985 10.710 55.635 10.870 ;
@@ -694,7 +694,7 @@ MACRO rg_mux2_1
       RECT 74.200 1.750 74.360 1.910 ;
       RECT 74.200 2.390 74.360 2.550 ;
       RECT 74.550 14.340 77.910 14.500 ;
-      RECT 74.550 16.770 77.910 16.930 ;
+      RECT 74.550 16.880 77.910 17.040 ;
       RECT 74.710 1.750 74.870 1.910 ;
       RECT 74.710 2.390 74.870 2.550 ;
       RECT 75.220 1.750 75.380 1.910 ;

@@ -92,10 +92,10 @@ MACRO rg_sel2_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 17.970 39.840 19.120 ;
-        RECT 23.680 16.700 27.140 17.000 ;
-        RECT 23.680 16.990 27.140 17.980 ;
-        RECT 34.600 16.700 38.060 17.000 ;
-        RECT 34.600 16.990 38.060 17.980 ;
+        RECT 23.680 16.810 27.140 17.110 ;
+        RECT 23.680 17.100 27.140 17.980 ;
+        RECT 34.600 16.810 38.060 17.110 ;
+        RECT 34.600 17.100 38.060 17.980 ;
     END
   END VDD
   PIN VSS
@@ -293,7 +293,7 @@ MACRO rg_sel2_1
       RECT 22.750 2.170 22.910 4.030 ;
       RECT 23.630 2.170 23.790 4.030 ;
       RECT 23.730 14.340 27.090 14.500 ;
-      RECT 23.730 16.770 27.090 16.930 ;
+      RECT 23.730 16.880 27.090 17.040 ;
       RECT 24.510 2.170 24.670 4.030 ;
       RECT 25.190 7.255 25.350 12.515 ;
       RECT 25.390 2.170 25.550 4.030 ;
@@ -339,7 +339,7 @@ MACRO rg_sel2_1
       RECT 34.390 2.170 34.550 2.330 ;
       RECT 34.390 2.810 34.550 2.970 ;
       RECT 34.650 14.340 38.010 14.500 ;
-      RECT 34.650 16.770 38.010 16.930 ;
+      RECT 34.650 16.880 38.010 17.040 ;
       RECT 34.900 2.170 35.060 2.330 ;
       RECT 34.900 2.810 35.060 2.970 ;
       RECT 35.410 2.170 35.570 2.330 ;

@@ -20,7 +20,7 @@ pin VDD power
 pin VSS ground
 internal EA EB T
 
-# load resistors: R_L 157.3 ohm, rppd 3.5/1.87
+# load resistors: R_L 165.3 ohm, rppd 3.5/1.98
 device RL1 rppd w=3.5u l=1.98u at 86 35
 device RL2 rppd w=3.5u l=1.98u at 60 35
 net RL1.A Z

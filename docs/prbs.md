@@ -151,9 +151,9 @@ Netlists `build/prbs/q<q>/rg_prbs7_q<q>_macro.v` (Icarus, from the cells' Verilo
 
 | q | lanes | rg_dff_1 | rg_xor2_1 | rg_and2_1 | rg_mux2_1 | rg_bufclk_1 (levels) | rg_bufo50_1 | rg_term50_1 | rg_bias_1 (tail fingers) | max clock fanout | max data fanout |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 10 | 3 | 6 | 1 | 4 (1+3) | 1 | 2 | 2 (1038) | 4 | 4 (s[0]) |
-| 4 | 2 | 10 | 5 | 6 | 2 | 4 (1+3) | 2 | 3 | 2 (1212) | 4 | 4 (s[0]) |
-| 8 | 4 | 11 | 9 | 7 | 4 | 5 (1+4) | 4 | 5 | 2 (1662) | 4 | 5 (s[2]) |
+| 2 | 1 | 10 | 3 | 6 | 1 | 4 (1+3) | 1 | 2 | 2 (1042) | 4 | 4 (s[0]) |
+| 4 | 2 | 10 | 5 | 6 | 2 | 4 (1+3) | 2 | 3 | 2 (1220) | 4 | 4 (s[0]) |
+| 8 | 4 | 11 | 9 | 7 | 4 | 5 (1+4) | 4 | 5 | 2 (1678) | 4 | 5 (s[2]) |
 
 Counts include the start-up (a flag DFF, the detector's register DFFs, one XOR, DFFs - 1 ANDs). Data fanout = input pairs on one
 differential net (XOR, AND, DFF, MUX inputs; a DFF's true and complement uses counted together).
