@@ -211,7 +211,7 @@ MACRO rg_bufo50_1
       RECT 9.095 4.105 9.285 4.295 ;
       RECT 10.855 4.105 11.045 4.295 ;
       RECT 12.615 4.105 12.805 4.295 ;
-      RECT 13.615 13.905 18.725 14.095 ;
+      RECT 14.035 13.905 19.145 14.095 ;
       RECT 14.375 4.105 14.565 4.295 ;
       RECT 16.135 4.105 16.325 4.295 ;
       RECT 17.895 4.105 18.085 4.295 ;
@@ -228,7 +228,7 @@ MACRO rg_bufo50_1
       RECT 28.415 4.105 28.605 4.295 ;
       RECT 30.175 4.105 30.365 4.295 ;
       RECT 31.935 4.105 32.125 4.295 ;
-      RECT 32.515 13.905 37.625 14.095 ;
+      RECT 32.935 13.905 38.045 14.095 ;
       RECT 33.695 4.105 33.885 4.295 ;
       RECT 35.455 4.105 35.645 4.295 ;
       RECT 37.215 4.105 37.405 4.295 ;
@@ -241,12 +241,12 @@ MACRO rg_bufo50_1
       RECT 45.020 8.520 45.620 9.940 ;
       RECT 45.055 3.685 45.245 3.875 ;
       RECT 45.895 4.105 46.085 4.295 ;
-      RECT 46.375 13.905 51.485 14.095 ;
+      RECT 46.795 13.905 51.905 14.095 ;
       RECT 47.655 4.105 47.845 4.295 ;
       RECT 49.415 4.105 49.605 4.295 ;
       RECT 51.175 4.105 51.365 4.295 ;
-      RECT 52.255 13.905 57.365 14.095 ;
       RECT 52.935 4.105 53.125 4.295 ;
+      RECT 53.095 13.905 58.205 14.095 ;
       RECT 54.695 4.105 54.885 4.295 ;
       RECT 56.455 4.105 56.645 4.295 ;
       RECT 58.215 4.105 58.405 4.295 ;
@@ -262,8 +262,8 @@ MACRO rg_bufo50_1
       RECT 67.815 4.105 68.005 4.295 ;
       RECT 69.575 4.105 69.765 4.295 ;
       RECT 71.335 4.105 71.525 4.295 ;
-      RECT 72.835 13.905 77.945 14.095 ;
       RECT 73.095 4.105 73.285 4.295 ;
+      RECT 73.255 13.905 78.365 14.095 ;
       RECT 74.855 4.105 75.045 4.295 ;
       RECT 76.615 4.105 76.805 4.295 ;
       RECT 78.375 4.105 78.565 4.295 ;
@@ -293,8 +293,8 @@ MACRO rg_bufo50_1
       RECT 11.750 1.330 11.910 3.190 ;
       RECT 12.630 1.330 12.790 3.190 ;
       RECT 13.510 1.330 13.670 3.190 ;
-      RECT 13.615 13.920 18.725 14.080 ;
-      RECT 13.615 18.295 18.725 18.455 ;
+      RECT 14.035 13.920 19.145 14.080 ;
+      RECT 14.035 18.295 19.145 18.455 ;
       RECT 14.390 1.330 14.550 3.190 ;
       RECT 15.270 1.330 15.430 3.190 ;
       RECT 16.150 1.330 16.310 3.190 ;
@@ -326,9 +326,9 @@ MACRO rg_bufo50_1
       RECT 30.190 1.330 30.350 3.190 ;
       RECT 31.070 1.330 31.230 3.190 ;
       RECT 31.950 1.330 32.110 3.190 ;
-      RECT 32.515 13.920 37.625 14.080 ;
-      RECT 32.515 18.295 37.625 18.455 ;
       RECT 32.830 1.330 32.990 3.190 ;
+      RECT 32.935 13.920 38.045 14.080 ;
+      RECT 32.935 18.295 38.045 18.455 ;
       RECT 33.710 1.330 33.870 3.190 ;
       RECT 34.590 1.330 34.750 3.190 ;
       RECT 35.470 1.330 35.630 3.190 ;
@@ -351,9 +351,9 @@ MACRO rg_bufo50_1
       RECT 45.030 1.330 45.190 3.190 ;
       RECT 45.490 3.700 45.650 3.860 ;
       RECT 45.910 1.330 46.070 3.190 ;
-      RECT 46.375 13.920 51.485 14.080 ;
-      RECT 46.375 18.295 51.485 18.455 ;
       RECT 46.790 1.330 46.950 3.190 ;
+      RECT 46.795 13.920 51.905 14.080 ;
+      RECT 46.795 18.295 51.905 18.455 ;
       RECT 47.670 1.330 47.830 3.190 ;
       RECT 48.040 6.835 48.200 12.095 ;
       RECT 48.550 1.330 48.710 3.190 ;
@@ -361,9 +361,9 @@ MACRO rg_bufo50_1
       RECT 50.310 1.330 50.470 3.190 ;
       RECT 51.190 1.330 51.350 3.190 ;
       RECT 52.070 1.330 52.230 3.190 ;
-      RECT 52.255 13.920 57.365 14.080 ;
-      RECT 52.255 18.295 57.365 18.455 ;
       RECT 52.950 1.330 53.110 3.190 ;
+      RECT 53.095 13.920 58.205 14.080 ;
+      RECT 53.095 18.295 58.205 18.455 ;
       RECT 53.830 1.330 53.990 3.190 ;
       RECT 54.710 1.330 54.870 3.190 ;
       RECT 55.590 1.330 55.750 3.190 ;
@@ -395,9 +395,9 @@ MACRO rg_bufo50_1
       RECT 70.470 1.330 70.630 3.190 ;
       RECT 71.350 1.330 71.510 3.190 ;
       RECT 72.230 1.330 72.390 3.190 ;
-      RECT 72.835 13.920 77.945 14.080 ;
-      RECT 72.835 18.295 77.945 18.455 ;
       RECT 73.110 1.330 73.270 3.190 ;
+      RECT 73.255 13.920 78.365 14.080 ;
+      RECT 73.255 18.295 78.365 18.455 ;
       RECT 73.990 1.330 74.150 3.190 ;
       RECT 74.870 1.330 75.030 3.190 ;
       RECT 75.750 1.330 75.910 3.190 ;
@@ -419,30 +419,30 @@ MACRO rg_bufo50_1
       RECT 8.515 11.665 12.065 15.215 ;
       RECT 11.875 4.525 15.425 8.075 ;
       RECT 12.715 3.265 12.905 3.455 ;
-      RECT 14.395 11.665 17.945 15.635 ;
+      RECT 14.815 11.665 18.365 15.635 ;
       RECT 21.535 12.085 25.085 15.635 ;
       RECT 22.500 8.725 25.970 9.735 ;
       RECT 23.215 3.265 23.405 3.455 ;
       RECT 24.055 3.685 24.245 3.875 ;
       RECT 27.415 12.085 30.965 15.635 ;
       RECT 32.035 4.525 35.585 8.075 ;
-      RECT 33.295 12.085 36.845 15.635 ;
+      RECT 33.715 12.085 37.265 15.635 ;
       RECT 41.695 11.665 45.245 15.215 ;
       RECT 42.660 8.725 46.130 9.735 ;
       RECT 43.375 3.265 43.565 3.455 ;
       RECT 45.055 3.685 45.245 3.875 ;
-      RECT 47.155 11.665 50.705 15.215 ;
+      RECT 47.575 11.665 51.125 15.215 ;
       RECT 52.195 4.525 55.745 8.075 ;
       RECT 52.615 3.265 52.805 3.455 ;
-      RECT 53.035 11.665 56.585 15.635 ;
+      RECT 53.875 11.665 57.425 15.635 ;
       RECT 61.855 12.085 65.405 15.635 ;
       RECT 62.820 8.725 66.290 9.735 ;
       RECT 63.535 3.265 63.725 3.455 ;
       RECT 65.215 3.685 65.405 3.875 ;
       RECT 67.735 12.085 71.285 15.635 ;
       RECT 73.195 4.525 76.745 8.075 ;
-      RECT 73.615 12.085 77.165 15.635 ;
-      RECT 78.655 4.525 82.205 10.595 ;
+      RECT 74.035 12.085 77.585 15.635 ;
+      RECT 79.075 4.525 82.625 10.595 ;
     LAYER Metal3 ;
       RECT 4.265 3.255 23.455 3.465 ;
       RECT 43.325 3.255 63.775 3.465 ;
@@ -589,27 +589,27 @@ MACRO rg_bufo50_1
       RECT 63.525 3.215 63.735 8.085 ;
       RECT 63.525 7.955 63.735 8.245 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 2.585 11.615 17.995 15.265 ;
+      RECT 2.585 11.615 18.415 15.265 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.570 ;
       RECT 3.550 7.445 7.120 11.015 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 5.105 6.995 82.255 10.645 ;
+      RECT 5.105 6.995 82.675 10.645 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 11.825 4.475 82.255 8.125 ;
+      RECT 11.825 4.475 82.675 8.125 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 14.345 12.035 19.385 15.685 ;
+      RECT 14.765 12.035 19.385 15.685 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 20.515 12.035 36.895 15.685 ;
+      RECT 20.515 12.035 37.315 15.685 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.570 ;
       RECT 22.450 7.445 26.020 11.015 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 41.645 11.615 56.635 15.265 ;
+      RECT 41.645 11.615 57.475 15.265 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.570 ;
       RECT 42.610 7.445 46.180 11.015 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 52.985 12.035 58.865 15.685 ;
+      RECT 53.825 12.035 58.865 15.685 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.650 ;
-      RECT 59.995 12.035 77.215 15.685 ;
+      RECT 59.995 12.035 77.635 15.685 ;
     LAYER Metal3 DESIGNRULEWIDTH 3.570 ;
       RECT 62.770 7.445 66.340 11.015 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.735 ;
@@ -621,7 +621,7 @@ MACRO rg_bufo50_1
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
       RECT 7.685 12.870 12.895 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 13.565 12.870 18.775 14.150 ;
+      RECT 13.985 12.870 19.195 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.735 ;
       RECT 22.385 10.260 26.085 10.995 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -631,7 +631,7 @@ MACRO rg_bufo50_1
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
       RECT 26.585 12.870 31.795 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 32.465 12.870 37.675 14.150 ;
+      RECT 32.885 12.870 38.095 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.735 ;
       RECT 42.545 10.260 46.245 10.995 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -639,9 +639,9 @@ MACRO rg_bufo50_1
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
       RECT 44.970 8.455 45.670 10.010 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 46.325 12.870 51.535 14.150 ;
+      RECT 46.745 12.870 51.955 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
-      RECT 52.205 12.870 57.415 14.150 ;
+      RECT 53.045 12.870 58.255 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.735 ;
       RECT 62.705 10.260 66.405 10.995 ;
     LAYER Metal1 DESIGNRULEWIDTH 0.700 ;
@@ -651,7 +651,7 @@ MACRO rg_bufo50_1
     LAYER Metal1 DESIGNRULEWIDTH 1.280 ;
       RECT 66.905 12.870 72.115 14.150 ;
     LAYER Metal1 DESIGNRULEWIDTH 3.260 ;
-      RECT 72.785 10.890 77.995 14.150 ;
+      RECT 73.205 10.890 78.415 14.150 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.470 ;
       RECT 2.585 10.375 7.120 14.845 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
@@ -665,9 +665,9 @@ MACRO rg_bufo50_1
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
       RECT 8.465 10.355 12.115 15.265 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 13.565 10.355 18.775 14.105 ;
+      RECT 13.985 10.355 19.195 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
-      RECT 14.345 10.355 17.995 15.685 ;
+      RECT 14.765 10.355 18.415 15.685 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.470 ;
       RECT 21.485 10.375 26.020 14.845 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
@@ -681,9 +681,9 @@ MACRO rg_bufo50_1
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
       RECT 27.365 10.355 31.015 15.685 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 32.465 10.355 37.675 14.105 ;
+      RECT 32.885 10.355 38.095 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
-      RECT 33.245 10.355 36.895 15.685 ;
+      RECT 33.665 10.355 37.315 15.685 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.470 ;
       RECT 41.645 10.375 46.180 14.845 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
@@ -693,13 +693,13 @@ MACRO rg_bufo50_1
     LAYER Metal2 DESIGNRULEWIDTH 4.030 ;
       RECT 45.845 4.095 61.975 8.125 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 46.325 10.355 51.535 14.105 ;
+      RECT 46.745 10.355 51.955 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
-      RECT 47.105 10.355 50.755 15.265 ;
+      RECT 47.525 10.355 51.175 15.265 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 52.205 10.355 57.415 14.105 ;
+      RECT 53.045 10.355 58.255 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
-      RECT 52.985 10.355 56.635 15.685 ;
+      RECT 53.825 10.355 57.475 15.685 ;
     LAYER Metal2 DESIGNRULEWIDTH 4.470 ;
       RECT 61.805 10.375 66.340 14.845 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
@@ -713,11 +713,11 @@ MACRO rg_bufo50_1
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
       RECT 67.685 10.355 71.335 15.685 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.750 ;
-      RECT 72.785 10.355 77.995 14.105 ;
+      RECT 73.205 10.355 78.415 14.105 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
-      RECT 73.565 10.355 77.215 15.685 ;
+      RECT 73.985 10.355 77.635 15.685 ;
     LAYER Metal2 DESIGNRULEWIDTH 3.650 ;
-      RECT 78.605 4.475 82.255 10.645 ;
+      RECT 79.025 4.475 82.675 10.645 ;
   END
 END rg_bufo50_1
 

@@ -22,25 +22,25 @@ internal E
 device RL2A rppd w=5.25u l=3.815u at 24 34
 net RL2A.A ZN
 net RL2A.B VDD
-device RL2B rppd w=5.25u l=3.815u at 38 34
+device RL2B rppd w=5.25u l=3.815u at 39 34
 net RL2B.A ZN
 net RL2B.B VDD
 device RL2C rppd w=5.25u l=3.815u at 69 34
 net RL2C.A ZN
 net RL2C.B VDD
-device RL2D rppd w=5.25u l=3.815u at 83 34
+device RL2D rppd w=5.25u l=3.815u at 84 34
 net RL2D.A ZN
 net RL2D.B VDD
-device RL1A rppd w=5.25u l=3.815u at 116 34
+device RL1A rppd w=5.25u l=3.815u at 117 34
 net RL1A.A Z
 net RL1A.B VDD
-device RL1B rppd w=5.25u l=3.815u at 130 34
+device RL1B rppd w=5.25u l=3.815u at 132 34
 net RL1B.A Z
 net RL1B.B VDD
 device RL1C rppd w=5.25u l=3.815u at 165 34
 net RL1C.A Z
 net RL1C.B VDD
-device RL1D rppd w=5.25u l=3.815u at 179 34
+device RL1D rppd w=5.25u l=3.815u at 180 34
 net RL1D.A Z
 net RL1D.B VDD
 device QA1 npn13G2 Nx=2 le=0.9u we=0.07u at 10 22

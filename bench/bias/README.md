@@ -41,12 +41,15 @@ the VSS drop along a bias domain under about 3 mV (a few % of the +-10 % budget)
 
 Wall time on 2 cores (`taskset -c 0,1 make bias`): about 10 s.
 
-## Typ delivers 3.4 % less than the sizing's nominal (the swing rows of UNMET.md)
+## Typ delivers 3.4 % less than the sizing's nominal (the tail row of UNMET.md)
 `rulegrid size` takes the tails' design current per finger from the midpoint of this bench's spread
 (`i_finger_mid_ua`, 136.2 uA) and sizes every load resistor from it (R_L = swing / I). The spread is not centred
 on typ: typ is the lowest corner (131.6 uA at nominal VDD and a 1.1 V tail drain), slow (85 C) and fast (res_bcs)
 both deliver more (136.3 / 142.8 uA), because this is a PTAT current over rppd and both corners raise it. So every
-cell's typ swing is 2-3 % below its stated figure. Trimming the reference cannot fix that on its own, measured with
+cell's typ swing was 2-3 % below its stated figure (1.6-4.0 % measured on the extracted cells). The sizing now aims
+each load 1.05 x above the stated swing (`swing_aim_factor`, docs/sizing.md), which covers this offset and the 99 %
+steering; the tail current itself still sits 3.4 % under the midpoint at typ (UNMET.md). Trimming the reference
+cannot fix that on its own, measured with
 variants of the hand CDL (`bias.py --bias-cdl <copy>`):
 - RA 1.5 -> 1.45 um: typ 134.8 uA, spread 128.9-150.1 (+-7.6 %, midpoint 139.5); RA 1.43 um: typ 136.2 uA (the
   nominal), spread 130.2-151.5 uA: +11.2 % above the nominal at fast, VDD + 10 % (the issue's +-10 % missed), and
