@@ -31,8 +31,8 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| A | input | A/AN (+) | hbt | 17.86 fF | 19.54 fF | 16.67 fF |
-| AN | input | A/AN (-) | hbt | 18.21 fF | 19.99 fF | 17.00 fF |
+| A | input | A/AN (+) | hbt | 17.87 fF | 19.56 fF | 16.67 fF |
+| AN | input | A/AN (-) | hbt | 18.25 fF | 20.06 fF | 17.03 fF |
 | B | input | B/BN (+) | hbt | 3.12 fF | 3.47 fF | 2.92 fF |
 | BN | input | B/BN (-) | hbt | 3.29 fF | 3.64 fF | 3.09 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
@@ -47,8 +47,8 @@ Area 780.192 um2 (41.280 x 18.900 um, from the LEF).
 
 | device | model | nodes | parameters |
 |---|---|---|---|
-| RL1 | rppd | VDD Z VSS | w=2u l=1.87u m=1 |
-| RL2 | rppd | VDD ZN VSS | w=2u l=1.87u m=1 |
+| RL1 | rppd | VDD Z VSS | w=2u l=1.98u m=1 |
+| RL2 | rppd | VDD ZN VSS | w=2u l=1.98u m=1 |
 | QA1 | npn13G2 | ZN A E1 VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QA2 | npn13G2 | Z AN E1 VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QA3 | npn13G2 | Z A E2 VSS | nx=1 le=0.9u we=0.07u m=1 |
@@ -75,21 +75,21 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 
 | quantity | typ | slow | fast | measured by |
 |---|---|---|---|---|
-| supply current, static (mean over input states) | 3.342 mA | 3.415 mA | 3.633 mA | `make char CELL=rg_and2_1` |
+| supply current, static (mean over input states) | 3.342 mA | 3.415 mA | 3.634 mA | `make char CELL=rg_and2_1` |
 | static power (Liberty leakage) | 10.19 mW | 9.38 mW | 12.19 mW | `make char CELL=rg_and2_1` |
 | A small-signal input capacitance (1 GHz) | 13.88 fF | 15.17 fF | 12.81 fF | `make char CELL=rg_and2_1` |
-| AN small-signal input capacitance (1 GHz) | 14.14 fF | 15.39 fF | 13.06 fF | `make char CELL=rg_and2_1` |
+| AN small-signal input capacitance (1 GHz) | 14.16 fF | 15.41 fF | 13.08 fF | `make char CELL=rg_and2_1` |
 | B small-signal input capacitance (1 GHz) | 3.18 fF | 3.61 fF | 2.97 fF | `make char CELL=rg_and2_1` |
 | BN small-signal input capacitance (1 GHz) | 3.36 fF | 3.78 fF | 3.14 fF | `make char CELL=rg_and2_1` |
 | supply current, mean over the bit pattern | 3.341 mA | 3.414 mA | 3.631 mA | `make char CELL=rg_and2_1` |
-| Z single-ended swing | 294 mV | 323 mV | 292 mV | `make char CELL=rg_and2_1` |
-| Z-ZN differential swing (peak-peak) | 587 mV | 647 mV | 584 mV | `make char CELL=rg_and2_1` |
-| ZN single-ended swing | 294 mV | 323 mV | 292 mV | `make char CELL=rg_and2_1` |
+| Z single-ended swing | 309 mV | 340 mV | 307 mV | `make char CELL=rg_and2_1` |
+| Z-ZN differential swing (peak-peak) | 618 mV | 680 mV | 614 mV | `make char CELL=rg_and2_1` |
+| ZN single-ended swing | 309 mV | 340 mV | 307 mV | `make char CELL=rg_and2_1` |
 | stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 42.49 fF | 46.63 fF | 39.67 fF | `make char CELL=rg_and2_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 42.54 fF | 46.73 fF | 39.71 fF | `make char CELL=rg_and2_1` |
 | sampled bits equal to the Verilog model | 32 of 32 | 32 of 32 | 32 of 32 | `make char CELL=rg_and2_1` |
 | largest HBT Vce (every HBT, every transient) | 1.334 V | 1.308 V | 1.323 V | `make char CELL=rg_and2_1` |
-| device with the largest Vce | DUT.X$54 | DUT.X$54 | DUT.X$54 | `make char CELL=rg_and2_1` |
+| device with the largest Vce | DUT.X$53 | DUT.X$53 | DUT.X$53 | `make char CELL=rg_and2_1` |
 | margin to BVceo 1.6 V (model vce_max) | 0.266 V | 0.292 V | 0.277 V | `make char CELL=rg_and2_1` |
 | margin to the kit's minimum BVceo 1.4 V | 0.066 V | 0.092 V | 0.077 V | `make char CELL=rg_and2_1` |
 
@@ -99,41 +99,38 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| A -> Z (combinational, positive unate) | delay, output rising | typ | 3.4 ps | 5.6 ps | 9.4 ps | 16.7 ps | `make char CELL=rg_and2_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | slow | 4.2 ps | 6.6 ps | 10.8 ps | 19.1 ps | `make char CELL=rg_and2_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | fast | 3.0 ps | 5.0 ps | 8.5 ps | 15.1 ps | `make char CELL=rg_and2_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | typ | 3.3 ps | 5.4 ps | 9.1 ps | 16.1 ps | `make char CELL=rg_and2_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | slow | 4.1 ps | 6.4 ps | 10.5 ps | 18.3 ps | `make char CELL=rg_and2_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | fast | 2.8 ps | 4.7 ps | 8.2 ps | 14.4 ps | `make char CELL=rg_and2_1` |
-| A -> Z (combinational, positive unate) | rise time | typ | 9.3 ps | 13.9 ps | 30.0 ps | 54.0 ps | `make char CELL=rg_and2_1` |
-| A -> Z (combinational, positive unate) | rise time | slow | 10.4 ps | 16.7 ps | 33.7 ps | 59.7 ps | `make char CELL=rg_and2_1` |
-| A -> Z (combinational, positive unate) | rise time | fast | 8.9 ps | 12.4 ps | 27.2 ps | 49.0 ps | `make char CELL=rg_and2_1` |
-| A -> Z (combinational, positive unate) | fall time | typ | 11.4 ps | 14.8 ps | 30.0 ps | 53.9 ps | `make char CELL=rg_and2_1` |
-| A -> Z (combinational, positive unate) | fall time | slow | 12.2 ps | 17.4 ps | 33.5 ps | 59.4 ps | `make char CELL=rg_and2_1` |
-| A -> Z (combinational, positive unate) | fall time | fast | 10.5 ps | 13.3 ps | 27.0 ps | 48.7 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | delay, output rising | typ | 11.4 ps | 13.7 ps | 17.8 ps | 25.0 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | delay, output rising | slow | 12.7 ps | 15.2 ps | 19.9 ps | 27.9 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | delay, output rising | fast | 10.0 ps | 12.2 ps | 15.9 ps | 22.4 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | typ | 12.0 ps | 14.1 ps | 18.2 ps | 25.4 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | slow | 13.2 ps | 15.6 ps | 20.3 ps | 28.3 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | fast | 10.6 ps | 12.6 ps | 16.3 ps | 22.8 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | rise time | typ | 12.6 ps | 17.6 ps | 32.0 ps | 55.6 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | rise time | slow | 13.7 ps | 20.0 ps | 35.9 ps | 61.6 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | rise time | fast | 12.1 ps | 16.3 ps | 29.1 ps | 50.6 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | fall time | typ | 16.1 ps | 20.3 ps | 33.3 ps | 56.2 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | fall time | slow | 17.5 ps | 22.7 ps | 37.1 ps | 62.2 ps | `make char CELL=rg_and2_1` |
-| B -> Z (combinational, positive unate) | fall time | fast | 15.0 ps | 18.6 ps | 30.2 ps | 51.1 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | typ | 3.5 ps | 5.8 ps | 9.8 ps | 17.6 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | slow | 4.3 ps | 6.8 ps | 11.3 ps | 20.1 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | fast | 3.1 ps | 5.2 ps | 8.9 ps | 15.9 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | typ | 3.4 ps | 5.6 ps | 9.5 ps | 17.0 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | slow | 4.2 ps | 6.6 ps | 10.9 ps | 19.2 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | fast | 2.9 ps | 4.9 ps | 8.5 ps | 15.2 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | rise time | typ | 9.4 ps | 14.9 ps | 31.6 ps | 56.8 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | rise time | slow | 10.5 ps | 17.8 ps | 35.4 ps | 62.9 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | rise time | fast | 9.0 ps | 13.2 ps | 28.5 ps | 51.5 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | fall time | typ | 11.5 ps | 15.6 ps | 31.5 ps | 56.7 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | fall time | slow | 12.4 ps | 18.3 ps | 35.2 ps | 62.6 ps | `make char CELL=rg_and2_1` |
+| A -> Z (combinational, positive unate) | fall time | fast | 10.6 ps | 13.9 ps | 28.4 ps | 51.2 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | delay, output rising | typ | 11.5 ps | 13.9 ps | 18.2 ps | 25.8 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | delay, output rising | slow | 12.8 ps | 15.5 ps | 20.4 ps | 28.9 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | delay, output rising | fast | 10.1 ps | 12.4 ps | 16.3 ps | 23.2 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | typ | 12.1 ps | 14.3 ps | 18.6 ps | 26.2 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | slow | 13.4 ps | 15.9 ps | 20.8 ps | 29.3 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | fast | 10.8 ps | 12.8 ps | 16.7 ps | 23.6 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | rise time | typ | 12.7 ps | 18.2 ps | 33.5 ps | 58.4 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | rise time | slow | 13.9 ps | 20.8 ps | 37.6 ps | 64.7 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | rise time | fast | 12.1 ps | 16.8 ps | 30.5 ps | 53.0 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | fall time | typ | 16.3 ps | 21.0 ps | 34.8 ps | 58.9 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | fall time | slow | 17.8 ps | 23.5 ps | 38.7 ps | 65.3 ps | `make char CELL=rg_and2_1` |
+| B -> Z (combinational, positive unate) | fall time | fast | 15.2 ps | 19.2 ps | 31.6 ps | 53.5 ps | `make char CELL=rg_and2_1` |
 
 ## Checks
 
-Failing (also listed in UNMET.md):
-- FAIL swing typ: Z single-ended swing 293.6 mV below the stated 300 mV
-- FAIL swing typ: ZN single-ended swing 293.7 mV below the stated 300 mV
-- FAIL swing typ: Z-ZN pp differential swing (pp) 587.3 mV below the stated 600 mV
+All checks pass.
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_and2_1/layout.png` (`make datasheet CELL=rg_and2_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_and2_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_and2_1`): 169 s.
+Characterizer wall time of the full run (`make char CELL=rg_and2_1`): 94 s.

@@ -22,8 +22,8 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| A | input | A/AN (+) | hbt | 12.03 fF | 14.56 fF | 11.04 fF |
-| AN | input | A/AN (-) | hbt | 11.28 fF | 14.04 fF | 10.37 fF |
+| A | input | A/AN (+) | hbt | 12.21 fF | 14.97 fF | 11.18 fF |
+| AN | input | A/AN (-) | hbt | 11.46 fF | 14.54 fF | 10.53 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
 | ZN | output | Z/ZN (-) | hbt | - | - | - |
 | VB | bias | - | - | - | - | - |
@@ -36,8 +36,8 @@ Area 562.464 um2 (29.760 x 18.900 um, from the LEF).
 
 | device | model | nodes | parameters |
 |---|---|---|---|
-| RL1 | rppd | VDD Z VSS | w=3.5u l=2.665u m=1 |
-| RL2 | rppd | VDD ZN VSS | w=3.5u l=2.665u m=1 |
+| RL1 | rppd | VDD Z VSS | w=3.5u l=2.815u m=1 |
+| RL2 | rppd | VDD ZN VSS | w=3.5u l=2.815u m=1 |
 | QA | npn13G2 | ZN A E VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QB | npn13G2 | Z AN E VSS | nx=1 le=0.9u we=0.07u m=1 |
 | MT | sg13_lv_nmos | E VB VSS VSS | w=28u l=0.5u ng=14 m=1 |
@@ -56,23 +56,23 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 
 | quantity | typ | slow | fast | measured by |
 |---|---|---|---|---|
-| supply current, static (mean over input states) | 2.015 mA | 2.061 mA | 2.185 mA | `make char CELL=rg_bufclk_1` |
-| static power (Liberty leakage) | 6.15 mW | 5.66 mW | 7.33 mW | `make char CELL=rg_bufclk_1` |
-| A small-signal input capacitance (1 GHz) | 6.68 fF | 7.62 fF | 6.08 fF | `make char CELL=rg_bufclk_1` |
-| AN small-signal input capacitance (1 GHz) | 6.01 fF | 7.53 fF | 5.42 fF | `make char CELL=rg_bufclk_1` |
-| supply current, mean over the bit pattern | 2.015 mA | 2.060 mA | 2.184 mA | `make char CELL=rg_bufclk_1` |
-| Z single-ended swing | 438 mV | 490 mV | 432 mV | `make char CELL=rg_bufclk_1` |
-| Z-ZN differential swing (peak-peak) | 875 mV | 979 mV | 863 mV | `make char CELL=rg_bufclk_1` |
-| ZN single-ended swing | 438 mV | 490 mV | 431 mV | `make char CELL=rg_bufclk_1` |
+| supply current, static (mean over input states) | 2.015 mA | 2.060 mA | 2.185 mA | `make char CELL=rg_bufclk_1` |
+| static power (Liberty leakage) | 6.15 mW | 5.65 mW | 7.33 mW | `make char CELL=rg_bufclk_1` |
+| A small-signal input capacitance (1 GHz) | 6.68 fF | 9.30 fF | 6.08 fF | `make char CELL=rg_bufclk_1` |
+| AN small-signal input capacitance (1 GHz) | 6.01 fF | 9.20 fF | 5.42 fF | `make char CELL=rg_bufclk_1` |
+| supply current, mean over the bit pattern | 2.014 mA | 2.059 mA | 2.184 mA | `make char CELL=rg_bufclk_1` |
+| Z single-ended swing | 460 mV | 515 mV | 454 mV | `make char CELL=rg_bufclk_1` |
+| Z-ZN differential swing (peak-peak) | 920 mV | 1030 mV | 907 mV | `make char CELL=rg_bufclk_1` |
+| ZN single-ended swing | 460 mV | 515 mV | 453 mV | `make char CELL=rg_bufclk_1` |
 | stated single-ended swing | 450 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 46.62 fF | 57.20 fF | 42.82 fF | `make char CELL=rg_bufclk_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 47.33 fF | 59.02 fF | 43.43 fF | `make char CELL=rg_bufclk_1` |
 | sampled bits equal to the Verilog model | 32 of 32 | 32 of 32 | 32 of 32 | `make char CELL=rg_bufclk_1` |
 | largest HBT Vce (every HBT, every transient) | 1.021 V | 0.991 V | 1.011 V | `make char CELL=rg_bufclk_1` |
 | device with the largest Vce | DUT.X$16 | DUT.X$16 | DUT.X$16 | `make char CELL=rg_bufclk_1` |
 | margin to BVceo 1.6 V (model vce_max) | 0.579 V | 0.609 V | 0.589 V | `make char CELL=rg_bufclk_1` |
 | margin to the kit's minimum BVceo 1.4 V | 0.379 V | 0.409 V | 0.389 V | `make char CELL=rg_bufclk_1` |
-| highest data rate, fanout 1: PRBS7, every bit equal to the model with an eye of >= 90 % of the stated swing (first failing; '>=': the top of the grid passes) | 51 Gb/s (52 Gb/s) | 120 Gb/s (121 Gb/s) | >= 160 Gb/s (-) | `make char CELL=rg_bufclk_1` |
-| highest data rate, fanout 4: PRBS7, every bit equal to the model with an eye of >= 90 % of the stated swing (first failing; '>=': the top of the grid passes) | 20 Gb/s (21 Gb/s) | 44 Gb/s (45 Gb/s) | 77 Gb/s (78 Gb/s) | `make char CELL=rg_bufclk_1` |
+| highest data rate, fanout 1: PRBS7, every bit equal to the model with an eye of >= 90 % of the stated swing (first failing; '>=': the top of the grid passes) | 59 Gb/s (60 Gb/s) | 115 Gb/s (116 Gb/s) | >= 160 Gb/s (-) | `make char CELL=rg_bufclk_1` |
+| highest data rate, fanout 4: PRBS7, every bit equal to the model with an eye of >= 90 % of the stated swing (first failing; '>=': the top of the grid passes) | 22 Gb/s (23 Gb/s) | 42 Gb/s (43 Gb/s) | 74 Gb/s (75 Gb/s) | `make char CELL=rg_bufclk_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
@@ -80,29 +80,26 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| A -> Z (combinational, positive unate) | delay, output rising | typ | 3.9 ps | 5.7 ps | 8.9 ps | 14.4 ps | `make char CELL=rg_bufclk_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | slow | 4.6 ps | 6.7 ps | 10.2 ps | 16.4 ps | `make char CELL=rg_bufclk_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | fast | 3.5 ps | 5.1 ps | 8.0 ps | 13.0 ps | `make char CELL=rg_bufclk_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | typ | 3.3 ps | 5.2 ps | 8.3 ps | 13.7 ps | `make char CELL=rg_bufclk_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | slow | 4.1 ps | 6.2 ps | 9.7 ps | 15.8 ps | `make char CELL=rg_bufclk_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | fast | 2.8 ps | 4.5 ps | 7.4 ps | 12.3 ps | `make char CELL=rg_bufclk_1` |
-| A -> Z (combinational, positive unate) | rise time | typ | 11.4 ps | 15.2 ps | 26.5 ps | 44.6 ps | `make char CELL=rg_bufclk_1` |
-| A -> Z (combinational, positive unate) | rise time | slow | 12.5 ps | 17.3 ps | 29.4 ps | 49.5 ps | `make char CELL=rg_bufclk_1` |
-| A -> Z (combinational, positive unate) | rise time | fast | 10.5 ps | 13.7 ps | 23.9 ps | 40.2 ps | `make char CELL=rg_bufclk_1` |
-| A -> Z (combinational, positive unate) | fall time | typ | 10.6 ps | 14.1 ps | 25.5 ps | 43.4 ps | `make char CELL=rg_bufclk_1` |
-| A -> Z (combinational, positive unate) | fall time | slow | 12.0 ps | 16.6 ps | 28.7 ps | 48.4 ps | `make char CELL=rg_bufclk_1` |
-| A -> Z (combinational, positive unate) | fall time | fast | 9.8 ps | 12.8 ps | 23.1 ps | 39.2 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | typ | 4.0 ps | 5.9 ps | 9.2 ps | 15.1 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | slow | 4.8 ps | 6.9 ps | 10.6 ps | 17.2 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | fast | 3.5 ps | 5.3 ps | 8.3 ps | 13.6 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | typ | 3.5 ps | 5.4 ps | 8.7 ps | 14.5 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | slow | 4.3 ps | 6.5 ps | 10.1 ps | 16.6 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | fast | 3.0 ps | 4.7 ps | 7.8 ps | 12.9 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | rise time | typ | 11.5 ps | 15.8 ps | 27.7 ps | 46.8 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | rise time | slow | 12.6 ps | 17.9 ps | 30.7 ps | 51.9 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | rise time | fast | 10.7 ps | 14.3 ps | 25.0 ps | 42.2 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | fall time | typ | 10.7 ps | 14.8 ps | 26.7 ps | 45.6 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | fall time | slow | 12.1 ps | 17.3 ps | 30.1 ps | 50.8 ps | `make char CELL=rg_bufclk_1` |
+| A -> Z (combinational, positive unate) | fall time | fast | 10.0 ps | 13.3 ps | 24.2 ps | 41.1 ps | `make char CELL=rg_bufclk_1` |
 
 ## Checks
 
-Failing (also listed in UNMET.md):
-- FAIL swing typ: Z single-ended swing 437.5 mV below the stated 450 mV
-- FAIL swing typ: Z-ZN pp differential swing (pp) 875.0 mV below the stated 900 mV
-- FAIL swing typ: ZN single-ended swing 437.5 mV below the stated 450 mV
+All checks pass.
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_bufclk_1/layout.png` (`make datasheet CELL=rg_bufclk_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_bufclk_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_bufclk_1`): 28 s.
+Characterizer wall time of the full run (`make char CELL=rg_bufclk_1`): 177 s.

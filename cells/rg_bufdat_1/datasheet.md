@@ -26,8 +26,8 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| A | input | A/AN (+) | hbt | 10.30 fF | 12.24 fF | 9.36 fF |
-| AN | input | A/AN (-) | hbt | 9.79 fF | 11.75 fF | 8.86 fF |
+| A | input | A/AN (+) | hbt | 10.46 fF | 12.49 fF | 9.51 fF |
+| AN | input | A/AN (-) | hbt | 9.96 fF | 12.01 fF | 9.01 fF |
 | Z | output | Z/ZN (+) | follower | - | - | - |
 | ZN | output | Z/ZN (-) | follower | - | - | - |
 | VB | bias | - | - | - | - | - |
@@ -40,8 +40,8 @@ Area 1787.184 um2 (94.560 x 18.900 um, from the LEF).
 
 | device | model | nodes | parameters |
 |---|---|---|---|
-| RL1 | rppd | VDD Y VSS | w=1.5u l=2.665u m=1 |
-| RL2 | rppd | VDD YN VSS | w=1.5u l=2.665u m=1 |
+| RL1 | rppd | VDD Y VSS | w=1.5u l=2.815u m=1 |
+| RL2 | rppd | VDD YN VSS | w=1.5u l=2.815u m=1 |
 | QA | npn13G2 | YN A E VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QB | npn13G2 | Y AN E VSS | nx=1 le=0.9u we=0.07u m=1 |
 | MT | sg13_lv_nmos | E VB VSS VSS | w=12u l=0.5u ng=6 m=1 |
@@ -64,23 +64,23 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 
 | quantity | typ | slow | fast | measured by |
 |---|---|---|---|---|
-| supply current, static (mean over input states) | 11.661 mA | 11.933 mA | 12.642 mA | `make char CELL=rg_bufdat_1` |
-| static power (Liberty leakage) | 35.57 mW | 32.76 mW | 42.42 mW | `make char CELL=rg_bufdat_1` |
+| supply current, static (mean over input states) | 11.651 mA | 11.920 mA | 12.633 mA | `make char CELL=rg_bufdat_1` |
+| static power (Liberty leakage) | 35.54 mW | 32.72 mW | 42.38 mW | `make char CELL=rg_bufdat_1` |
 | A small-signal input capacitance (1 GHz) | 6.11 fF | 6.73 fF | 5.53 fF | `make char CELL=rg_bufdat_1` |
 | AN small-signal input capacitance (1 GHz) | 5.62 fF | 6.25 fF | 5.04 fF | `make char CELL=rg_bufdat_1` |
-| supply current, mean over the bit pattern | 11.653 mA | 11.928 mA | 12.633 mA | `make char CELL=rg_bufdat_1` |
-| Z single-ended swing | 435 mV | 487 mV | 429 mV | `make char CELL=rg_bufdat_1` |
-| Z-ZN differential swing (peak-peak) | 869 mV | 973 mV | 858 mV | `make char CELL=rg_bufdat_1` |
-| ZN single-ended swing | 434 mV | 487 mV | 429 mV | `make char CELL=rg_bufdat_1` |
+| supply current, mean over the bit pattern | 11.644 mA | 11.915 mA | 12.624 mA | `make char CELL=rg_bufdat_1` |
+| Z single-ended swing | 457 mV | 512 mV | 450 mV | `make char CELL=rg_bufdat_1` |
+| Z-ZN differential swing (peak-peak) | 913 mV | 1024 mV | 901 mV | `make char CELL=rg_bufdat_1` |
+| ZN single-ended swing | 457 mV | 512 mV | 450 mV | `make char CELL=rg_bufdat_1` |
 | stated single-ended swing | 450 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 60.27 fF | 71.95 fF | 54.67 fF | `make char CELL=rg_bufdat_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 61.28 fF | 73.51 fF | 55.55 fF | `make char CELL=rg_bufdat_1` |
 | sampled bits equal to the Verilog model | 32 of 32 | 32 of 32 | 32 of 32 | `make char CELL=rg_bufdat_1` |
-| largest HBT Vce (every HBT, every transient) | 1.396 V | 1.428 V | 1.379 V | `make char CELL=rg_bufdat_1` |
+| largest HBT Vce (every HBT, every transient) | 1.417 V | 1.452 V | 1.400 V | `make char CELL=rg_bufdat_1` |
 | device with the largest Vce | DUT.X$83 | DUT.X$83 | DUT.X$83 | `make char CELL=rg_bufdat_1` |
-| margin to BVceo 1.6 V (model vce_max) | 0.204 V | 0.172 V | 0.221 V | `make char CELL=rg_bufdat_1` |
-| margin to the kit's minimum BVceo 1.4 V | 0.004 V | -0.028 V | 0.021 V | `make char CELL=rg_bufdat_1` |
-| highest data rate, fanout 1: PRBS7, every bit equal to the model with an eye of >= 90 % of the stated swing (first failing; '>=': the top of the grid passes) | 33 Gb/s (34 Gb/s) | 71 Gb/s (72 Gb/s) | 109 Gb/s (110 Gb/s) | `make char CELL=rg_bufdat_1` |
-| highest data rate, fanout 6: PRBS7, every bit equal to the model with an eye of >= 90 % of the stated swing (first failing; '>=': the top of the grid passes) | 39 Gb/s (40 Gb/s) | 61 Gb/s (62 Gb/s) | 96 Gb/s (97 Gb/s) | `make char CELL=rg_bufdat_1` |
+| margin to BVceo 1.6 V (model vce_max) | 0.183 V | 0.148 V | 0.200 V | `make char CELL=rg_bufdat_1` |
+| margin to the kit's minimum BVceo 1.4 V | -0.017 V | -0.052 V | 0.000 V | `make char CELL=rg_bufdat_1` |
+| highest data rate, fanout 1: PRBS7, every bit equal to the model with an eye of >= 90 % of the stated swing (first failing; '>=': the top of the grid passes) | 39 Gb/s (40 Gb/s) | 69 Gb/s (70 Gb/s) | 107 Gb/s (108 Gb/s) | `make char CELL=rg_bufdat_1` |
+| highest data rate, fanout 6: PRBS7, every bit equal to the model with an eye of >= 90 % of the stated swing (first failing; '>=': the top of the grid passes) | 41 Gb/s (42 Gb/s) | 59 Gb/s (60 Gb/s) | 93 Gb/s (94 Gb/s) | `make char CELL=rg_bufdat_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
@@ -88,29 +88,26 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| A -> Z (combinational, positive unate) | delay, output rising | typ | 8.5 ps | 8.9 ps | 9.6 ps | 10.7 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | slow | 10.5 ps | 10.9 ps | 11.8 ps | 13.1 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | fast | 7.3 ps | 7.6 ps | 8.2 ps | 9.1 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | typ | 8.5 ps | 8.9 ps | 9.7 ps | 10.9 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | slow | 10.5 ps | 11.0 ps | 11.9 ps | 13.4 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | fast | 7.3 ps | 7.6 ps | 8.3 ps | 9.3 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | rise time | typ | 16.1 ps | 16.2 ps | 16.6 ps | 17.6 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | rise time | slow | 19.5 ps | 19.6 ps | 20.1 ps | 21.3 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | rise time | fast | 14.1 ps | 14.2 ps | 14.5 ps | 15.3 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | fall time | typ | 15.7 ps | 15.9 ps | 16.4 ps | 17.6 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | fall time | slow | 19.4 ps | 19.5 ps | 20.0 ps | 21.4 ps | `make char CELL=rg_bufdat_1` |
-| A -> Z (combinational, positive unate) | fall time | fast | 13.7 ps | 13.8 ps | 14.3 ps | 15.4 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | typ | 8.8 ps | 9.1 ps | 9.9 ps | 11.0 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | slow | 10.8 ps | 11.3 ps | 12.1 ps | 13.5 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | fast | 7.5 ps | 7.8 ps | 8.4 ps | 9.4 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | typ | 8.8 ps | 9.2 ps | 10.0 ps | 11.2 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | slow | 10.9 ps | 11.4 ps | 12.3 ps | 13.8 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | fast | 7.5 ps | 7.9 ps | 8.5 ps | 9.6 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | rise time | typ | 16.9 ps | 17.0 ps | 17.3 ps | 18.2 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | rise time | slow | 20.5 ps | 20.6 ps | 21.0 ps | 22.1 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | rise time | fast | 14.8 ps | 14.8 ps | 15.1 ps | 15.8 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | fall time | typ | 16.6 ps | 16.7 ps | 17.1 ps | 18.3 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | fall time | slow | 20.5 ps | 20.5 ps | 21.0 ps | 22.3 ps | `make char CELL=rg_bufdat_1` |
+| A -> Z (combinational, positive unate) | fall time | fast | 14.3 ps | 14.4 ps | 14.9 ps | 15.9 ps | `make char CELL=rg_bufdat_1` |
 
 ## Checks
 
-Failing (also listed in UNMET.md):
-- FAIL swing typ: Z single-ended swing 434.6 mV below the stated 450 mV
-- FAIL swing typ: ZN single-ended swing 434.5 mV below the stated 450 mV
-- FAIL swing typ: Z-ZN pp differential swing (pp) 869.1 mV below the stated 900 mV
+All checks pass.
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_bufdat_1/layout.png` (`make datasheet CELL=rg_bufdat_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_bufdat_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_bufdat_1`): 796 s.
+Characterizer wall time of the full run (`make char CELL=rg_bufdat_1`): 700 s.

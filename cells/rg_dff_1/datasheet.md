@@ -25,8 +25,8 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| D | input | D/DN (+) | hbt | 6.60 fF | 7.85 fF | 6.55 fF |
-| DN | input | D/DN (-) | hbt | 7.03 fF | 8.05 fF | 6.85 fF |
+| D | input | D/DN (+) | hbt | 6.58 fF | 7.86 fF | 6.56 fF |
+| DN | input | D/DN (-) | hbt | 7.01 fF | 8.06 fF | 6.85 fF |
 | CK | input | CK/CKN (+) | hbt | 4.90 fF | 5.78 fF | 4.46 fF |
 | CKN | input | CK/CKN (-) | hbt | 5.03 fF | 5.94 fF | 4.57 fF |
 | Q | output | Q/QN (+) | hbt | - | - | - |
@@ -45,8 +45,8 @@ Area 2059.344 um2 (108.960 x 18.900 um, from the LEF).
 | QF2 | npn13G2 | VDD CKN CKFN VSS | nx=2 le=0.9u we=0.07u m=1 |
 | MF1 | sg13_lv_nmos | CKF VB VSS VSS | w=40u l=0.5u ng=20 m=1 |
 | MF2 | sg13_lv_nmos | CKFN VB VSS VSS | w=40u l=0.5u ng=20 m=1 |
-| RLM1 | rppd | VDD M VSS | w=2u l=1.87u m=1 |
-| RLM2 | rppd | VDD MN VSS | w=2u l=1.87u m=1 |
+| RLM1 | rppd | VDD M VSS | w=2u l=1.98u m=1 |
+| RLM2 | rppd | VDD MN VSS | w=2u l=1.98u m=1 |
 | QMD1 | npn13G2 | MN D EMD VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QMD2 | npn13G2 | M DN EMD VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QMH1 | npn13G2 | MN M EMH VSS | nx=1 le=0.9u we=0.07u m=1 |
@@ -54,8 +54,8 @@ Area 2059.344 um2 (108.960 x 18.900 um, from the LEF).
 | MMC1 | sg13_lv_nmos | EMD CKFN TM VSS | w=11.82u l=0.13u ng=12 m=1 |
 | MMC2 | sg13_lv_nmos | EMH CKF TM VSS | w=11.82u l=0.13u ng=12 m=1 |
 | MMT | sg13_lv_nmos | TM VB VSS VSS | w=16u l=0.5u ng=8 m=1 |
-| RLS1 | rppd | VDD Q VSS | w=4u l=2.94u m=1 |
-| RLS2 | rppd | VDD QN VSS | w=4u l=2.94u m=1 |
+| RLS1 | rppd | VDD Q VSS | w=4u l=3.105u m=1 |
+| RLS2 | rppd | VDD QN VSS | w=4u l=3.105u m=1 |
 | QSD1 | npn13G2 | QN M ESD VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QSD2 | npn13G2 | Q MN ESD VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QSH1 | npn13G2 | QN Q ESH VSS | nx=1 le=0.9u we=0.07u m=1 |
@@ -78,28 +78,28 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 
 | quantity | typ | slow | fast | measured by |
 |---|---|---|---|---|
-| supply current, static (mean over input states) | 8.882 mA | 9.074 mA | 9.660 mA | `make char CELL=rg_dff_1` |
+| supply current, static (mean over input states) | 8.882 mA | 9.075 mA | 9.661 mA | `make char CELL=rg_dff_1` |
 | static power (Liberty leakage) | 27.09 mW | 24.91 mW | 32.41 mW | `make char CELL=rg_dff_1` |
 | D small-signal input capacitance (1 GHz) | 6.21 fF | 6.84 fF | 5.63 fF | `make char CELL=rg_dff_1` |
 | DN small-signal input capacitance (1 GHz) | 6.59 fF | 7.22 fF | 6.01 fF | `make char CELL=rg_dff_1` |
 | CK small-signal input capacitance (1 GHz) | 5.22 fF | 6.41 fF | 4.66 fF | `make char CELL=rg_dff_1` |
-| CKN small-signal input capacitance (1 GHz) | 5.32 fF | 6.51 fF | 4.75 fF | `make char CELL=rg_dff_1` |
-| supply current, mean over the bit pattern | 8.869 mA | 9.066 mA | 9.648 mA | `make char CELL=rg_dff_1` |
-| Q single-ended swing | 443 mV | 491 mV | 439 mV | `make char CELL=rg_dff_1` |
-| Q-QN differential swing (peak-peak) | 885 mV | 981 mV | 879 mV | `make char CELL=rg_dff_1` |
-| QN single-ended swing | 442 mV | 490 mV | 439 mV | `make char CELL=rg_dff_1` |
+| CKN small-signal input capacitance (1 GHz) | 5.32 fF | 6.50 fF | 4.75 fF | `make char CELL=rg_dff_1` |
+| supply current, mean over the bit pattern | 8.870 mA | 9.068 mA | 9.648 mA | `make char CELL=rg_dff_1` |
+| Q single-ended swing | 466 mV | 516 mV | 462 mV | `make char CELL=rg_dff_1` |
+| Q-QN differential swing (peak-peak) | 931 mV | 1032 mV | 924 mV | `make char CELL=rg_dff_1` |
+| QN single-ended swing | 465 mV | 516 mV | 462 mV | `make char CELL=rg_dff_1` |
 | stated single-ended swing | 450 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 23.56 fF | 27.62 fF | 22.42 fF | `make char CELL=rg_dff_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 23.52 fF | 27.64 fF | 22.43 fF | `make char CELL=rg_dff_1` |
 | sampled bits equal to the Verilog model | 64 of 64 | 64 of 64 | 64 of 64 | `make char CELL=rg_dff_1` |
 | largest HBT Vce (every HBT, every transient) | 1.347 V | 1.325 V | 1.335 V | `make char CELL=rg_dff_1` |
 | device with the largest Vce | DUT.X$149 | DUT.X$149 | DUT.X$149 | `make char CELL=rg_dff_1` |
 | margin to BVceo 1.6 V (model vce_max) | 0.253 V | 0.275 V | 0.266 V | `make char CELL=rg_dff_1` |
 | margin to the kit's minimum BVceo 1.4 V | 0.053 V | 0.075 V | 0.065 V | `make char CELL=rg_dff_1` |
-| highest toggle clock, fanout 1 (first failing) | 41 GHz (42 GHz) | 54 GHz (55 GHz) | 82 GHz (83 GHz) | `make char CELL=rg_dff_1` |
-| highest toggle clock, fanout 4 (first failing) | 27 GHz (28 GHz) | 45 GHz (46 GHz) | 70 GHz (71 GHz) | `make char CELL=rg_dff_1` |
+| highest toggle clock, fanout 1 (first failing) | 44 GHz (45 GHz) | 53 GHz (54 GHz) | 80 GHz (81 GHz) | `make char CELL=rg_dff_1` |
+| highest toggle clock, fanout 4 (first failing) | 30 GHz (31 GHz) | 45 GHz (46 GHz) | 69 GHz (70 GHz) | `make char CELL=rg_dff_1` |
 | setup time, data rise (vs the rising clock edge) | -4 ps | -4 ps | -4 ps | `make char CELL=rg_dff_1` |
 | setup time, data fall (vs the rising clock edge) | -4 ps | -4 ps | -4 ps | `make char CELL=rg_dff_1` |
-| hold time, data rise (vs the rising clock edge) | 8 ps | 8 ps | 8 ps | `make char CELL=rg_dff_1` |
+| hold time, data rise (vs the rising clock edge) | 8 ps | 6 ps | 6 ps | `make char CELL=rg_dff_1` |
 | hold time, data fall (vs the rising clock edge) | 8 ps | 8 ps | 8 ps | `make char CELL=rg_dff_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
@@ -108,29 +108,26 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| CK -> Q (rising edge, non unate) | delay, output rising | typ | 14.3 ps | 16.0 ps | 19.0 ps | 23.9 ps | `make char CELL=rg_dff_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | slow | 16.1 ps | 18.1 ps | 21.5 ps | 27.0 ps | `make char CELL=rg_dff_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | fast | 12.4 ps | 13.9 ps | 16.7 ps | 21.1 ps | `make char CELL=rg_dff_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | typ | 14.3 ps | 16.0 ps | 19.0 ps | 23.9 ps | `make char CELL=rg_dff_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | slow | 16.1 ps | 18.1 ps | 21.6 ps | 27.1 ps | `make char CELL=rg_dff_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | fast | 12.3 ps | 13.9 ps | 16.7 ps | 21.1 ps | `make char CELL=rg_dff_1` |
-| CK -> Q (rising edge, non unate) | rise time | typ | 15.2 ps | 18.0 ps | 26.5 ps | 44.3 ps | `make char CELL=rg_dff_1` |
-| CK -> Q (rising edge, non unate) | rise time | slow | 16.7 ps | 20.4 ps | 29.9 ps | 48.8 ps | `make char CELL=rg_dff_1` |
-| CK -> Q (rising edge, non unate) | rise time | fast | 13.4 ps | 15.9 ps | 23.2 ps | 39.3 ps | `make char CELL=rg_dff_1` |
-| CK -> Q (rising edge, non unate) | fall time | typ | 14.8 ps | 17.8 ps | 26.2 ps | 44.1 ps | `make char CELL=rg_dff_1` |
-| CK -> Q (rising edge, non unate) | fall time | slow | 16.5 ps | 20.2 ps | 29.8 ps | 48.7 ps | `make char CELL=rg_dff_1` |
-| CK -> Q (rising edge, non unate) | fall time | fast | 13.1 ps | 15.7 ps | 23.0 ps | 39.1 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | typ | 14.5 ps | 16.2 ps | 19.4 ps | 24.5 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | slow | 16.4 ps | 18.4 ps | 22.0 ps | 27.8 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | fast | 12.5 ps | 14.2 ps | 17.0 ps | 21.7 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | typ | 14.5 ps | 16.2 ps | 19.4 ps | 24.5 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | slow | 16.4 ps | 18.4 ps | 22.0 ps | 27.9 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | fast | 12.5 ps | 14.1 ps | 17.0 ps | 21.7 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | rise time | typ | 15.4 ps | 18.6 ps | 27.8 ps | 46.7 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | rise time | slow | 16.9 ps | 21.0 ps | 31.4 ps | 51.4 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | rise time | fast | 13.6 ps | 16.3 ps | 24.4 ps | 41.4 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | fall time | typ | 15.1 ps | 18.3 ps | 27.6 ps | 46.4 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | fall time | slow | 16.7 ps | 20.8 ps | 31.2 ps | 51.2 ps | `make char CELL=rg_dff_1` |
+| CK -> Q (rising edge, non unate) | fall time | fast | 13.3 ps | 16.1 ps | 24.2 ps | 41.2 ps | `make char CELL=rg_dff_1` |
 
 ## Checks
 
-Failing (also listed in UNMET.md):
-- FAIL swing typ: Q single-ended swing 442.6 mV below the stated 450 mV
-- FAIL swing typ: QN single-ended swing 442.5 mV below the stated 450 mV
-- FAIL swing typ: Q-QN pp differential swing (pp) 885.1 mV below the stated 900 mV
+All checks pass.
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_dff_1/layout.png` (`make datasheet CELL=rg_dff_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_dff_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_dff_1`): 1431 s.
+Characterizer wall time of the full run (`make char CELL=rg_dff_1`): 1584 s.

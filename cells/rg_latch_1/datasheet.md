@@ -31,10 +31,10 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| D | input | D/DN (+) | hbt | 10.06 fF | 10.34 fF | 10.16 fF |
-| DN | input | D/DN (-) | hbt | 10.40 fF | 10.70 fF | 10.41 fF |
-| CK | input | CK/CKN (+) | follower | 23.55 fF | 22.81 fF | 24.20 fF |
-| CKN | input | CK/CKN (-) | follower | 23.61 fF | 22.95 fF | 24.41 fF |
+| D | input | D/DN (+) | hbt | 10.17 fF | 10.43 fF | 10.31 fF |
+| DN | input | D/DN (-) | hbt | 10.51 fF | 10.80 fF | 10.55 fF |
+| CK | input | CK/CKN (+) | follower | 23.54 fF | 22.79 fF | 24.19 fF |
+| CKN | input | CK/CKN (-) | follower | 23.59 fF | 22.93 fF | 24.41 fF |
 | Q | output | Q/QN (+) | hbt | - | - | - |
 | QN | output | Q/QN (-) | hbt | - | - | - |
 | VB | bias | - | - | - | - | - |
@@ -47,8 +47,8 @@ Area 1088.640 um2 (57.600 x 18.900 um, from the LEF).
 
 | device | model | nodes | parameters |
 |---|---|---|---|
-| RL1 | rppd | VDD Q VSS | w=2u l=1.87u m=1 |
-| RL2 | rppd | VDD QN VSS | w=2u l=1.87u m=1 |
+| RL1 | rppd | VDD Q VSS | w=2u l=1.98u m=1 |
+| RL2 | rppd | VDD QN VSS | w=2u l=1.98u m=1 |
 | QD1 | npn13G2 | QN D ED VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QD2 | npn13G2 | Q DN ED VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QH1 | npn13G2 | QN Q EH VSS | nx=1 le=0.9u we=0.07u m=1 |
@@ -65,36 +65,36 @@ Area 1088.640 um2 (57.600 x 18.900 um, from the LEF).
 | slow | mos_ss | hbt_wcs | res_wcs | 85 C | 2.745 V | 0.835 V |
 | fast | mos_ff | hbt_bcs | res_bcs | 27 C | 3.355 V | 0.684 V |
 
-Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing; follower: the output of the sizing's clock follower driven at VDD / VDD - swing, by an operating point at each corner; swing: the pin's swing_mV of the .desc, else swing_hbt / swing_mos of `make size`): D 3.050 V / 2.750 V at typ, CK 2.158 V / 1.715 V at typ. VB from the bias cell's hand CDL (the cell described with kind bias). See bench/char/README.md.
+Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing; follower: the output of the sizing's clock follower driven at VDD / VDD - swing, by an operating point at each corner; swing: the pin's swing_mV of the .desc, else swing_hbt / swing_mos of `make size`): D 3.050 V / 2.750 V at typ, CK 2.151 V / 1.709 V at typ. VB from the bias cell's hand CDL (the cell described with kind bias). See bench/char/README.md.
 
 ## Measured
 
 | quantity | typ | slow | fast | measured by |
 |---|---|---|---|---|
-| supply current, static (mean over input states) | 1.284 mA | 0.924 mA | 1.763 mA | `make char CELL=rg_latch_1` |
-| static power (Liberty leakage) | 3.92 mW | 2.54 mW | 5.91 mW | `make char CELL=rg_latch_1` |
-| supply current of one clock follower that drives the follower-level inputs (outside the cell) | 2.599 mA | 2.661 mA | 2.818 mA | `make char CELL=rg_latch_1` |
+| supply current, static (mean over input states) | 1.278 mA | 0.916 mA | 1.757 mA | `make char CELL=rg_latch_1` |
+| static power (Liberty leakage) | 3.90 mW | 2.52 mW | 5.90 mW | `make char CELL=rg_latch_1` |
+| supply current of one clock follower that drives the follower-level inputs (outside the cell) | 2.886 mA | 2.954 mA | 3.130 mA | `make char CELL=rg_latch_1` |
 | D small-signal input capacitance (1 GHz) | 6.05 fF | 6.65 fF | 5.48 fF | `make char CELL=rg_latch_1` |
 | DN small-signal input capacitance (1 GHz) | 6.54 fF | 7.14 fF | 5.97 fF | `make char CELL=rg_latch_1` |
-| CK small-signal input capacitance (1 GHz) | 21.46 fF | 19.53 fF | 20.99 fF | `make char CELL=rg_latch_1` |
-| CKN small-signal input capacitance (1 GHz) | 21.53 fF | 19.61 fF | 21.19 fF | `make char CELL=rg_latch_1` |
-| supply current, mean over the bit pattern | 1.276 mA | 0.916 mA | 1.760 mA | `make char CELL=rg_latch_1` |
-| Q single-ended swing | 348 mV | 272 mV | 436 mV | `make char CELL=rg_latch_1` |
-| Q-QN differential swing (peak-peak) | 695 mV | 542 mV | 873 mV | `make char CELL=rg_latch_1` |
-| QN single-ended swing | 347 mV | 271 mV | 437 mV | `make char CELL=rg_latch_1` |
+| CK small-signal input capacitance (1 GHz) | 21.45 fF | 19.80 fF | 20.98 fF | `make char CELL=rg_latch_1` |
+| CKN small-signal input capacitance (1 GHz) | 21.53 fF | 19.53 fF | 21.18 fF | `make char CELL=rg_latch_1` |
+| supply current, mean over the bit pattern | 1.270 mA | 0.911 mA | 1.755 mA | `make char CELL=rg_latch_1` |
+| Q single-ended swing | 363 mV | 283 mV | 456 mV | `make char CELL=rg_latch_1` |
+| Q-QN differential swing (peak-peak) | 726 mV | 565 mV | 912 mV | `make char CELL=rg_latch_1` |
+| QN single-ended swing | 362 mV | 282 mV | 456 mV | `make char CELL=rg_latch_1` |
 | stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 40.91 fF | 42.08 fF | 41.14 fF | `make char CELL=rg_latch_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 41.37 fF | 42.46 fF | 41.73 fF | `make char CELL=rg_latch_1` |
 | sampled bits equal to the Verilog model | 64 of 64 | 64 of 64 | 64 of 64 | `make char CELL=rg_latch_1` |
-| largest HBT Vce (every HBT, every transient) | 1.001 V | 0.950 V | 1.054 V | `make char CELL=rg_latch_1` |
-| device with the largest Vce | DUT.X$26 | DUT.X$26 | M.X$27 | `make char CELL=rg_latch_1` |
-| margin to BVceo 1.6 V (model vce_max) | 0.599 V | 0.650 V | 0.546 V | `make char CELL=rg_latch_1` |
-| margin to the kit's minimum BVceo 1.4 V | 0.399 V | 0.450 V | 0.346 V | `make char CELL=rg_latch_1` |
-| highest toggle clock, fanout 1 (first failing) | 45 GHz (46 GHz) | 35 GHz (36 GHz) | 80 GHz (81 GHz) | `make char CELL=rg_latch_1` |
-| highest toggle clock, fanout 4 (first failing) | 25 GHz (26 GHz) | 19 GHz (20 GHz) | 45 GHz (46 GHz) | `make char CELL=rg_latch_1` |
-| setup time, data rise (vs the closing clock edge) | 8 ps | 8 ps | 8 ps | `make char CELL=rg_latch_1` |
-| setup time, data fall (vs the closing clock edge) | 8 ps | 8 ps | 8 ps | `make char CELL=rg_latch_1` |
+| largest HBT Vce (every HBT, every transient) | 1.010 V | 0.950 V | 1.060 V | `make char CELL=rg_latch_1` |
+| device with the largest Vce | S.X$27 | DUT.X$26 | S.X$27 | `make char CELL=rg_latch_1` |
+| margin to BVceo 1.6 V (model vce_max) | 0.590 V | 0.650 V | 0.540 V | `make char CELL=rg_latch_1` |
+| margin to the kit's minimum BVceo 1.4 V | 0.389 V | 0.450 V | 0.340 V | `make char CELL=rg_latch_1` |
+| highest toggle clock, fanout 1 (first failing) | 46 GHz (47 GHz) | 36 GHz (37 GHz) | 79 GHz (80 GHz) | `make char CELL=rg_latch_1` |
+| highest toggle clock, fanout 4 (first failing) | 25 GHz (26 GHz) | 20 GHz (21 GHz) | 44 GHz (45 GHz) | `make char CELL=rg_latch_1` |
+| setup time, data rise (vs the closing clock edge) | 10 ps | 8 ps | 10 ps | `make char CELL=rg_latch_1` |
+| setup time, data fall (vs the closing clock edge) | 8 ps | 8 ps | 10 ps | `make char CELL=rg_latch_1` |
 | hold time, data rise (vs the closing clock edge) | -6 ps | -6 ps | -6 ps | `make char CELL=rg_latch_1` |
-| hold time, data fall (vs the closing clock edge) | -6 ps | -6 ps | -6 ps | `make char CELL=rg_latch_1` |
+| hold time, data fall (vs the closing clock edge) | -8 ps | -6 ps | -8 ps | `make char CELL=rg_latch_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
@@ -102,30 +102,30 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational, positive unate) | delay, output rising | typ | 6.1 ps | 8.1 ps | 12.2 ps | 19.9 ps | `make char CELL=rg_latch_1` |
-| D -> Q (combinational, positive unate) | delay, output rising | slow | 6.9 ps | 8.9 ps | 13.3 ps | 21.8 ps | `make char CELL=rg_latch_1` |
-| D -> Q (combinational, positive unate) | delay, output rising | fast | 5.6 ps | 7.5 ps | 11.4 ps | 18.6 ps | `make char CELL=rg_latch_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | typ | 5.6 ps | 7.6 ps | 11.7 ps | 19.5 ps | `make char CELL=rg_latch_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | slow | 6.5 ps | 8.6 ps | 12.9 ps | 21.4 ps | `make char CELL=rg_latch_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | fast | 5.0 ps | 7.0 ps | 10.8 ps | 17.9 ps | `make char CELL=rg_latch_1` |
-| D -> Q (combinational, positive unate) | rise time | typ | 17.1 ps | 24.9 ps | 39.8 ps | 64.0 ps | `make char CELL=rg_latch_1` |
-| D -> Q (combinational, positive unate) | rise time | slow | 19.1 ps | 27.7 ps | 43.9 ps | 70.4 ps | `make char CELL=rg_latch_1` |
-| D -> Q (combinational, positive unate) | rise time | fast | 15.8 ps | 22.9 ps | 35.9 ps | 56.5 ps | `make char CELL=rg_latch_1` |
-| D -> Q (combinational, positive unate) | fall time | typ | 16.5 ps | 24.6 ps | 39.6 ps | 63.9 ps | `make char CELL=rg_latch_1` |
-| D -> Q (combinational, positive unate) | fall time | slow | 18.5 ps | 27.4 ps | 43.8 ps | 70.3 ps | `make char CELL=rg_latch_1` |
-| D -> Q (combinational, positive unate) | fall time | fast | 15.2 ps | 22.5 ps | 36.0 ps | 57.6 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | typ | 10.8 ps | 12.9 ps | 17.4 ps | 24.9 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | slow | 14.1 ps | 16.5 ps | 21.3 ps | 29.6 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | fast | 8.4 ps | 10.7 ps | 14.8 ps | 21.6 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | typ | 10.7 ps | 12.9 ps | 17.3 ps | 24.9 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | slow | 14.1 ps | 16.4 ps | 21.3 ps | 29.6 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | fast | 8.4 ps | 10.7 ps | 14.6 ps | 21.5 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | rise time | typ | 16.8 ps | 23.4 ps | 36.9 ps | 59.4 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | rise time | slow | 20.5 ps | 27.5 ps | 42.1 ps | 66.7 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | rise time | fast | 13.8 ps | 19.4 ps | 31.1 ps | 49.5 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | fall time | typ | 16.0 ps | 22.8 ps | 36.7 ps | 59.7 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | fall time | slow | 19.4 ps | 26.8 ps | 41.7 ps | 66.5 ps | `make char CELL=rg_latch_1` |
-| CK -> Q (rising edge, non unate) | fall time | fast | 13.0 ps | 18.6 ps | 30.5 ps | 50.4 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | typ | 6.3 ps | 8.4 ps | 12.8 ps | 21.0 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | slow | 7.1 ps | 9.3 ps | 14.0 ps | 23.0 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | fast | 5.8 ps | 7.8 ps | 11.9 ps | 19.5 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | typ | 5.8 ps | 8.0 ps | 12.3 ps | 20.6 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | slow | 6.7 ps | 8.9 ps | 13.6 ps | 22.6 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | fast | 5.2 ps | 7.3 ps | 11.3 ps | 18.9 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | rise time | typ | 17.9 ps | 26.1 ps | 41.8 ps | 67.3 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | rise time | slow | 20.1 ps | 29.1 ps | 46.3 ps | 74.1 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | rise time | fast | 16.6 ps | 24.1 ps | 37.7 ps | 59.3 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | fall time | typ | 17.5 ps | 25.9 ps | 41.7 ps | 67.2 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | fall time | slow | 19.6 ps | 28.9 ps | 46.1 ps | 74.1 ps | `make char CELL=rg_latch_1` |
+| D -> Q (combinational, positive unate) | fall time | fast | 16.0 ps | 23.5 ps | 37.8 ps | 60.5 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | typ | 11.0 ps | 13.3 ps | 18.0 ps | 26.0 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | slow | 14.4 ps | 16.9 ps | 22.1 ps | 30.8 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | fast | 8.6 ps | 11.0 ps | 15.3 ps | 22.5 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | typ | 10.9 ps | 13.3 ps | 17.9 ps | 25.9 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | slow | 14.4 ps | 16.9 ps | 22.1 ps | 30.8 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | fast | 8.6 ps | 10.9 ps | 15.2 ps | 22.4 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | rise time | typ | 17.5 ps | 24.5 ps | 38.8 ps | 62.5 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | rise time | slow | 21.3 ps | 28.8 ps | 44.2 ps | 70.3 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | rise time | fast | 14.3 ps | 20.3 ps | 32.6 ps | 51.9 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | fall time | typ | 16.7 ps | 23.9 ps | 38.5 ps | 62.8 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | fall time | slow | 20.2 ps | 28.1 ps | 43.8 ps | 70.1 ps | `make char CELL=rg_latch_1` |
+| CK -> Q (rising edge, non unate) | fall time | fast | 13.5 ps | 19.4 ps | 31.9 ps | 52.8 ps | `make char CELL=rg_latch_1` |
 
 ## Checks
 
@@ -136,4 +136,4 @@ All checks pass.
 - layout: `build/char/rg_latch_1/layout.png` (`make datasheet CELL=rg_latch_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_latch_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_latch_1`): 264 s.
+Characterizer wall time of the full run (`make char CELL=rg_latch_1`): 415 s.

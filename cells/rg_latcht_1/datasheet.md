@@ -25,9 +25,9 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| D | input | D/DN (+) | hbt | 9.38 fF | 10.84 fF | 8.59 fF |
-| DN | input | D/DN (-) | hbt | 9.57 fF | 11.04 fF | 8.78 fF |
-| CK | input | CK/CKN (+) | follower | 23.20 fF | 23.11 fF | 23.68 fF |
+| D | input | D/DN (+) | hbt | 9.48 fF | 10.99 fF | 8.68 fF |
+| DN | input | D/DN (-) | hbt | 9.67 fF | 11.19 fF | 8.87 fF |
+| CK | input | CK/CKN (+) | follower | 23.20 fF | 23.11 fF | 23.67 fF |
 | CKN | input | CK/CKN (-) | follower | 23.29 fF | 23.15 fF | 23.78 fF |
 | Q | output | Q/QN (+) | hbt | - | - | - |
 | QN | output | Q/QN (-) | hbt | - | - | - |
@@ -41,8 +41,8 @@ Area 1088.640 um2 (57.600 x 18.900 um, from the LEF).
 
 | device | model | nodes | parameters |
 |---|---|---|---|
-| RL1 | rppd | VDD Q VSS | w=2u l=1.87u m=1 |
-| RL2 | rppd | VDD QN VSS | w=2u l=1.87u m=1 |
+| RL1 | rppd | VDD Q VSS | w=2u l=1.98u m=1 |
+| RL2 | rppd | VDD QN VSS | w=2u l=1.98u m=1 |
 | QD1 | npn13G2 | QN D ED VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QD2 | npn13G2 | Q DN ED VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QH1 | npn13G2 | QN Q EH VSS | nx=1 le=0.9u we=0.07u m=1 |
@@ -70,25 +70,25 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 | supply current of one clock follower that drives the follower-level inputs (outside the cell) | 2.886 mA | 2.954 mA | 3.130 mA | `make char CELL=rg_latcht_1` |
 | D small-signal input capacitance (1 GHz) | 5.94 fF | 6.57 fF | 5.36 fF | `make char CELL=rg_latcht_1` |
 | DN small-signal input capacitance (1 GHz) | 6.27 fF | 6.89 fF | 5.68 fF | `make char CELL=rg_latcht_1` |
-| CK small-signal input capacitance (1 GHz) | 20.79 fF | 21.08 fF | 21.51 fF | `make char CELL=rg_latcht_1` |
+| CK small-signal input capacitance (1 GHz) | 20.81 fF | 21.08 fF | 21.61 fF | `make char CELL=rg_latcht_1` |
 | CKN small-signal input capacitance (1 GHz) | 20.60 fF | 21.15 fF | 21.61 fF | `make char CELL=rg_latcht_1` |
-| supply current, mean over the bit pattern | 1.064 mA | 1.083 mA | 1.165 mA | `make char CELL=rg_latcht_1` |
-| Q single-ended swing | 291 mV | 319 mV | 292 mV | `make char CELL=rg_latcht_1` |
-| Q-QN differential swing (peak-peak) | 581 mV | 638 mV | 585 mV | `make char CELL=rg_latcht_1` |
-| QN single-ended swing | 291 mV | 319 mV | 292 mV | `make char CELL=rg_latcht_1` |
+| supply current, mean over the bit pattern | 1.064 mA | 1.084 mA | 1.165 mA | `make char CELL=rg_latcht_1` |
+| Q single-ended swing | 305 mV | 334 mV | 307 mV | `make char CELL=rg_latcht_1` |
+| Q-QN differential swing (peak-peak) | 610 mV | 669 mV | 614 mV | `make char CELL=rg_latcht_1` |
+| QN single-ended swing | 305 mV | 334 mV | 307 mV | `make char CELL=rg_latcht_1` |
 | stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 37.89 fF | 43.75 fF | 34.74 fF | `make char CELL=rg_latcht_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 38.31 fF | 44.35 fF | 35.11 fF | `make char CELL=rg_latcht_1` |
 | sampled bits equal to the Verilog model | 64 of 64 | 64 of 64 | 64 of 64 | `make char CELL=rg_latcht_1` |
-| largest HBT Vce (every HBT, every transient) | 0.993 V | 0.983 V | 0.992 V | `make char CELL=rg_latcht_1` |
-| device with the largest Vce | DUT.X$34 | M.X$33 | M.X$34 | `make char CELL=rg_latcht_1` |
-| margin to BVceo 1.6 V (model vce_max) | 0.607 V | 0.617 V | 0.608 V | `make char CELL=rg_latcht_1` |
-| margin to the kit's minimum BVceo 1.4 V | 0.407 V | 0.417 V | 0.408 V | `make char CELL=rg_latcht_1` |
-| highest toggle clock, fanout 1 (first failing) | 40 GHz (41 GHz) | 48 GHz (49 GHz) | 81 GHz (82 GHz) | `make char CELL=rg_latcht_1` |
-| highest toggle clock, fanout 4 (first failing) | 20 GHz (21 GHz) | 25 GHz (26 GHz) | 44 GHz (45 GHz) | `make char CELL=rg_latcht_1` |
-| setup time, data rise (vs the closing clock edge) | 6 ps | 8 ps | 4 ps | `make char CELL=rg_latcht_1` |
-| setup time, data fall (vs the closing clock edge) | 6 ps | 8 ps | 4 ps | `make char CELL=rg_latcht_1` |
-| hold time, data rise (vs the closing clock edge) | -4 ps | -6 ps | -2 ps | `make char CELL=rg_latcht_1` |
-| hold time, data fall (vs the closing clock edge) | -4 ps | -6 ps | -2 ps | `make char CELL=rg_latcht_1` |
+| largest HBT Vce (every HBT, every transient) | 0.993 V | 0.995 V | 1.001 V | `make char CELL=rg_latcht_1` |
+| device with the largest Vce | DUT.X$34 | M.X$34 | M.X$34 | `make char CELL=rg_latcht_1` |
+| margin to BVceo 1.6 V (model vce_max) | 0.607 V | 0.605 V | 0.599 V | `make char CELL=rg_latcht_1` |
+| margin to the kit's minimum BVceo 1.4 V | 0.407 V | 0.405 V | 0.399 V | `make char CELL=rg_latcht_1` |
+| highest toggle clock, fanout 1 (first failing) | 42 GHz (43 GHz) | 49 GHz (50 GHz) | 81 GHz (82 GHz) | `make char CELL=rg_latcht_1` |
+| highest toggle clock, fanout 4 (first failing) | 21 GHz (22 GHz) | 26 GHz (27 GHz) | 44 GHz (45 GHz) | `make char CELL=rg_latcht_1` |
+| setup time, data rise (vs the closing clock edge) | 6 ps | 10 ps | 6 ps | `make char CELL=rg_latcht_1` |
+| setup time, data fall (vs the closing clock edge) | 6 ps | 10 ps | 4 ps | `make char CELL=rg_latcht_1` |
+| hold time, data rise (vs the closing clock edge) | -4 ps | -8 ps | -2 ps | `make char CELL=rg_latcht_1` |
+| hold time, data fall (vs the closing clock edge) | -4 ps | -8 ps | -4 ps | `make char CELL=rg_latcht_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
@@ -96,41 +96,38 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational, positive unate) | delay, output rising | typ | 5.3 ps | 7.2 ps | 11.1 ps | 18.7 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output rising | slow | 6.4 ps | 8.6 ps | 13.0 ps | 21.5 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output rising | fast | 4.6 ps | 6.4 ps | 9.9 ps | 16.8 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | typ | 4.9 ps | 6.9 ps | 10.7 ps | 18.3 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | slow | 6.1 ps | 8.3 ps | 12.7 ps | 21.2 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | delay, output falling | fast | 4.2 ps | 6.0 ps | 9.5 ps | 16.3 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | rise time | typ | 13.5 ps | 21.8 ps | 36.8 ps | 60.9 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | rise time | slow | 17.1 ps | 25.7 ps | 42.0 ps | 68.4 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | rise time | fast | 11.9 ps | 19.2 ps | 32.8 ps | 54.9 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | fall time | typ | 13.1 ps | 21.5 ps | 36.6 ps | 60.8 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | fall time | slow | 16.7 ps | 25.5 ps | 41.9 ps | 68.3 ps | `make char CELL=rg_latcht_1` |
-| D -> Q (combinational, positive unate) | fall time | fast | 11.6 ps | 18.9 ps | 32.7 ps | 54.8 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | typ | 10.9 ps | 12.9 ps | 17.1 ps | 24.5 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | slow | 12.1 ps | 14.4 ps | 19.1 ps | 27.3 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output rising | fast | 9.5 ps | 11.5 ps | 15.2 ps | 21.9 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | typ | 10.9 ps | 12.9 ps | 17.1 ps | 24.5 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | slow | 12.1 ps | 14.4 ps | 19.1 ps | 27.3 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | delay, output falling | fast | 9.5 ps | 11.5 ps | 15.2 ps | 22.0 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | rise time | typ | 15.0 ps | 21.1 ps | 34.6 ps | 57.2 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | rise time | slow | 16.7 ps | 23.6 ps | 38.2 ps | 62.5 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | rise time | fast | 13.1 ps | 18.2 ps | 30.4 ps | 50.7 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | fall time | typ | 14.8 ps | 21.0 ps | 34.6 ps | 57.3 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | fall time | slow | 16.5 ps | 23.5 ps | 38.1 ps | 62.3 ps | `make char CELL=rg_latcht_1` |
-| CK -> Q (rising edge, non unate) | fall time | fast | 12.9 ps | 18.1 ps | 30.3 ps | 50.5 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | typ | 5.4 ps | 7.5 ps | 11.6 ps | 19.7 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | slow | 6.6 ps | 8.9 ps | 13.7 ps | 22.6 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output rising | fast | 4.7 ps | 6.6 ps | 10.3 ps | 17.6 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | typ | 5.1 ps | 7.1 ps | 11.2 ps | 19.3 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | slow | 6.3 ps | 8.6 ps | 13.3 ps | 22.3 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | delay, output falling | fast | 4.3 ps | 6.2 ps | 9.9 ps | 17.2 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | rise time | typ | 14.1 ps | 22.8 ps | 38.5 ps | 64.0 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | rise time | slow | 17.9 ps | 26.9 ps | 44.1 ps | 71.9 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | rise time | fast | 12.2 ps | 20.0 ps | 34.4 ps | 57.6 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | fall time | typ | 13.7 ps | 22.5 ps | 38.4 ps | 63.9 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | fall time | slow | 17.5 ps | 26.7 ps | 43.9 ps | 71.8 ps | `make char CELL=rg_latcht_1` |
+| D -> Q (combinational, positive unate) | fall time | fast | 11.9 ps | 19.8 ps | 34.2 ps | 57.5 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | typ | 11.0 ps | 13.2 ps | 17.6 ps | 25.4 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | slow | 12.3 ps | 14.7 ps | 19.7 ps | 28.3 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output rising | fast | 9.7 ps | 11.7 ps | 15.7 ps | 22.7 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | typ | 11.0 ps | 13.2 ps | 17.6 ps | 25.5 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | slow | 12.3 ps | 14.7 ps | 19.7 ps | 28.3 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | delay, output falling | fast | 9.7 ps | 11.7 ps | 15.7 ps | 22.8 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | rise time | typ | 15.4 ps | 22.0 ps | 36.3 ps | 60.0 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | rise time | slow | 17.3 ps | 24.7 ps | 40.1 ps | 65.7 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | rise time | fast | 13.4 ps | 18.9 ps | 31.8 ps | 53.1 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | fall time | typ | 15.2 ps | 21.8 ps | 36.3 ps | 60.1 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | fall time | slow | 17.1 ps | 24.5 ps | 40.0 ps | 65.5 ps | `make char CELL=rg_latcht_1` |
+| CK -> Q (rising edge, non unate) | fall time | fast | 13.2 ps | 18.8 ps | 31.6 ps | 53.0 ps | `make char CELL=rg_latcht_1` |
 
 ## Checks
 
-Failing (also listed in UNMET.md):
-- FAIL swing typ: Q single-ended swing 290.6 mV below the stated 300 mV
-- FAIL swing typ: QN single-ended swing 290.7 mV below the stated 300 mV
-- FAIL swing typ: Q-QN pp differential swing (pp) 581.3 mV below the stated 600 mV
+All checks pass.
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_latcht_1/layout.png` (`make datasheet CELL=rg_latcht_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_latcht_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_latcht_1`): 691 s.
+Characterizer wall time of the full run (`make char CELL=rg_latcht_1`): 408 s.

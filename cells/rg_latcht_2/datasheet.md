@@ -25,9 +25,9 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| D | input | D/DN (+) | hbt | 9.15 fF | 10.85 fF | 8.34 fF |
-| DN | input | D/DN (-) | hbt | 8.92 fF | 10.68 fF | 8.13 fF |
-| CK | input | CK/CKN (+) | follower | 41.52 fF | 41.42 fF | 42.16 fF |
+| D | input | D/DN (+) | hbt | 9.25 fF | 11.01 fF | 8.43 fF |
+| DN | input | D/DN (-) | hbt | 9.04 fF | 10.84 fF | 8.23 fF |
+| CK | input | CK/CKN (+) | follower | 41.51 fF | 41.42 fF | 42.16 fF |
 | CKN | input | CK/CKN (-) | follower | 41.67 fF | 41.62 fF | 42.30 fF |
 | Q | output | Q/QN (+) | hbt | - | - | - |
 | QN | output | Q/QN (-) | hbt | - | - | - |
@@ -41,8 +41,8 @@ Area 1596.672 um2 (84.480 x 18.900 um, from the LEF).
 
 | device | model | nodes | parameters |
 |---|---|---|---|
-| RL1 | rppd | VDD Q VSS | w=3.5u l=1.87u m=1 |
-| RL2 | rppd | VDD QN VSS | w=3.5u l=1.87u m=1 |
+| RL1 | rppd | VDD Q VSS | w=3.5u l=1.98u m=1 |
+| RL2 | rppd | VDD QN VSS | w=3.5u l=1.98u m=1 |
 | QD1 | npn13G2 | QN D ED VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QD2 | npn13G2 | Q DN ED VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QH1 | npn13G2 | QN Q EH VSS | nx=1 le=0.9u we=0.07u m=1 |
@@ -65,28 +65,29 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 
 | quantity | typ | slow | fast | measured by |
 |---|---|---|---|---|
-| supply current, static (mean over input states) | 1.864 mA | 1.894 mA | 2.040 mA | `make char CELL=rg_latcht_2` |
-| static power (Liberty leakage) | 5.69 mW | 5.20 mW | 6.84 mW | `make char CELL=rg_latcht_2` |
-| D small-signal input capacitance (1 GHz) | 5.51 fF | 6.16 fF | 4.92 fF | `make char CELL=rg_latcht_2` |
-| DN small-signal input capacitance (1 GHz) | 5.39 fF | 6.04 fF | 4.80 fF | `make char CELL=rg_latcht_2` |
-| CK small-signal input capacitance (1 GHz) | 36.18 fF | 37.03 fF | 37.85 fF | `make char CELL=rg_latcht_2` |
-| CKN small-signal input capacitance (1 GHz) | 36.82 fF | 37.38 fF | 38.16 fF | `make char CELL=rg_latcht_2` |
+| supply current, static (mean over input states) | 1.864 mA | 1.894 mA | 2.041 mA | `make char CELL=rg_latcht_2` |
+| static power (Liberty leakage) | 5.69 mW | 5.20 mW | 6.85 mW | `make char CELL=rg_latcht_2` |
+| supply current of one clock follower that drives the follower-level inputs (outside the cell) | 8.351 mA | 8.540 mA | 9.057 mA | `make char CELL=rg_latcht_2` |
+| D small-signal input capacitance (1 GHz) | 5.51 fF | 6.17 fF | 4.92 fF | `make char CELL=rg_latcht_2` |
+| DN small-signal input capacitance (1 GHz) | 5.39 fF | 6.05 fF | 4.80 fF | `make char CELL=rg_latcht_2` |
+| CK small-signal input capacitance (1 GHz) | 36.18 fF | 37.03 fF | 37.73 fF | `make char CELL=rg_latcht_2` |
+| CKN small-signal input capacitance (1 GHz) | 36.82 fF | 37.38 fF | 38.17 fF | `make char CELL=rg_latcht_2` |
 | supply current, mean over the bit pattern | 1.856 mA | 1.886 mA | 2.034 mA | `make char CELL=rg_latcht_2` |
-| Q single-ended swing | 293 mV | 324 mV | 293 mV | `make char CELL=rg_latcht_2` |
-| Q-QN differential swing (peak-peak) | 587 mV | 647 mV | 586 mV | `make char CELL=rg_latcht_2` |
-| QN single-ended swing | 293 mV | 324 mV | 293 mV | `make char CELL=rg_latcht_2` |
+| Q single-ended swing | 308 mV | 340 mV | 308 mV | `make char CELL=rg_latcht_2` |
+| Q-QN differential swing (peak-peak) | 617 mV | 681 mV | 615 mV | `make char CELL=rg_latcht_2` |
+| QN single-ended swing | 308 mV | 340 mV | 308 mV | `make char CELL=rg_latcht_2` |
 | stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 36.14 fF | 43.06 fF | 32.93 fF | `make char CELL=rg_latcht_2` |
+| bit-pattern load per output pin (stated fanout x input C) | 36.58 fF | 43.70 fF | 33.32 fF | `make char CELL=rg_latcht_2` |
 | sampled bits equal to the Verilog model | 64 of 64 | 64 of 64 | 64 of 64 | `make char CELL=rg_latcht_2` |
-| largest HBT Vce (every HBT, every transient) | 1.013 V | 0.992 V | 1.004 V | `make char CELL=rg_latcht_2` |
-| device with the largest Vce | DUT.X$59 | M.X$60 | DUT.X$59 | `make char CELL=rg_latcht_2` |
-| margin to BVceo 1.6 V (model vce_max) | 0.587 V | 0.608 V | 0.597 V | `make char CELL=rg_latcht_2` |
-| margin to the kit's minimum BVceo 1.4 V | 0.387 V | 0.408 V | 0.396 V | `make char CELL=rg_latcht_2` |
-| highest toggle clock, fanout 1 (first failing) | 57 GHz (58 GHz) | 65 GHz (66 GHz) | 106 GHz (107 GHz) | `make char CELL=rg_latcht_2` |
-| highest toggle clock, fanout 4 (first failing) | 34 GHz (35 GHz) | 37 GHz (38 GHz) | 66 GHz (67 GHz) | `make char CELL=rg_latcht_2` |
+| largest HBT Vce (every HBT, every transient) | 1.016 V | 0.999 V | 1.005 V | `make char CELL=rg_latcht_2` |
+| device with the largest Vce | M.X$60 | M.X$60 | M.X$60 | `make char CELL=rg_latcht_2` |
+| margin to BVceo 1.6 V (model vce_max) | 0.585 V | 0.601 V | 0.595 V | `make char CELL=rg_latcht_2` |
+| margin to the kit's minimum BVceo 1.4 V | 0.384 V | 0.401 V | 0.395 V | `make char CELL=rg_latcht_2` |
+| highest toggle clock, fanout 1 (first failing) | 60 GHz (61 GHz) | 66 GHz (67 GHz) | 104 GHz (105 GHz) | `make char CELL=rg_latcht_2` |
+| highest toggle clock, fanout 4 (first failing) | 35 GHz (36 GHz) | 37 GHz (38 GHz) | 65 GHz (66 GHz) | `make char CELL=rg_latcht_2` |
 | setup time, data rise (vs the closing clock edge) | 0 ps | 2 ps | 0 ps | `make char CELL=rg_latcht_2` |
-| setup time, data fall (vs the closing clock edge) | 0 ps | 2 ps | -2 ps | `make char CELL=rg_latcht_2` |
-| hold time, data rise (vs the closing clock edge) | 2 ps | 0 ps | 4 ps | `make char CELL=rg_latcht_2` |
+| setup time, data fall (vs the closing clock edge) | 0 ps | 2 ps | 0 ps | `make char CELL=rg_latcht_2` |
+| hold time, data rise (vs the closing clock edge) | 2 ps | 0 ps | 2 ps | `make char CELL=rg_latcht_2` |
 | hold time, data fall (vs the closing clock edge) | 2 ps | 0 ps | 2 ps | `make char CELL=rg_latcht_2` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
@@ -95,41 +96,38 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| D -> Q (combinational, positive unate) | delay, output rising | typ | 4.5 ps | 5.7 ps | 7.9 ps | 11.4 ps | `make char CELL=rg_latcht_2` |
-| D -> Q (combinational, positive unate) | delay, output rising | slow | 5.4 ps | 6.8 ps | 9.3 ps | 13.3 ps | `make char CELL=rg_latcht_2` |
-| D -> Q (combinational, positive unate) | delay, output rising | fast | 3.9 ps | 5.1 ps | 7.1 ps | 10.2 ps | `make char CELL=rg_latcht_2` |
-| D -> Q (combinational, positive unate) | delay, output falling | typ | 3.9 ps | 5.1 ps | 7.4 ps | 10.8 ps | `make char CELL=rg_latcht_2` |
-| D -> Q (combinational, positive unate) | delay, output falling | slow | 4.9 ps | 6.3 ps | 8.8 ps | 12.7 ps | `make char CELL=rg_latcht_2` |
-| D -> Q (combinational, positive unate) | delay, output falling | fast | 3.3 ps | 4.4 ps | 6.5 ps | 9.6 ps | `make char CELL=rg_latcht_2` |
-| D -> Q (combinational, positive unate) | rise time | typ | 12.1 ps | 14.5 ps | 23.3 ps | 36.9 ps | `make char CELL=rg_latcht_2` |
-| D -> Q (combinational, positive unate) | rise time | slow | 13.5 ps | 17.5 ps | 26.9 ps | 41.6 ps | `make char CELL=rg_latcht_2` |
-| D -> Q (combinational, positive unate) | rise time | fast | 11.4 ps | 13.0 ps | 20.9 ps | 33.3 ps | `make char CELL=rg_latcht_2` |
-| D -> Q (combinational, positive unate) | fall time | typ | 11.7 ps | 13.8 ps | 22.9 ps | 36.6 ps | `make char CELL=rg_latcht_2` |
-| D -> Q (combinational, positive unate) | fall time | slow | 13.1 ps | 16.8 ps | 26.6 ps | 41.4 ps | `make char CELL=rg_latcht_2` |
-| D -> Q (combinational, positive unate) | fall time | fast | 10.9 ps | 12.5 ps | 20.4 ps | 33.0 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | delay, output rising | typ | 10.1 ps | 11.4 ps | 13.7 ps | 17.5 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | delay, output rising | slow | 11.1 ps | 12.6 ps | 15.2 ps | 19.5 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | delay, output rising | fast | 8.8 ps | 10.1 ps | 12.3 ps | 15.7 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | delay, output falling | typ | 10.3 ps | 11.5 ps | 13.8 ps | 17.6 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | delay, output falling | slow | 11.3 ps | 12.7 ps | 15.3 ps | 19.6 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | delay, output falling | fast | 9.0 ps | 10.2 ps | 12.4 ps | 15.8 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | rise time | typ | 12.8 ps | 15.3 ps | 22.1 ps | 34.6 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | rise time | slow | 13.7 ps | 16.8 ps | 24.3 ps | 37.7 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | rise time | fast | 11.7 ps | 13.7 ps | 19.5 ps | 30.8 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | fall time | typ | 12.8 ps | 15.3 ps | 22.1 ps | 34.6 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | fall time | slow | 13.6 ps | 16.7 ps | 24.2 ps | 37.6 ps | `make char CELL=rg_latcht_2` |
-| CK -> Q (rising edge, non unate) | fall time | fast | 11.7 ps | 13.7 ps | 19.5 ps | 30.8 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | delay, output rising | typ | 4.6 ps | 5.9 ps | 8.2 ps | 11.9 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | delay, output rising | slow | 5.6 ps | 7.0 ps | 9.6 ps | 14.0 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | delay, output rising | fast | 4.0 ps | 5.2 ps | 7.3 ps | 10.7 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | delay, output falling | typ | 4.1 ps | 5.3 ps | 7.7 ps | 11.3 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | delay, output falling | slow | 5.1 ps | 6.5 ps | 9.1 ps | 13.4 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | delay, output falling | fast | 3.4 ps | 4.6 ps | 6.7 ps | 10.1 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | rise time | typ | 12.3 ps | 15.1 ps | 24.4 ps | 38.7 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | rise time | slow | 13.8 ps | 18.3 ps | 28.2 ps | 43.7 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | rise time | fast | 11.6 ps | 13.4 ps | 21.9 ps | 34.9 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | fall time | typ | 11.8 ps | 14.4 ps | 24.1 ps | 38.5 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | fall time | slow | 13.4 ps | 17.8 ps | 27.9 ps | 43.6 ps | `make char CELL=rg_latcht_2` |
+| D -> Q (combinational, positive unate) | fall time | fast | 11.0 ps | 12.8 ps | 21.5 ps | 34.7 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | delay, output rising | typ | 10.3 ps | 11.6 ps | 14.0 ps | 18.1 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | delay, output rising | slow | 11.3 ps | 12.8 ps | 15.5 ps | 20.1 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | delay, output rising | fast | 9.0 ps | 10.3 ps | 12.5 ps | 16.2 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | delay, output falling | typ | 10.4 ps | 11.7 ps | 14.1 ps | 18.2 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | delay, output falling | slow | 11.4 ps | 12.9 ps | 15.7 ps | 20.2 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | delay, output falling | fast | 9.1 ps | 10.4 ps | 12.6 ps | 16.3 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | rise time | typ | 13.1 ps | 15.8 ps | 23.1 ps | 36.3 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | rise time | slow | 14.0 ps | 17.3 ps | 25.4 ps | 39.6 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | rise time | fast | 11.9 ps | 14.0 ps | 20.3 ps | 32.2 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | fall time | typ | 13.0 ps | 15.8 ps | 23.1 ps | 36.3 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | fall time | slow | 13.9 ps | 17.3 ps | 25.4 ps | 39.5 ps | `make char CELL=rg_latcht_2` |
+| CK -> Q (rising edge, non unate) | fall time | fast | 11.8 ps | 14.0 ps | 20.4 ps | 32.3 ps | `make char CELL=rg_latcht_2` |
 
 ## Checks
 
-Failing (also listed in UNMET.md):
-- FAIL swing typ: Q single-ended swing 293.3 mV below the stated 300 mV
-- FAIL swing typ: QN single-ended swing 293.4 mV below the stated 300 mV
-- FAIL swing typ: Q-QN pp differential swing (pp) 586.7 mV below the stated 600 mV
+All checks pass.
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_latcht_2/layout.png` (`make datasheet CELL=rg_latcht_2`)
 - waveforms of the bit pattern at every corner: `build/char/rg_latcht_2/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_latcht_2`): 3098 s.
+Characterizer wall time of the full run (`make char CELL=rg_latcht_2`): 878 s.

@@ -25,10 +25,10 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| A | input | A/AN (+) | hbt | 8.46 fF | 9.98 fF | 7.66 fF |
-| AN | input | A/AN (-) | hbt | 8.53 fF | 10.05 fF | 7.73 fF |
-| B | input | B/BN (+) | hbt | 9.83 fF | 11.18 fF | 9.09 fF |
-| BN | input | B/BN (-) | hbt | 9.16 fF | 10.56 fF | 8.43 fF |
+| A | input | A/AN (+) | hbt | 8.58 fF | 10.15 fF | 7.76 fF |
+| AN | input | A/AN (-) | hbt | 8.64 fF | 10.23 fF | 7.83 fF |
+| B | input | B/BN (+) | hbt | 9.90 fF | 11.28 fF | 9.15 fF |
+| BN | input | B/BN (-) | hbt | 9.24 fF | 10.67 fF | 8.49 fF |
 | CK | input | CK/CKN (+) | hbt | 2.96 fF | 3.61 fF | 2.68 fF |
 | CKN | input | CK/CKN (-) | hbt | 2.96 fF | 3.61 fF | 2.67 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
@@ -47,8 +47,8 @@ Area 1850.688 um2 (97.920 x 18.900 um, from the LEF).
 | QF2 | npn13G2 | VDD CKN CKFN VSS | nx=1 le=0.9u we=0.07u m=1 |
 | MF1 | sg13_lv_nmos | CKF VB VSS VSS | w=24u l=0.5u ng=12 m=1 |
 | MF2 | sg13_lv_nmos | CKFN VB VSS VSS | w=24u l=0.5u ng=12 m=1 |
-| RLL1 | rppd | VDD L VSS | w=2u l=2.94u m=1 |
-| RLL2 | rppd | VDD LN VSS | w=2u l=2.94u m=1 |
+| RLL1 | rppd | VDD L VSS | w=2u l=3.105u m=1 |
+| RLL2 | rppd | VDD LN VSS | w=2u l=3.105u m=1 |
 | QLD1 | npn13G2 | LN A ELD VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QLD2 | npn13G2 | L AN ELD VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QLH1 | npn13G2 | LN L ELH VSS | nx=1 le=0.9u we=0.07u m=1 |
@@ -56,8 +56,8 @@ Area 1850.688 um2 (97.920 x 18.900 um, from the LEF).
 | MLC1 | sg13_lv_nmos | ELD CKFN TL VSS | w=11.82u l=0.13u ng=12 m=1 |
 | MLC2 | sg13_lv_nmos | ELH CKF TL VSS | w=11.82u l=0.13u ng=12 m=1 |
 | MLT | sg13_lv_nmos | TL VB VSS VSS | w=16u l=0.5u ng=8 m=1 |
-| RLS1 | rppd | VDD Z VSS | w=3.5u l=1.87u m=1 |
-| RLS2 | rppd | VDD ZN VSS | w=3.5u l=1.87u m=1 |
+| RLS1 | rppd | VDD Z VSS | w=3.5u l=1.98u m=1 |
+| RLS2 | rppd | VDD ZN VSS | w=3.5u l=1.98u m=1 |
 | QSA1 | npn13G2 | ZN L ESA VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QSA2 | npn13G2 | Z LN ESA VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QSB1 | npn13G2 | ZN B ESB VSS | nx=1 le=0.9u we=0.07u m=1 |
@@ -80,29 +80,29 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 
 | quantity | typ | slow | fast | measured by |
 |---|---|---|---|---|
-| supply current, static (mean over input states) | 6.336 mA | 6.464 mA | 6.899 mA | `make char CELL=rg_mux2_1` |
+| supply current, static (mean over input states) | 6.334 mA | 6.464 mA | 6.899 mA | `make char CELL=rg_mux2_1` |
 | static power (Liberty leakage) | 19.32 mW | 17.74 mW | 23.15 mW | `make char CELL=rg_mux2_1` |
 | A small-signal input capacitance (1 GHz) | 5.49 fF | 6.08 fF | 4.93 fF | `make char CELL=rg_mux2_1` |
 | AN small-signal input capacitance (1 GHz) | 5.66 fF | 6.25 fF | 5.10 fF | `make char CELL=rg_mux2_1` |
 | B small-signal input capacitance (1 GHz) | 6.62 fF | 7.21 fF | 6.05 fF | `make char CELL=rg_mux2_1` |
 | BN small-signal input capacitance (1 GHz) | 6.02 fF | 6.62 fF | 5.45 fF | `make char CELL=rg_mux2_1` |
-| CK small-signal input capacitance (1 GHz) | 3.05 fF | 3.81 fF | 2.74 fF | `make char CELL=rg_mux2_1` |
+| CK small-signal input capacitance (1 GHz) | 3.05 fF | 3.83 fF | 2.73 fF | `make char CELL=rg_mux2_1` |
 | CKN small-signal input capacitance (1 GHz) | 3.06 fF | 3.86 fF | 2.74 fF | `make char CELL=rg_mux2_1` |
-| supply current, mean over the bit pattern | 6.332 mA | 6.462 mA | 6.892 mA | `make char CELL=rg_mux2_1` |
-| Z single-ended swing | 294 mV | 325 mV | 294 mV | `make char CELL=rg_mux2_1` |
-| Z-ZN differential swing (peak-peak) | 589 mV | 649 mV | 587 mV | `make char CELL=rg_mux2_1` |
-| ZN single-ended swing | 294 mV | 324 mV | 294 mV | `make char CELL=rg_mux2_1` |
+| supply current, mean over the bit pattern | 6.332 mA | 6.462 mA | 6.893 mA | `make char CELL=rg_mux2_1` |
+| Z single-ended swing | 310 mV | 342 mV | 308 mV | `make char CELL=rg_mux2_1` |
+| Z-ZN differential swing (peak-peak) | 619 mV | 683 mV | 617 mV | `make char CELL=rg_mux2_1` |
+| ZN single-ended swing | 310 mV | 341 mV | 308 mV | `make char CELL=rg_mux2_1` |
 | stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 27.93 fF | 32.65 fF | 25.51 fF | `make char CELL=rg_mux2_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 28.18 fF | 33.03 fF | 25.73 fF | `make char CELL=rg_mux2_1` |
 | sampled bits equal to the Verilog model | 64 of 64 | 64 of 64 | 64 of 64 | `make char CELL=rg_mux2_1` |
 | largest HBT Vce (every HBT, every transient) | 1.361 V | 1.342 V | 1.347 V | `make char CELL=rg_mux2_1` |
 | device with the largest Vce | DUT.X$128 | DUT.X$128 | DUT.X$128 | `make char CELL=rg_mux2_1` |
 | margin to BVceo 1.6 V (model vce_max) | 0.239 V | 0.258 V | 0.253 V | `make char CELL=rg_mux2_1` |
 | margin to the kit's minimum BVceo 1.4 V | 0.039 V | 0.058 V | 0.053 V | `make char CELL=rg_mux2_1` |
-| highest data rate, fanout 1: re-timed random data, every bit equal to the model with an eye of >= 90 % of the stated swing (clock; first failing clock) | 28 Gb/s (14 GHz; 15 GHz) | 36 Gb/s (18 GHz; 19 GHz) | 48 Gb/s (24 GHz; 25 GHz) | `make char CELL=rg_mux2_1` |
-| highest data rate, fanout 4: re-timed random data, every bit equal to the model with an eye of >= 90 % of the stated swing (clock; first failing clock) | 22 Gb/s (11 GHz; 12 GHz) | 32 Gb/s (16 GHz; 17 GHz) | 44 Gb/s (22 GHz; 23 GHz) | `make char CELL=rg_mux2_1` |
+| highest data rate, fanout 1: re-timed random data, every bit equal to the model with an eye of >= 90 % of the stated swing (clock; first failing clock) | 30 Gb/s (15 GHz; 16 GHz) | 36 Gb/s (18 GHz; 19 GHz) | 48 Gb/s (24 GHz; 25 GHz) | `make char CELL=rg_mux2_1` |
+| highest data rate, fanout 4: re-timed random data, every bit equal to the model with an eye of >= 90 % of the stated swing (clock; first failing clock) | 28 Gb/s (14 GHz; 15 GHz) | 32 Gb/s (16 GHz; 17 GHz) | 44 Gb/s (22 GHz; 23 GHz) | `make char CELL=rg_mux2_1` |
 | setup time, latched input A rise (vs the rising clock edge) | -4 ps | -2 ps | -4 ps | `make char CELL=rg_mux2_1` |
-| setup time, latched input A fall (vs the rising clock edge) | -6 ps | -4 ps | -6 ps | `make char CELL=rg_mux2_1` |
+| setup time, latched input A fall (vs the rising clock edge) | -6 ps | -4 ps | -4 ps | `make char CELL=rg_mux2_1` |
 | hold time, latched input A rise (vs the rising clock edge) | 8 ps | 6 ps | 8 ps | `make char CELL=rg_mux2_1` |
 | hold time, latched input A fall (vs the rising clock edge) | 6 ps | 4 ps | 6 ps | `make char CELL=rg_mux2_1` |
 
@@ -112,53 +112,50 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| CK -> Z (rising edge, non unate) | delay, output rising | typ | 14.7 ps | 16.2 ps | 18.8 ps | 22.8 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (rising edge, non unate) | delay, output rising | slow | 16.2 ps | 17.9 ps | 20.9 ps | 25.4 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (rising edge, non unate) | delay, output rising | fast | 12.9 ps | 14.2 ps | 16.6 ps | 20.2 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (rising edge, non unate) | delay, output falling | typ | 14.5 ps | 16.1 ps | 18.7 ps | 22.7 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (rising edge, non unate) | delay, output falling | slow | 16.0 ps | 17.7 ps | 20.8 ps | 25.4 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (rising edge, non unate) | delay, output falling | fast | 12.7 ps | 14.1 ps | 16.6 ps | 20.2 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (rising edge, non unate) | rise time | typ | 17.9 ps | 19.3 ps | 23.5 ps | 34.3 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (rising edge, non unate) | rise time | slow | 19.5 ps | 21.2 ps | 26.3 ps | 38.4 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (rising edge, non unate) | rise time | fast | 16.4 ps | 17.6 ps | 21.4 ps | 31.6 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (rising edge, non unate) | fall time | typ | 17.6 ps | 19.1 ps | 23.5 ps | 34.5 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (rising edge, non unate) | fall time | slow | 19.1 ps | 21.0 ps | 26.3 ps | 38.5 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (rising edge, non unate) | fall time | fast | 16.1 ps | 17.5 ps | 21.5 ps | 31.7 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | delay, output rising | typ | 13.8 ps | 15.2 ps | 17.8 ps | 21.7 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | delay, output rising | slow | 15.3 ps | 16.9 ps | 19.9 ps | 24.4 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | delay, output rising | fast | 12.0 ps | 13.3 ps | 15.6 ps | 19.3 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | delay, output falling | typ | 13.7 ps | 15.2 ps | 17.8 ps | 21.8 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | delay, output falling | slow | 15.2 ps | 16.9 ps | 19.9 ps | 24.4 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | delay, output falling | fast | 12.0 ps | 13.3 ps | 15.7 ps | 19.3 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | rise time | typ | 15.1 ps | 17.0 ps | 22.6 ps | 35.1 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | rise time | slow | 16.5 ps | 18.9 ps | 25.4 ps | 39.2 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | rise time | fast | 13.9 ps | 15.6 ps | 20.7 ps | 32.2 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | fall time | typ | 14.9 ps | 16.9 ps | 22.4 ps | 35.0 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | fall time | slow | 16.3 ps | 18.8 ps | 25.3 ps | 39.0 ps | `make char CELL=rg_mux2_1` |
-| CK -> Z (falling edge, non unate) | fall time | fast | 13.7 ps | 15.4 ps | 20.6 ps | 32.1 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | delay, output rising | typ | 3.0 ps | 4.1 ps | 6.2 ps | 9.5 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | delay, output rising | slow | 3.6 ps | 5.0 ps | 7.3 ps | 11.0 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | delay, output rising | fast | 2.6 ps | 3.7 ps | 5.6 ps | 8.7 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | typ | 2.5 ps | 3.7 ps | 5.7 ps | 9.0 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | slow | 3.1 ps | 4.4 ps | 6.7 ps | 10.3 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | fast | 2.1 ps | 3.2 ps | 5.0 ps | 8.0 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | rise time | typ | 10.9 ps | 11.7 ps | 16.7 ps | 31.3 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | rise time | slow | 11.1 ps | 12.1 ps | 19.3 ps | 34.9 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | rise time | fast | 10.6 ps | 11.2 ps | 15.0 ps | 28.4 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | fall time | typ | 10.1 ps | 10.9 ps | 15.8 ps | 30.8 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | fall time | slow | 10.4 ps | 11.6 ps | 18.6 ps | 34.4 ps | `make char CELL=rg_mux2_1` |
-| B -> Z (combinational, positive unate) | fall time | fast | 9.8 ps | 10.5 ps | 14.1 ps | 27.9 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | delay, output rising | typ | 14.8 ps | 16.3 ps | 19.1 ps | 23.3 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | delay, output rising | slow | 16.3 ps | 18.1 ps | 21.3 ps | 26.0 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | delay, output rising | fast | 13.0 ps | 14.4 ps | 16.9 ps | 20.7 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | delay, output falling | typ | 14.6 ps | 16.2 ps | 19.0 ps | 23.2 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | delay, output falling | slow | 16.1 ps | 18.0 ps | 21.2 ps | 25.9 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | delay, output falling | fast | 12.8 ps | 14.3 ps | 16.8 ps | 20.6 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | rise time | typ | 18.0 ps | 19.6 ps | 24.2 ps | 35.9 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | rise time | slow | 19.7 ps | 21.6 ps | 27.1 ps | 40.1 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | rise time | fast | 16.5 ps | 17.9 ps | 22.1 ps | 32.9 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | fall time | typ | 17.7 ps | 19.4 ps | 24.2 ps | 36.1 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | fall time | slow | 19.3 ps | 21.4 ps | 27.1 ps | 40.3 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (rising edge, non unate) | fall time | fast | 16.2 ps | 17.7 ps | 22.1 ps | 33.1 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | delay, output rising | typ | 13.9 ps | 15.4 ps | 18.0 ps | 22.2 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | delay, output rising | slow | 15.4 ps | 17.1 ps | 20.2 ps | 25.0 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | delay, output rising | fast | 12.1 ps | 13.5 ps | 15.9 ps | 19.7 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | delay, output falling | typ | 13.8 ps | 15.4 ps | 18.1 ps | 22.3 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | delay, output falling | slow | 15.4 ps | 17.1 ps | 20.3 ps | 25.0 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | delay, output falling | fast | 12.0 ps | 13.5 ps | 15.9 ps | 19.7 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | rise time | typ | 15.1 ps | 17.2 ps | 23.3 ps | 36.7 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | rise time | slow | 16.6 ps | 19.2 ps | 26.3 ps | 40.9 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | rise time | fast | 13.9 ps | 15.8 ps | 21.3 ps | 33.6 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | fall time | typ | 14.9 ps | 17.1 ps | 23.2 ps | 36.5 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | fall time | slow | 16.5 ps | 19.1 ps | 26.2 ps | 40.8 ps | `make char CELL=rg_mux2_1` |
+| CK -> Z (falling edge, non unate) | fall time | fast | 13.7 ps | 15.6 ps | 21.2 ps | 33.4 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | delay, output rising | typ | 3.0 ps | 4.3 ps | 6.5 ps | 9.9 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | delay, output rising | slow | 3.7 ps | 5.1 ps | 7.6 ps | 11.5 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | delay, output rising | fast | 2.7 ps | 3.8 ps | 5.8 ps | 9.0 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | typ | 2.5 ps | 3.8 ps | 6.0 ps | 9.3 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | slow | 3.2 ps | 4.6 ps | 7.0 ps | 10.7 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | fast | 2.1 ps | 3.3 ps | 5.2 ps | 8.4 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | rise time | typ | 10.9 ps | 11.8 ps | 17.7 ps | 33.0 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | rise time | slow | 11.1 ps | 12.3 ps | 20.4 ps | 36.8 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | rise time | fast | 10.7 ps | 11.3 ps | 15.9 ps | 29.9 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | fall time | typ | 10.1 ps | 11.1 ps | 16.9 ps | 32.5 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | fall time | slow | 10.4 ps | 11.8 ps | 19.8 ps | 36.3 ps | `make char CELL=rg_mux2_1` |
+| B -> Z (combinational, positive unate) | fall time | fast | 9.8 ps | 10.6 ps | 15.0 ps | 29.4 ps | `make char CELL=rg_mux2_1` |
 
 ## Checks
 
-Failing (also listed in UNMET.md):
-- FAIL swing typ: Z single-ended swing 294.5 mV below the stated 300 mV
-- FAIL swing typ: Z-ZN pp differential swing (pp) 588.8 mV below the stated 600 mV
-- FAIL swing typ: ZN single-ended swing 294.4 mV below the stated 300 mV
+All checks pass.
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_mux2_1/layout.png` (`make datasheet CELL=rg_mux2_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_mux2_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_mux2_1`): 2073 s.
+Characterizer wall time of the full run (`make char CELL=rg_mux2_1`): 1352 s.

@@ -24,12 +24,12 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| A | input | A/AN (+) | hbt | 6.99 fF | 7.63 fF | 6.42 fF |
-| AN | input | A/AN (-) | hbt | 6.75 fF | 7.48 fF | 6.17 fF |
-| B | input | B/BN (+) | hbt | 11.55 fF | 13.20 fF | 10.73 fF |
-| BN | input | B/BN (-) | hbt | 12.61 fF | 14.36 fF | 11.82 fF |
-| S | input | S/SN (+) | follower | 41.73 fF | 41.66 fF | 42.33 fF |
-| SN | input | S/SN (-) | follower | 41.98 fF | 41.88 fF | 42.61 fF |
+| A | input | A/AN (+) | hbt | 7.05 fF | 7.71 fF | 6.49 fF |
+| AN | input | A/AN (-) | hbt | 6.48 fF | 7.22 fF | 5.89 fF |
+| B | input | B/BN (+) | hbt | 17.23 fF | 18.96 fF | 16.41 fF |
+| BN | input | B/BN (-) | hbt | 17.71 fF | 19.50 fF | 16.89 fF |
+| S | input | S/SN (+) | follower | 41.71 fF | 41.63 fF | 42.32 fF |
+| SN | input | S/SN (-) | follower | 42.00 fF | 41.90 fF | 42.63 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
 | ZN | output | Z/ZN (-) | hbt | - | - | - |
 | VB | bias | - | - | - | - | - |
@@ -42,8 +42,8 @@ Area 752.976 um2 (39.840 x 18.900 um, from the LEF).
 
 | device | model | nodes | parameters |
 |---|---|---|---|
-| RL1 | rppd | VDD Z VSS | w=3.5u l=1.87u m=1 |
-| RL2 | rppd | VDD ZN VSS | w=3.5u l=1.87u m=1 |
+| RL1 | rppd | VDD Z VSS | w=3.5u l=1.98u m=1 |
+| RL2 | rppd | VDD ZN VSS | w=3.5u l=1.98u m=1 |
 | QA1 | npn13G2 | ZN A EA VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QA2 | npn13G2 | Z AN EA VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QB1 | npn13G2 | ZN B EB VSS | nx=1 le=0.9u we=0.07u m=1 |
@@ -60,31 +60,32 @@ Area 752.976 um2 (39.840 x 18.900 um, from the LEF).
 | slow | mos_ss | hbt_wcs | res_wcs | 85 C | 2.745 V | 0.835 V |
 | fast | mos_ff | hbt_bcs | res_bcs | 27 C | 3.355 V | 0.684 V |
 
-Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing; follower: the output of the sizing's clock follower driven at VDD / VDD - swing, by an operating point at each corner; swing: the pin's swing_mV of the .desc, else swing_hbt / swing_mos of `make size`): A 3.050 V / 2.750 V at typ, B 3.050 V / 2.750 V at typ, S 2.158 V / 1.715 V at typ. VB from the bias cell's hand CDL (the cell described with kind bias). See bench/char/README.md.
+Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing; follower: the output of the sizing's clock follower driven at VDD / VDD - swing, by an operating point at each corner; swing: the pin's swing_mV of the .desc, else swing_hbt / swing_mos of `make size`): A 3.050 V / 2.750 V at typ, B 3.050 V / 2.750 V at typ, S 2.151 V / 1.709 V at typ. VB from the bias cell's hand CDL (the cell described with kind bias). See bench/char/README.md.
 
 ## Measured
 
 | quantity | typ | slow | fast | measured by |
 |---|---|---|---|---|
-| supply current, static (mean over input states) | 1.868 mA | 1.898 mA | 2.044 mA | `make char CELL=rg_sel2_1` |
-| static power (Liberty leakage) | 5.70 mW | 5.21 mW | 6.86 mW | `make char CELL=rg_sel2_1` |
-| A small-signal input capacitance (1 GHz) | 6.69 fF | 7.29 fF | 6.16 fF | `make char CELL=rg_sel2_1` |
-| AN small-signal input capacitance (1 GHz) | 6.56 fF | 7.21 fF | 5.96 fF | `make char CELL=rg_sel2_1` |
-| B small-signal input capacitance (1 GHz) | 8.01 fF | 8.66 fF | 7.42 fF | `make char CELL=rg_sel2_1` |
-| BN small-signal input capacitance (1 GHz) | 8.66 fF | 9.27 fF | 8.14 fF | `make char CELL=rg_sel2_1` |
-| S small-signal input capacitance (1 GHz) | 36.83 fF | 37.43 fF | 38.19 fF | `make char CELL=rg_sel2_1` |
-| SN small-signal input capacitance (1 GHz) | 37.12 fF | 37.66 fF | 38.43 fF | `make char CELL=rg_sel2_1` |
-| supply current, mean over the bit pattern | 1.867 mA | 1.896 mA | 2.043 mA | `make char CELL=rg_sel2_1` |
-| Z single-ended swing | 294 mV | 324 mV | 293 mV | `make char CELL=rg_sel2_1` |
-| Z-ZN differential swing (peak-peak) | 589 mV | 648 mV | 587 mV | `make char CELL=rg_sel2_1` |
-| ZN single-ended swing | 294 mV | 324 mV | 293 mV | `make char CELL=rg_sel2_1` |
+| supply current, static (mean over input states) | 1.867 mA | 1.897 mA | 2.043 mA | `make char CELL=rg_sel2_1` |
+| static power (Liberty leakage) | 5.69 mW | 5.21 mW | 6.85 mW | `make char CELL=rg_sel2_1` |
+| supply current of one clock follower that drives the follower-level inputs (outside the cell) | 2.886 mA | 2.954 mA | 3.130 mA | `make char CELL=rg_sel2_1` |
+| A small-signal input capacitance (1 GHz) | 6.73 fF | 7.34 fF | 6.21 fF | `make char CELL=rg_sel2_1` |
+| AN small-signal input capacitance (1 GHz) | 6.25 fF | 6.90 fF | 5.65 fF | `make char CELL=rg_sel2_1` |
+| B small-signal input capacitance (1 GHz) | 10.34 fF | 11.00 fF | 9.75 fF | `make char CELL=rg_sel2_1` |
+| BN small-signal input capacitance (1 GHz) | 10.75 fF | 11.36 fF | 10.23 fF | `make char CELL=rg_sel2_1` |
+| S small-signal input capacitance (1 GHz) | 36.84 fF | 37.41 fF | 38.18 fF | `make char CELL=rg_sel2_1` |
+| SN small-signal input capacitance (1 GHz) | 37.18 fF | 37.68 fF | 38.46 fF | `make char CELL=rg_sel2_1` |
+| supply current, mean over the bit pattern | 1.865 mA | 1.895 mA | 2.042 mA | `make char CELL=rg_sel2_1` |
+| Z single-ended swing | 309 mV | 341 mV | 308 mV | `make char CELL=rg_sel2_1` |
+| Z-ZN differential swing (peak-peak) | 619 mV | 682 mV | 616 mV | `make char CELL=rg_sel2_1` |
+| ZN single-ended swing | 309 mV | 341 mV | 308 mV | `make char CELL=rg_sel2_1` |
 | stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 37.90 fF | 42.67 fF | 35.14 fF | `make char CELL=rg_sel2_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 48.47 fF | 53.38 fF | 45.68 fF | `make char CELL=rg_sel2_1` |
 | sampled bits equal to the Verilog model | 32 of 32 | 32 of 32 | 32 of 32 | `make char CELL=rg_sel2_1` |
-| largest HBT Vce (every HBT, every transient) | 1.016 V | 0.985 V | 1.005 V | `make char CELL=rg_sel2_1` |
-| device with the largest Vce | DUT.X$59 | DUT.X$59 | DUT.X$62 | `make char CELL=rg_sel2_1` |
+| largest HBT Vce (every HBT, every transient) | 1.016 V | 0.985 V | 1.006 V | `make char CELL=rg_sel2_1` |
+| device with the largest Vce | DUT.X$59 | DUT.X$59 | DUT.X$59 | `make char CELL=rg_sel2_1` |
 | margin to BVceo 1.6 V (model vce_max) | 0.584 V | 0.615 V | 0.595 V | `make char CELL=rg_sel2_1` |
-| margin to the kit's minimum BVceo 1.4 V | 0.384 V | 0.415 V | 0.395 V | `make char CELL=rg_sel2_1` |
+| margin to the kit's minimum BVceo 1.4 V | 0.384 V | 0.415 V | 0.394 V | `make char CELL=rg_sel2_1` |
 
 ## Timing arcs (differential, 50 % crossings; transitions 10-90 %)
 
@@ -92,53 +93,50 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| A -> Z (combinational, positive unate) | delay, output rising | typ | 3.5 ps | 4.9 ps | 7.2 ps | 10.7 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | slow | 4.2 ps | 5.7 ps | 8.3 ps | 12.4 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | delay, output rising | fast | 3.1 ps | 4.3 ps | 6.5 ps | 9.7 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | typ | 2.9 ps | 4.2 ps | 6.5 ps | 10.0 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | slow | 3.5 ps | 5.0 ps | 7.6 ps | 11.4 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | delay, output falling | fast | 2.4 ps | 3.6 ps | 5.7 ps | 8.9 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | rise time | typ | 10.6 ps | 12.0 ps | 19.9 ps | 33.4 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | rise time | slow | 11.6 ps | 13.7 ps | 22.5 ps | 37.1 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | rise time | fast | 10.0 ps | 11.2 ps | 18.0 ps | 30.3 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | fall time | typ | 10.4 ps | 11.9 ps | 19.4 ps | 32.8 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | fall time | slow | 11.5 ps | 13.5 ps | 22.2 ps | 36.6 ps | `make char CELL=rg_sel2_1` |
-| A -> Z (combinational, positive unate) | fall time | fast | 9.9 ps | 11.2 ps | 17.4 ps | 29.7 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | delay, output rising | typ | 3.5 ps | 4.9 ps | 7.2 ps | 10.7 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | delay, output rising | slow | 4.2 ps | 5.7 ps | 8.3 ps | 12.4 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | delay, output rising | fast | 3.1 ps | 4.4 ps | 6.5 ps | 9.7 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | typ | 2.9 ps | 4.2 ps | 6.5 ps | 10.0 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | slow | 3.5 ps | 5.0 ps | 7.6 ps | 11.5 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | delay, output falling | fast | 2.4 ps | 3.6 ps | 5.7 ps | 9.0 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | rise time | typ | 10.4 ps | 11.9 ps | 19.7 ps | 33.2 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | rise time | slow | 11.5 ps | 13.6 ps | 22.4 ps | 37.0 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | rise time | fast | 9.7 ps | 11.0 ps | 17.8 ps | 30.1 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | fall time | typ | 10.6 ps | 12.1 ps | 19.7 ps | 33.0 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | fall time | slow | 11.7 ps | 13.7 ps | 22.4 ps | 36.8 ps | `make char CELL=rg_sel2_1` |
-| B -> Z (combinational, positive unate) | fall time | fast | 10.0 ps | 11.3 ps | 17.7 ps | 30.0 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | delay, output rising | typ | 9.0 ps | 10.4 ps | 12.6 ps | 16.4 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | delay, output rising | slow | 9.7 ps | 11.2 ps | 13.8 ps | 18.1 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | delay, output rising | fast | 8.0 ps | 9.3 ps | 11.5 ps | 14.9 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | delay, output falling | typ | 9.0 ps | 10.4 ps | 12.6 ps | 16.4 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | delay, output falling | slow | 9.7 ps | 11.2 ps | 13.8 ps | 18.1 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | delay, output falling | fast | 8.0 ps | 9.3 ps | 11.5 ps | 14.9 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | rise time | typ | 13.2 ps | 15.2 ps | 22.1 ps | 34.9 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | rise time | slow | 13.7 ps | 16.4 ps | 24.3 ps | 38.6 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | rise time | fast | 12.8 ps | 14.3 ps | 20.3 ps | 31.9 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | fall time | typ | 13.3 ps | 15.3 ps | 22.1 ps | 34.8 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | fall time | slow | 13.9 ps | 16.5 ps | 24.4 ps | 38.5 ps | `make char CELL=rg_sel2_1` |
-| S -> Z (combinational, non unate) | fall time | fast | 12.9 ps | 14.4 ps | 20.3 ps | 31.8 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | typ | 3.6 ps | 5.0 ps | 7.4 ps | 11.2 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | slow | 4.3 ps | 5.9 ps | 8.7 ps | 13.0 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | delay, output rising | fast | 3.2 ps | 4.5 ps | 6.7 ps | 10.2 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | typ | 3.0 ps | 4.4 ps | 6.8 ps | 10.4 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | slow | 3.7 ps | 5.2 ps | 7.9 ps | 11.9 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | delay, output falling | fast | 2.5 ps | 3.8 ps | 5.9 ps | 9.3 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | rise time | typ | 10.7 ps | 12.4 ps | 20.9 ps | 35.1 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | rise time | slow | 11.7 ps | 14.2 ps | 23.7 ps | 39.0 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | rise time | fast | 10.1 ps | 11.5 ps | 18.9 ps | 31.8 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | fall time | typ | 10.5 ps | 12.1 ps | 20.3 ps | 34.3 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | fall time | slow | 11.6 ps | 13.8 ps | 23.1 ps | 38.3 ps | `make char CELL=rg_sel2_1` |
+| A -> Z (combinational, positive unate) | fall time | fast | 9.9 ps | 11.3 ps | 18.2 ps | 31.1 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | delay, output rising | typ | 3.6 ps | 5.0 ps | 7.4 ps | 11.2 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | delay, output rising | slow | 4.3 ps | 5.9 ps | 8.7 ps | 13.0 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | delay, output rising | fast | 3.2 ps | 4.5 ps | 6.7 ps | 10.2 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | typ | 3.0 ps | 4.4 ps | 6.8 ps | 10.5 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | slow | 3.7 ps | 5.2 ps | 7.9 ps | 12.0 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | delay, output falling | fast | 2.5 ps | 3.8 ps | 6.0 ps | 9.4 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | rise time | typ | 10.5 ps | 12.2 ps | 20.8 ps | 34.9 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | rise time | slow | 11.6 ps | 14.1 ps | 23.6 ps | 38.8 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | rise time | fast | 9.8 ps | 11.3 ps | 18.8 ps | 31.6 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | fall time | typ | 10.5 ps | 12.2 ps | 20.5 ps | 34.6 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | fall time | slow | 11.7 ps | 14.0 ps | 23.3 ps | 38.6 ps | `make char CELL=rg_sel2_1` |
+| B -> Z (combinational, positive unate) | fall time | fast | 9.9 ps | 11.4 ps | 18.5 ps | 31.4 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | delay, output rising | typ | 9.2 ps | 10.6 ps | 12.9 ps | 16.9 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | delay, output rising | slow | 9.9 ps | 11.4 ps | 14.2 ps | 18.7 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | delay, output rising | fast | 8.1 ps | 9.5 ps | 11.8 ps | 15.4 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | delay, output falling | typ | 9.1 ps | 10.5 ps | 12.9 ps | 16.9 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | delay, output falling | slow | 9.9 ps | 11.4 ps | 14.1 ps | 18.7 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | delay, output falling | fast | 8.1 ps | 9.5 ps | 11.7 ps | 15.3 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | rise time | typ | 13.3 ps | 15.6 ps | 23.0 ps | 36.6 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | rise time | slow | 13.9 ps | 16.8 ps | 25.4 ps | 40.4 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | rise time | fast | 12.9 ps | 14.6 ps | 21.1 ps | 33.3 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | fall time | typ | 13.4 ps | 15.7 ps | 23.0 ps | 36.4 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | fall time | slow | 14.0 ps | 17.0 ps | 25.4 ps | 40.3 ps | `make char CELL=rg_sel2_1` |
+| S -> Z (combinational, non unate) | fall time | fast | 13.0 ps | 14.7 ps | 21.1 ps | 33.2 ps | `make char CELL=rg_sel2_1` |
 
 ## Checks
 
-Failing (also listed in UNMET.md):
-- FAIL swing typ: Z single-ended swing 294.4 mV below the stated 300 mV
-- FAIL swing typ: ZN single-ended swing 294.4 mV below the stated 300 mV
-- FAIL swing typ: Z-ZN pp differential swing (pp) 588.8 mV below the stated 600 mV
+All checks pass.
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_sel2_1/layout.png` (`make datasheet CELL=rg_sel2_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_sel2_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_sel2_1`): 155 s.
+Characterizer wall time of the full run (`make char CELL=rg_sel2_1`): 178 s.

@@ -27,8 +27,8 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| A | input | A/AN (+) | hbt | 17.89 fF | 19.56 fF | 16.69 fF |
-| AN | input | A/AN (-) | hbt | 18.14 fF | 19.80 fF | 16.93 fF |
+| A | input | A/AN (+) | hbt | 17.90 fF | 19.59 fF | 16.70 fF |
+| AN | input | A/AN (-) | hbt | 18.17 fF | 19.86 fF | 16.96 fF |
 | B | input | B/BN (+) | hbt | 3.12 fF | 3.47 fF | 2.92 fF |
 | BN | input | B/BN (-) | hbt | 3.39 fF | 3.74 fF | 3.19 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
@@ -43,8 +43,8 @@ Area 780.192 um2 (41.280 x 18.900 um, from the LEF).
 
 | device | model | nodes | parameters |
 |---|---|---|---|
-| RL1 | rppd | VDD Z VSS | w=2u l=1.87u m=1 |
-| RL2 | rppd | VDD ZN VSS | w=2u l=1.87u m=1 |
+| RL1 | rppd | VDD Z VSS | w=2u l=1.98u m=1 |
+| RL2 | rppd | VDD ZN VSS | w=2u l=1.98u m=1 |
 | QA1 | npn13G2 | Z A E1 VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QA2 | npn13G2 | ZN AN E1 VSS | nx=1 le=0.9u we=0.07u m=1 |
 | QA3 | npn13G2 | ZN A E2 VSS | nx=1 le=0.9u we=0.07u m=1 |
@@ -71,21 +71,21 @@ Inputs: ideal differential sources at each pair's levels (hbt: VDD / VDD - swing
 
 | quantity | typ | slow | fast | measured by |
 |---|---|---|---|---|
-| supply current, static (mean over input states) | 3.342 mA | 3.415 mA | 3.633 mA | `make char CELL=rg_xor2_1` |
+| supply current, static (mean over input states) | 3.342 mA | 3.415 mA | 3.634 mA | `make char CELL=rg_xor2_1` |
 | static power (Liberty leakage) | 10.19 mW | 9.38 mW | 12.19 mW | `make char CELL=rg_xor2_1` |
 | A small-signal input capacitance (1 GHz) | 13.88 fF | 15.17 fF | 12.81 fF | `make char CELL=rg_xor2_1` |
-| AN small-signal input capacitance (1 GHz) | 14.20 fF | 15.48 fF | 13.12 fF | `make char CELL=rg_xor2_1` |
+| AN small-signal input capacitance (1 GHz) | 14.22 fF | 15.50 fF | 13.14 fF | `make char CELL=rg_xor2_1` |
 | B small-signal input capacitance (1 GHz) | 3.18 fF | 3.61 fF | 2.97 fF | `make char CELL=rg_xor2_1` |
 | BN small-signal input capacitance (1 GHz) | 3.45 fF | 3.88 fF | 3.24 fF | `make char CELL=rg_xor2_1` |
 | supply current, mean over the bit pattern | 3.341 mA | 3.414 mA | 3.631 mA | `make char CELL=rg_xor2_1` |
-| Z single-ended swing | 293 mV | 321 mV | 291 mV | `make char CELL=rg_xor2_1` |
-| Z-ZN differential swing (peak-peak) | 585 mV | 642 mV | 581 mV | `make char CELL=rg_xor2_1` |
-| ZN single-ended swing | 293 mV | 321 mV | 291 mV | `make char CELL=rg_xor2_1` |
+| Z single-ended swing | 308 mV | 338 mV | 305 mV | `make char CELL=rg_xor2_1` |
+| Z-ZN differential swing (peak-peak) | 615 mV | 675 mV | 611 mV | `make char CELL=rg_xor2_1` |
+| ZN single-ended swing | 308 mV | 338 mV | 305 mV | `make char CELL=rg_xor2_1` |
 | stated single-ended swing | 300 mV | 235 mV | 178 mV | typ: the .desc swing_mV; slow: `make ft` hbt_switch_swing; fast: `make ft` hbt_switch_swing |
-| bit-pattern load per output pin (stated fanout x input C) | 42.54 fF | 46.57 fF | 39.73 fF | `make char CELL=rg_xor2_1` |
+| bit-pattern load per output pin (stated fanout x input C) | 42.58 fF | 46.65 fF | 39.76 fF | `make char CELL=rg_xor2_1` |
 | sampled bits equal to the Verilog model | 32 of 32 | 32 of 32 | 32 of 32 | `make char CELL=rg_xor2_1` |
 | largest HBT Vce (every HBT, every transient) | 1.334 V | 1.308 V | 1.323 V | `make char CELL=rg_xor2_1` |
-| device with the largest Vce | DUT.X$54 | DUT.X$54 | DUT.X$54 | `make char CELL=rg_xor2_1` |
+| device with the largest Vce | DUT.X$53 | DUT.X$53 | DUT.X$53 | `make char CELL=rg_xor2_1` |
 | margin to BVceo 1.6 V (model vce_max) | 0.266 V | 0.292 V | 0.277 V | `make char CELL=rg_xor2_1` |
 | margin to the kit's minimum BVceo 1.4 V | 0.066 V | 0.092 V | 0.077 V | `make char CELL=rg_xor2_1` |
 
@@ -95,41 +95,38 @@ NLDM tables over input transition (5, 15, 30, 60 ps) x load per output pin (2, 1
 
 | arc | quantity | corner | 2 fF | 15 fF | 40 fF | 80 fF | measured by |
 |---|---|---|---|---|---|---|---|
-| A -> Z (combinational, non unate) | delay, output rising | typ | 3.6 ps | 5.6 ps | 9.2 ps | 16.4 ps | `make char CELL=rg_xor2_1` |
-| A -> Z (combinational, non unate) | delay, output rising | slow | 4.4 ps | 6.6 ps | 10.6 ps | 18.6 ps | `make char CELL=rg_xor2_1` |
-| A -> Z (combinational, non unate) | delay, output rising | fast | 3.2 ps | 5.0 ps | 8.4 ps | 14.8 ps | `make char CELL=rg_xor2_1` |
-| A -> Z (combinational, non unate) | delay, output falling | typ | 3.3 ps | 5.3 ps | 8.9 ps | 16.0 ps | `make char CELL=rg_xor2_1` |
-| A -> Z (combinational, non unate) | delay, output falling | slow | 4.1 ps | 6.3 ps | 10.3 ps | 18.3 ps | `make char CELL=rg_xor2_1` |
-| A -> Z (combinational, non unate) | delay, output falling | fast | 2.9 ps | 4.7 ps | 8.0 ps | 14.4 ps | `make char CELL=rg_xor2_1` |
-| A -> Z (combinational, non unate) | rise time | typ | 11.0 ps | 15.2 ps | 30.8 ps | 54.7 ps | `make char CELL=rg_xor2_1` |
-| A -> Z (combinational, non unate) | rise time | slow | 11.7 ps | 17.9 ps | 34.5 ps | 60.6 ps | `make char CELL=rg_xor2_1` |
-| A -> Z (combinational, non unate) | rise time | fast | 10.3 ps | 13.5 ps | 27.9 ps | 49.7 ps | `make char CELL=rg_xor2_1` |
-| A -> Z (combinational, non unate) | fall time | typ | 11.2 ps | 15.1 ps | 30.8 ps | 54.8 ps | `make char CELL=rg_xor2_1` |
-| A -> Z (combinational, non unate) | fall time | slow | 11.9 ps | 17.9 ps | 34.7 ps | 60.8 ps | `make char CELL=rg_xor2_1` |
-| A -> Z (combinational, non unate) | fall time | fast | 10.5 ps | 13.5 ps | 27.9 ps | 49.9 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | delay, output rising | typ | 12.0 ps | 14.1 ps | 18.2 ps | 25.3 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | delay, output rising | slow | 13.2 ps | 15.7 ps | 20.3 ps | 28.3 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | delay, output rising | fast | 10.5 ps | 12.6 ps | 16.3 ps | 22.8 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | delay, output falling | typ | 12.3 ps | 14.4 ps | 18.5 ps | 25.7 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | delay, output falling | slow | 13.5 ps | 16.0 ps | 20.6 ps | 28.7 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | delay, output falling | fast | 10.9 ps | 12.8 ps | 16.6 ps | 23.1 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | rise time | typ | 14.5 ps | 19.5 ps | 33.4 ps | 56.9 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | rise time | slow | 15.8 ps | 22.0 ps | 37.4 ps | 63.0 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | rise time | fast | 13.6 ps | 17.9 ps | 30.4 ps | 51.7 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | fall time | typ | 15.3 ps | 20.3 ps | 33.9 ps | 57.1 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | fall time | slow | 16.6 ps | 22.7 ps | 37.7 ps | 63.2 ps | `make char CELL=rg_xor2_1` |
-| B -> Z (combinational, non unate) | fall time | fast | 14.4 ps | 18.6 ps | 30.8 ps | 51.9 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | delay, output rising | typ | 3.7 ps | 5.8 ps | 9.6 ps | 17.3 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | delay, output rising | slow | 4.5 ps | 6.8 ps | 11.0 ps | 19.6 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | delay, output rising | fast | 3.3 ps | 5.2 ps | 8.7 ps | 15.6 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | delay, output falling | typ | 3.4 ps | 5.5 ps | 9.3 ps | 16.9 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | delay, output falling | slow | 4.2 ps | 6.5 ps | 10.8 ps | 19.3 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | delay, output falling | fast | 3.0 ps | 4.9 ps | 8.4 ps | 15.2 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | rise time | typ | 11.1 ps | 16.1 ps | 32.4 ps | 57.6 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | rise time | slow | 11.9 ps | 19.0 ps | 36.4 ps | 63.8 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | rise time | fast | 10.3 ps | 14.3 ps | 29.3 ps | 52.2 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | fall time | typ | 11.3 ps | 16.0 ps | 32.4 ps | 57.7 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | fall time | slow | 12.1 ps | 19.0 ps | 36.5 ps | 64.0 ps | `make char CELL=rg_xor2_1` |
+| A -> Z (combinational, non unate) | fall time | fast | 10.5 ps | 14.2 ps | 29.4 ps | 52.4 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | delay, output rising | typ | 12.1 ps | 14.3 ps | 18.6 ps | 26.2 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | delay, output rising | slow | 13.4 ps | 15.9 ps | 20.8 ps | 29.3 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | delay, output rising | fast | 10.6 ps | 12.8 ps | 16.7 ps | 23.5 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | delay, output falling | typ | 12.4 ps | 14.6 ps | 18.9 ps | 26.6 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | delay, output falling | slow | 13.7 ps | 16.2 ps | 21.2 ps | 29.7 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | delay, output falling | fast | 11.0 ps | 13.0 ps | 17.0 ps | 23.9 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | rise time | typ | 14.6 ps | 20.2 ps | 35.0 ps | 59.7 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | rise time | slow | 16.1 ps | 22.8 ps | 39.1 ps | 66.1 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | rise time | fast | 13.7 ps | 18.4 ps | 31.8 ps | 54.2 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | fall time | typ | 15.6 ps | 21.0 ps | 35.4 ps | 59.9 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | fall time | slow | 17.0 ps | 23.5 ps | 39.5 ps | 66.3 ps | `make char CELL=rg_xor2_1` |
+| B -> Z (combinational, non unate) | fall time | fast | 14.6 ps | 19.2 ps | 32.2 ps | 54.3 ps | `make char CELL=rg_xor2_1` |
 
 ## Checks
 
-Failing (also listed in UNMET.md):
-- FAIL swing typ: Z single-ended swing 292.6 mV below the stated 300 mV
-- FAIL swing typ: ZN single-ended swing 292.6 mV below the stated 300 mV
-- FAIL swing typ: Z-ZN pp differential swing (pp) 585.1 mV below the stated 600 mV
+All checks pass.
 
 ## Pictures (not committed)
 
 - layout: `build/char/rg_xor2_1/layout.png` (`make datasheet CELL=rg_xor2_1`)
 - waveforms of the bit pattern at every corner: `build/char/rg_xor2_1/waveforms.png`
 
-Characterizer wall time of the full run (`make char CELL=rg_xor2_1`): 124 s.
+Characterizer wall time of the full run (`make char CELL=rg_xor2_1`): 97 s.
