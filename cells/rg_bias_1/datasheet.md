@@ -94,7 +94,7 @@ A full row on one bias cell (row bench): 1024 one-finger tail copies spread even
 | VB output resistance (100 uA step into VB, row loaded) | 169 ohm | 268 ohm | 126 ohm | `make char CELL=rg_bias_1` |
 | start-up: far-end tail within 1 % of DC after the VDD ramp starts | 33.0 ns | 36.6 ns | 31.7 ns | `make char CELL=rg_bias_1` |
 
-Cells one bias cell serves: the row's 1024 tail fingers over each cell's current-source fingers (tails and follower sources of every stage, `make size` sizes.csv): 64 x rg_and2_1 (16 fingers), 73 x rg_bufclk_1 (14 fingers), 24 x rg_bufdat_1 (42 fingers), 12 x rg_bufo50_1 (80 fingers), 25 x rg_dff_1 (40 fingers), 10 x rg_dff_2 (102 fingers), 128 x rg_latcht_1 (8 fingers), 73 x rg_latcht_2 (14 fingers), 30 x rg_mux2_1 (34 fingers), 73 x rg_sel2_1 (14 fingers), 64 x rg_xor2_1 (16 fingers).
+Cells one bias cell serves: the row's 1024 tail fingers over each cell's current-source fingers (tails and follower sources of every stage, `make size` sizes.csv): 64 x rg_and2_1 (16 fingers), 73 x rg_bufclk_1 (14 fingers), 23 x rg_bufdat_1 (44 fingers), 12 x rg_bufo50_1 (84 fingers), 23 x rg_dff_1 (44 fingers), 10 x rg_dff_2 (102 fingers), 128 x rg_latcht_1 (8 fingers), 73 x rg_latcht_2 (14 fingers), 30 x rg_mux2_1 (34 fingers), 73 x rg_sel2_1 (14 fingers), 64 x rg_xor2_1 (16 fingers).
 
 ## Checks
 
@@ -104,4 +104,4 @@ All checks pass.
 
 - layout: `build/char/rg_bias_1/layout.png` (`make datasheet CELL=rg_bias_1`)
 
-Characterizer wall time of the full run (`make char CELL=rg_bias_1`): 5 s.
+Characterizer wall time of the full run (`make char CELL=rg_bias_1`): 3 s.
