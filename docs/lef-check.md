@@ -18,6 +18,10 @@ block router's layers, else on Metal1, whose removal leaves GDS metal uncovered)
 PORT rectangle in the same order; when none does either, it exits 2 and the damage check fails). Signal pins' ports
 are their pin bars only since the LEF writer's bar-only ports (docs/block.md), the rest of the pin net being OBS. `make lef-check-damage CELL=x` (cells) and `make lef-check-case`
 (the hand-made `tests/cases/lefcheck/`: `lc_case.py` draws the GDS, `lc_case.lef` is its hand-written LEF).
+Second damaged copy of every cell with a signal pin (`lef_damage.py --pin-move`, in `make lef-check-damage CELL=x`):
+the first signal pin's first PORT rectangle moved by whole 0.42 um pitches to the nearest place where it is not all
+metal of its layer; the cover check must report it ("PIN ... is not all metal in the GDS"). rg_bias_1 has no signal
+pin (VB, VDD, VSS) and says so.
 
 Today (before template v2): rg_latcht_1 fails 21 ways (56.6 um2 of Metal1, the VB Metal2 strap and every
 Via1/Via2 cut hidden; pins under OBS; pins on no track; the 1.26 um rails reach 0.63 outside; site 0.42),
