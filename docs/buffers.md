@@ -26,8 +26,14 @@ below target: UNMET.md. This page holds what the issue asks beyond those tables.
   with its back-termination cut is caught there (`cdl-bench-ci-damage`: output resistance).
 - Largest collector current per emitter at fast: 3.27 mA against ICMAX 3.5 mA (same bench).
 - Eye into the external 50 ohm on PRBS7 (`make eye CELL=rg_bufo50_1`, bench/eye/eye.py; ideal CML input source with
-  0-100 % ramps of half a bit, at most 20 ps, an optimistic driver at the highest rates): EYE_RESULTS
-- PNGs under build/eye/ (not committed): `make eye-png CELL=rg_bufo50_1 RATE=25 CORNER=typ` (and `RATE=<max>`).
+  0-100 % ramps of half a bit, at most 20 ps, an optimistic driver at the highest rates): at 25 Gb/s the
+  opening is 603 mV typ (101 %) and 637 mV slow (106 %) of the 600 mV stated differential swing. Highest rate with
+  an opening >= 90 %: typ 95 Gb/s (every grid rate 5-80 passes; `python3 bench/eye/eye.py --cell rg_bufo50_1
+  --corner typ --rates 90 95 100 110 120`: 90 and 95 pass with 543 / 545 mV, 100 fails with 534 mV), slow 60 Gb/s
+  (541 mV; 61 and 62 fail with 536 / 532 mV). `make eye CELL=rg_bufo50_1`: 490 s for both corners. The
+  characterizer's PRBS7 sweep (its datasheet) counts bits against the model as well and reads 112 / 119 Gb/s.
+- PNGs under build/eye/ (not committed): rg_bufo50_1_typ_25G.png, rg_bufo50_1_typ_90G.png, rg_bufo50_1_slow_60G.png
+  (`make eye-png CELL=rg_bufo50_1 RATE=25 CORNER=typ`, `RATE=90 CORNER=typ`, `RATE=60 CORNER=slow`).
 
 ## rg_bias_1
 
