@@ -134,5 +134,22 @@ earlier attempt (`make macro-openroad`, rulegrid's DEF placement, no bound) had 
 this run (OpenROAD's own placement, 28 unique instance patterns) finished in 12 min. `make block` on main spends most
 of its 1150 s there too.
 
-Not done on the OpenROAD side: the full netlist (with rg_bias_1 / rg_bufo50_1, whose LEFs now exist) - another
-12+ minutes of pin access that did not fit the session after the extraction; no extracted run of the OpenROAD layout.
+### The full netlist, on the re-sized cells (every cell laid out)
+
+`make prbs-macro-openroad` again on the full q = 4 netlist (34 cells: 10 rg_dff_1, 5 rg_xor2_1, 6 rg_and2_1,
+2 rg_mux2_1, 4 rg_bufclk_1, 2 rg_bufo50_1, 3 rg_term50_1, 2 rg_bias_1), same recipe; bench/prbsx/results/openroad.txt.
+468 s wall for the whole target on 2 cores (taskset -c 4,5, machine shared with other jobs).
+
+| | rulegrid (`make macro Q=4`, build/prbs/q4/rg_prbs7_q4_macro.route) | OpenROAD 26Q2 (`make prbs-macro-openroad`) |
+|---|---|---|
+| area | outline 525.60 x 115.08 um = 60,486 um2 (power straps included) | core 648.48 x 113.40 um = 73,538 um2 (60 % row fill; die 668.64 x 151.20) |
+| signal routing | Metal4/Metal5 + 172 pin stacks (Via2 + Via3) from the cells' Metal2 pins | Metal2-Metal5 |
+| wirelength | 12,081 um (60 nets) | 13,071 um (Metal2 598, Metal3 8,539, Metal4 2,984, Metal5 950) |
+| vias | 316 Via4 + 172 pin stacks | 507 |
+| router time | 57.6 s (router_seconds, one iteration) | global_route 0.14 s, detailed_route 347 s of which pin access 337 s; 3 iterations (104, 17, 14 violations, then 0) |
+| kit DRC | clean (CI's DRC sheet) | clean, 96 s |
+| kit LVS (deep) | match (`make macro-lvs`) | **no match**: the two bias domains shorted (VB tracks abut in shared rows); with every VB net joined in the reference it matches |
+
+The OpenROAD layout needs 22 % more area at the same row fill and shorts VB0/VB1 as before: a block designer placing
+CML cells with a general placer has to add region constraints per bias domain (not tried here). No extracted run of
+the OpenROAD layout.
