@@ -74,3 +74,58 @@ prbs-macro-openroad: $(PRBS_DIR)/q4/rg_prbs7_q4_macro.merged.gds $(foreach c,$(P
 	  bench/prbsx/openroad.sh $(PRBSX_DIR)/or
 	@{ echo "# make prbs-macro-openroad ($$(date -u +%F), OpenROAD $$(openroad -version 2>/dev/null | head -1))"; \
 	  cat $(PRBSX_DIR)/or/summary.txt; } > $(PRBSX_RESULTS)/openroad.txt
+
+# ---------------------------------------------------------------------------------------------------------------
+# The SHORT extracted check of the q = 4 macro (issue 13: "the first 32 bits at typ within the CI budget"),
+# docs/prbs-macro-run.md "Short extracted check". Not one kpex run on the whole flat macro (make prbsx-pex, ~30 min)
+# but the same netlist from parts:
+#   - each cell instance as its cell's own extraction (make pex CELL=x, kpex 2.5D CC: build/cells/x/x.pex.spice; CI
+#     builds these for every characterized cell, char-ci-x),
+#   - the macro's wiring alone (the routed top without the cells: Metal4/Metal5 routes, pin via stacks, TopMetal1
+#     straps and their stacks, rail/VB fill), every piece named after its net by connectivity of the merged layout
+#     (bench/prbsx/wiring_gds.py), extracted by kpex 2.5D CC (no HBT in it),
+# joined into one flat netlist (bench/prbsx/cellwire.py) and simulated by bench/prbsx/xrun.py as the flat one:
+# typ, PRBSX_CI_GHZ clock, PRBSX_CI_CLOCKS clocks, PRBSX_CI_BITS lane bits per lane (both lanes, one run) after
+# PRBSX_CI_WARMUP clocks against the reference LFSR; the damaged copy (u_x0's A input on s4/sn4) runs beside it and
+# must FAIL. Per-run figures in $(PRBSX_CI_DIR)/xci.txt.
+PRBSX_CI_DIR     := $(PRBSX_DIR)/xci
+PRBSX_CI_GHZ     ?= 12.5
+PRBSX_CI_WARMUP  ?= 8
+PRBSX_CI_BITS    ?= 32
+PRBSX_CI_CLOCKS  ?= 25
+PRBSX_CI_METHOD  := cells' own kpex CC + the macro wiring's kpex CC
+PRBSX_CI_PEX     = $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).pex.spice)
+
+$(PRBSX_CI_DIR)/wiring.gds: $(PRBS_DIR)/q4/rg_prbs7_q4_macro.merged.gds bench/prbsx/wiring_gds.py bench/prbsx/label_nets.py
+	@mkdir -p $(PRBSX_CI_DIR)
+	python3 bench/prbsx/wiring_gds.py --routed $(PRBS_DIR)/q4/rg_prbs7_q4_macro.routed.gds \
+	  --merged $(PRBS_DIR)/q4/rg_prbs7_q4_macro.merged.gds --def $(PRBS_DIR)/q4/rg_prbs7_q4_macro.def \
+	  --macro-cdl $(PRBS_DIR)/q4/rg_prbs7_q4_macro.cdl --cells-dir $(BUILD)/cells --cdl-dir $(PRBS_CELLS) \
+	  $(if $(PRBSX_OMIT),--omit $(PRBSX_OMIT)) --out $@ --report $(PRBSX_CI_DIR)/wiring.txt
+$(PRBSX_CI_DIR)/wiring.pex.spice: $(PRBSX_CI_DIR)/wiring.gds | venv
+	@set -euo pipefail; d=$(PRBSX_CI_DIR)/kpex; rm -rf $$d; mkdir -p $$d/tmp; t0=$$(date +%s); \
+	if ! PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) TMPDIR=$(abspath $(PRBSX_CI_DIR))/kpex/tmp $(KPEX) extract --pdk ihp-sg13g2 \
+	    --gds $< --cell rg_prbs7_q4_macro --2.5D --mode CC --out-dir $$d --threads 2 > $$d.log 2>&1; then \
+	  tail -20 $$d.log; echo "prbs-macro-xci: kpex failed on the wiring"; exit 1; fi; \
+	cp $$(ls $$d/*/rg_prbs7_q4_macro_k25d_pex_netlist.spice) $@; \
+	echo "prbs-macro-xci: wiring extracted: $$(grep -c '^C' $@) capacitors, $$(( $$(date +%s) - t0 )) s"
+$(PRBSX_CI_DIR)/cellwire.spice: $(PRBSX_CI_DIR)/wiring.pex.spice $(PRBSX_CI_PEX) bench/prbsx/cellwire.py
+	python3 bench/prbsx/cellwire.py --macro-cdl $(PRBS_DIR)/q4/rg_prbs7_q4_macro.cdl --cdl-dir $(PRBS_CELLS) \
+	  --pex-dir $(BUILD)/cells --wiring $< --out $@
+
+# $(call prbsx_ci_run,extra-args,tag)
+prbsx_ci_run = python3 bench/prbsx/xrun.py --pex $(PRBSX_CI_DIR)/cellwire.spice --q 4 --corner typ --clock-ghz $(PRBSX_CI_GHZ) \
+  --clocks $(PRBSX_CI_CLOCKS) --warmup $(PRBSX_CI_WARMUP) --bits $(PRBSX_CI_BITS) --method "$(PRBSX_CI_METHOD)" \
+  --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) $(1) --out $(PRBSX_CI_DIR)/$(2) > $(PRBSX_CI_DIR)/$(2).log 2>&1
+
+.PHONY: prbs-macro-xci
+prbs-macro-xci: $(PRBSX_CI_DIR)/cellwire.spice prbs-macro-sim $(BUILD)/sizing/sizing.md
+	@set -uo pipefail; d=$(PRBSX_CI_DIR); t0=$$(date +%s); \
+	$(call prbsx_ci_run,,run) & p1=$$!; $(call prbsx_ci_run,--damage-tap,dmg) & p2=$$!; \
+	r1=0; wait $$p1 || r1=$$?; r2=0; wait $$p2 || r2=$$?; \
+	{ head -1 $$d/run.log; head -1 $$d/dmg.log; } | tee $$d/xci.txt; \
+	echo "prbs-macro-xci: both runs $$(( $$(date +%s) - t0 )) s wall" | tee -a $$d/xci.txt; \
+	[ $$r1 = 0 ] || { cat $$d/run.log; echo "prbs-macro-xci: FAIL: the extracted macro (cells + wiring) is off the sequence"; exit 1; }; \
+	grep -q '^PRBS-MACRO-XRUN FAIL .*DAMAGED' $$d/dmg.log || { cat $$d/dmg.log; \
+	  echo "prbs-macro-xci: the damaged copy (u_x0 A on s4) was not caught"; exit 1; }; \
+	echo "prbs-macro-xci: PASS; the damaged copy (wrong feedback tap) caught"

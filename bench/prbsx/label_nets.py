@@ -86,42 +86,29 @@ def cdl_ports(path, cell):
     sys.exit(f"label_nets: {path}: no .SUBCKT {cell}")
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--gds", required=True)
-    ap.add_argument("--def", dest="deff", required=True)
-    ap.add_argument("--macro-cdl", required=True)
-    ap.add_argument("--cells-dir", required=True)
-    ap.add_argument("--cdl-dir", required=True)
-    ap.add_argument("--omit", nargs="*", default=[])
-    ap.add_argument("--flatten", action="store_true", help="write the top flattened (one flat netlist for kpex)")
-    ap.add_argument("--out", required=True)
-    a = ap.parse_args()
-    comps = read_def(a.deff)
-    ly = db.Layout()
-    ly.read(a.gds)
-    top = ly.top_cell()
-    dbu = ly.dbu
-    existing = {s.text.string for li in ly.layer_indexes() for s in top.shapes(li).each() if s.is_text()}
+def pin_points(deff, macro_cdl, cells_dir, cdl_dir, omit, top, existing=()):
+    """One pin of every net of the macro CDL (not VDD/VSS, not a name in existing, not on an omitted cell):
+    {net: (layer, x, y, 'inst.pin')} in DEF coordinates (um), and the (dx, dy) that maps them onto the GDS."""
+    comps = read_def(deff)
     lefs, ports = {}, {}
     done, lineno = {}, 0
-    for line in open(a.macro_cdl):
+    for line in open(macro_cdl):
         lineno += 1
         w = line.split()
         if not w or not w[0].startswith("X"):
             continue
         inst, nets, cell = w[0][1:], w[1:-1], w[-1]
-        if cell in a.omit:
+        if cell in omit:
             continue
         if inst not in comps:
-            sys.exit(f"label_nets: {a.macro_cdl}:{lineno}: instance {inst} not in {a.deff}")
+            sys.exit(f"label_nets: {macro_cdl}:{lineno}: instance {inst} not in {deff}")
         if cell not in lefs:
-            lefs[cell] = read_lef(f"{a.cells_dir}/{cell}/{cell}.lef")
-            ports[cell] = cdl_ports(f"{a.cdl_dir}/{cell}/{cell}.cdl", cell)
+            lefs[cell] = read_lef(f"{cells_dir}/{cell}/{cell}.lef")
+            ports[cell] = cdl_ports(f"{cdl_dir}/{cell}/{cell}.cdl", cell)
         (cw, ch), pins = lefs[cell]
         master, x, y, orient = comps[inst]
         if master != cell:
-            sys.exit(f"label_nets: {a.macro_cdl}:{lineno}: {inst} is {cell} in the CDL, {master} in the DEF")
+            sys.exit(f"label_nets: {macro_cdl}:{lineno}: {inst} is {cell} in the CDL, {master} in the DEF")
         for pin, net in zip(ports[cell], nets):
             if net in ("VDD", "VSS") or net in existing or net in done or pin not in pins:
                 continue
@@ -135,9 +122,29 @@ def main():
             elif orient == "S":
                 gx, gy = x * 1e-3 + cw - px, y * 1e-3 + ch - py
             else:
-                sys.exit(f"label_nets: {a.deff}: {inst} orientation {orient} not handled")
+                sys.exit(f"label_nets: {deff}: {inst} orientation {orient} not handled")
             done[net] = (layer, gx, gy, f"{inst}.{pin}")
     dx, dy = gds_offset(top, {k: v for k, v in comps.items() if v[0] in lefs}, lambda c: lefs[c][0][1])
+    return done, dx, dy
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--def", dest="deff", required=True)
+    ap.add_argument("--macro-cdl", required=True)
+    ap.add_argument("--cells-dir", required=True)
+    ap.add_argument("--cdl-dir", required=True)
+    ap.add_argument("--omit", nargs="*", default=[])
+    ap.add_argument("--flatten", action="store_true", help="write the top flattened (one flat netlist for kpex)")
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args()
+    ly = db.Layout()
+    ly.read(a.gds)
+    top = ly.top_cell()
+    dbu = ly.dbu
+    existing = {s.text.string for li in ly.layer_indexes() for s in top.shapes(li).each() if s.is_text()}
+    done, dx, dy = pin_points(a.deff, a.macro_cdl, a.cells_dir, a.cdl_dir, a.omit, top, existing)
     # every label must sit on metal of its layer
     for net, (layer, gx, gy, where) in sorted(done.items()):
         li = ly.find_layer(LAYER[layer], 0)

@@ -14,7 +14,7 @@ Vce (extracted macro and schematic cells) stays below vce_limit (build/sizing/bu
 phase, smallest |differential| at it, supply current of the extracted part and of the schematic cells, power per
 lane, worst Vce. DIR/result.txt and DIR/result.json; exit 1 on FAIL.
 """
-import argparse, json, os, re, sys
+import argparse, json, os, re, sys, time
 
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(here, "..", "..", "prbs"))
@@ -153,13 +153,17 @@ def main():
     ap.add_argument("--schematic", nargs="*", default=[],
                     help="cells of the macro CDL with no layout (reserved slots): simulated from their hand CDLs")
     ap.add_argument("--damage-tap", action="store_true")
+    ap.add_argument("--bits", type=int, default=BITS, help="lane bits judged per lane after the warm-up (default %(default)s)")
+    ap.add_argument("--method", default="kpex 2.5D CC, flat macro",
+                    help="how the netlist was extracted (printed in the result line and JSON)")
     ap.add_argument("--reuse", action="store_true", help="judge the existing DIR/out.dat and ngspice.log again")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     lanes = a.q // 2
     SCHEMATIC = a.schematic
-    if a.warmup + BITS // 2 + 1 > a.clocks:
-        sys.exit(f"xrun: --clocks {a.clocks} too few for --warmup {a.warmup} + {BITS} lane bits")
+    NB = a.bits
+    if a.warmup + NB // 2 + 1 > a.clocks:
+        sys.exit(f"xrun: --clocks {a.clocks} too few for --warmup {a.warmup} + {NB} lane bits")
     top = f"rg_prbs7_q{a.q}_macro"
     macro_cdl = os.path.join(a.prbs, f"q{a.q}", top + ".cdl")
     proof = os.path.join(a.prbs, f"q{a.q}", "macro_proof.log")
@@ -196,7 +200,7 @@ def main():
     if missing:
         sys.exit(f"xrun: {a.pex}: nets {missing} of the schematic cells are not named in the extracted macro "
                  f"(bench/prbsx/label_nets.py names them)")
-    lines = [f"* {top} EXTRACTED (kpex 2.5D CC) at {a.corner}, clock {a.clock_ghz} GHz{damage_note}",
+    lines = [f"* {top} EXTRACTED ({a.method}) at {a.corner}, clock {a.clock_ghz} GHz{damage_note}",
              f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {rlib}", f".temp {temp}",
              f".subckt {top}_x {' '.join(ports)}"] + body + [f".ends {top}_x"] + other
     cell_pins, hbts = {}, []
@@ -255,7 +259,9 @@ def main():
               f"wrdata out.dat {' '.join(vecs)}"] + vce_lines + [".endc", ".end"]
     d = os.path.abspath(a.out)
     os.makedirs(d, exist_ok=True)
+    t0 = time.time()
     rc = 0 if a.reuse else cdl_bench.run_deck((d, "\n".join(lines) + "\n", a.spiceinit))
+    sim_s = time.time() - t0
     if rc != 0 or not os.path.exists(os.path.join(d, "out.dat")):
         sys.exit(f"xrun: ngspice failed (rc {rc}), see {d}/ngspice.log")
     rows = cdl_bench.load_dat(os.path.join(d, "out.dat"))
@@ -271,7 +277,7 @@ def main():
     first_h = 2 * a.warmup
 
     def sample(j, phi):
-        return [cellkit.interp(ts, diff[j], period + (h + phi) * half) for h in range(first_h, first_h + BITS)]
+        return [cellkit.interp(ts, diff[j], period + (h + phi) * half) for h in range(first_h, first_h + NB)]
     best = None
     for k in range(1, 20):
         phi = k / 20
@@ -283,7 +289,7 @@ def main():
     found, msgs = {}, []
     for j in range(lanes):
         bits = ["x" if abs(v) < x_level else 1 if v > 0 else 0 for v in sample(j, phi)]
-        shifts = [s for s in range(127) if all(bits[b] == ref[(s + b) % 127] for b in range(BITS))]
+        shifts = [s for s in range(127) if all(bits[b] == ref[(s + b) % 127] for b in range(NB))]
         found[j] = shifts
         msgs.append(f"lane {j}: bits {''.join(map(str, bits))} -> reference shifts {shifts if shifts else 'none'}")
     ok = all(len(found[j]) == 1 for j in range(lanes))
@@ -318,14 +324,15 @@ def main():
     p_x, p_s = i_x * vdd, i_s * vdd
     verdict = "PASS" if ok else "FAIL"
     head = (f"PRBS-MACRO-XRUN {verdict} q={a.q} {a.corner} clock {a.clock_ghz:g} GHz (lane {2 * a.clock_ghz:g} Gb/s)"
-            f"{damage_note}: {BITS} bits per lane after {a.warmup} clocks; phase {phi:.2f}, smallest |differential| "
+            f"{damage_note} [{a.method}]: {NB} bits per lane after {a.warmup} clocks; phase {phi:.2f}, smallest |differential| "
             f"{eye * 1e3:.0f} mV; VDD {vdd:.3f} V: extracted part {i_x:.1f} mA ({p_x:.0f} mW), schematic "
             f"{'+'.join(SCHEMATIC) or 'none'} {i_s:.1f} mA ({p_s:.0f} mW), per lane {(p_x + p_s) / lanes:.0f} mW; worst HBT Vce "
-            f"{vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs)")
+            f"{vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs); {a.clocks} clocks, ngspice {sim_s:.0f} s")
     text = head + "\n" + "\n".join(msgs) + "\n"
     open(os.path.join(d, "result.txt"), "w").write(text)
     json.dump({"verdict": verdict, "q": a.q, "corner": a.corner, "clock_ghz": a.clock_ghz,
-               "lane_gbps": 2 * a.clock_ghz, "schematic_cells": SCHEMATIC, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
+               "lane_gbps": 2 * a.clock_ghz, "method": a.method, "bits": NB, "warmup": a.warmup, "clocks": a.clocks,
+               "ngspice_s": round(sim_s, 1), "schematic_cells": SCHEMATIC, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
                "vdd": round(vdd, 4), "i_extracted_ma": round(i_x, 2), "i_schematic_ma": round(i_s, 2),
                "power_mw": round(p_x + p_s, 1), "power_per_lane_mw": round((p_x + p_s) / lanes, 1),
                "vce_max": round(vmax[0], 4), "vce_max_at": vmax[1], "hbts": len(vces),
