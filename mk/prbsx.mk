@@ -1,6 +1,7 @@
 # The EXTRACTED run of the q = 4 PRBS macro and the OpenROAD side-by-side (issue 13 items 4 and 5;
-# bench/prbsx/, docs/prbs-macro-run.md). Developer commands, not in TEST_TARGETS: the extraction alone takes
-# about 16 minutes (klayout-pex on the flat macro), over the CI budget for a short check.
+# bench/prbsx/, docs/prbs-macro-run.md). The commands on the flat extraction are developer commands, not in
+# TEST_TARGETS: the extraction alone takes 20-30 minutes (klayout-pex on the flat macro). The short check that CI runs
+# is prbs-macro-xci (below: the cells' own extractions + the macro wiring's).
 #   make prbsx-pex             build/prbsx/q4/rg_prbs7_q4_macro.xpex.spice: the merged macro (make macro Q=4) with
 #                              every net named (bench/prbsx/label_nets.py), flattened, klayout-pex 2.5D CC
 #   make prbs-macro-xsweep     ngspice on it: typ at PRBSX_TYP_GHZ, slow at PRBSX_SLOW_GHZ (two runs at a time), and
@@ -86,13 +87,15 @@ prbs-macro-openroad: $(PRBS_DIR)/q4/rg_prbs7_q4_macro.merged.gds $(foreach c,$(P
 #     (bench/prbsx/wiring_gds.py), extracted by kpex 2.5D CC (no HBT in it),
 # joined into one flat netlist (bench/prbsx/cellwire.py) and simulated by bench/prbsx/xrun.py as the flat one:
 # typ, PRBSX_CI_GHZ clock, PRBSX_CI_CLOCKS clocks, PRBSX_CI_BITS lane bits per lane (both lanes, one run) after
-# PRBSX_CI_WARMUP clocks against the reference LFSR; the damaged copy (u_x0's A input on s4/sn4) runs beside it and
-# must FAIL. Per-run figures in $(PRBSX_CI_DIR)/xci.txt.
+# PRBSX_CI_WARMUP clocks against the reference LFSR, with --merge-parallel (kpex's nMOS fingers as one device with m
+# per group of identical parallel fingers, parallel capacitors summed: exact, 2344 -> 316 nMOS, ngspice ~6x faster);
+# the damaged copy (u_x0's A input on s4/sn4) runs beside it and must FAIL. Per-run figures (verdict, eye, supply
+# current, worst HBT Vce) in $(PRBSX_CI_DIR)/xci.txt.
 PRBSX_CI_DIR     := $(PRBSX_DIR)/xci
 PRBSX_CI_GHZ     ?= 12.5
-PRBSX_CI_WARMUP  ?= 8
+PRBSX_CI_WARMUP  ?= 16
 PRBSX_CI_BITS    ?= 32
-PRBSX_CI_CLOCKS  ?= 25
+PRBSX_CI_CLOCKS  ?= 34
 PRBSX_CI_METHOD  := cells' own kpex CC + the macro wiring's kpex CC
 PRBSX_CI_PEX     = $(foreach c,$(PRBS_LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).pex.spice)
 
@@ -115,7 +118,7 @@ $(PRBSX_CI_DIR)/cellwire.spice: $(PRBSX_CI_DIR)/wiring.pex.spice $(PRBSX_CI_PEX)
 
 # $(call prbsx_ci_run,extra-args,tag)
 prbsx_ci_run = python3 bench/prbsx/xrun.py --pex $(PRBSX_CI_DIR)/cellwire.spice --q 4 --corner typ --clock-ghz $(PRBSX_CI_GHZ) \
-  --clocks $(PRBSX_CI_CLOCKS) --warmup $(PRBSX_CI_WARMUP) --bits $(PRBSX_CI_BITS) --method "$(PRBSX_CI_METHOD)" \
+  --clocks $(PRBSX_CI_CLOCKS) --warmup $(PRBSX_CI_WARMUP) --bits $(PRBSX_CI_BITS) --method "$(PRBSX_CI_METHOD)" --merge-parallel \
   --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) $(1) --out $(PRBSX_CI_DIR)/$(2) > $(PRBSX_CI_DIR)/$(2).log 2>&1
 
 .PHONY: prbs-macro-xci

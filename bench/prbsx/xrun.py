@@ -137,6 +137,61 @@ def damage_tap(ports, body):
     return new, moved
 
 
+def merge_parallel(body):
+    """Exact reduction of the extracted netlist for speed: kpex writes every finger of a multi-finger nMOS as its
+    own device (2344 sg13_lv_nmos in the q = 4 macro). Fingers with the same gate, bulk, parameters and the same
+    two diffusion nodes (drain and source either way round, each with its own area/perimeter: the PSP model is
+    symmetric) are one device with m = their count (the kit's subcircuit passes m to PSP's mult, which multiplies
+    the device's currents and charges: k identical devices in parallel). Capacitors between the same two nodes
+    are summed. HBTs and resistors are left as they are. Returns (body, report)."""
+    out, groups, caps, order = [], {}, {}, []
+    n_mos = n_cap = 0
+    for ln in body:
+        w = ln.split()
+        kind = w[0][0].upper()
+        if kind == "X":
+            nodes, model = device_nodes(w)
+            k = len(nodes) + 2
+            params = [x.split("=", 1) for x in w[k:]]
+            pd_ = dict(params)
+            if model.lower() == "sg13_lv_nmos" and len(nodes) == 4 and pd_.get("m", "1") == "1" and "mult" not in pd_:
+                d, g, s_, b = nodes
+                drain = (d, pd_.get("ad"), pd_.get("pd"))
+                source = (s_, pd_.get("as"), pd_.get("ps"))
+                rest = tuple(sorted((x, v) for x, v in params if x not in ("ad", "pd", "as", "ps", "m")))
+                key = (g, b, tuple(sorted([drain, source])), rest)
+                n_mos += 1
+                if key not in groups:
+                    groups[key] = [w, 0]
+                    order.append(("mos", key))
+                groups[key][1] += 1
+                continue
+        elif kind == "C" and len(w) == 4:
+            m = re.match(r"^([-+0-9.eE]+)([fpna]?)$", w[3], re.I)
+            if m:
+                v = float(m.group(1)) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}[m.group(2).lower()]
+                a_, b_ = sorted(w[1:3])
+                n_cap += 1
+                if a_ == b_:
+                    continue
+                if (a_, b_) not in caps:
+                    caps[(a_, b_)] = [w[0], 0.0]
+                    order.append(("cap", (a_, b_)))
+                caps[(a_, b_)][1] += v
+                continue
+        order.append(("line", ln))
+    for kind, key in order:
+        if kind == "line":
+            out.append(key)
+        elif kind == "mos":
+            w, cnt = groups[key]
+            out.append(" ".join(w + ([f"m={cnt}"] if cnt > 1 else [])))
+        else:
+            name, v = caps[key]
+            out.append(f"{name} {key[0]} {key[1]} {v:.6e}")
+    return out, f"merged: {n_mos} nMOS fingers -> {len(groups)} devices, {n_cap} capacitors -> {len(caps)}"
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--pex", required=True)
@@ -153,6 +208,8 @@ def main():
     ap.add_argument("--schematic", nargs="*", default=[],
                     help="cells of the macro CDL with no layout (reserved slots): simulated from their hand CDLs")
     ap.add_argument("--damage-tap", action="store_true")
+    ap.add_argument("--merge-parallel", action="store_true",
+                    help="exact reduction: parallel nMOS fingers as one device with m, parallel capacitors summed")
     ap.add_argument("--bits", type=int, default=BITS, help="lane bits judged per lane after the warm-up (default %(default)s)")
     ap.add_argument("--method", default="kpex 2.5D CC, flat macro",
                     help="how the netlist was extracted (printed in the result line and JSON)")
@@ -189,6 +246,11 @@ def main():
     if a.damage_tap:
         body, moved = damage_tap(ports, body)
         damage_note = f" DAMAGED (u_x0 A on s4/sn4: {moved} device lines)"
+    merge_note = ""
+    if a.merge_parallel:
+        body, merge_note = merge_parallel(body)
+        print(f"xrun: {merge_note}")
+        merge_note = f"; {merge_note}"
     # the schematic cells' instances from the macro CDL; every net they use must be a port of the extracted macro
     sch = []
     for line in open(macro_cdl):
@@ -312,6 +374,20 @@ def main():
         steady[j] = (k, n_all)
         msgs.append(f"lane {j}: {k} of {n_all} lane bits after the warm-up on the sequence"
                     + ("" if k == n_all else f" (first wrong bit {k}: the state slipped)"))
+    # the eye over every lane bit after the warm-up, at its own best phase: the judged window's smallest |differential|
+    # depends on which bits of the sequence the window holds (two runs whose start-up lands on different shifts see
+    # different patterns); over a full period (127 lane bits) every pattern of the sequence is in it
+    eye_all = None
+    if n_all > NB:
+        for k in range(1, 20):
+            ph = k / 20
+            e = min(min(abs(cellkit.interp(ts, diff[j], period + (h + ph) * half)) for h in range(first_h, first_h + n_all))
+                    for j in range(lanes))
+            if eye_all is None or e > eye_all[1]:
+                eye_all = (ph, e)
+        msgs.append(f"every lane bit after the warm-up ({n_all} per lane"
+                    + (", a full period" if n_all >= 127 else "") + f"): best phase {eye_all[0]:.2f}, smallest "
+                    f"|differential| {eye_all[1] * 1e3:.0f} mV")
     vces = [(float(m.group(2)), m.group(1)) for m in
             re.finditer(r"^VCE (\S+) ([-+0-9.eE]+)", open(os.path.join(d, "ngspice.log")).read(), re.M)]
     if len(vces) != len(vce):
@@ -327,17 +403,20 @@ def main():
             f"{damage_note} [{a.method}]: {NB} bits per lane after {a.warmup} clocks; phase {phi:.2f}, smallest |differential| "
             f"{eye * 1e3:.0f} mV; VDD {vdd:.3f} V: extracted part {i_x:.1f} mA ({p_x:.0f} mW), schematic "
             f"{'+'.join(SCHEMATIC) or 'none'} {i_s:.1f} mA ({p_s:.0f} mW), per lane {(p_x + p_s) / lanes:.0f} mW; worst HBT Vce "
-            f"{vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs); {a.clocks} clocks, ngspice {sim_s:.0f} s")
+            f"{vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs); {a.clocks} clocks{merge_note}, ngspice "
+            + ("not run (--reuse)" if a.reuse else f"{sim_s:.0f} s"))
     text = head + "\n" + "\n".join(msgs) + "\n"
     open(os.path.join(d, "result.txt"), "w").write(text)
     json.dump({"verdict": verdict, "q": a.q, "corner": a.corner, "clock_ghz": a.clock_ghz,
                "lane_gbps": 2 * a.clock_ghz, "method": a.method, "bits": NB, "warmup": a.warmup, "clocks": a.clocks,
-               "ngspice_s": round(sim_s, 1), "schematic_cells": SCHEMATIC, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
+               "ngspice_s": None if a.reuse else round(sim_s, 1), "merged": merge_note[2:], "schematic_cells": SCHEMATIC, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
                "vdd": round(vdd, 4), "i_extracted_ma": round(i_x, 2), "i_schematic_ma": round(i_s, 2),
                "power_mw": round(p_x + p_s, 1), "power_per_lane_mw": round((p_x + p_s) / lanes, 1),
                "vce_max": round(vmax[0], 4), "vce_max_at": vmax[1], "hbts": len(vces),
                "shifts": {str(j): found[j] for j in range(lanes)},
-               "steady_bits": {str(j): list(v) for j, v in steady.items()}},
+               "steady_bits": {str(j): list(v) for j, v in steady.items()},
+               "eye_all_mv": round(eye_all[1] * 1e3, 1) if eye_all else None,
+               "eye_all_phase": eye_all[0] if eye_all else None},
               open(os.path.join(d, "result.json"), "w"), indent=1)
     print(text, end="")
     return 0 if ok else 1
