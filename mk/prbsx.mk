@@ -1,7 +1,7 @@
 # The EXTRACTED run of the q = 4 PRBS macro and the OpenROAD side-by-side (issue 13 items 4 and 5;
 # bench/prbsx/, docs/prbs-macro-run.md). The commands on the flat extraction are developer commands, not in
-# TEST_TARGETS: the extraction alone takes 20-30 minutes (klayout-pex on the flat macro). The short check that CI runs
-# is prbs-macro-xci (below: the cells' own extractions + the macro wiring's).
+# TEST_TARGETS: the extraction alone takes 20-30 minutes (klayout-pex on the flat macro). The short check in CI
+# (TEST_TARGETS) is prbs-macro-xci (below: the cells' own extractions + the macro wiring's; ~3 min on 2 cores).
 #   make prbsx-pex             build/prbsx/q4/rg_prbs7_q4_macro.xpex.spice: the merged macro (make macro Q=4) with
 #                              every net named (bench/prbsx/label_nets.py), flattened, klayout-pex 2.5D CC
 #   make prbs-macro-xsweep     ngspice on it: typ at PRBSX_TYP_GHZ, slow at PRBSX_SLOW_GHZ (two runs at a time), and
@@ -126,9 +126,11 @@ prbs-macro-xci: $(PRBSX_CI_DIR)/cellwire.spice prbs-macro-sim $(BUILD)/sizing/si
 	@set -uo pipefail; d=$(PRBSX_CI_DIR); t0=$$(date +%s); \
 	$(call prbsx_ci_run,,run) & p1=$$!; $(call prbsx_ci_run,--damage-tap,dmg) & p2=$$!; \
 	r1=0; wait $$p1 || r1=$$?; r2=0; wait $$p2 || r2=$$?; \
-	{ head -1 $$d/run.log; head -1 $$d/dmg.log; } | tee $$d/xci.txt; \
+	for r in run dmg; do grep -h '^PRBS-MACRO-XRUN' $$d/$$r.log || echo "prbs-macro-xci: $$r: no verdict: $$(tail -1 $$d/$$r.log)"; done \
+	  | tee $$d/xci.txt; \
 	echo "prbs-macro-xci: both runs $$(( $$(date +%s) - t0 )) s wall" | tee -a $$d/xci.txt; \
 	[ $$r1 = 0 ] || { cat $$d/run.log; echo "prbs-macro-xci: FAIL: the extracted macro (cells + wiring) is off the sequence"; exit 1; }; \
 	grep -q '^PRBS-MACRO-XRUN FAIL .*DAMAGED' $$d/dmg.log || { cat $$d/dmg.log; \
 	  echo "prbs-macro-xci: the damaged copy (u_x0 A on s4) was not caught"; exit 1; }; \
 	echo "prbs-macro-xci: PASS; the damaged copy (wrong feedback tap) caught"
+TEST_TARGETS += prbs-macro-xci

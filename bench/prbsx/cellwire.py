@@ -72,6 +72,10 @@ def main():
     ap.add_argument("--pex-dir", required=True)
     ap.add_argument("--wiring", required=True)
     ap.add_argument("--top", default=None)
+    ap.add_argument("--cell-metal", metavar="MAP.json",
+                    help="experiment: the wiring was extracted over the cells' Metal1-Metal3 (wiring_gds.py --cell-metal): "
+                         "keep only capacitors with an end on the wiring of a signal net; a cell pin's net (P__inst__pin) "
+                         "is its macro net, any other cell metal ground")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     top, ports, insts = None, [], []
@@ -123,6 +127,39 @@ def main():
     wports, wbody = read_subckt(a.wiring, top)
     known = set(nets) | {"VDD", "VSS"}
     out.append(f"* the macro's wiring: {a.wiring}")
+    if a.cell_metal:
+        import json
+        pmap = json.load(open(a.cell_metal))
+        signal = {n for n in nets if n not in ("VDD", "VSS") and not n.startswith("VB")}
+        kept, dropped = 0, 0
+
+        def classify(n):
+            """(net, on the wiring of a signal net)"""
+            if n == "0" or n.lower().startswith("sub"):
+                return "VSS", False
+            names = {re.sub(r"\$\d+$", "", x) for x in n.split("|")}
+            wire = {x for x in names if x in known}
+            pins = {pmap[x] for x in names if x in pmap}
+            if not wire and not pins:
+                return "VSS", False  # cell metal of no pin (an internal node of a cell): ground
+            allnets = wire | pins
+            if len(allnets - {"VDD", "VSS"}) > 1 or (len(allnets) > 1 and allnets & {"VDD", "VSS"}):
+                sys.exit(f"cellwire: {a.wiring}: net {n} joins {sorted(allnets)} (a short)")
+            net = next(iter(allnets))
+            return net, bool(wire & signal)
+        for w in wbody:
+            nodes, rest = split_element(w)
+            (n1, w1), (n2, w2) = classify(nodes[0]), classify(nodes[1])
+            if not (w1 or w2) or n1 == n2:
+                dropped += 1
+                continue
+            kept += 1
+            out.append(" ".join([f"Cw__{clean(w[0][1:])}", n1, n2] + rest))
+            stats["c_wire"] += 1
+            stats["cf_wire"] += farad(rest[0])
+        print(f"cellwire: --cell-metal: {kept} capacitors of the wiring kept, {dropped} dropped (between cell metal, or "
+              f"both ends on one net)")
+        wbody = []
     for w in wbody:
         nodes, rest = split_element(w)
         if w[0][0].upper() != "C":

@@ -62,7 +62,7 @@ def main():
     rs = sorted(r for r, _ in ratios if r == r)
     med = rs[len(rs) // 2]
     lo, hi = min(ratios), max(ratios)
-    summary = (f"netcap: {len(sig)} signal nets: {na} {sa:.0f} fF, {nb} {sb:.0f} fF on them ({nb} / {na} = {sb / sa:.3f}); "
+    summary = (f"netcap: {len(sig)} nets (every macro net but VDD/VSS): {na} {sa:.0f} fF, {nb} {sb:.0f} fF on them ({nb} / {na} = {sb / sa:.3f}); "
                f"per net {nb} / {na}: median {med:.3f}, lowest {lo[0]:.3f} ({lo[1]}), highest {hi[0]:.3f} ({hi[1]}); "
                f"all capacitors: {na} {ta * 1e15:.0f} fF, {nb} {tb * 1e15:.0f} fF")
     text = summary + "\n\n" + "\n".join(lines) + "\n"

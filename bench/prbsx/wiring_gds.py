@@ -19,7 +19,8 @@ import argparse, os, sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from label_nets import pin_points, LAYER  # noqa: E402
+from label_nets import pin_points, LAYER, read_def, read_lef, cdl_ports, gds_offset  # noqa: E402
+import json  # noqa: E402
 
 # drawing layers joined by connectivity, bottom to top: (name, layer, datatype)
 STACK = [("Metal1", 8), ("Via1", 19), ("Metal2", 10), ("Via2", 29), ("Metal3", 30), ("Via3", 49), ("Metal4", 50),
@@ -50,6 +51,58 @@ def inside_point(poly):
     return poly.bbox().center()
 
 
+def add_cell_metal(a, wl, wtop):
+    """The cells' Metal1..Metal3 with Via1/Via2 (texts dropped) into the wiring top, the wiring's own Via1/Via2 removed,
+    a text P__<inst>__<pin> on every cell pin (DEF + LEF, as label_nets.py); the label -> macro net map to a.cell_metal."""
+    for ln in (19, 29):
+        li = wl.find_layer(ln, 0)
+        if li is not None:
+            wtop.shapes(li).clear()
+    cl = db.Layout()
+    cl.read(a.merged)
+    ctop = cl.top_cell()
+    for li in cl.layer_indexes():
+        ctop.shapes(li).clear()
+    ctop.flatten(-1, True)
+    for name, ln in STACK[:5]:
+        src = cl.find_layer(ln, 0)
+        if src is not None:
+            wtop.shapes(wl.layer(ln, 0)).insert(ctop.shapes(src))
+    comps = read_def(a.deff)
+    lefs, ports, mp = {}, {}, {}
+    for line in open(a.macro_cdl):
+        w = line.split()
+        if not w or not w[0].startswith("X"):
+            continue
+        inst, nets, cell = w[0][1:], w[1:-1], w[-1]
+        if cell not in lefs:
+            lefs[cell] = read_lef(f"{a.cells_dir}/{cell}/{cell}.lef")
+            ports[cell] = cdl_ports(f"{a.cdl_dir}/{cell}/{cell}.cdl", cell)
+        (cw, ch), pins = lefs[cell]
+        _, x, y, orient = comps[inst]
+        for pin, net in zip(ports[cell], nets):
+            if net in ("VDD", "VSS") or pin not in pins:
+                continue
+            layer, px, py = pins[pin]
+            gx = x * 1e-3 + (cw - px if orient in ("FN", "S") else px)
+            gy = y * 1e-3 + (ch - py if orient in ("FS", "S") else py)
+            mp[f"P__{inst}__{pin}"] = (net, layer, gx, gy)
+    dx, dy = gds_offset(_top_with_insts(a.merged), {k: v for k, v in comps.items() if v[0] in lefs},
+                        lambda c: lefs[c][0][1])
+    for lab, (net, layer, gx, gy) in mp.items():
+        wtop.shapes(wl.layer(PIN_LAYER[layer], 25)).insert(db.DText(lab, db.DTrans(db.DPoint(gx + dx, gy + dy))))
+    json.dump({k: v[0] for k, v in mp.items()}, open(a.cell_metal, "w"), indent=0)
+    wl.write(a.out)
+    print(f"wiring_gds: --cell-metal: the cells' Metal1-Metal3 added, {len(mp)} cell pins labelled -> {a.cell_metal}")
+
+
+def _top_with_insts(path):
+    ly = db.Layout()
+    ly.read(path)
+    _top_with_insts.keep = ly
+    return ly.top_cell()
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--routed", required=True)
@@ -61,6 +114,10 @@ def main():
     ap.add_argument("--omit", nargs="*", default=[])
     ap.add_argument("--out", required=True)
     ap.add_argument("--report")
+    ap.add_argument("--cell-metal", metavar="MAP.json",
+                    help="experiment: also the cells' Metal1-Metal3 and Via1/Via2 (no devices), the wiring's own Via1/Via2 "
+                         "left out so that it stays apart from them, every cell pin labelled P__<inst>__<pin>; MAP.json: "
+                         "those labels -> macro nets (cellwire.py --cell-metal keeps only the capacitors of the wiring)")
     a = ap.parse_args()
 
     # 1. the merged layout, flat: its nets, named from one pin per macro net and the top's port texts
@@ -127,6 +184,8 @@ def main():
                  + "; ".join(unnamed[:5]))
     for nm, m, dp in labels:
         wtop.shapes(wl.layer(PIN_LAYER[m], 25)).insert(db.DText(nm, db.DTrans(dp)))
+    if a.cell_metal:
+        add_cell_metal(a, wl, wtop)
     wl.write(a.out)
     macro_nets = set(done) | {p[0] for p in ports}
     missing = sorted(macro_nets - set(count))

@@ -210,6 +210,9 @@ def main():
     ap.add_argument("--damage-tap", action="store_true")
     ap.add_argument("--merge-parallel", action="store_true",
                     help="exact reduction: parallel nMOS fingers as one device with m, parallel capacitors summed")
+    ap.add_argument("--probe", nargs="*", default=[], metavar="P:N",
+                    help="diagnosis: differential pairs of macro nets (e.g. zf:zfn) saved to DIR/probe.dat; printed: the "
+                         "clock cycles (after the first) in which P - N > 0")
     ap.add_argument("--bits", type=int, default=BITS, help="lane bits judged per lane after the warm-up (default %(default)s)")
     ap.add_argument("--method", default="kpex 2.5D CC, flat macro",
                     help="how the netlist was extracted (printed in the result line and JSON)")
@@ -318,7 +321,10 @@ def main():
     stop = (a.clocks + 1) * period
     lines += [".control", "set noaskquit", "set num_threads=1", "option method=gear",
               f"tran {period / 200:.4e} {stop:.4e} 0 {period / 50:.4e}",
-              f"wrdata out.dat {' '.join(vecs)}"] + vce_lines + [".endc", ".end"]
+              f"wrdata out.dat {' '.join(vecs)}"]
+    if a.probe:
+        lines += [f"wrdata probe.dat {' '.join(f'v({x.lower()}) v({y.lower()})' for x, y in (p.split(':') for p in a.probe))}"]
+    lines += vce_lines + [".endc", ".end"]
     d = os.path.abspath(a.out)
     os.makedirs(d, exist_ok=True)
     t0 = time.time()
@@ -388,6 +394,22 @@ def main():
         msgs.append(f"every lane bit after the warm-up ({n_all} per lane"
                     + (", a full period" if n_all >= 127 else "") + f"): best phase {eye_all[0]:.2f}, smallest "
                     f"|differential| {eye_all[1] * 1e3:.0f} mV")
+    if a.probe and os.path.exists(os.path.join(d, "probe.dat")):
+        prow = cdl_bench.load_dat(os.path.join(d, "probe.dat"))
+        pts = [r[0] for r in prow]
+        for k, pr in enumerate(a.probe):
+            pv = [r[4 * k + 1] - r[4 * k + 3] for r in prow]
+            high = sorted({int(t / period) for t, v in zip(pts, pv) if v > 0 and t > period})
+            runs, start = [], None
+            for c in high:
+                if start is None or c != prev + 1:
+                    if start is not None:
+                        runs.append((start, prev))
+                    start = c
+                prev = c
+            if start is not None:
+                runs.append((start, prev))
+            msgs.append(f"probe {pr}: positive in clock cycles " + (", ".join(f"{x}" if x == y else f"{x}-{y}" for x, y in runs) or "none"))
     vces = [(float(m.group(2)), m.group(1)) for m in
             re.finditer(r"^VCE (\S+) ([-+0-9.eE]+)", open(os.path.join(d, "ngspice.log")).read(), re.M)]
     if len(vces) != len(vce):
