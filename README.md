@@ -18,7 +18,7 @@ make -j2 test
 
 `make` builds the tool and every cell of the kit under `build/`; `make -j2 test` runs everything CI runs
 (unit tests, DRC/LVS of the cells and their abutment arrays, the damaged copies each check must catch,
-the fT/sizing tables, the PRBS proof). Nothing is needed by hand: the Python 3.12 venv for klayout-pex
+the fT/sizing tables, the PRBS proof, the short extracted check of the q = 4 PRBS macro). Nothing is needed by hand: the Python 3.12 venv for klayout-pex
 and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 
 ## The flow, and where it lives
@@ -42,6 +42,7 @@ and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 | current budget | `bench/budget/`, `mk/budget.mk` | `build/cells/x/x.budget` |
 | PRBS (generator, macro netlists, floorplan) | `src/prbs/`, `prbs/`, `mk/prbs.mk` | docs/prbs.md, docs/prbs-macro.md |
 | PRBS macro placed and routed (Metal4/Metal5 by the grid router, TopMetal1 power) | `src/macro/`, `mk/prbs.mk` | `make macro Q=4`: `build/prbs/q4/rg_prbs7_q4_macro.{routed,merged}.gds`, `.lef`, `.route`; `make macro-lvs`, `macro-em`, DRC on the sheet |
+| PRBS macro extracted | `bench/prbsx/`, `mk/prbsx.mk` | `make prbs-macro-xci` (CI: cells' own extractions + the macro wiring's, first 32 bits per lane at typ); `make prbsx-pex` + `prbs-macro-xsweep` / `prbs-macro-xfft` (flat, developer); docs/prbs-macro-run.md |
 | characterization | `bench/char/`, `mk/char.mk`, `mk/pex.mk` | `cells/x/char.json`, `lib/rulegrid_*.lib`, `cells/x/datasheet.md`, `UNMET.md`, the README figure table |
 
 A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet.
@@ -50,7 +51,7 @@ Icarus run passes `-I cells/common`).
 
 Targets: `make cell CELL=x`, `make drc CELL=x`, `make bias`, `make budget`, `make wirecap`, `make lvs CELL=x`, `make drc-array CELL=x`,
 `make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make macro Q=4`, `make macro-lvs`, `make macro-em`, `make pex CELL=x`,
-`make char CELL=x`, `make char-ci CELL=x`, `make datasheet CELL=x`, `make lib`, `make sta-check`, `make unmet`, `make figures`, `make release`.
+`make prbs-macro-xci`, `make char CELL=x`, `make char-ci CELL=x`, `make datasheet CELL=x`, `make lib`, `make sta-check`, `make unmet`, `make figures`, `make release`.
 
 ## Parasitic extraction
 

@@ -1,8 +1,106 @@
 # The q = 4 PRBS macro: extracted run and the OpenROAD side-by-side (issue 13 items 4 and 5)
 
-Code: bench/prbsx/ (label_nets.py, xrun.py, cdl2v.py, openroad.tcl, openroad.sh), mk/prbsx.mk. Results committed in
+Code: bench/prbsx/ (label_nets.py, xrun.py, wiring_gds.py, cellwire.py, netcap.py, cdl2v.py, openroad.tcl, openroad.sh), mk/prbsx.mk. Results committed in
 bench/prbsx/results/ (short text/JSON; no waveforms). Every number below was printed by the command named beside it,
 on this machine (8 cores shared by 8 helpers, load 17-19: wall times are long).
+
+## Short extracted check in CI (`make prbs-macro-xci`, issue 13: "the first 32 bits at typ within the CI budget")
+
+**Method: per-cell extraction plus the extracted macro wiring.** The flat kpex run of the whole macro (below) takes
+1205-1900 s; the cells' own extracted netlists already exist in CI (`make pex CELL=x`, built for every characterized
+cell by `char-ci-x`), and what the macro adds to them is its wiring. So:
+
+1. `bench/prbsx/wiring_gds.py`: the routed top (`rg_prbs7_q4_macro.routed.gds`) with its cell references removed:
+   Metal4/Metal5 routes, pin via stacks, TopMetal1 straps with their via stacks, rail and VB fill. Every connected
+   piece gets a pin text naming its net; which net is found by connectivity (Metal1..TopMetal1) of the flattened
+   merged layout, whose nets are named from one cell pin per macro net (label_nets.py's DEF + LEF placement) and the
+   port texts. A piece on no named net, two names on one merged net, a pin on no metal stop it. q = 4: 99 pieces,
+   64 nets (VDD 19 and VSS 18 pieces: the rail fill of the row gaps, joined only through the cells).
+2. kpex 2.5D CC on that GDS (no HBT in it, no schematic): 1798 capacitors, 2678 fF.
+3. `bench/prbsx/cellwire.py`: one flat `.SUBCKT` in the form of the flat extraction: each instance of the macro CDL
+   as its cell's build/cells/x/x.pex.spice (pins matched by name, internal nodes `<inst>__<node>`), plus the wiring's
+   capacitors on the macro nets (kpex's `NAME$k` pieces joined to NAME, `sub!` to VSS). It stops if a wiring net is
+   no macro net, or if a macro net has no wiring capacitance (a piece lost).
+4. `bench/prbsx/xrun.py` on it exactly as on the flat netlist (typ, 12.5 GHz clock, 34 clocks, 32 bits per lane after
+   16 clocks on **both lanes of one run** (64 lane bits), the Icarus shift difference, every HBT's Vce), with
+   `--merge-parallel` (below). Beside it the damaged copy (`--damage-tap`: u_x0's A input on s4/sn4) must FAIL.
+
+Why this way: kpex on the wiring alone takes 28-44 s instead of 1205-1900 s, and the cells' netlists are shared with
+the characterizer. RC mode would run on the wiring (it has no HBT) but not on the cells, so the check stays CC like
+the flat one. What it misses (measured below): the coupling of the macro wiring to the cells' Metal1-Metal3 under it
+and between neighbouring cells; there the wiring sees only the substrate.
+
+**`--merge-parallel`** (xrun.py, used by the CI check): kpex writes every finger of a multi-finger nMOS as a device
+(2344 sg13_lv_nmos). Fingers with the same gate, bulk, parameters and diffusion nodes (drain/source either way round
+with their own areas) become one device with `m` = their count (the kit's subcircuit passes m to PSP's mult: k
+identical devices in parallel); parallel capacitors are summed. 2344 -> 316 nMOS. ngspice on the flat netlist, typ
+12.5 GHz, 34 clocks: 87 s instead of 405 s, both PASS, supply 184.6 / 184.5 mA, worst Vce 1.413 / 1.413 V. The two
+runs start on different shifts (45 vs 92: the operating point ngspice finds is not the same state), so their 32-bit
+windows hold different bits and their eyes differ (265 / 239 mV); the sequence state at which they later slip is the
+same (below).
+
+**Cost** (`taskset -c 0,1 nice -n 5 make prbs-macro-xci`, the cells' pex built, its own products removed; cores 0,1
+shared with other jobs' ngspice/klayout/cc1plus): **161 s wall**, 156 s user: prbs-macro-sim (a prerequisite; in CI
+anyway), wiring_gds 2 s, kpex on the wiring 33 s, cellwire 1 s, good + damaged run in parallel 106 s (ngspice 86 /
+105 s). A first measurement the same way gave 172 s; without `--merge-parallel` (then 25 clocks, 8 of warm-up) it
+took 550 s (ngspice 471 / 382 s), over the budget. In TEST_TARGETS. The cells' pex, if not built yet: 150 s for the
+eight cells one after another (`make pex CELL=x`, not pinned, load ~10; rg_dff_1 39 s the longest).
+Output (bench/prbsx/results/xci.txt): PASS, smallest |diff| 282 mV, 184.8 mA (564 mW, 282 mW per lane), worst Vce
+1.421 V (210 HBTs); the damaged copy FAIL (no shift fits), caught.
+
+### Agreement with the flat extraction (current layout: cells re-sized on branch swing, b9e67ba)
+
+`make prbsx-pex` on the same layout: 3609 capacitors, 210 HBTs, kpex **1205 s** (1253 s wall with the labelling,
+4.8 GB; nice, not pinned, load 8-12). The same devices as the cells' netlists (2344 nMOS, 210 HBTs, 118 rppd).
+Runs: `python3 bench/prbsx/xrun.py --pex NET --q 4 --corner typ --clock-ghz F --clocks N [--merge-parallel]`, NET the
+flat netlist or build/prbsx/q4/xci/cellwire.spice ("parts"); every result line in bench/prbsx/results/compare.txt.
+
+| netlist, run | clock (GHz) | clocks | 32 bits x 2 lanes | shifts | smallest \|diff\|, 32-bit window (mV) | supply (mA) | worst Vce (V) | ngspice (s) |
+|---|---|---|---|---|---|---|---|---|
+| flat | 12.5 | 34 | PASS | 92 / 29 | 239 | 184.5 | 1.413 | 405 |
+| flat, merged | 12.5 | 34 | PASS | 45 / 109 | 265 | 184.6 | 1.413 | 87 |
+| parts | 12.5 | 34 | PASS | 44 / 108 | 281 | 184.6 | 1.419 | 316 |
+| parts, merged (the CI check) | 12.5 | 34 | PASS | 39 / 103 | 282 | 184.8 | 1.421 | 47 |
+| flat, merged | 13.75 | 34 | FAIL (no shift fits) | - | 201 | 184.5 | 1.425 | 79 |
+| parts, merged | 13.75 | 34 | FAIL (no shift fits) | - | 195 | 184.6 | 1.408 | 47 |
+| flat | 12.5 | 146 | PASS; slips at lane bit 55 / 58 | 92 / 29 | 239 | 184.8 | 1.417 | 1049 |
+| flat, merged | 12.5 | 146 | PASS; slips at lane bit 229 / 232 | 45 / 109 | 265 | 184.8 | 1.417 | 240 |
+| parts, merged | 12.5 | 146 | PASS; slips at lane bit 235 / 238 | 39 / 103 | 282 | 184.9 | 1.421 | 203 |
+
+- **Bits:** the same verdict at 12.5 GHz (PASS) and 13.75 GHz (FAIL with clean levels, wrong sequence) in both.
+  Over 146 clocks all three slip at the **same state of the sequence** (lane 0: shift + first wrong bit = 92 + 55 =
+  45 + 229 = 39 + 235 = position 20 mod 127).
+- **Eye:** the parts netlist is **optimistic**: 281-282 mV against 239-265 mV in the 32-bit window (the windows
+  nearest in content, shifts 44 and 45: 281 against 265 mV, +6 %); over every lane bit of the 146-clock runs 270 mV
+  against 200 mV (merged) and 105 mV (not merged); in all three the smallest sample is 7 lane bits before the slip
+  (the false injection, below), elsewhere the flat runs stay above 230 mV.
+- **Supply current:** 184.6-184.9 mA both ways (0.1 %); worst Vce within 0.008 V.
+- **Capacitance** on the 62 nets other than VDD/VSS (`python3 bench/prbsx/netcap.py --a FLAT --b PARTS`,
+  results/netcap.md): parts 3804 fF against flat 4074 fF (0.934; per net median 0.939, lowest CKN 0.832, highest
+  za4n 0.976). All capacitors: parts 5857 fF, flat 5557 fF (the bare wiring has more to the substrate and VDD/VSS).
+  The missing 6-7 % is the wiring's coupling to the cells' metal under it. Extracting the wiring over the cells'
+  Metal1-Metal3 (`wiring_gds.py --cell-metal`, `cellwire.py --cell-metal`, capacitors between cell metal dropped)
+  brings it to 0.977 (median 0.975, but OUTN1 1.295), at 407 s of kpex: not within the CI budget, not used
+  (results/netcap-cellmetal.md).
+
+So the short check agrees with the flat extraction in bits, supply current and Vce at 12.5 and 13.75 GHz, and is
+about 6 % (16-40 mV) optimistic in the eye: it is a regression check of the macro's bits, not a margin figure.
+
+### Long run on the current layout: the start-up detector fires once per period at 12.5 GHz
+
+`make prbs-macro-xfft` (flat, typ 12.5 GHz, 146 clocks, 1058 s wall): **FAIL**: lines 196.85 MHz apart = R/127,
+all 62 below R/2 within 40 dB of the largest, but the bins halfway between them only 6.6 dB lower (median; the
+schematic run: 42.9 dB): the window is not two repeats of one period, because the lanes slip (above; lane bit 55 /
+58 in that run). The earlier layout slipped at lane bit ~187; on this layout the slip comes at a fixed state of the
+sequence, wherever the run starts. Diagnosis (`xrun.py --probe zf:zfn za5:za5n zp0:zp0n zp1:zp1n`, flat, merged,
+results/compare.txt): the start-up flag zf goes high in clock cycles 10-11 and 128-129 (za5, the AND of the two
+registered half-detectors, one cycle earlier): a **false all-zero detection**, then the inject XOR moves the state, so
+the lanes jump to another shift. At **10 GHz** (flat, merged, 146 clocks, results/fft-current.txt) the flag never
+fires, both lanes hold 259 of 259 lane bits, every-bit eye 306 mV, and the FFT passes (halfway bins 34.4 dB lower).
+So the 25 Gb/s lane rate is **not** met on a full period (the 32-bit check passes); 20 Gb/s is. Which path is too
+slow (a detector AND chain, the skew between the leaves ck1_1 (u_dp0) and ck1_2 (u_dp1, u_df)) is not found yet.
+The long check with every bit judged, `make prbs-macro-xci PRBSX_CI_CLOCKS=146 PRBSX_CI_BITS=254`, fails on it
+(below).
 
 ## How the macro is extracted, and why this way
 
@@ -23,15 +121,16 @@ on this machine (8 cores shared by 8 helpers, load 17-19: wall times are long).
    (MATCH). The netlist keeps the cells' own pin texts: a net comes out as e.g. `A|AN|B|Q|s0`; xrun.py names it by
    the one macro net in it (two macro names on one net, or one name on two nets, stops it: a short / an open).
 
-Why not per-cell extraction plus extracted macro wiring: the per-cell netlists (make pex) miss the coupling between
-the macro's Metal4/Metal5 routes and the cells' Metal1-Metal3 below them, and joining the two extractions would
-count the pin metal twice. RC mode is not available (kpex stops on npn13G2 cells, kit-notes), so there is **no wire
+Why the flat run stays the reference beside the per-cell + wiring netlist of the CI check (above): the per-cell
+netlists miss the coupling between the macro's Metal4/Metal5 routes and the cells' Metal1-Metal3 below them (measured
+above: 6.6 % of the nets' capacitance, an eye 6 % too open). The pin metal is not counted twice there: the wiring
+starts at the Via2 on the cells' Metal2 pin bar, the bar itself is the cell's. RC mode is not available (kpex stops on npn13G2 cells, kit-notes), so there is **no wire
 resistance** in either way: long Metal4/Metal5 routes (12 mm of wire) are capacitance only. This is the main
 limit of these figures.
 
 Cost: kpex on the flat q = 4 macro **1466 s wall, 1308 s user, 4.3 GB** (`/usr/bin/time` around the kpex call;
-the hierarchical run took 983 s). That is over the 4-minute budget of a CI check, so the extracted check is a
-developer command only (no CI target; the brief's condition was < 4 min on 2 cores).
+the hierarchical run took 983 s; on the re-sized cells 1205 s). That is over the budget of a CI check: CI runs the
+short check above instead (`make prbs-macro-xci`, 161 s on 2 cores).
 
 ## Simulation (`bench/prbsx/xrun.py`)
 
@@ -44,7 +143,7 @@ past the 32 bits (to the end of the run), supply current (averaged after the war
 Damaged copy: `--damage-tap` moves u_x0's A input pair from s3/sn3 to s4/sn4 **in the extracted netlist** (the
 devices of u_x0 found as the group joined by its own unnamed nets that touches s3, s6 and x0): it must FAIL.
 
-### Results on the full layout (every cell laid out: main 14:45, `make macro Q=4` 525.60 x 115.08 um, 60 nets)
+### Results on the full layout before the re-sizing (every cell laid out: main 14:45, `make macro Q=4` 525.60 x 115.08 um, 60 nets)
 
 `make prbsx-pex` (kpex: 3609 capacitors, 210 HBTs, **1900 s**), then
 `make prbs-macro-xsweep PRBSX_JOBS=2 PRBSX_TYP_GHZ="12.5 15" PRBSX_SLOW_GHZ=10` (bench/prbsx/results/sweep.txt and
@@ -65,8 +164,7 @@ results/extra.txt):
   passes, 12.5 GHz fails (schematic: 35 GHz; the wiring capacitance costs more
   than half the rate). The 25 Gb/s lane target is met in the 32-bit sense at 12.5 GHz. **But** the longer run on
   the first layout (below) slipped after ~187 lane bits at the same clock: a 32-bit check does not prove a stable
-  sequence, and the full layout has not had the long run (146 clocks: ~40 min of one core here) - so the lane rate
-  stays an UNMET row until a long run holds.
+  sequence. The long run on the re-sized layout (above) slips too: the lane rate stays an UNMET row.
 - Worst HBT Vce 1.413 V (slow), below the model's 1.6 V vce_max at every corner run; above the kit's 1.4 V BVCEO
   minimum, as in the schematic run.
 - Power: 560 mW for the whole macro (every cell extracted: 2 x rg_bufo50_1, 2 x rg_bias_1, the 50-ohm terminations),
@@ -74,7 +172,7 @@ results/extra.txt):
   Gb/s) = 3.2 pJ/bit.
 - The extracted macro draws 183.6 mA against 175.3 mA in the schematic run (macro_spice.py, same corner, cells of
   09:20): the cells changed since (rg_bias_1, rg_bufo50_1 built), so the difference is not a parasitic effect.
-- No FFT on the full layout (time); the one on the first layout is below.
+- FFT of the re-sized layout: above (FAIL at 12.5 GHz, PASS at 10 GHz).
 
 ### The first layout (rg_bias_1 and rg_bufo50_1 reserved), bench/prbsx/results/reserved-layout.txt
 

@@ -237,6 +237,9 @@ cell pin in these LEFs lists every shape of its net: many shapes per pin for pin
 - The OpenROAD side-by-side and item 4 (the extracted run of the routed macro) were done afterwards by helper macrox:
   docs/prbs-macro-run.md (extracted q = 4 macro, kpex 2.5D CC flat: typ 12.5 GHz clock / 25 Gb/s lanes pass the first
   32 bits, 13.75 GHz fails; slow 10 GHz passes; worst Vce 1.413 V; 280 mW per lane; OpenROAD: DRC clean, LVS no match
-  because its placement abuts two bias domains' VB tracks). No CI check of the extracted run (kpex alone takes ~1900 s).
-- Targets: lane >= 25 Gb/s at typ: 25 Gb/s extracted for the first 32 bits (not proven beyond: UNMET); power per lane
-  < 60 mW: **unmet** (280 mW per lane, extracted).
+  because its placement abuts two bias domains' VB tracks). CI runs a short extracted check, `make prbs-macro-xci`
+  (the cells' own extractions + the macro wiring's, first 32 bits per lane at typ 12.5 GHz, 161 s on 2 cores; the flat
+  kpex run takes 1205-1900 s): docs/prbs-macro-run.md, with its agreement with the flat extraction.
+- Targets: lane >= 25 Gb/s at typ: 25 Gb/s extracted for the first 32 bits, but not over a full period (the start-up
+  detector fires falsely once per period at 12.5 GHz; 20 Gb/s holds): UNMET; power per lane < 60 mW: **unmet**
+  (281 mW per lane, extracted, re-sized cells).
