@@ -99,8 +99,9 @@ the lanes jump to another shift. At **10 GHz** (flat, merged, 146 clocks, result
 fires, both lanes hold 259 of 259 lane bits, every-bit eye 306 mV, and the FFT passes (halfway bins 34.4 dB lower).
 So the 25 Gb/s lane rate is **not** met on a full period (the 32-bit check passes); 20 Gb/s is. Which path is too
 slow (a detector AND chain, the skew between the leaves ck1_1 (u_dp0) and ck1_2 (u_dp1, u_df)) is not found yet.
-The long check with every bit judged, `make prbs-macro-xci PRBSX_CI_CLOCKS=146 PRBSX_CI_BITS=254`, fails on it
-(below).
+The long check with every bit judged, `make prbs-macro-xci PRBSX_CI_CLOCKS=146 PRBSX_CI_BITS=254`, fails on it:
+FAIL, no single shift fits the 254 lane bits (397 s wall with `taskset -c 0,1`, ngspice 325 s; results/xci.txt). It
+is the check to put in CI once the detector is fixed (and ~7 min on 2 cores fits there).
 
 ## How the macro is extracted, and why this way
 
