@@ -49,7 +49,7 @@ Rows: 41
 | divide-by-2, FO1, extracted | >= 70 GHz typ, slow >= 0.8 x typ | 57 GHz typ (FO4 34 GHz); slow 65 GHz (FO4 37 GHz); fast 106 GHz; clocked by rg_dff_2's followers | rg_latcht_2 | typ | `make char CELL=rg_latcht_2` |
 | energy per bit (latch + its share of the clock followers) | <= 0.15 pJ/bit | 0.302 pJ/bit (extracted latch 1.068 mA + one clock follower 2.886 mA, at 3.05 V, over the 40 GHz FO1 divider clock; hand figure 0.310) | rg_latcht_1 | typ | `make figures` (README figure table, from `make char CELL=rg_latcht_1`) |
 | PRBS q = 4 macro power per lane | < 60 mW | 281 mW (extracted macro, cells re-sized on branch swing: 184.5 mA, 563 mW at VDD 3.05 V, 12.5 GHz clock; the CI check's netlist 282 mW) | rg_prbs7_q4 macro | typ | `make prbsx-pex`, `python3 bench/prbsx/xrun.py --pex build/prbsx/q4/rg_prbs7_q4_macro.xpex.spice --clock-ghz 12.5 --clocks 34`; `make prbs-macro-xci` (docs/prbs-macro-run.md) |
-| PRBS q = 4 macro lane rate, extracted | >= 25 Gb/s | 25 Gb/s passes the first 32 bits per lane (12.5 GHz clock; 27.5 Gb/s fails), but not a full period: at 12.5 GHz the start-up flag fires once per period (a false all-zero detection) and both lanes slip at the same sequence state (flat and CI netlists alike; FFT halfway bins only 6.6 dB down); 20 Gb/s (10 GHz) holds 259 of 259 lane bits, FFT halfway bins 34.4 dB down | rg_prbs7_q4 macro | typ | `make prbs-macro-xfft`, `xrun.py --clocks 146 --probe zf:zfn`, `make prbs-macro-xci PRBSX_CI_CLOCKS=146 PRBSX_CI_BITS=254` (docs/prbs-macro-run.md) |
+| PRBS q = 4 macro lane rate, extracted | >= 25 Gb/s | 25 Gb/s passes the first 32 bits per lane (12.5 GHz clock; 27.5 Gb/s fails), but not a full period: at 12.5 GHz the start-up flag fires once per period (a false all-zero detection: the 3-AND upper-half detector chain does not settle within the 80 ps clock, so the two registered halves come from adjacent states) and both lanes slip at the same sequence state (flat and CI netlists alike; FFT halfway bins only 6.6 dB down); 20 Gb/s (10 GHz) holds 259 of 259 lane bits, FFT halfway bins 34.4 dB down | rg_prbs7_q4 macro | typ | `make prbs-macro-xfft`, `xrun.py --clocks 146 --probe zf:zfn`, `make prbs-macro-xci PRBSX_CI_CLOCKS=146 PRBSX_CI_BITS=254` (docs/prbs-macro-run.md) |
 | PRBS q = 4 macro: differential pairs routed as pairs | adjacent, equal length | beside each other for 82 % of their wire (companion routing); lengths not equal: worst mismatch 61.3 um | rg_prbs7_q4 macro | - | `make macro Q=4` (`pair` lines of build/prbs/q4/rg_prbs7_q4_macro.route) |
 | PRBS q = 4 macro: clock tree balanced | equal wire from each clock driver to its loads | balanced in fanout and depth only: leaf nets 27.3 .. 181.0 um, root net 81.9 .. 123.1 um | rg_prbs7_q4 macro | - | `make macro Q=4` (`clock_net_paths` lines of the .route) |
 | PRBS q = 4 macro through OpenROAD (side-by-side) | area, wirelength, vias, router time, DRC/LVS beside rulegrid's | measured only on the netlist without rg_bias_1/rg_bufo50_1 (core 60,419 um2, 10,827 um, 446 vias, detailed_route 720 s of which pin access 706 s, kit DRC clean, LVS no match: VB0/VB1 shorted by abutting VB tracks); the full netlist not run | rg_prbs7_q4 macro | - | `make prbs-macro-openroad` (docs/prbs-macro-run.md) |

@@ -97,11 +97,23 @@ results/compare.txt): the start-up flag zf goes high in clock cycles 10-11 and 1
 registered half-detectors, one cycle earlier): a **false all-zero detection**, then the inject XOR moves the state, so
 the lanes jump to another shift. At **10 GHz** (flat, merged, 146 clocks, results/fft-current.txt) the flag never
 fires, both lanes hold 259 of 259 lane bits, every-bit eye 306 mV, and the FFT passes (halfway bins 34.4 dB lower).
-So the 25 Gb/s lane rate is **not** met on a full period (the 32-bit check passes); 20 Gb/s is. Which path is too
-slow (a detector AND chain, the skew between the leaves ck1_1 (u_dp0) and ck1_2 (u_dp1, u_df)) is not found yet.
+So the 25 Gb/s lane rate is **not** met on a full period (the 32-bit check passes); 20 Gb/s is.
+
+Which path: a 34-clock run of the same netlist with the core state and every detector net probed (it starts in the
+same state, so the false flag comes at cycle 10 again), sampled 3 ps before the rising edge of the leaf clock that
+captures each (`bench/prbsx/detector_diag.py`, results/detector-diag.txt). The upper half, za4 = s3..s6 all zero
+(u_a2 -> u_a3 -> u_a4: three rg_and2_1 in series, registered by u_dp1 on ck1_2), does **not settle within the 80 ps
+period**: in the state 1110000 (cycle 5) it should be high and is at -291 mV (za2 +171, za3 -72 mV: the chain still
+rising), and in the next cycle it is high (+124 mV) when it should be low. The lower half za1 (two ANDs, u_dp0 on
+ck1_1) is late too but settles in time where it matters. In cycle 8 u_dp1 so captures the stale "upper half zero" of
+state 0100000 while u_dp0 captures the true "lower half zero" of state 0001000: za5 = zp0 AND zp1 is high in cycle 9,
+the flag zf in cycle 10, and the inject XOR moves the state. The leaf clocks are 1-3 ps apart (not the cause). The
+detector's timing assumption (each chain plus a DFF's setup within one clock, docs/prbs-macro.md) holds in the
+schematic run up to 35 GHz but not with the macro's wiring at 12.5 GHz; the fix belongs to the start-up circuit of
+`rulegrid prbs --macro` (e.g. at most one AND between registers, with equal latency for the two halves), not done here.
 The long check with every bit judged, `make prbs-macro-xci PRBSX_CI_CLOCKS=146 PRBSX_CI_BITS=254`, fails on it:
-FAIL, no single shift fits the 254 lane bits (397 s wall with `taskset -c 0,1`, ngspice 325 s; results/xci.txt). It
-is the check to put in CI once the detector is fixed (and ~7 min on 2 cores fits there).
+FAIL, no single shift fits the 254 lane bits (397 s wall with `taskset -c 0,1`, ngspice 325 s; results/xci.txt). Once
+the detector holds, this is the stronger check; at 397 s it is over the 5-minute CI budget as it stands.
 
 ## How the macro is extracted, and why this way
 
