@@ -26,8 +26,10 @@ cell by `char-ci-x`), and what the macro adds to them is its wiring. So:
    `--merge-parallel` (below). Beside it the damaged copy (`--damage-tap`: u_x0's A input on s4/sn4) must FAIL.
 
 Why this way: kpex on the wiring alone takes 28-44 s instead of 1205-1900 s, and the cells' netlists are shared with
-the characterizer. RC mode would run on the wiring (it has no HBT) but not on the cells, so the check stays CC like
-the flat one. What it misses (measured below): the coupling of the macro wiring to the cells' Metal1-Metal3 under it
+the characterizer. The check stays CC like the flat one. RC mode does run on the wiring alone (it has no HBT):
+`kpex extract --2.5D --mode RC` on build/prbsx/q4/xci/wiring.gds, 184 s wall, 27,510 resistors and 31,991
+capacitors; not used yet: it needs each pin stack's node of the resistor network joined to its cell pin (not done),
+and it would be the first figure with wire resistance (the flat run has none) - a next step, not a CI item at 184 s. What it misses (measured below): the coupling of the macro wiring to the cells' Metal1-Metal3 under it
 and between neighbouring cells; there the wiring sees only the substrate.
 
 **`--merge-parallel`** (xrun.py, used by the CI check): kpex writes every finger of a multi-finger nMOS as a device
