@@ -14,7 +14,7 @@ Vce (extracted macro and schematic cells) stays below vce_limit (build/sizing/bu
 phase, smallest |differential| at it, supply current of the extracted part and of the schematic cells, power per
 lane, worst Vce. DIR/result.txt and DIR/result.json; exit 1 on FAIL.
 """
-import argparse, json, os, re, sys
+import argparse, json, os, re, sys, time
 
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(here, "..", "..", "prbs"))
@@ -137,6 +137,61 @@ def damage_tap(ports, body):
     return new, moved
 
 
+def merge_parallel(body):
+    """Exact reduction of the extracted netlist for speed: kpex writes every finger of a multi-finger nMOS as its
+    own device (2344 sg13_lv_nmos in the q = 4 macro). Fingers with the same gate, bulk, parameters and the same
+    two diffusion nodes (drain and source either way round, each with its own area/perimeter: the PSP model is
+    symmetric) are one device with m = their count (the kit's subcircuit passes m to PSP's mult, which multiplies
+    the device's currents and charges: k identical devices in parallel). Capacitors between the same two nodes
+    are summed. HBTs and resistors are left as they are. Returns (body, report)."""
+    out, groups, caps, order = [], {}, {}, []
+    n_mos = n_cap = 0
+    for ln in body:
+        w = ln.split()
+        kind = w[0][0].upper()
+        if kind == "X":
+            nodes, model = device_nodes(w)
+            k = len(nodes) + 2
+            params = [x.split("=", 1) for x in w[k:]]
+            pd_ = dict(params)
+            if model.lower() == "sg13_lv_nmos" and len(nodes) == 4 and pd_.get("m", "1") == "1" and "mult" not in pd_:
+                d, g, s_, b = nodes
+                drain = (d, pd_.get("ad"), pd_.get("pd"))
+                source = (s_, pd_.get("as"), pd_.get("ps"))
+                rest = tuple(sorted((x, v) for x, v in params if x not in ("ad", "pd", "as", "ps", "m")))
+                key = (g, b, tuple(sorted([drain, source])), rest)
+                n_mos += 1
+                if key not in groups:
+                    groups[key] = [w, 0]
+                    order.append(("mos", key))
+                groups[key][1] += 1
+                continue
+        elif kind == "C" and len(w) == 4:
+            m = re.match(r"^([-+0-9.eE]+)([fpna]?)$", w[3], re.I)
+            if m:
+                v = float(m.group(1)) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}[m.group(2).lower()]
+                a_, b_ = sorted(w[1:3])
+                n_cap += 1
+                if a_ == b_:
+                    continue
+                if (a_, b_) not in caps:
+                    caps[(a_, b_)] = [w[0], 0.0]
+                    order.append(("cap", (a_, b_)))
+                caps[(a_, b_)][1] += v
+                continue
+        order.append(("line", ln))
+    for kind, key in order:
+        if kind == "line":
+            out.append(key)
+        elif kind == "mos":
+            w, cnt = groups[key]
+            out.append(" ".join(w + ([f"m={cnt}"] if cnt > 1 else [])))
+        else:
+            name, v = caps[key]
+            out.append(f"{name} {key[0]} {key[1]} {v:.6e}")
+    return out, f"merged: {n_mos} nMOS fingers -> {len(groups)} devices, {n_cap} capacitors -> {len(caps)}"
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--pex", required=True)
@@ -153,13 +208,22 @@ def main():
     ap.add_argument("--schematic", nargs="*", default=[],
                     help="cells of the macro CDL with no layout (reserved slots): simulated from their hand CDLs")
     ap.add_argument("--damage-tap", action="store_true")
+    ap.add_argument("--merge-parallel", action="store_true",
+                    help="exact reduction: parallel nMOS fingers as one device with m, parallel capacitors summed")
+    ap.add_argument("--probe", nargs="*", default=[], metavar="P:N",
+                    help="diagnosis: differential pairs of macro nets (e.g. zf:zfn) saved to DIR/probe.dat; printed: the "
+                         "clock cycles (after the first) in which P - N > 0")
+    ap.add_argument("--bits", type=int, default=BITS, help="lane bits judged per lane after the warm-up (default %(default)s)")
+    ap.add_argument("--method", default="kpex 2.5D CC, flat macro",
+                    help="how the netlist was extracted (printed in the result line and JSON)")
     ap.add_argument("--reuse", action="store_true", help="judge the existing DIR/out.dat and ngspice.log again")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     lanes = a.q // 2
     SCHEMATIC = a.schematic
-    if a.warmup + BITS // 2 + 1 > a.clocks:
-        sys.exit(f"xrun: --clocks {a.clocks} too few for --warmup {a.warmup} + {BITS} lane bits")
+    NB = a.bits
+    if a.warmup + NB // 2 + 1 > a.clocks:
+        sys.exit(f"xrun: --clocks {a.clocks} too few for --warmup {a.warmup} + {NB} lane bits")
     top = f"rg_prbs7_q{a.q}_macro"
     macro_cdl = os.path.join(a.prbs, f"q{a.q}", top + ".cdl")
     proof = os.path.join(a.prbs, f"q{a.q}", "macro_proof.log")
@@ -185,6 +249,11 @@ def main():
     if a.damage_tap:
         body, moved = damage_tap(ports, body)
         damage_note = f" DAMAGED (u_x0 A on s4/sn4: {moved} device lines)"
+    merge_note = ""
+    if a.merge_parallel:
+        body, merge_note = merge_parallel(body)
+        print(f"xrun: {merge_note}")
+        merge_note = f"; {merge_note}"
     # the schematic cells' instances from the macro CDL; every net they use must be a port of the extracted macro
     sch = []
     for line in open(macro_cdl):
@@ -196,7 +265,7 @@ def main():
     if missing:
         sys.exit(f"xrun: {a.pex}: nets {missing} of the schematic cells are not named in the extracted macro "
                  f"(bench/prbsx/label_nets.py names them)")
-    lines = [f"* {top} EXTRACTED (kpex 2.5D CC) at {a.corner}, clock {a.clock_ghz} GHz{damage_note}",
+    lines = [f"* {top} EXTRACTED ({a.method}) at {a.corner}, clock {a.clock_ghz} GHz{damage_note}",
              f".lib cornerMOSlv.lib {mos}", f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {rlib}", f".temp {temp}",
              f".subckt {top}_x {' '.join(ports)}"] + body + [f".ends {top}_x"] + other
     cell_pins, hbts = {}, []
@@ -252,10 +321,15 @@ def main():
     stop = (a.clocks + 1) * period
     lines += [".control", "set noaskquit", "set num_threads=1", "option method=gear",
               f"tran {period / 200:.4e} {stop:.4e} 0 {period / 50:.4e}",
-              f"wrdata out.dat {' '.join(vecs)}"] + vce_lines + [".endc", ".end"]
+              f"wrdata out.dat {' '.join(vecs)}"]
+    if a.probe:
+        lines += [f"wrdata probe.dat {' '.join(f'v({x.lower()}) v({y.lower()})' for x, y in (p.split(':') for p in a.probe))}"]
+    lines += vce_lines + [".endc", ".end"]
     d = os.path.abspath(a.out)
     os.makedirs(d, exist_ok=True)
+    t0 = time.time()
     rc = 0 if a.reuse else cdl_bench.run_deck((d, "\n".join(lines) + "\n", a.spiceinit))
+    sim_s = time.time() - t0
     if rc != 0 or not os.path.exists(os.path.join(d, "out.dat")):
         sys.exit(f"xrun: ngspice failed (rc {rc}), see {d}/ngspice.log")
     rows = cdl_bench.load_dat(os.path.join(d, "out.dat"))
@@ -271,7 +345,7 @@ def main():
     first_h = 2 * a.warmup
 
     def sample(j, phi):
-        return [cellkit.interp(ts, diff[j], period + (h + phi) * half) for h in range(first_h, first_h + BITS)]
+        return [cellkit.interp(ts, diff[j], period + (h + phi) * half) for h in range(first_h, first_h + NB)]
     best = None
     for k in range(1, 20):
         phi = k / 20
@@ -283,7 +357,7 @@ def main():
     found, msgs = {}, []
     for j in range(lanes):
         bits = ["x" if abs(v) < x_level else 1 if v > 0 else 0 for v in sample(j, phi)]
-        shifts = [s for s in range(127) if all(bits[b] == ref[(s + b) % 127] for b in range(BITS))]
+        shifts = [s for s in range(127) if all(bits[b] == ref[(s + b) % 127] for b in range(NB))]
         found[j] = shifts
         msgs.append(f"lane {j}: bits {''.join(map(str, bits))} -> reference shifts {shifts if shifts else 'none'}")
     ok = all(len(found[j]) == 1 for j in range(lanes))
@@ -306,6 +380,36 @@ def main():
         steady[j] = (k, n_all)
         msgs.append(f"lane {j}: {k} of {n_all} lane bits after the warm-up on the sequence"
                     + ("" if k == n_all else f" (first wrong bit {k}: the state slipped)"))
+    # the eye over every lane bit after the warm-up, at its own best phase: the judged window's smallest |differential|
+    # depends on which bits of the sequence the window holds (two runs whose start-up lands on different shifts see
+    # different patterns); over a full period (127 lane bits) every pattern of the sequence is in it
+    eye_all = None
+    if n_all > NB:
+        for k in range(1, 20):
+            ph = k / 20
+            e = min(min(abs(cellkit.interp(ts, diff[j], period + (h + ph) * half)) for h in range(first_h, first_h + n_all))
+                    for j in range(lanes))
+            if eye_all is None or e > eye_all[1]:
+                eye_all = (ph, e)
+        msgs.append(f"every lane bit after the warm-up ({n_all} per lane"
+                    + (", a full period" if n_all >= 127 else "") + f"): best phase {eye_all[0]:.2f}, smallest "
+                    f"|differential| {eye_all[1] * 1e3:.0f} mV")
+    if a.probe and os.path.exists(os.path.join(d, "probe.dat")):
+        prow = cdl_bench.load_dat(os.path.join(d, "probe.dat"))
+        pts = [r[0] for r in prow]
+        for k, pr in enumerate(a.probe):
+            pv = [r[4 * k + 1] - r[4 * k + 3] for r in prow]
+            high = sorted({int(t / period) for t, v in zip(pts, pv) if v > 0 and t > period})
+            runs, start = [], None
+            for c in high:
+                if start is None or c != prev + 1:
+                    if start is not None:
+                        runs.append((start, prev))
+                    start = c
+                prev = c
+            if start is not None:
+                runs.append((start, prev))
+            msgs.append(f"probe {pr}: positive in clock cycles " + (", ".join(f"{x}" if x == y else f"{x}-{y}" for x, y in runs) or "none"))
     vces = [(float(m.group(2)), m.group(1)) for m in
             re.finditer(r"^VCE (\S+) ([-+0-9.eE]+)", open(os.path.join(d, "ngspice.log")).read(), re.M)]
     if len(vces) != len(vce):
@@ -318,19 +422,23 @@ def main():
     p_x, p_s = i_x * vdd, i_s * vdd
     verdict = "PASS" if ok else "FAIL"
     head = (f"PRBS-MACRO-XRUN {verdict} q={a.q} {a.corner} clock {a.clock_ghz:g} GHz (lane {2 * a.clock_ghz:g} Gb/s)"
-            f"{damage_note}: {BITS} bits per lane after {a.warmup} clocks; phase {phi:.2f}, smallest |differential| "
+            f"{damage_note} [{a.method}]: {NB} bits per lane after {a.warmup} clocks; phase {phi:.2f}, smallest |differential| "
             f"{eye * 1e3:.0f} mV; VDD {vdd:.3f} V: extracted part {i_x:.1f} mA ({p_x:.0f} mW), schematic "
             f"{'+'.join(SCHEMATIC) or 'none'} {i_s:.1f} mA ({p_s:.0f} mW), per lane {(p_x + p_s) / lanes:.0f} mW; worst HBT Vce "
-            f"{vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs)")
+            f"{vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs); {a.clocks} clocks{merge_note}, ngspice "
+            + ("not run (--reuse)" if a.reuse else f"{sim_s:.0f} s"))
     text = head + "\n" + "\n".join(msgs) + "\n"
     open(os.path.join(d, "result.txt"), "w").write(text)
     json.dump({"verdict": verdict, "q": a.q, "corner": a.corner, "clock_ghz": a.clock_ghz,
-               "lane_gbps": 2 * a.clock_ghz, "schematic_cells": SCHEMATIC, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
+               "lane_gbps": 2 * a.clock_ghz, "method": a.method, "bits": NB, "warmup": a.warmup, "clocks": a.clocks,
+               "ngspice_s": None if a.reuse else round(sim_s, 1), "merged": merge_note[2:], "schematic_cells": SCHEMATIC, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
                "vdd": round(vdd, 4), "i_extracted_ma": round(i_x, 2), "i_schematic_ma": round(i_s, 2),
                "power_mw": round(p_x + p_s, 1), "power_per_lane_mw": round((p_x + p_s) / lanes, 1),
                "vce_max": round(vmax[0], 4), "vce_max_at": vmax[1], "hbts": len(vces),
                "shifts": {str(j): found[j] for j in range(lanes)},
-               "steady_bits": {str(j): list(v) for j, v in steady.items()}},
+               "steady_bits": {str(j): list(v) for j, v in steady.items()},
+               "eye_all_mv": round(eye_all[1] * 1e3, 1) if eye_all else None,
+               "eye_all_phase": eye_all[0] if eye_all else None},
               open(os.path.join(d, "result.json"), "w"), indent=1)
     print(text, end="")
     return 0 if ok else 1
