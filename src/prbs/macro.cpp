@@ -196,10 +196,13 @@ PrbsMacro build_prbs_macro(const ParallelPrbs& core, const std::map<std::string,
     connect(xi, "Z", "ZN", sig("xi"));
     insts.push_back(xi);
     // The detector is pipelined: the inputs are split into groups of at most chain_max + 1; each group's chain of
-    // rg_and2_1 (at most chain_max in series) is registered in a DFF (u_dp<i>), and the registers of one level go
-    // through the same step until one group is left, whose chain feeds the flag DFF u_df. Every register of a level
-    // samples the same clock, so (each chain settling within a clock) the flag says "the state was all zero" some
-    // clocks earlier and nothing else.
+    // rg_and2_1 (at most chain_max in series) is registered in a DFF (u_dp<i>) - a group of one input too, so that
+    // every partial product passes the same number of registers - and the registers of one level go through the same
+    // step until one group is left, whose chain feeds the flag DFF u_df. Every register of a level samples the same
+    // clock and every input of a level has passed the same number of registers, so all partials of a level describe
+    // the same state, and (each chain settling within a clock) the flag says "the state was all zero" some clocks
+    // earlier and nothing else. With chain_max = 1 (tech::macro_rules) this is a tree of rg_and2_1 with a register
+    // level after every AND level: one AND between any two flip-flops of the detector.
     const int group_max = tech::macro_rules().startup_and_chain_max + 1;
     if (group_max < 2) throw std::runtime_error("startup_and_chain_max must be at least 1");
     std::vector<std::pair<Diff, std::string>> level;  // (true rail means "this part is zero", what it covers)
@@ -573,11 +576,13 @@ std::string emit_macro_report(const std::vector<PrbsMacro>& macros) {
     << "  straight from a flip-flop, which swings the MOS swing the lower pair needs), pipelined: groups of at most "
     << tech::macro_rules().startup_and_chain_max + 1 << " inputs,\n"
     << "  each a chain of at most " << tech::macro_rules().startup_and_chain_max
-    << " ANDs registered in a DFF, then the registers the same way, into a flag DFF; one rg_xor2_1 adds the\n"
-    << "  flag into one core DFF's input. All registers of a level sample the same clock, so once every chain settles\n"
-    << "  within a clock the flag rises for the all-zero state only; a chain is at most "
-    << tech::macro_rules().startup_and_chain_max << " ANDs (one chain of all\n"
-    << "  DFFs - 1 ANDs made the schematic q = 4 macro fail at a 30 GHz clock: docs/prbs-macro.md).\n"
+    << " AND(s) registered in a DFF (a group of one input too), then the registers the same way, into a flag\n"
+    << "  DFF; one rg_xor2_1 adds the flag into one core DFF's input. All registers of a level sample the same clock\n"
+    << "  and every input of a level has passed the same number of registers, so all partials describe the same\n"
+    << "  state and, once every chain settles within a clock, the flag rises for the all-zero state only. At most "
+    << tech::macro_rules().startup_and_chain_max << " AND(s)\n"
+    << "  between two flip-flops (one chain of DFFs - 1 ANDs failed the schematic q = 4 macro at a 30 GHz clock, chains\n"
+    << "  of 3 the extracted one at 12.5 GHz: docs/prbs-macro.md, docs/prbs-macro-run.md).\n"
     << "  `make prbs-macro-sim` starts the macro from every power-up state of its DFFs (flag and detector registers\n"
     << "  included) and requires it to be locked (a state of the reference's 127-state cycle, flag and flag input 0)\n"
     << "  within 16 clocks (the worst case it measured is in docs/prbs-macro.md);\n"

@@ -14,8 +14,12 @@ struct MacroRules {
   int bias_max_tail_fingers = 1024;
   // rg_and2_1 in series in the start-up's all-zero detector between two flip-flops. With all 6 (q = 4) in one chain
   // the schematic macro (prbs/macro_spice.py, typ) failed at a 30 GHz clock and passed without the start-up path:
-  // the chain did not settle within a clock and injected false 1s. 3: chains no longer than the XOR + DFF path.
-  int startup_and_chain_max = 3;
+  // the chain did not settle within a clock and injected false 1s. 3 (chains no longer than the XOR + DFF path) was
+  // not enough in the extracted q = 4 macro: at a 12.5 GHz clock its 3-AND chain za2 -> za3 -> za4 did not settle
+  // within the 80 ps period, so the two detector registers held halves of neighbouring states and the flag fired
+  // falsely once per period (bench/prbsx/results/detector-diag.txt). 1: one AND between two flip-flops (a tree of
+  // rg_and2_1 with a register level after every AND level: every partial passes the same number of registers).
+  int startup_and_chain_max = 1;
 };
 
 // Layers and rules of the macro's own routing and power (src/macro/): the kit's GDS numbers (layers_def.drc) and the

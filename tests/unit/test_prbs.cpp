@@ -2,6 +2,7 @@
 // command-line parsers. Every check has a negative case next to it, so each one can fail.
 #include <algorithm>
 #include <cstdint>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <set>
@@ -166,13 +167,25 @@ int main() {
       CHECK(m.cell_counts.at("rg_term50_1") == q / 2 + 1);
       const int n = static_cast<int>(m.core.dffs.size());
       const int regs = static_cast<int>(m.detector_registers.size());
-      CHECK(regs == (n > rules.startup_and_chain_max + 1 ? 2 : 0));               // 7 or 8 inputs: two groups
+      // Registers: every level of groups (at most chain_max + 1 inputs each) is registered, down to one group.
+      int want_regs = 0;
+      for (int width = n; width > rules.startup_and_chain_max + 1;) {
+        width = (width + rules.startup_and_chain_max) / (rules.startup_and_chain_max + 1);
+        want_regs += width;
+      }
+      CHECK(regs == want_regs);
+      if (rules.startup_and_chain_max == 1) CHECK(regs == 6);                    // 7 or 8 inputs: 4 + 2 registers
       CHECK(m.cell_counts.at("rg_dff_1") == n + 1 + regs);                        // core + flag + detector registers
-      CHECK(m.cell_counts.at("rg_and2_1") == n - 1);                              // detector chain
+      CHECK(m.cell_counts.at("rg_and2_1") == n - 1);                              // detector tree
       CHECK(m.cell_counts.at("rg_xor2_1") == static_cast<int>(m.core.xors.size()) + 1);
       // Clock tree: fanout within the rule; every clock load is driven by a buffer of the last level (same depth).
       CHECK(m.clock_max_fanout <= rules.clock_buffer_fanout && m.clock_max_fanout >= 2);
       CHECK(m.clock_loads == n + 1 + regs + q / 2);
+      // Who drives each net (output pins Z, Q of the detector's cells).
+      std::map<std::string, const MacroInstance*> driver;
+      for (const auto& i : m.instances)
+        for (const auto& [pin, net] : i.pins)
+          if (pin == "Z" || pin == "ZN" || pin == "Q" || pin == "QN") driver[net] = &i;
       // No chain of more than startup_and_chain_max ANDs between two flip-flops: follow every AND's A input back.
       int max_depth = 0;
       for (const auto& i : m.instances) {
@@ -190,8 +203,36 @@ int main() {
         }
         CHECK(depth <= rules.startup_and_chain_max);
         max_depth = std::max(max_depth, depth);
+        // Both inputs of every AND come from a flip-flop when one AND is the most between two of them.
+        if (rules.startup_and_chain_max == 1)
+          for (int p : {0, 1, 2, 3}) CHECK(driver.count(i.pins[p].second) && driver.at(i.pins[p].second)->cell == "rg_dff_1");
       }
-      CHECK(max_depth == rules.startup_and_chain_max);  // the walk sees the longest chain (7/8 inputs: 4 in a group)
+      CHECK(max_depth == rules.startup_and_chain_max);  // the walk sees the longest chain
+      // Every core DFF's complement reaches the flag DFF's D through the same number of detector registers (all
+      // partial products of the final AND describe the same state). Walk forward from each core output.
+      {
+        const MacroInstance* flag = nullptr;
+        for (const auto& i : m.instances)
+          if (i.name == "u_df") flag = &i;
+        CHECK(flag != nullptr);
+        std::set<int> reg_counts;
+        std::function<void(const std::string&, int)> walk = [&](const std::string& net, int r) {
+          for (const auto& i : m.instances) {
+            if (i.role != "startup") continue;
+            bool uses = false;
+            for (int p : {0, 1, 2, 3})
+              if (i.cell == "rg_and2_1" && i.pins[p].second == net) uses = true;
+            if (i.cell == "rg_dff_1" && (i.pins[0].second == net || i.pins[1].second == net)) uses = true;
+            if (!uses) continue;
+            if (&i == flag) reg_counts.insert(r);
+            else if (i.cell == "rg_and2_1") walk(i.pins[4].second, r);
+            else if (i.cell == "rg_dff_1") walk(i.pins[2].second, r + 1);
+          }
+        };
+        for (int k = 0; k < n; ++k) walk("sn[" + std::to_string(k) + "]", 0);
+        CHECK(reg_counts.size() == 1);
+        if (rules.startup_and_chain_max == 1) CHECK(reg_counts.size() == 1 && *reg_counts.begin() == 2);
+      }
       const std::string leaf = "ck" + std::to_string(m.clock_depth - 1) + "_";
       int loads = 0;
       for (const auto& i : m.instances)

@@ -130,11 +130,13 @@ Netlists `build/prbs/q<q>/rg_prbs7_q<q>_macro.v` (Icarus, from the cells' Verilo
 
 - generator core: the DFFs and XORs above;
 - start-up: the all-zero detector is rg_and2_1 over the complement rails of every core DFF (each B input
-  straight from a flip-flop, which swings the MOS swing the lower pair needs), pipelined: groups of at most 4 inputs,
-  each a chain of at most 3 ANDs registered in a DFF, then the registers the same way, into a flag DFF; one rg_xor2_1 adds the
-  flag into one core DFF's input. All registers of a level sample the same clock, so once every chain settles
-  within a clock the flag rises for the all-zero state only; a chain is at most 3 ANDs (one chain of all
-  DFFs - 1 ANDs made the schematic q = 4 macro fail at a 30 GHz clock: docs/prbs-macro.md).
+  straight from a flip-flop, which swings the MOS swing the lower pair needs), pipelined: groups of at most 2 inputs,
+  each a chain of at most 1 AND(s) registered in a DFF (a group of one input too), then the registers the same way, into a flag
+  DFF; one rg_xor2_1 adds the flag into one core DFF's input. All registers of a level sample the same clock
+  and every input of a level has passed the same number of registers, so all partials describe the same
+  state and, once every chain settles within a clock, the flag rises for the all-zero state only. At most 1 AND(s)
+  between two flip-flops (one chain of DFFs - 1 ANDs failed the schematic q = 4 macro at a 30 GHz clock, chains
+  of 3 the extracted one at 12.5 GHz: docs/prbs-macro.md, docs/prbs-macro-run.md).
   `make prbs-macro-sim` starts the macro from every power-up state of its DFFs (flag and detector registers
   included) and requires it to be locked (a state of the reference's 127-state cycle, flag and flag input 0)
   within 16 clocks (the worst case it measured is in docs/prbs-macro.md);
@@ -151,9 +153,9 @@ Netlists `build/prbs/q<q>/rg_prbs7_q<q>_macro.v` (Icarus, from the cells' Verilo
 
 | q | lanes | rg_dff_1 | rg_xor2_1 | rg_and2_1 | rg_mux2_1 | rg_bufclk_1 (levels) | rg_bufo50_1 | rg_term50_1 | rg_bias_1 (tail fingers) | max clock fanout | max data fanout |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 10 | 3 | 6 | 1 | 4 (1+3) | 1 | 2 | 2 (1042) | 4 | 4 (s[0]) |
-| 4 | 2 | 10 | 5 | 6 | 2 | 4 (1+3) | 2 | 3 | 2 (1220) | 4 | 4 (s[0]) |
-| 8 | 4 | 11 | 9 | 7 | 4 | 5 (1+4) | 4 | 5 | 2 (1678) | 4 | 5 (s[2]) |
+| 2 | 1 | 14 | 3 | 6 | 1 | 5 (1+4) | 1 | 2 | 2 (1312) | 4 | 4 (ck0_0) |
+| 4 | 2 | 14 | 5 | 6 | 2 | 5 (1+4) | 2 | 3 | 2 (1490) | 4 | 4 (ck0_0) |
+| 8 | 4 | 15 | 9 | 7 | 4 | 8 (1+2+5) | 4 | 5 | 3 (1976) | 4 | 5 (s[2]) |
 
 Counts include the start-up (a flag DFF, the detector's register DFFs, one XOR, DFFs - 1 ANDs). Data fanout = input pairs on one
 differential net (XOR, AND, DFF, MUX inputs; a DFF's true and complement uses counted together).
