@@ -90,7 +90,8 @@ prbs-macro-openroad: $(PRBS_DIR)/q4/rg_prbs7_q4_macro.merged.gds $(foreach c,$(P
 # PRBSX_CI_WARMUP clocks against the reference LFSR, with --merge-parallel (kpex's nMOS fingers as one device with m
 # per group of identical parallel fingers, parallel capacitors summed: exact, 2344 -> 316 nMOS, ngspice ~6x faster);
 # the damaged copy (u_x0's A input on s4/sn4) runs beside it and must FAIL. Per-run figures (verdict, eye, supply
-# current, worst HBT Vce) in $(PRBSX_CI_DIR)/xci.txt.
+# current, worst HBT Vce) in $(PRBSX_CI_DIR)/xci.txt. --optran: the operating point comes from ngspice's transient op
+# alone (xrun.py); with the one-AND start-up detector ngspice's default op sequence ends in NaN on this netlist.
 PRBSX_CI_DIR     := $(PRBSX_DIR)/xci
 PRBSX_CI_GHZ     ?= 12.5
 PRBSX_CI_WARMUP  ?= 16
@@ -118,7 +119,7 @@ $(PRBSX_CI_DIR)/cellwire.spice: $(PRBSX_CI_DIR)/wiring.pex.spice $(PRBSX_CI_PEX)
 
 # $(call prbsx_ci_run,extra-args,tag)
 prbsx_ci_run = python3 bench/prbsx/xrun.py --pex $(PRBSX_CI_DIR)/cellwire.spice --q 4 --corner typ --clock-ghz $(PRBSX_CI_GHZ) \
-  --clocks $(PRBSX_CI_CLOCKS) --warmup $(PRBSX_CI_WARMUP) --bits $(PRBSX_CI_BITS) --method "$(PRBSX_CI_METHOD)" --merge-parallel \
+  --clocks $(PRBSX_CI_CLOCKS) --warmup $(PRBSX_CI_WARMUP) --bits $(PRBSX_CI_BITS) --method "$(PRBSX_CI_METHOD)" --merge-parallel --optran \
   --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) $(1) --out $(PRBSX_CI_DIR)/$(2) > $(PRBSX_CI_DIR)/$(2).log 2>&1
 
 .PHONY: prbs-macro-xci

@@ -216,6 +216,11 @@ def main():
     ap.add_argument("--bits", type=int, default=BITS, help="lane bits judged per lane after the warm-up (default %(default)s)")
     ap.add_argument("--method", default="kpex 2.5D CC, flat macro",
                     help="how the netlist was extracted (printed in the result line and JSON)")
+    ap.add_argument("--optran", action="store_true",
+                    help="find the DC operating point by ngspice's transient op alone (optran 0 0 0 10p 10n 0: no first "
+                         "iteration, no gmin or source stepping, a 10 ns pseudo-transient at 10 ps steps with the sources "
+                         "at their t = 0 values); the run then starts from that operating point as without it. For the "
+                         "one-AND detector macro, where the default sequence ends in NaN (every gmin and source step fails)")
     ap.add_argument("--reuse", action="store_true", help="judge the existing DIR/out.dat and ngspice.log again")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
@@ -319,7 +324,8 @@ def main():
         vce_lines += [f"let vce = vecmax(v({cn}) - v({en}))".replace("v(0)", "0"), f"echo VCE {name.replace('$', '_')} $&vce"]
     vecs = [f"v(out{j})" for j in range(lanes)] + [f"v(outn{j})" for j in range(lanes)] + ["i(vsup)", "i(vsups)"]
     stop = (a.clocks + 1) * period
-    lines += [".control", "set noaskquit", "set num_threads=1", "option method=gear",
+    lines += [".control", "set noaskquit", "set num_threads=1"] + (["optran 0 0 0 10p 10n 0"] if a.optran else []) + [
+              "option method=gear",
               f"tran {period / 200:.4e} {stop:.4e} 0 {period / 50:.4e}",
               f"wrdata out.dat {' '.join(vecs)}"]
     if a.probe:
@@ -425,13 +431,14 @@ def main():
             f"{damage_note} [{a.method}]: {NB} bits per lane after {a.warmup} clocks; phase {phi:.2f}, smallest |differential| "
             f"{eye * 1e3:.0f} mV; VDD {vdd:.3f} V: extracted part {i_x:.1f} mA ({p_x:.0f} mW), schematic "
             f"{'+'.join(SCHEMATIC) or 'none'} {i_s:.1f} mA ({p_s:.0f} mW), per lane {(p_x + p_s) / lanes:.0f} mW; worst HBT Vce "
-            f"{vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs); {a.clocks} clocks{merge_note}, ngspice "
+            f"{vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs); {a.clocks} clocks{merge_note}"
+            f"{', operating point by transient op (optran)' if a.optran else ''}, ngspice "
             + ("not run (--reuse)" if a.reuse else f"{sim_s:.0f} s"))
     text = head + "\n" + "\n".join(msgs) + "\n"
     open(os.path.join(d, "result.txt"), "w").write(text)
     json.dump({"verdict": verdict, "q": a.q, "corner": a.corner, "clock_ghz": a.clock_ghz,
                "lane_gbps": 2 * a.clock_ghz, "method": a.method, "bits": NB, "warmup": a.warmup, "clocks": a.clocks,
-               "ngspice_s": None if a.reuse else round(sim_s, 1), "merged": merge_note[2:], "schematic_cells": SCHEMATIC, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
+               "ngspice_s": None if a.reuse else round(sim_s, 1), "merged": merge_note[2:], "optran": a.optran, "schematic_cells": SCHEMATIC, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
                "vdd": round(vdd, 4), "i_extracted_ma": round(i_x, 2), "i_schematic_ma": round(i_s, 2),
                "power_mw": round(p_x + p_s, 1), "power_per_lane_mw": round((p_x + p_s) / lanes, 1),
                "vce_max": round(vmax[0], 4), "vce_max_at": vmax[1], "hbts": len(vces),
