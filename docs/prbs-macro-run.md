@@ -4,6 +4,42 @@ Code: bench/prbsx/ (label_nets.py, xrun.py, wiring_gds.py, cellwire.py, netcap.p
 bench/prbsx/results/ (short text/JSON; no waveforms). Every number below was printed by the command named beside it,
 on this machine (8 cores shared by 8 helpers, load 17-19: wall times are long).
 
+## The one-AND start-up detector (session 9, branch startup): extracted at 12.5 GHz
+
+The false start-up flag diagnosed below (a 3-AND detector chain that does not settle within the 80 ps clock) is
+fixed in the generator: `rulegrid prbs --macro` now builds the all-zero detector with one rg_and2_1 between two
+flip-flops and the same number of registers on every partial (docs/prbs-macro.md, "Start-up detector"; q = 4:
+rg_dff_1 10 -> 14, rg_and2_1 6, clock loads 12 -> 16, eight rows, 569.76 x 152.88 um). Measured on that layout with
+the CI method (cells' own kpex CC + the wiring's kpex CC, `--merge-parallel`), `nice -n 5`, not pinned, load 4-10:
+
+| command | verdict | lane bits judged | shifts | smallest \|diff\| (mV) | supply (mA) | power per lane (mW) | worst Vce (V, 252 HBTs) | wall |
+|---|---|---|---|---|---|---|---|---|
+| `make prbs-macro-xci` | **PASS**, damaged copy caught | 32 x 2 | 28 / 92 | 283 | 221.8 | 338 | 1.416 | 161.6 s (runs 88 s) |
+| `PRBSX_CI_CLOCKS=146 PRBSX_CI_BITS=254 make prbs-macro-xci` | **PASS**: 259 of 259 lane bits on the sequence in both lanes; damaged copy caught | 254 x 2 (all 259 per lane after the warm-up) | 28 / 92 | 277 | 222.2 | 339 | 1.417 | 334.3 s (runs 260 s, ngspice 248 s) |
+| `xrun.py ... --clocks 146 --bits 254 --optran --probe zf:zfn` (the same run by hand, before the make target) | PASS, 259 of 259 per lane; the start-up flag zf positive in **no** clock cycle | 254 x 2 | 28 / 92 | 277 | 222.2 | 339 | 1.417 | 265.6 s |
+
+So at 12.5 GHz (25 Gb/s per lane, typ) the one-AND detector never fires on the sequence and both lanes hold it over
+the whole run (1.1 periods of 127 after the warm-up per lane; the two-register macro slipped once per period at a
+fixed state, lane bit 55-235 depending on where the run started). Shift difference 64 = the Icarus proof's. Results:
+bench/prbsx/results/xci-one-and.txt. Not repeated yet on the flat extraction (`make prbsx-pex`, the reference; the
+CI netlist was 6 % optimistic in the eye there).
+
+Operating point: ngspice 45's default op sequence (first iteration, gmin stepping, source stepping, then its
+transient op at 100 ns steps) ends in NaN on the new netlist ("Transient op failed, timestep too small", at an HBT of
+u_x0; first 146-clock run of `xrun.py`, and `op` alone, 319 s). The schematic run `prbs/macro_spice.py --q 4
+--clock-ghz 12.5` fails the same way here for the new netlist and for the two-register one (`--macro-cdl` of the
+swing tool's netlist; 24 / 30 s), while the prbsx helper's extracted two-register run had converged by dynamic gmin
+stepping (its ngspice.log). `xrun.py --optran` (now in prbs-macro-xci's runs) takes the op from ngspice's transient op
+alone (`optran 0 0 0 10p 10n 0`: a 10 ns pseudo-transient at 10 ps steps, sources at their t = 0 values): VB0/VB1
+0.730 V, 223.5 mA, s0/sn0 2.579/3.047 V; the run then starts from that DC point, as before. Tried and not used: a
+power-up start (`tran ... uic`, every node at 0 V): the supply step at t = 0 drives an rg_mux2_1 HBT to Vce 2.97 V
+(the Vce check fails) and the bias takes longer than the 16 warm-up clocks to come up (lane bit 6 undecided, FAIL);
+in that 146-clock run both lanes were on the sequence from lane bit 7 to 254, shifts 19 / 83 (difference 64, the
+Icarus proof's).
+The wiring extraction of the new layout: 2137 capacitors, 41 s (`make prbs-macro-xci`'s kpex step); cellwire: 39
+instances, 3290 devices, cells 3327 capacitors (3831 fF), wiring 2137 (3471 fF). The supply current is 37 mA higher
+than the two-register macro's 184.8 mA: four more rg_dff_1 (8.88 mA each, README figure table).
+
 ## Short extracted check in CI (`make prbs-macro-xci`, issue 13: "the first 32 bits at typ within the CI budget")
 
 **Method: per-cell extraction plus the extracted macro wiring.** The flat kpex run of the whole macro (below) takes
@@ -112,7 +148,7 @@ state 0100000 while u_dp0 captures the true "lower half zero" of state 0001000: 
 the flag zf in cycle 10, and the inject XOR moves the state. The leaf clocks are 1-3 ps apart (not the cause). The
 detector's timing assumption (each chain plus a DFF's setup within one clock, docs/prbs-macro.md) holds in the
 schematic run up to 35 GHz but not with the macro's wiring at 12.5 GHz; the fix belongs to the start-up circuit of
-`rulegrid prbs --macro` (e.g. at most one AND between registers, with equal latency for the two halves), not done here.
+`rulegrid prbs --macro` (e.g. at most one AND between registers, with equal latency for the two halves), not done here (done in session 9: section "The one-AND start-up detector" above).
 The long check with every bit judged, `make prbs-macro-xci PRBSX_CI_CLOCKS=146 PRBSX_CI_BITS=254`, fails on it:
 FAIL, no single shift fits the 254 lane bits (397 s wall with `taskset -c 0,1`, ngspice 325 s; results/xci.txt). Once
 the detector holds, this is the stronger check; at 397 s it is over the 5-minute CI budget as it stands.

@@ -1,6 +1,7 @@
 # The PRBS macro (issue 13): state and measurements
 
-Status (December 2026, session 8): item 1 (netlists, start-up, Icarus proof) is done for q = 2, 4, 8. Items 2-3 for
+Status (December 2026, session 9: the start-up detector rebuilt with one AND between flip-flops; its figures in
+the section "Start-up detector" and in "Placed and routed macro"; the rest as of session 8): item 1 (netlists, start-up, Icarus proof) is done for q = 2, 4, 8. Items 2-3 for
 q = 4: the macro is **placed and routed by rulegrid** (`make macro Q=4`: floorplan, the cells' grid router on a macro
 grid drawn on Metal4/Metal5, TopMetal1 power straps with via stacks, rail and VB fill, our GDS writer with the cells
 as references, the macro's LEF) and its merged GDS is **DRC clean** in the kit's deck, **LVS matches** (deep) the
@@ -12,8 +13,8 @@ Every number below was printed by the command named beside it.
 ## Netlists (`rulegrid prbs --macro`, `make prbs-macro`)
 
 Structure and the counts table (generated): docs/prbs.md, section "The macro". In short, per q: the T^q core, a
-start-up (rg_and2_1 over the DFFs' complement rails, pipelined: chains of <= 3 ANDs between flip-flops -> flag
-rg_dff_1 -> one rg_xor2_1 into one DFF's input),
+start-up (rg_and2_1 over the DFFs' complement rails, pipelined: one AND between two flip-flops, a register level
+after every AND level -> flag rg_dff_1 -> one rg_xor2_1 into one DFF's input; section "Start-up detector" below),
 q/2 rg_mux2_1 (the paper's single 8-to-4 stage: lane j = mux(A = Y[j+q/2], B = Y[j]), lane rate = 2 x clock), an
 rg_bufclk_1 tree of fanout <= 4 with every clock load at the same depth, rg_bufo50_1 per lane loaded by rg_term50_1,
 rg_term50_1 on the clock input, one rg_bias_1 per 1024 VB-gated tail fingers (counted from the hand CDLs).
@@ -25,11 +26,11 @@ generator, Sec. IV-A; the 8-to-4 MUX is "repeated four times", Sec. IV-B4; no st
 
 | | rulegrid q = 8 | paper q = 8 |
 |---|---|---|
-| DFF (core + start-up flag + detector registers) | 8 + 1 + 2 | 8 |
+| DFF (core + start-up flag + detector registers) | 8 + 1 + 6 | 8 |
 | XOR (core + start-up) | 8 + 1 | 8 |
 | AND (all-zero detector) | 7 | - |
 | 2:1 MUX | 4 | 4 |
-| clock buffers | 5 (1 root + 4 leaves, 15 loads, fanout <= 4) | 2 (generator only) |
+| clock buffers | 8 (1 root + 2 + 5 leaves, 19 loads, fanout <= 4) | 2 (generator only) |
 | max generator fanout (gate inputs, Table I sense) | 3 | 2 |
 
 ## Icarus proof (`make prbs-macro-sim`, in TEST_TARGETS)
@@ -39,17 +40,19 @@ rg_bufclk_1 tree), lanes sampled at the rg_bufo50_1 outputs in both clock halves
 
 | q | seed run: serial bits equal to prbs/ref_lfsr.v | lanes (each the reference at a shift) | power-up states tried | worst clocks to lock |
 |---|---|---|---|---|
-| 2 | 510 of 510 (255 clocks) | lane 0: shift 0 | 1024 (all, incl. all-zero) | 7 |
-| 4 | 1020 of 1020 | lane 0: 3, lane 1: 67 | 1024 | 7 |
-| 8 | 2040 of 2040 | 0: 68, 1: 100, 2: 5, 3: 37 | 2048 | 9 |
+| 2 | 510 of 510 (255 clocks) | lane 0: shift 0 | 16384 (all, incl. all-zero) | 10 |
+| 4 | 1020 of 1020 | lane 0: 3, lane 1: 67 | 16384 | 10 |
+| 8 | 2040 of 2040 | 0: 68, 1: 100, 2: 5, 3: 37 | 32768 | 12 |
 
-Power-up states: every core DFF, the flag and the two detector registers. "Locked" = the core state is one of the
+Power-up states: every core DFF, the flag and the six detector registers (the detector of session 9, below; with
+the earlier two-register detector: 1024 / 1024 / 2048 states, worst 7 / 7 / 9 clocks). "Locked" = the core state is one of the
 seed run's 127 states and the start-up is quiet (the flag and its input are 0: nothing more can be injected), so from
 there the lanes are the seed run's. Damaged copies, each caught with its check named (mk/prbs.mk): every core XOR tap moved (mismatch),
 start-up bypassed (`nostart`: FAIL startup only; the all-zero state then stays), detector input on the wrong rail,
 lane MUX inputs swapped (lane), one DFF on the inverted clock, inject XOR on the flag's complement; the CDL with
 u_d0's D/DN swapped fails `prbs/check_macro_cdl.py` (the CDL against the Verilog, port order from the hand CDLs).
-Cost: `taskset -c 0,1 make prbs-macro-sim` 33 s wall, 17 s user on the shared machine (about 30 Icarus runs; a damaged
+Cost: `nice -n 5 make prbs-sim prbs-macro-sim prbs-docs` 76.9 s wall, 75.7 s user with the six-register detector
+(16x the power-up states; before: `taskset -c 0,1 make prbs-macro-sim` 33 s wall, 17 s user) (about 30 Icarus runs; a damaged
 copy that fails the seed run skips the power-up sweep).
 
 Models: the zero-delay models of a differential clock pass through (1,1) and X between two states when a chain of
@@ -59,7 +62,40 @@ holds during such a transit (before: every DFF behind the tree went X at the fir
 Timing: each detector chain (<= 3 ANDs) plus a DFF's setup must fit in one clock period, or a partly settled chain
 can inject a false 1. The first version (one chain of DFFs - 1 = 6 ANDs) did exactly that in the schematic run at a
 30 GHz clock (it passed with the start-up path removed: `prbs/macro_spice.py --macro-cdl` with u_d5 fed by s6
-directly); the pipelined detector passes up to 35 GHz (table below).
+directly); the pipelined detector of then (chains of <= 3 ANDs) passed up to 35 GHz (table below), but not the
+extracted macro at 12.5 GHz (next section).
+
+### Start-up detector: one AND between two flip-flops (session 9)
+
+The two-register detector (groups of <= 4 inputs, chains of <= 3 rg_and2_1; q = 4: u_a0 -> u_a1 into u_dp0 and
+u_a2 -> u_a3 -> u_a4 into u_dp1, then u_a5 into the flag) failed in the extracted macro at a 12.5 GHz clock: the
+3-AND chain did not settle within the 80 ps period, so u_dp0 and u_dp1 held halves of neighbouring states, the flag
+fired falsely and the lanes slipped once per period (bench/prbsx/results/detector-diag.txt, docs/prbs-macro-run.md).
+Now `rulegrid prbs --macro` builds it with tech::macro_rules().startup_and_chain_max = 1 (src/tech/macro_rules.hpp;
+src/prbs/macro.cpp unchanged in method, one comment and the docs/prbs.md text): groups of at most 2 inputs, each one
+rg_and2_1 registered in a DFF, a group of one input registered too, level after level, so
+
+- every rg_and2_1 takes all four input rails straight from an rg_dff_1 (a core DFF's complement or a detector
+  register): one AND between any two flip-flops of the detector (also, every B input has the flip-flop swing);
+- every partial product reaching the final AND has passed the same number of registers (two, for 7 or 8 inputs):
+  all partials describe the same state; the flag says "the state was all zero three clocks ago" (was two).
+
+q = 4 (7 core DFFs): level 1 u_dp0 = ~s[0] (alone), u_dp1..u_dp3 = ~s[1]&~s[2], ~s[3]&~s[4], ~s[5]&~s[6] (u_a0..u_a2);
+level 2 u_dp4 = zp0&zp1, u_dp5 = zp2&zp3 (u_a3, u_a4); u_a5 = zp4&zp5 into the flag u_df.
+
+| q | rg_dff_1 before -> now (core + flag + detector registers) | rg_and2_1 | clock loads, rg_bufclk_1 (levels) before -> now |
+|---|---|---|---|
+| 2 | 10 -> 14 (7 + 1 + 2 -> 7 + 1 + 6) | 6 -> 6 | 11, 4 (1+3) -> 15, 5 (1+4) |
+| 4 | 10 -> 14 (7 + 1 + 2 -> 7 + 1 + 6) | 6 -> 6 | 12, 4 (1+3) -> 16, 5 (1+4) |
+| 8 | 11 -> 15 (8 + 1 + 2 -> 8 + 1 + 6) | 7 -> 7 | 15, 5 (1+4) -> 19, 8 (1+2+5), clock depth 2 -> 3 |
+
+(docs/prbs.md's generated table, `make prbs-docs`; build/prbs/q<q>/rg_prbs7_q<q>_macro.summary.) The unit test
+(tests/unit/test_prbs.cpp, `make unit-test`) checks both properties on the generated netlists of q = 2, 4, 8: every
+AND's input rails are driven by an rg_dff_1, and every core DFF's complement reaches the flag DFF's D through the same
+number (2) of detector registers. The schematic figures below were measured with the earlier detector (and
+earlier cells); on this machine now the schematic run (`prbs/macro_spice.py`) finds no operating point, for the new
+netlist and for the two-register one alike (docs/prbs-macro-run.md, "The one-AND start-up detector"). Extracted, the
+new detector holds the sequence at 12.5 GHz: docs/prbs-macro-run.md.
 
 ## Schematic run of the q = 4 macro (`prbs/macro_spice.py`: `make prbs-macro-spice`, `make prbs-macro-sweep`)
 
@@ -174,6 +210,25 @@ The same flow for q = 2 and q = 8 (`make macro Q=2`, `Q=8`; developer runs, not 
 | 2 | 569.76 x 115.08 | 65,568 | 52 / 95.3 s | 10,016 um | 253 | 82 % | PASS | MATCH (14 s) | not run |
 | 8 | 528.48 x 152.88 | 80,794 | 82 / 308.4 s | 15,909 um | 445 | 77 % | PASS | MATCH (16 s) | CLEAN, 0 items (261 s) |
 
+**With the one-AND detector (session 9, branch startup).** Four more rg_dff_1 are four more clock loads: q = 4 has
+16 loads, four leaf buffers, four clusters, so eight rows instead of six (the tables above are the two-register
+detector's). Measured here (`nice -n 5`, not pinned, load 4-10 on 8 cores):
+
+| q | rows x sites | outline (um) | area (um2) | nets / router time | wirelength | Via4 | pairs beside | em | LVS (deep) | kit DRC |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 2 | 8 x 1181 | 569.76 x 152.88 | 87,105 | 62 / 75.4 s | 12,099 um | 300 | 81 % | PASS | not run | not run |
+| 4 | 8 x 1181 | 569.76 x 152.88 | 87,105 (+44 %) | 70 / 77.8 s | 13,824 um | 369 | 82 % (8,150 of 9,988 um) | PASS | MATCH (14 s) | CLEAN on the DRC sheet |
+| 8 | 10 x 1219 | 588.00 x 190.68 | 112,120 | 96 / 186.0 s | 17,606 um | 548 | 76 % | PASS | not run | not run |
+
+Commands: `make macro Q=4` 82.3 s wall, `make macro Q=2` 80.7 s, `make macro Q=8` 193.0 s (.route lines `outline_um`,
+`area_um2`, `nets_routed`, `router_seconds`, `wirelength_um`, `vias_via4`, `pair_wire_beside_um`, `em_verdict`);
+`make macro-lvs macro-lvs-damage macro-em` (Q=4) 44.9 s wall: MATCH, both damaged copies caught (FAIL "netlists do
+not match"), em PASS (70 nets, power crossings at 93 % of their cuts, worst rail side 1.025 of 1.15 mA, worst strap
+5.59 of 66 mA); `nice -n 5 make -j2 drc-sheet` 480 s wall, PASS: block_rg_prbs7_q4_macro clean, its damaged copy
+caught (M5.b = 1 and the V1.c1/V2.c1/V3.c1 of the routing-only copy). q = 4 pairs: worst length mismatch 61.3 um
+(the lanes' m/mn); clock wire per net (`clock_net_paths`): root ck0_0 81.9 .. 164.2 um, leaf nets 27.3 .. 181.0 um
+(ck1_2n).
+
 q = 8 beside the paper's 393 x 178 um (69,954 um2, generator + 8-to-4 MUX): 15 % larger, with the start-up circuit,
 the clock tree, four rg_bufo50_1 with their terminations, two rg_bias_1 and the power straps inside the outline.
 
@@ -240,6 +295,10 @@ cell pin in these LEFs lists every shape of its net: many shapes per pin for pin
   because its placement abuts two bias domains' VB tracks). CI runs a short extracted check, `make prbs-macro-xci`
   (the cells' own extractions + the macro wiring's, first 32 bits per lane at typ 12.5 GHz, 161 s on 2 cores; the flat
   kpex run takes 1205-1900 s): docs/prbs-macro-run.md, with its agreement with the flat extraction.
-- Targets: lane >= 25 Gb/s at typ: 25 Gb/s extracted for the first 32 bits, but not over a full period (the start-up
-  detector fires falsely once per period at 12.5 GHz; 20 Gb/s holds): UNMET; power per lane < 60 mW: **unmet**
-  (281 mW per lane, extracted, re-sized cells).
+- Targets: lane >= 25 Gb/s at typ: with the two-register detector 25 Gb/s held only the first 32 bits (a false
+  start-up flag once per period at 12.5 GHz); with the one-AND detector (session 9) the CI netlist holds every lane
+  bit of the 146-clock run at 12.5 GHz (259 of 259 per lane; docs/prbs-macro-run.md); not yet repeated on the flat
+  extraction (the reference), so the UNMET row stays until it is. Power per lane < 60 mW: **unmet** (338 mW per
+  lane with the one-AND detector, CI netlist; 281 mW before).
+- The one-AND detector costs four rg_dff_1 (37 mA) and, through the clock tree (16 loads: four leaf clusters), two
+  more rows: the q = 4 macro grows from 60,486 to 87,105 um2.
