@@ -38,7 +38,7 @@ $(PRBSX_PEX): $(PRBS_DIR)/q4/rg_prbs7_q4_macro.merged.gds bench/prbsx/label_nets
 	echo "prbsx-pex: $@: $$(grep -c '^C' $@) capacitors, $$(grep -ci 'npn13g2' $@) HBTs, $$(( $$(date +%s) - t0 )) s"
 
 # $(call prbsx_run,corner,ghz,extra-args,tag)
-prbsx_run = python3 bench/prbsx/xrun.py --pex $(PRBSX_PEX) --q 4 --corner $(1) --clock-ghz $(2) --clocks 34 \
+prbsx_run = python3 bench/prbsx/xrun.py --pex $(PRBSX_PEX) --q 4 --corner $(1) --clock-ghz $(2) --clocks 34 --optran \
   --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) $(if $(PRBSX_OMIT),--schematic $(PRBSX_OMIT)) $(3) --out $(PRBSX_DIR)/$(4)_$(1)_$(2) > $(PRBSX_DIR)/$(4)_$(1)_$(2).log 2>&1
 
 prbs-macro-xsweep: $(PRBSX_PEX) $(BUILD)/sizing/sizing.md
@@ -58,7 +58,7 @@ prbs-macro-xsweep: $(PRBSX_PEX) $(BUILD)/sizing/sizing.md
 
 prbs-macro-xfft: $(PRBSX_PEX) $(BUILD)/sizing/sizing.md | venv
 	@set -uo pipefail; mkdir -p $(PRBSX_RESULTS); r=$(PRBSX_DIR)/fft_typ_$(PRBSX_FFT_GHZ); \
-	python3 bench/prbsx/xrun.py --pex $(PRBSX_PEX) --q 4 --corner typ --clock-ghz $(PRBSX_FFT_GHZ) --clocks 146 \
+	python3 bench/prbsx/xrun.py --pex $(PRBSX_PEX) --q 4 --corner typ --clock-ghz $(PRBSX_FFT_GHZ) --clocks 146 --optran \
 	  --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) $(if $(PRBSX_OMIT),--schematic $(PRBSX_OMIT)) --out $$r > $$r.log 2>&1 || true; head -1 $$r.log; \
 	$(VENV_PYTHON) prbs/macro_fft.py --run $$r --clock-ghz $(PRBSX_FFT_GHZ) --lanes 2 --lane 0 --png $(PRBSX_DIR)/fft.png \
 	  | tee $(PRBSX_RESULTS)/fft.txt
