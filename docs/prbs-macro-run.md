@@ -16,13 +16,15 @@ the CI method (cells' own kpex CC + the wiring's kpex CC, `--merge-parallel`), `
 |---|---|---|---|---|---|---|---|---|
 | `make prbs-macro-xci` | **PASS**, damaged copy caught | 32 x 2 | 28 / 92 | 283 | 221.8 | 338 | 1.416 | 161.6 s (runs 88 s) |
 | `PRBSX_CI_CLOCKS=146 PRBSX_CI_BITS=254 make prbs-macro-xci` | **PASS**: 259 of 259 lane bits on the sequence in both lanes; damaged copy caught | 254 x 2 (all 259 per lane after the warm-up) | 28 / 92 | 277 | 222.2 | 339 | 1.417 | 334.3 s (runs 260 s, ngspice 248 s) |
-| `xrun.py ... --clocks 146 --bits 254 --optran --probe zf:zfn` (the same run by hand, before the make target) | PASS, 259 of 259 per lane; the start-up flag zf positive in **no** clock cycle | 254 x 2 | 28 / 92 | 277 | 222.2 | 339 | 1.417 | 265.6 s |
+| flat: `make prbsx-pex` (4312 capacitors, 252 HBTs, kpex 1271 s; 1272.2 s wall, 5.5 GB), then `xrun.py --pex build/prbsx/q4/rg_prbs7_q4_macro.xpex.spice --clocks 146 --bits 254 --merge-parallel --optran --probe zf:zfn` | **PASS**, 259 of 259 per lane; zf positive in no clock cycle | 254 x 2 | 27 / 91 | 255 | 222.1 | 339 | 1.411 | 213.2 s (ngspice 208 s) |
+| `xrun.py ... --clocks 146 --bits 254 --optran --probe zf:zfn` (the CI netlist by hand, before the make target) | PASS, 259 of 259 per lane; the start-up flag zf positive in **no** clock cycle | 254 x 2 | 28 / 92 | 277 | 222.2 | 339 | 1.417 | 265.6 s |
 
 So at 12.5 GHz (25 Gb/s per lane, typ) the one-AND detector never fires on the sequence and both lanes hold it over
 the whole run (1.1 periods of 127 after the warm-up per lane; the two-register macro slipped once per period at a
 fixed state, lane bit 55-235 depending on where the run started). Shift difference 64 = the Icarus proof's. Results:
-bench/prbsx/results/xci-one-and.txt. Not repeated yet on the flat extraction (`make prbsx-pex`, the reference; the
-CI netlist was 6 % optimistic in the eye there).
+bench/prbsx/results/xci-one-and.txt and flat-one-and.txt. The flat extraction (the reference) agrees: PASS over
+every lane bit, the flag never fires; its eye is 255 mV against the CI netlist's 277 mV (the CI netlist 8.6 %
+optimistic, as measured before: it misses the wiring's coupling to the cells' metal).
 
 Operating point: ngspice 45's default op sequence (first iteration, gmin stepping, source stepping, then its
 transient op at 100 ns steps) ends in NaN on the new netlist ("Transient op failed, timestep too small", at an HBT of
