@@ -297,8 +297,8 @@ cell pin in these LEFs lists every shape of its net: many shapes per pin for pin
   kpex run takes 1205-1900 s): docs/prbs-macro-run.md, with its agreement with the flat extraction.
 - Targets: lane >= 25 Gb/s at typ: with the two-register detector 25 Gb/s held only the first 32 bits (a false
   start-up flag once per period at 12.5 GHz); with the one-AND detector (session 9) the CI netlist holds every lane
-  bit of the 146-clock run at 12.5 GHz (259 of 259 per lane; docs/prbs-macro-run.md); not yet repeated on the flat
-  extraction (the reference), so the UNMET row stays until it is. Power per lane < 60 mW: **unmet** (338 mW per
-  lane with the one-AND detector, CI netlist; 281 mW before).
+  bit of the 146-clock run at 12.5 GHz (259 of 259 per lane; docs/prbs-macro-run.md), and so does the flat
+  extraction (259 of 259, 255 mV): **met at typ** (UNMET row removed). Power per lane < 60 mW: **unmet** (338 mW
+  per lane with the one-AND detector; 281 mW before).
 - The one-AND detector costs four rg_dff_1 (37 mA) and, through the clock tree (16 loads: four leaf clusters), two
   more rows: the q = 4 macro grows from 60,486 to 87,105 um2.
