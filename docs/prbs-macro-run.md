@@ -26,6 +26,12 @@ bench/prbsx/results/xci-one-and.txt and flat-one-and.txt. The flat extraction (t
 every lane bit, the flag never fires; its eye is 255 mV against the CI netlist's 277 mV (the CI netlist 8.6 %
 optimistic, as measured before: it misses the wiring's coupling to the cells' metal).
 
+Slow corner (mos_ss/hbt_wcs/res_wcs, 85 C, VDD - 10 %), the same flat netlist, 146 clocks, every lane bit judged
+(`python3 bench/prbsx/xrun.py --pex build/prbsx/q4/rg_prbs7_q4_macro.xpex.spice --q 4 --corner slow --clock-ghz G
+--clocks 146 --bits 254 --merge-parallel --optran`; bench/prbsx/results/slow-one-and.txt): **10 GHz (20 Gb/s per
+lane) PASS**, 259 of 259 per lane, smallest |diff| 302 mV, 224.6 mA (308 mW per lane), worst Vce 1.435 V;
+12.5 GHz FAIL (72 mV). The slow figure stated for the macro: 20 Gb/s per lane at a 10 GHz clock.
+
 Operating point: ngspice 45's default op sequence (first iteration, gmin stepping, source stepping, then its
 transient op at 100 ns steps) ends in NaN on the new netlist ("Transient op failed, timestep too small", at an HBT of
 u_x0; first 146-clock run of `xrun.py`, and `op` alone, 319 s). The schematic run `prbs/macro_spice.py --q 4
