@@ -26,6 +26,11 @@ bench/prbsx/results/xci-one-and.txt and flat-one-and.txt. The flat extraction (t
 every lane bit, the flag never fires; its eye is 255 mV against the CI netlist's 277 mV (the CI netlist 8.6 %
 optimistic, as measured before: it misses the wiring's coupling to the cells' metal).
 
+FFT on this layout (`make prbs-macro-xfft`: flat netlist, typ 12.5 GHz, 146 clocks, `--optran`, 1029 s wall on 2
+cores; bench/prbsx/results/fft.txt, PNG build/prbsx/q4/fft.png not committed): **PASS**, lane 0 at 25 Gb/s: lines
+196.85 MHz apart (= R/127), all 62 below R/2 within 40 dB of the largest, the bins halfway between them 31.9 dB lower
+(median; the two-register layout's run: 6.6 dB, the schematic run 42.9 dB). The run's 32-bit check: PASS, 268 mV.
+
 Slow corner (mos_ss/hbt_wcs/res_wcs, 85 C, VDD - 10 %), the same flat netlist, 146 clocks, every lane bit judged
 (`python3 bench/prbsx/xrun.py --pex build/prbsx/q4/rg_prbs7_q4_macro.xpex.spice --q 4 --corner slow --clock-ghz G
 --clocks 146 --bits 254 --merge-parallel --optran`; bench/prbsx/results/slow-one-and.txt): **10 GHz (20 Gb/s per
