@@ -504,7 +504,9 @@ def judge(a):
             total += 1
             cat = (m.findtext('category') or '?').strip().strip("'")
             cell = (m.findtext('cell') or '').strip().strip("'")
-            base = re.sub(r':\d+$', '', cell)
+            # deep-mode DRC reports a marker in a cell variant (name:1, name:r0, name:m0, ...) in that variant's own
+            # coordinates: its owner is the base cell's item, never found by position
+            base = re.sub(r':[a-z]*\d+$', '', cell)
             boxes = [marker_boxes(v.text or '') for v in m.findall('./values/value')]
             boxes = [b for b in boxes if b is not None]
             target = None
@@ -572,10 +574,14 @@ def selftest(a):
     ly.read(a.layout)
     top = ly.top_cells()[0].name
     ok = True
-    cases = [('outside every item', (far, far), 'UNATTRIBUTED')]
+    cases = [('outside every item', (far, far), 'UNATTRIBUTED', top)]
     if clean:        # a sheet of damaged items only (e.g. the one over the emitter limit) has no clean item to spoil
-        cases.insert(0, ('in the clean item %s' % f[0], (cx, cy), f[0]))
-    for what, (px, py), expect in cases:
+        cases.insert(0, ('in the clean item %s' % f[0], (cx, cy), f[0], top))
+        # deep mode: a marker in a mirrored variant of the item's cell, in the variant's own coordinates (outside
+        # every item box of the sheet): it belongs to that item, not to whatever item those coordinates fall in
+        cases.insert(1, ('in a variant I_%s:m0 of the clean item, local coordinates' % f[0], (far, far), f[0],
+                         'I_%s:m0' % f[0]))
+    for what, (px, py), expect, in_cell in cases:
         tmp = tempfile.mkdtemp(prefix='sheet_selftest_', dir=os.path.dirname(os.path.abspath(a.items)))
         dbs = glob.glob(os.path.join(a.run_dir, '*.lyrdb'))
         for k, path in enumerate(dbs):
@@ -586,7 +592,7 @@ def selftest(a):
                 cell = root.find('./cells/cell/name')
                 it = ET.SubElement(its, 'item')
                 ET.SubElement(it, 'category').text = "'selftest.marker'"
-                ET.SubElement(it, 'cell').text = top
+                ET.SubElement(it, 'cell').text = in_cell
                 vals = ET.SubElement(it, 'values')
                 ET.SubElement(vals, 'value').text = 'box: (%.3f,%.3f;%.3f,%.3f)' % (px, py, px + 0.1, py + 0.1)
             tree.write(os.path.join(tmp, os.path.basename(path)))
