@@ -117,6 +117,9 @@ lib-check:
 	@echo "lib-check: lib/rulegrid_{typ,slow,fast}.lib equal the regenerated ones (a halved delay is told apart)"
 	@$(PY3) $(CHAR_SRC)/liberty.py areacheck $(addprefix cells/,$(CHARED_CELLS))
 sta-check:
+	@$(PY3) $(CHAR_SRC)/sta_check.py --selftest tests/cases/sta/sta_typ.log 31.33 10.74
+	@if $(PY3) $(CHAR_SRC)/sta_check.py --selftest tests/cases/sta/sta_typ.log 31.33 31.33 >/dev/null; then \
+	  echo "sta-check: the selftest accepted a min equal to the max (31.33): it asserts nothing"; exit 1; fi
 	$(PY3) $(CHAR_SRC)/sta_check.py --lib lib --out $(BUILD)/sta
 	@rm -rf $(BUILD)/sta-damaged; mkdir -p $(BUILD)/sta-damaged; cp lib/rulegrid_*.lib $(BUILD)/sta-damaged/
 	@sed -i '0,/timing_sense : [a-z_]*;/s//timing_sense : damaged_sense;/' $(BUILD)/sta-damaged/rulegrid_typ.lib

@@ -6,6 +6,11 @@ The netlist (DIR/sta_top.v) is generated from the cell descriptions: the logic c
 first data pair from the previous one's first output pair, the first from input ports), every clock pair from the
 ports ck/ckn, every cell without logic (termination, bias) hung on the last output pair (or on input ports).
 Exit 1 on any warning or error, or when no path is reported.
+The printed data arrival (max, min): the largest arrival among the reports of `report_checks -path_delay max` and
+the smallest among those of `-path_delay min`, each read from its own report (its "Path Type:" line), one report per
+path group (arrivals()).
+  sta_check.py --selftest LOG MAX MIN   arrivals() of a saved OpenSTA log must give MAX and MIN, and the same with its
+                                        reports in reverse order (a reader that goes by position is caught)
 """
 import argparse
 import glob
@@ -55,7 +60,47 @@ def netlist(cells):
     return "\n".join(head + L + ["endmodule", ""]), used_clock
 
 
+def reports(log):
+    """The path reports of an OpenSTA log, each as its text (from one 'Startpoint:' to the next)."""
+    parts = re.split(r"^(?=Startpoint: )", log, flags=re.M)
+    return [p for p in parts if p.startswith("Startpoint: ")]
+
+
+def arrivals(log):
+    """{'max': [...], 'min': [...]}: the data arrival time of each path report, by its own 'Path Type:' line (the
+    first 'data arrival time' line of a report is the arrival; the later, negated one is the slack sum's)."""
+    out = {"max": [], "min": []}
+    for rep in reports(log):
+        typ = re.search(r"^Path Type: (max|min)\s*$", rep, re.M)
+        arr = re.search(r"^\s*(-?\d+\.\d+)\s+data arrival time", rep, re.M)
+        if not typ or not arr:
+            raise SystemExit(f"sta_check: a path report without its Path Type or data arrival line:\n{rep[:400]}")
+        out[typ.group(1)].append(float(arr.group(1)))
+    return out
+
+
+def arrival_pair(log):
+    """(longest arrival of the max reports, shortest of the min reports), '-' where there is none."""
+    a = arrivals(log)
+    return (f"{max(a['max']):.2f}" if a["max"] else "-", f"{min(a['min']):.2f}" if a["min"] else "-")
+
+
+def selftest(path, want_max, want_min):
+    log = open(path).read()
+    head, reps = re.split(r"^(?=Startpoint: )", log, maxsplit=1, flags=re.M)[0], reports(log)
+    bad = 0
+    for name, text in (("as saved", log), ("reports reversed", head + "".join(reversed(reps)))):
+        got = arrival_pair(text)
+        ok = got == (want_max, want_min)
+        bad += not ok
+        print(f"sta-check selftest ({name}): {path}: data arrival (max, min) {', '.join(got)} ps, the log's own "
+              f"reports say {want_max}, {want_min}: {'right' if ok else 'WRONG'}")
+    return 1 if bad else 0
+
+
 def main():
+    if len(sys.argv) == 5 and sys.argv[1] == "--selftest":
+        return selftest(*sys.argv[2:])
     ap = argparse.ArgumentParser()
     ap.add_argument("--lib", default="lib")
     ap.add_argument("--out", required=True)
@@ -87,9 +132,9 @@ def main():
         open(os.path.join(a.out, f"sta_{corner}.log"), "w").write(log)
         warn = [ln for ln in log.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
         ok = p.returncode == 0 and not warn and "slack" in log
-        delay = re.findall(r"^\s*(\d+\.\d+)\s+data arrival time", log, re.M)
+        amax, amin = arrival_pair(log) if ok else ("-", "-")
         print(f"sta {corner}: {os.path.relpath(lib, C.ROOT)} read {'without' if not warn else 'WITH'} warnings, "
-              f"{len(cells)} cells timed, data arrival (max, min) {', '.join(delay[:2]) or '-'} ps"
+              f"{len(cells)} cells timed, data arrival (max, min) {amax}, {amin} ps"
               + ("" if ok else " -- FAILED"))
         for ln in warn[:10]:
             print("  " + ln)
