@@ -27,6 +27,15 @@ re-sized kit of 16 Dec (two runs side by side on separate core pairs, load 4-10 
 one-AND start-up detector and its extracted CI check (68da378, load 2-4); the largest items are
 the three DRC-sheet runs, the OpenROAD block (764 s under that load) and the characterizer's CI subset of 14 cells.
 
+## What is not delivered
+
+Two deliverables of the mission (issue 1) do not exist, and both are rows of UNMET.md:
+- **The OCTC time constant (eq. 7).** No command computes the paper's open-circuit time constant from the extracted
+  devices' parameters, and no datasheet shows it beside a latch's or flip-flop's simulated delay. The one value once
+  written down (docs/template.md, 9.7 ps) came from a removed target and an earlier circuit.
+- **Release 3 (shuttle readiness).** The q = 4 macro is not placed in an sg13g2_io pad frame, has no seal ring, and
+  no DRC of the project runs with density (every run passes `--no_density`).
+
 ## The flow, and where it lives
 
 | step | code | output |

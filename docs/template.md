@@ -243,7 +243,8 @@ The latch is the sizing-v2 circuit now (1.09 mA tail, drive _1), so the datashee
 circuit, not with the template: toggle (divide-by-2) typ FO1 36 GHz, FO4 19 GHz, slow FO1 44 GHz, FO4 22 GHz (v1:
 42 GHz typ FO1); I_tail 1.067 mA typ; swing 294 mV typ (stated 300: the check fails by 2 %, = I_tail x R_L of the
 sizing); the bits check fails 64 of 64 against the Verilog model at typ and slow (the spice bits are the model's
-complement); tau (eq. 7) 9.7 ps FO1 typ. The datasheet is not regenerated here: the benches are the characterizer's
+complement); tau (eq. 7) 9.7 ps FO1 typ (a figure of that removed target and that earlier circuit: no current command
+remakes an eq. (7) value; UNMET.md lists it as not delivered). The datasheet is not regenerated here: the benches are the characterizer's
 (issue 10) and fail on the re-sized circuit's swing and bits, which the layout does not decide (LVS matches the CDL).
 
 ## rg_latcht_2
