@@ -2,10 +2,13 @@
 #   make char CELL=x          full characterization at typ, slow, fast (developer's command) -> build/char/x/char.json
 #   make char-update CELL=x   commits it: cells/x/char.json, then lib/*.lib, cells/x/datasheet.md, UNMET.md, the README
 #                             figure table (make figures)
-#   make char-ci CELL=x       the CI subset: bits + swing + Vce at typ and slow, one arc against lib/rulegrid_typ.lib,
-#                             and the damaged copies (halved load resistor, inverted Verilog, swapped pins in the .desc,
-#                             halved Liberty delay; cells whose function changes when their first two data inputs are
-#                             exchanged (a mux, a selector): the extracted netlist with them swapped), each must be caught
+#   make char-ci CELL=x       the CI subset: bits + swing + Vce at typ and slow; at typ, slow and fast the operating
+#                             point, every arc at 2 x 2 table points and the setup/hold brackets, against the three
+#                             Liberty files (bench/char/libverify.py); and the damaged copies (halved load resistor,
+#                             inverted Verilog, swapped pins in the .desc, each kind of damaged Liberty entry; cells
+#                             whose function changes when their first two data inputs are exchanged (a mux, a
+#                             selector): the extracted netlist with them swapped), each must be caught
+#   make lib-resim-check      every cell's CI re-simulation against the whole of lib/rulegrid_{typ,slow,fast}.lib
 #   make lib / lib-check      lib/rulegrid_{typ,slow,fast}.lib from cells/*/char.json / committed == regenerated
 #   make sta-check            OpenSTA reads each Liberty without warnings and times a netlist of every cell
 #   make datasheet CELL=x     cells/x/datasheet.md (+ build/char/x/layout.png, waveforms.png); datasheet-check
@@ -59,10 +62,6 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	  if [ $$$$? = 3 ] && grep -q "^FAIL bits" $$$$d/inverted.log; then grep "^FAIL bits" $$$$d/inverted.log; \
 	    echo "char-ci-$(1): inverted Verilog model caught (bits)"; \
 	  else cat $$$$d/inverted.log; echo "char-ci-$(1): inverted Verilog model NOT caught"; fail=1; fi; \
-	  $$(PY3) $(CHAR_SRC)/liberty.py damage --lib lib/rulegrid_typ.lib --out $$$$d/lib/rulegrid_typ.lib --cell $(1); \
-	  $$(CHAR_PY) libcheck --ci $$($(1)_CB)/ci.json --lib $$$$d/lib > $$$$d/liberty.log 2>&1; \
-	  if [ $$$$? = 3 ]; then grep "^FAIL" $$$$d/liberty.log | head -2; echo "char-ci-$(1): halved Liberty delay caught"; \
-	  else cat $$$$d/liberty.log; echo "char-ci-$(1): halved Liberty delay NOT caught"; fail=1; fi; \
 	  wait $$$$p1; rc=$$$$?; \
 	  if [ $$$$rc = 3 ] && grep -q "^FAIL swing typ" $$$$d/halve-rl.log; then grep "^FAIL swing" $$$$d/halve-rl.log | head -2; \
 	    echo "char-ci-$(1): halved load resistor caught (swing)"; \
@@ -85,6 +84,10 @@ char-ci-$(1): $(BUILD)/cells/$(1)/$(1).pex.spice $(BUILD)/cells/$(1)/lvs.ok $(CH
 	    echo "char-ci-$(1): halved resistor caught (DC test)"; \
 	  else cat $$$$d/halve-rl.log; echo "char-ci-$(1): halved resistor NOT caught by the DC test"; fail=1; fi; \
 	fi; \
+	$$(PY3) $(CHAR_SRC)/libverify.py selftest --ci $$($(1)_CB)/ci.json --budget $(CHAR_SIZING)/budget.csv \
+	  --out $$$$d/libverify > $$$$d/liberty.log 2>&1; rc=$$$$?; sed 's/^/  /' $$$$d/liberty.log; \
+	if [ $$$$rc = 0 ]; then echo "char-ci-$(1): each kind of damaged Liberty entry caught (libverify selftest)"; \
+	else echo "char-ci-$(1): a damaged Liberty entry NOT caught (libverify selftest)"; fail=1; fi; \
 	[ $$$$fail = 0 ] || exit 1; echo "char-ci-$(1): passed"
 
 $$($(1)_CB)/layout.png: $(BUILD)/cells/$(1)/$(1).gds $(CHAR_SRC)/layout_png.py
@@ -152,6 +155,15 @@ ifneq ($(filter test,$(MAKECMDGOALS)),)
 $(shell echo "==== UNMET.md (the figures not met yet) ====" >&2; cat UNMET.md >&2 2>/dev/null || echo "UNMET.md missing (make unmet)" >&2; echo "====" >&2)
 endif
 TEST_TARGETS += unmet-check lib-check sta-check datasheet-check $(foreach c,$(CHARED_CELLS),char-ci-$(c))
+
+# Every cell's CI re-simulation (build/char/x/ci.json, written by char-ci-x) against the whole Liberty files: every
+# cell of the files re-simulated, every entry within the tolerance (bench/char/libverify.py)
+LIBV      = $(PY3) $(CHAR_SRC)/libverify.py
+LIBV_ARGS = --ci $(foreach c,$(CHARED_CELLS),$(BUILD)/char/$(c)/ci.json) --budget $(CHAR_SIZING)/budget.csv
+.PHONY: lib-resim-check
+lib-resim-check: $(foreach c,$(CHARED_CELLS),char-ci-$(c))
+	$(LIBV) check $(LIBV_ARGS)
+TEST_TARGETS += lib-resim-check
 
 # The figure table of the README (issues 11, 12): every characterized logic cell and buffer beside the kit's
 # nearest cell (bench/char/figures.py), from cells/*/char.json, the kit's typ / slow Liberty and the device-area

@@ -15,7 +15,11 @@ N_SLOTS = 33               # slots of the bit pattern; the first is warm-up (not
 SEED = 10                  # bit-pattern seed
 TRANS_PS = [5.0, 15.0, 30.0, 60.0]      # NLDM input transition axis, 10-90 %
 LOADS_FF = [2.0, 15.0, 40.0, 80.0]      # NLDM output load axis, per single-ended output pin
-CI_POINT = (1, 1)          # table point re-simulated in CI (transition index, load index)
+CI_POINT = (1, 1)          # table point the datasheet shows (transition index, load index)
+# Points every arc is re-simulated at in CI at every corner (libverify.py): transitions 15, 60 ps x loads 15, 40 fF;
+# (15, 15) is the stated CI point, (60, 40) is off the diagonal of the table (a transposed table moves it)
+CI_TRANS = (1, 3)
+CI_LOADS = (1, 2)
 EDGE_GAP = 300e-12         # time between two measured edges
 AC_FREQ = 1e9              # input capacitance: Im(I)/(2 pi f V) at this frequency
 SCAN_PS = [x * 2.0 for x in range(-10, 16)]   # setup/hold offsets scanned, ps
@@ -223,7 +227,9 @@ def follower_levels(cell, corner):
 
 
 # ---------------------------------------------------------------- op: static current, input capacitance, DC test
-def op_bench(cell, corner, lv):
+def op_bench(cell, corner, lv, ac=True):
+    """ac=False (CI): no small-signal input capacitance (only the datasheet shows it; the Liberty pin capacitance
+    is the large-signal one of cin_bench)."""
     d = cell.desc
     vdd, L = cell.head(corner)
     lev = cell.levels(corner, lv)
@@ -261,12 +267,12 @@ def op_bench(cell, corner, lv):
         body += set_state(s) + ["op", f"let i{s} = i(vdut)", f'echo "CHAR idd_s{s} $&i{s}"']
         for pin in src:
             body += [f"let j = i(V_{pin})", f'echo "CHAR iin_{pin}_s{s} $&j"']
-        for pin in src:
+        for pin in (src if ac else []):
             body += [f"alter @V_{pin}[acmag]=1", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
                      f"let cc = abs(imag(i(V_{pin})))/(2*3.141592653589793*{AC_FREQ:g})",
                      f'echo "CHAR cin_{pin}_s{s} $&cc"', f"alter @V_{pin}[acmag]=0"]
     r = echoes(C.run_ngspice(cell.run_dir(corner, "op"), control(L, body), cell.spiceinit))
-    caps = {p: max(r[f"cin_{p}_s{s}"] for s in states) * 1e15 for p in src}
+    caps = {p: max(r[f"cin_{p}_s{s}"] for s in states) * 1e15 for p in src} if ac else {}
     idd = [r[f"idd_s{s}"] for s in states]
     res = {"vdd": vdd, "idd_ma": C.mean(idd) * 1e3, "cin_ff": caps, "levels": lev, "vb": lv["vb"]}
     if any(level == "follower" for _, _, _, level in d.inputs()):
@@ -739,7 +745,7 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
     tstop = t + 50e-12
     waves = tran_run(cell, cell.run_dir(corner, tag or f"arc_{arc['id']}"), L, vecs,
                      f"tran 0.5p {tstop:.4e} 0 1p", runs)
-    res = {"cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": []}
+    res = {"cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": [], "edges": []}
     vm = {}
     for k in range(len(loads)):
         w = waves[f"load{k}"]
@@ -766,6 +772,8 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
             ta = [c[0] for c in C.crossings(tt, y, a_, te, tc) if c[1] == od]
             tb = [c[0] for c in C.crossings(tt, y, b_, tc, tend) if c[1] == od]
             key = "rise" if od > 0 else "fall"
+            if k == 0:   # what the simulation did: the input edge (of the positive pin) and the output's answer
+                res["edges"].append({"trans_ps": tr, "input": 1 if dirn else -1, "output": od})
             per[(key, tr)] = ((tc - xc[0][0]) * 1e12, (tb[0] - ta[-1]) * 1e12 if ta and tb else None)
         for key in ("rise", "fall"):
             for j, tr in enumerate(trans):
@@ -783,9 +791,10 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
 
 
 # ---------------------------------------------------------------- setup / hold
-def constraint_bench(cell, corner, opr, which):
+def constraint_bench(cell, corner, opr, which, tests=None, tag=None):
     """Scan of the data edge against the capture edge (latch: clock falling, dff: clock rising); each test
-    captures v after the output held the opposite value; pass = the output holds v at the end of the cycle."""
+    captures v after the output held the opposite value; pass = the output holds v at the end of the cycle.
+    tests: [(offset ps, v)] to run instead of the scan (CI); then the result is {"tests": [[offset, v, passed]]}."""
     d = cell.desc
     dp = d.capture_input()
     op = d.outputs()[0][0]
@@ -793,39 +802,40 @@ def constraint_bench(cell, corner, opr, which):
     latch = d.kind == "latch"
     single = d.kind in ("latch", "mux")   # one test cycle: the output shows the latch (mux: while CK is high)
     P = SCAN_CYCLE
-    cev, dev, tests = [], [], []
+    cev, dev, samples = [], [], []
     t = 0.0
     ck = 1 if latch else 0
-    for s in SCAN_PS:
-        for v in (1, 0):
-            cycles = [("preset", 1 - v), ("test", v)] if not single else [("test", v)]
-            for kind, val in cycles:
-                # latch: clock rises at t (transparent), falls at t + P/2 (capture); dff: falls at t, rises at t + P/2
-                # (mux: as the dff, its latch is transparent while the clock is low and captures at the rising edge)
-                cev += [(t, 1 if latch else 0, SRC_RAMP), (t + P / 2, 0 if latch else 1, SRC_RAMP)]
-                tc = t + P / 2 + SRC_RAMP / 2
-                if kind == "preset" or which == "hold":
-                    dev.append((t + 30e-12, val if kind == "preset" else v, SRC_RAMP))
-                    if kind == "test":
-                        dev.append((tc + s * 1e-12 - SRC_RAMP / 2, 1 - v, SRC_RAMP))
-                else:
-                    dev.append((t + 30e-12, 1 - v, SRC_RAMP))
-                    dev.append((tc - s * 1e-12 - SRC_RAMP / 2, v, SRC_RAMP))
+    for s, v in (tests or [(s, v) for s in SCAN_PS for v in (1, 0)]):
+        cycles = [("preset", 1 - v), ("test", v)] if not single else [("test", v)]
+        for kind, val in cycles:
+            # latch: clock rises at t (transparent), falls at t + P/2 (capture); dff: falls at t, rises at t + P/2
+            # (mux: as the dff, its latch is transparent while the clock is low and captures at the rising edge)
+            cev += [(t, 1 if latch else 0, SRC_RAMP), (t + P / 2, 0 if latch else 1, SRC_RAMP)]
+            tc = t + P / 2 + SRC_RAMP / 2
+            if kind == "preset" or which == "hold":
+                dev.append((t + 30e-12, val if kind == "preset" else v, SRC_RAMP))
                 if kind == "test":
-                    tests.append((s, v, t + P - 15e-12))
-                t += P
+                    dev.append((tc + s * 1e-12 - SRC_RAMP / 2, 1 - v, SRC_RAMP))
+            else:
+                dev.append((t + 30e-12, 1 - v, SRC_RAMP))
+                dev.append((tc - s * 1e-12 - SRC_RAMP / 2, v, SRC_RAMP))
+            if kind == "test":
+                samples.append((s, v, t + P - 15e-12))
+            t += P
     src, conn = sources(cell, opr["levels"], {d.clock: (cev, ck), dp: (dev, 0)}, {})
     load, _ = fanout_load(cell, opr)
     L += src + out_loads(cell, conn, load * 1e-15) + ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, "vdd_dut")]
     oneg = cell.se[op][1]
     vecs = [f"v({conn[op]})", f"v({conn[oneg]})"]
-    w = tran_run(cell, cell.run_dir(corner, which), L, vecs, f"tran 1p {t:.4e} 0 2p")["out"]
+    w = tran_run(cell, cell.run_dir(corner, tag or which), L, vecs, f"tran 1p {t:.4e} 0 2p")["out"]
     stated, _ = C.stated_swing(d, corner)
     y = diff(w, vecs[0], vecs[1])
     ok = {}
-    for s, v, ts in tests:
+    for s, v, ts in samples:
         x = C.interp(w["time"], y, ts)
         ok[(s, v)] = (x > SAMPLE_X * stated) if v else (x < -SAMPLE_X * stated)
+    if tests:
+        return {"tests": [[s, v, ok[(s, v)]] for s, v in tests]}
     res = {}
     for v, key in ((1, "rise"), (0, "fall")):
         # the smallest offset from which every larger offset of the scan passes

@@ -5,8 +5,9 @@
         every corner (typ, slow, fast): levels, static current, input capacitance, DC test, bit pattern against the
         Verilog model, swing, every arc's NLDM tables, setup/hold, toggle rate, Vce of every HBT -> DIR/char.json
   char.py ci    (same arguments) --lib LIBDIR [--corners typ slow]
-        the CI subset: bits + swing + Vce at typ and slow, one arc at one table point against the committed Liberty
-  char.py libcheck --ci DIR/ci.json --lib LIBDIR    the CI arc against a Liberty file (used by the damage test)
+        the CI subset: bits + swing + Vce at typ and slow (--corners); at every corner the operating point, every
+        arc at CI_TRANS x CI_LOADS and the setup/hold brackets, against the three Liberty files (libverify.py)
+  char.py libcheck --ci CI.json... --lib LIBDIR --budget B   those re-simulations against a Liberty directory
 Checks print 'FAIL ...' lines and exit 3; the results are written anyway. Every ngspice run is its own process
 with one thread; --jobs of them run at a time.
 """
@@ -112,6 +113,8 @@ def checks_corner(cell, corner, r):
             msgs.append(fail(f"{what} FO{k}", "a passing clock rate", "none", corner,
                              f"toggle {corner} FO{k}: no clock rate passes ({what})"))
     for which, a in r.get("constraints", {}).items():
+        if "tests" in a:   # CI's brackets of the stored constraints: judged against the Liberty (libverify.py)
+            continue
         for k in ("rise", "fall"):
             if a.get(k) is None:
                 msgs.append(fail(f"{which} (data {k})", "a passing offset", "none in the scan", corner,
@@ -127,9 +130,9 @@ def merge_vce(*ds):
     return out
 
 
-def corner_op(cell, corner):
+def corner_op(cell, corner, ac=True):
     lv = B.follower_levels(cell, corner)
-    op = B.op_bench(cell, corner, lv)
+    op = B.op_bench(cell, corner, lv, ac)
     if cell.desc.kind == "bias":
         op["bias"] = B.bias_bench(cell, corner)
         op["row"] = B.row_bench(cell, corner)
@@ -244,14 +247,30 @@ def summary(cell, res):
         for k, t in r.get("toggle", {}).items():
             s += f", toggle FO{k} {t['f_max_ghz']} GHz" + (f" ({t['data_rate_gbps']} Gb/s)" if "data_rate_gbps" in t else "")
         for k, t in r.get("constraints", {}).items():
-            s += f", {k} {t['rise']}/{t['fall']} ps"
+            if "tests" in t:   # CI: the bracketing offsets, passed (+) or failed (-)
+                s += f", {k} " + " ".join(f"{'+' if ok else '-'}{x:g}{'r' if v else 'f'}" for x, v, ok in t["tests"])
+            else:
+                s += f", {k} {t['rise']}/{t['fall']} ps"
         print(s)
 
 
 # ---------------------------------------------------------------- CI subset
-def ci_arc(cell):
-    arcs = B.arcs_of(cell)
-    return arcs[0]
+def constraint_tests(cell, corner):
+    """The two data offsets per direction that bracket a stored setup/hold constraint (cells/x/char.json): half a
+    scan step above it the capture must pass, one and a half steps below it fail. {which: [(offset, v)]}."""
+    import json
+    step = B.SCAN_PS[1] - B.SCAN_PS[0]
+    stored = json.load(open(os.path.join(C.ROOT, "cells", cell.name, "char.json")))["corners"][corner]
+    out = {}
+    for which in ("setup", "hold"):
+        c = stored.get("constraints", {}).get(which, {})
+        tests = []
+        for v, key in ((1, "rise"), (0, "fall")):
+            if c.get(key) is not None:
+                tests += [(c[key] + step / 2, v), (c[key] - 1.5 * step, v)]
+        if tests:
+            out[which] = tests
+    return out
 
 
 def cmd_ci(a):
@@ -260,31 +279,43 @@ def cmd_ci(a):
     dut = cell.prep(a.damage)
     d = cell.desc
     corners = a.corners
+    # the Liberty re-simulation (libverify.py): every corner, every arc, the constraints; not for damaged runs
+    lib_corners = [] if (a.damage or a.bits_only) else list(C.CORNER_ORDER)
+    op_corners = [c for c in C.CORNER_ORDER if c in corners or c in lib_corners]
     ex = pool(a.jobs)
     if a.op_from:   # a damaged netlist's bits run: the levels, input capacitances (loads) of the undamaged CI run
         import json
         prev = json.load(open(a.op_from))["corners"]
         ops = {c: prev[c]["op"] for c in corners}
     else:
-        ops = dict(zip(corners, ex.map(lambda c: corner_op(cell, c), corners)))
-    out = {c: {"op": ops[c]} for c in corners}
+        ops = dict(zip(op_corners, ex.map(lambda c: corner_op(cell, c, ac=False), op_corners)))
+    out = {c: {"op": ops[c]} for c in ops}
     futs = {}
     tag = "ci_bits" + (f"_{a.damage}" if a.damage else "")
     if "logic" in d.benches:
         for c in corners:
             futs[(c, "bits")] = ex.submit(B.bits_bench, cell, c, ops[c], dut, tag)
-        if not a.damage and not a.bits_only:
-            arc = ci_arc(cell)
-            i, j = B.CI_POINT
-            futs[("typ", "arc")] = ex.submit(B.arc_bench, cell, "typ", ops["typ"], arc, [B.TRANS_PS[i]],
-                                             [B.LOADS_FF[j]], "ci_arc")
+        arcs = B.arcs_of(cell) if lib_corners else []
+        trans = [B.TRANS_PS[i] for i in B.CI_TRANS]
+        loads = [B.LOADS_FF[j] for j in B.CI_LOADS]
+        for c in lib_corners:
+            for arc in arcs:
+                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc, trans, loads,
+                                                         f"ci_arc_{arc['id']}")
+            if d.seq():
+                for which, tests in constraint_tests(cell, c).items():
+                    futs[(c, "cons", which)] = ex.submit(B.constraint_bench, cell, c, ops[c], which, tests,
+                                                          f"ci_{which}")
+        arc_of = {arc["id"]: arc for arc in arcs}
     for k, f in futs.items():
         r = f.result()
         if k[1] == "bits":
             out[k[0]]["bits"] = r
             out[k[0]]["vce_max"] = r["vce_max"]
+        elif k[1] == "arc":
+            out[k[0]].setdefault("arcs", {})[k[2]] = {"arc": arc_of[k[2]], "result": r}
         else:
-            out[k[0]]["arc"] = {"arc": ci_arc(cell), "point": B.CI_POINT, "result": r}
+            out[k[0]].setdefault("constraints", {})[k[2]] = r
     ex.shutdown()
     msgs = []
     for c in corners:
@@ -298,15 +329,16 @@ def cmd_ci(a):
         kept = []
         for m in msgs:
             key = (m["figure"], d.cell, m["corner"]) if isinstance(m, dict) else None
-            if key in known and unmet.covers(known[key], m["measured"]):
+            if key in known and unmet.covers(known[key], m["measured"], cell.budget["unmet_cover_tolerance"]):
                 print(f"KNOWN (listed in UNMET.md as {known[key]}): {m['text']}")
             else:
                 kept.append(m)
         msgs = kept
     res = {"cell": d.cell, "corners": out, "wall_s": round(time.time() - t_start)}
     C.dump(rnd(res, 5), os.path.join(a.out, "ci.json" if not a.damage else f"ci_{a.damage}.json"))
-    if "arc" in out.get("typ", {}):
-        msgs += libcheck(res, a.lib)
+    if lib_corners:
+        import libverify
+        msgs += libverify.verify([res], a.lib, cell.budget["liberty_resim_tolerance"])
     summary(cell, {"cell": d.cell, "corners": out})
     for m in msgs:
         print(m if isinstance(m, str) else m["text"])
@@ -314,38 +346,17 @@ def cmd_ci(a):
     return 3 if msgs else 0
 
 
-def libcheck(ci, libdir, tol=0.10):
-    """The re-simulated arc point against the Liberty table entry (typ), within tol."""
-    cr = ci["corners"]["typ"]["arc"]
-    arc, r = cr["arc"], cr["result"]
-    cellname = ci["cell"]
-    path = os.path.join(libdir, "rulegrid_typ.lib")
-    lib = liberty.parse(path)
-    msgs = []
-    i, j = B.CI_POINT
-    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        tab = liberty.table(lib, cellname, arc["to"], arc["from"], key)
-        if tab is None:
-            msgs.append(f"FAIL liberty {cellname}: {path} holds no {key} table for {arc['from']} -> {arc['to']}")
-            continue
-        i1, i2, vals = tab
-        want = B.interp2(vals, i1, i2, B.TRANS_PS[i], B.LOADS_FF[j])
-        got = r[key][0][0]
-        ok = got is not None and abs(got - want) <= tol * abs(want)
-        print(f"liberty check {cellname} {arc['from']}->{arc['to']} {key} at {B.TRANS_PS[i]:g} ps, "
-              f"{B.LOADS_FF[j]:g} fF: re-simulated {got:.3f} ps, {os.path.basename(path)} {want:.3f} ps "
-              f"({'within' if ok else 'NOT within'} {tol * 100:.0f} %)")
-        if not ok:
-            msgs.append(f"FAIL liberty {cellname}: {arc['from']}->{arc['to']} {key} re-simulated {got:.3f} ps vs "
-                        f"{want:.3f} ps in {path} (more than {tol * 100:.0f} % apart)")
-    return msgs
+def libcheck(cis, libdir, budget):
+    """Every cell's CI re-simulation (ci.json contents) against the Liberty files of libdir (libverify.py)."""
+    import libverify
+    return libverify.verify(cis, libdir, C.read_budget(budget)["liberty_resim_tolerance"])
 
 
 def cmd_bitscheck(a):
     """The ngspice bits of a CI run (--ci) against a Verilog model (--model): every sampled bit must agree."""
     import json
     import verilog
-    ci = json.load(open(a.ci))
+    ci = json.load(open(a.ci[0]))
     cell = B.Cell(a)
     events, samples, init = B.pattern(cell)
     vbits = verilog.run(a.model, cell.desc, [(t0 + B.SRC_RAMP / 2, p, v) for t0, p, v in events], samples,
@@ -364,7 +375,7 @@ def cmd_bitscheck(a):
 
 def cmd_libcheck(a):
     import json
-    msgs = libcheck(json.load(open(a.ci)), a.lib)
+    msgs = libcheck([json.load(open(p)) for p in a.ci], a.lib, a.budget)
     for m in msgs:
         print(m)
     return 3 if msgs else 0
@@ -383,7 +394,7 @@ def main():
     ap.add_argument("--spiceinit")
     ap.add_argument("--out")
     ap.add_argument("--lib", default="lib")
-    ap.add_argument("--ci")
+    ap.add_argument("--ci", nargs="*")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--corners", nargs="*", default=None)
     ap.add_argument("--damage", choices=["halve-rl", "swap-inputs"], default=None)

@@ -277,6 +277,81 @@ def damage(src, dst, cell=None):
     print(f"liberty damage: {dst}: the first cell_rise table{' of ' + cell if cell else ''} halved")
 
 
+# Damaged copies of one cell's entries, each a fault CI's Liberty re-simulation check (libverify.py) must name:
+# kind -> (what is changed, the word the failure line must hold)
+DAMAGE_KINDS = {
+    "halve": ("the first cell_rise table halved", "cell_rise"),
+    "transpose": ("the first cell_rise table transposed (load and transition axes exchanged)", "cell_rise"),
+    "sense": ("the first timing_sense inverted (non_unate made positive_unate)", "timing_sense"),
+    "edge": ("the first rising_edge / falling_edge timing_type made the other", "timing_type"),
+    "setup": ("the first setup rise_constraint 3 scan steps later", "setup_"),
+    "hold": ("the first hold rise_constraint 3 scan steps earlier", "hold_"),
+    "cap": ("the first input pin's capacitance doubled", "capacitance"),
+    "leak": ("cell_leakage_power doubled (0 made 1)", "cell_leakage_power"),
+    "drop": ("the first timing group removed", "missing"),
+}
+
+
+def cell_span(text, cell):
+    """(start, end) of one cell group in a Liberty text."""
+    mc = re.search(r"^  cell \(" + re.escape(cell) + r"\) \{\n", text, re.M)
+    if not mc:
+        return None
+    nxt = re.compile(r"^  cell \(|^\}", re.M).search(text, mc.end())
+    return mc.start(), nxt.start() if nxt else len(text)
+
+
+def damage_text(text, cell, kind, step_ps=2.0):
+    """text with one entry of cell damaged (DAMAGE_KINDS); None where the cell has no such entry."""
+    span = cell_span(text, cell)
+    if span is None:
+        raise SystemExit(f"liberty damage: no cell {cell}")
+    a, b = span
+    body = text[a:b]
+
+    def first(pattern, fn, flags=0):
+        m = re.compile(pattern, flags).search(body)
+        return None if m is None else body[:m.start()] + fn(m) + body[m.end():]
+
+    def num(mm, k):
+        return f(float(mm.group(0)) * k)
+    if kind == "halve":
+        new = first(r"cell_rise \(\w+\) \{\s*values \(([^;]*)\);", lambda m: m.group(0).replace(
+            m.group(1), re.sub(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", lambda x: num(x, 0.5), m.group(1))))
+    elif kind == "transpose":
+        def tr(m):
+            rows = [[v.strip() for v in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(1))]
+            if len(rows) != len(rows[0]):
+                return m.group(0)
+            t = ", \\\n          ".join('"' + ", ".join(rows[j][i] for j in range(len(rows))) + '"'
+                                         for i in range(len(rows[0])))
+            return m.group(0).replace(m.group(1), " \\\n          " + t + " ")
+        new = first(r"cell_rise \(\w+\) \{\s*values \(([^;]*)\);", tr)
+    elif kind == "sense":
+        swap = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "positive_unate"}
+        new = first(r"timing_sense : (\w+);", lambda m: f"timing_sense : {swap[m.group(1)]};")
+    elif kind == "edge":
+        swap = {"rising_edge": "falling_edge", "falling_edge": "rising_edge"}
+        new = first(r"timing_type : (rising_edge|falling_edge);", lambda m: f"timing_type : {swap[m.group(1)]};")
+    elif kind in ("setup", "hold"):
+        k = 3 * step_ps if kind == "setup" else -3 * step_ps
+        new = first(r"timing_type : " + kind + r"_\w+;\s*rise_constraint \(scalar\) \{\s*values \(\"([^\"]*)\"\);",
+                    lambda m: m.group(0).replace(f'"{m.group(1)}"', f'"{f(float(m.group(1)) + k, 3)}"'))
+    elif kind == "cap":
+        new = first(r"direction : input;\s*capacitance : ([\d.]+);",
+                    lambda m: m.group(0).replace(m.group(1), f(float(m.group(1)) * 2, 3)))
+    elif kind == "leak":
+        new = first(r"cell_leakage_power : ([\d.]+);",
+                    lambda m: f"cell_leakage_power : {f(float(m.group(1)) * 2) if float(m.group(1)) else '1'};")
+    elif kind == "drop":
+        new = first(r"^      timing \(\) \{\n.*?^      \}\n", lambda m: "", re.M | re.S)
+    else:
+        raise SystemExit(f"liberty damage: unknown kind {kind} ({', '.join(DAMAGE_KINDS)})")
+    if new is None or new == body:
+        return None
+    return text[:a] + new + text[b:]
+
+
 def area_check(celldirs, bump=0.0):
     """Each committed char.json's area equals its cell's LEF (else the results are of an older layout). bump: added
     to the first LEF area (the check's own damaged copy). Returns the failure lines."""

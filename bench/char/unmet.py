@@ -49,7 +49,7 @@ def listed(path):
     return out
 
 
-def covers(row_measured, measured, rel=0.03):
+def covers(row_measured, measured, rel):
     """A listed row covers a failed figure measured within rel of the listed value (same unit); a figure that got
     worse (or another unit, or a text) is not covered."""
     import re

@@ -7,6 +7,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "tech/check_limits.hpp"
 #include "tech/ratings.hpp"
 #include "tech/technology.hpp"
 #include "util/errors.hpp"
@@ -832,7 +833,9 @@ std::string budget_csv(const Inputs& in, const Design& d) {
     << "vgs_limit," << fmt("%.3f", rt.nmos_vgs_max_v) << "\n"
     << "icmax_ma_per_emitter," << fmt("%.3f", rt.npn_icmax_ma_per_emitter) << "\n"
     << "mos_vt," << fmt("%.3f", in.level("mos_vt", "typ")) << "\n"
-    << "tail_tolerance," << fmt("%.3f", d.choices.tail_tolerance) << "\n";
+    << "tail_tolerance," << fmt("%.3f", d.choices.tail_tolerance) << "\n"
+    << "liberty_resim_tolerance," << fmt("%.3f", tech::check_limits().liberty_resim_tolerance) << "\n"
+    << "unmet_cover_tolerance," << fmt("%.3f", tech::check_limits().unmet_cover_tolerance) << "\n";
   for (const char* k : kCorners)
     o << "pair_current_factor_" << k << "," << fmt("%.3f", d.factor_max.at(k)) << "\n";
   // The clock emitter follower that drives follower-level inputs (nMOS gates): the current-budget bench

@@ -1,0 +1,362 @@
+"""The Liberty views against CI's own re-simulation (issue 18), not against the stored results they were written from.
+
+`make char-ci-x` re-simulates, on the cell's extracted netlist at every corner (typ, slow, fast): the operating
+point (supply current, large-signal input capacitance of every input pin), every arc of the cell at the points
+CI_TRANS x CI_LOADS of the NLDM grid (both input directions, the edges' directions kept), and for a sequential cell
+each setup and hold constraint at two data offsets that bracket it. verify() then reads the three Liberty files
+and compares every entry type with that re-simulation:
+
+  cell_rise, cell_fall, rise_transition, fall_transition of every timing group (each single-ended pin pair of each
+      arc), at every re-simulated point, bilinear in the table as a timer reads it: within the tolerance of the
+      table's entry (tech::CheckLimits::liberty_resim_tolerance, budget.csv); rise and fall of a pin follow the
+      pin's polarity (the negative pin of a pair rises when the pair falls);
+  timing_sense: the sign with which the simulated output answers the simulated input edge, times the two pins'
+      polarities (non_unate where the Verilog model's truth table has both senses);
+  timing_type of a clock arc: the direction of the simulated clock edge on that pin (rising_edge / falling_edge);
+  setup / hold (rise_constraint, fall_constraint): the re-simulated capture passes at one offset and fails at the
+      other, so the constraint lies in a known interval (one scan step wide); the table must lie in it;
+  pin capacitance: the large-signal input capacitance of that pin at that corner, within the tolerance;
+  cell_leakage_power: supply current x VDD at that corner, within the tolerance;
+  and completeness: every timing group of the file is one that was re-simulated, and every re-simulated one is there.
+
+Failures are lines 'FAIL liberty <cell> <corner>: <arc or pin>: <table or attribute> ...' naming the file.
+"""
+import os
+
+import benches as B
+import common as C
+import liberty
+
+SENSE_OF_SIGN = {1: "positive_unate", -1: "negative_unate"}
+
+
+def _timings(pin_group):
+    return [t for t in pin_group["groups"] if t["type"] == "timing"]
+
+
+def _table(tpls, group, key):
+    for tb in group["groups"]:
+        if tb["type"] == key:
+            if tb["args"] and tb["args"][0] == "scalar":
+                return None, None, [[float(x) for x in tb["attrs"]["values"][0].split(",")]]
+            tpl = tpls[tb["args"][0]]
+            i1 = [float(x) for x in tpl["attrs"]["index_1"][0].split(",")]
+            i2 = [float(x) for x in tpl["attrs"]["index_2"][0].split(",")]
+            vals = [[float(x) for x in row.split(",")] for row in tb["attrs"]["values"]]
+            return i1, i2, vals
+    return None
+
+
+def _within(got, want, tol):
+    """got (re-simulated) within tol of want (the table's entry)."""
+    if got is None or want is None:
+        return False
+    return abs(got - want) <= tol * abs(want) + 1e-12
+
+
+class Report:
+    def __init__(self, cell, corner, path):
+        self.cell, self.corner, self.path = cell, corner, os.path.basename(path)
+        self.msgs, self.count, self.worst = [], 0, (0.0, "")
+
+    def fail(self, what):
+        self.msgs.append(f"FAIL liberty {self.cell} {self.corner}: {what} ({self.path})")
+
+    def value(self, what, got, want, tol, unit):
+        """One compared entry: got re-simulated, want in the file."""
+        self.count += 1
+        if _within(got, want, tol):
+            dev = abs(got - want) / abs(want) if want else 0.0
+            if dev >= self.worst[0]:
+                self.worst = (dev, what)
+            return True
+        dev = "" if got is None or not want else f", {abs(got - want) / abs(want) * 100:.1f} % of the entry"
+        self.fail(f"{what}: {want:.4g} {unit} in the file, re-simulated "
+                  f"{'nothing' if got is None else f'{got:.4g} {unit}'} (more than {tol * 100:.0f} % apart{dev})")
+        return False
+
+
+def verify_cell(ci, corner, cg, tpls, path, tol, desc):
+    """Failure lines and (entries compared, worst deviation) of one cell at one corner."""
+    d = desc
+    se = d.single_ended()
+    rep = Report(ci["cell"], corner, path)
+    r = ci["corners"].get(corner)
+    if cg is None:
+        rep.fail("the cell is missing from the file")
+        return rep
+    if not r or "op" not in r:
+        rep.fail("CI did not re-simulate this corner (make char-ci-x writes every corner)")
+        return rep
+    op = r["op"]
+    pins = {g["args"][0]: g for g in cg["groups"] if g["type"] == "pin"}
+    # leakage: the supply current the cell draws (a termination carries its driver's current: 0)
+    want_leak = op["idd_ma"] * op["vdd"] if ("logic" in d.benches or d.kind == "bias") else 0.0
+    got_leak = cg["attrs"].get("cell_leakage_power")
+    if got_leak is None:
+        rep.fail("cell_leakage_power missing")
+    elif want_leak == 0.0:
+        rep.count += 1
+        if float(got_leak) != 0.0:
+            rep.fail(f"cell_leakage_power {got_leak} in the file, the cell has no current of its own (0)")
+    else:
+        rep.value("cell_leakage_power", want_leak, float(got_leak), tol, "mW")
+    # pin capacitance: the large-signal input capacitance at this corner
+    for p, c in sorted(op["cin_ff"].items()):
+        g = pins.get(p)
+        if g is None or "capacitance" not in g["attrs"]:
+            rep.fail(f"pin {p}: no capacitance in the file")
+            continue
+        rep.value(f"pin {p} capacitance", c, float(g["attrs"]["capacitance"]), tol, "fF")
+    used = set()
+    # arcs
+    for aid, ar in sorted(r.get("arcs", {}).items()):
+        arc, res = ar["arc"], ar["result"]
+        fpos, fneg = arc["from"], se[arc["from"]][1]
+        opos, oneg = arc["to"], se[arc["to"]][1]
+        name = f"{fpos}->{opos}"
+        edges = res.get("edges") or []
+        if not edges:
+            rep.fail(f"{name}: the re-simulation kept no edge directions")
+            continue
+        comb = arc["type"] == "combinational"
+        if comb:
+            signs = {e["input"] * e["output"] for e in edges}
+            sim_sign = signs.pop() if len(signs) == 1 else 0
+            if arc["sense"] != "non_unate" and SENSE_OF_SIGN.get(sim_sign) != arc["sense"]:
+                rep.fail(f"{name}: the simulated output answers the input with sign {sim_sign:+d}, the Verilog "
+                         f"model's truth table says {arc['sense']}")
+        else:
+            clk = {e["input"] for e in edges}
+            if len(clk) != 1:
+                rep.fail(f"{name}: the re-simulated clock edges go both ways")
+                continue
+            clk_dir = clk.pop()
+        for rel, ipol in ((fpos, 1), (fneg, -1)):
+            for pin, opol in ((opos, 1), (oneg, -1)):
+                what = f"{rel}->{pin}"
+                if pin not in pins:
+                    rep.fail(f"{what}: pin {pin} missing")
+                    continue
+                groups = [t for t in _timings(pins[pin]) if t["attrs"].get("related_pin") == rel]
+                if comb:
+                    want_type = "combinational"
+                    want_sense = "non_unate" if arc["sense"] == "non_unate" else SENSE_OF_SIGN.get(sim_sign * ipol * opol)
+                    if want_sense is None:   # (reported above: the simulation and the model disagree)
+                        continue
+                else:
+                    want_type = "rising_edge" if clk_dir * ipol > 0 else "falling_edge"
+                    want_sense = None
+                cand = [t for t in groups if t["attrs"].get("timing_type", "combinational") == want_type]
+                if len(cand) != 1:
+                    have = ", ".join(t["attrs"].get("timing_type", "combinational") for t in groups)
+                    rep.fail(f"{what}: timing_type: the simulated {'clock edge' if not comb else 'arc'} is "
+                             f"{want_type}; " + (f"the file's groups for this pin pair are: {have}" if have else
+                                                 "the timing group is missing from the file"))
+                    continue
+                t = cand[0]
+                used.add(id(t))
+                sense = t["attrs"].get("timing_sense")
+                rep.count += 1
+                if want_sense and sense != want_sense:
+                    rep.fail(f"{what}: timing_sense: {sense or 'missing'} in the file, the re-simulation gives "
+                             f"{want_sense} (the output {'follows' if sim_sign * ipol * opol > 0 else 'opposes'} the "
+                             f"input)")
+                elif not want_sense and sense not in (None, "non_unate"):
+                    rep.fail(f"{what}: timing_sense {sense} on a clock-edge arc (the output follows the data)")
+                # rise/fall of this pin: the pair's rise for the positive pin, its fall for the negative one
+                for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    sim_key = key if opol > 0 else key.replace("rise", "@").replace("fall", "rise").replace("@", "fall")
+                    tb = _table(tpls, t, key)
+                    if tb is None or tb[0] is None:
+                        rep.fail(f"{what}: no {key} table")
+                        continue
+                    i1, i2, vals = tb
+                    for i, tr in enumerate(res["index_1"]):
+                        for j, ld in enumerate(res["index_2"]):
+                            want = B.interp2(vals, i1, i2, tr, ld)
+                            rep.value(f"{what} {key} at {tr:g} ps, {ld:g} fF", res[sim_key][i][j], want, tol, "ps")
+    # setup / hold of the captured data pin against both clock pins
+    if d.seq():
+        cp, cn, _, _ = d.clock_pair()
+        dp = d.capture_input()
+        dn = se[dp][1]
+        step = B.SCAN_PS[1] - B.SCAN_PS[0]
+        capture = {cp: "falling" if d.kind == "latch" else "rising"}
+        capture[cn] = {"falling": "rising", "rising": "falling"}[capture[cp]]
+        for which in ("setup", "hold"):
+            tests = r.get("constraints", {}).get(which, {}).get("tests", [])
+            for pin, ppol in ((dp, 1), (dn, -1)):
+                for clk in (cp, cn):
+                    ttype = f"{which}_{capture[clk]}"
+                    groups = [t for t in _timings(pins.get(pin, {"groups": []}))
+                              if t["attrs"].get("related_pin") == clk and t["attrs"].get("timing_type") == ttype]
+                    for key, v in (("rise_constraint", 1 if ppol > 0 else 0), ("fall_constraint", 0 if ppol > 0 else 1)):
+                        mine = [(s, ok) for s, vv, ok in tests if vv == v]
+                        what = f"{pin} {ttype} (related_pin {clk}) {key}"
+                        if not groups:
+                            if mine:
+                                rep.fail(f"{what}: missing (the re-simulation captures the data)")
+                            continue
+                        used.update(id(t) for t in groups)
+                        tb = _table(tpls, groups[0], key)
+                        if not mine:
+                            rep.fail(f"{what}: in the file, not re-simulated (no stored constraint to bracket)")
+                            continue
+                        if tb is None:
+                            rep.fail(f"{what}: missing")
+                            continue
+                        s = tb[2][0][0]
+                        lo = max([x for x, ok in mine if not ok], default=None)   # the capture fails here
+                        hi = min([x for x, ok in mine if ok], default=None)       # and passes here
+                        rep.count += 1
+                        # the scan's constraint is the first grid offset from which the capture passes: above the
+                        # failing offset, less than one step above the passing one
+                        if (lo is not None and s <= lo) or (hi is not None and s >= hi + step):
+                            rep.fail(f"{what}: {s:g} ps in the file; the re-simulated capture "
+                                     + (f"fails at {lo:g} ps" if lo is not None else "")
+                                     + (" and " if lo is not None and hi is not None else "")
+                                     + (f"passes at {hi:g} ps" if hi is not None else "")
+                                     + f", so it lies in ({lo if lo is not None else '-inf'}, "
+                                       f"{hi + step if hi is not None else 'inf'}) ps")
+    # completeness: no timing group in the file that CI did not re-simulate
+    for p, g in sorted(pins.items()):
+        for t in _timings(g):
+            if id(t) not in used:
+                rep.fail(f"{t['attrs'].get('related_pin')}->{p}: a timing group "
+                         f"({t['attrs'].get('timing_type', 'combinational')}) that CI did not re-simulate")
+    return rep
+
+
+def verify(cis, libdir, tol, say=print, every_cell=False):
+    """Every cell of cis (ci.json contents) in the three Liberty files of libdir. Returns the failure lines.
+    every_cell: also every cell of the files must be one of cis (re-simulated)."""
+    msgs = []
+    descs = {ci["cell"]: C.Desc(os.path.join(C.ROOT, "cells", ci["cell"], f"{ci['cell']}.desc")) for ci in cis}
+    for corner in C.CORNER_ORDER:
+        path = os.path.join(libdir, f"rulegrid_{corner}.lib")
+        if not os.path.exists(path):
+            msgs.append(f"FAIL liberty: {path} missing")
+            continue
+        lib = liberty.parse(path)
+        tpls = {g["args"][0]: g for g in lib["groups"] if g["type"] == "lu_table_template"}
+        cells = {g["args"][0]: g for g in lib["groups"] if g["type"] == "cell"}
+        if every_cell:
+            for name in sorted(set(cells) - set(descs)):
+                msgs.append(f"FAIL liberty {name} {corner}: in {os.path.basename(path)}, not re-simulated by CI")
+        for ci in sorted(cis, key=lambda x: x["cell"]):
+            rep = verify_cell(ci, corner, cells.get(ci["cell"]), tpls, path, tol, descs[ci["cell"]])
+            worst = f"; largest deviation {rep.worst[0] * 100:.1f} % ({rep.worst[1]})" if rep.worst[1] else ""
+            say(f"liberty check {ci['cell']} {corner}: {rep.count} entries of {os.path.basename(path)} against "
+                f"CI's re-simulation, {len(rep.msgs)} outside {tol * 100:.0f} % or wrong{worst}")
+            msgs += rep.msgs
+    return msgs
+
+
+# ---------------------------------------------------------------- commands
+def _load(paths):
+    import json
+    return [json.load(open(p)) for p in paths]
+
+
+def _copy_lib(libdir, dst, replace=None):
+    """dst: a copy of the three Liberty files of libdir; replace: a file standing in place of the one of its
+    corner (the corner from its name: rulegrid_<corner>...lib)."""
+    import re
+    import shutil
+    os.makedirs(dst, exist_ok=True)
+    for c in C.CORNER_ORDER:
+        shutil.copy(os.path.join(libdir, f"rulegrid_{c}.lib"), os.path.join(dst, f"rulegrid_{c}.lib"))
+    if replace:
+        m = re.match(r"rulegrid_(typ|slow|fast)", os.path.basename(replace))
+        if not m:
+            raise SystemExit(f"libverify: {replace}: the file name does not say its corner (rulegrid_<corner>...)")
+        shutil.copy(replace, os.path.join(dst, f"rulegrid_{m.group(1)}.lib"))
+        return m.group(1)
+    return None
+
+
+def cmd_selftest(cis, libdir, tol, out):
+    """Each kind of damaged entry (liberty.DAMAGE_KINDS), of each cell in cis, in one corner's file (the kinds
+    take the corners in turn), must fail naming the cell, the corner and the entry."""
+    bad = 0
+    for ci in cis:
+        cell = ci["cell"]
+        for k, (kind, (what, word)) in enumerate(liberty.DAMAGE_KINDS.items()):
+            corner = C.CORNER_ORDER[k % len(C.CORNER_ORDER)]
+            src = os.path.join(libdir, f"rulegrid_{corner}.lib")
+            text = liberty.damage_text(open(src).read(), cell, kind, B.SCAN_PS[1] - B.SCAN_PS[0])
+            if text is None:
+                continue   # the cell has no such entry
+            dst = os.path.join(out, cell, kind)
+            _copy_lib(libdir, dst)
+            open(os.path.join(dst, f"rulegrid_{corner}.lib"), "w").write(text)
+            msgs = verify(cis, dst, tol, say=lambda *_: None)
+            named = [m for m in msgs if f"liberty {cell} {corner}:" in m and word in m]
+            others = [m for m in msgs if f"liberty {cell} {corner}:" not in m]
+            if named and not others:
+                print(f"libverify selftest {cell} {corner}: {what}: caught ({named[0]})")
+            else:
+                bad += 1
+                print(f"libverify selftest {cell} {corner}: {what}: NOT caught as such "
+                      f"({len(named)} lines naming it, {len(others)} about something else)")
+                for m in (msgs or ["(no failure at all)"])[:5]:
+                    print("  " + m)
+    return 1 if bad else 0
+
+
+def cmd_case(cis, libdir, tol, out, replace, expect, names):
+    """A Liberty file standing in place of the committed one of its corner: 'reject' (failure lines, one of them
+    holding every word of names) or 'accept' (no failure)."""
+    dst = os.path.join(out, os.path.basename(os.path.dirname(os.path.abspath(replace))) + "_" +
+                       os.path.basename(replace).replace(".lib", ""))
+    corner = _copy_lib(libdir, dst, replace)
+    msgs = verify(cis, dst, tol, say=lambda *_: None, every_cell=True)
+    named = [m for m in msgs if all(w in m for w in names)]
+    if expect == "reject":
+        ok = bool(named)
+        print(f"libverify case {replace} ({corner}): {'rejected' if msgs else 'ACCEPTED'}"
+              + (f": {named[0]}" if named else f" (no failure line names {' '.join(names)})" if msgs else "")
+              + ("" if ok else " -- expected a rejection naming " + " ".join(names)))
+        if msgs and len(msgs) > 1:
+            print(f"  ({len(msgs)} failure lines; the first: {msgs[0]})")
+    else:
+        ok = not msgs
+        print(f"libverify case {replace} ({corner}): {'accepted' if ok else 'REJECTED'}"
+              + ("" if ok else f" -- expected to be accepted: {msgs[0]}"))
+    return 0 if ok else 1
+
+
+def main():
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(description="Liberty files against CI's re-simulation (see the module text)")
+    ap.add_argument("cmd", choices=["check", "selftest", "case"])
+    ap.add_argument("--ci", nargs="+", required=True, help="ci.json of every cell to check")
+    ap.add_argument("--lib", default=os.path.join(C.ROOT, "lib"))
+    ap.add_argument("--budget", required=True, help="build/sizing/budget.csv (the tolerance)")
+    ap.add_argument("--out", default=os.path.join(C.ROOT, "build", "libverify"))
+    ap.add_argument("--replace", help="case: a Liberty file standing in place of the committed one of its corner")
+    ap.add_argument("--expect", choices=["reject", "accept"])
+    ap.add_argument("--names", nargs="*", default=[], help="case: words a failure line must hold")
+    a = ap.parse_args()
+    cis = _load(a.ci)
+    tol = C.read_budget(a.budget)["liberty_resim_tolerance"]
+    if a.cmd == "check":
+        msgs = verify(cis, a.lib, tol, every_cell=True)
+        for m in msgs:
+            print(m)
+        if not msgs:
+            print(f"libverify: {len(cis)} cells, every entry of {a.lib}/rulegrid_{{typ,slow,fast}}.lib within "
+                  f"{tol * 100:.0f} % of CI's re-simulation (or equal to it)")
+        return 3 if msgs else 0
+    if a.cmd == "selftest":
+        return cmd_selftest(cis, a.lib, tol, os.path.join(a.out, "selftest"))
+    if not a.replace or not a.expect:
+        raise SystemExit("libverify case: --replace FILE --expect reject|accept")
+    return cmd_case(cis, a.lib, tol, os.path.join(a.out, "case"), a.replace, a.expect, a.names)
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
