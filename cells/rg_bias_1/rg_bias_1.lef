@@ -10,7 +10,7 @@ MACRO rg_bias_1
   SYMMETRY X Y ;
   SITE rgCmlSite ;
   PIN VB
-    DIRECTION INPUT ;
+    DIRECTION OUTPUT ;
     USE ANALOG ;
     PORT
       LAYER Metal2 ;

@@ -10,7 +10,7 @@
 cell rg_bias_1
 width 178
 
-pin VB  bias
+pin VB  bias output
 pin VDD power
 pin VSS ground
 internal O D H RHM RJM ROM1 ROM2

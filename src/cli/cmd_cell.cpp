@@ -629,10 +629,8 @@ CellOutputs generate(const SymbolicCell& cell, const std::map<std::string, Footp
 
   LefMacro macro{cell.name, templ.site_name, placement.width, placement.height, {}, {}};
   for (const auto& pin : cell.pins) {
-    LefPin lef_pin{pin.name, "INPUT", "SIGNAL", {}};
-    if (pin.kind == PinKind::Output) lef_pin.direction = "OUTPUT";
+    LefPin lef_pin{pin.name, lef_direction(pin.direction), "SIGNAL", {}};
     if (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) {
-      lef_pin.direction = "INOUT";
       lef_pin.use = pin.kind == PinKind::Power ? "POWER" : "GROUND";
     } else if (pin.kind == PinKind::Bias) {
       lef_pin.use = "ANALOG";

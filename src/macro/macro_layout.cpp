@@ -258,7 +258,7 @@ MacroLayout build_macro_layout(const prbs::Floorplan& f, const prbs::PrbsMacro& 
       s.net = net, s.instance = c.name, s.pin = port;
       // A Metal2 bar runs up from (column, row), a Metal3 bar right from it (template: pin_bar_nodes nodes).
       s.on_metal3 = sp_->layer == "Metal3";
-      s.source = sp_->kind == PinKind::Output;
+      s.source = sp_->direction == PinDirection::Output;
       if (!budget.empty()) s.pin_ma = budget[c.cell][port];
       // The cell drew the bar as wide as its route for the pin's budget (cmd_cell.cpp pin_bar_box).
       const int ht = s.pin_ma > 0 ? std::max(0, (tech::wide_route_for(s.pin_ma).tracks - 1) / 2) : 0;

@@ -152,6 +152,19 @@ void check_parameters(const SymbolicDevice& device, const std::string& file) {
     throw InputError(file, line, who + ": ng=" + device.parameters.at("ng") + " is odd (device access needs an even finger count: ng=2, 4, ...)");
 }
 
+}  // namespace
+
+const char* lef_direction(PinDirection direction) {
+  switch (direction) {
+    case PinDirection::Output: return "OUTPUT";
+    case PinDirection::Inout: return "INOUT";
+    case PinDirection::Input: break;
+  }
+  return "INPUT";
+}
+
+namespace {
+
 PinKind parse_pin_kind(const std::string& word, const std::string& file, int line) {
   static const std::map<std::string, PinKind> kinds = {{"input", PinKind::Input},   {"output", PinKind::Output},
                                                        {"power", PinKind::Power},   {"ground", PinKind::Ground},
@@ -190,17 +203,27 @@ SymbolicCell parse_symbolic_cell(const std::string& text, const std::string& fil
       cell.width_sites = parse_grid_coordinate(w[1], file, line, "width", max_width);
       cell.width_line = line;
     } else if (keyword == "pin") {
-      // pin <name> <kind> [<layer> <column> <row>]
-      if (w.size() != 3 && w.size() != 6)
-        throw InputError(file, line, "expected 'pin <name> <kind>' or 'pin <name> <kind> <layer> <column> <row>'");
+      // pin <name> <kind> [<layer> <column> <row>]; pin <name> bias [input|output]
+      if (w.size() < 3 || w.size() > 6 || w.size() == 5)
+        throw InputError(file, line, "expected 'pin <name> <kind>', 'pin <name> bias input|output' or 'pin <name> <kind> <layer> <column> <row>'");
       SymbolicPin pin;
       check_name(w[1], "pin", file, line);
       pin.name = w[1];
       pin.kind = parse_pin_kind(w[2], file, line);
       pin.line = line;
+      pin.direction = pin.kind == PinKind::Output ? PinDirection::Output
+                      : (pin.kind == PinKind::Power || pin.kind == PinKind::Ground) ? PinDirection::Inout
+                                                                                    : PinDirection::Input;
       const bool template_pin = pin.kind == PinKind::Power || pin.kind == PinKind::Ground || pin.kind == PinKind::Bias;
-      if (template_pin && w.size() != 3)
-        throw InputError(file, line, "pin '" + pin.name + "' is a rail or the bias track: its place is fixed by the template");
+      if (pin.kind == PinKind::Bias && w.size() == 4) {
+        // who drives the bias track here: 'input' (a tail gate, the default) or 'output' (the cell drives VB)
+        if (w[3] == "output") pin.direction = PinDirection::Output;
+        else if (w[3] != "input")
+          throw InputError(file, line, "bias pin '" + pin.name + "': direction '" + w[3] + "' is not input or output");
+      } else if (template_pin && w.size() != 3) {
+        throw InputError(file, line, "pin '" + pin.name + "' is a rail or the bias track: its place is fixed by the template" +
+                                         std::string(pin.kind == PinKind::Bias ? " (only a direction may follow: input or output)" : ""));
+      }
       if (!template_pin) {
         if (w.size() != 6) throw InputError(file, line, "signal pin '" + pin.name + "' needs <layer> <column> <row>");
         if (w[3] != "Metal2" && w[3] != "Metal3")

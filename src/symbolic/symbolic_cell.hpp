@@ -10,13 +10,22 @@ namespace rulegrid {
 
 enum class PinKind { Input, Output, Power, Ground, Bias };
 
+// Who drives the pin, as every view of the cell states it (LEF DIRECTION, Liberty direction, Verilog port, CDL
+// *.PININFO, .desc): input and output signal pins are what their kind says, rails are inout, a bias pin is an
+// input (a tail gate on the row's VB track) unless the .sym says 'pin <name> bias output' (the cell drives it).
+enum class PinDirection { Input, Output, Inout };
+
 struct SymbolicPin {
   std::string name;
   PinKind kind = PinKind::Input;
   std::string layer;  // Metal2 or Metal3 for signal pins; rails and the bias track are fixed by the template
   int column = -1, row = -1;
   int line = 0;
+  PinDirection direction = PinDirection::Input;
 };
+
+// The LEF DIRECTION word of a pin direction: INPUT, OUTPUT or INOUT.
+const char* lef_direction(PinDirection direction);
 
 struct SymbolicDevice {
   std::string name;

@@ -3,6 +3,8 @@
 #include <cstdlib>
 #include <iostream>
 #include <string>
+#include <tuple>
+#include <vector>
 
 #include "placement/device_access.hpp"
 #include "unit_check.hpp"
@@ -106,6 +108,32 @@ int main() {
   expect_error("bad_pin_layer.sym", 3, "not a pin layer");
   expect_error("overlap.sym", 6, "overlaps device 'R1'", true);
   expect_error("collector_on_vss.sym", 10, "collector can only be tied to the supply rail", true);
+  expect_error("bad_bias_direction.sym", 3, "direction 'inout' is not input or output");
+  expect_error("rail_direction.sym", 4, "is a rail or the bias track");
+
+  // Pin directions (issue 20): a signal pin is what its kind says, rails are inout, a bias pin is an input unless
+  // the .sym says 'pin VB bias output'; a cell that declares no bias pin gets an input VB track.
+  try {
+    auto direction_of = [](const SymbolicCell& c, const std::string& name) {
+      const SymbolicPin* p = c.pin(name);
+      return p ? std::string(lef_direction(p->direction)) : std::string("(none)");
+    };
+    const SymbolicCell bias = read_symbolic_cell(cases + "bias_output.sym");
+    const SymbolicCell good = read_symbolic_cell(cases + "good.sym");
+    const std::vector<std::tuple<std::string, std::string, std::string>> want = {
+        {"bias_output.sym", "VB", "OUTPUT"}, {"bias_output.sym", "VDD", "INOUT"},
+        {"good.sym", "A", "INPUT"}, {"good.sym", "VDD", "INOUT"}, {"good.sym", "VB", "INPUT"}};
+    for (const auto& [file, pin, dir] : want) {
+      const std::string got = direction_of(file == "good.sym" ? good : bias, pin);
+      if (got != dir) {
+        std::cerr << file << ": pin " << pin << " direction " << got << ", expected " << dir << "\n";
+        ++failures;
+      }
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "pin directions: unexpected error " << e.what() << "\n";
+    ++failures;
+  }
 
   // Guard rings in one row with a gap between them form one group tied to VSS once (bridged on Metal1);
   // an emitter follower's collector (C on VDD) is tied to the VDD rail and is not a routed terminal.

@@ -8,6 +8,7 @@ cell <name>                                   # the GDS top cell and LEF macro n
 width <sites>                                 # cell width in 0.48 um sites (the kit's CoreSite width)
 pin <name> input|output <Metal2|Metal3> <column> <row>   # a signal pin: a bar of 3 grid nodes from here
 pin <name> power|ground|bias                  # VDD / VSS rail or the VB track (placed by the template)
+pin <name> bias output                        # the VB track, driven by this cell (a bias reference)
 internal <net> ...                            # nets inside the cell
 device <name> <kind> <param=value>... at <column> <row>
 net <device>.<terminal> <net>                 # a net stub on a device terminal
@@ -27,12 +28,19 @@ the ground rail). Every cell carries the VB track: a cell that declares no `bias
 (a feed-through; its CDL lists VB as a pin).
 Parameters go to the kit's PCell as written (`w=2u`, `Nx=1`).
 
+Pin directions (the LEF's `DIRECTION`): `input` and `output` pins are what their kind says, `power` and `ground`
+are `INOUT`, a `bias` pin is `INPUT` (a tail gate on the row's VB track) unless the line says `pin <name> bias output`
+(the cell drives the track: rg_bias_1); `pin <name> bias input` is the default written out. Every other view of the
+cell (.desc, Verilog model, hand CDL `*.PININFO`, Liberty) must state the same direction: `make pindir-check`
+(docs/pin-directions.md). `rulegrid pins <cell.sym>` lists the pins as the tool reads them (name, kind, LEF
+direction, line).
+
 Anchors (the grid node a device is placed at): `nmos` = column of the first drain strip, row = bottom of
 Activ; `npn13G2` = emitter centre; resistors = centre column of the body, row = bottom of the body.
 
 Checked: unknown device kind, unknown terminal, unknown net, net declared twice, off-grid (non-integer)
 position, device or pin outside the cell, a terminal without a net stub, a pin no terminal connects to,
-a signal pin on a layer other than Metal2/Metal3; after probing the PCells, devices whose drawn outlines
+a signal pin on a layer other than Metal2/Metal3, a direction on a rail or a bias direction other than input/output; after probing the PCells, devices whose drawn outlines
 (Activ, GatPoly, Metal1, Metal2) overlap.
 
 ## Limits and bad input (issue 14)
