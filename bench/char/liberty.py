@@ -75,9 +75,9 @@ def write_cell(ch, corner, tpl):
         L += [f"    pg_pin ({p}) {{", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }"]
     for p in d.pins_of("ground"):
         L += [f"    pg_pin ({p}) {{", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
-    for p in d.pins_of("bias"):
+    for p in d.pins_of("bias"):   # input: a tail gate on the VB track; output: the cell drives it (the .desc says)
         L += [f"    pg_pin ({p}) {{", "      pg_type : internal_power;", "      voltage_name : VB;",
-              "      direction : input;", "    }"]
+              f"      direction : {d.direction(p)};", "    }"]
     pwr = (d.pins_of("power") or ["VDD"])[0]
     gnd = (d.pins_of("ground") or ["VSS"])[0]
     seq = d.seq()

@@ -56,6 +56,13 @@ class Desc:
             v = dict(v or {})
             if v.get("dir") not in ("input", "output", "bias", "power", "ground"):
                 raise DescError(f"{where(p)}: pin {p}: dir must be input, output, bias, power or ground")
+            if "direction" in v:
+                # who drives the pin (issue 20): only a bias pin may say so; its default is input (a tail gate)
+                if v["dir"] != "bias":
+                    raise DescError(f"{where(p)}: pin {p}: 'direction' is only for bias pins (a {v['dir']} pin's "
+                                    f"direction is its dir)")
+                if v["direction"] not in ("input", "output"):
+                    raise DescError(f"{where(p)}: pin {p}: direction must be input or output")
             self.pins[p] = v
             if "pair" in v:
                 if v.get("level") not in ("hbt", "follower"):
@@ -92,6 +99,21 @@ class Desc:
 
     def pins_of(self, dr):
         return [p for p, v in self.pins.items() if v["dir"] == dr]
+
+    def direction(self, pin):
+        """Who drives the pin, as the LEF, Liberty, Verilog and CDL *.PININFO say it: 'input', 'output' or 'inout'
+        (power and ground); a bias pin is an input unless described with `direction: output`. None: not a pin."""
+        se = self.single_ended()
+        v = self.pins.get(pin)
+        if v is None and pin in se:
+            v = self.pins[se[pin][0]]
+        if v is None:
+            return None
+        if v["dir"] in ("power", "ground"):
+            return "inout"
+        if v["dir"] == "bias":
+            return v.get("direction", "input")
+        return v["dir"]
 
     def check_against_cdl(self, cdl_pins):
         se = self.single_ended()

@@ -11,7 +11,7 @@ described pin in the CDL (an error names the file and line).
 | `cell` | the cell name (= GDS top cell, CDL subcircuit, Verilog module) |
 | `kind` | `latch`, `dff`, `comb`, `mux` (half-rate 2:1 MUX: two data pairs, one re-timed by an internal latch; read by bench/char), `buffer`, `bias`, `term` |
 | `clock` | sequential cells: the clock pin (its pair from `pins`) |
-| `pins` | every CDL pin: `dir` (`input`, `output`, `bias`, `power`, `ground`); signal pins name their differential `pair` and `level`: `hbt` (high = VDD, low = VDD - swing) or `follower` (one emitter-follower shift below the hbt level); optional `swing_mV` where the pin's driver swings other than the cell's `swing_mV` (clock pins: the MOS-input swing) |
+| `pins` | every CDL pin: `dir` (`input`, `output`, `bias`, `power`, `ground`); a bias pin may add `direction` (`input`, the default: a tail gate on the VB track; `output`: the cell drives the track, as rg_bias_1 does); the Liberty's `pg_pin` direction comes from it, and `make pindir-check` holds it equal to the other views (docs/pin-directions.md); signal pins name their differential `pair` and `level`: `hbt` (high = VDD, low = VDD - swing) or `follower` (one emitter-follower shift below the hbt level); optional `swing_mV` where the pin's driver swings other than the cell's `swing_mV` (clock pins: the MOS-input swing) |
 | `swing_mV` | stated single-ended swing at typ (the characterizer's swing target at typ and fast; slow: `make ft` hbt_switch_swing) |
 | `fanout` | fanouts characterized; the characterizer's bit-pattern load is the largest x the input capacitance; each gets a toggle sweep |
 | `benches` | which benches apply: `logic` (bits, swing, arcs, setup/hold for latch/dff/mux), `toggle` (latch, dff: divide-by-2; mux: the data-rate sweep), `dc` |
