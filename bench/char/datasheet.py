@@ -24,7 +24,8 @@ def write(cell, md):
     d = C.Desc(os.path.join(base, f"{cell}.desc"))
     cdl = os.path.join(base, f"{cell}.cdl")
     pins, devs, _ = C.read_subckt(cdl, cell)
-    comments = [ln[1:].strip() for ln in open(cdl) if ln.startswith("*")]
+    # the CDL's prose comments (a '*.' line is a directive for tools, such as *.PININFO: not prose)
+    comments = [ln[1:].strip() for ln in open(cdl) if ln.startswith("*") and not ln.startswith("*.")]
     corners = [c for c in C.CORNER_ORDER if c in ch["corners"]]
     R = ch["corners"]
     full = f"`make char CELL={cell}`"
@@ -52,7 +53,8 @@ def write(cell, md):
             caps = [q(R[c]["op"]["cin_ff"].get(p), "fF", 2) if dr == "input" else "-" for c in corners]
             L.append(f"| {p} | {dr} | {pos}/{neg} ({'+' if pol > 0 else '-'}) | {lv} | " + " | ".join(caps) + " |")
         else:
-            L.append(f"| {p} | {d.pins[p]['dir']} | - | - | " + " | ".join("-" for _ in corners) + " |")
+            dr = d.pins[p]["dir"] + (f" ({d.direction(p)})" if d.pins[p]["dir"] == "bias" else "")
+            L.append(f"| {p} | {dr} | - | - | " + " | ".join("-" for _ in corners) + " |")
     L += ["", f"Area {ch['area_um2']:.3f} um2 ({ch['size_um'][0]:.3f} x {ch['size_um'][1]:.3f} um, from the LEF).", "",
           f"## Sizes (from `cells/{cell}/{cell}.cdl`)", "", "| device | model | nodes | parameters |",
           "|---|---|---|---|"]

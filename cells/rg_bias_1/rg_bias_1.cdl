@@ -19,6 +19,7 @@
 * Sizes: bench/bias/README.md; the cells' tails are sized from the current this copy gives (rulegrid size).
 * Pins: VB (output, to the Metal2 bias track), VDD, VSS.
 .SUBCKT rg_bias_1 VB VDD VSS
+*.PININFO VB:O VDD:B VSS:B
 RO1 VDD ROM1 VSS rppd w=3u l=6.55u m=1
 RO2 ROM1 ROM2 VSS rppd w=3u l=6.55u m=1
 RO3 ROM2 O VSS rppd w=3u l=6.545u m=1

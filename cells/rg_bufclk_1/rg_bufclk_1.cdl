@@ -7,6 +7,7 @@
 * <= 3.5 mA per emitter at the fast corner (sizing: 2.25 with Nx=1). Loads and Nx exactly as sized: the Nx=1
 * collector access carries 3.04 mA (technology table hbt_access_capacity), above the 2.19 mA at the fast corner.
 .SUBCKT rg_bufclk_1 A AN Z ZN VB VDD VSS
+*.PININFO A:I AN:I Z:O ZN:O VB:I VDD:B VSS:B
 * load resistors (VDD to the outputs)
 RL1 VDD Z VSS rppd w=3.5u l=2.815u m=1
 RL2 VDD ZN VSS rppd w=3.5u l=2.815u m=1

@@ -10,6 +10,7 @@
 * Sizes exactly as sized: a follower takes 6.1 mA at the fast corner, below the 10.0 mA of the Nx=3 follower
 * access (technology table hbt_access_capacity).
 .SUBCKT rg_bufdat_1 A AN Z ZN VB VDD VSS
+*.PININFO A:I AN:I Z:O ZN:O VB:I VDD:B VSS:B
 * load resistors (VDD to the pair's collectors)
 RL1 VDD Y VSS rppd w=1.5u l=2.815u m=1
 RL2 VDD YN VSS rppd w=1.5u l=2.815u m=1

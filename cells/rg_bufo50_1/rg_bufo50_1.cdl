@@ -9,6 +9,7 @@
 * current of a half, ~3.4 x 2 mA, is below the 7.14 mA Nx=2 access, technology table hbt_access_capacity), each
 * 50 ohm load four 200 ohm quarters (rppd 5.25/3.815), the tail four quarters of 22/20/22/20 fingers (84 as sized; 21 each would be odd).
 .SUBCKT rg_bufo50_1 A AN Z ZN VB VDD VSS
+*.PININFO A:I AN:I Z:O ZN:O VB:I VDD:B VSS:B
 * on-chip back-termination (VDD to the outputs), each 50 ohm as four 200 ohm quarters in parallel
 RL1A VDD Z VSS rppd w=5.25u l=3.815u m=1
 RL1B VDD Z VSS rppd w=5.25u l=3.815u m=1

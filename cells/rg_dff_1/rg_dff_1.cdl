@@ -10,6 +10,7 @@
 * Sizes from docs/sizing.md (rulegrid size, build/sizing/sizes.csv rows rg_dff_1).
 * Pins: D DN (data, HBT level), CK CKN (clock, HBT level, swing 0.45 V), Q QN, VB, VDD, VSS.
 .SUBCKT rg_dff_1 D DN CK CKN Q QN VB VDD VSS
+*.PININFO D:I DN:I CK:I CKN:I Q:O QN:O VB:I VDD:B VSS:B
 * shared clock emitter followers and their current sources
 QF1 VDD CK CKF VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1
 QF2 VDD CKN CKFN VSS npn13G2 Nx=2 le=0.9u we=0.07u m=1

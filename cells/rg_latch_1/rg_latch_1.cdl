@@ -14,6 +14,7 @@
 * RT = (VDD - Vbe - Vgs(J_pfT / 2)) / I_tail.
 * Pins: D DN (data, HBT level), CK CKN (clock, follower level, swing 0.45 V), Q QN, VB (feed-through), VDD, VSS.
 .SUBCKT rg_latch_1 D DN CK CKN Q QN VB VDD VSS
+*.PININFO D:I DN:I CK:I CKN:I Q:O QN:O VB:I VDD:B VSS:B
 * load resistors (VDD to the outputs)
 RL1 VDD Q VSS rppd w=2u l=1.98u m=1
 RL2 VDD QN VSS rppd w=2u l=1.98u m=1

@@ -8,6 +8,7 @@
 * R_L 275.2 ohm; HBT current at the fast corner 1.17 mA per emitter (ICMAX 3.5 mA).
 * Pins: D DN (data, CML high level), CK CKN (clock, one emitter-follower shift below), Q QN, VB, VDD, VSS.
 .SUBCKT rg_latcht_1 D DN CK CKN Q QN VB VDD VSS
+*.PININFO D:I DN:I CK:I CKN:I Q:O QN:O VB:I VDD:B VSS:B
 * load resistors (VDD to the outputs)
 RL1 VDD Q VSS rppd w=2u l=1.98u m=1
 RL2 VDD QN VSS rppd w=2u l=1.98u m=1

@@ -10,6 +10,7 @@
 * Sizes from docs/sizing.md (rulegrid size, build/sizing/sizes.csv rows rg_mux2_1).
 * Pins: A AN B BN (data, HBT level), CK CKN (clock, HBT level, swing 0.45 V), Z ZN, VB, VDD, VSS.
 .SUBCKT rg_mux2_1 A AN B BN CK CKN Z ZN VB VDD VSS
+*.PININFO A:I AN:I B:I BN:I CK:I CKN:I Z:O ZN:O VB:I VDD:B VSS:B
 * shared clock emitter followers and their current sources
 QF1 VDD CK CKF VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1
 QF2 VDD CKN CKFN VSS npn13G2 Nx=1 le=0.9u we=0.07u m=1

@@ -7,6 +7,7 @@
 * rg_bias_1's reference device.
 * Pins: A AN B BN (CML level), S SN (follower level), Z ZN (CML level), VB, VDD, VSS.
 .SUBCKT rg_sel2_1 A AN B BN S SN Z ZN VB VDD VSS
+*.PININFO A:I AN:I B:I BN:I S:I SN:I Z:O ZN:O VB:I VDD:B VSS:B
 * load resistors (VDD to the outputs)
 RL1 VDD Z VSS rppd w=3.5u l=1.98u m=1
 RL2 VDD ZN VSS rppd w=3.5u l=1.98u m=1

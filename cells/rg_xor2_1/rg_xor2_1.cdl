@@ -9,6 +9,7 @@
 * B/BN must swing the MOS swing (0.45 V) to steer the lower pair fully.
 * Pins: A AN B BN (CML level), Z ZN (CML level), VB, VDD, VSS.
 .SUBCKT rg_xor2_1 A AN B BN Z ZN VB VDD VSS
+*.PININFO A:I AN:I B:I BN:I Z:O ZN:O VB:I VDD:B VSS:B
 * load resistors (VDD to the outputs)
 RL1 VDD Z VSS rppd w=2u l=1.98u m=1
 RL2 VDD ZN VSS rppd w=2u l=1.98u m=1

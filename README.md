@@ -41,6 +41,7 @@ the three DRC-sheet runs, the OpenROAD block (764 s under that load) and the cha
 | checks | `scripts/checks/`, `mk/checks.mk` | DRC, LVS, array DRC, template, damaged copies; CI's DRC sheet (docs/drc-sheet.md) |
 | current check | `scripts/em/`, `mk/em.mk` | `make em CELL=x` against the cell's budget (docs/em.md) |
 | LEF check | `scripts/lefcheck/`, `mk/lefcheck.mk` | `make lef-check CELL=x` (docs/lef-check.md) |
+| pin directions | `scripts/pindir/`, `mk/pindir.mk` | `make pindir-check`: .sym, LEF, .desc, Verilog, CDL `*.PININFO` and Liberty of every cell agree on each pin's direction (docs/pin-directions.md) |
 | block | `block/`, `mk/block.mk` | `make block`: OpenROAD block, merged GDS, kit DRC and LVS (docs/block.md) |
 | kit-copy check | `scripts/copycheck/`, `mk/copycheck.mk` | `make copy-check` |
 | sizing | `bench/ft/`, `bench/bias/`, `bench/wirecap/`, `src/sizing/`, `mk/sizing.mk` | docs/sizing.md, docs/headroom.md |
@@ -51,12 +52,14 @@ the three DRC-sheet runs, the OpenROAD block (764 s under that load) and the cha
 | PRBS macro extracted | `bench/prbsx/`, `mk/prbsx.mk` | `make prbs-macro-xci` (CI: cells' own extractions + the macro wiring's, first 32 bits per lane at typ); `make prbsx-pex` + `prbs-macro-xsweep` / `prbs-macro-xfft` (flat, developer); docs/prbs-macro-run.md |
 | characterization | `bench/char/`, `mk/char.mk`, `mk/pex.mk` | `cells/x/char.json`, `lib/rulegrid_*.lib`, `cells/x/datasheet.md`, `UNMET.md`, the README figure table |
 
-A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet.
+A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet. Its views
+state each pin's direction the same way (the hand CDL in a `*.PININFO` line; a bias pin the cell drives, rg_bias_1's
+VB, is `pin VB bias output` in the .sym and `direction: output` in the .desc): `make pindir-check`.
 The Verilog models share their differential-buffer and latch bodies from `cells/common/cml_models.vh` (every
 Icarus run passes `-I cells/common`).
 
 Targets: `make cell CELL=x`, `make drc CELL=x`, `make bias`, `make budget`, `make wirecap`, `make lvs CELL=x`, `make drc-array CELL=x`,
-`make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make macro Q=4`, `make macro-lvs`, `make macro-em`, `make pex CELL=x`,
+`make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make pindir-check`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make macro Q=4`, `make macro-lvs`, `make macro-em`, `make pex CELL=x`,
 `make prbs-macro-xci`, `make char CELL=x`, `make char-ci CELL=x`, `make datasheet CELL=x`, `make lib`, `make sta-check`, `make unmet`, `make figures`, `make release`.
 
 ## Parasitic extraction

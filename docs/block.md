@@ -8,7 +8,7 @@ LEF from `rulegrid template --lef`).
 | step | code | what |
 |---|---|---|
 | lef-check | `scripts/lefcheck/lefcheck.py` | every rulegrid LEF in the block (docs/lef-check.md); part of the verdict |
-| netlist | `block/make_block.py` | Verilog from lists: a ring of `BLOCK_RING` (default `rg_latcht_1:4`; D/DN from the previous Q/QN, clocks swapped on every second one), one instance of each cell in `BLOCK_CELLS` (default: every other cell of the kit, i.e. every `cells/<c>/<c>.sym` but the ring cell) and of each `BLOCK_STDCELLS` (default `sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_1`); every other pin becomes a port, VB a shared port |
+| netlist | `block/make_block.py` | Verilog from lists: a ring of `BLOCK_RING` (default `rg_latcht_1:4`; D/DN from the previous Q/QN, clocks swapped on every second one), one instance of each cell in `BLOCK_CELLS` (default: every other cell of the kit, i.e. every `cells/<c>/<c>.sym` but the ring cell) and of each `BLOCK_STDCELLS` (default `sg13g2_dfrbp_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_1`); every other pin becomes a port, VB a shared port (an output when a cell's LEF says its VB is DIRECTION OUTPUT, i.e. rg_bias_1 is in the block: the block exports the bias it makes; an input otherwise) |
 | floorplan | `block/block.tcl` | `initialize_floorplan -site CoreSite -additional_sites rgCmlSite`; the CoreSite rows in the CML band are removed and CML rows put on the same grid: 2 CoreSite rows, 2 CML rows (the first upright, VSS on the CoreSite row's VSS edge), 2 CoreSite rows (`BLOCK_ROWS`) |
 | place | | `place_pins`, `global_placement` (one thread), `detailed_placement`, `check_placement`; fillers (sg13g2_fill_1/2) in the CoreSite rows only |
 | power | | Metal1 followpins (0.44) on every row of both sites, TopMetal1 straps (2.2 um every 40.32 um), vias Metal1-TopMetal1 (ORFS's ihp recipe without the ring) |

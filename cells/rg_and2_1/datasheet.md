@@ -37,7 +37,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | BN | input | B/BN (-) | hbt | 3.29 fF | 3.64 fF | 3.09 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
 | ZN | output | Z/ZN (-) | hbt | - | - | - |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

@@ -31,7 +31,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 
 | pin | direction | pair | level | C in typ | C in slow | C in fast |
 |---|---|---|---|---|---|---|
-| VB | bias | - | - | - | - | - |
+| VB | bias (output) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

@@ -26,7 +26,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | AN | input | A/AN (-) | hbt | 11.46 fF | 14.54 fF | 10.53 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
 | ZN | output | Z/ZN (-) | hbt | - | - | - |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

@@ -30,7 +30,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | AN | input | A/AN (-) | hbt | 9.96 fF | 12.01 fF | 9.01 fF |
 | Z | output | Z/ZN (+) | follower | - | - | - |
 | ZN | output | Z/ZN (-) | follower | - | - | - |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

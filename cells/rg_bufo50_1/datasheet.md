@@ -28,7 +28,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | AN | input | A/AN (-) | hbt | 78.92 fF | 128.71 fF | 73.32 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
 | ZN | output | Z/ZN (-) | hbt | - | - | - |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

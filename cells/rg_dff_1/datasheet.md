@@ -31,7 +31,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | CKN | input | CK/CKN (-) | hbt | 5.03 fF | 5.94 fF | 4.57 fF |
 | Q | output | Q/QN (+) | hbt | - | - | - |
 | QN | output | Q/QN (-) | hbt | - | - | - |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

@@ -30,7 +30,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | CKN | input | CK/CKN (-) | hbt | 10.03 fF | 12.44 fF | 8.97 fF |
 | Q | output | Q/QN (+) | hbt | - | - | - |
 | QN | output | Q/QN (-) | hbt | - | - | - |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

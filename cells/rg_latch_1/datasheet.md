@@ -37,7 +37,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | CKN | input | CK/CKN (-) | follower | 23.59 fF | 22.93 fF | 24.41 fF |
 | Q | output | Q/QN (+) | hbt | - | - | - |
 | QN | output | Q/QN (-) | hbt | - | - | - |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

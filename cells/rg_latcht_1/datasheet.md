@@ -31,7 +31,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | CKN | input | CK/CKN (-) | follower | 23.29 fF | 23.15 fF | 23.78 fF |
 | Q | output | Q/QN (+) | hbt | - | - | - |
 | QN | output | Q/QN (-) | hbt | - | - | - |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

@@ -33,7 +33,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | CKN | input | CK/CKN (-) | hbt | 2.96 fF | 3.61 fF | 2.67 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
 | ZN | output | Z/ZN (-) | hbt | - | - | - |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

@@ -32,7 +32,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | SN | input | S/SN (-) | follower | 42.00 fF | 41.90 fF | 42.63 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
 | ZN | output | Z/ZN (-) | hbt | - | - | - |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

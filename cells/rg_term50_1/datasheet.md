@@ -16,7 +16,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 |---|---|---|---|---|---|---|
 | P | input | P/N (+) | hbt | 15.41 fF | 15.45 fF | 15.38 fF |
 | N | input | P/N (-) | hbt | 15.42 fF | 15.47 fF | 15.39 fF |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 

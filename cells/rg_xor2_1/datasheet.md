@@ -33,7 +33,7 @@ Input capacitance: large-signal, the charge into the pin over a full-swing edge 
 | BN | input | B/BN (-) | hbt | 3.39 fF | 3.74 fF | 3.19 fF |
 | Z | output | Z/ZN (+) | hbt | - | - | - |
 | ZN | output | Z/ZN (-) | hbt | - | - | - |
-| VB | bias | - | - | - | - | - |
+| VB | bias (input) | - | - | - | - | - |
 | VDD | power | - | - | - | - | - |
 | VSS | ground | - | - | - | - | - |
 
