@@ -11,7 +11,8 @@ into the reference netlist for the kit's LVS.
   cell     one instance of each listed cell (every later cell joins by being listed)
   stdcell  one instance of each listed sg13g2_stdcell cell
 Every pin not tied above becomes a block port <inst>_<pin>; a pin named like the bias net (VB)
-goes to the block port VB; POWER/GROUND pins (LEF USE) go to VDD/VSS.  Pin order of each cell in
+goes to the block port VB (an output when a cell's LEF says its VB is DIRECTION OUTPUT: the block's bias
+reference drives it; an input otherwise); POWER/GROUND pins (LEF USE) go to VDD/VSS.  Pin order of each cell in
 the Verilog follows its .SUBCKT line in the included CDL files (which also proves each cell has one).
 """
 import argparse, os, sys
@@ -57,7 +58,12 @@ def main():
                 conn[pin] = fixed[pin]
             elif pin == BIAS:
                 conn[pin] = BIAS
-                ports[BIAS] = 'input'
+                # the block exports the bias a cell of it drives (its LEF says OUTPUT: a bias reference);
+                # without one the block takes VB in
+                if p['dir'] == 'OUTPUT' or ports.get(BIAS) == 'output':
+                    ports[BIAS] = 'output'
+                else:
+                    ports[BIAS] = 'input'
             else:
                 net = '%s_%s' % (inst, pin)
                 conn[pin] = net
