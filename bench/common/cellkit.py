@@ -59,8 +59,8 @@ class Desc:
             if "direction" in v:
                 # who drives the pin (issue 20): only a bias pin may say so; its default is input (a tail gate)
                 if v["dir"] != "bias":
-                    raise DescError(f"{where(p)}: pin {p}: 'direction' is only for bias pins (a {v['dir']} pin's "
-                                    f"direction is its dir)")
+                    raise DescError(f"{where(p)}: pin {p}: 'direction' is only for bias pins (the direction of a "
+                                    f"pin with dir: {v['dir']} is its dir)")
                 if v["direction"] not in ("input", "output"):
                     raise DescError(f"{where(p)}: pin {p}: direction must be input or output")
             self.pins[p] = v
