@@ -197,3 +197,18 @@ char-toggle: $(BUILD)/cells/$(CELL)/$(CELL).pex.spice $(BUILD)/cells/$(CELL)/lvs
 	@mkdir -p $(BUILD)/char/$(CELL)_toggle
 	@set +e; $(CHAR_PY) full $($(CELL)_CARGS) --out $(BUILD)/char/$(CELL)_toggle --steps op toggle --corners typ slow \
 	  2>&1 | tee $(BUILD)/char/$(CELL)_toggle/full.log; rc=$${PIPESTATUS[0]}; [ $$rc = 0 ] || [ $$rc = 3 ]
+
+# Every gate with a stated limit sits at it (issue 19, bench/char/gates.py, tests/cases/gates/gates.json): the limit
+# in use equals the stated one, values just past it on each side it guards fail and just inside pass. Damaged
+# copies: budget.csv with one limit widened must be rejected.
+GATES_ARGS = --cases tests/cases/gates/gates.json --ci $(foreach c,$(CHARED_CELLS),$(BUILD)/char/$(c)/ci.json)
+GATES_DAMAGE := liberty_resim_tolerance:0.45 unmet_cover_tolerance:0.06 vce_limit:1.7 eye_min_fraction:0.5
+.PHONY: gates-check
+gates-check: $(foreach c,$(CHARED_CELLS),char-ci-$(c))
+	@$(PY3) $(CHAR_SRC)/gates.py $(GATES_ARGS) --budget $(CHAR_SIZING)/budget.csv
+	@mkdir -p $(BUILD)/gates; for kv in $(GATES_DAMAGE); do k=$${kv%%:*}; v=$${kv#*:}; \
+	  sed "s/^$$k,.*/$$k,$$v/" $(CHAR_SIZING)/budget.csv > $(BUILD)/gates/budget_$$k.csv; \
+	  if $(PY3) $(CHAR_SRC)/gates.py $(GATES_ARGS) --budget $(BUILD)/gates/budget_$$k.csv > $(BUILD)/gates/$$k.log 2>&1; then \
+	    cat $(BUILD)/gates/$$k.log; echo "gates-check: $$k widened to $$v was NOT caught"; exit 1; fi; \
+	  echo "gates-check: $$k widened to $$v caught: $$(grep -m1 'NOT at its stated limit' $(BUILD)/gates/$$k.log)"; done
+TEST_TARGETS += gates-check

@@ -16,10 +16,6 @@ SEED = 10                  # bit-pattern seed
 TRANS_PS = [5.0, 15.0, 30.0, 60.0]      # NLDM input transition axis, 10-90 %
 LOADS_FF = [2.0, 15.0, 40.0, 80.0]      # NLDM output load axis, per single-ended output pin
 CI_POINT = (1, 1)          # table point the datasheet shows (transition index, load index)
-# Points every arc is re-simulated at in CI at every corner (libverify.py): transitions 15, 60 ps x loads 15, 40 fF;
-# (15, 15) is the stated CI point, (60, 40) is off the diagonal of the table (a transposed table moves it)
-CI_TRANS = (1, 3)
-CI_LOADS = (1, 2)
 EDGE_GAP = 300e-12         # time between two measured edges
 AC_FREQ = 1e9              # input capacitance: Im(I)/(2 pi f V) at this frequency
 SCAN_PS = [x * 2.0 for x in range(-10, 16)]   # setup/hold offsets scanned, ps
@@ -926,8 +922,9 @@ def toggle_run(cell, corner, opr, fghz, fanout):
     for i in range(len(cx) - 1):
         seg = [abs(v) for tt, v in zip(t, y) if cx[i][0] <= tt <= cx[i + 1][0]]
         peaks.append(max(seg) if seg else 0.0)
-    if not peaks or min(peaks) < 0.9 * stated:
-        why.append(f"output reaches {min(peaks) * 1e3 if peaks else 0:.0f} mV < 90 % of {stated * 1e3:.0f} mV")
+    if not peaks or not eye_ok(min(peaks), stated, cell.budget):
+        why.append(f"output reaches {min(peaks) * 1e3 if peaks else 0:.0f} mV < {cell.budget['eye_min_fraction']:.0%} "
+                   f"of {stated * 1e3:.0f} mV")
     return {"f_ghz": fghz, "pass": not why, "why": why, "vce_max": vce_max(w, vce)}
 
 
@@ -1001,8 +998,8 @@ def rate_run(cell, corner, opr, fghz, fanout):
     wrong = sum(1 for x in best[2] if x <= 0)
     if wrong:
         why.append(f"{wrong} of {len(slots)} bits differ from the Verilog model at the best sampling phase")
-    if best[0] < 0.9 * stated:
-        why.append(f"eye {max(best[0], 0) * 1e3:.0f} mV < 90 % of {stated * 1e3:.0f} mV")
+    if not eye_ok(best[0], stated, cell.budget):
+        why.append(f"eye {max(best[0], 0) * 1e3:.0f} mV < {cell.budget['eye_min_fraction']:.0%} of {stated * 1e3:.0f} mV")
     return {"f_ghz": fghz, "pass": not why, "why": why, "vce_max": vce_max(w, vce),
             "eye_mv": round(best[0] * 1e3, 1), "phase_ui": best[1], "bits": len(slots)}
 
@@ -1073,8 +1070,8 @@ def data_rate_run(cell, corner, opr, gbps, fanout):
     wrong = sum(1 for x in best[2] if x <= 0)
     if wrong:
         why.append(f"{wrong} of {len(slots)} bits differ from the Verilog model at the best sampling phase")
-    if best[0] < 0.9 * stated:
-        why.append(f"eye {max(best[0], 0) * 1e3:.0f} mV < 90 % of {stated * 1e3:.0f} mV")
+    if not eye_ok(best[0], stated, cell.budget):
+        why.append(f"eye {max(best[0], 0) * 1e3:.0f} mV < {cell.budget['eye_min_fraction']:.0%} of {stated * 1e3:.0f} mV")
     return {"f_ghz": gbps, "pass": not why, "why": why, "vce_max": vce_max(w, vce),
             "eye_mv": round(best[0] * 1e3, 1), "phase_ui": best[1], "bits": len(slots)}
 
@@ -1128,6 +1125,12 @@ def toggle_sweep(cell, corner, opr, fanout, pool_map):
         res["data_rate_gbps"] = lo
         res["eye_mv"] = {f"{f:g}": done[f].get("eye_mv") for f in sorted(done)}
     return res
+
+
+def eye_ok(v, stated, budget):
+    """A rate's eye (or the smallest half-cycle swing of a divider) passes at the stated fraction of the stated
+    swing (tech::CheckLimits::eye_min_fraction, budget.csv)."""
+    return v >= budget["eye_min_fraction"] * stated
 
 
 def interp2(tab, i1, i2, x, y):

@@ -6,7 +6,7 @@
         Verilog model, swing, every arc's NLDM tables, setup/hold, toggle rate, Vce of every HBT -> DIR/char.json
   char.py ci    (same arguments) --lib LIBDIR [--corners typ slow]
         the CI subset: bits + swing + Vce at typ and slow (--corners); at every corner the operating point, every
-        arc at CI_TRANS x CI_LOADS and the setup/hold brackets, against the three Liberty files (libverify.py)
+        arc over the whole NLDM grid and the setup/hold brackets, against the three Liberty files (libverify.py)
   char.py libcheck --ci CI.json... --lib LIBDIR --budget B   those re-simulations against a Liberty directory
 Checks print 'FAIL ...' lines and exit 3; the results are written anyway. Every ngspice run is its own process
 with one thread; --jobs of them run at a time.
@@ -296,11 +296,9 @@ def cmd_ci(a):
         for c in corners:
             futs[(c, "bits")] = ex.submit(B.bits_bench, cell, c, ops[c], dut, tag)
         arcs = B.arcs_of(cell) if lib_corners else []
-        trans = [B.TRANS_PS[i] for i in B.CI_TRANS]
-        loads = [B.LOADS_FF[j] for j in B.CI_LOADS]
-        for c in lib_corners:
+        for c in lib_corners:   # the whole NLDM grid, the same deck as the full run's
             for arc in arcs:
-                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc, trans, loads,
+                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc, None, None,
                                                          f"ci_arc_{arc['id']}")
             if d.seq():
                 for which, tests in constraint_tests(cell, c).items():
@@ -363,6 +361,8 @@ def cmd_bitscheck(a):
                         os.path.join(a.out, "bitscheck_verilog"), init)
     msgs = []
     for c, r in ci["corners"].items():
+        if "bits" not in r:   # a corner CI runs for the Liberty check only
+            continue
         sp = r["bits"]["spice"]
         bad = [i for i, (x, y) in enumerate(zip(sp, vbits)) if x != y]
         print(f"bitscheck {c}: {len(sp) - len(bad)} of {len(sp)} sampled bits of ngspice equal {a.model}")

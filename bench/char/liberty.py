@@ -282,6 +282,7 @@ def damage(src, dst, cell=None):
 DAMAGE_KINDS = {
     "halve": ("the first cell_rise table halved", "cell_rise"),
     "transpose": ("the first cell_rise table transposed (load and transition axes exchanged)", "cell_rise"),
+    "column": ("the first cell_fall table's entries at the largest load halved", "cell_fall"),
     "sense": ("the first timing_sense inverted (non_unate made positive_unate)", "timing_sense"),
     "edge": ("the first rising_edge / falling_edge timing_type made the other", "timing_type"),
     "setup": ("the first setup rise_constraint 3 scan steps later", "setup_"),
@@ -327,6 +328,19 @@ def damage_text(text, cell, kind, step_ps=2.0):
                                          for i in range(len(rows[0])))
             return m.group(0).replace(m.group(1), " \\\n          " + t + " ")
         new = first(r"cell_rise \(\w+\) \{\s*values \(([^;]*)\);", tr)
+    elif kind == "column":
+        def col(m):
+            rows = re.findall(r'"([^"]*)"', m.group(1))
+            new_rows = []
+            for r in rows:
+                v = [x.strip() for x in r.split(",")]
+                v[-1] = f(float(v[-1]) / 2)
+                new_rows.append(", ".join(v))
+            t = m.group(1)
+            for r, n in zip(rows, new_rows):
+                t = t.replace(f'"{r}"', f'"{n}"', 1)
+            return m.group(0).replace(m.group(1), t)
+        new = first(r"cell_fall \(\w+\) \{\s*values \(([^;]*)\);", col)
     elif kind == "sense":
         swap = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "positive_unate"}
         new = first(r"timing_sense : (\w+);", lambda m: f"timing_sense : {swap[m.group(1)]};")

@@ -1,13 +1,13 @@
 """The Liberty views against CI's own re-simulation (issue 18), not against the stored results they were written from.
 
 `make char-ci-x` re-simulates, on the cell's extracted netlist at every corner (typ, slow, fast): the operating
-point (supply current, large-signal input capacitance of every input pin), every arc of the cell at the points
-CI_TRANS x CI_LOADS of the NLDM grid (both input directions, the edges' directions kept), and for a sequential cell
+point (supply current, large-signal input capacitance of every input pin), every arc of the cell over the whole
+NLDM grid with the full run's own deck (both input directions, the edges' directions kept), and for a sequential cell
 each setup and hold constraint at two data offsets that bracket it. verify() then reads the three Liberty files
 and compares every entry type with that re-simulation:
 
   cell_rise, cell_fall, rise_transition, fall_transition of every timing group (each single-ended pin pair of each
-      arc), at every re-simulated point, bilinear in the table as a timer reads it: within the tolerance of the
+      arc), at every point of the grid (bilinear in the table, as a timer reads it): within the tolerance of the
       table's entry (tech::CheckLimits::liberty_resim_tolerance, budget.csv); rise and fall of a pin follow the
       pin's polarity (the negative pin of a pair rises when the pair falls);
   timing_sense: the sign with which the simulated output answers the simulated input edge, times the two pins'
@@ -276,6 +276,17 @@ def _copy_lib(libdir, dst, replace=None):
     return None
 
 
+def _largest_change(text_a, text_b, cell):
+    """Largest relative change between the first cell_rise tables of cell in two Liberty texts."""
+    import re
+    tabs = []
+    for t in (text_a, text_b):
+        a, b = liberty.cell_span(t, cell)
+        m = re.search(r"cell_rise \(\w+\) \{\s*values \(([^;]*)\);", t[a:b])
+        tabs.append([float(x) for r in re.findall(r'"([^"]*)"', m.group(1)) for x in r.split(",")])
+    return max(abs(y - x) / abs(x) for x, y in zip(*tabs) if x)
+
+
 def cmd_selftest(cis, libdir, tol, out):
     """Each kind of damaged entry (liberty.DAMAGE_KINDS), of each cell in cis, in one corner's file (the kinds
     take the corners in turn), must fail naming the cell, the corner and the entry."""
@@ -294,7 +305,18 @@ def cmd_selftest(cis, libdir, tol, out):
             msgs = verify(cis, dst, tol, say=lambda *_: None)
             named = [m for m in msgs if f"liberty {cell} {corner}:" in m and word in m]
             others = [m for m in msgs if f"liberty {cell} {corner}:" not in m]
-            if named and not others:
+            if kind == "transpose" and _largest_change(open(src).read(), text, cell) <= tol:
+                # a table close to its own transpose: no entry moves by more than the tolerance, not a fault the
+                # check may report; it must be accepted
+                ch = _largest_change(open(src).read(), text, cell)
+                if msgs:
+                    bad += 1
+                    print(f"libverify selftest {cell} {corner}: {what}: no entry moves by more than "
+                          f"{tol * 100:.0f} % (largest {ch * 100:.1f} %), yet it was REJECTED: {msgs[0]}")
+                else:
+                    print(f"libverify selftest {cell} {corner}: {what}: no entry moves by more than {tol * 100:.0f} % "
+                          f"(largest {ch * 100:.1f} %): accepted, as it must be")
+            elif named and not others:
                 print(f"libverify selftest {cell} {corner}: {what}: caught ({named[0]})")
             else:
                 bad += 1

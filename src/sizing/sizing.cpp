@@ -835,7 +835,8 @@ std::string budget_csv(const Inputs& in, const Design& d) {
     << "mos_vt," << fmt("%.3f", in.level("mos_vt", "typ")) << "\n"
     << "tail_tolerance," << fmt("%.3f", d.choices.tail_tolerance) << "\n"
     << "liberty_resim_tolerance," << fmt("%.3f", tech::check_limits().liberty_resim_tolerance) << "\n"
-    << "unmet_cover_tolerance," << fmt("%.3f", tech::check_limits().unmet_cover_tolerance) << "\n";
+    << "unmet_cover_tolerance," << fmt("%.3f", tech::check_limits().unmet_cover_tolerance) << "\n"
+    << "eye_min_fraction," << fmt("%.3f", tech::check_limits().eye_min_fraction) << "\n";
   for (const char* k : kCorners)
     o << "pair_current_factor_" << k << "," << fmt("%.3f", d.factor_max.at(k)) << "\n";
   // The clock emitter follower that drives follower-level inputs (nMOS gates): the current-budget bench

@@ -11,6 +11,9 @@ struct CheckLimits {
   // A failed figure that UNMET.md lists is reported as known (not failed again) while it is re-measured within this
   // fraction of the listed value; worse, it fails (bench/char/unmet.py covers).
   double unmet_cover_tolerance = 0.03;
+  // A data or toggle rate passes when every bit (every half cycle of a divider) reaches this fraction of the
+  // stated swing (issues 11, 12: eye >= 90 % of the stated swing; bench/char/benches.py eye_ok).
+  double eye_min_fraction = 0.90;
 };
 
 inline const CheckLimits& check_limits() {

@@ -88,9 +88,15 @@ docs/cell-description.md) through its extracted netlist at typ, slow and fast: s
 the Verilog model, NLDM arcs, setup/hold, toggle rate, input capacitance, Vce of every HBT, DC tests.
 `make char CELL=x` is the full run (a developer's command); `make char-update CELL=x` commits its results
 (`cells/x/char.json`) and regenerates `lib/rulegrid_{typ,slow,fast}.lib`, `cells/x/datasheet.md`, the README figure table and `UNMET.md`,
-the one list of figures the project states but does not meet yet. CI (`make char-ci-x`, `lib-check`, `sta-check`,
-`datasheet-check`, `unmet-check`) re-checks a subset; `make test` prints UNMET.md first; `make release` refuses
-while it holds a row.
+the one list of figures the project states but does not meet yet. CI (`make char-ci-x`, `lib-resim-check`,
+`lib-check`, `sta-check`, `datasheet-check`, `unmet-check`, `gates-check`) re-runs, on every cell's extracted
+netlist, the bit pattern at typ and slow and, at typ, slow and fast, the operating point, every arc over the whole
+NLDM grid and brackets of the setup/hold constraints, and compares every entry type of the three Liberty files with
+that re-simulation (delays and transitions within 10 % of each table entry, timing_sense, timing_type, setup/hold,
+pin capacitance, leakage; bench/char/README.md says what it cannot see); the toggle and data-rate figures of the
+datasheets and the README table come from the full runs only and are compared with the stored results, not
+re-simulated. `make gates-check` holds every gate with a stated limit at that limit. `make test` prints UNMET.md
+first; `make release` refuses while it holds a row.
 
 ## Logic cells and buffers beside the kit's CMOS cells
 

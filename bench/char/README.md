@@ -13,7 +13,7 @@ follower sizes from `make size` (build/sizing/sizes.csv, budget.csv); the Vce li
 |---|---|---|
 | `make char CELL=x` | full run, every corner -> build/char/x/char.json | rg_latcht_1 804 s, rg_term50_1 3-5 s, rg_mux2_1 2073 s (loaded machine) |
 | `make char-update CELL=x` | commits cells/x/char.json, regenerates lib/*.lib, the datasheet, UNMET.md | |
-| `make char-ci CELL=x` (CI) | bits, swing, Vce at typ and slow; one arc point against lib/rulegrid_typ.lib; damaged copies | rg_latcht_1 47 s, rg_term50_1 1 s; loaded machine: rg_mux2_1 338 s, rg_sel2_1 331 s, rg_latcht_1 273 s |
+| `make char-ci CELL=x` (CI) | bits, swing, Vce at typ and slow; op, every arc over the NLDM grid, setup/hold brackets at typ, slow, fast against the three Liberty files; damaged copies | rg_latcht_1 47 s, rg_term50_1 1 s; loaded machine: rg_mux2_1 338 s, rg_sel2_1 331 s, rg_latcht_1 273 s |
 | `make lib`, `lib-check` | Liberty from the committed results; committed == regenerated; each char.json's area equals its LEF (results of the current layout; a LEF with a changed area is told apart) | with the next three: 10 s |
 | `make sta-check` | OpenSTA reads each corner without warnings and times a netlist of every cell | |
 | `make datasheet CELL=x`, `datasheet-check` | cells/x/datasheet.md from cells/x/char.json; pictures under build/char/x | |
@@ -102,16 +102,46 @@ with `set num_threads=1`; `CHAR_JOBS` (2) run at a time.
 
 ## CI subset (`make char-ci CELL=x`)
 
-levels + op + bits at typ and slow (swing, Vce, every bit against the model), one arc (the first) at one table
-point (15 ps, 15 fF) at typ against the table of lib/rulegrid_typ.lib (bilinear, as a timer reads it) within
-10 %. Damaged copies, each must be caught: the extracted netlist with the resistor from the supply to the first
+levels + op + bits at typ and slow (swing, Vce, every bit against the model). **The Liberty files against a
+re-simulation, not against the stored results** (issue 18; `libverify.py`): at typ, slow and fast CI re-runs the
+operating point (supply current, large-signal input capacitance of every input pin, the op without its small-signal
+AC part), every arc of the cell over the whole NLDM grid (the full run's own deck, a fresh ngspice run on the
+extracted netlist) and, for a sequential cell, each setup and hold constraint at two data offsets that bracket the
+stored one (half a scan step above it the capture must pass, one and a half steps below it fail). Then every entry
+type of the three Liberty files is compared with that re-simulation: cell_rise / cell_fall / rise_transition /
+fall_transition of every timing group at every grid point, within 10 % of the table's entry (the rise of the
+negative pin of a pair is the pair's fall); timing_sense from the sign with which the simulated output answered the
+simulated input edge, times the two pins' polarities (non_unate where the Verilog truth table has both senses);
+timing_type of a clock arc from the direction of the simulated clock edge on that pin; setup/hold must lie in the
+re-simulated bracket; pin capacitance and cell_leakage_power within 10 %; every timing group of the file must be
+one that was re-simulated and every re-simulated one must be there. The 10 % (and the other limits of the checks)
+are in the technology table (src/tech/check_limits.hpp, written to budget.csv by `rulegrid size`).
+`make lib-resim-check` runs this for every cell against the whole files (a cell of the files that CI did not
+re-simulate fails). What it cannot see: a rise/fall swap (or an exchange of the two clock-edge arcs of the mux)
+whose two values lie within 10 % of each other, and a constraint error below the bracket's width (2 ps of the scan
+step on each side).
+
+Damaged copies, each must be caught: the extracted netlist with the resistor from the supply to the first
 output halved (swing check, typ); the Verilog model with its first output inverted (bit comparison of the CI run);
-the `.desc` with two pins swapped (bench/char/damage.py; bits/swing or the description check); lib/rulegrid_typ.lib
-with its first cell_rise table halved (the arc check); cells whose function changes when their first two data inputs
-are exchanged (a mux; a combinational cell whose Verilog truth table is not symmetric in them, e.g. the selector, not
-XOR or AND; bench/char/damage.py asymmetric): the extracted netlist with those two input pairs exchanged at the
-subcircuit ports (bit comparison, typ, 9 slots). `lib-check`, `datasheet-check`, `unmet-check` compare the
-committed files with the ones regenerated from cells/*/char.json; `sta-check` runs OpenSTA on each corner.
+the `.desc` with two pins swapped (bench/char/damage.py; bits/swing or the description check); each kind of
+damaged Liberty entry of the cell (`libverify.py selftest`, liberty.py DAMAGE_KINDS: a cell_rise table halved or
+transposed, a timing_sense inverted, a clock edge made the other, a setup or hold constraint moved by 3 scan steps,
+a pin capacitance or the leakage doubled, a timing group removed; each in one corner's file, the kinds taking the
+corners in turn), which must fail naming the cell, the corner and the entry; cells whose function changes when
+their first two data inputs are exchanged (a mux; a combinational cell whose Verilog truth table is not symmetric in
+them, e.g. the selector, not XOR or AND; bench/char/damage.py asymmetric): the extracted netlist with those two
+input pairs exchanged at the subcircuit ports (bit comparison, typ, 9 slots). `lib-check`, `datasheet-check`,
+`unmet-check` compare the committed files with the ones regenerated from cells/*/char.json; `sta-check` runs
+OpenSTA on each corner.
+
+**Every gate at its stated limit** (issue 19; `make gates-check`, `gates.py`, tests/cases/gates/gates.json): for
+each gate with a stated limit (the Liberty comparison's 10 %, UNMET.md's 3 %, Vce below BVceo 1.6 V, the 90 % eye,
+each cell's stated swing, the bias cell's tail current +- 10 % and the row's, the row's 1 % start-up, the
+termination's 50 ohm +- 20 %) the limit in use (technology table via budget.csv, the cell's .desc, what CI's runs
+judged by) must equal the one the case file states, and the gate's own code, fed values 0.6 % of the limit past it
+on each side it guards, must fail, and 0.6 % inside, must pass. Damaged copies: budget.csv with one limit widened.
+The shared case `../shared/cases/c-tol1` (`make case-c-tol1`) does the same through the whole Liberty check with
+real files: rg_latcht_1's D->Q cell_rise table 10.6 % off on either side is rejected, 6.4 / 7.6 % off accepted.
 
 ## Unmet figures in CI
 
