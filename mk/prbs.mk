@@ -229,7 +229,10 @@ macro-drc-damage: $(MACRO_BASE).damaged.gds
 #   make prbs-macro-spice          typ at PRBS_SPICE_GHZ: 32 bits per lane against the reference; a copy of the macro
 #                                  CDL with one feedback tap moved must fail (both runs in parallel)
 #   make prbs-macro-sweep          typ at PRBS_SWEEP_GHZ and slow at PRBS_SLOW_GHZ; summary in build/prbs/spice/sweep.txt
-PRBS_SPICE_GHZ ?= 10
+# Each run's first line (PRBS-MACRO-SPICE PASS/FAIL ...) states the macro's power, per lane and, on a PASS, the FOM of
+# the paper's eq. (9) at the run's lane rate (2 x clock). The operating point: ngspice's transient op alone, as the
+# extracted runs (prbs/macro_spice.py OP_LINES, shared with bench/prbsx/xrun.py).
+PRBS_SPICE_GHZ ?= 12.5
 PRBS_SWEEP_GHZ ?= 12.5 15 17.5 20 22.5 25
 PRBS_SLOW_GHZ  ?= 10 12.5
 PRBS_SPICE_DIR := $(PRBS_DIR)/spice

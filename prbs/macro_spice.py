@@ -5,14 +5,17 @@ in every half clock period.
 
     macro_spice.py --q 4 --clock-ghz 5 --corner typ --out DIR [--clocks 40] [--cells cells] [--prbs build/prbs]
 
-The circuit starts from ngspice's operating point (no INIT: the start-up circuit must bring it to the sequence).
+The circuit starts from ngspice's operating point (no INIT: the start-up circuit must bring it to the sequence), found
+by ngspice's transient op alone (OP_LINES below, shared with bench/prbsx/xrun.py; `--default-op` for ngspice's own
+sequence, which ends in NaN on the macro with the one-AND start-up detector).
 Pass: after --warmup clocks, every lane's next 32 bits (a sample within 25 % of the 0.3 V lane swing of 0 is no bit:
 bench/cdl's X_FRACTION) equal the reference sequence (x^7+x^6+1, all-ones seed, the
 LFSR of prbs/ref_lfsr.v) at some shift, and the lanes' shifts differ as the Icarus proof found (lane j - lane 0 in
 build/prbs/q<q>/macro_proof.log), so the lanes interleave into the serial sequence; and every HBT's Vce stays below
 the rating (vce_limit in build/sizing/budget.csv). Also reported: the sampling
 phase used (the one with the widest eye), the smallest |differential| at it, the supply current and the largest
-HBT Vce. Writes DIR/result.txt ("PRBS-MACRO-SPICE PASS/FAIL ...") and exits 1 on FAIL.
+HBT Vce, the power (supply current averaged after the warm-up x VDD), per lane and the FOM of the paper's eq. (9)
+(fom9() below, on a PASS only). Writes DIR/result.txt ("PRBS-MACRO-SPICE PASS/FAIL ...") and exits 1 on FAIL.
 """
 import argparse, csv, os, re, subprocess, sys
 
@@ -22,6 +25,46 @@ import cellkit  # noqa: E402  (bench/common, on the path through cdl_bench: inte
 
 CELLS = ["rg_dff_1", "rg_xor2_1", "rg_and2_1", "rg_mux2_1", "rg_bufclk_1", "rg_bufo50_1", "rg_term50_1", "rg_bias_1"]
 BITS = 32
+
+# The DC operating point of every macro deck (this schematic run and bench/prbsx/xrun.py's extracted runs): ngspice's
+# transient op alone (`optran 0 0 0 10p 10n 0`: no first iteration, no gmin or source stepping, a 10 ns
+# pseudo-transient at 10 ps steps with the sources at their t = 0 values); the transient then starts from that point.
+# ngspice 45's default sequence (first iteration, gmin stepping, source stepping, then its transient op at 100 ns
+# steps) ends in NaN on the macro with the one-AND start-up detector ("Transient op failed, timestep too small"),
+# schematic and extracted alike (docs/prbs-macro-run.md, "Operating point").
+OP_LINES = {"optran": ["optran 0 0 0 10p 10n 0"], "default": []}
+OP_NOTE = {"optran": "operating point by transient op (optran)", "default": "operating point by ngspice's default op"}
+
+
+def add_op_args(ap):
+    """--default-op (ngspice's own op sequence) beside the shared default, optran; --optran is accepted (the
+    default, named)."""
+    ap.add_argument("--optran", dest="op", action="store_const", const="optran", default="optran",
+                    help="operating point by ngspice's transient op alone (OP_LINES; the default)")
+    ap.add_argument("--default-op", dest="op", action="store_const", const="default",
+                    help="operating point by ngspice's default sequence instead (fails on the one-AND detector macro)")
+
+
+# FOM of the paper's eq. (9) (Laskin and Voinigescu, JSSC 2006; ../shared/reference):
+#   FOM = Power / (log2(Length) x bitrate), with log2 = 7 for the 2^7 - 1 sequence as the paper's Table VI uses it
+#   (243 mW / (7 x 23 Gb/s) = 1.51 pJ/bit): Power the whole generator's (the paper's 243 mW: core, clock tree, one
+#   2:1 MUX, one output buffer), bitrate that of one output, here one lane (2 x the clock).
+FOM_LOG2_LENGTH = 7
+
+
+def fom9(power_mw, lane_gbps):
+    """pJ/bit (mW / (Gb/s) = pJ)."""
+    return power_mw / (FOM_LOG2_LENGTH * lane_gbps)
+
+
+def power_text(power_mw, lanes, lane_gbps, ok):
+    """The power figures of a result line: per lane, and FOM (9) when the run passed (a FOM at a rate the macro does
+    not hold is no figure)."""
+    t = f"{power_mw:.0f} mW, per lane {power_mw / lanes:.0f} mW; "
+    if ok:
+        return t + (f"FOM (9) {power_mw:.0f} mW / ({FOM_LOG2_LENGTH} x {lane_gbps:g} Gb/s) = "
+                    f"{fom9(power_mw, lane_gbps):.2f} pJ/bit")
+    return t + "FOM (9) not stated (the run failed)"
 
 
 def reference(n):
@@ -51,6 +94,7 @@ def main():
                                                         "ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
     ap.add_argument("--macro-cdl", help="the macro's CDL (default build/prbs/q<q>/rg_prbs7_q<q>_macro.cdl); a damaged copy must fail")
     ap.add_argument("--reuse", action="store_true", help="judge the existing DIR/out.dat and DIR/ngspice.log again")
+    add_op_args(ap)
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     lanes = a.q // 2
@@ -122,7 +166,7 @@ def main():
             vce_lines += [f"let vce = vecmax(v({cn}) - v({en}))".replace("v(0)", "0"),
                           f"echo VCE {inst.lower()}.{rec['name']} $&vce"]
     vecs = [f"v(out{j})" for j in range(lanes)] + [f"v(outn{j})" for j in range(lanes)] + ["i(vsup)"]
-    lines += [".control", "set noaskquit", "set num_threads=1", "option method=gear",
+    lines += [".control", "set noaskquit", "set num_threads=1"] + OP_LINES[a.op] + ["option method=gear",
               f"tran {period / 200:.4e} {stop:.4e} 0 {period / 50:.4e}",
               f"wrdata out.dat {' '.join(vecs)}"] + vce_lines + [".endc", ".end"]
     d = os.path.abspath(a.out)
@@ -133,7 +177,9 @@ def main():
     ts = [r[0] for r in rows]
     col = lambda k: [r[2 * k + 1] for r in rows]  # noqa: E731  (wrdata: t v t v ...)
     diff = [[p - n for p, n in zip(col(j), col(lanes + j))] for j in range(lanes)]
-    supply_ma = -sum(col(2 * lanes)) / len(rows) * 1e3
+    # supply current averaged after the warm-up (the judged window), as bench/prbsx/xrun.py does
+    win = [i for i, t in enumerate(ts) if t >= (1 + a.warmup) * period]
+    supply_ma = -sum(col(2 * lanes)[i] for i in win) / len(win) * 1e3
     half = period / 2
     # Half period h (h = 0 .. 2*clocks-1) starts at period + h*half (just after a clock edge). Sample at phase phi.
     first_h = 2 * a.warmup
@@ -175,7 +221,8 @@ def main():
     head = (f"PRBS-MACRO-SPICE {verdict} q={a.q} {a.corner} clock {a.clock_ghz} GHz (lane {2 * a.clock_ghz:g} Gb/s): "
             f"{BITS} bits per lane after {a.warmup} clocks; sampling phase {phi:.2f} of a half period, smallest "
             f"|differential| {eye * 1e3:.0f} mV; supply {supply_ma:.1f} mA at VDD {vdd:.3f} V "
-            f"({supply_ma * vdd:.0f} mW); worst HBT Vce {vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs)")
+            f"({power_text(supply_ma * vdd, lanes, 2 * a.clock_ghz, ok)}); worst HBT Vce {vmax[0]:.3f} V "
+            f"({vmax[1]}, {len(vces)} HBTs); {a.clocks} clocks, {OP_NOTE[a.op]}")
     text = head + "\n" + "\n".join(msgs) + "\n"
     open(os.path.join(d, "result.txt"), "w").write(text)
     print(text, end="")

@@ -12,7 +12,9 @@ Pass: after --warmup clocks each lane's next 32 bits equal the reference LFSR (p
 prbs/macro_spice.py's reference()) at one shift, the lanes' shifts differ as the Icarus proof found, and every HBT's
 Vce (extracted macro and schematic cells) stays below vce_limit (build/sizing/budget.csv). Reported: sampling
 phase, smallest |differential| at it, supply current of the extracted part and of the schematic cells, power per
-lane, worst Vce. DIR/result.txt and DIR/result.json; exit 1 on FAIL.
+lane and the FOM of the paper's eq. (9) on a PASS (prbs/macro_spice.py fom9()), worst Vce. The operating point is
+found as the schematic run finds it (prbs/macro_spice.py OP_LINES: ngspice's transient op alone; --default-op for
+ngspice's own sequence). DIR/result.txt and DIR/result.json; exit 1 on FAIL.
 """
 import argparse, json, os, re, sys, time
 
@@ -21,7 +23,7 @@ sys.path.insert(0, os.path.join(here, "..", "..", "prbs"))
 sys.path.insert(0, os.path.join(here, "..", "cdl"))
 import cdl_bench  # noqa: E402
 import cellkit  # noqa: E402
-from macro_spice import reference, budget, BITS  # noqa: E402
+from macro_spice import reference, budget, BITS, OP_LINES, OP_NOTE, add_op_args, fom9, power_text  # noqa: E402
 
 
 
@@ -216,11 +218,7 @@ def main():
     ap.add_argument("--bits", type=int, default=BITS, help="lane bits judged per lane after the warm-up (default %(default)s)")
     ap.add_argument("--method", default="kpex 2.5D CC, flat macro",
                     help="how the netlist was extracted (printed in the result line and JSON)")
-    ap.add_argument("--optran", action="store_true",
-                    help="find the DC operating point by ngspice's transient op alone (optran 0 0 0 10p 10n 0: no first "
-                         "iteration, no gmin or source stepping, a 10 ns pseudo-transient at 10 ps steps with the sources "
-                         "at their t = 0 values); the run then starts from that operating point as without it. For the "
-                         "one-AND detector macro, where the default sequence ends in NaN (every gmin and source step fails)")
+    add_op_args(ap)  # the operating point as the schematic run finds it (prbs/macro_spice.py OP_LINES: optran)
     ap.add_argument("--reuse", action="store_true", help="judge the existing DIR/out.dat and ngspice.log again")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
@@ -324,7 +322,7 @@ def main():
         vce_lines += [f"let vce = vecmax(v({cn}) - v({en}))".replace("v(0)", "0"), f"echo VCE {name.replace('$', '_')} $&vce"]
     vecs = [f"v(out{j})" for j in range(lanes)] + [f"v(outn{j})" for j in range(lanes)] + ["i(vsup)", "i(vsups)"]
     stop = (a.clocks + 1) * period
-    lines += [".control", "set noaskquit", "set num_threads=1"] + (["optran 0 0 0 10p 10n 0"] if a.optran else []) + [
+    lines += [".control", "set noaskquit", "set num_threads=1"] + OP_LINES[a.op] + [
               "option method=gear",
               f"tran {period / 200:.4e} {stop:.4e} 0 {period / 50:.4e}",
               f"wrdata out.dat {' '.join(vecs)}"]
@@ -430,17 +428,18 @@ def main():
     head = (f"PRBS-MACRO-XRUN {verdict} q={a.q} {a.corner} clock {a.clock_ghz:g} GHz (lane {2 * a.clock_ghz:g} Gb/s)"
             f"{damage_note} [{a.method}]: {NB} bits per lane after {a.warmup} clocks; phase {phi:.2f}, smallest |differential| "
             f"{eye * 1e3:.0f} mV; VDD {vdd:.3f} V: extracted part {i_x:.1f} mA ({p_x:.0f} mW), schematic "
-            f"{'+'.join(SCHEMATIC) or 'none'} {i_s:.1f} mA ({p_s:.0f} mW), per lane {(p_x + p_s) / lanes:.0f} mW; worst HBT Vce "
+            f"{'+'.join(SCHEMATIC) or 'none'} {i_s:.1f} mA ({p_s:.0f} mW), together {power_text(p_x + p_s, lanes, 2 * a.clock_ghz, ok)}; worst HBT Vce "
             f"{vmax[0]:.3f} V ({vmax[1]}, {len(vces)} HBTs); {a.clocks} clocks{merge_note}"
-            f"{', operating point by transient op (optran)' if a.optran else ''}, ngspice "
+            f", {OP_NOTE[a.op]}, ngspice "
             + ("not run (--reuse)" if a.reuse else f"{sim_s:.0f} s"))
     text = head + "\n" + "\n".join(msgs) + "\n"
     open(os.path.join(d, "result.txt"), "w").write(text)
     json.dump({"verdict": verdict, "q": a.q, "corner": a.corner, "clock_ghz": a.clock_ghz,
                "lane_gbps": 2 * a.clock_ghz, "method": a.method, "bits": NB, "warmup": a.warmup, "clocks": a.clocks,
-               "ngspice_s": None if a.reuse else round(sim_s, 1), "merged": merge_note[2:], "optran": a.optran, "schematic_cells": SCHEMATIC, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
+               "ngspice_s": None if a.reuse else round(sim_s, 1), "merged": merge_note[2:], "optran": a.op == "optran", "schematic_cells": SCHEMATIC, "damaged": a.damage_tap, "phase": phi, "eye_mv": round(eye * 1e3, 1),
                "vdd": round(vdd, 4), "i_extracted_ma": round(i_x, 2), "i_schematic_ma": round(i_s, 2),
                "power_mw": round(p_x + p_s, 1), "power_per_lane_mw": round((p_x + p_s) / lanes, 1),
+               "fom9_pj_per_bit": round(fom9(p_x + p_s, 2 * a.clock_ghz), 3) if ok else None,
                "vce_max": round(vmax[0], 4), "vce_max_at": vmax[1], "hbts": len(vces),
                "shifts": {str(j): found[j] for j in range(lanes)},
                "steady_bits": {str(j): list(v) for j, v in steady.items()},
