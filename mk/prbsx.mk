@@ -90,8 +90,9 @@ prbs-macro-openroad: $(PRBS_DIR)/q4/rg_prbs7_q4_macro.merged.gds $(foreach c,$(P
 # PRBSX_CI_WARMUP clocks against the reference LFSR, with --merge-parallel (kpex's nMOS fingers as one device with m
 # per group of identical parallel fingers, parallel capacitors summed: exact, 2344 -> 316 nMOS, ngspice ~6x faster);
 # the damaged copy (u_x0's A input on s4/sn4) runs beside it and must FAIL. Per-run figures (verdict, eye, supply
-# current, worst HBT Vce) in $(PRBSX_CI_DIR)/xci.txt. --optran: the operating point comes from ngspice's transient op
-# alone (xrun.py); with the one-AND start-up detector ngspice's default op sequence ends in NaN on this netlist.
+# current, power, per lane, FOM (9) of the paper on a PASS, worst HBT Vce) in $(PRBSX_CI_DIR)/xci.txt. --optran (xrun.py's
+# default, named): the operating point comes from ngspice's transient op alone, defined once with the schematic run
+# (prbs/macro_spice.py OP_LINES); with the one-AND start-up detector ngspice's default op sequence ends in NaN.
 PRBSX_CI_DIR     := $(PRBSX_DIR)/xci
 PRBSX_CI_GHZ     ?= 12.5
 PRBSX_CI_WARMUP  ?= 16

@@ -62,7 +62,7 @@ def power_text(power_mw, lanes, lane_gbps, ok):
     not hold is no figure)."""
     t = f"{power_mw:.0f} mW, per lane {power_mw / lanes:.0f} mW; "
     if ok:
-        return t + (f"FOM (9) {power_mw:.0f} mW / ({FOM_LOG2_LENGTH} x {lane_gbps:g} Gb/s) = "
+        return t + (f"FOM (9) {power_mw:.1f} mW / ({FOM_LOG2_LENGTH} x {lane_gbps:g} Gb/s) = "
                     f"{fom9(power_mw, lane_gbps):.2f} pJ/bit")
     return t + "FOM (9) not stated (the run failed)"
 

@@ -344,7 +344,8 @@ def main():
     t_from = (1 + a.warmup) * period
     win = [i for i, t in enumerate(ts) if t >= t_from]
     i_x = -sum(col(2 * lanes)[i] for i in win) / len(win) * 1e3
-    i_s = -sum(col(2 * lanes + 1)[i] for i in win) / len(win) * 1e3
+    # the schematic cells' supply without its 1 Mohm keeper (rsups: vdd / 1e6 A, drawn with or without schematic cells)
+    i_s = -sum(col(2 * lanes + 1)[i] for i in win) / len(win) * 1e3 - vdd / 1e6 * 1e3
     half = period / 2
     first_h = 2 * a.warmup
 

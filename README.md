@@ -48,7 +48,8 @@ the three DRC-sheet runs, the OpenROAD block (764 s under that load) and the cha
 | current budget | `bench/budget/`, `mk/budget.mk` | `build/cells/x/x.budget` |
 | PRBS (generator, macro netlists, floorplan) | `src/prbs/`, `prbs/`, `mk/prbs.mk` | docs/prbs.md, docs/prbs-macro.md |
 | PRBS macro placed and routed (Metal4/Metal5 by the grid router, TopMetal1 power) | `src/macro/`, `mk/prbs.mk` | `make macro Q=4`: `build/prbs/q4/rg_prbs7_q4_macro.{routed,merged}.gds`, `.lef`, `.route`; `make macro-lvs`, `macro-em`, DRC on the sheet |
-| PRBS macro extracted | `bench/prbsx/`, `mk/prbsx.mk` | `make prbs-macro-xci` (CI: cells' own extractions + the macro wiring's, first 32 bits per lane at typ); `make prbsx-pex` + `prbs-macro-xsweep` / `prbs-macro-xfft` (flat, developer); docs/prbs-macro-run.md |
+| PRBS macro schematic run | `prbs/macro_spice.py`, `mk/prbs.mk` | `make prbs-macro-spice` / `prbs-macro-sweep` / `prbs-macro-fft` (developer: the macro CDL over the cells' hand CDLs, no parasitics); docs/prbs-macro.md |
+| PRBS macro extracted | `bench/prbsx/`, `mk/prbsx.mk` | `make prbs-macro-xci` (CI: cells' own extractions + the macro wiring's, first 32 bits per lane at typ); `make prbsx-pex` + `prbs-macro-xsweep` / `prbs-macro-xfft` (flat, developer); docs/prbs-macro-run.md. Schematic and extracted runs find their operating point the same way (ngspice's transient op, prbs/macro_spice.py `OP_LINES`), and each result line states the macro's power, per lane and FOM (9) of the paper (on a PASS) |
 | characterization | `bench/char/`, `mk/char.mk`, `mk/pex.mk` | `cells/x/char.json`, `lib/rulegrid_*.lib`, `cells/x/datasheet.md`, `UNMET.md`, the README figure table |
 
 A cell's own story is under `cells/<cell>/`: symbolic source, hand-written CDL, Verilog model, datasheet.
@@ -57,7 +58,7 @@ Icarus run passes `-I cells/common`).
 
 Targets: `make cell CELL=x`, `make drc CELL=x`, `make bias`, `make budget`, `make wirecap`, `make lvs CELL=x`, `make drc-array CELL=x`,
 `make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make macro Q=4`, `make macro-lvs`, `make macro-em`, `make pex CELL=x`,
-`make prbs-macro-xci`, `make char CELL=x`, `make char-ci CELL=x`, `make datasheet CELL=x`, `make lib`, `make sta-check`, `make unmet`, `make figures`, `make release`.
+`make prbs-macro-spice`, `make prbs-macro-sweep`, `make prbs-macro-xci`, `make char CELL=x`, `make char-ci CELL=x`, `make datasheet CELL=x`, `make lib`, `make sta-check`, `make unmet`, `make figures`, `make release`.
 
 ## Parasitic extraction
 

@@ -16,7 +16,7 @@ Rows: 7
 | divide-by-2, FO1, extracted (90 % of the 450 mV stated swing each half cycle) | >= 70 GHz typ, slow >= 0.8 x typ, slow FO1 >= slow FO4 | typ 52 GHz (FO4 35 GHz); slow 60 GHz (FO4 51 GHz), fast 91 GHz (FO4 79 GHz): slow and the FO1/FO4 order are met, 70 GHz typ is not | rg_dff_2 | typ | `make char CELL=rg_dff_2` |
 | divide-by-2, FO1, extracted | >= 70 GHz typ, slow >= 0.8 x typ | 60 GHz typ (FO4 35 GHz); slow 66 GHz (FO4 37 GHz); fast 104 GHz; clocked by rg_dff_2's followers | rg_latcht_2 | typ | `make char CELL=rg_latcht_2` |
 | energy per bit (latch + its share of the clock followers) | <= 0.15 pJ/bit | 0.287 pJ/bit (extracted latch 1.068 mA + one clock follower 2.886 mA, at 3.05 V, over the 42 GHz FO1 divider clock) | rg_latcht_1 | typ | `make figures` (README figure table, from `make char CELL=rg_latcht_1`) |
-| PRBS q = 4 macro power per lane | < 60 mW | 338 mW with the one-AND start-up detector (four more rg_dff_1: 221.8 mA, 676 mW at VDD 3.05 V, 12.5 GHz clock, the CI check's netlist of cells + wiring); the two-register macro was 281 mW (flat extraction, 184.5 mA) | rg_prbs7_q4 macro | typ | `make prbs-macro-xci` (build/prbsx/q4/xci/xci.txt); before: `make prbsx-pex`, `python3 bench/prbsx/xrun.py --pex build/prbsx/q4/rg_prbs7_q4_macro.xpex.spice --clock-ghz 12.5 --clocks 34` (docs/prbs-macro-run.md) |
+| PRBS q = 4 macro power per lane | < 60 mW | 338 mW (one-AND start-up detector; whole macro 221.8 mA, 676 mW at VDD 3.05 V, 12.5 GHz clock = 25 Gb/s per lane, the CI check's netlist of cells + wiring; FOM (9) 676 mW / (7 x 25 Gb/s) = 3.87 pJ/bit against the paper's 1.51); schematic, same macro: 677 mW, 339 mW per lane (`make prbs-macro-spice`) | rg_prbs7_q4 macro | typ | `make prbs-macro-xci` (its PRBS-MACRO-XRUN line, build/prbsx/q4/xci/xci.txt) |
 | PRBS q = 4 macro: differential pairs routed as pairs | adjacent, equal length | beside each other for 82 % of their wire (companion routing; 8,150 of 9,988 um on the one-AND detector layout); lengths not equal: worst mismatch 61.3 um | rg_prbs7_q4 macro | - | `make macro Q=4` (`pair` lines of build/prbs/q4/rg_prbs7_q4_macro.route) |
 | PRBS q = 4 macro: clock tree balanced | equal wire from each clock driver to its loads | balanced in fanout and depth only: leaf nets 27.3 .. 181.0 um, root net 81.9 .. 164.2 um (one-AND detector layout, 4 leaf buffers) | rg_prbs7_q4 macro | - | `make macro Q=4` (`clock_net_paths` lines of the .route) |
 | tail current at typ equal to the sizing's nominal (the tails' design current per finger) | 136.2 uA per finger (i_finger_mid_ua, bench/bias/results) | 131.6 uA (-3.4 %) at VDD, tail drain 1.1 V; trimming RA to 1.43 um gives 136.2 at typ but +11.2 % at fast VDD+10 % (max 151.5 uA) and moves the midpoint the sizing reads to 140.8 uA (bench/bias/README.md) | rg_bias_1 | typ | `make bias` (bench/bias/results/report.md) |

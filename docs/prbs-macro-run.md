@@ -4,6 +4,25 @@ Code: bench/prbsx/ (label_nets.py, xrun.py, wiring_gds.py, cellwire.py, netcap.p
 bench/prbsx/results/ (short text/JSON; no waveforms). Every number below was printed by the command named beside it,
 on this machine (8 cores shared by 8 helpers, load 17-19: wall times are long).
 
+## Power and FOM (9) of the current macro (session 10, issue 21)
+
+`make prbs-macro-xci` (in CI) prints them in its PRBS-MACRO-XRUN line; xrun.py and the schematic run share one
+definition (prbs/macro_spice.py `fom9()`: eq. (9) of the paper, FOM = Power / (log2(Length) x bitrate), log2 = 7 as
+its Table VI, Power the whole macro's, bitrate one lane's = 2 x the clock; stated on a PASS only). On the one-AND
+macro, typ, 12.5 GHz clock (25 Gb/s per lane), `taskset -c 2,3 make prbs-macro-xci`:
+
+| | verdict | smallest \|diff\| (mV) | supply (mA) | power (mW) | per lane (mW) | FOM (9) | worst Vce (V, 252 HBTs) | wall on 2 cores |
+|---|---|---|---|---|---|---|---|---|
+| `taskset -c 2,3 make prbs-macro-xci` (cells' pex and the macro built, build/prbsx/q4/xci removed) | **PASS**; the damaged copy (u_x0 A on s4) FAIL, caught | 283 | 221.8 | 676 | 338 | 676.5 mW / (7 x 25 Gb/s) = **3.87 pJ/bit** | 1.416 | 129.9 s (wiring kpex 24 s, both runs 50 s) |
+| the same, first run: the macro routed and the eight cells' pex built in it (venv present) | PASS, caught | 283 | 221.8 | 677 (before the keeper fix below; extracted part 676) | 338 | 3.87 | 1.416 | 274.0 s |
+
+(bench/prbsx/results/xci-one-and.txt.) The schematic run of the same macro (`make prbs-macro-spice`) gives 222.0 mA,
+677 mW, 339 mW per lane, 3.87 pJ/bit (docs/prbs-macro.md). Both against the paper's 60 mW per lane (**unmet**,
+UNMET.md) and 1.51 pJ/bit. xrun.py now leaves the 1 Mohm keeper of the (here empty) schematic-cell supply out of the
+power; before, the first of these runs printed 677 mW for the same current. The wiring extraction of this layout:
+2137 capacitors; cellwire: 39 instances, 3290 devices, cells 3327 capacitors (3831 fF), wiring 2137 (3471 fF); merged
+2902 nMOS fingers -> 382 devices.
+
 ## The one-AND start-up detector (session 9, branch startup): extracted at 12.5 GHz
 
 The false start-up flag diagnosed below (a 3-AND detector chain that does not settle within the 80 ps clock) is
@@ -40,11 +59,14 @@ lane) PASS**, 259 of 259 per lane, smallest |diff| 302 mV, 224.6 mA (308 mW per 
 Operating point: ngspice 45's default op sequence (first iteration, gmin stepping, source stepping, then its
 transient op at 100 ns steps) ends in NaN on the new netlist ("Transient op failed, timestep too small", at an HBT of
 u_x0; first 146-clock run of `xrun.py`, and `op` alone, 319 s). The schematic run `prbs/macro_spice.py --q 4
---clock-ghz 12.5` fails the same way here for the new netlist and for the two-register one (`--macro-cdl` of the
-swing tool's netlist; 24 / 30 s), while the prbsx helper's extracted two-register run had converged by dynamic gmin
-stepping (its ngspice.log). `xrun.py --optran` (now in prbs-macro-xci's runs) takes the op from ngspice's transient op
-alone (`optran 0 0 0 10p 10n 0`: a 10 ns pseudo-transient at 10 ps steps, sources at their t = 0 values): VB0/VB1
-0.730 V, 223.5 mA, s0/sn0 2.579/3.047 V; the run then starts from that DC point, as before. Tried and not used: a
+--clock-ghz 12.5` failed the same way (session 9) for the new netlist and for the two-register one (`--macro-cdl` of
+the swing tool's netlist; 24 / 30 s), while the prbsx helper's extracted two-register run had converged by dynamic gmin
+stepping (its ngspice.log). The op is taken from ngspice's transient op alone (`optran 0 0 0 10p 10n 0`: a 10 ns
+pseudo-transient at 10 ps steps, sources at their t = 0 values): VB0/VB1 0.730 V, 223.5 mA, s0/sn0 2.579/3.047 V; the
+run then starts from that DC point, as before. Session 10 (issue 21): that definition lives once in
+prbs/macro_spice.py (`OP_LINES`, `add_op_args`) and is the default of both the schematic run and xrun.py (`--optran`
+still accepted; `--default-op` for ngspice's own sequence), so `make prbs-macro-spice` / `prbs-macro-sweep` /
+`prbs-macro-fft` run on this macro again (docs/prbs-macro.md, "Schematic run"). Tried and not used: a
 power-up start (`tran ... uic`, every node at 0 V): the supply step at t = 0 drives an rg_mux2_1 HBT to Vce 2.97 V
 (the Vce check fails) and the bias takes longer than the 16 warm-up clocks to come up (lane bit 6 undecided, FAIL);
 in that 146-clock run both lanes were on the sequence from lane bit 7 to 254, shifts 19 / 83 (difference 64, the
@@ -63,9 +85,10 @@ cell by `char-ci-x`), and what the macro adds to them is its wiring. So:
    Metal4/Metal5 routes, pin via stacks, TopMetal1 straps with their via stacks, rail and VB fill. Every connected
    piece gets a pin text naming its net; which net is found by connectivity (Metal1..TopMetal1) of the flattened
    merged layout, whose nets are named from one cell pin per macro net (label_nets.py's DEF + LEF placement) and the
-   port texts. A piece on no named net, two names on one merged net, a pin on no metal stop it. q = 4: 99 pieces,
-   64 nets (VDD 19 and VSS 18 pieces: the rail fill of the row gaps, joined only through the cells).
-2. kpex 2.5D CC on that GDS (no HBT in it, no schematic): 1798 capacitors, 2678 fF.
+   port texts. A piece on no named net, two names on one merged net, a pin on no metal stop it. q = 4, two-register
+   layout (earlier macro): 99 pieces, 64 nets (VDD 19 and VSS 18 pieces: the rail fill of the row gaps, joined only
+   through the cells); the current macro: "Power and FOM (9)" above.
+2. kpex 2.5D CC on that GDS (no HBT in it, no schematic): 1798 capacitors, 2678 fF on the two-register layout.
 3. `bench/prbsx/cellwire.py`: one flat `.SUBCKT` in the form of the flat extraction: each instance of the macro CDL
    as its cell's build/cells/x/x.pex.spice (pins matched by name, internal nodes `<inst>__<node>`), plus the wiring's
    capacitors on the macro nets (kpex's `NAME$k` pieces joined to NAME, `sub!` to VSS). It stops if a wiring net is
@@ -84,22 +107,22 @@ and between neighbouring cells; there the wiring sees only the substrate.
 **`--merge-parallel`** (xrun.py, used by the CI check): kpex writes every finger of a multi-finger nMOS as a device
 (2344 sg13_lv_nmos). Fingers with the same gate, bulk, parameters and diffusion nodes (drain/source either way round
 with their own areas) become one device with `m` = their count (the kit's subcircuit passes m to PSP's mult: k
-identical devices in parallel); parallel capacitors are summed. 2344 -> 316 nMOS. ngspice on the flat netlist, typ
-12.5 GHz, 34 clocks: 87 s instead of 405 s, both PASS, supply 184.6 / 184.5 mA, worst Vce 1.413 / 1.413 V. The two
+identical devices in parallel); parallel capacitors are summed. On the two-register layout (earlier macro): 2344 ->
+316 nMOS; ngspice on the flat netlist, typ 12.5 GHz, 34 clocks: 87 s instead of 405 s, both PASS, supply 184.6 / 184.5 mA, worst Vce 1.413 / 1.413 V. The two
 runs start on different shifts (45 vs 92: the operating point ngspice finds is not the same state), so their 32-bit
 windows hold different bits and their eyes differ (265 / 239 mV); the sequence state at which they later slip is the
 same (below).
 
-**Cost** (`taskset -c 0,1 nice -n 5 make prbs-macro-xci`, the cells' pex built, its own products removed; cores 0,1
+**Cost on the two-register layout** (earlier macro; the current one's: "Power and FOM (9)" above) (`taskset -c 0,1 nice -n 5 make prbs-macro-xci`, the cells' pex built, its own products removed; cores 0,1
 shared with other jobs' ngspice/klayout/cc1plus): **161 s wall**, 156 s user: prbs-macro-sim (a prerequisite; in CI
 anyway), wiring_gds 2 s, kpex on the wiring 33 s, cellwire 1 s, good + damaged run in parallel 106 s (ngspice 86 /
 105 s). A first measurement the same way gave 172 s; without `--merge-parallel` (then 25 clocks, 8 of warm-up) it
 took 550 s (ngspice 471 / 382 s), over the budget. In TEST_TARGETS. The cells' pex, if not built yet: 150 s for the
 eight cells one after another (`make pex CELL=x`, not pinned, load ~10; rg_dff_1 39 s the longest).
-Output (bench/prbsx/results/xci.txt): PASS, smallest |diff| 282 mV, 184.8 mA (564 mW, 282 mW per lane), worst Vce
-1.421 V (210 HBTs); the damaged copy FAIL (no shift fits), caught.
+Output on that earlier (two-register) layout (bench/prbsx/results/xci.txt): PASS, smallest |diff| 282 mV, 184.8 mA,
+worst Vce 1.421 V (210 HBTs); the damaged copy FAIL (no shift fits), caught.
 
-### Agreement with the flat extraction (current layout: cells re-sized on branch swing, b9e67ba)
+### Agreement with the flat extraction (earlier macro: the two-register detector layout, cells re-sized on branch swing, b9e67ba)
 
 `make prbsx-pex` on the same layout: 3609 capacitors, 210 HBTs, kpex **1205 s** (1253 s wall with the labelling,
 4.8 GB; nice, not pinned, load 8-12). The same devices as the cells' netlists (2344 nMOS, 210 HBTs, 118 rppd).
@@ -137,7 +160,7 @@ flat netlist or build/prbsx/q4/xci/cellwire.spice ("parts"); every result line i
 So the short check agrees with the flat extraction in bits, supply current and Vce at 12.5 and 13.75 GHz, and is
 about 6 % (16-40 mV) optimistic in the eye: it is a regression check of the macro's bits, not a margin figure.
 
-### Long run on the current layout: the start-up detector fires once per period at 12.5 GHz
+### Long run on the two-register layout (earlier macro): the start-up detector fires once per period at 12.5 GHz
 
 `make prbs-macro-xfft` (flat, typ 12.5 GHz, 146 clocks, 1058 s wall): **FAIL**: lines 196.85 MHz apart = R/127,
 all 62 below R/2 within 40 dB of the largest, but the bins halfway between them only 6.6 dB lower (median; the
@@ -203,11 +226,12 @@ differential clock at CK/CKN (swing 0.45 V, edges min(10 ps, T/10)), no INIT (th
 sequence), as `prbs/macro_spice.py` does for the schematic. Pass = after 16 clocks each lane's next 32 bits equal the
 reference LFSR (macro_spice.reference(), = prbs/ref_lfsr.v) at one shift, lane 1 - lane 0 = the Icarus proof's shift
 difference, and every HBT's Vce stays below vce_limit (1.6 V). Also printed: how long each lane stays on the sequence
-past the 32 bits (to the end of the run), supply current (averaged after the warm-up), power per lane = total / 2.
+past the 32 bits (to the end of the run), supply current (averaged after the warm-up), power per lane = total / 2,
+and on a PASS FOM (9) = power / (7 x lane rate) (prbs/macro_spice.py `fom9()`, shared with the schematic run).
 Damaged copy: `--damage-tap` moves u_x0's A input pair from s3/sn3 to s4/sn4 **in the extracted netlist** (the
 devices of u_x0 found as the group joined by its own unnamed nets that touches s3, s6 and x0): it must FAIL.
 
-### Results on the full layout before the re-sizing (every cell laid out: main 14:45, `make macro Q=4` 525.60 x 115.08 um, 60 nets)
+### Results on the full layout before the re-sizing (earlier macro, two-register detector; every cell laid out: main 14:45, `make macro Q=4` 525.60 x 115.08 um, 60 nets)
 
 `make prbsx-pex` (kpex: 3609 capacitors, 210 HBTs, **1900 s**), then
 `make prbs-macro-xsweep PRBSX_JOBS=2 PRBSX_TYP_GHZ="12.5 15" PRBSX_SLOW_GHZ=10` (bench/prbsx/results/sweep.txt and
@@ -231,12 +255,9 @@ results/extra.txt):
   sequence. The long run on the re-sized layout (above) slips too: the lane rate stays an UNMET row.
 - Worst HBT Vce 1.413 V (slow), below the model's 1.6 V vce_max at every corner run; above the kit's 1.4 V BVCEO
   minimum, as in the schematic run.
-- Power: 560 mW for the whole macro (every cell extracted: 2 x rg_bufo50_1, 2 x rg_bias_1, the 50-ohm terminations),
-  **280 mW per lane** at typ against the paper's 60 mW: unmet. FOM (9) as the paper (log2 = 7): 560 mW / (7 x 25
-  Gb/s) = 3.2 pJ/bit.
-- The extracted macro draws 183.6 mA against 175.3 mA in the schematic run (macro_spice.py, same corner, cells of
-  09:20): the cells changed since (rg_bias_1, rg_bufo50_1 built), so the difference is not a parasitic effect.
-- FFT of the re-sized layout: above (FAIL at 12.5 GHz, PASS at 10 GHz).
+- Power of that earlier macro: 560 mW (every cell extracted: 2 x rg_bufo50_1, 2 x rg_bias_1, the 50-ohm
+  terminations), 280 mW per lane at typ. The current macro's power and FOM (9): "Power and FOM (9)" above.
+- FFT of the re-sized two-register layout: above (FAIL at 12.5 GHz, PASS at 10 GHz).
 
 ### The first layout (rg_bias_1 and rg_bufo50_1 reserved), bench/prbsx/results/reserved-layout.txt
 
@@ -296,7 +317,7 @@ earlier attempt (`make macro-openroad`, rulegrid's DEF placement, no bound) had 
 this run (OpenROAD's own placement, 28 unique instance patterns) finished in 12 min. `make block` on main spends most
 of its 1150 s there too.
 
-### The full netlist, on the re-sized cells (every cell laid out)
+### The full netlist, on the re-sized cells (every cell laid out; earlier macro, two-register detector: 34 cells, not today's 39)
 
 `make prbs-macro-openroad` again on the full q = 4 netlist (34 cells: 10 rg_dff_1, 5 rg_xor2_1, 6 rg_and2_1,
 2 rg_mux2_1, 4 rg_bufclk_1, 2 rg_bufo50_1, 3 rg_term50_1, 2 rg_bias_1), same recipe; bench/prbsx/results/openroad.txt.

@@ -1,7 +1,9 @@
 # The PRBS macro (issue 13): state and measurements
 
 Status (December 2026, session 9: the start-up detector rebuilt with one AND between flip-flops; its figures in
-the section "Start-up detector" and in "Placed and routed macro"; the rest as of session 8): item 1 (netlists, start-up, Icarus proof) is done for q = 2, 4, 8. Items 2-3 for
+the section "Start-up detector" and in "Placed and routed macro"; session 10 (issue 21): the schematic run, its rates,
+power and FOM (9) remade on that macro; figures of the earlier macro (two-register detector, six rows) are marked as
+such where they are still shown; the rest as of session 8): item 1 (netlists, start-up, Icarus proof) is done for q = 2, 4, 8. Items 2-3 for
 q = 4: the macro is **placed and routed by rulegrid** (`make macro Q=4`: floorplan, the cells' grid router on a macro
 grid drawn on Metal4/Metal5, TopMetal1 power straps with via stacks, rail and VB fill, our GDS writer with the cells
 as references, the macro's LEF) and its merged GDS is **DRC clean** in the kit's deck, **LVS matches** (deep) the
@@ -62,8 +64,9 @@ holds during such a transit (before: every DFF behind the tree went X at the fir
 Timing: each detector chain (<= 3 ANDs) plus a DFF's setup must fit in one clock period, or a partly settled chain
 can inject a false 1. The first version (one chain of DFFs - 1 = 6 ANDs) did exactly that in the schematic run at a
 30 GHz clock (it passed with the start-up path removed: `prbs/macro_spice.py --macro-cdl` with u_d5 fed by s6
-directly); the pipelined detector of then (chains of <= 3 ANDs) passed up to 35 GHz (table below), but not the
-extracted macro at 12.5 GHz (next section).
+directly); the two-register detector that followed (chains of <= 3 ANDs) passed the schematic run of session 8 up
+to 35 GHz (earlier macro and cells; that table is no longer shown), but not the extracted macro at 12.5 GHz (next
+section).
 
 ### Start-up detector: one AND between two flip-flops (session 9)
 
@@ -92,48 +95,93 @@ level 2 u_dp4 = zp0&zp1, u_dp5 = zp2&zp3 (u_a3, u_a4); u_a5 = zp4&zp5 into the f
 (docs/prbs.md's generated table, `make prbs-docs`; build/prbs/q<q>/rg_prbs7_q<q>_macro.summary.) The unit test
 (tests/unit/test_prbs.cpp, `make unit-test`) checks both properties on the generated netlists of q = 2, 4, 8: every
 AND's input rails are driven by an rg_dff_1, and every core DFF's complement reaches the flag DFF's D through the same
-number (2) of detector registers. The schematic figures below were measured with the earlier detector (and
-earlier cells); on this machine now the schematic run (`prbs/macro_spice.py`) finds no operating point, for the new
-netlist and for the two-register one alike (docs/prbs-macro-run.md, "The one-AND start-up detector"). Extracted, the
-new detector holds the sequence at 12.5 GHz: docs/prbs-macro-run.md.
+number (2) of detector registers. On this netlist ngspice's default operating point ends in NaN; the schematic run
+(`prbs/macro_spice.py`) and the extracted runs (`bench/prbsx/xrun.py`) now both take it from ngspice's transient op
+alone (one shared definition, below). Extracted, the new detector holds the sequence at 12.5 GHz:
+docs/prbs-macro-run.md.
 
 ## Schematic run of the q = 4 macro (`prbs/macro_spice.py`: `make prbs-macro-spice`, `make prbs-macro-sweep`)
 
+The macro of today: the one-AND start-up detector (39 instances, 252 HBTs), the cells' hand CDLs as in this tree.
 ngspice 45 with the kit's corner models, the macro's CDL (rg_prbs7_q4_macro.cdl) over the cells' hand CDLs (every
 device, no wiring or layout parasitics), VDD and corners as bench/cdl (build/sizing/budget.csv: 3.05 V typ, x 0.9 at
 slow), an ideal differential clock (swing 0.45 V, edges min(10 ps, T/10)) at CK/CKN. No INIT: the run starts from
-ngspice's operating point and the start-up circuit brings it to the sequence. Pass = after 16 clocks each lane's next
-32 bits equal the reference at one shift, and lane 1's shift minus lane 0's equals the Icarus proof's (64); the
-sampling phase is the one with the widest eye. A copy of the CDL with u_x0's A input on another DFF fails
-(`make prbs-macro-spice`: both runs in parallel, 114 s wall with `taskset -c 0,1`, including prbs-macro-sim).
+the DC operating point and the start-up circuit brings it to the sequence. **Operating point:** ngspice's transient
+op alone (`optran 0 0 0 10p 10n 0`: no first iteration, no gmin or source stepping, a 10 ns pseudo-transient at 10 ps
+steps with the sources at their t = 0 values), defined once in prbs/macro_spice.py (`OP_LINES`, `add_op_args`) and
+used by bench/prbsx/xrun.py too; `--default-op` gives ngspice's own sequence, which fails on this netlist
+(`python3 prbs/macro_spice.py --q 4 --clock-ghz 12.5 --clocks 34 --cells cells --default-op --out DIR`: exit 1 after
+17.6 s; dynamic and true gmin stepping and source stepping fail, then "Transient op failed, timestep too small ...
+trouble with xm.xu_x0.xqa1"); `make prbs-macro-spice` as it stood before this change exited 2 the same way (77 s wall,
+`taskset -c 2,3`, 10 GHz then). Every line quoted here: prbs/results/macro-spice.txt. Pass = after 16 clocks each lane's next 32 bits
+equal the reference at one shift, and lane 1's shift minus lane 0's equals the Icarus proof's (64); the sampling
+phase is the one with the widest eye. Each run's first line states the supply current (averaged after the
+warm-up), the power, the power per lane and, on a PASS, FOM (9) at the run's lane rate (below).
 
-| corner | clock (GHz) | lane (Gb/s) | 32 bits x 2 lanes | smallest \|differential\| at the sample (mV) | supply (mA) | power (mW) | worst HBT Vce (V, 218 HBTs) |
-|---|---|---|---|---|---|---|---|
-| typ | 12.5 | 25 | pass | 292 | 175.3 | 535 | 1.443 |
-| typ | 25 | 50 | pass | 256 | 173.5 | 529 | 1.411 |
-| typ | 30 | 60 | pass | 175 | 173.6 | 529 | 1.391 |
-| typ | 35 | 70 | pass | 88 | 173.7 | 530 | 1.375 |
-| typ | 40 | 80 | **fail** (samples within 75 mV of 0: no bits) | 13 | 173.5 | 529 | 1.391 |
-| slow | 12.5 | 25 | pass | 329 | 176.9 | 486 | 1.448 |
+`make prbs-macro-spice` (typ, PRBS_SPICE_GHZ = 12.5 GHz, 34 clocks; `taskset -c 2,3`: 86 s wall, including
+prbs-macro-sim): PASS, shifts 31 / 95, smallest |differential| 301 mV, 222.0 mA, 677 mW (339 mW per lane), FOM (9)
+3.87 pJ/bit, worst Vce 1.475 V; the copy of the CDL with u_x0's A input on another DFF (s5) FAILS (no shift fits;
+both runs in parallel).
 
-Cells' hand CDLs as on main at 09:20 (rg_bufo50_1 with four Nx=2 HBTs per side), pipelined start-up:
-`make prbs-macro-sweep PRBS_SWEEP_GHZ="12.5 25 30 35 40" PRBS_SLOW_GHZ="12.5"`. A sample within 25 % of the 0.3 V
-lane swing of 0 (bench/cdl's X_FRACTION) is no bit. Highest passing clock at typ: 35 GHz (70 Gb/s per lane); 40 GHz
-fails. With the first start-up (one chain of 6 ANDs) and the cells of 08:40 the macro failed at 30 GHz with valid
-levels and a wrong sequence (false injections, see above). These are schematic figures: an upper bound. The placed
-macro's nets are 10 mm of wire (HPWL below), so the extracted rate will be far lower; the 25 Gb/s target is only met
-when the extracted run (item 4) says so.
-Worst Vce 1.448 V (slow) is below the 1.6 V target of the model's vce_max and above the kit's 1.4 V BVCEO minimum.
+| corner | clock (GHz) | lane (Gb/s) | 32 bits x 2 lanes | smallest \|differential\| at the sample (mV) | supply (mA) | power (mW) | per lane (mW) | FOM (9) (pJ/bit) | worst HBT Vce (V, 252 HBTs) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 12.5 | 25 | pass | 301 | 222.0 | 677 | 339 | 3.87 | 1.475 |
+| typ | 25 | 50 | pass | 296 | 220.0 | 671 | 335 | 1.92 | 1.449 |
+| typ | 30 | 60 | pass | 244 | 219.9 | 671 | 335 | 1.60 | 1.427 |
+| typ | 35 | 70 | pass | 183 | 220.1 | 671 | 336 | 1.37 | 1.414 |
+| typ | 40 | 80 | pass | 110 | 219.9 | 671 | 335 | 1.20 | 1.414 |
+| typ | 42.5 | 85 | pass | 78 | 219.7 | 670 | 335 | 1.13 | 1.416 |
+| typ | 45 | 90 | **fail** (samples within 75 mV of 0: no bits) | 49 | 219.5 | 670 | 335 | - | 1.415 |
+| typ | 50 | 100 | **fail** | 16 | 219.4 | 669 | 335 | - | 1.418 |
+| typ | 55 | 110 | **fail** | 16 | 219.1 | 668 | 334 | - | 1.414 |
+| slow | 10 | 20 | pass | 337 | 224.2 | 615 | 308 | 4.40 | 1.485 |
+| slow | 12.5 | 25 | pass | 339 | 224.3 | 616 | 308 | 3.52 | 1.485 |
+| slow | 15 | 30 | pass | 341 | 224.1 | 615 | 308 | 2.93 | 1.489 |
+| slow | 20 | 40 | pass | 316 | 222.1 | 610 | 305 | 2.18 | 1.471 |
+| slow | 25 | 50 | pass | 254 | 221.3 | 608 | 304 | 1.74 | 1.437 |
+| slow | 30 | 60 | pass | 165 | 221.2 | 607 | 304 | 1.45 | 1.427 |
+| slow | 35 | 70 | pass | 78 | 220.8 | 606 | 303 | 1.24 | 1.431 |
+| slow | 40 | 80 | **fail** | 12 | 220.6 | 605 | 303 | - | 1.428 |
 
-Spectrum (`make prbs-macro-fft`, typ, 12.5 GHz clock, lane 0, 2 x 127 bits after the warm-up): lines 196.85 MHz apart
-(R/127 = 196.85 MHz), all 62 below R/2 within 40 dB of the largest, the bins halfway between them 42.9 dB lower
-(median; they exist because a lane's even and odd bits take different paths through rg_mux2_1). Plot:
-docs/prbs-macro-fft.png. The check fails when the window is off (told a 12.4 GHz clock: halfway bins 0.3 dB lower).
+Three runs of `make prbs-macro-sweep` (each prints its sorted result lines; `taskset -c 2,3` / `2,3,4`, two runs at a
+time): `PRBS_SWEEP_GHZ="12.5 25 30 35 40" PRBS_SLOW_GHZ="10 12.5"` 190 s wall; `PRBS_SWEEP_GHZ="45 50 55"
+PRBS_SLOW_GHZ="15 20 25"` (one make with `prbs-macro-fft`, `-j3`) 179 s; `PRBS_SWEEP_GHZ="42.5" PRBS_SLOW_GHZ="30 35
+40"` 117 s. A sample within 25 % of the 0.3 V lane swing of 0 (bench/cdl's X_FRACTION) is no bit. Highest passing
+clock, schematic: **typ 42.5 GHz (85 Gb/s per lane)**, 45 GHz fails; **slow 35 GHz (70 Gb/s)**, 40 GHz fails. These
+are schematic figures: an upper bound. The extracted macro (its wiring: 13,824 um of Metal4/Metal5, `wirelength_um` of the .route) holds 12.5 GHz
+at typ and 10 GHz at slow (docs/prbs-macro-run.md): the 25 Gb/s target is met at typ on the extracted run, not on this
+one. Worst Vce 1.489 V (slow, 15 GHz) is below the 1.6 V target of the model's vce_max and above the kit's 1.4 V
+BVCEO minimum. (The schematic run of session 8, on the earlier two-register macro and the cells of that day, passed
+up to 35 GHz and drew 175.3 mA; those figures describe no macro of this tree.)
 
-Power (typ, schematic, whole macro incl. two rg_bufo50_1 at 12 mA each and two rg_bias_1): 535 mW, i.e. 268 mW
-per lane against the paper's 60 mW (target < 60 mW: **unmet**). FOM (9) = P / (log2(length) x bit rate), with
-log2 = 7 as the paper's Table VI (243 mW, 23 Gb/s -> 1.51 pJ/bit): 535 mW / (7 x 25 Gb/s) = 3.06 pJ/bit at 25 Gb/s
-per lane.
+The same operating point on the other macros of the generator (`python3 prbs/macro_spice.py --q Q --clock-ghz 12.5
+--clocks 34 --cells cells --out DIR`, typ): q = 2 PASS (301 mV, 196.9 mA, 601 mW, 226 HBTs, 30.9 s wall), q = 8 PASS
+(four lanes on the Icarus shifts, 300 mV, 292.5 mA, 892 mW, 223 mW per lane, 330 HBTs, 61.0 s wall).
+
+Spectrum (`make prbs-macro-fft`, typ, 12.5 GHz clock, 146 clocks, lane 0, 2 x 127 bits after the warm-up; run in the
+same make as the second sweep above): PASS, lines 196.85 MHz apart (R/127 = 196.85 MHz), all 62 below R/2 within
+40 dB of the largest, the bins halfway between them 47.2 dB lower (median; they exist because a lane's even and odd
+bits take different paths through rg_mux2_1). Its run line: PASS, 301 mV, 221.9 mA, 677 mW (338 mW per lane), FOM (9)
+3.87 pJ/bit. Plot: docs/prbs-macro-fft.png. The check fails when the window is off (`build/venv/bin/python
+prbs/macro_fft.py --run build/prbs/spice/fft_typ_12.5 --clock-ghz 12.4 --lanes 2 --lane 0`: FAIL, halfway bins
+0.1 dB lower).
+
+**Power and FOM (9).** Eq. (9) of the paper: FOM = Power / (log2(Length) x bitrate); with log2 = 7 for the 2^7 - 1
+sequence as its Table VI uses it (243 mW, 23 Gb/s -> 1.51 pJ/bit), Power the whole generator's (the paper's 243 mW
+holds the core, the clock tree, one 2:1 MUX and one output buffer) and bitrate that of one output: here one lane,
+2 x the clock. Both runs that measure the macro's power print it (prbs/macro_spice.py and bench/prbsx/xrun.py, one
+function `fom9()`; on a PASS only). The current macro at typ, 25 Gb/s per lane:
+
+| run | command | supply (mA) | power (mW) | per lane (mW) | FOM (9) (pJ/bit) |
+|---|---|---|---|---|---|
+| schematic (hand CDLs, no parasitics) | `make prbs-macro-spice` | 222.0 | 677 | 339 | 3.87 |
+| extracted (cells' own kpex + the wiring's; CI) | `make prbs-macro-xci` | 221.8 | 676 | 338 | 3.87 |
+
+The CI line prints the expression with the measured power: "FOM (9) 676.5 mW / (7 x 25 Gb/s) = 3.87 pJ/bit" (with
+the power rounded to 676 mW first it would be 3.86). Timing and every line: bench/prbsx/results/xci-one-and.txt,
+prbs/results/macro-spice.txt. The power is the whole macro's (two lanes, the start-up detector, the clock tree, two
+rg_bufo50_1 with their terminations, two rg_bias_1); per lane it stands against the paper's 60 mW (target < 60 mW per
+lane: **unmet**, UNMET.md), the FOM (9) against the paper's 1.51 pJ/bit.
 
 ## Floorplan (`make macro Q=4`, first step)
 
@@ -146,13 +194,16 @@ layout yet) gets an empty slot of PRBS_RESERVE_SITES_<cell> sites (mk/prbs.mk), 
 
 | q | rows | outline (um) | area (um2) | root -> leaf (um) | leaf -> load (um) | HPWL (um, cell centres) |
 |---|---|---|---|---|---|---|
-| 2 | 6 | 547.20 x 113.40 | 62,052 | 73.4 .. 111.2 | 54.9 .. 139.2 | 9,386 |
-| 4 | 6 | 510.72 x 113.40 | 57,916 | 73.4 .. 111.2 | 54.9 .. 139.2 | 10,783 |
-| 8 | 8 | 505.92 x 151.20 | 76,495 | 73.4 .. 149.0 | 53.0 .. 139.2 | 14,592 |
+| 2 | 8 | 566.88 x 151.20 | 85,712 | 73.44 .. 149.04 | 58.50 .. 142.80 | 11,586 |
+| 4 | 8 | 566.88 x 151.20 | 85,712 | 73.44 .. 149.04 | 58.50 .. 142.80 | 12,798 |
+| 8 | 10 | 585.12 x 189.00 | 110,588 | 73.44 .. 149.04 | 52.98 .. 202.32 | 16,666 |
 
-(Cells of main at 09:45, session 7; the floorplan alone, without the macro's margins.) Paper: generator + 8-to-4 MUX
-393 x 178 um (69,954 um2). With one row per cluster (`--rows-per-cluster 1`) q = 4 is 798.72 x 56.70 um, leaf -> load
-up to 323.5 um, HPWL 16,745 um.
+(The macro of today, one-AND detector, cells of this tree; the floorplan alone, without the macro's margins:
+`build/tool/rulegrid prbs --q 2 --q 4 --q 8 --poly 'x^7+x^6+1' --macro --place --cells cells --out DIR`, the
+`rows`, `width_um`, `height_um`, `area_um2`, `clock_*`, `hpwl_um` lines of DIR/q<q>/rg_prbs7_q<q>_macro.place;
+session 10. The session-7 table of the two-register macro, q = 4 with 6 rows and 57,916 um2, is replaced.) Paper:
+generator + 8-to-4 MUX 393 x 178 um (69,954 um2). With one row per cluster (the same command with `--q 4
+--rows-per-cluster 1`) q = 4 is 4 rows, 826.08 x 75.60 um, leaf -> load up to 293.04 um, HPWL 17,725 um.
 
 ## Placed and routed macro (`make macro Q=4`; code in src/macro/macro_layout.{hpp,cpp})
 
@@ -184,8 +235,9 @@ How it is built:
   bias domain joins the VB tracks of its rows (the domains are runs of whole rows, so the strips never cross another
   domain's track); rg_bias_1 drives its domain's track in its own row.
 
-Measured (`make macro Q=4` and the checks below, main of 13:45 with every macro cell built: 34 instances of 8 cells;
-`taskset -c 0,1`, machine load 18-19 on 8 cores):
+**Earlier macro (two-register detector, 34 instances, six rows; not today's: the current macro's table follows
+under "With the one-AND detector").** Measured (`make macro Q=4` and the checks below, main of 13:45 with every macro
+cell built: 34 instances of 8 cells; `taskset -c 0,1`, machine load 18-19 on 8 cores):
 
 | | q = 4 macro |
 |---|---|
@@ -203,7 +255,7 @@ Measured (`make macro Q=4` and the checks below, main of 13:45 with every macro 
 | CI: `make macro-lvs macro-lvs-damage macro-em` (router run included) | 187 s wall, 111 s user |
 | CI: the DRC sheet's two macro items (one kit DRC run: a sheet of rg_term50_1's items 205 s, the same + the macro + its damaged copy 244 s, judged PASS) | + 38 s |
 
-The same flow for q = 2 and q = 8 (`make macro Q=2`, `Q=8`; developer runs, not in CI; load 18):
+The same flow for q = 2 and q = 8 on that earlier macro (`make macro Q=2`, `Q=8`; developer runs, not in CI; load 18):
 
 | q | outline (um) | area (um2) | nets / router time | wirelength | Via4 | pairs beside | em | LVS (deep) | kit DRC |
 |---|---|---|---|---|---|---|---|---|---|
@@ -227,7 +279,9 @@ not match"), em PASS (70 nets, power crossings at 93 % of their cuts, worst rail
 5.59 of 66 mA); `nice -n 5 make -j2 drc-sheet` 480 s wall, PASS: block_rg_prbs7_q4_macro clean, its damaged copy
 caught (M5.b = 1 and the V1.c1/V2.c1/V3.c1 of the routing-only copy). q = 4 pairs: worst length mismatch 61.3 um
 (the lanes' m/mn); clock wire per net (`clock_net_paths`): root ck0_0 81.9 .. 164.2 um, leaf nets 27.3 .. 181.0 um
-(ck1_2n).
+(ck1_2n). Session 10: `make macro Q=4` run again (as a prerequisite of `taskset -c 2,3 make prbs-macro-xci`) gave
+the same q = 4 .route figures (outline 569.760 x 152.880, 70 nets, wirelength 13823.880 um, 369 Via4, pair wire
+beside 8149.680 of 9988.440 um, worst mismatch 61.320 um, the same clock_net_paths), router 57.1 s.
 
 q = 8 beside the paper's 393 x 178 um (69,954 um2, generator + 8-to-4 MUX): 15 % larger, with the start-up circuit,
 the clock tree, four rg_bufo50_1 with their terminations, two rg_bias_1 and the power straps inside the outline.
@@ -236,15 +290,15 @@ Before rg_bias_1 and rg_bufo50_1 landed, `make macro` reserved their slots (PRBS
 out of the layout and the LVS reference; that layout was DRC clean (98-302 s), LVS matched (8-34 s) and passed em.
 The macro LEF reads into OpenROAD 26Q2 without a warning (tech LEF + macro LEF: 8 pins, 8,981 obstructions).
 
-Power check (budgets of the cells, fast corner, VDD + 10 %): worst strap crossing at 93 % of its cuts, worst rail
-side 1.025 of 1.15 mA, worst strap 4.19 of 66 mA.
+Power check (budgets of the cells, fast corner, VDD + 10 %), earlier macro: worst strap crossing at 93 % of its
+cuts, worst rail side 1.025 of 1.15 mA, worst strap 4.19 of 66 mA (the one-AND macro: 5.59 of 66 mA, above).
 
 Same-net corners: a route that ends one node diagonally off its own pin pad leaves two pieces of one net facing
 corner to corner 0.17 um apart (M4.b, seen once with pair routing); the macro fills such corners with a box reaching
 one wire width into both pieces (inside their bounding box, in the space the router kept for the net).
 
 Router time: the Dijkstra search of the grid router now stops once every terminal node it looks for is finished
-(their distances and predecessor chains are final then, so the routes are the same): q = 4 macro 56.2 -> 39.0 s, the
+(their distances and predecessor chains are final then, so the routes are the same): q = 4 macro (earlier, with bias/bufo50 reserved) 56.2 -> 39.0 s, the
 routed GDS byte-identical; every cell's `rulegrid cell` output (10 cells with and without budgets, and rg_bufo50_1,
 rg_bias_1 of their branches) byte-identical to the old router's.
 
@@ -261,23 +315,25 @@ Checks and their damaged copies (mk/prbs.mk):
   (`taskset -c 0,1`, load 18); a damaged full macro costs as much as the macro itself, and the same copy clipped to
   the moved cell ran longer (532 s, the clip loses the hierarchy), hence the small routing-only damaged item.
   `make macro-drc` / `make macro-drc-damage` are the same checks as single runs. For the kit's npn13G2.bR limit
-  (< 4000 emitters per run) the macro item holds 276 HBT emitters (sum of Nx x m over the LVS reference), its damaged
-  item none.
+  (< 4000 emitters per run) the macro item of the earlier (two-register) macro held 276 HBT emitters (sum of Nx x m
+  over the LVS reference), its damaged item none.
 - `make macro-em` (CI): every em_* line of the .route passes. `make macro-em-damage` (developer, a second routing run):
   every budget x 10 must fail: FAIL (the power crossings).
 
 Differential pairs (**partly met**): the grid router takes an optional companion per net (RouteNet::companion; empty
 for every cell net, whose output stays byte-identical): a wire edge one track beside the companion's route costs
 half (`--pair-discount 0.5`, the default of `rulegrid prbs --route`), so the complement of each pair runs beside its
-true net where it can: 7,581 of 9,214 um of pair wire (82 %) runs one track beside the partner (41 % with the
+true net where it can: on today's q = 4 macro 8,150 of 9,988 um of pair wire (82 %) runs one track beside the
+partner (`make macro Q=4`, `pair_wire_beside_um`; on the earlier macro 7,581 of 9,214 um, and 41 % there with the
 discount off, `--pair-discount 1`; wirelength +0.9 %, Via4 +32 %). Equal length is **not met**: worst mismatch
-61.3 um (the OUT lanes: the termination's P/N and rg_bufo50_1's Z/ZN bars sit in different orders). The cells'
+61.3 um (the lanes' MUX outputs m/mn; the OUT lanes 45.4 um: the termination's P/N and rg_bufo50_1's Z/ZN bars sit
+in different orders). The cells'
 complement pins are up to 191 columns apart (rg_dff_1 CK at column 26, CKN at 217; rg_xor2_1 B at 2, BN at 58), so
 equal-length pairs need pins side by side first.
 
 Clock balance (**not met**): the tree is balanced in fanout and depth (every load at depth 2), not in wire. Wire from
-each driver to its loads along the route (`clock_net_paths` lines of the .route): root net ck0_0 81.9 .. 123.1 um,
-leaf nets 27.3 .. 181.0 um (ck1_1n).
+each driver to its loads along the route (`clock_net_paths` lines of the .route), today's q = 4 macro: root net
+ck0_0 81.9 .. 164.2 um, leaf nets 27.3 .. 181.0 um (ck1_2n) (the earlier macro: root 81.9 .. 123.1 um).
 
 OpenROAD side of the side-by-side (`make macro-openroad Q=4` (session 7, rg_bias_1 left out): plain OpenROAD 26Q2 reads the
 tech LEF, lib/rulegrid_site.lef, the cells' LEFs and the placed DEF, signal nets on Metal2-Metal5, no power grid):
@@ -290,15 +346,19 @@ cell pin in these LEFs lists every shape of its net: many shapes per pin for pin
 - Equal-length differential pairs and a clock tree balanced in wire: not done (above); pairs run beside each other
   for 82 % of their wire.
 - The OpenROAD side-by-side and item 4 (the extracted run of the routed macro) were done afterwards by helper macrox:
-  docs/prbs-macro-run.md (extracted q = 4 macro, kpex 2.5D CC flat: typ 12.5 GHz clock / 25 Gb/s lanes pass the first
-  32 bits, 13.75 GHz fails; slow 10 GHz passes; worst Vce 1.413 V; 280 mW per lane; OpenROAD: DRC clean, LVS no match
-  because its placement abuts two bias domains' VB tracks). CI runs a short extracted check, `make prbs-macro-xci`
-  (the cells' own extractions + the macro wiring's, first 32 bits per lane at typ 12.5 GHz, 161 s on 2 cores; the flat
-  kpex run takes 1205-1900 s): docs/prbs-macro-run.md, with its agreement with the flat extraction.
+  docs/prbs-macro-run.md (on the earlier two-register macro, kpex 2.5D CC flat: typ 12.5 GHz clock / 25 Gb/s lanes
+  pass the first 32 bits, 13.75 GHz fails; slow 10 GHz passes; worst Vce 1.413 V; 280 mW per lane; OpenROAD: DRC
+  clean, LVS no match because its placement abuts two bias domains' VB tracks; on today's one-AND macro: typ 12.5 GHz
+  holds every lane bit of 146 clocks, slow 10 GHz too). CI runs a short extracted check, `make prbs-macro-xci` (the
+  cells' own extractions + the macro wiring's, first 32 bits per lane at typ 12.5 GHz; on today's macro 129.9 s on
+  2 cores with the cells' pex built, session 10; the flat kpex run takes 1205-1900 s): docs/prbs-macro-run.md, with
+  its agreement with the flat extraction.
 - Targets: lane >= 25 Gb/s at typ: with the two-register detector 25 Gb/s held only the first 32 bits (a false
   start-up flag once per period at 12.5 GHz); with the one-AND detector (session 9) the CI netlist holds every lane
   bit of the 146-clock run at 12.5 GHz (259 of 259 per lane; docs/prbs-macro-run.md), and so does the flat
   extraction (259 of 259, 255 mV): **met at typ** (UNMET row removed). Power per lane < 60 mW: **unmet** (338 mW
-  per lane with the one-AND detector; 281 mW before).
+  per lane with the one-AND detector, `make prbs-macro-xci` of session 10; the earlier two-register macro: 281 mW).
+  FOM (9) of today's macro: 3.87 pJ/bit at 25 Gb/s per lane (the paper: 1.51), printed by `make prbs-macro-xci` and
+  `make prbs-macro-spice`.
 - The one-AND detector costs four rg_dff_1 (37 mA) and, through the clock tree (16 loads: four leaf clusters), two
   more rows: the q = 4 macro grows from 60,486 to 87,105 um2.

@@ -1,3 +1,4 @@
+# EARLIER MACRO, not today's: two-register start-up detector layout. Figures of the current macro (one-AND start-up detector): xci-one-and.txt, flat-one-and.txt, slow-one-and.txt, fft.txt; docs/prbs-macro-run.md
 # Experiment (not used by make prbs-macro-xci): the wiring extracted over the cells' Metal1-Metal3 (no devices), wiring_gds.py --cell-metal, kpex 2.5D CC: 407 s wall (nice, load ~10); cellwire.py --cell-metal keeps the wiring's capacitors only
 # python3 bench/prbsx/netcap.py --a build/prbsx/q4/rg_prbs7_q4_macro.xpex.spice --b build/prbsx/q4/xci/cellwire_cm.spice --macro-cdl build/prbs/q4/rg_prbs7_q4_macro.cdl --names flat parts_cm
 netcap: 62 nets (every macro net but VDD/VSS): flat 4074 fF, parts_cm 3982 fF on them (parts_cm / flat = 0.977); per net parts_cm / flat: median 0.975, lowest 0.888 (VB0), highest 1.295 (OUTN1); all capacitors: flat 5557 fF, parts_cm 4798 fF

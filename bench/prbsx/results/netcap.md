@@ -1,3 +1,4 @@
+# EARLIER MACRO, not today's: two-register start-up detector layout. Figures of the current macro (one-AND start-up detector): xci-one-and.txt, flat-one-and.txt, slow-one-and.txt, fft.txt; docs/prbs-macro-run.md
 # python3 bench/prbsx/netcap.py --a build/prbsx/q4/rg_prbs7_q4_macro.xpex.spice --b build/prbsx/q4/xci/cellwire.spice --macro-cdl build/prbs/q4/rg_prbs7_q4_macro.cdl --names flat parts
 netcap: 62 nets (every macro net but VDD/VSS): flat 4074 fF, parts 3804 fF on them (parts / flat = 0.934); per net parts / flat: median 0.939, lowest 0.832 (CKN), highest 0.976 (za4n); all capacitors: flat 5557 fF, parts 5857 fF
 
