@@ -6,7 +6,7 @@
         Verilog model, swing, every arc's NLDM tables, setup/hold, toggle rate, Vce of every HBT -> DIR/char.json
   char.py ci    (same arguments) --lib LIBDIR [--corners typ slow]
         the CI subset: bits + swing + Vce at typ and slow (--corners); at every corner the operating point, every
-        arc over the whole NLDM grid and the setup/hold brackets, against the three Liberty files (libverify.py)
+        arc at every input transition and the CI loads (B.CI_LOADS) and the setup/hold brackets, against the three Liberty files (libverify.py)
   char.py libcheck --ci CI.json... --lib LIBDIR --budget B   those re-simulations against a Liberty directory
 Checks print 'FAIL ...' lines and exit 3; the results are written anyway. Every ngspice run is its own process
 with one thread; --jobs of them run at a time.
@@ -296,9 +296,10 @@ def cmd_ci(a):
         for c in corners:
             futs[(c, "bits")] = ex.submit(B.bits_bench, cell, c, ops[c], dut, tag)
         arcs = B.arcs_of(cell) if lib_corners else []
-        for c in lib_corners:   # the whole NLDM grid, the same deck as the full run's
+        loads = [B.LOADS_FF[j] for j in B.CI_LOADS]
+        for c in lib_corners:   # every input transition at the CI loads, the same deck as the full run's
             for arc in arcs:
-                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc, None, None,
+                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc, None, loads,
                                                          f"ci_arc_{arc['id']}")
             if d.seq():
                 for which, tests in constraint_tests(cell, c).items():

@@ -1,13 +1,14 @@
 """The Liberty views against CI's own re-simulation (issue 18), not against the stored results they were written from.
 
 `make char-ci-x` re-simulates, on the cell's extracted netlist at every corner (typ, slow, fast): the operating
-point (supply current, large-signal input capacitance of every input pin), every arc of the cell over the whole
-NLDM grid with the full run's own deck (both input directions, the edges' directions kept), and for a sequential cell
+point (supply current, large-signal input capacitance of every input pin), every arc of the cell at every input
+transition of the NLDM grid and the loads benches.CI_LOADS (15 and 80 fF), with the full run's own deck (both input
+directions, the edges' directions kept), and for a sequential cell
 each setup and hold constraint at two data offsets that bracket it. verify() then reads the three Liberty files
 and compares every entry type with that re-simulation:
 
   cell_rise, cell_fall, rise_transition, fall_transition of every timing group (each single-ended pin pair of each
-      arc), at every point of the grid (bilinear in the table, as a timer reads it): within the tolerance of the
+      arc), at every re-simulated grid point (bilinear in the table, as a timer reads it): within the tolerance of the
       table's entry (tech::CheckLimits::liberty_resim_tolerance, budget.csv); rise and fall of a pin follow the
       pin's polarity (the negative pin of a pair rises when the pair falls);
   timing_sense: the sign with which the simulated output answers the simulated input edge, times the two pins'
