@@ -338,6 +338,7 @@ def cmd_ci(a):
     if lib_corners:
         import libverify
         msgs += libverify.verify([res], a.lib, cell.budget["liberty_resim_tolerance"])
+        msgs += libverify.verify_stored(res, libverify._stored(d.cell), cell.budget["liberty_resim_tolerance"])
     summary(cell, {"cell": d.cell, "corners": out})
     for m in msgs:
         print(m if isinstance(m, str) else m["text"])

@@ -229,6 +229,43 @@ def verify_cell(ci, corner, cg, tpls, path, tol, desc):
     return rep
 
 
+def verify_stored(ci, ch, tol, say=print):
+    """The stored results the datasheet and the README figure table are written from (cells/x/char.json, ch) against
+    CI's re-simulation (ci): per corner the static supply current and every pin's input capacitance; at the bit
+    pattern's corners the swing of every output (and pair) and the bit pattern's supply current and largest HBT Vce.
+    Failure lines 'FAIL stored <cell> <corner>: <figure> ...'."""
+    cell = ci["cell"]
+    msgs, n = [], 0
+    for corner, r in sorted(ci["corners"].items()):
+        st = ch["corners"].get(corner)
+        rep = Report(cell, corner, os.path.join("cells", cell, "char.json"))
+        rep.msgs = []
+        if st is None:
+            msgs.append(f"FAIL stored {cell} {corner}: cells/{cell}/char.json has no {corner} results")
+            continue
+        pairs = [("static supply current", r["op"]["idd_ma"], st["op"]["idd_ma"], "mA")]
+        pairs += [(f"pin {p} input capacitance", c, st["op"]["cin_ff"].get(p), "fF")
+                  for p, c in sorted(r["op"]["cin_ff"].items())]
+        if "bits" in r:
+            b, sb = r["bits"], st.get("bits", {})
+            pairs += [("bit-pattern supply current", b["idd_ma"], sb.get("idd_ma"), "mA")]
+            pairs += [(f"{k} swing", v * 1e3, (sb.get("swing_v", {}).get(k) or 0) * 1e3 or None, "mV")
+                      for k, v in sorted(b["swing_v"].items())]
+            if b.get("vce_max") and sb.get("vce_max"):
+                pairs += [("largest HBT Vce of the bit pattern", max(b["vce_max"].values()),
+                           max(sb["vce_max"].values()), "V")]
+        for what, got, want, unit in pairs:
+            if want is None:
+                rep.fail(f"{what}: not in the stored results")
+                continue
+            rep.value(what, got, want, tol, unit)
+        n += rep.count
+        msgs += [m.replace("FAIL liberty", "FAIL stored") for m in rep.msgs]
+    say(f"stored results {cell}: {n} figures of cells/{cell}/char.json against CI's re-simulation, "
+        f"{len(msgs)} outside {tol * 100:.0f} %")
+    return msgs
+
+
 def verify(cis, libdir, tol, say=print, every_cell=False):
     """Every cell of cis (ci.json contents) in the three Liberty files of libdir. Returns the failure lines.
     every_cell: also every cell of the files must be one of cis (re-simulated)."""
@@ -258,6 +295,21 @@ def verify(cis, libdir, tol, say=print, every_cell=False):
 def _load(paths):
     import json
     return [json.load(open(p)) for p in paths]
+
+
+def _stored(cell):
+    import json
+    return json.load(open(os.path.join(C.ROOT, "cells", cell, "char.json")))
+
+
+# damaged copies of the stored results (in memory): kind -> (what, the word the failure line must hold, how)
+STORED_DAMAGE = {
+    "idd": ("the static supply current of the stored results x 1.5", "static supply current",
+            lambda r: r["op"].__setitem__("idd_ma", r["op"]["idd_ma"] * 1.5)),
+    "swing": ("every stored swing x 1.5", "swing",
+              lambda r: r.get("bits") and r["bits"].__setitem__("swing_v", {k: v * 1.5 for k, v in
+                                                                              r["bits"]["swing_v"].items()})),
+}
 
 
 def _copy_lib(libdir, dst, replace=None):
@@ -325,6 +377,20 @@ def cmd_selftest(cis, libdir, tol, out):
                       f"({len(named)} lines naming it, {len(others)} about something else)")
                 for m in (msgs or ["(no failure at all)"])[:5]:
                     print("  " + m)
+        # the stored results (cells/x/char.json) the datasheet and README table are written from
+        import copy
+        for k, (kind, (what, word, how)) in enumerate(STORED_DAMAGE.items()):
+            corner = C.CORNER_ORDER[k % len(C.CORNER_ORDER)]
+            ch = copy.deepcopy(_stored(cell))
+            if how(ch["corners"][corner]) is False or ch == _stored(cell):
+                continue   # (no bit pattern in this cell: no swing)
+            msgs = verify_stored(ci, ch, tol, say=lambda *_: None)
+            named = [m for m in msgs if f"stored {cell} {corner}:" in m and word in m]
+            if named and len(named) == len(msgs):
+                print(f"libverify selftest {cell} {corner}: {what}: caught ({named[0]})")
+            else:
+                bad += 1
+                print(f"libverify selftest {cell} {corner}: {what}: NOT caught as such ({msgs[:2]})")
     return 1 if bad else 0
 
 
@@ -367,11 +433,13 @@ def main():
     tol = C.read_budget(a.budget)["liberty_resim_tolerance"]
     if a.cmd == "check":
         msgs = verify(cis, a.lib, tol, every_cell=True)
+        for ci in cis:
+            msgs += verify_stored(ci, _stored(ci["cell"]), tol)
         for m in msgs:
             print(m)
         if not msgs:
-            print(f"libverify: {len(cis)} cells, every entry of {a.lib}/rulegrid_{{typ,slow,fast}}.lib within "
-                  f"{tol * 100:.0f} % of CI's re-simulation (or equal to it)")
+            print(f"libverify: {len(cis)} cells, every entry of {a.lib}/rulegrid_{{typ,slow,fast}}.lib and every "
+                  f"re-simulated figure of cells/*/char.json within {tol * 100:.0f} % of CI's re-simulation")
         return 3 if msgs else 0
     if a.cmd == "selftest":
         return cmd_selftest(cis, a.lib, tol, os.path.join(a.out, "selftest"))

@@ -94,9 +94,9 @@ the one list of figures the project states but does not meet yet. CI (`make char
 netlist, the bit pattern at typ and slow and, at typ, slow and fast, the operating point, every arc at every input
 transition of the NLDM grid and at 15 and 80 fF, and brackets of the setup/hold constraints, and compares every entry type of the three Liberty files with
 that re-simulation (delays and transitions within 10 % of each table entry, timing_sense, timing_type, setup/hold,
-pin capacitance, leakage; bench/char/README.md says what it cannot see); the toggle and data-rate figures of the
-datasheets and the README table come from the full runs only and are compared with the stored results, not
-re-simulated. `make gates-check` holds every gate with a stated limit at that limit. `make test` prints UNMET.md
+pin capacitance, leakage; bench/char/README.md says what it cannot see), and the stored results the datasheets and
+the README table are written from (supply current, input capacitance, swing, Vce) with it too; the toggle and
+data-rate figures (and the energy per bit made from them) come from the full runs only and are not re-simulated. `make gates-check` holds every gate with a stated limit at that limit. `make test` prints UNMET.md
 first; `make release` refuses while it holds a row.
 
 ## Logic cells and buffers beside the kit's CMOS cells

@@ -116,6 +116,10 @@ timing_type of a clock arc from the direction of the simulated clock edge on tha
 re-simulated bracket; pin capacitance and cell_leakage_power within 10 %; every timing group of the file must be
 one that was re-simulated and every re-simulated one must be there. The 10 % (and the other limits of the checks)
 are in the technology table (src/tech/check_limits.hpp, written to budget.csv by `rulegrid size`).
+The stored results the datasheets and the README figure table are written from (cells/x/char.json) are held to the
+same re-simulation (`verify_stored`): the static supply current and every input capacitance per corner, every
+output's swing, the bit pattern's supply current and its largest HBT Vce at typ and slow, within 10 %. The toggle
+and data rates (and the energy per bit made from them) are not re-simulated in CI: they come from the full runs only.
 `make lib-resim-check` runs this for every cell against the whole files (a cell of the files that CI did not
 re-simulate fails). What it cannot see: an error confined to the 2 or 40 fF columns of a table (not re-simulated: the whole grid would
 double CI's arc runs); a rise/fall swap (or an exchange of the two clock-edge arcs of the mux)
@@ -128,7 +132,8 @@ the `.desc` with two pins swapped (bench/char/damage.py; bits/swing or the descr
 damaged Liberty entry of the cell (`libverify.py selftest`, liberty.py DAMAGE_KINDS: a cell_rise table halved or
 transposed, a timing_sense inverted, a clock edge made the other, a setup or hold constraint moved by 3 scan steps,
 a pin capacitance or the leakage doubled, a timing group removed; each in one corner's file, the kinds taking the
-corners in turn), which must fail naming the cell, the corner and the entry; cells whose function changes when
+corners in turn), which must fail naming the cell, the corner and the entry, and the stored results with the supply
+current or the swings x 1.5; cells whose function changes when
 their first two data inputs are exchanged (a mux; a combinational cell whose Verilog truth table is not symmetric in
 them, e.g. the selector, not XOR or AND; bench/char/damage.py asymmetric): the extracted netlist with those two
 input pairs exchanged at the subcircuit ports (bit comparison, typ, 9 slots). `lib-check`, `datasheet-check`,
