@@ -25,7 +25,6 @@ import cellkit  # noqa: E402
 GRID = [5, 10, 15, 20, 25, 30, 40, 50, 60, 80]
 RAMP_UI, RAMP_MAX = 0.5, 20e-12
 WARM, NBITS = 8, 127
-FRACTION = 0.90
 
 
 def prbs7(n):
@@ -135,6 +134,8 @@ def main():
     ap.add_argument("--rates", nargs="*", type=float, default=None, help="only these rates (Gb/s); else the search")
     ap.add_argument("--png", default=None)
     ap.add_argument("--out", required=True)
+    ap.add_argument("--budget", default="build/sizing/budget.csv",
+                    help="eye_min_fraction (the technology table's limit, written by rulegrid size)")
     ap.add_argument("--spiceinit", default="/opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     ap.add_argument("--plot-python", default="build/venv/bin/python", help="a Python with matplotlib (make venv)")
     a = ap.parse_args()
@@ -147,6 +148,10 @@ def main():
     except cellkit.DescError as e:
         sys.exit(f"eye: {e}")
     desc = dict(d.raw, pins=d.pins)
+    import csv
+    if not os.path.exists(a.budget):
+        sys.exit(f"eye: {a.budget} missing (make size)")
+    FRACTION = {r["name"]: float(r["value"]) for r in csv.DictReader(open(a.budget))}["eye_min_fraction"]
     need = FRACTION * 2 * desc["swing_mV"] / 1e3
     out = os.path.join(a.out, a.corner)
     os.makedirs(out, exist_ok=True)
