@@ -202,7 +202,7 @@ char-toggle: $(BUILD)/cells/$(CELL)/$(CELL).pex.spice $(BUILD)/cells/$(CELL)/lvs
 # in use equals the stated one, values just past it on each side it guards fail and just inside pass. Damaged
 # copies: budget.csv with one limit widened must be rejected.
 GATES_ARGS = --cases tests/cases/gates/gates.json --ci $(foreach c,$(CHARED_CELLS),$(BUILD)/char/$(c)/ci.json)
-GATES_DAMAGE := liberty_resim_tolerance:0.45 unmet_cover_tolerance:0.06 vce_limit:1.7 eye_min_fraction:0.5
+GATES_DAMAGE := liberty_resim_tolerance:0.45 unmet_cover_tolerance:0.06 vce_limit:1.7 eye_min_fraction:0.5 icmax_ma_per_emitter:5
 .PHONY: gates-check
 gates-check: $(foreach c,$(CHARED_CELLS),char-ci-$(c))
 	@$(PY3) $(CHAR_SRC)/gates.py $(GATES_ARGS) --budget $(CHAR_SIZING)/budget.csv

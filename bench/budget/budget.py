@@ -278,6 +278,16 @@ def averages(path, windows):
     return res
 
 
+def below_switch_swing(sw, min_swing):
+    """The sanity bound: an output pair swinging less than the HBT pair's measured switching swing (V)."""
+    return min_swing is not None and sw < min_swing
+
+
+def over_icmax(ic_per_emitter, icmax):
+    """An HBT collector current per emitter above the kit's ICMAX (mA); at ICMAX it passes."""
+    return bool(icmax) and ic_per_emitter > icmax
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cdl", required=True)
@@ -362,11 +372,11 @@ def main():
             sw = abs(v[f"v({q.lower()})"] - v[f"v({qn.lower()})"])
             if q not in swing_seen or sw < swing_seen[q][0]:
                 swing_seen[q] = (sw, label)
-            if min_swing is not None and sw < min_swing:
+            if below_switch_swing(sw, min_swing):
                 fails.append(f"output {q}/{qn} swings {sw * 1e3:.0f} mV in state '{label}', below the HBT pair's "
                              f"measured switching swing {min_swing * 1e3:.0f} mV (levels.csv hbt_switch_swing)")
     icmax = budget.get("icmax_ma_per_emitter")
-    if icmax and hbt_worst[0] > icmax:
+    if over_icmax(hbt_worst[0], icmax):
         fails.append(f"HBT {hbt_worst[1]} carries {hbt_worst[0]:.3f} mA per emitter in state '{hbt_worst[2]}' at the fast "
                      f"corner, over ICMAX {icmax:.2f} mA")
     head = [f"# current budget of {cell} (bench/budget/budget.py, generated; do not edit)",

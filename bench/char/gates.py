@@ -49,10 +49,12 @@ class Run:
 
 def around(limit, m, sides):
     """[(label, value, must_pass)] just past (fail) and just inside (pass) a limit on the guarded sides.
-    sides: 'below' (values under the limit fail), 'above' (values at or over it fail), 'both' (a band: limit is its
-    half-width around 0, values are deviations)."""
+    sides: 'below' (values under the limit fail), 'above' (values at or over it fail), 'over' (values over it fail,
+    at it pass), 'both' (a band: limit is its half-width around 0, values are deviations)."""
     if sides == "below":
         return [("just below", limit * (1 - m), False), ("just above", limit * (1 + m), True)]
+    if sides == "over":
+        return [("just above", limit * (1 + m), False), ("at", limit, True), ("just below", limit * (1 - m), True)]
     if sides == "above":
         return [("just above", limit * (1 + m), False), ("at", limit, False), ("just below", limit * (1 - m), True)]
     return [("just past, high", limit * (1 + m), False), ("just inside, high", limit * (1 - m), True),
@@ -167,6 +169,19 @@ def main():
                    "length_um": 1, "i_far_tran_ua": 136.2 * (1 + dev)}
             res.append((lab + " (deviation in %)", dev * 100, exp, checks_pass(d, budget, "typ", {"op": {"row": row}})))
         run.cases("row_startup", f"{d.cell} far-end tail after start-up against DC", res)
+
+    # the current-budget bench (bench/budget): ICMAX per emitter at the fast corner, the switching-swing bound
+    sys.path.insert(0, os.path.join(C.ROOT, "bench", "budget"))
+    import budget as BB
+    g = G["budget_icmax"]
+    if run.limit("budget_icmax", "budget.csv icmax_ma_per_emitter", budget["icmax_ma_per_emitter"], g["limit_ma"]):
+        res = [(lab, v, exp, not BB.over_icmax(v, budget["icmax_ma_per_emitter"]))
+               for lab, v, exp in around(g["limit_ma"], m, "over")]
+        run.cases("budget_icmax", "HBT collector current per emitter (mA)", res)
+    g = G["budget_swing"]
+    sw = max(v for (name, corner), v in C.read_levels().items() if name == "hbt_switch_swing")
+    res = [(lab, v * 1e3, exp, not BB.below_switch_swing(v, sw)) for lab, v, exp in around(sw * g["limit"], m, "below")]
+    run.cases("budget_swing", f"an output pair's static swing (mV) against the switching swing {sw * 1e3:.0f} mV", res)
 
     # DC resistance of the cells with a DC test
     g = G["dc_resistance"]
