@@ -143,7 +143,8 @@ OpenSTA on each corner.
 **Every gate at its stated limit** (issue 19; `make gates-check`, `gates.py`, tests/cases/gates/gates.json): for
 each gate with a stated limit (the Liberty comparison's 10 %, UNMET.md's 3 %, Vce below BVceo 1.6 V, the 90 % eye,
 each cell's stated swing, the bias cell's tail current +- 10 % and the row's, the row's 1 % start-up, the
-termination's 50 ohm +- 20 %) the limit in use (technology table via budget.csv, the cell's .desc, what CI's runs
+termination's 50 ohm +- 20 %; the current-budget bench's ICMAX 3.5 mA per emitter and its switching-swing bound)
+the limit in use (technology table via budget.csv, the cell's .desc, what CI's runs
 judged by) must equal the one the case file states, and the gate's own code, fed values 0.6 % of the limit past it
 on each side it guards, must fail, and 0.6 % inside, must pass. Damaged copies: budget.csv with one limit widened.
 The shared case `../shared/cases/c-tol1` (`make case-c-tol1`) does the same through the whole Liberty check with
