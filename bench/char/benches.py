@@ -16,11 +16,10 @@ SEED = 10                  # bit-pattern seed
 TRANS_PS = [5.0, 15.0, 30.0, 60.0]      # NLDM input transition axis, 10-90 %
 LOADS_FF = [2.0, 15.0, 40.0, 80.0]      # NLDM output load axis, per single-ended output pin
 CI_POINT = (1, 1)          # table point the datasheet shows (transition index, load index)
-# Loads CI re-simulates every arc at, every input transition (bench/char/libverify.py): 15 fF (the CI point of
-# issue 1) and 80 fF (the largest). The deck is the full run's (same transitions in the same order; each load is its
-# own transient), so the re-simulated entries equal the table's unless the table is wrong; the 2 and 40 fF
-# columns are not re-simulated (half the CI cost of the whole grid).
-CI_LOADS = (1, 3)
+# Loads CI re-simulates every arc at, every input transition (bench/char/libverify.py): all of the grid. The deck is
+# the full run's (same transitions in the same order; each load is its own transient), so the re-simulated entries
+# equal the table's unless the table is wrong.
+CI_LOADS = (0, 1, 2, 3)
 EDGE_GAP = 300e-12         # time between two measured edges
 AC_FREQ = 1e9              # input capacitance: Im(I)/(2 pi f V) at this frequency
 SCAN_PS = [x * 2.0 for x in range(-10, 16)]   # setup/hold offsets scanned, ps

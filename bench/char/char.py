@@ -6,7 +6,8 @@
         Verilog model, swing, every arc's NLDM tables, setup/hold, toggle rate, Vce of every HBT -> DIR/char.json
   char.py ci    (same arguments) --lib LIBDIR [--corners typ slow]
         the CI subset: bits + swing + Vce at typ and slow (--corners); at every corner the operating point, every
-        arc at every input transition and the CI loads (B.CI_LOADS) and the setup/hold brackets, against the three Liberty files (libverify.py)
+        arc over the NLDM grid (B.CI_LOADS) and the setup/hold brackets, against the three Liberty files and the
+        stored results (libverify.py)
   char.py libcheck --ci CI.json... --lib LIBDIR --budget B   those re-simulations against a Liberty directory
 Checks print 'FAIL ...' lines and exit 3; the results are written anyway. Every ngspice run is its own process
 with one thread; --jobs of them run at a time.

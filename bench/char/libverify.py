@@ -1,8 +1,8 @@
 """The Liberty views against CI's own re-simulation (issue 18), not against the stored results they were written from.
 
 `make char-ci-x` re-simulates, on the cell's extracted netlist at every corner (typ, slow, fast): the operating
-point (supply current, large-signal input capacitance of every input pin), every arc of the cell at every input
-transition of the NLDM grid and the loads benches.CI_LOADS (15 and 80 fF), with the full run's own deck (both input
+point (supply current, large-signal input capacitance of every input pin), every arc of the cell over the whole
+NLDM grid (benches.CI_LOADS: every load), with the full run's own deck (both input
 directions, the edges' directions kept), and for a sequential cell
 each setup and hold constraint at two data offsets that bracket it. verify() then reads the three Liberty files
 and compares every entry type with that re-simulation:

@@ -105,11 +105,11 @@ with `set num_threads=1`; `CHAR_JOBS` (2) run at a time.
 levels + op + bits at typ and slow (swing, Vce, every bit against the model). **The Liberty files against a
 re-simulation, not against the stored results** (issue 18; `libverify.py`): at typ, slow and fast CI re-runs the
 operating point (supply current, large-signal input capacitance of every input pin, the op without its small-signal
-AC part), every arc of the cell at every input transition of the NLDM grid and at 15 and 80 fF (the full run's own
-deck, so a right table is reproduced to its last digit; a fresh ngspice run on the extracted netlist) and, for a sequential cell, each setup and hold constraint at two data offsets that bracket the
+AC part), every arc of the cell over the whole NLDM grid (the full run's own deck, so a right table is reproduced to its
+last digit; a fresh ngspice run on the extracted netlist) and, for a sequential cell, each setup and hold constraint at two data offsets that bracket the
 stored one (half a scan step above it the capture must pass, one and a half steps below it fail). Then every entry
 type of the three Liberty files is compared with that re-simulation: cell_rise / cell_fall / rise_transition /
-fall_transition of every timing group at every re-simulated grid point, within 10 % of the table's entry (the rise of the
+fall_transition of every timing group at every grid point, within 10 % of the table's entry (the rise of the
 negative pin of a pair is the pair's fall); timing_sense from the sign with which the simulated output answered the
 simulated input edge, times the two pins' polarities (non_unate where the Verilog truth table has both senses);
 timing_type of a clock arc from the direction of the simulated clock edge on that pin; setup/hold must lie in the
@@ -121,8 +121,7 @@ same re-simulation (`verify_stored`): the static supply current and every input 
 output's swing, the bit pattern's supply current and its largest HBT Vce at typ and slow, within 10 %. The toggle
 and data rates (and the energy per bit made from them) are not re-simulated in CI: they come from the full runs only.
 `make lib-resim-check` runs this for every cell against the whole files (a cell of the files that CI did not
-re-simulate fails). What it cannot see: an error confined to the 2 or 40 fF columns of a table (not re-simulated: the whole grid would
-double CI's arc runs); a rise/fall swap (or an exchange of the two clock-edge arcs of the mux)
+re-simulate fails). What it cannot see: a rise/fall swap (or an exchange of the two clock-edge arcs of the mux)
 whose two values lie within 10 % of each other, and a constraint error below the bracket's width (2 ps of the scan
 step on each side).
 
