@@ -8,7 +8,7 @@
         the CI subset: bits + swing + Vce at typ and slow (--corners); at every corner the operating point, every
         arc over the NLDM grid (B.CI_LOADS) and the setup/hold brackets, against the three Liberty files and the
         stored results (libverify.py)
-  char.py libcheck --ci CI.json... --lib LIBDIR --budget B   those re-simulations against a Liberty directory
+  (bench/char/libverify.py check: every cell's ci.json against a Liberty directory)
 Checks print 'FAIL ...' lines and exit 3; the results are written anyway. Every ngspice run is its own process
 with one thread; --jobs of them run at a time.
 """
@@ -339,7 +339,7 @@ def cmd_ci(a):
     if lib_corners:
         import libverify
         msgs += libverify.verify([res], a.lib, cell.budget["liberty_resim_tolerance"])
-        msgs += libverify.verify_stored(res, libverify._stored(d.cell), cell.budget["liberty_resim_tolerance"])
+        msgs += libverify.verify_stored(res, libverify.stored_results(d.cell), cell.budget["liberty_resim_tolerance"])
     summary(cell, {"cell": d.cell, "corners": out})
     for m in msgs:
         print(m if isinstance(m, str) else m["text"])
@@ -347,17 +347,11 @@ def cmd_ci(a):
     return 3 if msgs else 0
 
 
-def libcheck(cis, libdir, budget):
-    """Every cell's CI re-simulation (ci.json contents) against the Liberty files of libdir (libverify.py)."""
-    import libverify
-    return libverify.verify(cis, libdir, C.read_budget(budget)["liberty_resim_tolerance"])
-
-
 def cmd_bitscheck(a):
     """The ngspice bits of a CI run (--ci) against a Verilog model (--model): every sampled bit must agree."""
     import json
     import verilog
-    ci = json.load(open(a.ci[0]))
+    ci = json.load(open(a.ci))
     cell = B.Cell(a)
     events, samples, init = B.pattern(cell)
     vbits = verilog.run(a.model, cell.desc, [(t0 + B.SRC_RAMP / 2, p, v) for t0, p, v in events], samples,
@@ -376,17 +370,9 @@ def cmd_bitscheck(a):
     return 3 if msgs else 0
 
 
-def cmd_libcheck(a):
-    import json
-    msgs = libcheck([json.load(open(p)) for p in a.ci], a.lib, a.budget)
-    for m in msgs:
-        print(m)
-    return 3 if msgs else 0
-
-
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("cmd", choices=["full", "ci", "libcheck", "bitscheck"])
+    ap.add_argument("cmd", choices=["full", "ci", "bitscheck"])
     ap.add_argument("--desc")
     ap.add_argument("--cdl")
     ap.add_argument("--pex")
@@ -397,7 +383,7 @@ def main():
     ap.add_argument("--spiceinit")
     ap.add_argument("--out")
     ap.add_argument("--lib", default="lib")
-    ap.add_argument("--ci", nargs="*")
+    ap.add_argument("--ci", help="bitscheck: the CI run's ci.json")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--corners", nargs="*", default=None)
     ap.add_argument("--damage", choices=["halve-rl", "swap-inputs"], default=None)
@@ -409,8 +395,6 @@ def main():
     a = ap.parse_args()
     if a.slots:
         B.N_SLOTS = a.slots
-    if a.cmd == "libcheck":
-        return cmd_libcheck(a)
     if a.cmd == "bitscheck":
         return cmd_bitscheck(a)
     if a.corners is None:

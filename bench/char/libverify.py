@@ -297,7 +297,7 @@ def _load(paths):
     return [json.load(open(p)) for p in paths]
 
 
-def _stored(cell):
+def stored_results(cell):
     import json
     return json.load(open(os.path.join(C.ROOT, "cells", cell, "char.json")))
 
@@ -381,8 +381,8 @@ def cmd_selftest(cis, libdir, tol, out):
         import copy
         for k, (kind, (what, word, how)) in enumerate(STORED_DAMAGE.items()):
             corner = C.CORNER_ORDER[k % len(C.CORNER_ORDER)]
-            ch = copy.deepcopy(_stored(cell))
-            if how(ch["corners"][corner]) is False or ch == _stored(cell):
+            ch = copy.deepcopy(stored_results(cell))
+            if how(ch["corners"][corner]) is False or ch == stored_results(cell):
                 continue   # (no bit pattern in this cell: no swing)
             msgs = verify_stored(ci, ch, tol, say=lambda *_: None)
             named = [m for m in msgs if f"stored {cell} {corner}:" in m and word in m]
@@ -434,7 +434,7 @@ def main():
     if a.cmd == "check":
         msgs = verify(cis, a.lib, tol, every_cell=True)
         for ci in cis:
-            msgs += verify_stored(ci, _stored(ci["cell"]), tol)
+            msgs += verify_stored(ci, stored_results(ci["cell"]), tol)
         for m in msgs:
             print(m)
         if not msgs:
