@@ -35,7 +35,10 @@ def write(cell, md):
          f"results of the characterizer ({full}: bench/char, extracted netlist of `make pex CELL={cell}`, kpex 2.5D "
          "CC mode, simulated in ngspice with the kit's corner models); do not edit. `make datasheet-check` "
          "compares this file with a regenerated one. Each figure names the command that measured it; "
-         f"{ci} re-simulates a subset in CI (bits, swing and Vce at typ and slow, one arc against the Liberty table). "
+         f"{ci} re-simulates in CI the bit pattern (bits, swing, Vce) at typ and slow and, at every corner, the "
+         "operating point, every arc over the NLDM grid and the setup/hold brackets, and compares this file's "
+         "figures and the Liberty files with that (bench/char/libverify.py); the toggle and data rates are from the "
+         "full run only. "
          "A figure that fails its check is listed under Checks and in UNMET.md.", "", "## Function", ""]
     L += [f"- {c}" for c in comments if c and not c.lower().startswith("written by")]
     if os.path.exists(os.path.join(base, f"{cell}.v")):

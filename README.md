@@ -175,7 +175,9 @@ Kit: sg13g2_stdcell_typ_1p20V_25C.lib (typ) and sg13g2_stdcell_slow_1p08V_125C.l
 - The kit's DRC on the cell (`run_drc.py --no_density --mp=2`, all decks including the extra rules): about 50 s.
 - Characterizer, on 2 cores (`taskset -c 0,1`, machine shared with other jobs): full run `make char CELL=rg_latcht_1`
   (3 corners: op, Cin, bits, 2 arcs x 16 points, setup/hold scans, toggle sweeps at FO1/FO4) 804 s; CI subset
-  `make char-ci-rg_latcht_1` (bits/swing/Vce at typ and slow, one arc point, 4 damaged copies) 47 s. rg_term50_1:
+  `make char-ci-rg_latcht_1` (then: bits/swing/Vce at typ and slow, one arc point, 4 damaged copies) 47 s; with the
+  Liberty re-simulation of issue 18 (every arc over the grid, op and setup/hold brackets at three corners, the
+  libverify selftest) 73 s on 4 cores beside a 2-core CI run (`make char-ci-rg_latcht_1 char-ci-rg_term50_1`). rg_term50_1:
   full 3-5 s; CI subset with `lib-check datasheet-check unmet-check sta-check` 11 s. The former latch-check
   (bench/latch, about 25 min of CI) is gone.
 - rg_mux2_1 (session 8, machine loaded with other helpers' jobs, load average 15-30 on 8 cores): full run
