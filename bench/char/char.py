@@ -307,6 +307,10 @@ def cmd_ci(a):
                     futs[(c, "cons", which)] = ex.submit(B.constraint_bench, cell, c, ops[c], which, tests,
                                                           f"ci_{which}")
         arc_of = {arc["id"]: arc for arc in arcs}
+        if lib_corners and not d.seq():   # the Verilog model's truth table (Icarus), for the Liberty functions
+            import verilog
+            ins, table = verilog.truth_table(cell.a.model, d, os.path.join(a.out, "truth"))
+            truth = {"inputs": ins, "rows": [[list(k), v] for k, v in sorted(table.items())]}
     for k, f in futs.items():
         r = f.result()
         if k[1] == "bits":
@@ -335,6 +339,8 @@ def cmd_ci(a):
                 kept.append(m)
         msgs = kept
     res = {"cell": d.cell, "corners": out, "wall_s": round(time.time() - t_start)}
+    if "logic" in d.benches and lib_corners and not d.seq():
+        res["truth"] = truth
     C.dump(rnd(res, 5), os.path.join(a.out, "ci.json" if not a.damage else f"ci_{a.damage}.json"))
     if lib_corners:
         import libverify

@@ -290,6 +290,8 @@ DAMAGE_KINDS = {
     "cap": ("the first input pin's capacitance doubled", "capacitance"),
     "leak": ("cell_leakage_power doubled (0 made 1)", "cell_leakage_power"),
     "drop": ("the first timing group removed", "missing"),
+    "function": ("the first output function negated", "function"),
+    "storage": ("the storage group's clock (clocked_on / enable) inverted", "storage group"),
 }
 
 
@@ -357,6 +359,11 @@ def damage_text(text, cell, kind, step_ps=2.0):
     elif kind == "leak":
         new = first(r"cell_leakage_power : ([\d.]+);",
                     lambda m: f"cell_leakage_power : {f(float(m.group(1)) * 2) if float(m.group(1)) else '1'};")
+    elif kind == "function":
+        new = first(r'function : "([^"]*)";', lambda m: f'function : "!({m.group(1)})";')
+    elif kind == "storage":
+        new = first(r'(clocked_on|enable) : "(!?)(\w+)";',
+                    lambda m: f'{m.group(1)} : "{"" if m.group(2) else "!"}{m.group(3)}";')
     elif kind == "drop":
         new = first(r"^      timing \(\) \{\n.*?^      \}\n", lambda m: "", re.M | re.S)
     else:

@@ -18,6 +18,8 @@ and compares every entry type with that re-simulation:
       other, so the constraint lies in a known interval (one scan step wide); the table must lie in it;
   pin capacitance: the large-signal input capacitance of that pin at that corner, within the tolerance;
   cell_leakage_power: supply current x VDD at that corner, within the tolerance;
+  function of every output pin and the ff / latch group (verify_logic): against the Verilog model's truth table
+      (combinational) or what the re-simulated arcs did (sequential);
   and completeness: every timing group of the file is one that was re-simulated, and every re-simulated one is there.
 
 Failures are lines 'FAIL liberty <cell> <corner>: <arc or pin>: <table or attribute> ...' naming the file.
@@ -77,6 +79,98 @@ class Report:
         return False
 
 
+def lib_eval(expr, env):
+    """A Liberty boolean function (names, ! & | * + and parentheses) at the pin values env (0/1)."""
+    import re
+    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!&|*+()]", expr)
+    py = " ".join({"!": "not", "&": "and", "*": "and", "|": "or", "+": "or"}.get(t, t) if t in "!&|*+()" else
+                  f"_v[{t!r}]" for t in toks)
+    return int(bool(eval(py, {"__builtins__": {}}, {"_v": env})))
+
+
+def verify_logic(rep, ci, d, cg, pins):
+    """The output functions and the storage group: a combinational cell's functions against the Verilog model's
+    truth table of the CI run (ci["truth"]; the model is the one CI's bit pattern holds to the extracted netlist);
+    a sequential cell's storage group and functions against what its re-simulated arcs did (the clock level at
+    which the data passed, the clock edge that moved the output)."""
+    se = d.single_ended()
+    arcs = [a["arc"] for a in ci["corners"][rep.corner].get("arcs", {}).values()]
+    if not arcs:
+        return
+    outs = [(pos, neg) for pos, neg, _, _ in d.outputs()]
+    fn = {p: pins[p]["attrs"].get("function") for p in se if p in pins and se[p][2] == "output"}
+    if not d.seq():
+        t = ci.get("truth")
+        if not t:
+            rep.fail("function: CI kept no truth table of the Verilog model")
+            return
+        for k, (pos, neg) in enumerate(outs):
+            for pin, pol in ((pos, 1), (neg, -1)):
+                rep.count += 1
+                if not fn.get(pin):
+                    rep.fail(f"pin {pin}: function missing")
+                    continue
+                for bits, o in t["rows"]:
+                    env = dict(zip(t["inputs"], bits))
+                    want = int(o[k]) if pol > 0 else 1 - int(o[k])
+                    got = lib_eval(fn[pin], env)
+                    if got != want:
+                        rep.fail(f"pin {pin}: function \"{fn[pin]}\" gives {got} at "
+                                 + " ".join(f"{p}={v}" for p, v in env.items())
+                                 + f", the Verilog model {want}")
+                        break
+        return
+    groups = [g for g in cg["groups"] if g["type"] in ("ff", "latch")]
+    clock = d.clock
+    edge = next((a for a in arcs if a["type"] == "rising_edge"), None)
+    passing = next((a for a in arcs if a["type"] == "combinational"), None)
+    rep.count += 1
+    if len(groups) != 1:
+        rep.fail(f"storage group: {len(groups)} ff/latch groups in the file, one expected")
+        return
+    g = groups[0]
+    if d.kind == "dff":
+        # the re-simulated clock edge that moved the output (the positive clock pin rising)
+        want = {"type": "ff", "clocked_on": clock, "next_state": d.capture_input()}
+    else:
+        # a latch: transparent at the clock level its data arc was re-simulated with; the mux's latch likewise at
+        # the level its passing arc was (it re-times the other data input, shown after the rising edge)
+        lvl = passing["static"].get(clock)
+        want = {"type": "latch", "enable": clock if lvl else f"!{clock}",
+                "data_in": passing["from"] if d.kind == "latch" else edge.get("shows")}
+    for key, v in want.items():
+        have = g["type"] if key == "type" else g["attrs"].get(key)
+        if have != v:
+            rep.fail(f"storage group ({g['type']}): {key} {have!r} in the file, the re-simulated arcs say {v!r}")
+    for pos, neg in outs:
+        for pin, pol in ((pos, 1), (neg, -1)):
+            rep.count += 1
+            f = fn.get(pin)
+            if not f:
+                rep.fail(f"pin {pin}: function missing")
+                continue
+            bad = None
+            for ck in (0, 1):
+                for iq in (0, 1):
+                    for b in (0, 1):
+                        env = {"IQ": iq, "IQN": 1 - iq, clock: ck, se[clock][1]: 1 - ck}
+                        if d.kind == "mux":   # the latch while the clock is high, the passing input while it is low
+                            env[passing["from"]] = b
+                            want_v = iq if ck else b
+                        else:
+                            want_v = iq
+                        want_v = want_v if pol > 0 else 1 - want_v
+                        try:
+                            got = lib_eval(f, env)
+                        except (KeyError, SyntaxError, TypeError, NameError):
+                            got = None
+                        if got != want_v and bad is None:
+                            bad = (env, got, want_v)
+            if bad:
+                rep.fail(f"pin {pin}: function \"{f}\" gives {bad[1]} at "
+                         + " ".join(f"{p}={v}" for p, v in bad[0].items()) + f", the re-simulated cell {bad[2]}")
+
+
 def verify_cell(ci, corner, cg, tpls, path, tol, desc):
     """Failure lines and (entries compared, worst deviation) of one cell at one corner."""
     d = desc
@@ -110,6 +204,7 @@ def verify_cell(ci, corner, cg, tpls, path, tol, desc):
             continue
         rep.value(f"pin {p} capacitance", c, float(g["attrs"]["capacitance"]), tol, "fF")
     used = set()
+    verify_logic(rep, ci, d, cg, pins)
     # arcs
     for aid, ar in sorted(r.get("arcs", {}).items()):
         arc, res = ar["arc"], ar["result"]

@@ -114,7 +114,11 @@ negative pin of a pair is the pair's fall); timing_sense from the sign with whic
 simulated input edge, times the two pins' polarities (non_unate where the Verilog truth table has both senses);
 timing_type of a clock arc from the direction of the simulated clock edge on that pin; setup/hold must lie in the
 re-simulated bracket; pin capacitance and cell_leakage_power within 10 %; every timing group of the file must be
-one that was re-simulated and every re-simulated one must be there. The 10 % (and the other limits of the checks)
+one that was re-simulated and every re-simulated one must be there; a combinational cell's output functions must
+equal the Verilog model's truth table (Icarus, in the CI run; the model is the one the bit pattern holds to the
+extracted netlist), a sequential cell's ff/latch group (clocked_on / enable, next_state / data_in) and output
+functions must say what its re-simulated arcs did (the clock level at which the data passed, the edge that moved the
+output). The 10 % (and the other limits of the checks)
 are in the technology table (src/tech/check_limits.hpp, written to budget.csv by `rulegrid size`).
 The stored results the datasheets and the README figure table are written from (cells/x/char.json) are held to the
 same re-simulation (`verify_stored`): the static supply current and every input capacitance per corner, every
@@ -130,7 +134,8 @@ output halved (swing check, typ); the Verilog model with its first output invert
 the `.desc` with two pins swapped (bench/char/damage.py; bits/swing or the description check); each kind of
 damaged Liberty entry of the cell (`libverify.py selftest`, liberty.py DAMAGE_KINDS: a cell_rise table halved or
 transposed, a timing_sense inverted, a clock edge made the other, a setup or hold constraint moved by 3 scan steps,
-a pin capacitance or the leakage doubled, a timing group removed; each in one corner's file, the kinds taking the
+a pin capacitance or the leakage doubled, a timing group removed, an output function negated, the storage group's
+clock inverted; each in one corner's file, the kinds taking the
 corners in turn), which must fail naming the cell, the corner and the entry, and the stored results with the supply
 current or the swings x 1.5; cells whose function changes when
 their first two data inputs are exchanged (a mux; a combinational cell whose Verilog truth table is not symmetric in
