@@ -251,6 +251,9 @@ prbs-macro-spice: prbs-macro-sim $(BUILD)/sizing/sizing.md
 	grep -q '^PRBS-MACRO-SPICE FAIL' $$d/q4_tap0.log || { echo "prbs-macro-spice: the damaged run failed without a verdict"; cat $$d/q4_tap0.log; exit 1; }; \
 	echo "prbs-macro-spice: pass; the damaged copy caught"
 
+# In CI (issue 21): the page's schematic figures must stay remakeable by their command (about 90 s on 2 cores).
+TEST_TARGETS += prbs-macro-spice
+
 prbs-macro-sweep: prbs-macro-sim $(BUILD)/sizing/sizing.md
 	@set -uo pipefail; d=$(PRBS_SPICE_DIR); mkdir -p $$d; : > $$d/sweep.txt; \
 	run() { python3 prbs/macro_spice.py --q 4 --corner $$1 --clock-ghz $$2 --clocks 34 --cells $(PRBS_CELLS) --out $$d/sweep_$$1_$$2 \
