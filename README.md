@@ -18,7 +18,7 @@ make -j2 test
 
 `make` builds the tool and every cell of the kit under `build/`; `make -j2 test` runs everything CI runs
 (unit tests, DRC/LVS of the cells and their abutment arrays, the damaged copies each check must catch,
-the fT/sizing tables, the PRBS proof, the short extracted check of the q = 4 PRBS macro). Nothing is needed by hand: the Python 3.12 venv for klayout-pex
+the fT/sizing tables, the PRBS proof, the schematic run and the short extracted check of the q = 4 PRBS macro). Nothing is needed by hand: the Python 3.12 venv for klayout-pex
 and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 
 How long the test command takes on 2 cores (a clean clone with ../shared beside it, `taskset -c 0,1 bash .ci/run`,
@@ -60,7 +60,7 @@ Two deliverables of the mission (issue 1) do not exist, and both are rows of UNM
 | current budget | `bench/budget/`, `mk/budget.mk` | `build/cells/x/x.budget` |
 | PRBS (generator, macro netlists, floorplan) | `src/prbs/`, `prbs/`, `mk/prbs.mk` | docs/prbs.md, docs/prbs-macro.md |
 | PRBS macro placed and routed (Metal4/Metal5 by the grid router, TopMetal1 power) | `src/macro/`, `mk/prbs.mk` | `make macro Q=4`: `build/prbs/q4/rg_prbs7_q4_macro.{routed,merged}.gds`, `.lef`, `.route`; `make macro-lvs`, `macro-em`, DRC on the sheet |
-| PRBS macro schematic run | `prbs/macro_spice.py`, `mk/prbs.mk` | `make prbs-macro-spice` / `prbs-macro-sweep` / `prbs-macro-fft` (developer: the macro CDL over the cells' hand CDLs, no parasitics); docs/prbs-macro.md |
+| PRBS macro schematic run | `prbs/macro_spice.py`, `mk/prbs.mk` | `make prbs-macro-spice` / `prbs-macro-sweep` / `prbs-macro-fft` (the macro CDL over the cells' hand CDLs, no parasitics; `prbs-macro-spice` runs in CI, the sweep and FFT are developer commands); docs/prbs-macro.md |
 | PRBS macro extracted | `bench/prbsx/`, `mk/prbsx.mk` | `make prbs-macro-xci` (CI: cells' own extractions + the macro wiring's, first 32 bits per lane at typ); `make prbsx-pex` + `prbs-macro-xsweep` / `prbs-macro-xfft` (flat, developer); docs/prbs-macro-run.md. Schematic and extracted runs find their operating point the same way (ngspice's transient op, prbs/macro_spice.py `OP_LINES`), and each result line states the macro's power, per lane and FOM (9) of the paper (on a PASS) |
 | characterization | `bench/char/`, `mk/char.mk`, `mk/pex.mk` | `cells/x/char.json`, `lib/rulegrid_*.lib`, `cells/x/datasheet.md`, `UNMET.md`, the README figure table |
 
