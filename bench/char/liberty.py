@@ -2,7 +2,8 @@
 """Liberty views of the characterized cells (issue 10), and a small Liberty reader for the checks.
 
   liberty.py write --out LIBDIR CELLDIR...     lib/rulegrid_{typ,slow,fast}.lib from cells/<c>/char.json
-  liberty.py damage --lib F --out G [--cell C] a copy with the first cell_rise table (of C) halved (damage test)
+  liberty.py damage --lib F --out G [--cell C] a copy with the first cell_rise table (of C) halved (damage test;
+                                               libverify.py selftest uses every kind of DAMAGE_KINDS)
   liberty.py areacheck CELLDIR...              each char.json's area equals its LEF (results of the current layout)
 
 Every differential pair is listed as two single-ended pins, each with its arcs: a measured differential arc
@@ -232,49 +233,35 @@ def parse(path):
     return group("file", [])["groups"][0]
 
 
-def table(lib, cell, pin, related, key):
-    """(index_1, index_2, values) of one table of one timing group."""
-    templates = {g["args"][0]: g for g in lib["groups"] if g["type"] == "lu_table_template"}
-    for c in lib["groups"]:
-        if c["type"] != "cell" or c["args"][0] != cell:
-            continue
-        for p in c["groups"]:
-            if p["type"] != "pin" or p["args"][0] != pin:
-                continue
-            for t in p["groups"]:
-                if t["type"] != "timing" or t["attrs"].get("related_pin") != related:
-                    continue
-                if t["attrs"].get("timing_type", "combinational") not in ("combinational", "rising_edge"):
-                    continue
-                for tb in t["groups"]:
-                    if tb["type"] == key:
-                        tpl = templates[tb["args"][0]]
-                        i1 = [float(x) for x in tpl["attrs"]["index_1"][0].split(",")]
-                        i2 = [float(x) for x in tpl["attrs"]["index_2"][0].split(",")]
-                        vals = [[float(x) for x in row.split(",")] for row in tb["attrs"]["values"]]
-                        return i1, i2, vals
+def lut_of(templates, group, key):
+    """(index_1, index_2, values) of the table `key` of a timing group; a scalar table: (None, None, [[value]]);
+    None where the group has no such table. templates: {name: lu_table_template group}."""
+    for tb in group["groups"]:
+        if tb["type"] == key:
+            if tb["args"] and tb["args"][0] == "scalar":
+                return None, None, [[float(x) for x in tb["attrs"]["values"][0].split(",")]]
+            tpl = templates[tb["args"][0]]
+            i1 = [float(x) for x in tpl["attrs"]["index_1"][0].split(",")]
+            i2 = [float(x) for x in tpl["attrs"]["index_2"][0].split(",")]
+            vals = [[float(x) for x in row.split(",")] for row in tb["attrs"]["values"]]
+            return i1, i2, vals
     return None
 
 
 def damage(src, dst, cell=None):
-    """The first cell_rise table (of cell, if given) with every delay halved."""
+    """A copy with the first cell_rise table (of cell; else of the file's first cell) halved."""
     text = open(src).read()
-    start = 0
-    if cell:
-        mc = re.search(r"^\s*cell \(" + re.escape(cell) + r"\) \{", text, re.M)
-        if not mc:
-            raise SystemExit(f"liberty damage: no cell {cell} in {src}")
-        start = mc.end()
-    m = re.compile(r"cell_rise \(\w+\) \{\s*values \(([^;]*)\);").search(text, start)
-    if not m:
-        raise SystemExit(f"liberty damage: no cell_rise table{' of ' + cell if cell else ''} in {src}")
-
-    def half(mm):
-        return f(float(mm.group(0)) / 2)
-    vals = re.sub(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", half, m.group(1))
+    if cell is None:
+        m = re.search(r"^  cell \((\w+)\) \{", text, re.M)
+        if not m:
+            raise SystemExit(f"liberty damage: no cell in {src}")
+        cell = m.group(1)
+    new = damage_text(text, cell, "halve")
+    if new is None:
+        raise SystemExit(f"liberty damage: no cell_rise table of {cell} in {src}")
     os.makedirs(os.path.dirname(os.path.abspath(dst)), exist_ok=True)
-    open(dst, "w").write(text[:m.start(1)] + vals + text[m.end(1):])
-    print(f"liberty damage: {dst}: the first cell_rise table{' of ' + cell if cell else ''} halved")
+    open(dst, "w").write(new)
+    print(f"liberty damage: {dst}: the first cell_rise table of {cell} halved")
 
 
 # Damaged copies of one cell's entries, each a fault CI's Liberty re-simulation check (libverify.py) must name:

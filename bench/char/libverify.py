@@ -37,19 +37,6 @@ def _timings(pin_group):
     return [t for t in pin_group["groups"] if t["type"] == "timing"]
 
 
-def _table(tpls, group, key):
-    for tb in group["groups"]:
-        if tb["type"] == key:
-            if tb["args"] and tb["args"][0] == "scalar":
-                return None, None, [[float(x) for x in tb["attrs"]["values"][0].split(",")]]
-            tpl = tpls[tb["args"][0]]
-            i1 = [float(x) for x in tpl["attrs"]["index_1"][0].split(",")]
-            i2 = [float(x) for x in tpl["attrs"]["index_2"][0].split(",")]
-            vals = [[float(x) for x in row.split(",")] for row in tb["attrs"]["values"]]
-            return i1, i2, vals
-    return None
-
-
 def _within(got, want, tol):
     """got (re-simulated) within tol of want (the table's entry)."""
     if got is None or want is None:
@@ -263,7 +250,7 @@ def verify_cell(ci, corner, cg, tpls, path, tol, desc):
                 # rise/fall of this pin: the pair's rise for the positive pin, its fall for the negative one
                 for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     sim_key = key if opol > 0 else key.replace("rise", "@").replace("fall", "rise").replace("@", "fall")
-                    tb = _table(tpls, t, key)
+                    tb = liberty.lut_of(tpls, t, key)
                     if tb is None or tb[0] is None:
                         rep.fail(f"{what}: no {key} table")
                         continue
@@ -295,7 +282,7 @@ def verify_cell(ci, corner, cg, tpls, path, tol, desc):
                                 rep.fail(f"{what}: missing (the re-simulation captures the data)")
                             continue
                         used.update(id(t) for t in groups)
-                        tb = _table(tpls, groups[0], key)
+                        tb = liberty.lut_of(tpls, groups[0], key)
                         if not mine:
                             rep.fail(f"{what}: in the file, not re-simulated (no stored constraint to bracket)")
                             continue
