@@ -165,8 +165,9 @@ def main():
         g = G["row_startup"]
         res = []
         for lab, dev, exp in around(g["limit"], m, "both"):
-            row = {"i_near_ua": g.get("current_uA", 136.2), "i_far_ua": 136.2, "settle_ns": 1.0, "fingers": 1,
-                   "length_um": 1, "i_far_tran_ua": 136.2 * (1 + dev)}
+            i0 = t["current_uA"]   # the tails at their design current: only the start-up gate is at its limit
+            row = {"i_near_ua": i0, "i_far_ua": i0, "settle_ns": 1.0, "fingers": 1, "length_um": 1,
+                   "i_far_tran_ua": i0 * (1 + dev)}
             res.append((lab + " (deviation in %)", dev * 100, exp, checks_pass(d, budget, "typ", {"op": {"row": row}})))
         run.cases("row_startup", f"{d.cell} far-end tail after start-up against DC", res)
 
