@@ -45,12 +45,12 @@ def _within(got, want, tol):
 
 
 class Report:
-    def __init__(self, cell, corner, path):
-        self.cell, self.corner, self.path = cell, corner, os.path.basename(path)
+    def __init__(self, cell, corner, path, kind="liberty"):
+        self.cell, self.corner, self.path, self.kind = cell, corner, os.path.basename(path), kind
         self.msgs, self.count, self.worst = [], 0, (0.0, "")
 
     def fail(self, what):
-        self.msgs.append(f"FAIL liberty {self.cell} {self.corner}: {what} ({self.path})")
+        self.msgs.append(f"FAIL {self.kind} {self.cell} {self.corner}: {what} ({self.path})")
 
     def value(self, what, got, want, tol, unit):
         """One compared entry: got re-simulated, want in the file."""
@@ -320,8 +320,7 @@ def verify_stored(ci, ch, tol, say=print):
     msgs, n = [], 0
     for corner, r in sorted(ci["corners"].items()):
         st = ch["corners"].get(corner)
-        rep = Report(cell, corner, os.path.join("cells", cell, "char.json"))
-        rep.msgs = []
+        rep = Report(cell, corner, os.path.join("cells", cell, "char.json"), kind="stored")
         if st is None:
             msgs.append(f"FAIL stored {cell} {corner}: cells/{cell}/char.json has no {corner} results")
             continue
@@ -342,7 +341,7 @@ def verify_stored(ci, ch, tol, say=print):
                 continue
             rep.value(what, got, want, tol, unit)
         n += rep.count
-        msgs += [m.replace("FAIL liberty", "FAIL stored") for m in rep.msgs]
+        msgs += rep.msgs
     say(f"stored results {cell}: {n} figures of cells/{cell}/char.json against CI's re-simulation, "
         f"{len(msgs)} outside {tol * 100:.0f} %")
     return msgs
