@@ -27,7 +27,7 @@ re-sized kit of 16 Dec (two runs side by side on separate core pairs, load 4-10 
 one-AND start-up detector and its extracted CI check (68da378, load 2-4); 17 Dec, with the Liberty re-simulation
 of issue 18 (every arc over the NLDM grid, op and setup/hold brackets at three corners): 2474 s (825168c, load 3-4),
 2111 s when only the 15 and 80 fF columns were re-simulated; with the output-function checks and the macro's
-schematic run in CI as well: 2915 s (a6b15f0, the last measured; 48.6 min); the largest items are the characterizer's CI subset
+schematic run in CI as well: 2915 s (a6b15f0) and 2669 s (f84b2c0, the last measured; 44.5 min); the largest items are the characterizer's CI subset
 of 14 cells (rg_dff_2 alone 633 s), the three DRC-sheet runs and the OpenROAD block.
 
 ## What is not delivered
