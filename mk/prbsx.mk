@@ -118,10 +118,15 @@ $(PRBSX_CI_DIR)/cellwire.spice: $(PRBSX_CI_DIR)/wiring.pex.spice $(PRBSX_CI_PEX)
 	python3 bench/prbsx/cellwire.py --macro-cdl $(PRBS_DIR)/q4/rg_prbs7_q4_macro.cdl --cdl-dir $(PRBS_CELLS) \
 	  --pex-dir $(BUILD)/cells --wiring $< --out $@
 
-# $(call prbsx_ci_run,extra-args,tag)
-prbsx_ci_run = python3 bench/prbsx/xrun.py --pex $(PRBSX_CI_DIR)/cellwire.spice --q 4 --corner typ --clock-ghz $(PRBSX_CI_GHZ) \
+# the CI netlist by a name that mk/cases.mk (read before this file, so PRBSX_CI_DIR is not set there yet) can depend on
+.PHONY: prbsx-ci-cellwire
+prbsx-ci-cellwire: $(PRBSX_CI_DIR)/cellwire.spice
+# The CI run's arguments (also the judge's of the shared case c-vce1, mk/cases.mk, which re-judges saved runs)
+PRBSX_CI_ARGS = --pex $(PRBSX_CI_DIR)/cellwire.spice --q 4 --corner typ --clock-ghz $(PRBSX_CI_GHZ) \
   --clocks $(PRBSX_CI_CLOCKS) --warmup $(PRBSX_CI_WARMUP) --bits $(PRBSX_CI_BITS) --method "$(PRBSX_CI_METHOD)" --merge-parallel --optran \
-  --cells $(PRBS_CELLS) --prbs $(PRBS_DIR) $(1) --out $(PRBSX_CI_DIR)/$(2) > $(PRBSX_CI_DIR)/$(2).log 2>&1
+  --cells $(PRBS_CELLS) --prbs $(PRBS_DIR)
+# $(call prbsx_ci_run,extra-args,tag)
+prbsx_ci_run = python3 bench/prbsx/xrun.py $(PRBSX_CI_ARGS) $(1) --out $(PRBSX_CI_DIR)/$(2) > $(PRBSX_CI_DIR)/$(2).log 2>&1
 
 .PHONY: prbs-macro-xci
 prbs-macro-xci: $(PRBSX_CI_DIR)/cellwire.spice prbs-macro-sim $(BUILD)/sizing/sizing.md
