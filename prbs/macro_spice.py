@@ -80,6 +80,26 @@ def budget(path):
     return {row["name"]: float(row["value"]) for row in csv.DictReader(open(path))}
 
 
+# The Vce judge of every macro run (this schematic run and bench/prbsx/xrun.py's extracted runs), in one place; held
+# on unequal inputs in both orders, one just past the rating, by `make extremes-check` (bench/char/extremes.py).
+def read_vces(log_text):
+    """[(Vce, HBT)] of the deck's `echo VCE <hbt> <largest Vce over the transient>` lines, in the log's order."""
+    return [(float(m.group(2)), m.group(1)) for m in re.finditer(r"^VCE (\S+) ([-+0-9.eE]+)", log_text, re.M)]
+
+
+def worst_vce(vces):
+    """(Vce, HBT) of the HBT with the LARGEST Vce of [(Vce, HBT)] (the one nearest the rating); (nan, '-') if none."""
+    return max(vces) if vces else (float("nan"), "-")
+
+
+def judge_vce(vces, vce_limit):
+    """(worst (Vce, HBT), failure message or None): the worst HBT fails at or above vce_limit (budget.csv)."""
+    worst = worst_vce(vces)
+    if vces and worst[0] >= vce_limit:
+        return worst, f"Vce: {worst[1]} reaches {worst[0]:.3f} V, not below the {vce_limit:.2f} V rating"
+    return worst, None
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--q", type=int, required=True)
@@ -207,16 +227,15 @@ def main():
                 ok = False
                 msgs.append(f"lane {j}: shift relative to lane 0 is {(found[j][0] - found[0][0]) % 127}, "
                             f"Icarus: {(icarus_shift[j] - icarus_shift[0]) % 127}")
-    vces = [(float(m.group(2)), m.group(1)) for m in
-            re.finditer(r"^VCE (\S+) ([-+0-9.eE]+)", open(os.path.join(d, "ngspice.log")).read(), re.M)]
+    vces = read_vces(open(os.path.join(d, "ngspice.log")).read())
     if len(vces) != sum(1 for inst, nets, cell in instances for c, rec in hbts if c == cell):
         ok = False
         msgs.append(f"Vce: {len(vces)} HBTs measured, not every HBT of the macro (see ngspice.log)")
-    vmax = max(vces) if vces else (float("nan"), "-")
-    vce_limit = budget(a.budget)["vce_limit"]  # the kit's rating as rulegrid size prints it (src/tech/ratings.hpp)
-    if vces and vmax[0] >= vce_limit:
+    # the kit's rating as rulegrid size prints it (src/tech/ratings.hpp)
+    vmax, vce_fail = judge_vce(vces, budget(a.budget)["vce_limit"])
+    if vce_fail:
         ok = False
-        msgs.append(f"Vce: {vmax[1]} reaches {vmax[0]:.3f} V, not below the {vce_limit:.2f} V rating")
+        msgs.append(vce_fail)
     verdict = "PASS" if ok else "FAIL"
     head = (f"PRBS-MACRO-SPICE {verdict} q={a.q} {a.corner} clock {a.clock_ghz} GHz (lane {2 * a.clock_ghz:g} Gb/s): "
             f"{BITS} bits per lane after {a.warmup} clocks; sampling phase {phi:.2f} of a half period, smallest "

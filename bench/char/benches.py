@@ -508,7 +508,13 @@ def diff(w, a, b):
     return [x - y for x, y in zip(w[a], w[b])]
 
 
+# ---------------------------------------------------------------- extremes (the reductions the checks judge)
+# Each worst, least or greatest value the characterizer judges, reports or writes is taken by one of these named
+# functions; `make extremes-check` (bench/char/extremes.py, tests/cases/extremes/cases.json) feeds each unequal
+# inputs in both orders, one just past its limit, and a copy with min and max exchanged must fail it.
 def vce_max(w, vce):
+    """{HBT: its LARGEST Vce over the transient} (w: waveforms; vce: [(HBT, collector vector, emitter vector)], a
+    vector None for ground)."""
     out = {}
     n = len(w["time"])
     for dev, c, e in vce:
@@ -516,6 +522,54 @@ def vce_max(w, vce):
         ve = w[e] if e else [0.0] * n
         out[dev] = max(x - y for x, y in zip(vc, ve))
     return out
+
+
+def merge_vce(*ds):
+    """{HBT: its LARGEST Vce over the runs} of several {HBT: Vce} (the loads of an arc, the rates of a sweep, the
+    benches of a corner)."""
+    out = {}
+    for d in ds:
+        for k, v in d.items():
+            out[k] = max(out[k], v) if k in out else v
+    return out
+
+
+def worst_device(vm):
+    """(HBT, Vce) of the HBT with the LARGEST Vce of {HBT: Vce}: the one judged against vce_limit and reported."""
+    return max(vm.items(), key=lambda kv: kv[1])
+
+
+def sample_swings(a, b):
+    """Swings of an output pair from its samples (pins a and b at the same times): a sample is high on a and low on b
+    where a - b > 0, else the other way round. Each pin's swing = the mean of its HIGH samples - the mean of its LOW
+    samples (0 when it has only one kind); the pair's peak-to-peak = the mean positive differential - the mean of the
+    others. Returns (swing of a, swing of b, pp)."""
+    d = [x - y for x, y in zip(a, b)]
+    high_a = [x for x, e in zip(a, d) if e > 0]
+    low_a = [x for x, e in zip(a, d) if e <= 0]
+    high_b = [y for y, e in zip(b, d) if e <= 0]
+    low_b = [y for y, e in zip(b, d) if e > 0]
+    high_d = [e for e in d if e > 0]
+    low_d = [e for e in d if e <= 0]
+
+    def gap(high, low):
+        return (C.mean(high) - C.mean(low)) if high and low else 0.0
+    return gap(high_a, low_a), gap(high_b, low_b), (C.mean(high_d) or 0.0) - (C.mean(low_d) or 0.0)
+
+
+def settled_from(scan):
+    """Setup or hold of one data direction from its scan [(offset ps, passed)]: the SMALLEST offset from which every
+    LARGER offset of the scan passes (None when the largest offset fails)."""
+    cut = max((s for s, ok in scan if not ok), default=None)   # the largest failing offset
+    return min((s for s, ok in scan if ok and (cut is None or s > cut)), default=None)
+
+
+def pass_bounds(runs):
+    """(highest passing rate, first failing rate) of a rate sweep {rate: passed}: the HIGHEST rate below which every
+    rate of the sweep passes, and the LOWEST failing rate above it; (None, None) when the lowest rate fails."""
+    first_fail = min((f for f, ok in runs.items() if not ok), default=None)
+    lo = max((f for f, ok in runs.items() if ok and (first_fail is None or f < first_fail)), default=None)
+    return lo, (first_fail if lo is not None else None)
 
 
 def dut_vce(cell, conn):
@@ -581,20 +635,11 @@ def bits_bench(cell, corner, opr, dut_file=None, tag="bits"):
     swings = {}
     for pos, neg, _, _ in d.outputs():
         vp, vn = w[f"v({conn[pos]})"], w[f"v({conn[neg]})"]
-        hi_p, lo_p, hi_n, lo_n, dq = [], [], [], [], []
-        for i, ts in enumerate(samples):
-            a, b = C.interp(t, vp, ts), C.interp(t, vn, ts)
+        sa, sb = [C.interp(t, vp, ts) for ts in samples], [C.interp(t, vn, ts) for ts in samples]
+        for i, (a, b) in enumerate(zip(sa, sb)):
             x = a - b
-            dq.append(x)
             bits[i] += "1" if x > SAMPLE_X * stated else ("0" if x < -SAMPLE_X * stated else "x")
-            (hi_p if x > 0 else lo_p).append(a)
-            (lo_n if x > 0 else hi_n).append(b)
-        sw = lambda h, l: (C.mean(h) - C.mean(l)) if h and l else 0.0  # noqa: E731
-        swings[pos] = sw(hi_p, lo_p)
-        swings[neg] = sw(hi_n, lo_n)
-        hi = C.mean([x for x in dq if x > 0]) or 0.0
-        lo = C.mean([x for x in dq if x <= 0]) or 0.0
-        swings[f"{pos}-{neg} pp"] = hi - lo
+        swings[pos], swings[neg], swings[f"{pos}-{neg} pp"] = sample_swings(sa, sb)
     # the same events into the Verilog model (it switches at the middle of the ramps)
     vbits = verilog.run(cell.a.model, d, [(t0 + SRC_RAMP / 2, p, v) for t0, p, v in events], samples,
                         cell.run_dir(corner, tag + "_verilog"), init)
@@ -752,8 +797,7 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
         tt = w["time"]
         x = diff(w, f"v({conn[fpos]})", f"v({conn[fneg]})")
         y = diff(w, f"v({conn[opos]})", f"v({conn[oneg]})")
-        for dev, v in vce_max(w, vce).items():
-            vm[dev] = max(vm.get(dev, -9), v)
+        vm = merge_vce(vm, vce_max(w, vce))
         per = {}
         for i, (te, tr, dirn, *lim) in enumerate(edges):
             tend = lim[0] if lim else edges[i + 1][0] if i + 1 < len(edges) else tstop
@@ -839,13 +883,7 @@ def constraint_bench(cell, corner, opr, which, tests=None, tag=None):
     res = {}
     for v, key in ((1, "rise"), (0, "fall")):
         # the smallest offset from which every larger offset of the scan passes
-        best = None
-        for s in sorted(SCAN_PS, reverse=True):
-            if ok[(s, v)]:
-                best = s
-            else:
-                break
-        res[key] = best
+        res[key] = settled_from([(s, ok[(s, v)]) for s in SCAN_PS])
     res["scan"] = {f"{s:g}": "".join("1" if ok[(s, v)] else "0" for v in (1, 0)) for s in SCAN_PS}
     return res
 
@@ -1100,14 +1138,7 @@ def toggle_sweep(cell, corner, opr, fanout, pool_map):
             break
 
     def bounds():
-        lo = None
-        for f in sorted(done):
-            if done[f]["pass"]:
-                lo = f
-            else:
-                break
-        hi = next((f for f in sorted(done) if lo is not None and f > lo and not done[f]["pass"]), None)
-        return lo, hi
+        return pass_bounds({f: r["pass"] for f, r in done.items()})
     lo, hi = bounds()
     while lo is not None and hi is not None and hi - lo > 1:
         step = (hi - lo) / 3
@@ -1116,10 +1147,7 @@ def toggle_sweep(cell, corner, opr, fanout, pool_map):
             break
         batch(cands)
         lo, hi = bounds()
-    vm = {}
-    for r in done.values():
-        for k, v in r["vce_max"].items():
-            vm[k] = max(vm.get(k, -9), v)
+    vm = merge_vce(*[r["vce_max"] for r in done.values()])
     res = {"f_max_ghz": lo, "f_fail_ghz": hi, "runs": {f"{f:g}": done[f]["pass"] for f in sorted(done)},
            "vce_max": vm}
     if run is rate_run:   # two bits per clock period; the eye of every run

@@ -71,7 +71,7 @@ def checks_corner(cell, corner, r):
     lim, _ = vce_limits(cell.budget)
     vm = r.get("vce_max", {})
     if vm:
-        dev, v = max(vm.items(), key=lambda kv: kv[1])
+        dev, v = B.worst_device(vm)
         if v >= lim:
             msgs.append(fail("largest HBT Vce", f"< {lim} V", f"{v:.3f} V", corner,
                              f"vce {corner}: {dev} Vce max {v:.3f} V >= BVceo {lim} V"))
@@ -121,14 +121,6 @@ def checks_corner(cell, corner, r):
                 msgs.append(fail(f"{which} (data {k})", "a passing offset", "none in the scan", corner,
                                  f"{which} {corner}: data {k}: no offset of the scan passes"))
     return msgs
-
-
-def merge_vce(*ds):
-    out = {}
-    for d in ds:
-        for k, v in d.items():
-            out[k] = max(out.get(k, -9), v)
-    return out
 
 
 def corner_op(cell, corner, ac=True):
@@ -211,9 +203,9 @@ def cmd_full(a):
     msgs = []
     for c in corners:
         r = out[c]
-        r["vce_max"] = merge_vce(r.get("bits", {}).get("vce_max", {}),
-                                 *[x["vce_max"] for x in r.get("arcs", {}).values()],
-                                 *[x["vce_max"] for x in r.get("toggle", {}).values()])
+        r["vce_max"] = B.merge_vce(r.get("bits", {}).get("vce_max", {}),
+                                   *[x["vce_max"] for x in r.get("arcs", {}).values()],
+                                   *[x["vce_max"] for x in r.get("toggle", {}).values()])
         msgs += checks_corner(cell, c, r)
     res["corners"] = out
     res["checks"] = msgs
@@ -243,7 +235,7 @@ def summary(cell, res):
             s += f", VB {op['bias']['vb'][1]:.3f} V, tail per finger {min(min(x) for x in op['bias']['tail_ua']):.1f}" \
                  f"-{max(max(x) for x in op['bias']['tail_ua']):.1f} uA"
         if r.get("vce_max"):
-            dev, v = max(r["vce_max"].items(), key=lambda kv: kv[1])
+            dev, v = B.worst_device(r["vce_max"])
             s += f", Vce max {v:.3f} V ({dev})"
         for k, t in r.get("toggle", {}).items():
             s += f", toggle FO{k} {t['f_max_ghz']} GHz" + (f" ({t['data_rate_gbps']} Gb/s)" if "data_rate_gbps" in t else "")

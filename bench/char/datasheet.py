@@ -151,7 +151,7 @@ def write(cell, md):
               + ", ".join(f"{n} x {c} ({f} fingers)" for c, (f, n) in sv.items()) + "."]
     vm = {c: R[c].get("vce_max", {}) for c in corners}
     if any(vm.values()):
-        lim = {c: max(vm[c].items(), key=lambda kv: kv[1]) if vm[c] else None for c in corners}
+        lim = {c: B.worst_device(vm[c]) if vm[c] else None for c in corners}
         row("largest HBT Vce (every HBT, every transient)", [q(lim[c] and lim[c][1], "V", 3) for c in corners])
         row("device with the largest Vce", [lim[c][0] if lim[c] else "-" for c in corners])
         bud = ch.get("limits")

@@ -44,10 +44,28 @@ def _within(got, want, tol):
     return abs(got - want) <= tol * abs(want) + 1e-12
 
 
+def largest_deviation(devs):
+    """(deviation, entry) of the LARGEST deviation of [(deviation, entry)] (the later one of equal ones), (0.0, '')
+    if none: the figure each line of the Liberty check reports."""
+    return max(reversed(devs), key=lambda x: x[0], default=(0.0, ""))
+
+
+def bracket(tests):
+    """(lo, hi) of a re-simulated constraint's tests [(offset ps, passed)]: the LARGEST offset at which the capture
+    fails and the SMALLEST at which it passes (None where there is none)."""
+    return (max([x for x, ok in tests if not ok], default=None),
+            min([x for x, ok in tests if ok], default=None))
+
+
 class Report:
     def __init__(self, cell, corner, path, kind="liberty"):
         self.cell, self.corner, self.path, self.kind = cell, corner, os.path.basename(path), kind
-        self.msgs, self.count, self.worst = [], 0, (0.0, "")
+        self.msgs, self.count, self.devs = [], 0, []
+
+    @property
+    def worst(self):
+        """(deviation, entry): the largest deviation of the entries within the tolerance."""
+        return largest_deviation(self.devs)
 
     def fail(self, what):
         self.msgs.append(f"FAIL {self.kind} {self.cell} {self.corner}: {what} ({self.path})")
@@ -56,9 +74,7 @@ class Report:
         """One compared entry: got re-simulated, want in the file."""
         self.count += 1
         if _within(got, want, tol):
-            dev = abs(got - want) / abs(want) if want else 0.0
-            if dev >= self.worst[0]:
-                self.worst = (dev, what)
+            self.devs.append((abs(got - want) / abs(want) if want else 0.0, what))
             return True
         dev = "" if got is None or not want else f", {abs(got - want) / abs(want) * 100:.1f} % of the entry"
         self.fail(f"{what}: {want:.4g} {unit} in the file, re-simulated "
@@ -290,8 +306,7 @@ def verify_cell(ci, corner, cg, tpls, path, tol, desc):
                             rep.fail(f"{what}: missing")
                             continue
                         s = tb[2][0][0]
-                        lo = max([x for x, ok in mine if not ok], default=None)   # the capture fails here
-                        hi = min([x for x, ok in mine if ok], default=None)       # and passes here
+                        lo, hi = bracket(mine)   # the capture fails at lo and passes at hi
                         rep.count += 1
                         # the scan's constraint is the first grid offset from which the capture passes: above the
                         # failing offset, less than one step above the passing one
@@ -333,8 +348,8 @@ def verify_stored(ci, ch, tol, say=print):
             pairs += [(f"{k} swing", v * 1e3, (sb.get("swing_v", {}).get(k) or 0) * 1e3 or None, "mV")
                       for k, v in sorted(b["swing_v"].items())]
             if b.get("vce_max") and sb.get("vce_max"):
-                pairs += [("largest HBT Vce of the bit pattern", max(b["vce_max"].values()),
-                           max(sb["vce_max"].values()), "V")]
+                pairs += [("largest HBT Vce of the bit pattern", B.worst_device(b["vce_max"])[1],
+                           B.worst_device(sb["vce_max"])[1], "V")]
         for what, got, want, unit in pairs:
             if want is None:
                 rep.fail(f"{what}: not in the stored results")

@@ -24,6 +24,7 @@ sys.path.insert(0, os.path.join(here, "..", "cdl"))
 import cdl_bench  # noqa: E402
 import cellkit  # noqa: E402
 from macro_spice import reference, budget, BITS, OP_LINES, OP_NOTE, add_op_args, fom9, power_text  # noqa: E402
+from macro_spice import read_vces, judge_vce  # noqa: E402  (the Vce judge, shared with the schematic run)
 
 
 
@@ -415,15 +416,14 @@ def main():
             if start is not None:
                 runs.append((start, prev))
             msgs.append(f"probe {pr}: positive in clock cycles " + (", ".join(f"{x}" if x == y else f"{x}-{y}" for x, y in runs) or "none"))
-    vces = [(float(m.group(2)), m.group(1)) for m in
-            re.finditer(r"^VCE (\S+) ([-+0-9.eE]+)", open(os.path.join(d, "ngspice.log")).read(), re.M)]
+    vces = read_vces(open(os.path.join(d, "ngspice.log")).read())
     if len(vces) != len(vce):
         ok = False
         msgs.append(f"Vce: {len(vces)} of {len(vce)} HBTs measured (see ngspice.log)")
-    vmax = max(vces) if vces else (float("nan"), "-")
-    if vces and vmax[0] >= bud["vce_limit"]:
+    vmax, vce_fail = judge_vce(vces, bud["vce_limit"])
+    if vce_fail:
         ok = False
-        msgs.append(f"Vce: {vmax[1]} reaches {vmax[0]:.3f} V, not below the {bud['vce_limit']:.2f} V rating")
+        msgs.append(vce_fail)
     p_x, p_s = i_x * vdd, i_s * vdd
     verdict = "PASS" if ok else "FAIL"
     head = (f"PRBS-MACRO-XRUN {verdict} q={a.q} {a.corner} clock {a.clock_ghz:g} GHz (lane {2 * a.clock_ghz:g} Gb/s)"
