@@ -212,3 +212,18 @@ gates-check: $(foreach c,$(CHARED_CELLS),char-ci-$(c))
 	    cat $(BUILD)/gates/$$k.log; echo "gates-check: $$k widened to $$v was NOT caught"; exit 1; fi; \
 	  echo "gates-check: $$k widened to $$v caught: $$(grep -m1 'NOT at its stated limit' $(BUILD)/gates/$$k.log)"; done
 TEST_TARGETS += gates-check
+
+# Every judged or reported extreme on unequal inputs, in both orders (issue 28, bench/char/extremes.py,
+# tests/cases/extremes/cases.json): the worst HBT Vce of the macro runs (prbs/macro_spice.py worst_vce, also
+# xrun.py's), an HBT's largest Vce over a transient, over the runs and over the devices of a cell (benches.vce_max,
+# merge_vce, worst_device), setup/hold from a scan and its re-simulated bracket (benches.settled_from,
+# libverify.bracket), the sweep's highest passing rate (benches.pass_bounds), the swing (benches.sample_swings) and
+# the Liberty check's largest deviation (libverify.largest_deviation), one value just past its budget.csv limit;
+# each production caller must call them. Damaged copies (selftest): each function with min and max exchanged (the
+# swing: its high and low means), each caller without its call; every one must be caught.
+EXTREMES_ARGS = --cases tests/cases/extremes/cases.json --budget $(CHAR_SIZING)/budget.csv
+.PHONY: extremes-check
+extremes-check: $(CHAR_SIZING)/sizing.md
+	@$(PY3) $(CHAR_SRC)/extremes.py check $(EXTREMES_ARGS)
+	@$(PY3) $(CHAR_SRC)/extremes.py selftest $(EXTREMES_ARGS)
+TEST_TARGETS += extremes-check
