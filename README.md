@@ -73,7 +73,7 @@ Icarus run passes `-I cells/common`).
 
 Targets: `make cell CELL=x`, `make drc CELL=x`, `make bias`, `make budget`, `make wirecap`, `make lvs CELL=x`, `make drc-array CELL=x`,
 `make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make pindir-check`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make macro Q=4`, `make macro-lvs`, `make macro-em`, `make pex CELL=x`,
-`make prbs-macro-spice`, `make prbs-macro-sweep`, `make prbs-macro-xci`, `make char CELL=x`, `make char-ci CELL=x`, `make lib-resim-check`, `make gates-check`, `make datasheet CELL=x`, `make lib`, `make sta-check`, `make unmet`, `make figures`, `make release`.
+`make prbs-macro-spice`, `make prbs-macro-sweep`, `make prbs-macro-xci`, `make char CELL=x`, `make char-ci CELL=x`, `make lib-resim-check`, `make gates-check`, `make extremes-check`, `make case-c-vce1`, `make datasheet CELL=x`, `make lib`, `make sta-check`, `make unmet`, `make figures`, `make release`.
 
 ## Parasitic extraction
 
@@ -99,7 +99,7 @@ NLDM grid, and brackets of the setup/hold constraints, and compares every entry 
 that re-simulation (delays and transitions within 10 % of each table entry, timing_sense, timing_type, setup/hold,
 pin capacitance, leakage; bench/char/README.md says what it cannot see), and the stored results the datasheets and
 the README table are written from (supply current, input capacitance, swing, Vce) with it too; the toggle and
-data-rate figures (and the energy per bit made from them) come from the full runs only and are not re-simulated. `make gates-check` holds every gate with a stated limit at that limit. `make test` prints UNMET.md
+data-rate figures (and the energy per bit made from them) come from the full runs only and are not re-simulated. `make gates-check` holds every gate with a stated limit at that limit; `make extremes-check` holds every judged or reported worst, least or greatest value (Vce, setup/hold, highest rate, swing, largest deviation) on unequal inputs in both orders, and `make case-c-vce1` the macro's worst HBT Vce on the shared case of issue 28. `make test` prints UNMET.md
 first; `make release` refuses while it holds a row.
 
 ## Logic cells and buffers beside the kit's CMOS cells

@@ -228,6 +228,12 @@ reference LFSR (macro_spice.reference(), = prbs/ref_lfsr.v) at one shift, lane 1
 difference, and every HBT's Vce stays below vce_limit (1.6 V). Also printed: how long each lane stays on the sequence
 past the 32 bits (to the end of the run), supply current (averaged after the warm-up), power per lane = total / 2,
 and on a PASS FOM (9) = power / (7 x lane rate) (prbs/macro_spice.py `fom9()`, shared with the schematic run).
+The Vce judge is prbs/macro_spice.py's `read_vces` / `judge_vce` (the worst HBT = the one with the largest Vce,
+`worst_vce`), shared with the schematic run. It is held on unequal inputs in both orders (issue 28): `make
+case-c-vce1` re-judges three saved copies of the CI run (`--reuse`, the CI run's own arguments PRBSX_CI_ARGS) with
+one HBT's Vce 1.61 V on the first VCE line, on the last (both must FAIL naming it) and 1.59 V on the last (PASS on
+Vce, worst 1.590 V); `make extremes-check` feeds `worst_vce` unequal lists both ways round, and a copy of it with
+min for max must fail there.
 Damaged copy: `--damage-tap` moves u_x0's A input pair from s3/sn3 to s4/sn4 **in the extracted netlist** (the
 devices of u_x0 found as the group joined by its own unnamed nets that touches s3, s6 and x0): it must FAIL.
 

@@ -16,6 +16,7 @@ follower sizes from `make size` (build/sizing/sizes.csv, budget.csv); the Vce li
 | `make char-ci CELL=x` (CI) | bits, swing, Vce at typ and slow; op, every arc over the NLDM grid, setup/hold brackets at typ, slow, fast against the three Liberty files; damaged copies | rg_latcht_1 47 s, rg_term50_1 1 s; loaded machine: rg_mux2_1 338 s, rg_sel2_1 331 s, rg_latcht_1 273 s |
 | `make lib`, `lib-check` | Liberty from the committed results; committed == regenerated; each char.json's area equals its LEF (results of the current layout; a LEF with a changed area is told apart) | with the next three: 10 s |
 | `make sta-check` | OpenSTA reads each corner without warnings and times a netlist of every cell | |
+| `make extremes-check` | every judged or reported extreme on unequal inputs in both orders, one just past its limit; its min/max-exchanged copies caught (below) | 2.5-2.8 s |
 | `make datasheet CELL=x`, `datasheet-check` | cells/x/datasheet.md from cells/x/char.json; pictures under build/char/x | |
 | `make unmet`, `unmet-check`, `release` | UNMET.md from every char.json; `release` refuses while it holds a row | |
 | `make figures`, `figures-check` | the README figure table (bench/char/figures.py): every logic cell and buffer beside the kit's `kit_nearest` cell(s), from cells/*/char.json, the kit's typ/slow Liberty and `make area-share`; committed == regenerated | |
@@ -143,6 +144,21 @@ them, e.g. the selector, not XOR or AND; bench/char/damage.py asymmetric): the e
 input pairs exchanged at the subcircuit ports (bit comparison, typ, 9 slots). `lib-check`, `datasheet-check`,
 `unmet-check` compare the committed files with the ones regenerated from cells/*/char.json; `sta-check` runs
 OpenSTA on each corner.
+
+**Every extreme on unequal inputs, in both orders** (issue 28; `make extremes-check`, `extremes.py`,
+tests/cases/extremes/cases.json): each worst, least or greatest value the characterizer judges, reports or writes is
+taken by one named function (benches.py: `vce_max` an HBT's largest Vce over a transient, `merge_vce` over the runs
+and benches, `worst_device` over the HBTs, `settled_from` setup/hold from a scan, `pass_bounds` the sweep's highest
+passing rate, `sample_swings` the swing; libverify.py: `bracket` of a re-simulated constraint, `largest_deviation` of
+each Liberty check line; prbs/macro_spice.py `worst_vce` of the macro runs). Each is fed unequal inputs as listed and
+reversed, one value just past its budget.csv limit (vce_limit, swing_hbt, liberty_resim_tolerance), judged by the
+production judge (char.py checks_corner, libverify.Report, macro_spice.judge_vce): value, verdict and the element
+named must be right; the listed production callers must call these functions. Damaged copies: each function with
+min and max exchanged (the swing: its high and low means), each caller without its call; all caught. About 3 s on
+2 cores. Not held yet: the smallest eye / half-cycle swing of the rate benches (toggle_run, rate_run,
+data_rate_run) and its best phase, op_bench's largest small-signal input capacitance over the states, an arc's
+settled high / low levels (10-90 % points), and outside bench/char the worst Vce of bench/cdl and bench/stacks and
+bench/budget's worst collector current.
 
 **Every gate at its stated limit** (issue 19; `make gates-check`, `gates.py`, tests/cases/gates/gates.json): for
 each gate with a stated limit (the Liberty comparison's 10 %, UNMET.md's 3 %, Vce below BVceo 1.6 V, the 90 % eye,
