@@ -16,10 +16,13 @@ SEED = 10                  # bit-pattern seed
 TRANS_PS = [5.0, 15.0, 30.0, 60.0]      # NLDM input transition axis, 10-90 %
 LOADS_FF = [2.0, 15.0, 40.0, 80.0]      # NLDM output load axis, per single-ended output pin
 CI_POINT = (1, 1)          # table point the datasheet shows (transition index, load index)
-# Loads CI re-simulates every arc at, every input transition (bench/char/libverify.py): all of the grid. The deck is
-# the full run's (same transitions in the same order; each load is its own transient), so the re-simulated entries
-# equal the table's unless the table is wrong.
-CI_LOADS = (0, 1, 2, 3)
+# Table points CI re-simulates every arc at (bench/char/libverify.py), as (transition index, load index): a Latin
+# square over the 4 x 4 grid, so every row and every column of every table has one re-simulated entry (a halved
+# table, row or column and a transposed table move a re-simulated entry), holding the datasheet point CI_POINT.
+# Each point is its own ngspice process, the full run's deck at that one transition and load (arc_points_bench);
+# the full grid took CI past its 60 minutes on 2 cores (issue 26). The other 12 entries of a table are not
+# re-simulated in CI: an error confined to them is not seen (bench/char/README.md).
+CI_POINTS = ((0, 3), (1, 1), (2, 0), (3, 2))
 EDGE_GAP = 300e-12         # time between two measured edges
 AC_FREQ = 1e9              # input capacitance: Im(I)/(2 pi f V) at this frequency
 SCAN_PS = [x * 2.0 for x in range(-10, 16)]   # setup/hold offsets scanned, ps
@@ -670,16 +673,14 @@ def functions(cell):
     return out
 
 
-def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
-    """Every (input transition, load) point of one arc in one ngspice process (loads altered between runs)."""
+def _arc_stimulus(cell, arc, trans):
+    """The input events of one arc over the transitions trans (the full run's order): (stim, edges, t_end) with
+    stim {pos pin: (events, v0)} and edges [(time of the measured input edge start, transition ps, direction of
+    the input, [end of its measuring window])]."""
     d = cell.desc
-    trans = trans or TRANS_PS
-    loads = loads or LOADS_FF
-    vdd, L = cell.head(corner)
-    ev, edges = [], []  # edges: (time of the measured input edge start, transition ps, direction of input)
+    ev, edges = [], []
     t = 100e-12
     v0 = 0
-    other = {}
     if arc["type"] == "combinational":
         cur = 0
         for tr in trans:
@@ -732,6 +733,42 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
                 edges.append((t + EDGE_GAP, tr, 1))
                 t += 2 * EDGE_GAP + 2 * ramp
         stim = {arc["from"]: (ev, v0), dp: (dev, 0)}
+    return stim, edges, t
+
+
+def _arc_measure(tt, x, y, edges, tstop, arc, corner, load):
+    """Delays and transitions of the measured edges of one waveform (x: differential input, y: output):
+    ({(rise|fall, transition): (delay ps, 10-90 % transition ps)}, [{trans_ps, input, output}] per edge)."""
+    per, seen = {}, []
+    for i, (te, tr, dirn, *lim) in enumerate(edges):
+        tend = lim[0] if lim else edges[i + 1][0] if i + 1 < len(edges) else tstop
+        xc = [c for c in C.crossings(tt, x, 0.0, te, te + tr * 2e-12 + 20e-12) if c[1] == (1 if dirn else -1)]
+        if not xc:
+            raise SystemExit(f"char: arc {arc['id']} {corner}: no input crossing at {te * 1e12:.0f} ps")
+        yc = C.crossings(tt, y, 0.0, xc[0][0] - 5e-12, tend)
+        if not yc:
+            raise SystemExit(f"char: arc {arc['id']} {corner} load {load} fF: the output did not switch "
+                             f"after the edge at {te * 1e12:.0f} ps")
+        tc, od = yc[0]
+        hi = max(C.interp(tt, y, te), C.interp(tt, y, tend - 1e-12))
+        lo = min(C.interp(tt, y, te), C.interp(tt, y, tend - 1e-12))
+        l10, l90 = lo + 0.1 * (hi - lo), lo + 0.9 * (hi - lo)
+        a_, b_ = (l10, l90) if od > 0 else (l90, l10)
+        ta = [c[0] for c in C.crossings(tt, y, a_, te, tc) if c[1] == od]
+        tb = [c[0] for c in C.crossings(tt, y, b_, tc, tend) if c[1] == od]
+        key = "rise" if od > 0 else "fall"
+        seen.append({"trans_ps": tr, "input": 1 if dirn else -1, "output": od})
+        per[(key, tr)] = ((tc - xc[0][0]) * 1e12, (tb[0] - ta[-1]) * 1e12 if ta and tb else None)
+    return per, seen
+
+
+def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
+    """Every (input transition, load) point of one arc in one ngspice process (loads altered between runs)."""
+    d = cell.desc
+    trans = trans or TRANS_PS
+    loads = loads or LOADS_FF
+    vdd, L = cell.head(corner)
+    stim, edges, t = _arc_stimulus(cell, arc, trans)
     src, conn = sources(cell, opr["levels"], stim, arc["static"])
     L += src + out_loads(cell, conn, loads[0] * 1e-15) + ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, "vdd_dut")]
     vce = dut_vce(cell, conn)
@@ -754,27 +791,9 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
         y = diff(w, f"v({conn[opos]})", f"v({conn[oneg]})")
         for dev, v in vce_max(w, vce).items():
             vm[dev] = max(vm.get(dev, -9), v)
-        per = {}
-        for i, (te, tr, dirn, *lim) in enumerate(edges):
-            tend = lim[0] if lim else edges[i + 1][0] if i + 1 < len(edges) else tstop
-            xc = [c for c in C.crossings(tt, x, 0.0, te, te + tr * 2e-12 + 20e-12) if c[1] == (1 if dirn else -1)]
-            if not xc:
-                raise SystemExit(f"char: arc {arc['id']} {corner}: no input crossing at {te * 1e12:.0f} ps")
-            yc = C.crossings(tt, y, 0.0, xc[0][0] - 5e-12, tend)
-            if not yc:
-                raise SystemExit(f"char: arc {arc['id']} {corner} load {loads[k]} fF: the output did not switch "
-                                 f"after the edge at {te * 1e12:.0f} ps")
-            tc, od = yc[0]
-            hi = max(C.interp(tt, y, te), C.interp(tt, y, tend - 1e-12))
-            lo = min(C.interp(tt, y, te), C.interp(tt, y, tend - 1e-12))
-            l10, l90 = lo + 0.1 * (hi - lo), lo + 0.9 * (hi - lo)
-            a_, b_ = (l10, l90) if od > 0 else (l90, l10)
-            ta = [c[0] for c in C.crossings(tt, y, a_, te, tc) if c[1] == od]
-            tb = [c[0] for c in C.crossings(tt, y, b_, tc, tend) if c[1] == od]
-            key = "rise" if od > 0 else "fall"
-            if k == 0:   # what the simulation did: the input edge (of the positive pin) and the output's answer
-                res["edges"].append({"trans_ps": tr, "input": 1 if dirn else -1, "output": od})
-            per[(key, tr)] = ((tc - xc[0][0]) * 1e12, (tb[0] - ta[-1]) * 1e12 if ta and tb else None)
+        per, seen = _arc_measure(tt, x, y, edges, tstop, arc, corner, loads[k])
+        if k == 0:   # what the simulation did: the input edge (of the positive pin) and the output's answer
+            res["edges"] += seen
         for key in ("rise", "fall"):
             for j, tr in enumerate(trans):
                 if (key, tr) not in per:
@@ -787,6 +806,25 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
                 res[f"{key}_transition"][j].append(tt_)
     res["vce_max"] = vm
     res["index_1"], res["index_2"] = list(trans), list(loads)
+    return res
+
+
+def arc_points_bench(cell, corner, opr, arc, points, tag=None):
+    """CI's re-simulation of one arc at the table points [(input transition ps, load fF)]: each point its own
+    ngspice process, the full run's deck (arc_bench) at that one transition and load. (One deck with an instance
+    per point costs more: every instance is solved at the union of all instances' time steps.) Returns
+    {"points": [[tr, ld]], cell_rise / cell_fall / rise_transition / fall_transition: [value per point],
+    "edges", "vce_max"}."""
+    res = {"points": [], "cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": [],
+           "edges": [], "vce_max": {}}
+    for k, (tr, ld) in enumerate(points):
+        r = arc_bench(cell, corner, opr, arc, [tr], [ld], f"{tag or 'ci_arc_' + arc['id']}_{k}")
+        res["points"].append([tr, ld])
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            res[key].append(r[key][0][0])
+        res["edges"] += r["edges"]
+        for dev, v in r["vce_max"].items():
+            res["vce_max"][dev] = max(res["vce_max"].get(dev, -9), v)
     return res
 
 

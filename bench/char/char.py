@@ -6,8 +6,8 @@
         Verilog model, swing, every arc's NLDM tables, setup/hold, toggle rate, Vce of every HBT -> DIR/char.json
   char.py ci    (same arguments) --lib LIBDIR [--corners typ slow]
         the CI subset: bits + swing + Vce at typ and slow (--corners); at every corner the operating point, every
-        arc over the NLDM grid (B.CI_LOADS) and the setup/hold brackets, against the three Liberty files and the
-        stored results (libverify.py)
+        arc at the CI table points (B.CI_POINTS) and the setup/hold brackets, against the three Liberty files and
+        the stored results (libverify.py)
   (bench/char/libverify.py check: every cell's ci.json against a Liberty directory)
 Checks print 'FAIL ...' lines and exit 3; the results are written anyway. Every ngspice run is its own process
 with one thread; --jobs of them run at a time.
@@ -297,10 +297,10 @@ def cmd_ci(a):
         for c in corners:
             futs[(c, "bits")] = ex.submit(B.bits_bench, cell, c, ops[c], dut, tag)
         arcs = B.arcs_of(cell) if lib_corners else []
-        loads = [B.LOADS_FF[j] for j in B.CI_LOADS]
-        for c in lib_corners:   # every input transition at the CI loads, the same deck as the full run's
+        points = [(B.TRANS_PS[i], B.LOADS_FF[j]) for i, j in B.CI_POINTS]
+        for c in lib_corners:   # every arc at the CI points (one instance each, the full run's stimulus and tran)
             for arc in arcs:
-                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc, None, loads,
+                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_points_bench, cell, c, ops[c], arc, points,
                                                          f"ci_arc_{arc['id']}")
             if d.seq():
                 for which, tests in constraint_tests(cell, c).items():
