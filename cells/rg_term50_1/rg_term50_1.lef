@@ -25,6 +25,15 @@ MACRO rg_term50_1
         RECT 22.745 2.375 26.395 3.505 ;
     END
   END N
+  PIN VB
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 17.115 43.680 17.325 ;
+        RECT 0.105 16.875 0.315 17.565 ;
+    END
+  END VB
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
@@ -49,15 +58,6 @@ MACRO rg_term50_1
         RECT 21.380 0.960 21.880 1.560 ;
     END
   END VSS
-  PIN VB
-    DIRECTION INPUT ;
-    USE ANALOG ;
-    PORT
-      LAYER Metal2 ;
-        RECT 0.000 17.115 43.680 17.325 ;
-        RECT 0.105 16.875 0.315 17.565 ;
-    END
-  END VB
   OBS
     LAYER Via1 ;
       RECT 1.400 7.605 20.860 7.795 ;

@@ -1,9 +1,11 @@
 # rg_term50_1: differential 50-ohm termination to VDD (docs/sizing.md: rppd 20.000/3.620 each),
-# with a substrate tie so the resistors' substrate is VSS.
+# with a substrate tie so the resistors' substrate is VSS. VB: the row's bias track runs through (no device on it);
+# declared here so that the pin order is the one the hand CDL's .SUBCKT line publishes (P N VB VDD VSS).
 cell rg_term50_1
 width 91
 pin P   input Metal2 44 6
 pin N   input Metal2 58 6
+pin VB  bias
 pin VDD power
 pin VSS ground
 device RP rppd w=20u l=3.62u at 26 19
