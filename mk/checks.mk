@@ -1,6 +1,7 @@
 # Checks of built cells with the kit's own DRC and LVS (issue 2, checking half).
 #   make drc CELL=x          kit DRC (all decks, extra rules included, --no_density) on build/cells/x/x.gds
-#   make lvs CELL=x          kit LVS against cells/x/x.cdl, decided on the log
+#   make lvs CELL=x          kit LVS against cells/x/x.cdl, decided on the log; the reference is the hand CDL
+#                            instantiated by position in the published port order (the .sym's, scripts/checks/cdlref.py)
 #   make array CELL=x        3 x 3 abutment array (rows flipped), make drc-array CELL=x runs DRC on it
 #   make template CELL=x     template check (boundary, rails, VB track) against build/cells/x/x.access
 #   make damage-tests CELL=x damaged copies, each must be caught
@@ -10,6 +11,9 @@
 #                            DRC run per sheet (make -j2: two at once), markers attributed by position
 #   make sheet-split-damage  CI: the split's own check must fail damaged splits (no DRC run)
 #   make ci-check-x          CI: LVS, template and the LVS/template damage tests of cell x (DRC is on the sheet)
+#   make lvs-cdl-damage      CI: damaged hand CDLs (device sizes just past / just inside the LVS tolerance, two
+#                            ports exchanged in the .SUBCKT line, two exchanged in the Verilog model), each judged
+#                            (LVS, cdlref.py order)
 # The cell build rule (build/cells/x/x.gds and .access) lives in mk/cells.mk.
 # Per-cell overrides: CDL_<cell>, DAMAGE_ARGS_<cell>_<kind>, TEMPLATE_ARGS_<cell>.
 
@@ -29,6 +33,23 @@ DAMAGE_KINDS := spacing contact inputs clockdata xcouple vbtrack
 # Damage kinds caught by DRC go on the DRC sheet (set here: ci-check-<cell> below leaves them out when it is defined).
 SHEET_DAMAGE_KINDS := spacing
 CHK         := scripts/checks
+# Damaged hand CDLs (issue 30; the LVS tolerance and the steps from it live in scripts/checks/cdlref.py).
+# CDL_SIZE_CELLS: a MOS's W, another MOS's L, a resistor's l, an npn13G2's le just past the kit LVS's tolerance (LVS
+# must fail on that device) and every size of every device just inside it (LVS must pass): cells with all three kinds.
+# CDL_PORT_SWAPS (cell:P:Q): P and Q exchanged in the hand CDL's .SUBCKT line only (the LVS must fail: its reference
+# instantiates the hand CDL in the published order; cdlref.py order must refuse it too). CDL_ORDER_SWAPS: the same,
+# judged by cdlref.py order alone (rg_term50_1 is symmetric in P and N: exchanged, the same circuit, any LVS passes).
+# CDL_VERILOG_SWAPS: the same in the Verilog model's module header (cdlref.py order must refuse it). No LVS run
+# for the last two.
+CDL_SIZE_KINDS    := size-mos-w size-mos-l size-res size-npn size-inside
+CDL_SIZE_CELLS    ?= rg_latcht_1
+CDL_PORT_SWAPS    ?= rg_sel2_1:A:B rg_latcht_1:Q:QN rg_bufdat_1:VDD:VSS
+CDL_ORDER_SWAPS   ?= rg_term50_1:P:N
+CDL_VERILOG_SWAPS ?= rg_sel2_1:A:B
+cdl_swap_item = $(BUILD)/cells/$(word 1,$(subst :, ,$(2)))/cdldamage/$(1)-$(word 2,$(subst :, ,$(2)))-$(word 3,$(subst :, ,$(2))).ok
+CDL_DAMAGE_OKS := $(foreach c,$(CDL_SIZE_CELLS),$(foreach k,$(CDL_SIZE_KINDS),$(BUILD)/cells/$(c)/cdldamage/$(k).ok)) \
+  $(foreach s,$(CDL_PORT_SWAPS),$(call cdl_swap_item,ports,$(s))) $(foreach s,$(CDL_ORDER_SWAPS),$(call cdl_swap_item,order,$(s))) \
+  $(foreach s,$(CDL_VERILOG_SWAPS),$(call cdl_swap_item,vports,$(s)))
 CHK_PY      := $(CHK)/cellio.py
 export KIT_PYTHON DRC_MP
 
@@ -43,6 +64,7 @@ $(1)_B   := $(BUILD)/cells/$(1)
 $(1)_GDS := $(BUILD)/cells/$(1)/$(1).gds
 $(1)_ACC := $(BUILD)/cells/$(1)/$(1).access
 $(1)_CDL := $$(or $$(CDL_$(1)),cells/$(1)/$(1).cdl)
+$(1)_REF := $(BUILD)/cells/$(1)/$(1).lvsref.cdl
 
 .PHONY: ci-check-$(1) drc-$(1) lvs-$(1) array-$(1) drc-array-$(1) template-$(1) damage-tests-$(1) check-$(1)
 drc-$(1): $$($(1)_B)/drc.ok
@@ -63,10 +85,28 @@ $$($(1)_B)/drc.ok: $$($(1)_GDS) $(CHK)/drc.py
 	TMPDIR=$$(abspath $$($(1)_B)/tmp/drc) $(CHK)/drc.py --gds $$< --top $(1) --run-dir $$($(1)_B)/drc --mp $(DRC_MP)
 	@cp $$($(1)_B)/drc/summary.txt $$@
 
-$$($(1)_B)/lvs.ok: $$($(1)_GDS) $$($(1)_CDL) $(CHK)/lvs.py
+# The LVS reference: the hand CDL renamed <cell>__hand, instantiated by position in the order the .sym publishes
+# (the kit LVS matches top pins by name: a .SUBCKT line in another order passes it otherwise, issue 30).
+# After the LVS, cdlref.py order: the .SUBCKT line and the Verilog model's ports in the published order (text; it also
+# sees an exchange of two ports the circuit is symmetric in, which gives the same circuit and passes any LVS).
+$$($(1)_REF): $$($(1)_CDL) cells/$(1)/$(1).sym $(RULEGRID) $(CHK)/cdlref.py
+	@mkdir -p $$(dir $$@)
+	$(KIT_PYTHON) $(CHK)/cdlref.py ref --cell $(1) --cdl $$($(1)_CDL) --sym cells/$(1)/$(1).sym --rulegrid $(RULEGRID) --out $$@
+
+$$($(1)_B)/lvs.ok: $$($(1)_GDS) $$($(1)_REF) $$(wildcard cells/$(1)/$(1).v) $(CHK)/lvs.py
 	@rm -f $$@; mkdir -p $$($(1)_B)/tmp/lvs
-	TMPDIR=$$(abspath $$($(1)_B)/tmp/lvs) $(CHK)/lvs.py --gds $$< --cdl $$($(1)_CDL) --top $(1) --run-dir $$($(1)_B)/lvs --mode $(LVS_MODE)
+	TMPDIR=$$(abspath $$($(1)_B)/tmp/lvs) $(CHK)/lvs.py --gds $$< --cdl $$($(1)_REF) --top $(1) --run-dir $$($(1)_B)/lvs --mode $(LVS_MODE)
+	$(KIT_PYTHON) $(CHK)/cdlref.py order --cell $(1) --cdl $$($(1)_CDL) --sym cells/$(1)/$(1).sym --rulegrid $(RULEGRID) \
+	  $$(addprefix --verilog ,$$(wildcard cells/$(1)/$(1).v))
 	@touch $$@
+
+# Damaged hand CDLs (lvs-cdl-damage below): each judged against a clean baseline (the cell's own LVS).
+$$($(1)_B)/cdldamage/%.ok: $$($(1)_GDS) $$($(1)_CDL) cells/$(1)/$(1).sym $$(wildcard cells/$(1)/$(1).v) $(RULEGRID) \
+    $(CHK)/cdlref.py $(CHK)/cdl_damage_test.sh $(CHK)/lvs.py $$($(1)_B)/lvs.ok
+	@rm -f $$@; mkdir -p $$($(1)_B)/cdldamage
+	RULEGRID=$(RULEGRID) $(CHK)/cdl_damage_test.sh $$* $(1) $$($(1)_GDS) $$($(1)_CDL) cells/$(1)/$(1).sym \
+	  $$($(1)_B)/cdldamage/$$* | tee $$($(1)_B)/cdldamage/$$*.log
+	@tail -1 $$($(1)_B)/cdldamage/$$*.log > $$@
 
 $$($(1)_B)/array/$(1)_array.gds: $$($(1)_GDS) $(CHK)/array.py
 	$(KIT_PYTHON) $(CHK)/array.py --gds $$< --cell $(1) --out $$@ --cols $(ARRAY_COLS) --rows $(ARRAY_ROWS)
@@ -171,3 +211,8 @@ $(SHEET)/sheet.ok: $(SHEET)/sheets.txt
 sheet-runs: $(foreach s,$(SHEET_IDS),$(SHEET)/$(s).ok)
 
 TEST_TARGETS += drc-sheet $(foreach c,$(CHECK_CELLS),ci-check-$(c))
+
+.PHONY: lvs-cdl-damage
+lvs-cdl-damage: $(CDL_DAMAGE_OKS)
+	@echo "lvs-cdl-damage: all $(words $^) damaged hand CDLs judged as they must be:"; cat $^
+TEST_TARGETS += lvs-cdl-damage

@@ -50,7 +50,7 @@ Two deliverables of the mission (issue 1) do not exist, and both are rows of UNM
 | routing | `src/routing/` (Boost Graph, negotiated rip-up and re-route) | |
 | writers | `src/writers/` (GDSII, LEF; Liberty comes from bench/char) | `x.routed.gds`, `x.lef`, `x.access`, `x.placement` |
 | PCell placer | `scripts/place_pcells.py` (`klayout -zz -r`) | `build/cells/x/x.gds` |
-| checks | `scripts/checks/`, `mk/checks.mk` | DRC, LVS, array DRC, template, damaged copies; CI's DRC sheet (docs/drc-sheet.md) |
+| checks | `scripts/checks/`, `mk/checks.mk` | DRC, LVS (the hand CDL in the published port order), array DRC, template, damaged copies (layout and hand CDL); CI's DRC sheet (docs/drc-sheet.md) |
 | current check | `scripts/em/`, `mk/em.mk` | `make em CELL=x` against the cell's budget (docs/em.md) |
 | LEF check | `scripts/lefcheck/`, `mk/lefcheck.mk` | `make lef-check CELL=x` (docs/lef-check.md) |
 | pin directions | `scripts/pindir/`, `mk/pindir.mk` | `make pindir-check`: .sym, LEF, .desc, Verilog, CDL `*.PININFO` and Liberty of every cell agree on each pin's direction (docs/pin-directions.md) |
@@ -72,8 +72,24 @@ The Verilog models share their differential-buffer and latch bodies from `cells/
 Icarus run passes `-I cells/common`).
 
 Targets: `make cell CELL=x`, `make drc CELL=x`, `make bias`, `make budget`, `make wirecap`, `make lvs CELL=x`, `make drc-array CELL=x`,
-`make damage-tests CELL=x`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make pindir-check`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make macro Q=4`, `make macro-lvs`, `make macro-em`, `make pex CELL=x`,
+`make damage-tests CELL=x`, `make lvs-cdl-damage`, `make drc-sheet`, `make em CELL=x`, `make lef-check CELL=x`, `make pindir-check`, `make block`, `make copy-check`, `make ft`, `make size`, `make prbs-sim`, `make macro Q=4`, `make macro-lvs`, `make macro-em`, `make pex CELL=x`,
 `make prbs-macro-spice`, `make prbs-macro-sweep`, `make prbs-macro-xci`, `make char CELL=x`, `make char-ci CELL=x`, `make lib-resim-check`, `make gates-check`, `make datasheet CELL=x`, `make lib`, `make sta-check`, `make unmet`, `make figures`, `make release`.
+
+## LVS of the hand CDLs
+
+A cell's LVS (`make lvs CELL=x`) compares its layout with its hand CDL. The kit's LVS matches a cell's top pins by
+name, so it cannot see the order of the hand CDL's `.SUBCKT` line, on which every netlist that instantiates the cell by
+position relies. The order the cell publishes is its .sym's pin order (docs/symbolic-format.md; the LEF's PIN order
+follows it): the LVS reference is the hand CDL, renamed `x__hand`, instantiated by position inside
+`.SUBCKT x <published order>` (`build/cells/x/x.lvsref.cdl`, `scripts/checks/cdlref.py ref`), so a hand CDL with two
+ports exchanged fails its LVS; after it, `cdlref.py order` requires the `.SUBCKT` line and the Verilog model's ports in
+that order (it also sees an exchange the circuit is symmetric in, rg_term50_1's P and N, which no LVS can).
+The kit's LVS compares device sizes (MOS W and L, rppd w and l, npn13G2 le and we) with a relative tolerance of 1e-6,
+measured and stated in `scripts/checks/cdlref.py`. `make lvs-cdl-damage` (CI, about 30-50 s on 2 cores) judges damaged
+hand CDLs made from the committed ones: on rg_latcht_1 a MOS's W, another's L, a resistor's l and an npn13G2's le
+1.5 x the tolerance off (LVS must fail on that device) and every size of every device 0.5 x the tolerance off (must
+pass); two ports exchanged in the `.SUBCKT` line only (rg_sel2_1 A/B, rg_latcht_1 Q/QN, rg_bufdat_1 VDD/VSS: LVS and
+`order` must fail; rg_term50_1 P/N: `order` must fail); rg_sel2_1's Verilog model with A/B exchanged (`order` must fail).
 
 ## Parasitic extraction
 

@@ -24,8 +24,12 @@ Kinds and terminals: `nmos` (needs `model=sg13_lv_nmos`; D, G, S; even `ng`), `n
 contacted guard ring, which must be tied to the ground rail; rings of one row closer than
 `guard_ring_fill_gap` (0.71) get their gap filled with p+ Activ and pSD), `rppd` / `rsil` (A = lower contact, B = upper),
 `ptap` (SUB; a substrate tie rulegrid draws itself from the technology table, `w=`/`l=` default 0.78u, tied to
-the ground rail). Every cell carries the VB track: a cell that declares no `bias` pin gets `pin VB bias` implicitly
-(a feed-through; its CDL lists VB as a pin).
+the ground rail). Every cell carries the VB track: a cell that declares no `bias` pin gets `pin VB bias` implicitly,
+after its other pins (a feed-through; its CDL lists VB as a pin).
+The order of the `pin` lines (as `rulegrid pins` prints it) is the port order the cell publishes: the LEF's PIN order,
+the hand CDL's `.SUBCKT` line and the Verilog model's ports (signal pins) follow it: the cell's LVS instantiates the
+hand CDL in this order and `cdlref.py order` compares both with it (`make lvs`, scripts/checks/cdlref.py). A feed-through VB that the CDL lists
+before the supplies is declared where it stands (rg_latch_1, rg_term50_1).
 Parameters go to the kit's PCell as written (`w=2u`, `Nx=1`).
 
 Pin directions (the LEF's `DIRECTION`): `input` and `output` pins are what their kind says, `power` and `ground`
