@@ -43,6 +43,7 @@ class Cell:
         self.out = a.out
         self.spiceinit = a.spiceinit
         self.dut = os.path.join(self.out, "dut.sp")
+        self.runs = set()   # (corner, run folder) of every bench run of this process (run_conditions reads them)
         self.se = self.desc.single_ended()
         # VB from the bias cell's hand CDL; follower-level pins through the sizing's clock follower
         bd = C.bias_cell()
@@ -185,7 +186,50 @@ class Cell:
         return out
 
     def run_dir(self, corner, name):
-        return os.path.join(self.out, corner, name)
+        d = os.path.join(self.out, corner, name)
+        self.runs.add((corner, d))
+        return d
+
+    def run_conditions(self):
+        """{corner: conditions} that this process's ngspice runs actually ran at (deck_conditions of every run
+        folder it used that holds a deck): each key's one value, or the sorted list of the values where the runs
+        of a corner disagree; 'runs': how many decks were read."""
+        out = {}
+        for corner, d in sorted(self.runs):
+            if not os.path.exists(os.path.join(d, "deck.cir")):
+                continue   # (a folder of an Icarus run)
+            c = out.setdefault(corner, {"runs": 0})
+            c["runs"] += 1
+            for k, v in deck_conditions(d).items():
+                c.setdefault(k, set()).add(v)
+        return {corner: {k: (v if k == "runs" else next(iter(v)) if len(v) == 1 else sorted(v, key=str))
+                         for k, v in c.items()} for corner, c in out.items()}
+
+
+# the kit's corner libraries (kit-notes: cornerMOSlv.lib mos_*, cornerHBT.lib hbt_*, cornerRES.lib res_*)
+CORNER_LIBS = {"cornermoslv.lib": "mos", "cornerhbt.lib": "hbt", "cornerres.lib": "res"}
+
+
+def deck_conditions(d):
+    """The conditions one ngspice run (its folder d) actually ran at, from what it was given and what it said: the
+    section of each of the kit's corner libraries its deck loads (.lib), the DC value of its supply source (Vsup;
+    a bench that sweeps the supply, the bias bench, alters it from there) and the analysis temperature ngspice
+    reported in its log ('Doing analysis at TEMP = ...', every analysis of the run). A condition the run does not
+    state is None; analyses at different temperatures give the sorted list."""
+    import re
+    deck = open(os.path.join(d, "deck.cir")).read()
+    out = {k: None for k in CORNER_LIBS.values()}
+    for m in re.finditer(r"^\.lib\s+(\S+)\s+(\S+)\s*$", deck, re.M | re.I):
+        key = CORNER_LIBS.get(os.path.basename(m.group(1)).lower())
+        if key:
+            out[key] = m.group(2) if out[key] in (None, m.group(2)) else "conflicting sections"
+    m = re.search(r"^Vsup\s+\S+\s+\S+\s+(?:dc\s+)?([-+\d.eE]+)", deck, re.M | re.I)
+    out["vdd_v"] = float(m.group(1)) if m else None
+    log = os.path.join(d, "ngspice.log")
+    temps = sorted({float(t) for t in re.findall(r"Doing analysis at TEMP = ([-+\d.eE]+)",
+                                                  open(log).read())}) if os.path.exists(log) else []
+    out["temp_c"] = temps[0] if len(temps) == 1 else (tuple(temps) or None)
+    return out
 
 
 def control(lines, body):

@@ -338,6 +338,11 @@ def cmd_ci(a):
             else:
                 kept.append(m)
         msgs = kept
+    # the conditions every run of this CI process actually ran at (the decks' corner libraries and supply, the
+    # temperature ngspice reported) and the VB the levels run measured: the Liberty headers are held to them
+    for c, cond in cell.run_conditions().items():
+        if c in out:
+            out[c]["conditions"] = dict(cond, vb_v=out[c]["op"].get("vb"))
     res = {"cell": d.cell, "corners": out, "wall_s": round(time.time() - t_start)}
     if "logic" in d.benches and lib_corners and not d.seq():
         res["truth"] = truth
