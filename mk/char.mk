@@ -10,7 +10,9 @@
 #                             selector): the extracted netlist with them swapped), each must be caught
 #   make lib-resim-check      every cell's CI re-simulation against the whole of lib/rulegrid_{typ,slow,fast}.lib
 #   make lib / lib-check      lib/rulegrid_{typ,slow,fast}.lib from cells/*/char.json / committed == regenerated
-#   make sta-check            OpenSTA reads each Liberty without warnings and times a netlist of every cell
+#   make sta-check            OpenSTA reads each Liberty without warnings and times a netlist of every cell, with no
+#                             max_slew / max_capacitance violation (a netlist that overloads a pin, one driven past the
+#                             transition limit: caught); lib-check also holds every limit inside the tables
 #   make datasheet CELL=x     cells/x/datasheet.md (+ build/char/x/layout.png, waveforms.png); datasheet-check
 #   make unmet / unmet-check  UNMET.md from the results / committed == regenerated;  make release refuses on a row
 # Runs write <step>.log; checks print FAIL lines (exit 3 = a figure failed its check).
@@ -118,6 +120,7 @@ lib-check:
 	@if diff -q $(BUILD)/lib-damaged/rulegrid_typ.lib $(BUILD)/lib/rulegrid_typ.lib >/dev/null; then \
 	  echo "lib-check: a Liberty file with a halved delay was not told apart"; exit 1; fi
 	@echo "lib-check: lib/rulegrid_{typ,slow,fast}.lib equal the regenerated ones (a halved delay is told apart)"
+	@$(PY3) $(CHAR_SRC)/liberty.py limits lib/rulegrid_typ.lib lib/rulegrid_slow.lib lib/rulegrid_fast.lib
 	@$(PY3) $(CHAR_SRC)/liberty.py areacheck $(addprefix cells/,$(CHARED_CELLS))
 sta-check:
 	@$(PY3) $(CHAR_SRC)/sta_check.py --selftest tests/cases/sta/sta_typ.log 31.33 10.74
@@ -129,6 +132,13 @@ sta-check:
 	@if $(PY3) $(CHAR_SRC)/sta_check.py --lib $(BUILD)/sta-damaged --out $(BUILD)/sta-damaged/out > $(BUILD)/sta-damaged/log 2>&1; then \
 	  cat $(BUILD)/sta-damaged/log; echo "sta-check: a Liberty file with a bad attribute passed"; exit 1; fi
 	@echo "sta-check: a Liberty file with a bad attribute is caught (OpenSTA warns)"
+	@for d in overload slew; do \
+	  if $(PY3) $(CHAR_SRC)/sta_check.py --lib lib --out $(BUILD)/sta-damaged/$$d --damage $$d --corners typ > $(BUILD)/sta-damaged/$$d.log 2>&1; then \
+	    cat $(BUILD)/sta-damaged/$$d.log; echo "sta-check: the damaged netlist ($$d) passed"; exit 1; fi; \
+	  v="VIOLATED max $$( [ $$d = overload ] && echo capacitance || echo slew)"; \
+	  grep -q "$$v" $(BUILD)/sta-damaged/$$d.log \
+	    || { cat $(BUILD)/sta-damaged/$$d.log; echo "sta-check: the damaged netlist ($$d) failed, not on its violation"; exit 1; }; \
+	  echo "sta-check: damaged netlist ($$d) caught: $$(grep -m1 "$$v" $(BUILD)/sta-damaged/$$d.log | sed 's/^ *//')"; done
 datasheet-check:
 	@mkdir -p $(BUILD)/datasheets
 	@for c in $(CHARED_CELLS); do $(PY3) $(CHAR_SRC)/datasheet.py --cell $$c --md $(BUILD)/datasheets/$$c.md >/dev/null; \

@@ -1182,8 +1182,11 @@ def eye_ok(v, stated, budget):
 
 
 def interp2(tab, i1, i2, x, y):
-    """Bilinear interpolation in an NLDM table (as a timer does), for checks."""
+    """Bilinear interpolation in an NLDM table (as a timer does inside it), for checks. A point outside the
+    table's axes raises ValueError: a figure read past the table would be an extrapolation, not a table value."""
     def seg(ax, v):
+        if not ax[0] <= v <= ax[-1]:
+            raise ValueError(f"{v:g} lies outside the table's axis {ax[0]:g}..{ax[-1]:g}")
         for k in range(len(ax) - 1):
             if v <= ax[k + 1] or k == len(ax) - 2:
                 return k, (v - ax[k]) / (ax[k + 1] - ax[k])

@@ -68,15 +68,24 @@ def lut(body, key):
     return i1, i2, rows
 
 
-def interp(i1, i2, rows, x, y):
-    def seg(ax, v):
-        v = min(max(v, ax[0]), ax[-1])
+class PastTable(ValueError):
+    """A figure would be read past the table's axes (an extrapolation, not a table value)."""
+
+
+def interp(i1, i2, rows, x, y, clamp_x_below=False):
+    """Bilinear in an NLDM table, inside its axes only (PastTable outside). clamp_x_below: an input transition below
+    the first index is read at it (the kit's tables start at 18.6 ps; stated in the notes under the table)."""
+    def seg(ax, v, clamp_below):
+        if clamp_below:
+            v = max(v, ax[0])
+        if not ax[0] <= v <= ax[-1]:
+            raise PastTable(f"{v:g} outside the table's axis {ax[0]:g}..{ax[-1]:g}")
         for k in range(len(ax) - 1):
             if v <= ax[k + 1]:
                 return k, (v - ax[k]) / (ax[k + 1] - ax[k])
         return len(ax) - 2, 1.0
-    a, fa = seg(i1, x)
-    b, fb = seg(i2, y)
+    a, fa = seg(i1, x, clamp_x_below)
+    b, fb = seg(i2, y, False)
     r0 = rows[a][b] + fb * (rows[a][b + 1] - rows[a][b])
     r1 = rows[a + 1][b] + fb * (rows[a + 1][b + 1] - rows[a + 1][b])
     return r0 + fa * (r1 - r0)
@@ -110,7 +119,7 @@ def kit_figures(text, kcell, kpin, kout):
     dl = []
     for fo in (1, 4):
         c = fo * cin / cu
-        dl.append(sum(interp(*tb, TRANS_PS * 1e-12 / tu, c) for tb in (rise, fall)) / 2 * tu * 1e12)
+        dl.append(sum(interp(*tb, TRANS_PS * 1e-12 / tu, c, True) for tb in (rise, fall)) / 2 * tu * 1e12)
     ip = [b for _, b in groups(pins[kout], "internal_power")
           if re.search(r"related_pin : \"" + re.escape(kpin) + "\"", b)]
     energy = None
@@ -118,7 +127,7 @@ def kit_figures(text, kcell, kpin, kout):
         e = [lut(ip[0], k) for k in ("rise_power", "fall_power")]
         e = [x for x in e if x]
         # internal energy unit: capacitive_load_unit x voltage_unit^2
-        ei = sum(interp(*tb, TRANS_PS * 1e-12 / tu, cin / cu) for tb in e) / len(e) * cu
+        ei = sum(interp(*tb, TRANS_PS * 1e-12 / tu, cin / cu, True) for tb in e) / len(e) * cu
         energy = (ei + cin * vdd ** 2 / 2) * 1e15
     return {"area": area, "fo1": dl[0], "fo4": dl[1], "leak_nw": leak * 1e9, "e_fj": energy, "cin_ff": cin * 1e15,
             "tmin_ps": rise[0][0] * tu * 1e12}
@@ -128,6 +137,19 @@ def kit_figures(text, kcell, kpin, kout):
 def our_delay(arc, cin_ff, fo):
     return sum(interp(arc["index_1"], arc["index_2"], arc[k], TRANS_PS, fo * cin_ff)
                for k in ("cell_rise", "cell_fall")) / 2
+
+
+PAST = []   # (cell, corner, arc, fanout, load fF, largest load of the table fF): delays not given (past the table)
+
+
+def delay_text(cell, corner, name, arc, cin_ff, fo):
+    """The delay at FO fo from our table, or, where fo x the fanout unit lies past the table's largest load, no
+    number: '- (load past the table)' (the table does not cover it; listed in PAST)."""
+    try:
+        return f"{our_delay(arc, cin_ff, fo):.1f}"
+    except PastTable:
+        PAST.append((cell, corner, name, fo, fo * cin_ff, max(arc["index_2"])))
+        return f"- ({fo * cin_ff:.0f} fF, past the {max(arc['index_2']):g} fF table)"
 
 
 def shares(path):
@@ -178,8 +200,8 @@ def rows_of(cell, kit, share):
             name = f"{arc['from']}->{arc['to']}" + ({"rising_edge": " (CK rise)", "falling_edge": " (CK fall)"}
                                                      .get(arc["type"], "") if d.kind == "mux" else "")
             mine = [cell, corner, f"{ch['area_um2']:.1f}", fmt(share.get(cell), 1, " %"), f"{op['idd_ma']:.2f}",
-                    f"{p_mw:.2f}", f"{sw:.0f}", name, f"{our_delay(t, b['cin_ff'], 1):.1f}",
-                    f"{our_delay(t, b['cin_ff'], 4):.1f}", rtxt, fmt(epb, 3)]
+                    f"{p_mw:.2f}", f"{sw:.0f}", name, delay_text(cell, corner, name, t, b["cin_ff"], 1),
+                    delay_text(cell, corner, name, t, b["cin_ff"], 4), rtxt, fmt(epb, 3)]
             ks = [k for k in kn if arc["from"] in k.get("pins", {})]
             if not ks:
                 out.append(mine + ["-"] * 7)
@@ -203,7 +225,9 @@ def render(kit, libnames, share, cells):
           "res_typ 27 C, slow: mos_ss/hbt_wcs/res_wcs 85 C, VDD - 10 %). I: static supply current (mean over the input "
           "states); P = I x VDD, drawn whatever the rate (CML). Swing: single-ended, first output pin, bit pattern at "
           "the stated fanout. Delay: mean of rise and fall at 15 ps input transition, load FO1 / FO4 = 1 / 4 x the "
-          "cell's fanout unit (large-signal input capacitance), from its NLDM table. Max rate: latch and dff the "
+          "cell's fanout unit (large-signal input capacitance), from its NLDM table, inside the table only: where "
+          "that load lies past the table's largest load no delay is given ('- (load, past the table)'; the Liberty "
+          "file's max_capacitance stops a timer there too). Max rate: latch and dff the "
           "divide-by-2 clock (rg_latcht_1 as a two-latch divider, rg_dff_1 with QN fed back), mux the data rate (two "
           "bits per clock, re-timed random data), buffers the data rate on PRBS7, each with every bit equal to the "
           "Verilog model and an eye of >= 90 % of the stated swing; '-': no rate bench for that cell. Energy per bit = P / the FO1 rate; a cell with a "
@@ -242,6 +266,8 @@ def main():
         sys.exit(f"figures: {a.readme} has no FIGURES markers")
     i, j = old.index(BEGIN), old.index(END) + len(END)
     new = old[:i] + text + old[j:]
+    for cell, corner, name, fo, ld, top in PAST:
+        print(f"figures: {cell} {corner} {name} FO{fo}: load {ld:.1f} fF past the table's {top:g} fF: no delay given")
     if a.check:
         committed = old[i:j]
         if a.selftest:   # the first number of the first row changed: the check must see it

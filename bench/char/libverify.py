@@ -22,6 +22,17 @@ and compares every entry type with that re-simulation:
       (combinational) or what the re-simulated arcs did (sequential);
   and completeness: every timing group of the file is one that was re-simulated, and every re-simulated one is there.
 
+And of each file as a whole (issues 27, 29):
+  the header's conditions (verify_header): nom_temperature, operating_conditions temperature against the temperature
+      ngspice reported for every CI run of that corner; nom_voltage, operating_conditions voltage, voltage_map VDD
+      against the supply of those runs' decks; voltage_map VB against the VB CI's levels run measured; the comment's
+      corner text (model corners, temperature, supply) against the corner libraries the decks loaded; the
+      operating_conditions name and default_operating_conditions against the file's corner. Voltages as liberty.py
+      writes them (liberty.HEADER_DIGITS), everything else exactly;
+  the limits (liberty.limit_faults): an input transition or a load a timer may use must lie inside every table
+      it reads (default_max_transition / max_transition, max_capacitance present and no larger than the tables'
+      largest index).
+
 Failures are lines 'FAIL liberty <cell> <corner>: <arc or pin>: <table or attribute> ...' naming the file.
 """
 import os
@@ -257,7 +268,12 @@ def verify_cell(ci, corner, cg, tpls, path, tol, desc):
                     i1, i2, vals = tb
                     for i, tr in enumerate(res["index_1"]):
                         for j, ld in enumerate(res["index_2"]):
-                            want = B.interp2(vals, i1, i2, tr, ld)
+                            try:
+                                want = B.interp2(vals, i1, i2, tr, ld)
+                            except ValueError as e:   # the file's table does not reach this re-simulated point
+                                rep.count += 1
+                                rep.fail(f"{what} {key} at {tr:g} ps, {ld:g} fF: {e}")
+                                continue
                             rep.value(f"{what} {key} at {tr:g} ps, {ld:g} fF", res[sim_key][i][j], want, tol, "ps")
     # setup / hold of the captured data pin against both clock pins
     if d.seq():
@@ -347,19 +363,139 @@ def verify_stored(ci, ch, tol, say=print):
     return msgs
 
 
+def _same(got, want):
+    """Two header values: equal as numbers where both are numbers, else as text."""
+    def num(v):
+        try:
+            return float(v)
+        except (TypeError, ValueError):
+            return None
+    g, w = num(got), num(want)
+    return g == w if g is not None and w is not None else got == want
+
+
+def verify_header(lib, corner, path, cis, bias_cells=()):
+    """The header of one file against the conditions every CI run of that corner recorded (ci.json corners[c]
+    ['conditions']). Returns the Report ('FAIL liberty library <corner>: <attribute> <file's value> in the file;
+    CI's runs of <corner> ran at <their value> ... (<file>)')."""
+    rep = Report("library", corner, path)
+    hv = liberty.header_values(lib)
+    conds = [(ci["cell"], ci["corners"][corner].get("conditions")) for ci in cis if corner in ci["corners"]]
+    for cell, c in conds:
+        if not c:
+            rep.fail(f"CI's run of {cell} recorded no conditions for this corner (make char-ci-{cell})")
+    conds = [(cell, c) for cell, c in conds if c]
+    if not conds:
+        rep.fail("no CI run of this corner to hold the header to")
+        return rep
+
+    def one(key, cells=None):
+        """The value every CI run (of cells) ran at; None (after a failure line) where they disagree."""
+        vals = {}
+        for cell, c in conds:
+            if cells is None or cell in cells:
+                v = c.get(key)
+                vals.setdefault(repr(v), (v, []))[1].append(cell)
+        if len(vals) > 1 or any(isinstance(v, list) for v, _ in vals.values()):
+            rep.fail(f"CI's runs of this corner did not run at one {key}: " + "; ".join(
+                f"{v} ({', '.join(cs)})" for v, cs in vals.values()))
+            return None
+        if vals and next(iter(vals.values()))[0] is None:
+            rep.fail(f"CI's runs of this corner did not state their {key} (ci.json conditions)")
+        return next(iter(vals.values()))[0] if vals else None
+
+    def cmp(attr, got, want, how):
+        """got: the file's text; want: CI's value written the way the file writes it; how: '... {}' saying what CI's
+        runs did with it."""
+        rep.count += 1
+        if want is None:
+            return
+        if got is None:
+            rep.fail(f"{attr} missing from the file; {how.format(want)}")
+        elif not _same(got, want):
+            rep.fail(f"{attr} {got} in the file; {how.format(want)}")
+    temp = one("temp_c")
+    vdd = one("vdd_v")
+    models = [one(k) for k in ("mos", "hbt", "res")]
+    # VB: the levels run of every cell that is not a bias cell (a bias cell's own run measures its extracted output)
+    vb = one("vb_v", {ci["cell"] for ci in cis if ci["cell"] not in bias_cells})
+    t_txt = None if temp is None else liberty.f(temp)
+    v_txt = None if vdd is None else liberty.f(vdd, liberty.HEADER_DIGITS)
+    for attr in ("nom_temperature", "operating_conditions temperature"):
+        cmp(attr, hv[attr], t_txt, f"CI's runs of {corner} ran at {{}} C (the analysis temperature ngspice reported)")
+    for attr in ("nom_voltage", "operating_conditions voltage", "voltage_map VDD"):
+        cmp(attr, hv[attr], v_txt, f"CI's runs of {corner} ran at VDD {{}} V (their decks' supply)")
+    if vb is not None:
+        cmp("voltage_map VB", hv["voltage_map VB"], liberty.f(vb, liberty.HEADER_DIGITS),
+            f"CI's levels runs of {corner} measured VB {{}} V")
+    for attr in ("operating_conditions name", "default_operating_conditions"):
+        cmp(attr, hv[attr], corner, "the file is of corner {}")
+    rep.count += 1
+    m = liberty.COMMENT_RE.search(hv["comment"] or "")
+    if not m:
+        rep.fail(f"comment: \"{hv['comment']}\" does not state the corner's conditions (corner <name> (<mos> <hbt> "
+                 f"<res>, <T> C, VDD <V> V))")
+    else:
+        said = {"corner": m.group(1), "MOS models": m.group(2), "HBT models": m.group(3), "resistor models": m.group(4),
+                "temperature": m.group(5), "VDD": m.group(6)}
+        want = {"corner": corner, "MOS models": models[0], "HBT models": models[1], "resistor models": models[2],
+                "temperature": t_txt, "VDD": v_txt}
+        for k, w in want.items():
+            if w is not None and not _same(said[k], w):
+                rep.fail(f"comment: {k} {said[k]} in the file's corner text; "
+                         + (f"the file is of corner {w}" if k == "corner" else f"CI's runs of {corner} ran with {w}"))
+    return rep
+
+
+_FAULTS = {}
+
+
+def verify_limits(lib, corner, path):
+    """liberty.limit_faults of one file as failure lines ('FAIL liberty <cell or library> <corner>: ...')."""
+    reps = {}
+    if id(lib) not in _FAULTS:   # (a tree of _parse lives as long as the process: its id is its own)
+        _FAULTS[id(lib)] = liberty.limit_faults(lib)
+    for cell, what in _FAULTS[id(lib)]:
+        reps.setdefault(cell, Report(cell or "library", corner, path)).fail(what)
+    return [m for r in reps.values() for m in r.msgs]
+
+
+_PARSED, _DESCS = {}, {}
+
+
+def _desc(cell):
+    if cell not in _DESCS:
+        _DESCS[cell] = C.Desc(os.path.join(C.ROOT, "cells", cell, f"{cell}.desc"))
+    return _DESCS[cell]
+
+
+def _parse(path):
+    """liberty.parse of a file, kept per text for the process (the selftest's damaged copies share two of their three
+    files with the committed ones; nothing here changes a parsed tree)."""
+    text = open(path).read()
+    if text not in _PARSED:
+        _PARSED[text] = liberty.parse(path, text)
+    return _PARSED[text]
+
+
 def verify(cis, libdir, tol, say=print, every_cell=False):
     """Every cell of cis (ci.json contents) in the three Liberty files of libdir. Returns the failure lines.
     every_cell: also every cell of the files must be one of cis (re-simulated)."""
     msgs = []
-    descs = {ci["cell"]: C.Desc(os.path.join(C.ROOT, "cells", ci["cell"], f"{ci['cell']}.desc")) for ci in cis}
+    descs = {ci["cell"]: _desc(ci["cell"]) for ci in cis}
     for corner in C.CORNER_ORDER:
         path = os.path.join(libdir, f"rulegrid_{corner}.lib")
         if not os.path.exists(path):
             msgs.append(f"FAIL liberty: {path} missing")
             continue
-        lib = liberty.parse(path)
+        lib = _parse(path)
         tpls = {g["args"][0]: g for g in lib["groups"] if g["type"] == "lu_table_template"}
         cells = {g["args"][0]: g for g in lib["groups"] if g["type"] == "cell"}
+        hrep = verify_header(lib, corner, path, cis, {c for c, d in descs.items() if d.kind == "bias"})
+        lim = verify_limits(lib, corner, path)
+        say(f"liberty check {os.path.basename(path)}: header, {hrep.count} conditions against the conditions CI's "
+            f"runs of {corner} ran at, {len(hrep.msgs)} wrong; limits: {len(lim)} past the tables")
+        msgs += hrep.msgs + lim
         if every_cell:
             for name in sorted(set(cells) - set(descs)):
                 msgs.append(f"FAIL liberty {name} {corner}: in {os.path.basename(path)}, not re-simulated by CI")
@@ -425,20 +561,59 @@ def cmd_selftest(cis, libdir, tol, out):
     """Each kind of damaged entry (liberty.DAMAGE_KINDS), of each cell in cis, in one corner's file (the kinds
     take the corners in turn), must fail naming the cell, the corner and the entry."""
     bad = 0
+    first_cell = {}
+    for c in C.CORNER_ORDER:
+        import re
+        m = re.search(r"^  cell \((\w+)\) \{", open(os.path.join(libdir, f"rulegrid_{c}.lib")).read(), re.M)
+        first_cell[c] = m.group(1) if m else None
     for ci in cis:
         cell = ci["cell"]
-        for k, (kind, (what, word)) in enumerate(liberty.DAMAGE_KINDS.items()):
+        cases = []   # (kind, corner, what, word, damaged text, the subject the failure line must name)
+        k = 0
+        for kind, (what, word) in liberty.DAMAGE_KINDS.items():
+            if kind in liberty.FILE_KINDS:
+                continue
             corner = C.CORNER_ORDER[k % len(C.CORNER_ORDER)]
+            k += 1
             src = os.path.join(libdir, f"rulegrid_{corner}.lib")
-            text = liberty.damage_text(open(src).read(), cell, kind, B.SCAN_PS[1] - B.SCAN_PS[0])
+            cases.append((kind, corner, what, word,
+                          liberty.damage_text(open(src).read(), cell, kind, B.SCAN_PS[1] - B.SCAN_PS[0]), cell))
+        # the kinds of the whole file, with the file's first cell (once per file set): default_max_transition past
+        # the tables; each header condition made the one of the first other corner whose file states another
+        for kind in liberty.FILE_KINDS:
+            what, word = liberty.DAMAGE_KINDS[kind]
+            subs = liberty.HEADER_ATTRS if kind == "header" else (None,)
+            for attr in subs:
+                corner = C.CORNER_ORDER[k % len(C.CORNER_ORDER)]
+                k += 1
+                if first_cell[corner] != cell:
+                    continue
+                text, src = None, open(os.path.join(libdir, f"rulegrid_{corner}.lib")).read()
+                for oc in [c for c in C.CORNER_ORDER if c != corner] if attr else [None]:
+                    other = open(os.path.join(libdir, f"rulegrid_{oc}.lib")).read() if oc else None
+                    text = liberty.damage_text(src, cell, kind, attr=attr, other=other)
+                    if text is not None:
+                        what_k = f"{attr} made the {oc} file's" if attr else what
+                        break
+                else:
+                    what_k = what
+                w = {"default_operating_conditions": "operating_conditions", None: word}.get(attr, attr)
+                cases.append((f"{kind}-{attr}" if attr else kind, corner, what_k, w, text, "library"))
+        for kind, corner, what, word, text, subject in cases:
+            src = os.path.join(libdir, f"rulegrid_{corner}.lib")
+            if text is None and subject == "library":
+                bad += 1
+                print(f"libverify selftest {corner}: {what}: no damaged copy could be made (every other corner's file "
+                      f"states the same): the check of it is not exercised")
+                continue
             if text is None:
                 continue   # the cell has no such entry
-            dst = os.path.join(out, cell, kind)
+            dst = os.path.join(out, cell, kind.replace(" ", "_"))
             _copy_lib(libdir, dst)
             open(os.path.join(dst, f"rulegrid_{corner}.lib"), "w").write(text)
             msgs = verify(cis, dst, tol, say=lambda *_: None)
-            named = [m for m in msgs if f"liberty {cell} {corner}:" in m and word in m]
-            others = [m for m in msgs if f"liberty {cell} {corner}:" not in m]
+            named = [m for m in msgs if f"liberty {subject} {corner}:" in m and word in m]
+            others = [m for m in msgs if f"liberty {subject} {corner}:" not in m]
             if kind == "transpose" and _largest_change(open(src).read(), text, cell) <= tol:
                 # a table close to its own transpose: no entry moves by more than the tolerance, not a fault the
                 # check may report; it must be accepted
@@ -482,12 +657,17 @@ def cmd_case(cis, libdir, tol, out, replace, expect, names):
                        os.path.basename(replace).replace(".lib", ""))
     corner = _copy_lib(libdir, dst, replace)
     msgs = verify(cis, dst, tol, say=lambda *_: None, every_cell=True)
-    named = [m for m in msgs if all(w in m for w in names)]
+    groups = [g for g in (names or [[]]) if g is not None] or [[]]
+    found = [[m for m in msgs if all(w in m for w in g)] for g in groups]
+    named = [f[0] for f in found if f]
     if expect == "reject":
-        ok = bool(named)
+        ok = bool(msgs) and all(found)
         print(f"libverify case {replace} ({corner}): {'rejected' if msgs else 'ACCEPTED'}"
-              + (f": {named[0]}" if named else f" (no failure line names {' '.join(names)})" if msgs else "")
-              + ("" if ok else " -- expected a rejection naming " + " ".join(names)))
+              + (f": {named[0]}" if named else "")
+              + "".join(f" (no failure line names {' + '.join(g)})" for g, f in zip(groups, found) if not f and msgs)
+              + ("" if ok else " -- expected a rejection naming " + "; ".join(" + ".join(g) for g in groups)))
+        for m in named[1:]:
+            print(f"  and: {m}")
         if msgs and len(msgs) > 1:
             print(f"  ({len(msgs)} failure lines; the first: {msgs[0]})")
     else:
@@ -508,7 +688,8 @@ def main():
     ap.add_argument("--out", default=os.path.join(C.ROOT, "build", "libverify"))
     ap.add_argument("--replace", help="case: a Liberty file standing in place of the committed one of its corner")
     ap.add_argument("--expect", choices=["reject", "accept"])
-    ap.add_argument("--names", nargs="*", default=[], help="case: words a failure line must hold")
+    ap.add_argument("--names", nargs="*", action="append", default=None,
+                    help="case: words a failure line must hold (repeated: each group by some line)")
     a = ap.parse_args()
     cis = _load(a.ci)
     tol = C.read_budget(a.budget)["liberty_resim_tolerance"]

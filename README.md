@@ -126,10 +126,10 @@ CI's `make figures-check` regenerates and compares it.
 | rg_bufdat_1 | typ | 1787.2 | 24.0 % | 11.65 | 35.54 | 457 | A->Z | 9.0 | 9.9 | FO1 39, FO6 41 Gb/s | 0.911 | sg13g2_buf_16 | A->X | 45.4 | 62.6 / 72.2 | 1.39 | 84.6 | 17.05 |
 | rg_bufdat_1 | slow | 1787.2 | 24.0 % | 11.92 | 32.72 | 512 | A->Z | 11.2 | 12.6 | FO1 69, FO6 59 Gb/s | 0.474 | sg13g2_buf_1 | A->X | 7.3 | 81.1 / 108.3 | 0.53 | 5.8 | 2.12 |
 | rg_bufdat_1 | slow | 1787.2 | 24.0 % | 11.92 | 32.72 | 512 | A->Z | 11.2 | 12.6 | FO1 69, FO6 59 Gb/s | 0.474 | sg13g2_buf_16 | A->X | 45.4 | 92.2 / 106.4 | 6.74 | 66.6 | 15.92 |
-| rg_bufo50_1 | typ | 1633.0 | 39.7 % | 12.00 | 36.60 | 302 | A->Z | 3.5 | 3.6 | FO1 112 Gb/s | 0.327 | sg13g2_buf_1 | A->X | 7.3 | 54.6 / 72.9 | 0.11 | 7.3 | 2.26 |
-| rg_bufo50_1 | typ | 1633.0 | 39.7 % | 12.00 | 36.60 | 302 | A->Z | 3.5 | 3.6 | FO1 112 Gb/s | 0.327 | sg13g2_buf_16 | A->X | 45.4 | 62.6 / 72.2 | 1.39 | 84.6 | 17.05 |
-| rg_bufo50_1 | slow | 1633.0 | 39.7 % | 11.99 | 32.91 | 321 | A->Z | 4.2 | 4.2 | FO1 119 Gb/s | 0.277 | sg13g2_buf_1 | A->X | 7.3 | 81.1 / 108.3 | 0.53 | 5.8 | 2.12 |
-| rg_bufo50_1 | slow | 1633.0 | 39.7 % | 11.99 | 32.91 | 321 | A->Z | 4.2 | 4.2 | FO1 119 Gb/s | 0.277 | sg13g2_buf_16 | A->X | 45.4 | 92.2 / 106.4 | 6.74 | 66.6 | 15.92 |
+| rg_bufo50_1 | typ | 1633.0 | 39.7 % | 12.00 | 36.60 | 302 | A->Z | 3.5 | - (306 fF, past the 80 fF table) | FO1 112 Gb/s | 0.327 | sg13g2_buf_1 | A->X | 7.3 | 54.6 / 72.9 | 0.11 | 7.3 | 2.26 |
+| rg_bufo50_1 | typ | 1633.0 | 39.7 % | 12.00 | 36.60 | 302 | A->Z | 3.5 | - (306 fF, past the 80 fF table) | FO1 112 Gb/s | 0.327 | sg13g2_buf_16 | A->X | 45.4 | 62.6 / 72.2 | 1.39 | 84.6 | 17.05 |
+| rg_bufo50_1 | slow | 1633.0 | 39.7 % | 11.99 | 32.91 | 321 | A->Z | - (124 fF, past the 80 fF table) | - (497 fF, past the 80 fF table) | FO1 119 Gb/s | 0.277 | sg13g2_buf_1 | A->X | 7.3 | 81.1 / 108.3 | 0.53 | 5.8 | 2.12 |
+| rg_bufo50_1 | slow | 1633.0 | 39.7 % | 11.99 | 32.91 | 321 | A->Z | - (124 fF, past the 80 fF table) | - (497 fF, past the 80 fF table) | FO1 119 Gb/s | 0.277 | sg13g2_buf_16 | A->X | 45.4 | 92.2 / 106.4 | 6.74 | 66.6 | 15.92 |
 | rg_dff_1 | typ | 2059.3 | 35.7 % | 8.88 | 27.09 | 466 | CK->Q | 15.0 | 17.3 | FO1 44, FO4 30 GHz | 0.616 | sg13g2_dfrbp_1 | CLK->Q | 52.6 | 185.5 / 206.1 | 0.57 | 33.8 | 2.80 |
 | rg_dff_1 | slow | 2059.3 | 35.7 % | 9.08 | 24.91 | 516 | CK->Q | 17.1 | 20.2 | FO1 53, FO4 45 GHz | 0.470 | sg13g2_dfrbp_1 | CLK->Q | 52.6 | 288.0 / 318.9 | 2.63 | 26.7 | 2.61 |
 | rg_dff_2 | typ | 5914.9 | 18.9 % | 22.29 | 67.97 | 465 | CK->Q | 15.5 | 17.5 | FO1 52, FO4 35 GHz | 1.307 | sg13g2_dfrbp_2 | CLK->Q | 54.4 | 228.7 / 238.4 | 0.69 | 40.8 | 2.81 |
@@ -163,7 +163,7 @@ CI's `make figures-check` regenerates and compares it.
 | rg_xor2_1 | slow | 780.2 | 45.7 % | 3.42 | 9.38 | 338 | A->Z | 6.1 | 12.3 | - | - | sg13g2_xor2_1 | A->X | 14.5 | 151.2 / 261.2 | 0.86 | 7.3 | 5.31 |
 | rg_xor2_1 | slow | 780.2 | 45.7 % | 3.42 | 9.38 | 338 | B->Z | 15.4 | 22.4 | - | - | sg13g2_xor2_1 | B->X | 14.5 | 144.9 / 241.9 | 0.86 | 6.2 | 4.84 |
 
-Ours: extracted netlist (kpex 2.5D CC), `make char CELL=x` (cells/x/char.json; typ: mos_tt/hbt_typ/res_typ 27 C, slow: mos_ss/hbt_wcs/res_wcs 85 C, VDD - 10 %). I: static supply current (mean over the input states); P = I x VDD, drawn whatever the rate (CML). Swing: single-ended, first output pin, bit pattern at the stated fanout. Delay: mean of rise and fall at 15 ps input transition, load FO1 / FO4 = 1 / 4 x the cell's fanout unit (large-signal input capacitance), from its NLDM table. Max rate: latch and dff the divide-by-2 clock (rg_latcht_1 as a two-latch divider, rg_dff_1 with QN fed back), mux the data rate (two bits per clock, re-timed random data), buffers the data rate on PRBS7, each with every bit equal to the Verilog model and an eye of >= 90 % of the stated swing; '-': no rate bench for that cell. Energy per bit = P / the FO1 rate; a cell with a follower-level clock (rg_latcht_1) adds one clock follower's current (measured at the corner; a flip-flop's two latches share one follower pair), as the energy-per-bit target of docs/sizing.md counts it. Device-area share: `make area-share CELL=x` (PCell boxes, rings included, over the cell area).
+Ours: extracted netlist (kpex 2.5D CC), `make char CELL=x` (cells/x/char.json; typ: mos_tt/hbt_typ/res_typ 27 C, slow: mos_ss/hbt_wcs/res_wcs 85 C, VDD - 10 %). I: static supply current (mean over the input states); P = I x VDD, drawn whatever the rate (CML). Swing: single-ended, first output pin, bit pattern at the stated fanout. Delay: mean of rise and fall at 15 ps input transition, load FO1 / FO4 = 1 / 4 x the cell's fanout unit (large-signal input capacitance), from its NLDM table, inside the table only: where that load lies past the table's largest load no delay is given ('- (load, past the table)'; the Liberty file's max_capacitance stops a timer there too). Max rate: latch and dff the divide-by-2 clock (rg_latcht_1 as a two-latch divider, rg_dff_1 with QN fed back), mux the data rate (two bits per clock, re-timed random data), buffers the data rate on PRBS7, each with every bit equal to the Verilog model and an eye of >= 90 % of the stated swing; '-': no rate bench for that cell. Energy per bit = P / the FO1 rate; a cell with a follower-level clock (rg_latcht_1) adds one clock follower's current (measured at the corner; a flip-flop's two latches share one follower pair), as the energy-per-bit target of docs/sizing.md counts it. Device-area share: `make area-share CELL=x` (PCell boxes, rings included, over the cell area).
 
 Kit: sg13g2_stdcell_typ_1p20V_25C.lib (typ) and sg13g2_stdcell_slow_1p08V_125C.lib (slow) under $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib; the kit cell is the `kit_nearest` entry of our .desc. Its delay at its own FO1 / FO4 (1 / 4 x the capacitance of the mapped input pin), input transition clamped to its smallest table point; leakage: cell_leakage_power (a CMOS cell draws almost nothing standing still); energy per output transition: its internal_power table of that arc at FO1 + C_FO1 x VDD^2 / 2. Regenerated and compared in CI by `make figures-check`.
 

@@ -14,8 +14,8 @@ follower sizes from `make size` (build/sizing/sizes.csv, budget.csv); the Vce li
 | `make char CELL=x` | full run, every corner -> build/char/x/char.json | rg_latcht_1 804 s, rg_term50_1 3-5 s, rg_mux2_1 2073 s (loaded machine) |
 | `make char-update CELL=x` | commits cells/x/char.json, regenerates lib/*.lib, the datasheet, UNMET.md | |
 | `make char-ci CELL=x` (CI) | bits, swing, Vce at typ and slow; op, every arc over the NLDM grid, setup/hold brackets at typ, slow, fast against the three Liberty files; damaged copies | rg_latcht_1 47 s, rg_term50_1 1 s; loaded machine: rg_mux2_1 338 s, rg_sel2_1 331 s, rg_latcht_1 273 s |
-| `make lib`, `lib-check` | Liberty from the committed results; committed == regenerated; each char.json's area equals its LEF (results of the current layout; a LEF with a changed area is told apart) | with the next three: 10 s |
-| `make sta-check` | OpenSTA reads each corner without warnings and times a netlist of every cell | |
+| `make lib`, `lib-check` | Liberty from the committed results; committed == regenerated; every limit (max_transition of the input pins, default_max_transition, max_capacitance of the output pins) present and inside every table of the file (`liberty.py limits`; damaged copies: each limit at twice the tables' largest index, every limit removed); each char.json's area equals its LEF (results of the current layout; a LEF with a changed area is told apart) | with the next three: 10 s |
+| `make sta-check` | OpenSTA reads each corner without warnings and times a netlist of every cell with no max_slew / max_capacitance violation (damaged netlists: one output overloaded, the inputs driven at twice the transition limit) | |
 | `make datasheet CELL=x`, `datasheet-check` | cells/x/datasheet.md from cells/x/char.json; pictures under build/char/x | |
 | `make unmet`, `unmet-check`, `release` | UNMET.md from every char.json; `release` refuses while it holds a row | |
 | `make figures`, `figures-check` | the README figure table (bench/char/figures.py): every logic cell and buffer beside the kit's `kit_nearest` cell(s), from cells/*/char.json, the kit's typ/slow Liberty and `make area-share`; committed == regenerated | |
@@ -118,7 +118,18 @@ one that was re-simulated and every re-simulated one must be there; a combinatio
 equal the Verilog model's truth table (Icarus, in the CI run; the model is the one the bit pattern holds to the
 extracted netlist), a sequential cell's ff/latch group (clocked_on / enable, next_state / data_in) and output
 functions must say what its re-simulated arcs did (the clock level at which the data passed, the edge that moved the
-output). The 10 % (and the other limits of the checks)
+output). And each file as a whole: its header against the conditions CI's runs of that corner actually ran at
+(issue 29; `verify_header`): ci.json records per corner the kit's corner library sections every deck loaded
+(`.lib cornerMOSlv.lib` / `cornerHBT.lib` / `cornerRES.lib`), the supply of every deck (`Vsup`) and the analysis
+temperature ngspice reported in every log ("Doing analysis at TEMP"), and the VB of its levels run;
+nom_temperature and operating_conditions temperature must equal that temperature, nom_voltage, operating_conditions
+voltage and voltage_map VDD that supply, voltage_map VB that VB (each written as liberty.py writes them, 3 decimals),
+the comment's corner text (model corners, temperature, VDD) the same, operating_conditions and
+default_operating_conditions the file's corner; runs of one corner that disagree among themselves fail too. And its
+limits (issue 27; `liberty.limit_faults`): every input pin a table is related to has a max_transition (OpenSTA
+applies default_max_transition to output pins only), every output pin with tables a max_capacitance, the library a
+default_max_transition, each no larger than the largest index of every table it bounds (liberty.py writes them from
+the tables' own axes: 60 ps, 80 fF). The 10 % (and the other limits of the checks)
 are in the technology table (src/tech/check_limits.hpp, written to budget.csv by `rulegrid size`).
 The stored results the datasheets and the README figure table are written from (cells/x/char.json) are held to the
 same re-simulation (`verify_stored`): the static supply current and every input capacitance per corner, every
@@ -135,14 +146,24 @@ the `.desc` with two pins swapped (bench/char/damage.py; bits/swing or the descr
 damaged Liberty entry of the cell (`libverify.py selftest`, liberty.py DAMAGE_KINDS: a cell_rise table halved or
 transposed, a timing_sense inverted, a clock edge made the other, a setup or hold constraint moved by 3 scan steps,
 a pin capacitance or the leakage doubled, a timing group removed, an output function negated, the storage group's
-clock inverted; each in one corner's file, the kinds taking the
-corners in turn), which must fail naming the cell, the corner and the entry, and the stored results with the supply
+clock inverted, an output's max_capacitance or an input's max_transition at twice the tables' largest index; each in
+one corner's file, the kinds taking the corners in turn; with the file's first cell also the kinds of the whole file:
+default_max_transition doubled and each header condition, one at a time, made the one another corner's file states),
+which must fail naming the cell (or `library`), the corner and the entry, and the stored results with the supply
 current or the swings x 1.5; cells whose function changes when
 their first two data inputs are exchanged (a mux; a combinational cell whose Verilog truth table is not symmetric in
 them, e.g. the selector, not XOR or AND; bench/char/damage.py asymmetric): the extracted netlist with those two
 input pairs exchanged at the subcircuit ports (bit comparison, typ, 9 slots). `lib-check`, `datasheet-check`,
 `unmet-check` compare the committed files with the ones regenerated from cells/*/char.json; `sta-check` runs
-OpenSTA on each corner.
+OpenSTA on each corner and fails on any max_slew / max_capacitance violation of its netlist (the netlist feeds a pin
+from the previous output only while the net's load stays within that output's max_capacitance: rg_bufo50_1's input,
+up to 128.7 fF at slow, is larger than any output's 80 fF, so it is driven from ports).
+
+**Beyond the tables** (issue 27). A timer may use a cell only inside its NLDM tables (input transition 5-60 ps, load
+2-80 fF per output pin); the limits say so and OpenSTA reports a use past them (`make case-c-lim1`: rg_sel2_1 at
+200 ps / 300 fF gives max_slew on every input pin and max_capacitance on Z and ZN). The README figure table reads our
+tables inside their axes only: a delay whose FO load lies past 80 fF is not given (rg_bufo50_1: FO4 at typ, FO1 and
+FO4 at slow; their former 3.6 / 4.2 / 4.2 ps were the 80 fF entries read as if they were the load's).
 
 **Every gate at its stated limit** (issue 19; `make gates-check`, `gates.py`, tests/cases/gates/gates.json): for
 each gate with a stated limit (the Liberty comparison's 10 %, UNMET.md's 3 %, Vce below BVceo 1.6 V, the 90 % eye,
