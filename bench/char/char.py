@@ -6,7 +6,7 @@
         Verilog model, swing, every arc's NLDM tables, setup/hold, toggle rate, Vce of every HBT -> DIR/char.json
   char.py ci    (same arguments) --lib LIBDIR [--corners typ slow]
         the CI subset: bits + swing + Vce at typ and slow (--corners); at every corner the operating point, every
-        arc at the CI table points (B.CI_POINTS) and the setup/hold brackets, against the three Liberty files and
+        arc in the CI runs (B.CI_RUNS) and the setup/hold brackets, against the three Liberty files and
         the stored results (libverify.py)
   (bench/char/libverify.py check: every cell's ci.json against a Liberty directory)
 Checks print 'FAIL ...' lines and exit 3; the results are written anyway. Every ngspice run is its own process
@@ -289,10 +289,10 @@ def cmd_ci(a):
         for c in corners:
             futs[(c, "bits")] = ex.submit(B.bits_bench, cell, c, ops[c], dut, tag)
         arcs = B.arcs_of(cell) if lib_corners else []
-        points = [(B.TRANS_PS[i], B.LOADS_FF[j]) for i, j in B.CI_POINTS]
-        for c in lib_corners:   # every arc at the CI points (one instance each, the full run's stimulus and tran)
+        runs = [(B.LOADS_FF[j], n) for j, n in B.CI_RUNS]
+        for c in lib_corners:   # every arc in the CI runs (the full run's deck, stopped after n transitions)
             for arc in arcs:
-                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_points_bench, cell, c, ops[c], arc, points,
+                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_points_bench, cell, c, ops[c], arc, runs,
                                                          f"ci_arc_{arc['id']}")
             if d.seq():
                 for which, tests in constraint_tests(cell, c).items():

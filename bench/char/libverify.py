@@ -1,10 +1,10 @@
 """The Liberty views against CI's own re-simulation (issue 18), not against the stored results they were written from.
 
 `make char-ci-x` re-simulates, on the cell's extracted netlist at every corner (typ, slow, fast): the operating
-point (supply current, large-signal input capacitance of every input pin), every arc of the cell at the table
-points benches.CI_POINTS (a Latin square: one entry in every row and every column of each 4 x 4 table, the datasheet
-point among them; each point an instance of its own with the full run's stimulus at that transition, both input
-directions, the edges' directions kept), and for a sequential cell
+point (supply current, large-signal input capacitance of every input pin), every arc of the cell in the runs
+benches.CI_RUNS (the full run's own deck at a load, stopped after the transitions measured: 15 fF at every input
+transition, 2, 40 and 80 fF at the first, so each 4 x 4 table has an entry in every row and every column re-simulated
+with the history it has in the full run; both input directions, the edges' directions kept), and for a sequential cell
 each setup and hold constraint at two data offsets that bracket it. verify() then reads the three Liberty files
 and compares every entry type with that re-simulation:
 
