@@ -13,6 +13,10 @@ BUILD       := build
 TOOL_BUILD  := $(BUILD)/tool
 RULEGRID    := $(TOOL_BUILD)/rulegrid
 JOBS        ?= $(shell nproc)
+# OpenMP programs (ngspice, OpenROAD) share CI's 2 cores with make -j2's other job: a waiting thread sleeps instead
+# of spinning (issue 26: an ngspice DC sweep of 0.8 s took 106 s of CPU spinning beside a compile). Every ngspice run
+# of the project also runs one thread (OMP_NUM_THREADS=1 or `set num_threads=1`).
+export OMP_WAIT_POLICY := PASSIVE
 SHARED      ?= ../shared
 
 TEST_TARGETS :=

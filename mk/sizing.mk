@@ -67,7 +67,7 @@ $(FT_RAW)/$(1).dat: $(FT_SRC)/$(ft_tpl_$(word 1,$(subst _, ,$(1)))).cir.in mk/si
 	@cp $(SPICEINIT) $(FT_RAW)/$(1)/.spiceinit
 	@$(call ft_sed,$(ft_tpl_$(word 1,$(subst _, ,$(1)))),$(ft_lib_$(1)),$(ft_temp_$(word 2,$(subst _, ,$(1)))),$(word 1,$(ft_sweep_$(word 1,$(subst _, ,$(1))))),$(word 2,$(ft_sweep_$(word 1,$(subst _, ,$(1))))),$(word 3,$(ft_sweep_$(word 1,$(subst _, ,$(1))))),$(ft_nx_$(word 1,$(subst _, ,$(1)))),out.dat) > $(FT_RAW)/$(1)/deck.cir
 	@rm -f $(FT_RAW)/$(1)/out.dat
-	cd $(FT_RAW)/$(1) && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b deck.cir > ngspice.log 2>&1 \
+	cd $(FT_RAW)/$(1) && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) OMP_NUM_THREADS=1 $(NGSPICE) -b deck.cir > ngspice.log 2>&1 \
 	  || { tail -20 $(FT_RAW)/$(1)/ngspice.log; exit 1; }
 	@grep -qiE '^(error|fatal)' $(FT_RAW)/$(1)/ngspice.log && { grep -iE '^(error|fatal)' $(FT_RAW)/$(1)/ngspice.log; exit 1; } || true
 	@test -s $(FT_RAW)/$(1)/out.dat || { echo "ft: $(1): ngspice wrote no data"; exit 1; }
@@ -99,7 +99,7 @@ ft-damage-check:
 	@mkdir -p $(FT_BUILD)/damaged && cp $(SPICEINIT) $(FT_BUILD)/damaged/.spiceinit
 	@$(call ft_sed,nmos_ft,mos_tt,27,0.300,1.000,0.005,1,out.dat) > $(FT_BUILD)/damaged/deck.cir
 	@rm -f $(FT_BUILD)/damaged/out.dat
-	@cd $(FT_BUILD)/damaged && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) $(NGSPICE) -b deck.cir > ngspice.log 2>&1
+	@cd $(FT_BUILD)/damaged && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) OMP_NUM_THREADS=1 $(NGSPICE) -b deck.cir > ngspice.log 2>&1
 	@if $(PY3) $(FT_SRC)/extract.py --check-sweep $(FT_BUILD)/damaged/out.dat; then \
 	  echo "ft-damage-check: a truncated sweep was NOT caught"; exit 1; \
 	else echo "ft-damage-check: truncated sweep caught (peak at the last point)"; fi
