@@ -3,7 +3,7 @@
 #   make char-update CELL=x   commits it: cells/x/char.json, then lib/*.lib, cells/x/datasheet.md, UNMET.md, the README
 #                             figure table (make figures)
 #   make char-ci CELL=x       the CI subset: bits + swing + Vce at typ and slow; at typ, slow and fast the operating
-#                             point, every arc at 7 entries of each table (benches.CI_RUNS) and the setup/hold brackets, against the three
+#                             point, every arc over the NLDM grid (benches.CI_LOADS) and the setup/hold brackets, against the three
 #                             Liberty files (bench/char/libverify.py); and the damaged copies (halved load resistor,
 #                             inverted Verilog, swapped pins in the .desc, each kind of damaged Liberty entry; cells
 #                             whose function changes when their first two data inputs are exchanged (a mux, a

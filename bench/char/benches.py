@@ -16,14 +16,11 @@ SEED = 10                  # bit-pattern seed
 TRANS_PS = [5.0, 15.0, 30.0, 60.0]      # NLDM input transition axis, 10-90 %
 LOADS_FF = [2.0, 15.0, 40.0, 80.0]      # NLDM output load axis, per single-ended output pin
 CI_POINT = (1, 1)          # table point the datasheet shows (transition index, load index)
-# The runs CI re-simulates every arc with (bench/char/libverify.py), as (load index, number of leading input
-# transitions measured): the full run's deck at that load, stopped after those transitions, so each point has the
-# history it has in the full run (a point simulated on its own differs by up to ~50 % on the 50-ohm buffer's 1 ps
-# delays: the preceding edges' self-heating moves a crossing by a fraction of a ps). The datasheet's load (15 fF)
-# over every transition and the other loads at the first transition: every row and every column of each table has
-# a re-simulated entry (7 of 16), so a table, a row or a column halved and a table transposed move one. The full grid
-# took the test command past 60 minutes on 2 cores (issue 26); the other 9 entries are not re-simulated in CI.
-CI_RUNS = ((1, 4), (0, 1), (2, 1), (3, 1))
+# Loads CI re-simulates every arc at, every input transition (bench/char/libverify.py): all of the grid. The deck is
+# the full run's (same transitions in the same order; each load is its own transient), on the extracted netlist with
+# its identical parallel fingers merged (Cell.prep(merge=True), exact), so the re-simulated entries equal the
+# table's unless the table is wrong.
+CI_LOADS = (0, 1, 2, 3)
 EDGE_GAP = 300e-12         # time between two measured edges
 AC_FREQ = 1e9              # input capacitance: Im(I)/(2 pi f V) at this frequency
 SCAN_PS = [x * 2.0 for x in range(-10, 16)]   # setup/hold offsets scanned, ps
@@ -68,7 +65,7 @@ class Cell:
         self.tail_l = tails[0]
 
     # -- netlist
-    def prep(self, damage=None):
+    def prep(self, damage=None, merge=False):
         """Sanitised copy of the extracted netlist; damage 'halve-rl': the resistor from the supply to the first
         output pin at m=2 (half its value); an output behind an emitter follower has none: then the first load
         resistor from a supply (the follower's base node swings half as much, and so does the output)."""
@@ -114,13 +111,17 @@ class Cell:
                     rest = [x for x in rest if not x.lower().startswith("m=")] + ["m=2"]
                 line = " ".join([t[0].replace("$", "d")] + rest)
             lines.append(line)
+        merged = ""
+        if merge:   # CI: identical parallel nMOS fingers as one device with m, parallel capacitors summed (exact)
+            lines, merged = C.merge_parallel(lines)
+            merged = f" ({merged})"
         fn = self.dut if damage is None else os.path.join(self.out, f"dut_{damage}.sp")
         os.makedirs(self.out, exist_ok=True)
         with open(fn, "w") as f:
             f.write(f"* {self.name}: {self.a.pex}, sanitised by bench/char"
                     + (f" (DAMAGED: {target['name']} ({' '.join(target['nodes'][:2])}) halved)" if target else "")
                     + (f" (DAMAGED: ports {', '.join(f'{k}<->{v}' for k, v in list(swap.items())[::2])} swapped)"
-                       if swap else "") + "\n")
+                       if swap else "") + merged + "\n")
             f.write("\n".join(lines) + "\n")
         self.ports = ports
         self.hbts = hbts
@@ -826,12 +827,12 @@ def _arc_stimulus(cell, arc, trans):
     return stim, edges, t
 
 
-def _arc_measure(tt, x, y, edges, tstop, arc, corner, load, n=None):
-    """Delays and transitions of the first n (all) measured edges of one waveform (x: differential input, y:
-    output), each in the window it has in the whole stimulus (up to the next measured edge):
-    ({(rise|fall, transition): (delay ps, 10-90 % transition ps)}, [{trans_ps, input, output}] per edge)."""
+def _arc_measure(tt, x, y, edges, tstop, arc, corner, load):
+    """Delays and transitions of the measured edges of one waveform (x: differential input, y: output), each in its
+    window (up to the next measured edge): ({(rise|fall, transition): (delay ps, 10-90 % transition ps)},
+    [{trans_ps, input, output}] per edge)."""
     per, seen = {}, []
-    for i, (te, tr, dirn, *lim) in enumerate(edges[:n]):
+    for i, (te, tr, dirn, *lim) in enumerate(edges):
         tend = lim[0] if lim else edges[i + 1][0] if i + 1 < len(edges) else tstop
         xc = [c for c in C.crossings(tt, x, 0.0, te, te + tr * 2e-12 + 20e-12) if c[1] == (1 if dirn else -1)]
         if not xc:
@@ -853,19 +854,13 @@ def _arc_measure(tt, x, y, edges, tstop, arc, corner, load, n=None):
     return per, seen
 
 
-def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None, upto=None):
-    """Every (input transition, load) point of one arc in one ngspice process (loads altered between runs).
-    upto: only the first `upto` transitions are measured and the run stops 50 ps after the last of their windows;
-    the stimulus is the whole one, so each measured point sees the history it has in the whole run (CI)."""
+def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None):
+    """Every (input transition, load) point of one arc in one ngspice process (loads altered between runs)."""
     d = cell.desc
     trans = trans or TRANS_PS
     loads = loads or LOADS_FF
     vdd, L = cell.head(corner)
     stim, edges, t = _arc_stimulus(cell, arc, trans)
-    n = len(edges)
-    if upto is not None and upto < len(trans):
-        n = sum(1 for e in edges if e[1] in trans[:upto])
-        t = max(e[3] for e in edges[:n]) if len(edges[0]) > 3 else edges[n][0]   # the end of the last window
     src, conn = sources(cell, opr["levels"], stim, arc["static"])
     L += src + out_loads(cell, conn, loads[0] * 1e-15) + ["Vdut vdd vdd_dut 0", cell.inst("DUT", conn, "vdd_dut")]
     vce = dut_vce(cell, conn)
@@ -887,11 +882,11 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None, upto=Non
         x = diff(w, f"v({conn[fpos]})", f"v({conn[fneg]})")
         y = diff(w, f"v({conn[opos]})", f"v({conn[oneg]})")
         vm = merge_vce(vm, vce_max(w, vce))
-        per, seen = _arc_measure(tt, x, y, edges, tstop, arc, corner, loads[k], n)
+        per, seen = _arc_measure(tt, x, y, edges, tstop, arc, corner, loads[k])
         if k == 0:   # what the simulation did: the input edge (of the positive pin) and the output's answer
             res["edges"] += seen
         for key in ("rise", "fall"):
-            for j, tr in enumerate(trans[:upto]):
+            for j, tr in enumerate(trans):
                 if (key, tr) not in per:
                     raise SystemExit(f"char: arc {arc['id']} {corner}: no output {key} for transition {tr} ps")
                 dl, tt_ = per[(key, tr)]
@@ -901,26 +896,7 @@ def arc_bench(cell, corner, opr, arc, trans=None, loads=None, tag=None, upto=Non
                 res[f"cell_{key}"][j].append(dl)
                 res[f"{key}_transition"][j].append(tt_)
     res["vce_max"] = vm
-    res["index_1"], res["index_2"] = list(trans[:upto]), list(loads)
-    return res
-
-
-def arc_points_bench(cell, corner, opr, arc, runs, tag=None):
-    """CI's re-simulation of one arc: runs [(load fF, n)], each its own ngspice process with the full run's deck at
-    that load (the whole stimulus, arc_bench), measuring the first n input transitions and stopping after them; so
-    every re-simulated point has the history it had in the full run and reproduces the table's entry. Returns
-    {"points": [[tr, ld]], cell_rise / cell_fall / rise_transition / fall_transition: [value per point],
-    "edges", "vce_max"}."""
-    res = {"points": [], "cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": [],
-           "edges": [], "vce_max": {}}
-    for k, (ld, n) in enumerate(runs):
-        r = arc_bench(cell, corner, opr, arc, TRANS_PS, [ld], f"{tag or 'ci_arc_' + arc['id']}_{k}", n)
-        for i, tr in enumerate(r["index_1"]):
-            res["points"].append([tr, ld])
-            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                res[key].append(r[key][i][0])
-        res["edges"] += r["edges"]
-        res["vce_max"] = merge_vce(res["vce_max"], r["vce_max"])
+    res["index_1"], res["index_2"] = list(trans), list(loads)
     return res
 
 

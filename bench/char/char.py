@@ -6,7 +6,7 @@
         Verilog model, swing, every arc's NLDM tables, setup/hold, toggle rate, Vce of every HBT -> DIR/char.json
   char.py ci    (same arguments) --lib LIBDIR [--corners typ slow]
         the CI subset: bits + swing + Vce at typ and slow (--corners); at every corner the operating point, every
-        arc in the CI runs (B.CI_RUNS) and the setup/hold brackets, against the three Liberty files and
+        arc over the NLDM grid (B.CI_LOADS) and the setup/hold brackets, against the three Liberty files and
         the stored results (libverify.py)
   (bench/char/libverify.py check: every cell's ci.json against a Liberty directory)
 Checks print 'FAIL ...' lines and exit 3; the results are written anyway. Every ngspice run is its own process
@@ -269,7 +269,7 @@ def constraint_tests(cell, corner):
 def cmd_ci(a):
     t_start = time.time()
     cell = B.Cell(a)
-    dut = cell.prep(a.damage)
+    dut = cell.prep(a.damage, merge=True)   # identical parallel fingers as one device with m (exact; ~3-8x faster)
     d = cell.desc
     corners = a.corners
     # the Liberty re-simulation (libverify.py): every corner, every arc, the constraints; not for damaged runs
@@ -289,10 +289,10 @@ def cmd_ci(a):
         for c in corners:
             futs[(c, "bits")] = ex.submit(B.bits_bench, cell, c, ops[c], dut, tag)
         arcs = B.arcs_of(cell) if lib_corners else []
-        runs = [(B.LOADS_FF[j], n) for j, n in B.CI_RUNS]
-        for c in lib_corners:   # every arc in the CI runs (the full run's deck, stopped after n transitions)
+        loads = [B.LOADS_FF[j] for j in B.CI_LOADS]
+        for c in lib_corners:   # every input transition at the CI loads, the same deck as the full run's
             for arc in arcs:
-                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_points_bench, cell, c, ops[c], arc, runs,
+                futs[(c, "arc", arc["id"])] = ex.submit(B.arc_bench, cell, c, ops[c], arc, None, loads,
                                                          f"ci_arc_{arc['id']}")
             if d.seq():
                 for which, tests in constraint_tests(cell, c).items():

@@ -36,7 +36,7 @@ def write(cell, md):
          "CC mode, simulated in ngspice with the kit's corner models); do not edit. `make datasheet-check` "
          "compares this file with a regenerated one. Each figure names the command that measured it; "
          f"{ci} re-simulates in CI the bit pattern (bits, swing, Vce) at typ and slow and, at every corner, the "
-         "operating point, every arc at seven entries of each NLDM table (one in every row and column) and the "
+         "operating point, every arc over the NLDM grid and the "
          "setup/hold brackets, and compares this file's "
          "figures and the Liberty files with that (bench/char/libverify.py); the toggle and data rates are from the "
          "full run only. "

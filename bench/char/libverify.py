@@ -1,15 +1,15 @@
 """The Liberty views against CI's own re-simulation (issue 18), not against the stored results they were written from.
 
 `make char-ci-x` re-simulates, on the cell's extracted netlist at every corner (typ, slow, fast): the operating
-point (supply current, large-signal input capacitance of every input pin), every arc of the cell in the runs
-benches.CI_RUNS (the full run's own deck at a load, stopped after the transitions measured: 15 fF at every input
-transition, 2, 40 and 80 fF at the first, so each 4 x 4 table has an entry in every row and every column re-simulated
-with the history it has in the full run; both input directions, the edges' directions kept), and for a sequential cell
+point (supply current, large-signal input capacitance of every input pin), every arc of the cell over the whole
+NLDM grid (benches.CI_LOADS: every load), with the full run's own deck on the extracted netlist with its identical
+parallel fingers merged (exact; benches.Cell.prep), both input directions, the edges' directions kept, and for a
+sequential cell
 each setup and hold constraint at two data offsets that bracket it. verify() then reads the three Liberty files
 and compares every entry type with that re-simulation:
 
   cell_rise, cell_fall, rise_transition, fall_transition of every timing group (each single-ended pin pair of each
-      arc), at every re-simulated table point (bilinear in the table, as a timer reads it): within the tolerance of the
+      arc), at every re-simulated grid point (bilinear in the table, as a timer reads it): within the tolerance of the
       table's entry (tech::CheckLimits::liberty_resim_tolerance, budget.csv); rise and fall of a pin follow the
       pin's polarity (the negative pin of a pair rises when the pair falls);
   timing_sense: the sign with which the simulated output answers the simulated input edge, times the two pins'
@@ -283,14 +283,15 @@ def verify_cell(ci, corner, cg, tpls, path, tol, desc):
                         rep.fail(f"{what}: no {key} table")
                         continue
                     i1, i2, vals = tb
-                    for (tr, ld), got in zip(res["points"], res[sim_key]):
-                        try:
-                            want = B.interp2(vals, i1, i2, tr, ld)
-                        except ValueError as e:   # the file's table does not reach this re-simulated point
-                            rep.count += 1
-                            rep.fail(f"{what} {key} at {tr:g} ps, {ld:g} fF: {e}")
-                            continue
-                        rep.value(f"{what} {key} at {tr:g} ps, {ld:g} fF", got, want, tol, "ps")
+                    for i, tr in enumerate(res["index_1"]):
+                        for j, ld in enumerate(res["index_2"]):
+                            try:
+                                want = B.interp2(vals, i1, i2, tr, ld)
+                            except ValueError as e:   # the file's table does not reach this re-simulated point
+                                rep.count += 1
+                                rep.fail(f"{what} {key} at {tr:g} ps, {ld:g} fF: {e}")
+                                continue
+                            rep.value(f"{what} {key} at {tr:g} ps, {ld:g} fF", res[sim_key][i][j], want, tol, "ps")
     # setup / hold of the captured data pin against both clock pins
     if d.seq():
         cp, cn, _, _ = d.clock_pair()

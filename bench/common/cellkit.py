@@ -333,3 +333,66 @@ def dump(obj, path):
 def die(msg):
     print(msg, file=sys.stderr)
     sys.exit(2)
+
+
+def device_nodes(w):
+    """Nodes and model of an X device line (nodes up to the model name: the first word followed only by k=v)."""
+    k = len(w) - 1
+    while k > 1 and "=" in w[k]:
+        k -= 1
+    return w[1:k], w[k]
+
+
+def merge_parallel(body):
+    """Exact reduction of the extracted netlist for speed: kpex writes every finger of a multi-finger nMOS as its
+    own device (2344 sg13_lv_nmos in the q = 4 macro). Fingers with the same gate, bulk, parameters and the same
+    two diffusion nodes (drain and source either way round, each with its own area/perimeter: the PSP model is
+    symmetric) are one device with m = their count (the kit's subcircuit passes m to PSP's mult, which multiplies
+    the device's currents and charges: k identical devices in parallel). Capacitors between the same two nodes
+    are summed. HBTs and resistors are left as they are. Returns (body, report)."""
+    out, groups, caps, order = [], {}, {}, []
+    n_mos = n_cap = 0
+    for ln in body:
+        w = ln.split()
+        kind = w[0][0].upper() if w else ""
+        if kind == "X":
+            nodes, model = device_nodes(w)
+            k = len(nodes) + 2
+            params = [x.split("=", 1) for x in w[k:]]
+            pd_ = dict(params)
+            if model.lower() == "sg13_lv_nmos" and len(nodes) == 4 and pd_.get("m", "1") == "1" and "mult" not in pd_:
+                d, g, s_, b = nodes
+                drain = (d, pd_.get("ad"), pd_.get("pd"))
+                source = (s_, pd_.get("as"), pd_.get("ps"))
+                rest = tuple(sorted((x, v) for x, v in params if x not in ("ad", "pd", "as", "ps", "m")))
+                key = (g, b, tuple(sorted([drain, source])), rest)
+                n_mos += 1
+                if key not in groups:
+                    groups[key] = [w, 0]
+                    order.append(("mos", key))
+                groups[key][1] += 1
+                continue
+        elif kind == "C" and len(w) == 4:
+            m = re.match(r"^([-+0-9.eE]+)([fpna]?)$", w[3], re.I)
+            if m:
+                v = float(m.group(1)) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}[m.group(2).lower()]
+                a_, b_ = sorted(w[1:3])
+                n_cap += 1
+                if a_ == b_:
+                    continue
+                if (a_, b_) not in caps:
+                    caps[(a_, b_)] = [w[0], 0.0]
+                    order.append(("cap", (a_, b_)))
+                caps[(a_, b_)][1] += v
+                continue
+        order.append(("line", ln))
+    for kind, key in order:
+        if kind == "line":
+            out.append(key)
+        elif kind == "mos":
+            w, cnt = groups[key]
+            out.append(" ".join(w + ([f"m={cnt}"] if cnt > 1 else [])))
+        else:
+            name, v = caps[key]
+            out.append(f"{name} {key[0]} {key[1]} {v:.6e}")
+    return out, f"merged: {n_mos} nMOS fingers -> {len(groups)} devices, {n_cap} capacitors -> {len(caps)}"

@@ -13,7 +13,7 @@ follower sizes from `make size` (build/sizing/sizes.csv, budget.csv); the Vce li
 |---|---|---|
 | `make char CELL=x` | full run, every corner -> build/char/x/char.json | rg_latcht_1 804 s, rg_term50_1 3-5 s, rg_mux2_1 2073 s (loaded machine) |
 | `make char-update CELL=x` | commits cells/x/char.json, regenerates lib/*.lib, the datasheet, UNMET.md | |
-| `make char-ci CELL=x` (CI) | bits, swing, Vce at typ and slow; op, every arc at 7 entries of each table (one in every row and column), setup/hold brackets at typ, slow, fast against the three Liberty files; damaged copies | rg_latcht_1 47 s, rg_term50_1 1 s; loaded machine: rg_mux2_1 338 s, rg_sel2_1 331 s, rg_latcht_1 273 s |
+| `make char-ci CELL=x` (CI) | bits, swing, Vce at typ and slow; op, every arc over the NLDM grid, setup/hold brackets at typ, slow, fast against the three Liberty files; damaged copies | rg_latcht_1 47 s, rg_term50_1 1 s; loaded machine: rg_mux2_1 338 s, rg_sel2_1 331 s, rg_latcht_1 273 s |
 | `make lib`, `lib-check` | Liberty from the committed results; committed == regenerated; every limit (max_transition of the input pins, default_max_transition, max_capacitance of the output pins) present and inside every table of the file (`liberty.py limits`; damaged copies: each limit at twice the tables' largest index, every limit removed); each char.json's area equals its LEF (results of the current layout; a LEF with a changed area is told apart) | with the next three: 10 s |
 | `make sta-check` | OpenSTA reads each corner without warnings and times a netlist of every cell with no max_slew / max_capacitance violation (damaged netlists: one output overloaded, the inputs driven at twice the transition limit) | |
 | `make extremes-check` | every judged or reported extreme on unequal inputs in both orders, one just past its limit; its min/max-exchanged copies caught (below) | 2.5-2.8 s |
@@ -103,18 +103,18 @@ with `set num_threads=1`; `CHAR_JOBS` (2) run at a time.
 
 ## CI subset (`make char-ci CELL=x`)
 
+Every CI run (`char.py ci`, and its damaged runs) simulates the extracted netlist with kpex's identical parallel nMOS
+fingers as one device with m = their count and the capacitors between the same two nodes summed
+(`cellkit.merge_parallel`, `Cell.prep(merge=True)`; the macro's extracted CI run does the same): exact up to rounding
+(the re-simulated entries lie within 0.2 % of the full run's tables), and 3 to 10 times faster (rg_dff_2: 292 nMOS
+fingers -> 16 devices, 127 capacitors -> 109). The full run (`make char`) simulates the netlist as extracted.
+(Issue 26: without it the test command took 93 minutes on 2 cores of a 2.0 GHz Xeon.)
+
 levels + op + bits at typ and slow (swing, Vce, every bit against the model). **The Liberty files against a
 re-simulation, not against the stored results** (issue 18; `libverify.py`): at typ, slow and fast CI re-runs the
 operating point (supply current, large-signal input capacitance of every input pin, the op without its small-signal
-AC part), every arc of the cell at seven entries of each 4 x 4 table (`benches.CI_RUNS`): the datasheet's load, 15 fF,
-at all four input transitions and the loads 2, 40 and 80 fF at the first (5 ps), so every row and every column has a
-re-simulated entry and a table, a row or a column halved or a table transposed moves one. Each load is its own
-ngspice run of the full run's own deck at that load, stopped after the transitions it measures, so every point has
-the history it has in the full run and a right table is reproduced to its last digit (a point simulated on its own,
-without the preceding edges, is off by up to ~50 % on rg_bufo50_1's 1 ps delays: their self-heating moves a
-crossing by a fraction of a picosecond). The other nine entries of each table are not re-simulated in CI: an error
-confined to them is not seen (issue 26: the whole grid at three corners took the test command past 60 minutes on 2
-cores). And, for a sequential cell, each setup and hold constraint at two data offsets that bracket the
+AC part), every arc of the cell over the whole NLDM grid (the full run's own deck, so a right table is reproduced to
+within a few tenths of a per cent; a fresh ngspice run on the extracted netlist) and, for a sequential cell, each setup and hold constraint at two data offsets that bracket the
 stored one (half a scan step above it the capture must pass, one and a half steps below it fail). Then every entry
 type of the three Liberty files is compared with that re-simulation: cell_rise / cell_fall / rise_transition /
 fall_transition of every timing group at every re-simulated point, within 10 % of the table's entry (the rise of the
