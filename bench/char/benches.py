@@ -18,8 +18,8 @@ LOADS_FF = [2.0, 15.0, 40.0, 80.0]      # NLDM output load axis, per single-ende
 CI_POINT = (1, 1)          # table point the datasheet shows (transition index, load index)
 # Loads CI re-simulates every arc at, every input transition (bench/char/libverify.py): all of the grid. The deck is
 # the full run's (same transitions in the same order; each load is its own transient), on the extracted netlist with
-# its identical parallel fingers merged (Cell.prep(merge=True), exact), so the re-simulated entries equal the
-# table's unless the table is wrong.
+# its identical parallel fingers merged (Cell.prep(merge=True): the same circuit, ngspice's time steps differ), so the
+# re-simulated entries equal the table's within about 1 % unless the table is wrong.
 CI_LOADS = (0, 1, 2, 3)
 EDGE_GAP = 300e-12         # time between two measured edges
 AC_FREQ = 1e9              # input capacitance: Im(I)/(2 pi f V) at this frequency

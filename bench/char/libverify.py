@@ -3,7 +3,7 @@
 `make char-ci-x` re-simulates, on the cell's extracted netlist at every corner (typ, slow, fast): the operating
 point (supply current, large-signal input capacitance of every input pin), every arc of the cell over the whole
 NLDM grid (benches.CI_LOADS: every load), with the full run's own deck on the extracted netlist with its identical
-parallel fingers merged (exact; benches.Cell.prep), both input directions, the edges' directions kept, and for a
+parallel fingers merged (the same circuit; benches.Cell.prep), both input directions, the edges' directions kept, and for a
 sequential cell
 each setup and hold constraint at two data offsets that bracket it. verify() then reads the three Liberty files
 and compares every entry type with that re-simulation:

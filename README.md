@@ -111,8 +111,8 @@ the Verilog model, NLDM arcs, setup/hold, toggle rate, input capacitance, Vce of
 the one list of figures the project states but does not meet yet. CI (`make char-ci-x`, `lib-resim-check`,
 `lib-check`, `sta-check`, `datasheet-check`, `unmet-check`, `gates-check`) re-runs, on every cell's extracted
 netlist, the bit pattern at typ and slow and, at typ, slow and fast, the operating point, every arc over the whole
-NLDM grid (the full run's own deck, on the extracted netlist with its identical parallel fingers merged: exact, and
-3-10 times faster), and brackets of the setup/hold constraints, and compares every entry type of the three Liberty files with
+NLDM grid (the full run's own deck, on the extracted netlist with its identical parallel fingers merged into one
+device with m: the same circuit, every entry within 1.1 % of the full run's, 3-10 times faster), and brackets of the setup/hold constraints, and compares every entry type of the three Liberty files with
 that re-simulation (delays and transitions within 10 % of each table entry, timing_sense, timing_type, setup/hold,
 pin capacitance, leakage; bench/char/README.md says what it cannot see), and the stored results the datasheets and
 the README table are written from (supply current, input capacitance, swing, Vce) with it too; the toggle and

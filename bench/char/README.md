@@ -105,8 +105,10 @@ with `set num_threads=1`; `CHAR_JOBS` (2) run at a time.
 
 Every CI run (`char.py ci`, and its damaged runs) simulates the extracted netlist with kpex's identical parallel nMOS
 fingers as one device with m = their count and the capacitors between the same two nodes summed
-(`cellkit.merge_parallel`, `Cell.prep(merge=True)`; the macro's extracted CI run does the same): exact up to rounding
-(the re-simulated entries lie within 0.2 % of the full run's tables), and 3 to 10 times faster (rg_dff_2: 292 nMOS
+(`cellkit.merge_parallel`, `Cell.prep(merge=True)`; the macro's extracted CI run does the same): the same circuit
+(the kit's subcircuit passes m to PSP's mult), so the re-simulation differs from the full run's only by the time
+steps ngspice picks for it: every re-simulated Liberty entry lies within 1.1 % of the full run's tables (largest:
+rg_mux2_1 BN->ZN rise_transition at 5 ps, 15 fF, typ and fast; `make lib-resim-check`), and it runs 3 to 10 times faster (rg_dff_2: 292 nMOS
 fingers -> 16 devices, 127 capacitors -> 109). The full run (`make char`) simulates the netlist as extracted.
 (Issue 26: without it the test command took 93 minutes on 2 cores of a 2.0 GHz Xeon.)
 
