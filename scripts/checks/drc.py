@@ -1,11 +1,17 @@
 #!/usr/bin/env python3
 """Run the kit's KLayout DRC (run_drc.py, all rule decks, extra rules included) on one cell
-and decide on BOTH the exit code and the result database.
+and decide on BOTH the exit codes and the result databases.
 
   drc.py --gds G --top T --run-dir D [--mp 2]
 
-Writes D/summary.txt (rule -> count) and D.log (the runner's log).
-Exit 0: clean (runner exit 0 and zero items).  Exit 1: violations.  Exit 2: the run itself failed
+Two runs of the kit's runner, together every deck of its default run: the rule tables in its default deep mode
+(--disable_extra_rules), and the extra-rule (maximal) deck in flat mode (--no_feol --no_beol --no_offgrid --no_angle
+leave it the forbidden and pin tables, which so run twice). The maximal deck's latch-up rules size their layers in
+29 steps, which deep mode does per cell context: on CI's first DRC sheet it took 337 s deep and 148 s flat (issue
+26). D/main and D/extra are the two run directories; their databases are copied to D/main_full.lyrdb and
+D/extra_full.lyrdb (the sheet judge reads D/*.lyrdb).
+Writes D/summary.txt (rule -> count) and D.log (both runners' logs).
+Exit 0: clean (both runners exit 0 and zero items).  Exit 1: violations.  Exit 2: a run itself failed
 (no result database, extra-rule deck missing, or exit code and item count disagree).
 """
 import argparse, glob, os, shutil, subprocess, sys, time
@@ -38,18 +44,31 @@ def main():
     shutil.rmtree(run_dir, ignore_errors=True)       # never read a stale database
     os.makedirs(run_dir)
     log = run_dir + '.log'
-    cmd = [a.python, kit(), '--path=' + os.path.abspath(a.gds), '--topcell=' + a.top,
-           '--run_dir=' + run_dir, '--no_density', '--mp=' + str(a.mp)]
+    base = [a.python, kit(), '--path=' + os.path.abspath(a.gds), '--topcell=' + a.top, '--no_density',
+            '--mp=' + str(a.mp)]
+    runs = (('main', ['--run_mode=deep', '--disable_extra_rules']),
+            ('extra', ['--run_mode=flat', '--no_feol', '--no_beol', '--no_offgrid', '--no_angle']))
     t0 = time.time()
-    with open(log, 'w') as f:
-        f.write(' '.join(cmd) + '\n'); f.flush()
-        rc = subprocess.call(cmd, stdout=f, stderr=subprocess.STDOUT)
-    dt = time.time() - t0
+    rc = 0
     tag = 'DRC %s (%s)' % (a.top, os.path.relpath(a.gds))
-    dbs = glob.glob(os.path.join(run_dir, '*_full.lyrdb')) or glob.glob(os.path.join(run_dir, '*.lyrdb'))
-    if not dbs:
-        print('%s: ERROR no result database (runner exit %d), see %s' % (tag, rc, log)); return 2
-    if not glob.glob(os.path.join(run_dir, '*sg13g2_maximal*')):
+    dbs = []
+    with open(log, 'w') as f:
+        for name, opts in runs:
+            sub = os.path.join(run_dir, name)
+            os.makedirs(sub)
+            cmd = base + ['--run_dir=' + sub] + opts
+            f.write(' '.join(cmd) + '\n'); f.flush()
+            rc = max(rc, subprocess.call(cmd, stdout=f, stderr=subprocess.STDOUT))
+            found = glob.glob(os.path.join(sub, '*_full.lyrdb')) or glob.glob(os.path.join(sub, '*.lyrdb'))
+            if not found:
+                print('%s: ERROR no result database of the %s run (runner exit %d), see %s' % (tag, name, rc, log))
+                return 2
+            for k, db in enumerate(sorted(found)):
+                dst = os.path.join(run_dir, '%s%s_full.lyrdb' % (name, '_%d' % k if k else ''))
+                shutil.copy(db, dst)
+                dbs.append(dst)
+    dt = time.time() - t0
+    if not glob.glob(os.path.join(run_dir, 'extra', '*sg13g2_maximal*')):
         print('%s: ERROR the extra-rule (maximal) deck did not run, see %s' % (tag, log)); return 2
     counts = {}
     for db in dbs:

@@ -192,7 +192,8 @@ Kit: sg13g2_stdcell_typ_1p20V_25C.lib (typ) and sg13g2_stdcell_slow_1p08V_125C.l
   (`farm-bench -n 10 -- build/tool/rulegrid cell cells/rg_latcht_1/rg_latcht_1.sym --footprints ... --out ...`).
 - Full `make cell CELL=rg_latcht_1` with the tool already built (KLayout PCell probe + rulegrid + PCell placer): 5.1 s
   (`/usr/bin/time make cell CELL=rg_latcht_1`).
-- The kit's DRC on the cell (`run_drc.py --no_density --mp=2`, all decks including the extra rules): about 50 s.
+- The kit's DRC on the cell (`run_drc.py --no_density --mp=2`, all decks including the extra rules): about 50 s. `scripts/checks/drc.py` runs
+  it as two runs of the runner, the rule tables deep and the extra-rule deck flat (docs/drc-sheet.md): CI's DRC sheets in 659 instead of 1202 CPU-s.
 - Characterizer, on 2 cores (`taskset -c 0,1`, machine shared with other jobs): full run `make char CELL=rg_latcht_1`
   (3 corners: op, Cin, bits, 2 arcs x 16 points, setup/hold scans, toggle sweeps at FO1/FO4) 804 s; CI subset
   `make char-ci-rg_latcht_1` (then: bits/swing/Vce at typ and slow, one arc point, 4 damaged copies) 47 s; with the

@@ -52,6 +52,18 @@ rule is a per-chip rule and a sheet is not a chip, so the sheet is split, not th
   or an edge, so they stay whole. The split spends the two CI cores on the maximal deck, which runs on one core per
   DRC run and was the critical path.
 
+**Each kit DRC run is two runs of the kit's runner** (`scripts/checks/drc.py`, issue 26): every rule table in the
+runner's default deep mode (`--disable_extra_rules`), then the extra-rule (maximal) deck in flat mode (`--run_mode=flat
+--no_feol --no_beol --no_offgrid --no_angle`, which leaves it the forbidden and pin tables besides, so those two run
+twice). Together they are every deck of the default run, once. The maximal deck's latch-up rules grow contacts inside
+active in 29 sizing steps (`ext_enlarge_inside`), which deep mode does per cell context: with KLayout's `profile`
+on a copy of the deck outside the repository, 173 s of a 337 s deep run of sheet_1 were those steps; flat, the deck
+takes 148 s. Measured on CI's sheets of 17 Dec (`taskset` 2 cores each, the three at once): sheet_1 186 s wall / 272
+CPU-s (one deep run: 544 s / 520), sheet_2 177 s / 269 (484 s / 537), sheet_3 65 s / 118 (126 s / 145); the same
+markers (sheet_2: M1.b=28, M2.b=11, M5.b=1, V1.c1=2064, V2.c1=298, V3.c1=72 both ways), every sheet PASS with its
+selftest. The flat maximal deck alone on sheet_2 gives M1.b=15 where deep gives 28 for the same spots (deep reports a
+marker per cell context), which is why the rule tables stay deep.
+
 CI (`TEST_TARGETS`) runs `drc-sheet` and `ci-check-<cell>` (LVS, template, the LVS/template damage tests)
 instead of `check-<cell>`; `make drc CELL=x`, `make drc-array CELL=x` and `make check-x` stay for developers.
 
