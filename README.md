@@ -21,23 +21,31 @@ make -j2 test
 the fT/sizing tables, the PRBS proof, the schematic run and the short extracted check of the q = 4 PRBS macro). Nothing is needed by hand: the Python 3.12 venv for klayout-pex
 and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 
-How long the test command takes on 2 cores (a clean clone with ../shared beside it, `taskset -c 0,1 bash .ci/run`,
-this machine shared with other jobs, so upper bounds): 2449 s on main of 16 Dec 16:03, 3298 s and 2684 s on the
-re-sized kit of 16 Dec (two runs side by side on separate core pairs, load 4-10 on 8 cores), 2339 s with the
-one-AND start-up detector and its extracted CI check (68da378, load 2-4); 17 Dec, with the Liberty re-simulation
-of issue 18 (every arc over the NLDM grid, op and setup/hold brackets at three corners): 2474 s (825168c, load 3-4),
-2111 s when only the 15 and 80 fF columns were re-simulated; with the output-function checks and the macro's
-schematic run in CI as well: 2915 s (a6b15f0) and 2669 s (f84b2c0, the last measured; 44.5 min); the largest items are the characterizer's CI subset
-of 14 cells (rg_dff_2 alone 633 s), the three DRC-sheet runs and the OpenROAD block.
+How long the test command takes on 2 cores (a clean clone with ../shared beside it, `taskset -c 0,1 bash .ci/run`):
+1849 s (8d1f0cc, the last code commit; 30.8 min, 3669 CPU-s, this machine otherwise idle; two runs side by side on separate core
+pairs: 1887 s and 1902 s). Issue 26 measured the commit before at 93 min (5593 s) on 2 cores of a 2.0 GHz Xeon where this machine (2.6 GHz)
+had taken 2669 s (f84b2c0, 44.5 min): about 2.1 times as long. Scaled by that ratio, today's figure is about 3900 s on such a
+machine: **the 60-minute limit is expected not to hold on a 2-core machine as slow as issue 26's** (not
+measured there); it holds here and on CI's machine (1625 s for the commit before, about half of this machine's time). What changed (issue 26; measured per recipe with a SHELL wrapper that logs each recipe's CPU time):
+CI's characterization re-simulates the extracted netlists with kpex's identical parallel nMOS fingers merged into one
+device with m (the same circuit, 3-10 times faster: rg_dff_2's `char-ci` from 1336 to 116 CPU-s, the 14 cells' from
+4415 in a loaded run to 955, the whole NLDM grid still re-simulated at three corners); every ngspice run is one thread and OpenMP threads wait passively
+(the fT sweeps had spun 46-106 s each beside other jobs for under 1 s of work); the kit's DRC runs its rule tables
+deep and its extra-rule deck flat (docs/drc-sheet.md; the three sheets 1202 -> 659 CPU-s). The largest items now:
+the DRC sheets, the characterizer's CI subset (rg_mux2_1 the largest, 217 CPU-s), the OpenROAD block with its DRC and
+LVS (about 380 CPU-s), the PRBS macro (route, schematic and extracted runs, about 460), the 70 LVS damage tests (250)
+and the cells' extractions (240).
 
 ## What is not delivered
 
-Two deliverables of the mission (issue 1) do not exist, and both are rows of UNMET.md:
+Three things the mission (issue 1) asks for do not hold, and each is a row of UNMET.md:
 - **The OCTC time constant (eq. 7).** No command computes the paper's open-circuit time constant from the extracted
   devices' parameters, and no datasheet shows it beside a latch's or flip-flop's simulated delay. The one value once
   written down (docs/template.md, 9.7 ps) came from a removed target and an earlier circuit.
 - **Release 3 (shuttle readiness).** The q = 4 macro is not placed in an sg13g2_io pad frame, has no seal ring, and
   no DRC of the project runs with density (every run passes `--no_density`).
+- **The test command within 60 minutes on every 2-core machine.** 1849 s on this machine; on a machine as slow as issue 26's
+  (2.0 GHz Xeon, about 2.1 times this one's time) about 3900 s, past the limit (see above).
 
 ## The flow, and where it lives
 
