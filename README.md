@@ -22,9 +22,9 @@ the fT/sizing tables, the PRBS proof, the schematic run and the short extracted 
 and matplotlib is created by `make venv` (scripts/setup_venv.sh) from PyPI.
 
 How long the test command takes on 2 cores (a clean clone with ../shared beside it, `taskset -c 0,1 bash .ci/run`):
-1849 s (8d1f0cc, the last code commit; 30.8 min, 3669 CPU-s, this machine otherwise idle; two runs side by side on separate core
-pairs: 1887 s and 1902 s). Issue 26 measured the commit before at 93 min (5593 s) on 2 cores of a 2.0 GHz Xeon where this machine (2.6 GHz)
-had taken 2669 s (f84b2c0, 44.5 min): about 2.1 times as long. Scaled by that ratio, today's figure is about 3900 s on such a
+1777 s (f49a885, 29.6 min) and 1849 s (8d1f0cc, the last code commit; 3669 CPU-s), each with this machine otherwise
+idle; two runs side by side on separate core pairs: 1887 s and 1902 s. Issue 26 measured the commit before at 93 min (5593 s) on 2 cores of a 2.0 GHz Xeon where this machine (2.6 GHz)
+had taken 2669 s (f84b2c0, 44.5 min): about 2.1 times as long. Scaled by that ratio, today's figure is about 3700-3900 s on such a
 machine: **the 60-minute limit is expected not to hold on a 2-core machine as slow as issue 26's** (not
 measured there); it holds here and on CI's machine (1625 s for the commit before, about half of this machine's time). What changed (issue 26; measured per recipe with a SHELL wrapper that logs each recipe's CPU time):
 CI's characterization re-simulates the extracted netlists with kpex's identical parallel nMOS fingers merged into one
@@ -44,8 +44,8 @@ Three things the mission (issue 1) asks for do not hold, and each is a row of UN
   written down (docs/template.md, 9.7 ps) came from a removed target and an earlier circuit.
 - **Release 3 (shuttle readiness).** The q = 4 macro is not placed in an sg13g2_io pad frame, has no seal ring, and
   no DRC of the project runs with density (every run passes `--no_density`).
-- **The test command within 60 minutes on every 2-core machine.** 1849 s on this machine; on a machine as slow as issue 26's
-  (2.0 GHz Xeon, about 2.1 times this one's time) about 3900 s, past the limit (see above).
+- **The test command within 60 minutes on every 2-core machine.** 1777-1849 s on this machine; on a machine as slow as issue 26's
+  (2.0 GHz Xeon, about 2.1 times this one's time) about 3700-3900 s, past the limit (see above).
 
 ## The flow, and where it lives
 

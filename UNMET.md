@@ -22,5 +22,5 @@ Rows: 10
 | tail current at typ equal to the sizing's nominal (the tails' design current per finger) | 136.2 uA per finger (i_finger_mid_ua, bench/bias/results) | 131.6 uA (-3.4 %) at VDD, tail drain 1.1 V; trimming RA to 1.43 um gives 136.2 at typ but +11.2 % at fast VDD+10 % (max 151.5 uA) and moves the midpoint the sizing reads to 140.8 uA (bench/bias/README.md) | rg_bias_1 | typ | `make bias` (bench/bias/results/report.md) |
 | OCTC time constant, eq. (7) of the paper, from the extracted devices' parameters, beside each latch-type cell's simulated delay (a comparison only; issue 1) | computed by a command, shown in each latch and flip-flop datasheet | not delivered: no command computes it and no datasheet shows it; the one figure once stated (docs/template.md, tau 9.7 ps FO1 typ) came from the removed `make latch-check-rg_latcht_1` on an earlier circuit | rg_latch_1, rg_latcht_1, rg_latcht_2, rg_dff_1, rg_dff_2 | - | none (not built) |
 | release 3, shuttle readiness (issue 1): the q = 4 macro placed with sg13g2_io pads and a seal ring, kit DRC run with density | a padded macro with seal ring, `run_drc.py` with density clean | not delivered: no pad frame, no seal ring, no density run (every DRC run of the project passes --no_density) | rg_prbs7_q4 macro | - | none (not built) |
-| the test command (`bash .ci/run`) within 60 minutes on 2 cores (issue 1) | <= 3600 s on 2 cores | 1849 s on this machine (2.6 GHz Xeon, otherwise idle, 8d1f0cc); about 3900 s expected on 2 cores of issue 26's 2.0 GHz Xeon (2.1 times this machine's time for the commit before: 5593 against 2669 s), not measured there | - | - | `taskset -c 0,1 bash .ci/run` on a clean clone (README.md) |
+| the test command (`bash .ci/run`) within 60 minutes on 2 cores (issue 1) | <= 3600 s on 2 cores | 1777 s (f49a885) and 1849 s (8d1f0cc) on this machine (2.6 GHz Xeon, otherwise idle); about 3700-3900 s expected on 2 cores of issue 26's 2.0 GHz Xeon (2.1 times this machine's time for the commit before: 5593 against 2669 s), not measured there | - | - | `taskset -c 0,1 bash .ci/run` on a clean clone (README.md) |
 <!-- HAND end -->
