@@ -68,7 +68,9 @@ class Cell:
     def prep(self, damage=None, merge=False):
         """Sanitised copy of the extracted netlist; damage 'halve-rl': the resistor from the supply to the first
         output pin at m=2 (half its value); an output behind an emitter follower has none: then the first load
-        resistor from a supply (the follower's base node swings half as much, and so does the output)."""
+        resistor from a supply (the follower's base node swings half as much, and so does the output). merge: kpex's
+        identical parallel nMOS fingers as one device with m and parallel capacitors summed (cellkit.merge_parallel:
+        the same circuit, several times faster to simulate; CI's runs)."""
         ports, devs, caps = C.read_subckt(self.a.pex, self.name)
         for p in self.cdl_pins:
             if p not in ports:
@@ -112,7 +114,7 @@ class Cell:
                 line = " ".join([t[0].replace("$", "d")] + rest)
             lines.append(line)
         merged = ""
-        if merge:   # CI: identical parallel nMOS fingers as one device with m, parallel capacitors summed (exact)
+        if merge:   # CI: identical parallel nMOS fingers as one device with m, parallel capacitors summed
             lines, merged = C.merge_parallel(lines)
             merged = f" ({merged})"
         fn = self.dut if damage is None else os.path.join(self.out, f"dut_{damage}.sp")

@@ -6,8 +6,8 @@
         Verilog model, swing, every arc's NLDM tables, setup/hold, toggle rate, Vce of every HBT -> DIR/char.json
   char.py ci    (same arguments) --lib LIBDIR [--corners typ slow]
         the CI subset: bits + swing + Vce at typ and slow (--corners); at every corner the operating point, every
-        arc over the NLDM grid (B.CI_LOADS) and the setup/hold brackets, against the three Liberty files and
-        the stored results (libverify.py)
+        arc over the NLDM grid (B.CI_LOADS) and the setup/hold brackets, against the three Liberty files and the
+        stored results (libverify.py)
   (bench/char/libverify.py check: every cell's ci.json against a Liberty directory)
 Checks print 'FAIL ...' lines and exit 3; the results are written anyway. Every ngspice run is its own process
 with one thread; --jobs of them run at a time.
@@ -269,7 +269,7 @@ def constraint_tests(cell, corner):
 def cmd_ci(a):
     t_start = time.time()
     cell = B.Cell(a)
-    dut = cell.prep(a.damage, merge=True)   # identical parallel fingers as one device with m (exact; ~3-8x faster)
+    dut = cell.prep(a.damage, merge=True)   # identical parallel fingers as one device with m (the same circuit; 3-10x faster)
     d = cell.desc
     corners = a.corners
     # the Liberty re-simulation (libverify.py): every corner, every arc, the constraints; not for damaged runs
